@@ -90,16 +90,17 @@ def signoff_run(bench):
                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), params)
 
 
-def dev_run(corner_name, folder, cells, cwire=None):
-    """A Run in a designer's own folder: the corner's header and the named circuits/CELL.sp files."""
+def dev_run(corner_name, folder, cells, cwire=None, views=None):
+    """A Run in a designer's own folder: the corner's header and the named circuits/CELL.sp files
+    (or, for a cell named in views, the file given there)."""
     entry = corner(corner_name)
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "cells.spice"
     header.write_text(f"* {corner_name} (dev run)\n" + dev_header(corner_name, cwire))
     texts = []
     for cell in cells:
-        path = ROOT / "circuits" / f"{cell}.sp"
+        path = pathlib.Path((views or {}).get(cell, ROOT / "circuits" / f"{cell}.sp"))
         if not path.is_file():
             raise BenchError(f"no circuit {path}")
         texts.append(path.read_text())

@@ -1,0 +1,61 @@
+# shortreach_pam4_rx: the project's commands. `make help` lists them.
+SHELL := /bin/bash
+PY := .venv/bin/python
+CONFIG := signoff/shortreach_pam4_rx.toml
+CORNER ?= tt
+JOBS ?= 8
+
+.PHONY: help setup tables benches lane channel signoff test plots results clean
+
+help:
+	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
+	@echo "make lane       the main job: the whole transistor lane at CORNER (default tt) under signoff"
+	@echo "make channel    the bench channel at tt under signoff"
+	@echo "make signoff    the whole sign-off run (every bench, every corner), as CI runs it"
+	@echo "make tables     regenerate the gm/ID and delay tables in design/tables"
+	@echo "make benches    the block characterisation scripts (benches/blocks) at CORNER"
+	@echo "make test       the project's own tests (pytest)"
+	@echo "make plots      the PNG plots in docs/plots from the last runs"
+	@echo "make results    the results tables of README and datasheet from the last signoff run"
+
+# Debian packages (ngspice, ASAP7 and signoff come with the machine) and the pinned venv.
+setup: .venv/.done
+.venv/.done: requirements.txt
+	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH; this machine lacks the kit's simulator"; exit 1; }
+	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH; it is the project's sign-off tool"; exit 1; }
+	@test -d "$${PDK_ROOT:-/opt/pdk}/asap7/models" || { echo "setup: no ASAP7 models under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
+	@missing=""; for p in python3-venv rsync make; do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
+	rm -rf .venv
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: setup
+	$(PY) design/sweep_gmid.py
+	$(PY) design/sweep_delay.py
+
+benches: setup
+	@for f in benches/blocks/*.py; do echo "== $$f --corner $(CORNER)"; $(PY) $$f --corner $(CORNER) || exit 1; done
+
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+channel: setup
+	signoff sim $(CONFIG) channel --corner tt
+
+signoff: setup
+	signoff run $(CONFIG) -j $(JOBS)
+
+test: setup
+	$(PY) -m pytest -q tests
+
+plots: setup
+	$(PY) benches/plot_channel.py
+	$(PY) benches/plot_lane.py
+
+results: setup
+	$(PY) docs/make_results.py
+
+clean:
+	rm -rf build
