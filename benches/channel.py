@@ -1,0 +1,175 @@
+"""Bench channel of shortreach_pam4_rx: the bench channel's loss and its pulse check.
+
+Run by signoff:  signoff sim signoff/shortreach_pam4_rx.toml channel --corner tt
+It reads $SIGNOFF_HEADER (and the empty $SIGNOFF_NETLIST) in its decks, works only in
+$SIGNOFF_DIR, and prints on stdout exactly
+    loss_4ghz_db = X          insertion loss |S21| at 4 GHz between 50 ohm ports, pads excluded (dB)
+    pulse_fft_error_pct = Y   largest |transient - inverse FFT of S21 x pulse| over the whole
+                              window, in percent of the pulse response's peak
+Device under test: benches/parts/channel.sp (subckt 'channel in out vss', one side of the pair),
+between a 50 ohm source and a 50 ohm load; S21 = 2 V(out) / V(source).
+
+Decks:
+  channel_ac    .ac lin from 0 to 100 GHz in 10 MHz steps (10001 points). The 10 MHz grid makes
+                the inverse FFT's window 100 ns, far longer than the channel's ~0.5 ns delay
+                (T line 300 ps plus the ladder's ~0.2 ns) and its tail, so nothing wraps around;
+                the T line's phase turns by 0.03 rad a step, which the grid follows.
+  channel_tran  a one-UI pulse: 0 -> 1 V Thevenin, 25 ps 0-100 % edges, the falling edge starting
+                125 ps after the rising one (rise from 100 ps); transient to 4 ns, time step at
+                most 0.25 ps.
+The reference is the inverse FFT of S21(f) times the trapezoid's exact spectrum
+T sinc(f T) sinc(f tr) exp(-j 2 pi f (t0 + (T + tr) / 2)), zero-padded above 100 GHz to a
+1 ps time grid; the transient is interpolated onto that grid.
+
+The channel is a board model outside the die's corners: the figures are the same at every known
+corner, and the limits hold its rows at tt only. Without signoff's environment, at an unknown
+corner, or with a figure missing, the bench stops with a message and exit code 1.
+"""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from spice_run import ROOT, BenchError, figures, main_guard, signoff_run, simulate  # noqa: E402
+
+CHANNEL_SP = ROOT / "benches" / "parts" / "channel.sp"
+Z0_OHM = 50.0
+F_STEP_HZ = 10e6
+F_MAX_HZ = 100e9
+N_FREQ = int(round(F_MAX_HZ / F_STEP_HZ)) + 1
+F_LOSS_HZ = 4e9
+PULSE_T0_S = 100e-12
+PULSE_UI_S = 125e-12
+PULSE_EDGE_S = 25e-12
+TRAN_STOP_S = 4e-9
+TRAN_TMAX_S = 0.25e-12
+IFFT_DT_S = 1e-12
+
+
+def _fixture(source):
+    """The channel between a 50 ohm source (node src) and a 50 ohm load (node out)."""
+    if not CHANNEL_SP.is_file():
+        raise BenchError(f"no channel netlist {CHANNEL_SP}: run benches/parts/channel_fit.py")
+    return (f'.include "{CHANNEL_SP}"\n'
+            f"{source}\n"
+            f"Rsrc src in {Z0_OHM:g}\n"
+            "Xch in out 0 channel\n"
+            f"Rload out 0 {Z0_OHM:g}\n")
+
+
+def ac_body():
+    """Deck body of the .ac run: writes channel_ac.dat (f, Re S21, Im S21) and echoes loss_4ghz_db."""
+    return (_fixture("Vsrc src 0 dc 0 ac 1") +
+            ".control\n"
+            f"ac lin {N_FREQ} 0 {F_MAX_HZ:g}\n"
+            "let s21 = 2*v(out)/v(src)\n"
+            "wrdata channel_ac.dat s21\n"
+            f"meas ac vout_4ghz_db find vdb(out) at={F_LOSS_HZ:g}\n"
+            "let loss_4ghz_db = -(vout_4ghz_db + 20*log10(2))\n"
+            "echo loss_4ghz_db = $&loss_4ghz_db\n"
+            ".endc\n")
+
+
+def pulse_pwl():
+    """The one-UI trapezoid as PWL points (1 V)."""
+    t0, tr, ui = PULSE_T0_S, PULSE_EDGE_S, PULSE_UI_S
+    points = [(0.0, 0.0), (t0, 0.0), (t0 + tr, 1.0), (t0 + ui, 1.0), (t0 + ui + tr, 0.0)]
+    return " ".join(f"{t:.6g} {v:g}" for t, v in points)
+
+
+def tran_body():
+    """Deck body of the transient: writes channel_tran.dat (t, 2 V(out))."""
+    return (_fixture(f"Vsrc src 0 PWL({pulse_pwl()})") +
+            ".control\n"
+            f"tran {TRAN_TMAX_S:g} {TRAN_STOP_S:g} 0 {TRAN_TMAX_S:g}\n"
+            "let y = 2*v(out)\n"
+            "wrdata channel_tran.dat y\n"
+            "let tran_points = length(time)\n"
+            "echo tran_points = $&tran_points\n"
+            ".endc\n")
+
+
+def _read(path, columns):
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < columns:
+        raise BenchError(f"{path} does not hold {columns} columns")
+    return data
+
+
+def run_ac(run):
+    """(f_hz, s21 complex, loss_4ghz_db from ngspice's meas) of the channel's .ac run."""
+    log = simulate(run, "channel_ac", ac_body())
+    loss = figures(log, ["loss_4ghz_db"], where=f"{run.folder / 'channel_ac.log'}")["loss_4ghz_db"]
+    data = _read(run.folder / "channel_ac.dat", 3)
+    if len(data) != N_FREQ:
+        raise BenchError(f"channel_ac.dat holds {len(data)} frequencies, not {N_FREQ}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], loss
+
+
+def run_tran(run):
+    """(t_s, 2 V(out)) of the one-UI pulse through the channel."""
+    log = simulate(run, "channel_tran", tran_body())
+    figures(log, ["tran_points"], where=f"{run.folder / 'channel_tran.log'}")
+    data = _read(run.folder / "channel_tran.dat", 2)
+    return data[:, 0], data[:, 1]
+
+
+def pulse_spectrum(f_hz):
+    """Exact Fourier transform of the 1 V trapezoid of pulse_pwl()."""
+    f = np.asarray(f_hz, dtype=float)
+    t0, tr, ui = PULSE_T0_S, PULSE_EDGE_S, PULSE_UI_S
+    return ui * np.sinc(f * ui) * np.sinc(f * tr) * np.exp(-2j * np.pi * f * (t0 + (ui + tr) / 2))
+
+
+def inverse_fft(f_hz, spectrum, dt_s=IFFT_DT_S):
+    """(t_s, y) = real inverse Fourier transform of a spectrum on the uniform grid 0..fmax.
+
+    Zero-padded above fmax so the time step is dt_s; y(t) = integral of H(f) exp(j 2 pi f t) df.
+    """
+    df = f_hz[1] - f_hz[0]
+    if abs(f_hz[0]) > 1e-9 * df or np.max(np.abs(np.diff(f_hz) - df)) > 1e-6 * df:
+        raise BenchError("the .ac grid is not uniform from 0 Hz")
+    n = int(round(1.0 / (dt_s * df)))
+    if n // 2 + 1 < len(f_hz):
+        raise BenchError("the IFFT time step is too coarse for the frequency grid")
+    padded = np.zeros(n // 2 + 1, dtype=complex)
+    padded[:len(f_hz)] = spectrum
+    y = np.fft.irfft(padded, n) * n * df
+    return np.arange(n) * dt_s, y
+
+
+def impulse_response(f_hz, s21, dt_s=IFFT_DT_S):
+    """(t_s, h) of S21, in 1/s, for the causality check."""
+    return inverse_fft(f_hz, s21, dt_s)
+
+
+def pulse_check(f_hz, s21, t_tran, y_tran):
+    """Largest |transient - inverse FFT| over the transient's span, in % of the pulse peak."""
+    t, y_ref = inverse_fft(f_hz, s21 * pulse_spectrum(f_hz))
+    inside = t <= t_tran[-1]
+    y_sim = np.interp(t[inside], t_tran, y_tran)
+    peak = np.max(np.abs(y_ref[inside]))
+    if peak <= 0:
+        raise BenchError("the pulse response has no peak")
+    return 100.0 * np.max(np.abs(y_sim - y_ref[inside])) / peak, peak
+
+
+def main():
+    run = signoff_run("channel")
+    f, s21, loss_meas = run_ac(run)
+    k = int(round(F_LOSS_HZ / F_STEP_HZ))
+    loss_data = -20 * np.log10(np.abs(s21[k]))
+    if abs(loss_data - loss_meas) > 0.01:
+        raise BenchError(f"ngspice's meas gives {loss_meas:.4f} dB at 4 GHz and its data {loss_data:.4f} dB")
+    t, y = run_tran(run)
+    error_pct, _ = pulse_check(f, s21, t, y)
+    print(f"loss_4ghz_db = {loss_data:.4f}")
+    print(f"pulse_fft_error_pct = {error_pct:.4f}")
+
+
+if __name__ == "__main__":
+    main_guard(main, "channel")
