@@ -28,7 +28,10 @@ _ERROR_LINE = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
     r"Unable to open input file|^Too (few|many) parameters for subcircuit|doAnalyses: .*failed|"
-    r"Transient solution failed|singular matrix", re.M)
+    r"Transient solution failed", re.M)
+# Not an error: "Warning: singular matrix" during an operating point that gmin or source stepping
+# then finds (OSDI mirrors show it on their first Newton step); a point that is never found ends
+# in "doAnalyses: ... failed" or an error line, which stay errors.
 _FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
