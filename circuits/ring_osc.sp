@@ -1,0 +1,327 @@
+* ring_osc: four-stage pseudo-differential current-starved ring oscillator from vdd, with
+*   switched-capacitor bands; the 4 GHz clock of the phase-rotating PLL.
+* Reference ring: "A Reference-Less Clock and Data Recovery Circuit Using Phase-Rotating
+*   Phase-Locked Loop", section IV-D, Fig. 11 (four pseudo-differential current-starved cells);
+*   here without the regulator: the ring runs from vdd, and the frequency is set by vctl.
+* Topology:
+*   Two single-ended rings A and B of four current-starved inverters each. Stage k (k = 1..4)
+*   drives ring nodes a_k and b_k; stages 2-4 take a_(k-1) / b_(k-1), stage 1 takes b4 / a4
+*   (the crossing that makes the differential loop odd). In each stage two cross-coupled
+*   inverters (latch type) between a_k and b_k keep the rings complementary and kill the
+*   common-mode (even) loop. The four inverters of a stage share a PMOS header (vp_k) and an
+*   NMOS footer (vn_k): the starving devices.
+*   Bias: Nctl (gate vctl) and Nfl (gate vdd, the floor) sink the control current from the PMOS
+*   diode Npd (gate vp); Npm copies it into the NMOS diode Nnd (gate vn). Headers mirror vp,
+*   footers mirror vn, so rise and fall are starved alike and the frequency rises with vctl.
+*   Bands: each of the 8 ring nodes carries 5 capacitors 2^i * 0.6 fF (i = 0..4), each through
+*   an NMOS switch gated by b_i (rail-to-rail, 1 = on): a larger code is slower. A 1 Gohm
+*   resistor from each capacitor plate to vss stands for its leakage and gives the plate net a
+*   DC path (without it the operating point fails; docs/failures/ring_osc-op-convergence.md).
+*   The non-tap nodes a2 a4 b2 b4 (nets ra2 ra4 rb2 rb4) each drive a dummy inverter of the
+*   clk_buf input's size, so that all 8 nodes carry the same load when each tap drives one
+*   clk_buf input.
+* Ports: vctl (in, 0.15-0.55 V from the loop filter; frequency rises with it)
+*   b0..b4 (in, band code, b0 LSB, rail-to-rail; larger code = slower)
+*   ck0 = stage 1 true (a1), ck90 = stage 3 true (a3), ck180 = stage 1 complement (b1),
+*   ck270 = stage 3 complement (b3): rising edges T/4 apart in that order (ck90 lags ck0 by 90
+*   degrees). Each tap is meant for one clk_buf input (about nfin=2 N + 2 P of gate). vdd vss.
+* Start-up: the DC operating point is the symmetric point (all 8 nodes at one voltage,
+*   0.31-0.34 V over all runs; the taps differ by about 1 nV, the solver's residue). It is
+*   unstable: 96 x 3 runs of benches/blocks/ring_osc.py (tt/ss/ff) left it by themselves within
+*   2 periods, but at ss with cwire = 0.3 fF one run (code 23, vctl 0.55 V) sat on it for 113 ns
+*   and another took 18.7 periods (docs/failures/ring_osc-startup-from-op.md). A real ring is
+*   started by its noise; the benches stand in for that noise with a kick into ck0 (20 uA for
+*   about 14 ps at the start of each transient, `Ikick vss ck0 pulse(0 20u 0 2p 2p 10p 1)` in the
+*   bench, not in this block). A start from the common-mode latched state (a_k = b_k, set by
+*   .ic, 10 mV apart) also ends in the complementary oscillation (cm_start_oscillates = 1).
+* Sizes (tables: design/tables/, columns vgs_v,vds_v; PMOS rows are |vgs|,|vds|):
+*   Nctl nmos_slvt nfin=2: 0.25 / 11.2 / 30.4 uA a fin at vgs 0.15 / 0.35 / 0.55 V
+*     (gmid_nmos_slvt_tt.csv rows vgs=0.150, 0.350, 0.550 at vds=0.350): the control current
+*     rises 0.5 -> 61 uA over vctl's range; gm/ID 8.3 /V at 0.35 V (row vgs=0.350 vds=0.350).
+*   Nfl nmos_rvt nfin=1, gate vdd: 31.4 uA (gmid_nmos_rvt_tt.csv row vgs=0.700 vds=0.350), the
+*     floor that keeps the ring fast at vctl = 0.15 V (where slvt is off, row vgs=0.150), so that
+*     each band covers a ratio of about 1.6-1.8 and not 0..f: this is what leaves whole bands
+*     above and below 4 GHz. Bias current 31-92 uA at tt.
+*   Npd/Npm pmos_slvt nfin=12, Nnd nmos_slvt nfin=12: at most 92/12 = 7.7 uA a fin, so the
+*     diodes stay near |vgs| 0.30-0.35 V (gmid_pmos_slvt_tt.csv rows vgs=0.300-0.325 vds=0.350:
+*     4.8-6.3 uA/fin; gmid_nmos_slvt_tt.csv rows vgs=0.275-0.325) and the vctl and floor devices
+*     keep vds >= 0.3 V. With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio
+*     fell to 1.2 (docs/failures/ring_osc-tuning-range.md).
+*   Nh_k pmos_slvt nfin=28, Nf_k nmos_slvt nfin=28: mirror ratio 28/12 = 2.3, 73-215 uA a stage
+*     at tt; 28 rather than 32 fins centres the bands between the ss and ff spare rows (32 fins
+*     left ff code 28 at 3.90 GHz, docs/failures/ring_osc-tuning-range.md).
+*   Main inverters Npa/Nna/Npb/Nnb slvt nfin=6/6: 6 x 41.5 uA = 250 uA of drive (row vgs=0.700
+*     vds=0.350), above the starving current, so the headers and footers (hence vctl) set the
+*     speed; with 2/2 fins the inverters limited and vctl moved f by 3 % only.
+*   Cross-coupled inverters slvt nfin=3/3 (half the main): strong enough to break the
+*     common-mode state (cm_start_oscillates = 1), weak enough for the main inverters to flip
+*     the stage (no stuck run at tt, ss or ff).
+*   Band switches nmos_slvt nfin = 1 2 4 8 16 for 0.6 1.2 2.4 4.8 9.6 fF: on resistance about
+*     6 kohm a fin (gmid_nmos_slvt_tt.csv row vgs=0.700 vds=0.100, gds 159 uS), so every bit has
+*     the same time constant, 3.8 ps, against a stage delay of T/8 = 31 ps at 4 GHz.
+*     Unit 0.6 fF: the capacitance ratio between codes 3 and 28 (about 5) must exceed the
+*     ff/ss speed ratio (about 1.9) times the band's own ratio (about 1.7).
+*   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
+* Figures (benches/blocks/ring_osc.py, default sweep, runs without the bench's kick; the kick
+*   changes only the first 14 ps and none of the frequencies, see the reruns below):
+*   tt: covers_4ghz 1, spare_low 53.1 % (17 codes), spare_high 25.0 % (8 codes), code 11 at
+*     4.0 GHz with vctl 0.345 V, Kvco 8.0 GHz/V, ring supply 0.35 mA at 4 GHz, f 1.18-17.1 GHz.
+*   ss: covers 1, spare_low 68.8 % (22), spare_high 15.6 % (5), code 7 at vctl 0.347 V, Kvco
+*     7.3 GHz/V, 0.26 mA; tightest row: code 4 at vctl 0.15 V runs 4.35 GHz, code 3 5.01 GHz.
+*   ff: covers 1, spare_low 28.1 % (9), spare_high 37.5 % (12), code 17 at vctl 0.341 V, Kvco
+*     7.3 GHz/V, 0.47 mA; tightest row: code 23 at vctl 0.55 V runs 3.84 GHz, code 28 3.25 GHz.
+*   All corners: frequency monotonic in vctl and in code at the sweep points, no stuck run,
+*     full swing within 2.0 periods of t = 0, tap swing 0.00-0.69 V (tt) rail to rail, rising
+*     edges of ck90/ck180/ck270 at 90.0/180.0/270.0 degrees after ck0 (no mismatch in the
+*     bench), duty cycle of ck0 at vdd/2 45 % (tt; 44.6 % ss, 46.1 % ff).
+*   The bias currents and stage currents above are estimates from the table rows, not runs.
+* Reruns with the bench's kick:
+*   ss, cwire = 0.3 fF (stretch): covers 1, spare_low 71.9 % (23), spare_high 15.6 % (5; code 4
+*     at 0.15 V 4.11 GHz, code 3 4.62 GHz), code 6 at vctl 0.310 V, Kvco 7.8 GHz/V, 0.24 mA,
+*     no stuck run, full swing within 1.04 periods; monotonic_code = 0: code 16 is 0.5 % FASTER
+*     than code 15 at vctl 0.15 V (1.430 / 1.423 GHz) and equal at 0.35 V, because the four
+*     lower plate nets carry 4 cwire against the MSB's one (open: see the report).
+*   ss, nominal cwire: every frequency of the table as before the kick (to the 3 decimals
+*     printed), same figures as above, startup_cycles_max 1.05 (was 1.98).
+.subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 vdd vss
+* bias: vctl -> current -> pmos diode vp -> nmos diode vn
+Nctl vp vctl vss vss nmos_slvt nfin=2
+Nfl vp vdd vss vss nmos_rvt nfin=1
+Npd vp vp vdd vdd pmos_slvt nfin=12
+Npm vn vp vdd vdd pmos_slvt nfin=12
+Nnd vn vn vss vss nmos_slvt nfin=12
+* stage 1: inputs rb4 ra4, outputs ck0 ck180
+Nh1 vp1 vp vdd vdd pmos_slvt nfin=28
+Nf1 vn1 vn vss vss nmos_slvt nfin=28
+Npa1 ck0 rb4 vp1 vdd pmos_slvt nfin=6
+Nna1 ck0 rb4 vn1 vss nmos_slvt nfin=6
+Npb1 ck180 ra4 vp1 vdd pmos_slvt nfin=6
+Nnb1 ck180 ra4 vn1 vss nmos_slvt nfin=6
+Npxa1 ck0 ck180 vp1 vdd pmos_slvt nfin=3
+Nnxa1 ck0 ck180 vn1 vss nmos_slvt nfin=3
+Npxb1 ck180 ck0 vp1 vdd pmos_slvt nfin=3
+Nnxb1 ck180 ck0 vn1 vss nmos_slvt nfin=3
+Nswck0_0 ck0 b0 sck0_0 vss nmos_slvt nfin=1
+Cbck0_0 sck0_0 vss {0.6f*cscale}
+Rlck0_0 sck0_0 vss {1g*rscale}
+Nswck0_1 ck0 b1 sck0_1 vss nmos_slvt nfin=2
+Cbck0_1 sck0_1 vss {1.2f*cscale}
+Rlck0_1 sck0_1 vss {1g*rscale}
+Nswck0_2 ck0 b2 sck0_2 vss nmos_slvt nfin=4
+Cbck0_2 sck0_2 vss {2.4f*cscale}
+Rlck0_2 sck0_2 vss {1g*rscale}
+Nswck0_3 ck0 b3 sck0_3 vss nmos_slvt nfin=8
+Cbck0_3 sck0_3 vss {4.8f*cscale}
+Rlck0_3 sck0_3 vss {1g*rscale}
+Nswck0_4 ck0 b4 sck0_4 vss nmos_slvt nfin=16
+Cbck0_4 sck0_4 vss {9.6f*cscale}
+Rlck0_4 sck0_4 vss {1g*rscale}
+Nswck180_0 ck180 b0 sck180_0 vss nmos_slvt nfin=1
+Cbck180_0 sck180_0 vss {0.6f*cscale}
+Rlck180_0 sck180_0 vss {1g*rscale}
+Nswck180_1 ck180 b1 sck180_1 vss nmos_slvt nfin=2
+Cbck180_1 sck180_1 vss {1.2f*cscale}
+Rlck180_1 sck180_1 vss {1g*rscale}
+Nswck180_2 ck180 b2 sck180_2 vss nmos_slvt nfin=4
+Cbck180_2 sck180_2 vss {2.4f*cscale}
+Rlck180_2 sck180_2 vss {1g*rscale}
+Nswck180_3 ck180 b3 sck180_3 vss nmos_slvt nfin=8
+Cbck180_3 sck180_3 vss {4.8f*cscale}
+Rlck180_3 sck180_3 vss {1g*rscale}
+Nswck180_4 ck180 b4 sck180_4 vss nmos_slvt nfin=16
+Cbck180_4 sck180_4 vss {9.6f*cscale}
+Rlck180_4 sck180_4 vss {1g*rscale}
+* stage 2: inputs ck0 ck180, outputs ra2 rb2
+Nh2 vp2 vp vdd vdd pmos_slvt nfin=28
+Nf2 vn2 vn vss vss nmos_slvt nfin=28
+Npa2 ra2 ck0 vp2 vdd pmos_slvt nfin=6
+Nna2 ra2 ck0 vn2 vss nmos_slvt nfin=6
+Npb2 rb2 ck180 vp2 vdd pmos_slvt nfin=6
+Nnb2 rb2 ck180 vn2 vss nmos_slvt nfin=6
+Npxa2 ra2 rb2 vp2 vdd pmos_slvt nfin=3
+Nnxa2 ra2 rb2 vn2 vss nmos_slvt nfin=3
+Npxb2 rb2 ra2 vp2 vdd pmos_slvt nfin=3
+Nnxb2 rb2 ra2 vn2 vss nmos_slvt nfin=3
+Nswra2_0 ra2 b0 sra2_0 vss nmos_slvt nfin=1
+Cbra2_0 sra2_0 vss {0.6f*cscale}
+Rlra2_0 sra2_0 vss {1g*rscale}
+Nswra2_1 ra2 b1 sra2_1 vss nmos_slvt nfin=2
+Cbra2_1 sra2_1 vss {1.2f*cscale}
+Rlra2_1 sra2_1 vss {1g*rscale}
+Nswra2_2 ra2 b2 sra2_2 vss nmos_slvt nfin=4
+Cbra2_2 sra2_2 vss {2.4f*cscale}
+Rlra2_2 sra2_2 vss {1g*rscale}
+Nswra2_3 ra2 b3 sra2_3 vss nmos_slvt nfin=8
+Cbra2_3 sra2_3 vss {4.8f*cscale}
+Rlra2_3 sra2_3 vss {1g*rscale}
+Nswra2_4 ra2 b4 sra2_4 vss nmos_slvt nfin=16
+Cbra2_4 sra2_4 vss {9.6f*cscale}
+Rlra2_4 sra2_4 vss {1g*rscale}
+Nswrb2_0 rb2 b0 srb2_0 vss nmos_slvt nfin=1
+Cbrb2_0 srb2_0 vss {0.6f*cscale}
+Rlrb2_0 srb2_0 vss {1g*rscale}
+Nswrb2_1 rb2 b1 srb2_1 vss nmos_slvt nfin=2
+Cbrb2_1 srb2_1 vss {1.2f*cscale}
+Rlrb2_1 srb2_1 vss {1g*rscale}
+Nswrb2_2 rb2 b2 srb2_2 vss nmos_slvt nfin=4
+Cbrb2_2 srb2_2 vss {2.4f*cscale}
+Rlrb2_2 srb2_2 vss {1g*rscale}
+Nswrb2_3 rb2 b3 srb2_3 vss nmos_slvt nfin=8
+Cbrb2_3 srb2_3 vss {4.8f*cscale}
+Rlrb2_3 srb2_3 vss {1g*rscale}
+Nswrb2_4 rb2 b4 srb2_4 vss nmos_slvt nfin=16
+Cbrb2_4 srb2_4 vss {9.6f*cscale}
+Rlrb2_4 srb2_4 vss {1g*rscale}
+Nplra2 dra2 ra2 vdd vdd pmos_slvt nfin=2
+Nnlra2 dra2 ra2 vss vss nmos_slvt nfin=2
+Nplrb2 drb2 rb2 vdd vdd pmos_slvt nfin=2
+Nnlrb2 drb2 rb2 vss vss nmos_slvt nfin=2
+* stage 3: inputs ra2 rb2, outputs ck90 ck270
+Nh3 vp3 vp vdd vdd pmos_slvt nfin=28
+Nf3 vn3 vn vss vss nmos_slvt nfin=28
+Npa3 ck90 ra2 vp3 vdd pmos_slvt nfin=6
+Nna3 ck90 ra2 vn3 vss nmos_slvt nfin=6
+Npb3 ck270 rb2 vp3 vdd pmos_slvt nfin=6
+Nnb3 ck270 rb2 vn3 vss nmos_slvt nfin=6
+Npxa3 ck90 ck270 vp3 vdd pmos_slvt nfin=3
+Nnxa3 ck90 ck270 vn3 vss nmos_slvt nfin=3
+Npxb3 ck270 ck90 vp3 vdd pmos_slvt nfin=3
+Nnxb3 ck270 ck90 vn3 vss nmos_slvt nfin=3
+Nswck90_0 ck90 b0 sck90_0 vss nmos_slvt nfin=1
+Cbck90_0 sck90_0 vss {0.6f*cscale}
+Rlck90_0 sck90_0 vss {1g*rscale}
+Nswck90_1 ck90 b1 sck90_1 vss nmos_slvt nfin=2
+Cbck90_1 sck90_1 vss {1.2f*cscale}
+Rlck90_1 sck90_1 vss {1g*rscale}
+Nswck90_2 ck90 b2 sck90_2 vss nmos_slvt nfin=4
+Cbck90_2 sck90_2 vss {2.4f*cscale}
+Rlck90_2 sck90_2 vss {1g*rscale}
+Nswck90_3 ck90 b3 sck90_3 vss nmos_slvt nfin=8
+Cbck90_3 sck90_3 vss {4.8f*cscale}
+Rlck90_3 sck90_3 vss {1g*rscale}
+Nswck90_4 ck90 b4 sck90_4 vss nmos_slvt nfin=16
+Cbck90_4 sck90_4 vss {9.6f*cscale}
+Rlck90_4 sck90_4 vss {1g*rscale}
+Nswck270_0 ck270 b0 sck270_0 vss nmos_slvt nfin=1
+Cbck270_0 sck270_0 vss {0.6f*cscale}
+Rlck270_0 sck270_0 vss {1g*rscale}
+Nswck270_1 ck270 b1 sck270_1 vss nmos_slvt nfin=2
+Cbck270_1 sck270_1 vss {1.2f*cscale}
+Rlck270_1 sck270_1 vss {1g*rscale}
+Nswck270_2 ck270 b2 sck270_2 vss nmos_slvt nfin=4
+Cbck270_2 sck270_2 vss {2.4f*cscale}
+Rlck270_2 sck270_2 vss {1g*rscale}
+Nswck270_3 ck270 b3 sck270_3 vss nmos_slvt nfin=8
+Cbck270_3 sck270_3 vss {4.8f*cscale}
+Rlck270_3 sck270_3 vss {1g*rscale}
+Nswck270_4 ck270 b4 sck270_4 vss nmos_slvt nfin=16
+Cbck270_4 sck270_4 vss {9.6f*cscale}
+Rlck270_4 sck270_4 vss {1g*rscale}
+* stage 4: inputs ck90 ck270, outputs ra4 rb4
+Nh4 vp4 vp vdd vdd pmos_slvt nfin=28
+Nf4 vn4 vn vss vss nmos_slvt nfin=28
+Npa4 ra4 ck90 vp4 vdd pmos_slvt nfin=6
+Nna4 ra4 ck90 vn4 vss nmos_slvt nfin=6
+Npb4 rb4 ck270 vp4 vdd pmos_slvt nfin=6
+Nnb4 rb4 ck270 vn4 vss nmos_slvt nfin=6
+Npxa4 ra4 rb4 vp4 vdd pmos_slvt nfin=3
+Nnxa4 ra4 rb4 vn4 vss nmos_slvt nfin=3
+Npxb4 rb4 ra4 vp4 vdd pmos_slvt nfin=3
+Nnxb4 rb4 ra4 vn4 vss nmos_slvt nfin=3
+Nswra4_0 ra4 b0 sra4_0 vss nmos_slvt nfin=1
+Cbra4_0 sra4_0 vss {0.6f*cscale}
+Rlra4_0 sra4_0 vss {1g*rscale}
+Nswra4_1 ra4 b1 sra4_1 vss nmos_slvt nfin=2
+Cbra4_1 sra4_1 vss {1.2f*cscale}
+Rlra4_1 sra4_1 vss {1g*rscale}
+Nswra4_2 ra4 b2 sra4_2 vss nmos_slvt nfin=4
+Cbra4_2 sra4_2 vss {2.4f*cscale}
+Rlra4_2 sra4_2 vss {1g*rscale}
+Nswra4_3 ra4 b3 sra4_3 vss nmos_slvt nfin=8
+Cbra4_3 sra4_3 vss {4.8f*cscale}
+Rlra4_3 sra4_3 vss {1g*rscale}
+Nswra4_4 ra4 b4 sra4_4 vss nmos_slvt nfin=16
+Cbra4_4 sra4_4 vss {9.6f*cscale}
+Rlra4_4 sra4_4 vss {1g*rscale}
+Nswrb4_0 rb4 b0 srb4_0 vss nmos_slvt nfin=1
+Cbrb4_0 srb4_0 vss {0.6f*cscale}
+Rlrb4_0 srb4_0 vss {1g*rscale}
+Nswrb4_1 rb4 b1 srb4_1 vss nmos_slvt nfin=2
+Cbrb4_1 srb4_1 vss {1.2f*cscale}
+Rlrb4_1 srb4_1 vss {1g*rscale}
+Nswrb4_2 rb4 b2 srb4_2 vss nmos_slvt nfin=4
+Cbrb4_2 srb4_2 vss {2.4f*cscale}
+Rlrb4_2 srb4_2 vss {1g*rscale}
+Nswrb4_3 rb4 b3 srb4_3 vss nmos_slvt nfin=8
+Cbrb4_3 srb4_3 vss {4.8f*cscale}
+Rlrb4_3 srb4_3 vss {1g*rscale}
+Nswrb4_4 rb4 b4 srb4_4 vss nmos_slvt nfin=16
+Cbrb4_4 srb4_4 vss {9.6f*cscale}
+Rlrb4_4 srb4_4 vss {1g*rscale}
+Nplra4 dra4 ra4 vdd vdd pmos_slvt nfin=2
+Nnlra4 dra4 ra4 vss vss nmos_slvt nfin=2
+Nplrb4 drb4 rb4 vdd vdd pmos_slvt nfin=2
+Nnlrb4 drb4 rb4 vss vss nmos_slvt nfin=2
+Cw_vp vp vss {cwire}
+Cw_vn vn vss {cwire}
+Cw_vp1 vp1 vss {cwire}
+Cw_vn1 vn1 vss {cwire}
+Cw_ck0 ck0 vss {cwire}
+Cw_ck180 ck180 vss {cwire}
+Cw_sck0_0 sck0_0 vss {cwire}
+Cw_sck0_1 sck0_1 vss {cwire}
+Cw_sck0_2 sck0_2 vss {cwire}
+Cw_sck0_3 sck0_3 vss {cwire}
+Cw_sck0_4 sck0_4 vss {cwire}
+Cw_sck180_0 sck180_0 vss {cwire}
+Cw_sck180_1 sck180_1 vss {cwire}
+Cw_sck180_2 sck180_2 vss {cwire}
+Cw_sck180_3 sck180_3 vss {cwire}
+Cw_sck180_4 sck180_4 vss {cwire}
+Cw_vp2 vp2 vss {cwire}
+Cw_vn2 vn2 vss {cwire}
+Cw_ra2 ra2 vss {cwire}
+Cw_rb2 rb2 vss {cwire}
+Cw_sra2_0 sra2_0 vss {cwire}
+Cw_sra2_1 sra2_1 vss {cwire}
+Cw_sra2_2 sra2_2 vss {cwire}
+Cw_sra2_3 sra2_3 vss {cwire}
+Cw_sra2_4 sra2_4 vss {cwire}
+Cw_srb2_0 srb2_0 vss {cwire}
+Cw_srb2_1 srb2_1 vss {cwire}
+Cw_srb2_2 srb2_2 vss {cwire}
+Cw_srb2_3 srb2_3 vss {cwire}
+Cw_srb2_4 srb2_4 vss {cwire}
+Cw_dra2 dra2 vss {cwire}
+Cw_drb2 drb2 vss {cwire}
+Cw_vp3 vp3 vss {cwire}
+Cw_vn3 vn3 vss {cwire}
+Cw_ck90 ck90 vss {cwire}
+Cw_ck270 ck270 vss {cwire}
+Cw_sck90_0 sck90_0 vss {cwire}
+Cw_sck90_1 sck90_1 vss {cwire}
+Cw_sck90_2 sck90_2 vss {cwire}
+Cw_sck90_3 sck90_3 vss {cwire}
+Cw_sck90_4 sck90_4 vss {cwire}
+Cw_sck270_0 sck270_0 vss {cwire}
+Cw_sck270_1 sck270_1 vss {cwire}
+Cw_sck270_2 sck270_2 vss {cwire}
+Cw_sck270_3 sck270_3 vss {cwire}
+Cw_sck270_4 sck270_4 vss {cwire}
+Cw_vp4 vp4 vss {cwire}
+Cw_vn4 vn4 vss {cwire}
+Cw_ra4 ra4 vss {cwire}
+Cw_rb4 rb4 vss {cwire}
+Cw_sra4_0 sra4_0 vss {cwire}
+Cw_sra4_1 sra4_1 vss {cwire}
+Cw_sra4_2 sra4_2 vss {cwire}
+Cw_sra4_3 sra4_3 vss {cwire}
+Cw_sra4_4 sra4_4 vss {cwire}
+Cw_srb4_0 srb4_0 vss {cwire}
+Cw_srb4_1 srb4_1 vss {cwire}
+Cw_srb4_2 srb4_2 vss {cwire}
+Cw_srb4_3 srb4_3 vss {cwire}
+Cw_srb4_4 srb4_4 vss {cwire}
+Cw_dra4 dra4 vss {cwire}
+Cw_drb4 drb4 vss {cwire}
+.ends ring_osc

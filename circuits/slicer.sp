@@ -1,0 +1,88 @@
+* slicer: StrongARM comparator with an auxiliary threshold pair, and a set-reset latch that holds
+*   the decision for a whole clock cycle.
+* Topology: clocked tail N0; main pair N1 (inp) / N2 (inn) and auxiliary pair N3 (thp) / N4 (thn)
+*   share the tail and the integration nodes da/db, cross-wired (thp with inn on db, thn with inp on
+*   da), so the decision is q = 1 when (inp - inn) > g * (thp - thn), g ~ 1 (equal pairs; g moves
+*   with the input common mode, see the bench). Cross-coupled N5-N8 regenerate on oa/ob; N9-N12
+*   reset oa, ob, da, db to vdd while clk is low. Inverters N13-N16 (sa = not oa, sb = not ob) give
+*   oa/ob a load that does not depend on the held state; q is pulled up by oa low (N17) and down by
+*   sb high (N18), qb likewise (N19, N20); weak rvt keepers N21-N24 hold q/qb through the reset phase.
+* Ports: inp inn (in, common mode 0.40-0.60 V) thp thn (in, from thr_dac) clk (in, rail-to-rail,
+*   evaluates on the rising edge) q qb (out, rail-to-rail; q = 1 when inp wins) vdd vss.
+* Behaviour (benches/blocks/slicer.py --corner tt / ss / ff):
+*   q/qb change t_cq after clk rises and hold until the next rising edge plus t_cq; t_cq at +-5 mV
+*   18.5 ps tt, 24.8 ps ss, 14.8 ps ff (0.40-0.60 V common mode within 0.6 ps); threshold
+*   2.12 / 2.03 / 2.14 mV a code at 0.50 V (tt / ss / ff), 2.81 / 1.72 mV at 0.40 / 0.60 V (tt);
+*   input capacitance 0.09 fF (clk low) / 0.26 fF (clk high, decided) at tt, 0.32 fF at ff;
+*   16.8 / 15.6 / 20.4 uA from vdd at 4 GHz (tt / ss / ff), clock driver not included (clk input
+*   1.1-1.3 fF small-signal with clk low).
+* Sizes (design/tables/, rows by vgs/vds):
+*   N1-N4 nmos_slvt nfin=4: input capacitance small for 8 slicers on the CTLE: cgg 57 aF/fin
+*     (gmid_nmos_slvt_tt.csv row vgs=0.500 vds=0.500) -> 0.23 fF of gate per input; 27 uA/fin
+*     there (20.7 uA/fin at ss, gmid_nmos_slvt_ss.csv same row). The aux pair equals the
+*     main pair so that g = 1 at equal common modes (by symmetry, linear even at large signal).
+*   N0 nmos_slvt nfin=32: 18.4 uA/fin at vgs=0.70 vds=0.10 (gmid_nmos_slvt_tt.csv) -> 590 uA,
+*     above what the 16 input fins draw at vgs=0.50 (16 x 27 uA, row vgs=0.500 vds=0.500), so the
+*     tail node stays low and the pairs' gm ratio depends little on the common mode. With nfin=8
+*     the threshold gain moved 3.2x over 0.40-0.60 V (docs/failures/slicer-threshold-gain-cm.md).
+*   N5/N6 nmos_slvt, N7/N8 pmos_slvt nfin=4: regeneration; tau_regen 2.1 ps at 0.70 V and 3.0 ps
+*     at 0.65 V (delay_latch_slvt_tt.csv / _ss.csv rows vdd=0.700 / 0.650, nfin=2 pair there), so
+*     5 mV resolves to rail in ~ln(0.7/0.005) = 5 tau, ~15 ps at ss, well inside half a 4 GHz cycle.
+*   N9-N12 pmos_slvt nfin=2: reset within the 125 ps low phase: 34 uA/fin at vsg=0.70 vsd=0.35
+*     (gmid_pmos_slvt_tt.csv), 24 uA/fin at ss (gmid_pmos_slvt_ss.csv): 48 uA charges 1 fF by
+*     0.7 V in 15 ps.
+*   N13-N16 inverters nfin=2: one inverter delay (FO4 6.9 ps, delay_inv_slvt_tt.csv row vdd=0.700;
+*     9.0 ps at ss, delay_inv_slvt_ss.csv row vdd=0.650); they isolate oa/ob from the latch state:
+*     the first cut drove a NAND
+*     latch directly and its state-dependent load gave more than 20 mV of hysteresis
+*     (docs/failures/slicer-nand-latch-hysteresis.md).
+*   N17-N20 nfin=3: drive q/qb (1 fF bench load for demux12 plus cwire) and overpower the keepers.
+*   N21-N24 rvt nfin=1: keepers, 31 / 25 uA per fin (n / p) at vgs=0.70 vds=0.35
+*     (gmid_nmos_rvt_tt.csv, gmid_pmos_rvt_tt.csv) against 3 x 42 / 3 x 34 uA for the slvt drivers
+*     N17-N20 (gmid_nmos_slvt_tt.csv, gmid_pmos_slvt_tt.csv, same rows): the drivers win by 4x.
+* Mismatch: the bench moves each matched device by delvtrand=+10 mV (a positive delvtrand makes
+*   the device stronger: +4.7 % drain current on an nmos_slvt at vgs=0.45 and +5 % on a pmos_slvt,
+*   a design-session run at tt whose script was not kept), so +10 mV on N1 (inp) moves the threshold by -10.5 mV.
+.subckt slicer inp inn thp thn clk q qb vdd vss
+* tail, clocked
+N0 tail clk vss vss nmos_slvt nfin=32
+* main input pair: inp discharges da, inn discharges db
+N1 da inp tail vss nmos_slvt nfin=4
+N2 db inn tail vss nmos_slvt nfin=4
+* auxiliary threshold pair, cross-wired: thp acts with inn, thn with inp
+N3 db thp tail vss nmos_slvt nfin=4
+N4 da thn tail vss nmos_slvt nfin=4
+* regenerative latch
+N5 oa ob da vss nmos_slvt nfin=4
+N6 ob oa db vss nmos_slvt nfin=4
+N7 oa ob vdd vdd pmos_slvt nfin=4
+N8 ob oa vdd vdd pmos_slvt nfin=4
+* reset (clk low): outputs and integration nodes to vdd
+N9  oa clk vdd vdd pmos_slvt nfin=2
+N10 ob clk vdd vdd pmos_slvt nfin=2
+N11 da clk vdd vdd pmos_slvt nfin=2
+N12 db clk vdd vdd pmos_slvt nfin=2
+* set-reset latch: inverters give sa = not oa, sb = not ob (equal, state-independent load on oa/ob);
+* q is pulled up by oa low and down by sb high, qb up by ob low and down by sa high; weak keepers hold
+N13 sa oa vdd vdd pmos_slvt nfin=2
+N14 sa oa vss vss nmos_slvt nfin=2
+N15 sb ob vdd vdd pmos_slvt nfin=2
+N16 sb ob vss vss nmos_slvt nfin=2
+N17 q oa vdd vdd pmos_slvt nfin=3
+N18 q sb vss vss nmos_slvt nfin=3
+N19 qb ob vdd vdd pmos_slvt nfin=3
+N20 qb sa vss vss nmos_slvt nfin=3
+N21 q qb vdd vdd pmos_rvt nfin=1
+N22 q qb vss vss nmos_rvt nfin=1
+N23 qb q vdd vdd pmos_rvt nfin=1
+N24 qb q vss vss nmos_rvt nfin=1
+Cw_tail tail vss {cwire}
+Cw_da da vss {cwire}
+Cw_db db vss {cwire}
+Cw_oa oa vss {cwire}
+Cw_ob ob vss {cwire}
+Cw_sa sa vss {cwire}
+Cw_sb sb vss {cwire}
+Cw_q q vss {cwire}
+Cw_qb qb vss {cwire}
+.ends slicer
