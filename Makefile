@@ -45,6 +45,9 @@ channel: setup
 	signoff sim $(CONFIG) channel --corner tt
 
 signoff: setup
+	@mkdir -p build
+	@printf 'date=%s\ncommit=%s\ndirty=%s\n' "$$(date -u +%Y-%m-%dT%H:%MZ)" "$$(git rev-parse --short HEAD)" \
+	  "$$(git diff --quiet HEAD && echo 0 || echo 1)" > build/signoff-stamp.txt
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: setup

@@ -85,13 +85,41 @@ def test_lane_instance_ties_codes_lsb_first():
     text = lane.lane_instance(band=1, phase=0x80, thr_codes=[128] * 8)
     pins = text.replace("\n+", " ").split()
     assert pins[0] == "Xlane" and pins[-1] == "rx_lane"
-    assert pins[5:10] == ["vdd", "0", "0", "0", "0"]                # b0 .. b4 of band 1
-    assert pins[10:18] == ["0"] * 7 + ["vdd"]                       # p0 .. p7 of code 0x80
-    assert pins[18:26] == ["0"] * 7 + ["vdd"]                       # t0_0 .. t0_7 of code 128
+    assert pins[1:3] == ["vdd", "0"]                                # supplies first (see circuits/rx_lane.sp)
+    assert pins[7:12] == ["vdd", "0", "0", "0", "0"]                # b0 .. b4 of band 1
+    assert pins[12:20] == ["0"] * 7 + ["vdd"]                       # p0 .. p7 of code 0x80
+    assert pins[20:28] == ["0"] * 7 + ["vdd"]                       # t0_0 .. t0_7 of code 128
 
 
-def test_phase_code_moves_c0_onto_the_centres():
-    """c0 late by two rotator steps asks for the code that moves it two steps earlier (mod one UI)."""
-    step = 1 / (lane.F_REF_HZ * lane.ROTATOR_CODES)
-    assert lane.Lane.phase_code(2 * step, 0.0, 0.0) == 30
-    assert lane.Lane.phase_code(-3 * step, 0.0, 0.0) == 3
+def test_clock_plan_puts_c0_on_the_centres():
+    """From a held run's reference, I and c0 edges, the planned code locks c0 (by the rotator's
+    law) onto the eye centres at the window, and of the codes that do, its lock lies nearest
+    the held run's I."""
+    import types
+    t_ref = 1 / lane.F_REF_HZ
+    t = np.arange(0, lane.START_REF_PERIODS * t_ref, 0.5e-12)
+    vdd = 0.7
+
+    def square(period, first_rise):
+        return np.where(((t - first_rise) % period) < period / 2, vdd, 0.0)
+
+    ref_rise, i1_after_ref, c0_after_i1 = 20e-12, 610e-12, 37e-12
+    data = {"time": t, "v(ref)": square(t_ref, ref_rise), "v(i1)": square(t_ref, ref_rise + i1_after_ref),
+            "v(c0)": square(t_ref / 4, ref_rise + i1_after_ref + c0_after_i1)}
+    stub = types.SimpleNamespace(run=types.SimpleNamespace(vdd=vdd, folder="."), say=lambda text: None)
+    delay, window = 473e-12, 15e-9
+    code = lane.Lane.clock_plan(stub, data, delay, window)
+    step = t_ref / lane.ROTATOR_CODES
+    assert 0 <= code < lane.ROTATOR_CODES
+
+    def i1_lock(k):
+        return ref_rise - (0.25 + k / lane.ROTATOR_CODES) * t_ref - lane.LOCK_LAW_OFFSET_S
+
+    def way(k):
+        return abs(((i1_lock(k) - ref_rise - i1_after_ref) / t_ref + 0.5) % 1 - 0.5) * t_ref
+
+    assert way(code) <= lane.UI_S / 2 + step
+    m = round((window - ref_rise) / t_ref)
+    c0 = i1_lock(code) + m * t_ref + c0_after_i1
+    offset = ((c0 - lane.centre_s(0) - delay) / lane.UI_S + 0.5) % 1 - 0.5
+    assert abs(offset) * lane.UI_S <= step / 2 + 0.5e-12

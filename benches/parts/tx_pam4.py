@@ -137,16 +137,18 @@ def _ps(t_s):
     return f"{t_s * 1e12:.4f}".rstrip("0").rstrip(".")
 
 
-def _pwl_text(points, sign):
-    items = [f"{_ps(t)}p {V_CM + sign * level * V_STEP_THEVENIN:.4g}" for t, level in points]
+def _pwl_text(points, sign, v_cm_v=V_CM):
+    items = [f"{_ps(t)}p {v_cm_v + sign * level * V_STEP_THEVENIN:.4g}" for t, level in points]
     lines = []
     for k in range(0, len(items), 6):
         lines.append("+ " + " ".join(items[k:k + 6]))
     return "\n".join(lines)
 
 
-def subckt_text(seed_name, count, t_first_s=T_FIRST_DEFAULT_S, ui_s=UI_S, name="tx_pam4"):
-    """The text of the subcircuit NAME outp outn vss for `count` symbols of the named seed."""
+def subckt_text(seed_name, count, t_first_s=T_FIRST_DEFAULT_S, ui_s=UI_S, name="tx_pam4", v_cm_v=V_CM):
+    """The text of the subcircuit NAME outp outn vss for `count` symbols of the named seed, with
+    the open-circuit common mode v_cm_v (the lane bench takes 0 V, so that a transient started
+    from zero node voltages begins with the AC coupling at its DC state)."""
     levels = symbols(seed_name, count)
     points = pwl_points(levels, t_first_s, ui_s)
     head = [
@@ -156,15 +158,15 @@ def subckt_text(seed_name, count, t_first_s=T_FIRST_DEFAULT_S, ui_s=UI_S, name="
         f"* UI {ui_s * 1e12:g} ps; symbol n's 25 ps 0-100 % edge starts at {t_first_s * 1e12:g} ps + n UI;"
         " idle (0 V differential) before symbol 0.",
         f"* {SWING_MVPPD:g} mVppd into a matched 100 ohm differential load (levels -300 -100 +100 +300 mV);"
-        " Thevenin per side V_CM +- level x 100 mV, V_CM 0.45 V.",
+        f" Thevenin per side V_CM +- level x 100 mV, V_CM {v_cm_v:g} V.",
         "* 50 ohm series and 150 fF of pad per side; bench part: no rscale, cscale or cwire.",
         "* Ports: outp outn (out) vss.",
         f".subckt {name} outp outn vss",
         "Vp srcp vss PWL(",
-        _pwl_text(points, +1),
+        _pwl_text(points, +1, v_cm_v),
         "+ )",
         "Vn srcn vss PWL(",
-        _pwl_text(points, -1),
+        _pwl_text(points, -1, v_cm_v),
         "+ )",
         f"Rp srcp outp {R_SERIES_OHM:g}",
         f"Rn srcn outn {R_SERIES_OHM:g}",
@@ -176,9 +178,9 @@ def subckt_text(seed_name, count, t_first_s=T_FIRST_DEFAULT_S, ui_s=UI_S, name="
     return "\n".join(head)
 
 
-def write_subckt(path, seed_name, count, t_first_s=T_FIRST_DEFAULT_S, ui_s=UI_S, name="tx_pam4"):
+def write_subckt(path, seed_name, count, t_first_s=T_FIRST_DEFAULT_S, ui_s=UI_S, name="tx_pam4", v_cm_v=V_CM):
     """Write the subcircuit 'NAME outp outn vss' to `path`; returns the list of levels sent."""
-    text = subckt_text(seed_name, count, t_first_s, ui_s, name)
+    text = subckt_text(seed_name, count, t_first_s, ui_s, name, v_cm_v)
     pathlib.Path(path).write_text(text)
     return symbols(seed_name, count)
 

@@ -1,0 +1,85 @@
+"""Plot the lane's eye at the slicer inputs: docs/plots/eye_tt.png.
+
+Reads eye.npz, which benches/lane.py writes in its run folder after the data run (the
+differential CTLE output sp - sn over the compared symbols, the symbol centres it found and the
+sent levels), and draws two panels: the eye (every compared symbol's trace from -1 UI to +1 UI
+around its centre, coloured by the level sent) and the three eyes' vertical openings against
+the sampling offset. It runs nothing; the figures are those of the lane run that wrote the file,
+named in the title.
+
+Run:  .venv/bin/python benches/plot_lane.py [--npz FILE] [--png docs/plots/eye_tt.png]
+The default FILE is the tt lane run of the last signoff run (build/signoff/...).
+"""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE)]
+import lane_wave as wave  # noqa: E402
+from spice_run import ROOT, BenchError, main_guard  # noqa: E402
+
+UI_S = 125e-12
+
+
+def default_npz():
+    found = sorted((ROOT / "build" / "signoff").glob("**/lane*/**/eye.npz"))
+    found = [path for path in found if "tt" in path.relative_to(ROOT / "build" / "signoff").as_posix()]
+    if not found:
+        raise BenchError("no eye.npz of a tt lane run under build/signoff: run `make lane` (or the whole "
+                         "signoff run) first, or name the file with --npz")
+    return found[-1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--npz", default=None, help="eye.npz of a lane run")
+    parser.add_argument("--png", default=str(ROOT / "docs" / "plots" / "eye_tt.png"), help="image to write")
+    parser.add_argument("--title", default=None, help="the run named in the title (default: the file's folder)")
+    args = parser.parse_args()
+    npz = pathlib.Path(args.npz) if args.npz else default_npz()
+    if not npz.is_file():
+        raise BenchError(f"no file {npz}")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data = np.load(npz)
+    t, v_diff, centres, levels = data["t_s"], data["v_diff"], data["centres_s"], data["levels"]
+    tau, openings = data["tau_s"], data["openings_v"]
+    eyes = wave.eye_figures(tau, openings, UI_S)
+
+    fig, (ax_eye, ax_open) = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=90)
+    offsets_s = np.linspace(-UI_S, UI_S, 161)
+    colours = dict(zip(wave.LEVELS, ("tab:blue", "tab:green", "tab:orange", "tab:red")))
+    for centre, level in zip(centres, levels):
+        trace = wave.sample(t, v_diff, centre + offsets_s)
+        ax_eye.plot(offsets_s / UI_S, trace * 1e3, color=colours[level], lw=0.5, alpha=0.5)
+    ax_eye.set_xlabel("time from the symbol centre (UI)")
+    ax_eye.set_ylabel("sp - sn (mV)")
+    ax_eye.set_title(f"eye at the slicer inputs, {len(centres)} symbols", fontsize=9)
+    ax_eye.grid(alpha=0.3)
+    for k, name in enumerate(wave.EYE_NAMES):
+        height_mv, width_ui = eyes[name][0] * 1e3, eyes[name][1]
+        ax_open.plot(tau / UI_S, openings[k] * 1e3, label=f"{name}: {height_mv:.0f} mV, {width_ui:.2f} UI")
+    ax_open.axhline(0, color="k", lw=0.6)
+    ax_open.set_xlabel("sampling offset (UI)")
+    ax_open.set_ylabel("vertical opening (mV)")
+    ax_open.set_title("openings of the three eyes", fontsize=9)
+    ax_open.legend(fontsize=7)
+    ax_open.grid(alpha=0.3)
+    fig.suptitle(args.title or f"lane, {npz.parent.relative_to(ROOT) if npz.is_relative_to(ROOT) else npz.parent}",
+                 fontsize=9)
+    fig.tight_layout()
+    png = pathlib.Path(args.png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
+    print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    main_guard(main, "plot_lane")
