@@ -56,9 +56,11 @@ def eye_openings(t_s, v_diff, t_centre_s, levels, ui_s, step_s=1e-12):
     """Vertical opening of each of the three eyes against the offset tau from the symbol centres.
 
     Returns (tau_s, openings_v) with openings_v[k, j] = least sample of level LEVELS[k + 1] minus
-    greatest sample of level LEVELS[k] at offset tau_s[j]; negative where the eye is shut."""
+    greatest sample of level LEVELS[k] at offset tau_s[j]; negative where the eye is shut. tau
+    spans one UI either side, so an eye whose open span lies off the centre is not cut at half
+    a UI (past its own UI a symbol's samples meet its neighbours' and the eye shuts)."""
     levels = np.asarray(levels)
-    tau = np.arange(-ui_s / 2, ui_s / 2 + step_s / 2, step_s)
+    tau = np.arange(-ui_s, ui_s + step_s / 2, step_s)
     openings = np.empty((3, tau.size))
     for j, offset in enumerate(tau):
         x = sample(t_s, v_diff, t_centre_s + offset)

@@ -8,7 +8,9 @@ the sampling offset. It runs nothing; the figures are those of the lane run that
 named in the title.
 
 Run:  .venv/bin/python benches/plot_lane.py [--npz FILE] [--png docs/plots/eye_tt.png]
-The default FILE is the tt lane run of the last signoff run (build/signoff/...).
+The default FILE is the tt lane run of the last whole signoff run
+(build/signoff/shortreach_pam4_rx/spec/lane/tt/eye.npz), named in the title by
+build/signoff-stamp.txt (written by `make signoff` and .ci/run before the run).
 """
 
 import argparse
@@ -26,23 +28,31 @@ UI_S = 125e-12
 
 
 def default_npz():
-    found = sorted((ROOT / "build" / "signoff").glob("**/lane*/**/eye.npz"))
-    found = [path for path in found if "tt" in path.relative_to(ROOT / "build" / "signoff").as_posix()]
-    if not found:
-        raise BenchError("no eye.npz of a tt lane run under build/signoff: run `make lane` (or the whole "
-                         "signoff run) first, or name the file with --npz")
-    return found[-1]
+    """The tt lane run of the last whole signoff run, and a title naming that run."""
+    path = ROOT / "build" / "signoff" / "shortreach_pam4_rx" / "spec" / "lane" / "tt" / "eye.npz"
+    if not path.is_file():
+        raise BenchError(f"no {path.relative_to(ROOT)}: run the whole signoff run first (`make signoff`), "
+                         "or name a lane run's eye.npz with --npz")
+    stamp = ROOT / "build" / "signoff-stamp.txt"
+    facts = dict(line.split("=", 1) for line in stamp.read_text().split("\n") if "=" in line) if stamp.is_file() else {}
+    title = (f"lane at tt, signoff run of {facts.get('date', '(date not recorded)')} at commit "
+             f"{facts.get('commit', '(not recorded)')}")
+    return path, title
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--npz", default=None, help="eye.npz of a lane run")
     parser.add_argument("--png", default=str(ROOT / "docs" / "plots" / "eye_tt.png"), help="image to write")
-    parser.add_argument("--title", default=None, help="the run named in the title (default: the file's folder)")
+    parser.add_argument("--title", default=None, help="the run named in the title")
     args = parser.parse_args()
-    npz = pathlib.Path(args.npz) if args.npz else default_npz()
-    if not npz.is_file():
-        raise BenchError(f"no file {npz}")
+    if args.npz:
+        npz, title = pathlib.Path(args.npz), args.title or f"lane, {args.npz}"
+        if not npz.is_file():
+            raise BenchError(f"no file {npz}")
+    else:
+        npz, title = default_npz()
+        title = args.title or title
 
     import matplotlib
     matplotlib.use("Agg")
@@ -72,8 +82,7 @@ def main():
     ax_open.set_title("openings of the three eyes", fontsize=9)
     ax_open.legend(fontsize=7)
     ax_open.grid(alpha=0.3)
-    fig.suptitle(args.title or f"lane, {npz.parent.relative_to(ROOT) if npz.is_relative_to(ROOT) else npz.parent}",
-                 fontsize=9)
+    fig.suptitle(title, fontsize=9)
     fig.tight_layout()
     png = pathlib.Path(args.png)
     png.parent.mkdir(parents=True, exist_ok=True)

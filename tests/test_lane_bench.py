@@ -58,9 +58,11 @@ def test_crossings_interpolate():
 
 
 def test_eye_of_a_clean_pam4_waveform():
-    """Eye heights of ideal levels with a raised-cosine transition equal the level spacing."""
+    """Eye heights of ideal PRBS7 levels with instant transitions equal the level spacing, and
+    each eye is open for one UI."""
+    import tx_pam4
     ui = 125e-12
-    levels = np.array([-3, -1, 1, 3] * 40)
+    levels = np.asarray(tx_pam4.symbols("lane_default", 160))
     t = np.arange(0, levels.size * ui, 1e-12)
     index = np.minimum((t / ui).astype(int), levels.size - 1)
     v = 0.05 * levels[index].astype(float)

@@ -308,14 +308,9 @@ def div2_deck(ckdef, ics="", supply=None):
 """
 
 
-def div2_fmax(run):
-    passed = []
-    for f_ghz in F_LIST_GHZ:
-        f = f_ghz * 1e9
-        n_cycles = 16
-        t_stop = n_cycles / f
-        tag = f"div2_fmax_{f_ghz}"
-        body = div2_deck(ideal_clocks(run.vdd, f)) + f"""
+def div2_transient(run, tag, deck, t_stop):
+    """Run a div2 deck for t_stop and read its DIV_VECS waveforms."""
+    body = deck + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -323,8 +318,18 @@ tran {T_STEP} {t_stop:.6g} 0 {T_STEP}
 wrdata {tag}.dat {' '.join(DIV_VECS)}
 .endc
 """
-        spice_run.simulate(run, tag, body)
-        w = load_wrdata(run.folder / f"{tag}.dat", DIV_VECS)
+    spice_run.simulate(run, tag, body)
+    return load_wrdata(run.folder / f"{tag}.dat", DIV_VECS)
+
+
+def div2_fmax(run):
+    passed = []
+    for f_ghz in F_LIST_GHZ:
+        f = f_ghz * 1e9
+        n_cycles = 16
+        t_stop = n_cycles / f
+        tag = f"div2_fmax_{f_ghz}"
+        w = div2_transient(run, tag, div2_deck(ideal_clocks(run.vdd, f)), t_stop)
         ok = divides(w["time"], w, run.vdd, f, t_stop / 2)
         passed.append((f_ghz, ok))
     top = 0
@@ -372,16 +377,7 @@ def div2_start(run):
             ck = ideal_clocks(vdd, f)
         t_stop = t0 + 14 * period
         tag = f"div2_start_{name}"
-        body = div2_deck(ck, ics, supply) + f"""
-.control
-set wr_singlescale
-set wr_vecnames
-tran {T_STEP} {t_stop:.6g} 0 {T_STEP}
-wrdata {tag}.dat {' '.join(DIV_VECS)}
-.endc
-"""
-        spice_run.simulate(run, tag, body)
-        w = load_wrdata(run.folder / f"{tag}.dat", DIV_VECS)
+        w = div2_transient(run, tag, div2_deck(ck, ics, supply), t_stop)
         t = w["time"]
         # first input period k from which the division is correct to the end of the run
         good_from = None
