@@ -83,9 +83,9 @@ LOCK_DRIFT_PS = 3.0            # locked: c0 moves at most this against the refer
 FRONT_END_SETTLE_S = 4e-9      # front-end training: symbols arriving before this are not read
 BISECT_STEPS = 12              # per threshold code, over +-BISECT_SPAN_V
 BISECT_SPAN_V = 0.32
-SETTLE_SYMBOLS = 16            # data run: symbols before the compared window (the data path starts
+SETTLE_SYMBOLS = 8             # data run: symbols before the compared window (the data path starts
                                # at its operating point; the first symbols' arrival is not compared)
-CHECK_SYMBOLS = 136            # data run: compared symbols (the limit asks for 127)
+CHECK_SYMBOLS = 130            # data run: compared symbols (the limit asks for 127)
 TAIL_SYMBOLS = 12              # symbols sent after the compared ones, to fill the pipeline
 ROTATOR_CODES = 256            # per reference period
 V_PRESET = 0.35                # the loop filter's hold preset (see circuits/loop_filter.sp)
@@ -98,14 +98,16 @@ CLOCK_INSTANCES = ["Xbias", "Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xdiv1
 CLOCK_FIXED_NETS = {"vdd", "vss", "ref", "hold", *(f"b{k}" for k in range(5)), *(f"p{k}" for k in range(8))}
 # Nets of the clock training that are ports of rx_lane, so top-level nets in the whole lane.
 LANE_PORT_NETS = {"ibias", "clk_2g"}
-T_STEP_S = 1e-12               # largest transient step of the small decks (ring, front end, slicers)
-# Largest step of the clock trainings and the data run. The kit's notes ask for 1 ps or less;
-# a 3 ns run of the tt data deck at 2 ps against 1 ps (build/dev/speed, a design-session test)
-# differed by at most 0.7 mV at the slicer inputs and 0.25 ps on c0's edges, in two thirds of
-# the CPU time; a larger step aborted at the channel's node in an earlier session.
-T_STEP_LONG_S = 2e-12
-TAIL_S = 0.9e-9                # data run past the last compared symbol's arrival: the slicer,
-                               # demux catch on the next 2 GHz edge (500 ps at most) and the read
+T_STEP_S = 1e-12               # largest transient step of the decks with the channel (the kit's notes:
+                               # 1 ps or less; the data run at 2 ps aborted, "timestep too small" at the
+                               # channel's output, in one of two signoff runs at tt)
+# Largest step of the clock trainings (no channel): a 3 ns run of the tt data deck at 2 ps
+# against 1 ps (build/dev/speed, a design-session test) differed by 0.25 ps at most on c0's
+# edges, in two thirds of the CPU time.
+T_STEP_CLOCK_S = 2e-12
+TAIL_S = 0.8e-9                # data run past the last compared symbol's arrival: its slicer
+                               # decision, the demux catch on the next 2 GHz edge (500 ps at most)
+                               # and the read 250 ps after it (decisions)
 
 # Demultiplexers of the data slicers: (phase, slicer in lo/mid/hi order, q0 port, q1 port).
 DATA_DEMUX = [("A", 0, "din4", "din12"), ("A", 1, "din5", "din13"), ("A", 2, "din6", "din14"),
@@ -320,7 +322,7 @@ Xib ibias vdd bias_source
 .ic v(padp)={cm:.6f} v(padn)={cm:.6f} v(xlane.xterm.cm)={cm:.6f}
 .control
 save {' '.join(probes)}
-tran 1p {t_stop_s:.6e} 0 {T_STEP_LONG_S:.1e}
+tran 1p {t_stop_s:.6e} 0 {T_STEP_S:.1e}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat {' '.join(probes)}
@@ -489,7 +491,7 @@ Cl_q2 q2 0 {{4*0.9f}}
 Cl_q2b q2b 0 {{4*0.9f}}
 {start}
 .control
-tran {t_stop / max(1, round(t_stop * F_REF_HZ)):.9e} {t_stop:.9e} 0 {T_STEP_LONG_S:.1e}{" uic" if state is None else ""}
+tran {t_stop / max(1, round(t_stop * F_REF_HZ)):.9e} {t_stop:.9e} 0 {T_STEP_CLOCK_S:.1e}{" uic" if state is None else ""}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(c0) v(i1) v(ref) {"i(vctl_held)" if held else "v(vctl)"}

@@ -65,7 +65,7 @@ fast against the transmitter. Until the logic exists the bench finds the start c
 the band by a binary search and vctl by secant steps on the ring, the eye delay, thresholds
 and common mode from a front-end run, the rotator code from a run with vctl held and the
 rotator's law, then 24 reference periods of closed-loop training, and the threshold codes by
-bisection on a slicer with its DAC. It then compares 136 symbols after 16 of settling, by
+bisection on a slicer with its DAC. It then compares 130 symbols after 8 of settling, by
 count, and reads the eyes at the slicer inputs and the supply energy over the compared window.
 `start_codes_from_logic = 0` says that the logic has not found them.
 
