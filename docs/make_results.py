@@ -3,8 +3,10 @@
 Reads build/signoff/shortreach_pam4_rx/spec/values.csv (every row's figure at every corner),
 spec/table.md (the limits and statuses), report.json (the verdict) and build/signoff-stamp.txt
 (the run's date and commit, written by `make signoff` and .ci/run before the run). Replaces the
-text between the results markers of both files with one table: row, limit, the figure at each
-corner, status, and a line naming the run. Fails with a clear message when a file is missing.
+text between the results markers of both files with a line naming the run and two tables: every
+row with its limit, its figure at each corner and its status; and the lane bench's own figures
+at each of its runs (spec/lane/<run>/command.log, "name = number" lines). Fails with a clear
+message when a file is missing or a lane log line does not parse.
 """
 
 import csv
@@ -64,8 +66,38 @@ def table(values, limits, report, stamp):
     return "\n".join(lines)
 
 
+LANE_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_lower_mv", "mV"),
+                 ("eye_height_middle_mv", "mV"), ("eye_height_upper_mv", "mV"), ("eye_width_min_ui", "UI"),
+                 ("energy_pj_per_bit", "pJ/bit"), ("sampling_offset_ps", "ps"), ("band_code", ""),
+                 ("phase_code", ""), ("vctl_start_v", "V"), ("thr_step_mv", "mV")]
+
+
+def lane_table():
+    runs = sorted(path.parent.name for path in (RUN / "spec" / "lane").glob("*/command.log"))
+    if not runs:
+        raise SystemExit("make_results: no spec/lane/*/command.log in the signoff run")
+    figures = {}
+    for name in runs:
+        found = {}
+        for line in (RUN / "spec" / "lane" / name / "command.log").read_text().split("\n"):
+            if " = " not in line:
+                continue
+            key, value = (part.strip() for part in line.split(" = ", 1))
+            try:
+                found[key] = float(value)
+            except ValueError:
+                raise SystemExit(f"make_results: spec/lane/{name}/command.log: unparsed line {line!r}")
+        figures[name] = found
+    lines = ["The lane bench's own figures at each of its runs (spec/lane/RUN/command.log of the same run):", "",
+             "| figure | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
+    for key, unit in LANE_FIGURES:
+        cells = [f"{figures[name][key]:.4g} {unit}".strip() if key in figures[name] else "" for name in runs]
+        lines.append(f"| {key} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def main():
-    text = table(*read_inputs())
+    text = table(*read_inputs()) + "\n\n" + lane_table()
     for path in TARGETS:
         old = path.read_text()
         if BEGIN not in old or END not in old:
