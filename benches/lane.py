@@ -27,10 +27,10 @@ Until the logic exists, the start codes come from this script's search:
      clocked by an ideal 4 GHz clock at the slicers' input common mode; each one's input-referred
      threshold by bisection (BISECT_STEPS runs of that deck), fitted by a line, gives the code of each of the three
      thresholds; the edge slicers take the middle one.
-  5. data: the whole lane at the found band, rotator code and thresholds, its clocking blocks
-     starting from the second clock training's last node voltages (so the PLL starts locked at
-     the found code and vctl), for SETTLE_SYMBOLS symbols of settling (the data path starts from
-     0 V) and CHECK_SYMBOLS compared symbols.
+  5. data: the whole lane at the found band, rotator code and thresholds, from an operating
+     point with the clock training's last node voltages held (so the PLL starts locked at the
+     found code and vctl), for SETTLE_SYMBOLS symbols of settling and CHECK_SYMBOLS compared
+     symbols.
 The logic's training (a later part of the specification) replaces steps 1-4: until then
 start_codes_from_logic is printed as 0.
 
@@ -169,6 +169,7 @@ class Lane:
         """Frequency of c0 (Hz) at this vctl and band code."""
         cycles = BAND_SKIP_CYCLES + BAND_MEASURE_CYCLES + 2
         t_stop = cycles / 3.0e9  # long enough for a ring at 3 GHz; a slower one is counted roughly
+        name = f"band{band}_{round(vctl * 1e5)}"
         body = f"""
 .include "{self.lane_sp}"
 Vdd vdd 0 {{vdd}}
@@ -184,11 +185,9 @@ save v(c0)
 tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e}
 set wr_singlescale
 set wr_vecnames
-wrdata band{band}.dat v(c0)
+wrdata {name}.dat v(c0)
 .endc
 """
-        name = f"band{band}_{round(vctl * 1e5)}"
-        body = body.replace(f"wrdata band{band}.dat", f"wrdata {name}.dat")
         spice_run.simulate(self.run, name, body)
         data = wave.read_wrdata(self.run.folder / f"{name}.dat")
         edges = wave.crossings(data["time"], data["v(c0)"], self.run.vdd / 2)
@@ -241,11 +240,11 @@ wrdata band{band}.dat v(c0)
                                        f"within 1 % (best {f_old / 1e9:.4f} GHz at {v_old:.4f} V)")
         return v_old
 
-    # ------------------------------------------------------------ steps 2 and 4: the whole lane
+    # ------------------------------------------------------------ steps 2, 3 and 5: operating points, the whole lane, front end and clock trainings
     def bias_point(self):
         """The bias block's node voltages at its operating point (with the bench's 20 uA), for
         the .ic lines of the runs that start from 0 V: started at 0 V, the 20 uA takes tens of
-        nanoseconds to charge the mirrors' gates (nbias was 0.31 V instead of 0.35 V after 4 ns
+        nanoseconds to charge the mirrors' gates (nbias was 0.31 V instead of 0.339 V after 4 ns
         in a test), and every current of the lane would be creeping up during the run."""
         if not hasattr(self, "_bias"):
             # a transient of the bias block alone from 0 V (its operating point alone does not
@@ -271,10 +270,10 @@ echo pbias_v = $&pbias_v
             self.say("bias point: " + ", ".join(f"{key} {value:.4f} V" for key, value in self._bias.items()))
         return self._bias
 
-    def bias_ic(self, prefix=""):
+    def bias_ic(self):
         point = self.bias_point()
-        return (f".ic v(ibias)={point['ibias_v']:.6f} v({prefix}nbias)={point['nbias_v']:.6f} "
-                f"v({prefix}pbias)={point['pbias_v']:.6f}")
+        return (f".ic v(ibias)={point['ibias_v']:.6f} v(nbias)={point['nbias_v']:.6f} "
+                f"v(pbias)={point['pbias_v']:.6f}")
 
     def rx_common_mode(self):
         """The common mode that rx_term holds the pads at (its operating point alone)."""
@@ -404,7 +403,7 @@ wrdata front_end.dat v(sp) v(sn)
         from 0 V, the ring kicked at 0, for START_REF_PERIODS reference periods: the ring runs at
         four times the reference and the dividers are up. Gives the node voltages at the end,
         with vctl and the loop filter's nodes set for a closed-loop start, and the waveforms."""
-        state, data = self.clock_training(name, band, 0, 0.0, START_REF_PERIODS, vctl_start=vctl_start, held=True)
+        state, data = self.clock_training(name, band, 0, 0.0, START_REF_PERIODS, vctl_held=vctl_start)
         state.update({"vctl": vctl_start, "xlf.vc1": vctl_start, "xlf.holdb": self.run.vdd,
                       "xlf.pu": self.run.vdd, "xlf.pd": 0.0})
         return state, data
@@ -453,22 +452,26 @@ wrdata front_end.dat v(sp) v(sn)
                  f"c0 {c0_s * 1e12:.2f} ps after I; code {code}, its lock {way(code) * 1e12:.2f} ps from the held I")
         return code
 
-    def clock_training(self, name, band, code, delay_s, periods, state=None, vctl_start=V_PRESET, held=False):
+    def clock_training(self, name, band, code, delay_s, periods, state=None, vctl_held=None):
         """The phase-rotating PLL as the lane wires it (bias, ring, clock buffers, dividers,
         quadrant multiplexer, DAC, XOR phase detector and charge pump, loop filter) at this band
         and rotator code, with the slicers' and demultiplexers' clock inputs as capacitors, for
-        `periods` reference periods: from vctl_start (state None) or from the node voltages of
-        an earlier clock training. Every run starts the reference at 0 and a closed-loop run lasts
-        whole reference periods, so one run's last state is the next one's first (a held run may
-        end sooner: clock_start). Gives the locked vctl,
-        c0's offset from the eye centres (from the transmitter's timing and delay_s) and the
-        last node voltages. held: vctl held at vctl_start by a source instead of the loop filter,
-        no lock check, gives the last node voltages and the waveforms (clock_start)."""
+        `periods` whole reference periods, the reference starting at 0 in every run, so one
+        run's last state is the next one's first.
+        vctl_held (a voltage): vctl held there by a source instead of the loop filter, from 0 V
+        (uic, bias at its operating point, the ring kicked); gives the last node voltages and
+        the waveforms, with no lock check (clock_start).
+        state (node voltages): closed on the loop filter from that state (an operating point
+        with them held); checks the lock over the last LOCKED_REF_PERIODS and gives the locked
+        vctl and the last node voltages (c0's offset from the eye centres, from the
+        transmitter's timing and delay_s, goes to the log)."""
+        held = vctl_held is not None
+        if held == (state is not None):
+            raise ValueError("clock_training takes either vctl_held (a start from 0 V) or state")
         t_stop = periods / F_REF_HZ
         ties = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
                [(f"p{k}", bit) for k, bit in enumerate(bits_of(code, 8))] + [("hold", 0)]
-        start = (self.bias_ic() + ("" if held else f"\n.ic v(vctl)={vctl_start:.6f} v(xlf.vc1)={vctl_start:.6f}") if state is None else
-                 "\n".join(f".ic v({node})={value:.9g}" for node, value in state.items()))
+        start = self.bias_ic() if held else "\n".join(f".ic v({node})={value:.9g}" for node, value in state.items())
         body = f"""
 {parts_includes()}
 Vdd vdd 0 {{vdd}}
@@ -477,8 +480,8 @@ Vss vss 0 0
 Xib ibias vdd bias_source
 {ref_source()}
 {self.lane_lines([name for name in CLOCK_INSTANCES if not (held and name == "Xlf")])}
-{f"Vctl_held vctl 0 {vctl_start:.6f}" if held else "* vctl on the loop filter"}
-{RING_KICK.format(node="r0") if state is None else "* the ring runs already: no kick"}
+{f"Vctl_held vctl 0 {vctl_held:.6f}" if held else "* vctl on the loop filter"}
+{RING_KICK.format(node="r0") if held else "* the ring runs already: no kick"}
 * clock loads of the data path (benches/blocks/slicer.py: clk 1.1-1.3 fF; clocking.py: demux12
 * ck2/ck2b 0.9 fF each): c0/c180 three slicers, c90/c270 one; each 2 GHz phase four demux12
 Cl_c0 c0 0 {{3*1.33f}}
@@ -491,7 +494,7 @@ Cl_q2 q2 0 {{4*0.9f}}
 Cl_q2b q2b 0 {{4*0.9f}}
 {start}
 .control
-tran {t_stop / max(1, round(t_stop * F_REF_HZ)):.9e} {t_stop:.9e} 0 {T_STEP_CLOCK_S:.1e}{" uic" if state is None else ""}
+tran {t_stop / max(1, round(t_stop * F_REF_HZ)):.9e} {t_stop:.9e} 0 {T_STEP_CLOCK_S:.1e}{" uic" if held else ""}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(c0) v(i1) v(ref) {"i(vctl_held)" if held else "v(vctl)"}
@@ -522,7 +525,7 @@ wrdata {name}_state.dat all
         offset_ui = math.atan2(np.sin(2 * np.pi * offsets).mean(), np.cos(2 * np.pi * offsets).mean()) / (2 * np.pi)
         self.say(f"{name}: code {code}, locked vctl {vctl_locked:.4f} V, c0 drift {drift_ps:+.2f} ps over the "
                  f"locked window, c0 {offset_ui * UI_S * 1e12:+.2f} ps from the eye centres")
-        return dict(vctl_v=vctl_locked, offset_s=offset_ui * UI_S, t_phase_s=float(np.mean(c0)), state=self.last_state(name))
+        return dict(vctl_v=vctl_locked, state=self.last_state(name))
 
     def last_state(self, name):
         """The lane-state node voltages at the end of clock training `name`."""
@@ -541,7 +544,7 @@ wrdata {name}_state.dat all
         """The clock training's node voltages under the names they have in the whole lane."""
         return {(node if node in LANE_PORT_NETS else f"xlane.{node}"): value for node, value in state.items()}
 
-    # ------------------------------------------------------------ step 3: threshold codes
+    # ------------------------------------------------------------ step 4: threshold codes
     def slicer_thresholds(self, codes, cm_v):
         """Input-referred threshold (V) of a slicer at each of these thr_dac codes, by bisection:
         one slicer with its thr_dac a code, all in one deck, each input moved by its own search."""
@@ -589,8 +592,7 @@ tran 1p 1.1n 0 {T_STEP_S:.1e}
         data_codes = [int(np.clip(round(128 + (v - offset) / slope), 0, 255)) for v in thresholds_v]
         return data_codes, slope, offset
 
-    # ------------------------------------------------------------ rotator code
-    # ------------------------------------------------------------ step 4: decisions
+    # ------------------------------------------------------------ step 5: decisions
     def decisions(self, data, delay_s):
         """{phase: {symbol index: (lo, mid, hi)}} read from the data demultiplexers."""
         t, half = data["time"], self.run.vdd / 2
@@ -683,7 +685,6 @@ def main():
         thr_data, slope, offset = lane.threshold_codes(trained["thresholds_v"], trained["cm_v"])
         mid = thr_data[1]
         thr_codes = thr_data + [mid] + thr_data + [mid]   # A lo mid hi edge, B lo mid hi edge
-        trained["vctl_v"] = locked["vctl_v"]
         lane.say(f"start codes: band {band}, phase {phase}, thresholds {thr_codes}, vctl {locked['vctl_v']:.4f} V")
         result = lane.data_run(band, phase, thr_codes, locked["state"], delay)
     eyes = result["eyes"]
@@ -698,7 +699,7 @@ def main():
     print(f"sampling_offset_ps = {result['offset_ps']:.3f}")
     print(f"band_code = {band}")
     print(f"phase_code = {phase}")
-    print(f"vctl_start_v = {trained['vctl_v']:.5f}")
+    print(f"vctl_start_v = {locked['vctl_v']:.5f}")
     for k, code in enumerate(thr_codes):
         print(f"thr_code_{k} = {code}")
     print(f"thr_step_mv = {slope * 1e3:.4f}")

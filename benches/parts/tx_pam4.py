@@ -147,8 +147,8 @@ def _pwl_text(points, sign, v_cm_v=V_CM):
 
 def subckt_text(seed_name, count, t_first_s=T_FIRST_DEFAULT_S, ui_s=UI_S, name="tx_pam4", v_cm_v=V_CM):
     """The text of the subcircuit NAME outp outn vss for `count` symbols of the named seed, with
-    the open-circuit common mode v_cm_v (the lane bench takes 0 V, so that a transient started
-    from zero node voltages begins with the AC coupling at its DC state)."""
+    the open-circuit common mode v_cm_v (the lane bench takes 0 V, so that with the pads started
+    at the receiver's common mode the AC coupling starts at its DC charge)."""
     levels = symbols(seed_name, count)
     points = pwl_points(levels, t_first_s, ui_s)
     head = [
