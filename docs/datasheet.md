@@ -16,7 +16,7 @@ margin scan) and the model are not built yet: see `signoff/pending`.
 | symbol rate | | 8 | | GBd | 16 Gb/s, UI 125 ps |
 | reference | 1 GHz -100 ppm | 1 | 1 GHz +100 ppm | GHz | rail-to-rail, 25 ps edges |
 | bias current into ibias | | 20 | | uA | from the integrator's bias |
-| input | | 600 | | mVppd | PAM4, AC coupled, through the bench channel (8.1 dB at 4 GHz) |
+| input | | 600 | | mVppd | PAM4, AC coupled, through the bench channel (8.106 dB at 4 GHz: channel_loss in the results below) |
 | passives | -15 | 0 | +15 | % | rscale, cscale over ss / tt / ff |
 
 ## Ports (circuits/rx_lane.sp)
@@ -59,7 +59,7 @@ The leaf blocks' ports are those of the specification's blocks page, in its orde
 
 Bench `lane` (benches/lane.py, run by `signoff` at tt, ss and ff) runs the whole transistor
 lane: the bench transmitter (PRBS7, Gray-coded PAM4, 600 mVppd, 25 ps edges), the bench channel
-(8.1 dB at 4 GHz), the AC coupling, the pads and termination, the CTLE, the eight slicers with
+(8.106 dB at 4 GHz in the results below), the AC coupling, the pads and termination, the CTLE, the eight slicers with
 their DACs, the eight demux12 and the phase-rotating PLL closed on the 1 GHz reference, 100 ppm
 fast against the transmitter. Until the logic exists the bench finds the start codes itself:
 the band by a binary search and vctl by secant steps on the ring, the eye delay, thresholds

@@ -30,7 +30,8 @@
   it stays open for the block's next revision (the lane's lock time row comes with the logic).
 
 **Fix.** The bench hands state on without `uic`, starts the bias at its operating point (a
-transient of the bias block alone), plans the rotator code from a 4-period held run by the
+transient of the bias block alone: ngspice's `op` of that block alone gave nonsense, its
+devices' thermal nodes at 1e20 and more, with no error), plans the rotator code from a 4-period held run by the
 rotator's law (the code-0 lock of run 1 sat 1.1 ps from that law) and closes the loop at that
 code for 32 reference periods from the held run's state: the loop may slip at first, but it
 locks where the code puts it, so c0 ends on the eye centres without a second training
