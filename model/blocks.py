@@ -1,0 +1,149 @@
+"""The model's input record blocks.json: loading and checking (docs/model-interface.md).
+
+Every key of docs/model-interface.md is required. A missing key, a value that is no number, a
+list of the wrong length or shape, or a non-positive value where only a positive one makes sense
+raises ValueError naming the key (`front_end.pulse_v`, `ring.f_hz[3]`). Extra keys (such as
+"generated_by" or "source") are allowed and ignored.
+"""
+
+import json
+import math
+import pathlib
+
+import numpy as np
+
+# kind of each required key: "num" any finite number, "pos" > 0, "nonneg" >= 0, "str", "int",
+# "vec" a list of finite numbers, "ivec" a list of integers, "range" [low, high] with low < high.
+SCHEMA = {
+    "corner": "str",
+    "vdd_v": "pos",
+    "temp_c": "num",
+    "cwire_f": "nonneg",
+    "ui_s": "pos",
+    "front_end": {
+        "dt_s": "pos", "t0_s": "num", "pulse_v": "vec", "dc_v": "num", "cm_v": "num",
+        "noise_vrms": "nonneg", "fit_rms_v": "nonneg",
+    },
+    "slicer": {"thr_v_per_code": "pos", "thr_offset_v": "num", "aperture_s": "num", "clk_to_q_s": "nonneg"},
+    "ring": {
+        "bands": "int", "vctl_v": "vec", "f_hz": "matrix", "vctl_range_v": "range",
+        "df_dvdd_hz_per_v": "num", "df_dtemp_hz_per_c": "num",
+    },
+    "rotator": {"codes": "ivec", "ref_after_c0_s": "vec", "icp_a_per_s": "pos"},
+    "loop_filter": {"r1_ohm": "pos", "c1_f": "pos", "c2_f": "pos", "preset_v": "pos"},
+    "pll_step": {"step_s": "num", "t_s": "vec", "phase_error_s": "vec", "overshoot_s": "nonneg", "settle_s": "nonneg"},
+}
+
+MIN_PULSE_UI = 16          # the pulse covers at least 16 UI (docs/model-interface.md)
+ROTATOR_CODES = 256        # codes per reference period (specification, architecture)
+MAX_CODE_GAP = 32          # the rotator table holds at least every 32nd code
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check(value, kind, name):
+    if kind == "str":
+        if not isinstance(value, str) or not value:
+            raise ValueError(f"blocks key {name} must be a non-empty string, not {value!r}")
+    elif kind == "int":
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise ValueError(f"blocks key {name} must be a positive integer, not {value!r}")
+    elif kind in ("num", "pos", "nonneg"):
+        if not _is_number(value):
+            raise ValueError(f"blocks key {name} must be a finite number, not {value!r}")
+        if kind == "pos" and value <= 0:
+            raise ValueError(f"blocks key {name} must be positive, not {value!r}")
+        if kind == "nonneg" and value < 0:
+            raise ValueError(f"blocks key {name} must not be negative, not {value!r}")
+    elif kind in ("vec", "ivec", "range"):
+        if not isinstance(value, (list, tuple)) or len(value) == 0:
+            raise ValueError(f"blocks key {name} must be a non-empty list of numbers, not {type(value).__name__}")
+        for k, item in enumerate(value):
+            if not _is_number(item) or (kind == "ivec" and (not isinstance(item, int) or isinstance(item, bool))):
+                what = "an integer" if kind == "ivec" else "a finite number"
+                raise ValueError(f"blocks key {name}[{k}] must be {what}, not {item!r}")
+        if kind == "range" and (len(value) != 2 or not value[0] < value[1]):
+            raise ValueError(f"blocks key {name} must be [low, high] with low < high, not {value!r}")
+    elif kind == "matrix":
+        if not isinstance(value, (list, tuple)) or len(value) == 0:
+            raise ValueError(f"blocks key {name} must be a list of rows, not {type(value).__name__}")
+        for k, row in enumerate(value):
+            _check(row, "vec", f"{name}[{k}]")
+    else:  # pragma: no cover - a fault of SCHEMA itself
+        raise ValueError(f"unknown kind {kind!r} for {name}")
+
+
+def _walk(record, schema, prefix):
+    if not isinstance(record, dict):
+        raise ValueError(f"blocks key {prefix or 'record'} must be an object, not {type(record).__name__}")
+    for key, kind in schema.items():
+        name = f"{prefix}.{key}" if prefix else key
+        if key not in record:
+            raise ValueError(f"blocks record lacks the key {name}")
+        if isinstance(kind, dict):
+            _walk(record[key], kind, name)
+        else:
+            _check(record[key], kind, name)
+
+
+def _shapes(blocks):
+    """The checks between keys: lengths, monotonic grids, table shapes."""
+    ui_s = blocks["ui_s"]
+    fe = blocks["front_end"]
+    span_s = len(fe["pulse_v"]) * fe["dt_s"]
+    if span_s < MIN_PULSE_UI * ui_s * (1 - 1e-9):
+        raise ValueError(f"blocks key front_end.pulse_v spans {span_s / ui_s:.2f} UI "
+                         f"({len(fe['pulse_v'])} samples of {fe['dt_s']:g} s); at least {MIN_PULSE_UI} UI are needed")
+    if fe["dt_s"] > ui_s / 8:
+        raise ValueError(f"blocks key front_end.dt_s = {fe['dt_s']:g} s is coarser than UI/8")
+    ring = blocks["ring"]
+    vctl = ring["vctl_v"]
+    if len(vctl) < 2 or any(b <= a for a, b in zip(vctl, vctl[1:])):
+        raise ValueError("blocks key ring.vctl_v must hold at least two strictly rising values")
+    if len(ring["f_hz"]) != ring["bands"]:
+        raise ValueError(f"blocks key ring.f_hz has {len(ring['f_hz'])} rows for ring.bands = {ring['bands']}")
+    for band, row in enumerate(ring["f_hz"]):
+        if len(row) != len(vctl):
+            raise ValueError(f"blocks key ring.f_hz[{band}] has {len(row)} values for {len(vctl)} of ring.vctl_v")
+        if any(f <= 0 for f in row):
+            raise ValueError(f"blocks key ring.f_hz[{band}] holds a frequency that is not positive")
+    lo, hi = ring["vctl_range_v"]
+    if lo < vctl[0] - 1e-9 or hi > vctl[-1] + 1e-9:
+        raise ValueError(f"blocks key ring.vctl_range_v {ring['vctl_range_v']} reaches outside ring.vctl_v "
+                         f"[{vctl[0]}, {vctl[-1]}]")
+    rot = blocks["rotator"]
+    codes = rot["codes"]
+    if len(rot["ref_after_c0_s"]) != len(codes):
+        raise ValueError(f"blocks key rotator.ref_after_c0_s has {len(rot['ref_after_c0_s'])} values "
+                         f"for {len(codes)} rotator.codes")
+    if any(b <= a for a, b in zip(codes, codes[1:])) or codes[0] < 0 or codes[-1] >= ROTATOR_CODES:
+        raise ValueError(f"blocks key rotator.codes must rise strictly within 0..{ROTATOR_CODES - 1}")
+    gaps = np.diff(list(codes) + [codes[0] + ROTATOR_CODES])
+    if gaps.max() > MAX_CODE_GAP:
+        raise ValueError(f"blocks key rotator.codes leaves a gap of {int(gaps.max())} codes; at most "
+                         f"{MAX_CODE_GAP} (every 32nd code) is needed")
+    step = blocks["pll_step"]
+    if len(step["phase_error_s"]) != len(step["t_s"]) or len(step["t_s"]) < 4:
+        raise ValueError(f"blocks key pll_step.phase_error_s has {len(step['phase_error_s'])} values for "
+                         f"{len(step['t_s'])} of pll_step.t_s (at least 4 needed)")
+    if blocks["loop_filter"]["preset_v"] >= blocks["vdd_v"]:
+        raise ValueError("blocks key loop_filter.preset_v is not below vdd_v")
+
+
+def validate(blocks):
+    """Check a blocks record against docs/model-interface.md; returns it, or raises ValueError."""
+    _walk(blocks, SCHEMA, "")
+    _shapes(blocks)
+    return blocks
+
+
+def load(path):
+    """Read and check blocks.json; raises ValueError for an unreadable or incomplete file."""
+    path = pathlib.Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: cannot read a blocks record: {error}") from error
+    return validate(record)

@@ -1,0 +1,506 @@
+"""Phase-domain model of the phase-rotating PLL and of the logic's bang-bang CDR.
+
+PLL (the clock path; Gardner, "Charge-pump phase-lock loops", 1980, the continuous-time
+approximation of a charge-pump loop far below its comparison rate; "A Reference-Less Clock and
+Data Recovery Circuit Using Phase-Rotating Phase-Locked Loop", section IV-A for the XOR phase
+detector with embedded charge pump):
+  y      lead of the I clock (and of c0) over the reference, s; the rotator asks r = lead(code)
+  i      = Icp (r - y)                 charge-pump current, Icp = rotator.icp_a_per_s (A per s)  [P1]
+  Z(s)   = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))   loop filter             [P2]
+  dy/dt  = Kvco (vctl - v_lock) / f_ring                                 ring, in s per s       [P3]
+  L(s)   = Icp Z(s) Kvco / (f_ring s);   y / r = L / (1 + L);   (r - y) / r = 1 / (1 + L)       [P4]
+  State form x = [y, vctl, vc1] (vc1 the voltage on C1): C2 dvctl/dt = i - (vctl - vc1) / R1,
+  C1 dvc1/dt = (vctl - vc1) / R1; discretised exactly for a zero-order-held r (matrix exponential).
+Rotator law: lead(code) = ref_after_c0_s(code) unwrapped (a higher code moves c0 earlier, so the
+  reference comes later after it), 256 codes per 1 ns, 64 per 250 ps (section IV-A, Fig. 7).
+
+CDR (the logic, a digital type-II bang-bang loop whose proportional action is in the phase
+domain, "A Reference-Less ...", section III and Fig. 3(d); here the PLL holds frequency and the
+phase accumulator rolls over to follow the frequency offset, section II):
+  votes  for each symmetric transition a -> -a between data n and n+1 (lo, mid, hi decisions), the
+         edge sample e_n (middle threshold, half a UI after data n): e_n == sign(a_{n+1}) -> late
+         (+1, code up: clocks earlier), e_n == sign(a_n) -> early (-1)                       [C1]
+  b      = sign(sum of the votes over D words)             decimated bang-bang vote             [C2]
+  f      <- sat(f + Ki b)                                   integral (frequency) register       [C3]
+  phi    <- (phi + Kp b + f) mod 2^(8 + F);  code = phi >> F   phase accumulator, 8-bit code    [C4]
+Jitter transfer: output = sampling-clock phase, input = sinusoidal jitter of the transmitter,
+  gain = ratio of their fundamentals at the jitter frequency (a time-domain run, section III-A).
+"""
+
+import math
+import pathlib
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+
+from model.blocks import ROTATOR_CODES, validate
+from model.pulse import LEVELS, Pulse, lock_time_s, pda_scan, open_span, periodic_waveform
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "parts"))
+import tx_pam4  # noqa: E402  (the transmitter's own PRBS7 Gray PAM4)
+
+F_REF_HZ = 1e9                 # nominal reference (specification)
+RING_DIVIDE = 4                # ring (4 GHz) to the compared I/Q (1 GHz): two divide-by-2
+WORD_SYMBOLS = 16              # 32-bit word = 16 PAM4 symbols
+PRBS_PERIOD = 127
+TABLE_POINTS_PER_UI = 128      # periodic waveform table resolution (~1 ps)
+Q_1E12 = 7.034                 # Q such that Q(x) = 1e-12 (Gaussian tail)
+
+
+# ------------------------------------------------------------------------------------------ ring
+def ring_hz(blocks, band, vctl_v):
+    """Ring frequency (Hz) at a band code and vctl, interpolated in the ring table (linear,
+    clamped at the table's ends)."""
+    ring = blocks["ring"]
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < ring["bands"]:
+        raise ValueError(f"band {band!r} is not a code 0..{ring['bands'] - 1}")
+    return float(np.interp(vctl_v, ring["vctl_v"], ring["f_hz"][band]))
+
+
+def kvco_hz_per_v(blocks, band, vctl_v):
+    """Slope of the ring table at (band, vctl): the table segment that holds vctl."""
+    vctl = np.asarray(blocks["ring"]["vctl_v"], float)
+    f = np.asarray(blocks["ring"]["f_hz"][band], float)
+    j = int(np.clip(np.searchsorted(vctl, vctl_v) - 1, 0, vctl.size - 2))
+    return float((f[j + 1] - f[j]) / (vctl[j + 1] - vctl[j]))
+
+
+def lock_point(blocks, f_ring_hz=RING_DIVIDE * F_REF_HZ):
+    """(band, vctl_v, kvco_hz_per_v) of the lock: of the bands that reach f_ring_hz inside
+    ring.vctl_range_v, the one whose vctl lies nearest the middle of the range; raises ValueError
+    when no band reaches it."""
+    validate(blocks)
+    lo, hi = blocks["ring"]["vctl_range_v"]
+    best = None
+    grid = np.linspace(lo, hi, 401)
+    for band in range(blocks["ring"]["bands"]):
+        f = np.interp(grid, blocks["ring"]["vctl_v"], blocks["ring"]["f_hz"][band])
+        if not (f.min() <= f_ring_hz <= f.max()) or np.any(np.diff(f) <= 0):
+            continue
+        v = float(np.interp(f_ring_hz, f, grid))
+        if best is None or abs(v - (lo + hi) / 2) < abs(best[1] - (lo + hi) / 2):
+            best = (band, v)
+    if best is None:
+        raise ValueError(f"no band of the ring table reaches {f_ring_hz / 1e9:g} GHz within vctl {lo}-{hi} V")
+    return best[0], best[1], kvco_hz_per_v(blocks, best[0], best[1])
+
+
+# ------------------------------------------------------------------------------------------- PLL
+def pll_matrices(blocks, kvco=None, f_ring_hz=RING_DIVIDE * F_REF_HZ):
+    """(A, B, C) of the linear PLL [P1-P4], state x = [y (s), vctl - v_lock (V), vc1 - v_lock (V)],
+    input r (s), output y."""
+    validate(blocks)
+    if kvco is None:
+        kvco = lock_point(blocks, f_ring_hz)[2]
+    if kvco <= 0:
+        raise ValueError(f"Kvco {kvco:g} Hz/V is not positive: the loop would not be stable")
+    lf = blocks["loop_filter"]
+    icp = blocks["rotator"]["icp_a_per_s"]
+    r1, c1, c2 = lf["r1_ohm"], lf["c1_f"], lf["c2_f"]
+    kv = kvco / f_ring_hz                                            # P3: s of lead per s per V
+    a = np.array([[0.0, kv, 0.0],
+                  [-icp / c2, -1 / (r1 * c2), 1 / (r1 * c2)],        # P1, P2: C2 dvctl/dt
+                  [0.0, 1 / (r1 * c1), -1 / (r1 * c1)]])             # P2: C1 dvc1/dt
+    b = np.array([0.0, icp / c2, 0.0])
+    c = np.array([1.0, 0.0, 0.0])
+    return a, b, c
+
+
+def pll_discrete(blocks, dt_s, kvco=None):
+    """(Ad, Bd) of the PLL for a zero-order-held target over dt_s (exact, matrix exponential)."""
+    a, b, _ = pll_matrices(blocks, kvco)
+    m = np.zeros((4, 4))
+    m[:3, :3], m[:3, 3] = a * dt_s, b * dt_s
+    e = expm(m)
+    return e[:3, :3], e[:3, 3]
+
+
+def pll_closed_loop(blocks, f_hz, kvco=None):
+    """y / r = L / (1 + L) at the frequencies f_hz [P4] (complex)."""
+    a, b, c = pll_matrices(blocks, kvco)
+    f = np.atleast_1d(np.asarray(f_hz, float))
+    m = 2j * np.pi * f[:, None, None] * np.eye(3)[None] - a[None]
+    return np.linalg.solve(m, np.broadcast_to(b, (f.size, 3))[..., None])[:, :, 0] @ c
+
+
+def pll_bandwidth(blocks, kvco=None):
+    """(f_3db_hz, peaking_db) of the PLL's closed loop y / r [P4], read on a log grid."""
+    f = np.logspace(5, 10, 2001)
+    g = 20 * np.log10(np.abs(pll_closed_loop(blocks, f, kvco)))
+    below = np.nonzero(g < -3.0)[0]
+    if below.size == 0:
+        raise ValueError("the PLL's closed loop does not fall 3 dB below 10 GHz")
+    j = below[0]
+    f3 = 10 ** np.interp(-3.0, [g[j], g[j - 1]], [np.log10(f[j]), np.log10(f[j - 1])])
+    return float(f3), float(max(0.0, g.max()))
+
+
+def pll_step_error(blocks, step_s, t_s, kvco=None):
+    """Phase error r - y (s) after the target jumps by step_s at t = 0 from lock [P4: 1/(1+L)]."""
+    t = np.asarray(t_s, float)
+    out = np.empty(t.size)
+    x = np.zeros(3)
+    t_now = 0.0
+    steps = {}                                       # (Ad, Bd) by step length (uniform records: one)
+    for k, t_k in enumerate(t):
+        if t_k < t_now - 1e-18:
+            raise ValueError("pll_step_error needs rising times")
+        if t_k > t_now:
+            key = round((t_k - t_now) * 1e15)
+            if key not in steps:
+                steps[key] = pll_discrete(blocks, t_k - t_now, kvco)
+            ad, bd = steps[key]
+            x = ad @ x + bd * step_s
+            t_now = t_k
+        out[k] = step_s - x[0] if t_k >= 0 else 0.0
+    return out
+
+
+def step_figures(t_s, error_s, step_s, settle_band_s=1e-12):
+    """(overshoot_s, settle_s) of a phase-step error record: the largest excursion past zero on
+    the other side of the step, and the last time the error lies outside +-settle_band_s."""
+    t = np.asarray(t_s, float)
+    e = np.asarray(error_s, float) * math.copysign(1.0, step_s)
+    overshoot = float(max(0.0, -e.min()))
+    outside = np.nonzero(np.abs(e) > settle_band_s)[0]
+    settle = float(t[outside[-1] + 1]) if outside.size and outside[-1] + 1 < t.size else (
+        float(t[-1]) if outside.size else float(t[0]))
+    return overshoot, settle
+
+
+def pll_step_check(blocks, kvco=None):
+    """The model's phase-step response against the transistor record blocks["pll_step"]: the same
+    step on the same times; returns the two overshoots and settling times and their ratios."""
+    rec = blocks["pll_step"]
+    t = np.asarray(rec["t_s"], float)
+    model = pll_step_error(blocks, rec["step_s"], t - t[0], kvco)
+    ov_m, st_m = step_figures(t - t[0], model, rec["step_s"])
+    return {
+        "overshoot_model_s": ov_m, "overshoot_measured_s": rec["overshoot_s"],
+        "settle_model_s": st_m, "settle_measured_s": rec["settle_s"],
+        "rms_difference_s": float(np.sqrt(np.mean((model - np.asarray(rec["phase_error_s"])) ** 2))),
+    }
+
+
+# --------------------------------------------------------------------------------------- rotator
+def rotator_lead_s(blocks, t_ref_s=1 / F_REF_HZ):
+    """lead(code) for every code 0..255: the measured ref_after_c0_s unwrapped by 250 ps quarters
+    around the ideal law code t_ref / 256, interpolated between the measured codes (periodic:
+    code + 256 is lead + t_ref)."""
+    rot = blocks["rotator"]
+    codes = np.asarray(rot["codes"], float)
+    r = np.asarray(rot["ref_after_c0_s"], float)
+    quarter = t_ref_s / 4
+    lsb = t_ref_s / ROTATOR_CODES
+    ideal = codes * lsb + (r[0] - codes[0] * lsb)
+    lead = r + quarter * np.round((ideal - r) / quarter)
+    if np.any(np.diff(lead) <= 0):
+        raise ValueError("rotator.ref_after_c0_s is not monotonic in the code after unwrapping")
+    ext_codes = np.concatenate([codes, codes[:1] + ROTATOR_CODES])
+    ext_lead = np.concatenate([lead, lead[:1] + t_ref_s])
+    return np.interp(np.arange(ROTATOR_CODES), ext_codes, ext_lead)
+
+
+def rotator_linearity(blocks, t_ref_s=1 / F_REF_HZ):
+    """(inl_lsb, dnl_lsb): the largest |deviation| from the best straight line of slope t_ref/256
+    (offset fitted), and the largest |step / LSB - 1| between measured codes (per code)."""
+    rot = blocks["rotator"]
+    codes = np.asarray(rot["codes"], float)
+    lead = rotator_lead_s(blocks, t_ref_s)[codes.astype(int)]
+    lsb = t_ref_s / ROTATOR_CODES
+    dev = lead - codes * lsb
+    dev -= (dev.max() + dev.min()) / 2
+    gaps = np.diff(codes)
+    dnl = np.abs(np.diff(lead) / (gaps * lsb) - 1) if codes.size > 1 else np.zeros(1)
+    return float(np.abs(dev).max() / lsb), float(dnl.max())
+
+
+# -------------------------------------------------------------------------------------- CDR logic
+@dataclass(frozen=True)
+class CdrGains:
+    """The logic's CDR parameters (proposed defaults; the RTL's parameters of the same names).
+
+    Phase accumulator: 8 integer bits (the phase code) and frac_bits below them, rolling over.
+    kp_lsb / ki_lsb are in accumulator LSBs (2^-frac_bits code). The frequency register is
+    signed, freq_bits wide, saturating."""
+    kp_lsb: int = 2560               # 0.625 code a vote decision (jitter-transfer bandwidth 7-7.7 MHz)
+    ki_lsb: int = 48                 # 3/256 code a decision, per decision (Kp / Ki = 53, section III-B: >> 1)
+    decimation_words: int = 8        # words per vote decision (at most 8: specification)
+    frac_bits: int = 12
+    freq_bits: int = 14
+    latency_words: int = 2           # decision to code at the rotator (RTL pipeline)
+    transitions: str = "symmetric"   # "symmetric" (a -> -a only) or "middle" (any middle crossing)
+
+    def check(self):
+        for name in ("kp_lsb", "ki_lsb", "decimation_words", "frac_bits", "freq_bits"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise ValueError(f"CdrGains.{name} must be a non-negative integer, not {value!r}")
+        if not 1 <= self.decimation_words <= 8:
+            raise ValueError(f"CdrGains.decimation_words {self.decimation_words} is not 1..8 (specification)")
+        if self.transitions not in ("symmetric", "middle"):
+            raise ValueError(f"CdrGains.transitions {self.transitions!r} is not 'symmetric' or 'middle'")
+        if self.latency_words < 0:
+            raise ValueError("CdrGains.latency_words must not be negative")
+        return self
+
+
+class CdrLogic:
+    """A bit-true Python stand-in of the logic's CDR [C1-C4]: fed the din of each 2 GHz cycle,
+    returns the phase code. Used by the tests that close the plant; the RTL is the real one."""
+
+    def __init__(self, gains=CdrGains(), code=0, freq_lsb=0):
+        self.g = gains.check()
+        self.acc = (code << gains.frac_bits) % (1 << (8 + gains.frac_bits))
+        self.freq = int(freq_lsb)
+        self.freq_max = (1 << (gains.freq_bits - 1)) - 1
+        self.votes = 0
+        self.cycles = 0
+        self.prev = None               # (level, edge) of the last interval of the previous cycle
+        self.pending = []              # (cycle at which it applies, code)
+        self.code = code
+
+    def cycle(self, din):
+        """One 2 GHz cycle of din[4u+s]; returns the phase code for the next cycle."""
+        for u in range(4):
+            lo, mid, hi = (din >> (4 * u)) & 1, (din >> (4 * u + 1)) & 1, (din >> (4 * u + 2)) & 1
+            edge = (din >> (4 * u + 3)) & 1
+            level = LEVELS[lo + mid + hi] if lo >= mid >= hi else None
+            if self.prev is not None and level is not None and self.prev[0] is not None:
+                a0, e0 = self.prev
+                symmetric = level == -a0
+                crossing = (a0 > 0) != (level > 0)
+                if (symmetric if self.g.transitions == "symmetric" else crossing):   # C1
+                    self.votes += 1 if e0 == (level > 0) else -1
+            self.prev = (level, edge)
+        self.cycles += 1
+        if self.cycles % (4 * self.g.decimation_words) == 0:
+            b = (self.votes > 0) - (self.votes < 0)                                  # C2
+            self.votes = 0
+            self.freq = max(-self.freq_max, min(self.freq_max, self.freq + self.g.ki_lsb * b))   # C3
+            self.acc = (self.acc + self.g.kp_lsb * b + self.freq) % (1 << (8 + self.g.frac_bits))  # C4
+            self.pending.append((self.cycles + 4 * self.g.latency_words, self.acc >> self.g.frac_bits))
+        while self.pending and self.pending[0][0] <= self.cycles:
+            self.code = self.pending.pop(0)[1]
+        return self.code
+
+
+def freq_lsb_for_ppm(gains, ppm, ui_s=125e-12):
+    """The frequency-register value that follows a reference ppm off the transmitter: the code
+    must fall by ppm 1e-6 of the elapsed time a decision (a faster reference runs the clock early)."""
+    drift_s = ppm * 1e-6 * gains.decimation_words * WORD_SYMBOLS * ui_s
+    lsb_s = (1 / F_REF_HZ) / ROTATOR_CODES / (1 << gains.frac_bits)
+    return int(round(-drift_s / lsb_s))
+
+
+# ----------------------------------------------------------------------- time-domain bang-bang run
+class _Eye:
+    """The periodic PRBS7 eye, thresholds and lock point shared by the time-domain runs."""
+
+    def __init__(self, blocks, prbs_seed="lane_default"):
+        pulse = Pulse(blocks)
+        self.ui_s = pulse.ui_s
+        self.levels = np.asarray(tx_pam4.symbols(prbs_seed, PRBS_PERIOD), int)
+        self.table_v = periodic_waveform(pulse, self.levels.tolist(), TABLE_POINTS_PER_UI)
+        self.t_lock_s = lock_time_s(pulse)
+        h0 = float(pulse.p(self.t_lock_s))
+        self.thr_v = pulse.dc_v + h0 * np.array([-2.0, 0.0, 2.0])     # eye centres, PDA centre_v
+        self.pulse = pulse
+
+    def sample(self, tau_s):
+        """v at times tau_s after the launch of symbol 0 of the periodic stream."""
+        x = np.asarray(tau_s) / self.ui_s * TABLE_POINTS_PER_UI
+        n = self.table_v.size
+        i = np.floor(x)
+        w = x - i
+        i = i.astype(np.int64) % n
+        return self.table_v[i] * (1 - w) + self.table_v[(i + 1) % n] * w
+
+
+def simulate(blocks, gains=CdrGains(), n_words=20000, sj_amp_s=0.0, sj_hz=0.0, ppm=100.0, seed=1,
+             noise_vrms=None, rj_rms_s=0.0, ripple_amp_s=0.0, x_start_s=0.0, preload_freq=True,
+             kvco=None, eye=None):
+    """Time-domain run of the bang-bang CDR on the PLL [C1-C4, P1-P4], one word at a time.
+
+    The transmitter sends the periodic PRBS7 with sinusoidal jitter theta_in = sj_amp_s
+    sin(2 pi sj_hz t); the sampling clock is theta_clk = -ppm 1e-6 t - (y - y0) (+ the ring's
+    ripple and random jitter), where y follows lead(code) through the PLL. Data n is sampled at
+    n UI + t_lock + theta_clk - theta_in, its edge half a UI later; every sample gets Gaussian
+    noise of noise_vrms (front_end.noise_vrms by default). Returns a dict of per-word arrays
+    (t_s, theta_in_s, theta_clk_s, code) and per-symbol results (x_s: the sampling offset from
+    t_lock, errors: decisions against the sent levels)."""
+    g = gains.check()
+    eye = eye or _Eye(blocks)
+    rng = np.random.default_rng(seed)
+    sigma_v = blocks["front_end"]["noise_vrms"] if noise_vrms is None else noise_vrms
+    ui = eye.ui_s
+    word_s = WORD_SYMBOLS * ui
+    lead = rotator_lead_s(blocks)
+    ad, bd = pll_discrete(blocks, word_s, kvco)
+    x_pll = np.zeros(3)
+    acc = 0
+    code = 0
+    y0 = lead[0]
+    freq = freq_lsb_for_ppm(g, ppm, ui) if preload_freq else 0
+    freq_max = (1 << (g.freq_bits - 1)) - 1
+    pending = []
+    n_dec = max(1, n_words // g.decimation_words)
+    n_sym = WORD_SYMBOLS * g.decimation_words
+    out_theta_clk = np.empty(n_dec * g.decimation_words)
+    out_code = np.empty(n_dec * g.decimation_words, int)
+    out_x = np.empty(n_dec * n_sym)
+    errors = 0
+    prev_level, prev_edge = None, None
+    k_sym = np.arange(n_sym)
+    w_global = 0
+    for d in range(n_dec):
+        # the clock phase of each word of this decision: PLL driven by the code in force
+        theta_words = np.empty(g.decimation_words)
+        for w in range(g.decimation_words):
+            while pending and pending[0][0] <= w_global:
+                code = pending.pop(0)[1]
+            # lead of the unwrapped code: the accumulator rolls over, lead(c + 256) = lead(c) + 1 ns
+            r_target = lead[code % ROTATOR_CODES] + (code // ROTATOR_CODES) / F_REF_HZ - y0
+            theta_words[w] = -ppm * 1e-6 * (w_global * word_s) - x_pll[0]
+            out_code[w_global] = code % ROTATOR_CODES
+            x_pll = ad @ x_pll + bd * r_target                         # P4, exact per word
+            w_global += 1
+        out_theta_clk[d * g.decimation_words:(d + 1) * g.decimation_words] = theta_words
+        n0 = d * n_sym
+        t_sym = (n0 + k_sym) * ui
+        theta_clk = np.repeat(theta_words, WORD_SYMBOLS)
+        if ripple_amp_s:
+            theta_clk = theta_clk + ripple_amp_s * np.sin(2 * np.pi * 2e9 * t_sym)
+        if rj_rms_s:
+            theta_clk = theta_clk + rj_rms_s * rng.standard_normal(n_sym)
+        theta_in = sj_amp_s * np.sin(2 * np.pi * sj_hz * t_sym) if sj_amp_s else 0.0
+        x = theta_clk - theta_in + x_start_s
+        out_x[n0:n0 + n_sym] = x
+        tau = t_sym + eye.t_lock_s + x
+        v_data = eye.sample(tau) + sigma_v * rng.standard_normal(n_sym)
+        v_edge = eye.sample(tau + ui / 2) + sigma_v * rng.standard_normal(n_sym)
+        count = (v_data[:, None] > eye.thr_v[None, :]).sum(axis=1)
+        level = np.asarray(LEVELS)[count]
+        sent = eye.levels[(n0 + k_sym) % PRBS_PERIOD]
+        errors += int(np.count_nonzero(level != sent))
+        edge = v_edge > eye.thr_v[1]
+        a_prev = np.concatenate([[prev_level if prev_level is not None else 0], level[:-1]])
+        e_prev = np.concatenate([[prev_edge if prev_edge is not None else False], edge[:-1]])
+        if g.transitions == "symmetric":
+            use = a_prev == -level
+        else:
+            use = (a_prev != 0) & ((a_prev > 0) != (level > 0))
+        late = e_prev == (level > 0)                                   # C1
+        s = int(np.count_nonzero(use & late)) - int(np.count_nonzero(use & ~late))
+        prev_level, prev_edge = int(level[-1]), bool(edge[-1])
+        b = (s > 0) - (s < 0)                                          # C2
+        freq = max(-freq_max, min(freq_max, freq + g.ki_lsb * b))      # C3
+        acc = acc + g.kp_lsb * b + freq                                # C4 (unwrapped; code mod 256)
+        pending.append((w_global + g.latency_words, acc >> g.frac_bits))
+    return {"t_s": np.arange(out_theta_clk.size) * word_s, "theta_clk_s": out_theta_clk,
+            "theta_in_s": sj_amp_s * np.sin(2 * np.pi * sj_hz * np.arange(out_theta_clk.size) * word_s),
+            "code": out_code, "x_s": out_x, "errors": errors, "t_lock_s": eye.t_lock_s, "ui_s": ui}
+
+
+def _fundamental(t_s, y, f_hz):
+    """Amplitude and phase of the f_hz component of y(t) by least squares on sin, cos, 1 and t."""
+    w = 2 * np.pi * f_hz * t_s
+    basis = np.column_stack([np.sin(w), np.cos(w), np.ones_like(t_s), t_s - t_s.mean()])
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return float(np.hypot(coef[0], coef[1])), float(np.arctan2(coef[1], coef[0]))
+
+
+def jitter_frequencies_hz(count=16, f_lo_hz=0.2e6, f_hi_hz=50e6):
+    """count log-spaced jitter frequencies (the set of the jitter-transfer run)."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 3:
+        raise ValueError(f"count must be an integer of at least 3, not {count!r}")
+    return np.logspace(np.log10(f_lo_hz), np.log10(f_hi_hz), count)
+
+
+def jitter_transfer(blocks, gains=CdrGains(), amplitude_uipp=0.1, f_hz=None, periods=6,
+                    min_words=16000, settle_words=4000, ppm=100.0, seed=1, refine_steps=4, **run):
+    """Jitter transfer of the CDR at amplitude_uipp of sinusoidal jitter, in time-domain runs.
+
+    At each frequency (jitter_frequencies_hz() by default) one run of settle_words plus the
+    larger of min_words and `periods` jitter periods; the gain is the ratio of the fundamentals
+    of the sampling-clock phase and the transmitter's jitter over the measured words. The
+    bandwidth is where the gain first falls 3 dB below its low-frequency value (0 dB, the loop
+    is type II): bracketed on the grid, then `refine_steps` more runs bisect the bracket (in
+    log f) and the last bracket is interpolated in log f. The peaking is the largest gain (dB,
+    at least 0) over every run. Returns (f_hz, gain_db, bandwidth_hz, peaking_db), the refining
+    runs included in f_hz order."""
+    f = jitter_frequencies_hz() if f_hz is None else np.asarray(f_hz, float)
+    if f.ndim != 1 or f.size < 3 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("f_hz must be at least three rising positive frequencies")
+    eye = _Eye(blocks)
+    amp_s = amplitude_uipp * eye.ui_s / 2
+    word_s = WORD_SYMBOLS * eye.ui_s
+
+    def gain_db(fj, k):
+        period_words = 1 / (fj * word_s)
+        n_meas = int(math.ceil(max(min_words, periods * period_words) / period_words) * period_words)
+        r = simulate(blocks, gains, n_words=settle_words + n_meas, sj_amp_s=amp_s, sj_hz=fj, ppm=ppm,
+                     seed=seed + k, eye=eye, **run)
+        keep = slice(settle_words, settle_words + n_meas)
+        out, _ = _fundamental(r["t_s"][keep], r["theta_clk_s"][keep], fj)
+        return float(20 * np.log10(max(out, 1e-18) / amp_s))
+
+    g = np.array([gain_db(fj, k) for k, fj in enumerate(f)])
+    below = np.nonzero(g < -3.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError(f"the jitter transfer does not cross -3 dB inside {f[0]:g}-{f[-1]:g} Hz "
+                         f"(gains {np.round(g, 2).tolist()} dB)")
+    j = below[0]
+    lo, hi = (f[j - 1], g[j - 1]), (f[j], g[j])
+    extra = []
+    for k in range(refine_steps):                                   # bisect the bracket in log f
+        fm = math.sqrt(lo[0] * hi[0])
+        gm = gain_db(fm, f.size + k)
+        extra.append((fm, gm))
+        lo, hi = ((fm, gm), hi) if gm >= -3.0 else (lo, (fm, gm))
+    bandwidth = 10 ** np.interp(-3.0, [hi[1], lo[1]], [np.log10(hi[0]), np.log10(lo[0])])
+    points = sorted(list(zip(f, g)) + extra)
+    f_all = np.array([p[0] for p in points])
+    g_all = np.array([p[1] for p in points])
+    return f_all, g_all, float(bandwidth), float(max(0.0, g_all.max()))
+
+
+def tolerance_run(blocks, gains, amplitude_uipp, f_hz, window_s, periods=4, settle_words=2000,
+                  ppm=100.0, seed=7, eye=None, **run):
+    """One jitter-tolerance run: True when no symbol is decided wrong and no sampling instant
+    leaves window_s = (x_low_s, x_high_s) around the run's own mean sampling offset after
+    settle_words (model/budget.py: timing_window_s)."""
+    eye = eye or _Eye(blocks)
+    word_s = WORD_SYMBOLS * eye.ui_s
+    n_meas = int(math.ceil(periods / (f_hz * word_s)))
+    r = simulate(blocks, gains, n_words=settle_words + n_meas, sj_amp_s=amplitude_uipp * eye.ui_s / 2,
+                 sj_hz=f_hz, ppm=ppm, seed=seed, eye=eye, **run)
+    x = r["x_s"][settle_words * WORD_SYMBOLS:]
+    inside = (x.min() > window_s[0]) and (x.max() < window_s[1])
+    return inside and r["errors"] == 0, r
+
+
+def jitter_tolerance_uipp(blocks, f_hz=500e3, gains=CdrGains(), window_s=None, low_uipp=0.05,
+                          high_uipp=4.0, steps=10, **run):
+    """The largest sinusoidal jitter amplitude (UIpp) at f_hz with no error in a time-domain
+    run, by bisection between low_uipp and high_uipp over `steps` runs (a count). An error is a
+    wrong decision or a sampling instant outside the timing window of the budget (what is left
+    of the eye at the assumed BER after the allowances the run does not simulate itself).
+    Returns low_uipp's failure as 0.0 and high_uipp when even that passes."""
+    from model.budget import timing_window_s           # budget imports this module
+    window = timing_window_s(blocks) if window_s is None else window_s
+    eye = _Eye(blocks)
+    ok_low, _ = tolerance_run(blocks, gains, low_uipp, f_hz, window, eye=eye, **run)
+    if not ok_low:
+        return 0.0
+    ok_high, _ = tolerance_run(blocks, gains, high_uipp, f_hz, window, eye=eye, **run)
+    if ok_high:
+        return high_uipp
+    lo, hi = low_uipp, high_uipp
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        ok, _ = tolerance_run(blocks, gains, mid, f_hz, window, eye=eye, **run)
+        lo, hi = (mid, hi) if ok else (lo, mid)
+    return lo

@@ -1,0 +1,136 @@
+"""The model's figures for the benches and the datasheet: figures(blocks) -> dict.
+
+Keys (units in the names): jtran_bandwidth_mhz, jtran_peaking_db (the jitter transfer at
+0.1 UIpp, model/cdr.py, the worst over -100, 0 and +100 ppm), ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui (estimates,
+model/budget.py, with the assumptions printed), jtol_500khz_uipp (model/cdr.py, the least over the same offsets), and for the
+datasheet: pda_inner_height_mv, pda_inner_width_ui, pll_bandwidth_mhz, pll_peaking_db, the PLL
+step cross-check, the CDR gains used, budget_rows (parameter, value, unit, kind, note) and
+jtran_points (f_hz, gain_db).
+
+Run: .venv/bin/python -m model.report BLOCKS.json   prints 'name = value' a line (the benches'
+form) and the budget table; exit code 1 with a message when the record is bad.
+"""
+
+import argparse
+import dataclasses
+import sys
+
+from model import budget as budget_mod
+from model import cdr
+from model.blocks import load, validate
+from model.pulse import Pulse, inner_eye_height_v, pda_figures, samples_at, sampling_margin_v
+
+JTRAN_AMPLITUDE_UIPP = 0.1          # specification: jitter transfer at 0.1 UIpp
+JTOL_F_HZ = 500e3                   # specification: jitter tolerance at 500 kHz
+PPMS = (-100.0, 0.0, 100.0)         # reference offsets run (specification: within +-100 ppm)
+
+
+def figures(blocks, gains=cdr.CdrGains(), assumptions=budget_mod.Assumptions(), jtran_count=16, seed=1,
+            ppms=PPMS):
+    """All the model's figures for one blocks record (about 1-2 CPU minutes on blocks_example).
+
+    The jitter transfer and tolerance are run at each reference offset of `ppms` (the
+    specification's +-100 ppm and none: the offset changes the bang-bang loop, whose code then
+    slews at unequal rates up and down); the figures are the worst: the largest bandwidth (the
+    nearer the 10 MHz limit; the least is jtran_bandwidth_min_mhz), the largest peaking, the
+    least tolerance. The per-offset values are in jtran_by_ppm and jtol_by_ppm."""
+    validate(blocks)
+    by_ppm, jtol_by_ppm = {}, {}
+    for k, ppm in enumerate(ppms):
+        f, g, bw, pk = cdr.jitter_transfer(blocks, gains, amplitude_uipp=JTRAN_AMPLITUDE_UIPP,
+                                           f_hz=cdr.jitter_frequencies_hz(jtran_count), ppm=ppm, seed=seed + 100 * k)
+        by_ppm[ppm] = (f, g, bw, pk)
+        jtol_by_ppm[ppm] = cdr.jitter_tolerance_uipp(blocks, f_hz=JTOL_F_HZ, gains=gains, ppm=ppm)
+    widest = max(by_ppm, key=lambda p: by_ppm[p][2])
+    f, g, bw, _ = by_ppm[widest]
+    pk = max(v[3] for v in by_ppm.values())
+    jtol = min(jtol_by_ppm.values())
+    b = budget_mod.budget(blocks, dataclasses.replace(assumptions, gains=gains))
+    pda = pda_figures(Pulse(blocks))
+    pll_bw, pll_pk = cdr.pll_bandwidth(blocks)
+    step = cdr.pll_step_check(blocks)
+    rows = [("voltage",) + r for r in b["voltage_rows"]] + [("timing",) + r for r in b["timing_rows"]]
+    return {
+        "jtran_bandwidth_mhz": bw / 1e6,
+        "jtran_bandwidth_min_mhz": min(v[2] for v in by_ppm.values()) / 1e6,
+        "jtran_peaking_db": pk,
+        "ber1e12_voltage_margin_mv": b["ber1e12_voltage_margin_mv"],
+        "ber1e12_timing_margin_ui": float(b["ber1e12_timing_margin_ui"]),
+        "jtol_500khz_uipp": jtol,
+        "log10_ber_voltage_estimate": b["log10_ber_voltage_estimate"],
+        "log10_ber_timing_estimate": b["log10_ber_timing_estimate"],
+        "pda_inner_height_mv": pda["inner_height_v"] * 1e3,
+        "pda_inner_width_ui": float(pda["inner_width_ui"]),
+        "pll_bandwidth_mhz": pll_bw / 1e6,
+        "pll_peaking_db": pll_pk,
+        "pll_step_overshoot_model_ps": step["overshoot_model_s"] * 1e12,
+        "pll_step_overshoot_measured_ps": step["overshoot_measured_s"] * 1e12,
+        "pll_step_settle_model_ns": step["settle_model_s"] * 1e9,
+        "pll_step_settle_measured_ns": step["settle_measured_s"] * 1e9,
+        "kvco_ghz_per_v": b["kvco_hz_per_v"] / 1e9,
+        "cdr_gains": dataclasses.asdict(gains),
+        "assumptions": {k: v for k, v in dataclasses.asdict(b["assumptions"]).items() if k != "gains"},
+        "estimates": budget_mod.format_estimates(b),
+        "budget_rows": rows,
+        "jtran_points": list(zip([float(x) for x in f], [float(x) for x in g])),
+        "jtran_points_ppm": widest,
+        "jtran_by_ppm": {p: {"bandwidth_mhz": v[2] / 1e6, "peaking_db": v[3]} for p, v in by_ppm.items()},
+        "jtol_by_ppm": jtol_by_ppm,
+    }
+
+
+def compare_with_lane(blocks, symbols_sent, compared, t_sample_s, thresholds_v,
+                      lane_eye_height_v=None, lane_margin_v=None):
+    """The model on the lane's own symbols and sampling instants (specification: model and
+    transistors agree within 20 % on inner eye height and sampling margin).
+
+    symbols_sent: every level the lane's transmitter sent, from its first (t = 0 at its
+    mid-edge); compared: the indices of the compared symbols; t_sample_s: their sampling
+    instants (s after the launch of symbols_sent[0]); thresholds_v: (3,) or (len(compared), 3),
+    the programmed thresholds referred to the slicer input. Returns the model's inner eye height
+    and sampling margin (model/pulse.py definitions) and, when the lane's figures are given, the
+    errors in percent of the lane's figure."""
+    pulse = Pulse(blocks)
+    levels = [symbols_sent[n] for n in compared]
+    v = samples_at(pulse, symbols_sent, t_sample_s)
+    height, eyes = inner_eye_height_v(levels, v)
+    margin, worst = sampling_margin_v(levels, v, thresholds_v)
+    out = {"eye_height_model_v": height, "eyes_model_v": eyes, "sampling_margin_model_v": margin,
+           "worst_symbol": int(compared[worst])}
+    if lane_eye_height_v is not None:
+        if lane_eye_height_v == 0:
+            raise ValueError("the lane's eye height is zero: no percentage can be formed")
+        out["eye_height_model_error_pct"] = 100 * abs(height - lane_eye_height_v) / abs(lane_eye_height_v)
+    if lane_margin_v is not None:
+        if lane_margin_v == 0:
+            raise ValueError("the lane's sampling margin is zero: no percentage can be formed")
+        out["sampling_margin_model_error_pct"] = 100 * abs(margin - lane_margin_v) / abs(lane_margin_v)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("blocks")
+    args = parser.parse_args(argv)
+    try:
+        figs = figures(load(args.blocks))
+    except ValueError as error:
+        print(f"model.report: {error}", file=sys.stderr)
+        return 1
+    for key, value in figs.items():
+        if isinstance(value, float):
+            print(f"{key} = {value:.6g}")
+    for line in figs["estimates"]:
+        print("# " + line)
+    print("# gains: " + ", ".join(f"{k} {v}" for k, v in figs["cdr_gains"].items()))
+    for ppm, v in figs["jtran_by_ppm"].items():
+        print(f"# ppm {ppm:+g}: jitter-transfer bandwidth {v['bandwidth_mhz']:.3f} MHz, peaking "
+              f"{v['peaking_db']:.2f} dB, jitter tolerance at 500 kHz {figs['jtol_by_ppm'][ppm]:.3f} UIpp")
+    print("# budget: part | parameter | value | unit | kind | note")
+    for row in figs["budget_rows"]:
+        print("# " + " | ".join(f"{x:.4g}" if isinstance(x, float) else str(x) for x in row))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+// cdr_vote: decimated bang-bang phase detector and the phase accumulator behind phase_code.
+//
+// Phase detector (Alexander): for each pair of neighbouring symbols n, n+1 whose middle-slicer
+// decisions differ (a zero crossing), the edge slicer (at the middle threshold, sampled half a UI
+// after symbol n) says where the crossing was: edge == data[n] -> the crossing came after the edge
+// sample, the clock is early; edge == data[n+1] -> the clock is late. The pair across the word
+// boundary uses the previous word's last symbol and edge.
+// Decimation: (early - late) is summed over DecimWords words (at most 8), and only its sign (one vote
+// of -1, 0, +1) reaches the loop filter, once every DecimWords words.
+// Loop filter: integ_q += vote * KiLsb; acc_q += vote * KpLsb + integ_q (units 2^-PhaseFracBits code).
+// phase_code = acc_q's integer part + offs_i. The integral path learns the frequency offset between
+// the reference (PLL) and the data: +-100 ppm is 16 UI * 1e-4 * 32 codes/UI = 0.05 codes a word,
+// so phase_code rotates steadily. PhaseCodeDelays = 0: a larger code samples earlier (the
+// rotator's measured lead of c0 before the reference grows with the code).
+// Lock detect: over windows of LockWindowUpdates updates, locked when |sum of votes| is at most
+// LockMaxImbalance and at least half the updates saw a transition, for LockWindows windows in a row.
+`default_nettype none
+
+module cdr_vote #(
+  parameter int DecimWords        = 4,      // words a vote (1..8)
+  parameter int PhaseFracBits     = 12,     // fraction bits of the accumulator
+  parameter int KpLsb             = 4096,   // proportional step: 1 code a vote
+  parameter int KiLsb             = 16,     // integral step: 1/256 code a vote per vote
+  parameter int IntegMaxLsb       = 8192,   // integral clamp: 2 codes an update
+  parameter bit PhaseCodeDelays   = 1'b0,   // 0: a larger phase_code samples earlier (the rotator's
+                                            // lead grows with the code: model/cdr.py rotator_lead_s)
+  parameter int LockWindowUpdates = 64,
+  parameter int LockMaxImbalance  = 20,
+  parameter int LockWindows       = 2
+) (
+  input  wire        clk_i,
+  input  wire        rst_ni,
+  input  wire [63:0] raw_i,      // raw[4*n + s], n symbol, s slicer (1 middle, 3 edge)
+  input  wire        en_i,       // votes applied (training and mission)
+  input  wire        hold_i,     // votes ignored, the integral (frequency) keeps rotating the phase
+  input  wire [7:0]  offs_i,     // added to phase_code (two's complement), for the margin scan
+  output logic [7:0] phase_o,
+  output logic [15:0] integ_o,   // integral word (frequency), two's complement, LSB 2^-PhaseFracBits
+  output logic       locked_o
+);
+  localparam int AccW   = 8 + PhaseFracBits;
+  localparam int IntegW = 16;
+  localparam int DecW   = $clog2(DecimWords + 1);
+  localparam int LockW  = $clog2(LockWindowUpdates + 1) + 1;
+
+  logic [AccW-1:0]   acc_q, acc_d;
+  logic signed [IntegW-1:0] integ_q, integ_d;
+  logic signed [8:0] dsum_q, dsum_d;        // early - late over the decimation window (|.| <= 128)
+  logic [DecW-1:0]   dcnt_q, dcnt_d;        // words in the current decimation window
+  logic              last_d_q, last_d_d;    // previous word's last middle decision
+  logic              last_e_q, last_e_d;    // previous word's last edge decision
+  logic signed [LockW:0] lsum_q, lsum_d;    // vote sum in the lock window
+  logic [LockW-1:0]  lupd_q, lupd_d;        // updates in the lock window
+  logic [LockW-1:0]  lact_q, lact_d;        // updates with a non-zero vote
+  logic [3:0]        lgood_q, lgood_d;      // good windows in a row
+  logic              locked_q, locked_d;
+
+  logic [4:0] n_early, n_late;
+  logic signed [1:0] vote;
+  logic signed [IntegW-1:0] integ_next;
+
+  always_comb begin
+    logic dn, dn1, en;
+    n_early = '0;
+    n_late  = '0;
+    for (int n = 0; n < 16; n++) begin
+      dn  = (n == 0) ? last_d_q : raw_i[4*(n-1) + 1];
+      en  = (n == 0) ? last_e_q : raw_i[4*(n-1) + 3];
+      dn1 = raw_i[4*n + 1];
+      if (dn != dn1) begin
+        if (en == dn) n_early = n_early + 5'd1;
+        else          n_late  = n_late + 5'd1;
+      end
+    end
+  end
+
+  always_comb begin
+    logic signed [8:0] dsum_w;
+    logic signed [AccW-1:0] step;
+    logic signed [LockW:0] lsum_w;
+    logic [LockW-1:0] lact_w;
+    acc_d    = acc_q;
+    integ_d  = integ_q;
+    dsum_d   = dsum_q;
+    dcnt_d   = dcnt_q;
+    last_d_d = raw_i[4*15 + 1];
+    last_e_d = raw_i[4*15 + 3];
+    lsum_d   = lsum_q;
+    lupd_d   = lupd_q;
+    lact_d   = lact_q;
+    lgood_d  = lgood_q;
+    locked_d = locked_q;
+    vote     = 2'sd0;
+    integ_next = integ_q;
+    step     = '0;
+    lsum_w   = '0;
+    lact_w   = '0;
+    dsum_w   = dsum_q + $signed({4'd0, n_early}) - $signed({4'd0, n_late});
+
+    if (!en_i) begin
+      // idle: the phase and the learnt frequency stay; lock detect restarts
+      dsum_d   = '0;
+      dcnt_d   = '0;
+      lsum_d   = '0;
+      lupd_d   = '0;
+      lact_d   = '0;
+      lgood_d  = '0;
+      locked_d = 1'b0;
+    end else if (dcnt_q == DecW'(DecimWords - 1)) begin
+      // end of a decimation window: one vote
+      dcnt_d = '0;
+      dsum_d = '0;
+      if (hold_i)          vote = 2'sd0;
+      else if (dsum_w > 0) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // early: sample later
+      else if (dsum_w < 0) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // late: sample earlier
+      else                 vote = 2'sd0;
+      integ_next = integ_q + IntegW'(vote) * IntegW'(KiLsb);
+      if (integ_next > IntegW'(IntegMaxLsb))       integ_next = IntegW'(IntegMaxLsb);
+      else if (integ_next < -IntegW'(IntegMaxLsb)) integ_next = -IntegW'(IntegMaxLsb);
+      integ_d = integ_next;
+      step  = AccW'(vote) * AccW'(KpLsb) + AccW'(integ_next);
+      acc_d = acc_q + step;
+      // lock detect (not while held: the margin scan moves the phase on purpose)
+      if (!hold_i) begin
+        lsum_w = lsum_q + (LockW+1)'(vote);
+        lact_w = (vote != 2'sd0) ? lact_q + 1'b1 : lact_q;
+        lsum_d = lsum_w;
+        lact_d = lact_w;
+        lupd_d = lupd_q + 1'b1;
+        if (lupd_q == LockW'(LockWindowUpdates - 1)) begin
+          lsum_d = '0;
+          lupd_d = '0;
+          lact_d = '0;
+          if ((lsum_w <= (LockW+1)'(LockMaxImbalance)) && (lsum_w >= -(LockW+1)'(LockMaxImbalance))
+              && (lact_w >= LockW'(LockWindowUpdates / 2))) begin
+            if (lgood_q != 4'hF) lgood_d = lgood_q + 4'd1;
+          end else begin
+            lgood_d = '0;
+          end
+          locked_d = (lgood_d >= 4'(LockWindows));
+        end
+      end
+    end else begin
+      dcnt_d = dcnt_q + 1'b1;
+      dsum_d = dsum_w;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      acc_q    <= '0;
+      integ_q  <= '0;
+      dsum_q   <= '0;
+      dcnt_q   <= '0;
+      last_d_q <= 1'b0;
+      last_e_q <= 1'b0;
+      lsum_q   <= '0;
+      lupd_q   <= '0;
+      lact_q   <= '0;
+      lgood_q  <= '0;
+      locked_q <= 1'b0;
+    end else begin
+      acc_q    <= acc_d;
+      integ_q  <= integ_d;
+      dsum_q   <= dsum_d;
+      dcnt_q   <= dcnt_d;
+      last_d_q <= last_d_d;
+      last_e_q <= last_e_d;
+      lsum_q   <= lsum_d;
+      lupd_q   <= lupd_d;
+      lact_q   <= lact_d;
+      lgood_q  <= lgood_d;
+      locked_q <= locked_d;
+    end
+  end
+
+  assign phase_o  = acc_q[AccW-1 -: 8] + offs_i;
+  assign integ_o  = integ_q;
+  assign locked_o = locked_q;
+endmodule
+
+`default_nettype wire

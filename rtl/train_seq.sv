@@ -1,0 +1,373 @@
+// train_seq: the start-up sequencer, each step with a time-out in word clocks and a failed state.
+//
+//   SBand     lf_hold high (loop filter at its preset), band_search from the register's start code
+//   STrim     lf_hold released (the PLL settles meanwhile), cal_en high: offset_trim of the 8 slicers
+//   SPllWait  the rest of PllSettleWordClocks since the band was chosen
+//   SCdr      cdr_vote enabled (middle and edge slicers at their zeros) until it reports lock
+//   SCentre*  centring of the outer thresholds by a blind level estimate (CDR still running)
+//   SDone     thresholds trained; locked_o = SDone and the CDR's lock
+//   SFailed   a step failed or timed out: fail_o says which (held until the next start)
+//
+// Centring (never reads the sent symbols, only the slicers' own decisions): for the high slicer of a
+// phase, among the samples its middle slicer calls positive (+1 and +3, equally likely in PRBS7), the
+// fraction it calls "above" is 0.75 with its threshold at the +1 level's median and 0.25 at the +3
+// level's median. Successive approximation (8 bits, from the MSB) finds, for q = 3/4 and then 1/4,
+// the largest code whose fraction is still at least q; the centre is the mean of the two codes.
+// The low slicer is the mirror among the samples called negative (0.75 at the -3 median, 0.25 at the
+// -1 median). The four outer slicers (A low, A high, B low, B high) are searched at once.
+// Where an outer level's median lies beyond the DAC's reach (seen on the model's example blocks:
+// the +3 level at 264 mV against a DAC span of +-262 mV), the search ends at the DAC's end; that
+// centre then comes from the inner medians and equal level spacing (see the centring code).
+// Then (CentreMid) the middle and edge slicers of each phase move by the mean of the two outer
+// centres' distances from their zeros (the signal's own offset, in codes); edges sit at the middle
+// threshold's zero-referred position.
+`default_nettype none
+
+module train_seq #(
+  parameter int BandTimeoutWordClocks   = 20000,
+  parameter int TrimTimeoutWordClocks   = 4096,
+  parameter int PllSettleWordClocks     = 1024,
+  parameter int CdrTimeoutWordClocks    = 16384,
+  parameter int CentreTimeoutWordClocks = 8192,
+  parameter int CentreSettleWords       = 4,
+  parameter int CentreWords             = 64,   // 512 samples a slicer a code, about 256 qualified
+  parameter int OuterGuessCodes         = 48,   // outer thresholds before centring: zero +- this
+  parameter int MinLevelSepCodes        = 4,    // the two medians of a centring this far apart at least
+  parameter int SatGuardCodes           = 1,    // an outer median within this of the DAC's end is unreachable
+  parameter bit CentreMid               = 1'b1
+) (
+  input  wire        clk_i,
+  input  wire        rst_ni,
+  input  wire        start_i,         // one-word pulse from rx_regs
+  input  wire [63:0] raw_i,
+  // band_search
+  output logic       band_start_o,
+  input  wire        band_done_i,
+  input  wire        band_no_rate_i,
+  // offset_trim
+  output logic       trim_start_o,
+  input  wire        trim_done_i,
+  input  wire [7:0]  trim_fail_i,
+  input  wire [63:0] trim_thr_i,      // trial codes while trimming
+  input  wire [63:0] zero_i,          // trimmed zero codes
+  // cdr_vote
+  output logic       cdr_en_o,
+  input  wire        cdr_locked_i,
+  // plant controls
+  output logic       lf_hold_o,
+  output logic       cal_en_o,
+  output logic [63:0] thr_o,
+  // status
+  output logic [3:0] state_o,
+  output logic [7:0] fail_o,          // [0] band time-out (no code reaches the rate, or the step's
+                                      // time-out), [1] band step time-out alone, [2] trim failure
+                                      // (a slicer never toggles), [3] trim time-out, [4] CDR lock
+                                      // time-out, [5] centring failure (no eye), [6] centring time-out
+  output logic       done_o,
+  output logic       locked_o,
+  output logic [63:0] levels_o     // centring: t75 (bytes 0..3) and t25 (bytes 4..7) of A lo, A hi, B lo, B hi
+);
+  typedef enum logic [3:0] {
+    SIdle = 4'd0, SBand = 4'd1, STrim = 4'd2, SPllWait = 4'd3, SCdr = 4'd4,
+    SCentreSettle = 4'd5, SCentreCount = 4'd6, SDone = 4'd7, SFailed = 4'd8
+  } state_e;
+  state_e state_q, state_d;
+
+  localparam int AccW = $clog2(CentreWords * 8 + 1) + 2;
+
+  logic [19:0] tmo_q, tmo_d;       // word clocks in the current step
+  logic [19:0] pll_q, pll_d;       // word clocks since the band was chosen
+  logic [7:0]  fail_q, fail_d;
+  logic [63:0] thr_q, thr_d;       // thresholds outside the trim
+  logic [31:0] sres_q, sres_d;     // centring: codes kept (4 outer slicers)
+  logic [31:0] strial_q, strial_d; // centring: codes at the DACs
+  logic [31:0] t75_q, t75_d;       // result of the first pass
+  logic        pass_q, pass_d;     // 0: q = 3/4, 1: q = 1/4
+  logic [2:0]  bit_q, bit_d;
+  logic [7:0]  wcnt_q, wcnt_d;
+  logic [4*AccW-1:0] pos_q, pos_d; // qualified samples
+  logic [4*AccW-1:0] abv_q, abv_d; // qualified samples called above
+  logic        start_band_q, start_band_d;
+  logic        start_trim_q, start_trim_d;
+
+  // slicer index of outer slicer j (0 A low, 1 A high, 2 B low, 3 B high): k = 2*j. Phase A samples
+  // the odd unit intervals of din, phase B the even ones (offset_trim.sv, model/plant.py)
+  logic [4*4-1:0] pos_word, abv_word;
+  always_comb begin
+    pos_word = '0;
+    abv_word = '0;
+    for (int j = 0; j < 4; j++) begin
+      for (int c = 0; c < 4; c++) begin
+        for (int ui = 0; ui < 2; ui++) begin
+          logic mid, dec, qual;
+          mid  = raw_i[16*c + 4*(2*ui + 1 - j/2) + 1];
+          dec  = raw_i[16*c + 4*(2*ui + 1 - j/2) + ((j%2 == 1) ? 2 : 0)];
+          qual = (j%2 == 1) ? mid : ~mid;
+          pos_word[4*j +: 4] = pos_word[4*j +: 4] + {3'd0, qual};
+          abv_word[4*j +: 4] = abv_word[4*j +: 4] + {3'd0, qual & dec};
+        end
+      end
+    end
+  end
+
+  logic unused_sum0, unused_sum1;   // see the centring: bit 0 of the rounded sums is not needed
+
+  function automatic logic [7:0] sat8(input logic signed [10:0] v);
+    if (v < 0)        return 8'd0;
+    else if (v > 255) return 8'd255;
+    else              return v[7:0];
+  endfunction
+
+  always_comb begin
+    logic keep;
+    logic [AccW-1:0] p, a;
+    logic [8:0] sum;   // t75 + t25 + 1; its bit 0 is dropped by the halving
+    logic [7:0] lo_out, lo_in, hi_in, hi_out, cen_lo, cen_hi;
+    logic signed [10:0] corr, r_lo, r_hi, d_off;
+    state_d      = state_q;
+    tmo_d        = (tmo_q != 20'hFFFFF) ? tmo_q + 20'd1 : tmo_q;
+    pll_d        = (pll_q != 20'hFFFFF) ? pll_q + 20'd1 : pll_q;
+    fail_d       = fail_q;
+    thr_d        = thr_q;
+    sres_d       = sres_q;
+    strial_d     = strial_q;
+    t75_d        = t75_q;
+    pass_d       = pass_q;
+    bit_d        = bit_q;
+    wcnt_d       = wcnt_q;
+    pos_d        = pos_q;
+    abv_d        = abv_q;
+    start_band_d = 1'b0;
+    start_trim_d = 1'b0;
+    keep   = 1'b0;
+    p      = '0;
+    a      = '0;
+    sum    = '0;
+    lo_out = '0;
+    lo_in  = '0;
+    hi_in  = '0;
+    hi_out = '0;
+    r_lo   = '0;
+    r_hi   = '0;
+    d_off  = '0;
+    cen_lo = '0;
+    cen_hi = '0;
+    corr   = '0;
+    unused_sum0 = 1'b0;
+    unused_sum1 = 1'b0;
+
+    unique case (state_q)
+      SIdle, SDone, SFailed: ;
+      SBand: begin
+        pll_d = '0;
+        if (band_no_rate_i && !start_band_q) begin
+          fail_d[0] = 1'b1;
+          state_d   = SFailed;
+        end else if (band_done_i && !start_band_q) begin
+          start_trim_d = 1'b1;
+          tmo_d        = '0;
+          state_d      = STrim;
+        end else if (tmo_q >= 20'(BandTimeoutWordClocks)) begin
+          fail_d[1:0] = 2'b11;
+          state_d     = SFailed;
+        end
+      end
+      STrim: begin
+        if (trim_done_i && !start_trim_q) begin
+          thr_d = zero_i;
+          if (trim_fail_i != 8'd0) begin
+            fail_d[2] = 1'b1;
+            state_d   = SFailed;
+          end else begin
+            tmo_d   = '0;
+            state_d = SPllWait;
+          end
+        end else if (tmo_q >= 20'(TrimTimeoutWordClocks)) begin
+          fail_d[3] = 1'b1;
+          state_d   = SFailed;
+        end
+      end
+      SPllWait: begin
+        // outer thresholds at a guess (they do not take part in the CDR's votes)
+        for (int ph = 0; ph < 2; ph++) begin
+          thr_d[8*(4*ph+0) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+0) +: 8]}) - 11'(OuterGuessCodes));
+          thr_d[8*(4*ph+2) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+2) +: 8]}) + 11'(OuterGuessCodes));
+        end
+        if (pll_q >= 20'(PllSettleWordClocks)) begin
+          tmo_d   = '0;
+          state_d = SCdr;
+        end
+      end
+      SCdr: begin
+        if (cdr_locked_i) begin
+          tmo_d    = '0;
+          pass_d   = 1'b0;
+          bit_d    = 3'd7;
+          wcnt_d   = '0;
+          sres_d   = '0;
+          strial_d = {4{8'h80}};
+          state_d  = SCentreSettle;
+        end else if (tmo_q >= 20'(CdrTimeoutWordClocks)) begin
+          fail_d[4] = 1'b1;
+          state_d   = SFailed;
+        end
+      end
+      SCentreSettle: begin
+        wcnt_d = wcnt_q + 8'd1;
+        pos_d  = '0;
+        abv_d  = '0;
+        if (wcnt_q == 8'(CentreSettleWords - 1)) begin
+          wcnt_d  = '0;
+          state_d = SCentreCount;
+        end
+        if (tmo_q >= 20'(CentreTimeoutWordClocks)) begin
+          fail_d[6] = 1'b1;
+          state_d   = SFailed;
+        end
+      end
+      SCentreCount: begin
+        wcnt_d = wcnt_q + 8'd1;
+        for (int j = 0; j < 4; j++) begin
+          pos_d[AccW*j +: AccW] = pos_q[AccW*j +: AccW] + AccW'(pos_word[4*j +: 4]);
+          abv_d[AccW*j +: AccW] = abv_q[AccW*j +: AccW] + AccW'(abv_word[4*j +: 4]);
+        end
+        if (wcnt_q == 8'(CentreWords - 1)) begin
+          wcnt_d = '0;
+          for (int j = 0; j < 4; j++) begin
+            p = pos_d[AccW*j +: AccW];
+            a = abv_d[AccW*j +: AccW];
+            // fraction above among the qualified samples still at least q -> keep the trial bit
+            keep = pass_q ? ((a << 2) >= p) : ((a << 2) >= (p + (p << 1)));
+            if (keep && (p != '0)) sres_d[8*j +: 8] = strial_q[8*j +: 8];
+          end
+          if (bit_q != 3'd0) begin
+            bit_d = bit_q - 3'd1;
+            for (int j = 0; j < 4; j++) strial_d[8*j +: 8] = sres_d[8*j +: 8] | (8'd1 << (bit_q - 3'd1));
+            state_d = SCentreSettle;
+          end else if (!pass_q) begin
+            t75_d    = sres_d;
+            pass_d   = 1'b1;
+            bit_d    = 3'd7;
+            sres_d   = '0;
+            strial_d = {4{8'h80}};
+            state_d  = SCentreSettle;
+          end else begin
+            // both passes done: centres, the middle and edge correction, the eye check.
+            // Low slicer: t75 = -3 median (outer), t25 = -1 median (inner); high slicer: t75 = +1
+            // median (inner), t25 = +3 median (outer). An outer median beyond the DAC's reach
+            // (the search ends at code 0 or 255) is replaced by equal level spacing from the inner
+            // medians: with r = inner median - zero (codes) and d = (r_lo + r_hi) / 2 the signal's
+            // own offset, the outer level is 3 r - 2 d, so the centre is 2 r - d.
+            for (int ph = 0; ph < 2; ph++) begin
+              lo_out = t75_q[8*(2*ph) +: 8];
+              lo_in  = sres_d[8*(2*ph) +: 8];
+              hi_in  = t75_q[8*(2*ph+1) +: 8];
+              hi_out = sres_d[8*(2*ph+1) +: 8];
+              if ({1'b0, lo_in} < {1'b0, lo_out} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
+              if ({1'b0, hi_out} < {1'b0, hi_in} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
+              r_lo = $signed({3'd0, lo_in}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]});
+              r_hi = $signed({3'd0, hi_in}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]});
+              d_off = (r_lo + r_hi) >>> 1;
+              sum = {1'b0, lo_out} + {1'b0, lo_in} + 9'd1;
+              if (lo_out <= 8'(SatGuardCodes))
+                cen_lo = sat8($signed({3'd0, zero_i[8*(4*ph+0) +: 8]}) + (r_lo <<< 1) - d_off);
+              else
+                cen_lo = sum[8:1];
+              unused_sum0 = sum[0];
+              sum = {1'b0, hi_in} + {1'b0, hi_out} + 9'd1;
+              if (hi_out >= 8'(255 - SatGuardCodes))
+                cen_hi = sat8($signed({3'd0, zero_i[8*(4*ph+2) +: 8]}) + (r_hi <<< 1) - d_off);
+              else
+                cen_hi = sum[8:1];
+              unused_sum1 = sum[0];   // the remainder of the halving (the mean rounds up)
+              thr_d[8*(4*ph+0) +: 8] = cen_lo;
+              thr_d[8*(4*ph+2) +: 8] = cen_hi;
+              corr = ($signed({3'd0, cen_hi}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]})
+                    + $signed({3'd0, cen_lo}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]})) >>> 1;
+              if (CentreMid) begin
+                thr_d[8*(4*ph+1) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+1) +: 8]}) + corr);
+                thr_d[8*(4*ph+3) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+3) +: 8]}) + corr);
+              end
+            end
+            if (fail_d[5]) state_d = SFailed;
+            else           state_d = SDone;
+          end
+        end
+        if (tmo_q >= 20'(CentreTimeoutWordClocks)) begin
+          fail_d[6] = 1'b1;
+          state_d   = SFailed;
+        end
+      end
+      default: state_d = SIdle;
+    endcase
+
+    if (start_i) begin
+      state_d      = SBand;
+      start_band_d = 1'b1;
+      tmo_d        = '0;
+      fail_d       = '0;
+      thr_d        = {8{8'h80}};
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q      <= SIdle;
+      tmo_q        <= '0;
+      pll_q        <= '0;
+      fail_q       <= '0;
+      thr_q        <= {8{8'h80}};
+      sres_q       <= '0;
+      strial_q     <= {4{8'h80}};
+      t75_q        <= '0;
+      pass_q       <= 1'b0;
+      bit_q        <= 3'd7;
+      wcnt_q       <= '0;
+      pos_q        <= '0;
+      abv_q        <= '0;
+      start_band_q <= 1'b0;
+      start_trim_q <= 1'b0;
+    end else begin
+      state_q      <= state_d;
+      tmo_q        <= tmo_d;
+      pll_q        <= pll_d;
+      fail_q       <= fail_d;
+      thr_q        <= thr_d;
+      sres_q       <= sres_d;
+      strial_q     <= strial_d;
+      t75_q        <= t75_d;
+      pass_q       <= pass_d;
+      bit_q        <= bit_d;
+      wcnt_q       <= wcnt_d;
+      pos_q        <= pos_d;
+      abv_q        <= abv_d;
+      start_band_q <= start_band_d;
+      start_trim_q <= start_trim_d;
+    end
+  end
+
+  // thresholds to the DACs: the trim's trial codes while trimming; the centring's trial codes on the
+  // outer slicers while centring; otherwise the held set
+  always_comb begin
+    thr_o = thr_q;
+    if (state_q == STrim) begin
+      thr_o = trim_thr_i;
+    end else if ((state_q == SCentreSettle) || (state_q == SCentreCount)) begin
+      for (int j = 0; j < 4; j++) thr_o[8*(2*j) +: 8] = strial_q[8*j +: 8];
+    end
+  end
+
+  assign band_start_o = start_band_q;
+  assign trim_start_o = start_trim_q;
+  assign cdr_en_o     = (state_q == SCdr) || (state_q == SCentreSettle) || (state_q == SCentreCount)
+                     || (state_q == SDone);
+  assign lf_hold_o    = (state_q == SBand);
+  assign cal_en_o     = (state_q == STrim);
+  assign state_o      = state_q;
+  assign fail_o       = fail_q;
+  assign done_o       = (state_q == SDone);
+  assign locked_o     = (state_q == SDone) && cdr_locked_i;
+  assign levels_o  = {sres_q, t75_q};
+endmodule
+
+`default_nettype wire

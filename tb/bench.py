@@ -1,0 +1,222 @@
+"""The logic bench's harness: rx_logic (through tb/tb_top.sv) closed around a plant.
+
+A word clock at a time (four 2 GHz cycles), the harness reads the plant controls from rx_logic
+(phase_code, band_code, thr_code, cal_en, lf_hold), calls plant.cycle() once per 2 GHz cycle with
+them, and hands tb_top the four din values and the four clk_2g periods the plant made (each period
+split in equal halves, edges rounded to the 1 ps step with the rounding carried). ref_clk is a
+free-running 1 GHz * (1 + ppm 1e-6) clock in tb_top (benches/parts/refclk.py's law). The register
+port is driven at word boundaries; reg_addr rests on STATUS so the bench can watch the training
+through the port every word without an extra event.
+
+Register addresses and bit positions: rtl/README.md (the map of rtl/rx_regs.sv).
+"""
+
+import json
+import pathlib
+import sys
+
+from cocotb.triggers import Timer, ValueChange
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# register map (rtl/README.md)
+REG_ID, REG_CTRL, REG_CFG, REG_STATUS, REG_FAIL = 0x00, 0x01, 0x02, 0x03, 0x04
+REG_BAND, REG_COUNT, REG_PHASE, REG_FREQ = 0x05, 0x06, 0x07, 0x08
+REG_THR0, REG_ZERO0, REG_PRBS, REG_MARGIN0, REG_LEVELS0 = 0x09, 0x0D, 0x11, 0x12, 0x19
+CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
+ID_VALUE = 0x5034
+# train_seq states (rtl/train_seq.sv)
+S_IDLE, S_BAND, S_TRIM, S_PLLWAIT, S_CDR, S_CSETTLE, S_CCOUNT, S_DONE, S_FAILED = range(9)
+STATE_NAMES = ["idle", "band", "trim", "pll_wait", "cdr", "centre", "centre", "done", "failed"]
+# train_seq fail bits
+F_BAND_TIMEOUT, F_BAND_STEP_TIMEOUT, F_TRIM_FAIL, F_TRIM_TIMEOUT = 1, 2, 4, 8
+F_CDR_TIMEOUT, F_CENTRE_FAIL, F_CENTRE_TIMEOUT = 16, 32, 64
+
+
+def status_fields(status):
+    """The STATUS register's fields (rtl/README.md)."""
+    return {
+        "locked": status & 1, "done": (status >> 1) & 1, "failed": (status >> 2) & 1,
+        "cdr_locked": (status >> 3) & 1, "state": (status >> 4) & 0xF,
+        "band_busy": (status >> 8) & 1, "band_done": (status >> 9) & 1, "band_no_rate": (status >> 10) & 1,
+        "trim_done": (status >> 11) & 1, "margin_busy": (status >> 12) & 1, "margin_done": (status >> 13) & 1,
+    }
+
+
+def load_blocks(path):
+    """blocks.json through the model's own loader (model/blocks.py), which checks every key."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model import blocks as model_blocks  # noqa: PLC0415 (the model may appear after import time)
+    return model_blocks.load(path)
+
+
+def make_plant(kind, blocks, ppm, seed="model_default", **kw):
+    """kind 'model': model.plant.Plant (the cases that check against the model); 'stub': tb/plant_stub.py."""
+    if kind == "model":
+        if str(ROOT) not in sys.path:
+            sys.path.insert(0, str(ROOT))
+        from model.plant import Plant  # noqa: PLC0415
+        return Plant(blocks, ppm=ppm, seed=seed, **kw)
+    if kind == "stub":
+        sys.path.insert(0, str(ROOT / "tb"))
+        from plant_stub import PlantStub  # noqa: PLC0415
+        return PlantStub(blocks, ppm=ppm, seed=seed, **kw)
+    raise ValueError(f"plant kind {kind!r} is neither 'model' nor 'stub'")
+
+
+class Harness:
+    """rx_logic in tb_top closed around `plant`; one run() step is one word clock."""
+
+    def __init__(self, dut, plant, ppm, trace_every=0):
+        self.dut = dut
+        self.plant = plant
+        self.ppm = ppm
+        self.words = 0
+        self.started = False
+        self.go = 0
+        self.t_edge_s = 0.0        # plant time of the last clk_2g edge
+        self.t_edge_ps = 0         # the same, rounded, as played by tb_top
+        self.pending = []          # register writes waiting for a word
+        self.we_up = False
+        self.ctl = None
+        self.status = 0
+        self.trace_every = trace_every
+        self.trace = []
+        self.on_word = None
+        self.port_addr = REG_STATUS     # the address on reg_addr and the word it was set
+        self.port_since = 0
+
+    async def setup(self):
+        """Inputs to defined values, ref_clk running, reset asserted (released by reset())."""
+        d = self.dut
+        d.rst_n.value = 0
+        d.din.value = 0
+        d.reg_addr.value = REG_STATUS
+        d.reg_wdata.value = 0
+        d.reg_we.value = 0
+        f_ref_hz = 1e9 * (1.0 + self.ppm * 1e-6)            # benches/parts/refclk.py
+        d.ref_half_fs.value = int(round(0.5e15 / f_ref_hz))
+        d.ref_run.value = 1
+        await Timer(1, unit="ps")
+        self.t_edge_ps = 1
+        self.t_edge_s = 1e-12
+
+    def _controls(self):
+        v = int(self.dut.ctl.value)
+        thr = [(v >> (8 * k)) & 0xFF for k in range(8)]
+        phase = (v >> 64) & 0xFF
+        band = (v >> 72) & 0x1F
+        cal = (v >> 77) & 1
+        hold = (v >> 78) & 1
+        return phase, band, thr, cal, hold
+
+    async def run(self, words, until=None):
+        """Play `words` word clocks; stop early when until(self) is true after a word. Returns words run."""
+        d = self.dut
+        plant = self.plant
+        for n in range(words):
+            if self.started:
+                await ValueChange(d.need)
+            self.started = True
+            phase, band, thr, cal, hold = self._controls()
+            self.ctl = (phase, band, thr, cal, hold)
+            if self.port_addr == REG_STATUS and self.words - self.port_since >= 2:
+                self.status = int(d.reg_rdata.value)
+            # register port: a pending write for exactly one word clock
+            if self.we_up:
+                d.reg_we.value = 0
+                self._addr(REG_STATUS)
+                self.we_up = False
+            elif self.pending:
+                addr, data = self.pending.pop(0)
+                self._addr(addr)
+                d.reg_wdata.value = data
+                d.reg_we.value = 1
+                self.we_up = True
+            packed = 0
+            durs = 0
+            for i in range(4):
+                din = plant.cycle(phase, band, thr, cal, hold)
+                period_s = plant.clk_2g_period_s
+                packed |= (din & 0xFFFF) << (16 * i)
+                t_half = self.t_edge_s + 0.5 * period_s
+                t_full = self.t_edge_s + period_s
+                lo = int(round(t_half * 1e12)) - self.t_edge_ps
+                hi = int(round(t_full * 1e12)) - self.t_edge_ps - lo
+                if not (1 <= lo < 65536 and 1 <= hi < 65536):
+                    raise ValueError(f"clk_2g half periods {lo} ps, {hi} ps from a plant period of {period_s} s")
+                self.t_edge_s = t_full
+                self.t_edge_ps += lo + hi
+                durs |= (lo | (hi << 16)) << (32 * i)
+            d.batch.value = packed | (durs << 64)
+            self.go ^= 1
+            d.go.value = self.go
+            self.words += 1
+            if self.trace_every and self.words % self.trace_every == 0:
+                self.trace.append(self.snapshot())
+            if self.on_word is not None:
+                self.on_word(self)
+            if until is not None and until(self):
+                return n + 1
+        return words
+
+    def _addr(self, addr):
+        self.dut.reg_addr.value = addr
+        self.port_addr = addr
+        self.port_since = self.words
+
+    def snapshot(self):
+        phase, band, thr, cal, hold = self.ctl
+        st = self.plant.state
+        return {"word": self.words, "band": band, "phase_code": phase, "thr_code": list(thr),
+                "cal_en": cal, "lf_hold": hold, "train_state": (self.status >> 4) & 0xF,
+                "vctl_v": float(st["vctl_v"]) if "vctl_v" in st else None}
+
+    async def reset(self, words=4):
+        self.dut.rst_n.value = 0
+        await self.run(words)
+        self.dut.rst_n.value = 1
+        await self.run(words)
+
+    async def write(self, addr, data):
+        """Write a register (one word clock with reg_we high) and wait until it has been taken."""
+        self.pending.append((addr, data))
+        while self.pending or self.we_up:
+            await self.run(1)
+        await self.run(1)
+
+    async def read(self, addr):
+        """Read a register through the port (registered read: two word clocks)."""
+        while self.pending or self.we_up:
+            await self.run(1)
+        self._addr(addr)
+        await self.run(2)
+        value = int(self.dut.reg_rdata.value)
+        self._addr(REG_STATUS)
+        return value
+        return value
+
+    async def read_pairs(self, base, count):
+        """count 16-bit registers from base, split in bytes (low byte first)."""
+        out = []
+        for i in range(count):
+            v = await self.read(base + i)
+            out += [v & 0xFF, (v >> 8) & 0xFF]
+        return out
+
+    def state(self):
+        return (self.status >> 4) & 0xF
+
+
+def write_json(path, record):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1, default=float))
+
+
+def nearest_band(plant, vctl_v, f_ref_hz, bands):
+    """The band whose ring rate at vctl_v lies nearest 4 x ref (clk_2g nearest 2 x ref), from the plant's table."""
+    errs = [abs(plant.ring_hz(b, vctl_v) - 4.0 * f_ref_hz) for b in range(bands)]
+    best = min(range(bands), key=lambda b: errs[b])
+    return best, errs

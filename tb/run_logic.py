@@ -1,0 +1,208 @@
+"""The logic bench (signoff bench `logic`, a command bench with no corners).
+
+Runs, in this order: the Verilator lint (-Wall) and the Yosys synthesis check (tb/synth_check.ys)
+  of rtl/ (each counts as one failure when it fails), then the cases (CASES below), each as its
+  own Icarus simulation under cocotb (tb/test_logic.py), on the model's plant (model/plant.py with the blocks file), each in its own
+  folder <out>/<case>/ with its result.json, results.xml and log (<out>: --out, else $SIGNOFF_DIR,
+  else build/logic).
+Prints, one a line: failures = N, cases = N, slow_oscillator_flagged = 0|1,
+reset_unknown_outputs = N (and lint_warnings, synth_cells, cpu_s per case).
+Exit code: 0 when every case ran (passed or failed: a failing case is counted, not hidden);
+non-zero when a tool is missing, a case crashed or wrote no result, or an input is missing.
+
+Usage: .venv/bin/python tb/run_logic.py [--out DIR] [--blocks FILE] [--plant model|stub] [--only a,b]
+"""
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ["deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
+       "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
+DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
+
+# (run name, cocotb test, arguments). Every function of the logic has at least one case.
+CASES = [
+    ("deser_decode", "deser_decode", {}),
+    ("registers", "registers", {}),
+    ("prbs_gen_check", "prbs_gen_check", {}),
+    ("band_search_low_end", "band_search", {"band_start": 0, "ppm": 100.0}),
+    ("band_search_high_end", "band_search", {"band_start": 31, "ppm": -100.0}),
+    ("slow_oscillator", "slow_oscillator", {"band_start": 0, "slow_fraction": 0.8}),
+    ("offset_trim", "offset_trim", {"ppm": 100.0}),
+    ("trim_fail", "trim_fail", {"ppm": 100.0, "bad_slicer": 5, "bad_offset_v": 0.35}),
+    ("cdr_track_p100", "cdr_track_p100", {"ppm": 100.0, "track_words": 3000}),
+    ("cdr_track_m100", "cdr_track_m100", {"ppm": -100.0, "track_words": 3000}),
+    ("train_whole", "train_whole", {"ppm": 100.0, "band_start": 0, "check_words": 1000}),
+    ("margin_scan", "margin_scan", {"ppm": -100.0}),
+    ("reset_outputs", "reset_outputs", {}),
+]
+
+
+class BenchError(Exception):
+    """The bench cannot run (a missing tool or input): never a pass."""
+
+
+def need_tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not on PATH: the logic bench cannot run without it")
+    return path
+
+
+def lint(out):
+    need_tool("verilator")
+    cmd = ["verilator", "--lint-only", "-Wall", "--top-module", "rx_logic"] + [str(ROOT / "rtl" / f"{m}.sv") for m in RTL]
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    (out / "lint.log").write_text(p.stdout + p.stderr)
+    warnings = len(re.findall(r"^%(Warning|Error)", p.stdout + p.stderr, flags=re.M))
+    return p.returncode, warnings
+
+
+def synth(out):
+    need_tool("yosys")
+    p = subprocess.run(["yosys", "-s", str(ROOT / "tb" / "synth_check.ys")], cwd=ROOT, capture_output=True, text=True)
+    (out / "synth.log").write_text(p.stdout + p.stderr)
+    cells = re.findall(r"^\s+(\d+)\s+cells\s*$", p.stdout, flags=re.M)
+    if p.returncode == 0 and not cells:
+        raise BenchError("yosys ran but printed no cell count (synth.log): unparsed")
+    return p.returncode, int(cells[-1]) if cells else None
+
+
+def build(out):
+    need_tool("iverilog")
+    need_tool("vvp")
+    from cocotb_tools.runner import get_runner  # noqa: PLC0415
+    runner = get_runner("icarus")
+    sources = [ROOT / "rtl" / f"{m}.sv" for m in RTL] + [ROOT / "tb" / "tb_top.sv"]
+    runner.build(sources=sources, hdl_toplevel="tb_top", build_dir=out / "sim_build", timescale=("1ps", "1ps"),
+                 always=True, log_file=out / "build.log")
+    return runner
+
+
+def run_case(runner, out, name, test, args, plant, blocks):
+    """One case in its own folder; returns (passed, cpu_s, result record or None)."""
+    case_dir = out / name
+    if case_dir.exists():
+        shutil.rmtree(case_dir)
+    case_dir.mkdir(parents=True)
+    env = {"LOGIC_PLANT": plant, "LOGIC_OUT": str(case_dir), "LOGIC_ARGS": json.dumps(args),
+           "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
+    if blocks:
+        env["LOGIC_BLOCKS"] = str(blocks)
+    xml = case_dir / "results.xml"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    saved = os.environ.pop("PYTEST_CURRENT_TEST", None)   # the runner behaves differently under pytest
+    try:
+        runner.test(test_module="test_logic", hdl_toplevel="tb_top", test_filter=rf"test_logic\.{test}$",
+                    test_dir=case_dir, results_xml=str(xml), extra_env=env, log_file=case_dir / "sim.log",
+                    timescale=("1ps", "1ps"))
+    except SystemExit:
+        pass
+    finally:
+        if saved is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = saved
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if not xml.exists():
+        return None, cpu_s, None
+    cases = ET.parse(xml).getroot().findall(".//testcase")
+    if len(cases) != 1:
+        return None, cpu_s, None
+    failed = cases[0].find("failure") is not None or cases[0].find("error") is not None
+    res_path = case_dir / "result.json"
+    record = json.loads(res_path.read_text()) if res_path.exists() else None
+    if record is None:
+        return None, cpu_s, None
+    return (not failed) and record.get("passed", False), cpu_s, record
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
+    ap.add_argument("--blocks", default=str(DEFAULT_BLOCKS))
+    ap.add_argument("--plant", default="model", choices=["model", "stub"])
+    ap.add_argument("--only", default="", help="comma-separated case names (default: all)")
+    ap.add_argument("--skip-static", action="store_true",
+                    help="do not run the lint and synthesis checks (tests/test_logic_*.py only; signoff runs them)")
+    a = ap.parse_args(argv)
+    out = pathlib.Path(a.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    crashed = []
+    try:
+        for tool in ("verilator", "yosys", "iverilog", "vvp"):
+            need_tool(tool)
+        if a.plant == "model":
+            if not (ROOT / "model" / "plant.py").exists():
+                raise BenchError("model/plant.py is missing: the cases check against the model and cannot run")
+            if not pathlib.Path(a.blocks).exists():
+                raise BenchError(f"blocks file {a.blocks} is missing")
+        t0 = time.time()
+        if a.skip_static:
+            lint_rc, lint_warnings, synth_rc, cells = 0, None, 0, None
+        else:
+            lint_rc, lint_warnings = lint(out)
+            synth_rc, cells = synth(out)
+        runner = build(out)
+    except (BenchError, RuntimeError) as e:
+        print(f"run_logic: {e}", file=sys.stderr)
+        return 2
+    names = [n for n in a.only.split(",") if n]
+    selected = [c for c in CASES if not names or c[0] in names]
+    if names and len(selected) != len(names):
+        print(f"run_logic: unknown case in --only {a.only}", file=sys.stderr)
+        return 2
+    failures = 0 if (lint_rc == 0 and lint_warnings in (0, None)) else 1
+    failures += 0 if synth_rc == 0 else 1
+    slow_flagged = 0
+    reset_unknown = None
+    summary = []
+    for name, test, args in selected:
+        passed, cpu_s, record = run_case(runner, out, name, test, args, a.plant,
+                                         a.blocks if a.plant == "model" else None)
+        if passed is None:
+            crashed.append(name)
+            failures += 1
+            status = "crashed"
+        else:
+            failures += 0 if passed else 1
+            status = "pass" if passed else "FAIL"
+        if name == "slow_oscillator" and record:
+            slow_flagged = int(record["figures"].get("slow_oscillator_flagged", 0))
+        if name == "reset_outputs" and record:
+            reset_unknown = int(record["figures"].get("reset_unknown_outputs"))
+        summary.append({"case": name, "status": status, "cpu_s": round(cpu_s, 2), "folder": str(out / name)})
+        print(f"case {name}: {status}, cpu_s = {cpu_s:.1f}", file=sys.stderr)
+    (out / "summary.json").write_text(json.dumps({"cases": summary, "lint_warnings": lint_warnings,
+                                                   "synth_cells": cells, "wall_s": time.time() - t0}, indent=1))
+    print(f"failures = {failures}")
+    print(f"cases = {len(selected)}")
+    if any(n == "slow_oscillator" for n, _, _ in selected):
+        print(f"slow_oscillator_flagged = {slow_flagged}")
+    if any(n == "reset_outputs" for n, _, _ in selected):
+        if reset_unknown is None:
+            crashed.append("reset_outputs (no figure)")
+        else:
+            print(f"reset_unknown_outputs = {reset_unknown}")
+    if not a.skip_static:
+        print(f"lint_warnings = {lint_warnings}")
+        print(f"synth_cells = {cells}")
+    for s in summary:
+        print(f"cpu_s_{s['case']} = {s['cpu_s']}")
+    if crashed:
+        print(f"run_logic: crashed or no result: {', '.join(crashed)}", file=sys.stderr)
+        return 3
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

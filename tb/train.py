@@ -1,0 +1,118 @@
+"""train_on_model: rx_logic's whole training (train_seq) on the model's plant, for the model and lane benches.
+
+    from tb.train import train_on_model
+    r = train_on_model("run/blocks.json", ppm=100.0, band_start=0, out_dir="run/logic_train")
+
+runs one Icarus simulation (tb/test_logic.py, test train_job) of rx_logic closed around
+model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
+  band_code, phase_code, thr_code (list of 8), vctl_v (plant.state at the end of training),
+  lock_word_clocks (word clocks from reset until the sequencer is done with the CDR locked and the
+  thresholds settled; None when training failed), state ('done' or 'failed'), fail (the FAIL
+  register), errors_after_lock (PRBS checker count over check_words word clocks after lock, or over
+  the drift ramp), bits_checked_after_lock, phase_code_end, thr_code_end, vctl_v_end,
+  plant_state, trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
+  lf_hold, train_state, vctl_v), cpu_s, run_dir.
+drift: None, or {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}: after lock the plant's
+  supply and temperature are ramped linearly over N word clocks (plant.set_conditions), and the
+  errors are counted over the ramp.
+offsets_v: the plant's 8 slicer offsets (V); None gives the fixed-seed 10 mV sigma set of the bench
+  (tb/truth.py seeded_offsets_v).
+Raises ValueError on bad input; RuntimeError when the simulation crashes or writes no result.
+"""
+
+import json
+import math
+import os
+import pathlib
+import resource
+import shutil
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+
+
+def train_on_model(blocks_json_path, ppm, band_start, out_dir, drift=None, max_word_clocks=100000,
+                   check_words=1000, seed="model_default", offsets_v=None, trace_every=64):
+    """Whole training of rx_logic on model.plant; see the module docstring."""
+    blocks_json_path = pathlib.Path(blocks_json_path)
+    if not blocks_json_path.is_file():
+        raise ValueError(f"blocks file {blocks_json_path} does not exist")
+    if not isinstance(ppm, (int, float)) or not math.isfinite(ppm) or abs(ppm) > 1000:
+        raise ValueError(f"ppm must be a finite number within +-1000, not {ppm!r}")
+    if isinstance(band_start, bool) or not isinstance(band_start, int) or not 0 <= band_start <= 31:
+        raise ValueError(f"band_start must be a band code 0..31, not {band_start!r}")
+    if isinstance(max_word_clocks, bool) or not isinstance(max_word_clocks, int) or max_word_clocks < 100:
+        raise ValueError(f"max_word_clocks must be an integer of at least 100, not {max_word_clocks!r}")
+    if drift is not None:
+        if not isinstance(drift, dict) or "words" not in drift or int(drift["words"]) <= 0:
+            raise ValueError(f"drift must be a dict with a positive 'words' (and 'vdd_v'/'temp_c' pairs), not {drift!r}")
+        for key in ("vdd_v", "temp_c"):
+            if key in drift and (not isinstance(drift[key], (list, tuple)) or len(drift[key]) != 2):
+                raise ValueError(f"drift[{key!r}] must be [from, to], not {drift[key]!r}")
+        unknown = set(drift) - {"words", "vdd_v", "temp_c"}
+        if unknown:
+            raise ValueError(f"drift has unknown keys {sorted(unknown)}")
+    if offsets_v is not None and len(offsets_v) != 8:
+        raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(offsets_v)}")
+    if not (ROOT / "model" / "plant.py").exists():
+        raise RuntimeError("model/plant.py is missing: train_on_model runs on the model's plant")
+    import run_logic  # noqa: PLC0415
+
+    out = pathlib.Path(out_dir).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    runner = run_logic.build(out)
+    args = {"ppm": float(ppm), "band_start": band_start, "max_word_clocks": max_word_clocks,
+            "check_words": check_words, "seed": seed, "trace_every": trace_every, "drift": drift,
+            "offsets_v": offsets_v}
+    job = out / "train_job"
+    if job.exists():
+        shutil.rmtree(job)
+    job.mkdir()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    env = {"LOGIC_PLANT": "model", "LOGIC_OUT": str(job), "LOGIC_ARGS": json.dumps(args),
+           "LOGIC_BLOCKS": str(blocks_json_path.resolve()),
+           "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
+    saved = os.environ.pop("PYTEST_CURRENT_TEST", None)
+    try:
+        runner.test(test_module="test_logic", hdl_toplevel="tb_top", test_filter=r"test_logic\.train_job$",
+                    test_dir=job, results_xml=str(job / "results.xml"), extra_env=env,
+                    log_file=job / "sim.log", timescale=("1ps", "1ps"))
+    except SystemExit as e:
+        raise RuntimeError(f"the training simulation failed (exit {e.code}); see {job / 'sim.log'}") from None
+    finally:
+        if saved is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = saved
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    path = job / "train.json"
+    if not path.exists():
+        raise RuntimeError(f"the training simulation wrote no {path}; see {job / 'sim.log'}")
+    record = json.loads(path.read_text())
+    record["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    record["run_dir"] = str(job)
+    return record
+
+
+def plot_trace(record, path):
+    """Band, phase code and thresholds against word clocks (matplotlib, PNG at path)."""
+    import matplotlib  # noqa: PLC0415
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt  # noqa: PLC0415
+    tr = record["trace"]
+    if not tr:
+        raise ValueError("the record holds no trace")
+    w = [t["word"] for t in tr]
+    fig, ax = plt.subplots(3, 1, figsize=(8, 7), sharex=True)
+    ax[0].step(w, [t["band"] for t in tr], where="post")
+    ax[0].set_ylabel("band_code")
+    ax[1].plot(w, [t["phase_code"] for t in tr], ".", ms=2)
+    ax[1].set_ylabel("phase_code")
+    for k in range(8):
+        ax[2].plot(w, [t["thr_code"][k] for t in tr], label=f"thr {k}")
+    ax[2].set_ylabel("thr_code")
+    ax[2].set_xlabel("word clocks from reset")
+    ax[2].legend(ncol=4, fontsize=7)
+    fig.suptitle(f"rx_logic training on the model ({record.get('run_dir', '')})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)

@@ -1,0 +1,255 @@
+"""What the plant says the logic must find: the expected values of the bench's checks.
+
+Each function reads the plant (model/plant.py, or the stand-in tb/plant_stub.py for the RTL's own
+tests) and its blocks record, never the logic. Units in names; codes are threshold-DAC codes
+(threshold = (code - 128) * thr_v_per_code + thr_offset_v, docs/model-interface.md) or rotator codes
+(256 a reference period, 32 a UI).
+"""
+
+import copy
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CODES_PER_UI = 32.0
+COUNT_TARGET_WORD_CLOCKS = 256      # band_search: WindowDivEdges * 2^RefDivLog2 / 2 (rtl/band_search.sv)
+
+
+def blocks_for(kind, path, thr_offset_v=None):
+    """The blocks record of a case (deep copy), with the case's modification applied."""
+    if kind == "stub":
+        sys.path.insert(0, str(ROOT / "tb"))
+        from plant_stub import stub_blocks  # noqa: PLC0415
+        blocks = stub_blocks()
+    elif kind == "model":
+        if not path:
+            raise ValueError("LOGIC_BLOCKS names no blocks.json for the model's plant")
+        sys.path.insert(0, str(ROOT))
+        from model import blocks as model_blocks  # noqa: PLC0415
+        blocks = copy.deepcopy(model_blocks.load(path))
+    else:
+        raise ValueError(f"plant kind {kind!r} is neither 'model' nor 'stub'")
+    if thr_offset_v is not None:
+        blocks["slicer"]["thr_offset_v"] = thr_offset_v
+    return blocks
+
+
+def slow_ring_scale(blocks, fraction=0.8):
+    """Ring scale that puts the fastest band, at the top of the control range, at `fraction` of
+    4 GHz: an oscillator that cannot reach the rate at any band or control voltage."""
+    f_max = max(max(row) for row in blocks["ring"]["f_hz"])
+    return fraction * 4e9 / f_max
+
+
+def preset_v(blocks):
+    return blocks["loop_filter"]["preset_v"]
+
+
+def bands(blocks):
+    return int(blocks["ring"]["bands"])
+
+
+def band_expect(plant, blocks, ppm):
+    """Nearest band to 4 x ref at the preset (lf_hold), and the bands the count cannot tell from it.
+
+    The count resolves 1 word clock in COUNT_TARGET_WORD_CLOCKS at each end of the window (a
+    synchroniser's uncertainty): a band whose error is within 2 / 256 of the target of the nearest
+    band's error is accepted too.
+    """
+    f_ref_hz = 1e9 * (1.0 + ppm * 1e-6)
+    target = 4.0 * f_ref_hz
+    errs = [abs(plant.ring_hz(b, preset_v(blocks)) - target) for b in range(bands(blocks))]
+    best = min(range(len(errs)), key=lambda b: errs[b])
+    tol = 2.0 / COUNT_TARGET_WORD_CLOCKS * target
+    ok = [b for b in range(len(errs)) if errs[b] - errs[best] <= tol and abs(b - best) <= 1]
+    return {"nearest_band": best, "acceptable_bands": ok, "ring_err_hz": errs[best]}
+
+
+def slicer_offsets_v(plant):
+    """The plant's own per-slicer offsets (k = 4*phase + s), volts."""
+    for name in ("offsets_v", "slicer_offsets_v", "offset_v"):
+        if hasattr(plant, name):
+            v = list(getattr(plant, name))
+            if len(v) != 8:
+                raise ValueError(f"plant.{name} has {len(v)} values, not 8")
+            return [float(x) for x in v]
+    raise ValueError("the plant exposes no per-slicer offsets (offsets_v)")
+
+
+def zero_codes(plant, blocks):
+    """Toggle point of each slicer with zero input: threshold(code) = offset (fractional code)."""
+    step = blocks["slicer"]["thr_v_per_code"]
+    off = blocks["slicer"]["thr_offset_v"]
+    return [128.0 + (o - off) / step for o in slicer_offsets_v(plant)]
+
+
+OFFSET_SIGMA_V = 0.010       # specification: 10 mV sigma threshold offset per matched device
+OFFSET_SEED = 4              # fixed seed of the slicer offsets the model cases give the plant
+
+
+def seeded_offsets_v(sigma_v=OFFSET_SIGMA_V, seed=OFFSET_SEED):
+    """8 slicer offsets (V) from a fixed seed, for the plant of the model cases."""
+    import numpy as np  # noqa: PLC0415
+    return [float(x) for x in np.random.default_rng(seed).normal(0.0, sigma_v, 8)]
+
+
+def plant_kwargs(kind, blocks, offsets_v=None, ring_scale=None):
+    """Constructor arguments of the plant for a case (model: slicer_offsets_v, ring_scale)."""
+    kw = {}
+    if kind == "model":
+        kw["slicer_offsets_v"] = seeded_offsets_v() if offsets_v is None else list(offsets_v)
+        if ring_scale is not None:
+            kw["ring_scale"] = ring_scale
+    else:
+        if offsets_v is not None:
+            kw["offsets_v"] = list(offsets_v)
+        if ring_scale is not None:
+            blocks["ring"]["f_hz"] = [[f * ring_scale for f in row] for row in blocks["ring"]["f_hz"]]
+    return kw
+
+
+def code_s(plant):
+    """One rotator code: a 256th of the reference period."""
+    return 1.0 / (256.0 * plant.f_ref_hz)
+
+
+def phase_error_codes(plant, blocks):
+    """Sampling phase of the data slicers from the model's eye centre (its bang-bang lock point,
+    model/pulse.py lock_time_s [L]), in rotator codes; None if the plant does not say."""
+    st = plant.state
+    if "sampling_phase_s" in st:
+        return float(st["sampling_phase_s"]) / code_s(plant)
+    if "sampling_phase_ui" in st:
+        return float(st["sampling_phase_ui"]) * CODES_PER_UI
+    return None
+
+
+def _model_samples(plant, blocks, shift_s=0.0):
+    """(levels, samples_v) of one PRBS7 period of the plant's own pattern, sampled at the plant's
+    present sampling phase plus shift_s (noise-free superposition, model/pulse.py [S])."""
+    import numpy as np  # noqa: PLC0415
+    sys.path.insert(0, str(ROOT))
+    from model.pulse import Pulse, lock_time_s  # noqa: PLC0415
+    from model.cdr import tx_pam4  # noqa: PLC0415
+    pulse = Pulse(blocks)
+    t_s = lock_time_s(pulse) + float(plant.state["sampling_phase_s"]) + shift_s
+    levels = np.asarray(tx_pam4.symbols(getattr(plant, "prbs_seed", "lane_default"), 127), float)
+    h0, h = pulse.cursors([t_s])
+    k = pulse.tap_range([t_s])
+    taps = pulse.p(t_s + k * pulse.ui_s)              # p(t_s + j UI) for j in k
+    m = np.arange(127)
+    v = np.full(127, pulse.dc_v)
+    for j, pj in zip(k, taps):
+        v += levels[(m - j) % 127] * pj               # symbol m - j launched j UI earlier [S]
+    return levels, v
+
+
+def _stub_samples(plant, shift_s=0.0):
+    import numpy as np  # noqa: PLC0415
+    f = (float(plant.state["sampling_phase_ui"]) * plant.ui_s + shift_s) / plant.ui_s
+    lv = np.asarray(plant.levels, float)
+    nxt = np.roll(lv, -1) if f >= 0 else np.roll(lv, 1)
+    return lv, plant.unit_v * (lv * (1 - abs(f)) + nxt * abs(f)) + plant.dc_v
+
+
+def eye_samples(plant, blocks, shift_s=0.0):
+    """(levels, samples_v) at the present sampling phase (+ shift_s: later) on the plant's pattern."""
+    if "sampling_phase_s" in plant.state:
+        return _model_samples(plant, blocks, shift_s)
+    return _stub_samples(plant, shift_s)
+
+
+def thresholds_expect(plant, blocks, shift_s=0.0):
+    """Per slicer, the code of the mean of the two level medians around each data threshold (the
+    blind estimate's target), at the present sampling phase + shift_s; the edge slicers None."""
+    import numpy as np  # noqa: PLC0415
+    levels, v = eye_samples(plant, blocks, shift_s)
+    med = {L: float(np.median(v[levels == L])) for L in (-3, -1, 1, 3)}
+    mids = [(med[-3] + med[-1]) / 2, (med[-1] + med[1]) / 2, (med[1] + med[3]) / 2]
+    step = blocks["slicer"]["thr_v_per_code"]
+    off = blocks["slicer"]["thr_offset_v"]
+    offs = slicer_offsets_v(plant)
+    out = []
+    for k in range(8):
+        s = k % 4
+        out.append(None if s == 3 else 128.0 + (mids[s] + offs[k] - off) / step)
+    return out
+
+
+def _errors_at(plant, blocks, thr, shift_s=0.0, dthr=None):
+    """True when any sample of the pattern is on the wrong side of a data threshold of either phase."""
+    import numpy as np  # noqa: PLC0415
+    levels, v = eye_samples(plant, blocks, shift_s)
+    step = blocks["slicer"]["thr_v_per_code"]
+    off = blocks["slicer"]["thr_offset_v"]
+    offs = slicer_offsets_v(plant)
+    for ph in (0, 1):
+        for s in range(3):
+            k = 4 * ph + s
+            code = thr[k] + (dthr.get(k, 0) if dthr else 0)
+            t_sig = (code - 128) * step + off - offs[k]
+            above = levels >= (2 * s - 1)
+            if np.any(above & (v <= t_sig)) or np.any(~above & (v > t_sig)):
+                return True
+    return False
+
+
+def sampling_phase_s(plant):
+    """The plant's sampling phase against its eye centre, seconds (model: state sampling_phase_s;
+    stub: sampling_phase_ui)."""
+    st = plant.state
+    if "sampling_phase_s" in st:
+        return float(st["sampling_phase_s"])
+    return float(st["sampling_phase_ui"]) * plant.ui_s
+
+
+def mean_phase_shift_s(plant, phases_s):
+    """Shift from the plant's present sampling phase to the mean of phases_s (seconds)."""
+    if not phases_s:
+        return 0.0
+    return sum(phases_s) / len(phases_s) - sampling_phase_s(plant)
+
+
+def margins_expect(plant, blocks, thr, max_steps=64, shift_s=0.0):
+    """(up, down) steps without an error for the 6 data thresholds (k = 0, 1, 2, 4, 5, 6) and the
+    phase, noise-free on the plant's pattern at the present sampling phase. A phase step of +1 code
+    samples a code earlier (the rotator's lead grows with the code)."""
+    out = []
+    for k in (0, 1, 2, 4, 5, 6):
+        pair = []
+        for sign in (1, -1):
+            m = 0
+            while m < max_steps and 0 <= thr[k] + sign * (m + 1) <= 255 and \
+                    not _errors_at(plant, blocks, thr, shift_s=shift_s, dthr={k: sign * (m + 1)}):
+                m += 1
+            pair.append(m)
+        out.append(tuple(pair))
+    pair = []
+    for sign in (1, -1):
+        m = 0
+        while m < max_steps and not _errors_at(plant, blocks, thr, shift_s=shift_s - sign * (m + 1) * code_s(plant)):
+            m += 1
+        pair.append(m)
+    out.append(tuple(pair))
+    return out
+
+
+def prbs7_word_ok(word):
+    """32 stream bits of a decoded-format word obey b[n] = b[n-7] xor b[n-6] (from bit 7 on)."""
+    bits = []
+    for t in range(32):
+        n = t // 2
+        bits.append((word >> (2 * n + 1)) & 1 if t % 2 == 0 else (word >> (2 * n)) & 1)
+    return all(bits[t] == bits[t - 7] ^ bits[t - 6] for t in range(7, 32))
+
+
+def expected_rotation_codes_per_word(ppm):
+    """The rotation that tracks the offset: a word of data is 2 ns; the ring runs at 4 GHz (1 + ppm),
+    so each word the sampling moves 2 ns * ppm 1e-6 earlier against the data; a code is
+    1 ns / (1 + ppm) / 256 (the rotator's 256 codes a reference period). A larger code samples
+    earlier (the rotator's lead grows with the code, model/cdr.py rotator_lead_s), so +ppm needs
+    falling codes."""
+    t_word_s = 16 * 125e-12
+    drift_s = t_word_s * (1.0 - 1.0 / (1.0 + ppm * 1e-6))
+    code_s_ = 1e-9 / (1.0 + ppm * 1e-6) / 256.0
+    return -drift_s / code_s_

@@ -1,0 +1,62 @@
+"""Tests of the logic bench (tb/run_logic.py) and of the RTL's reset (rtl/rx_logic.sv).
+
+They call the runner as a command, as signoff does, so that its exit code and printed figures are
+what is checked.
+"""
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RUNNER = ROOT / "tb" / "run_logic.py"
+
+
+def _run(args, env=None, tmp=None):
+    return subprocess.run([sys.executable, str(RUNNER), *args], cwd=ROOT, capture_output=True, text=True,
+                          env=env, timeout=600)
+
+
+def _figures(stdout):
+    out = {}
+    for line in stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ", 1)
+            out[name.strip()] = value.strip()
+    return out
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    """Guards logic_reset_unknown_outputs: after rst_n every rx_logic output is 0 or defined in
+    Icarus (a flop without reset, or an async reset that needs an edge it never gets, shows X)."""
+    p = _run(["--plant", "stub", "--skip-static", "--only", "reset_outputs", "--out", str(tmp_path)])
+    fig = _figures(p.stdout)
+    assert p.returncode == 0, p.stderr[-2000:]
+    assert fig.get("reset_unknown_outputs") == "0", p.stdout
+    assert fig.get("failures") == "0", p.stdout
+
+
+def test_runner_refuses_without_icarus(tmp_path):
+    """Guards 'a missing tool is a failure, not a pass': with iverilog off PATH the runner exits
+    non-zero and prints no failures figure that signoff could read as a pass."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for tool in ("verilator", "yosys", "vvp"):
+        path = shutil.which(tool)
+        if path:
+            (bindir / tool).symlink_to(path)
+    env = dict(os.environ, PATH=str(bindir))
+    p = _run(["--plant", "stub", "--only", "reset_outputs", "--out", str(tmp_path / "run")], env=env)
+    assert p.returncode != 0
+    assert "iverilog" in p.stderr
+    assert "failures =" not in p.stdout
+
+
+def test_runner_refuses_a_missing_blocks_file(tmp_path):
+    """Guards the model cases against running on nothing: a missing blocks file is a refusal
+    (non-zero exit, no figures), never a skip."""
+    p = _run(["--blocks", str(tmp_path / "none.json"), "--out", str(tmp_path / "run")])
+    assert p.returncode != 0
+    assert "failures =" not in p.stdout

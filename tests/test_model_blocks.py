@@ -1,0 +1,73 @@
+"""Tests of model/blocks.py: a missing or garbled blocks record fails with a clear ValueError."""
+
+import copy
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import blocks as bm  # noqa: E402
+from model.pulse import Pulse  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "blocks_example.json"
+
+
+@pytest.fixture()
+def record():
+    return json.loads(EXAMPLE.read_text())
+
+
+def test_example_is_complete_and_says_it_is_made_up(record):
+    """Guards tests/cases/blocks_example.json: complete, and marked as no measurement."""
+    bm.validate(record)
+    assert "NOT a measurement" in record["source"]
+
+
+@pytest.mark.parametrize("path", ["ui_s", "front_end.pulse_v", "front_end.noise_vrms", "slicer.thr_v_per_code",
+                                  "ring.f_hz", "ring.vctl_range_v", "rotator.icp_a_per_s",
+                                  "loop_filter.c2_f", "pll_step.phase_error_s"])
+def test_missing_key_is_named(record, path):
+    """Guards docs/model-interface.md: every key is required and a missing one is named."""
+    node = record
+    *parents, last = path.split(".")
+    for key in parents:
+        node = node[key]
+    del node[last]
+    with pytest.raises(ValueError, match=path.replace(".", r"\.")):
+        bm.validate(record)
+
+
+def test_garbled_values(record):
+    """Guards the shape checks: table rows against bands and grid, short pulse, gaps, types."""
+    cases = []
+    r = copy.deepcopy(record); r["ring"]["f_hz"] = r["ring"]["f_hz"][:-1]; cases.append((r, "ring.f_hz has 31 rows"))
+    r = copy.deepcopy(record); r["ring"]["f_hz"][3] = r["ring"]["f_hz"][3][:-1]; cases.append((r, r"ring.f_hz\[3\]"))
+    r = copy.deepcopy(record); r["front_end"]["pulse_v"] = r["front_end"]["pulse_v"][:1000]; cases.append((r, "at least 16 UI"))
+    r = copy.deepcopy(record); r["rotator"]["codes"] = r["rotator"]["codes"][::8]
+    r["rotator"]["ref_after_c0_s"] = r["rotator"]["ref_after_c0_s"][::8]; cases.append((r, "gap of 64"))
+    r = copy.deepcopy(record); r["rotator"]["ref_after_c0_s"] = r["rotator"]["ref_after_c0_s"][:-1]; cases.append((r, "rotator.ref_after_c0_s has"))
+    r = copy.deepcopy(record); r["loop_filter"]["r1_ohm"] = "2.7k"; cases.append((r, "loop_filter.r1_ohm"))
+    r = copy.deepcopy(record); r["loop_filter"]["c1_f"] = -1e-12; cases.append((r, "loop_filter.c1_f must be positive"))
+    r = copy.deepcopy(record); r["front_end"]["pulse_v"][7] = None; cases.append((r, r"front_end.pulse_v\[7\]"))
+    r = copy.deepcopy(record); r["ring"]["vctl_v"] = r["ring"]["vctl_v"][::-1]; cases.append((r, "strictly rising"))
+    r = copy.deepcopy(record); r["front_end"] = [1, 2]; cases.append((r, "front_end must be an object"))
+    for broken, message in cases:
+        with pytest.raises(ValueError, match=message):
+            bm.validate(broken)
+
+
+def test_consumers_refuse_a_broken_record(record, tmp_path):
+    """Guards the entry points: Pulse, Plant and load refuse a bad record with ValueError."""
+    del record["slicer"]["aperture_s"]
+    with pytest.raises(ValueError, match=r"slicer\.aperture_s"):
+        Pulse(record)
+    with pytest.raises(ValueError, match=r"slicer\.aperture_s"):
+        Plant(record)
+    bad = tmp_path / "blocks.json"
+    bad.write_text("{ not json")
+    with pytest.raises(ValueError, match="cannot read"):
+        bm.load(bad)

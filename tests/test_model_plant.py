@@ -1,0 +1,163 @@
+"""Tests of model/plant.py: the plant the logic's bench closes around (docs/model-interface.md)."""
+
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import cdr  # noqa: E402
+from model.plant import Plant, slow_ring_scale  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "blocks_example.json"
+GRAY_BITS = {-3: (0, 0), -1: (0, 1), 1: (1, 1), 3: (1, 0)}
+
+
+@pytest.fixture()
+def blocks():
+    return json.loads(EXAMPLE.read_text())
+
+
+def quiet(blocks):
+    blocks["front_end"]["noise_vrms"] = 0.0
+    return blocks
+
+
+def test_din_bit_places(blocks):
+    """Guards the din packing of circuits/rx_lane.sp: slicer k (A low, mid, high, edge, then B)
+    lands in din[4u+s] with u = 0, 2 phase B and u = 1, 3 phase A; with cal_en only the offsets
+    decide [D]. A swapped phase or slicer order moves the bits."""
+    step = blocks["slicer"]["thr_v_per_code"]
+    for k in range(8):
+        offsets = [0.0] * 8
+        offsets[k] = 10 * step                      # only slicer k above its threshold of code 128 + 5
+        plant = Plant(quiet(blocks), slicer_offsets_v=offsets, seed=1)
+        din = plant.cycle(0, 11, [133] * 8, 1, 1)
+        s = k % 4
+        us = (1, 3) if k < 4 else (0, 2)
+        assert din == sum(1 << (4 * u + s) for u in us), k
+
+
+def test_threshold_code_direction(blocks):
+    """Guards [D]: threshold = thr_offset_v + (code - 128) thr_v_per_code, so a higher code needs
+    a larger input: an offset just above one code passes it and fails the next (both orders)."""
+    step = blocks["slicer"]["thr_v_per_code"]
+    off = blocks["slicer"]["thr_offset_v"]
+    for code in (100, 140):
+        just_above = [off + (code - 128) * step + step / 4] * 8
+        plant = Plant(quiet(blocks), slicer_offsets_v=just_above, seed=1)
+        assert plant.cycle(0, 11, [code] * 8, 1, 1) == 0xFFFF
+        assert plant.cycle(0, 11, [code + 1] * 8, 1, 1) == 0
+    packed = sum(140 << (8 * k) for k in range(8))  # the 64-bit thr_code form
+    plant = Plant(quiet(blocks), slicer_offsets_v=[off + 12.25 * step] * 8, seed=1)
+    assert plant.cycle(0, 11, packed, 1, 1) == 0xFFFF
+
+
+def _band_nearest(plant, blocks):
+    return min(range(32), key=lambda b: abs(plant.ring_hz(b, blocks["loop_filter"]["preset_v"]) - 4 * plant.f_ref_hz))
+
+
+def _thr_codes(blocks):
+    """Codes at the eye centres of the example (h0 about 88 mV) and the middle for the edges."""
+    step, off = blocks["slicer"]["thr_v_per_code"], blocks["slicer"]["thr_offset_v"]
+    h0 = 0.088
+    data = [128 + round((x - off) / step) for x in (-2 * h0, 0.0, 2 * h0)]
+    edge = 128 + round(-off / step)
+    return data + [edge] + data + [edge]
+
+
+def test_lock_and_error_free_prbs(blocks):
+    """Guards the closed loop (plant + the Python CDR stand-in) at +-100 ppm: the PLL locks after
+    lf_hold is released, the code follows the offset, and the decided levels obey the PRBS7
+    recurrence b[n] = b[n-7] xor b[n-6] (benches/parts/tx_pam4.py) with no exception."""
+    for ppm in (100.0, -100.0):
+        plant = Plant(blocks, ppm=ppm, seed="test_lock")
+        band = _band_nearest(plant, blocks)
+        thr = _thr_codes(blocks)
+        logic = cdr.CdrLogic()
+        code = 0
+        for _ in range(64):
+            plant.cycle(code, band, thr, 0, 1)
+        assert not plant.state["locked"]
+        levels = []
+        for k in range(24000):
+            din = plant.cycle(code, band, thr, 0, 0)
+            code = logic.cycle(din)
+            if k >= 16000:
+                for u in range(4):
+                    count = sum((din >> (4 * u + s)) & 1 for s in range(3))
+                    levels.append((-3, -1, 1, 3)[count])
+        assert plant.state["locked"]
+        assert abs(plant.state["sampling_phase_s"]) < 15e-12
+        bits = [b for a in levels for b in GRAY_BITS[a]]
+        # each symbol carries two consecutive bits of the stream, so the recurrence holds throughout
+        bad = sum(bits[n] != bits[n - 7] ^ bits[n - 6] for n in range(7, len(bits)))
+        assert len(bits) == 2 * 4 * 8000 and bad == 0, ppm
+
+
+def test_slow_oscillator_rails(blocks):
+    """Guards the slow-oscillator case: with the ring scaled below 4 GHz at every band, vctl
+    is driven to the top of its range (it reaches the rail and beats below it: the XOR
+    detector has no frequency detector) and the PLL never locks."""
+    scale = slow_ring_scale(blocks)
+    plant = Plant(blocks, ring_scale=scale, seed=2)
+    assert max(plant.ring_hz(b, 0.55) for b in range(32)) < 4e9
+    top = blocks["ring"]["vctl_range_v"][1]
+    seen, late = [], []
+    for k in range(6000):
+        plant.cycle(0, 0, [128] * 8, 0, 0)
+        seen.append(plant.state["locked"])
+        if k >= 2000:
+            late.append(plant.state["vctl_v"])
+    assert not any(seen)
+    assert max(late) == pytest.approx(top, abs=1e-6)
+    assert sum(late) / len(late) > top - 0.1
+
+
+def test_conditions_move_the_ring(blocks):
+    """Guards ring_hz: df/dvdd and df/dtemp enter with their signs, and the lock survives the
+    drift case's ramps (0.665 to 0.735 V, 0 to 105 C) with the PLL following."""
+    plant = Plant(blocks, seed=3)
+    f0 = plant.ring_hz(11, 0.35)
+    plant.set_conditions(vdd_v=blocks["vdd_v"] + 0.01)
+    assert plant.ring_hz(11, 0.35) - f0 == pytest.approx(0.01 * blocks["ring"]["df_dvdd_hz_per_v"], rel=1e-9, abs=0)
+    plant.set_conditions(vdd_v=blocks["vdd_v"], temp_c=blocks["temp_c"] + 10)
+    assert plant.ring_hz(11, 0.35) - f0 == pytest.approx(10 * blocks["ring"]["df_dtemp_hz_per_c"], rel=1e-9, abs=0)
+    plant = Plant(blocks, seed=3)
+    for _ in range(2000):
+        plant.cycle(0, 11, [128] * 8, 0, 0)
+    v_before = plant.state["vctl_v"]
+    for k in range(4000):
+        plant.set_conditions(vdd_v=0.700 + 0.035 * k / 4000)
+        plant.cycle(0, 11, [128] * 8, 0, 0)
+    assert plant.state["locked"]
+    expected_dv = -0.035 * blocks["ring"]["df_dvdd_hz_per_v"] / cdr.lock_point(blocks)[2]
+    assert plant.state["vctl_v"] - v_before == pytest.approx(expected_dv, rel=0.15, abs=0)
+
+
+def test_seeds_repeat_and_differ(blocks):
+    """Guards the seeded noise and start: one seed repeats, another seed differs."""
+    def run(seed):
+        plant = Plant(blocks, seed=seed)
+        return [plant.cycle(0, 11, _thr_codes(blocks), 0, 1) for _ in range(200)]
+    assert run("a") == run("a")
+    assert run("a") != run("b")
+
+
+def test_bad_inputs_fail_clearly(blocks):
+    """Guards the plant's checks: thresholds, offsets, codes, band, seed."""
+    plant = Plant(blocks)
+    with pytest.raises(ValueError, match="thr_codes"):
+        plant.cycle(0, 11, [128] * 7, 0, 0)
+    with pytest.raises(ValueError, match="phase_code"):
+        plant.cycle(256, 11, [128] * 8, 0, 0)
+    with pytest.raises(ValueError, match="band"):
+        plant.cycle(0, 32, [128] * 8, 0, 0)
+    with pytest.raises(ValueError, match="slicer_offsets_v"):
+        Plant(blocks, slicer_offsets_v=[0.0] * 4)
+    with pytest.raises(ValueError, match="seed"):
+        Plant(blocks, seed="")
+    with pytest.raises(ValueError, match="unknown seed"):
+        Plant(blocks, prbs_seed="model_default")

@@ -1,0 +1,55 @@
+"""Tests of model/report.py: the figures the benches call, and the comparison with the lane."""
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "parts"))
+import tx_pam4  # noqa: E402
+from model import report  # noqa: E402
+from model.pulse import Pulse, lock_time_s  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "blocks_example.json"
+UI = 125e-12
+
+
+@pytest.fixture()
+def blocks():
+    return json.loads(EXAMPLE.read_text())
+
+
+def test_figures_on_the_example(blocks):
+    """Guards figures(): every key the benches read, finite, and the example's CDR meets the
+    binding jitter-transfer rows (1-10 MHz, at most 1 dB) with the proposed gains."""
+    figs = report.figures(blocks, jtran_count=10, ppms=(0.0,))          # 0 ppm: the widest loop
+    for key in ("jtran_bandwidth_mhz", "jtran_peaking_db", "ber1e12_voltage_margin_mv",
+                "ber1e12_timing_margin_ui", "jtol_500khz_uipp"):
+        assert isinstance(figs[key], float) and math.isfinite(figs[key]), key
+    assert 1.0 <= figs["jtran_bandwidth_mhz"] <= 10.0
+    assert figs["jtran_peaking_db"] <= 1.0
+    assert figs["budget_rows"][0][0] == "voltage" and figs["budget_rows"][-1][0] == "timing"
+    assert all("estimate" in line for line in figs["estimates"])
+
+
+def test_compare_with_lane_on_its_own_samples(blocks):
+    """Guards compare_with_lane: fed the model's own figures it reports 0 %; a lane eye 25 %
+    lower reads 33 % (percent of the lane's figure, not of the model's)."""
+    pulse = Pulse(blocks)
+    sent = tx_pam4.symbols("lane_default", 138)
+    compared = list(range(8, 138))
+    t = [n * UI + lock_time_s(pulse) for n in compared]
+    thr = [pulse.dc_v + x * 0.088 for x in (-2, 0, 2)]
+    own = report.compare_with_lane(blocks, sent, compared, t, thr)
+    again = report.compare_with_lane(blocks, sent, compared, t, thr, own["eye_height_model_v"],
+                                     own["sampling_margin_model_v"])
+    assert again["eye_height_model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert again["sampling_margin_model_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    lower = report.compare_with_lane(blocks, sent, compared, t, thr, 0.75 * own["eye_height_model_v"])
+    assert lower["eye_height_model_error_pct"] == pytest.approx(100 / 3, rel=1e-6, abs=0)
+    assert 0 < own["sampling_margin_model_v"] < own["eye_height_model_v"]

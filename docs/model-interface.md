@@ -67,12 +67,16 @@ key when one is missing or has the wrong shape.
 ## The plant (`model/plant.py`), closed by `tb/`
 
 ```
-plant = Plant(blocks, ppm=+100.0, seed="model_default", vdd_v=None, temp_c=None)
+plant = Plant(blocks, ppm=+100.0, seed="model_default", vdd_v=None, temp_c=None,
+              slicer_offsets_v=None, ring_scale=1.0, prbs_seed="lane_default",
+              sj_uipp=0.0, sj_hz=0.0)
 plant.ring_hz(band, vctl_v)          # the divided-by-1 ring frequency (4 GHz at lock)
 plant.cycle(phase_code, band_code, thr_codes, cal_en, lf_hold) -> din   # one 2 GHz cycle
 plant.clk_2g_period_s                # period of the cycle just made (ring / 2)
 plant.state                          # vctl_v, locked flag, sampling phase, time
 plant.set_conditions(vdd_v=..., temp_c=...)   # the drift case ramps these
+plant.f_ref_hz                       # the reference the bench drives ref_clk with: (1 + ppm 1e-6) GHz
+slow_ring_scale(blocks)              # the ring_scale of the slow-oscillator case (module function)
 ```
 `cycle()` advances the model by one 2 GHz period: the PLL (phase domain, `model/cdr.py`) moves
 the clocks toward the phase that `phase_code` asks, `vctl` follows the loop filter, the
@@ -82,3 +86,79 @@ PRBS7 symbols) is sampled at the eight slicers' instants, and each decision is
 With `cal_en` the slicer inputs see zero differential (the CTLE's input nulled), so only each
 slicer's offset and noise decide. With `lf_hold` vctl sits at the loop filter's preset and the
 PLL does not lock. The symbols the plant sends stay in the plant: the logic sees `din` only.
+
+Details (owner of this page from 2026-12-19: helper H5, the model):
+- Arguments. `seed` (a name or an integer) seeds the noise generator and the transmitter's and
+  reference's start phases; it is not a PRBS seed. `prbs_seed` names the PRBS7 start state of
+  `benches/parts/tx_pam4.py` (one of its SEEDS; that file has no `model_default`).
+  `slicer_offsets_v`: 8 input-referred offsets in V, in the thr_code order (A low, middle, high,
+  edge, then B), zeros by default. `ring_scale` multiplies the ring table; the table of a real
+  ring spans about 1.2-17 GHz, so 0.7 still reaches 4 GHz (at a faster band): the case that
+  cannot reach the rate needs `slow_ring_scale(blocks)` (the fastest point 10 % short of
+  4 GHz at +100 ppm; 0.21 on the example). `sj_uipp`, `sj_hz`: sinusoidal jitter on the
+  transmitter (UI peak to peak).
+- `thr_codes`: a list of 8 codes 0..255, or the 64-bit `thr_code` (slicer k in bits 8k+7:8k).
+  Threshold of slicer k: `slicer.thr_offset_v + (code - 128) * slicer.thr_v_per_code`.
+- `din` is an int, bit `4u+s`; u = 0 and 2 come from phase B (c180 data, c270 edge), u = 1 and 3
+  from phase A (c0, c90), as `circuits/rx_lane.sp` wires the demultiplexers; each cycle starts
+  at a c180 edge. Sampling instant = clock edge + `slicer.aperture_s`. One noise draw per
+  sampling instant (the front end's noise is common to the slicers sampling together).
+- `state`: `vctl_v`, `locked` (|PLL phase error| under 5 ps for 64 cycles running, vctl off the
+  rails), `phase_error_s` (PLL, late > 0), `sampling_phase_s` (the phase-B data instant against
+  the eye's CDR lock point, wrapped to +-UI/2: what the CDR should drive to about 0),
+  `time_s`, `clk_2g_period_s`.
+- The PLL: the XOR detector's periodic triangle (zero at the lock, peak at a quarter reference
+  period), the loop filter solved exactly over 4 steps a cycle, vctl held inside
+  `ring.vctl_range_v`. From the preset it locks within a few hundred cycles at any band that
+  reaches 4 f_ref; at a band that cannot, vctl is driven to the end of the range and beats
+  just inside it (no frequency detector), and `locked` stays false.
+- Cost: about 30-35 us of CPU a `cycle()` call (plain Python, no per-call arrays; the PRBS7
+  stream is periodic, so the waveform is one precomputed table of 127 UI at 1/128 UI).
+
+## How the model reads some keys (for the measurement functions)
+
+- `front_end.pulse_v`: the main cursor must be positive (a unit +1 symbol gives a positive
+  differential voltage at the slicer inputs); the model's time origin is the transmitter
+  mid-edge of the symbol (t0_s is counted from there).
+- `rotator.ref_after_c0_s`: read as lead(code) up to a constant; it must rise with the code by
+  about 3.9 ps a code (modulo 250 ps); the model unwraps it by quarters of 1 ns.
+- `pll_step`: `phase_error_s[k]` is c0 minus its lock point at `t_s[k]` (late > 0), one value a
+  reference period, starting at `t_s[0]` with the error `step_s` and vctl at its lock value (a
+  pure phase step: for example a rotator code step at lock). The model compares the response
+  1 / (1 + L) to that step from `t_s[0]` (model/cdr.py, pll_step_check). A run that starts with
+  vctl off its lock value is a frequency step and would not compare.
+- `ring.f_hz`: a larger band code is slower; `df_dvdd_hz_per_v` and `df_dtemp_hz_per_c` are
+  applied to every band.
+
+## The model's functions (`model/`)
+
+- `pulse.py`: `Pulse(blocks)` with `.waveform(symbols, t_s)` and `.samples_at(symbols,
+  t_sample_s)` (t = 0 at the transmitter mid-edge of `symbols[0]`, symbol n launched at n UI,
+  nothing sent before it: in the lane bench's terms t = 0 is `tx_pam4.launch_time_s(0) +
+  EDGE_S / 2`); `pda_eyes`, `pda_scan`, `pda_figures` (peak distortion, each eye's worst height
+  at a phase and its width over phases); `lock_time_s` (where the bang-bang CDR settles);
+  `inner_eye_height_v(levels, samples_v)`; `sampling_margin_v(levels, samples_v, thresholds_v)`.
+- Sampling margin (the datasheet's definition): over the compared symbols and the three data
+  thresholds of the slicers that sampled each one, the least one-sided distance from the
+  sample to the threshold on the side the symbol's level lies (v - thr above it, thr - v below
+  it); negative when a decision is wrong.
+- `report.py`: `figures(blocks) -> dict` (jtran_bandwidth_mhz, jtran_peaking_db,
+  ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui, jtol_500khz_uipp, the budget rows, ...),
+  `compare_with_lane(blocks, symbols_sent, compared, t_sample_s, thresholds_v, lane_eye_height_v,
+  lane_margin_v)` for the model-against-transistor rows; `python -m model.report BLOCKS.json`.
+- `cdr.py`: the PLL (`pll_bandwidth`, `pll_step_check`), the rotator's law, `CdrGains` and the
+  bit-true `CdrLogic` stand-in of the logic's CDR, `jitter_transfer`, `jitter_tolerance_uipp`.
+- `budget.py`: `budget(blocks, Assumptions())`, the rows and the two margins at 1e-12.
+
+## The logic's CDR as the model assumes it (`model/cdr.py`, CdrGains defaults)
+
+Per 2 GHz cycle the logic reads din; for consecutive data symbols a_n, a_n+1 (levels from the
+lo/mid/hi thermometer, across cycle and word boundaries) with a symmetric transition
+a_n+1 = -a_n (-3 <-> +3, -1 <-> +1), the edge e_n (the edge slicer after interval n) votes
+late (+1) when e_n equals the middle decision of a_n+1 and early (-1) when it equals that of
+a_n. Every `decimation_words` = 8 words (32 cycles) b = sign(sum of votes) (0 on a tie);
+freq <- sat(freq + Ki b) (signed, 14 bits); acc <- (acc + Kp b + freq) mod 2^20 (8 code bits
+over 12 fraction bits); phase_code = acc[19:12]. Kp = 2560 (0.625 code), Ki = 48 (3/256 code),
+latency from the end of a decision's last word to phase_code at most 2 words (at 4 words the
+peaking rises by about 0.3 dB, at 8 words past 1 dB). A higher code
+moves the clocks earlier (late -> code up).

@@ -1,0 +1,92 @@
+# rtl/: the logic of the shortreach_pam4_rx receive slice
+
+Synthesisable SystemVerilog, one module a file named as the file, `` `default_nettype none ``.
+Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
+
+| module | file | what |
+|---|---|---|
+| `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
+| `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4 |
+| `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
+| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (at most 8), P + I phase accumulator, lock detect |
+| `band_search` | band_search.sv | counts word_clk against the divided ref_clk with lf_hold high; band nearest 2 x ref; from any start code |
+| `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
+| `train_seq` | train_seq.sv | sequencer with time-outs: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, done / failed |
+| `prbs7_gen` | prbs7_gen.sv | PRBS7 x^7 + x^6 + 1, 32 bits a word in the decoded-word format (loopback self-test) |
+| `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; saturating error count |
+| `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way |
+| `rx_regs` | rx_regs.sv | the register map below |
+
+## Conventions
+
+- `din[4*u + s]`: unit interval u = 0..3 in time order, slicer s = 0 low, 1 middle, 2 high, 3 edge (half
+  a UI after data sample u). Phase B samples u = 0, 2 (c180), phase A u = 1, 3 (c0), as the demultiplexer
+  table of circuits/rx_lane.sp and model/plant.py. Raw word bit `raw[16*c + 4*u + s]`, cycle c = 0..3.
+- Slicer k = 4 * phase + s (phase 0 = A, 1 = B), threshold code in `thr_code[8k+7:8k]`; threshold =
+  (code - 128) x thr_v_per_code + thr_offset_v; a decision is 1 when the input is above it.
+- Bit stream order (PRBS): symbol n = 0 first, its MSB (word[2n+1]) before its LSB (word[2n]), as
+  benches/parts/tx_pam4.py takes bits 2n (MSB) and 2n+1 (LSB) for symbol n.
+- Rotator: a larger phase_code samples earlier (the measured lead of c0 before the reference grows with
+  the code: model/cdr.py rotator_lead_s); cdr_vote's parameter `PhaseCodeDelays` = 0 says so.
+- A larger band code is slower (spec).
+
+## Clock domains and reset
+
+- `clk_2g`: deser_1to4's input register and word builder only. `word_clk` (clk_2g / 4, a flop output of
+  deser_1to4): everything else, the register port included. The raw word is loaded when word_clk falls
+  and read when it rises: half a word of setup and hold, same source, no synchroniser.
+- `ref_clk`: only counted, in band_search: a 4-bit divider in the ref_clk domain; its MSB (62.5 MHz at
+  1 GHz) crosses into word_clk through a two-flop synchroniser; its rising edges are counted.
+- `rst_n`: asserts asynchronously in every domain; its release is synchronised by two flops in clk_2g and
+  in word_clk. After reset: word 0, word_clk 0, phase_code 0, band_code 0, thr_code 128 each, cal_en 0,
+  lf_hold 0, reg_rdata 0.
+
+## Training (train_seq), with the parameters' defaults
+
+| step | what | ends | time-out (word clocks) | fail bit |
+|---|---|---|---|---|
+| band | lf_hold high; band_search from CFG band start: a window of 32 edges of ref/16 (512 ref periods, 256 word clocks at 2 GHz) a code, stepping toward the target until the count crosses it; nearer of the last two | done / range end without a crossing | 20000 | 0 (band time-out: no code reaches the rate, or the step's time-out), 1 (the step's time-out alone) |
+| trim | lf_hold low (the PLL settles meanwhile), cal_en high; 8-bit SAR per slicer, 16 words (128 samples) a code, then a check at the result | done | 4096 | 2 (a slicer never toggles: code 255 still 1, or code 0 still 0, at least half the time), 3 |
+| pll wait | the rest of 1024 word clocks since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
+| cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes) | locked | 16384 | 4 |
+| centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by d. | both passes | 8192 | 5 (medians fewer than 4 codes apart: no eye), 6 |
+| done | locked = done and the CDR's lock | | | |
+
+## Margin scan (margin_scan), with the parameters' defaults
+
+Started by CTRL[1] once training is done. Items in order: thresholds A low, A middle, A high, B low,
+B middle, B high (the edge slicers do not decide data and are not scanned), then the phase code.
+Each item: up, then down, one code a step: 6 word clocks to the checker (thresholds) or 32 (phase:
+the PLL's move), then a dwell of 16 word clocks (256 symbols: each phase sees every symbol of a
+PRBS7 period); the first dwell with a checker error ends the direction, and the result is the steps
+before it (64 at most, or the DAC's end). During the phase item the CDR's votes are held and its
+integral keeps rotating the phase at the learnt frequency offset.
+
+## Register map (reg_addr[5:0], 16-bit data; reads are registered: data one word clock after the address)
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x00 | ID | R | 0x5034 |
+| 0x01 | CTRL | W (pulses, read 0) | [0] start training, [1] start margin scan (only when training is done), [2] clear PRBS count, [3] inject one bit error into the PRBS generator |
+| 0x02 | CFG | R/W | [4:0] band start code (reset: parameter BandStartDefault = 0), [8] PRBS loopback (checker fed by the generator) |
+| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6 centring, 7 done, 8 failed), [8] band busy, [9] band done, [10] band range end without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done |
+| 0x04 | FAIL | R | [7:0] train_seq fail bits (table above), [15:8] trim failure per slicer k |
+| 0x05 | BAND | R | [4:0] band_code |
+| 0x06 | COUNT | R | word clocks in the last band-search window (256 at 2 GHz) |
+| 0x07 | PHASE | R | [7:0] phase_code |
+| 0x08 | FREQ | R | CDR integral word (two's complement, 2^-12 code a vote): the learnt frequency offset |
+| 0x09..0x0C | THR0..3 | R | thr_code pairs: 0x09 = {thr1, thr0}, ... 0x0C = {thr7, thr6} |
+| 0x0D..0x10 | ZERO0..3 | R | trimmed zero codes, same packing |
+| 0x11 | PRBS | R | PRBS7 checker error count (saturating; a single wrong bit counts 3) |
+| 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code) |
+| 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
+| others | | R | 0 |
+
+## Checks
+
+- `verilator --lint-only -Wall --top-module rx_logic rtl/*.sv`: clean. The only waivers are signals named
+  `unused_*` (Verilator's UNUSED check accepts the name), each with its reason in a comment: bits of
+  reg_wdata without a meaning (rx_regs), bit 0 of the rounded sums (train_seq), trim_busy (rx_logic).
+- `yosys -s tb/synth_check.ys` (read_slang, synth -top rx_logic, no latch (select -assert-none),
+  check -assert: no multiple driver, no combinational loop), then stat.
+- The bench: tb/run_logic.py (cocotb 2.1 on Icarus 13, closed around model/plant.py); see tb/.
