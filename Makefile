@@ -5,11 +5,16 @@ CONFIG := signoff/shortreach_pam4_rx.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: help setup tables benches lane channel signoff test plots results clean
+.PHONY: help setup tables benches lane model logic lint synth channel signoff test plots results clean
 
 help:
 	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
-	@echo "make lane       the main job: the whole transistor lane at CORNER (default tt) under signoff"
+	@echo "make lane       the main job: the blocks measured, the logic trained on the model, then the whole"
+	@echo "                transistor lane from the logic's codes, at CORNER (default tt) under signoff"
+	@echo "make model      bench model at CORNER: the blocks measured, the model, the logic trained on it"
+	@echo "make logic      the logic's bench (cocotb on Icarus, rx_logic closed around the model's plant)"
+	@echo "make lint       Verilator --lint-only -Wall on rtl/"
+	@echo "make synth      Yosys (read_slang) synthesis of rx_logic: no latch, no multiple driver"
 	@echo "make channel    the bench channel at tt under signoff"
 	@echo "make signoff    the whole sign-off run (every bench, every corner), as CI runs it"
 	@echo "make tables     regenerate the gm/ID and delay tables in design/tables"
@@ -40,6 +45,18 @@ benches: setup
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
+
+lint:
+	verilator --lint-only -Wall -Irtl rtl/*.sv --top-module rx_logic
+
+synth:
+	yosys -q -s tb/synth_check.ys
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner tt

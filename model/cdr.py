@@ -14,21 +14,24 @@ detector with embedded charge pump):
 Rotator law: lead(code) = ref_after_c0_s(code) unwrapped (a higher code moves c0 earlier, so the
   reference comes later after it), 256 codes per 1 ns, 64 per 250 ps (section IV-A, Fig. 7).
 
-CDR (the logic, a digital type-II bang-bang loop whose proportional action is in the phase
-domain, "A Reference-Less ...", section III and Fig. 3(d); here the PLL holds frequency and the
-phase accumulator rolls over to follow the frequency offset, section II):
-  votes  for each symmetric transition a -> -a between data n and n+1 (lo, mid, hi decisions), the
-         edge sample e_n (middle threshold, half a UI after data n): e_n == sign(a_{n+1}) -> late
-         (+1, code up: clocks earlier), e_n == sign(a_n) -> early (-1)                       [C1]
-  b      = sign(sum of the votes over D words)             decimated bang-bang vote             [C2]
-  f      <- sat(f + Ki b)                                   integral (frequency) register       [C3]
-  phi    <- (phi + Kp b + f) mod 2^(8 + F);  code = phi >> F   phase accumulator, 8-bit code    [C4]
+CDR (the logic, rtl/cdr_vote.sv: a digital type-II bang-bang loop whose proportional action is in
+the phase domain, "A Reference-Less ...", section III and Fig. 3(d); here the PLL holds frequency and
+the phase accumulator rolls over to follow the frequency offset, section II). The gains are read
+from rtl/cdr_vote.sv's parameters (CdrGains, RTL); CdrLogic is the RTL line by line:
+  votes  for each pair of neighbouring symbols n, n+1 whose middle-slicer decisions differ (any
+         crossing of the middle threshold), the edge sample e_n (middle threshold, half a UI after
+         data n): e_n == mid_n -> early, else late; s = early - late over D words          [C1]
+  b      = -sign(s) (PhaseCodeDelays = 0: late -> code up, clocks earlier)                 [C2]
+  f      <- clamp(f + Ki b, +-IntegMaxLsb)                  integral (frequency) register   [C3]
+  phi    <- (phi + Kp b + f) mod 2^(8 + F);  code = phi >> F   phase accumulator, 8-bit code [C4]
+  the code reaches the rotator RTL_LATENCY_CYCLES 2 GHz cycles after the next word begins.
 Jitter transfer: output = sampling-clock phase, input = sinusoidal jitter of the transmitter,
   gain = ratio of their fundamentals at the jitter frequency (a time-domain run, section III-A).
 """
 
 import math
 import pathlib
+import re
 import sys
 from dataclasses import dataclass
 
@@ -218,78 +221,254 @@ def rotator_linearity(blocks, t_ref_s=1 / F_REF_HZ):
 
 
 # -------------------------------------------------------------------------------------- CDR logic
+RTL_CDR_VOTE = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "cdr_vote.sv"
+RTL_TOP = RTL_CDR_VOTE.with_name("rx_logic.sv")       # instantiates cdr_vote with its defaults
+# the parameters of rtl/cdr_vote.sv the model reads (CdrGains' defaults): a missing one is an error
+RTL_CDR_PARAMETERS = ("DecimWords", "PhaseFracBits", "KpLsb", "KiLsb", "IntegMaxLsb", "PhaseCodeDelays",
+                      "LockWindowUpdates", "LockMaxImbalance", "LockWindows")
+RTL_INTEG_BITS = 16            # rtl/cdr_vote.sv: localparam int IntegW = 16 (read too, checked)
+RTL_WORD_CODE_BITS = 8         # rtl/cdr_vote.sv: AccW = 8 + PhaseFracBits, phase_o = acc_q[AccW-1 -: 8]
+# Pipeline of rx_logic around cdr_vote, in 2 GHz cycles (rtl/deser_1to4.sv, rtl/rx_logic.sv): the
+# last cycle of a word is sampled into din_q at the clk_2g edge with cnt_q = 2; deser's raw_q
+# takes the word at the next edge (cnt_q = 3); word_clk rises two edges later (cnt_q = 1) and
+# rx_logic's raw_q takes it (+3 edges); cdr_vote's acc_q takes the vote one word clock later
+# (+4); rx_logic's phase_q (the phase_code port) one more (+4). So the code decided on a word
+# is in force from the 12th cycle after that word's last, that is 11 cycles after the first cycle
+# of the next word. tb/test_logic.py (cdr_track cases) checks this against the RTL cycle by cycle.
+RTL_LATENCY_CYCLES = 11
+_PARAM_LINE = re.compile(r"^\s*(parameter|localparam)\s+(int|bit)\s+(\w+)\s*=\s*([^,;/]+?)\s*(?:[,;)]|//|$)")
+
+
+def _sv_literal(text):
+    """An integer SystemVerilog literal: decimal (optionally signed) or sized/unsized based
+    (4'b1010, 8'hff, 'd3, 1'b0); None for anything else (an expression)."""
+    t = text.replace("_", "").strip()
+    if re.fullmatch(r"[+-]?\d+", t):
+        return int(t)
+    m = re.fullmatch(r"(\d*)'([sS]?)([bBoOdDhH])([0-9a-fA-F]+)", t)
+    if m:
+        return int(m.group(4), {"b": 2, "o": 8, "d": 10, "h": 16}[m.group(3).lower()])
+    return None
+
+
+def rtl_parameters(text, names=RTL_CDR_PARAMETERS, source="rtl/cdr_vote.sv"):
+    """The values of the `parameter int Name = value` (and `parameter bit`, `localparam int`)
+    lines of a SystemVerilog text, for each of `names`; raises ValueError naming a parameter that
+    is missing, defined twice, or whose value is not an integer literal."""
+    found = {}
+    for line in text.splitlines():
+        m = _PARAM_LINE.match(line)
+        if not m:
+            continue
+        name, value = m.group(3), m.group(4)
+        if name not in names:
+            continue
+        if name in found:
+            raise ValueError(f"{source}: parameter {name} is defined twice")
+        v = _sv_literal(value)
+        if v is None:
+            raise ValueError(f"{source}: parameter {name} = {value!r} is not an integer literal")
+        found[name] = v
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ValueError(f"{source}: no `parameter int {missing[0]} = value` line"
+                         + (f" (missing: {', '.join(missing)})" if len(missing) > 1 else ""))
+    return found
+
+
+def read_rtl_parameters(path=RTL_CDR_VOTE, top=RTL_TOP):
+    """rtl_parameters() of the file at path (rtl/cdr_vote.sv by default), with its IntegW checked
+    against RTL_INTEG_BITS; ValueError when the file is missing or a parameter is, or when the top
+    (rtl/rx_logic.sv) overrides cdr_vote's parameters (the defaults would then not be what is built)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing: the CDR's gains are read from it")
+    if top is not None:
+        top = pathlib.Path(top)
+        if not top.is_file():
+            raise ValueError(f"{top} is missing: cannot tell whether it overrides cdr_vote's parameters")
+        if re.search(r"\bcdr_vote\s*#", top.read_text()):
+            raise ValueError(f"{top} sets cdr_vote's parameters: the model reads only {path.name}'s defaults")
+    text = path.read_text()
+    params = rtl_parameters(text, source=str(path))
+    integ_w = rtl_parameters(text, ("IntegW",), source=str(path))["IntegW"]
+    if integ_w != RTL_INTEG_BITS:
+        raise ValueError(f"{path}: IntegW is {integ_w}, the model assumes {RTL_INTEG_BITS}")
+    return params
+
+
+RTL = read_rtl_parameters()    # read once at import: the model cannot run on gains the RTL does not have
+
+
 @dataclass(frozen=True)
 class CdrGains:
-    """The logic's CDR parameters (proposed defaults; the RTL's parameters of the same names).
+    """The logic's CDR parameters; defaults read from rtl/cdr_vote.sv (RTL) at import, so that the
+    model and the RTL cannot differ. Other values are for studies (the RTL would need the same).
 
-    Phase accumulator: 8 integer bits (the phase code) and frac_bits below them, rolling over.
-    kp_lsb / ki_lsb are in accumulator LSBs (2^-frac_bits code). The frequency register is
-    signed, freq_bits wide, saturating."""
-    kp_lsb: int = 2560               # 0.625 code a vote decision (jitter-transfer bandwidth 7-7.7 MHz)
-    ki_lsb: int = 48                 # 3/256 code a decision, per decision (Kp / Ki = 53, section III-B: >> 1)
-    decimation_words: int = 8        # words per vote decision (at most 8: specification)
-    frac_bits: int = 12
-    freq_bits: int = 14
-    latency_words: int = 2           # decision to code at the rotator (RTL pipeline)
-    transitions: str = "symmetric"   # "symmetric" (a -> -a only) or "middle" (any middle crossing)
+    kp_lsb / ki_lsb / integ_max_lsb in accumulator LSBs (2^-frac_bits code); decimation_words
+    words (of 16 symbols) a vote; latency_cycles 2 GHz cycles from the first cycle of the word
+    after a vote's last word to the first cycle that uses the new code (RTL_LATENCY_CYCLES);
+    phase_code_delays 0: a late vote raises the code (a larger code samples earlier)."""
+    kp_lsb: int = RTL["KpLsb"]
+    ki_lsb: int = RTL["KiLsb"]
+    decimation_words: int = RTL["DecimWords"]
+    frac_bits: int = RTL["PhaseFracBits"]
+    integ_max_lsb: int = RTL["IntegMaxLsb"]
+    latency_cycles: int = RTL_LATENCY_CYCLES
+    phase_code_delays: int = RTL["PhaseCodeDelays"]
+    lock_window_updates: int = RTL["LockWindowUpdates"]
+    lock_max_imbalance: int = RTL["LockMaxImbalance"]
+    lock_windows: int = RTL["LockWindows"]
+
+    @property
+    def latency_words(self):
+        """latency_cycles in words (4 cycles a word), for the budget's dither row."""
+        return self.latency_cycles / 4
 
     def check(self):
-        for name in ("kp_lsb", "ki_lsb", "decimation_words", "frac_bits", "freq_bits"):
+        for name in ("kp_lsb", "ki_lsb", "decimation_words", "frac_bits", "integ_max_lsb", "latency_cycles",
+                     "phase_code_delays", "lock_window_updates", "lock_max_imbalance", "lock_windows"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, int) or value < 0:
                 raise ValueError(f"CdrGains.{name} must be a non-negative integer, not {value!r}")
         if not 1 <= self.decimation_words <= 8:
             raise ValueError(f"CdrGains.decimation_words {self.decimation_words} is not 1..8 (specification)")
-        if self.transitions not in ("symmetric", "middle"):
-            raise ValueError(f"CdrGains.transitions {self.transitions!r} is not 'symmetric' or 'middle'")
-        if self.latency_words < 0:
-            raise ValueError("CdrGains.latency_words must not be negative")
+        if self.phase_code_delays not in (0, 1):
+            raise ValueError(f"CdrGains.phase_code_delays {self.phase_code_delays} is not 0 or 1")
+        if self.integ_max_lsb + self.ki_lsb >= 1 << (RTL_INTEG_BITS - 1):
+            raise ValueError(f"CdrGains.integ_max_lsb {self.integ_max_lsb} + ki_lsb {self.ki_lsb} overflows the "
+                             f"RTL's {RTL_INTEG_BITS}-bit integral register")
+        acc_half = 1 << (RTL_WORD_CODE_BITS + self.frac_bits - 1)
+        if self.kp_lsb + self.integ_max_lsb >= acc_half:
+            raise ValueError(f"CdrGains.kp_lsb + integ_max_lsb ({self.kp_lsb + self.integ_max_lsb}) is not below "
+                             f"half the accumulator ({acc_half})")
         return self
 
 
-class CdrLogic:
-    """A bit-true Python stand-in of the logic's CDR [C1-C4]: fed the din of each 2 GHz cycle,
-    returns the phase code. Used by the tests that close the plant; the RTL is the real one."""
+def _sign(x):
+    return (x > 0) - (x < 0)
 
-    def __init__(self, gains=CdrGains(), code=0, freq_lsb=0):
-        self.g = gains.check()
-        self.acc = (code << gains.frac_bits) % (1 << (8 + gains.frac_bits))
-        self.freq = int(freq_lsb)
-        self.freq_max = (1 << (gains.freq_bits - 1)) - 1
-        self.votes = 0
+
+class CdrLogic:
+    """Bit-true Python version of rtl/cdr_vote.sv inside rx_logic [C1-C4], line by line.
+
+    word(raw, en, hold, offs) is one word_clk edge of cdr_vote (raw = its raw_i, the 64-bit word
+    raw[4n + s] that rx_logic's raw_q holds); it returns phase_o after the edge. Each step follows:
+      votes    rtl/cdr_vote.sv lines 78-91: for n = 0..15, dn = middle bit of symbol n-1 (n = 0:
+               last_d_q, the previous word's symbol 15), en = its edge bit (last_e_q), dn1 = middle
+               bit of symbol n; when dn != dn1 (any crossing of the middle threshold, every level
+               pair: the RTL's rule, "middle"), en == dn counts early, else late.
+      last     lines 102-103: last_d/last_e <- symbol 15's middle and edge bits, every word (even idle).
+      idle     lines 116-124: en low clears dsum, dcnt and the lock detect; acc and integ stay.
+      window   lines 114, 125-128, 159-162: dsum += early - late each word; at dcnt = D - 1 the
+               window ends (dcnt, dsum <- 0) and one vote is formed from dsum including this word.
+      vote     lines 129-132: hold -> 0; dsum > 0 (early) -> -1 (+1 if PhaseCodeDelays);
+               dsum < 0 (late) -> +1 (-1 if PhaseCodeDelays); 0 -> 0.
+      integral lines 133-136: integ_next = integ + vote Ki, clamped to +-IntegMaxLsb.
+      acc      lines 137-138: acc <- (acc + vote Kp + integ_next) mod 2^(8 + PhaseFracBits)
+               (the NEW integral is added, in the same edge).
+      lock     lines 139-158: not while held; lsum += vote, lact += (vote != 0), lupd += 1; at
+               lupd = LockWindowUpdates - 1: window good when |lsum| <= LockMaxImbalance and
+               lact >= LockWindowUpdates / 2 (lgood += 1, saturating at 15) else lgood <- 0;
+               locked <- lgood >= LockWindows; the window's counters restart.
+      output   line 193: phase_o = acc[AccW-1 -: 8] + offs (mod 256).
+    cycle(din) is one 2 GHz cycle of the plant's din[4u + s] through rx_logic: four cycles make a
+    word (the first cycle fed is a word's first: rtl/deser_1to4.sv raw_o[16c + 4u + s], so symbol
+    n = 4c + u), which reaches cdr_vote's acc one word clock after rx_logic's raw_q takes it and
+    the phase_code port one more (rtl/rx_logic.sv phase_q): the code is in force latency_cycles
+    (RTL_LATENCY_CYCLES = 11) cycles after the first cycle of the next word. cycle() returns the
+    phase_code for the next cycle, with en high and hold low (the mission state)."""
+
+    def __init__(self, gains=None, code=0, freq_lsb=0):
+        self.g = (gains or CdrGains()).check()
+        g = self.g
+        self.acc_bits = RTL_WORD_CODE_BITS + g.frac_bits
+        self.acc = (code << g.frac_bits) % (1 << self.acc_bits)
+        self.integ = int(freq_lsb)
+        if abs(self.integ) > g.integ_max_lsb:
+            raise ValueError(f"freq_lsb {freq_lsb} is outside the clamp +-{g.integ_max_lsb}")
+        self.dsum = 0
+        self.dcnt = 0
+        self.last_d = 0
+        self.last_e = 0
+        self.lsum = self.lupd = self.lact = self.lgood = 0
+        self.locked = False
+        self.offs = 0
         self.cycles = 0
-        self.prev = None               # (level, edge) of the last interval of the previous cycle
-        self.pending = []              # (cycle at which it applies, code)
-        self.code = code
+        self.raw = 0
+        self.pending = []              # (cycle count at which the code is in force, code)
+        self.code = code % 256
+
+    @property
+    def phase(self):
+        """phase_o: acc's integer part plus offs (rtl/cdr_vote.sv line 193)."""
+        return ((self.acc >> self.g.frac_bits) + self.offs) % 256
+
+    def word(self, raw, en=True, hold=False, offs=0):
+        """One word_clk edge of cdr_vote on raw_i = raw; returns phase_o after it."""
+        g = self.g
+        n_early = n_late = 0
+        dn, e_n = self.last_d, self.last_e                              # lines 83-84, n = 0
+        for n in range(16):
+            dn1 = (raw >> (4 * n + 1)) & 1                               # line 85
+            if dn != dn1:                                                # line 86
+                if e_n == dn:                                            # line 87
+                    n_early += 1
+                else:                                                    # line 88
+                    n_late += 1
+            dn, e_n = dn1, (raw >> (4 * n + 3)) & 1                      # lines 83-84, next n
+        self.last_d, self.last_e = (raw >> 61) & 1, (raw >> 63) & 1     # lines 102-103
+        dsum_w = self.dsum + n_early - n_late                            # line 114
+        self.offs = offs & 0xFF
+        if not en:                                                       # lines 116-124
+            self.dsum = self.dcnt = 0
+            self.lsum = self.lupd = self.lact = self.lgood = 0
+            self.locked = False
+            return self.phase
+        if self.dcnt != g.decimation_words - 1:                          # lines 159-162
+            self.dcnt += 1
+            self.dsum = dsum_w
+            return self.phase
+        self.dcnt = 0                                                    # lines 125-128
+        self.dsum = 0
+        if hold:                                                         # lines 129-132
+            vote = 0
+        else:
+            vote = -_sign(dsum_w) if not g.phase_code_delays else _sign(dsum_w)
+        integ = max(-g.integ_max_lsb, min(g.integ_max_lsb, self.integ + vote * g.ki_lsb))   # 133-135
+        self.integ = integ                                               # line 136
+        self.acc = (self.acc + vote * g.kp_lsb + integ) % (1 << self.acc_bits)              # 137-138
+        if not hold:                                                     # lines 139-158
+            lsum_w = self.lsum + vote
+            lact_w = self.lact + (vote != 0)
+            self.lsum, self.lact = lsum_w, lact_w
+            if self.lupd == g.lock_window_updates - 1:
+                self.lsum = self.lupd = self.lact = 0
+                if abs(lsum_w) <= g.lock_max_imbalance and lact_w >= g.lock_window_updates // 2:
+                    self.lgood = min(15, self.lgood + 1)
+                else:
+                    self.lgood = 0
+                self.locked = self.lgood >= g.lock_windows
+            else:
+                self.lupd += 1
+        return self.phase
 
     def cycle(self, din):
-        """One 2 GHz cycle of din[4u+s]; returns the phase code for the next cycle."""
-        for u in range(4):
-            lo, mid, hi = (din >> (4 * u)) & 1, (din >> (4 * u + 1)) & 1, (din >> (4 * u + 2)) & 1
-            edge = (din >> (4 * u + 3)) & 1
-            level = LEVELS[lo + mid + hi] if lo >= mid >= hi else None
-            if self.prev is not None and level is not None and self.prev[0] is not None:
-                a0, e0 = self.prev
-                symmetric = level == -a0
-                crossing = (a0 > 0) != (level > 0)
-                if (symmetric if self.g.transitions == "symmetric" else crossing):   # C1
-                    self.votes += 1 if e0 == (level > 0) else -1
-            self.prev = (level, edge)
+        """One 2 GHz cycle of din[4u + s]; returns the phase_code port for the next cycle."""
+        c = self.cycles % 4
+        self.raw |= (int(din) & 0xFFFF) << (16 * c)                      # deser_1to4 raw_o[16c + ...]
         self.cycles += 1
-        if self.cycles % (4 * self.g.decimation_words) == 0:
-            b = (self.votes > 0) - (self.votes < 0)                                  # C2
-            self.votes = 0
-            self.freq = max(-self.freq_max, min(self.freq_max, self.freq + self.g.ki_lsb * b))   # C3
-            self.acc = (self.acc + self.g.kp_lsb * b + self.freq) % (1 << (8 + self.g.frac_bits))  # C4
-            self.pending.append((self.cycles + 4 * self.g.latency_words, self.acc >> self.g.frac_bits))
+        if c == 3:
+            self.pending.append((self.cycles + self.g.latency_cycles, self.word(self.raw)))
+            self.raw = 0
         while self.pending and self.pending[0][0] <= self.cycles:
             self.code = self.pending.pop(0)[1]
         return self.code
 
 
 def freq_lsb_for_ppm(gains, ppm, ui_s=125e-12):
-    """The frequency-register value that follows a reference ppm off the transmitter: the code
-    must fall by ppm 1e-6 of the elapsed time a decision (a faster reference runs the clock early)."""
+    """The integral-register value that follows a reference ppm off the transmitter: the code
+    must fall by ppm 1e-6 of the elapsed time a vote (a faster reference runs the clock early)."""
     drift_s = ppm * 1e-6 * gains.decimation_words * WORD_SYMBOLS * ui_s
     lsb_s = (1 / F_REF_HZ) / ROTATOR_CODES / (1 << gains.frac_bits)
     return int(round(-drift_s / lsb_s))
@@ -319,58 +498,104 @@ class _Eye:
         return self.table_v[i] * (1 - w) + self.table_v[(i + 1) % n] * w
 
 
-def simulate(blocks, gains=CdrGains(), n_words=20000, sj_amp_s=0.0, sj_hz=0.0, ppm=100.0, seed=1,
+def _pll_cycle_maps(blocks, cycle_s, kvco=None):
+    """The PLL over one word at 2 GHz-cycle resolution for a constant target r: (ad1, bd1) of one
+    cycle, (a4, b4) of the word, and m (4x3), q (4,) such that y at the start of cycle i of the
+    word is m[i] @ x + q[i] r (exact, the zero-order-held target of pll_discrete)."""
+    ad1, bd1 = pll_discrete(blocks, cycle_s, kvco)
+    p = np.eye(3)
+    s = np.zeros(3)
+    m = np.empty((4, 3))
+    q = np.empty(4)
+    for i in range(4):
+        m[i], q[i] = p[0], s[0]
+        s = ad1 @ s + bd1
+        p = ad1 @ p
+    return ad1, bd1, p, s, m, q
+
+
+def simulate(blocks, gains=None, n_words=20000, sj_amp_s=0.0, sj_hz=0.0, ppm=100.0, seed=1,
              noise_vrms=None, rj_rms_s=0.0, ripple_amp_s=0.0, x_start_s=0.0, preload_freq=True,
              kvco=None, eye=None):
-    """Time-domain run of the bang-bang CDR on the PLL [C1-C4, P1-P4], one word at a time.
+    """Time-domain run of the logic's CDR (the RTL's rule, CdrLogic) on the PLL [C1-C4, P1-P4].
 
     The transmitter sends the periodic PRBS7 with sinusoidal jitter theta_in = sj_amp_s
     sin(2 pi sj_hz t); the sampling clock is theta_clk = -ppm 1e-6 t - (y - y0) (+ the ring's
-    ripple and random jitter), where y follows lead(code) through the PLL. Data n is sampled at
-    n UI + t_lock + theta_clk - theta_in, its edge half a UI later; every sample gets Gaussian
-    noise of noise_vrms (front_end.noise_vrms by default). Returns a dict of per-word arrays
-    (t_s, theta_in_s, theta_clk_s, code) and per-symbol results (x_s: the sampling offset from
-    t_lock, errors: decisions against the sent levels)."""
-    g = gains.check()
+    ripple and random jitter), where y follows lead(code) through the PLL, solved exactly at each
+    2 GHz cycle (the clock phase is held over the cycle's 4 symbols). Data n is sampled at n UI +
+    t_lock + theta_clk - theta_in, its edge half a UI later; every sample gets Gaussian noise of
+    noise_vrms (front_end.noise_vrms by default). The votes, the integral's clamp and the
+    accumulator are CdrLogic.word()'s (rtl/cdr_vote.sv: any middle-threshold crossing votes; the
+    accumulator is kept unwrapped, the rotator takes it mod 256); a vote's code is in force
+    latency_cycles cycles after the first cycle of the next word (rx_logic's pipeline). Returns a
+    dict of per-word arrays (t_s, theta_in_s, theta_clk_s at each word's first cycle, code) and
+    per-symbol results (x_s: the sampling offset from t_lock, errors: decisions against the sent
+    levels)."""
+    g = (gains or CdrGains()).check()
     eye = eye or _Eye(blocks)
     rng = np.random.default_rng(seed)
     sigma_v = blocks["front_end"]["noise_vrms"] if noise_vrms is None else noise_vrms
     ui = eye.ui_s
     word_s = WORD_SYMBOLS * ui
+    cycle_s = word_s / 4
     lead = rotator_lead_s(blocks)
-    ad, bd = pll_discrete(blocks, word_s, kvco)
-    x_pll = np.zeros(3)
+    ad1, bd1, a4, b4, m4, q4 = (np.asarray(v).tolist() for v in _pll_cycle_maps(blocks, cycle_s, kvco))
+    x0 = x1 = x2 = 0.0                                      # PLL state [y, vctl, vc1] (plain floats: speed)
     acc = 0
     code = 0
     y0 = lead[0]
-    freq = freq_lsb_for_ppm(g, ppm, ui) if preload_freq else 0
-    freq_max = (1 << (g.freq_bits - 1)) - 1
-    pending = []
+    integ = freq_lsb_for_ppm(g, ppm, ui) if preload_freq else 0
+    integ = max(-g.integ_max_lsb, min(g.integ_max_lsb, integ))
+    sgn = 1 if g.phase_code_delays else -1                  # CdrLogic.word: early -> -1 (PhaseCodeDelays 0)
+    pending = []                                            # (cycle from which in force, code)
     n_dec = max(1, n_words // g.decimation_words)
+    n_cyc = 4 * g.decimation_words
     n_sym = WORD_SYMBOLS * g.decimation_words
     out_theta_clk = np.empty(n_dec * g.decimation_words)
     out_code = np.empty(n_dec * g.decimation_words, int)
     out_x = np.empty(n_dec * n_sym)
     errors = 0
-    prev_level, prev_edge = None, None
+    prev_mid, prev_edge = False, False                      # last_d_q, last_e_q reset values
     k_sym = np.arange(n_sym)
+    drift_per_cycle_s = -ppm * 1e-6 * cycle_s
     w_global = 0
+
+    def target(c):
+        # lead of the unwrapped code: the accumulator rolls over, lead(c + 256) = lead(c) + 1 ns
+        return float(lead[c % ROTATOR_CODES] + (c // ROTATOR_CODES) / F_REF_HZ - y0)
+
+    r = target(code)
     for d in range(n_dec):
-        # the clock phase of each word of this decision: PLL driven by the code in force
-        theta_words = np.empty(g.decimation_words)
+        theta_cycles = [0.0] * n_cyc
         for w in range(g.decimation_words):
-            while pending and pending[0][0] <= w_global:
+            c0 = 4 * w_global
+            while pending and pending[0][0] <= c0:
                 code = pending.pop(0)[1]
-            # lead of the unwrapped code: the accumulator rolls over, lead(c + 256) = lead(c) + 1 ns
-            r_target = lead[code % ROTATOR_CODES] + (code // ROTATOR_CODES) / F_REF_HZ - y0
-            theta_words[w] = -ppm * 1e-6 * (w_global * word_s) - x_pll[0]
+                r = target(code)
             out_code[w_global] = code % ROTATOR_CODES
-            x_pll = ad @ x_pll + bd * r_target                         # P4, exact per word
+            if pending and pending[0][0] < c0 + 4:           # the code changes inside this word
+                for i in range(4):
+                    while pending and pending[0][0] <= c0 + i:
+                        code = pending.pop(0)[1]
+                        r = target(code)
+                    theta_cycles[4 * w + i] = drift_per_cycle_s * (c0 + i) - x0
+                    x0, x1, x2 = (ad1[0][0] * x0 + ad1[0][1] * x1 + ad1[0][2] * x2 + bd1[0] * r,   # P4, per cycle
+                                  ad1[1][0] * x0 + ad1[1][1] * x1 + ad1[1][2] * x2 + bd1[1] * r,
+                                  ad1[2][0] * x0 + ad1[2][1] * x1 + ad1[2][2] * x2 + bd1[2] * r)
+            else:
+                for i in range(4):
+                    m = m4[i]
+                    theta_cycles[4 * w + i] = drift_per_cycle_s * (c0 + i) - (m[0] * x0 + m[1] * x1 + m[2] * x2
+                                                                              + q4[i] * r)
+                x0, x1, x2 = (a4[0][0] * x0 + a4[0][1] * x1 + a4[0][2] * x2 + b4[0] * r,          # P4, per word
+                              a4[1][0] * x0 + a4[1][1] * x1 + a4[1][2] * x2 + b4[1] * r,
+                              a4[2][0] * x0 + a4[2][1] * x1 + a4[2][2] * x2 + b4[2] * r)
             w_global += 1
-        out_theta_clk[d * g.decimation_words:(d + 1) * g.decimation_words] = theta_words
+        theta_cycles = np.asarray(theta_cycles)
+        out_theta_clk[d * g.decimation_words:(d + 1) * g.decimation_words] = theta_cycles[::4]
         n0 = d * n_sym
         t_sym = (n0 + k_sym) * ui
-        theta_clk = np.repeat(theta_words, WORD_SYMBOLS)
+        theta_clk = np.repeat(theta_cycles, WORD_SYMBOLS // 4)
         if ripple_amp_s:
             theta_clk = theta_clk + ripple_amp_s * np.sin(2 * np.pi * 2e9 * t_sym)
         if rj_rms_s:
@@ -385,20 +610,18 @@ def simulate(blocks, gains=CdrGains(), n_words=20000, sj_amp_s=0.0, sj_hz=0.0, p
         level = np.asarray(LEVELS)[count]
         sent = eye.levels[(n0 + k_sym) % PRBS_PERIOD]
         errors += int(np.count_nonzero(level != sent))
+        mid = v_data > eye.thr_v[1]
         edge = v_edge > eye.thr_v[1]
-        a_prev = np.concatenate([[prev_level if prev_level is not None else 0], level[:-1]])
-        e_prev = np.concatenate([[prev_edge if prev_edge is not None else False], edge[:-1]])
-        if g.transitions == "symmetric":
-            use = a_prev == -level
-        else:
-            use = (a_prev != 0) & ((a_prev > 0) != (level > 0))
-        late = e_prev == (level > 0)                                   # C1
-        s = int(np.count_nonzero(use & late)) - int(np.count_nonzero(use & ~late))
-        prev_level, prev_edge = int(level[-1]), bool(edge[-1])
-        b = (s > 0) - (s < 0)                                          # C2
-        freq = max(-freq_max, min(freq_max, freq + g.ki_lsb * b))      # C3
-        acc = acc + g.kp_lsb * b + freq                                # C4 (unwrapped; code mod 256)
-        pending.append((w_global + g.latency_words, acc >> g.frac_bits))
+        m_prev = np.concatenate([[prev_mid], mid[:-1]])
+        e_prev = np.concatenate([[prev_edge], edge[:-1]])
+        use = m_prev != mid                                            # C1: any middle crossing
+        early = use & (e_prev == m_prev)
+        dsum = int(np.count_nonzero(early)) - int(np.count_nonzero(use & ~early))
+        prev_mid, prev_edge = bool(mid[-1]), bool(edge[-1])
+        vote = sgn * _sign(dsum)                                       # C2
+        integ = max(-g.integ_max_lsb, min(g.integ_max_lsb, integ + g.ki_lsb * vote))   # C3
+        acc = acc + g.kp_lsb * vote + integ                            # C4 (unwrapped; code mod 256)
+        pending.append((4 * w_global + g.latency_cycles, acc >> g.frac_bits))
     return {"t_s": np.arange(out_theta_clk.size) * word_s, "theta_clk_s": out_theta_clk,
             "theta_in_s": sj_amp_s * np.sin(2 * np.pi * sj_hz * np.arange(out_theta_clk.size) * word_s),
             "code": out_code, "x_s": out_x, "errors": errors, "t_lock_s": eye.t_lock_s, "ui_s": ui}
@@ -419,7 +642,7 @@ def jitter_frequencies_hz(count=16, f_lo_hz=0.2e6, f_hi_hz=50e6):
     return np.logspace(np.log10(f_lo_hz), np.log10(f_hi_hz), count)
 
 
-def jitter_transfer(blocks, gains=CdrGains(), amplitude_uipp=0.1, f_hz=None, periods=6,
+def jitter_transfer(blocks, gains=None, amplitude_uipp=0.1, f_hz=None, periods=6,
                     min_words=16000, settle_words=4000, ppm=100.0, seed=1, refine_steps=4, **run):
     """Jitter transfer of the CDR at amplitude_uipp of sinusoidal jitter, in time-domain runs.
 
@@ -482,7 +705,7 @@ def tolerance_run(blocks, gains, amplitude_uipp, f_hz, window_s, periods=4, sett
     return inside and r["errors"] == 0, r
 
 
-def jitter_tolerance_uipp(blocks, f_hz=500e3, gains=CdrGains(), window_s=None, low_uipp=0.05,
+def jitter_tolerance_uipp(blocks, f_hz=500e3, gains=None, window_s=None, low_uipp=0.05,
                           high_uipp=4.0, steps=10, **run):
     """The largest sinusoidal jitter amplitude (UIpp) at f_hz with no error in a time-domain
     run, by bisection between low_uipp and high_uipp over `steps` runs (a count). An error is a

@@ -290,8 +290,14 @@ class Plant:
     @property
     def state(self):
         """vctl_v, locked, phase_error_s (PLL, late > 0), sampling_phase_s (the phase-B data instant
-        against the eye's lock point, wrapped to +-UI/2), time_s, f_ring_hz (at the last band)."""
+        against the eye's lock point, wrapped to +-UI/2), time_s, clk_2g_period_s, tx_after_ref_s
+        (the transmitter's launch mid-edge after the last reference rising edge, modulo a UI)."""
         x = (self.time_s + self._aperture_s - self._t_tx0_s - self.t_lock_s) / self.ui_s
+        # the transmitter against the reference: the mid-edge of a launch after the last
+        # reference rising edge (the reference rises where ref_phase0 + f_ref t is whole),
+        # modulo one UI; the lane bench continues the same transmitter from there
+        t_ref_edge = (math.floor(self._ref_phase0 + self.f_ref_hz * self.time_s) - self._ref_phase0) / self.f_ref_hz
+        tx_after_ref = (self._t_tx0_s - t_ref_edge) % self.ui_s
         return {"vctl_v": self.vctl_v, "locked": self.locked, "phase_error_s": self._tau_s,
                 "sampling_phase_s": (x - math.floor(x + 0.5)) * self.ui_s, "time_s": self.time_s,
-                "clk_2g_period_s": self.clk_2g_period_s}
+                "clk_2g_period_s": self.clk_2g_period_s, "tx_after_ref_s": tx_after_ref}

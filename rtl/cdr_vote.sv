@@ -1,26 +1,42 @@
 // cdr_vote: decimated bang-bang phase detector and the phase accumulator behind phase_code.
 //
 // Phase detector (Alexander): for each pair of neighbouring symbols n, n+1 whose middle-slicer
-// decisions differ (a zero crossing), the edge slicer (at the middle threshold, sampled half a UI
-// after symbol n) says where the crossing was: edge == data[n] -> the crossing came after the edge
-// sample, the clock is early; edge == data[n+1] -> the clock is late. The pair across the word
-// boundary uses the previous word's last symbol and edge.
-// Decimation: (early - late) is summed over DecimWords words (at most 8), and only its sign (one vote
-// of -1, 0, +1) reaches the loop filter, once every DecimWords words.
-// Loop filter: integ_q += vote * KiLsb; acc_q += vote * KpLsb + integ_q (units 2^-PhaseFracBits code).
+// decisions differ (a zero crossing: every level pair that crosses the middle threshold, -3 -> +1
+// included), the edge slicer (at the middle threshold, sampled half a UI after symbol n) says where
+// the crossing was: edge == data[n] -> the crossing came after the edge sample, the clock is early;
+// edge == data[n+1] -> the clock is late. The pair across the word boundary uses the previous word's
+// last symbol and edge. Only the middle and edge slicers are read: during the CDR step of training
+// the outer thresholds sit at zero +- OuterGuessCodes (train_seq.sv), not at the eye centres, so a
+// rule on the full levels (a -> -a only) could not be trusted there.
+// Decimation: (early - late) is summed over DecimWords words (at most 8: specification), and only its
+// sign (one vote of -1, 0, +1) reaches the loop filter, once every DecimWords words.
+// Loop filter: integ_q += vote * KiLsb (clamped to +-IntegMaxLsb); acc_q += vote * KpLsb + integ_q
+// (the new integ_q; units 2^-PhaseFracBits code).
 // phase_code = acc_q's integer part + offs_i. The integral path learns the frequency offset between
 // the reference (PLL) and the data: +-100 ppm is 16 UI * 1e-4 * 32 codes/UI = 0.05 codes a word,
 // so phase_code rotates steadily. PhaseCodeDelays = 0: a larger code samples earlier (the
 // rotator's measured lead of c0 before the reference grows with the code).
+// Latency (with rx_logic's raw_q before and phase_q after this module): a vote's code is in force 11
+// clk_2g cycles after the first cycle of the word that follows the vote's last word.
+// Gains: model/cdr.py reads the parameter lines below as its CdrGains defaults (and fails when one is
+// missing); rx_logic instantiates this module with these defaults. Chosen on the model (run
+// build/dev/h8/final_report, tests/cases/blocks_example.json, at -100, 0, +100 ppm):
+//   DecimWords 8: a vote every 128 symbols (about one PRBS7 period, so each vote sees nearly the whole
+//     pattern), and the 11-cycle latency is a third of a vote (at 4 words it was two thirds: more peaking).
+//   KpLsb 2560 = 0.625 code a vote: the slew-limited jitter-transfer bandwidth at 0.1 UIpp is 7-8 MHz
+//     (1-10 MHz row); below it the tolerance at 500 kHz falls under 1 UIpp.
+//   KiLsb 64 = 1/64 code a vote per vote (Kp / Ki = 40): peaking at most about 0.7 dB (1 dB row);
+//     Kp 2688 would give 1.08 UIpp at 500 kHz but 0.9 dB of peaking at 0 ppm.
+//   IntegMaxLsb 8192 = 2 codes a vote, 490 ppm of offset (+-100 ppm needs 1678).
 // Lock detect: over windows of LockWindowUpdates updates, locked when |sum of votes| is at most
 // LockMaxImbalance and at least half the updates saw a transition, for LockWindows windows in a row.
 `default_nettype none
 
 module cdr_vote #(
-  parameter int DecimWords        = 4,      // words a vote (1..8)
+  parameter int DecimWords        = 8,      // words a vote (1..8)
   parameter int PhaseFracBits     = 12,     // fraction bits of the accumulator
-  parameter int KpLsb             = 4096,   // proportional step: 1 code a vote
-  parameter int KiLsb             = 16,     // integral step: 1/256 code a vote per vote
+  parameter int KpLsb             = 2560,   // proportional step: 0.625 code a vote
+  parameter int KiLsb             = 64,     // integral step: 1/64 code a vote per vote
   parameter int IntegMaxLsb       = 8192,   // integral clamp: 2 codes an update
   parameter bit PhaseCodeDelays   = 1'b0,   // 0: a larger phase_code samples earlier (the rotator's
                                             // lead grows with the code: model/cdr.py rotator_lead_s)

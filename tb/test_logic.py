@@ -296,24 +296,107 @@ async def trim_fail(dut):
     c.finish()
 
 
+class RecordingPlant:
+    """The case's plant, recording (phase_code, din) of every 2 GHz cycle (for the bit-true check
+    of the model's CdrLogic against the RTL in closed loop); everything else is the plant's."""
+
+    def __init__(self, plant):
+        self.plant = plant
+        self.log = []
+
+    def cycle(self, phase_code, *args):
+        din = self.plant.cycle(phase_code, *args)
+        self.log.append((phase_code, din))
+        return din
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+
+def _signed(value, bits):
+    v = int(value)
+    return v - (1 << bits) if v >= 1 << (bits - 1) else v
+
+
+def cdr_logic_from_rtl(h, log_len):
+    """The model's CdrLogic (model/cdr.py) set to the RTL's cdr_vote state at this point of the
+    harness (after a batch was handed to tb_top and before it plays: the word clock has just risen
+    at the last clk_2g edge of the previous batch), and the index in the plant's cycle log of the
+    first cycle of the next word to be fed to its cycle(). rx_logic's raw_q (already loaded) is run
+    through word() here: its code, code_r, reaches phase_code two word clocks on, at cycle index
+    first + 11. Returns (logic, first, code_r)."""
+    sys.path.insert(0, str(bench.ROOT))
+    from model.cdr import CdrLogic  # noqa: PLC0415
+    cdr = h.dut.dut.u_cdr
+    logic = CdrLogic()
+    g = logic.g
+    logic.acc = int(cdr.acc_q.value)
+    logic.integ = _signed(cdr.integ_q.value, 16)
+    logic.dsum = _signed(cdr.dsum_q.value, 9)
+    logic.dcnt = int(cdr.dcnt_q.value)
+    logic.last_d, logic.last_e = int(cdr.last_d_q.value), int(cdr.last_e_q.value)
+    in_flight = [int(h.dut.dut.phase_q.value), logic.phase]       # phase_code now, and after this batch
+    code_r = logic.word(int(h.dut.dut.raw_q.value))
+    # the RTL's word framing: rx_logic's raw_q holds cycles 1..3 of the batch before the last one
+    # played and cycle 0 of the last one (rtl/deser_1to4.sv counter after the bench's reset); the next
+    # word begins at cycle 1 of the last batch played: index log_len - 7 (log_len counts the batch
+    # just handed too)
+    first = log_len - 7
+    logic.cycles = 0
+    logic.code = in_flight[0]
+    logic.pending = [(g.latency_cycles, code_r)]
+    return logic, first, code_r
+
+
+def cdr_logic_mismatches(logic, first, code_r, log, latency_cycles):
+    """(compared, mismatches) of the phase_code the plant got against CdrLogic.cycle() fed the
+    plant's din from `first` on, with the given latency (the RTL's state from cdr_logic_from_rtl),
+    over the cycles from first + 12 on (in force for every latency up to 12)."""
+    import copy  # noqa: PLC0415
+    import dataclasses  # noqa: PLC0415
+    lg = copy.deepcopy(logic)
+    lg.g = dataclasses.replace(lg.g, latency_cycles=latency_cycles)
+    lg.pending = [(latency_cycles, code_r)]
+    predicted = [lg.cycle(log[k][1]) for k in range(first, len(log))]    # the code for cycle k + 1
+    compared = [(predicted[k - first - 1], log[k][0]) for k in range(first + 12, len(log))]
+    return len(compared), sum(a != b for a, b in compared)
+
+
 async def _cdr_track(dut, name):
     c = Checks(name)
     plant, blocks, ppm = plant_for(ARGS)
+    plant = RecordingPlant(plant)
     h = await start(dut, plant, ppm)
     exp_band = truth.band_expect(plant, blocks, ppm)["nearest_band"]
     st, words = await train(h, exp_band, ARGS.get("max_words", 20000))
     c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
+    logic, first, code_r = cdr_logic_from_rtl(h, len(plant.log))
     # tracking: phase_code rotation rate and the sampling phase against the model's eye centre
     track_words = ARGS.get("track_words", 3000)
     codes = []
     errs = []
+    enables = []
 
     def grab(hh):
         codes.append(hh.ctl[0])
         errs.append(truth.phase_error_codes(hh.plant, blocks))
+        enables.append((int(hh.dut.dut.u_cdr.en_i.value), int(hh.dut.dut.u_cdr.hold_i.value)))
     h.on_word = grab
     await h.run(track_words)
     h.on_word = None
+    # bit-true check: the model's CdrLogic fed the plant's din from `first` on gives the phase_code
+    # of every cycle equal to the RTL's, with its latency_cycles (and not with one cycle more or less)
+    lat = logic.g.latency_cycles
+    n_cmp, mismatches = cdr_logic_mismatches(logic, first, code_r, plant.log, lat)
+    off_by_one = [cdr_logic_mismatches(logic, first, code_r, plant.log, lat + d)[1] for d in (-1, 1)]
+    c.figures.update({"cdr_logic_cycles_compared": n_cmp, "cdr_logic_mismatches": mismatches,
+                      "cdr_latency_cycles_model": lat, "cdr_logic_mismatches_latency_minus_plus_1": off_by_one})
+    c.check("the CDR stays enabled and not held while tracking", all(e == (1, 0) for e in enables))
+    c.check("model/cdr.py CdrLogic, fed the plant's din, predicts every phase_code the RTL gave the plant "
+            "(vote rule, accumulator, clamp and latency_cycles bit-true)",
+            n_cmp > 4 * (track_words - 8) and mismatches == 0, mismatches=mismatches, compared=n_cmp)
+    c.check("the comparison sees the latency: one cycle more or less gives mismatches", min(off_by_one) > 0,
+            off_by_one=off_by_one)
     unwrapped = [codes[0]]
     for a, b in zip(codes, codes[1:]):
         unwrapped.append(unwrapped[-1] + ((b - a + 128) % 256) - 128)
@@ -466,6 +549,9 @@ async def reset_outputs(dut):
 async def train_job(dut):
     """Not a case: the whole training for tb/train.py's train_on_model (codes, lock time, errors, trace)."""
     plant, blocks, ppm = plant_for(ARGS, offsets_v=ARGS.get("offsets_v"))
+    drift = ARGS.get("drift")
+    if drift:   # the drift case trains at its ramp's start conditions, so the ramp starts with no step
+        plant.set_conditions(vdd_v=drift.get("vdd_v", [None])[0], temp_c=drift.get("temp_c", [None])[0])
     h = await start(dut, plant, ppm, trace_every=ARGS.get("trace_every", 64))
     w_reset = h.words
     st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_word_clocks", 100000))
@@ -478,7 +564,6 @@ async def train_job(dut):
     errors = None
     if lock_words is not None:
         await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
-        drift = ARGS.get("drift")
         n = ARGS.get("check_words", 1000)
         if drift:
             n = int(drift["words"])

@@ -12,9 +12,9 @@ model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
   the drift ramp), bits_checked_after_lock, phase_code_end, thr_code_end, vctl_v_end,
   plant_state, trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
   lf_hold, train_state, vctl_v), cpu_s, run_dir.
-drift: None, or {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}: after lock the plant's
-  supply and temperature are ramped linearly over N word clocks (plant.set_conditions), and the
-  errors are counted over the ramp.
+drift: None, or {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}: the plant trains at the
+  ramp's start conditions (from), then after lock its supply and temperature are ramped linearly
+  over N word clocks (plant.set_conditions), and the errors are counted over the ramp.
 offsets_v: the plant's 8 slicer offsets (V); None gives the fixed-seed 10 mV sigma set of the bench
   (tb/truth.py seeded_offsets_v).
 Raises ValueError on bad input; RuntimeError when the simulation crashes or writes no result.

@@ -3,7 +3,11 @@
 import json
 import math
 import pathlib
+import re
+import shutil
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 import pytest
@@ -90,12 +94,13 @@ def _din(levels, edges):
 
 
 def test_vote_sign_late_and_early():
-    """Guards [C1, C2, C4]: an edge equal to the new data is late and raises the code (clocks
-    earlier); an edge equal to the old data is early and lowers it; asymmetric transitions do
-    not vote in the 'symmetric' mode."""
-    gains = cdr.CdrGains(kp_lsb=4096, ki_lsb=0, decimation_words=1, latency_words=0)
-    levels = [3, -3, 1, -1]                      # symmetric transitions 3->-3, -3->... (-3->1 is not)
-    late = [0, 1, 0, 1]                          # e_n = sign(a_{n+1}): after 3 comes -3 -> edge 0
+    """Guards [C1, C2, C4] (rtl/cdr_vote.sv lines 78-91, 129-138): an edge equal to the new data's
+    middle decision is late and raises the code (clocks earlier); an edge equal to the old data's
+    is early and lowers it; every crossing of the middle threshold votes (the RTL's rule, -3 -> +1
+    too), and pairs with no middle crossing do not."""
+    gains = cdr.CdrGains(kp_lsb=4096, ki_lsb=0, decimation_words=1, latency_cycles=0)
+    levels = [3, -3, 1, -1]                      # every pair crosses the middle (the last into the next 3)
+    late = [0, 1, 0, 1]                          # e_n = mid(a_{n+1}): after 3 comes -3 -> edge 0
     early = [1, 0, 1, 0]
     up = cdr.CdrLogic(gains, code=100)
     down = cdr.CdrLogic(gains, code=100)
@@ -105,8 +110,132 @@ def test_vote_sign_late_and_early():
     assert up.code == 102 and down.code == 98
     skew = cdr.CdrLogic(gains, code=100)
     for _ in range(8):
-        skew.cycle(_din([-3, 1, -3, 1], [0, 1, 0, 1]))   # no a -> -a transition: no vote
-    assert skew.code == 100
+        skew.cycle(_din([-3, 1, -3, 1], [1, 0, 1, 0]))   # -3 -> +1 crosses the middle: late votes
+    assert skew.code == 102
+    flat = cdr.CdrLogic(gains, code=100)
+    for _ in range(8):
+        flat.cycle(_din([1, 3, 1, 3], [0, 1, 0, 1]))     # no middle crossing after the first pair
+    assert flat.code == 99                      # only the first pair votes (reset last_d 0 -> +1, edge 0: early)
+
+
+def test_latency_is_the_rtl_pipeline():
+    """Guards RTL_LATENCY_CYCLES (rtl/deser_1to4.sv, rtl/rx_logic.sv raw_q and phase_q,
+    rtl/cdr_vote.sv acc_q): a vote on the word of cycles 0-3 is the phase_code of cycle 15 (11
+    cycles after the next word's first), not earlier."""
+    gains = cdr.CdrGains(kp_lsb=4096, ki_lsb=0, decimation_words=1)
+    assert gains.latency_cycles == 11
+    logic = cdr.CdrLogic(gains, code=100)
+    codes = [100]                                # the code of cycle 0
+    for _ in range(20):
+        codes.append(logic.cycle(_din([3, -3, 3, -3], [0, 1, 0, 1])))   # late: code up, a word at a time
+    assert codes[:15] == [100] * 15 and codes[15] == 101 and codes[19] == 102
+
+
+def test_gains_are_read_from_the_rtl(tmp_path):
+    """Guards the single source of the gains: CdrGains' defaults are rtl/cdr_vote.sv's parameter
+    lines, which rx_logic does not override (the model and the RTL once disagreed: D 8 / Kp 2560 / Ki 48 against D 4 / Kp 4096 /
+    Ki 16), and a missing or unparsed parameter is an error, not a default."""
+    text = (ROOT / "rtl" / "cdr_vote.sv").read_text()
+    params = cdr.rtl_parameters(text)
+    g = cdr.CdrGains()
+    assert (g.decimation_words, g.kp_lsb, g.ki_lsb, g.integ_max_lsb, g.frac_bits, g.phase_code_delays) == (
+        params["DecimWords"], params["KpLsb"], params["KiLsb"], params["IntegMaxLsb"], params["PhaseFracBits"],
+        params["PhaseCodeDelays"])
+    assert (g.lock_window_updates, g.lock_max_imbalance, g.lock_windows) == (
+        params["LockWindowUpdates"], params["LockMaxImbalance"], params["LockWindows"])
+    for name in cdr.RTL_CDR_PARAMETERS:
+        cut = "\n".join(line for line in text.splitlines() if f" {name} " not in line)
+        with pytest.raises(ValueError, match=name):
+            cdr.rtl_parameters(cut)
+    with pytest.raises(ValueError, match="KpLsb"):
+        cdr.rtl_parameters(re.sub(r"(parameter int KpLsb\s*=\s*)", r"\g<1>2 * ", text))
+    assert cdr.rtl_parameters("  parameter int KpLsb = 16'd2_816,  // x", ("KpLsb",)) == {"KpLsb": 2816}
+    with pytest.raises(ValueError, match="missing"):
+        cdr.read_rtl_parameters(ROOT / "rtl" / "no_such_file.sv")
+    top = tmp_path / "rx_logic.sv"                # a top that overrides the defaults the model reads
+    top.write_text("  cdr_vote #(.KpLsb(1)) u_cdr (")
+    with pytest.raises(ValueError, match="sets cdr_vote's parameters"):
+        cdr.read_rtl_parameters(top=top)
+
+
+def _rtl_words(stim, n_words):
+    """Runs rtl/cdr_vote.sv in Icarus on stim (a list of (raw, en, hold, offs)); returns per
+    word clock the (phase_o, integ_o, locked_o) after the edge."""
+    tmp = pathlib.Path(tempfile.mkdtemp(prefix="cdr_vote_", dir=ROOT / "build")) if (ROOT / "build").is_dir() \
+        else pathlib.Path(tempfile.mkdtemp(prefix="cdr_vote_"))
+    (tmp / "stim.hex").write_text("".join(f"{(o << 66) | (h << 65) | (e << 64) | r:020x}\n" for r, e, h, o in stim))
+    (tmp / "tb.sv").write_text(f"""`timescale 1ns/1ps
+module tb;
+  reg clk = 1'b0, rst_n = 1'b1;   // a real falling edge below for the asynchronous reset
+  reg [63:0] raw = 64'd0; reg en = 1'b0, hold = 1'b0; reg [7:0] offs = 8'd0;
+  wire [7:0] phase; wire [15:0] integ; wire locked;
+  cdr_vote dut (.clk_i(clk), .rst_ni(rst_n), .raw_i(raw), .en_i(en), .hold_i(hold), .offs_i(offs),
+                .phase_o(phase), .integ_o(integ), .locked_o(locked));
+  reg [79:0] stim [0:{n_words - 1}];
+  integer i, fd;
+  initial begin
+    $readmemh("stim.hex", stim);
+    fd = $fopen("out.txt", "w");
+    #1 rst_n = 1'b0;
+    #4 rst_n = 1'b1;
+    for (i = 0; i < {n_words}; i = i + 1) begin
+      {{offs, hold, en, raw}} = stim[i][73:0];
+      #5 clk = 1'b1;
+      #1 $fwrite(fd, "%0d %0d %0d\\n", phase, integ, locked);
+      #4 clk = 1'b0;
+    end
+    $fclose(fd);
+    $finish;
+  end
+endmodule
+""")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH: the RTL comparison cannot run")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp / "sim"), str(ROOT / "rtl" / "cdr_vote.sv"), str(tmp / "tb.sv")],
+                   check=True, capture_output=True, text=True)
+    subprocess.run(["vvp", "-n", str(tmp / "sim")], cwd=tmp, check=True, capture_output=True, text=True)
+    rows = [tuple(int(x) for x in line.split()) for line in (tmp / "out.txt").read_text().splitlines()]
+    shutil.rmtree(tmp)
+    return rows
+
+
+def test_cdr_logic_is_bit_true_to_the_rtl():
+    """Guards CdrLogic.word against rtl/cdr_vote.sv itself (Icarus, its parameters as in the file):
+    the same raw words, enable, hold and offset give the same phase_o, integral word and lock flag
+    at every word clock, through a run that saturates the integral (clamp), locks, holds and idles."""
+    rng = np.random.default_rng(5)
+    stim = []
+
+    def words(count, p_late, en=1, hold=0, offs=0):
+        for _ in range(count):
+            mid = rng.integers(0, 2, 17)                 # mid[0]: last symbol of the previous word (unused)
+            raw = 0
+            for n in range(16):
+                nxt = int(mid[n + 1]) if n < 15 else int(rng.integers(0, 2))
+                late = rng.random() < p_late
+                edge = nxt if late else 1 - nxt          # late: edge = the next symbol's middle decision
+                raw |= (int(mid[n + 1]) << (4 * n + 1)) | (edge << (4 * n + 3)) | (int(rng.integers(0, 2)) << (4 * n))
+            stim.append((raw, en, hold, offs))
+    g = cdr.CdrGains()
+    words(3, 0.5, en=0)
+    words(g.decimation_words * (g.integ_max_lsb // max(1, g.ki_lsb) + 40), 0.9)   # late: the integral clamps
+    words(g.decimation_words * g.lock_window_updates * (g.lock_windows + 2), 0.5)  # balanced: lock sets
+    words(200, 0.5, hold=1, offs=0xF3)                   # held with an offset (the margin scan's phase item)
+    words(100, 0.1, en=0)                                # idle
+    words(600, 0.2)                                      # early votes again
+    rtl = _rtl_words(stim, len(stim))
+    logic = cdr.CdrLogic()
+    model = []
+    for raw, en, hold, offs in stim:
+        phase = logic.word(raw, bool(en), bool(hold), offs)
+        model.append((phase, logic.integ & 0xFFFF, int(logic.locked)))
+    assert len(rtl) == len(model)
+    bad = [k for k, (a, b) in enumerate(zip(rtl, model)) if a != b]
+    assert not bad, f"first difference at word {bad[0]}: RTL {rtl[bad[0]]}, model {model[bad[0]]}"
+    integ = [r[1] - (1 << 16) if r[1] >= 1 << 15 else r[1] for r in rtl]
+    assert max(abs(v) for v in integ) == cdr.CdrGains().integ_max_lsb      # the clamp was reached
+    assert any(r[2] for r in rtl) and not all(r[2] for r in rtl)            # the lock flag set and cleared
 
 
 def test_frequency_offset_direction(blocks):
@@ -127,7 +256,7 @@ def test_bang_bang_jitter_transfer_bandwidth(blocks):
     no integral path and no latency the -3 dB point of a sinusoid of amplitude A is
     2 SR / (pi^2 A / sqrt 2) = 0.2866 SR / A, SR = Kp LSB / (D words) (fundamental of the
     triangle the slewing loop makes). Kp 0.75 code, D 8: 8.4 MHz at 0.1 UIpp."""
-    gains = cdr.CdrGains(kp_lsb=3072, ki_lsb=0, latency_words=0)
+    gains = cdr.CdrGains(kp_lsb=3072, ki_lsb=0, decimation_words=8, latency_cycles=0)
     sr = 0.75 * LSB_S / (8 * 16 * 125e-12)
     expected = 0.2866 * sr / (0.05 * 125e-12)
     f, g, bw, pk = cdr.jitter_transfer(blocks, gains, f_hz=np.array([2e6, 4e6, 6e6, 8e6, 11e6, 16e6, 24e6]),
@@ -149,10 +278,13 @@ def test_jitter_tolerance_monotone_in_the_window(blocks):
 
 
 def test_bad_gains_fail_clearly():
-    """Guards CdrGains.check: decimation past 8 words (specification) and unknown modes."""
+    """Guards CdrGains.check: decimation past 8 words (specification), a sign flag that is not a
+    bit, an integral clamp the RTL's 16-bit register cannot hold, a fractional gain."""
     with pytest.raises(ValueError, match="decimation_words"):
         cdr.CdrGains(decimation_words=16).check()
-    with pytest.raises(ValueError, match="transitions"):
-        cdr.CdrGains(transitions="all").check()
+    with pytest.raises(ValueError, match="phase_code_delays"):
+        cdr.CdrGains(phase_code_delays=2).check()
+    with pytest.raises(ValueError, match="integ_max_lsb"):
+        cdr.CdrGains(integ_max_lsb=40000).check()
     with pytest.raises(ValueError, match="kp_lsb"):
         cdr.CdrGains(kp_lsb=1.5).check()

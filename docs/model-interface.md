@@ -150,15 +150,17 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
   bit-true `CdrLogic` stand-in of the logic's CDR, `jitter_transfer`, `jitter_tolerance_uipp`.
 - `budget.py`: `budget(blocks, Assumptions())`, the rows and the two margins at 1e-12.
 
-## The logic's CDR as the model assumes it (`model/cdr.py`, CdrGains defaults)
+## The logic's CDR as the model takes it (`model/cdr.py`, CdrGains)
 
-Per 2 GHz cycle the logic reads din; for consecutive data symbols a_n, a_n+1 (levels from the
-lo/mid/hi thermometer, across cycle and word boundaries) with a symmetric transition
-a_n+1 = -a_n (-3 <-> +3, -1 <-> +1), the edge e_n (the edge slicer after interval n) votes
-late (+1) when e_n equals the middle decision of a_n+1 and early (-1) when it equals that of
-a_n. Every `decimation_words` = 8 words (32 cycles) b = sign(sum of votes) (0 on a tie);
-freq <- sat(freq + Ki b) (signed, 14 bits); acc <- (acc + Kp b + freq) mod 2^20 (8 code bits
-over 12 fraction bits); phase_code = acc[19:12]. Kp = 2560 (0.625 code), Ki = 48 (3/256 code),
-latency from the end of a decision's last word to phase_code at most 2 words (at 4 words the
-peaking rises by about 0.3 dB, at 8 words past 1 dB). A higher code
-moves the clocks earlier (late -> code up).
+The model's CDR is the RTL's: `CdrGains` takes its defaults from the `parameter int` lines of
+`rtl/cdr_vote.sv` (a missing or non-literal parameter, or an override in `rx_logic`, raises
+`ValueError`), and `CdrLogic` follows `cdr_vote.sv` step by step (its docstring names the RTL
+lines). The rule: every pair of consecutive data symbols whose middle decisions differ votes
+with the edge slicer between them (late +1 when the edge equals the new symbol's middle
+decision, early -1 when it equals the old one's); every `DecimWords` = 8 words b = sign(sum of
+votes) (0 on a tie); the integral register adds Ki b (clamped at IntegMaxLsb); the accumulator
+(8 code bits over 12 fraction bits) adds Kp b plus the integral; phase_code is its top 8 bits.
+Kp = 2560 (0.625 code), Ki = 64 (1/64 code), IntegMaxLsb = 8192. From the first cycle of the
+next word to the new code in force: 11 clk_2g cycles (the deserialiser's registers, raw_q in
+rx_logic, acc_q in cdr_vote, phase_q in rx_logic). A higher code moves the clocks earlier
+(late -> code up).

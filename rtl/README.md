@@ -8,7 +8,7 @@ Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
 | `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
 | `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4 |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
-| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (at most 8), P + I phase accumulator, lock detect |
+| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 8 words a vote (the specification's most), P + I phase accumulator, lock detect |
 | `band_search` | band_search.sv | counts word_clk against the divided ref_clk with lf_hold high; band nearest 2 x ref; from any start code |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
 | `train_seq` | train_seq.sv | sequencer with time-outs: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, done / failed |
