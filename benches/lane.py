@@ -1,119 +1,114 @@
-"""bench lane: the whole shortreach_pam4_rx receive lane in transistors, at one corner.
+"""benches model and lane: the receiver trains itself on its model, then the transistor lane
+carries data from the codes that the training found.
 
-Run by signoff (`signoff sim signoff/shortreach_pam4_rx.toml lane --corner tt`): every deck
-includes $SIGNOFF_HEADER (models, temperature, corner parameters) and $SIGNOFF_NETLIST (every
-leaf block), plus circuits/rx_lane.sp (the wiring) and the bench parts; all files go to
-$SIGNOFF_DIR. While designing, `--dev --corner tt [--behavioural CELLS] --out DIR` runs the same
-steps on circuits/ (or on the behavioural stand-ins) in a folder of one's own.
+One script serves two signoff command benches (signoff/shortreach_pam4_rx.toml):
+    .venv/bin/python benches/lane.py model     bench model: steps 1-3
+    .venv/bin/python benches/lane.py lane      bench lane:  steps 1-5
+Each run measures its own blocks (benches share no results and keep no cache). Every deck
+includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; every file goes to $SIGNOFF_DIR. While
+designing, `--dev --corner tt --out DIR` runs the same steps on circuits/ in a folder of one's
+own.
 
-Until the logic exists, the start codes come from this script's search:
-  1. band and vctl: the ring with its four clock buffers, vctl held by a source: a binary
-     search over the 32 band codes at the loop filter's preset (five or six runs) for the code
-     whose frequency there lies nearest four times the reference, then secant steps in vctl
-     (VCTL_STEPS runs at most) to four times the reference at that code: the XOR phase detector has no
-     frequency detection, so the PLL starts within its pull-in range.
-  2. front-end training: transmitter, channel, AC coupling, bias, rx_term and ctle as the lane
-     wires them, for FRONT_END_SYMBOLS symbols: the arrival delay of the eye centres
-     at the slicer inputs (largest correlation with the sent levels), the three thresholds there
-     (midway across each eye) and the slicers' input common mode.
-  3. clock training: the phase-rotating PLL as the lane wires it, at that band: a run of
-     START_REF_PERIODS with vctl held at the found vctl by a source (the ring kicked into
-     running, the dividers up) gives the phases of the reference, I and c0; the rotator's law
-     (I leads the reference by (0.25 + code/256) periods at lock) then gives the code that
-     puts c0 on the eye centres in the compared window (clock_plan); then TRAIN_REF_PERIODS
-     closed on the loop filter at that code from the held run's last state, with a lock check
-     over the last LOCKED_REF_PERIODS.
-  4. thresholds: three slicers with their thr_dacs at codes 64, 128 and 192 in one deck,
-     clocked by an ideal 4 GHz clock at the slicers' input common mode; each one's input-referred
-     threshold by bisection (BISECT_STEPS runs of that deck), fitted by a line, gives the code of each of the three
-     thresholds; the edge slicers take the middle one.
-  5. data: the whole lane at the found band, rotator code and thresholds, from an operating
-     point with the clock training's last node voltages held (so the PLL starts locked at the
-     found code and vctl), for SETTLE_SYMBOLS symbols of settling and CHECK_SYMBOLS compared
-     symbols.
-The logic's training (a later part of the specification) replaces steps 1-4: until then
-start_codes_from_logic is printed as 0.
+The steps, top to bottom:
+  1. Measure the blocks at this corner (benches/blocks/measure_all.py): the front end's pulse
+     response and noise, the slicer's threshold gain, offset, aperture and clock-to-q, the
+     ring's frequency over band, vctl, supply and temperature, the rotator's law and the
+     charge pump's gain, the loop filter, the PLL's phase-step response. They make blocks.json,
+     from which the model (model/) is built.
+  2. The model's own figures (model/report.py): jitter transfer at 0.1 UIpp (bandwidth,
+     peaking), jitter tolerance at 500 kHz, the error-rate margins of the budget.
+  3. The logic (rtl/, in Icarus through tb/train.py) trains on the model's plant from both ends
+     of the band range at +100 and -100 ppm (lock_word_clocks is the worst of the four), and
+     once more through the drift case (supply 0.665 -> 0.735 -> 0.665 V and temperature
+     0 -> 105 C after lock): drift_errors. Nothing in the training reads the sent symbols:
+     the logic sees the plant's slicer decisions only.
+  4. (lane) The transistor lane at the logic's codes: the phase-rotating PLL in transistors,
+     closed on its loop filter from the logic's band, rotator code and loop-filter voltage
+     (.ic only as a start; the ring started by an .ic of its taps), until it is locked; then
+     the whole lane from that state with the logic's threshold codes, for SETTLE_SYMBOLS and
+     CHECK_SYMBOLS compared symbols, the PLL closed throughout.
+  5. (lane) Its figures: errors (Gray-decoded bits against the sent PRBS7 bits, a missing or
+     incomplete symbol counted as an error), lock over the compared window, the eyes at the
+     lane's own sampling instants and their widths at the programmed thresholds with the
+     one-sided margins (the best-phase figures beside them, named so), energy, and the model
+     against the transistors on the same symbols and sampling instants.
 
-Prints (name = number): symbol_errors, symbols_checked, eye_height_min_mv, eye_width_min_ui,
-eye_height_{lower,middle,upper}_mv, eye_width_{lower,middle,upper}_ui (at the slicer inputs
-over the compared symbols), energy_pj_per_bit (the lane's supply over the compared window per
-received bit), sampling_offset_ps (c0/c180 against the eye centres), band_code, phase_code,
-vctl_start_v, thr_code_0 .. thr_code_7, start_codes_from_logic.
+Prints (name = number), bench model: lock_word_clocks, drift_errors, jtran_bandwidth_mhz,
+jtran_peaking_db, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui, jtol_500khz_uipp,
+model_cpu_s; bench lane, besides: symbol_errors, symbols_checked, bit_errors, eye_height_min_mv,
+eye_width_min_ui, eye_height_{lower,middle,upper}_mv, eye_width_{lower,middle,upper}_ui,
+margin_{lower,middle,upper}_{below,above}_mv, sampling_margin_mv,
+eye_height_best_phase_{lower,middle,upper}_mv, eye_width_best_phase_{lower,middle,upper}_ui,
+energy_pj_per_bit, lock_drift_ps, vctl_trend_mv, sampling_offset_ps, band_code, phase_code,
+vctl_start_v, thr_code_0 .. thr_code_7, eye_height_model_error_pct,
+sampling_margin_model_error_pct, data_cpu_s_per_bit, start_codes_from_logic.
 """
 
 import argparse
+import json
 import math
-import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "parts"))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE / "parts"))
+sys.path.insert(0, str(HERE / "blocks"))
+sys.path.insert(0, str(HERE.parent))
 
-import lane_wave as wave  # noqa: E402
 import spice_run  # noqa: E402
+import wave  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
 ROOT = spice_run.ROOT
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2",
          "quad_mux", "cp_dac", "xor_cp", "loop_filter", "bias"]
+BENCHES = ("model", "lane")
 
 # Counts that size the runs (never seconds).
-SEED = "lane_default"          # the transmitter's named PRBS7 seed
+SEED = "lane_default"          # the transmitter's named PRBS7 seed (transistor lane)
 UI_S = 125e-12                 # 8 GBd
-REF_PPM = 100.0                # reference offset from the transmitter
+REF_PPM = 100.0                # the bench's reference against the transmitter (lane)
 F_REF_HZ = 1e9 * (1 + REF_PPM * 1e-6)
-T_FIRST_S = 100e-12            # launch of the first symbol
-BAND_CODES = 32
-BAND_SKIP_CYCLES, BAND_MEASURE_CYCLES = 4, 8
-VCTL_RANGE_V = (0.15, 0.55)    # the ring's control range (circuits/ring_osc.sp)
-VCTL_STEPS = 4                 # vctl search: secant steps at most
-VCTL_TOLERANCE = 1e-3          # ... ending once the ring is within 0.1 % of four times the reference
-KVCO_GUESS_HZ_PER_V = 8e9      # first secant slope (benches/blocks/ring_osc.py: 7.3-8 GHz/V)
-START_REF_PERIODS = 4          # clock start-up with vctl held, in reference periods
-# I rises this much before the rotator's ideal law at lock (benches/blocks/rotator.py, tt: the
-# zero-current delay of ref behind I is 0.2539 ns at code 0 against the law's 0.25 ns)
-LOCK_LAW_OFFSET_S = 3.9e-12
-FRONT_END_SYMBOLS = 256        # front-end training length in symbols
-LOCKED_REF_PERIODS = 8         # the last reference periods of the clock training, read as locked
+TRAIN_RUNS = [(+100.0, "low"), (+100.0, "high"), (-100.0, "low"), (-100.0, "high")]  # (ppm, band start)
+BAND_START_CODES = {"low": 0, "high": 31}   # the band search's start: either end of the band range
+HANDOVER_RUN = (+100.0, "low")  # the training whose codes the lane takes (its reference is +100 ppm too)
+ACQUIRE_REF_PERIODS = 24       # a closed-loop PLL run in transistors from the logic's codes; at most
+ACQUIRE_RUNS = 3               # ... this many, each from the last one's state, until locked
+LOCKED_REF_PERIODS = 8         # the last reference periods of a clock run, read as locked
 LOCK_DRIFT_PS = 3.0            # locked: c0 moves at most this against the reference over that window
-FRONT_END_SETTLE_S = 4e-9      # front-end training: symbols arriving before this are not read
-BISECT_STEPS = 12              # per threshold code, over +-BISECT_SPAN_V
-BISECT_SPAN_V = 0.32
-SETTLE_SYMBOLS = 8             # data run: symbols before the compared window (the data path starts
-                               # at its operating point; the first symbols' arrival is not compared)
+VCTL_TREND_MV = 5.0            # ... and vctl by at most this over the data run's compared window
+SETTLE_SYMBOLS = 8             # data run: symbols before the compared window
 CHECK_SYMBOLS = 130            # data run: compared symbols (the limit asks for 127)
 TAIL_SYMBOLS = 12              # symbols sent after the compared ones, to fill the pipeline
-ROTATOR_CODES = 256            # per reference period
-V_PRESET = 0.35                # the loop filter's hold preset (see circuits/loop_filter.sp)
-# The noise that starts a real ring, for a run that starts it (circuits/ring_osc.sp, Start-up)
-RING_KICK = "Ikick 0 {node} pulse(0 20u 0 2p 2p 10p 1)"
-TRAIN_REF_PERIODS = 24         # closed-loop clock training at the planned code, from the held run
-                               # (tt locked within 1 ps by 16 periods in build/dev/lane_tt6)
-CLOCK_INSTANCES = ["Xbias", "Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xdiv1", "Xdiv2", "Xqmux", "Xcpdac", "Xxorcp", "Xlf"]
-# Nets of the clock training that are not lane state: ties, supplies, the reference source.
-CLOCK_FIXED_NETS = {"vdd", "vss", "ref", "hold", *(f"b{k}" for k in range(5)), *(f"p{k}" for k in range(8))}
-# Nets of the clock training that are ports of rx_lane, so top-level nets in the whole lane.
+T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MIN_S, + UI)
+# Largest step of the data run: 2 ps with trtol=1, against 1 ps within 0.85 mV on the slicer
+# inputs and 0.3 ps on c0 and the decisions' edges, at half the points (a design-session cost
+# study, build/dev/h7, 3 ns cuts and two 18.75 ns runs of the tt data deck); a 2 ps run can
+# still abort ("Timestep too small" at a fast clock edge, docs/failures/lane-data-step.md), and
+# then the same deck runs again at T_STEP_FALLBACK_S, where no run has aborted.
+T_STEP_S = 2e-12
+T_STEP_FALLBACK_S = 1e-12
+T_STEP_CLOCK_S = 2e-12         # largest step of the clock-only runs (no channel)
+TAIL_S = 0.8e-9                # data run past the last compared symbol's arrival
+# The logic's input capacitance on the lane's outputs (the flow's cells, ASAP7 NLDM TT Liberty):
+# each din into one DFFHQNx1_ASAP7_75t_R D pin (0.559 fF), clk_2g into the clock tree's root
+# BUFx4_ASAP7_75t_R A pin (0.539 fF); each with its wire load.
+C_DIN_F, C_CLK2G_F = 0.559e-15, 0.539e-15
+CLOCK_INSTANCES = ["Xbias", "Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xdiv1", "Xdiv2", "Xqmux", "Xcpdac",
+                   "Xxorcp", "Xlf"]
+CLOCK_FIXED_NETS = {"vdd", "vss", "ref", "ref_src", "hold", *(f"b{k}" for k in range(5)), *(f"p{k}" for k in range(8))}
 LANE_PORT_NETS = {"ibias", "clk_2g"}
-T_STEP_S = 1e-12               # largest transient step of the decks with the channel (the kit's notes:
-                               # 1 ps or less; the data run at 2 ps aborted, "timestep too small" at the
-                               # channel's output, in one of two signoff runs at tt)
-# Largest step of the clock trainings (no channel): a 3 ns run of the tt data deck at 2 ps
-# against 1 ps (build/dev/speed, a design-session test) differed by 0.25 ps at most on c0's
-# edges, in two thirds of the CPU time.
-T_STEP_CLOCK_S = 2e-12
-TAIL_S = 0.8e-9                # data run past the last compared symbol's arrival: its slicer
-                               # decision, the demux catch on the next 2 GHz edge (500 ps at most)
-                               # and the read 250 ps after it (decisions)
-
-# Demultiplexers of the data slicers: (phase, slicer in lo/mid/hi order, q0 port, q1 port).
+# Data slicers' demultiplexers: (phase, slicer in lo/mid/hi order, q0 port, q1 port) and each
+# phase's (slicer clock, demux ck2, demux ck2b) as nodes of the lane instance (circuits/rx_lane.sp).
 DATA_DEMUX = [("A", 0, "din4", "din12"), ("A", 1, "din5", "din13"), ("A", 2, "din6", "din14"),
               ("B", 0, "din0", "din8"), ("B", 1, "din1", "din9"), ("B", 2, "din2", "din10")]
-# Phase -> (slicer clock, demux ck2, demux ck2b), as nodes of the lane instance.
 PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", "clk_2g", "xlane.i2b")}
+PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, hi
 
 
 def bits_of(code, width):
@@ -148,13 +143,34 @@ def ref_source(t_start_s=0.0):
     return refclk.source_line(t_start_s, name="Vref", node="ref", ref_node="0", ppm=REF_PPM)
 
 
-def centre_s(n):
-    """Middle of symbol n (array or int) at the transmitter."""
-    return T_FIRST_S + tx_pam4.EDGE_S / 2 + (np.asarray(n) + 0.5) * UI_S
+def launch_mid_s(n, t_first_s):
+    """The transmitter's mid-edge of symbol n (array or int): the pulse response's time origin."""
+    return t_first_s + tx_pam4.EDGE_S / 2 + np.asarray(n) * UI_S
+
+
+def t_first_for(tx_after_ref_s, t_window_s, ppm):
+    """The data run's first launch so that the transmitter stands against the reference in the
+    compared window as it stood at the end of the logic's training (the same transmitter,
+    continued; the bench knows both of its own sources, and no receiver step reads this).
+
+    tx_after_ref_s: the plant's launch mid-edge after a reference rising mid-edge, modulo a UI,
+    at the training's end. Here the reference's k-th rising mid-edge is at k T_ref + EDGE/2
+    (benches/parts/refclk.py; the series resistance's delay into the ref pin, well under a
+    picosecond, is left out) and launch n's mid-edge at t_first + EDGE/2 + n UI (tx_pam4), so at
+    the reference edge nearest t_window_s the launch must follow it by tx_after_ref_s."""
+    t_ref_s = refclk.period_s(ppm)
+    t_edge_s = round(t_window_s / t_ref_s) * t_ref_s + refclk.EDGE_S / 2
+    return T_FIRST_MIN_S + (t_edge_s + tx_after_ref_s - tx_pam4.EDGE_S / 2 - T_FIRST_MIN_S) % UI_S
+
+
+def cpu_s():
+    """CPU seconds of this process and its finished children (ngspice, Icarus)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 class Lane:
-    """The decks of one lane bench run and what they found."""
+    """The transistor decks of one lane bench run (steps 4 and 5)."""
 
     def __init__(self, run, log):
         self.run, self.log = run, log
@@ -164,92 +180,136 @@ class Lane:
         self.log.write(text + "\n")
         self.log.flush()
 
-    # ------------------------------------------------------------ step 1: band
-    def ring_frequency(self, band, vctl=V_PRESET):
-        """Frequency of c0 (Hz) at this vctl and band code."""
-        cycles = BAND_SKIP_CYCLES + BAND_MEASURE_CYCLES + 2
-        t_stop = cycles / 3.0e9  # long enough for a ring at 3 GHz; a slower one is counted roughly
-        name = f"band{band}_{round(vctl * 1e5)}"
+    def lane_lines(self, instances):
+        """The lines of circuits/rx_lane.sp that place these instances, as they stand there, so
+        that a clock deck wires its part of the lane exactly as the lane does."""
+        found = {}
+        for line in self.lane_sp.read_text().split("\n"):
+            words = line.split()
+            if words and words[0] in instances:
+                found[words[0]] = line
+        missing = [name for name in instances if name not in found]
+        if missing:
+            raise spice_run.BenchError(f"circuits/rx_lane.sp places no {', '.join(missing)}")
+        return "\n".join(found[name] for name in instances)
+
+    @staticmethod
+    def tie(pins_and_bits):
+        """Sources on the rx_lane control nets that a clock deck leaves free (the logic's
+        outputs, static during the run: codes, hold)."""
+        return "\n".join(f"Vtie_{pin} {pin} 0 {{vdd*{bit}}}" for pin, bit in pins_and_bits)
+
+    def rx_common_mode(self):
+        """The common mode that rx_term holds the pads at (its operating point alone)."""
+        if not hasattr(self, "_rx_cm"):
+            body = """
+Vdd vdd 0 {vdd}
+Xterm padp padn vdd 0 rx_term
+.control
+op
+echo rx_cm_v = $&v(padp)
+.endc
+"""
+            self._rx_cm = spice_run.figures(spice_run.simulate(self.run, "rx_cm", body), ["rx_cm_v"], "rx_cm")["rx_cm_v"]
+        return self._rx_cm
+
+    # ------------------------------------------------------------ step 4: the PLL from the logic's codes
+    def clock_run(self, name, band, code, periods, start):
+        """The phase-rotating PLL as the lane wires it (bias, ring, clock buffers, dividers,
+        quadrant multiplexer, DAC, XOR phase detector and charge pump, loop filter), closed on
+        its loop filter, at this band and rotator code, with the data path's clock loads, for
+        `periods` whole reference periods (the reference starts at 0 in every run, so one run's
+        last state is the next one's first).
+        start: ("logic", vctl_v): the first run, from the logic's loop-filter voltage on vctl
+        and C1, the bias at its operating point and the ring's taps set apart (.ic with uic:
+        the ring starts from that state, no source drives it); ("state", voltages): from the
+        node voltages of the run before (.ic without uic).
+        Returns the lock figures over the last LOCKED_REF_PERIODS and the last state."""
+        t_stop = periods / F_REF_HZ
+        ties = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
+               [(f"p{k}", bit) for k, bit in enumerate(bits_of(code, 8))] + [("hold", 0)]
+        kind, value = start
+        vdd = self.run.vdd
+        if kind == "logic":
+            ic = (f".ic v(vctl)={value:.6f} v(xlf.vc1)={value:.6f} v(xlf.holdb)={vdd:.4f} v(xlf.pu)={vdd:.4f} "
+                  f"v(xlf.pd)=0\n.ic v(r0)={vdd:.4f} v(r180)=0 v(r90)={vdd / 2:.4f} v(r270)={vdd / 2:.4f}\n"
+                  + self.bias_ic())
+            uic = " uic"
+        elif kind == "state":
+            ic, uic = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in value.items()), ""
+        else:
+            raise ValueError(f"clock_run start {kind!r}: 'logic' or 'state'")
         body = f"""
+{parts_includes()}
 .include "{self.lane_sp}"
 Vdd vdd 0 {{vdd}}
-Vctl vctl 0 {vctl:.6f}
-Xring vctl {' '.join(rail(b) for b in bits_of(band, 5))} r0 r90 r180 r270 vdd 0 ring_osc
-{RING_KICK.format(node="r0")}
-Xcb0 r0 c0 vdd 0 clk_buf
-Xcb90 r90 c90 vdd 0 clk_buf
-Xcb180 r180 c180 vdd 0 clk_buf
-Xcb270 r270 c270 vdd 0 clk_buf
+Vss vss 0 0
+{self.tie(ties)}
+Xib ibias vdd bias_source
+{ref_source()}
+{self.lane_lines(CLOCK_INSTANCES)}
+* clock loads of the data path (benches/blocks/slicer.py: clk 1.1-1.3 fF; clocking.py: demux12
+* ck2/ck2b 0.9 fF each): c0/c180 three slicers, c90/c270 one; each 2 GHz phase four demux12;
+* clk_2g also the logic's clock-tree root
+Cl_c0 c0 0 {{3*1.33f}}
+Cl_c180 c180 0 {{3*1.33f}}
+Cl_c90 c90 0 {{1.33f}}
+Cl_c270 c270 0 {{1.33f}}
+Cl_i2 clk_2g 0 {{4*0.9f+{C_CLK2G_F:.4g}+cwire}}
+Cl_i2b i2b 0 {{4*0.9f}}
+Cl_q2 q2 0 {{4*0.9f}}
+Cl_q2b q2b 0 {{4*0.9f}}
+{ic}
 .control
-save v(c0)
-tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e}
+save v(c0) v(ref) v(vctl)
+tran {t_stop / periods:.9e} {t_stop:.9e} 0 {T_STEP_CLOCK_S:.1e}{uic}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(c0)
+wrdata {name}.dat v(c0) v(ref) v(vctl)
+linearize
+wrdata {name}_state.dat all
 .endc
 """
         spice_run.simulate(self.run, name, body)
         data = wave.read_wrdata(self.run.folder / f"{name}.dat")
-        edges = wave.crossings(data["time"], data["v(c0)"], self.run.vdd / 2)
-        if edges.size < BAND_SKIP_CYCLES + 3:
-            return edges.size / t_stop if edges.size else 0.0
-        used = edges[BAND_SKIP_CYCLES:BAND_SKIP_CYCLES + BAND_MEASURE_CYCLES + 1]
-        return (used.size - 1) / (used[-1] - used[0])
+        lock = self.lock_figures(data["time"], data["v(c0)"], data["v(vctl)"], t_stop - LOCKED_REF_PERIODS / F_REF_HZ, t_stop)
+        self.say(f"{name}: band {band}, code {code}, from {kind}: c0 drift {lock['drift_ps']:+.2f} ps and vctl "
+                 f"{lock['vctl_v']:.4f} V (trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS} periods")
+        return lock, self.last_state(name)
 
-    def band_search(self):
-        target = 4 * F_REF_HZ
-        low, high = 0, BAND_CODES - 1
-        seen = {}
-        while low < high:  # the largest code whose frequency is still at or above the target
-            middle = (low + high + 1) // 2
-            seen[middle] = self.ring_frequency(middle)
-            self.say(f"band {middle}: {seen[middle] / 1e9:.4f} GHz at vctl {V_PRESET} V")
-            if seen[middle] >= target:
-                low = middle
-            else:
-                high = middle - 1
-        for code in (low, low + 1):
-            if code < BAND_CODES and code not in seen:
-                seen[code] = self.ring_frequency(code)
-                self.say(f"band {code}: {seen[code] / 1e9:.4f} GHz at vctl {V_PRESET} V")
-        candidates = [code for code in (low, low + 1) if code in seen]
-        best = min(candidates, key=lambda code: abs(seen[code] - target))
-        return best, seen[best]
+    def lock_figures(self, t, c0, vctl, t_from, t_to):
+        """c0's drift against four times the reference (ps over the window, from a line fitted
+        to its rising edges), vctl's mean and its trend (mV over the window) between t_from and t_to."""
+        edges = wave.crossings(t, c0, self.run.vdd / 2)
+        edges = edges[(edges > t_from) & (edges < t_to)]
+        periods = (t_to - t_from) * 4 * F_REF_HZ
+        if edges.size < periods - 2:
+            raise spice_run.BenchError(f"c0 has {edges.size} edges where {periods:.0f} were due; see {self.run.folder}")
+        k = np.arange(edges.size)
+        drift_ps = (np.polyfit(k, edges, 1)[0] - 1 / (4 * F_REF_HZ)) * edges.size * 1e12
+        inside = (t > t_from) & (t < t_to)
+        slope = np.polyfit(t[inside], vctl[inside], 1)[0]
+        return dict(drift_ps=float(drift_ps), vctl_v=float(np.mean(vctl[inside])),
+                    vctl_trend_mv=float(slope * (t_to - t_from) * 1e3),
+                    locked=abs(drift_ps) <= LOCK_DRIFT_PS)
 
-    def vctl_search(self, band, f_preset_hz):
-        """The vctl at which the ring at this band runs at four times the reference: secant steps
-        from the preset (VCTL_STEPS at most, the first with slope KVCO_GUESS_HZ_PER_V), ending
-        once the frequency is within VCTL_TOLERANCE; vctl stays inside VCTL_RANGE_V."""
-        target = 4 * F_REF_HZ
-        v_old, f_old = V_PRESET, f_preset_hz
-        slope = KVCO_GUESS_HZ_PER_V
-        for _ in range(VCTL_STEPS):
-            if abs(f_old - target) <= VCTL_TOLERANCE * target:
-                break
-            v_new = float(np.clip(v_old + (target - f_old) / slope, *VCTL_RANGE_V))
-            f_new = self.ring_frequency(band, v_new)
-            self.say(f"vctl {v_new:.5f} V: {f_new / 1e9:.4f} GHz at band {band}")
-            if f_new != f_old and v_new != v_old:
-                slope = (f_new - f_old) / (v_new - v_old)
-            if slope <= 0:
-                raise spice_run.BenchError(f"band {band}: the ring's frequency does not rise with vctl "
-                                           f"({v_old:.4f} V: {f_old / 1e9:.4f} GHz, {v_new:.4f} V: {f_new / 1e9:.4f} GHz)")
-            v_old, f_old = v_new, f_new
-        if abs(f_old - target) > 0.01 * target:
-            raise spice_run.BenchError(f"band {band}: no vctl in {VCTL_RANGE_V} V gives {target / 1e9:.4f} GHz "
-                                       f"within 1 % (best {f_old / 1e9:.4f} GHz at {v_old:.4f} V)")
-        return v_old
+    def acquire(self, band, code, vctl_v):
+        """Step 4: the PLL in transistors from the logic's codes until it is locked."""
+        start = ("logic", vctl_v)
+        for k in range(ACQUIRE_RUNS):
+            lock, state = self.clock_run(f"acquire_{k}", band, code, ACQUIRE_REF_PERIODS, start)
+            if lock["locked"]:
+                return lock, state, k + 1
+            start = ("state", state)
+        raise spice_run.BenchError(f"the PLL did not lock from the logic's codes (band {band}, code {code}, vctl "
+                                   f"{vctl_v:.4f} V) within {ACQUIRE_RUNS * ACQUIRE_REF_PERIODS} reference periods: "
+                                   f"c0 drifted {lock['drift_ps']:+.2f} ps over the last {LOCKED_REF_PERIODS}; see {self.run.folder}")
 
-    # ------------------------------------------------------------ steps 2, 3 and 5: operating points, the whole lane, front end and clock trainings
     def bias_point(self):
-        """The bias block's node voltages at its operating point (with the bench's 20 uA), for
-        the .ic lines of the runs that start from 0 V: started at 0 V, the 20 uA takes tens of
-        nanoseconds to charge the mirrors' gates (nbias was 0.31 V instead of 0.339 V after 4 ns
-        in a test), and every current of the lane would be creeping up during the run."""
+        """The bias block's node voltages at the end of a 20 ns run from 0 V with the bench's
+        20 uA (its operating point alone does not converge in ngspice: the devices' thermal
+        nodes run away), for the .ic lines of the run that starts with uic."""
         if not hasattr(self, "_bias"):
-            # a transient of the bias block alone from 0 V (its operating point alone does not
-            # converge in ngspice: the devices' thermal nodes run away), long against its own
-            # time constants (2k x 200 fF), read at the end
             body = f"""
 {parts_includes()}
 Vdd vdd 0 {{vdd}}
@@ -267,7 +327,6 @@ echo pbias_v = $&pbias_v
 """
             self._bias = spice_run.figures(spice_run.simulate(self.run, "bias_point", body),
                                            ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
-            self.say("bias point: " + ", ".join(f"{key} {value:.4f} V" for key, value in self._bias.items()))
         return self._bias
 
     def bias_ic(self):
@@ -275,36 +334,34 @@ echo pbias_v = $&pbias_v
         return (f".ic v(ibias)={point['ibias_v']:.6f} v(nbias)={point['nbias_v']:.6f} "
                 f"v(pbias)={point['pbias_v']:.6f}")
 
-    def rx_common_mode(self):
-        """The common mode that rx_term holds the pads at (its operating point alone)."""
-        if not hasattr(self, "_rx_cm"):
-            body = f"""
-Vdd vdd 0 {{vdd}}
-Xterm padp padn vdd 0 rx_term
-.control
-op
-echo rx_cm_v = $&v(padp)
-.endc
-"""
-            self._rx_cm = spice_run.figures(spice_run.simulate(self.run, "rx_cm", body), ["rx_cm_v"], "rx_cm")["rx_cm_v"]
-        return self._rx_cm
+    def last_state(self, name):
+        """The lane-state node voltages at the end of clock run `name` (no tie, supply, source,
+        branch current or device-internal node)."""
+        last = {key: values[-1] for key, values in wave.read_wrdata(self.run.folder / f"{name}_state.dat").items()}
+        return {node: value for node, value in last.items()
+                if not ("#" in node or node == "time" or node in CLOCK_FIXED_NETS or node.startswith("v(")
+                        or node.startswith(("vtie_", "i(")))}
 
-    def lane_deck(self, name, band, phase, thr_codes, clock_state, n_symbols, t_stop_s):
-        """The whole lane, started from an operating point with given node voltages held (.ic,
-        without uic: the free operating point of rings and latches does not converge, and uic
-        would start the devices' internal drain and thermal nodes, which .ic cannot name, at 0 V,
-        a glitch that moved the clocks by about 33 ps in a test; see
-        docs/failures/lane-clock-training-start.md): the clocking blocks at the last state of
-        the clock training at the same codes (clock_state, under the lane's names), so the PLL
-        starts locked; the pads and rx_term's bypassed common-mode node at the receiver's common
-        mode (the transmitter's common mode is 0 V, so the AC coupling starts at its DC charge).
-        The data path's operating point is solved around them and leaves its start within
-        SETTLE_SYMBOLS."""
-        tx_path = self.run.folder / f"{name}_tx.sp"
-        tx_pam4.write_subckt(tx_path, SEED, n_symbols, t_first_s=T_FIRST_S, ui_s=UI_S, v_cm_v=0.0)
+    @staticmethod
+    def in_lane(state):
+        """A clock run's node voltages under the names they have in the whole lane."""
+        return {(node if node in LANE_PORT_NETS else f"xlane.{node}"): value for node, value in state.items()}
+
+    # ------------------------------------------------------------ step 4: the whole lane
+    def data_deck(self, band, phase, thr_codes, clock_state, t_first_s, delay_s):
+        """The whole lane from an operating point with the clock run's last node voltages held
+        (.ic without uic, released at t = 0: the PLL starts where it stood, locked at the
+        logic's codes) and the pads and rx_term's bypassed common mode at the receiver's common
+        mode (the AC coupling starts at its DC charge). The din outputs and clk_2g carry the
+        logic's input capacitance."""
+        n_symbols = SETTLE_SYMBOLS + CHECK_SYMBOLS + TAIL_SYMBOLS
+        self.t_stop_s = t_first_s + (SETTLE_SYMBOLS + CHECK_SYMBOLS) * UI_S + delay_s + TAIL_S
+        tx_path = self.run.folder / "data_tx.sp"
+        tx_pam4.write_subckt(tx_path, SEED, n_symbols, t_first_s=t_first_s, ui_s=UI_S, v_cm_v=0.0)
         cm = self.rx_common_mode()
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.c0)", "v(xlane.c180)", "v(xlane.q2)", "v(xlane.q2b)",
                   "v(clk_2g)", "v(xlane.i2b)", "v(ref)", "v(xlane.vctl)", "i(vdd)"] + [f"v(din{k})" for k in range(16)]
+        loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
         body = f"""
 .include "{self.lane_sp}"
 {parts_includes()}
@@ -317,287 +374,38 @@ Xac chp chn padp padn rx_ac_coupling
 Xib ibias vdd bias_source
 {ref_source()}
 {lane_instance(band, phase, thr_codes)}
-{chr(10).join(f".ic v({node})={value:.9g}" for node, value in clock_state.items())}
+* the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
+{loads}
+Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
+{chr(10).join(f".ic v({node})={value:.9g}" for node, value in self.in_lane(clock_state).items())}
 .ic v(padp)={cm:.6f} v(padn)={cm:.6f} v(xlane.xterm.cm)={cm:.6f}
+.options trtol=1
 .control
 save {' '.join(probes)}
-tran 1p {t_stop_s:.6e} 0 {T_STEP_S:.1e}
+tran 1p {self.t_stop_s:.6e} 0 @STEP@
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat {' '.join(probes)}
+wrdata data.dat {' '.join(probes)}
 .endc
 """
-        spice_run.simulate(self.run, name, body)
-        return wave.read_wrdata(self.run.folder / f"{name}.dat")
+        try:
+            spice_run.simulate(self.run, "data", body.replace("@STEP@", f"{T_STEP_S:.1e}"))
+        except spice_run.BenchError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            self.say(f"data: the {T_STEP_S * 1e12:g} ps run aborted ({error}); again at {T_STEP_FALLBACK_S * 1e12:g} ps")
+            spice_run.simulate(self.run, "data", body.replace("@STEP@", f"{T_STEP_FALLBACK_S:.1e}"))
+        return wave.read_wrdata(self.run.folder / "data.dat")
 
-    def lane_lines(self, instances):
-        """The lines of circuits/rx_lane.sp that place these instances, as they stand there, so
-        that a training deck wires its part of the lane exactly as the lane does."""
-        found = {}
-        for line in self.lane_sp.read_text().split("\n"):
-            words = line.split()
-            if words and words[0] in instances:
-                found[words[0]] = line
-        missing = [name for name in instances if name not in found]
-        if missing:
-            raise spice_run.BenchError(f"circuits/rx_lane.sp places no {', '.join(missing)}")
-        return "\n".join(found[name] for name in instances)
-
-    @staticmethod
-    def tie(pins_and_bits):
-        """Voltage sources holding the rx_lane control nets that a training deck leaves free."""
-        return "\n".join(f"Vtie_{pin} {pin} 0 {{vdd*{bit}}}" for pin, bit in pins_and_bits)
-
-    def front_end_training(self):
-        """Transmitter, channel, AC coupling, bias, rx_term and ctle, as the lane wires them, with
-        the eight slicers' input capacitance on the CTLE outputs. Gives the arrival delay of the
-        eye centres at the slicer inputs, the three thresholds there and the common mode."""
-        n_symbols = FRONT_END_SYMBOLS + TAIL_SYMBOLS
-        t_stop = T_FIRST_S + FRONT_END_SYMBOLS * UI_S
-        tx_path = self.run.folder / "front_end_tx.sp"
-        tx_pam4.write_subckt(tx_path, SEED, n_symbols, t_first_s=T_FIRST_S, ui_s=UI_S, v_cm_v=0.0)
-        cm = self.rx_common_mode()
-        body = f"""
-{parts_includes()}
-.include "{tx_path}"
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{self.tie([("cal", 0)])}
-Xtx txp txn 0 tx_pam4
-Xchp txp chp 0 channel
-Xchn txn chn 0 channel
-Xac chp chn padp padn rx_ac_coupling
-Xib ibias vdd bias_source
-{self.lane_lines(["Xbias", "Xterm", "Xctle"])}
-* the eight slicers' inputs (benches/blocks/slicer.py: 0.09-0.32 fF a side; the larger taken)
-Cin_sp sp 0 {{8*0.32f}}
-Cin_sn sn 0 {{8*0.32f}}
-.ic v(padp)={cm:.6f} v(padn)={cm:.6f} v(xterm.cm)={cm:.6f}
-{self.bias_ic()}
-.control
-save v(sp) v(sn)
-tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e} uic
-set wr_singlescale
-set wr_vecnames
-wrdata front_end.dat v(sp) v(sn)
-.endc
-"""
-        spice_run.simulate(self.run, "front_end", body)
-        data = wave.read_wrdata(self.run.folder / "front_end.dat")
-        t = data["time"]
-        levels = np.asarray(tx_pam4.symbols(SEED, n_symbols))
-        v_diff = data["v(sp)"] - data["v(sn)"]
-        launch = centre_s(np.arange(n_symbols))
-        usable = (launch > FRONT_END_SETTLE_S) & (launch + 3e-9 < t[-1] - UI_S)
-        delay = wave.arrival_delay(t, v_diff, launch[usable], levels[usable], (0.0, 3e-9))
-        centres = launch + delay
-        inside = (centres > FRONT_END_SETTLE_S) & (centres < t[-1] - UI_S)
-        thresholds_v = wave.thresholds(t, v_diff, centres[inside], levels[inside])
-        cm_v = float(np.mean((data["v(sp)"] + data["v(sn)"])[t > FRONT_END_SETTLE_S]) / 2)
-        self.say(f"front end: arrival delay {delay * 1e12:.2f} ps; thresholds "
-                 + ", ".join(f"{v * 1e3:.1f} mV" for v in thresholds_v) + f"; slicer input common mode {cm_v:.4f} V")
-        return dict(delay_s=delay, thresholds_v=thresholds_v, cm_v=cm_v)
-
-    def clock_start(self, name, band, vctl_start):
-        """The clocking blocks with vctl held at vctl_start by a source (the loop filter left out)
-        from 0 V, the ring kicked at 0, for START_REF_PERIODS reference periods: the ring runs at
-        four times the reference and the dividers are up. Gives the node voltages at the end,
-        with vctl and the loop filter's nodes set for a closed-loop start, and the waveforms."""
-        state, data = self.clock_training(name, band, 0, 0.0, START_REF_PERIODS, vctl_held=vctl_start)
-        state.update({"vctl": vctl_start, "xlf.vc1": vctl_start, "xlf.holdb": self.run.vdd,
-                      "xlf.pu": self.run.vdd, "xlf.pd": 0.0})
-        return state, data
-
-    def clock_plan(self, data, delay_s, t_window_s):
-        """The rotator code whose lock puts c0 on the eye centres in the compared window, from a
-        held run.
-
-        Over the held run's last two reference periods: the reference's phase, I's (i1) phase
-        after it and c0's rising edges after I's (mod a quarter period: a fixed delay of the
-        dividers). At lock with code k, I rises (0.25 + k/256) reference periods plus
-        LOCK_LAW_OFFSET_S before the reference (the rotator's law, circuits/xor_cp.sp and
-        benches/blocks/rotator.py), so c0 then lies at a known place against the transmitter's
-        symbol centres at t_window_s (the reference REF_PPM faster than the transmitter): k mod
-        32 (32 codes a UI) follows; of the eight such codes the one whose lock lies nearest the
-        held run's I phase is taken, so the closed loop has the least way to go."""
-        t, half, t_ref = data["time"], self.run.vdd / 2, 1 / F_REF_HZ
-        late = t[-1] - 2 * t_ref
-
-        def edges(node):
-            found = wave.crossings(t, data[f"v({node})"], half)
-            found = found[found > late]
-            if found.size < 2:
-                raise spice_run.BenchError(f"clock start: {node} has {found.size} rising edges in the last two "
-                                           f"reference periods; see {self.run.folder}")
-            return found
-
-        def phase(times, period):
-            angle = np.angle(np.exp(2j * np.pi * np.asarray(times) / period).mean())
-            return (angle / (2 * np.pi) * period) % period
-
-        ref_s = phase(edges("ref"), t_ref)
-        i1_s = phase(edges("i1") - ref_s, t_ref)                       # I after the reference
-        c0_s = phase(edges("c0") - ref_s - i1_s, t_ref / 4)            # c0 after I
-        step_s = t_ref / ROTATOR_CODES
-        m = round((t_window_s - ref_s) / t_ref)
-        # c0 against the eye centres at code 0, near t_window_s
-        x0 = ref_s + m * t_ref - 0.25 * t_ref - LOCK_LAW_OFFSET_S + c0_s - centre_s(0) - delay_s
-        x0 = (x0 + UI_S / 2) % UI_S - UI_S / 2      # against the nearest centre
-        k0 = round(x0 / step_s) % 32
-        def way(k):
-            i1_lock_s = (-(0.25 + k / ROTATOR_CODES) * t_ref - LOCK_LAW_OFFSET_S) % t_ref
-            return abs((i1_lock_s - i1_s + t_ref / 2) % t_ref - t_ref / 2)
-        code = min(range(k0, ROTATOR_CODES, 32), key=way)
-        self.say(f"clock plan: held run: reference at {ref_s * 1e12:.2f} ps, I {i1_s * 1e12:.2f} ps after it, "
-                 f"c0 {c0_s * 1e12:.2f} ps after I; code {code}, its lock {way(code) * 1e12:.2f} ps from the held I")
-        return code
-
-    def clock_training(self, name, band, code, delay_s, periods, state=None, vctl_held=None):
-        """The phase-rotating PLL as the lane wires it (bias, ring, clock buffers, dividers,
-        quadrant multiplexer, DAC, XOR phase detector and charge pump, loop filter) at this band
-        and rotator code, with the slicers' and demultiplexers' clock inputs as capacitors, for
-        `periods` whole reference periods, the reference starting at 0 in every run, so one
-        run's last state is the next one's first.
-        vctl_held (a voltage): vctl held there by a source instead of the loop filter, from 0 V
-        (uic, bias at its operating point, the ring kicked); gives the last node voltages and
-        the waveforms, with no lock check (clock_start).
-        state (node voltages): closed on the loop filter from that state (an operating point
-        with them held); checks the lock over the last LOCKED_REF_PERIODS and gives the locked
-        vctl and the last node voltages (c0's offset from the eye centres, from the
-        transmitter's timing and delay_s, goes to the log)."""
-        held = vctl_held is not None
-        if held == (state is not None):
-            raise ValueError("clock_training takes either vctl_held (a start from 0 V) or state")
-        t_stop = periods / F_REF_HZ
-        ties = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
-               [(f"p{k}", bit) for k, bit in enumerate(bits_of(code, 8))] + [("hold", 0)]
-        start = self.bias_ic() if held else "\n".join(f".ic v({node})={value:.9g}" for node, value in state.items())
-        body = f"""
-{parts_includes()}
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{self.tie(ties)}
-Xib ibias vdd bias_source
-{ref_source()}
-{self.lane_lines([name for name in CLOCK_INSTANCES if not (held and name == "Xlf")])}
-{f"Vctl_held vctl 0 {vctl_held:.6f}" if held else "* vctl on the loop filter"}
-{RING_KICK.format(node="r0") if held else "* the ring runs already: no kick"}
-* clock loads of the data path (benches/blocks/slicer.py: clk 1.1-1.3 fF; clocking.py: demux12
-* ck2/ck2b 0.9 fF each): c0/c180 three slicers, c90/c270 one; each 2 GHz phase four demux12
-Cl_c0 c0 0 {{3*1.33f}}
-Cl_c180 c180 0 {{3*1.33f}}
-Cl_c90 c90 0 {{1.33f}}
-Cl_c270 c270 0 {{1.33f}}
-Cl_i2 clk_2g 0 {{4*0.9f}}
-Cl_i2b i2b 0 {{4*0.9f}}
-Cl_q2 q2 0 {{4*0.9f}}
-Cl_q2b q2b 0 {{4*0.9f}}
-{start}
-.control
-tran {t_stop / max(1, round(t_stop * F_REF_HZ)):.9e} {t_stop:.9e} 0 {T_STEP_CLOCK_S:.1e}{" uic" if held else ""}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.dat v(c0) v(i1) v(ref) {"i(vctl_held)" if held else "v(vctl)"}
-linearize
-wrdata {name}_state.dat all
-.endc
-"""
-        spice_run.simulate(self.run, name, body)
-        data = wave.read_wrdata(self.run.folder / f"{name}.dat")
-        if held:
-            return self.last_state(name), data
-        t = data["time"]
-        t_locked = t_stop - LOCKED_REF_PERIODS / F_REF_HZ
-        c0 = wave.crossings(t, data["v(c0)"], self.run.vdd / 2)
-        c0 = c0[c0 > t_locked]
-        if c0.size < 4 * LOCKED_REF_PERIODS - 2:
-            raise spice_run.BenchError(f"{name}: c0 has {c0.size} edges in the last {LOCKED_REF_PERIODS} "
-                                       f"reference periods; see {self.run.folder}")
-        # locked: c0 keeps its phase against the reference over the locked window
-        k = np.arange(c0.size)
-        drift_ps = (np.polyfit(k, c0, 1)[0] - 1 / (4 * F_REF_HZ)) * c0.size * 1e12
-        if abs(drift_ps) > LOCK_DRIFT_PS:
-            raise spice_run.BenchError(f"{name}: the PLL did not lock: c0 drifted {drift_ps:+.2f} ps against "
-                                       f"four times the reference over the last {LOCKED_REF_PERIODS} reference periods "
-                                       f"(at most {LOCK_DRIFT_PS} ps); see {self.run.folder}")
-        vctl_locked = float(np.mean(data["v(vctl)"][t > t_locked]))
-        offsets = ((c0 - centre_s(0) - delay_s) / UI_S) % 1.0
-        offset_ui = math.atan2(np.sin(2 * np.pi * offsets).mean(), np.cos(2 * np.pi * offsets).mean()) / (2 * np.pi)
-        self.say(f"{name}: code {code}, locked vctl {vctl_locked:.4f} V, c0 drift {drift_ps:+.2f} ps over the "
-                 f"locked window, c0 {offset_ui * UI_S * 1e12:+.2f} ps from the eye centres")
-        return dict(vctl_v=vctl_locked, state=self.last_state(name))
-
-    def last_state(self, name):
-        """The lane-state node voltages at the end of clock training `name`."""
-        last = {key: values[-1] for key, values in wave.read_wrdata(self.run.folder / f"{name}_state.dat").items()}
-        return {node: value for node, value in last.items() if self.is_state_node(node)}
-
-    @staticmethod
-    def is_state_node(node):
-        """A node voltage of the clock training that is the lane's state (not a tie, supply,
-        source, branch current or device-internal node)."""
-        return not ("#" in node or node == "time" or node in CLOCK_FIXED_NETS or node.startswith("v(")
-                    or node.startswith(("vtie_", "i(")))
-
-    @staticmethod
-    def in_lane(state):
-        """The clock training's node voltages under the names they have in the whole lane."""
-        return {(node if node in LANE_PORT_NETS else f"xlane.{node}"): value for node, value in state.items()}
-
-    # ------------------------------------------------------------ step 4: threshold codes
-    def slicer_thresholds(self, codes, cm_v):
-        """Input-referred threshold (V) of a slicer at each of these thr_dac codes, by bisection:
-        one slicer with its thr_dac a code, all in one deck, each input moved by its own search."""
-        low = {code: -BISECT_SPAN_V for code in codes}
-        high = {code: BISECT_SPAN_V for code in codes}
-        for step in range(BISECT_STEPS):
-            vin = {code: (low[code] + high[code]) / 2 for code in codes}
-            name = f"thr_{step}"
-            units = "\n".join(f"""Xdac{code} {' '.join(rail(b) for b in bits_of(code, 8))} thp{code} thn{code} nbias vdd 0 thr_dac
-Vp{code} inp{code} 0 {cm_v + vin[code] / 2:.6f}
-Vn{code} inn{code} 0 {cm_v - vin[code] / 2:.6f}
-Xsl{code} inp{code} inn{code} thp{code} thn{code} clk q{code} qb{code} vdd 0 slicer""" for code in codes)
-            measures = "\n".join(f"meas tran q{code}_v find v(q{code}) at=1.05n\nmeas tran qb{code}_v find v(qb{code}) at=1.05n\n"
-                                  f"echo q{code}_v = $&q{code}_v\necho qb{code}_v = $&qb{code}_v" for code in codes)
-            body = f"""
-.include "{self.lane_sp}"
-{parts_includes()}
-Vdd vdd 0 {{vdd}}
-Xib ibias vdd bias_source
-Xbias ibias nbias pbias vdd 0 bias
-Vclk clk 0 PULSE(0 {{vdd}} 100p 15p 15p 110p 250p)
-{units}
-.control
-tran 1p 1.1n 0 {T_STEP_S:.1e}
-{measures}
-.endc
-"""
-            wanted = [f"{kind}{code}_v" for code in codes for kind in ("q", "qb")]
-            found = spice_run.figures(spice_run.simulate(self.run, name, body), wanted, name)
-            for code in codes:
-                if found[f"q{code}_v"] > found[f"qb{code}_v"]:
-                    high[code] = vin[code]  # decided 'above': the threshold lies below vin
-                else:
-                    low[code] = vin[code]
-        return [(low[code] + high[code]) / 2 for code in codes]
-
-    def threshold_codes(self, thresholds_v, cm_v):
-        codes = np.array([64, 128, 192])
-        volts = np.array(self.slicer_thresholds([int(code) for code in codes], cm_v))
-        slope, offset = np.polyfit(codes - 128, volts, 1)
-        self.say(f"thresholds: {slope * 1e3:.4f} mV a code, {offset * 1e3:+.3f} mV at code 128 "
-                 f"(codes 64/128/192 give {', '.join(f'{v * 1e3:.2f}' for v in volts)} mV)")
-        if slope <= 0:
-            raise spice_run.BenchError(f"the threshold does not rise with the thr_dac code ({slope * 1e3:.4f} mV a code)")
-        data_codes = [int(np.clip(round(128 + (v - offset) / slope), 0, 255)) for v in thresholds_v]
-        return data_codes, slope, offset
-
-    # ------------------------------------------------------------ step 5: decisions
-    def decisions(self, data, delay_s):
-        """{phase: {symbol index: (lo, mid, hi)}} read from the data demultiplexers."""
+    def decisions(self, data, t_first_s, delay_s):
+        """{phase: {symbol n: [lo, mid, hi] or None where not caught}} from the data
+        demultiplexers' outputs, and {phase: {n: the slicer clock's rising mid-edge that decided
+        it}}. A symbol is placed by its slicer clock edge against the arrival of the symbol
+        centres (delay_s after the launch mid-edge: the cursor of the front end's measured pulse, the bench's bookkeeping of
+        which transmitted symbol a decision belongs to, not a receiver step)."""
         t, half = data["time"], self.run.vdd / 2
         found = {"A": {}, "B": {}}
-        offsets = []
+        clocked = {"A": {}, "B": {}}
         for phase, slicer, q0, q1 in DATA_DEMUX:
             clk, ck2, ck2b = (f"v({name})" for name in PHASE_CLOCKS[phase])
             slicer_edges = wave.crossings(t, data[clk], half)
@@ -613,97 +421,244 @@ tran 1p 1.1n 0 {T_STEP_S:.1e}
                     if before.size == 0:
                         continue
                     t_clk = before[-1]
-                    position = (t_clk - centre_s(0) - delay_s) / UI_S
-                    n = int(round(position))
-                    offsets.append(position - n)
+                    n = int(round((t_clk - launch_mid_s(0, t_first_s) - delay_s) / UI_S))
                     bit = int(wave.sample(t, data[f"v({port})"], read_at) > half)
                     found[phase].setdefault(n, [None, None, None])[slicer] = bit
-        return found, float(np.mean(offsets)) * UI_S if offsets else float("nan")
+                    clocked[phase][n] = t_clk
+        return found, clocked
 
-    def data_run(self, band, phase, thr_codes, clock_state, delay_s):
-        n_symbols = SETTLE_SYMBOLS + CHECK_SYMBOLS + TAIL_SYMBOLS
-        t_stop = T_FIRST_S + (SETTLE_SYMBOLS + CHECK_SYMBOLS) * UI_S + delay_s + TAIL_S
-        data = self.lane_deck("data", band, phase, thr_codes, self.in_lane(clock_state), n_symbols, t_stop)
-        levels = tx_pam4.symbols(SEED, n_symbols)
-        found, offset_s = self.decisions(data, delay_s)
-        errors, checked, missing = 0, 0, 0
-        for phase_name in ("A", "B"):
-            for n, bits in sorted(found[phase_name].items()):
-                if not SETTLE_SYMBOLS <= n < SETTLE_SYMBOLS + CHECK_SYMBOLS:
-                    continue
-                if None in bits:
-                    missing += 1
-                    continue
-                checked += 1
-                errors += wave.level_of(*bits) != levels[n]
-        self.say(f"data: {checked} symbols compared, {errors} errors, {missing} incomplete, "
-                 f"sampling {offset_s * 1e12:+.2f} ps from the eye centres")
+    # ------------------------------------------------------------ step 5: the figures of the data run
+    def data_figures(self, data, blocks, codes, t_first_s, delay_s):
+        """Errors, lock, eyes, margins and energy of the data run (see the module's docstring)."""
+        levels = np.asarray(tx_pam4.symbols(SEED, SETTLE_SYMBOLS + CHECK_SYMBOLS + TAIL_SYMBOLS))
+        sent_bits = tx_pam4.bits(SEED, 2 * levels.size)
+        level_bits = {level: pair for pair, level in tx_pam4.GRAY.items()}
+        found, clocked = self.decisions(data, t_first_s, delay_s)
+        compared = range(SETTLE_SYMBOLS, SETTLE_SYMBOLS + CHECK_SYMBOLS)
+        symbol_errors = bit_errors = missing = 0
+        instants, phases = [], []
+        for n in compared:
+            owners = [phase for phase in ("A", "B") if n in found[phase]]
+            decided = found[owners[0]][n] if len(owners) == 1 else None
+            if decided is None or None in decided or wave.level_of(*decided) is None:
+                missing += 1   # not caught, caught twice, incomplete or a bubble: an error
+                symbol_errors += 1
+                bit_errors += 2
+                instants.append(np.nan)
+                phases.append(owners[0] if owners else "A")
+                continue
+            got = level_bits[wave.level_of(*decided)]
+            wrong = (got[0] != sent_bits[2 * n]) + (got[1] != sent_bits[2 * n + 1])
+            bit_errors += wrong
+            symbol_errors += wrong > 0
+            instants.append(clocked[owners[0]][n] + blocks["slicer"]["aperture_s"])
+            phases.append(owners[0])
+        instants = np.asarray(instants)
         t = data["time"]
-        centres = centre_s(np.arange(SETTLE_SYMBOLS, SETTLE_SYMBOLS + CHECK_SYMBOLS)) + delay_s
+        window = (launch_mid_s(compared[0], t_first_s) + delay_s - UI_S / 2,
+                  launch_mid_s(compared[-1], t_first_s) + delay_s + UI_S / 2)
+        lock = self.lock_figures(t, data["v(xlane.c0)"], data["v(xlane.vctl)"], *window)
+        if not lock["locked"] or abs(lock["vctl_trend_mv"]) > VCTL_TREND_MV:
+            self.say(f"data: NOT LOCKED over the compared window (c0 drift {lock['drift_ps']:+.2f} ps, vctl trend "
+                     f"{lock['vctl_trend_mv']:+.2f} mV): every compared symbol counts as an error")
+            symbol_errors, bit_errors = CHECK_SYMBOLS, 2 * CHECK_SYMBOLS
+        self.say(f"data: {CHECK_SYMBOLS} symbols compared, {symbol_errors} symbol errors ({missing} not caught or "
+                 f"incomplete), {bit_errors} bit errors of {2 * CHECK_SYMBOLS}")
         v_diff = data["v(xlane.sp)"] - data["v(xlane.sn)"]
-        tau, openings = wave.eye_openings(t, v_diff, centres, np.asarray(levels[SETTLE_SYMBOLS:SETTLE_SYMBOLS + CHECK_SYMBOLS]), UI_S)
-        eyes = wave.eye_figures(tau, openings, UI_S)
-        window = (centres[0] - UI_S / 2, centres[-1] + UI_S / 2)
-        # i(vdd) is the current into the source's positive node: the lane draws -i(vdd)
+        sent = levels[SETTLE_SYMBOLS:SETTLE_SYMBOLS + CHECK_SYMBOLS]
+        good = np.isfinite(instants)
+        thresholds = {phase: [blocks["slicer"]["thr_offset_v"] + (codes["thr_code"][k] - 128) * blocks["slicer"]["thr_v_per_code"]
+                              for k in PHASE_SLICERS[phase]] for phase in ("A", "B")}
+        threshold_of = np.array([thresholds[phase] for phase in phases])   # [symbol, eye]
+        seen = eye_at_instants(t, v_diff, instants[good], sent[good], threshold_of[good])
+        # the model on the same symbols at the same instants, both sides by the model's own
+        # definitions of inner eye height and sampling margin (model/pulse.py)
+        from model import pulse as model_pulse, report as model_report
+        compared_good = np.asarray(compared)[good]
+        lane_height_v, _ = model_pulse.inner_eye_height_v(sent[good], wave.sample(t, v_diff, instants[good]))
+        lane_margin_v, _ = model_pulse.sampling_margin_v(sent[good], wave.sample(t, v_diff, instants[good]),
+                                                         threshold_of[good])
+        modelled = model_report.compare_with_lane(blocks, list(levels), compared_good,
+                                                  instants[good] - launch_mid_s(0, t_first_s), threshold_of[good],
+                                                  lane_eye_height_v=lane_height_v, lane_margin_v=lane_margin_v)
+        modelled.update(lane_eye_height_v=lane_height_v, lane_margin_v=lane_margin_v)
+        centres = launch_mid_s(np.asarray(compared), t_first_s) + delay_s
+        tau, openings = wave.eye_openings(t, v_diff, centres, sent, UI_S)
+        best = wave.eye_figures(tau, openings, UI_S)
         energy = wave.energy_j(t, -data["i(vdd)"], self.run.vdd, window)
-        bits_received = 2 * CHECK_SYMBOLS
+        offsets = (instants[good] - centres[good] + UI_S / 2) % UI_S - UI_S / 2
         np.savez_compressed(self.run.folder / "eye.npz", tau_s=tau, openings_v=openings, t_s=t, v_diff=v_diff,
-                            centres_s=centres, levels=np.asarray(levels[SETTLE_SYMBOLS:SETTLE_SYMBOLS + CHECK_SYMBOLS]))
-        return dict(errors=errors, checked=checked, eyes=eyes, energy_pj_per_bit=energy / bits_received * 1e12,
-                    offset_ps=offset_s * 1e12)
+                            centres_s=centres, instants_s=instants, levels=sent)
+        return dict(symbol_errors=symbol_errors, bit_errors=bit_errors, checked=CHECK_SYMBOLS, lock=lock,
+                    seen=seen, modelled=modelled, best=best, energy_pj_per_bit=energy / (2 * CHECK_SYMBOLS) * 1e12,
+                    offset_ps=float(np.mean(offsets)) * 1e12)
+
+
+def eye_at_instants(t, v, instants, sent, thresholds, tau_max_s=UI_S, step_s=1e-12):
+    """The eyes as the receiver sees them: at each symbol's own sampling instant, eye k's
+    height (least sample of level LEVELS[k+1] less the greatest of LEVELS[k]), its one-sided
+    margins to the programmed threshold that decides it (thresholds[symbol, k], V), and its
+    width at that threshold (the span of offsets around the instants over which every sample
+    still falls on its side). With t None, v holds the samples themselves (no width)."""
+    x = np.asarray(v) if t is None else wave.sample(t, v, instants)
+    sent = np.asarray(sent)
+    figures = {}
+    for k, name in enumerate(wave.EYE_NAMES):
+        lower, upper = sent == wave.LEVELS[k], sent == wave.LEVELS[k + 1]
+        if not lower.any() or not upper.any():
+            raise ValueError(f"the compared symbols hold no level {wave.LEVELS[k]} or {wave.LEVELS[k + 1]}")
+        height = x[upper].min() - x[lower].max()
+        below = float(np.min(thresholds[lower, k] - x[lower]))
+        above = float(np.min(x[upper] - thresholds[upper, k]))
+        width = 0.0
+        if t is not None and below > 0 and above > 0:
+            def is_open(offset):
+                y = wave.sample(t, v, instants + offset)
+                return (y[upper] > thresholds[upper, k]).all() and (y[lower] < thresholds[lower, k]).all()
+            spans = []
+            for sign in (-1, +1):
+                offset = 0.0
+                while abs(offset) < tau_max_s and is_open(offset + sign * step_s):
+                    offset += sign * step_s
+                spans.append(abs(offset))
+            width = (spans[0] + spans[1] + step_s) / UI_S
+        figures[name] = dict(height_v=float(height), below_v=below, above_v=above, width_ui=width)
+    figures["sampling_margin_v"] = min(min(figures[name]["below_v"], figures[name]["above_v"]) for name in wave.EYE_NAMES)
+    figures["height_min_v"] = min(figures[name]["height_v"] for name in wave.EYE_NAMES)
+    return figures
+
+
+# The drift case after lock, in two runs, each trained at its start: the supply ramps 0.665 ->
+# 0.735 V while the junction warms 0 -> 105 C, then back, each over DRIFT_WORDS word clocks
+# (70 mV in 100 us: 0.7 mV/us; 105 C in 100 us, far faster than a package's thermal time
+# constant, so the loop is tried harder than in the field).
+DRIFT_WORDS = 50000
+DRIFTS = [{"words": DRIFT_WORDS, "vdd_v": [0.665, 0.735], "temp_c": [0.0, 105.0]},
+          {"words": DRIFT_WORDS, "vdd_v": [0.735, 0.665], "temp_c": [105.0, 0.0]}]
+MAX_WORD_CLOCKS = 100000        # a training that has not locked by then has failed (lock_time's limit)
+
+
+def train_all(run, blocks_path, log):
+    """Step 3: the logic on the model from both band ends at +-100 ppm, and the drift case.
+    Returns the trainings by (ppm, band start), the worst lock time (word clocks; a failed
+    training counts as MAX_WORD_CLOCKS + 1, and the log says so) and the drift errors."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    runs, worst = {}, 0
+    for ppm, band_start in TRAIN_RUNS:
+        code = BAND_START_CODES[band_start]
+        out = pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm"
+        found = train.train_on_model(blocks_path, ppm=ppm, band_start=code, out_dir=out,
+                                     max_word_clocks=MAX_WORD_CLOCKS)
+        runs[(ppm, band_start)] = found
+        if found["lock_word_clocks"] is None:
+            log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, fail register "
+                      f"{found['fail']}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
+            worst = MAX_WORD_CLOCKS + 1
+            continue
+        worst = max(worst, found["lock_word_clocks"])
+        log.write(f"training {ppm:+g} ppm from band {code}: band {found['band_code']}, phase {found['phase_code']}, "
+                  f"thresholds {found['thr_code']}, vctl {found['vctl_v']:.4f} V, locked with settled thresholds "
+                  f"after {found['lock_word_clocks']} word clocks, {found['errors_after_lock']} errors in "
+                  f"{found['bits_checked_after_lock']} bits after it\n")
+    ppm, band_start = HANDOVER_RUN
+    drift_errors = 0
+    for k, drift in enumerate(DRIFTS):
+        found = train.train_on_model(blocks_path, ppm=ppm, band_start=BAND_START_CODES[band_start],
+                                     out_dir=pathlib.Path(run.folder) / f"train_drift_{k}", drift=drift,
+                                     max_word_clocks=MAX_WORD_CLOCKS)
+        if found["errors_after_lock"] is None:
+            log.write(f"drift run {k} ({drift}): the training did not lock; every bit of the ramp counts as an error\n")
+            drift_errors += 32 * drift["words"]
+            continue
+        drift_errors += found["errors_after_lock"]
+        log.write(f"drift run {k} ({drift}): {found['errors_after_lock']} errors in {found['bits_checked_after_lock']} "
+                  f"bits; vctl {found['vctl_v']:.4f} -> {found['vctl_v_end']:.4f} V\n")
+    return runs, worst, drift_errors
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--dev", action="store_true", help="run outside signoff, on circuits/ in --out")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
-    parser.add_argument("--behavioural", default="", help="with --dev: cells (comma list, or 'all') taken from benches/behavioural")
     args = parser.parse_args()
     if args.dev:
-        folder = pathlib.Path(args.out or ROOT / "build" / "dev" / "lane" / args.corner)
-        chosen = CELLS if args.behavioural == "all" else [name for name in args.behavioural.split(",") if name]
-        unknown = [name for name in chosen if name not in CELLS]
-        if unknown:
-            raise spice_run.BenchError(f"no behavioural stand-in for {', '.join(unknown)}")
-        views = {name: ROOT / "benches" / "behavioural" / f"{name}.sp" for name in chosen}
-        run = spice_run.dev_run(args.corner, folder, CELLS, views=views)
+        run = spice_run.dev_run(args.corner, pathlib.Path(args.out or ROOT / "build" / "dev" / args.bench / args.corner), CELLS)
     else:
-        run = spice_run.signoff_run("lane")
-    with open(run.folder / "lane.log", "w") as log:
-        lane = Lane(run, log)
-        band, f_band = lane.band_search()
-        lane.say(f"band search: code {band}, {f_band / 1e9:.4f} GHz at the preset")
-        vctl_start = lane.vctl_search(band, f_band)
-        trained = lane.front_end_training()
-        delay = trained["delay_s"]
-        # the data run's time starts at 0 with the reference, as every clock run's does
-        t_window = T_FIRST_S + (SETTLE_SYMBOLS + CHECK_SYMBOLS / 2) * UI_S + delay
-        start, held = lane.clock_start("clock_start", band, vctl_start)
-        phase = lane.clock_plan(held, delay, t_window)
-        locked = lane.clock_training("clock", band, phase, delay, TRAIN_REF_PERIODS, start)
-        thr_data, slope, offset = lane.threshold_codes(trained["thresholds_v"], trained["cm_v"])
-        mid = thr_data[1]
-        thr_codes = thr_data + [mid] + thr_data + [mid]   # A lo mid hi edge, B lo mid hi edge
-        lane.say(f"start codes: band {band}, phase {phase}, thresholds {thr_codes}, vctl {locked['vctl_v']:.4f} V")
-        result = lane.data_run(band, phase, thr_codes, locked["state"], delay)
-    eyes = result["eyes"]
-    print(f"symbol_errors = {result['errors']}")
-    print(f"symbols_checked = {result['checked']}")
+        run = spice_run.signoff_run(args.bench)
+    import measure_all
+    from model import report
+    cpu_start = cpu_s()
+    with open(pathlib.Path(run.folder) / f"{args.bench}.log", "w") as log:
+        # 1. the blocks at this corner, and the model built from them
+        blocks = measure_all.measure_blocks(run)
+        blocks_path = pathlib.Path(run.folder) / "blocks.json"
+        # 2. the model's own figures
+        model = report.figures(blocks)
+        # 3. the logic trains on the model
+        runs, worst, drift_errors = train_all(run, blocks_path, log)
+        figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
+        for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "ber1e12_voltage_margin_mv",
+                     "ber1e12_timing_margin_ui", "jtol_500khz_uipp"):
+            figures[name] = model[name]
+        figures["model_cpu_s"] = cpu_s() - cpu_start
+        if args.bench == "lane":
+            codes = runs[HANDOVER_RUN]
+            if codes["lock_word_clocks"] is None:
+                raise spice_run.BenchError(f"the logic's training at {HANDOVER_RUN} failed ({codes['state']}): "
+                                           f"the lane has no codes to start from; see {codes['run_dir']}")
+            figures.update(lane_steps(run, log, blocks, codes))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def lane_steps(run, log, blocks, codes):
+    """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes`."""
+    lane = Lane(run, log)
+    band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
+    lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, vctl {vctl:.4f} V")
+    lock, state, acquire_runs = lane.acquire(band, phase, vctl)
+    front = blocks["front_end"]
+    delay_s = front["t0_s"] + int(np.argmax(front["pulse_v"])) * front["dt_s"]   # launch mid-edge to the cursor
+    t_window_s = T_FIRST_MIN_S + (SETTLE_SYMBOLS + CHECK_SYMBOLS / 2) * UI_S + delay_s
+    t_first_s = t_first_for(codes["plant_state"]["tx_after_ref_s"], t_window_s, REF_PPM)
+    lane.say(f"the transmitter continues from the training's end: first launch at {t_first_s * 1e12:.2f} ps")
+    cpu_before = cpu_s()
+    data = lane.data_deck(band, phase, thr, state, t_first_s, delay_s)
+    cpu_data = cpu_s() - cpu_before
+    found = lane.data_figures(data, blocks, codes, t_first_s, delay_s)
+    seen, modelled, best = found["seen"], found["modelled"], found["best"]
+    figures = {"symbol_errors": found["symbol_errors"], "symbols_checked": found["checked"],
+               "bit_errors": found["bit_errors"]}
     for name in wave.EYE_NAMES:
-        print(f"eye_height_{name}_mv = {eyes[name][0] * 1e3:.3f}")
-        print(f"eye_width_{name}_ui = {eyes[name][1]:.4f}")
-    print(f"eye_height_min_mv = {min(eyes[name][0] for name in wave.EYE_NAMES) * 1e3:.3f}")
-    print(f"eye_width_min_ui = {min(eyes[name][1] for name in wave.EYE_NAMES):.4f}")
-    print(f"energy_pj_per_bit = {result['energy_pj_per_bit']:.4f}")
-    print(f"sampling_offset_ps = {result['offset_ps']:.3f}")
-    print(f"band_code = {band}")
-    print(f"phase_code = {phase}")
-    print(f"vctl_start_v = {locked['vctl_v']:.5f}")
-    for k, code in enumerate(thr_codes):
-        print(f"thr_code_{k} = {code}")
-    print(f"thr_step_mv = {slope * 1e3:.4f}")
-    print("start_codes_from_logic = 0")
+        figures[f"eye_height_{name}_mv"] = seen[name]["height_v"] * 1e3
+        figures[f"eye_width_{name}_ui"] = seen[name]["width_ui"]
+        figures[f"margin_{name}_below_mv"] = seen[name]["below_v"] * 1e3
+        figures[f"margin_{name}_above_mv"] = seen[name]["above_v"] * 1e3
+    figures["eye_height_min_mv"] = seen["height_min_v"] * 1e3
+    figures["eye_width_min_ui"] = min(seen[name]["width_ui"] for name in wave.EYE_NAMES)
+    figures["sampling_margin_mv"] = seen["sampling_margin_v"] * 1e3
+    for name in wave.EYE_NAMES:
+        figures[f"eye_height_best_phase_{name}_mv"] = best[name][0] * 1e3
+        figures[f"eye_width_best_phase_{name}_ui"] = best[name][1]
+    figures["energy_pj_per_bit"] = found["energy_pj_per_bit"]
+    figures["lock_drift_ps"] = found["lock"]["drift_ps"]
+    figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
+    figures["sampling_offset_ps"] = found["offset_ps"]
+    figures["acquire_ref_periods"] = acquire_runs * ACQUIRE_REF_PERIODS
+    figures["band_code"], figures["phase_code"], figures["vctl_start_v"] = band, phase, vctl
+    for k, code in enumerate(thr):
+        figures[f"thr_code_{k}"] = code
+    figures["model_eye_height_mv"] = modelled["eye_height_model_v"] * 1e3
+    figures["model_sampling_margin_mv"] = modelled["sampling_margin_model_v"] * 1e3
+    figures["eye_height_model_error_pct"] = modelled["eye_height_model_error_pct"]
+    figures["sampling_margin_model_error_pct"] = modelled["sampling_margin_model_error_pct"]
+    # CPU seconds of the data deck per bit of simulated time (two bits a UI over the whole run)
+    figures["data_cpu_s_per_bit"] = cpu_data / (2 * lane.t_stop_s / UI_S)
+    figures["start_codes_from_logic"] = 1
+    return figures
 
 
 if __name__ == "__main__":

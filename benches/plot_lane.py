@@ -21,7 +21,7 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE)]
-import lane_wave as wave  # noqa: E402
+import wave  # noqa: E402
 from spice_run import ROOT, BenchError, main_guard  # noqa: E402
 
 UI_S = 125e-12

@@ -21,12 +21,15 @@
 *   18.68 / 20.42 uA at vds 0.2 / 0.4 V (tt), 18.50 / 20.33 (ss), 18.77 / 20.59 (ff); a 4-fin
 *   pmos_lvt at pbias 17.57 / 20.33 uA at |vds| 0.2 / 0.4 V (tt), 16.72 / 19.96 (ss),
 *   18.16 / 20.97 (ff).
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); at DC they change nothing; no size changed.
 .subckt bias ibias nbias pbias vdd vss
-NREF ibias ibias vss vss nmos_lvt nfin=4
+NREF ibias ibias vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 RFN ibias nbias {2k*rscale}
 CFN nbias vss {200f*cscale}
-NMIR pbias nbias vss vss nmos_lvt nfin=4
-NPREF pbias pbias vdd vdd pmos_lvt nfin=4
+NMIR pbias nbias vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NPREF pbias pbias vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 CFP pbias vdd {200f*cscale}
 Cw_ibias ibias vss {cwire}
 Cw_nbias nbias vss {cwire}

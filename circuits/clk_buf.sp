@@ -42,17 +42,24 @@
 *   A 35 mV offset of the input's centre (deck chain_s60_off) changes no figure: Cac is ideal.
 *   The ck0/ck90 delay difference (3-5 ps) comes from the unequal loads; a dummy load on
 *   ck90/ck270 equal to two slicer inputs and a div2 clock pin would remove it.
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); no size changed.
+*   After them (benches/blocks/clocking.py --corner ss, build/dev/h1/after/clocking_ss): delay
+*   60 % swing ck0 load 36.5/35.6 ps (was 32.4/31.5), ck90 load 31.7/31.4 (was 27.6/27.2);
+*   100 % swing 34.1/33.1 and 28.4/29.7 ps; duty 49.65/49.88 % (60 %), 49.62/50.54 % (100 %);
+*   42.0/28.1 uA (60 %); ck0 -> ck90 57.7 ps; input 0.16 fF / 35.6 uS. tt and ff not rerun.
 .subckt clk_buf in out vdd vss
 Cac in x {10f*cscale}
 Rfb n1 x {200k*rscale}
-Np1 n1 x vdd vdd pmos_slvt nfin=3
-Nn1 n1 x vss vss nmos_slvt nfin=2
-Np2 n2 n1 vdd vdd pmos_slvt nfin=3
-Nn2 n2 n1 vss vss nmos_slvt nfin=2
-Np3 n3 n2 vdd vdd pmos_slvt nfin=6
-Nn3 n3 n2 vss vss nmos_slvt nfin=4
-Np4 out n3 vdd vdd pmos_slvt nfin=18
-Nn4 out n3 vss vss nmos_slvt nfin=12
+Np1 n1 x vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn1 n1 x vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np2 n2 n1 vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn2 n2 n1 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np3 n3 n2 vdd vdd pmos_slvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nn3 n3 n2 vss vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Np4 out n3 vdd vdd pmos_slvt nfin=18 asej=1.6524e-14 adej=1.6524e-14 psej=5.54e-07 pdej=5.54e-07
+Nn4 out n3 vss vss nmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 Cw_x x vss {cwire}
 Cw_n1 n1 vss {cwire}
 Cw_n2 n2 vss {cwire}

@@ -1,164 +1,137 @@
-* cp_dac: 6-bit segmented current-steering DAC that weights the two XOR phase detectors of the
+* cp_dac: 6-bit segmented current DAC that weights the two XOR phase detectors of the
 *   phase-rotating PLL ("A Reference-Less Clock and Data Recovery Circuit Using Phase-Rotating
 *   Phase-Locked Loop", section IV-A, Fig. 8: the DAC sets the XOR tail currents).
-* Function: with code w = d5..d0 = 0..63 and the unit Iu = 0.3125 uA (tt, nominal):
-*   ia sinks (64 - w) * Iu, ib sinks w * Iu; ia + ib = 64 * Iu = 20 uA for every code.
-*   (63 steering units plus one unit wired to ia for good, so that the weights are (64-w)/64 and
-*   w/64 and the sum never changes.)  Both ports are current SINKS: xor_cp feeds them from vctl
-*   or from its dummy node through its XOR switches.
-* Topology:
-*   Local bias: NB1 (nmos_lvt nfin=1, gate nbias) copies 5 uA into the pmos_lvt diode NB2;
-*   NB3 (pmos_lvt nfin=1, gate bp) copies it into the nmos_lvt diode NB4 of 16 fins, whose gate
-*   vbu is the unit bias (5 uA / 16 = 0.3125 uA a fin). CVB filters vbu against the steering kicks.
-*   Units (all nmos_lvt, gate vbu, 1 fin = 1 unit): NT1..NT7 thermometer segments of 8 fins for
-*   d5 d4 d3 (3 MSBs), NL2 4 fins (d2), NL1 2 fins (d1), NL0 1 fin (d0), NFIX 1 fin (always ia).
-*   Each unit drain steers to ib (gate = its bit) or to ia (gate = the bit's complement) through
-*   an nmos_slvt switch pair; the switches are in deep triode at these currents (< 3 uA).
-*   Decoder (static CMOS, local helper cells cpd_inv, cpd_nand2, cpd_nor2):
-*     t1 = d5|d4|d3, t2 = d5|d4, t3 = d5|(d4&d3), t4 = d5, t5 = d5&(d4|d3), t6 = d5&d4,
-*     t7 = d5&d4&d3 (thermometer: t_k = 1 when the MSB value >= k).
+* Function: code w = d5..d0 = 0..63, I = 20 uA (tt, nominal): ib sinks w I / 64, ia sinks
+*   (64 - w) I / 64, ia + ib = I for every code. Both ports are current SINKS (xor_cp feeds them
+*   from vctl or its dummy node through its XOR switches).
+* Topology: inherently monotonic segmentation (current-division DAC): four equal segment sources
+*   NS0..NS3 (5 uA each) and a 4-bit resistive divider that splits one segment's current.
+*   With m = d5 d4 (0..3) and f = d3..d0 (0..15): segments j < m sink from ib, segments j > m
+*   from ia, and segment m (the active one) sinks through the divider node sub, whose legs share
+*   its current in the ratio of their conductances: legs of 1, 2, 4, 8 units (R_F0..R_F3 = 256k,
+*   128k, 64k, 32k) steered to ib (bit 1, NFkb) or ia (bit 0, NFka), and one unit (R_FX, NFX
+*   always on) to ia for good. So ib = (16 m + f) I / 64 and ia = I - ib.
+*   Why monotonic whatever the transistors' offsets: a segment only moves from "above" (ia) to
+*   active to "below" (ib) as the code rises, so a segment's error can only change the size of a
+*   step, never its sign; inside a segment the split is set by ideal resistors (the switches are
+*   sized so that their drops are equal fractions of the legs' voltage, and their offsets move
+*   only those few-mV drops). Segment selection is a tree of nmos_slvt switches on d5 / d4 and
+*   their complements (NTja..NTjd), so no thermometer decoder is needed.
+*   Why not thermometer units with binary LSBs: with 10 mV of threshold sigma on each device, a
+*   unit of weight w errs by w * gm/ID * 10 mV; at 0.3125 uA a fin (gm/ID 28 /V) even w = 1 errs
+*   by 28 %, so a carry between a segment and the binary bits below it is not monotonic unless
+*   the units are nearly all unary (63 of them). The first cut (7 segments of 8 units in weak
+*   inversion, 93 devices with its decoder) made 456 non-monotonic steps over 30 seeds, the worst
+*   -5.6 LSB (docs/failures/cp_dac-mismatch-carry.md).
 * Ports: d0 d1 d2 d3 d4 d5 (in, rail-to-rail, LSB first) ia ib (out: current sinks, keep them
-*   above about 0.1 V) nbias (in: gate of an nmos_lvt diode at 5 uA a fin) vdd vss.
-* Sizes (tables: design/tables/gmid_*_tt.csv):
-*   NB1 nfin=1: 5 uA a fin by the conventions (nbias); gmid_nmos_lvt_tt.csv row vgs=0.350
-*     vds=0.350 gives 5.8 uA a fin, i.e. nbias sits near 0.34 V.
-*   NB2/NB3 pmos_lvt nfin=1 at 5 uA: gmid_pmos_lvt_tt.csv row vgs=0.350 vds=0.350 (4.1 uA a
-*     fin, gm/gds 23) -> bp near 0.36 V below vdd; NB3's vds differs from NB2's by ~0.1 V,
-*     a ~5 % error of the absolute current only (the DAC ratio does not depend on it).
-*   NB4 nfin=16: 16:1 down to 0.3125 uA a fin, so that 64 units make 20 uA (the loop filter's
-*     capacitors scale with this current, see loop_filter.sp). gmid_nmos_lvt_tt.csv row
-*     vgs=0.250 vds=0.200: 0.75 uA a fin, gm/ID 28 /V, gm/gds 42 -> vbu near 0.23 V, weak
-*     inversion; units saturate above vds ~0.1 V (ia/ib sit near vctl, 0.15-0.55 V).
-*   Units 1 fin each: the ratio (64-w):w comes from equal devices at equal drain voltages;
-*     gm/gds 42 (same row) means a 20 mV difference between ia and ib changes a unit's current
-*     by about 20m * 28 / 42 = 1.3 % (well under 1 LSB of INL).
-*   Steering switches nmos_slvt nfin=1: gate at vdd, source below 0.55 V; the 8-unit segment
-*     carries 2.5 uA (gmid_nmos_slvt_tt.csv row vgs=0.300 vds=0.100: 5.2 uA a fin at only
-*     0.1 V of drop), so the drop across an on switch is a few mV.
-*   CVB 200f: the 16-fin diode at 5 uA has gm ~ 30 /V * 5 uA = 150 uS (gm/ID ~30 in weak
-*     inversion, same table), so the vbu pole is ~120 MHz: a code step settles in a few ns
-*     and the 2 GHz kicks of the XOR steering are filtered.
-*   Decoder gates: minimum static CMOS (nfin=1, slvt); the code is quasi-static (changes at
+*   above about 0.2 V; vctl 0.32-0.35 V at lock puts them near 0.3 V) nbias (in: gate of an
+*   nmos_lvt diode at 5 uA a fin) vdd vss.
+* Sizes (design/tables/gmid_*_tt.csv):
+*   NS0..NS3 nmos_lvt nfin=1 on nbias: 5 uA each by the conventions (nbias is a 5 uA/fin
+*     nmos_lvt diode; gmid_nmos_lvt_tt.csv row vgs=0.350 vds=0.350: 5.8 uA a fin, gm/ID 12.9 /V,
+*     row vgs=0.350 vds=0.200: 5.4 uA, so the drain may fall to 0.2 V for -7 %); 4 x 5 uA =
+*     20 uA, the current the loop filter was sized for. No local mirror (the first cut spent
+*     10 uA on one).
+*   Divider: unit 256k, so the 16 units in parallel are 16k and the active segment's 5 uA drops
+*     u = 80 mV across them; sub sits near 0.3 - 0.08 = 0.22 V with ia, ib at 0.3 V.
+*   Divider switches nmos_slvt, fins in proportion to the leg current (1, 2, 4, 8; NFX 1):
+*     0.31 uA a fin at vgs about 0.4 V (gate vdd, source near 0.3 V) drops 3 mV (gmid_nmos_slvt_tt.csv
+*     row vgs=0.400 vds=0.100: 10.3 uA a fin at 0.1 V, so about 10 k a fin): 4 % of u in every
+*     leg, which keeps the ratio; 10 mV of offset moves a switch's resistance by 10 mV /
+*     (0.4 - 0.23 V) = 6 %, i.e. 0.2 % of its leg (0.02 LSB on the 8-unit leg).
+*   Tree switches nmos_slvt nfin=2: 5 uA at vgs about 0.45 V (gate vdd, source near 0.2-0.3 V)
+*     and vds 0.01 V: gmid_nmos_slvt_tt.csv row vgs=0.450 vds=0.100 (12.3 uA a fin at 0.1 V):
+*     about 20 mV for two in series, so an active segment's drain stays near 0.2 V at ia = 0.3 V.
+*   Inverters (d4, d5, d0..d3 complements): nfin=1 slvt; the code is quasi-static (it changes at
 *     the word clock at most), so their speed does not matter.
-* Measured with quad_mux and xor_cp (benches/blocks/rotator.py --part transfer, vctl 0.35 V):
-*   ss, all 256 codes: INL 0.59 LSB, DNL 0.36 LSB (worst at the binary-to-segment steps
-*   7->8, 71->72, 135->136, 199->200), no non-monotonic step; tt / ff every 8th code: INL
-*   0.16 / 0.28 LSB. The sum ia + ib is not measured on its own (the PD gain, 4 (ia + ib) a
-*   period, came out 81 / 74 / 89 uA at tt / ss / ff, i.e. ia + ib ~ 20 / 18 / 22 uA).
-.subckt cpd_inv a y vdd vss
-Np y a vdd vdd pmos_slvt nfin=1
-Nn y a vss vss nmos_slvt nfin=1
-.ends cpd_inv
-.subckt cpd_nand2 a b y vdd vss
-Np1 y a vdd vdd pmos_slvt nfin=1
-Np2 y b vdd vdd pmos_slvt nfin=1
-Nn1 y a x vss nmos_slvt nfin=1
-Nn2 x b vss vss nmos_slvt nfin=1
-Cw_x x vss {cwire}
-.ends cpd_nand2
-.subckt cpd_nor2 a b y vdd vss
-Np1 x a vdd vdd pmos_slvt nfin=1
-Np2 y b x vdd pmos_slvt nfin=1
-Nn1 y a vss vss nmos_slvt nfin=1
-Nn2 y b vss vss nmos_slvt nfin=1
-Cw_x x vss {cwire}
-.ends cpd_nor2
-
+* Measured, ia and ib held at 0.30 V (benches/blocks/dac.py --corner tt / ss / ff, run folders
+*   build/dev/h2/dac/<corner>): ia + ib 19.27 / 18.99 / 19.46 uA for every code (17.9 / 17.2 / 18.2
+*   uA at 0.20 V, 20.3 / 20.0 / 20.6 uA at 0.45 V); weight ib / (ia + ib) INL 0.43 / 0.64 / 0.34 LSB,
+*   DNL 0.85 / 1.29 / 0.69 LSB (at the segment steps: the active segment's drain sits about 0.08 V
+*   lower, so it gives some 4.5 % less than a direct one), monotonic; 30 seeds of 10 mV on each of
+*   the 41 transistors at each corner: no non-monotonic step, least step 0.71 / 0.76 / 0.67 LSB,
+*   worst INL 3.5 / 3.0 / 4.0 LSB. Supply from vdd: leakage of the inverters only (< 0.1 uA).
+*   With quad_mux and xor_cp (benches/blocks/rotator.py --part transfer --step 8, vctl 0.35 V,
+*   build/dev/h2/after/rotator_<corner>): tt / ss / ff: 64 codes a period, monotonic, INL 1.69 /
+*   3.05 / 1.63 LSB, DNL 0.32 / 0.46 / 0.40 LSB, PD gain 68.3 / 63.5 / 71.1 uA a period (17 / 16 /
+*   18 uA of ia + ib: ia and ib sit lower there than in the DAC check, and the segment sources
+*   lose current below 0.3 V), offset 12.3 / 15.1 / 18.0 ps, cp_dac + xor_cp 58.7 / 57.2 / 62.7 uA.
+*   The INL is larger than
+*   the DAC's own: xor_cp's switches drop more for the larger of ia and ib, so the divider's two
+*   sides sit tens of mV apart against its 80 mV and the split inside the active segment bends
+*   (+-2.4 LSB at f = 8 for m = 0 and m = 3).
 .subckt cp_dac d0 d1 d2 d3 d4 d5 ia ib nbias vdd vss
-* ---- local bias: 5 uA from nbias, 16:1 down to the unit
-NB1 bp nbias vss vss nmos_lvt nfin=1
-NB2 bp bp vdd vdd pmos_lvt nfin=1
-NB3 vbu bp vdd vdd pmos_lvt nfin=1
-NB4 vbu vbu vss vss nmos_lvt nfin=16
-CVB vbu vss {200f*cscale}
-* ---- decoder
-Xi0 d0 d0b vdd vss cpd_inv
-Xi1 d1 d1b vdd vss cpd_inv
-Xi2 d2 d2b vdd vss cpd_inv
-Xo43 d4 d3 o43b vdd vss cpd_nor2
-Xo43i o43b o43 vdd vss cpd_inv
-Xa43 d4 d3 a43b vdd vss cpd_nand2
-Xa43i a43b a43 vdd vss cpd_inv
-Xt1 d5 o43 t1b vdd vss cpd_nor2
-Xt1i t1b t1 vdd vss cpd_inv
-Xt2 d5 d4 t2b vdd vss cpd_nor2
-Xt2i t2b t2 vdd vss cpd_inv
-Xt3 d5 a43 t3b vdd vss cpd_nor2
-Xt3i t3b t3 vdd vss cpd_inv
-Xt4 d5 t4b vdd vss cpd_inv
-Xt4i t4b t4 vdd vss cpd_inv
-Xt5 d5 o43 t5b vdd vss cpd_nand2
-Xt5i t5b t5 vdd vss cpd_inv
-Xt6 d5 d4 t6b vdd vss cpd_nand2
-Xt6i t6b t6 vdd vss cpd_inv
-Xt7 d5 a43 t7b vdd vss cpd_nand2
-Xt7i t7b t7 vdd vss cpd_inv
-* ---- units (gate vbu) and their steering switches: to ib when the bit is 1, else to ia
-NFIX ia vbu vss vss nmos_lvt nfin=1
-NL0 u0 vbu vss vss nmos_lvt nfin=1
-NS0b ib d0 u0 vss nmos_slvt nfin=1
-NS0a ia d0b u0 vss nmos_slvt nfin=1
-NL1 u1 vbu vss vss nmos_lvt nfin=2
-NS1b ib d1 u1 vss nmos_slvt nfin=1
-NS1a ia d1b u1 vss nmos_slvt nfin=1
-NL2 u2 vbu vss vss nmos_lvt nfin=4
-NS2b ib d2 u2 vss nmos_slvt nfin=1
-NS2a ia d2b u2 vss nmos_slvt nfin=1
-NT1 m1 vbu vss vss nmos_lvt nfin=8
-NM1b ib t1 m1 vss nmos_slvt nfin=1
-NM1a ia t1b m1 vss nmos_slvt nfin=1
-NT2 m2 vbu vss vss nmos_lvt nfin=8
-NM2b ib t2 m2 vss nmos_slvt nfin=1
-NM2a ia t2b m2 vss nmos_slvt nfin=1
-NT3 m3 vbu vss vss nmos_lvt nfin=8
-NM3b ib t3 m3 vss nmos_slvt nfin=1
-NM3a ia t3b m3 vss nmos_slvt nfin=1
-NT4 m4 vbu vss vss nmos_lvt nfin=8
-NM4b ib t4 m4 vss nmos_slvt nfin=1
-NM4a ia t4b m4 vss nmos_slvt nfin=1
-NT5 m5 vbu vss vss nmos_lvt nfin=8
-NM5b ib t5 m5 vss nmos_slvt nfin=1
-NM5a ia t5b m5 vss nmos_slvt nfin=1
-NT6 m6 vbu vss vss nmos_lvt nfin=8
-NM6b ib t6 m6 vss nmos_slvt nfin=1
-NM6a ia t6b m6 vss nmos_slvt nfin=1
-NT7 m7 vbu vss vss nmos_lvt nfin=8
-NM7b ib t7 m7 vss nmos_slvt nfin=1
-NM7a ia t7b m7 vss nmos_slvt nfin=1
-* ---- wire loads: every internal net and the outputs
-Cw_bp bp vss {cwire}
-Cw_vbu vbu vss {cwire}
-Cw_ia ia vss {cwire}
-Cw_ib ib vss {cwire}
+* complements of the select and fine bits
+NI0p d0b d0 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI0n d0b d0 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI1p d1b d1 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI1n d1b d1 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI2p d2b d2 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI2n d2b d2 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI3p d3b d3 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI3n d3b d3 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI4p d4b d4 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI4n d4b d4 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI5p d5b d5 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NI5n d5b d5 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* segment sources, 5 uA each (nbias: 5 uA/fin)
+NS0 x0 nbias vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NS1 x1 nbias vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NS2 x2 nbias vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NS3 x3 nbias vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* segment trees: segment j goes to ib below m, to sub at m, to ia above m (m = 2 d5 + d4)
+NT0a ib d5 x0 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT0b z0 d5b x0 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT0c ib d4 z0 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT0d sub d4b z0 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT1a ib d5 x1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT1b z1 d5b x1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT1c sub d4 z1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT1d ia d4b z1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT2a ia d5b x2 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT2b z2 d5 x2 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT2c ib d4 z2 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT2d sub d4b z2 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT3a ia d5b x3 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT3b z3 d5 x3 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT3c sub d4 z3 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NT3d ia d4b z3 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+* divider of the active segment: legs of 1, 2, 4, 8 units to ib (bit 1) or ia (bit 0), one unit to ia
+NF0b ib d0 s0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NF0a ia d0b s0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+R_F0 s0 sub {256k*rscale}
+NF1b ib d1 s1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NF1a ia d1b s1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+R_F1 s1 sub {128k*rscale}
+NF2b ib d2 s2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NF2a ia d2b s2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+R_F2 s2 sub {64k*rscale}
+NF3b ib d3 s3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+NF3a ia d3b s3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+R_F3 s3 sub {32k*rscale}
+NFX ia vdd sx vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+R_FX sx sub {256k*rscale}
+* wire loads: every internal net and the outputs
 Cw_d0b d0b vss {cwire}
 Cw_d1b d1b vss {cwire}
 Cw_d2b d2b vss {cwire}
-Cw_o43b o43b vss {cwire}
-Cw_o43 o43 vss {cwire}
-Cw_a43b a43b vss {cwire}
-Cw_a43 a43 vss {cwire}
-Cw_t1b t1b vss {cwire}
-Cw_t1 t1 vss {cwire}
-Cw_t2b t2b vss {cwire}
-Cw_t2 t2 vss {cwire}
-Cw_t3b t3b vss {cwire}
-Cw_t3 t3 vss {cwire}
-Cw_t4b t4b vss {cwire}
-Cw_t4 t4 vss {cwire}
-Cw_t5b t5b vss {cwire}
-Cw_t5 t5 vss {cwire}
-Cw_t6b t6b vss {cwire}
-Cw_t6 t6 vss {cwire}
-Cw_t7b t7b vss {cwire}
-Cw_t7 t7 vss {cwire}
-Cw_u0 u0 vss {cwire}
-Cw_u1 u1 vss {cwire}
-Cw_u2 u2 vss {cwire}
-Cw_m1 m1 vss {cwire}
-Cw_m2 m2 vss {cwire}
-Cw_m3 m3 vss {cwire}
-Cw_m4 m4 vss {cwire}
-Cw_m5 m5 vss {cwire}
-Cw_m6 m6 vss {cwire}
-Cw_m7 m7 vss {cwire}
+Cw_d3b d3b vss {cwire}
+Cw_d4b d4b vss {cwire}
+Cw_d5b d5b vss {cwire}
+Cw_x0 x0 vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+Cw_x3 x3 vss {cwire}
+Cw_z0 z0 vss {cwire}
+Cw_z1 z1 vss {cwire}
+Cw_z2 z2 vss {cwire}
+Cw_z3 z3 vss {cwire}
+Cw_sub sub vss {cwire}
+Cw_s0 s0 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_sx sx vss {cwire}
+Cw_ia ia vss {cwire}
+Cw_ib ib vss {cwire}
 .ends cp_dac

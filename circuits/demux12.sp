@@ -33,6 +33,12 @@
 *   With d changing 100-130 ps before each edge and 120-150 ps after it, the margins are at
 *   least 100 - 23 = 77 ps of setup (ss) and 120 + 10 = 130 ps of hold (tt, ff), in 1 ps steps.
 *   (ss and ff demux figures from the --only demux reruns after the ck2b push-out probe moved to ma.)
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); no size changed.
+*   After them (benches/blocks/clocking.py --corner ss, build/dev/h1/after/clocking_ss): PRBS7
+*   errors 0 of 126 bits, ck2 rise -> q0/q1 29.8 ps (was 23.8), 8.5 uA (was 6.0); setup/hold
+*   at ck2 31/-18 ps (was 23/-14), at ck2b 29/-18 ps (was 21/-14). tt, ff not rerun.
 .subckt demux12 d ck2 ck2b q0 q1 vdd vss
 * FFa: caught on ck2b rising -> intermediate ma (= d at ck2b rise)
 Xa d ck2b ck2 ya vdd vss demux12_ff
@@ -41,12 +47,12 @@ X0 ma ck2 ck2b y0 vdd vss demux12_ff
 * FF1: catches d on ck2 rising
 X1 d ck2 ck2b y1 vdd vss demux12_ff
 * ya = not(d caught); ma = caught value
-Nma_p ma ya vdd vdd pmos_slvt nfin=1
-Nma_n ma ya vss vss nmos_slvt nfin=1
-Nq0_p q0 y0 vdd vdd pmos_slvt nfin=3
-Nq0_n q0 y0 vss vss nmos_slvt nfin=2
-Nq1_p q1 y1 vdd vdd pmos_slvt nfin=3
-Nq1_n q1 y1 vss vss nmos_slvt nfin=2
+Nma_p ma ya vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nma_n ma ya vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nq0_p q0 y0 vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nq0_n q0 y0 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nq1_p q1 y1 vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nq1_n q1 y1 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cw_ya ya vss {cwire}
 Cw_ma ma vss {cwire}
 Cw_y0 y0 vss {cwire}
@@ -62,27 +68,27 @@ Cw_q1 q1 vss {cwire}
 *   tri-state keeper (nfin=1) closing in the other clock phase.
 .subckt demux12_ff dd cr crb yb vdd vss
 * master: clocked inverter, transparent while cr low
-Nm_p1 mp dd vdd vdd pmos_slvt nfin=2
-Nm_p2 x1 cr mp vdd pmos_slvt nfin=2
-Nm_n2 x1 crb mn vss nmos_slvt nfin=2
-Nm_n1 mn dd vss vss nmos_slvt nfin=2
-Nm_yp y1 x1 vdd vdd pmos_slvt nfin=1
-Nm_yn y1 x1 vss vss nmos_slvt nfin=1
-Nm_kp1 mkp y1 vdd vdd pmos_slvt nfin=1
-Nm_kp2 x1 crb mkp vdd pmos_slvt nfin=1
-Nm_kn2 x1 cr mkn vss nmos_slvt nfin=1
-Nm_kn1 mkn y1 vss vss nmos_slvt nfin=1
+Nm_p1 mp dd vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nm_p2 x1 cr mp vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nm_n2 x1 crb mn vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nm_n1 mn dd vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nm_yp y1 x1 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm_yn y1 x1 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm_kp1 mkp y1 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm_kp2 x1 crb mkp vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm_kn2 x1 cr mkn vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm_kn1 mkn y1 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * slave: clocked inverter from x1, transparent while cr high; x2 = d, yb = not(x2)
-Ns_p1 sp x1 vdd vdd pmos_slvt nfin=2
-Ns_p2 x2 crb sp vdd pmos_slvt nfin=2
-Ns_n2 x2 cr sn vss nmos_slvt nfin=2
-Ns_n1 sn x1 vss vss nmos_slvt nfin=2
-Ns_yp yb x2 vdd vdd pmos_slvt nfin=2
-Ns_yn yb x2 vss vss nmos_slvt nfin=2
-Ns_kp1 skp yb vdd vdd pmos_slvt nfin=1
-Ns_kp2 x2 cr skp vdd pmos_slvt nfin=1
-Ns_kn2 x2 crb skn vss nmos_slvt nfin=1
-Ns_kn1 skn yb vss vss nmos_slvt nfin=1
+Ns_p1 sp x1 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns_p2 x2 crb sp vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns_n2 x2 cr sn vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns_n1 sn x1 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns_yp yb x2 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns_yn yb x2 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ns_kp1 skp yb vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns_kp2 x2 cr skp vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns_kn2 x2 crb skn vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns_kn1 skn yb vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cw_mp mp vss {cwire}
 Cw_mn mn vss {cwire}
 Cw_x1 x1 vss {cwire}

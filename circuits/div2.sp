@@ -50,46 +50,55 @@
 *   start-up (decks div2_start_*: four forced states, supply ramp, ramp with clocks parked)
 *     all 6 cases divide at every corner; correct from the first input period at tt and ss,
 *     from the second at ff (supply ramp with parked clocks).
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); no size changed.
+*   After them (benches/blocks/clocking.py --corner ss, build/dev/h1/after/clocking_ss): first
+*   div2 divides to 2 GHz, ckp -> i 37.2 ps and ckn -> q 37.2 ps (were 31.0/31.4), i -> q
+*   124.9 ps, duty 48.8/48.6 %, i/ib skew 4.0 ps, 36.6 uA; second divides to 1 GHz, ckp -> i /
+*   ckn -> q 36.1/33.3 ps (were 29.8/28.3), i -> q 243.6 ps, duty 49.0/49.9 %, 17.7 uA.
+*   Highest input frequency passing (decks div2_fmax_*): 16 GHz at ss (was 20), 4x the 4 GHz clock.
+*   Start-up: all 6 cases divide from the first input period (div2_start_ok 6, worst 0 cycles).
 .subckt div2 ckp ckn i ib q qb vdd vss
 * slave S: transparent while ckp high; input xm; storage xs = not(xm); ys = not(xs)
-Nsp1 sp1 xm vdd vdd pmos_slvt nfin=2
-Nsp2 xs ckn sp1 vdd pmos_slvt nfin=2
-Nsn2 xs ckp sn1 vss nmos_slvt nfin=2
-Nsn1 sn1 xm vss vss nmos_slvt nfin=2
-Nsyp ys xs vdd vdd pmos_slvt nfin=2
-Nsyn ys xs vss vss nmos_slvt nfin=2
-Nskp1 skp ys vdd vdd pmos_slvt nfin=1
-Nskp2 xs ckp skp vdd pmos_slvt nfin=1
-Nskn2 xs ckn skn vss nmos_slvt nfin=1
-Nskn1 skn ys vss vss nmos_slvt nfin=1
+Nsp1 sp1 xm vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nsp2 xs ckn sp1 vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nsn2 xs ckp sn1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nsn1 sn1 xm vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nsyp ys xs vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nsyn ys xs vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nskp1 skp ys vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nskp2 xs ckp skp vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nskn2 xs ckn skn vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nskn1 skn ys vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * master M: transparent while ckn high; input ys; storage xm = not(ys) = xs; ym = not(xm)
-Nmp1 mp1 ys vdd vdd pmos_slvt nfin=2
-Nmp2 xm ckp mp1 vdd pmos_slvt nfin=2
-Nmn2 xm ckn mn1 vss nmos_slvt nfin=2
-Nmn1 mn1 ys vss vss nmos_slvt nfin=2
-Nmyp ym xm vdd vdd pmos_slvt nfin=2
-Nmyn ym xm vss vss nmos_slvt nfin=2
-Nmkp1 mkp ym vdd vdd pmos_slvt nfin=1
-Nmkp2 xm ckn mkp vdd pmos_slvt nfin=1
-Nmkn2 xm ckp mkn vss nmos_slvt nfin=1
-Nmkn1 mkn ym vss vss nmos_slvt nfin=1
+Nmp1 mp1 ys vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmp2 xm ckp mp1 vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmn2 xm ckn mn1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmn1 mn1 ys vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmyp ym xm vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmyn ym xm vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmkp1 mkp ym vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmkp2 xm ckn mkp vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmkn2 xm ckp mkn vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmkn1 mkn ym vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * output buffers: i = buf(xs), ib = buf(ys), q = buf(xm), qb = buf(ym)
-Nai_p ai xs vdd vdd pmos_slvt nfin=3
-Nai_n ai xs vss vss nmos_slvt nfin=2
-Naib_p aib ys vdd vdd pmos_slvt nfin=3
-Naib_n aib ys vss vss nmos_slvt nfin=2
-Naq_p aq xm vdd vdd pmos_slvt nfin=3
-Naq_n aq xm vss vss nmos_slvt nfin=2
-Naqb_p aqb ym vdd vdd pmos_slvt nfin=3
-Naqb_n aqb ym vss vss nmos_slvt nfin=2
-Ni_p i ai vdd vdd pmos_slvt nfin=9
-Ni_n i ai vss vss nmos_slvt nfin=6
-Nib_p ib aib vdd vdd pmos_slvt nfin=9
-Nib_n ib aib vss vss nmos_slvt nfin=6
-Nq_p q aq vdd vdd pmos_slvt nfin=9
-Nq_n q aq vss vss nmos_slvt nfin=6
-Nqb_p qb aqb vdd vdd pmos_slvt nfin=9
-Nqb_n qb aqb vss vss nmos_slvt nfin=6
+Nai_p ai xs vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nai_n ai xs vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Naib_p aib ys vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Naib_n aib ys vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Naq_p aq xm vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Naq_n aq xm vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Naqb_p aqb ym vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Naqb_n aqb ym vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Ni_p i ai vdd vdd pmos_slvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07
+Ni_n i ai vss vss nmos_slvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nib_p ib aib vdd vdd pmos_slvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07
+Nib_n ib aib vss vss nmos_slvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nq_p q aq vdd vdd pmos_slvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07
+Nq_n q aq vss vss nmos_slvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nqb_p qb aqb vdd vdd pmos_slvt nfin=9 asej=8.262e-15 adej=8.262e-15 psej=3.11e-07 pdej=3.11e-07
+Nqb_n qb aqb vss vss nmos_slvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 Cw_sp1 sp1 vss {cwire}
 Cw_sn1 sn1 vss {cwire}
 Cw_xs xs vss {cwire}

@@ -37,21 +37,28 @@
 *     less at 0 V) shifts the lock by ~ nA / (80 uA a period) ~ 1e-5 periods.
 *   NTN/NTP nfin=4: shorts R1 (2.7k) during hold; both its ends sit at the same voltage when
 *     hold is low, so its leakage is nil.
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); they add about 0.16 fF to vctl (NTN/NTP drains) against
+*   C2's 230 fF; no size changed. The ring resized for the areas has Kvco 5.0 GHz/V at ss
+*   (build/dev/h1/after/ring_ss): the model above then crosses at 43 MHz with 61 degrees
+*   (worked with the same formulas; no closed-loop run was made after the change), inside the
+*   3-15 GHz/V range worked above; the lock tail grows as the crossover falls.
 .subckt loop_filter vctl hold vdd vss
 R1 vctl vc1 {2.7k*rscale}
 C1 vc1 vss {3.7p*cscale}
 C2 vctl vss {0.23p*cscale}
 * hold inverter
-NIP holdb hold vdd vdd pmos_slvt nfin=1
-NIN holdb hold vss vss nmos_slvt nfin=1
+NIP holdb hold vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NIN holdb hold vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * preset divider, switched
-NHP pu holdb vdd vdd pmos_lvt nfin=14
+NHP pu holdb vdd vdd pmos_lvt nfin=14 asej=1.2852e-14 adej=1.2852e-14 psej=4.46e-07 pdej=4.46e-07
 RPU pu vctl {1k*rscale}
 RPD vctl pd {1k*rscale}
-NHN pd hold vss vss nmos_lvt nfin=10
+NHN pd hold vss vss nmos_lvt nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07
 * short R1 while hold is high
-NTN vctl hold vc1 vss nmos_lvt nfin=4
-NTP vctl holdb vc1 vdd pmos_lvt nfin=4
+NTN vctl hold vc1 vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NTP vctl holdb vc1 vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Cw_vc1 vc1 vss {cwire}
 Cw_holdb holdb vss {cwire}
 Cw_pu pu vss {cwire}

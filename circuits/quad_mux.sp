@@ -21,9 +21,22 @@
 *     vgs=0.70 vds=0.35 (33.7 / 41.5 uA a fin) makes 3:2 roughly balanced rise and fall;
 *     it drives the xor_cp inputs (about 4 gates of 1-2 fins).
 *   Select inverters nfin=1: static.
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); no size changed.
+*   After them (benches/blocks/rotator.py --corner ss --part transfer --step 8, build/dev/h1/
+*   after/rotator_ss, with the cp_dac.sp being redesigned by another helper at that moment):
+*   64 codes a period, monotonic, INL 3.05 LSB, DNL 0.46 LSB, zero-current phase 15.1 ps late,
+*   PD gain 63.5 uA a period, cp_dac + xor_cp 57.2 uA (ss before: INL 0.59, offset 5.8 ps,
+*   gain 73.6, all codes, older cp_dac). tt and ff not rerun.
+*   The same bench with the committed (HEAD) cp_dac.sp and these xor_cp/quad_mux
+*   (build/dev/h1/after/rotator_ss_headcpdac, run from a copy of the HEAD benches): INL 0.75 LSB,
+*   DNL 0.11, monotonic, 64 codes, offset 10.2 ps (was 5.8: slower edges with the junctions,
+*   the same for every code), PD gain 73.3 uA a period, 69.8 uA: the INL rise above is the new
+*   cp_dac's, not these blocks'.
 .subckt qm_tg a y en enb vdd vss
-Nn a en y vss nmos_slvt nfin=2
-Np a enb y vdd pmos_slvt nfin=2
+Nn a en y vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np a enb y vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 .ends qm_tg
 .subckt qm_mux4 x00 x01 x10 x11 y s0 s0b s1 s1b vdd vss
 * level 1 (s0): l0 = s0 ? x01 : x00 ; l1 = s0 ? x11 : x10
@@ -35,18 +48,18 @@ X11 x11 l1 s0 s0b vdd vss qm_tg
 XL0 l0 m s1b s1 vdd vss qm_tg
 XL1 l1 m s1 s1b vdd vss qm_tg
 * output inverter
-Np y m vdd vdd pmos_slvt nfin=3
-Nn y m vss vss nmos_slvt nfin=2
+Np y m vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn y m vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cw_l0 l0 vss {cwire}
 Cw_l1 l1 vss {cwire}
 Cw_m m vss {cwire}
 .ends qm_mux4
 
 .subckt quad_mux i ib q qb s0 s1 pa pb vdd vss
-Ns0p s0b s0 vdd vdd pmos_slvt nfin=1
-Ns0n s0b s0 vss vss nmos_slvt nfin=1
-Ns1p s1b s1 vdd vdd pmos_slvt nfin=1
-Ns1n s1b s1 vss vss nmos_slvt nfin=1
+Ns0p s0b s0 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns0n s0b s0 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns1p s1b s1 vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ns1n s1b s1 vss vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 XA ib qb i q pa s0 s0b s1 s1b vdd vss qm_mux4
 XB qb i q ib pb s0 s0b s1 s1b vdd vss qm_mux4
 Cw_s0b s0b vss {cwire}

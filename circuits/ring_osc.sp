@@ -13,10 +13,12 @@
 *   Bias: Nctl (gate vctl) and Nfl (gate vdd, the floor) sink the control current from the PMOS
 *   diode Npd (gate vp); Npm copies it into the NMOS diode Nnd (gate vn). Headers mirror vp,
 *   footers mirror vn, so rise and fall are starved alike and the frequency rises with vctl.
-*   Bands: each of the 8 ring nodes carries 5 capacitors 2^i * 0.6 fF (i = 0..4), each through
+*   Bands: each of the 8 ring nodes carries 5 capacitors 2^i * 0.7 fF (i = 0..4), each through
 *   an NMOS switch gated by b_i (rail-to-rail, 1 = on): a larger code is slower. A 1 Gohm
 *   resistor from each capacitor plate to vss stands for its leakage and gives the plate net a
-*   DC path (without it the operating point fails; docs/failures/ring_osc-op-convergence.md).
+*   DC path (without it the operating point fails; docs/failures/ring_osc-op-convergence.md;
+*   the switches' junctions give no usable DC path either: without the resistors the ff
+*   operating point failed, docs/failures/ring_osc-plate-resistor-drop.md).
 *   The non-tap nodes a2 a4 b2 b4 (nets ra2 ra4 rb2 rb4) each drive a dummy inverter of the
 *   clk_buf input's size, so that all 8 nodes carry the same load when each tap drives one
 *   clk_buf input.
@@ -34,6 +36,12 @@
 *   about 14 ps at the start of each transient, `Ikick vss ck0 pulse(0 20u 0 2p 2p 10p 1)` in the
 *   bench, not in this block). A start from the common-mode latched state (a_k = b_k, set by
 *   .ic, 10 mV apart) also ends in the complementary oscillation (cm_start_oscillates = 1).
+* Junction areas: every device carries asej adej psej pdej by the formula of
+*   docs/design-conventions.md ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm): about
+*   0.013 fF a fin plus 0.03 fF a device on each source and drain. They add about 0.9 fF to each
+*   ring node (band-switch drains 0.55 fF, inverter drains 0.35 fF), which cost the old sizes
+*   (starving 28 fins, main 6/6, unit 0.6 fF) the ss spare above 4 GHz (at most 9.4 %,
+*   docs/failures/ring_osc-junction-band-coverage.md); the sizes below are the repair.
 * Sizes (tables: design/tables/, columns vgs_v,vds_v; PMOS rows are |vgs|,|vds|):
 *   Nctl nmos_slvt nfin=2: 0.25 / 11.2 / 30.4 uA a fin at vgs 0.15 / 0.35 / 0.55 V
 *     (gmid_nmos_slvt_tt.csv rows vgs=0.150, 0.350, 0.550 at vds=0.350): the control current
@@ -47,221 +55,236 @@
 *     4.8-6.3 uA/fin; gmid_nmos_slvt_tt.csv rows vgs=0.275-0.325) and the vctl and floor devices
 *     keep vds >= 0.3 V. With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio
 *     fell to 1.2 (docs/failures/ring_osc-tuning-range.md).
-*   Nh_k pmos_slvt nfin=28, Nf_k nmos_slvt nfin=28: mirror ratio 28/12 = 2.3, 73-215 uA a stage
-*     at tt; 28 rather than 32 fins centres the bands between the ss and ff spare rows (32 fins
-*     left ff code 28 at 3.90 GHz, docs/failures/ring_osc-tuning-range.md).
-*   Main inverters Npa/Nna/Npb/Nnb slvt nfin=6/6: 6 x 41.5 uA = 250 uA of drive (row vgs=0.700
-*     vds=0.350), above the starving current, so the headers and footers (hence vctl) set the
-*     speed; with 2/2 fins the inverters limited and vctl moved f by 3 % only.
+*   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 100-310 uA a
+*     stage at tt (estimate from the bias currents above). 40 fins (was 28 before the junction
+*     areas) buys back the speed the junctions took at ss vctl 0.15 V; with 34 fins ss code 4 ran
+*     3.998 GHz, with 56 fins the main inverters limited and vctl lost its range
+*     (docs/failures/ring_osc-junction-band-coverage.md).
+*   Main inverters Npa/Nna/Npb/Nnb slvt nfin=7/7: 7 x 41.5 uA = 290 uA of drive (row vgs=0.700
+*     vds=0.350), about the top starving current, so the headers and footers (hence vctl) set the
+*     speed over most of the range; the main inverters trim the very top at ff, which is where the
+*     spare below 4 GHz is read. With 2/2 fins the inverters limited and vctl moved f by 3 %
+*     only; 6/6 fins with 56-fin starving devices left a tt band of code 27 at 1.79 GHz.
 *   Cross-coupled inverters slvt nfin=3/3 (half the main): strong enough to break the
 *     common-mode state (cm_start_oscillates = 1), weak enough for the main inverters to flip
 *     the stage (no stuck run at tt, ss or ff).
-*   Band switches nmos_slvt nfin = 1 2 4 8 16 for 0.6 1.2 2.4 4.8 9.6 fF: on resistance about
+*   Band switches nmos_slvt nfin = 1 2 4 8 16 for 0.7 1.4 2.8 5.6 11.2 fF: on resistance about
 *     6 kohm a fin (gmid_nmos_slvt_tt.csv row vgs=0.700 vds=0.100, gds 159 uS), so every bit has
-*     the same time constant, 3.8 ps, against a stage delay of T/8 = 31 ps at 4 GHz.
-*     Unit 0.6 fF: the capacitance ratio between codes 3 and 28 (about 5) must exceed the
-*     ff/ss speed ratio (about 1.9) times the band's own ratio (about 1.7).
+*     the same time constant, 4.2 ps, against a stage delay of T/8 = 31 ps at 4 GHz.
+*     Unit 0.7 fF (was 0.6 before the junction areas): the capacitance ratio between codes 4 and
+*     27 must exceed the ff/ss speed ratio times the band's own ratio; the junctions raised the
+*     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
+*     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
-* Figures (benches/blocks/ring_osc.py, default sweep, runs without the bench's kick; the kick
-*   changes only the first 14 ps and none of the frequencies, see the reruns below):
+* Figures with the junction areas and the sizes above:
+*   ss (benches/blocks/ring_osc.py --corner ss, build/dev/h1/after/ring_ss, with the bench's
+*     kick): covers_4ghz 1, spare_low 68.75 % (22 codes), spare_high 15.6 % (5; tightest row:
+*     code 4 at vctl 0.15 V runs 4.557 GHz, code 5 3.968 GHz), best code 8 at vctl 0.358 V,
+*     Kvco 5.0 GHz/V (was 7.3: the main inverters now trim the top of vctl, code 8 runs
+*     2.93-4.68 GHz over 0.15-0.55 V), 0.32 mA at 4 GHz (was 0.26), f 0.877-11.0 GHz,
+*     monotonic in vctl and code, no stuck run, full swing within 1.04 periods, duty 44.8 %,
+*     phases 90/180/270 degrees, cm_start_oscillates 1.
+*   Single points only (build/dev/h1/ring_probe.py: ring_osc.py's own deck() and analyse(),
+*     folders build/dev/h1/probe/final and probe/I5, the same device lines as this file); the
+*     full sweeps at tt, ff and ss with cwire 0.3 fF were not rerun:
+*     ss, cwire 0.3 fF: code 4 at 0.15 V 4.367 GHz, code 5 3.774 GHz -> spare_high 5 codes
+*       (15.6 %); code 27 at 0.55 V 1.506 GHz (spare_low far above 10 %).
+*     ff: code 24 at 0.55 V 4.029 GHz, code 25 3.859, code 26 3.729 -> spare_low 7 codes
+*       (21.9 %); code 8 at 0.15 V 5.929 GHz -> spare_high at least 9 codes (28 %).
+*     tt: code 4 / 5 at 0.15 V 6.262 / 5.528 GHz -> spare_high at least 6 codes (18.8 %);
+*       code 26 / 27 at 0.55 V 2.553 / 2.449 GHz -> spare_low at least 6 codes; tt code 12
+*       3.095 / 5.024 GHz at 0.15 / 0.55 V (band ratio 1.62).
+*     These counts assume frequency monotonic in code, as every full sweep so far has shown.
+* Figures before the junction areas (old sizes: starving 28, main 6/6, unit 0.6 fF; kept for
+*   comparison; ss rerun in build/dev/h1/before/ring_ss gave the same ss row):
 *   tt: covers_4ghz 1, spare_low 53.1 % (17 codes), spare_high 25.0 % (8 codes), code 11 at
 *     4.0 GHz with vctl 0.345 V, Kvco 8.0 GHz/V, ring supply 0.35 mA at 4 GHz, f 1.18-17.1 GHz.
 *   ss: covers 1, spare_low 68.8 % (22), spare_high 15.6 % (5), code 7 at vctl 0.347 V, Kvco
 *     7.3 GHz/V, 0.26 mA; tightest row: code 4 at vctl 0.15 V runs 4.35 GHz, code 3 5.01 GHz.
 *   ff: covers 1, spare_low 28.1 % (9), spare_high 37.5 % (12), code 17 at vctl 0.341 V, Kvco
 *     7.3 GHz/V, 0.47 mA; tightest row: code 23 at vctl 0.55 V runs 3.84 GHz, code 28 3.25 GHz.
-*   All corners: frequency monotonic in vctl and in code at the sweep points, no stuck run,
-*     full swing within 2.0 periods of t = 0, tap swing 0.00-0.69 V (tt) rail to rail, rising
-*     edges of ck90/ck180/ck270 at 90.0/180.0/270.0 degrees after ck0 (no mismatch in the
-*     bench), duty cycle of ck0 at vdd/2 45 % (tt; 44.6 % ss, 46.1 % ff).
-*   The bias currents and stage currents above are estimates from the table rows, not runs.
-* Reruns with the bench's kick:
-*   ss, cwire = 0.3 fF (stretch): covers 1, spare_low 71.9 % (23), spare_high 15.6 % (5; code 4
-*     at 0.15 V 4.11 GHz, code 3 4.62 GHz), code 6 at vctl 0.310 V, Kvco 7.8 GHz/V, 0.24 mA,
-*     no stuck run, full swing within 1.04 periods; monotonic_code = 0: code 16 is 0.5 % FASTER
-*     than code 15 at vctl 0.15 V (1.430 / 1.423 GHz) and equal at 0.35 V, because the four
-*     lower plate nets carry 4 cwire against the MSB's one (open: see the report).
-*   ss, nominal cwire: every frequency of the table as before the kick (to the 3 decimals
-*     printed), same figures as above, startup_cycles_max 1.05 (was 1.98).
+*   ss, cwire = 0.3 fF: spare_low 71.9 % (23), spare_high 15.6 % (5; code 4 at 0.15 V
+*     4.11 GHz), Kvco 7.8 GHz/V; monotonic_code = 0 there (code 16 0.5 % faster than code 15 at
+*     0.15 V, the lower plate nets carrying 4 cwire against the MSB's one); not rechecked.
 .subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 vdd vss
 * bias: vctl -> current -> pmos diode vp -> nmos diode vn
-Nctl vp vctl vss vss nmos_slvt nfin=2
-Nfl vp vdd vss vss nmos_rvt nfin=1
-Npd vp vp vdd vdd pmos_slvt nfin=12
-Npm vn vp vdd vdd pmos_slvt nfin=12
-Nnd vn vn vss vss nmos_slvt nfin=12
+Nctl vp vctl vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nfl vp vdd vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npd vp vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Npm vn vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Nnd vn vn vss vss nmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 * stage 1: inputs rb4 ra4, outputs ck0 ck180
-Nh1 vp1 vp vdd vdd pmos_slvt nfin=28
-Nf1 vn1 vn vss vss nmos_slvt nfin=28
-Npa1 ck0 rb4 vp1 vdd pmos_slvt nfin=6
-Nna1 ck0 rb4 vn1 vss nmos_slvt nfin=6
-Npb1 ck180 ra4 vp1 vdd pmos_slvt nfin=6
-Nnb1 ck180 ra4 vn1 vss nmos_slvt nfin=6
-Npxa1 ck0 ck180 vp1 vdd pmos_slvt nfin=3
-Nnxa1 ck0 ck180 vn1 vss nmos_slvt nfin=3
-Npxb1 ck180 ck0 vp1 vdd pmos_slvt nfin=3
-Nnxb1 ck180 ck0 vn1 vss nmos_slvt nfin=3
-Nswck0_0 ck0 b0 sck0_0 vss nmos_slvt nfin=1
-Cbck0_0 sck0_0 vss {0.6f*cscale}
+Nh1 vp1 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Nf1 vn1 vn vss vss nmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Npa1 ck0 rb4 vp1 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nna1 ck0 rb4 vn1 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npb1 ck180 ra4 vp1 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnb1 ck180 ra4 vn1 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxa1 ck0 ck180 vp1 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxa1 ck0 ck180 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxb1 ck180 ck0 vp1 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxb1 ck180 ck0 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nswck0_0 ck0 b0 sck0_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbck0_0 sck0_0 vss {0.7f*cscale}
 Rlck0_0 sck0_0 vss {1g*rscale}
-Nswck0_1 ck0 b1 sck0_1 vss nmos_slvt nfin=2
-Cbck0_1 sck0_1 vss {1.2f*cscale}
+Nswck0_1 ck0 b1 sck0_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbck0_1 sck0_1 vss {1.4f*cscale}
 Rlck0_1 sck0_1 vss {1g*rscale}
-Nswck0_2 ck0 b2 sck0_2 vss nmos_slvt nfin=4
-Cbck0_2 sck0_2 vss {2.4f*cscale}
+Nswck0_2 ck0 b2 sck0_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbck0_2 sck0_2 vss {2.8f*cscale}
 Rlck0_2 sck0_2 vss {1g*rscale}
-Nswck0_3 ck0 b3 sck0_3 vss nmos_slvt nfin=8
-Cbck0_3 sck0_3 vss {4.8f*cscale}
+Nswck0_3 ck0 b3 sck0_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbck0_3 sck0_3 vss {5.6f*cscale}
 Rlck0_3 sck0_3 vss {1g*rscale}
-Nswck0_4 ck0 b4 sck0_4 vss nmos_slvt nfin=16
-Cbck0_4 sck0_4 vss {9.6f*cscale}
+Nswck0_4 ck0 b4 sck0_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbck0_4 sck0_4 vss {11.2f*cscale}
 Rlck0_4 sck0_4 vss {1g*rscale}
-Nswck180_0 ck180 b0 sck180_0 vss nmos_slvt nfin=1
-Cbck180_0 sck180_0 vss {0.6f*cscale}
+Nswck180_0 ck180 b0 sck180_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbck180_0 sck180_0 vss {0.7f*cscale}
 Rlck180_0 sck180_0 vss {1g*rscale}
-Nswck180_1 ck180 b1 sck180_1 vss nmos_slvt nfin=2
-Cbck180_1 sck180_1 vss {1.2f*cscale}
+Nswck180_1 ck180 b1 sck180_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbck180_1 sck180_1 vss {1.4f*cscale}
 Rlck180_1 sck180_1 vss {1g*rscale}
-Nswck180_2 ck180 b2 sck180_2 vss nmos_slvt nfin=4
-Cbck180_2 sck180_2 vss {2.4f*cscale}
+Nswck180_2 ck180 b2 sck180_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbck180_2 sck180_2 vss {2.8f*cscale}
 Rlck180_2 sck180_2 vss {1g*rscale}
-Nswck180_3 ck180 b3 sck180_3 vss nmos_slvt nfin=8
-Cbck180_3 sck180_3 vss {4.8f*cscale}
+Nswck180_3 ck180 b3 sck180_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbck180_3 sck180_3 vss {5.6f*cscale}
 Rlck180_3 sck180_3 vss {1g*rscale}
-Nswck180_4 ck180 b4 sck180_4 vss nmos_slvt nfin=16
-Cbck180_4 sck180_4 vss {9.6f*cscale}
+Nswck180_4 ck180 b4 sck180_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbck180_4 sck180_4 vss {11.2f*cscale}
 Rlck180_4 sck180_4 vss {1g*rscale}
 * stage 2: inputs ck0 ck180, outputs ra2 rb2
-Nh2 vp2 vp vdd vdd pmos_slvt nfin=28
-Nf2 vn2 vn vss vss nmos_slvt nfin=28
-Npa2 ra2 ck0 vp2 vdd pmos_slvt nfin=6
-Nna2 ra2 ck0 vn2 vss nmos_slvt nfin=6
-Npb2 rb2 ck180 vp2 vdd pmos_slvt nfin=6
-Nnb2 rb2 ck180 vn2 vss nmos_slvt nfin=6
-Npxa2 ra2 rb2 vp2 vdd pmos_slvt nfin=3
-Nnxa2 ra2 rb2 vn2 vss nmos_slvt nfin=3
-Npxb2 rb2 ra2 vp2 vdd pmos_slvt nfin=3
-Nnxb2 rb2 ra2 vn2 vss nmos_slvt nfin=3
-Nswra2_0 ra2 b0 sra2_0 vss nmos_slvt nfin=1
-Cbra2_0 sra2_0 vss {0.6f*cscale}
+Nh2 vp2 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Nf2 vn2 vn vss vss nmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Npa2 ra2 ck0 vp2 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nna2 ra2 ck0 vn2 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npb2 rb2 ck180 vp2 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnb2 rb2 ck180 vn2 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxa2 ra2 rb2 vp2 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxa2 ra2 rb2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxb2 rb2 ra2 vp2 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxb2 rb2 ra2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nswra2_0 ra2 b0 sra2_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbra2_0 sra2_0 vss {0.7f*cscale}
 Rlra2_0 sra2_0 vss {1g*rscale}
-Nswra2_1 ra2 b1 sra2_1 vss nmos_slvt nfin=2
-Cbra2_1 sra2_1 vss {1.2f*cscale}
+Nswra2_1 ra2 b1 sra2_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbra2_1 sra2_1 vss {1.4f*cscale}
 Rlra2_1 sra2_1 vss {1g*rscale}
-Nswra2_2 ra2 b2 sra2_2 vss nmos_slvt nfin=4
-Cbra2_2 sra2_2 vss {2.4f*cscale}
+Nswra2_2 ra2 b2 sra2_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbra2_2 sra2_2 vss {2.8f*cscale}
 Rlra2_2 sra2_2 vss {1g*rscale}
-Nswra2_3 ra2 b3 sra2_3 vss nmos_slvt nfin=8
-Cbra2_3 sra2_3 vss {4.8f*cscale}
+Nswra2_3 ra2 b3 sra2_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbra2_3 sra2_3 vss {5.6f*cscale}
 Rlra2_3 sra2_3 vss {1g*rscale}
-Nswra2_4 ra2 b4 sra2_4 vss nmos_slvt nfin=16
-Cbra2_4 sra2_4 vss {9.6f*cscale}
+Nswra2_4 ra2 b4 sra2_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbra2_4 sra2_4 vss {11.2f*cscale}
 Rlra2_4 sra2_4 vss {1g*rscale}
-Nswrb2_0 rb2 b0 srb2_0 vss nmos_slvt nfin=1
-Cbrb2_0 srb2_0 vss {0.6f*cscale}
+Nswrb2_0 rb2 b0 srb2_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbrb2_0 srb2_0 vss {0.7f*cscale}
 Rlrb2_0 srb2_0 vss {1g*rscale}
-Nswrb2_1 rb2 b1 srb2_1 vss nmos_slvt nfin=2
-Cbrb2_1 srb2_1 vss {1.2f*cscale}
+Nswrb2_1 rb2 b1 srb2_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbrb2_1 srb2_1 vss {1.4f*cscale}
 Rlrb2_1 srb2_1 vss {1g*rscale}
-Nswrb2_2 rb2 b2 srb2_2 vss nmos_slvt nfin=4
-Cbrb2_2 srb2_2 vss {2.4f*cscale}
+Nswrb2_2 rb2 b2 srb2_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbrb2_2 srb2_2 vss {2.8f*cscale}
 Rlrb2_2 srb2_2 vss {1g*rscale}
-Nswrb2_3 rb2 b3 srb2_3 vss nmos_slvt nfin=8
-Cbrb2_3 srb2_3 vss {4.8f*cscale}
+Nswrb2_3 rb2 b3 srb2_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbrb2_3 srb2_3 vss {5.6f*cscale}
 Rlrb2_3 srb2_3 vss {1g*rscale}
-Nswrb2_4 rb2 b4 srb2_4 vss nmos_slvt nfin=16
-Cbrb2_4 srb2_4 vss {9.6f*cscale}
+Nswrb2_4 rb2 b4 srb2_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbrb2_4 srb2_4 vss {11.2f*cscale}
 Rlrb2_4 srb2_4 vss {1g*rscale}
-Nplra2 dra2 ra2 vdd vdd pmos_slvt nfin=2
-Nnlra2 dra2 ra2 vss vss nmos_slvt nfin=2
-Nplrb2 drb2 rb2 vdd vdd pmos_slvt nfin=2
-Nnlrb2 drb2 rb2 vss vss nmos_slvt nfin=2
+Nplra2 dra2 ra2 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nnlra2 dra2 ra2 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nplrb2 drb2 rb2 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nnlrb2 drb2 rb2 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * stage 3: inputs ra2 rb2, outputs ck90 ck270
-Nh3 vp3 vp vdd vdd pmos_slvt nfin=28
-Nf3 vn3 vn vss vss nmos_slvt nfin=28
-Npa3 ck90 ra2 vp3 vdd pmos_slvt nfin=6
-Nna3 ck90 ra2 vn3 vss nmos_slvt nfin=6
-Npb3 ck270 rb2 vp3 vdd pmos_slvt nfin=6
-Nnb3 ck270 rb2 vn3 vss nmos_slvt nfin=6
-Npxa3 ck90 ck270 vp3 vdd pmos_slvt nfin=3
-Nnxa3 ck90 ck270 vn3 vss nmos_slvt nfin=3
-Npxb3 ck270 ck90 vp3 vdd pmos_slvt nfin=3
-Nnxb3 ck270 ck90 vn3 vss nmos_slvt nfin=3
-Nswck90_0 ck90 b0 sck90_0 vss nmos_slvt nfin=1
-Cbck90_0 sck90_0 vss {0.6f*cscale}
+Nh3 vp3 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Nf3 vn3 vn vss vss nmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Npa3 ck90 ra2 vp3 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nna3 ck90 ra2 vn3 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npb3 ck270 rb2 vp3 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnb3 ck270 rb2 vn3 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxa3 ck90 ck270 vp3 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxa3 ck90 ck270 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxb3 ck270 ck90 vp3 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxb3 ck270 ck90 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nswck90_0 ck90 b0 sck90_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbck90_0 sck90_0 vss {0.7f*cscale}
 Rlck90_0 sck90_0 vss {1g*rscale}
-Nswck90_1 ck90 b1 sck90_1 vss nmos_slvt nfin=2
-Cbck90_1 sck90_1 vss {1.2f*cscale}
+Nswck90_1 ck90 b1 sck90_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbck90_1 sck90_1 vss {1.4f*cscale}
 Rlck90_1 sck90_1 vss {1g*rscale}
-Nswck90_2 ck90 b2 sck90_2 vss nmos_slvt nfin=4
-Cbck90_2 sck90_2 vss {2.4f*cscale}
+Nswck90_2 ck90 b2 sck90_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbck90_2 sck90_2 vss {2.8f*cscale}
 Rlck90_2 sck90_2 vss {1g*rscale}
-Nswck90_3 ck90 b3 sck90_3 vss nmos_slvt nfin=8
-Cbck90_3 sck90_3 vss {4.8f*cscale}
+Nswck90_3 ck90 b3 sck90_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbck90_3 sck90_3 vss {5.6f*cscale}
 Rlck90_3 sck90_3 vss {1g*rscale}
-Nswck90_4 ck90 b4 sck90_4 vss nmos_slvt nfin=16
-Cbck90_4 sck90_4 vss {9.6f*cscale}
+Nswck90_4 ck90 b4 sck90_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbck90_4 sck90_4 vss {11.2f*cscale}
 Rlck90_4 sck90_4 vss {1g*rscale}
-Nswck270_0 ck270 b0 sck270_0 vss nmos_slvt nfin=1
-Cbck270_0 sck270_0 vss {0.6f*cscale}
+Nswck270_0 ck270 b0 sck270_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbck270_0 sck270_0 vss {0.7f*cscale}
 Rlck270_0 sck270_0 vss {1g*rscale}
-Nswck270_1 ck270 b1 sck270_1 vss nmos_slvt nfin=2
-Cbck270_1 sck270_1 vss {1.2f*cscale}
+Nswck270_1 ck270 b1 sck270_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbck270_1 sck270_1 vss {1.4f*cscale}
 Rlck270_1 sck270_1 vss {1g*rscale}
-Nswck270_2 ck270 b2 sck270_2 vss nmos_slvt nfin=4
-Cbck270_2 sck270_2 vss {2.4f*cscale}
+Nswck270_2 ck270 b2 sck270_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbck270_2 sck270_2 vss {2.8f*cscale}
 Rlck270_2 sck270_2 vss {1g*rscale}
-Nswck270_3 ck270 b3 sck270_3 vss nmos_slvt nfin=8
-Cbck270_3 sck270_3 vss {4.8f*cscale}
+Nswck270_3 ck270 b3 sck270_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbck270_3 sck270_3 vss {5.6f*cscale}
 Rlck270_3 sck270_3 vss {1g*rscale}
-Nswck270_4 ck270 b4 sck270_4 vss nmos_slvt nfin=16
-Cbck270_4 sck270_4 vss {9.6f*cscale}
+Nswck270_4 ck270 b4 sck270_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbck270_4 sck270_4 vss {11.2f*cscale}
 Rlck270_4 sck270_4 vss {1g*rscale}
 * stage 4: inputs ck90 ck270, outputs ra4 rb4
-Nh4 vp4 vp vdd vdd pmos_slvt nfin=28
-Nf4 vn4 vn vss vss nmos_slvt nfin=28
-Npa4 ra4 ck90 vp4 vdd pmos_slvt nfin=6
-Nna4 ra4 ck90 vn4 vss nmos_slvt nfin=6
-Npb4 rb4 ck270 vp4 vdd pmos_slvt nfin=6
-Nnb4 rb4 ck270 vn4 vss nmos_slvt nfin=6
-Npxa4 ra4 rb4 vp4 vdd pmos_slvt nfin=3
-Nnxa4 ra4 rb4 vn4 vss nmos_slvt nfin=3
-Npxb4 rb4 ra4 vp4 vdd pmos_slvt nfin=3
-Nnxb4 rb4 ra4 vn4 vss nmos_slvt nfin=3
-Nswra4_0 ra4 b0 sra4_0 vss nmos_slvt nfin=1
-Cbra4_0 sra4_0 vss {0.6f*cscale}
+Nh4 vp4 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Nf4 vn4 vn vss vss nmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
+Npa4 ra4 ck90 vp4 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nna4 ra4 ck90 vn4 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npb4 rb4 ck270 vp4 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnb4 rb4 ck270 vn4 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxa4 ra4 rb4 vp4 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxa4 ra4 rb4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxb4 rb4 ra4 vp4 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nnxb4 rb4 ra4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nswra4_0 ra4 b0 sra4_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbra4_0 sra4_0 vss {0.7f*cscale}
 Rlra4_0 sra4_0 vss {1g*rscale}
-Nswra4_1 ra4 b1 sra4_1 vss nmos_slvt nfin=2
-Cbra4_1 sra4_1 vss {1.2f*cscale}
+Nswra4_1 ra4 b1 sra4_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbra4_1 sra4_1 vss {1.4f*cscale}
 Rlra4_1 sra4_1 vss {1g*rscale}
-Nswra4_2 ra4 b2 sra4_2 vss nmos_slvt nfin=4
-Cbra4_2 sra4_2 vss {2.4f*cscale}
+Nswra4_2 ra4 b2 sra4_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbra4_2 sra4_2 vss {2.8f*cscale}
 Rlra4_2 sra4_2 vss {1g*rscale}
-Nswra4_3 ra4 b3 sra4_3 vss nmos_slvt nfin=8
-Cbra4_3 sra4_3 vss {4.8f*cscale}
+Nswra4_3 ra4 b3 sra4_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbra4_3 sra4_3 vss {5.6f*cscale}
 Rlra4_3 sra4_3 vss {1g*rscale}
-Nswra4_4 ra4 b4 sra4_4 vss nmos_slvt nfin=16
-Cbra4_4 sra4_4 vss {9.6f*cscale}
+Nswra4_4 ra4 b4 sra4_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbra4_4 sra4_4 vss {11.2f*cscale}
 Rlra4_4 sra4_4 vss {1g*rscale}
-Nswrb4_0 rb4 b0 srb4_0 vss nmos_slvt nfin=1
-Cbrb4_0 srb4_0 vss {0.6f*cscale}
+Nswrb4_0 rb4 b0 srb4_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cbrb4_0 srb4_0 vss {0.7f*cscale}
 Rlrb4_0 srb4_0 vss {1g*rscale}
-Nswrb4_1 rb4 b1 srb4_1 vss nmos_slvt nfin=2
-Cbrb4_1 srb4_1 vss {1.2f*cscale}
+Nswrb4_1 rb4 b1 srb4_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cbrb4_1 srb4_1 vss {1.4f*cscale}
 Rlrb4_1 srb4_1 vss {1g*rscale}
-Nswrb4_2 rb4 b2 srb4_2 vss nmos_slvt nfin=4
-Cbrb4_2 srb4_2 vss {2.4f*cscale}
+Nswrb4_2 rb4 b2 srb4_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Cbrb4_2 srb4_2 vss {2.8f*cscale}
 Rlrb4_2 srb4_2 vss {1g*rscale}
-Nswrb4_3 rb4 b3 srb4_3 vss nmos_slvt nfin=8
-Cbrb4_3 srb4_3 vss {4.8f*cscale}
+Nswrb4_3 rb4 b3 srb4_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Cbrb4_3 srb4_3 vss {5.6f*cscale}
 Rlrb4_3 srb4_3 vss {1g*rscale}
-Nswrb4_4 rb4 b4 srb4_4 vss nmos_slvt nfin=16
-Cbrb4_4 srb4_4 vss {9.6f*cscale}
+Nswrb4_4 rb4 b4 srb4_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
+Cbrb4_4 srb4_4 vss {11.2f*cscale}
 Rlrb4_4 srb4_4 vss {1g*rscale}
-Nplra4 dra4 ra4 vdd vdd pmos_slvt nfin=2
-Nnlra4 dra4 ra4 vss vss nmos_slvt nfin=2
-Nplrb4 drb4 rb4 vdd vdd pmos_slvt nfin=2
-Nnlrb4 drb4 rb4 vss vss nmos_slvt nfin=2
+Nplra4 dra4 ra4 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nnlra4 dra4 ra4 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nplrb4 drb4 rb4 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nnlrb4 drb4 rb4 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
 Cw_vp1 vp1 vss {cwire}

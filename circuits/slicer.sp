@@ -43,39 +43,49 @@
 * Mismatch: the bench moves each matched device by delvtrand=+10 mV (a positive delvtrand makes
 *   the device stronger: +4.7 % drain current on an nmos_slvt at vgs=0.45 and +5 % on a pmos_slvt,
 *   a design-session run at tt whose script was not kept), so +10 mV on N1 (inp) moves the threshold by -10.5 mV.
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); the tail, integration and regeneration nodes gain
+*   junction capacitance (tail 0.43 fF from N0's 32 fins); no size changed.
+*   After them (benches/blocks/slicer.py --corner ss --no-mismatch, build/dev/h1/after/slicer_ss,
+*   with the thr_dac.sp of that moment): t_cq at +-5 mV 32.7 ps
+*   (0.40 / 0.60 V: 33.6 / 32.7 ps; was 24.8 ps), at +-20 mV 29.0 ps; follow_errors_20mv 0 of
+*   54 cycles, glitches 0, least_resolved 20 uV; 20.3 uA at 4 GHz (was 15.6); input 0.08 fF
+*   (clk low) / 0.22 fF (decided); clk input 1.21 fF; kick-back 0.32 mV diff, 4.7 mV cm.
+*   Not rerun after the areas: tt, ff and the mismatch runs; the figures above are from before.
 .subckt slicer inp inn thp thn clk q qb vdd vss
 * tail, clocked
-N0 tail clk vss vss nmos_slvt nfin=32
+N0 tail clk vss vss nmos_slvt nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=9.32e-07 pdej=9.32e-07
 * main input pair: inp discharges da, inn discharges db
-N1 da inp tail vss nmos_slvt nfin=4
-N2 db inn tail vss nmos_slvt nfin=4
+N1 da inp tail vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+N2 db inn tail vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * auxiliary threshold pair, cross-wired: thp acts with inn, thn with inp
-N3 db thp tail vss nmos_slvt nfin=4
-N4 da thn tail vss nmos_slvt nfin=4
+N3 db thp tail vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+N4 da thn tail vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * regenerative latch
-N5 oa ob da vss nmos_slvt nfin=4
-N6 ob oa db vss nmos_slvt nfin=4
-N7 oa ob vdd vdd pmos_slvt nfin=4
-N8 ob oa vdd vdd pmos_slvt nfin=4
+N5 oa ob da vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+N6 ob oa db vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+N7 oa ob vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+N8 ob oa vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * reset (clk low): outputs and integration nodes to vdd
-N9  oa clk vdd vdd pmos_slvt nfin=2
-N10 ob clk vdd vdd pmos_slvt nfin=2
-N11 da clk vdd vdd pmos_slvt nfin=2
-N12 db clk vdd vdd pmos_slvt nfin=2
+N9  oa clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N10 ob clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N11 da clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N12 db clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 * set-reset latch: inverters give sa = not oa, sb = not ob (equal, state-independent load on oa/ob);
 * q is pulled up by oa low and down by sb high, qb up by ob low and down by sa high; weak keepers hold
-N13 sa oa vdd vdd pmos_slvt nfin=2
-N14 sa oa vss vss nmos_slvt nfin=2
-N15 sb ob vdd vdd pmos_slvt nfin=2
-N16 sb ob vss vss nmos_slvt nfin=2
-N17 q oa vdd vdd pmos_slvt nfin=3
-N18 q sb vss vss nmos_slvt nfin=3
-N19 qb ob vdd vdd pmos_slvt nfin=3
-N20 qb sa vss vss nmos_slvt nfin=3
-N21 q qb vdd vdd pmos_rvt nfin=1
-N22 q qb vss vss nmos_rvt nfin=1
-N23 qb q vdd vdd pmos_rvt nfin=1
-N24 qb q vss vss nmos_rvt nfin=1
+N13 sa oa vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N14 sa oa vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N15 sb ob vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N16 sb ob vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N17 q oa vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+N18 q sb vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+N19 qb ob vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+N20 qb sa vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+N21 q qb vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+N22 q qb vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+N23 qb q vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+N24 qb q vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cw_tail tail vss {cwire}
 Cw_da da vss {cwire}
 Cw_db db vss {cwire}

@@ -1,146 +1,163 @@
-* thr_dac: current-steering threshold DAC, 8 bits offset binary (code 128 = zero threshold), about
-*   2 mV a code referred to the slicer input, positive codes raising the threshold.
-* Topology: nbias (5 uA/fin nmos_lvt diode of the bias block) is mirrored once (N_b1, 5 uA) and
-*   turned by a pmos_lvt 1:1 mirror (N_b2/N_b3) into a cascoded 16-fin nmos_lvt diode N_b4/N_b5:
-*   nb is then the gate of a 0.3125 uA/fin unit. Binary sources N_s0..N_s7 (2^k fins on nb), each
-*   under a cascode N_c0..N_c7 (2^k fins, gate nbias), are steered by d_k: d_k = 1 sends 2^k units
-*   to thn (N_n*), d_k = 0 to thp (N_p*; local inverters make d_kb). Loads R_p/R_n to vdd.
-*   With I_u the unit: I(thn) = code * I_u, I(thp) = (255 - code) * I_u + I_u (the dedicated unit
-*   N_x/N_xc, always on thp), so thp - thn = R * I_u * (2 * code - 256): exactly zero at code 128,
-*   2 R I_u a code, -256 ... +254 codes of R I_u. Two fixed 72-unit sources (N_cm*/N_cc*) lower the
-*   common mode to vdd - R * I_u * (128 + 72), about 0.5 V at tt, the CTLE's output common mode,
-*   where the slicer's auxiliary pair has the same gain as its main pair.
-* Ports: d0 ... d7 (in, rail-to-rail, d0 the LSB) thp thn (out, to one slicer's auxiliary pair)
-*   nbias (in, bias) vdd vss.
-* Sizes (design/tables/, rows by vgs/vds):
-*   N_b1 nmos_lvt nfin=1 on nbias: 5 uA (design-conventions, 5 uA per fin).
-*   N_b2/N_b3 pmos_lvt nfin=1: 5 uA at |vgs| about 0.36 V (gmid_pmos_lvt_tt.csv row vgs=0.350
-*     vds=0.350: 4.1 uA/fin), leaving nb's drain room.
-*   N_b4/N_b5, units nmos_lvt: 5 uA in 16 fins = 0.3125 uA/fin, vgs about 0.225 V
-*     (gmid_nmos_lvt_tt.csv row vgs=0.225 vds=0.350: 0.38 uA/fin; row vgs=0.225 vds=0.100: 0.31).
-*     The unit is that small so that 256 + 144 units stay within the 200 uA budget.
-*   Cascodes on nbias (about 0.35 V: row vgs=0.350 vds=0.350 gives 5.8 uA/fin) hold the unit
-*     drains near 0.35 - 0.225 = 0.12 V, over 4 kT/q, at every code: without them the 2^k units saw
-*     different drain voltages and code 128 gave less than code 127
-*     (docs/failures/thr_dac-major-carry.md).
-*   R_p/R_n 3.2k: R * I_u = 1 mV -> 2 mV a code at the DAC output; the slicer's threshold gain
-*     is about 1 at 0.50 V input common mode: 2.12 mV a code at the slicer input at tt, 2.03 at
-*     ss, 2.14 at ff (benches/blocks/slicer.py --corner tt / ss / ff).
-*   N_cm*/N_cc* 72 units a side: (128 + 72) * 1 mV = 200 mV below vdd -> 0.5 V common mode at tt.
-*   Switches nmos_lvt max(1, 2^k/4) fins: they only carry the cascoded current to thp/thn.
-*   C_p/C_n 100 fF: hold thp/thn against the slicer's kick-back (4 fins of cgd,
-*     12 aF/fin at vgs=0.45 vds=0.35 from 'show' in a design-session run at tt whose script was
-*     not kept; not in the tables); 3.2k x 100 fF = 0.32 ns settles a code change in about 2 ns, far below the
-*     500 MHz logic's update interval.
-* Current: 400 units + 10 uA of mirror: 142.5-142.6 uA at tt, 139.4-139.8 uA at ss, 150.3-150.5 uA
-*   at ff over codes 0...255 (benches/blocks/slicer.py --corner tt / ss / ff);
-*   output common mode 488 mV tt, 426 mV ss, 545 mV ff.
+* thr_dac: threshold DAC of one slicer, 8 bits offset binary (code 128 = zero threshold), about
+*   2 mV a code at the slicer input, positive codes raising the threshold (thp - thn).
+* Topology: two voltage-mode R-2R ladders, one a side, each bit's ladder leg steered between the
+*   rails. Bit k drives inverter Nnk/Npk (output bk = not dk, the leg of the thn ladder) and
+*   inverter Nnkb/Npkb (output tk = dk, the leg of the thp ladder); each leg is 2R, the ladder
+*   nodes lp0..lp6 / ln0..ln6 are joined by R, and the MSB node is the output itself. The thp
+*   ladder ends in 2R to vss, the thn ladder in 2R to vdd, so (Thevenin, R out)
+*     v_lad(thp) = vdd * code / 256,  v_lad(thn) = vdd * (256 - code) / 256,
+*   and their difference vdd * (2 code - 256) / 256 is zero at code 128. R_pU/R_nU to vdd and
+*   R_pD/R_nD to vss attenuate it by a = G_lad / G_total and set the common mode:
+*     thp - thn = a * vdd * (2 code - 256) / 256,  (thp + thn) / 2 = (a / 2 + G_up / G_total) vdd.
+*   The weights come from the resistor ratios alone (the passives are ideal and scale together with
+*   rscale), so the transfer is linear and monotonic by construction; a transistor's threshold
+*   offset only moves its driver's on resistance (below 2 % of a 120 k leg), never a weight by
+*   itself. Why not transistor current units: with 10 mV of threshold sigma on each device, one
+*   unit source of weight w has a current error of w * gm/ID * 10 mV; a monotonic carry needs it
+*   below about 1/4 LSB (4 sigma over 30 seeds), so even heavily degenerated units (gm/ID 3 /V)
+*   allow w <= 8: 31 thermometer segments and a 5-to-31 decoder, some 250 devices a DAC (the
+*   first cut, 59 devices in weak inversion, made a 97 mV step at 127 -> 128 with +10 mV on the
+*   MSB; docs/failures/thr_dac-mismatch-carry.md).
+* Ports: d0 ... d7 (in, rail-to-rail, d0 the LSB; each drives only two gates) thp thn (out, to
+*   one slicer's auxiliary pair: gates only, no DC load) nbias (in, not used: kept for the port
+*   order of the blocks page; the ladders need no bias) vdd vss.
+* Sizes:
+*   R = 60k (legs 2R = 120k): output resistance R_T = 1 / G_total = 21.9 k a side, so C_p/C_n
+*     (100 fF, against the slicer's kick-back) settle a code step with tau = 2.2 ns; supply
+*     11 - 31 uA over the codes (benches/blocks/dac.py), against 143 uA for the first cut.
+*   R_pU/R_nU 41k, R_pD/R_nD 210k: a = (1/60k) / (1/60k + 1/41k + 1/210k) = 0.3638, so
+*     2 a vdd / 256 = 1.99 mV a code at 0.70 V (1.89 / 2.09 mV at ss / ff: the step follows vdd,
+*     not rscale); common mode (0.1819 + 0.5323) vdd = 0.500 V at tt, 0.475 / 0.525 V at
+*     ss / ff, the CTLE's output common mode, where the slicer's threshold gain is about 1.
+*   Drivers: nmos_slvt nfin=3 and pmos_slvt nfin=4 in every inverter. In triode at vgs = 0.70 V,
+*     vds = 0.10 V a fin carries 18.4 uA (gmid_nmos_slvt_tt.csv row vgs=0.700 vds=0.100) and
+*     14.0 uA (gmid_pmos_slvt_tt.csv, same row): 55 / 56 uA, so the pull-down and pull-up
+*     resistances are equal, r = 1.8 k; a leg carries at most 6 uA, so the driver drops at most
+*     11 mV. A leg is then 2R + r: the series resistors are R + r/2 = 60.9k and the end
+*     resistors 2R + r = 121.8k, which keeps the ladder binary. With 10 mV on a driver, r moves
+*     by 10 mV / (0.70 - 0.23 V) = 2 % (vth 0.23 V, same rows), 36 ohm on a 121.8 k leg: 0.03 %
+*     of a weight, 0.04 LSB on the MSB.
+*   C_p/C_n 100 fF: the slicer's auxiliary gate (4 fins) kicks 0.7 V through about 0.05 fF of
+*     gate-drain capacitance (cgg 57 aF a fin, gmid_nmos_slvt_tt.csv row vgs=0.500 vds=0.500,
+*     a quarter of it to the drain): 0.35 mV on 100 fF, decaying with tau = 2.2 ns.
+* Measured (benches/blocks/dac.py --corner tt / ss / ff, run folders build/dev/h2/dac/<corner>):
+*   thp - thn 1.971 / 1.870 / 2.071 mV a code at the DAC output, code 128 +0.09 / -0.14 / +0.17 mV,
+*   range -252 ... +250 mV at tt, INL 0.05 / 0.07 / 0.08 LSB, DNL 0.09 / 0.14 / 0.16 LSB, monotonic;
+*   common mode 501 / 476 / 526 mV for every code; supply 11.0-30.8 / 9.8-26.1 / 13.5-37.9 uA over
+*   the codes. 30 seeds of 10 mV on each of the 32 transistors: no non-monotonic step at tt, ss
+*   or ff (build/dev/h2/dac/tt, ss_mm, ff_mm), least step 0.997 / 0.844 / 0.995 LSB, 127 -> 128
+*   step 1.08-1.11 / 0.84-0.87 / 1.15-1.17 LSB, worst DNL 0.11 / 0.16 / 0.17 LSB, code 128 within
+*   0.12 / 0.19 / 0.19 mV.
+*   At the slicer input (benches/blocks/slicer.py --no-mismatch, build/dev/h2/after/slicer_tt and
+*   _ss): 2.03 / 1.76 mV a code at 0.50 V input common mode (tt / ss; 2.68 / 1.63 at 0.40 / 0.60 V
+*   at tt), code 128 +0.07 / -0.12 mV, range -261 ... +259 / -229 ... +228 mV.
 .subckt thr_dac d0 d1 d2 d3 d4 d5 d6 d7 thp thn nbias vdd vss
-* bias: nbias (5 uA/fin) -> 5 uA -> PMOS mirror -> cascoded 16-fin NMOS diode at 0.3125 uA/fin
-N_b1 pd nbias vss vss nmos_lvt nfin=1
-N_b2 pd pd vdd vdd pmos_lvt nfin=1
-N_b3 nb pd vdd vdd pmos_lvt nfin=1
-N_b4 nb nbias yb vss nmos_lvt nfin=16
-N_b5 yb nb vss vss nmos_lvt nfin=16
-* loads and decoupling
-R_p vdd thp {3.2k*rscale}
-R_n vdd thn {3.2k*rscale}
+* bit drivers: bk = not dk drives the thn ladder, tk = dk the thp ladder
+Nn0 b0 d0 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np0 b0 d0 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn0b t0 b0 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np0b t0 b0 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn1 b1 d1 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np1 b1 d1 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn1b t1 b1 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np1b t1 b1 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn2 b2 d2 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np2 b2 d2 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn2b t2 b2 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np2b t2 b2 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn3 b3 d3 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np3 b3 d3 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn3b t3 b3 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np3b t3 b3 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn4 b4 d4 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np4 b4 d4 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn4b t4 b4 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np4b t4 b4 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn5 b5 d5 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np5 b5 d5 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn5b t5 b5 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np5b t5 b5 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn6 b6 d6 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np6 b6 d6 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn6b t6 b6 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np6b t6 b6 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn7 b7 d7 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np7 b7 d7 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nn7b t7 b7 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Np7b t7 b7 vdd vdd pmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+* thp ladder: legs from tk, end 2R + r to vss
+R_pL0 lp0 t0 {120k*rscale}
+R_pL1 lp1 t1 {120k*rscale}
+R_pL2 lp2 t2 {120k*rscale}
+R_pL3 lp3 t3 {120k*rscale}
+R_pL4 lp4 t4 {120k*rscale}
+R_pL5 lp5 t5 {120k*rscale}
+R_pL6 lp6 t6 {120k*rscale}
+R_pL7 thp t7 {120k*rscale}
+R_pS0 lp0 lp1 {60.9k*rscale}
+R_pS1 lp1 lp2 {60.9k*rscale}
+R_pS2 lp2 lp3 {60.9k*rscale}
+R_pS3 lp3 lp4 {60.9k*rscale}
+R_pS4 lp4 lp5 {60.9k*rscale}
+R_pS5 lp5 lp6 {60.9k*rscale}
+R_pS6 lp6 thp {60.9k*rscale}
+R_pT lp0 vss {121.8k*rscale}
+* attenuation and common mode, kick-back capacitor
+R_pU thp vdd {41k*rscale}
+R_pD thp vss {210k*rscale}
 C_p thp vss {100f*cscale}
+* thn ladder: legs from bk, end 2R + r to vdd (code 128 gives zero)
+R_nL0 ln0 b0 {120k*rscale}
+R_nL1 ln1 b1 {120k*rscale}
+R_nL2 ln2 b2 {120k*rscale}
+R_nL3 ln3 b3 {120k*rscale}
+R_nL4 ln4 b4 {120k*rscale}
+R_nL5 ln5 b5 {120k*rscale}
+R_nL6 ln6 b6 {120k*rscale}
+R_nL7 thn b7 {120k*rscale}
+R_nS0 ln0 ln1 {60.9k*rscale}
+R_nS1 ln1 ln2 {60.9k*rscale}
+R_nS2 ln2 ln3 {60.9k*rscale}
+R_nS3 ln3 ln4 {60.9k*rscale}
+R_nS4 ln4 ln5 {60.9k*rscale}
+R_nS5 ln5 ln6 {60.9k*rscale}
+R_nS6 ln6 thn {60.9k*rscale}
+R_nT ln0 vdd {121.8k*rscale}
+* attenuation and common mode, kick-back capacitor
+R_nU thn vdd {41k*rscale}
+R_nD thn vss {210k*rscale}
 C_n thn vss {100f*cscale}
-* common-mode sources, 72 units a side (bottom at nb, cascode at nbias)
-N_cmp yp nb vss vss nmos_lvt nfin=72
-N_ccp thp nbias yp vss nmos_lvt nfin=72
-N_cmn yn nb vss vss nmos_lvt nfin=72
-N_ccn thn nbias yn vss nmos_lvt nfin=72
-* dedicated unit, always on thp: code 128 gives zero
-N_x yx nb vss vss nmos_lvt nfin=1
-N_xc thp nbias yx vss nmos_lvt nfin=1
-* bit 0: 1 units, d0=1 steers them to thn
-N_s0 y0 nb vss vss nmos_lvt nfin=1
-N_c0 s0 nbias y0 vss nmos_lvt nfin=1
-N_n0 thn d0 s0 vss nmos_lvt nfin=1
-N_p0 thp d0b s0 vss nmos_lvt nfin=1
-N_ip0 d0b d0 vdd vdd pmos_lvt nfin=1
-N_in0 d0b d0 vss vss nmos_lvt nfin=1
-* bit 1: 2 units, d1=1 steers them to thn
-N_s1 y1 nb vss vss nmos_lvt nfin=2
-N_c1 s1 nbias y1 vss nmos_lvt nfin=2
-N_n1 thn d1 s1 vss nmos_lvt nfin=1
-N_p1 thp d1b s1 vss nmos_lvt nfin=1
-N_ip1 d1b d1 vdd vdd pmos_lvt nfin=1
-N_in1 d1b d1 vss vss nmos_lvt nfin=1
-* bit 2: 4 units, d2=1 steers them to thn
-N_s2 y2 nb vss vss nmos_lvt nfin=4
-N_c2 s2 nbias y2 vss nmos_lvt nfin=4
-N_n2 thn d2 s2 vss nmos_lvt nfin=1
-N_p2 thp d2b s2 vss nmos_lvt nfin=1
-N_ip2 d2b d2 vdd vdd pmos_lvt nfin=1
-N_in2 d2b d2 vss vss nmos_lvt nfin=1
-* bit 3: 8 units, d3=1 steers them to thn
-N_s3 y3 nb vss vss nmos_lvt nfin=8
-N_c3 s3 nbias y3 vss nmos_lvt nfin=8
-N_n3 thn d3 s3 vss nmos_lvt nfin=2
-N_p3 thp d3b s3 vss nmos_lvt nfin=2
-N_ip3 d3b d3 vdd vdd pmos_lvt nfin=1
-N_in3 d3b d3 vss vss nmos_lvt nfin=1
-* bit 4: 16 units, d4=1 steers them to thn
-N_s4 y4 nb vss vss nmos_lvt nfin=16
-N_c4 s4 nbias y4 vss nmos_lvt nfin=16
-N_n4 thn d4 s4 vss nmos_lvt nfin=4
-N_p4 thp d4b s4 vss nmos_lvt nfin=4
-N_ip4 d4b d4 vdd vdd pmos_lvt nfin=1
-N_in4 d4b d4 vss vss nmos_lvt nfin=1
-* bit 5: 32 units, d5=1 steers them to thn
-N_s5 y5 nb vss vss nmos_lvt nfin=32
-N_c5 s5 nbias y5 vss nmos_lvt nfin=32
-N_n5 thn d5 s5 vss nmos_lvt nfin=8
-N_p5 thp d5b s5 vss nmos_lvt nfin=8
-N_ip5 d5b d5 vdd vdd pmos_lvt nfin=1
-N_in5 d5b d5 vss vss nmos_lvt nfin=1
-* bit 6: 64 units, d6=1 steers them to thn
-N_s6 y6 nb vss vss nmos_lvt nfin=64
-N_c6 s6 nbias y6 vss nmos_lvt nfin=64
-N_n6 thn d6 s6 vss nmos_lvt nfin=16
-N_p6 thp d6b s6 vss nmos_lvt nfin=16
-N_ip6 d6b d6 vdd vdd pmos_lvt nfin=1
-N_in6 d6b d6 vss vss nmos_lvt nfin=1
-* bit 7: 128 units, d7=1 steers them to thn
-N_s7 y7 nb vss vss nmos_lvt nfin=128
-N_c7 s7 nbias y7 vss nmos_lvt nfin=128
-N_n7 thn d7 s7 vss nmos_lvt nfin=32
-N_p7 thp d7b s7 vss nmos_lvt nfin=32
-N_ip7 d7b d7 vdd vdd pmos_lvt nfin=1
-N_in7 d7b d7 vss vss nmos_lvt nfin=1
-Cw_pd pd vss {cwire}
-Cw_nb nb vss {cwire}
-Cw_yb yb vss {cwire}
+* wire loads: every internal net and the two outputs
+Cw_b0 b0 vss {cwire}
+Cw_t0 t0 vss {cwire}
+Cw_b1 b1 vss {cwire}
+Cw_t1 t1 vss {cwire}
+Cw_b2 b2 vss {cwire}
+Cw_t2 t2 vss {cwire}
+Cw_b3 b3 vss {cwire}
+Cw_t3 t3 vss {cwire}
+Cw_b4 b4 vss {cwire}
+Cw_t4 t4 vss {cwire}
+Cw_b5 b5 vss {cwire}
+Cw_t5 t5 vss {cwire}
+Cw_b6 b6 vss {cwire}
+Cw_t6 t6 vss {cwire}
+Cw_b7 b7 vss {cwire}
+Cw_t7 t7 vss {cwire}
+Cw_lp0 lp0 vss {cwire}
+Cw_lp1 lp1 vss {cwire}
+Cw_lp2 lp2 vss {cwire}
+Cw_lp3 lp3 vss {cwire}
+Cw_lp4 lp4 vss {cwire}
+Cw_lp5 lp5 vss {cwire}
+Cw_lp6 lp6 vss {cwire}
+Cw_ln0 ln0 vss {cwire}
+Cw_ln1 ln1 vss {cwire}
+Cw_ln2 ln2 vss {cwire}
+Cw_ln3 ln3 vss {cwire}
+Cw_ln4 ln4 vss {cwire}
+Cw_ln5 ln5 vss {cwire}
+Cw_ln6 ln6 vss {cwire}
 Cw_thp thp vss {cwire}
 Cw_thn thn vss {cwire}
-Cw_yp yp vss {cwire}
-Cw_yn yn vss {cwire}
-Cw_yx yx vss {cwire}
-Cw_y0 y0 vss {cwire}
-Cw_y1 y1 vss {cwire}
-Cw_y2 y2 vss {cwire}
-Cw_y3 y3 vss {cwire}
-Cw_y4 y4 vss {cwire}
-Cw_y5 y5 vss {cwire}
-Cw_y6 y6 vss {cwire}
-Cw_y7 y7 vss {cwire}
-Cw_s0 s0 vss {cwire}
-Cw_s1 s1 vss {cwire}
-Cw_s2 s2 vss {cwire}
-Cw_s3 s3 vss {cwire}
-Cw_s4 s4 vss {cwire}
-Cw_s5 s5 vss {cwire}
-Cw_s6 s6 vss {cwire}
-Cw_s7 s7 vss {cwire}
-Cw_d0b d0b vss {cwire}
-Cw_d1b d1b vss {cwire}
-Cw_d2b d2b vss {cwire}
-Cw_d3b d3b vss {cwire}
-Cw_d4b d4b vss {cwire}
-Cw_d5b d5b vss {cwire}
-Cw_d6b d6b vss {cwire}
-Cw_d7b d7b vss {cwire}
 .ends thr_dac

@@ -64,24 +64,37 @@
 *   ~6; the rest is the switching logic), budget 300 uA.
 *   ss, all 256 codes: PD gain 73.6 uA a period, offset 5.8 ps, INL 0.59 LSB, DNL 0.36 LSB,
 *   monotonic, 64 codes a 4 GHz period, cp_dac + xor_cp 66.9 uA.
+* Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
+*   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
+*   device on each source and drain); no size changed.
+*   After them (benches/blocks/rotator.py --corner ss --part transfer --step 8, build/dev/h1/
+*   after/rotator_ss, with the cp_dac.sp being redesigned by another helper at that moment):
+*   64 codes a period, monotonic, INL 3.05 LSB, DNL 0.46 LSB, zero-current phase 15.1 ps late,
+*   PD gain 63.5 uA a period, cp_dac + xor_cp 57.2 uA (ss before: INL 0.59, offset 5.8 ps,
+*   gain 73.6, all codes, older cp_dac). tt and ff not rerun.
+*   The same bench with the committed (HEAD) cp_dac.sp and these xor_cp/quad_mux
+*   (build/dev/h1/after/rotator_ss_headcpdac, run from a copy of the HEAD benches): INL 0.75 LSB,
+*   DNL 0.11, monotonic, 64 codes, offset 10.2 ps (was 5.8: slower edges with the junctions,
+*   the same for every code), PD gain 73.3 uA a period, 69.8 uA: the INL rise above is the new
+*   cp_dac's, not these blocks'.
 .subckt xcp_xor a an b bn y vdd vss
 * pull-up: (a=0,b=1) or (a=1,b=0); pull-down: (a=b=1) or (a=b=0)
-Np1 u1 a vdd vdd pmos_slvt nfin=2
-Np2 y bn u1 vdd pmos_slvt nfin=2
-Np3 u2 an vdd vdd pmos_slvt nfin=2
-Np4 y b u2 vdd pmos_slvt nfin=2
-Nn1 y a w1 vss nmos_slvt nfin=2
-Nn2 w1 b vss vss nmos_slvt nfin=2
-Nn3 y an w2 vss nmos_slvt nfin=2
-Nn4 w2 bn vss vss nmos_slvt nfin=2
+Np1 u1 a vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np2 y bn u1 vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np3 u2 an vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Np4 y b u2 vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn1 y a w1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn2 w1 b vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn3 y an w2 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nn4 w2 bn vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Cw_u1 u1 vss {cwire}
 Cw_u2 u2 vss {cwire}
 Cw_w1 w1 vss {cwire}
 Cw_w2 w2 vss {cwire}
 .ends xcp_xor
 .subckt xcp_inv a y vdd vss
-Np y a vdd vdd pmos_slvt nfin=3
-Nn y a vss vss nmos_slvt nfin=2
+Np y a vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nn y a vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 .ends xcp_inv
 
 .subckt xor_cp pa pb ref ia ib vctl vdd vss
@@ -98,24 +111,24 @@ XXAN pat pan rfn rft xan vdd vss xcp_xor
 XXB pbt pbn rft rfn xb vdd vss xcp_xor
 XXBN pbt pbn rfn rft xbn vdd vss xcp_xor
 * ---- embedded charge pump: XOR sinks the tail from vctl, XNOR from the dummy node nd
-NSA1 vctl xa ia vss nmos_slvt nfin=4
-NSA2 nd xan ia vss nmos_slvt nfin=4
-NSB1 vctl xb ib vss nmos_slvt nfin=4
-NSB2 nd xbn ib vss nmos_slvt nfin=4
+NSA1 vctl xa ia vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NSA2 nd xan ia vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NSB1 vctl xb ib vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NSB2 nd xbn ib vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 * ---- pumps (equal), gate g from the balancing amplifier
-NPV vctl g vdd vdd pmos_lvt nfin=4
-NPN nd g vdd vdd pmos_lvt nfin=4
-NPD g g vdd vdd pmos_lvt nfin=1
+NPV vctl g vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NPN nd g vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+NPD g g vdd vdd pmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 CN nd vss {100f*cscale}
 * ---- balancing amplifier: holds nd at vctl
-NA3 vdd nd sn vss nmos_slvt nfin=2
-NA4 g vctl sn vss nmos_slvt nfin=2
+NA3 vdd nd sn vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NA4 g vctl sn vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 RTN sn vss {56k*rscale}
-NA1 vss vctl sp vdd pmos_slvt nfin=2
-NA2 dn nd sp vdd pmos_slvt nfin=2
+NA1 vss vctl sp vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+NA2 dn nd sp vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 RTP vdd sp {56k*rscale}
-NA5 dn dn vss vss nmos_lvt nfin=1
-NA6 g dn vss vss nmos_lvt nfin=1
+NA5 dn dn vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+NA6 g dn vss vss nmos_lvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 * ---- wire loads
 Cw_pan pan vss {cwire}
 Cw_pat pat vss {cwire}

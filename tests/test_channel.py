@@ -123,18 +123,21 @@ def test_bench_refuses_unknown_corner(tmp_path):
 
 
 def test_refclk_source_line():
-    """Guards the reference: period 1 ns / (1 + 100e-6), 25 ps edges, 0 to {vdd}, start as given."""
+    """Guards the reference: period 1 ns / (1 + 100e-6), 25 ps edges, 0 to {vdd}, start as given,
+    and the pin driven through the generator's 50 ohm (no ideal source on the IP's ref node)."""
     assert refclk.period_s() == pytest.approx(1e-9 / (1 + 100e-6), rel=1e-12)
-    line = refclk.source_line(0.3e-9)
-    assert line.startswith("Vref ref vss PULSE(0 {vdd} 300.000000p 25p 25p ")
-    period = float(re.search(r"([\d.]+)p\)$", line)[1]) * 1e-12
+    pulse, series = refclk.source_line(0.3e-9).split("\n")
+    assert pulse.startswith("Vref ref_src vss PULSE(0 {vdd} 300.000000p 25p 25p ")
+    period = float(re.search(r"([\d.]+)p\)$", pulse)[1]) * 1e-12
     assert period == pytest.approx(refclk.period_s(), rel=1e-9)
+    assert series.split() == ["RVref_src", "ref_src", "ref", "50"]
     with pytest.raises(ValueError):
         refclk.source_line(-1e-9)
 
 
 def test_refclk_bias_and_coupling_in_ngspice(tmp_path):
-    """Guards the parts in ngspice: reference period, 20 uA into ibias from vdd, 100 nF coupling."""
+    """Guards the parts in ngspice: reference period, the reference's 50 ohm source resistance (half
+    the swing into a 50 ohm load), 20 uA into ibias from vdd, 100 nF coupling."""
     run = dev_run("tt", tmp_path, [])
     parts = ROOT / "benches" / "parts"
     body = f"""
@@ -145,6 +148,8 @@ Xb ib vdd bias_source
 Vib ib 0 dc 0.3
 {refclk.source_line(0.1e-9, ref_node='0')}
 Rref ref 0 1meg
+{refclk.source_line(0.1e-9, name='Vref50', node='ref50', ref_node='0')}
+Rload50 ref50 0 50
 Vs sp 0 dc 0 ac 1
 Xac sp 0 acp acn rx_ac_coupling
 Racp acp 0 50
@@ -158,12 +163,15 @@ meas tran t_tenth when v(ref)=0.35 rise=11
 let ref_period_ps = (t_tenth - t_first) * 1e11
 echo ib_ua = $&ib_ua
 echo ref_period_ps = $&ref_period_ps
+meas tran ref50_high_v max v(ref50) from=1n to=2n
+echo ref50_high_v = $&ref50_high_v
 ac lin 1 31.8309886k 31.8309886k
 let gain = mag(v(acp))
 echo corner_gain = $&gain
 .endc
 """
-    found = figures(simulate(run, "parts", body), ["ib_ua", "ref_period_ps", "corner_gain"])
+    found = figures(simulate(run, "parts", body), ["ib_ua", "ref_period_ps", "ref50_high_v", "corner_gain"])
     assert found["ib_ua"] == pytest.approx(20.0, rel=1e-6)     # i(Vib) > 0: current flows into the ibias pin
     assert found["ref_period_ps"] == pytest.approx(refclk.period_s() * 1e12, abs=0.01)
+    assert found["ref50_high_v"] == pytest.approx(0.35, rel=1e-3)   # 50 ohm source into 50 ohm: vdd/2
     assert found["corner_gain"] == pytest.approx(2 ** -0.5, rel=1e-3)   # 50 ohm and 100 nF: 31.8 kHz corner

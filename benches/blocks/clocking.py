@@ -35,46 +35,36 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import spice_run  # noqa: E402
+import wave  # noqa: E402
 
 ROOT = spice_run.ROOT
 F_CLK = 4e9                      # ring / clk_buf frequency
 F_LIST_GHZ = [4, 8, 12, 16, 20, 24, 28, 32]  # div2 input frequency steps
 T_STEP = "0.5p"                  # ASAP7 needs <= 1 ps steps
 C_SLICER = "2f"                  # a slicer clock input until the slicer exists (brief)
-PRBS_SEED = 0x7F                 # PRBS7 x^7 + x^6 + 1, fixed seed
+PRBS_SEED = "all_ones"           # the transmitter's PRBS7 (benches/wave.py), a named seed (0b1111111)
+R_SOURCE_OHM = 50.0              # source impedance of every bench clock and data source
 N_PRBS_BITS = 128
 O_MIN_PS, O_MAX_PS = -45, 35       # demux12 data-to-clock offsets swept, 1 ps a 2 GHz period
 
 
 # ----------------------------------------------------------------------------- waveform helpers
 def load_wrdata(path, names):
-    """Columns of a wr_singlescale wrdata file as {name: array}, with 'time' first."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise spice_run.BenchError(f"no waveform file {path}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names) + 1:
-        raise spice_run.BenchError(f"{path}: expected {len(names) + 1} columns, got {data.shape}")
-    out = {"time": data[:, 0]}
-    for k, name in enumerate(names):
-        out[name] = data[:, k + 1]
-    return out
+    """Columns of a wrdata file as {name: array}, 'time' first (benches/wave.py's reader)."""
+    try:
+        return wave.read_wrdata(path, names)
+    except ValueError as error:
+        raise spice_run.BenchError(str(error)) from None
 
 
-def crossings(t, v, level, direction):
-    """Times where v crosses level, rising (direction=+1) or falling (-1), linearly interpolated."""
-    s = v - level
-    if direction > 0:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    frac = -s[idx] / (s[idx + 1] - s[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
+next_after = wave.next_after
 
 
-def next_after(times, t0):
-    later = times[times > t0]
-    return later[0] if later.size else np.nan
+def behind_resistor(line, r_ohm=R_SOURCE_OHM):
+    """A bench source line 'Vname node 0 spec' moved behind a series resistor r_ohm: every bench
+    clock and data source reaches a pin of the IP through a real source impedance."""
+    name, node, ref, spec = line.split(None, 3)
+    return f"{name} {node}_src {ref} {spec}\nR{name[1:]} {node}_src {node} {r_ohm:g}"
 
 
 def mean_delay(t_from, t_to, window):
@@ -89,8 +79,8 @@ def mean_delay(t_from, t_to, window):
 
 def duty(t, v, level, window):
     """Mean high fraction (percent) over whole periods in window, from rising to rising edge."""
-    r = crossings(t, v, level, +1)
-    f = crossings(t, v, level, -1)
+    r = wave.crossings(t, v, level)
+    f = wave.crossings(t, v, level, rising=False)
     r = r[(r >= window[0]) & (r <= window[1])]
     vals = []
     for a, b in zip(r[:-1], r[1:]):
@@ -156,7 +146,7 @@ def chain(run, tag, swing, offset_v, t_stop_ns=8.0):
     vdd = run.vdd
     amp = swing * vdd / 2
     mid = vdd / 2 + offset_v
-    srcs = "\n".join(f"Vr{p} r{p} 0 SIN({mid:.5f} {amp:.5f} {F_CLK:.4g} 0 0 {-p})" for p in (0, 90, 180, 270))
+    srcs = "\n".join(behind_resistor(f"Vr{p} r{p} 0 SIN({mid:.5f} {amp:.5f} {F_CLK:.4g} 0 0 {-p})") for p in (0, 90, 180, 270))
     body = f"""
 {supplies(['vdd_b0', 'vdd_b90', 'vdd_b180', 'vdd_b270', 'vdd_d1', 'vdd_d2', 'vdd_dm'])}
 {srcs}
@@ -187,11 +177,11 @@ wrdata {tag}.dat {' '.join(CHAIN_VECS)}
     win = (t_stop_ns * 1e-9 / 2, t_stop_ns * 1e-9 - 0.3e-9)
     half = vdd / 2
     res = {}
-    r0_r, r0_f = crossings(t, w["v(r0)"], mid, +1), crossings(t, w["v(r0)"], mid, -1)
-    r90_r = crossings(t, w["v(r90)"], mid, +1)
-    c0_r, c0_f = crossings(t, w["v(c0)"], half, +1), crossings(t, w["v(c0)"], half, -1)
-    c90_r, c90_f = crossings(t, w["v(c90)"], half, +1), crossings(t, w["v(c90)"], half, -1)
-    r90_f = crossings(t, w["v(r90)"], mid, -1)
+    r0_r, r0_f = wave.crossings(t, w["v(r0)"], mid), wave.crossings(t, w["v(r0)"], mid, rising=False)
+    r90_r = wave.crossings(t, w["v(r90)"], mid)
+    c0_r, c0_f = wave.crossings(t, w["v(c0)"], half), wave.crossings(t, w["v(c0)"], half, rising=False)
+    c90_r, c90_f = wave.crossings(t, w["v(c90)"], half), wave.crossings(t, w["v(c90)"], half, rising=False)
+    r90_f = wave.crossings(t, w["v(r90)"], mid, rising=False)
     res["delay_rise_heavy_ps"] = mean_delay(r0_r, c0_r, win) * 1e12
     res["delay_fall_heavy_ps"] = mean_delay(r0_f, c0_f, win) * 1e12
     res["delay_rise_light_ps"] = mean_delay(r90_r, c90_r, win) * 1e12
@@ -214,12 +204,12 @@ wrdata {tag}.dat {' '.join(CHAIN_VECS)}
 
 def div2_figures(t, w, ckp, ckn, i, ib, q, qb, half, win, pre):
     res = {}
-    ckp_r = crossings(t, w[ckp], half, +1)
-    ckn_r = crossings(t, w[ckn], half, +1)
-    i_r, i_f = crossings(t, w[i], half, +1), crossings(t, w[i], half, -1)
-    q_r, q_f = crossings(t, w[q], half, +1), crossings(t, w[q], half, -1)
-    ib_r = crossings(t, w[ib], half, +1)
-    qb_r = crossings(t, w[qb], half, +1)
+    ckp_r = wave.crossings(t, w[ckp], half)
+    ckn_r = wave.crossings(t, w[ckn], half)
+    i_r, i_f = wave.crossings(t, w[i], half), wave.crossings(t, w[i], half, rising=False)
+    q_r, q_f = wave.crossings(t, w[q], half), wave.crossings(t, w[q], half, rising=False)
+    ib_r = wave.crossings(t, w[ib], half)
+    qb_r = wave.crossings(t, w[qb], half)
     ir = i_r[(i_r >= win[0]) & (i_r <= win[1])]
     period = float(np.mean(np.diff(ir)))
     res[f"{pre}_f_out_ghz"] = 1e-9 / period
@@ -234,9 +224,9 @@ def div2_figures(t, w, ckp, ckn, i, ib, q, qb, half, win, pre):
     res[f"{pre}_ckp_to_i_ps"] = mean_delay(ckp_r, i_any, win) * 1e12
     res[f"{pre}_ckn_to_q_ps"] = mean_delay(ckn_r, q_any, win) * 1e12
     # i/ib skew: i rising to ib falling (positive when ib falls later)
-    ib_f = crossings(t, w[ib], half, -1)
+    ib_f = wave.crossings(t, w[ib], half, rising=False)
     res[f"{pre}_i_ib_skew_ps"] = mean_delay(i_r, ib_f, win) * 1e12
-    qb_f = crossings(t, w[qb], half, -1)
+    qb_f = wave.crossings(t, w[qb], half, rising=False)
     res[f"{pre}_q_qb_skew_ps"] = mean_delay(q_r, qb_f, win) * 1e12
     del qb_r
     return res
@@ -272,8 +262,8 @@ def ideal_clocks(vdd, f_hz, delay_s=0.0, edge_s=None):
     period = 1.0 / f_hz
     edge = edge_s if edge_s is not None else min(10e-12, period / 5)
     width = period / 2 - edge
-    return (f"Vckp ckp 0 PULSE(0 {vdd} {delay_s + period / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})\n"
-            f"Vckn ckn 0 PULSE({vdd} 0 {delay_s + period / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})\n")
+    return (behind_resistor(f"Vckp ckp 0 PULSE(0 {vdd} {delay_s + period / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})") + "\n" +
+            behind_resistor(f"Vckn ckn 0 PULSE({vdd} 0 {delay_s + period / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})") + "\n")
 
 
 def divides(t, w, vdd, f_hz, t_from):
@@ -286,8 +276,8 @@ def divides(t, w, vdd, f_hz, t_from):
         if v.max() < 0.9 * vdd or v.min() > 0.1 * vdd:
             return False
     half = vdd / 2
-    i_r = crossings(t[m], w["v(i)"][m], half, +1)
-    q_r = crossings(t[m], w["v(q)"][m], half, +1)
+    i_r = wave.crossings(t[m], w["v(i)"][m], half)
+    q_r = wave.crossings(t[m], w["v(q)"][m], half)
     if i_r.size < 3 or q_r.size < 3:
         return False
     if np.any(np.abs(np.diff(i_r) - 2 * period) > 0.1 * period):
@@ -405,7 +395,7 @@ def _parked_clocks(vdd, f, t0):
         pts_p += [(start, 0.0), (start + edge, vdd), (start + period / 2, vdd), (start + period / 2 + edge, 0.0)]
         pts_n += [(start, vdd), (start + edge, 0.0), (start + period / 2, 0.0), (start + period / 2 + edge, vdd)]
     fmt = lambda pts: " ".join(f"{a:.6g} {b:.5f}" for a, b in pts)
-    return f"Vckp ckp 0 PWL({fmt(pts_p)})\nVckn ckn 0 PWL({fmt(pts_n)})\n"
+    return behind_resistor(f"Vckp ckp 0 PWL({fmt(pts_p)})") + "\n" + behind_resistor(f"Vckn ckn 0 PWL({fmt(pts_n)})") + "\n"
 
 
 # ----------------------------------------------------------------------------- demux12
@@ -413,12 +403,8 @@ DMX_VECS = ["v(d)", "v(ck2)", "v(ck2b)", "v(q0)", "v(q1)", "i(vvdd_x)", "v(xdut.
 
 
 def prbs7(n, seed=PRBS_SEED):
-    state, bits = seed & 0x7F, []
-    for _ in range(n):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(state & 1)
-        state = ((state << 1) | new) & 0x7F
-    return bits
+    """n PRBS7 bits: the project's one PRBS7, the transmitter's (benches/wave.py)."""
+    return wave.prbs7_bits(seed, n)
 
 
 def demux_deck(vdd, d_pts, t_stop, f2=2e9, edge=10e-12, d_edge=15e-12, clk_delay=0.0):
@@ -428,9 +414,9 @@ def demux_deck(vdd, d_pts, t_stop, f2=2e9, edge=10e-12, d_edge=15e-12, clk_delay
     # ck2b rises at clk_delay + period/2 (+ k period), ck2 rises at clk_delay + period (+ k period)
     return f"""
 Vvdd_x vdd_x 0 {{vdd}}
-Vck2 ck2 0 PULSE(0 {vdd} {clk_delay + period - edge / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})
-Vck2b ck2b 0 PULSE({vdd} 0 {clk_delay + period - edge / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})
-Vd d 0 PWL({fmt})
+{behind_resistor(f"Vck2 ck2 0 PULSE(0 {vdd} {clk_delay + period - edge / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})")}
+{behind_resistor(f"Vck2b ck2b 0 PULSE({vdd} 0 {clk_delay + period - edge / 2:.6g} {edge:.4g} {edge:.4g} {width:.6g} {period:.6g})")}
+{behind_resistor(f"Vd d 0 PWL({fmt})")}
 Xdut d ck2 ck2b q0 q1 vdd_x 0 demux12
 Cl0 q0 0 {{1f*cscale}}
 Cl1 q1 0 {{1f*cscale}}
@@ -469,7 +455,7 @@ def demux_prbs(run):
     spice_run.simulate(run, tag, body)
     w = load_wrdata(run.folder / f"{tag}.dat", DMX_VECS)
     t = w["time"]
-    ck2_r = crossings(t, w["v(ck2)"], vdd / 2, +1)
+    ck2_r = wave.crossings(t, w["v(ck2)"], vdd / 2)
     errors, checked = 0, 0
     # bit 2m is caught at ck2b rise m (time (m + 1/2) period), bit 2m+1 at ck2 rise m
     for m, tr in enumerate(ck2_r):
@@ -481,8 +467,8 @@ def demux_prbs(run):
         if m >= 1:                        # first pair is the flip-flops' power-up state
             checked += 2
             errors += int(v0 != bool(bits[2 * m])) + int(v1 != bool(bits[2 * m + 1]))
-    q_any = np.sort(np.concatenate([crossings(t, w["v(q1)"], vdd / 2, s) for s in (+1, -1)] +
-                                   [crossings(t, w["v(q0)"], vdd / 2, s) for s in (+1, -1)]))
+    q_any = np.sort(np.concatenate([wave.crossings(t, w["v(q1)"], vdd / 2, rising=None),
+                                    wave.crossings(t, w["v(q0)"], vdd / 2, rising=None)]))
     tcq = [next_after(q_any, x) - x for x in ck2_r[1:]]
     tcq = [x for x in tcq if np.isfinite(x) and x < period / 2]
     win = (period, t[-1])
@@ -513,12 +499,12 @@ def demux_sweep(run, ref):
     t = w["time"]
     # the output that carries what was caught at ref, read 200 ps after the next ck2 rising edge
     out = "v(q1)" if ref == "ck2" else "v(q0)"
-    ck2_r = crossings(t, w["v(ck2)"], vdd / 2, +1)
-    ref_r = crossings(t, w[f"v({ref})"], vdd / 2, +1)
+    ck2_r = wave.crossings(t, w["v(ck2)"], vdd / 2)
+    ref_r = wave.crossings(t, w[f"v({ref})"], vdd / 2)
     # clock-to-q push-out is read where the catch first shows: q1 after ck2, and for ck2b the
     # intermediate ma inside demux12 (q0 shows it only after the retiming edge, 250 ps later)
     probe = "v(q1)" if ref == "ck2" else "v(xdut.ma)"
-    p_any = np.sort(np.concatenate([crossings(t, w[probe], vdd / 2, s) for s in (+1, -1)]))
+    p_any = wave.crossings(t, w[probe], vdd / 2, rising=None)
     caught_new, tcq = [], []
     level = 0.0
     for te, o in zip(edges, offsets):

@@ -33,17 +33,52 @@ Figures (name = number, unit in the name):
          pulse_peak_mv and pulse_peak_time_ps (main cursor at the peak), pre2_mv, pre1_mv,
          post1_mv, post2_mv, post3_mv (cursors at 125 ps spacing from the peak), isi_sum_mv (sum of |cursors| other than the main, -2 .. +12 UI),
          main_over_isi (peak over isi_sum); pad_pulse_peak_mv (the pad differential pulse).
+  comb:  small signal through TX (50 ohm + 150 fF a side), the channel, the AC coupling, rx_term and
+         ctle, against the matched-load source level: comb_dc_db, comb_2ghz_rel_db and
+         comb_4ghz_rel_db (against DC), comb_peak_rel_db and comb_peak_freq_ghz, comb_bw_3db_ghz
+         (the highest sweep point still within 3 dB of DC); chan_4ghz_db (pads against DC).
+  sat:   DC operating points at pad differential levels SAT_LEVELS_MV (a current source across
+         the pads, the common mode left to rx_term). For every ctle transistor that the cal
+         control does not gate (the switches and calb's inverter are in triode or off by design):
+         sat_margin_NAME_mv = least |vds| - vdssat (the model's own vdssat, BSIM-CMG) and
+         sat_ov_margin_NAME_mv = least |vds| - (|vgs| - |vth|), over the levels up to
+         SAT_CHANNEL_MV (the largest pad differential the channel delivers; eye_pad_max_mv);
+         sat_margin_min_mv, sat_ov_margin_min_mv (the least of them), sat_margin_min_300mv_mv and
+         sat_ov_margin_min_300mv_mv (over all levels, up to +-300 mV), sat_rest_margin_min_mv (at
+         zero input), sat_pad_max_mv (the largest level reached).
+  mismatch: delvtrand = +10 mV on the input device that drains into outn: mm_offset_cal_low_mv
+         (outp - outn, no input, cal low), mm_offset_cal_high_mv (the same with cal high) and
+         mm_cal_offset_ratio (high over low: 1 when cal shows the trim the CTLE's own offset, 0
+         when cal hides it).
+  front end (left out with --no-front-end, which is then printed): the lane's front-end training
+         deck (benches/lane.py at commit 57790bd, front_end_training: bench TX, channel,
+         rx_ac_coupling, bias_source, and the rx_lane.sp lines of Xbias Xterm Xctle, 8 x 0.32 fF a
+         side of slicer input, uic start with the pads and bias held by .ic) for EYE_SYMBOLS
+         PRBS7 symbols of seed lane_default. With cal low: eye_height_{lower,middle,upper}_mv,
+         eye_width_*_ui, eye_height_min_mv, eye_width_min_ui (wave.eye_openings and
+         eye_figures at the symbols centred after EYE_SETTLE_S, the arrival delay eye_delay_ps by
+         wave.arrival_delay), eye_symbols, eye_out_cm_v (mean output CM after EYE_SETTLE_S),
+         eye_out_pp_mv (the output's peak to peak), eye_pad_max_mv (largest |pad differential|);
+         tran_sat_margin_NAME_mv = least |vds| over the run after TRAN_SAT_FROM_S less the largest
+         vdssat of the DC sweep, and tran_sat_margin_min_mv. With cal high, the transmitter still
+         sending: calp_mean_mv, calp_rms_mv, calp_pp_mv, calp_max_abs_mv (outp - outn after
+         EYE_SETTLE_S), calp_pp_pct (that peak to peak over eye_out_pp_mv), calp_cm_v.
+Options: --ctle FILE tests another ctle netlist (a "before" run); --out DIR the run folder.
 """
 
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "parts"))
 from spice_run import BenchError, corner, dev_run, figures, main_guard, simulate  # noqa: E402
+import wave  # noqa: E402
+import tx_pam4  # noqa: E402
 
 CHANNEL = ROOT / "benches" / "parts" / "channel.sp"
 N_SLICER_PAIRS = 8          # 4 slicers a phase, two phases
@@ -269,14 +304,411 @@ def pulse_figures(path):
             "main_over_isi": cur[0] / isi, "pad_pulse_peak_mv": float(np.max(vpad))}
 
 
+# ---------------------------------------------------------------- devices of the ctle under test
+def ctle_devices(text):
+    """(ports, devices) of `.subckt ctle` in a netlist text: devices as (name, d, g, s, b, model)
+    for every transistor line (instance names start with N). ValueError when there is no ctle
+    subcircuit or no transistor in it."""
+    ports, devices, inside = None, [], False
+    for raw in text.split("\n"):
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == "ctle":
+            ports, inside = [w.lower() for w in words[2:]], True
+        elif head == ".ends" and inside:
+            inside = False
+        elif inside and head.startswith("n"):
+            if len(words) < 6:
+                raise ValueError(f"ctle: transistor line with fewer than 4 terminals and a model: {raw.strip()}")
+            devices.append((head, *[w.lower() for w in words[1:6]]))
+    if ports is None:
+        raise ValueError("the netlist holds no .subckt ctle")
+    if not devices:
+        raise ValueError("the ctle subcircuit holds no transistor")
+    return ports, devices
+
+
+def is_switch(device):
+    """A device gated by the cal control (cal or its inverse calb) is a switch or the control's
+    inverter: by design in triode or off, so not checked for saturation."""
+    return device[2] in ("cal", "calb")
+
+
+def bench_net(node, ports, port_nets, prefix="xctle"):
+    """The bench's name for a node of the ctle instance: a port maps to the instance's net, any other
+    node to PREFIX.node."""
+    if node in ports:
+        return port_nets[ports.index(node)]
+    return f"{prefix}.{node}"
+
+
+# the bench instance's nets, in the ctle port order (supplies() wires Xctle so)
+BENCH_NETS = ["padp", "padn", "outp", "outn", "cal", "nbias", "vddc", "0"]
+SAT_LEVELS_MV = (-300.0, -250.0, -150.0, 0.0, 150.0, 250.0, 300.0)
+SAT_CHANNEL_MV = 250.0     # the largest pad differential that the channel delivers (eye_pad_max_mv: 249-250 mV)
+
+
+SAT_FILE = "sat_values.txt"
+
+
+def sat_deck(run, ports, devices):
+    """DC operating points at pad differential levels SAT_LEVELS_MV (a current source across the
+    pads, so the common mode stays rx_term's), with every checked device's vdssat and vth and the
+    node voltages, written to SAT_FILE in the run folder (ngspice's notes on stderr can split a
+    line of its own log, so the figures go to a file of their own)."""
+    r_diff = 100.0 * run.params["rscale"]        # rx_term's two 50 ohm; the ctle adds only gates
+    nodes = sorted({bench_net(n, ports, BENCH_NETS) for dev in devices if not is_switch(dev) for n in dev[1:4]} - {"0"})
+    lines = []
+    for k, level in enumerate(SAT_LEVELS_MV):
+        lines.append(f"alter Idiff dc = {level / 1000.0 / r_diff:.6e}")
+        lines.append("op")
+        lines.append("let vpadd = (v(padp) - v(padn))*1000")
+        lines.append(f"echo satpad_{k}_mv = $&vpadd >> {SAT_FILE}")
+        for j, node in enumerate(nodes):
+            lines.append(f"echo satnode_{k}_{j} = $&v({node}) >> {SAT_FILE}")
+        lines.append(f"echo satmark_{k} >> {SAT_FILE}")
+        for dev in devices:
+            if not is_switch(dev):
+                lines.append(f"show n.xctle.{dev[0]} : vdssat vth >> {SAT_FILE}")
+    (run.folder / SAT_FILE).unlink(missing_ok=True)
+    body = supplies(run) + "Vcal cal 0 dc 0\nIdiff padn padp dc 0\n.control\n" + "\n".join(lines) + "\n.endc\n"
+    return body, nodes
+
+
+_SHOW_DEVICE = re.compile(r"^\s*device\s+n\.xctle\.(\S+)\s*$", re.M)
+
+
+def sat_figures(text, ports, devices, nodes):
+    """Least saturation margin of each checked device over the DC sweep; BenchError on a missing value."""
+    checked = [dev for dev in devices if not is_switch(dev)]
+    margins = {}                    # (device, level index) -> (vds - vdssat, vds - vov)
+    vdssat_max = {}
+    blocks = text.split("satmark_")[1:]
+    if len(blocks) != len(SAT_LEVELS_MV):
+        raise BenchError(f"the saturation sweep printed {len(blocks)} of {len(SAT_LEVELS_MV)} operating points")
+    pads = []
+    for k, block in enumerate(blocks):
+        head = text.split(f"satmark_{k}")[0]
+        f = figures(head, [f"satpad_{k}_mv"] + [f"satnode_{k}_{j}" for j in range(len(nodes))], "the saturation sweep")
+        pads.append(f[f"satpad_{k}_mv"])
+        volts = {node: f[f"satnode_{k}_{j}"] for j, node in enumerate(nodes)}
+        volts["0"] = 0.0
+        names = _SHOW_DEVICE.findall(block)
+        vdssat = re.findall(r"^\s*vdssat\s+(\S+)\s*$", block, re.M)
+        vth = re.findall(r"^\s*vth\s+(\S+)\s*$", block, re.M)
+        if len(names) < len(checked) or len(vdssat) < len(checked) or len(vth) < len(checked):
+            raise BenchError(f"operating point {k} of the saturation sweep shows {len(vdssat)} vdssat of {len(checked)} devices")
+        for i, dev in enumerate(checked):
+            if names[i].lower() != dev[0]:
+                raise BenchError(f"saturation sweep: expected device {dev[0]}, the file shows {names[i]}")
+            v = {t: volts[bench_net(n, ports, BENCH_NETS)] for t, n in zip("dgs", dev[1:4])}
+            sign = 1.0 if dev[5].startswith("nmos") else -1.0
+            vds, vgs = sign * (v["d"] - v["s"]), sign * (v["g"] - v["s"])
+            margins[(dev[0], k)] = (vds - float(vdssat[i]), vds - (vgs - abs(float(vth[i]))))
+            vdssat_max[dev[0]] = max(vdssat_max.get(dev[0], 0.0), float(vdssat[i]))
+    result = {}
+    within = [k for k, level in enumerate(SAT_LEVELS_MV) if abs(level) <= SAT_CHANNEL_MV]
+    for dev in checked:
+        result[f"sat_margin_{dev[0]}_mv"] = min(margins[(dev[0], k)][0] for k in within) * 1000
+        result[f"sat_ov_margin_{dev[0]}_mv"] = min(margins[(dev[0], k)][1] for k in within) * 1000
+    least = min((dev[0] for dev in checked), key=lambda name: result[f"sat_margin_{name}_mv"])
+    result["sat_margin_min_mv"] = result[f"sat_margin_{least}_mv"]
+    result["sat_ov_margin_min_mv"] = min(result[f"sat_ov_margin_{dev[0]}_mv"] for dev in checked)
+    result["sat_margin_min_300mv_mv"] = min(m[0] for m in margins.values()) * 1000
+    result["sat_ov_margin_min_300mv_mv"] = min(m[1] for m in margins.values()) * 1000
+    result["sat_rest_margin_min_mv"] = min(margins[(dev[0], SAT_LEVELS_MV.index(0.0))][0] for dev in checked) * 1000
+    result["sat_pad_max_mv"] = max(abs(p) for p in pads)
+    return result, least, vdssat_max
+
+
+# ---------------------------------------------------------------- the front end as the lane wires it
+SEED = "lane_default"
+EYE_SYMBOLS = 256                # as benches/lane.py FRONT_END_SYMBOLS
+EYE_TAIL_SYMBOLS = 12
+T_FIRST_S = 100e-12
+EYE_SETTLE_S = 4e-9              # symbols arriving before this are not read (as the lane)
+T_STEP_S = 1e-12
+C_SLICER_LANE_F = 0.32e-15       # a side of one slicer input, as the lane's training deck takes it
+LANE_SP = ROOT / "circuits" / "rx_lane.sp"
+PARTS = ROOT / "benches" / "parts"
+
+
+def lane_lines(instances):
+    """The lines of circuits/rx_lane.sp that place these instances, as they stand there."""
+    found = {}
+    for line in LANE_SP.read_text().split("\n"):
+        words = line.split()
+        if words and words[0] in instances:
+            found[words[0]] = line
+    missing = [name for name in instances if name not in found]
+    if missing:
+        raise BenchError(f"circuits/rx_lane.sp places no {', '.join(missing)}")
+    return [found[name] for name in instances]
+
+
+def rx_cm_deck():
+    return """
+Vdd vdd 0 {vdd}
+Xterm padp padn vdd 0 rx_term
+.control
+op
+echo rx_cm_v = $&v(padp)
+.endc
+"""
+
+
+def bias_point_deck():
+    """The bias block alone from 0 V, read at 20 ns (as benches/lane.py bias_point)."""
+    return f"""
+.include "{PARTS / 'bias_source.sp'}"
+Vdd vdd 0 {{vdd}}
+Xib ibias vdd bias_source
+Xbias ibias nbias pbias vdd 0 bias
+.control
+tran 10p 20n 0 10p uic
+meas tran ibias_v find v(ibias) at=20n
+meas tran nbias_v find v(nbias) at=20n
+meas tran pbias_v find v(pbias) at=20n
+echo ibias_v = $&ibias_v
+echo nbias_v = $&nbias_v
+echo pbias_v = $&pbias_v
+.endc
+"""
+
+
+def front_end_deck(run, name, cal_bit, rx_cm_v, bias, probes):
+    """Transmitter, channel, AC coupling, bias, rx_term and ctle as benches/lane.py's front-end
+    training wires them (the rx_lane.sp lines of Xbias Xterm Xctle), the eight slicers' inputs on the
+    ctle outputs, cal tied to cal_bit, EYE_SYMBOLS of PRBS7 from seed lane_default."""
+    n_symbols = EYE_SYMBOLS + EYE_TAIL_SYMBOLS
+    t_stop = T_FIRST_S + EYE_SYMBOLS * UI_S
+    tx_path = run.folder / f"{name}_tx.sp"
+    tx_pam4.write_subckt(tx_path, SEED, n_symbols, t_first_s=T_FIRST_S, ui_s=UI_S, v_cm_v=0.0)
+    parts = "\n".join(f'.include "{PARTS / n}"' for n in ("channel.sp", "rx_ac_coupling.sp", "bias_source.sp"))
+    saved = " ".join(probes)
+    return f"""
+{parts}
+.include "{tx_path}"
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vtie_cal cal 0 {{vdd*{cal_bit}}}
+Xtx txp txn 0 tx_pam4
+Xchp txp chp 0 channel
+Xchn txn chn 0 channel
+Xac chp chn padp padn rx_ac_coupling
+Xib ibias vdd bias_source
+{chr(10).join(lane_lines(["Xbias", "Xterm", "Xctle"]))}
+* the eight slicers' inputs, as benches/lane.py's training deck
+Cin_sp sp 0 {{8*{C_SLICER_LANE_F * 1e15:g}f}}
+Cin_sn sn 0 {{8*{C_SLICER_LANE_F * 1e15:g}f}}
+.ic v(padp)={rx_cm_v:.6f} v(padn)={rx_cm_v:.6f} v(xterm.cm)={rx_cm_v:.6f}
+.ic v(ibias)={bias['ibias_v']:.6f} v(nbias)={bias['nbias_v']:.6f} v(pbias)={bias['pbias_v']:.6f}
+.control
+save {saved}
+tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat {saved}
+.endc
+"""
+
+
+def launch_centre_s(n):
+    """Middle of symbol n at the transmitter (as benches/lane.py centre_s)."""
+    return T_FIRST_S + tx_pam4.EDGE_S / 2 + (np.asarray(n) + 0.5) * UI_S
+
+
+def eye_results(data):
+    """The three eyes at the slicer inputs (wave.eye_openings / eye_figures over the symbols
+    centred after EYE_SETTLE_S), arrival delay, common mode and the largest pad differential."""
+    n_symbols = EYE_SYMBOLS + EYE_TAIL_SYMBOLS
+    t = data["time"]
+    levels = np.asarray(tx_pam4.symbols(SEED, n_symbols))
+    v_diff = data["v(sp)"] - data["v(sn)"]
+    launch = launch_centre_s(np.arange(n_symbols))
+    usable = (launch > EYE_SETTLE_S) & (launch + 3e-9 < t[-1] - UI_S)
+    delay = wave.arrival_delay(t, v_diff, launch[usable], levels[usable], (0.0, 3e-9))
+    centres = launch + delay
+    inside = (centres > EYE_SETTLE_S) & (centres < t[-1] - UI_S)
+    tau, openings = wave.eye_openings(t, v_diff, centres[inside], levels[inside], UI_S)
+    eyes = wave.eye_figures(tau, openings, UI_S)
+    late = t > EYE_SETTLE_S
+    out = {"eye_symbols": float(inside.sum()), "eye_delay_ps": delay * 1e12}
+    for name in wave.EYE_NAMES:
+        out[f"eye_height_{name}_mv"] = eyes[name][0] * 1e3
+        out[f"eye_width_{name}_ui"] = eyes[name][1]
+    out["eye_height_min_mv"] = min(eyes[n][0] for n in wave.EYE_NAMES) * 1e3
+    out["eye_width_min_ui"] = min(eyes[n][1] for n in wave.EYE_NAMES)
+    out["eye_out_cm_v"] = float(np.mean((data["v(sp)"] + data["v(sn)"])[late]) / 2)
+    out["eye_out_pp_mv"] = float(np.ptp(v_diff[late])) * 1e3
+    out["eye_pad_max_mv"] = float(np.max(np.abs(data["v(padp)"] - data["v(padn)"])[late])) * 1e3
+    return out, v_diff, t
+
+
+def residual_results(data, out_pp_mv):
+    """cal high while the transmitter sends: what is left at the ctle output (after EYE_SETTLE_S)."""
+    t = data["time"]
+    late = t > EYE_SETTLE_S
+    v = (data["v(sp)"] - data["v(sn)"])[late] * 1e3
+    return {"calp_mean_mv": float(np.mean(v)), "calp_rms_mv": float(np.sqrt(np.mean(v ** 2))),
+            "calp_pp_mv": float(np.ptp(v)), "calp_max_abs_mv": float(np.max(np.abs(v))),
+            "calp_pp_pct": 100 * float(np.ptp(v)) / out_pp_mv,
+            "calp_cm_v": float(np.mean((data["v(sp)"] + data["v(sn)"])[late]) / 2)}
+
+
+TRAN_SAT_FROM_S = 12e-9     # the deck starts with uic (as the lane's training): the common-mode loop
+                            # has settled by then (the first cut's cmg within 4 mV of its end value
+                            # by 12 ns at tt, build/dev/h3/before_tt; repair 3's CM within 2 mV by 3.5 ns)
+
+
+def tran_sat_results(data, ports, devices, vdssat_max, vdd_v):
+    """Least |vds| of every checked device over the eye run (after TRAN_SAT_FROM_S) against the
+    largest vdssat it had in the DC sweep (up to +-300 mV at the pads)."""
+    lane_nets = ["padp", "padn", "sp", "sn", "cal", "nbias", "vdd", "0"]
+    late = data["time"] > TRAN_SAT_FROM_S
+
+    def volts(node):
+        net = bench_net(node, ports, lane_nets)
+        if net == "0":
+            return np.zeros(late.sum())
+        if net == "vdd":
+            return None
+        return data[f"v({net})"][late]
+
+    out, worst = {}, None
+    for dev in devices:
+        if is_switch(dev):
+            continue
+        vd, vs = volts(dev[1]), volts(dev[3])
+        sign = 1.0 if dev[5].startswith("nmos") else -1.0
+        vd = vdd_v if vd is None else vd
+        vs = vdd_v if vs is None else vs
+        vds_min = float(np.min(sign * (vd - vs)))
+        margin = (vds_min - vdssat_max[dev[0]]) * 1e3
+        out[f"tran_sat_margin_{dev[0]}_mv"] = margin
+        if worst is None or margin < worst[1]:
+            worst = (dev[0], margin)
+    out["tran_sat_margin_min_mv"] = worst[1]
+    return out, worst[0]
+
+
+def front_end_probes(ports, devices):
+    lane_nets = ["padp", "padn", "sp", "sn", "cal", "nbias", "vdd", "0"]
+    nodes = {"v(sp)", "v(sn)", "v(padp)", "v(padn)"}
+    for dev in devices:
+        if not is_switch(dev):
+            for node in (dev[1], dev[3]):
+                net = bench_net(node, ports, lane_nets)
+                if net not in ("0", "vdd"):
+                    nodes.add(f"v({net})")
+    return sorted(nodes)
+
+
+# ---------------------------------------------------------------- channel and ctle together
+def comb_ac_deck(run, out):
+    """Small-signal: TX (50 ohm + 150 fF a side) -> channel -> AC coupling -> rx_term + ctle."""
+    return f'.include "{CHANNEL}"\n' + supplies(run) + f"""
+Vcal cal 0 dc 0
+Vsp srcp 0 dc 0 ac 0.5
+Vsn srcn 0 dc 0 ac -0.5
+RTXP srcp txp 50
+RTXN srcn txn 50
+CTXP txp 0 150f
+CTXN txn 0 150f
+XCHP txp chp 0 channel
+XCHN txn chn 0 channel
+CACP chp padp 100n
+CACN chn padn 100n
+.control
+ac dec 40 1meg 16g
+let vod = v(outp) - v(outn)
+let vpad = v(padp) - v(padn)
+wrdata {out}/ac_comb.txt mag(vod) mag(vpad)
+.endc
+"""
+
+
+def comb_figures(path):
+    """Combined channel + ctle response against the matched-load source level (half the open
+    circuit), relative to DC: at 4 GHz, its peak and -3 dB bandwidth; the channel alone at 4 GHz."""
+    if not path.is_file():
+        raise BenchError(f"the combined ac run wrote no {path}")
+    data = np.loadtxt(path)
+    freq, vod, vpad = data[:, 0], data[:, 1], data[:, 3]
+    g = 20 * np.log10(vod / 0.5)
+    c = 20 * np.log10(vpad / 0.5)
+    lf = lambda y, f: float(np.interp(np.log10(f), np.log10(freq), y))   # noqa: E731
+    dc = g[0]
+    k = int(np.argmax(g))
+    above = np.nonzero(g >= dc - 3.0)[0]
+    bw = freq[int(above[-1])]
+    return {"comb_dc_db": dc, "comb_2ghz_rel_db": lf(g, 2e9) - dc, "comb_4ghz_rel_db": lf(g, 4e9) - dc,
+            "comb_peak_rel_db": g[k] - dc, "comb_peak_freq_ghz": freq[k] / 1e9, "comb_bw_3db_ghz": bw / 1e9,
+            "chan_4ghz_db": lf(c, 4e9) - c[0]}
+
+
+# ---------------------------------------------------------------- cal with a mismatched pair
+MM_DELVT_V = 0.010     # one sigma of the specification's mismatch, on the input device at outn
+
+
+def mismatch_deck(run, ctle_text):
+    """The ctle with delvtrand = +10 mV on the input-pair device that drains into outn (the NMOS at
+    outn): the output offset with no input, cal low and cal high (a second copy of the
+    subcircuit, named ctle_mm)."""
+    ports, devices = ctle_devices(ctle_text)
+    target = [dev[0] for dev in devices if dev[1] == "outn" and dev[5].startswith("nmos")]
+    if len(target) != 1:
+        raise ValueError(f"ctle: expected one NMOS draining into outn, found {target}")
+    lines = []
+    inside = False
+    for raw in ctle_text.split("\n"):
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "ctle":
+            raw = raw.replace(words[1], "ctle_mm", 1)
+            inside = True
+        elif words and words[0].lower() == ".ends" and inside:
+            raw, inside = ".ends ctle_mm", False
+        elif inside and words and words[0].lower() == target[0]:
+            raw = raw + f" delvtrand={MM_DELVT_V}"
+        if inside or raw.startswith(".ends ctle_mm"):
+            lines.append(raw)
+    sub = "\n".join(lines)
+    body = supplies(run).replace("Xctle padp padn outp outn cal nbias vddc 0 ctle",
+                                 "Xctle padp padn outp outn cal nbias vddc 0 ctle_mm")
+    return sub + "\n" + body + f"""
+Vcal cal 0 dc 0
+.control
+op
+let ofs0 = (v(outp) - v(outn))*1000
+echo mm_offset_cal_low_mv = $&ofs0
+alter Vcal dc = {run.vdd}
+op
+let ofs1 = (v(outp) - v(outn))*1000
+echo mm_offset_cal_high_mv = $&ofs1
+.endc
+"""
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--ctle", default=None, help="a ctle netlist to test instead of circuits/ctle.sp (a 'before' run)")
+    parser.add_argument("--no-front-end", action="store_true",
+                        help="leave out the two 32 ns front-end runs (eyes, cal residual with data, transient margins)")
     args = parser.parse_args()
     corner(args.corner)                                  # BenchError on a corner that is not there
     out = pathlib.Path(args.out or ROOT / "build" / "dev" / "ctle" / args.corner).resolve()
-    run = dev_run(args.corner, out, ["bias", "rx_term", "ctle"])
+    ctle_path = pathlib.Path(args.ctle).resolve() if args.ctle else ROOT / "circuits" / "ctle.sp"
+    if not ctle_path.is_file():
+        raise BenchError(f"no ctle netlist {ctle_path}")
+    ctle_text = ctle_path.read_text()
+    ports, devices = ctle_devices(ctle_text)
+    if ports != ["inp", "inn", "outp", "outn", "cal", "nbias", "vdd", "vss"]:
+        raise BenchError(f"ctle ports are {' '.join(ports)}, not the blocks page's inp inn outp outn cal nbias vdd vss")
+    run = dev_run(args.corner, out, ["bias", "rx_term", "ctle"], views={"ctle": ctle_path})
     results = {}
     log = simulate(run, "bias_op", bias_deck(run))
     results.update(figures(log, ["nbias_v", "pbias_v", "bias_supply_ua", "mirror_n4_vds0p2_ua", "mirror_n4_vds0p4_ua",
@@ -286,12 +718,38 @@ def main():
     results.update(ac_figures(out / "ac.txt"))
     log = simulate(run, "step", step_deck(run, out))
     results.update(step_figures(log))
-    if CHANNEL.is_file():
-        simulate(run, "pulse", pulse_deck(run, out))
-        results.update(pulse_figures(out / "pulse.txt"))
-    else:
-        print(f"# no {CHANNEL.relative_to(ROOT)}: pulse response skipped")
+    simulate(run, "pulse", pulse_deck(run, out))
+    results.update(pulse_figures(out / "pulse.txt"))
+    simulate(run, "ac_comb", comb_ac_deck(run, out))
+    results.update(comb_figures(out / "ac_comb.txt"))
+    body, nodes = sat_deck(run, ports, devices)
+    simulate(run, "sat", body)
+    if not (out / SAT_FILE).is_file():
+        raise BenchError(f"the saturation sweep wrote no {out / SAT_FILE}")
+    sat, least, vdssat_max = sat_figures((out / SAT_FILE).read_text(), ports, devices, nodes)
+    results.update(sat)
+    log = simulate(run, "mismatch", mismatch_deck(run, ctle_text))
+    mm = figures(log, ["mm_offset_cal_low_mv", "mm_offset_cal_high_mv"], "the mismatch run")
+    results.update(mm)
+    results["mm_cal_offset_ratio"] = mm["mm_offset_cal_high_mv"] / mm["mm_offset_cal_low_mv"]
+    worst_tran = None
+    if not args.no_front_end:
+        rx_cm = figures(simulate(run, "rx_cm", rx_cm_deck()), ["rx_cm_v"], "rx_cm")["rx_cm_v"]
+        bias = figures(simulate(run, "bias_point", bias_point_deck()), ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
+        probes = front_end_probes(ports, devices)
+        simulate(run, "front_end", front_end_deck(run, "front_end", 0, rx_cm, bias, probes))
+        data = wave.read_wrdata(out / "front_end.dat")
+        eyes, _, _ = eye_results(data)
+        results.update(eyes)
+        tran, worst_tran = tran_sat_results(data, ports, devices, vdssat_max, run.vdd)
+        results.update(tran)
+        simulate(run, "front_end_cal", front_end_deck(run, "front_end_cal", 1, rx_cm, bias, probes))
+        results.update(residual_results(wave.read_wrdata(out / "front_end_cal.dat"), eyes["eye_out_pp_mv"]))
     print(f"# ctle block bench, corner {args.corner} (vdd {run.vdd} V, {run.temp} C), run folder {out}")
+    print(f"# ctle netlist {ctle_path}")
+    print(f"# least DC saturation margin: {least}" + (f"; least transient margin: {worst_tran}" if worst_tran else ""))
+    if args.no_front_end:
+        print("# front-end runs left out (--no-front-end): no eye, cal-with-data or transient margin figures")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

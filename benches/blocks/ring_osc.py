@@ -47,6 +47,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from spice_run import ROOT, BenchError, dev_run, main_guard, simulate  # noqa: E402
+from wave import crossings  # noqa: E402
+import wave  # noqa: E402
+import spice_run  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import common  # noqa: E402
 
 F_TARGET_GHZ = 4.0
 VCTL_ENDS = (0.15, 0.35, 0.55)
@@ -90,21 +95,12 @@ wrdata wave.txt v(ck0) v(ck90) v(ck180) v(ck270) i(vdd)
 """
 
 
-def crossings(t, x, level, rising=True):
-    """Times where x crosses level (linear interpolation)."""
-    if rising:
-        idx = np.where((x[:-1] < level) & (x[1:] >= level))[0]
-    else:
-        idx = np.where((x[:-1] > level) & (x[1:] <= level))[0]
-    return t[idx] + (level - x[idx]) / (x[idx + 1] - x[idx]) * (t[idx + 1] - t[idx])
-
-
 def analyse(path, vdd):
     """Figures of one waveform file, or None when it holds too few full-swing edges."""
-    data = np.loadtxt(path)
-    t = data[:, 0]
-    waves = {tap: data[:, 1 + 2 * k] for k, tap in enumerate(TAPS)}
-    ivdd = data[:, 9]
+    data = wave.read_wrdata(path, [f"v({tap})" for tap in TAPS] + ["i(vdd)"])
+    t = data["time"]
+    waves = {tap: data[f"v({tap})"] for tap in TAPS}
+    ivdd = data["i(vdd)"]
     x = waves["ck0"]
     rise = crossings(t, x, vdd / 2)
     lo_ok = crossings(t, x, 0.1 * vdd, rising=False)
@@ -190,6 +186,219 @@ def f4_crossing(vs, fs):
             slope = (fs[k + 1] - fs[k]) / (vs[k + 1] - vs[k])
             return vs[k] + (F_TARGET_GHZ - fs[k]) / slope, slope, k
     return None
+
+
+# ============================================================================= measure_ring
+# The ring record of docs/model-interface.md ("ring"): the ring with its four clock buffers as
+# circuits/rx_lane.sp places them (Xring, Xcb0..Xcb270), vctl, the band bits and (run C) the
+# supply held by the bench; each frequency is one period of r0 (the ring tap that drives Xcb0) at
+# half the supply, read at the end of a segment of SEGMENT_PERIODS periods in which the band,
+# vctl or supply is held (the segment's first period carries the change). Runs:
+#   A  every band at vctl MID_V (0.35 V): bands 0-7 with a 2 ps largest step (A_fast), 8-19 and
+#      20-31 with 4 ps (A_mid, A_slow) (against one run a point at 2 ps: within 0.1 % / 0.3 %,
+#      build/dev/h6/bandstep);
+#   B  band 0, then band L (the band nearest 4 x the reference at the loop filter's preset vdd/2,
+#      from A), at every TABLE_VCTL_V point, 2 ps; B31: band 31 at SLOW_VCTL_V, 4 ps, PCHIP in
+#      vctl to the table points (band 31 is slow: its periods cost the most);
+#   C  at band L and the lock vctl (where B's curve of band L, PCHIP-interpolated, gives 4 x the
+#      reference): the supply at vdd, vdd (1 + 5 %), vdd (1 - 5 %) (df_dvdd from the last two);
+#   D  .temp 0 and .temp 105 (written after the header) at that point, nominal supply.
+# How the table is filled (the ring is I(vctl)/C(band)-like: a period is a part set by the
+# starving current plus a part proportional to the switched capacitance):
+#   T(b, v) = T(A, v) + (T(B, v) - T(A, v)) * c(b),  c(b) = (T(b, MID) - T(A, MID)) / (T(B, MID) - T(A, MID))
+# with (A, B) the anchor bands around b: (0, L) for b <= L, (L, 31) above; exact at vctl MID_V
+# for every band and at every vctl for the anchors (bands 0 and L measured at every table point,
+# band 31 at five), interpolated in between; f_hz = 1 / T.
+# Checked at tt (build/dev/h6/ringval_tt: bands 4, 16 and 24 at every table point, 2 ps, against
+# the table of build/dev/h6/ring2_tt): within 0.6 % from 0.25 V up, 1.07-1.21 % at 0.20 V
+# (band 31's PCHIP between 0.15 and 0.25 V) and 1.40 % for band 4 at 0.15 V (between anchors
+# 0 and L the period is not quite linear in c(b) there). Cost 64-96 CPU seconds a corner
+# (build/dev/h6/blocks_{tt_final2,ss_final2,ff_final}). Its error elsewhere (bands far from L at the ends of the vctl range)
+# was checked in build/dev/h6 against single runs (see the report of helper H6).
+MID_V = 0.35
+TABLE_VCTL_V = tuple(round(0.15 + 0.05 * k, 2) for k in range(9))
+VCTL_RANGE_V = (0.15, 0.55)
+BANDS = 32
+FAST_BANDS = 8                    # bands 0..7 of run A at 2 ps
+F_REF_HZ = 1e9 * (1 + 100e-6)     # the bench reference, +100 ppm (specification)
+SEGMENT_PERIODS = 2.2             # periods a segment (the first carries the change)
+START_S = 0.3e-9                  # the ring's start from the kick (full swing within about a period)
+EDGE_S = 5e-12                    # ramps of the bench's control steps
+TEMPS_C = (0.0, 105.0)
+SLOW_VCTL_V = (0.15, 0.25, 0.35, 0.45, 0.55)   # band 31's points (run B31, 4 ps), PCHIP between
+SUPPLY_STEP = 0.05
+SEGMENT_RETRIES = 2
+GUESS_MARGIN = 1.15
+SEGMENT_RETRY_SCALE = 1.6
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def _steps(values, starts, edge_s=EDGE_S):
+    """PWL points of a control that takes values[j] from starts[j] on (ramps of edge_s)."""
+    points = [(0.0, values[0])]
+    for j in range(1, len(values)):
+        if values[j] != values[j - 1]:
+            points += [(starts[j], values[j - 1]), (starts[j] + edge_s, values[j])]
+    return points
+
+
+def ring_segments(run, name, segments, t_step_s, temp_c=None):
+    """One transient of the ring and its buffers through segments (band, vctl_v, supply_v,
+    period_guess_s); returns the period measured at the end of each segment. A segment found
+    shorter than two periods makes the run repeat with every segment SEGMENT_RETRY_SCALE times
+    longer (SEGMENT_RETRIES times at most)."""
+    for attempt in range(SEGMENT_RETRIES + 1):
+        try:
+            return _ring_segments(run, name, [(b, v, s, g * SEGMENT_RETRY_SCALE ** attempt) for b, v, s, g in segments],
+                                  t_step_s, temp_c)
+        except _ShortSegment as error:
+            why = error
+    raise spice_run.BenchError(f"{why}; see {run.folder}")
+
+
+class _ShortSegment(spice_run.BenchError):
+    pass
+
+
+def _ring_segments(run, name, segments, t_step_s, temp_c):
+    lengths = [SEGMENT_PERIODS * guess for *_, guess in segments]
+    lengths[0] += START_S
+    starts = np.concatenate([[0.0], np.cumsum(lengths)])
+    lines = []
+    for k in range(5):
+        values = [f"{{{supply:.6f}*{(band >> k) & 1}}}" for band, _, supply, _ in segments]
+        lines.append(f"Vtie_b{k} b{k} 0 {_pwl(_steps(values, starts))}")
+    lines.append(f"Vctl vctl 0 {_pwl(_steps([f'{v:.6f}' for _, v, _, _ in segments], starts))}")
+    lines.append(f"Vdd vdd 0 {_pwl(_steps([f'{s:.6f}' for _, _, s, _ in segments], starts))}")
+    body = f"""
+{f".temp {temp_c:g}" if temp_c is not None else "* temperature: the header's"}
+{chr(10).join(lines)}
+Vss vss 0 0
+{common.lane_lines(["Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270"])}
+{common.RING_KICK.format(node="r0")}
+.control
+save v(r0) v(c0)
+tran 1p {starts[-1]:.6e} 0 {t_step_s:.1e}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(r0)
+.endc
+"""
+    spice_run.simulate(run, name, body)
+    data = common.read(run, f"{name}.dat", ["v(r0)"])
+    periods = []
+    for j, (band, vctl, supply, _) in enumerate(segments):
+        edges = wave.crossings(data["time"], data["v(r0)"], supply / 2)
+        inside = edges[(edges > starts[j]) & (edges <= starts[j + 1])]
+        if inside.size < 2:
+            raise _ShortSegment(f"{name}: segment {j} (band {band}, vctl {vctl} V, supply {supply} V) holds "
+                                f"{inside.size} rising edges of r0 after {SEGMENT_RETRIES} longer tries: the ring does not run there")
+        periods.append(float(inside[-1] - inside[-2]))
+    return periods
+
+
+def _pchip(x, y, at):
+    from scipy.interpolate import PchipInterpolator
+    return PchipInterpolator(np.asarray(x, float), np.asarray(y, float))(np.asarray(at, float))
+
+
+def ring_table(t_mid, anchors):
+    """f_hz[band][k] at TABLE_VCTL_V[k]: t_mid[b] the periods of every band at MID_V, anchors
+    {band: [period at each TABLE_VCTL_V point]} (bands 0, L and 31); between two anchor bands
+    the period is linear in c(b) (the formula in the comment above)."""
+    bands = sorted(anchors)
+    table = []
+    for band in range(BANDS):
+        k = max(j for j in range(len(bands) - 1) if bands[j] <= band) if band < bands[-1] else len(bands) - 2
+        lo, hi = bands[k], bands[k + 1]
+        step = t_mid[hi] - t_mid[lo]
+        if not step > 0:
+            raise spice_run.BenchError(f"band {hi} is not slower than band {lo} at {MID_V} V")
+        share = (t_mid[band] - t_mid[lo]) / step
+        table.append([float(1.0 / (a + (b - a) * share)) for a, b in zip(anchors[lo], anchors[hi])])
+    return table
+
+
+def nearest_band(f_mid_hz, target_hz):
+    """The logic's band search: the largest code still at or above the target, or the next one,
+    whichever is nearer (frequency falls with the code)."""
+    above = [band for band in range(BANDS) if f_mid_hz[band] >= target_hz]
+    candidates = [b for b in ((above[-1], above[-1] + 1) if above else (0,)) if b < BANDS]
+    return min(candidates, key=lambda b: abs(f_mid_hz[b] - target_hz))
+
+
+def vctl_for(f_by_v, target_hz, grid=TABLE_VCTL_V):
+    fine = np.linspace(grid[0], grid[-1], 1601)
+    f_fine = _pchip(grid, f_by_v, fine)
+    if not f_fine[0] <= target_hz <= f_fine[-1]:
+        raise spice_run.BenchError(f"the lock band reaches {f_fine[0] / 1e9:.4f}-{f_fine[-1] / 1e9:.4f} GHz over vctl "
+                                   f"{grid[0]}-{grid[-1]} V, not {target_hz / 1e9:.4f} GHz")
+    return float(np.interp(target_hz, f_fine, fine))
+
+
+def measure_ring(run):
+    """The ring record (docs/model-interface.md) of this run's netlist; see the comment above."""
+    vdd = run.vdd
+    guess = [1 / 10e9 + (1 / 1.5e9 - 1 / 10e9) * b / 31 for b in range(BANDS)]   # first guesses (tt)
+    t_mid = ring_segments(run, "ring_a_fast", [(b, MID_V, vdd, guess[b]) for b in range(FAST_BANDS)], 2e-12)
+    # the slow bands in two runs, each band's segment from the periods measured so far (the
+    # period grows faster than linearly with the code: a straight line through the last four
+    # measured bands, GUESS_MARGIN longer), so that no segment is too short (a run with a short
+    # segment is repeated whole, SEGMENT_RETRY_SCALE times longer)
+    for name, bands in (("ring_a_mid", range(FAST_BANDS, 20)), ("ring_a_slow", range(20, BANDS))):
+        slope = (t_mid[-1] - t_mid[-4]) / 3
+        guesses = [GUESS_MARGIN * (t_mid[-1] + slope * (b - len(t_mid) + 1)) for b in bands]
+        t_mid = t_mid + ring_segments(run, name, [(b, MID_V, vdd, g) for b, g in zip(bands, guesses)], 4e-12)
+    if any(b <= a for a, b in zip(t_mid, t_mid[1:])):
+        raise spice_run.BenchError(f"the ring's period does not rise with the band code at {MID_V} V: "
+                                   f"{[round(t * 1e12, 1) for t in t_mid]} ps")
+    target = 4 * F_REF_HZ
+    f_preset = [float(np.interp(vdd / 2, [MID_V - 1e-9, MID_V + 1e-9], [1 / t, 1 / t])) for t in t_mid]
+    band_l = nearest_band(f_preset, target)
+    band_l = min(max(band_l, 1), BANDS - 2)     # an anchor between bands 0 and 31
+    # the period at low vctl: at most 1.28 (band 0) and 1.36 (band 31) times the one at MID_V at
+    # tt (build/dev/h6/blocks_tt); the guesses leave some room over that
+    vsweep = [(0, v, vdd, t_mid[0] * (1.5 if v < MID_V else 1.0)) for v in TABLE_VCTL_V] + \
+             [(band_l, v, vdd, t_mid[band_l] * (1.6 if v < MID_V else 1.0)) for v in TABLE_VCTL_V]
+    swept = ring_segments(run, "ring_b_vctl", vsweep, 2e-12)
+    t0_v, tl_v = swept[:len(TABLE_VCTL_V)], swept[len(TABLE_VCTL_V):]
+    for what, values in (("band 0", t0_v), (f"band {band_l}", tl_v)):
+        if any(b >= a for a, b in zip(values, values[1:])):
+            raise spice_run.BenchError(f"the ring's period at {what} does not fall with vctl: "
+                                       f"{[round(t * 1e12, 1) for t in values]} ps")
+    # band 31 at SLOW_VCTL_V (and MID_V from run A), PCHIP in vctl to the table points
+    slow_v = [v for v in SLOW_VCTL_V if v != MID_V]
+    t31 = dict(zip(slow_v, ring_segments(run, "ring_b_vctl31", [(BANDS - 1, v, vdd, t_mid[-1] * (1.5 if v < MID_V else 1.0))
+                                                                 for v in slow_v], 4e-12)))
+    t31[MID_V] = t_mid[-1]
+    t31_v = [float(x) for x in _pchip(sorted(t31), [t31[v] for v in sorted(t31)], TABLE_VCTL_V)]
+    if any(b >= a for a, b in zip(t31_v, t31_v[1:])):
+        raise spice_run.BenchError(f"the ring's period at band 31 does not fall with vctl: {t31_v}")
+    anchors = {0: t0_v, band_l: tl_v, BANDS - 1: t31_v}
+    table = ring_table(t_mid, anchors)
+    vctl_lock = vctl_for([1 / t for t in tl_v], target)
+    t_lock_guess = 1 / target
+    nominal, high, low = ring_segments(run, "ring_c_supply", [(band_l, vctl_lock, vdd * s, t_lock_guess)
+                                                              for s in (1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP)], 2e-12)
+    cold, hot = (ring_segments(run, f"ring_d_temp{round(temp)}", [(band_l, vctl_lock, vdd, t_lock_guess)], 2e-12,
+                               temp_c=temp)[0] for temp in TEMPS_C)
+    f_lock = 1 / nominal
+    # the vctl of 4 x the reference, refined by one secant step on the table's local slope
+    slope = (np.interp(vctl_lock + 0.01, TABLE_VCTL_V, [1 / t for t in tl_v]) -
+             np.interp(vctl_lock - 0.01, TABLE_VCTL_V, [1 / t for t in tl_v])) / 0.02
+    vctl_refined = float(vctl_lock + (target - f_lock) / slope)
+    record = {"bands": BANDS, "vctl_v": list(TABLE_VCTL_V), "f_hz": table, "vctl_range_v": list(VCTL_RANGE_V),
+              "df_dvdd_hz_per_v": float((1 / high - 1 / low) / (2 * SUPPLY_STEP * vdd)),
+              "df_dtemp_hz_per_c": float((1 / hot - 1 / cold) / (TEMPS_C[1] - TEMPS_C[0]))}
+    common.finite({k: v for k, v in record.items() if k.startswith("df_")}, "ring")
+    measure_ring.detail = {"lock_band": band_l, "lock_vctl_v": vctl_refined, "lock_vctl_table_v": vctl_lock,
+                           "lock_f_hz": f_lock, "f_vdd_hi_hz": 1 / high, "f_vdd_lo_hz": 1 / low,
+                           "f_temp0_hz": 1 / cold, "f_temp105_hz": 1 / hot,
+                           "f_mid_hz": [1 / t for t in t_mid]}
+    return record
 
 
 def main():

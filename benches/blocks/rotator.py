@@ -25,6 +25,10 @@ last 10 periods), ripple_phase_ps (peak-to-peak deviation of the VCO phase from 
 over the last 10 periods, at 4 GHz), static_phase_codeN_periods (phase of I ahead of ref, in
 reference periods) and static_phase_err_codeN_lsb against the law 0.25 + N/256.
 
+Part 3, measure_rotator (below): the model's rotator record, with the clock path in transistors
+(clk_buf, div2 #1 and #2 from 4 GHz sines behind 50 ohm) and vctl held at the ring's lock vctl.
+Every bench clock and the reference reach the IP through R_CLOCK_OHM (a real source impedance).
+
 Usage: rotator.py --corner tt|ss|ff [--out DIR] [--step 1|8] [--part transfer|loop|both]
        [--loop-runs full|short] [--jobs 1|2] [--cwire F]
 """
@@ -38,6 +42,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import spice_run as sr  # noqa: E402
+import wave  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import common  # noqa: E402
 
 BENCH = "rotator"
 CELLS_TRANSFER = ["quad_mux", "cp_dac", "xor_cp"]
@@ -56,6 +63,7 @@ LOOP_CODES = (0, 40, 100, 200)
 HOLD_NS = 3.0
 LOOP_NS = 110.0
 KVCO = 8e9
+R_CLOCK_OHM = 50.0    # source impedance of every bench clock (a generator's 50 ohm)
 DF_PCT = -1.0         # free-running error at the preset, percent (lock needs vctl above the preset)
 
 
@@ -135,11 +143,13 @@ def transfer_deck(codes, vdd):
     bits["s0"] = [(c // 64) & 1 for c in seg_codes]
     bits["s1"] = [(c // 64) >> 1 & 1 for c in seg_codes]
     lines = [f"VDD vdd 0 {vdd}", "VDM vddm 0 {vdd}".replace("{vdd}", str(vdd)), "VSS vss 0 0",
-             f"VI  pi  0 PULSE(0 {vdd} 0 {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
-             f"VIB pib 0 PULSE(0 {vdd} {T_NS / 2}n {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
-             f"VQ  pq  0 PULSE(0 {vdd} {T_NS / 4}n {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
-             f"VQB pqb 0 PULSE(0 {vdd} {3 * T_NS / 4}n {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
-             f"VREF ref 0 {pwl_ref(seg_delays, seg_ns, vdd)}"]
+             f"VI  pi_s  0 PULSE(0 {vdd} 0 {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
+             f"VIB pib_s 0 PULSE(0 {vdd} {T_NS / 2}n {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
+             f"VQ  pq_s  0 PULSE(0 {vdd} {T_NS / 4}n {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
+             f"VQB pqb_s 0 PULSE(0 {vdd} {3 * T_NS / 4}n {TR_NS}n {TR_NS}n {T_NS / 2 - TR_NS}n {T_NS}n)",
+             f"VREF ref_s 0 {pwl_ref(seg_delays, seg_ns, vdd)}"]
+    # every bench clock through a real source impedance (R_CLOCK_OHM), not 0 ohm on a pin
+    lines += [f"R{n} {n}_s {n} {R_CLOCK_OHM:g}" for n in ("pi", "pib", "pq", "pqb", "ref")]
     for name, vals in bits.items():
         lines.append(f"V{name.upper()} {name} 0 {pwl_bits(vals, seg_ns, vdd)}")
     lines += ["INB vdd nbias 20u", "NBD nbias nbias vss vss nmos_lvt nfin=4",
@@ -228,12 +238,15 @@ def loop_deck(vdd, code, kvco, df_pct):
     f_lock = 4e9 * (1 + 100e-6)
     dfhz = f_lock * df_pct / 100 + (f_lock - 4e9)  # free-running frequency at vpre: f_lock (1 + df)
     lines = [f".include \"{VCO}\"", f"VDD vdd 0 {vdd}", "VDM vddm 0 " + str(vdd), "VSS vss 0 0",
-             f"VREF ref 0 PULSE(0 {vdd} 0 {TR_NS}n {TR_NS}n {{0.5/1.0001e9-{TR_NS}e-9}} {{1/1.0001e9}})",
+             f"VREF ref_s 0 PULSE(0 {vdd} 0 {TR_NS}n {TR_NS}n {{0.5/1.0001e9-{TR_NS}e-9}} {{1/1.0001e9}})",
+             f"RREF ref_s ref {R_CLOCK_OHM:g}",
              f"VHOLD hold 0 PWL(0 {vdd} {HOLD_NS}n {vdd} {HOLD_NS + 0.02}n 0)",
              f"VS0 s0 0 {vdd * (q & 1)}", f"VS1 s1 0 {vdd * (q >> 1)}"]
     lines += [f"VD{k} d{k} 0 {vdd * ((w >> k) & 1)}" for k in range(6)]
     lines += ["INB vdd nbias 20u", "NBD nbias nbias vss vss nmos_lvt nfin=4",
-              f"XV vctl pi pib pq pqb th vddm vss pll_behav_vco fc=4e9 kvco={kvco} vpre={vpre} dfhz={dfhz}",
+              f"XV vctl pi_s pib_s pq_s pqb_s th vddm vss pll_behav_vco fc=4e9 kvco={kvco} vpre={vpre} dfhz={dfhz}",
+              # the behavioural VCO's clocks reach quad_mux through a real source impedance
+              *[f"R{n} {n}_s {n} {R_CLOCK_OHM:g}" for n in ("pi", "pib", "pq", "pqb")],
               "XM pi pib pq pqb s0 s1 pa pb vddm vss quad_mux",
               "XD d0 d1 d2 d3 d4 d5 dia dib nbias vdd vss cp_dac",
               "XC pa pb ref dia dib vctl vdd vss xor_cp",
@@ -243,18 +256,12 @@ def loop_deck(vdd, code, kvco, df_pct):
     return "\n".join(lines)
 
 
-def crossings(t, v, level):
-    """Times of rising crossings of v through level (linear interpolation)."""
-    idx = np.where((v[:-1] < level) & (v[1:] >= level))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def run_loop(corner, out, code, kvco, df_pct, tag, cwire=None):
     run = sr.dev_run(corner, out / f"loop_{tag}", CELLS_LOOP, cwire=cwire)
     sr.simulate(run, "loop", loop_deck(run.vdd, code, kvco, df_pct))
-    data = np.loadtxt(run.folder / "loop.txt")
-    t, vi, vr, vc, th = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    ti, tr = crossings(t, vi, run.vdd / 2), crossings(t, vr, run.vdd / 2)
+    data = wave.read_wrdata(run.folder / "loop.txt", ["v(pi)", "v(ref)", "v(vctl)", "v(th)"])
+    t, vi, vr, vc, th = data["time"], data["v(pi)"], data["v(ref)"], data["v(vctl)"], data["v(th)"]
+    ti, tr = wave.crossings(t, vi, run.vdd / 2), wave.crossings(t, vr, run.vdd / 2)
     t_ref = 1e-9 / 1.0001
     # phase of I ahead of ref, in periods, at each ref edge: ref edge minus the last I edge before it
     lead = []
@@ -284,6 +291,247 @@ def run_loop(corner, out, code, kvco, df_pct, tag, cwire=None):
         f"static_phase_code{code}_periods_{tag}": float(final),
         f"static_phase_err_code{code}_lsb_{tag}": float(((final - law + 0.5) % 1.0 - 0.5) * 256),
     }
+
+
+# ============================================================================= measure_rotator
+# The rotator record of docs/model-interface.md: the rotator's zero-current reference phase per
+# code with the clock path in transistors. Deck: the bench's 20 uA and the bias block; c0 / c180
+# from two clk_buf (circuits/) fed by 4 GHz sines (4 x the reference, 180 degrees apart) behind
+# 50 ohm, standing for the ring taps; div2 #1, div2 #2, quad_mux, cp_dac and xor_cp placed as
+# circuits/rx_lane.sp places them, vctl held by the bench at the lock vctl (the ring's; a block
+# characterisation, not a lane figure), the lane's clock loads on c0/c180 and the 2 GHz nets (as
+# benches/lane.py's clock training), the reference a PWL with 25 ps edges behind 50 ohm whose
+# delay is held for a segment of ROT_SETTLE + ROT_MEASURE reference periods, the code (p0..p7)
+# likewise. The net current into the loop filter is i(Vctl_held), integrated over the last
+# ROT_MEASURE periods of a segment. Settling (build/dev/h6/rot_settle, tt): after a 12 ps step of
+# the reference the first period's mean current is 2.2 times its final change, the second 1.23
+# times, the third 1.04 times (the balancing loop of xor_cp); so ROT_SETTLE = 2.
+#   rot_probe: the first ROT_PROBE_PERIODS periods at code 0 (the same deck up to there: the
+#     dividers' start does not see the reference or the code): the phase of I (net i1) against
+#     the 4 GHz sines, which fixes where the zero of each code lies (the dividers start in any of
+#     their four states).
+#   rot_codes: ROT_LEAD_PERIODS at the first code's first point (the operating point's transient:
+#     several uA for three periods, build/dev/h6/rot_settle; with one period of lead the first
+#     point was 1.8 uA off, build/dev/h6/rot2_tt_s2), then code ROT_CODES[0] at two reference
+#     delays ROT_DELTA_S either side of the law's zero (ref lags I by (1/4 + code/256) periods, circuits/xor_cp.sp), linear
+#     interpolation -> its zero and the slope icp_a_per_s; then every other code at one delay,
+#     the law's zero moved by the offset found at the first code, its zero = delay - Q / (slope
+#     x ROT_MEASURE periods) (the characteristic is linear with slope 4 I around every zero,
+#     circuits/xor_cp.sp; the one point lies within a few codes' INL of the zero; after ROT_SETTLE
+#     periods the error of the one-point zero is about 4 % of its distance from the law).
+# Largest step ROT_T_STEP_S. The stable zero is where the current into vctl falls as the
+# reference is delayed (a late c0 raises vctl and speeds the ring); icp_a_per_s is reported as
+# the current per second of c0 lateness, positive.
+# ref_after_c0_s: the reference's rising mid-edge at the zero after the nearest earlier c0 rising
+# mid-edge, modulo a quarter reference period; ref_after_i_s (detail): the same after I's rising
+# mid-edge, modulo a reference period (for the PLL step's start).
+ROT_CODES = tuple(range(0, 256, 32))
+ROT_SETTLE, ROT_MEASURE = 2, 1
+ROT_LEAD_PERIODS = 4          # before the first segment (the first segment's own ROT_SETTLE follow)
+ROT_PROBE_PERIODS = 1.5
+ROT_DELTA_S = 6e-12
+ROT_EDGE_S = 25e-12               # the reference's edges (benches/parts/refclk.py)
+ROT_T_STEP_S = 3e-12             # 3 ps against 2 ps: charges within 0.03 fC (0.4 ps of phase), build/dev/h6/rot2_tt_s2, _s3
+F_REF_HZ = 1e9 * (1 + 100e-6)
+ROT_INSTANCES = ["Xcb0", "Xcb180", "Xdiv1", "Xdiv2", "Xqmux", "Xcpdac", "Xxorcp"]
+# clock loads of the data path (as benches/lane.py's clock training): c0/c180 three slicers' clk,
+# each 2 GHz net four demux12 clock inputs
+CLOCK_LOADS = """Cl_c0 c0 0 {3*1.33f}
+Cl_c180 c180 0 {3*1.33f}
+Cl_i2 clk_2g 0 {4*0.9f}
+Cl_i2b i2b 0 {4*0.9f}
+Cl_q2 q2 0 {4*0.9f}
+Cl_q2b q2b 0 {4*0.9f}"""
+
+
+def ring_stand_in(run, f_hz):
+    """4 GHz sines behind 50 ohm at r0 / r180 (the ring taps' stand-in for the clock buffers)."""
+    amplitude = 0.45 * run.vdd
+    # The clock buffers are AC-coupled and self-biased, so at the operating point their outputs
+    # sit at mid-supply and both divider clocks are half on: an operating point that gmin and
+    # source stepping failed to find (tt, build/dev/h6/rot2_tt_s2). The .ic puts c0 high and c180
+    # low, the levels the sines (r0 rising from its mean, r180 falling) give right after t = 0.
+    return "\n".join(f"Vr{phase} r{phase}_s 0 SIN({{vdd/2}} {amplitude:.5f} {f_hz:.9e} 0 0 {phase})\n"
+                      f"Rr{phase} r{phase}_s r{phase} {R_CLOCK_OHM:g}" for phase in (0, 180)) + \
+        "\n.ic v(c0)={vdd} v(c180)=0"
+
+
+def _ref_pwl(delays_s, seg_s, vdd, t_ref_s):
+    """PWL of the reference (50 % duty at mid-level, ROT_EDGE_S edges) whose rising edges start at
+    delays_s[j] + m t_ref during segment j (all seg_s long); at a change the edges closest to the
+    boundary are dropped so that no pulse is shorter than a quarter period."""
+    return _ref_pwl_var(delays_s, [seg_s] * len(delays_s), vdd, t_ref_s)
+
+
+def _ref_pwl_var(delays_s, lengths_s, vdd, t_ref_s):
+    """_ref_pwl with segment j lengths_s[j] long."""
+    starts = np.concatenate([[0.0], np.cumsum(lengths_s)])
+    edges = []          # (start of ramp, new level)
+    for j, delay in enumerate(delays_s):
+        t0, t1 = starts[j], starts[j + 1]
+        m = int(np.floor((t0 - delay) / t_ref_s)) - 1
+        while True:
+            rise = delay + m * t_ref_s
+            fall = rise + t_ref_s / 2
+            for t_e, level in ((rise, 1), (fall, 0)):
+                if t0 <= t_e < t1:
+                    edges.append((t_e, level))
+            if rise > t1:
+                break
+            m += 1
+    edges.sort()
+    kept, level = [], 0
+    for t_e, new in edges:
+        if new == level:
+            continue
+        if kept and t_e - kept[-1][0] < t_ref_s / 4:
+            kept.pop()
+            level = 1 - level
+            continue
+        kept.append((t_e, new))
+        level = new
+    points = [(0.0, 0)]
+    level = 0
+    for t_e, new in kept:
+        points += [(t_e, level), (t_e + ROT_EDGE_S, new)]
+        level = new
+    points.append((starts[-1] + 1e-9, level))
+    text, last = [], -1.0
+    for t_e, v in points:
+        t_e = max(t_e, last + 1e-14)
+        text.append(f"{t_e:.6e} {v * vdd:.5f}")
+        last = t_e
+    return "PWL(" + " ".join(text) + ")", [t for t, lvl in kept if lvl == 1]
+
+
+def _ref_pwl_lead(delays_s, seg_s, lead_s, vdd, t_ref_s):
+    """_ref_pwl with a lead of lead_s before segment 0 at segment 0's delay (lead_s a whole number
+    of periods, so segment 0's edges keep their delay)."""
+    periods = lead_s / t_ref_s
+    if abs(periods - round(periods)) > 1e-9:
+        raise ValueError(f"the lead {lead_s} s is no whole number of reference periods")
+    # a PWL of segments of length seg_s cannot hold a lead of another length: build it from the
+    # lead as its own segment (same delay as segment 0) and shift the other segments' delays
+    text, rises = _ref_pwl_var([delays_s[0]] + list(delays_s), [lead_s] + [seg_s] * len(delays_s), vdd, t_ref_s)
+    return text, rises
+
+
+def _code_pwl(codes, seg_s, lead_s=0.0):
+    """Ties of p0..p7 that take codes[j] during segment j (20 ps ramps), to the supply net."""
+    lines = []
+    for k in range(8):
+        values = [(c >> k) & 1 for c in codes]
+        points = [(0.0, values[0])]
+        for j in range(1, len(values)):
+            if values[j] != values[j - 1]:
+                points += [(lead_s + j * seg_s, values[j - 1]), (lead_s + j * seg_s + 20e-12, values[j])]
+        lines.append(f"Vtie_p{k} p{k} 0 PWL(" + " ".join(f"{t:.6e} {{vdd*{v}}}" for t, v in points) + ")")
+    return "\n".join(lines)
+
+
+def rotator_deck(run, name, codes, delays_s, vctl_v, seg_s, measure_from_s, lead_s=0.0):
+    """The deck: segment j (code codes[j], reference delay delays_s[j]) spans lead_s + j seg_s to
+    lead_s + (j + 1) seg_s; the lead holds segment 0's code and delay. Returns the charges into
+    vctl over [segment start + measure_from_s, segment end] and the waveforms."""
+    t_ref = 1 / F_REF_HZ
+    if lead_s:
+        # the lead as a whole number of periods' worth of segment 0: shift every later segment
+        ref_pwl, rises = _ref_pwl_lead(delays_s, seg_s, lead_s, run.vdd, t_ref)
+    else:
+        ref_pwl, rises = _ref_pwl(delays_s, seg_s, run.vdd, t_ref)
+    t_stop = lead_s + len(codes) * seg_s
+    meas = "\n".join(f"meas tran q{j} integ ivc from={lead_s + j * seg_s + measure_from_s:.6e} to={lead_s + (j + 1) * seg_s:.6e}\n"
+                     f"echo seg{j}_q = $&q{j}" for j in range(len(codes)))
+    body = f"""
+{common.parts_includes(["bias_source.sp"])}
+{common.supplies()}
+{common.bias_lines()}
+{ring_stand_in(run, 4 * F_REF_HZ)}
+{common.lane_lines(ROT_INSTANCES)}
+{CLOCK_LOADS}
+{_code_pwl(codes, seg_s, lead_s)}
+Vctl_held vctl 0 {vctl_v:.6f}
+Vref ref_s 0 {ref_pwl}
+Rref ref_s ref {R_CLOCK_OHM:g}
+.control
+save v(c0) v(i1) v(ref) i(vctl_held)
+tran 1p {t_stop:.6e} 0 {ROT_T_STEP_S:.1e}
+let ivc = i(vctl_held)
+{meas}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(c0) v(i1) v(ref)
+.endc
+"""
+    text = sr.simulate(run, name, body)
+    charges = sr.figures(text, [f"seg{j}_q" for j in range(len(codes))], name)
+    return [charges[f"seg{j}_q"] for j in range(len(codes))], common.read(run, f"{name}.dat", ["v(c0)", "v(i1)", "v(ref)"])
+
+
+def _phase(times_s, period_s):
+    """Mean phase (s, in [0, period)) of a set of event times on a circle of period_s."""
+    angle = np.angle(np.exp(2j * np.pi * np.asarray(times_s) / period_s).mean())
+    return float((angle / (2 * np.pi) * period_s) % period_s)
+
+
+def measure_rotator(run, vctl_v, codes=ROT_CODES):
+    """The rotator record (docs/model-interface.md) at this vctl (the ring's lock vctl)."""
+    t_ref = 1 / F_REF_HZ
+    seg = (ROT_SETTLE + ROT_MEASURE) * t_ref
+    # probe: I's phase against the clocks (the same deck, code codes[0], for the first periods)
+    _, probe = rotator_deck(run, "rot_probe", [codes[0]], [0.0], vctl_v, ROT_PROBE_PERIODS * t_ref, 0.0)
+    late = probe["time"][-1] - t_ref
+    i_rises = common.rising_edges(run, probe, "i1", after_s=late)
+    t_i = _phase(i_rises[-1:], t_ref)
+    # the law's zero: ref rises (1/4 + code/256) periods after I; a PWL delay is the start of the edge
+    law = {c: (t_i + (0.25 + c / 256) * t_ref - ROT_EDGE_S / 2) % t_ref for c in codes}
+    first = codes[0]
+    seg_codes = [first, first]
+    seg_delays = [law[first] - ROT_DELTA_S, law[first] + ROT_DELTA_S]
+    # the other codes at the law's zero (moved by the first code's offset once it is known: the
+    # deck is one run, so the offset is taken from the design's law here and corrected below)
+    seg_codes += list(codes[1:])
+    seg_delays += [law[c] for c in codes[1:]]
+    charges, data = rotator_deck(run, "rot_codes", seg_codes, seg_delays, vctl_v, seg, ROT_SETTLE * t_ref,
+                                 lead_s=ROT_LEAD_PERIODS * t_ref)
+    measure_s = ROT_MEASURE * t_ref
+    q1, q2 = charges[0], charges[1]
+    if not q2 < q1:
+        raise sr.BenchError(f"rot_codes: the net current into vctl does not fall as the reference is delayed at code {first} "
+                            f"({q1:.4g} C, {q2:.4g} C); see {run.folder}")
+    slope_c_per_s = (q2 - q1) / (2 * ROT_DELTA_S)          # charge per ROT_MEASURE periods, per second of delay
+    zero = {first: law[first] - ROT_DELTA_S + (-q1) / slope_c_per_s}
+    for j, c in enumerate(codes[1:]):
+        q = charges[2 + j]
+        zero[c] = seg_delays[2 + j] - q / slope_c_per_s
+    offset = {c: zero[c] - law[c] for c in codes}
+    far = {c: o for c, o in offset.items() if abs(o - offset[first]) > 4 * ROT_DELTA_S + 20e-12}
+    if far:
+        raise sr.BenchError(f"rot_codes: the zero of code(s) {sorted(far)} lies more than {(4 * ROT_DELTA_S + 20e-12) * 1e12:.0f} ps "
+                            f"from the law (offsets {[round(o * 1e12, 1) for o in far.values()]} ps): one point is not enough; see {run.folder}")
+    # c0's phase (its rising mid-edges; the clocks are periodic at t_ref / 4)
+    c0 = common.rising_edges(run, data, "c0", after_s=ROT_LEAD_PERIODS * t_ref, least=8)
+    i1 = common.rising_edges(run, data, "i1", after_s=ROT_LEAD_PERIODS * t_ref, least=2)
+    c0_phase = _phase(c0, t_ref / 4)
+    i1_phase = _phase(i1, t_ref)
+    ref_mid = {c: zero[c] + ROT_EDGE_S / 2 for c in codes}
+    ref_after_c0 = [float((ref_mid[c] - c0_phase) % (t_ref / 4)) for c in codes]
+    ref_after_i = [float((ref_mid[c] - i1_phase) % t_ref) for c in codes]
+    # net current into the loop filter per second of c0 lateness (a late c0 is a reference that
+    # comes early against I: it raises the current, which raises vctl and speeds the ring)
+    icp = -slope_c_per_s / measure_s
+    record = {"codes": [int(c) for c in codes], "ref_after_c0_s": ref_after_c0, "icp_a_per_s": float(icp)}
+    common.finite({"icp_a_per_s": record["icp_a_per_s"]}, "rotator")
+    # lead against the code, unwrapped by quarter periods around the ideal law (as model/cdr.py
+    # rotator_lead_s does): its steps between the measured codes
+    quarter = t_ref / 4
+    ideal = np.array(codes) * t_ref / 256 + ref_after_c0[0]
+    lead = np.array(ref_after_c0) + quarter * np.round((ideal - np.array(ref_after_c0)) / quarter)
+    steps = np.diff(np.concatenate([lead, [lead[0] + t_ref]]))
+    measure_rotator.detail = {"ref_after_i_s": ref_after_i, "offset_from_law_s": [float(offset[c]) for c in codes],
+                              "step_s": [float(x) for x in steps], "vctl_v": vctl_v,
+                              "charge_c": charges, "i_phase_probe_s": t_i}
+    return record
 
 
 def main():

@@ -4,7 +4,9 @@ Block under test: one StrongARM slicer whose auxiliary pair is driven by one thr
 nbias coming from a 5 uA ideal current into an nmos_lvt nfin=1 diode (the bias block's nbias, per
 docs/design-conventions.md).  The slicer inputs are driven through 500 ohm per side (a stand-in for
 the CTLE's output resistance, so that kick-back shows); q and qb carry 1 fF each (demux12 input).
-The clock is rail-to-rail, 4 GHz, 20 ps edges (0-100 %), first rising edge at 100 ps.
+The clock is rail-to-rail, 4 GHz, 20 ps edges (0-100 %), first rising edge at 100 ps, from a
+generator behind 50 ohm (R_CLOCK_OHM: a real source impedance, not 0 ohm on the pin).
+measure_slicer (below; --measure) gives the model's slicer record.
 
 Figures (per corner, 'name = number'):
   thr_codeC_mv             threshold referred to the slicer input (inp - inn at which q flips), mV,
@@ -52,12 +54,16 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import spice_run as sr  # noqa: E402
+import wave  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import common as blocks_common  # noqa: E402
 
 T_CLK_PS = 250.0          # 4 GHz
 T_RISE0_PS = 100.0        # first rising clock edge starts here
 T_EDGE_PS = 20.0          # clock edges, 0-100 %
 R_SOURCE = 500.0          # stand-in for the CTLE output resistance, per side
 C_LOAD = "1f"             # demux12 input stand-in on q and qb
+R_CLOCK_OHM = 50.0        # the clock generator's source impedance (a real source, not 0 ohm on the pin)
 BISECT_STEPS = 14         # +-400 mV interval -> 0.05 mV resolution
 BISECT_SPAN_MV = 400.0
 SENS_STEPS = 12           # +-150 mV interval -> 0.07 mV resolution
@@ -76,7 +82,8 @@ def bits(code):
 def common(run):
     return (f"Vdd vdd 0 {{vdd}}\n"
             f"Ib vdd nbias 5u\nNbd nbias nbias 0 0 nmos_lvt nfin=1\n"
-            f"Vck clk 0 pulse(0 {{vdd}} {T_RISE0_PS}p {T_EDGE_PS}p {T_EDGE_PS}p {T_CLK_PS / 2 - T_EDGE_PS}p {T_CLK_PS}p)\n")
+            f"Vck clk_src 0 pulse(0 {{vdd}} {T_RISE0_PS}p {T_EDGE_PS}p {T_EDGE_PS}p {T_CLK_PS / 2 - T_EDGE_PS}p {T_CLK_PS}p)\n"
+            f"Rck clk_src clk {R_CLOCK_OHM:g}\n")
 
 
 def instance(k, code, src_p, src_n, cell="slicer"):
@@ -135,14 +142,6 @@ def bisect(run, name, cases, steps, span_mv, extra=""):
     return (lo + hi) / 2
 
 
-def crossings(t, v, level):
-    """Times where v crosses level (linear interpolation), with direction +1 rising / -1 falling."""
-    s = v - level
-    idx = np.nonzero(np.sign(s[:-1]) * np.sign(s[1:]) < 0)[0]
-    times = t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-    return times, np.sign(s[idx + 1])
-
-
 def dynamic(run, th128, cms):
     """Alternating inputs: +-5 mV and +-20 mV at each cm, and the ladder at 0.50 V."""
     cases = []   # (label, cm, amplitude_v, centre_v)
@@ -188,7 +187,7 @@ def dynamic(run, th128, cms):
     least = None
     for k, (label, cm, amp, centre) in enumerate(cases):
         q = d[:, 2 + k]
-        times, dirs = crossings(t, q, vdd / 2)
+        times = wave.crossings(t, q, vdd / 2, rising=None)
         tcq = []
         ok_half = True
         for i in range(1, DYN_CYCLES):   # cycle 0 starts from the DC operating point
@@ -268,16 +267,199 @@ def dac_op(run, codes):
     return sr.figures(sr.simulate(run, "dac_op", body), names, "dac_op")
 
 
+# ============================================================================= measure_slicer
+# The slicer record of docs/model-interface.md: one slicer with its thr_dac at the bias (the bias
+# block and the bench's 20 uA, benches/parts/bias_source.sp), the slicer's clock from a clk_buf
+# of circuits/ driven by a 4 GHz sine behind 50 ohm (a ring tap's stand-in; the buffer gives the
+# real edges and the real source impedance), the inputs from DC sources through 500 ohm a side
+# (the CTLE's output resistance), q and qb loaded with 1 fF + cwire (a demux12 input). The
+# operating point has the clock low (.ic; the slicer in reset), the sine rises from its mean at
+# t = 0, so the first rising edge (edge 1) comes one buffer delay later and decides. Decks:
+#   sl_thr_NN   codes THR_CODES (three slicers with their DACs on one clk_buf, as a clock phase
+#               drives three data slicers), bisection in lockstep, THR_STEPS steps over
+#               THR_SPAN_V either side of the DAC's nominal 2 mV a code; q > qb read
+#               THR_READ_AFTER_S after edge 1. thr_v_per_code and thr_offset_v: the line fitted
+#               through the three thresholds (offset at code 128).
+#   sl_ap_NN    code 128, input -APERTURE_STEP_V from the code-128 threshold until t_s, then
+#               +APERTURE_STEP_V (a 2 ps ramp at the source): edge 1 decides 0 (q low), edge 2
+#               decides 1 when t_s lies before the slicer's sampling instant; bisection on t_s
+#               (APERTURE_STEPS steps over +-APERTURE_SPAN_S around edge 2). aperture_s = that
+#               instant after edge 2's mid-level crossing at the slicer's clk pin.
+#               Deck sl_ap_check: the step APERTURE_EARLY_S before edge 2 (must decide 1) and no
+#               step (must decide 0); clk_to_q_s = q's mid-level crossing after edge 2's, at
+#               APERTURE_STEP_V of overdrive.
+THR_CODES = (64, 128, 192)
+THR_NOMINAL_V_PER_CODE = 2e-3     # docs/design-conventions.md: about 2 mV a step
+THR_SPAN_V = 0.096
+THR_STEPS = 8                     # 2 x 96 mV / 2^8 = 0.75 mV
+THR_READ_AFTER_S = 150e-12
+APERTURE_STEP_V = 0.010
+APERTURE_SPAN_S = 50e-12
+APERTURE_STEPS = 7                # 100 ps / 2^7 = 0.8 ps
+APERTURE_EARLY_S = 100e-12
+APERTURE_READ_AFTER_S = 150e-12
+SOURCE_OHM = 500.0
+F_CLK_HZ = 4e9
+CM_NOMINAL_V = 0.50
+
+
+def _clock_lines(run):
+    """The slicers' clock: clk_buf (circuits/) fed by a sine behind 50 ohm, starting at its mean, falling."""
+    amplitude = 0.45 * run.vdd
+    return (f"Vcks cks 0 SIN({{vdd/2}} {amplitude:.5f} {F_CLK_HZ:.6g} 0 0 0)\n"
+            f"Rcks cks ckin {blocks_common.R_CLOCK_SOURCE_OHM:g}\n"
+            f"Xcb ckin clk vdd vss clk_buf\n"
+            # the AC-coupled, self-biased buffer sits at mid-supply at the operating point: start
+            # its output low (the slicer in reset); the sine rises from its mean at t = 0, so the
+            # first rising edge (edge 1) comes one buffer delay after t = 0
+            f".ic v(clk)=0")
+
+
+def _unit(k, code, vp, vn):
+    """A slicer with its DAC at code; vp, vn the source values of its inputs."""
+    bits_k = " ".join("vdd" if bit else "vss" for bit in blocks_common.bits_of(code, 8))
+    return (f"Vip{k} sp{k} 0 {vp}\nVin{k} sn{k} 0 {vn}\n"
+            f"Rip{k} sp{k} inp{k} {SOURCE_OHM:g}\nRin{k} sn{k} inn{k} {SOURCE_OHM:g}\n"
+            f"Xdac{k} {bits_k} thp{k} thn{k} nbias vdd vss thr_dac\n"
+            f"Xsl{k} inp{k} inn{k} thp{k} thn{k} clk q{k} qb{k} vdd vss slicer\n"
+            f"Cq{k} q{k} 0 {{1f+cwire}}\nCqb{k} qb{k} 0 {{1f+cwire}}")
+
+
+def _deck(run, units, t_stop_s, name, vectors):
+    return f"""
+{blocks_common.parts_includes(["bias_source.sp"])}
+{blocks_common.supplies()}
+{blocks_common.bias_lines()}
+{_clock_lines(run)}
+{chr(10).join(units)}
+.control
+save {' '.join(vectors)}
+tran 1p {t_stop_s:.6e} 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat {' '.join(vectors)}
+.endc
+"""
+
+
+def _run(run, name, units, t_stop_s, count):
+    vectors = ["v(clk)"] + [f"v({q}{k})" for k in range(count) for q in ("q", "qb")]
+    sr.simulate(run, name, _deck(run, units, t_stop_s, name, vectors))
+    return blocks_common.read(run, f"{name}.dat", vectors)
+
+
+def _decision(run, data, k, at_s):
+    q, qb = (float(wave.sample(data["time"], data[f"v({n}{k})"], at_s)) for n in ("q", "qb"))
+    if abs(q - qb) < 0.5 * run.vdd:
+        raise sr.BenchError(f"slicer {k}: q {q:.3f} V and qb {qb:.3f} V at {at_s * 1e12:.1f} ps are no decision; see {run.folder}")
+    return q > qb
+
+
+def _clock_edges(run, data, least):
+    return blocks_common.rising_edges(run, data, "clk", least=least)
+
+
+def slicer_thresholds(run, cm_v, codes=THR_CODES):
+    """Input-referred thresholds (V) at the codes, by lockstep bisection on edge 1."""
+    low = {c: THR_NOMINAL_V_PER_CODE * (c - 128) - THR_SPAN_V for c in codes}
+    high = {c: THR_NOMINAL_V_PER_CODE * (c - 128) + THR_SPAN_V for c in codes}
+    t_stop = 60e-12 + THR_READ_AFTER_S + 10e-12
+    for step in range(THR_STEPS):
+        vin = {c: (low[c] + high[c]) / 2 for c in codes}
+        units = [_unit(k, c, f"{cm_v + vin[c] / 2:.7f}", f"{cm_v - vin[c] / 2:.7f}") for k, c in enumerate(codes)]
+        data = _run(run, f"sl_thr_{step:02d}", units, t_stop, len(codes))
+        edge = _clock_edges(run, data, 1)[0]
+        if edge + THR_READ_AFTER_S > data["time"][-1]:
+            raise sr.BenchError(f"sl_thr_{step:02d}: clk rises at {edge * 1e12:.1f} ps, too late to read; see {run.folder}")
+        for k, c in enumerate(codes):
+            if _decision(run, data, k, edge + THR_READ_AFTER_S):
+                high[c] = vin[c]        # decided 'above': the threshold lies below vin
+            else:
+                low[c] = vin[c]
+    found = {}
+    resolution = 2 * THR_SPAN_V / 2 ** THR_STEPS
+    for c in codes:
+        centre = THR_NOMINAL_V_PER_CODE * (c - 128)
+        if high[c] >= centre + THR_SPAN_V - resolution or low[c] <= centre - THR_SPAN_V + resolution:
+            raise sr.BenchError(f"code {c}: the threshold lies outside {centre * 1e3:.0f} +- {THR_SPAN_V * 1e3:.0f} mV")
+        found[c] = (low[c] + high[c]) / 2
+    return found
+
+
+def slicer_aperture(run, cm_v, thr128_v):
+    """(aperture_s, clk_to_q_s): see the comment above."""
+    period = 1 / F_CLK_HZ
+    t_stop = period + 60e-12 + APERTURE_READ_AFTER_S + 10e-12
+    lo_v, hi_v = thr128_v - APERTURE_STEP_V, thr128_v + APERTURE_STEP_V
+
+    def source(t_step_s, sign):
+        if t_step_s is None:
+            return f"dc {cm_v + sign * lo_v / 2:.7f}"
+        a, b = cm_v + sign * lo_v / 2, cm_v + sign * hi_v / 2
+        return f"PWL(0 {a:.7f} {t_step_s - 1e-12:.6e} {a:.7f} {t_step_s + 1e-12:.6e} {b:.7f})"
+
+    # bracket check and clock-to-q: the step well before edge 2, and no step; edge 2 from this deck
+    probe = _run(run, "sl_ap_probe", [_unit(0, 128, source(None, 1), source(None, -1))], t_stop, 1)
+    edges = _clock_edges(run, probe, 2)
+    edge2 = edges[1]
+    check = _run(run, "sl_ap_check", [_unit(0, 128, source(edge2 - APERTURE_EARLY_S, 1), source(edge2 - APERTURE_EARLY_S, -1)),
+                                      _unit(1, 128, source(None, 1), source(None, -1))], t_stop, 2)
+    edge2_check = _clock_edges(run, check, 2)[1]
+    read = edge2_check + APERTURE_READ_AFTER_S
+    if not (_decision(run, check, 0, read) and not _decision(run, check, 1, read)
+            and not _decision(run, check, 0, edges[0] + APERTURE_READ_AFTER_S)):
+        raise sr.BenchError(f"sl_ap_check: the slicer did not decide 0 at edge 1 and 1 / 0 at edge 2 with and without "
+                            f"the step; see {run.folder}")
+    q_up = wave.crossings(check["time"], check["v(q0)"], run.vdd / 2)
+    q_up = q_up[q_up > edge2_check]
+    if q_up.size == 0:
+        raise sr.BenchError(f"sl_ap_check: q does not rise after edge 2; see {run.folder}")
+    clk_to_q = float(q_up[0] - edge2_check)
+    early, late = edge2 - APERTURE_SPAN_S, edge2 + APERTURE_SPAN_S
+    for step in range(APERTURE_STEPS):
+        t_s = (early + late) / 2
+        data = _run(run, f"sl_ap_{step:02d}", [_unit(0, 128, source(t_s, 1), source(t_s, -1))], t_stop, 1)
+        e2 = _clock_edges(run, data, 2)[1]
+        if _decision(run, data, 0, e2 + APERTURE_READ_AFTER_S):
+            early = t_s                 # the step came before the sampling instant
+        else:
+            late = t_s
+    if early <= edge2 - APERTURE_SPAN_S + 1e-13 or late >= edge2 + APERTURE_SPAN_S - 1e-13:
+        raise sr.BenchError(f"the sampling instant lies outside edge 2 +- {APERTURE_SPAN_S * 1e12:.0f} ps; see {run.folder}")
+    return float((early + late) / 2 - edge2), clk_to_q
+
+
+def measure_slicer(run, cm_v=CM_NOMINAL_V):
+    """The slicer record (docs/model-interface.md) of this run's netlist at input common mode cm_v."""
+    found = slicer_thresholds(run, cm_v)
+    codes = np.array(sorted(found), float)
+    volts = np.array([found[c] for c in sorted(found)])
+    slope, offset = np.polyfit(codes - 128, volts, 1)
+    if slope <= 0:
+        raise sr.BenchError(f"the threshold does not rise with the thr_dac code ({slope * 1e3:.4f} mV a code)")
+    aperture, clk_to_q = slicer_aperture(run, cm_v, float(found.get(128, offset)))
+    record = {"thr_v_per_code": float(slope), "thr_offset_v": float(offset), "aperture_s": aperture, "clk_to_q_s": clk_to_q}
+    blocks_common.finite(record, "slicer")
+    measure_slicer.detail = {f"thr_code{int(c)}_v": float(found[c]) for c in found}
+    measure_slicer.detail["fit_residual_max_v"] = float(np.max(np.abs(volts - np.polyval([slope, offset], codes - 128))))
+    return record
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", default=None)
     parser.add_argument("--no-mismatch", action="store_true", help="skip the delvtrand sensitivity runs")
+    parser.add_argument("--measure", action="store_true", help="only the model's record (measure_slicer)")
     args = parser.parse_args()
     if args.corner not in ("tt", "ss", "ff"):
         raise ValueError(f"bad corner {args.corner!r}: use tt, ss or ff")
     out = pathlib.Path(args.out) if args.out else sr.ROOT / "build" / "dev" / "slicer" / args.corner
-    run = sr.dev_run(args.corner, out, ["thr_dac", "slicer"])
+    run = sr.dev_run(args.corner, out, ["thr_dac", "slicer"] + (["bias", "clk_buf"] if args.measure else []))
+    if args.measure:
+        for key, value in {**measure_slicer(run), **measure_slicer.detail}.items():
+            print(f"{key} = {value:.6g}")
+        return
     fig = {}
 
     codes = [0, 64, 128, 192, 255]

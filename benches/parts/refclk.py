@@ -7,16 +7,24 @@ duty cycle measured at vdd/2: high for period/2 - 25 ps at the top, so that mid-
 mid-fall is period/2.
 
     source_line(t_start_s, name="Vref", node="ref", ref_node="vss", ppm=100.0, vdd="{vdd}")
-returns one SPICE line,
-    Vref ref vss PULSE(0 {vdd} <t_start> 25p 25p <period/2 - 25p> <period>)
-whose first rising edge starts at t_start_s (0 V until then). A bench part outside the die's
-corners: it takes no rscale, cscale or cwire.
+returns two SPICE lines, the generator and its source resistance,
+    Vref ref_src vss PULSE(0 {vdd} <t_start> 25p 25p <period/2 - 25p> <period>)
+    RVref_src ref_src ref 50
+whose first rising edge starts at t_start_s (0 V until then). The node `node` (the IP's `ref`
+pin) is driven through the 50 ohm: the specification wants every bench clock and reference to
+come through a real source impedance with real edges, and 50 ohm is the output impedance of a
+lab clock generator on its 50 ohm cable (the same 50 ohm per side as the bench transmitter).
+The IP's ref pin is a CMOS gate input of a few fF, so 50 ohm adds well under 1 ps to the 25 ps
+edges and the open-circuit swing, 0 to vdd, reaches the pin. The generator's own node is
+`node` + "_src". A bench part outside the die's corners: it takes no rscale, cscale or cwire
+(the 50 ohm is the generator's, not a resistor of the die).
 """
 
 import sys
 
 F_NOMINAL_HZ = 1e9
 EDGE_S = 25e-12
+R_SOURCE_OHM = 50.0     # a lab clock generator's output impedance (see the module text)
 PPM_DEFAULT = 100.0
 
 
@@ -28,15 +36,18 @@ def period_s(ppm=PPM_DEFAULT):
 
 
 def source_line(t_start_s, name="Vref", node="ref", ref_node="vss", ppm=PPM_DEFAULT, vdd="{vdd}"):
-    """The SPICE PULSE source of the reference; its first rising edge starts at t_start_s."""
+    """The reference: a PULSE generator on node + "_src" and its 50 ohm to node (two lines);
+    its first rising edge starts at t_start_s."""
     if t_start_s < 0:
         raise ValueError(f"reference start {t_start_s} s is negative")
     if not name.upper().startswith("V"):
         raise ValueError(f"a voltage source's name starts with V, not {name!r}")
     period = period_s(ppm)
     high = period / 2 - EDGE_S
-    return (f"{name} {node} {ref_node} PULSE(0 {vdd} {t_start_s * 1e12:.6f}p {EDGE_S * 1e12:g}p {EDGE_S * 1e12:g}p "
-            f"{high * 1e12:.6f}p {period * 1e12:.6f}p)")
+    src = f"{node}_src"
+    return (f"{name} {src} {ref_node} PULSE(0 {vdd} {t_start_s * 1e12:.6f}p {EDGE_S * 1e12:g}p {EDGE_S * 1e12:g}p "
+            f"{high * 1e12:.6f}p {period * 1e12:.6f}p)\n"
+            f"R{name}_src {src} {node} {R_SOURCE_OHM:g}")
 
 
 def rising_edge_mid_s(k, t_start_s, ppm=PPM_DEFAULT):

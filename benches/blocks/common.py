@@ -1,0 +1,116 @@
+"""Deck pieces shared by the block measurements of benches/blocks (measure_*.py functions).
+
+Every measurement deck includes the run's header and cell netlist (spice_run.simulate does), and
+places the leaves itself: where the lane wires a leaf, the deck takes that instance's line from
+circuits/rx_lane.sp (lane_lines), so that a block is measured with the lane's own nets.
+Bench clocks and the reference come through a real source impedance with real edges
+(clock_through_resistor, ref_lines), never from an ideal source on a pin of the IP.
+"""
+
+import pathlib
+import sys
+
+BLOCKS = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BLOCKS.parent))
+sys.path.insert(0, str(BLOCKS.parent / "parts"))
+
+import refclk  # noqa: E402
+import spice_run  # noqa: E402
+import wave  # noqa: E402
+
+ROOT = spice_run.ROOT
+LANE_SP = ROOT / "circuits" / "rx_lane.sp"
+PARTS = ROOT / "benches" / "parts"
+UI_S = 125e-12
+F_REF_PPM = 100.0                      # the bench reference against the transmitter (specification)
+R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 ohm generator)
+# The noise that starts a real ring (circuits/ring_osc.sp, Start-up; the lane bench uses the same)
+RING_KICK = "Ikick 0 {node} pulse(0 20u 0 2p 2p 10p 1)"
+
+
+def lane_lines(names):
+    """The lines of circuits/rx_lane.sp that place these instances (X names), as they stand there."""
+    found = {}
+    for line in LANE_SP.read_text().split("\n"):
+        words = line.split()
+        if words and words[0] in names:
+            found[words[0]] = line
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice_run.BenchError(f"circuits/rx_lane.sp places no {', '.join(missing)}")
+    return "\n".join(found[name] for name in names)
+
+
+def parts_includes(names=("channel.sp", "rx_ac_coupling.sp", "bias_source.sp")):
+    return "\n".join(f'.include "{PARTS / name}"' for name in names)
+
+
+def bits_of(code, width):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def ties(pins_and_bits):
+    """Sources holding control nets (digital inputs of the IP, static during a run) at a rail."""
+    return "\n".join(f"Vtie_{pin} {pin} 0 {{vdd*{bit}}}" for pin, bit in pins_and_bits)
+
+
+def supplies():
+    return "Vdd vdd 0 {vdd}\nVss vss 0 0"
+
+
+def bias_lines():
+    """The bench's 20 uA (benches/parts/bias_source.sp) into the bias block as the lane places it,
+    and a first guess of its nodes for the operating point (from all-zero nodes the first Newton
+    step is singular; benches/blocks/ctle.py uses the same guess)."""
+    return (f"Xib ibias vdd bias_source\n{lane_lines(['Xbias'])}\n"
+            ".nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={vdd-0.37}")
+
+
+def clock_through_resistor(name, node, v_low, v_high, delay_s, edge_s, period_s, r_ohm=R_CLOCK_SOURCE_OHM):
+    """A PULSE clock generator behind r_ohm into `node`: rising edge (0-100 %) starting at delay_s."""
+    width = period_s / 2 - edge_s
+    return (f"V{name} {node}_src 0 PULSE({v_low} {v_high} {delay_s:.6e} {edge_s:.4e} {edge_s:.4e} {width:.6e} {period_s:.6e})\n"
+            f"R{name} {node}_src {node} {r_ohm:g}")
+
+
+def ref_lines(t_start_s=0.0, node="ref", ppm=F_REF_PPM):
+    """The bench reference (benches/parts/refclk.py) into `node` through a real source impedance:
+    refclk's own 50 ohm from its generator node `node`_src (helper H1's refclk), or, for a refclk
+    that gives the bare generator, R_CLOCK_SOURCE_OHM added here between `node`_src and `node`."""
+    if getattr(refclk, "R_SOURCE_OHM", None):
+        return refclk.source_line(t_start_s, name="Vref", node=node, ref_node="0", ppm=ppm)
+    line = refclk.source_line(t_start_s, name="Vref", node=f"{node}_src", ref_node="0", ppm=ppm)
+    return line + f"\nRref {node}_src {node} {R_CLOCK_SOURCE_OHM:g}"
+
+
+def read(run, name, names=None):
+    """wave.read_wrdata of the run folder's file `name`, a BenchError when it is missing or bad."""
+    try:
+        return wave.read_wrdata(run.folder / name, names)
+    except ValueError as error:
+        raise spice_run.BenchError(f"{run.folder / name}: {error}") from None
+
+
+def rising_edges(run, data, node, level=None, after_s=None, least=1):
+    """Rising mid-level crossings of v(node), at least `least` of them after after_s."""
+    key = f"v({node})"
+    if key not in data:
+        raise spice_run.BenchError(f"the waveform lacks {key}")
+    edges = wave.crossings(data["time"], data[key], run.vdd / 2 if level is None else level)
+    if after_s is not None:
+        edges = edges[edges > after_s]
+    if edges.size < least:
+        raise spice_run.BenchError(f"{node} has {edges.size} rising edges (at least {least} wanted); see {run.folder}")
+    return edges
+
+
+def finite(figures, where):
+    """BenchError when a figure is missing (None) or not a finite number."""
+    import math
+    bad = [key for key, value in figures.items()
+           if value is None or (isinstance(value, float) and not math.isfinite(value))]
+    if bad:
+        raise spice_run.BenchError(f"{where}: figure(s) not measured: {', '.join(bad)}")
+    return figures

@@ -1,0 +1,117 @@
+"""Every block measurement of the model at one corner: blocks.json (docs/model-interface.md).
+
+measure_blocks(run) -> dict calls the measurement functions of benches/blocks and writes
+run.folder/blocks.json (exactly the keys of docs/model-interface.md) and
+run.folder/blocks_detail.json (what each record rests on: lock band and vctl, thresholds a code,
+fit errors, the CPU seconds of each part; not read by the model).
+
+Order (one ngspice at a time, so that each part's CPU is its own): ring, front_end, slicer (at
+the front end's common mode), loop_filter, rotator (at the ring's lock vctl), pll_step (at the
+ring's lock band and vctl, the lock point from the rotator at pll_step.CODE).
+CPU: the ngspice children's user + system time (resource.getrusage) of each part, printed and
+kept in blocks_detail.json: a benchmark against the model bench's target of 10 CPU minutes a
+corner, written in the datasheet, not a timed test (the runs are sized by counts).
+
+Measured (build/dev/h6/blocks_{tt,ss,ff}_final3, 2026-12-19, a loaded machine): 351 / 350 / 357
+CPU seconds at tt / ss / ff (ring 65-77, front_end 43-46, slicer 22-24, loop_filter 0.1,
+rotator 80-99, pll_step 122-127); the same runs have varied by up to 30 % a part with the load.
+
+Usage (dev runs): measure_all.py --corner tt --out DIR [--pll-periods N]
+Under signoff, a bench calls measure_blocks(spice_run.signoff_run(BENCH)).
+"""
+
+import argparse
+import json
+import pathlib
+import resource
+import sys
+import time
+
+BLOCKS = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BLOCKS))
+sys.path.insert(0, str(BLOCKS.parent))
+
+import common  # noqa: E402
+import front_end  # noqa: E402
+import loop_filter  # noqa: E402
+import pll_step  # noqa: E402
+import ring_osc  # noqa: E402
+import rotator  # noqa: E402
+import slicer  # noqa: E402
+import spice_run  # noqa: E402
+
+CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp",
+         "loop_filter", "bias"]
+
+
+def _children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _to_stderr(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr):
+    """blocks.json of this run (its corner, header and netlist) in run.folder; returns the dict.
+    say: where the progress lines go (stderr by default: a command bench's stdout carries its
+    'name = number' figures only)."""
+    records, detail, cpu = {}, {}, {}
+    wall_start = time.time()
+
+    def part(name, function, what):
+        before = _children_cpu_s()
+        records[name] = function()
+        detail[name] = getattr(what, "detail", {})
+        cpu[name] = _children_cpu_s() - before
+        say(f"{name}: {cpu[name]:.0f} CPU seconds")
+
+    part("ring", lambda: ring_osc.measure_ring(run), ring_osc.measure_ring)
+    lock = detail["ring"]
+    part("front_end", lambda: front_end.measure_front_end(run), front_end.measure_front_end)
+    part("slicer", lambda: slicer.measure_slicer(run, records["front_end"]["cm_v"]), slicer.measure_slicer)
+    part("loop_filter", lambda: loop_filter.measure_loop_filter(run), loop_filter.measure_loop_filter)
+    part("rotator", lambda: rotator.measure_rotator(run, lock["lock_vctl_v"]), rotator.measure_rotator)
+    part("pll_step", lambda: pll_step.measure_pll_step(run, lock["lock_band"], lock["lock_vctl_v"], records["rotator"],
+                                                       detail["rotator"], periods=pll_periods), pll_step.measure_pll_step)
+    total_cpu = sum(cpu.values())
+    blocks = {"corner": run.corner, "vdd_v": float(run.vdd), "temp_c": float(run.temp),
+              "cwire_f": float(run.params["cwire"]), "ui_s": common.UI_S}
+    for key in ("front_end", "slicer", "ring", "rotator", "loop_filter", "pll_step"):
+        blocks[key] = records[key]
+    detail["cpu_s"] = {"total": total_cpu, **cpu}
+    detail["wall_s"] = time.time() - wall_start
+    (run.folder / "blocks.json").write_text(json.dumps(_plain(blocks), indent=1) + "\n")
+    (run.folder / "blocks_detail.json").write_text(json.dumps(_plain(detail), indent=1) + "\n")
+    say(f"blocks: {total_cpu:.0f} CPU seconds of ngspice in all")
+    return blocks
+
+
+def _plain(value):
+    """numpy scalars and arrays as plain JSON numbers and lists."""
+    import numpy as np
+    if isinstance(value, dict):
+        return {str(k): _plain(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_plain(v) for v in value]
+    if isinstance(value, np.ndarray):
+        return [_plain(v) for v in value.tolist()]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--pll-periods", type=int, default=pll_step.STEP_PERIODS)
+    args = parser.parse_args()
+    run = spice_run.dev_run(args.corner, pathlib.Path(args.out), CELLS)
+    blocks = measure_blocks(run, args.pll_periods)
+    print(f"wrote {run.folder / 'blocks.json'} ({', '.join(k for k in blocks)})")
+
+
+if __name__ == "__main__":
+    spice_run.main_guard(main, "measure_all")

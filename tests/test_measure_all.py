@@ -1,0 +1,63 @@
+"""The composer benches/blocks/measure_all.py: blocks.json holds exactly the interface's keys, and
+a failing measurement is not papered over."""
+
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import measure_all  # noqa: E402
+import spice_run  # noqa: E402
+
+INTERFACE = {  # docs/model-interface.md, blocks.json
+    "front_end": {"dt_s", "t0_s", "pulse_v", "dc_v", "cm_v", "noise_vrms", "fit_rms_v"},
+    "slicer": {"thr_v_per_code", "thr_offset_v", "aperture_s", "clk_to_q_s"},
+    "ring": {"bands", "vctl_v", "f_hz", "vctl_range_v", "df_dvdd_hz_per_v", "df_dtemp_hz_per_c"},
+    "rotator": {"codes", "ref_after_c0_s", "icp_a_per_s"},
+    "loop_filter": {"r1_ohm", "c1_f", "c2_f", "preset_v"},
+    "pll_step": {"step_s", "t_s", "phase_error_s", "overshoot_s", "settle_s"},
+}
+
+
+def _fake(monkeypatch, fail=None):
+    def make(name, record, detail):
+        def function(*args, **kwargs):
+            if name == fail:
+                raise spice_run.BenchError(f"{name}: a made-up failure")
+            function.detail = detail
+            return record
+        return function
+    monkeypatch.setattr(measure_all.ring_osc, "measure_ring", make("ring", {k: 1.0 for k in INTERFACE["ring"]},
+                                                                    {"lock_band": 9, "lock_vctl_v": 0.34}))
+    monkeypatch.setattr(measure_all.front_end, "measure_front_end", make("front_end", {k: 1.0 for k in INTERFACE["front_end"]}, {}))
+    monkeypatch.setattr(measure_all.slicer, "measure_slicer", make("slicer", {k: 1.0 for k in INTERFACE["slicer"]}, {}))
+    monkeypatch.setattr(measure_all.loop_filter, "measure_loop_filter", make("loop_filter", {k: 1.0 for k in INTERFACE["loop_filter"]}, {}))
+    monkeypatch.setattr(measure_all.rotator, "measure_rotator", make("rotator", {k: 1.0 for k in INTERFACE["rotator"]}, {}))
+    monkeypatch.setattr(measure_all.pll_step, "measure_pll_step", make("pll_step", {k: 1.0 for k in INTERFACE["pll_step"]}, {}))
+
+
+def test_blocks_json_has_the_interface_keys(tmp_path, monkeypatch):
+    """blocks.json: the corner's header keys and exactly the blocks and keys of the interface."""
+    _fake(monkeypatch)
+    run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
+    measure_all.measure_blocks(run, say=lambda text: None)
+    blocks = json.loads((tmp_path / "blocks.json").read_text())
+    assert set(blocks) == {"corner", "vdd_v", "temp_c", "cwire_f", "ui_s", *INTERFACE}
+    for name, keys in INTERFACE.items():
+        assert set(blocks[name]) == keys, name
+    assert blocks["corner"] == "tt" and blocks["ui_s"] == 125e-12
+    assert "cpu_s" in json.loads((tmp_path / "blocks_detail.json").read_text())
+
+
+def test_a_failed_measurement_fails_the_composer(tmp_path, monkeypatch):
+    """A measurement's BenchError reaches the caller, and no blocks.json is written."""
+    _fake(monkeypatch, fail="rotator")
+    run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
+    with pytest.raises(spice_run.BenchError):
+        measure_all.measure_blocks(run, say=lambda text: None)
+    assert not (tmp_path / "blocks.json").exists()

@@ -76,3 +76,47 @@ Each designer works in its own folder under `build/dev/NAME/` and runs one ngspi
 (`set num_threads=1`). `benches/spice_run.py` gives `dev_run(corner, folder, cells)` and
 `simulate(run, name, body)`, which write the corner's header and the cells' netlist and fail
 on any ngspice error. Seeds are fixed; limits are counts (symbols, codes, seeds), never seconds.
+
+## Junction areas
+The ASAP7 cards set `bulkmod = 1` and leave the junction parameters at the BSIM-CMG defaults,
+but a device gets source/drain junction capacitance only from its instance areas and
+perimeters. Every transistor line therefore carries `asej adej psej pdej`, all from one formula
+of `nfin` alone:
+
+    W     = nfin x 27 nm                       (fin pitch)
+    L_sd  = 54 nm - 20 nm = 34 nm              (gate pitch - gate length)
+    asej  = adej = W x L_sd    = nfin x 9.18e-16 m^2
+    psej  = pdej = W + 2 L_sd  = nfin x 27 nm + 68 nm   (the gate edge excluded)
+
+for example nfin=2: `asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07`.
+Where each number comes from:
+- 27 nm: `fpitch = 2.7e-008` in every card of `$PDK_ROOT/asap7/models/ngspice/7nm_*.pm`, and
+  FIN.S.1 (exact fin pitch 27 nm) in `asap7/docs/asap7_drm.pdf` Table 3.3.1. The kit's cells
+  draw ACTIVE one fin pitch a fin: INVx1_ASAP7_75t_R (ORFS `asap7sc7p5t_28_R_220121a.gds`) has
+  ACTIVE 81 nm high over 3 fins.
+- 54 nm and 20 nm: GATE.S.1 (exact gate pitch 54 nm) and GATE.W.1 (exact gate width 20 nm),
+  DRM Table 3.4.1; in INVx2/INVx4/NAND2 the diffusion between two gates is 34 nm long (gates at
+  x = 71-91 nm and 125-145 nm), holding the 24 nm SDT/LISD contact.
+- The end of a diffusion run is shorter: ACTIVE extends 25 nm past the last gate
+  (GATE.ACTIVE.EX.2 >= 25 nm; INVx1 ACTIVE x = 46-116 nm around its gate at 71-91 nm). The
+  formula takes the 34 nm of a shared diffusion for every source and drain: one rule for all
+  devices, on the side of more capacitance (at most 34/25 of the end's area and side walls).
+- Perimeter: the W edge and the two L_sd edges of the rectangle; the gate edge is left out
+  because the cards' `cjswgs` is 0 and the gate-edge coupling is `cgso/cgdo`.
+- The cards give no `cjs`/`cjsws`/`mjs`/`pbs`, so BSIM-CMG's defaults hold; the side wall term
+  dominates (the area term is below 1 aF a fin). The measured capacitance is below.
+- The kit's extracted cell netlists (`asap7/netlist/*.sp`) give no junction areas, so they are
+  no reference for these numbers.
+- Measured (build/dev/h1/jcap/, `junction_cap.py` there: one device off, `.ac` at 1 GHz on the
+  drain, with minus without the areas, nfin 1 and 16), the same for all six flavours and, since
+  the defaults carry no temperature terms, at all three corners within 1 %:
+
+  | drain-to-bulk reverse bias | a fin | a device (the 2 L_sd side walls) | nfin=1 in all |
+  |---|---|---|---|
+  | 0 V | 13.96 aF | 34.0 aF | 47.96 aF |
+  | vdd/2 (0.33 / 0.35 / 0.37 V at ss / tt / ff) | 12.68 / 12.62 / 12.57 aF | 30.9 / 30.8 / 30.7 aF | 43.6 / 43.4 / 43.2 aF |
+  | vdd (0.665 / 0.70 / 0.735 V) | 11.77 / 11.68 / 11.60 aF | 28.7 / 28.5 / 28.4 aF | 40.5 / 40.2 / 40.0 aF |
+
+  So each source and each drain gets about 0.013 fF a fin plus 0.03 fF a device, as much again
+  as the device's own drain capacitance without junctions (11.3 aF a fin at tt, 10.6 ss, 12.0
+  ff). The fixed 0.03 fF a device makes many small devices dearer than one wide one.
