@@ -261,7 +261,7 @@ Cl_q2 q2 0 {{4*0.9f}}
 Cl_q2b q2b 0 {{4*0.9f}}
 {ic}
 .control
-save v(c0) v(ref) v(vctl)
+* no save line: the run's last state is every node voltage (wrdata all below)
 tran {t_stop / periods:.9e} {t_stop:.9e} 0 {T_STEP_CLOCK_S:.1e}{uic}
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@ spec/table.md (the limits and statuses), report.json (the verdict) and build/sig
 (the run's date and commit, written by `make signoff` and .ci/run before the run). Replaces the
 text between the results markers of both files with a line naming the run and two tables: every
 row with its limit, its figure at each corner and its status; and the lane bench's own figures
-at each of its runs (spec/lane/<run>/command.log, "name = number" lines). Fails with a clear
+at each of its runs, and bench model's (spec/BENCH/<run>/command.log, "name = number" lines). Fails with a clear
 message when a file is missing or a lane log line does not parse.
 """
 
@@ -66,38 +66,74 @@ def table(values, limits, report, stamp):
     return "\n".join(lines)
 
 
-LANE_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_lower_mv", "mV"),
-                 ("eye_height_middle_mv", "mV"), ("eye_height_upper_mv", "mV"), ("eye_width_min_ui", "UI"),
-                 ("energy_pj_per_bit", "pJ/bit"), ("sampling_offset_ps", "ps"), ("band_code", ""),
-                 ("phase_code", ""), ("vctl_start_v", "V"), ("thr_step_mv", "mV")]
+LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", ""),
+                 ("eye_height_lower_mv", "mV"), ("eye_height_middle_mv", "mV"), ("eye_height_upper_mv", "mV"),
+                 ("eye_width_min_ui", "UI"), ("sampling_margin_mv", "mV"),
+                 ("eye_height_best_phase_lower_mv", "mV"), ("eye_height_best_phase_middle_mv", "mV"),
+                 ("eye_height_best_phase_upper_mv", "mV"), ("model_eye_height_mv", "mV"),
+                 ("model_sampling_margin_mv", "mV"), ("eye_height_model_error_pct", "%"),
+                 ("sampling_margin_model_error_pct", "%"), ("energy_pj_per_bit", "pJ/bit"),
+                 ("sampling_offset_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
+                 ("acquire_ref_periods", ""), ("band_code", ""), ("phase_code", ""), ("vctl_start_v", "V"),
+                 ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", "")]
+MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwidth_mhz", "MHz"),
+                  ("jtran_peaking_db", "dB"), ("jtol_500khz_uipp", "UIpp"), ("ber1e12_voltage_margin_mv", "mV"),
+                  ("ber1e12_timing_margin_ui", "UI"), ("model_cpu_s", "CPU s")]
 
 
-def lane_table():
-    runs = sorted(path.parent.name for path in (RUN / "spec" / "lane").glob("*/command.log"))
+def bench_table(bench, wanted):
+    """The bench's own figures at each of its runs (spec/BENCH/RUN/command.log)."""
+    runs = sorted(path.parent.name for path in (RUN / "spec" / bench).glob("*/command.log"))
     if not runs:
-        raise SystemExit("make_results: no spec/lane/*/command.log in the signoff run")
+        raise SystemExit(f"make_results: no spec/{bench}/*/command.log in the signoff run")
     figures = {}
     for name in runs:
         found = {}
-        for line in (RUN / "spec" / "lane" / name / "command.log").read_text().split("\n"):
+        for line in (RUN / "spec" / bench / name / "command.log").read_text().split("\n"):
             if " = " not in line:
                 continue
             key, value = (part.strip() for part in line.split(" = ", 1))
             try:
                 found[key] = float(value)
             except ValueError:
-                raise SystemExit(f"make_results: spec/lane/{name}/command.log: unparsed line {line!r}")
+                raise SystemExit(f"make_results: spec/{bench}/{name}/command.log: unparsed line {line!r}")
         figures[name] = found
-    lines = ["The lane bench's own figures at each of its runs (spec/lane/RUN/command.log of the same run):", "",
+    lines = [f"Bench {bench}'s own figures at each of its runs (spec/{bench}/RUN/command.log of the same run):", "",
              "| figure | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
-    for key, unit in LANE_FIGURES:
+    for key, unit in wanted:
         cells = [f"{figures[name][key]:.4g} {unit}".strip() if key in figures[name] else "" for name in runs]
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
+def budget_table():
+    """The model's voltage and timing budget (model/budget.py) on the blocks that bench model
+    measured at each corner of the run (spec/model/RUN/blocks.json)."""
+    sys.path.insert(0, str(ROOT))
+    from model import budget as budget_mod
+    from model.blocks import load
+    runs = sorted(path.parent.name for path in (RUN / "spec" / "model").glob("*/blocks.json"))
+    if not runs:
+        raise SystemExit("make_results: no spec/model/*/blocks.json in the signoff run")
+    found = {name: budget_mod.budget(load(RUN / "spec" / "model" / name / "blocks.json")) for name in runs}
+    lines = ["The model's budget on the blocks that bench model measured in the same run "
+             "(model/budget.py; each margin an estimate with the noise and jitter assumed, as printed "
+             "in model/budget.py's Assumptions):", "",
+             "| part | item | " + " | ".join(runs) + " | unit | kind |", "|---|---|" + "---|" * len(runs) + "---|---|"]
+    for part in ("voltage", "timing"):
+        first = found[runs[0]][f"{part}_rows"]
+        for k, row in enumerate(first):
+            cells = []
+            for name in runs:
+                rows = found[name][f"{part}_rows"]
+                cells.append(f"{rows[k][1]:.4g}" if k < len(rows) and rows[k][0] == row[0] else "")
+            lines.append(f"| {part} | {row[0]} | " + " | ".join(cells) + f" | {row[2]} | {row[3]} |")
+    return "\n".join(lines)
+
+
 def main():
-    text = table(*read_inputs()) + "\n\n" + lane_table()
+    text = (table(*read_inputs()) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
+            + bench_table("lane", LANE_FIGURES) + "\n\n" + budget_table())
     for path in TARGETS:
         old = path.read_text()
         if BEGIN not in old or END not in old:

@@ -711,9 +711,22 @@ def jitter_tolerance_uipp(blocks, f_hz=500e3, gains=None, window_s=None, low_uip
     run, by bisection between low_uipp and high_uipp over `steps` runs (a count). An error is a
     wrong decision or a sampling instant outside the timing window of the budget (what is left
     of the eye at the assumed BER after the allowances the run does not simulate itself).
-    Returns low_uipp's failure as 0.0 and high_uipp when even that passes."""
-    from model.budget import timing_window_s           # budget imports this module
-    window = timing_window_s(blocks) if window_s is None else window_s
+    Returns low_uipp's failure as 0.0 and high_uipp when even that passes; an eye that is shut
+    at the lock point, or that the budget's allowances shut (no timing window), tolerates no
+    jitter at all and returns 0.0 too."""
+    from model.budget import budget, timing_window_s    # budget imports this module
+    if window_s is None:
+        b = budget(blocks)
+        if b["open_span_s"] is None:
+            return 0.0
+        try:
+            window = timing_window_s(blocks)
+        except ValueError as error:
+            if "no timing window" not in str(error):
+                raise
+            return 0.0
+    else:
+        window = window_s
     eye = _Eye(blocks)
     ok_low, _ = tolerance_run(blocks, gains, low_uipp, f_hz, window, eye=eye, **run)
     if not ok_low:

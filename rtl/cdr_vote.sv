@@ -19,24 +19,30 @@
 // Latency (with rx_logic's raw_q before and phase_q after this module): a vote's code is in force 11
 // clk_2g cycles after the first cycle of the word that follows the vote's last word.
 // Gains: model/cdr.py reads the parameter lines below as its CdrGains defaults (and fails when one is
-// missing); rx_logic instantiates this module with these defaults. Chosen on the model (run
-// build/dev/h8/final_report, tests/cases/blocks_example.json, at -100, 0, +100 ppm):
-//   DecimWords 8: a vote every 128 symbols (about one PRBS7 period, so each vote sees nearly the whole
-//     pattern), and the 11-cycle latency is a third of a vote (at 4 words it was two thirds: more peaking).
-//   KpLsb 2560 = 0.625 code a vote: the slew-limited jitter-transfer bandwidth at 0.1 UIpp is 7-8 MHz
-//     (1-10 MHz row); below it the tolerance at 500 kHz falls under 1 UIpp.
-//   KiLsb 64 = 1/64 code a vote per vote (Kp / Ki = 40): peaking at most about 0.7 dB (1 dB row);
-//     Kp 2688 would give 1.08 UIpp at 500 kHz but 0.9 dB of peaking at 0 ppm.
-//   IntegMaxLsb 8192 = 2 codes a vote, 490 ppm of offset (+-100 ppm needs 1678).
+// missing); rx_logic instantiates this module with these defaults. Chosen on the model with the
+// MEASURED blocks records (build/dev/h6/blocks_{tt,ss,ff}_final3/blocks.json) at -100, 0, +100 ppm over
+// two noise seeds (runs build/dev/h9/sweep*_*.jsonl, helper H9). The earlier D 8 / Kp 2560 / Ki 64
+// (chosen on tests/cases/blocks_example.json) peaked 1.13-1.14 dB at 0 ppm at tt and ss there: the
+// measured PLL is slower (46-74 MHz against 97) and the front end quieter, so the loop's overshoot
+// at each slew reversal, about SR * (latency + half a vote window + the PLL's lag), grew.
+//   DecimWords 4: a vote every 64 symbols. At the same slew rate SR = Kp / D it halves the step of a
+//     vote and the age of a vote's average (4 ns instead of 8 ns); the 11-cycle latency (5.5 ns) is
+//     unchanged in time. 0 ppm peaking 1.14 -> at most 0.54 dB (D 8 at Kp 2304-3072 read 0.4-2.2 dB).
+//   KpLsb 1280 = 0.3125 code a vote: the same slew as 0.625 code every 8 words, bandwidth 7.0-8.1 MHz
+//     (1-10 MHz row). Kp 1344 / Ki 20 reaches 1.00-1.08 UIpp at 500 kHz but peaks 0.79 dB (ff, 0 ppm);
+//     Kp 1408 / Ki 16 peaks 0.71 dB with 9.4 MHz at ss.
+//   KiLsb 16 = 1/256 code a vote per vote (Kp / Ki = 80): the integral gain per unit time squared of
+//     Ki 64 at D 8 (Ki / D^2 the same); peaking at most 0.54 dB (1 dB row); Ki 24 read 0.76 dB.
+//   IntegMaxLsb 8192 = 2 codes a vote, 976 ppm of offset at D 4 (+-100 ppm needs 839).
 // Lock detect: over windows of LockWindowUpdates updates, locked when |sum of votes| is at most
 // LockMaxImbalance and at least half the updates saw a transition, for LockWindows windows in a row.
 `default_nettype none
 
 module cdr_vote #(
-  parameter int DecimWords        = 8,      // words a vote (1..8)
+  parameter int DecimWords        = 4,      // words a vote (1..8)
   parameter int PhaseFracBits     = 12,     // fraction bits of the accumulator
-  parameter int KpLsb             = 2560,   // proportional step: 0.625 code a vote
-  parameter int KiLsb             = 64,     // integral step: 1/64 code a vote per vote
+  parameter int KpLsb             = 1280,   // proportional step: 0.3125 code a vote
+  parameter int KiLsb             = 16,     // integral step: 1/256 code a vote per vote
   parameter int IntegMaxLsb       = 8192,   // integral clamp: 2 codes an update
   parameter bit PhaseCodeDelays   = 1'b0,   // 0: a larger phase_code samples earlier (the rotator's
                                             // lead grows with the code: model/cdr.py rotator_lead_s)

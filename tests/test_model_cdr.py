@@ -265,6 +265,23 @@ def test_bang_bang_jitter_transfer_bandwidth(blocks):
     assert abs(g[0]) < 0.5 and pk < 1.0
 
 
+def test_built_gains_peaking_at_zero_ppm(blocks):
+    """Guards the built gains (rtl/cdr_vote.sv: D 4, Kp 1280, Ki 16) against the 0 ppm peaking that
+    D 8 / Kp 2560 / Ki 64 showed on the measured blocks records (1.14 dB, row: at most 1 dB;
+    docs/failures/cdr_vote-jitter-transfer.md): at 0 ppm no frequency offset rotates the code, the
+    case that peaks most. The measured records live in build/ (not here), and on the example record
+    both gain sets read about 0.65 dB (H9), so this guards the built gains' figure on the example
+    around the peak (2-11 MHz: under 0.8 dB, bandwidth inside 1-10 MHz) and that the slew Kp / D and
+    the integral gain Ki / D^2 stay those of D 8 / Kp 2560 / Ki 64 (the bandwidth and frequency
+    tracking the gains were set for); the measured-record figures are build/dev/h9's sweeps."""
+    g = cdr.CdrGains()
+    assert g.kp_lsb * 8 == 2560 * g.decimation_words and g.ki_lsb * 64 == 64 * g.decimation_words ** 2
+    f, gain, bw, pk = cdr.jitter_transfer(blocks, g, f_hz=np.array([2e6, 2.63e6, 3.8e6, 5.49e6, 7.93e6, 11.5e6]),
+                                          min_words=8000, settle_words=2000, ppm=0.0, refine_steps=2)
+    assert pk < 0.8, f"peaking {pk:.2f} dB at 0 ppm (gains {np.round(gain, 2).tolist()} dB)"
+    assert 1e6 <= bw <= 10e6
+
+
 def test_jitter_tolerance_monotone_in_the_window(blocks):
     """Guards tolerance_run: a small jitter passes, a jitter of several UI fails, and a narrower
     timing window cannot tolerate more."""

@@ -157,10 +157,21 @@ The model's CDR is the RTL's: `CdrGains` takes its defaults from the `parameter 
 `ValueError`), and `CdrLogic` follows `cdr_vote.sv` step by step (its docstring names the RTL
 lines). The rule: every pair of consecutive data symbols whose middle decisions differ votes
 with the edge slicer between them (late +1 when the edge equals the new symbol's middle
-decision, early -1 when it equals the old one's); every `DecimWords` = 8 words b = sign(sum of
+decision, early -1 when it equals the old one's); every `DecimWords` = 4 words b = sign(sum of
 votes) (0 on a tie); the integral register adds Ki b (clamped at IntegMaxLsb); the accumulator
 (8 code bits over 12 fraction bits) adds Kp b plus the integral; phase_code is its top 8 bits.
-Kp = 2560 (0.625 code), Ki = 64 (1/64 code), IntegMaxLsb = 8192. From the first cycle of the
-next word to the new code in force: 11 clk_2g cycles (the deserialiser's registers, raw_q in
-rx_logic, acc_q in cdr_vote, phase_q in rx_logic). A higher code moves the clocks earlier
-(late -> code up).
+Kp = 1280 (0.3125 code), Ki = 16 (1/256 code), IntegMaxLsb = 8192 (976 ppm at D 4). From the
+first cycle of the next word to the new code in force: 11 clk_2g cycles (the deserialiser's
+registers, raw_q in rx_logic, acc_q in cdr_vote, phase_q in rx_logic). A higher code moves the
+clocks earlier (late -> code up).
+
+The gains were set on the measured blocks records (`build/dev/h6/blocks_{tt,ss,ff}_final3`,
+helper H9, runs `build/dev/h9/sweep*_*.jsonl`): the example record's D 8 / Kp 2560 / Ki 64 peaked
+1.14 dB at 0 ppm on them (`docs/failures/cdr_vote-jitter-transfer.md`). D 4 keeps the slew
+(Kp / D) and the integral gain per time (Ki / D^2) and halves the step and the age of a vote.
+On those records, over -100 / 0 / +100 ppm and two noise seeds: jitter-transfer bandwidth
+7.04-8.03 MHz, peaking at most 0.54 dB, jitter tolerance at 500 kHz 0.914-1.004 UIpp at tt and
+ff, and 0 at ss (there the budget's timing window, -7.5 / +3.2 ps, is narrower than the loop's own
+dither: an eye limit, not a gain). Where `model.report.figures` reports "the worst" it takes the
+largest bandwidth, the largest peaking and the least tolerance over the three offsets (the 0 ppm
+run peaks most: no frequency offset rotates the code).

@@ -25,3 +25,47 @@ CDR locks in training).
 With another seed (`build/dev/h8/sw3_2560_64_8_l-_s8.txt`) the 0 ppm peaking read 0.59 dB. The
 logic bench (`build/dev/h8/bench_final`): failures = 0 of 13 cases, 0 CdrLogic mismatches over
 11996 cycles in each cdr_track case.
+
+## Second attempt: the measured blocks records (helper H9)
+
+**Seen.** On the first measured record at tt (`build/dev/lead/model_tt/blocks.json`, the same file
+as `build/dev/h6/blocks_tt_final3/blocks.json`) the lead's model run (`build/dev/lead/model_tt.out`)
+gave jitter-transfer bandwidth 7.30 MHz, peaking 1.14 dB (row: at most 1 dB) and jitter tolerance
+at 500 kHz 0.934 UIpp. H9 reran D 8 / Kp 2560 / Ki 64 on the tt, ss and ff records
+(`build/dev/h6/blocks_{tt,ss,ff}_final3`) with `model/cdr.py`'s `jitter_transfer` and
+`jitter_tolerance_uipp` as `model.report.figures` calls them (`build/dev/h9/sweep1_*.jsonl`): the
+peaking is 0.44-0.52 dB at -100 and +100 ppm but 1.14 (tt), 1.13 (ss) and 0.64 dB (ff) at 0 ppm,
+at 3.8 MHz; bandwidth 7.06-8.66 MHz.
+
+**Cause.** At 0 ppm no frequency offset rotates the code between votes, so every vote's step comes
+back late by the loop's whole delay: about SR (latency 5.5 ns + half a vote window, 8 ns at D 8, +
+the PLL's lag). The measured PLLs are slower than the example's (model closed loop 74 / 46 / 65 MHz
+at tt / ss / ff against 97 MHz; charge-pump gain 69 / 51 / 71 kA/s against 81) and the front ends
+quieter (0.73-0.79 mV rms against 1 mV, a sharper phase detector), so the overshoot grew. The
+integral gain is not the cause: Ki 32 and 48 at Kp 2560 peaked 1.27-1.33 dB at 0 ppm; Kp is (Kp
+3072: 2.0-2.2 dB; Kp 2304: 0.37-0.53 dB but 0.90 UIpp; Kp 2048: 1.54 dB at ss, the code's
+quantisation makes the 0 ppm figure uneven in Kp).
+
+**Fix.** `rtl/cdr_vote.sv`: DecimWords 4, KpLsb 1280, KiLsb 16 (IntegMaxLsb 8192, latency 11 cycles
+unchanged). The same slew Kp / D and the same integral gain per time Ki / D^2 as before, with half
+the step and half the age of a vote. One word clock less latency (phase from acc_d, 7 cycles)
+was screened too: D 8 / Kp 2560 / Ki 64 at 7 cycles peaked 0.44-0.45 dB at 0 ppm at tt and ss
+(`build/dev/h9/sweep2_*.jsonl`), as good, but it lengthens the raw_q -> phase_q 500 MHz path by the
+offset adder and changes cdr_vote's phase_o, the model's latency and the bit-true test; not done.
+
+**After.** `build/dev/h9/sweep{2,3,4}_*.jsonl` (seed set 0: jitter-transfer seeds 1 + 100 k and
+tolerance seed 7, the report's; seed set 1: 1001 + 100 k and 8), table `build/dev/h9/table_1280_16_d4.md`:
+bandwidth 7.04-8.03 MHz, peaking at most 0.54 dB (ff, 0 ppm), at tt / ss / ff and -100 / 0 / +100
+ppm. Jitter tolerance at 500 kHz 0.958-0.991 UIpp at tt and 0.914-1.004 at ff (the stretch row,
+1 UIpp, is missed by up to 0.09 UIpp; Kp 1312 / Ki 18 reads 0.99-1.03 with 0.66 dB, Kp 1344 / Ki 20
+1.004-1.080 with 0.79 dB: the tolerance costs peaking margin), and 0 at ss with any gains: the
+budget's timing window there is -7.46 / +3.16 ps (`model/budget.py` timing_window_s) and the loop's
+own dither with no jitter at all already reaches +4.8 to +6.6 ps (`build/dev/h9/diag_ss.txt`), an
+eye limit, not a gain. Whole trainings of rx_logic on model.plant with the measured records
+(`tb/train.py` train_on_model, `build/dev/h9/train_*`, +-100 ppm from band 0 and 31): locked with
+settled thresholds after 5713-14284 word clocks (row: 100,000; 12 runs), 0 errors in 32000 bits after lock;
+the supply and temperature drift runs were not run. pytest `tests/test_model_*.py`
+(`build/dev/h9/pytest.txt`, with the new test_built_gains_peaking_at_zero_ppm); logic bench
+`build/dev/h9/bench`: failures = 0, cases = 13, slow_oscillator_flagged = 1,
+reset_unknown_outputs = 0, 0 CdrLogic mismatches in both cdr_track cases; verilator lint and
+`tb/synth_check.ys` clean (`build/dev/h9/lint.log`, `build/dev/h9/synth.log`).
