@@ -3,14 +3,21 @@
 shortreach_pam4_rx is the host-side receive slice of a retimer chip's electrical interface: a
 PAM4 receiver at 8 GBd (16 Gb/s) with half-rate clocking on ASAP7 0.7 V FinFETs, sold as
 product IP to the retimer's integrators. A 50 ohm termination feeds one source-degenerated CTLE
-stage; each half-rate phase has three StrongARM data slicers with current-steering threshold
-DACs and one edge slicer; transistor 1:2 demultiplexers deliver 16 decisions at 2 GHz. The
+stage; each half-rate phase has three StrongARM data slicers with threshold DACs (R-2R
+ladders: `signoff/pending` says why not current-steering) and one edge slicer; transistor 1:2
+demultiplexers deliver 16 decisions at 2 GHz to the logic (`rtl/`, SystemVerilog), which
+deserialises and decodes them into a 32-bit word at 500 MHz and trains the lane: band search,
+offset trim, CDR voting into the rotator's phase code, centring of the outer thresholds, PRBS
+self-test and margin scan. The
 clock comes from a phase-rotating PLL ("A Reference-Less Clock and Data Recovery Circuit Using
 Phase-Rotating Phase-Locked Loop", sections III and IV): a four-stage current-starved ring with
 switched-capacitor bands, two divide-by-2 stages, a quadrant multiplexer and XOR phase detectors
 with an embedded charge pump weighted by a 6-bit segmented DAC, locked to a 1 GHz reference.
 It is a pre-layout design: hand-written SPICE subcircuits sized from gm/ID and delay tables,
-simulated in ngspice on the kit's BSIM-CMG models.
+simulated in ngspice on the kit's BSIM-CMG models. A Python model (`model/`: peak distortion,
+budget, phase-domain CDR) is built at each corner from the blocks' own measurements, and the
+logic trains on it in Icarus (cocotb, `tb/`); the transistor lane then carries data from the
+codes that the logic found.
 
 ## Block diagram
 
@@ -19,13 +26,14 @@ simulated in ngspice on the kit's BSIM-CMG models.
                                                              └──► slicers B (lo mid hi on c180, edge on c270) ─► demux12 ×4 ──┤ din[15:0]
                                           thr_dac ×8 ──► slicer thresholds                                                    │ at 2 GHz
  ring_osc (4 GHz) ──► clk_buf ×4 ──► c0 c90 c180 c270                                                                         ▼
-   ▲ vctl   ▲ b[4:0]     └──► div2 (2 GHz: demux clocks, clk_2g) ──► div2 (1 GHz I/Q) ──► quad_mux ──► pa pb           (logic: not built yet)
+   ▲ vctl   ▲ b[4:0]     └──► div2 (2 GHz: demux clocks, clk_2g) ──► div2 (1 GHz I/Q) ──► quad_mux ──► pa pb           rx_logic (rtl/): word[31:0]
  loop_filter ◄── xor_cp ◄─────────────────────────────────────────────────────────────────────┘
                    ▲ ref 1 GHz   ▲ cp_dac ◄── phase code [5:0]; quad_mux ◄── phase code [7:6]
 ```
 
 The leaf blocks are `circuits/NAME.sp`; `circuits/rx_lane.sp` wires them. Their ports are in
-`docs/datasheet.md`, their interface contract in `docs/design-conventions.md`.
+`docs/datasheet.md`, their interface contract in `docs/design-conventions.md`; the logic's ports
+and registers in `rtl/README.md`; the model's inputs in `docs/model-interface.md`.
 
 ## Results
 
@@ -98,12 +106,12 @@ The lane bench's own figures at each of its runs (spec/lane/RUN/command.log of t
 
 ## Commands
 
-On a fresh machine (Debian with the machine's ngspice, ASAP7 kit and `signoff`):
+On a fresh machine (Debian with the machine's ngspice, Icarus, Verilator, Yosys, ASAP7 kit and `signoff`):
 
-    make lane     # sets up (Debian packages, Python venv) and runs the main job: the whole transistor lane at tt
+    make lane     # sets up (Debian packages, Python venv) and runs the main job at tt: the blocks measured, the logic trained on the model, then the whole transistor lane from the logic's codes
     make test     # sets up and runs the project's own tests (what .ci/run calls)
 
-Other targets: `make help`. `make signoff` runs the whole sign-off as CI does.
+Other targets: `make help` (`make model`, `make logic`, `make lint`, `make synth`, ...). `make signoff` runs the whole sign-off as CI does.
 
 ## Sign-off
 
@@ -113,10 +121,14 @@ every figure not yet met and every part of the specification not built yet. The 
 sign-off run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
 that failed stands on the pending list.
 
+CI's cost (@CPU@)
+
 ## Tree
 
-`circuits/` leaf blocks and `rx_lane.sp` · `benches/` the signoff benches (`lane.py`,
-`channel.py`), the bench parts (`parts/`), block characterisation scripts (`blocks/`) and the
+`circuits/` leaf blocks and `rx_lane.sp` · `rtl/` the logic · `tb/` its cocotb bench and the
+training run on the model · `model/` the Python model · `benches/` the signoff benches
+(`lane.py` for benches model and lane, `channel.py`), the waveform module (`wave.py`), the bench
+parts (`parts/`), the block design checks and measurement functions (`blocks/`) and the
 behavioural stand-ins · `design/` gm/ID and delay sweeps with their tables · `docs/` datasheet,
-plots, failure notes · `signoff/` configuration, locked limits copy, pending list · `tests/` ·
-`Makefile` · `.ci/run`.
+model interface, plots, failure notes · `signoff/` configuration, locked limits copy, pending
+list · `tests/` (cases, faults) · `Makefile` · `.ci/run`.

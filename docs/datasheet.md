@@ -1,11 +1,14 @@
-# shortreach_pam4_rx: datasheet (first cut)
+# shortreach_pam4_rx: datasheet
 
 A PAM4 receive slice at 8 GBd (16 Gb/s), half-rate, on ASAP7 0.7 V FinFETs: termination, one
 CTLE stage, eight StrongARM slicers with threshold DACs, eight 1:2 demultiplexers and a
-phase-rotating PLL locked to a 1 GHz reference. Pre-layout: every figure below is from ngspice
-on the kit's BSIM-CMG models with 0.15 fF of wire load a net (the specification's least), none
-from a layout. The logic (CDR voting, band search, offset trim, training sequencer, PRBS and
-margin scan) and the model are not built yet: see `signoff/pending`.
+phase-rotating PLL locked to a 1 GHz reference, with its logic (RTL: deserialiser, decoder, CDR
+voting, band search, offset trim, training sequencer, PRBS generator and checker, margin scan,
+registers) and a model (peak distortion, budget, phase-domain CDR, the plant the logic trains
+on). Pre-layout: every analog figure below is from ngspice on the kit's BSIM-CMG models, with
+junction areas on every transistor (docs/design-conventions.md, "Junction areas") and 0.15 fF
+of wire load a net (the specification's least), none from a layout. The logic is not placed
+and routed yet (`signoff/pending`).
 
 ## Operating conditions
 
@@ -30,7 +33,7 @@ margin scan) and the model are not built yet: see `signoff/pending`.
 | b0..b4 | in | ring band code, b0 LSB; a larger code is slower |
 | p0..p7 | in | rotator code: p7 p6 quadrant, p5..p0 DAC; a higher code moves the clocks earlier by 3.9 ps |
 | tk_0..tk_7 | in | threshold code of slicer k (k = 0..3 phase A low, middle, high, edge; 4..7 phase B), offset binary, 128 = zero, about 2 mV a code |
-| cal | in | 1 forces the CTLE's differential output to zero (offset trim) |
+| cal | in | 1 cuts the CTLE's inputs from the pads and ties the input pair's gates to the pads' own common mode, so the slicers see the CTLE's own offset and theirs (the offset trim covers both). The blocks page says "forces zero differential output"; with a zero forced at the output the trim never saw the CTLE's offset (review of the lane, repair 3): the input is nulled instead, and the output is then the CTLE's offset, near zero without mismatch |
 | hold | in | 1 forces vctl to the loop filter's preset (band search) |
 | din0..din15 | out | slicer decisions at 2 GHz: din[4u+s], u = 0..3 the unit interval, s = 0 low, 1 middle, 2 high, 3 edge after that interval (the demultiplexer table in circuits/rx_lane.sp) |
 | clk_2g | out | 2 GHz clock of the first divider (the logic's clock) |
@@ -39,41 +42,96 @@ The leaf blocks' ports are those of the specification's blocks page, in its orde
 
 ## Blocks
 
-| block | topology | key figures (run) |
+Figures from the design checks of this session (dev runs of the named scripts at each corner,
+2026-12-19; their folders are not committed); the sign-off run's own figures are under Results.
+
+| block | topology | key figures (script) |
 |---|---|---|
-| rx_term | 50 ohm per side to a 0.67 vdd divider node with 2 pF bypass; 150 fF pads | input common mode 0.469 / 0.446 / 0.492 V at tt / ss / ff (benches/blocks/ctle.py) |
-| ctle | NMOS pair on split tails, RS 420 ohm with CS 340 fF between the sources, 200 ohm loads, PMOS bleed set by a common-mode loop | DC gain -2.3 dB, peaking at 4 GHz 7.2 / 6.6 / 6.3 dB, output common mode 0.512 / 0.488 / 0.539 V, 2.6 / 2.5 / 2.7 mA at tt / ss / ff (benches/blocks/ctle.py) |
-| slicer | StrongARM with a threshold pair beside the input pair, NAND-free inverter latch with keepers | clock to q 18.5 / 24.8 / 14.8 ps at 5 mV, 16.8 / 15.6 / 20.4 uA at 4 GHz at tt / ss / ff (benches/blocks/slicer.py) |
-| thr_dac | 8-bit binary current steering with cascodes into 3.2 k loads, one dedicated unit for offset binary | 2.12 / 2.03 / 2.14 mV a code at the slicer input at 0.50 V common mode, 143 / 140 / 150 uA (benches/blocks/slicer.py) |
-| demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 17.6 / 23.8 / 14.0 ps (benches/blocks/clocking.py) |
-| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz with 17/8, 22/5, 9/12 band codes spare below/above at tt / ss / ff; Kvco about 7.3-8.0 GHz/V (benches/blocks/ring_osc.py) |
-| clk_buf | AC-coupled self-biased inverter and three tapered inverters | 23.9 / 32.4 / 18.3 ps, duty 50 % at a 60 % swing input (benches/blocks/clocking.py) |
-| div2 | two C2MOS latches in a loop, buffered quadrature outputs | highest input 28 / 20 / 32+ GHz at tt / ss / ff (benches/blocks/clocking.py) |
+| rx_term | 50 ohm per side to a 0.67 vdd divider node with 2 pF bypass; 150 fF pads | input common mode as before (benches/blocks/ctle.py) |
+| ctle | transmission gates (cal) in front of a passive RC equaliser (500 ohm // 150 fF, 750 ohm to the pads' common mode), NMOS pair on split tails, RS 270 ohm with CS 380 fF, 280 ohm loads with 65 fF, PMOS bleed set by a common-mode loop | peak 5.7 / 4.5 / 7.6 GHz, peaking at 4 GHz 6.9 / 7.1 / 5.7 dB, output common mode 0.472 / 0.452 / 0.496 V, 2.44 / 2.31 / 2.63 mA at tt / ss / ff; cal residual under 0.5 mV while the transmitter sends (benches/blocks/ctle.py) |
+| slicer | StrongARM with a threshold pair beside the input pair, inverter latch with keepers | clock to q at 5 mV 32.7 ps at ss; 20.3 uA at 4 GHz at ss (benches/blocks/slicer.py) |
+| thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a 0.50 V common mode | 1.97 / 1.87 / 2.07 mV a code at its output, 2.03 / 1.76 mV at the slicer input at tt / ss; 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 11-38 uA by code; 32 transistors (benches/blocks/dac.py) |
+| demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
+| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz at ss with 68.75 % / 15.6 % of band codes spare below / above (benches/blocks/ring_osc.py at ss); tt and ff from single points only (the ring bench of the specification is not built yet) |
+| clk_buf | AC-coupled self-biased inverter and three tapered inverters | 36.5 / 35.6 ps, duty 49.65 % at ss (benches/blocks/clocking.py) |
+| div2 | two C2MOS latches in a loop, buffered quadrature outputs | highest input 16 GHz at ss (benches/blocks/clocking.py) |
 | quad_mux | two equal transmission-gate trees | equal pa and pb paths (benches/blocks/rotator.py) |
-| cp_dac | 7 thermometer segments of 8 units and binary 4/2/1, 0.3125 uA a unit | 20 uA in all for every code (benches/blocks/rotator.py) |
-| xor_cp | XOR/XNOR-steered DAC currents, two PMOS pumps set by a balancing amplifier | 64 codes a 4 GHz period, 0 non-monotonic steps, INL 0.59 LSB at ss over all 256 codes (benches/blocks/rotator.py) |
+| cp_dac | four 5 uA segment sources: segments below the top bits' value to ib, above to ia, the active one through a 4-bit resistor divider | ia + ib 19.3 / 19.0 / 19.5 uA at every code; 0 non-monotonic steps over 30 mismatch seeds; 41 transistors (benches/blocks/dac.py) |
+| xor_cp | XOR/XNOR-steered DAC currents, two PMOS pumps set by a balancing amplifier | 64 codes a 4 GHz period, monotonic, INL 1.69 / 3.05 / 1.63 LSB at tt / ss / ff over every 8th code (benches/blocks/rotator.py) |
 | loop_filter | R1 + C1 with C2, preset divider on hold | R1 2.7 k, C1 3.7 pF, C2 0.23 pF (circuits/loop_filter.sp) |
-| bias | 4-fin nmos_lvt diode at 20 uA, mirrored into a pmos_lvt diode | nbias 0.339 / 0.350 / 0.324 V (benches/blocks/ctle.py) |
+| bias | 4-fin nmos_lvt diode at 20 uA, mirrored into a pmos_lvt diode | nbias as before (benches/blocks/ctle.py) |
+
+The thr_dac is a resistor DAC, not a current-steering one as the specification's Architecture
+section names it: with a 10 mV threshold sigma on every device whatever its size, a unit of
+weight w errs by about w gm/ID 10 mV, so a current-steering DAC stays monotonic over 30 seeds
+only with 31 thermometer segments (about 250 transistors a DAC, eight DACs); resistor weights
+are monotonic by construction (docs/failures/thr_dac-mismatch-carry.md). It stands in
+`signoff/pending` as a deviation.
+
+## The logic (rtl/)
+
+`rx_logic` and its ten modules, one a file (rtl/README.md: conventions, clock domains, reset
+values, the training sequence with its time-outs and failed states, the register map).
+Verilator `--lint-only -Wall` clean; Yosys (`read_slang`, `synth -top rx_logic`) with no latch
+and no multiple driver (`make lint`, `make synth`; the logic bench runs both). The CDR votes
+over 4 words (at most 8) with Kp = 0.3125 code and Ki = 1/256 code a vote, 11 clk_2g cycles
+from a word to its code at the rotator; the model reads these parameters from
+rtl/cdr_vote.sv itself (docs/model-interface.md).
+
+Its bench (tb/, cocotb 2.1 on Icarus 13): 13 cases, each against what the model's plant says it
+must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
+both band ends, the slow oscillator (a flagged time-out), offset trim, a trim that cannot succeed
+(a flagged failure), CDR tracking at +100 and -100 ppm with the model's bit-true CDR beside the
+RTL, the whole training, the margin scan, the reset test counting X or Z outputs). Bench
+`logic` prints failures, cases, slow_oscillator_flagged and reset_unknown_outputs (results).
+
+## The model (model/)
+
+Built at each corner from the blocks that the same bench run measured (benches/blocks/*,
+`measure_blocks`, written to blocks.json: docs/model-interface.md):
+- pulse.py: the front end's pulse response for one unit level, fitted by least squares on a
+  PRBS7 run of the transistor front end; peak-distortion analysis of the three eyes; the eye on
+  a given symbol sequence by superposition, v(t) = dc + sum_n a_n p(t - n UI).
+- budget.py: voltage (half the peak-distortion inner eye, less the trimmed offset and the DAC's
+  resolution, against the noise of a `.noise` run and the pulse fit's residual) and timing (the
+  open span, less rotator INL and DNL, CDR dither, vctl ripple times Kvco, against an assumed
+  random jitter and the ring's measured supply sensitivity times an assumed supply noise), each
+  margin at 1e-12 an estimate by the Q-function with those assumptions printed.
+- cdr.py: the phase-domain PLL (Kvco from the ring table, the charge pump's measured gain, the
+  loop filter's measured R1 C1 C2, the rotator's measured law) and the CDR, bit-true to the RTL:
+  jitter transfer at 0.1 UIpp from time-domain runs over a set of jitter frequencies, jitter
+  tolerance at 500 kHz.
+- plant.py: what the logic trains on: each 2 GHz cycle the sixteen decisions from the model's
+  waveform at the sampling instants that phase_code gives through the PLL, with each slicer's
+  offset and the front end's noise; the ring from band, vctl, supply and temperature.
+
+Sampling margin (the agreement row's figure, model/pulse.py): over the compared symbols, the
+least one-sided distance from a sample to any data threshold of the slicers that sampled it, on
+the side its level lies; negative for a wrong decision. Inner eye height: the least of the three
+eyes' openings (least sample of the upper level less the greatest of the lower) at the lane's
+own sampling instants.
 
 ## How the lane is judged
 
-Bench `lane` (benches/lane.py, run by `signoff` at tt, ss and ff) runs the whole transistor
-lane: the bench transmitter (PRBS7, Gray-coded PAM4, 600 mVppd, 25 ps edges), the bench channel
-(8.106 dB at 4 GHz in the results below), the AC coupling, the pads and termination, the CTLE, the eight slicers with
-their DACs, the eight demux12 and the phase-rotating PLL closed on the 1 GHz reference, 100 ppm
-fast against the transmitter. Until the logic exists the bench finds the start codes itself:
-the band by a binary search and vctl by secant steps on the ring, the eye delay, thresholds
-and common mode from a front-end run, the rotator code from a run with vctl held and the
-rotator's law, then 24 reference periods of closed-loop training, and the threshold codes by
-bisection on a slicer with its DAC. It then compares 130 symbols after 8 of settling, by
-count, and reads the eyes at the slicer inputs and the supply energy over the compared window.
-`start_codes_from_logic = 0` says that the logic has not found them.
-
-Known from that run's tt eye (`docs/plots/eye_tt.png`): the bench places the clocks at the
-symbol centres of largest correlation, which is where the vertical opening peaks; the eyes are
-open from about -0.15 UI to +0.58 UI around that point, so the sampling point sits about 0.2 UI
-before the middle of the open span. The CDR's voting (the logic, not built yet) is what will
-centre it in time; until then the timing margin to the early side is about 0.15 UI at tt.
+Benches `model` and `lane` run one script (benches/lane.py) at tt, ss and ff. Both measure the
+blocks at the corner, build the model, and run the logic (the RTL in Icarus) on the model's
+plant: the whole training from band code 0 and from 31 at +100 and -100 ppm (lock_word_clocks is
+the worst), and the drift case: trained at 0.665 V and 0 C, then 50,000 word clocks while the
+supply ramps to 0.735 V and the junction warms to 105 C, and back (drift_errors). Bench `lane`
+goes on to the transistors at the codes of the +100 ppm training from band 0: the PLL alone in
+transistors from the logic's band, rotator code and loop-filter voltage (.ic as a start, the
+ring started by an .ic of its taps, no source on any node of the IP), closed on its loop filter
+until c0 drifts at most 3 ps over 8 reference periods; then the whole lane from that state at
+the logic's threshold codes, with the transmitter continued from where the training left it
+against the reference, for 8 symbols of settling and 130 compared. It checks lock over the
+compared window (c0 against the reference and vctl's trend: an unlocked window counts every
+compared symbol as an error), counts a missing, incomplete or bubbled symbol as an error,
+compares the Gray-decoded bits with the sent PRBS7 bits, loads din and clk_2g with the logic's
+input capacitance (DFFHQNx1 D 0.559 fF, BUFx4 A 0.539 fF, ASAP7 NLDM TT Liberty), and prints the
+eyes at the lane's own sampling instants (its c0/c180 edges plus the slicer's aperture): heights,
+widths at the programmed thresholds, the one-sided margins to each threshold, and the
+best-phase eyes beside them, named so; the energy over the compared window; and the model on
+the same symbols and instants against the transistors.
 
 ## Results
 
@@ -140,8 +198,22 @@ The lane bench's own figures at each of its runs (spec/lane/RUN/command.log of t
 | thr_step_mv | 1.963 mV | 2.195 mV | 2.208 mV | 2.067 mV |
 <!-- end results -->
 
-## What is not built yet
+## Failure notes
 
-The logic and its flow, the model, the slicer-offset, rotator and ring sign-off benches, the
-doubled-wire-load report and the margin scan against the budget: each stands in
-`signoff/pending` with its reason.
+Each design failure has a note under docs/failures/ (what was seen, cause, fix, figure after):
+the CDR's jitter transfer (cdr_vote-jitter-transfer), the DACs under mismatch
+(thr_dac-major-carry, thr_dac-mismatch-carry, cp_dac-mismatch-carry), the CTLE (ctle-peaking,
+ctle-cal-residual, ctle-saturation-cal), the ring (ring_osc-tuning-range,
+ring_osc-startup-from-op, ring_osc-op-convergence, ring_osc-net-name-clash,
+ring_osc-junction-band-coverage, ring_osc-plate-resistor-drop), the loop filter
+(loop_filter-slow-lock, loop_filter-preset-offset), the slicer (slicer-nand-latch-hysteresis,
+slicer-threshold-gain-cm), the training sequencer (train_seq-outer-median-beyond-dac), the lane
+bench (lane-clock-training-start, lane-data-step, lane-eye-width-clipped,
+rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
+
+## What is not met or not built yet
+
+`signoff/pending` is the one list: every figure not met, with its figure, and every part of the
+specification not built yet (the slicer-offset, rotator and ring benches, the doubled-wire
+report, the logic's OpenROAD flow, the margin scan against the budget, two faults), each with
+its reason.
