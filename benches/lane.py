@@ -15,13 +15,15 @@ The steps, top to bottom:
      ring's frequency over band, vctl, supply and temperature, the rotator's law and the
      charge pump's gain, the loop filter, the PLL's phase-step response. They make blocks.json,
      from which the model (model/) is built.
-  2. The model's own figures (model/report.py): jitter transfer at 0.1 UIpp (bandwidth,
-     peaking), jitter tolerance at 500 kHz, the error-rate margins of the budget.
-  3. The logic (rtl/, in Icarus through tb/train.py) trains on the model's plant from both ends
-     of the band range at +100 and -100 ppm (lock_word_clocks is the worst of the four), and
-     once more through the drift case (supply 0.665 -> 0.735 -> 0.665 V and temperature
-     0 -> 105 C after lock): drift_errors. Nothing in the training reads the sent symbols:
-     the logic sees the plant's slicer decisions only.
+  2. (model) The model's own figures (model/report.py): jitter transfer at 0.1 UIpp
+     (bandwidth, peaking), jitter tolerance at 500 kHz, the error-rate margins of the budget.
+  3. The logic (rtl/, in Icarus through tb/train.py) trains on the model's plant. Bench model:
+     from both ends of the band range at +100 and -100 ppm (lock_word_clocks is the worst of
+     the four), and through the drift case (trained at 0.665 V and 0 C, then the supply ramps
+     to 0.735 V and the junction to 105 C, and back): drift_errors. Bench lane: the one training
+     whose codes it takes (+100 ppm, from band 0; its rows need no other, and bench model runs
+     them), so that CI does not pay for them twice a corner. Nothing in the training reads the
+     sent symbols: the logic sees the plant's slicer decisions only.
   4. (lane) The transistor lane at the logic's codes: the phase-rotating PLL in transistors,
      closed on its loop filter from the logic's band, rotator code and loop-filter voltage
      (.ic only as a start; the ring started by an .ic of its taps), until it is locked; then
@@ -35,7 +37,8 @@ The steps, top to bottom:
 
 Prints (name = number), bench model: lock_word_clocks, drift_errors, jtran_bandwidth_mhz,
 jtran_peaking_db, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui, jtol_500khz_uipp,
-model_cpu_s; bench lane, besides: symbol_errors, symbols_checked, bit_errors, eye_height_min_mv,
+model_cpu_s (its CPU seconds, ngspice and Icarus included); bench lane: model_cpu_s (steps 1
+and 3), symbol_errors, symbols_checked, bit_errors, eye_height_min_mv,
 eye_width_min_ui, eye_height_{lower,middle,upper}_mv, eye_width_{lower,middle,upper}_ui,
 margin_{lower,middle,upper}_{below,above}_mv, sampling_margin_mv,
 eye_height_best_phase_{lower,middle,upper}_mv, eye_width_best_phase_{lower,middle,upper}_ui,
@@ -61,6 +64,7 @@ sys.path.insert(0, str(HERE.parent))
 
 import spice_run  # noqa: E402
 import wave  # noqa: E402
+from common import bias_point_deck, bits_of, lane_lines, parts_includes, ties  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -111,9 +115,6 @@ PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", 
 PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, hi
 
 
-def bits_of(code, width):
-    return [(code >> k) & 1 for k in range(width)]
-
 
 def rail(bit):
     return "vdd" if bit else "0"
@@ -133,10 +134,6 @@ def lane_instance(band, phase, thr_codes):
         line += " " + pin
     return "\n".join(lines + [line + " rx_lane"])
 
-
-def parts_includes():
-    return "\n".join(f'.include "{ROOT / "benches" / "parts" / name}"'
-                     for name in ("channel.sp", "rx_ac_coupling.sp", "bias_source.sp"))
 
 
 def ref_source(t_start_s=0.0):
@@ -180,25 +177,6 @@ class Lane:
         self.log.write(text + "\n")
         self.log.flush()
 
-    def lane_lines(self, instances):
-        """The lines of circuits/rx_lane.sp that place these instances, as they stand there, so
-        that a clock deck wires its part of the lane exactly as the lane does."""
-        found = {}
-        for line in self.lane_sp.read_text().split("\n"):
-            words = line.split()
-            if words and words[0] in instances:
-                found[words[0]] = line
-        missing = [name for name in instances if name not in found]
-        if missing:
-            raise spice_run.BenchError(f"circuits/rx_lane.sp places no {', '.join(missing)}")
-        return "\n".join(found[name] for name in instances)
-
-    @staticmethod
-    def tie(pins_and_bits):
-        """Sources on the rx_lane control nets that a clock deck leaves free (the logic's
-        outputs, static during the run: codes, hold)."""
-        return "\n".join(f"Vtie_{pin} {pin} 0 {{vdd*{bit}}}" for pin, bit in pins_and_bits)
-
     def rx_common_mode(self):
         """The common mode that rx_term holds the pads at (its operating point alone)."""
         if not hasattr(self, "_rx_cm"):
@@ -226,8 +204,8 @@ echo rx_cm_v = $&v(padp)
         node voltages of the run before (.ic without uic).
         Returns the lock figures over the last LOCKED_REF_PERIODS and the last state."""
         t_stop = periods / F_REF_HZ
-        ties = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
-               [(f"p{k}", bit) for k, bit in enumerate(bits_of(code, 8))] + [("hold", 0)]
+        pin_ties = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
+                   [(f"p{k}", bit) for k, bit in enumerate(bits_of(code, 8))] + [("hold", 0)]
         kind, value = start
         vdd = self.run.vdd
         if kind == "logic":
@@ -244,10 +222,10 @@ echo rx_cm_v = $&v(padp)
 .include "{self.lane_sp}"
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-{self.tie(ties)}
+{ties(pin_ties)}
 Xib ibias vdd bias_source
 {ref_source()}
-{self.lane_lines(CLOCK_INSTANCES)}
+{lane_lines(CLOCK_INSTANCES)}
 * clock loads of the data path (benches/blocks/slicer.py: clk 1.1-1.3 fF; clocking.py: demux12
 * ck2/ck2b 0.9 fF each): c0/c180 three slicers, c90/c270 one; each 2 GHz phase four demux12;
 * clk_2g also the logic's clock-tree root
@@ -310,21 +288,7 @@ wrdata {name}_state.dat all
         20 uA (its operating point alone does not converge in ngspice: the devices' thermal
         nodes run away), for the .ic lines of the run that starts with uic."""
         if not hasattr(self, "_bias"):
-            body = f"""
-{parts_includes()}
-Vdd vdd 0 {{vdd}}
-Xib ibias vdd bias_source
-Xbias ibias nbias pbias vdd 0 bias
-.control
-tran 10p 20n 0 10p uic
-meas tran ibias_v find v(ibias) at=20n
-meas tran nbias_v find v(nbias) at=20n
-meas tran pbias_v find v(pbias) at=20n
-echo ibias_v = $&ibias_v
-echo nbias_v = $&nbias_v
-echo pbias_v = $&pbias_v
-.endc
-"""
+            body = bias_point_deck()
             self._bias = spice_run.figures(spice_run.simulate(self.run, "bias_point", body),
                                            ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
         return self._bias
@@ -577,6 +541,24 @@ def train_all(run, blocks_path, log):
     return runs, worst, drift_errors
 
 
+def train_handover(run, blocks_path, log):
+    """Step 3 of bench lane: the logic's whole training on the model at HANDOVER_RUN."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    ppm, band_start = HANDOVER_RUN
+    codes = train.train_on_model(blocks_path, ppm=ppm, band_start=BAND_START_CODES[band_start],
+                                 out_dir=pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
+                                 max_word_clocks=MAX_WORD_CLOCKS)
+    if codes["lock_word_clocks"] is None:
+        raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
+                                   f"({codes['state']}, fail register {codes['fail']}): the lane has no codes to start "
+                                   f"from; see {codes['run_dir']}")
+    log.write(f"training {ppm:+g} ppm from band {BAND_START_CODES[band_start]}: band {codes['band_code']}, phase "
+              f"{codes['phase_code']}, thresholds {codes['thr_code']}, vctl {codes['vctl_v']:.4f} V, locked after "
+              f"{codes['lock_word_clocks']} word clocks\n")
+    return codes
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=BENCHES)
@@ -595,20 +577,22 @@ def main():
         # 1. the blocks at this corner, and the model built from them
         blocks = measure_all.measure_blocks(run)
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
-        # 2. the model's own figures
-        model = report.figures(blocks)
-        # 3. the logic trains on the model
-        runs, worst, drift_errors = train_all(run, blocks_path, log)
-        figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
-        for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "ber1e12_voltage_margin_mv",
-                     "ber1e12_timing_margin_ui", "jtol_500khz_uipp"):
-            figures[name] = model[name]
-        figures["model_cpu_s"] = cpu_s() - cpu_start
-        if args.bench == "lane":
-            codes = runs[HANDOVER_RUN]
-            if codes["lock_word_clocks"] is None:
-                raise spice_run.BenchError(f"the logic's training at {HANDOVER_RUN} failed ({codes['state']}): "
-                                           f"the lane has no codes to start from; see {codes['run_dir']}")
+        if args.bench == "model":
+            # 2. the model's own figures
+            model = report.figures(blocks)
+            # 3. the logic trains on the model: both band ends at +-100 ppm, and the drift case
+            runs, worst, drift_errors = train_all(run, blocks_path, log)
+            figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
+            for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "ber1e12_voltage_margin_mv",
+                         "ber1e12_timing_margin_ui", "jtol_500khz_uipp"):
+                figures[name] = model[name]
+            figures["model_cpu_s"] = cpu_s() - cpu_start
+        else:
+            # 3. the logic trains on the model: the one training whose codes the lane takes
+            # (bench model runs the others and the drift case; this bench's rows need this one)
+            codes = train_handover(run, blocks_path, log)
+            figures = {"model_cpu_s": cpu_s() - cpu_start}
+            # 4 and 5. the transistor lane from the logic's codes, and its figures
             figures.update(lane_steps(run, log, blocks, codes))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -68,6 +68,27 @@ def bias_lines():
             ".nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={vdd-0.37}")
 
 
+def bias_point_deck():
+    """The bias block alone from 0 V with the bench's 20 uA, read at 20 ns: its operating point
+    alone does not converge in ngspice (the devices' thermal nodes run away), so the runs that
+    start with uic take these node voltages as their .ic (benches/lane.py, blocks/ctle.py)."""
+    return f"""
+.include "{PARTS / 'bias_source.sp'}"
+Vdd vdd 0 {{vdd}}
+Xib ibias vdd bias_source
+Xbias ibias nbias pbias vdd 0 bias
+.control
+tran 10p 20n 0 10p uic
+meas tran ibias_v find v(ibias) at=20n
+meas tran nbias_v find v(nbias) at=20n
+meas tran pbias_v find v(pbias) at=20n
+echo ibias_v = $&ibias_v
+echo nbias_v = $&nbias_v
+echo pbias_v = $&pbias_v
+.endc
+"""
+
+
 def clock_through_resistor(name, node, v_low, v_high, delay_s, edge_s, period_s, r_ohm=R_CLOCK_SOURCE_OHM):
     """A PULSE clock generator behind r_ohm into `node`: rising edge (0-100 %) starting at delay_s."""
     width = period_s / 2 - edge_s

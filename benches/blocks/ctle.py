@@ -460,22 +460,10 @@ echo rx_cm_v = $&v(padp)
 
 
 def bias_point_deck():
-    """The bias block alone from 0 V, read at 20 ns (as benches/lane.py bias_point)."""
-    return f"""
-.include "{PARTS / 'bias_source.sp'}"
-Vdd vdd 0 {{vdd}}
-Xib ibias vdd bias_source
-Xbias ibias nbias pbias vdd 0 bias
-.control
-tran 10p 20n 0 10p uic
-meas tran ibias_v find v(ibias) at=20n
-meas tran nbias_v find v(nbias) at=20n
-meas tran pbias_v find v(pbias) at=20n
-echo ibias_v = $&ibias_v
-echo nbias_v = $&nbias_v
-echo pbias_v = $&pbias_v
-.endc
-"""
+    """The bias block alone from 0 V, read at 20 ns (benches/blocks/common.py)."""
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import common
+    return common.bias_point_deck()
 
 
 def front_end_deck(run, name, cal_bit, rx_cm_v, bias, probes):

@@ -115,10 +115,11 @@ own sampling instants.
 
 Benches `model` and `lane` run one script (benches/lane.py) at tt, ss and ff. Both measure the
 blocks at the corner, build the model, and run the logic (the RTL in Icarus) on the model's
-plant: the whole training from band code 0 and from 31 at +100 and -100 ppm (lock_word_clocks is
-the worst), and the drift case: trained at 0.665 V and 0 C, then 50,000 word clocks while the
-supply ramps to 0.735 V and the junction warms to 105 C, and back (drift_errors). Bench `lane`
-goes on to the transistors at the codes of the +100 ppm training from band 0: the PLL alone in
+plant. Bench `model`: the whole training from band code 0 and from 31 at +100 and -100 ppm
+(lock_word_clocks is the worst), and the drift case: trained at 0.665 V and 0 C, then 50,000
+word clocks while the supply ramps to 0.735 V and the junction warms to 105 C, and back
+(drift_errors). Bench `lane` runs the one training whose codes it takes (+100 ppm, from band 0)
+and goes on to the transistors: the PLL alone in
 transistors from the logic's band, rotator code and loop-filter voltage (.ic as a start, the
 ring started by an .ic of its taps, no source on any node of the IP), closed on its loop filter
 until c0 drifts at most 3 ps over 8 reference periods; then the whole lane from that state at
