@@ -82,7 +82,7 @@ TRAIN_RUNS = [(+100.0, "low"), (+100.0, "high"), (-100.0, "low"), (-100.0, "high
 BAND_START_CODES = {"low": 0, "high": 31}   # the band search's start: either end of the band range
 HANDOVER_RUN = (+100.0, "low")  # the training whose codes the lane takes (its reference is +100 ppm too)
 ACQUIRE_REF_PERIODS = 24       # a closed-loop PLL run in transistors from the logic's codes; at most
-ACQUIRE_RUNS = 3               # ... this many, each from the last one's state, until locked
+ACQUIRE_RUNS = 4               # ... this many, each from the last one's state, until locked
 LOCKED_REF_PERIODS = 8         # the last reference periods of a clock run, read as locked
 LOCK_DRIFT_PS = 3.0            # locked: c0 moves at most this against the reference over that window
 VCTL_TREND_MV = 5.0            # ... and vctl by at most this over the data run's compared window
@@ -272,16 +272,20 @@ wrdata {name}_state.dat all
                     locked=abs(drift_ps) <= LOCK_DRIFT_PS)
 
     def acquire(self, band, code, vctl_v):
-        """Step 4: the PLL in transistors from the logic's codes until it is locked."""
+        """Step 4: the PLL in transistors from the logic's codes, run after run from the last
+        one's state, until it is locked (or ACQUIRE_RUNS are spent: then the data run starts
+        from the last state all the same, and its own lock check over the compared window
+        decides; the log says so)."""
         start = ("logic", vctl_v)
         for k in range(ACQUIRE_RUNS):
             lock, state = self.clock_run(f"acquire_{k}", band, code, ACQUIRE_REF_PERIODS, start)
             if lock["locked"]:
                 return lock, state, k + 1
             start = ("state", state)
-        raise spice_run.BenchError(f"the PLL did not lock from the logic's codes (band {band}, code {code}, vctl "
-                                   f"{vctl_v:.4f} V) within {ACQUIRE_RUNS * ACQUIRE_REF_PERIODS} reference periods: "
-                                   f"c0 drifted {lock['drift_ps']:+.2f} ps over the last {LOCKED_REF_PERIODS}; see {self.run.folder}")
+        self.say(f"the PLL did not lock from the logic's codes within {ACQUIRE_RUNS * ACQUIRE_REF_PERIODS} reference "
+                 f"periods (c0 drifted {lock['drift_ps']:+.2f} ps over the last {LOCKED_REF_PERIODS}); the data run "
+                 f"starts from that state and its lock check over the compared window decides")
+        return lock, state, ACQUIRE_RUNS
 
     def bias_point(self):
         """The bias block's node voltages at the end of a 20 ns run from 0 V with the bench's
@@ -632,6 +636,7 @@ def lane_steps(run, log, blocks, codes):
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]
     figures["acquire_ref_periods"] = acquire_runs * ACQUIRE_REF_PERIODS
+    figures["acquire_locked"] = int(lock["locked"])
     figures["band_code"], figures["phase_code"], figures["vctl_start_v"] = band, phase, vctl
     for k, code in enumerate(thr):
         figures[f"thr_code_{k}"] = code

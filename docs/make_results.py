@@ -74,7 +74,7 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("model_sampling_margin_mv", "mV"), ("eye_height_model_error_pct", "%"),
                  ("sampling_margin_model_error_pct", "%"), ("energy_pj_per_bit", "pJ/bit"),
                  ("sampling_offset_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
-                 ("acquire_ref_periods", ""), ("band_code", ""), ("phase_code", ""), ("vctl_start_v", "V"),
+                 ("acquire_ref_periods", ""), ("acquire_locked", ""), ("band_code", ""), ("phase_code", ""), ("vctl_start_v", "V"),
                  ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", "")]
 MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwidth_mhz", "MHz"),
                   ("jtran_peaking_db", "dB"), ("jtol_500khz_uipp", "UIpp"), ("ber1e12_voltage_margin_mv", "mV"),
