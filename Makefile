@@ -73,6 +73,7 @@ test: setup
 plots: setup
 	$(PY) benches/plot_channel.py
 	$(PY) benches/plot_lane.py
+	$(PY) benches/plot_model.py
 
 results: setup
 	$(PY) docs/make_results.py
