@@ -277,7 +277,9 @@ def dac_op(run, codes):
 # t = 0, so the first rising edge (edge 1) comes one buffer delay later and decides. Decks:
 #   sl_thr_NN   codes THR_CODES (three slicers with their DACs on one clk_buf, as a clock phase
 #               drives three data slicers), bisection in lockstep, THR_STEPS steps over
-#               THR_SPAN_V either side of the DAC's nominal 2 mV a code; q > qb read
+#               THR_SPAN_V either side of zero (not of the DAC's nominal 2 mV a code: the
+#               measurement takes whatever step the DAC has, so a DAC far off its design is
+#               measured and judged by the rows, not stopped here); q > qb read
 #               THR_READ_AFTER_S after edge 1. thr_v_per_code and thr_offset_v: the line fitted
 #               through the three thresholds (offset at code 128).
 #   sl_ap_NN    code 128, input -APERTURE_STEP_V from the code-128 threshold until t_s, then
@@ -289,9 +291,8 @@ def dac_op(run, codes):
 #               step (must decide 0); clk_to_q_s = q's mid-level crossing after edge 2's, at
 #               APERTURE_STEP_V of overdrive.
 THR_CODES = (64, 128, 192)
-THR_NOMINAL_V_PER_CODE = 2e-3     # docs/design-conventions.md: about 2 mV a step
-THR_SPAN_V = 0.096
-THR_STEPS = 8                     # 2 x 96 mV / 2^8 = 0.75 mV
+THR_SPAN_V = 0.4                  # the slicer's input range either side of zero
+THR_STEPS = 11                    # 2 x 400 mV / 2^11 = 0.39 mV
 THR_READ_AFTER_S = 150e-12
 APERTURE_STEP_V = 0.010
 APERTURE_SPAN_S = 50e-12
@@ -361,8 +362,8 @@ def _clock_edges(run, data, least):
 
 def slicer_thresholds(run, cm_v, codes=THR_CODES):
     """Input-referred thresholds (V) at the codes, by lockstep bisection on edge 1."""
-    low = {c: THR_NOMINAL_V_PER_CODE * (c - 128) - THR_SPAN_V for c in codes}
-    high = {c: THR_NOMINAL_V_PER_CODE * (c - 128) + THR_SPAN_V for c in codes}
+    low = {c: -THR_SPAN_V for c in codes}
+    high = {c: THR_SPAN_V for c in codes}
     t_stop = 60e-12 + THR_READ_AFTER_S + 10e-12
     for step in range(THR_STEPS):
         vin = {c: (low[c] + high[c]) / 2 for c in codes}
@@ -379,9 +380,8 @@ def slicer_thresholds(run, cm_v, codes=THR_CODES):
     found = {}
     resolution = 2 * THR_SPAN_V / 2 ** THR_STEPS
     for c in codes:
-        centre = THR_NOMINAL_V_PER_CODE * (c - 128)
-        if high[c] >= centre + THR_SPAN_V - resolution or low[c] <= centre - THR_SPAN_V + resolution:
-            raise sr.BenchError(f"code {c}: the threshold lies outside {centre * 1e3:.0f} +- {THR_SPAN_V * 1e3:.0f} mV")
+        if high[c] >= THR_SPAN_V - resolution or low[c] <= -THR_SPAN_V + resolution:
+            raise sr.BenchError(f"code {c}: the threshold lies outside +- {THR_SPAN_V * 1e3:.0f} mV")
         found[c] = (low[c] + high[c]) / 2
     return found
 
