@@ -140,9 +140,7 @@ vertical opening peaks about 0.22 UI before the pulse's cursor (107-113 mV there
 best-phase figures), while the logic's bang-bang CDR locks midway between the data edges, a few
 picoseconds from the cursor (sampling_offset_ps -4.7 at tt), where the eyes are 79-92 mV high:
 the eyes as the receiver sees them are the lower figures, and they are the ones the rows judge.
-The gap is the channel's and CTLE's post-cursor, which no CDR that votes on edges moves; an
-offset of the sampling phase from the edge-centred lock point is a register setting the margin
-scan can find (a later part).
+The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges does not see.
 
 ## Results
 
