@@ -255,6 +255,20 @@ The model's budget on the blocks that bench model measured in the same run (mode
 | timing | margin at BER 1e-12 | 0.06328 | -0.03719 | 0.06036 | UI | margin |
 <!-- end results -->
 
+## Cost of the benches
+
+Benchmarks of the clean-clone CI run of 2026-12-19 at commit 53dd262 (CPU of one core,
+ngspice and Icarus included), against the work's targets (not timed tests: every run is sized
+by counts):
+
+| bench | figure | tt | ss | ff | target |
+|---|---|---|---|---|---|
+| lane, data run | CPU s a simulated bit (data_cpu_s_per_bit) | 2.57 | 2.51 (3.07 with wires doubled) | 2.78 | 2 |
+| model | CPU minutes (model_cpu_s / 60) | 13.6 | 12.8 | 14.1 | 10 |
+| logic | CPU minutes, the whole bench with lint and synthesis | about 3 (design runs) | | | 5 |
+
+The data run was 5.4 CPU s a bit before this session (1 ps largest step, the old DACs).
+
 ## Failure notes
 
 Each design failure has a note under docs/failures/ (what was seen, cause, fix, figure after):
