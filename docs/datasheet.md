@@ -267,7 +267,7 @@ by counts):
 | model | CPU minutes (model_cpu_s / 60) | 13.6 | 12.8 | 14.1 | 10 |
 | logic | CPU minutes, the whole bench with lint and synthesis | about 3 (design runs) | | | 5 |
 
-The data run was 5.4 CPU s a bit before this session (1 ps largest step, the old DACs).
+The data run was about 5.4 CPU s a bit before this session (1 ps largest step, the old DACs; a design-session cost study of the tt data deck, build/dev/h7, not committed).
 
 ## Failure notes
 
