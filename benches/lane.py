@@ -64,7 +64,7 @@ sys.path.insert(0, str(HERE.parent))
 
 import spice_run  # noqa: E402
 import wave  # noqa: E402
-from common import bias_point_deck, bits_of, lane_lines, parts_includes, ties  # noqa: E402
+from common import bias_point_deck, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -199,8 +199,9 @@ echo rx_cm_v = $&v(padp)
         `periods` whole reference periods (the reference starts at 0 in every run, so one run's
         last state is the next one's first).
         start: ("logic", vctl_v): the first run, from the logic's loop-filter voltage on vctl
-        and C1, the bias at its operating point and the ring's taps set apart (.ic with uic:
-        the ring starts from that state, no source drives it); ("state", voltages): from the
+        and C1, the bias at its operating point and the ring's taps set apart, each clock
+        buffer's input at its tap's voltage (.ic with uic, common.ring_start: the ring starts
+        from that state, no source drives it); ("state", voltages): from the
         node voltages of the run before (.ic without uic).
         Returns the lock figures over the last LOCKED_REF_PERIODS and the last state."""
         t_stop = periods / F_REF_HZ
@@ -210,8 +211,7 @@ echo rx_cm_v = $&v(padp)
         vdd = self.run.vdd
         if kind == "logic":
             ic = (f".ic v(vctl)={value:.6f} v(xlf.vc1)={value:.6f} v(xlf.holdb)={vdd:.4f} v(xlf.pu)={vdd:.4f} "
-                  f"v(xlf.pd)=0\n.ic v(r0)={vdd:.4f} v(r180)=0 v(r90)={vdd / 2:.4f} v(r270)={vdd / 2:.4f}\n"
-                  + self.bias_ic())
+                  f"v(xlf.pd)=0\n{ring_start(vdd)}\n" + self.bias_ic())
             uic = " uic"
         elif kind == "state":
             ic, uic = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in value.items()), ""

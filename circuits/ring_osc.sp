@@ -32,10 +32,13 @@
 *   unstable: 96 x 3 runs of benches/blocks/ring_osc.py (tt/ss/ff) left it by themselves within
 *   2 periods, but at ss with cwire = 0.3 fF one run (code 23, vctl 0.55 V) sat on it for 113 ns
 *   and another took 18.7 periods (docs/failures/ring_osc-startup-from-op.md). A real ring is
-*   started by its noise; the benches stand in for that noise with a kick into ck0 (20 uA for
-*   about 14 ps at the start of each transient, `Ikick vss ck0 pulse(0 20u 0 2p 2p 10p 1)` in the
-*   bench, not in this block). A start from the common-mode latched state (a_k = b_k, set by
-*   .ic, 10 mV apart) also ends in the complementary oscillation (cm_start_oscillates = 1).
+*   started by its noise; the benches start it by an .ic of its taps with uic instead (ck0 at
+*   the supply, ck180 at 0, ck90 and ck270 at half the supply, and each clock buffer's input
+*   node at its tap's voltage: benches/blocks/common.py ring_start), so that no source drives a
+*   node of the ring during a run; from the second period on its periods lie within 0.03 % of
+*   the settled period at tt, ss and ff (build/dev/h1/start). A start from the common-mode
+*   latched state (a_k = b_k, set by .ic, 10 mV apart) also ends in the complementary
+*   oscillation (cm_start_oscillates = 1).
 * Junction areas: every device carries asej adej psej pdej by the formula of
 *   docs/design-conventions.md ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm): about
 *   0.013 fF a fin plus 0.03 fF a device on each source and drain. They add about 0.9 fF to each
@@ -76,25 +79,19 @@
 *     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
 *     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
-* Figures with the junction areas and the sizes above:
-*   ss (benches/blocks/ring_osc.py --corner ss, build/dev/h1/after/ring_ss, with the bench's
-*     kick): covers_4ghz 1, spare_low 68.75 % (22 codes), spare_high 15.6 % (5; tightest row:
-*     code 4 at vctl 0.15 V runs 4.557 GHz, code 5 3.968 GHz), best code 8 at vctl 0.358 V,
-*     Kvco 5.0 GHz/V (was 7.3: the main inverters now trim the top of vctl, code 8 runs
-*     2.93-4.68 GHz over 0.15-0.55 V), 0.32 mA at 4 GHz (was 0.26), f 0.877-11.0 GHz,
-*     monotonic in vctl and code, no stuck run, full swing within 1.04 periods, duty 44.8 %,
-*     phases 90/180/270 degrees, cm_start_oscillates 1.
-*   Single points only (build/dev/h1/ring_probe.py: ring_osc.py's own deck() and analyse(),
-*     folders build/dev/h1/probe/final and probe/I5, the same device lines as this file); the
-*     full sweeps at tt, ff and ss with cwire 0.3 fF were not rerun:
-*     ss, cwire 0.3 fF: code 4 at 0.15 V 4.367 GHz, code 5 3.774 GHz -> spare_high 5 codes
-*       (15.6 %); code 27 at 0.55 V 1.506 GHz (spare_low far above 10 %).
-*     ff: code 24 at 0.55 V 4.029 GHz, code 25 3.859, code 26 3.729 -> spare_low 7 codes
-*       (21.9 %); code 8 at 0.15 V 5.929 GHz -> spare_high at least 9 codes (28 %).
-*     tt: code 4 / 5 at 0.15 V 6.262 / 5.528 GHz -> spare_high at least 6 codes (18.8 %);
-*       code 26 / 27 at 0.55 V 2.553 / 2.449 GHz -> spare_low at least 6 codes; tt code 12
-*       3.095 / 5.024 GHz at 0.15 / 0.55 V (band ratio 1.62).
-*     These counts assume frequency monotonic in code, as every full sweep so far has shown.
+* Figures with the junction areas and the sizes above: bench ring (benches/ring_bench.py, every
+*   band code at vctl 0.15 and 0.55 V with the four clock buffers; design runs under
+*   signoff sim, build/dev/h1/signoff_ring_{tt,ss,ff}[_cw3]):
+*     tt: covers 1, spare_low 50 % (16 codes), spare_high 28.1 % (9), 1.35-14.2 GHz
+*     ss: covers 1, spare_low 68.75 % (22), spare_high 15.6 % (5; tightest row: code 4 at
+*         0.15 V runs 4.518 GHz, code 5 3.940 GHz), 0.876-10.8 GHz
+*     ff: covers 1, spare_low 21.9 % (7; code 24 at 0.55 V 4.011 GHz, code 25 3.843), spare_high
+*         43.75 % (14), 2.04-17.5 GHz
+*     with cwire 0.3 fF: spare_low 53.1 / 71.9 / 28.1 %, spare_high 28.1 / 15.6 / 40.6 % at tt /
+*         ss / ff; monotonic in code at ss only: at tt and ff code 16 runs faster than code 15
+*         at 0.15 V (code 15 switches four plate nets in, each with its wire, code 16 one).
+*     Earlier single points (ring_osc.py's own deck, build/dev/h1/probe, with the old kick
+*     start) agreed with these within a code at every tight row.
 * Figures before the junction areas (old sizes: starving 28, main 6/6, unit 0.6 fF; kept for
 *   comparison; ss rerun in build/dev/h1/before/ring_ss gave the same ss row):
 *   tt: covers_4ghz 1, spare_low 53.1 % (17 codes), spare_high 25.0 % (8 codes), code 11 at

@@ -24,8 +24,27 @@ PARTS = ROOT / "benches" / "parts"
 UI_S = 125e-12
 F_REF_PPM = 100.0                      # the bench reference against the transmitter (specification)
 R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 ohm generator)
-# The noise that starts a real ring (circuits/ring_osc.sp, Start-up; the lane bench uses the same)
-RING_KICK = "Ikick 0 {node} pulse(0 20u 0 2p 2p 10p 1)"
+RING_TAPS = ("r0", "r90", "r180", "r270")               # the ring's taps (circuits/rx_lane.sp)
+CLOCK_BUFFERS = ("xcb0", "xcb90", "xcb180", "xcb270")   # the clk_buf on each tap, in the same order
+
+
+def ring_start(vdd_v, taps=RING_TAPS, buffers=CLOCK_BUFFERS):
+    """The ring's start for a transient run with uic (.ic lines), as benches/lane.py's clock
+    training starts it: the first tap at the supply, the third at 0, the two others at half the
+    supply (the two single-ended rings apart, so the ring leaves its symmetric point at once; no
+    source drives a node of the ring during the run). With uic every node not given starts at 0 V.
+    buffers: the clk_buf instances on the taps (None when the deck has none); each one's input
+    node x starts at its tap's voltage, so that its coupling capacitor Cac starts uncharged, near
+    its charge in operation (the tap's mean and x's self-bias both lie near half the supply).
+    Left at 0 V, x starts a tap's full voltage off and recovers through Rfb over nanoseconds: at
+    ss, band 8, vctl 0.363 V the ring's periods in the first nanosecond were then 0.3 % shorter
+    than after 5 ns; with x set, its periods from the second on lay within 0.02 % of one another
+    (249.95-249.98 ps; build/dev/h1/start/ss_b8)."""
+    volts = dict(zip(taps, (vdd_v, vdd_v / 2, 0.0, vdd_v / 2)))
+    lines = [".ic " + " ".join(f"v({tap})={v:.6f}" for tap, v in volts.items())]
+    if buffers:
+        lines.append(".ic " + " ".join(f"v({buffer}.x)={volts[tap]:.6f}" for buffer, tap in zip(buffers, taps)))
+    return "\n".join(lines)
 
 
 def lane_lines(names):

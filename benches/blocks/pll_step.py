@@ -9,11 +9,15 @@ CODE, xor_cp and loop_filter (hold low), with the data path's clock loads (as be
 clock training), the reference from benches/parts/refclk.py (+100 ppm) through a real source
 impedance (common.ref_lines). Runs (run.folder):
   pll_probe  the ring, its buffers and the dividers with vctl held by the bench at the ring's
-             lock vctl, from the operating point (the ring kicked, circuits/ring_osc.sp Start-up),
-             PROBE_PERIODS reference periods: the phase of I (net i1), which the start fixes.
+             lock vctl, from a start like that of benches/lane.py's clock training (uic: the ring's
+             taps set apart and each clk_buf's input x at its tap's voltage by
+             common.ring_start, c0 high and c180 low with them, the bias block at its
+             operating point from common.bias_point_deck, every other node at 0 V; no source
+             drives a node of the IP), PROBE_PERIODS reference periods: the phase of I (net
+             i1), which the start fixes.
   pll_held   the whole PLL, vctl held the same way (the loop filter left out), HELD_PERIODS
-             periods, the reference's delay chosen from the probe so that at the end c0 lies
-             STEP_S from its lock point at CODE (the rotator's zero-current phase there: I leads
+             periods from the same start, the reference's delay chosen from the probe so that
+             at the end c0 lies STEP_S from its lock point at CODE (the rotator's zero-current phase there: I leads
              the reference by ref_after_i(CODE), rotator detail); its last node voltages.
   pll_step   the PLL closed on the loop filter from that state (.ic on every node of the held
              run, vctl and the loop filter's capacitors at the lock vctl; without uic, so the
@@ -37,6 +41,10 @@ earlier c0 rising mid-edge c_m; phase_error_s[m] = ref_after_c0(CODE) - (r_m - c
                that no single exponential holds; compare overshoot and the record itself.
 The run's last LOCKED_PERIODS periods' mean error (detail final_error_s) shows how the closed
 loop's lock agrees with the rotator bench's zero-current phase.
+The start with uic replaced a start from the operating point with a 20 uA kick into r0; at tt
+(build/dev/h1/before/tt against build/dev/h1/after/tt, the same lock band 13 and vctl within
+0.04 mV) step_s 40.2 -> 36.5 ps (STEP_S is 36 ps), overshoot_s 8.16 -> 8.70 ps, settle_s
+42.8 -> 45.4 ns (both extrapolated), final_error_s -7.37 -> -7.96 ps.
 Usage: pll_step.py --corner tt [--out DIR] [--periods N]   (measures the ring and rotator first)
 """
 
@@ -79,10 +87,11 @@ Cl_i2 clk_2g 0 {4*0.9f}
 Cl_i2b i2b 0 {4*0.9f}
 Cl_q2 q2 0 {4*0.9f}
 Cl_q2b q2b 0 {4*0.9f}"""
-# From the operating point the AC-coupled, self-biased clock buffers sit at mid-supply, both
-# divider clocks half on (an operating point that failed once in the rotator bench): c0 starts
-# high and c180 low (.ic, released at t = 0), the same in the probe and the held run.
-START_FROM_OP = ".ic v(c0)={vdd} v(c180)=0"
+# The start of the probe and the held run (uic): the ring's taps set apart (common.ring_start:
+# r0 high, r180 low, each clk_buf's input with its tap), the buffers' outputs with them (c0
+# high, c180 low: both divider clocks start decided), the bias block at its operating point
+# (bias_ic); every other node at 0 V.
+START_CLOCKS = ".ic v(c0)={vdd} v(c180)=0"
 # nets that are no state of the PLL: supplies, ties, the reference and its source
 FIXED_NETS = {"vdd", "vss", "ref", "ref_src", "hold", *(f"b{k}" for k in range(5)), *(f"p{k}" for k in range(8))}
 
@@ -92,9 +101,26 @@ def _ties(band, code):
                        [(f"p{k}", bit) for k, bit in enumerate(common.bits_of(code, 8))] + [("hold", 0)])
 
 
+def bias_ic(run):
+    """.ic of the bias block's nodes at its operating point, read from common.bias_point_deck (a
+    20 ns run of the bias block alone from 0 V: its operating point alone does not converge),
+    as benches/lane.py gets it for its uic start."""
+    point = spice_run.figures(spice_run.simulate(run, "bias_point", common.bias_point_deck()),
+                              ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
+    return f".ic v(ibias)={point['ibias_v']:.6f} v(nbias)={point['nbias_v']:.6f} v(pbias)={point['pbias_v']:.6f}"
+
+
+def first_start(run):
+    """The .ic lines of a start with uic (see START_CLOCKS)."""
+    return "\n".join([common.ring_start(run.vdd), START_CLOCKS, bias_ic(run)])
+
+
 def _deck(band, code, parts, vctl_held_v, t_ref_delay_s, periods, start, name, vectors, state_file=False, t_step_s=T_STEP_S):
+    """start: (".ic lines", uic) with uic True for the first start (first_start), False for the
+    state of an earlier run (its node voltages, released at t = 0)."""
     t_stop = periods / F_REF_HZ
     held = vctl_held_v is not None
+    ic, uic = start
     return f"""
 {common.parts_includes(["bias_source.sp"])}
 {common.supplies()}
@@ -104,10 +130,10 @@ def _deck(band, code, parts, vctl_held_v, t_ref_delay_s, periods, start, name, v
 {common.lane_lines(parts)}
 {CLOCK_LOADS}
 {f"Vctl_held vctl 0 {vctl_held_v:.6f}" if held else "* vctl on the loop filter"}
-{common.RING_KICK.format(node="r0") if start is None else "* the ring runs already (.ic): no kick"}
-{start or START_FROM_OP}
+{"* the start: uic from these node voltages, every other node at 0 V" if uic else "* the state of the run before (.ic, released at t = 0)"}
+{ic}
 .control
-tran {1 / F_REF_HZ:.9e} {t_stop:.9e} 0 {t_step_s:.1e}
+tran {1 / F_REF_HZ:.9e} {t_stop:.9e} 0 {t_step_s:.1e}{" uic" if uic else ""}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat {' '.join(vectors)}
@@ -193,20 +219,21 @@ def measure_pll_step(run, band, vctl_v, rotator_record, rotator_detail, code=COD
     lock_c0 = rotator_record["ref_after_c0_s"][j]
     lock_i = rotator_detail["ref_after_i_s"][j]
     t_ref = 1 / F_REF_HZ
+    first = (first_start(run), True)
     # probe: I's phase from the start (the ring and dividers do not see the reference)
-    spice_run.simulate(run, "pll_probe", _deck(band, code, RING_PART, vctl_v, 0.0, PROBE_PERIODS, None, "pll_probe",
+    spice_run.simulate(run, "pll_probe", _deck(band, code, RING_PART, vctl_v, 0.0, PROBE_PERIODS, first, "pll_probe",
                                                ["v(i1)", "v(c0)"], t_step_s=t_step_s))
     probe = common.read(run, "pll_probe.dat", ["v(i1)", "v(c0)"])
     i_last = common.rising_edges(run, probe, "i1", after_s=probe["time"][-1] - t_ref)[-1]
     # the reference's mid-edge at lock lies lock_i after I; STEP_S earlier puts c0 STEP_S late
     delay = float((i_last + lock_i - STEP_S - REF_EDGE_S / 2) % t_ref)
     spice_run.simulate(run, "pll_held", _deck(band, code, RING_PART + LOOP_PART, vctl_v, delay,
-                                              HELD_PERIODS, None, "pll_held", ["v(i1)", "v(c0)", "v(ref)"], state_file=True,
+                                              HELD_PERIODS, first, "pll_held", ["v(i1)", "v(c0)", "v(ref)"], state_file=True,
                                               t_step_s=t_step_s))
     state = _state(run, "pll_held")
     state["vctl"] = vctl_v
     start = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
-    spice_run.simulate(run, "pll_step", _deck(band, code, RING_PART + LOOP_PART + ["Xlf"], None, delay, periods, start,
+    spice_run.simulate(run, "pll_step", _deck(band, code, RING_PART + LOOP_PART + ["Xlf"], None, delay, periods, (start, False),
                                               "pll_step", ["v(c0)", "v(ref)", "v(vctl)", "v(i1)"], t_step_s=t_step_s))
     data = common.read(run, "pll_step.dat", ["v(c0)", "v(ref)", "v(vctl)", "v(i1)"])
     t_s, err_s = phase_errors(run, data, lock_c0)

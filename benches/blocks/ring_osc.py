@@ -5,9 +5,11 @@ switched-capacitor bands). Each tap ck0 ck90 ck180 ck270 drives a stand-in for o
 (an inverter nmos_slvt nfin=2 / pmos_slvt nfin=2 with cwire on its output), powered from its own
 source so that the ring's supply current is read alone.
 
-Every run is one transient from the DC operating point (no initial conditions), with a kick of
-20 uA into ck0 for about 14 ps at its start standing for the noise that starts a real ring (the
-op is the ring's symmetric point; see circuits/ring_osc.sp). The frequency is read from the period of ck0 over MEAS_CYCLES rising
+Every run is one transient that starts with uic from an .ic of the four taps (ck0 at the supply,
+ck180 at 0, ck90 and ck270 at half the supply: common.ring_start, the start of benches/lane.py's
+clock training), every other node at 0 V: the ring's operating point is its symmetric point,
+which a transient may hold for ever (docs/failures/ring_osc-startup-from-op.md), and no source
+drives a node of the ring during the run. The frequency is read from the period of ck0 over MEAS_CYCLES rising
 edges after SETTLE_CYCLES rising edges; a run that shows too few edges is repeated with a longer
 stop time, at most RETRIES times (a count), and a ring that never reaches full swing counts as stuck.
 
@@ -69,27 +71,23 @@ def deck(run, code, vctl, tstop_ns, cm_start=False):
     bits = "\n".join(f"Vb{i} b{i} 0 {run.vdd if (code >> i) & 1 else 0}" for i in range(5))
     loads = "\n".join(f"Nlp{t} o{t} {t} vddl vddl pmos_slvt nfin=2\nNln{t} o{t} {t} 0 0 nmos_slvt nfin=2\n"
                       f"Cw_o{t} o{t} 0 {{cwire}}" for t in TAPS)
-    ic, uic = "", ""
+    ic = common.ring_start(run.vdd, TAPS, buffers=None)   # the taps drive stand-in inverters, no clk_buf
     if cm_start:
         # both single-ended rings in the same state (a_k = b_k), the state the cross-couplers must break;
         # ck180 starts 10 mV below ck0, else the two rings stay bit-identical in the simulator for ever
         hi, lo = run.vdd, 0.0
         ic = (f".ic v(ck0)={hi} v(ck180)={hi - 0.01} v(x1.ra2)={lo} v(x1.rb2)={lo} "
               f"v(ck90)={hi} v(ck270)={hi} v(x1.ra4)={lo} v(x1.rb4)={lo}")
-        uic = " uic"
     return f"""Vdd vdd 0 {run.vdd}
 Vddl vddl 0 {run.vdd}
 Vc vctl 0 {vctl}
 {bits}
 X1 vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 vdd 0 ring_osc
-* the noise that starts a real ring: 20 uA into ck0 for about 14 ps (see circuits/ring_osc.sp)
-Ikick 0 ck0 pulse(0 20u 0 2p 2p 10p 1)
 {loads}
+* the start (uic): the .ic below, every other node at 0 V
 {ic}
 .control
-op
-print v(ck0) v(ck90) v(ck180) v(ck270)
-tran 1p {tstop_ns:.3f}n{uic}
+tran 1p {tstop_ns:.3f}n uic
 wrdata wave.txt v(ck0) v(ck90) v(ck180) v(ck270) i(vdd)
 .endc
 """
@@ -215,6 +213,16 @@ def f4_crossing(vs, fs):
 # 0 and L the period is not quite linear in c(b) there). Cost 64-96 CPU seconds a corner
 # (build/dev/h6/blocks_{tt_final2,ss_final2,ff_final}). Its error elsewhere (bands far from L at the ends of the vctl range)
 # was checked in build/dev/h6 against single runs (see the report of helper H6).
+# Start: every run starts with uic from common.ring_start (the taps set apart, each clk_buf's
+# input x at its tap's voltage), no longer from the operating point with a 20 uA kick into r0 (the
+# figures above were made with the kick). Against the kicked start (the same tree otherwise,
+# build/dev/h1/before/{tt,ss,ff} against build/dev/h1/after/{tt,ss,ff}): lock band unchanged
+# (13 / 8 / 19), lock vctl +0.04 / +0.37 / -0.00 mV, lock frequency -0.001 / -0.057 / -0.004 %,
+# df_dvdd -0.42 / -0.07 / -0.28 %, df_dtemp +0.32 / +0.44 / +0.18 %; table points off MID_V
+# within 0.26 / 0.26 / 0.16 %; at MID_V within 0.29 % at ss, while at tt and ff the low bands
+# moved by up to 0.76 / 0.57 % (band 0, falling to 0.30 / 0.29 % by band 5): they are
+# interpolated from run B's band-0 point at MID_V, one 12-15 GHz period read at a 2 ps step,
+# which now agrees with run A's band 0 within 0.15 % (before within 0.9 %).
 MID_V = 0.35
 TABLE_VCTL_V = tuple(round(0.15 + 0.05 * k, 2) for k in range(9))
 VCTL_RANGE_V = (0.15, 0.55)
@@ -222,7 +230,7 @@ BANDS = 32
 FAST_BANDS = 8                    # bands 0..7 of run A at 2 ps
 F_REF_HZ = 1e9 * (1 + 100e-6)     # the bench reference, +100 ppm (specification)
 SEGMENT_PERIODS = 2.2             # periods a segment (the first carries the change)
-START_S = 0.3e-9                  # the ring's start from the kick (full swing within about a period)
+START_S = 0.3e-9                  # the ring's start from common.ring_start (uic): added to the first segment
 EDGE_S = 5e-12                    # ramps of the bench's control steps
 TEMPS_C = (0.0, 105.0)
 SLOW_VCTL_V = (0.15, 0.25, 0.35, 0.45, 0.55)   # band 31's points (run B31, 4 ps), PCHIP between
@@ -245,15 +253,17 @@ def _steps(values, starts, edge_s=EDGE_S):
     return points
 
 
-def ring_segments(run, name, segments, t_step_s, temp_c=None):
+def ring_segments(run, name, segments, t_step_s, temp_c=None, segment_periods=SEGMENT_PERIODS):
     """One transient of the ring and its buffers through segments (band, vctl_v, supply_v,
-    period_guess_s); returns the period measured at the end of each segment. A segment found
-    shorter than two periods makes the run repeat with every segment SEGMENT_RETRY_SCALE times
-    longer (SEGMENT_RETRIES times at most)."""
+    period_guess_s), each segment_periods guessed periods long; returns the period measured at
+    the end of each segment (its last whole period of r0). The ring starts with uic from
+    common.ring_start (the first segment START_S longer). A segment found holding fewer than two
+    rising edges makes the run repeat with every segment SEGMENT_RETRY_SCALE times longer
+    (SEGMENT_RETRIES times at most)."""
     for attempt in range(SEGMENT_RETRIES + 1):
         try:
             return _ring_segments(run, name, [(b, v, s, g * SEGMENT_RETRY_SCALE ** attempt) for b, v, s, g in segments],
-                                  t_step_s, temp_c)
+                                  t_step_s, temp_c, segment_periods)
         except _ShortSegment as error:
             why = error
     raise spice_run.BenchError(f"{why}; see {run.folder}")
@@ -263,8 +273,8 @@ class _ShortSegment(spice_run.BenchError):
     pass
 
 
-def _ring_segments(run, name, segments, t_step_s, temp_c):
-    lengths = [SEGMENT_PERIODS * guess for *_, guess in segments]
+def _ring_segments(run, name, segments, t_step_s, temp_c, segment_periods):
+    lengths = [segment_periods * guess for *_, guess in segments]
     lengths[0] += START_S
     starts = np.concatenate([[0.0], np.cumsum(lengths)])
     lines = []
@@ -278,10 +288,11 @@ def _ring_segments(run, name, segments, t_step_s, temp_c):
 {chr(10).join(lines)}
 Vss vss 0 0
 {common.lane_lines(["Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270"])}
-{common.RING_KICK.format(node="r0")}
+* the start (uic): the taps set apart, each clk_buf input x at its tap, every other node at 0 V
+{common.ring_start(segments[0][2])}
 .control
 save v(r0) v(c0)
-tran 1p {starts[-1]:.6e} 0 {t_step_s:.1e}
+tran 1p {starts[-1]:.6e} 0 {t_step_s:.1e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(r0)

@@ -1,0 +1,206 @@
+"""Command bench ring: the ring oscillator's band codes against 4.0 GHz at both ends of its control range.
+
+What it measures (specification: "The oscillator covers 4.0 GHz at every corner, with at least
+10 % of its band codes spare at each end (block bench)"): for every band code 0..31, the ring's
+frequency at the low and at the high end of vctl's control range, and from these 64 points
+whether some band code reaches 4.0 GHz and how many band codes lie wholly below and wholly above it.
+
+The control range, vctl 0.15-0.55 V (benches/blocks/ring_osc.py VCTL_RANGE_V): circuits/ring_osc.sp
+gives its port vctl as 0.15-0.55 V from the loop filter; circuits/loop_filter.sp, a passive RC
+filter, presets vctl to vdd/2 as the middle of the ring's 0.15-0.55 V control range; the charge
+pump that drives it (circuits/xor_cp.sp) covers vctl 0.15-0.55 V with its input pairs, its pump
+devices saturated down to vds 0.15 V at vctl 0.55 V.
+
+The deck: ring_osc and its four clk_buf placed as circuits/rx_lane.sp places them (Xring, Xcb0,
+Xcb90, Xcb180, Xcb270 by common.lane_lines, so the ring's taps carry the buffers' coupling
+capacitors and every net its wire load); the buffers' outputs c0..c270 carry their own wire load
+only (the ring sees a buffer through its coupling capacitor and first inverter alone). The
+bench holds the band bits b0..b4, vctl and the supply (the stimulus: control inputs and ties).
+The ring starts with uic from an .ic of its taps (common.ring_start: r0 at the supply, r180 at
+0, r90 and r270 at half the supply, as benches/lane.py's clock training starts it) and of each
+buffer's input x at its tap's voltage (its coupling capacitor uncharged, near its charge in
+operation), every other node at 0 V; no source drives a node of the ring during a run.
+
+How: ring_osc.ring_segments, one transient through many segments (band, vctl, supply held in
+each, the steps ramped over 5 ps), each SEGMENT_PERIODS guessed periods long; a segment's
+frequency is 1 / its last whole period of r0 at half the supply. Per end of the range three
+runs: bands 0-7 at a largest step of T_STEP_FAST_S, bands 8-19 and 20-31 at T_STEP_SLOW_S
+(the split of measure_ring's run A). The first run's guesses are measure_ring's first guesses
+(END_GUESS times at each end); each later band's guess is the straight line through the last
+four bands measured, GUESS_MARGIN longer; a run with a segment that holds fewer than two rising
+edges is repeated with every segment longer (ring_segments; a band that still shows none fails
+the bench). Counts: 2 ends x 32 bands, SEGMENT_PERIODS periods a segment, 6 runs.
+Checked at ss (build/dev/h1/ring/ss against the same bench with 4.2 periods a segment,
+build/dev/h1/ring/ss_seg4.2: every point within 0.018 %; against a 1 ps largest step in every
+run, build/dev/h1/ring/ss_step1ps: within 0.23 %, the largest at the fastest bands (10.8 GHz at
+2 ps), 0.02-0.14 % at the bands next to 4.0 GHz, the default steps reading slower); no figure
+moved. Cost 27-40 CPU seconds a corner under signoff (tt 35, ss 40, ff 28; 27-46 with cwire
+0.3 fF), 34-68 in dev runs on a loaded machine.
+
+Figures (band_figures; 'name = number' on stdout, progress and cost on stderr):
+  covers_4ghz        1 when some band code's range [f at the low end, f at the high end]
+                     contains 4.0 GHz, else 0
+  spare_low_pct      share of the 32 band codes whose whole range lies below 4.0 GHz (%)
+  spare_high_pct     share of the 32 band codes whose whole range lies above 4.0 GHz (%)
+  spare_low_codes, spare_high_codes   the same as counts
+  f_min_ghz f_max_ghz   slowest and fastest of the 64 points
+  codes_measured     band codes with both ends measured (32, or the bench fails)
+  monotonic_code     1 when the frequency falls with the code at both ends, else 0
+A band whose frequency does not rise from the low to the high end has no range: the bench fails.
+ring_bands.json in the run folder: each band's f_low_end_hz and f_high_end_hz, the corner, cwire,
+the ends of the range and the figures (the datasheet's band plot).
+
+Usage: under signoff (signoff sim signoff/shortreach_pam4_rx.toml ring --corner tt) with no
+arguments; while designing: ring_bench.py --dev --corner tt|ss|ff --out DIR [--cwire F] and the
+dev-only studies [--double-wires CELL,CELL] (copies of those cells with {cwire} written
+{2*cwire}), [--segment-periods N], [--t-step S] (one largest step for every run).
+"""
+
+import argparse
+import json
+import math
+import pathlib
+import resource
+import sys
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "blocks"))
+import spice_run as sr  # noqa: E402
+import ring_osc  # noqa: E402
+
+BENCH = "ring"
+CELLS = ["ring_osc", "clk_buf"]
+BANDS = ring_osc.BANDS                      # 32 band codes
+VCTL_ENDS_V = ring_osc.VCTL_RANGE_V         # (0.15, 0.55): the loop filter's control range
+F_TARGET_HZ = 4.0e9
+RUNS = ((0, 8), (8, 20), (20, 32))          # bands of the runs at each end: [first, last + 1)
+T_STEP_FAST_S = 2e-12                       # bands 0-7 (measure_ring's run A_fast)
+T_STEP_SLOW_S = 4e-12                       # bands 8-31 (measure_ring's A_mid and A_slow)
+SEGMENT_PERIODS = ring_osc.SEGMENT_PERIODS  # guessed periods a segment
+END_GUESS = {VCTL_ENDS_V[0]: 1.5, VCTL_ENDS_V[1]: 1.0}   # first guesses against measure_ring's (at 0.35 V)
+GUESS_MARGIN = ring_osc.GUESS_MARGIN
+
+
+def _children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def first_guess_s(band, vctl_v):
+    """measure_ring's first guess of a band's period (tt, vctl 0.35 V), END_GUESS times."""
+    return END_GUESS[vctl_v] * (1 / 10e9 + (1 / 1.5e9 - 1 / 10e9) * band / (BANDS - 1))
+
+
+def next_guesses_s(periods_s, bands):
+    """Guesses for `bands` from the periods measured so far (bands 0..len-1): the straight line
+    through the last four, GUESS_MARGIN longer (the period grows faster than linearly with the code)."""
+    slope = (periods_s[-1] - periods_s[-4]) / 3
+    return [GUESS_MARGIN * (periods_s[-1] + slope * (band - len(periods_s) + 1)) for band in bands]
+
+
+def measure_end(run, vctl_v, segment_periods=SEGMENT_PERIODS, t_step_s=None):
+    """The frequency (Hz) of every band code at vctl_v, in RUNS runs of ring_osc.ring_segments."""
+    periods = []
+    for first, stop in RUNS:
+        bands = range(first, stop)
+        guesses = [first_guess_s(b, vctl_v) for b in bands] if not periods else next_guesses_s(periods, bands)
+        step = t_step_s or (T_STEP_FAST_S if first == 0 else T_STEP_SLOW_S)
+        name = f"ring_v{round(vctl_v * 100)}_b{first}_{stop - 1}"
+        periods += ring_osc.ring_segments(run, name, [(b, vctl_v, run.vdd, g) for b, g in zip(bands, guesses)], step,
+                                          segment_periods=segment_periods)
+        _say(f"ring: {name} done ({len(periods)} bands at vctl {vctl_v} V)")
+    return [1.0 / t for t in periods]
+
+
+def band_figures(f_low_end_hz, f_high_end_hz, target_hz=F_TARGET_HZ, bands=BANDS):
+    """The bench's figures from each band code's frequency at the low and the high end of the
+    control range (lists indexed by code). BenchError when a band is missing or not a positive
+    finite number, or when a band's frequency does not rise from the low to the high end."""
+    for what, values in (("low", f_low_end_hz), ("high", f_high_end_hz)):
+        if len(values) != bands:
+            raise sr.BenchError(f"{len(values)} band codes measured at the {what} end of the control range, not {bands}")
+        bad = [b for b, f in enumerate(values) if f is None or not math.isfinite(f) or f <= 0]
+        if bad:
+            raise sr.BenchError(f"band code(s) {bad} not measured at the {what} end of the control range")
+    flat = [b for b in range(bands) if not f_high_end_hz[b] > f_low_end_hz[b]]
+    if flat:
+        raise sr.BenchError(f"band code(s) {flat}: the frequency does not rise from the low to the high end of the "
+                            f"control range, so the band has no range")
+    low = [b for b in range(bands) if f_high_end_hz[b] < target_hz]
+    high = [b for b in range(bands) if f_low_end_hz[b] > target_hz]
+    covers = any(f_low_end_hz[b] <= target_hz <= f_high_end_hz[b] for b in range(bands))
+    monotonic = all(f[b + 1] < f[b] for f in (f_low_end_hz, f_high_end_hz) for b in range(bands - 1))
+    everything = list(f_low_end_hz) + list(f_high_end_hz)
+    return {"covers_4ghz": int(covers), "spare_low_pct": 100.0 * len(low) / bands,
+            "spare_high_pct": 100.0 * len(high) / bands, "spare_low_codes": len(low), "spare_high_codes": len(high),
+            "f_min_ghz": min(everything) / 1e9, "f_max_ghz": max(everything) / 1e9, "codes_measured": bands,
+            "monotonic_code": int(monotonic)}
+
+
+def _doubled_views(folder, cells):
+    """Copies of circuits/CELL.sp in the run folder with every {cwire} written {2*cwire}."""
+    views = {}
+    for cell in cells:
+        if cell not in CELLS:
+            raise ValueError(f"--double-wires names {cell}, which is not one of this bench's cells {CELLS}")
+        text = (sr.ROOT / "circuits" / f"{cell}.sp").read_text()
+        if "{cwire}" not in text:
+            raise ValueError(f"circuits/{cell}.sp has no {{cwire}} load")
+        path = folder / f"{cell}_wires_doubled.sp"
+        path.write_text(f"* {cell} with its wire loads doubled (ring_bench.py --double-wires)\n"
+                        + text.replace("{cwire}", "{2*cwire}"))
+        views[cell] = path
+    return views
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
+    parser.add_argument("--out")
+    parser.add_argument("--cwire", type=float, help="dev: wire load per net in F (default: the corner's)")
+    parser.add_argument("--double-wires", default="", help="dev: cells (comma-separated) whose {cwire} loads are doubled")
+    parser.add_argument("--segment-periods", type=float, default=SEGMENT_PERIODS, help="dev: guessed periods a segment")
+    parser.add_argument("--t-step", type=float, help="dev: one largest time step (s) for every run")
+    args = parser.parse_args()
+    studies = [bool(args.double_wires), args.segment_periods != SEGMENT_PERIODS, args.t_step is not None]
+    if args.dev:
+        if not args.corner or not args.out:
+            raise ValueError("--dev needs --corner and --out")
+        folder = pathlib.Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = [c for c in args.double_wires.split(",") if c]
+        run = sr.dev_run(args.corner, folder, CELLS, cwire=args.cwire, views=_doubled_views(folder, cells))
+    else:
+        if any(studies) or args.corner or args.out or args.cwire is not None:
+            raise ValueError("under signoff the bench takes no arguments (the corner and cwire come from signoff); "
+                             "a designer's run is --dev --corner C --out DIR")
+        run = sr.signoff_run(BENCH)
+    cwire_f = float(run.params["cwire"])
+    _say(f"ring: {run.corner}, cwire {cwire_f:g} F, {BANDS} band codes at vctl {VCTL_ENDS_V[0]} and {VCTL_ENDS_V[1]} V")
+    start = _children_cpu_s()
+    f_low = measure_end(run, VCTL_ENDS_V[0], args.segment_periods, args.t_step)
+    f_high = measure_end(run, VCTL_ENDS_V[1], args.segment_periods, args.t_step)
+    cpu_s = _children_cpu_s() - start
+    for band in range(BANDS):
+        _say(f"ring: band {band:2d}  {f_low[band] / 1e9:7.4f} - {f_high[band] / 1e9:7.4f} GHz")
+    record = {"corner": run.corner, "cwire_f": cwire_f, "vctl_ends_v": list(VCTL_ENDS_V), "target_hz": F_TARGET_HZ,
+              "segment_periods": args.segment_periods, "t_step_s": args.t_step, "double_wires": args.double_wires,
+              "bands": [{"band": b, "f_low_end_hz": f_low[b], "f_high_end_hz": f_high[b]} for b in range(BANDS)],
+              "cpu_s": cpu_s}
+    (pathlib.Path(run.folder) / "ring_bands.json").write_text(json.dumps(record, indent=1) + "\n")
+    figures = band_figures(f_low, f_high)
+    record["figures"] = figures
+    (pathlib.Path(run.folder) / "ring_bands.json").write_text(json.dumps(record, indent=1) + "\n")
+    _say(f"ring: {cpu_s:.1f} CPU seconds of ngspice")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sr.main_guard(main, BENCH)
