@@ -311,12 +311,17 @@ def run_loop(corner, out, code, kvco, df_pct, tag, cwire=None):
 #     the 4 GHz sines, which fixes where the zero of each code lies (the dividers start in any of
 #     their four states).
 #   rot_codes: ROT_LEAD_PERIODS at the first code's first point (the operating point's transient:
-#     several uA for three periods, build/dev/h6/rot_settle; with one period of lead the first
-#     point was 1.8 uA off, build/dev/h6/rot2_tt_s2), then code ROT_CODES[0] at two reference
-#     delays ROT_DELTA_S either side of the law's zero (ref lags I by (1/4 + code/256) periods, circuits/xor_cp.sp), linear
-#     interpolation -> its zero and the slope icp_a_per_s; then every other code at one delay,
-#     the law's zero moved by the offset found at the first code, its zero = delay - Q / (slope
-#     x ROT_MEASURE periods) (the characteristic is linear with slope 4 I around every zero,
+#     several uA for three periods at tt, build/dev/h6/rot_settle; with one period of lead the
+#     first point was 1.8 uA off, build/dev/h6/rot2_tt_s2; at ss the current settles within 1 %
+#     only after about 10 periods, build/dev/h2/diag/ss_c255, and the 4 periods of lead this
+#     bench had gave icp_a_per_s 51.4e3 against 67.2e3 A/s and ref_after_c0_s up to 3.7 ps late,
+#     build/dev/h2/diag/mr_ss; at tt 68.7e3 against 70.9e3, within 0.3 ps, mr_tt; at ff 71.5e3
+#     against 71.7e3, within 0.14 ps, mr_ff), then code ROT_CODES[0] at two reference delays
+#     ROT_DELTA_S either side of the law's zero (ref lags I by (1/4 + code/256) periods,
+#     circuits/xor_cp.sp), the later one held for ROT_SLOPE_HOLD segments and read in the last
+#     (a 12 ps step settles slower than a code's step), linear interpolation -> its zero and the
+#     slope icp_a_per_s; then every other code at one delay, the law's zero, its zero = delay -
+#     Q / (slope x ROT_MEASURE periods) (the characteristic is linear with slope 4 I around every zero,
 #     circuits/xor_cp.sp; the one point lies within a few codes' INL of the zero; after ROT_SETTLE
 #     periods the error of the one-point zero is about 4 % of its distance from the law).
 # Largest step ROT_T_STEP_S. The stable zero is where the current into vctl falls as the
@@ -327,7 +332,8 @@ def run_loop(corner, out, code, kvco, df_pct, tag, cwire=None):
 # mid-edge, modulo a reference period (for the PLL step's start).
 ROT_CODES = tuple(range(0, 256, 32))
 ROT_SETTLE, ROT_MEASURE = 2, 1
-ROT_LEAD_PERIODS = 4          # before the first segment (the first segment's own ROT_SETTLE follow)
+ROT_LEAD_PERIODS = 12         # before the first segment (the first segment's own ROT_SETTLE follow)
+ROT_SLOPE_HOLD = 3            # segments the first code's later point is held
 ROT_PROBE_PERIODS = 1.5
 ROT_DELTA_S = 6e-12
 ROT_EDGE_S = 25e-12               # the reference's edges (benches/parts/refclk.py)
@@ -429,10 +435,12 @@ def _code_pwl(codes, seg_s, lead_s=0.0):
     return "\n".join(lines)
 
 
-def rotator_deck(run, name, codes, delays_s, vctl_v, seg_s, measure_from_s, lead_s=0.0):
+def rotator_deck(run, name, codes, delays_s, vctl_v, seg_s, measure_from_s, lead_s=0.0, t_step_s=ROT_T_STEP_S,
+                 rusage=False):
     """The deck: segment j (code codes[j], reference delay delays_s[j]) spans lead_s + j seg_s to
     lead_s + (j + 1) seg_s; the lead holds segment 0's code and delay. Returns the charges into
-    vctl over [segment start + measure_from_s, segment end] and the waveforms."""
+    vctl over [segment start + measure_from_s, segment end] and the waveforms. rusage: the log
+    also gets ngspice's own count of time points, iterations and seconds (for a bench's cost)."""
     t_ref = 1 / F_REF_HZ
     if lead_s:
         # the lead as a whole number of periods' worth of segment 0: shift every later segment
@@ -442,6 +450,7 @@ def rotator_deck(run, name, codes, delays_s, vctl_v, seg_s, measure_from_s, lead
     t_stop = lead_s + len(codes) * seg_s
     meas = "\n".join(f"meas tran q{j} integ ivc from={lead_s + j * seg_s + measure_from_s:.6e} to={lead_s + (j + 1) * seg_s:.6e}\n"
                      f"echo seg{j}_q = $&q{j}" for j in range(len(codes)))
+    usage = "\nrusage time trantime tranpoints traniter rejected loadtime" if rusage else ""
     body = f"""
 {common.parts_includes(["bias_source.sp"])}
 {common.supplies()}
@@ -455,12 +464,12 @@ Vref ref_s 0 {ref_pwl}
 Rref ref_s ref {R_CLOCK_OHM:g}
 .control
 save v(c0) v(i1) v(ref) i(vctl_held)
-tran 1p {t_stop:.6e} 0 {ROT_T_STEP_S:.1e}
+tran 1p {t_stop:.6e} 0 {t_step_s:.1e}
 let ivc = i(vctl_held)
 {meas}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(c0) v(i1) v(ref)
+wrdata {name}.dat v(c0) v(i1) v(ref){usage}
 .endc
 """
     text = sr.simulate(run, name, body)
@@ -474,64 +483,96 @@ def _phase(times_s, period_s):
     return float((angle / (2 * np.pi) * period_s) % period_s)
 
 
-def measure_rotator(run, vctl_v, codes=ROT_CODES):
-    """The rotator record (docs/model-interface.md) at this vctl (the ring's lock vctl)."""
+def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_STEP_S, rusage=False,
+                slope_hold=ROT_SLOPE_HOLD, lead_periods=ROT_LEAD_PERIODS):
+    """The zero-current reference phase of each of `codes` (in this order, one deck): the probe
+    rot_probe<tag> and the deck rot_codes<tag> of the comment above, with `settle` settling
+    periods a segment and largest step t_step_s. Returns a dict: zero_s (the reference's PWL edge
+    start at each code's zero, absolute time modulo nothing), offset_s (zero against the law),
+    law_s, slope_c_per_s (charge per ROT_MEASURE periods, per second of reference delay, at
+    codes[0]), charge_c, c0_phase_s (c0's rising mid-edges modulo a quarter reference period),
+    i1_phase_s (I's modulo a period), i_phase_probe_s; BenchError when the current does not fall
+    with the delay or a one-point zero lies far from the law.
+    slope_hold: segments (a count) for which the first code's later point is held, its charge read
+    in the last, so that the slope rests on two settled points (the step of 2 ROT_DELTA_S between
+    them is larger than a code's); lead_periods: the lead-in (periods, a count)."""
     t_ref = 1 / F_REF_HZ
-    seg = (ROT_SETTLE + ROT_MEASURE) * t_ref
+    seg = (settle + ROT_MEASURE) * t_ref
     # probe: I's phase against the clocks (the same deck, code codes[0], for the first periods)
-    _, probe = rotator_deck(run, "rot_probe", [codes[0]], [0.0], vctl_v, ROT_PROBE_PERIODS * t_ref, 0.0)
+    _, probe = rotator_deck(run, f"rot_probe{tag}", [codes[0]], [0.0], vctl_v, ROT_PROBE_PERIODS * t_ref, 0.0,
+                            t_step_s=t_step_s, rusage=rusage)
     late = probe["time"][-1] - t_ref
     i_rises = common.rising_edges(run, probe, "i1", after_s=late)
     t_i = _phase(i_rises[-1:], t_ref)
     # the law's zero: ref rises (1/4 + code/256) periods after I; a PWL delay is the start of the edge
     law = {c: (t_i + (0.25 + c / 256) * t_ref - ROT_EDGE_S / 2) % t_ref for c in codes}
     first = codes[0]
-    seg_codes = [first, first]
-    seg_delays = [law[first] - ROT_DELTA_S, law[first] + ROT_DELTA_S]
+    if slope_hold < 1:
+        raise ValueError(f"slope_hold {slope_hold}: the later point needs at least one segment")
+    seg_codes = [first] * (1 + slope_hold)
+    seg_delays = [law[first] - ROT_DELTA_S] + [law[first] + ROT_DELTA_S] * slope_hold
+    head = len(seg_codes)
     # the other codes at the law's zero (moved by the first code's offset once it is known: the
     # deck is one run, so the offset is taken from the design's law here and corrected below)
     seg_codes += list(codes[1:])
     seg_delays += [law[c] for c in codes[1:]]
-    charges, data = rotator_deck(run, "rot_codes", seg_codes, seg_delays, vctl_v, seg, ROT_SETTLE * t_ref,
-                                 lead_s=ROT_LEAD_PERIODS * t_ref)
-    measure_s = ROT_MEASURE * t_ref
-    q1, q2 = charges[0], charges[1]
+    name = f"rot_codes{tag}"
+    charges, data = rotator_deck(run, name, seg_codes, seg_delays, vctl_v, seg, settle * t_ref,
+                                 lead_s=lead_periods * t_ref, t_step_s=t_step_s, rusage=rusage)
+    q1, q2 = charges[0], charges[head - 1]
     if not q2 < q1:
-        raise sr.BenchError(f"rot_codes: the net current into vctl does not fall as the reference is delayed at code {first} "
+        raise sr.BenchError(f"{name}: the net current into vctl does not fall as the reference is delayed at code {first} "
                             f"({q1:.4g} C, {q2:.4g} C); see {run.folder}")
     slope_c_per_s = (q2 - q1) / (2 * ROT_DELTA_S)          # charge per ROT_MEASURE periods, per second of delay
     zero = {first: law[first] - ROT_DELTA_S + (-q1) / slope_c_per_s}
     for j, c in enumerate(codes[1:]):
-        q = charges[2 + j]
-        zero[c] = seg_delays[2 + j] - q / slope_c_per_s
+        q = charges[head + j]
+        zero[c] = seg_delays[head + j] - q / slope_c_per_s
     offset = {c: zero[c] - law[c] for c in codes}
     far = {c: o for c, o in offset.items() if abs(o - offset[first]) > 4 * ROT_DELTA_S + 20e-12}
     if far:
-        raise sr.BenchError(f"rot_codes: the zero of code(s) {sorted(far)} lies more than {(4 * ROT_DELTA_S + 20e-12) * 1e12:.0f} ps "
+        raise sr.BenchError(f"{name}: the zero of code(s) {sorted(far)} lies more than {(4 * ROT_DELTA_S + 20e-12) * 1e12:.0f} ps "
                             f"from the law (offsets {[round(o * 1e12, 1) for o in far.values()]} ps): one point is not enough; see {run.folder}")
     # c0's phase (its rising mid-edges; the clocks are periodic at t_ref / 4)
-    c0 = common.rising_edges(run, data, "c0", after_s=ROT_LEAD_PERIODS * t_ref, least=8)
-    i1 = common.rising_edges(run, data, "i1", after_s=ROT_LEAD_PERIODS * t_ref, least=2)
-    c0_phase = _phase(c0, t_ref / 4)
-    i1_phase = _phase(i1, t_ref)
-    ref_mid = {c: zero[c] + ROT_EDGE_S / 2 for c in codes}
+    c0 = common.rising_edges(run, data, "c0", after_s=lead_periods * t_ref, least=8)
+    i1 = common.rising_edges(run, data, "i1", after_s=lead_periods * t_ref, least=2)
+    return {"zero_s": [float(zero[c]) for c in codes], "offset_s": [float(offset[c]) for c in codes],
+            "law_s": [float(law[c]) for c in codes], "slope_c_per_s": float(slope_c_per_s), "charge_c": charges,
+            "c0_phase_s": _phase(c0, t_ref / 4), "i1_phase_s": _phase(i1, t_ref), "i_phase_probe_s": t_i}
+
+
+def measure_rotator(run, vctl_v, codes=ROT_CODES):
+    """The rotator record (docs/model-interface.md) at this vctl (the ring's lock vctl)."""
+    t_ref = 1 / F_REF_HZ
+    found = zero_phases(run, vctl_v, codes)
+    c0_phase, i1_phase = found["c0_phase_s"], found["i1_phase_s"]
+    ref_mid = {c: z + ROT_EDGE_S / 2 for c, z in zip(codes, found["zero_s"])}
     ref_after_c0 = [float((ref_mid[c] - c0_phase) % (t_ref / 4)) for c in codes]
     ref_after_i = [float((ref_mid[c] - i1_phase) % t_ref) for c in codes]
     # net current into the loop filter per second of c0 lateness (a late c0 is a reference that
     # comes early against I: it raises the current, which raises vctl and speeds the ring)
-    icp = -slope_c_per_s / measure_s
+    measure_s = ROT_MEASURE * t_ref
+    icp = -found["slope_c_per_s"] / measure_s
     record = {"codes": [int(c) for c in codes], "ref_after_c0_s": ref_after_c0, "icp_a_per_s": float(icp)}
     common.finite({"icp_a_per_s": record["icp_a_per_s"]}, "rotator")
     # lead against the code, unwrapped by quarter periods around the ideal law (as model/cdr.py
     # rotator_lead_s does): its steps between the measured codes
-    quarter = t_ref / 4
-    ideal = np.array(codes) * t_ref / 256 + ref_after_c0[0]
-    lead = np.array(ref_after_c0) + quarter * np.round((ideal - np.array(ref_after_c0)) / quarter)
+    lead = unwrap_lead(codes, ref_after_c0, t_ref)
     steps = np.diff(np.concatenate([lead, [lead[0] + t_ref]]))
-    measure_rotator.detail = {"ref_after_i_s": ref_after_i, "offset_from_law_s": [float(offset[c]) for c in codes],
+    measure_rotator.detail = {"ref_after_i_s": ref_after_i, "offset_from_law_s": found["offset_s"],
                               "step_s": [float(x) for x in steps], "vctl_v": vctl_v,
-                              "charge_c": charges, "i_phase_probe_s": t_i}
+                              "charge_c": found["charge_c"], "i_phase_probe_s": found["i_phase_probe_s"]}
     return record
+
+
+def unwrap_lead(codes, ref_after_c0_s, t_ref_s):
+    """The reference's lag after c0 at each code's zero (each given modulo a quarter period),
+    unwrapped by quarter periods around the ideal law (1/256 of a period a code from codes[0]):
+    a lead that rises with the code (as model/cdr.py rotator_lead_s does)."""
+    quarter = t_ref_s / 4
+    after = np.asarray(ref_after_c0_s, float)
+    ideal = (np.asarray(codes, float) - codes[0]) * t_ref_s / 256 + after[0]
+    return after + quarter * np.round((ideal - after) / quarter)
 
 
 def main():

@@ -1,0 +1,387 @@
+"""Command bench rotator: the rotator's zero-current phase at every one of its 256 codes.
+
+What it measures (specification: "Rotator: 64 codes per 4 GHz clock period, monotonic, INL within
+8 LSB at the slow corner, read as the zero-current phase of the phase-detector and charge-pump
+bench"): at each code, the reference phase at which the net charge-pump current into the loop
+filter is zero, with vctl held by the bench at the ring's lock vctl, and the clock path, quad_mux,
+cp_dac and xor_cp in transistors (benches/blocks/rotator.py, the comment above measure_rotator:
+two clk_buf fed by 4 GHz sines behind 50 ohm standing for the ring taps, div2 #1 and #2,
+quad_mux, cp_dac, xor_cp, the bias block from the bench's 20 uA, the lane's clock loads, the
+reference a PWL with 25 ps edges behind 50 ohm, the code on p0..p7, vctl on Vctl_held).
+
+How:
+1. The lock vctl (lock_vctl): the steps of benches/blocks/ring_osc.py measure_ring that fix its
+   lock band and lock vctl, run on this run's netlist with measure_ring's own functions: the ring
+   with its four clk_buf at vctl 0.35 V over all 32 bands, the band the logic's search picks
+   (nearest_band), that band against vctl (0.15-0.55 V), the vctl of 4 x the reference there,
+   refined by one secant step on a run at that vctl. Not the whole measure_ring: its other runs
+   are the ring's record, and it refuses a ring property that leaves the lock point defined
+   (band 16 faster than band 15 at tt with the wire loads doubled). Printed: lock_band,
+   lock_vctl_v.
+2. The codes 0..255 in order, in CHUNKS contiguous chunks that run in parallel (JOBS ngspice
+   processes at once). Chunk k is one deck (rotator.zero_phases): its own probe of I's phase,
+   its own lead-in of LEAD_PERIODS periods, then its first code (the previous chunk's last
+   one; chunk 0 starts at code 255) at two reference delays 6 ps either side of the design's law
+   (its zero and the charge-against-delay slope by linear interpolation; the later point held
+   for SLOPE_HOLD segments, its charge read in the last), then every code of the
+   chunk at one delay, the law's (consecutive codes: the reference moves by one 3.9 ps LSB and
+   the code by one), each for SETTLE + ROT_MEASURE reference periods, the charge into vctl
+   integrated over the last ROT_MEASURE period; zero = delay - charge / slope. The first code of
+   a chunk is thus measured twice (one point in the chunk before, two points in its own): the
+   seam figure is their largest difference.
+3. Each zero as the reference's mid-edge lag after c0's rising mid-edge (c0 is periodic at a
+   quarter reference period), unwrapped by quarter periods into a lead that rises with the code
+   (rotator.unwrap_lead). Figures (rotator_figures):
+     LSB = slope of the endpoint line, through the zeros of codes 0 and 255: (lead(255) -
+       lead(0)) / 255, lsb_ps;
+     codes_per_period = round(quarter reference period / LSB) (a 4 GHz period is a quarter of
+       the 1 GHz reference period), codes_per_period_raw the same unrounded;
+     INL of a code = (lead - endpoint line) / LSB, inl_max_lsb the largest magnitude;
+     beside them (details, not rows) the least-squares line's reading: codes_per_period_fit and
+       inl_fit_max_lsb, and wrap_step_lsb (the step 255 -> 0, one reference period later).
+     Why the endpoint line: the rotator's phase lives on a circle, its 256 codes one reference
+       period; the endpoint LSB reads how many codes the measured phases take for the period
+       (a rotator that spans more or less than its period shows a wrong count and a large wrap
+       step), while the least-squares slope over codes 0..255 is tilted by the INL's shape: at
+       ss the quadrant of codes 192..255 spans about 10 ps more than one 4 GHz period, which
+       tilts the fit by 0.8 % and reads 64.52 codes (65 rounded) though the endpoint line and
+       the wrap read 64.12 (docs/failures/rotator-codes-per-period.md);
+     DNL of code c = (lead[c] - lead[c-1]) / (gap x LSB) - 1, code 0's step from code 255 one
+       reference period earlier (the wrap), dnl_max_lsb the largest magnitude;
+     nonmonotonic_steps = count of steps <= 0, the wrap 255 -> 0 included;
+     lock_offset_ps = mean of the zero against the design's law (ref lags I's rising mid-edge
+       by (1/4 + code/256) periods, circuits/xor_cp.sp);
+     seam_max_lsb (above), codes_measured (= 256 under signoff).
+   rotator_codes.json in the run folder: per code the lead (zero phase, s), INL and DNL (LSB),
+   with the corner and cwire (the datasheet's INL plot); rotator_cost.json: CPU seconds of the
+   ring part and of the chunks, and each chunk's ngspice time points and iterations.
+
+Counts: 256 codes, CHUNKS chunks, a lead-in of LEAD_PERIODS (12) periods, the first code's later
+point held SLOPE_HOLD (3) segments, SETTLE + ROT_MEASURE (2 + 1) reference periods a code, largest
+step T_STEP_S (3 ps); the studies behind them in the comment at SETTLE.
+
+Prints ('name = number', stdout): codes_per_period, codes_per_period_raw, nonmonotonic_steps,
+inl_max_lsb, dnl_max_lsb, codes_measured, lsb_ps, wrap_step_lsb, codes_per_period_fit,
+inl_fit_max_lsb, lock_offset_ps, seam_max_lsb, lock_band,
+lock_vctl_v. Progress and cost on stderr. Any failed run, missing figure or non-finite zero: a
+message and exit 1.
+
+Measured (signoff sim ... rotator --corner tt|ss|ff -j 1, which also runs each corner with the
+wire loads doubled; copies of the run folders in build/dev/h2/signoff_runs/{tt3_tt,
+tt3_tt_cwire_3e-16, ss2, ss2_cwire, ff, ff_cwire_3e-16}; these runs printed the least-squares
+reading, the endpoint figures are recomputed from their rotator_codes.json):
+  run            endpoint: codes (raw)  INL    wrap   least squares: codes (raw)  INL    DNL*   CPU
+  tt             64 (64.11)             2.73   1.44   64 (64.39)                  2.48   0.84   1148 s
+  tt, cwire x2   64 (64.12)             3.12   1.46   64 (64.44)                  2.71   0.82   1127 s
+  ss             64 (64.12)             4.02   1.49   65 (64.52)                  3.16   0.92   1093 s
+  ss, cwire x2   64 (64.13)             4.88   1.51   65 (64.63)                  3.69   0.94   982 s
+  ff             64 (64.10)             2.75   1.38   64 (64.32)                  2.37   0.77   1023 s
+  ff, cwire x2   64 (64.08)             2.85   1.33   64 (64.33)                  2.71   0.65   1108 s
+(INL, DNL and the wrap step in LSB; *DNL against the least-squares LSB; no non-monotonic step in
+any run; seams 0.02-0.22 LSB; lock band/vctl 13/0.3737, 8/0.3630, 19/0.3396 V at tt/ss/ff.) Where the CPU goes: the lock
+vctl 19-28 s, the four probes 11-18 s, the four code decks the rest: about 299,000 time points,
+all at the 3 ps step, none rejected, 3.4-3.6 Newton iterations a point, 92 % of ngspice's time
+in loading the matrix (device evaluation). Under signoff the corner's run and its doubled-wire
+run start together unless signoff has -j 1 (4 ngspice processes each).
+
+Usage: under signoff (signoff sim signoff/shortreach_pam4_rx.toml rotator --corner tt) with no
+arguments; while designing: rotator_bench.py --dev --corner tt|ss|ff --out DIR [--cwire F]
+[--jobs 1|2] and the dev-only studies [--vctl V] (skip lock_vctl) [--codes A:B[:S]]
+[--settle N] [--t-step S] [--chunks N] [--lead N] [--slope-hold N] [--double-wires CELL,CELL]
+(a copy of those cells with {cwire} written {2*cwire}).
+"""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "blocks"))
+import spice_run as sr  # noqa: E402
+import ring_osc  # noqa: E402
+import rotator  # noqa: E402
+
+BENCH = "rotator"
+CELLS = ["ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp", "bias"]
+CODES = 256
+CHUNKS = 4
+JOBS_SIGNOFF = 4          # ngspice processes at once under signoff
+JOBS_DEV = 2              # and while designing beside other helpers
+MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
+# Lead-in, slope and settling. From the operating point the current into vctl settles within
+# 1 % in about 10 periods at ss (build/dev/h2/diag/ss_c255: code 255 held at one delay, 40
+# periods; the change falls about 3 times a period after the fourth), so the 4 periods of
+# lead-in that measure_rotator had left the first code's two points unsettled at ss: one chunk's
+# slope came out at 0.36 of the others' and its first 16 codes up to 28 ps late, seams of 1.1 LSB
+# (build/dev/h2/signoff_runs/ss). Hence LEAD_PERIODS 12 and the first code's later point held for
+# SLOPE_HOLD segments (its charge read in the last), now measure_rotator's too. Settling periods a code, studied on codes 44..75 (two chunks; a segment
+# boundary of cp_dac at 48 and the quadrant boundary 63 -> 64) against 3 periods:
+#   tt (vctl 0.3737 V; one held segment, lead 4): 2 periods within 0.045 ps (0.01 LSB), steps
+#     within 0.06 ps; 1 period within 0.26 ps (0.07 LSB), steps 0.36 ps (build/dev/h2/study/
+#     tt_s3h, tt_s2h, tt_s1h);
+#   ss (vctl 0.363 V; lead 12, held 3): 2 periods within 0.12 ps (0.03 LSB), steps 0.12 ps;
+#     1 period within 0.47 ps (0.12 LSB), steps 0.46 ps, at 74 % of the CPU of 2 (ss_s3, ss_s2,
+#     ss_s1). So 2, as measure_rotator. Step: 4 ps against 3 ps at tt shifted every zero by 1.0 ps
+#     and spread them by 0.55 ps (0.14 LSB), steps 0.68 ps (tt_s2t4 against tt_s2): kept at 3 ps.
+SETTLE = 2                # settling periods a code
+T_STEP_S = rotator.ROT_T_STEP_S
+SLOPE_HOLD = rotator.ROT_SLOPE_HOLD        # segments the first code's later point is held (3)
+LEAD_PERIODS = rotator.ROT_LEAD_PERIODS    # lead-in periods before the first code (12)
+T_REF_S = 1 / rotator.F_REF_HZ
+
+
+def lock_vctl(run):
+    """(lock band, vctl) at which the ring with its four clk_buf, at the band the logic's search
+    picks, runs at 4 x the reference: the steps of ring_osc.measure_ring that fix its
+    lock_band and lock_vctl_v, with its functions (ring_segments, nearest_band, vctl_for) and
+    counts, and nothing else. measure_ring's other runs (bands 0 and 31 against vctl, supply,
+    temperature) and its refusals of a ring property (a band whose period does not rise with
+    the code) are the ring's rows, not the rotator's: at tt with the wire loads doubled
+    measure_ring refuses for band 16 running faster than band 15 (308.7 against 309.0 ps at
+    0.35 V, build/dev/h2/ring_tt_w2_now), which leaves the lock point as well defined as ever.
+    At tt it gives measure_ring's lock band and vctl (13, 0.373700 V) within 5 nV
+    (build/dev/h2/lock_tt against build/dev/h2/ring_tt_now), in 23 CPU seconds against 27."""
+    ro, vdd = ring_osc, run.vdd
+    guess = [1 / 10e9 + (1 / 1.5e9 - 1 / 10e9) * b / 31 for b in range(ro.BANDS)]   # measure_ring's first guesses
+    t_mid = ro.ring_segments(run, "ring_a_fast", [(b, ro.MID_V, vdd, guess[b]) for b in range(ro.FAST_BANDS)], 2e-12)
+    for name, bands in (("ring_a_mid", range(ro.FAST_BANDS, 20)), ("ring_a_slow", range(20, ro.BANDS))):
+        slope = (t_mid[-1] - t_mid[-4]) / 3
+        guesses = [ro.GUESS_MARGIN * (t_mid[-1] + slope * (b - len(t_mid) + 1)) for b in bands]
+        t_mid = t_mid + ro.ring_segments(run, name, [(b, ro.MID_V, vdd, g) for b, g in zip(bands, guesses)], 4e-12)
+    target = 4 * ro.F_REF_HZ
+    band = min(max(ro.nearest_band([1 / t for t in t_mid], target), 1), ro.BANDS - 2)
+    t_v = ro.ring_segments(run, "ring_b_vctl", [(band, v, vdd, t_mid[band] * (1.6 if v < ro.MID_V else 1.0))
+                                                for v in ro.TABLE_VCTL_V], 2e-12)
+    if any(b >= a for a, b in zip(t_v, t_v[1:])):
+        raise sr.BenchError(f"the ring's period at its lock band {band} does not fall with vctl: "
+                            f"{[round(t * 1e12, 1) for t in t_v]} ps; see {run.folder}")
+    f_v = [1 / t for t in t_v]
+    vctl_table = ro.vctl_for(f_v, target)
+    f_lock = 1 / ro.ring_segments(run, "ring_c_lock", [(band, vctl_table, vdd, 1 / target)], 2e-12)[0]
+    # one secant step on the sweep's local slope (as measure_ring refines its lock vctl)
+    slope = (np.interp(vctl_table + 0.01, ro.TABLE_VCTL_V, f_v) - np.interp(vctl_table - 0.01, ro.TABLE_VCTL_V, f_v)) / 0.02
+    return band, float(vctl_table + (target - f_lock) / slope)
+
+
+def chunks_of(codes, count):
+    """codes (evenly spaced, in order) in `count` contiguous chunks, each led by the code before
+    it: chunk 0 by the code one step below the first on the circle (for all 256 codes, code 255),
+    the others by the previous chunk's last code: [[c_-1, c_0, ..., c_a], [c_a, ...], ...]."""
+    codes = list(codes)
+    if count < 1 or len(codes) < 2 * count:
+        raise ValueError(f"{len(codes)} codes do not make {count} chunks of two or more")
+    step = codes[1] - codes[0]
+    bounds = [round(k * len(codes) / count) for k in range(count + 1)]
+    leaders = [(codes[0] - step) % CODES] + [codes[b - 1] for b in bounds[1:-1]]
+    return [[leaders[k]] + codes[bounds[k]:bounds[k + 1]] for k in range(count)]
+
+
+def wrap(x_s, period_s):
+    """x modulo period_s, in [-period/2, period/2)."""
+    return (x_s + period_s / 2) % period_s - period_s / 2
+
+
+def rotator_figures(codes, lead_s, t_ref_s=T_REF_S):
+    """The figures of a lead table (codes evenly spaced over the whole circle, 0 first, leads in s
+    rising with the code). Returns (figures, inl_lsb, dnl_lsb); ValueError on too few codes, codes
+    that do not cover the circle evenly, or a non-finite lead."""
+    codes = np.asarray(codes)
+    lead = np.asarray(lead_s, float)
+    if codes.size != lead.size:
+        raise ValueError(f"{codes.size} codes but {lead.size} leads")
+    if codes.size < MIN_CODES:
+        raise ValueError(f"{codes.size} codes measured, at least {MIN_CODES} wanted")
+    if not np.all(np.isfinite(lead)):
+        raise ValueError(f"code(s) {codes[~np.isfinite(lead)].tolist()} have no finite zero-current phase")
+    step = CODES // codes.size
+    if CODES % codes.size or not np.array_equal(codes, np.arange(0, CODES, step)):
+        raise ValueError(f"the codes are not every {step}th code from 0 to {CODES - 1}")
+    # the endpoint line: through the zeros of the first and the last code
+    slope = (lead[-1] - lead[0]) / (codes[-1] - codes[0])
+    if not slope > 0:
+        raise ValueError(f"the lead does not rise with the code (endpoint slope {slope:.4g} s a code)")
+    inl = (lead - (lead[0] + slope * (codes - codes[0]))) / slope
+    # steps into each code, code 0's from the last code one reference period earlier (the wrap)
+    steps = lead - np.concatenate([[lead[-1] - t_ref_s], lead[:-1]])
+    dnl = steps / (step * slope) - 1
+    # the least-squares line beside it (details: its slope is tilted by the INL's shape)
+    fit_slope, fit_intercept = np.polyfit(codes, lead, 1)
+    figures = {"codes_per_period": int(round(0.25 * t_ref_s / slope)),
+               "codes_per_period_raw": float(0.25 * t_ref_s / slope),
+               "nonmonotonic_steps": int(np.sum(steps <= 0)),
+               "inl_max_lsb": float(np.max(np.abs(inl))),
+               "dnl_max_lsb": float(np.max(np.abs(dnl))),
+               "codes_measured": int(codes.size),
+               "lsb_ps": float(slope * 1e12),
+               "wrap_step_lsb": float(steps[0] / slope),
+               "codes_per_period_fit": float(0.25 * t_ref_s / fit_slope),
+               "inl_fit_max_lsb": float(np.max(np.abs((lead - (fit_intercept + fit_slope * codes)) / fit_slope)))}
+    return figures, inl, dnl
+
+
+def _usage(text):
+    """ngspice's own counts from a log's rusage lines (rotator_deck with rusage=True)."""
+    keys = {"analysis_s": r"Total analysis time \(seconds\) = ([\d.eE+-]+)", "tran_s": r"Transient analysis time = ([\d.eE+-]+)",
+            "points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)",
+            "rejected": r"Rejected timepoints = (\d+)", "load_s": r"Matrix load time = ([\d.eE+-]+)"}
+    found = {}
+    for key, pattern in keys.items():
+        match = re.search(pattern, text)
+        if match is None:
+            raise sr.BenchError(f"the log lacks ngspice's rusage line for {key}")
+        found[key] = float(match[1])
+    return found
+
+
+def _children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def measure_chunk(run, vctl_v, codes, index, settle, t_step_s, slope_hold=SLOPE_HOLD, lead_periods=LEAD_PERIODS):
+    """One chunk's zeros as the reference's mid-edge lag after c0 (modulo a quarter period) and
+    after I (modulo a period), with ngspice's counts of its two decks."""
+    tag = f"_k{index}"
+    found = rotator.zero_phases(run, vctl_v, codes, tag=tag, settle=settle, t_step_s=t_step_s, rusage=True,
+                                slope_hold=slope_hold, lead_periods=lead_periods)
+    mid = np.asarray(found["zero_s"]) + rotator.ROT_EDGE_S / 2
+    after_c0 = (mid - found["c0_phase_s"]) % (T_REF_S / 4)
+    after_i = (mid - found["i1_phase_s"]) % T_REF_S
+    usage = {name: _usage((run.folder / f"{name}.log").read_text(errors="replace"))
+             for name in (f"rot_probe{tag}", f"rot_codes{tag}")}
+    return {"codes": list(codes), "after_c0_s": after_c0.tolist(), "after_i_s": after_i.tolist(),
+            "slope_c_per_s": found["slope_c_per_s"], "usage": usage}
+
+
+def _doubled_views(folder, cells):
+    """Copies of circuits/CELL.sp in the run folder with every {cwire} written {2*cwire}."""
+    views = {}
+    for cell in cells:
+        if cell not in CELLS:
+            raise ValueError(f"--double-wires names {cell}, which is not one of this bench's cells {CELLS}")
+        text = (sr.ROOT / "circuits" / f"{cell}.sp").read_text()
+        if "{cwire}" not in text:
+            raise ValueError(f"circuits/{cell}.sp has no {{cwire}} load")
+        path = folder / f"{cell}_wires_doubled.sp"
+        path.write_text(f"* {cell} with its wire loads doubled (rotator_bench.py --double-wires)\n"
+                        + text.replace("{cwire}", "{2*cwire}"))
+        views[cell] = path
+    return views
+
+
+def _codes_arg(text):
+    parts = [int(x) for x in text.split(":")]
+    if len(parts) not in (2, 3):
+        raise argparse.ArgumentTypeError("--codes A:B or A:B:S")
+    codes = list(range(*parts))
+    if not codes or min(codes) < 0 or max(codes) >= CODES:
+        raise argparse.ArgumentTypeError(f"--codes {text} is empty or outside 0..{CODES - 1}")
+    return codes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
+    parser.add_argument("--corner")
+    parser.add_argument("--out")
+    parser.add_argument("--cwire", type=float)
+    parser.add_argument("--jobs", type=int, choices=(1, 2))
+    parser.add_argument("--vctl", type=float, help="dev: hold vctl here instead of measuring the ring")
+    parser.add_argument("--codes", type=_codes_arg, help="dev: a subset A:B[:S] of the codes (figures only for every S-th code of all)")
+    parser.add_argument("--settle", type=int, default=SETTLE)
+    parser.add_argument("--t-step", type=float, default=T_STEP_S)
+    parser.add_argument("--chunks", type=int, default=CHUNKS)
+    parser.add_argument("--slope-hold", type=int, default=SLOPE_HOLD)
+    parser.add_argument("--lead", type=int, default=LEAD_PERIODS)
+    parser.add_argument("--double-wires", default="", help="dev: cells (comma-separated) whose {cwire} loads are doubled")
+    args = parser.parse_args()
+    studies = [args.vctl is not None, args.codes is not None, args.settle != SETTLE, args.t_step != T_STEP_S,
+               args.chunks != CHUNKS, bool(args.double_wires), args.jobs is not None, args.slope_hold != SLOPE_HOLD,
+               args.lead != LEAD_PERIODS]
+    if args.dev:
+        if not args.corner or not args.out:
+            raise ValueError("--dev needs --corner and --out")
+        folder = pathlib.Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        cells = [c for c in args.double_wires.split(",") if c]
+        run = sr.dev_run(args.corner, folder, CELLS, cwire=args.cwire, views=_doubled_views(folder, cells))
+        jobs = args.jobs or JOBS_DEV
+    else:
+        if any(studies) or args.corner or args.out or args.cwire is not None:
+            raise ValueError("under signoff the bench takes no arguments (the corner and cwire come from signoff); "
+                             "a designer's run is --dev --corner C --out DIR")
+        run = sr.signoff_run(BENCH)
+        jobs = JOBS_SIGNOFF
+    codes = args.codes or list(range(CODES))
+    cpu = {}
+    start = _children_cpu_s()
+    if args.vctl is None:
+        _say(f"rotator: the ring's lock band and vctl at {run.corner}")
+        lock_band, vctl_v = lock_vctl(run)
+        cpu["ring_s"] = _children_cpu_s() - start
+        _say(f"rotator: lock band {lock_band}, vctl {vctl_v:.4f} V ({cpu['ring_s']:.0f} CPU s)")
+    else:
+        lock_band, vctl_v = -1, args.vctl
+    chunks = chunks_of(codes, args.chunks)
+    _say(f"rotator: {len(codes)} codes in {len(chunks)} chunks, {jobs} at once, settle {args.settle}, step {args.t_step:.1e} s")
+    before = _children_cpu_s()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(measure_chunk, run, vctl_v, chunk, k, args.settle, args.t_step, args.slope_hold, args.lead) for k, chunk in enumerate(chunks)]
+        results = [f.result() for f in futures]
+    cpu["chunks_s"] = _children_cpu_s() - before
+    cpu["total_s"] = _children_cpu_s() - start
+    # every code from the chunk that measures it at one point; the leading code of each chunk
+    # (two points) is the seam check
+    after_c0, after_i, seams = {}, {}, []
+    for result in results:
+        for c, a0, ai in list(zip(result["codes"], result["after_c0_s"], result["after_i_s"]))[1:]:
+            after_c0[c], after_i[c] = a0, ai
+    for result in results:
+        seam_code, seam_after = result["codes"][0], result["after_c0_s"][0]
+        if seam_code in after_c0:
+            seams.append({"code": seam_code, "two_point_minus_one_point_s": float(wrap(seam_after - after_c0[seam_code], T_REF_S / 4))})
+    lead = rotator.unwrap_lead(codes, [after_c0[c] for c in codes], T_REF_S)
+    offsets = [wrap(after_i[c] - (0.25 + c / 256) * T_REF_S, T_REF_S) for c in codes]
+    table = {"corner": run.corner, "cwire_f": float(run.params["cwire"]), "vctl_v": float(vctl_v), "lock_band": lock_band,
+             "settle_periods": args.settle, "t_step_s": args.t_step, "slope_hold_segments": args.slope_hold, "lead_periods": args.lead, "double_wires": args.double_wires,
+             "seams": seams, "codes": [{"code": c, "zero_phase_s": float(x), "offset_from_law_s": float(o)} for c, x, o in zip(codes, lead, offsets)]}
+    cost = {"cpu_s": cpu, "chunks": [{"codes": [r["codes"][0], r["codes"][-1]], "usage": r["usage"]} for r in results]}
+    (run.folder / "rotator_cost.json").write_text(json.dumps(cost, indent=1) + "\n")
+    whole = args.codes is None or (len(codes) >= MIN_CODES and CODES % len(codes) == 0
+                                   and codes == list(range(0, CODES, CODES // len(codes))))
+    if not whole:
+        (run.folder / "rotator_codes.json").write_text(json.dumps(table, indent=1) + "\n")
+        _say(f"rotator: a subset of the codes, no figures; zeros in {run.folder / 'rotator_codes.json'}")
+        return
+    figures, inl, dnl = rotator_figures(codes, lead, T_REF_S)
+    for entry, i_lsb, d_lsb in zip(table["codes"], inl, dnl):
+        entry["inl_lsb"], entry["dnl_lsb"] = float(i_lsb), float(d_lsb)
+    (run.folder / "rotator_codes.json").write_text(json.dumps(table, indent=1) + "\n")
+    figures["lock_offset_ps"] = float(np.mean(offsets) * 1e12)
+    figures["seam_max_lsb"] = (max(abs(s["two_point_minus_one_point_s"]) for s in seams) / (figures["lsb_ps"] * 1e-12)
+                               if seams else float("nan"))
+    if args.vctl is None:
+        figures["lock_band"] = int(lock_band)
+    figures["lock_vctl_v"] = float(vctl_v)
+    bad = [k for k, v in figures.items() if not math.isfinite(v)]
+    if bad:
+        raise sr.BenchError(f"figure(s) not measured: {', '.join(bad)}")
+    _say(f"rotator: CPU {cpu.get('ring_s', 0):.0f} s ring, {cpu['chunks_s']:.0f} s chunks, {cpu['total_s']:.0f} s in all")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    sr.main_guard(main, BENCH)

@@ -1,0 +1,230 @@
+"""The figure logic of benches/rotator_bench.py on synthetic zero tables (no ngspice): INL against
+the best-fit line, DNL with the wrap 255 -> 0, non-monotonic steps counted, the chunks, and the
+refusals (too few codes, codes that do not cover the circle, a NaN)."""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import rotator  # noqa: E402
+import rotator_bench as rb  # noqa: E402
+
+T_REF = 1e-9
+LSB = T_REF / 256
+CODES = np.arange(256)
+
+
+def test_ideal_rotator_has_no_error():
+    """A lead of exactly one 256th of a period a code: 64 codes a quarter period, no INL or DNL."""
+    figures, inl, dnl = rb.rotator_figures(CODES, 17e-12 + CODES * LSB, T_REF)
+    assert figures["codes_per_period"] == 64
+    assert figures["lsb_ps"] == pytest.approx(LSB * 1e12)
+    assert figures["inl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["dnl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["nonmonotonic_steps"] == 0
+    assert figures["codes_measured"] == 256
+
+
+def test_inl_is_against_the_endpoint_line():
+    """A symmetric bow k (c - 127.5)^2 has equal ends, so the endpoint line is the ideal slope
+    and the INL is k ((c - 127.5)^2 - 127.5^2): about -2 LSB in the middle for k = 2 / 127.5^2;
+    a lead offset by a constant or with a gain error shows no INL at all. The least-squares
+    reading stands beside it as a detail (its line through the mean: 4/3 LSB at the ends)."""
+    k = 2 / 127.5 ** 2
+    bow = k * LSB * (CODES - 127.5) ** 2
+    figures, inl, _ = rb.rotator_figures(CODES, CODES * LSB + bow, T_REF)
+    assert figures["inl_max_lsb"] == pytest.approx(2.0, rel=1e-3)
+    assert inl[0] == pytest.approx(0.0, abs=1e-9) and inl[128] == pytest.approx(k * (0.25 - 127.5 ** 2), rel=1e-6)
+    assert figures["inl_fit_max_lsb"] == pytest.approx(2.0 - 2.0 * 5461.25 / 127.5 ** 2, rel=2e-2)
+    figures, _, _ = rb.rotator_figures(CODES, 5e-12 + CODES * LSB * 1.01, T_REF)
+    assert figures["inl_max_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_endpoint_count_against_a_tilted_fit():
+    """The last quadrant one LSB longer than the others (its extra spread over its codes), the
+    wrap step one LSB shorter (zero): the endpoint line reads 255 codes over 256 LSB, 63.75 codes
+    a period (64), the least-squares line about the same; the wrap is a step of zero, counted as
+    not advancing."""
+    lead = CODES * LSB
+    lead[192:] += (CODES[192:] - 191) / 64 * LSB
+    figures, _, _ = rb.rotator_figures(CODES, lead, T_REF)
+    assert figures["codes_per_period"] == 64
+    assert figures["codes_per_period_raw"] == pytest.approx(64 * 255 / 256)
+    assert 63.5 < figures["codes_per_period_fit"] < 64.5
+    assert figures["wrap_step_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["nonmonotonic_steps"] == 1
+
+
+def test_dnl_and_the_wrap():
+    """A step of 1.5 LSB into code 100 is a DNL of about +0.5 there and leaves 0.5 LSB for the wrap
+    (about -0.5 at code 0); 1.2 extra LSB at code 100 leave a wrap step of -0.2 LSB, a
+    non-monotonic step. Code 255 1.5 LSB late makes its
+    own step 2.5 LSB and the wrap step into code 0 (from 255, one period earlier) -0.5 LSB: a
+    DNL of about -1.5 at code 0 and a non-monotonic step."""
+    lead = CODES * LSB
+    lead[100:] += 0.5 * LSB
+    figures, _, dnl = rb.rotator_figures(CODES, lead, T_REF)
+    assert int(np.argmax(dnl)) == 100
+    assert dnl[100] == pytest.approx(0.5, abs=0.02)
+    assert dnl[0] == pytest.approx(-0.5, abs=0.02)
+    assert figures["nonmonotonic_steps"] == 0
+    lead[100:] += 0.7 * LSB
+    figures, _, _ = rb.rotator_figures(CODES, lead, T_REF)
+    assert figures["nonmonotonic_steps"] == 1
+    lead = CODES * LSB
+    lead[-1] += 1.5 * LSB
+    figures, _, dnl = rb.rotator_figures(CODES, lead, T_REF)
+    assert dnl[255] == pytest.approx(1.5, abs=0.03)
+    assert dnl[0] == pytest.approx(-1.5, abs=0.03)
+    assert figures["nonmonotonic_steps"] == 1
+
+
+def test_a_non_monotonic_step_is_counted():
+    """Code 40 one and a half LSB late: the step 40 -> 41 goes back; a zero step counts too."""
+    lead = CODES * LSB
+    lead[40] += 1.5 * LSB
+    figures, _, _ = rb.rotator_figures(CODES, lead, T_REF)
+    assert figures["nonmonotonic_steps"] == 1
+    lead = CODES * LSB
+    lead[41] = lead[40]
+    lead[200] -= 1.2 * LSB
+    figures, _, _ = rb.rotator_figures(CODES, lead, T_REF)
+    assert figures["nonmonotonic_steps"] == 2
+
+
+def test_every_fourth_code_gives_the_same_figures_scaled():
+    """A subset of every 4th code: steps are compared with 4 LSB."""
+    codes = CODES[::4]
+    figures, _, dnl = rb.rotator_figures(codes, codes * LSB, T_REF)
+    assert figures["codes_per_period"] == 64
+    assert figures["codes_measured"] == 64
+    assert np.allclose(dnl, 0, atol=1e-9)
+
+
+def test_codes_per_period_of_a_rotator_short_of_a_period():
+    """A lead of one 252nd of a period a code, read over its codes, is 63 codes a quarter period."""
+    figures, _, _ = rb.rotator_figures(CODES, CODES * T_REF / 252, T_REF)
+    assert figures["codes_per_period"] == 63
+
+
+@pytest.mark.parametrize("codes, lead, why", [
+    (CODES[:8], CODES[:8] * LSB, "at least"),
+    (CODES[::32], CODES[::32] * LSB, "at least"),
+    (CODES[:64], CODES[:64] * LSB, "not every"),
+    (CODES[1:], CODES[1:] * LSB, "not every"),
+    (CODES, np.where(CODES == 77, np.nan, CODES * LSB), "77"),
+    (CODES, CODES * LSB + np.where(CODES == 3, np.inf, 0), "3"),
+    (CODES, -CODES * LSB, "does not rise"),
+    (CODES, CODES[:-1] * LSB, "codes but"),
+])
+def test_bad_tables_are_refused(codes, lead, why):
+    with pytest.raises(ValueError, match=why):
+        rb.rotator_figures(codes, lead, T_REF)
+
+
+def test_chunks_cover_every_code_once_with_their_leaders():
+    """Four chunks of 256 codes: each led by the code before it (chunk 0 by 255), every code
+    measured at one point in exactly one chunk."""
+    chunks = rb.chunks_of(range(256), 4)
+    assert [c[0] for c in chunks] == [255, 63, 127, 191]
+    one_point = [code for chunk in chunks for code in chunk[1:]]
+    assert one_point == list(range(256))
+    sub = rb.chunks_of(range(44, 76), 2)
+    assert sub[0][0] == 43 and sub[1][0] == sub[0][-1]
+    assert rb.chunks_of(range(0, 256, 4), 4)[0][0] == 252
+    with pytest.raises(ValueError):
+        rb.chunks_of(range(3), 4)
+
+
+def test_unwrap_lead_undoes_quarter_period_wraps():
+    """Lags given modulo a quarter period come back as a lead rising a 256th of a period a code,
+    from any first code (a chunk led by code 255 included)."""
+    quarter = T_REF / 4
+    codes = list(range(256))
+    true = 30e-12 + np.arange(256) * LSB + 3 * LSB * np.sin(np.arange(256) / 9)
+    lead = rotator.unwrap_lead(codes, true % quarter, T_REF)
+    assert np.allclose(lead - lead[0], true - true[0], atol=1e-18)
+    codes = [255] + list(range(10))
+    true = 100e-12 + np.arange(11) * LSB
+    lead = rotator.unwrap_lead(codes, true % quarter, T_REF)
+    assert np.allclose(np.diff(lead), LSB)
+
+
+def test_usage_parses_ngspice_counts_and_refuses_a_missing_line():
+    text = ("Total analysis time (seconds) = 71.1343\n\nTransient analysis time = 70.0361\n\nTransient timepoints = 20078\n\n"
+            "Transient iterations = 72627\n\nRejected timepoints = 0\n\nMatrix load time = 65.3282\n")
+    usage = rb._usage(text)
+    assert usage["points"] == 20078 and usage["load_s"] == pytest.approx(65.3282)
+    with pytest.raises(rb.sr.BenchError):
+        rb._usage(text.replace("Transient timepoints = 20078", ""))
+
+
+def test_doubled_views_double_every_wire_load(tmp_path):
+    views = rb._doubled_views(tmp_path, ["div2"])
+    text = views["div2"].read_text()
+    assert "{cwire}" not in text
+    assert text.count("{2*cwire}") == (ROOT / "circuits" / "div2.sp").read_text().count("{cwire}")
+    with pytest.raises(ValueError):
+        rb._doubled_views(tmp_path, ["ctle"])
+
+
+def test_the_bench_refuses_arguments_under_signoff(monkeypatch):
+    """Under signoff the corner comes from signoff: a --corner without --dev is refused."""
+    monkeypatch.setattr(sys, "argv", ["rotator_bench.py", "--corner", "tt"])
+    with pytest.raises(ValueError, match="takes no arguments"):
+        rb.main()
+    monkeypatch.setattr(sys, "argv", ["rotator_bench.py"])
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(rb.sr.BenchError, match="runs under signoff"):
+        rb.main()
+
+
+def _fake_deck(zero_of, t_i_s, gain_c_per_s=-1e-3):
+    """A stand-in for rotator.rotator_deck: the charge of a segment is gain x (delay - zero of its
+    code, modulo a period), 1.23 times that in a segment whose delay moved by more than 10 ps from the one before
+    (an unsettled reading, as after the first code's 12 ps step); I rises at t_i_s + m t_ref,
+    c0 at t_i_s + m t_ref / 4."""
+    t_ref = 1 / rotator.F_REF_HZ
+
+    def deck(run, name, codes, delays_s, vctl_v, seg_s, measure_from_s, lead_s=0.0, **keywords):
+        charges = []
+        for j, (code, delay) in enumerate(zip(codes, delays_s)):
+            q = gain_c_per_s * rb.wrap(delay - zero_of(code), t_ref)
+            if j and abs(delay - delays_s[j - 1]) > 10e-12:
+                q *= 1.23
+            charges.append(q)
+        t = np.arange(0, lead_s + len(codes) * seg_s, 0.5e-12)
+        wave_i = 0.7 * (((t - t_i_s) % t_ref) < t_ref / 2)
+        wave_c0 = 0.7 * (((t - t_i_s) % (t_ref / 4)) < t_ref / 8)
+        return charges, {"time": t, "v(i1)": wave_i, "v(c0)": wave_c0, "v(ref)": 0 * t}
+    return deck
+
+
+@pytest.mark.parametrize("hold", [1, 2, 3])
+def test_zero_phases_finds_the_zeros_of_a_linear_detector(monkeypatch, hold):
+    """With charges linear in the delay around each code's zero, zero_phases returns the zeros;
+    an unsettled reading of the first code's later point biases every one-point zero unless the
+    point is held for more than one segment (slope_hold), whose zeros are exact."""
+    t_ref = 1 / rotator.F_REF_HZ
+    t_i = 0.3e-9
+    offset = {c: 3e-12 * np.sin(c / 7) for c in range(256)}
+
+    def zero_of(code):
+        return t_i + (0.25 + code / 256) * t_ref - rotator.ROT_EDGE_S / 2 + offset[code]
+    monkeypatch.setattr(rotator, "rotator_deck", _fake_deck(zero_of, t_i))
+    run = rb.sr.Run("tt", pathlib.Path("/tmp"), None, None, 0.7, 25.0, {"cwire": 1.5e-16})
+    codes = [255] + list(range(0, 20))
+    found = rotator.zero_phases(run, 0.37, codes, settle=1, slope_hold=hold, lead_periods=12)
+    wrapped = [(z - zero_of(c) + t_ref / 2) % t_ref - t_ref / 2 for c, z in zip(codes, found["zero_s"])]
+    if hold > 1:
+        assert np.allclose(wrapped, 0, atol=1e-16)
+    else:
+        assert max(abs(w) for w in wrapped) > 0.1e-12      # every zero carries the slope's bias
+    assert found["i1_phase_s"] == pytest.approx(t_i % t_ref, abs=1e-13)
