@@ -16,6 +16,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -119,7 +120,14 @@ def _spiceinit(folder):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return os.environ["SPICE_USERINIT_DIR"]
     folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {OSDI}\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {OSDI}\n"
+    path = folder / ".spiceinit"
+    if not path.is_file() or path.read_text() != text:
+        # written whole under another name and renamed: ngspice runs of other threads in the
+        # same folder never read a half-written file (they once loaded no models so)
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        spare.write_text(text)
+        os.replace(spare, path)
     return str(folder)
 
 

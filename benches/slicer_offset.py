@@ -1,0 +1,1087 @@
+"""Command bench slicer_offset: the eight slicers' offsets over fixed mismatch seeds, before the
+start-up trim and after the trim that the logic's own offset_trim (the RTL) finds against the
+transistors.
+
+Run: `signoff sim signoff/shortreach_pam4_rx.toml slicer_offset --corner tt` (the corner's header
+and netlist from $SIGNOFF_HEADER / $SIGNOFF_NETLIST, files to $SIGNOFF_DIR), or while designing
+`.venv/bin/python benches/slicer_offset.py --dev --corner tt [--out DIR] [--seeds N] [--jobs J]`
+(circuits/ in build/dev/h3/slicer_offset/<corner>).
+
+Mismatch. SEEDS fixed, named seeds: integers 1 ... SEEDS named mm01 ... (benches/blocks/dac.py
+seed_names), each a numpy Generator default_rng(seed). Each seed draws delvtrand from
+N(0, SIGMA_V = 10 mV) for every transistor line, in file order, of a renamed copy of the ctle
+(ctle_mm01), then of eight copies of slicer (slicer_mm01_k0 ... _k7) and of eight of thr_dac
+(thr_dac_mm01_k0 ... _k7), as the run's cell netlist ($SIGNOFF_NETLIST) has the cells: every
+device of these three cells, logic and bias devices included (the conservative reading of "each
+matched device", as dac.py does), one copy an instance, so that each of the lane's eight
+slicers and eight DACs has its own draw. A seed's copies are one
+file, <run folder>/mm/<tag>.sp, that its decks include. The bias block, rx_term and the clock
+buffers stay nominal. That a copy changes the circuit is checked: ngspice stops on an instance
+parameter it does not know, the seed's CTLE offset must differ from a nominal CTLE's in the same
+deck, and a seed's eight slicers must not share one threshold.
+
+Why not one closed deck (d_cosim). offset_trim takes SettleWords + CountWords = 20 word clocks a
+code, 8 codes and a check: about 180 word clocks, 360 ns. The front end that it trims (CTLE,
+8 slicers, 8 DACs, 4 clock buffers, bias: 512 devices) costs about 10 CPU s a simulated ns at a
+1 ps step here (build/dev/lead/chain: about 7), so a closed deck would take about an hour a seed,
+30 hours a corner. So the RTL offset_trim runs in Icarus under cocotb (tb/offset_trim_cosim.py;
+tb/offset_trim_lockstep.sv holds one copy a seed, with the module's default parameters, as
+rx_logic instantiates it, all seeds in lockstep), and its decisions come from the transistors
+another way: each time a seed's trial codes (thr_o) change, the bench runs one short transistor
+deck of that seed at those codes (TrimPlant, below), reads each slicer's first decision and
+gives it to raw_i for every sample until the codes change again, in offset_trim's bit order
+(slicer k = 4 ph + s; phase A the odd unit intervals u = 1, 3, phase B the even ones; raw bit
+16 c + 4 u + s in each of the four 2 GHz cycles c: tb/offset_trim_cosim.py raw_word). The zero
+codes and fail bits are the RTL's zero_o and fail_o.
+
+The slicers' memory. A slicer's threshold depends on its previous decision (the held q / qb
+load its regeneration nodes unequally, presumably; the path was not traced): the threshold
+after a 0 (T0) lies 2.9-8.1 mV below the threshold after a 1 (T1) over the 30 seeds and three
+corners (hysteresis_min_mv / _max_mv of the signoff runs; first seen in the scratch runs
+build/dev/h3/scratch/diag_h0 and diag_h1, which started the same seed's units from q = 0 and
+q = 1). So every deck starts each slicer in a stated previous decision: q / qb held (.ic,
+released at t = 0) at it, with .nodeset guesses of the slicer's internal nodes (a slicer whose
+clock is high at t = 0 gets its oa / ob held at that decision too), checked at t = 0 and just
+before its first clock edge. Left to itself the operating point put q and qb at their
+metastable middle, and the thresholds then wandered by up to 2 mV from deck to deck.
+  Trim decks start every slicer after a 0. Noise-free at a DC input v, a slicer decides 0 forever
+    when v < T0, 1 forever when v > T1, and alternates in between (T0 < T1), so its count over a
+    window is 0, 64 or 128 of 128, whatever its state before: ones >= Half exactly when the first
+    decision after a 0 is 1, and holding that decision for the whole window gives the RTL the same
+    comparisons as the noise-free sequence. (Where T1 < T0 the sequence would keep its history;
+    the bench then gives a history of 0s: hysteresis_min_mv shows whether any slicer is so.)
+  Offsets are measured in both states: T0 and T1, each slicer.
+A decision is q > qb READ_AFTER_S after the slicer's first rising clock edge after t = 0 (an
+error when |q - qb| is under vdd / 2 then, or when its clock edge does not come within
+BUFFER_DELAY_MAX_S of its tap's mean crossing). A deck in which a slicer has not decided by
+then is run once more with READ_AFTER_LONG_S (NAME_long; the next edge of that clock is 250 ps
+away). A deck runs to its latest tap's mean crossing + the buffer delay allowed + the read
+time + 5 ps; the allowance is BUFFER_DELAY_MAX_S in a seed's first deck of a kind, then that
+deck's latest clock delay + DELAY_MARGIN_S.
+Operating points. Every deck of a seed and kind (trim, units, lane) takes as .nodeset the node
+voltages at t = 0 of the seed's first deck of that kind, which writes them all (NAME_all.dat,
+removed once read), except the nodes that a deck sets itself (cal, code inputs, DACs, the units'
+and lane decks' sources, the slicers' state: copied_node); each DAC's bit inverters get their
+guess from the code. A seed's first deck takes the guesses of its own trim decks (a lane deck:
+the same circuit but for cal and the series sources), else of the run's first seed of that kind,
+which therefore runs its first deck alone; the run's very first deck of a kind solves from the
+state guesses alone (gmin stepping, some 300-400 Newton iterations). A starting guess only: each
+deck still solves its own operating point, in some 5-20 iterations (a guess at the wrong rail
+sends Newton back to gmin stepping). A deck whose operating point fails is run once more
+(NAME_rescue) with OP_RESCUE (finer gmin and source stepping; the tolerances stay). --dev
+--no-guesses solves every operating point afresh: 2 seeds at tt gave the same offsets, zero codes
+and figures with and without the guesses (build/dev/h3/check_guesses).
+Time step: STEP_S = 1 ps. Against 0.5 ps (and 0.25 ps) the 1 ps thresholds of one seed moved by
+at most 0.8 mV at code 128 (one slicer at +94 mV; the others 0.2 mV) and 0.5 mV at the zero
+codes; 2 ps moved them by up to 4.9 mV (scratch runs build/dev/h3/scratch/diag_step*).
+
+Trim deck (trim_<tag>_NN), the trim's own condition: the bias block from the bench's 20 uA
+(benches/parts/bias_source.sp), rx_term with each pad held at rx_term's common mode
+(PAD_CM_FRACTION of vdd, zero differential) through 50 ohm, the seed's CTLE with cal = 1 (its
+input nulled: its own offset at its output), the seed's eight thr_dacs at the trial codes and
+eight slicers placed as circuits/rx_lane.sp places them (common.lane_lines, the cell renamed),
+q / qb loaded by a demux12 input stand-in (1 fF + cwire), div2 #1's clock pins by 0.3 fF on c0
+and c180; four clk_buf as in the lane from 4 GHz sines behind 50 ohm standing for the ring taps
+r0 r90 r180 r270 (slicers 0-2 on c0, 3 on c90, 4-6 on c180, 7 on c270). The taps are in
+quadrature from t = 0: tap c0 crosses its mean rising T_LEAD_S after t = 0, the others 62.5 ps
+apart, and each buffer's AC-coupled input x starts (.ic, released at t = 0) at vdd/2 plus 0.96
+times the tap's swing at t = 0 (its self-biased switching point, near vdd/2 by the 3:2 sizing,
+plus the coupled swing), so every buffer starts settled; the slicers whose clock is high at t = 0
+(c180, c270) hold their stated decision in the operating point and reset before their first
+rising edge. The deck's v(sp) - v(sn) at t = 0 is the CTLE's cal-mode offset.
+
+Offsets (referred to the slicer input, mV), with the CTLE in data mode (cal = 0) and zero
+differential at the pads, after a previous 0 and after a previous 1; the printed maxima take the
+worse of the two (the threshold that data meets after either decision), the sigmas and the
+*_mid_* figures their mean.
+  After trim, in the lane (lane decks after0_<tag>_NN, after1_<tag>_NN): the trim deck with
+    cal = 0, the slicers at the zero codes that the RTL found, and each slicer's inputs behind a
+    pair of series DC sources that add v_k to the CTLE's differential output (ip<k> = sp + v/2,
+    in<k> = sn - v/2). A series source holds no node: the slicer still sees the CTLE's own output
+    impedance, the other slicers' kick-back through it and the lane's clock phases; it is the
+    measurement's stimulus, as the DC sources of measure_slicer (benches/blocks/slicer.py) are.
+    The v_k at which slicer k toggles (lockstep bisection, the eight slicers of a seed in one
+    deck) is its offset. after0 bisects AFTER_STEPS over -AFTER0_BELOW_V ... +AFTER0_ABOVE_V
+    (the trim decks put it within one code below 0); after1 HYST_STEPS over after0 ... after0 +
+    HYST_ABOVE_V.
+  Before trim, in units (unit decks before0_<tag>_NN, before1_<tag>_NN; every DAC at code 128): the
+    CTLE's data-mode output offset ctle_out_offset = v(sp) - v(sn) and common mode from an
+    operating point of bias + rx_term + the seed's CTLE (fe_<tag>, pads held as above); each
+    slicer's threshold T from a deck of the seed's eight slicer + DAC pairs, each driven by its own
+    DC source pair through 500 ohm a side (the CTLE's output resistance stand-in, as
+    measure_slicer) at that common mode, clocked as in the lane (0-2 on one clk_buf with a div2
+    pin, 3 on one, 4-6 on one with a div2 pin, 7 on one) from four taps that rise together (the
+    groups share no node here); offset = T - ctle_out_offset. before0 bisects BEFORE_STEPS over
+    +-BEFORE_SPAN_V; before1 HYST_STEPS over T0 - HYST_BELOW_V ... T0 + HYST_ABOVE_V. Units cost
+    less than half a lane deck, and they serve the reported (not limited) figure; what they leave
+    out is below.
+  A seed with a value at the end of its window is bisected again over +-BEFORE_SPAN_V
+  (WIDE_STEPS). Resolution: a window's width / 2^steps (the estimate is the middle of the last
+  interval).
+Why the after-trim offsets come from lane decks: units measured them first (tt,
+build/dev/h3/runs/tt_units_after), and at the zero codes far from 128 (large CTLE offsets, the
+DAC far from its zero) their thresholds lay up to 6.75 mV outside the one-code interval that the
+trim decks' own decisions put them in; a lane deck of the worst seed (mm24) put every slicer
+back inside it (build/dev/h3/scratch/lane_mm24). The units lack the lane's input common mode at
+the sampling instant (the other phases' kick-back), and the threshold's gain moves with the
+common mode in proportion to the DAC's differential output.
+What the figures leave out: before trim, the units' lack of the CTLE's output impedance and of
+the other slicers' kick-back (at code 128 the DAC adds nothing, but a slicer's own threshold moves
+with the common mode too: a few mV of the reported figure); in both, the group-mates' decisions
+at one common input (they sit at their own trials; holding them at +-200 mV moved a unit's
+threshold by 0.2 mV, the resolution, build/dev/h3/scratch/diag_ipos); noise (the decks are
+noise-free, so the trim's 128-sample majority is moot, and the real trim's toggle point between
+T0 and T1 depends on the noise); the DAC's settling within SettleWords (each deck starts from
+the DACs' operating point at the trial code; with the DAC's 2.2 ns time constant
+(circuits/thr_dac.sp) a 64-code step, some 130 mV, has settled to about 10 % at the first counted
+sample and to below 0.01 mV by the middle of the 16-word window, so the majority is not moved
+unless the toggle point lies that close: an estimate, not simulated); the demultiplexer and
+deserialiser pipeline (raw_i is given the decision directly); supply and bias noise.
+
+Prints ('name = number', stdout only):
+  before_trim_max_mv, after_trim_max_mv   largest |offset| over all seeds, slicers and both states
+  samples                                  seeds measured (every seed must complete, or the bench fails)
+  before_trim_sigma_mv, after_trim_sigma_mv   standard deviation of the mean offsets (prev 0 + prev 1) / 2
+  before_trim_mid_max_mv, after_trim_mid_max_mv   largest |mean offset|
+  hysteresis_max_mv, hysteresis_min_mv     largest / least (after a 1) - (after a 0), before and after trim
+  ctle_offset_max_mv                       largest |ctle_out_offset| (data mode)
+  ctle_cal_data_diff_max_mv                largest |cal-mode minus data-mode CTLE output offset|
+  trim_fail_bits                           sum of the RTL's fail_o bits over the seeds
+  worst_seed                               seed number of after_trim_max_mv
+  dac_step_mv                              the DAC's step at the slicer input (median over the
+                                           slicers of (before0 - after0) / (128 - zero code))
+  trim_lane_disagreement_mv                how far an after0 offset lies, at most, outside the
+                                           one-code interval [cal - data - step, cal - data) that the
+                                           trim decks' decisions put it in (the RTL keeps the largest
+                                           code that decides 1): resolution, time-step error and the
+                                           cal / data difference of the input network
+  before_resolution_mv, after_resolution_mv   the coarsest bisection resolution used
+  mismatch_devices                         delvtrand draws a seed
+  trim_word_clocks                         word clocks from start until every copy's done_o
+  decks_trim, decks_units, decks_lane      transistor decks run (reruns included)
+  cpu_s_front_end, cpu_s_trim, cpu_s_units, cpu_s_lane, cpu_s_total   CPU seconds (this process
+                                           and its children)
+Writes <run folder>/slicer_offsets.json: per seed and slicer the offsets before and after, after a
+0 and after a 1 (mV), zero code, fail bit, and the trim's steps (codes, decisions, cal-mode CTLE
+offset).
+Cost (signoff runs at tt / ss / ff, 4 decks at once on the shared 8-core machine; copies in
+build/dev/h3/runs/<corner>): 1908 / 1886 / 1840 CPU s a corner, 507 / 508 / 492 s of wall time.
+The trim decks take 39-46 % (270 decks of 512 devices and about 0.3 ns, 2.7-3.2 s each), the
+lane decks 31-40 % (240 decks of the same size, 2.4-3.2 s), the unit decks 21-23 % (390 decks of
+490 devices and about 0.12 ns, 1.0-1.1 s); the front-end operating points 2-3 s, the RTL in
+Icarus well under a second. A deck costs devices x Newton iterations x time points (1 ps steps);
+the copied operating-point guesses cut its operating point from some 300-400 iterations to 5-20
+(a 2-seed run at tt: 156 CPU s with them, 195 without, build/dev/h3/check_guesses).
+Counts: SEEDS seeds; trim decks: one a seed each time its codes change (8 or 9 a seed); unit
+decks: BEFORE_STEPS + HYST_STEPS a seed; lane decks: AFTER_STEPS + HYST_STEPS a seed (+ WIDE_STEPS
+a seed and pass that needs it, + a rerun of a deck with an undecided slicer or a failed operating
+point). JOBS ngspice runs at once (4 under signoff, 2 with --dev).
+"""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import sys
+import time
+import xml.etree.ElementTree as ET
+
+import numpy as np
+
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES / "blocks"))
+import spice_run as sr  # noqa: E402
+import common as blocks_common  # noqa: E402
+import dac as dac_helpers  # noqa: E402
+
+ROOT = sr.ROOT
+CIRCUITS = ROOT / "circuits"
+BENCH = "slicer_offset"
+
+SEEDS = 30                      # fixed seeds 1 ... SEEDS (count)
+SIGMA_V = 0.010                 # delvtrand sigma on each device (specification: 10 mV)
+SLICERS = 8
+CODE_BITS = 8
+ZERO_CODE = 128                 # the DACs' nominal zero, every code before trim
+F_CLK_HZ = 4e9                  # the ring's taps
+T_CLK_S = 1 / F_CLK_HZ
+TAP_AMPLITUDE = 0.45            # of vdd: the taps' swing, 90 % of vdd peak to peak (clk_buf: 60-100 %)
+TAP_COUPLING = 0.96             # clk_buf's Cac / (Cac + C at x): 10 fF against 0.24 fF + cwire
+T_LEAD_S = 8e-12                # tap c0 crosses its mean rising this long after t = 0
+BUFFER_DELAY_MAX_S = 50e-12     # a tap's mean crossing to its slicer's clock edge, at most
+DELAY_MARGIN_S = 6e-12          # later decks run to the first deck's latest edge + this + the read
+READ_AFTER_S = 70e-12           # decision read this long after the slicer's clock edge ...
+READ_AFTER_LONG_S = 160e-12     # ... or, in a deck run again because one was not yet decided, this
+STEP_S = 1e-12                  # largest time step (ASAP7 needs 1 ps or less)
+PAD_OHM = 50.0                  # the pads' holding sources
+PAD_CM_FRACTION = 0.67          # rx_term's divider 67k / (33k + 67k): its common mode over vdd
+UNIT_SOURCE_OHM = 500.0         # the CTLE's output resistance stand-in, a side
+Q_LOAD = "{1f+cwire}"           # demux12 input stand-in on q and qb
+DIV2_PIN_LOAD = "0.3f"          # div2 #1's clock pin (6 fins) on c0 and c180
+TRIM_PREV = 0                   # the trim decks' previous decision (see "The slicers' memory")
+STATE_NODES = ("oa", "ob", "sa", "sb", "da", "db", "tail")   # circuits/slicer.sp nodes set by the state
+BEFORE_SPAN_V = 0.4             # before0: +-400 mV around 0 ...
+BEFORE_STEPS = 9                # ... 1.56 mV
+AFTER0_BELOW_V = 0.005          # after0 (lane): the offset sought from -5 mV ...
+AFTER0_ABOVE_V = 0.002          # ... to +2 mV (the trim decks put it in [-1 code, 0)) ...
+AFTER_STEPS = 4                 # ... 0.44 mV
+HYST_BELOW_V = 0.002            # before1: T1 sought from T0 - 2 mV ...
+HYST_ABOVE_V = 0.010            # ... to T0 + 10 mV, 0.75 mV; after1 (lane): the offset after a 1
+HYST_STEPS = 4                  # from the offset after a 0 - 0 ... + 10 mV, 0.625 mV
+WIDE_STEPS = 10                 # a window's threshold at its end: +-BEFORE_SPAN_V again, 0.78 mV
+FLIP_SPREAD_MIN_V = 1e-3        # a seed's eight before-trim thresholds differ by more than this
+CTLE_MM_MIN_V = 1e-6            # a seed's CTLE offset differs from the nominal CTLE's by more
+STATE_CHECK_BEFORE_S = 2e-12      # the state is checked this long before the slicer's clock edge too
+STATE_MARGIN = 0.5              # a stated q / qb at t = 0 (and a decision): |q - qb| > this x vdd
+LSB_FIT_CODES = 16              # zero codes this far from 128 give the DAC step (trim_disagreement)
+WORD_CLOCK_PS = 2000            # the logic's word clock (500 MHz)
+MAX_WORD_CLOCKS = 1000          # the trim must finish within this (count)
+
+
+# ----------------------------------------------------------------------------- mismatch copies
+def seed_list(count=SEEDS):
+    """[(tag, seed)]: the fixed, named seeds mm01 ... (dac.seed_names)."""
+    return dac_helpers.seed_names(count)
+
+
+def ctle_cell(tag):
+    return f"ctle_{tag}"
+
+
+def slicer_cell(tag, k):
+    return f"slicer_{tag}_k{k}"
+
+
+def dac_cell(tag, k):
+    return f"thr_dac_{tag}_k{k}"
+
+
+def mismatch_cells(tag, seed, netlist, sigma_v=SIGMA_V):
+    """(text, draws): the renamed copies of one seed, delvtrand on every transistor line, of the
+    cells as the run's cell netlist (signoff's $SIGNOFF_NETLIST, or a dev run's circuits/) has them.
+
+    Draw order: the ctle, then slicer k = 0 ... 7, then thr_dac k = 0 ... 7, each in file order,
+    all from one numpy Generator default_rng(seed)."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise ValueError(f"seed must be a non-negative integer, not {seed!r}")
+    if not (isinstance(sigma_v, float) and math.isfinite(sigma_v) and sigma_v > 0):
+        raise ValueError(f"sigma_v must be a positive number of volts, not {sigma_v!r}")
+    rng = np.random.default_rng(seed)
+    bodies = {cell: dac_helpers.subckt_text(netlist, cell) for cell in ("ctle", "slicer", "thr_dac")}
+    parts = [dac_helpers.mismatch_copy(bodies["ctle"], "ctle", tag, rng, sigma_v)]
+    parts += [dac_helpers.mismatch_copy(bodies["slicer"], "slicer", f"{tag}_k{k}", rng, sigma_v) for k in range(SLICERS)]
+    parts += [dac_helpers.mismatch_copy(bodies["thr_dac"], "thr_dac", f"{tag}_k{k}", rng, sigma_v) for k in range(SLICERS)]
+    draws = len(dac_helpers.device_lines(bodies["ctle"])) + SLICERS * (
+        len(dac_helpers.device_lines(bodies["slicer"])) + len(dac_helpers.device_lines(bodies["thr_dac"])))
+    return "\n".join(parts) + "\n", draws
+
+
+# ----------------------------------------------------------------------------- the lane's placement
+def placed(name, cell, nodes=None):
+    """The line of circuits/rx_lane.sp that places instance `name`, its cell renamed to `cell`
+    and, optionally, some of its nodes replaced ({position after the name, from 1: node})."""
+    words = blocks_common.lane_lines([name]).split()
+    for place, node in (nodes or {}).items():
+        if not 1 <= place < len(words) - 1:
+            raise ValueError(f"{name} has no node {place}")
+        words[place] = node
+    words[-1] = cell
+    return " ".join(words)
+
+
+def lane_clocks():
+    """({slicer k: its clock net}, {clock net: (buffer instance, tap net, lag in degrees)}) from
+    circuits/rx_lane.sp: the slicers' clock pin (the fifth node) and the buffers Xcb*."""
+    clock_of = {}
+    for k in range(SLICERS):
+        words = blocks_common.lane_lines([f"Xsl{k}"]).split()
+        clock_of[k] = words[5]
+    buffers = {}
+    for line in blocks_common.LANE_SP.read_text().split("\n"):
+        words = line.split()
+        if words and words[0].startswith("Xcb") and words[-1] == "clk_buf":
+            tap, net = words[1], words[2]
+            if not net.startswith("c") or not net[1:].isdigit():
+                raise sr.BenchError(f"circuits/rx_lane.sp: clock net {net} of {words[0]} is not c<degrees>")
+            buffers[net] = (words[0], tap, float(net[1:]))
+    missing = sorted(set(clock_of.values()) - set(buffers))
+    if missing or len(buffers) != 4:
+        raise sr.BenchError(f"circuits/rx_lane.sp: clock nets {missing} have no clk_buf, or not four buffers ({sorted(buffers)})")
+    return clock_of, buffers
+
+
+def tap_rise_s(lag_deg, quadrature=True):
+    """When a tap crosses its mean rising: T_LEAD_S, plus its lag when the taps are in quadrature."""
+    return T_LEAD_S + (lag_deg / 360.0 * T_CLK_S if quadrature else 0.0)
+
+
+def tap_lines(run, buffers, quadrature):
+    """The four taps (sines behind 50 ohm, each crossing its mean rising at tap_rise_s), the
+    buffers as the lane places them, and each buffer's x started at its settled value."""
+    amplitude = TAP_AMPLITUDE * run.vdd
+    lines, ics = [], []
+    for net, (inst, tap, lag) in sorted(buffers.items(), key=lambda item: item[1][2]):
+        t_rise = tap_rise_s(lag, quadrature)
+        phase_deg = -360.0 * F_CLK_HZ * t_rise
+        x0 = run.vdd / 2 + TAP_COUPLING * amplitude * math.sin(math.radians(phase_deg))
+        lines.append(f"V{tap} {tap}_src 0 SIN({{vdd/2}} {amplitude:.6f} {F_CLK_HZ:.6g} 0 0 {phase_deg:.4f})")
+        lines.append(f"R{tap} {tap}_src {tap} {blocks_common.R_CLOCK_SOURCE_OHM:g}")
+        lines.append(f"Cw_{tap} {tap} 0 {{cwire}}")
+        lines.append(blocks_common.lane_lines([inst]))
+        ics.append(f"v({inst.lower()}.x)={x0:.6f}")
+    lines.append(f"Cd2_c0 c0 0 {DIV2_PIN_LOAD}\nCd2_c180 c180 0 {DIV2_PIN_LOAD}")
+    lines.append(".ic " + " ".join(ics))
+    return "\n".join(lines)
+
+
+def code_ties(codes):
+    """The DACs' code inputs t<k>_<bit> held at the rails (the logic's thr_code, static in a deck)."""
+    if len(codes) != SLICERS:
+        raise ValueError(f"need {SLICERS} codes, got {len(codes)}")
+    pins = []
+    for k, code in enumerate(codes):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** CODE_BITS:
+            raise ValueError(f"code of slicer {k} must be 0 ... 255, not {code!r}")
+        pins += [(f"t{k}_{b}", bit) for b, bit in enumerate(blocks_common.bits_of(int(code), CODE_BITS))]
+    return blocks_common.ties(pins)
+
+
+def slicer_lines(tag, inputs):
+    """Each slicer k with its DAC, both the seed's copies, placed as in the lane; inputs: 'lane'
+    (sp sn, the CTLE's outputs), 'units' (sp<k> sn<k>, the unit's own sources) or 'offset'
+    (ip<k> in<k>, behind the series offset sources of a lane deck)."""
+    if inputs not in ("lane", "units", "offset"):
+        raise ValueError(f"inputs must be 'lane', 'units' or 'offset', not {inputs!r}")
+    lines = []
+    for k in range(SLICERS):
+        lines.append(placed(f"Xdac{k}", dac_cell(tag, k)))
+        nodes = {"lane": None, "units": {1: f"sp{k}", 2: f"sn{k}"}, "offset": {1: f"ip{k}", 2: f"in{k}"}}[inputs]
+        lines.append(placed(f"Xsl{k}", slicer_cell(tag, k), nodes))
+        lines.append(f"Cq{k} s{k}q 0 {Q_LOAD}\nCqb{k} s{k}qb 0 {Q_LOAD}")
+    return "\n".join(lines)
+
+
+def clock_high_at_start(buffers, clock_of, quadrature):
+    """{k: True when slicer k's clock is high at t = 0} (its buffer's x starts above vdd/2)."""
+    high = {}
+    for k in range(SLICERS):
+        lag = buffers[clock_of[k]][2]
+        high[k] = math.sin(math.radians(-360.0 * F_CLK_HZ * tap_rise_s(lag, quadrature))) > 0
+    return high
+
+
+def state_lines(vdd, prev, high):
+    """Each slicer's state at the operating point: q / qb held (.ic, released at t = 0) at the
+    previous decision `prev`; a slicer in reset (clock low) with .nodeset guesses oa ob da db at
+    vdd and sa sb at 0; one evaluating (clock high at t = 0, high[k]) with oa / ob held (.ic) at
+    that decision too (q = 1 when oa is low), so that its latch keeps it until the clock falls."""
+    if prev not in (0, 1):
+        raise ValueError(f"prev must be 0 or 1, not {prev!r}")
+    held, guessed = [], []
+    for k in range(SLICERS):
+        q, qb = (vdd, 0.0) if prev else (0.0, vdd)
+        held += [f"v(s{k}q)={q:g}", f"v(s{k}qb)={qb:g}"]
+        if high[k]:
+            oa, ob = (0.0, vdd) if prev else (vdd, 0.0)
+            held += [f"v(xsl{k}.oa)={oa:g}", f"v(xsl{k}.ob)={ob:g}"]
+            guessed += [f"v(xsl{k}.sa)={vdd - oa:g}", f"v(xsl{k}.sb)={vdd - ob:g}"]
+        else:
+            guessed += [f"v(xsl{k}.{node})={vdd:g}" for node in ("oa", "ob", "da", "db")]
+            guessed += [f"v(xsl{k}.sa)=0", f"v(xsl{k}.sb)=0"]
+    return ".ic " + " ".join(held) + "\n.nodeset " + " ".join(guessed)
+
+
+# Nodes whose voltage a deck sets by its mode, codes, inputs or stated slicer state: never copied
+# from a seed's first deck into the nodeset of its later decks (a guess at the wrong rail sends
+# Newton into gmin stepping). cal, the code inputs and the units' and lane decks' sources, the
+# DACs, the slicers' state nodes.
+_NOT_COPIED = re.compile(r"cal|t\d+_\d+|th\d+[pn]|u[pn]\d+|s[pn]\d+|i[pn]\d+|s\d+qb?|xdac\d+\..*|xsl\d+\.(" + "|".join(STATE_NODES) + ")")
+
+
+def copied_node(name):
+    """True for a node whose t = 0 voltage a seed's later decks take as their .nodeset guess."""
+    name = name.lower()
+    return "#" not in name and not name.startswith(("i(", "@")) and name != "time" and not _NOT_COPIED.fullmatch(name)
+
+
+def dac_guess_lines(codes, vdd):
+    """.nodeset of each thr_dac's bit inverters at the code (circuits/thr_dac.sp: bj = not dj, tj = dj)."""
+    values = []
+    for k, code in enumerate(codes):
+        for j, bit in enumerate(blocks_common.bits_of(int(code), CODE_BITS)):
+            values += [f"v(xdac{k}.t{j})={vdd * bit:g}", f"v(xdac{k}.b{j})={vdd * (1 - bit):g}"]
+    return ".nodeset " + " ".join(values)
+
+
+def pad_lines():
+    """Each pad held at rx_term's common mode through 50 ohm: zero differential."""
+    return (f"Vpadp padp_src 0 {{{PAD_CM_FRACTION}*vdd}}\nRpadp padp_src padp {PAD_OHM:g}\n"
+            f"Vpadn padn_src 0 {{{PAD_CM_FRACTION}*vdd}}\nRpadn padn_src padn {PAD_OHM:g}")
+
+
+def seed_include(run, tag):
+    path = run.folder / "mm" / f"{tag}.sp"
+    if not path.is_file():
+        raise sr.BenchError(f"the mismatch copies of seed {tag} ({path}) were not written")
+    return f'.include "{path}"'
+
+
+def deck_vectors(buffers, extra=()):
+    return [f"v({net})" for net in sorted(buffers)] + [f"v(s{k}{q})" for k in range(SLICERS) for q in ("q", "qb")] + list(extra)
+
+
+def nodeset_path(run, tag, kind):
+    """A seed's copied guesses for its decks of a kind; tag FIRST_GUESS: the first seed's, which
+    the other seeds' first decks take."""
+    return run.folder / "nodeset" / f"{tag}_{kind}.sp"
+
+
+FIRST_GUESS = "first"
+GUESSES = {"copy": True}        # --no-guesses (a dev check): every operating point solved afresh
+
+
+# Where a seed's first deck of a kind takes its guesses when it has none of its own: a lane deck
+# from the same seed's trim decks (the same circuit but for cal and the series sources), then
+# from the run's first seed of the same kind.
+GUESS_FROM = {"trim": ("trim",), "units": ("units",), "lane": ("trim", "lane")}
+
+
+def guess_file(run, tag, kind):
+    """The .nodeset file a deck of this seed and kind includes, or None (see GUESS_FROM)."""
+    own = nodeset_path(run, tag, kind)
+    if own.is_file():
+        return own
+    if kind == "lane" and nodeset_path(run, tag, "trim").is_file():
+        return nodeset_path(run, tag, "trim")
+    for other in GUESS_FROM[kind][::-1]:
+        shared = nodeset_path(run, FIRST_GUESS, other)
+        if shared.is_file():
+            return shared
+    return None
+
+
+def tran_control(run, tag, kind, name, t_stop_s, vectors):
+    """The operating point's copied guesses (guess_file) and the control section: the transient,
+    the vectors to NAME.dat, and in the seed's first deck of this kind all node voltages to
+    NAME_all.dat, whose t = 0 row becomes the guesses of its later decks."""
+    if not GUESSES["copy"]:
+        return (".control\n" + f"save {' '.join(vectors)}\ntran {STEP_S:.1e} {t_stop_s:.6e} 0 {STEP_S:.1e}\n"
+                f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.dat {' '.join(vectors)}\n.endc\n")
+    first = not nodeset_path(run, tag, kind).is_file()
+    guess = guess_file(run, tag, kind)
+    text = f'.include "{guess}"\n' if guess else ""
+    text += ".control\n" + ("" if first else f"save {' '.join(vectors)}\n")
+    text += (f"tran {STEP_S:.1e} {t_stop_s:.6e} 0 {STEP_S:.1e}\nset wr_singlescale\nset wr_vecnames\n"
+             f"wrdata {name}.dat {' '.join(vectors)}\n")
+    if first:
+        text += f"wrdata {name}_all.dat all\n"
+    return text + ".endc\n"
+
+
+def first_batches(run, tags, kind):
+    """The seeds in the order their decks may run: the first alone while it has no guesses to start
+    from (so that the others start from its), then the rest together."""
+    if not GUESSES["copy"] or guess_file(run, tags[0], kind) is not None or len(tags) < 2:
+        return [list(tags)]
+    return [list(tags[:1]), list(tags[1:])]
+
+
+def nodeset_lines(header, row):
+    """'.nodeset v(node)=value' lines of the node voltages in a wrdata header and one row of it, for
+    the nodes that copied_node keeps (no device-internal node, with '#' in its name, no branch
+    current, not the scale)."""
+    names = header.split()
+    values = row.split()
+    if len(names) != len(values) or not names or names[0] != "time":
+        raise ValueError(f"a wrdata header of {len(names)} names (scale 'time' first) against a row of {len(values)} values")
+    lines = [f".nodeset v({node})={float(value):.9g}" for node, value in zip(names[1:], values[1:]) if copied_node(node)]
+    if not lines:
+        raise ValueError("no node voltage in the wrdata header")
+    return "\n".join(lines) + "\n"
+
+
+def make_nodeset(run, tag, kind, name):
+    """After the seed's first deck of this kind: its t = 0 node voltages as its later decks'
+    .nodeset (and, from the run's first seed, the other seeds' first guesses)."""
+    nodeset = nodeset_path(run, tag, kind)
+    table = run.folder / f"{name}_all.dat"
+    if nodeset.is_file() or not table.is_file():
+        return
+    with open(table) as handle:
+        header, row = handle.readline(), handle.readline()
+    nodeset.parent.mkdir(exist_ok=True)
+    text = f"* node voltages at t = 0 of {name}: a starting guess for the operating point\n" + nodeset_lines(header, row)
+    nodeset.write_text(text)
+    shared = nodeset_path(run, FIRST_GUESS, kind)
+    if not shared.is_file():
+        shared.write_text(text)
+    table.unlink()
+
+
+class Undecided(sr.BenchError):
+    """A slicer had not decided by the read time (or the run ended before it)."""
+
+
+def read_decisions(run, data, name, clock_of, buffers, quadrature, prev, read_s):
+    """(decisions, latest clock delay): each slicer's decision q > qb read_s after its first rising
+    clock edge after t = 0, after checking that it holds the stated previous decision at t = 0 and
+    just before that edge; the delay is the latest edge after its tap's mean crossing."""
+    decisions = []
+    t_end = data["time"][-1]
+    margin = STATE_MARGIN * run.vdd
+    latest = 0.0
+    for k in range(SLICERS):
+        net = clock_of[k]
+        t_rise = tap_rise_s(buffers[net][2], quadrature)
+        edge = float(blocks_common.rising_edges(run, data, net, after_s=0.0)[0])
+        if not t_rise < edge < t_rise + BUFFER_DELAY_MAX_S:
+            raise sr.BenchError(f"{name}: {net} first rises at {edge * 1e12:.1f} ps, not within "
+                                f"{BUFFER_DELAY_MAX_S * 1e12:.0f} ps after its tap ({t_rise * 1e12:.1f} ps); see {run.folder}")
+        latest = max(latest, edge - t_rise)
+        for when in (0.0, edge - STATE_CHECK_BEFORE_S):
+            q0 = float(np.interp(when, data["time"], data[f"v(s{k}q)"]))
+            qb0 = float(np.interp(when, data["time"], data[f"v(s{k}qb)"]))
+            if abs(q0 - qb0) < margin or (q0 > qb0) != bool(prev):
+                raise sr.BenchError(f"{name}: slicer {k} at {when * 1e12:.1f} ps has q {q0:.3f} V, qb {qb0:.3f} V, not "
+                                    f"the stated previous decision {prev}; see {run.folder}")
+        at = edge + read_s
+        if at > t_end:
+            raise Undecided(f"{name}: slicer {k} is read at {at * 1e12:.1f} ps, after the run's end")
+        q = float(np.interp(at, data["time"], data[f"v(s{k}q)"]))
+        qb = float(np.interp(at, data["time"], data[f"v(s{k}qb)"]))
+        if abs(q - qb) < margin:
+            raise Undecided(f"{name}: slicer {k} q {q:.3f} V, qb {qb:.3f} V at {at * 1e12:.1f} ps is no decision; see {run.folder}")
+        decisions.append(q > qb)
+    return decisions, latest
+
+
+def stop_time_s(buffers, quadrature, delay_s, read_s):
+    """The latest tap's mean crossing + the buffer delay allowance + the read time + 5 ps."""
+    return max(tap_rise_s(lag, quadrature) for _, _, lag in buffers.values()) + delay_s + read_s + 5e-12
+
+
+# ----------------------------------------------------------------------------- decks
+def trim_deck(run, tag, codes, name, buffers, clock_of, t_stop_s):
+    """The trim's condition at these codes: CTLE in cal mode, the lane's slicers, quadrature taps,
+    every slicer after a TRIM_PREV decision."""
+    vectors = deck_vectors(buffers, ("v(sp)", "v(sn)"))
+    return "\n".join([
+        seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
+        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 {vdd}",
+        blocks_common.lane_lines(["Xterm"]), placed("Xctle", ctle_cell(tag)),
+        slicer_lines(tag, "lane"), code_ties(codes), dac_guess_lines(codes, run.vdd), tap_lines(run, buffers, quadrature=True),
+        state_lines(run.vdd, TRIM_PREV, clock_high_at_start(buffers, clock_of, True)),
+        tran_control(run, tag, "trim", name, t_stop_s, vectors)])
+
+
+def lane_deck(run, tag, codes, vin_v, prev, name, buffers, clock_of, t_stop_s):
+    """The lane's condition in data mode: as trim_deck but cal = 0 (the pads at zero differential
+    through 50 ohm), and slicer k's inputs behind a pair of series sources that add vin_v[k] to
+    the CTLE's differential output (ip<k> = sp + v/2, in<k> = sn - v/2): slicer k decides 1 when
+    v(sp) - v(sn) + vin_v[k] lies above its threshold, so the v at which it toggles is its offset
+    referred to its input, with the CTLE's own output impedance, the other slicers' kick-back
+    and the lane's clock phases; every slicer after a `prev` decision."""
+    if len(vin_v) != SLICERS:
+        raise ValueError(f"need {SLICERS} inputs, got {len(vin_v)}")
+    shifts = "\n".join(f"Vofp{k} ip{k} sp dc {float(v) / 2:.7f}\nVofn{k} sn in{k} dc {float(v) / 2:.7f}"
+                       for k, v in enumerate(vin_v))
+    vectors = deck_vectors(buffers, ("v(sp)", "v(sn)"))
+    return "\n".join([
+        seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
+        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 dc 0",
+        blocks_common.lane_lines(["Xterm"]), placed("Xctle", ctle_cell(tag)), shifts,
+        slicer_lines(tag, "offset"), code_ties(codes), dac_guess_lines(codes, run.vdd), tap_lines(run, buffers, quadrature=True),
+        state_lines(run.vdd, prev, clock_high_at_start(buffers, clock_of, True)),
+        tran_control(run, tag, "lane", name, t_stop_s, vectors)])
+
+
+def unit_deck(run, tag, codes, vin_v, cm_v, prev, name, buffers, clock_of, t_stop_s):
+    """Eight slicer + DAC units of one seed, unit k at differential vin_v[k] around cm_v through
+    UNIT_SOURCE_OHM a side, clocked by the lane's four buffers (taps rising together), every
+    slicer after a `prev` decision."""
+    if len(vin_v) != SLICERS:
+        raise ValueError(f"need {SLICERS} inputs, got {len(vin_v)}")
+    sources = []
+    for k in range(SLICERS):
+        v = float(vin_v[k])
+        sources.append(f"Vup{k} up{k} 0 dc {cm_v + v / 2:.7f}\nVun{k} un{k} 0 dc {cm_v - v / 2:.7f}\n"
+                       f"Rup{k} up{k} sp{k} {UNIT_SOURCE_OHM:g}\nRun{k} un{k} sn{k} {UNIT_SOURCE_OHM:g}\n"
+                       f"Cw_sp{k} sp{k} 0 {{cwire}}\nCw_sn{k} sn{k} 0 {{cwire}}")
+    return "\n".join([
+        seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
+        blocks_common.bias_lines(), "\n".join(sources), slicer_lines(tag, "units"), code_ties(codes),
+        dac_guess_lines(codes, run.vdd),
+        tap_lines(run, buffers, quadrature=False), state_lines(run.vdd, prev, clock_high_at_start(buffers, clock_of, False)),
+        tran_control(run, tag, "units", name, t_stop_s, deck_vectors(buffers))])
+
+
+def front_end_deck(run, tag):
+    """Operating points of bias + rx_term + the seed's CTLE, and of a nominal CTLE on its own
+    pads: cal = 0 (data mode), then cal = 1."""
+    nominal = (pad_lines().replace("padp", "npadp").replace("padn", "npadn") + "\n"
+               + placed("Xterm", "rx_term", {1: "npadp", 2: "npadn"}).replace("Xterm", "Xnterm", 1) + "\n"
+               + placed("Xctle", "ctle", {1: "npadp", 2: "npadn", 3: "nsp", 4: "nsn"}).replace("Xctle", "Xnctle", 1))
+    probes = ("let ofs_{m} = (v(sp) - v(sn))*1000\nlet cm_{m} = (v(sp) + v(sn))/2\nlet nom_{m} = (v(nsp) - v(nsn))*1000\n"
+              "echo ofs_{m}_mv = $&ofs_{m}\necho cm_{m}_v = $&cm_{m}\necho nom_{m}_mv = $&nom_{m}\n")
+    return "\n".join([
+        seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
+        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 dc 0",
+        blocks_common.lane_lines(["Xterm"]), placed("Xctle", ctle_cell(tag)), nominal,
+        ".control", "op", probes.format(m="data"), f"alter Vcal dc = {run.vdd}", "op", probes.format(m="cal"), ".endc"])
+
+
+def front_end(run, tag):
+    """{data_offset_v, data_cm_v, cal_offset_v, nominal_data_offset_v} of one seed's front end."""
+    names = [f"{p}_{m}_{u}" for m in ("data", "cal") for p, u in (("ofs", "mv"), ("cm", "v"), ("nom", "mv"))]
+    got = sr.figures(sr.simulate(run, f"fe_{tag}", front_end_deck(run, tag)), names, f"fe_{tag}")
+    result = {"data_offset_v": got["ofs_data_mv"] * 1e-3, "data_cm_v": got["cm_data_v"],
+              "cal_offset_v": got["ofs_cal_mv"] * 1e-3, "nominal_data_offset_v": got["nom_data_mv"] * 1e-3}
+    if abs(result["data_offset_v"] - result["nominal_data_offset_v"]) <= CTLE_MM_MIN_V:
+        raise sr.BenchError(f"seed {tag}: the CTLE copy gives the nominal CTLE's offset (delvtrand ignored?)")
+    return result
+
+
+OP_RESCUE = ".options gminsteps=100 srcsteps=100"   # a deck whose operating point failed: once more with these
+OP_FAILED = ("Transient op failed", "timestep too small", "gmin stepping failed", "source stepping failed")
+
+
+def simulate_with_rescue(run, name, body):
+    """spice_run.simulate; when the operating point was not found, once more (NAME_rescue) with
+    OP_RESCUE, finer gmin and source stepping (the method only: the same tolerances)."""
+    try:
+        sr.simulate(run, name, body)
+        return name
+    except sr.BenchError as why:
+        if not any(text in str(why) for text in OP_FAILED):
+            raise
+        print(f"{why}: once more with {OP_RESCUE}", file=sys.stderr)
+    rescue = f"{name}_rescue"
+    sr.simulate(run, rescue, body.replace(".control\n", OP_RESCUE + "\n.control\n", 1).replace(f"{name}.dat", f"{rescue}.dat")
+                .replace(f"{name}_all.dat", f"{rescue}_all.dat"))
+    return rescue
+
+
+def run_deck(run, tag, kind, name, build, buffers, clock_of, quadrature, prev, delay_s, extra=()):
+    """Run one deck, build(t_stop_s, deck name) its body, to the read READ_AFTER_S after the latest edge
+    (delay_s after its tap); when a slicer has not decided by then, once more (NAME_long) with
+    READ_AFTER_LONG_S and the full BUFFER_DELAY_MAX_S. The seed's first deck of a kind leaves the
+    nodeset. Returns (decisions, waveform, latest clock delay, decks run)."""
+    vectors = deck_vectors(buffers, extra)
+    tries = [(name, delay_s, READ_AFTER_S), (f"{name}_long", BUFFER_DELAY_MAX_S, READ_AFTER_LONG_S)]
+    runs = 0
+    for attempt, (deck, delay, read_s) in enumerate(tries):
+        done = simulate_with_rescue(run, deck, build(stop_time_s(buffers, quadrature, delay, read_s), deck))
+        runs += 1 if done == deck else 2
+        make_nodeset(run, tag, kind, done)
+        data = blocks_common.read(run, f"{done}.dat", vectors)
+        try:
+            decisions, latest = read_decisions(run, data, done, clock_of, buffers, quadrature, prev, read_s)
+        except Undecided as why:
+            if attempt == len(tries) - 1:
+                raise
+            print(f"{why}: run again", file=sys.stderr)
+            continue
+        return decisions, data, latest, runs
+
+
+def delay_allowance_s(latest_s):
+    """The buffer delay that a seed's later decks of a kind allow: its first deck's latest + margin."""
+    return min(BUFFER_DELAY_MAX_S, latest_s + DELAY_MARGIN_S)
+
+
+# ----------------------------------------------------------------------------- the trim's transistors
+def cpu_s():
+    """CPU seconds of this process and its (waited-for) children."""
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def run_record(run):
+    return {"corner": run.corner, "folder": str(run.folder), "header": str(run.header), "netlist": str(run.netlist),
+            "vdd": run.vdd, "temp": run.temp, "params": run.params}
+
+
+def run_from_record(record):
+    for key in ("corner", "folder", "header", "netlist", "vdd", "temp", "params"):
+        if key not in record:
+            raise ValueError(f"the job's run record lacks {key!r}")
+    return sr.Run(record["corner"], record["folder"], record["header"], record["netlist"], float(record["vdd"]),
+                  float(record["temp"]), dict(record["params"]))
+
+
+class TrimPlant:
+    """The transistors behind offset_trim: decide(codes by seed tag) runs one trim deck for each
+    seed named, JOBS at once, and returns {tag: (8 decisions, cal-mode CTLE offset in V)}.
+    Used by tb/offset_trim_cosim.py inside the cocotb simulation."""
+
+    def __init__(self, job):
+        self.run = run_from_record(job["run"])
+        self.jobs = int(job["jobs"])
+        if not 1 <= self.jobs <= 4:
+            raise ValueError(f"jobs must be 1 ... 4, not {self.jobs}")
+        self.tags = [tag for tag, _ in job["seeds"]]
+        GUESSES["copy"] = bool(job.get("guesses", True))
+        self.clock_of, self.buffers = lane_clocks()
+        self.count = {tag: 0 for tag in self.tags}
+        self.delay = {}
+        self.decks = 0
+
+    def one(self, tag, codes):
+        name = f"trim_{tag}_{self.count[tag]:02d}"
+
+        def build(t_stop_s, deck):
+            return trim_deck(self.run, tag, codes, deck, self.buffers, self.clock_of, t_stop_s)
+        decisions, data, latest, runs = run_deck(self.run, tag, "trim", name, build, self.buffers, self.clock_of, True,
+                                                 TRIM_PREV, self.delay.get(tag, BUFFER_DELAY_MAX_S), ("v(sp)", "v(sn)"))
+        self.delay.setdefault(tag, delay_allowance_s(latest))
+        return decisions, float(data["v(sp)"][0] - data["v(sn)"][0]), runs
+
+    def decide(self, codes_by_tag):
+        unknown = set(codes_by_tag) - set(self.tags)
+        if unknown:
+            raise ValueError(f"unknown seeds {sorted(unknown)}")
+        got = {}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            for batch in first_batches(self.run, [tag for tag in self.tags if tag in codes_by_tag], "trim"):
+                futures = {tag: pool.submit(self.one, tag, list(codes_by_tag[tag])) for tag in batch}
+                got.update({tag: future.result() for tag, future in futures.items()})
+        for tag in codes_by_tag:
+            self.count[tag] += 1
+        self.decks += sum(runs for _, _, runs in got.values())
+        return {tag: (decisions, cal_v) for tag, (decisions, cal_v, _) in got.items()}
+
+
+def run_trim(run, seeds, jobs, folder):
+    """offset_trim (RTL) in Icarus under cocotb against the trim decks; the co-simulation's record."""
+    job = {"run": run_record(run), "seeds": [[tag, seed] for tag, seed in seeds], "jobs": jobs, "guesses": GUESSES["copy"]}
+    return cosim(job, folder)
+
+
+def cosim(job, folder):
+    """Build tb/offset_trim_lockstep.sv (one offset_trim a seed of job["seeds"]) and run
+    tb/offset_trim_cosim.py in folder (emptied first); the record it writes, checked."""
+    from cocotb_tools.runner import get_runner  # noqa: PLC0415
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise sr.BenchError(f"{tool} is not on PATH: the RTL offset_trim cannot run")
+    if not job.get("seeds"):
+        raise ValueError("the co-simulation needs at least one seed")
+    folder = pathlib.Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    job = dict(job, word_clock_ps=WORD_CLOCK_PS, max_word_clocks=MAX_WORD_CLOCKS, out=str(folder / "trim.json"))
+    job_path = folder / "job.json"
+    job_path.write_text(json.dumps(job, indent=1))
+    seeds = job["seeds"]
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / "offset_trim.sv", ROOT / "tb" / "offset_trim_lockstep.sv"],
+                 hdl_toplevel="offset_trim_lockstep", parameters={"Seeds": len(seeds)}, build_dir=folder / "sim_build",
+                 timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    if str(ROOT / "tb") not in sys.path:     # the runner hands the simulation this process's sys.path
+        sys.path.insert(0, str(ROOT / "tb"))
+    saved = os.environ.pop("PYTEST_CURRENT_TEST", None)   # the runner behaves differently under pytest
+    xml = folder / "results.xml"
+    try:
+        runner.test(test_module="offset_trim_cosim", hdl_toplevel="offset_trim_lockstep", test_dir=folder,
+                    results_xml=str(xml), extra_env={"SLICER_OFFSET_JOB": str(job_path)}, log_file=folder / "sim.log",
+                    timescale=("1ps", "1ps"))
+    except SystemExit:
+        pass
+    finally:
+        if saved is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = saved
+    path = pathlib.Path(job["out"])
+    record = json.loads(path.read_text()) if path.is_file() else None
+    if record is None or record.get("error"):
+        why = record["error"] if record else "it wrote no trim.json"
+        raise sr.BenchError(f"the offset_trim co-simulation failed: {why}; see {folder / 'sim.log'}")
+    if not xml.is_file():
+        raise sr.BenchError(f"the offset_trim co-simulation wrote no {xml}; see {folder / 'sim.log'}")
+    cases = ET.parse(xml).getroot().findall(".//testcase")
+    if len(cases) != 1 or cases[0].find("failure") is not None or cases[0].find("error") is not None:
+        raise sr.BenchError(f"the offset_trim co-simulation test failed; see {folder / 'sim.log'}")
+    missing = [tag for tag, _ in seeds if tag not in record.get("seeds", {})]
+    if missing:
+        raise sr.BenchError(f"the co-simulation has no result for seeds {missing}")
+    return record
+
+
+# ----------------------------------------------------------------------------- thresholds
+class Bisection:
+    """Lockstep bisections, each deck one seed's eight slicers, JOBS decks at once: kind 'units'
+    (unit_deck: the window is of the units' input differential) or 'lane' (lane_deck: of the
+    series offset sources, cm_v unused)."""
+
+    def __init__(self, run, pool, clock_of, buffers):
+        self.run, self.pool, self.clock_of, self.buffers = run, pool, clock_of, buffers
+        self.decks = {}
+        self.delay = {}
+        self.resolution_v = {}
+
+    def search(self, name, kind, prev, windows, steps):
+        """windows: {tag: (codes, cm_v, lo_v (8), hi_v (8))}. Returns {tag: (thresholds V (8),
+        at_end bool (8): the search never left one end of its window)}."""
+        if kind not in ("units", "lane"):
+            raise ValueError(f"kind must be 'units' or 'lane', not {kind!r}")
+        quadrature = kind == "lane"
+        extra = ("v(sp)", "v(sn)") if quadrature else ()
+        if steps < 1:
+            raise ValueError(f"a bisection needs at least one step, not {steps}")
+        lo = {tag: np.array(w[2], float) for tag, w in windows.items()}
+        hi = {tag: np.array(w[3], float) for tag, w in windows.items()}
+        lo0 = {tag: v.copy() for tag, v in lo.items()}
+        hi0 = {tag: v.copy() for tag, v in hi.items()}
+        for tag in windows:
+            if lo[tag].shape != (SLICERS,) or hi[tag].shape != (SLICERS,) or np.any(hi[tag] <= lo[tag]):
+                raise ValueError(f"{name}: seed {tag} needs {SLICERS} windows with hi > lo")
+        for step in range(steps):
+            for batch in first_batches(self.run, list(windows), kind):
+                futures = {}
+                for tag in batch:
+                    codes, cm_v, _, _ = windows[tag]
+                    mid = (lo[tag] + hi[tag]) / 2
+                    deck = f"{name}_{tag}_{step:02d}"
+
+                    def build(t_stop_s, deck, tag=tag, codes=codes, mid=mid, cm_v=cm_v):
+                        if quadrature:
+                            return lane_deck(self.run, tag, codes, mid, prev, deck, self.buffers, self.clock_of, t_stop_s)
+                        return unit_deck(self.run, tag, codes, mid, cm_v, prev, deck, self.buffers, self.clock_of, t_stop_s)
+                    futures[tag] = (mid, self.pool.submit(run_deck, self.run, tag, kind, deck, build, self.buffers, self.clock_of,
+                                                          quadrature, prev, self.delay.get((tag, kind), BUFFER_DELAY_MAX_S),
+                                                          extra))
+                for tag, (mid, future) in futures.items():
+                    decisions, _, latest, runs = future.result()
+                    above = np.array(decisions)
+                    hi[tag] = np.where(above, mid, hi[tag])     # decided 1: the threshold lies below mid
+                    lo[tag] = np.where(above, lo[tag], mid)
+                    self.delay.setdefault((tag, kind), delay_allowance_s(latest))
+                    self.decks[kind] = self.decks.get(kind, 0) + runs
+            print(f"{name}: step {step + 1}/{steps}", file=sys.stderr)
+        out = {}
+        for tag in windows:
+            out[tag] = ((lo[tag] + hi[tag]) / 2, (hi[tag] == hi0[tag]) | (lo[tag] == lo0[tag]))
+            width = float(np.max(hi0[tag] - lo0[tag])) / 2 ** steps
+            self.resolution_v[name] = max(self.resolution_v.get(name, 0.0), width)
+        return out
+
+    def search_with_fallback(self, name, kind, prev, windows, steps):
+        """search(); seeds with a threshold at a window's end are searched again over
+        +-BEFORE_SPAN_V (WIDE_STEPS); a threshold still at the end is an error."""
+        found = self.search(name, kind, prev, windows, steps)
+        again = [tag for tag in windows if np.any(found[tag][1])]
+        if again:
+            print(f"{name}: seeds {again} searched again over +-{BEFORE_SPAN_V * 1e3:.0f} mV", file=sys.stderr)
+            wide = {tag: (windows[tag][0], windows[tag][1], np.full(SLICERS, -BEFORE_SPAN_V), np.full(SLICERS, BEFORE_SPAN_V))
+                    for tag in again}
+            found.update(self.search(f"{name}wide", kind, prev, wide, WIDE_STEPS))
+            ends = [tag for tag in again if np.any(found[tag][1])]
+            if ends:
+                raise sr.BenchError(f"{name}: seeds {ends} have a slicer threshold beyond +-{BEFORE_SPAN_V * 1e3:.0f} mV")
+        return {tag: value[0] for tag, value in found.items()}
+
+    def resolution_mv(self, *names):
+        """The coarsest resolution of these passes (and of their wide searches), mV."""
+        used = [value for key, value in self.resolution_v.items() if key.removesuffix("wide") in names]
+        if not used:
+            raise ValueError(f"no pass {names} was run")
+        return 1e3 * max(used)
+
+
+def offset_figures(b0_mv, b1_mv, a0_mv, a1_mv, ctle_mv, cal_minus_data_mv, fails, tags):
+    """The printed figures from per-seed tables (mV): b0, b1, a0, a1 {tag: 8 offsets after a
+    previous 0 / 1, before / after trim}, ctle {tag: data-mode CTLE offset}, cal_minus_data
+    {tag: value}, fails {tag: 8 bits}. worst_seed_index: the index in tags of after_trim_max_mv."""
+    if not tags:
+        raise ValueError("no seed measured")
+    tables = {"b0": b0_mv, "b1": b1_mv, "a0": a0_mv, "a1": a1_mv, "fails": fails}
+    for name, table in tables.items():
+        for tag in tags:
+            if tag not in table or len(table[tag]) != SLICERS:
+                raise ValueError(f"{name}: seed {tag} lacks its {SLICERS} values")
+    for name, table in (("ctle", ctle_mv), ("cal_minus_data", cal_minus_data_mv)):
+        missing = [tag for tag in tags if tag not in table]
+        if missing:
+            raise ValueError(f"{name}: seeds {missing} missing")
+    b0, b1, a0, a1 = (np.array([table[tag] for tag in tags], float) for table in (b0_mv, b1_mv, a0_mv, a1_mv))
+    if not all(np.all(np.isfinite(x)) for x in (b0, b1, a0, a1)):
+        raise ValueError("an offset is not a finite number")
+    before_worst = np.maximum(np.abs(b0), np.abs(b1))
+    after_worst = np.maximum(np.abs(a0), np.abs(a1))
+    before_mid, after_mid = (b0 + b1) / 2, (a0 + a1) / 2
+    hysteresis = np.concatenate([(b1 - b0).ravel(), (a1 - a0).ravel()])
+
+    def sigma(x):
+        return float(np.std(x, ddof=1)) if x.size > 1 else 0.0
+    return {
+        "before_trim_max_mv": float(before_worst.max()),
+        "after_trim_max_mv": float(after_worst.max()),
+        "samples": len(tags),
+        "before_trim_sigma_mv": sigma(before_mid),
+        "after_trim_sigma_mv": sigma(after_mid),
+        "before_trim_mid_max_mv": float(np.abs(before_mid).max()),
+        "after_trim_mid_max_mv": float(np.abs(after_mid).max()),
+        "hysteresis_max_mv": float(hysteresis.max()),
+        "hysteresis_min_mv": float(hysteresis.min()),
+        "ctle_offset_max_mv": float(max(abs(ctle_mv[tag]) for tag in tags)),
+        "ctle_cal_data_diff_max_mv": float(max(abs(cal_minus_data_mv[tag]) for tag in tags)),
+        "trim_fail_bits": int(sum(int(bit) for tag in tags for bit in fails[tag])),
+        "worst_seed_index": int(np.argmax(after_worst.max(axis=1))),
+    }
+
+
+def trim_disagreement(b0_mv, a0_mv, zero, cal_minus_data_mv, fails, tags):
+    """(lsb_mv, disagreement_mv): the DAC's step at the slicer input, the median over slicers of
+    (b0 - a0) / (128 - zero) (offsets after a 0 before and after trim; slicers at least
+    LSB_FIT_CODES codes from 128), and how far an after-trim offset a0 lies, at most, outside the
+    interval that the trim decks' decisions put it in: the RTL keeps the largest code that decides
+    1 after a 0, so a0 lies in [cal - data - lsb, cal - data) (slicers with a fail bit left out)."""
+    steps = [(b0_mv[tag][k] - a0_mv[tag][k]) / (ZERO_CODE - zero[tag][k]) for tag in tags for k in range(SLICERS)
+             if abs(ZERO_CODE - zero[tag][k]) >= LSB_FIT_CODES and not fails[tag][k]]
+    if not steps:
+        raise ValueError(f"no slicer's zero code lies {LSB_FIT_CODES} codes or more from {ZERO_CODE}: no DAC step")
+    lsb = float(np.median(steps))
+    worst = 0.0
+    for tag in tags:
+        d = cal_minus_data_mv[tag]
+        for k in range(SLICERS):
+            if not fails[tag][k]:
+                worst = max(worst, a0_mv[tag][k] - d, d - lsb - a0_mv[tag][k])
+    return lsb, worst
+
+
+# ----------------------------------------------------------------------------- main
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--dev", action="store_true", help="run outside signoff, on circuits/, in --out")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="seed count (--dev only; signoff: SEEDS)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (1 ... 4)")
+    parser.add_argument("--no-guesses", action="store_true",
+                        help="--dev check: solve every operating point afresh, no copied .nodeset")
+    args = parser.parse_args()
+    if args.no_guesses and not args.dev:
+        raise ValueError("--no-guesses is for --dev runs only")
+    GUESSES["copy"] = not args.no_guesses
+    if args.dev:
+        if args.seeds < 1:
+            raise ValueError(f"--seeds must be at least 1, not {args.seeds}")
+        out = pathlib.Path(args.out or ROOT / "build" / "dev" / "h3" / "slicer_offset" / args.corner)
+        run = sr.dev_run(args.corner, out, ["rx_term", "ctle", "slicer", "thr_dac", "clk_buf", "bias"])
+        # spice_run writes the run folder's .spiceinit afresh before every deck unless
+        # SPICE_USERINIT_DIR is set (signoff sets it): with decks started from several threads an
+        # ngspice could read it half written (and load no OSDI model). Write it once, here.
+        os.environ.setdefault("SPICE_USERINIT_DIR", sr._spiceinit(run.folder))
+        jobs = args.jobs or 2
+    else:
+        if args.seeds != SEEDS:
+            raise ValueError("--seeds is for --dev runs only")
+        run = sr.signoff_run(BENCH)
+        run.folder.mkdir(parents=True, exist_ok=True)
+        jobs = args.jobs or 4
+    if not 1 <= jobs <= 4:
+        raise ValueError(f"--jobs must be 1 ... 4, not {jobs}")
+    seeds = seed_list(args.seeds)
+    t0, cpu0 = time.time(), cpu_s()
+    tags = [tag for tag, _ in seeds]
+    number = dict(seeds)
+
+    for stale in ("mm", "nodeset"):          # a dev folder's earlier run: nothing of it is used
+        if (run.folder / stale).exists():
+            shutil.rmtree(run.folder / stale)
+    (run.folder / "mm").mkdir()
+    draws = None
+    for tag, seed in seeds:
+        text, draws = mismatch_cells(tag, seed, run.netlist)
+        (run.folder / "mm" / f"{tag}.sp").write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), "
+                                                     f"delvtrand sigma {SIGMA_V * 1e3:g} mV)\n" + text)
+    clock_of, buffers = lane_clocks()
+
+    # the CTLE's offsets and output common mode, data and cal mode
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        fe = dict(zip(tags, pool.map(lambda tag: front_end(run, tag), tags)))
+    cpu_fe = cpu_s() - cpu0
+    print(f"front ends: {len(fe)} seeds", file=sys.stderr)
+
+    # the trim: RTL offset_trim against the trim decks
+    cpu_trim0 = cpu_s()
+    trim = run_trim(run, seeds, jobs, run.folder / "cosim")
+    cpu_trim = cpu_s() - cpu_trim0
+    zero = {tag: trim["seeds"][tag]["zero"] for tag in tags}
+    print(f"trim: done after {trim['word_clocks']} word clocks, {trim['decks']} decks", file=sys.stderr)
+
+    # thresholds after a previous 0 and a previous 1, before (code 128) and after (zero codes) the trim
+    cpu_units0 = cpu_s()
+    cm = {tag: fe[tag]["data_cm_v"] for tag in tags}
+    ctle = {tag: fe[tag]["data_offset_v"] for tag in tags}
+    base = [ZERO_CODE] * SLICERS
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        bis = Bisection(run, pool, clock_of, buffers)
+        b0 = bis.search_with_fallback("before0", "units", 0, {tag: (base, cm[tag], np.full(SLICERS, -BEFORE_SPAN_V),
+                                                                    np.full(SLICERS, BEFORE_SPAN_V)) for tag in tags}, BEFORE_STEPS)
+        b1 = bis.search_with_fallback("before1", "units", 1, {tag: (base, cm[tag], b0[tag] - HYST_BELOW_V,
+                                                                    b0[tag] + HYST_ABOVE_V) for tag in tags}, HYST_STEPS)
+        cpu_units = cpu_s() - cpu_units0
+        cpu_lane0 = cpu_s()
+        a0 = bis.search_with_fallback("after0", "lane", 0, {tag: (zero[tag], None, np.full(SLICERS, -AFTER0_BELOW_V),
+                                                                  np.full(SLICERS, AFTER0_ABOVE_V)) for tag in tags}, AFTER_STEPS)
+        a1 = bis.search_with_fallback("after1", "lane", 1, {tag: (zero[tag], None, a0[tag], a0[tag] + HYST_ABOVE_V)
+                                                            for tag in tags}, HYST_STEPS)
+        cpu_lane = cpu_s() - cpu_lane0
+    for tag in tags:
+        if np.ptp(b0[tag]) <= FLIP_SPREAD_MIN_V:
+            raise sr.BenchError(f"seed {tag}: the eight slicers share one threshold ({b0[tag] * 1e3} mV): mismatch ignored?")
+
+    def referred(table):
+        return {tag: (table[tag] - ctle[tag]) * 1e3 for tag in tags}
+    b0_mv, b1_mv = referred(b0), referred(b1)                       # units: threshold - CTLE offset
+    a0_mv, a1_mv = ({tag: t[tag] * 1e3 for tag in tags} for t in (a0, a1))   # lane: the offset itself
+    ctle_mv = {tag: ctle[tag] * 1e3 for tag in tags}
+    cal_minus = {tag: (fe[tag]["cal_offset_v"] - ctle[tag]) * 1e3 for tag in tags}
+    fails = {tag: trim["seeds"][tag]["fail"] for tag in tags}
+    fig = offset_figures(b0_mv, b1_mv, a0_mv, a1_mv, ctle_mv, cal_minus, fails, tags)
+    fig["worst_seed"] = number[tags[fig.pop("worst_seed_index")]]
+    fig["dac_step_mv"], fig["trim_lane_disagreement_mv"] = trim_disagreement(b0_mv, a0_mv, zero, cal_minus, fails, tags)
+    fig["before_resolution_mv"] = bis.resolution_mv("before0", "before1")
+    fig["after_resolution_mv"] = bis.resolution_mv("after0", "after1")
+    fig["mismatch_devices"] = draws
+    fig["trim_word_clocks"] = trim["word_clocks"]
+    fig["decks_trim"] = trim["decks"]
+    fig["decks_units"] = bis.decks.get("units", 0)
+    fig["decks_lane"] = bis.decks.get("lane", 0)
+    fig["cpu_s_front_end"] = cpu_fe
+    fig["cpu_s_trim"] = cpu_trim
+    fig["cpu_s_units"] = cpu_units
+    fig["cpu_s_lane"] = cpu_lane
+    fig["cpu_s_total"] = cpu_s() - cpu0
+
+    record = {"corner": run.corner, "folder": str(run.folder), "sigma_v": SIGMA_V, "figures": fig,
+              "offsets": "referred to the slicer input, mV, after a previous 0 (prev0) / 1 (prev1): before trim the "
+                         "units' threshold minus the data-mode CTLE output offset, after trim the lane deck's offset",
+              "seeds": {}}
+    for tag in tags:
+        record["seeds"][tag] = {
+            "seed": number[tag], "ctle_data_offset_mv": ctle_mv[tag], "ctle_cal_offset_mv": fe[tag]["cal_offset_v"] * 1e3,
+            "ctle_out_cm_v": cm[tag],
+            "slicers": [{"k": k, "before_prev0_mv": float(b0_mv[tag][k]), "before_prev1_mv": float(b1_mv[tag][k]),
+                         "after_prev0_mv": float(a0_mv[tag][k]), "after_prev1_mv": float(a1_mv[tag][k]),
+                         "zero_code": int(zero[tag][k]), "fail": int(fails[tag][k])} for k in range(SLICERS)],
+            "trim_steps": trim["seeds"][tag]["steps"]}
+    (run.folder / "slicer_offsets.json").write_text(json.dumps(record, indent=1))
+    print(f"wall {time.time() - t0:.0f} s", file=sys.stderr)
+    for name, value in fig.items():
+        if not math.isfinite(float(value)):
+            raise sr.BenchError(f"figure {name} is not a number")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    sr.main_guard(main, BENCH)

@@ -1,0 +1,438 @@
+"""Tests of the slicer_offset bench (benches/slicer_offset.py, tb/offset_trim_cosim.py): the
+mismatch copies, the raw_i bit packing against offset_trim's own index expression, the deck
+pieces, the bisection and figure logic, errors on bad input, and the RTL closed around a
+stand-in plant (Icarus, a few seconds). No ngspice run."""
+
+import pathlib
+import re
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tb"))
+import slicer_offset as so  # noqa: E402
+import offset_trim_cosim as cosim  # noqa: E402
+import spice_run as sr  # noqa: E402
+
+RTL = (ROOT / "rtl" / "offset_trim.sv").read_text()
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """A cell netlist as a dev run writes it: the circuits' files one after the other."""
+    path = tmp_path_factory.mktemp("cells") / "cells.spice"
+    path.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in ("rx_term", "ctle", "slicer", "thr_dac")))
+    return path
+
+
+# ----------------------------------------------------------------------------- mismatch copies
+def subckts(text):
+    return re.findall(r"^\.subckt (\S+)", text, flags=re.M)
+
+
+def test_copies_are_renamed_one_per_instance(netlist):
+    text, draws = so.mismatch_cells("mm01", 1, netlist)
+    names = subckts(text)
+    assert names == ["ctle_mm01"] + [f"slicer_mm01_k{k}" for k in range(8)] + [f"thr_dac_mm01_k{k}" for k in range(8)]
+    assert len(re.findall(r"^\.ends ", text, flags=re.M)) == 17
+    devices = [line for line in text.split("\n") if re.match(r"^N\w*\s", line)]
+    assert len(devices) == draws
+    assert all(re.search(r" delvtrand=\S+$", line) for line in devices)
+
+
+def test_draw_count_and_order(netlist):
+    text, draws = so.mismatch_cells("mm07", 7, netlist)
+    counts = [len(so.dac_helpers.device_lines(so.dac_helpers.subckt_text(netlist, c)))
+              for c in ("ctle", "slicer", "thr_dac")]
+    assert draws == counts[0] + 8 * (counts[1] + counts[2])
+    values = [float(v) for v in re.findall(r"delvtrand=(\S+)", text)]
+    expected = np.random.default_rng(7).normal(0.0, so.SIGMA_V, draws)
+    assert np.allclose(values, expected, rtol=1e-6, atol=0)   # one generator, file order
+    assert 0.008 < np.std(values) < 0.012
+
+
+def test_seeds_differ_and_repeat(netlist):
+    assert so.mismatch_cells("mm01", 1, netlist) == so.mismatch_cells("mm01", 1, netlist)
+    a = re.findall(r"delvtrand=(\S+)", so.mismatch_cells("mm01", 1, netlist)[0])
+    b = re.findall(r"delvtrand=(\S+)", so.mismatch_cells("mm01", 2, netlist)[0])
+    assert a != b
+    assert [tag for tag, _ in so.seed_list(30)] == [f"mm{s:02d}" for s in range(1, 31)]
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, True, "1"])
+def test_bad_seed(seed, netlist):
+    with pytest.raises(ValueError):
+        so.mismatch_cells("mmx", seed, netlist)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -0.01, float("nan"), 1])
+def test_bad_sigma(sigma, netlist):
+    with pytest.raises(ValueError):
+        so.mismatch_cells("mm01", 1, netlist, sigma)
+
+
+def test_copies_from_a_netlist_without_the_cell(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text((ROOT / "circuits" / "ctle.sp").read_text())
+    with pytest.raises(sr.BenchError):
+        so.mismatch_cells("mm01", 1, path)
+
+
+# ----------------------------------------------------------------------------- raw_i packing
+def test_rtl_index_expression_is_the_one_packed():
+    # raw_word follows this expression of offset_trim's ones_word; a change in the RTL must show here
+    assert "raw_i[16*c + 4*(2*ui + 1 - k/4) + (k%4)]" in RTL
+    assert re.search(r"for \(int c = 0; c < 4; c\+\+\)", RTL)
+    assert re.search(r"for \(int ui = 0; ui < 2; ui\+\+\)", RTL)
+
+
+def rtl_ones(raw, k):
+    """offset_trim's ones_word for slicer k, evaluated as the RTL writes it."""
+    return sum((raw >> (16 * c + 4 * (2 * ui + 1 - k // 4) + (k % 4))) & 1 for c in range(4) for ui in range(2))
+
+
+def test_raw_word_counts_eight_samples_per_slicer():
+    for k in range(8):
+        decisions = [0] * 8
+        decisions[k] = 1
+        raw = cosim.raw_word(decisions)
+        assert bin(raw).count("1") == 8
+        assert [rtl_ones(raw, j) for j in range(8)] == [8 if j == k else 0 for j in range(8)]
+
+
+def test_raw_word_follows_the_readme_order():
+    # rtl/README.md: raw[16c + 4u + s]; phase A (k < 4) samples u = 1, 3, phase B u = 0, 2; s = k % 4
+    for k in range(8):
+        uis = {1, 3} if k < 4 else {0, 2}
+        assert set(cosim.slicer_bits(k)) == {16 * c + 4 * u + k % 4 for c in range(4) for u in uis}
+    assert sorted(b for k in range(8) for b in cosim.slicer_bits(k)) == list(range(64))
+    assert cosim.raw_word([1] * 8) == 2 ** 64 - 1
+    assert cosim.raw_word([0] * 8) == 0
+
+
+@pytest.mark.parametrize("bad", [[1] * 7, [1] * 9, [2] + [0] * 7, [None] * 8])
+def test_raw_word_bad_input(bad):
+    with pytest.raises(ValueError):
+        cosim.raw_word(bad)
+
+
+def test_slicer_bits_bad_index():
+    for k in (-1, 8, 1.0, True):
+        with pytest.raises(ValueError):
+            cosim.slicer_bits(k)
+
+
+def test_vector_fields_round_trip():
+    codes = [[(17 * j + 5 * k) % 256 for k in range(8)] for j in range(3)]
+    value = cosim.pack([cosim.pack(c, 8) for c in codes])
+    assert cosim.codes_of(value, 3) == codes
+    fails = [[1, 0, 0, 0, 0, 0, 0, 1], [0] * 8, [0, 1] * 4]
+    assert cosim.bits_of(cosim.pack([cosim.pack(f, 1) for f in fails], 8), 3) == fails
+    with pytest.raises(ValueError):
+        cosim.split(1 << 64, 1, 64)
+    with pytest.raises(ValueError):
+        cosim.pack([256], 8)
+
+
+def test_trim_module_parameters_as_rx_logic():
+    lockstep = (ROOT / "tb" / "offset_trim_lockstep.sv").read_text()
+    rx_logic = (ROOT / "rtl" / "rx_logic.sv").read_text()
+    assert re.search(r"^\s*offset_trim u_trim \(", rx_logic, flags=re.M)        # no #( ... ) override
+    assert re.search(r"^\s*offset_trim u_trim \(", lockstep, flags=re.M)
+
+
+# ----------------------------------------------------------------------------- the RTL around a stand-in
+def test_rtl_finds_the_toggle_codes(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.skip("Icarus is not on PATH")
+    toggles = {"mm01": [0, 1, 127, 128, 129, 200, 254, 37], "mm02": [255, -1, 64, 63, 190, 2, 100, 128]}
+    job = {"seeds": [["mm01", 1], ["mm02", 2]], "jobs": 1, "toggle_codes": toggles}
+    record = so.cosim(job, tmp_path / "cosim")
+    for tag, codes in toggles.items():
+        got = record["seeds"][tag]
+        assert got["zero"] == [max(c, 0) for c in codes]
+        assert got["fail"] == [int(c in (255, -1)) for c in codes]
+        assert [s["codes"] for s in got["steps"]][0] == [128] * 8
+    assert record["word_clocks"] < 200
+    assert 8 * 2 <= record["decks"] <= 9 * 2
+
+
+# ----------------------------------------------------------------------------- deck pieces
+def test_lane_clocks_match_rx_lane():
+    clock_of, buffers = so.lane_clocks()
+    assert clock_of == {0: "c0", 1: "c0", 2: "c0", 3: "c90", 4: "c180", 5: "c180", 6: "c180", 7: "c270"}
+    assert {net: lag for net, (_, _, lag) in buffers.items()} == {"c0": 0.0, "c90": 90.0, "c180": 180.0, "c270": 270.0}
+
+
+def test_quadrature_start_state():
+    clock_of, buffers = so.lane_clocks()
+    high = so.clock_high_at_start(buffers, clock_of, True)
+    assert [k for k in range(8) if high[k]] == [4, 5, 6, 7]          # c180 and c270 high at t = 0
+    assert not any(so.clock_high_at_start(buffers, clock_of, False).values())
+    assert so.tap_rise_s(270.0) == pytest.approx(so.T_LEAD_S + 187.5e-12)
+
+
+def test_state_lines():
+    high = {k: k >= 4 for k in range(8)}
+    text = so.state_lines(0.7, 1, high)
+    held, guessed = text.split("\n")
+    assert held.startswith(".ic ") and guessed.startswith(".nodeset ")
+    assert "v(s0q)=0.7 v(s0qb)=0" in held and "v(xsl5.oa)=0 v(xsl5.ob)=0.7" in held
+    assert "v(xsl0.oa)" not in held and "v(xsl0.oa)=0.7" in guessed
+    with pytest.raises(ValueError):
+        so.state_lines(0.7, 2, high)
+
+
+def test_copied_nodes():
+    for name in ("t0_1", "th3p", "th7n", "up0", "un7", "sp2", "sn5", "s4q", "s4qb", "xdac1.b0", "xdac7.lp3",
+                 "xsl2.oa", "xsl0.tail", "n.xsl0.n1#t", "i(vdd)", "time"):
+        assert not so.copied_node(name), name
+    for name in ("sp", "sn", "c0", "xcb0.x", "xctle.cmg", "nbias", "r90", "xsl3.x"):
+        assert so.copied_node(name), name
+
+
+def test_first_batches(tmp_path):
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    assert so.first_batches(run, ["mm01", "mm02", "mm03"], "units") == [["mm01"], ["mm02", "mm03"]]
+    assert so.first_batches(run, ["mm01"], "units") == [["mm01"]]
+    (tmp_path / "mm01_units_all.dat").write_text("time c0 s0q\n0 0.1 0.7\n")
+    so.make_nodeset(run, "mm01", "units", "mm01_units")
+    assert so.nodeset_path(run, so.FIRST_GUESS, "units").read_text().endswith(".nodeset v(c0)=0.1\n")
+    assert not (tmp_path / "mm01_units_all.dat").exists()
+    assert so.first_batches(run, ["mm01", "mm02", "mm03"], "units") == [["mm01", "mm02", "mm03"]]
+    assert so.first_batches(run, ["mm01", "mm02"], "trim") == [["mm01"], ["mm02"]]
+    control = so.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
+    assert f'.include "{so.nodeset_path(run, so.FIRST_GUESS, "units")}"' in control and "wrdata d_all.dat all" in control
+    control = so.tran_control(run, "mm01", "units", "d", 1e-10, ["v(c0)"])
+    assert f'.include "{so.nodeset_path(run, "mm01", "units")}"' in control and "_all.dat" not in control
+
+
+def test_nodeset_lines():
+    text = so.nodeset_lines("time c0 s0q xcb0.x n.xcb0.nn1#t\n", "0 1e-5 0.7 0.29 300\n")
+    assert text == ".nodeset v(c0)=1e-05\n.nodeset v(xcb0.x)=0.29\n"
+    with pytest.raises(ValueError):
+        so.nodeset_lines("time c0\n", "0 1 2\n")
+    with pytest.raises(ValueError):
+        so.nodeset_lines("c0 time\n", "1 0\n")
+
+
+def test_dac_guess_and_ties():
+    guess = so.dac_guess_lines([128, 0, 255, 1, 2, 3, 4, 5], 0.7)
+    assert "v(xdac0.t7)=0.7 v(xdac0.b7)=0" in guess and "v(xdac0.t0)=0 v(xdac0.b0)=0.7" in guess
+    ties = so.code_ties([128] * 8)
+    assert "Vtie_t0_7 t0_7 0 {vdd*1}" in ties and "Vtie_t0_0 t0_0 0 {vdd*0}" in ties
+    for bad in ([128] * 7, [256] + [0] * 7, [-1] + [0] * 7, [True] + [0] * 7, [1.5] + [0] * 7):
+        with pytest.raises(ValueError):
+            so.code_ties(bad)
+
+
+def test_placed_renames_the_cell():
+    assert so.placed("Xsl3", "slicer_mm01_k3", {1: "sp3", 2: "sn3"}).split() == \
+        ["Xsl3", "sp3", "sn3", "th3p", "th3n", "c90", "s3q", "s3qb", "vdd", "vss", "slicer_mm01_k3"]
+    with pytest.raises(ValueError):
+        so.placed("Xsl3", "x", {10: "n"})
+    with pytest.raises(sr.BenchError):
+        so.placed("Xnothere", "x")
+
+
+def test_run_record_round_trip(tmp_path):
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
+    back = so.run_from_record(so.run_record(run))
+    assert (back.corner, back.vdd, back.params) == ("tt", 0.7, {"cwire": 1.5e-16})
+    with pytest.raises(ValueError):
+        so.run_from_record({"corner": "tt"})
+
+
+# ----------------------------------------------------------------------------- bisection and figures
+class FakePool:
+    def submit(self, function, *args):
+        class Done:
+            def __init__(self, value):
+                self.value = value
+
+            def result(self):
+                return self.value
+        return Done(function(*args))
+
+
+def test_bisection_finds_thresholds(monkeypatch, tmp_path):
+    truth = {"mmA": np.linspace(-0.1, 0.1, 8), "mmB": np.array([0.0, 0.3, -0.3, 0.01, 0.02, 0.03, 0.5, -0.39])}
+    monkeypatch.setattr(so, "unit_deck", lambda run, tag, codes, vin, cm, prev, name, b, c, t: (tag, np.array(vin)))
+
+    def fake_run_deck(run, tag, kind, name, build, buffers, clock_of, quadrature, prev, delay, extra=()):
+        tag_, vin = build(1e-10, name)
+        return list(vin > truth[tag_]), None, 20e-12, 1
+    monkeypatch.setattr(so, "run_deck", fake_run_deck)
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    bis = so.Bisection(run, FakePool(), None, None)
+    windows = {tag: ([128] * 8, 0.47, np.full(8, -0.4), np.full(8, 0.4)) for tag in truth}
+    found = bis.search("before0", "units", 0, windows, 12)
+    inside = {"mmA": np.ones(8, bool), "mmB": np.array([1, 1, 1, 1, 1, 1, 0, 1], bool)}
+    for tag in truth:
+        assert np.allclose(found[tag][0][inside[tag]], truth[tag][inside[tag]], atol=0.8 / 2 ** 12)
+        assert not np.any(found[tag][1][inside[tag]])
+    assert found["mmB"][1][6]                      # 0.5 V lies beyond the window: flagged
+    assert bis.decks == {"units": 24}
+    assert bis.resolution_mv("before0") == pytest.approx(800 / 4096)
+    truth["mmD"] = np.array([0.0, 0.3, -0.3, 0.01, 0.02, 0.03, 0.2, -0.39])
+    narrow = {"mmD": ([128] * 8, 0.47, np.full(8, -0.05), np.full(8, 0.05))}
+    again = bis.search_with_fallback("after0", "units", 0, narrow, 6)   # the far ones are searched again, wide
+    assert np.allclose(again["mmD"], truth["mmD"], atol=0.8 / 2 ** 10)
+    assert bis.resolution_mv("after0") == pytest.approx(100 / 2 ** 6)    # the coarser of the narrow and the wide
+    truth["mmC"] = np.full(8, 0.45)                           # beyond +-400 mV even when searched wide
+    with pytest.raises(sr.BenchError):
+        bis.search_with_fallback("x", "units", 0, {"mmC": ([128] * 8, 0.47, np.full(8, -0.05), np.full(8, 0.05))}, 2)
+    with pytest.raises(ValueError):
+        bis.search("z", "cells", 0, windows, 3)
+    with pytest.raises(ValueError):
+        bis.search("y", "units", 0, {"mmA": ([128] * 8, 0.47, np.full(8, 0.1), np.full(8, -0.1))}, 3)
+
+
+def tables(tags, value=0.0):
+    return {tag: np.full(8, value) for tag in tags}
+
+
+def test_offset_figures():
+    tags = ["mm01", "mm02"]
+    b0 = {"mm01": np.array([10, -20, 5, 0, 0, 0, 0, 0.0]), "mm02": np.array([0, 0, 0, 0, 0, 0, 0, -30.0])}
+    b1 = {tag: b0[tag] + 4 for tag in tags}
+    a0 = {"mm01": np.full(8, -1.0), "mm02": np.array([-1, -1, -1, -1, -1, -1, -3, -1.0])}
+    a1 = {tag: a0[tag] + 4 for tag in tags}
+    a1["mm01"][2] = a0["mm01"][2] + 5
+    fails = {tag: [0] * 8 for tag in tags}
+    fails["mm02"][3] = 1
+    fig = so.offset_figures(b0, b1, a0, a1, {"mm01": 40.0, "mm02": -10.0}, {"mm01": 0.1, "mm02": -0.2}, fails, tags)
+    assert fig["before_trim_max_mv"] == 30.0           # |-30| after a 0 (after a 1: -26)
+    assert fig["after_trim_max_mv"] == 4.0              # mm01 k2: -1 + 5
+    assert fig["worst_seed_index"] == 0
+    assert fig["samples"] == 2
+    assert fig["hysteresis_max_mv"] == 5.0 and fig["hysteresis_min_mv"] == 4.0
+    assert fig["after_trim_mid_max_mv"] == 1.5
+    assert fig["ctle_offset_max_mv"] == 40.0 and fig["ctle_cal_data_diff_max_mv"] == 0.2
+    assert fig["trim_fail_bits"] == 1
+    mids = np.concatenate([(a0[t] + a1[t]) / 2 for t in tags])
+    assert fig["after_trim_sigma_mv"] == pytest.approx(np.std(mids, ddof=1))
+
+
+def test_offset_figures_bad_input():
+    tags = ["mm01"]
+    good = [tables(tags), tables(tags), tables(tags), tables(tags), {"mm01": 1.0}, {"mm01": 0.0}, {"mm01": [0] * 8}]
+    so.offset_figures(*good, tags)
+    with pytest.raises(ValueError):
+        so.offset_figures(*good, [])
+    for place, bad in ((0, {"mm01": np.zeros(7)}), (1, {}), (4, {}), (6, {"mm01": [0] * 7}),
+                       (2, {"mm01": np.full(8, np.nan)})):
+        args = list(good)
+        args[place] = bad
+        with pytest.raises(ValueError):
+            so.offset_figures(*args, tags)
+
+
+def test_trim_disagreement():
+    tags = ["mm01"]
+    zero = {"mm01": [108, 148, 128, 100, 60, 200, 0, 255]}
+    a0 = {"mm01": np.array([-1.0, -0.5, -1.5, -2.5, -0.1, -1.9, 0.0, 0.0])}
+    b0 = {"mm01": a0["mm01"] + 2.0 * (128 - np.array(zero["mm01"]))}
+    fails = {"mm01": [0, 0, 0, 0, 0, 0, 1, 1]}
+    lsb, worst = so.trim_disagreement(b0, a0, zero, {"mm01": 0.0}, fails, tags)
+    assert lsb == pytest.approx(2.0)
+    assert worst == pytest.approx(0.5)                 # slicer 3: -2.5 lies 0.5 mV below -lsb
+    with pytest.raises(ValueError):
+        so.trim_disagreement(b0, a0, {"mm01": [128] * 8}, {"mm01": 0.0}, fails, tags)
+
+
+def test_deck_texts(tmp_path):
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    with pytest.raises(sr.BenchError):                       # the seed's copies not written
+        so.seed_include(run, "mm01")
+    (tmp_path / "mm").mkdir()
+    (tmp_path / "mm" / "mm01.sp").write_text("* copies\n")
+    clock_of, buffers = so.lane_clocks()
+    codes = [128, 100, 150, 128, 128, 128, 128, 7]
+    lane = so.lane_deck(run, "mm01", codes, [0.0, 0.0, 0.0, 0.002, 0.0, 0.0, 0.0, -0.004], 0, "d", buffers, clock_of, 3e-10)
+    assert "Vofp3 ip3 sp dc 0.0010000" in lane and "Vofn3 sn in3 dc 0.0010000" in lane     # ip - in = sp - sn + v
+    assert "Vofp7 ip7 sp dc -0.0020000" in lane
+    assert "Vcal cal 0 dc 0" in lane and "Xsl3 ip3 in3 th3p th3n c90 s3q s3qb vdd vss slicer_mm01_k3" in lane
+    assert "Xctle padp padn sp sn cal nbias vdd vss ctle_mm01" in lane
+    trim = so.trim_deck(run, "mm01", codes, "t", buffers, clock_of, 3e-10)
+    assert "Vcal cal 0 {vdd}" in trim and "Xsl3 sp sn th3p th3n c90" in trim and "Vofp" not in trim
+    assert "Xdac7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 t7_6 t7_7 th7p th7n nbias vdd vss thr_dac_mm01_k7" in trim
+    units = so.unit_deck(run, "mm01", codes, [0.01] * 8, 0.47, 1, "u", buffers, clock_of, 1.2e-10)
+    assert "Vup0 up0 0 dc 0.4750000" in units and "Vun0 un0 0 dc 0.4650000" in units
+    assert "Xsl0 sp0 sn0 th0p th0n c0" in units and "v(s0q)=0.7 v(s0qb)=0" in units
+    for text in (lane, trim, units):
+        assert text.count(".ic v(xcb") == 1 and "tran 1.0e-12" in text
+    with pytest.raises(ValueError):
+        so.lane_deck(run, "mm01", codes, [0.0] * 7, 0, "d", buffers, clock_of, 3e-10)
+
+
+def test_rerun_of_an_undecided_deck_is_its_own(monkeypatch):
+    calls = []
+    monkeypatch.setattr(so, "simulate_with_rescue", lambda run, name, body: calls.append((name, body)) or name)
+    monkeypatch.setattr(so, "make_nodeset", lambda *args: None)
+    monkeypatch.setattr(so.blocks_common, "read", lambda run, file, vectors: {"file": file})
+
+    def decide(run, data, name, clock_of, buffers, quadrature, prev, read_s):
+        if not data["file"].endswith("_long.dat"):
+            raise so.Undecided("slow")
+        assert read_s == so.READ_AFTER_LONG_S
+        return [True] * 8, 25e-12
+    monkeypatch.setattr(so, "read_decisions", decide)
+    _, buffers = so.lane_clocks()
+    got = so.run_deck(None, "mm01", "units", "x", lambda t, deck: f"wrdata {deck}.dat stop {t:.4e}", buffers, None,
+                      False, 0, 30e-12)
+    assert got[0] == [True] * 8 and got[3] == 2
+    assert [name for name, _ in calls] == ["x", "x_long"]
+    assert "wrdata x_long.dat" in calls[1][1]
+    t_first, t_long = (float(body.split()[-1]) for _, body in calls)
+    assert t_long - t_first == pytest.approx(so.READ_AFTER_LONG_S - so.READ_AFTER_S + so.BUFFER_DELAY_MAX_S - 30e-12)
+
+
+def test_rescue_of_a_failed_operating_point(monkeypatch, tmp_path):
+    calls = []
+
+    def simulate(run, name, body):
+        calls.append((name, body))
+        if len(calls) == 1:
+            raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
+        return ""
+    monkeypatch.setattr(so.sr, "simulate", simulate)
+    body = "X\n.control\ntran 1p 1n\nwrdata d.dat v(a)\nwrdata d_all.dat all\n.endc\n"
+    assert so.simulate_with_rescue(None, "d", body) == "d_rescue"
+    assert calls[1][0] == "d_rescue" and so.OP_RESCUE + "\n.control" in calls[1][1]
+    assert "wrdata d_rescue.dat v(a)" in calls[1][1] and "wrdata d_rescue_all.dat all" in calls[1][1]
+    calls.clear()
+
+    def broken(run, name, body):
+        raise sr.BenchError("ngspice failed on d.sp: Error on line 3")
+    monkeypatch.setattr(so.sr, "simulate", broken)
+    with pytest.raises(sr.BenchError):                       # any other failure is not retried
+        so.simulate_with_rescue(None, "d", body)
+
+
+def test_no_guesses(tmp_path, monkeypatch):
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    (tmp_path / "nodeset").mkdir()
+    so.nodeset_path(run, so.FIRST_GUESS, "units").write_text(".nodeset v(c0)=0\n")
+    monkeypatch.setitem(so.GUESSES, "copy", False)
+    control = so.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
+    assert ".include" not in control and "_all.dat" not in control and "wrdata d.dat v(c0)" in control
+    assert so.first_batches(run, ["mm01", "mm02"], "trim") == [["mm01", "mm02"]]
+
+
+def test_guess_chain(tmp_path):
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    assert so.guess_file(run, "mm02", "lane") is None
+    (tmp_path / "nodeset").mkdir()
+    for tag, kind in (("first", "trim"), ("mm02", "trim"), ("first", "lane")):
+        so.nodeset_path(run, tag, kind).write_text("* guess\n")
+    assert so.guess_file(run, "mm02", "lane") == so.nodeset_path(run, "mm02", "trim")    # the seed's own trim first
+    assert so.guess_file(run, "mm03", "lane") == so.nodeset_path(run, "first", "lane")
+    assert so.guess_file(run, "mm03", "units") is None
+    so.nodeset_path(run, "mm03", "lane").write_text("* guess\n")
+    assert so.guess_file(run, "mm03", "lane") == so.nodeset_path(run, "mm03", "lane")
+    assert not so.copied_node("cal")
