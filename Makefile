@@ -5,7 +5,7 @@ CONFIG := signoff/shortreach_pam4_rx.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: help setup tables benches lane model logic lint synth channel signoff test plots results clean
+.PHONY: help setup tables benches lane model logic lint synth channel signoff test plots results wires clean
 
 help:
 	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
@@ -22,6 +22,7 @@ help:
 	@echo "make test       the project's own tests (pytest)"
 	@echo "make plots      the PNG plots in docs/plots from the last runs"
 	@echo "make results    the results tables of README and datasheet from the last signoff run"
+	@echo "make wires      docs/wires-doubled.md (every wire load doubled) from the last signoff run"
 
 # Debian packages (ngspice, ASAP7 and signoff come with the machine) and the pinned venv.
 setup: .venv/.done
@@ -74,9 +75,13 @@ plots: setup
 	$(PY) benches/plot_channel.py
 	$(PY) benches/plot_lane.py
 	$(PY) benches/plot_model.py
+	$(PY) benches/plot_blocks.py
 
 results: setup
 	$(PY) docs/make_results.py
+
+wires: setup
+	$(PY) docs/make_wires.py
 
 clean:
 	rm -rf build

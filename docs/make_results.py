@@ -5,8 +5,10 @@ spec/table.md (the limits and statuses), report.json (the verdict) and build/sig
 (the run's date and commit, written by `make signoff` and .ci/run before the run). Replaces the
 text between the results markers of both files with a line naming the run and two tables: every
 row with its limit, its figure at each corner and its status; and the lane bench's own figures
-at each of its runs, and bench model's (spec/BENCH/<run>/command.log, "name = number" lines). Fails with a clear
-message when a file is missing or a lane log line does not parse.
+at each of its runs, and bench model's (spec/BENCH/<run>/command.log, "name = number" lines); and the
+block benches' tables (rotator, ring, slicer_offset): min, typ (tt) and max over the corners
+at the specification's wire load, and the runs with every wire load doubled beside them. Fails
+with a clear message when a file is missing or a log line does not parse.
 """
 
 import csv
@@ -83,6 +85,34 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwid
 
 def bench_table(bench, wanted):
     """The bench's own figures at each of its runs (spec/BENCH/RUN/command.log)."""
+    figures = bench_figures(bench)
+    runs = sorted(figures)
+    lines = [f"Bench {bench}'s own figures at each of its runs (spec/{bench}/RUN/command.log of the same run):", "",
+             "| figure | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
+    for key, unit in wanted:
+        cells = [f"{figures[name][key]:.4g} {unit}".strip() if key in figures[name] else "" for name in runs]
+        lines.append(f"| {key} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+# The block benches' figures for the datasheet's rotator, oscillator and offset tables.
+BLOCK_TABLES = [
+    ("rotator", "Rotator (bench rotator: every one of the 256 codes, zero-current reference phase, vctl held at the "
+                "ring's lock vctl, dividers, quad_mux, cp_dac and xor_cp in transistors)",
+     [("codes_per_period", "codes"), ("nonmonotonic_steps", "steps"), ("inl_max_lsb", "LSB"), ("dnl_max_lsb", "LSB"),
+      ("lsb_ps", "ps"), ("codes_measured", "codes")]),
+    ("ring", "Oscillator (bench ring: the ring and its four clock buffers, every band code at both ends of the loop "
+             "filter's control range)",
+     [("covers_4ghz", ""), ("spare_low_pct", "%"), ("spare_high_pct", "%"), ("f_min_ghz", "GHz"), ("f_max_ghz", "GHz"),
+      ("codes_measured", "codes")]),
+    ("slicer_offset", "Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10 mV sigma on every "
+                      "device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim)",
+     [("before_trim_max_mv", "mV"), ("after_trim_max_mv", "mV"), ("samples", "seeds")]),
+]
+
+
+def bench_figures(bench):
+    """{run name: {figure: value}} of spec/BENCH/RUN/command.log; SystemExit when none or unparsed."""
     runs = sorted(path.parent.name for path in (RUN / "spec" / bench).glob("*/command.log"))
     if not runs:
         raise SystemExit(f"make_results: no spec/{bench}/*/command.log in the signoff run")
@@ -98,11 +128,26 @@ def bench_table(bench, wanted):
             except ValueError:
                 raise SystemExit(f"make_results: spec/{bench}/{name}/command.log: unparsed line {line!r}")
         figures[name] = found
-    lines = [f"Bench {bench}'s own figures at each of its runs (spec/{bench}/RUN/command.log of the same run):", "",
-             "| figure | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
+    return figures
+
+
+def block_table(bench, title, wanted, stamp):
+    """min / typ (tt) / max over the corners at the specification's wire load, then each other run
+    (the doubled wire load) in its own column."""
+    figures = bench_figures(bench)
+    corners = [c for c in CORNERS if c in figures]
+    others = [name for name in figures if name not in CORNERS]
+    lines = [f"{title}. From spec/{bench}/RUN/command.log of the signoff run of {stamp.get('date', '?')} at commit "
+             f"{stamp.get('commit', '?')}; min and max over the corners {', '.join(corners)} at cwire 0.15 fF, typ at tt"
+             + (f"; {', '.join(others)}: the same bench with every wire load doubled (cwire 0.3 fF)" if others else "") + ":",
+             "", "| figure | min | typ | max | " + "".join(f"{name} | " for name in others) + "unit |",
+             "|---|---|---|---|" + "---|" * len(others) + "---|"]
     for key, unit in wanted:
-        cells = [f"{figures[name][key]:.4g} {unit}".strip() if key in figures[name] else "" for name in runs]
-        lines.append(f"| {key} | " + " | ".join(cells) + " |")
+        values = [figures[c][key] for c in corners if key in figures[c]]
+        cells = [f"{min(values):.4g}" if values else "", f"{figures['tt'][key]:.4g}" if key in figures.get("tt", {}) else "",
+                 f"{max(values):.4g}" if values else ""]
+        cells += [f"{figures[name][key]:.4g}" if key in figures[name] else "" for name in others]
+        lines.append(f"| {key} | " + " | ".join(cells) + f" | {unit} |")
     return "\n".join(lines)
 
 
@@ -132,8 +177,12 @@ def budget_table():
 
 
 def main():
-    text = (table(*read_inputs()) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
-            + bench_table("lane", LANE_FIGURES) + "\n\n" + budget_table())
+    inputs = read_inputs()
+    stamp = inputs[3]
+    text = (table(*inputs) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
+            + bench_table("lane", LANE_FIGURES) + "\n\n"
+            + "\n\n".join(block_table(bench, title, wanted, stamp) for bench, title, wanted in BLOCK_TABLES)
+            + "\n\n" + budget_table())
     for path in TARGETS:
         old = path.read_text()
         if BEGIN not in old or END not in old:

@@ -1,0 +1,58 @@
+"""docs/make_wires.py: the doubled-wire report from a run's command logs (a made-up run in tmp)."""
+
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("make_wires", ROOT / "docs" / "make_wires.py")
+make_wires = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(make_wires)
+
+
+def fake_run(tmp_path, drop=None, bad_line=False):
+    """Command logs of every run that the report reads, with made-up figures."""
+    for bench, figure, _, _, corners in make_wires.QUANTITIES:
+        for corner in corners:
+            for run, value in ((corner, 10.0), (corner + make_wires.DOUBLED, 9.0)):
+                folder = tmp_path / "spec" / bench / run
+                folder.mkdir(parents=True, exist_ok=True)
+                log = folder / "command.log"
+                text = log.read_text() if log.is_file() else ""
+                if (bench, figure) != drop:
+                    text += f"{figure} = {value}\n"
+                log.write_text(text)
+    if bad_line:
+        log = tmp_path / "spec" / "ring" / "tt" / "command.log"
+        log.write_text(log.read_text() + "spare_low_pct = nan-ish\n")
+
+
+def test_rows_and_render(tmp_path, monkeypatch):
+    fake_run(tmp_path)
+    monkeypatch.setattr(make_wires, "RUN", tmp_path)
+    table = make_wires.rows()
+    assert len(table) == sum(len(q[4]) for q in make_wires.QUANTITIES)
+    text = make_wires.render(table, {"date": "2026-12-19T00:00Z", "commit": "abc1234"})
+    assert "| ring | spare_low_pct | ss | 10 | 9 | -1 (-10.0 %) | % |" in text
+    assert "2026-12-19T00:00Z" in text and "abc1234" in text
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    fake_run(tmp_path, drop=("rotator", "inl_max_lsb"))
+    monkeypatch.setattr(make_wires, "RUN", tmp_path)
+    with pytest.raises(SystemExit, match="no inl_max_lsb"):
+        make_wires.rows()
+
+
+def test_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(make_wires, "RUN", tmp_path)
+    with pytest.raises(SystemExit, match="run the whole signoff run first"):
+        make_wires.rows()
+
+
+def test_unparsed_line_fails(tmp_path, monkeypatch):
+    fake_run(tmp_path, bad_line=True)
+    monkeypatch.setattr(make_wires, "RUN", tmp_path)
+    with pytest.raises(SystemExit, match="unparsed line"):
+        make_wires.rows()

@@ -169,23 +169,22 @@ every figure not yet met and every part of the specification not built yet. The 
 sign-off run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
 that failed stands on the pending list.
 
-CI's cost, summed from the clean-clone CI run of 2026-12-19 at commit 53dd262 (35 minutes on 8
-cores; its figures are in the results above) and the benches' own CPU figures: bench lane about
-25 CPU minutes a run (7 for the block measurements and the one training, about 5 for the PLL's
-acquisition, 13 for the data run at 2.5-3.1 CPU s a simulated bit) at tt, ss, ff and ss with
-every wire load doubled, about 100; bench model 12.8-14.1 CPU minutes a corner, about 41; the
-logic's bench about 3; the channel, the tests and the set-up about 4; the logic's fault (the
-logic bench again) about 3; the circuit's fault (bench model again at each corner, added after
-that run) about 35: about 185 CPU minutes in all, so on a 2-core machine about 95 minutes of
-CI's 120, with no single bench longer than about 25 minutes. The two targets of the work that
-this misses (the data run at 2 CPU s a bit, bench model at 10 CPU minutes a corner) stand in
-`signoff/pending`.
+CI's cost: the earlier clean-clone CI run of 2026-12-19 at commit 53dd262 summed about 185 CPU
+minutes (35 minutes on 8 cores): bench lane about 25 CPU minutes a run at tt, ss, ff and ss with
+every wire load doubled, bench model 12.8-14.1 a corner, the logic, the channel, the tests and
+two faults. The doubled-wire issue adds the block benches, measured in design runs under
+`signoff sim`: bench rotator 16-19 CPU minutes a run (tt, ss, ff and ss doubled), bench
+slicer_offset 31-32 a corner, bench ring under a minute a run (six runs) and its fault three
+more: about 175 CPU minutes more, some 360 in all, which fits CI's 120 minutes on this 8-core
+machine but not on a 2-core one (`signoff/pending`, target-ci-time, with the figure of the
+clean-clone run of this issue). The two targets of the work that are missed (the data run at 2
+CPU s a bit, bench model at 10 CPU minutes a corner) stand in `signoff/pending`.
 
 ## Tree
 
 `circuits/` leaf blocks and `rx_lane.sp` · `rtl/` the logic · `tb/` its cocotb bench and the
 training run on the model · `model/` the Python model · `benches/` the signoff benches
-(`lane.py` for benches model and lane, `channel.py`), the waveform module (`wave.py`), the bench
+(`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`, `rotator_bench.py`, `slicer_offset.py`), the waveform module (`wave.py`), the bench
 parts (`parts/`), the block design checks and measurement functions (`blocks/`) and the
 behavioural stand-ins · `design/` gm/ID and delay sweeps with their tables · `docs/` datasheet,
 model interface, plots, failure notes · `signoff/` configuration, locked limits copy, pending

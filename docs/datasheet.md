@@ -52,12 +52,12 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | slicer | StrongARM with a threshold pair beside the input pair, inverter latch with keepers | clock to q at 5 mV 32.7 ps at ss; 20.3 uA at 4 GHz at ss (benches/blocks/slicer.py) |
 | thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a 0.50 V common mode | 1.97 / 1.87 / 2.07 mV a code at its output, 2.03 / 1.76 mV at the slicer input at tt / ss; 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 11-38 uA by code; 32 transistors (benches/blocks/dac.py) |
 | demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
-| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz at ss with 68.75 % / 15.6 % of band codes spare below / above (benches/blocks/ring_osc.py at ss); tt and ff from single points only (the ring bench of the specification is not built yet) |
+| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz at every corner; the band codes spare below and above 4 GHz are bench ring's (Oscillator below, and Results) |
 | clk_buf | AC-coupled self-biased inverter and three tapered inverters | 36.5 / 35.6 ps, duty 49.65 % at ss (benches/blocks/clocking.py) |
 | div2 | two C2MOS latches in a loop, buffered quadrature outputs | highest input 16 GHz at ss (benches/blocks/clocking.py) |
 | quad_mux | two equal transmission-gate trees | equal pa and pb paths (benches/blocks/rotator.py) |
 | cp_dac | four 5 uA segment sources: segments below the top bits' value to ib, above to ia, the active one through a 4-bit resistor divider | ia + ib 19.3 / 19.0 / 19.5 uA at every code; 0 non-monotonic steps over 30 mismatch seeds; 41 transistors (benches/blocks/dac.py) |
-| xor_cp | XOR/XNOR-steered DAC currents, two PMOS pumps set by a balancing amplifier | 64 codes a 4 GHz period, monotonic, INL 1.69 / 3.05 / 1.63 LSB at tt / ss / ff over every 8th code (benches/blocks/rotator.py) |
+| xor_cp | XOR/XNOR-steered DAC currents, two PMOS pumps set by a balancing amplifier | the rotator's codes per period, monotonicity, INL and DNL over all 256 codes are bench rotator's (Rotator below, and Results) |
 | loop_filter | R1 + C1 with C2, preset divider on hold | R1 2.7 k, C1 3.7 pF, C2 0.23 pF (circuits/loop_filter.sp) |
 | bias | 4-fin nmos_lvt diode at 20 uA, mirrored into a pmos_lvt diode | nbias as before (benches/blocks/ctle.py) |
 
@@ -110,6 +110,61 @@ least one-sided distance from a sample to any data threshold of the slicers that
 the side its level lies; negative for a wrong decision. Inner eye height: the least of the three
 eyes' openings (least sample of the upper level less the greatest of the lower) at the lane's
 own sampling instants.
+
+## Block benches: rotator, oscillator, slicer offset
+
+Three short benches of the sign-off judge the rows that the specification reads from block
+benches; their tables (min, typ and max over the corners, and the runs with every wire load
+doubled) are generated into Results from the signoff run that the Results name.
+
+**Rotator** (bench `rotator`, benches/rotator_bench.py). The phase detector and charge pump of
+the phase-rotating PLL with the clock path in transistors: two clk_buf fed by 4 GHz sines behind
+50 ohm stand for the ring's taps, div2 #1 and #2, quad_mux, cp_dac and xor_cp as the lane places
+them, the bias block from the bench's 20 uA, the lane's clock loads; vctl held by the bench at the
+ring's lock vctl (found first on the ring at that corner), the reference a PWL with 25 ps edges
+behind 50 ohm. For each of the 256 codes, in order, the reference delay at which the net current
+into vctl is zero (one point a code after a two-point slope at each chunk's first code; 2
+reference periods of settling and 1 measured a code; the settling, the 3 ps step and the chunk
+seams checked against longer runs, build/dev/h2/study). The LSB is the endpoint line's (codes 0
+and 255), the INL is against it, the DNL takes the wrap 255 -> 0 one reference period later as
+code 0's step; codes per 4 GHz period are a quarter reference period over that LSB. The
+least-squares reading is printed beside it (codes_per_period_fit, inl_fit_max_lsb): it reads
+64.5 codes at ss, because the quadrant of codes 192..255 spans about 10 ps more than one 4 GHz
+period (the rotator's sawtooth over each quadrant and a quadrant offset from the 1 GHz
+dividers' duty cycle), which tilts a fitted line but not the count of codes the period takes
+(docs/failures/rotator-codes-per-period.md). The INL plot at ss: docs/plots/rotator_inl_ss.png.
+
+**Oscillator** (bench `ring`, benches/ring_bench.py). The ring and its four clock buffers as the
+lane places them, started by an .ic of its taps and of the buffers' inputs (no source drives a
+node of the ring), every band code at both ends of the loop filter's control range (vctl 0.15 and
+0.55 V, the charge pump's range). covers_4ghz is 1 when some band's range holds 4.0 GHz; the spare
+shares count the band codes whose whole range lies below or above it. The band plot:
+docs/plots/ring_bands.png (dashed: every wire load doubled).
+
+**Slicer offset** (bench `slicer_offset`, benches/slicer_offset.py). Thirty fixed, named seeds;
+in each, every transistor of the CTLE, of each of the eight slicers and of each of the eight
+threshold DACs gets its own delvtrand drawn with a 10 mV sigma (the conservative reading of
+"each matched device"). The trim is the logic's own: rtl/offset_trim.sv in Icarus (cocotb),
+whose trial codes are answered by transistor decks of the whole trim path (bias, termination,
+the CTLE in its cal mode, the eight DACs and slicers, clock buffers) at each seed; one deck
+cannot hold the trim's 180 word clocks of transistors at this cost, so the RTL and ngspice
+take turns (the bench's header says how). The offsets are each slicer's switching input referred to its input, with the CTLE in data
+mode at zero pad input: after the trim in decks of the trim's own circuit in data mode with a
+pair of DC sources in series with each slicer's inputs as the measurement's stimulus (they
+carry the slicer's input current only and hold no node at a fixed voltage); before the trim on
+slicer-and-DAC units driven through 500 ohm a side at the CTLE's output common mode, less the
+CTLE's own output offset. Every deck starts each slicer in a stated previous decision: a
+slicer's threshold after a 0 lies 2.9-8.1 mV below its threshold after a 1 (a memory in the
+slicer, hysteresis_min_mv / _max_mv; its cause in the slicer is not traced yet), and the rows take
+the worse of the two. In the design runs under signoff sim (build/dev/h3/runs, 30 seeds a
+corner) the offsets before the trim reach 176 / 158 / 193 mV at tt / ss / ff, most of it the
+CTLE's own output offset (up to 145 / 109 / 162 mV, sigma 55-69 mV): a 10 mV threshold step on
+one of the CTLE's split tails moves its output by 39 mV, on a bleed source by 23 mV, on an input
+device by 13 mV (a sensitivity run at tt, build/dev/h3/scratch/ctle_sens_tt). The trim covers it
+(zero codes 36-195 of 0-255, no fail bit) and leaves 6.2 / 7.2 / 7.8 mV, made almost wholly of
+the slicer's memory (after a 0 the trimmed offsets lie within -2.2 to +0.03 mV). Two weaknesses
+stand open in `signoff/pending`: the CTLE's untrimmed offset is about 3.5 sigma inside the DAC's
+range, and the slicer's memory. The figures of the sign-off run are in Results.
 
 ## How the lane is judged
 
