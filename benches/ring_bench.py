@@ -142,22 +142,6 @@ def band_figures(f_low_end_hz, f_high_end_hz, target_hz=F_TARGET_HZ, bands=BANDS
             "monotonic_code": int(monotonic)}
 
 
-def _doubled_views(folder, cells):
-    """Copies of circuits/CELL.sp in the run folder with every {cwire} written {2*cwire}."""
-    views = {}
-    for cell in cells:
-        if cell not in CELLS:
-            raise ValueError(f"--double-wires names {cell}, which is not one of this bench's cells {CELLS}")
-        text = (sr.ROOT / "circuits" / f"{cell}.sp").read_text()
-        if "{cwire}" not in text:
-            raise ValueError(f"circuits/{cell}.sp has no {{cwire}} load")
-        path = folder / f"{cell}_wires_doubled.sp"
-        path.write_text(f"* {cell} with its wire loads doubled (ring_bench.py --double-wires)\n"
-                        + text.replace("{cwire}", "{2*cwire}"))
-        views[cell] = path
-    return views
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
@@ -169,18 +153,7 @@ def main():
     parser.add_argument("--t-step", type=float, help="dev: one largest time step (s) for every run")
     args = parser.parse_args()
     studies = [bool(args.double_wires), args.segment_periods != SEGMENT_PERIODS, args.t_step is not None]
-    if args.dev:
-        if not args.corner or not args.out:
-            raise ValueError("--dev needs --corner and --out")
-        folder = pathlib.Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        cells = [c for c in args.double_wires.split(",") if c]
-        run = sr.dev_run(args.corner, folder, CELLS, cwire=args.cwire, views=_doubled_views(folder, cells))
-    else:
-        if any(studies) or args.corner or args.out or args.cwire is not None:
-            raise ValueError("under signoff the bench takes no arguments (the corner and cwire come from signoff); "
-                             "a designer's run is --dev --corner C --out DIR")
-        run = sr.signoff_run(BENCH)
+    run = sr.bench_or_dev_run(BENCH, CELLS, args, studies)
     cwire_f = float(run.params["cwire"])
     _say(f"ring: {run.corner}, cwire {cwire_f:g} F, {BANDS} band codes at vctl {VCTL_ENDS_V[0]} and {VCTL_ENDS_V[1]} V")
     start = _children_cpu_s()

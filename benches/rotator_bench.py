@@ -265,22 +265,6 @@ def measure_chunk(run, vctl_v, codes, index, settle, t_step_s, slope_hold=SLOPE_
             "slope_c_per_s": found["slope_c_per_s"], "usage": usage}
 
 
-def _doubled_views(folder, cells):
-    """Copies of circuits/CELL.sp in the run folder with every {cwire} written {2*cwire}."""
-    views = {}
-    for cell in cells:
-        if cell not in CELLS:
-            raise ValueError(f"--double-wires names {cell}, which is not one of this bench's cells {CELLS}")
-        text = (sr.ROOT / "circuits" / f"{cell}.sp").read_text()
-        if "{cwire}" not in text:
-            raise ValueError(f"circuits/{cell}.sp has no {{cwire}} load")
-        path = folder / f"{cell}_wires_doubled.sp"
-        path.write_text(f"* {cell} with its wire loads doubled (rotator_bench.py --double-wires)\n"
-                        + text.replace("{cwire}", "{2*cwire}"))
-        views[cell] = path
-    return views
-
-
 def _codes_arg(text):
     parts = [int(x) for x in text.split(":")]
     if len(parts) not in (2, 3):
@@ -310,20 +294,8 @@ def main():
     studies = [args.vctl is not None, args.codes is not None, args.settle != SETTLE, args.t_step != T_STEP_S,
                args.chunks != CHUNKS, bool(args.double_wires), args.jobs is not None, args.slope_hold != SLOPE_HOLD,
                args.lead != LEAD_PERIODS]
-    if args.dev:
-        if not args.corner or not args.out:
-            raise ValueError("--dev needs --corner and --out")
-        folder = pathlib.Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        cells = [c for c in args.double_wires.split(",") if c]
-        run = sr.dev_run(args.corner, folder, CELLS, cwire=args.cwire, views=_doubled_views(folder, cells))
-        jobs = args.jobs or JOBS_DEV
-    else:
-        if any(studies) or args.corner or args.out or args.cwire is not None:
-            raise ValueError("under signoff the bench takes no arguments (the corner and cwire come from signoff); "
-                             "a designer's run is --dev --corner C --out DIR")
-        run = sr.signoff_run(BENCH)
-        jobs = JOBS_SIGNOFF
+    run = sr.bench_or_dev_run(BENCH, CELLS, args, studies)
+    jobs = (args.jobs or JOBS_DEV) if args.dev else JOBS_SIGNOFF
     codes = args.codes or list(range(CODES))
     cpu = {}
     start = _children_cpu_s()

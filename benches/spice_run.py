@@ -115,6 +115,43 @@ def dev_run(corner_name, folder, cells, cwire=None, views=None):
     return Run(corner_name, folder, header, netlist, entry["vdd"], entry["temp"], params)
 
 
+def doubled_wire_views(folder, cells, allowed, bench):
+    """A design study's views (for dev_run): copies of circuits/CELL.sp in folder with every
+    {cwire} written {2*cwire}, so that one cell's wire loads alone are doubled; ValueError on a
+    cell outside `allowed` or one with no {cwire} load."""
+    views = {}
+    for cell in cells:
+        if cell not in allowed:
+            raise ValueError(f"--double-wires names {cell}, which is not one of this bench's cells {allowed}")
+        text = (ROOT / "circuits" / f"{cell}.sp").read_text()
+        if "{cwire}" not in text:
+            raise ValueError(f"circuits/{cell}.sp has no {{cwire}} load")
+        path = pathlib.Path(folder) / f"{cell}_wires_doubled.sp"
+        path.write_text(f"* {cell} with its wire loads doubled ({bench} --double-wires)\n"
+                        + text.replace("{cwire}", "{2*cwire}"))
+        views[cell] = path
+    return views
+
+
+def bench_or_dev_run(bench, cells, args, studies):
+    """The Run of a block bench: under signoff (no arguments: the corner and cwire come from
+    signoff) or, with args.dev, a designer's run of circuits/ in args.out at args.corner with
+    args.cwire and the cells of args.double_wires (comma-separated) with their wire loads
+    doubled. studies: the dev-only options given (a ValueError under signoff)."""
+    if args.dev:
+        if not args.corner or not args.out:
+            raise ValueError("--dev needs --corner and --out")
+        folder = pathlib.Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        doubled = [cell for cell in args.double_wires.split(",") if cell]
+        return dev_run(args.corner, folder, cells, cwire=args.cwire,
+                       views=doubled_wire_views(folder, doubled, cells, f"{bench} bench"))
+    if any(studies) or args.corner or args.out or args.cwire is not None:
+        raise ValueError("under signoff the bench takes no arguments (the corner and cwire come from signoff); "
+                         "a designer's run is --dev --corner C --out DIR")
+    return signoff_run(bench)
+
+
 def _spiceinit(folder):
     """SPICE_USERINIT_DIR for ngspice: signoff's under signoff, else a .spiceinit in the run folder."""
     if os.environ.get("SPICE_USERINIT_DIR"):

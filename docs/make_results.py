@@ -116,19 +116,23 @@ def bench_figures(bench):
     runs = sorted(path.parent.name for path in (RUN / "spec" / bench).glob("*/command.log"))
     if not runs:
         raise SystemExit(f"make_results: no spec/{bench}/*/command.log in the signoff run")
-    figures = {}
-    for name in runs:
-        found = {}
-        for line in (RUN / "spec" / bench / name / "command.log").read_text().split("\n"):
-            if " = " not in line:
-                continue
-            key, value = (part.strip() for part in line.split(" = ", 1))
-            try:
-                found[key] = float(value)
-            except ValueError:
-                raise SystemExit(f"make_results: spec/{bench}/{name}/command.log: unparsed line {line!r}")
-        figures[name] = found
-    return figures
+    return {name: command_log_figures(RUN / "spec" / bench / name / "command.log", f"make_results: spec/{bench}/{name}/command.log")
+            for name in runs}
+
+
+def command_log_figures(path, where):
+    """{figure: value} of the 'name = number' lines of a bench's command.log; SystemExit on a line
+    with ' = ' whose value is no number (where: the file as the message names it)."""
+    found = {}
+    for line in path.read_text().split("\n"):
+        if " = " not in line:
+            continue
+        key, value = (part.strip() for part in line.split(" = ", 1))
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise SystemExit(f"{where}: unparsed line {line!r}")
+    return found
 
 
 def block_table(bench, title, wanted, stamp):

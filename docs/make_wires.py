@@ -16,6 +16,9 @@ Run:  .venv/bin/python docs/make_wires.py   (make wires; after make signoff)
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from make_results import command_log_figures  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "shortreach_pam4_rx"
 STAMP = ROOT / "build" / "signoff-stamp.txt"
@@ -97,16 +100,7 @@ def read_figures(bench, run):
     path = RUN / "spec" / bench / run / "command.log"
     if not path.is_file():
         raise SystemExit(f"make_wires: no {shown(path)}: run the whole signoff run first (make signoff)")
-    found = {}
-    for line in path.read_text().split("\n"):
-        if " = " not in line:
-            continue
-        key, value = (part.strip() for part in line.split(" = ", 1))
-        try:
-            found[key] = float(value)
-        except ValueError:
-            raise SystemExit(f"make_wires: {shown(path)}: unparsed line {line!r}")
-    return found
+    return command_log_figures(path, f"make_wires: {shown(path)}")
 
 
 def change(nominal, doubled):

@@ -99,12 +99,12 @@ def test_next_guesses_follow_the_last_four_bands():
 
 
 def test_doubled_views_double_every_wire_load(tmp_path):
-    views = ring_bench._doubled_views(tmp_path, ["clk_buf"])
+    views = ring_bench.sr.doubled_wire_views(tmp_path, ["clk_buf"], ring_bench.CELLS, "ring bench")
     text = views["clk_buf"].read_text()
     original = (ROOT / "circuits" / "clk_buf.sp").read_text()
     assert "{cwire}" not in text and text.count("{2*cwire}") == original.count("{cwire}") > 0
     with pytest.raises(ValueError):
-        ring_bench._doubled_views(tmp_path, ["ctle"])
+        ring_bench.sr.doubled_wire_views(tmp_path, ["ctle"], ring_bench.CELLS, "ring bench")
 
 
 def test_signoff_mode_takes_no_arguments_and_needs_signoffs_environment(monkeypatch):

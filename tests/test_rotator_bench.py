@@ -166,12 +166,12 @@ def test_usage_parses_ngspice_counts_and_refuses_a_missing_line():
 
 
 def test_doubled_views_double_every_wire_load(tmp_path):
-    views = rb._doubled_views(tmp_path, ["div2"])
+    views = rb.sr.doubled_wire_views(tmp_path, ["div2"], rb.CELLS, "rotator bench")
     text = views["div2"].read_text()
     assert "{cwire}" not in text
     assert text.count("{2*cwire}") == (ROOT / "circuits" / "div2.sp").read_text().count("{cwire}")
     with pytest.raises(ValueError):
-        rb._doubled_views(tmp_path, ["ctle"])
+        rb.sr.doubled_wire_views(tmp_path, ["ctle"], rb.CELLS, "rotator bench")
 
 
 def test_the_bench_refuses_arguments_under_signoff(monkeypatch):
