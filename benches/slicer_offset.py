@@ -787,17 +787,11 @@ def cosim(job, folder):
                  timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
     if str(ROOT / "tb") not in sys.path:     # the runner hands the simulation this process's sys.path
         sys.path.insert(0, str(ROOT / "tb"))
-    saved = os.environ.pop("PYTEST_CURRENT_TEST", None)   # the runner behaves differently under pytest
+    from cocotb_run import run_test
     xml = folder / "results.xml"
-    try:
-        runner.test(test_module="offset_trim_cosim", hdl_toplevel="offset_trim_lockstep", test_dir=folder,
-                    results_xml=str(xml), extra_env={"SLICER_OFFSET_JOB": str(job_path)}, log_file=folder / "sim.log",
-                    timescale=("1ps", "1ps"))
-    except SystemExit:
-        pass
-    finally:
-        if saved is not None:
-            os.environ["PYTEST_CURRENT_TEST"] = saved
+    run_test(runner, test_module="offset_trim_cosim", hdl_toplevel="offset_trim_lockstep", test_dir=folder,
+             results_xml=str(xml), extra_env={"SLICER_OFFSET_JOB": str(job_path)}, log_file=folder / "sim.log",
+             timescale=("1ps", "1ps"))
     path = pathlib.Path(job["out"])
     record = json.loads(path.read_text()) if path.is_file() else None
     if record is None or record.get("error"):

@@ -26,6 +26,9 @@ import time
 import xml.etree.ElementTree as ET
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+from cocotb_run import run_test  # noqa: E402
+
 RTL = ["deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
        "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
 DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
@@ -101,16 +104,9 @@ def run_case(runner, out, name, test, args, plant, blocks):
         env["LOGIC_BLOCKS"] = str(blocks)
     xml = case_dir / "results.xml"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    saved = os.environ.pop("PYTEST_CURRENT_TEST", None)   # the runner behaves differently under pytest
-    try:
-        runner.test(test_module="test_logic", hdl_toplevel="tb_top", test_filter=rf"test_logic\.{test}$",
-                    test_dir=case_dir, results_xml=str(xml), extra_env=env, log_file=case_dir / "sim.log",
-                    timescale=("1ps", "1ps"))
-    except SystemExit:
-        pass
-    finally:
-        if saved is not None:
-            os.environ["PYTEST_CURRENT_TEST"] = saved
+    run_test(runner, test_module="test_logic", hdl_toplevel="tb_top", test_filter=rf"test_logic\.{test}$",
+             test_dir=case_dir, results_xml=str(xml), extra_env=env, log_file=case_dir / "sim.log",
+             timescale=("1ps", "1ps"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if not xml.exists():

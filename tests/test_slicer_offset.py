@@ -147,8 +147,8 @@ def test_trim_module_parameters_as_rx_logic():
 
 # ----------------------------------------------------------------------------- the RTL around a stand-in
 def test_rtl_finds_the_toggle_codes(tmp_path):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.skip("Icarus is not on PATH")
+    # a missing simulator fails this test (a check that can't run is no pass and no skip)
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) is not on PATH"
     toggles = {"mm01": [0, 1, 127, 128, 129, 200, 254, 37], "mm02": [255, -1, 64, 63, 190, 2, 100, 128]}
     job = {"seeds": [["mm01", 1], ["mm02", 2]], "jobs": 1, "toggle_codes": toggles}
     record = so.cosim(job, tmp_path / "cosim")
