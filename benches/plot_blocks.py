@@ -83,7 +83,7 @@ def plot_inl(plt):
     ax.axhline(8, color="grey", lw=0.6)
     ax.axhline(-8, color="grey", lw=0.6)
     ax.set_xlabel("rotator code")
-    ax.set_ylabel("INL (LSB, best-fit line)")
+    ax.set_ylabel("INL (LSB, endpoint line)")
     ax.set_xlim(0, 255)
     ax.set_title(f"rotator INL at ss, zero-current phase of every code\nbench rotator, {run_name()}", fontsize=8)
     ax.legend(fontsize=7)

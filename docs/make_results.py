@@ -100,14 +100,17 @@ BLOCK_TABLES = [
     ("rotator", "Rotator (bench rotator: every one of the 256 codes, zero-current reference phase, vctl held at the "
                 "ring's lock vctl, dividers, quad_mux, cp_dac and xor_cp in transistors)",
      [("codes_per_period", "codes"), ("nonmonotonic_steps", "steps"), ("inl_max_lsb", "LSB"), ("dnl_max_lsb", "LSB"),
-      ("lsb_ps", "ps"), ("codes_measured", "codes")]),
+      ("lsb_ps", "ps"), ("wrap_step_lsb", "LSB"), ("codes_per_period_fit", "codes"), ("inl_fit_max_lsb", "LSB"),
+      ("lock_offset_ps", "ps"), ("codes_measured", "codes")]),
     ("ring", "Oscillator (bench ring: the ring and its four clock buffers, every band code at both ends of the loop "
              "filter's control range)",
      [("covers_4ghz", ""), ("spare_low_pct", "%"), ("spare_high_pct", "%"), ("f_min_ghz", "GHz"), ("f_max_ghz", "GHz"),
-      ("codes_measured", "codes")]),
+      ("monotonic_code", ""), ("codes_measured", "codes")]),
     ("slicer_offset", "Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10 mV sigma on every "
                       "device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim)",
-     [("before_trim_max_mv", "mV"), ("after_trim_max_mv", "mV"), ("samples", "seeds")]),
+     [("before_trim_max_mv", "mV"), ("after_trim_max_mv", "mV"), ("samples", "seeds"), ("before_trim_sigma_mv", "mV"),
+      ("after_trim_sigma_mv", "mV"), ("ctle_offset_max_mv", "mV"), ("hysteresis_min_mv", "mV"),
+      ("hysteresis_max_mv", "mV"), ("trim_fail_bits", "bits"), ("cpu_s_total", "CPU s")]),
 ]
 
 

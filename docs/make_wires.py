@@ -32,12 +32,14 @@ QUANTITIES = [
     ("lane", "eye_height_min_mv", "mV", "least of the three eye heights at the lane's own sampling instants", ("ss",)),
     ("lane", "eye_width_min_ui", "UI", "least eye width at the programmed thresholds", ("ss",)),
     ("lane", "sampling_margin_mv", "mV", "least one-sided sampling margin", ("ss",)),
-    ("rotator", "inl_max_lsb", "LSB", "rotator INL over the 256 codes (best-fit line)", ("ss",)),
+    ("rotator", "inl_max_lsb", "LSB", "rotator INL over the 256 codes (endpoint line, the row's)", ("ss",)),
+    ("rotator", "inl_fit_max_lsb", "LSB", "rotator INL against the least-squares line (detail)", ("ss",)),
     ("rotator", "dnl_max_lsb", "LSB", "rotator DNL over the 256 codes", ("ss",)),
     ("rotator", "lsb_ps", "ps", "rotator step", ("ss",)),
     ("ring", "spare_low_pct", "%", "band codes whose whole range lies below 4.0 GHz", CORNERS),
     ("ring", "spare_high_pct", "%", "band codes whose whole range lies above 4.0 GHz", CORNERS),
     ("ring", "covers_4ghz", "", "some band code reaches 4.0 GHz", CORNERS),
+    ("ring", "monotonic_code", "", "1 where the frequency falls with the band code at both ends", CORNERS),
     ("ring", "f_min_ghz", "GHz", "slowest frequency (band 31, low end of the control range)", CORNERS),
     ("ring", "f_max_ghz", "GHz", "fastest frequency (band 0, high end of the control range)", CORNERS),
 ]
@@ -152,9 +154,10 @@ def render(table_rows, stamp):
 
 
 def summary(bench, table_rows):
-    """One sentence of the run's own numbers: the figure of the bench that moved most, relatively."""
+    """One sentence of the run's own numbers: the measured quantity (a figure with a unit, not a
+    0/1 flag) of the bench that moved most, relatively."""
     moved = [(abs(change(n, d)[1] or 0.0), figure, corner, n, d, unit)
-             for b, figure, unit, _, corner, n, d in table_rows if b == bench]
+             for b, figure, unit, _, corner, n, d in table_rows if b == bench and unit]
     size, figure, corner, nominal, doubled, unit = max(moved)
     return (f"In this run the largest relative move of bench {bench} is {figure} at {corner}: "
             f"{nominal:.4g} to {doubled:.4g} {unit} ({change(nominal, doubled)[1]:+.1f} %)."
