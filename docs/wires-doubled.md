@@ -42,7 +42,7 @@ On ASAP7 nothing analog is drawn: the specification's wire load of 0.15 fF on ev
 
 ## What a layout must hold
 
-- The ring's nodes and band plate nets (ring_osc): at most 0.3 fF of wire each keeps 4 GHz covered with at least 10 % of the band codes spare at each end at every corner (this run's doubled rows); the plate nets of band bits 0-3 must hold at most the specification's 0.15 fF each, or carry the same wire as the band-4 plate in proportion to their capacitors, for the band code to stay monotonic at tt and ff (the logic's band search assumes it; at 0.3 fF band 16 overtakes band 15).
-- The clock buffers' input nodes (clk_buf x, behind the 10 fF coupling capacitor): at most 0.3 fF; they load the ring's taps directly.
+- The ring's nodes and band plate nets (ring_osc): at most 0.3 fF of wire each keeps 4 GHz covered with at least 10 % of the band codes spare at each end at every corner (this run's doubled rows); the plate nets of band bits 0-3 must hold at most the specification's 0.15 fF each, or carry the same wire as the band-4 plate in proportion to their capacitors, for the band code to stay monotonic at tt and ff (the logic's band search assumes it; at 0.3 fF band 16 overtakes band 15, with ring_osc's wires doubled alone already at tt: build/dev/h1/wires).
+- The clock buffers' input nodes (clk_buf x, behind the 10 fF coupling capacitor): at most 0.3 fF; each loads its ring tap through the coupling capacitor (0.37 to 0.51 fF on the tap when it doubles).
 - The 1 GHz divider outputs (div2 #2: I, Ib, Q, Qb) and the nets between quad_mux, cp_dac and xor_cp: at most 0.3 fF each, and matched between the four quadrant paths: what moves the rotator's INL is their asymmetry (duty cycle and edge rate), and with every wire doubled the INL at ss stays within the specification's 8 LSB (this run).
 - Everything else: the specification's 0.15 fF is the least wire load of a net, never left out.
