@@ -64,7 +64,8 @@ sys.path.insert(0, str(HERE.parent))
 
 import spice_run  # noqa: E402
 import wave  # noqa: E402
-from common import bias_point_deck, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
+from common import bias_ic as common_bias_ic, bias_point as common_bias_point  # noqa: E402
+from common import bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -292,15 +293,11 @@ wrdata {name}_state.dat all
         20 uA (its operating point alone does not converge in ngspice: the devices' thermal
         nodes run away), for the .ic lines of the run that starts with uic."""
         if not hasattr(self, "_bias"):
-            body = bias_point_deck()
-            self._bias = spice_run.figures(spice_run.simulate(self.run, "bias_point", body),
-                                           ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
+            self._bias = common_bias_point(self.run)
         return self._bias
 
     def bias_ic(self):
-        point = self.bias_point()
-        return (f".ic v(ibias)={point['ibias_v']:.6f} v(nbias)={point['nbias_v']:.6f} "
-                f"v(pbias)={point['pbias_v']:.6f}")
+        return common_bias_ic(self.bias_point())
 
     def last_state(self, name):
         """The lane-state node voltages at the end of clock run `name` (no tie, supply, source,

@@ -182,7 +182,6 @@ import argparse
 import concurrent.futures
 import json
 import math
-import os
 import pathlib
 import re
 import resource
@@ -970,10 +969,6 @@ def main():
             raise ValueError(f"--seeds must be at least 1, not {args.seeds}")
         out = pathlib.Path(args.out or ROOT / "build" / "dev" / "h3" / "slicer_offset" / args.corner)
         run = sr.dev_run(args.corner, out, ["rx_term", "ctle", "slicer", "thr_dac", "clk_buf", "bias"])
-        # spice_run writes the run folder's .spiceinit afresh before every deck unless
-        # SPICE_USERINIT_DIR is set (signoff sets it): with decks started from several threads an
-        # ngspice could read it half written (and load no OSDI model). Write it once, here.
-        os.environ.setdefault("SPICE_USERINIT_DIR", sr._spiceinit(run.folder))
         jobs = args.jobs or 2
     else:
         if args.seeds != SEEDS:

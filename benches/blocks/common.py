@@ -108,6 +108,18 @@ echo pbias_v = $&pbias_v
 """
 
 
+def bias_point(run):
+    """{ibias_v, nbias_v, pbias_v}: the bias block's node voltages from bias_point_deck in this
+    run (its operating point alone does not converge), for the .ic of a run that starts with uic."""
+    return spice_run.figures(spice_run.simulate(run, "bias_point", bias_point_deck()),
+                             ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
+
+
+def bias_ic(point):
+    """The .ic line of the bias block's nodes at bias_point's voltages."""
+    return f".ic v(ibias)={point['ibias_v']:.6f} v(nbias)={point['nbias_v']:.6f} v(pbias)={point['pbias_v']:.6f}"
+
+
 def clock_through_resistor(name, node, v_low, v_high, delay_s, edge_s, period_s, r_ohm=R_CLOCK_SOURCE_OHM):
     """A PULSE clock generator behind r_ohm into `node`: rising edge (0-100 %) starting at delay_s."""
     width = period_s / 2 - edge_s

@@ -79,6 +79,8 @@ sys.path.insert(0, str(ROOT / "benches" / "parts"))
 from spice_run import BenchError, corner, dev_run, figures, main_guard, simulate  # noqa: E402
 import wave  # noqa: E402
 import tx_pam4  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+import common  # noqa: E402
 
 CHANNEL = ROOT / "benches" / "parts" / "channel.sp"
 N_SLICER_PAIRS = 8          # 4 slicers a phase, two phases
@@ -459,13 +461,6 @@ echo rx_cm_v = $&v(padp)
 """
 
 
-def bias_point_deck():
-    """The bias block alone from 0 V, read at 20 ns (benches/blocks/common.py)."""
-    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-    import common
-    return common.bias_point_deck()
-
-
 def front_end_deck(run, name, cal_bit, rx_cm_v, bias, probes):
     """Transmitter, channel, AC coupling, bias, rx_term and ctle as benches/lane.py's front-end
     training wires them (the rx_lane.sp lines of Xbias Xterm Xctle), the eight slicers' inputs on the
@@ -723,7 +718,7 @@ def main():
     worst_tran = None
     if not args.no_front_end:
         rx_cm = figures(simulate(run, "rx_cm", rx_cm_deck()), ["rx_cm_v"], "rx_cm")["rx_cm_v"]
-        bias = figures(simulate(run, "bias_point", bias_point_deck()), ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
+        bias = common.bias_point(run)
         probes = front_end_probes(ports, devices)
         simulate(run, "front_end", front_end_deck(run, "front_end", 0, rx_cm, bias, probes))
         data = wave.read_wrdata(out / "front_end.dat")

@@ -90,7 +90,7 @@ Cl_q2b q2b 0 {4*0.9f}"""
 # The start of the probe and the held run (uic): the ring's taps set apart (common.ring_start:
 # r0 high, r180 low, each clk_buf's input with its tap), the buffers' outputs with them (c0
 # high, c180 low: both divider clocks start decided), the bias block at its operating point
-# (bias_ic); every other node at 0 V.
+# (common.bias_point, common.bias_ic); every other node at 0 V.
 START_CLOCKS = ".ic v(c0)={vdd} v(c180)=0"
 # nets that are no state of the PLL: supplies, ties, the reference and its source
 FIXED_NETS = {"vdd", "vss", "ref", "ref_src", "hold", *(f"b{k}" for k in range(5)), *(f"p{k}" for k in range(8))}
@@ -101,18 +101,9 @@ def _ties(band, code):
                        [(f"p{k}", bit) for k, bit in enumerate(common.bits_of(code, 8))] + [("hold", 0)])
 
 
-def bias_ic(run):
-    """.ic of the bias block's nodes at its operating point, read from common.bias_point_deck (a
-    20 ns run of the bias block alone from 0 V: its operating point alone does not converge),
-    as benches/lane.py gets it for its uic start."""
-    point = spice_run.figures(spice_run.simulate(run, "bias_point", common.bias_point_deck()),
-                              ["ibias_v", "nbias_v", "pbias_v"], "bias_point")
-    return f".ic v(ibias)={point['ibias_v']:.6f} v(nbias)={point['nbias_v']:.6f} v(pbias)={point['pbias_v']:.6f}"
-
-
 def first_start(run):
     """The .ic lines of a start with uic (see START_CLOCKS)."""
-    return "\n".join([common.ring_start(run.vdd), START_CLOCKS, bias_ic(run)])
+    return "\n".join([common.ring_start(run.vdd), START_CLOCKS, common.bias_ic(common.bias_point(run))])
 
 
 def _deck(band, code, parts, vctl_held_v, t_ref_delay_s, periods, start, name, vectors, state_file=False, t_step_s=T_STEP_S):

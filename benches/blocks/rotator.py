@@ -488,7 +488,7 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     """The zero-current reference phase of each of `codes` (in this order, one deck): the probe
     rot_probe<tag> and the deck rot_codes<tag> of the comment above, with `settle` settling
     periods a segment and largest step t_step_s. Returns a dict: zero_s (the reference's PWL edge
-    start at each code's zero, absolute time modulo nothing), offset_s (zero against the law),
+    start at each code's zero, in the deck's absolute time), offset_s (zero against the law),
     law_s, slope_c_per_s (charge per ROT_MEASURE periods, per second of reference delay, at
     codes[0]), charge_c, c0_phase_s (c0's rising mid-edges modulo a quarter reference period),
     i1_phase_s (I's modulo a period), i_phase_probe_s; BenchError when the current does not fall
@@ -512,8 +512,8 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     seg_codes = [first] * (1 + slope_hold)
     seg_delays = [law[first] - ROT_DELTA_S] + [law[first] + ROT_DELTA_S] * slope_hold
     head = len(seg_codes)
-    # the other codes at the law's zero (moved by the first code's offset once it is known: the
-    # deck is one run, so the offset is taken from the design's law here and corrected below)
+    # the other codes at one delay each, the design's law's zero (the deck is one run: the first
+    # code's offset is not known yet; a zero far from the law is refused below)
     seg_codes += list(codes[1:])
     seg_delays += [law[c] for c in codes[1:]]
     name = f"rot_codes{tag}"
