@@ -387,10 +387,10 @@ the CDR's jitter transfer (cdr_vote-jitter-transfer), the DACs under mismatch
 ctle-cal-residual, ctle-saturation-cal), the ring (ring_osc-tuning-range,
 ring_osc-startup-from-op, ring_osc-op-convergence, ring_osc-net-name-clash,
 ring_osc-junction-band-coverage, ring_osc-plate-resistor-drop,
-ring_osc-uic-start-coupling-cap), the rotator bench (rotator-codes-per-period), the
+ring_osc-uic-start-coupling-cap), the rotator bench (rotator-codes-per-period, rotator-lead-in-ss), the
 slicer-offset bench (slicer_offset-start-state, slicer_offset-units-after-trim), the loop filter
 (loop_filter-slow-lock, loop_filter-preset-offset), the slicer (slicer-nand-latch-hysteresis,
-slicer-threshold-gain-cm), the training sequencer (train_seq-outer-median-beyond-dac), the lane
+slicer-threshold-gain-cm), the training sequencer (train_seq-outer-median-beyond-dac), the bench runner (spice_run-spiceinit-race), the lane
 bench (lane-clock-training-start, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
