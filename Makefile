@@ -5,7 +5,7 @@ CONFIG := signoff/shortreach_pam4_rx.toml
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: help setup tables benches lane model logic lint synth channel signoff test plots results wires clean
+.PHONY: help setup tables benches lane model logic lint synth flow channel signoff test plots results wires margin clean
 
 help:
 	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
@@ -15,6 +15,7 @@ help:
 	@echo "make logic      the logic's bench (cocotb on Icarus, rx_logic closed around the model's plant)"
 	@echo "make lint       Verilator --lint-only -Wall on rtl/"
 	@echo "make synth      Yosys (read_slang) synthesis of rx_logic: no latch, no multiple driver"
+	@echo "make flow       rx_logic through the stock OpenROAD flow (flow/, asap7, slow and fast corners) in build/flow"
 	@echo "make channel    the bench channel at tt under signoff"
 	@echo "make signoff    the whole sign-off run (every bench, every corner), as CI runs it"
 	@echo "make tables     regenerate the gm/ID and delay tables in design/tables"
@@ -23,6 +24,7 @@ help:
 	@echo "make plots      the PNG plots in docs/plots from the last runs"
 	@echo "make results    the results tables of README and datasheet from the last signoff run"
 	@echo "make wires      docs/wires-doubled.md (every wire load doubled) from the last signoff run"
+	@echo "make margin     docs/margin-scan.md and its plot: the self-test margin scan against the budget (last signoff run)"
 
 # Debian packages (ngspice, ASAP7 and signoff come with the machine) and the pinned venv.
 setup: .venv/.done
@@ -59,6 +61,9 @@ lint:
 synth:
 	yosys -q -s tb/synth_check.ys
 
+flow:
+	$(MAKE) -C flow
+
 channel: setup
 	signoff sim $(CONFIG) channel --corner tt
 
@@ -76,12 +81,18 @@ plots: setup
 	$(PY) benches/plot_lane.py
 	$(PY) benches/plot_model.py
 	$(PY) benches/plot_blocks.py
+	$(PY) benches/plot_margin.py
+	$(PY) benches/plot_flow.py
 
 results: setup
 	$(PY) docs/make_results.py
 
 wires: setup
 	$(PY) docs/make_wires.py
+
+margin: setup
+	$(PY) docs/make_margin.py
+	$(PY) benches/plot_margin.py
 
 clean:
 	rm -rf build

@@ -42,7 +42,10 @@ and 3), symbol_errors, symbols_checked, bit_errors, eye_height_min_mv,
 eye_width_min_ui, eye_height_{lower,middle,upper}_mv, eye_width_{lower,middle,upper}_ui,
 margin_{lower,middle,upper}_{below,above}_mv, sampling_margin_mv,
 eye_height_best_phase_{lower,middle,upper}_mv, eye_width_best_phase_{lower,middle,upper}_ui,
-energy_pj_per_bit, lock_drift_ps, vctl_trend_mv, sampling_offset_ps, band_code, phase_code,
+energy_pj_per_bit (the whole lane from the bench's supply), energy_{front_end,dacs,slicers,demux,
+clocking}_pj_per_bit (each block group's supply through a 0 V ammeter: METER_GROUPS) and
+energy_rest_pj_per_bit (the difference: the control pins tied to the supply), lock_drift_ps,
+vctl_trend_mv, sampling_offset_ps, band_code, phase_code,
 vctl_start_v, thr_code_0 .. thr_code_7, eye_height_model_error_pct,
 sampling_margin_model_error_pct, data_cpu_s_per_bit, start_codes_from_logic.
 """
@@ -121,19 +124,67 @@ def rail(bit):
     return "vdd" if bit else "0"
 
 
-def lane_instance(band, phase, thr_codes):
-    """The X line of the lane with its control pins tied to the rails."""
+# The data run's energy by block: each block's vdd pin on a supply net of its group, each group's
+# net fed from the bench's supply through a 0 V ammeter (metered_lane). Every X line of the lane
+# belongs to one group (by its instance name: exact, or a prefix ending in '*').
+METER_GROUPS = [("front_end", ("Xbias", "Xterm", "Xctle")), ("dacs", ("Xdac*",)), ("slicers", ("Xsl*",)),
+                ("demux", ("Xdm*",)), ("clocking", ("Xring", "Xcb*", "Xdiv*", "Xqmux", "Xcpdac", "Xxorcp", "Xlf"))]
+
+
+def meter_group(instance):
+    for group, names in METER_GROUPS:
+        for name in names:
+            if instance == name or (name.endswith("*") and instance.startswith(name[:-1])):
+                return group
+    raise ValueError(f"circuits/rx_lane.sp: instance {instance} belongs to no supply group of METER_GROUPS")
+
+
+def metered_lane(src, dst):
+    """Write dst: the subcircuit rx_lane of src as rx_lane_metered, each block's vdd pin on the net
+    vdd_<group> of its supply group, those nets as extra ports after the lane's own. Nothing else of
+    the circuit changes (the bench's 0 V ammeters join every group to the supply)."""
+    out, in_lane, header_open = [], False, False
+    for line in pathlib.Path(src).read_text().split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "rx_lane"]:
+            in_lane, header_open = True, True
+            out.append(line.replace(".subckt rx_lane", ".subckt rx_lane_metered", 1))
+            continue
+        if header_open and not line.startswith("+"):
+            out.append("+ " + " ".join(f"vdd_{group}" for group, _ in METER_GROUPS))
+            header_open = False
+        if in_lane and words[:1] == [".ends"]:
+            out.append(".ends rx_lane_metered")
+            in_lane = False
+            continue
+        if in_lane and words and words[0][0] in "Xx" and "vdd" in words:
+            group = meter_group(words[0])
+            out.append(" ".join(f"vdd_{group}" if w == "vdd" else w for w in words))
+            continue
+        if in_lane and words and words[0][0] not in "*+." and "vdd" in words:
+            raise ValueError(f"circuits/rx_lane.sp: element {words[0]} on vdd is not a block: no supply group")
+        out.append(line)
+    if in_lane or header_open:
+        raise ValueError(f"{src}: no complete subckt rx_lane")
+    pathlib.Path(dst).write_text("\n".join(out))
+
+
+def lane_instance(band, phase, thr_codes, metered=False):
+    """The X line of the lane with its control pins tied to the rails (metered: rx_lane_metered
+    with its supply groups' nets vdd_<group> after the lane's own pins)."""
     pins = ["vdd", "0", "padp", "padn", "ref", "ibias"] + [rail(b) for b in bits_of(band, 5)] + [rail(b) for b in bits_of(phase, 8)]
     for code in thr_codes:
         pins += [rail(b) for b in bits_of(code, 8)]
     pins += ["0", "0"] + [f"din{k}" for k in range(16)] + ["clk_2g"]
+    if metered:
+        pins += [f"vdd_{group}" for group, _ in METER_GROUPS]
     lines, line = [], "Xlane"
     for pin in pins:
         if len(line) > 100:
             lines.append(line)
             line = "+"
         line += " " + pin
-    return "\n".join(lines + [line + " rx_lane"])
+    return "\n".join(lines + [line + (" rx_lane_metered" if metered else " rx_lane")])
 
 
 
@@ -326,19 +377,25 @@ wrdata {name}_state.dat all
         cm = self.rx_common_mode()
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.c0)", "v(xlane.c180)", "v(xlane.q2)", "v(xlane.q2b)",
                   "v(clk_2g)", "v(xlane.i2b)", "v(ref)", "v(xlane.vctl)", "i(vdd)"] + [f"v(din{k})" for k in range(16)]
+        probes += [f"i(vm_{group})" for group, _ in METER_GROUPS]
+        metered_sp = self.run.folder / "rx_lane_metered.sp"
+        metered_lane(self.lane_sp, metered_sp)
+        meters = "\n".join(f"Vm_{group} vdd vdd_{group} 0" for group, _ in METER_GROUPS)
         loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
         body = f"""
-.include "{self.lane_sp}"
+.include "{metered_sp}"
 {parts_includes()}
 .include "{tx_path}"
 Vdd vdd 0 {{vdd}}
+* 0 V ammeters: each supply group of the lane (METER_GROUPS) from the bench's supply
+{meters}
 Xtx txp txn 0 tx_pam4
 Xchp txp chp 0 channel
 Xchn txn chn 0 channel
 Xac chp chn padp padn rx_ac_coupling
 Xib ibias vdd bias_source
 {ref_source()}
-{lane_instance(band, phase, thr_codes)}
+{lane_instance(band, phase, thr_codes, metered=True)}
 * the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
 {loads}
 Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
@@ -451,11 +508,14 @@ wrdata data.dat {' '.join(probes)}
         tau, openings = wave.eye_openings(t, v_diff, centres, sent, UI_S)
         best = wave.eye_figures(tau, openings, UI_S)
         energy = wave.energy_j(t, -data["i(vdd)"], self.run.vdd, window)
+        energy_by = {group: wave.energy_j(t, data[f"i(vm_{group})"], self.run.vdd, window) / (2 * CHECK_SYMBOLS) * 1e12
+                     for group, _ in METER_GROUPS}
         offsets = (instants[good] - centres[good] + UI_S / 2) % UI_S - UI_S / 2
         np.savez_compressed(self.run.folder / "eye.npz", tau_s=tau, openings_v=openings, t_s=t, v_diff=v_diff,
                             centres_s=centres, instants_s=instants, levels=sent)
         return dict(symbol_errors=symbol_errors, bit_errors=bit_errors, checked=CHECK_SYMBOLS, lock=lock,
                     seen=seen, modelled=modelled, best=best, energy_pj_per_bit=energy / (2 * CHECK_SYMBOLS) * 1e12,
+                    energy_by_pj_per_bit=energy_by,
                     offset_ps=float(np.mean(offsets)) * 1e12)
 
 
@@ -629,6 +689,9 @@ def lane_steps(run, log, blocks, codes):
         figures[f"eye_height_best_phase_{name}_mv"] = best[name][0] * 1e3
         figures[f"eye_width_best_phase_{name}_ui"] = best[name][1]
     figures["energy_pj_per_bit"] = found["energy_pj_per_bit"]
+    for group, value in found["energy_by_pj_per_bit"].items():
+        figures[f"energy_{group}_pj_per_bit"] = value
+    figures["energy_rest_pj_per_bit"] = found["energy_pj_per_bit"] - sum(found["energy_by_pj_per_bit"].values())
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]

@@ -78,29 +78,73 @@ module cdr_vote #(
   logic              locked_q, locked_d;
 
   logic [4:0] n_early, n_late;
+
+  // ones in a 16-bit word, as a tree of pairwise sums (depth 4)
+  function automatic logic [4:0] popcount16(input logic [15:0] v);
+    logic [1:0] s1 [8];
+    logic [2:0] s2 [4];
+    logic [3:0] s3 [2];
+    for (int i = 0; i < 8; i++) s1[i] = {1'b0, v[2*i]} + {1'b0, v[2*i+1]};
+    for (int i = 0; i < 4; i++) s2[i] = {1'b0, s1[2*i]} + {1'b0, s1[2*i+1]};
+    for (int i = 0; i < 2; i++) s3[i] = {1'b0, s2[2*i]} + {1'b0, s2[2*i+1]};
+    return {1'b0, s3[0]} + {1'b0, s3[1]};
+  endfunction
   logic signed [1:0] vote;
   logic signed [IntegW-1:0] integ_next;
 
+  // the three possible loop-filter updates of a vote (+1, -1, 0), from the registers alone
+  logic signed [IntegW-1:0] integ_up, integ_dn;
+  logic [AccW-1:0] acc_up, acc_dn, acc_0;
+  always_comb begin
+    logic signed [IntegW:0] iu, idn;
+    iu  = {integ_q[IntegW-1], integ_q} + (IntegW+1)'(KiLsb);
+    idn = {integ_q[IntegW-1], integ_q} - (IntegW+1)'(KiLsb);
+    integ_up = (iu > (IntegW+1)'(IntegMaxLsb)) ? IntegW'(IntegMaxLsb) : iu[IntegW-1:0];
+    integ_dn = (idn < -(IntegW+1)'(IntegMaxLsb)) ? -IntegW'(IntegMaxLsb) : idn[IntegW-1:0];
+    acc_up = acc_q + AccW'(KpLsb) + AccW'(integ_up);
+    acc_dn = acc_q - AccW'(KpLsb) + AccW'(integ_dn);
+    acc_0  = acc_q + AccW'(integ_q);
+  end
+
+  // the lock window's sums after a vote of +1, -1 or 0, and whether the window would pass
+  logic signed [LockW:0] lsum_up, lsum_dn;
+  logic [LockW-1:0] lact_inc;
+  logic good_up, good_dn, good_0;
+  function automatic logic window_good(input logic signed [LockW:0] sum, input logic [LockW-1:0] act);
+    return (sum <= (LockW+1)'(LockMaxImbalance)) && (sum >= -(LockW+1)'(LockMaxImbalance))
+        && (act >= LockW'(LockWindowUpdates / 2));
+  endfunction
+  always_comb begin
+    lsum_up  = lsum_q + (LockW+1)'(1);
+    lsum_dn  = lsum_q - (LockW+1)'(1);
+    lact_inc = lact_q + 1'b1;
+    good_up  = window_good(lsum_up, lact_inc);
+    good_dn  = window_good(lsum_dn, lact_inc);
+    good_0   = window_good(lsum_q, lact_q);
+  end
+
+  // Crossings of the word: one bit a symbol pair for "early" and one for "late", then counted by a
+  // balanced sum (a serial count of 16 conditional increments was a 16-deep adder chain: the
+  // flow's slow corner, docs/failures/cdr_vote-one-word-path.md).
+  logic [15:0] is_early, is_late;
   always_comb begin
     logic dn, dn1, en;
-    n_early = '0;
-    n_late  = '0;
     for (int n = 0; n < 16; n++) begin
       dn  = (n == 0) ? last_d_q : raw_i[4*(n-1) + 1];
       en  = (n == 0) ? last_e_q : raw_i[4*(n-1) + 3];
       dn1 = raw_i[4*n + 1];
-      if (dn != dn1) begin
-        if (en == dn) n_early = n_early + 5'd1;
-        else          n_late  = n_late + 5'd1;
-      end
+      is_early[n] = (dn != dn1) && (en == dn);
+      is_late[n]  = (dn != dn1) && (en != dn);
     end
+    n_early = popcount16(is_early);
+    n_late  = popcount16(is_late);
   end
 
   always_comb begin
     logic signed [8:0] dsum_w;
-    logic signed [AccW-1:0] step;
     logic signed [LockW:0] lsum_w;
     logic [LockW-1:0] lact_w;
+    logic good_w;
     acc_d    = acc_q;
     integ_d  = integ_q;
     dsum_d   = dsum_q;
@@ -114,9 +158,9 @@ module cdr_vote #(
     locked_d = locked_q;
     vote     = 2'sd0;
     integ_next = integ_q;
-    step     = '0;
     lsum_w   = '0;
     lact_w   = '0;
+    good_w   = 1'b0;
     dsum_w   = dsum_q + $signed({4'd0, n_early}) - $signed({4'd0, n_late});
 
     if (!en_i) begin
@@ -136,16 +180,30 @@ module cdr_vote #(
       else if (dsum_w > 0) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // early: sample later
       else if (dsum_w < 0) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // late: sample earlier
       else                 vote = 2'sd0;
-      integ_next = integ_q + IntegW'(vote) * IntegW'(KiLsb);
-      if (integ_next > IntegW'(IntegMaxLsb))       integ_next = IntegW'(IntegMaxLsb);
-      else if (integ_next < -IntegW'(IntegMaxLsb)) integ_next = -IntegW'(IntegMaxLsb);
+      // the vote selects one of three results formed beforehand from registers alone (cand_*):
+      // integ_next = clamp(integ_q + vote * KiLsb), acc_d = acc_q + vote * KpLsb + integ_next
+      if (vote == 2'sd1) begin
+        integ_next = integ_up;
+        acc_d      = acc_up;
+      end else if (vote == -2'sd1) begin
+        integ_next = integ_dn;
+        acc_d      = acc_dn;
+      end else begin
+        integ_next = integ_q;
+        acc_d      = acc_0;
+      end
       integ_d = integ_next;
-      step  = AccW'(vote) * AccW'(KpLsb) + AccW'(integ_next);
-      acc_d = acc_q + step;
       // lock detect (not while held: the margin scan moves the phase on purpose)
       if (!hold_i) begin
-        lsum_w = lsum_q + (LockW+1)'(vote);
-        lact_w = (vote != 2'sd0) ? lact_q + 1'b1 : lact_q;
+        // lsum_w = lsum_q + vote, lact_w = lact_q + (vote != 0) and the window's verdict, each
+        // selected by the vote from the three formed beforehand (lock_*)
+        if (vote == 2'sd1) begin
+          lsum_w = lsum_up;  lact_w = lact_inc; good_w = good_up;
+        end else if (vote == -2'sd1) begin
+          lsum_w = lsum_dn;  lact_w = lact_inc; good_w = good_dn;
+        end else begin
+          lsum_w = lsum_q;   lact_w = lact_q;   good_w = good_0;
+        end
         lsum_d = lsum_w;
         lact_d = lact_w;
         lupd_d = lupd_q + 1'b1;
@@ -153,8 +211,7 @@ module cdr_vote #(
           lsum_d = '0;
           lupd_d = '0;
           lact_d = '0;
-          if ((lsum_w <= (LockW+1)'(LockMaxImbalance)) && (lsum_w >= -(LockW+1)'(LockMaxImbalance))
-              && (lact_w >= LockW'(LockWindowUpdates / 2))) begin
+          if (good_w) begin
             if (lgood_q != 4'hF) lgood_d = lgood_q + 4'd1;
           end else begin
             lgood_d = '0;

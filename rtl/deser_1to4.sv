@@ -1,6 +1,11 @@
 // deser_1to4: the RTL 1:4 stage. din_i arrives at 2 GHz from the transistor demux12 stages (16 bits
 // a cycle: 4 unit intervals x 4 slicers); four cycles make one 64-bit raw word at 500 MHz.
-// word_clk_o = clk_2g_i / 4 is made here from a 2-bit counter (it is the recovered word clock).
+// word_clk_o = clk_2g_i / 4 is made here (it is the recovered word clock): a flop that toggles on every
+// other clk_2g edge, high while cnt_q is 2 or 3, and drives the word_clk clock tree alone. A second
+// flop of the same law drives the port copy wclk_port_o (the recovered clock output), so that the
+// port's buffer is not on the tree. Both toggle (wclk_d = wclk_q ^ cnt_q[0]) rather than copy cnt_q[1]:
+// synthesis merges registers whose inputs are equal, and a clock flop merged into the counter would
+// put the clock tree on the counter's logic (flow/constraint.sdc names the flop).
 //
 // raw_o[16*c + 4*u + s]: cycle c = 0..3 in time order (c = 0 first), unit interval u, slicer s.
 // Timing: raw_q is loaded at the clk_2g edge where cnt_q goes 3 -> 0 (word_clk falls); word_clk rises
@@ -14,6 +19,7 @@ module deser_1to4 (
   input  wire        rst_ni,      // active-low asynchronous reset
   input  wire [15:0] din_i,
   output logic       word_clk_o,
+  output logic       wclk_port_o,  // the same clock for the port word_clk
   output logic [63:0] raw_o
 );
   logic [1:0]  cnt_q, cnt_d;     // position of the current 2 GHz cycle in the word
@@ -21,6 +27,7 @@ module deser_1to4 (
   logic [47:0] part_q, part_d;   // the first three cycles of the word being built
   logic [63:0] raw_q, raw_d;     // the finished word, held for four clk_2g cycles
   logic        wclk_q, wclk_d;   // word clock flop (cnt = 2, 3 high), glitch-free
+  logic        wport_q, wport_d; // its copy for the port
 
   always_comb begin
     cnt_d  = cnt_q + 2'd1;
@@ -32,7 +39,8 @@ module deser_1to4 (
       2'd2: part_d[47:32] = din_q;
       default: raw_d = {din_q, part_q};
     endcase
-    wclk_d = (cnt_d == 2'd2) || (cnt_d == 2'd3);
+    wclk_d  = wclk_q ^ cnt_q[0];   // toggles at cnt 1 -> 2 and 3 -> 0: high for cnt_q = 2, 3
+    wport_d = wport_q ^ cnt_q[0];
   end
 
   always_ff @(posedge clk_2g_i or negedge rst_ni) begin
@@ -42,16 +50,19 @@ module deser_1to4 (
       part_q <= 48'd0;
       raw_q  <= 64'd0;
       wclk_q <= 1'b0;
+      wport_q <= 1'b0;
     end else begin
       cnt_q  <= cnt_d;
       din_q  <= din_i;
       part_q <= part_d;
       raw_q  <= raw_d;
       wclk_q <= wclk_d;
+      wport_q <= wport_d;
     end
   end
 
-  assign word_clk_o = wclk_q;
+  assign word_clk_o  = wclk_q;
+  assign wclk_port_o = wport_q;
   assign raw_o      = raw_q;
 endmodule
 

@@ -3,7 +3,10 @@
 // down, until the PRBS7 checker sees errors within a dwell of DwellWords words. The result of each
 // direction is the number of steps reached without an error (MaxSteps, or the DAC's end, when errors
 // never appear). During the phase item the CDR's votes are held (its integral keeps the frequency
-// offset's rotation going) and the offset is added to phase_code.
+// offset's rotation going) and the offset is added to phase_code. Between phase steps the scan goes
+// back to the trained phase with the votes free for RecentreWords (SRecentre): a hold over the whole
+// item let the integral's own error drift the phase by up to 3.5 codes (docs/failures/
+// margin_scan-phase-hold-drift.md), so no hold now lasts longer than one step's settle and dwell.
 // result_o[16*i +: 16] = {down steps, up steps} of item i (0..5 thresholds, 6 phase).
 `default_nettype none
 
@@ -12,7 +15,8 @@ module margin_scan #(
   parameter int PhaseSettleWords = 32,   // phase: the PLL's move to the new phase
   parameter int DwellWords       = 16,   // words checked a step: 256 symbols, so that each phase
                                          // (every other symbol) sees every symbol of a PRBS7 period
-  parameter int MaxSteps         = 64
+  parameter int MaxSteps         = 64,
+  parameter int RecentreWords    = 32    // phase: words back at the trained phase, the CDR free, between steps
 ) (
   input  wire        clk_i,
   input  wire        rst_ni,
@@ -26,7 +30,7 @@ module margin_scan #(
   output logic        done_o,
   output logic [111:0] result_o
 );
-  typedef enum logic [1:0] {SIdle, SSettle, SDwell, SDone} state_e;
+  typedef enum logic [2:0] {SIdle, SSettle, SDwell, SDone, SRecentre} state_e;
   state_e state_q, state_d;
 
   logic [2:0]   item_q, item_d;
@@ -53,6 +57,13 @@ module margin_scan #(
     last_step = 1'b0;
     unique case (state_q)
       SIdle, SDone: ;
+      SRecentre: begin
+        wcnt_d = wcnt_q + 8'd1;
+        if (wcnt_q >= 8'(RecentreWords - 1)) begin
+          wcnt_d  = '0;
+          state_d = SSettle;
+        end
+      end
       SSettle: begin
         wcnt_d = wcnt_q + 8'd1;
         err_d  = 1'b0;
@@ -75,7 +86,7 @@ module margin_scan #(
           if (err_d || last_step) begin
             res_d[16*item_q + (down_q ? 8 : 0) +: 8] = err_d ? step_q - 8'd1 : step_q;
             step_d  = 8'd1;
-            state_d = SSettle;
+            if (item_q == 3'd6) state_d = SRecentre; else state_d = SSettle;
             if (!down_q) begin
               down_d = 1'b1;
             end else begin
@@ -85,7 +96,7 @@ module margin_scan #(
             end
           end else begin
             step_d  = step_q + 8'd1;
-            state_d = SSettle;
+            if (item_q == 3'd6) state_d = SRecentre; else state_d = SSettle;
           end
         end
       end
@@ -135,7 +146,7 @@ module margin_scan #(
   end
 
   assign cdr_hold_o = scanning && (item_q == 3'd6);
-  assign busy_o     = scanning;
+  assign busy_o     = scanning || (state_q == SRecentre);
   assign done_o     = (state_q == SDone);
   assign result_o   = res_q;
 endmodule

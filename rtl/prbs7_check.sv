@@ -3,7 +3,8 @@
 // bits 7 and 6 before it, so the checker needs no seed and locks after 7 good bits. A single wrong
 // bit counts up to three mismatches (itself and the two later bits it predicts). Stream order is the
 // transmitter's: symbol n = 0 first, its MSB (word[2n+1]) before its LSB (word[2n]).
-// err_word_o: mismatches in the last word (0..32); err_cnt_o: saturating total since clear_i.
+// err_word_o: mismatches in the last word (0..32); err_cnt_o: saturating total since clear_i, one
+// word clock behind err_word_o.
 `default_nettype none
 
 module prbs7_check (
@@ -17,20 +18,39 @@ module prbs7_check (
   logic [6:0]  hist_q, hist_d;
   logic [5:0]  errw_q, errw_d;
   logic [15:0] cnt_q, cnt_d;
+  logic        clr_q;           // clear_i, one word clock later (the total lags the word by one)
+
+  // ones in a 32-bit word, as a tree of pairwise sums (depth 5; a serial count of 32 conditional
+  // increments was a 32-deep adder chain: docs/failures/cdr_vote-one-word-path.md)
+  function automatic logic [5:0] popcount32(input logic [31:0] v);
+    logic [1:0] s1 [16];
+    logic [2:0] s2 [8];
+    logic [3:0] s3 [4];
+    logic [4:0] s4 [2];
+    for (int i = 0; i < 16; i++) s1[i] = {1'b0, v[2*i]} + {1'b0, v[2*i+1]};
+    for (int i = 0; i < 8; i++)  s2[i] = {1'b0, s1[2*i]} + {1'b0, s1[2*i+1]};
+    for (int i = 0; i < 4; i++)  s3[i] = {1'b0, s2[2*i]} + {1'b0, s2[2*i+1]};
+    for (int i = 0; i < 2; i++)  s4[i] = {1'b0, s3[2*i]} + {1'b0, s3[2*i+1]};
+    return {1'b0, s4[0]} + {1'b0, s4[1]};
+  endfunction
 
   always_comb begin
     logic b;
     logic [16:0] sum;
+    logic [31:0] miss;   // bit t: received bit t differs from its prediction
     hist_d = hist_q;
-    errw_d = '0;
     for (int t = 0; t < 32; t++) begin
       b = (t % 2 == 0) ? word_i[2*(t/2) + 1] : word_i[2*(t/2)];
-      if (b != (hist_d[6] ^ hist_d[5])) errw_d = errw_d + 6'd1;
+      miss[t] = b != (hist_d[6] ^ hist_d[5]);
       hist_d = {hist_d[5:0], b};
     end
-    sum   = {1'b0, cnt_q} + {11'd0, errw_d};
+    errw_d = popcount32(miss);
+    // the total adds the last word's registered count (one word clock later than the word), so
+    // that no path runs from the word through the count into the total within one word clock;
+    // clr_q drops the word that arrived with the clear, as the count did before.
+    sum   = {1'b0, cnt_q} + {11'd0, errw_q};
     cnt_d = sum[16] ? 16'hFFFF : sum[15:0];
-    if (clear_i) cnt_d = '0;
+    if (clr_q) cnt_d = '0;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -38,10 +58,12 @@ module prbs7_check (
       hist_q <= '0;
       errw_q <= '0;
       cnt_q  <= '0;
+      clr_q  <= 1'b0;
     end else begin
       hist_q <= hist_d;
       errw_q <= errw_d;
       cnt_q  <= cnt_d;
+      clr_q  <= clear_i;
     end
   end
 

@@ -52,11 +52,13 @@ module rx_logic #(
 
   // ---------------------------------------------------------------- 1:4 and the word_clk raw word
   logic [63:0] raw_2g;
+  logic wclk_port;       // the port's copy of the word clock (deser_1to4)
   deser_1to4 u_deser (
     .clk_2g_i  (clk_2g),
     .rst_ni    (rst_2g_n),
     .din_i     (din),
     .word_clk_o(wclk),
+    .wclk_port_o(wclk_port),
     .raw_o     (raw_2g)
   );
 
@@ -248,7 +250,7 @@ module rx_logic #(
   end
 
   assign word       = word_dec;
-  assign word_clk   = wclk;
+  assign word_clk   = wclk_port;
   assign phase_code = phase_q;
   assign band_code  = band_q;
   assign thr_code   = thr_q;

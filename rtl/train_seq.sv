@@ -4,7 +4,13 @@
 //   STrim     lf_hold released (the PLL settles meanwhile), cal_en high: offset_trim of the 8 slicers
 //   SPllWait  the rest of PllSettleWordClocks since the band was chosen
 //   SCdr      cdr_vote enabled (middle and edge slicers at their zeros) until it reports lock
-//   SCentre*  centring of the outer thresholds by a blind level estimate (CDR still running)
+//   SCentre*  centring of the outer thresholds by a blind level estimate (CDR still running):
+//             Settle, Count (words counted), Decide (the trial bit kept or not, one word clock),
+//             Calc (the outer centres from both passes, one word clock), Mid (the middle and edge
+//             correction from those centres, one word clock). Decide, Calc and Mid each start from
+//             registers, so that no path runs from the slicers' word through the counters into
+//             the centres within one 2 ns word clock (the flow's slow corner: 4.2 ns in one path
+//             before the split, docs/failures/train_seq-centring-path.md)
 //   SDone     thresholds trained; locked_o = SDone and the CDR's lock
 //   SFailed   a step failed or timed out: fail_o says which (held until the next start)
 //
@@ -69,7 +75,8 @@ module train_seq #(
 );
   typedef enum logic [3:0] {
     SIdle = 4'd0, SBand = 4'd1, STrim = 4'd2, SPllWait = 4'd3, SCdr = 4'd4,
-    SCentreSettle = 4'd5, SCentreCount = 4'd6, SDone = 4'd7, SFailed = 4'd8
+    SCentreSettle = 4'd5, SCentreCount = 4'd6, SDone = 4'd7, SFailed = 4'd8,
+    SCentreDecide = 4'd9, SCentreCalc = 4'd10, SCentreMid = 4'd11
   } state_e;
   state_e state_q, state_d;
 
@@ -232,71 +239,86 @@ module train_seq #(
           abv_d[AccW*j +: AccW] = abv_q[AccW*j +: AccW] + AccW'(abv_word[4*j +: 4]);
         end
         if (wcnt_q == 8'(CentreWords - 1)) begin
-          wcnt_d = '0;
-          for (int j = 0; j < 4; j++) begin
-            p = pos_d[AccW*j +: AccW];
-            a = abv_d[AccW*j +: AccW];
-            // fraction above among the qualified samples still at least q -> keep the trial bit
-            keep = pass_q ? ((a << 2) >= p) : ((a << 2) >= (p + (p << 1)));
-            if (keep && (p != '0)) sres_d[8*j +: 8] = strial_q[8*j +: 8];
-          end
-          if (bit_q != 3'd0) begin
-            bit_d = bit_q - 3'd1;
-            for (int j = 0; j < 4; j++) strial_d[8*j +: 8] = sres_d[8*j +: 8] | (8'd1 << (bit_q - 3'd1));
-            state_d = SCentreSettle;
-          end else if (!pass_q) begin
-            t75_d    = sres_d;
-            pass_d   = 1'b1;
-            bit_d    = 3'd7;
-            sres_d   = '0;
-            strial_d = {4{8'h80}};
-            state_d  = SCentreSettle;
-          end else begin
-            // both passes done: centres, the middle and edge correction, the eye check.
-            // Low slicer: t75 = -3 median (outer), t25 = -1 median (inner); high slicer: t75 = +1
-            // median (inner), t25 = +3 median (outer). An outer median beyond the DAC's reach
-            // (the search ends at code 0 or 255) is replaced by equal level spacing from the inner
-            // medians: with r = inner median - zero (codes) and d = (r_lo + r_hi) / 2 the signal's
-            // own offset, the outer level is 3 r - 2 d, so the centre is 2 r - d.
-            for (int ph = 0; ph < 2; ph++) begin
-              lo_out = t75_q[8*(2*ph) +: 8];
-              lo_in  = sres_d[8*(2*ph) +: 8];
-              hi_in  = t75_q[8*(2*ph+1) +: 8];
-              hi_out = sres_d[8*(2*ph+1) +: 8];
-              if ({1'b0, lo_in} < {1'b0, lo_out} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
-              if ({1'b0, hi_out} < {1'b0, hi_in} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
-              r_lo = $signed({3'd0, lo_in}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]});
-              r_hi = $signed({3'd0, hi_in}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]});
-              d_off = (r_lo + r_hi) >>> 1;
-              sum = {1'b0, lo_out} + {1'b0, lo_in} + 9'd1;
-              if (lo_out <= 8'(SatGuardCodes))
-                cen_lo = sat8($signed({3'd0, zero_i[8*(4*ph+0) +: 8]}) + (r_lo <<< 1) - d_off);
-              else
-                cen_lo = sum[8:1];
-              unused_sum0 = sum[0];
-              sum = {1'b0, hi_in} + {1'b0, hi_out} + 9'd1;
-              if (hi_out >= 8'(255 - SatGuardCodes))
-                cen_hi = sat8($signed({3'd0, zero_i[8*(4*ph+2) +: 8]}) + (r_hi <<< 1) - d_off);
-              else
-                cen_hi = sum[8:1];
-              unused_sum1 = sum[0];   // the remainder of the halving (the mean rounds up)
-              thr_d[8*(4*ph+0) +: 8] = cen_lo;
-              thr_d[8*(4*ph+2) +: 8] = cen_hi;
-              corr = ($signed({3'd0, cen_hi}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]})
-                    + $signed({3'd0, cen_lo}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]})) >>> 1;
-              if (CentreMid) begin
-                thr_d[8*(4*ph+1) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+1) +: 8]}) + corr);
-                thr_d[8*(4*ph+3) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+3) +: 8]}) + corr);
-              end
-            end
-            if (fail_d[5]) state_d = SFailed;
-            else           state_d = SDone;
-          end
+          wcnt_d  = '0;
+          state_d = SCentreDecide;
         end
         if (tmo_q >= 20'(CentreTimeoutWordClocks)) begin
           fail_d[6] = 1'b1;
           state_d   = SFailed;
         end
+      end
+      SCentreDecide: begin
+        // the counts of the trial code, registered: keep its bit or not, then the next bit or pass
+        for (int j = 0; j < 4; j++) begin
+          p = pos_q[AccW*j +: AccW];
+          a = abv_q[AccW*j +: AccW];
+          // fraction above among the qualified samples still at least q -> keep the trial bit
+          keep = pass_q ? ((a << 2) >= p) : ((a << 2) >= (p + (p << 1)));
+          if (keep && (p != '0)) sres_d[8*j +: 8] = strial_q[8*j +: 8];
+        end
+        if (bit_q != 3'd0) begin
+          bit_d = bit_q - 3'd1;
+          for (int j = 0; j < 4; j++) strial_d[8*j +: 8] = sres_d[8*j +: 8] | (8'd1 << (bit_q - 3'd1));
+          state_d = SCentreSettle;
+        end else if (!pass_q) begin
+          t75_d    = sres_d;
+          pass_d   = 1'b1;
+          bit_d    = 3'd7;
+          sres_d   = '0;
+          strial_d = {4{8'h80}};
+          state_d  = SCentreSettle;
+        end else begin
+          state_d = SCentreCalc;
+        end
+      end
+      SCentreCalc: begin
+        // both passes done: centres, the middle and edge correction, the eye check.
+        // Low slicer: t75 = -3 median (outer), t25 = -1 median (inner); high slicer: t75 = +1
+        // median (inner), t25 = +3 median (outer). An outer median beyond the DAC's reach
+        // (the search ends at code 0 or 255) is replaced by equal level spacing from the inner
+        // medians: with r = inner median - zero (codes) and d = (r_lo + r_hi) / 2 the signal's
+        // own offset, the outer level is 3 r - 2 d, so the centre is 2 r - d.
+        for (int ph = 0; ph < 2; ph++) begin
+          lo_out = t75_q[8*(2*ph) +: 8];
+          lo_in  = sres_q[8*(2*ph) +: 8];
+          hi_in  = t75_q[8*(2*ph+1) +: 8];
+          hi_out = sres_q[8*(2*ph+1) +: 8];
+          if ({1'b0, lo_in} < {1'b0, lo_out} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
+          if ({1'b0, hi_out} < {1'b0, hi_in} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
+          r_lo = $signed({3'd0, lo_in}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]});
+          r_hi = $signed({3'd0, hi_in}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]});
+          d_off = (r_lo + r_hi) >>> 1;
+          sum = {1'b0, lo_out} + {1'b0, lo_in} + 9'd1;
+          if (lo_out <= 8'(SatGuardCodes))
+            cen_lo = sat8($signed({3'd0, zero_i[8*(4*ph+0) +: 8]}) + (r_lo <<< 1) - d_off);
+          else
+            cen_lo = sum[8:1];
+          unused_sum0 = sum[0];
+          sum = {1'b0, hi_in} + {1'b0, hi_out} + 9'd1;
+          if (hi_out >= 8'(255 - SatGuardCodes))
+            cen_hi = sat8($signed({3'd0, zero_i[8*(4*ph+2) +: 8]}) + (r_hi <<< 1) - d_off);
+          else
+            cen_hi = sum[8:1];
+          unused_sum1 = sum[0];   // the remainder of the halving (the mean rounds up)
+          thr_d[8*(4*ph+0) +: 8] = cen_lo;
+          thr_d[8*(4*ph+2) +: 8] = cen_hi;
+        end
+        if (fail_d[5]) state_d = SFailed;
+        else           state_d = SCentreMid;
+      end
+      SCentreMid: begin
+        // the middle and edge correction from the outer centres, now registered in thr_q
+        for (int ph = 0; ph < 2; ph++) begin
+          cen_lo = thr_q[8*(4*ph+0) +: 8];
+          cen_hi = thr_q[8*(4*ph+2) +: 8];
+          corr = ($signed({3'd0, cen_hi}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]})
+                + $signed({3'd0, cen_lo}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]})) >>> 1;
+          if (CentreMid) begin
+            thr_d[8*(4*ph+1) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+1) +: 8]}) + corr);
+            thr_d[8*(4*ph+3) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+3) +: 8]}) + corr);
+          end
+        end
+        state_d = SDone;
       end
       default: state_d = SIdle;
     endcase
@@ -352,7 +374,7 @@ module train_seq #(
     thr_o = thr_q;
     if (state_q == STrim) begin
       thr_o = trim_thr_i;
-    end else if ((state_q == SCentreSettle) || (state_q == SCentreCount)) begin
+    end else if ((state_q == SCentreSettle) || (state_q == SCentreCount) || (state_q == SCentreDecide)) begin
       for (int j = 0; j < 4; j++) thr_o[8*(2*j) +: 8] = strial_q[8*j +: 8];
     end
   end
@@ -360,6 +382,7 @@ module train_seq #(
   assign band_start_o = start_band_q;
   assign trim_start_o = start_trim_q;
   assign cdr_en_o     = (state_q == SCdr) || (state_q == SCentreSettle) || (state_q == SCentreCount)
+                     || (state_q == SCentreDecide) || (state_q == SCentreCalc) || (state_q == SCentreMid)
                      || (state_q == SDone);
   assign lf_hold_o    = (state_q == SBand);
   assign cal_en_o     = (state_q == STrim);

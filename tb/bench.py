@@ -19,15 +19,17 @@ from cocotb.triggers import Timer, ValueChange
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# register map (rtl/README.md)
+# register map (the datasheet, section "Registers (rx_regs)"; rtl/rx_regs.sv)
 REG_ID, REG_CTRL, REG_CFG, REG_STATUS, REG_FAIL = 0x00, 0x01, 0x02, 0x03, 0x04
 REG_BAND, REG_COUNT, REG_PHASE, REG_FREQ = 0x05, 0x06, 0x07, 0x08
 REG_THR0, REG_ZERO0, REG_PRBS, REG_MARGIN0, REG_LEVELS0 = 0x09, 0x0D, 0x11, 0x12, 0x19
 CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
 ID_VALUE = 0x5034
 # train_seq states (rtl/train_seq.sv)
-S_IDLE, S_BAND, S_TRIM, S_PLLWAIT, S_CDR, S_CSETTLE, S_CCOUNT, S_DONE, S_FAILED = range(9)
-STATE_NAMES = ["idle", "band", "trim", "pll_wait", "cdr", "centre", "centre", "done", "failed"]
+(S_IDLE, S_BAND, S_TRIM, S_PLLWAIT, S_CDR, S_CSETTLE, S_CCOUNT, S_DONE, S_FAILED,
+ S_CDECIDE, S_CCALC, S_CMID) = range(12)
+STATE_NAMES = ["idle", "band", "trim", "pll_wait", "cdr", "centre", "centre", "done", "failed",
+               "centre", "centre", "centre"]
 # train_seq fail bits
 F_BAND_TIMEOUT, F_BAND_STEP_TIMEOUT, F_TRIM_FAIL, F_TRIM_TIMEOUT = 1, 2, 4, 8
 F_CDR_TIMEOUT, F_CENTRE_FAIL, F_CENTRE_TIMEOUT = 16, 32, 64

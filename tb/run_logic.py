@@ -4,9 +4,17 @@ Runs, in this order: the Verilator lint (-Wall) and the Yosys synthesis check (t
   of rtl/ (each counts as one failure when it fails), then the cases (CASES below), each as its
   own Icarus simulation under cocotb (tb/test_logic.py), on the model's plant (model/plant.py with the blocks file), each in its own
   folder <out>/<case>/ with its result.json, results.xml and log (<out>: --out, else $SIGNOFF_DIR,
-  else build/logic).
+  else build/logic). The blocks file is --blocks, except for the cases of CASE_BLOCKS (the margin
+  scan at each corner: that corner's measured blocks, tests/cases/blocks_<corner>_measured.json).
 Prints, one a line: failures = N, cases = N, slow_oscillator_flagged = 0|1,
-reset_unknown_outputs = N (and lint_warnings, synth_cells, cpu_s per case).
+reset_unknown_outputs = N (and lint_warnings, synth_cells, cpu_s per case), and for each margin
+scan case that finished its scan (NAME = the case's name):
+  NAME_thr_min_steps     the least of the 12 threshold results (6 thresholds, up and down)
+  NAME_thr_min_mv        the same in mV at the slicer input (x the blocks' thr_v_per_code)
+  NAME_phase_up_steps, NAME_phase_down_steps, NAME_phase_min_steps, NAME_phase_min_ui (32 codes a UI)
+  NAME_checks_failed     the case's failed checks
+(the per-item up and down steps are in <out>/NAME/result.json, figures.margins_up_down). The same
+lines go to <out>/figures.txt; summary.json names each case's blocks file and its sha256.
 Exit code: 0 when every case ran (passed or failed: a failing case is counted, not hidden);
 non-zero when a tool is missing, a case crashed or wrote no result, or an input is missing.
 
@@ -32,6 +40,9 @@ from cocotb_run import run_test  # noqa: E402
 RTL = ["deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
        "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
 DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
+CORNERS = ("tt", "ss", "ff")
+MEASURED_BLOCKS = {c: ROOT / "tests" / "cases" / f"blocks_{c}_measured.json" for c in CORNERS}
+CODES_PER_UI = 32          # rotator: 256 codes a 1 ns reference period, 8 UI in it
 
 # (run name, cocotb test, arguments). Every function of the logic has at least one case.
 CASES = [
@@ -47,12 +58,56 @@ CASES = [
     ("cdr_track_m100", "cdr_track_m100", {"ppm": -100.0, "track_words": 3000}),
     ("train_whole", "train_whole", {"ppm": 100.0, "band_start": 0, "check_words": 1000}),
     ("margin_scan", "margin_scan", {"ppm": -100.0}),
+    ("margin_scan_tt", "margin_scan", {"ppm": -100.0}),
+    ("margin_scan_ss", "margin_scan", {"ppm": -100.0}),
+    ("margin_scan_ff", "margin_scan", {"ppm": -100.0}),
     ("reset_outputs", "reset_outputs", {}),
 ]
+# cases that run on their own blocks file in place of --blocks (model plant only)
+CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
 
 
 class BenchError(Exception):
     """The bench cannot run (a missing tool or input): never a pass."""
+
+
+def sha256(path):
+    import hashlib  # noqa: PLC0415
+    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
+
+
+def git_state():
+    """The commit the run is of and whether the tree differs from it (None when git cannot say)."""
+    def git(*args):
+        try:
+            p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        except OSError:
+            return None
+        return p.stdout.strip() if p.returncode == 0 else None
+    commit = git("rev-parse", "HEAD")
+    status = git("status", "--porcelain", "--untracked-files=no")
+    return {"commit": commit, "tree_dirty": None if status is None else bool(status)}
+
+
+def margin_figures(name, record, blocks_path):
+    """The printed figures of a margin scan case (a list of (name, value)), or None when its scan
+    did not finish (no figure is printed for a scan that gave no result)."""
+    done = [i for i in record["checks"] if i["check"] == "margin scan finished"]
+    if len(done) != 1 or not done[0]["ok"]:
+        return None
+    got = record["figures"]["margins_up_down"]
+    if len(got) != 7 or any(len(p) != 2 for p in got):
+        raise BenchError(f"{name}: margins_up_down is not 7 (up, down) pairs: {got}")
+    sys.path.insert(0, str(ROOT))
+    from model import blocks as model_blocks  # noqa: PLC0415
+    v_per_code = model_blocks.load(blocks_path)["slicer"]["thr_v_per_code"]
+    thr_min = min(min(p) for p in got[:6])
+    up, down = got[6]
+    return [(f"{name}_thr_min_steps", thr_min), (f"{name}_thr_min_mv", round(thr_min * v_per_code * 1e3, 3)),
+            (f"{name}_phase_up_steps", up), (f"{name}_phase_down_steps", down),
+            (f"{name}_phase_min_steps", min(up, down)),
+            (f"{name}_phase_min_ui", round(min(up, down) / CODES_PER_UI, 5)),
+            (f"{name}_checks_failed", sum(not i["ok"] for i in record["checks"]))]
 
 
 def need_tool(name):
@@ -142,7 +197,13 @@ def main(argv=None):
                 raise BenchError("model/plant.py is missing: the cases check against the model and cannot run")
             if not pathlib.Path(a.blocks).exists():
                 raise BenchError(f"blocks file {a.blocks} is missing")
+            wanted = [n for n in a.only.split(",") if n] or [c[0] for c in CASES]
+            missing = [str(CASE_BLOCKS[n]) for n in wanted if n in CASE_BLOCKS and not CASE_BLOCKS[n].exists()]
+            if missing:
+                raise BenchError(f"blocks file missing: {', '.join(missing)}")
         t0 = time.time()
+        started = time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime())
+        tree = git_state()       # before the build: the sources the run is of
         if a.skip_static:
             lint_rc, lint_warnings, synth_rc, cells = 0, None, 0, None
         else:
@@ -162,9 +223,10 @@ def main(argv=None):
     slow_flagged = 0
     reset_unknown = None
     summary = []
+    scan_lines = []
     for name, test, args in selected:
-        passed, cpu_s, record = run_case(runner, out, name, test, args, a.plant,
-                                         a.blocks if a.plant == "model" else None)
+        blocks = (CASE_BLOCKS.get(name, pathlib.Path(a.blocks).resolve()) if a.plant == "model" else None)
+        passed, cpu_s, record = run_case(runner, out, name, test, args, a.plant, blocks)
         if passed is None:
             crashed.append(name)
             failures += 1
@@ -176,24 +238,41 @@ def main(argv=None):
             slow_flagged = int(record["figures"].get("slow_oscillator_flagged", 0))
         if name == "reset_outputs" and record:
             reset_unknown = int(record["figures"].get("reset_unknown_outputs"))
-        summary.append({"case": name, "status": status, "cpu_s": round(cpu_s, 2), "folder": str(out / name)})
+        if test == "margin_scan" and record and a.plant == "model":
+            try:
+                figs = margin_figures(name, record, blocks)
+            except (BenchError, KeyError, TypeError, ValueError) as e:
+                print(f"run_logic: {name}: unreadable margin scan result: {e}", file=sys.stderr)
+                crashed.append(f"{name} (unreadable margin scan result)")
+                figs = []
+            if figs is None:      # its 'margin scan finished' check failed: counted in failures above
+                print(f"run_logic: {name}: the scan did not finish, so no margin figures are printed "
+                      f"(the case is counted as failed)", file=sys.stderr)
+            else:
+                scan_lines += figs
+        summary.append({"case": name, "status": status, "cpu_s": round(cpu_s, 2), "folder": str(out / name),
+                        "blocks": None if blocks is None else str(pathlib.Path(blocks).resolve()),
+                        "blocks_sha256": None if blocks is None else sha256(blocks)})
         print(f"case {name}: {status}, cpu_s = {cpu_s:.1f}", file=sys.stderr)
     (out / "summary.json").write_text(json.dumps({"cases": summary, "lint_warnings": lint_warnings,
-                                                   "synth_cells": cells, "wall_s": time.time() - t0}, indent=1))
-    print(f"failures = {failures}")
-    print(f"cases = {len(selected)}")
+                                                   "synth_cells": cells, "wall_s": time.time() - t0,
+                                                   "date_utc": started, **tree}, indent=1))
+    lines = [f"failures = {failures}", f"cases = {len(selected)}"]
     if any(n == "slow_oscillator" for n, _, _ in selected):
-        print(f"slow_oscillator_flagged = {slow_flagged}")
+        lines.append(f"slow_oscillator_flagged = {slow_flagged}")
     if any(n == "reset_outputs" for n, _, _ in selected):
         if reset_unknown is None:
             crashed.append("reset_outputs (no figure)")
         else:
-            print(f"reset_unknown_outputs = {reset_unknown}")
+            lines.append(f"reset_unknown_outputs = {reset_unknown}")
     if not a.skip_static:
-        print(f"lint_warnings = {lint_warnings}")
-        print(f"synth_cells = {cells}")
-    for s in summary:
-        print(f"cpu_s_{s['case']} = {s['cpu_s']}")
+        lines.append(f"lint_warnings = {lint_warnings}")
+        lines.append(f"synth_cells = {cells}")
+    lines += [f"{k} = {v}" for k, v in scan_lines]
+    lines += [f"cpu_s_{s['case']} = {s['cpu_s']}" for s in summary]
+    for line in lines:
+        print(line)
+    (out / "figures.txt").write_text("\n".join(lines) + "\n")
     if crashed:
         print(f"run_logic: crashed or no result: {', '.join(crashed)}", file=sys.stderr)
         return 3

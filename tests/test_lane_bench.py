@@ -123,3 +123,41 @@ def test_eye_at_instants_shut_eye_has_no_width():
     thresholds = np.tile([-0.1, 0.0, 0.2], (n.size, 1))
     seen = lane.eye_at_instants(t, v, (n + 0.5) * lane.UI_S, levels[n], thresholds)
     assert seen["upper"]["above_v"] < 0 and seen["upper"]["width_ui"] == 0.0
+
+
+def test_metered_lane_puts_every_block_on_its_group(tmp_path):
+    """The data run's metered copy of the lane: each block's vdd pin on its supply group's net, the
+    groups' nets as extra ports, no other change."""
+    src = ROOT / "circuits" / "rx_lane.sp"
+    dst = tmp_path / "rx_lane_metered.sp"
+    lane.metered_lane(src, dst)
+    plain = [ln for ln in src.read_text().split("\n")]
+    metered = dst.read_text().split("\n")
+    groups = [g for g, _ in lane.METER_GROUPS]
+    assert f"+ {' '.join('vdd_' + g for g in groups)}" in metered
+    blocks = [ln.split() for ln in metered if ln[:1] in "Xx"]
+    assert blocks and all("vdd" not in words for words in blocks)
+    assert sum(1 for words in blocks if "vdd_clocking" in words) == 11
+    assert sum(1 for words in blocks if "vdd_slicers" in words) == 8
+    # apart from the supply pins, the header and the added port line, the lines are the same
+    restored = []
+    for ln in metered:
+        for g in groups:
+            ln = ln.replace("vdd_" + g, "vdd")
+        restored.append(ln.replace("rx_lane_metered", "rx_lane"))
+    restored.remove("+ " + " ".join("vdd" for _ in groups))
+    assert [ln.split() for ln in restored] == [ln.split() for ln in plain]
+    assert ".ends rx_lane_metered" in metered
+
+
+def test_metered_lane_refuses_a_block_without_a_group(tmp_path):
+    src = tmp_path / "lane.sp"
+    src.write_text(".subckt rx_lane vdd vss a\nXnew a vdd vss newcell\n.ends rx_lane\n")
+    with pytest.raises(ValueError, match="no supply group"):
+        lane.metered_lane(src, tmp_path / "out.sp")
+
+
+def test_metered_instance_line_carries_the_group_nets():
+    line = lane.lane_instance(3, 10, [128] * 8, metered=True)
+    assert line.endswith(" rx_lane_metered")
+    assert all(f"vdd_{g}" in line for g, _ in lane.METER_GROUPS)

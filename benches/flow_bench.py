@@ -1,0 +1,260 @@
+"""Bench `flow` (a command bench with no corners): rx_logic through the kit's stock OpenROAD flow.
+
+Runs `make -C flow` (flow/Makefile: the stock ORFS flow on asap7 from a clean work folder, then
+flow/corner_report.tcl once a library corner), then reads the flow's own reports and prints, one a
+line, in "name = number" form:
+
+  clk_2g_period_ns, word_clk_period_ns   the periods the constraints give the two clocks (the
+                                         larger of the two corners' readings)
+  setup_slack_ns, hold_slack_ns          the worst of the slow and the fast corner, each timed in a
+                                         session of its own (corner_<c>.rpt)
+  derate_pct                             the least timing derate held at either corner, early or
+                                         late, on cell and net delays of clock and data paths
+  drc_violations                         the detailed router's count after its last iteration
+                                         (the larger of its metric and its report's entries)
+and beside them (reported, not rows): each corner's slacks and violating endpoints, the
+multi-corner figures of the flow's own finish report, untimed items of check_setup, cell count,
+area, power at each corner.
+
+A report that is missing, a section that is missing or a line that cannot be read fails the bench
+(exit 1, with the reason): it never prints a figure it did not read.
+
+Usage: .venv/bin/python benches/flow_bench.py [--work DIR] [--reports-only]
+  --work DIR      the flow's work folder (default: $SIGNOFF_DIR/flow under signoff, else build/flow)
+  --reports-only  read the reports already in DIR (no flow run)
+"""
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORNERS = ("slow", "fast")
+CLOCKS = ("clk_2g", "word_clk")
+PS_PER_NS = 1000.0
+
+
+class FlowReportError(Exception):
+    """A report the bench needs is missing or cannot be read: never a pass."""
+
+
+def sections(text, path):
+    """A corner report's sections: {name: [lines]} from its '== name' headers."""
+    out, name = {}, None
+    for line in text.splitlines():
+        if line.startswith("== "):
+            name = line[3:].strip()
+            if name in out:
+                raise FlowReportError(f"{path}: section '{name}' appears twice")
+            out[name] = []
+        elif name is not None:
+            out[name].append(line)
+    if "end" not in out:
+        raise FlowReportError(f"{path}: the report ends before its 'end' section (the session stopped)")
+    return out
+
+
+def need(secs, name, path):
+    if name not in secs:
+        raise FlowReportError(f"{path}: no section '{name}'")
+    return [ln for ln in secs[name] if ln.strip()]
+
+
+def parse_clocks(lines, path):
+    """report_clock_properties: 'NAME PERIOD RISE FALL' rows after the header; {name: period_ps}."""
+    clocks = {}
+    for ln in lines:
+        f = ln.split()
+        if f[0] in ("Clock", "Name") or set(ln.strip()) <= {"-"}:
+            continue
+        if len(f) >= 4 and all(re.fullmatch(r"-?\d+(\.\d+)?", x) for x in f[1:4]):
+            clocks[f[0]] = float(f[1])
+            continue
+        raise FlowReportError(f"{path}: report_clock_properties line not read: {ln!r}")
+    for c in CLOCKS:
+        if c not in clocks:
+            raise FlowReportError(f"{path}: clock {c} is not in report_clock_properties")
+    return clocks
+
+
+def parse_value(lines, pattern, path, what):
+    """The one line of a section that matches pattern (a regex with one number group)."""
+    vals = [float(m.group(1)) for m in (re.fullmatch(pattern, ln.strip()) for ln in lines) if m]
+    other = [ln for ln in lines if not re.fullmatch(pattern, ln.strip())]
+    if len(vals) != 1 or other:
+        raise FlowReportError(f"{path}: {what}: expected one line '{pattern}', read {lines!r}")
+    return vals[0]
+
+
+DERATE_RE = re.compile(r"set_timing_derate((?:\s+-\w+)+)\s+(\d+(?:\.\d+)?)\s*(\S.*)?")
+
+
+def parse_derates(lines, path):
+    """The derate held on each of (early|late, cell_delay|net_delay, clock|data), from the session's
+    write_sdc lines; a line that names objects (cells, nets) covers only them and is not counted."""
+    held = {}
+    for ln in lines:
+        m = DERATE_RE.fullmatch(ln.strip())
+        if not m:
+            raise FlowReportError(f"{path}: set_timing_derate line not read: {ln!r}")
+        flags = set(m.group(1).split())
+        factor = float(m.group(2))
+        if m.group(3):
+            continue
+        sides = [s for s in ("early", "late") if f"-{s}" in flags]
+        kinds = [k for k in ("cell_delay", "net_delay") if f"-{k}" in flags] or ["cell_delay", "net_delay"]
+        paths = [p for p in ("clock", "data") if f"-{p}" in flags] or ["clock", "data"]
+        edges = [e for e in ("rise", "fall") if f"-{e}" in flags] or ["rise", "fall"]
+        if len(sides) != 1:
+            raise FlowReportError(f"{path}: derate line without one of -early/-late: {ln!r}")
+        for k in kinds:
+            for p in paths:
+                for e in edges:
+                    held[(sides[0], k, p, e)] = factor
+    pct = {}
+    for side in ("early", "late"):
+        for k in ("cell_delay", "net_delay"):
+            for p in ("clock", "data"):
+                for e in ("rise", "fall"):
+                    f = held.get((side, k, p, e), 1.0)
+                    pct[(side, k, p, e)] = 100.0 * ((1.0 - f) if side == "early" else (f - 1.0))
+    return pct
+
+
+def parse_power(lines, path):
+    """report_power's 'Total' row: internal, switching, leakage, total (W)."""
+    rows = [ln.split() for ln in lines if ln.split() and ln.split()[0] == "Total"]
+    if len(rows) != 1 or len(rows[0]) < 5:
+        raise FlowReportError(f"{path}: report_power has no single 'Total' row")
+    try:
+        return {k: float(v) for k, v in zip(("internal_w", "switching_w", "leakage_w", "total_w"), rows[0][1:5])}
+    except ValueError as exc:
+        raise FlowReportError(f"{path}: report_power 'Total' row not read: {rows[0]}") from exc
+
+
+def parse_check_setup(lines):
+    """check_setup -verbose: the number of items it lists (0 when it prints nothing)."""
+    return sum(1 for ln in lines if ln.startswith(" ") or ln.startswith("\t"))
+
+
+def read_corner(reports, corner):
+    path = reports / f"corner_{corner}.rpt"
+    if not path.is_file():
+        raise FlowReportError(f"no corner report {path} (flow/corner_report.tcl did not run)")
+    secs = sections(path.read_text(), path)
+    num = r"(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)"
+    out = {
+        "clocks_ps": parse_clocks(need(secs, "report_clock_properties", path), path),
+        "setup_ps": parse_value(need(secs, "report_worst_slack -max", path), r"worst slack max " + num, path,
+                                "report_worst_slack -max"),
+        "hold_ps": parse_value(need(secs, "report_worst_slack -min", path), r"worst slack min " + num, path,
+                               "report_worst_slack -min"),
+        "setup_tns_ps": parse_value(need(secs, "report_tns -max", path), r"tns max " + num, path, "report_tns -max"),
+        "hold_tns_ps": parse_value(need(secs, "report_tns -min", path), r"tns min " + num, path, "report_tns -min"),
+        "derate_pct": parse_derates(need(secs, "set_timing_derate (write_sdc)", path), path),
+        "power": parse_power(need(secs, "report_power", path), path),
+    }
+    if "check_setup" not in secs:
+        raise FlowReportError(f"{path}: no section 'check_setup'")
+    out["check_setup_items"] = parse_check_setup(secs["check_setup"])
+    return out
+
+
+def read_drc(work):
+    """The detailed router's violations: its metric in the route log's JSON and its report's entries."""
+    log = work / "logs/asap7/rx_logic/base/5_2_route.json"
+    rpt = work / "reports/asap7/rx_logic/base/5_route_drc.rpt"
+    if not log.is_file():
+        raise FlowReportError(f"no detailed-route metrics {log}")
+    metrics = json.loads(log.read_text())
+    key = "detailedroute__route__drc_errors"
+    if key not in metrics:
+        raise FlowReportError(f"{log}: no '{key}'")
+    count = int(metrics[key])
+    entries = 0
+    if rpt.is_file():
+        entries = sum(1 for ln in rpt.read_text().splitlines() if ln.startswith("violation type"))
+    elif count != 0:
+        raise FlowReportError(f"{log} counts {count} violations but {rpt} is missing")
+    return max(count, entries), count, entries
+
+
+def read_finish(work):
+    """The flow's own finish metrics (both corners in one session): slacks, area, cells."""
+    path = work / "logs/asap7/rx_logic/base/6_report.json"
+    if not path.is_file():
+        raise FlowReportError(f"no finish metrics {path}")
+    m = json.loads(path.read_text())
+    keys = {"setup_ps": "finish__timing__setup__ws", "hold_ps": "finish__timing__hold__ws",
+            "area_um2": "finish__design__instance__area", "cells": "finish__design__instance__count__stdcell"}
+    out = {}
+    for name, key in keys.items():
+        if key not in m:
+            raise FlowReportError(f"{path}: no '{key}'")
+        out[name] = float(m[key])
+    return out
+
+
+def figures(work):
+    reports = work / "reports/asap7/rx_logic/base"
+    corners = {c: read_corner(reports, c) for c in CORNERS}
+    drc, drc_metric, drc_entries = read_drc(work)
+    finish = read_finish(work)
+    fig = {}
+    for clk in CLOCKS:
+        fig[f"{clk}_period_ns"] = max(corners[c]["clocks_ps"][clk] for c in CORNERS) / PS_PER_NS
+    fig["setup_slack_ns"] = min(corners[c]["setup_ps"] for c in CORNERS) / PS_PER_NS
+    fig["hold_slack_ns"] = min(corners[c]["hold_ps"] for c in CORNERS) / PS_PER_NS
+    fig["derate_pct"] = min(min(corners[c]["derate_pct"].values()) for c in CORNERS)
+    fig["drc_violations"] = drc
+    for c in CORNERS:
+        k = corners[c]
+        fig[f"{c}_setup_slack_ns"] = k["setup_ps"] / PS_PER_NS
+        fig[f"{c}_hold_slack_ns"] = k["hold_ps"] / PS_PER_NS
+        fig[f"{c}_setup_tns_ns"] = k["setup_tns_ps"] / PS_PER_NS
+        fig[f"{c}_hold_tns_ns"] = k["hold_tns_ps"] / PS_PER_NS
+        fig[f"{c}_derate_pct"] = min(k["derate_pct"].values())
+        fig[f"{c}_check_setup_items"] = k["check_setup_items"]
+        fig[f"{c}_power_mw"] = k["power"]["total_w"] * 1e3
+        fig[f"{c}_leakage_uw"] = k["power"]["leakage_w"] * 1e6
+    fig["drc_metric"] = drc_metric
+    fig["drc_report_entries"] = drc_entries
+    fig["flow_two_corner_setup_slack_ns"] = finish["setup_ps"] / PS_PER_NS
+    fig["flow_two_corner_hold_slack_ns"] = finish["hold_ps"] / PS_PER_NS
+    fig["cells"] = finish["cells"]
+    fig["area_um2"] = finish["area_um2"]
+    return fig
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--work", type=pathlib.Path)
+    ap.add_argument("--reports-only", action="store_true")
+    args = ap.parse_args(argv)
+    work = args.work
+    if work is None:
+        sd = os.environ.get("SIGNOFF_DIR")
+        work = pathlib.Path(sd) / "flow" if sd else ROOT / "build" / "flow"
+    work = work.resolve()
+    if not args.reports_only:
+        run = subprocess.run(["make", "-C", str(ROOT / "flow"), f"WORK={work}"], check=False)
+        if run.returncode != 0:
+            print(f"flow_bench: the flow failed (make -C flow exit {run.returncode}); see {work}/logs",
+                  file=sys.stderr)
+            return 1
+    try:
+        fig = figures(work)
+    except (FlowReportError, OSError, ValueError, KeyError) as exc:
+        print(f"flow_bench: {exc}", file=sys.stderr)
+        return 1
+    for name, value in fig.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

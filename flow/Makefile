@@ -1,0 +1,44 @@
+# flow/Makefile: rx_logic through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform asap7),
+# then one timing report a library corner (corner_report.tcl). From the project root: `make flow`.
+#
+#   make -C flow            the whole flow, from a clean work folder, and the corner reports
+#   make -C flow reports    the corner reports again on the routed design in the work folder
+# WORK (default build/flow) holds ORFS's results/, reports/, logs/ and objects/; nothing of it is
+# committed. NUM_CORES defaults to what nproc gives.
+
+SHELL     := /bin/bash
+FLOW_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT      := $(abspath $(FLOW_DIR)/..)
+WORK      ?= $(ROOT)/build/flow
+NUM_CORES ?= $(shell nproc)
+RESULTS   := $(WORK)/results/asap7/rx_logic/base
+REPORTS   := $(WORK)/reports/asap7/rx_logic/base
+ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_DIR)/config.mk \
+       FLOW_DIR=$(FLOW_DIR) NUM_CORES=$(NUM_CORES)
+
+# The corners' Liberty lists exactly as config.mk gives them to the flow (SLOW_LIB_FILES, FAST_LIB_FILES).
+lib_list = $(shell $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_DIR)/config.mk              FLOW_DIR=$(FLOW_DIR) print-$(1) 2>/dev/null | sed -n 's/^$(1): //p')
+
+.PHONY: flow tools reports clean
+flow: tools
+	rm -rf $(WORK) && mkdir -p $(WORK)
+	TMPDIR=/tmp $(ORFS) all
+	$(MAKE) --no-print-directory -f $(FLOW_DIR)/Makefile reports WORK=$(WORK)
+
+tools:
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "flow: FLOW_HOME does not hold the stock OpenROAD flow"; exit 1; }
+	@for t in openroad yosys; do command -v $$t >/dev/null || { echo "flow: $$t is not on PATH"; exit 1; }; done
+
+reports: SLOW_LIBS = $(call lib_list,SLOW_LIB_FILES)
+reports: FAST_LIBS = $(call lib_list,FAST_LIB_FILES)
+reports:
+	@test -f $(RESULTS)/6_final.odb || { echo "flow: no routed design $(RESULTS)/6_final.odb"; exit 1; }
+	@test -n "$(SLOW_LIBS)" && test -n "$(FAST_LIBS)" || { echo "flow: the flow's configuration gives no SLOW_LIB_FILES or FAST_LIB_FILES"; exit 1; }
+	@for f in $(SLOW_LIBS) $(FAST_LIBS); do test -f $$f || { echo "flow: no Liberty file $$f"; exit 1; }; done
+	cd $(WORK) && RESULTS_DIR=$(RESULTS) REPORTS_DIR=$(REPORTS) FLOW_CORNER=slow FLOW_LIBS="$(SLOW_LIBS)" \
+	  openroad -no_splash -exit -threads 1 $(FLOW_DIR)/corner_report.tcl > $(REPORTS)/corner_slow.log 2>&1
+	cd $(WORK) && RESULTS_DIR=$(RESULTS) REPORTS_DIR=$(REPORTS) FLOW_CORNER=fast FLOW_LIBS="$(FAST_LIBS)" \
+	  openroad -no_splash -exit -threads 1 $(FLOW_DIR)/corner_report.tcl > $(REPORTS)/corner_fast.log 2>&1
+
+clean:
+	rm -rf $(WORK)

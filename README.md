@@ -33,7 +33,9 @@ codes that the logic found.
 
 The leaf blocks are `circuits/NAME.sp`; `circuits/rx_lane.sp` wires them. Their ports are in
 `docs/datasheet.md`, their interface contract in `docs/design-conventions.md`; the logic's ports
-and registers in `rtl/README.md`; the model's inputs in `docs/model-interface.md`.
+and registers are in the datasheet too (`rtl/README.md`: the logic's conventions and training
+steps); the model's inputs in `docs/model-interface.md`. The logic's OpenROAD flow is `flow/`
+(`make flow`).
 
 ## Results
 
@@ -226,8 +228,10 @@ a run (six runs). On a 2-core machine CI would pass its 120 minutes: `signoff/pe
 ## Tree
 
 `circuits/` leaf blocks and `rx_lane.sp` · `rtl/` the logic · `tb/` its cocotb bench and the
-training run on the model · `model/` the Python model · `benches/` the signoff benches
-(`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`, `rotator_bench.py`, `slicer_offset.py`), the waveform module (`wave.py`), the bench
+training run on the model · `flow/` the logic's OpenROAD flow (config.mk, constraint.sdc,
+pre_cts.tcl, corner_report.tcl, Makefile) · `model/` the Python model · `benches/` the signoff
+benches (`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`,
+`rotator_bench.py`, `slicer_offset.py`, `flow_bench.py`), the waveform module (`wave.py`), the bench
 parts (`parts/`), the block design checks and measurement functions (`blocks/`) and the
 behavioural stand-ins · `design/` gm/ID and delay sweeps with their tables · `docs/` datasheet,
 model interface, plots, failure notes · `signoff/` configuration, locked limits copy, pending

@@ -7,8 +7,8 @@ voting, band search, offset trim, training sequencer, PRBS generator and checker
 registers) and a model (peak distortion, budget, phase-domain CDR, the plant the logic trains
 on). Pre-layout: every analog figure below is from ngspice on the kit's BSIM-CMG models, with
 junction areas on every transistor (docs/design-conventions.md, "Junction areas") and 0.15 fF
-of wire load a net (the specification's least), none from a layout. The logic is not placed
-and routed yet (`signoff/pending`).
+of wire load a net (the specification's least), none from a layout. The logic is synthesised,
+placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's flow).
 
 ## Operating conditions
 
@@ -71,19 +71,92 @@ are monotonic by construction (docs/failures/thr_dac-mismatch-carry.md). It stan
 ## The logic (rtl/)
 
 `rx_logic` and its ten modules, one a file (rtl/README.md: conventions, clock domains, reset
-values, the training sequence with its time-outs and failed states, the register map).
-Verilator `--lint-only -Wall` clean; Yosys (`read_slang`, `synth -top rx_logic`) with no latch
-and no multiple driver (`make lint`, `make synth`; the logic bench runs both). The CDR votes
-over 4 words (at most 8) with Kp = 0.3125 code and Ki = 1/256 code a vote, 11 clk_2g cycles
-from a word to its code at the rotator; the model reads these parameters from
-rtl/cdr_vote.sv itself (docs/model-interface.md).
+values, the training sequence with its time-outs and failed states). Verilator `--lint-only
+-Wall` clean; Yosys (`read_slang`, `synth -top rx_logic`) with no latch and no multiple driver
+(`make lint`, `make synth`; the logic bench runs both). The CDR votes over 4 words (at most 8)
+with Kp = 0.3125 code and Ki = 1/256 code a vote, 11 clk_2g cycles from a word to its code at
+the rotator; the model reads these parameters from rtl/cdr_vote.sv itself
+(docs/model-interface.md).
 
-Its bench (tb/, cocotb 2.1 on Icarus 13): 13 cases, each against what the model's plant says it
+Its bench (tb/, cocotb 2.1 on Icarus 13): 16 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
 both band ends, the slow oscillator (a flagged time-out), offset trim, a trim that cannot succeed
 (a flagged failure), CDR tracking at +100 and -100 ppm with the model's bit-true CDR beside the
-RTL, the whole training, the margin scan, the reset test counting X or Z outputs). Bench
-`logic` prints failures, cases, slow_oscillator_flagged and reset_unknown_outputs (results).
+RTL, the whole training, the margin scan on the example blocks and on the blocks measured at tt,
+ss and ff, the reset test counting X or Z outputs). Bench `logic` prints failures, cases,
+slow_oscillator_flagged and reset_unknown_outputs (Results), and each margin-scan case's steps.
+
+### Logic ports (rx_logic)
+
+| port | dir | clock | meaning |
+|---|---|---|---|
+| clk_2g | in | | 2 GHz from the lane's first div2 (the lane's port clk_2g) |
+| ref_clk | in | | the 1 GHz reference, counted only (band search) |
+| rst_n | in | async | reset, active low; released through a two-flop synchroniser in each clock domain |
+| din[15:0] | in | clk_2g | the lane's din0..din15: din[4u+s], unit interval u = 0..3, slicer s = 0 low, 1 middle, 2 high, 3 edge |
+| word[31:0] | out | word_clk | 16 Gray-decoded symbols, symbol n in word[2n+1:2n], n = 0 first; levels -3 -1 +1 +3 = 00 01 11 10 |
+| word_clk | out | | 500 MHz recovered word clock (clk_2g / 4; its own flop, a copy of the internal word clock's) |
+| phase_code[7:0] | out | word_clk | to the lane's p7..p0 (rotator) |
+| band_code[4:0] | out | word_clk | to the lane's b4..b0 (ring band) |
+| thr_code[63:0] | out | word_clk | slicer k's code in thr_code[8k+7:8k], to the lane's tk_0..tk_7 |
+| cal_en, lf_hold | out | word_clk | to the lane's cal and hold |
+| reg_addr[5:0], reg_wdata[15:0], reg_we | in | word_clk | register port: write on reg_we, read address |
+| reg_rdata[15:0] | out | word_clk | read data, one word clock after the address |
+
+After reset: word 0, word_clk 0, phase_code 0, band_code 0, thr_code 128 each, cal_en 0,
+lf_hold 0, reg_rdata 0 (the logic bench's reset case counts X or Z on every output).
+
+### Registers (rx_regs)
+
+16-bit data, reads registered (data one word clock after the address):
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x00 | ID | R | 0x5034 |
+| 0x01 | CTRL | W (pulses, read 0) | [0] start training, [1] start margin scan (only when training is done), [2] clear PRBS count, [3] inject one bit error into the PRBS generator |
+| 0x02 | CFG | R/W | [4:0] band start code (reset: parameter BandStartDefault = 0), [8] PRBS loopback (checker fed by the generator) |
+| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 7 done, 8 failed), [8] band busy, [9] band done, [10] band range end without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done |
+| 0x04 | FAIL | R | [7:0] the sequencer's fail bits: 0 the band search failed (bit 0 alone: the band range ended without the rate; bits 0 and 1: the band step timed out), 2 a slicer's trim never toggles, 3 trim time-out, 4 CDR lock time-out, 5 no eye (medians fewer than 4 codes apart), 6 centring time-out; [15:8] trim failure per slicer k |
+| 0x05 | BAND | R | [4:0] band_code |
+| 0x06 | COUNT | R | word clocks in the last band-search window (256 at 2 GHz) |
+| 0x07 | PHASE | R | [7:0] phase_code |
+| 0x08 | FREQ | R | CDR integral word (two's complement, 2^-12 code a vote): the learnt frequency offset |
+| 0x09..0x0C | THR0..3 | R | thr_code pairs: 0x09 = {thr1, thr0}, ... 0x0C = {thr7, thr6} |
+| 0x0D..0x10 | ZERO0..3 | R | trimmed zero codes, same packing |
+| 0x11 | PRBS | R | PRBS7 checker error count (saturating; a single wrong bit counts 3) |
+| 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code) |
+| 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
+| others | | R | 0 |
+
+Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's
+settling, the CDR until its lock detect, then the blind centring of the outer thresholds, each
+step with its time-out and fail bit; the margin scan (CTRL[1]) steps each data threshold and
+then the phase code until the PRBS checker sees errors (rtl/README.md gives the steps' counts).
+
+## The logic's flow (flow/)
+
+`make flow` runs the kit's stock OpenROAD flow (ORFS, platform asap7) on rx_logic from rtl/
+(Yosys with read_slang, synthesis on the slow Liberty), with its own config.mk and constraints
+(flow/constraint.sdc, in ps and fF): clk_2g 500 ps, word_clk 2000 ps (a generated clock, clk_2g
+/ 4, on the gate after deser_1to4's word-clock flop), ref_clk 1000 ps (asynchronous to both: it
+is only counted, through a synchroniser); din against clk_2g (30 % of its period outside the
+block, 5 % at least), the register port, the word and the plant controls against word_clk (20 %
+of its period), rst_n a false path (its release is synchronised in each domain); a 5 % derate,
+early and late, on cell and net delays (set_timing_derate). CORNERS = slow fast (the SS and FF
+Liberty of the platform), so that placement, the tree and the repairs see both; the routed
+design is then timed once a corner in a session of its own (flow/corner_report.tcl), as a
+generated clock's latency mixes corners in one session. Bench `flow` reads those reports, the
+router's violation count and the flow's finish metrics (Results: the rows flow_* and bench
+flow's table: slack at each corner, cells, area, power). The routed layout:
+docs/plots/flow_layout.png. The flow's `make lvs` fails as installed on this machine (tool
+notes), so no layout-versus-netlist check of the logic is claimed; nothing analog is drawn.
+
+Three paths of the first synthesis did not fit one 2 ns word clock at the slow corner (4.2 ns
+at most): the centring's last word (docs/failures/train_seq-centring-path.md), the CDR's and the
+PRBS checker's counts written as chains of increments (docs/failures/cdr_vote-one-word-path.md);
+each was split or rewritten with the same register values word clock by word clock, except the
+centring, which takes up to three word clocks more. The word clock's generated clock and the
+stock flow's clock-inverter repair: docs/failures/flow-word-clock-source.md.
 
 ## The model (model/)
 
@@ -192,8 +265,14 @@ compares the Gray-decoded bits with the sent PRBS7 bits, loads din and clk_2g wi
 input capacitance (DFFHQNx1 D 0.559 fF, BUFx4 A 0.539 fF, ASAP7 NLDM TT Liberty), and prints the
 eyes at the lane's own sampling instants (its c0/c180 edges plus the slicer's aperture): heights,
 widths at the programmed thresholds, the one-sided margins to each threshold, and the
-best-phase eyes beside them, named so; the energy over the compared window; and the model on
-the same symbols and instants against the transistors.
+best-phase eyes beside them, named so; the energy over the compared window, the whole lane's from
+the bench's supply and each block group's through a 0 V ammeter in its supply (the data run
+places the lane with each block's vdd pin on its group's net: front end (bias, termination,
+CTLE), the eight threshold DACs, the eight slicers, the eight demultiplexers, and the clocking
+(ring, clock buffers, dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter); the rest is
+the bench's 20 uA bias source and the control pins tied to the supply: energy_*_pj_per_bit in
+bench lane's table under Results); and the model on the same symbols and instants against the
+transistors.
 
 Known from the tt eye of the clean-clone CI run of 2026-12-19T15:31Z at 726cc48
 (`docs/plots/eye_tt.png`): the vertical opening peaks about 0.22 UI before the pulse's cursor
@@ -396,7 +475,23 @@ rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
 ## What is not met or not built yet
 
-`signoff/pending` is the one list: every figure not met, with its figure, and every part of the
-specification not built yet (the logic's OpenROAD flow and its fault, the margin scan against
-the budget), each with its reason; and the open design weaknesses found by the block benches
-(the CTLE's untrimmed offset under mismatch, the slicer's memory) and the cost targets.
+`signoff/pending` is the one list that CI prints: the stretch rows not met (jitter tolerance at
+500 kHz, the error-rate margins at an estimated 1e-12), each with its figure, and the one
+deviation from the specification's architecture (thr_dac is an R-2R ladder, not a
+current-steering DAC), with its reason. Every binding row of the specification has a bench and
+is met in the signoff run that Results names.
+
+Known weaknesses of the design, whose rows are met (figures of the clean-clone CI run of
+2026-12-19T15:31Z at 726cc48, bench slicer_offset; the circuits have not changed since):
+- The CTLE's output offset under the specification's mismatch (10 mV sigma on every device)
+  reaches 145 / 109 / 162 mV over 30 seeds at tt / ss / ff: its split tails and bleed sources
+  run at high gm/ID, where 10 mV moves their current by about 20 % (a sensitivity run at tt,
+  build/dev/h3/scratch/ctle_sens_tt: 39 mV at the output for 10 mV on a tail, 23 on a bleed, 13
+  on an input device). The trim covers every seed (DAC range about +-260 mV, no fail bit), but
+  with about 3.5 sigma of range some lanes of a large population would not trim. The next
+  design step: degenerate the tails and bleeds (a resistor in each source) or share the tail.
+- A slicer's threshold after a 0 lies 2.9-8.1 mV below its threshold after a 1 (the slicer's
+  memory, hysteresis_min_mv / _max_mv): it makes up nearly all of the 6.2 / 7.2 / 7.8 mV left
+  after the trim (limit 12 mV). Its cause in the slicer is not traced yet (the held q / qb
+  loading the regeneration nodes unequally is the first guess).
+- CI's cost (README, section Sign-off): the work's aim of 30 minutes for CI is not met.

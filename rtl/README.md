@@ -8,7 +8,7 @@ Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
 | `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
 | `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4 |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
-| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 8 words a vote (the specification's most), P + I phase accumulator, lock detect |
+| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator, lock detect |
 | `band_search` | band_search.sv | counts word_clk against the divided ref_clk with lf_hold high; band nearest 2 x ref; from any start code |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
 | `train_seq` | train_seq.sv | sequencer with time-outs: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, done / failed |
@@ -33,7 +33,8 @@ Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
 ## Clock domains and reset
 
 - `clk_2g`: deser_1to4's input register and word builder only. `word_clk` (clk_2g / 4, a flop output of
-  deser_1to4): everything else, the register port included. The raw word is loaded when word_clk falls
+  deser_1to4 that drives the word_clk registers alone; a second flop of the same law drives the port
+  `word_clk`): everything else, the register port included. The raw word is loaded when word_clk falls
   and read when it rises: half a word of setup and hold, same source, no synchroniser.
 - `ref_clk`: only counted, in band_search: a 4-bit divider in the ref_clk domain; its MSB (62.5 MHz at
   1 GHz) crosses into word_clk through a two-flop synchroniser; its rising edges are counted.
@@ -49,7 +50,9 @@ Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
 | trim | lf_hold low (the PLL settles meanwhile), cal_en high; 8-bit SAR per slicer, 16 words (128 samples) a code, then a check at the result | done | 4096 | 2 (a slicer never toggles: code 255 still 1, or code 0 still 0, at least half the time), 3 |
 | pll wait | the rest of 1024 word clocks since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
 | cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes) | locked | 16384 | 4 |
-| centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by d. | both passes | 8192 | 5 (medians fewer than 4 codes apart: no eye), 6 |
+| centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean (each code's counts are judged a word clock later, and the centres and the
+middle-and-edge correction take one word clock each: no path from the word to a centre within one word
+clock). An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by d. | both passes | 8192 | 5 (medians fewer than 4 codes apart: no eye), 6 |
 | done | locked = done and the CDR's lock | | | |
 
 ## Margin scan (margin_scan), with the parameters' defaults
@@ -60,27 +63,15 @@ Each item: up, then down, one code a step: 6 word clocks to the checker (thresho
 the PLL's move), then a dwell of 16 word clocks (256 symbols: each phase sees every symbol of a
 PRBS7 period); the first dwell with a checker error ends the direction, and the result is the steps
 before it (64 at most, or the DAC's end). During the phase item the CDR's votes are held and its
-integral keeps rotating the phase at the learnt frequency offset.
+integral keeps rotating the phase at the learnt frequency offset; between phase steps the scan returns to
+the trained phase with the votes free for 32 word clocks (RecentreWords), so that no hold outlasts one
+step.
 
-## Register map (reg_addr[5:0], 16-bit data; reads are registered: data one word clock after the address)
+## Register map
 
-| addr | name | access | bits |
-|---|---|---|---|
-| 0x00 | ID | R | 0x5034 |
-| 0x01 | CTRL | W (pulses, read 0) | [0] start training, [1] start margin scan (only when training is done), [2] clear PRBS count, [3] inject one bit error into the PRBS generator |
-| 0x02 | CFG | R/W | [4:0] band start code (reset: parameter BandStartDefault = 0), [8] PRBS loopback (checker fed by the generator) |
-| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6 centring, 7 done, 8 failed), [8] band busy, [9] band done, [10] band range end without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done |
-| 0x04 | FAIL | R | [7:0] train_seq fail bits (table above), [15:8] trim failure per slicer k |
-| 0x05 | BAND | R | [4:0] band_code |
-| 0x06 | COUNT | R | word clocks in the last band-search window (256 at 2 GHz) |
-| 0x07 | PHASE | R | [7:0] phase_code |
-| 0x08 | FREQ | R | CDR integral word (two's complement, 2^-12 code a vote): the learnt frequency offset |
-| 0x09..0x0C | THR0..3 | R | thr_code pairs: 0x09 = {thr1, thr0}, ... 0x0C = {thr7, thr6} |
-| 0x0D..0x10 | ZERO0..3 | R | trimmed zero codes, same packing |
-| 0x11 | PRBS | R | PRBS7 checker error count (saturating; a single wrong bit counts 3) |
-| 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code) |
-| 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
-| others | | R | 0 |
+The datasheet, section "Registers (rx_regs)", holds the register map (addresses, access, bits);
+rtl/rx_regs.sv implements it (reg_addr[5:0], 16-bit data, reads registered: data one word clock
+after the address).
 
 ## Checks
 
