@@ -9,7 +9,7 @@ export DESIGN_NICKNAME = rx_logic
 # The logic as the bench runs it: every module of rtl/, read by Yosys's read_slang.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(FLOW_DIR)/../rtl/, deser_1to4.sv pam4_decode.sv cdr_vote.sv \
-                         band_search.sv offset_trim.sv train_seq.sv prbs7_gen.sv prbs7_check.sv \
+                         band_search.sv offset_trim.sv train_seq.sv prbs7_gen.sv popcount32.sv prbs7_check.sv \
                          margin_scan.sv rx_regs.sv rx_logic.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 

@@ -350,28 +350,29 @@ def _sign(x):
 
 
 class CdrLogic:
-    """Bit-true Python version of rtl/cdr_vote.sv inside rx_logic [C1-C4], line by line.
+    """Bit-true Python version of rtl/cdr_vote.sv inside rx_logic [C1-C4], step by step (each step
+    names the RTL's signals it follows).
 
     word(raw, en, hold, offs) is one word_clk edge of cdr_vote (raw = its raw_i, the 64-bit word
     raw[4n + s] that rx_logic's raw_q holds); it returns phase_o after the edge. Each step follows:
-      votes    rtl/cdr_vote.sv lines 78-91: for n = 0..15, dn = middle bit of symbol n-1 (n = 0:
+      votes    rtl/cdr_vote.sv is_early / is_late, n_early / n_late: for n = 0..15, dn = middle bit of symbol n-1 (n = 0:
                last_d_q, the previous word's symbol 15), en = its edge bit (last_e_q), dn1 = middle
                bit of symbol n; when dn != dn1 (any crossing of the middle threshold, every level
                pair: the RTL's rule, "middle"), en == dn counts early, else late.
-      last     lines 102-103: last_d/last_e <- symbol 15's middle and edge bits, every word (even idle).
-      idle     lines 116-124: en low clears dsum, dcnt and the lock detect; acc and integ stay.
-      window   lines 114, 125-128, 159-162: dsum += early - late each word; at dcnt = D - 1 the
+      last     last_d_d / last_e_d: last_d/last_e <- symbol 15's middle and edge bits, every word (even idle).
+      idle     the branch !en_i: en low clears dsum, dcnt and the lock detect; acc and integ stay.
+      window   dsum_w, the branch dcnt_q == DecimWords - 1 and its else: dsum += early - late each word; at dcnt = D - 1 the
                window ends (dcnt, dsum <- 0) and one vote is formed from dsum including this word.
-      vote     lines 129-132: hold -> 0; dsum > 0 (early) -> -1 (+1 if PhaseCodeDelays);
+      vote     vote: hold -> 0; dsum > 0 (early) -> -1 (+1 if PhaseCodeDelays);
                dsum < 0 (late) -> +1 (-1 if PhaseCodeDelays); 0 -> 0.
-      integral lines 133-136: integ_next = integ + vote Ki, clamped to +-IntegMaxLsb.
-      acc      lines 137-138: acc <- (acc + vote Kp + integ_next) mod 2^(8 + PhaseFracBits)
+      integral integ_up / integ_dn, selected by the vote: integ_next = integ + vote Ki, clamped to +-IntegMaxLsb.
+      acc      acc_up / acc_dn / acc_0, selected by the vote: acc <- (acc + vote Kp + integ_next) mod 2^(8 + PhaseFracBits)
                (the NEW integral is added, in the same edge).
-      lock     lines 139-158: not while held; lsum += vote, lact += (vote != 0), lupd += 1; at
+      lock     lsum_up / lsum_dn / lact_inc / window_good, selected by the vote: not while held; lsum += vote, lact += (vote != 0), lupd += 1; at
                lupd = LockWindowUpdates - 1: window good when |lsum| <= LockMaxImbalance and
                lact >= LockWindowUpdates / 2 (lgood += 1, saturating at 15) else lgood <- 0;
                locked <- lgood >= LockWindows; the window's counters restart.
-      output   line 193: phase_o = acc[AccW-1 -: 8] + offs (mod 256).
+      output   the assign of phase_o: phase_o = acc[AccW-1 -: 8] + offs (mod 256).
     cycle(din) is one 2 GHz cycle of the plant's din[4u + s] through rx_logic: four cycles make a
     word (the first cycle fed is a word's first: rtl/deser_1to4.sv raw_o[16c + 4u + s], so symbol
     n = 4c + u), which reaches cdr_vote's acc one word clock after rx_logic's raw_q takes it and
@@ -401,44 +402,44 @@ class CdrLogic:
 
     @property
     def phase(self):
-        """phase_o: acc's integer part plus offs (rtl/cdr_vote.sv line 193)."""
+        """phase_o: acc's integer part plus offs (rtl/cdr_vote.sv's assign of phase_o)."""
         return ((self.acc >> self.g.frac_bits) + self.offs) % 256
 
     def word(self, raw, en=True, hold=False, offs=0):
         """One word_clk edge of cdr_vote on raw_i = raw; returns phase_o after it."""
         g = self.g
         n_early = n_late = 0
-        dn, e_n = self.last_d, self.last_e                              # lines 83-84, n = 0
+        dn, e_n = self.last_d, self.last_e                              # dn, en at n = 0
         for n in range(16):
-            dn1 = (raw >> (4 * n + 1)) & 1                               # line 85
-            if dn != dn1:                                                # line 86
-                if e_n == dn:                                            # line 87
+            dn1 = (raw >> (4 * n + 1)) & 1                               # dn1
+            if dn != dn1:                                                # dn != dn1
+                if e_n == dn:                                            # is_early
                     n_early += 1
-                else:                                                    # line 88
+                else:                                                    # is_late
                     n_late += 1
-            dn, e_n = dn1, (raw >> (4 * n + 3)) & 1                      # lines 83-84, next n
-        self.last_d, self.last_e = (raw >> 61) & 1, (raw >> 63) & 1     # lines 102-103
-        dsum_w = self.dsum + n_early - n_late                            # line 114
+            dn, e_n = dn1, (raw >> (4 * n + 3)) & 1                      # dn, en at the next n
+        self.last_d, self.last_e = (raw >> 61) & 1, (raw >> 63) & 1     # last_d_d, last_e_d
+        dsum_w = self.dsum + n_early - n_late                            # dsum_w
         self.offs = offs & 0xFF
-        if not en:                                                       # lines 116-124
+        if not en:                                                       # !en_i
             self.dsum = self.dcnt = 0
             self.lsum = self.lupd = self.lact = self.lgood = 0
             self.locked = False
             return self.phase
-        if self.dcnt != g.decimation_words - 1:                          # lines 159-162
+        if self.dcnt != g.decimation_words - 1:                          # dcnt_q != DecimWords - 1
             self.dcnt += 1
             self.dsum = dsum_w
             return self.phase
-        self.dcnt = 0                                                    # lines 125-128
+        self.dcnt = 0                                                    # end of a decimation window
         self.dsum = 0
-        if hold:                                                         # lines 129-132
+        if hold:                                                         # vote
             vote = 0
         else:
             vote = -_sign(dsum_w) if not g.phase_code_delays else _sign(dsum_w)
         integ = max(-g.integ_max_lsb, min(g.integ_max_lsb, self.integ + vote * g.ki_lsb))   # 133-135
-        self.integ = integ                                               # line 136
+        self.integ = integ                                               # integ_d
         self.acc = (self.acc + vote * g.kp_lsb + integ) % (1 << self.acc_bits)              # 137-138
-        if not hold:                                                     # lines 139-158
+        if not hold:                                                     # lock detect
             lsum_w = self.lsum + vote
             lact_w = self.lact + (vote != 0)
             self.lsum, self.lact = lsum_w, lact_w

@@ -77,18 +77,8 @@ module cdr_vote #(
   logic [3:0]        lgood_q, lgood_d;      // good windows in a row
   logic              locked_q, locked_d;
 
-  logic [4:0] n_early, n_late;
+  logic [5:0] n_early, n_late;      // crossings of the word called early and late (at most 16)
 
-  // ones in a 16-bit word, as a tree of pairwise sums (depth 4)
-  function automatic logic [4:0] popcount16(input logic [15:0] v);
-    logic [1:0] s1 [8];
-    logic [2:0] s2 [4];
-    logic [3:0] s3 [2];
-    for (int i = 0; i < 8; i++) s1[i] = {1'b0, v[2*i]} + {1'b0, v[2*i+1]};
-    for (int i = 0; i < 4; i++) s2[i] = {1'b0, s1[2*i]} + {1'b0, s1[2*i+1]};
-    for (int i = 0; i < 2; i++) s3[i] = {1'b0, s2[2*i]} + {1'b0, s2[2*i+1]};
-    return {1'b0, s3[0]} + {1'b0, s3[1]};
-  endfunction
   logic signed [1:0] vote;
   logic signed [IntegW-1:0] integ_next;
 
@@ -136,9 +126,9 @@ module cdr_vote #(
       is_early[n] = (dn != dn1) && (en == dn);
       is_late[n]  = (dn != dn1) && (en != dn);
     end
-    n_early = popcount16(is_early);
-    n_late  = popcount16(is_late);
   end
+  popcount32 u_early (.v_i({16'd0, is_early}), .n_o(n_early));
+  popcount32 u_late  (.v_i({16'd0, is_late}),  .n_o(n_late));
 
   always_comb begin
     logic signed [8:0] dsum_w;
@@ -161,7 +151,7 @@ module cdr_vote #(
     lsum_w   = '0;
     lact_w   = '0;
     good_w   = 1'b0;
-    dsum_w   = dsum_q + $signed({4'd0, n_early}) - $signed({4'd0, n_late});
+    dsum_w   = dsum_q + $signed({3'd0, n_early}) - $signed({3'd0, n_late});
 
     if (!en_i) begin
       // idle: the phase and the learnt frequency stay; lock detect restarts

@@ -20,31 +20,20 @@ module prbs7_check (
   logic [15:0] cnt_q, cnt_d;
   logic        clr_q;           // clear_i, one word clock later (the total lags the word by one)
 
-  // ones in a 32-bit word, as a tree of pairwise sums (depth 5; a serial count of 32 conditional
-  // increments was a 32-deep adder chain: docs/failures/cdr_vote-one-word-path.md)
-  function automatic logic [5:0] popcount32(input logic [31:0] v);
-    logic [1:0] s1 [16];
-    logic [2:0] s2 [8];
-    logic [3:0] s3 [4];
-    logic [4:0] s4 [2];
-    for (int i = 0; i < 16; i++) s1[i] = {1'b0, v[2*i]} + {1'b0, v[2*i+1]};
-    for (int i = 0; i < 8; i++)  s2[i] = {1'b0, s1[2*i]} + {1'b0, s1[2*i+1]};
-    for (int i = 0; i < 4; i++)  s3[i] = {1'b0, s2[2*i]} + {1'b0, s2[2*i+1]};
-    for (int i = 0; i < 2; i++)  s4[i] = {1'b0, s3[2*i]} + {1'b0, s3[2*i+1]};
-    return {1'b0, s4[0]} + {1'b0, s4[1]};
-  endfunction
+  logic [31:0] miss;     // bit t: received bit t differs from its prediction
+  logic [5:0]  n_miss;
+  popcount32 u_count (.v_i(miss), .n_o(n_miss));   // a balanced tree
 
   always_comb begin
     logic b;
     logic [16:0] sum;
-    logic [31:0] miss;   // bit t: received bit t differs from its prediction
     hist_d = hist_q;
     for (int t = 0; t < 32; t++) begin
       b = (t % 2 == 0) ? word_i[2*(t/2) + 1] : word_i[2*(t/2)];
       miss[t] = b != (hist_d[6] ^ hist_d[5]);
       hist_d = {hist_d[5:0], b};
     end
-    errw_d = popcount32(miss);
+    errw_d = n_miss;
     // the total adds the last word's registered count (one word clock later than the word), so
     // that no path runs from the word through the count into the total within one word clock;
     // clr_q drops the word that arrived with the clear, as the count did before.

@@ -38,7 +38,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 from cocotb_run import run_test  # noqa: E402
 
 RTL = ["deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
-       "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
+       "popcount32", "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
 DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
 CORNERS = ("tt", "ss", "ff")
 MEASURED_BLOCKS = {c: ROOT / "tests" / "cases" / f"blocks_{c}_measured.json" for c in CORNERS}

@@ -94,7 +94,7 @@ def _din(levels, edges):
 
 
 def test_vote_sign_late_and_early():
-    """Guards [C1, C2, C4] (rtl/cdr_vote.sv lines 78-91, 129-138): an edge equal to the new data's
+    """Guards [C1, C2, C4] (rtl/cdr_vote.sv: is_early / is_late and the vote): an edge equal to the new data's
     middle decision is late and raises the code (clocks earlier); an edge equal to the old data's
     is early and lowers it; every crossing of the middle threshold votes (the RTL's rule, -3 -> +1
     too), and pairs with no middle crossing do not."""
@@ -192,7 +192,8 @@ endmodule
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH: the RTL comparison cannot run")
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp / "sim"), str(ROOT / "rtl" / "cdr_vote.sv"), str(tmp / "tb.sv")],
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp / "sim"), str(ROOT / "rtl" / "popcount32.sv"),
+                    str(ROOT / "rtl" / "cdr_vote.sv"), str(tmp / "tb.sv")],
                    check=True, capture_output=True, text=True)
     subprocess.run(["vvp", "-n", str(tmp / "sim")], cwd=tmp, check=True, capture_output=True, text=True)
     rows = [tuple(int(x) for x in line.split()) for line in (tmp / "out.txt").read_text().splitlines()]

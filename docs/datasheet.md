@@ -70,7 +70,7 @@ are monotonic by construction (docs/failures/thr_dac-mismatch-carry.md). It stan
 
 ## The logic (rtl/)
 
-`rx_logic` and its ten modules, one a file (rtl/README.md: conventions, clock domains, reset
+`rx_logic` and its eleven modules, one a file (rtl/README.md: conventions, clock domains, reset
 values, the training sequence with its time-outs and failed states). Verilator `--lint-only
 -Wall` clean; Yosys (`read_slang`, `synth -top rx_logic`) with no latch and no multiple driver
 (`make lint`, `make synth`; the logic bench runs both). The CDR votes over 4 words (at most 8)

@@ -13,6 +13,7 @@ Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
 | `train_seq` | train_seq.sv | sequencer with time-outs: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, done / failed |
 | `prbs7_gen` | prbs7_gen.sv | PRBS7 x^7 + x^6 + 1, 32 bits a word in the decoded-word format (loopback self-test) |
+| `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (cdr_vote's crossing counts, prbs7_check's mismatches) |
 | `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; saturating error count |
 | `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way |
 | `rx_regs` | rx_regs.sv | the register map below |
@@ -75,7 +76,7 @@ after the address).
 
 ## Checks
 
-- `verilator --lint-only -Wall --top-module rx_logic rtl/*.sv`: clean. The only waivers are signals named
+- `verilator --lint-only -Wall --top-module rx_logic rtl/*.sv` (`make lint`): clean. The only waivers are signals named
   `unused_*` (Verilator's UNUSED check accepts the name), each with its reason in a comment: bits of
   reg_wdata without a meaning (rx_regs), bit 0 of the rounded sums (train_seq), trim_busy (rx_logic).
 - `yosys -s tb/synth_check.ys` (read_slang, synth -top rx_logic, no latch (select -assert-none),

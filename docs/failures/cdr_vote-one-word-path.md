@@ -11,7 +11,9 @@
   20-bit accumulator's add in series; the lock detector's window sums and comparisons after
   the vote added another 425 ps beyond the word clock once the rest was mended.
 - Fix: the early and late flags (cdr_vote) and the mismatch flags (prbs7_check) are formed as
-  bit vectors and counted by a balanced tree of pairwise sums (depth 4 and 5). In cdr_vote the
+  bit vectors and counted by a balanced tree of pairwise sums (rtl/popcount32.sv, depth 5; a
+  function of a package shared by both modules hung Icarus at time 0, its automatic variables
+  apparently shared between the two modules' processes, so it is a module). In cdr_vote the
   three possible results of a vote (+1, -1, 0) of the integral, the accumulator and the lock
   window's verdict are formed from registers beforehand and the vote selects one. Every
   register takes the same value in every word clock as before: the loop's latency in word
