@@ -409,7 +409,7 @@ def margin_section(source, corners=CORNERS, heading="## Self-test margin scan ag
                                 f"gives {exp[0]} / {exp[1]}")
         if lopsided:
             lines[-1] += (" The phase scan is lopsided at " + "; ".join(lopsided) + ": the sampling phase "
-                          "moved during the item (the held CDR's drift: see the likely cause above), so the "
+                          "moved during the item (the held CDR's drift with its integral's error), so the "
                           "least of up and down understates the eye there and half their sum is the better "
                           "reading of it.")
     lines += ["", "What the scan measures that the budget does not:", "",
@@ -421,7 +421,8 @@ def margin_section(source, corners=CORNERS, heading="## Self-test margin scan ag
               "- The CDR during the scan: while a threshold is stepped the CDR keeps dithering about its "
               "lock point (the spread above); while the phase is stepped its votes are held and only its "
               "integral turns the phase with the frequency offset, so any error of the integral drifts the "
-              "phase for the item's length.",
+              "phase through one step's settle and dwell (between phase steps the scan returns to the "
+              "trained phase with the votes free: rtl/margin_scan.sv, SRecentre).",
               f"- A finite error-rate floor: each step dwells {dwell} words = {dwell_symbols} symbols "
               f"({dwell_bits} bits), of which one phase's slicers decide {dwell_symbols // 2}. A step passes "
               f"when none of them errs, so the scan's edge sits near an error rate of 1/{dwell_symbols // 2} "
