@@ -17,7 +17,8 @@ ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile DESIGN_C
        FLOW_DIR=$(FLOW_DIR) NUM_CORES=$(NUM_CORES)
 
 # The corners' Liberty lists exactly as config.mk gives them to the flow (SLOW_LIB_FILES, FAST_LIB_FILES).
-lib_list = $(shell $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_DIR)/config.mk              FLOW_DIR=$(FLOW_DIR) print-$(1) 2>/dev/null | sed -n 's/^$(1): //p')
+lib_list = $(shell $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_DIR)/config.mk \
+             FLOW_DIR=$(FLOW_DIR) print-$(1) 2>/dev/null | sed -n 's/^$(1): //p')
 
 .PHONY: flow tools reports clean
 flow: tools
