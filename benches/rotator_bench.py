@@ -57,8 +57,9 @@ How:
    ring part and of the chunks, and each chunk's ngspice time points and iterations.
 
 Counts: 256 codes, CHUNKS chunks, a lead-in of LEAD_PERIODS (12) periods, the first code's later
-point held SLOPE_HOLD (3) segments, SETTLE + ROT_MEASURE (2 + 1) reference periods a code, largest
-step T_STEP_S (3 ps); the studies behind them in the comment at SETTLE.
+point held SLOPE_HOLD (3) segments, the second code held RESETTLE (1) segment before its own,
+SETTLE + ROT_MEASURE (1 + 1) reference periods a code, largest step T_STEP_S (4 ps); the studies
+behind them in the comment at SETTLE.
 
 Prints ('name = number', stdout): codes_per_period, codes_per_period_raw, nonmonotonic_steps,
 inl_max_lsb, dnl_max_lsb, codes_measured, lsb_ps, wrap_step_lsb, codes_per_period_fit,
@@ -66,7 +67,13 @@ inl_fit_max_lsb, lock_offset_ps, seam_max_lsb, lock_band,
 lock_vctl_v. Progress and cost on stderr. Any failed run, missing figure or non-finite zero: a
 message and exit 1.
 
-Measured (signoff sim ... rotator --corner tt|ss|ff -j 1, which also runs each corner with the
+Measured at 1 settling period, 4 ps and RESETTLE 1 (dev runs of 2026-12-20, build/dev/rotstudy/
+ss_r1 and ss_cwire_r1; 4 chunks, 2 at once, on a loaded machine; columns as in the table below,
+but DNL as the bench prints it, against the endpoint LSB):
+  ss             64 (64.18)             4.04   1.70   65 (64.54)                  3.18   0.96   1465 s
+  ss, cwire x2   64 (64.17)             4.90   1.68   65 (64.63)                  3.69   0.83   1440 s
+The signoff run's figures are in the README. The table below is of the bench at 2 settling
+periods and 3 ps, measured (signoff sim ... rotator --corner tt|ss|ff -j 1, which also runs each corner with the
 wire loads doubled; copies of the run folders in build/dev/h2/signoff_runs/{tt3_tt,
 tt3_tt_cwire_3e-16, ss2, ss2_cwire, ff, ff_cwire_3e-16}; these runs printed the least-squares
 reading, the endpoint figures are recomputed from their rotator_codes.json):
@@ -80,7 +87,7 @@ reading, the endpoint figures are recomputed from their rotator_codes.json):
 (INL, DNL and the wrap step in LSB; *DNL against the least-squares LSB; no non-monotonic step in
 any run; seams 0.02-0.22 LSB; lock band/vctl 13/0.3737, 8/0.3630, 19/0.3396 V at tt/ss/ff.) Where the CPU goes: the lock
 vctl 19-28 s, the four probes 11-18 s, the four code decks the rest: about 299,000 time points,
-all at the 3 ps step, none rejected, 3.4-3.6 Newton iterations a point, 92 % of ngspice's time
+all at the 3 ps step then (about 150,000 at 4 ps and 1 period), none rejected, 3.4-3.6 Newton iterations a point, 92 % of ngspice's time
 in loading the matrix (device evaluation). Under signoff the corner's run and its doubled-wire
 run start together unless signoff has -j 1 (4 ngspice processes each).
 
@@ -129,12 +136,23 @@ MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
 #     tt_s3h, tt_s2h, tt_s1h);
 #   ss (vctl 0.363 V; lead 12, held 3): 2 periods within 0.12 ps (0.03 LSB), steps 0.12 ps;
 #     1 period within 0.47 ps (0.12 LSB), steps 0.46 ps, at 74 % of the CPU of 2 (ss_s3, ss_s2,
-#     ss_s1). So 2, as measure_rotator. Step: 4 ps against 3 ps at tt shifted every zero by 1.0 ps
-#     and spread them by 0.55 ps (0.14 LSB), steps 0.68 ps (tt_s2t4 against tt_s2): kept at 3 ps.
-SETTLE = 2                # settling periods a code
-T_STEP_S = rotator.ROT_T_STEP_S
+#     ss_s1). Step: 4 ps against 3 ps at tt shifted every zero by 1.0 ps and spread them by 0.55 ps
+#     (0.14 LSB), steps 0.68 ps (tt_s2t4 against tt_s2). measure_rotator keeps 2 periods and 3 ps.
+# This bench: 1 period and 4 ps, for half the CPU (CI had outgrown its 120 minutes: the failure
+# note signoff-ci-time). Against the release attempt's runs at 2 periods and 3 ps
+# (2026-12-19 21:18Z, the same netlists), whole-code runs of 2026-12-20 (build/dev/rotstudy):
+# at 1 period the first one-point code of a chunk (codes 0, 64, 128, 192) came out up to 1.6 ps
+# early at ss (its step from the later slope point is a code and a half), so RESETTLE holds that
+# code one segment more before its own (ss_r1, ss_cwire_r1); then every zero lies within 0.6 ps
+# (0.15 LSB) of the 2-period, 3-ps zero after their common shift of 0.3-0.4 ps, INL within 0.18
+# LSB (4.04 against 4.02 at ss, 4.90 against 4.88 at ss with the wire loads doubled), 1465 CPU
+# seconds of chunks against 2958 at ss. Without RESETTLE (tt, ff): INL 2.70 / 2.80 against
+# 2.73 / 2.75, zeros within 0.9 / 1.4 ps.
+SETTLE = 1                # settling periods a code (measure_rotator: 2)
+T_STEP_S = 4e-12          # largest step (measure_rotator: rotator.ROT_T_STEP_S, 3 ps)
 SLOPE_HOLD = rotator.ROT_SLOPE_HOLD        # segments the first code's later point is held (3)
 LEAD_PERIODS = rotator.ROT_LEAD_PERIODS    # lead-in periods before the first code (12)
+RESETTLE = 1              # segments a chunk's second code is held before its own (its step is larger)
 T_REF_S = 1 / rotator.F_REF_HZ
 
 
@@ -250,12 +268,13 @@ def _say(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def measure_chunk(run, vctl_v, codes, index, settle, t_step_s, slope_hold=SLOPE_HOLD, lead_periods=LEAD_PERIODS):
+def measure_chunk(run, vctl_v, codes, index, settle, t_step_s, slope_hold=SLOPE_HOLD, lead_periods=LEAD_PERIODS,
+                  resettle=RESETTLE):
     """One chunk's zeros as the reference's mid-edge lag after c0 (modulo a quarter period) and
     after I (modulo a period), with ngspice's counts of its two decks."""
     tag = f"_k{index}"
     found = rotator.zero_phases(run, vctl_v, codes, tag=tag, settle=settle, t_step_s=t_step_s, rusage=True,
-                                slope_hold=slope_hold, lead_periods=lead_periods)
+                                slope_hold=slope_hold, lead_periods=lead_periods, resettle=resettle)
     mid = np.asarray(found["zero_s"]) + rotator.ROT_EDGE_S / 2
     after_c0 = (mid - found["c0_phase_s"]) % (T_REF_S / 4)
     after_i = (mid - found["i1_phase_s"]) % T_REF_S
@@ -289,11 +308,12 @@ def main():
     parser.add_argument("--chunks", type=int, default=CHUNKS)
     parser.add_argument("--slope-hold", type=int, default=SLOPE_HOLD)
     parser.add_argument("--lead", type=int, default=LEAD_PERIODS)
+    parser.add_argument("--resettle", type=int, default=RESETTLE)
     parser.add_argument("--double-wires", default="", help="dev: cells (comma-separated) whose {cwire} loads are doubled")
     args = parser.parse_args()
     studies = [args.vctl is not None, args.codes is not None, args.settle != SETTLE, args.t_step != T_STEP_S,
                args.chunks != CHUNKS, bool(args.double_wires), args.jobs is not None, args.slope_hold != SLOPE_HOLD,
-               args.lead != LEAD_PERIODS]
+               args.lead != LEAD_PERIODS, args.resettle != RESETTLE]
     run = sr.bench_or_dev_run(BENCH, CELLS, args, studies)
     jobs = (args.jobs or JOBS_DEV) if args.dev else JOBS_SIGNOFF
     codes = args.codes or list(range(CODES))
@@ -310,7 +330,8 @@ def main():
     _say(f"rotator: {len(codes)} codes in {len(chunks)} chunks, {jobs} at once, settle {args.settle}, step {args.t_step:.1e} s")
     before = _children_cpu_s()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure_chunk, run, vctl_v, chunk, k, args.settle, args.t_step, args.slope_hold, args.lead) for k, chunk in enumerate(chunks)]
+        futures = [pool.submit(measure_chunk, run, vctl_v, chunk, k, args.settle, args.t_step, args.slope_hold, args.lead,
+                               args.resettle) for k, chunk in enumerate(chunks)]
         results = [f.result() for f in futures]
     cpu["chunks_s"] = _children_cpu_s() - before
     cpu["total_s"] = _children_cpu_s() - start
@@ -327,7 +348,7 @@ def main():
     lead = rotator.unwrap_lead(codes, [after_c0[c] for c in codes], T_REF_S)
     offsets = [wrap(after_i[c] - (0.25 + c / 256) * T_REF_S, T_REF_S) for c in codes]
     table = {"corner": run.corner, "cwire_f": float(run.params["cwire"]), "vctl_v": float(vctl_v), "lock_band": lock_band,
-             "settle_periods": args.settle, "t_step_s": args.t_step, "slope_hold_segments": args.slope_hold, "lead_periods": args.lead, "double_wires": args.double_wires,
+             "settle_periods": args.settle, "t_step_s": args.t_step, "slope_hold_segments": args.slope_hold, "lead_periods": args.lead, "resettle_segments": args.resettle, "double_wires": args.double_wires,
              "seams": seams, "codes": [{"code": c, "zero_phase_s": float(x), "offset_from_law_s": float(o)} for c, x, o in zip(codes, lead, offsets)]}
     cost = {"cpu_s": cpu, "chunks": [{"codes": [r["codes"][0], r["codes"][-1]], "usage": r["usage"]} for r in results]}
     (run.folder / "rotator_cost.json").write_text(json.dumps(cost, indent=1) + "\n")

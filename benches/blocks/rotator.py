@@ -484,7 +484,7 @@ def _phase(times_s, period_s):
 
 
 def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_STEP_S, rusage=False,
-                slope_hold=ROT_SLOPE_HOLD, lead_periods=ROT_LEAD_PERIODS):
+                slope_hold=ROT_SLOPE_HOLD, lead_periods=ROT_LEAD_PERIODS, resettle=0):
     """The zero-current reference phase of each of `codes` (in this order, one deck): the probe
     rot_probe<tag> and the deck rot_codes<tag> of the comment above, with `settle` settling
     periods a segment and largest step t_step_s. Returns a dict: zero_s (the reference's PWL edge
@@ -495,7 +495,9 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     with the delay or a one-point zero lies far from the law.
     slope_hold: segments (a count) for which the first code's later point is held, its charge read
     in the last, so that the slope rests on two settled points (the step of 2 ROT_DELTA_S between
-    them is larger than a code's); lead_periods: the lead-in (periods, a count)."""
+    them is larger than a code's); lead_periods: the lead-in (periods, a count); resettle: segments
+    (a count) that codes[1] is held before its own, their charges unread (the step from the later
+    slope point to codes[1] is a code and a half, larger than the one-code steps after it)."""
     t_ref = 1 / F_REF_HZ
     seg = (settle + ROT_MEASURE) * t_ref
     # probe: I's phase against the clocks (the same deck, code codes[0], for the first periods)
@@ -511,6 +513,9 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
         raise ValueError(f"slope_hold {slope_hold}: the later point needs at least one segment")
     seg_codes = [first] * (1 + slope_hold)
     seg_delays = [law[first] - ROT_DELTA_S] + [law[first] + ROT_DELTA_S] * slope_hold
+    if resettle and len(codes) > 1:
+        seg_codes += [codes[1]] * resettle
+        seg_delays += [law[codes[1]]] * resettle
     head = len(seg_codes)
     # the other codes at one delay each, the design's law's zero (the deck is one run: the first
     # code's offset is not known yet; a zero far from the law is refused below)
@@ -519,7 +524,7 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     name = f"rot_codes{tag}"
     charges, data = rotator_deck(run, name, seg_codes, seg_delays, vctl_v, seg, settle * t_ref,
                                  lead_s=lead_periods * t_ref, t_step_s=t_step_s, rusage=rusage)
-    q1, q2 = charges[0], charges[head - 1]
+    q1, q2 = charges[0], charges[head - 1 - (resettle if len(codes) > 1 else 0)]
     if not q2 < q1:
         raise sr.BenchError(f"{name}: the net current into vctl does not fall as the reference is delayed at code {first} "
                             f"({q1:.4g} C, {q2:.4g} C); see {run.folder}")
