@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 CONFIG := signoff/shortreach_pam4_rx.toml
 CORNER ?= tt
-JOBS ?= 12
+JOBS ?= 16
 
 .PHONY: help setup tables benches lane model logic lint synth flow channel signoff test plots results wires margin clean
 

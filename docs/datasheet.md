@@ -239,9 +239,11 @@ the phase-rotating PLL with the clock path in transistors: two clk_buf fed by 4 
 them, the bias block from the bench's 20 uA, the lane's clock loads; vctl held by the bench at the
 ring's lock vctl (found first on the ring at that corner), the reference a PWL with 25 ps edges
 behind 50 ohm. For each of the 256 codes, in order, the reference delay at which the net current
-into vctl is zero (one point a code after a two-point slope at each chunk's first code; 2
-reference periods of settling and 1 measured a code; the settling, the 3 ps step and the chunk
-seams checked against longer runs, build/dev/h2/study). The LSB is the endpoint line's (codes 0
+into vctl is zero (one point a code after a two-point slope at each chunk's first code, the
+chunk's second code held one segment more; 1 reference period of settling and 1 measured a code
+at a largest step of 4 ps, for half the CPU of 2 periods at 3 ps, against which every zero came
+within 0.6 ps and the INL within 0.18 LSB at ss, build/dev/rotstudy; the chunk seams and longer
+settling checked earlier, build/dev/h2/study). The LSB is the endpoint line's (codes 0
 and 255), the INL is against it, the DNL takes the wrap 255 -> 0 one reference period later as
 code 0's step; codes per 4 GHz period are a quarter reference period over that LSB. The
 least-squares reading is printed beside it (codes_per_period_fit, inl_fit_max_lsb): it reads
