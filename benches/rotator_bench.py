@@ -315,6 +315,8 @@ def main():
                args.chunks != CHUNKS, bool(args.double_wires), args.jobs is not None, args.slope_hold != SLOPE_HOLD,
                args.lead != LEAD_PERIODS, args.resettle != RESETTLE]
     run = sr.bench_or_dev_run(BENCH, CELLS, args, studies)
+    if not args.dev:
+        sr.yield_to_serial_benches()      # JOBS_SIGNOFF ngspice at once: behind the one-process benches
     jobs = (args.jobs or JOBS_DEV) if args.dev else JOBS_SIGNOFF
     codes = args.codes or list(range(CODES))
     cpu = {}

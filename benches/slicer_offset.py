@@ -976,6 +976,7 @@ def main():
         run = sr.signoff_run(BENCH)
         run.folder.mkdir(parents=True, exist_ok=True)
         jobs = args.jobs or 4
+        sr.yield_to_serial_benches()      # four ngspice at once: behind the one-process benches
     if not 1 <= jobs <= 4:
         raise ValueError(f"--jobs must be 1 ... 4, not {jobs}")
     seeds = seed_list(args.seeds)

@@ -4,13 +4,16 @@
 #   make -C flow            the whole flow, from a clean work folder, and the corner reports
 #   make -C flow reports    the corner reports again on the routed design in the work folder
 # WORK (default build/flow) holds ORFS's results/, reports/, logs/ and objects/; nothing of it is
-# committed. NUM_CORES defaults to what nproc gives.
+# committed. NUM_CORES defaults to the machine's cores (nproc --all): under signoff a bench's
+# command has OMP_NUM_THREADS=1, which plain nproc reports, and the whole flow then ran on one
+# thread (the release attempt of 2026-12-20: detailed routing alone past an hour; the failure
+# note signoff-ci-time). The kernel shares the cores with the other benches' processes.
 
 SHELL     := /bin/bash
 FLOW_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ROOT      := $(abspath $(FLOW_DIR)/..)
 WORK      ?= $(ROOT)/build/flow
-NUM_CORES ?= $(shell nproc)
+NUM_CORES ?= $(shell nproc --all)
 RESULTS   := $(WORK)/results/asap7/rx_logic/base
 REPORTS   := $(WORK)/reports/asap7/rx_logic/base
 ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_DIR)/config.mk \

@@ -18,16 +18,32 @@
   3. signoff gives each fault's run jobs // (number of faults) cores: at -j 8 with four faults,
      2, so the thr_dac fault's three model runs went two and then one (about 30 minutes each in
      the damaged CI run of df0a741).
-- Fix (commit after 574be56):
+  4. Under signoff the flow ran on one thread: signoff starts a bench's command with
+     OMP_NUM_THREADS=1 (the one core it allots the run), flow/Makefile took NUM_CORES from plain
+     `nproc`, which reports that variable, and ORFS passed it on (`openroad -threads 1`). Seen in
+     the release attempt of 2026-12-20 from 03:00Z: detailed routing single-threaded, its first
+     pass half done after 10 minutes with the machine otherwise idle; the flow's fault would have
+     run the same flow again.
+- Fix (commits cd82fb7, 975f497 and the one after):
+  - flow/Makefile takes NUM_CORES from `nproc --all` (the machine's 8).
+  - the benches that run several ngspice at once (slicer_offset, rotator) lower their priority
+    under signoff (benches/spice_run.py, yield_to_serial_benches: nice 10), so that bench lane's
+    and bench model's single chains and the flow's single-threaded steps are not slowed by them:
+    in that attempt bench lane took 80-85 minutes a corner, bench model about 65, against 29 for
+    a lane run with one other beside it.
   - bench rotator at 1 settling period and a 4 ps step, with a chunk's second code held one
     segment more (RESETTLE): half the CPU; every zero within 0.6 ps of the 2-period, 3-ps zero, INL
     within 0.18 LSB (benches/rotator_bench.py, the comment at SETTLE). measure_rotator, which
     feeds the model, is unchanged.
   - the flow's fault is planted by the release alone (release = true; the configuration and the
     README, Sign-off, say so); CI plants the other three.
-  - CI runs signoff with -j 12, so that each fault's run has 3 cores.
-  - the benches' time-outs (minutes) are set for the slower speed (lane and slicer_offset 110,
-    flow 90, model 50, rotator 50, logic 30, ring 20).
+  - CI runs signoff with -j 16: each fault's run gets 4 cores, and bench flow starts once seven
+    runs have ended. A release attempt at -j 12 (2026-12-20 from 01:34Z, commit cd82fb7) started
+    the flow only 55 minutes in, when a twelfth run ended, and the flow then ended its spec group.
+  - every bench's time-out (minutes) near CI's 120 minutes: in that attempt bench model reached
+    its 50 minutes at all three corners in its drift runs (the trainings' Icarus runs, under a
+    load of about 30 on the 8 cores), so the attempt was stopped; there bench lane took 74-79
+    minutes, slicer_offset about 67, rotator 30-31.
 - Not done: a lower placement density for the flow (CORE_UTILIZATION 30, PLACE_DENSITY 0.45,
   build/flow_t3) left detailed routing as costly (2533 violations after its first pass against
   2361, 23.7 CPU minutes against 25.3) and was stopped there.
