@@ -6,8 +6,9 @@
 # WORK (default build/flow) holds ORFS's results/, reports/, logs/ and objects/; nothing of it is
 # committed. NUM_CORES defaults to the machine's cores (nproc --all): under signoff a bench's
 # command has OMP_NUM_THREADS=1, which plain nproc reports, and the whole flow then ran on one
-# thread (the release attempt of 2026-12-20: detailed routing alone past an hour; the failure
-# note signoff-ci-time). The kernel shares the cores with the other benches' processes.
+# thread (the release attempt of 2026-12-20T03:00Z: detailed routing's first pass half done after
+# 10 minutes; the failure note signoff-ci-time). The kernel shares the cores with the other
+# benches' processes.
 
 SHELL     := /bin/bash
 FLOW_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

@@ -40,11 +40,12 @@ steps); the model's inputs in `docs/model-interface.md`. The logic's OpenROAD fl
 ## Results
 
 The table below is the last complete sign-off run's, written by `docs/make_results.py` (`make
-results`): the clean-clone CI run of 2026-12-19T15:31Z at commit 726cc48, before this stop's
-changes to the logic (rtl/) and before the flow existed (its rows there: not measured). This
-stop's own figures (the flow, the margin scan against the budget, the energy by block, the
-benches that finished in the release run) are in the section Release below and in the
-datasheet, each with the run that made it.
+results`): the clean-clone CI run of 2026-12-19T15:31Z at commit 726cc48, before issue 7's
+changes to the logic (rtl/) and to bench rotator and before the flow existed (its rows there:
+not measured). No later run has reached its end: the figures of every bench but the flow on the
+design as it stands are those of the release attempt of 2026-12-20T03:00Z (section Release
+below), the flow's those of its signoff sim run and design run (datasheet, The logic's flow),
+each with the run that made it.
 The plots: `docs/plots/channel_loss.png` (the bench channel's loss), `docs/plots/eye_tt.png`
 (the eye at the slicer inputs of that run's tt lane), `docs/plots/training_tt.png` and
 `docs/plots/jtran_tt.png` (the logic's training on the model, the model's jitter transfer),
@@ -217,53 +218,67 @@ Other targets: `make help` (`make model`, `make logic`, `make lint`, `make synth
 ## Sign-off
 
 The project needs the machine's sign-off tool `signoff` (`signoff help`): `.ci/run` runs
-`signoff run signoff/shortreach_pam4_rx.toml -j 8` and prints `signoff/pending`, the one list of
+`signoff run signoff/shortreach_pam4_rx.toml -j 16` and prints `signoff/pending`, the one list of
 every figure not yet met and every part of the specification not built yet. The last line of a
 sign-off run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
 that failed stands on the pending list. Four faults are planted (tests/faults/, each a
 `[[fault]]` of signoff/shortreach_pam4_rx.toml that must turn a passing row failing):
 pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.1k for 41k
 (bench model), clk_buf's coupling capacitor to vss (bench ring), the flow's early derate written
-1.05 (bench flow).
+1.05 (bench flow). CI plants the first three. The fourth is planted by the release run alone
+(`release = true`): it re-runs the whole flow, about 90 CPU minutes, and with it CI ran past its
+120 minutes (docs/failures/signoff-ci-time.md); CI does not run it.
 
-**Release.** `signoff run signoff/shortreach_pam4_rx.toml --release -j 8` was run once on a
-clean clone of commit df0a741 (the design as this stop leaves it), set up as CI sets up, from
-2026-12-19T21:18Z; it had not reached its end when the session stopped at 22:43Z and was
-stopped then (its spec group still running: bench slicer_offset at every corner and bench flow (in its detailed routing);
-its faults not begun). It gave no verdict, so nothing of
-this stop is signed off: `signoff/pending` (release) holds it. Its benches that had finished,
-each with its own figures (spec/BENCH/RUN/command.log of that run):
-- bench lane at tt / ss / ff: 0 symbol errors of 130 at each, the lane started from the logic's
-  codes (start_codes_from_logic 1); least eye 77.5 / 74.1 / 81.3 mV, least width 0.528 / 0.464 /
-  0.536 UI (ss: eye_height_slow 74.1 mV, eye_width_slow 0.464 UI); energy 0.1547 / 0.1324 /
-  0.1833 pJ/bit; model against transistors 7.3 / 8.5 / 1.1 % (inner eye) and 2.9 / 1.7 / 2.7 %
-  (sampling margin); at ss with every wire load doubled 0 symbol errors, least eye 70.1 mV
-  (eye_height_wires_doubled), least width 0.496 UI;
+**Release.** Not run to its end yet, so nothing of issue 7 is signed off (`signoff/pending`,
+release). Three attempts of `signoff run signoff/shortreach_pam4_rx.toml --release`, each on a
+clean clone set up as CI sets up, `../shared` beside it, alone on the machine: df0a741 from
+2026-12-19T21:18Z at -j 8 (stopped at 22:43Z with that session; bench slicer_offset had reached
+its then 45-minute time-out at every corner); cd82fb7 from 2026-12-20T01:34Z at -j 12 (stopped
+at 03:00Z: bench model had reached its then 50-minute time-out at every corner, in its drift
+runs); 975f497 from 03:00Z at -j 16 (stopped at 04:33Z: under signoff the flow ran on one thread,
+so that it and then its fault, a second whole flow, could not end within the session; mended
+since, docs/failures/signoff-ci-time.md). In the last attempt every bench but the flow finished,
+each with its figures (spec/BENCH/RUN/command.log of that run), every binding row met:
+- bench lane at tt / ss / ff: 0 symbol errors of 130 at each, started from the logic's codes;
+  least eye 77.5 / 74.1 / 81.3 mV, least width 0.528 / 0.464 / 0.536 UI (eye_height_slow 74.1 mV,
+  eye_width_slow 0.464 UI at ss); energy 0.1547 / 0.1324 / 0.1833 pJ/bit (by block: datasheet,
+  Energy by block); model against transistors 7.3 / 8.5 / 1.1 % (eye) and 2.9 / 1.7 / 2.7 %
+  (sampling margin); at ss with every wire load doubled 0 symbol errors, least eye 70.1 mV,
+  least width 0.496 UI;
 - bench model at tt / ss / ff: lock 9616 / 6730 / 14322 word clocks, drift errors 0, jitter
-  transfer 7.47 / 7.58 / 7.19 MHz with 0.50 / 0.33 / 0.51 dB of peaking; stretch: jitter
-  tolerance at 500 kHz 0.954 / 0.060 / 0.958 UIpp, margins at an estimated 1e-12 10.7 / -3.5 /
-  14.7 mV and 0.064 / -0.0075 / 0.064 UI;
+  transfer 7.47 / 7.58 / 7.19 MHz with 0.50 / 0.33 / 0.51 dB of peaking; stretch (not met, in
+  `signoff/pending`): jitter tolerance at 500 kHz 0.954 / 0.060 / 0.958 UIpp, margins at an
+  estimated 1e-12 10.7 / -3.5 / 14.7 mV and 0.064 / -0.0075 / 0.064 UI;
 - bench logic: 16 cases, 0 failures, the slow oscillator flagged, 0 unknown outputs after reset;
-  the margin scan's least threshold 18 / 18 / 16 steps and phase 8 / 8 / 8 steps on the tt / ss /
-  ff blocks;
-- bench rotator: 64 codes a period, 0 non-monotonic steps, INL 2.73 / 4.02 / 2.75 LSB (4.88 at ss
-  with every wire load doubled), DNL 0.83 / 0.91 / 0.76 LSB; bench ring: covers 4 GHz at every
-  corner, spare low 50 / 68.75 / 21.9 %, high 28.1 / 15.6 / 43.75 % (doubled wires 53.1 / 71.9 /
-  28.1 and 28.1 / 15.6 / 40.6 %); bench channel: 8.106 dB at 4 GHz, pulse check 0.0021 %: each
-  the same figure as in the last complete run (this stop changed no circuit);
-- bench flow had not finished (it was in its detailed routing); the flow's figures of this stop are the design run's in the datasheet, section The logic's flow.
+  its margin scan 18 / 18 / 16 threshold steps and 8 / 8 / 8 phase steps on the tt / ss / ff
+  blocks (docs/margin-scan.md);
+- bench slicer_offset: after trim at most 6.16 / 7.22 / 7.84 mV over 30 seeds (limit 12),
+  before trim 176.4 / 158.2 / 193.3 mV;
+- bench rotator (1 settling period, 4 ps: docs/failures/signoff-ci-time.md): 64 codes a period,
+  0 non-monotonic steps, INL 2.76 / 4.04 / 2.71 LSB (4.90 at ss with every wire load doubled),
+  DNL 0.89 / 0.96 / 0.81 LSB;
+- bench ring: covers 4 GHz at every corner and wire load, spare low 50 / 68.75 / 21.9 %, high
+  28.1 / 15.6 / 43.75 % (doubled wires 53.1 / 71.9 / 28.1 and 28.1 / 15.6 / 40.6 %); bench
+  channel: 8.106 dB at 4 GHz, pulse check 0.0021 %.
+The flow on every core under signoff: `signoff sim signoff/shortreach_pam4_rx.toml flow` at commit 9be11ff (the
+committed RTL; 2026-12-20 from 04:33Z, 31 minutes with a second flow beside it on a patched
+copy, 8 threads each) met all six flow rows: clk_2g 0.5 ns, word_clk 2.0 ns, worst setup slack
++89.7 ps (slow corner; fast +294.5 ps), worst hold slack +24.4 ps (fast corner; slow +48.8 ps),
+derate 5 % early and late at both corners, 0 violations after detailed routing; 11,514 cells,
+1373 um2, 0.82 mW at the slow corner and 1.35 mW at the fast one with the flow's default
+activity. On a copy with the flow's planted fault (tests/faults/flow_early_derate_as_late.patch)
+the same command printed derate_pct -5 and flow_derate missed, the other five rows met: a run of
+the fault by hand, not signoff's planting of it (`signoff/pending`, faults).
 
-CI's cost: the last complete clean-clone CI run (2026-12-19T15:31Z at commit 726cc48, before
-bench flow and its fault existed) took 46 minutes on this machine's 8 cores (the tests, then the
-sign-off: its spec group 36 minutes, its three faults 9). Its largest parts, by the benches' own
-CPU figures: bench slicer_offset about 35 CPU minutes a corner, bench rotator 17-21 a run (tt,
-ss, ff and ss with every wire load doubled), bench lane 3-4 for its blocks and training, then
-its PLL acquisition and data run (1.0-1.2 CPU s a simulated bit) a run (four runs), bench model
-5-6 a corner, bench ring under a minute a run (six runs). This stop adds bench flow (the whole
-flow from a clean folder: 24.5 minutes on 6 cores in a design run, 13.7 of them detailed
-routing) and its fault (the flow once more); CI with them has not completed on this machine yet
-(section Release), so its time is not known; the work's aim of 30 minutes was not met before
-them.
+CI's cost. CI runs the spec group and three of the four faults. In the release attempt of
+2026-12-20T03:00Z (-j 16; the flow on one thread; no bench yet lowered in priority) the spec
+group's benches took, from its start: bench channel 1 minute, ring 5-8 a run, rotator 38, logic
+26 (from minute 17), model about 65, slicer_offset 73, lane 80-86 a corner (their single chains
+slowed most by the 30-odd processes of the parallel benches), and the flow started at minute 21.
+On this machine's slower speed (the same decks' CPU time about 2.5 times that of the 15:31Z run
+of 2026-12-19, when CI took 46 minutes without the flow) CI is then near its 120 minutes. Since
+then the flow uses every core and the parallel benches yield to the single chains; CI with
+those changes has not run yet. The work's aim of 30 minutes for CI is not met.
 
 ## Tree
 
