@@ -561,7 +561,7 @@ slicer-offset bench (slicer_offset-start-state, slicer_offset-units-after-trim),
 (loop_filter-slow-lock, loop_filter-preset-offset), the slicer (slicer-nand-latch-hysteresis,
 slicer-threshold-gain-cm), the training sequencer (train_seq-outer-median-beyond-dac,
 train_seq-centring-path), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
-scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing), the bench runner (spice_run-spiceinit-race), the lane
+scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
 bench (lane-clock-training-start, lane-acquire-state, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
