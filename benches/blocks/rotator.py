@@ -513,6 +513,7 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
         raise ValueError(f"slope_hold {slope_hold}: the later point needs at least one segment")
     seg_codes = [first] * (1 + slope_hold)
     seg_delays = [law[first] - ROT_DELTA_S] + [law[first] + ROT_DELTA_S] * slope_hold
+    later = len(seg_codes) - 1          # the segment whose charge is the slope's later point
     if resettle and len(codes) > 1:
         seg_codes += [codes[1]] * resettle
         seg_delays += [law[codes[1]]] * resettle
@@ -524,7 +525,7 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     name = f"rot_codes{tag}"
     charges, data = rotator_deck(run, name, seg_codes, seg_delays, vctl_v, seg, settle * t_ref,
                                  lead_s=lead_periods * t_ref, t_step_s=t_step_s, rusage=rusage)
-    q1, q2 = charges[0], charges[head - 1 - (resettle if len(codes) > 1 else 0)]
+    q1, q2 = charges[0], charges[later]
     if not q2 < q1:
         raise sr.BenchError(f"{name}: the net current into vctl does not fall as the reference is delayed at code {first} "
                             f"({q1:.4g} C, {q2:.4g} C); see {run.folder}")

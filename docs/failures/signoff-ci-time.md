@@ -7,7 +7,7 @@
   time-out of 45 minutes at all three corners with its after-trim decks half done (a fail, not a
   slow pass), bench lane took 60-66 minutes a corner and bench flow, listed last, started only
   when the lanes ended (64 minutes in).
-- Cause: three things together.
+- Cause: four things together.
   1. The machine's speed varies. The same rotator decks cost 3069 CPU seconds in that attempt and
      1148 in the bench's own earlier measurement; the lane's data run 2.7-3.3 CPU seconds a bit
      against 1.0-1.2 in the 15:31Z run. On 2026-12-20 a lone ngspice run took 97 s and eight
@@ -29,8 +29,8 @@
   - the benches that run several ngspice at once (slicer_offset, rotator) lower their priority
     under signoff (benches/spice_run.py, yield_to_serial_benches: nice 10), so that bench lane's
     and bench model's single chains and the flow's single-threaded steps are not slowed by them:
-    in that attempt bench lane took 80-85 minutes a corner, bench model about 65, against 29 for
-    a lane run with one other beside it.
+    in that attempt bench lane took 80-86 minutes a corner, bench model about 65, against 29 for
+    a lane run with one other beside it (signoff sim ... lane --corner tt of 2026-12-19 18:47Z).
   - bench rotator at 1 settling period and a 4 ps step, with a chunk's second code held one
     segment more (RESETTLE): half the CPU; every zero within 0.6 ps of the 2-period, 3-ps zero, INL
     within 0.18 LSB (benches/rotator_bench.py, the comment at SETTLE). measure_rotator, which
@@ -44,6 +44,9 @@
     its 50 minutes at all three corners in its drift runs (the trainings' Icarus runs, under a
     load of about 30 on the 8 cores), so the attempt was stopped; there bench lane took 74-79
     minutes, slicer_offset about 67, rotator 30-31.
+- Open: the flow's fault left CI before the one-thread flow (cause 4) was found; with the flow on
+  every core its cost in CI is smaller, and whether it can come back into CI waits for a CI run
+  with these mends, whose time has not been measured.
 - Not done: a lower placement density for the flow (CORE_UTILIZATION 30, PLACE_DENSITY 0.45,
   build/flow_t3) left detailed routing as costly (2533 violations after its first pass against
   2361, 23.7 CPU minutes against 25.3) and was stopped there.
