@@ -157,14 +157,20 @@ def bench_figures(bench):
             for name in runs}
 
 
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)\s*$")
+
+
 def command_log_figures(path, where):
-    """{figure: value} of the 'name = number' lines of a bench's command.log; SystemExit on a line
-    with ' = ' whose value is no number (where: the file as the message names it)."""
+    """{figure: value} of the 'name = number' lines of a bench's command.log; SystemExit on a
+    figure line (a name at the line's start, ' = ', one value) whose value is no number (where: the
+    file as the message names it). Other lines with ' = ' are a tool's own log text (bench flow's
+    command.log holds OpenROAD's, such as '\tOdb location = 1224\tCore center = 9560'), not figures."""
     found = {}
     for line in path.read_text().split("\n"):
-        if " = " not in line:
+        shaped = FIGURE_LINE.match(line)
+        if not shaped:
             continue
-        key, value = (part.strip() for part in line.split(" = ", 1))
+        key, value = shaped.group(1), shaped.group(2)
         try:
             found[key] = float(value)
         except ValueError:

@@ -56,3 +56,18 @@ def test_unparsed_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(make_wires, "RUN", tmp_path)
     with pytest.raises(SystemExit, match="unparsed line"):
         make_wires.rows()
+
+
+def test_tool_log_lines_are_not_figures(tmp_path):
+    """Bench flow's command.log holds OpenROAD's own log; its line '\\tOdb location = 1224\\tCore
+    center = 9560' stopped make_results on the release run of 2026-12-20T10:23Z. A figure line is a
+    name at the line's start; a figure-shaped line with no number still fails."""
+    import make_results  # noqa: PLC0415
+    log = tmp_path / "command.log"
+    log.write_text("[INFO GPL-0051] Source of initial instance position counters:\n"
+                   "\tOdb location = 1224\tCore center = 9560\tRegion center = 0\n"
+                   "setup_slack_ns = 0.0897\n")
+    assert make_results.command_log_figures(log, "test") == {"setup_slack_ns": 0.0897}
+    log.write_text("setup_slack_ns = n/a\n")
+    with pytest.raises(SystemExit, match="unparsed line"):
+        make_results.command_log_figures(log, "test")
