@@ -36,8 +36,12 @@ The steps, top to bottom:
      against the transistors on the same symbols and sampling instants.
 
 Prints (name = number), bench model: lock_word_clocks, drift_errors, jtran_bandwidth_mhz,
-jtran_peaking_db, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui, jtol_500khz_uipp,
-model_cpu_s (its CPU seconds, ngspice and Icarus included); bench lane: model_cpu_s (steps 1
+jtran_peaking_db, jtran_peak_mhz, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui,
+jtol_500khz_uipp and jtol_500khz_median_uipp (the least and the median over five seeds, the
+budget's random jitter drawn at the sampling instants), jtol_500khz_window_uipp (against the
+budget's timing window, timing_window_low_ps and timing_window_high_ps, instead),
+model_figures_cpu_s (step 2's CPU seconds), model_cpu_s (its CPU seconds, ngspice and Icarus
+included) and load_average_1min (the machine's load as it ends); bench lane: model_cpu_s (steps 1
 and 3), symbol_errors, symbols_checked, bit_errors, eye_height_min_mv,
 eye_width_min_ui, eye_height_{lower,middle,upper}_mv, eye_width_{lower,middle,upper}_ui,
 margin_{lower,middle,upper}_{below,above}_mv, sampling_margin_mv,
@@ -53,6 +57,7 @@ sampling_margin_model_error_pct, data_cpu_s_per_bit, start_codes_from_logic.
 import argparse
 import json
 import math
+import os
 import pathlib
 import resource
 import sys
@@ -639,15 +644,20 @@ def main():
         blocks = measure_all.measure_blocks(run)
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
         if args.bench == "model":
-            # 2. the model's own figures
+            # 2. the model's own figures (their CPU seconds and the machine's load beside them)
+            cpu_figures = cpu_s()
             model = report.figures(blocks)
+            cpu_figures = cpu_s() - cpu_figures
             # 3. the logic trains on the model: both band ends at +-100 ppm, and the drift case
             runs, worst, drift_errors = train_all(run, blocks_path, log)
             figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
-            for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "ber1e12_voltage_margin_mv",
-                         "ber1e12_timing_margin_ui", "jtol_500khz_uipp"):
+            for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",
+                         "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",
+                         "jtol_500khz_window_uipp", "timing_window_low_ps", "timing_window_high_ps"):
                 figures[name] = model[name]
+            figures["model_figures_cpu_s"] = cpu_figures
             figures["model_cpu_s"] = cpu_s() - cpu_start
+            figures["load_average_1min"] = os.getloadavg()[0]
         else:
             # 3. the logic trains on the model: the one training whose codes the lane takes
             # (bench model runs the others and the drift case; this bench's rows need this one)

@@ -25,8 +25,15 @@ from rtl/cdr_vote.sv's parameters (CdrGains, RTL); CdrLogic is the RTL line by l
   f      <- clamp(f + Ki b, +-IntegMaxLsb)                  integral (frequency) register   [C3]
   phi    <- (phi + Kp b + f) mod 2^(8 + F);  code = phi >> F   phase accumulator, 8-bit code [C4]
   the code reaches the rotator RTL_LATENCY_CYCLES 2 GHz cycles after the next word begins.
+  CdrVotes is the same rule for many loops at once (numpy); the time-domain runs (simulate_runs)
+  use it, and a test feeds their decisions to CdrLogic and compares every cycle's code.
 Jitter transfer: output = sampling-clock phase, input = sinusoidal jitter of the transmitter,
-  gain = ratio of their fundamentals at the jitter frequency (a time-domain run, section III-A).
+  gain = ratio of their fundamentals at the jitter frequency (a time-domain run, section III-A);
+  the peaking is the maximum found by a golden-section search (Kiefer 1953) around the grid's.
+Jitter tolerance: the largest sinusoidal jitter with no wrong decision in a time-domain run that
+  draws the budget's random jitter (model/budget.py sigma_t [B4]) at every sampling instant and its
+  voltage noise (sigma_v [B1]) on every sample, over fixed seeds; the budget's 1e-12 timing window
+  is a separate criterion (criterion "window").
 """
 
 import math
@@ -475,6 +482,65 @@ def freq_lsb_for_ppm(gains, ppm, ui_s=125e-12):
     return int(round(-drift_s / lsb_s))
 
 
+class CdrVotes:
+    """cdr_vote's votes, integral and accumulator for R independent loops at once (numpy), in the
+    mission state (en_i high, hold_i low, offs_i 0): CdrLogic.word's rule, word by word [C1-C4].
+
+    words(mid, edge) takes k whole words of middle-slicer and edge-slicer decisions, (R, 16 k)
+    booleans each (symbol n of word w in column 16 w + n: the raw word's bits 4n + 1 and 4n + 3),
+    and returns the accumulator (R, k) after each word's edge. The accumulator is kept unwrapped:
+    the RTL's acc_q wraps mod 2^(8 + F), and (acc >> F) mod 256, its phase_o, is the same integer.
+    Every run votes at the same words (one decimation count dcnt for all). The lock detect and
+    the idle and hold branches are not here (the time-domain runs use none of them): CdrLogic has
+    them. tests/test_model_cdr.py feeds simulate_runs()' own decisions to CdrLogic and compares
+    every code, over more than 10,000 votes."""
+
+    def __init__(self, gains, runs, code=0, freq_lsb=0):
+        self.g = g = gains.check()
+        if isinstance(runs, bool) or not isinstance(runs, (int, np.integer)) or runs < 1:
+            raise ValueError(f"runs must be a positive integer, not {runs!r}")
+        self.acc = np.broadcast_to(np.asarray(code, np.int64) << g.frac_bits, (runs,)).copy()
+        self.integ = np.broadcast_to(np.asarray(freq_lsb, np.int64), (runs,)).copy()
+        if np.any(np.abs(self.integ) > g.integ_max_lsb):
+            raise ValueError(f"freq_lsb {freq_lsb} is outside the clamp +-{g.integ_max_lsb}")
+        self.dsum = np.zeros(runs, np.int64)          # dsum_q
+        self.dcnt = 0                                 # dcnt_q
+        self.last_d = np.zeros(runs, bool)            # last_d_q, last_e_q (reset values)
+        self.last_e = np.zeros(runs, bool)
+        self.sign = 1 if g.phase_code_delays else -1  # C2: early -> -1 when PhaseCodeDelays 0
+
+    def words(self, mid, edge):
+        """k word_clk edges of cdr_vote on the decisions mid, edge (R, 16 k); returns acc (R, k)."""
+        g = self.g
+        mid = np.asarray(mid, bool)
+        edge = np.asarray(edge, bool)
+        runs = self.acc.size
+        if mid.shape != edge.shape or mid.ndim != 2 or mid.shape[0] != runs or mid.shape[1] % WORD_SYMBOLS:
+            raise ValueError(f"mid and edge must both be ({runs}, 16 k) arrays, not {mid.shape} and {edge.shape}")
+        dn = np.concatenate([self.last_d[:, None], mid[:, :-1]], axis=1)     # dn: symbol n-1's middle bit
+        en = np.concatenate([self.last_e[:, None], edge[:, :-1]], axis=1)    # en: its edge bit
+        cross = dn != mid                                                    # C1: any middle crossing
+        early = cross & (en == dn)                                           # is_early
+        k = mid.shape[1] // WORD_SYMBOLS
+        n_early = early.reshape(runs, k, WORD_SYMBOLS).sum(axis=2)
+        n_late = cross.reshape(runs, k, WORD_SYMBOLS).sum(axis=2) - n_early  # is_late
+        self.last_d, self.last_e = mid[:, -1].copy(), edge[:, -1].copy()    # last_d_d, last_e_d
+        out = np.empty((runs, k), np.int64)
+        for w in range(k):
+            dsum_w = self.dsum + n_early[:, w] - n_late[:, w]                # dsum_w
+            if self.dcnt != g.decimation_words - 1:
+                self.dcnt += 1
+                self.dsum = dsum_w
+            else:                                                            # end of a window: a vote
+                self.dcnt = 0
+                self.dsum = np.zeros(runs, np.int64)
+                vote = self.sign * np.sign(dsum_w)                           # C2
+                self.integ = np.clip(self.integ + vote * g.ki_lsb, -g.integ_max_lsb, g.integ_max_lsb)  # C3
+                self.acc = self.acc + vote * g.kp_lsb + self.integ           # C4 (the new integral)
+            out[:, w] = self.acc
+        return out
+
+
 # ----------------------------------------------------------------------- time-domain bang-bang run
 class _Eye:
     """The periodic PRBS7 eye, thresholds and lock point shared by the time-domain runs."""
@@ -499,133 +565,178 @@ class _Eye:
         return self.table_v[i] * (1 - w) + self.table_v[(i + 1) % n] * w
 
 
-def _pll_cycle_maps(blocks, cycle_s, kvco=None):
-    """The PLL over one word at 2 GHz-cycle resolution for a constant target r: (ad1, bd1) of one
-    cycle, (a4, b4) of the word, and m (4x3), q (4,) such that y at the start of cycle i of the
-    word is m[i] @ x + q[i] r (exact, the zero-order-held target of pll_discrete)."""
+def _window_maps(blocks, cycle_s, cycles, switch, kvco=None):
+    """The PLL over one decimation window of `cycles` 2 GHz cycles whose target is r_a before
+    cycle `switch` and r_b from it on (one vote's code comes into force inside a window): y at
+    the start of cycle i is yx[i] @ x + ya[i] r_a + yb[i] r_b, and the state after the window is
+    px @ x + qa r_a + qb r_b (exact for the zero-order-held target of pll_discrete) [P4]."""
     ad1, bd1 = pll_discrete(blocks, cycle_s, kvco)
-    p = np.eye(3)
-    s = np.zeros(3)
-    m = np.empty((4, 3))
-    q = np.empty(4)
-    for i in range(4):
-        m[i], q[i] = p[0], s[0]
-        s = ad1 @ s + bd1
+    p, qa, qb = np.eye(3), np.zeros(3), np.zeros(3)
+    yx, ya, yb = np.empty((cycles, 3)), np.empty(cycles), np.empty(cycles)
+    for i in range(cycles):
+        yx[i], ya[i], yb[i] = p[0], qa[0], qb[0]
         p = ad1 @ p
-    return ad1, bd1, p, s, m, q
+        qa, qb = (ad1 @ qa + bd1, ad1 @ qb) if i < switch else (ad1 @ qa, ad1 @ qb + bd1)
+    return yx, ya, yb, p, qa, qb
+
+
+NOISE_BLOCK_WINDOWS = 64       # decimation windows of Gaussian draws taken from each run's generator at once
+
+
+def simulate_runs(blocks, gains=None, n_words=20000, sj_amp_s=0.0, sj_hz=0.0, ppm=100.0, seed=1,
+                  noise_vrms=None, rj_rms_s=0.0, ripple_amp_s=0.0, x_start_s=0.0, preload_freq=True,
+                  kvco=None, eye=None, count_from_word=0, keep_bits=False, keep_x=False):
+    """Time-domain runs of the logic's CDR on the PLL, R independent loops at once [C1-C4, P1-P4].
+
+    sj_amp_s, sj_hz, ppm, seed, x_start_s, noise_vrms and rj_rms_s are scalars or (R,) arrays (one
+    value a run, broadcast). In each run the transmitter sends the periodic PRBS7 with sinusoidal
+    jitter theta_in = sj_amp_s sin(2 pi sj_hz t); the sampling clock is theta_clk = -ppm 1e-6 t -
+    (y - y0) (+ ripple_amp_s sin(2 pi 2 GHz t)), where y follows lead(code) through the PLL, solved
+    exactly at each 2 GHz cycle (the clock phase is held over the cycle's 4 symbols). Data n is
+    sampled at n UI + t_lock + theta_clk - theta_in (+ a Gaussian random jitter of rj_rms_s, drawn
+    for each sampling instant), its edge half a UI later (with its own draw); every sample gets
+    Gaussian noise of noise_vrms (front_end.noise_vrms by default). The decisions go through
+    CdrVotes (CdrLogic's rule: any middle-threshold crossing votes, the integral's clamp, the
+    accumulator); a vote's code is in force latency_cycles cycles after the first cycle of the next
+    word (rx_logic's pipeline). Each run draws from its own generator, seeded by its seed, so a run
+    gives the same figures whatever else is in the batch.
+
+    Returns a dict: t_s (n_words,) at each word's first cycle; (R, n_words) theta_clk_s,
+    theta_in_s and code (in force at each word's first cycle, mod 256); per run (R,) errors
+    (decisions against the sent levels from word count_from_word on), x_min_s and x_max_s (the
+    sampling offset from t_lock, from the same word on), integ (the integral register at the
+    end); with keep_bits the middle and edge
+    decisions, the decided levels' counts (0..3) (R, 16 n_words) and the code in force in every
+    cycle (R, 4 n_words); with keep_x the sampling offset of every symbol x_s (R, 16 n_words)."""
+    g = (gains or CdrGains()).check()
+    eye = eye or _Eye(blocks)
+    amp, fj, ppm, seeds, x_start, sigma_v, rj = np.broadcast_arrays(
+        np.asarray(sj_amp_s, float), np.asarray(sj_hz, float), np.asarray(ppm, float), np.asarray(seed),
+        np.asarray(x_start_s, float),
+        np.asarray(blocks["front_end"]["noise_vrms"] if noise_vrms is None else noise_vrms, float),
+        np.asarray(rj_rms_s, float))
+    if amp.ndim > 1:
+        raise ValueError(f"the per-run arguments must be scalars or one-dimensional, not of shape {amp.shape}")
+    amp, fj, ppm, seeds, x_start, sigma_v, rj = (np.atleast_1d(v) for v in (amp, fj, ppm, seeds, x_start, sigma_v, rj))
+    if not np.issubdtype(seeds.dtype, np.integer):
+        raise ValueError(f"seed must be an integer a run, not {seed!r}")
+    if np.any(sigma_v < 0) or np.any(rj < 0):
+        raise ValueError("noise_vrms and rj_rms_s must not be negative")
+    runs = amp.size
+    ui = eye.ui_s
+    word_s = WORD_SYMBOLS * ui
+    cycle_s = word_s / 4
+    d_words = g.decimation_words
+    win_cycles = 4 * d_words
+    win_sym = WORD_SYMBOLS * d_words
+    n_dec = max(1, int(n_words) // d_words)
+    n_out = n_dec * d_words
+    # the code of the vote at the end of window j is in force from cycle win_cycles (j + 1) + latency:
+    # in window k, from cycle `switch` on that of vote k - 1 - lag, before it that of vote k - 2 - lag
+    lag, switch = divmod(g.latency_cycles, win_cycles)
+    yx, ya, yb, px, qa, qb = _window_maps(blocks, cycle_s, win_cycles, switch, kvco)
+    lead = rotator_lead_s(blocks)
+    y0 = lead[0]
+
+    def target(code):
+        # lead of the unwrapped code: the accumulator rolls over, lead(c + 256) = lead(c) + 1 ns
+        return lead[code % ROTATOR_CODES] + (code // ROTATOR_CODES) / F_REF_HZ - y0
+
+    integ0 = np.array([freq_lsb_for_ppm(g, p, ui) if preload_freq else 0 for p in ppm], np.int64)
+    votes = CdrVotes(g, runs, code=0, freq_lsb=np.clip(integ0, -g.integ_max_lsb, g.integ_max_lsb))
+    history = [np.zeros(runs, np.int64)] * (lag + 2)         # codes of the last lag + 2 votes, oldest first
+    x = np.zeros((runs, 3))                                   # PLL state [y, vctl, vc1] (s, V, V)
+    drift_per_cycle_s = -ppm * 1e-6 * cycle_s
+    sent_count = np.searchsorted(LEVELS, eye.levels)          # the sent level's index (0..3) a PRBS symbol
+    k_sym = np.arange(win_sym)
+    cyc = np.arange(win_cycles)
+    word_first = cyc[::4]
+    count_from_sym = int(count_from_word) * WORD_SYMBOLS
+    generators = [np.random.default_rng(int(s)) for s in seeds]
+    draws = 4                                                 # data noise, edge noise, data and edge jitter
+    noise = None
+
+    out_theta_clk = np.empty((runs, n_out))
+    out_code = np.empty((runs, n_out), np.int64)
+    errors = np.zeros(runs, np.int64)
+    x_min = np.full(runs, np.inf)
+    x_max = np.full(runs, -np.inf)
+    if keep_bits:
+        bits_mid = np.empty((runs, n_out * WORD_SYMBOLS), bool)
+        bits_edge = np.empty_like(bits_mid)
+        bits_count = np.empty((runs, n_out * WORD_SYMBOLS), np.int8)
+        code_cycles = np.empty((runs, 4 * n_out), np.int64)
+    if keep_x:
+        x_all = np.empty((runs, n_out * WORD_SYMBOLS))
+    for d in range(n_dec):
+        if d % NOISE_BLOCK_WINDOWS == 0:
+            block = min(NOISE_BLOCK_WINDOWS, n_dec - d)
+            noise = np.stack([gen.standard_normal((block, draws, win_sym)) for gen in generators])
+        z = noise[:, d % NOISE_BLOCK_WINDOWS]                # (R, draws, win_sym)
+        code_a, code_b = history[-2 - lag], history[-1 - lag]
+        r_a, r_b = target(code_a), target(code_b)
+        c0 = d * win_cycles
+        y = x @ yx.T + r_a[:, None] * ya[None] + r_b[:, None] * yb[None]          # P4, each cycle's start
+        theta_cycles = drift_per_cycle_s[:, None] * (c0 + cyc)[None] - y
+        x = x @ px.T + r_a[:, None] * qa[None] + r_b[:, None] * qb[None]
+        w0 = d * d_words
+        out_theta_clk[:, w0:w0 + d_words] = theta_cycles[:, word_first]
+        in_force = np.where((word_first < switch)[None], code_a[:, None], code_b[:, None])
+        out_code[:, w0:w0 + d_words] = in_force % ROTATOR_CODES
+        n0 = d * win_sym
+        t_sym = (n0 + k_sym) * ui
+        theta_clk = np.repeat(theta_cycles, WORD_SYMBOLS // 4, axis=1)
+        if ripple_amp_s:
+            theta_clk = theta_clk + ripple_amp_s * np.sin(2 * np.pi * 2e9 * t_sym)[None]
+        x_sym = theta_clk - amp[:, None] * np.sin(2 * np.pi * fj[:, None] * t_sym[None]) + x_start[:, None]
+        tau = t_sym[None] + eye.t_lock_s + x_sym
+        tau_data = tau + rj[:, None] * z[:, 2]
+        tau_edge = tau + ui / 2 + rj[:, None] * z[:, 3]
+        v_data = eye.sample(tau_data) + sigma_v[:, None] * z[:, 0]
+        v_edge = eye.sample(tau_edge) + sigma_v[:, None] * z[:, 1]
+        count = ((v_data > eye.thr_v[0]).astype(np.int8) + (v_data > eye.thr_v[1]) + (v_data > eye.thr_v[2]))
+        mid = v_data > eye.thr_v[1]
+        edge = v_edge > eye.thr_v[1]
+        if n0 + win_sym > count_from_sym:
+            first = max(0, count_from_sym - n0)
+            sent = sent_count[(n0 + k_sym[first:]) % PRBS_PERIOD]
+            errors += np.count_nonzero(count[:, first:] != sent[None], axis=1)
+            x_min = np.minimum(x_min, x_sym[:, first:].min(axis=1))
+            x_max = np.maximum(x_max, x_sym[:, first:].max(axis=1))
+        acc = votes.words(mid, edge)                          # C1-C4
+        history = history[1:] + [acc[:, -1] >> g.frac_bits]
+        if keep_bits:
+            bits_mid[:, n0:n0 + win_sym], bits_edge[:, n0:n0 + win_sym] = mid, edge
+            bits_count[:, n0:n0 + win_sym] = count
+            code_cycles[:, c0:c0 + win_cycles] = np.where((cyc < switch)[None], code_a[:, None], code_b[:, None])
+        if keep_x:
+            x_all[:, n0:n0 + win_sym] = x_sym
+    t_words = np.arange(n_out) * word_s
+    out = {"t_s": t_words, "theta_clk_s": out_theta_clk,
+           "theta_in_s": amp[:, None] * np.sin(2 * np.pi * fj[:, None] * t_words[None]),
+           "code": out_code, "errors": errors, "x_min_s": x_min, "x_max_s": x_max, "integ": votes.integ.copy(),
+           "t_lock_s": eye.t_lock_s, "ui_s": ui}
+    if keep_bits:
+        out.update(mid=bits_mid, edge=bits_edge, count=bits_count, code_cycles=code_cycles)
+    if keep_x:
+        out["x_s"] = x_all
+    return out
 
 
 def simulate(blocks, gains=None, n_words=20000, sj_amp_s=0.0, sj_hz=0.0, ppm=100.0, seed=1,
              noise_vrms=None, rj_rms_s=0.0, ripple_amp_s=0.0, x_start_s=0.0, preload_freq=True,
              kvco=None, eye=None):
-    """Time-domain run of the logic's CDR (the RTL's rule, CdrLogic) on the PLL [C1-C4, P1-P4].
-
-    The transmitter sends the periodic PRBS7 with sinusoidal jitter theta_in = sj_amp_s
-    sin(2 pi sj_hz t); the sampling clock is theta_clk = -ppm 1e-6 t - (y - y0) (+ the ring's
-    ripple and random jitter), where y follows lead(code) through the PLL, solved exactly at each
-    2 GHz cycle (the clock phase is held over the cycle's 4 symbols). Data n is sampled at n UI +
-    t_lock + theta_clk - theta_in, its edge half a UI later; every sample gets Gaussian noise of
-    noise_vrms (front_end.noise_vrms by default). The votes, the integral's clamp and the
-    accumulator are CdrLogic.word()'s (rtl/cdr_vote.sv: any middle-threshold crossing votes; the
-    accumulator is kept unwrapped, the rotator takes it mod 256); a vote's code is in force
-    latency_cycles cycles after the first cycle of the next word (rx_logic's pipeline). Returns a
-    dict of per-word arrays (t_s, theta_in_s, theta_clk_s at each word's first cycle, code) and
-    per-symbol results (x_s: the sampling offset from t_lock, errors: decisions against the sent
-    levels)."""
-    g = (gains or CdrGains()).check()
-    eye = eye or _Eye(blocks)
-    rng = np.random.default_rng(seed)
-    sigma_v = blocks["front_end"]["noise_vrms"] if noise_vrms is None else noise_vrms
-    ui = eye.ui_s
-    word_s = WORD_SYMBOLS * ui
-    cycle_s = word_s / 4
-    lead = rotator_lead_s(blocks)
-    ad1, bd1, a4, b4, m4, q4 = (np.asarray(v).tolist() for v in _pll_cycle_maps(blocks, cycle_s, kvco))
-    x0 = x1 = x2 = 0.0                                      # PLL state [y, vctl, vc1] (plain floats: speed)
-    acc = 0
-    code = 0
-    y0 = lead[0]
-    integ = freq_lsb_for_ppm(g, ppm, ui) if preload_freq else 0
-    integ = max(-g.integ_max_lsb, min(g.integ_max_lsb, integ))
-    sgn = 1 if g.phase_code_delays else -1                  # CdrLogic.word: early -> -1 (PhaseCodeDelays 0)
-    pending = []                                            # (cycle from which in force, code)
-    n_dec = max(1, n_words // g.decimation_words)
-    n_cyc = 4 * g.decimation_words
-    n_sym = WORD_SYMBOLS * g.decimation_words
-    out_theta_clk = np.empty(n_dec * g.decimation_words)
-    out_code = np.empty(n_dec * g.decimation_words, int)
-    out_x = np.empty(n_dec * n_sym)
-    errors = 0
-    prev_mid, prev_edge = False, False                      # last_d_q, last_e_q reset values
-    k_sym = np.arange(n_sym)
-    drift_per_cycle_s = -ppm * 1e-6 * cycle_s
-    w_global = 0
-
-    def target(c):
-        # lead of the unwrapped code: the accumulator rolls over, lead(c + 256) = lead(c) + 1 ns
-        return float(lead[c % ROTATOR_CODES] + (c // ROTATOR_CODES) / F_REF_HZ - y0)
-
-    r = target(code)
-    for d in range(n_dec):
-        theta_cycles = [0.0] * n_cyc
-        for w in range(g.decimation_words):
-            c0 = 4 * w_global
-            while pending and pending[0][0] <= c0:
-                code = pending.pop(0)[1]
-                r = target(code)
-            out_code[w_global] = code % ROTATOR_CODES
-            if pending and pending[0][0] < c0 + 4:           # the code changes inside this word
-                for i in range(4):
-                    while pending and pending[0][0] <= c0 + i:
-                        code = pending.pop(0)[1]
-                        r = target(code)
-                    theta_cycles[4 * w + i] = drift_per_cycle_s * (c0 + i) - x0
-                    x0, x1, x2 = (ad1[0][0] * x0 + ad1[0][1] * x1 + ad1[0][2] * x2 + bd1[0] * r,   # P4, per cycle
-                                  ad1[1][0] * x0 + ad1[1][1] * x1 + ad1[1][2] * x2 + bd1[1] * r,
-                                  ad1[2][0] * x0 + ad1[2][1] * x1 + ad1[2][2] * x2 + bd1[2] * r)
-            else:
-                for i in range(4):
-                    m = m4[i]
-                    theta_cycles[4 * w + i] = drift_per_cycle_s * (c0 + i) - (m[0] * x0 + m[1] * x1 + m[2] * x2
-                                                                              + q4[i] * r)
-                x0, x1, x2 = (a4[0][0] * x0 + a4[0][1] * x1 + a4[0][2] * x2 + b4[0] * r,          # P4, per word
-                              a4[1][0] * x0 + a4[1][1] * x1 + a4[1][2] * x2 + b4[1] * r,
-                              a4[2][0] * x0 + a4[2][1] * x1 + a4[2][2] * x2 + b4[2] * r)
-            w_global += 1
-        theta_cycles = np.asarray(theta_cycles)
-        out_theta_clk[d * g.decimation_words:(d + 1) * g.decimation_words] = theta_cycles[::4]
-        n0 = d * n_sym
-        t_sym = (n0 + k_sym) * ui
-        theta_clk = np.repeat(theta_cycles, WORD_SYMBOLS // 4)
-        if ripple_amp_s:
-            theta_clk = theta_clk + ripple_amp_s * np.sin(2 * np.pi * 2e9 * t_sym)
-        if rj_rms_s:
-            theta_clk = theta_clk + rj_rms_s * rng.standard_normal(n_sym)
-        theta_in = sj_amp_s * np.sin(2 * np.pi * sj_hz * t_sym) if sj_amp_s else 0.0
-        x = theta_clk - theta_in + x_start_s
-        out_x[n0:n0 + n_sym] = x
-        tau = t_sym + eye.t_lock_s + x
-        v_data = eye.sample(tau) + sigma_v * rng.standard_normal(n_sym)
-        v_edge = eye.sample(tau + ui / 2) + sigma_v * rng.standard_normal(n_sym)
-        count = (v_data[:, None] > eye.thr_v[None, :]).sum(axis=1)
-        level = np.asarray(LEVELS)[count]
-        sent = eye.levels[(n0 + k_sym) % PRBS_PERIOD]
-        errors += int(np.count_nonzero(level != sent))
-        mid = v_data > eye.thr_v[1]
-        edge = v_edge > eye.thr_v[1]
-        m_prev = np.concatenate([[prev_mid], mid[:-1]])
-        e_prev = np.concatenate([[prev_edge], edge[:-1]])
-        use = m_prev != mid                                            # C1: any middle crossing
-        early = use & (e_prev == m_prev)
-        dsum = int(np.count_nonzero(early)) - int(np.count_nonzero(use & ~early))
-        prev_mid, prev_edge = bool(mid[-1]), bool(edge[-1])
-        vote = sgn * _sign(dsum)                                       # C2
-        integ = max(-g.integ_max_lsb, min(g.integ_max_lsb, integ + g.ki_lsb * vote))   # C3
-        acc = acc + g.kp_lsb * vote + integ                            # C4 (unwrapped; code mod 256)
-        pending.append((4 * w_global + g.latency_cycles, acc >> g.frac_bits))
-    return {"t_s": np.arange(out_theta_clk.size) * word_s, "theta_clk_s": out_theta_clk,
-            "theta_in_s": sj_amp_s * np.sin(2 * np.pi * sj_hz * np.arange(out_theta_clk.size) * word_s),
-            "code": out_code, "x_s": out_x, "errors": errors, "t_lock_s": eye.t_lock_s, "ui_s": ui}
+    """One time-domain run of the logic's CDR: simulate_runs() with one run. Returns per-word
+    arrays (t_s, theta_in_s, theta_clk_s at each word's first cycle, code) and per-symbol
+    results (x_s: the sampling offset from t_lock; errors: decisions against the sent levels)."""
+    r = simulate_runs(blocks, gains, n_words=n_words, sj_amp_s=sj_amp_s, sj_hz=sj_hz, ppm=ppm, seed=seed,
+                      noise_vrms=noise_vrms, rj_rms_s=rj_rms_s, ripple_amp_s=ripple_amp_s, x_start_s=x_start_s,
+                      preload_freq=preload_freq, kvco=kvco, eye=eye, keep_x=True)
+    if r["code"].shape[0] != 1:
+        raise ValueError("simulate() is one run: give scalars (simulate_runs() takes one value a run)")
+    return {"t_s": r["t_s"], "theta_clk_s": r["theta_clk_s"][0], "theta_in_s": r["theta_in_s"][0],
+            "code": r["code"][0], "x_s": r["x_s"][0], "errors": int(r["errors"][0]),
+            "t_lock_s": r["t_lock_s"], "ui_s": r["ui_s"]}
 
 
 def _fundamental(t_s, y, f_hz):
@@ -643,101 +754,244 @@ def jitter_frequencies_hz(count=16, f_lo_hz=0.2e6, f_hi_hz=50e6):
     return np.logspace(np.log10(f_lo_hz), np.log10(f_hi_hz), count)
 
 
-def jitter_transfer(blocks, gains=None, amplitude_uipp=0.1, f_hz=None, periods=6,
-                    min_words=16000, settle_words=4000, ppm=100.0, seed=1, refine_steps=4, **run):
-    """Jitter transfer of the CDR at amplitude_uipp of sinusoidal jitter, in time-domain runs.
+def _transfer_db(blocks, gains, eye, amp_s, f_hz, ppm, seeds, periods, min_words, settle_words, **run):
+    """The jitter-transfer gain (dB) of each run of one batch (f_hz, ppm, seeds: one a run): each
+    run measures the ratio of the fundamentals of the sampling-clock phase and the transmitter's
+    jitter over the larger of min_words and `periods` jitter periods (a whole number of periods)
+    after settle_words; the batch runs as long as its longest measurement."""
+    word_s = WORD_SYMBOLS * eye.ui_s
+    f = np.atleast_1d(np.asarray(f_hz, float))
+    period_words = 1 / (f * word_s)
+    n_meas = (np.ceil(np.maximum(min_words, periods * period_words) / period_words) * period_words).astype(int)
+    d_words = (gains or CdrGains()).decimation_words
+    n_words = -(-(settle_words + int(n_meas.max())) // d_words) * d_words
+    r = simulate_runs(blocks, gains, n_words=n_words, sj_amp_s=amp_s, sj_hz=f, ppm=ppm, seed=seeds, eye=eye, **run)
+    out = np.empty(f.size)
+    for i in range(f.size):
+        keep = slice(settle_words, settle_words + n_meas[i])
+        amp_out, _ = _fundamental(r["t_s"][keep], r["theta_clk_s"][i, keep], f[i])
+        out[i] = 20 * np.log10(max(amp_out, 1e-18) / amp_s)
+    return out
 
-    At each frequency (jitter_frequencies_hz() by default) one run of settle_words plus the
-    larger of min_words and `periods` jitter periods; the gain is the ratio of the fundamentals
-    of the sampling-clock phase and the transmitter's jitter over the measured words. The
-    bandwidth is where the gain first falls 3 dB below its low-frequency value (0 dB, the loop
-    is type II): bracketed on the grid, then `refine_steps` more runs bisect the bracket (in
-    log f) and the last bracket is interpolated in log f. The peaking is the largest gain (dB,
-    at least 0) over every run. Returns (f_hz, gain_db, bandwidth_hz, peaking_db), the refining
-    runs included in f_hz order."""
+
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+
+class GoldenMax:
+    """Golden-section search for the maximum of a function of x on [a, b] whose values come
+    from outside (batched runs): asks() lists the x still to evaluate (two at the start, then
+    one a step), tell(values) gives their values in that order and narrows the bracket by the
+    golden ratio toward the larger value (Kiefer 1953). best is the largest value told and its x."""
+
+    def __init__(self, a, b):
+        if not a < b:
+            raise ValueError(f"the bracket needs a < b, not {a} and {b}")
+        self.a, self.b = float(a), float(b)
+        self.c, self.d = self.b - GOLDEN * (self.b - self.a), self.a + GOLDEN * (self.b - self.a)
+        self.gc = self.gd = None
+        self.best = (-math.inf, None)
+
+    def asks(self):
+        return [x for x, g in ((self.c, self.gc), (self.d, self.gd)) if g is None]
+
+    def tell(self, values):
+        asked = self.asks()
+        if len(values) != len(asked):
+            raise ValueError(f"{len(asked)} values were asked for, {len(values)} given")
+        values = [float(v) for v in values]
+        for x, v in zip(asked, values):
+            self.best = max(self.best, (v, x))
+        if self.gc is None:
+            self.gc = values.pop(0)
+        if self.gd is None:
+            self.gd = values.pop(0)
+        if self.gc >= self.gd:                               # the maximum lies in [a, d]
+            self.b, self.d, self.gd = self.d, self.c, self.gc
+            self.c, self.gc = self.b - GOLDEN * (self.b - self.a), None
+        else:                                                # in [c, b]
+            self.a, self.c, self.gc = self.c, self.d, self.gd
+            self.d, self.gd = self.a + GOLDEN * (self.b - self.a), None
+
+
+def jitter_transfer_by_ppm(blocks, gains=None, amplitude_uipp=0.1, f_hz=None, ppms=(0.0,), periods=6,
+                           min_words=16000, settle_words=4000, seed=1, refine_steps=4, peak_steps=8, **run):
+    """Jitter transfer of the CDR at amplitude_uipp of sinusoidal jitter, in time-domain runs, at
+    each reference offset of ppms (all offsets' runs in the same batches).
+
+    Grid: at each frequency of f_hz (jitter_frequencies_hz() by default) one run, seed
+    seed + 100 k + j (offset k, frequency j). Bandwidth: where the gain first falls 3 dB below
+    its low-frequency value (0 dB, the loop is type II), bracketed on the grid, then
+    refine_steps more runs bisect the bracket (in log f) and the last bracket is interpolated in
+    log f. Peaking: a golden-section search (in log f) for the gain's maximum between the grid
+    frequencies either side of the grid's largest gain, peak_steps steps, its runs all on one
+    seed (seed + 100 k + 50, so that the search compares frequencies, not noise draws); the
+    peaking is the largest gain over every run (dB, at least 0). Returns {ppm: {f_hz, gain_db
+    (every run, in f order), bandwidth_hz, peaking_db, peak_hz}}; ValueError when a transfer
+    does not cross -3 dB inside the grid."""
     f = jitter_frequencies_hz() if f_hz is None else np.asarray(f_hz, float)
     if f.ndim != 1 or f.size < 3 or np.any(np.diff(f) <= 0) or f[0] <= 0:
         raise ValueError("f_hz must be at least three rising positive frequencies")
+    for name, value in (("refine_steps", refine_steps), ("peak_steps", peak_steps)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise ValueError(f"{name} must be a non-negative integer, not {value!r}")
+    ppms = [float(p) for p in ppms]
     eye = _Eye(blocks)
     amp_s = amplitude_uipp * eye.ui_s / 2
-    word_s = WORD_SYMBOLS * eye.ui_s
+    common = dict(periods=periods, min_words=min_words, settle_words=settle_words, **run)
+    n = f.size
+    k_of = np.repeat(np.arange(len(ppms)), n)
+    grid = _transfer_db(blocks, gains, eye, amp_s, np.tile(f, len(ppms)), np.asarray(ppms)[k_of],
+                        seed + 100 * k_of + np.tile(np.arange(n), len(ppms)), **common).reshape(len(ppms), n)
+    state = []
+    for k, ppm in enumerate(ppms):
+        g = grid[k]
+        below = np.nonzero(g < -3.0)[0]
+        if below.size == 0 or below[0] == 0:
+            raise ValueError(f"the jitter transfer at {ppm:+g} ppm does not cross -3 dB inside {f[0]:g}-{f[-1]:g} Hz "
+                             f"(gains {np.round(g, 2).tolist()} dB)")
+        j, top = below[0], int(np.argmax(g))
+        search = GoldenMax(math.log(f[max(top - 1, 0)]), math.log(f[min(top + 1, n - 1)]))
+        state.append({"points": list(zip(f, g)), "lo": (f[j - 1], g[j - 1]), "hi": (f[j], g[j]), "peak": search})
+    for step in range(max(refine_steps, peak_steps)):
+        asks = []                                           # (offset index, what, frequency, seed)
+        for k, s in enumerate(state):
+            if step < refine_steps:
+                asks.append((k, "bw", math.sqrt(s["lo"][0] * s["hi"][0]), seed + 100 * k + n + step))
+            if step < peak_steps:
+                asks += [(k, "peak", math.exp(x), seed + 100 * k + 50) for x in s["peak"].asks()]
+        got = _transfer_db(blocks, gains, eye, amp_s, [q[2] for q in asks], [ppms[q[0]] for q in asks],
+                           [q[3] for q in asks], **common)
+        told = {k: [] for k in range(len(state))}
+        for (k, what, fq, _), gq in zip(asks, got):
+            s = state[k]
+            s["points"].append((fq, float(gq)))
+            if what == "bw":                                # bisect the -3 dB bracket in log f
+                s["lo"], s["hi"] = ((fq, gq), s["hi"]) if gq >= -3.0 else (s["lo"], (fq, gq))
+            else:
+                told[k].append(gq)
+        if step < peak_steps:                               # golden section toward the larger gain
+            for k, s in enumerate(state):
+                s["peak"].tell(told[k])
+    out = {}
+    for ppm, s in zip(ppms, state):
+        lo, hi = s["lo"], s["hi"]
+        points = sorted(s["points"])
+        f_all = np.array([p[0] for p in points])
+        g_all = np.array([p[1] for p in points])
+        out[ppm] = {"f_hz": f_all, "gain_db": g_all,
+                    "bandwidth_hz": float(10 ** np.interp(-3.0, [hi[1], lo[1]], [np.log10(hi[0]), np.log10(lo[0])])),
+                    "peaking_db": float(max(0.0, g_all.max())), "peak_hz": float(f_all[np.argmax(g_all)])}
+    return out
 
-    def gain_db(fj, k):
-        period_words = 1 / (fj * word_s)
-        n_meas = int(math.ceil(max(min_words, periods * period_words) / period_words) * period_words)
-        r = simulate(blocks, gains, n_words=settle_words + n_meas, sj_amp_s=amp_s, sj_hz=fj, ppm=ppm,
-                     seed=seed + k, eye=eye, **run)
-        keep = slice(settle_words, settle_words + n_meas)
-        out, _ = _fundamental(r["t_s"][keep], r["theta_clk_s"][keep], fj)
-        return float(20 * np.log10(max(out, 1e-18) / amp_s))
 
-    g = np.array([gain_db(fj, k) for k, fj in enumerate(f)])
-    below = np.nonzero(g < -3.0)[0]
-    if below.size == 0 or below[0] == 0:
-        raise ValueError(f"the jitter transfer does not cross -3 dB inside {f[0]:g}-{f[-1]:g} Hz "
-                         f"(gains {np.round(g, 2).tolist()} dB)")
-    j = below[0]
-    lo, hi = (f[j - 1], g[j - 1]), (f[j], g[j])
-    extra = []
-    for k in range(refine_steps):                                   # bisect the bracket in log f
-        fm = math.sqrt(lo[0] * hi[0])
-        gm = gain_db(fm, f.size + k)
-        extra.append((fm, gm))
-        lo, hi = ((fm, gm), hi) if gm >= -3.0 else (lo, (fm, gm))
-    bandwidth = 10 ** np.interp(-3.0, [hi[1], lo[1]], [np.log10(hi[0]), np.log10(lo[0])])
-    points = sorted(list(zip(f, g)) + extra)
-    f_all = np.array([p[0] for p in points])
-    g_all = np.array([p[1] for p in points])
-    return f_all, g_all, float(bandwidth), float(max(0.0, g_all.max()))
+def jitter_transfer(blocks, gains=None, amplitude_uipp=0.1, f_hz=None, periods=6, min_words=16000,
+                    settle_words=4000, ppm=100.0, seed=1, refine_steps=4, peak_steps=8, **run):
+    """jitter_transfer_by_ppm() at one offset: (f_hz, gain_db, bandwidth_hz, peaking_db), every
+    run (grid, bisection, golden section) in f order."""
+    r = jitter_transfer_by_ppm(blocks, gains, amplitude_uipp, f_hz, (ppm,), periods, min_words, settle_words,
+                               seed, refine_steps, peak_steps, **run)[float(ppm)]
+    return r["f_hz"], r["gain_db"], r["bandwidth_hz"], r["peaking_db"]
 
 
-def tolerance_run(blocks, gains, amplitude_uipp, f_hz, window_s, periods=4, settle_words=2000,
-                  ppm=100.0, seed=7, eye=None, **run):
-    """One jitter-tolerance run: True when no symbol is decided wrong and no sampling instant
-    leaves window_s = (x_low_s, x_high_s) around the run's own mean sampling offset after
-    settle_words (model/budget.py: timing_window_s)."""
-    eye = eye or _Eye(blocks)
+JTOL_SEEDS = (7, 8, 9, 10, 11)     # the tolerance runs' fixed seeds (7: the earlier single seed)
+
+
+def jitter_tolerance(blocks, f_hz=500e3, gains=None, ppms=(0.0,), seeds=JTOL_SEEDS, criterion="errors",
+                     low_uipp=0.05, high_uipp=4.0, points=6, steps=4, periods=4, settle_words=2000,
+                     assumptions=None, window_s=None, **run):
+    """The largest sinusoidal jitter amplitude (UIpp) at f_hz that each (seed, offset) run passes,
+    and the least and the median over the seeds of each seed's least over the offsets.
+
+    criterion "errors" (the tolerance row): each run injects the budget's random figures
+    (model/budget.py budget(): sigma_t_s, ring random jitter and supply noise into phase [B4], a
+    Gaussian draw at every data and edge sampling instant; sigma_v, front-end noise and the pulse
+    fit's residual [B1], at every sample), and passes when no symbol is decided wrong over
+    `periods` jitter periods after settle_words. The deterministic allowances that the run does
+    not simulate (the trimmed offset, the DAC's resolution, the vctl ripple) are not in it.
+    criterion "window" (the budget's timing window, a separate figure): no random jitter drawn,
+    front_end.noise_vrms on the samples, and a run passes when no symbol is wrong and no sampling
+    instant leaves window_s (timing_window_s() by default: the open span less the unsimulated
+    deterministic terms and Q^-1(BER) sigma_t, the 1e-12 view of the same jitter).
+    Search: every unresolved run at `points` amplitudes at once, log-spaced over low..high in the
+    first step and inside the bracket (last pass, first fail) in each of `steps` - 1 more; each
+    run keeps its seed at every amplitude. Returns a dict: uipp (len(seeds), len(ppms)), least,
+    median, per_seed (each seed's least), symbols (compared a run), rj_rms_s, noise_vrms,
+    window_s (or None)."""
+    from model.budget import Assumptions, budget, timing_window_s    # budget imports this module
+    if criterion not in ("errors", "window"):
+        raise ValueError(f"criterion must be 'errors' or 'window', not {criterion!r}")
+    for name, value, least in (("points", points, 2), ("steps", steps, 1)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise ValueError(f"{name} must be an integer of at least {least}, not {value!r}")
+    if not 0 < low_uipp < high_uipp:
+        raise ValueError(f"need 0 < low_uipp < high_uipp, not {low_uipp} and {high_uipp}")
+    if len(seeds) < 1 or len(ppms) < 1:
+        raise ValueError("seeds and ppms must not be empty")
+    ass = assumptions or Assumptions()
+    b = budget(blocks, ass)
+    shape = (len(seeds), len(ppms))
+    eye = _Eye(blocks)
     word_s = WORD_SYMBOLS * eye.ui_s
     n_meas = int(math.ceil(periods / (f_hz * word_s)))
-    r = simulate(blocks, gains, n_words=settle_words + n_meas, sj_amp_s=amplitude_uipp * eye.ui_s / 2,
-                 sj_hz=f_hz, ppm=ppm, seed=seed, eye=eye, **run)
-    x = r["x_s"][settle_words * WORD_SYMBOLS:]
-    inside = (x.min() > window_s[0]) and (x.max() < window_s[1])
-    return inside and r["errors"] == 0, r
-
-
-def jitter_tolerance_uipp(blocks, f_hz=500e3, gains=None, window_s=None, low_uipp=0.05,
-                          high_uipp=4.0, steps=10, **run):
-    """The largest sinusoidal jitter amplitude (UIpp) at f_hz with no error in a time-domain
-    run, by bisection between low_uipp and high_uipp over `steps` runs (a count). An error is a
-    wrong decision or a sampling instant outside the timing window of the budget (what is left
-    of the eye at the assumed BER after the allowances the run does not simulate itself).
-    Returns low_uipp's failure as 0.0 and high_uipp when even that passes; an eye that is shut
-    at the lock point, or that the budget's allowances shut (no timing window), tolerates no
-    jitter at all and returns 0.0 too."""
-    from model.budget import budget, timing_window_s    # budget imports this module
-    if window_s is None:
-        b = budget(blocks)
-        if b["open_span_s"] is None:
-            return 0.0
-        try:
-            window = timing_window_s(blocks)
-        except ValueError as error:
-            if "no timing window" not in str(error):
-                raise
-            return 0.0
+    d_words = (gains or CdrGains()).decimation_words
+    n_words = -(-(settle_words + n_meas) // d_words) * d_words
+    result = {"symbols": (n_words - settle_words) * WORD_SYMBOLS, "window_s": None}
+    if criterion == "errors":
+        rj, noise = b["sigma_t_s"], b["sigma_v"]
     else:
+        rj, noise = 0.0, blocks["front_end"]["noise_vrms"]
         window = window_s
-    eye = _Eye(blocks)
-    ok_low, _ = tolerance_run(blocks, gains, low_uipp, f_hz, window, eye=eye, **run)
-    if not ok_low:
-        return 0.0
-    ok_high, _ = tolerance_run(blocks, gains, high_uipp, f_hz, window, eye=eye, **run)
-    if ok_high:
-        return high_uipp
-    lo, hi = low_uipp, high_uipp
-    for _ in range(steps):
-        mid = math.sqrt(lo * hi)
-        ok, _ = tolerance_run(blocks, gains, mid, f_hz, window, eye=eye, **run)
-        lo, hi = (mid, hi) if ok else (lo, mid)
-    return lo
+        if window is None:
+            try:
+                window = timing_window_s(blocks, ass) if b["open_span_s"] is not None else None
+            except ValueError as error:
+                if "no timing window" not in str(error):
+                    raise
+                window = None
+        result["window_s"] = window
+    result.update(rj_rms_s=rj, noise_vrms=noise)
+    items = [(s, p) for s in seeds for p in ppms]
+    lo = np.zeros(len(items))
+    hi = np.full(len(items), np.inf)
+    open_items = list(range(len(items))) if criterion == "errors" or result["window_s"] is not None else []
+    for step in range(steps):
+        if not open_items:
+            break
+        if step == 0:
+            amps = {i: low_uipp * (high_uipp / low_uipp) ** (np.arange(points) / (points - 1)) for i in open_items}
+        else:
+            amps = {i: lo[i] * (hi[i] / lo[i]) ** (np.arange(1, points + 1) / (points + 1)) for i in open_items}
+        runs = [(i, a) for i in open_items for a in amps[i]]
+        r = simulate_runs(blocks, gains, n_words=n_words, sj_amp_s=np.array([a for _, a in runs]) * eye.ui_s / 2,
+                          sj_hz=f_hz, ppm=np.array([items[i][1] for i, _ in runs]),
+                          seed=np.array([items[i][0] for i, _ in runs]), noise_vrms=noise, rj_rms_s=rj,
+                          eye=eye, count_from_word=settle_words, **run)
+        ok = r["errors"] == 0
+        if criterion == "window":
+            ok &= (r["x_min_s"] > result["window_s"][0]) & (r["x_max_s"] < result["window_s"][1])
+        ok = ok.reshape(len(open_items), points)
+        still = []
+        for row, i in zip(ok, open_items):
+            fails = np.nonzero(~row)[0]
+            if fails.size == 0:
+                lo[i] = amps[i][-1]
+                if step == 0:
+                    continue                                 # even high_uipp passes
+            else:
+                jf = fails[0]
+                hi[i] = amps[i][jf]
+                if jf > 0:
+                    lo[i] = amps[i][jf - 1]
+                elif step == 0:
+                    continue                                 # low_uipp fails: 0
+            still.append(i)
+        open_items = still
+    uipp = lo.reshape(shape)
+    per_seed = uipp.min(axis=1)
+    result.update(uipp=uipp, per_seed=per_seed, least=float(per_seed.min()), median=float(np.median(per_seed)))
+    return result
+
+
+def jitter_tolerance_uipp(blocks, f_hz=500e3, gains=None, ppm=100.0, seeds=JTOL_SEEDS, **kwargs):
+    """jitter_tolerance()'s least at one offset (UIpp)."""
+    return jitter_tolerance(blocks, f_hz, gains, ppms=(ppm,), seeds=seeds, **kwargs)["least"]

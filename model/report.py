@@ -1,11 +1,16 @@
 """The model's figures for the benches and the datasheet: figures(blocks) -> dict.
 
 Keys (units in the names): jtran_bandwidth_mhz, jtran_peaking_db (the jitter transfer at
-0.1 UIpp, model/cdr.py, the worst over -100, 0 and +100 ppm), ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui (estimates,
-model/budget.py, with the assumptions printed), jtol_500khz_uipp (model/cdr.py, the least over the same offsets), and for the
-datasheet: pda_inner_height_mv, pda_inner_width_ui, pll_bandwidth_mhz, pll_peaking_db, the PLL
-step cross-check, the CDR gains used, budget_rows (parameter, value, unit, kind, note) and
-jtran_points (f_hz, gain_db).
+0.1 UIpp, model/cdr.py, the worst over -100, 0 and +100 ppm; the peaking golden-section
+searched to its maximum, jtran_peak_mhz where it lies), ber1e12_voltage_margin_mv,
+ber1e12_timing_margin_ui (estimates, model/budget.py, with the assumptions printed),
+jtol_500khz_uipp and jtol_500khz_median_uipp (model/cdr.py jitter_tolerance: the budget's random
+jitter and noise drawn in the time domain, no error allowed; the least and the median over
+five seeds of each seed's least over the same offsets), jtol_500khz_window_uipp (the budget's
+1e-12 timing window as the criterion instead, seed 7, the least over the offsets) with
+timing_window_low_ps and timing_window_high_ps (both 0 when the eye leaves no window), and for the datasheet: pda_inner_height_mv,
+pda_inner_width_ui, pll_bandwidth_mhz, pll_peaking_db, the PLL step cross-check, the CDR gains
+used, budget_rows (parameter, value, unit, kind, note) and jtran_points (f_hz, gain_db).
 
 Run: .venv/bin/python -m model.report BLOCKS.json   prints 'name = value' a line (the benches'
 form) and the budget table; exit code 1 with a message when the record is bad.
@@ -26,37 +31,50 @@ PPMS = (-100.0, 0.0, 100.0)         # reference offsets run (specification: with
 
 
 def figures(blocks, gains=cdr.CdrGains(), assumptions=budget_mod.Assumptions(), jtran_count=16, seed=1,
-            ppms=PPMS):
-    """All the model's figures for one blocks record (about 1-2 CPU minutes on blocks_example).
+            ppms=PPMS, jtol_seeds=cdr.JTOL_SEEDS):
+    """All the model's figures for one blocks record (about half a CPU minute on a measured
+    record: the time-domain runs go in batches, model/cdr.py simulate_runs).
 
     The jitter transfer and tolerance are run at each reference offset of `ppms` (the
     specification's +-100 ppm and none: the offset changes the bang-bang loop, whose code then
     slews at unequal rates up and down); the figures are the worst: the largest bandwidth (the
     nearer the 10 MHz limit; the least is jtran_bandwidth_min_mhz), the largest peaking, the
-    least tolerance. The per-offset values are in jtran_by_ppm and jtol_by_ppm."""
+    least tolerance. The per-offset values are in jtran_by_ppm and jtol_by_ppm (the least over
+    the seeds at each offset)."""
     validate(blocks)
-    by_ppm, jtol_by_ppm = {}, {}
-    for k, ppm in enumerate(ppms):
-        f, g, bw, pk = cdr.jitter_transfer(blocks, gains, amplitude_uipp=JTRAN_AMPLITUDE_UIPP,
-                                           f_hz=cdr.jitter_frequencies_hz(jtran_count), ppm=ppm, seed=seed + 100 * k)
-        by_ppm[ppm] = (f, g, bw, pk)
-        jtol_by_ppm[ppm] = cdr.jitter_tolerance_uipp(blocks, f_hz=JTOL_F_HZ, gains=gains, ppm=ppm)
-    widest = max(by_ppm, key=lambda p: by_ppm[p][2])
-    f, g, bw, _ = by_ppm[widest]
-    pk = max(v[3] for v in by_ppm.values())
-    jtol = min(jtol_by_ppm.values())
-    b = budget_mod.budget(blocks, dataclasses.replace(assumptions, gains=gains))
+    ppms = tuple(float(p) for p in ppms)
+    by_ppm = cdr.jitter_transfer_by_ppm(blocks, gains, amplitude_uipp=JTRAN_AMPLITUDE_UIPP,
+                                        f_hz=cdr.jitter_frequencies_hz(jtran_count), ppms=ppms, seed=seed)
+    ass = dataclasses.replace(assumptions, gains=gains)
+    jtol = cdr.jitter_tolerance(blocks, f_hz=JTOL_F_HZ, gains=gains, ppms=ppms, seeds=jtol_seeds,
+                                assumptions=ass)
+    jtol_window = cdr.jitter_tolerance(blocks, f_hz=JTOL_F_HZ, gains=gains, ppms=ppms, seeds=jtol_seeds[:1],
+                                       criterion="window", assumptions=ass)
+    widest = max(by_ppm, key=lambda p: by_ppm[p]["bandwidth_hz"])
+    f, g, bw = by_ppm[widest]["f_hz"], by_ppm[widest]["gain_db"], by_ppm[widest]["bandwidth_hz"]
+    peakiest = max(by_ppm, key=lambda p: by_ppm[p]["peaking_db"])
+    pk = by_ppm[peakiest]["peaking_db"]
+    window = jtol_window["window_s"]
+    b = budget_mod.budget(blocks, ass)
     pda = pda_figures(Pulse(blocks))
     pll_bw, pll_pk = cdr.pll_bandwidth(blocks)
     step = cdr.pll_step_check(blocks)
     rows = [("voltage",) + r for r in b["voltage_rows"]] + [("timing",) + r for r in b["timing_rows"]]
     return {
         "jtran_bandwidth_mhz": bw / 1e6,
-        "jtran_bandwidth_min_mhz": min(v[2] for v in by_ppm.values()) / 1e6,
+        "jtran_bandwidth_min_mhz": min(v["bandwidth_hz"] for v in by_ppm.values()) / 1e6,
         "jtran_peaking_db": pk,
+        "jtran_peak_mhz": by_ppm[peakiest]["peak_hz"] / 1e6,
         "ber1e12_voltage_margin_mv": b["ber1e12_voltage_margin_mv"],
         "ber1e12_timing_margin_ui": float(b["ber1e12_timing_margin_ui"]),
-        "jtol_500khz_uipp": jtol,
+        "jtol_500khz_uipp": jtol["least"],
+        "jtol_500khz_median_uipp": jtol["median"],
+        "jtol_500khz_window_uipp": jtol_window["least"],
+        "jtol_rj_rms_ps": jtol["rj_rms_s"] * 1e12,
+        "jtol_noise_mvrms": jtol["noise_vrms"] * 1e3,
+        "jtol_symbols_a_run": float(jtol["symbols"]),
+        "timing_window_low_ps": float(window[0]) * 1e12 if window is not None else 0.0,
+        "timing_window_high_ps": float(window[1]) * 1e12 if window is not None else 0.0,
         "log10_ber_voltage_estimate": b["log10_ber_voltage_estimate"],
         "log10_ber_timing_estimate": b["log10_ber_timing_estimate"],
         "pda_inner_height_mv": pda["inner_height_v"] * 1e3,
@@ -74,8 +92,11 @@ def figures(blocks, gains=cdr.CdrGains(), assumptions=budget_mod.Assumptions(), 
         "budget_rows": rows,
         "jtran_points": list(zip([float(x) for x in f], [float(x) for x in g])),
         "jtran_points_ppm": widest,
-        "jtran_by_ppm": {p: {"bandwidth_mhz": v[2] / 1e6, "peaking_db": v[3]} for p, v in by_ppm.items()},
-        "jtol_by_ppm": jtol_by_ppm,
+        "jtran_by_ppm": {p: {"bandwidth_mhz": v["bandwidth_hz"] / 1e6, "peaking_db": v["peaking_db"],
+                             "peak_mhz": v["peak_hz"] / 1e6} for p, v in by_ppm.items()},
+        "jtol_by_ppm": {p: float(jtol["uipp"][:, k].min()) for k, p in enumerate(ppms)},
+        "jtol_by_seed": {s_: float(v) for s_, v in zip(jtol_seeds, jtol["per_seed"])},
+        "jtol_window_by_ppm": {p: float(jtol_window["uipp"][0, k]) for k, p in enumerate(ppms)},
     }
 
 
@@ -125,7 +146,11 @@ def main(argv=None):
     print("# gains: " + ", ".join(f"{k} {v}" for k, v in figs["cdr_gains"].items()))
     for ppm, v in figs["jtran_by_ppm"].items():
         print(f"# ppm {ppm:+g}: jitter-transfer bandwidth {v['bandwidth_mhz']:.3f} MHz, peaking "
-              f"{v['peaking_db']:.2f} dB, jitter tolerance at 500 kHz {figs['jtol_by_ppm'][ppm]:.3f} UIpp")
+              f"{v['peaking_db']:.2f} dB at {v['peak_mhz']:.2f} MHz, jitter tolerance at 500 kHz "
+              f"{figs['jtol_by_ppm'][ppm]:.3f} UIpp (least over the seeds), against the timing window "
+              f"{figs['jtol_window_by_ppm'][ppm]:.3f} UIpp")
+    print("# jitter tolerance at 500 kHz by seed (least over the offsets): "
+          + ", ".join(f"seed {k} {v:.3f} UIpp" for k, v in figs["jtol_by_seed"].items()))
     print("# budget: part | parameter | value | unit | kind | note")
     for row in figs["budget_rows"]:
         print("# " + " | ".join(f"{x:.4g}" if isinstance(x, float) else str(x) for x in row))

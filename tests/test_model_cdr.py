@@ -239,6 +239,87 @@ def test_cdr_logic_is_bit_true_to_the_rtl():
     assert any(r[2] for r in rtl) and not all(r[2] for r in rtl)            # the lock flag set and cleared
 
 
+def _din_words(mid, edge, count):
+    """din of every 2 GHz cycle (R, cycles) from per-symbol middle and edge decisions and the
+    decided levels' counts (thermometer: lo = count > 0, mid, hi = count > 2, edge)."""
+    runs, n_sym = mid.shape
+    bits = np.stack([count > 0, mid, count > 2, edge], axis=2).astype(np.int64)      # (R, n, slicer)
+    weights = 1 << np.arange(16, dtype=np.int64).reshape(4, 4)                          # bit 4u + s
+    return (bits.reshape(runs, n_sym // 4, 4, 4) * weights[None, None]).sum(axis=(2, 3))
+
+
+def test_simulate_runs_decisions_give_cdr_logic_codes(blocks):
+    """Guards simulate_runs against CdrLogic (tied to rtl/cdr_vote.sv by the Icarus test above):
+    the decisions of four batched runs (sinusoidal jitter, +-100 ppm, random jitter, and 1200
+    ppm, past the integral's clamp), fed a cycle at a time to CdrLogic.cycle, give the code that
+    each run had in force in every one of its cycles (votes, integral clamp, accumulator and the
+    11-cycle latency), over 10,400 votes; the past failure: simulate() had its own numpy copy of
+    the vote rule, tied to neither (issue 12, part 8)."""
+    g = cdr.CdrGains()
+    ppm = np.array([100.0, -100.0, 0.0, 1200.0])
+    n_words = 2600 * g.decimation_words
+    r = cdr.simulate_runs(blocks, g, n_words=n_words, sj_amp_s=np.array([6.25e-12, 0.0, 30e-12, 0.0]),
+                          sj_hz=np.array([3e6, 0.0, 500e3, 0.0]), ppm=ppm, seed=np.array([3, 4, 5, 6]),
+                          rj_rms_s=np.array([0.0, 2e-12, 1e-12, 0.0]), keep_bits=True)
+    din = _din_words(r["mid"], r["edge"], r["count"])
+    votes = 0
+    for i in range(ppm.size):
+        freq = int(np.clip(cdr.freq_lsb_for_ppm(g, ppm[i]), -g.integ_max_lsb, g.integ_max_lsb))
+        logic = cdr.CdrLogic(g, code=0, freq_lsb=freq)
+        codes = np.empty(din.shape[1], np.int64)
+        for c, word in enumerate(din[i].tolist()):
+            codes[c] = logic.code                    # the code in force in cycle c
+            logic.cycle(word)
+        bad = np.nonzero(codes != r["code_cycles"][i] % 256)[0]
+        assert bad.size == 0, f"run {i}: first difference at cycle {bad[0]}"
+        assert logic.integ == r["integ"][i]
+        votes += n_words // g.decimation_words
+    assert votes >= 10000
+    # the 1200 ppm run needs more than the clamp (freq_lsb_for_ppm about -10,070): held at it
+    assert cdr.freq_lsb_for_ppm(g, 1200.0) < -g.integ_max_lsb
+    assert -g.integ_max_lsb <= r["integ"][3] <= -g.integ_max_lsb + 4 * g.ki_lsb
+    assert len(set(np.unique(r["code_cycles"][0] % 256).tolist())) > 20   # the code moved
+
+
+def test_cdr_votes_word_by_word_against_cdr_logic():
+    """Guards CdrVotes.words on its own, on gains other than the built ones (D 3, PhaseCodeDelays
+    1, a small clamp): random decisions of 12,000 words in three runs give CdrLogic.word's phase_o
+    and integral after every word (12,000 votes)."""
+    g = cdr.CdrGains(kp_lsb=700, ki_lsb=40, decimation_words=3, integ_max_lsb=600, phase_code_delays=1)
+    rng = np.random.default_rng(11)
+    runs, n_words = 3, 12000
+    mid = rng.random((runs, 16 * n_words)) < 0.5
+    edge = np.where(rng.random((runs, 16 * n_words)) < np.array([[0.3], [0.5], [0.8]]),
+                    np.roll(mid, -1, axis=1), mid)                 # late (edge = the next symbol) or early
+    batch = cdr.CdrVotes(g, runs, code=np.array([0, 100, 200]), freq_lsb=np.array([0, 300, -600]))
+    acc = np.concatenate([batch.words(mid[:, k:k + 16 * 100], edge[:, k:k + 16 * 100])
+                          for k in range(0, 16 * n_words, 16 * 100)], axis=1)
+    for i, (code, freq) in enumerate(((0, 0), (100, 300), (200, -600))):
+        logic = cdr.CdrLogic(g, code=code, freq_lsb=freq)
+        for w in range(n_words):
+            raw = 0
+            for n in range(16):
+                raw |= (int(mid[i, 16 * w + n]) << (4 * n + 1)) | (int(edge[i, 16 * w + n]) << (4 * n + 3))
+            phase = logic.word(raw)
+            assert phase == (acc[i, w] >> g.frac_bits) % 256, f"run {i}, word {w}"
+        assert logic.integ == batch.integ[i]
+    assert np.abs(batch.integ).max() == g.integ_max_lsb
+
+
+def test_batched_runs_are_independent(blocks):
+    """Guards the batching: a run gives the same clock phase, codes and errors alone as in a
+    batch of three (each run draws from its own seeded generator)."""
+    kwargs = dict(n_words=800, sj_hz=2e6, rj_rms_s=1e-12)
+    batch = cdr.simulate_runs(blocks, sj_amp_s=np.array([0.0, 10e-12, 3e-12]), ppm=np.array([0.0, 100.0, -100.0]),
+                              seed=np.array([1, 2, 3]), **kwargs)
+    alone = cdr.simulate_runs(blocks, sj_amp_s=10e-12, ppm=100.0, seed=2, **kwargs)
+    assert np.allclose(batch["theta_clk_s"][1], alone["theta_clk_s"][0], rtol=1e-12, atol=1e-21)   # BLAS rounding
+    assert np.array_equal(batch["code"][1], alone["code"][0])
+    assert batch["errors"][1] == alone["errors"][0]
+    with pytest.raises(ValueError, match="seed"):
+        cdr.simulate_runs(blocks, n_words=80, seed=1.5)
+
+
 def test_frequency_offset_direction(blocks):
     """Guards the sign of the ppm: a fast reference (+100 ppm) makes the code fall, a slow one
     rise, by about ppm 1e-6 of the time in LSBs, with no error."""
@@ -252,6 +333,21 @@ def test_frequency_offset_direction(blocks):
         assert r["errors"] == 0
 
 
+def test_golden_section_finds_the_maximum():
+    """Guards GoldenMax (the peaking's search, Kiefer 1953): on g(x) = 1 - (x - 0.37)^2 over
+    [0, 1], eight steps narrow the bracket to 0.618^8 of it around 0.37, and the best value told
+    is within that of the maximum; the past failure: the peaking was read on a 16-point grid (0.50
+    dB where a finer grid read 0.66 dB, issue 12, part 8)."""
+    search = cdr.GoldenMax(0.0, 1.0)
+    for _ in range(8):
+        search.tell([1 - (x - 0.37) ** 2 for x in search.asks()])
+    assert search.b - search.a == pytest.approx(cdr.GOLDEN ** 8, rel=1e-9)
+    assert search.a <= 0.37 <= search.b
+    assert search.best[0] == pytest.approx(1.0, abs=(cdr.GOLDEN ** 8) ** 2)
+    with pytest.raises(ValueError, match="asked"):
+        search.tell([0.0, 0.0, 0.0])
+
+
 def test_bang_bang_jitter_transfer_bandwidth(blocks):
     """Guards the jitter-transfer run against the slew-limited bang-bang loop: with no noise,
     no integral path and no latency the -3 dB point of a sinusoid of amplitude A is
@@ -261,7 +357,7 @@ def test_bang_bang_jitter_transfer_bandwidth(blocks):
     sr = 0.75 * LSB_S / (8 * 16 * 125e-12)
     expected = 0.2866 * sr / (0.05 * 125e-12)
     f, g, bw, pk = cdr.jitter_transfer(blocks, gains, f_hz=np.array([2e6, 4e6, 6e6, 8e6, 11e6, 16e6, 24e6]),
-                                       min_words=6000, settle_words=1000, ppm=0.0, noise_vrms=0.0)
+                                       min_words=6000, settle_words=1000, ppm=0.0, noise_vrms=0.0, peak_steps=2)
     assert bw == pytest.approx(expected, rel=0.2, abs=0)
     assert abs(g[0]) < 0.5 and pk < 1.0
 
@@ -270,29 +366,47 @@ def test_built_gains_peaking_at_zero_ppm(blocks):
     """Guards the built gains (rtl/cdr_vote.sv: D 4, Kp 1280, Ki 16) against the 0 ppm peaking that
     D 8 / Kp 2560 / Ki 64 showed on the measured blocks records (1.14 dB, row: at most 1 dB;
     docs/failures/cdr_vote-jitter-transfer.md): at 0 ppm no frequency offset rotates the code, the
-    case that peaks most. The measured records live in build/ (not here), and on the example record
-    both gain sets read about 0.65 dB (H9), so this guards the built gains' figure on the example
-    around the peak (2-11 MHz: under 0.8 dB, bandwidth inside 1-10 MHz) and that the slew Kp / D and
-    the integral gain Ki / D^2 stay those of D 8 / Kp 2560 / Ki 64 (the bandwidth and frequency
-    tracking the gains were set for); the measured-record figures are build/dev/h9's sweeps."""
+    case that peaks most. On the measured record at tt (tests/cases/blocks_tt_measured.json) the
+    golden-section search reads 0.77 dB at 3.4 MHz (model.report, 16-point grid and 8 steps); here
+    a shorter run of the same search (2-11.5 MHz, 6 steps) must stay under 1 dB with the bandwidth
+    inside 1-10 MHz, and the slew Kp / D and the integral gain Ki / D^2 stay those of D 8 / Kp 2560
+    / Ki 64 (the bandwidth and frequency tracking the gains were set for)."""
     g = cdr.CdrGains()
     assert g.kp_lsb * 8 == 2560 * g.decimation_words and g.ki_lsb * 64 == 64 * g.decimation_words ** 2
-    f, gain, bw, pk = cdr.jitter_transfer(blocks, g, f_hz=np.array([2e6, 2.63e6, 3.8e6, 5.49e6, 7.93e6, 11.5e6]),
-                                          min_words=8000, settle_words=2000, ppm=0.0, refine_steps=2)
-    assert pk < 0.8, f"peaking {pk:.2f} dB at 0 ppm (gains {np.round(gain, 2).tolist()} dB)"
+    measured = json.loads((ROOT / "tests" / "cases" / "blocks_tt_measured.json").read_text())
+    f, gain, bw, pk = cdr.jitter_transfer(measured, g, f_hz=np.array([2e6, 2.63e6, 3.8e6, 5.49e6, 7.93e6, 11.5e6]),
+                                          min_words=8000, settle_words=2000, ppm=0.0, refine_steps=2, peak_steps=6)
+    assert pk < 1.0, f"peaking {pk:.2f} dB at 0 ppm (gains {np.round(gain, 2).tolist()} dB)"
     assert 1e6 <= bw <= 10e6
 
 
+def test_jitter_tolerance_with_random_jitter(blocks):
+    """Guards jitter_tolerance [B1, B4 drawn in the time domain]: the runs draw the budget's
+    sigma_t and sigma_v (model/budget.py), the least is no more than the median, a small jitter
+    passes and 5 UIpp fails; a random jitter four times the budget's tolerates less (the past
+    failure: the tolerance assumed the random jitter's 1e-12 allowance as a fixed window and read
+    0.06 UIpp at ss, a knife edge of that window, issue 12, part 9)."""
+    from model.budget import Assumptions, budget
+    kwargs = dict(ppms=(0.0,), seeds=(7, 8), points=4, steps=3, periods=2, settle_words=1000)
+    tol = cdr.jitter_tolerance(blocks, **kwargs)
+    b = budget(blocks)
+    assert tol["rj_rms_s"] == b["sigma_t_s"] and tol["noise_vrms"] == b["sigma_v"]
+    assert 0.05 < tol["least"] <= tol["median"] < 4.0
+    noisy = cdr.jitter_tolerance(blocks, assumptions=Assumptions(rj_rms_s=4 * b["sigma_t_s"]), **kwargs)
+    assert noisy["rj_rms_s"] > 3 * tol["rj_rms_s"]
+    assert noisy["least"] < tol["least"]
+    with pytest.raises(ValueError, match="criterion"):
+        cdr.jitter_tolerance(blocks, criterion="ber")
+
+
 def test_jitter_tolerance_monotone_in_the_window(blocks):
-    """Guards tolerance_run: a small jitter passes, a jitter of several UI fails, and a narrower
-    timing window cannot tolerate more."""
-    gains = cdr.CdrGains()
-    window = (-25e-12, 25e-12)
-    assert cdr.tolerance_run(blocks, gains, 0.1, 500e3, window, periods=2)[0]
-    assert not cdr.tolerance_run(blocks, gains, 5.0, 500e3, window, periods=2)[0]
-    wide = cdr.jitter_tolerance_uipp(blocks, gains=gains, window_s=window, steps=4, periods=2)
-    narrow = cdr.jitter_tolerance_uipp(blocks, gains=gains, window_s=(-12e-12, 12e-12), steps=4, periods=2)
-    assert narrow < wide
+    """Guards the window criterion (the budget's timing window as a separate figure): a narrower
+    window cannot tolerate more."""
+    kwargs = dict(ppms=(100.0,), seeds=(7,), criterion="window", points=4, steps=3, periods=2)
+    wide = cdr.jitter_tolerance(blocks, window_s=(-25e-12, 25e-12), **kwargs)
+    narrow = cdr.jitter_tolerance(blocks, window_s=(-12e-12, 12e-12), **kwargs)
+    assert 0 < narrow["least"] < wide["least"]
+    assert wide["window_s"] == (-25e-12, 25e-12) and wide["rj_rms_s"] == 0.0
 
 
 def test_bad_gains_fail_clearly():

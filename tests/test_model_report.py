@@ -28,11 +28,14 @@ def test_figures_on_the_example(blocks):
     """Guards figures(): every key the benches read, finite, and the example's CDR meets the
     binding jitter-transfer rows (1-10 MHz, at most 1 dB) with the proposed gains."""
     figs = report.figures(blocks, jtran_count=10, ppms=(0.0,))          # 0 ppm: the widest loop
-    for key in ("jtran_bandwidth_mhz", "jtran_peaking_db", "ber1e12_voltage_margin_mv",
-                "ber1e12_timing_margin_ui", "jtol_500khz_uipp"):
+    for key in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",
+                "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",
+                "jtol_500khz_window_uipp", "timing_window_low_ps", "timing_window_high_ps"):
         assert isinstance(figs[key], float) and math.isfinite(figs[key]), key
     assert 1.0 <= figs["jtran_bandwidth_mhz"] <= 10.0
     assert figs["jtran_peaking_db"] <= 1.0
+    assert figs["jtol_500khz_uipp"] <= figs["jtol_500khz_median_uipp"]
+    assert figs["timing_window_low_ps"] < 0 < figs["timing_window_high_ps"]
     assert figs["budget_rows"][0][0] == "voltage" and figs["budget_rows"][-1][0] == "timing"
     assert all("estimate" in line for line in figs["estimates"])
 

@@ -69,3 +69,68 @@ the supply and temperature drift runs were not run. pytest `tests/test_model_*.p
 `build/dev/h9/bench`: failures = 0, cases = 13, slow_oscillator_flagged = 1,
 reset_unknown_outputs = 0, 0 CdrLogic mismatches in both cdr_track cases; verilator lint and
 `tb/synth_check.ys` clean (`build/dev/h9/lint.log`, `build/dev/h9/synth.log`).
+
+## Third attempt: the model's CDR made bit-true, the peaking searched, random jitter drawn (issue 12)
+
+**Seen.** A review of commit 8b4f863 found that `simulate()` in `model/cdr.py`, which gives the
+jitter-transfer and tolerance rows, had its own numpy copy of the vote rule that no test tied to
+`CdrLogic` or the RTL; that the peaking was read on a 16-point grid (0.50 dB at tt and 0 ppm where
+a finer grid over 1-8 MHz read 0.66 dB); and that the tolerance at ss (0.06 UIpp in the release
+attempt of 2026-12-20T03:00Z) was a knife edge of the budget's timing window (-11.17 / +6.88 ps
+at ss, `model/budget.py` timing_window_s: the open span less 7.03 sigma_t and the unsimulated
+deterministic terms), not a limit of the loop.
+
+**Cause.** The timing window takes the whole 1e-12 allowance for the random jitter (7.03 times
+sigma_t = 2.62 ps at ss) as a fixed bound on every sampling instant, while the loop's own dither
+at ss already reaches +4.8 to +6.6 ps with no jitter at all (`build/dev/h9/diag_ss.txt`).
+
+**Fix (model/cdr.py).** `CdrVotes`: cdr_vote's mission-state rule (votes on any middle crossing,
+decimation window, integral clamp, unwrapped accumulator) for many loops at once;
+`simulate_runs()`: the time-domain run for a batch of independent loops (each on its own seeded
+generator, so a run gives the same figures alone or in a batch), the PLL solved exactly over a
+vote window with the code change at its cycle; `simulate()` is one run of it. The test
+`test_simulate_runs_decisions_give_cdr_logic_codes` feeds four batched runs' decisions to
+`CdrLogic.cycle` and gets the same code in every cycle (10,400 votes, with the integral at its
+clamp in one run); `test_cdr_votes_word_by_word_against_cdr_logic` compares 12,000 votes on other
+gains. The peaking is a golden-section search (8 steps, `GoldenMax`) between the grid points either
+side of the grid's largest gain. The tolerance (`jitter_tolerance`, criterion "errors") draws the
+budget's random jitter sigma_t (`budget()["sigma_t_s"]`: ring random jitter and supply noise into
+phase [B4]) at every data and edge sampling instant and its sigma_v (front-end noise and the pulse
+fit's residual [B1]) on every sample, over seeds 7-11 at -100, 0 and +100 ppm, and passes a run
+with no wrong decision in its 64,000 compared symbols (4 jitter periods after 2,000 words); it
+prints the least and the median over the seeds (each seed's least over the offsets). The budget's
+timing window stays a separate figure (criterion "window", seed 7: `jtol_500khz_window_uipp`, with
+`timing_window_low_ps` and `timing_window_high_ps`).
+
+**After, built gains (D 4, Kp 1280, Ki 16, latency 11 cycles).** Bench model at tt,
+`build/dev/model_tt_1` (2026-12-20, commit of branch i12-model, load average 40 on 8 cores, the
+release run beside it): lock_word_clocks 9616, drift_errors 0, jtran_bandwidth 7.515 MHz,
+jtran_peaking 0.770 dB at 3.41 MHz (0 ppm), jtol_500khz 1.078 UIpp (median 1.092), against the
+timing window 0.937 UIpp (window -19.70 / +15.76 ps), model_figures_cpu_s 25.3, model_cpu_s 559.1
+(blocks 312 CPU s of ngspice, the six trainings about 220). The same functions on the measured
+records (`tests/cases/blocks_{ss,ff}_measured.json`, `build/dev/chk2.py`): ss 7.45 MHz, 0.37 dB,
+1.038 UIpp (median 1.043), window 0 (at -100 ppm even 0.05 UIpp leaves the window); ff 7.17 MHz,
+0.85 dB at 3.13 MHz (0 ppm), 1.073 UIpp (median 1.087), window 0.959. With the jitter-transfer
+seeds moved by 1000 (`build/dev/screen_base_s1001.jsonl`, `build/dev/screen_ss.jsonl`) the 0 ppm
+peaking reads 0.87 dB (tt), 0.28 (ss), 0.88 (ff): the binding row holds with 0.12 dB to spare.
+
+**Tuning attempts (model only, the measured records, `build/dev/screen.py`, jitter-transfer seed
+1; peaking the worst of -100 / 0 / +100 ppm, always at 0 ppm unless ss; tolerance the least over
+five seeds and three offsets).** None adopted: the built gains meet every binding row and the
+tolerance row, and each change below loses somewhere.
+
+| attempt | tt: bw / peaking / jtol | ss | ff | verdict |
+|---|---|---|---|---|
+| built: Kp 1280, Ki 16, D 4, 11 cycles | 7.52 MHz / 0.77 dB / 1.078 UIpp | 7.45 / 0.37 / 1.038 | 7.17 / 0.85 / 1.073 | kept |
+| 1: Ki 12 | 7.61 / 0.81 / 1.062 | 7.46 / 0.32 / 1.009 | 7.14 / 0.85 / 1.046 | no less peaking, less tolerance |
+| 2: Kp 1216 | 7.01 / 0.89 / 1.027 | 7.26 / 0.36 / 0.984 | 6.97 / 0.88 / 1.035 | tolerance under 1 UIpp at ss |
+| 3: Kp 1344, Ki 20 (the second attempt's candidate) | 7.75 / 0.90 / 1.150 | 7.95 / 0.48 / 1.104 | 7.70 / 1.007 / 1.141 | peaking over 1 dB at ff (binding) |
+| 4: latency 7 cycles | 7.59 / 0.48 / 1.084 | 7.52 / 0.32 / 1.038 | 7.25 / 0.69 / 1.068 | not built (below) |
+
+Runs: `build/dev/screen_a.jsonl` (1, 2 at tt and ff), `build/dev/screen_ss.jsonl` (1, 2, 4 at
+ss), `build/dev/screen_1344_20.jsonl` (3), `build/dev/screen_lat7.jsonl` (4 at tt and ff).
+The 0 ppm peaking of 0.8-0.9 dB does not follow Ki or Kp (attempts 1 and 2): it follows the loop's
+delay. One word clock less (attempt 4) would take the 0 ppm peaking to 0.48-0.69 dB, but it needs
+cdr_vote's phase output taken from acc_d (the offset adder on the raw_q -> phase_q path that the
+flow times), the model's RTL_LATENCY_CYCLES, the word-level Icarus test and the logic bench's
+cdr_track cases changed together; not done here.
