@@ -113,8 +113,11 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("acquire_ref_periods", ""), ("acquire_locked", ""), ("band_code", ""), ("phase_code", ""), ("vctl_start_v", "V"),
                  ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", "")]
 MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwidth_mhz", "MHz"),
-                  ("jtran_peaking_db", "dB"), ("jtol_500khz_uipp", "UIpp"), ("ber1e12_voltage_margin_mv", "mV"),
-                  ("ber1e12_timing_margin_ui", "UI"), ("model_cpu_s", "CPU s")]
+                  ("jtran_peaking_db", "dB"), ("jtran_peak_mhz", "MHz"), ("jtol_500khz_uipp", "UIpp"),
+                  ("jtol_500khz_median_uipp", "UIpp"), ("jtol_500khz_window_uipp", "UIpp"),
+                  ("timing_window_low_ps", "ps"), ("timing_window_high_ps", "ps"), ("ber1e12_voltage_margin_mv", "mV"),
+                  ("ber1e12_timing_margin_ui", "UI"), ("model_figures_cpu_s", "CPU s"), ("model_cpu_s", "CPU s"),
+                  ("load_average_1min", "")]
 
 
 def bench_table(bench, wanted):

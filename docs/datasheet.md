@@ -225,9 +225,28 @@ Built at each corner from the blocks that the same bench run measured (benches/b
   random jitter and the ring's measured supply sensitivity times an assumed supply noise), each
   margin at 1e-12 an estimate by the Q-function with those assumptions printed.
 - cdr.py: the phase-domain PLL (Kvco from the ring table, the charge pump's measured gain, the
-  loop filter's measured R1 C1 C2, the rotator's measured law) and the CDR, bit-true to the RTL:
-  jitter transfer at 0.1 UIpp from time-domain runs over a set of jitter frequencies, jitter
-  tolerance at 500 kHz.
+  loop filter's measured R1 C1 C2, the rotator's measured law) and the CDR. `CdrLogic` is
+  rtl/cdr_vote.sv line by line (an Icarus test compares phase, integral and lock flag at every
+  word clock). `CdrVotes` is the same mission-state rule for many independent loops at once (any
+  middle crossing votes, 4 words a vote, the integral's clamp, the accumulator, the 11-cycle
+  latency to the rotator), and every time-domain run (jitter transfer, tolerance) uses it; a
+  test feeds its decisions to `CdrLogic` and gets the same code in every cycle over 10,400 votes.
+  The lock detect, idle and hold are `CdrLogic`'s alone: no time-domain run uses them.
+- Jitter transfer at 0.1 UIpp: time-domain runs at 16 log-spaced frequencies from 0.2 to 50 MHz
+  at -100, 0 and +100 ppm; the bandwidth bisected, the peaking found by a golden-section search
+  (8 runs) about the largest grid gain (on a grid alone it read 0.50 dB where the search finds
+  0.77 dB at tt: design run build/dev/model_tt_1 of 2026-12-20 on the tt blocks).
+- Jitter tolerance at 500 kHz: the largest sinusoidal jitter with no wrong decision in 64,000
+  symbols (4 jitter periods after 2,000 words of settling), with the budget's random jitter
+  sigma_t (ring random jitter and supply noise into phase, 1.98 / 2.62 / 2.00 ps rms at tt /
+  ss / ff) drawn at every data and edge sampling instant and its sigma_v on every sample, at
+  seeds 7-11 and the three offsets: `jtol_500khz_uipp` is the least over the seeds of each
+  seed's least over the offsets, `jtol_500khz_median_uipp` the median. It is an error-free run
+  of 64,000 symbols (an error rate near 1e-5 at most), not a 1e-12 figure; the trimmed offset,
+  the DAC's resolution and the vctl ripple are not in it. The 1e-12 view is
+  `jtol_500khz_window_uipp`: no jitter drawn, every sampling instant inside the budget's timing
+  window (`timing_window_low_ps`, `timing_window_high_ps`: the open span less rotator INL and
+  DNL, vctl ripple and 7.03 sigma_t), seed 7.
 - plant.py: what the logic trains on: each 2 GHz cycle the sixteen decisions from the model's
   waveform at the sampling instants that phase_code gives through the PLL, with each slicer's
   offset and the front end's noise; the ring from band, vctl, supply and temperature.
