@@ -82,9 +82,12 @@ SEED = "lane_default"          # the transmitter's named PRBS7 seed (transistor 
 UI_S = 125e-12                 # 8 GBd
 REF_PPM = 100.0                # the bench's reference against the transmitter (lane)
 F_REF_HZ = 1e9 * (1 + REF_PPM * 1e-6)
-TRAIN_RUNS = [(+100.0, "low"), (+100.0, "high"), (-100.0, "low"), (-100.0, "high")]  # (ppm, band start)
-BAND_START_CODES = {"low": 0, "high": 31}   # the band search's start: either end of the band range
-HANDOVER_RUN = (+100.0, "low")  # the training whose codes the lane takes (its reference is +100 ppm too)
+# (ppm, band start). The band search always starts at the slowest band, 31 (rtl/band_search.sv: a
+# start at the fast end would clock the logic at 6-9 GHz), so the two ends of the band range are one
+# start now, run at both signs of the reference's offset.
+TRAIN_RUNS = [(+100.0, "slow"), (-100.0, "slow")]
+BAND_START_CODES = {"slow": 31}   # the band search's one start: the slowest band
+HANDOVER_RUN = (+100.0, "slow")  # the training whose codes the lane takes (its reference is +100 ppm too)
 ACQUIRE_REF_PERIODS = 24       # a closed-loop PLL run in transistors from the logic's codes; at most
 ACQUIRE_RUNS = 4               # ... this many, each from the last one's state, until locked
 LOCKED_REF_PERIODS = 8         # the last reference periods of a clock run, read as locked
@@ -573,8 +576,7 @@ def train_all(run, blocks_path, log):
     for ppm, band_start in TRAIN_RUNS:
         code = BAND_START_CODES[band_start]
         out = pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm"
-        found = train.train_on_model(blocks_path, ppm=ppm, band_start=code, out_dir=out,
-                                     max_word_clocks=MAX_WORD_CLOCKS)
+        found = train.train_on_model(blocks_path, ppm=ppm, out_dir=out, max_word_clocks=MAX_WORD_CLOCKS)
         runs[(ppm, band_start)] = found
         if found["lock_word_clocks"] is None:
             log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, fail register "
@@ -589,7 +591,7 @@ def train_all(run, blocks_path, log):
     ppm, band_start = HANDOVER_RUN
     drift_errors = 0
     for k, drift in enumerate(DRIFTS):
-        found = train.train_on_model(blocks_path, ppm=ppm, band_start=BAND_START_CODES[band_start],
+        found = train.train_on_model(blocks_path, ppm=ppm,
                                      out_dir=pathlib.Path(run.folder) / f"train_drift_{k}", drift=drift,
                                      max_word_clocks=MAX_WORD_CLOCKS)
         if found["errors_after_lock"] is None:
@@ -607,7 +609,7 @@ def train_handover(run, blocks_path, log):
     sys.path.insert(0, str(ROOT / "tb"))
     import train
     ppm, band_start = HANDOVER_RUN
-    codes = train.train_on_model(blocks_path, ppm=ppm, band_start=BAND_START_CODES[band_start],
+    codes = train.train_on_model(blocks_path, ppm=ppm,
                                  out_dir=pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
                                  max_word_clocks=MAX_WORD_CLOCKS)
     if codes["lock_word_clocks"] is None:

@@ -1,68 +1,69 @@
 // band_search: picks the ring band whose rate lies nearest 2 x ref (clk_2g 2 GHz for a 1 GHz
-// reference) with the loop filter held at its preset (lf_hold, driven by train_seq).
+// reference) with the loop filter held at its preset (lf_hold, driven by train_seq), and checks the
+// locked oscillator's frequency against the reference once the CDR has locked.
 //
-// Counting: the reference is only counted. A free-running RefDivLog2-bit counter in the ref_clk
-// domain divides it; its MSB (a square wave at ref / 2^RefDivLog2, 62.5 MHz for 1 GHz and 4 bits)
-// is the only signal that crosses into word_clk, through a two-flop synchroniser. It changes once
-// every 2^(RefDivLog2-1) reference cycles, far slower than word_clk (at least 8 word clocks a level
-// at the slowest band of interest), so every level is seen and a metastable sample only shifts an
-// edge by one word clock (a +-1 count error, 1/TargetWordClocks). The window is WindowDivEdges rising
-// edges of the divided reference; the word clocks in it are counted. At clk_2g = 2 x ref the count is
-// TargetWordClocks = WindowDivEdges * 2^RefDivLog2 / 2 (word_clk = clk_2g / 4).
+// Counting (ref_monitor.sv): each count is a window of reference cycles in which the reference counts
+// the edges of the oscillator's square wave (one edge, an event, every EventWordClocks = 4 word
+// clocks). The window is timed by the reference and the count can only fall with a slower oscillator:
+// it cannot alias (ref_monitor.sv gives the bound). At clk_2g = 2 x ref a band window of
+// CountRefCycles = 1024 holds CountTarget = 128 events (0.8 % a count) and the check window of
+// CheckRefCycles = 8192 holds CheckTarget = 1024 (977 ppm a count).
 //
-// Search: start at start_code_i (either end of the range, or anywhere). The first count says the
-// direction (too fast -> larger codes, which are slower; too slow -> smaller codes); the code steps
-// one a window until the count crosses the target, then the nearer of the last two codes is kept.
-// Reaching the end of the range without a crossing ends in no_rate_o (no code reaches the rate).
+// Search: always from the slow end. Band code Bands - 1 (the slowest band; band_o resets to it) is
+// counted first, then each faster code in turn (one a window) while the count stays below the
+// target; at the first count at or above it, the nearer of the last two codes is kept (ties keep the
+// faster, the last counted). So the ring never runs faster than the first band at or above the rate
+// at the preset: at most one band step above 2 x ref. A first count above the target (the slowest
+// band already too fast) and a count still below it at code 0 both end in no_rate_o (no code reaches
+// the rate); band_o then returns to the slowest code, so that a failed search never leaves the ring
+// at a fast band.
+//
+// Check (check_i, after the CDR has locked): one window of CheckRefCycles at the present code;
+// check_ok_o when the count is within CheckTolCounts of CheckTarget: with a count's uncertainty below
+// one, every offset within (CheckTolCounts - 1) counts (977 ppm) is accepted and every offset beyond
+// (CheckTolCounts + 1) counts (2930 ppm) is refused. check_done_o holds until the next start or check.
 `default_nettype none
 
 module band_search #(
-  parameter int Bands             = 32,
-  parameter int RefDivLog2        = 4,
-  parameter int WindowDivEdges    = 32,
-  parameter int SettleWordClocks  = 16    // after a band change, before the count
+  parameter int Bands          = 32,
+  parameter int WordDivLog2    = 3,       // ref_monitor's: an event every 2^(WordDivLog2-1) word clocks
+  parameter int CountRefCycles = 1024,    // ref_monitor's band-search window
+  parameter int CheckRefCycles = 8192,    // ref_monitor's check window
+  parameter int CheckTolCounts = 2        // the check's window: +-2 counts of 1024 (+-1953 ppm)
 ) (
   input  wire        clk_i,        // word_clk
   input  wire        rst_ni,
-  input  wire        ref_clk_i,
-  input  wire        start_i,      // one-word pulse
-  input  wire [4:0]  start_code_i,
+  input  wire        start_i,      // one-word pulse: search
+  input  wire        check_i,      // one-word pulse: the frequency check at the present code
   output logic [4:0] band_o,
   output logic       busy_o,
   output logic       done_o,       // a code was chosen (held until the next start)
   output logic       no_rate_o,    // the range ended without reaching the rate (held)
-  output logic [15:0] count_o      // word clocks in the last window
+  output logic       check_done_o, // the check's count is in (held until the next start or check)
+  output logic       check_ok_o,   // ... and within CheckTolCounts of CheckTarget
+  output logic [15:0] count_o,     // events in the last window (search or check)
+  // ref_monitor
+  output logic       meas_req_o,
+  output logic       meas_long_o,
+  input  wire        meas_done_i,
+  input  wire [15:0] meas_count_i
 );
-  localparam int TargetWordClocks = (WindowDivEdges << RefDivLog2) / 2;
-  localparam int EdgeW = $clog2(WindowDivEdges + 1);
+  localparam int EventWordClocks = 1 << (WordDivLog2 - 1);
+  localparam int CountTarget = CountRefCycles / 2 / EventWordClocks;   // word_clk = ref / 2 at the rate
+  localparam int CheckTarget = CheckRefCycles / 2 / EventWordClocks;
 
-  // ---------------- ref_clk domain: the divider (free running; reset only for a defined start)
-  logic [RefDivLog2-1:0] rdiv_q;
-  always_ff @(posedge ref_clk_i or negedge rst_ni) begin
-    if (!rst_ni) rdiv_q <= '0;
-    else         rdiv_q <= rdiv_q + 1'b1;
-  end
-
-  // ---------------- word_clk domain: two-flop synchroniser and edge detect
-  logic [2:0] sync_q;   // [0], [1]: synchroniser; [2]: previous synchronised level
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) sync_q <= '0;
-    else         sync_q <= {sync_q[1:0], rdiv_q[RefDivLog2-1]};
-  end
-  logic ref_edge;
-  assign ref_edge = sync_q[1] & ~sync_q[2];
-
-  typedef enum logic [2:0] {SIdle, SSettle, SAlign, SCount, SEval, SDone, SNoRate} state_e;
+  typedef enum logic [2:0] {SIdle, SCount, SEval, SDone, SNoRate, SCheck} state_e;
   state_e state_q, state_d;
 
   logic [4:0]  code_q, code_d;
   logic [4:0]  prev_code_q, prev_code_d;
-  logic [15:0] cnt_q, cnt_d;          // word clocks in the window / settle counter
   logic [15:0] prev_cnt_q, prev_cnt_d;
   logic [15:0] last_q, last_d;
-  logic [EdgeW-1:0] edges_q, edges_d;
   logic        first_q, first_d;      // first window of the search
-  logic        up_q, up_d;            // searching toward larger (slower) codes
+  logic        chk_done_q, chk_done_d;
+  logic        chk_ok_q, chk_ok_d;
+  logic        req_q, req_d;          // a count requested this word (to ref_monitor)
+  logic        long_q, long_d;
 
   function automatic logic [15:0] absdiff(input logic [15:0] a, input logic [15:0] b);
     return (a > b) ? (a - b) : (b - a);
@@ -72,102 +73,111 @@ module band_search #(
     state_d     = state_q;
     code_d      = code_q;
     prev_code_d = prev_code_q;
-    cnt_d       = cnt_q;
     prev_cnt_d  = prev_cnt_q;
     last_d      = last_q;
-    edges_d     = edges_q;
     first_d     = first_q;
-    up_d        = up_q;
+    chk_done_d  = chk_done_q;
+    chk_ok_d    = chk_ok_q;
+    req_d       = 1'b0;
+    long_d      = long_q;
 
     unique case (state_q)
       SIdle, SDone, SNoRate: ;
-      SSettle: begin
-        cnt_d = cnt_q + 16'd1;
-        if (cnt_q >= 16'(SettleWordClocks)) state_d = SAlign;
-      end
-      SAlign: begin
-        cnt_d   = '0;
-        edges_d = '0;
-        if (ref_edge) state_d = SCount;
-      end
       SCount: begin
-        if (cnt_q != 16'hFFFF) cnt_d = cnt_q + 16'd1;
-        if (ref_edge) begin
-          edges_d = edges_q + 1'b1;
-          if (edges_q == EdgeW'(WindowDivEdges - 1)) begin
-            last_d  = cnt_q + 16'd1;
-            state_d = SEval;
-          end
+        if (meas_done_i) begin
+          last_d  = meas_count_i;
+          state_d = SEval;
         end
       end
       SEval: begin
         prev_code_d = code_q;
         prev_cnt_d  = last_q;
         first_d     = 1'b0;
-        cnt_d       = '0;
-        if (last_q == 16'(TargetWordClocks)) begin
-          state_d = SDone;
-        end else if (first_q) begin
-          // too fast (count above target) -> larger, slower codes
-          up_d = (last_q > 16'(TargetWordClocks));
-          if ((last_q > 16'(TargetWordClocks)) ? (code_q == 5'(Bands - 1)) : (code_q == 5'd0)) begin
-            state_d = SNoRate;
+        if (last_q >= 16'(CountTarget)) begin
+          if (!first_q) begin
+            // crossed: keep the nearer of the last two codes (ties keep the faster, counted last)
+            if (absdiff(prev_cnt_q, 16'(CountTarget)) < absdiff(last_q, 16'(CountTarget)))
+              code_d = prev_code_q;
+            state_d = SDone;
+          end else if (last_q == 16'(CountTarget)) begin
+            state_d = SDone;
           end else begin
-            code_d  = (last_q > 16'(TargetWordClocks)) ? code_q + 5'd1 : code_q - 5'd1;
-            state_d = SSettle;
+            code_d  = 5'(Bands - 1);     // the slowest band is already too fast
+            state_d = SNoRate;
           end
-        end else if (up_q ? (last_q < 16'(TargetWordClocks)) : (last_q > 16'(TargetWordClocks))) begin
-          // crossed: keep the nearer of the last two codes (ties keep the current one)
-          if (absdiff(prev_cnt_q, 16'(TargetWordClocks)) < absdiff(last_q, 16'(TargetWordClocks)))
-            code_d = prev_code_q;
-          state_d = SDone;
-        end else if (up_q ? (code_q == 5'(Bands - 1)) : (code_q == 5'd0)) begin
+        end else if (code_q == 5'd0) begin
+          code_d  = 5'(Bands - 1);       // no band reaches the rate: back to the slowest
           state_d = SNoRate;
         end else begin
-          code_d  = up_q ? code_q + 5'd1 : code_q - 5'd1;
-          state_d = SSettle;
+          code_d  = code_q - 5'd1;       // one band faster
+          req_d   = 1'b1;
+          long_d  = 1'b0;
+          state_d = SCount;
+        end
+      end
+      SCheck: begin
+        if (meas_done_i) begin
+          last_d     = meas_count_i;
+          chk_ok_d   = absdiff(meas_count_i, 16'(CheckTarget)) <= 16'(CheckTolCounts);
+          chk_done_d = 1'b1;
+          state_d    = SDone;
         end
       end
       default: state_d = SIdle;
     endcase
 
     if (start_i) begin
-      state_d = SSettle;
-      code_d  = start_code_i;
-      cnt_d   = '0;
-      first_d = 1'b1;
+      state_d    = SCount;
+      code_d     = 5'(Bands - 1);
+      first_d    = 1'b1;
+      chk_done_d = 1'b0;
+      chk_ok_d   = 1'b0;
+      req_d      = 1'b1;
+      long_d     = 1'b0;
+    end else if (check_i) begin
+      state_d    = SCheck;
+      chk_done_d = 1'b0;
+      chk_ok_d   = 1'b0;
+      req_d      = 1'b1;
+      long_d     = 1'b1;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q     <= SIdle;
-      code_q      <= '0;
-      prev_code_q <= '0;
-      cnt_q       <= '0;
+      code_q      <= 5'(Bands - 1);
+      prev_code_q <= 5'(Bands - 1);
       prev_cnt_q  <= '0;
       last_q      <= '0;
-      edges_q     <= '0;
       first_q     <= 1'b1;
-      up_q        <= 1'b1;
+      chk_done_q  <= 1'b0;
+      chk_ok_q    <= 1'b0;
+      req_q       <= 1'b0;
+      long_q      <= 1'b0;
     end else begin
       state_q     <= state_d;
       code_q      <= code_d;
       prev_code_q <= prev_code_d;
-      cnt_q       <= cnt_d;
       prev_cnt_q  <= prev_cnt_d;
       last_q      <= last_d;
-      edges_q     <= edges_d;
       first_q     <= first_d;
-      up_q        <= up_d;
+      chk_done_q  <= chk_done_d;
+      chk_ok_q    <= chk_ok_d;
+      req_q       <= req_d;
+      long_q      <= long_d;
     end
   end
 
-  assign band_o    = code_q;
-  assign busy_o    = (state_q != SIdle) && (state_q != SDone) && (state_q != SNoRate);
-  assign done_o    = (state_q == SDone);
-  assign no_rate_o = (state_q == SNoRate);
-  assign count_o   = last_q;
+  assign band_o       = code_q;
+  assign busy_o       = (state_q == SCount) || (state_q == SEval);
+  assign done_o       = (state_q == SDone) || (state_q == SCheck);
+  assign no_rate_o    = (state_q == SNoRate);
+  assign check_done_o = chk_done_q;
+  assign check_ok_o   = chk_ok_q;
+  assign count_o      = last_q;
+  assign meas_req_o   = req_q;
+  assign meas_long_o  = long_q;
 endmodule
 
 `default_nettype wire

@@ -3,6 +3,12 @@
 // bits 7 and 6 before it, so the checker needs no seed and locks after 7 good bits. A single wrong
 // bit counts up to three mismatches (itself and the two later bits it predicts). Stream order is the
 // transmitter's: symbol n = 0 first, its MSB (word[2n+1]) before its LSB (word[2n]).
+// Dead link: the all-zero history is the LFSR's one forbidden state (PRBS7's longest run of zeros is
+// six), and an all-zero stream obeys b = 0 xor 0, so the recurrence alone passes it. Every bit that
+// follows seven zeros counts as an error. With the recurrence's own mismatches this makes every
+// stuck or transition-free stream an error stream: all zeros (every symbol at -3) by this rule; all
+// ones (+1) by the recurrence (1 != 1 xor 1); the alternating streams of -1 and +3 (01, 10) on every
+// second bit (the two bits 7 and 6 back differ, so the prediction is always 1).
 // err_word_o: mismatches in the last word (0..32); err_cnt_o: saturating total since clear_i, one
 // word clock behind err_word_o.
 `default_nettype none
@@ -30,7 +36,7 @@ module prbs7_check (
     hist_d = hist_q;
     for (int t = 0; t < 32; t++) begin
       b = (t % 2 == 0) ? word_i[2*(t/2) + 1] : word_i[2*(t/2)];
-      miss[t] = b != (hist_d[6] ^ hist_d[5]);
+      miss[t] = (b != (hist_d[6] ^ hist_d[5])) || (hist_d == 7'd0);
       hist_d = {hist_d[5:0], b};
     end
     errw_d = n_miss;

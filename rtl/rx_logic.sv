@@ -3,19 +3,23 @@
 // Clock domains:
 //   clk_2g   the 2 GHz clock of the first div2: only deser_1to4's input register and word builder.
 //   word_clk clk_2g / 4, made in deser_1to4: everything else, the register port included.
-//   ref_clk  the 1 GHz bench reference: only counted by band_search (a divider in its own domain whose
-//            MSB crosses into word_clk through a two-flop synchroniser; see band_search.sv).
-// Reset: rst_n asserts asynchronously everywhere; its release is synchronised in each of the clk_2g
-// and word_clk domains by two flops. Every output is a flop output with a defined reset value:
-// word 0, phase_code 0, band_code 0, thr_code 128 each (the DACs' zero), cal_en 0, lf_hold 0,
-// reg_rdata 0, word_clk 0.
+//   ref_clk  the 1 GHz reference: ref_monitor's reference side (the oscillator's count in windows of
+//            reference cycles, the tick of every time-out, the watchdog and the port lol); the
+//            crossings are ref_monitor's (two-flop synchronisers of single bits, and held buses).
+// Reset: rst_n asserts asynchronously everywhere; its release is synchronised in each of the clk_2g,
+// word_clk and ref_clk domains by two flops. Every output is a flop output with a defined reset
+// value: word 0, phase_code 0, band_code 31 (the slowest band: the logic is never clocked above its
+// rate, band_search.sv), thr_code 128 each (the DACs' zero), cal_en 0, lf_hold 0, reg_rdata 0,
+// word_clk 0, lol 1.
+// lol (loss of lock), the one port the blocks page does not list: a stopped oscillator stops every
+// word_clk register, the register port included, so only a ref_clk register can say so. It is high
+// from reset until training is done and locked, and whenever the oscillator has not been seen
+// counting for 512 reference cycles (ref_monitor.sv).
 // The plant controls (phase_code, band_code, thr_code, cal_en, lf_hold) are registered once more here,
 // so the DACs and switches see glitch-free levels, one word clock after the logic's decision.
 `default_nettype none
 
-module rx_logic #(
-  parameter logic [4:0] BandStartDefault = 5'd0
-) (
+module rx_logic (
   input  wire         clk_2g,
   input  wire         ref_clk,
   input  wire         rst_n,
@@ -30,8 +34,17 @@ module rx_logic #(
   input  wire  [5:0]  reg_addr,
   input  wire  [15:0] reg_wdata,
   input  wire         reg_we,
-  output logic [15:0] reg_rdata
+  output logic [15:0] reg_rdata,
+  output logic        lol
 );
+  // cdr_vote's integral clamp (its parameter IntegMaxLsb, instantiated with its default below):
+  // train_seq refuses a lock whose integral touches it (tests/test_logic_bench.py compares the two)
+  localparam int CdrIntegMaxLsb = 8192;
+  // ref_monitor's windows, which band_search's targets follow
+  localparam int WordDivLog2    = 3;
+  localparam int CountRefCycles = 1024;
+  localparam int CheckRefCycles = 8192;
+
   // ---------------------------------------------------------------- resets
   logic [1:0] rst2g_q;   // clk_2g reset synchroniser
   always_ff @(posedge clk_2g or negedge rst_n) begin
@@ -49,6 +62,13 @@ module rx_logic #(
   end
   logic rst_w_n;
   assign rst_w_n = rstw_q[1];
+
+  // ref_clk reset synchroniser, released by the reference alone (not by the oscillator's clocks)
+  logic [1:0] rstr_q;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) rstr_q <= 2'b00;
+    else        rstr_q <= {rstr_q[0], 1'b1};
+  wire rst_r_n = rstr_q[1];
 
   // ---------------------------------------------------------------- 1:4 and the word_clk raw word
   logic [63:0] raw_2g;
@@ -78,11 +98,16 @@ module rx_logic #(
 
   // ---------------------------------------------------------------- registers
   logic train_start, margin_start, prbs_clear, prbs_inject, prbs_loopback;
-  logic [4:0] band_start_code;
   logic train_locked, train_done, cdr_locked;
   logic [3:0] train_state;
-  logic [7:0] train_fail;
+  logic [10:0] train_fail;
   logic band_busy, band_done, band_no_rate;
+  logic check_go, check_done, check_ok;
+  logic meas_req, meas_long, meas_done;
+  logic [15:0] meas_count;
+  logic tick, ref_lost, lol_r;
+  logic [1:0] lol_w_q;    // lol into word_clk for STATUS (two-flop synchroniser)
+  logic prbs_clear_t, prbs_live;
   logic [15:0] band_count;
   logic trim_busy, trim_done;
   logic [7:0] trim_fail;
@@ -97,7 +122,7 @@ module rx_logic #(
   logic band_go, trim_go, cdr_en, cdr_hold, lf_hold_t, cal_en_t;
   logic [7:0] phase_ofs;
 
-  rx_regs #(.BandStartDefault(BandStartDefault)) u_regs (
+  rx_regs u_regs (
     .clk_i          (wclk),
     .rst_ni         (rst_w_n),
     .addr_i         (reg_addr),
@@ -109,7 +134,6 @@ module rx_logic #(
     .prbs_clear_o   (prbs_clear),
     .prbs_inject_o  (prbs_inject),
     .prbs_loopback_o(prbs_loopback),
-    .band_start_o   (band_start_code),
     .locked_i       (train_locked),
     .train_done_i   (train_done),
     .train_state_i  (train_state),
@@ -119,6 +143,8 @@ module rx_logic #(
     .band_done_i    (band_done),
     .band_no_rate_i (band_no_rate),
     .band_count_i   (band_count),
+    .lol_i          (lol_w_q[1]),
+    .ref_lost_i     (ref_lost),
     .trim_done_i    (trim_done),
     .trim_fail_i    (trim_fail),
     .margin_busy_i  (margin_busy),
@@ -142,11 +168,12 @@ module rx_logic #(
     .word_o  (word_gen)
   );
 
+  // the training's check reads the live decisions whatever CFG's loopback says
   prbs7_check u_check (
     .clk_i     (wclk),
     .rst_ni    (rst_w_n),
-    .word_i    (prbs_loopback ? word_gen : word_dec),
-    .clear_i   (prbs_clear),
+    .word_i    ((prbs_loopback && !prbs_live) ? word_gen : word_dec),
+    .clear_i   (prbs_clear || prbs_clear_t),
     .err_word_o(prbs_err_word),
     .err_cnt_o (prbs_err)
   );
@@ -164,17 +191,50 @@ module rx_logic #(
     .locked_o(cdr_locked)
   );
 
-  band_search u_band (
+  ref_monitor #(
+    .WordDivLog2   (WordDivLog2),
+    .CountRefCycles(CountRefCycles),
+    .CheckRefCycles(CheckRefCycles)
+  ) u_refmon (
+    .clk_i     (wclk),
+    .rst_ni    (rst_w_n),
+    .req_i     (meas_req),
+    .long_i    (meas_long),
+    .done_o    (meas_done),
+    .count_o   (meas_count),
+    .tick_o    (tick),
+    .ref_lost_o(ref_lost),
+    .locked_i  (train_locked),
+    .ref_clk_i (ref_clk),
+    .rst_ref_ni(rst_r_n),
+    .lol_o     (lol_r)
+  );
+
+  always_ff @(posedge wclk or negedge rst_w_n) begin
+    if (!rst_w_n) lol_w_q <= 2'b11;
+    else          lol_w_q <= {lol_w_q[0], lol_r};
+  end
+
+  band_search #(
+    .WordDivLog2   (WordDivLog2),
+    .CountRefCycles(CountRefCycles),
+    .CheckRefCycles(CheckRefCycles)
+  ) u_band (
     .clk_i       (wclk),
     .rst_ni      (rst_w_n),
-    .ref_clk_i   (ref_clk),
     .start_i     (band_go),
-    .start_code_i(band_start_code),
+    .check_i     (check_go),
     .band_o      (band),
     .busy_o      (band_busy),
     .done_o      (band_done),
     .no_rate_o   (band_no_rate),
-    .count_o     (band_count)
+    .check_done_o(check_done),
+    .check_ok_o  (check_ok),
+    .count_o     (band_count),
+    .meas_req_o  (meas_req),
+    .meas_long_o (meas_long),
+    .meas_done_i (meas_done),
+    .meas_count_i(meas_count)
   );
 
   offset_trim u_trim (
@@ -189,14 +249,19 @@ module rx_logic #(
     .done_o (trim_done)
   );
 
-  train_seq u_train (
+  train_seq #(.CdrIntegMaxLsb(CdrIntegMaxLsb)) u_train (
     .clk_i         (wclk),
     .rst_ni        (rst_w_n),
     .start_i       (train_start),
     .raw_i         (raw_q),
+    .tick_i        (tick),
+    .ref_lost_i    (ref_lost),
     .band_start_o  (band_go),
     .band_done_i   (band_done),
     .band_no_rate_i(band_no_rate),
+    .check_start_o (check_go),
+    .check_done_i  (check_done),
+    .check_ok_i    (check_ok),
     .trim_start_o  (trim_go),
     .trim_done_i   (trim_done),
     .trim_fail_i   (trim_fail),
@@ -204,6 +269,10 @@ module rx_logic #(
     .zero_i        (zero),
     .cdr_en_o      (cdr_en),
     .cdr_locked_i  (cdr_locked),
+    .cdr_integ_i   (freq),
+    .prbs_clear_o  (prbs_clear_t),
+    .prbs_live_o   (prbs_live),
+    .prbs_err_i    (prbs_err),
     .lf_hold_o     (lf_hold_t),
     .cal_en_o      (cal_en_t),
     .thr_o         (thr_train),
@@ -236,7 +305,7 @@ module rx_logic #(
   always_ff @(posedge wclk or negedge rst_w_n) begin
     if (!rst_w_n) begin
       phase_q <= '0;
-      band_q  <= '0;
+      band_q  <= 5'd31;
       thr_q   <= {8{8'h80}};
       cal_q   <= 1'b0;
       hold_q  <= 1'b0;
@@ -256,6 +325,7 @@ module rx_logic #(
   assign thr_code   = thr_q;
   assign cal_en     = cal_q;
   assign lf_hold    = hold_q;
+  assign lol        = lol_r;
 
   // trim_busy is kept for the waveform; the sequencer follows trim_done
   logic unused_ok;

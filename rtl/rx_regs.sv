@@ -1,11 +1,11 @@
 // rx_regs: the register map of rx_logic (documented in rtl/README.md). One write port (reg_we with
 // reg_addr and reg_wdata, sampled on word_clk) and one read port (reg_rdata, registered: it shows
 // the register at reg_addr one word clock later). Control bits of CTRL are one-word pulses.
+// CFG[4:0] once held the band search's start code; the search now always starts at the slowest band
+// (band_search.sv), so those bits are reserved: writes are ignored and they read 0.
 `default_nettype none
 
-module rx_regs #(
-  parameter logic [4:0] BandStartDefault = 5'd0
-) (
+module rx_regs (
   input  wire         clk_i,
   input  wire         rst_ni,
   input  wire  [5:0]  addr_i,
@@ -18,17 +18,18 @@ module rx_regs #(
   output logic        prbs_clear_o,
   output logic        prbs_inject_o,
   output logic        prbs_loopback_o,
-  output logic [4:0]  band_start_o,
   // status
   input  wire         locked_i,
   input  wire         train_done_i,
   input  wire  [3:0]  train_state_i,
-  input  wire  [7:0]  train_fail_i,
+  input  wire  [10:0] train_fail_i,
   input  wire         cdr_locked_i,
   input  wire         band_busy_i,
   input  wire         band_done_i,
   input  wire         band_no_rate_i,
   input  wire  [15:0] band_count_i,
+  input  wire         lol_i,          // the port lol, through a two-flop synchroniser (rx_logic)
+  input  wire         ref_lost_i,
   input  wire         trim_done_i,
   input  wire  [7:0]  trim_fail_i,
   input  wire         margin_busy_i,
@@ -56,23 +57,19 @@ module rx_regs #(
   localparam logic [5:0] AddrPrbs    = 6'h11;
   localparam logic [5:0] AddrMargin0 = 6'h12;   // 0x12..0x18
   localparam logic [5:0] AddrLevels0 = 6'h19;   // 0x19..0x1C
+  localparam logic [5:0] AddrFail2   = 6'h1D;
   localparam logic [15:0] IdValue    = 16'h5034;
 
   logic [3:0]  pulse_q, pulse_d;   // train_start, margin_start, prbs_clear, prbs_inject
-  logic [4:0]  band_start_q, band_start_d;
   logic        loopback_q, loopback_d;
   logic [15:0] rdata_q, rdata_d;
 
   always_comb begin
-    pulse_d      = '0;
-    band_start_d = band_start_q;
-    loopback_d   = loopback_q;
+    pulse_d    = '0;
+    loopback_d = loopback_q;
     if (we_i) begin
       if (addr_i == AddrCtrl) pulse_d = wdata_i[3:0];
-      if (addr_i == AddrCfg) begin
-        band_start_d = wdata_i[4:0];
-        loopback_d   = wdata_i[8];
-      end
+      if (addr_i == AddrCfg)  loopback_d = wdata_i[8];
     end
   end
 
@@ -80,11 +77,12 @@ module rx_regs #(
     rdata_d = '0;
     if (addr_i == AddrId)          rdata_d = IdValue;
     else if (addr_i == AddrCtrl)   rdata_d = {12'd0, pulse_q};
-    else if (addr_i == AddrCfg)    rdata_d = {7'd0, loopback_q, 3'd0, band_start_q};
-    else if (addr_i == AddrStatus) rdata_d = {2'd0, margin_done_i, margin_busy_i, trim_done_i, band_no_rate_i,
+    else if (addr_i == AddrCfg)    rdata_d = {7'd0, loopback_q, 8'd0};
+    else if (addr_i == AddrStatus) rdata_d = {ref_lost_i, lol_i, margin_done_i, margin_busy_i, trim_done_i, band_no_rate_i,
                                               band_done_i, band_busy_i, train_state_i, cdr_locked_i,
                                               train_state_i == 4'd8, train_done_i, locked_i};
-    else if (addr_i == AddrFail)   rdata_d = {trim_fail_i, train_fail_i};
+    else if (addr_i == AddrFail)   rdata_d = {trim_fail_i, train_fail_i[7:0]};
+    else if (addr_i == AddrFail2)  rdata_d = {13'd0, train_fail_i[10:8]};
     else if (addr_i == AddrBand)   rdata_d = {11'd0, band_i};
     else if (addr_i == AddrCount)  rdata_d = band_count_i;
     else if (addr_i == AddrPhase)  rdata_d = {8'd0, phase_i};
@@ -102,22 +100,21 @@ module rx_regs #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      pulse_q      <= '0;
-      band_start_q <= BandStartDefault;
-      loopback_q   <= 1'b0;
-      rdata_q      <= '0;
+      pulse_q    <= '0;
+      loopback_q <= 1'b0;
+      rdata_q    <= '0;
     end else begin
-      pulse_q      <= pulse_d;
-      band_start_q <= band_start_d;
-      loopback_q   <= loopback_d;
-      rdata_q      <= rdata_d;
+      pulse_q    <= pulse_d;
+      loopback_q <= loopback_d;
+      rdata_q    <= rdata_d;
     end
   end
 
-  // bits of wdata without a meaning in the map (CTRL uses [3:0], CFG [8] and [4:0]); named unused_*
-  // so that Verilator's UNUSED check accepts them, the reason being written here
+  // bits of wdata without a meaning in the map (CTRL uses [3:0], CFG [8]; CFG [4:0], the old band
+  // start, is reserved); named unused_* so that Verilator's UNUSED check accepts them, the reason
+  // being written here
   logic unused_wdata;
-  assign unused_wdata = ^{wdata_i[15:9], wdata_i[7:5]};
+  assign unused_wdata = ^{wdata_i[15:9], wdata_i[7:4]};
 
   assign rdata_o         = rdata_q;
   assign train_start_o   = pulse_q[0];
@@ -125,7 +122,6 @@ module rx_regs #(
   assign prbs_clear_o    = pulse_q[2];
   assign prbs_inject_o   = pulse_q[3];
   assign prbs_loopback_o = loopback_q;
-  assign band_start_o    = band_start_q;
 endmodule
 
 `default_nettype wire

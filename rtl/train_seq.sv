@@ -1,9 +1,15 @@
-// train_seq: the start-up sequencer, each step with a time-out in word clocks and a failed state.
+// train_seq: the start-up sequencer, each step with a time-out in reference time and a failed state.
 //
-//   SBand     lf_hold high (loop filter at its preset), band_search from the register's start code
+// Time-outs count tick_i (ref_monitor.sv: one word clock every 256 reference cycles, 256 ns at 1 GHz),
+// never word clocks, so that a slow oscillator times out in the reference's time. A stopped
+// oscillator stops this sequencer too: that is ref_monitor's watchdog and the port lol. A stopped
+// reference stops the ticks: ref_lost_i (no tick for 4096 word clocks) fails every step but idle.
+//
+//   SBand     lf_hold high (loop filter at its preset), band_search from the slowest band
 //   STrim     lf_hold released (the PLL settles meanwhile), cal_en high: offset_trim of the 8 slicers
-//   SPllWait  the rest of PllSettleWordClocks since the band was chosen
-//   SCdr      cdr_vote enabled (middle and edge slicers at their zeros) until it reports lock
+//   SPllWait  the rest of PllSettleTicks since the band was chosen
+//   SCdr      cdr_vote enabled (middle and edge slicers at their zeros) until it reports lock; at
+//             the lock, band_search's frequency check starts (it runs through the centring)
 //   SCentre*  centring of the outer thresholds by a blind level estimate (CDR still running):
 //             Settle, Count (words counted), Decide (the trial bit kept or not, one word clock),
 //             Calc (the outer centres from both passes, one word clock), Mid (the middle and edge
@@ -11,6 +17,12 @@
 //             registers, so that no path runs from the slicers' word through the counters into
 //             the centres within one 2 ns word clock (the flow's slow corner: 4.2 ns in one path
 //             before the split, docs/failures/train_seq-centring-path.md)
+//   SCheck    the checks a beat cannot pass: PrbsSettleWords, then the PRBS checker cleared and run
+//             on the live decisions for PrbsCheckWords words (more than PrbsMaxErrors errors fail);
+//             the CDR's integral must not touch its clamp (CdrIntegMaxLsb, cdr_vote's IntegMaxLsb)
+//             from the lock to the check's end: a loop at its clamp follows no further offset
+//   SFreq     the frequency check's count (the oscillator against the reference) must be in and
+//             within band_search's window; then done, or failed with every check's bit
 //   SDone     thresholds trained; locked_o = SDone and the CDR's lock
 //   SFailed   a step failed or timed out: fail_o says which (held until the next start)
 //
@@ -30,11 +42,16 @@
 `default_nettype none
 
 module train_seq #(
-  parameter int BandTimeoutWordClocks   = 20000,
-  parameter int TrimTimeoutWordClocks   = 4096,
-  parameter int PllSettleWordClocks     = 1024,
-  parameter int CdrTimeoutWordClocks    = 16384,
-  parameter int CentreTimeoutWordClocks = 8192,
+  parameter int BandTimeoutTicks        = 256,  // 65.5 us: the whole search (32 windows of 1.06 us)
+  parameter int TrimTimeoutTicks        = 32,   // 8.2 us
+  parameter int PllSettleTicks          = 8,    // 2.05 us from the band's choice to the CDR
+  parameter int CdrTimeoutTicks         = 128,  // 32.8 us
+  parameter int CentreTimeoutTicks      = 64,   // 16.4 us from the CDR's lock to the centres
+  parameter int FreqTimeoutTicks        = 64,   // 16.4 us for the frequency check's count, from SFreq
+  parameter int PrbsSettleWords         = 8,    // after the centres, before the check's clear
+  parameter int PrbsCheckWords          = 1024, // 32,768 bits, 129 PRBS7 periods
+  parameter int PrbsMaxErrors           = 0,
+  parameter int CdrIntegMaxLsb          = 8192, // cdr_vote's IntegMaxLsb (rx_logic passes its value)
   parameter int CentreSettleWords       = 4,
   parameter int CentreWords             = 64,   // 512 samples a slicer a code, about 256 qualified
   parameter int OuterGuessCodes         = 48,   // outer thresholds before centring: zero +- this
@@ -46,10 +63,16 @@ module train_seq #(
   input  wire        rst_ni,
   input  wire        start_i,         // one-word pulse from rx_regs
   input  wire [63:0] raw_i,
+  // ref_monitor
+  input  wire        tick_i,          // one word clock every 256 reference cycles
+  input  wire        ref_lost_i,
   // band_search
   output logic       band_start_o,
   input  wire        band_done_i,
   input  wire        band_no_rate_i,
+  output logic       check_start_o,   // the frequency check, at the CDR's lock
+  input  wire        check_done_i,
+  input  wire        check_ok_i,
   // offset_trim
   output logic       trim_start_o,
   input  wire        trim_done_i,
@@ -59,16 +82,24 @@ module train_seq #(
   // cdr_vote
   output logic       cdr_en_o,
   input  wire        cdr_locked_i,
+  input  wire [15:0] cdr_integ_i,     // the CDR's integral word (two's complement)
+  // prbs7_check
+  output logic       prbs_clear_o,    // one-word pulse: the check's clear
+  output logic       prbs_live_o,     // the checker reads the live decisions (loopback overridden)
+  input  wire [15:0] prbs_err_i,      // its saturating count
   // plant controls
   output logic       lf_hold_o,
   output logic       cal_en_o,
   output logic [63:0] thr_o,
   // status
   output logic [3:0] state_o,
-  output logic [7:0] fail_o,          // [0] band time-out (no code reaches the rate, or the step's
-                                      // time-out), [1] band step time-out alone, [2] trim failure
+  output logic [10:0] fail_o,         // [0] band search failed (no code reaches the rate, or the
+                                      // step's time-out), [1] band step time-out alone, [2] trim failure
                                       // (a slicer never toggles), [3] trim time-out, [4] CDR lock
-                                      // time-out, [5] centring failure (no eye), [6] centring time-out
+                                      // time-out, [5] centring failure (no eye), [6] centring time-out,
+                                      // [7] frequency check (outside the window, or no count in time),
+                                      // [8] the CDR's integral at its clamp, [9] PRBS errors in the
+                                      // check, [10] reference lost
   output logic       done_o,
   output logic       locked_o,
   output logic [63:0] levels_o     // centring: t75 (bytes 0..3) and t25 (bytes 4..7) of A lo, A hi, B lo, B hi
@@ -76,22 +107,27 @@ module train_seq #(
   typedef enum logic [3:0] {
     SIdle = 4'd0, SBand = 4'd1, STrim = 4'd2, SPllWait = 4'd3, SCdr = 4'd4,
     SCentreSettle = 4'd5, SCentreCount = 4'd6, SDone = 4'd7, SFailed = 4'd8,
-    SCentreDecide = 4'd9, SCentreCalc = 4'd10, SCentreMid = 4'd11
+    SCentreDecide = 4'd9, SCentreCalc = 4'd10, SCentreMid = 4'd11, SCheck = 4'd12, SFreq = 4'd13
   } state_e;
   state_e state_q, state_d;
 
   localparam int AccW = $clog2(CentreWords * 8 + 1) + 2;
+  localparam int TmoW = 9;                                      // ticks, saturating at 511
+  localparam int WcW  = $clog2(PrbsSettleWords + PrbsCheckWords + 4);
+  localparam logic [15:0] IntegMax = 16'(CdrIntegMaxLsb);
 
-  logic [19:0] tmo_q, tmo_d;       // word clocks in the current step
-  logic [19:0] pll_q, pll_d;       // word clocks since the band was chosen
-  logic [7:0]  fail_q, fail_d;
+  logic [TmoW-1:0] tmo_q, tmo_d;   // ticks in the current step
+  logic [3:0]  pll_q, pll_d;       // ticks since the band was chosen (saturating)
+  logic [10:0] fail_q, fail_d;
   logic [63:0] thr_q, thr_d;       // thresholds outside the trim
   logic [31:0] sres_q, sres_d;     // centring: codes kept (4 outer slicers)
   logic [31:0] strial_q, strial_d; // centring: codes at the DACs
   logic [31:0] t75_q, t75_d;       // result of the first pass
   logic        pass_q, pass_d;     // 0: q = 3/4, 1: q = 1/4
   logic [2:0]  bit_q, bit_d;
-  logic [7:0]  wcnt_q, wcnt_d;
+  logic [WcW-1:0] wcnt_q, wcnt_d;  // words: centring (a trial code), then the PRBS check
+  logic        clamp_q, clamp_d;   // the CDR's integral touched its clamp since the lock
+  logic        check_q, check_d;   // the frequency check's start pulse
   logic [4*AccW-1:0] pos_q, pos_d; // qualified samples
   logic [4*AccW-1:0] abv_q, abv_d; // qualified samples called above
   logic        start_band_q, start_band_d;
@@ -132,9 +168,11 @@ module train_seq #(
     logic [7:0] lo_out, lo_in, hi_in, hi_out, cen_lo, cen_hi;
     logic signed [10:0] corr, r_lo, r_hi, d_off;
     state_d      = state_q;
-    tmo_d        = (tmo_q != 20'hFFFFF) ? tmo_q + 20'd1 : tmo_q;
-    pll_d        = (pll_q != 20'hFFFFF) ? pll_q + 20'd1 : pll_q;
+    tmo_d        = (tick_i && (tmo_q != '1)) ? tmo_q + 1'b1 : tmo_q;
+    pll_d        = (tick_i && (pll_q != '1)) ? pll_q + 1'b1 : pll_q;
     fail_d       = fail_q;
+    clamp_d      = clamp_q;
+    check_d      = 1'b0;
     thr_d        = thr_q;
     sres_d       = sres_q;
     strial_d     = strial_q;
@@ -174,7 +212,7 @@ module train_seq #(
           start_trim_d = 1'b1;
           tmo_d        = '0;
           state_d      = STrim;
-        end else if (tmo_q >= 20'(BandTimeoutWordClocks)) begin
+        end else if (tmo_q >= TmoW'(BandTimeoutTicks)) begin
           fail_d[1:0] = 2'b11;
           state_d     = SFailed;
         end
@@ -189,7 +227,7 @@ module train_seq #(
             tmo_d   = '0;
             state_d = SPllWait;
           end
-        end else if (tmo_q >= 20'(TrimTimeoutWordClocks)) begin
+        end else if (tmo_q >= TmoW'(TrimTimeoutTicks)) begin
           fail_d[3] = 1'b1;
           state_d   = SFailed;
         end
@@ -200,7 +238,7 @@ module train_seq #(
           thr_d[8*(4*ph+0) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+0) +: 8]}) - 11'(OuterGuessCodes));
           thr_d[8*(4*ph+2) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+2) +: 8]}) + 11'(OuterGuessCodes));
         end
-        if (pll_q >= 20'(PllSettleWordClocks)) begin
+        if (pll_q >= 4'(PllSettleTicks)) begin
           tmo_d   = '0;
           state_d = SCdr;
         end
@@ -208,41 +246,43 @@ module train_seq #(
       SCdr: begin
         if (cdr_locked_i) begin
           tmo_d    = '0;
+          check_d  = 1'b1;
+          clamp_d  = 1'b0;
           pass_d   = 1'b0;
           bit_d    = 3'd7;
           wcnt_d   = '0;
           sres_d   = '0;
           strial_d = {4{8'h80}};
           state_d  = SCentreSettle;
-        end else if (tmo_q >= 20'(CdrTimeoutWordClocks)) begin
+        end else if (tmo_q >= TmoW'(CdrTimeoutTicks)) begin
           fail_d[4] = 1'b1;
           state_d   = SFailed;
         end
       end
       SCentreSettle: begin
-        wcnt_d = wcnt_q + 8'd1;
+        wcnt_d = wcnt_q + 1'b1;
         pos_d  = '0;
         abv_d  = '0;
-        if (wcnt_q == 8'(CentreSettleWords - 1)) begin
+        if (wcnt_q == WcW'(CentreSettleWords - 1)) begin
           wcnt_d  = '0;
           state_d = SCentreCount;
         end
-        if (tmo_q >= 20'(CentreTimeoutWordClocks)) begin
+        if (tmo_q >= TmoW'(CentreTimeoutTicks)) begin
           fail_d[6] = 1'b1;
           state_d   = SFailed;
         end
       end
       SCentreCount: begin
-        wcnt_d = wcnt_q + 8'd1;
+        wcnt_d = wcnt_q + 1'b1;
         for (int j = 0; j < 4; j++) begin
           pos_d[AccW*j +: AccW] = pos_q[AccW*j +: AccW] + AccW'(pos_word[4*j +: 4]);
           abv_d[AccW*j +: AccW] = abv_q[AccW*j +: AccW] + AccW'(abv_word[4*j +: 4]);
         end
-        if (wcnt_q == 8'(CentreWords - 1)) begin
+        if (wcnt_q == WcW'(CentreWords - 1)) begin
           wcnt_d  = '0;
           state_d = SCentreDecide;
         end
-        if (tmo_q >= 20'(CentreTimeoutWordClocks)) begin
+        if (tmo_q >= TmoW'(CentreTimeoutTicks)) begin
           fail_d[6] = 1'b1;
           state_d   = SFailed;
         end
@@ -318,10 +358,43 @@ module train_seq #(
             thr_d[8*(4*ph+3) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+3) +: 8]}) + corr);
           end
         end
-        state_d = SDone;
+        wcnt_d  = '0;
+        state_d = SCheck;
+      end
+      SCheck: begin
+        // settle, the clear (prbs_clear_o at wcnt = PrbsSettleWords), PrbsCheckWords words, then the
+        // count: the checker's total lags its input by two word clocks
+        wcnt_d = wcnt_q + 1'b1;
+        if (wcnt_q == WcW'(PrbsSettleWords + PrbsCheckWords + 3)) begin
+          if (prbs_err_i > 16'(PrbsMaxErrors)) fail_d[9] = 1'b1;
+          fail_d[8] = clamp_q;
+          tmo_d     = '0;
+          state_d   = SFreq;
+        end
+      end
+      SFreq: begin
+        if (check_done_i) begin
+          if (!check_ok_i) fail_d[7] = 1'b1;
+          if (fail_d[9:7] != 3'd0) state_d = SFailed;
+          else                     state_d = SDone;
+        end else if (tmo_q >= TmoW'(FreqTimeoutTicks)) begin
+          fail_d[7] = 1'b1;
+          state_d   = SFailed;
+        end
       end
       default: state_d = SIdle;
     endcase
+
+    // from the CDR's lock to the check's end: the integral at either clamp
+    if ((state_q != SIdle) && (state_q != SBand) && (state_q != STrim) && (state_q != SPllWait)
+        && (state_q != SCdr) && ((cdr_integ_i == IntegMax) || (cdr_integ_i == -IntegMax)))
+      clamp_d = 1'b1;
+
+    // a stopped reference: no tick comes, so no time-out could end a step
+    if (ref_lost_i && (state_q != SIdle) && (state_q != SFailed)) begin
+      fail_d[10] = 1'b1;
+      state_d    = SFailed;
+    end
 
     if (start_i) begin
       state_d      = SBand;
@@ -345,6 +418,8 @@ module train_seq #(
       pass_q       <= 1'b0;
       bit_q        <= 3'd7;
       wcnt_q       <= '0;
+      clamp_q      <= 1'b0;
+      check_q      <= 1'b0;
       pos_q        <= '0;
       abv_q        <= '0;
       start_band_q <= 1'b0;
@@ -361,6 +436,8 @@ module train_seq #(
       pass_q       <= pass_d;
       bit_q        <= bit_d;
       wcnt_q       <= wcnt_d;
+      clamp_q      <= clamp_d;
+      check_q      <= check_d;
       pos_q        <= pos_d;
       abv_q        <= abv_d;
       start_band_q <= start_band_d;
@@ -379,11 +456,14 @@ module train_seq #(
     end
   end
 
-  assign band_start_o = start_band_q;
-  assign trim_start_o = start_trim_q;
+  assign band_start_o  = start_band_q;
+  assign trim_start_o  = start_trim_q;
+  assign check_start_o = check_q;
+  assign prbs_clear_o  = (state_q == SCheck) && (wcnt_q == WcW'(PrbsSettleWords));
+  assign prbs_live_o   = (state_q == SCheck);
   assign cdr_en_o     = (state_q == SCdr) || (state_q == SCentreSettle) || (state_q == SCentreCount)
                      || (state_q == SCentreDecide) || (state_q == SCentreCalc) || (state_q == SCentreMid)
-                     || (state_q == SDone);
+                     || (state_q == SCheck) || (state_q == SFreq) || (state_q == SDone);
   assign lf_hold_o    = (state_q == SBand);
   assign cal_en_o     = (state_q == STrim);
   assign state_o      = state_q;

@@ -4,9 +4,11 @@ A word clock at a time (four 2 GHz cycles), the harness reads the plant controls
 (phase_code, band_code, thr_code, cal_en, lf_hold), calls plant.cycle() once per 2 GHz cycle with
 them, and hands tb_top the four din values and the four clk_2g periods the plant made (each period
 split in equal halves, edges rounded to the 1 ps step with the rounding carried). ref_clk is a
-free-running 1 GHz * (1 + ppm 1e-6) clock in tb_top (benches/parts/refclk.py's law). The register
-port is driven at word boundaries; reg_addr rests on STATUS so the bench can watch the training
-through the port every word without an extra event.
+free-running 1 GHz * (1 + ppm 1e-6) clock in tb_top (benches/parts/refclk.py's law); stop_ref()
+holds it. idle() stops the oscillator: no clk_2g edge while simulated time (and ref_clk) runs on.
+The register port is driven at word boundaries; reg_addr rests on STATUS so the bench can watch the
+training through the port every word without an extra event. The harness keeps the fastest clk_2g
+the plant delivered since reset (max_clk_2g_hz).
 
 Register addresses and bit positions: rtl/README.md (the map of rtl/rx_regs.sv).
 """
@@ -16,6 +18,7 @@ import pathlib
 import sys
 
 from cocotb.triggers import Timer, ValueChange
+from cocotb.utils import get_sim_time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -23,16 +26,22 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 REG_ID, REG_CTRL, REG_CFG, REG_STATUS, REG_FAIL = 0x00, 0x01, 0x02, 0x03, 0x04
 REG_BAND, REG_COUNT, REG_PHASE, REG_FREQ = 0x05, 0x06, 0x07, 0x08
 REG_THR0, REG_ZERO0, REG_PRBS, REG_MARGIN0, REG_LEVELS0 = 0x09, 0x0D, 0x11, 0x12, 0x19
+REG_FAIL2 = 0x1D
 CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
 ID_VALUE = 0x5034
 # train_seq states (rtl/train_seq.sv)
 (S_IDLE, S_BAND, S_TRIM, S_PLLWAIT, S_CDR, S_CSETTLE, S_CCOUNT, S_DONE, S_FAILED,
- S_CDECIDE, S_CCALC, S_CMID) = range(12)
+ S_CDECIDE, S_CCALC, S_CMID, S_CHECK, S_FREQ) = range(14)
 STATE_NAMES = ["idle", "band", "trim", "pll_wait", "cdr", "centre", "centre", "done", "failed",
-               "centre", "centre", "centre"]
-# train_seq fail bits
+               "centre", "centre", "centre", "check", "freq"]
+# train_seq fail bits: FAIL[7:0] holds bits 0..7, FAIL2[2:0] bits 8..10 (read_fail joins them)
 F_BAND_TIMEOUT, F_BAND_STEP_TIMEOUT, F_TRIM_FAIL, F_TRIM_TIMEOUT = 1, 2, 4, 8
 F_CDR_TIMEOUT, F_CENTRE_FAIL, F_CENTRE_TIMEOUT = 16, 32, 64
+F_FREQ_CHECK, F_CDR_CLAMP, F_PRBS_CHECK, F_REF_LOST = 128, 256, 512, 1024
+BAND_SLOWEST = 31                  # band_code after reset and the band search's start (rtl/band_search.sv)
+TICK_REF_CYCLES = 256              # ref_monitor: the time-outs' tick
+WATCHDOG_REF_CYCLES = 512          # ref_monitor: no oscillator event for this long raises lol
+REF_LOSS_WORD_CLOCKS = 4096        # ref_monitor: no tick for this long is a lost reference
 
 
 def status_fields(status):
@@ -42,6 +51,7 @@ def status_fields(status):
         "cdr_locked": (status >> 3) & 1, "state": (status >> 4) & 0xF,
         "band_busy": (status >> 8) & 1, "band_done": (status >> 9) & 1, "band_no_rate": (status >> 10) & 1,
         "trim_done": (status >> 11) & 1, "margin_busy": (status >> 12) & 1, "margin_done": (status >> 13) & 1,
+        "lol": (status >> 14) & 1, "ref_lost": (status >> 15) & 1,
     }
 
 
@@ -88,6 +98,9 @@ class Harness:
         self.on_word = None
         self.port_addr = REG_STATUS     # the address on reg_addr and the word it was set
         self.port_since = 0
+        self.max_clk_2g_hz = 0.0        # the fastest clk_2g the plant delivered since setup()
+        self.max_clk_2g_at = None       # ... the word, band, lf_hold, cal_en and vctl then
+        self.max_clk_2g_hold_hz = 0.0   # the fastest with lf_hold high (the band search)
 
     async def setup(self):
         """Inputs to defined values, ref_clk running, reset asserted (released by reset())."""
@@ -100,9 +113,10 @@ class Harness:
         f_ref_hz = 1e9 * (1.0 + self.ppm * 1e-6)            # benches/parts/refclk.py
         d.ref_half_fs.value = int(round(0.5e15 / f_ref_hz))
         d.ref_run.value = 1
+        self.go = int(d.go.value)       # a harness after another in one simulation toggles on from there
         await Timer(1, unit="ps")
-        self.t_edge_ps = 1
-        self.t_edge_s = 1e-12
+        self.t_edge_ps = int(get_sim_time("ps"))
+        self.t_edge_s = self.t_edge_ps * 1e-12
 
     def _controls(self):
         v = int(self.dut.ctl.value)
@@ -141,6 +155,13 @@ class Harness:
             for i in range(4):
                 din = plant.cycle(phase, band, thr, cal, hold)
                 period_s = plant.clk_2g_period_s
+                if 1.0 / period_s > self.max_clk_2g_hz:
+                    self.max_clk_2g_hz = 1.0 / period_s
+                    st = plant.state
+                    self.max_clk_2g_at = {"word": self.words, "band": band, "lf_hold": hold, "cal_en": cal,
+                                          "vctl_v": float(st["vctl_v"]) if "vctl_v" in st else None}
+                if hold and 1.0 / period_s > self.max_clk_2g_hold_hz:
+                    self.max_clk_2g_hold_hz = 1.0 / period_s
                 packed |= (din & 0xFFFF) << (16 * i)
                 t_half = self.t_edge_s + 0.5 * period_s
                 t_full = self.t_edge_s + period_s
@@ -162,6 +183,26 @@ class Harness:
             if until is not None and until(self):
                 return n + 1
         return words
+
+    async def finish_batch(self):
+        """Wait until tb_top has played the last batch handed to it (the clock then rests)."""
+        if self.started:
+            await ValueChange(self.dut.need)
+            self.started = False
+
+    async def idle(self, time_ps):
+        """The oscillator stopped for time_ps: no clk_2g edge, no plant cycle, ref_clk runs on."""
+        await self.finish_batch()
+        now_ps = int(get_sim_time("ps"))
+        await Timer(int(time_ps), unit="ps")
+        gap_ps = int(get_sim_time("ps")) - self.t_edge_ps
+        self.t_edge_ps += gap_ps
+        self.t_edge_s += gap_ps * 1e-12
+        return int(get_sim_time("ps")) - now_ps
+
+    def stop_ref(self, stopped=True):
+        """Hold ref_clk (the reference stopped at the logic's pin), or let it run again."""
+        self.dut.ref_stop.value = int(bool(stopped))
 
     def _addr(self, addr):
         self.dut.reg_addr.value = addr
@@ -197,7 +238,12 @@ class Harness:
         value = int(self.dut.reg_rdata.value)
         self._addr(REG_STATUS)
         return value
-        return value
+
+    async def read_fail(self):
+        """(sequencer fail bits 0..10 from FAIL[7:0] and FAIL2[2:0], trim failure per slicer FAIL[15:8])."""
+        fail = await self.read(REG_FAIL)
+        fail2 = await self.read(REG_FAIL2)
+        return (fail & 0xFF) | ((fail2 & 0x7) << 8), fail >> 8
 
     async def read_pairs(self, base, count):
         """count 16-bit registers from base, split in bytes (low byte first)."""

@@ -7,7 +7,12 @@ Runs, in this order: the Verilator lint (-Wall) and the Yosys synthesis check (t
   else build/logic). The blocks file is --blocks, except for the cases of CASE_BLOCKS (the margin
   scan at each corner: that corner's measured blocks, tests/cases/blocks_<corner>_measured.json).
 Prints, one a line: failures = N, cases = N, slow_oscillator_flagged = 0|1,
-reset_unknown_outputs = N (and lint_warnings, synth_cells, cpu_s per case), and for each margin
+reset_unknown_outputs = N, max_clk_2g_ghz (the fastest clk_2g the plant delivered from reset to a
+training's end, over every training of every case that ran one; summary.json names the case),
+max_clk_2g_over_bound (the largest ratio to its bound: the ring's spread at the band found, its rate
+at the top of the control range, the PLL's reach there), max_clk_2g_search_ghz (the fastest with
+lf_hold high: the band search's windows, each case checking one band step above 2 x ref at most),
+and lint_warnings, synth_cells, cpu_s per case; and for each margin
 scan case that finished its scan (NAME = the case's name):
   NAME_thr_min_steps     the least of the 12 threshold results (6 thresholds, up and down)
   NAME_thr_min_mv        the same in mV at the slicer input (x the blocks' thr_v_per_code)
@@ -37,7 +42,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 from cocotb_run import run_test  # noqa: E402
 
-RTL = ["deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
+RTL = ["ref_monitor", "deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
        "popcount32", "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
 DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
 CORNERS = ("tt", "ss", "ff")
@@ -62,6 +67,16 @@ CASES = [
     ("margin_scan_ss", "margin_scan", {"ppm": -100.0}),
     ("margin_scan_ff", "margin_scan", {"ppm": -100.0}),
     ("reset_outputs", "reset_outputs", {}),
+    # issue 12: each seen failing on the RTL of 8b4f863 (the docstrings in tb/test_logic.py)
+    ("slow_osc_band31", "slow_osc_band31", {"band_start": 31, "slow_fraction": 0.8}),
+    ("slow_osc_band0", "slow_osc_band0", {"band_start": 0, "slow_fraction": 0.8}),
+    ("ref_stopped", "ref_stopped", {"ppm": 100.0}),
+    ("osc_stopped", "osc_stopped", {"ppm": 100.0}),
+    ("cdr_no_lock", "cdr_no_lock", {"ppm": 2000.0}),
+    ("dead_input", "dead_input", {"ppm": 100.0}),
+    ("prbs_saturation", "prbs_saturation", {}),
+    ("eye_closed", "eye_closed", {"ppm": 100.0, "post_cursor": 0.5}),
+    ("max_clk_2g", "max_clk_2g", {}),
 ]
 # cases that run on their own blocks file in place of --blocks (model plant only)
 CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
@@ -199,6 +214,8 @@ def main(argv=None):
                 raise BenchError(f"blocks file {a.blocks} is missing")
             wanted = [n for n in a.only.split(",") if n] or [c[0] for c in CASES]
             missing = [str(CASE_BLOCKS[n]) for n in wanted if n in CASE_BLOCKS and not CASE_BLOCKS[n].exists()]
+            if "max_clk_2g" in wanted:      # it trains on every corner's measured blocks too
+                missing += [str(b) for b in MEASURED_BLOCKS.values() if not b.exists()]
             if missing:
                 raise BenchError(f"blocks file missing: {', '.join(missing)}")
         t0 = time.time()
@@ -222,6 +239,8 @@ def main(argv=None):
     failures += 0 if synth_rc == 0 else 1
     slow_flagged = 0
     reset_unknown = None
+    max_clk = None            # (hz, case, ratio to its bound) over every case's trainings
+    max_search = None         # the fastest clk_2g of the band search's windows over every case
     summary = []
     scan_lines = []
     for name, test, args in selected:
@@ -238,6 +257,12 @@ def main(argv=None):
             slow_flagged = int(record["figures"].get("slow_oscillator_flagged", 0))
         if name == "reset_outputs" and record:
             reset_unknown = int(record["figures"].get("reset_unknown_outputs"))
+        if record and "max_clk_2g_hz" in record["figures"]:
+            f = record["figures"]
+            if max_clk is None or f["max_clk_2g_hz"] > max_clk[0]:
+                max_clk = (f["max_clk_2g_hz"], name, max_clk[2] if max_clk else 0.0)
+            max_clk = (max_clk[0], max_clk[1], max(max_clk[2], f["max_clk_2g_over_bound"]))
+            max_search = max(max_search or 0.0, f["max_clk_2g_search_hz"])
         if test == "margin_scan" and record and a.plant == "model":
             try:
                 figs = margin_figures(name, record, blocks)
@@ -256,6 +281,7 @@ def main(argv=None):
         print(f"case {name}: {status}, cpu_s = {cpu_s:.1f}", file=sys.stderr)
     (out / "summary.json").write_text(json.dumps({"cases": summary, "lint_warnings": lint_warnings,
                                                    "synth_cells": cells, "wall_s": time.time() - t0,
+                                                   "max_clk_2g_case": None if max_clk is None else max_clk[1],
                                                    "date_utc": started, **tree}, indent=1))
     lines = [f"failures = {failures}", f"cases = {len(selected)}"]
     if any(n == "slow_oscillator" for n, _, _ in selected):
@@ -265,6 +291,11 @@ def main(argv=None):
             crashed.append("reset_outputs (no figure)")
         else:
             lines.append(f"reset_unknown_outputs = {reset_unknown}")
+    if max_clk is not None:
+        lines += [f"max_clk_2g_ghz = {max_clk[0] * 1e-9:.4f}", f"max_clk_2g_over_bound = {max_clk[2]:.4f}",
+                  f"max_clk_2g_search_ghz = {max_search * 1e-9:.4f}"]
+    elif any(n == "max_clk_2g" for n, _, _ in selected):
+        crashed.append("max_clk_2g (no figure)")
     if not a.skip_static:
         lines.append(f"lint_warnings = {lint_warnings}")
         lines.append(f"synth_cells = {cells}")

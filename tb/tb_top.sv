@@ -7,6 +7,8 @@
 // with the controls of the latest word.
 // ref_clk: a free-running clock of half period ref_half_fs (fs, written by the bench for the
 // plant's ppm), its edges rounded to the 1 ps time step with the rounding error carried (no drift).
+// ref_stop high holds it (the reference stopped at the logic's pin) until ref_stop falls again.
+// The oscillator stopped: the bench plays no batch (clk_2g holds) while simulated time runs on.
 // ctl packs the plant controls for one read a word: {lf_hold, cal_en, band_code, phase_code, thr_code}.
 `timescale 1ps/1ps
 `default_nettype none
@@ -24,6 +26,7 @@ module tb_top;
   reg          need = 1'b0;
   reg          ref_run = 1'b0;
   reg  [31:0]  ref_half_fs = 32'd500000;
+  reg          ref_stop = 1'b0;
 
   wire [31:0]  word;
   wire         word_clk;
@@ -33,13 +36,14 @@ module tb_top;
   wire         cal_en;
   wire         lf_hold;
   wire [15:0]  reg_rdata;
+  wire         lol;
   wire [78:0]  ctl = {lf_hold, cal_en, band_code, phase_code, thr_code};
 
   rx_logic dut (
     .clk_2g(clk_2g), .ref_clk(ref_clk), .rst_n(rst_n), .din(din),
     .word(word), .word_clk(word_clk), .phase_code(phase_code), .band_code(band_code),
     .thr_code(thr_code), .cal_en(cal_en), .lf_hold(lf_hold),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata)
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata), .lol(lol)
   );
 
   integer i;
@@ -61,6 +65,10 @@ module tb_top;
     wait (ref_run);
     ref_acc_fs = $time * 1000;
     forever begin
+      if (ref_stop) begin
+        wait (!ref_stop);
+        ref_acc_fs = $time * 1000;
+      end
       ref_acc_fs  = ref_acc_fs + ref_half_fs;
       ref_next_ps = (ref_acc_fs + 500) / 1000;
       #(ref_next_ps - $time) ref_clk = ~ref_clk;

@@ -7,6 +7,17 @@ Environment (set by tb/run_logic.py or tb/train.py):
   LOGIC_OUT     folder for the case's result.json
   LOGIC_ARGS    JSON of case arguments (ppm, band_start, ...)
 Each case writes result.json (figures and checks) and fails (assert) when a check fails.
+Every training a case runs (train() below) records the fastest clk_2g the plant delivered from
+reset to the training's end, and the case gets two checks: the band search's windows (lf_hold high)
+stay within one band step of 2 x ref (truth.clk_2g_search_bound_hz), and the whole training within
+the ring's spread at the band found, the PLL's reach there (truth.clk_2g_bound_hz); its figures
+max_clk_2g_hz and max_clk_2g_search_hz are the largest of them (tb/run_logic.py prints the largest
+over the cases, max_clk_2g_ghz and max_clk_2g_search_ghz).
+
+"From band 0": the CFG register's bits [4:0] once gave the band search's start code; the bench
+still writes its band_start there (ARGS band_start) before a training. The RTL now ignores the
+write (reserved bits) and always starts at the slowest band, 31, so "from band 0" is that request
+of the old low-end start; on the RTL of 8b4f863 it started the search at band 0.
 """
 
 import json
@@ -16,6 +27,7 @@ import sys
 
 import cocotb
 from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import bench  # noqa: E402
@@ -26,6 +38,7 @@ OUT = pathlib.Path(os.environ.get("LOGIC_OUT", "."))
 ARGS = json.loads(os.environ.get("LOGIC_ARGS", "{}"))
 PLANT_KIND = os.environ.get("LOGIC_PLANT", "model")
 CODES_PER_UI = 32.0          # 256 codes a 1 ns reference period, 8 UI in it
+TRAINED = []                 # every training of this case: the fastest clk_2g from reset and its bound
 
 
 class Checks:
@@ -41,6 +54,18 @@ class Checks:
         return ok
 
     def finish(self, extra=None):
+        if TRAINED:
+            worst = max(TRAINED, key=lambda t: t["max_clk_2g_hz"] / t["bound_hz"])
+            self.figures["max_clk_2g_hz"] = max(t["max_clk_2g_hz"] for t in TRAINED)
+            self.figures["max_clk_2g_over_bound"] = worst["max_clk_2g_hz"] / worst["bound_hz"]
+            self.figures["trainings_clk_2g"] = TRAINED
+            self.figures["max_clk_2g_search_hz"] = max(t["max_clk_2g_search_hz"] for t in TRAINED)
+            self.check("the band search's windows (lf_hold high) never faster than 2 x ref plus one band step at "
+                       "the band found", all(t["max_clk_2g_search_hz"] <= t["search_bound_hz"] for t in TRAINED),
+                       trainings=[(t["max_clk_2g_search_hz"], t["search_bound_hz"]) for t in TRAINED])
+            self.check("the fastest clk_2g from reset to each training's end within the ring's spread at the band "
+                       "found (its rate at the top of the control range, the PLL's reach)",
+                       all(t["max_clk_2g_hz"] <= t["bound_hz"] for t in TRAINED), worst=worst)
         record = {"case": self.name, "plant": PLANT_KIND, "args": ARGS, "figures": self.figures,
                   "checks": self.items, "passed": all(i["ok"] for i in self.items) and bool(self.items)}
         if extra:
@@ -51,12 +76,15 @@ class Checks:
         assert not failed, "failed checks: " + "; ".join(f"{i['check']} {i}" for i in failed)
 
 
-def plant_for(case_args, offsets_v=None, ring_scale=None):
-    """The plant of a case: blocks from LOGIC_BLOCKS (model) or the stub's own; the model's plant
-    gets the seeded slicer offsets (10 mV sigma, truth.seeded_offsets_v) unless offsets_v is given."""
+def plant_for(case_args, offsets_v=None, ring_scale=None, blocks_path=None):
+    """The plant of a case: blocks from LOGIC_BLOCKS (model; or blocks_path) or the stub's own; the
+    model's plant gets the seeded slicer offsets (10 mV sigma, truth.seeded_offsets_v) unless
+    offsets_v is given; case_args post_cursor adds a post-cursor to the pulse (truth.post_cursor_blocks)."""
     ppm = case_args.get("ppm", 100.0)
     seed = case_args.get("seed", "model_default")
-    blocks = truth.blocks_for(PLANT_KIND, os.environ.get("LOGIC_BLOCKS"))
+    blocks = truth.blocks_for(PLANT_KIND, blocks_path or os.environ.get("LOGIC_BLOCKS"))
+    if case_args.get("post_cursor"):
+        blocks = truth.post_cursor_blocks(blocks, case_args["post_cursor"])
     if ring_scale == "slow":
         ring_scale = truth.slow_ring_scale(blocks, case_args.get("slow_fraction", 0.8))
     kw = truth.plant_kwargs(PLANT_KIND, blocks, offsets_v=offsets_v, ring_scale=ring_scale)
@@ -70,8 +98,11 @@ async def start(dut, plant, ppm, trace_every=0):
     return h
 
 
-async def train(h, band_start, max_words, stop_states=(bench.S_DONE, bench.S_FAILED), need_lock=True):
-    """Start training from band_start; run until the state is in stop_states (and, at DONE, locked)."""
+async def train(h, band_start, max_words, stop_states=(bench.S_DONE, bench.S_FAILED), need_lock=True,
+                blocks=None):
+    """Start training (band_start written to CFG[4:0], the old start field: see the module's
+    docstring); run until the state is in stop_states (and, at DONE, locked). With blocks given, the
+    fastest clk_2g since reset and its bound at the band found are recorded in TRAINED."""
     await h.write(bench.REG_CFG, band_start & 0x1F)
     await h.write(bench.REG_CTRL, bench.CTRL_TRAIN)
     w0 = h.words
@@ -84,7 +115,22 @@ async def train(h, band_start, max_words, stop_states=(bench.S_DONE, bench.S_FAI
             return True
         return False
     await h.run(max_words, until=until)
-    return bench.status_fields(h.status), h.words - w0
+    st = bench.status_fields(h.status)
+    if blocks is not None:
+        record_training(h, blocks, st, band_start)
+    return st, h.words - w0
+
+
+def record_training(h, blocks, st, band_start):
+    """TRAINED gets this training's fastest clk_2g since reset and its bound (truth.clk_2g_bound_hz):
+    the band found is the band code at the end unless the band search found none."""
+    band = None if (st["state"] == bench.S_FAILED and (st["band_no_rate"] or st["band_busy"])) else h.ctl[1]
+    plant = getattr(h.plant, "plant", h.plant)
+    TRAINED.append({"max_clk_2g_hz": h.max_clk_2g_hz, "bound_hz": truth.clk_2g_bound_hz(plant, blocks, band),
+                    "max_at": h.max_clk_2g_at, "max_clk_2g_search_hz": h.max_clk_2g_hold_hz,
+                    "search_bound_hz": truth.clk_2g_search_bound_hz(plant, blocks, band),
+                    "band": band, "state": bench.STATE_NAMES[st["state"]], "ppm": h.ppm,
+                    "band_start_written": band_start})
 
 
 # ----------------------------------------------------------------------------- cases
@@ -168,15 +214,19 @@ async def registers(dut):
     plant, blocks, ppm = plant_for(ARGS)
     h = await start(dut, plant, ppm)
     c.check("ID reads 0x5034", (await h.read(bench.REG_ID)) == bench.ID_VALUE)
-    c.check("CFG resets to band start 0", (await h.read(bench.REG_CFG)) == 0)
+    c.check("CFG resets to 0", (await h.read(bench.REG_CFG)) == 0)
     await h.write(bench.REG_CFG, 0x11F)
     cfg = await h.read(bench.REG_CFG)
-    c.check("CFG reads back band start 31 and loopback", cfg == 0x11F, cfg=cfg)
+    c.check("CFG reads back loopback; its old band-start bits [4:0] are reserved (a write of 31 reads 0)",
+            cfg == 0x100, cfg=cfg)
     await h.write(bench.REG_CFG, 0x005)
-    c.check("CFG rewritten to 5", (await h.read(bench.REG_CFG)) == 0x005)
+    c.check("CFG rewritten with band start 5 reads 0", (await h.read(bench.REG_CFG)) == 0x000)
+    c.check("FAIL2 reads 0 after reset", (await h.read(bench.REG_FAIL2)) == 0)
+    c.check("band_code is the slowest band (31) after reset", h.ctl[1] == bench.BAND_SLOWEST, band=h.ctl[1])
     c.check("CTRL pulses read 0 after their word", (await h.read(bench.REG_CTRL)) == 0)
     st = bench.status_fields(await h.read(bench.REG_STATUS))
     c.check("STATUS idle after reset", st["state"] == bench.S_IDLE and not st["locked"] and not st["failed"], **st)
+    c.check("STATUS shows lol high (not trained) and the reference not lost", st["lol"] == 1 and st["ref_lost"] == 0, **st)
     thr = await h.read_pairs(bench.REG_THR0, 4)
     c.check("THR registers equal the thr_code port (128 each after reset)", thr == list(h.ctl[2]) == [128] * 8,
             thr=thr)
@@ -223,8 +273,9 @@ async def band_search(dut):
     c = Checks("band_search")
     plant, blocks, ppm = plant_for(ARGS)
     h = await start(dut, plant, ppm)
-    st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_words", 12000),
-                            stop_states=(bench.S_TRIM, bench.S_PLLWAIT, bench.S_CDR, bench.S_FAILED, bench.S_DONE))
+    st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_words", 30000),
+                            stop_states=(bench.S_TRIM, bench.S_PLLWAIT, bench.S_CDR, bench.S_FAILED, bench.S_DONE),
+                            blocks=blocks)
     band = await h.read(bench.REG_BAND)
     count = await h.read(bench.REG_COUNT)
     exp = truth.band_expect(plant, blocks, ppm)
@@ -242,7 +293,7 @@ async def slow_oscillator(dut):
     c = Checks("slow_oscillator")
     plant, blocks, ppm = plant_for(ARGS, ring_scale="slow")
     h = await start(dut, plant, ppm)
-    st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_words", 25000))
+    st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_words", 25000), blocks=blocks)
     fail = await h.read(bench.REG_FAIL)
     vmax = blocks["ring"]["vctl_range_v"][1]
     fastest = max(max(plant.ring_hz(b, truth.preset_v(blocks)), plant.ring_hz(b, vmax)) for b in range(truth.bands(blocks)))
@@ -262,8 +313,8 @@ async def offset_trim(dut):
     plant, blocks, ppm = plant_for(ARGS)
     h = await start(dut, plant, ppm)
     exp_band = truth.band_expect(plant, blocks, ppm)["nearest_band"]
-    st, words = await train(h, exp_band, ARGS.get("max_words", 4000),
-                            stop_states=(bench.S_PLLWAIT, bench.S_CDR, bench.S_FAILED, bench.S_DONE))
+    st, words = await train(h, exp_band, ARGS.get("max_words", 30000),
+                            stop_states=(bench.S_PLLWAIT, bench.S_CDR, bench.S_FAILED, bench.S_DONE), blocks=blocks)
     zeros = await h.read_pairs(bench.REG_ZERO0, 4)
     fail = await h.read(bench.REG_FAIL)
     exp = truth.zero_codes(plant, blocks)
@@ -283,7 +334,7 @@ async def trim_fail(dut):
     plant, blocks, ppm = plant_for(ARGS, offsets_v=offs)
     h = await start(dut, plant, ppm)
     exp_band = truth.band_expect(plant, blocks, ppm)["nearest_band"]
-    st, words = await train(h, exp_band, ARGS.get("max_words", 4000))
+    st, words = await train(h, exp_band, ARGS.get("max_words", 30000), blocks=blocks)
     fail = await h.read(bench.REG_FAIL)
     exp = truth.zero_codes(plant, blocks)
     out_of_range = [k for k, e in enumerate(exp) if not 0.0 <= e <= 255.0]
@@ -368,7 +419,7 @@ async def _cdr_track(dut, name):
     plant = RecordingPlant(plant)
     h = await start(dut, plant, ppm)
     exp_band = truth.band_expect(plant, blocks, ppm)["nearest_band"]
-    st, words = await train(h, exp_band, ARGS.get("max_words", 20000))
+    st, words = await train(h, exp_band, ARGS.get("max_words", 60000), blocks=blocks)
     c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
     logic, first, code_r = cdr_logic_from_rtl(h, len(plant.log))
     # tracking: phase_code rotation rate and the sampling phase against the model's eye centre
@@ -433,7 +484,7 @@ async def train_whole(dut):
     plant, blocks, ppm = plant_for(ARGS)
     h = await start(dut, plant, ppm, trace_every=ARGS.get("trace_every", 64))
     w_reset = h.words
-    st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_words", 40000))
+    st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_words", 60000), blocks=blocks)
     lock_words = h.words - w_reset
     c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
     band = await h.read(bench.REG_BAND)
@@ -461,6 +512,9 @@ async def train_whole(dut):
     c.check("phase within 6 codes of the model's eye centre", perr is not None and abs(perr) <= 6, perr=perr)
     c.check("lock within 100,000 word clocks", lock_words <= 100000, lock=lock_words)
     c.check("zero PRBS errors after lock", errors == 0, errors=errors)
+    lol = str(dut.lol.value)
+    c.figures["lol_after_lock"] = lol
+    c.check("lol low once trained and locked", lol == "0", lol=lol)
     c.finish({"trace": h.trace})
 
 
@@ -471,7 +525,7 @@ async def margin_scan(dut):
     plant, blocks, ppm = plant_for(ARGS)
     h = await start(dut, plant, ppm)
     exp_band = truth.band_expect(plant, blocks, ppm)["nearest_band"]
-    st, words = await train(h, exp_band, ARGS.get("max_words", 20000))
+    st, words = await train(h, exp_band, ARGS.get("max_words", 60000), blocks=blocks)
     c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
     thr = await h.read_pairs(bench.REG_THR0, 4)
     await h.write(bench.REG_CTRL, bench.CTRL_MARGIN)
@@ -520,7 +574,7 @@ async def reset_outputs(dut):
 
     h = Harness(dut, Quiet(), 0.0)
     await h.setup()
-    outs = ["word", "word_clk", "phase_code", "band_code", "thr_code", "cal_en", "lf_hold", "reg_rdata"]
+    outs = ["word", "word_clk", "phase_code", "band_code", "thr_code", "cal_en", "lf_hold", "reg_rdata", "lol"]
 
     def unknown():
         bad = []
@@ -542,6 +596,339 @@ async def reset_outputs(dut):
                       "after": after, "values_after": values})
     c.check("no output X or Z after reset", n_unknown == 0, unknown=sorted(set(before_clock) | set(during) | set(after)))
     c.check("thr_code resets to 128 each", int(dut.dut.thr_code.value) == int("80" * 8, 16))
+    c.check("band_code resets to the slowest band, 31", str(dut.dut.band_code.value) == "11111",
+            band_code=str(dut.dut.band_code.value))
+    c.check("lol is high after reset (not trained)", str(dut.dut.lol.value) == "1", lol=str(dut.dut.lol.value))
+    c.finish()
+
+
+# ----------------------------------------------------------------------------- cases of issue 12
+# Each was first run on the RTL of commit 8b4f863 (a scratch worktree, build/old, with this bench:
+# its tb_top without the port lol, which the old RTL does not have, so lol reads z there); what it
+# saw there is in its docstring, with the run folder.
+
+class DeadPlant:
+    """The case's plant with a dead input: every slicer low (din 0: every symbol at -3) except while
+    cal_en nulls the input, when the slicers see their own offsets as on the plant (the trim then
+    works as on a live link). The clock is the plant's."""
+
+    def __init__(self, plant):
+        self.plant = plant
+
+    def cycle(self, phase_code, band_code, thr_codes, cal_en, lf_hold):
+        din = self.plant.cycle(phase_code, band_code, thr_codes, cal_en, lf_hold)
+        return din if cal_en else 0
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+
+class QuietPlant:
+    """No plant: din 0 (every slicer low) at a steady 2 GHz clk_2g."""
+    clk_2g_period_s = 500e-12
+    state = {}
+    f_ref_hz = 1e9
+
+    def cycle(self, *_):
+        return 0
+
+
+def now_ns():
+    return get_sim_time("ps") * 1e-3
+
+
+async def _slow_search(dut, name):
+    c = Checks(name)
+    plant, blocks, ppm = plant_for(ARGS, ring_scale="slow")
+    h = await start(dut, plant, ppm)
+    band_start = ARGS["band_start"]
+    bands_seen = [h.ctl[1]]            # band_code after reset, then each change
+
+    def watch(hh):
+        if bands_seen[-1] != hh.ctl[1]:
+            bands_seen.append(hh.ctl[1])
+    h.on_word = watch
+    t0_ns = now_ns()                   # the register writes of the start included (a few words)
+    st, words = await train(h, band_start, ARGS.get("max_words", 25000), blocks=blocks)
+    t_flag_ns = now_ns() - t0_ns
+    h.on_word = None
+    await h.run(8)
+    fail, _ = await h.read_fail()
+    count = await h.read(bench.REG_COUNT)
+    vmax = blocks["ring"]["vctl_range_v"][1]
+    fastest = max(max(plant.ring_hz(b, truth.preset_v(blocks)), plant.ring_hz(b, vmax)) for b in range(truth.bands(blocks)))
+    lol = str(dut.lol.value)
+    c.figures.update({"fail_bits": fail, "words": words, "time_to_flag_us": t_flag_ns * 1e-3, "bands_seen": bands_seen,
+                      "last_count": count, "fastest_ring_hz": fastest, "state": bench.STATE_NAMES[st["state"]],
+                      "band_code_after": h.ctl[1], "lol": lol, "cfg_band_start_written": band_start})
+    c.check("the plant's fastest band is below 4 x ref (the case is what it says)", fastest < 4e9 * (1 + ppm * 1e-6))
+    c.check("training failed with the band search's flag (the range ended without the rate)",
+            st["state"] == bench.S_FAILED and bool(fail & bench.F_BAND_TIMEOUT), state=st["state"], fail=fail)
+    c.check("the search counted band 31 first, then each faster band in turn down to 0",
+            bands_seen[:32] == list(range(31, -1, -1)), bands_seen=bands_seen)
+    c.check("band_code back at the slowest band (31) after the flag", h.ctl[1] == bench.BAND_SLOWEST, band=h.ctl[1])
+    c.check("the last count below the rate's 128 (no aliased count)", count < truth.COUNT_TARGET_EVENTS, count=count)
+    # 32 windows of 32 + 1024 reference cycles and the crossings (a few word clocks of 24 ns each)
+    c.check("flagged within the reference time of 32 windows (at most 40 us)", t_flag_ns <= 40e3, t_ns=t_flag_ns)
+    c.check("lol high (never trained)", lol == "1", lol=lol)
+    c.finish()
+
+
+@cocotb.test()
+async def slow_osc_band31(dut):
+    """The slow oscillator of the issue (the ring table scaled so that band 0 at the top of the
+    control range is 0.8 x 4 GHz, ring_scale 0.187) from band 31: the search counts every band from
+    31 to 0 in reference time and ends in the band search's flag, band_code back at 31.
+    On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: the aliased count
+    (word_clk sampling the divided reference) read 266 at band 22 (the target 256), and training
+    ended DONE and locked after 4,105 word clocks."""
+    await _slow_search(dut, "slow_osc_band31")
+
+
+@cocotb.test()
+async def slow_osc_band0(dut):
+    """The same slow oscillator "from band 0" (CFG[4:0] = 0 written before the start, the old
+    low-end start; ignored now): the search still starts at 31 and ends as from 31.
+    On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: the search started
+    at band 0 and was flagged there after one window (191 word clocks), and band_code stayed at 0, the
+    fastest band, after the flag; its flag check passed there."""
+    await _slow_search(dut, "slow_osc_band0")
+
+
+@cocotb.test()
+async def ref_stopped(dut):
+    """ref_clk stopped at the logic's pin after reset (the plant's PLL keeps its own reference):
+    training ends FAILED with the reference-lost bit within 4096 word clocks of no tick, lol high;
+    then with the reference back, a training that locks, and the reference stopped after DONE:
+    FAILED with the same bit and locked low (lol, a ref_clk register, holds its last value then).
+    On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: the band step's
+    time-out in word clocks ended it (FAIL 0x03) after 20,002 word clocks, with no bit for the lost
+    reference; stopped after DONE, training stayed DONE and locked 4,500 word clocks on."""
+    c = Checks("ref_stopped")
+    plant, blocks, ppm = plant_for(ARGS)
+    h = await start(dut, plant, ppm)
+    h.stop_ref(True)
+    st, words = await train(h, 31, ARGS.get("max_words", 30000), blocks=blocks)
+    fail, _ = await h.read_fail()
+    lol1 = str(dut.lol.value)
+    c.figures.update({"stopped_from_reset": {"state": bench.STATE_NAMES[st["state"]], "fail_bits": fail,
+                                             "words": words, "lol": lol1, "ref_lost": st["ref_lost"]}})
+    c.check("reference stopped before the start: FAILED with the reference-lost bit",
+            st["state"] == bench.S_FAILED and bool(fail & bench.F_REF_LOST), state=st["state"], fail=fail)
+    c.check("... within 4096 word clocks of the last tick (plus the start and the port's delay)",
+            words <= bench.REF_LOSS_WORD_CLOCKS + 300, words=words)
+    c.check("... STATUS says the reference is lost, and lol is high", st["ref_lost"] == 1 and lol1 == "1",
+            ref_lost=st["ref_lost"], lol=lol1)
+    h.stop_ref(False)
+    await h.run(300)                   # the lost flag clears at the first tick (256 reference cycles)
+    st_back = bench.status_fields(h.status)
+    c.check("reference back: STATUS's reference-lost flag clears", st_back["ref_lost"] == 0, **st_back)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("reference back: training locks", st["state"] == bench.S_DONE and st["locked"], **st)
+    await h.run(64)
+    lol_done = str(dut.lol.value)
+    h.stop_ref(True)
+    w0 = h.words
+    await h.run(bench.REF_LOSS_WORD_CLOCKS + 400,
+                until=lambda hh: bench.status_fields(hh.status)["state"] == bench.S_FAILED)
+    st = bench.status_fields(h.status)
+    fail, _ = await h.read_fail()
+    lol2 = str(dut.lol.value)
+    c.figures["stopped_after_done"] = {"state": bench.STATE_NAMES[st["state"]], "fail_bits": fail, "lol_before": lol_done,
+                                       "words": h.words - w0, "lol_after": lol2, "locked": st["locked"]}
+    c.check("reference stopped after DONE: FAILED with the reference-lost bit, locked low",
+            st["state"] == bench.S_FAILED and bool(fail & bench.F_REF_LOST) and not st["locked"],
+            state=st["state"], fail=fail)
+    c.finish()
+
+
+@cocotb.test()
+async def osc_stopped(dut):
+    """The oscillator stopped after DONE (no clk_2g edge, the reference running): lol, low once
+    trained, rises within the watchdog's 512 reference cycles (plus its synchroniser) and falls again
+    when the oscillator runs on; nothing of word_clk can say so (every register stops).
+    On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: that RTL has no
+    output that changes with the word clock stopped (no port lol; the bench read z), while training
+    stayed DONE through the stop."""
+    c = Checks("osc_stopped")
+    plant, blocks, ppm = plant_for(ARGS)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("training locks", st["state"] == bench.S_DONE and st["locked"], **st)
+    await h.run(64)
+    lol_run = str(dut.lol.value)
+    await h.finish_batch()
+    t_stop = now_ns()
+    rise_ns = None
+    for _ in range(100):                         # 1 us in 10 ns steps
+        await h.idle(10000)
+        if rise_ns is None and str(dut.lol.value) == "1":
+            rise_ns = now_ns() - t_stop
+    lol_stopped = str(dut.lol.value)
+    await h.run(200)
+    lol_again = str(dut.lol.value)
+    st2 = bench.status_fields(h.status)
+    c.figures.update({"lol_running": lol_run, "lol_rise_ns": rise_ns, "lol_stopped_1us": lol_stopped,
+                      "lol_after_restart": lol_again, "state_after_restart": bench.STATE_NAMES[st2["state"]]})
+    c.check("lol low while trained and running", lol_run == "0", lol=lol_run)
+    c.check("lol high within 512 reference cycles of the stop (plus 10 for its synchroniser and the step)",
+            rise_ns is not None and rise_ns <= bench.WATCHDOG_REF_CYCLES + 10, rise_ns=rise_ns)
+    c.check("... and not before the watchdog's count (no false alarm while running)",
+            rise_ns is not None and rise_ns >= bench.WATCHDOG_REF_CYCLES - 10, rise_ns=rise_ns)
+    c.check("lol low again once the oscillator runs on (still done and locked)",
+            lol_again == "0" and st2["state"] == bench.S_DONE, lol_port=lol_again, status=st2)
+    c.finish()
+
+
+async def _train_to_end(c, dut, plant, blocks, ppm):
+    """A whole training from reset; its state, fail bits and word count into c's figures, and where it
+    ended DONE the PRBS errors of the 500 words after it (the figure None otherwise). Returns (status,
+    fail bits)."""
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 80000), blocks=blocks)
+    fail, _ = await h.read_fail()
+    errors = None
+    if st["state"] == bench.S_DONE:
+        await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+        await h.run(500)
+        errors = await h.read(bench.REG_PRBS)
+    c.figures.update({"state": bench.STATE_NAMES[st["state"]], "fail_bits": fail, "words": words,
+                      "errors_500_words_after_done": errors, "freq_word": await h.read(bench.REG_FREQ)})
+    return st, fail
+
+
+@cocotb.test()
+async def cdr_no_lock(dut):
+    """A CDR that cannot lock: the reference ARGS ppm off the transmitter, beyond the reach of the
+    CDR's integral (its clamp is 976 ppm at 4 words a vote): the phase slips through the eye, a beat.
+    Training must not end DONE: the CDR's time-out, or past its lock detect (which counts the votes'
+    balance only, and a beat balances them) the beat checks (integral at its clamp, PRBS errors).
+    On the RTL of 8b4f863 (run build/dev/old_new_cases, 2026-12-20) at 2000 ppm it failed: training
+    ended DONE and locked after 6,622 word clocks (the lock detect satisfied by the beat), then 2,301
+    PRBS errors in 500 words."""
+    c = Checks("cdr_no_lock")
+    plant, blocks, ppm = plant_for(ARGS)
+    st, fail = await _train_to_end(c, dut, plant, blocks, ppm)
+    c.check("training did not end DONE", st["state"] != bench.S_DONE, state=st["state"],
+            errors=c.figures["errors_500_words_after_done"])
+    c.check("it failed with a flag: the CDR's time-out or a beat check",
+            st["state"] == bench.S_FAILED and bool(fail & (bench.F_CDR_TIMEOUT | bench.F_CDR_CLAMP | bench.F_PRBS_CHECK
+                                                           | bench.F_FREQ_CHECK | bench.F_CENTRE_FAIL)), fail=fail)
+    c.finish()
+
+
+@cocotb.test()
+async def dead_input(dut):
+    """A dead input (every slicer low, din 0: every symbol at -3) from the start, the clock running:
+    training ends in a flagged failure (the CDR sees no transition), and the PRBS checker counts the
+    dead link: every bit after seven zeros is an error, at least 32 x 200 - 40 in 200 words.
+    On the RTL of 8b4f863 (run build/dev/old_new_cases, 2026-12-20) it failed: the checker counted
+    0 errors in the 200 dead words (an all-zero stream obeys b = 0 xor 0); its training ended FAILED
+    with the CDR's time-out there too."""
+    c = Checks("dead_input")
+    plant, blocks, ppm = plant_for(ARGS)
+    h = await start(dut, DeadPlant(plant), ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    fail, _ = await h.read_fail()
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    await h.run(200)
+    errors = await h.read(bench.REG_PRBS)
+    c.figures.update({"state": bench.STATE_NAMES[st["state"]], "fail_bits": fail, "words": words,
+                      "errors_200_words": errors})
+    c.check("training ended FAILED with a flag", st["state"] == bench.S_FAILED and fail != 0, state=st["state"], fail=fail)
+    c.check("the PRBS checker counts the dead link: at least 32 x 200 - 40 errors in 200 words",
+            errors >= 32 * 200 - 40, errors=errors)
+    c.finish()
+
+
+@cocotb.test()
+async def prbs_saturation(dut):
+    """prbs7_check's count saturates: a dead stream (din 0, every symbol at -3, 32 errors a word)
+    for 2200 words reaches 65535 and stays there 300 words more (no wrap); a clear in loopback
+    returns it to 0.
+    On the RTL of 8b4f863 (run build/dev/old_new_cases, 2026-12-20) it failed: the dead stream
+    counted 0 after 2,200 and 2,500 words, so the count never reached its saturation (the saturating
+    sum itself is unchanged)."""
+    c = Checks("prbs_saturation")
+    h = Harness(dut, QuietPlant(), 0.0)
+    await h.setup()
+    await h.reset()
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    await h.run(2200)
+    e1 = await h.read(bench.REG_PRBS)
+    await h.run(300)
+    e2 = await h.read(bench.REG_PRBS)
+    await h.write(bench.REG_CFG, 0x100)
+    await h.run(8)
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    await h.run(20)
+    e3 = await h.read(bench.REG_PRBS)
+    c.figures.update({"errors_2200_words": e1, "errors_2500_words": e2, "errors_after_clear_loopback": e3})
+    c.check("the count saturates at 65535 after 2200 dead words", e1 == 0xFFFF, errors=e1)
+    c.check("... and stays there (no wrap) 300 words later", e2 == 0xFFFF, errors=e2)
+    c.check("a clear (in loopback) returns it to 0", e3 == 0, errors=e3)
+    c.finish()
+
+
+@cocotb.test()
+async def eye_closed(dut):
+    """A plant whose eye is closed at the CDR's lock point: the front end's pulse with a post-cursor
+    of ARGS post_cursor x the pulse one UI late (truth.post_cursor_blocks; the peak-distortion eye
+    at the lock point is negative). The CDR locks (its votes see the crossings) and the blind
+    centring finds level medians, but the decisions are wrong: training must end in a flagged
+    failure (the PRBS check), never DONE.
+    On the RTL of 8b4f863 (run build/dev/old_new_cases, 2026-12-20) with a post-cursor of 0.5 (the eye
+    at the lock point -164 mV) it failed: training ended DONE and locked after 7,138 word clocks,
+    then 6,552 PRBS errors in 500 words."""
+    c = Checks("eye_closed")
+    plant, blocks, ppm = plant_for(ARGS)
+    height = truth.eye_height_at_lock_v(blocks)
+    c.figures["eye_height_at_lock_v"] = height
+    st, fail = await _train_to_end(c, dut, plant, blocks, ppm)
+    c.check("the peak-distortion eye is closed at the lock point (the case is what it says)", height < 0, height=height)
+    c.check("training did not end DONE", st["state"] != bench.S_DONE, state=st["state"],
+            errors=c.figures["errors_500_words_after_done"])
+    c.check("it failed with the PRBS check's bit (or the centring's no-eye bit)",
+            st["state"] == bench.S_FAILED and bool(fail & (bench.F_PRBS_CHECK | bench.F_CENTRE_FAIL)), fail=fail)
+    c.finish()
+
+
+@cocotb.test()
+async def max_clk_2g(dut):
+    """The fastest clk_2g the plant delivers from reset to DONE, on every plant of the bench (the
+    example blocks and the blocks measured at tt, ss and ff) from both starts the bench writes
+    (CFG[4:0] = 0, the old low end, at +100 ppm; 31 at -100 ppm), each from its own reset. The band
+    search's windows (lf_hold high) stay within one band step of 2 x ref (truth.band_spread: the
+    larger step either side of the band found, at the preset vctl); the whole training within the
+    ring's spread at the lock band, its rate at the top of the control range (once lf_hold is
+    released the PLL's acquisition may take vctl anywhere in it). The bench prints the largest over
+    every case, max_clk_2g_ghz and max_clk_2g_search_ghz.
+    On the RTL of 8b4f863 (run build/dev/old_new_cases, 2026-12-20) it failed: the logic ran at
+    6.94 GHz clk_2g (example), 6.28 (tt), 4.71 (ss) and 7.93 (ff) at band 0, from both starts (band_code
+    is 0 from reset until the start)."""
+    c = Checks("max_clk_2g")
+    plants = [("example", os.environ.get("LOGIC_BLOCKS"))] + [
+        (corner, str(bench.ROOT / "tests" / "cases" / f"blocks_{corner}_measured.json")) for corner in ("tt", "ss", "ff")]
+    plants = [p for p in plants if p[0] in ARGS.get("plants", [p[0] for p in plants])]
+    runs = []
+    h = None
+    for name, path in plants:
+        for band_start, ppm in ARGS.get("starts", ((0, 100.0), (31, -100.0))):
+            plant, blocks, _ = plant_for({**ARGS, "ppm": ppm}, blocks_path=path)
+            if h is not None:
+                await h.finish_batch()
+            h = await start(dut, plant, ppm)
+            st, words = await train(h, band_start, ARGS.get("max_words", 60000), blocks=blocks)
+            t = TRAINED[-1]
+            dut._log.info(f"max_clk_2g: {name} start {band_start} {ppm:+g} ppm: {t['state']} band {t['band']} "
+                          f"after {words} words, max clk_2g {t['max_clk_2g_hz'] * 1e-9:.4f} GHz")
+            runs.append({"plant": name, "band_start_written": band_start, "ppm": ppm, "state": t["state"],
+                         "locked": st["locked"], "band": t["band"], "max_clk_2g_ghz": t["max_clk_2g_hz"] * 1e-9,
+                         "bound_ghz": t["bound_hz"] * 1e-9, "max_clk_2g_search_ghz": t["max_clk_2g_search_hz"] * 1e-9,
+                         "search_bound_ghz": t["search_bound_hz"] * 1e-9, "max_at": t["max_at"]})
+            c.check(f"{name}, start {band_start}, {ppm:+g} ppm: training locks", st["state"] == bench.S_DONE and st["locked"],
+                    **st)
+    c.figures["runs"] = runs
     c.finish()
 
 
@@ -554,10 +941,12 @@ async def train_job(dut):
         plant.set_conditions(vdd_v=drift.get("vdd_v", [None])[0], temp_c=drift.get("temp_c", [None])[0])
     h = await start(dut, plant, ppm, trace_every=ARGS.get("trace_every", 64))
     w_reset = h.words
-    st, words = await train(h, ARGS.get("band_start", 0), ARGS.get("max_word_clocks", 100000))
+    st, words = await train(h, ARGS.get("band_start", 31), ARGS.get("max_word_clocks", 100000), blocks=blocks)
     lock_words = h.words - w_reset if (st["state"] == bench.S_DONE and st["locked"]) else None
+    fail_bits, _ = await h.read_fail()
     record = {"band_code": h.ctl[1], "phase_code": h.ctl[0], "thr_code": list(h.ctl[2]),
               "vctl_v": float(plant.state["vctl_v"]), "lock_word_clocks": lock_words,
+              "max_clk_2g_hz": h.max_clk_2g_hz, "fail_bits": fail_bits,
               "state": bench.STATE_NAMES[st["state"]], "fail": await h.read(bench.REG_FAIL),
               "plant_state": {k: (bool(v) if isinstance(v, bool) else float(v) if isinstance(v, (int, float)) else str(v))
                               for k, v in plant.state.items()}}

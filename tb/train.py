@@ -1,11 +1,13 @@
 """train_on_model: rx_logic's whole training (train_seq) on the model's plant, for the model and lane benches.
 
     from tb.train import train_on_model
-    r = train_on_model("run/blocks.json", ppm=100.0, band_start=0, out_dir="run/logic_train")
+    r = train_on_model("run/blocks.json", ppm=100.0, out_dir="run/logic_train")
 
 runs one Icarus simulation (tb/test_logic.py, test train_job) of rx_logic closed around
 model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
   band_code, phase_code, thr_code (list of 8), vctl_v (plant.state at the end of training),
+  max_clk_2g_hz (the fastest clk_2g the plant delivered from reset to the training's end),
+  fail_bits (the sequencer's fail bits 0..10, FAIL[7:0] and FAIL2[2:0]),
   lock_word_clocks (word clocks from reset until the sequencer is done with the CDR locked and the
   thresholds settled; None when training failed), state ('done' or 'failed'), fail (the FAIL
   register), errors_after_lock (PRBS checker count over check_words word clocks after lock, or over
@@ -17,6 +19,7 @@ drift: None, or {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}: the pla
   over N word clocks (plant.set_conditions), and the errors are counted over the ramp.
 offsets_v: the plant's 8 slicer offsets (V); None gives the fixed-seed 10 mV sigma set of the bench
   (tb/truth.py seeded_offsets_v).
+There is no start to give: the band search always starts at the slowest band, 31 (rtl/band_search.sv).
 Raises ValueError on bad input; RuntimeError when the simulation crashes or writes no result.
 """
 
@@ -32,7 +35,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 
-def train_on_model(blocks_json_path, ppm, band_start, out_dir, drift=None, max_word_clocks=100000,
+def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=100000,
                    check_words=1000, seed="model_default", offsets_v=None, trace_every=64):
     """Whole training of rx_logic on model.plant; see the module docstring."""
     blocks_json_path = pathlib.Path(blocks_json_path)
@@ -40,8 +43,6 @@ def train_on_model(blocks_json_path, ppm, band_start, out_dir, drift=None, max_w
         raise ValueError(f"blocks file {blocks_json_path} does not exist")
     if not isinstance(ppm, (int, float)) or not math.isfinite(ppm) or abs(ppm) > 1000:
         raise ValueError(f"ppm must be a finite number within +-1000, not {ppm!r}")
-    if isinstance(band_start, bool) or not isinstance(band_start, int) or not 0 <= band_start <= 31:
-        raise ValueError(f"band_start must be a band code 0..31, not {band_start!r}")
     if isinstance(max_word_clocks, bool) or not isinstance(max_word_clocks, int) or max_word_clocks < 100:
         raise ValueError(f"max_word_clocks must be an integer of at least 100, not {max_word_clocks!r}")
     if drift is not None:
@@ -62,7 +63,7 @@ def train_on_model(blocks_json_path, ppm, band_start, out_dir, drift=None, max_w
     out = pathlib.Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
     runner = run_logic.build(out)
-    args = {"ppm": float(ppm), "band_start": band_start, "max_word_clocks": max_word_clocks,
+    args = {"ppm": float(ppm), "max_word_clocks": max_word_clocks,
             "check_words": check_words, "seed": seed, "trace_every": trace_every, "drift": drift,
             "offsets_v": offsets_v}
     job = out / "train_job"

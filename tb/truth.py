@@ -12,7 +12,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CODES_PER_UI = 32.0
-COUNT_TARGET_WORD_CLOCKS = 256      # band_search: WindowDivEdges * 2^RefDivLog2 / 2 (rtl/band_search.sv)
+# band_search's count at the rate: CountRefCycles / 2 word clocks, an event every 4 (rtl/band_search.sv)
+COUNT_TARGET_EVENTS = 128
+CHECK_TARGET_EVENTS = 1024          # the frequency check's window (CheckRefCycles = 8192)
 
 
 def blocks_for(kind, path, thr_offset_v=None):
@@ -52,17 +54,72 @@ def bands(blocks):
 def band_expect(plant, blocks, ppm):
     """Nearest band to 4 x ref at the preset (lf_hold), and the bands the count cannot tell from it.
 
-    The count resolves 1 word clock in COUNT_TARGET_WORD_CLOCKS at each end of the window (a
-    synchroniser's uncertainty): a band whose error is within 2 / 256 of the target of the nearest
-    band's error is accepted too.
+    The count resolves one event in COUNT_TARGET_EVENTS (a count's uncertainty is below one event):
+    a neighbouring band whose error is within 2 / 128 of the target of the nearest band's error is
+    accepted too.
     """
     f_ref_hz = 1e9 * (1.0 + ppm * 1e-6)
     target = 4.0 * f_ref_hz
     errs = [abs(plant.ring_hz(b, preset_v(blocks)) - target) for b in range(bands(blocks))]
     best = min(range(len(errs)), key=lambda b: errs[b])
-    tol = 2.0 / COUNT_TARGET_WORD_CLOCKS * target
+    tol = 2.0 / COUNT_TARGET_EVENTS * target
     ok = [b for b in range(len(errs)) if errs[b] - errs[best] <= tol and abs(b - best) <= 1]
     return {"nearest_band": best, "acceptable_bands": ok, "ring_err_hz": errs[best]}
+
+
+def band_spread(plant, blocks, band):
+    """The ring's spread at a band: the larger frequency step to either neighbour at the preset vctl,
+    f(band - 1) / f(band) - 1 or f(band) / f(band + 1) - 1 (a band's faster neighbour has the lower
+    code). The search counts the slow end first and stops at the first band at or above the rate, so
+    its fastest window lies within one such step of the rate."""
+    v = preset_v(blocks)
+    n = bands(blocks)
+    steps = []
+    if band > 0:
+        steps.append(plant.ring_hz(band - 1, v) / plant.ring_hz(band, v) - 1.0)
+    if band < n - 1:
+        steps.append(plant.ring_hz(band, v) / plant.ring_hz(band + 1, v) - 1.0)
+    return max(steps)
+
+
+def clk_2g_search_bound_hz(plant, blocks, band):
+    """The fastest clk_2g of the band search's windows (lf_hold high, vctl at the preset): 2 x ref
+    plus one band step at the band found (band_spread); 2 x ref alone when it found none (None)."""
+    f_rate_hz = 2.0 * plant.f_ref_hz
+    return f_rate_hz if band is None else f_rate_hz * (1.0 + band_spread(plant, blocks, band))
+
+
+def clk_2g_bound_hz(plant, blocks, band):
+    """The fastest clk_2g the logic may see from reset to the training's end: the search's bound
+    (clk_2g_search_bound_hz), or above it the ring's spread at the band found, its tuning range over
+    the loop filter's control range: once lf_hold is released the PLL may drive vctl anywhere in it,
+    so clk_2g reaches at most half the ring's rate at the top of that range."""
+    if band is None:
+        return clk_2g_search_bound_hz(plant, blocks, band)
+    v_lo, v_hi = blocks["ring"]["vctl_range_v"]
+    f_top_hz = max(plant.ring_hz(band, v_lo), plant.ring_hz(band, v_hi)) / 2.0
+    return max(clk_2g_search_bound_hz(plant, blocks, band), f_top_hz)
+
+
+def post_cursor_blocks(blocks, ratio):
+    """The blocks record with a post-cursor added to the front end's pulse: p'(t) = p(t) + ratio
+    p(t - UI) (a channel reflection one UI late), the record kept at its length."""
+    if not 0.0 < ratio < 1.0:
+        raise ValueError(f"post-cursor ratio {ratio} must lie in (0, 1)")
+    fe = blocks["front_end"]
+    shift = int(round(blocks["ui_s"] / fe["dt_s"]))
+    p = list(fe["pulse_v"])
+    fe["pulse_v"] = [v + (ratio * p[i - shift] if i >= shift else 0.0) for i, v in enumerate(p)]
+    return blocks
+
+
+def eye_height_at_lock_v(blocks):
+    """The least worst-case eye height at the CDR's lock point (model/pulse.py [PDA], [L])."""
+    sys.path.insert(0, str(ROOT))
+    from model.pulse import Pulse, lock_time_s, pda_eyes  # noqa: PLC0415
+    pulse = Pulse(blocks)
+    height, _ = pda_eyes(pulse, [lock_time_s(pulse)])
+    return float(height.min())
 
 
 def slicer_offsets_v(plant):

@@ -60,3 +60,39 @@ def test_runner_refuses_a_missing_blocks_file(tmp_path):
     p = _run(["--blocks", str(tmp_path / "none.json"), "--out", str(tmp_path / "run")])
     assert p.returncode != 0
     assert "failures =" not in p.stdout
+
+
+def _sv_int(path, pattern):
+    import re  # noqa: PLC0415
+    text = (ROOT / "rtl" / path).read_text()
+    found = re.findall(pattern, text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} matches of {pattern!r}, not 1")
+    return int(found[0])
+
+
+def test_clamp_check_follows_cdr_vote():
+    """Guards train_seq's beat check (the CDR's integral at its clamp refuses DONE): rx_logic gives
+    train_seq its CdrIntegMaxLsb and instantiates cdr_vote with its default IntegMaxLsb, so the two
+    must be one number; a clamp changed in cdr_vote.sv alone would leave the check at the old one."""
+    cdr = _sv_int("cdr_vote.sv", r"parameter int IntegMaxLsb\s*=\s*(\d+)")
+    top = _sv_int("rx_logic.sv", r"localparam int CdrIntegMaxLsb\s*=\s*(\d+)")
+    assert cdr == top
+    import re  # noqa: PLC0415
+    assert not re.search(r"\.IntegMaxLsb\s*\(", (ROOT / "rtl" / "rx_logic.sv").read_text())   # cdr_vote at its default
+
+
+def test_new_cases_name_the_old_rtl():
+    """Guards issue 12's rule for its cases: each of them was first run on the RTL of 8b4f863 and its
+    docstring says what it saw there, with the run folder."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import ast  # noqa: PLC0415
+    import run_logic  # noqa: PLC0415
+    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
+    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    new = ["slow_osc_band31", "slow_osc_band0", "ref_stopped", "osc_stopped", "cdr_no_lock", "dead_input",
+           "prbs_saturation", "eye_closed", "max_clk_2g"]
+    cases = {test for _, test, _ in run_logic.CASES}
+    for name in new:
+        assert name in cases, name
+        assert "8b4f863" in docs[name] and "build/dev/" in docs[name], name

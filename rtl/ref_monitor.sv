@@ -1,0 +1,214 @@
+// ref_monitor: everything that times the oscillator against the reference, and the reference
+// against the oscillator. It has a side in each clock domain:
+//
+// word_clk side (clk_i, rst_ni):
+//   - a free-running WordDivLog2-bit counter; its MSB is a square wave of 2^WordDivLog2 word clocks,
+//     each level 2^(WordDivLog2-1) word clocks long (4 for the default 3). It is the only signal of
+//     the oscillator that crosses into ref_clk.
+//   - the request of a count (req_i, long_i) as a toggle and a level, and the count's return
+//     (done_o, count_o) through a synchronised acknowledge toggle. One request is in flight at most:
+//     a request during another is sent when the first is answered, and only its count is done_o;
+//   - tick_o: one word clock at each edge of the reference tick (below), through a two-flop
+//     synchroniser: the time base of every time-out of train_seq;
+//   - ref_lost_o: no tick for RefLossWordClocks word clocks (the reference has stopped).
+// ref_clk side (ref_clk_i, rst_ref_ni, its own reset synchroniser in rx_logic):
+//   - the oscillator's square wave through a two-flop synchroniser; each of its edges, rising or
+//     falling, is one event = 2^(WordDivLog2-1) word clocks;
+//   - the count: after a request, SettleRefCycles of reference (the ring settles on its new band),
+//     then a window of CountRefCycles (req with long_i low: the band search) or CheckRefCycles
+//     (long_i high: the frequency check) reference cycles in which the events are counted;
+//   - the tick: the MSB of a free-running TickLog2-bit counter (a level of 2^(TickLog2-1) = 256
+//     reference cycles);
+//   - the watchdog: reference cycles since the last event; at WatchdogRefCycles the oscillator is
+//     taken as stopped;
+//   - lol_o (a ref_clk register, reset 1): high while the watchdog has run out or while locked_i
+//     (training done and locked, word_clk, through a two-flop synchroniser) is low.
+//
+// Why it cannot alias: the reference samples the oscillator's square wave, whose every level lasts
+// 4 word clocks = 16 clk_2g cycles = 32 ring periods. A slower oscillator only gives fewer events (the
+// count is the reference's time, never the oscillator's). A level is always sampled by at least one
+// reference edge while it lasts longer than one reference period: word_clk below 4 GHz, a ring
+// below 32 GHz. The fastest point of every ring table of the bench (band 0 at the top of the control
+// range, ff: 17.5 GHz) gives a level of 1.83 reference periods. The reference's tick has levels of
+// 256 reference cycles: every tick is seen by a word clock that the watchdog accepts (one event
+// within 512 reference cycles: 4 word clocks in 512 ns, word_clk at least 7.8 MHz, a period of 128 ns
+// at most, two samples a level at least).
+//
+// Bus crossings: count_o is taken from the ref-domain register cnt_hold_q when the synchronised
+// acknowledge shows its change; cnt_hold_q was written at the same reference edge as the
+// acknowledge and is held until the next request, so it has been stable for a word clock at least when
+// it is sampled. long_q is written with the request toggle and sampled by the reference two
+// synchroniser stages later, likewise stable. Both want a bounded skew in the flow's constraints (a
+// datapath delay of at most the faster clock's period), not a timed path.
+`default_nettype none
+
+module ref_monitor #(
+  parameter int WordDivLog2       = 3,      // the oscillator's square wave: 2^WordDivLog2 word clocks
+  parameter int SettleRefCycles   = 32,     // after a request, before the window
+  parameter int CountRefCycles    = 1024,   // band-search window (128 events at clk_2g = 2 x ref)
+  parameter int CheckRefCycles    = 8192,   // frequency-check window (1024 events at 2 x ref)
+  parameter int TickLog2          = 9,      // tick: every 2^(TickLog2-1) = 256 reference cycles
+  parameter int WatchdogRefCycles = 512,    // no event for this long: the oscillator has stopped
+  parameter int RefLossWordClocks = 4096    // no tick for this long: the reference has stopped
+) (
+  // word_clk domain
+  input  wire         clk_i,
+  input  wire         rst_ni,
+  input  wire         req_i,          // one-word pulse: count one window
+  input  wire         long_i,         // with req_i: the check window, else the band-search window
+  output logic        done_o,         // one-word pulse: count_o holds the new count
+  output logic [15:0] count_o,        // events in the last window
+  output logic        tick_o,         // one-word pulse every 2^(TickLog2-1) reference cycles
+  output logic        ref_lost_o,     // no tick for RefLossWordClocks word clocks
+  input  wire         locked_i,       // training done and locked
+  // ref_clk domain
+  input  wire         ref_clk_i,
+  input  wire         rst_ref_ni,
+  output logic        lol_o           // loss of lock (see above), a ref_clk register
+);
+  localparam int WinW  = $clog2(SettleRefCycles + CheckRefCycles + 1);
+  localparam int EvW   = $clog2(CheckRefCycles + 1);   // at most one event a reference cycle
+  localparam int WdW   = $clog2(WatchdogRefCycles + 1);
+  localparam int LossW = $clog2(RefLossWordClocks + 1);
+
+  // ================================================================ word_clk side
+  logic [WordDivLog2-1:0] wdiv_q;     // the oscillator's square wave is its MSB
+  logic req_q;                        // request toggle
+  logic long_q;                       // window of the request in flight
+  logic busy_q;                       // a request is in flight (one at most)
+  logic again_q, again_long_q;        // a request came while one was in flight: sent after it
+  logic [2:0] ack_sync_q;             // [1:0] synchroniser, [2] previous level
+  logic [2:0] tick_sync_q;            // the same for the tick
+  logic [15:0] count_q;
+  logic done_q;
+  logic [LossW-1:0] loss_q;           // word clocks since the last tick (saturating)
+  logic ack_edge, tick_edge;
+  assign ack_edge  = ack_sync_q[1] ^ ack_sync_q[2];
+  assign tick_edge = tick_sync_q[1] ^ tick_sync_q[2];
+
+  // ref-domain registers read by the word_clk side (declared here for the crossing)
+  logic ack_q;
+  logic [TickLog2-1:0] tdiv_q;        // the tick is its MSB
+  logic [EvW-1:0] cnt_hold_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      wdiv_q       <= '0;
+      req_q        <= 1'b0;
+      long_q       <= 1'b0;
+      busy_q       <= 1'b0;
+      again_q      <= 1'b0;
+      again_long_q <= 1'b0;
+      ack_sync_q   <= '0;
+      tick_sync_q  <= '0;
+      count_q      <= '0;
+      done_q       <= 1'b0;
+      loss_q       <= '0;
+    end else begin
+      wdiv_q      <= wdiv_q + 1'b1;
+      ack_sync_q  <= {ack_sync_q[1:0], ack_q};
+      tick_sync_q <= {tick_sync_q[1:0], tdiv_q[TickLog2-1]};
+      done_q      <= 1'b0;
+      if (ack_edge) begin
+        count_q <= 16'(cnt_hold_q);
+        if (again_q || req_i) begin
+          // the count answers a request that a later one replaced: send the later one, no done
+          req_q   <= ~req_q;
+          long_q  <= req_i ? long_i : again_long_q;
+          again_q <= 1'b0;
+        end else begin
+          busy_q <= 1'b0;
+          done_q <= 1'b1;
+        end
+      end else if (req_i) begin
+        if (busy_q) begin
+          again_q      <= 1'b1;
+          again_long_q <= long_i;
+        end else begin
+          req_q  <= ~req_q;
+          long_q <= long_i;
+          busy_q <= 1'b1;
+        end
+      end
+      if (tick_edge)                                loss_q <= '0;
+      else if (loss_q != LossW'(RefLossWordClocks)) loss_q <= loss_q + 1'b1;
+    end
+  end
+
+  assign done_o     = done_q;
+  assign count_o    = count_q;
+  assign tick_o     = tick_edge;
+  assign ref_lost_o = (loss_q == LossW'(RefLossWordClocks));
+
+  // ================================================================ ref_clk side
+  typedef enum logic [1:0] {RIdle, RSettle, RCount} rstate_e;
+  rstate_e rstate_q;
+
+  logic [2:0] osc_sync_q;             // the oscillator's square wave: [1:0] synchroniser, [2] previous
+  logic [2:0] req_sync_q;             // the request toggle, likewise
+  logic [1:0] lock_sync_q;            // locked_i
+  logic [WinW-1:0] win_q;             // reference cycles in the settle or the window
+  logic [EvW-1:0]  ev_q;              // events in the window
+  logic            win_long_q;        // the window's length, taken at the request
+  logic [WdW-1:0]  wd_q;              // reference cycles since the last event (saturating)
+  logic            lol_q;
+  logic osc_event, req_edge, stalled;
+  assign osc_event = osc_sync_q[1] ^ osc_sync_q[2];
+  assign req_edge  = req_sync_q[1] ^ req_sync_q[2];
+  assign stalled   = (wd_q == WdW'(WatchdogRefCycles));
+
+  always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
+    if (!rst_ref_ni) begin
+      rstate_q    <= RIdle;
+      lol_q       <= 1'b1;
+      osc_sync_q  <= '0;
+      req_sync_q  <= '0;
+      lock_sync_q <= '0;
+      win_q       <= '0;
+      ev_q        <= '0;
+      win_long_q  <= 1'b0;
+      cnt_hold_q  <= '0;
+      ack_q       <= 1'b0;
+      tdiv_q      <= '0;
+      wd_q        <= '0;
+    end else begin
+      osc_sync_q  <= {osc_sync_q[1:0], wdiv_q[WordDivLog2-1]};
+      req_sync_q  <= {req_sync_q[1:0], req_q};
+      lock_sync_q <= {lock_sync_q[0], locked_i};
+      tdiv_q      <= tdiv_q + 1'b1;
+      if (osc_event)    wd_q <= '0;
+      else if (!stalled) wd_q <= wd_q + 1'b1;
+      lol_q <= stalled || !lock_sync_q[1];
+      unique case (rstate_q)
+        RIdle: ;
+        RSettle: begin
+          win_q <= win_q + 1'b1;
+          if (win_q == WinW'(SettleRefCycles - 1)) begin
+            win_q    <= '0;
+            ev_q     <= '0;
+            rstate_q <= RCount;
+          end
+        end
+        RCount: begin
+          win_q <= win_q + 1'b1;
+          if (osc_event) ev_q <= ev_q + 1'b1;
+          if (win_q == (win_long_q ? WinW'(CheckRefCycles - 1) : WinW'(CountRefCycles - 1))) begin
+            cnt_hold_q <= ev_q + EvW'(osc_event);
+            ack_q      <= ~ack_q;
+            rstate_q   <= RIdle;
+          end
+        end
+        default: rstate_q <= RIdle;
+      endcase
+      if (req_edge) begin               // a request (the word side has one in flight at most)
+        win_q      <= '0;
+        win_long_q <= long_q;
+        rstate_q   <= RSettle;
+      end
+    end
+  end
+
+  assign lol_o = lol_q;
+endmodule
+
+`default_nettype wire

@@ -1,7 +1,9 @@
 # rtl/: the logic of the shortreach_pam4_rx receive slice
 
 Synthesisable SystemVerilog, one module a file named as the file, `` `default_nettype none ``.
-Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
+Top `rx_logic` (rx_logic.sv), ports as the blocks page ("Logic"), and one more: `lol` (loss of
+lock), a ref_clk register, since a stopped oscillator stops every word_clk register, the register
+port included (below, "Clock domains and reset").
 
 | module | file | what |
 |---|---|---|
@@ -9,12 +11,13 @@ Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
 | `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4 |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
 | `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator, lock detect |
-| `band_search` | band_search.sv | counts word_clk against the divided ref_clk with lf_hold high; band nearest 2 x ref; from any start code |
+| `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag |
+| `band_search` | band_search.sv | with lf_hold high, from the slowest band (31) toward faster ones: the band nearest 2 x ref; after the CDR's lock, the frequency check (the oscillator within +-2 counts of 1024 against the reference) |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
-| `train_seq` | train_seq.sv | sequencer with time-outs: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, done / failed |
+| `train_seq` | train_seq.sv | sequencer with time-outs in reference time: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, the checks a beat cannot pass (PRBS on the live decisions, the CDR's integral off its clamp, the frequency check), done / failed |
 | `prbs7_gen` | prbs7_gen.sv | PRBS7 x^7 + x^6 + 1, 32 bits a word in the decoded-word format (loopback self-test) |
 | `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (cdr_vote's crossing counts, prbs7_check's mismatches) |
-| `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; saturating error count |
+| `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; a dead link (seven zeros in a row, or any stuck level) counts as errors; saturating error count |
 | `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way |
 | `rx_regs` | rx_regs.sv | the register map below |
 
@@ -37,24 +40,42 @@ Top `rx_logic` (rx_logic.sv), ports exactly as spec/blocks.md ("Logic").
   deser_1to4 that drives the word_clk registers alone; a second flop of the same law drives the port
   `word_clk`): everything else, the register port included. The raw word is loaded when word_clk falls
   and read when it rises: half a word of setup and hold, same source, no synchroniser.
-- `ref_clk`: only counted, in band_search: a 4-bit divider in the ref_clk domain; its MSB (62.5 MHz at
-  1 GHz) crosses into word_clk through a two-flop synchroniser; its rising edges are counted.
-- `rst_n`: asserts asynchronously in every domain; its release is synchronised by two flops in clk_2g and
-  in word_clk. After reset: word 0, word_clk 0, phase_code 0, band_code 0, thr_code 128 each, cal_en 0,
-  lf_hold 0, reg_rdata 0.
+- `ref_clk`: ref_monitor's reference side. The oscillator crosses into it as one bit, the MSB of a 3-bit
+  word_clk counter (a square wave of 8 word clocks, each level 4 word clocks = 32 ring periods), through
+  a two-flop synchroniser; each of its edges is an event. A count is a window of reference cycles (1024
+  for the band search, 8192 for the frequency check, after 32 of settling) in which the events are
+  counted: a slower oscillator only gives fewer events, and a level is always seen while the ring runs
+  below 32 GHz (the fastest point of the bench's ring tables, 17.5 GHz, gives 1.83 reference periods a
+  level): the count cannot alias either way. The request and the count cross by a toggle and a held
+  bus with two-flop synchronisers (ref_monitor.sv). The tick: the MSB of a 9-bit ref_clk counter (a
+  level of 256 reference cycles) through a two-flop synchroniser into word_clk, one word clock at each
+  of its edges. The watchdog: reference cycles since the last event; at 512 the oscillator counts as
+  stopped. `lol` = watchdog run out, or training not done and locked (that level through two flops into
+  ref_clk); a ref_clk register, 1 from reset.
+- `rst_n`: asserts asynchronously in every domain; its release is synchronised by two flops in clk_2g, in
+  word_clk and in ref_clk. After reset: word 0, word_clk 0, phase_code 0, band_code 31 (the slowest band:
+  the logic is never clocked above its rate), thr_code 128 each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1.
 
 ## Training (train_seq), with the parameters' defaults
 
-| step | what | ends | time-out (word clocks) | fail bit |
+Every time-out counts ticks of 256 reference cycles (256 ns at 1 GHz), never word clocks: a slow
+oscillator times out in the reference's time. A stopped oscillator stops the sequencer with every other
+word_clk register: `lol` says so (the watchdog). A stopped reference stops the ticks: no tick for 4096
+word clocks (the reference lost: 8.2 us at the rate, 32 ticks; a false alarm needs word_clk above 16 GHz) fails any step but idle, DONE
+included, with bit 10.
+
+| step | what | ends | time-out (ticks of 256 ref cycles) | fail bit |
 |---|---|---|---|---|
-| band | lf_hold high; band_search from CFG band start: a window of 32 edges of ref/16 (512 ref periods, 256 word clocks at 2 GHz) a code, stepping toward the target until the count crosses it; nearer of the last two | done / range end without a crossing | 20000 | 0 (band time-out: no code reaches the rate, or the step's time-out), 1 (the step's time-out alone) |
-| trim | lf_hold low (the PLL settles meanwhile), cal_en high; 8-bit SAR per slicer, 16 words (128 samples) a code, then a check at the result | done | 4096 | 2 (a slicer never toggles: code 255 still 1, or code 0 still 0, at least half the time), 3 |
-| pll wait | the rest of 1024 word clocks since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
-| cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes) | locked | 16384 | 4 |
+| band | lf_hold high; band_search from band 31 (the slowest) toward faster bands: a window of 1024 ref cycles after 32 of settling a code (128 events at the rate, 0.8 % a count), one code faster while the count is below 128; at the first count at or above it the nearer of the last two codes | done / a first count above 128 at band 31, or still below at band 0 (band_code then returns to 31) | 256 (65.5 us; the 32 windows take 34 us) | 0 (the band search failed: no code reaches the rate, or the step's time-out), 1 (the step's time-out alone) |
+| trim | lf_hold low (the PLL settles meanwhile), cal_en high; 8-bit SAR per slicer, 16 words (128 samples) a code, then a check at the result | done | 32 (8.2 us) | 2 (a slicer never toggles: code 255 still 1, or code 0 still 0, at least half the time), 3 |
+| pll wait | the rest of 8 ticks (2.05 us) since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
+| cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes; it counts the votes' balance only, which a beat can satisfy: the checks below refuse a beat); at the lock band_search's frequency check starts (8192 ref cycles, through the centring) | locked | 128 (32.8 us) | 4 |
 | centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean (each code's counts are judged a word clock later, and the centres and the
 middle-and-edge correction take one word clock each: no path from the word to a centre within one word
-clock). An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by d. | both passes | 8192 | 5 (medians fewer than 4 codes apart: no eye), 6 |
-| done | locked = done and the CDR's lock | | | |
+clock). An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by d. | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
+| check | 8 words of settling, then the PRBS checker cleared and run on the live decisions (CFG's loopback overridden) for 1024 words (32,768 bits, 129 PRBS7 periods): any error fails; the CDR's integral must not touch its clamp (+-8192, cdr_vote's IntegMaxLsb) from the lock to the check's end | 1035 words | - (a count of words) | 9 (PRBS errors), 8 (integral at its clamp) |
+| freq | the frequency check's count: within +-2 of 1024 events in 8192 ref cycles (+-1953 ppm; with a count's uncertainty below one, every offset within 977 ppm passes and every one beyond 2930 ppm fails) | the count | 64 (16.4 us) | 7 (outside the window, or no count in time) |
+| done | locked = done and the CDR's lock; failed instead when bit 7, 8 or 9 is set (each check's bit is kept) | | | |
 
 ## Margin scan (margin_scan), with the parameters' defaults
 
@@ -72,13 +93,19 @@ step.
 
 The datasheet, section "Registers (rx_regs)", holds the register map (addresses, access, bits);
 rtl/rx_regs.sv implements it (reg_addr[5:0], 16-bit data, reads registered: data one word clock
-after the address).
+after the address). Changed by issue 12: CFG[4:0], once the band search's start code, is reserved
+(writes ignored, reads 0: the search always starts at band 31); FAIL2 (0x1D) holds the sequencer's fail
+bits 8..10 in [2:0]; STATUS[14] is lol and STATUS[15] the lost reference (both as word_clk sees them);
+COUNT holds events (4 word clocks each) of the last window: 128 at the rate in a band window, 1024 in
+the frequency check's.
 
 ## Checks
 
 - `verilator --lint-only -Wall --top-module rx_logic rtl/*.sv` (`make lint`): clean. The only waivers are signals named
   `unused_*` (Verilator's UNUSED check accepts the name), each with its reason in a comment: bits of
   reg_wdata without a meaning (rx_regs), bit 0 of the rounded sums (train_seq), trim_busy (rx_logic).
+- tests/test_logic_bench.py compares rx_logic's CdrIntegMaxLsb (given to train_seq's clamp check) with
+  cdr_vote's IntegMaxLsb default, which rx_logic instantiates.
 - `yosys -s tb/synth_check.ys` (read_slang, synth -top rx_logic, no latch (select -assert-none),
   check -assert: no multiple driver, no combinational loop), then stat.
 - The bench: tb/run_logic.py (cocotb 2.1 on Icarus 13, closed around model/plant.py); see tb/.
