@@ -128,6 +128,8 @@ module train_seq #(
   logic [WcW-1:0] wcnt_q, wcnt_d;  // words: centring (a trial code), then the PRBS check
   logic        clamp_q, clamp_d;   // the CDR's integral touched its clamp since the lock
   logic        check_q, check_d;   // the frequency check's start pulse
+  logic        live_q;             // in SCheck: the checker reads the live decisions (a flop, so that
+                                   // the checker's input select adds no decode to its word's path)
   logic [4*AccW-1:0] pos_q, pos_d; // qualified samples
   logic [4*AccW-1:0] abv_q, abv_d; // qualified samples called above
   logic        start_band_q, start_band_d;
@@ -420,6 +422,7 @@ module train_seq #(
       wcnt_q       <= '0;
       clamp_q      <= 1'b0;
       check_q      <= 1'b0;
+      live_q       <= 1'b0;
       pos_q        <= '0;
       abv_q        <= '0;
       start_band_q <= 1'b0;
@@ -438,6 +441,7 @@ module train_seq #(
       wcnt_q       <= wcnt_d;
       clamp_q      <= clamp_d;
       check_q      <= check_d;
+      live_q       <= (state_d == SCheck);
       pos_q        <= pos_d;
       abv_q        <= abv_d;
       start_band_q <= start_band_d;
@@ -460,7 +464,7 @@ module train_seq #(
   assign trim_start_o  = start_trim_q;
   assign check_start_o = check_q;
   assign prbs_clear_o  = (state_q == SCheck) && (wcnt_q == WcW'(PrbsSettleWords));
-  assign prbs_live_o   = (state_q == SCheck);
+  assign prbs_live_o   = live_q;
   assign cdr_en_o     = (state_q == SCdr) || (state_q == SCentreSettle) || (state_q == SCentreCount)
                      || (state_q == SCentreDecide) || (state_q == SCentreCalc) || (state_q == SCentreMid)
                      || (state_q == SCheck) || (state_q == SFreq) || (state_q == SDone);
