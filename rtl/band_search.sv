@@ -41,12 +41,12 @@ module band_search #(
   output logic       no_rate_o,    // the range ended without reaching the rate (held)
   output logic       check_done_o, // the check's count is in (held until the next start or check)
   output logic       check_ok_o,   // ... and within CheckTolCounts of CheckTarget
-  output logic [15:0] count_o,     // events in the last window (search or check)
+  output logic [15:0] count_o,     // events in the last window (search or check): ref_monitor's, held
   // ref_monitor
   output logic       meas_req_o,
   output logic       meas_long_o,
   input  wire        meas_done_i,
-  input  wire [15:0] meas_count_i
+  input  wire [15:0] meas_count_i   // held from meas_done_i until the next count's
 );
   localparam int EventWordClocks = 1 << (WordDivLog2 - 1);
   localparam int CountTarget = CountRefCycles / 2 / EventWordClocks;   // word_clk = ref / 2 at the rate
@@ -58,7 +58,6 @@ module band_search #(
   logic [4:0]  code_q, code_d;
   logic [4:0]  prev_code_q, prev_code_d;
   logic [15:0] prev_cnt_q, prev_cnt_d;
-  logic [15:0] last_q, last_d;
   logic        first_q, first_d;      // first window of the search
   logic        chk_done_q, chk_done_d;
   logic        chk_ok_q, chk_ok_d;
@@ -74,7 +73,6 @@ module band_search #(
     code_d      = code_q;
     prev_code_d = prev_code_q;
     prev_cnt_d  = prev_cnt_q;
-    last_d      = last_q;
     first_d     = first_q;
     chk_done_d  = chk_done_q;
     chk_ok_d    = chk_ok_q;
@@ -84,22 +82,20 @@ module band_search #(
     unique case (state_q)
       SIdle, SDone, SNoRate: ;
       SCount: begin
-        if (meas_done_i) begin
-          last_d  = meas_count_i;
-          state_d = SEval;
-        end
+        if (meas_done_i) state_d = SEval;
       end
       SEval: begin
+        // the window's count, held by ref_monitor until the next request (made here at the earliest)
         prev_code_d = code_q;
-        prev_cnt_d  = last_q;
+        prev_cnt_d  = meas_count_i;
         first_d     = 1'b0;
-        if (last_q >= 16'(CountTarget)) begin
+        if (meas_count_i >= 16'(CountTarget)) begin
           if (!first_q) begin
             // crossed: keep the nearer of the last two codes (ties keep the faster, counted last)
-            if (absdiff(prev_cnt_q, 16'(CountTarget)) < absdiff(last_q, 16'(CountTarget)))
+            if (absdiff(prev_cnt_q, 16'(CountTarget)) < absdiff(meas_count_i, 16'(CountTarget)))
               code_d = prev_code_q;
             state_d = SDone;
-          end else if (last_q == 16'(CountTarget)) begin
+          end else if (meas_count_i == 16'(CountTarget)) begin
             state_d = SDone;
           end else begin
             code_d  = 5'(Bands - 1);     // the slowest band is already too fast
@@ -117,7 +113,6 @@ module band_search #(
       end
       SCheck: begin
         if (meas_done_i) begin
-          last_d     = meas_count_i;
           chk_ok_d   = absdiff(meas_count_i, 16'(CheckTarget)) <= 16'(CheckTolCounts);
           chk_done_d = 1'b1;
           state_d    = SDone;
@@ -149,7 +144,6 @@ module band_search #(
       code_q      <= 5'(Bands - 1);
       prev_code_q <= 5'(Bands - 1);
       prev_cnt_q  <= '0;
-      last_q      <= '0;
       first_q     <= 1'b1;
       chk_done_q  <= 1'b0;
       chk_ok_q    <= 1'b0;
@@ -160,7 +154,6 @@ module band_search #(
       code_q      <= code_d;
       prev_code_q <= prev_code_d;
       prev_cnt_q  <= prev_cnt_d;
-      last_q      <= last_d;
       first_q     <= first_d;
       chk_done_q  <= chk_done_d;
       chk_ok_q    <= chk_ok_d;
@@ -175,7 +168,7 @@ module band_search #(
   assign no_rate_o    = (state_q == SNoRate);
   assign check_done_o = chk_done_q;
   assign check_ok_o   = chk_ok_q;
-  assign count_o      = last_q;
+  assign count_o      = meas_count_i;
   assign meas_req_o   = req_q;
   assign meas_long_o  = long_q;
 endmodule

@@ -79,7 +79,7 @@ module ref_monitor #(
   logic again_q, again_long_q;        // a request came while one was in flight: sent after it
   logic [2:0] ack_sync_q;             // [1:0] synchroniser, [2] previous level
   logic [2:0] tick_sync_q;            // the same for the tick
-  logic [15:0] count_q;
+  logic [EvW-1:0] count_q;            // the count, taken from the reference side at its acknowledge
   logic done_q;
   logic [LossW-1:0] loss_q;           // word clocks since the last tick (saturating)
   logic ack_edge, tick_edge;
@@ -110,7 +110,7 @@ module ref_monitor #(
       tick_sync_q <= {tick_sync_q[1:0], tdiv_q[TickLog2-1]};
       done_q      <= 1'b0;
       if (ack_edge) begin
-        count_q <= 16'(cnt_hold_q);
+        count_q <= cnt_hold_q;
         if (again_q || req_i) begin
           // the count answers a request that a later one replaced: send the later one, no done
           req_q   <= ~req_q;
@@ -136,7 +136,7 @@ module ref_monitor #(
   end
 
   assign done_o     = done_q;
-  assign count_o    = count_q;
+  assign count_o    = 16'(count_q);
   assign tick_o     = tick_edge;
   assign ref_lost_o = (loss_q == LossW'(RefLossWordClocks));
 

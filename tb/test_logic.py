@@ -604,8 +604,9 @@ async def reset_outputs(dut):
 
 # ----------------------------------------------------------------------------- cases of issue 12
 # Each was first run on the RTL of commit 8b4f863 (a scratch worktree, build/old, with this bench:
-# its tb_top without the port lol, which the old RTL does not have, so lol reads z there); what it
-# saw there is in its docstring, with the run folder.
+# its tb_top without the port lol, which the old RTL does not have, so lol reads z there; the
+# scratch copy's diff is kept as build/dev/old_scratch_bench.diff); what it saw there is in its
+# docstring, with the run folder.
 
 class DeadPlant:
     """The case's plant with a dead input: every slicer low (din 0: every symbol at -3) except while
