@@ -18,7 +18,7 @@
   missed only above 32 GHz of ring (the fastest point of any ring table of the bench is 17.5 GHz).
   After the CDR's lock the same counter runs a window of 8192 reference cycles (1024 events) and
   training is refused (fail bit 7) outside +-2 counts (+-1953 ppm).
-- After: case slow_osc_band31 on the changed RTL (the signoff run build/dev/logic_1 of 2026-12-20,
-  `signoff sim signoff/shortreach_pam4_rx.toml logic` at commit 8bfc30e): every band from 31 to 0
+- After: case slow_osc_band31 on the changed RTL (the signoff run build/dev/logic_2 of 2026-12-20,
+  `signoff sim signoff/shortreach_pam4_rx.toml logic` at commit ab1f68d): every band from 31 to 0
   counted below the target (82 events at band 0), training FAILED with the band search's flag (fail
   bit 0) 36.5 us after the start in the reference's time, band_code back at 31, lol high.

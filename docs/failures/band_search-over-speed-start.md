@@ -15,8 +15,8 @@
   the rate (the nearer of the last two is kept); a search that ends without the rate returns
   band_code to 31. CFG[4:0] (the start code) is reserved: writes ignored, reads 0. The model bench
   trains from that one start at both signs of the reference's offset (benches/lane.py TRAIN_RUNS).
-- After: case max_clk_2g on the changed RTL (the signoff run build/dev/logic_1 of 2026-12-20,
-  `signoff sim signoff/shortreach_pam4_rx.toml logic` at commit 8bfc30e): the band search's windows
+- After: case max_clk_2g on the changed RTL (the signoff run build/dev/logic_2 of 2026-12-20,
+  `signoff sim signoff/shortreach_pam4_rx.toml logic` at commit ab1f68d): the band search's windows
   reach 2.089 GHz at most (tt, band 12 counted before band 13 was kept; at most one band step above
   2 x ref by construction), and the whole training from reset to DONE 2.227 GHz (example blocks,
   -100 ppm), reached during the offset trim, not by the search: the PLL's acquisition after

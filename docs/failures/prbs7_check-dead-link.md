@@ -12,8 +12,8 @@
   so a live link is never hit). With the recurrence's own mismatches every stuck level is an error
   stream: all zeros (-3) by the new rule, all ones (+1) and the alternating streams of -1 and +3 by
   the recurrence. The count still saturates at 65535.
-- After: on the changed RTL (the signoff run build/dev/logic_1 of 2026-12-20, `signoff sim
-  signoff/shortreach_pam4_rx.toml logic` at commit 8bfc30e): dead_input counted 6,400 errors in 200
+- After: on the changed RTL (the signoff run build/dev/logic_2 of 2026-12-20, `signoff sim
+  signoff/shortreach_pam4_rx.toml logic` at commit ab1f68d): dead_input counted 6,400 errors in 200
   dead words (32 a word) and its training FAILED with the CDR's time-out (bit 4, no transition to
   vote on); prbs_saturation reached 65535 after 2,200 dead words, stayed there 300 words more and
   returned to 0 on a clear.

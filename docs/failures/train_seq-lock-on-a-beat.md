@@ -18,8 +18,8 @@
   the frequency check, started at the lock, must count the oscillator within +-2 of 1024 events in
   8192 reference cycles (fail bit 7). DONE only when all three pass; each failing check keeps its
   bit.
-- After: on the changed RTL (the signoff run build/dev/logic_1 of 2026-12-20, `signoff sim
-  signoff/shortreach_pam4_rx.toml logic` at commit 8bfc30e): cdr_no_lock FAILED with bit 9 (PRBS
+- After: on the changed RTL (the signoff run build/dev/logic_2 of 2026-12-20, `signoff sim
+  signoff/shortreach_pam4_rx.toml logic` at commit ab1f68d): cdr_no_lock FAILED with bit 9 (PRBS
   errors) after 13,018 word clocks, the integral at -640 LSB (not at its clamp: the slip keeps the
   votes balanced, so the PRBS check is the one that sees it); eye_closed FAILED with bit 9 after
   13,289.

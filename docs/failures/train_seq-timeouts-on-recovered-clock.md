@@ -18,8 +18,8 @@
   included. A watchdog in ref_clk counts reference cycles since the oscillator's last edge, and the
   new port lol (a ref_clk register) is high from reset until training is done and locked, and
   whenever the watchdog reaches 512 reference cycles.
-- After: on the changed RTL (the signoff run build/dev/logic_1 of 2026-12-20, `signoff sim
-  signoff/shortreach_pam4_rx.toml logic` at commit 8bfc30e): ref_stopped FAILED with bit 10 4,090
+- After: on the changed RTL (the signoff run build/dev/logic_2 of 2026-12-20, `signoff sim
+  signoff/shortreach_pam4_rx.toml logic` at commit ab1f68d): ref_stopped FAILED with bit 10 4,090
   word clocks after the start, STATUS's lost-reference bit set, lol high; with the reference back a
   training locks, and a reference stopped after DONE fails with bit 10 and drops locked 4,012 word
   clocks later (lol, a ref_clk register, holds its last value, 0, while the reference is stopped).
