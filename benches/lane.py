@@ -572,7 +572,7 @@ MAX_WORD_CLOCKS = 100000        # a training that has not locked by then has fai
 
 
 def train_all(run, blocks_path, log):
-    """Step 3: the logic on the model from both band ends at +-100 ppm, and the drift case.
+    """Step 3: the logic on the model from the band search's one start at +-100 ppm, and the drift case.
     Returns the trainings by (ppm, band start), the worst lock time (word clocks; a failed
     training counts as MAX_WORD_CLOCKS + 1, and the log says so) and the drift errors."""
     sys.path.insert(0, str(ROOT / "tb"))
@@ -650,7 +650,7 @@ def main():
             cpu_figures = cpu_s()
             model = report.figures(blocks)
             cpu_figures = cpu_s() - cpu_figures
-            # 3. the logic trains on the model: both band ends at +-100 ppm, and the drift case
+            # 3. the logic trains on the model: from band 31 at +-100 ppm, and the drift case
             runs, worst, drift_errors = train_all(run, blocks_path, log)
             figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
             for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",

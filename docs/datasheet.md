@@ -70,7 +70,7 @@ are monotonic by construction (docs/failures/thr_dac-mismatch-carry.md). It stan
 
 ## The logic (rtl/)
 
-`rx_logic` and its eleven modules, one a file (rtl/README.md: conventions, clock domains, reset
+`rx_logic` and its twelve modules, one a file (rtl/README.md: conventions, clock domains, reset
 values, the training sequence with its time-outs and failed states). Verilator `--lint-only
 -Wall` clean; Yosys (`read_slang`, `synth -top rx_logic`) with no latch and no multiple driver
 (`make lint`, `make synth`; the logic bench runs both). The CDR votes over 4 words (at most 8)
@@ -78,20 +78,99 @@ with Kp = 0.3125 code and Ki = 1/256 code a vote, 11 clk_2g cycles from a word t
 the rotator; the model reads these parameters from rtl/cdr_vote.sv itself
 (docs/model-interface.md).
 
-Its bench (tb/, cocotb 2.1 on Icarus 13): 16 cases, each against what the model's plant says it
+Its bench (tb/, cocotb 2.1 on Icarus 13): 25 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
-both band ends, the slow oscillator (a flagged time-out), offset trim, a trim that cannot succeed
-(a flagged failure), CDR tracking at +100 and -100 ppm with the model's bit-true CDR beside the
-RTL, the whole training, the margin scan on the example blocks and on the blocks measured at tt,
-ss and ff, the reset test counting X or Z outputs). Bench `logic` prints failures, cases,
-slow_oscillator_flagged and reset_unknown_outputs (Results), and each margin-scan case's steps.
+the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
+the band search), offset trim, a trim that cannot succeed (a flagged failure), CDR tracking at
++100 and -100 ppm with the model's bit-true CDR beside the RTL, the whole training, the margin
+scan on the example blocks and on the blocks measured at tt, ss and ff, the reset test counting
+X or Z outputs), and the nine cases of issue 12, each seen failing on the RTL of 8b4f863 first
+(its docstring says what it saw there): the slow oscillator from band 31 and 'from band 0',
+ref_clk stopped, the oscillator stopped, a CDR that cannot lock (the reference 2000 ppm off), a
+dead input, the PRBS count at saturation, an eye closed at the CDR's lock point (a post-cursor of
+half the pulse), and the fastest clk_2g over every plant and start. Bench `logic` prints
+failures, cases, slow_oscillator_flagged, reset_unknown_outputs, max_clk_2g_ghz and
+max_clk_2g_search_ghz (Results), and each margin-scan case's steps.
+
+### Band search: counting against the reference
+
+band_code resets to 31, the slowest band; the search always starts there and steps only toward
+faster bands (a start at band 0, the fastest, clocked the logic at 4.7-7.9 GHz clk_2g before the
+search left it: docs/failures/band_search-over-speed-start.md). The reference counts the
+oscillator, never the other way round (rtl/ref_monitor.sv): the oscillator crosses into ref_clk as
+one bit, a square wave of 8 word clocks (every level 32 ring periods), through a two-flop
+synchroniser, and its edges are counted in a window of 1024 reference cycles after 32 of
+settling: 128 events at clk_2g = 2 GHz, 0.8 % a count. A slower oscillator only gives fewer
+events, and a level outlasts a reference period while the ring runs below 32 GHz (the fastest
+point of the bench's ring tables is 17.5 GHz), so the count cannot alias either way
+(docs/failures/band_search-aliased-count.md). The search stops at the first band whose count
+reaches 128 and keeps the nearer of the last two. A first count above 128 at band 31, or a count
+still below 128 at band 0, ends in the band search's flag (fail bit 0) with band_code back at 31.
+The search's windows therefore run at most one band step above 2 GHz: 2.089 GHz at most over
+every plant and start (case max_clk_2g, signoff sim run build/dev/logic_2 of 2026-12-20 at commit
+ab1f68d). The whole training reaches 2.227 GHz for a moment during the offset trim, the model's
+PLL pulling in after lf_hold's release (example blocks, -100 ppm): inside the ring's spread at
+the lock band (its rate at the top of the control range, 2.32-2.53 GHz clk_2g at the bench's lock
+bands), the bound the bench checks, but above the 2 GHz that the flow times (`signoff/pending`,
+logic-clk_2g-acquisition).
+
+### Lock and frequency checks
+
+cdr_vote's lock detect counts only the balance of its votes and is unchanged (the model mirrors
+it bit for bit); a phase slipping steadily through the eye, or an eye closed at the lock point,
+satisfies it too (docs/failures/train_seq-lock-on-a-beat.md). Training reaches DONE only through
+three checks after centring that a beat cannot pass:
+- the PRBS checker, cleared and run on the live decisions (the loopback overridden) for 1024
+  words (32,768 bits): any error fails (fail bit 9);
+- the CDR's integral never at its clamp from the lock to the end of that check (fail bit 8);
+- the frequency check: a second count of the oscillator over 8192 reference cycles, started at
+  the CDR's lock, within +-2 counts of 1024 (+-1953 ppm: every offset within 977 ppm passes,
+  every one beyond 2930 ppm fails; fail bit 7).
+A reference 2000 ppm off the transmitter (beyond the integral's reach of 976 ppm) and a pulse
+with a post-cursor of half its height (eye -164 mV at the lock point) both ended DONE and locked
+on the RTL of 8b4f863, with 2,301 and 6,552 PRBS errors in the 500 words after; both now end
+FAILED with the PRBS check's bit (cases cdr_no_lock and eye_closed). The training never reads the
+sent symbols: the checker is self-synchronising.
+
+### Time-outs and their clocks
+
+Every time-out counts ticks of 256 reference cycles (the MSB of a 9-bit ref_clk counter through a
+two-flop synchroniser), never word clocks, which come from the oscillator under search
+(docs/failures/train_seq-timeouts-on-recovered-clock.md):
+
+| step | time-out, ticks | time-out |
+|---|---|---|
+| band search | 256 | 65.5 us |
+| offset trim | 32 | 8.2 us |
+| PLL wait | 8 | 2.05 us |
+| CDR lock | 128 | 32.8 us |
+| centring | 64 | 16.4 us |
+| frequency check | 64 | 16.4 us |
+
+A slow oscillator therefore times out in the reference's time (the bench's slow oscillator is
+flagged 36.5 us after the start, having counted every band from 31 to 0). No tick for 4096 word
+clocks is a lost reference (fail bit 10, STATUS[15]) in every step but idle, DONE included
+(case ref_stopped: flagged 4,090 word clocks after the start). A stopped oscillator freezes
+every word_clk register, the register port included, so only a register clocked by the
+reference can say so: a watchdog (512 reference cycles without an oscillator edge) raises the
+port `lol` (case osc_stopped: 520 ns after the stop).
+
+### Dead link
+
+The PRBS7 checker compares each bit with the xor of the bits 7 and 6 before it, and counts any
+bit that follows seven zeros as an error too (the all-zero state is the LFSR's forbidden one;
+PRBS7's longest run of zeros is six). Every stuck level is then an error stream: all zeros (-3)
+by the seven-zeros rule, all ones (+1) and the alternating streams of -1 and +3 by the
+recurrence. The count saturates at 65,535 (case prbs_saturation). A dead input counts 6,400
+errors in 200 words, 0 on the RTL of 8b4f863 (case dead_input;
+docs/failures/prbs7_check-dead-link.md).
 
 ### Logic ports (rx_logic)
 
 | port | dir | clock | meaning |
 |---|---|---|---|
 | clk_2g | in | | 2 GHz from the lane's first div2 (the lane's port clk_2g) |
-| ref_clk | in | | the 1 GHz reference, counted only (band search) |
+| ref_clk | in | | the 1 GHz reference: it counts the oscillator, ticks every time-out and clocks the watchdog behind lol (rtl/ref_monitor.sv) |
 | rst_n | in | async | reset, active low; released through a two-flop synchroniser in each clock domain |
 | din[15:0] | in | clk_2g | the lane's din0..din15: din[4u+s], unit interval u = 0..3, slicer s = 0 low, 1 middle, 2 high, 3 edge |
 | word[31:0] | out | word_clk | 16 Gray-decoded symbols, symbol n in word[2n+1:2n], n = 0 first; levels -3 -1 +1 +3 = 00 01 11 10 |
@@ -102,9 +181,10 @@ slow_oscillator_flagged and reset_unknown_outputs (Results), and each margin-sca
 | cal_en, lf_hold | out | word_clk | to the lane's cal and hold |
 | reg_addr[5:0], reg_wdata[15:0], reg_we | in | word_clk | register port: write on reg_we, read address |
 | reg_rdata[15:0] | out | word_clk | read data, one word clock after the address |
+| lol | out | ref_clk | loss of lock: high from reset until training is done and locked, and whenever the oscillator has not been seen counting for 512 reference cycles. Added to the blocks page's ports: a stopped oscillator freezes every word_clk register, the register port included, so only a register clocked by the reference can report it; with the reference stopped, lol holds its last value and STATUS[15] (reference lost) reports it while the oscillator runs |
 
-After reset: word 0, word_clk 0, phase_code 0, band_code 0, thr_code 128 each, cal_en 0,
-lf_hold 0, reg_rdata 0 (the logic bench's reset case counts X or Z on every output).
+After reset: word 0, word_clk 0, phase_code 0, band_code 31 (the slowest band), thr_code 128
+each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case counts X or Z on every output).
 
 ### Registers (rx_regs)
 
@@ -114,11 +194,11 @@ lf_hold 0, reg_rdata 0 (the logic bench's reset case counts X or Z on every outp
 |---|---|---|---|
 | 0x00 | ID | R | 0x5034 |
 | 0x01 | CTRL | W (pulses, read 0) | [0] start training, [1] start margin scan (only when training is done), [2] clear PRBS count, [3] inject one bit error into the PRBS generator |
-| 0x02 | CFG | R/W | [4:0] band start code (reset: parameter BandStartDefault = 0), [8] PRBS loopback (checker fed by the generator) |
-| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 7 done, 8 failed), [8] band busy, [9] band done, [10] band range end without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done |
-| 0x04 | FAIL | R | [7:0] the sequencer's fail bits: 0 the band search failed (bit 0 alone: the band range ended without the rate; bits 0 and 1: the band step timed out), 2 a slicer's trim never toggles, 3 trim time-out, 4 CDR lock time-out, 5 no eye (medians fewer than 4 codes apart), 6 centring time-out; [15:8] trim failure per slicer k |
+| 0x02 | CFG | R/W | [8] PRBS loopback (checker fed by the generator; the training's own PRBS check reads the live decisions whatever it says); [4:0] reserved (once the band search's start code): writes ignored, read 0; the search always starts at band 31 |
+| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 12 PRBS check, 13 frequency check, 7 done, 8 failed), [8] band busy, [9] band done, [10] band search without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done, [14] lol (through a two-flop synchroniser into word_clk), [15] reference lost |
+| 0x04 | FAIL | R | [7:0] the sequencer's fail bits 0..7: 0 the band search failed (bit 0 alone: a first count above the rate at band 31, or no band reaching it by band 0; bits 0 and 1: the step's time-out), 2 a slicer's trim never toggles, 3 trim time-out, 4 CDR lock time-out, 5 no eye (medians fewer than 4 codes apart), 6 centring time-out, 7 the frequency check (outside +-2 counts of 1024, or no count in time); [15:8] trim failure per slicer k |
 | 0x05 | BAND | R | [4:0] band_code |
-| 0x06 | COUNT | R | word clocks in the last band-search window (256 at 2 GHz) |
+| 0x06 | COUNT | R | oscillator events (4 word clocks each) in the last window counted against the reference: 128 at the rate in a band-search window (1024 reference cycles), 1024 in the frequency check (8192) |
 | 0x07 | PHASE | R | [7:0] phase_code |
 | 0x08 | FREQ | R | CDR integral word (two's complement, 2^-12 code a vote): the learnt frequency offset |
 | 0x09..0x0C | THR0..3 | R | thr_code pairs: 0x09 = {thr1, thr0}, ... 0x0C = {thr7, thr6} |
@@ -126,11 +206,13 @@ lf_hold 0, reg_rdata 0 (the logic bench's reset case counts X or Z on every outp
 | 0x11 | PRBS | R | PRBS7 checker error count (saturating; a single wrong bit counts 3) |
 | 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code) |
 | 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
+| 0x1D | FAIL2 | R | [2:0] the sequencer's fail bits 8..10: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost |
 | others | | R | 0 |
 
 Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's
-settling, the CDR until its lock detect, then the blind centring of the outer thresholds, each
-step with its time-out and fail bit; the margin scan (CTRL[1]) steps each data threshold and
+settling, the CDR until its lock detect, then the blind centring of the outer thresholds, then
+the PRBS, clamp and frequency checks, each step with its time-out in reference time and its fail
+bit; the margin scan (CTRL[1]) steps each data threshold and
 then the phase code until the PRBS checker sees errors (rtl/README.md gives the steps' counts).
 
 ## The logic's flow (flow/)
@@ -323,10 +405,11 @@ generated by docs/make_wires.py from the same signoff run as the Results).
 
 Benches `model` and `lane` run one script (benches/lane.py) at tt, ss and ff. Both measure the
 blocks at the corner, build the model, and run the logic (the RTL in Icarus) on the model's
-plant. Bench `model`: the whole training from band code 0 and from 31 at +100 and -100 ppm
-(lock_word_clocks is the worst), and the drift case: trained at 0.665 V and 0 C, then 50,000
+plant. Bench `model`: the whole training at +100 and -100 ppm from band 31, the band search's one
+start (lock_word_clocks is the worst; the specification's "either end of the band range":
+`signoff/pending`, deviation-lock_time-one-start), and the drift case: trained at 0.665 V and 0 C, then 50,000
 word clocks while the supply ramps to 0.735 V and the junction warms to 105 C, and back
-(drift_errors). Bench `lane` runs the one training whose codes it takes (+100 ppm, from band 0)
+(drift_errors). Bench `lane` runs the one training whose codes it takes (+100 ppm, from band 31)
 and goes on to the transistors: the PLL alone in
 transistors from the logic's band, rotator code and loop-filter voltage (.ic as a start, the
 ring started by an .ic of its taps, no source on any node of the IP), closed on its loop filter, in runs of 24 reference periods each from the last one's state,
