@@ -758,21 +758,23 @@ ring_osc-uic-start-coupling-cap), the rotator bench (rotator-codes-per-period, r
 slicer-offset bench (slicer_offset-start-state, slicer_offset-units-after-trim), the loop filter
 (loop_filter-slow-lock, loop_filter-preset-offset), the slicer (slicer-nand-latch-hysteresis,
 slicer-threshold-gain-cm), the training sequencer (train_seq-outer-median-beyond-dac,
-train_seq-centring-path), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
+train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recovered-clock), the band
+search (band_search-over-speed-start, band_search-aliased-count), the PRBS checker
+(prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
 bench (lane-clock-training-start, lane-acquire-state, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
 ## What is not met or not built yet
 
-`signoff/pending` is the one list that CI prints: the stretch rows not met (jitter tolerance at
-500 kHz, the error-rate margins at an estimated 1e-12), each with its figure from the release
-attempt's bench model; and the one deviation from the specification's architecture (thr_dac is an R-2R ladder, not
-a current-steering DAC), with its reason. Every binding row of the specification has a bench and
-is met in the last complete run or, for the flow, in its design and signoff sim runs (section
-The logic's flow). Open as well: the release run to its end, and the flow's planted fault seen
-caught by a sign-off run (`signoff/pending`, release and faults). Not run by CI: the flow's
-fault, which the release run alone plants (README, section Sign-off).
+`signoff/pending` is the one list that CI prints: the stretch rows not met (the error-rate
+margins at an estimated 1e-12), each with its figure; the deviations from the specification
+(thr_dac is an R-2R ladder, not a current-steering DAC; the lock row's "either end of the band
+range" run from the slow end alone; the added port lol), each with its reason; and the open
+parts of issue 12 (clk_2g above its timed rate for a moment during the PLL's pull-in, bench
+model's CPU target). Every binding row of the specification has a bench and is met in the
+release run of 2026-12-20T10:23Z at 8b4f863 (README, section Release); the changes of issue 12
+since then are judged by the sign-off run that CI makes of them.
 
 Known weaknesses of the design, whose rows are met (figures of bench slicer_offset in
 the release run of 2026-12-20T10:23Z at 8b4f863 (README, section Release; the same figures as the release attempt of 03:00Z at 975f497)):
