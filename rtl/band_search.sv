@@ -22,6 +22,12 @@
 // check_ok_o when the count is within CheckTolCounts of CheckTarget: with a count's uncertainty below
 // one, every offset within (CheckTolCounts - 1) counts (977 ppm) is accepted and every offset beyond
 // (CheckTolCounts + 1) counts (2930 ppm) is refused. check_done_o holds until the next start or check.
+// Reset: the state, the band code (band_o, the port band_code through rx_logic: the slowest band from
+// reset) and the count request to ref_monitor keep an asynchronous reset. The last code and count,
+// the first-window flag and the request's window length have none: start_i (or check_i) loads them
+// with the request, and they are read only in SEval (the last code and count after the first
+// window). Nor have the check's flags: start_i and check_i clear them, and train_seq reads them only
+// in its SFreq, long after a start.
 `default_nettype none
 
 module band_search #(
@@ -138,28 +144,27 @@ module band_search #(
     end
   end
 
+  // state, band code and the request: reset
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q     <= SIdle;
-      code_q      <= 5'(Bands - 1);
-      prev_code_q <= 5'(Bands - 1);
-      prev_cnt_q  <= '0;
-      first_q     <= 1'b1;
-      chk_done_q  <= 1'b0;
-      chk_ok_q    <= 1'b0;
-      req_q       <= 1'b0;
-      long_q      <= 1'b0;
+      state_q <= SIdle;
+      code_q  <= 5'(Bands - 1);
+      req_q   <= 1'b0;
     end else begin
-      state_q     <= state_d;
-      code_q      <= code_d;
-      prev_code_q <= prev_code_d;
-      prev_cnt_q  <= prev_cnt_d;
-      first_q     <= first_d;
-      chk_done_q  <= chk_done_d;
-      chk_ok_q    <= chk_ok_d;
-      req_q       <= req_d;
-      long_q      <= long_d;
+      state_q <= state_d;
+      code_q  <= code_d;
+      req_q   <= req_d;
     end
+  end
+
+  // loaded by start_i or check_i before they are read: no reset (see the header)
+  always_ff @(posedge clk_i) begin
+    prev_code_q <= prev_code_d;
+    prev_cnt_q  <= prev_cnt_d;
+    first_q     <= first_d;
+    chk_done_q  <= chk_done_d;
+    chk_ok_q    <= chk_ok_d;
+    long_q      <= long_d;
   end
 
   assign band_o       = code_q;

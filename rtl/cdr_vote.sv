@@ -36,6 +36,13 @@
 //   IntegMaxLsb 8192 = 2 codes a vote, 976 ppm of offset at D 4 (+-100 ppm needs 839).
 // Lock detect: over windows of LockWindowUpdates updates, locked when |sum of votes| is at most
 // LockMaxImbalance and at least half the updates saw a transition, for LockWindows windows in a row.
+// Reset: kept on the loop's state (acc_q behind phase_o, the port phase_code through rx_logic;
+// integ_q behind integ_o, read through the register port as FREQ and by train_seq), the lock flag
+// (locked_o, STATUS and train_seq) and the previous word's last decisions (the first pair's
+// reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum and
+// count and the lock window's counters have none: en_i low clears them at every word clock, and en_i
+// is low from reset (train_seq's idle) until the CDR step, so they are loaded before any vote
+// reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged.
 `default_nettype none
 
 module cdr_vote #(
@@ -215,32 +222,31 @@ module cdr_vote #(
     end
   end
 
+  // the loop's state, the lock flag and the first pair's reference: reset
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       acc_q    <= '0;
       integ_q  <= '0;
-      dsum_q   <= '0;
-      dcnt_q   <= '0;
       last_d_q <= 1'b0;
       last_e_q <= 1'b0;
-      lsum_q   <= '0;
-      lupd_q   <= '0;
-      lact_q   <= '0;
-      lgood_q  <= '0;
       locked_q <= 1'b0;
     end else begin
       acc_q    <= acc_d;
       integ_q  <= integ_d;
-      dsum_q   <= dsum_d;
-      dcnt_q   <= dcnt_d;
       last_d_q <= last_d_d;
       last_e_q <= last_e_d;
-      lsum_q   <= lsum_d;
-      lupd_q   <= lupd_d;
-      lact_q   <= lact_d;
-      lgood_q  <= lgood_d;
       locked_q <= locked_d;
     end
+  end
+
+  // the decimation and lock windows' counters: no reset (en_i low clears them; see the header)
+  always_ff @(posedge clk_i) begin
+    dsum_q  <= dsum_d;
+    dcnt_q  <= dcnt_d;
+    lsum_q  <= lsum_d;
+    lupd_q  <= lupd_d;
+    lact_q  <= lact_d;
+    lgood_q <= lgood_d;
   end
 
   assign phase_o  = acc_q[AccW-1 -: 8] + offs_i;

@@ -11,6 +11,13 @@
 // second bit (the two bits 7 and 6 back differ, so the prediction is always 1).
 // err_word_o: mismatches in the last word (0..32); err_cnt_o: saturating total since clear_i, one
 // word clock behind err_word_o.
+// Reset: the total (err_cnt_o, read through the register port and by train_seq) and the delayed
+// clear keep an asynchronous reset. The history and the last word's count have none: a word holds
+// more than seven bits, so every word clock loads the history from the word alone, and the count
+// from that history and the word. rx_logic's reset synchroniser holds the reset registers for two
+// word clocks after the release, while the word (pam4_decode's, or prbs7_gen's in loopback, which
+// reset leaves off) is already defined: the history is loaded at the first, the count at the
+// second, before the total first adds it.
 `default_nettype none
 
 module prbs7_check (
@@ -48,18 +55,21 @@ module prbs7_check (
     if (clr_q) cnt_d = '0;
   end
 
+  // the total and the clear: reset
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      hist_q <= '0;
-      errw_q <= '0;
-      cnt_q  <= '0;
-      clr_q  <= 1'b0;
+      cnt_q <= '0;
+      clr_q <= 1'b0;
     end else begin
-      hist_q <= hist_d;
-      errw_q <= errw_d;
-      cnt_q  <= cnt_d;
-      clr_q  <= clear_i;
+      cnt_q <= cnt_d;
+      clr_q <= clear_i;
     end
+  end
+
+  // loaded from the word at every word clock: no reset (see the header)
+  always_ff @(posedge clk_i) begin
+    hist_q <= hist_d;
+    errw_q <= errw_d;
   end
 
   assign err_word_o = errw_q;

@@ -40,6 +40,17 @@
 // it is sampled. long_q is written with the request toggle and sampled by the reference two
 // synchroniser stages later, likewise stable. Both want a bounded skew in the flow's constraints (a
 // datapath delay of at most the faster clock's period), not a timed path.
+//
+// Reset (each side by its own synchronised reset): kept on the states (busy_q, again_q, rstate_q),
+// the toggles and every synchroniser (a toggle or synchroniser at a random level would make a
+// false edge: a count with no request, a tick, an event), the free-running counters that nothing
+// else loads (wdiv_q, the oscillator's square wave; tdiv_q, the tick; the watchdog wd_q; loss_q
+// behind ref_lost_o), the outputs' registers (done_q; count_q, read through the register port as
+// COUNT; lol_q, 1 from reset). None on the data that travels with a request or a count and is
+// read only at its edge: the requested window lengths (long_q, again_long_q with again_q,
+// win_long_q at the request's edge) and the count held for the word side (cnt_hold_q, written
+// before the acknowledge toggles, read at its edge); nor on the window's counters (win_q, ev_q),
+// which the request's edge and the settle's end clear before RSettle and RCount read them.
 `default_nettype none
 
 module ref_monitor #(
@@ -93,17 +104,15 @@ module ref_monitor #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      wdiv_q       <= '0;
-      req_q        <= 1'b0;
-      long_q       <= 1'b0;
-      busy_q       <= 1'b0;
-      again_q      <= 1'b0;
-      again_long_q <= 1'b0;
-      ack_sync_q   <= '0;
-      tick_sync_q  <= '0;
-      count_q      <= '0;
-      done_q       <= 1'b0;
-      loss_q       <= '0;
+      wdiv_q      <= '0;
+      req_q       <= 1'b0;
+      busy_q      <= 1'b0;
+      again_q     <= 1'b0;
+      ack_sync_q  <= '0;
+      tick_sync_q <= '0;
+      count_q     <= '0;
+      done_q      <= 1'b0;
+      loss_q      <= '0;
     end else begin
       wdiv_q      <= wdiv_q + 1'b1;
       ack_sync_q  <= {ack_sync_q[1:0], ack_q};
@@ -114,7 +123,6 @@ module ref_monitor #(
         if (again_q || req_i) begin
           // the count answers a request that a later one replaced: send the later one, no done
           req_q   <= ~req_q;
-          long_q  <= req_i ? long_i : again_long_q;
           again_q <= 1'b0;
         end else begin
           busy_q <= 1'b0;
@@ -122,16 +130,24 @@ module ref_monitor #(
         end
       end else if (req_i) begin
         if (busy_q) begin
-          again_q      <= 1'b1;
-          again_long_q <= long_i;
+          again_q <= 1'b1;
         end else begin
           req_q  <= ~req_q;
-          long_q <= long_i;
           busy_q <= 1'b1;
         end
       end
       if (tick_edge)                                loss_q <= '0;
       else if (loss_q != LossW'(RefLossWordClocks)) loss_q <= loss_q + 1'b1;
+    end
+  end
+
+  // the windows' lengths, loaded with the request they travel with: no reset (see the header)
+  always_ff @(posedge clk_i) begin
+    if (ack_edge) begin
+      if (again_q || req_i) long_q <= req_i ? long_i : again_long_q;
+    end else if (req_i) begin
+      if (busy_q) again_long_q <= long_i;
+      else        long_q       <= long_i;
     end
   end
 
@@ -157,6 +173,9 @@ module ref_monitor #(
   assign req_edge  = req_sync_q[1] ^ req_sync_q[2];
   assign stalled   = (wd_q == WdW'(WatchdogRefCycles));
 
+  logic win_end;                      // the window's last reference cycle
+  assign win_end = (win_q == (win_long_q ? WinW'(CheckRefCycles - 1) : WinW'(CountRefCycles - 1)));
+
   always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
     if (!rst_ref_ni) begin
       rstate_q    <= RIdle;
@@ -164,10 +183,6 @@ module ref_monitor #(
       osc_sync_q  <= '0;
       req_sync_q  <= '0;
       lock_sync_q <= '0;
-      win_q       <= '0;
-      ev_q        <= '0;
-      win_long_q  <= 1'b0;
-      cnt_hold_q  <= '0;
       ack_q       <= 1'b0;
       tdiv_q      <= '0;
       wd_q        <= '0;
@@ -181,30 +196,41 @@ module ref_monitor #(
       lol_q <= stalled || !lock_sync_q[1];
       unique case (rstate_q)
         RIdle: ;
-        RSettle: begin
-          win_q <= win_q + 1'b1;
-          if (win_q == WinW'(SettleRefCycles - 1)) begin
-            win_q    <= '0;
-            ev_q     <= '0;
-            rstate_q <= RCount;
-          end
-        end
+        RSettle: if (win_q == WinW'(SettleRefCycles - 1)) rstate_q <= RCount;
         RCount: begin
-          win_q <= win_q + 1'b1;
-          if (osc_event) ev_q <= ev_q + 1'b1;
-          if (win_q == (win_long_q ? WinW'(CheckRefCycles - 1) : WinW'(CountRefCycles - 1))) begin
-            cnt_hold_q <= ev_q + EvW'(osc_event);
-            ack_q      <= ~ack_q;
-            rstate_q   <= RIdle;
+          if (win_end) begin
+            ack_q    <= ~ack_q;
+            rstate_q <= RIdle;
           end
         end
         default: rstate_q <= RIdle;
       endcase
-      if (req_edge) begin               // a request (the word side has one in flight at most)
-        win_q      <= '0;
-        win_long_q <= long_q;
-        rstate_q   <= RSettle;
+      if (req_edge) rstate_q <= RSettle;   // a request (the word side has one in flight at most)
+    end
+  end
+
+  // the window's counters, its length and the held count: no reset (the request's edge and the
+  // settle's end load them before they are read; see the header)
+  always_ff @(posedge ref_clk_i) begin
+    unique case (rstate_q)
+      RIdle: ;
+      RSettle: begin
+        win_q <= win_q + 1'b1;
+        if (win_q == WinW'(SettleRefCycles - 1)) begin
+          win_q <= '0;
+          ev_q  <= '0;
+        end
       end
+      RCount: begin
+        win_q <= win_q + 1'b1;
+        if (osc_event) ev_q <= ev_q + 1'b1;
+        if (win_end) cnt_hold_q <= ev_q + EvW'(osc_event);
+      end
+      default: ;
+    endcase
+    if (req_edge) begin
+      win_q      <= '0;
+      win_long_q <= long_q;
     end
   end
 

@@ -17,6 +17,12 @@
 // counting for 512 reference cycles (ref_monitor.sv).
 // The plant controls (phase_code, band_code, thr_code, cal_en, lf_hold) are registered once more here,
 // so the DACs and switches see glitch-free levels, one word clock after the logic's decision.
+// Which registers keep an asynchronous reset: the state, control and output registers of every
+// module (each module's header says which and why). Here: the three reset synchronisers, lol's
+// synchroniser into word_clk (STATUS) and the registered plant controls (ports). raw_q, the word
+// taken into word_clk, has none: it is loaded at every word clock, and the word_clk synchroniser
+// holds every word_clk register in reset for two word clocks after the release, so that raw_q has been
+// loaded from deser_1to4's finished word (deser_1to4.sv) before any of them reads it.
 `default_nettype none
 
 module rx_logic (
@@ -83,10 +89,7 @@ module rx_logic (
   );
 
   logic [63:0] raw_q;    // the 2 GHz word taken into word_clk (stable half a word either side)
-  always_ff @(posedge wclk or negedge rst_w_n) begin
-    if (!rst_w_n) raw_q <= '0;
-    else          raw_q <= raw_2g;
-  end
+  always_ff @(posedge wclk) raw_q <= raw_2g;   // datapath: no reset (see the header)
 
   logic [31:0] word_dec;
   pam4_decode u_decode (

@@ -3,6 +3,8 @@
 // the register at reg_addr one word clock later). Control bits of CTRL are one-word pulses.
 // CFG[4:0] once held the band search's start code; the search now always starts at the slowest band
 // (band_search.sv), so those bits are reserved: writes are ignored and they read 0.
+// Reset: every register here keeps its asynchronous reset: the CTRL pulses (starts and clears to the
+// other modules), CFG's loopback (the checker's input select) and the read data (the port reg_rdata).
 `default_nettype none
 
 module rx_regs (

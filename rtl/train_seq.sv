@@ -12,11 +12,13 @@
 //             the lock, band_search's frequency check starts (it runs through the centring)
 //   SCentre*  centring of the outer thresholds by a blind level estimate (CDR still running):
 //             Settle, Count (words counted), Decide (the trial bit kept or not, one word clock),
-//             Calc (the outer centres from both passes, one word clock), Mid (the middle and edge
-//             correction from those centres, one word clock). Decide, Calc and Mid each start from
-//             registers, so that no path runs from the slicers' word through the counters into
-//             the centres within one 2 ns word clock (the flow's slow corner: 4.2 ns in one path
-//             before the split, docs/failures/train_seq-centring-path.md)
+//             Calc (the outer centres from both passes, one outer slicer a word clock: four word
+//             clocks), Mid (the middle and edge correction from those centres, one slicer a word
+//             clock: four word clocks). Calc and Mid share one arithmetic unit (the centring unit below),
+//             stepped over the slicers by cidx_q. Decide, Calc and Mid each start from registers,
+//             so that no path runs from the slicers' word through the counters into the centres
+//             within one 2 ns word clock (the flow's slow corner: 4.2 ns in one path before the
+//             split, docs/failures/train_seq-centring-path.md)
 //   SCheck    the checks a beat cannot pass: PrbsSettleWords, then the PRBS checker cleared and run
 //             on the live decisions for PrbsCheckWords words (more than PrbsMaxErrors errors fail);
 //             the CDR's integral must not touch its clamp (CdrIntegMaxLsb, cdr_vote's IntegMaxLsb)
@@ -39,6 +41,21 @@
 // Then (CentreMid) the middle and edge slicers of each phase move by the mean of the two outer
 // centres' distances from their zeros (the signal's own offset, in codes); edges sit at the middle
 // threshold's zero-referred position.
+// The centres and the correction are formed one slicer a word clock by one shared unit; until issue 12
+// both phases were formed at once (about 1,700 of the module's 3,908 generic cells, a Yosys generic
+// map of the module alone). Every step reads only registers that the steps do not write (t75_q,
+// sres_q, zero_i; Mid reads the outer centres, written by Calc), so the order of the steps changes no
+// result: the codes are those of the parallel form, formed in eight word clocks instead of two.
+//
+// Reset: the asynchronous reset is kept on the state, the fail bits (fail_o, read through the
+// register port), the thresholds (thr_o: the DACs' codes through rx_logic, 128 from reset), the
+// centring's results (sres_q and t75_q: levels_o, read through the register port) and the control
+// pulses and levels to the other modules (the band search's and trim's starts, the frequency check's
+// start, the checker's live select). The rest has none, being loaded before it is read, and read only
+// in the states that follow the load: the time-out and PLL counters (start_i and each step's entry,
+// SBand), the trial codes, the pass, the bit and the word counter (the CDR's lock, each trial code),
+// the counts (cleared in every SCentreSettle), the step index (each of Calc and Mid's entries) and
+// the clamp flag (the CDR's lock). Only start_i leaves SIdle.
 `default_nettype none
 
 module train_seq #(
@@ -132,6 +149,8 @@ module train_seq #(
                                    // the checker's input select adds no decode to its word's path)
   logic [4*AccW-1:0] pos_q, pos_d; // qualified samples
   logic [4*AccW-1:0] abv_q, abv_d; // qualified samples called above
+  logic [1:0]  cidx_q, cidx_d;     // Calc: outer slicer j (0 A lo, 1 A hi, 2 B lo, 3 B hi);
+                                   // Mid: slicer 4*ph + m of cidx = 2*ph + (m == 3)
   logic        start_band_q, start_band_d;
   logic        start_trim_q, start_trim_d;
 
@@ -155,7 +174,7 @@ module train_seq #(
     end
   end
 
-  logic unused_sum0, unused_sum1;   // see the centring: bit 0 of the rounded sums is not needed
+  logic unused_sum0;   // see the centring unit: bit 0 of the rounded sum is not needed
 
   function automatic logic [7:0] sat8(input logic signed [10:0] v);
     if (v < 0)        return 8'd0;
@@ -163,12 +182,82 @@ module train_seq #(
     else              return v[7:0];
   endfunction
 
+  // the codes by slicer (k = 4 * phase + s) and by outer slicer (j = 2 * phase + (s == 2))
+  logic [7:0] zero_k [8];
+  logic [7:0] thr_k [8];
+  logic [7:0] t75_j [4];
+  logic [7:0] sres_j [4];
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      zero_k[k] = zero_i[8*k +: 8];
+      thr_k[k]  = thr_q[8*k +: 8];
+    end
+    for (int j = 0; j < 4; j++) begin
+      t75_j[j]  = t75_q[8*j +: 8];
+      sres_j[j] = sres_q[8*j +: 8];
+    end
+  end
+
+  // ---------------------------------------------------------------- the shared centring unit
+  // One slicer a word clock, phase ph = cidx_q[1], from registers alone.
+  // SCentreCalc, outer slicer j = cidx_q (cidx_q[0]: the high slicer 4 ph + 2, else the low slicer
+  // 4 ph): t75 and sres of j are its lower and upper medians (low slicer: the -3 and -1 medians; high
+  // slicer: +1 and +3), so their mean is the centre, rounded up. An outer median beyond the DAC's
+  // reach (the search ends within SatGuardCodes of code 0 or 255: low slicer t75, high slicer sres)
+  // is replaced by equal level spacing from the inner medians: with r = inner median - zero (codes)
+  // and d = (r_lo + r_hi) / 2 the signal's own offset, the outer level is 3 r - 2 d, so the centre is
+  // zero + 2 r - d. Medians fewer than MinLevelSepCodes apart: no eye.
+  // SCentreMid, slicer 4 ph + 1 (middle) or 4 ph + 3 (edge, cidx_q[0]): zero + corr, with corr the
+  // mean of the two outer centres' distances from their zeros (d with the centres, now registered in
+  // thr_q, in place of the inner medians).
+  logic [2:0] cu_k;       // the slicer the step writes
+  logic [7:0] cu_code;    // its code
+  logic       cu_no_eye;  // SCentreCalc: the slicer's two medians fewer than MinLevelSepCodes apart
+  always_comb begin
+    logic       ph, hi, sat_outer;
+    logic [7:0] lower, upper, inner, z_lo, z_hi, z_j, in_lo, in_hi;
+    logic [8:0] sum;      // lower + upper + 1; its bit 0 is dropped by the halving
+    logic [8:0] in_sum, z_sum;
+    logic signed [10:0] h, base;
+    ph     = cidx_q[1];
+    hi     = cidx_q[0];
+    lower  = t75_j[cidx_q];
+    upper  = sres_j[cidx_q];
+    z_lo   = zero_k[{ph, 2'd0}];
+    z_hi   = zero_k[{ph, 2'd2}];
+    if (state_q == SCentreMid) begin
+      in_lo = thr_k[{ph, 2'd0}];         // the outer centres
+      in_hi = thr_k[{ph, 2'd2}];
+    end else begin
+      in_lo = sres_j[{ph, 1'b0}];        // the inner medians: -1 (low slicer), +1 (high slicer)
+      in_hi = t75_j[{ph, 1'b1}];
+    end
+    // h = ((in_lo - z_lo) + (in_hi - z_hi)) / 2, rounded down (d in Calc, corr in Mid), as a
+    // difference of two sums: two adders deep, not three
+    in_sum = {1'b0, in_lo} + {1'b0, in_hi};
+    z_sum  = {1'b0, z_lo} + {1'b0, z_hi};
+    h      = ($signed({2'd0, in_sum}) - $signed({2'd0, z_sum})) >>> 1;
+    inner     = hi ? lower : upper;
+    z_j       = hi ? z_hi : z_lo;
+    sat_outer = hi ? (upper >= 8'(255 - SatGuardCodes)) : (lower <= 8'(SatGuardCodes));
+    sum       = {1'b0, lower} + {1'b0, upper} + 9'd1;
+    if (state_q == SCentreMid) begin
+      base      = $signed({3'd0, zero_k[{ph, hi, 1'b1}]});
+      cu_k      = {ph, hi, 1'b1};
+      cu_code   = sat8(base + h);
+      cu_no_eye = 1'b0;
+    end else begin
+      base      = ($signed({3'd0, inner}) <<< 1) - $signed({3'd0, z_j});   // zero + 2 r, r = inner - zero
+      cu_k      = {ph, hi, 1'b0};
+      cu_code   = sat_outer ? sat8(base - h) : sum[8:1];
+      cu_no_eye = {1'b0, upper} < {1'b0, lower} + 9'(MinLevelSepCodes);
+    end
+    unused_sum0 = sum[0];   // the remainder of the halving (the mean rounds up)
+  end
+
   always_comb begin
     logic keep;
-    logic [AccW-1:0] p, a;
-    logic [8:0] sum;   // t75 + t25 + 1; its bit 0 is dropped by the halving
-    logic [7:0] lo_out, lo_in, hi_in, hi_out, cen_lo, cen_hi;
-    logic signed [10:0] corr, r_lo, r_hi, d_off;
+    logic [AccW-1:0] p, a, m;
     state_d      = state_q;
     tmo_d        = (tick_i && (tmo_q != '1)) ? tmo_q + 1'b1 : tmo_q;
     pll_d        = (tick_i && (pll_q != '1)) ? pll_q + 1'b1 : pll_q;
@@ -186,22 +275,11 @@ module train_seq #(
     abv_d        = abv_q;
     start_band_d = 1'b0;
     start_trim_d = 1'b0;
+    cidx_d       = cidx_q;
     keep   = 1'b0;
     p      = '0;
     a      = '0;
-    sum    = '0;
-    lo_out = '0;
-    lo_in  = '0;
-    hi_in  = '0;
-    hi_out = '0;
-    r_lo   = '0;
-    r_hi   = '0;
-    d_off  = '0;
-    cen_lo = '0;
-    cen_hi = '0;
-    corr   = '0;
-    unused_sum0 = 1'b0;
-    unused_sum1 = 1'b0;
+    m      = '0;
 
     unique case (state_q)
       SIdle, SDone, SFailed: ;
@@ -294,8 +372,10 @@ module train_seq #(
         for (int j = 0; j < 4; j++) begin
           p = pos_q[AccW*j +: AccW];
           a = abv_q[AccW*j +: AccW];
-          // fraction above among the qualified samples still at least q -> keep the trial bit
-          keep = pass_q ? ((a << 2) >= p) : ((a << 2) >= (p + (p << 1)));
+          // fraction above among the qualified samples still at least q (4 a >= p / q) -> keep the
+          // trial bit
+          m    = pass_q ? p : (p + (p << 1));
+          keep = (a << 2) >= m;
           if (keep && (p != '0)) sres_d[8*j +: 8] = strial_q[8*j +: 8];
         end
         if (bit_q != 3'd0) begin
@@ -310,58 +390,29 @@ module train_seq #(
           strial_d = {4{8'h80}};
           state_d  = SCentreSettle;
         end else begin
+          cidx_d  = '0;
           state_d = SCentreCalc;
         end
       end
       SCentreCalc: begin
-        // both passes done: centres, the middle and edge correction, the eye check.
-        // Low slicer: t75 = -3 median (outer), t25 = -1 median (inner); high slicer: t75 = +1
-        // median (inner), t25 = +3 median (outer). An outer median beyond the DAC's reach
-        // (the search ends at code 0 or 255) is replaced by equal level spacing from the inner
-        // medians: with r = inner median - zero (codes) and d = (r_lo + r_hi) / 2 the signal's
-        // own offset, the outer level is 3 r - 2 d, so the centre is 2 r - d.
-        for (int ph = 0; ph < 2; ph++) begin
-          lo_out = t75_q[8*(2*ph) +: 8];
-          lo_in  = sres_q[8*(2*ph) +: 8];
-          hi_in  = t75_q[8*(2*ph+1) +: 8];
-          hi_out = sres_q[8*(2*ph+1) +: 8];
-          if ({1'b0, lo_in} < {1'b0, lo_out} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
-          if ({1'b0, hi_out} < {1'b0, hi_in} + 9'(MinLevelSepCodes)) fail_d[5] = 1'b1;
-          r_lo = $signed({3'd0, lo_in}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]});
-          r_hi = $signed({3'd0, hi_in}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]});
-          d_off = (r_lo + r_hi) >>> 1;
-          sum = {1'b0, lo_out} + {1'b0, lo_in} + 9'd1;
-          if (lo_out <= 8'(SatGuardCodes))
-            cen_lo = sat8($signed({3'd0, zero_i[8*(4*ph+0) +: 8]}) + (r_lo <<< 1) - d_off);
-          else
-            cen_lo = sum[8:1];
-          unused_sum0 = sum[0];
-          sum = {1'b0, hi_in} + {1'b0, hi_out} + 9'd1;
-          if (hi_out >= 8'(255 - SatGuardCodes))
-            cen_hi = sat8($signed({3'd0, zero_i[8*(4*ph+2) +: 8]}) + (r_hi <<< 1) - d_off);
-          else
-            cen_hi = sum[8:1];
-          unused_sum1 = sum[0];   // the remainder of the halving (the mean rounds up)
-          thr_d[8*(4*ph+0) +: 8] = cen_lo;
-          thr_d[8*(4*ph+2) +: 8] = cen_hi;
+        // both passes done: one outer centre a word clock (the shared unit), then the eye check
+        for (int k = 0; k < 8; k++) if (cu_k == 3'(k)) thr_d[8*k +: 8] = cu_code;
+        if (cu_no_eye) fail_d[5] = 1'b1;
+        cidx_d = cidx_q + 2'd1;
+        if (cidx_q == 2'd3) begin
+          if (fail_d[5]) state_d = SFailed;
+          else           state_d = SCentreMid;
         end
-        if (fail_d[5]) state_d = SFailed;
-        else           state_d = SCentreMid;
       end
       SCentreMid: begin
-        // the middle and edge correction from the outer centres, now registered in thr_q
-        for (int ph = 0; ph < 2; ph++) begin
-          cen_lo = thr_q[8*(4*ph+0) +: 8];
-          cen_hi = thr_q[8*(4*ph+2) +: 8];
-          corr = ($signed({3'd0, cen_hi}) - $signed({3'd0, zero_i[8*(4*ph+2) +: 8]})
-                + $signed({3'd0, cen_lo}) - $signed({3'd0, zero_i[8*(4*ph+0) +: 8]})) >>> 1;
-          if (CentreMid) begin
-            thr_d[8*(4*ph+1) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+1) +: 8]}) + corr);
-            thr_d[8*(4*ph+3) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+3) +: 8]}) + corr);
-          end
+        // the middle and edge correction from the outer centres, now registered in thr_q: one slicer
+        // a word clock (the shared unit)
+        if (CentreMid) for (int k = 0; k < 8; k++) if (cu_k == 3'(k)) thr_d[8*k +: 8] = cu_code;
+        cidx_d = cidx_q + 2'd1;
+        if (cidx_q == 2'd3) begin
+          wcnt_d  = '0;
+          state_d = SCheck;
         end
-        wcnt_d  = '0;
-        state_d = SCheck;
       end
       SCheck: begin
         // settle, the clear (prbs_clear_o at wcnt = PrbsSettleWords), PrbsCheckWords words, then the
@@ -407,46 +458,43 @@ module train_seq #(
     end
   end
 
+  // state, fail bits, thresholds, the centring's results and the control pulses: reset
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q      <= SIdle;
-      tmo_q        <= '0;
-      pll_q        <= '0;
       fail_q       <= '0;
       thr_q        <= {8{8'h80}};
       sres_q       <= '0;
-      strial_q     <= {4{8'h80}};
       t75_q        <= '0;
-      pass_q       <= 1'b0;
-      bit_q        <= 3'd7;
-      wcnt_q       <= '0;
-      clamp_q      <= 1'b0;
       check_q      <= 1'b0;
       live_q       <= 1'b0;
-      pos_q        <= '0;
-      abv_q        <= '0;
       start_band_q <= 1'b0;
       start_trim_q <= 1'b0;
     end else begin
       state_q      <= state_d;
-      tmo_q        <= tmo_d;
-      pll_q        <= pll_d;
       fail_q       <= fail_d;
       thr_q        <= thr_d;
       sres_q       <= sres_d;
-      strial_q     <= strial_d;
       t75_q        <= t75_d;
-      pass_q       <= pass_d;
-      bit_q        <= bit_d;
-      wcnt_q       <= wcnt_d;
-      clamp_q      <= clamp_d;
       check_q      <= check_d;
       live_q       <= (state_d == SCheck);
-      pos_q        <= pos_d;
-      abv_q        <= abv_d;
       start_band_q <= start_band_d;
       start_trim_q <= start_trim_d;
     end
+  end
+
+  // counters, trial codes, counts and flags: no reset (loaded before they are read; see the header)
+  always_ff @(posedge clk_i) begin
+    tmo_q    <= tmo_d;
+    pll_q    <= pll_d;
+    strial_q <= strial_d;
+    pass_q   <= pass_d;
+    bit_q    <= bit_d;
+    wcnt_q   <= wcnt_d;
+    clamp_q  <= clamp_d;
+    pos_q    <= pos_d;
+    abv_q    <= abv_d;
+    cidx_q   <= cidx_d;
   end
 
   // thresholds to the DACs: the trim's trial codes while trimming; the centring's trial codes on the
