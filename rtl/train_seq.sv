@@ -35,6 +35,11 @@
 // the largest code whose fraction is still at least q; the centre is the mean of the two codes.
 // The low slicer is the mirror among the samples called negative (0.75 at the -3 median, 0.25 at the
 // -1 median). The four outer slicers (A low, A high, B low, B high) are searched at once.
+// The test "fraction above a / p at least q" is kept as a score per slicer, 4 a - p / q summed over
+// the code's words (4 a - 3 p for q = 3/4, 4 a - p for q = 1/4): the bit is kept when the score is
+// at least 0 and a qualified sample was seen, the same decision as comparing the two counts. Each
+// word's counts are registered first and added a word clock later (the last word's in Decide), so
+// that the path from the slicers' word ends at a register after the per-word counts.
 // Where an outer level's median lies beyond the DAC's reach (seen on the model's example blocks:
 // the +3 level at 264 mV against a DAC span of +-262 mV), the search ends at the DAC's end; that
 // centre then comes from the inner medians and equal level spacing (see the centring code).
@@ -54,8 +59,9 @@
 // start, the checker's live select). The rest has none, being loaded before it is read, and read only
 // in the states that follow the load: the time-out and PLL counters (start_i and each step's entry,
 // SBand), the trial codes, the pass, the bit and the word counter (the CDR's lock, each trial code),
-// the counts (cleared in every SCentreSettle), the step index (each of Calc and Mid's entries) and
-// the clamp flag (the CDR's lock). Only start_i leaves SIdle.
+// the scores and their flags (cleared in every SCentreSettle), the word's registered counts and
+// their flag (loaded at every word clock, the flag from the state), the step index (each of Calc and
+// Mid's entries) and the clamp flag (the CDR's lock). Only start_i leaves SIdle.
 `default_nettype none
 
 module train_seq #(
@@ -128,7 +134,7 @@ module train_seq #(
   } state_e;
   state_e state_q, state_d;
 
-  localparam int AccW = $clog2(CentreWords * 8 + 1) + 2;
+  localparam int ScW  = $clog2(3 * CentreWords * 8 + 1) + 1;    // a score: |4 a - p / q| <= 3 x samples
   localparam int TmoW = 9;                                      // ticks, saturating at 511
   localparam int WcW  = $clog2(PrbsSettleWords + PrbsCheckWords + 4);
   localparam logic [15:0] IntegMax = 16'(CdrIntegMaxLsb);
@@ -147,8 +153,10 @@ module train_seq #(
   logic        check_q, check_d;   // the frequency check's start pulse
   logic        live_q;             // in SCheck: the checker reads the live decisions (a flop, so that
                                    // the checker's input select adds no decode to its word's path)
-  logic [4*AccW-1:0] pos_q, pos_d; // qualified samples
-  logic [4*AccW-1:0] abv_q, abv_d; // qualified samples called above
+  logic [4*8-1:0]  cw_q;           // the last word's counts: {above, qualified}, 4 bits each, a slicer
+  logic            cw_in_q;        // ... and that word was counted (SCentreCount)
+  logic [4*ScW-1:0] score_q, score_d; // 4 x above - qualified / q, summed over the counted words
+  logic [3:0]      any_q, any_d;   // a qualified sample was counted
   logic [1:0]  cidx_q, cidx_d;     // Calc: outer slicer j (0 A lo, 1 A hi, 2 B lo, 3 B hi);
                                    // Mid: slicer 4*ph + m of cidx = 2*ph + (m == 3)
   logic        start_band_q, start_band_d;
@@ -171,6 +179,24 @@ module train_seq #(
           abv_word[4*j +: 4] = abv_word[4*j +: 4] + {3'd0, qual & dec};
         end
       end
+    end
+  end
+
+  // the word's counts, registered (cw_q): the score's sum starts from registers, a word clock after
+  // the word; a counted word's score and its qualified flag (0 for a word that was not counted)
+  logic [4*8-1:0]   cw_d;
+  logic [4*ScW-1:0] score_word;
+  logic [3:0]       any_word;
+  always_comb begin
+    logic [3:0] a_w, p_w;
+    for (int j = 0; j < 4; j++) begin
+      cw_d[8*j +: 8] = {abv_word[4*j +: 4], pos_word[4*j +: 4]};
+      a_w = cw_q[8*j + 4 +: 4];
+      p_w = cw_q[8*j +: 4];
+      // q = 3/4: 4 a - 3 p; q = 1/4: 4 a - p
+      score_word[ScW*j +: ScW] = cw_in_q ? (ScW'({a_w, 2'b00}) - (pass_q ? ScW'(p_w) : ScW'(p_w) + ScW'({p_w, 1'b0})))
+                                         : '0;
+      any_word[j] = cw_in_q && (p_w != 4'd0);
     end
   end
 
@@ -257,7 +283,8 @@ module train_seq #(
 
   always_comb begin
     logic keep;
-    logic [AccW-1:0] p, a, m;
+    logic signed [ScW-1:0] sc;
+    logic any;
     state_d      = state_q;
     tmo_d        = (tick_i && (tmo_q != '1)) ? tmo_q + 1'b1 : tmo_q;
     pll_d        = (tick_i && (pll_q != '1)) ? pll_q + 1'b1 : pll_q;
@@ -271,15 +298,14 @@ module train_seq #(
     pass_d       = pass_q;
     bit_d        = bit_q;
     wcnt_d       = wcnt_q;
-    pos_d        = pos_q;
-    abv_d        = abv_q;
+    score_d      = score_q;
+    any_d        = any_q;
     start_band_d = 1'b0;
     start_trim_d = 1'b0;
     cidx_d       = cidx_q;
     keep   = 1'b0;
-    p      = '0;
-    a      = '0;
-    m      = '0;
+    sc     = '0;
+    any    = 1'b0;
 
     unique case (state_q)
       SIdle, SDone, SFailed: ;
@@ -341,8 +367,8 @@ module train_seq #(
       end
       SCentreSettle: begin
         wcnt_d = wcnt_q + 1'b1;
-        pos_d  = '0;
-        abv_d  = '0;
+        score_d = '0;
+        any_d   = '0;
         if (wcnt_q == WcW'(CentreSettleWords - 1)) begin
           wcnt_d  = '0;
           state_d = SCentreCount;
@@ -355,8 +381,8 @@ module train_seq #(
       SCentreCount: begin
         wcnt_d = wcnt_q + 1'b1;
         for (int j = 0; j < 4; j++) begin
-          pos_d[AccW*j +: AccW] = pos_q[AccW*j +: AccW] + AccW'(pos_word[4*j +: 4]);
-          abv_d[AccW*j +: AccW] = abv_q[AccW*j +: AccW] + AccW'(abv_word[4*j +: 4]);
+          score_d[ScW*j +: ScW] = score_q[ScW*j +: ScW] + score_word[ScW*j +: ScW];
+          any_d[j]              = any_q[j] | any_word[j];
         end
         if (wcnt_q == WcW'(CentreWords - 1)) begin
           wcnt_d  = '0;
@@ -370,13 +396,12 @@ module train_seq #(
       SCentreDecide: begin
         // the counts of the trial code, registered: keep its bit or not, then the next bit or pass
         for (int j = 0; j < 4; j++) begin
-          p = pos_q[AccW*j +: AccW];
-          a = abv_q[AccW*j +: AccW];
-          // fraction above among the qualified samples still at least q (4 a >= p / q) -> keep the
-          // trial bit
-          m    = pass_q ? p : (p + (p << 1));
-          keep = (a << 2) >= m;
-          if (keep && (p != '0)) sres_d[8*j +: 8] = strial_q[8*j +: 8];
+          // the code's last word, then: fraction above among the qualified samples still at least
+          // q (4 a - p / q >= 0, p > 0) -> keep the trial bit
+          sc   = $signed(score_q[ScW*j +: ScW]) + $signed(score_word[ScW*j +: ScW]);
+          any  = any_q[j] | any_word[j];
+          keep = (sc >= 0) && any;
+          if (keep) sres_d[8*j +: 8] = strial_q[8*j +: 8];
         end
         if (bit_q != 3'd0) begin
           bit_d = bit_q - 3'd1;
@@ -492,8 +517,10 @@ module train_seq #(
     bit_q    <= bit_d;
     wcnt_q   <= wcnt_d;
     clamp_q  <= clamp_d;
-    pos_q    <= pos_d;
-    abv_q    <= abv_d;
+    cw_q     <= cw_d;
+    cw_in_q  <= (state_q == SCentreCount);
+    score_q  <= score_d;
+    any_q    <= any_d;
     cidx_q   <= cidx_d;
   end
 
