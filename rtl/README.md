@@ -78,7 +78,7 @@ included, with bit 10.
 | trim | lf_hold low (the PLL settles meanwhile), cal_en high; 8-bit SAR per slicer, 16 words (128 samples) a code, then a check at the result | done | 32 (8.2 us) | 2 (a slicer never toggles: code 255 still 1, or code 0 still 0, at least half the time), 3 |
 | pll wait | the rest of 8 ticks (2.05 us) since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
 | cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes; it counts the votes' balance only, which a beat can satisfy: the checks below refuse a beat); at the lock band_search's frequency check starts (8192 ref cycles, through the centring) | locked | 128 (32.8 us) | 4 |
-| centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by the mean of their phase's two outer centres' distances from their zeros. The four slicers' counts run at once; each code's counts are judged a word clock later; then one shared unit forms one slicer's result a word clock, from registers only: the four outer centres (4 word clocks), then the middle and edge slicers (4 word clocks). No path runs from the word to a centre within one word clock | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
+| centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by the mean of their phase's two outer centres' distances from their zeros. The four slicers' counts run at once, kept as a score per slicer (4 x above - qualified / q over the code's words: the bit is kept at a score of 0 or more, with a qualified sample seen); each word's counts are registered and added a word clock later, the code judged in the word clock after its last word; then one shared unit forms one slicer's result a word clock, from registers only: the four outer centres (4 word clocks), then the middle and edge slicers (4 word clocks). No path runs from the word to a centre within one word clock | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
 | check | 8 words of settling, then the PRBS checker cleared and run on the live decisions (CFG's loopback overridden) for 1024 words (32,768 bits, 129 PRBS7 periods): any error fails; the CDR's integral must not touch its clamp (+-8192, cdr_vote's IntegMaxLsb) from the lock to the check's end | 1035 words | - (a count of words) | 9 (PRBS errors), 8 (integral at its clamp) |
 | freq | the frequency check's count: within +-2 of 1024 events in 8192 ref cycles (+-1953 ppm; with a count's uncertainty below one, every offset within 977 ppm passes and every one beyond 2930 ppm fails) | the count | 64 (16.4 us) | 7 (outside the window, or no count in time) |
 | done | locked = done and the CDR's lock; failed instead when bit 7, 8 or 9 is set (each check's bit is kept) | | | |
