@@ -109,7 +109,7 @@ the frequency check's.
 
 - `verilator --lint-only -Wall --top-module rx_logic rtl/*.sv` (`make lint`): clean. The only waivers are signals named
   `unused_*` (Verilator's UNUSED check accepts the name), each with its reason in a comment: bits of
-  reg_wdata without a meaning (rx_regs), bit 0 of the rounded sums (train_seq), trim_busy (rx_logic).
+  reg_wdata without a meaning (rx_regs), bit 0 of the rounded sum (train_seq), trim_busy (rx_logic).
 - tests/test_logic_bench.py compares rx_logic's CdrIntegMaxLsb (given to train_seq's clamp check) with
   cdr_vote's IntegMaxLsb default, which rx_logic instantiates.
 - `yosys -s tb/synth_check.ys` (read_slang, synth -top rx_logic, no latch (select -assert-none),
