@@ -8,6 +8,13 @@
 // put the clock tree on the counter's logic (flow/constraint.sdc names the flop).
 //
 // raw_o[16*c + 4*u + s]: cycle c = 0..3 in time order (c = 0 first), unit interval u, slicer s.
+// Reset: only the counter and the two clock flops have an asynchronous reset (they set the word's
+// phase and the clocks, and nothing else ever loads them). din_q, part_q and raw_q are datapath: din_q
+// is loaded at every clk_2g edge, during reset too (din_i is defined from the first edge); after the
+// release, part_q fills at cnt_q = 0, 1, 2 and raw_q is loaded at the first 3 -> 0 edge, two clk_2g
+// periods before word_clk's second rising edge. rx_logic's two-flop synchroniser holds the word_clk
+// registers in reset until that second edge, so none of them takes raw_o before it is loaded (a
+// register without reset that took it at the first edge is reloaded at the second).
 // Timing: raw_q is loaded at the clk_2g edge where cnt_q goes 3 -> 0 (word_clk falls); word_clk rises
 // two clk_2g cycles later (cnt_q 1 -> 2), so the word_clk domain samples raw_o with half a word period
 // of setup and of hold (raw_o is quasi-static for the word_clk domain, no synchroniser needed: both
@@ -43,22 +50,24 @@ module deser_1to4 (
     wport_d = wport_q ^ cnt_q[0];
   end
 
+  // state and clocks: reset
   always_ff @(posedge clk_2g_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      cnt_q  <= 2'd0;
-      din_q  <= 16'd0;
-      part_q <= 48'd0;
-      raw_q  <= 64'd0;
-      wclk_q <= 1'b0;
+      cnt_q   <= 2'd0;
+      wclk_q  <= 1'b0;
       wport_q <= 1'b0;
     end else begin
-      cnt_q  <= cnt_d;
-      din_q  <= din_i;
-      part_q <= part_d;
-      raw_q  <= raw_d;
-      wclk_q <= wclk_d;
+      cnt_q   <= cnt_d;
+      wclk_q  <= wclk_d;
       wport_q <= wport_d;
     end
+  end
+
+  // datapath: no reset (loaded before any word_clk register reads it; see the header)
+  always_ff @(posedge clk_2g_i) begin
+    din_q  <= din_i;
+    part_q <= part_d;
+    raw_q  <= raw_d;
   end
 
   assign word_clk_o  = wclk_q;

@@ -8,6 +8,10 @@
 // item let the integral's own error drift the phase by up to 3.5 codes (docs/failures/
 // margin_scan-phase-hold-drift.md), so no hold now lasts longer than one step's settle and dwell.
 // result_o[16*i +: 16] = {down steps, up steps} of item i (0..5 thresholds, 6 phase).
+// Reset: the state and the results (result_o, read through the register port) keep an asynchronous
+// reset. The item, direction, step and word counters and the error flag have none: start_i sets
+// them all and is the only way out of SIdle, and they are read only in SSettle, SDwell and
+// SRecentre (in SIdle and SDone thr_o is thr_i, the phase offset 0 and cdr_hold_o low).
 `default_nettype none
 
 module margin_scan #(
@@ -116,21 +120,20 @@ module margin_scan #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q <= SIdle;
-      item_q  <= '0;
-      down_q  <= 1'b0;
-      step_q  <= 8'd1;
-      wcnt_q  <= '0;
-      err_q   <= 1'b0;
       res_q   <= '0;
     end else begin
       state_q <= state_d;
-      item_q  <= item_d;
-      down_q  <= down_d;
-      step_q  <= step_d;
-      wcnt_q  <= wcnt_d;
-      err_q   <= err_d;
       res_q   <= res_d;
     end
+  end
+
+  // the scan's counters: no reset (set by start_i before they are read; see the header)
+  always_ff @(posedge clk_i) begin
+    item_q <= item_d;
+    down_q <= down_d;
+    step_q <= step_d;
+    wcnt_q <= wcnt_d;
+    err_q  <= err_d;
   end
 
   logic scanning;

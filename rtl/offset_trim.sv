@@ -9,6 +9,10 @@
 // Slicer k = 4*ph + s (ph = 0 phase A, 1 phase B; s = 0 low, 1 middle, 2 high, 3 edge), as
 // thr_code[8k+7:8k]. Phase B samples the even unit intervals u = 0, 2 of din (c180), phase A the odd
 // ones u = 1, 3 (c0): the demultiplexer table of circuits/rx_lane.sp, as model/plant.py packs din.
+// Reset: the state, the results (zero_o, read through the register port and by train_seq), the
+// codes under trial (thr_o, toward the DACs) and the fail bits keep an asynchronous reset. The
+// window counts (ones_q, cleared in every settle state before a count), the bit under trial and
+// the word counter (both set by start_i) have none: only start_i leaves SIdle.
 `default_nettype none
 
 module offset_trim #(
@@ -117,19 +121,20 @@ module offset_trim #(
       state_q <= SIdle;
       res_q   <= {8{8'h80}};
       trial_q <= {8{8'h80}};
-      ones_q  <= '0;
-      bit_q   <= 3'd7;
-      wcnt_q  <= '0;
       fail_q  <= '0;
     end else begin
       state_q <= state_d;
       res_q   <= res_d;
       trial_q <= trial_d;
-      ones_q  <= ones_d;
-      bit_q   <= bit_d;
-      wcnt_q  <= wcnt_d;
       fail_q  <= fail_d;
     end
+  end
+
+  // counts: no reset (set by start_i or in a settle state before they are read; see the header)
+  always_ff @(posedge clk_i) begin
+    ones_q <= ones_d;
+    bit_q  <= bit_d;
+    wcnt_q <= wcnt_d;
   end
 
   assign thr_o  = trial_q;

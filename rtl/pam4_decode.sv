@@ -2,6 +2,8 @@
 // Levels -3 -1 +1 +3 = 00 01 11 10; symbol n = 4*c + u (c = cycle, u = unit interval, n = 0 first in
 // time) in word_o[2n+1:2n]. The level is the count of slicers that say "above" (0..3), so a bubble
 // (e.g. high = 1 with middle = 0) decodes to the nearest level by count instead of to an X.
+// Reset: word_q keeps its asynchronous reset: it drives the port word, and word_clk does not run
+// during reset, so without it the port would be unknown until the first word after the release.
 `default_nettype none
 
 module pam4_decode (

@@ -4,6 +4,9 @@
 // Stream bit t of the word belongs to symbol n = t/2: t even is the symbol's MSB (word[2n+1]), t odd
 // its LSB (word[2n]), as the transmitter takes bits 2n (MSB) and 2n+1 (LSB) for symbol n.
 // inject_i flips the first bit of the next word (a single error for the checker's test).
+// Reset: the state keeps its asynchronous reset to Seed (nothing else loads it, and an all-zero
+// state would never leave zero). word_q has none: it is loaded from the state at every word clock,
+// and the checker reads it only in loopback, which a register write sets word clocks after reset.
 `default_nettype none
 
 module prbs7_gen #(
@@ -31,14 +34,11 @@ module prbs7_gen #(
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      state_q <= Seed;
-      word_q  <= '0;
-    end else begin
-      state_q <= state_d;
-      word_q  <= word_d;
-    end
+    if (!rst_ni) state_q <= Seed;
+    else         state_q <= state_d;
   end
+
+  always_ff @(posedge clk_i) word_q <= word_d;   // datapath: no reset (see the header)
 
   assign word_o = word_q;
 endmodule
