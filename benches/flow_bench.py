@@ -14,14 +14,21 @@ line, in "name = number" form:
                                          (the larger of its metric and its report's entries)
 and beside them (reported, not rows): each corner's slacks and violating endpoints, the
 multi-corner figures of the flow's own finish report, untimed items of check_setup, cell count,
-area, power at each corner.
+area, power at each corner, and, when the bench ran the flow itself, its cost:
+  flow_cpu_min                           user + sys CPU of every process of the flow (make, Yosys,
+                                         OpenROAD, the corner reports): the bench's children's
+                                         rusage, taken before and after `make -C flow`
+  steps_cpu_min, route_cpu_min           the same as the flow's own step logs give it (the sum of
+                                         their 'CPU time: user U sys S' lines; detailed routing's)
+The word clock's period is the larger of the internal clock word_clk and, where the constraints
+have it, its copy at the port (word_clk_port).
 
 A report that is missing, a section that is missing or a line that cannot be read fails the bench
 (exit 1, with the reason): it never prints a figure it did not read.
 
 Usage: .venv/bin/python benches/flow_bench.py [--work DIR] [--reports-only]
   --work DIR      the flow's work folder (default: $SIGNOFF_DIR/flow under signoff, else build/flow)
-  --reports-only  read the reports already in DIR (no flow run)
+  --reports-only  read the reports already in DIR (no flow run, so no flow_cpu_min)
 """
 
 import argparse
@@ -29,13 +36,17 @@ import json
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
 CLOCKS = ("clk_2g", "word_clk")
+PORT_CLOCK = "word_clk_port"     # word_clk at its port, where the constraints define it
 PS_PER_NS = 1000.0
+S_PER_MIN = 60.0
+LOGS = pathlib.Path("logs/asap7/rx_logic/base")
 
 
 class FlowReportError(Exception):
@@ -199,6 +210,44 @@ def read_finish(work):
     return out
 
 
+CPU_RE = re.compile(r"Elapsed time: .*CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) .*")
+
+
+def step_cpu_s(logs):
+    """{step: user + sys CPU seconds} from the flow's step logs (each step's 'Elapsed time: ...
+    CPU time: user U sys S ...' lines, summed where a log has several)."""
+    steps = {}
+    for log in sorted(pathlib.Path(logs).glob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            if "Elapsed time:" not in line:
+                continue
+            m = CPU_RE.fullmatch(line.strip())
+            if not m:
+                raise FlowReportError(f"{log}: time line not read: {line!r}")
+            steps[log.stem] = steps.get(log.stem, 0.0) + float(m.group(1)) + float(m.group(2))
+    if not steps:
+        raise FlowReportError(f"no step log with a CPU time in {logs}")
+    return steps
+
+
+def children_cpu_s():
+    """User + sys CPU seconds of this process's waited-for children and their descendants."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def cost_figures(work, flow_cpu_s):
+    """The flow's cost: flow_cpu_min from the children's rusage (flow_cpu_s), steps_cpu_min and
+    route_cpu_min from its step logs."""
+    if flow_cpu_s < 0:
+        raise ValueError(f"flow CPU seconds {flow_cpu_s} must not be negative")
+    steps = step_cpu_s(work / LOGS)
+    if "5_2_route" not in steps:
+        raise FlowReportError(f"{work / LOGS}: no CPU time of detailed routing (5_2_route.log)")
+    return {"flow_cpu_min": flow_cpu_s / S_PER_MIN, "steps_cpu_min": sum(steps.values()) / S_PER_MIN,
+            "route_cpu_min": steps["5_2_route"] / S_PER_MIN}
+
+
 def figures(work):
     reports = work / "reports/asap7/rx_logic/base"
     corners = {c: read_corner(reports, c) for c in CORNERS}
@@ -206,7 +255,9 @@ def figures(work):
     finish = read_finish(work)
     fig = {}
     for clk in CLOCKS:
-        fig[f"{clk}_period_ns"] = max(corners[c]["clocks_ps"][clk] for c in CORNERS) / PS_PER_NS
+        names = (clk, PORT_CLOCK) if clk == "word_clk" else (clk,)
+        fig[f"{clk}_period_ns"] = max(corners[c]["clocks_ps"][n] for c in CORNERS for n in names
+                                      if n in corners[c]["clocks_ps"]) / PS_PER_NS
     fig["setup_slack_ns"] = min(corners[c]["setup_ps"] for c in CORNERS) / PS_PER_NS
     fig["hold_slack_ns"] = min(corners[c]["hold_ps"] for c in CORNERS) / PS_PER_NS
     fig["derate_pct"] = min(min(corners[c]["derate_pct"].values()) for c in CORNERS)
@@ -240,14 +291,19 @@ def main(argv=None):
         sd = os.environ.get("SIGNOFF_DIR")
         work = pathlib.Path(sd) / "flow" if sd else ROOT / "build" / "flow"
     work = work.resolve()
+    flow_cpu_s = None
     if not args.reports_only:
+        cpu_before_s = children_cpu_s()
         run = subprocess.run(["make", "-C", str(ROOT / "flow"), f"WORK={work}"], check=False)
+        flow_cpu_s = children_cpu_s() - cpu_before_s
         if run.returncode != 0:
             print(f"flow_bench: the flow failed (make -C flow exit {run.returncode}); see {work}/logs",
                   file=sys.stderr)
             return 1
     try:
         fig = figures(work)
+        if flow_cpu_s is not None:
+            fig.update(cost_figures(work, flow_cpu_s))
     except (FlowReportError, OSError, ValueError, KeyError) as exc:
         print(f"flow_bench: {exc}", file=sys.stderr)
         return 1

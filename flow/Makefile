@@ -9,6 +9,9 @@
 # thread (the release attempt of 2026-12-20T03:00Z: detailed routing's first pass half done after
 # 10 minutes; the failure note signoff-ci-time). The kernel shares the cores with the other
 # benches' processes.
+# The flow is asked for its final report and constraints (6_report.log, 6_final.sdc: the routed and
+# filled design, 6_final.odb, .def, .v and .spef), not for `all`, whose `finish` merges a GDS
+# (6_final.gds) with KLayout that nothing here reads (flow/config.mk lists the other settings).
 
 SHELL     := /bin/bash
 FLOW_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -17,6 +20,7 @@ WORK      ?= $(ROOT)/build/flow
 NUM_CORES ?= $(shell nproc --all)
 RESULTS   := $(WORK)/results/asap7/rx_logic/base
 REPORTS   := $(WORK)/reports/asap7/rx_logic/base
+LOGS      := $(WORK)/logs/asap7/rx_logic/base
 ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_DIR)/config.mk \
        FLOW_DIR=$(FLOW_DIR) NUM_CORES=$(NUM_CORES)
 
@@ -27,7 +31,8 @@ lib_list = $(shell $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_
 .PHONY: flow tools reports clean
 flow: tools
 	rm -rf $(WORK) && mkdir -p $(WORK)
-	TMPDIR=/tmp $(ORFS) all
+	TMPDIR=/tmp $(ORFS) check-yosys check-openroad synth floorplan place cts route \
+	  $(LOGS)/6_report.log $(RESULTS)/6_final.sdc elapsed
 	$(MAKE) --no-print-directory -f $(FLOW_DIR)/Makefile reports WORK=$(WORK)
 
 tools:

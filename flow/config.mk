@@ -33,3 +33,18 @@ export SETUP_SLACK_MARGIN = 0
 
 # Before the clock tree: keep the word clock's source gate (flow/pre_cts.tcl says why).
 export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
+
+# The stock asap7 designs' settings for a short flow (the flow's manual, docs/user/FlowVariables.md,
+# names each; scripts/global_place.tcl and scripts/util.tcl read them):
+# - global placement without its routability mode (GPL_ROUTABILITY_DRIVEN, default 1): at 40 %
+#   utilisation and a density of 0.55 the placement is not congested, and the mode's rounds of cell
+#   inflation and re-placement cost CPU for nothing here;
+export GPL_ROUTABILITY_DRIVEN = 0
+# - no last-gasp timing repair (SKIP_LAST_GASP, the flow's own asap7 gcd sets it): repair_timing's
+#   final pass over every violating path, for a design whose slack the ordinary passes close;
+export SKIP_LAST_GASP = 1
+# - global routing with the platform's own layer adjustments: no FASTROUTE_TCL or
+#   ROUTING_LAYER_ADJUSTMENT here, so floorplan.tcl sources platforms/asap7/fastroute.tcl (each of
+#   M2-M7 at 0.25 of its capacity kept free, the clock on M4-M7).
+# - no GDS merge: flow/Makefile asks the flow for the routed design and its final report, not for
+#   6_final.gds (KLayout's stream-out), which no row or report of bench flow reads.

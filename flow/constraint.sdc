@@ -2,8 +2,9 @@
 # platform's units: ps and fF.
 #
 # Clocks (the blocks page, Logic): clk_2g 2 GHz from the first div2; word_clk = clk_2g / 4 made in
-# deser_1to4 by the flop wclk_q; ref_clk the 1 GHz bench reference, only counted by band_search
-# and crossing into word_clk through a two-flop synchroniser.
+# deser_1to4 by the flop wclk_q; word_clk_port, the same clock as it leaves at the port word_clk (made
+# by deser_1to4's second flop wport_q); ref_clk the 1 GHz bench reference, which crosses to and from
+# the ring's clocks only through two-flop synchronisers.
 
 current_design rx_logic
 
@@ -49,6 +50,55 @@ if {$inversions % 2} {
   create_generated_clock -name word_clk -source [get_ports clk_2g] -divide_by 4 $wclk_src
 }
 
+# word_clk_port: the recovered clock at the port word_clk, from which the retimer's core takes the
+# word (section ports below: word[*]'s output delays are taken from it, so that the port clock's own
+# path, clk_2g's tree, the flop wport_q and the gates after it, is in the check). A generated clock on
+# a port stays where it is through the flow's buffering. Its sense: that of word_clk, counted the
+# same way on the gates from the port back to its flop (the two flops follow one law, deser_1to4).
+proc wclk_port_inversions {port} {
+  set net [get_nets -quiet [get_name $port]]
+  if {[llength $net] != 1} { error "constraint.sdc: no net of the port [get_name $port]" }
+  set inversions 0
+  for {set gates 0} {$gates < 6} {incr gates} {
+    set drv [get_pins -quiet -of_objects $net -filter "direction == output"]
+    if {[llength $drv] != 1} {
+      error "constraint.sdc: expected one driver on the net [get_name $net] to the port, found [llength $drv]"
+    }
+    set cell [get_cells -of_objects $drv]
+    set ref  [get_property $cell ref_name]
+    if {[string match DFF* $ref]} {
+      return [expr {$inversions + ([get_property $drv lib_pin_name] eq "QN")}]
+    }
+    if {[string match INV* $ref]} {
+      incr inversions
+    } elseif {![string match BUF* $ref]} {
+      error "constraint.sdc: a $ref ([get_full_name $cell]) between the port's word-clock flop and the port"
+    }
+    set net [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == input"]]
+  }
+  error "constraint.sdc: no flop within $gates gates of the port [get_name $port]"
+}
+set wclk_port [get_ports word_clk]
+if {[wclk_port_inversions $wclk_port] % 2} {
+  create_generated_clock -name word_clk_port -source [get_ports clk_2g] -divide_by 4 -invert $wclk_port
+} else {
+  create_generated_clock -name word_clk_port -source [get_ports clk_2g] -divide_by 4 $wclk_port
+}
+
+# Clock uncertainty of the ring's clocks, set-up only: the jitter of the model's timing budget (section
+# "The model's budget" of the datasheet, bench model in the signoff run of 2026-12-19T15:31Z at
+# 726cc48), at its worst corner, ss: ring random jitter 0.004 UI rms (0.5 ps, assumed) and supply
+# noise into phase 0.02055 UI rms, 125 ps a UI, sigma_t = 2.62 ps rms. A set-up check spans two
+# edges, each up to Q(1e-12) = 7.034 sigma_t from its place, opposite ways: 2 x 7.034 x 2.62 ps =
+# 36.9 ps (7.4 % of clk_2g's period).
+# Hold: none. Every hold check but one compares an edge of the ring with itself (din: the demux12
+# and clk_2g take the same edge of the first div2), so its jitter moves both ends; the one other,
+# the raw word into word_clk, has two clk_2g periods of hold (the multicycle below).
+set ring_sigma_t 2.62
+set q_ber        7.034
+set ring_uncertainty [expr {2.0 * $q_ber * $ring_sigma_t}]
+set_clock_uncertainty -setup $ring_uncertainty [get_clocks {clk_2g word_clk word_clk_port}]
+
 # The raw word from clk_2g into word_clk (u_deser.raw_o -> raw_q, rx_logic) is the only path
 # between the two clocks: every other clk_2g register (din_q, part_q, the counter, the reset
 # synchroniser, the word-clock flops) feeds clk_2g registers, the clock network or the port
@@ -63,9 +113,20 @@ if {$inversions % 2} {
 set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 set_multicycle_path -hold  -start 3 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 
-# ref_clk is only counted: its divider's MSB enters word_clk through band_search's two-flop
-# synchroniser, so it has no timed path to the other clocks.
-set_clock_groups -asynchronous -group {ref_clk} -group {clk_2g word_clk}
+# ref_clk and the ring's clocks: every crossing, either way, enters a two-flop synchroniser (on this
+# RTL the reference divider's MSB into band_search's; the RTL of issue 12 adds the band search's
+# window, the time-outs and the loss-of-lock flag on ref_clk). Their edges have no fixed relation, so
+# no set-up or hold check between them means anything; what matters is that each crossing's path is
+# short beside a period of either clock, so that a synchroniser's first flop sees one change at a
+# time (and a bus, where one crosses, stays within one capture). So: the clock-to-clock checks
+# replaced by a maximum delay of the data path alone (no clock latency), the shortest period of the
+# clocks at either end (clk_2g's), and no hold check.
+set cross_max_delay $clk_2g_period
+set ring_clocks [get_clocks {clk_2g word_clk word_clk_port}]
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to $ring_clocks $cross_max_delay
+set_max_delay -ignore_clock_latency -from $ring_clocks -to [get_clocks ref_clk] $cross_max_delay
+set_false_path -hold -from [get_clocks ref_clk] -to $ring_clocks
+set_false_path -hold -from $ring_clocks -to [get_clocks ref_clk]
 
 # Timing derate, 5 % on cells and nets, clock and data paths, early and late: applies to both of
 # the flow's library corners (slow and fast).
@@ -75,9 +136,13 @@ set_timing_derate -late  1.05
 # ---------------------------------------------------------------- ports
 # din[15:0]: the eight demux12 outputs, launched by the transistor demux on the same 2 GHz edge
 # that clk_2g carries. Allowed: up to 30 % of the clk_2g period after the edge (the demux's
-# clock-to-output and the wire to the logic), at least 5 % (hold).
+# clock-to-output and the wire to the logic). Hold: the demux12's fastest ck2-to-q at the fast corner,
+# with no wire: 14 ps, the lower of the design review's 14 ps at ff (issue 12, part 6) and 16.8 ps, the
+# least over the 126 PRBS7 bits of the demux deck at ff (benches/blocks/clocking.py --corner ff --only
+# demux, design run build/dev/clocking_ff of 2026-12-20: 16.8 ps rising, 17.3 ps falling, mean 17.0).
+set din_min_ps 14.0
 set_input_delay -clock clk_2g -max [expr {0.30 * $clk_2g_period}] [get_ports {din[*]}]
-set_input_delay -clock clk_2g -min [expr {0.05 * $clk_2g_period}] [get_ports {din[*]}]
+set_input_delay -clock clk_2g -min $din_min_ps [get_ports {din[*]}]
 
 # The register port (reg_addr, reg_wdata, reg_we in; reg_rdata out) belongs to the integrator's
 # word_clk domain: 20 % of the word period outside the block each way.
@@ -87,13 +152,25 @@ set_input_delay  -clock word_clk -min 0.0 $reg_in
 set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_period}] [get_ports {reg_rdata[*]}]
 set_output_delay -clock word_clk -min 0.0 [get_ports {reg_rdata[*]}]
 
-# The word and the plant controls leave on word_clk: the word to the retimer's core, phase_code,
-# band_code, thr_code, cal_en and lf_hold to the rotator's DACs, the ring's band switches, the
-# threshold DACs, the CTLE and the loop filter (levels that settle within a word; 20 % of the
-# word period is kept for the wires and the receivers' set-up).
-set ctl_out [get_ports {word[*] phase_code[*] band_code[*] thr_code[*] cal_en lf_hold}]
+# The word leaves for the retimer's core, which takes it with the port word_clk: its output delays
+# are taken from word_clk_port (20 % of the word period kept for the wires and the receiver's set-up,
+# hold at the port's own edge). The plant controls leave on word_clk: phase_code, band_code, thr_code,
+# cal_en and lf_hold to the rotator's DACs, the ring's band switches, the threshold DACs, the CTLE and
+# the loop filter (levels that settle within a word; the same 20 %).
+set word_out [get_ports {word[*]}]
+set_output_delay -clock word_clk_port -max [expr {0.20 * $word_clk_period}] $word_out
+set_output_delay -clock word_clk_port -min 0.0 $word_out
+set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold}]
 set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_period}] $ctl_out
 set_output_delay -clock word_clk -min 0.0 $ctl_out
+
+# lol (loss of lock): a register in the ref_clk domain in the RTL of issue 12, read by the
+# integrator on the reference; 20 % of the reference period outside the block. Only where the port
+# exists, so that these constraints serve the RTL before it too.
+if {[llength [get_ports -quiet lol]]} {
+  set_output_delay -clock ref_clk -max [expr {0.20 * $ref_clk_period}] [get_ports lol]
+  set_output_delay -clock ref_clk -min 0.0 [get_ports lol]
+}
 
 # rst_n asserts asynchronously everywhere; its release is re-timed by a two-flop synchroniser in
 # each clock domain (rx_logic's resets), so the port itself has no timed path.

@@ -123,3 +123,69 @@ def test_main_fails_on_a_missing_report(work, capsys):
     (work / LOGS / "6_report.json").unlink()
     assert flow_bench.main(["--work", str(work), "--reports-only"]) == 1
     assert "no finish metrics" in capsys.readouterr().err
+
+
+def test_port_clock_longer_than_the_word_clock_is_the_period_read(work):
+    """The word clock's period is read from the port's copy too (word_clk_port, issue 12 part 6): a
+    port clock given a longer period than the internal one would otherwise pass flow_word_clock."""
+    for corner in ("slow", "fast"):
+        edit(work / REPORTS / f"corner_{corner}.rpt", "word_clk               2000.00        0.00   1000.00 (generated)",
+             "word_clk               2000.00        0.00   1000.00 (generated)\n"
+             "word_clk_port          2500.00        0.00   1250.00 (generated)")
+    assert flow_bench.figures(work)["word_clk_period_ns"] == pytest.approx(2.5)
+
+
+def write_logs(work, lines_by_step):
+    logs = work / LOGS
+    for step, lines in lines_by_step.items():
+        (logs / f"{step}.log").write_text("some output\n" + "\n".join(lines) + "\n")
+
+
+TIME_LINE = "Elapsed time: 1:02.50[h:]min:sec. CPU time: user {u} sys {s} (350%). Peak memory: 671508KB."
+
+
+def test_step_cpu_sums_user_and_sys_of_each_log(work):
+    """flow cost = sum over the flow's step logs of user + sys (the time lines ORFS writes), the
+    figure behind issue 12 part 7's aim of 45 CPU minutes."""
+    write_logs(work, {"5_2_route": [TIME_LINE.format(u=600.0, s=30.0)],
+                      "1_2_yosys": [TIME_LINE.format(u=50.5, s=1.5), TIME_LINE.format(u=8.0, s=0.0)]})
+    steps = flow_bench.step_cpu_s(work / LOGS)
+    assert steps == {"5_2_route": pytest.approx(630.0), "1_2_yosys": pytest.approx(60.0)}
+    cost = flow_bench.cost_figures(work, 900.0)
+    assert cost["flow_cpu_min"] == pytest.approx(15.0)
+    assert cost["steps_cpu_min"] == pytest.approx(11.5)
+    assert cost["route_cpu_min"] == pytest.approx(10.5)
+
+
+def test_unread_time_line_fails(work):
+    """A step log's time line that the bench cannot read fails rather than counting as no CPU."""
+    write_logs(work, {"5_2_route": ["Elapsed time: 1:02.50[h:]min:sec. CPU time: user lots"]})
+    with pytest.raises(flow_bench.FlowReportError):
+        flow_bench.step_cpu_s(work / LOGS)
+
+
+def test_cost_without_the_routing_log_fails(work):
+    """Detailed routing's CPU was most of the flow's (67 of 90 minutes, issue 12 part 7): its
+    missing log is a failure, not a smaller cost."""
+    write_logs(work, {"1_2_yosys": [TIME_LINE.format(u=50.0, s=1.0)]})
+    with pytest.raises(flow_bench.FlowReportError):
+        flow_bench.cost_figures(work, 100.0)
+    with pytest.raises(flow_bench.FlowReportError):
+        flow_bench.step_cpu_s(work / "nowhere")
+
+
+def test_main_prints_the_cpu_of_the_processes_it_ran(work, capsys, monkeypatch):
+    """flow_cpu_min is the children's rusage over the flow's run: a child that burns CPU shows in it
+    (issue 12 part 7: bench flow prints its own CPU minutes)."""
+    write_logs(work, {"5_2_route": [TIME_LINE.format(u=1.0, s=0.0)]})
+    real_run = flow_bench.subprocess.run
+
+    def busy_flow(cmd, check=False):
+        assert cmd[:2] == ["make", "-C"]
+        return real_run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=check)
+
+    monkeypatch.setattr(flow_bench.subprocess, "run", busy_flow)
+    assert flow_bench.main(["--work", str(work)]) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(out["flow_cpu_min"]) > 0
+    assert float(out["route_cpu_min"]) == pytest.approx(1.0 / 60, rel=1e-3)
