@@ -20,7 +20,8 @@ WORK      ?= $(ROOT)/build/flow
 NUM_CORES ?= $(shell nproc --all)
 RESULTS   := $(WORK)/results/asap7/rx_logic/base
 REPORTS   := $(WORK)/reports/asap7/rx_logic/base
-LOGS      := $(WORK)/logs/asap7/rx_logic/base
+# The final step's files as the flow names its targets: relative to its work folder (ORFS runs in it).
+FINAL_TARGETS := logs/asap7/rx_logic/base/6_report.log results/asap7/rx_logic/base/6_final.sdc
 ORFS = $(MAKE) --no-print-directory -C $(WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(FLOW_DIR)/config.mk \
        FLOW_DIR=$(FLOW_DIR) NUM_CORES=$(NUM_CORES)
 
@@ -32,7 +33,7 @@ lib_list = $(shell $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_
 flow: tools
 	rm -rf $(WORK) && mkdir -p $(WORK)
 	TMPDIR=/tmp $(ORFS) check-yosys check-openroad synth floorplan place cts route \
-	  $(LOGS)/6_report.log $(RESULTS)/6_final.sdc elapsed
+	  $(FINAL_TARGETS) elapsed
 	$(MAKE) --no-print-directory -f $(FLOW_DIR)/Makefile reports WORK=$(WORK)
 
 tools:
