@@ -196,9 +196,11 @@ that failed stands on the pending list. Four faults are planted (tests/faults/, 
 `[[fault]]` of signoff/shortreach_pam4_rx.toml that must turn a passing row failing):
 pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.1k for 41k
 (bench model), clk_buf's coupling capacitor to vss (bench ring), the flow's early derate written
-1.05 (bench flow). CI plants the first three. The fourth is planted by the release run alone
-(`release = true`): it re-runs the whole flow, about 90 CPU minutes, and with it CI ran past its
-120 minutes (docs/failures/signoff-ci-time.md); CI does not run it.
+1.05 (bench flow). CI plants all four. The fourth re-runs the whole flow; it was planted by the
+release run alone (`release = true`) while the flow cost about 90 CPU minutes and CI ran past its
+120 minutes with it (docs/failures/signoff-ci-time.md). Since issue 12 the flow costs about 58
+CPU minutes (17 minutes wall on 8 threads), and the release run of 2026-12-20T10:23Z, which
+plants all four faults, took 80 minutes: CI plants it again.
 
 **Release.** `signoff run signoff/shortreach_pam4_rx.toml --release -j 16` ran to its end on a
 clean clone of commit 8b4f863, set up as CI sets it up (`make setup`, an empty HOME, `../shared`
@@ -213,9 +215,8 @@ cd82fb7 and 975f497 on 2026-12-20 from 01:34Z and 03:00Z) stopped before their e
 sessions, at bench time-outs and a one-thread flow under signoff, all mended before this run
 (docs/failures/signoff-ci-time.md).
 
-CI's cost. CI runs the spec group and three of the four faults; the release run above, which
-also runs the flow's fault, took 80 minutes on 8 cores, so CI without that fault runs the same
-spec group (about 65 minutes) and the three short faults. The review's clean-clone CI run of
+CI's cost. CI runs the spec group and the four faults, as the release run above does (80
+minutes on 8 cores at 8b4f863). The review's clean-clone CI run of
 8b4f863 took 74.5 minutes on 8 cores ("Known traps and settings on this machine", Costs and circuit facts). The work's aim of 30 minutes for CI is not
 met: the longest chains are bench slicer_offset (about 30 ngspice processes a seed) and bench
 lane, whose costs issue 14 takes up.

@@ -44,9 +44,12 @@
     its 50 minutes at all three corners in its drift runs (the trainings' Icarus runs, under a
     load of about 30 on the 8 cores), so the attempt was stopped; there bench lane took 74-79
     minutes, slicer_offset about 67, rotator 30-31.
-- Open: the flow's fault left CI before the one-thread flow (cause 4) was found; with the flow on
-  every core its cost in CI is smaller, and whether it can come back into CI waits for a CI run
-  with these mends, whose time has not been measured.
+- The flow's fault left CI before the one-thread flow (cause 4) was found. The release run of
+  2026-12-20T10:23Z at 8b4f863 (clean clone, -j 16), which plants all four faults, took 80
+  minutes with its set-up (spec group 3890 s, faults 923 s), and issue 12's flow settings
+  (routability-driven placement off, no last-gasp repair, no GDS merge) cut the flow to 58.6 CPU
+  minutes, 17 minutes wall on 8 threads (signoff sim run build/dev/flow_3 of 2026-12-20 in the
+  flow's worktree): CI plants the flow's fault again (the configuration has no release = true).
 - Not done: a lower placement density for the flow (CORE_UTILIZATION 30, PLACE_DENSITY 0.45,
   build/flow_t3) left detailed routing as costly (2533 violations after its first pass against
   2361, 23.7 CPU minutes against 25.3) and was stopped there.
