@@ -78,6 +78,17 @@ with Kp = 0.3125 code and Ki = 1/256 code a vote, 11 clk_2g cycles from a word t
 the rotator; the model reads these parameters from rtl/cdr_vote.sv itself
 (docs/model-interface.md).
 
+Reset: asynchronous only on the state, control and output registers (state machines, toggles
+and synchronisers, pulses and levels between modules, free-running counters that nothing else
+loads, every port's register and every register that the register port reads); the datapath
+that a start, a state's entry, a request or the word builder loads before it is read has none
+(each module's header says which kept its reset and why). Yosys generic map of rx_logic
+(tb/synth_check.ys on the tree of issue 12): 7,825 cells, 694 of 1,278 flops with an
+asynchronous reset, against 9,549 cells and 1,278 of 1,278 before the resets were cut and the
+centring serialised (design runs of 2026-12-20 in the helpers' worktrees; the logic bench's
+figures identical, thresholds included, before and after: build/dev/base_cases against
+build/dev/after2_cases there).
+
 Its bench (tb/, cocotb 2.1 on Icarus 13): 25 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
 the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
@@ -264,7 +275,9 @@ Three paths of the first synthesis did not fit one 2 ns word clock at the slow c
 at most): the centring's last word (docs/failures/train_seq-centring-path.md), the CDR's and the
 PRBS checker's counts written as chains of increments (docs/failures/cdr_vote-one-word-path.md);
 each was split or rewritten with the same register values word clock by word clock, except the
-centring, which takes up to three word clocks more. The word clock's generated clock and the
+centring, which judges each trial code one word clock after its last word and forms its four
+outer centres and the middle and edge correction one slicer a word clock with one shared unit
+(eight word clocks; two before issue 12), with the same codes. The word clock's generated clock and the
 stock flow's clock-inverter repair: docs/failures/flow-word-clock-source.md.
 
 ## Self-test margin scan against the budget

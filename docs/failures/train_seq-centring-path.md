@@ -19,3 +19,11 @@
   same static timing); the logic bench's cases pass on the changed RTL (design run
   build/dev/lead/logic2); the flow's figures are those of the signoff run that the datasheet
   names.
+
+Issue 12 (a smaller logic): the centres and the middle-and-edge correction are formed one slicer
+a word clock by one shared unit from registers (eight word clocks, two before), and the keep test
+of each trial code is a score per slicer (4 x above - qualified / q) fed from the word's
+registered counts, the same decision as comparing the two counts. The same codes on every case
+compared (design runs build/dev/base_cases against build/dev/after2_cases of 2026-12-20 in the
+reset helper's worktree); the logic bench passes (build/dev/logic_2 there); train_seq alone 2,411
+generic cells against 3,908.
