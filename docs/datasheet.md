@@ -230,21 +230,49 @@ then the phase code until the PRBS checker sees errors (rtl/README.md gives the 
 
 `make flow` runs the kit's stock OpenROAD flow (ORFS, platform asap7) on rx_logic from rtl/
 (Yosys with read_slang, synthesis on the slow Liberty), with its own config.mk and constraints
-(flow/constraint.sdc, in ps and fF): clk_2g 500 ps, word_clk 2000 ps (a generated clock, clk_2g
-/ 4, on the gate after deser_1to4's word-clock flop), ref_clk 1000 ps (asynchronous to both: it
-is only counted, through a synchroniser); din against clk_2g (30 % of its period outside the
-block, 5 % at least), the register port, the word and the plant controls against word_clk (20 %
-of its period), rst_n a false path (its release is synchronised in each domain), the raw word's
-crossing from clk_2g into word_clk a two-period multicycle each way (deser_1to4 loads it two
-clk_2g periods before word_clk rises and two after; the constraints' comment gives the
-reasoning), a 4x buffer of the kit driving each input and 5 fF on each output; a 5 % derate,
-early and late, on cell and net delays (set_timing_derate). CORNERS = slow fast (the SS and FF
-Liberty of the platform), so that placement, the tree and the repairs see both; the routed
-design is then timed once a corner in a session of its own (flow/corner_report.tcl), as a
-generated clock's latency mixes corners in one session. Bench `flow` reads those reports, the
-router's violation count and the flow's finish metrics (Results: the rows flow_* and bench
-flow's table: slack at each corner, cells, area, power). The routed layout:
-docs/plots/flow_layout.png (the flow's own picture of the signoff sim run below).
+(flow/constraint.sdc, in ps and fF):
+- clk_2g 500 ps; word_clk 2000 ps (a generated clock, clk_2g / 4, on the gate after deser_1to4's
+  word-clock flop); word_clk_port 2000 ps (the same clock as a generated clock on the port
+  word_clk, its sense traced back to deser_1to4's port flop), against which word[*] leaves (20 %
+  of the word period); ref_clk 1000 ps.
+- A set-up uncertainty of 36.9 ps on the three ring clocks: 2 x Q(1e-12) x sigma_t, with
+  Q(1e-12) = 7.034 and sigma_t = 2.62 ps rms, the model's timing budget at ss (ring random jitter
+  0.004 UI assumed, supply noise into phase 0.02055 UI rms; bench model, signoff run of
+  2026-12-19T15:31Z at 726cc48). No hold uncertainty: each hold check but the raw word's compares
+  one ring edge with itself, and the raw word has two clk_2g periods of hold.
+- din against clk_2g: at most 150 ps (30 % of its period outside the block) and at least 14 ps,
+  the lower of the design review's 14 ps at ff and the demux12's least ck2-to-q at ff, 16.8 ps
+  (design run build/dev/clocking_ff of 2026-12-20 in the flow's worktree, no wire).
+- ref_clk and the ring clocks: every crossing either way goes through a two-flop synchroniser
+  (the oscillator's count, the time-outs' tick, the watchdog behind lol) or a held bus read after
+  a synchronised handshake; each is checked by a 500 ps data-path maximum delay each way with no
+  hold check. lol leaves against ref_clk (20 %).
+- The register port, the word and the plant controls against word_clk (20 % of its period),
+  rst_n a false path (its release is synchronised in each domain), the raw word's crossing from
+  clk_2g into word_clk a two-period multicycle each way (deser_1to4 loads it two clk_2g periods
+  before word_clk rises and two after; the constraints' comment gives the reasoning), a 4x buffer
+  of the kit driving each input and 5 fF on each output; a 5 % derate, early and late, on cell
+  and net delays (set_timing_derate).
+CORNERS = slow fast (the SS and FF Liberty of the platform), so that placement, the tree and the
+repairs see both; the routed design is then timed once a corner in a session of its own
+(flow/corner_report.tcl), as a generated clock's latency mixes corners in one session. Flow
+settings of the stock asap7 designs: routability-driven placement off (GPL_ROUTABILITY_DRIVEN 0),
+no last-gasp repair (SKIP_LAST_GASP 1), the platform's global-routing layer adjustments, and no
+GDS merge (flow/Makefile asks the stock flow for the final report and SDC, which the bench
+reads). Bench `flow` reads those reports, the router's violation count and the flow's finish
+metrics, and prints its own CPU minutes (flow_cpu_min, the children's rusage around the flow;
+Results: the rows flow_* and bench flow's table). The routed layout: docs/plots/flow_layout.png
+(the flow's own picture of the release run).
+
+Under signoff on the logic of issue 12 (`signoff sim signoff/shortreach_pam4_rx.toml flow`, run
+build/dev/m_flow of 2026-12-20 on the lead's tree at 02a1743, beside one logic bench): clk_2g 0.5
+ns and word_clk 2.0 ns; worst setup slack +59.0 ps (slow corner; fast +261.4 ps), worst hold
+slack +20.4 ps (fast corner; slow +56.3 ps), TNS 0 at both; derate 5 % early and late at both; 0
+violations after detailed routing; 10,497 cells, 1300 um2; power 1.00 mW at the slow corner and
+1.64 mW at the fast one with the flow's default activity (leakage 19.7 and 0.9 uW); the flow's
+own two-corner figures +59.0 ps setup and +2.4 ps hold (both corners in one session insert hold
+buffers on word[*] that one corner at a time does not need); flow_cpu_min 53.8, detailed routing
+35.7 of it (the aim of 45: `signoff/pending`, target-flow_cpu_min).
 
 In the design run of the flow with the committed constraints (build/flow, 2026-12-19, `make -C
 flow` on the working tree of commit c4a3c2e's RTL; bench flow's reader on its reports, not yet a

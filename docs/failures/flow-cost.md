@@ -1,0 +1,26 @@
+# The flow's CPU minutes above the aim of 45
+
+**Seen.** Issue 12 asks the logic's flow to cost at most 45 CPU minutes (bench flow's
+flow_cpu_min). Before it, the flow took about 90 CPU minutes, 67 of them in detailed routing
+(design run build/flow of 2026-12-19).
+
+**Attempts** (each a `signoff sim signoff/shortreach_pam4_rx.toml flow` run of 2026-12-20):
+1. The settings of the stock asap7 designs: routability-driven placement off, no last-gasp
+   repair, no GDS merge (flow/config.mk, flow/Makefile): 63.9 CPU minutes (build/dev/flow_1 in
+   the flow's worktree, finished by hand after a Makefile target without a rule) and 58.6
+   (build/dev/flow_3 there, 17.1 minutes wall on 8 threads): detailed routing 62 to 38 CPU
+   minutes, part of the drop the load (the earlier run had a second flow beside it).
+2. One site of cell padding and placement without its timing-driven mode (build/dev/flow_2
+   there): 2009 violations after the router's first pass against 2268, the same 13.9 CPU minutes
+   for that pass; stopped and reverted.
+3. The smaller logic of issue 12 (resets only on state, control and output registers, the
+   centring serialised; 7,825 generic cells against 9,549): 53.8 CPU minutes, detailed routing
+   35.7 (build/dev/m_flow on the lead's tree at 02a1743), all six flow rows met.
+
+**Cause.** The router's first two passes cost 12-14 CPU minutes each, mostly at the M1/M2 pins
+of the cells; global routing shows no congestion (M2 26 %, M3 22 %), so layer adjustments are
+unlikely to help. The remaining cost follows the number of cells and their pins.
+
+**Open.** The aim stays unmet in `signoff/pending` (target-flow_cpu_min) with 53.8 CPU minutes;
+the next lever is fewer cells (the register map's read multiplexer, 978 generic cells, and the
+train_seq decide step still parallel over the four outer slicers).
