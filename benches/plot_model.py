@@ -3,7 +3,7 @@ and docs/plots/jtran_tt.png.
 
 Reads the tt run of bench model of the last whole signoff run (its blocks.json, and the
 training at +100 ppm from band 0 that bench lane hands to the transistors:
-train_low_p100ppm/train_job/train.json), or a run folder given with --run. The training trace
+train_slow_p100ppm/train_job/train.json), or a run folder given with --run. The training trace
 (band, offset-trimmed threshold codes and phase code against word clocks) is the logic's own,
 from tb/train.py's record; the jitter transfer is model/cdr.py's at 0.1 UIpp on that run's
 blocks at -100, 0 and +100 ppm (the model's figures recomputed from the same blocks, about a
@@ -45,7 +45,7 @@ def main():
     else:
         run, title = default_run()
         title = args.title or title
-    record_path = run / "train_low_p100ppm" / "train_job" / "train.json"
+    record_path = run / "train_slow_p100ppm" / "train_job" / "train.json"
     for path in (run / "blocks.json", record_path):
         if not path.is_file():
             raise BenchError(f"no {path}")
