@@ -990,8 +990,3 @@ def jitter_tolerance(blocks, f_hz=500e3, gains=None, ppms=(0.0,), seeds=JTOL_SEE
     per_seed = uipp.min(axis=1)
     result.update(uipp=uipp, per_seed=per_seed, least=float(per_seed.min()), median=float(np.median(per_seed)))
     return result
-
-
-def jitter_tolerance_uipp(blocks, f_hz=500e3, gains=None, ppm=100.0, seeds=JTOL_SEEDS, **kwargs):
-    """jitter_tolerance()'s least at one offset (UIpp)."""
-    return jitter_tolerance(blocks, f_hz, gains, ppms=(ppm,), seeds=seeds, **kwargs)["least"]

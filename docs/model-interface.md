@@ -147,7 +147,7 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
   `compare_with_lane(blocks, symbols_sent, compared, t_sample_s, thresholds_v, lane_eye_height_v,
   lane_margin_v)` for the model-against-transistor rows; `python -m model.report BLOCKS.json`.
 - `cdr.py`: the PLL (`pll_bandwidth`, `pll_step_check`), the rotator's law, `CdrGains` and the
-  bit-true `CdrLogic` stand-in of the logic's CDR, `jitter_transfer`, `jitter_tolerance_uipp`.
+  bit-true `CdrLogic` stand-in of the logic's CDR, `jitter_transfer`, `jitter_tolerance`.
 - `budget.py`: `budget(blocks, Assumptions())`, the rows and the two margins at 1e-12.
 
 ## The logic's CDR as the model takes it (`model/cdr.py`, CdrGains)
