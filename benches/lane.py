@@ -93,6 +93,7 @@ F_REF_HZ = 1e9 * (1 + REF_PPM * 1e-6)
 TRAIN_RUNS = [(+100.0, "slow"), (-100.0, "slow")]
 BAND_START_CODES = {"slow": 31}   # the band search's one start: the slowest band
 HANDOVER_RUN = (+100.0, "slow")  # the training whose codes the lane takes (its reference is +100 ppm too)
+HANDOVER_OFFSETS_V = (0.0,) * 8    # the nominal lane's own slicer offsets, given to the handover training's plant
 ACQUIRE_REF_PERIODS = 24       # a closed-loop PLL run in transistors from the logic's codes; at most
 ACQUIRE_RUNS = 4               # ... this many, each from the last one's state, until locked
 LOCKED_REF_PERIODS = 8         # the last reference periods of a clock run, read as locked
@@ -610,13 +611,17 @@ def train_all(run, blocks_path, log):
 
 
 def train_handover(run, blocks_path, log):
-    """Step 3 of bench lane: the logic's whole training on the model at HANDOVER_RUN."""
+    """Step 3 of bench lane: the logic's whole training on the model at HANDOVER_RUN, the plant's
+    slicers with the nominal lane's own offsets, HANDOVER_OFFSETS_V (zero: the lane has no mismatch).
+    Left to its default the plant draws a 10 mV sigma set (tb/truth.py seeded_offsets_v, up to
+    16.6 mV), and the offset trim folds that set into the codes that the nominal lane then uses
+    (issue 13, Why 2: the model's least sampling margin fell from about 38-41 mV to 27-29 mV)."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
     ppm, band_start = HANDOVER_RUN
     codes = train.train_on_model(blocks_path, ppm=ppm,
                                  out_dir=pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
-                                 max_word_clocks=MAX_WORD_CLOCKS)
+                                 max_word_clocks=MAX_WORD_CLOCKS, offsets_v=list(HANDOVER_OFFSETS_V))
     if codes["lock_word_clocks"] is None:
         raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
                                    f"({codes['state']}, fail register {codes['fail']}): the lane has no codes to start "

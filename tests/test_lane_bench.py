@@ -161,3 +161,25 @@ def test_metered_instance_line_carries_the_group_nets():
     line = lane.lane_instance(3, 10, [128] * 8, metered=True)
     assert line.endswith(" rx_lane_metered")
     assert all(f"vdd_{g}" in line for g, _ in lane.METER_GROUPS)
+
+
+def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_path, monkeypatch):
+    """Issue 13, Why 2: the handover training passed no offsets, so the model's plant drew its own
+    10 mV sigma set and the trim folded it into the codes of a lane that has no mismatch. The
+    training must get eight zero offsets."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    seen = {}
+
+    def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
+        seen["offsets_v"] = offsets_v
+        return {"lock_word_clocks": 1000, "band_code": 13, "phase_code": 7, "thr_code": [128] * 8, "vctl_v": 0.35}
+
+    monkeypatch.setattr(train, "train_on_model", fake_train)
+
+    class Run:
+        folder = str(tmp_path)
+
+    with open(tmp_path / "log", "w") as log:
+        lane.train_handover(Run(), tmp_path / "blocks.json", log)
+    assert seen["offsets_v"] == [0.0] * 8
