@@ -138,6 +138,38 @@ sample and to below 0.01 mV by the middle of the 16-word window, so the majority
 unless the toggle point lies that close: an estimate, not simulated); the demultiplexer and
 deserialiser pipeline (raw_i is given the decision directly); supply and bias noise.
 
+The outer thresholds' reach (outer_codes_spare_*). The logic centres the low and high data
+slicers' thresholds (k = 0, 4 low; 2, 6 high; k = 4 ph + s) some 65-81 codes from each slicer's
+zero code, so a seed whose zero code lies far from 128 (a large CTLE offset) may need a code
+beyond 0 ... 255 there. The distances come from the model built at the run's corner, inside this
+run (benches share no results): a process of its own (model_job, started first, beside the seeds'
+decks) measures the blocks as benches model and lane do (benches/blocks/measure_all.py
+measure_blocks, its decks and blocks.json in <run folder>/model) and runs one training of the
+logic on the model built from them (tb/train.py train_on_model: rx_logic's whole training, RTL
+in Icarus, +MODEL_PPM from band 31, bench lane's handover run, but with the eight slicer offsets
+zero, so that the model's zero codes are its own trim's). From its trained thr_code and its
+offset trim's zero codes (the ZERO registers), each outer slicer's distance
+    d_k = thr_code_k - zero_code_k (model)                   (negative for a low slicer)
+and for every seed s the threshold that the same training would set on that die,
+    c_k(s) = zero_k(s) + d_k         zero_k(s): the RTL's zero code against the seed's transistors
+leaves spare_k(s) = c_k(s) codes under a low threshold and 255 - c_k(s) above a high one
+(negative: the threshold lies beyond the DAC). outer_codes_spare_min is the least over the seeds
+and the four outer slicers (issue 13's aim: at least SPARE_AIM_CODES). What it assumes: the eye
+at the slicers, and so d_k, is the nominal model's on every die (the seed moves the zero code,
+not the gain from the pads to the slicers, and not the DAC's step); a training that fails or does
+not lock fails the bench. What the bench's --jobs counts: the model's process holds one of the
+run's JOBS slots from its start to its end (it runs one simulation at a time: its ngspice decks,
+then Icarus), and every deck of the seeds, in this process and in the trim's co-simulation, takes
+a slot while it runs (Slots: lock files in <run folder>/slots), so that no more than JOBS
+simulations run at once. The seeds' decks use the other slots meanwhile; the bench waits for the
+model's process after the seeds' last deck (its CPU is in cpu_s_model and cpu_s_total, in no
+other cpu_s_ figure).
+The slicers' and DACs' own offsets (slicer_dac_offset_*): the bench's before-trim offset is the
+unit threshold at code 128 less the CTLE's data-mode output offset; the unit threshold T itself
+(the slicer with its DAC at code 128, mismatched, no CTLE) is what the slicers and DACs give, so
+that ctle_offset_max_mv against slicer_dac_offset_max_mv shows how much of the zero codes'
+spread is the CTLE's.
+
 Prints ('name = number', stdout only):
   before_trim_max_mv, after_trim_max_mv   largest |offset| over all seeds, slicers and both states
   samples                                  seeds measured (every seed must complete, or the bench fails)
@@ -159,11 +191,24 @@ Prints ('name = number', stdout only):
   mismatch_devices                         delvtrand draws a seed
   trim_word_clocks                         word clocks from start until every copy's done_o
   decks_trim, decks_units, decks_lane      transistor decks run (reruns included)
-  cpu_s_front_end, cpu_s_trim, cpu_s_units, cpu_s_lane, cpu_s_total   CPU seconds (this process
-                                           and its children)
+  slicer_dac_offset_max_mv                 largest |T| (unit threshold at code 128, both states): the
+                                           slicer's and DAC's offset without the CTLE's
+  slicer_dac_offset_sigma_mv               standard deviation of (T0 + T1) / 2
+  outer_codes_spare_min                    least codes left beyond an outer threshold, over the seeds
+                                           and the slicers k = 0, 2, 4, 6 (negative: beyond the DAC)
+  outer_codes_spare_low_min, outer_codes_spare_high_min   the same of the low (k = 0, 4) and of the
+                                           high (k = 2, 6) thresholds
+  outer_spare_below_8                      seed-slicer pairs (of 4 x samples) with fewer than 8 codes
+  outer_spare_worst_seed                   seed number of outer_codes_spare_min
+  outer_distance_codes_min, outer_distance_codes_max   least / largest |d_k| of the model's training
+  model_lock_word_clocks                   that training's lock time (word clocks from reset)
+  cpu_s_front_end, cpu_s_trim, cpu_s_units, cpu_s_lane   CPU seconds (this process and its
+                                           children) of each part of the seeds' chain
+  cpu_s_model                              the model's process: block measurements and training
+  cpu_s_total                              the whole bench, every child's CPU included
 Writes <run folder>/slicer_offsets.json: per seed and slicer the offsets before and after, after a
-0 and after a 1 (mV), zero code, fail bit, and the trim's steps (codes, decisions, cal-mode CTLE
-offset).
+0 and after a 1 (mV), zero code, fail bit, the trim's steps (codes, decisions, cal-mode CTLE
+offset) and the outer slicers' spare codes; the model's thr_code, zero codes and distances.
 Cost (signoff runs at tt / ss / ff, 4 decks at once on the shared 8-core machine; copies in
 build/dev/h3/runs/<corner>): 1908 / 1886 / 1840 CPU s a corner, 507 / 508 / 492 s of wall time.
 The trim decks take 39-46 % (270 decks of 512 devices and about 0.3 ns, 2.7-3.2 s each), the
@@ -175,17 +220,22 @@ the copied operating-point guesses cut its operating point from some 300-400 ite
 Counts: SEEDS seeds; trim decks: one a seed each time its codes change (8 or 9 a seed); unit
 decks: BEFORE_STEPS + HYST_STEPS a seed; lane decks: AFTER_STEPS + HYST_STEPS a seed (+ WIDE_STEPS
 a seed and pass that needs it, + a rerun of a deck with an undecided slicer or a failed operating
-point). JOBS ngspice runs at once (4 under signoff, 2 with --dev).
+point). JOBS simulations at once, the model's process among them (4 under signoff, or
+$SLICER_OFFSET_JOBS on a shared machine; 2 with --dev, or --jobs).
 """
 
 import argparse
 import concurrent.futures
+import contextlib
+import fcntl
 import json
 import math
+import os
 import pathlib
 import re
 import resource
 import shutil
+import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -241,6 +291,13 @@ STATE_MARGIN = 0.5              # a stated q / qb at t = 0 (and a decision): |q 
 LSB_FIT_CODES = 16              # zero codes this far from 128 give the DAC step (trim_disagreement)
 WORD_CLOCK_PS = 2000            # the logic's word clock (500 MHz)
 MAX_WORD_CLOCKS = 1000          # the trim must finish within this (count)
+MODEL_PPM = 100.0               # the model's training: bench lane's handover run, +100 ppm from band 31
+MODEL_TRAIN_WORD_CLOCKS = 100000   # a training not locked by then has failed (bench lane's MAX_WORD_CLOCKS)
+OUTER_SLICERS = {0: "low", 2: "high", 4: "low", 6: "high"}   # k = 4 ph + s: s = 0 the low, 2 the high data slicer
+SPARE_AIM_CODES = 8             # issue 13's aim for outer_codes_spare_min (a printed figure, no locked row)
+DAC_TOP_CODE = 2 ** CODE_BITS - 1
+SLOT_WAIT_S = 0.05              # a deck waiting for a free slot looks again after this
+JOBS_ENV = "SLICER_OFFSET_JOBS"   # under signoff: simulations at once in place of 4 (a shared machine's runs)
 
 
 # ----------------------------------------------------------------------------- mismatch copies
@@ -638,12 +695,70 @@ def front_end_deck(run, tag):
 def front_end(run, tag):
     """{data_offset_v, data_cm_v, cal_offset_v, nominal_data_offset_v} of one seed's front end."""
     names = [f"{p}_{m}_{u}" for m in ("data", "cal") for p, u in (("ofs", "mv"), ("cm", "v"), ("nom", "mv"))]
-    got = sr.figures(sr.simulate(run, f"fe_{tag}", front_end_deck(run, tag)), names, f"fe_{tag}")
+    got = sr.figures(simulate(run, f"fe_{tag}", front_end_deck(run, tag)), names, f"fe_{tag}")
     result = {"data_offset_v": got["ofs_data_mv"] * 1e-3, "data_cm_v": got["cm_data_v"],
               "cal_offset_v": got["ofs_cal_mv"] * 1e-3, "nominal_data_offset_v": got["nom_data_mv"] * 1e-3}
     if abs(result["data_offset_v"] - result["nominal_data_offset_v"]) <= CTLE_MM_MIN_V:
         raise sr.BenchError(f"seed {tag}: the CTLE copy gives the nominal CTLE's offset (delvtrand ignored?)")
     return result
+
+
+class Slots:
+    """At most `count` simulations at once over every process of one bench run: one lock file a
+    slot in `folder`; a simulation holds one (fcntl.flock, exclusive) while it runs. The decks of
+    this process and of the trim's co-simulation (another process) wait for a free slot; the
+    model's process is given one before it starts (reserve) and holds it until it exits."""
+
+    def __init__(self, folder, count):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"slots: count must be a positive integer, not {count!r}")
+        self.folder, self.count = pathlib.Path(folder), count
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.paths = [self.folder / f"slot{i}" for i in range(count)]
+        for path in self.paths:
+            path.touch()
+
+    def record(self):
+        return {"folder": str(self.folder), "count": self.count}
+
+    def _try(self, path):
+        handle = open(path, "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            return None
+        return handle
+
+    def take(self):
+        """An open, locked slot file (waits until one is free)."""
+        while True:
+            for path in self.paths:
+                handle = self._try(path)
+                if handle is not None:
+                    return handle
+            time.sleep(SLOT_WAIT_S)
+
+    @contextlib.contextmanager
+    def held(self):
+        handle = self.take()
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
+
+
+SLOTS = {"slots": None}         # this process's Slots (main, TrimPlant); None: no limit (tests)
+
+
+def simulate(run, name, body):
+    """spice_run.simulate inside one of the run's slots (Slots), when the run has them."""
+    slots = SLOTS["slots"]
+    if slots is None:
+        return sr.simulate(run, name, body)
+    with slots.held():
+        return sr.simulate(run, name, body)
 
 
 OP_RESCUE = ".options gminsteps=100 srcsteps=100"   # a deck whose operating point failed: once more with these
@@ -654,14 +769,14 @@ def simulate_with_rescue(run, name, body):
     """spice_run.simulate; when the operating point was not found, once more (NAME_rescue) with
     OP_RESCUE, finer gmin and source stepping (the method only: the same tolerances)."""
     try:
-        sr.simulate(run, name, body)
+        simulate(run, name, body)
         return name
     except sr.BenchError as why:
         if not any(text in str(why) for text in OP_FAILED):
             raise
         print(f"{why}: once more with {OP_RESCUE}", file=sys.stderr)
     rescue = f"{name}_rescue"
-    sr.simulate(run, rescue, body.replace(".control\n", OP_RESCUE + "\n.control\n", 1).replace(f"{name}.dat", f"{rescue}.dat")
+    simulate(run, rescue, body.replace(".control\n", OP_RESCUE + "\n.control\n", 1).replace(f"{name}.dat", f"{rescue}.dat")
                 .replace(f"{name}_all.dat", f"{rescue}_all.dat"))
     return rescue
 
@@ -727,6 +842,8 @@ class TrimPlant:
             raise ValueError(f"jobs must be 1 ... 4, not {self.jobs}")
         self.tags = [tag for tag, _ in job["seeds"]]
         GUESSES["copy"] = bool(job.get("guesses", True))
+        if job.get("slots"):
+            SLOTS["slots"] = Slots(job["slots"]["folder"], int(job["slots"]["count"]))
         self.clock_of, self.buffers = lane_clocks()
         self.count = {tag: 0 for tag in self.tags}
         self.delay = {}
@@ -757,9 +874,11 @@ class TrimPlant:
         return {tag: (decisions, cal_v) for tag, (decisions, cal_v, _) in got.items()}
 
 
-def run_trim(run, seeds, jobs, folder):
-    """offset_trim (RTL) in Icarus under cocotb against the trim decks; the co-simulation's record."""
-    job = {"run": run_record(run), "seeds": [[tag, seed] for tag, seed in seeds], "jobs": jobs, "guesses": GUESSES["copy"]}
+def run_trim(run, seeds, jobs, folder, slots=None):
+    """offset_trim (RTL) in Icarus under cocotb against the trim decks (inside `slots`, a Slots,
+    when given); the co-simulation's record."""
+    job = {"run": run_record(run), "seeds": [[tag, seed] for tag, seed in seeds], "jobs": jobs, "guesses": GUESSES["copy"],
+           "slots": slots.record() if slots else None}
     return cosim(job, folder)
 
 
@@ -950,6 +1069,148 @@ def trim_disagreement(b0_mv, a0_mv, zero, cal_minus_data_mv, fails, tags):
     return lsb, worst
 
 
+def slicer_dac_figures(t0_v, t1_v, tags):
+    """The slicers' and DACs' own offsets before trim, without the CTLE's: the units' thresholds
+    at code 128 themselves (after a previous 0 / 1, V, {tag: 8}), since the bench's before-trim
+    offset is threshold - CTLE data-mode output offset. Returns slicer_dac_offset_max_mv (largest
+    |T| of both states) and slicer_dac_offset_sigma_mv (standard deviation of (T0 + T1) / 2)."""
+    if not tags:
+        raise ValueError("no seed measured")
+    for name, table in (("t0", t0_v), ("t1", t1_v)):
+        for tag in tags:
+            if tag not in table or len(table[tag]) != SLICERS:
+                raise ValueError(f"{name}: seed {tag} lacks its {SLICERS} thresholds")
+    t0, t1 = (1e3 * np.array([table[tag] for tag in tags], float) for table in (t0_v, t1_v))
+    if not (np.all(np.isfinite(t0)) and np.all(np.isfinite(t1))):
+        raise ValueError("a threshold is not a finite number")
+    mid = (t0 + t1) / 2
+    return {"slicer_dac_offset_max_mv": float(np.maximum(np.abs(t0), np.abs(t1)).max()),
+            "slicer_dac_offset_sigma_mv": float(np.std(mid, ddof=1)) if mid.size > 1 else 0.0}
+
+
+# ----------------------------------------------------------------------------- the outer thresholds' reach
+def outer_distances(thr_code, zero_codes):
+    """{k: d_k} for the outer slicers (OUTER_SLICERS): d_k = thr_code_k - zero_code_k, in codes, of
+    one training of the logic on the model (its centred thresholds and its own trim's zero codes).
+    A low slicer's d must be negative, a high one's positive (else the training put it on the wrong
+    side of zero: a ValueError)."""
+    for name, codes in (("thr_code", thr_code), ("zero_codes", zero_codes)):
+        if len(codes) != SLICERS or not all(isinstance(c, (int, np.integer)) and not isinstance(c, bool)
+                                            and 0 <= c <= DAC_TOP_CODE for c in codes):
+            raise ValueError(f"{name} must be {SLICERS} codes 0 ... {DAC_TOP_CODE}, not {codes!r}")
+    distance = {}
+    for k, side in OUTER_SLICERS.items():
+        d = int(thr_code[k]) - int(zero_codes[k])
+        if (side == "low" and d >= 0) or (side == "high" and d <= 0):
+            raise ValueError(f"the {side} slicer {k}'s threshold {thr_code[k]} lies on the wrong side of its zero "
+                             f"code {zero_codes[k]}")
+        distance[k] = d
+    return distance
+
+
+def outer_spare(zero, distance, tags):
+    """The codes left beyond each seed's outer thresholds. For seed s and outer slicer k the
+    threshold code is c = zero_k(s) + d_k (zero_k(s): the transistor trim's zero code, d_k: the
+    model's distance, outer_distances); the spare of a low threshold (below zero) is the codes
+    under it, c - 0, of a high one c' = 255 - c; negative: the threshold needs a code beyond the
+    DAC. Returns the figures (least spare overall, of the low and of the high thresholds, the
+    count of seed-slicer pairs under SPARE_AIM_CODES, the least and largest |d_k|, the seed index
+    in tags of the least spare) and {tag: {k: spare}}."""
+    if not tags:
+        raise ValueError("no seed measured")
+    if set(distance) != set(OUTER_SLICERS):
+        raise ValueError(f"distance needs the outer slicers {sorted(OUTER_SLICERS)}, not {sorted(distance)}")
+    spare = {}
+    for tag in tags:
+        codes = zero.get(tag)
+        if codes is None or len(codes) != SLICERS:
+            raise ValueError(f"seed {tag} lacks its {SLICERS} zero codes")
+        spare[tag] = {}
+        for k, side in OUTER_SLICERS.items():
+            code = int(codes[k]) + int(distance[k])
+            spare[tag][k] = code if side == "low" else DAC_TOP_CODE - code
+    by_side = {side: [spare[tag][k] for tag in tags for k, s in OUTER_SLICERS.items() if s == side] for side in ("low", "high")}
+    least = [min(spare[tag].values()) for tag in tags]
+    figures = {"outer_codes_spare_min": min(least),
+               "outer_codes_spare_low_min": min(by_side["low"]),
+               "outer_codes_spare_high_min": min(by_side["high"]),
+               "outer_spare_below_8": sum(value < SPARE_AIM_CODES for tag in tags for value in spare[tag].values()),
+               "outer_distance_codes_min": min(abs(d) for d in distance.values()),
+               "outer_distance_codes_max": max(abs(d) for d in distance.values()),
+               "outer_spare_worst_index": int(np.argmin(least))}
+    return figures, spare
+
+
+def model_run(run):
+    """The run of the model's block measurements: the bench's corner, header and netlist, its own
+    folder <run folder>/model (its decks and blocks.json apart from the seeds')."""
+    return sr.Run(run.corner, pathlib.Path(run.folder) / "model", run.header, run.netlist, run.vdd, run.temp,
+                  dict(run.params))
+
+
+def model_job(job_path):
+    """The model's process (--model-job): the blocks measured at the run's corner
+    (measure_all.measure_blocks) and one training of the logic on the model built from them
+    (tb/train.py train_on_model, +MODEL_PPM, the slicers' offsets zero, so that the model's zero
+    codes are its own); writes model.json: thr_code, zero_codes, the training's state and lock
+    time, and this process's CPU seconds with its children's."""
+    job = json.loads(pathlib.Path(job_path).read_text())
+    run = model_run(run_from_record(job["run"]))
+    run.folder.mkdir(parents=True, exist_ok=True)
+    out = pathlib.Path(job["out"])
+    record = {"error": None}
+    try:
+        import measure_all  # noqa: PLC0415
+        if str(ROOT / "tb") not in sys.path:
+            sys.path.insert(0, str(ROOT / "tb"))
+        import train  # noqa: PLC0415
+        measure_all.measure_blocks(run)
+        found = train.train_on_model(run.folder / "blocks.json", ppm=MODEL_PPM, out_dir=run.folder / "train",
+                                     max_word_clocks=MODEL_TRAIN_WORD_CLOCKS, offsets_v=[0.0] * SLICERS)
+        record.update({key: found.get(key) for key in ("thr_code", "zero_codes", "state", "lock_word_clocks", "band_code",
+                                                          "phase_code", "fail", "errors_after_lock", "run_dir")})
+        record["train_cpu_s"] = found["cpu_s"]
+    except (sr.BenchError, ValueError, RuntimeError, OSError, KeyError) as why:
+        record["error"] = f"{type(why).__name__}: {why}"
+    record["cpu_s"] = cpu_s()
+    out.write_text(json.dumps(record, indent=1))
+    return 0 if record["error"] is None else 1
+
+
+def start_model(run, slots, folder):
+    """Start the model's process (model_job) beside the seeds' decks, in one of the run's slots
+    (taken here, before any deck, and held by that process until it exits). Returns (process,
+    model.json path)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "model.json"
+    if out.exists():
+        out.unlink()
+    job_path = folder / "model_job.json"
+    job_path.write_text(json.dumps({"run": run_record(run), "out": str(out)}, indent=1))
+    slot = slots.take()
+    try:
+        process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--model-job", str(job_path)],
+                                   cwd=ROOT, stdin=subprocess.DEVNULL, stdout=sys.stderr, pass_fds=(slot.fileno(),))
+    finally:
+        slot.close()         # the lock stays with the child's copy of the descriptor
+    return process, out
+
+
+def finish_model(process, out):
+    """Wait for the model's process; its record (thr_code, zero_codes, ...), or BenchError when it
+    failed: the outer thresholds then have no distances, and the bench has no figure to print."""
+    code = process.wait()
+    record = json.loads(out.read_text()) if out.is_file() else None
+    if record is None or record.get("error") or code != 0:
+        why = record["error"] if record and record.get("error") else f"exit code {code}, no error recorded in {out}"
+        raise sr.BenchError(f"the model's block measurements or its training failed: {why}")
+    if record.get("state") != "done" or record.get("lock_word_clocks") is None:
+        raise sr.BenchError(f"the logic's training on the model did not lock (state {record.get('state')}, fail register "
+                            f"{record.get('fail')}): no outer thresholds; see {record.get('run_dir')}")
+    return record
+
+
 # ----------------------------------------------------------------------------- main
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -960,7 +1221,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (1 ... 4)")
     parser.add_argument("--no-guesses", action="store_true",
                         help="--dev check: solve every operating point afresh, no copied .nodeset")
+    parser.add_argument("--model-job", default=None, help=argparse.SUPPRESS)   # the bench's own model process
     args = parser.parse_args()
+    if args.model_job:
+        sys.exit(model_job(args.model_job))
     if args.no_guesses and not args.dev:
         raise ValueError("--no-guesses is for --dev runs only")
     GUESSES["copy"] = not args.no_guesses
@@ -968,25 +1232,53 @@ def main():
         if args.seeds < 1:
             raise ValueError(f"--seeds must be at least 1, not {args.seeds}")
         out = pathlib.Path(args.out or ROOT / "build" / "dev" / "h3" / "slicer_offset" / args.corner)
-        run = sr.dev_run(args.corner, out, ["rx_term", "ctle", "slicer", "thr_dac", "clk_buf", "bias"])
+        import measure_all  # noqa: PLC0415
+        run = sr.dev_run(args.corner, out, measure_all.CELLS)   # the model's cells, the seeds' among them
         jobs = args.jobs or 2
     else:
         if args.seeds != SEEDS:
             raise ValueError("--seeds is for --dev runs only")
         run = sr.signoff_run(BENCH)
         run.folder.mkdir(parents=True, exist_ok=True)
-        jobs = args.jobs or 4
+        jobs = args.jobs or jobs_from_environment()
         sr.yield_to_serial_benches()      # four ngspice at once: behind the one-process benches
     if not 1 <= jobs <= 4:
         raise ValueError(f"--jobs must be 1 ... 4, not {jobs}")
     seeds = seed_list(args.seeds)
     t0, cpu0 = time.time(), cpu_s()
-    tags = [tag for tag, _ in seeds]
-    number = dict(seeds)
-
-    for stale in ("mm", "nodeset"):          # a dev folder's earlier run: nothing of it is used
+    for stale in ("mm", "nodeset", "model", "slots"):   # a dev folder's earlier run: nothing of it is used
         if (run.folder / stale).exists():
             shutil.rmtree(run.folder / stale)
+    slots = SLOTS["slots"] = Slots(run.folder / "slots", jobs)
+    # the model at this corner and one training on it, beside the seeds' decks (one of the slots)
+    model_process, model_out = start_model(run, slots, run.folder / "model")
+    try:
+        fig, record = seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0)
+    finally:
+        if model_process.poll() is None:     # the bench failed before the model's end: stop our own process
+            model_process.terminate()
+            model_process.wait()
+    (run.folder / "slicer_offsets.json").write_text(json.dumps(record, indent=1))
+    print(f"wall {time.time() - t0:.0f} s", file=sys.stderr)
+    for name, value in fig.items():
+        if not math.isfinite(float(value)):
+            raise sr.BenchError(f"figure {name} is not a number")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def jobs_from_environment():
+    """The simulations at once under signoff: 4, or $SLICER_OFFSET_JOBS (1 ... 4) on a machine
+    shared with other runs."""
+    text = os.environ.get(JOBS_ENV, "4")
+    if not text.isdigit() or not 1 <= int(text) <= 4:
+        raise ValueError(f"${JOBS_ENV} must be 1 ... 4, not {text!r}")
+    return int(text)
+
+
+def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
+    """The seeds' decks and figures, then the model's outer distances (finish_model): (figures, record)."""
+    tags = [tag for tag, _ in seeds]
+    number = dict(seeds)
     (run.folder / "mm").mkdir()
     draws = None
     for tag, seed in seeds:
@@ -1003,7 +1295,7 @@ def main():
 
     # the trim: RTL offset_trim against the trim decks
     cpu_trim0 = cpu_s()
-    trim = run_trim(run, seeds, jobs, run.folder / "cosim")
+    trim = run_trim(run, seeds, jobs, run.folder / "cosim", slots)
     cpu_trim = cpu_s() - cpu_trim0
     zero = {tag: trim["seeds"][tag]["zero"] for tag in tags}
     print(f"trim: done after {trim['word_clocks']} word clocks, {trim['decks']} decks", file=sys.stderr)
@@ -1051,11 +1343,24 @@ def main():
     fig["cpu_s_trim"] = cpu_trim
     fig["cpu_s_units"] = cpu_units
     fig["cpu_s_lane"] = cpu_lane
+    fig.update(slicer_dac_figures(b0, b1, tags))
+
+    # the outer thresholds: the model's distances from its zero codes, at each seed's zero codes
+    model = finish_model(model_process, model_out)
+    distance = outer_distances(model["thr_code"], model["zero_codes"])
+    outer, spare = outer_spare(zero, distance, tags)
+    outer["outer_spare_worst_seed"] = number[tags[outer.pop("outer_spare_worst_index")]]
+    fig.update(outer)
+    fig["model_lock_word_clocks"] = model["lock_word_clocks"]
+    fig["cpu_s_model"] = model["cpu_s"]
     fig["cpu_s_total"] = cpu_s() - cpu0
 
     record = {"corner": run.corner, "folder": str(run.folder), "sigma_v": SIGMA_V, "figures": fig,
               "offsets": "referred to the slicer input, mV, after a previous 0 (prev0) / 1 (prev1): before trim the "
                          "units' threshold minus the data-mode CTLE output offset, after trim the lane deck's offset",
+              "model": {"thr_code": model["thr_code"], "zero_codes": model["zero_codes"], "band_code": model["band_code"],
+                        "phase_code": model["phase_code"], "lock_word_clocks": model["lock_word_clocks"],
+                        "outer_distance_codes": {str(k): d for k, d in distance.items()}, "train_dir": model["run_dir"]},
               "seeds": {}}
     for tag in tags:
         record["seeds"][tag] = {
@@ -1064,13 +1369,9 @@ def main():
             "slicers": [{"k": k, "before_prev0_mv": float(b0_mv[tag][k]), "before_prev1_mv": float(b1_mv[tag][k]),
                          "after_prev0_mv": float(a0_mv[tag][k]), "after_prev1_mv": float(a1_mv[tag][k]),
                          "zero_code": int(zero[tag][k]), "fail": int(fails[tag][k])} for k in range(SLICERS)],
-            "trim_steps": trim["seeds"][tag]["steps"]}
-    (run.folder / "slicer_offsets.json").write_text(json.dumps(record, indent=1))
-    print(f"wall {time.time() - t0:.0f} s", file=sys.stderr)
-    for name, value in fig.items():
-        if not math.isfinite(float(value)):
-            raise sr.BenchError(f"figure {name} is not a number")
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+            "trim_steps": trim["seeds"][tag]["steps"],
+            "outer_codes_spare": {str(k): value for k, value in spare[tag].items()}}
+    return fig, record
 
 
 if __name__ == "__main__":

@@ -974,5 +974,7 @@ async def train_job(dut):
         record["thr_code_end"] = list(h.ctl[2])
         record["vctl_v_end"] = float(plant.state["vctl_v"])
     record["errors_after_lock"] = errors
+    # read last, so that no register read before it moves the codes, the lock or the check
+    record["zero_codes"] = await h.read_pairs(bench.REG_ZERO0, 4)
     record["trace"] = h.trace
     bench.write_json(OUT / "train.json", record)

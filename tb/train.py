@@ -12,7 +12,8 @@ model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
   thresholds settled; None when training failed), state ('done' or 'failed'), fail (the FAIL
   register), errors_after_lock (PRBS checker count over check_words word clocks after lock, or over
   the drift ramp), bits_checked_after_lock, phase_code_end, thr_code_end, vctl_v_end,
-  plant_state, trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
+  zero_codes (offset_trim's 8 zero codes, the ZERO registers read at the very end), plant_state,
+  trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
   lf_hold, train_state, vctl_v), cpu_s, run_dir.
 drift: None, or {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}: the plant trains at the
   ramp's start conditions (from), then after lock its supply and temperature are ramped linearly

@@ -436,3 +436,87 @@ def test_guess_chain(tmp_path):
     so.nodeset_path(run, "mm03", "lane").write_text("* guess\n")
     assert so.guess_file(run, "mm03", "lane") == so.nodeset_path(run, "mm03", "lane")
     assert not so.copied_node("cal")
+
+
+# ----------------------------------------------------------------------------- the outer thresholds' reach (issue 13)
+def test_outer_spare_arithmetic():
+    """outer_codes_spare (issue 13, part 1): c_k(s) = zero_k(s) + d_k with d_k = thr_code_k -
+    zero_code_k of the model's training; a low threshold (k = 0, 4) keeps c codes under it, a
+    high one (k = 2, 6) 255 - c above it, negative when c lies beyond the DAC. Guards the sides
+    (a low threshold counted against 255 would hide the -29 codes that the design review read
+    for the worst seeds) and the least over seeds and slicers."""
+    distance = so.outer_distances([55, 128, 201, 130, 57, 127, 200, 129], [128, 128, 128, 128, 129, 128, 127, 128])
+    assert distance == {0: -73, 2: 73, 4: -72, 6: 73}
+    zero = {"mm01": [36, 0, 195, 0, 120, 0, 130, 0], "mm02": [128] * 8, "mm03": [80, 0, 176, 0, 81, 0, 175, 0]}
+    fig, spare = so.outer_spare(zero, distance, ["mm01", "mm02", "mm03"])
+    assert spare["mm01"] == {0: 36 - 73, 2: 255 - (195 + 73), 4: 120 - 72, 6: 255 - (130 + 73)}
+    assert spare["mm02"] == {0: 55, 2: 54, 4: 56, 6: 54}
+    assert spare["mm03"] == {0: 7, 2: 6, 4: 9, 6: 7}
+    assert fig["outer_codes_spare_min"] == -37 and fig["outer_spare_worst_index"] == 0
+    assert fig["outer_codes_spare_low_min"] == -37 and fig["outer_codes_spare_high_min"] == -13
+    assert fig["outer_spare_below_8"] == 5                # mm01 k0 and k2, mm03 k0, k2 and k6
+    assert (fig["outer_distance_codes_min"], fig["outer_distance_codes_max"]) == (72, 73)
+
+
+def test_outer_spare_bad_input():
+    """Bad input raises ValueError: a threshold on the wrong side of its zero code (a training
+    that did not centre), codes outside 0 ... 255 or not eight, a seed without zero codes."""
+    good_thr, good_zero = [55, 128, 201, 130, 57, 127, 200, 129], [128] * 8
+    so.outer_distances(good_thr, good_zero)
+    for thr in ([130] + good_thr[1:], good_thr[:2] + [120] + good_thr[3:], good_thr[:7], [256] + good_thr[1:],
+                [55.0] + good_thr[1:]):
+        with pytest.raises(ValueError):
+            so.outer_distances(thr, good_zero)
+    distance = so.outer_distances(good_thr, good_zero)
+    with pytest.raises(ValueError):
+        so.outer_spare({"mm01": [128] * 8}, distance, [])
+    with pytest.raises(ValueError):
+        so.outer_spare({"mm01": [128] * 8}, distance, ["mm02"])
+    with pytest.raises(ValueError):
+        so.outer_spare({"mm01": [128] * 8}, {0: -70, 2: 70}, ["mm01"])
+
+
+def test_slicer_dac_offsets_are_the_unit_thresholds():
+    """slicer_dac_offset_*: the unit threshold T at code 128 itself (the bench's before-trim
+    offset is T less the CTLE's output offset), max of |T| over both states, sigma of the mean."""
+    t0 = {"mm01": np.array([0.010, -0.020, 0, 0, 0, 0, 0, 0.0]), "mm02": np.full(8, 0.001)}
+    t1 = {tag: t0[tag] + 0.004 for tag in t0}
+    fig = so.slicer_dac_figures(t0, t1, ["mm01", "mm02"])
+    assert fig["slicer_dac_offset_max_mv"] == pytest.approx(20.0)
+    mids = 1e3 * np.concatenate([(t0[t] + t1[t]) / 2 for t in ("mm01", "mm02")])
+    assert fig["slicer_dac_offset_sigma_mv"] == pytest.approx(np.std(mids, ddof=1))
+    with pytest.raises(ValueError):
+        so.slicer_dac_figures(t0, {"mm01": t1["mm01"]}, ["mm01", "mm02"])
+
+
+def test_slots_count_every_process(tmp_path):
+    """Slots: at most `count` simulations at once. A slot given to a child process (the model's)
+    stays taken after the parent closes its copy, until the child exits: the bench's --jobs counts
+    the model's process as well as the decks."""
+    import subprocess
+    slots = so.Slots(tmp_path / "slots", 2)
+    first = slots.take()
+    assert slots._try(slots.paths[0]) is None               # a second open of a held slot is refused
+    child = subprocess.Popen([sys.executable, "-c", "import sys; sys.stdin.read()"], stdin=subprocess.PIPE,
+                             pass_fds=(first.fileno(),))
+    first.close()
+    with slots.held():                                       # the other slot
+        assert all(slots._try(path) is None for path in slots.paths)
+    child.stdin.close()
+    child.wait()
+    again = slots._try(slots.paths[0])
+    assert again is not None
+    again.close()
+    with pytest.raises(ValueError):
+        so.Slots(tmp_path / "none", 0)
+
+
+def test_signoff_bench_has_the_models_cells():
+    """The model that the bench builds needs every cell of measure_all (the ring, the PLL's
+    parts): under signoff the cell netlist holds only the bench's `cell` list."""
+    import tomllib
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import measure_all
+    config = tomllib.loads((ROOT / "signoff" / "shortreach_pam4_rx.toml").read_text())
+    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "slicer_offset")
+    assert set(measure_all.CELLS) <= set(cells)
