@@ -164,6 +164,18 @@ a slot while it runs (Slots: lock files in <run folder>/slots), so that no more 
 simulations run at once. The seeds' decks use the other slots meanwhile; the bench waits for the
 model's process after the seeds' last deck (its CPU is in cpu_s_model and cpu_s_total, in no
 other cpu_s_ figure).
+  Figures on the CTLE of commit a0e439e (signoff sim run build/dev/so_tt of 2026-12-20 at
+  b49498e, tt, 30 seeds, SLICER_OFFSET_JOBS=2 beside other helpers' runs): the model's training
+  locked after 13144 word clocks at thr_code 63 128 193 128 63 128 193 129 with zero codes 127
+  (128 for k = 7), so d = -64 / +66 / -64 / +66 codes for k = 0 / 2 / 4 / 6; the seeds' zero codes
+  span 39-194, and outer_codes_spare_min = -25 (seed 14, k = 4: zero code 39, the threshold at
+  code -25), low -25, high -4; 5 of the 30 seeds have an outer threshold beyond the DAC (seeds 14,
+  30, 6, 24, 1: -25, -22, -10, -4, -3) and 11 seed-slicer pairs of 120 (8 seeds) keep fewer than
+  8 codes. The CTLE's data-mode offset has a sigma of 66.8 mV over the seeds (at most 145.1 mV),
+  the slicers' and DACs' own (slicer_dac_offset_sigma_mv) 30.9 mV (at most 98.1 mV): in
+  quadrature 73.6 mV against the before-trim sigma of 74.5 mV. The model's process took 310 CPU s
+  (block measurements 281 s of ngspice, the training 28 s), the whole bench 3718 CPU s and 1889 s
+  of wall time at 2 slots. A dev run of seeds 1-3 just before that commit (build/dev/so_dev3) gave -3.
 The slicers' and DACs' own offsets (slicer_dac_offset_*): the bench's before-trim offset is the
 unit threshold at code 128 less the CTLE's data-mode output offset; the unit threshold T itself
 (the slicer with its DAC at code 128, mismatched, no CTLE) is what the slicers and DACs give, so
