@@ -73,7 +73,7 @@ sys.path.insert(0, str(HERE.parent))
 import spice_run  # noqa: E402
 import wave  # noqa: E402
 from common import bias_ic as common_bias_ic, bias_point as common_bias_point  # noqa: E402
-from common import bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
+from common import BOOST_BITS, BOOST_DEFAULT_CODE, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -183,7 +183,8 @@ def lane_instance(band, phase, thr_codes, metered=False):
     pins = ["vdd", "0", "padp", "padn", "ref", "ibias"] + [rail(b) for b in bits_of(band, 5)] + [rail(b) for b in bits_of(phase, 8)]
     for code in thr_codes:
         pins += [rail(b) for b in bits_of(code, 8)]
-    pins += ["0", "0"] + [f"din{k}" for k in range(16)] + ["clk_2g"]
+    pins += ["0", "0"] + [rail(b) for b in bits_of(BOOST_DEFAULT_CODE, BOOST_BITS)]   # cal hold, boost at the default
+    pins += [f"din{k}" for k in range(16)] + ["clk_2g"]
     if metered:
         pins += [f"vdd_{group}" for group, _ in METER_GROUPS]
     lines, line = [], "Xlane"

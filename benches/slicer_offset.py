@@ -572,7 +572,7 @@ def trim_deck(run, tag, codes, name, buffers, clock_of, t_stop_s):
     vectors = deck_vectors(buffers, ("v(sp)", "v(sn)"))
     return "\n".join([
         seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
-        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 {vdd}",
+        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 {vdd}", blocks_common.boost_ties(),
         blocks_common.lane_lines(["Xterm"]), placed("Xctle", ctle_cell(tag)),
         slicer_lines(tag, "lane"), code_ties(codes), dac_guess_lines(codes, run.vdd), tap_lines(run, buffers, quadrature=True),
         state_lines(run.vdd, TRIM_PREV, clock_high_at_start(buffers, clock_of, True)),
@@ -593,7 +593,7 @@ def lane_deck(run, tag, codes, vin_v, prev, name, buffers, clock_of, t_stop_s):
     vectors = deck_vectors(buffers, ("v(sp)", "v(sn)"))
     return "\n".join([
         seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
-        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 dc 0",
+        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 dc 0", blocks_common.boost_ties(),
         blocks_common.lane_lines(["Xterm"]), placed("Xctle", ctle_cell(tag)), shifts,
         slicer_lines(tag, "offset"), code_ties(codes), dac_guess_lines(codes, run.vdd), tap_lines(run, buffers, quadrature=True),
         state_lines(run.vdd, prev, clock_high_at_start(buffers, clock_of, True)),
@@ -630,7 +630,7 @@ def front_end_deck(run, tag):
               "echo ofs_{m}_mv = $&ofs_{m}\necho cm_{m}_v = $&cm_{m}\necho nom_{m}_mv = $&nom_{m}\n")
     return "\n".join([
         seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
-        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 dc 0",
+        blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 dc 0", blocks_common.boost_ties(),
         blocks_common.lane_lines(["Xterm"]), placed("Xctle", ctle_cell(tag)), nominal,
         ".control", "op", probes.format(m="data"), f"alter Vcal dc = {run.vdd}", "op", probes.format(m="cal"), ".endc"])
 

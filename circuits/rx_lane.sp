@@ -25,22 +25,23 @@
 *
 * Ports: vdd vss, padp padn (in, from the AC coupling) ref (1 GHz reference) ibias (20 uA in)
 *   b0..b4 (band) p0..p7 (rotator code: p7 p6 quadrant, p5..p0 DAC) tk_0..tk_7 (thresholds)
-*   cal hold (controls) din0..din15 clk_2g (out)
+*   cal hold (controls) bst0 bst1 (the CTLE's boost code, LSB first; the benches tie it at
+*   benches/blocks/common.py BOOST_DEFAULT_CODE until the training chooses it) din0..din15 clk_2g (out)
 * vdd and vss come first: ngspice 45 replaces a subcircuit port named like a global parameter
-* (vdd) with that parameter when the port stands past the 100th place, and this top has 102
+* (vdd) with that parameter when the port stands past the 100th place, and this top has 104
 * ports (docs/failures/rx_lane-supply-port-place.md).
 .subckt rx_lane vdd vss padp padn ref ibias b0 b1 b2 b3 b4 p0 p1 p2 p3 p4 p5 p6 p7
 + t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t0_6 t0_7 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7
 + t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t4_6 t4_7 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5 t5_6 t5_7
 + t6_0 t6_1 t6_2 t6_3 t6_4 t6_5 t6_6 t6_7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 t7_6 t7_7
-+ cal hold din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ cal hold bst0 bst1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + clk_2g
 
 * bias and front end
 Xbias   ibias nbias pbias vdd vss bias
 Xterm   padp padn vdd vss rx_term
-Xctle   padp padn sp sn cal nbias vdd vss ctle
+Xctle   padp padn sp sn cal bst0 bst1 nbias vdd vss ctle
 
 * threshold DACs and slicers (k = 0..7)
 Xdac0 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t0_6 t0_7 th0p th0n nbias vdd vss thr_dac

@@ -59,6 +59,21 @@ def test_lane_instance_ties_codes_lsb_first():
     assert pins[7:12] == ["vdd", "0", "0", "0", "0"]                # b0 .. b4 of band 1
     assert pins[12:20] == ["0"] * 7 + ["vdd"]                       # p0 .. p7 of code 0x80
     assert pins[20:28] == ["0"] * 7 + ["vdd"]                       # t0_0 .. t0_7 of code 128
+    assert len(pins) == 1 + 104 + 1                                 # rx_lane's 104 ports (circuits/rx_lane.sp)
+    assert pins[84:86] == ["0", "0"]                                # cal, hold
+    # bst0 bst1: the CTLE's boost code at the benches' one default (common.BOOST_DEFAULT_CODE = 2), LSB first
+    assert pins[86:88] == ["0", "vdd"]
+    assert pins[88] == "din0" and pins[104] == "clk_2g"
+
+
+def test_boost_default_is_one_constant_every_deck_reads():
+    """The boost code reaches every deck that places the CTLE from benches/blocks/common.py alone: the
+    lane's instance and common.boost_ties agree with BOOST_DEFAULT_CODE (LSB first)."""
+    import common
+    bits = common.bits_of(common.BOOST_DEFAULT_CODE, common.BOOST_BITS)
+    assert common.boost_ties() == "\n".join(f"Vtie_bst{k} bst{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits))
+    pins = lane.lane_instance(band=0, phase=0, thr_codes=[0] * 8).replace("\n+", " ").split()
+    assert pins[86:88] == [lane.rail(b) for b in bits]
 
 
 @pytest.mark.parametrize("ppm", [+100.0, -100.0, 0.0])

@@ -357,7 +357,8 @@ def test_deck_texts(tmp_path):
     assert "Vofp3 ip3 sp dc 0.0010000" in lane and "Vofn3 sn in3 dc 0.0010000" in lane     # ip - in = sp - sn + v
     assert "Vofp7 ip7 sp dc -0.0020000" in lane
     assert "Vcal cal 0 dc 0" in lane and "Xsl3 ip3 in3 th3p th3n c90 s3q s3qb vdd vss slicer_mm01_k3" in lane
-    assert "Xctle padp padn sp sn cal nbias vdd vss ctle_mm01" in lane
+    assert "Xctle padp padn sp sn cal bst0 bst1 nbias vdd vss ctle_mm01" in lane
+    assert "Vtie_bst0 bst0 0 {vdd*0}" in lane and "Vtie_bst1 bst1 0 {vdd*1}" in lane   # boost at the default, code 2
     trim = so.trim_deck(run, "mm01", codes, "t", buffers, clock_of, 3e-10)
     assert "Vcal cal 0 {vdd}" in trim and "Xsl3 sp sn th3p th3n c90" in trim and "Vofp" not in trim
     assert "Xdac7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 t7_6 t7_7 th7p th7n nbias vdd vss thr_dac_mm01_k7" in trim

@@ -1,6 +1,7 @@
 * ctle (behavioural stand-in): linear, zero at 1.6 GHz, poles at 6 and 12 GHz, DC gain -1 dB,
-* output common mode 0.5 V. cal high forces zero differential output.
-.subckt ctle inp inn outp outn cal nbias vdd vss
+* output common mode 0.5 V. cal high forces zero differential output. bst0 bst1 (the boost code of
+*   circuits/ctle.sp) are not used by this stand-in.
+.subckt ctle inp inn outp outn cal bst0 bst1 nbias vdd vss
 Ein x1 vss inp inn 1
 * zero-pole network: R1 || C1 in series, R2 to ground: zero 1/(2 pi R1 C1) = 1.6 GHz
 R1 x1 x2 3k

@@ -24,6 +24,13 @@ PARTS = ROOT / "benches" / "parts"
 UI_S = 125e-12
 F_REF_PPM = 100.0                      # the bench reference against the transmitter (specification)
 R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 ohm generator)
+# The CTLE's boost code (ports bst0 bst1, LSB first; circuits/ctle.sp): code 0 the least boost ... 3 the
+# most. Until the training chooses it (issue 15), every bench and the lane tie it at the bench
+# channel's setting: code 2 (8.2 dB of loss at 4 GHz; the CTLE's peaking at 4 GHz about 8 dB there,
+# the channel and CTLE together within about 1 dB of flat at 4 GHz; benches/blocks/ctle.py
+# peaking_4ghz_db_bst<N>, comb_4ghz_rel_db_bst<N>). Every deck reads it from here.
+BOOST_BITS = 2
+BOOST_DEFAULT_CODE = 2
 RING_TAPS = ("r0", "r90", "r180", "r270")               # the ring's taps (circuits/rx_lane.sp)
 CLOCK_BUFFERS = ("xcb0", "xcb90", "xcb180", "xcb270")   # the clk_buf on each tap, in the same order
 
@@ -75,6 +82,12 @@ def ties(pins_and_bits):
     return "\n".join(f"Vtie_{pin} {pin} 0 {{vdd*{bit}}}" for pin, bit in pins_and_bits)
 
 
+def boost_ties(code=BOOST_DEFAULT_CODE):
+    """The CTLE's boost pins bst0 bst1 tied to the rails at `code` (the default until the training
+    chooses one), as ties() ties the other control pins."""
+    return ties([(f"bst{k}", bit) for k, bit in enumerate(bits_of(code, BOOST_BITS))])
+
+
 def supplies():
     return "Vdd vdd 0 {vdd}\nVss vss 0 0"
 
@@ -84,7 +97,7 @@ def bias_lines():
     and a first guess of its nodes for the operating point (from all-zero nodes the first Newton
     step is singular; benches/blocks/ctle.py uses the same guess)."""
     return (f"Xib ibias vdd bias_source\n{lane_lines(['Xbias'])}\n"
-            ".nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={vdd-0.37}")
+            ".nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={vdd}")
 
 
 def bias_point_deck():

@@ -2,16 +2,18 @@
 """Block bench of rx_term + ctle (with the bias block feeding nbias), and of bias.
 
 Blocks under test: circuits/rx_term.sp, circuits/ctle.sp, circuits/bias.sp.  The bench sources
-20 uA from vdd into bias.ibias; bias.nbias feeds ctle.nbias.  The pads are driven from 50 ohm per
-side through the bench's AC coupling (100 nF a side); ctle drives 8 slicer input pairs, modelled
-as 1.5 fF + cwire per side each.  The ctle has its own supply source so that its current is read
-alone.
+20 uA from vdd into bias.ibias; bias.nbias reaches ctle.nbias (which the ctle of issue 13 does not
+use inside).  The pads are driven from 50 ohm per side through the bench's AC coupling (100 nF a
+side); ctle drives 8 slicer input pairs, modelled as C_SLICER_IN (0.32 fF) + cwire per side each.
+The ctle has its own supply source so that its current is read alone.  The boost code (bst0 bst1,
+LSB first) is tied from the rails at common.BOOST_DEFAULT_CODE (2) unless a figure names a code.
 
 Figures (name = number, unit in the name):
-  bias:  nbias_v, pbias_v (bias block alone, at its 20 uA), bias_supply_ua (its own current from
-         vdd), mirror_n4_vds0p2_ua, mirror_n4_vds0p4_ua (a 4-fin nmos_lvt, gate nbias, at vds
-         0.2 / 0.4 V), mirror_p4_vsd0p2_ua, mirror_p4_vsd0p4_ua (the same for a 4-fin pmos_lvt
-         at pbias).
+  bias:  nbias_v, pbias_v (bias block alone, at its 20 uA; pbias is tied to vdd in bias.sp, so
+         pbias_v shows the tie: it equals vdd), bias_supply_ua (its own current from vdd beyond
+         the bench's 20 uA), mirror_n4_vds0p2_ua, mirror_n4_vds0p4_ua (a 4-fin nmos_lvt, gate
+         nbias, at vds 0.2 / 0.4 V). (The first cut's mirror_p4_* figures went with its pbias
+         branch: no block has a PMOS bias.)
   op:    rx_cm_v (rx_term common mode = ctle input CM), out_cm_v (ctle output CM),
          out_offset_mv (outp - outn at rest), ctle_supply_ma (ctle from vdd).
   ac:    dc_gain_db (vod over the pad differential voltage at 1 MHz), gain_4ghz_db,
@@ -39,13 +41,26 @@ Figures (name = number, unit in the name):
          (the highest sweep point still within 3 dB of DC); chan_4ghz_db (pads against DC).
   sat:   DC operating points at pad differential levels SAT_LEVELS_MV (a current source across
          the pads, the common mode left to rx_term). For every ctle transistor that the cal
-         control does not gate (the switches and calb's inverter are in triode or off by design):
+         control does not gate (the switches and calb's inverter are in triode or off by design)
+         and that is not a MOS capacitor (drain on source: the boost varactors, no DC current):
          sat_margin_NAME_mv = least |vds| - vdssat (the model's own vdssat, BSIM-CMG) and
          sat_ov_margin_NAME_mv = least |vds| - (|vgs| - |vth|), over the levels up to
          SAT_CHANNEL_MV (the largest pad differential the channel delivers; eye_pad_max_mv);
          sat_margin_min_mv, sat_ov_margin_min_mv (the least of them), sat_margin_min_300mv_mv and
          sat_ov_margin_min_300mv_mv (over all levels, up to +-300 mV), sat_rest_margin_min_mv (at
          zero input), sat_pad_max_mv (the largest level reached).
+  boost: for each code N = 0 ... 3 (op_ac and ac_comb decks at that code): dc_gain_db_bstN,
+         peaking_4ghz_db_bstN, peak_db_bstN, peak_freq_ghz_bstN (as the ac figures),
+         comb_4ghz_rel_db_bstN and comb_2ghz_rel_db_bstN (as the comb figures, with the bench
+         channel). The figures without a suffix are those of the default code. The AC sweeps take
+         100 points a decade (peak_freq_ghz on a 2.3 % grid).
+  Monte-Carlo (operating points only): the 30 seeds of benches/slicer_offset.py, each CTLE copy
+         drawn by its mismatch_cells (delvtrand N(0, 10 mV) on every transistor of the ctle, the
+         first draws of the seed's generator, so each copy is the one that bench uses), all on
+         the same pads at zero differential input: ctle_mm_offset_sigma_mv (sample standard
+         deviation of outp - outn with cal low), ctle_mm_offset_max_mv (largest |offset|),
+         ctle_mm_offset_mean_mv, ctle_mm_seeds, ctle_mm_cal_ratio_min / _max (cal-high offset over
+         cal-low offset, 1 when cal shows the trim the CTLE's own offset).
   mismatch: delvtrand = +10 mV on the input device that drains into outn: mm_offset_cal_low_mv
          (outp - outn, no input, cal low), mm_offset_cal_high_mv (the same with cal high) and
          mm_cal_offset_ratio (high over low: 1 when cal shows the trim the CTLE's own offset, 0
@@ -81,16 +96,35 @@ import wave  # noqa: E402
 import tx_pam4  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import common  # noqa: E402
+import slicer_offset  # noqa: E402   (its mismatch draw, reused for the CTLE's Monte-Carlo)
 
 CHANNEL = ROOT / "benches" / "parts" / "channel.sp"
 N_SLICER_PAIRS = 8          # 4 slicers a phase, two phases
-C_SLICER_IN = 1.5e-15       # per side of one slicer input pair, until the slicer exists
+C_SLICER_IN = 0.32e-15      # per side of one slicer input, as the lane's training deck (C_SLICER_LANE_F): it
+                            # bounds the slicer's measured mean input capacitance, 0.15 / 0.18 / 0.21 fF at
+                            # ss / tt / ff (benches/blocks/front_end.py slicer_input_capacitance, runs
+                            # build/dev/cin_<corner> of 2026-12-20); the first cut's 1.5 fF stood in before
+                            # the slicer existed
 UI_S = 125e-12
 T_EDGE_S = 25e-12
 
 
-def supplies(run):
-    """Supplies, bias current and the rx_term + ctle + load netlist shared by the decks."""
+def boost_sources(run, code):
+    """Vbst0 / Vbst1: the boost bits at `code` (LSB first), from the rails; decks change the code with
+    `alter` (boost_alter)."""
+    bits = common.bits_of(code, common.BOOST_BITS)
+    return "\n".join(f"Vbst{k} bst{k} 0 dc {run.vdd * bit:g}" for k, bit in enumerate(bits))
+
+
+def boost_alter(run, code):
+    """The .control lines that set the boost sources to `code`."""
+    bits = common.bits_of(code, common.BOOST_BITS)
+    return "\n".join(f"alter Vbst{k} dc = {run.vdd * bit:g}" for k, bit in enumerate(bits))
+
+
+def supplies(run, code=common.BOOST_DEFAULT_CODE):
+    """Supplies, bias current and the rx_term + ctle + load netlist shared by the decks, the boost
+    code at `code` (the lane's default unless a deck sets another)."""
     c_load = N_SLICER_PAIRS * (C_SLICER_IN + run.params["cwire"])
     return f"""
 Vdd vdd 0 dc {run.vdd}
@@ -98,11 +132,12 @@ Vddc vddc 0 dc {run.vdd}
 Ib vdd ibias dc 20u
 Xbias ibias nbias pbias vdd 0 bias
 Xterm padp padn vdd 0 rx_term
-Xctle padp padn outp outn cal nbias vddc 0 ctle
+Xctle padp padn outp outn cal bst0 bst1 nbias vddc 0 ctle
+{boost_sources(run, code)}
 CLP outp 0 {c_load}
 CLN outn 0 {c_load}
 * a first guess near the answer: from all-zero nodes the first Newton step is singular
-.nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={run.vdd - 0.37:.3f}
+.nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={run.vdd:.3f}
 """
 
 
@@ -115,13 +150,8 @@ Vn2 dn2 0 dc 0.2
 Vn4 dn4 0 dc 0.4
 NM2 dn2 nbias 0 0 nmos_lvt nfin=4
 NM4 dn4 nbias 0 0 nmos_lvt nfin=4
-Vddt vddt 0 dc {run.vdd}
-Vp2 dp2 0 dc {run.vdd - 0.2}
-Vp4 dp4 0 dc {run.vdd - 0.4}
-NP2 dp2 pbias vddt vddt pmos_lvt nfin=4
-NP4 dp4 pbias vddt vddt pmos_lvt nfin=4
 * a first guess near the answer: from all-zero nodes the first Newton step is singular
-.nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={run.vdd - 0.37:.3f}
+.nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={run.vdd:.3f}
 .control
 op
 echo nbias_v = $&v(nbias)
@@ -130,18 +160,15 @@ let ib = -i(Vdd)*1e6 - 20
 echo bias_supply_ua = $&ib
 let m1 = -i(Vn2)*1e6
 let m2 = -i(Vn4)*1e6
-let m3 = i(Vp2)*1e6
-let m4 = i(Vp4)*1e6
 echo mirror_n4_vds0p2_ua = $&m1
 echo mirror_n4_vds0p4_ua = $&m2
-echo mirror_p4_vsd0p2_ua = $&m3
-echo mirror_p4_vsd0p4_ua = $&m4
 .endc
 """
 
 
-def op_ac_deck(run, out):
-    return supplies(run) + f"""
+def op_ac_deck(run, out, code=common.BOOST_DEFAULT_CODE, suffix=""):
+    """Operating point and the pad-to-output AC response at boost `code`, to ac{suffix}.txt."""
+    return supplies(run, code) + f"""
 Vcal cal 0 dc 0
 Vsp srcp 0 dc 0 ac 0.5
 Vsn srcn 0 dc 0 ac -0.5
@@ -158,10 +185,10 @@ echo rx_cm_v = $&v(xterm.cm)
 echo out_cm_v = $&cm
 echo out_offset_mv = $&ofs
 echo ctle_supply_ma = $&isup
-ac dec 40 1meg 16g
+ac dec 100 1meg 16g
 let vod = v(outp) - v(outn)
 let vpad = v(padp) - v(padn)
-wrdata {out}/ac.txt mag(vod) mag(vpad)
+wrdata {out}/ac{suffix}.txt mag(vod) mag(vpad)
 .endc
 """
 
@@ -333,9 +360,10 @@ def ctle_devices(text):
 
 
 def is_switch(device):
-    """A device gated by the cal control (cal or its inverse calb) is a switch or the control's
-    inverter: by design in triode or off, so not checked for saturation."""
-    return device[2] in ("cal", "calb")
+    """A device left out of the saturation check: one gated by the cal control (cal or its inverse
+    calb) is a switch or the control's inverter, by design in triode or off; one with its drain on
+    its source is a MOS capacitor (the boost varactors), which carries no DC current."""
+    return device[2] in ("cal", "calb") or device[1] == device[3]
 
 
 def bench_net(node, ports, port_nets, prefix="xctle"):
@@ -347,7 +375,8 @@ def bench_net(node, ports, port_nets, prefix="xctle"):
 
 
 # the bench instance's nets, in the ctle port order (supplies() wires Xctle so)
-BENCH_NETS = ["padp", "padn", "outp", "outn", "cal", "nbias", "vddc", "0"]
+BENCH_NETS = ["padp", "padn", "outp", "outn", "cal", "bst0", "bst1", "nbias", "vddc", "0"]
+CTLE_PORTS = ["inp", "inn", "outp", "outn", "cal", "bst0", "bst1", "nbias", "vdd", "vss"]
 SAT_LEVELS_MV = (-300.0, -250.0, -150.0, 0.0, 150.0, 250.0, 300.0)
 SAT_CHANNEL_MV = 250.0     # the largest pad differential that the channel delivers (eye_pad_max_mv: 249-250 mV)
 
@@ -432,8 +461,9 @@ EYE_TAIL_SYMBOLS = 12
 T_FIRST_S = 100e-12
 EYE_SETTLE_S = 4e-9              # symbols arriving before this are not read (as the lane)
 T_STEP_S = 1e-12
-C_SLICER_LANE_F = 0.32e-15       # a side of one slicer input, as the lane's training deck takes it
+C_SLICER_LANE_F = C_SLICER_IN   # a side of one slicer input, as the lane's training deck takes it
 LANE_SP = ROOT / "circuits" / "rx_lane.sp"
+LANE_NETS = ["padp", "padn", "sp", "sn", "cal", "bst0", "bst1", "nbias", "vdd", "0"]   # Xctle's nets in the lane's deck
 PARTS = ROOT / "benches" / "parts"
 
 
@@ -477,6 +507,7 @@ def front_end_deck(run, name, cal_bit, rx_cm_v, bias, probes):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vtie_cal cal 0 {{vdd*{cal_bit}}}
+{common.boost_ties()}
 Xtx txp txn 0 tx_pam4
 Xchp txp chp 0 channel
 Xchn txn chn 0 channel
@@ -549,7 +580,7 @@ TRAN_SAT_FROM_S = 12e-9     # the deck starts with uic (as the lane's training):
 def tran_sat_results(data, ports, devices, vdssat_max, vdd_v):
     """Least |vds| of every checked device over the eye run (after TRAN_SAT_FROM_S) against the
     largest vdssat it had in the DC sweep (up to +-300 mV at the pads)."""
-    lane_nets = ["padp", "padn", "sp", "sn", "cal", "nbias", "vdd", "0"]
+    lane_nets = LANE_NETS
     late = data["time"] > TRAN_SAT_FROM_S
 
     def volts(node):
@@ -578,7 +609,7 @@ def tran_sat_results(data, ports, devices, vdssat_max, vdd_v):
 
 
 def front_end_probes(ports, devices):
-    lane_nets = ["padp", "padn", "sp", "sn", "cal", "nbias", "vdd", "0"]
+    lane_nets = LANE_NETS
     nodes = {"v(sp)", "v(sn)", "v(padp)", "v(padn)"}
     for dev in devices:
         if not is_switch(dev):
@@ -590,9 +621,10 @@ def front_end_probes(ports, devices):
 
 
 # ---------------------------------------------------------------- channel and ctle together
-def comb_ac_deck(run, out):
-    """Small-signal: TX (50 ohm + 150 fF a side) -> channel -> AC coupling -> rx_term + ctle."""
-    return f'.include "{CHANNEL}"\n' + supplies(run) + f"""
+def comb_ac_deck(run, out, code=common.BOOST_DEFAULT_CODE, suffix=""):
+    """Small-signal: TX (50 ohm + 150 fF a side) -> channel -> AC coupling -> rx_term + ctle at boost
+    `code`, to ac_comb{suffix}.txt."""
+    return f'.include "{CHANNEL}"\n' + supplies(run, code) + f"""
 Vcal cal 0 dc 0
 Vsp srcp 0 dc 0 ac 0.5
 Vsn srcn 0 dc 0 ac -0.5
@@ -605,10 +637,10 @@ XCHN txn chn 0 channel
 CACP chp padp 100n
 CACN chn padn 100n
 .control
-ac dec 40 1meg 16g
+ac dec 100 1meg 16g
 let vod = v(outp) - v(outn)
 let vpad = v(padp) - v(padn)
-wrdata {out}/ac_comb.txt mag(vod) mag(vpad)
+wrdata {out}/ac_comb{suffix}.txt mag(vod) mag(vpad)
 .endc
 """
 
@@ -658,8 +690,8 @@ def mismatch_deck(run, ctle_text):
         if inside or raw.startswith(".ends ctle_mm"):
             lines.append(raw)
     sub = "\n".join(lines)
-    body = supplies(run).replace("Xctle padp padn outp outn cal nbias vddc 0 ctle",
-                                 "Xctle padp padn outp outn cal nbias vddc 0 ctle_mm")
+    body = supplies(run).replace("Xctle padp padn outp outn cal bst0 bst1 nbias vddc 0 ctle",
+                                 "Xctle padp padn outp outn cal bst0 bst1 nbias vddc 0 ctle_mm")
     return sub + "\n" + body + f"""
 Vcal cal 0 dc 0
 .control
@@ -672,6 +704,52 @@ let ofs1 = (v(outp) - v(outn))*1000
 echo mm_offset_cal_high_mv = $&ofs1
 .endc
 """
+
+
+# ---------------------------------------------------------------- the boost code's settings
+def boost_figures(run, out, code):
+    """The AC figures of ac_figures and comb_figures at boost `code`, each name suffixed _bst<code>."""
+    simulate(run, f"op_ac_bst{code}", op_ac_deck(run, out, code, f"_bst{code}"))
+    simulate(run, f"ac_comb_bst{code}", comb_ac_deck(run, out, code, f"_bst{code}"))
+    got = dict(ac_figures(out / f"ac_bst{code}.txt"))
+    got.update(comb_figures(out / f"ac_comb_bst{code}.txt"))
+    keep = ("dc_gain_db", "peaking_4ghz_db", "peak_db", "peak_freq_ghz", "comb_4ghz_rel_db", "comb_2ghz_rel_db")
+    return {f"{name}_bst{code}": got[name] for name in keep}
+
+
+# ---------------------------------------------------------------- the CTLE's own offset under mismatch
+def mc_deck(run, copies, tags):
+    """Operating points of the nominal bench plus one mismatched CTLE copy a seed (ctle_<tag>, as
+    benches/slicer_offset.py draws it) on the same pads, zero differential input: each copy's
+    output offset with cal low, then with cal high."""
+    lines = [copies, supplies(run), "Vcal cal 0 dc 0"]
+    for tag in tags:
+        lines.append(f"Xmm_{tag} padp padn op_{tag} on_{tag} cal bst0 bst1 nbias vddc 0 ctle_{tag}")
+    probes = [".control", "op"]
+    probes += [f"let mm_{t} = (v(op_{t}) - v(on_{t}))*1000\necho mc_{t}_low_mv = $&mm_{t}" for t in tags]
+    probes += [f"alter Vcal dc = {run.vdd}", "op"]
+    probes += [f"let mh_{t} = (v(op_{t}) - v(on_{t}))*1000\necho mc_{t}_high_mv = $&mh_{t}" for t in tags]
+    return "\n".join(lines + probes + [".endc"]) + "\n"
+
+
+def mc_figures(run):
+    """ctle_mm_offset_sigma_mv / _max_mv / _mean_mv (cal low) over slicer_offset's seeds, and the
+    least and largest ratio of the cal-high offset to the cal-low one (1 when cal shows the trim
+    the CTLE's own offset)."""
+    seeds = slicer_offset.seed_list()
+    copies = []
+    for tag, seed in seeds:
+        text, _ = slicer_offset.mismatch_cells(tag, seed, run.netlist)   # its slicer and DAC copies go unused
+        copies.append(text)
+    tags = [tag for tag, _ in seeds]
+    log = simulate(run, "mc_offset", mc_deck(run, "\n".join(copies), tags))
+    got = figures(log, [f"mc_{t}_{m}_mv" for t in tags for m in ("low", "high")], "the Monte-Carlo run")
+    low = np.array([got[f"mc_{t}_low_mv"] for t in tags])
+    high = np.array([got[f"mc_{t}_high_mv"] for t in tags])
+    ratio = high / low
+    return {"ctle_mm_offset_sigma_mv": float(np.std(low, ddof=1)), "ctle_mm_offset_max_mv": float(np.max(np.abs(low))),
+            "ctle_mm_offset_mean_mv": float(np.mean(low)), "ctle_mm_seeds": float(len(tags)),
+            "ctle_mm_cal_ratio_min": float(ratio.min()), "ctle_mm_cal_ratio_max": float(ratio.max())}
 
 
 def main():
@@ -689,13 +767,15 @@ def main():
         raise BenchError(f"no ctle netlist {ctle_path}")
     ctle_text = ctle_path.read_text()
     ports, devices = ctle_devices(ctle_text)
-    if ports != ["inp", "inn", "outp", "outn", "cal", "nbias", "vdd", "vss"]:
-        raise BenchError(f"ctle ports are {' '.join(ports)}, not the blocks page's inp inn outp outn cal nbias vdd vss")
-    run = dev_run(args.corner, out, ["bias", "rx_term", "ctle"], views={"ctle": ctle_path})
+    if ports != CTLE_PORTS:
+        raise BenchError(f"ctle ports are {' '.join(ports)}, not {' '.join(CTLE_PORTS)} (the blocks page's, with the "
+                         "boost bits after cal)")
+    # slicer and thr_dac only for slicer_offset.mismatch_cells, which draws them after the ctle
+    run = dev_run(args.corner, out, ["bias", "rx_term", "ctle", "slicer", "thr_dac"], views={"ctle": ctle_path})
     results = {}
     log = simulate(run, "bias_op", bias_deck(run))
-    results.update(figures(log, ["nbias_v", "pbias_v", "bias_supply_ua", "mirror_n4_vds0p2_ua", "mirror_n4_vds0p4_ua",
-                                 "mirror_p4_vsd0p2_ua", "mirror_p4_vsd0p4_ua"], "the bias run"))
+    results.update(figures(log, ["nbias_v", "pbias_v", "bias_supply_ua", "mirror_n4_vds0p2_ua", "mirror_n4_vds0p4_ua"],
+                           "the bias run"))
     log = simulate(run, "op_ac", op_ac_deck(run, out))
     results.update(figures(log, ["rx_cm_v", "out_cm_v", "out_offset_mv", "ctle_supply_ma"], "the op run"))
     results.update(ac_figures(out / "ac.txt"))
@@ -715,6 +795,9 @@ def main():
     mm = figures(log, ["mm_offset_cal_low_mv", "mm_offset_cal_high_mv"], "the mismatch run")
     results.update(mm)
     results["mm_cal_offset_ratio"] = mm["mm_offset_cal_high_mv"] / mm["mm_offset_cal_low_mv"]
+    results.update(mc_figures(run))
+    for code in range(2 ** common.BOOST_BITS):
+        results.update(boost_figures(run, out, code))
     worst_tran = None
     if not args.no_front_end:
         rx_cm = figures(simulate(run, "rx_cm", rx_cm_deck()), ["rx_cm_v"], "rx_cm")["rx_cm_v"]

@@ -100,6 +100,7 @@ def front_lines(c_load_f):
     return f"""{common.bias_lines()}
 {common.lane_lines(["Xterm", "Xctle"])}
 {common.ties([("cal", 0)])}
+{common.boost_ties()}
 * the eight slicers' inputs as their measured capacitance (deck fe_cin)
 Cin_sp sp 0 {c_load_f:.6e}
 Cin_sn sn 0 {c_load_f:.6e}"""
