@@ -23,14 +23,16 @@ the blocks page (its port table) hold; this page only fixes what they leave open
 
 ## Levels and biasing
 - Supply `vdd` (0.665 / 0.700 / 0.735 V at ss / tt / ff), ground `vss`.
-- Digital controls (`b0…b4`, `d0…d7`, `d0…d5`, `s0 s1`, `cal`, `hold`) are rail-to-rail,
-  1 = `vdd`.
+- Digital controls (`b0…b4`, `d0…d7`, `d0…d5`, `s0 s1`, `cal`, `hold`, the CTLE's boost code
+  `bst0 bst1`) are rail-to-rail, 1 = `vdd`.
 - `bias` takes the bench's 20 uA into `ibias` and gives two gate voltages:
   - `nbias`: the gate of a diode-connected `nmos_lvt` carrying 5 uA per fin; a block mirrors it
     with `nmos_lvt`, nfin = I / 5 uA (a stack of two devices where the mirror needs output
     resistance, as the bias block does for its own reference).
-  - `pbias`: the gate of a diode-connected `pmos_lvt` carrying 5 uA per fin, mirrored the same
-    way with `pmos_lvt`.
+  - `pbias`: no block uses a PMOS bias (issue 13 removed the diode branch that made one, 20 uA
+    that nothing used); the port stays on the blocks page and `bias` ties it to `vdd` through
+    a 100 kohm resistor, so it is defined and draws no current. A block that needs a PMOS bias
+    restores the branch: the gate of a diode-connected `pmos_lvt` at 5 uA per fin.
 - Clocks out of `clk_buf` and `div2` are rail-to-rail CMOS.
 
 ## Signal path

@@ -1,0 +1,66 @@
+# ctle: its offset under mismatch ate the outer thresholds' reach
+
+Issue 13, part 1. The CTLE of repair 3 (`circuits/ctle.sp` at a0e439e) checked against the
+specification's mismatch (delvtrand 10 mV sigma on every device). Every figure names its run.
+
+**Seen** (the design review of commit 8b4f863, figures of bench slicer_offset at tt / ss / ff):
+- The CTLE's output offset over the 30 seeds: 55-69 mV sigma, at most 145 / 109 / 162 mV
+  (`ctle_offset_max_mv`). The slicers' trimmed zero codes spread over 36-195.
+- The outer thresholds sit 65-81 DAC codes (about 2 mV a code) from each slicer's trimmed zero
+  code, so for the worst seeds they would need codes from about -29 to 283, outside the DAC's
+  0-255: about 8 % of dies with no outer-eye margin (the review's estimate).
+- The same CTLE drew 2.44 mA at tt (70 % of the lane) and left saturation by 35.5 mV at ss in the
+  PRBS run (`tran_sat_margin_min_mv`); its peak followed the passives' spread (4.5 / 5.7 / 7.6 GHz
+  at ss / tt / ff). Its block figures at tt before this work: build/dev/before_tt of 2026-12-20
+  (`benches/blocks/ctle.py`, dc_gain_db -2.18, peak_freq_ghz 5.67, ctle_supply_ma 2.44,
+  tran_sat_margin_min_mv -0.41).
+
+**Cause.** Every device that carries DC current in the signal path moves outp - outn:
+- the split tails N3/N4 ran at gm/ID about 20 (480 fins at 2.5 uA a fin) with RS between the
+  sources: a tail's current error reaches the output almost fully (the tail-to-pair ratio is about
+  (gm/ID)_tail x I x RS / 2); 10 mV on one tail gave 39 mV at the output;
+- the 800-fin PMOS bleeds in weak inversion under the common-mode loop: 10 mV on one bleed gave
+  23 mV;
+- the four-device 60:1 bias chain and the loop's amplifier added their own errors.
+Against them the input pair alone (14.1 mV sigma of delta-VTH times the DC gain) is small.
+
+**Fix** (`circuits/ctle.sp`, its header gives every size and the analysis). One source-degenerated
+stage in which only the input pair carries DC current: an nmos_lvt pair (200 fins a side) on
+resistor tails (338 ohm a side to vss) with resistor loads (350 ohm) that set the output common
+mode; no bleed, no common-mode loop, no bias chain (`nbias` unused). The degeneration capacitance
+and the output pole are MOS varactors (no DC current, so their mismatch adds no offset) switched
+by the new boost code `bst0 bst1`; the code changes only capacitance, so the DC gain and the offset
+are the same at every code. The `cal` switches are in series with the gates and drive only their
+capacitance (no DC current), with a shunt across the gates in cal mode.
+
+**After** (`benches/blocks/ctle.py` at tt / ss / ff, run folders build/dev/ctle_v4_{tt,ss,ff} of
+2026-12-20; its Monte-Carlo draws each seed's CTLE as bench slicer_offset does,
+`slicer_offset.mismatch_cells`):
+- `ctle_mm_offset_sigma_mv` 9.0 / 8.5 / 9.3, `ctle_mm_offset_max_mv` 19.0 / 17.9 / 19.5 (the
+  first cut's 55-69 mV sigma, up to 162 mV); `mm_cal_offset_ratio` 1.000 at every corner.
+- `ctle_supply_ma` 1.01 / 0.83 / 1.33 (was 2.44 at tt).
+- `tran_sat_margin_min_mv` +40.7 / +11.6 / +49.1; `out_cm_v` 0.523 / 0.499 / 0.537.
+- peaks of the four boost codes 4.50-5.42 GHz at every corner (tables in the header).
+- front-end eyes (256 PRBS7 symbols) `eye_height_min_mv` 99.3 / 101.5 / 91.3, `eye_width_min_ui`
+  0.600 / 0.592 / 0.608 (repair 3: 107.0 / 98.7 / 85.0 and 0.680 / 0.608 / 0.704).
+- `outer_codes_spare_min` (bench slicer_offset) is another helper's new figure and was not run
+  here; the whole lane's figures are in the datasheet's CTLE section (runs build/dev/lane_tt,
+  lane_ss).
+
+**Attempts on the way** (each a full `benches/blocks/ctle.py` run unless named a prototype; the
+prototype AC decks are build/dev/proto/*, 0.32 fF a slicer):
+1. nmos_slvt pair, 400 fins at 1.25 uA a fin, RT 518 ohm, RL 400 ohm, varactors as now
+   (build/dev/v1_{tt,ss,ff}): offset 7.3-7.7 mV sigma, 1.01 mA, peaks 4.25-5.35 GHz, but the pair
+   left saturation in the PRBS run by 38 / 66 / 27 mV (`tran_sat_margin_min_mv`) and -28 / -51 /
+   -26 mV at DC: the slvt pair's small VGS (0.21 V) put its sources at 0.26 V, and with the
+   per-side output swing and the sources following the gates there was no vds left. Front-end
+   eyes 74 / 70 / 69 mV (DC gain -3.9 dB).
+2. nmos_lvt pair (VGS 0.30 V, sources at 0.17 V), 200 fins, RT 338 ohm, RL 400 / 370 ohm
+   (build/dev/v2a_{tt,ss}, v2b_ss): eyes 108-111 mV, but still 21 / 3 mV short of saturation at ss,
+   and with the block bench's old slicer load (1.5 fF a slicer, 8 times the slicer's measured
+   0.15-0.21 fF: `slicer_input_capacitance`, build/dev/cin_*) the peaks fell to 3.2-3.8 GHz. The
+   bench now loads 0.32 fF a slicer, as the lane's training deck.
+3. RL 350 ohm (build/dev/v3a_ss, v3b_ss, v3c_ss, v3b at tt and ff as build/dev/ctle_v3b_*):
+   saturated at ss (+10 to +12 mV), but the ff peaks of codes 0 and 3 were 6.36 and 6.01 GHz
+   (on the 40-a-decade grid). More output varactor (200 fixed, 450 / 900 switched fins; prototype
+   scan of build/dev/proto) moved every peak into 4.50-5.42 GHz: the design above.
