@@ -134,15 +134,15 @@ RTN sn vss {338*rscale}
 RLP vdd outp {350*rscale}
 RLN vdd outn {350*rscale}
 * degeneration: PMOS varactors from each source to vdd (fixed) and to bst0 / bst1 (switched)
-NCAP bst0 sp bst0 vdd pmos_slvt nfin=3000 asej=2.7540e-12 adej=2.7540e-12 psej=8.1068e-05 pdej=8.1068e-05
-NCBP bst1 sp bst1 vdd pmos_slvt nfin=6000 asej=5.5080e-12 adej=5.5080e-12 psej=1.6207e-04 pdej=1.6207e-04
-NCAN bst0 sn bst0 vdd pmos_slvt nfin=3000 asej=2.7540e-12 adej=2.7540e-12 psej=8.1068e-05 pdej=8.1068e-05
-NCBN bst1 sn bst1 vdd pmos_slvt nfin=6000 asej=5.5080e-12 adej=5.5080e-12 psej=1.6207e-04 pdej=1.6207e-04
+NCAP bst0 sp bst0 vdd pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
+NCBP bst1 sp bst1 vdd pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+NCAN bst0 sn bst0 vdd pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
+NCBN bst1 sn bst1 vdd pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
 * output pole: NMOS varactors from each output to vss (fixed) and to bst0 / bst1 (switched)
-NOFP vss outp vss vss nmos_lvt nfin=200 asej=1.8360e-13 adej=1.8360e-13 psej=5.4680e-06 pdej=5.4680e-06
+NOFP vss outp vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
 NOAP bst0 outp bst0 vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
 NOBP bst1 outp bst1 vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
-NOFN vss outn vss vss nmos_lvt nfin=200 asej=1.8360e-13 adej=1.8360e-13 psej=5.4680e-06 pdej=5.4680e-06
+NOFN vss outn vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
 NOAN bst0 outn bst0 vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
 NOBN bst1 outn bst1 vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
 * calb
