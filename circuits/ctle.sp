@@ -41,7 +41,7 @@
 *   = 14.1 mV sigma, times the DC gain (0.77 at tt): about 11 mV sigma expected; the 30-seed
 *   Monte-Carlo of benches/blocks/ctle.py (the seeds and draws of bench slicer_offset) gives
 *   ctle_mm_offset_sigma_mv 9.0 / 8.5 / 9.3 and ctle_mm_offset_max_mv 19.0 / 17.9 / 19.5 at
-*   tt / ss / ff (run folders build/dev/ctle_v4_<corner>, 2026-12-20). The DC gain does not change
+*   tt / ss / ff (run folders build/dev/ctle_v5b_<corner>, 2026-12-20). The DC gain does not change
 *   with the boost code (the code switches only capacitance), so neither does the offset.
 * Headroom: vdd = (drop on RL) + vds of the pair + (source voltage VS). VS = (0.67 vdd) - VGS; the
 *   pair's gm RS-type degeneration is gm RT = (gm/ID) VS, its high-frequency gain gm RL = (gm/ID) x
@@ -49,7 +49,7 @@
 *   0.21 V at the same gm/ID): the first trial with nmos_slvt (400 fins) left the pair 38 / 65 / 27
 *   mV out of saturation in the PRBS run (docs/failures/ctle-offset-dac-reach.md).
 * Sizes (tables design/tables/gmid_<flavour>_<corner>.csv; operating figures from
-*   benches/blocks/ctle.py, run folders build/dev/ctle_v4_{tt,ss,ff} of 2026-12-20):
+*   benches/blocks/ctle.py, run folders build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20):
 *   N1/N2 nmos_lvt nfin=200: 0.51 mA a side at tt, 2.5 uA a fin (gmid_nmos_lvt_tt.csv row vgs=0.300
 *     vds=0.200: 2.44 uA, gm/ID 19.4 /V, gm/gds 29.3), gm about 9.8 mS; 0.41 mA at ss (row
 *     vgs=0.300 vds=0.200 of gmid_nmos_lvt_ss.csv: 2.44 uA, 15.2 /V), 0.67 mA at ff (3.3 uA a
@@ -62,20 +62,25 @@
 *   RLP/RLN 350 ohm: drop 0.177 V at tt, out_cm_v 0.523 tt, 0.499 ss, 0.537 ff (slicers: 0.40-0.60);
 *     gm RL about 3.4; 400 ohm (a trial) left the pair 3-21 mV short of saturation at ss
 *     (tran_sat_margin_min_mv, build/dev/v2a_ss, v2b_ss with 370 ohm).
-*   Degeneration varactors NCA*/NCB* pmos_slvt nfin=3000 / 6000 a side (a fixed part to vdd, a
+*   Degeneration varactors NCA*/NCB* pmos_slvt nfin=2500 / 5000 a side (a fixed part to vdd, a
 *     trial with 600 fins, gave code 0 4.1 dB of peaking at ss, too much for a 2 dB channel:
 *     build/dev/v3a_ss against v3b_ss, so there is none). Gate at the source node (0.17 V), drain
 *     and source on the bit, body at vdd: at 1 the channel is inverted, vsg 0.53 V, 67 / 56 / 84
 *     aF a fin at tt / ss / ff (C-V probe build/dev/proto/cv2; gmid_pmos_slvt_tt.csv row
 *     vgs=0.525 vds=0.100: cgg 65.2 aF); at 0 it is depleted, 22.6 / 21.1 / 24.0 aF a fin (row
-*     vgs=0.100 vds=0.100: 24.0 aF). Codes 0 ... 3 give about 200 / 340 / 480 / 600 fF a side at
-*     tt: the zero 1 / (2 pi RT C) moves from about 2.3 to 0.8 GHz.
-*   Output varactors NOF* nmos_lvt nfin=200 (to vss), NOA* 450 (bst0), NOB* 900 (bst1) a side:
+*     vgs=0.100 vds=0.100: 24.0 aF). Codes 0 ... 3 give about 170 / 280 / 390 / 500 fF a side at
+*     tt: the zero 1 / (2 pi RT C) moves from about 2.8 to 0.9 GHz. 3000 / 6000 fins (the first
+*     working cut, build/dev/ctle_v4_*) over-equalised the bench channel at code 2 (post1_mv -32.0
+*     at tt, main_over_isi 4.18; in the whole lane at tt the eye at the CDR's phase was 66.9 mV
+*     against 101-105 mV at the best phase, build/dev/lane_tt); 2500 / 5000 give post1_mv -20.6
+*     and main_over_isi 5.19 at tt.
+*   Output varactors NOF* nmos_lvt nfin=300 (to vss), NOA* 450 (bst0), NOB* 900 (bst1) a side:
 *     gate at the output (0.52 V), inverted with its bit at 0 (64 / 54 / 80 aF a fin;
 *     gmid_nmos_lvt_tt.csv row vgs=0.525 vds=0.100: cgg 61.7 aF), depleted with its bit at 1
 *     (22.6 / 21.1 / 24.0 aF; row vgs=0.100 vds=0.100: 22.6 aF). With the pair's drain and the
-*     slicers, about 105 fF a side at code 0 down to about 50 fF at code 3 at tt: the output pole
-*     1 / (2 pi RL C) from about 4.3 to 9 GHz.
+*     slicers, about 110 fF a side at code 0 down to about 56 fF at code 3 at tt: the output pole
+*     1 / (2 pi RL C) from about 4.1 to 8.1 GHz (200 fixed fins, the first working cut, put
+*     code 3's peak at 5.94 GHz at ff with the lighter degeneration: build/dev/ctle_v5a_ff).
 *     Why an output pole: without it the stage's gain rises to gm RL and stays there to beyond
 *     16 GHz (the first trial, with no output capacitance, peaked at 16 GHz: build/dev/proto/a),
 *     so the peak would not sit at the Nyquist frequency and the noise bandwidth would be about
@@ -89,7 +94,7 @@
 *     higher code): a small boost's peak lies near the output pole, a large boost's lower (near
 *     the stage's own pole gm / C); with one fixed output pole the codes' peaks spread from 4.8
 *     to 7.1 GHz at tt (trial build/dev/proto/d, an nmos_slvt pair), with the switched one
-*     4.9-5.2 GHz.
+*     4.8-5.2 GHz.
 *   NTP1/NTN1 nmos_slvt nfin=40, NTP2/NTN2 pmos_slvt nfin=40: they drive only the pair's gates
 *     (about 8 fF with junctions and wire): with 0.4-1 kohm the pole is at 20-50 GHz, and no DC
 *     flows (RGP/RGN 20k), so their Ron is harmless (the first cut's gates fed an RC network, so
@@ -98,21 +103,23 @@
 *     dc_gain_db). RCP/RCN 20k: cmi from the pads' average; 40 kohm across the pads (0.25 %).
 *   N14/N15 slvt nfin=2: a minimal inverter for calb.
 *   Current: ctle_supply_ma 1.01 tt, 0.83 ss, 1.33 ff (the first cut: 2.44 / 2.31 / 2.63).
-* Figures at the default code 2 (tt / ss / ff, build/dev/ctle_v4_*): dc_gain_db -2.32 / -2.83 /
-*   -2.06; peaking_4ghz_db 8.02 / 7.20 / 8.58; peak_freq_ghz 4.94 / 4.50 / 5.17; comb_4ghz_rel_db
-*   -0.06 / -0.88 / +0.49; sat_margin_min_mv (DC, up to +-250 mV at the pads) +53.5 / +34.7 / +48.1;
-*   tran_sat_margin_min_mv (the PRBS run) +40.7 / +11.6 / +49.1 (N2); mm_cal_offset_ratio 1.000;
-*   calp_pp_mv 0.0005 / 0.042 / 0.00003; compression_300mv_pct 3.1 / 4.2 / 3.0; front-end eyes (256
-*   PRBS7 symbols, the lane's training deck) eye_height_min_mv 99.3 / 101.5 / 91.3,
-*   eye_width_min_ui 0.600 / 0.592 / 0.608.
+* Figures at the default code 2 (tt / ss / ff, build/dev/ctle_v5b_*): dc_gain_db -2.32 / -2.83 /
+*   -2.06; peaking_4ghz_db 7.01 / 6.31 / 7.50; peak_freq_ghz 5.05 / 4.61 / 5.42; comb_4ghz_rel_db
+*   -1.07 / -1.77 / -0.59; post1_mv -20.6 / -12.8 / -24.9, main_over_isi 5.19 / 5.87 / 4.85;
+*   sat_margin_min_mv (DC, up to +-250 mV at the pads) +53.5 / +34.7 / +48.1;
+*   tran_sat_margin_min_mv (the PRBS run) +44.4 / +14.4 / +54.2 (N2); mm_cal_offset_ratio 1.000;
+*   calp_pp_mv 0.0005 / 0.040 / 0.00003; compression_300mv_pct 3.1 / 4.2 / 3.0; front-end eyes
+*   (256 PRBS7 symbols, the lane's training deck) eye_height_min_mv 108.5 / 108.2 / 103.1,
+*   eye_width_min_ui 0.640 / 0.624 / 0.648.
 * Boost code (peak_freq_ghz_bst<N> GHz / peaking_4ghz_db_bst<N> dB / comb_4ghz_rel_db_bst<N> dB with
 *   the bench channel, at tt | ss | ff; DC gain the same at every code):
-*   code 0: 5.17 / 2.47 / -5.61 | 4.72 / 2.75 / -5.33 | 5.42 / 1.88 / -6.21
-*   code 1: 5.05 / 5.83 / -2.25 | 4.61 / 5.43 / -2.65 | 5.29 / 5.99 / -2.10
-*   code 2: 4.94 / 8.02 / -0.06 | 4.50 / 7.20 / -0.88 | 5.17 / 8.58 / +0.49
-*   code 3: 5.05 / 9.52 / +1.44 | 4.50 / 8.43 / +0.36 | 5.42 / 10.30 / +2.21
-*   So code 0 suits host channels of about 2-4 dB of loss at 4 GHz, code 1 about 5-6, code 2 the
-*   bench channel (8.1 dB: chan_4ghz_db), code 3 about 9-10 dB.
+*   code 0: 4.83 / 1.30 / -6.78 | 4.50 / 1.64 / -6.44 | 4.61 / 0.70 / -7.39
+*   code 1: 5.17 / 4.66 / -3.42 | 4.72 / 4.38 / -3.70 | 5.42 / 4.74 / -3.35
+*   code 2: 5.05 / 7.01 / -1.07 | 4.61 / 6.31 / -1.77 | 5.42 / 7.50 / -0.59
+*   code 3: 5.17 / 8.69 / +0.61 | 4.72 / 7.71 / -0.37 | 5.54 / 9.43 / +1.34
+*   So code 0 suits host channels of about 2-3 dB of loss at 4 GHz, code 1 about 5-6, code 2 the
+*   bench channel (8.1 dB: chan_4ghz_db), code 3 about 9-10 dB. Code 0's peak is shallow (0.7 dB
+*   at ff): its response is nearly flat to the output pole.
 .subckt ctle inp inn outp outn cal bst0 bst1 nbias vdd vss
 * cal: switches in series with the gates (on while cal is low), shunt across them (cal high)
 NTP1 inp calb gp vss nmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06

@@ -33,16 +33,16 @@ by the new boost code `bst0 bst1`; the code changes only capacitance, so the DC 
 are the same at every code. The `cal` switches are in series with the gates and drive only their
 capacitance (no DC current), with a shunt across the gates in cal mode.
 
-**After** (`benches/blocks/ctle.py` at tt / ss / ff, run folders build/dev/ctle_v4_{tt,ss,ff} of
+**After** (`benches/blocks/ctle.py` at tt / ss / ff, run folders build/dev/ctle_v5b_{tt,ss,ff} of
 2026-12-20; its Monte-Carlo draws each seed's CTLE as bench slicer_offset does,
 `slicer_offset.mismatch_cells`):
 - `ctle_mm_offset_sigma_mv` 9.0 / 8.5 / 9.3, `ctle_mm_offset_max_mv` 19.0 / 17.9 / 19.5 (the
   first cut's 55-69 mV sigma, up to 162 mV); `mm_cal_offset_ratio` 1.000 at every corner.
 - `ctle_supply_ma` 1.01 / 0.83 / 1.33 (was 2.44 at tt).
-- `tran_sat_margin_min_mv` +40.7 / +11.6 / +49.1; `out_cm_v` 0.523 / 0.499 / 0.537.
-- peaks of the four boost codes 4.50-5.42 GHz at every corner (tables in the header).
-- front-end eyes (256 PRBS7 symbols) `eye_height_min_mv` 99.3 / 101.5 / 91.3, `eye_width_min_ui`
-  0.600 / 0.592 / 0.608 (repair 3: 107.0 / 98.7 / 85.0 and 0.680 / 0.608 / 0.704).
+- `tran_sat_margin_min_mv` +44.4 / +14.4 / +54.2; `out_cm_v` 0.523 / 0.499 / 0.537.
+- peaks of the four boost codes 4.50-5.54 GHz at every corner (tables in the header).
+- front-end eyes (256 PRBS7 symbols) `eye_height_min_mv` 108.5 / 108.2 / 103.1, `eye_width_min_ui`
+  0.640 / 0.624 / 0.648 (repair 3: 107.0 / 98.7 / 85.0 and 0.680 / 0.608 / 0.704).
 - `outer_codes_spare_min` (bench slicer_offset) is another helper's new figure and was not run
   here; the whole lane's figures are in the datasheet's CTLE section (runs build/dev/lane_tt,
   lane_ss).
@@ -63,4 +63,12 @@ prototype AC decks are build/dev/proto/*, 0.32 fF a slicer):
 3. RL 350 ohm (build/dev/v3a_ss, v3b_ss, v3c_ss, v3b at tt and ff as build/dev/ctle_v3b_*):
    saturated at ss (+10 to +12 mV), but the ff peaks of codes 0 and 3 were 6.36 and 6.01 GHz
    (on the 40-a-decade grid). More output varactor (200 fixed, 450 / 900 switched fins; prototype
-   scan of build/dev/proto) moved every peak into 4.50-5.42 GHz: the design above.
+   scan of build/dev/proto) moved every peak into 4.50-5.42 GHz (build/dev/ctle_v4_*): the first
+   working cut (commit baa4cb4). The whole lane carried PRBS with 0 symbol errors at tt and ss
+   (build/dev/lane_tt, lane_ss: eye_height_min_mv 66.9 / 88.9, eye_width_min_ui 0.496 / 0.440,
+   energy_pj_per_bit 0.0923 / 0.0709), but code 2 over-equalised the bench channel (post1_mv
+   -32.0 at tt, main_over_isi 4.18 against repair 3's 5.08), so the tt eye at the CDR's phase
+   (66.9 mV) lay far below its best phase (99-105 mV).
+4. Less degeneration varactor (2500 / 5000 fins) and 300 fixed output-varactor fins
+   (build/dev/ctle_v5b_*, the design above): post1_mv -20.6 at tt, main_over_isi 5.19; every
+   code's peak in 4.50-5.54 GHz.
