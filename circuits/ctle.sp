@@ -111,6 +111,11 @@
 *   calp_pp_mv 0.0005 / 0.040 / 0.00003; compression_300mv_pct 3.1 / 4.2 / 3.0; front-end eyes
 *   (256 PRBS7 symbols, the lane's training deck) eye_height_min_mv 108.5 / 108.2 / 103.1,
 *   eye_width_min_ui 0.640 / 0.624 / 0.648.
+* In the whole lane at code 2 (bench lane under signoff sim, --at cwire=1.5e-16, run folders
+*   build/dev/lane5_tt, lane5_ss of 2026-12-20): 0 symbol errors of 130 at tt and ss;
+*   eye_height_min_mv 90.9 / 104.8, eye_width_min_ui 0.504 / 0.464, sampling_margin_mv 32.9 / 36.0,
+*   energy_pj_per_bit 0.0919 / 0.0708 (front end 0.0451 / 0.0350), eye_height_model_error_pct
+*   3.3 / 3.0, sampling_margin_model_error_pct 1.4 / 3.0 at tt / ss; ff not run.
 * Boost code (peak_freq_ghz_bst<N> GHz / peaking_4ghz_db_bst<N> dB / comb_4ghz_rel_db_bst<N> dB with
 *   the bench channel, at tt | ss | ff; DC gain the same at every code):
 *   code 0: 4.83 / 1.30 / -6.78 | 4.50 / 1.64 / -6.44 | 4.61 / 0.70 / -7.39

@@ -43,9 +43,16 @@ capacitance (no DC current), with a shunt across the gates in cal mode.
 - peaks of the four boost codes 4.50-5.54 GHz at every corner (tables in the header).
 - front-end eyes (256 PRBS7 symbols) `eye_height_min_mv` 108.5 / 108.2 / 103.1, `eye_width_min_ui`
   0.640 / 0.624 / 0.648 (repair 3: 107.0 / 98.7 / 85.0 and 0.680 / 0.608 / 0.704).
+- the whole lane at code 2 (bench lane, signoff sim with --at cwire=1.5e-16, build/dev/lane5_tt
+  and lane5_ss of 2026-12-20): 0 symbol errors at tt and ss, `eye_height_min_mv` 90.9 / 104.8
+  (the review's ss figure before: 77.5), `eye_width_min_ui` 0.504 / 0.464, `energy_pj_per_bit`
+  0.0919 / 0.0708 (0.1547 / 0.1324 before), the model's errors 3.3 / 3.0 % (eye height) and
+  1.4 / 3.0 % (sampling margin). Bench model at tt (build/dev/model5_tt): the trained outer
+  thresholds sit at codes 46-51 and 198-210, 77-82 codes from the middle slicers' 127-128.
 - `outer_codes_spare_min` (bench slicer_offset) is another helper's new figure and was not run
-  here; the whole lane's figures are in the datasheet's CTLE section (runs build/dev/lane_tt,
-  lane_ss).
+  here. A rough reading, not a measurement: with the CTLE's offset at most about 20 mV (about
+  10 codes) the CTLE alone leaves some 35 codes of spare beyond the outer thresholds; the
+  slicers' own untrimmed offsets come on top.
 
 **Attempts on the way** (each a full `benches/blocks/ctle.py` run unless named a prototype; the
 prototype AC decks are build/dev/proto/*, 0.32 fF a slicer):
