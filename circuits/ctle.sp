@@ -1,156 +1,173 @@
-* ctle: one source-degenerated CTLE stage of shortreach_pam4_rx (repair 3: cal at the input,
-*   peaking re-centred, bias re-centred for saturation; docs/failures/ctle-saturation-cal.md).
+* ctle: one source-degenerated CTLE stage of shortreach_pam4_rx with a two-bit boost code (issue 13
+*   redesign: offset inside the threshold DACs' reach, 1 mA, peak held at 4-6 GHz at every corner;
+*   docs/failures/ctle-offset-dac-reach.md).
 * Topology, from the pads:
-*   cal switches: transmission gates NTP1/NTP2 (inp -> xp) and NTN1/NTN2 (inn -> xn), on while
-*     cal is low. With cal high they open, and the pair's gates gp/gn stay tied to cmi through
-*     R2P/R2N: both gates at the pads' own common mode, no differential input, so the output is
-*     the CTLE's own offset (zero without mismatch) and the start-up trim covers CTLE and slicers
-*     together. A live input leaves only what the open gates' capacitance couples into R2
-*     (cal_residual_pct, calp_pp_mv). cmi is the pads' average through RCP/RCN, so it holds
-*     rx_term's common mode whether the gates are open or not; no DC current flows into the pads.
-*   passive equaliser: R1||C1 in series (xp -> gp), R2 from the gate to cmi: the gates see
-*     R2/(R1 + R2 + Ron) = 0.57 of the pad signal at DC and C1/(C1 + Cgate) of it at high
-*     frequency. That halves the DC swing the pair sees, so its sources follow the long runs by
-*     less and the tails, the pair and the bleed stay in saturation with the largest input at ss.
-*   active stage: NMOS pair N1/N2 (nmos_slvt) on split tails N3/N4 (nmos_lvt, gate tb); RS between
-*     the sources with CS across it (zero 1/(2 pi RS CS)); resistor loads RLP/RLN to vdd, with
-*     COP/CON setting the output pole. N1 (gate gp) drains into outn and N2 into outp, so
-*     outp - outn follows inp - inn.
-*   tail bias: the conventions' nbias gives 5 uA a fin; the tails run at 2.5 uA a fin (a lower
-*     vdssat): NB1 (nmos_lvt, 4 fins at nbias, 20 uA) -> NB2/NB3 (pmos_lvt 1:1 mirror) -> NB4
-*     (nmos_lvt diode, 8 fins, 2.5 uA a fin) -> tb.
-*   output common mode: PMOS bleed sources N5/N6 add current into outp/outn, set by a common-mode
-*     loop: RSP/RSN sense the output CM at cmx; amplifier N7/N8 (nmos_lvt pair, tail N9 at tb) with
-*     the PMOS mirror N10/N11 compares cmx with vref = 0.668 vdd (RRT/RRB) and drives the bleed
-*     gates cmg (CCMP is the loop's dominant pole). CM high -> cmg up -> less bleed -> CM down.
+*   cal: transmission gates NTP1/NTP2 (inp -> gp) and NTN1/NTN2 (inn -> gn) in series with the
+*     pair's gates, on while cal is low; they drive only the gates' capacitance (no DC current:
+*     RGP/RGN are 20 kohm), so their Ron (about 0.4-1 kohm) sets a pole near 30-80 GHz and does
+*     not reach the signal's band. With cal high they open and the shunt gate NZ1/NZ2 joins gp and
+*     gn: both gates sit at cmi (the pads' average through RCP/RCN), no differential input, so the
+*     output is the CTLE's own offset and the start-up trim covers CTLE and slicers together
+*     (mm_cal_offset_ratio 1). No DC current flows in any switch, so their mismatch adds no offset.
+*   active stage: NMOS pair N1/N2 (nmos_lvt); each source has its own resistor tail RTP/RTN to
+*     vss; resistor loads RLP/RLN to vdd set the output common mode (no bleed, no common-mode
+*     loop, no bias chain: nbias is not used, only its wire load stays on the port). N1 (gate
+*     gp) drains into outn and N2 into outp, so outp - outn follows inp - inn.
+*   degeneration: the tails RT are the degeneration resistance of both modes; the degeneration
+*     capacitance is PMOS varactors from each source to a boost bit: NCAP/NCAN to bst0 and
+*     NCBP/NCBN to bst1 (twice the fins). A boost bit at 1 (vdd) inverts its varactors (vsg about
+*     0.53 V: about 67 aF a fin at tt), at 0 it leaves them depleted (vsg about -0.17 V: about
+*     23 aF a fin). The differential currents of the two sides cancel on a bst net, so a
+*     bst pin carries only the common-mode displacement current.
+*   output pole: NMOS varactors from each output to AC ground: NOFP/NOFN to vss (fixed),
+*     NOAP/NOAN to bst0 and NOBP/NOBN to bst1. A bit at 0 inverts them (vgs about 0.52 V), at 1
+*     it depletes them (vgs about -0.18 V). So a higher code has more degeneration capacitance (a
+*     lower zero, more boost) and less output capacitance (a higher output pole), which keeps the
+*     peak of every code near 5 GHz.
 *   N14/N15: the inverter that makes calb.
 * Ports: inp inn (in: the pads; common mode from rx_term, 0.67 vdd) outp outn (out, to 8 slicer
-*   input pairs) cal (in, rail-to-rail, 1 = trim: input nulled) nbias (bias gate voltage, 5 uA a
-*   nmos_lvt fin) vdd vss.
+*   input pairs) cal (in, rail-to-rail, 1 = trim: input nulled) bst0 bst1 (in, rail-to-rail:
+*   the boost code, LSB first, 0 = least boost; an addition to the blocks page's ports, see the
+*   datasheet's port table) nbias (the blocks page's bias port: not used by this circuit, which
+*   has resistor tails; it carries only its wire load) vdd vss.
 * Junction areas (docs/design-conventions.md, "Junction areas"): asej = adej = nfin x 9.18e-16 m^2,
 *   psej = pdej = nfin x 27 nm + 68 nm on every device.
-* Sizes (tables design/tables/gmid_<flavour>_<corner>.csv; figures from benches/blocks/ctle.py,
-*   run folders build/dev/h3/after_{tt,ss,ff}; "sat" = |vds| - the model's vdssat, the least over
-*   DC pad levels up to +-250 mV, the largest the channel delivers (eye_pad_max_mv 245-262 mV)):
-*   NTP1/NTN1 nmos_slvt nfin=200, NTP2/NTN2 pmos_slvt nfin=200: gmid_pmos_slvt_tt.csv row
-*     vgs=0.450 vds=0.100 gives gds 62.7 uS a fin (46.9 uS at ss, row vgs=0.450 vds=0.100 of
-*     gmid_pmos_slvt_ss.csv), about 80-110 ohm for the PMOS half; the NMOS half helps at the low
-*     side (gmid_nmos_slvt_tt.csv row vgs=0.300 vds=0.100: 22.5 uS a fin). 60 fins each (first
-*     trial) left 180 ohm in series with R1 and cost 1.2 dB of DC gain; 200 fins add about
-*     10 fF to each pad against its 150 fF.
-*   R1 500, R2 750, C1 150f: DC share about 0.57 with the switches' Ron; zero 1/(2 pi R1 C1) =
-*     2.1 GHz, pole 1/(2 pi (R1||R2)(C1 + Cgate)) about 3.2 GHz at tt; 2 (R1 + R2) = 2.5 kohm
-*     across the pads' 100 ohm (2 % of the pad signal). Zeros at 1.2-1.3 GHz (a trial) raised the
-*     combined response 1.1 dB at 2 GHz and over-equalised (post1 -37 mV, front-end eye 75 mV, tt).
-*   RCP/RCN 20k: cmi from the pads' average; 40 kohm across the pads (0.25 %).
-*   N1/N2 nmos_slvt nfin=280: about 4.3 uA a fin (1.2 mA a side); gmid_nmos_slvt_ss.csv row
-*     vgs=0.275 vds=0.200 (4.10 uA, gm/ID 11.7 /V), gmid_nmos_slvt_tt.csv row vgs=0.275 vds=0.200
-*     (4.60 uA, 14.2 /V), gmid_nmos_slvt_ff.csv row vgs=0.250 vds=0.200 (3.83 uA, 18.4 /V):
-*     gm 14-20 mS a side. 360 fins left the pair's high side 6 mV of sat at ss; 280 fins raise
-*     its VGS, so the sources sit lower and the pair gets the headroom the tails could spare.
-*   N3/N4 nmos_lvt nfin=480: 1.2 mA a side at 2.5 uA a fin (gmid_nmos_lvt_ss.csv row vgs=0.300
-*     vds=0.200: 2.44 uA, gm/gds 20.6): at 5 uA a fin the model's vdssat was 0.147 V at ss
-*     (a one-device probe, build/dev/h3/probe/vd_SS.sp), at 2.5 uA 0.118 V.
-*   RS 270, CS 380f: 1 + gm RS/2 of about 3 (active peaking), zero about 1.5 GHz with the source
-*     nodes' junctions; the active stage's DC gain gm RL / (1 + gm RS/2) about 1.4.
-*   RL 280, COP/CON 65f: gm RL about 4 at tt, the high-frequency gain; output pole about 5 GHz
-*     with the bleed's and pair's drains and the slicers (8 x 1.5 fF + wire).
-*   NB1 nmos_lvt nfin=4 (20 uA at nbias, the 5 uA a fin rule), NB2/NB3 pmos_lvt nfin=4 (5 uA a
-*     fin: gmid_pmos_lvt_tt.csv row vgs=0.350 vds=0.200, 3.68 uA), NB4 nmos_lvt nfin=8 (2.5 uA a
-*     fin: gmid_nmos_lvt_tt.csv row vgs=0.300 vds=0.200, 2.44 uA). 40 uA in all.
-*   N5/N6 pmos_lvt nfin=800: the bleed, 0.55 mA at ss down to about 0.15 mA at ff, so 0.2-0.7 uA
-*     a fin (gmid_pmos_lvt_ss.csv row vgs=0.225 vds=0.200: 0.75 uA, gm/ID 17.7 /V): in weak
-*     inversion its vdssat is near its floor (about 0.1 V at 105 C), which the high output needs
-*     (vdd - outp is about 0.11 V at the largest DC level at ss). Its drains are part of the
-*     output capacitance.
-*   RSP/RSN 10k: CM sense; 2 x 10k across 2 x 280 ohm costs 3 % of differential gain.
-*   RRT 33.2k / RRB 66.8k: vref = 0.668 vdd (0.444 / 0.468 / 0.491 V at ss / tt / ff); the loop's
-*     offset puts out_cm_v 4-8 mV above it: 0.452 ss, 0.472 tt, 0.496 ff (0.665 vdd gave 0.4496
-*     at ss, under the 0.45 V floor). CREF 20f: 0.45 ns with 22 kohm, so vref is up within the
-*     lane's 4 ns of settling after a uic start (with 100 fF the front-end eyes were 96.9 / 67.7 mV
-*     at tt / ss, with 20 fF 101 / 90.3 mV; scratch variants build/dev/h3/gen/v6, v7).
-*   N7/N8 nmos_lvt nfin=16, N9 nmos_lvt nfin=32 at tb (80 uA, 2.5 uA a fin: gmid_nmos_lvt_ss.csv
-*     row vgs=0.300 vds=0.200), N10/N11 pmos_lvt nfin=16 (2.5 uA a fin: gmid_pmos_lvt_ss.csv row
-*     vgs=0.300 vds=0.200, 2.20 uA): four times the first cut's current, so the loop slews the
-*     bleed's 70 fF of gate quickly (with 20 uA the CM took 10-16 ns to settle after a uic start
-*     and the front-end eyes were 87.6 / 52.7 mV at tt / ss, variant v5; with 80 uA 96.9 / 67.7);
-*     low density for low vdssat (N11 at 5 uA a fin had -14 mV of sat at ss).
-*   CCMP 50f to vdd: the loop's dominant pole with the bleed gates; in the front-end run the
-*     output CM is within 2 mV of its final value 3.5 ns after the uic start at all three corners
-*     (0.5 ns means of build/dev/h3/after_*/front_end.dat; ringing faster than that not checked).
+* Offset (the reason for the topology). Under the specification's mismatch (delvtrand 10 mV sigma on
+*   every device) only devices that carry DC current in the signal path can move outp - outn: here
+*   N1 and N2 alone. The switches, the shunt and the varactors carry no DC current and calb's
+*   inverter drives only gates; the tails and loads are resistors (no delvtrand); there is no
+*   bleed, no common-mode loop and no bias chain (the first cut's 10 mV on one tail gave 39 mV at
+*   the output, on one bleed 23 mV). So the output offset is the pair's delta-VTH, sqrt(2) x 10 mV
+*   = 14.1 mV sigma, times the DC gain (0.77 at tt): about 11 mV sigma expected; the 30-seed
+*   Monte-Carlo of benches/blocks/ctle.py (the seeds and draws of bench slicer_offset) gives
+*   ctle_mm_offset_sigma_mv 9.0 / 8.5 / 9.3 and ctle_mm_offset_max_mv 19.0 / 17.9 / 19.5 at
+*   tt / ss / ff (run folders build/dev/ctle_v5b_<corner>, 2026-12-20). The DC gain does not change
+*   with the boost code (the code switches only capacitance), so neither does the offset.
+* Headroom: vdd = (drop on RL) + vds of the pair + (source voltage VS). VS = (0.67 vdd) - VGS; the
+*   pair's gm RS-type degeneration is gm RT = (gm/ID) VS, its high-frequency gain gm RL = (gm/ID) x
+*   (drop on RL). nmos_lvt puts VS near 0.17 V (VGS 0.30 V) where nmos_slvt put it at 0.26 V (VGS
+*   0.21 V at the same gm/ID): the first trial with nmos_slvt (400 fins) left the pair 38 / 65 / 27
+*   mV out of saturation in the PRBS run (docs/failures/ctle-offset-dac-reach.md).
+* Sizes (tables design/tables/gmid_<flavour>_<corner>.csv; operating figures from
+*   benches/blocks/ctle.py, run folders build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20):
+*   N1/N2 nmos_lvt nfin=200: 0.51 mA a side at tt, 2.5 uA a fin (gmid_nmos_lvt_tt.csv row vgs=0.300
+*     vds=0.200: 2.44 uA, gm/ID 19.4 /V, gm/gds 29.3), gm about 9.8 mS; 0.41 mA at ss (row
+*     vgs=0.300 vds=0.200 of gmid_nmos_lvt_ss.csv: 2.44 uA, 15.2 /V), 0.67 mA at ff (3.3 uA a
+*     fin; gmid_nmos_lvt_ff.csv row vgs=0.300 vds=0.200: 3.00 uA, 20.5 /V). Moderate inversion:
+*     a high gm/ID for gm RT and gm RL at a small VGS + vdssat.
+*   RTP/RTN 338 ohm: VS / I = 0.171 V / 0.51 mA at tt (VS 0.160 V ss, 0.191 V ff); gm RT about 3.3,
+*     so the stage's high-frequency gain over its DC gain is 1 + gm RT, about 4.3 (12.7 dB) at tt.
+*     A resistor tail carries no mismatch; its current follows (0.67 vdd - VGS) / RT, and the
+*     output common mode vdd - (RL / RT) VS does not depend on rscale.
+*   RLP/RLN 350 ohm: drop 0.177 V at tt, out_cm_v 0.523 tt, 0.499 ss, 0.537 ff (slicers: 0.40-0.60);
+*     gm RL about 3.4; 400 ohm (a trial) left the pair 3-21 mV short of saturation at ss
+*     (tran_sat_margin_min_mv, build/dev/v2a_ss, v2b_ss with 370 ohm).
+*   Degeneration varactors NCA*/NCB* pmos_slvt nfin=2500 / 5000 a side (a fixed part to vdd, a
+*     trial with 600 fins, gave code 0 4.1 dB of peaking at ss, too much for a 2 dB channel:
+*     build/dev/v3a_ss against v3b_ss, so there is none). Gate at the source node (0.17 V), drain
+*     and source on the bit, body at vdd: at 1 the channel is inverted, vsg 0.53 V, 67 / 56 / 84
+*     aF a fin at tt / ss / ff (C-V probe build/dev/proto/cv2; gmid_pmos_slvt_tt.csv row
+*     vgs=0.525 vds=0.100: cgg 65.2 aF); at 0 it is depleted, 22.6 / 21.1 / 24.0 aF a fin (row
+*     vgs=0.100 vds=0.100: 24.0 aF). Codes 0 ... 3 give about 170 / 280 / 390 / 500 fF a side at
+*     tt: the zero 1 / (2 pi RT C) moves from about 2.8 to 0.9 GHz. 3000 / 6000 fins (the first
+*     working cut, build/dev/ctle_v4_*) over-equalised the bench channel at code 2 (post1_mv -32.0
+*     at tt, main_over_isi 4.18; in the whole lane at tt the eye at the CDR's phase was 66.9 mV
+*     against 101-105 mV at the best phase, build/dev/lane_tt); 2500 / 5000 give post1_mv -20.6
+*     and main_over_isi 5.19 at tt.
+*   Output varactors NOF* nmos_lvt nfin=300 (to vss), NOA* 450 (bst0), NOB* 900 (bst1) a side:
+*     gate at the output (0.52 V), inverted with its bit at 0 (64 / 54 / 80 aF a fin;
+*     gmid_nmos_lvt_tt.csv row vgs=0.525 vds=0.100: cgg 61.7 aF), depleted with its bit at 1
+*     (22.6 / 21.1 / 24.0 aF; row vgs=0.100 vds=0.100: 22.6 aF). With the pair's drain and the
+*     slicers, about 110 fF a side at code 0 down to about 56 fF at code 3 at tt: the output pole
+*     1 / (2 pi RL C) from about 4.1 to 8.1 GHz (200 fixed fins, the first working cut, put
+*     code 3's peak at 5.94 GHz at ff with the lighter degeneration: build/dev/ctle_v5a_ff).
+*     Why an output pole: without it the stage's gain rises to gm RL and stays there to beyond
+*     16 GHz (the first trial, with no output capacitance, peaked at 16 GHz: build/dev/proto/a),
+*     so the peak would not sit at the Nyquist frequency and the noise bandwidth would be about
+*     three times the signal's.
+*     Why varactors and not capacitors that follow cscale: the corner cards move the MOS gate
+*     capacitance against the passives' spread (ss -17 %, ff +25 % at tt's 67 aF, where rscale
+*     is +15 % / -15 %), so RT C and RL C stay within about 6 % of tt (0.955 ss, 1.06 ff), while
+*     a capacitor with cscale would move them by 1.32 / 0.72 (the first cut's peak: 4.5 / 5.7 /
+*     7.6 GHz at ss / tt / ff).
+*     Why the output varactors follow the code the other way (less output capacitance at a
+*     higher code): a small boost's peak lies near the output pole, a large boost's lower (near
+*     the stage's own pole gm / C); with one fixed output pole the codes' peaks spread from 4.8
+*     to 7.1 GHz at tt (trial build/dev/proto/d, an nmos_slvt pair), with the switched one
+*     4.8-5.2 GHz.
+*   NTP1/NTN1 nmos_slvt nfin=40, NTP2/NTN2 pmos_slvt nfin=40: they drive only the pair's gates
+*     (about 8 fF with junctions and wire): with 0.4-1 kohm the pole is at 20-50 GHz, and no DC
+*     flows (RGP/RGN 20k), so their Ron is harmless (the first cut's gates fed an RC network, so
+*     their 80-110 ohm was in its signal path). NZ1/NZ2 8 fins each: only the gates' charge.
+*   RGP/RGN 20k: the gates' DC at cmi; with 0.4-1 kohm of switch, a 2-5 % divider at DC (in
+*     dc_gain_db). RCP/RCN 20k: cmi from the pads' average; 40 kohm across the pads (0.25 %).
 *   N14/N15 slvt nfin=2: a minimal inverter for calb.
-*   Current: ctle_supply_ma 2.44 tt, 2.31 ss, 2.63 ff (the first cut: 2.62, 2.49, 2.70).
-* Figures (tt / ss / ff, build/dev/h3/after_*): dc_gain_db -2.19 / -2.63 / -2.01; peaking_4ghz_db
-*   6.92 / 7.09 / 5.69; peak_freq_ghz 5.67 / 4.50 / 7.56; comb_4ghz_rel_db (channel + ctle at 4 GHz
-*   against DC) -1.17 / -0.99 / -2.40; sat_margin_min_mv (DC, up to +-250 mV at the pads)
-*   +14.0 / +6.0 / +12.4, tran_sat_margin_min_mv (the PRBS run) -0.4 / -35.5 / +14.2;
-*   mm_cal_offset_ratio 1.000 at all three; calp_pp_mv (cal high, transmitter sending)
-*   0.006 / 0.45 / 0.0005; front-end eyes (256 PRBS7 symbols, the lane's training deck)
-*   eye_height_min_mv 107.0 / 98.7 / 85.0, eye_width_min_ui 0.680 / 0.608 / 0.704.
-.subckt ctle inp inn outp outn cal nbias vdd vss
-* cal switches (on while cal is low)
-NTP1 inp calb xp vss nmos_slvt nfin=200 asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
-NTP2 inp cal xp vdd pmos_slvt nfin=200 asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
-NTN1 inn calb xn vss nmos_slvt nfin=200 asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
-NTN2 inn cal xn vdd pmos_slvt nfin=200 asej=1.836e-13 adej=1.836e-13 psej=5.468e-06 pdej=5.468e-06
-* passive equaliser and the gates' common mode
-R1P xp gp {500*rscale}
-C1P xp gp {150f*cscale}
-R2P gp cmi {750*rscale}
-R1N xn gn {500*rscale}
-C1N xn gn {150f*cscale}
-R2N gn cmi {750*rscale}
+*   Current: ctle_supply_ma 1.01 tt, 0.83 ss, 1.33 ff (the first cut: 2.44 / 2.31 / 2.63).
+* Figures at the default code 2 (tt / ss / ff, build/dev/ctle_v5b_*): dc_gain_db -2.32 / -2.83 /
+*   -2.06; peaking_4ghz_db 7.01 / 6.31 / 7.50; peak_freq_ghz 5.05 / 4.61 / 5.42; comb_4ghz_rel_db
+*   -1.07 / -1.77 / -0.59; post1_mv -20.6 / -12.8 / -24.9, main_over_isi 5.19 / 5.87 / 4.85;
+*   sat_margin_min_mv (DC, up to +-250 mV at the pads) +53.5 / +34.7 / +48.1;
+*   tran_sat_margin_min_mv (the PRBS run) +44.4 / +14.4 / +54.2 (N2); mm_cal_offset_ratio 1.000;
+*   calp_pp_mv 0.0005 / 0.040 / 0.00003; compression_300mv_pct 3.1 / 4.2 / 3.0; front-end eyes
+*   (256 PRBS7 symbols, the lane's training deck) eye_height_min_mv 108.5 / 108.2 / 103.1,
+*   eye_width_min_ui 0.640 / 0.624 / 0.648.
+* In the whole lane at code 2 (bench lane under signoff sim, --at cwire=1.5e-16, run folders
+*   build/dev/lane5_tt, lane5_ss of 2026-12-20): 0 symbol errors of 130 at tt and ss;
+*   eye_height_min_mv 90.9 / 104.8, eye_width_min_ui 0.504 / 0.464, sampling_margin_mv 32.9 / 36.0,
+*   energy_pj_per_bit 0.0919 / 0.0708 (front end 0.0451 / 0.0350), eye_height_model_error_pct
+*   3.3 / 3.0, sampling_margin_model_error_pct 1.4 / 3.0 at tt / ss; ff not run.
+* Boost code (peak_freq_ghz_bst<N> GHz / peaking_4ghz_db_bst<N> dB / comb_4ghz_rel_db_bst<N> dB with
+*   the bench channel, at tt | ss | ff; DC gain the same at every code):
+*   code 0: 4.83 / 1.30 / -6.78 | 4.50 / 1.64 / -6.44 | 4.61 / 0.70 / -7.39
+*   code 1: 5.17 / 4.66 / -3.42 | 4.72 / 4.38 / -3.70 | 5.42 / 4.74 / -3.35
+*   code 2: 5.05 / 7.01 / -1.07 | 4.61 / 6.31 / -1.77 | 5.42 / 7.50 / -0.59
+*   code 3: 5.17 / 8.69 / +0.61 | 4.72 / 7.71 / -0.37 | 5.54 / 9.43 / +1.34
+*   So code 0 suits host channels of about 2-3 dB of loss at 4 GHz, code 1 about 5-6, code 2 the
+*   bench channel (8.1 dB: chan_4ghz_db), code 3 about 9-10 dB. Code 0's peak is shallow (0.7 dB
+*   at ff): its response is nearly flat to the output pole.
+.subckt ctle inp inn outp outn cal bst0 bst1 nbias vdd vss
+* cal: switches in series with the gates (on while cal is low), shunt across them (cal high)
+NTP1 inp calb gp vss nmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
+NTP2 inp cal gp vdd pmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
+NTN1 inn calb gn vss nmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
+NTN2 inn cal gn vdd pmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
+NZ1 gp cal gn vss nmos_slvt nfin=8 asej=7.3440e-15 adej=7.3440e-15 psej=2.8400e-07 pdej=2.8400e-07
+NZ2 gp calb gn vdd pmos_slvt nfin=8 asej=7.3440e-15 adej=7.3440e-15 psej=2.8400e-07 pdej=2.8400e-07
+* the gates' common mode: the pads' average
+RGP gp cmi {20k*rscale}
+RGN gn cmi {20k*rscale}
 RCP inp cmi {20k*rscale}
 RCN inn cmi {20k*rscale}
-* active stage
-N1 outn gp sp vss nmos_slvt nfin=280 asej=2.570e-13 adej=2.570e-13 psej=7.628e-06 pdej=7.628e-06
-N2 outp gn sn vss nmos_slvt nfin=280 asej=2.570e-13 adej=2.570e-13 psej=7.628e-06 pdej=7.628e-06
-RS sp sn {270*rscale}
-CS sp sn {380f*cscale}
-N3 sp tb vss vss nmos_lvt nfin=480 asej=4.406e-13 adej=4.406e-13 psej=1.303e-05 pdej=1.303e-05
-N4 sn tb vss vss nmos_lvt nfin=480 asej=4.406e-13 adej=4.406e-13 psej=1.303e-05 pdej=1.303e-05
-RLP vdd outp {280*rscale}
-RLN vdd outn {280*rscale}
-COP outp vss {65f*cscale}
-CON outn vss {65f*cscale}
-* tail bias at 2.5 uA a fin
-NB1 pb nbias vss vss nmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.760e-07 pdej=1.760e-07
-NB2 pb pb vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.760e-07 pdej=1.760e-07
-NB3 tb pb vdd vdd pmos_lvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.760e-07 pdej=1.760e-07
-NB4 tb tb vss vss nmos_lvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.840e-07 pdej=2.840e-07
-* bleed sources and common-mode feedback
-N5 outp cmg vdd vdd pmos_lvt nfin=800 asej=7.344e-13 adej=7.344e-13 psej=2.167e-05 pdej=2.167e-05
-N6 outn cmg vdd vdd pmos_lvt nfin=800 asej=7.344e-13 adej=7.344e-13 psej=2.167e-05 pdej=2.167e-05
-RSP outp cmx {10k*rscale}
-RSN outn cmx {10k*rscale}
-RRT vdd vref {33.2k*rscale}
-RRB vref vss {66.8k*rscale}
-CREF vref vss {20f*cscale}
-N7 ead cmx eat vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5.000e-07 pdej=5.000e-07
-N8 cmg vref eat vss nmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5.000e-07 pdej=5.000e-07
-N9 eat tb vss vss nmos_lvt nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.320e-07 pdej=9.320e-07
-N10 ead ead vdd vdd pmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5.000e-07 pdej=5.000e-07
-N11 cmg ead vdd vdd pmos_lvt nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5.000e-07 pdej=5.000e-07
-CCMP cmg vdd {50f*cscale}
+* input pair on resistor tails, resistor loads
+N1 outn gp sp vss nmos_lvt nfin=200 asej=1.8360e-13 adej=1.8360e-13 psej=5.4680e-06 pdej=5.4680e-06
+N2 outp gn sn vss nmos_lvt nfin=200 asej=1.8360e-13 adej=1.8360e-13 psej=5.4680e-06 pdej=5.4680e-06
+RTP sp vss {338*rscale}
+RTN sn vss {338*rscale}
+RLP vdd outp {350*rscale}
+RLN vdd outn {350*rscale}
+* degeneration: PMOS varactors from each source to vdd (fixed) and to bst0 / bst1 (switched)
+NCAP bst0 sp bst0 vdd pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
+NCBP bst1 sp bst1 vdd pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+NCAN bst0 sn bst0 vdd pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
+NCBN bst1 sn bst1 vdd pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+* output pole: NMOS varactors from each output to vss (fixed) and to bst0 / bst1 (switched)
+NOFP vss outp vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
+NOAP bst0 outp bst0 vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
+NOBP bst1 outp bst1 vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
+NOFN vss outn vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
+NOAN bst0 outn bst0 vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
+NOBN bst1 outn bst1 vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
 * calb
-N14 calb cal vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.220e-07 pdej=1.220e-07
-N15 calb cal vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.220e-07 pdej=1.220e-07
-* wire loads: every internal net and the outputs
+N14 calb cal vdd vdd pmos_slvt nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=1.2200e-07 pdej=1.2200e-07
+N15 calb cal vss vss nmos_slvt nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=1.2200e-07 pdej=1.2200e-07
+* wire loads: every net of the cell (nbias is not used inside: only its wire load)
 Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
-Cw_xp xp vss {cwire}
-Cw_xn xn vss {cwire}
 Cw_gp gp vss {cwire}
 Cw_gn gn vss {cwire}
 Cw_cmi cmi vss {cwire}
 Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}
-Cw_tb tb vss {cwire}
-Cw_pb pb vss {cwire}
-Cw_cmg cmg vss {cwire}
-Cw_cmx cmx vss {cwire}
-Cw_vref vref vss {cwire}
-Cw_ead ead vss {cwire}
-Cw_eat eat vss {cwire}
 Cw_calb calb vss {cwire}
+Cw_nbias nbias vss {cwire}
 .ends ctle
