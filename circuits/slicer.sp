@@ -72,15 +72,21 @@ N9  oa clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 
 N10 ob clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N11 da clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N12 db clk vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-* set-reset latch: inverters give sa = not oa, sb = not ob (equal, state-independent load on oa/ob);
-* q is pulled up by oa low and down by sb high, qb up by ob low and down by sa high; weak keepers hold
+* set-reset latch: inverters give sa = not oa, sb = not ob (equal, state-independent load on oa/ob),
+* and ra = not sa, rb = not sb (N25-N28, buffered copies of oa/ob); q is pulled up by ra low and down
+* by sb high, qb up by rb low and down by sa high; weak keepers hold. No gate on oa/ob/da/db has a
+* drain or source on the held q/qb (docs/failures/slicer-memory-pullups.md).
 N13 sa oa vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N14 sa oa vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N15 sb ob vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 N16 sb ob vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-N17 q oa vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+N25 ra sa vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N26 ra sa vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N27 rb sb vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N28 rb sb vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+N17 q ra vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 N18 q sb vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-N19 qb ob vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+N19 qb rb vdd vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 N20 qb sa vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 N21 q qb vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 N22 q qb vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -93,6 +99,8 @@ Cw_oa oa vss {cwire}
 Cw_ob ob vss {cwire}
 Cw_sa sa vss {cwire}
 Cw_sb sb vss {cwire}
+Cw_ra ra vss {cwire}
+Cw_rb rb vss {cwire}
 Cw_q q vss {cwire}
 Cw_qb qb vss {cwire}
 .ends slicer

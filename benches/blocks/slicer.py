@@ -39,10 +39,18 @@ Figures (per corner, 'name = number'):
   mm_sigma_mv              root sum of squares of those shifts: the untrimmed offset sigma for
                            10 mV sigma on each matched device
   mm_sigmas_covered        (smaller DAC range side, after removing the code-128 offset) / mm_sigma_mv
+  hyst_cmXXX_mv            the slicer's memory: threshold after a previous 1 minus threshold after a
+                           previous 0 (T1 - T0, the sign of bench slicer_offset's hysteresis figures),
+                           code 128, common mode XXX = 040, 050, 060; hyst_code64_mv / hyst_code192_mv
+                           the same at codes 64 / 192 and 0.50 V
+  hyst_abs_max_mv          the largest |T1 - T0| of those
 
 Bisection: each step is one deck holding every instance at its own trial input (lockstep), a
 3-cycle transient; q is read 115 ps after the third rising clock edge.  Steps and instances are
-counts fixed below.
+counts fixed below.  The memory (hyst_*) decks are the same 3-cycle transient, but each input
+sits HYST_PREV_MV beyond the threshold (below for a previous 0, above for a previous 1) for the
+first two edges, so that the slicer really decided that before, and ramps to the trial input in
+the reset phase before the third edge (HYST_STEPS over +-HYST_SPAN_MV about thr_offset_128).
 """
 
 import argparse
@@ -73,6 +81,9 @@ DYN_CYCLES = 10
 LADDER_UV = [2000, 1000, 500, 200, 100, 50, 20]
 MATCHED = [f"N{k}" for k in range(1, 17)]   # pairs N1/N2 ... N15/N16 of circuits/slicer.sp
 DV_MM = 0.01              # 10 mV delvtrand for the sensitivity runs
+HYST_PREV_MV = 150.0      # the two decisions before the trial: +-150 mV from the threshold
+HYST_SPAN_MV = 25.0       # trial interval about the code-128 threshold at that common mode
+HYST_STEPS = 10           # 50 mV / 2^10 = 0.05 mV resolution
 
 
 def bits(code):
@@ -140,6 +151,60 @@ def bisect(run, name, cases, steps, span_mv, extra=""):
     if np.any(hi >= span_mv) or np.any(lo <= -span_mv):
         raise sr.BenchError(f"{name}: a threshold lies outside +-{span_mv} mV")
     return (lo + hi) / 2
+
+
+def hysteresis(run, th_mv):
+    """T1 - T0 (mV) for cases th_mv = {(code, cm): threshold}: lockstep bisection after a 0 and a 1."""
+    cases = [(code, cm, prev) for (code, cm) in th_mv for prev in (0, 1)]
+    lo = np.array([th_mv[(c, cm)] - HYST_SPAN_MV for c, cm, _ in cases])
+    hi = np.array([th_mv[(c, cm)] + HYST_SPAN_MV for c, cm, _ in cases])
+    t_switch = T_RISE0_PS + 2 * T_CLK_PS - 100.0          # in the reset phase before edge 3
+    t_read = T_RISE0_PS + 2 * T_CLK_PS + T_EDGE_PS / 2 + 115.0
+    vdd = run.vdd
+    for step in range(HYST_STEPS):
+        mid = (lo + hi) / 2
+        body = common(run)
+        for k, (code, cm, prev) in enumerate(cases):
+            v_prev = (th_mv[(code, cm)] + (HYST_PREV_MV if prev else -HYST_PREV_MV)) * 1e-3
+            v = mid[k] * 1e-3
+
+            def pwl(sign):
+                a, b = cm + sign * v_prev / 2, cm + sign * v / 2
+                return f"pwl(0 {a:.7f} {t_switch:.2f}p {a:.7f} {t_switch + 20:.2f}p {b:.7f})"
+            body += instance(k, code, pwl(1), pwl(-1))
+        body += f".tran 0.5p {t_read + 5}p\n.control\nrun\n"
+        for k in range(len(cases)):
+            body += (f"meas tran p{k} find v(q{k}) at={t_switch - 5}p\necho prev{k} = $&p{k}\n"
+                     f"meas tran q{k} find v(q{k}) at={t_read}p\necho dec{k} = $&q{k}\n")
+        body += ".endc\n"
+        log = sr.simulate(run, f"hyst_{step:02d}", body)
+        got = sr.figures(log, [f"{x}{k}" for k in range(len(cases)) for x in ("prev", "dec")], f"hyst step {step}")
+        for k, (_, _, prev) in enumerate(cases):
+            if (got[f"prev{k}"] > vdd / 2) != bool(prev):
+                raise sr.BenchError(f"hyst step {step}: instance {k} did not hold its previous decision {prev}")
+            q = got[f"dec{k}"]
+            if abs(q - vdd / 2) < 0.2 * vdd:
+                raise sr.BenchError(f"hyst step {step}: q{k} = {q:.3f} V is not a clean decision at the read time")
+            if q > vdd / 2:
+                hi[k] = mid[k]
+            else:
+                lo[k] = mid[k]
+    found = (lo + hi) / 2
+    for k, (code, cm, _) in enumerate(cases):
+        if hi[k] >= th_mv[(code, cm)] + HYST_SPAN_MV or lo[k] <= th_mv[(code, cm)] - HYST_SPAN_MV:
+            raise sr.BenchError(f"hyst: a threshold lies outside +-{HYST_SPAN_MV} mV of code {code}'s at {cm} V")
+    t0 = {(c, cm): found[k] for k, (c, cm, prev) in enumerate(cases) if prev == 0}
+    t1 = {(c, cm): found[k] for k, (c, cm, prev) in enumerate(cases) if prev == 1}
+    return {key: t1[key] - t0[key] for key in th_mv}
+
+
+def memory(run, th_mv):
+    """The hyst_* figures from the thresholds th_mv at (128, 0.40 / 0.50 / 0.60) and (64 / 192, 0.50)."""
+    hyst = hysteresis(run, th_mv)
+    out = {f"hyst_cm{int(round(cm * 100)):03d}_mv": hyst[(128, cm)] for cm in (0.40, 0.50, 0.60)}
+    out["hyst_code64_mv"], out["hyst_code192_mv"] = hyst[(64, 0.50)], hyst[(192, 0.50)]
+    out["hyst_abs_max_mv"] = float(max(abs(h) for h in hyst.values()))
+    return out
 
 
 def dynamic(run, th128, cms):
@@ -451,6 +516,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--no-mismatch", action="store_true", help="skip the delvtrand sensitivity runs")
     parser.add_argument("--measure", action="store_true", help="only the model's record (measure_slicer)")
+    parser.add_argument("--memory", action="store_true", help="only the thresholds and the memory figures hyst_*")
     args = parser.parse_args()
     if args.corner not in ("tt", "ss", "ff"):
         raise ValueError(f"bad corner {args.corner!r}: use tt, ss or ff")
@@ -461,6 +527,13 @@ def main():
             print(f"{key} = {value:.6g}")
         return
     fig = {}
+    if args.memory:
+        cases = [(128, cm, "slicer") for cm in (0.40, 0.50, 0.60)] + [(64, 0.50, "slicer"), (192, 0.50, "slicer")]
+        th = bisect(run, "thr", cases, BISECT_STEPS, BISECT_SPAN_MV)
+        fig.update(memory(run, {(c, cm): th[k] for k, (c, cm, _) in enumerate(cases)}))
+        for name, value in fig.items():
+            print(f"{name} = {value:.6g}")
+        return
 
     codes = [0, 64, 128, 192, 255]
     dac = dac_op(run, codes)
@@ -486,6 +559,7 @@ def main():
         fig[f"thr_offset_128_{tag}_mv"] = by[(128, cm)]
 
     th128 = {cm: by[(128, cm)] for cm in (0.40, 0.50, 0.60)}
+    fig.update(memory(run, {key: by[key] for key in ((128, 0.40), (128, 0.50), (128, 0.60), (64, 0.50), (192, 0.50))}))
     fig.update(dynamic(run, th128, (0.40, 0.50, 0.60)))
     fig.update(capacitance(run))
 
