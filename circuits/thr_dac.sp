@@ -22,13 +22,17 @@
 *   one slicer's auxiliary pair: gates only, no DC load) nbias (in, not used: kept for the port
 *   order of the blocks page; the ladders need no bias) vdd vss.
 * Sizes:
-*   R = 60k (legs 2R = 120k): output resistance R_T = 1 / G_total = 21.9 k a side, so C_p/C_n
-*     (100 fF, against the slicer's kick-back) settle a code step with tau = 2.2 ns; supply
-*     11 - 31 uA over the codes (benches/blocks/dac.py), against 143 uA for the first cut.
-*   R_pU/R_nU 41k, R_pD/R_nD 210k: a = (1/60k) / (1/60k + 1/41k + 1/210k) = 0.3638, so
-*     2 a vdd / 256 = 1.99 mV a code at 0.70 V (1.89 / 2.09 mV at ss / ff: the step follows vdd,
-*     not rscale); common mode (0.1819 + 0.5323) vdd = 0.500 V at tt, 0.475 / 0.525 V at
-*     ss / ff, the CTLE's output common mode, where the slicer's threshold gain is about 1.
+*   R = 60k (legs 2R = 120k), made 60.9k / 121.8k with the drivers' r (below): the ladder's
+*     Thevenin resistance is the series resistor, 60.9k, and the output resistance
+*     R_T = 1 / G_total = 1 / (1/60.9k + 1/41k + 1/210k) = 21.9 k a side, so C_p/C_n (100 fF,
+*     against the slicer's kick-back) settle a code step with tau = 2.2 ns; supply 11 - 31 uA over
+*     the codes (benches/blocks/dac.py), against 143 uA for the first cut.
+*   R_pU/R_nU 41k, R_pD/R_nD 210k: a = (1/60.9k) / (1/60.9k + 1/41k + 1/210k) = 0.3603, so
+*     2 a vdd / 256 = 1.970 mV a code at 0.70 V (1.872 / 2.069 mV at ss / ff, vdd 0.665 / 0.735 V:
+*     the step follows vdd, not rscale); common mode (a / 2 + G_up / G_total) vdd =
+*     (0.1802 + 0.5352) vdd = 0.501 V at tt, 0.476 / 0.526 V at ss / ff, the CTLE's output common
+*     mode, where the slicer's threshold gain is about 1. (With 60k, as this header first worked
+*     it, a = 0.3638 and 1.99 mV a code; the measured 1.971 / 1.870 / 2.071 mV below fit 60.9k.)
 *   Drivers: nmos_slvt nfin=3 and pmos_slvt nfin=4 in every inverter. In triode at vgs = 0.70 V,
 *     vds = 0.10 V a fin carries 18.4 uA (gmid_nmos_slvt_tt.csv row vgs=0.700 vds=0.100) and
 *     14.0 uA (gmid_pmos_slvt_tt.csv, same row): 55 / 56 uA, so the pull-down and pull-up
