@@ -5,17 +5,37 @@
 *   da), so the decision is q = 1 when (inp - inn) > g * (thp - thn), g ~ 1 (equal pairs; g moves
 *   with the input common mode, see the bench). Cross-coupled N5-N8 regenerate on oa/ob; N9-N12
 *   reset oa, ob, da, db to vdd while clk is low. Inverters N13-N16 (sa = not oa, sb = not ob) give
-*   oa/ob a load that does not depend on the held state; q is pulled up by oa low (N17) and down by
-*   sb high (N18), qb likewise (N19, N20); weak rvt keepers N21-N24 hold q/qb through the reset phase.
+*   oa/ob a load that does not depend on the held state, and N25-N28 buffer them again (ra = not sa,
+*   rb = not sb); q is pulled up by ra low (N17) and down by sb high (N18), qb likewise (N19 from rb,
+*   N20 from sa); weak rvt keepers N21-N24 hold q/qb through the reset phase. No device whose gate is
+*   oa, ob, da or db has a source or drain on q/qb, so the slicer has no memory of its last decision
+*   (docs/failures/slicer-memory-pullups.md: N17/N19 gated by oa/ob gave 3-8 mV).
 * Ports: inp inn (in, common mode 0.40-0.60 V) thp thn (in, from thr_dac) clk (in, rail-to-rail,
 *   evaluates on the rising edge) q qb (out, rail-to-rail; q = 1 when inp wins) vdd vss.
-* Behaviour (benches/blocks/slicer.py --corner tt / ss / ff):
-*   q/qb change t_cq after clk rises and hold until the next rising edge plus t_cq; t_cq at +-5 mV
-*   18.5 ps tt, 24.8 ps ss, 14.8 ps ff (0.40-0.60 V common mode within 0.6 ps); threshold
-*   2.12 / 2.03 / 2.14 mV a code at 0.50 V (tt / ss / ff), 2.81 / 1.72 mV at 0.40 / 0.60 V (tt);
-*   input capacitance 0.09 fF (clk low) / 0.26 fF (clk high, decided) at tt, 0.32 fF at ff;
-*   16.8 / 15.6 / 20.4 uA from vdd at 4 GHz (tt / ss / ff), clock driver not included (clk input
-*   1.1-1.3 fF small-signal with clk low).
+* Behaviour (benches/blocks/slicer.py, runs of 2026-12-20 on this netlist with its junction areas:
+*   --corner tt, build/dev/slicer_tt; --corner ss / ff --no-mismatch, build/dev/slicer_ss / _ff):
+*   corner                                         tt            ss            ff
+*   t_cq at +-5 mV, 0.40 / 0.50 / 0.60 V cm         29.8/29.0/29.0 40.1/39.2/39.4 24.0/23.3/23.2 ps
+*   t_cq at +-20 mV, 0.50 V                         26.0          35.0          20.9  ps
+*   threshold a code at 0.50 V                      2.03          1.75          2.30  mV
+*   threshold a code at 0.40 / 0.60 V               2.75/1.59     2.37/1.40     3.17/1.80 mV
+*   threshold at code 128, 0.50 V                   +0.07         -0.12         +0.17 mV
+*   threshold at codes 0 / 255                      -260/+258     -228/+226     -297/+295 mV
+*   memory T1 - T0 (hyst_*, 5 cases, 0.05 mV steps) 0.00          <= 0.05       <= 0.10 mV
+*   follow errors / glitches (54 cycles)            0 / 0         0 / 0         0 / 0
+*   least input resolved in half a cycle            50            20            20    uV
+*   kick-back (500 ohm a side) diff / cm            0.65/6.0      0.35/4.7      1.07/7.4 mV
+*   supply at 4 GHz (clock driver not included)     22.6          21.4          26.2  uA
+*   input C clk low / decided                       0.09/0.26     0.08/0.22     0.09/0.32 fF
+*   clk input C (clk low)                           1.20          1.21          1.37  fF
+*   q/qb change t_cq after clk rises and hold until the next rising edge plus t_cq. The memory is
+*   the threshold after a 1 minus after a 0 (the input twice 150 mV to one side, then the trial).
+*   least_resolved is limited by the bisection's 0.05 mV centre at tt (the ladder's next step is 50
+*   uV), not by regeneration. Mismatch sensitivity (tt): 10 mV on N1-N4 moves the threshold by
+*   10.0-10.4 mV, N5/N6 11.8, N7/N8 3.6-3.7, N9-N12 2.1-2.7, N13-N16 0.07-0.59 mV; root sum of
+*   squares 27.3 mV, the DAC's smaller side covers 9.5 of it.
+*   The buffering costs one inverter on q's rising edge: t_cq at ss was 32.7 ps (+-5 mV) with N17/N19
+*   on oa/ob (build/dev/h1/after/slicer_ss, with the junction areas), 39.2 ps now.
 * Sizes (design/tables/, rows by vgs/vds):
 *   N1-N4 nmos_slvt nfin=4: input capacitance small for 8 slicers on the CTLE: cgg 57 aF/fin
 *     (gmid_nmos_slvt_tt.csv row vgs=0.500 vds=0.500) -> 0.23 fF of gate per input; 27 uA/fin
@@ -36,23 +56,23 @@
 *     the first cut drove a NAND
 *     latch directly and its state-dependent load gave more than 20 mV of hysteresis
 *     (docs/failures/slicer-nand-latch-hysteresis.md).
+*   N25-N28 inverters nfin=2: the size of N13-N16; they load sa/sb with one inverter each (so sa and
+*     sb, which drive N20/N18 with drains on the held qb/q, are two inverters away from oa/ob), and
+*     turn sa/sb back into the low-active ra/rb that the PMOS pull-ups need.
 *   N17-N20 nfin=3: drive q/qb (1 fF bench load for demux12 plus cwire) and overpower the keepers.
 *   N21-N24 rvt nfin=1: keepers, 31 / 25 uA per fin (n / p) at vgs=0.70 vds=0.35
 *     (gmid_nmos_rvt_tt.csv, gmid_pmos_rvt_tt.csv) against 3 x 42 / 3 x 34 uA for the slvt drivers
 *     N17-N20 (gmid_nmos_slvt_tt.csv, gmid_pmos_slvt_tt.csv, same rows): the drivers win by 4x.
 * Mismatch: the bench moves each matched device by delvtrand=+10 mV (a positive delvtrand makes
 *   the device stronger: +4.7 % drain current on an nmos_slvt at vgs=0.45 and +5 % on a pmos_slvt,
-*   a design-session run at tt whose script was not kept), so +10 mV on N1 (inp) moves the threshold by -10.5 mV.
+*   a design-session run at tt whose script was not kept), so +10 mV on N1 (inp) moves the threshold by
+*   -10.0 mV (build/dev/slicer_tt; -10.5 mV before the junction areas).
 * Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
 *   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
 *   device on each source and drain); the tail, integration and regeneration nodes gain
 *   junction capacitance (tail 0.43 fF from N0's 32 fins); no size changed.
-*   After them (benches/blocks/slicer.py --corner ss --no-mismatch, build/dev/h1/after/slicer_ss,
-*   with the thr_dac.sp of that moment): t_cq at +-5 mV 32.7 ps
-*   (0.40 / 0.60 V: 33.6 / 32.7 ps; was 24.8 ps), at +-20 mV 29.0 ps; follow_errors_20mv 0 of
-*   54 cycles, glitches 0, least_resolved 20 uV; 20.3 uA at 4 GHz (was 15.6); input 0.08 fF
-*   (clk low) / 0.22 fF (decided); clk input 1.21 fF; kick-back 0.32 mV diff, 4.7 mV cm.
-*   Not rerun after the areas: tt, ff and the mismatch runs; the figures above are from before.
+*   The figures above are with them (the junction areas came before the buffering N25-N28, which
+*   carry them too).
 .subckt slicer inp inn thp thn clk q qb vdd vss
 * tail, clocked
 N0 tail clk vss vss nmos_slvt nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=9.32e-07 pdej=9.32e-07

@@ -113,7 +113,7 @@ def mismatch_cells():
     body = text[text.index(".subckt slicer"):text.index(".ends slicer") + len(".ends slicer")]
     cells = []
     for dev in MATCHED:
-        pattern = re.compile(rf"^({dev} .*nfin=\d+)\s*$", re.M)
+        pattern = re.compile(rf"^({dev} .*nfin=\d+.*?)\s*$", re.M)   # junction areas may follow nfin
         if not pattern.search(body):
             raise sr.BenchError(f"device {dev} not found in circuits/slicer.sp")
         new = pattern.sub(rf"\1 delvtrand={DV_MM}", body)
