@@ -25,30 +25,43 @@
 *     inputs of 2 fF + cwire, and div2's ckp: six fins, about 0.3 fF). delay_inv_slvt_tt.csv row
 *     vdd=0.700: 6.9 ps FO4 (ss row 0.675: 8.8 ps; ff row 0.725: 5.9 ps) -> about 25 ps for four
 *     stages at tt.
-* Measured (benches/blocks/clocking.py --corner tt|ss|ff, decks chain_s60, chain_s100, clkbuf_cin;
-*   4 GHz sine input; "ck0 load" = three slicer inputs (2 fF + cwire) + div2 #1, "ck90 load" = one
-*   slicer input; delay from the input's mid-level crossing to out at vdd/2, rise / fall):
+* Measured (benches/blocks/clocking.py, decks chain_s60, chain_s100, clkbuf_cin; 4 GHz sine input;
+*   "ck0 load" = three slicer inputs (2 fF + cwire) + div2 #1, "ck90 load" = one slicer input;
+*   delay from the input's mid-level crossing to out at vdd/2, rise / fall). With the junction
+*   areas: tt and ff runs of 2026-12-20 (--corner tt / ff, build/dev/clocking_tt / _ff); ss from the run when the areas came in (--corner ss,
+*   build/dev/h1/after/clocking_ss; clk_buf unchanged since), "-" where that run gave no figure:
 *   corner                              tt          ss          ff
-*   delay, 60 % swing, ck0 load         23.9/23.9   32.4/31.5   18.3/18.4  ps
-*   delay, 60 % swing, ck90 load        21.0/20.8   27.6/27.2   16.5/16.1  ps
-*   delay, 100 % swing, ck0 load        22.4/22.3   30.3/29.4   17.3/17.5  ps
-*   delay, 100 % swing, ck90 load       19.1/19.6   24.7/25.9   15.4/15.3  ps
-*   duty, 60 % swing, ck0 / ck90        50.0/49.9   49.6/49.9   50.0/49.9  %
+*   delay, 60 % swing, ck0 load         26.9/26.9   36.5/35.6   20.6/20.7  ps
+*   delay, 60 % swing, ck90 load        24.0/23.9   31.7/31.4   18.7/18.5  ps
+*   delay, 100 % swing, ck0 load        25.1/25.1   34.1/33.1   19.4/19.5  ps
+*   delay, 100 % swing, ck90 load       21.9/22.4   28.4/29.7   17.4/17.4  ps
+*   duty, 60 % swing, ck0 / ck90        50.0/50.0   49.7/49.9   50.0/49.9  %
 *   duty, 100 % swing, ck0 / ck90       50.0/50.2   49.6/50.5   50.1/50.0  %
-*   current, 60 % swing, ck0 / ck90     40.5/27.5   39.6/25.8   45.4/33.6  uA
-*   current, 100 % swing, ck0 / ck90    37.6/24.6   37.0/23.1   41.0/29.2  uA
-*   ck0 -> ck90 rising (ideal 62.5)     59.6        57.7        60.6       ps
-*   input at 4 GHz: C / G               0.34/50.8   0.25/36.7   0.65/62.5  fF / uS
+*   current, 60 % swing, ck0 / ck90     42.9/29.8   42.0/28.1   47.9/36.0  uA
+*   current, 100 % swing, ck0 / ck90    40.1/26.9   -           43.6/31.7  uA
+*   ck0 -> ck90 rising, 60 % swing      59.6        57.7        60.6       ps (ideal 62.5)
+*   ck0 -> ck90 rising, 100 % swing     59.2        -           60.5       ps
+*   input at 4 GHz: C / G               0.25/49.9   0.16/35.6   0.55/61.9  fF / uS
+*   (Before the junction areas, tt / ss / ff: delay 60 % ck0 load 23.9 / 32.4 / 18.3 ps, ck0 -> ck90
+*   59.6 / 57.7 / 60.6 ps: the areas slowed both loads alike.)
 *   A 35 mV offset of the input's centre (deck chain_s60_off) changes no figure: Cac is ideal.
-*   The ck0/ck90 delay difference (3-5 ps) comes from the unequal loads; a dummy load on
-*   ck90/ck270 equal to two slicer inputs and a div2 clock pin would remove it.
+* ck90/ck270 dummy load: not fitted. The ck0/ck90 delay difference (1.9-4.8 ps) comes from the
+*   unequal loads, and a dummy load on ck90/ck270 equal to two slicer clock inputs and a div2 clock
+*   pin (about 2 x 1.2 + 0.3 fF, benches/blocks/slicer.py clk_cap_ff) would remove it. What it
+*   does now: the edge slicers (c90, c270) sample 2.9 / 4.8 / 1.9 ps (tt / ss / ff) early of the
+*   middle between the data slicers' instants, 2.3 / 3.8 / 1.5 % of the 125 ps unit interval; once
+*   the CDR has put the edge samples on the crossings, the data samples sit that far after the
+*   middle of their unit interval. The transistor lane decks carry it (their clock loads are the
+*   real slicers); the model's plant puts the edge sample exactly half a unit interval after the
+*   data sample, so the comparison of model and transistors carries it as a phase difference of
+*   the same size. The fit would cost about 2 x 2.7 fF x 0.7 V x 4 GHz = 15 uA in two clock
+*   buffers, and to measure it the stand-in clock loads of benches/blocks/clocking.py (c90: one
+*   slicer input) and of the lane bench's clock decks (benches/lane.py, Cl_c90 / Cl_c270) would
+*   need the dummy too; that was not done in issue 13's slicer task (2026-12-20), while another
+*   helper was editing rx_lane.sp. Left for a later change together with those benches.
 * Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
 *   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
-*   device on each source and drain); no size changed.
-*   After them (benches/blocks/clocking.py --corner ss, build/dev/h1/after/clocking_ss): delay
-*   60 % swing ck0 load 36.5/35.6 ps (was 32.4/31.5), ck90 load 31.7/31.4 (was 27.6/27.2);
-*   100 % swing 34.1/33.1 and 28.4/29.7 ps; duty 49.65/49.88 % (60 %), 49.62/50.54 % (100 %);
-*   42.0/28.1 uA (60 %); ck0 -> ck90 57.7 ps; input 0.16 fF / 35.6 uS. tt and ff not rerun.
+*   device on each source and drain); no size changed. The figures above are with them.
 .subckt clk_buf in out vdd vss
 Cac in x {10f*cscale}
 Rfb n1 x {200k*rscale}
