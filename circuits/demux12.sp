@@ -20,25 +20,28 @@
 *   Output inverters n2/p3 (P:N 3:2 for a mid-rail switching point, gmid rows as above) into the
 *     logic input, 1 fF + cwire: fanout about 5 (delay_inv_slvt_tt.csv row vdd=0.700: 6.9 ps FO4).
 *   ma inverter n1/p1: one flip-flop input (4 fins) and cwire.
-* Measured (benches/blocks/clocking.py, decks demux_prbs and demux_sweep_*; ideal 2 GHz clocks with
-*   10 ps edges, d with 15 ps edges; setup = data ahead of the clock edge at which clk-to-q has
-*   grown 10 %, hold = the least time d must stay after the edge for the old value still to be
-*   caught; negative = may change before the edge):
+* Measured (benches/blocks/clocking.py --only demux, decks demux_prbs and demux_sweep_*; ideal
+*   2 GHz clocks with 10 ps edges, d with 15 ps edges; setup = data ahead of the clock edge at which
+*   clk-to-q has grown 10 %, hold = the least time d must stay after the edge for the old value
+*   still to be caught; negative = may change before the edge). With the junction areas: tt and ff
+*   runs of 2026-12-20 (--corner tt / ff --only demux, build/dev/clocking_tt_demux / _ff_demux), ss
+*   from the run when the areas came in (--corner ss, build/dev/h1/after/clocking_ss; demux12
+*   unchanged since):
 *   corner                               tt      ss      ff
 *   PRBS7 errors (126 bits, 115 ps lead) 0       0       0
-*   ck2 rise -> q0/q1                    17.6    23.8    14.0  ps
-*   setup / hold at ck2 (d -> q1)        17/-10  23/-14  15/-10 ps
-*   setup / hold at ck2b (d -> ma -> q0) 15/-10  21/-14  13/-10 ps
-*   current (PRBS7, 4 GHz data)          6.0     6.0     6.6   uA
+*   ck2 rise -> q0/q1                    21.8    29.8    17.0  ps
+*   setup / hold at ck2 (d -> q1)        23/-14  31/-18  17/-12 ps
+*   setup / hold at ck2b (d -> ma -> q0) 21/-14  29/-18  17/-12 ps
+*   current (PRBS7, 4 GHz data)          8.5     8.5     9.4   uA
+*   (Before the junction areas, tt / ss / ff: 17.6 / 23.8 / 14.0 ps, setup at ck2 17 / 23 / 15 ps,
+*   6.0 / 6.0 / 6.6 uA.)
 *   With d changing 100-130 ps before each edge and 120-150 ps after it, the margins are at
-*   least 100 - 23 = 77 ps of setup (ss) and 120 + 10 = 130 ps of hold (tt, ff), in 1 ps steps.
-*   (ss and ff demux figures from the --only demux reruns after the ck2b push-out probe moved to ma.)
+*   least 100 - 31 = 69 ps of setup (ss) and 120 + 12 = 132 ps of hold (ff), in 1 ps steps. The
+*   slicer's t_cq grew by 6.5 ps at ss (39.2 against 32.7 ps, its buffered pull-ups of issue 13),
+*   which moves d's changes that much later against these edges: about 62 ps of setup left at ss.
 * Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
 *   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
-*   device on each source and drain); no size changed.
-*   After them (benches/blocks/clocking.py --corner ss, build/dev/h1/after/clocking_ss): PRBS7
-*   errors 0 of 126 bits, ck2 rise -> q0/q1 29.8 ps (was 23.8), 8.5 uA (was 6.0); setup/hold
-*   at ck2 31/-18 ps (was 23/-14), at ck2b 29/-18 ps (was 21/-14). tt, ff not rerun.
+*   device on each source and drain); no size changed. The figures above are with them.
 .subckt demux12 d ck2 ck2b q0 q1 vdd vss
 * FFa: caught on ck2b rising -> intermediate ma (= d at ck2b rise)
 Xa d ck2b ck2 ya vdd vss demux12_ff
