@@ -24,16 +24,17 @@
 * Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
 *   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
 *   device on each source and drain); no size changed.
-*   After them (benches/blocks/rotator.py --corner ss --part transfer --step 8, build/dev/h1/
-*   after/rotator_ss, with the cp_dac.sp being redesigned by another helper at that moment):
-*   64 codes a period, monotonic, INL 3.05 LSB, DNL 0.46 LSB, zero-current phase 15.1 ps late,
-*   PD gain 63.5 uA a period, cp_dac + xor_cp 57.2 uA (ss before: INL 0.59, offset 5.8 ps,
-*   gain 73.6, all codes, older cp_dac). tt and ff not rerun.
-*   The same bench with the committed (HEAD) cp_dac.sp and these xor_cp/quad_mux
-*   (build/dev/h1/after/rotator_ss_headcpdac, run from a copy of the HEAD benches): INL 0.75 LSB,
-*   DNL 0.11, monotonic, 64 codes, offset 10.2 ps (was 5.8: slower edges with the junctions,
-*   the same for every code), PD gain 73.3 uA a period, 69.8 uA: the INL rise above is the new
-*   cp_dac's, not these blocks'.
+*   Measured with them (benches/blocks/rotator.py --part transfer --step 8 --jobs 1, with the
+*   committed cp_dac, loop-free, vctl held at 0.35 V; runs of 2026-12-20 --corner tt / ff,
+*   build/dev/rotator_tt / _ff): 64 codes a period at both, monotonic, INL 1.69 / 1.63 LSB,
+*   DNL 0.32 / 0.40 LSB, zero-current phase 12.3 / 18.0 ps later than the lock law (the quad_mux
+*   delay and the XOR edges, the same for every code), PD gain 68.3 / 71.1 uA a period,
+*   cp_dac + xor_cp 58.7 / 62.7 uA (tt / ff). ss not rerun with this cp_dac: the run when the
+*   areas came in (--corner ss --step 8, build/dev/h1/after/rotator_ss) had a cp_dac then being
+*   redesigned (INL 3.05 LSB, DNL 0.46, offset 15.1 ps, gain 63.5 uA a period, 57.2 uA), and its
+*   rerun with the cp_dac committed then (build/dev/h1/after/rotator_ss_headcpdac: INL 0.75,
+*   DNL 0.11, offset 10.2 ps, gain 73.3, 69.8 uA) had the older cp_dac. The INL above is the
+*   cp_dac's and these blocks' together; which part is whose was not separated.
 .subckt qm_tg a y en enb vdd vss
 Nn a en y vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Np a enb y vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
