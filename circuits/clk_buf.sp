@@ -28,7 +28,8 @@
 * Measured (benches/blocks/clocking.py, decks chain_s60, chain_s100, clkbuf_cin; 4 GHz sine input;
 *   "ck0 load" = three slicer inputs (2 fF + cwire) + div2 #1, "ck90 load" = one slicer input;
 *   delay from the input's mid-level crossing to out at vdd/2, rise / fall). With the junction
-*   areas: tt and ff runs of 2026-12-20 (--corner tt / ff, build/dev/clocking_tt / _ff); ss from the run when the areas came in (--corner ss,
+*   areas: tt and ff runs of 2026-12-20 (--corner tt / ff, build/dev/clocking_tt / _ff); ss from
+*   the run when the areas came in (--corner ss,
 *   build/dev/h1/after/clocking_ss; clk_buf unchanged since), "-" where that run gave no figure:
 *   corner                              tt          ss          ff
 *   delay, 60 % swing, ck0 load         26.9/26.9   36.5/35.6   20.6/20.7  ps

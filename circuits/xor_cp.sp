@@ -59,7 +59,8 @@
 * Measured before the junction areas and with the first cp_dac (benches/blocks/rotator.py --part
 *   transfer, vctl held at 0.35 V, with quad_mux and cp_dac; the figures with them are under
 *   "Junction areas" below): PD gain 81.1 / 88.9 uA a period at tt / ff (step 8; 4 I = 80 uA
-*   expected); zero-current phase 4.5 / 6.4 ps later than the law above (tt / ff: the quad_mux delay and the XOR
+*   expected); zero-current phase 4.5 / 6.4 ps later than the law above (tt / ff: the quad_mux
+*   delay and the XOR
 *   edges, the same for every code); INL 0.16 / 0.28 LSB over every 8th code; supply current of
 *   cp_dac + xor_cp 68.5 / 73.9 uA (by design ~36 uA static: pumps 20, DAC bias 10, amplifier
 *   ~6; the rest is the switching logic), budget 300 uA.
