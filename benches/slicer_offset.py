@@ -34,13 +34,14 @@ gives it to raw_i for every sample until the codes change again, in offset_trim'
 16 c + 4 u + s in each of the four 2 GHz cycles c: tb/offset_trim_cosim.py raw_word). The zero
 codes and fail bits are the RTL's zero_o and fail_o.
 
-The slicers' memory. A slicer's threshold depends on its previous decision (the held q / qb
-load its regeneration nodes unequally, presumably; the path was not traced): the threshold
-after a 0 (T0) lies 2.9-8.1 mV below the threshold after a 1 (T1) over the 30 seeds and three
-corners (hysteresis_min_mv / _max_mv of the signoff runs; first seen in the scratch runs
-build/dev/h3/scratch/diag_h0 and diag_h1, which started the same seed's units from q = 0 and
-q = 1). So every deck starts each slicer in a stated previous decision: q / qb held (.ic,
-released at t = 0) at it, with .nodeset guesses of the slicer's internal nodes (a slicer whose
+The slicers' memory. Until issue 13 a slicer's threshold after a 1 (T1) lay 2.9-8.1 mV above its
+threshold after a 0 (T0) over the 30 seeds and three corners (hysteresis_min_mv / _max_mv of the
+signoff runs of commit 8b4f863): the output pull-ups N17 / N19 were gated by oa / ob with their
+drains on the held q / qb, so oa's gate load depended on the held decision
+(docs/failures/slicer-memory-pullups.md). They are now gated by buffered copies ra / rb, and T1
+is sought on both sides of T0 (HYST_SPAN_V); the bench still measures both states, as the check
+that the memory stays gone (hysteresis_max_mv / _min_mv). Every deck starts each slicer in a
+stated previous decision: q / qb held (.ic, released at t = 0) at it, with .nodeset guesses of the slicer's internal nodes (a slicer whose
 clock is high at t = 0 gets its oa / ob held at that decision too), checked at t = 0 and just
 before its first clock edge. Left to itself the operating point put q and qb at their
 metastable middle, and the thresholds then wandered by up to 2 mV from deck to deck.
@@ -102,8 +103,8 @@ worse of the two (the threshold that data meets after either decision), the sigm
     measurement's stimulus, as the DC sources of measure_slicer (benches/blocks/slicer.py) are.
     The v_k at which slicer k toggles (lockstep bisection, the eight slicers of a seed in one
     deck) is its offset. after0 bisects AFTER_STEPS over -AFTER0_BELOW_V ... +AFTER0_ABOVE_V
-    (the trim decks put it within one code below 0); after1 HYST_STEPS over after0 ... after0 +
-    HYST_ABOVE_V.
+    (the trim decks put it within one code below 0); after1 HYST_STEPS over after0 +-
+    HYST_SPAN_V.
   Before trim, in units (unit decks before0_<tag>_NN, before1_<tag>_NN; every DAC at code 128): the
     CTLE's data-mode output offset ctle_out_offset = v(sp) - v(sn) and common mode from an
     operating point of bias + rx_term + the seed's CTLE (fe_<tag>, pads held as above); each
@@ -112,7 +113,7 @@ worse of the two (the threshold that data meets after either decision), the sigm
     measure_slicer) at that common mode, clocked as in the lane (0-2 on one clk_buf with a div2
     pin, 3 on one, 4-6 on one with a div2 pin, 7 on one) from four taps that rise together (the
     groups share no node here); offset = T - ctle_out_offset. before0 bisects BEFORE_STEPS over
-    +-BEFORE_SPAN_V; before1 HYST_STEPS over T0 - HYST_BELOW_V ... T0 + HYST_ABOVE_V. Units cost
+    +-BEFORE_SPAN_V; before1 HYST_STEPS over T0 +- HYST_SPAN_V. Units cost
     less than half a lane deck, and they serve the reported (not limited) figure; what they leave
     out is below.
   A seed with a value at the end of its window is bisected again over +-BEFORE_SPAN_V
@@ -286,15 +287,14 @@ UNIT_SOURCE_OHM = 500.0         # the CTLE's output resistance stand-in, a side
 Q_LOAD = "{1f+cwire}"           # demux12 input stand-in on q and qb
 DIV2_PIN_LOAD = "0.3f"          # div2 #1's clock pin (6 fins) on c0 and c180
 TRIM_PREV = 0                   # the trim decks' previous decision (see "The slicers' memory")
-STATE_NODES = ("oa", "ob", "sa", "sb", "da", "db", "tail")   # circuits/slicer.sp nodes set by the state
+STATE_NODES = ("oa", "ob", "sa", "sb", "ra", "rb", "da", "db", "tail")   # circuits/slicer.sp nodes set by the state
 BEFORE_SPAN_V = 0.4             # before0: +-400 mV around 0 ...
-BEFORE_STEPS = 9                # ... 1.56 mV
+BEFORE_STEPS = 11               # ... 0.39 mV (9 steps, 1.56 mV, put up to 0.8 mV of error into a memory of 0)
 AFTER0_BELOW_V = 0.005          # after0 (lane): the offset sought from -5 mV ...
 AFTER0_ABOVE_V = 0.002          # ... to +2 mV (the trim decks put it in [-1 code, 0)) ...
 AFTER_STEPS = 4                 # ... 0.44 mV
-HYST_BELOW_V = 0.002            # before1: T1 sought from T0 - 2 mV ...
-HYST_ABOVE_V = 0.010            # ... to T0 + 10 mV, 0.75 mV; after1 (lane): the offset after a 1
-HYST_STEPS = 4                  # from the offset after a 0 - 0 ... + 10 mV, 0.625 mV
+HYST_SPAN_V = 0.002             # before1 and after1: T1 sought within T0 +-2 mV (the slicer has no
+HYST_STEPS = 4                  # memory since issue 13, so T1 lies on both sides of T0) ... 0.25 mV
 WIDE_STEPS = 10                 # a window's threshold at its end: +-BEFORE_SPAN_V again, 0.78 mV
 FLIP_SPREAD_MIN_V = 1e-3        # a seed's eight before-trim thresholds differ by more than this
 CTLE_MM_MIN_V = 1e-6            # a seed's CTLE offset differs from the nominal CTLE's by more
@@ -446,9 +446,11 @@ def clock_high_at_start(buffers, clock_of, quadrature):
 
 def state_lines(vdd, prev, high):
     """Each slicer's state at the operating point: q / qb held (.ic, released at t = 0) at the
-    previous decision `prev`; a slicer in reset (clock low) with .nodeset guesses oa ob da db at
-    vdd and sa sb at 0; one evaluating (clock high at t = 0, high[k]) with oa / ob held (.ic) at
-    that decision too (q = 1 when oa is low), so that its latch keeps it until the clock falls."""
+    previous decision `prev`; a slicer in reset (clock low) with .nodeset guesses oa ob ra rb da db
+    at vdd and sa sb at 0; one evaluating (clock high at t = 0, high[k]) with oa / ob held (.ic) at
+    that decision too (q = 1 when oa is low), sa / sb guessed at their inverses and ra / rb (the
+    pull-ups' buffered copies, circuits/slicer.sp) at oa / ob, so that its latch keeps it until
+    the clock falls."""
     if prev not in (0, 1):
         raise ValueError(f"prev must be 0 or 1, not {prev!r}")
     held, guessed = [], []
@@ -458,9 +460,10 @@ def state_lines(vdd, prev, high):
         if high[k]:
             oa, ob = (0.0, vdd) if prev else (vdd, 0.0)
             held += [f"v(xsl{k}.oa)={oa:g}", f"v(xsl{k}.ob)={ob:g}"]
-            guessed += [f"v(xsl{k}.sa)={vdd - oa:g}", f"v(xsl{k}.sb)={vdd - ob:g}"]
+            guessed += [f"v(xsl{k}.sa)={vdd - oa:g}", f"v(xsl{k}.sb)={vdd - ob:g}",
+                        f"v(xsl{k}.ra)={oa:g}", f"v(xsl{k}.rb)={ob:g}"]
         else:
-            guessed += [f"v(xsl{k}.{node})={vdd:g}" for node in ("oa", "ob", "da", "db")]
+            guessed += [f"v(xsl{k}.{node})={vdd:g}" for node in ("oa", "ob", "ra", "rb", "da", "db")]
             guessed += [f"v(xsl{k}.sa)=0", f"v(xsl{k}.sb)=0"]
     return ".ic " + " ".join(held) + "\n.nodeset " + " ".join(guessed)
 
@@ -1321,14 +1324,14 @@ def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
         bis = Bisection(run, pool, clock_of, buffers)
         b0 = bis.search_with_fallback("before0", "units", 0, {tag: (base, cm[tag], np.full(SLICERS, -BEFORE_SPAN_V),
                                                                     np.full(SLICERS, BEFORE_SPAN_V)) for tag in tags}, BEFORE_STEPS)
-        b1 = bis.search_with_fallback("before1", "units", 1, {tag: (base, cm[tag], b0[tag] - HYST_BELOW_V,
-                                                                    b0[tag] + HYST_ABOVE_V) for tag in tags}, HYST_STEPS)
+        b1 = bis.search_with_fallback("before1", "units", 1, {tag: (base, cm[tag], b0[tag] - HYST_SPAN_V,
+                                                                    b0[tag] + HYST_SPAN_V) for tag in tags}, HYST_STEPS)
         cpu_units = cpu_s() - cpu_units0
         cpu_lane0 = cpu_s()
         a0 = bis.search_with_fallback("after0", "lane", 0, {tag: (zero[tag], None, np.full(SLICERS, -AFTER0_BELOW_V),
                                                                   np.full(SLICERS, AFTER0_ABOVE_V)) for tag in tags}, AFTER_STEPS)
-        a1 = bis.search_with_fallback("after1", "lane", 1, {tag: (zero[tag], None, a0[tag], a0[tag] + HYST_ABOVE_V)
-                                                            for tag in tags}, HYST_STEPS)
+        a1 = bis.search_with_fallback("after1", "lane", 1, {tag: (zero[tag], None, a0[tag] - HYST_SPAN_V,
+                                                                  a0[tag] + HYST_SPAN_V) for tag in tags}, HYST_STEPS)
         cpu_lane = cpu_s() - cpu_lane0
     for tag in tags:
         if np.ptp(b0[tag]) <= FLIP_SPREAD_MIN_V:
