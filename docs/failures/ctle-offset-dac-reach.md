@@ -49,6 +49,14 @@ capacitance (no DC current), with a shunt across the gates in cal mode.
   0.0919 / 0.0708 (0.1547 / 0.1324 before), the model's errors 3.3 / 3.0 % (eye height) and
   1.4 / 3.0 % (sampling margin). Bench model at tt (build/dev/model5_tt): the trained outer
   thresholds sit at codes 46-51 and 198-210, 77-82 codes from the middle slicers' 127-128.
+- open: the whole lane at ff (build/dev/lane5_ff, same settings) decided all 130 symbols
+  correctly (0 errors when its data.dat is read again with `lane.Lane.decisions`), eye 77.8 mV,
+  0.496 UI, 0.1235 pJ/bit, but bench lane's lock rule read c0 drifting -3.33 ps against the
+  reference over the compared window (`LOCK_DRIFT_PS` 3.0; vctl trend -0.60 mV there, +0.30 mV
+  at the end of acquire_2) and so counted every symbol as an error (symbol_errors 130). The CTLE
+  reaches the clocking only through the training (band 20, phase 0 from the model built on the
+  new front end) and the nbias net (two 4-fin gates fewer on it); the cause is not traced, and
+  no lane at ff with the repair-3 CTLE was run beside it.
 - `outer_codes_spare_min` (bench slicer_offset) is another helper's new figure and was not run
   here. A rough reading, not a measurement: with the CTLE's offset at most about 20 mV (about
   10 codes) the CTLE alone leaves some 35 codes of spare beyond the outer thresholds; the
