@@ -119,7 +119,8 @@
 *   eye_height_min_mv 77.8, eye_width_min_ui 0.496, energy 0.1235 pJ/bit, but the bench's lock rule
 *   (c0 within 3.0 ps of the reference over the compared window) read -3.33 ps of drift and
 *   counted all 130 symbols as errors; the decisions themselves hold 0 errors (read again from its
-*   data.dat with lane.Lane.decisions). Not traced: see docs/failures/ctle-offset-dac-reach.md.
+*   data.dat with lane.Lane.decisions); with the repair-3 CTLE the same rule read -2.31 ps there
+*   (docs/failures/ctle-offset-dac-reach.md).
 * Boost code (peak_freq_ghz_bst<N> GHz / peaking_4ghz_db_bst<N> dB / comb_4ghz_rel_db_bst<N> dB with
 *   the bench channel, at tt | ss | ff; DC gain the same at every code):
 *   code 0: 4.83 / 1.30 / -6.78 | 4.50 / 1.64 / -6.44 | 4.61 / 0.70 / -7.39

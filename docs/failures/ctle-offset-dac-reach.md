@@ -55,8 +55,14 @@ capacitance (no DC current), with a shunt across the gates in cal mode.
   reference over the compared window (`LOCK_DRIFT_PS` 3.0; vctl trend -0.60 mV there, +0.30 mV
   at the end of acquire_2) and so counted every symbol as an error (symbol_errors 130). The CTLE
   reaches the clocking only through the training (band 20, phase 0 from the model built on the
-  new front end) and the nbias net (two 4-fin gates fewer on it); the cause is not traced, and
-  no lane at ff with the repair-3 CTLE was run beside it.
+  new front end) and the nbias net (two 4-fin gates fewer on it). Beside it, the same bench at
+  ff with the repair-3 CTLE (a copy of a0e439e, signoff sim with the same settings, run folder
+  /tmp/ctle_old/build/lane_ff_old, not kept) trained band 20, phase code 2 (this CTLE: band
+  20, code 0) and passed with 0 symbol errors, but its c0 drift over the same window was
+  -2.31 ps with the same vctl trend (-0.60 mV): the PLL is still settling in the data window at
+  ff with either CTLE, and the rule had 0.7 ps to spare before. So the miss is the lock rule's
+  thin margin at ff moved by the other training outcome, not the CTLE's signal; not fixed here
+  (the data run's start state after acquire_2, or a longer acquire, is the lever: bench lane).
 - `outer_codes_spare_min` (bench slicer_offset) is another helper's new figure and was not run
   here. A rough reading, not a measurement: with the CTLE's offset at most about 20 mV (about
   10 codes) the CTLE alone leaves some 35 codes of spare beyond the outer thresholds; the
