@@ -147,7 +147,10 @@ BLOCK_TABLES = [
                       "device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim)",
      [("before_trim_max_mv", "mV"), ("after_trim_max_mv", "mV"), ("samples", "seeds"), ("before_trim_sigma_mv", "mV"),
       ("after_trim_sigma_mv", "mV"), ("ctle_offset_max_mv", "mV"), ("hysteresis_min_mv", "mV"),
-      ("hysteresis_max_mv", "mV"), ("trim_fail_bits", "bits"), ("cpu_s_total", "CPU s")]),
+      ("hysteresis_max_mv", "mV"), ("trim_fail_bits", "bits"), ("outer_codes_spare_min", "codes"),
+      ("outer_codes_spare_low_min", "codes"), ("outer_codes_spare_high_min", "codes"), ("outer_spare_below_8", "slicers"),
+      ("outer_distance_codes_min", "codes"), ("outer_distance_codes_max", "codes"), ("slicer_dac_offset_max_mv", "mV"),
+      ("slicer_dac_offset_sigma_mv", "mV"), ("cpu_s_total", "CPU s")]),
 ]
 
 

@@ -33,12 +33,16 @@ placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's
 | b0..b4 | in | ring band code, b0 LSB; a larger code is slower |
 | p0..p7 | in | rotator code: p7 p6 quadrant, p5..p0 DAC; a higher code moves the clocks earlier by 3.9 ps |
 | tk_0..tk_7 | in | threshold code of slicer k (k = 0..3 phase A low, middle, high, edge; 4..7 phase B), offset binary, 128 = zero, about 2 mV a code |
-| cal | in | 1 cuts the CTLE's inputs from the pads and ties the input pair's gates to the pads' own common mode, so the slicers see the CTLE's own offset and theirs (the offset trim covers both). The blocks page says "forces zero differential output"; with a zero forced at the output the trim never saw the CTLE's offset (review of the lane, repair 3): the input is nulled instead, and the output is then the CTLE's offset, near zero without mismatch |
+| cal | in | 1 opens the series gates between the pads and the CTLE's pair and joins the pair's gates at the pads' own common mode (a shunt across them, 20 kohm to the common mode), so the slicers see the CTLE's own offset and theirs (the offset trim covers both). The blocks page says "forces zero differential output"; with a zero forced at the output the trim never saw the CTLE's offset (review of the lane, repair 3): the input is nulled instead, and the output is then the CTLE's offset, near zero without mismatch (a deviation in `signoff/pending`) |
 | hold | in | 1 forces vctl to the loop filter's preset (band search) |
+| bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. The benches and the lane tie it at code 2, the bench channel's setting (benches/blocks/common.py BOOST_DEFAULT_CODE), until the training chooses it (issue 15; `signoff/pending`). Each pin carries only the varactors' common-mode displacement current |
 | din0..din15 | out | slicer decisions at 2 GHz: din[4u+s], u = 0..3 the unit interval, s = 0 low, 1 middle, 2 high, 3 edge after that interval (the demultiplexer table in circuits/rx_lane.sp) |
 | clk_2g | out | 2 GHz clock of the first divider (the logic's clock) |
 
-The leaf blocks' ports are those of the specification's blocks page, in its order.
+The leaf blocks' ports are those of the specification's blocks page, in its order, except ctle,
+which adds `bst0 bst1` after `cal` (`.subckt ctle inp inn outp outn cal bst0 bst1 nbias vdd vss`,
+the boost code above); its `nbias` stays on the port list and is used by nothing inside (its
+tails are resistors, the offset fix of docs/failures/ctle-offset-dac-reach.md).
 
 ## Blocks
 
@@ -48,8 +52,8 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | block | topology | key figures (script) |
 |---|---|---|
 | rx_term | 50 ohm per side to a 0.67 vdd divider node with 2 pF bypass; 150 fF pads | input common mode as before (benches/blocks/ctle.py) |
-| ctle | transmission gates (cal) in front of a passive RC equaliser (500 ohm // 150 fF, 750 ohm to the pads' common mode), NMOS pair on split tails, RS 270 ohm with CS 380 fF, 280 ohm loads with 65 fF, PMOS bleed set by a common-mode loop | peak 5.7 / 4.5 / 7.6 GHz, peaking at 4 GHz 6.9 / 7.1 / 5.7 dB, output common mode 0.472 / 0.452 / 0.496 V, 2.44 / 2.31 / 2.63 mA at tt / ss / ff; cal residual under 0.5 mV while the transmitter sends (benches/blocks/ctle.py) |
-| slicer | StrongARM with a threshold pair beside the input pair, inverter latch with keepers | clock to q at 5 mV 32.7 ps at ss; 20.3 uA at 4 GHz at ss (benches/blocks/slicer.py) |
+| ctle | one source-degenerated stage (issue 13): nmos_lvt pair (200 fins a side) on 338 ohm resistor tails, 350 ohm loads; PMOS varactors across the sources and NMOS varactors at the outputs, switched by the boost code bst0 bst1; cal: series gates and a shunt across the pair's gates; no bleed, common-mode loop or bias chain | DC gain -2.32 / -2.83 / -2.06 dB at every code; output common mode 0.523 / 0.499 / 0.537 V; 1.01 / 0.83 / 1.33 mA at tt / ss / ff; output offset under the specification's mismatch 9.0 / 8.5 / 9.3 mV sigma, at most 19.5 mV over the 30 seeds of bench slicer_offset; least saturation margin in the PRBS run +44.4 / +14.4 / +54.2 mV (benches/blocks/ctle.py, design runs build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20 in the CTLE's worktree) |
+| slicer | StrongARM with a threshold pair beside the input pair; set-reset latch driven from buffered copies of the regeneration nodes, with keepers | clock to q at 5 mV 29.0 / 39.2 / 23.3 ps at tt / ss / ff; 22.6 / 21.4 / 26.2 uA at 4 GHz; memory (threshold after a 1 less after a 0) at most 0.10 mV without mismatch (benches/blocks/slicer.py, design runs build/dev/slicer_{tt,ss,ff} of 2026-12-20 in the slicer's worktree) |
 | thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a 0.50 V common mode | 1.97 / 1.87 / 2.07 mV a code at its output, 2.03 / 1.76 mV at the slicer input at tt / ss; 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 11-38 uA by code; 32 transistors (benches/blocks/dac.py) |
 | demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
 | ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz at every corner; the band codes spare below and above 4 GHz are bench ring's (Oscillator below, and Results) |
@@ -59,7 +63,7 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | cp_dac | four 5 uA segment sources: segments below the top bits' value to ib, above to ia, the active one through a 4-bit resistor divider | ia + ib 19.3 / 19.0 / 19.5 uA at every code; 0 non-monotonic steps over 30 mismatch seeds; 41 transistors (benches/blocks/dac.py) |
 | xor_cp | XOR/XNOR-steered DAC currents, two PMOS pumps set by a balancing amplifier | the rotator's codes per period, monotonicity, INL and DNL over all 256 codes are bench rotator's (Rotator below, and Results) |
 | loop_filter | R1 + C1 with C2, preset divider on hold | R1 2.7 k, C1 3.7 pF, C2 0.23 pF (circuits/loop_filter.sp) |
-| bias | 4-fin nmos_lvt diode at 20 uA, mirrored into a pmos_lvt diode | nbias as before (benches/blocks/ctle.py) |
+| bias | 4-fin nmos_lvt diode at 20 uA (nbias); pbias tied to vdd through 100 kohm (no block takes a PMOS bias since issue 13; the 20 uA branch that made it is removed) | nbias as before (benches/blocks/ctle.py) |
 
 The thr_dac is a resistor DAC, not a current-steering one as the specification's Architecture
 section names it: with a 10 mV threshold sigma on every device whatever its size, a unit of
@@ -67,6 +71,25 @@ weight w errs by about w gm/ID 10 mV, so a current-steering DAC stays monotonic 
 only with 31 thermometer segments (about 250 transistors a DAC, eight DACs); resistor weights
 are monotonic by construction (docs/failures/thr_dac-mismatch-carry.md). It stands in
 `signoff/pending` as a deviation.
+
+**CTLE settings** (the boost code bst1 bst0; benches/blocks/ctle.py, design runs
+build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20 in the CTLE's worktree; tt / ss / ff). The code
+switches capacitance only (varactors at the sources and at the outputs), so the DC gain, the
+current and the offset are the same at every code. The varactors are MOS gates, whose
+capacitance the corner models move against the resistors' +-15 % (ss -17 %, ff +25 %), so the
+R x C products and the peak stay within a few % of tt, where capacitors that follow the passives'
+spread would move the peak by 1/1.32 ... 1/0.72 (docs/failures/ctle-offset-dac-reach.md).
+
+| code | peak, GHz | peaking at 4 GHz, dB | bench channel + CTLE at 4 GHz against DC, dB | host channel it suits, loss at 4 GHz |
+|---|---|---|---|---|
+| 0 | 4.83 / 4.50 / 4.61 | 1.30 / 1.64 / 0.70 | -6.78 / -6.44 / -7.39 | about 2-3 dB |
+| 1 | 5.17 / 4.72 / 5.42 | 4.66 / 4.38 / 4.74 | -3.42 / -3.70 / -3.35 | about 5-6 dB |
+| 2 (default) | 5.05 / 4.61 / 5.42 | 7.01 / 6.31 / 7.50 | -1.07 / -1.77 / -0.59 | the bench channel, 8.1 dB |
+| 3 | 5.17 / 4.72 / 5.54 | 8.69 / 7.71 / 9.43 | +0.61 / -0.37 / +1.34 | about 9-10 dB (about 9 dB at ss) |
+
+The last column is a reading of the third (the code that leaves the bench channel and CTLE
+nearest flat), not a run on those channels; issue 15 runs the host channel family. Code 0's
+peak is shallow (0.7 dB at ff).
 
 ## The logic (rtl/)
 
@@ -427,18 +450,29 @@ mode at zero pad input: after the trim in decks of the trim's own circuit in dat
 pair of DC sources in series with each slicer's inputs as the measurement's stimulus (they
 carry the slicer's input current only and hold no node at a fixed voltage); before the trim on
 slicer-and-DAC units driven through 500 ohm a side at the CTLE's output common mode, less the
-CTLE's own output offset. Every deck starts each slicer in a stated previous decision: a
-slicer's threshold after a 0 lies 2.9-8.1 mV below its threshold after a 1 (a memory in the
-slicer, hysteresis_min_mv / _max_mv; its cause in the slicer is not traced yet), and the rows take
-the worse of the two. In the signoff run of the Results (30 seeds a corner) the offsets before
-the trim reach 176 / 158 / 193 mV at tt / ss / ff, most of it the
-CTLE's own output offset (up to 145 / 109 / 162 mV, sigma 55-69 mV): a 10 mV threshold step on
-one of the CTLE's split tails moves its output by 39 mV, on a bleed source by 23 mV, on an input
-device by 13 mV (a sensitivity run at tt, build/dev/h3/scratch/ctle_sens_tt). The trim covers it
-(zero codes 36-195 of 0-255, no fail bit) and leaves 6.2 / 7.2 / 7.8 mV, made almost wholly of
-the slicer's memory (after a 0 the trimmed offsets lie within -2.2 to +0.03 mV). Two weaknesses
-stand open in `signoff/pending`: the CTLE's untrimmed offset is about 3.5 sigma inside the DAC's
-range, and the slicer's memory. The figures of the sign-off run are in Results.
+CTLE's own output offset. Every deck starts each slicer in a stated previous decision, and the
+bench measures each slicer's threshold after a 0 and after a 1 (hysteresis_min_mv / _max_mv):
+until issue 13 the threshold after a 1 lay 2.9-8.1 mV above the one after a 0 (the slicer's
+memory: its output pull-ups were gated by the regeneration nodes with their drains on the held
+outputs, docs/failures/slicer-memory-pullups.md), and it made up nearly all of the 6.2 / 7.2 /
+7.8 mV left after the trim at tt / ss / ff. The pull-ups are now gated by buffered copies; the
+slicer's block bench reads a memory of at most 0.10 mV without mismatch (Blocks).
+Until issue 13 the CTLE's own output offset was 55-69 mV sigma (up to 145 / 109 / 162 mV): its
+split tails and bleed sources ran at high gm/ID. The CTLE of issue 13 has only its input pair in
+the offset path (resistor tails and loads): 9.0 / 8.5 / 9.3 mV sigma, at most 19.5 mV over the
+same seeds (docs/failures/ctle-offset-dac-reach.md). What is left of the zero codes' spread is the
+slicers' and DACs' own offset (slicer_dac_offset_sigma_mv, 30.9 mV sigma at tt with the slicer
+before issue 13, signoff sim run build/dev/so_tt of 2026-12-20 at b49498e).
+
+**The outer thresholds' reach.** The trim sets each slicer's zero code; the logic's centring then
+sets the low and high thresholds some 64-82 codes from it. The bench builds the model at its
+corner and trains the logic on it once (+100 ppm, the model's slicers without offsets), takes
+each outer slicer's distance from its zero code there (outer_distance_codes_min / _max) and adds
+it to every seed's trimmed zero code: outer_codes_spare_min is the least number of DAC codes left
+beyond an outer threshold over the 30 seeds (negative: the threshold needs a code beyond 0-255),
+outer_spare_below_8 the number of seed-slicer pairs with fewer than 8. With the CTLE before
+issue 13 it was -25 at tt (5 of 30 seeds with an outer threshold beyond the DAC; signoff sim run
+build/dev/so_tt of 2026-12-20 at b49498e). The figures of the sign-off run are in Results.
 
 **Every wire load doubled.** The report on how the eye, the rotator's INL and DNL and the
 ring's band coverage move when every wire load doubles (0.15 to 0.3 fF), and the wire-load
@@ -803,18 +837,18 @@ model 665 / 639 / 686 CPU s (model_cpu_s), bench slicer_offset 3434 / 3394 / 335
 Each design failure has a note under docs/failures/ (what was seen, cause, fix, figure after):
 the CDR's jitter transfer (cdr_vote-jitter-transfer), the DACs under mismatch
 (thr_dac-major-carry, thr_dac-mismatch-carry, cp_dac-mismatch-carry), the CTLE (ctle-peaking,
-ctle-cal-residual, ctle-saturation-cal), the ring (ring_osc-tuning-range,
+ctle-cal-residual, ctle-saturation-cal, ctle-offset-dac-reach), the ring (ring_osc-tuning-range,
 ring_osc-startup-from-op, ring_osc-op-convergence, ring_osc-net-name-clash,
 ring_osc-junction-band-coverage, ring_osc-plate-resistor-drop,
 ring_osc-uic-start-coupling-cap), the rotator bench (rotator-codes-per-period, rotator-lead-in-ss), the
 slicer-offset bench (slicer_offset-start-state, slicer_offset-units-after-trim), the loop filter
 (loop_filter-slow-lock, loop_filter-preset-offset), the slicer (slicer-nand-latch-hysteresis,
-slicer-threshold-gain-cm), the training sequencer (train_seq-outer-median-beyond-dac,
+slicer-threshold-gain-cm, slicer-memory-pullups), the training sequencer (train_seq-outer-median-beyond-dac,
 train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recovered-clock), the band
 search (band_search-over-speed-start, band_search-aliased-count), the PRBS checker
 (prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
-bench (lane-clock-training-start, lane-acquire-state, lane-data-step, lane-eye-width-clipped,
+bench (lane-clock-training-start, lane-acquire-state, lane-acquire-one-window, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
 ## What is not met or not built yet
