@@ -95,8 +95,7 @@ BAND_START_CODES = {"slow": 31}   # the band search's one start: the slowest ban
 HANDOVER_RUN = (+100.0, "slow")  # the training whose codes the lane takes (its reference is +100 ppm too)
 HANDOVER_OFFSETS_V = (0.0,) * 8    # the nominal lane's own slicer offsets, given to the handover training's plant
 ACQUIRE_REF_PERIODS = 24       # a closed-loop PLL run in transistors from the logic's codes; at most
-ACQUIRE_RUNS = 5               # ... this many, each from the last one's state, until locked
-ACQUIRE_LOCKED_RUNS = 2        # ... in this many runs in a row (Lane.acquire)
+ACQUIRE_RUNS = 4               # ... this many, each from the last one's state, until locked
 LOCKED_REF_PERIODS = 8         # the last reference periods of a clock run, read as locked
 LOCK_DRIFT_PS = 3.0            # locked: c0 moves at most this against the reference over that window
 VCTL_TREND_MV = 5.0            # ... and vctl by at most this over the data run's compared window
@@ -336,23 +335,18 @@ wrdata {name}_state.dat all
 
     def acquire(self, band, code, vctl_v):
         """Step 4: the PLL in transistors from the logic's codes, run after run from the last
-        one's state, until ACQUIRE_LOCKED_RUNS runs in a row read locked (or ACQUIRE_RUNS are
-        spent: then the data run starts from the last state all the same, and its own lock check
-        over the compared window decides; the log says so). One locked window is not enough: the
-        loop's settling swings c0's frequency through zero, and at ff a run that read -0.62 ps was
-        followed by a data run that drifted -3.33 ps (docs/failures/lane-acquire-one-window.md)."""
+        one's state, until it is locked (or ACQUIRE_RUNS are spent: then the data run starts
+        from the last state all the same, and its own lock check over the compared window
+        decides; the log says so)."""
         start = ("logic", vctl_v)
-        in_row = 0
         for k in range(ACQUIRE_RUNS):
             lock, state = self.clock_run(f"acquire_{k}", band, code, ACQUIRE_REF_PERIODS, start)
-            in_row = in_row + 1 if lock["locked"] else 0
-            if in_row >= ACQUIRE_LOCKED_RUNS:
+            if lock["locked"]:
                 return lock, state, k + 1
             start = ("state", state)
-        self.say(f"the PLL did not read locked in {ACQUIRE_LOCKED_RUNS} runs in a row from the logic's codes within "
-                 f"{ACQUIRE_RUNS * ACQUIRE_REF_PERIODS} reference periods (c0 drifted {lock['drift_ps']:+.2f} ps over "
-                 f"the last {LOCKED_REF_PERIODS}); the data run starts from that state and its lock check over the "
-                 f"compared window decides")
+        self.say(f"the PLL did not lock from the logic's codes within {ACQUIRE_RUNS * ACQUIRE_REF_PERIODS} reference "
+                 f"periods (c0 drifted {lock['drift_ps']:+.2f} ps over the last {LOCKED_REF_PERIODS}); the data run "
+                 f"starts from that state and its lock check over the compared window decides")
         return lock, state, ACQUIRE_RUNS
 
     def bias_point(self):

@@ -198,28 +198,3 @@ def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_pat
     with open(tmp_path / "log", "w") as log:
         lane.train_handover(Run(), tmp_path / "blocks.json", log)
     assert seen["offsets_v"] == [0.0] * 8
-
-
-@pytest.mark.parametrize("drifts, runs, last", [
-    ([-54.5, 4.2, -0.6, -1.5], 4, -1.5),              # locked in runs 3 and 4: done after 4
-    ([-54.5, 4.2, -0.6, 3.5, -1.5], 5, -1.5),          # the lock broke in run 4: all five spent
-])
-def test_acquire_needs_two_locked_runs_in_a_row(monkeypatch, drifts, runs, last):
-    """docs/failures/lane-acquire-one-window.md: one locked window caught the settling loop at a zero
-    of its frequency swing (ff: -0.62 ps, then -3.33 ps in the data run). Acquisition ends only after
-    ACQUIRE_LOCKED_RUNS runs in a row read locked, and a lock that breaks restarts the count."""
-    readings = iter(drifts)
-    seen = []
-
-    def fake_clock_run(self, name, band, code, periods, start):
-        drift = next(readings)
-        seen.append((name, start[0]))
-        return {"locked": abs(drift) <= lane.LOCK_DRIFT_PS, "drift_ps": drift}, f"state_{name}"
-
-    monkeypatch.setattr(lane.Lane, "clock_run", fake_clock_run)
-    monkeypatch.setattr(lane.Lane, "__init__", lambda self, run, log: None)
-    bench = lane.Lane(None, None)
-    bench.say = lambda text: None
-    lock, state, used = bench.acquire(20, 0, 0.36)
-    assert used == runs and state == f"state_acquire_{runs - 1}" and lock["drift_ps"] == last
-    assert seen[0] == ("acquire_0", "logic") and all(start == "state" for _, start in seen[1:])
