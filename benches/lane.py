@@ -99,7 +99,12 @@ ACQUIRE_RUNS = 4               # ... this many, each from the last one's state, 
 LOCKED_REF_PERIODS = 8         # the last reference periods of a clock run, read as locked
 LOCK_DRIFT_PS = 3.0            # locked: c0 moves at most this against the reference over that window
 VCTL_TREND_MV = 5.0            # ... and vctl by at most this over the data run's compared window
-SETTLE_SYMBOLS = 8             # data run: symbols before the compared window
+# Data run: symbols before the compared window. The clock runs carry stand-in capacitors for the
+# data path's clock loads (the slicers' and demultiplexers' clock pins); on the real loads of the
+# data run the PLL moves c0 to a lock phase some 4 ps away, which takes about 12 ns (at ff, c0
+# 4.1 ps earlier after 12 ns, then within 0.4 ps; 8 symbols left that step in the compared
+# window: docs/failures/lane-data-clock-loads.md). 112 symbols are 14 ns.
+SETTLE_SYMBOLS = 112
 CHECK_SYMBOLS = 130            # data run: compared symbols (the limit asks for 127)
 TAIL_SYMBOLS = 12              # symbols sent after the compared ones, to fill the pipeline
 T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MIN_S, + UI)

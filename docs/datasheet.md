@@ -848,7 +848,7 @@ train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recover
 search (band_search-over-speed-start, band_search-aliased-count), the PRBS checker
 (prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
-bench (lane-clock-training-start, lane-acquire-state, lane-acquire-one-window, lane-data-step, lane-eye-width-clipped,
+bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
 ## What is not met or not built yet
