@@ -856,23 +856,24 @@ rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 `signoff/pending` is the one list that CI prints: the stretch rows not met (the error-rate
 margins at an estimated 1e-12), each with its figure; the deviations from the specification
 (thr_dac is an R-2R ladder, not a current-steering DAC; the lock row's "either end of the band
-range" run from the slow end alone; the added port lol), each with its reason; and the open
-parts of issue 12 (clk_2g above its timed rate for a moment during the PLL's pull-in, bench
+range" run from the slow end alone; the added port lol; the CTLE's cal nulling its input; xor_cp's
+pumps set by the balancing amplifier), each with its reason; the CTLE's boost code not yet driven
+by the logic (issue 15); and the open parts of issue 12 (clk_2g above its timed rate for a moment during the PLL's pull-in, bench
 model's CPU target). Every binding row of the specification has a bench and is met in the
 release run of 2026-12-20T10:23Z at 8b4f863 (README, section Release) and in the clean-clone CI
 run of 94ae8e1 from 2026-12-20T13:07Z, with the logic of issue 12 (Results).
 
-Known weaknesses of the design, whose rows are met (figures of bench slicer_offset in
-the release run of 2026-12-20T10:23Z at 8b4f863 (README, section Release; the same figures as the release attempt of 03:00Z at 975f497)):
-- The CTLE's output offset under the specification's mismatch (10 mV sigma on every device)
-  reaches 145 / 109 / 162 mV over 30 seeds at tt / ss / ff: its split tails and bleed sources
-  run at high gm/ID, where 10 mV moves their current by about 20 % (a sensitivity run at tt,
-  build/dev/h3/scratch/ctle_sens_tt: 39 mV at the output for 10 mV on a tail, 23 on a bleed, 13
-  on an input device). The trim covers every seed (DAC range about +-260 mV, no fail bit), but
-  with about 3.5 sigma of range some lanes of a large population would not trim. The next
-  design step: degenerate the tails and bleeds (a resistor in each source) or share the tail.
-- A slicer's threshold after a 0 lies 2.9-8.1 mV below its threshold after a 1 (the slicer's
-  memory, hysteresis_min_mv / _max_mv): it makes up nearly all of the 6.2 / 7.2 / 7.8 mV left
-  after the trim (limit 12 mV). Its cause in the slicer is not traced yet (the held q / qb
-  loading the regeneration nodes unequally is the first guess).
+Known weaknesses of the design, whose rows are met:
+- The outer thresholds' reach under the specification's mismatch: with issue 13's CTLE (9.0 /
+  8.5 / 9.3 mV sigma of output offset, at most 19.5 mV, benches/blocks/ctle.py) the zero codes'
+  spread is mostly the slicers' and DACs' own offsets (about 31-33 mV sigma, up to 89 mV at tt),
+  and the least spare beyond an outer threshold over the 30 seeds, outer_codes_spare_min, is 12
+  DAC codes at tt (signoff sim run build/dev/so_tt_merged of 2026-12-20 at c32538f; before issue
+  13: -25, five seeds out of reach); the figures at every corner are in Results. The slicers'
+  own offset is now what limits the reach; a lower-offset slicer (its input pair and latch at
+  lower gm/ID, or a preamplifier) is the next step if a larger population is to be served.
+- The slicer's memory (2.9-8.1 mV before issue 13) is removed: hysteresis_max_mv 0.125 mV at tt
+  in the same run, within the bench's 0.25 mV resolution (docs/failures/slicer-memory-pullups.md).
+- The CTLE's boost code is tied at the bench channel's setting until the training chooses it
+  (issue 15, `signoff/pending` ctle-boost-from-logic).
 - CI's cost (README, section Sign-off): the work's aim of 30 minutes for CI is not met.
