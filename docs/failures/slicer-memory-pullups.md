@@ -36,9 +36,10 @@ cross pair, the reset devices and the inverters N13-N16, whose outputs sa / sb a
 never on q / qb. The price: q's rising edge goes through one more inverter.
 
 **After** (commit 8895f21 and later):
-- No mismatch, 0.05 mV resolution: the block bench's hyst_* figures are 0.00 mV at tt (all five:
-  0.40 / 0.50 / 0.60 V and codes 64 / 192; build/dev/slicer_tt of 2026-12-20), ss and ff
-  (build/dev/slicer_ss, build/dev/slicer_ff); the trace's variant buf: 0.00 mV at tt, ss and ff.
+- No mismatch, 0.05 mV resolution: the block bench's hyst_* figures (0.40 / 0.50 / 0.60 V and
+  codes 64 / 192) are 0.00 mV at tt (build/dev/slicer_tt of 2026-12-20), at most 0.05 mV at ss and
+  0.10 mV at ff (build/dev/slicer_ss, build/dev/slicer_ff: one or two bisection steps, at codes
+  64 / 192 only); the trace's variant buf: 0.00 mV at tt, ss and ff.
 - Bench slicer_offset, dev runs of 3 seeds (build/dev/so_tt_after, so_ss_after, so_ff_after of
   2026-12-20): hysteresis_min_mv / _max_mv = -0.875 / +0.625 mV at each of tt, ss and ff, which is
   the bench's own resolution (the after-trim T1 search, 0.78 mV, against the T0 search's
@@ -48,6 +49,6 @@ never on q / qb. The price: q's rising edge goes through one more inverter.
 - Under mismatch at 0.05 mV resolution (scratch build/dev/trace/seeds.py, 6 seeds, every device of
   one slicer drawn from N(0, 10 mV) with numpy default_rng(100 + seed), DACs nominal, code 128,
   0.50 V, the block bench's hysteresis decks): T1 - T0 = 0.00-0.05 mV at tt and at ff
-  (seeds_new_tt, seeds_new_ff; thresholds -20 ... +69 mV) and at ss (seeds_new_ss); the slicer of a0e439e with the
-  same seeds at tt: 3.22-3.91 mV (seeds_old_tt; its draws are the same up to N16).
+  (seeds_new_tt, seeds_new_ff; thresholds -20 ... +69 mV) and at ss (seeds_new_ss); the slicer of
+  a0e439e with the same seeds at tt: 3.22-3.91 mV (seeds_old_tt; its draws are the same up to N16).
 - t_cq and the rest: see the header of circuits/slicer.sp (build/dev/slicer_tt / _ss / _ff).
