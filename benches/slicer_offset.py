@@ -287,7 +287,7 @@ UNIT_SOURCE_OHM = 500.0         # the CTLE's output resistance stand-in, a side
 Q_LOAD = "{1f+cwire}"           # demux12 input stand-in on q and qb
 DIV2_PIN_LOAD = "0.3f"          # div2 #1's clock pin (6 fins) on c0 and c180
 TRIM_PREV = 0                   # the trim decks' previous decision (see "The slicers' memory")
-STATE_NODES = ("oa", "ob", "sa", "sb", "ra", "rb", "da", "db", "tail")   # circuits/slicer.sp nodes set by the state
+STATE_NODES = ("oa", "ob", "sa", "sb", "da", "db", "tail")   # circuits/slicer.sp nodes set by the state
 BEFORE_SPAN_V = 0.4             # before0: +-400 mV around 0 ...
 BEFORE_STEPS = 11               # ... 0.39 mV (9 steps, 1.56 mV, put up to 0.8 mV of error into a memory of 0)
 AFTER0_BELOW_V = 0.005          # after0 (lane): the offset sought from -5 mV ...
@@ -446,11 +446,13 @@ def clock_high_at_start(buffers, clock_of, quadrature):
 
 def state_lines(vdd, prev, high):
     """Each slicer's state at the operating point: q / qb held (.ic, released at t = 0) at the
-    previous decision `prev`; a slicer in reset (clock low) with .nodeset guesses oa ob ra rb da db
-    at vdd and sa sb at 0; one evaluating (clock high at t = 0, high[k]) with oa / ob held (.ic) at
-    that decision too (q = 1 when oa is low), sa / sb guessed at their inverses and ra / rb (the
-    pull-ups' buffered copies, circuits/slicer.sp) at oa / ob, so that its latch keeps it until
-    the clock falls."""
+    previous decision `prev`; a slicer in reset (clock low) with .nodeset guesses oa ob da db at
+    vdd and sa sb at 0; one evaluating (clock high at t = 0, high[k]) with oa / ob held (.ic) at
+    that decision too (q = 1 when oa is low), so that its latch keeps it until the clock falls.
+    The pull-ups' buffered copies ra / rb (circuits/slicer.sp) get no guess: with guesses at oa /
+    ob's levels the run's first trim deck at ff found no operating point (gmin and source
+    stepping failed, the clean-clone CI run of 11c9d46 from 2026-12-20T17:55Z), without them it
+    did (the same deck, build/dev/opfix/b); later decks take them from the seed's first deck."""
     if prev not in (0, 1):
         raise ValueError(f"prev must be 0 or 1, not {prev!r}")
     held, guessed = [], []
@@ -460,10 +462,9 @@ def state_lines(vdd, prev, high):
         if high[k]:
             oa, ob = (0.0, vdd) if prev else (vdd, 0.0)
             held += [f"v(xsl{k}.oa)={oa:g}", f"v(xsl{k}.ob)={ob:g}"]
-            guessed += [f"v(xsl{k}.sa)={vdd - oa:g}", f"v(xsl{k}.sb)={vdd - ob:g}",
-                        f"v(xsl{k}.ra)={oa:g}", f"v(xsl{k}.rb)={ob:g}"]
+            guessed += [f"v(xsl{k}.sa)={vdd - oa:g}", f"v(xsl{k}.sb)={vdd - ob:g}"]
         else:
-            guessed += [f"v(xsl{k}.{node})={vdd:g}" for node in ("oa", "ob", "ra", "rb", "da", "db")]
+            guessed += [f"v(xsl{k}.{node})={vdd:g}" for node in ("oa", "ob", "da", "db")]
             guessed += [f"v(xsl{k}.sa)=0", f"v(xsl{k}.sb)=0"]
     return ".ic " + " ".join(held) + "\n.nodeset " + " ".join(guessed)
 
