@@ -93,3 +93,17 @@ prototype AC decks are build/dev/proto/*, 0.32 fF a slicer):
 4. Less degeneration varactor (2500 / 5000 fins) and 300 fixed output-varactor fins
    (build/dev/ctle_v5b_*, the design above): post1_mv -20.6 at tt, main_over_isi 5.19; every
    code's peak in 4.50-5.54 GHz.
+
+**The outer thresholds' reach after the redesign** (bench slicer_offset's outer_codes_spare_min,
+the clean-clone CI run of 11c9d46 from 2026-12-20T17:55Z): 12 codes at tt (none of the 120
+seed-slicer pairs under 8; -25 with the old CTLE, signoff sim run build/dev/so_tt of 2026-12-20 at
+b49498e), 6 at ss (2 pairs under 8, both of seed 1); ff in the run of d146117 (README, Results).
+ctle_offset_max_mv there 19.0 / 17.9 mV at tt / ss. The spread left is the slicers' and DACs' own
+offset: slicer_dac_offset_sigma_mv 33.1 / 32.9, _max_mv 88.9 / 87.4 (seed 1's slicer at about -87
+mV). At ss two things add up: the DAC's step at the slicer input is 1.81 mV (1.94 at tt), so the
+same offset takes more codes, and the centring puts the outer thresholds 77 codes from the zero
+code (73-75 at tt), since the CTLE's gain is highest there (front-end eye 108 mV). This is the
+first attempt at the 8-code aim (the CTLE); the aim is open in `signoff/pending`
+(target-outer_codes_spare_min). Next attempts, in order: the slicer's own offset (its input and
+threshold pairs at lower gm/ID, or a preamplifier in front of the latch), and the CTLE's gain at
+ss matched to the DAC's reach (the lane's least eye at ss is 106 mV against the 40 mV row).
