@@ -522,19 +522,23 @@ The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges
 ## Energy by block
 
 Bench lane's data run with the metered lane, over the 130 compared symbols (260 bits), logic
-excluded: bench lane's runs at tt, ss and ff in the release run of 2026-12-20T10:23Z at 8b4f863 (README, section Release; the same figures as the release attempt of 03:00Z at 975f497), with 0 symbol errors each:
+excluded: bench lane's design runs build/dev/lane5_{tt,ss,ff} of 2026-12-20 in the CTLE's worktree
+(signoff sim, commit 7dd1290; the ff run's decisions were all right but its lock rule failed,
+docs/failures/lane-data-clock-loads.md), the CTLE of issue 13; the totals of the clean-clone CI
+run of 11c9d46 from 2026-12-20T17:55Z, 0 symbol errors each, were 0.0913 / 0.0710 / 0.1226 pJ/bit:
 
 | block group | tt pJ/bit | ss pJ/bit | ff pJ/bit | share at tt |
 |---|---|---|---|---|
-| front end: bias, termination, CTLE | 0.1080 | 0.0968 | 0.1222 | 70 % |
-| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0298 | 0.0211 | 0.0406 | 19 % |
-| eight threshold DACs | 0.0081 | 0.0063 | 0.0099 | 5 % |
-| eight slicers | 0.0055 | 0.0050 | 0.0067 | 4 % |
-| eight 1:2 demultiplexers | 0.0025 | 0.0024 | 0.0030 | 2 % |
+| front end: bias, termination, CTLE | 0.0451 | 0.0350 | 0.0619 | 49 % |
+| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0297 | 0.0211 | 0.0405 | 32 % |
+| eight threshold DACs | 0.0082 | 0.0064 | 0.0104 | 9 % |
+| eight slicers | 0.0056 | 0.0050 | 0.0068 | 6 % |
+| eight 1:2 demultiplexers | 0.0025 | 0.0024 | 0.0029 | 3 % |
 | rest: the bench's 20 uA bias source and the control pins | 0.0009 | 0.0008 | 0.0009 | 1 % |
-| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.1547 | 0.1324 | 0.1833 | |
+| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.0919 | 0.0708 | 0.1235 | |
 
-The CTLE's bias (2.4 mA at tt) is most of the lane's energy; the logic's own power is the flow's
+The CTLE (1.0 mA at tt; 2.44 mA before issue 13, when the front end took 0.108 pJ/bit, 70 % of
+the lane's 0.155) is about half of the lane's energy; the logic's own power is the flow's
 (section The logic's flow: 0.82 mW at the slow corner with the flow's default activity, about
 0.05 pJ a bit at 16 Gb/s).
 
