@@ -69,7 +69,8 @@ which therefore runs its first deck alone; the run's very first deck of a kind s
 state guesses alone (gmin stepping, some 300-400 Newton iterations). A starting guess only: each
 deck still solves its own operating point, in some 5-20 iterations (a guess at the wrong rail
 sends Newton back to gmin stepping). A deck whose operating point fails is run once more
-(NAME_rescue) with OP_RESCUE (finer gmin and source stepping; the tolerances stay). --dev
+(NAME_rescue) with OP_RESCUE (finer gmin and source stepping; the tolerances stay), and if that
+fails too once more without the slicers' internal-node guesses (NAME_fresh). --dev
 --no-guesses solves every operating point afresh: 2 seeds at tt gave the same offsets, zero codes
 and figures with and without the guesses (build/dev/h3/check_guesses).
 Time step: STEP_S = 1 ps. Against 0.5 ps (and 0.25 ps) the 1 ps thresholds of one seed moved by
@@ -792,9 +793,32 @@ def simulate_with_rescue(run, name, body):
             raise
         print(f"{why}: once more with {OP_RESCUE}", file=sys.stderr)
     rescue = f"{name}_rescue"
-    simulate(run, rescue, body.replace(".control\n", OP_RESCUE + "\n.control\n", 1).replace(f"{name}.dat", f"{rescue}.dat")
-                .replace(f"{name}_all.dat", f"{rescue}_all.dat"))
-    return rescue
+    try:
+        simulate(run, rescue, body.replace(".control\n", OP_RESCUE + "\n.control\n", 1).replace(f"{name}.dat", f"{rescue}.dat")
+                    .replace(f"{name}_all.dat", f"{rescue}_all.dat"))
+        return rescue
+    except sr.BenchError as why:
+        if not any(text in str(why) for text in OP_FAILED):
+            raise
+        print(f"{why}: once more without the slicers' internal-node guesses", file=sys.stderr)
+    fresh = f"{name}_fresh"
+    simulate(run, fresh, without_slicer_guesses(body).replace(".control\n", OP_RESCUE + "\n.control\n", 1)
+             .replace(f"{name}.dat", f"{fresh}.dat").replace(f"{name}_all.dat", f"{fresh}_all.dat"))
+    return fresh
+
+
+def without_slicer_guesses(body):
+    """The deck without its .nodeset line of the slicers' internal nodes (state_lines): the last
+    rescue of an operating point (NAME_fresh). The .ic of q / qb (and of oa / ob where a clock is
+    high) stays, so every slicer still starts in its stated decision. At ff one lane deck found
+    no operating point with the guesses, even with OP_RESCUE, and found it without them (seed
+    mm25's after0 deck in the clean-clone CI run of d146117 from 2026-12-20T19:07Z; the same deck
+    without that line, build/dev/opfix/c)."""
+    lines = body.split("\n")
+    kept = [line for line in lines if not line.startswith(".nodeset v(xsl")]
+    if len(kept) == len(lines):
+        raise ValueError("without_slicer_guesses: the deck has no .nodeset line of the slicers' nodes")
+    return "\n".join(kept)
 
 
 def run_deck(run, tag, kind, name, build, buffers, clock_of, quadrature, prev, delay_s, extra=()):

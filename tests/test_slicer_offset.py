@@ -521,3 +521,16 @@ def test_signoff_bench_has_the_models_cells():
     config = tomllib.loads((ROOT / "signoff" / "shortreach_pam4_rx.toml").read_text())
     cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "slicer_offset")
     assert set(measure_all.CELLS) <= set(cells)
+
+
+def test_the_last_operating_point_rescue_drops_only_the_slicer_guesses():
+    """The CI run of d146117: at ff one lane deck found no operating point with the slicers'
+    internal-node guesses, even with OP_RESCUE, and found it without them. The last rescue drops
+    that .nodeset line alone; the .ic of the slicers' stated decisions stays."""
+    body = "\n".join([".nodeset v(ibias)=0.34", ".ic v(s0q)=0 v(s0qb)=0.7", ".nodeset v(xsl0.oa)=0.7 v(xsl0.sa)=0",
+                      ".nodeset v(xdac0.t0)=0.7", ".control", ".endc"])
+    kept = so.without_slicer_guesses(body).split("\n")
+    assert ".nodeset v(xsl0.oa)=0.7 v(xsl0.sa)=0" not in kept
+    assert ".ic v(s0q)=0 v(s0qb)=0.7" in kept and ".nodeset v(ibias)=0.34" in kept and ".nodeset v(xdac0.t0)=0.7" in kept
+    with pytest.raises(ValueError):
+        so.without_slicer_guesses(".control\n.endc")
