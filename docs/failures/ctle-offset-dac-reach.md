@@ -97,7 +97,7 @@ prototype AC decks are build/dev/proto/*, 0.32 fF a slicer):
 **The outer thresholds' reach after the redesign** (bench slicer_offset's outer_codes_spare_min,
 the clean-clone CI run of 11c9d46 from 2026-12-20T17:55Z): 12 codes at tt (none of the 120
 seed-slicer pairs under 8; -25 with the old CTLE, signoff sim run build/dev/so_tt of 2026-12-20 at
-b49498e), 6 at ss (2 pairs under 8, both of seed 1); ff in the run of d146117 (README, Results).
+b49498e), 6 at ss (2 pairs under 8, both of seed 1); the same in the run of d146117 from 19:07Z; ff not measured yet (bench slicer_offset stopped on an operating point at ff in both runs).
 ctle_offset_max_mv there 19.0 / 17.9 mV at tt / ss. The spread left is the slicers' and DACs' own
 offset: slicer_dac_offset_sigma_mv 33.1 / 32.9, _max_mv 88.9 / 87.4 (seed 1's slicer at about -87
 mV). At ss two things add up: the DAC's step at the slicer input is 1.81 mV (1.94 at tt), so the
