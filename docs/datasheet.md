@@ -845,7 +845,8 @@ ctle-cal-residual, ctle-saturation-cal, ctle-offset-dac-reach), the ring (ring_o
 ring_osc-startup-from-op, ring_osc-op-convergence, ring_osc-net-name-clash,
 ring_osc-junction-band-coverage, ring_osc-plate-resistor-drop,
 ring_osc-uic-start-coupling-cap), the rotator bench (rotator-codes-per-period, rotator-lead-in-ss), the
-slicer-offset bench (slicer_offset-start-state, slicer_offset-units-after-trim), the loop filter
+slicer-offset bench (slicer_offset-start-state, slicer_offset-units-after-trim,
+slicer_offset-ff-operating-point), the loop filter
 (loop_filter-slow-lock, loop_filter-preset-offset), the slicer (slicer-nand-latch-hysteresis,
 slicer-threshold-gain-cm, slicer-memory-pullups), the training sequencer (train_seq-outer-median-beyond-dac,
 train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recovered-clock), the band

@@ -1,0 +1,24 @@
+# slicer_offset: operating points at ff that the rescue did not find, with issue 13's CTLE and slicer
+
+**Seen.** Bench slicer_offset stopped at ff in both clean-clone CI runs of issue 13 (tt and ss
+ran through):
+1. CI run of 11c9d46 from 2026-12-20T17:55Z: the run's very first trim deck (seed mm01,
+   trim_mm01_00, solved from the state guesses alone) found no operating point: dynamic and true
+   gmin stepping and source stepping failed ("singular matrix" at the slicers' reset devices'
+   thermal nodes), and so did its rescue with OP_RESCUE.
+2. CI run of d146117 from 19:07Z: the first lane deck of seed mm25 (after0_mm25_00) failed the same
+   way, rescue included.
+
+**Cause.** Not found in full: the operating point of these decks (eight slicers with the buffered
+pull-ups of issue 13, the CTLE of issue 13, the DACs and clock buffers at ff) is sensitive to the
+.nodeset guesses of the slicers' internal nodes. The same trim deck converged without guesses for
+the new nodes ra / rb (scratch build/dev/opfix/a against b of 2026-12-20; ra / rb guesses had come
+with the two-sided T1 search in c32538f and were dropped in d146117); the same lane deck converged
+with guesses for ra / rb (build/dev/opfix/e) and without any slicer internal-node guess
+(build/dev/opfix/c).
+
+**Fix (not yet run in a whole bench).** A last rescue: a deck whose operating point fails even
+with OP_RESCUE runs once more without the slicers' internal-node .nodeset line (NAME_fresh); the
+.ic of each slicer's stated decision stays, so the measurement is the same
+(test_the_last_operating_point_rescue_drops_only_the_slicer_guesses). Whether it carries the
+whole ff run is for the next CI run.
