@@ -784,27 +784,21 @@ OP_FAILED = ("Transient op failed", "timestep too small", "gmin stepping failed"
 
 def simulate_with_rescue(run, name, body):
     """spice_run.simulate; when the operating point was not found, once more (NAME_rescue) with
-    OP_RESCUE, finer gmin and source stepping (the method only: the same tolerances)."""
-    try:
-        simulate(run, name, body)
-        return name
-    except sr.BenchError as why:
-        if not any(text in str(why) for text in OP_FAILED):
-            raise
-        print(f"{why}: once more with {OP_RESCUE}", file=sys.stderr)
-    rescue = f"{name}_rescue"
-    try:
-        simulate(run, rescue, body.replace(".control\n", OP_RESCUE + "\n.control\n", 1).replace(f"{name}.dat", f"{rescue}.dat")
-                    .replace(f"{name}_all.dat", f"{rescue}_all.dat"))
-        return rescue
-    except sr.BenchError as why:
-        if not any(text in str(why) for text in OP_FAILED):
-            raise
-        print(f"{why}: once more without the slicers' internal-node guesses", file=sys.stderr)
-    fresh = f"{name}_fresh"
-    simulate(run, fresh, without_slicer_guesses(body).replace(".control\n", OP_RESCUE + "\n.control\n", 1)
-             .replace(f"{name}.dat", f"{fresh}.dat").replace(f"{name}_all.dat", f"{fresh}_all.dat"))
-    return fresh
+    OP_RESCUE, finer gmin and source stepping (the method only: the same tolerances), and then
+    once more (NAME_fresh) with OP_RESCUE and without the slicers' internal-node guesses
+    (without_slicer_guesses). Returns the name of the deck that ran."""
+    rescued = body.replace(".control\n", OP_RESCUE + "\n.control\n", 1)
+    attempts = [(name, lambda: body, f"once more with {OP_RESCUE}"),
+                (f"{name}_rescue", lambda: rescued, "once more without the slicers' internal-node guesses"),
+                (f"{name}_fresh", lambda: without_slicer_guesses(rescued), None)]
+    for deck, text, next_try in attempts:
+        try:
+            simulate(run, deck, text().replace(f"{name}.dat", f"{deck}.dat").replace(f"{name}_all.dat", f"{deck}_all.dat"))
+            return deck
+        except sr.BenchError as why:
+            if next_try is None or not any(failed in str(why) for failed in OP_FAILED):
+                raise
+            print(f"{why}: {next_try}", file=sys.stderr)
 
 
 def without_slicer_guesses(body):

@@ -534,3 +534,28 @@ def test_the_last_operating_point_rescue_drops_only_the_slicer_guesses():
     assert ".ic v(s0q)=0 v(s0qb)=0.7" in kept and ".nodeset v(ibias)=0.34" in kept and ".nodeset v(xdac0.t0)=0.7" in kept
     with pytest.raises(ValueError):
         so.without_slicer_guesses(".control\n.endc")
+
+
+def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
+    """The CI run of d146117 (ff, seed mm25's after0 deck): the operating point failed with the
+    slicers' guesses and with OP_RESCUE. The third deck keeps OP_RESCUE, drops only the slicers'
+    .nodeset line, and a third failure stops the bench."""
+    calls = []
+
+    def simulate(run, name, body):
+        calls.append((name, body))
+        if len(calls) < 3:
+            raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
+        return ""
+    monkeypatch.setattr(so.sr, "simulate", simulate)
+    body = "X\n.nodeset v(xsl0.oa)=0.7\n.control\ntran 1p 1n\nwrdata d.dat v(a)\n.endc\n"
+    assert so.simulate_with_rescue(None, "d", body) == "d_fresh"
+    name, text = calls[2]
+    assert name == "d_fresh" and so.OP_RESCUE + "\n.control" in text and "v(xsl0.oa)" not in text
+    assert "wrdata d_fresh.dat v(a)" in text
+
+    def always(run, name, body):
+        raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
+    monkeypatch.setattr(so.sr, "simulate", always)
+    with pytest.raises(sr.BenchError):
+        so.simulate_with_rescue(None, "d", body)
