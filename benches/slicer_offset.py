@@ -147,8 +147,8 @@ beyond 0 ... 255 there. The distances come from the model built at the run's cor
 run (benches share no results): a process of its own (model_job, started first, beside the seeds'
 decks) measures the blocks as benches model and lane do (benches/blocks/measure_all.py
 measure_blocks, its decks and blocks.json in <run folder>/model) and runs one training of the
-logic on the model built from them (tb/train.py train_on_model: rx_logic's whole training, RTL
-in Icarus, +MODEL_PPM from band 31, bench lane's handover run, but with the eight slicer offsets
+logic on the model built from them (benches/lane.py train_handover, bench lane's own handover
+training: rx_logic's whole training, RTL in Icarus, +100 ppm from band 31, the eight slicer offsets
 zero, so that the model's zero codes are its own trim's). From its trained thr_code and its
 offset trim's zero codes (the ZERO registers), each outer slicer's distance
     d_k = thr_code_k - zero_code_k (model)                   (negative for a low slicer)
@@ -304,8 +304,6 @@ STATE_MARGIN = 0.5              # a stated q / qb at t = 0 (and a decision): |q 
 LSB_FIT_CODES = 16              # zero codes this far from 128 give the DAC step (trim_disagreement)
 WORD_CLOCK_PS = 2000            # the logic's word clock (500 MHz)
 MAX_WORD_CLOCKS = 1000          # the trim must finish within this (count)
-MODEL_PPM = 100.0               # the model's training: bench lane's handover run, +100 ppm from band 31
-MODEL_TRAIN_WORD_CLOCKS = 100000   # a training not locked by then has failed (bench lane's MAX_WORD_CLOCKS)
 OUTER_SLICERS = {0: "low", 2: "high", 4: "low", 6: "high"}   # k = 4 ph + s: s = 0 the low, 2 the high data slicer
 SPARE_AIM_CODES = 8             # issue 13's aim for outer_codes_spare_min (a printed figure, no locked row)
 DAC_TOP_CODE = 2 ** CODE_BITS - 1
@@ -1185,8 +1183,8 @@ def model_run(run):
 def model_job(job_path):
     """The model's process (--model-job): the blocks measured at the run's corner
     (measure_all.measure_blocks) and one training of the logic on the model built from them
-    (tb/train.py train_on_model, +MODEL_PPM, the slicers' offsets zero, so that the model's zero
-    codes are its own); writes model.json: thr_code, zero_codes, the training's state and lock
+    (benches/lane.py train_handover: bench lane's handover training, the slicers' offsets zero, so
+    that the model's zero codes are its own; a training that does not lock raises there); writes model.json: thr_code, zero_codes, the training's state and lock
     time, and this process's CPU seconds with its children's."""
     job = json.loads(pathlib.Path(job_path).read_text())
     run = model_run(run_from_record(job["run"]))
@@ -1194,13 +1192,11 @@ def model_job(job_path):
     out = pathlib.Path(job["out"])
     record = {"error": None}
     try:
+        import lane  # noqa: PLC0415
         import measure_all  # noqa: PLC0415
-        if str(ROOT / "tb") not in sys.path:
-            sys.path.insert(0, str(ROOT / "tb"))
-        import train  # noqa: PLC0415
         measure_all.measure_blocks(run)
-        found = train.train_on_model(run.folder / "blocks.json", ppm=MODEL_PPM, out_dir=run.folder / "train",
-                                     max_word_clocks=MODEL_TRAIN_WORD_CLOCKS, offsets_v=[0.0] * SLICERS)
+        with open(run.folder / "train.log", "w") as log:
+            found = lane.train_handover(run, run.folder / "blocks.json", log)
         record.update({key: found.get(key) for key in ("thr_code", "zero_codes", "state", "lock_word_clocks", "band_code",
                                                           "phase_code", "fail", "errors_after_lock", "run_dir")})
         record["train_cpu_s"] = found["cpu_s"]
