@@ -70,7 +70,8 @@ state guesses alone (gmin stepping, some 300-400 Newton iterations). A starting 
 deck still solves its own operating point, in some 5-20 iterations (a guess at the wrong rail
 sends Newton back to gmin stepping). A deck whose operating point fails is run once more
 (NAME_rescue) with OP_RESCUE (finer gmin and source stepping; the tolerances stay), and if that
-fails too once more without the slicers' internal-node guesses (NAME_fresh). --dev
+fails too once more without the slicers' internal-node guesses (NAME_fresh), last without them
+and with OP_RESCUE (NAME_fresh_rescue). --dev
 --no-guesses solves every operating point afresh: 2 seeds at tt gave the same offsets, zero codes
 and figures with and without the guesses (build/dev/h3/check_guesses).
 Time step: STEP_S = 1 ps. Against 0.5 ps (and 0.25 ps) the 1 ps thresholds of one seed moved by
@@ -782,13 +783,18 @@ OP_FAILED = ("Transient op failed", "timestep too small", "gmin stepping failed"
 
 def simulate_with_rescue(run, name, body):
     """spice_run.simulate; when the operating point was not found, once more (NAME_rescue) with
-    OP_RESCUE, finer gmin and source stepping (the method only: the same tolerances), and then
-    once more (NAME_fresh) with OP_RESCUE and without the slicers' internal-node guesses
-    (without_slicer_guesses). Returns the name of the deck that ran."""
+    OP_RESCUE, finer gmin and source stepping (the method only: the same tolerances), then once
+    more (NAME_fresh) without the slicers' internal-node guesses (without_slicer_guesses) and
+    without OP_RESCUE, and last (NAME_fresh_rescue) without the guesses and with OP_RESCUE.
+    Returns the name of the deck that ran. The order is from seed mm25's after0 deck at ff (the
+    bench's signoff sim run build/dev/so_ff13 of 2026-12-20): it failed with the guesses, with
+    OP_RESCUE, and without the guesses but with OP_RESCUE, and converged without both."""
     rescued = body.replace(".control\n", OP_RESCUE + "\n.control\n", 1)
     attempts = [(name, lambda: body, f"once more with {OP_RESCUE}"),
                 (f"{name}_rescue", lambda: rescued, "once more without the slicers' internal-node guesses"),
-                (f"{name}_fresh", lambda: without_slicer_guesses(rescued), None)]
+                (f"{name}_fresh", lambda: without_slicer_guesses(body),
+                 f"once more without the slicers' internal-node guesses, with {OP_RESCUE}"),
+                (f"{name}_fresh_rescue", lambda: without_slicer_guesses(rescued), None)]
     for deck, text, next_try in attempts:
         try:
             simulate(run, deck, text().replace(f"{name}.dat", f"{deck}.dat").replace(f"{name}_all.dat", f"{deck}_all.dat"))
@@ -803,9 +809,10 @@ def without_slicer_guesses(body):
     """The deck without its .nodeset line of the slicers' internal nodes (state_lines): the last
     rescue of an operating point (NAME_fresh). The .ic of q / qb (and of oa / ob where a clock is
     high) stays, so every slicer still starts in its stated decision. At ff one lane deck found
-    no operating point with the guesses, even with OP_RESCUE, and found it without them (seed
-    mm25's after0 deck in the clean-clone CI run of d146117 from 2026-12-20T19:07Z; the same deck
-    without that line, build/dev/opfix/c)."""
+    no operating point with the guesses, even with OP_RESCUE, and found it without them and
+    without OP_RESCUE (seed mm25's after0 deck in the clean-clone CI run of d146117 from
+    2026-12-20T19:07Z; the same deck without that line, build/dev/opfix/c; with OP_RESCUE and
+    without the line it failed again, signoff sim run build/dev/so_ff13)."""
     lines = body.split("\n")
     kept = [line for line in lines if not line.startswith(".nodeset v(xsl")]
     if len(kept) == len(lines):

@@ -537,9 +537,10 @@ def test_the_last_operating_point_rescue_drops_only_the_slicer_guesses():
 
 
 def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
-    """The CI run of d146117 (ff, seed mm25's after0 deck): the operating point failed with the
-    slicers' guesses and with OP_RESCUE. The third deck keeps OP_RESCUE, drops only the slicers'
-    .nodeset line, and a third failure stops the bench."""
+    """The CI run of d146117 and signoff sim run build/dev/so_ff13 (ff, seed mm25's after0 deck):
+    the operating point failed with the slicers' guesses, with OP_RESCUE, and without the guesses
+    but with OP_RESCUE; it converged without both. The third deck drops only the slicers' .nodeset
+    line and has no OP_RESCUE, the fourth adds OP_RESCUE back, and a fourth failure stops the bench."""
     calls = []
 
     def simulate(run, name, body):
@@ -551,8 +552,20 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
     body = "X\n.nodeset v(xsl0.oa)=0.7\n.control\ntran 1p 1n\nwrdata d.dat v(a)\n.endc\n"
     assert so.simulate_with_rescue(None, "d", body) == "d_fresh"
     name, text = calls[2]
-    assert name == "d_fresh" and so.OP_RESCUE + "\n.control" in text and "v(xsl0.oa)" not in text
+    assert name == "d_fresh" and so.OP_RESCUE not in text and "v(xsl0.oa)" not in text
     assert "wrdata d_fresh.dat v(a)" in text
+
+    calls.clear()
+
+    def three_fail(run, name, body):
+        calls.append((name, body))
+        if len(calls) < 4:
+            raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
+        return ""
+    monkeypatch.setattr(so.sr, "simulate", three_fail)
+    assert so.simulate_with_rescue(None, "d", body) == "d_fresh_rescue"
+    name, text = calls[3]
+    assert so.OP_RESCUE + "\n.control" in text and "v(xsl0.oa)" not in text and "wrdata d_fresh_rescue.dat v(a)" in text
 
     def always(run, name, body):
         raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
