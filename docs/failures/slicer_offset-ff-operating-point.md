@@ -17,8 +17,15 @@ with the two-sided T1 search in c32538f and were dropped in d146117); the same l
 with guesses for ra / rb (build/dev/opfix/e) and without any slicer internal-node guess
 (build/dev/opfix/c).
 
-**Fix (not yet run in a whole bench).** A last rescue: a deck whose operating point fails even
-with OP_RESCUE runs once more without the slicers' internal-node .nodeset line (NAME_fresh); the
-.ic of each slicer's stated decision stays, so the measurement is the same
-(test_the_last_operating_point_rescue_drops_only_the_slicer_guesses). Whether it carries the
-whole ff run is for the next CI run.
+**First fix, wrong.** A last rescue without the slicers' internal-node .nodeset line
+(NAME_fresh), but built on the rescued deck, so it kept OP_RESCUE; the by-hand deck that had
+converged (build/dev/opfix/c) had neither. In signoff sim run build/dev/so_ff13 of 2026-12-20
+(bench slicer_offset at ff, commit 3b8fa38) seed mm25's after0 deck failed all three ways again,
+and the after-stop CI run of 3b8fa38 failed in its spec group (the part of its log on record does not name the bench).
+
+**Fix.** The third attempt (NAME_fresh) is the deck without the slicers' guesses and without
+OP_RESCUE; a fourth (NAME_fresh_rescue) adds OP_RESCUE back. The .ic of each slicer's stated
+decision stays, so the measurement is the same
+(test_the_last_operating_point_rescue_drops_only_the_slicer_guesses,
+test_fresh_rescue_after_two_failed_operating_points). The failed deck of build/dev/so_ff13 without
+both converged by hand (after0_mm25_00_fresh2 there, 7 CPU s).
