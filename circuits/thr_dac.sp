@@ -24,15 +24,23 @@
 * Sizes:
 *   R = 60k (legs 2R = 120k), made 60.9k / 121.8k with the drivers' r (below): the ladder's
 *     Thevenin resistance is the series resistor, 60.9k, and the output resistance
-*     R_T = 1 / G_total = 1 / (1/60.9k + 1/41k + 1/210k) = 21.9 k a side, so C_p/C_n (100 fF,
-*     against the slicer's kick-back) settle a code step with tau = 2.2 ns; supply 11 - 31 uA over
-*     the codes (benches/blocks/dac.py), against 143 uA for the first cut.
-*   R_pU/R_nU 41k, R_pD/R_nD 210k: a = (1/60.9k) / (1/60.9k + 1/41k + 1/210k) = 0.3603, so
-*     2 a vdd / 256 = 1.970 mV a code at 0.70 V (1.872 / 2.069 mV at ss / ff, vdd 0.665 / 0.735 V:
+*     R_T = 1 / G_total = 1 / (1/60.9k + 1/42.5k + 1/360k) = 23.4 k a side, so C_p/C_n (100 fF,
+*     against the slicer's kick-back) settle a code step with tau = 2.3 ns; supply 9.3 - 29.2 uA
+*     over the codes at tt (benches/blocks/dac.py), against 143 uA for the first cut.
+*   R_pU/R_nU 42.5k, R_pD/R_nD 360k: a = (1/60.9k) / (1/60.9k + 1/42.5k + 1/360k) = 0.3843, so
+*     2 a vdd / 256 = 2.102 mV a code at 0.70 V (1.997 / 2.207 mV at ss / ff, vdd 0.665 / 0.735 V:
 *     the step follows vdd, not rscale); common mode (a / 2 + G_up / G_total) vdd =
-*     (0.1802 + 0.5352) vdd = 0.501 V at tt, 0.476 / 0.526 V at ss / ff, the CTLE's output common
-*     mode, where the slicer's threshold gain is about 1. (With 60k, as this header first worked
-*     it, a = 0.3638 and 1.99 mV a code; the measured 1.971 / 1.870 / 2.071 mV below fit 60.9k.)
+*     (0.1922 + 0.5507) vdd = 0.520 V at tt, 0.494 / 0.546 V at ss / ff, the CTLE's output common
+*     mode (0.523 / 0.499 / 0.537 V, circuits/ctle.sp), where the slicer's threshold gain is about 1.
+*     The step is sized for the DAC's reach at ss, where vdd is lowest: a slicer's outer threshold
+*     sits 69-70 codes from its zero code there and the slicers' and DACs' own offset reaches
+*     92 mV over the 30 seeds, and both must fit in the 128 codes a side with 8 to spare
+*     (bench slicer_offset's outer_codes_spare_min; docs/failures/ctle-offset-dac-reach.md,
+*     attempt 2). The first sizing, R_pU/R_nU 41k and R_pD/R_nD 210k (a = 0.3603, 1.970 mV a code,
+*     common mode 0.501 V), was set for the CTLE before issue 13, whose output sat at 0.50 V; with
+*     issue 13's CTLE at 0.523 V it gave 1.94 / 1.81 mV a code at the slicer input at tt / ss and
+*     left 6 codes spare at ss. (With 60k, as this header first worked it, the 41k / 210k pair
+*     gave a = 0.3638; the measured steps fit 60.9k.)
 *   Drivers: nmos_slvt nfin=3 and pmos_slvt nfin=4 in every inverter. In triode at vgs = 0.70 V,
 *     vds = 0.10 V a fin carries 18.4 uA (gmid_nmos_slvt_tt.csv row vgs=0.700 vds=0.100) and
 *     14.0 uA (gmid_pmos_slvt_tt.csv, same row): 55 / 56 uA, so the pull-down and pull-up
@@ -43,15 +51,15 @@
 *     of a weight, 0.04 LSB on the MSB.
 *   C_p/C_n 100 fF: the slicer's auxiliary gate (4 fins) kicks 0.7 V through about 0.05 fF of
 *     gate-drain capacitance (cgg 57 aF a fin, gmid_nmos_slvt_tt.csv row vgs=0.500 vds=0.500,
-*     a quarter of it to the drain): 0.35 mV on 100 fF, decaying with tau = 2.2 ns.
-* Measured (benches/blocks/dac.py --corner tt / ss / ff, run folders build/dev/h2/dac/<corner>):
-*   thp - thn 1.971 / 1.870 / 2.071 mV a code at the DAC output, code 128 +0.09 / -0.14 / +0.17 mV,
-*   range -252 ... +250 mV at tt, INL 0.05 / 0.07 / 0.08 LSB, DNL 0.09 / 0.14 / 0.16 LSB, monotonic;
-*   common mode 501 / 476 / 526 mV for every code; supply 11.0-30.8 / 9.8-26.1 / 13.5-37.9 uA over
+*     a quarter of it to the drain): 0.35 mV on 100 fF, decaying with tau = R_T C = 2.3 ns.
+* Measured (benches/blocks/dac.py --corner tt / ss / ff --part thr, design runs
+*   build/dev/dac_mm_<corner> of 2026-12-20 in the worktree of this change, on this netlist):
+*   thp - thn 2.103 / 1.995 / 2.208 mV a code at the DAC output, code 128 +0.10 / -0.14 / +0.18 mV,
+*   range -269 ... +267 mV at tt, INL 0.05 / 0.07 / 0.08 LSB, DNL 0.09 / 0.14 / 0.16 LSB, monotonic;
+*   common mode 520 / 494 / 546 mV for every code; supply 9.3-29.2 / 8.4-24.8 / 11.4-36.0 uA over
 *   the codes. 30 seeds of 10 mV on each of the 32 transistors: no non-monotonic step at tt, ss
-*   or ff (build/dev/h2/dac/tt, ss_mm, ff_mm), least step 0.997 / 0.844 / 0.995 LSB, 127 -> 128
-*   step 1.08-1.11 / 0.84-0.87 / 1.15-1.17 LSB, worst DNL 0.11 / 0.16 / 0.17 LSB, code 128 within
-*   0.12 / 0.19 / 0.19 mV.
+*   or ff, least step 0.997 / 0.848 / 0.995 LSB, 127 -> 128 step 1.08-1.11 / 0.85-0.88 /
+*   1.15-1.17 LSB, worst DNL 0.11 / 0.15 / 0.17 LSB, code 128 within 0.13 / 0.20 / 0.20 mV.
 *   At the slicer input (benches/blocks/slicer.py --no-mismatch, build/dev/h2/after/slicer_tt and
 *   _ss): 2.03 / 1.76 mV a code at 0.50 V input common mode (tt / ss; 2.68 / 1.63 at 0.40 / 0.60 V
 *   at tt), code 128 +0.07 / -0.12 mV, range -261 ... +259 / -229 ... +228 mV.
@@ -107,8 +115,8 @@ R_pS5 lp5 lp6 {60.9k*rscale}
 R_pS6 lp6 thp {60.9k*rscale}
 R_pT lp0 vss {121.8k*rscale}
 * attenuation and common mode, kick-back capacitor
-R_pU thp vdd {41k*rscale}
-R_pD thp vss {210k*rscale}
+R_pU thp vdd {42.5k*rscale}
+R_pD thp vss {360k*rscale}
 C_p thp vss {100f*cscale}
 * thn ladder: legs from bk, end 2R + r to vdd (code 128 gives zero)
 R_nL0 ln0 b0 {120k*rscale}
@@ -128,8 +136,8 @@ R_nS5 ln5 ln6 {60.9k*rscale}
 R_nS6 ln6 thn {60.9k*rscale}
 R_nT ln0 vdd {121.8k*rscale}
 * attenuation and common mode, kick-back capacitor
-R_nU thn vdd {41k*rscale}
-R_nD thn vss {210k*rscale}
+R_nU thn vdd {42.5k*rscale}
+R_nD thn vss {360k*rscale}
 C_n thn vss {100f*cscale}
 * wire loads: every internal net and the two outputs
 Cw_b0 b0 vss {cwire}

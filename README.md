@@ -207,7 +207,7 @@ every figure not yet met and every part of the specification not built yet. The 
 sign-off run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
 that failed stands on the pending list. Four faults are planted (tests/faults/, each a
 `[[fault]]` of signoff/shortreach_pam4_rx.toml that must turn a passing row failing):
-pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.1k for 41k
+pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.25k for 42.5k
 (bench model), clk_buf's coupling capacitor to vss (bench ring), the flow's early derate written
 1.05 (bench flow). CI plants all four. The fourth re-runs the whole flow; it was planted by the
 release run alone (`release = true`) while the flow cost about 90 CPU minutes and CI ran past its

@@ -107,3 +107,25 @@ first attempt at the 8-code aim (the CTLE); the aim is open in `signoff/pending`
 (target-outer_codes_spare_min). Next attempts, in order: the slicer's own offset (its input and
 threshold pairs at lower gm/ID, or a preamplifier in front of the latch), and the CTLE's gain at
 ss matched to the DAC's reach (the lane's least eye at ss is 106 mV against the 40 mV row).
+
+**Attempt 2: the DAC's step sized for its reach at ss** (circuits/thr_dac.sp, R_pU/R_nU 41k -> 42.5k,
+R_pD/R_nD 210k -> 360k). Analysis: in mV the two corners needed the same reach (outer threshold
+143 / 139 mV from the zero code, slicers' and DACs' own offset up to 88.9 / 87.4 mV at tt / ss),
+but the DAC's step follows vdd (0.665 V at ss) and its common mode (0.476 V at ss) sat 23 mV under
+issue 13's CTLE output (0.499 V), where the slicer's threshold gain is below 1: 1.81 mV a code at
+the slicer input at ss against 1.94 at tt, so ss ran out of codes first. The attenuator now gives
+a = 0.3843 (2.10 mV a code at tt at the DAC's output, 1.99 at ss) and a common mode of 0.743 vdd
+(0.520 V at tt, 0.494 at ss), the CTLE's; the step at the slicer input stays "about 2 mV"
+(2.00 / 2.30 mV at ss / ff in bench slicer_offset's dac_step_mv). The ladder is unchanged, so
+its linearity and monotonicity under mismatch are the same (benches/blocks/dac.py design runs
+build/dev/dac_mm_{tt,ss,ff} of 2026-12-20: 0 non-monotonic steps over 30 seeds, least step
+0.85-1.00 LSB).
+
+**After attempt 2** (bench slicer_offset, signoff sim runs of 2026-12-20 on this DAC, 30 seeds):
+ss (build/dev/so_ss in the DAC's worktree): outer_codes_spare_min 17 (low 17, high 22), no
+seed-slicer pair under 8, outer distances 69-70 codes, dac_step_mv 2.005, slicer_dac_offset_max_mv
+92.4 (sigma 34.4; 87.4 and 32.9 with the old DAC at its lower common mode; the rise is not traced), after_trim_max_mv 2.16; ff (build/dev/so_ff in the worktree of the ff
+operating-point fix, the same DAC): outer_codes_spare_min 31 (low 31, high 35), distances 59-61,
+dac_step_mv 2.297, slicer_dac_offset_max_mv 96.7, after_trim_max_mv 2.59. The aim of 8 is met at
+ss and ff; tt is measured by the next CI run. The slicers' own offset (34-36 mV sigma with the
+DACs) is what a further margin would come from (a lower-offset slicer), not needed for the aim.
