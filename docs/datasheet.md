@@ -54,7 +54,7 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | rx_term | 50 ohm per side to a 0.67 vdd divider node with 2 pF bypass; 150 fF pads | input common mode as before (benches/blocks/ctle.py) |
 | ctle | one source-degenerated stage (issue 13): nmos_lvt pair (200 fins a side) on 338 ohm resistor tails, 350 ohm loads; PMOS varactors across the sources and NMOS varactors at the outputs, switched by the boost code bst0 bst1; cal: series gates and a shunt across the pair's gates; no bleed, common-mode loop or bias chain | DC gain -2.32 / -2.83 / -2.06 dB at every code; output common mode 0.523 / 0.499 / 0.537 V; 1.01 / 0.83 / 1.33 mA at tt / ss / ff; output offset under the specification's mismatch 9.0 / 8.5 / 9.3 mV sigma, at most 19.5 mV over the 30 seeds of bench slicer_offset; least saturation margin in the PRBS run +44.4 / +14.4 / +54.2 mV (benches/blocks/ctle.py, design runs build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20 in the CTLE's worktree) |
 | slicer | StrongARM with a threshold pair beside the input pair; set-reset latch driven from buffered copies of the regeneration nodes, with keepers | clock to q at 5 mV 29.0 / 39.2 / 23.3 ps at tt / ss / ff; 22.6 / 21.4 / 26.2 uA at 4 GHz; memory (threshold after a 1 less after a 0) at most 0.10 mV without mismatch (benches/blocks/slicer.py, design runs build/dev/slicer_{tt,ss,ff} of 2026-12-20 in the slicer's worktree) |
-| thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a 0.50 V common mode | 1.97 / 1.87 / 2.07 mV a code at its output, 2.03 / 1.76 mV at the slicer input at tt / ss; 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 11-38 uA by code; 32 transistors (benches/blocks/dac.py) |
+| thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a common mode of 0.743 vdd, the CTLE's (0.52 V at tt) | 2.10 / 1.99 / 2.21 mV a code at its output at tt / ss / ff, 2.00 / 2.30 mV at the slicer input at ss / ff (bench slicer_offset's dac_step_mv); the step is sized for the outer thresholds' reach at ss (below, Slicer offset); 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 8-36 uA by code; 32 transistors (benches/blocks/dac.py design runs build/dev/dac_mm_* of 2026-12-20) |
 | demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
 | ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz at every corner; the band codes spare below and above 4 GHz are bench ring's (Oscillator below, and Results) |
 | clk_buf | AC-coupled self-biased inverter and three tapered inverters | 36.5 / 35.6 ps, duty 49.65 % at ss (benches/blocks/clocking.py) |
@@ -472,7 +472,12 @@ it to every seed's trimmed zero code: outer_codes_spare_min is the least number 
 beyond an outer threshold over the 30 seeds (negative: the threshold needs a code beyond 0-255),
 outer_spare_below_8 the number of seed-slicer pairs with fewer than 8. With the CTLE before
 issue 13 it was -25 at tt (5 of 30 seeds with an outer threshold beyond the DAC; signoff sim run
-build/dev/so_tt of 2026-12-20 at b49498e). The figures of the sign-off run are in Results.
+build/dev/so_tt of 2026-12-20 at b49498e); with issue 13's CTLE and the DAC's first step (1.94 /
+1.81 mV a code at the slicer input at tt / ss) 12 / 6 (clean-clone CI run of d146117). The DAC's
+step follows vdd, so ss, at the lowest supply, runs out of codes first; the step is now sized for
+ss (2.00 mV a code there) and the DAC's common mode set to the CTLE's, which gave 17 codes at ss and
+31 at ff (signoff sim runs of 2026-12-20; docs/failures/ctle-offset-dac-reach.md, attempt 2). The
+figures of the sign-off run are in Results.
 
 **Every wire load doubled.** The report on how the eye, the rotator's INL and DNL and the
 ring's band coverage move when every wire load doubles (0.15 to 0.3 fF), and the wire-load
