@@ -883,11 +883,13 @@ Known weaknesses of the design, whose rows are met:
 - The outer thresholds' reach under the specification's mismatch: with issue 13's CTLE (9.0 /
   8.5 / 9.3 mV sigma of output offset, at most 19.5 mV, benches/blocks/ctle.py) the zero codes'
   spread is mostly the slicers' and DACs' own offsets (about 31-33 mV sigma, up to 89 mV at tt),
-  and the least spare beyond an outer threshold over the 30 seeds, outer_codes_spare_min, is 12
-  DAC codes at tt (signoff sim run build/dev/so_tt_merged of 2026-12-20 at c32538f; before issue
-  13: -25, five seeds out of reach); the figures at every corner are in Results. The slicers'
-  own offset is now what limits the reach; a lower-offset slicer (its input pair and latch at
-  lower gm/ID, or a preamplifier) is the next step if a larger population is to be served.
+  and the least spare beyond an outer threshold over the 30 seeds, outer_codes_spare_min, was 12 /
+  6 DAC codes at tt / ss with the DAC's first step (clean-clone CI run of d146117; before issue 13:
+  -25 at tt, five seeds out of reach). With the step sized for ss it is 17 / 31 codes at ss / ff
+  (signoff sim runs of 2026-12-20, docs/failures/ctle-offset-dac-reach.md); the figures at every
+  corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
+  what limits the reach; a lower-offset slicer (its input pair and latch at lower gm/ID, or a
+  preamplifier) is the next step if a larger population is to be served.
 - The slicer's memory (2.9-8.1 mV before issue 13) is removed: hysteresis_max_mv 0.125 mV at tt
   in the same run, within the bench's 0.25 mV resolution (docs/failures/slicer-memory-pullups.md).
 - The CTLE's boost code is tied at the bench channel's setting until the training chooses it
