@@ -12,25 +12,27 @@
 *   (docs/failures/slicer-memory-pullups.md: N17/N19 gated by oa/ob gave 3-8 mV).
 * Ports: inp inn (in, common mode 0.40-0.60 V) thp thn (in, from thr_dac) clk (in, rail-to-rail,
 *   evaluates on the rising edge) q qb (out, rail-to-rail; q = 1 when inp wins) vdd vss.
-* Behaviour (benches/blocks/slicer.py, runs of 2026-12-20 on this netlist with its junction areas:
-*   --corner tt, build/dev/slicer_tt; --corner ss / ff --no-mismatch, build/dev/slicer_ss / _ff):
+* Behaviour (benches/blocks/slicer.py --no-mismatch at tt / ss / ff, design runs
+*   build/dev/slicer_<corner> of 2026-12-20 in the worktree of thr_dac's step sized for ss, on this
+*   netlist with its junction areas and that thr_dac, common mode 0.743 vdd; the mismatch
+*   sensitivities below are from the run before it, build/dev/slicer_tt with the first thr_dac):
 *   corner                                         tt            ss            ff
-*   t_cq at +-5 mV, 0.40 / 0.50 / 0.60 V cm         29.8/29.0/29.0 40.1/39.2/39.4 24.0/23.3/23.2 ps
-*   t_cq at +-20 mV, 0.50 V                         26.0          35.0          20.9  ps
-*   threshold a code at 0.50 V                      2.03          1.75          2.30  mV
-*   threshold a code at 0.40 / 0.60 V               2.75/1.59     2.37/1.40     3.17/1.80 mV
-*   threshold at code 128, 0.50 V                   +0.07         -0.12         +0.17 mV
-*   threshold at codes 0 / 255                      -260/+258     -228/+226     -297/+295 mV
-*   memory T1 - T0 (hyst_*, 5 cases, 0.05 mV steps) 0.00          <= 0.05       <= 0.10 mV
+*   t_cq at +-5 mV, 0.40 / 0.50 / 0.60 V cm         29.9/29.1/29.1 40.2/39.3/39.4 24.1/23.3/23.2 ps
+*   t_cq at +-20 mV, 0.50 V                         26.1          35.0          20.9  ps
+*   threshold a code at 0.50 V                      2.28          1.96          2.57  mV
+*   threshold a code at 0.40 / 0.60 V               3.13/1.77     2.67/1.57     3.64/2.01 mV
+*   threshold at code 128, 0.50 V                   +0.12         -0.12         +0.22 mV
+*   threshold at codes 0 / 255                      -294/+291     -256/+254     -337/+335 mV
+*   memory T1 - T0 (hyst_*, 5 cases, 0.05 mV steps) <= 0.05       <= 0.05       <= 0.20 mV
 *   follow errors / glitches (54 cycles)            0 / 0         0 / 0         0 / 0
-*   least input resolved in half a cycle            50            20            20    uV
-*   kick-back (500 ohm a side) diff / cm            0.65/6.0      0.35/4.7      1.07/7.4 mV
-*   supply at 4 GHz (clock driver not included)     22.6          21.4          26.2  uA
+*   least input resolved in half a cycle            20            50            20    uV
+*   kick-back (500 ohm a side) diff / cm            0.64/6.1      0.34/4.7      1.06/7.6 mV
+*   supply at 4 GHz (clock driver not included)     22.7          21.5          26.4  uA
 *   input C clk low / decided                       0.09/0.26     0.08/0.22     0.09/0.32 fF
 *   clk input C (clk low)                           1.20          1.21          1.37  fF
 *   q/qb change t_cq after clk rises and hold until the next rising edge plus t_cq. The memory is
 *   the threshold after a 1 minus after a 0 (the input twice 150 mV to one side, then the trial).
-*   least_resolved is limited by the bisection's 0.05 mV centre at tt (the ladder's next step is 50
+*   least_resolved is limited by the bisection's 0.05 mV centre at ss (the ladder's next step is 50
 *   uV), not by regeneration. Mismatch sensitivity (tt): 10 mV on N1-N4 moves the threshold by
 *   10.0-10.4 mV, N5/N6 11.8, N7/N8 3.6-3.7, N9-N12 2.1-2.7, N13-N16 0.07-0.59 mV; root sum of
 *   squares 27.3 mV, the DAC's smaller side covers 9.5 of it.
