@@ -60,9 +60,11 @@
 *   the codes. 30 seeds of 10 mV on each of the 32 transistors: no non-monotonic step at tt, ss
 *   or ff, least step 0.997 / 0.848 / 0.995 LSB, 127 -> 128 step 1.08-1.11 / 0.85-0.88 /
 *   1.15-1.17 LSB, worst DNL 0.11 / 0.15 / 0.17 LSB, code 128 within 0.13 / 0.20 / 0.20 mV.
-*   At the slicer input (benches/blocks/slicer.py --no-mismatch, build/dev/h2/after/slicer_tt and
-*   _ss): 2.03 / 1.76 mV a code at 0.50 V input common mode (tt / ss; 2.68 / 1.63 at 0.40 / 0.60 V
-*   at tt), code 128 +0.07 / -0.12 mV, range -261 ... +259 / -229 ... +228 mV.
+*   At the slicer input (benches/blocks/slicer.py --no-mismatch, design runs build/dev/slicer_tt,
+*   _ss, _ff of 2026-12-20 with this netlist): 2.28 / 1.96 / 2.57 mV a code at 0.50 V input common
+*   mode (3.13 / 1.77 at 0.40 / 0.60 V at tt), code 128 +0.12 / -0.12 / +0.22 mV, range -294 ...
+*   +291 / -256 ... +254 / -337 ... +335 mV; at the CTLE's own common mode (bench slicer_offset's
+*   dac_step_mv) 2.00 / 2.30 mV at ss / ff.
 .subckt thr_dac d0 d1 d2 d3 d4 d5 d6 d7 thp thn nbias vdd vss
 * bit drivers: bk = not dk drives the thn ladder, tk = dk the thp ladder
 Nn0 b0 d0 vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
