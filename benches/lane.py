@@ -34,6 +34,11 @@ The steps, top to bottom:
      lane's own sampling instants and their widths at the programmed thresholds with the
      one-sided margins (the best-phase figures beside them, named so), energy, and the model
      against the transistors on the same symbols and sampling instants.
+  6. (lane) Beside steps 1-5 of the nominal lane, bench lane runs the lane on mismatched dies of its corner
+     (benches/mismatch_lane.py: three named seeds of bench slicer_offset, each in a process of its
+     own from the bench's start: the trim on the seed's transistors, then the training on the model
+     of this run's blocks with the seed's trimmed offsets, then steps 4 and 5 on the seed's lane)
+     and prints their figures under the seed's name (<seed>_symbol_errors, ...).
 
 Prints (name = number), bench model: lock_word_clocks, drift_errors, jtran_bandwidth_mhz,
 jtran_peaking_db, jtran_peak_mhz, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui,
@@ -74,6 +79,7 @@ import spice_run  # noqa: E402
 import wave  # noqa: E402
 from common import bias_ic as common_bias_ic, bias_point as common_bias_point  # noqa: E402
 from common import BOOST_BITS, BOOST_DEFAULT_CODE, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
+import mismatch_lane  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -236,9 +242,10 @@ def cpu_s():
 class Lane:
     """The transistor decks of one lane bench run (steps 4 and 5)."""
 
-    def __init__(self, run, log):
+    def __init__(self, run, log, lane_sp=None):
+        """lane_sp: the lane's file, circuits/rx_lane.sp, or a mismatched die's (benches/mismatch_lane.py)."""
         self.run, self.log = run, log
-        self.lane_sp = ROOT / "circuits" / "rx_lane.sp"
+        self.lane_sp = pathlib.Path(lane_sp) if lane_sp else ROOT / "circuits" / "rx_lane.sp"
 
     def say(self, text):
         self.log.write(text + "\n")
@@ -292,7 +299,7 @@ Vss vss 0 0
 {ties(pin_ties)}
 Xib ibias vdd bias_source
 {ref_source()}
-{lane_lines(CLOCK_INSTANCES)}
+{lane_lines(CLOCK_INSTANCES, self.lane_sp)}
 * clock loads of the data path (benches/blocks/slicer.py: clk 1.1-1.3 fF; clocking.py: demux12
 * ck2/ck2b 0.9 fF each): c0/c180 three slicers, c90/c270 one; each 2 GHz phase four demux12;
 * clk_2g also the logic's clock-tree root
@@ -616,18 +623,19 @@ def train_all(run, blocks_path, log):
     return runs, worst, drift_errors
 
 
-def train_handover(run, blocks_path, log):
+def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V):
     """Step 3 of bench lane: the logic's whole training on the model at HANDOVER_RUN, the plant's
     slicers with the nominal lane's own offsets, HANDOVER_OFFSETS_V (zero: the lane has no mismatch).
     Left to its default the plant draws a 10 mV sigma set (tb/truth.py seeded_offsets_v, up to
     16.6 mV), and the offset trim folds that set into the codes that the nominal lane then uses
-    (issue 13, Why 2: the model's least sampling margin fell from about 38-41 mV to 27-29 mV)."""
+    (issue 13, Why 2: the model's least sampling margin fell from about 38-41 mV to 27-29 mV).
+    offsets_v: a mismatched die's offsets in their place (benches/mismatch_lane.py [O])."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
     ppm, band_start = HANDOVER_RUN
     codes = train.train_on_model(blocks_path, ppm=ppm,
                                  out_dir=pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
-                                 max_word_clocks=MAX_WORD_CLOCKS, offsets_v=list(HANDOVER_OFFSETS_V))
+                                 max_word_clocks=MAX_WORD_CLOCKS, offsets_v=list(offsets_v))
     if codes["lock_word_clocks"] is None:
         raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
                                    f"({codes['state']}, fail register {codes['fail']}): the lane has no codes to start "
@@ -649,14 +657,36 @@ def main():
         run = spice_run.dev_run(args.corner, pathlib.Path(args.out or ROOT / "build" / "dev" / args.bench / args.corner), CELLS)
     else:
         run = spice_run.signoff_run(args.bench)
+    cpu_start = cpu_s()
+    # bench lane: the lanes on mismatched dies of this corner, each in a process of its own from the
+    # start (its trim needs no blocks; its training waits for the nominal lane's, seeds_blocks.json)
+    seeds_blocks = pathlib.Path(run.folder) / "seeds_blocks.json"
+    if seeds_blocks.exists():
+        seeds_blocks.unlink()
+    started = mismatch_lane.start(run, seeds_blocks) if args.bench == "lane" else []
+    try:
+        figures = bench_steps(args.bench, run, cpu_start, seeds_blocks)
+        if started:
+            figures.update(mismatch_lane.finish(started))
+    finally:
+        mismatch_lane.stop(started)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_steps(bench, run, cpu_start, seeds_blocks):
+    """Steps 1-3 (bench model) or 1-5 (bench lane) of the nominal lane; its figures."""
     import measure_all
     from model import report
-    cpu_start = cpu_s()
-    with open(pathlib.Path(run.folder) / f"{args.bench}.log", "w") as log:
+    with open(pathlib.Path(run.folder) / f"{bench}.log", "w") as log:
         # 1. the blocks at this corner, and the model built from them
         blocks = measure_all.measure_blocks(run)
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
-        if args.bench == "model":
+        if bench == "lane":
+            spare = seeds_blocks.with_suffix(".part")
+            spare.write_text(blocks_path.read_text())
+            os.replace(spare, seeds_blocks)       # whole, for the seed processes
+        if bench == "model":
             # 2. the model's own figures (their CPU seconds and the machine's load beside them)
             cpu_figures = cpu_s()
             model = report.figures(blocks)
@@ -678,13 +708,13 @@ def main():
             figures = {"model_cpu_s": cpu_s() - cpu_start}
             # 4 and 5. the transistor lane from the logic's codes, and its figures
             figures.update(lane_steps(run, log, blocks, codes))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
-def lane_steps(run, log, blocks, codes):
-    """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes`."""
-    lane = Lane(run, log)
+def lane_steps(run, log, blocks, codes, lane_sp=None):
+    """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes` (lane_sp: a
+    mismatched die's lane file in place of circuits/rx_lane.sp)."""
+    lane = Lane(run, log, lane_sp)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, vctl {vctl:.4f} V")
     lock, state, acquire_runs = lane.acquire(band, phase, vctl)

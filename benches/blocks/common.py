@@ -54,16 +54,22 @@ def ring_start(vdd_v, taps=RING_TAPS, buffers=CLOCK_BUFFERS):
     return "\n".join(lines)
 
 
-def lane_lines(names):
-    """The lines of circuits/rx_lane.sp that place these instances (X names), as they stand there."""
-    found = {}
-    for line in LANE_SP.read_text().split("\n"):
+def lane_lines(names, path=LANE_SP):
+    """The lines of the subcircuit rx_lane that place these instances (X names), as they stand in
+    circuits/rx_lane.sp, or in `path` (a mismatched die's lane file, benches/mismatch_lane.py, whose
+    instances stand on their own copies of the cells; only the lines inside rx_lane count)."""
+    found, in_lane = {}, False
+    for line in pathlib.Path(path).read_text().split("\n"):
         words = line.split()
-        if words and words[0] in names:
+        if words[:2] == [".subckt", "rx_lane"]:
+            in_lane = True
+        elif words[:1] == [".ends"]:
+            in_lane = False
+        elif in_lane and words and words[0] in names:
             found[words[0]] = line
     missing = [name for name in names if name not in found]
     if missing:
-        raise spice_run.BenchError(f"circuits/rx_lane.sp places no {', '.join(missing)}")
+        raise spice_run.BenchError(f"{path}: rx_lane places no {', '.join(missing)}")
     return "\n".join(found[name] for name in names)
 
 

@@ -1,0 +1,280 @@
+"""The transistor lane on mismatched dies: bench lane's seed lanes (issue 14, part 1).
+
+Besides its nominal lane, bench lane runs the whole transistor lane on three named seeds of bench
+slicer_offset (MISMATCH_LANES), each at the corner where that seed leaves the fewest DAC codes
+beyond its outer thresholds, and prints each one's figures under the seed's name (mm15_symbol_errors,
+...). At the other corners, and in the run with every wire load doubled, no seed lane runs.
+
+The die. delvtrand from N(0, SIGMA_V = 10 mV) on every transistor line of the lane (the
+specification's mismatch, "each matched device" read as every device, as bench slicer_offset
+reads it):
+  - the CTLE, the eight slicers and the eight DACs drawn exactly as bench slicer_offset draws that
+    seed (slicer_offset.mismatch_cells: default_rng(seed), the CTLE, then slicer k = 0 ... 7, then
+    thr_dac k = 0 ... 7), so that the trim here is that bench's trim of the same die;
+  - every other instance of circuits/rx_lane.sp (bias, rx_term, eight demux12, the ring, four
+    clk_buf, two div2, quad_mux, cp_dac, xor_cp, loop_filter), in its order there, from a second
+    stream default_rng([seed, REST_STREAM]): one copy of its cell an instance, and inside it one copy
+    of each helper cell a call (demux12's flip-flops, quad_mux's gates, xor_cp's inverters and XORs),
+    depth first in file order.
+The lane file (lane_file) holds those copies and rx_lane with each instance on its own copy; the
+seed's decks include it where the nominal lane's include circuits/rx_lane.sp, and the clock decks
+place the clocking's instances from it (common.lane_lines with its path).
+
+The steps of one seed, in a process of its own (seed_job) beside the nominal lane:
+  1. The trim: bench slicer_offset's own (slicer_offset.run_trim: the RTL offset_trim in Icarus
+     against that bench's trim decks of this seed: the seed's CTLE in cal mode, its slicers and
+     DACs, the clock buffers and bias nominal, as that bench has them), giving the zero codes Z_k
+     and the fail bits.
+  2. The rest of the training on the model of the nominal blocks (the nominal lane's blocks.json),
+     its plant's slicers at the offsets that put the model's trimmed die where the transistors'
+     is. offset_trim's zero code is the largest code whose decisions are still 1 at zero input, so
+     on the transistors the slicer's offset lies between the thresholds of codes Z_k and Z_k + 1,
+     and the plant (model/plant.py [D]: 1 when v + offset_k > thr_offset_v + (code - 128)
+     thr_v_per_code) gets the middle of that interval:
+        offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code                         [O]
+     The model's own trim then finds Z_k again; zero_code_disagreements counts the slicers where it
+     does not (the training's codes are the model die's, so a disagreement would move that
+     slicer's thresholds by its difference).
+  3. The transistor lane from the training's codes (lane.lane_steps on the lane file): the PLL
+     acquired from the logic's codes, then the data run, with the nominal lane's rules.
+Nothing in it reads the sent symbols but the bench's own error count, as in the nominal lane.
+
+Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane.lane_steps
+(symbol_errors, eye_height_min_mv, sampling_margin_mv, margin_*, lock_drift_ps, ...), zero_code_k and
+the trim's fail bits (trim_fail_bits), outer_codes_spare_min (the least of thr_code and 255 -
+thr_code over the four outer data slicers), zero_code_disagreements, and seed_cpu_s (the seed
+process's CPU seconds, ngspice and Icarus included).
+"""
+
+import json
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE / "blocks"))
+sys.path.insert(0, str(HERE.parent))
+
+import spice_run as sr  # noqa: E402
+
+ROOT = sr.ROOT
+LANE_SP = ROOT / "circuits" / "rx_lane.sp"
+SIGMA_V = 0.010                  # delvtrand sigma on each device (specification: 10 mV)
+REST_STREAM = 14                 # the second stream of a seed: default_rng([seed, REST_STREAM])
+THR_ZERO_CODE = 128
+OUTER_SLICERS = (0, 2, 4, 6)     # k = 4 ph + s: s = 0 the low, 2 the high data slicer
+# The seeds, from bench slicer_offset's 30 (its records slicer_offsets.json at tt / ss / ff; the
+# choice and its figures: docs/datasheet.md, "The lane on mismatched dies"): (tag, seed, corner).
+MISMATCH_LANES = (("mm15", 15, "ss"),   # the largest negative CTLE output offset
+                  ("mm24", 24, "ss"),   # the largest positive CTLE output offset
+                  ("mm01", 1, "ss"))    # the largest slicer-and-DAC offset, the fewest codes spare
+SEED_INSTANCES = ("Xctle", *(f"Xsl{k}" for k in range(8)), *(f"Xdac{k}" for k in range(8)))
+POLL_S = 0.5                     # a seed process looks for the nominal lane's blocks this often
+
+
+def seeds_at(run):
+    """[(tag, seed)] of MISMATCH_LANES at this run's corner; none when the run's wire load is not the
+    corner's own (the run with every wire load doubled is a stretch row of the nominal lane)."""
+    nominal = sr.corner(run.corner).get("params", {}).get("cwire")
+    if nominal is not None and float(run.params.get("cwire", nominal)) != float(nominal):
+        return []
+    return [(tag, seed) for tag, seed, corner in MISMATCH_LANES if corner == run.corner]
+
+
+# ----------------------------------------------------------------------------- the die
+def subckt_text(netlist_text, name):
+    """The `.subckt name` ... `.ends name` block of a netlist's text."""
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends {re.escape(name)}\b", netlist_text, re.M | re.S)
+    if not match:
+        raise sr.BenchError(f"the netlist has no .subckt {name} ... .ends {name}")
+    return match.group(0)
+
+
+def tree_copy(netlist_text, cell, tag, rng, sigma_v=SIGMA_V):
+    """([subcircuit texts], new name): cell renamed cell_<tag>, delvtrand drawn for each transistor
+    line, and for each X line inside it its own copy of the cell it calls (named with the call's
+    instance name), depth first in file order."""
+    texts, lines = [], []
+    for line in subckt_text(netlist_text, cell).split("\n"):
+        words = line.split()
+        if line.startswith("+"):
+            raise sr.BenchError(f"{cell}: a continued line inside the cell ({line!r}): the copy handles single lines only")
+        if words and words[0][0] in "Xx":
+            child_texts, child = tree_copy(netlist_text, words[-1], f"{tag}_{words[0].lower()}", rng, sigma_v)
+            texts += child_texts
+            line = " ".join(words[:-1] + [child])
+        elif words and re.match(r"^N\w*$", words[0]):
+            if "delvtrand" in line:
+                raise sr.BenchError(f"{cell}: a device line already sets delvtrand: {line}")
+            line = f"{line.rstrip()} delvtrand={rng.normal(0.0, sigma_v):.6e}"
+        lines.append(line)
+    name = f"{cell}_{tag}"
+    text = "\n".join(lines)
+    text = text.replace(f".subckt {cell} ", f".subckt {name} ", 1)
+    text = re.sub(rf"^\.ends {re.escape(cell)}\b", f".ends {name}", text, flags=re.M)
+    return texts + [text], name
+
+
+def lane_file(netlist_path, lane_sp, tag, seed, seed_cells_path, sigma_v=SIGMA_V):
+    """(text, devices): the seed's lane file. seed_cells_path holds the CTLE, slicer and DAC copies
+    of slicer_offset.mismatch_cells (included); the other instances of rx_lane get their copies here
+    (REST_STREAM), and rx_lane places every instance on its own copy."""
+    import slicer_offset  # noqa: PLC0415
+    netlist = pathlib.Path(netlist_path).read_text()
+    lane = pathlib.Path(lane_sp).read_text()
+    own = {"Xctle": slicer_offset.ctle_cell(tag), **{f"Xsl{k}": slicer_offset.slicer_cell(tag, k) for k in range(8)},
+           **{f"Xdac{k}": slicer_offset.dac_cell(tag, k) for k in range(8)}}
+    rng = np.random.default_rng([seed, REST_STREAM])
+    copies, out, in_lane, placed = [], [], False, set()
+    for line in lane.split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "rx_lane"]:
+            in_lane = True
+        elif in_lane and words[:1] == [".ends"]:
+            in_lane = False
+        elif in_lane and words and words[0][0] in "Xx":
+            if words[0] in own:
+                cell = own.pop(words[0])
+            else:
+                texts, cell = tree_copy(netlist, words[-1], f"{tag}_{words[0].lower()}", rng, sigma_v)
+                copies += texts
+            placed.add(words[0])
+            line = " ".join(words[:-1] + [cell])
+        out.append(line)
+    if own:
+        raise sr.BenchError(f"rx_lane places no {', '.join(sorted(own))}: the seed's CTLE, slicer and DAC copies would go unused")
+    devices = sum(len(re.findall(r"^N\w*\s.*delvtrand", text, re.M)) for text in copies)
+    header = (f"* seed {tag}'s lane (benches/mismatch_lane.py): delvtrand sigma {sigma_v * 1e3:g} mV on every transistor;\n"
+              f"* the CTLE, slicers and DACs of bench slicer_offset's draws (default_rng({seed})), the other instances\n"
+              f"* from default_rng([{seed}, {REST_STREAM}])\n")
+    return header + f'.include "{seed_cells_path}"\n' + "\n".join(copies) + "\n" + "\n".join(out) + "\n", devices
+
+
+def plant_offsets_v(zero_codes, thr_offset_v, thr_v_per_code):
+    """[O]: the plant's slicer offsets that put its trimmed state at the transistors' zero codes."""
+    if len(zero_codes) != 8 or not all(isinstance(z, (int, np.integer)) and 0 <= z <= 255 for z in zero_codes):
+        raise ValueError(f"zero_codes must be 8 codes 0 ... 255, not {zero_codes!r}")
+    if not thr_v_per_code > 0:
+        raise ValueError(f"thr_v_per_code must be positive, not {thr_v_per_code!r}")
+    return [thr_offset_v + (int(z) - THR_ZERO_CODE + 0.5) * thr_v_per_code for z in zero_codes]
+
+
+def outer_spare(thr_codes):
+    """The least number of DAC codes beyond an outer data slicer's threshold (either end)."""
+    return min(min(thr_codes[k], 255 - thr_codes[k]) for k in OUTER_SLICERS)
+
+
+# ----------------------------------------------------------------------------- the seed's process
+def cpu_s():
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def seed_job(job_path):
+    """One seed's steps 1-3 (the module's docstring); writes the job's out file: figures or error."""
+    import lane as lane_bench  # noqa: PLC0415
+    import slicer_offset  # noqa: PLC0415
+    job = json.loads(pathlib.Path(job_path).read_text())
+    out = pathlib.Path(job["out"])
+    cpu0 = cpu_s()
+    try:
+        run = slicer_offset.run_from_record(job["run"])
+        tag, seed = job["tag"], int(job["seed"])
+        run.folder.mkdir(parents=True, exist_ok=True)
+        (run.folder / "mm").mkdir(exist_ok=True)
+        cells, draws = slicer_offset.mismatch_cells(tag, seed, run.netlist)
+        seed_cells = run.folder / "mm" / f"{tag}.sp"
+        seed_cells.write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), delvtrand sigma "
+                              f"{slicer_offset.SIGMA_V * 1e3:g} mV), as bench slicer_offset draws them\n" + cells)
+        text, rest = lane_file(run.netlist, LANE_SP, tag, seed, seed_cells)
+        lane_sp = run.folder / f"rx_lane_{tag}.sp"
+        lane_sp.write_text(text)
+        with open(run.folder / "seed.log", "w") as log:
+            # 1. the trim on the seed's transistors
+            trim = slicer_offset.run_trim(run, [(tag, seed)], 1, run.folder / "cosim")
+            zero = [int(z) for z in trim["seeds"][tag]["zero"]]
+            fails = [int(f) for f in trim["seeds"][tag]["fail"]]
+            log.write(f"trim: zero codes {zero}, fail bits {fails}, {trim['decks']} decks\n")
+            # 2. the training on the model of the nominal blocks, its slicers at [O]
+            blocks_path = pathlib.Path(job["blocks"])
+            while not blocks_path.is_file():
+                if not pathlib.Path(f"/proc/{job['parent_pid']}").exists():
+                    raise sr.BenchError("bench lane ended before its blocks were measured")
+                time.sleep(POLL_S)
+            blocks = json.loads(blocks_path.read_text())
+            slicer = blocks["slicer"]
+            offsets = plant_offsets_v(zero, slicer["thr_offset_v"], slicer["thr_v_per_code"])
+            codes = lane_bench.train_handover(run, blocks_path, log, offsets_v=offsets)
+            model_zero = [int(z) for z in codes.get("zero_codes", [])]
+            if len(model_zero) != 8:
+                raise sr.BenchError(f"the training's record has no eight zero codes ({codes.get('zero_codes')!r})")
+            # 3. the transistor lane from the training's codes
+            figures = lane_bench.lane_steps(run, log, blocks, codes, lane_sp=lane_sp)
+        for k in range(8):
+            figures[f"zero_code_{k}"] = zero[k]
+        figures["trim_fail_bits"] = sum(fails)
+        figures["zero_code_disagreements"] = sum(a != b for a, b in zip(zero, model_zero))
+        figures["outer_codes_spare_min"] = outer_spare(list(codes["thr_code"]))
+        figures["mismatch_devices"] = draws + rest
+        figures["seed_cpu_s"] = cpu_s() - cpu0
+        out.write_text(json.dumps({"figures": figures}))
+    except Exception as error:  # the parent reads and raises it: nothing is lost
+        out.write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+        raise
+
+
+def start(run, blocks_path):
+    """Start the seed processes of this run's corner (seeds_at); [(tag, process, out path)]."""
+    import slicer_offset  # noqa: PLC0415
+    started = []
+    for tag, seed in seeds_at(run):
+        folder = pathlib.Path(run.folder) / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        sub = sr.Run(run.corner, folder, run.header, run.netlist, run.vdd, run.temp, dict(run.params))
+        out = folder / "seed.json"
+        if out.exists():
+            out.unlink()
+        job = folder / "job.json"
+        job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "tag": tag, "seed": seed, "out": str(out),
+                                   "blocks": str(pathlib.Path(blocks_path).resolve()), "parent_pid": os.getpid()}, indent=1))
+        log = open(folder / "process.log", "w")
+        process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--seed-job", str(job)],
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        started.append((tag, process, out))
+    return started
+
+
+def finish(started):
+    """Wait for the seed processes; {<tag>_<figure>: value}. A seed that failed raises BenchError."""
+    figures, failed = {}, []
+    for tag, process, out in started:
+        process.wait()
+        record = json.loads(out.read_text()) if out.is_file() else {"error": "it wrote no seed.json"}
+        if process.returncode != 0 or "error" in record:
+            failed.append(f"{tag}: {record.get('error', f'exit code {process.returncode}')} (see {out.parent / 'process.log'})")
+            continue
+        figures.update({f"{tag}_{name}": value for name, value in record["figures"].items()})
+    if failed:
+        raise sr.BenchError("the lane on a mismatched die failed: " + "; ".join(failed))
+    return figures
+
+
+def stop(started):
+    """End the seed processes that still run (the bench failed before collecting them)."""
+    for _, process, _ in started:
+        if process.poll() is None:
+            process.terminate()
+            process.wait()
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] != "--seed-job":
+        raise SystemExit("usage: mismatch_lane.py --seed-job JOB.json (bench lane starts it)")
+    seed_job(sys.argv[2])

@@ -1,0 +1,109 @@
+"""benches/mismatch_lane.py: the die of a seed lane and the offsets its training's plant gets."""
+
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import common  # noqa: E402
+import mismatch_lane as ml  # noqa: E402
+import slicer_offset  # noqa: E402
+import spice_run as sr  # noqa: E402
+
+CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac",
+         "xor_cp", "loop_filter", "bias"]
+
+
+def cell_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    return path
+
+
+def test_tree_copy_draws_every_device_and_gives_each_call_its_own_helper():
+    """The specification's mismatch is on every matched device: a cell with helper cells (demux12
+    calls demux12_ff three times) must get three helper copies, each device line its own draw."""
+    import numpy as np
+    text = (ROOT / "circuits" / "demux12.sp").read_text()
+    texts, name = ml.tree_copy(text, "demux12", "mm99_xdm0", np.random.default_rng(0))
+    assert name == "demux12_mm99_xdm0"
+    names = [re.match(r"\.subckt (\S+)", t).group(1) for t in texts]
+    assert len(names) == 4 and len(set(names)) == 4 and names[-1] == name
+    whole = "\n".join(texts)
+    devices = [line for line in whole.split("\n") if re.match(r"^N\w*\s", line)]
+    nominal = [line for line in text.split("\n") if re.match(r"^N\w*\s", line)]
+    assert devices and all("delvtrand=" in line for line in devices)
+    # the helper's devices once a call, the top's once
+    helper = ml.subckt_text(text, "demux12_ff")
+    top = ml.subckt_text(text, "demux12")
+    count = lambda body: sum(1 for line in body.split("\n") if re.match(r"^N\w*\s", line))  # noqa: E731
+    assert len(devices) == count(top) + 3 * count(helper) and len(nominal) >= count(top) + count(helper)
+    calls = [line.split()[-1] for line in texts[-1].split("\n") if line.startswith("X")]
+    assert len(set(calls)) == 3 and set(calls) == set(names[:-1])
+    assert len({float(line.split("delvtrand=")[1]) for line in devices}) == len(devices)
+
+
+def test_lane_file_puts_every_instance_on_its_own_copy(tmp_path):
+    """Every instance of rx_lane on its own mismatched copy; the CTLE, slicers and DACs on bench
+    slicer_offset's copies of the seed (its trim is that bench's), the clocking placed from the file."""
+    netlist = cell_netlist(tmp_path)
+    seed_cells = tmp_path / "mm99.sp"
+    cells, _ = slicer_offset.mismatch_cells("mm99", 99, netlist)
+    seed_cells.write_text(cells)
+    text, devices = ml.lane_file(netlist, ml.LANE_SP, "mm99", 99, seed_cells)
+    lane = tmp_path / "rx_lane_mm99.sp"
+    lane.write_text(text)
+    body = ml.subckt_text(text, "rx_lane")
+    used = [line.split()[-1] for line in body.split("\n") if line[:1] and line[0] in "Xx"]
+    defined = set(re.findall(r"^\.subckt (\S+)", text + "\n" + cells, re.M))
+    assert len(used) == len(set(used)) == 38
+    assert all(cell in defined for cell in used)
+    assert "ctle_mm99" in used and "slicer_mm99_k7" in used and "thr_dac_mm99_k0" in used
+    assert f'.include "{seed_cells}"' in text and devices > 0
+    ring = common.lane_lines(["Xring"], lane)
+    assert ring.split()[-1] == "ring_osc_mm99_xring"
+    # the copies' own X lines (xor_cp's Xpa1, demux12's Xa ...) never stand for a lane instance
+    assert common.lane_lines(["Xxorcp"], lane).split()[-1] == "xor_cp_mm99_xxorcp"
+
+
+def test_plant_offsets_put_the_model_trim_at_the_transistor_zero_codes():
+    """[O]: offset_trim's zero code is the largest code whose decisions are 1 at zero input; with the
+    plant's law [D] the offsets of [O] give back exactly the transistors' zero codes."""
+    step, thr0 = 2.1e-3, 0.8e-3
+    zero = [0, 1, 60, 127, 128, 129, 200, 254]
+    offsets = ml.plant_offsets_v(zero, thr0, step)
+    for z, offset in zip(zero, offsets):
+        ones = [c for c in range(256) if offset > thr0 + (c - 128) * step]
+        assert max(ones) == z
+    with pytest.raises(ValueError):
+        ml.plant_offsets_v([128] * 7, thr0, step)
+    with pytest.raises(ValueError):
+        ml.plant_offsets_v([256] + [128] * 7, thr0, step)
+    with pytest.raises(ValueError):
+        ml.plant_offsets_v([128] * 8, thr0, 0.0)
+
+
+def test_seed_lanes_run_at_their_corner_with_its_own_wire_load_only():
+    """The seeds run where they leave the fewest codes spare; the wires-doubled run is a stretch row
+    of the nominal lane and runs none."""
+    def run(corner, cwire=None):
+        params = dict(sr.corner(corner).get("params", {}))
+        if cwire is not None:
+            params["cwire"] = cwire
+        return sr.Run(corner, "/tmp", "h", "n", 0.7, 25.0, params)
+    at = {corner for _, _, corner in ml.MISMATCH_LANES}
+    for corner in ("tt", "ss", "ff"):
+        assert [tag for tag, _ in ml.seeds_at(run(corner))] == [t for t, _, c in ml.MISMATCH_LANES if c == corner]
+    nominal = float(sr.corner("ss")["params"]["cwire"])
+    assert ml.seeds_at(run("ss", 2 * nominal)) == []
+    assert at <= {"tt", "ss", "ff"}
+
+
+def test_outer_spare_reads_the_outer_data_slicers_only():
+    codes = [10, 128, 250, 128, 40, 128, 200, 3]
+    assert ml.outer_spare(codes) == 5
