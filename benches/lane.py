@@ -242,10 +242,16 @@ def cpu_s():
 class Lane:
     """The transistor decks of one lane bench run (steps 4 and 5)."""
 
-    def __init__(self, run, log, lane_sp=None):
-        """lane_sp: the lane's file, circuits/rx_lane.sp, or a mismatched die's (benches/mismatch_lane.py)."""
+    def __init__(self, run, log, lane_sp=None, offsets_v=None):
+        """lane_sp: the lane's file, circuits/rx_lane.sp, or a mismatched die's (benches/mismatch_lane.py).
+        offsets_v: the die's eight slicer offsets at the slicer input (zero: the nominal lane's), which
+        move each slicer's threshold from its code's: the eyes' margins are taken against
+        thr_offset_v + (code - 128) thr_v_per_code - offset_k."""
         self.run, self.log = run, log
         self.lane_sp = pathlib.Path(lane_sp) if lane_sp else ROOT / "circuits" / "rx_lane.sp"
+        self.offsets_v = list(offsets_v) if offsets_v is not None else [0.0] * 8
+        if len(self.offsets_v) != 8:
+            raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(self.offsets_v)}")
 
     def say(self, text):
         self.log.write(text + "\n")
@@ -512,7 +518,7 @@ wrdata data.dat {' '.join(probes)}
         sent = levels[SETTLE_SYMBOLS:SETTLE_SYMBOLS + CHECK_SYMBOLS]
         good = np.isfinite(instants)
         thresholds = {phase: [blocks["slicer"]["thr_offset_v"] + (codes["thr_code"][k] - 128) * blocks["slicer"]["thr_v_per_code"]
-                              for k in PHASE_SLICERS[phase]] for phase in ("A", "B")}
+                              - self.offsets_v[k] for k in PHASE_SLICERS[phase]] for phase in ("A", "B")}
         threshold_of = np.array([thresholds[phase] for phase in phases])   # [symbol, eye]
         seen = eye_at_instants(t, v_diff, instants[good], sent[good], threshold_of[good])
         # the model on the same symbols at the same instants, both sides by the model's own
@@ -711,10 +717,11 @@ def bench_steps(bench, run, cpu_start, seeds_blocks):
     return figures
 
 
-def lane_steps(run, log, blocks, codes, lane_sp=None):
-    """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes` (lane_sp: a
-    mismatched die's lane file in place of circuits/rx_lane.sp)."""
-    lane = Lane(run, log, lane_sp)
+def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None):
+    """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes` (lane_sp and
+    offsets_v: a mismatched die's lane file in place of circuits/rx_lane.sp, and its slicer offsets:
+    Lane)."""
+    lane = Lane(run, log, lane_sp, offsets_v)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, vctl {vctl:.4f} V")
     lock, state, acquire_runs = lane.acquire(band, phase, vctl)

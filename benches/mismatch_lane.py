@@ -36,7 +36,12 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      does not (the training's codes are the model die's, so a disagreement would move that
      slicer's thresholds by its difference).
   3. The transistor lane from the training's codes (lane.lane_steps on the lane file): the PLL
-     acquired from the logic's codes, then the data run, with the nominal lane's rules.
+     acquired from the logic's codes, then the data run, with the nominal lane's rules. Its eyes'
+     margins are taken against the die's thresholds, thr_offset_v + (code_k - 128) thr_v_per_code -
+     offset_k with the offsets of [O] (each within half a DAC step of the transistors' own, which
+     the trim places between two codes' thresholds); against the codes' nominal thresholds the
+     first run of seed mm01 at ss read a sampling margin of -33 mV on a lane that decided all 130
+     symbols right (design run build/dev/seedtest of 2026-12-20).
 Nothing in it reads the sent symbols but the bench's own error count, as in the nominal lane.
 
 Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane.lane_steps
@@ -216,7 +221,7 @@ def seed_job(job_path):
             if len(model_zero) != 8:
                 raise sr.BenchError(f"the training's record has no eight zero codes ({codes.get('zero_codes')!r})")
             # 3. the transistor lane from the training's codes
-            figures = lane_bench.lane_steps(run, log, blocks, codes, lane_sp=lane_sp)
+            figures = lane_bench.lane_steps(run, log, blocks, codes, lane_sp=lane_sp, offsets_v=offsets)
         for k in range(8):
             figures[f"zero_code_{k}"] = zero[k]
         figures["trim_fail_bits"] = sum(fails)
