@@ -524,6 +524,33 @@ eyes are 79-92 mV high:
 the eyes as the receiver sees them are the lower figures, and they are the ones the rows judge.
 The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges does not see.
 
+### The lane on mismatched dies
+
+Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
+each at the corner where it leaves the fewest DAC codes beyond its outer thresholds
+(benches/mismatch_lane.py, MISMATCH_LANES): mm15 and mm24, the largest CTLE output offsets of
+each sign (-17.9 and +13.7 mV at ss), and mm01, the largest slicer-and-DAC offset (+99.4 mV on
+slicer 6 at ss) and the fewest codes spare (17 at ss); all three leave their fewest codes at ss
+(bench slicer_offset's records of the signoff sim run build/dev/so_ss and the CI run named in
+Results). On such a die every transistor of the lane carries its own delvtrand draw (10 mV sigma):
+the CTLE, slicers and DACs exactly as bench slicer_offset draws that seed, every other instance
+(bias, termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac,
+xor_cp, loop filter, and each helper cell inside them) from a second stream of the seed. The die is
+trimmed on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); the rest
+of the training runs on the model of the corner's nominal blocks with its slicers at the die's
+trimmed offsets (offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code for the zero code Z_k,
+so that the model's own trim finds Z_k again: zero_code_disagreements counts where it does not);
+the transistor lane then acquires the clock and carries data from those codes with the nominal
+lane's rules, its eyes' margins taken against the die's thresholds (within half a DAC step of the
+transistors' own). Each seed runs in a process of its own beside the nominal lane. Its figures
+are printed as <seed>_<figure> and stand in Results (bench lane on mismatched dies). A first run
+of seed mm01 at ss on the nominal blocks of design run build/dev/ms13b (design run
+build/dev/seedtest of 2026-12-20): zero codes 86 137 88 127 131 135 78 128 (no fail bit), trained
+thresholds 19 138 158 128 63 136 148 129 (19 codes spare below slicer 0), band 7, vctl from 0.313
+to 0.274 V in the transistor acquisition (the die's ring runs faster than the nominal one), 0
+symbol errors of 130, eye heights 89.7 / 96.5 / 100.4 mV, widths 0.59 / 0.57 / 0.50 UI, sampling
+margin 33.7 mV, 1345 CPU s at a load of about 30 on the 8 cores.
+
 ## Energy by block
 
 Bench lane's data run with the metered lane, over the 130 compared symbols (260 bits), logic
