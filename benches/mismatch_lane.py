@@ -75,8 +75,9 @@ SIGMA_V = 0.010                  # delvtrand sigma on each device (specification
 REST_STREAM = 14                 # the second stream of a seed: default_rng([seed, REST_STREAM])
 THR_ZERO_CODE = 128
 OUTER_SLICERS = (0, 2, 4, 6)     # k = 4 ph + s: s = 0 the low, 2 the high data slicer
-# The seeds, from bench slicer_offset's 30 (its records slicer_offsets.json at tt / ss / ff; the
-# choice and its figures: docs/datasheet.md, "The lane on mismatched dies"): (tag, seed, corner).
+# The seeds, from bench slicer_offset's 30 (its records slicer_offsets.json at tt / ss / ff of the
+# clean-clone CI run of a613b53; the figures: docs/datasheet.md, "The lane on mismatched dies"), each
+# at the corner where it leaves the fewest codes beyond an outer threshold: (tag, seed, corner).
 MISMATCH_LANES = (("mm15", 15, "ss"),   # the largest negative CTLE output offset
                   ("mm24", 24, "ss"),   # the largest positive CTLE output offset
                   ("mm01", 1, "ss"))    # the largest slicer-and-DAC offset, the fewest codes spare

@@ -528,11 +528,12 @@ The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges
 
 Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
 each at the corner where it leaves the fewest DAC codes beyond its outer thresholds
-(benches/mismatch_lane.py, MISMATCH_LANES): mm15 and mm24, the largest CTLE output offsets of
-each sign (-17.9 and +13.7 mV at ss), and mm01, the largest slicer-and-DAC offset (+99.4 mV on
-slicer 6 at ss) and the fewest codes spare (17 at ss); all three leave their fewest codes at ss
-(bench slicer_offset's records of the signoff sim run build/dev/so_ss and the CI run named in
-Results). On such a die every transistor of the lane carries its own delvtrand draw (10 mV sigma):
+(benches/mismatch_lane.py, MISMATCH_LANES), chosen from bench slicer_offset's records
+(slicer_offsets.json) of the clean-clone CI run of a613b53 from 2026-12-20T22:27Z: mm15 and mm24,
+the largest CTLE output offsets of each sign at every corner (-19.0 / -17.9 / -19.5 and +14.5 /
++13.7 / +14.9 mV at tt / ss / ff), and mm01, the largest slicer-and-DAC offset (99.5 / 99.4 / 105.6
+mV, slicer 6). All three leave their fewest codes beyond an outer threshold at ss (mm15 22 / 17 /
+31, mm24 62 / 59 / 67, mm01 21 / 17 / 31 codes at tt / ss / ff), so all three run at ss. On such a die every transistor of the lane carries its own delvtrand draw (10 mV sigma):
 the CTLE, slicers and DACs exactly as bench slicer_offset draws that seed, every other instance
 (bias, termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac,
 xor_cp, loop filter, and each helper cell inside them) from a second stream of the seed. The die is
