@@ -475,9 +475,10 @@ issue 13 it was -25 at tt (5 of 30 seeds with an outer threshold beyond the DAC;
 build/dev/so_tt of 2026-12-20 at b49498e); with issue 13's CTLE and the DAC's first step (1.94 /
 1.81 mV a code at the slicer input at tt / ss) 12 / 6 (clean-clone CI run of d146117). The DAC's
 step follows vdd, so ss, at the lowest supply, runs out of codes first; the step is now sized for
-ss (2.00 mV a code there) and the DAC's common mode set to the CTLE's, which gave 17 codes at ss and
-31 at ff (signoff sim runs of 2026-12-20; docs/failures/ctle-offset-dac-reach.md, attempt 2). The
-figures of the sign-off run are in Results.
+ss (2.00 mV a code there) and the DAC's common mode set to the CTLE's, which gave 21 / 17 / 31 codes
+at tt / ss / ff in the clean-clone CI run of a613b53 (docs/failures/ctle-offset-dac-reach.md,
+attempt 2), none of the 120 seed-slicer pairs under 8 at any corner. The figures of the sign-off
+run are in Results.
 
 **Every wire load doubled.** The report on how the eye, the rotator's INL and DNL and the
 ring's band coverage move when every wire load doubles (0.15 to 0.3 fF), and the wire-load
@@ -914,9 +915,9 @@ Known weaknesses of the design, whose rows are met:
   spread is mostly the slicers' and DACs' own offsets (about 31-33 mV sigma, up to 89 mV at tt),
   and the least spare beyond an outer threshold over the 30 seeds, outer_codes_spare_min, was 12 /
   6 DAC codes at tt / ss with the DAC's first step (clean-clone CI run of d146117; before issue 13:
-  -25 at tt, five seeds out of reach). With the step sized for ss it is 17 / 31 codes at ss / ff
-  (signoff sim runs of 2026-12-20, docs/failures/ctle-offset-dac-reach.md); the figures at every
-  corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
+  -25 at tt, five seeds out of reach). With the step sized for ss it is 21 / 17 / 31 codes at tt /
+  ss / ff (clean-clone CI run of a613b53, docs/failures/ctle-offset-dac-reach.md); the figures at
+  every corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
   what limits the reach; a lower-offset slicer (its input pair and latch at lower gm/ID, or a
   preamplifier) is the next step if a larger population is to be served.
 - The slicer's memory (2.9-8.1 mV before issue 13) is removed: hysteresis_max_mv 0.125 mV at tt

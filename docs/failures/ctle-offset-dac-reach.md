@@ -126,6 +126,7 @@ ss (build/dev/so_ss in the DAC's worktree): outer_codes_spare_min 17 (low 17, hi
 seed-slicer pair under 8, outer distances 69-70 codes, dac_step_mv 2.005, slicer_dac_offset_max_mv
 92.4 (sigma 34.4; 87.4 and 32.9 with the old DAC at its lower common mode; the rise is not traced), after_trim_max_mv 2.16; ff (build/dev/so_ff in the worktree of the ff
 operating-point fix, the same DAC; the folder was not kept): outer_codes_spare_min 31 (low 31, high 35), distances 59-61,
-dac_step_mv 2.297, slicer_dac_offset_max_mv 96.7, after_trim_max_mv 2.59. The aim of 8 is met at
-ss and ff; tt is measured by the next CI run. The slicers' own offset (34-36 mV sigma with the
+dac_step_mv 2.297, slicer_dac_offset_max_mv 96.7, after_trim_max_mv 2.59. The clean-clone CI run of
+a613b53 from 2026-12-20T22:27Z gave the same figures at ss and ff and 21 codes at tt: the aim of 8
+is met at every corner. The slicers' own offset (34-36 mV sigma with the
 DACs) is what a further margin would come from (a lower-offset slicer), not needed for the aim.
