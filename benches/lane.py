@@ -36,8 +36,8 @@ The steps, top to bottom:
      against the transistors on the same symbols and sampling instants.
   6. (lane) Beside steps 1-5 of the nominal lane, bench lane runs the lane on mismatched dies of its corner
      (benches/mismatch_lane.py: three named seeds of bench slicer_offset, each in a process of its
-     own from the bench's start: the trim on the seed's transistors, then the training on the model
-     of this run's blocks with the seed's trimmed offsets, then steps 4 and 5 on the seed's lane)
+     own from the bench's start: the trim on the seed's transistors, the blocks measured on the
+     die, the training on the die's model with its trimmed offsets, then steps 4 and 5 on the die)
      and prints their figures under the seed's name (<seed>_symbol_errors, ...).
 
 Prints (name = number), bench model: lock_word_clocks, drift_errors, jtran_bandwidth_mhz,
@@ -664,14 +664,10 @@ def main():
     else:
         run = spice_run.signoff_run(args.bench)
     cpu_start = cpu_s()
-    # bench lane: the lanes on mismatched dies of this corner, each in a process of its own from the
-    # start (its trim needs no blocks; its training waits for the nominal lane's, seeds_blocks.json)
-    seeds_blocks = pathlib.Path(run.folder) / "seeds_blocks.json"
-    if seeds_blocks.exists():
-        seeds_blocks.unlink()
-    started = mismatch_lane.start(run, seeds_blocks) if args.bench == "lane" else []
+    # bench lane: the lanes on mismatched dies of this corner, each in a process of its own
+    started = mismatch_lane.start(run) if args.bench == "lane" else []
     try:
-        figures = bench_steps(args.bench, run, cpu_start, seeds_blocks)
+        figures = bench_steps(args.bench, run, cpu_start)
         if started:
             figures.update(mismatch_lane.finish(started))
     finally:
@@ -680,7 +676,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def bench_steps(bench, run, cpu_start, seeds_blocks):
+def bench_steps(bench, run, cpu_start):
     """Steps 1-3 (bench model) or 1-5 (bench lane) of the nominal lane; its figures."""
     import measure_all
     from model import report
@@ -688,10 +684,6 @@ def bench_steps(bench, run, cpu_start, seeds_blocks):
         # 1. the blocks at this corner, and the model built from them
         blocks = measure_all.measure_blocks(run)
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
-        if bench == "lane":
-            spare = seeds_blocks.with_suffix(".part")
-            spare.write_text(blocks_path.read_text())
-            os.replace(spare, seeds_blocks)       # whole, for the seed processes
         if bench == "model":
             # 2. the model's own figures (their CPU seconds and the machine's load beside them)
             cpu_figures = cpu_s()

@@ -16,26 +16,35 @@ reads it):
     stream default_rng([seed, REST_STREAM]): one copy of its cell an instance, and inside it one copy
     of each helper cell a call (demux12's flip-flops, quad_mux's gates, xor_cp's inverters and XORs),
     depth first in file order.
-The lane file (lane_file) holds those copies and rx_lane with each instance on its own copy; the
-seed's decks include it where the nominal lane's include circuits/rx_lane.sp, and the clock decks
-place the clocking's instances from it (common.lane_lines with its path).
+The die's files (die_files): its cell netlist, the run's cells with all the die's copies added, and
+its lane file, rx_lane with each instance on its own copy; the die's decks include them where the
+nominal lane's include the run's cells and circuits/rx_lane.sp, and every deck that places an
+instance of the lane takes its line from the die's lane file (common.LANE_SP, set in the seed's
+own process, and common.lane_lines with its path).
 
 The steps of one seed, in a process of its own (seed_job) beside the nominal lane:
   1. The trim: bench slicer_offset's own (slicer_offset.run_trim: the RTL offset_trim in Icarus
      against that bench's trim decks of this seed: the seed's CTLE in cal mode, its slicers and
      DACs, the clock buffers and bias nominal, as that bench has them), giving the zero codes Z_k
      and the fail bits.
-  2. The rest of the training on the model of the nominal blocks (the nominal lane's blocks.json),
-     its plant's slicers at the offsets that put the model's trimmed die where the transistors'
-     is. offset_trim's zero code is the largest code whose decisions are still 1 at zero input, so
-     on the transistors the slicer's offset lies between the thresholds of codes Z_k and Z_k + 1,
-     and the plant (model/plant.py [D]: 1 when v + offset_k > thr_offset_v + (code - 128)
-     thr_v_per_code) gets the middle of that interval:
+  2. The blocks measured on the die (benches/blocks/measure_all.py: its front end, ring, rotator,
+     loop filter and PLL from the die's own instances; the slicer record from the nominal slicer,
+     as for every lane, its offsets being the trim's), and the model built from them. A first cut
+     trained on the nominal lane's blocks: on seed mm15 at ss the die's PLL then locked 35 ps
+     (sampling_offset_ps 34.6) from where the nominal model put the sampling instants, and the
+     lane made 20 symbol errors in 130 with its best-phase eyes 104-116 mV open (signoff sim run
+     build/dev/lane_ss_seeds of 2026-12-20): the phase that the training chooses depends on the
+     die's clocking, which only the die's own blocks carry.
+  3. The rest of the training on the die's model, its plant's slicers at the offsets that put the
+     model's trimmed die where the transistors' is. offset_trim's zero code is the largest code
+     whose decisions are still 1 at zero input, so on the transistors the slicer's offset lies
+     between the thresholds of codes Z_k and Z_k + 1, and the plant (model/plant.py [D]: 1 when
+     v + offset_k > thr_offset_v + (code - 128) thr_v_per_code) gets the middle of that interval:
         offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code                         [O]
      The model's own trim then finds Z_k again; zero_code_disagreements counts the slicers where it
      does not (the training's codes are the model die's, so a disagreement would move that
      slicer's thresholds by its difference).
-  3. The transistor lane from the training's codes (lane.lane_steps on the lane file): the PLL
+  4. The transistor lane from the training's codes (lane.lane_steps on the die's files): the PLL
      acquired from the logic's codes, then the data run, with the nominal lane's rules. Its eyes'
      margins are taken against the die's thresholds, thr_offset_v + (code_k - 128) thr_v_per_code -
      offset_k with the offsets of [O] (each within half a DAC step of the transistors' own, which
@@ -52,13 +61,11 @@ process's CPU seconds, ngspice and Icarus included).
 """
 
 import json
-import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -82,7 +89,6 @@ MISMATCH_LANES = (("mm15", 15, "ss"),   # the largest negative CTLE output offse
                   ("mm24", 24, "ss"),   # the largest positive CTLE output offset
                   ("mm01", 1, "ss"))    # the largest slicer-and-DAC offset, the fewest codes spare
 SEED_INSTANCES = ("Xctle", *(f"Xsl{k}" for k in range(8)), *(f"Xdac{k}" for k in range(8)))
-POLL_S = 0.5                     # a seed process looks for the nominal lane's blocks this often
 
 
 def seeds_at(run):
@@ -128,39 +134,44 @@ def tree_copy(netlist_text, cell, tag, rng, sigma_v=SIGMA_V):
     return texts + [text], name
 
 
-def lane_file(netlist_path, lane_sp, tag, seed, seed_cells_path, sigma_v=SIGMA_V):
-    """(text, devices): the seed's lane file. seed_cells_path holds the CTLE, slicer and DAC copies
-    of slicer_offset.mismatch_cells (included); the other instances of rx_lane get their copies here
-    (REST_STREAM), and rx_lane places every instance on its own copy."""
+def die_files(netlist_path, lane_sp, tag, seed, seed_cells, sigma_v=SIGMA_V):
+    """(cells text, lane text, devices) of the seed's die. seed_cells: the text of the CTLE, slicer
+    and DAC copies of slicer_offset.mismatch_cells; the other instances of rx_lane get their copies
+    here (REST_STREAM). The cells text is the run's netlist with all the copies added; the lane
+    text is rx_lane alone, each instance on its own copy."""
     import slicer_offset  # noqa: PLC0415
     netlist = pathlib.Path(netlist_path).read_text()
     lane = pathlib.Path(lane_sp).read_text()
     own = {"Xctle": slicer_offset.ctle_cell(tag), **{f"Xsl{k}": slicer_offset.slicer_cell(tag, k) for k in range(8)},
            **{f"Xdac{k}": slicer_offset.dac_cell(tag, k) for k in range(8)}}
     rng = np.random.default_rng([seed, REST_STREAM])
-    copies, out, in_lane, placed = [], [], False, set()
+    copies, out, in_lane = [], [], False
     for line in lane.split("\n"):
         words = line.split()
         if words[:2] == [".subckt", "rx_lane"]:
             in_lane = True
         elif in_lane and words[:1] == [".ends"]:
             in_lane = False
-        elif in_lane and words and words[0][0] in "Xx":
+            out.append(line)
+            continue
+        if not in_lane:
+            continue
+        if words and words[0][0] in "Xx":
             if words[0] in own:
                 cell = own.pop(words[0])
             else:
                 texts, cell = tree_copy(netlist, words[-1], f"{tag}_{words[0].lower()}", rng, sigma_v)
                 copies += texts
-            placed.add(words[0])
             line = " ".join(words[:-1] + [cell])
         out.append(line)
     if own:
         raise sr.BenchError(f"rx_lane places no {', '.join(sorted(own))}: the seed's CTLE, slicer and DAC copies would go unused")
     devices = sum(len(re.findall(r"^N\w*\s.*delvtrand", text, re.M)) for text in copies)
-    header = (f"* seed {tag}'s lane (benches/mismatch_lane.py): delvtrand sigma {sigma_v * 1e3:g} mV on every transistor;\n"
-              f"* the CTLE, slicers and DACs of bench slicer_offset's draws (default_rng({seed})), the other instances\n"
-              f"* from default_rng([{seed}, {REST_STREAM}])\n")
-    return header + f'.include "{seed_cells_path}"\n' + "\n".join(copies) + "\n" + "\n".join(out) + "\n", devices
+    note = (f"* seed {tag}'s die (benches/mismatch_lane.py): delvtrand sigma {sigma_v * 1e3:g} mV on every transistor;\n"
+            f"* the CTLE, slicers and DACs of bench slicer_offset's draws (default_rng({seed})), the other instances\n"
+            f"* from default_rng([{seed}, {REST_STREAM}])\n")
+    cells = netlist + "\n" + note + seed_cells + "\n" + "\n".join(copies) + "\n"
+    return cells, note + "\n".join(out) + "\n", devices
 
 
 def plant_offsets_v(zero_codes, thr_offset_v, thr_v_per_code):
@@ -184,8 +195,10 @@ def cpu_s():
 
 
 def seed_job(job_path):
-    """One seed's steps 1-3 (the module's docstring); writes the job's out file: figures or error."""
+    """One seed's steps 1-4 (the module's docstring); writes the job's out file: figures or error."""
+    import common  # noqa: PLC0415
     import lane as lane_bench  # noqa: PLC0415
+    import measure_all  # noqa: PLC0415
     import slicer_offset  # noqa: PLC0415
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
@@ -195,34 +208,34 @@ def seed_job(job_path):
         tag, seed = job["tag"], int(job["seed"])
         run.folder.mkdir(parents=True, exist_ok=True)
         (run.folder / "mm").mkdir(exist_ok=True)
-        cells, draws = slicer_offset.mismatch_cells(tag, seed, run.netlist)
-        seed_cells = run.folder / "mm" / f"{tag}.sp"
-        seed_cells.write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), delvtrand sigma "
-                              f"{slicer_offset.SIGMA_V * 1e3:g} mV), as bench slicer_offset draws them\n" + cells)
-        text, rest = lane_file(run.netlist, LANE_SP, tag, seed, seed_cells)
-        lane_sp = run.folder / f"rx_lane_{tag}.sp"
-        lane_sp.write_text(text)
+        seed_cells, draws = slicer_offset.mismatch_cells(tag, seed, run.netlist)
+        (run.folder / "mm" / f"{tag}.sp").write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), delvtrand "
+                                                     f"sigma {slicer_offset.SIGMA_V * 1e3:g} mV), as bench slicer_offset "
+                                                     "draws them\n" + seed_cells)
+        cells, lane_text, rest = die_files(run.netlist, LANE_SP, tag, seed, seed_cells)
+        die_cells, die_lane = run.folder / f"cells_{tag}.spice", run.folder / f"rx_lane_{tag}.sp"
+        die_cells.write_text(cells)
+        die_lane.write_text(lane_text)
+        die = sr.Run(run.corner, run.folder / "die", run.header, die_cells, run.vdd, run.temp, dict(run.params))
+        die.folder.mkdir(exist_ok=True)
         with open(run.folder / "seed.log", "w") as log:
-            # 1. the trim on the seed's transistors
+            # 1. the trim on the seed's transistors (bench slicer_offset's decks, on the run's cells)
             trim = slicer_offset.run_trim(run, [(tag, seed)], 1, run.folder / "cosim")
             zero = [int(z) for z in trim["seeds"][tag]["zero"]]
             fails = [int(f) for f in trim["seeds"][tag]["fail"]]
             log.write(f"trim: zero codes {zero}, fail bits {fails}, {trim['decks']} decks\n")
-            # 2. the training on the model of the nominal blocks, its slicers at [O]
-            blocks_path = pathlib.Path(job["blocks"])
-            while not blocks_path.is_file():
-                if not pathlib.Path(f"/proc/{job['parent_pid']}").exists():
-                    raise sr.BenchError("bench lane ended before its blocks were measured")
-                time.sleep(POLL_S)
-            blocks = json.loads(blocks_path.read_text())
+            # 2. the blocks measured on the die: every instance the decks place is the die's
+            common.LANE_SP = die_lane
+            blocks = measure_all.measure_blocks(die)
+            # 3. the rest of the training on the die's model, its slicers at [O]
             slicer = blocks["slicer"]
             offsets = plant_offsets_v(zero, slicer["thr_offset_v"], slicer["thr_v_per_code"])
-            codes = lane_bench.train_handover(run, blocks_path, log, offsets_v=offsets)
+            codes = lane_bench.train_handover(die, die.folder / "blocks.json", log, offsets_v=offsets)
             model_zero = [int(z) for z in codes.get("zero_codes", [])]
             if len(model_zero) != 8:
                 raise sr.BenchError(f"the training's record has no eight zero codes ({codes.get('zero_codes')!r})")
-            # 3. the transistor lane from the training's codes
-            figures = lane_bench.lane_steps(run, log, blocks, codes, lane_sp=lane_sp, offsets_v=offsets)
+            # 4. the transistor lane from the training's codes
+            figures = lane_bench.lane_steps(die, log, blocks, codes, lane_sp=die_lane, offsets_v=offsets)
         for k in range(8):
             figures[f"zero_code_{k}"] = zero[k]
         figures["trim_fail_bits"] = sum(fails)
@@ -236,7 +249,7 @@ def seed_job(job_path):
         raise
 
 
-def start(run, blocks_path):
+def start(run):
     """Start the seed processes of this run's corner (seeds_at); [(tag, process, out path)]."""
     import slicer_offset  # noqa: PLC0415
     started = []
@@ -248,8 +261,7 @@ def start(run, blocks_path):
         if out.exists():
             out.unlink()
         job = folder / "job.json"
-        job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "tag": tag, "seed": seed, "out": str(out),
-                                   "blocks": str(pathlib.Path(blocks_path).resolve()), "parent_pid": os.getpid()}, indent=1))
+        job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "tag": tag, "seed": seed, "out": str(out)}, indent=1))
         log = open(folder / "process.log", "w")
         process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--seed-job", str(job)],
                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

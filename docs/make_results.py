@@ -120,6 +120,35 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwid
                   ("load_average_1min", "")]
 
 
+SEED_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_min_mv", "mV"), ("eye_width_min_ui", "UI"),
+                ("sampling_margin_mv", "mV"), ("lock_drift_ps", "ps"), ("outer_codes_spare_min", "codes"),
+                ("zero_code_disagreements", "slicers"), ("trim_fail_bits", "bits"), ("band_code", ""),
+                ("phase_code", ""), ("energy_pj_per_bit", "pJ/bit"), ("seed_cpu_s", "CPU s")]
+
+
+def seed_table():
+    """Bench lane's lanes on mismatched dies (benches/mismatch_lane.py MISMATCH_LANES): each seed's
+    figures from the lane run of its corner; SystemExit when a seed has none there."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import mismatch_lane  # noqa: PLC0415
+    figures = bench_figures("lane")
+    lines = ["Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor "
+             "of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the "
+             "seed's trimmed offsets; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):", "",
+             "| figure | " + " | ".join(f"{tag} ({corner})" for tag, _, corner in mismatch_lane.MISMATCH_LANES) + " |",
+             "|---|" + "---|" * len(mismatch_lane.MISMATCH_LANES)]
+    for tag, _, corner in mismatch_lane.MISMATCH_LANES:
+        if f"{tag}_symbol_errors" not in figures.get(corner, {}):
+            raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of seed {tag}")
+    for key, unit in SEED_FIGURES + [(f"zero_code_{k}", "") for k in range(8)]:
+        cells = []
+        for tag, _, corner in mismatch_lane.MISMATCH_LANES:
+            value = figures[corner].get(f"{tag}_{key}")
+            cells.append("" if value is None else f"{value:.4g} {unit}".strip())
+        lines.append(f"| {key} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def bench_table(bench, wanted):
     """The bench's own figures at each of its runs (spec/BENCH/RUN/command.log)."""
     figures = bench_figures(bench)
@@ -274,7 +303,7 @@ def main():
     inputs = read_inputs()
     stamp = inputs[3]
     common = (table(*inputs) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
-              + bench_table("lane", LANE_FIGURES))
+              + bench_table("lane", LANE_FIGURES) + "\n\n" + seed_table())
     sheet = (common + "\n\n"
              + "\n\n".join(block_table(bench, title, wanted, stamp) for bench, title, wanted in BLOCK_TABLES)
              + "\n\n" + flow_table(stamp) + "\n\n" + budget_table() + "\n\n" + margin_table())

@@ -48,23 +48,24 @@ def test_tree_copy_draws_every_device_and_gives_each_call_its_own_helper():
     assert len({float(line.split("delvtrand=")[1]) for line in devices}) == len(devices)
 
 
-def test_lane_file_puts_every_instance_on_its_own_copy(tmp_path):
+def test_die_files_put_every_instance_on_its_own_copy(tmp_path):
     """Every instance of rx_lane on its own mismatched copy; the CTLE, slicers and DACs on bench
-    slicer_offset's copies of the seed (its trim is that bench's), the clocking placed from the file."""
+    slicer_offset's copies of the seed (its trim is that bench's); the die's cells define every copy
+    beside the run's own cells, and the clocking is placed from the die's lane file."""
     netlist = cell_netlist(tmp_path)
-    seed_cells = tmp_path / "mm99.sp"
-    cells, _ = slicer_offset.mismatch_cells("mm99", 99, netlist)
-    seed_cells.write_text(cells)
-    text, devices = ml.lane_file(netlist, ml.LANE_SP, "mm99", 99, seed_cells)
+    seed_cells, _ = slicer_offset.mismatch_cells("mm99", 99, netlist)
+    cells, lane_text, devices = ml.die_files(netlist, ml.LANE_SP, "mm99", 99, seed_cells)
     lane = tmp_path / "rx_lane_mm99.sp"
-    lane.write_text(text)
-    body = ml.subckt_text(text, "rx_lane")
+    lane.write_text(lane_text)
+    body = ml.subckt_text(lane_text, "rx_lane")
     used = [line.split()[-1] for line in body.split("\n") if line[:1] and line[0] in "Xx"]
-    defined = set(re.findall(r"^\.subckt (\S+)", text + "\n" + cells, re.M))
+    defined = re.findall(r"^\.subckt (\S+)", cells, re.M)
     assert len(used) == len(set(used)) == 38
     assert all(cell in defined for cell in used)
+    assert len(defined) == len(set(defined))          # no cell defined twice
     assert "ctle_mm99" in used and "slicer_mm99_k7" in used and "thr_dac_mm99_k0" in used
-    assert f'.include "{seed_cells}"' in text and devices > 0
+    assert "rx_lane" not in defined and devices > 0
+    assert cells.startswith(netlist.read_text())       # the run's own cells stay, nominal
     ring = common.lane_lines(["Xring"], lane)
     assert ring.split()[-1] == "ring_osc_mm99_xring"
     # the copies' own X lines (xor_cp's Xpa1, demux12's Xa ...) never stand for a lane instance

@@ -54,12 +54,14 @@ def ring_start(vdd_v, taps=RING_TAPS, buffers=CLOCK_BUFFERS):
     return "\n".join(lines)
 
 
-def lane_lines(names, path=LANE_SP):
+def lane_lines(names, path=None):
     """The lines of the subcircuit rx_lane that place these instances (X names), as they stand in
-    circuits/rx_lane.sp, or in `path` (a mismatched die's lane file, benches/mismatch_lane.py, whose
-    instances stand on their own copies of the cells; only the lines inside rx_lane count)."""
+    LANE_SP (circuits/rx_lane.sp; a mismatched die's process sets it to the die's lane file,
+    benches/mismatch_lane.py, whose instances stand on their own copies of the cells), or in
+    `path`; only the lines inside rx_lane count."""
+    path = pathlib.Path(path) if path else LANE_SP
     found, in_lane = {}, False
-    for line in pathlib.Path(path).read_text().split("\n"):
+    for line in path.read_text().split("\n"):
         words = line.split()
         if words[:2] == [".subckt", "rx_lane"]:
             in_lane = True

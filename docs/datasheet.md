@@ -538,20 +538,23 @@ mV, slicer 6). All three leave their fewest codes beyond an outer threshold at s
 the CTLE, slicers and DACs exactly as bench slicer_offset draws that seed, every other instance
 (bias, termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac,
 xor_cp, loop filter, and each helper cell inside them) from a second stream of the seed. The die is
-trimmed on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); the rest
-of the training runs on the model of the corner's nominal blocks with its slicers at the die's
-trimmed offsets (offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code for the zero code Z_k,
-so that the model's own trim finds Z_k again: zero_code_disagreements counts where it does not);
-the transistor lane then acquires the clock and carries data from those codes with the nominal
-lane's rules, its eyes' margins taken against the die's thresholds (within half a DAC step of the
-transistors' own). Each seed runs in a process of its own beside the nominal lane. Its figures
-are printed as <seed>_<figure> and stand in Results (bench lane on mismatched dies). A first run
-of seed mm01 at ss on the nominal blocks of design run build/dev/ms13b (design run
-build/dev/seedtest of 2026-12-20): zero codes 86 137 88 127 131 135 78 128 (no fail bit), trained
-thresholds 19 138 158 128 63 136 148 129 (19 codes spare below slicer 0), band 7, vctl from 0.313
-to 0.274 V in the transistor acquisition (the die's ring runs faster than the nominal one), 0
-symbol errors of 130, eye heights 89.7 / 96.5 / 100.4 mV, widths 0.59 / 0.57 / 0.50 UI, sampling
-margin 33.7 mV, 1345 CPU s at a load of about 30 on the 8 cores.
+trimmed on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); its blocks
+are measured on the die (its front end, ring, rotator, loop filter and PLL, every instance from the
+die's lane file) and the rest of the training runs on the model built from them, with its slicers
+at the die's trimmed offsets (offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code for the
+zero code Z_k, so that the model's own trim finds Z_k again: zero_code_disagreements counts where it
+does not); the transistor lane then acquires the clock and carries data from those codes with the
+nominal lane's rules, its eyes' margins taken against the die's thresholds (within half a DAC step
+of the transistors' own). Each seed runs in a process of its own beside the nominal lane, and its
+figures are printed as <seed>_<figure> (Results, bench lane on mismatched dies).
+
+Trained on the nominal lane's model instead, the dies' PLLs locked their sampling instants 25-35 ps
+from where that model put them (the die's clocking moves the lock phase), and mm15 made 20 symbol
+errors in 130 (signoff sim run build/dev/lane_ss_seeds of 2026-12-20;
+docs/failures/mismatch-lane-nominal-model.md). On its own blocks' model, mm15 at ss (design run
+build/dev/seedtest2 of 2026-12-21): phase code 6 (7 on the nominal model), 0 symbol errors of 130,
+sampling offset -11.8 ps, least eye 100.0 mV, least width 0.52 UI, sampling margin 47.0 mV, 10 codes
+spare beyond the outer thresholds, 1351 CPU s. The CI run's figures of all three are in Results.
 
 ## Energy by block
 
@@ -894,7 +897,7 @@ train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recover
 search (band_search-over-speed-start, band_search-aliased-count), the PRBS checker
 (prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
-bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, lane-data-step, lane-eye-width-clipped,
+bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, mismatch-lane-nominal-model, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
 ## What is not met or not built yet
