@@ -543,12 +543,15 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
     line and has no OP_RESCUE, the fourth adds OP_RESCUE back, and a fourth failure stops the bench."""
     calls = []
 
-    def simulate(run, name, body):
-        calls.append((name, body))
-        if len(calls) < 3:
-            raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
-        return ""
-    monkeypatch.setattr(so.sr, "simulate", simulate)
+    def failing(times):
+        """A simulate whose first `times` decks find no operating point."""
+        def simulate(run, name, body):
+            calls.append((name, body))
+            if len(calls) <= times:
+                raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
+            return ""
+        return simulate
+    monkeypatch.setattr(so.sr, "simulate", failing(2))
     body = "X\n.nodeset v(xsl0.oa)=0.7\n.control\ntran 1p 1n\nwrdata d.dat v(a)\n.endc\n"
     assert so.simulate_with_rescue(None, "d", body) == "d_fresh"
     name, text = calls[2]
@@ -556,13 +559,7 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
     assert "wrdata d_fresh.dat v(a)" in text
 
     calls.clear()
-
-    def three_fail(run, name, body):
-        calls.append((name, body))
-        if len(calls) < 4:
-            raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
-        return ""
-    monkeypatch.setattr(so.sr, "simulate", three_fail)
+    monkeypatch.setattr(so.sr, "simulate", failing(3))
     assert so.simulate_with_rescue(None, "d", body) == "d_fresh_rescue"
     name, text = calls[3]
     assert so.OP_RESCUE + "\n.control" in text and "v(xsl0.oa)" not in text and "wrdata d_fresh_rescue.dat v(a)" in text
