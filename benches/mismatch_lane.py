@@ -75,9 +75,10 @@ sys.path.insert(0, str(HERE / "blocks"))
 sys.path.insert(0, str(HERE.parent))
 
 import spice_run as sr  # noqa: E402
+import common  # noqa: E402
 
 ROOT = sr.ROOT
-LANE_SP = ROOT / "circuits" / "rx_lane.sp"
+LANE_SP = common.LANE_SP          # the nominal lane (circuits/rx_lane.sp), before a seed process points common at its die
 SIGMA_V = 0.010                  # delvtrand sigma on each device (specification: 10 mV)
 REST_STREAM = 14                 # the second stream of a seed: default_rng([seed, REST_STREAM])
 THR_ZERO_CODE = 128
@@ -196,7 +197,6 @@ def cpu_s():
 
 def seed_job(job_path):
     """One seed's steps 1-4 (the module's docstring); writes the job's out file: figures or error."""
-    import common  # noqa: PLC0415
     import lane as lane_bench  # noqa: PLC0415
     import measure_all  # noqa: PLC0415
     import slicer_offset  # noqa: PLC0415
