@@ -13,8 +13,9 @@ The steps, top to bottom:
   1. Measure the blocks at this corner (benches/blocks/measure_all.py): the front end's pulse
      response and noise, the slicer's threshold gain, offset, aperture and clock-to-q, the
      ring's frequency over band, vctl, supply and temperature, the rotator's law and the
-     charge pump's gain, the loop filter, the PLL's phase-step response. They make blocks.json,
-     from which the model (model/) is built.
+     charge pump's gain, the loop filter, and (bench model only) the PLL's phase-step response,
+     which no lane row reads (bench lane's blocks.json says "omitted": ["pll_step"]). They make
+     blocks.json, from which the model (model/) is built.
   2. (model) The model's own figures (model/report.py): jitter transfer at 0.1 UIpp
      (bandwidth, peaking), jitter tolerance at 500 kHz, the error-rate margins of the budget.
   3. The logic (rtl/, in Icarus through tb/train.py) trains on the model's plant. Bench model:
@@ -24,11 +25,13 @@ The steps, top to bottom:
      whose codes it takes (+100 ppm, from band 0; its rows need no other, and bench model runs
      them), so that CI does not pay for them twice a corner. Nothing in the training reads the
      sent symbols: the logic sees the plant's slicer decisions only.
-  4. (lane) The transistor lane at the logic's codes: the phase-rotating PLL in transistors,
-     closed on its loop filter from the logic's band, rotator code and loop-filter voltage
-     (.ic only as a start; the ring started by an .ic of its taps), until it is locked; then
-     the whole lane from that state with the logic's threshold codes, for SETTLE_SYMBOLS and
-     CHECK_SYMBOLS compared symbols, the PLL closed throughout.
+  4. (lane) The whole transistor lane at the logic's codes, in one transient through ngspice's
+     shared library (Lane.lane_run): from its operating point around the clocking's state at
+     the end of a held run (Lane.clock_start: vctl held at the logic's voltage, the reference at
+     its lock point against I; .ic only as a start, released at t = 0), the transmitter sending,
+     the PLL closed throughout, on the data path's real clock loads; the run halts every
+     LOCK_CHECK_PERIODS to read the lock rule and goes on, once it holds, for SETTLE_SYMBOLS and
+     CHECK_SYMBOLS compared symbols: the data run is the acquisition continued.
   5. (lane) Its figures: errors (Gray-decoded bits against the sent PRBS7 bits, a missing or
      incomplete symbol counted as an error), lock over the compared window, the eyes at the
      lane's own sampling instants and their widths at the programmed thresholds with the
@@ -50,8 +53,11 @@ energy_pj_per_bit (the whole lane from the bench's supply), energy_{front_end,da
 clocking}_pj_per_bit (each block group's supply through a 0 V ammeter: METER_GROUPS) and
 energy_rest_pj_per_bit (the difference: the control pins tied to the supply), lock_drift_ps,
 vctl_trend_mv, sampling_offset_ps, band_code, phase_code,
-vctl_start_v, thr_code_0 .. thr_code_7, eye_height_model_error_pct,
-sampling_margin_model_error_pct, data_cpu_s_per_bit, start_codes_from_logic.
+acquire_ref_periods, acquire_locked, tx_alignment_error_ps (the transmitter against the
+reference in the compared window, against the training's end), vctl_start_v, thr_code_0 ..
+thr_code_7, eye_height_model_error_pct, sampling_margin_model_error_pct, data_cpu_s_per_bit (the
+lane's transient, its probe and acquisition included), start_codes_from_logic, lane_cpu_s (the
+whole bench's CPU seconds, ngspice and Icarus included) and load_average_1min.
 """
 
 import argparse
@@ -70,10 +76,12 @@ sys.path.insert(0, str(HERE / "parts"))
 sys.path.insert(0, str(HERE / "blocks"))
 sys.path.insert(0, str(HERE.parent))
 
+import ngspice_shared  # noqa: E402
 import spice_run  # noqa: E402
 import wave  # noqa: E402
-from common import bias_ic as common_bias_ic, bias_point as common_bias_point  # noqa: E402
+from common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
 from common import BOOST_BITS, BOOST_DEFAULT_CODE, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
+import pll_step  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -94,17 +102,22 @@ TRAIN_RUNS = [(+100.0, "slow"), (-100.0, "slow")]
 BAND_START_CODES = {"slow": 31}   # the band search's one start: the slowest band
 HANDOVER_RUN = (+100.0, "slow")  # the training whose codes the lane takes (its reference is +100 ppm too)
 HANDOVER_OFFSETS_V = (0.0,) * 8    # the nominal lane's own slicer offsets, given to the handover training's plant
-ACQUIRE_REF_PERIODS = 24       # a closed-loop PLL run in transistors from the logic's codes; at most
-ACQUIRE_RUNS = 4               # ... this many, each from the last one's state, until locked
-LOCKED_REF_PERIODS = 8         # the last reference periods of a clock run, read as locked
+# The lane's one transient (Lane.lane_run): a probe with the reference idle, the acquisition that
+# stops at lock, then the data. Counts (reference periods, symbols), never seconds.
+LOCKED_REF_PERIODS = 8         # the lock rule's window: the last reference periods read as locked
+LOCK_CHECK_PERIODS = 2         # the acquisition halts and reads the lock rule every this many periods
+ACQUIRE_MAX_REF_PERIODS = 48   # ... from the reference's first edge, at most this many
+# the transmitter is placed for a lock after this many (t_first_for); a lock earlier or later moves
+# it against the reference by 100 ppm of the difference (0.1 ps a ns; printed, tx_alignment_error_ps)
+ACQUIRE_EXPECTED_REF_PERIODS = 12
 LOCK_DRIFT_PS = 3.0            # locked: c0 moves at most this against the reference over that window
 VCTL_TREND_MV = 5.0            # ... and vctl by at most this over the data run's compared window
-# Data run: symbols before the compared window. The clock runs carry stand-in capacitors for the
-# data path's clock loads (the slicers' and demultiplexers' clock pins); on the real loads of the
-# data run the PLL moves c0 to a lock phase some 4 ps away, which takes about 12 ns (at ff, c0
-# 4.1 ps earlier after 12 ns, then within 0.4 ps; 8 symbols left that step in the compared
-# window: docs/failures/lane-data-clock-loads.md). 112 symbols are 14 ns.
-SETTLE_SYMBOLS = 112
+# Symbols after the lock before the compared window. Until issue 14 the clock runs carried
+# stand-in capacitors for the data path's clock loads, and on the real loads of the data run the
+# PLL moved c0 to a lock phase some 4 ps away, which took about 12 ns: SETTLE_SYMBOLS was 112
+# (docs/failures/lane-data-clock-loads.md). The acquisition now runs on the real loads (the whole
+# lane), so the lock it stops at is the data run's own.
+SETTLE_SYMBOLS = 8
 CHECK_SYMBOLS = 130            # data run: compared symbols (the limit asks for 127)
 TAIL_SYMBOLS = 12              # symbols sent after the compared ones, to fill the pipeline
 T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MIN_S, + UI)
@@ -115,20 +128,19 @@ T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MI
 # then the same deck runs again at T_STEP_FALLBACK_S, where no run has aborted.
 T_STEP_S = 2e-12
 T_STEP_FALLBACK_S = 1e-12
-T_STEP_CLOCK_S = 2e-12         # largest step of the clock-only runs (no channel)
 TAIL_S = 0.8e-9                # data run past the last compared symbol's arrival
 # The logic's input capacitance on the lane's outputs (the flow's cells, ASAP7 NLDM TT Liberty):
 # each din into one DFFHQNx1_ASAP7_75t_R D pin (0.559 fF), clk_2g into the clock tree's root
 # BUFx4_ASAP7_75t_R A pin (0.539 fF); each with its wire load.
 C_DIN_F, C_CLK2G_F = 0.559e-15, 0.539e-15
-CLOCK_INSTANCES = ["Xbias", "Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xdiv1", "Xdiv2", "Xqmux", "Xcpdac",
-                   "Xxorcp", "Xlf"]
-CLOCK_FIXED_NETS = {"vdd", "vss", "ref", "ref_src", "hold", *(f"b{k}" for k in range(5)), *(f"p{k}" for k in range(8))}
-LANE_PORT_NETS = {"ibias", "clk_2g"}
 # Data slicers' demultiplexers: (phase, slicer in lo/mid/hi order, q0 port, q1 port) and each
 # phase's (slicer clock, demux ck2, demux ck2b) as nodes of the lane instance (circuits/rx_lane.sp).
 DATA_DEMUX = [("A", 0, "din4", "din12"), ("A", 1, "din5", "din13"), ("A", 2, "din6", "din14"),
               ("B", 0, "din0", "din8"), ("B", 1, "din1", "din9"), ("B", 2, "din2", "din10")]
+# nets of the clock runs (benches/blocks/pll_step.py's decks) that keep their names in the lane's
+# deck: its ports there and the bench's bias source
+LANE_TOP_NETS = {"ibias", "clk_2g"}
+LANE_TOP_PREFIXES = ("xib.",)
 PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", "clk_2g", "xlane.i2b")}
 PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, hi
 
@@ -212,18 +224,18 @@ def launch_mid_s(n, t_first_s):
     return t_first_s + tx_pam4.EDGE_S / 2 + np.asarray(n) * UI_S
 
 
-def t_first_for(tx_after_ref_s, t_window_s, ppm):
+def t_first_for(tx_after_ref_s, t_window_s, ppm, t_ref_start_s=0.0):
     """The data run's first launch so that the transmitter stands against the reference in the
     compared window as it stood at the end of the logic's training (the same transmitter,
     continued; the bench knows both of its own sources, and no receiver step reads this).
 
     tx_after_ref_s: the plant's launch mid-edge after a reference rising mid-edge, modulo a UI,
-    at the training's end. Here the reference's k-th rising mid-edge is at k T_ref + EDGE/2
-    (benches/parts/refclk.py; the series resistance's delay into the ref pin, well under a
+    at the training's end. Here the reference's k-th rising mid-edge is at t_ref_start_s + k T_ref
+    + EDGE/2 (benches/parts/refclk.py; the series resistance's delay into the ref pin, well under a
     picosecond, is left out) and launch n's mid-edge at t_first + EDGE/2 + n UI (tx_pam4), so at
     the reference edge nearest t_window_s the launch must follow it by tx_after_ref_s."""
     t_ref_s = refclk.period_s(ppm)
-    t_edge_s = round(t_window_s / t_ref_s) * t_ref_s + refclk.EDGE_S / 2
+    t_edge_s = t_ref_start_s + round((t_window_s - t_ref_start_s) / t_ref_s) * t_ref_s + refclk.EDGE_S / 2
     return T_FIRST_MIN_S + (t_edge_s + tx_after_ref_s - tx_pam4.EDGE_S / 2 - T_FIRST_MIN_S) % UI_S
 
 
@@ -236,8 +248,8 @@ def cpu_s():
 class Lane:
     """The transistor decks of one lane bench run (steps 4 and 5)."""
 
-    def __init__(self, run, log):
-        self.run, self.log = run, log
+    def __init__(self, run, log, blocks):
+        self.run, self.log, self.blocks = run, log, blocks
         self.lane_sp = ROOT / "circuits" / "rx_lane.sp"
 
     def say(self, text):
@@ -258,70 +270,7 @@ echo rx_cm_v = $&v(padp)
             self._rx_cm = spice_run.figures(spice_run.simulate(self.run, "rx_cm", body), ["rx_cm_v"], "rx_cm")["rx_cm_v"]
         return self._rx_cm
 
-    # ------------------------------------------------------------ step 4: the PLL from the logic's codes
-    def clock_run(self, name, band, code, periods, start):
-        """The phase-rotating PLL as the lane wires it (bias, ring, clock buffers, dividers,
-        quadrant multiplexer, DAC, XOR phase detector and charge pump, loop filter), closed on
-        its loop filter, at this band and rotator code, with the data path's clock loads, for
-        `periods` whole reference periods (the reference starts at 0 in every run, so one run's
-        last state is the next one's first).
-        start: ("logic", vctl_v): the first run, from the logic's loop-filter voltage on vctl
-        and C1, the bias at its operating point and the ring's taps set apart, each clock
-        buffer's input at its tap's voltage (.ic with uic, common.ring_start: the ring starts
-        from that state, no source drives it); ("state", voltages): from the
-        node voltages of the run before (.ic without uic).
-        Returns the lock figures over the last LOCKED_REF_PERIODS and the last state."""
-        t_stop = periods / F_REF_HZ
-        pin_ties = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
-                   [(f"p{k}", bit) for k, bit in enumerate(bits_of(code, 8))] + [("hold", 0)]
-        kind, value = start
-        vdd = self.run.vdd
-        if kind == "logic":
-            ic = (f".ic v(vctl)={value:.6f} v(xlf.vc1)={value:.6f} v(xlf.holdb)={vdd:.4f} v(xlf.pu)={vdd:.4f} "
-                  f"v(xlf.pd)=0\n{ring_start(vdd)}\n" + self.bias_ic())
-            uic = " uic"
-        elif kind == "state":
-            ic, uic = "\n".join(f".ic v({node})={volts:.9g}" for node, volts in value.items()), ""
-        else:
-            raise ValueError(f"clock_run start {kind!r}: 'logic' or 'state'")
-        body = f"""
-{parts_includes()}
-.include "{self.lane_sp}"
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-{ties(pin_ties)}
-Xib ibias vdd bias_source
-{ref_source()}
-{lane_lines(CLOCK_INSTANCES)}
-* clock loads of the data path (benches/blocks/slicer.py: clk 1.1-1.3 fF; clocking.py: demux12
-* ck2/ck2b 0.9 fF each): c0/c180 three slicers, c90/c270 one; each 2 GHz phase four demux12;
-* clk_2g also the logic's clock-tree root
-Cl_c0 c0 0 {{3*1.33f}}
-Cl_c180 c180 0 {{3*1.33f}}
-Cl_c90 c90 0 {{1.33f}}
-Cl_c270 c270 0 {{1.33f}}
-Cl_i2 clk_2g 0 {{4*0.9f+{C_CLK2G_F:.4g}+cwire}}
-Cl_i2b i2b 0 {{4*0.9f}}
-Cl_q2 q2 0 {{4*0.9f}}
-Cl_q2b q2b 0 {{4*0.9f}}
-{ic}
-.control
-* no save line: the run's last state is every node voltage (wrdata all below)
-tran {t_stop / periods:.9e} {t_stop:.9e} 0 {T_STEP_CLOCK_S:.1e}{uic}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.dat v(c0) v(ref) v(vctl)
-linearize
-wrdata {name}_state.dat all
-.endc
-"""
-        spice_run.simulate(self.run, name, body)
-        data = wave.read_wrdata(self.run.folder / f"{name}.dat")
-        lock = self.lock_figures(data["time"], data["v(c0)"], data["v(vctl)"], t_stop - LOCKED_REF_PERIODS / F_REF_HZ, t_stop)
-        self.say(f"{name}: band {band}, code {code}, from {kind}: c0 drift {lock['drift_ps']:+.2f} ps and vctl "
-                 f"{lock['vctl_v']:.4f} V (trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS} periods")
-        return lock, self.last_state(name)
-
+    # ------------------------------------------------------------ step 4: the whole lane, acquiring, then carrying data
     def lock_figures(self, t, c0, vctl, t_from, t_to):
         """c0's drift against four times the reference (ps over the window, from a line fitted
         to its rising edges), vctl's mean and its trend (mV over the window) between t_from and t_to."""
@@ -338,22 +287,6 @@ wrdata {name}_state.dat all
                     vctl_trend_mv=float(slope * (t_to - t_from) * 1e3),
                     locked=abs(drift_ps) <= LOCK_DRIFT_PS)
 
-    def acquire(self, band, code, vctl_v):
-        """Step 4: the PLL in transistors from the logic's codes, run after run from the last
-        one's state, until it is locked (or ACQUIRE_RUNS are spent: then the data run starts
-        from the last state all the same, and its own lock check over the compared window
-        decides; the log says so)."""
-        start = ("logic", vctl_v)
-        for k in range(ACQUIRE_RUNS):
-            lock, state = self.clock_run(f"acquire_{k}", band, code, ACQUIRE_REF_PERIODS, start)
-            if lock["locked"]:
-                return lock, state, k + 1
-            start = ("state", state)
-        self.say(f"the PLL did not lock from the logic's codes within {ACQUIRE_RUNS * ACQUIRE_REF_PERIODS} reference "
-                 f"periods (c0 drifted {lock['drift_ps']:+.2f} ps over the last {LOCKED_REF_PERIODS}); the data run "
-                 f"starts from that state and its lock check over the compared window decides")
-        return lock, state, ACQUIRE_RUNS
-
     def bias_point(self):
         """The bias block's node voltages at the end of a 20 ns run from 0 V with the bench's
         20 uA (its operating point alone does not converge in ngspice: the devices' thermal
@@ -362,37 +295,108 @@ wrdata {name}_state.dat all
             self._bias = common_bias_point(self.run)
         return self._bias
 
-    def bias_ic(self):
-        return common_bias_ic(self.bias_point())
+    def start_lines(self, vctl_v, clock_state):
+        """The .ic lines of the lane's start: the clocking's node voltages at the end of the held
+        run (clock_start: the ring running, the dividers and the pump at their working point, vctl
+        at the logic's voltage), C1 at vctl, the pads and rx_term's bypassed common mode at the
+        receiver's common mode (the AC coupling starts at its DC charge). Without uic: the
+        operating point is solved with them held and they are released at t = 0 (.ic only as a
+        start), so the rest of the lane (bias, DACs, CTLE, slicers, demultiplexers) starts at its
+        operating point and every device's internal nodes with it. A start with uic instead (the
+        internal nodes at 0 V, which .ic cannot name) moved c0 by some 30 ps at t = 0 and the lock
+        rule still read +9.7 ps after 20 periods (design run build/dev/l3_tt of 2026-12-20,
+        docs/failures/lane-acquisition-start.md)."""
+        cm = self.rx_common_mode()
+        lines = [f".ic v({node})={volts:.9g}" for node, volts in sorted(clock_state.items())]
+        return "\n".join(lines + [f".ic v(xlane.xlf.vc1)={vctl_v:.6f}",
+                                  f".ic v(padp)={cm:.6f} v(padn)={cm:.6f} v(xlane.xterm.cm)={cm:.6f}"])
 
-    def last_state(self, name):
-        """The lane-state node voltages at the end of clock run `name` (no tie, supply, source,
-        branch current or device-internal node)."""
-        last = {key: values[-1] for key, values in wave.read_wrdata(self.run.folder / f"{name}_state.dat").items()}
-        return {node: value for node, value in last.items()
-                if not ("#" in node or node == "time" or node in CLOCK_FIXED_NETS or node.startswith("v(")
-                        or node.startswith(("vtie_", "i(")))}
+    def lock_point_after_i_s(self, phase):
+        """Where the reference's rising mid-edge lies after I's (net i1) at lock for rotator code
+        `phase` (s, modulo a reference period): the rotator bench's zero-current phase
+        (ref_after_i_s of its measured codes, blocks_detail.json of this run), carried to this
+        code along the rotator's law (model/cdr.py rotator_lead_s)."""
+        from model import cdr
+        rotator = self.blocks["rotator"]
+        detail = json.loads((pathlib.Path(self.run.folder) / "blocks_detail.json").read_text())["rotator"]
+        lead = cdr.rotator_lead_s(self.blocks)
+        codes = rotator["codes"]
+        j = max(k for k, code in enumerate(codes) if code <= phase) if phase >= codes[0] else len(codes) - 1
+        return float((detail["ref_after_i_s"][j] + lead[phase] - lead[codes[j]]) % (1 / F_REF_HZ))
+
+    def clock_start(self, band, phase, vctl_v):
+        """The clocking's start for the lane's run, from benches/blocks/pll_step.py's two helper
+        runs (their figures are where the bench's own reference starts and node voltages for an
+        .ic, none of the IP's), at the logic's band, rotator code and vctl:
+          lane_probe  the ring, its buffers and dividers from a start with uic (common.ring_start,
+                      c0 and c180 decided, the bias at its operating point), vctl held at the
+                      logic's voltage, pll_step.PROBE_PERIODS reference periods: I's phase;
+          lane_held   the whole PLL but its loop filter, vctl held the same, from the same start,
+                      pll_step.HELD_PERIODS reference periods, the reference started so that its
+                      mid-edges fall at their lock point against I (lock_point_after_i_s): every
+                      node at its working point, the charge pump's balancing loop settled.
+        A start of the pump from 0 V (uic) kicked vctl up by some 40 mV in the first nanosecond
+        (the pump's gate g at 0 V: both pmos pumps fully on), the ring some 8 % fast, and the
+        PLL then slipped cycles (design runs build/dev/l1_tt and l2_tt of 2026-12-20,
+        docs/failures/lane-acquisition-start.md).
+        Returns the reference's start (s, within a period: the lane's run continues the held
+        run's reference, HELD_PERIODS being whole periods) and the held run's last node voltages
+        under their names in the lane."""
+        t_ref = 1 / F_REF_HZ
+        # pll_step.first_start, with this run's one bias point
+        first = ("\n".join([ring_start(self.run.vdd), pll_step.START_CLOCKS, common_bias_ic(self.bias_point())]), True)
+        spice_run.simulate(self.run, "lane_probe", pll_step._deck(band, phase, pll_step.RING_PART, vctl_v, 0.0,
+                                                                  pll_step.PROBE_PERIODS, first, "lane_probe",
+                                                                  ["v(i1)", "v(c0)"]))
+        probe = common_read(self.run, "lane_probe.dat", ["v(i1)", "v(c0)"])
+        i_last = common_rising_edges(self.run, probe, "i1", after_s=probe["time"][-1] - t_ref)[-1]
+        lock_after_i_s = self.lock_point_after_i_s(phase)
+        start = float((i_last + lock_after_i_s - refclk.EDGE_S / 2) % t_ref)
+        spice_run.simulate(self.run, "lane_held", pll_step._deck(band, phase, pll_step.RING_PART + pll_step.LOOP_PART,
+                                                                 vctl_v, start, pll_step.HELD_PERIODS, first, "lane_held",
+                                                                 ["v(i1)", "v(c0)", "v(ref)"], state_file=True))
+        state = pll_step._state(self.run, "lane_held")
+        state["vctl"] = vctl_v
+        self.say(f"lane: the probe's I rises at {i_last * 1e9:.4f} ns; the reference's lock point lies "
+                 f"{lock_after_i_s * 1e12:.1f} ps after I, so the reference starts at {start * 1e12:.1f} ps; "
+                 f"{len(state)} node voltages of the held run start the lane")
+        return start, self.in_lane(state)
 
     @staticmethod
     def in_lane(state):
-        """A clock run's node voltages under the names they have in the whole lane."""
-        return {(node if node in LANE_PORT_NETS else f"xlane.{node}"): value for node, value in state.items()}
+        """A clock run's node voltages (benches/blocks/pll_step.py's decks, which place the lane's
+        instances on the lane's own nets) under the names they have in the lane's deck."""
+        return {(node if node in LANE_TOP_NETS or node.startswith(LANE_TOP_PREFIXES) else f"xlane.{node}"): volts
+                for node, volts in state.items()}
 
-    # ------------------------------------------------------------ step 4: the whole lane
-    def data_deck(self, band, phase, thr_codes, clock_state, t_first_s, delay_s):
-        """The whole lane from an operating point with the clock run's last node voltages held
-        (.ic without uic, released at t = 0: the PLL starts where it stood, locked at the
-        logic's codes) and the pads and rx_term's bypassed common mode at the receiver's common
-        mode (the AC coupling starts at its DC charge). The din outputs and clk_2g carry the
-        logic's input capacitance."""
-        n_symbols = SETTLE_SYMBOLS + CHECK_SYMBOLS + TAIL_SYMBOLS
-        self.t_stop_s = t_first_s + (SETTLE_SYMBOLS + CHECK_SYMBOLS) * UI_S + delay_s + TAIL_S
+    def lane_run(self, band, phase, thr_codes, vctl_v, t_ref_start_s, clock_state, t_first_s, delay_s):
+        """Steps 4 and 5's one transient (ngspice's shared library, benches/ngspice_shared.py):
+        the whole lane as it carries data, from its operating point around the held clock run's
+        state (start_lines), the
+        transmitter sending from t_first_s, the reference from t_ref_start_s
+        (reference_start_s), the PLL closed on its loop filter throughout.
+          acquire  halted every LOCK_CHECK_PERIODS from LOCKED_REF_PERIODS after the reference's
+                   first edge, the lock rule (lock_figures over the last LOCKED_REF_PERIODS)
+                   read, until it holds or ACQUIRE_MAX_REF_PERIODS are spent (then the data run
+                   goes on all the same, and its own lock rule over the compared window decides;
+                   the log says so);
+          data     on to SETTLE_SYMBOLS and CHECK_SYMBOLS compared symbols after the lock.
+        The data path's clock loads are the real ones throughout: every slicer, demux12 and
+        divider on its clock as in the data run (docs/failures/lane-data-clock-loads.md), and
+        the data run is the acquisition continued: it starts from the acquisition's end state,
+        every node of it, with nothing held.
+        Returns the data (wrdata's names), the acquisition's lock figures and its reference
+        periods, and the first compared symbol."""
+        t_ref = 1 / F_REF_HZ
+        n_max = int(math.ceil((t_ref_start_s + ACQUIRE_MAX_REF_PERIODS * t_ref) / UI_S)) + 1 \
+            + SETTLE_SYMBOLS + CHECK_SYMBOLS + TAIL_SYMBOLS
+        self.n_symbols = n_max
+        t_max_s = t_first_s + n_max * UI_S + delay_s + TAIL_S
         tx_path = self.run.folder / "data_tx.sp"
-        tx_pam4.write_subckt(tx_path, SEED, n_symbols, t_first_s=t_first_s, ui_s=UI_S, v_cm_v=0.0)
-        cm = self.rx_common_mode()
+        tx_pam4.write_subckt(tx_path, SEED, n_max, t_first_s=t_first_s, ui_s=UI_S, v_cm_v=0.0)
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.c0)", "v(xlane.c180)", "v(xlane.q2)", "v(xlane.q2b)",
-                  "v(clk_2g)", "v(xlane.i2b)", "v(ref)", "v(xlane.vctl)", "i(vdd)"] + [f"v(din{k})" for k in range(16)]
-        probes += [f"i(vm_{group})" for group, _ in METER_GROUPS]
+                  "v(clk_2g)", "v(xlane.i2b)", "v(xlane.i1)", "v(ref)", "v(xlane.vctl)", "i(vdd)"] + \
+                 [f"v(din{k})" for k in range(16)] + [f"i(vm_{group})" for group, _ in METER_GROUPS]
         metered_sp = self.run.folder / "rx_lane_metered.sp"
         metered_lane(self.lane_sp, metered_sp)
         meters = "\n".join(f"Vm_{group} vdd vdd_{group} 0" for group, _ in METER_GROUPS)
@@ -409,30 +413,55 @@ Xchp txp chp 0 channel
 Xchn txn chn 0 channel
 Xac chp chn padp padn rx_ac_coupling
 Xib ibias vdd bias_source
-{ref_source()}
+{ref_source(t_ref_start_s)}
 {lane_instance(band, phase, thr_codes, metered=True)}
 * the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
 {loads}
 Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
-{chr(10).join(f".ic v({node})={value:.9g}" for node, value in self.in_lane(clock_state).items())}
-.ic v(padp)={cm:.6f} v(padn)={cm:.6f} v(xlane.xterm.cm)={cm:.6f}
+* the start: the operating point with these node voltages held, released at t = 0
+{self.start_lines(vctl_v, clock_state)}
 .options trtol=1
-.control
-save {' '.join(probes)}
-tran 1p {self.t_stop_s:.6e} 0 @STEP@
-set wr_singlescale
-set wr_vecnames
-wrdata data.dat {' '.join(probes)}
-.endc
 """
+        session = ngspice_shared.Session(self.run, "lane")
         try:
-            spice_run.simulate(self.run, "data", body.replace("@STEP@", f"{T_STEP_S:.1e}"))
-        except spice_run.BenchError as error:
-            if "Timestep too small" not in str(error):
-                raise
-            self.say(f"data: the {T_STEP_S * 1e12:g} ps run aborted ({error}); again at {T_STEP_FALLBACK_S * 1e12:g} ps")
-            spice_run.simulate(self.run, "data", body.replace("@STEP@", f"{T_STEP_FALLBACK_S:.1e}"))
-        return wave.read_wrdata(self.run.folder / "data.dat")
+            for step_s in (T_STEP_S, T_STEP_FALLBACK_S):
+                try:
+                    return self._lane_transient(session, body, probes, step_s, t_max_s, t_ref_start_s, t_first_s, delay_s)
+                except spice_run.BenchError as error:
+                    if "Timestep too small" not in str(error) or step_s == T_STEP_FALLBACK_S:
+                        raise
+                    self.say(f"lane: the {step_s * 1e12:g} ps run aborted ({error}); again at "
+                             f"{T_STEP_FALLBACK_S * 1e12:g} ps")
+                    session.reset()
+        finally:
+            session.close()
+
+    def _lane_transient(self, session, body, probes, step_s, t_max_s, t_ref_start_s, t_first_s, delay_s):
+        t_ref = 1 / F_REF_HZ
+        session.load(body)
+        session.command("save " + " ".join(probes))
+        tran = f"tran 1p {t_max_s:.6e} 0 {step_s:.1e}"
+        periods = LOCKED_REF_PERIODS
+        while True:
+            t = session.run_to(t_ref_start_s + periods * t_ref, tran)
+            data = session.vectors(["v(xlane.c0)", "v(xlane.vctl)"])
+            lock = self.lock_figures(data["time"], data["v(xlane.c0)"], data["v(xlane.vctl)"], t - LOCKED_REF_PERIODS * t_ref, t)
+            self.say(f"lane: {periods} reference periods: c0 drift {lock['drift_ps']:+.2f} ps and vctl {lock['vctl_v']:.4f} V "
+                     f"(trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS}")
+            if lock["locked"] or periods >= ACQUIRE_MAX_REF_PERIODS:
+                break
+            periods += LOCK_CHECK_PERIODS
+        if not lock["locked"]:
+            self.say(f"lane: the PLL did not lock from the logic's codes within {periods} reference periods; the data "
+                     f"run goes on and its lock check over the compared window decides")
+        # the first compared symbol: SETTLE_SYMBOLS after the first whose centre arrives after the lock
+        first = int(math.ceil((t - launch_mid_s(0, t_first_s) - delay_s) / UI_S)) + SETTLE_SYMBOLS
+        self.t_stop_s = launch_mid_s(first + CHECK_SYMBOLS, t_first_s) + delay_s + TAIL_S
+        session.run_to(self.t_stop_s)
+        session.command("set wr_singlescale")
+        session.command("set wr_vecnames")
+        session.command(f"wrdata {self.run.folder / 'data.dat'} {' '.join(probes)}")
+        return wave.read_wrdata(self.run.folder / "data.dat"), lock, periods, first
 
     def decisions(self, data, t_first_s, delay_s):
         """{phase: {symbol n: [lo, mid, hi] or None where not caught}} from the data
@@ -465,13 +494,14 @@ wrdata data.dat {' '.join(probes)}
         return found, clocked
 
     # ------------------------------------------------------------ step 5: the figures of the data run
-    def data_figures(self, data, blocks, codes, t_first_s, delay_s):
-        """Errors, lock, eyes, margins and energy of the data run (see the module's docstring)."""
-        levels = np.asarray(tx_pam4.symbols(SEED, SETTLE_SYMBOLS + CHECK_SYMBOLS + TAIL_SYMBOLS))
+    def data_figures(self, data, blocks, codes, t_first_s, delay_s, first):
+        """Errors, lock, eyes, margins and energy of the data run over the CHECK_SYMBOLS compared
+        symbols from symbol `first` (see the module's docstring)."""
+        levels = np.asarray(tx_pam4.symbols(SEED, self.n_symbols))
         sent_bits = tx_pam4.bits(SEED, 2 * levels.size)
         level_bits = {level: pair for pair, level in tx_pam4.GRAY.items()}
         found, clocked = self.decisions(data, t_first_s, delay_s)
-        compared = range(SETTLE_SYMBOLS, SETTLE_SYMBOLS + CHECK_SYMBOLS)
+        compared = range(first, first + CHECK_SYMBOLS)
         symbol_errors = bit_errors = missing = 0
         instants, phases = [], []
         for n in compared:
@@ -502,7 +532,7 @@ wrdata data.dat {' '.join(probes)}
         self.say(f"data: {CHECK_SYMBOLS} symbols compared, {symbol_errors} symbol errors ({missing} not caught or "
                  f"incomplete), {bit_errors} bit errors of {2 * CHECK_SYMBOLS}")
         v_diff = data["v(xlane.sp)"] - data["v(xlane.sn)"]
-        sent = levels[SETTLE_SYMBOLS:SETTLE_SYMBOLS + CHECK_SYMBOLS]
+        sent = levels[first:first + CHECK_SYMBOLS]
         good = np.isfinite(instants)
         thresholds = {phase: [blocks["slicer"]["thr_offset_v"] + (codes["thr_code"][k] - 128) * blocks["slicer"]["thr_v_per_code"]
                               for k in PHASE_SLICERS[phase]] for phase in ("A", "B")}
@@ -654,7 +684,8 @@ def main():
     cpu_start = cpu_s()
     with open(pathlib.Path(run.folder) / f"{args.bench}.log", "w") as log:
         # 1. the blocks at this corner, and the model built from them
-        blocks = measure_all.measure_blocks(run)
+        # (bench lane without the PLL's step response: no lane row reads it; model/blocks.py OMITTABLE)
+        blocks = measure_all.measure_blocks(run, pll_step_response=args.bench == "model")
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
         if args.bench == "model":
             # 2. the model's own figures (their CPU seconds and the machine's load beside them)
@@ -678,25 +709,36 @@ def main():
             figures = {"model_cpu_s": cpu_s() - cpu_start}
             # 4 and 5. the transistor lane from the logic's codes, and its figures
             figures.update(lane_steps(run, log, blocks, codes))
+            # the whole bench's CPU seconds: this process (the lane's ngspice runs in it) and its
+            # children (the blocks' ngspice runs, Icarus)
+            figures["lane_cpu_s"] = cpu_s() - cpu_start
+            figures["load_average_1min"] = os.getloadavg()[0]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 def lane_steps(run, log, blocks, codes):
     """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes`."""
-    lane = Lane(run, log)
+    lane = Lane(run, log, blocks)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, vctl {vctl:.4f} V")
-    lock, state, acquire_runs = lane.acquire(band, phase, vctl)
     front = blocks["front_end"]
     delay_s = front["t0_s"] + int(np.argmax(front["pulse_v"])) * front["dt_s"]   # launch mid-edge to the cursor
-    t_window_s = T_FIRST_MIN_S + (SETTLE_SYMBOLS + CHECK_SYMBOLS / 2) * UI_S + delay_s
-    t_first_s = t_first_for(codes["plant_state"]["tx_after_ref_s"], t_window_s, REF_PPM)
+    # the transmitter placed for a lock after ACQUIRE_EXPECTED_REF_PERIODS (the compared window's middle then)
+    tx_after_ref_s = codes["plant_state"]["tx_after_ref_s"]
+    t_ref_start_s, clock_state = lane.clock_start(band, phase, vctl)
+    t_window_s = t_ref_start_s + ACQUIRE_EXPECTED_REF_PERIODS / F_REF_HZ + (SETTLE_SYMBOLS + CHECK_SYMBOLS / 2) * UI_S + delay_s
+    t_first_s = t_first_for(tx_after_ref_s, t_window_s, REF_PPM, t_ref_start_s)
     lane.say(f"the transmitter continues from the training's end: first launch at {t_first_s * 1e12:.2f} ps")
     cpu_before = cpu_s()
-    data = lane.data_deck(band, phase, thr, state, t_first_s, delay_s)
+    data, lock, acquire_periods, first = lane.lane_run(band, phase, thr, vctl, t_ref_start_s, clock_state, t_first_s, delay_s)
     cpu_data = cpu_s() - cpu_before
-    found = lane.data_figures(data, blocks, codes, t_first_s, delay_s)
+    # where the transmitter stands against the reference in the compared window, against the training's end
+    t_window_s = launch_mid_s(first + CHECK_SYMBOLS / 2, t_first_s) + delay_s
+    tx_error_s = (t_first_for(tx_after_ref_s, t_window_s, REF_PPM, t_ref_start_s) - t_first_s + UI_S / 2) % UI_S - UI_S / 2
+    lane.say(f"lane: compared symbols {first}..{first + CHECK_SYMBOLS - 1}; the transmitter stands "
+             f"{tx_error_s * 1e12:+.3f} ps from the training's end against the reference there")
+    found = lane.data_figures(data, blocks, codes, t_first_s, delay_s, first)
     seen, modelled, best = found["seen"], found["modelled"], found["best"]
     figures = {"symbol_errors": found["symbol_errors"], "symbols_checked": found["checked"],
                "bit_errors": found["bit_errors"]}
@@ -718,8 +760,9 @@ def lane_steps(run, log, blocks, codes):
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]
-    figures["acquire_ref_periods"] = acquire_runs * ACQUIRE_REF_PERIODS
+    figures["acquire_ref_periods"] = acquire_periods
     figures["acquire_locked"] = int(lock["locked"])
+    figures["tx_alignment_error_ps"] = tx_error_s * 1e12
     figures["band_code"], figures["phase_code"], figures["vctl_start_v"] = band, phase, vctl
     for k, code in enumerate(thr):
         figures[f"thr_code_{k}"] = code
@@ -727,7 +770,8 @@ def lane_steps(run, log, blocks, codes):
     figures["model_sampling_margin_mv"] = modelled["sampling_margin_model_v"] * 1e3
     figures["eye_height_model_error_pct"] = modelled["eye_height_model_error_pct"]
     figures["sampling_margin_model_error_pct"] = modelled["sampling_margin_model_error_pct"]
-    # CPU seconds of the data deck per bit of simulated time (two bits a UI over the whole run)
+    # CPU seconds of the lane's transient (probe, acquisition and data) per bit of simulated time
+    # (two bits a UI over the whole run)
     figures["data_cpu_s_per_bit"] = cpu_data / (2 * lane.t_stop_s / UI_S)
     figures["start_codes_from_logic"] = 1
     return figures

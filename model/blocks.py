@@ -4,6 +4,12 @@ Every key of docs/model-interface.md is required. A missing key, a value that is
 list of the wrong length or shape, or a non-positive value where only a positive one makes sense
 raises ValueError naming the key (`front_end.pulse_v`, `ring.f_hz[3]`). Extra keys (such as
 "generated_by" or "source") are allowed and ignored.
+
+One exception, declared in the record: a record whose "omitted" lists a block of OMITTABLE holds
+no such block, and is checked without it (bench lane measures no PLL step: no lane row reads it,
+issue 14). A model function that needs an omitted block raises ValueError naming it
+(needs(blocks, name)); a block both listed and present is refused, so that no record says two
+things.
 """
 
 import json
@@ -33,6 +39,9 @@ SCHEMA = {
     "loop_filter": {"r1_ohm": "pos", "c1_f": "pos", "c2_f": "pos", "preset_v": "pos"},
     "pll_step": {"step_s": "num", "t_s": "vec", "phase_error_s": "vec", "overshoot_s": "nonneg", "settle_s": "nonneg"},
 }
+
+# Blocks a record may leave out, each with the one bench that does, named in its "omitted" list.
+OMITTABLE = {"pll_step": "bench lane (benches/lane.py): no lane row reads the PLL's step response"}
 
 MIN_PULSE_UI = 16          # the pulse covers at least 16 UI (docs/model-interface.md)
 ROTATOR_CODES = 256        # codes per reference period (specification, architecture)
@@ -75,11 +84,35 @@ def _check(value, kind, name):
         raise ValueError(f"unknown kind {kind!r} for {name}")
 
 
-def _walk(record, schema, prefix):
+def omitted(record):
+    """The blocks that the record declares left out (its "omitted" list), each one of OMITTABLE and
+    absent from the record; ValueError otherwise."""
+    names = record.get("omitted", []) if isinstance(record, dict) else []
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise ValueError(f"blocks key omitted must be a list of block names, not {names!r}")
+    for name in names:
+        if name not in OMITTABLE:
+            raise ValueError(f"blocks key omitted names {name!r}; only {', '.join(OMITTABLE)} may be left out")
+        if name in record:
+            raise ValueError(f"blocks key omitted names {name!r}, which the record holds all the same")
+    return set(names)
+
+
+def needs(blocks, name):
+    """The block `name` of the record; ValueError when the record omits it (a model function that
+    reads it cannot run on that record)."""
+    if name in omitted(blocks):
+        raise ValueError(f"the blocks record omits {name} ({OMITTABLE[name]}); this figure needs it")
+    return blocks[name]
+
+
+def _walk(record, schema, prefix, skip=frozenset()):
     if not isinstance(record, dict):
         raise ValueError(f"blocks key {prefix or 'record'} must be an object, not {type(record).__name__}")
     for key, kind in schema.items():
         name = f"{prefix}.{key}" if prefix else key
+        if name in skip:
+            continue
         if key not in record:
             raise ValueError(f"blocks record lacks the key {name}")
         if isinstance(kind, dict):
@@ -124,8 +157,8 @@ def _shapes(blocks):
     if gaps.max() > MAX_CODE_GAP:
         raise ValueError(f"blocks key rotator.codes leaves a gap of {int(gaps.max())} codes; at most "
                          f"{MAX_CODE_GAP} (every 32nd code) is needed")
-    step = blocks["pll_step"]
-    if len(step["phase_error_s"]) != len(step["t_s"]) or len(step["t_s"]) < 4:
+    step = blocks.get("pll_step")
+    if step is not None and (len(step["phase_error_s"]) != len(step["t_s"]) or len(step["t_s"]) < 4):
         raise ValueError(f"blocks key pll_step.phase_error_s has {len(step['phase_error_s'])} values for "
                          f"{len(step['t_s'])} of pll_step.t_s (at least 4 needed)")
     if blocks["loop_filter"]["preset_v"] >= blocks["vdd_v"]:
@@ -134,7 +167,7 @@ def _shapes(blocks):
 
 def validate(blocks):
     """Check a blocks record against docs/model-interface.md; returns it, or raises ValueError."""
-    _walk(blocks, SCHEMA, "")
+    _walk(blocks, SCHEMA, "", skip=omitted(blocks))
     _shapes(blocks)
     return blocks
 

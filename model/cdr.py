@@ -45,7 +45,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 
-from model.blocks import ROTATOR_CODES, validate
+from model.blocks import ROTATOR_CODES, needs, validate
 from model.pulse import LEVELS, Pulse, lock_time_s, pda_scan, open_span, periodic_waveform
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "parts"))
@@ -182,8 +182,9 @@ def step_figures(t_s, error_s, step_s, settle_band_s=1e-12):
 
 def pll_step_check(blocks, kvco=None):
     """The model's phase-step response against the transistor record blocks["pll_step"]: the same
-    step on the same times; returns the two overshoots and settling times and their ratios."""
-    rec = blocks["pll_step"]
+    step on the same times; returns the two overshoots and settling times and their ratios.
+    ValueError on a record that omits pll_step (bench lane's: model/blocks.py OMITTABLE)."""
+    rec = needs(blocks, "pll_step")
     t = np.asarray(rec["t_s"], float)
     model = pll_step_error(blocks, rec["step_s"], t - t[0], kvco)
     ov_m, st_m = step_figures(t - t[0], model, rec["step_s"])

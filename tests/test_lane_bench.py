@@ -1,6 +1,7 @@
 """The lane bench's own arithmetic and its refusals (benches/lane.py)."""
 
 import os
+import re
 import pathlib
 import subprocess
 import sys
@@ -90,6 +91,22 @@ def test_transmitter_continues_from_the_training(ppm):
             edge = round(window / t_ref) * t_ref + refclk.EDGE_S / 2
             got = (first + tx_pam4.EDGE_S / 2 - edge) % lane.UI_S
             assert min(abs(got - after), lane.UI_S - abs(got - after)) < 1e-15
+
+
+@pytest.mark.parametrize("start", [0.0, 0.3141e-9, 0.9e-9])
+def test_transmitter_follows_a_reference_that_starts_late(start):
+    """Issue 14, part 2: the bench starts its reference at its lock point against I (up to a
+    period late), so the reference's edges lie at start + k T_ref; the first launch must put the
+    transmitter against those edges as the training left it (a first version placed it against
+    k T_ref and sampled 52 ps off the eyes' centres: design run build/dev/l1_tt of 2026-12-20)."""
+    import refclk
+    import tx_pam4
+    t_ref = refclk.period_s(100.0)
+    for after in (0.0, 17e-12, 124e-12):
+        first = lane.t_first_for(after, 20e-9, 100.0, start)
+        edge = start + round((20e-9 - start) / t_ref) * t_ref + refclk.EDGE_S / 2
+        got = (first + tx_pam4.EDGE_S / 2 - edge) % lane.UI_S
+        assert min(abs(got - after), lane.UI_S - abs(got - after)) < 1e-15
 
 
 def _clean_pam4(step_v=0.05):
@@ -198,3 +215,72 @@ def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_pat
     with open(tmp_path / "log", "w") as log:
         lane.train_handover(Run(), tmp_path / "blocks.json", log)
     assert seen["offsets_v"] == [0.0] * 8
+
+
+def _lane_nets():
+    """{instance name: (subckt, its own nets)} of circuits/rx_lane.sp, and the lane's own nets."""
+    def subckt_nets(path, name):
+        nets, inside = set(), False
+        for line in path.read_text().replace("\n+", " ").split("\n"):
+            words = line.split()
+            if words[:2] == [".subckt", name]:
+                inside, nets = True, set(words[2:])
+            elif inside and words[:1] == [".ends"]:
+                return nets
+            elif inside and words and words[0][0] not in "*.":
+                nets.update(w for w in words[1:] if "=" not in w)
+        raise ValueError(f"{path}: no subckt {name}")
+    lane_sp = ROOT / "circuits" / "rx_lane.sp"
+    instances = {}
+    for line in lane_sp.read_text().split("\n"):
+        words = line.split()
+        if words and words[0].startswith("X"):
+            instances[words[0].lower()] = subckt_nets(ROOT / "circuits" / f"{words[-1]}.sp", words[-1])
+    return instances, subckt_nets(lane_sp, "rx_lane")
+
+
+def test_the_lanes_start_names_only_nodes_of_the_lane(monkeypatch, tmp_path):
+    """Issue 14, part 2: the one transient starts from .ic lines alone (no source holds a node of
+    the IP): the held clock run's node voltages under their names in the lane, C1 and the pads.
+    ngspice ignores an .ic on a node that does not exist, so every node of the start must be a
+    net of the lane or of the block instance it names, and C1 and the pads must be there."""
+    run = type("Run", (), {"vdd": 0.7, "folder": tmp_path})()
+    bench = lane.Lane(run, None, None)
+    bench._rx_cm = 0.45
+    held = {"r0": 0.7, "c0": 0.7, "i1": 0.0, "vctl": 0.37, "nbias": 0.34, "ibias": 0.33, "clk_2g": 0.7,
+            "xcb0.x": 0.35, "xxorcp.g": 0.4, "xxorcp.nd": 0.37, "xring.n1": 0.2}
+    clock_state = lane.Lane.in_lane(held)
+    assert clock_state["ibias"] == 0.33 and clock_state["xlane.xxorcp.g"] == 0.4 and clock_state["clk_2g"] == 0.7
+    text = bench.start_lines(0.37, {node: v for node, v in clock_state.items() if node != "xlane.xring.n1"})
+    nodes = re.findall(r"v\(([^)]+)\)=", text)
+    instances, lane_nets = _lane_nets()
+    for node in nodes:
+        parts = node.split(".")
+        if parts[0] != "xlane":
+            assert len(parts) == 1 and node in {"padp", "padn", "ibias", "clk_2g"}, node
+        elif len(parts) == 2:
+            assert parts[1] in lane_nets, node
+        else:
+            assert len(parts) == 3 and parts[2] in instances[parts[1]], node
+    for needed in ["xlane.r0", "xlane.xcb0.x", "xlane.vctl", "xlane.xlf.vc1", "xlane.xxorcp.g", "padp",
+                   "xlane.xterm.cm"]:
+        assert needed in nodes, needed
+
+
+def test_lock_point_follows_the_rotator_law_between_measured_codes(tmp_path):
+    """The reference's start against I (Lane.lock_point_after_i_s): at a measured code the rotator
+    bench's own ref_after_i_s; between two, that of the code below moved along the rotator's law
+    (model/cdr.py rotator_lead_s), modulo a reference period."""
+    import json as json_
+    from model import cdr
+    blocks = json_.loads((ROOT / "tests" / "cases" / "blocks_tt_measured.json").read_text())
+    after_i = [0.1e-9 + 0.03e-9 * k for k in range(8)]
+    (tmp_path / "blocks_detail.json").write_text(json_.dumps({"rotator": {"ref_after_i_s": after_i}}))
+    run = type("Run", (), {"vdd": 0.7, "folder": tmp_path})()
+    bench = lane.Lane(run, None, blocks)
+    codes = blocks["rotator"]["codes"]
+    assert bench.lock_point_after_i_s(codes[3]) == pytest.approx(after_i[3])
+    lead = cdr.rotator_lead_s(blocks)
+    t_ref = 1 / lane.F_REF_HZ
+    assert bench.lock_point_after_i_s(255) == pytest.approx((after_i[7] + lead[255] - lead[codes[7]]) % t_ref)
+    assert bench.lock_point_after_i_s(40) == pytest.approx((after_i[1] + lead[40] - lead[codes[1]]) % t_ref)

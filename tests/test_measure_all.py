@@ -61,3 +61,15 @@ def test_a_failed_measurement_fails_the_composer(tmp_path, monkeypatch):
     with pytest.raises(spice_run.BenchError):
         measure_all.measure_blocks(run, say=lambda text: None)
     assert not (tmp_path / "blocks.json").exists()
+
+
+def test_bench_lanes_blocks_run_no_pll_step(tmp_path, monkeypatch):
+    """Issue 14, part 2: measure_blocks(pll_step_response=False) never starts the PLL step (a
+    made-up failure there would surface) and writes a record that says it left it out."""
+    _fake(monkeypatch, fail="pll_step")
+    run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
+    measure_all.measure_blocks(run, say=lambda text: None, pll_step_response=False)
+    blocks = json.loads((tmp_path / "blocks.json").read_text())
+    assert "pll_step" not in blocks and blocks["omitted"] == ["pll_step"]
+    assert set(blocks) == {"corner", "vdd_v", "temp_c", "cwire_f", "ui_s", "omitted", *INTERFACE} - {"pll_step"}
+    assert "pll_step" not in json.loads((tmp_path / "blocks_detail.json").read_text())["cpu_s"]

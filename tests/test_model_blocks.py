@@ -71,3 +71,49 @@ def test_consumers_refuse_a_broken_record(record, tmp_path):
     bad.write_text("{ not json")
     with pytest.raises(ValueError, match="cannot read"):
         bm.load(bad)
+
+
+def _without_pll_step(record):
+    record = copy.deepcopy(record)
+    del record["pll_step"]
+    record["omitted"] = ["pll_step"]
+    return record
+
+
+def test_a_record_may_omit_the_pll_step_when_it_says_so(record):
+    """Issue 14, part 2: bench lane measures no PLL step (no lane row reads it, about 125 CPU
+    seconds a corner); its record says "omitted": ["pll_step"] and passes, while a record that
+    lacks pll_step without saying so still fails (the interface's every key is required)."""
+    bm.validate(_without_pll_step(record))
+    silent = copy.deepcopy(record)
+    del silent["pll_step"]
+    with pytest.raises(ValueError, match="lacks the key pll_step"):
+        bm.validate(silent)
+
+
+@pytest.mark.parametrize("names, message", [(["ring"], "only pll_step may be left out"),
+                                            (["pll_step"], "holds all the same"),
+                                            ("pll_step", "must be a list")])
+def test_omitted_names_only_an_omittable_block_that_is_absent(record, names, message):
+    """Guards model/blocks.py OMITTABLE: no other block may be declared left out, and a block both
+    declared omitted and present is refused (a record says one thing)."""
+    record = copy.deepcopy(record)
+    record["omitted"] = names
+    with pytest.raises(ValueError, match=message):
+        bm.validate(record)
+
+
+def test_the_lanes_model_reads_no_pll_step(record):
+    """Issue 14, part 2: what bench lane builds from its blocks (the plant the logic trains on,
+    the pulse and the model-against-lane comparison) runs on a record without pll_step, and the
+    one figure that needs it (cdr.pll_step_check, bench model's) says so."""
+    from model import cdr, report
+    lane_record = _without_pll_step(record)
+    Plant(lane_record, ppm=100.0, seed="model_default")
+    Pulse(lane_record)
+    levels = [-3, -1, 1, 3] * 8
+    compared = list(range(8, 24))
+    t_s = [n * lane_record["ui_s"] + 60e-12 for n in compared]
+    report.compare_with_lane(lane_record, levels, compared, t_s, [-0.05, 0.0, 0.05])
+    with pytest.raises(ValueError, match="omits pll_step"):
+        cdr.pll_step_check(lane_record)

@@ -8,6 +8,9 @@ fit errors, the CPU seconds of each part; not read by the model).
 Order (one ngspice at a time, so that each part's CPU is its own): ring, front_end, slicer (at
 the front end's common mode), loop_filter, rotator (at the ring's lock vctl), pll_step (at the
 ring's lock band and vctl, the lock point from the rotator at pll_step.CODE).
+measure_blocks(run, pll_step_response=False) leaves the last one out (bench lane: no lane row
+reads the PLL's step response, and it cost about 125 CPU seconds a corner, issue 14): its
+blocks.json then holds "omitted": ["pll_step"] and no pll_step (model/blocks.py OMITTABLE).
 CPU: the ngspice children's user + system time (resource.getrusage) of each part, printed and
 kept in blocks_detail.json: a benchmark against the model bench's target of 10 CPU minutes a
 corner, written in the datasheet, not a timed test (the runs are sized by counts).
@@ -53,10 +56,11 @@ def _to_stderr(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr):
+def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_step_response=True):
     """blocks.json of this run (its corner, header and netlist) in run.folder; returns the dict.
     say: where the progress lines go (stderr by default: a command bench's stdout carries its
-    'name = number' figures only)."""
+    'name = number' figures only). pll_step_response False: no PLL step run, and the record
+    says so ("omitted": ["pll_step"])."""
     records, detail, cpu = {}, {}, {}
     wall_start = time.time()
 
@@ -73,13 +77,17 @@ def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr):
     part("slicer", lambda: slicer.measure_slicer(run, records["front_end"]["cm_v"]), slicer.measure_slicer)
     part("loop_filter", lambda: loop_filter.measure_loop_filter(run), loop_filter.measure_loop_filter)
     part("rotator", lambda: rotator.measure_rotator(run, lock["lock_vctl_v"]), rotator.measure_rotator)
-    part("pll_step", lambda: pll_step.measure_pll_step(run, lock["lock_band"], lock["lock_vctl_v"], records["rotator"],
-                                                       detail["rotator"], periods=pll_periods), pll_step.measure_pll_step)
+    if pll_step_response:
+        part("pll_step", lambda: pll_step.measure_pll_step(run, lock["lock_band"], lock["lock_vctl_v"], records["rotator"],
+                                                           detail["rotator"], periods=pll_periods), pll_step.measure_pll_step)
     total_cpu = sum(cpu.values())
     blocks = {"corner": run.corner, "vdd_v": float(run.vdd), "temp_c": float(run.temp),
               "cwire_f": float(run.params["cwire"]), "ui_s": common.UI_S}
     for key in ("front_end", "slicer", "ring", "rotator", "loop_filter", "pll_step"):
-        blocks[key] = records[key]
+        if key in records:
+            blocks[key] = records[key]
+    if not pll_step_response:
+        blocks["omitted"] = ["pll_step"]
     detail["cpu_s"] = {"total": total_cpu, **cpu}
     detail["wall_s"] = time.time() - wall_start
     (run.folder / "blocks.json").write_text(json.dumps(_plain(blocks), indent=1) + "\n")

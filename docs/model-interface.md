@@ -8,7 +8,11 @@ runs: each run measures its own blocks.
 
 Times in seconds, voltages in volts, currents in amperes, frequencies in hertz, unless a
 name says otherwise. Every key below is required; the model raises `ValueError` naming the
-key when one is missing or has the wrong shape.
+key when one is missing or has the wrong shape. One exception, which the record itself declares:
+bench lane measures no PLL step (no lane row reads it; issue 14), so its `blocks.json` holds no
+`pll_step` and says `"omitted": ["pll_step"]` (`model/blocks.py`, `OMITTABLE`: no other block may
+be left out). A model figure that needs an omitted block (`cdr.pll_step_check`, bench model's)
+raises `ValueError` on such a record.
 
 ## blocks.json (written by the measurement functions of `benches/blocks/`)
 

@@ -1,0 +1,42 @@
+# lane: the one-deck acquisition's first starts (issue 14, part 2)
+
+Issue 14 asks bench lane to acquire the clock in one deck that stops at lock, on the data path's
+real clock loads, and to seed the data run from its end. The bench now runs the whole lane in one
+transient through ngspice's shared library, halting every 2 reference periods to read the lock
+rule; the data run is that transient continued. Its first two starts failed; all three runs below
+are design runs at tt of 2026-12-20 in this worktree (build/dev/l1_tt, l2_tt, l3_tt), from the
+same blocks and training (build/dev/prep_tt: band 13, code 255, vctl 0.3751 V), on a machine
+loaded by a CI run (load average 30-43 on 8 cores).
+
+**1. The reference idle for a probe (l1_tt).** The lane started from 0 V with uic (ring taps set
+apart, bias, DACs, vctl and the pads given), the reference held low for 1.5 periods while the
+bench read I's phase, then started at I's lock point (ngspice `alter` in the halt).
+*Seen:* vctl rose from 0.375 to 0.418 V within 1 ns and stayed near 0.40 V while the reference
+was idle; I's periods were 905, 960, 970, 995 ps; the reference, started 40 ps from its lock
+point, found c0 75 ps off it 2 ns later, and the lock rule held only after 24 periods (c0 drift
++52.8, +44.2, +33.6, +24.3, +16.1, +10.0, +5.5, +2.4 ps over the last 8 at 8 ... 24 periods).
+The lock point itself was right: the loop settled with the reference 253.4 ps after I against
+the 253.9 ps that the rotator's law gave. The data run then sampled 51.6 ps off the eyes'
+centres (31 symbol errors of 130).
+*Cause:* (a) the pump started from 0 V: xor_cp's balancing amplifier's gate g at 0 V turns both
+pmos pumps fully on (a known weakness, docs/failures/lane-clock-training-start.md), and with the
+reference idle the phase detector is not balanced (about 10 uA into vctl); (b) the transmitter
+was placed against a reference starting at t = 0 (t_first_for), not at its real start.
+*Fix:* t_first_for takes the reference's start (test_transmitter_follows_a_reference_that_starts_late);
+the probe moved out of the lane's run (next).
+
+**2. The reference from the start, the pump from 0 V (l2_tt).** I's phase from pll_step.py's
+probe run (vctl held), the reference started at 714 ps at I's lock point, the lane from 0 V
+with uic. *Seen:* at 8 and 10 periods c0 drifted -459 and -469 ps over the last 8 (the ring
+about 5.7 % fast), vctl 0.416 V: the loop slipped cycles; the run was stopped there.
+*Cause:* the same pump start: vctl kicked some 40 mV up in the first nanosecond (Kvco about 8
+GHz/V, so the ring some 8 % fast) before the loop could act, now with no idle time for it to
+share into C1.
+*Fix:* the clocking starts from pll_step.py's held run (the whole PLL but its loop filter, vctl
+held at the logic's voltage, 2 periods, the reference at its lock point): its 189 node voltages
+(the pump's g and nd among them) start the lane with uic (Lane.clock_start).
+
+**3. After (l3_tt).** c0 drift -29.0 ps over the last 8 at 8 periods (vctl trend -18 mV: the
+hand-over with uic starts the devices' internal nodes at 0 V, which `.ic` cannot name; it moved
+the clocks by some 33 ps in an earlier session, docs/failures/lane-clock-training-start.md),
+-3.04 ps at 10 periods. See the run's own log for the rest.
