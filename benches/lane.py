@@ -215,7 +215,11 @@ def lane_instance(band, phase, thr_codes, metered=False):
 
 
 
-def ref_source(t_start_s=0.0):
+def ref_source(t_start_s=0.0, continued=False):
+    """The bench's reference into the lane's ref pin; continued: as it stands after whole periods
+    of a run whose reference started at t_start_s (its edge before t = 0 included)."""
+    if continued:
+        return refclk.continued_source_line(t_start_s, name="Vref", node="ref", ref_node="0", ppm=REF_PPM)
     return refclk.source_line(t_start_s, name="Vref", node="ref", ref_node="0", ppm=REF_PPM)
 
 
@@ -339,9 +343,12 @@ echo rx_cm_v = $&v(padp)
         (the pump's gate g at 0 V: both pmos pumps fully on), the ring some 8 % fast, and the
         PLL then slipped cycles (design runs build/dev/l1_tt and l2_tt of 2026-12-20,
         docs/failures/lane-acquisition-start.md).
-        Returns the reference's start (s, within a period: the lane's run continues the held
-        run's reference, HELD_PERIODS being whole periods) and the held run's last node voltages
-        under their names in the lane."""
+        Returns the held run's reference's start (s, within a period) and its last node voltages
+        under their names in the lane. The lane's reference continues the held run's
+        (refclk.continued_source_line: HELD_PERIODS whole periods later, its edge before t = 0
+        included, so no edge is missing: a reference that stood low for its first 0.7 ns left
+        the phase detector unbalanced and kicked vctl, design run build/dev/l4_tt,
+        docs/failures/lane-acquisition-start.md)."""
         t_ref = 1 / F_REF_HZ
         # pll_step.first_start, with this run's one bias point
         first = ("\n".join([ring_start(self.run.vdd), pll_step.START_CLOCKS, common_bias_ic(self.bias_point())]), True)
@@ -358,8 +365,8 @@ echo rx_cm_v = $&v(padp)
         state = pll_step._state(self.run, "lane_held")
         state["vctl"] = vctl_v
         self.say(f"lane: the probe's I rises at {i_last * 1e9:.4f} ns; the reference's lock point lies "
-                 f"{lock_after_i_s * 1e12:.1f} ps after I, so the reference starts at {start * 1e12:.1f} ps; "
-                 f"{len(state)} node voltages of the held run start the lane")
+                 f"{lock_after_i_s * 1e12:.1f} ps after I, so the held run's reference starts at {start * 1e12:.1f} ps; "
+                 f"{len(state)} node voltages of it start the lane")
         return start, self.in_lane(state)
 
     @staticmethod
@@ -413,7 +420,8 @@ Xchp txp chp 0 channel
 Xchn txn chn 0 channel
 Xac chp chn padp padn rx_ac_coupling
 Xib ibias vdd bias_source
-{ref_source(t_ref_start_s)}
+* the reference of the held clock run (Lane.clock_start), continued
+{ref_source(t_ref_start_s, continued=True)}
 {lane_instance(band, phase, thr_codes, metered=True)}
 * the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
 {loads}

@@ -284,3 +284,20 @@ def test_lock_point_follows_the_rotator_law_between_measured_codes(tmp_path):
     t_ref = 1 / lane.F_REF_HZ
     assert bench.lock_point_after_i_s(255) == pytest.approx((after_i[7] + lead[255] - lead[codes[7]]) % t_ref)
     assert bench.lock_point_after_i_s(40) == pytest.approx((after_i[1] + lead[40] - lead[codes[1]]) % t_ref)
+
+
+def test_the_lanes_reference_continues_the_held_runs():
+    """Issue 14, part 2: the lane's run starts from the held clock run's state after its whole
+    periods, so its reference must stand where the held run's would: edges at start + k T, and
+    the one before t = 0 under way (negative delay). A reference that instead stood low until
+    `start` left the phase detector unbalanced for 0.7 ns and kicked vctl (design run
+    build/dev/l4_tt of 2026-12-20, docs/failures/lane-acquisition-start.md)."""
+    import refclk
+    t_ref = refclk.period_s(100.0)
+    line = lane.ref_source(0.714e-9, continued=True).split("\n")[0]
+    delay_ps = float(re.search(r"PULSE\(0 \{vdd\} (\S+)p ", line)[1])
+    assert delay_ps * 1e-12 == pytest.approx(0.714e-9 - t_ref, abs=1e-18)
+    assert "PULSE(0 {vdd} 714.000000p" in lane.ref_source(0.714e-9)
+    for bad in (-1e-12, t_ref):
+        with pytest.raises(ValueError, match="within one period"):
+            refclk.continued_source_line(bad)

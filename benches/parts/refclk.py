@@ -40,6 +40,22 @@ def source_line(t_start_s, name="Vref", node="ref", ref_node="vss", ppm=PPM_DEFA
     its first rising edge starts at t_start_s."""
     if t_start_s < 0:
         raise ValueError(f"reference start {t_start_s} s is negative")
+    return _lines(t_start_s, name, node, ref_node, ppm, vdd)
+
+
+def continued_source_line(t_start_s, name="Vref", node="ref", ref_node="vss", ppm=PPM_DEFAULT, vdd="{vdd}"):
+    """The reference of a run whose reference started at t_start_s (0 <= t_start_s < a period),
+    continued in a new run that starts from the old one's state after whole periods: its edges
+    at t_start_s + k period for k >= 0, and the one before, at t_start_s - period, already
+    under way at t = 0 (the generator's delay is negative: ngspice's PULSE runs its period from
+    there, so the waveform at t >= 0 is the old run's, with no edge missing)."""
+    period = period_s(ppm)
+    if not 0 <= t_start_s < period:
+        raise ValueError(f"reference start {t_start_s} s is not within one period ({period} s)")
+    return _lines(t_start_s - period, name, node, ref_node, ppm, vdd)
+
+
+def _lines(t_start_s, name, node, ref_node, ppm, vdd):
     if not name.upper().startswith("V"):
         raise ValueError(f"a voltage source's name starts with V, not {name!r}")
     period = period_s(ppm)

@@ -36,7 +36,24 @@ share into C1.
 held at the logic's voltage, 2 periods, the reference at its lock point): its 189 node voltages
 (the pump's g and nd among them) start the lane with uic (Lane.clock_start).
 
-**3. After (l3_tt).** c0 drift -29.0 ps over the last 8 at 8 periods (vctl trend -18 mV: the
-hand-over with uic starts the devices' internal nodes at 0 V, which `.ic` cannot name; it moved
-the clocks by some 33 ps in an earlier session, docs/failures/lane-clock-training-start.md),
--3.04 ps at 10 periods. See the run's own log for the rest.
+**3. The clocking from the held run, with uic (l3_tt).** c0 drift -29.0 ps over the last 8 at 8
+periods (vctl trend -18 mV), -3.0 at 10, then +5.5, +9.7, +11.2, +10.9, +9.7 ps at 12 ... 20
+periods; stopped there. *Cause:* a hand-over with uic starts every device's internal nodes at
+0 V (`.ic` cannot name them); an earlier session saw the clocks move by some 33 ps so
+(docs/failures/lane-clock-training-start.md), and the loop's R1 C1 tail (10 ns) then holds the
+drift above the lock rule for tens of periods. *Fix:* the lane starts from its operating point
+with the held run's 189 node voltages held, released at t = 0 (no uic; the DACs, CTLE, slicers
+and demultiplexers at their operating point with them).
+
+**4. The operating point around the held state (l4_tt).** The operating point took ngspice's
+dynamic gmin stepping and converged. c0 drift +15.7, +26.3, +22.3, +17.2 ps over the last 8 at
+8 ... 14 periods, vctl trend -12.5 mV over the first 8; stopped there. *Cause:* the held run's
+reference was continued by a new generator that started at the held run's start phase (714 ps)
+from t = 0, so the reference stood low for its first 0.7 ns where the held run's pulse was still
+high: the phase detector saw a missing edge and pumped vctl, the same kick as in 1.
+*Fix:* the lane's reference continues the held run's (refclk.continued_source_line: the
+generator's delay one period earlier, negative, so the edge before t = 0 is under way; ngspice's
+PULSE takes a negative delay, checked on a 3 ns deck: falling mid-edge at 226.5 ps and rising
+at 726.5 ps for -286 ps).
+
+**5. After.** The signoff sim runs named in the final report of issue 14's part 2.
