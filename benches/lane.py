@@ -119,6 +119,12 @@ VCTL_TREND_MV = 5.0            # ... and vctl by at most this over the data run'
 # lane), so the lock it stops at is the data run's own.
 SETTLE_SYMBOLS = 8
 CHECK_SYMBOLS = 130            # data run: compared symbols (the limit asks for 127)
+# The acquisition stops when c0's drift over the last LOCKED_REF_PERIODS stays within the compared
+# window's own rate (LOCK_DRIFT_PS over CHECK_SYMBOLS UI: 1.48 ps over 8 periods) at two checks in
+# a row. Stopped at LOCK_DRIFT_PS over 8 periods at one check, the tt run caught the loop's ringing
+# as it crossed zero (+0.28 ps at 10 periods, -6.54 at 8) and the compared window that followed
+# read +5.08 ps (signoff sim run build/dev/s2_tt of 2026-12-20, docs/failures/lane-acquisition-start.md).
+ACQUIRE_DRIFT_PS = LOCK_DRIFT_PS * LOCKED_REF_PERIODS / F_REF_HZ / (CHECK_SYMBOLS * UI_S)
 TAIL_SYMBOLS = 12              # symbols sent after the compared ones, to fill the pipeline
 T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MIN_S, + UI)
 # Largest step of the data run: 2 ps with trtol=1, against 1 ps within 0.85 mV on the slicer
@@ -294,7 +300,7 @@ echo rx_cm_v = $&v(padp)
     def bias_point(self):
         """The bias block's node voltages at the end of a 20 ns run from 0 V with the bench's
         20 uA (its operating point alone does not converge in ngspice: the devices' thermal
-        nodes run away), for the .ic lines of the run that starts with uic."""
+        nodes run away), for the .ic lines of the clock runs that start with uic (clock_start)."""
         if not hasattr(self, "_bias"):
             self._bias = common_bias_point(self.run)
         return self._bias
@@ -379,12 +385,13 @@ echo rx_cm_v = $&v(padp)
     def lane_run(self, band, phase, thr_codes, vctl_v, t_ref_start_s, clock_state, t_first_s, delay_s):
         """Steps 4 and 5's one transient (ngspice's shared library, benches/ngspice_shared.py):
         the whole lane as it carries data, from its operating point around the held clock run's
-        state (start_lines), the
-        transmitter sending from t_first_s, the reference from t_ref_start_s
-        (reference_start_s), the PLL closed on its loop filter throughout.
+        state (start_lines), the transmitter sending from t_first_s, the reference continuing the
+        held run's, which started at t_ref_start_s (clock_start), the PLL closed on its loop
+        filter throughout.
           acquire  halted every LOCK_CHECK_PERIODS from LOCKED_REF_PERIODS after the reference's
-                   first edge, the lock rule (lock_figures over the last LOCKED_REF_PERIODS)
-                   read, until it holds or ACQUIRE_MAX_REF_PERIODS are spent (then the data run
+                   first edge, c0's drift over the last LOCKED_REF_PERIODS read (lock_figures),
+                   until it lies within ACQUIRE_DRIFT_PS at two checks in a row or
+                   ACQUIRE_MAX_REF_PERIODS are spent (then the data run
                    goes on all the same, and its own lock rule over the compared window decides;
                    the log says so);
           data     on to SETTLE_SYMBOLS and CHECK_SYMBOLS compared symbols after the lock.
@@ -430,7 +437,7 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
 {self.start_lines(vctl_v, clock_state)}
 .options trtol=1
 """
-        session = ngspice_shared.Session(self.run, "lane")
+        session = ngspice_shared.Session(self.run, "lane_run")   # lane_run.sp, lane_run.log (lane.log is the bench's own)
         try:
             for step_s in (T_STEP_S, T_STEP_FALLBACK_S):
                 try:
@@ -449,13 +456,16 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         session.load(body)
         session.command("save " + " ".join(probes))
         tran = f"tran 1p {t_max_s:.6e} 0 {step_s:.1e}"
-        periods = LOCKED_REF_PERIODS
+        periods, held = LOCKED_REF_PERIODS, 0
         while True:
             t = session.run_to(t_ref_start_s + periods * t_ref, tran)
             data = session.vectors(["v(xlane.c0)", "v(xlane.vctl)"])
             lock = self.lock_figures(data["time"], data["v(xlane.c0)"], data["v(xlane.vctl)"], t - LOCKED_REF_PERIODS * t_ref, t)
+            held = held + 1 if abs(lock["drift_ps"]) <= ACQUIRE_DRIFT_PS else 0
+            lock["locked"] = held >= 2
             self.say(f"lane: {periods} reference periods: c0 drift {lock['drift_ps']:+.2f} ps and vctl {lock['vctl_v']:.4f} V "
-                     f"(trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS}")
+                     f"(trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS}"
+                     f"{' (within ' + format(ACQUIRE_DRIFT_PS, '.2f') + ' ps, ' + str(held) + ' in a row)' if held else ''}")
             if lock["locked"] or periods >= ACQUIRE_MAX_REF_PERIODS:
                 break
             periods += LOCK_CHECK_PERIODS

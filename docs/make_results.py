@@ -110,8 +110,9 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("energy_slicers_pj_per_bit", "pJ/bit"), ("energy_demux_pj_per_bit", "pJ/bit"),
                  ("energy_clocking_pj_per_bit", "pJ/bit"), ("energy_rest_pj_per_bit", "pJ/bit"),
                  ("sampling_offset_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
-                 ("acquire_ref_periods", ""), ("acquire_locked", ""), ("band_code", ""), ("phase_code", ""), ("vctl_start_v", "V"),
-                 ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", "")]
+                 ("acquire_ref_periods", ""), ("acquire_locked", ""), ("tx_alignment_error_ps", "ps"), ("band_code", ""),
+                 ("phase_code", ""), ("vctl_start_v", "V"), ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", ""),
+                 ("model_cpu_s", "CPU s"), ("lane_cpu_s", "CPU s"), ("load_average_1min", "")]
 MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwidth_mhz", "MHz"),
                   ("jtran_peaking_db", "dB"), ("jtran_peak_mhz", "MHz"), ("jtol_500khz_uipp", "UIpp"),
                   ("jtol_500khz_median_uipp", "UIpp"), ("jtol_500khz_window_uipp", "UIpp"),
