@@ -56,4 +56,15 @@ generator's delay one period earlier, negative, so the edge before t = 0 is unde
 PULSE takes a negative delay, checked on a 3 ns deck: falling mid-edge at 226.5 ps and rising
 at 726.5 ps for -286 ps).
 
-**5. After.** The signoff sim runs named in the final report of issue 14's part 2.
+**5. The acquisition stopped on the loop's ringing (signoff sim run build/dev/s2_tt of
+2026-12-20, load average 21-40).** With the reference continued the loop locked fast: c0 drift
+-6.54 ps over the last 8 at 8 periods, +0.28 ps at 10, where the acquisition stopped. The
+compared window that followed (symbols 88-217) read +5.08 ps against the lock rule's 3.0 ps, so
+all 130 symbols counted as errors, although every decision was right (least one-sided margin
+39.7 mV, sampling 4.7 ps before the eyes' centres, eye heights 89.5 / 93.5 / 90.6 mV).
+*Cause:* one check at 3 ps over 8 periods is a weaker rule than the compared window's 3 ps over
+16.25 ns, and a ringing drift passes it as it crosses zero. *Fix:* the acquisition stops when
+the drift lies within the compared window's own rate (ACQUIRE_DRIFT_PS, 1.48 ps over 8 periods)
+at two checks in a row.
+
+**6. After.** The signoff sim runs named in the final report of issue 14's part 2.

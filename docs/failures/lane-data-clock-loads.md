@@ -27,3 +27,9 @@ stops at lock, seeding the data deck).
 
 **After.** Signoff sim run build/dev/lane_ff_settle of 2026-12-20 and the clean-clone CI run at the
 end of issue 13 (README, Results).
+
+**Lasting fix (issue 14, part 2).** The clock runs with stand-in capacitors are gone: bench lane
+acquires on the whole lane, every slicer, demux12 and divider on its clock as in the data run,
+and the data run is that transient continued (benches/lane.py, Lane.lane_run), so the lock it
+stops at is the data run's own; SETTLE_SYMBOLS is 8 again. The runs that showed it are named in
+docs/failures/lane-acquisition-start.md.
