@@ -67,4 +67,11 @@ all 130 symbols counted as errors, although every decision was right (least one-
 the drift lies within the compared window's own rate (ACQUIRE_DRIFT_PS, 1.48 ps over 8 periods)
 at two checks in a row.
 
-**6. After.** The signoff sim runs named in the final report of issue 14's part 2.
+**6. After.** Signoff sim run build/dev/s3_tt of 2026-12-21 (commit after 4196016, load average
+12-40, its processes stopped for some minutes by another session): c0 drift -6.54, +0.28, +2.80
+... +1.97, +1.46, +1.13 ps at 8, 10, 12 ... 24, 26, 28 periods, the acquisition stopped at 28;
+the compared window (symbols 232-361) read +0.07 ps and +0.11 mV, 0 symbol errors in 130, eye
+heights 88.6 / 93.9 / 90.8 mV, least margin 41.2 mV, sampling 4.4 ps before the centres. The
+same bench at ss with every wire doubled (build/dev/s3_ss, run ss_cwire_3e-16): stopped at 30
+periods, +0.59 ps over the compared window, 0 errors, least eye 105.7 mV. The cost this left is
+in docs/failures/lane-cost.md.
