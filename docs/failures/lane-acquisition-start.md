@@ -67,7 +67,7 @@ all 130 symbols counted as errors, although every decision was right (least one-
 the drift lies within the compared window's own rate (ACQUIRE_DRIFT_PS, 1.48 ps over 8 periods)
 at two checks in a row.
 
-**6. After.** Signoff sim run build/dev/s3_tt of 2026-12-21 (commit after 4196016, load average
+**6. After.** Signoff sim run build/dev/s3_tt of 2026-12-21 (commit 84c4bdf, load average
 12-40, its processes stopped for some minutes by another session): c0 drift -6.54, +0.28, +2.80
 ... +1.97, +1.46, +1.13 ps at 8, 10, 12 ... 24, 26, 28 periods, the acquisition stopped at 28;
 the compared window (symbols 232-361) read +0.07 ps and +0.11 mV, 0 symbol errors in 130, eye
