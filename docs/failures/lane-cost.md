@@ -2,7 +2,8 @@
 
 **Seen.** lane_cpu_s = 1477 CPU s at tt (signoff sim run build/dev/s3_tt of 2026-12-21, load
 average 12-40 on 8 cores while it ran, 12.7 at its end) and 1416 CPU s at ss with every wire
-doubled (build/dev/s3_ss, run ss_cwire_3e-16, load 12-40). Of the tt run: blocks 168 CPU s (no
+doubled (build/dev/s3_ss, run ss_cwire_3e-16, load 12-40), 1251 CPU s at ss (the same folder,
+run ss, acquisition 22 periods, load average 2.0 at its end, higher before). Of the tt run: blocks 168 CPU s (no
 PLL step), blocks and training together 186 (model_cpu_s), the lane's one transient about 1290
 (data_cpu_s_per_bit 1.71 over 47 ns: 28 reference periods of acquisition, 8 settling and 130
 compared symbols, the tail), its operating point included. No run was made on a quiet machine;
