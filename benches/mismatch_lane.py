@@ -28,7 +28,8 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      DACs, the clock buffers and bias nominal, as that bench has them), giving the zero codes Z_k
      and the fail bits.
   2. The blocks measured on the die (benches/blocks/measure_all.py: its front end, ring, rotator,
-     loop filter and PLL from the die's own instances; the slicer record from the nominal slicer,
+     loop filter from the die's own instances, no PLL step as for the nominal lane (no lane row
+     reads it: blocks.json "omitted": ["pll_step"]); the slicer record from the nominal slicer,
      as for every lane, its offsets being the trim's), and the model built from them. A first cut
      trained on the nominal lane's blocks: on seed mm15 at ss the die's PLL then locked 35 ps
      (sampling_offset_ps 34.6) from where the nominal model put the sampling instants, and the
@@ -44,8 +45,9 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      The model's own trim then finds Z_k again; zero_code_disagreements counts the slicers where it
      does not (the training's codes are the model die's, so a disagreement would move that
      slicer's thresholds by its difference).
-  4. The transistor lane from the training's codes (lane.lane_steps on the die's files): the PLL
-     acquired from the logic's codes, then the data run, with the nominal lane's rules. Its eyes'
+  4. The transistor lane from the training's codes (lane.lane_steps on the die's files: its held
+     clock runs and its one transient, acquiring from the logic's codes and carrying data on, all
+     on the die's instances), with the nominal lane's rules. Its eyes'
      margins are taken against the die's thresholds, thr_offset_v + (code_k - 128) thr_v_per_code -
      offset_k with the offsets of [O] (each within half a DAC step of the transistors' own, which
      the trim places between two codes' thresholds); against the codes' nominal thresholds the
@@ -226,7 +228,7 @@ def seed_job(job_path):
             log.write(f"trim: zero codes {zero}, fail bits {fails}, {trim['decks']} decks\n")
             # 2. the blocks measured on the die: every instance the decks place is the die's
             common.LANE_SP = die_lane
-            blocks = measure_all.measure_blocks(die)
+            blocks = measure_all.measure_blocks(die, pll_step_response=False)
             # 3. the rest of the training on the die's model, its slicers at [O]
             slicer = blocks["slicer"]
             offsets = plant_offsets_v(zero, slicer["thr_offset_v"], slicer["thr_v_per_code"])
