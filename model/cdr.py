@@ -60,21 +60,46 @@ Q_1E12 = 7.034                 # Q such that Q(x) = 1e-12 (Gaussian tail)
 
 
 # ------------------------------------------------------------------------------------------ ring
-def ring_hz(blocks, band, vctl_v):
-    """Ring frequency (Hz) at a band code and vctl, interpolated in the ring table (linear,
-    clamped at the table's ends)."""
-    ring = blocks["ring"]
+# The ring table holds each band's frequency at a few vctl points (ring.vctl_v, 50 mV apart);
+# between them the model follows one monotone cubic a band (PCHIP: Fritsch and Carlson,
+# "Monotone piecewise cubic interpolation", 1980), the curve that bench ring itself draws through
+# its measured points (benches/blocks/ring_osc.py) [R1]. The ring's curve is concave in vctl near
+# the lock (the starving current saturates), so a straight line between two table points read the
+# frequency low: 4.0007 GHz at tt band 13, vctl 0.3751 V, where the transistors ran 4.0083 GHz
+# (bench lane's held clock run, signoff sim run build/dev/m_tt of 2026-12-21), and the training
+# left vctl 1.4 mV above the transistors' lock (0.3751 against 0.3737 V) for the lane to walk off
+# along its loop filter's slow tail (docs/failures/lane-cost.md). The plant reads the curve on a
+# RING_FINE_STEP_V grid (ring_fine_table), linearly in between: within about 1 kHz of the cubic.
+RING_FINE_STEP_V = 2.5e-3
+
+
+def _ring_curve(ring, band):
+    from scipy.interpolate import PchipInterpolator
     if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < ring["bands"]:
         raise ValueError(f"band {band!r} is not a code 0..{ring['bands'] - 1}")
-    return float(np.interp(vctl_v, ring["vctl_v"], ring["f_hz"][band]))
+    return PchipInterpolator(np.asarray(ring["vctl_v"], float), np.asarray(ring["f_hz"][band], float))
+
+
+def ring_fine_table(ring):
+    """(grid_v, rows_hz): every band's curve [R1] on a grid RING_FINE_STEP_V apart (or finer, so
+    that it falls on ring.vctl_v's ends) from the table's first to its last vctl point."""
+    vctl = np.asarray(ring["vctl_v"], float)
+    steps = max(1, int(math.ceil((vctl[-1] - vctl[0]) / RING_FINE_STEP_V - 1e-9)))
+    grid = np.linspace(vctl[0], vctl[-1], steps + 1)
+    return grid, [_ring_curve(ring, band)(grid) for band in range(ring["bands"])]
+
+
+def ring_hz(blocks, band, vctl_v):
+    """Ring frequency (Hz) at a band code and vctl on the band's curve [R1] (clamped at the
+    table's ends)."""
+    ring = blocks["ring"]
+    vctl = ring["vctl_v"]
+    return float(_ring_curve(ring, band)(min(max(vctl_v, vctl[0]), vctl[-1])))
 
 
 def kvco_hz_per_v(blocks, band, vctl_v):
-    """Slope of the ring table at (band, vctl): the table segment that holds vctl."""
-    vctl = np.asarray(blocks["ring"]["vctl_v"], float)
-    f = np.asarray(blocks["ring"]["f_hz"][band], float)
-    j = int(np.clip(np.searchsorted(vctl, vctl_v) - 1, 0, vctl.size - 2))
-    return float((f[j + 1] - f[j]) / (vctl[j + 1] - vctl[j]))
+    """Slope of the band's curve [R1] at vctl (Hz/V)."""
+    return float(_ring_curve(blocks["ring"], band).derivative()(vctl_v))
 
 
 def lock_point(blocks, f_ring_hz=RING_DIVIDE * F_REF_HZ):
@@ -86,7 +111,7 @@ def lock_point(blocks, f_ring_hz=RING_DIVIDE * F_REF_HZ):
     best = None
     grid = np.linspace(lo, hi, 401)
     for band in range(blocks["ring"]["bands"]):
-        f = np.interp(grid, blocks["ring"]["vctl_v"], blocks["ring"]["f_hz"][band])
+        f = _ring_curve(blocks["ring"], band)(grid)
         if not (f.min() <= f_ring_hz <= f.max()) or np.any(np.diff(f) <= 0):
             continue
         v = float(np.interp(f_ring_hz, f, grid))

@@ -24,8 +24,8 @@ Clock (phase domain, model/cdr.py [P1-P3], with the XOR detector's periodic char
     inside the range (the slow oscillator, slow_ring_scale), vctl is driven to the end of the
     range and beats just inside it (the XOR detector has no frequency detector: its current
     averages near zero over a beat), and the PLL never locks.
-Ring: f = ring_scale interp(f_hz[band], vctl) + df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0). The
-reference runs at (1 + ppm 1e-6) GHz, the transmitter at 8 GBd exactly.
+Ring: f = ring_scale curve_band(vctl) + df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0), curve_band
+the monotone cubic through f_hz[band] (model/cdr.py [R1]). The reference runs at (1 + ppm 1e-6) GHz, the transmitter at 8 GBd exactly.
 """
 
 import bisect
@@ -36,7 +36,7 @@ import zlib
 import numpy as np
 
 from model.blocks import ROTATOR_CODES, validate
-from model.cdr import F_REF_HZ, PRBS_PERIOD, TABLE_POINTS_PER_UI, rotator_lead_s, tx_pam4
+from model.cdr import F_REF_HZ, PRBS_PERIOD, TABLE_POINTS_PER_UI, ring_fine_table, rotator_lead_s, tx_pam4
 from model.pulse import Pulse, lock_time_s, periodic_waveform
 
 SUBSTEPS = 4                 # PLL steps a 2 GHz cycle (125 ps each, against a 69 MHz crossover)
@@ -105,8 +105,9 @@ class Plant:
         self._thr_step = sl["thr_v_per_code"]
         self._thr_offset = sl["thr_offset_v"]
         self._aperture_s = sl["aperture_s"]
-        self._vctl_grid = list(ring["vctl_v"])
-        self._f_rows = [list(row) for row in ring["f_hz"]]
+        grid, rows = ring_fine_table(ring)            # the bands' curves [R1], model/cdr.py
+        self._vctl_grid = grid.tolist()
+        self._f_rows = [row.tolist() for row in rows]
         self.bands = ring["bands"]
         self._v_lo, self._v_hi = ring["vctl_range_v"]
         self._df_dvdd = ring["df_dvdd_hz_per_v"]
@@ -146,7 +147,7 @@ class Plant:
             self.temp_c = float(temp_c)
 
     def ring_hz(self, band, vctl_v):
-        """The ring frequency (4 GHz at lock): ring_scale x the table at (band, vctl) plus the
+        """The ring frequency (4 GHz at lock): ring_scale x the band's curve at vctl [R1] plus the
         supply and temperature terms."""
         if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < self.bands:
             raise ValueError(f"band {band!r} is not a code 0..{self.bands - 1}")
