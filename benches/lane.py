@@ -131,6 +131,13 @@ CHECK_SYMBOLS = 130            # data run: compared symbols (the limit asks for 
 # as it crossed zero (+0.28 ps at 10 periods, -6.54 at 8) and the compared window that followed
 # read +5.08 ps (signoff sim run build/dev/s2_tt of 2026-12-20, docs/failures/lane-acquisition-start.md).
 ACQUIRE_DRIFT_PS = LOCK_DRIFT_PS * LOCKED_REF_PERIODS / F_REF_HZ / (CHECK_SYMBOLS * UI_S)
+# ... and the second of those two checks within ACQUIRE_SETTLED_PS of the first: a drift that has
+# settled, not the ringing passing through the band. At ff the two checks in a row read -1.35 and
+# +1.03 ps at 14 and 16 periods, the drift still rising, and the compared window that followed read
+# +3.11 ps, so its 130 symbols counted as errors (signoff sim run build/dev/m_ff of 2026-12-21,
+# docs/failures/lane-acquisition-start.md, 7); the tt run's last two checks before its lock differed
+# by 0.33 ps (+1.46, +1.13 at 26 and 28 periods, build/dev/m_tt).
+ACQUIRE_SETTLED_PS = ACQUIRE_DRIFT_PS / 4
 TAIL_SYMBOLS = 12              # symbols sent after the compared ones, to fill the pipeline
 T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MIN_S, + UI)
 # Largest step of the data run: 2 ps with trtol=1, against 1 ps within 0.85 mV on the slicer
@@ -259,6 +266,16 @@ def cpu_s():
     """CPU seconds of this process and its finished children (ngspice, Icarus)."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def acquired(drifts_ps):
+    """The acquisition's stop rule on c0's drifts at the checks so far (ps over the last
+    LOCKED_REF_PERIODS each): the last two within ACQUIRE_DRIFT_PS, the last within
+    ACQUIRE_SETTLED_PS of the one before."""
+    if len(drifts_ps) < 2:
+        return False
+    before, last = drifts_ps[-2], drifts_ps[-1]
+    return abs(before) <= ACQUIRE_DRIFT_PS and abs(last) <= ACQUIRE_DRIFT_PS and abs(last - before) <= ACQUIRE_SETTLED_PS
 
 
 class Lane:
@@ -403,7 +420,8 @@ echo rx_cm_v = $&v(padp)
         filter throughout.
           acquire  halted every LOCK_CHECK_PERIODS from LOCKED_REF_PERIODS after the reference's
                    first edge, c0's drift over the last LOCKED_REF_PERIODS read (lock_figures),
-                   until it lies within ACQUIRE_DRIFT_PS at two checks in a row or
+                   until it lies within ACQUIRE_DRIFT_PS at two checks in a row, the second
+                   within ACQUIRE_SETTLED_PS of the first (acquired), or
                    ACQUIRE_MAX_REF_PERIODS are spent (then the data run
                    goes on all the same, and its own lock rule over the compared window decides;
                    the log says so);
@@ -469,16 +487,18 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         session.load(body)
         session.command("save " + " ".join(probes))
         tran = f"tran 1p {t_max_s:.6e} 0 {step_s:.1e}"
-        periods, held = LOCKED_REF_PERIODS, 0
+        periods, held, drifts = LOCKED_REF_PERIODS, 0, []
         while True:
             t = session.run_to(t_ref_start_s + periods * t_ref, tran)
             data = session.vectors(["v(xlane.c0)", "v(xlane.vctl)"])
             lock = self.lock_figures(data["time"], data["v(xlane.c0)"], data["v(xlane.vctl)"], t - LOCKED_REF_PERIODS * t_ref, t)
+            drifts.append(lock["drift_ps"])
             held = held + 1 if abs(lock["drift_ps"]) <= ACQUIRE_DRIFT_PS else 0
-            lock["locked"] = held >= 2
+            lock["locked"] = acquired(drifts)
             self.say(f"lane: {periods} reference periods: c0 drift {lock['drift_ps']:+.2f} ps and vctl {lock['vctl_v']:.4f} V "
                      f"(trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS}"
-                     f"{' (within ' + format(ACQUIRE_DRIFT_PS, '.2f') + ' ps, ' + str(held) + ' in a row)' if held else ''}")
+                     f"{' (within ' + format(ACQUIRE_DRIFT_PS, '.2f') + ' ps, ' + str(held) + ' in a row)' if held else ''}"
+                     f"{' (settled: acquired)' if lock['locked'] else ''}")
             if lock["locked"] or periods >= ACQUIRE_MAX_REF_PERIODS:
                 break
             periods += LOCK_CHECK_PERIODS

@@ -301,3 +301,17 @@ def test_the_lanes_reference_continues_the_held_runs():
     for bad in (-1e-12, t_ref):
         with pytest.raises(ValueError, match="within one period"):
             refclk.continued_source_line(bad)
+
+
+def test_acquisition_stops_only_on_a_settled_drift():
+    """Guards the acquisition's stop rule (lane.acquired, docs/failures/lane-acquisition-start.md,
+    5 and 7): the drifts of signoff sim run build/dev/m_ff (ff, 8 ... 16 periods) passed two checks
+    in a row within 1.48 ps as the ringing crossed zero and the compared window read +3.11 ps; the rule
+    does not stop there. The tt run build/dev/m_tt stopped at its 28th period (its last two checks
+    0.33 ps apart), and so does the rule; the ringing of build/dev/s2_tt (-6.54, +0.28) does not stop it."""
+    ff = [-14.28, -9.06, -4.65, -1.35, +1.03]   # 8, 10 ... 16 periods
+    assert not any(lane.acquired(ff[:k + 1]) for k in range(len(ff)))
+    tt = [-6.54, +0.28, +2.80, +3.76, +4.04, +3.96, +3.52, +2.79, +1.97, +1.46, +1.13]   # 8, 10 ... 28 periods
+    assert [k for k in range(len(tt)) if lane.acquired(tt[:k + 1])] == [len(tt) - 1]
+    assert not lane.acquired([-6.54, +0.28])
+    assert not lane.acquired([+0.5])

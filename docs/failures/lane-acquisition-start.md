@@ -75,3 +75,14 @@ heights 88.6 / 93.9 / 90.8 mV, least margin 41.2 mV, sampling 4.4 ps before the 
 same bench at ss with every wire doubled (build/dev/s3_ss, run ss_cwire_3e-16): stopped at 30
 periods, +0.59 ps over the compared window, 0 errors, least eye 105.7 mV. The cost this left is
 in docs/failures/lane-cost.md.
+
+**7. The stop on the ringing again, at ff (signoff sim run build/dev/m_ff of 2026-12-21, main's
+merge of this work).** The drift over the last 8 periods read -14.28, -9.06, -4.65, -1.35, +1.03 ps
+at 8 ... 16 periods: two checks in a row within 1.48 ps, so the acquisition stopped at 16, with the
+drift still rising through the band; the compared window that followed read +3.11 ps against the
+lock rule's 3.0 ps and all 130 symbols counted as errors (every decision right). *Cause:* two
+checks within the band say nothing of where the drift is going; a ringing that crosses the band
+slowly enough passes. *Fix:* the second of the two checks must also lie within ACQUIRE_SETTLED_PS
+(a quarter of the band, 0.37 ps) of the first (lane.acquired; the tt run's stop at 28 periods,
++1.46 then +1.13 ps, passes it; test_acquisition_stops_only_on_a_settled_drift). The ring curve of
+lane-cost.md's attempt 2 also starts the loop nearer its lock at every corner.

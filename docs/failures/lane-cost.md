@@ -22,3 +22,28 @@ shorter compared window is not one (the limit asks for 127 symbols); the acquisi
 nanosecond (the data path's devices are in it only for their clock loads: their inputs could be
 left quiet, the CTLE and DACs still in); the tail itself (it belongs to the loop filter's zero,
 docs/failures/loop_filter-slow-lock.md).
+
+## Attempt 2: the model's ring curve, so that the acquisition starts at the transistors' lock
+
+**Seen.** Of attempt 1's 28 reference periods of acquisition at tt, 18 were the loop filter's
+tail: the drift over the last 8 periods read -6.54, +0.28, +2.80, +3.76, +4.04, +3.96, +3.52,
++2.79, +1.97, +1.46, +1.13 ps at 8, 10 ... 28 periods (signoff sim run build/dev/m_tt of
+2026-12-21, main's merge of this work, load 2-8), vctl 0.3736 V by the 10th period but C1 still at
+the logic's 0.3751 V. With vctl held at 0.3751 V the transistors' ring ran 4.0083 GHz in the held
+clock run (lane_held.dat of that run), and bench ring's own lock point was 0.3737 V; the model read
+4.0007 GHz there.
+
+**Cause.** The model drew each band's frequency as straight lines between the ring table's points,
+50 mV apart (0.35 and 0.40 V: 3.862 and 4.138 GHz at band 13); the ring's curve is concave there, so
+the model read the frequency low and the training left vctl 1.4 mV above the transistors' lock.
+
+**Fix.** model/cdr.py [R1]: each band's curve is the monotone cubic through its table points
+(PCHIP, as bench ring draws it), Kvco its slope, and the plant reads it on a 2.5 mV grid. On the
+same blocks the training ends at 0.3732 V (tt).
+
+**Figure after.** lane_cpu_s 1116.9 at tt, acquisition 12 periods (drifts -3.13, -0.68, -0.61 ps
+at 8, 10, 12), 0 symbol errors in 130, least margin 39.4 mV, lock drift -0.36 ps over the compared
+window (signoff sim run build/dev/p_tt of 2026-12-21 in the model's worktree, load average 5.8 at
+its end, the machine shared with two helpers' runs); model_cpu_s 223.4 of it, the transient about
+890 (data_cpu_s_per_bit 1.79 over 31 ns). Not yet 900 under that load; a quiet run is still to be
+made.
