@@ -45,5 +45,21 @@ same blocks the training ends at 0.3732 V (tt).
 at 8, 10, 12), 0 symbol errors in 130, least margin 39.4 mV, lock drift -0.36 ps over the compared
 window (signoff sim run build/dev/p_tt of 2026-12-21 in the model's worktree, load average 5.8 at
 its end, the machine shared with two helpers' runs); model_cpu_s 223.4 of it, the transient about
-890 (data_cpu_s_per_bit 1.79 over 31 ns). Not yet 900 under that load; a quiet run is still to be
-made.
+890 (data_cpu_s_per_bit 1.79 over 31 ns). At the other corners the acquisition stayed long
+(signoff sim runs build/dev/p_ff and p_ss of 2026-12-21 in the model's worktree, under a load of
+7-10): ff 24 periods (drifts -9.18, -6.75, -4.84, -3.30, -1.78, -0.43, +0.48, +0.95, +1.06 ps at
+8 ... 24), 0 errors, lane_cpu_s 1591.5 at a load of 10.2; ss with every wire doubled 26 periods
+(-19.62, +1.31, +6.12, +5.19 ... +1.21), 0 errors, 1460.4 at 6.9; ss 26 periods and the seeds mm15,
+mm24, mm01 18, 32 and 22 (that run's figures were lost to a broken Python environment; its rerun
+is build/dev/p_ss2). The logic's vctl now lies within 0.2-0.4 mV of the lane's lock at ff and ss
+(0.3615 against 0.3613 V, 0.3576 against 0.3572), so what is left is a kick of the phase: c0
+moves 9-20 ps against the reference in the first 8 periods, and the loop's slow tail (its R1 C1
+zero, docs/failures/loop_filter-slow-lock.md) takes 10-20 periods to bring the drift under the
+stop rule. The kick is the lock phase: the held run places the reference at the rotator bench's
+lock point against I, measured with stand-in clock loads, and the lane's real loads move the lock
+some picoseconds (docs/failures/lane-data-clock-loads.md saw 4 ps at ff).
+
+**Next (attempt 3).** The held run on the whole lane (the real clock loads, vctl held at the
+logic's voltage, a start only), its mean pump current read as the phase error (the XOR pump's
+gain, rotator.icp_a_per_s) and the reference moved by it before the lane is released; then a run
+on a quiet machine.
