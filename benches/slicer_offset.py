@@ -25,14 +25,41 @@ code, 8 codes and a check: about 180 word clocks, 360 ns. The front end that it 
 8 slicers, 8 DACs, 4 clock buffers, bias: 512 devices) costs about 10 CPU s a simulated ns at a
 1 ps step here (build/dev/lead/chain: about 7), so a closed deck would take about an hour a seed,
 30 hours a corner. So the RTL offset_trim runs in Icarus under cocotb (tb/offset_trim_cosim.py;
-tb/offset_trim_lockstep.sv holds one copy a seed, with the module's default parameters, as
-rx_logic instantiates it, all seeds in lockstep), and its decisions come from the transistors
-another way: each time a seed's trial codes (thr_o) change, the bench runs one short transistor
-deck of that seed at those codes (TrimPlant, below), reads each slicer's first decision and
+tb/offset_trim_lockstep.sv with one copy, Seeds = 1, with the module's default parameters, as
+rx_logic instantiates it; one co-simulation a seed), and its decisions come from the transistors
+another way: each time the seed's trial codes (thr_o) change, the bench runs one short transistor
+trial of that seed at those codes (SeedChain, below), reads each slicer's first decision and
 gives it to raw_i for every sample until the codes change again, in offset_trim's bit order
 (slicer k = 4 ph + s; phase A the odd unit intervals u = 1, 3, phase B the even ones; raw bit
 16 c + 4 u + s in each of the four 2 GHz cycles c: tb/offset_trim_cosim.py raw_word). The zero
 codes and fail bits are the RTL's zero_o and fail_o.
+
+One process and one ngspice a seed (issue 14, part 3). A seed's whole chain runs in its
+co-simulation's process: the front end's operating points, the trim's trials, then (after done_o,
+SeedChain.after_trim) the lane's and the units' bisections, all in one ngspice, its shared library
+(benches/ngspice_shared.py, ctypes), where each kind of circuit is loaded once (SeedSpice) and
+every trial alters the sources (codes, cal, stimulus: `alter`) and runs its transient again,
+operating point included. No source holds a node of the IP: the trials are the batch decks'
+circuits, the stimulus is the same series (lane) or unit DC sources, and every trial starts from
+its own operating point with the stated previous decision (.ic, released at t = 0).
+  Where a deck's CPU goes (`rusage everything` on decks of the bench's dev run
+  build/dev/base3_tt of 2026-12-20, tt, 3 seeds, batch `ngspice -b`, with a CI run on the 8 cores
+  beside it): a trim deck 4.72 CPU s, of which netlist loading, subcircuit expansion and parsing
+  0.06 s, the operating point 17 Newton iterations and 0.30 s, the transient 4.41 s (312 time
+  points at the 1 ps largest step, 970 iterations, none rejected; device evaluation 3.98 s of it,
+  factor 0.22 s, solve 0.07 s); an after0 lane deck alike (4.83 s: 0.04 s, 0.43 s, 4.37 s); a
+  before0 unit deck 1.96 s (0.05 s, 0.34 s, 1.62 s: 124 time points). The ngspice process's own
+  start and its OSDI load took under 0.1 s (a deck without an analysis: 0.03 CPU s). So a deck's
+  cost is its transient: devices x Newton iterations x time points; about 30 processes a seed
+  cost 1-2 % of it, and one ngspice a seed cannot take the bench to 700 CPU s a corner (issue 14's
+  aim). docs/failures/slicer_offset-cost.md has the attempts and their figures.
+  What the one ngspice does save: the parse and setup of each deck and the process's start. What
+  takes trials away: narrow windows first (NARROW; --full-windows turns them off, a dev check),
+  each a run of its full window's own final intervals, so that the estimate, and the resolution,
+  are those of the full bisection: after0 over -2.8125 ... +0.6875 mV in 3 steps (the trim puts
+  it within one code below 0), after1 and before1 over T0 +-1 mV in 3 steps, before0 over
+  unit_threshold_guess_v +-50 mV (on the full window's grid) in 8 steps; a threshold at a
+  narrow window's end is searched again over its full window (NAME_full), then wide.
 
 The slicers' memory. Until issue 13 a slicer's threshold after a 1 (T1) lay 2.9-8.1 mV above its
 threshold after a 0 (T0) over the 30 seeds and three corners (hysteresis_min_mv / _max_mv of the
@@ -56,24 +83,27 @@ A decision is q > qb READ_AFTER_S after the slicer's first rising clock edge aft
 error when |q - qb| is under vdd / 2 then, or when its clock edge does not come within
 BUFFER_DELAY_MAX_S of its tap's mean crossing). A deck in which a slicer has not decided by
 then is run once more with READ_AFTER_LONG_S (NAME_long; the next edge of that clock is 250 ps
-away). A deck runs to its latest tap's mean crossing + the buffer delay allowed + the read
-time + 5 ps; the allowance is BUFFER_DELAY_MAX_S in a seed's first deck of a kind, then that
-deck's latest clock delay + DELAY_MARGIN_S.
-Operating points. Every deck of a seed and kind (trim, units, lane) takes as .nodeset the node
-voltages at t = 0 of the seed's first deck of that kind, which writes them all (NAME_all.dat,
-removed once read), except the nodes that a deck sets itself (cal, code inputs, DACs, the units'
-and lane decks' sources, the slicers' state: copied_node); each DAC's bit inverters get their
-guess from the code. A seed's first deck takes the guesses of its own trim decks (a lane deck:
-the same circuit but for cal and the series sources), else of the run's first seed of that kind,
-which therefore runs its first deck alone; the run's very first deck of a kind solves from the
-state guesses alone (gmin stepping, some 300-400 Newton iterations). A starting guess only: each
-deck still solves its own operating point, in some 5-20 iterations (a guess at the wrong rail
-sends Newton back to gmin stepping). A deck whose operating point fails is run once more
-(NAME_rescue) with OP_RESCUE (finer gmin and source stepping; the tolerances stay), and if that
-fails too once more without the slicers' internal-node guesses (NAME_fresh), last without them
-and with OP_RESCUE (NAME_fresh_rescue). --dev
+away). A trial runs to its latest tap's mean crossing + the buffer delay allowed + the read
+time + TAIL_S; the allowance is BUFFER_DELAY_MAX_S in a seed's first trial of a kind, then that
+trial's latest clock delay + DELAY_MARGIN_S (the lane's bisections take the trim's: the same
+circuit and clocks).
+Operating points. Every trial of a seed and kind (lane: the trim's and the lane's; units) takes
+as .nodeset the node voltages at t = 0 of the seed's first trial of that kind, which writes them
+all (SeedSpice._write_guesses; the circuit is then loaded again with them), except the nodes that
+a trial sets itself (cal, code inputs, DACs, the units' and lane trials' sources, the slicers'
+state: copied_node); each DAC's bit inverters get their guess from the code (the circuit is
+loaded again at each new code, since ngspice has no command that sets a guess). A seed's first
+trial of a kind takes the guesses of the run's first seed to have written them, when there are
+any, else it solves from the state guesses alone (gmin stepping, some 300-400 Newton
+iterations). A starting guess only: each trial still solves its own operating point, in some
+5-20 iterations (a guess at the wrong rail sends Newton back to gmin stepping). A trial whose
+operating point fails in the seed's ngspice is run as a batch deck (NAME_batch, `ngspice -b`,
+the deck that the trial's circuit and sources make: lane_deck, trim_deck, unit_deck), with its
+rescues: once more (NAME_rescue) with OP_RESCUE (finer gmin and source stepping; the tolerances
+stay), and if that fails too once more without the slicers' internal-node guesses (NAME_fresh),
+last without them and with OP_RESCUE (NAME_fresh_rescue); decks_batch counts them. --dev
 --no-guesses solves every operating point afresh: 2 seeds at tt gave the same offsets, zero codes
-and figures with and without the guesses (build/dev/h3/check_guesses).
+and figures with and without the guesses (build/dev/h3/check_guesses, batch decks).
 Time step: STEP_S = 1 ps. Against 0.5 ps (and 0.25 ps) the 1 ps thresholds of one seed moved by
 at most 0.8 mV at code 128 (one slicer at +94 mV; the others 0.2 mV) and 0.5 mV at the zero
 codes; 2 ps moved them by up to 4.9 mV (scratch runs build/dev/h3/scratch/diag_step*).
@@ -162,11 +192,11 @@ at the slicers, and so d_k, is the nominal model's on every die (the seed moves 
 not the gain from the pads to the slicers, and not the DAC's step); a training that fails or does
 not lock fails the bench. What the bench's --jobs counts: the model's process holds one of the
 run's JOBS slots from its start to its end (it runs one simulation at a time: its ngspice decks,
-then Icarus), and every deck of the seeds, in this process and in the trim's co-simulation, takes
-a slot while it runs (Slots: lock files in <run folder>/slots), so that no more than JOBS
-simulations run at once. The seeds' decks use the other slots meanwhile; the bench waits for the
-model's process after the seeds' last deck (its CPU is in cpu_s_model and cpu_s_total, in no
-other cpu_s_ figure).
+then Icarus), and every seed's process (its co-simulation and its ngspice, one simulation at a
+time) takes a slot from its start to its end (Slots: lock files in <run folder>/slots), so that
+no more than JOBS simulations run at once. The seeds' processes use the other slots meanwhile;
+the bench waits for the model's process after the seeds' last (its CPU is in cpu_s_model and
+cpu_s_total, in no other cpu_s_ figure).
   Figures on the CTLE of commit a0e439e (signoff sim run build/dev/so_tt of 2026-12-20 at
   b49498e, tt, 30 seeds, SLICER_OFFSET_JOBS=2 beside other helpers' runs): the model's training
   locked after 13144 word clocks at thr_code 63 128 193 128 63 128 193 129 with zero codes 127
@@ -205,7 +235,8 @@ Prints ('name = number', stdout only):
   before_resolution_mv, after_resolution_mv   the coarsest bisection resolution used
   mismatch_devices                         delvtrand draws a seed
   trim_word_clocks                         word clocks from start until every copy's done_o
-  decks_trim, decks_units, decks_lane      transistor decks run (reruns included)
+  decks_trim, decks_units, decks_lane      transistor trials run, each one transient (reruns included)
+  decks_batch                              of them, trials run as batch decks (a failed operating point)
   slicer_dac_offset_max_mv                 largest |T| (unit threshold at code 128, both states): the
                                            slicer's and DAC's offset without the CTLE's
   slicer_dac_offset_sigma_mv               standard deviation of (T0 + T1) / 2
@@ -217,24 +248,29 @@ Prints ('name = number', stdout only):
   outer_spare_worst_seed                   seed number of outer_codes_spare_min
   outer_distance_codes_min, outer_distance_codes_max   least / largest |d_k| of the model's training
   model_lock_word_clocks                   that training's lock time (word clocks from reset)
-  cpu_s_front_end, cpu_s_trim, cpu_s_units, cpu_s_lane   CPU seconds (this process and its
-                                           children) of each part of the seeds' chain
+  cpu_s_front_end, cpu_s_trim, cpu_s_units, cpu_s_lane   CPU seconds of each part of the seeds'
+                                           chains, summed over the seeds' processes (each its own,
+                                           ngspice inside it; the front end's part from the
+                                           process's start, the trim's with the RTL in Icarus)
   cpu_s_model                              the model's process: block measurements and training
   cpu_s_total                              the whole bench, every child's CPU included
 Writes <run folder>/slicer_offsets.json: per seed and slicer the offsets before and after, after a
 0 and after a 1 (mV), zero code, fail bit, the trim's steps (codes, decisions, cal-mode CTLE
 offset) and the outer slicers' spare codes; the model's thr_code, zero codes and distances.
-Cost (signoff runs at tt / ss / ff, 4 decks at once on the shared 8-core machine; copies in
-build/dev/h3/runs/<corner>): 1908 / 1886 / 1840 CPU s a corner, 507 / 508 / 492 s of wall time.
-The trim decks take 39-46 % (270 decks of 512 devices and about 0.3 ns, 2.7-3.2 s each), the
-lane decks 31-40 % (240 decks of the same size, 2.4-3.2 s), the unit decks 21-23 % (390 decks of
-490 devices and about 0.12 ns, 1.0-1.1 s); the front-end operating points 2-3 s, the RTL in
-Icarus well under a second. A deck costs devices x Newton iterations x time points (1 ps steps);
-the copied operating-point guesses cut its operating point from some 300-400 iterations to 5-20
-(a 2-seed run at tt: 156 CPU s with them, 195 without, build/dev/h3/check_guesses).
-Counts: SEEDS seeds; trim decks: one a seed each time its codes change (8 or 9 a seed); unit
-decks: BEFORE_STEPS + HYST_STEPS a seed; lane decks: AFTER_STEPS + HYST_STEPS a seed (+ WIDE_STEPS
-a seed and pass that needs it, + a rerun of a deck with an undecided slicer or a failed operating
+Cost. Before issue 14 (batch decks, signoff runs at tt / ss / ff, 4 decks at once on the shared
+8-core machine; copies in build/dev/h3/runs/<corner>): 1908 / 1886 / 1840 CPU s a corner, 507 /
+508 / 492 s of wall time; the trim decks 39-46 % (270 decks of 512 devices and about 0.3 ns,
+2.7-3.2 s each), the lane decks 31-40 % (240 decks, 2.4-3.2 s), the unit decks 21-23 % (390
+decks of 490 devices and about 0.12 ns, 1.0-1.1 s); at ss in signoff sim run
+/work/wt_dac/build/dev/so_ss of 2026-12-20 under load 3734 CPU s. A trial costs devices x Newton
+iterations x time points (1 ps steps; the split above); the copied operating-point guesses cut
+its operating point from some 300-400 iterations to 5-20 (a 2-seed run at tt: 156 CPU s with
+them, 195 without, build/dev/h3/check_guesses). Since issue 14: SIGNOFF_COST.
+Counts: SEEDS seeds; trim trials: one a seed each time its codes change (8 or 9 a seed); unit
+trials: BEFORE_NARROW_STEPS + HYST_NARROW_STEPS a seed (BEFORE_STEPS + HYST_STEPS with
+--full-windows); lane trials: AFTER_NARROW_STEPS + HYST_NARROW_STEPS a seed (AFTER_STEPS +
+HYST_STEPS) (+ the full window's steps for a seed and pass at a narrow window's end, + WIDE_STEPS
+for one still at the end, + a rerun of a trial with an undecided slicer or a failed operating
 point). JOBS simulations at once, the model's process among them (4 under signoff, or
 $SLICER_OFFSET_JOBS on a shared machine; 2 with --dev, or --jobs).
 """
@@ -279,7 +315,10 @@ TAP_AMPLITUDE = 0.45            # of vdd: the taps' swing, 90 % of vdd peak to p
 TAP_COUPLING = 0.96             # clk_buf's Cac / (Cac + C at x): 10 fF against 0.24 fF + cwire
 T_LEAD_S = 8e-12                # tap c0 crosses its mean rising this long after t = 0
 BUFFER_DELAY_MAX_S = 50e-12     # a tap's mean crossing to its slicer's clock edge, at most
-DELAY_MARGIN_S = 6e-12          # later decks run to the first deck's latest edge + this + the read
+DELAY_MARGIN_S = 1e-12          # later trials run to the first trial's latest edge + this + the read (the
+                                # latest edge moved by 0.06 ps at most between a seed's decks of a kind,
+                                # dev run build/dev/base3_tt of 2026-12-20; 6 ps until issue 14)
+TAIL_S = 1e-12                  # and a run ends this long after its latest read (5 ps until issue 14)
 READ_AFTER_S = 70e-12           # decision read this long after the slicer's clock edge ...
 READ_AFTER_LONG_S = 160e-12     # ... or, in a deck run again because one was not yet decided, this
 STEP_S = 1e-12                  # largest time step (ASAP7 needs 1 ps or less)
@@ -298,6 +337,19 @@ AFTER_STEPS = 4                 # ... 0.44 mV
 HYST_SPAN_V = 0.002             # before1 and after1: T1 sought within T0 +-2 mV (the slicer has no
 HYST_STEPS = 4                  # memory since issue 13, so T1 lies on both sides of T0) ... 0.25 mV
 WIDE_STEPS = 10                 # a window's threshold at its end: +-BEFORE_SPAN_V again, 0.78 mV
+# Narrow windows first, each at its pass's resolution (a threshold at a narrow window's end is
+# sought again over the full window above): fewer trials a seed, the same resolutions.
+# Each narrow window is a run of the full window's own final intervals (its ends on the full
+# bisection's grid), so that a threshold inside it ends in the very interval that the full search
+# would give: the same estimate.
+AFTER0_NARROW_BELOW_V = 0.0028125  # after0: -2.8125 ... +0.6875 mV, 3 steps, 0.4375 mV (the trim puts
+AFTER0_NARROW_ABOVE_V = 0.0006875  # it within one code, 2.0-2.3 mV, below 0)
+AFTER_NARROW_STEPS = 3
+HYST_NARROW_V = 0.001             # before1 / after1: T0 +-1 mV, 3 steps, 0.25 mV (|T1 - T0| <= 0.375 mV in
+HYST_NARROW_STEPS = 3             # the signoff runs of 2026-12-20)
+BEFORE_NARROW_SPAN_V = 0.050      # before0: unit_threshold_guess_v +-50 mV (on the grid), 8 steps, 0.39 mV
+BEFORE_NARROW_STEPS = 8
+DAC_STEP_GUESS_V = 0.00215        # the DAC's step at the slicer input for the guess: 2.0 / 2.1 / 2.3 mV at ss / tt / ff
 FLIP_SPREAD_MIN_V = 1e-3        # a seed's eight before-trim thresholds differ by more than this
 CTLE_MM_MIN_V = 1e-6            # a seed's CTLE offset differs from the nominal CTLE's by more
 STATE_CHECK_BEFORE_S = 2e-12      # the state is checked this long before the slicer's clock edge too
@@ -516,6 +568,7 @@ def nodeset_path(run, tag, kind):
 
 FIRST_GUESS = "first"
 GUESSES = {"copy": True}        # --no-guesses (a dev check): every operating point solved afresh
+NARROW = {"first": True}        # --full-windows (a dev check): every bisection over its full window
 
 
 # Where a seed's first deck of a kind takes its guesses when it has none of its own: a lane deck
@@ -554,14 +607,6 @@ def tran_control(run, tag, kind, name, t_stop_s, vectors):
     if first:
         text += f"wrdata {name}_all.dat all\n"
     return text + ".endc\n"
-
-
-def first_batches(run, tags, kind):
-    """The seeds in the order their decks may run: the first alone while it has no guesses to start
-    from (so that the others start from its), then the rest together."""
-    if not GUESSES["copy"] or guess_file(run, tags[0], kind) is not None or len(tags) < 2:
-        return [list(tags)]
-    return [list(tags[:1]), list(tags[1:])]
 
 
 def nodeset_lines(header, row):
@@ -634,14 +679,15 @@ def read_decisions(run, data, name, clock_of, buffers, quadrature, prev, read_s)
 
 
 def stop_time_s(buffers, quadrature, delay_s, read_s):
-    """The latest tap's mean crossing + the buffer delay allowance + the read time + 5 ps."""
-    return max(tap_rise_s(lag, quadrature) for _, _, lag in buffers.values()) + delay_s + read_s + 5e-12
+    """The latest tap's mean crossing + the buffer delay allowance + the read time + TAIL_S."""
+    return max(tap_rise_s(lag, quadrature) for _, _, lag in buffers.values()) + delay_s + read_s + TAIL_S
 
 
 # ----------------------------------------------------------------------------- decks
 def trim_deck(run, tag, codes, name, buffers, clock_of, t_stop_s):
     """The trim's condition at these codes: CTLE in cal mode, the lane's slicers, quadrature taps,
-    every slicer after a TRIM_PREV decision."""
+    every slicer after a TRIM_PREV decision. (The seed's ngspice runs it as lane_deck's circuit
+    with cal = vdd and every series source at 0 V: SeedSpice.)"""
     vectors = deck_vectors(buffers, ("v(sp)", "v(sn)"))
     return "\n".join([
         seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
@@ -652,13 +698,14 @@ def trim_deck(run, tag, codes, name, buffers, clock_of, t_stop_s):
         tran_control(run, tag, "trim", name, t_stop_s, vectors)])
 
 
-def lane_deck(run, tag, codes, vin_v, prev, name, buffers, clock_of, t_stop_s):
+def lane_deck(run, tag, codes, vin_v, prev, name, buffers, clock_of, t_stop_s, circuit_only=False):
     """The lane's condition in data mode: as trim_deck but cal = 0 (the pads at zero differential
     through 50 ohm), and slicer k's inputs behind a pair of series sources that add vin_v[k] to
     the CTLE's differential output (ip<k> = sp + v/2, in<k> = sn - v/2): slicer k decides 1 when
     v(sp) - v(sn) + vin_v[k] lies above its threshold, so the v at which it toggles is its offset
     referred to its input, with the CTLE's own output impedance, the other slicers' kick-back
-    and the lane's clock phases; every slicer after a `prev` decision."""
+    and the lane's clock phases; every slicer after a `prev` decision. circuit_only: the circuit
+    without its control section (SeedSpice loads it once and alters the sources)."""
     if len(vin_v) != SLICERS:
         raise ValueError(f"need {SLICERS} inputs, got {len(vin_v)}")
     shifts = "\n".join(f"Vofp{k} ip{k} sp dc {float(v) / 2:.7f}\nVofn{k} sn in{k} dc {float(v) / 2:.7f}"
@@ -669,14 +716,14 @@ def lane_deck(run, tag, codes, vin_v, prev, name, buffers, clock_of, t_stop_s):
         blocks_common.bias_lines(), pad_lines(), "Vcal cal 0 dc 0", blocks_common.boost_ties(),
         blocks_common.lane_lines(["Xterm"]), placed("Xctle", ctle_cell(tag)), shifts,
         slicer_lines(tag, "offset"), code_ties(codes), dac_guess_lines(codes, run.vdd), tap_lines(run, buffers, quadrature=True),
-        state_lines(run.vdd, prev, clock_high_at_start(buffers, clock_of, True)),
-        tran_control(run, tag, "lane", name, t_stop_s, vectors)])
+        state_lines(run.vdd, prev, clock_high_at_start(buffers, clock_of, True))]
+        + ([] if circuit_only else [tran_control(run, tag, "lane", name, t_stop_s, vectors)]))
 
 
-def unit_deck(run, tag, codes, vin_v, cm_v, prev, name, buffers, clock_of, t_stop_s):
+def unit_deck(run, tag, codes, vin_v, cm_v, prev, name, buffers, clock_of, t_stop_s, circuit_only=False):
     """Eight slicer + DAC units of one seed, unit k at differential vin_v[k] around cm_v through
     UNIT_SOURCE_OHM a side, clocked by the lane's four buffers (taps rising together), every
-    slicer after a `prev` decision."""
+    slicer after a `prev` decision. circuit_only: without the control section (SeedSpice)."""
     if len(vin_v) != SLICERS:
         raise ValueError(f"need {SLICERS} inputs, got {len(vin_v)}")
     sources = []
@@ -689,8 +736,8 @@ def unit_deck(run, tag, codes, vin_v, cm_v, prev, name, buffers, clock_of, t_sto
         seed_include(run, tag), blocks_common.parts_includes(["bias_source.sp"]), blocks_common.supplies(),
         blocks_common.bias_lines(), "\n".join(sources), slicer_lines(tag, "units"), code_ties(codes),
         dac_guess_lines(codes, run.vdd),
-        tap_lines(run, buffers, quadrature=False), state_lines(run.vdd, prev, clock_high_at_start(buffers, clock_of, False)),
-        tran_control(run, tag, "units", name, t_stop_s, deck_vectors(buffers))])
+        tap_lines(run, buffers, quadrature=False), state_lines(run.vdd, prev, clock_high_at_start(buffers, clock_of, False))]
+        + ([] if circuit_only else [tran_control(run, tag, "units", name, t_stop_s, deck_vectors(buffers))]))
 
 
 def front_end_deck(run, tag):
@@ -708,10 +755,11 @@ def front_end_deck(run, tag):
         ".control", "op", probes.format(m="data"), f"alter Vcal dc = {run.vdd}", "op", probes.format(m="cal"), ".endc"])
 
 
-def front_end(run, tag):
-    """{data_offset_v, data_cm_v, cal_offset_v, nominal_data_offset_v} of one seed's front end."""
+def front_end(run, tag, spice):
+    """{data_offset_v, data_cm_v, cal_offset_v, nominal_data_offset_v} of one seed's front end,
+    front_end_deck run in the seed's ngspice (SeedSpice.control_deck)."""
     names = [f"{p}_{m}_{u}" for m in ("data", "cal") for p, u in (("ofs", "mv"), ("cm", "v"), ("nom", "mv"))]
-    got = sr.figures(simulate(run, f"fe_{tag}", front_end_deck(run, tag)), names, f"fe_{tag}")
+    got = sr.figures(spice.control_deck(f"fe_{tag}", front_end_deck(run, tag)), names, f"fe_{tag}")
     result = {"data_offset_v": got["ofs_data_mv"] * 1e-3, "data_cm_v": got["cm_data_v"],
               "cal_offset_v": got["ofs_cal_mv"] * 1e-3, "nominal_data_offset_v": got["nom_data_mv"] * 1e-3}
     if abs(result["data_offset_v"] - result["nominal_data_offset_v"]) <= CTLE_MM_MIN_V:
@@ -765,7 +813,7 @@ class Slots:
             handle.close()
 
 
-SLOTS = {"slots": None}         # this process's Slots (main, TrimPlant); None: no limit (tests)
+SLOTS = {"slots": None}         # this process's Slots (main); None: no limit (a seed's process, which runs in a held slot; tests)
 
 
 def simulate(run, name, body):
@@ -848,6 +896,172 @@ def delay_allowance_s(latest_s):
     return min(BUFFER_DELAY_MAX_S, latest_s + DELAY_MARGIN_S)
 
 
+# ----------------------------------------------------------------------------- one ngspice a seed
+def cpu_self_s():
+    """CPU seconds of this process alone (the seed's process: its ngspice runs inside it)."""
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    return me.ru_utime + me.ru_stime
+
+
+class SeedSpice:
+    """A seed's decks in the process's one ngspice (ngspice_shared.Library). A circuit of a kind
+    ('lane': lane_deck's circuit, which serves the trim with cal = vdd and every series source at
+    0 V as well as after0 / after1; 'units': unit_deck's) and a stated previous decision is loaded
+    once (CIRCUIT_<tag>_<kind><prev>.sp); each trial alters its sources (the code ties, cal, the
+    series or unit sources: `alter`) and runs the transient again, its own operating point
+    included, and the decisions are read from the vectors in memory as read_decisions reads a
+    deck's file. The state (.ic / .nodeset of state_lines) and the DACs' bit guesses
+    (dac_guess_lines at the codes it was loaded with) are the circuit's; a trial at other codes
+    gets its DACs' guesses by reloading the circuit (the trim: a new code, a new load), since
+    ngspice has no command that sets a node's guess.
+    Guesses: the first trial of a seed and kind solves from the guesses that the batch decks'
+    first decks have (the first seed's, if written, else none), writes its node voltages at t = 0
+    (nodeset_path, as make_nodeset) and the circuit is loaded again with them (guess_file).
+    A trial whose operating point fails runs as a batch deck (run_deck, with simulate_with_rescue's
+    rescues); one in which a slicer has not decided once more with READ_AFTER_LONG_S."""
+
+    def __init__(self, run, tag, clock_of, buffers):
+        import ngspice_shared  # noqa: PLC0415
+        self.run, self.tag, self.clock_of, self.buffers = run, tag, clock_of, buffers
+        self.lib = ngspice_shared.Library.get(run.folder / f"spice_{tag}.log")
+        self.loaded = None        # (kind, prev, codes, cm_v, guess file) of the circuit in ngspice
+        self.decks = {}           # transient runs by kind (reruns included)
+        self.batch_decks = 0      # trials run as batch decks (a failed operating point)
+
+    def control_deck(self, name, body):
+        """A deck with a control section of commands only (front_end_deck): its circuit loaded
+        (NAME.sp), each control line run as a command, the circuit removed; the printed lines."""
+        head, control = body.split("\n.control\n")
+        commands = control.split("\n.endc")[0].split("\n")
+        if self.loaded is not None:
+            self.lib.command("remcirc")
+            self.loaded = None
+        path = self.run.folder / f"{name}.sp"
+        path.write_text(f"* {name} at {self.run.corner}: loaded into the seed's ngspice (shared library)\n"
+                        f"{self.run.includes()}{head}\n.end\n")
+        self.lib.command(f"source {path}", path.name)
+        printed = []
+        for line in commands:
+            if line.strip():
+                printed += self.lib.command(line, path.name)
+        self.lib.command("destroy all")
+        self.lib.command("remcirc")
+        return "\n".join(printed)
+
+    def _circuit(self, kind, prev, codes, cm_v):
+        """Load (once) the circuit of this kind, state and codes, with the seed's guesses."""
+        guess = guess_file(self.run, self.tag, kind) if GUESSES["copy"] else None
+        key = (kind, prev, tuple(int(c) for c in codes), cm_v, guess)
+        if self.loaded == key:
+            return
+        if self.loaded is not None:
+            self.lib.command("remcirc")
+        zeros = [0.0] * SLICERS
+        if kind == "lane":
+            text = lane_deck(self.run, self.tag, codes, zeros, prev, None, self.buffers, self.clock_of, None, circuit_only=True)
+        else:
+            text = unit_deck(self.run, self.tag, codes, zeros, cm_v, prev, None, self.buffers, self.clock_of, None,
+                             circuit_only=True)
+        path = self.run.folder / f"circuit_{self.tag}_{kind}{prev}.sp"
+        path.write_text(f"* {path.stem} at {self.run.corner}: loaded into the seed's ngspice (shared library)\n"
+                        f"{self.run.includes()}{text}\n" + (f'.include "{guess}"\n' if guess else "") + ".end\n")
+        self.lib.command(f"source {path}", path.name)
+        self.loaded = key
+
+    def _write_guesses(self, kind, name):
+        """The first trial's node voltages at t = 0 as the seed's guesses of this kind (and the
+        run's first, when none are written yet), as make_nodeset does from a batch deck's file."""
+        nodeset = nodeset_path(self.run, self.tag, kind)
+        if not GUESSES["copy"] or nodeset.is_file():
+            return
+        names = [n for n in self.lib.vector_names() if n != "time"]
+        values = [self.lib.vector(n)[0] for n in names]
+        text = (f"* node voltages at t = 0 of {name}: a starting guess for the operating point\n"
+                + nodeset_lines("time " + " ".join(names), "0 " + " ".join(f"{v:.12g}" for v in values)))
+        nodeset.parent.mkdir(exist_ok=True)
+        nodeset.write_text(text)
+        shared = nodeset_path(self.run, FIRST_GUESS, kind)
+        if not shared.exists():        # whole or not at all: the other seeds' processes read it
+            spare = shared.with_name(f"{shared.name}.{os.getpid()}")
+            spare.write_text(text)
+            os.replace(spare, shared)
+
+    def _alter(self, kind, codes, vin_v, cm_v, cal):
+        vdd = self.run.vdd
+        for k, code in enumerate(codes):
+            for b, bit in enumerate(blocks_common.bits_of(int(code), CODE_BITS)):
+                self.lib.command(f"alter vtie_t{k}_{b} dc = {vdd * bit:.9g}")
+        if kind == "lane":
+            self.lib.command(f"alter vcal dc = {vdd if cal else 0.0:.9g}")
+            for k, v in enumerate(vin_v):
+                self.lib.command(f"alter vofp{k} dc = {float(v) / 2:.7f}")
+                self.lib.command(f"alter vofn{k} dc = {float(v) / 2:.7f}")
+        else:
+            for k, v in enumerate(vin_v):
+                self.lib.command(f"alter vup{k} dc = {cm_v + float(v) / 2:.7f}")
+                self.lib.command(f"alter vun{k} dc = {cm_v - float(v) / 2:.7f}")
+
+    def _transient(self, kind, prev, codes, vin_v, cm_v, cal, name, t_stop_s, vectors):
+        """One trial: the circuit (loaded if need be), the sources altered, the transient; the
+        vectors {name: array}. The seed's first trial of a kind writes its guesses and the
+        circuit is loaded again with them before the next."""
+        self._circuit(kind, prev, codes, cm_v)
+        first = GUESSES["copy"] and not nodeset_path(self.run, self.tag, kind).is_file()
+        self._alter(kind, codes, vin_v, cm_v, cal)
+        self.lib.command(f"tran {STEP_S:.1e} {t_stop_s:.6e} 0 {STEP_S:.1e}", name)
+        data = {"time": np.array(self.lib.vector("time"))}
+        for vector in vectors:
+            data[vector] = np.array(self.lib.vector(vector))
+        if first:
+            self._write_guesses(kind, name)
+        self.lib.command("destroy all")
+        return data
+
+    def trial(self, kind, prev, codes, vin_v, cm_v, cal, name, delay_s, extra=()):
+        """(decisions, waveform, latest clock delay, runs) of one trial, as run_deck returns them."""
+        quadrature = kind == "lane"
+        vectors = deck_vectors(self.buffers, extra)
+        tries = [(name, delay_s, READ_AFTER_S), (f"{name}_long", BUFFER_DELAY_MAX_S, READ_AFTER_LONG_S)]
+        runs = 0
+        for attempt, (deck, delay, read_s) in enumerate(tries):
+            t_stop_s = stop_time_s(self.buffers, quadrature, delay, read_s)
+            try:
+                data = self._transient(kind, prev, codes, vin_v, cm_v, cal, deck, t_stop_s, vectors)
+                runs += 1
+            except sr.BenchError as why:
+                if not any(failed in str(why) for failed in OP_FAILED):
+                    raise
+                print(f"{why}: the trial runs as a batch deck", file=sys.stderr)
+                self.lib.command("destroy all")
+                return self._batch(kind, prev, codes, vin_v, cm_v, cal, deck, delay, extra, runs + 1)
+            try:
+                decisions, latest = read_decisions(self.run, data, deck, self.clock_of, self.buffers, quadrature, prev, read_s)
+            except Undecided as why:
+                if attempt == len(tries) - 1:
+                    raise
+                print(f"{why}: run again", file=sys.stderr)
+                continue
+            self.decks[kind] = self.decks.get(kind, 0) + runs
+            return decisions, data, latest, runs
+
+    def _batch(self, kind, prev, codes, vin_v, cm_v, cal, name, delay_s, extra, runs_before):
+        """A trial whose operating point failed in the seed's ngspice: a batch deck with
+        simulate_with_rescue's rescues (run_deck)."""
+        quadrature = kind == "lane"
+
+        def build(t_stop_s, deck):
+            if kind == "units":
+                return unit_deck(self.run, self.tag, codes, vin_v, cm_v, prev, deck, self.buffers, self.clock_of, t_stop_s)
+            if cal:
+                return trim_deck(self.run, self.tag, codes, deck, self.buffers, self.clock_of, t_stop_s)
+            return lane_deck(self.run, self.tag, codes, vin_v, prev, deck, self.buffers, self.clock_of, t_stop_s)
+        decisions, data, latest, runs = run_deck(self.run, self.tag, "trim" if cal else kind, f"{name}_batch", build,
+                                                 self.buffers, self.clock_of, quadrature, prev, delay_s, extra)
+        self.batch_decks += runs
+        self.decks[kind] = self.decks.get(kind, 0) + runs_before + runs
+        return decisions, data, latest, runs_before + runs
+
+
 # ----------------------------------------------------------------------------- the trim's transistors
 def cpu_s():
     """CPU seconds of this process and its (waited-for) children."""
@@ -869,56 +1083,93 @@ def run_from_record(record):
                   float(record["temp"]), dict(record["params"]))
 
 
-class TrimPlant:
-    """The transistors behind offset_trim: decide(codes by seed tag) runs one trim deck for each
-    seed named, JOBS at once, and returns {tag: (8 decisions, cal-mode CTLE offset in V)}.
-    Used by tb/offset_trim_cosim.py inside the cocotb simulation."""
+class SeedChain:
+    """One seed's whole chain in one process and one ngspice (SeedSpice), inside the trim's
+    co-simulation (tb/offset_trim_cosim.py, one offset_trim copy): at its start the front end's
+    operating points (front_end); decide({tag: codes}) runs one trim trial at the RTL's trial
+    codes and returns {tag: (8 decisions, cal-mode CTLE offset in V)}; after_trim(zero codes)
+    runs the lane's and the units' bisections (after0, after1, before0, before1, Bisection) and
+    returns their thresholds, resolutions, trial counts and CPU seconds by part (this process's
+    own: its ngspice runs inside it)."""
 
     def __init__(self, job):
         self.run = run_from_record(job["run"])
-        self.jobs = int(job["jobs"])
-        if not 1 <= self.jobs <= 4:
-            raise ValueError(f"jobs must be 1 ... 4, not {self.jobs}")
-        self.tags = [tag for tag, _ in job["seeds"]]
+        if len(job["seeds"]) != 1:
+            raise ValueError(f"a seed's chain runs one seed, not {len(job['seeds'])}")
+        self.tag = job["seeds"][0][0]
+        self.tags = [self.tag]
         GUESSES["copy"] = bool(job.get("guesses", True))
-        if job.get("slots"):
-            SLOTS["slots"] = Slots(job["slots"]["folder"], int(job["slots"]["count"]))
+        NARROW["first"] = bool(job.get("narrow", True))
         self.clock_of, self.buffers = lane_clocks()
-        self.count = {tag: 0 for tag in self.tags}
-        self.delay = {}
+        self.spice = SeedSpice(self.run, self.tag, self.clock_of, self.buffers)
+        self.fe = front_end(self.run, self.tag, self.spice)
+        self.cpu = {"front_end": cpu_self_s()}
+        self.count = 0
+        self.delay = None
         self.decks = 0
 
-    def one(self, tag, codes):
-        name = f"trim_{tag}_{self.count[tag]:02d}"
-
-        def build(t_stop_s, deck):
-            return trim_deck(self.run, tag, codes, deck, self.buffers, self.clock_of, t_stop_s)
-        decisions, data, latest, runs = run_deck(self.run, tag, "trim", name, build, self.buffers, self.clock_of, True,
-                                                 TRIM_PREV, self.delay.get(tag, BUFFER_DELAY_MAX_S), ("v(sp)", "v(sn)"))
-        self.delay.setdefault(tag, delay_allowance_s(latest))
-        return decisions, float(data["v(sp)"][0] - data["v(sn)"][0]), runs
-
     def decide(self, codes_by_tag):
-        unknown = set(codes_by_tag) - set(self.tags)
-        if unknown:
-            raise ValueError(f"unknown seeds {sorted(unknown)}")
-        got = {}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            for batch in first_batches(self.run, [tag for tag in self.tags if tag in codes_by_tag], "trim"):
-                futures = {tag: pool.submit(self.one, tag, list(codes_by_tag[tag])) for tag in batch}
-                got.update({tag: future.result() for tag, future in futures.items()})
-        for tag in codes_by_tag:
-            self.count[tag] += 1
-        self.decks += sum(runs for _, _, runs in got.values())
-        return {tag: (decisions, cal_v) for tag, (decisions, cal_v, _) in got.items()}
+        if set(codes_by_tag) != {self.tag}:
+            raise ValueError(f"seed {self.tag}'s chain got codes of {sorted(codes_by_tag)}")
+        codes = [int(c) for c in codes_by_tag[self.tag]]
+        name = f"trim_{self.tag}_{self.count:02d}"
+        delay = BUFFER_DELAY_MAX_S if self.delay is None else self.delay
+        decisions, data, latest, runs = self.spice.trial("lane", TRIM_PREV, codes, [0.0] * SLICERS, None, True, name, delay,
+                                                         ("v(sp)", "v(sn)"))
+        if self.delay is None:
+            self.delay = delay_allowance_s(latest)
+        self.count += 1
+        self.decks += runs
+        return {self.tag: (decisions, float(data["v(sp)"][0] - data["v(sn)"][0]))}
+
+    def after_trim(self, zero):
+        """The bisections at this seed's zero codes (the RTL's): {thresholds V by pass, resolution_v
+        by pass, decks by kind, cpu_s by part, front end}."""
+        tag = self.tag
+        self.cpu["trim"] = cpu_self_s() - self.cpu["front_end"]
+        self.spice.decks["trim"] = self.spice.decks.pop("lane", 0)
+        bis = Bisection(self.run, self.spice, self.clock_of, self.buffers)
+        bis.delay[(tag, "lane")] = self.delay      # the trim's trials: the same circuit and clocks
+        cpu0 = cpu_self_s()
+        full = np.ones(SLICERS)
+        a0 = bis.search_narrow_first("after0", "lane", 0, {tag: (zero, None, -AFTER0_NARROW_BELOW_V * full,
+                                                                 AFTER0_NARROW_ABOVE_V * full)}, AFTER_NARROW_STEPS,
+                                     {tag: (zero, None, -AFTER0_BELOW_V * full, AFTER0_ABOVE_V * full)}, AFTER_STEPS)
+        a1 = bis.search_narrow_first("after1", "lane", 1, {tag: (zero, None, a0[tag] - HYST_NARROW_V, a0[tag] + HYST_NARROW_V)},
+                                     HYST_NARROW_STEPS, {tag: (zero, None, a0[tag] - HYST_SPAN_V, a0[tag] + HYST_SPAN_V)},
+                                     HYST_STEPS)
+        cpu1 = cpu_self_s()
+        self.cpu["lane"] = cpu1 - cpu0
+        base = [ZERO_CODE] * SLICERS
+        cm = self.fe["data_cm_v"]
+        lo = on_grid_v(np.clip(unit_threshold_guess_v(self.fe["cal_offset_v"], zero) - BEFORE_NARROW_SPAN_V, -BEFORE_SPAN_V,
+                               BEFORE_SPAN_V - 2 * BEFORE_NARROW_SPAN_V), -BEFORE_SPAN_V, 2 * BEFORE_SPAN_V / 2 ** BEFORE_STEPS)
+        b0 = bis.search_narrow_first("before0", "units", 0, {tag: (base, cm, lo, lo + 2 * BEFORE_NARROW_SPAN_V)},
+                                     BEFORE_NARROW_STEPS,
+                                     {tag: (base, cm, -BEFORE_SPAN_V * full, BEFORE_SPAN_V * full)}, BEFORE_STEPS)
+        b1 = bis.search_narrow_first("before1", "units", 1, {tag: (base, cm, b0[tag] - HYST_NARROW_V, b0[tag] + HYST_NARROW_V)},
+                                     HYST_NARROW_STEPS, {tag: (base, cm, b0[tag] - HYST_SPAN_V, b0[tag] + HYST_SPAN_V)},
+                                     HYST_STEPS)
+        self.cpu["units"] = cpu_self_s() - cpu1
+        if self.spice.loaded is not None:
+            self.spice.lib.command("remcirc")
+            self.spice.loaded = None
+        decks = dict(self.spice.decks)
+        return {"front_end": self.fe, "after0_v": a0[tag].tolist(), "after1_v": a1[tag].tolist(),
+                "before0_v": b0[tag].tolist(), "before1_v": b1[tag].tolist(), "resolution_v": bis.resolution_v,
+                "decks": decks, "batch_decks": self.spice.batch_decks, "cpu_s": self.cpu}
 
 
-def run_trim(run, seeds, jobs, folder, slots=None):
-    """offset_trim (RTL) in Icarus under cocotb against the trim decks (inside `slots`, a Slots,
-    when given); the co-simulation's record."""
-    job = {"run": run_record(run), "seeds": [[tag, seed] for tag, seed in seeds], "jobs": jobs, "guesses": GUESSES["copy"],
-           "slots": slots.record() if slots else None}
-    return cosim(job, folder)
+def run_seed(run, tag, seed, folder, slots=None):
+    """Seed `tag`'s chain (SeedChain: the front end, offset_trim in Icarus under cocotb against the
+    seed's trim trials, the bisections) in one process, inside one of `slots` when given; the
+    co-simulation's record, its "chain" the bisections' results."""
+    job = {"run": run_record(run), "seeds": [[tag, seed]], "jobs": 1, "guesses": GUESSES["copy"], "narrow": NARROW["first"],
+           "chain": True}
+    if slots is None:
+        return cosim(job, folder)
+    with slots.held():
+        return cosim(job, folder)
 
 
 def cosim(job, folder):
@@ -967,12 +1218,13 @@ def cosim(job, folder):
 
 # ----------------------------------------------------------------------------- thresholds
 class Bisection:
-    """Lockstep bisections, each deck one seed's eight slicers, JOBS decks at once: kind 'units'
-    (unit_deck: the window is of the units' input differential) or 'lane' (lane_deck: of the
-    series offset sources, cm_v unused)."""
+    """Bisections of one seed's eight slicers in lockstep, each trial one transient of the seed's
+    ngspice (spice: a SeedSpice, or anything with its trial()): kind 'units' (unit_deck's circuit:
+    the window is of the units' input differential) or 'lane' (lane_deck's, cal = 0: of the series
+    offset sources, cm_v unused)."""
 
-    def __init__(self, run, pool, clock_of, buffers):
-        self.run, self.pool, self.clock_of, self.buffers = run, pool, clock_of, buffers
+    def __init__(self, run, spice, clock_of, buffers):
+        self.run, self.spice, self.clock_of, self.buffers = run, spice, clock_of, buffers
         self.decks = {}
         self.delay = {}
         self.resolution_v = {}
@@ -982,8 +1234,7 @@ class Bisection:
         at_end bool (8): the search never left one end of its window)}."""
         if kind not in ("units", "lane"):
             raise ValueError(f"kind must be 'units' or 'lane', not {kind!r}")
-        quadrature = kind == "lane"
-        extra = ("v(sp)", "v(sn)") if quadrature else ()
+        extra = ("v(sp)", "v(sn)") if kind == "lane" else ()
         if steps < 1:
             raise ValueError(f"a bisection needs at least one step, not {steps}")
         lo = {tag: np.array(w[2], float) for tag, w in windows.items()}
@@ -994,27 +1245,17 @@ class Bisection:
             if lo[tag].shape != (SLICERS,) or hi[tag].shape != (SLICERS,) or np.any(hi[tag] <= lo[tag]):
                 raise ValueError(f"{name}: seed {tag} needs {SLICERS} windows with hi > lo")
         for step in range(steps):
-            for batch in first_batches(self.run, list(windows), kind):
-                futures = {}
-                for tag in batch:
-                    codes, cm_v, _, _ = windows[tag]
-                    mid = (lo[tag] + hi[tag]) / 2
-                    deck = f"{name}_{tag}_{step:02d}"
-
-                    def build(t_stop_s, deck, tag=tag, codes=codes, mid=mid, cm_v=cm_v):
-                        if quadrature:
-                            return lane_deck(self.run, tag, codes, mid, prev, deck, self.buffers, self.clock_of, t_stop_s)
-                        return unit_deck(self.run, tag, codes, mid, cm_v, prev, deck, self.buffers, self.clock_of, t_stop_s)
-                    futures[tag] = (mid, self.pool.submit(run_deck, self.run, tag, kind, deck, build, self.buffers, self.clock_of,
-                                                          quadrature, prev, self.delay.get((tag, kind), BUFFER_DELAY_MAX_S),
-                                                          extra))
-                for tag, (mid, future) in futures.items():
-                    decisions, _, latest, runs = future.result()
-                    above = np.array(decisions)
-                    hi[tag] = np.where(above, mid, hi[tag])     # decided 1: the threshold lies below mid
-                    lo[tag] = np.where(above, lo[tag], mid)
-                    self.delay.setdefault((tag, kind), delay_allowance_s(latest))
-                    self.decks[kind] = self.decks.get(kind, 0) + runs
+            for tag in windows:
+                codes, cm_v, _, _ = windows[tag]
+                mid = (lo[tag] + hi[tag]) / 2
+                deck = f"{name}_{tag}_{step:02d}"
+                decisions, _, latest, runs = self.spice.trial(kind, prev, codes, mid, cm_v, False, deck,
+                                                              self.delay.get((tag, kind), BUFFER_DELAY_MAX_S), extra)
+                above = np.array(decisions)
+                hi[tag] = np.where(above, mid, hi[tag])     # decided 1: the threshold lies below mid
+                lo[tag] = np.where(above, lo[tag], mid)
+                self.delay.setdefault((tag, kind), delay_allowance_s(latest))
+                self.decks[kind] = self.decks.get(kind, 0) + runs
             print(f"{name}: step {step + 1}/{steps}", file=sys.stderr)
         out = {}
         for tag in windows:
@@ -1038,12 +1279,51 @@ class Bisection:
                 raise sr.BenchError(f"{name}: seeds {ends} have a slicer threshold beyond +-{BEFORE_SPAN_V * 1e3:.0f} mV")
         return {tag: value[0] for tag, value in found.items()}
 
+    def search_narrow_first(self, name, kind, prev, narrow, narrow_steps, windows, steps):
+        """search() over the narrow windows first (narrow_steps, the same resolution as the full
+        windows' `steps`); a seed with a threshold at a narrow window's end is searched again over
+        its full window (NAME_full, search_with_fallback: and then wide). {tag: thresholds V}.
+        With NARROW["first"] false (--full-windows) search_with_fallback over the full windows."""
+        if not NARROW["first"]:
+            return self.search_with_fallback(name, kind, prev, windows, steps)
+        found = self.search(name, kind, prev, narrow, narrow_steps)
+        again = [tag for tag in narrow if np.any(found[tag][1])]
+        out = {tag: value[0] for tag, value in found.items()}
+        if again:
+            print(f"{name}: seeds {again} searched again over their full windows", file=sys.stderr)
+            out.update(self.search_with_fallback(f"{name}_full", kind, prev, {tag: windows[tag] for tag in again}, steps))
+        return out
+
     def resolution_mv(self, *names):
         """The coarsest resolution of these passes (and of their wide searches), mV."""
-        used = [value for key, value in self.resolution_v.items() if key.removesuffix("wide") in names]
-        if not used:
-            raise ValueError(f"no pass {names} was run")
-        return 1e3 * max(used)
+        return resolution_mv([self.resolution_v], names)
+
+
+def unit_threshold_guess_v(cal_offset_v, zero_codes):
+    """The centre of before0's narrow windows: each unit's threshold at code 128 as the trim's zero
+    code z_k predicts it. The trim keeps the largest code that decides 1 in cal mode, so the
+    slicer's threshold after trim lies about half a step below the cal-mode CTLE offset, and
+    code 128 moves it by (128 - z_k) steps: T_k = cal_offset + DAC_STEP_GUESS_V (127.5 - z_k).
+    Off by at most 0.15 mV x 90 codes (the step's spread over the corners) plus the units' and
+    lane's difference (up to 6.75 mV): well inside BEFORE_NARROW_SPAN_V."""
+    if len(zero_codes) != SLICERS:
+        raise ValueError(f"need {SLICERS} zero codes, got {len(zero_codes)}")
+    return cal_offset_v + DAC_STEP_GUESS_V * (ZERO_CODE - 0.5 - np.array(zero_codes, float))
+
+
+def on_grid_v(v, origin_v, width_v):
+    """v moved down to the nearest boundary origin_v + i width_v of a full bisection's intervals."""
+    return origin_v + np.floor((np.asarray(v, float) - origin_v) / width_v + 1e-9) * width_v
+
+
+def resolution_mv(tables, names):
+    """The coarsest resolution, mV, of the passes `names` (and of their wide searches) over the
+    seeds' {pass: resolution V} tables."""
+    used = [value for table in tables for key, value in table.items()
+            if key.removesuffix("wide").removesuffix("_full") in names]
+    if not used:
+        raise ValueError(f"no pass {names} was run")
+    return 1e3 * max(used)
 
 
 def offset_figures(b0_mv, b1_mv, a0_mv, a1_mv, ctle_mv, cal_minus_data_mv, fails, tags):
@@ -1258,13 +1538,18 @@ def main():
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (1 ... 4)")
     parser.add_argument("--no-guesses", action="store_true",
                         help="--dev check: solve every operating point afresh, no copied .nodeset")
+    parser.add_argument("--full-windows", action="store_true",
+                        help="--dev check: every bisection over its full window (no narrow window first)")
     parser.add_argument("--model-job", default=None, help=argparse.SUPPRESS)   # the bench's own model process
     args = parser.parse_args()
     if args.model_job:
         sys.exit(model_job(args.model_job))
     if args.no_guesses and not args.dev:
         raise ValueError("--no-guesses is for --dev runs only")
+    if args.full_windows and not args.dev:
+        raise ValueError("--full-windows is for --dev runs only")
     GUESSES["copy"] = not args.no_guesses
+    NARROW["first"] = not args.full_windows
     if args.dev:
         if args.seeds < 1:
             raise ValueError(f"--seeds must be at least 1, not {args.seeds}")
@@ -1322,39 +1607,25 @@ def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
         text, draws = mismatch_cells(tag, seed, run.netlist)
         (run.folder / "mm" / f"{tag}.sp").write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), "
                                                      f"delvtrand sigma {SIGMA_V * 1e3:g} mV)\n" + text)
-    clock_of, buffers = lane_clocks()
-
-    # the CTLE's offsets and output common mode, data and cal mode
+    # each seed's chain in one process and one ngspice: the front end, the trim (the RTL against
+    # the seed's trial codes), the lane's and the units' bisections; JOBS processes at once (the
+    # model's among them)
+    def chain(item):
+        tag, seed = item
+        return tag, run_seed(run, tag, seed, run.folder / "cosim" / tag, slots)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        fe = dict(zip(tags, pool.map(lambda tag: front_end(run, tag), tags)))
-    cpu_fe = cpu_s() - cpu0
-    print(f"front ends: {len(fe)} seeds", file=sys.stderr)
-
-    # the trim: RTL offset_trim against the trim decks
-    cpu_trim0 = cpu_s()
-    trim = run_trim(run, seeds, jobs, run.folder / "cosim", slots)
-    cpu_trim = cpu_s() - cpu_trim0
-    zero = {tag: trim["seeds"][tag]["zero"] for tag in tags}
-    print(f"trim: done after {trim['word_clocks']} word clocks, {trim['decks']} decks", file=sys.stderr)
-
-    # thresholds after a previous 0 and a previous 1, before (code 128) and after (zero codes) the trim
-    cpu_units0 = cpu_s()
+        records = dict(pool.map(chain, seeds))
+    trim = {tag: records[tag]["seeds"][tag] for tag in tags}
+    done = {tag: records[tag]["chain"] for tag in tags}
+    fe = {tag: done[tag]["front_end"] for tag in tags}
+    zero = {tag: trim[tag]["zero"] for tag in tags}
+    b0, b1, a0, a1 = ({tag: np.array(done[tag][key]) for tag in tags} for key in ("before0_v", "before1_v", "after0_v",
+                                                                                   "after1_v"))
     cm = {tag: fe[tag]["data_cm_v"] for tag in tags}
     ctle = {tag: fe[tag]["data_offset_v"] for tag in tags}
-    base = [ZERO_CODE] * SLICERS
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        bis = Bisection(run, pool, clock_of, buffers)
-        b0 = bis.search_with_fallback("before0", "units", 0, {tag: (base, cm[tag], np.full(SLICERS, -BEFORE_SPAN_V),
-                                                                    np.full(SLICERS, BEFORE_SPAN_V)) for tag in tags}, BEFORE_STEPS)
-        b1 = bis.search_with_fallback("before1", "units", 1, {tag: (base, cm[tag], b0[tag] - HYST_SPAN_V,
-                                                                    b0[tag] + HYST_SPAN_V) for tag in tags}, HYST_STEPS)
-        cpu_units = cpu_s() - cpu_units0
-        cpu_lane0 = cpu_s()
-        a0 = bis.search_with_fallback("after0", "lane", 0, {tag: (zero[tag], None, np.full(SLICERS, -AFTER0_BELOW_V),
-                                                                  np.full(SLICERS, AFTER0_ABOVE_V)) for tag in tags}, AFTER_STEPS)
-        a1 = bis.search_with_fallback("after1", "lane", 1, {tag: (zero[tag], None, a0[tag] - HYST_SPAN_V,
-                                                                  a0[tag] + HYST_SPAN_V) for tag in tags}, HYST_STEPS)
-        cpu_lane = cpu_s() - cpu_lane0
+    print(f"seeds: {len(tags)} chains done, trim after at most {max(records[t]['word_clocks'] for t in tags)} word clocks",
+          file=sys.stderr)
+
     for tag in tags:
         if np.ptp(b0[tag]) <= FLIP_SPREAD_MIN_V:
             raise sr.BenchError(f"seed {tag}: the eight slicers share one threshold ({b0[tag] * 1e3} mV): mismatch ignored?")
@@ -1365,21 +1636,19 @@ def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
     a0_mv, a1_mv = ({tag: t[tag] * 1e3 for tag in tags} for t in (a0, a1))   # lane: the offset itself
     ctle_mv = {tag: ctle[tag] * 1e3 for tag in tags}
     cal_minus = {tag: (fe[tag]["cal_offset_v"] - ctle[tag]) * 1e3 for tag in tags}
-    fails = {tag: trim["seeds"][tag]["fail"] for tag in tags}
+    fails = {tag: trim[tag]["fail"] for tag in tags}
     fig = offset_figures(b0_mv, b1_mv, a0_mv, a1_mv, ctle_mv, cal_minus, fails, tags)
     fig["worst_seed"] = number[tags[fig.pop("worst_seed_index")]]
     fig["dac_step_mv"], fig["trim_lane_disagreement_mv"] = trim_disagreement(b0_mv, a0_mv, zero, cal_minus, fails, tags)
-    fig["before_resolution_mv"] = bis.resolution_mv("before0", "before1")
-    fig["after_resolution_mv"] = bis.resolution_mv("after0", "after1")
+    fig["before_resolution_mv"] = resolution_mv([done[tag]["resolution_v"] for tag in tags], ("before0", "before1"))
+    fig["after_resolution_mv"] = resolution_mv([done[tag]["resolution_v"] for tag in tags], ("after0", "after1"))
     fig["mismatch_devices"] = draws
-    fig["trim_word_clocks"] = trim["word_clocks"]
-    fig["decks_trim"] = trim["decks"]
-    fig["decks_units"] = bis.decks.get("units", 0)
-    fig["decks_lane"] = bis.decks.get("lane", 0)
-    fig["cpu_s_front_end"] = cpu_fe
-    fig["cpu_s_trim"] = cpu_trim
-    fig["cpu_s_units"] = cpu_units
-    fig["cpu_s_lane"] = cpu_lane
+    fig["trim_word_clocks"] = max(records[tag]["word_clocks"] for tag in tags)
+    for kind in ("trim", "units", "lane"):
+        fig[f"decks_{kind}"] = sum(done[tag]["decks"].get(kind, 0) for tag in tags)
+    fig["decks_batch"] = sum(done[tag]["batch_decks"] for tag in tags)
+    for part in ("front_end", "trim", "units", "lane"):
+        fig[f"cpu_s_{part}"] = sum(done[tag]["cpu_s"][part] for tag in tags)
     fig.update(slicer_dac_figures(b0, b1, tags))
 
     # the outer thresholds: the model's distances from its zero codes, at each seed's zero codes
@@ -1406,7 +1675,7 @@ def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
             "slicers": [{"k": k, "before_prev0_mv": float(b0_mv[tag][k]), "before_prev1_mv": float(b1_mv[tag][k]),
                          "after_prev0_mv": float(a0_mv[tag][k]), "after_prev1_mv": float(a1_mv[tag][k]),
                          "zero_code": int(zero[tag][k]), "fail": int(fails[tag][k])} for k in range(SLICERS)],
-            "trim_steps": trim["seeds"][tag]["steps"],
+            "trim_steps": trim[tag]["steps"],
             "outer_codes_spare": {str(k): value for k, value in spare[tag].items()}}
     return fig, record
 

@@ -178,11 +178,17 @@ def simulate(run, name, body):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=out, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, env=env)
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.split("\n") if _ERROR_LINE.search(line)]
+    errors = error_lines(text)
     if done.returncode != 0 or errors:
         why = errors[0] if errors else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed on {deck}: {why}; see {log}")
     return text
+
+
+def error_lines(text):
+    """The lines of an ngspice log (a batch run's, or a shared-library command's) that make its
+    results worthless (_ERROR_LINE), stripped."""
+    return [line.strip() for line in text.split("\n") if _ERROR_LINE.search(line)]
 
 
 def figures(text, names, where="the log"):

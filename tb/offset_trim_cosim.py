@@ -9,14 +9,17 @@ of the loop and the bit order: the RTL must find each toggle code).
 
 The test resets the copies, pulses start_i, and then at every falling edge of the word clock reads
 each seed's trial codes thr_o. When a busy seed's codes differ from those its raw_i was made for
-(the first time: the start's codes, 128 each), the bench's TrimPlant runs that seed's transistor
-deck at the new codes (all such seeds at once, simulated time standing still meanwhile) and
+(the first time: the start's codes, 128 each), the bench's SeedChain runs that seed's trim
+trial at the new codes in the seed's ngspice (simulated time standing still meanwhile) and
 raw_i gets the eight decisions, packed by raw_word, before the next rising edge; it is held
 until the codes change again. The test ends when every copy shows done_o; it fails when that
-takes more than max_word_clocks or a deck fails.
+takes more than max_word_clocks or a trial fails. A job with "chain" (one seed: the bench runs
+one co-simulation a seed) then runs the seed's bisections at the zero codes in the same process
+and ngspice (SeedChain.after_trim) and keeps their results under "chain".
 
 Result file: {"word_clocks", "decks", "cpu_s", "seeds": {tag: {"zero": 8 codes, "fail": 8 bits,
-"steps": [{"word", "codes", "decisions", "cal_offset_mv"}]}}, "error": null or the reason}.
+"steps": [{"word", "codes", "decisions", "cal_offset_mv"}]}}, "chain" (with a chain job),
+"error": null or the reason}.
 
 raw_word packs the decisions in offset_trim's bit order (its header and rtl/README.md): slicer
 k = 4 ph + s (ph 0 = phase A, 1 = phase B; s = 0 low, 1 middle, 2 high, 3 edge); raw bit
@@ -123,7 +126,7 @@ if cocotb is not None:
             else:
                 sys.path.insert(0, str(ROOT / "benches"))
                 import slicer_offset  # noqa: PLC0415
-                plant = slicer_offset.TrimPlant(job)
+                plant = slicer_offset.SeedChain(job)
             tags = [tag for tag, _ in job["seeds"]]
             n = len(tags)
             cocotb.start_soon(Clock(dut.clk_i, int(job["word_clock_ps"]), unit="ps").start())
@@ -171,6 +174,8 @@ if cocotb is not None:
                 record["seeds"][tag] = {"zero": zero[j], "fail": fail[j], "steps": steps[tag]}
             record["word_clocks"] = word
             record["decks"] = plant.decks
+            if job.get("chain"):          # the seed's bisections, in the same process and ngspice
+                record["chain"] = plant.after_trim(zero[0])
         except Exception as error:  # the bench reads the reason from the result file
             record["error"] = f"{type(error).__name__}: {error}"
             record["traceback"] = traceback.format_exc()

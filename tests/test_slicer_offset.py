@@ -195,16 +195,12 @@ def test_copied_nodes():
         assert so.copied_node(name), name
 
 
-def test_first_batches(tmp_path):
+def test_first_guesses(tmp_path):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
-    assert so.first_batches(run, ["mm01", "mm02", "mm03"], "units") == [["mm01"], ["mm02", "mm03"]]
-    assert so.first_batches(run, ["mm01"], "units") == [["mm01"]]
     (tmp_path / "mm01_units_all.dat").write_text("time c0 s0q\n0 0.1 0.7\n")
     so.make_nodeset(run, "mm01", "units", "mm01_units")
     assert so.nodeset_path(run, so.FIRST_GUESS, "units").read_text().endswith(".nodeset v(c0)=0.1\n")
     assert not (tmp_path / "mm01_units_all.dat").exists()
-    assert so.first_batches(run, ["mm01", "mm02", "mm03"], "units") == [["mm01", "mm02", "mm03"]]
-    assert so.first_batches(run, ["mm01", "mm02"], "trim") == [["mm01"], ["mm02"]]
     control = so.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
     assert f'.include "{so.nodeset_path(run, so.FIRST_GUESS, "units")}"' in control and "wrdata d_all.dat all" in control
     control = so.tran_control(run, "mm01", "units", "d", 1e-10, ["v(c0)"])
@@ -248,27 +244,22 @@ def test_run_record_round_trip(tmp_path):
 
 
 # ----------------------------------------------------------------------------- bisection and figures
-class FakePool:
-    def submit(self, function, *args):
-        class Done:
-            def __init__(self, value):
-                self.value = value
+class FakeSpice:
+    """A seed's ngspice stand-in (SeedSpice.trial): slicer k decides 1 when its input lies above
+    truth[tag][k]; the trial's name is NAME_TAG_STEP as Bisection names it."""
 
-            def result(self):
-                return self.value
-        return Done(function(*args))
+    def __init__(self, truth):
+        self.truth = truth
+
+    def trial(self, kind, prev, codes, vin_v, cm_v, cal, name, delay_s, extra=()):
+        tag = name.split("_")[-2]
+        return list(np.array(vin_v) > self.truth[tag]), None, 20e-12, 1
 
 
-def test_bisection_finds_thresholds(monkeypatch, tmp_path):
+def test_bisection_finds_thresholds(tmp_path):
     truth = {"mmA": np.linspace(-0.1, 0.1, 8), "mmB": np.array([0.0, 0.3, -0.3, 0.01, 0.02, 0.03, 0.5, -0.39])}
-    monkeypatch.setattr(so, "unit_deck", lambda run, tag, codes, vin, cm, prev, name, b, c, t: (tag, np.array(vin)))
-
-    def fake_run_deck(run, tag, kind, name, build, buffers, clock_of, quadrature, prev, delay, extra=()):
-        tag_, vin = build(1e-10, name)
-        return list(vin > truth[tag_]), None, 20e-12, 1
-    monkeypatch.setattr(so, "run_deck", fake_run_deck)
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
-    bis = so.Bisection(run, FakePool(), None, None)
+    bis = so.Bisection(run, FakeSpice(truth), None, None)
     windows = {tag: ([128] * 8, 0.47, np.full(8, -0.4), np.full(8, 0.4)) for tag in truth}
     found = bis.search("before0", "units", 0, windows, 12)
     inside = {"mmA": np.ones(8, bool), "mmB": np.array([1, 1, 1, 1, 1, 1, 0, 1], bool)}
@@ -290,6 +281,45 @@ def test_bisection_finds_thresholds(monkeypatch, tmp_path):
         bis.search("z", "cells", 0, windows, 3)
     with pytest.raises(ValueError):
         bis.search("y", "units", 0, {"mmA": ([128] * 8, 0.47, np.full(8, 0.1), np.full(8, -0.1))}, 3)
+
+
+def test_narrow_windows_give_the_full_search_estimate(tmp_path):
+    """Issue 14, part 3 (fewer trials a seed, the same resolutions): a narrow window whose ends lie
+    on the full window's grid ends a threshold inside it in the full search's own final interval,
+    so the estimate is the same; a threshold at a narrow window's end is searched again over the
+    full window (and then wide), and the resolution printed is the full pass's."""
+    truth = {"mmA": np.array([-0.0021, -0.0003, 0.0001, -0.0015, -0.0023, -0.0004, -0.0011, 0.0002]),
+             "mmB": np.array([-0.0021, -0.0003, 0.0001, -0.0015, -0.0023, -0.0004, -0.0011, -0.0040])}
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    full = {tag: ([128] * 8, None, np.full(8, -so.AFTER0_BELOW_V), np.full(8, so.AFTER0_ABOVE_V)) for tag in truth}
+    narrow = {tag: ([128] * 8, None, np.full(8, -so.AFTER0_NARROW_BELOW_V), np.full(8, so.AFTER0_NARROW_ABOVE_V))
+              for tag in truth}
+    reference = so.Bisection(run, FakeSpice(truth), None, None)
+    want = reference.search_with_fallback("after0", "lane", 0, full, so.AFTER_STEPS)
+    bis = so.Bisection(run, FakeSpice(truth), None, None)
+    got = bis.search_narrow_first("after0", "lane", 0, narrow, so.AFTER_NARROW_STEPS, full, so.AFTER_STEPS)
+    for tag in truth:
+        assert np.allclose(got[tag], want[tag], rtol=0, atol=1e-12)
+    assert bis.decks["lane"] == 2 * so.AFTER_NARROW_STEPS + so.AFTER_STEPS      # mmB's -4 mV: the full window again
+    assert bis.resolution_mv("after0") == reference.resolution_mv("after0") == pytest.approx(7 / 16)
+    grid = 2 * so.BEFORE_SPAN_V / 2 ** so.BEFORE_STEPS
+    assert 2 * so.BEFORE_NARROW_SPAN_V / 2 ** so.BEFORE_NARROW_STEPS == pytest.approx(grid)
+    assert 2 * so.HYST_NARROW_V / 2 ** so.HYST_NARROW_STEPS == pytest.approx(2 * so.HYST_SPAN_V / 2 ** so.HYST_STEPS)
+    lo = so.on_grid_v(np.array([0.0123, -0.05]), -so.BEFORE_SPAN_V, grid)
+    assert np.allclose((lo + so.BEFORE_SPAN_V) / grid, np.round((lo + so.BEFORE_SPAN_V) / grid)) and np.all(lo <= np.array([0.0123, -0.05]) + 1e-12)
+    for edge in (-so.AFTER0_NARROW_BELOW_V, so.AFTER0_NARROW_ABOVE_V):       # after0's narrow ends on the full grid
+        steps = (edge + so.AFTER0_BELOW_V) / ((so.AFTER0_BELOW_V + so.AFTER0_ABOVE_V) / 2 ** so.AFTER_STEPS)
+        assert steps == pytest.approx(round(steps))
+
+
+def test_unit_threshold_guess():
+    """before0's narrow window centre: T_k = cal_offset + step (127.5 - z_k). The base3 dev run
+    of 2026-12-20 (3 seeds at tt) had every unit threshold within 3.8 mV of it."""
+    guess = so.unit_threshold_guess_v(-0.0085, [128, 108, 140, 146, 118, 105, 130, 142])
+    assert guess[0] == pytest.approx(-0.0085 - 0.5 * so.DAC_STEP_GUESS_V)
+    assert guess[1] == pytest.approx(-0.0085 + 19.5 * so.DAC_STEP_GUESS_V)
+    with pytest.raises(ValueError):
+        so.unit_threshold_guess_v(0.0, [128] * 7)
 
 
 def tables(tags, value=0.0):
@@ -422,7 +452,6 @@ def test_no_guesses(tmp_path, monkeypatch):
     monkeypatch.setitem(so.GUESSES, "copy", False)
     control = so.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
     assert ".include" not in control and "_all.dat" not in control and "wrdata d.dat v(c0)" in control
-    assert so.first_batches(run, ["mm01", "mm02"], "trim") == [["mm01", "mm02"]]
 
 
 def test_guess_chain(tmp_path):
@@ -572,3 +601,65 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
     monkeypatch.setattr(so.sr, "simulate", always)
     with pytest.raises(sr.BenchError):
         so.simulate_with_rescue(None, "d", body)
+
+
+# ----------------------------------------------------------------------------- one ngspice a seed (issue 14, part 3)
+class FakeLibrary:
+    """ngspice's shared library stand-in: ngSpice_Command prints the lines given for a command's
+    first word through the output callback, as the library does."""
+
+    def __init__(self, owner, printed):
+        self.owner, self.printed = owner, printed
+
+    def ngSpice_Command(self, text):
+        for line in self.printed.get(text.decode().split()[0], []):
+            self.owner._take(f"stdout {line}".encode(), 0, None)
+        return 0
+
+
+def fake_library(tmp_path, printed):
+    import ngspice_shared
+    lib = ngspice_shared.Library.__new__(ngspice_shared.Library)
+    lib.lines, lib.exited, lib.log = [], None, open(tmp_path / "spice.log", "a")
+    lib.lib = FakeLibrary(lib, printed)
+    return lib
+
+
+def test_shared_library_judges_lines_as_a_batch_log(tmp_path):
+    """A shared-library command is judged as spice_run judges a batch log (spice_run.error_lines):
+    ngspice on ASAP7 reports a failed operating point or a too-small time step in its output and
+    goes on, so the printed lines decide, never the return code; a controlled exit is a failure."""
+    lib = fake_library(tmp_path, {"tran": ["Warning: singular matrix:  check node n.xsl0.n19#t", "Doing analysis"],
+                                  "op": ["Error: Transient op failed, timestep too small"]})
+    assert lib.command("tran 1e-12 3e-10") == ["Warning: singular matrix:  check node n.xsl0.n19#t", "Doing analysis"]
+    with pytest.raises(sr.BenchError, match="Transient op failed"):
+        lib.command("op")
+    lib.exited = 1
+    with pytest.raises(sr.BenchError, match="exit"):
+        lib.command("echo x")
+    assert "> op" in (tmp_path / "spice.log").read_text()
+
+
+def test_failed_operating_point_runs_as_a_batch_deck(tmp_path, monkeypatch):
+    """A trial whose operating point fails in the seed's ngspice runs as a batch deck with
+    simulate_with_rescue's rescues (the CI run of d146117 and signoff sim run build/dev/so_ff13:
+    at ff one lane deck needed them); any other failure stops the bench."""
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    clock_of, buffers = so.lane_clocks()
+    spice = so.SeedSpice.__new__(so.SeedSpice)
+    spice.run, spice.tag, spice.clock_of, spice.buffers = run, "mm01", clock_of, buffers
+    spice.loaded, spice.decks, spice.batch_decks = None, {}, 0
+    spice.lib = fake_library(tmp_path, {"tran": ["Error: Transient op failed, timestep too small"]})
+    monkeypatch.setattr(so.SeedSpice, "_circuit", lambda self, kind, prev, codes, cm_v: None)
+    calls = []
+
+    def batch(run_, tag, kind, name, build, *args):
+        calls.append((tag, kind, name))
+        return [True] * 8, None, 27e-12, 1
+    monkeypatch.setattr(so, "run_deck", batch)
+    got = spice.trial("lane", 0, [128] * 8, [0.0] * 8, None, False, "after0_mm01_00", so.BUFFER_DELAY_MAX_S, ("v(sp)", "v(sn)"))
+    assert got[0] == [True] * 8 and got[3] == 2 and spice.batch_decks == 1
+    assert calls == [("mm01", "lane", "after0_mm01_00_batch")]
+    spice.lib = fake_library(tmp_path, {"tran": ["Error: unknown parameter (xyz)"]})
+    with pytest.raises(sr.BenchError):
+        spice.trial("units", 0, [128] * 8, [0.0] * 8, 0.5, False, "before0_mm01_00", so.BUFFER_DELAY_MAX_S)

@@ -1,0 +1,73 @@
+# slicer_offset: 700 CPU seconds a corner not reached (issue 14, part 3)
+
+- Seen: bench slicer_offset cost 3734 CPU seconds at ss in the signoff sim run
+  /work/wt_dac/build/dev/so_ss of 2026-12-20 (cpu_s_trim 1260 in 271 decks, cpu_s_units 869 in
+  452, cpu_s_lane 1335 in 241, cpu_s_model 269), 1840-2119 on quieter runs, in about 30 ngspice
+  processes a seed. Issue 14 asks for one ngspice a seed and at most 700 CPU seconds a corner on a
+  quiet machine, with the same seeds, resolutions and figures.
+- Where a deck's CPU goes (`rusage everything` on three decks of the current bench's dev run
+  build/dev/base3_tt of 2026-12-20, tt, seeds 1-3, batch `ngspice -b`; a CI run on the 8 cores
+  beside it, load average about 40):
+
+  | deck | CPU s | netlist load, expansion, parse | operating point | transient | of it: device evaluation | time points |
+  |---|---|---|---|---|---|---|
+  | trim_mm02_03 | 4.72 | 0.06 s | 0.30 s (17 iterations) | 4.41 s (970 iterations) | 3.98 s | 312 |
+  | after0_mm02_02 | 4.83 | 0.04 s | 0.43 s | 4.37 s (997 iterations) | 3.91 s | 312 |
+  | before0_mm02_05 | 1.96 | 0.05 s | 0.34 s | 1.62 s (374 iterations) | 1.46 s | 124 |
+
+  The same decks without an analysis took 0.02-0.03 CPU s: the process's start, the OSDI load and
+  the parse are about 1 % of a deck. The transient is 83-93 % of it, and 90 % of the transient is
+  device evaluation (about 540 BSIM-CMG devices, 3.1 Newton iterations a time point, every point
+  at the 1 ps largest step, none rejected), as the tool notes found for the lane. So the cost is
+  trials x time points x devices, and about 30 processes a seed are not where it goes.
+- The budget: 700 CPU s a corner less the model's process (269-310 CPU s: its block
+  measurements, 257 s in the dev run above, of which pll_step 74 s and rotator 96 s, and the
+  training 28 s) leaves about 400 s for 30 seeds, 13 s a seed. A seed takes 9 trim trials and 8
+  lane trials of 312 time points and 15 unit trials of 124: about 7200 time points of about 540
+  devices, some 60 CPU s on a quiet machine (a trim deck 2.7-3.2 s quiet). Reaching 13 s needs
+  4.5 times fewer device evaluations at the same step, the same trials' resolution and the same
+  stated previous decisions.
+- Attempts (dev runs at tt, seeds 1-3, one simulation at a time, beside a CI run that kept the
+  load average at 32-41 on the 8 cores; the model's process does the same work in every run, so
+  its CPU seconds show the load: 282 in the reference run, 359 and 376 in the attempts):
+
+  | run | what | decks trim / units / lane | cpu_s_trim | cpu_s_units | cpu_s_lane | seeds' parts | cpu_s_model | cpu_s_total |
+  |---|---|---|---|---|---|---|---|---|
+  | build/dev/base3_tt | the bench before issue 14 (batch decks) | 27 / 45 / 24 | 118.1 | 84.6 | 150.0 | 354.1 | 282.2 | 636.5 |
+  | build/dev/lib3full_tt | 1: one ngspice a seed, full windows | 27 / 45 / 24 | 139.5 | 85.2 | 198.8 | 429.5 | 359.0 | 791.1 |
+  | build/dev/lib3_tt | 2: and narrow windows first | 27 / 33 / 18 | 173.6 | 84.6 | 181.2 | 445.0 | 376.2 | 824.1 |
+  | build/dev/lib3m_tt | 3: and shorter trial ends | 27 / 33 / 18 | 146.7 | 79.7 | 166.8 | 399.3 | 387.5 | 789.9 |
+
+  The simulated time of all the transients of a run, the part of the cost that the load does not
+  move: 20865 ps in the reference run and in attempt 1, 17649 ps in attempt 2 (-15 %), 16927 ps
+  in attempt 3 (-19 %). The same trim deck (trim_mm02_03 of the reference run) three times
+  alternately as a batch deck and as a trial in the shared library: 3.13-3.37 against 3.31-3.59
+  CPU s (the library's start and the circuit's parse 0.03 s), at a load average of 34.
+
+  Every other printed figure of both attempts is the reference run's, digit for digit (offsets,
+  sigmas, hysteresis, zero codes' spare, resolutions 0.390625 / 0.4375 mV).
+  1. One ngspice a seed (the issue's own fix): the seed's whole chain (front end, trim, lane and
+     unit bisections) in one process, ngspice's shared library through ctypes, each circuit
+     loaded once, every trial altering its sources and rerunning its transient (operating point
+     included). The same 96 trials; the seeds' CPU rose with the load (scaled by the model's
+     CPU, 337 against 354 s): what it saves, the parse and the process's start, is the 1-2 %
+     the split above shows.
+  2. Narrow windows first with the same resolutions (each narrow window a run of the full
+     window's own final intervals, so a threshold inside it gets the full search's estimate;
+     a threshold at a narrow window's end is searched again over the full window): 18 of 96
+     trials fewer (units 45 to 33, lane 24 to 18), about 15 % of a seed's time points; the CPU
+     figures moved less than the load did (the trim's part, the same 27 trials in all three
+     runs, went from 118 to 174 s).
+  3. Shorter trial ends: a trial runs to its latest read + 1 ps (5 ps before) with a delay
+     allowance of the seed's first trial's latest clock delay + 1 ps (6 ps before; the latest
+     edge moved by 0.06 ps at most between a seed's decks of a kind in the reference run), and
+     the lane's bisections start from the trim's allowance (the same circuit and clocks) instead
+     of the full 50 ps: 4 % less simulated time, no trial run again for a late edge.
+- Not tried, with the reason: a larger time step (2 ps moved thresholds by up to 4.9 mV, the
+  bench's own step study), an earlier read (a decision that changes the state reaches vdd / 2 up
+  to 50 ps after the clock edge in build/dev/base3_tt: a read at 40 ps would read some as the
+  previous decision without an error), looser Newton tolerances (the figures' accuracy), fewer
+  devices (every device of the IP stays, no ideal source stands in for the DACs), one long
+  transient of several trials (each trial must start from its stated previous decision, which a
+  continuing run does not give).
+- Best figure: BEST.
