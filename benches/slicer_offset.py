@@ -52,7 +52,8 @@ its own operating point with the stated previous decision (.ic, released at t = 
   start and its OSDI load took under 0.1 s (a deck without an analysis: 0.03 CPU s). So a deck's
   cost is its transient: devices x Newton iterations x time points; about 30 processes a seed
   cost 1-2 % of it, and one ngspice a seed cannot take the bench to 700 CPU s a corner (issue 14's
-  aim). docs/failures/slicer_offset-cost.md has the attempts and their figures.
+  aim). The failure note "slicer_offset: 700 CPU seconds a corner not reached" has the attempts
+  and their figures.
   What the one ngspice does save: the parse and setup of each deck and the process's start. What
   takes trials away: narrow windows first (NARROW; --full-windows turns them off, a dev check),
   each a run of its full window's own final intervals, so that the estimate, and the resolution,
@@ -265,7 +266,15 @@ decks of 490 devices and about 0.12 ns, 1.0-1.1 s); at ss in signoff sim run
 /work/wt_dac/build/dev/so_ss of 2026-12-20 under load 3734 CPU s. A trial costs devices x Newton
 iterations x time points (1 ps steps; the split above); the copied operating-point guesses cut
 its operating point from some 300-400 iterations to 5-20 (a 2-seed run at tt: 156 CPU s with
-them, 195 without, build/dev/h3/check_guesses). Since issue 14: SIGNOFF_COST.
+them, 195 without, build/dev/h3/check_guesses). Since issue 14 (one ngspice a seed, narrow
+windows, shorter trial ends): 26 trials a seed (9 trim, 6 lane, 11 units; 32 before) and 19 % less
+simulated time (16927 against 20865 ps over seeds 1-3: dev runs build/dev/lib3m_tt and
+build/dev/base3_tt of 2026-12-20, every printed figure the same). CPU seconds follow the load
+more than the trials: in signoff sim run build/dev/so_tt_i14 of 2026-12-21 (tt, SLICER_OFFSET_JOBS
+= 2, load average 15-20 beside other runs) the first 15 seeds took 112.5 CPU s a seed (trim 46.6,
+lane 44.4, units 20.3, front end with the process's start 1.3) and the model's process 290 s,
+about 3660 CPU s for a corner of 30 seeds at that load; 700 CPU s a corner is out of reach (the
+failure note "slicer_offset: 700 CPU seconds a corner not reached").
 Counts: SEEDS seeds; trim trials: one a seed each time its codes change (8 or 9 a seed); unit
 trials: BEFORE_NARROW_STEPS + HYST_NARROW_STEPS a seed (BEFORE_STEPS + HYST_STEPS with
 --full-windows); lane trials: AFTER_NARROW_STEPS + HYST_NARROW_STEPS a seed (AFTER_STEPS +

@@ -70,4 +70,16 @@
   devices (every device of the IP stays, no ideal source stands in for the DACs), one long
   transient of several trials (each trial must start from its stated previous decision, which a
   continuing run does not give).
-- Best figure: BEST.
+- The whole bench at tt with all three (signoff sim run build/dev/so_tt_i14 of 2026-12-20/21,
+  `signoff sim signoff/shortreach_pam4_rx.toml slicer_offset --corner tt`, SLICER_OFFSET_JOBS=2,
+  load average 15-20 beside other runs): seeds 1-15 done, each with 9 trim, 6 lane and 11 unit
+  trials, none run again and none as a batch deck, 112.5 CPU s a seed (trim 46.6, lane 44.4,
+  units 20.3, front end and the process's start 1.3), the model's process 290 s; seeds 1-3 gave
+  the reference run's thresholds and zero codes exactly. From about 00:02Z the run's processes
+  stood stopped (state T), as did other sessions' simulations on the machine, while a CI run went
+  on, so the run has no printed total by this note; at that rate a corner of 30 seeds is about
+  3660 CPU s.
+- Best figure: about 3660 CPU s a corner at tt at a load average of 15-20 (estimated from 15
+  seeds of the run above); 19 % less simulated time than before issue 14 at the same figures.
+  700 CPU s a corner is out of reach for this method: it needs about 4.5 times fewer device
+  evaluations at the same step, trials and stated previous decisions.
