@@ -37,9 +37,10 @@ codes and fail bits are the RTL's zero_o and fail_o.
 One process and one ngspice a seed (issue 14, part 3). A seed's whole chain runs in its
 co-simulation's process: the front end's operating points, the trim's trials, then (after done_o,
 SeedChain.after_trim) the lane's and the units' bisections, all in one ngspice, its shared library
-(benches/ngspice_shared.py, ctypes), where each kind of circuit is loaded once (SeedSpice) and
-every trial alters the sources (codes, cal, stimulus: `alter`) and runs its transient again,
-operating point included. No source holds a node of the IP: the trials are the batch decks'
+(benches/ngspice_shared.py, ctypes), where every trial loads its kind's circuit (SeedSpice),
+alters the sources (codes, cal, stimulus: `alter`) and runs its transient, operating point
+included (the load, about 0.03 s, makes each trial's operating point start as a batch deck's).
+No source holds a node of the IP: the trials are the batch decks'
 circuits, the stimulus is the same series (lane) or unit DC sources, and every trial starts from
 its own operating point with the stated previous decision (.ic, released at t = 0).
   Where a deck's CPU goes (`rusage everything` on decks of the bench's dev run
@@ -88,14 +89,13 @@ away). A trial runs to its latest tap's mean crossing + the buffer delay allowed
 time + TAIL_S; the allowance is BUFFER_DELAY_MAX_S in a seed's first trial of a kind, then that
 trial's latest clock delay + DELAY_MARGIN_S (the lane's bisections take the trim's: the same
 circuit and clocks).
-Operating points. Every trial of a seed and kind (lane: the trim's and the lane's; units) takes
-as .nodeset the node voltages at t = 0 of the seed's first trial of that kind, which writes them
-all (SeedSpice._write_guesses; the circuit is then loaded again with them), except the nodes that
+Operating points. Every trial of a seed, kind (the trim's, the lane's, the units') and stated
+previous decision takes as .nodeset the node voltages at t = 0 of the seed's first trial of that
+kind and state, which writes them all (SeedSpice._write_guesses, SeedSpice._guess), except the nodes that
 a trial sets itself (cal, code inputs, DACs, the units' and lane trials' sources, the slicers'
-state: copied_node); each DAC's bit inverters get their guess from the code (the circuit is
-loaded again at each new code, since ngspice has no command that sets a guess). A seed's first
-trial of a kind takes the guesses of the run's first seed to have written them, when there are
-any, else it solves from the state guesses alone (gmin stepping, some 300-400 Newton
+state: copied_node); each DAC's bit inverters get their guess from the code. A seed's first
+trial of a kind and state takes its own of the other state, else the run's first seed's, when
+there are any, else it solves from the state guesses alone (gmin stepping, some 300-400 Newton
 iterations). A starting guess only: each trial still solves its own operating point, in some
 5-20 iterations (a guess at the wrong rail sends Newton back to gmin stepping). A trial whose
 operating point fails in the seed's ngspice is run as a batch deck (NAME_batch, `ngspice -b`,
@@ -270,11 +270,15 @@ them, 195 without, build/dev/h3/check_guesses). Since issue 14 (one ngspice a se
 windows, shorter trial ends): 26 trials a seed (9 trim, 6 lane, 11 units; 32 before) and 19 % less
 simulated time (16927 against 20865 ps over seeds 1-3: dev runs build/dev/lib3m_tt and
 build/dev/base3_tt of 2026-12-20, every printed figure the same). CPU seconds follow the load
-more than the trials: in signoff sim run build/dev/so_tt_i14 of 2026-12-21 (tt, SLICER_OFFSET_JOBS
-= 2, load average 15-20 beside other runs) the first 15 seeds took 112.5 CPU s a seed (trim 46.6,
-lane 44.4, units 20.3, front end with the process's start 1.3) and the model's process 290 s,
-about 3660 CPU s for a corner of 30 seeds at that load; 700 CPU s a corner is out of reach (the
-failure note "slicer_offset: 700 CPU seconds a corner not reached").
+more than the trials: signoff sim run build/dev/so_tt_i14 of 2026-12-21 at acda4a2 (tt,
+SLICER_OFFSET_JOBS = 2, load average 8-20 beside other runs) took cpu_s_total 3499.9 (trim
+1296.8, units 575.1, lane 1288.7, model 289.5), the CI run of a613b53 at tt (the batch bench, a
+higher load) 4285.1, with the same figures within their resolutions; its lane trials cost 7.1 CPU
+s each against the trim's 4.8, their operating points in gmin stepping from guesses of the
+other mode or state; with each kind and state's own guesses (SeedSpice._guess) seed 1 took 87.6
+CPU s (lane 4.9 s a trial) against 112.8 (dev runs build/dev/fix2_tt and fix1_tt of 2026-12-21,
+its thresholds and zero codes those of build/dev/base3_tt exactly). 700 CPU s a corner is out
+of reach (the failure note "slicer_offset: 700 CPU seconds a corner not reached").
 Counts: SEEDS seeds; trim trials: one a seed each time its codes change (8 or 9 a seed); unit
 trials: BEFORE_NARROW_STEPS + HYST_NARROW_STEPS a seed (BEFORE_STEPS + HYST_STEPS with
 --full-windows); lane trials: AFTER_NARROW_STEPS + HYST_NARROW_STEPS a seed (AFTER_STEPS +
@@ -913,19 +917,22 @@ def cpu_self_s():
 
 
 class SeedSpice:
-    """A seed's decks in the process's one ngspice (ngspice_shared.Library). A circuit of a kind
-    ('lane': lane_deck's circuit, which serves the trim with cal = vdd and every series source at
-    0 V as well as after0 / after1; 'units': unit_deck's) and a stated previous decision is loaded
-    once (CIRCUIT_<tag>_<kind><prev>.sp); each trial alters its sources (the code ties, cal, the
-    series or unit sources: `alter`) and runs the transient again, its own operating point
-    included, and the decisions are read from the vectors in memory as read_decisions reads a
-    deck's file. The state (.ic / .nodeset of state_lines) and the DACs' bit guesses
-    (dac_guess_lines at the codes it was loaded with) are the circuit's; a trial at other codes
-    gets its DACs' guesses by reloading the circuit (the trim: a new code, a new load), since
-    ngspice has no command that sets a node's guess.
-    Guesses: the first trial of a seed and kind solves from the guesses that the batch decks'
-    first decks have (the first seed's, if written, else none), writes its node voltages at t = 0
-    (nodeset_path, as make_nodeset) and the circuit is loaded again with them (guess_file).
+    """A seed's decks in the process's one ngspice (ngspice_shared.Library). Each trial loads the
+    circuit of its kind ('lane': lane_deck's circuit, which serves the trim with cal = vdd and
+    every series source at 0 V as well as after0 / after1; 'units': unit_deck's), stated previous
+    decision and codes (circuit_<tag>_<kind><prev>.sp, in place of the one before, so that its
+    operating point starts as a batch deck's), alters its sources
+    (the code ties, cal, the series or unit sources: `alter`) and runs the transient, its own
+    operating point included; the decisions are read from the vectors in memory as
+    read_decisions reads a deck's file. The state (.ic / .nodeset of state_lines) and the DACs'
+    bit guesses (dac_guess_lines) are the circuit's.
+    Guesses (_guess): the seed's own of the kind ('trim' for the cal-mode trials, 'lane',
+    'units') and state, else of the other state, else (a lane trial) the seed's trim's, else the
+    run's first seed's; the first trial of a seed, kind and state writes its node voltages at
+    t = 0 (nodeset_path <tag>_<kind><prev>, as make_nodeset) for the trials after it. Each its
+    own: with the trim's guesses every after0 trial, and with after0's every after1 trial, went
+    to gmin stepping in the library (dev run build/dev/fix1_tt of 2026-12-21; the batch decks'
+    after1 did too, CI run of a613b53 at tt).
     A trial whose operating point fails runs as a batch deck (run_deck, with simulate_with_rescue's
     rescues); one in which a slicer has not decided once more with READ_AFTER_LONG_S."""
 
@@ -957,12 +964,10 @@ class SeedSpice:
         self.lib.command("remcirc")
         return "\n".join(printed)
 
-    def _circuit(self, kind, prev, codes, cm_v):
-        """Load (once) the circuit of this kind, state and codes, with the seed's guesses."""
-        guess = guess_file(self.run, self.tag, kind) if GUESSES["copy"] else None
+    def _circuit(self, kind, prev, codes, cm_v, cal):
+        """Load the circuit of this kind, state and codes, with the seed's guesses."""
+        guess = self._guess("trim" if cal else kind, prev) if GUESSES["copy"] else None
         key = (kind, prev, tuple(int(c) for c in codes), cm_v, guess)
-        if self.loaded == key:
-            return
         if self.loaded is not None:
             self.lib.command("remcirc")
         zeros = [0.0] * SLICERS
@@ -977,10 +982,23 @@ class SeedSpice:
         self.lib.command(f"source {path}", path.name)
         self.loaded = key
 
-    def _write_guesses(self, kind, name):
+    def _guess(self, kind, prev):
+        """The guesses of this kind ('trim': the lane circuit in cal mode, 'lane', 'units') and
+        stated state: the seed's own, else the seed's of the other state, else (a lane trial) the
+        seed's trim's, else the run's first seed's of this state, then of the other; or None."""
+        tries = [(self.tag, f"{kind}{prev}"), (self.tag, f"{kind}{1 - prev}")]
+        tries += [(self.tag, f"trim{TRIM_PREV}")] if kind == "lane" else []
+        tries += [(FIRST_GUESS, f"{kind}{prev}"), (FIRST_GUESS, f"{kind}{1 - prev}")]
+        for tag, name in tries:
+            path = nodeset_path(self.run, tag, name)
+            if path.is_file():
+                return path
+        return None
+
+    def _write_guesses(self, kind, prev, name):
         """The first trial's node voltages at t = 0 as the seed's guesses of this kind (and the
         run's first, when none are written yet), as make_nodeset does from a batch deck's file."""
-        nodeset = nodeset_path(self.run, self.tag, kind)
+        nodeset = nodeset_path(self.run, self.tag, f"{kind}{prev}")
         if not GUESSES["copy"] or nodeset.is_file():
             return
         names = [n for n in self.lib.vector_names() if n != "time"]
@@ -989,7 +1007,7 @@ class SeedSpice:
                 + nodeset_lines("time " + " ".join(names), "0 " + " ".join(f"{v:.12g}" for v in values)))
         nodeset.parent.mkdir(exist_ok=True)
         nodeset.write_text(text)
-        shared = nodeset_path(self.run, FIRST_GUESS, kind)
+        shared = nodeset_path(self.run, FIRST_GUESS, f"{kind}{prev}")
         if not shared.exists():        # whole or not at all: the other seeds' processes read it
             spare = shared.with_name(f"{shared.name}.{os.getpid()}")
             spare.write_text(text)
@@ -1014,15 +1032,16 @@ class SeedSpice:
         """One trial: the circuit (loaded if need be), the sources altered, the transient; the
         vectors {name: array}. The seed's first trial of a kind writes its guesses and the
         circuit is loaded again with them before the next."""
-        self._circuit(kind, prev, codes, cm_v)
-        first = GUESSES["copy"] and not nodeset_path(self.run, self.tag, kind).is_file()
+        self._circuit(kind, prev, codes, cm_v, cal)
+        guesses = "trim" if cal else kind      # the cal-mode trials' guesses apart: their CTLE differs
+        first = GUESSES["copy"] and not nodeset_path(self.run, self.tag, f"{guesses}{prev}").is_file()
         self._alter(kind, codes, vin_v, cm_v, cal)
         self.lib.command(f"tran {STEP_S:.1e} {t_stop_s:.6e} 0 {STEP_S:.1e}", name)
         data = {"time": np.array(self.lib.vector("time"))}
         for vector in vectors:
             data[vector] = np.array(self.lib.vector(vector))
         if first:
-            self._write_guesses(kind, name)
+            self._write_guesses(guesses, prev, name)
         self.lib.command("destroy all")
         return data
 

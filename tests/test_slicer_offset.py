@@ -650,7 +650,7 @@ def test_failed_operating_point_runs_as_a_batch_deck(tmp_path, monkeypatch):
     spice.run, spice.tag, spice.clock_of, spice.buffers = run, "mm01", clock_of, buffers
     spice.loaded, spice.decks, spice.batch_decks = None, {}, 0
     spice.lib = fake_library(tmp_path, {"tran": ["Error: Transient op failed, timestep too small"]})
-    monkeypatch.setattr(so.SeedSpice, "_circuit", lambda self, kind, prev, codes, cm_v: None)
+    monkeypatch.setattr(so.SeedSpice, "_circuit", lambda self, kind, prev, codes, cm_v, cal: None)
     calls = []
 
     def batch(run_, tag, kind, name, build, *args):

@@ -70,16 +70,36 @@
   devices (every device of the IP stays, no ideal source stands in for the DACs), one long
   transient of several trials (each trial must start from its stated previous decision, which a
   continuing run does not give).
-- The whole bench at tt with all three (signoff sim run build/dev/so_tt_i14 of 2026-12-20/21,
-  `signoff sim signoff/shortreach_pam4_rx.toml slicer_offset --corner tt`, SLICER_OFFSET_JOBS=2,
-  load average 15-20 beside other runs): seeds 1-15 done, each with 9 trim, 6 lane and 11 unit
-  trials, none run again and none as a batch deck, 112.5 CPU s a seed (trim 46.6, lane 44.4,
-  units 20.3, front end and the process's start 1.3), the model's process 290 s; seeds 1-3 gave
-  the reference run's thresholds and zero codes exactly. From about 00:02Z the run's processes
-  stood stopped (state T), as did other sessions' simulations on the machine, while a CI run went
-  on, so the run has no printed total by this note; at that rate a corner of 30 seeds is about
-  3660 CPU s.
-- Best figure: about 3660 CPU s a corner at tt at a load average of 15-20 (estimated from 15
-  seeds of the run above); 19 % less simulated time than before issue 14 at the same figures.
+- The whole bench at tt with all three (signoff sim run build/dev/so_tt_i14 of 2026-12-20/21 at
+  commit acda4a2, `signoff sim signoff/shortreach_pam4_rx.toml slicer_offset --corner tt`,
+  SLICER_OFFSET_JOBS=2, load average 8-20 beside other runs; its processes stood stopped, state
+  T, from about 00:02Z to 00:18Z, as did other sessions' simulations): cpu_s_total 3499.9
+  (cpu_s_trim 1296.8 in 270 trials, cpu_s_units 575.1 in 330, cpu_s_lane 1288.7 in 181, one of
+  them run as a batch deck after its operating point failed in the library, cpu_s_model 289.5,
+  cpu_s_front_end 38.0). Beside it the CI run of a613b53 at tt (the bench before issue 14, its
+  slicer_offset run ending about 00:25Z at a higher load, its model's process 373.1 CPU s):
+  cpu_s_total 4285.1 (trim 1573.7 in 270 decks, units 821.3 in 450, lane 1514.9 in 242). Every
+  printed figure the same but after_trim_sigma_mv 0.5861 / 0.5878, hysteresis_max_mv 0.375 /
+  0.125, hysteresis_min_mv -0.125 / -0.375 and dac_step_mv 2.1258 / 2.1281: three slicers of
+  240 (seed 10 k7, 11 k3, 19 k4) moved by one after0 step (0.4375 mV) and their after1 by
+  0.06-0.19 mV, within the resolutions. The library runs ngspice's SPARSE solver ("Using SPARSE
+  1.3" in its log), the batch decks KLU.
+- Found in that run: the lane trials cost 7.1 CPU s each against the trim's 4.8, because their
+  operating points went to gmin stepping: three of the four after0 trials of most seeds, which
+  took the trim's guesses (the CTLE in cal mode), and every after1 trial, which took after0's
+  (the other stated decision; the batch decks' after1 did too, the CI run above, but not their
+  after0: the library runs SPARSE, the batch decks KLU). Fix, after that run: each kind (the
+  trim's, the lane's, the units') and stated decision gets its own guesses from its first trial
+  (SeedSpice._guess), and every trial loads its circuit again (about 0.03 s), so that its
+  operating point starts as a batch deck's. Checked on seed 1 only (dev runs at tt of
+  2026-12-21, load average about 13): with the reload alone (build/dev/fix1_tt) the after0
+  trials still went to gmin stepping, 112.8 CPU s for the seed (lane 44.9); with the own guesses
+  too (build/dev/fix2_tt) only each kind and state's first trial did, 87.6 CPU s (trim 36.0,
+  lane 29.2 in 6 trials, units 20.8), its thresholds and zero codes those of build/dev/base3_tt
+  exactly. At that rate a corner is about 30 x 88 + 290 = 2930 CPU s at that load; the 30-seed
+  run with the fix is not done (time).
+- Best figure: 3499.9 CPU s a corner at tt at a load average of 8-20 (build/dev/so_tt_i14, before
+  the fix above; about 2930 estimated with it from seed 1), 19 % less simulated time than before
+  issue 14, the figures within their resolutions.
   700 CPU s a corner is out of reach for this method: it needs about 4.5 times fewer device
   evaluations at the same step, trials and stated previous decisions.
