@@ -40,6 +40,8 @@ SeedChain.after_trim) the lane's and the units' bisections, all in one ngspice, 
 (benches/ngspice_shared.py, ctypes), where every trial loads its kind's circuit (SeedSpice),
 alters the sources (codes, cal, stimulus: `alter`) and runs its transient, operating point
 included (the load, about 0.03 s, makes each trial's operating point start as a batch deck's).
+Bench lane's mismatched dies (benches/mismatch_lane.py) trim each die with the same chain
+without its bisections (run_trim).
 No source holds a node of the IP: the trials are the batch decks'
 circuits, the stimulus is the same series (lane) or unit DC sources, and every trial starts from
 its own operating point with the stated previous decision (.ic, released at t = 0).
@@ -1188,16 +1190,26 @@ class SeedChain:
                 "decks": decks, "batch_decks": self.spice.batch_decks, "cpu_s": self.cpu}
 
 
-def run_seed(run, tag, seed, folder, slots=None):
+def run_seed(run, tag, seed, folder, slots=None, chain=True):
     """Seed `tag`'s chain (SeedChain: the front end, offset_trim in Icarus under cocotb against the
-    seed's trim trials, the bisections) in one process, inside one of `slots` when given; the
-    co-simulation's record, its "chain" the bisections' results."""
+    seed's trim trials, with `chain` the bisections) in one process, inside one of `slots` when
+    given; the co-simulation's record, its "chain" the bisections' results."""
     job = {"run": run_record(run), "seeds": [[tag, seed]], "jobs": 1, "guesses": GUESSES["copy"], "narrow": NARROW["first"],
-           "chain": True}
+           "chain": chain}
     if slots is None:
         return cosim(job, folder)
     with slots.held():
         return cosim(job, folder)
+
+
+def run_trim(run, seeds, jobs, folder, slots=None):
+    """The trim alone of one seed (seeds: [(tag, seed)], jobs: 1; benches/mismatch_lane.py's
+    step 1): run_seed without the bisections; the co-simulation's record ("seeds": {tag:
+    {"zero", "fail", "steps"}}, "decks")."""
+    if len(seeds) != 1 or jobs != 1:
+        raise ValueError(f"the trim runs one seed in one process (SeedChain), not {len(seeds)} seeds on {jobs} jobs")
+    (tag, seed), = seeds
+    return run_seed(run, tag, seed, folder, slots, chain=False)
 
 
 def cosim(job, folder):

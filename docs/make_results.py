@@ -110,14 +110,44 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("energy_slicers_pj_per_bit", "pJ/bit"), ("energy_demux_pj_per_bit", "pJ/bit"),
                  ("energy_clocking_pj_per_bit", "pJ/bit"), ("energy_rest_pj_per_bit", "pJ/bit"),
                  ("sampling_offset_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
-                 ("acquire_ref_periods", ""), ("acquire_locked", ""), ("band_code", ""), ("phase_code", ""), ("vctl_start_v", "V"),
-                 ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", "")]
+                 ("acquire_ref_periods", ""), ("acquire_locked", ""), ("tx_alignment_error_ps", "ps"), ("band_code", ""),
+                 ("phase_code", ""), ("vctl_start_v", "V"), ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", ""),
+                 ("model_cpu_s", "CPU s"), ("lane_cpu_s", "CPU s"), ("load_average_1min", "")]
 MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwidth_mhz", "MHz"),
                   ("jtran_peaking_db", "dB"), ("jtran_peak_mhz", "MHz"), ("jtol_500khz_uipp", "UIpp"),
                   ("jtol_500khz_median_uipp", "UIpp"), ("jtol_500khz_window_uipp", "UIpp"),
                   ("timing_window_low_ps", "ps"), ("timing_window_high_ps", "ps"), ("ber1e12_voltage_margin_mv", "mV"),
                   ("ber1e12_timing_margin_ui", "UI"), ("model_figures_cpu_s", "CPU s"), ("model_cpu_s", "CPU s"),
                   ("load_average_1min", "")]
+
+
+SEED_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_min_mv", "mV"), ("eye_width_min_ui", "UI"),
+                ("sampling_margin_mv", "mV"), ("lock_drift_ps", "ps"), ("outer_codes_spare_min", "codes"),
+                ("zero_code_disagreements", "slicers"), ("trim_fail_bits", "bits"), ("band_code", ""),
+                ("phase_code", ""), ("energy_pj_per_bit", "pJ/bit"), ("seed_cpu_s", "CPU s")]
+
+
+def seed_table():
+    """Bench lane's lanes on mismatched dies (benches/mismatch_lane.py MISMATCH_LANES): each seed's
+    figures from the lane run of its corner; SystemExit when a seed has none there."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import mismatch_lane  # noqa: PLC0415
+    figures = bench_figures("lane")
+    lines = ["Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor "
+             "of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the "
+             "seed's trimmed offsets; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):", "",
+             "| figure | " + " | ".join(f"{tag} ({corner})" for tag, _, corner in mismatch_lane.MISMATCH_LANES) + " |",
+             "|---|" + "---|" * len(mismatch_lane.MISMATCH_LANES)]
+    for tag, _, corner in mismatch_lane.MISMATCH_LANES:
+        if f"{tag}_symbol_errors" not in figures.get(corner, {}):
+            raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of seed {tag}")
+    for key, unit in SEED_FIGURES + [(f"zero_code_{k}", "") for k in range(8)]:
+        cells = []
+        for tag, _, corner in mismatch_lane.MISMATCH_LANES:
+            value = figures[corner].get(f"{tag}_{key}")
+            cells.append("" if value is None else f"{value:.4g} {unit}".strip())
+        lines.append(f"| {key} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def bench_table(bench, wanted):
@@ -274,7 +304,7 @@ def main():
     inputs = read_inputs()
     stamp = inputs[3]
     common = (table(*inputs) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
-              + bench_table("lane", LANE_FIGURES))
+              + bench_table("lane", LANE_FIGURES) + "\n\n" + seed_table())
     sheet = (common + "\n\n"
              + "\n\n".join(block_table(bench, title, wanted, stamp) for bench, title, wanted in BLOCK_TABLES)
              + "\n\n" + flow_table(stamp) + "\n\n" + budget_table() + "\n\n" + margin_table())

@@ -572,12 +572,15 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
     line and has no OP_RESCUE, the fourth adds OP_RESCUE back, and a fourth failure stops the bench."""
     calls = []
 
-    def simulate(run, name, body):
-        calls.append((name, body))
-        if len(calls) < 3:
-            raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
-        return ""
-    monkeypatch.setattr(so.sr, "simulate", simulate)
+    def failing(times):
+        """A simulate whose first `times` decks find no operating point."""
+        def simulate(run, name, body):
+            calls.append((name, body))
+            if len(calls) <= times:
+                raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
+            return ""
+        return simulate
+    monkeypatch.setattr(so.sr, "simulate", failing(2))
     body = "X\n.nodeset v(xsl0.oa)=0.7\n.control\ntran 1p 1n\nwrdata d.dat v(a)\n.endc\n"
     assert so.simulate_with_rescue(None, "d", body) == "d_fresh"
     name, text = calls[2]
@@ -585,13 +588,7 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
     assert "wrdata d_fresh.dat v(a)" in text
 
     calls.clear()
-
-    def three_fail(run, name, body):
-        calls.append((name, body))
-        if len(calls) < 4:
-            raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
-        return ""
-    monkeypatch.setattr(so.sr, "simulate", three_fail)
+    monkeypatch.setattr(so.sr, "simulate", failing(3))
     assert so.simulate_with_rescue(None, "d", body) == "d_fresh_rescue"
     name, text = calls[3]
     assert so.OP_RESCUE + "\n.control" in text and "v(xsl0.oa)" not in text and "wrdata d_fresh_rescue.dat v(a)" in text
@@ -638,6 +635,22 @@ def test_shared_library_judges_lines_as_a_batch_log(tmp_path):
     with pytest.raises(sr.BenchError, match="exit"):
         lib.command("echo x")
     assert "> op" in (tmp_path / "spice.log").read_text()
+
+
+def test_trim_alone_is_a_seed_chain_without_its_bisections(tmp_path, monkeypatch):
+    """benches/mismatch_lane.py trims each mismatched die with run_trim (bench slicer_offset's own
+    trim): after issue 14's one ngspice a seed it is that seed's chain (run_seed, SeedChain) with
+    "chain" off, so that the lane's and units' bisections are not run for a trim; more than one
+    seed or job is refused (one process, one ngspice a seed)."""
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    jobs = []
+    monkeypatch.setattr(so, "cosim", lambda job, folder: jobs.append((job, folder)) or {"seeds": {}})
+    so.run_trim(run, [("mm07", 7)], 1, tmp_path / "cosim")
+    so.run_seed(run, "mm07", 7, tmp_path / "cosim")
+    assert [job["chain"] for job, _ in jobs] == [False, True]
+    assert jobs[0][0]["seeds"] == [["mm07", 7]] and jobs[0][1] == tmp_path / "cosim"
+    with pytest.raises(ValueError, match="one seed"):
+        so.run_trim(run, [("mm07", 7), ("mm08", 8)], 2, tmp_path / "cosim")
 
 
 def test_failed_operating_point_runs_as_a_batch_deck(tmp_path, monkeypatch):

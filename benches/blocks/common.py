@@ -54,16 +54,24 @@ def ring_start(vdd_v, taps=RING_TAPS, buffers=CLOCK_BUFFERS):
     return "\n".join(lines)
 
 
-def lane_lines(names):
-    """The lines of circuits/rx_lane.sp that place these instances (X names), as they stand there."""
-    found = {}
-    for line in LANE_SP.read_text().split("\n"):
+def lane_lines(names, path=None):
+    """The lines of the subcircuit rx_lane that place these instances (X names), as they stand in
+    LANE_SP (circuits/rx_lane.sp; a mismatched die's process sets it to the die's lane file,
+    benches/mismatch_lane.py, whose instances stand on their own copies of the cells), or in
+    `path`; only the lines inside rx_lane count."""
+    path = pathlib.Path(path) if path else LANE_SP
+    found, in_lane = {}, False
+    for line in path.read_text().split("\n"):
         words = line.split()
-        if words and words[0] in names:
+        if words[:2] == [".subckt", "rx_lane"]:
+            in_lane = True
+        elif words[:1] == [".ends"]:
+            in_lane = False
+        elif in_lane and words and words[0] in names:
             found[words[0]] = line
     missing = [name for name in names if name not in found]
     if missing:
-        raise spice_run.BenchError(f"circuits/rx_lane.sp places no {', '.join(missing)}")
+        raise spice_run.BenchError(f"{path}: rx_lane places no {', '.join(missing)}")
     return "\n".join(found[name] for name in names)
 
 

@@ -475,9 +475,10 @@ issue 13 it was -25 at tt (5 of 30 seeds with an outer threshold beyond the DAC;
 build/dev/so_tt of 2026-12-20 at b49498e); with issue 13's CTLE and the DAC's first step (1.94 /
 1.81 mV a code at the slicer input at tt / ss) 12 / 6 (clean-clone CI run of d146117). The DAC's
 step follows vdd, so ss, at the lowest supply, runs out of codes first; the step is now sized for
-ss (2.00 mV a code there) and the DAC's common mode set to the CTLE's, which gave 17 codes at ss and
-31 at ff (signoff sim runs of 2026-12-20; docs/failures/ctle-offset-dac-reach.md, attempt 2). The
-figures of the sign-off run are in Results.
+ss (2.00 mV a code there) and the DAC's common mode set to the CTLE's, which gave 21 / 17 / 31 codes
+at tt / ss / ff in the clean-clone CI run of a613b53 (docs/failures/ctle-offset-dac-reach.md,
+attempt 2), none of the 120 seed-slicer pairs under 8 at any corner. The figures of the sign-off
+run are in Results.
 
 **Every wire load doubled.** The report on how the eye, the rotator's INL and DNL and the
 ring's band coverage move when every wire load doubles (0.15 to 0.3 fF), and the wire-load
@@ -499,7 +500,7 @@ ring started by an .ic of its taps, no source on any node of the IP), closed on 
 until c0 drifts at most 3 ps over 8 reference periods (four runs at most; a PLL still unlocked
 then hands its state on all the same, and the data run's own lock check decides); then the whole lane from that state at
 the logic's threshold codes, with the transmitter continued from where the training left it
-against the reference, for 8 symbols of settling and 130 compared. It checks lock over the
+against the reference, for 112 symbols of settling (docs/failures/lane-data-clock-loads.md) and 130 compared. It checks lock over the
 compared window (c0 against the reference and vctl's trend: an unlocked window counts every
 compared symbol as an error), counts a missing, incomplete or bubbled symbol as an error,
 compares the Gray-decoded bits with the sent PRBS7 bits, loads din and clk_2g with the logic's
@@ -524,21 +525,53 @@ eyes are 79-92 mV high:
 the eyes as the receiver sees them are the lower figures, and they are the ones the rows judge.
 The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges does not see.
 
+### The lane on mismatched dies
+
+Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
+each at the corner where it leaves the fewest DAC codes beyond its outer thresholds
+(benches/mismatch_lane.py, MISMATCH_LANES), chosen from bench slicer_offset's records
+(slicer_offsets.json) of the clean-clone CI run of a613b53 from 2026-12-20T22:27Z: mm15 and mm24,
+the largest CTLE output offsets of each sign at every corner (-19.0 / -17.9 / -19.5 and +14.5 /
++13.7 / +14.9 mV at tt / ss / ff), and mm01, the largest slicer-and-DAC offset (99.5 / 99.4 / 105.6
+mV, slicer 6). All three leave their fewest codes beyond an outer threshold at ss (mm15 22 / 17 /
+31, mm24 62 / 59 / 67, mm01 21 / 17 / 31 codes at tt / ss / ff), so all three run at ss. On such a die every transistor of the lane carries its own delvtrand draw (10 mV sigma):
+the CTLE, slicers and DACs exactly as bench slicer_offset draws that seed, every other instance
+(bias, termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac,
+xor_cp, loop filter, and each helper cell inside them) from a second stream of the seed. The die is
+trimmed on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); its blocks
+are measured on the die (its front end, ring, rotator, loop filter and PLL, every instance from the
+die's lane file) and the rest of the training runs on the model built from them, with its slicers
+at the die's trimmed offsets (offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code for the
+zero code Z_k, so that the model's own trim finds Z_k again: zero_code_disagreements counts where it
+does not); the transistor lane then acquires the clock and carries data from those codes with the
+nominal lane's rules, its eyes' margins taken against the die's thresholds (within half a DAC step
+of the transistors' own). Each seed runs in a process of its own beside the nominal lane, and its
+figures are printed as <seed>_<figure> (Results, bench lane on mismatched dies).
+
+Trained on the nominal lane's model instead, the dies' PLLs locked their sampling instants 25-35 ps
+from where that model put them (the die's clocking moves the lock phase), and mm15 made 20 symbol
+errors in 130 (signoff sim run build/dev/lane_ss_seeds of 2026-12-20;
+docs/failures/mismatch-lane-nominal-model.md). On its own blocks' model, mm15 at ss (design run
+build/dev/seedtest2 of 2026-12-21): phase code 6 (7 on the nominal model), 0 symbol errors of 130,
+sampling offset -11.8 ps, least eye 100.0 mV, least width 0.52 UI, sampling margin 47.0 mV, 10 codes
+spare beyond the outer thresholds, 1351 CPU s. The CI run's figures of all three are in Results.
+
 ## Energy by block
 
 Bench lane's data run with the metered lane, over the 130 compared symbols (260 bits), logic
-excluded: bench lane's runs at tt, ss and ff in the clean-clone CI run of d146117 from
-2026-12-20T19:07Z (README, Results), with 0 symbol errors each, the CTLE of issue 13:
+excluded: bench lane's runs at tt, ss and ff in the clean-clone CI run of ee90a6b from
+2026-12-21T00:56Z (README, Results), with 0 symbol errors each, the CTLE of issue 13 and thr_dac's
+step sized for ss:
 
 | block group | tt pJ/bit | ss pJ/bit | ff pJ/bit | share at tt |
 |---|---|---|---|---|
 | front end: bias, termination, CTLE | 0.0451 | 0.0350 | 0.0620 | 49 % |
-| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0297 | 0.0211 | 0.0405 | 33 % |
-| eight threshold DACs | 0.0070 | 0.0063 | 0.0089 | 8 % |
-| eight slicers | 0.0061 | 0.0054 | 0.0074 | 7 % |
-| eight 1:2 demultiplexers | 0.0025 | 0.0024 | 0.0029 | 3 % |
+| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0297 | 0.0211 | 0.0406 | 32 % |
+| eight threshold DACs | 0.0072 | 0.0053 | 0.0073 | 8 % |
+| eight slicers | 0.0061 | 0.0055 | 0.0074 | 7 % |
+| eight 1:2 demultiplexers | 0.0024 | 0.0024 | 0.0029 | 3 % |
 | rest: the bench's 20 uA bias source and the control pins | 0.0009 | 0.0008 | 0.0009 | 1 % |
-| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.0913 | 0.0710 | 0.1226 | |
+| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.0914 | 0.0701 | 0.1211 | |
 
 The CTLE (1.0 mA at tt; 2.44 mA before issue 13, when the front end took 0.108 pJ/bit, 70 % of
 the lane's 0.155) is about half of the lane's energy; the logic's own power is the flow's
@@ -553,7 +586,7 @@ SIGNOFF PASS (README, section Results); the release run of 8b4f863 is in the REA
 Release.
 
 <!-- results: generated by docs/make_results.py; do not edit by hand -->
-Generated by docs/make_results.py from the signoff run of 2026-12-20T19:09Z at commit d146117, corners tt, ss, ff; verdict SIGNOFF FAIL (only SIGNOFF PASS is signed off). Every figure is that run's, from the bench named in its row; min and max are over the corners the row is judged at, typ is tt's. A row without a figure has no bench yet: `signoff/pending` says why.
+Generated by docs/make_results.py from the signoff run of 2026-12-21T00:57Z at commit ee90a6b, corners tt, ss, ff; verdict SIGNOFF PASS (only SIGNOFF PASS is signed off). Every figure is that run's, from the bench named in its row; min and max are over the corners the row is judged at, typ is tt's. A row without a figure has no bench yet: `signoff/pending` says why.
 
 | row | bench | limit | min | typ | max | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -561,16 +594,16 @@ Generated by docs/make_results.py from the signoff run of 2026-12-20T19:09Z at c
 | lane_symbol_errors_typical | lane | at most 0 | 0 | 0 | 0 | 0 |  |  | met on the schematic |
 | lane_symbols_checked | lane | at least 127 | 130 | 130 | 130 | 130 | 130 | 130 | met on the schematic |
 | lane_starts_from_logic | lane | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met on the schematic |
-| eye_height_slow | lane | at least 40 | 106 mV |  | 106 mV |  | 106 mV |  | met on the schematic |
-| eye_width_slow | lane | at least 0.3 | 0.528 UI |  | 0.528 UI |  | 0.528 UI |  | met on the schematic |
-| energy_per_bit | lane | at most 1.5 | 0.09128 pJ/bit | 0.09128 pJ/bit | 0.09128 pJ/bit | 0.09128 pJ/bit |  |  | met on the schematic |
-| model_eye_height_agreement | lane | at most 20 | 3.075 % | 3.075 % | 3.321 % | 3.075 % | 3.11 % | 3.321 % | met on the schematic |
-| model_margin_agreement | lane | at most 20 | 0.02328 % | 3.011 % | 3.011 % | 3.011 % | 0.02328 % | 1.918 % | met on the schematic |
+| eye_height_slow | lane | at least 40 | 103.2 mV |  | 103.2 mV |  | 103.2 mV |  | met on the schematic |
+| eye_width_slow | lane | at least 0.3 | 0.52 UI |  | 0.52 UI |  | 0.52 UI |  | met on the schematic |
+| energy_per_bit | lane | at most 1.5 | 0.09138 pJ/bit | 0.09138 pJ/bit | 0.09138 pJ/bit | 0.09138 pJ/bit |  |  | met on the schematic |
+| model_eye_height_agreement | lane | at most 20 | 1.394 % | 4.497 % | 4.497 % | 4.497 % | 3.215 % | 1.394 % | met on the schematic |
+| model_margin_agreement | lane | at most 20 | 1.363 % | 7.717 % | 7.717 % | 7.717 % | 1.777 % | 1.363 % | met on the schematic |
 | channel_loss | channel | at least 7.9, at most 8.3 | 8.106 dB | 8.106 dB | 8.106 dB | 8.106 dB |  |  | met |
 | channel_pulse_check | channel | at most 5 | 0.0021 % | 0.0021 % | 0.0021 % | 0.0021 % |  |  | met |
-| slicer_offset_trimmed | slicer_offset | at most 12 |  |  |  |  |  |  | not measured |
-| slicer_offset_samples | slicer_offset | at least 30 |  |  |  |  |  |  | not measured |
-| slicer_offset_untrimmed | slicer_offset | no limit |  |  |  |  |  |  | not measured (stretch) |
+| slicer_offset_trimmed | slicer_offset | at most 12 | 2.156 mV | 2.156 mV | 2.594 mV | 2.156 mV | 2.156 mV | 2.594 mV | met on the schematic |
+| slicer_offset_samples | slicer_offset | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met on the schematic |
+| slicer_offset_untrimmed | slicer_offset | no limit | 99.37 mV | 99.58 mV | 105.6 mV | 99.58 mV | 99.37 mV | 105.6 mV | measured on the schematic (stretch) |
 | rotator_codes_per_period | rotator | at least 64, at most 64 | 64 | 64 | 64 | 64 | 64 | 64 | met on the schematic |
 | rotator_monotonic | rotator | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
 | rotator_inl_slow | rotator | at most 8 | 4.044 LSB |  | 4.044 LSB |  | 4.044 LSB |  | met on the schematic |
@@ -582,8 +615,8 @@ Generated by docs/make_results.py from the signoff run of 2026-12-20T19:09Z at c
 | jtran_peaking | model | at most 1 | 0.4368 dB | 0.4368 dB | 0.4766 dB | 0.4368 dB | 0.4692 dB | 0.4766 dB | met on the schematic |
 | lock_time | model | at most 100000 | 1.148e+04 | 1.34e+04 | 1.34e+04 | 1.34e+04 | 1.287e+04 | 1.148e+04 | met on the schematic |
 | hold_through_drift | model | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| ber_voltage_spare | model | at least 10 | 15.29 mV | 17.27 mV | 18.01 mV | 17.27 mV | 18.01 mV | 15.29 mV | met on the schematic (stretch) |
-| ber_timing_spare | model | at least 0.1 | 0.01198 UI | 0.05251 UI | 0.05251 UI | 0.05251 UI | 0.01198 UI | 0.04702 UI | missed on the schematic (stretch) |
+| ber_voltage_spare | model | at least 10 | 15.07 mV | 17.06 mV | 17.8 mV | 17.06 mV | 17.8 mV | 15.07 mV | met on the schematic (stretch) |
+| ber_timing_spare | model | at least 0.1 | 0.01134 UI | 0.05184 UI | 0.05184 UI | 0.05184 UI | 0.01134 UI | 0.04622 UI | missed on the schematic (stretch) |
 | jtol_500khz | model | at least 1 | 1.043 UIpp | 1.059 UIpp | 1.059 UIpp | 1.059 UIpp | 1.043 UIpp | 1.051 UIpp | met on the schematic (stretch) |
 | eye_height_wires_doubled | lane | at least 40 | 105.1 mV |  | 105.1 mV |  | 105.1 mV |  | met on the schematic (stretch) |
 | rotator_inl_wires_doubled | rotator | at most 8 | 4.904 LSB |  | 4.904 LSB |  | 4.904 LSB |  | met on the schematic (stretch) |
@@ -612,13 +645,13 @@ Bench model's own figures at each of its runs (spec/model/RUN/command.log of the
 | jtol_500khz_uipp | 1.051 UIpp | 1.043 UIpp | 1.059 UIpp |
 | jtol_500khz_median_uipp | 1.062 UIpp | 1.054 UIpp | 1.067 UIpp |
 | jtol_500khz_window_uipp | 0.9204 UIpp | 0.6879 UIpp | 0.9564 UIpp |
-| timing_window_low_ps | -17.78 ps | -9.322 ps | -16.74 ps |
-| timing_window_high_ps | 13.69 ps | 9.31 ps | 14.38 ps |
-| ber1e12_voltage_margin_mv | 15.29 mV | 18.01 mV | 17.27 mV |
-| ber1e12_timing_margin_ui | 0.04702 UI | 0.01198 UI | 0.05251 UI |
-| model_figures_cpu_s | 20.51 CPU s | 19.68 CPU s | 19.78 CPU s |
-| model_cpu_s | 476.7 CPU s | 476 CPU s | 483.3 CPU s |
-| load_average_1min | 42.67 | 42.67 | 39.91 |
+| timing_window_low_ps | -17.72 ps | -9.247 ps | -16.68 ps |
+| timing_window_high_ps | 13.59 ps | 9.23 ps | 14.29 ps |
+| ber1e12_voltage_margin_mv | 15.07 mV | 17.8 mV | 17.06 mV |
+| ber1e12_timing_margin_ui | 0.04622 UI | 0.01134 UI | 0.05184 UI |
+| model_figures_cpu_s | 25.82 CPU s | 25.03 CPU s | 26.51 CPU s |
+| model_cpu_s | 499.2 CPU s | 488.3 CPU s | 514.8 CPU s |
+| load_average_1min | 44.9 | 44.91 | 41.35 |
 
 Bench lane's own figures at each of its runs (spec/lane/RUN/command.log of the same run):
 
@@ -627,37 +660,63 @@ Bench lane's own figures at each of its runs (spec/lane/RUN/command.log of the s
 | symbol_errors | 0 | 0 | 0 | 0 |
 | bit_errors | 0 | 0 | 0 | 0 |
 | symbols_checked | 130 | 130 | 130 | 130 |
-| eye_height_lower_mv | 77.9 mV | 106 mV | 105.1 mV | 91.04 mV |
-| eye_height_middle_mv | 81.17 mV | 114.6 mV | 113.1 mV | 95.67 mV |
-| eye_height_upper_mv | 79.19 mV | 107.8 mV | 106.5 mV | 92.58 mV |
-| eye_width_min_ui | 0.552 UI | 0.528 UI | 0.528 UI | 0.544 UI |
-| sampling_margin_mv | 37.44 mV | 51.54 mV | 52.12 mV | 43.15 mV |
-| eye_height_best_phase_lower_mv | 103 mV | 107.9 mV | 108 mV | 108.7 mV |
-| eye_height_best_phase_middle_mv | 104.1 mV | 115.7 mV | 115.9 mV | 112.6 mV |
+| eye_height_lower_mv | 82.58 mV | 103.2 mV | 105.1 mV | 87.41 mV |
+| eye_height_middle_mv | 84.62 mV | 111.6 mV | 113.1 mV | 93.36 mV |
+| eye_height_upper_mv | 82.83 mV | 104.9 mV | 106.5 mV | 89.92 mV |
+| eye_width_min_ui | 0.56 UI | 0.52 UI | 0.536 UI | 0.544 UI |
+| sampling_margin_mv | 39.35 mV | 50.99 mV | 52.23 mV | 40.32 mV |
+| eye_height_best_phase_lower_mv | 103 mV | 108 mV | 108 mV | 108.7 mV |
+| eye_height_best_phase_middle_mv | 104.1 mV | 116.1 mV | 115.9 mV | 112.6 mV |
 | eye_height_best_phase_upper_mv | 103.8 mV | 112.8 mV | 112.8 mV | 110.8 mV |
-| model_eye_height_mv | 80.49 mV | 109.3 mV | 108.1 mV | 93.84 mV |
-| model_sampling_margin_mv | 38.16 mV | 51.55 mV | 51 mV | 44.45 mV |
-| eye_height_model_error_pct | 3.321 % | 3.11 % | 2.832 % | 3.075 % |
-| sampling_margin_model_error_pct | 1.918 % | 0.02328 % | 2.144 % | 3.011 % |
-| energy_pj_per_bit | 0.1226 pJ/bit | 0.07105 pJ/bit | 0.07417 pJ/bit | 0.09128 pJ/bit |
+| model_eye_height_mv | 83.74 mV | 106.5 mV | 108.1 mV | 91.34 mV |
+| model_sampling_margin_mv | 39.89 mV | 50.08 mV | 51 mV | 43.44 mV |
+| eye_height_model_error_pct | 1.394 % | 3.215 % | 2.83 % | 4.497 % |
+| sampling_margin_model_error_pct | 1.363 % | 1.777 % | 2.347 % | 7.717 % |
+| energy_pj_per_bit | 0.1211 pJ/bit | 0.07008 pJ/bit | 0.07359 pJ/bit | 0.09138 pJ/bit |
 | energy_front_end_pj_per_bit | 0.06196 pJ/bit | 0.03504 pJ/bit | 0.03504 pJ/bit | 0.0451 pJ/bit |
-| energy_dacs_pj_per_bit | 0.008933 pJ/bit | 0.006306 pJ/bit | 0.006046 pJ/bit | 0.006999 pJ/bit |
-| energy_slicers_pj_per_bit | 0.007389 pJ/bit | 0.005439 pJ/bit | 0.006304 pJ/bit | 0.006099 pJ/bit |
-| energy_demux_pj_per_bit | 0.002919 pJ/bit | 0.002358 pJ/bit | 0.003133 pJ/bit | 0.002535 pJ/bit |
-| energy_clocking_pj_per_bit | 0.04053 pJ/bit | 0.02108 pJ/bit | 0.02282 pJ/bit | 0.02967 pJ/bit |
-| energy_rest_pj_per_bit | 0.0009172 pJ/bit | 0.0008296 pJ/bit | 0.0008294 pJ/bit | 0.000873 pJ/bit |
-| sampling_offset_ps | -4.349 ps | -15.54 ps | -13.87 ps | -7.952 ps |
-| lock_drift_ps | 1.425 ps | -0.4613 ps | -0.3088 ps | 0.2391 ps |
-| vctl_trend_mv | -0.02069 mV | -0.0246 mV | -0.01497 mV | 0.01059 mV |
+| energy_dacs_pj_per_bit | 0.00733 pJ/bit | 0.005284 pJ/bit | 0.005428 pJ/bit | 0.007183 pJ/bit |
+| energy_slicers_pj_per_bit | 0.007416 pJ/bit | 0.00548 pJ/bit | 0.00634 pJ/bit | 0.006127 pJ/bit |
+| energy_demux_pj_per_bit | 0.002924 pJ/bit | 0.002365 pJ/bit | 0.003133 pJ/bit | 0.002436 pJ/bit |
+| energy_clocking_pj_per_bit | 0.04055 pJ/bit | 0.02108 pJ/bit | 0.02282 pJ/bit | 0.02966 pJ/bit |
+| energy_rest_pj_per_bit | 0.0009173 pJ/bit | 0.0008295 pJ/bit | 0.0008294 pJ/bit | 0.0008734 pJ/bit |
+| sampling_offset_ps | -11.34 ps | -12.3 ps | -13.88 ps | -2.977 ps |
+| lock_drift_ps | 0.8924 ps | -0.4261 ps | -0.3075 ps | 0.3146 ps |
+| vctl_trend_mv | 0.02985 mV | -0.02633 mV | -0.01501 mV | 0.01188 mV |
 | acquire_ref_periods | 72 | 48 | 48 | 48 |
 | acquire_locked | 1 | 1 | 1 | 1 |
 | band_code | 20 | 7 | 7 | 13 |
-| phase_code | 0 | 8 | 9 | 0 |
-| vctl_start_v | 0.3619 V | 0.3128 V | 0.3582 V | 0.3757 V |
-| data_cpu_s_per_bit | 1.623 CPU s | 1.575 CPU s | 1.453 CPU s | 1.615 CPU s |
+| phase_code | 1 | 7 | 9 | 255 |
+| vctl_start_v | 0.3623 V | 0.3128 V | 0.3582 V | 0.3751 V |
+| data_cpu_s_per_bit | 1.606 CPU s | 1.524 CPU s | 1.375 CPU s | 1.583 CPU s |
 | start_codes_from_logic | 1 | 1 | 1 | 1 |
 
-Rotator (bench rotator: every one of the 256 codes, zero-current reference phase, vctl held at the ring's lock vctl, dividers, quad_mux, cp_dac and xor_cp in transistors). From spec/rotator/RUN/command.log of the signoff run of 2026-12-20T19:09Z at commit d146117; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ss_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
+Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the seed's trimmed offsets; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):
+
+| figure | mm15 (ss) | mm24 (ss) | mm01 (ss) |
+|---|---|---|---|
+| symbol_errors | 0 | 0 | 0 |
+| symbols_checked | 130 | 130 | 130 |
+| eye_height_min_mv | 99.98 mV | 103.4 mV | 101.5 mV |
+| eye_width_min_ui | 0.52 UI | 0.52 UI | 0.536 UI |
+| sampling_margin_mv | 47.03 mV | 50.51 mV | 47.46 mV |
+| lock_drift_ps | -0.1321 ps | -0.1297 ps | -0.3851 ps |
+| outer_codes_spare_min | 10 codes | 52 codes | 15 codes |
+| zero_code_disagreements | 0 slicers | 0 slicers | 0 slicers |
+| trim_fail_bits | 0 bits | 0 bits | 0 bits |
+| band_code | 7 | 7 | 8 |
+| phase_code | 6 | 5 | 5 |
+| energy_pj_per_bit | 0.0716 pJ/bit | 0.07138 pJ/bit | 0.07183 pJ/bit |
+| seed_cpu_s | 1312 CPU s | 1328 CPU s | 1311 CPU s |
+| zero_code_0 | 111 | 162 | 86 |
+| zero_code_1 | 124 | 91 | 137 |
+| zero_code_2 | 95 | 126 | 88 |
+| zero_code_3 | 104 | 149 | 127 |
+| zero_code_4 | 86 | 151 | 131 |
+| zero_code_5 | 109 | 132 | 135 |
+| zero_code_6 | 109 | 121 | 78 |
+| zero_code_7 | 142 | 144 | 128 |
+
+Rotator (bench rotator: every one of the 256 codes, zero-current reference phase, vctl held at the ring's lock vctl, dividers, quad_mux, cp_dac and xor_cp in transistors). From spec/rotator/RUN/command.log of the signoff run of 2026-12-21T00:57Z at commit ee90a6b; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ss_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
 
 | figure | min | typ | max | ss_cwire_3e-16 | unit |
 |---|---|---|---|---|---|
@@ -672,7 +731,7 @@ Rotator (bench rotator: every one of the 256 codes, zero-current reference phase
 | lock_offset_ps | 7.475 | 7.475 | 15.16 | 10.27 | ps |
 | codes_measured | 256 | 256 | 256 | 256 | codes |
 
-Oscillator (bench ring: the ring and its four clock buffers, every band code at both ends of the loop filter's control range). From spec/ring/RUN/command.log of the signoff run of 2026-12-20T19:09Z at commit d146117; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ff_cwire_3e-16, ss_cwire_3e-16, tt_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
+Oscillator (bench ring: the ring and its four clock buffers, every band code at both ends of the loop filter's control range). From spec/ring/RUN/command.log of the signoff run of 2026-12-21T00:57Z at commit ee90a6b; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ff_cwire_3e-16, ss_cwire_3e-16, tt_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
 
 | figure | min | typ | max | ff_cwire_3e-16 | ss_cwire_3e-16 | tt_cwire_3e-16 | unit |
 |---|---|---|---|---|---|---|---|
@@ -684,30 +743,30 @@ Oscillator (bench ring: the ring and its four clock buffers, every band code at 
 | monotonic_code | 1 | 1 | 1 | 0 | 1 | 0 |  |
 | codes_measured | 32 | 32 | 32 | 32 | 32 | 32 | codes |
 
-Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10 mV sigma on every device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim). From spec/slicer_offset/RUN/command.log of the signoff run of 2026-12-20T19:09Z at commit d146117; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt:
+Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10 mV sigma on every device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim). From spec/slicer_offset/RUN/command.log of the signoff run of 2026-12-21T00:57Z at commit ee90a6b; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt:
 
 | figure | min | typ | max | unit |
 |---|---|---|---|---|
-| before_trim_max_mv | 95.2 | 95.67 | 95.67 | mV |
-| after_trim_max_mv | 1.844 | 1.844 | 1.844 | mV |
+| before_trim_max_mv | 99.37 | 99.58 | 105.6 | mV |
+| after_trim_max_mv | 2.156 | 2.156 | 2.594 | mV |
 | samples | 30 | 30 | 30 | seeds |
-| before_trim_sigma_mv | 34.98 | 35.37 | 35.37 | mV |
-| after_trim_sigma_mv | 0.5187 | 0.5774 | 0.5774 | mV |
-| ctle_offset_max_mv | 17.94 | 18.98 | 18.98 | mV |
-| hysteresis_min_mv | -0.375 | -0.125 | -0.125 | mV |
+| before_trim_sigma_mv | 36.46 | 36.79 | 37.98 | mV |
+| after_trim_sigma_mv | 0.583 | 0.5878 | 0.6474 | mV |
+| ctle_offset_max_mv | 17.94 | 18.98 | 19.52 | mV |
+| hysteresis_min_mv | -0.375 | -0.375 | -0.125 | mV |
 | hysteresis_max_mv | 0.125 | 0.125 | 0.125 | mV |
 | trim_fail_bits | 0 | 0 | 0 | bits |
-| outer_codes_spare_min | 6 | 12 | 12 | codes |
-| outer_codes_spare_low_min | 6 | 12 | 12 | codes |
-| outer_codes_spare_high_min | 13 | 18 | 18 | codes |
-| outer_spare_below_8 | 0 | 0 | 2 | slicers |
-| outer_distance_codes_min | 73 | 73 | 77 | codes |
-| outer_distance_codes_max | 75 | 75 | 77 | codes |
-| slicer_dac_offset_max_mv | 87.43 | 88.87 | 88.87 | mV |
-| slicer_dac_offset_sigma_mv | 32.89 | 33.12 | 33.12 | mV |
-| cpu_s_total | 3584 | 3691 | 3691 | CPU s |
+| outer_codes_spare_min | 17 | 21 | 31 | codes |
+| outer_codes_spare_low_min | 17 | 21 | 31 | codes |
+| outer_codes_spare_high_min | 22 | 27 | 35 | codes |
+| outer_spare_below_8 | 0 | 0 | 0 | slicers |
+| outer_distance_codes_min | 59 | 66 | 69 | codes |
+| outer_distance_codes_max | 61 | 68 | 70 | codes |
+| slicer_dac_offset_max_mv | 92.38 | 93.68 | 96.68 | mV |
+| slicer_dac_offset_sigma_mv | 34.42 | 34.6 | 35.74 | mV |
+| cpu_s_total | 4271 | 4514 | 4514 | CPU s |
 
-The logic's flow (bench flow, spec/flow/tt/command.log of the signoff run of 2026-12-20T19:09Z at commit d146117): the stock OpenROAD flow on asap7, each library corner timed in its own session after routing (slow: the SS Liberty, fast: the FF Liberty), the flow's own two-corner figures beside them; power with the flow's default switching activity at the constrained clocks (clk_2g 2 GHz, word_clk 500 MHz):
+The logic's flow (bench flow, spec/flow/tt/command.log of the signoff run of 2026-12-21T00:57Z at commit ee90a6b): the stock OpenROAD flow on asap7, each library corner timed in its own session after routing (slow: the SS Liberty, fast: the FF Liberty), the flow's own two-corner figures beside them; power with the flow's default switching activity at the constrained clocks (clk_2g 2 GHz, word_clk 500 MHz):
 
 | figure | value | unit |
 |---|---|---|
@@ -739,76 +798,76 @@ The model's budget on the blocks that bench model measured in the same run (mode
 | part | item | ff | ss | tt | unit | kind |
 |---|---|---|---|---|---|---|
 | voltage | half inner eye (PDA) at the lock point | 29.12 | 37.47 | 33.69 | mV | available |
-| voltage | offset after trim (DAC step / 2 + residual) | 1.564 | 1.405 | 1.477 | mV | deterministic |
-| voltage | threshold resolution (DAC step / 2) | 1.064 | 0.9048 | 0.9766 | mV | deterministic |
+| voltage | offset after trim (DAC step / 2 + residual) | 1.675 | 1.507 | 1.579 | mV | deterministic |
+| voltage | threshold resolution (DAC step / 2) | 1.175 | 1.007 | 1.079 | mV | deterministic |
 | voltage | noise and fit residual | 1.593 | 2.439 | 1.987 | mV rms | random sigma |
-| voltage | margin at BER 1e-12 (Q = 7.034) | 15.29 | 18.01 | 17.27 | mV | margin |
-| timing | nearer end of the open span | 0.2709 | 0.2654 | 0.2697 | UI | available |
+| voltage | margin at BER 1e-12 (Q = 7.034) | 15.07 | 17.8 | 17.06 | mV | margin |
+| timing | nearer end of the open span | 0.2701 | 0.2647 | 0.2691 | UI | available |
 | timing | rotator INL | 0.04242 | 0.03869 | 0.03686 | UI | deterministic |
 | timing | rotator DNL | 0.002084 | 0.001465 | 0.001655 | UI | deterministic |
 | timing | CDR dither (proportional step, at least a code, over the latency) | 0.0625 | 0.0625 | 0.0625 | UI | deterministic |
 | timing | vctl ripple into phase | 0.004615 | 0.003508 | 0.004989 | UI | deterministic |
 | timing | ring random jitter (assumed) | 0.004 | 0.004 | 0.004 | UI rms | random sigma |
 | timing | supply noise into phase | 0.01545 | 0.02055 | 0.0153 | UI rms | random sigma |
-| timing | margin at BER 1e-12 | 0.04702 | 0.01198 | 0.05251 | UI | margin |
+| timing | margin at BER 1e-12 | 0.04622 | 0.01134 | 0.05184 | UI | margin |
 
 ### Self-test margin scan against the budget
 
-From the logic bench's run in `/work/main/build/signoff/shortreach_pam4_rx/spec/logic/tt` of 2026-12-20T19:11:55Z at commit d146117 (25 cases, 0 failures in that run), cases margin_scan_tt, margin_scan_ss, margin_scan_ff: the logic's `margin_scan` on the model's plant at -100 ppm, each case on its corner's measured blocks (/work/ci/tests/cases/blocks_tt_measured.json sha256 a593793aadf3, /work/ci/tests/cases/blocks_ss_measured.json sha256 0a76f638ab68, /work/ci/tests/cases/blocks_ff_measured.json sha256 8ecebd69b6e9); the budget is model/budget.py recomputed on the same files. Steps are threshold DAC codes (thr_v_per_code, referred to the slicer input, where the budget's mV are too: no gain between) and rotator codes (1/256 of the 1 ns reference period, 3.906 ps, 32 a UI). 'Least' is the nearer of up and down. 'Model, noise-free' is the least of the same two directions on the model's own noise-free eye of the PRBS7 pattern at the scan's mean phase (the case's reference, tb/truth.py margins_expect). The budget's columns: the available half eye (peak distortion) or open span, the deterministic eye (available less the deterministic rows: the random terms removed) and the margin at BER 1e-12. The differences are the scan's least less the budget; a flag marks one of more than 1 step.
+From the logic bench's run in `/work/main/build/signoff/shortreach_pam4_rx/spec/logic/tt` of 2026-12-21T01:01:26Z at commit ee90a6b (25 cases, 0 failures in that run), cases margin_scan_tt, margin_scan_ss, margin_scan_ff: the logic's `margin_scan` on the model's plant at -100 ppm, each case on its corner's measured blocks (/work/ci/tests/cases/blocks_tt_measured.json sha256 064a9fd373d9, /work/ci/tests/cases/blocks_ss_measured.json sha256 30b1fe609d8f, /work/ci/tests/cases/blocks_ff_measured.json sha256 1ac41a107911); the budget is model/budget.py recomputed on the same files. Steps are threshold DAC codes (thr_v_per_code, referred to the slicer input, where the budget's mV are too: no gain between) and rotator codes (1/256 of the 1 ns reference period, 3.906 ps, 32 a UI). 'Least' is the nearer of up and down. 'Model, noise-free' is the least of the same two directions on the model's own noise-free eye of the PRBS7 pattern at the scan's mean phase (the case's reference, tb/truth.py margins_expect). The budget's columns: the available half eye (peak distortion) or open span, the deterministic eye (available less the deterministic rows: the random terms removed) and the margin at BER 1e-12. The differences are the scan's least less the budget; a flag marks one of more than 1 step.
 
 | corner | item | scan up | scan down | least | model, noise-free | budget: available | deterministic eye | at 1e-12 | least - deterministic | least - 1e-12 | flag (> 1 step) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | A low | 22 | 24 | 22 | 23 | 17.3 | 16.0 | +8.8 | +6.0 | +13.2 | vs deterministic, vs 1e-12 |
-| tt | A middle | 25 | 22 | 22 | 22 | 17.3 | 16.0 | +8.8 | +6.0 | +13.2 | vs deterministic, vs 1e-12 |
-| tt | A high | 24 | 24 | 24 | 24 | 17.3 | 16.0 | +8.8 | +8.0 | +15.2 | vs deterministic, vs 1e-12 |
-| tt | B low | 22 | 24 | 22 | 22 | 17.3 | 16.0 | +8.8 | +6.0 | +13.2 | vs deterministic, vs 1e-12 |
-| tt | B middle | 24 | 22 | 22 | 22 | 17.3 | 16.0 | +8.8 | +6.0 | +13.2 | vs deterministic, vs 1e-12 |
-| tt | B high | 25 | 22 | 22 | 23 | 17.3 | 16.0 | +8.8 | +6.0 | +13.2 | vs deterministic, vs 1e-12 |
+| tt | A low | 21 | 22 | 21 | 21 | 15.6 | 14.4 | +7.9 | +6.6 | +13.1 | vs deterministic, vs 1e-12 |
+| tt | A middle | 22 | 21 | 21 | 21 | 15.6 | 14.4 | +7.9 | +6.6 | +13.1 | vs deterministic, vs 1e-12 |
+| tt | A high | 22 | 21 | 21 | 21 | 15.6 | 14.4 | +7.9 | +6.6 | +13.1 | vs deterministic, vs 1e-12 |
+| tt | B low | 20 | 22 | 20 | 20 | 15.6 | 14.4 | +7.9 | +5.6 | +12.1 | vs deterministic, vs 1e-12 |
+| tt | B middle | 23 | 19 | 19 | 19 | 15.6 | 14.4 | +7.9 | +4.6 | +11.1 | vs deterministic, vs 1e-12 |
+| tt | B high | 22 | 20 | 20 | 21 | 15.6 | 14.4 | +7.9 | +5.6 | +12.1 | vs deterministic, vs 1e-12 |
 | tt | phase | 8 | 8 | 8 | 8 | 8.6 | 5.2 | +1.7 | +2.8 | +6.3 | vs deterministic, vs 1e-12 |
-| ss | A low | 26 | 29 | 26 | 27 | 20.7 | 19.4 | +10.0 | +6.6 | +16.0 | vs deterministic, vs 1e-12 |
-| ss | A middle | 29 | 27 | 27 | 27 | 20.7 | 19.4 | +10.0 | +7.6 | +17.0 | vs deterministic, vs 1e-12 |
-| ss | A high | 28 | 29 | 28 | 28 | 20.7 | 19.4 | +10.0 | +8.6 | +18.0 | vs deterministic, vs 1e-12 |
-| ss | B low | 26 | 28 | 26 | 27 | 20.7 | 19.4 | +10.0 | +6.6 | +16.0 | vs deterministic, vs 1e-12 |
-| ss | B middle | 29 | 26 | 26 | 26 | 20.7 | 19.4 | +10.0 | +6.6 | +16.0 | vs deterministic, vs 1e-12 |
-| ss | B high | 29 | 29 | 29 | 28 | 20.7 | 19.4 | +10.0 | +9.6 | +19.0 | vs deterministic, vs 1e-12 |
+| ss | A low | 25 | 25 | 25 | 24 | 18.6 | 17.4 | +8.8 | +7.6 | +16.2 | vs deterministic, vs 1e-12 |
+| ss | A middle | 26 | 25 | 25 | 24 | 18.6 | 17.4 | +8.8 | +7.6 | +16.2 | vs deterministic, vs 1e-12 |
+| ss | A high | 25 | 25 | 25 | 25 | 18.6 | 17.4 | +8.8 | +7.6 | +16.2 | vs deterministic, vs 1e-12 |
+| ss | B low | 24 | 25 | 24 | 24 | 18.6 | 17.4 | +8.8 | +6.6 | +15.2 | vs deterministic, vs 1e-12 |
+| ss | B middle | 26 | 24 | 24 | 25 | 18.6 | 17.4 | +8.8 | +6.6 | +15.2 | vs deterministic, vs 1e-12 |
+| ss | B high | 25 | 26 | 25 | 25 | 18.6 | 17.4 | +8.8 | +7.6 | +16.2 | vs deterministic, vs 1e-12 |
 | ss | phase | 7 | 8 | 7 | 8 | 8.5 | 5.1 | +0.4 | +1.9 | +6.6 | vs deterministic, vs 1e-12 |
-| ff | A low | 18 | 19 | 18 | 19 | 13.7 | 12.5 | +7.2 | +5.5 | +10.8 | vs deterministic, vs 1e-12 |
-| ff | A middle | 20 | 18 | 18 | 17 | 13.7 | 12.5 | +7.2 | +5.5 | +10.8 | vs deterministic, vs 1e-12 |
-| ff | A high | 20 | 18 | 18 | 18 | 13.7 | 12.5 | +7.2 | +5.5 | +10.8 | vs deterministic, vs 1e-12 |
-| ff | B low | 18 | 18 | 18 | 19 | 13.7 | 12.5 | +7.2 | +5.5 | +10.8 | vs deterministic, vs 1e-12 |
-| ff | B middle | 21 | 17 | 17 | 17 | 13.7 | 12.5 | +7.2 | +4.5 | +9.8 | vs deterministic, vs 1e-12 |
-| ff | B high | 20 | 19 | 19 | 18 | 13.7 | 12.5 | +7.2 | +6.5 | +11.8 | vs deterministic, vs 1e-12 |
-| ff | phase | 8 | 8 | 8 | 8 | 8.7 | 5.1 | +1.5 | +2.9 | +6.5 | vs deterministic, vs 1e-12 |
+| ff | A low | 17 | 18 | 17 | 16 | 12.4 | 11.2 | +6.4 | +5.8 | +10.6 | vs deterministic, vs 1e-12 |
+| ff | A middle | 18 | 16 | 16 | 16 | 12.4 | 11.2 | +6.4 | +4.8 | +9.6 | vs deterministic, vs 1e-12 |
+| ff | A high | 18 | 16 | 16 | 16 | 12.4 | 11.2 | +6.4 | +4.8 | +9.6 | vs deterministic, vs 1e-12 |
+| ff | B low | 16 | 18 | 16 | 16 | 12.4 | 11.2 | +6.4 | +4.8 | +9.6 | vs deterministic, vs 1e-12 |
+| ff | B middle | 19 | 15 | 15 | 15 | 12.4 | 11.2 | +6.4 | +3.8 | +8.6 | vs deterministic, vs 1e-12 |
+| ff | B high | 19 | 16 | 16 | 16 | 12.4 | 11.2 | +6.4 | +4.8 | +9.6 | vs deterministic, vs 1e-12 |
+| ff | phase | 9 | 8 | 8 | 8 | 8.6 | 5.1 | +1.5 | +2.9 | +6.5 | vs deterministic, vs 1e-12 |
 
 The same budget in its own units (model/budget.py on each corner's blocks; estimates with the noise and jitter assumed):
 
 | corner | mV a threshold step | voltage: available | deterministic | random sigma | margin at 1e-12 | deterministic eye | timing: available | deterministic | random sigma | margin at 1e-12 | deterministic eye |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.953 | 33.69 mV | 2.45 mV | 1.99 mV | +17.27 mV | 31.24 mV | 0.2697 UI | 0.1060 UI | 0.0158 UI | +0.0525 UI | 0.1637 UI |
-| ss | 1.810 | 37.47 mV | 2.31 mV | 2.44 mV | +18.01 mV | 35.16 mV | 0.2654 UI | 0.1062 UI | 0.0209 UI | +0.0120 UI | 0.1592 UI |
-| ff | 2.127 | 29.12 mV | 2.63 mV | 1.59 mV | +15.29 mV | 26.50 mV | 0.2709 UI | 0.1116 UI | 0.0160 UI | +0.0470 UI | 0.1593 UI |
+| tt | 2.158 | 33.69 mV | 2.66 mV | 1.99 mV | +17.06 mV | 31.04 mV | 0.2691 UI | 0.1060 UI | 0.0158 UI | +0.0518 UI | 0.1631 UI |
+| ss | 2.014 | 37.47 mV | 2.51 mV | 2.44 mV | +17.80 mV | 34.96 mV | 0.2647 UI | 0.1062 UI | 0.0209 UI | +0.0113 UI | 0.1586 UI |
+| ff | 2.350 | 29.12 mV | 2.85 mV | 1.59 mV | +15.07 mV | 26.27 mV | 0.2701 UI | 0.1116 UI | 0.0160 UI | +0.0462 UI | 0.1585 UI |
 
 The scan in mV and UI, and the scan's own checks (each item within 3 codes of the model's noise-free eye between its worst and its mean sampling phase):
 
-- tt (margin_scan_tt, pass, 31.43 CPU s): least threshold margin 22 steps = 43.0 mV; phase 8 up, 8 down = 0.250 / 0.250 UI; the CDR's sampling phase during the scan spanned -0.84 to +0.97 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
-- ss (margin_scan_ss, pass, 37.91 CPU s): least threshold margin 26 steps = 47.1 mV; phase 7 up, 8 down = 0.219 / 0.250 UI; the CDR's sampling phase during the scan spanned -0.75 to +0.89 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
-- ff (margin_scan_ff, pass, 31.56 CPU s): least threshold margin 17 steps = 36.2 mV; phase 8 up, 8 down = 0.250 / 0.250 UI; the CDR's sampling phase during the scan spanned -0.93 to +1.07 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
+- tt (margin_scan_tt, pass, 26.93 CPU s): least threshold margin 19 steps = 41.0 mV; phase 8 up, 8 down = 0.250 / 0.250 UI; the CDR's sampling phase during the scan spanned -0.86 to +1.04 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
+- ss (margin_scan_ss, pass, 29.44 CPU s): least threshold margin 24 steps = 48.3 mV; phase 7 up, 8 down = 0.219 / 0.250 UI; the CDR's sampling phase during the scan spanned -0.78 to +0.94 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
+- ff (margin_scan_ff, pass, 24.69 CPU s): least threshold margin 15 steps = 35.2 mV; phase 9 up, 8 down = 0.281 / 0.250 UI; the CDR's sampling phase during the scan spanned -1.04 to +1.12 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
 
 Where the scan and the budget differ by more than one step:
 
-- tt: thresholds all six: least - deterministic eye +6.0 to +8.0 steps, least - 1e-12 margin +13.2 to +15.2; phase: least - deterministic +2.8, least - 1e-12 margin +6.3.
-- ss: thresholds all six: least - deterministic eye +6.6 to +9.6 steps, least - 1e-12 margin +16.0 to +19.0; phase: least - deterministic +1.9, least - 1e-12 margin +6.6.
-- ff: thresholds all six: least - deterministic eye +4.5 to +6.5 steps, least - 1e-12 margin +9.8 to +11.8; phase: least - deterministic +2.9, least - 1e-12 margin +6.5.
+- tt: thresholds all six: least - deterministic eye +4.6 to +6.6 steps, least - 1e-12 margin +11.1 to +13.1; phase: least - deterministic +2.8, least - 1e-12 margin +6.3.
+- ss: thresholds all six: least - deterministic eye +6.6 to +7.6 steps, least - 1e-12 margin +15.2 to +16.2; phase: least - deterministic +1.9, least - 1e-12 margin +6.6.
+- ff: thresholds all six: least - deterministic eye +3.8 to +5.8 steps, least - 1e-12 margin +8.6 to +10.6; phase: least - deterministic +2.9, least - 1e-12 margin +6.5.
 
-Thresholds: the model's own noise-free PRBS7 eye at the trained thresholds is +3.3 to +7.3 steps wider (least of up and down) than the budget's available half eye by peak distortion, and the scan reads -1.0 to +1.0 steps against that noise-free eye. So nearly all of the difference to the deterministic eye is the pattern: peak distortion takes every cursor at its worst at once, which the 127 symbols of PRBS7 do not reach, and the budget takes the worst of the three eyes for all six thresholds. The difference to the margin at 1e-12 adds the random allowance: 7.03 sigma of the budget's front-end noise and pulse-fit residual (tt 1.99 mV, ss 2.44 mV, ff 1.59 mV), where the scan's own floor costs about 2.4 sigma of the plant's noise alone.
+Thresholds: the model's own noise-free PRBS7 eye at the trained thresholds is +2.6 to +6.4 steps wider (least of up and down) than the budget's available half eye by peak distortion, and the scan reads -1.0 to +1.0 steps against that noise-free eye. So nearly all of the difference to the deterministic eye is the pattern: peak distortion takes every cursor at its worst at once, which the 127 symbols of PRBS7 do not reach, and the budget takes the worst of the three eyes for all six thresholds. The difference to the margin at 1e-12 adds the random allowance: 7.03 sigma of the budget's front-end noise and pulse-fit residual (tt 1.99 mV, ss 2.44 mV, ff 1.59 mV), where the scan's own floor costs about 2.4 sigma of the plant's noise alone.
 
-Phase: tt scan least 8 against the model's noise-free 8 and the budget's open span 8.6 less its deterministic timing terms = 5.2; ss scan least 7 against the model's noise-free 8 and the budget's open span 8.5 less its deterministic timing terms = 5.1; ff scan least 8 against the model's noise-free 8 and the budget's open span 8.7 less its deterministic timing terms = 5.1 steps. The budget's deterministic timing terms (rotator INL, CDR dither over the decision latency, vctl ripple) take tt 3.4, ss 3.4, ff 3.6 steps that the scan's phase item does not see as such: its CDR votes are held, and it steps from the trained code through the rotator's own code law.
+Phase: tt scan least 8 against the model's noise-free 8 and the budget's open span 8.6 less its deterministic timing terms = 5.2; ss scan least 7 against the model's noise-free 8 and the budget's open span 8.5 less its deterministic timing terms = 5.1; ff scan least 8 against the model's noise-free 8 and the budget's open span 8.6 less its deterministic timing terms = 5.1 steps. The budget's deterministic timing terms (rotator INL, CDR dither over the decision latency, vctl ripple) take tt 3.4, ss 3.4, ff 3.6 steps that the scan's phase item does not see as such: its CDR votes are held, and it steps from the trained code through the rotator's own code law.
 
 What the scan measures that the budget does not:
 
 - The real PRBS7 pattern of the plant's transmitter through the logic's own decisions: the checker counts errors of the decoded words, at the thresholds the logic trained (the level-median estimates, offset-trimmed to the code of each slicer's seeded offset), each of the six data thresholds on its own eye and its own slicer, from wherever training put it (not the eye's centre the budget assumes).
 - The CDR during the scan: while a threshold is stepped the CDR keeps dithering about its lock point (the spread above); while the phase is stepped its votes are held and only its integral turns the phase with the frequency offset, so any error of the integral drifts the phase through one step's settle and dwell (between phase steps the scan returns to the trained phase with the votes free: rtl/margin_scan.sv, SRecentre).
-- A finite error-rate floor: each step dwells 16 words = 256 symbols (512 bits), of which one phase's slicers decide 128. A step passes when none of them errs, so the scan's edge sits near an error rate of 1/128 = 7.8e-03 a symbol of one phase, not 1e-12: against Gaussian noise about Q^-1(7.8e-03) = 2.42 sigma of the plant's front-end noise (tt 0.65 mV rms = 0.8 steps, ss 0.74 mV rms = 1.0 steps, ff 0.60 mV rms = 0.7 steps); a run with another noise seed may move an edge by a step.
+- A finite error-rate floor: each step dwells 16 words = 256 symbols (512 bits), of which one phase's slicers decide 128. A step passes when none of them errs, so the scan's edge sits near an error rate of 1/128 = 7.8e-03 a symbol of one phase, not 1e-12: against Gaussian noise about Q^-1(7.8e-03) = 2.42 sigma of the plant's front-end noise (tt 0.65 mV rms = 0.7 steps, ss 0.74 mV rms = 0.9 steps, ff 0.60 mV rms = 0.6 steps); a run with another noise seed may move an edge by a step.
 
 What the budget has that the scan does not:
 
@@ -864,7 +923,7 @@ train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recover
 search (band_search-over-speed-start, band_search-aliased-count), the PRBS checker
 (prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
-bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, lane-data-step, lane-eye-width-clipped,
+bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, mismatch-lane-nominal-model, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
 
 ## What is not met or not built yet
@@ -885,9 +944,9 @@ Known weaknesses of the design, whose rows are met:
   spread is mostly the slicers' and DACs' own offsets (about 31-33 mV sigma, up to 89 mV at tt),
   and the least spare beyond an outer threshold over the 30 seeds, outer_codes_spare_min, was 12 /
   6 DAC codes at tt / ss with the DAC's first step (clean-clone CI run of d146117; before issue 13:
-  -25 at tt, five seeds out of reach). With the step sized for ss it is 17 / 31 codes at ss / ff
-  (signoff sim runs of 2026-12-20, docs/failures/ctle-offset-dac-reach.md); the figures at every
-  corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
+  -25 at tt, five seeds out of reach). With the step sized for ss it is 21 / 17 / 31 codes at tt /
+  ss / ff (clean-clone CI run of a613b53, docs/failures/ctle-offset-dac-reach.md); the figures at
+  every corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
   what limits the reach; a lower-offset slicer (its input pair and latch at lower gm/ID, or a
   preamplifier) is the next step if a larger population is to be served.
 - The slicer's memory (2.9-8.1 mV before issue 13) is removed: hysteresis_max_mv 0.125 mV at tt
