@@ -273,14 +273,18 @@ windows, shorter trial ends): 26 trials a seed (9 trim, 6 lane, 11 units; 32 bef
 simulated time (16927 against 20865 ps over seeds 1-3: dev runs build/dev/lib3m_tt and
 build/dev/base3_tt of 2026-12-20, every printed figure the same). CPU seconds follow the load
 more than the trials: signoff sim run build/dev/so_tt_i14 of 2026-12-21 at acda4a2 (tt,
-SLICER_OFFSET_JOBS = 2, load average 8-20 beside other runs) took cpu_s_total 3499.9 (trim
-1296.8, units 575.1, lane 1288.7, model 289.5), the CI run of a613b53 at tt (the batch bench, a
-higher load) 4285.1, with the same figures within their resolutions; its lane trials cost 7.1 CPU
-s each against the trim's 4.8, their operating points in gmin stepping from guesses of the
-other mode or state; with each kind and state's own guesses (SeedSpice._guess) seed 1 took 87.6
-CPU s (lane 4.9 s a trial) against 112.8 (dev runs build/dev/fix2_tt and fix1_tt of 2026-12-21,
-its thresholds and zero codes those of build/dev/base3_tt exactly). 700 CPU s a corner is out
-of reach (the failure note "slicer_offset: 700 CPU seconds a corner not reached").
+SLICER_OFFSET_JOBS = 2, load average 8-20 beside other runs) took cpu_s_total 3499.9, the CI run
+of a613b53 at tt (the batch bench, a higher load) 4285.1, with the same figures within their
+resolutions; its lane trials cost 7.1 CPU s each against the trim's 4.8, their operating points
+in gmin stepping from guesses of the other mode or state. With each kind and state's own
+guesses (SeedSpice._guess), signoff sim runs build/dev/so_ss_m, so_ff_m and so_tt_m of
+2026-12-21 at 2c0285d (SLICER_OFFSET_JOBS = 3, load average 4.3-10.2 beside bench lane runs)
+took cpu_s_total 3023.3 / 3480.5 / 3774.4 at ss / ff / tt (trim 1182.9 / 1418.8 / 1532.8,
+units 622.3 / 624.7 / 689.7, lane 881.1 / 1104.2 / 1210.0, model 288.0 / 280.5 / 287.9), 31 / 49
+/ 92 of some 780 trials in gmin stepping (180 in so_tt_i14), so_tt_m's figures and thresholds
+those of so_tt_i14 exactly; its trim trials cost 3.5 CPU s among the first seeds and 5.5 among
+the last as the load rose. 700 CPU s a corner is out of reach (the failure note
+"slicer_offset: 700 CPU seconds a corner not reached").
 Counts: SEEDS seeds; trim trials: one a seed each time its codes change (8 or 9 a seed); unit
 trials: BEFORE_NARROW_STEPS + HYST_NARROW_STEPS a seed (BEFORE_STEPS + HYST_STEPS with
 --full-windows); lane trials: AFTER_NARROW_STEPS + HYST_NARROW_STEPS a seed (AFTER_STEPS +

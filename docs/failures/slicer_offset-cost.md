@@ -82,13 +82,15 @@
   printed figure the same but after_trim_sigma_mv 0.5861 / 0.5878, hysteresis_max_mv 0.375 /
   0.125, hysteresis_min_mv -0.125 / -0.375 and dac_step_mv 2.1258 / 2.1281: three slicers of
   240 (seed 10 k7, 11 k3, 19 k4) moved by one after0 step (0.4375 mV) and their after1 by
-  0.06-0.19 mV, within the resolutions. The library runs ngspice's SPARSE solver ("Using SPARSE
-  1.3" in its log), the batch decks KLU.
+  0.06-0.19 mV, within the resolutions. Both run ngspice's SPARSE solver ("Using SPARSE 1.3 as
+  Direct Linear Solver" in the library's logs and in the batch decks' logs of build/dev/base3_tt;
+  an earlier version of this note said the batch decks ran KLU: they do not).
 - Found in that run: the lane trials cost 7.1 CPU s each against the trim's 4.8, because their
   operating points went to gmin stepping: three of the four after0 trials of most seeds, which
   took the trim's guesses (the CTLE in cal mode), and every after1 trial, which took after0's
   (the other stated decision; the batch decks' after1 did too, the CI run above, but not their
-  after0: the library runs SPARSE, the batch decks KLU). Fix, after that run: each kind (the
+  after0 after the first, which took the seed's first lane deck's node voltages: guess_file of
+  the bench before issue 14). Fix, after that run: each kind (the
   trim's, the lane's, the units') and stated decision gets its own guesses from its first trial
   (SeedSpice._guess), and every trial loads its circuit again (about 0.03 s), so that its
   operating point starts as a batch deck's. Checked on seed 1 only (dev runs at tt of
@@ -96,10 +98,51 @@
   trials still went to gmin stepping, 112.8 CPU s for the seed (lane 44.9); with the own guesses
   too (build/dev/fix2_tt) only each kind and state's first trial did, 87.6 CPU s (trim 36.0,
   lane 29.2 in 6 trials, units 20.8), its thresholds and zero codes those of build/dev/base3_tt
-  exactly. At that rate a corner is about 30 x 88 + 290 = 2930 CPU s at that load; the 30-seed
-  run with the fix is not done (time).
-- Best figure: 3499.9 CPU s a corner at tt at a load average of 8-20 (build/dev/so_tt_i14, before
-  the fix above; about 2930 estimated with it from seed 1), 19 % less simulated time than before
-  issue 14, the figures within their resolutions.
+  exactly. At that rate a corner would be about 30 x 88 + 290 = 2930 CPU s at that load; the
+  30-seed runs below took more.
+- The bench with that fix, after branch merge-lane was merged in (commit 2c0285d: one
+  benches/ngspice_shared.py for both benches, the lane's Session on this bench's Library), at the
+  three corners: signoff sim runs build/dev/so_ss_m, build/dev/so_ff_m and build/dev/so_tt_m of
+  2026-12-21 (`signoff sim signoff/shortreach_pam4_rx.toml slicer_offset --corner C --out
+  build/dev/so_C_m`, SLICER_OFFSET_JOBS=3, one after the other from 03:51Z to 04:59Z, beside two
+  bench lane runs of 2 jobs each; one-minute load average on the 8 cores 4.9-8.0 / 4.3-7.0 /
+  6.5-10.2, sampled each minute; wall time 17 / 20 / 22 minutes):
+
+  | run | corner | cpu_s_total | cpu_s_trim (trials) | cpu_s_units (trials) | cpu_s_lane (trials) | cpu_s_front_end | cpu_s_model | batch decks | trials in gmin stepping |
+  |---|---|---|---|---|---|---|---|---|---|
+  | build/dev/so_ss_m | ss | 3023.3 | 1182.9 (270) | 622.3 (332) | 881.1 (180) | 42.6 | 288.0 | 0 | 31 of 782 |
+  | build/dev/so_ff_m | ff | 3480.5 | 1418.8 (270) | 624.7 (330) | 1104.2 (184) | 45.2 | 280.5 | 0 | 49 of 784 |
+  | build/dev/so_tt_m | tt | 3774.4 | 1532.8 (270) | 689.7 (330) | 1210.0 (180) | 47.2 | 287.9 | 0 | 92 of 780 |
+  | build/dev/so_tt_i14 (before the fix) | tt | 3499.9 | 1296.8 (270) | 575.1 (330) | 1288.7 (181) | 38.0 | 289.5 | 1 | 180 of 780 |
+
+  The fix halved the trials whose operating point went to gmin stepping (at tt mostly a seed's
+  first after0 trial, from the trim's guesses, and its first after1 trial, from after0's; at ss
+  mostly the first after1 alone) and took the lane's trials from 7.1 to 6.7 CPU s each at tt (4.9 at ss,
+  6.0 at ff). Every figure and every seed's thresholds and zero codes of so_tt_m are so_tt_i14's,
+  digit for digit. Yet so_tt_m's total is the larger: the same 270 trim trials took 1533 against
+  1297 CPU s, rising from 3.5-3.8 s a trial among its first seeds to 5.2-5.6 among its last as
+  the load rose to 10 (the same trial costs 3.5-9.7 CPU s within one run): the CPU seconds follow
+  the machine's load more than the bench's work, as in the attempts above.
+  Against the bench on main (clean-clone CI run of ee90a6b from 2026-12-21T00:56Z, its Slicer
+  offset table in the datasheet and the README's results rows): every row met as there
+  (after_trim_max_mv 2.156 / 2.156 / 2.594 mV at tt / ss / ff, samples 30, before_trim_max_mv
+  99.58 / 99.37 / 105.6), outer_codes_spare_min 21 / 17 / 31 (high 27 / 22 / 35, distances
+  66-68 / 69-70 / 59-61), ctle_offset_max_mv 18.98 / 17.94 / 19.52, dac_step_mv 2.126 / 2.005 /
+  2.297 (the datasheet's 2.00 / 2.30 at ss / ff), slicer_dac_offset_max_mv 93.68 / 92.38 / 96.68, before_trim_sigma_mv 36.79 / 36.46 /
+  37.98, trim_fail_bits 0; different within the resolution (0.4375 mV a lane threshold):
+  after_trim_sigma_mv 0.5861 / 0.5779 / 0.6454 against the CI run's 0.5878 at tt and its
+  least and largest 0.583 / 0.6474 over the corners, and at tt hysteresis_max_mv 0.375 against
+  0.125 and hysteresis_min_mv -0.125 against -0.375 (the three slicers of one after0 step named
+  above); at ss and ff the hysteresis figures (0.125 / -0.375, 0.125 / -0.125) lie within the
+  CI run's over the corners (hysteresis_max_mv 0.125 at each, hysteresis_min_mv -0.375 ... -0.125).
+  The CI run's cpu_s_total was 4514 at tt and 4271-4514 at the other corners (its own 16 jobs on
+  the machine). Bench lane's mismatched dies trim with this bench's chain without its
+  bisections (slicer_offset.run_trim, as benches/mismatch_lane.py calls it): in a one-off check
+  of it on seed mm15 with so_ss_m's header and cells (build/dev/trimcheck_ss of 2026-12-21, not a
+  bench lane run) it found the zero codes 111 124 95 104 86 109 109 142 in 9 trials, so_ss_m's and
+  those of the CI run's mm15 lane at ss.
+- Best figure: 3023.3 CPU s a corner (ss, build/dev/so_ss_m, load average 4.9-8.0), 3480.5 at
+  ff and 3774.4 at tt in the runs above, 19 % less simulated time than before issue 14, the
+  figures within their resolutions.
   700 CPU s a corner is out of reach for this method: it needs about 4.5 times fewer device
   evaluations at the same step, trials and stated previous decisions.
