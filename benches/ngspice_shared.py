@@ -1,7 +1,14 @@
-"""ngspice's shared library (libngspice) driven from Python through ctypes, for a transient that
-the bench stops, reads and continues (benches/lane.py: the clock acquisition that stops at lock).
+"""ngspice's shared library (libngspice, ngspice 45) through ctypes: one ngspice in the process
+that keeps its circuits loaded between analyses. Two layers, one loader:
 
-    session = Session(run, "lane")          # one ngspice in this process, its log run.folder/lane.log
+  Library   the process's one ngspice (Library.get): loads the library, runs the settings of a
+            batch run, runs commands and judges their printed lines, copies vectors. Bench
+            slicer_offset drives it directly (benches/slicer_offset.py SeedSpice: a seed's
+            circuits loaded, their sources altered, their transients rerun, no deck parsed twice).
+  Session   a deck on top of it that a bench stops, reads and continues (benches/lane.py: the
+            clock acquisition that stops at lock, then the data run):
+
+    session = Session(run, "lane")          # the process's ngspice, its log run.folder/lane.log
     session.load(body)                      # writes run.folder/lane.sp (title, run.includes(), body, .end), sources it
     session.command("save v(c0) ...")
     t = session.run_to(10e-9, "tran 1p 60n 0 2p")   # runs until the first time point past 10 ns, halts
@@ -9,14 +16,27 @@ the bench stops, reads and continues (benches/lane.py: the clock acquisition tha
     session.command("alter ...")            # what a halted transient allows
     t = session.run_to(12e-9)               # continues (resume) to the first time point past 12 ns
 
-A halt is ngspice's own breakpoint, `stop when time > T` (src/frontend/breakp.c: checked at every
-accepted time point, so the run halts at the first one past T), deleted before the next one is
-set; so the same deck halts at the same time points in every run (nothing depends on wall time).
-The run is one thread (set num_threads=1 in the .spiceinit of spice_run), in the foreground: its
-CPU seconds are this process's own (resource.RUSAGE_SELF).
-Errors as spice_run.simulate sees them: an error line of the log (spice_run._ERROR_LINE), ngspice
-asking to exit, or a command that returns non-zero raise spice_run.BenchError naming the log.
-One Session a process: libngspice keeps global state, so a second one is refused.
+One ngspice a process: the library holds its state in globals, so a process loads it once
+(Library.get; its log is the first caller's) and every circuit of that process lives in it
+(`setcirc` chooses among them); a second Session in a process is refused. The library is loaded
+with RTLD_DEEPBIND: it binds to its own symbols first, never to a namesake of the host process
+(slicer_offset's seeds load it inside Icarus' vvp, under cocotb).
+Errors as spice_run.simulate sees a batch run's: every command's printed lines come back through
+the output callback and are judged by spice_run.error_lines (an error line, "Timestep too small",
+a failed operating point: ngspice on ASAP7 reports these and goes on, so the lines decide), and
+ngspice asking to exit (its controlled-exit callback) or a command that returns non-zero fail
+too; each raises spice_run.BenchError naming the log. Each command and its lines go to the log,
+as a batch run's log.
+Settings as a batch run's: the lines of the .spiceinit that spice_run writes for a run folder
+(one thread, no model check, no reference value lines, 10 digits, the ASAP7 BSIM-CMG OSDI model),
+or under signoff of signoff's own in $SPICE_USERINIT_DIR, run as commands after the start (the
+library reads a .spiceinit only from its working directory or HOME; calling ngSpice_nospiceinit
+before ngSpice_Init crashed it here, ngspice 45). Every analysis runs in the foreground, one
+thread: its CPU seconds are this process's own (resource.RUSAGE_SELF).
+A halt (Session.run_to) is ngspice's own breakpoint, `stop when time > T` (src/frontend/breakp.c:
+checked at every accepted time point, so the run halts at the first one past T), deleted before
+the next one is set; so the same deck halts at the same time points in every run (nothing
+depends on wall time).
 """
 
 import ctypes
@@ -25,13 +45,14 @@ import pathlib
 
 import numpy as np
 
-import spice_run
+import spice_run as sr
 
-LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
+LIBRARY = pathlib.Path(os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so"))
 
 _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
 class _VectorInfo(ctypes.Structure):
@@ -40,73 +61,121 @@ class _VectorInfo(ctypes.Structure):
                 ("v_length", ctypes.c_int)]
 
 
-_opened = []
+class Library:
+    """The process's one ngspice (get()): command(text) runs one command and returns its printed
+    lines (BenchError on an error line, a controlled exit or a non-zero return); vector(name)
+    copies a vector of the current plot."""
 
+    _instance = None
 
-class Session:
-    """One ngspice in this process (see the module's docstring)."""
+    @classmethod
+    def get(cls, log_path):
+        """The process's ngspice, loaded and set up on the first call (its log: that call's
+        log_path, written afresh; later calls share it)."""
+        if cls._instance is None:
+            cls._instance = cls(log_path)
+        return cls._instance
 
-    def __init__(self, run, name):
-        if _opened:
-            raise spice_run.BenchError(f"ngspice_shared: a session ({_opened[0]}) is open in this process already")
-        if not pathlib.Path(LIBRARY).is_file():
-            raise spice_run.BenchError(f"ngspice_shared: no shared ngspice at {LIBRARY}")
-        self.run, self.name = run, name
-        self.deck = pathlib.Path(run.folder) / f"{name}.sp"
-        self.log_path = pathlib.Path(run.folder) / f"{name}.log"
-        self._log = open(self.log_path, "w")
-        self._exit_asked = None
-        self._started = False
-        self._checked_to = 0        # the log's characters already read for errors
-        os.environ["SPICE_USERINIT_DIR"] = spice_run._spiceinit(run.folder)
-        os.environ["OPENBLAS_NUM_THREADS"] = "1"
-        self._lib = ctypes.CDLL(LIBRARY)
-        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self._lib.ngSpice_Command.restype = ctypes.c_int
-        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
-        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        # the callbacks stay referenced for the session's life (ctypes would free them)
-        self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(self._on_stat), _EXIT(self._on_exit))
-        self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
-        _opened.append(name)
-        # the shared library does not read the .spiceinit that `ngspice -b` reads: its commands are sent
-        init = pathlib.Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    def __init__(self, log_path):
+        if not LIBRARY.is_file():
+            raise sr.BenchError(f"ngspice's shared library {LIBRARY} is not there")
+        os.environ["OPENBLAS_NUM_THREADS"] = "1"        # one thread, as spice_run's batch runs
+        self.lib = ctypes.CDLL(str(LIBRARY), mode=os.RTLD_NOW | os.RTLD_DEEPBIND)
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_Command.restype = ctypes.c_int
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.lines = []
+        self.exited = None
+        self.log = open(log_path, "w")
+        # the callbacks stay referenced by the object: ctypes would free them otherwise
+        self._callbacks = (_SEND_CHAR(self._take), _SEND_STAT(lambda text, ident, user: 0),
+                           _EXIT(self._exit), _BG_RUNNING(lambda running, ident, user: 0))
+        if self.lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None,
+                                 self._callbacks[3], None) != 0:
+            raise sr.BenchError(f"ngspice's shared library {LIBRARY} did not start")
+        # the settings of a batch run: the .spiceinit that spice_run writes for the folder (or
+        # signoff's, in $SPICE_USERINIT_DIR), each line run as a command
+        init = pathlib.Path(sr._spiceinit(pathlib.Path(log_path).parent)) / ".spiceinit"
         if not init.is_file():
-            raise spice_run.BenchError(f"ngspice_shared: no {init} (the runs' settings and the OSDI models)")
+            raise sr.BenchError(f"ngspice's shared library: no {init} (the runs' settings and the OSDI models)")
         for line in init.read_text().split("\n"):
             if line.strip() and not line.lstrip().startswith(("*", "#")):
-                self.command(line.strip())
+                self.command(line.strip(), str(init))
+        lines = self.command("set")
+        if not any(line.split() and line.split()[0] == "num_threads" for line in lines):
+            raise sr.BenchError(f"ngspice's shared library has no num_threads after {init}; see {self.log.name}")
 
-    def _on_char(self, text, ident, user):
+    def _take(self, text, ident, user):
         line = text.decode(errors="replace")
         for prefix in ("stdout ", "stderr "):
             if line.startswith(prefix):
                 line = line[len(prefix):]
-        self._log.write(line + "\n")
+        self.lines.append(line)
         return 0
 
-    def _on_stat(self, text, ident, user):
+    def _exit(self, status, unload, on_quit, ident, user):
+        self.exited = status
         return 0
 
-    def _on_exit(self, status, unload, quit_, ident, user):
-        self._exit_asked = status
-        return 0
+    def command(self, text, where=None):
+        """Run one ngspice command (synchronously); its printed lines, or BenchError when any is
+        an error line (spice_run.error_lines), ngspice asked to exit or the command returned
+        non-zero."""
+        self.lines = []
+        self.log.write(f"> {text}\n")
+        code = self.lib.ngSpice_Command(text.encode())
+        lines = self.lines
+        self.log.write("\n".join(lines) + ("\n" if lines else ""))
+        self.log.flush()
+        errors = sr.error_lines("\n".join(lines))
+        if self.exited is not None or code != 0 or errors:
+            why = errors[0] if errors else (f"ngspice asked to exit ({self.exited})" if self.exited is not None
+                                            else f"command returned {code}")
+            raise sr.BenchError(f"ngspice (shared library) failed on '{text}'{f' in {where}' if where else ''}: {why}; "
+                                f"see {self.log.name}")
+        return lines
 
-    def _check(self, what):
-        self._log.flush()
-        text = self.log_path.read_text(errors="replace")
-        text, self._checked_to = text[self._checked_to:], len(text)
-        errors = [line.strip() for line in text.split("\n") if spice_run._ERROR_LINE.search(line)]
-        if errors or self._exit_asked is not None:
-            why = errors[0] if errors else f"ngspice asked to exit (status {self._exit_asked})"
-            raise spice_run.BenchError(f"ngspice failed on {self.deck} at {what}: {why}; see {self.log_path}")
+    def vector(self, name):
+        """A copy (numpy array) of vector `name` of the current plot; BenchError when it is missing."""
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata:
+            raise sr.BenchError(f"ngspice (shared library): no real vector {name} in plot "
+                                f"{self.lib.ngSpice_CurPlot().decode()}; see {self.log.name}")
+        return np.ctypeslib.as_array(info.contents.v_realdata, shape=(info.contents.v_length,)).copy()
+
+    def vector_names(self):
+        """The names of the current plot's vectors."""
+        names = self.lib.ngSpice_AllVecs(self.lib.ngSpice_CurPlot())
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
+
+
+_opened = []
+
+
+class Session:
+    """A deck in the process's ngspice that is run, halted and continued (see the module's
+    docstring); one a process."""
+
+    def __init__(self, run, name):
+        if _opened:
+            raise sr.BenchError(f"ngspice_shared: a session ({_opened[0]}) is open in this process already")
+        self.run, self.name = run, name
+        self.deck = pathlib.Path(run.folder) / f"{name}.sp"
+        self.lib = Library.get(pathlib.Path(run.folder) / f"{name}.log")
+        self.log_path = pathlib.Path(self.lib.log.name)
+        self._started = False
+        _opened.append(name)
 
     def command(self, text):
-        self._log.write(f"** command: {text}\n")
-        code = self._lib.ngSpice_Command(text.encode())
-        self._check(text)
-        if code != 0:
-            raise spice_run.BenchError(f"ngspice refused {text!r} ({code}); see {self.log_path}")
+        """One command (Library.command); its printed lines."""
+        return self.lib.command(text, str(self.deck))
 
     def load(self, body):
         """Write the deck (title, the run's includes, body, .end) and source it (no .control in body)."""
@@ -129,29 +198,25 @@ class Session:
             self.command("resume")
         t = self.vector("time")
         if t.size == 0 or t[-1] <= t_s:
-            raise spice_run.BenchError(f"ngspice_shared: the transient ended at {t[-1] if t.size else 0:.4g} s, before "
-                                       f"{t_s:.4g} s; see {self.log_path}")
+            raise sr.BenchError(f"ngspice_shared: the transient ended at {t[-1] if t.size else 0:.4g} s, before "
+                                f"{t_s:.4g} s; see {self.log_path}")
         return float(t[-1])
 
     def reset(self):
         """Remove the circuit and its results (after a failed run), for load() to start again."""
-        self._exit_asked = None
-        self._lib.ngSpice_Command(b"remcirc")
-        self._lib.ngSpice_Command(b"destroy all")
-        self._check("remcirc")
+        self.lib.exited = None
+        self.command("remcirc")
+        self.command("destroy all")
         self._started = False
 
     def vector(self, name):
         """A copy of the current plot's vector `name` (real), BenchError when there is none."""
-        info = self._lib.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.v_realdata:
-            raise spice_run.BenchError(f"ngspice_shared: no real vector {name!r} in the current plot; see {self.log_path}")
-        n = info.contents.v_length
-        return np.ctypeslib.as_array(info.contents.v_realdata, shape=(n,)).copy()
+        return self.lib.vector(name)
 
     def vectors(self, names):
         """{name: vector} with 'time' first, as wave.read_wrdata gives them."""
         return {"time": self.vector("time"), **{name: self.vector(name) for name in names}}
 
     def close(self):
-        self._log.close()
+        """The session's end: its log written out (the process's ngspice stays loaded)."""
+        self.lib.log.flush()
