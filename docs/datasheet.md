@@ -373,8 +373,12 @@ Built at each corner from the blocks that the same bench run measured (benches/b
   open span, less rotator INL and DNL, CDR dither, vctl ripple times Kvco, against an assumed
   random jitter and the ring's measured supply sensitivity times an assumed supply noise), each
   margin at 1e-12 an estimate by the Q-function with those assumptions printed.
-- cdr.py: the phase-domain PLL (Kvco from the ring table, the charge pump's measured gain, the
-  loop filter's measured R1 C1 C2, the rotator's measured law) and the CDR. `CdrLogic` is
+- cdr.py: the ring (each band's frequency over vctl the monotone cubic through its measured
+  table points, PCHIP, as bench ring draws it; straight lines between the 50 mV points read the
+  concave curve low and left the training's vctl 1.4 mV above the transistors' lock at tt,
+  docs/failures/lane-cost.md, attempt 2), the phase-domain PLL (Kvco the curve's slope, the
+  charge pump's measured gain, the loop filter's measured R1 C1 C2, the rotator's measured law)
+  and the CDR. `CdrLogic` is
   rtl/cdr_vote.sv line by line (an Icarus test compares phase, integral and lock flag at every
   word clock). `CdrVotes` is the same mission-state rule for many independent loops at once (any
   middle crossing votes, 4 words a vote, the integral's clamp, the accumulator, the 11-cycle
@@ -445,7 +449,10 @@ threshold DACs gets its own delvtrand drawn with a 10 mV sigma (the conservative
 whose trial codes are answered by transistor decks of the whole trim path (bias, termination,
 the CTLE in its cal mode, the eight DACs and slicers, clock buffers) at each seed; one deck
 cannot hold the trim's 180 word clocks of transistors at this cost, so the RTL and ngspice
-take turns (the bench's header says how). The offsets are each slicer's switching input referred to its input, with the CTLE in data
+take turns (the bench's header says how). Since issue 14 a seed's decks (its trim, units and
+after-trim measurements) run in one ngspice, loaded once in the seed's process through its shared
+library, each trial loading its kind's circuit, altering its sources and running its transient
+(benches/ngspice_shared.py), where about 30 ngspice processes a seed ran before. The offsets are each slicer's switching input referred to its input, with the CTLE in data
 mode at zero pad input: after the trim in decks of the trim's own circuit in data mode with a
 pair of DC sources in series with each slicer's inputs as the measurement's stimulus (they
 carry the slicer's input current only and hold no node at a fixed voltage); before the trim on
@@ -494,13 +501,21 @@ start (lock_word_clocks is the worst; the specification's "either end of the ban
 `signoff/pending`, deviation-lock_time-one-start), and the drift case: trained at 0.665 V and 0 C, then 50,000
 word clocks while the supply ramps to 0.735 V and the junction warms to 105 C, and back
 (drift_errors). Bench `lane` runs the one training whose codes it takes (+100 ppm, from band 31)
-and goes on to the transistors: the PLL alone in
-transistors from the logic's band, rotator code and loop-filter voltage (.ic as a start, the
-ring started by an .ic of its taps, no source on any node of the IP), closed on its loop filter, in runs of 24 reference periods each from the last one's state,
-until c0 drifts at most 3 ps over 8 reference periods (four runs at most; a PLL still unlocked
-then hands its state on all the same, and the data run's own lock check decides); then the whole lane from that state at
-the logic's threshold codes, with the transmitter continued from where the training left it
-against the reference, for 112 symbols of settling (docs/failures/lane-data-clock-loads.md) and 130 compared. It checks lock over the
+and goes on to the transistors, in one transient through ngspice's shared library
+(benches/ngspice_shared.py). Its start: two short helper runs of the clocking alone with vctl
+held at the logic's voltage (a probe for I's phase, then 2 reference periods of the whole PLL
+but its loop filter, the reference at its lock point against I from the rotator bench; their
+figures are starts, none of the IP's), whose node voltages start the whole lane from its operating
+point (.ic as a start, released at t = 0, C1 at the logic's vctl, no source on any node of the
+IP). Then the whole lane at the logic's band, rotator and threshold codes, on the data path's
+real clock loads, the transmitter continued from where the training left it against the
+reference, the PLL closed on its loop filter throughout: the run halts every 2 reference
+periods to read c0's drift over the last 8 and goes on to the data once two checks in a row
+lie within 1.48 ps (3 ps over the compared window's 130 symbols, scaled to 8 periods) and the
+second within 0.37 ps of the first (a settled drift; 48 periods at most, then the data run's
+own lock check decides: docs/failures/lane-acquisition-start.md); 8 symbols of settling and 130
+compared follow in the same transient. Bench lane's blocks leave out the PLL's step response,
+which no lane row reads (blocks.json "omitted": ["pll_step"]). It checks lock over the
 compared window (c0 against the reference and vctl's trend: an unlocked window counts every
 compared symbol as an error), counts a missing, incomplete or bubbled symbol as an error,
 compares the Gray-decoded bits with the sent PRBS7 bits, loads din and clk_2g with the logic's
