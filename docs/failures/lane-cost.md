@@ -59,6 +59,12 @@ stop rule. The kick is the lock phase: the held run places the reference at the 
 lock point against I, measured with stand-in clock loads, and the lane's real loads move the lock
 some picoseconds (docs/failures/lane-data-clock-loads.md saw 4 ps at ff).
 
+**On a quiet machine.** The tt lane alone on the machine (signoff sim run build/dev/q_tt of
+2026-12-21 at 0b11a81, load average 1.0 at its end): lane_cpu_s 1232.4, model_cpu_s 250.4,
+data_cpu_s_per_bit 1.96, the same 12 periods of acquisition and 0 errors: more than the 1116.9 of
+build/dev/p_tt under a load of 5.8, so on this machine a quiet run is not the factor of two
+faster that attempt 1 estimated; the transient costs about 30 CPU s a simulated nanosecond either way.
+
 **Next (attempt 3).** The held run on the whole lane (the real clock loads, vctl held at the
 logic's voltage, a start only), its mean pump current read as the phase error (the XOR pump's
 gain, rotator.icp_a_per_s) and the reference moved by it before the lane is released; then a run
