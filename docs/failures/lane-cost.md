@@ -65,7 +65,18 @@ data_cpu_s_per_bit 1.96, the same 12 periods of acquisition and 0 errors: more t
 build/dev/p_tt under a load of 5.8, so on this machine a quiet run is not the factor of two
 faster that attempt 1 estimated; the transient costs about 30 CPU s a simulated nanosecond either way.
 
-**Next (attempt 3).** The held run on the whole lane (the real clock loads, vctl held at the
-logic's voltage, a start only), its mean pump current read as the phase error (the XOR pump's
-gain, rotator.icp_a_per_s) and the reference moved by it before the lane is released; then a run
-on a quiet machine.
+**Where the kick comes from** (read from the data files of build/dev/p_ss2, q_tt and p_ff: the
+reference's rising mid-edge after I's at each reference period). The held run aims the reference
+at the rotator bench's lock point after I: 293.0 / 253.9 / 262.9 ps at ss / tt / ff. The lane's
+first periods read 282.4 / 249.2 / 256.7 ps (10.6 / 4.7 / 6.2 ps short of the aim), and the lane
+settles at 306.0 / 254.0 / 263.9 ps (13.0 / 0.1 / 1.0 ps past it). Two errors, both of the
+stand-in clock loads of the helper runs and the rotator bench (1.33 fF a slicer clock pin, 0.9 fF
+a demultiplexer clock pin, benches/blocks/pll_step.py CLOCK_LOADS): the held run's ring state,
+carried into the lane, drives real loads there, so I comes out of the dividers some picoseconds
+later than in the held run; and the lock point itself lies 13 ps later at ss on the real loads.
+
+**Next (attempt 3).** The probe and the held run on the lane's real clock loads (the slicers,
+demultiplexers and dividers as in the lane, the data inputs quiet; starts, none of the IP's
+figures), and the lock point read in the held run from its mean pump current (the XOR pump's gain,
+rotator.icp_a_per_s), or the rotator bench on the same real loads; then the acquisition starts
+within a picosecond or two of its lock at every corner.
