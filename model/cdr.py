@@ -69,7 +69,10 @@ Q_1E12 = 7.034                 # Q such that Q(x) = 1e-12 (Gaussian tail)
 # (bench lane's held clock run, signoff sim run build/dev/m_tt of 2026-12-21), and the training
 # left vctl 1.4 mV above the transistors' lock (0.3751 against 0.3737 V) for the lane to walk off
 # along its loop filter's slow tail (docs/failures/lane-cost.md). The plant reads the curve on a
-# RING_FINE_STEP_V grid (ring_fine_table), linearly in between: within about 1 kHz of the cubic.
+# RING_FINE_STEP_V grid (ring_fine_table), linearly in between: within 27-33 kHz of the cubic
+# (7-8 ppm of 4 GHz, 4-6 uV of vctl) within 20 mV of the lock point, and within 126-269 kHz over
+# every band and the whole vctl range (band 0 the worst), on the blocks of the clean-clone CI run
+# of 0b11a81 at tt / ss / ff (a check of the two against each other, run on those blocks.json).
 RING_FINE_STEP_V = 2.5e-3
 
 

@@ -25,7 +25,8 @@ Clock (phase domain, model/cdr.py [P1-P3], with the XOR detector's periodic char
     range and beats just inside it (the XOR detector has no frequency detector: its current
     averages near zero over a beat), and the PLL never locks.
 Ring: f = ring_scale curve_band(vctl) + df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0), curve_band
-the monotone cubic through f_hz[band] (model/cdr.py [R1]). The reference runs at (1 + ppm 1e-6) GHz, the transmitter at 8 GBd exactly.
+the monotone cubic through f_hz[band] (model/cdr.py [R1]). The reference runs at (1 + ppm 1e-6)
+GHz, the transmitter at 8 GBd exactly.
 """
 
 import bisect
