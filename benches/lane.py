@@ -649,20 +649,53 @@ def eye_at_instants(t, v, instants, sent, thresholds, tau_max_s=UI_S, step_s=1e-
     return figures
 
 
-# The drift case after lock, in two runs, each trained at its start: the supply ramps 0.665 ->
-# 0.735 V while the junction warms 0 -> 105 C, then back, each over DRIFT_WORDS word clocks
-# (70 mV in 100 us: 0.7 mV/us; 105 C in 100 us, far faster than a package's thermal time
-# constant, so the loop is tried harder than in the field).
-DRIFT_WORDS = 50000
-DRIFTS = [{"words": DRIFT_WORDS, "vdd_v": [0.665, 0.735], "temp_c": [0.0, 105.0]},
-          {"words": DRIFT_WORDS, "vdd_v": [0.735, 0.665], "temp_c": [105.0, 0.0]}]
+# The drift case after lock: the tour of the operating box. Trained at the corner's own point
+# (its supply and temperature: the record's), held there for DRIFT_HOLD_WORDS (the trained
+# margin), then ramped to the box corner nearest that point (a leg at tt; none at ss and ff,
+# whose point is a corner) and round the box's four edges back to that corner, one quantity
+# moving a leg, so that supply and temperature never cancel in the ring (the case before issue
+# 21 ramped both together, 0.665 V / 0 C to 0.735 V / 105 C and back, the diagonal where they
+# do). A leg takes DRIFT_EDGE_WORDS word clocks for a whole edge, 70 mV or 105 C in 50 us
+# (1.4 mV/us, 2.1 C/us: twice the rates of that case, far faster than a package's thermal time
+# constant; the thresholds are fixed after DONE, so the rate tries only the loops), the leg to
+# the first corner its share of that. With a drift record (bench model) the pulse, the
+# threshold law, Icp and the ring move by the corners measured on the transistors
+# (model/plant.py [B]); the plant keeps the least sampling margin over the tour.
+BOX_VDD_V = (0.665, 0.735)
+BOX_TEMP_C = (0.0, 105.0)
+BOX_CORNERS = ((BOX_VDD_V[0], BOX_TEMP_C[0]), (BOX_VDD_V[1], BOX_TEMP_C[0]),
+               (BOX_VDD_V[1], BOX_TEMP_C[1]), (BOX_VDD_V[0], BOX_TEMP_C[1]))   # in order round the box
+DRIFT_EDGE_WORDS = 25000
+DRIFT_HOLD_WORDS = 1000
 MAX_WORD_CLOCKS = 100000        # a training that has not locked by then has failed (lock_time's limit)
 
 
-def train_all(run, blocks_path, log):
-    """Step 3: the logic on the model from the band search's one start at +-100 ppm, and the drift case.
-    Returns the trainings by (ppm, band start), the worst lock time (word clocks; a failed
-    training counts as MAX_WORD_CLOCKS + 1, and the log says so) and the drift errors."""
+def drift_tour(vdd_v, temp_c, edge_words=DRIFT_EDGE_WORDS, hold_words=DRIFT_HOLD_WORDS):
+    """The tour (tb/train.py's drift argument) from the point (vdd_v, temp_c) inside the box: to
+    the nearest corner (normalised distance), then round the four edges back to it."""
+    span_v, span_t = BOX_VDD_V[1] - BOX_VDD_V[0], BOX_TEMP_C[1] - BOX_TEMP_C[0]
+    if not (BOX_VDD_V[0] - 1e-9 <= vdd_v <= BOX_VDD_V[1] + 1e-9 and BOX_TEMP_C[0] - 1e-9 <= temp_c <= BOX_TEMP_C[1] + 1e-9):
+        raise ValueError(f"the point ({vdd_v} V, {temp_c} C) lies outside the box {BOX_VDD_V} V x {BOX_TEMP_C} C")
+
+    def distance(a, b):
+        return max(abs(a[0] - b[0]) / span_v, abs(a[1] - b[1]) / span_t)
+    start = min(range(4), key=lambda k: (distance((vdd_v, temp_c), BOX_CORNERS[k]), k))
+    path = [(vdd_v, temp_c)] + [BOX_CORNERS[(start + k) % 4] for k in range(5)]
+    legs = []
+    for a, b in zip(path, path[1:]):
+        share = distance(a, b)
+        if share < 1e-9:
+            continue
+        legs.append({"words": int(round(edge_words * share)), "vdd_v": [a[0], b[0]], "temp_c": [a[1], b[1]]})
+    return {"legs": legs, "hold_words": hold_words}
+
+
+def train_all(run, blocks_path, log, blocks):
+    """Step 3: the logic on the model from the band search's one start at +-100 ppm, and the drift
+    tour. Returns the trainings by (ppm, band start), the worst lock time (word clocks; a failed
+    training counts as MAX_WORD_CLOCKS + 1, and the log says so), the drift errors and the
+    tour's margins (drift_margin_min_mv, drift_margin_trained_mv; a tour that did not lock
+    prints -1000 mV for both, and the log says so)."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
     runs, worst = {}, 0
@@ -682,19 +715,23 @@ def train_all(run, blocks_path, log):
                   f"after {found['lock_word_clocks']} word clocks, {found['errors_after_lock']} errors in "
                   f"{found['bits_checked_after_lock']} bits after it\n")
     ppm, band_start = HANDOVER_RUN
-    drift_errors = 0
-    for k, drift in enumerate(DRIFTS):
-        found = train.train_on_model(blocks_path, ppm=ppm,
-                                     out_dir=pathlib.Path(run.folder) / f"train_drift_{k}", drift=drift,
-                                     max_word_clocks=MAX_WORD_CLOCKS)
-        if found["errors_after_lock"] is None:
-            log.write(f"drift run {k} ({drift}): the training did not lock; every bit of the ramp counts as an error\n")
-            drift_errors += 32 * drift["words"]
-            continue
-        drift_errors += found["errors_after_lock"]
-        log.write(f"drift run {k} ({drift}): {found['errors_after_lock']} errors in {found['bits_checked_after_lock']} "
-                  f"bits; vctl {found['vctl_v']:.4f} -> {found['vctl_v_end']:.4f} V\n")
-    return runs, worst, drift_errors
+    tour = drift_tour(blocks["vdd_v"], blocks["temp_c"])
+    found = train.train_on_model(blocks_path, ppm=ppm, out_dir=pathlib.Path(run.folder) / "train_drift_tour", drift=tour,
+                                 max_word_clocks=MAX_WORD_CLOCKS)
+    words = tour["hold_words"] + sum(leg["words"] for leg in tour["legs"])
+    if found["errors_after_lock"] is None or found.get("margin_min_v") is None:
+        log.write(f"drift tour ({tour}): the training did not lock; every bit of the tour counts as an error, "
+                  f"and its margins as -1000 mV\n")
+        return runs, worst, 32 * words, {"drift_margin_min_mv": -1000.0, "drift_margin_trained_mv": -1000.0}
+    log.write(f"drift tour from ({blocks['vdd_v']} V, {blocks['temp_c']} C), {'with' if 'drift' in blocks else 'WITHOUT'} "
+              f"the corners' record: {found['errors_after_lock']} errors in {found['bits_checked_after_lock']} bits; "
+              f"vctl {found['vctl_v']:.4f} -> {found['vctl_v_end']:.4f} V; margin {found['margin_trained_v'] * 1e3:.2f} mV "
+              f"trained, least {found['margin_min_v'] * 1e3:.2f} mV over the legs\n")
+    for leg, margin in zip(tour["legs"], found["margin_legs_v"]):
+        log.write(f"  leg {leg['vdd_v'][0]:g} -> {leg['vdd_v'][1]:g} V, {leg['temp_c'][0]:g} -> {leg['temp_c'][1]:g} C "
+                  f"over {leg['words']} word clocks: least margin {margin * 1e3:.2f} mV\n")
+    return runs, worst, found["errors_after_lock"], {"drift_margin_min_mv": found["margin_min_v"] * 1e3,
+                                                     "drift_margin_trained_mv": found["margin_trained_v"] * 1e3}
 
 
 def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V):
@@ -751,7 +788,7 @@ def bench_steps(bench, run, cpu_start):
     with open(pathlib.Path(run.folder) / f"{bench}.log", "w") as log:
         # 1. the blocks at this corner, and the model built from them
         # (bench lane without the PLL's step response: no lane row reads it; model/blocks.py OMITTABLE)
-        blocks = measure_all.measure_blocks(run, pll_step_response=bench == "model")
+        blocks = measure_all.measure_blocks(run, pll_step_response=bench == "model", drift_corners=bench == "model")
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
         if bench == "model":
             # 2. the model's own figures (their CPU seconds and the machine's load beside them)
@@ -759,8 +796,9 @@ def bench_steps(bench, run, cpu_start):
             model = report.figures(blocks)
             cpu_figures = cpu_s() - cpu_figures
             # 3. the logic trains on the model: from band 31 at +-100 ppm, and the drift case
-            runs, worst, drift_errors = train_all(run, blocks_path, log)
+            runs, worst, drift_errors, drift_margins = train_all(run, blocks_path, log, blocks)
             figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
+            figures.update(drift_margins)
             for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",
                          "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",
                          "jtol_500khz_window_uipp", "timing_window_low_ps", "timing_window_high_ps"):

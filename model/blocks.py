@@ -40,6 +40,15 @@ SCHEMA = {
     "pll_step": {"step_s": "num", "t_s": "vec", "phase_error_s": "vec", "overshoot_s": "nonneg", "settle_s": "nonneg"},
 }
 
+# The optional drift record (bench model only: benches/blocks/drift.py): the box and the corners
+# measured at the record's process corner; each point's kinds below. Checked when present.
+DRIFT_POINT = {
+    "vdd_v": "pos", "temp_c": "num",
+    "front_end": {"pulse_v": "vec", "dc_v": "num", "cm_v": "num"},
+    "slicer": {"thr_v_per_code": "pos", "thr_offset_v": "num"},
+    "icp_a_per_s": "pos", "ring_df_hz": "num",
+}
+
 # Blocks a record may leave out, each with the one bench that does, named in its "omitted" list.
 OMITTABLE = {"pll_step": "bench lane (benches/lane.py): no lane row reads the PLL's step response"}
 
@@ -165,10 +174,33 @@ def _shapes(blocks):
         raise ValueError("blocks key loop_filter.preset_v is not below vdd_v")
 
 
+def _drift(blocks):
+    """The optional drift record: its box, and each point's keys and pulse length (the record's)."""
+    drift = blocks.get("drift")
+    if drift is None:
+        return
+    if not isinstance(drift, dict):
+        raise ValueError(f"blocks key drift must be an object, not {type(drift).__name__}")
+    for key in ("box_vdd_v", "box_temp_c"):
+        if key not in drift:
+            raise ValueError(f"blocks record lacks the key drift.{key}")
+        _check(drift[key], "range", f"drift.{key}")
+    points = drift.get("points")
+    if not isinstance(points, list) or not points:
+        raise ValueError("blocks key drift.points must be a non-empty list of points")
+    n = len(blocks["front_end"]["pulse_v"])
+    for k, point in enumerate(points):
+        _walk(point, DRIFT_POINT, f"drift.points[{k}]")
+        if len(point["front_end"]["pulse_v"]) != n:
+            raise ValueError(f"blocks key drift.points[{k}].front_end.pulse_v has {len(point['front_end']['pulse_v'])} "
+                             f"samples for {n} of front_end.pulse_v")
+
+
 def validate(blocks):
     """Check a blocks record against docs/model-interface.md; returns it, or raises ValueError."""
     _walk(blocks, SCHEMA, "", skip=omitted(blocks))
     _shapes(blocks)
+    _drift(blocks)
     return blocks
 
 

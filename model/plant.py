@@ -24,9 +24,34 @@ Clock (phase domain, model/cdr.py [P1-P3], with the XOR detector's periodic char
     inside the range (the slow oscillator, slow_ring_scale), vctl is driven to the end of the
     range and beats just inside it (the XOR detector has no frequency detector: its current
     averages near zero over a beat), and the PLL never locks.
-Ring: f = ring_scale curve_band(vctl) + df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0), curve_band
-the monotone cubic through f_hz[band] (model/cdr.py [R1]). The reference runs at (1 + ppm 1e-6)
-GHz, the transmitter at 8 GBd exactly.
+Ring: f = ring_scale curve_band(vctl) + drift(vdd, temp), curve_band the monotone cubic through
+f_hz[band] (model/cdr.py [R1]). The reference runs at (1 + ppm 1e-6) GHz, the transmitter at
+8 GBd exactly.
+
+Supply and temperature (set_conditions; the drift case moves them). Without a "drift" record
+only the ring moves: drift = df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0), the ring's linear
+terms, and the pulse, the threshold law and Icp stay at the record's point. With one (bench
+model measures it: benches/blocks/drift.py, docs/model-interface.md) the plant's nodes are the
+record's own point (vdd0, temp0) and the box corners measured on the transistors of the same
+process corner; the box (vdd, temp) normalised to [0, 1]^2 is cut into the triangles of the fan
+from the record's point to the corners in order round the box (four at tt, whose point lies
+inside; two at ss and ff, whose point is a corner), and each quantity q is linear inside a
+triangle, exact at every node:
+    q(vdd, temp) = sum_i w_i q_i, w the barycentric weights of the triangle holding the point  [B]
+for q = the pulse (and with it dc_v: the waveform table is linear in the pulse, so the table is
+the same sum of the nodes' tables), thr_v_per_code and thr_offset_v in [D], Icp in [X] and the
+ring's drift (0 at the record's point, ring_df_hz at a corner). The tables and thresholds are
+rebuilt when a weight has moved by REBUILD_WEIGHT since the last build. Not moved: the noise, the
+aperture, the rotator's law, the loop filter and the 8 slicer offsets (slicer_offsets_v).
+thr_dac's step follows vdd (2 a vdd / 256, circuits/thr_dac.sp's header) and the slicer's
+threshold gain its input common mode: the plant carries the law measured at each corner (the
+slicer with its thr_dac at the corner's supply, temperature and front-end common mode) rather
+than a DAC referenced to a supply-independent voltage; that choice and its reasons are the
+datasheet's (The model, "Thresholds over supply and temperature").
+Margin (margin_reset, margin_min_v): while tracking, each data decision's noiseless one-sided
+distance v + offset_k - thr_k (the sampled symbol's level above threshold k) or thr_k - v - offset_k
+(below), the symbol n = round((t - t_tx0 - t_lock) / UI) of the plant's own stream; the least is
+kept (the bench's figure: the logic never sees it).
 """
 
 import bisect
@@ -45,6 +70,70 @@ LOCK_BAND_S = 5e-12          # |tau| under this ...
 LOCK_CYCLES = 64             # ... for this many cycles in a row, vctl off the rails: locked
 NOISE_BLOCK = 4096           # cycles of noise drawn at once
 THR_ZERO_CODE = 128
+REBUILD_WEIGHT = 1e-3        # a table or threshold rebuild when a node's weight [B] moved this much
+LEVEL_STEPS = (-1, 1, 3)     # a symbol of level >= LEVEL_STEPS[k] lies above data threshold k
+
+
+def _fan(nodes_xy, base):
+    """The triangles (index triples into nodes_xy) of the fan from node `base` to the box's four
+    corners in order round the box, leaving out those of zero area (a corner that is the base)."""
+    order = [(0.0, 0.0), (1.0, 0.0), (1.0, 1.0), (0.0, 1.0)]
+    index = []
+    for corner in order:
+        found = [i for i, xy in enumerate(nodes_xy) if abs(xy[0] - corner[0]) < 1e-9 and abs(xy[1] - corner[1]) < 1e-9]
+        if not found:
+            raise ValueError(f"blocks key drift.points holds no node at the box corner {corner} (normalised)")
+        index.append(found[0])
+    triangles = []
+    for k in range(4):
+        a, b = index[k], index[(k + 1) % 4]
+        if base in (a, b):
+            continue
+        triangles.append((base, a, b))
+    return triangles
+
+
+def _barycentric(p, a, b, c):
+    det = (b[1] - c[1]) * (a[0] - c[0]) + (c[0] - b[0]) * (a[1] - c[1])
+    l1 = ((b[1] - c[1]) * (p[0] - c[0]) + (c[0] - b[0]) * (p[1] - c[1])) / det
+    l2 = ((c[1] - a[1]) * (p[0] - c[0]) + (a[0] - c[0]) * (p[1] - c[1])) / det
+    return l1, l2, 1 - l1 - l2
+
+
+class DriftNodes:
+    """The measured nodes of the drift record [B]: weights(vdd_v, temp_c) -> one weight a node."""
+
+    def __init__(self, blocks):
+        drift = blocks["drift"]
+        (v_lo, v_hi), (t_lo, t_hi) = drift["box_vdd_v"], drift["box_temp_c"]
+        self.box = (v_lo, v_hi, t_lo, t_hi)
+        points = [(blocks["vdd_v"], blocks["temp_c"])] + [(p["vdd_v"], p["temp_c"]) for p in drift["points"]]
+        for v, t in points:
+            if not (v_lo - 1e-9 <= v <= v_hi + 1e-9 and t_lo - 1e-9 <= t <= t_hi + 1e-9):
+                raise ValueError(f"blocks key drift: the point ({v} V, {t} C) lies outside the box "
+                                 f"{drift['box_vdd_v']} V x {drift['box_temp_c']} C")
+        self.xy = [self._xy(v, t) for v, t in points]
+        self.triangles = _fan(self.xy, 0)
+
+    def _xy(self, vdd_v, temp_c):
+        v_lo, v_hi, t_lo, t_hi = self.box
+        return ((vdd_v - v_lo) / (v_hi - v_lo), (temp_c - t_lo) / (t_hi - t_lo))
+
+    def weights(self, vdd_v, temp_c):
+        v_lo, v_hi, t_lo, t_hi = self.box
+        if not (v_lo - 1e-9 <= vdd_v <= v_hi + 1e-9 and t_lo - 1e-9 <= temp_c <= t_hi + 1e-9):
+            raise ValueError(f"conditions ({vdd_v} V, {temp_c} C) lie outside the measured box "
+                             f"{v_lo}-{v_hi} V, {t_lo}-{t_hi} C")
+        p = self._xy(vdd_v, temp_c)
+        best = None
+        for tri in self.triangles:
+            lam = _barycentric(p, *(self.xy[i] for i in tri))
+            if best is None or min(lam) > min(best[1]):
+                best = (tri, lam)
+        w = [0.0] * len(self.xy)
+        for i, x in zip(best[0], best[1]):
+            w[i] += x
+        return w
 
 
 def slow_ring_scale(blocks, short_pct=10.0):
@@ -93,7 +182,9 @@ class Plant:
         pulse = Pulse(blocks)
         self.ui_s = pulse.ui_s
         levels = tx_pam4.symbols(prbs_seed, PRBS_PERIOD)
-        self._table = periodic_waveform(pulse, levels, TABLE_POINTS_PER_UI).tolist()
+        self._levels = [int(a) for a in levels]
+        base_table = periodic_waveform(pulse, levels, TABLE_POINTS_PER_UI)
+        self._table = base_table.tolist()
         self._table.append(self._table[0])                         # wrap point for interpolation
         self._table_n = PRBS_PERIOD * TABLE_POINTS_PER_UI
         self._points_per_s = TABLE_POINTS_PER_UI / self.ui_s
@@ -114,10 +205,23 @@ class Plant:
         self._df_dvdd = ring["df_dvdd_hz_per_v"]
         self._df_dtemp = ring["df_dtemp_hz_per_c"]
         self._vdd0, self._temp0 = blocks["vdd_v"], blocks["temp_c"]
-        self.vdd_v = self._vdd0 if vdd_v is None else float(vdd_v)
-        self.temp_c = self._temp0 if temp_c is None else float(temp_c)
         self._lead_cycles = (rotator_lead_s(blocks) * F_REF_HZ % 1.0).tolist()  # lead(code) in ref periods
         self._icp = blocks["rotator"]["icp_a_per_s"]
+        self._nodes = None
+        self._ring_df = 0.0
+        if blocks.get("drift") is not None:                        # [B]: the measured nodes
+            self._nodes = DriftNodes(blocks)
+            node_blocks = [blocks] + [{**blocks, "front_end": {**fe, **p["front_end"]}} for p in blocks["drift"]["points"]]
+            self._node_tables = [base_table] + [periodic_waveform(Pulse(b), levels, TABLE_POINTS_PER_UI)
+                                                for b in node_blocks[1:]]
+            self._node_step = [sl["thr_v_per_code"]] + [p["slicer"]["thr_v_per_code"] for p in blocks["drift"]["points"]]
+            self._node_offset = [sl["thr_offset_v"]] + [p["slicer"]["thr_offset_v"] for p in blocks["drift"]["points"]]
+            self._node_icp = [self._icp] + [p["icp_a_per_s"] for p in blocks["drift"]["points"]]
+            self._node_ring_df = [0.0] + [p["ring_df_hz"] for p in blocks["drift"]["points"]]
+            self._built_w = [1.0] + [0.0] * len(blocks["drift"]["points"])
+        self.vdd_v, self.temp_c = self._vdd0, self._temp0
+        self._margin_on = False
+        self.margin_min_v = None
         self._r1, self._c1, self._c2 = lf["r1_ohm"], lf["c1_f"], lf["c2_f"]
         self._lambda = 1 / (self._r1 * self._c1) + 1 / (self._r1 * self._c2)
         self._preset = lf["preset_v"]
@@ -138,14 +242,36 @@ class Plant:
         self._noise = []
         self._noise_at = NOISE_BLOCK
         self._last = (0, 0)
+        self.set_conditions(vdd_v=vdd_v, temp_c=temp_c)
 
     # ------------------------------------------------------------------ the ring and the conditions
     def set_conditions(self, vdd_v=None, temp_c=None):
-        """Move the supply and the temperature (the drift case ramps these)."""
-        if vdd_v is not None:
-            self.vdd_v = float(vdd_v)
-        if temp_c is not None:
-            self.temp_c = float(temp_c)
+        """Move the supply and the temperature (the drift case ramps these). With a drift record
+        the pulse, the threshold law, Icp and the ring follow [B] (ValueError outside its box)."""
+        vdd = self.vdd_v if vdd_v is None else float(vdd_v)
+        temp = self.temp_c if temp_c is None else float(temp_c)
+        if self._nodes is not None:
+            w = self._nodes.weights(vdd, temp)
+            self._icp = sum(wi * x for wi, x in zip(w, self._node_icp))
+            self._ring_df = sum(wi * x for wi, x in zip(w, self._node_ring_df))
+            if max(abs(a - b) for a, b in zip(w, self._built_w)) >= REBUILD_WEIGHT:
+                self._rebuild(w)
+        self.vdd_v, self.temp_c = vdd, temp
+
+    def _rebuild(self, w):
+        """The waveform table and the threshold law at the weights w [B]."""
+        table = sum(wi * t for wi, t in zip(w, self._node_tables) if wi != 0.0)
+        self._table = table.tolist()
+        self._table.append(self._table[0])
+        self._thr_step = sum(wi * x for wi, x in zip(w, self._node_step))
+        self._thr_offset = sum(wi * x for wi, x in zip(w, self._node_offset))
+        self._thr_key = None                                       # thresholds recomputed in [D]
+        self._built_w = list(w)
+
+    def margin_reset(self, tracking=True):
+        """Start (or stop, tracking False) keeping the least sampling margin of the data decisions."""
+        self._margin_on = bool(tracking)
+        self.margin_min_v = None
 
     def ring_hz(self, band, vctl_v):
         """The ring frequency (4 GHz at lock): ring_scale x the band's curve at vctl [R1] plus the
@@ -156,6 +282,8 @@ class Plant:
         return self._ring_fast(self._f_rows[band], vctl_v, self._drift_hz())
 
     def _drift_hz(self):
+        if self._nodes is not None:
+            return self._ring_df
         return self._df_dvdd * (self.vdd_v - self._vdd0) + self._df_dtemp * (self.temp_c - self._temp0)
 
     def _ring_fast(self, row, vctl_v, drift_hz):
@@ -223,6 +351,8 @@ class Plant:
             else:
                 v_d = self._v_at(t_d)
                 v_e = self._v_at(t_d + quarter)
+            if self._margin_on and not cal_en:
+                self._track_margin(t_d, v_d, thr, offs, base)
             v_d += noise[2 * u]
             v_e += noise[2 * u + 1]
             bits = ((v_d + offs[base] > thr[base])
@@ -232,6 +362,20 @@ class Plant:
             din |= bits << (4 * u)
         self._advance(phase_code, self._f_rows[band_code], f0, lf_hold)
         return din
+
+    def _track_margin(self, t_d, v_d, thr, offs, base):
+        """The least one-sided distance of this noiseless data sample from the three data
+        thresholds of its phase (module docstring, Margin)."""
+        n = math.floor((t_d - self._t_tx0_s - self.t_lock_s) / self.ui_s + 0.5)
+        level = self._levels[n % PRBS_PERIOD]
+        least = None
+        for k in range(3):
+            d = v_d + offs[base + k] - thr[base + k]
+            if level < LEVEL_STEPS[k]:
+                d = -d
+            least = d if least is None or d < least else least
+        if self.margin_min_v is None or least < self.margin_min_v:
+            self.margin_min_v = least
 
     def _advance(self, phase_code, row, f0, lf_hold):
         """The PLL over one cycle [X, F]; the cycle lasts two ring periods."""

@@ -938,8 +938,9 @@ async def train_job(dut):
     """Not a case: the whole training for tb/train.py's train_on_model (codes, lock time, errors, trace)."""
     plant, blocks, ppm = plant_for(ARGS, offsets_v=ARGS.get("offsets_v"))
     drift = ARGS.get("drift")
-    if drift:   # the drift case trains at its ramp's start conditions, so the ramp starts with no step
-        plant.set_conditions(vdd_v=drift.get("vdd_v", [None])[0], temp_c=drift.get("temp_c", [None])[0])
+    legs = (drift["legs"] if "legs" in drift else [drift]) if drift else []
+    if drift:   # the drift case trains at its first leg's start conditions, so the ramp starts with no step
+        plant.set_conditions(vdd_v=legs[0].get("vdd_v", [None])[0], temp_c=legs[0].get("temp_c", [None])[0])
     h = await start(dut, plant, ppm, trace_every=ARGS.get("trace_every", 64))
     w_reset = h.words
     st, words = await train(h, ARGS.get("band_start", 31), ARGS.get("max_word_clocks", 100000), blocks=blocks)
@@ -956,18 +957,38 @@ async def train_job(dut):
         await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
         n = ARGS.get("check_words", 1000)
         if drift:
-            n = int(drift["words"])
-            v0, v1 = drift.get("vdd_v", [None, None])
-            t0, t1 = drift.get("temp_c", [None, None])
+            # the tour: held at the trained point for hold_words, then each leg ramped in turn; the
+            # plant keeps its least sampling margin over the hold and over each leg (the bench's)
+            hold = int(drift.get("hold_words", 0)) if "legs" in drift else 0
+            record["margin_trained_v"] = None
+            if hold:
+                plant.margin_reset()
+                await h.run(hold)
+                record["margin_trained_v"] = plant.margin_min_v
+            record["margin_legs_v"] = []
+            n = hold
+            for leg in legs:
+                words = int(leg["words"])
+                v0, v1 = leg.get("vdd_v", [None, None])
+                t0, t1 = leg.get("temp_c", [None, None])
 
-            def ramp(hh):
-                k = (hh.words - w_ramp) / max(1, n)
-                hh.plant.set_conditions(vdd_v=None if v0 is None else v0 + (v1 - v0) * k,
-                                        temp_c=None if t0 is None else t0 + (t1 - t0) * k)
-            w_ramp = h.words
-            h.on_word = ramp
-        await h.run(n)
-        h.on_word = None
+                def ramp(hh, v0=v0, v1=v1, t0=t0, t1=t1, words=words):
+                    k = (hh.words - w_ramp) / max(1, words)
+                    hh.plant.set_conditions(vdd_v=None if v0 is None else v0 + (v1 - v0) * k,
+                                            temp_c=None if t0 is None else t0 + (t1 - t0) * k)
+                w_ramp = h.words
+                plant.margin_reset()
+                h.on_word = ramp
+                await h.run(words)
+                h.on_word = None
+                record["margin_legs_v"].append(plant.margin_min_v)
+                n += words
+            plant.margin_reset(tracking=False)
+            done = [m for m in record["margin_legs_v"] if m is not None]
+            record["margin_min_v"] = min(done) if len(done) == len(legs) else None
+            record["conditions_end"] = [plant.vdd_v, plant.temp_c]
+        else:
+            await h.run(n)
         errors = await h.read(bench.REG_PRBS)
         record["bits_checked_after_lock"] = 32 * n
         record["phase_code_end"] = h.ctl[0]

@@ -15,9 +15,14 @@ model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
   zero_codes (offset_trim's 8 zero codes, the ZERO registers read at the very end), plant_state,
   trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
   lf_hold, train_state, vctl_v), cpu_s, run_dir.
-drift: None, or {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}: the plant trains at the
-  ramp's start conditions (from), then after lock its supply and temperature are ramped linearly
-  over N word clocks (plant.set_conditions), and the errors are counted over the ramp.
+drift: None, a leg {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}, or a tour
+  {"legs": [leg, ...], "hold_words": M}: the plant trains at the first leg's start conditions
+  (from), then after lock (and M word clocks held there, 0 by default) its supply and temperature
+  are ramped linearly over each leg's N word clocks in turn (plant.set_conditions), and the
+  errors are counted over the hold and the legs. The record then also holds margin_trained_v (the
+  plant's least sampling margin over the hold; None without one) and margin_min_v and
+  margin_legs_v (over the legs, and each leg's), the plant's noiseless figures (model/plant.py,
+  Margin): the bench's, never the logic's.
 offsets_v: the plant's 8 slicer offsets (V); None gives the fixed-seed 10 mV sigma set of the bench
   (tb/truth.py seeded_offsets_v).
 There is no start to give: the band search always starts at the slowest band, 31 (rtl/band_search.sv).
@@ -36,6 +41,21 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 
+def legs_of(drift):
+    """The legs of a drift argument: a tour's "legs", or the one leg it is (ValueError otherwise)."""
+    if isinstance(drift, dict) and "legs" in drift:
+        unknown = set(drift) - {"legs", "hold_words"}
+        if unknown or not isinstance(drift["legs"], (list, tuple)) or not drift["legs"]:
+            raise ValueError(f"a drift tour is {{'legs': [leg, ...], 'hold_words': M}}, not {drift!r}")
+        hold = drift.get("hold_words", 0)
+        if isinstance(hold, bool) or not isinstance(hold, int) or hold < 0:
+            raise ValueError(f"drift hold_words must be a whole number of word clocks, not {hold!r}")
+        return list(drift["legs"])
+    if not isinstance(drift, dict):
+        raise ValueError(f"drift must be a leg or a tour (a dict), not {drift!r}")
+    return [drift]
+
+
 def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=100000,
                    check_words=1000, seed="model_default", offsets_v=None, trace_every=64):
     """Whole training of rx_logic on model.plant; see the module docstring."""
@@ -47,14 +67,15 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
     if isinstance(max_word_clocks, bool) or not isinstance(max_word_clocks, int) or max_word_clocks < 100:
         raise ValueError(f"max_word_clocks must be an integer of at least 100, not {max_word_clocks!r}")
     if drift is not None:
-        if not isinstance(drift, dict) or "words" not in drift or int(drift["words"]) <= 0:
-            raise ValueError(f"drift must be a dict with a positive 'words' (and 'vdd_v'/'temp_c' pairs), not {drift!r}")
-        for key in ("vdd_v", "temp_c"):
-            if key in drift and (not isinstance(drift[key], (list, tuple)) or len(drift[key]) != 2):
-                raise ValueError(f"drift[{key!r}] must be [from, to], not {drift[key]!r}")
-        unknown = set(drift) - {"words", "vdd_v", "temp_c"}
-        if unknown:
-            raise ValueError(f"drift has unknown keys {sorted(unknown)}")
+        for leg in legs_of(drift):
+            if not isinstance(leg, dict) or "words" not in leg or int(leg["words"]) <= 0:
+                raise ValueError(f"a drift leg must be a dict with a positive 'words' (and 'vdd_v'/'temp_c' pairs), not {leg!r}")
+            for key in ("vdd_v", "temp_c"):
+                if key in leg and (not isinstance(leg[key], (list, tuple)) or len(leg[key]) != 2):
+                    raise ValueError(f"drift leg [{key!r}] must be [from, to], not {leg[key]!r}")
+            unknown = set(leg) - {"words", "vdd_v", "temp_c"}
+            if unknown:
+                raise ValueError(f"drift leg has unknown keys {sorted(unknown)}")
     if offsets_v is not None and len(offsets_v) != 8:
         raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(offsets_v)}")
     if not (ROOT / "model" / "plant.py").exists():

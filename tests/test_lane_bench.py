@@ -315,3 +315,26 @@ def test_acquisition_stops_only_on_a_settled_drift():
     assert [k for k in range(len(tt)) if lane.acquired(tt[:k + 1])] == [len(tt) - 1]
     assert not lane.acquired([-6.54, +0.28])
     assert not lane.acquired([+0.5])
+
+
+@pytest.mark.parametrize("point", [(0.70, 25.0), (0.665, 105.0), (0.735, 0.0)])
+def test_drift_tour_goes_round_the_box_one_quantity_a_leg(point):
+    """Issue 21, part 5: the tour starts at the record's point, reaches every corner of the box,
+    moves one quantity a leg on the box's edges (supply and temperature never together, so they
+    never cancel in the ring), and ends at the corner it first reached; a whole edge takes
+    DRIFT_EDGE_WORDS. The case before it ramped both together along the diagonal."""
+    tour = lane.drift_tour(*point)
+    legs = tour["legs"]
+    assert (legs[0]["vdd_v"][0], legs[0]["temp_c"][0]) == point
+    ends = [(leg["vdd_v"][1], leg["temp_c"][1]) for leg in legs]
+    assert set(ends) == set(lane.BOX_CORNERS)
+    edges = legs[1:] if point not in lane.BOX_CORNERS else legs
+    assert len(edges) == 4 and ends[-1] == (edges[0]["vdd_v"][0], edges[0]["temp_c"][0])
+    for leg in edges:
+        moved = [leg["vdd_v"][0] != leg["vdd_v"][1], leg["temp_c"][0] != leg["temp_c"][1]]
+        assert sum(moved) == 1 and leg["words"] == lane.DRIFT_EDGE_WORDS
+    for a, b in zip(legs, legs[1:]):
+        assert (a["vdd_v"][1], a["temp_c"][1]) == (b["vdd_v"][0], b["temp_c"][0])
+    assert tour["hold_words"] == lane.DRIFT_HOLD_WORDS
+    with pytest.raises(ValueError, match="outside the box"):
+        lane.drift_tour(0.74, 25.0)

@@ -73,3 +73,46 @@ def test_bench_lanes_blocks_run_no_pll_step(tmp_path, monkeypatch):
     assert "pll_step" not in blocks and blocks["omitted"] == ["pll_step"]
     assert set(blocks) == {"corner", "vdd_v", "temp_c", "cwire_f", "ui_s", "omitted", *INTERFACE} - {"pll_step"}
     assert "pll_step" not in json.loads((tmp_path / "blocks_detail.json").read_text())["cpu_s"]
+
+
+def test_only_bench_model_measures_the_drift_corners(tmp_path, monkeypatch):
+    """Issue 21, part 5: measure_blocks(drift_corners=True) (bench model) adds the drift record
+    from drift.measure_drift, after the blocks it reads; by default (bench lane) it never runs (a
+    made-up failure there would surface) and the record holds no drift."""
+    _fake(monkeypatch)
+    seen = {}
+
+    def fake_drift(run, blocks, detail, say=None):
+        seen["keys"] = set(blocks)
+        fake_drift.detail = {"cpu_s": 0.0}
+        return {"box_vdd_v": [0.665, 0.735], "box_temp_c": [0.0, 105.0], "points": []}
+    monkeypatch.setattr(measure_all.drift, "measure_drift", fake_drift)
+    run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
+    measure_all.measure_blocks(run, say=lambda text: None, drift_corners=True)
+    blocks = json.loads((tmp_path / "blocks.json").read_text())
+    assert blocks["drift"]["box_vdd_v"] == [0.665, 0.735]
+    assert {"front_end", "slicer", "ring", "rotator", "vdd_v", "temp_c"} <= seen["keys"]
+
+    def failing(*args, **kwargs):
+        raise spice_run.BenchError("drift: a made-up failure")
+    monkeypatch.setattr(measure_all.drift, "measure_drift", failing)
+    measure_all.measure_blocks(run, say=lambda text: None, pll_step_response=False)
+    assert "drift" not in json.loads((tmp_path / "blocks.json").read_text())
+
+
+def test_a_corner_run_rewrites_only_the_supply_and_temperature(tmp_path):
+    """drift.condition_run: the same model card, passives and netlist, the header's .temp and
+    .param vdd= lines rewritten; a header without exactly one of each is refused."""
+    import drift
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm\n.option seed=1\n.temp 105\n"
+                      ".param vdd=0.665\n.param rscale=1.15\n.param cwire=1.5e-16\n")
+    run = spice_run.Run("ss", tmp_path, str(header), str(tmp_path / "cells.spice"), 0.665, 105.0, {"rscale": 1.15})
+    c = drift.condition_run(run, 0.735, 0.0, "drift_v735_t0")
+    text = pathlib.Path(c.header).read_text()
+    assert ".temp 0\n" in text and ".param vdd=0.735\n" in text and "7nm_SS.pm" in text and ".param rscale=1.15" in text
+    assert ".temp 105" not in text and "vdd=0.665" not in text
+    assert (c.vdd, c.temp, c.netlist, c.corner) == (0.735, 0.0, run.netlist, "ss")
+    header.write_text("* no temperature line\n.param vdd=0.7\n")
+    with pytest.raises(spice_run.BenchError, match="exactly one"):
+        drift.condition_run(run, 0.735, 0.0, "x")

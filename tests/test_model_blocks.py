@@ -117,3 +117,29 @@ def test_the_lanes_model_reads_no_pll_step(record):
     report.compare_with_lane(lane_record, levels, compared, t_s, [-0.05, 0.0, 0.05])
     with pytest.raises(ValueError, match="omits pll_step"):
         cdr.pll_step_check(lane_record)
+
+
+def _point(record):
+    fe = record["front_end"]
+    return {"vdd_v": 0.735, "temp_c": 0.0, "front_end": {"pulse_v": list(fe["pulse_v"]), "dc_v": 0.0, "cm_v": fe["cm_v"]},
+            "slicer": {"thr_v_per_code": 2e-3, "thr_offset_v": 0.0}, "icp_a_per_s": 7e4, "ring_df_hz": 1e8}
+
+
+def test_a_drift_record_is_optional_and_checked_when_present(record):
+    """Issue 21: the drift record (bench model's) is optional; when present its box, each point's
+    keys and its pulse's length (the record's own) are checked, naming the key."""
+    bm.validate(record)
+    record["drift"] = {"box_vdd_v": [0.665, 0.735], "box_temp_c": [0.0, 105.0], "points": [_point(record)]}
+    bm.validate(record)
+    bad = copy.deepcopy(record)
+    del bad["drift"]["points"][0]["icp_a_per_s"]
+    with pytest.raises(ValueError, match=r"drift\.points\[0\]\.icp_a_per_s"):
+        bm.validate(bad)
+    bad = copy.deepcopy(record)
+    bad["drift"]["points"][0]["front_end"]["pulse_v"].pop()
+    with pytest.raises(ValueError, match=r"drift\.points\[0\]\.front_end\.pulse_v has"):
+        bm.validate(bad)
+    bad = copy.deepcopy(record)
+    bad["drift"]["box_temp_c"] = [105.0, 0.0]
+    with pytest.raises(ValueError, match=r"drift\.box_temp_c"):
+        bm.validate(bad)

@@ -161,3 +161,118 @@ def test_bad_inputs_fail_clearly(blocks):
         Plant(blocks, seed="")
     with pytest.raises(ValueError, match="unknown seed"):
         Plant(blocks, prbs_seed="model_default")
+
+
+# ------------------------------------------------------------------ issue 21: the drift record [B]
+def _drift_record(blocks, base_inside=True):
+    """A made-up drift record on the example: each corner's pulse scaled, its threshold law,
+    Icp and ring moved by distinct amounts, so that each node can be told apart."""
+    corners = [(0.665, 0.0), (0.735, 0.0), (0.735, 105.0), (0.665, 105.0)]
+    if not base_inside:                     # the record's own point is a corner (as at ss)
+        blocks["vdd_v"], blocks["temp_c"] = 0.665, 105.0
+    points = []
+    for k, (v, t) in enumerate(corners):
+        if not base_inside and (v, t) == (0.665, 105.0):
+            continue
+        fe = blocks["front_end"]
+        points.append({"vdd_v": v, "temp_c": t,
+                       "front_end": {"pulse_v": [x * (1 + 0.05 * (k + 1)) for x in fe["pulse_v"]],
+                                     "dc_v": 1e-3 * (k + 1), "cm_v": fe["cm_v"]},
+                       "slicer": {"thr_v_per_code": blocks["slicer"]["thr_v_per_code"] * (1 + 0.02 * (k + 1)),
+                                  "thr_offset_v": 1e-4 * (k + 1)},
+                       "icp_a_per_s": blocks["rotator"]["icp_a_per_s"] * (1 + 0.03 * (k + 1)),
+                       "ring_df_hz": 50e6 * (k + 1)})
+    blocks["drift"] = {"box_vdd_v": [0.665, 0.735], "box_temp_c": [0.0, 105.0], "points": points}
+    return blocks
+
+
+def _table_at(blocks, point):
+    from model.pulse import Pulse, periodic_waveform
+    from model.cdr import PRBS_PERIOD, TABLE_POINTS_PER_UI, tx_pam4
+    b = {**blocks, "front_end": {**blocks["front_end"], **point["front_end"]}}
+    return periodic_waveform(Pulse(b), tx_pam4.symbols("lane_default", PRBS_PERIOD), TABLE_POINTS_PER_UI)
+
+
+@pytest.mark.parametrize("base_inside", [True, False])
+def test_drift_record_is_exact_at_every_measured_corner(blocks, base_inside):
+    """Guards [B]: at each measured corner the plant's waveform table, threshold law, Icp and
+    ring drift are that corner's, and at the record's own point the record's (the fan from the
+    record's point, whether it lies inside the box, as at tt, or is a corner, as at ss)."""
+    import numpy as np
+    blocks = _drift_record(blocks, base_inside)
+    plant = Plant(blocks, seed=3)
+    f0 = plant.ring_hz(11, 0.35)
+    table0 = list(plant._table)
+    for point in blocks["drift"]["points"]:
+        plant.set_conditions(vdd_v=point["vdd_v"], temp_c=point["temp_c"])
+        assert np.allclose(plant._table[:-1], _table_at(blocks, point), rtol=0, atol=1e-12)
+        assert plant._thr_step == pytest.approx(point["slicer"]["thr_v_per_code"], rel=1e-12)
+        assert plant._thr_offset == pytest.approx(point["slicer"]["thr_offset_v"], abs=1e-15)
+        assert plant._icp == pytest.approx(point["icp_a_per_s"], rel=1e-12)
+        assert plant.ring_hz(11, 0.35) - f0 == pytest.approx(point["ring_df_hz"], rel=1e-9)
+    plant.set_conditions(vdd_v=blocks["vdd_v"], temp_c=blocks["temp_c"])
+    assert plant._table == table0 and plant.ring_hz(11, 0.35) == pytest.approx(f0, rel=1e-12)
+    assert plant._icp == pytest.approx(blocks["rotator"]["icp_a_per_s"], rel=1e-12)
+
+
+def test_drift_record_moves_linearly_between_nodes(blocks):
+    """Guards [B]: halfway along an edge of the box the threshold step and the ring drift are the
+    mean of the two corners' (both corners' triangles meet there), and the pulse moves by less
+    than REBUILD_WEIGHT of a node between rebuilds."""
+    blocks = _drift_record(blocks, base_inside=True)
+    a, b = blocks["drift"]["points"][0], blocks["drift"]["points"][1]     # (0.665, 0) and (0.735, 0)
+    plant = Plant(blocks, seed=3)
+    f0 = plant.ring_hz(11, 0.35)
+    plant.set_conditions(vdd_v=0.700, temp_c=0.0)
+    assert plant._thr_step == pytest.approx((a["slicer"]["thr_v_per_code"] + b["slicer"]["thr_v_per_code"]) / 2, rel=1e-12)
+    assert plant.ring_hz(11, 0.35) - f0 == pytest.approx((a["ring_df_hz"] + b["ring_df_hz"]) / 2, rel=1e-9)
+
+
+def test_drift_record_refuses_conditions_outside_its_box(blocks):
+    """A drift record's box is where its corners were measured: set_conditions outside it fails."""
+    plant = Plant(_drift_record(blocks), seed=3)
+    with pytest.raises(ValueError, match="outside the measured box"):
+        plant.set_conditions(vdd_v=0.74)
+    with pytest.raises(ValueError, match="outside the measured box"):
+        plant.set_conditions(temp_c=-1.0)
+
+
+def test_drift_record_needs_every_corner(blocks):
+    """[B] needs a node at each of the box's four corners; a record without one is refused."""
+    blocks = _drift_record(blocks)
+    blocks["drift"]["points"] = blocks["drift"]["points"][:3]
+    with pytest.raises(ValueError, match="box corner"):
+        Plant(blocks)
+
+
+def test_margin_tracks_the_least_noiseless_distance(blocks):
+    """Guards Margin: untracked it stays None; with the PLL and the CDR stand-in locked and the
+    thresholds at the eye centres the least margin is positive and under half the largest
+    peak-distortion eye; a middle threshold moved by 2 h0 (onto the upper eye's centre) makes it
+    negative."""
+    from model.pulse import Pulse, pda_figures
+    quiet(blocks)
+    plant = Plant(blocks, seed="margin")
+    band = _band_nearest(plant, blocks)
+    thr = _thr_codes(blocks)
+    logic = cdr.CdrLogic()
+    code = 0
+    for _ in range(64):
+        plant.cycle(code, band, thr, 0, 1)
+    for _ in range(16000):
+        code = logic.cycle(plant.cycle(code, band, thr, 0, 0))
+    assert plant.state["locked"] and plant.margin_min_v is None
+    plant.margin_reset()
+    for _ in range(2000):
+        code = logic.cycle(plant.cycle(code, band, thr, 0, 0))
+    good = plant.margin_min_v
+    assert 0 < good < max(pda_figures(Pulse(blocks))["height_v"]) / 2 + 0.01
+    moved = list(thr)
+    moved[1] = moved[5] = thr[1] + round(2 * 0.088 / blocks["slicer"]["thr_v_per_code"])
+    plant.margin_reset()
+    for _ in range(200):
+        code = logic.cycle(plant.cycle(code, band, moved, 0, 0))
+    assert plant.margin_min_v < 0
+    plant.margin_reset(tracking=False)
+    plant.cycle(code, band, thr, 0, 0)
+    assert plant.margin_min_v is None

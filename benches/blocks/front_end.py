@@ -111,10 +111,11 @@ def launch_mid_s(count):
     return T_FIRST_S + np.arange(count) * common.UI_S + tx_pam4.EDGE_S / 2
 
 
-def pulse_run(run, c_load_f):
+def pulse_run(run, c_load_f, symbols=SYMBOLS, name="fe_pulse"):
+    """Deck `name` (fe_pulse) with `symbols` PRBS7 symbols sent; returns its waveforms and the levels."""
     tx_path = run.folder / "fe_tx.sp"
-    levels = np.asarray(tx_pam4.write_subckt(tx_path, SEED, SYMBOLS, t_first_s=T_FIRST_S, ui_s=common.UI_S))
-    t_stop = T_FIRST_S + SYMBOLS * common.UI_S + T_TAIL_S
+    levels = np.asarray(tx_pam4.write_subckt(tx_path, SEED, symbols, t_first_s=T_FIRST_S, ui_s=common.UI_S))
+    t_stop = T_FIRST_S + symbols * common.UI_S + T_TAIL_S
     body = f"""
 {common.parts_includes()}
 .include "{tx_path}"
@@ -129,11 +130,11 @@ save v(sp) v(sn)
 tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e}
 set wr_singlescale
 set wr_vecnames
-wrdata fe_pulse.dat v(sp) v(sn)
+wrdata {name}.dat v(sp) v(sn)
 .endc
 """
-    spice_run.simulate(run, "fe_pulse", body)
-    return common.read(run, "fe_pulse.dat", ["v(sp)", "v(sn)"]), levels
+    spice_run.simulate(run, name, body)
+    return common.read(run, f"{name}.dat", ["v(sp)", "v(sn)"]), levels
 
 
 def pulse_figures(t_s, v_diff, levels):

@@ -11,6 +11,9 @@ ring's lock band and vctl, the lock point from the rotator at pll_step.CODE).
 measure_blocks(run, pll_step_response=False) leaves the last one out (bench lane: no lane row
 reads the PLL's step response, and it cost about 125 CPU seconds a corner, issue 14): its
 blocks.json then holds "omitted": ["pll_step"] and no pll_step (model/blocks.py OMITTABLE).
+measure_blocks(run, drift_corners=True) (bench model only: its drift tour) adds the "drift"
+record last: the front end, the slicer's threshold law, the pump's current and the ring at the
+corners of the operating box (benches/blocks/drift.py); no lane row reads it.
 CPU: the ngspice children's user + system time (resource.getrusage) of each part, printed and
 kept in blocks_detail.json: a benchmark against the model bench's target of 10 CPU minutes a
 corner, written in the datasheet, not a timed test (the runs are sized by counts).
@@ -35,6 +38,7 @@ sys.path.insert(0, str(BLOCKS))
 sys.path.insert(0, str(BLOCKS.parent))
 
 import common  # noqa: E402
+import drift  # noqa: E402
 import front_end  # noqa: E402
 import loop_filter  # noqa: E402
 import pll_step  # noqa: E402
@@ -56,11 +60,11 @@ def _to_stderr(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_step_response=True):
+def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_step_response=True, drift_corners=False):
     """blocks.json of this run (its corner, header and netlist) in run.folder; returns the dict.
     say: where the progress lines go (stderr by default: a command bench's stdout carries its
     'name = number' figures only). pll_step_response False: no PLL step run, and the record
-    says so ("omitted": ["pll_step"])."""
+    says so ("omitted": ["pll_step"]). drift_corners: the "drift" record too (drift.py)."""
     records, detail, cpu = {}, {}, {}
     wall_start = time.time()
 
@@ -80,10 +84,12 @@ def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_s
     if pll_step_response:
         part("pll_step", lambda: pll_step.measure_pll_step(run, lock["lock_band"], lock["lock_vctl_v"], records["rotator"],
                                                            detail["rotator"], periods=pll_periods), pll_step.measure_pll_step)
-    total_cpu = sum(cpu.values())
     blocks = {"corner": run.corner, "vdd_v": float(run.vdd), "temp_c": float(run.temp),
               "cwire_f": float(run.params["cwire"]), "ui_s": common.UI_S}
-    for key in ("front_end", "slicer", "ring", "rotator", "loop_filter", "pll_step"):
+    if drift_corners:
+        part("drift", lambda: drift.measure_drift(run, {**blocks, **records}, detail, say=say), drift.measure_drift)
+    total_cpu = sum(cpu.values())
+    for key in ("front_end", "slicer", "ring", "rotator", "loop_filter", "pll_step", "drift"):
         if key in records:
             blocks[key] = records[key]
     if not pll_step_response:

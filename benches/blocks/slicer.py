@@ -425,28 +425,30 @@ def _clock_edges(run, data, least):
     return blocks_common.rising_edges(run, data, "clk", least=least)
 
 
-def slicer_thresholds(run, cm_v, codes=THR_CODES):
-    """Input-referred thresholds (V) at the codes, by lockstep bisection on edge 1."""
-    low = {c: -THR_SPAN_V for c in codes}
-    high = {c: THR_SPAN_V for c in codes}
+def slicer_thresholds(run, cm_v, codes=THR_CODES, centres_v=None, span_v=THR_SPAN_V, steps=THR_STEPS, name="sl_thr"):
+    """Input-referred thresholds (V) at the codes, by lockstep bisection on edge 1, over span_v
+    either side of centres_v[code] (zero by default); decks name_NN."""
+    centre = {c: 0.0 if centres_v is None else float(centres_v[c]) for c in codes}
+    low = {c: centre[c] - span_v for c in codes}
+    high = {c: centre[c] + span_v for c in codes}
     t_stop = 60e-12 + THR_READ_AFTER_S + 10e-12
-    for step in range(THR_STEPS):
+    for step in range(steps):
         vin = {c: (low[c] + high[c]) / 2 for c in codes}
         units = [_unit(k, c, f"{cm_v + vin[c] / 2:.7f}", f"{cm_v - vin[c] / 2:.7f}") for k, c in enumerate(codes)]
-        data = _run(run, f"sl_thr_{step:02d}", units, t_stop, len(codes))
+        data = _run(run, f"{name}_{step:02d}", units, t_stop, len(codes))
         edge = _clock_edges(run, data, 1)[0]
         if edge + THR_READ_AFTER_S > data["time"][-1]:
-            raise sr.BenchError(f"sl_thr_{step:02d}: clk rises at {edge * 1e12:.1f} ps, too late to read; see {run.folder}")
+            raise sr.BenchError(f"{name}_{step:02d}: clk rises at {edge * 1e12:.1f} ps, too late to read; see {run.folder}")
         for k, c in enumerate(codes):
             if _decision(run, data, k, edge + THR_READ_AFTER_S):
                 high[c] = vin[c]        # decided 'above': the threshold lies below vin
             else:
                 low[c] = vin[c]
     found = {}
-    resolution = 2 * THR_SPAN_V / 2 ** THR_STEPS
+    resolution = 2 * span_v / 2 ** steps
     for c in codes:
-        if high[c] >= THR_SPAN_V - resolution or low[c] <= -THR_SPAN_V + resolution:
-            raise sr.BenchError(f"code {c}: the threshold lies outside +- {THR_SPAN_V * 1e3:.0f} mV")
+        if high[c] >= centre[c] + span_v - resolution or low[c] <= centre[c] - span_v + resolution:
+            raise sr.BenchError(f"code {c}: the threshold lies outside {centre[c] * 1e3:+.1f} +- {span_v * 1e3:.0f} mV")
         found[c] = (low[c] + high[c]) / 2
     return found
 
