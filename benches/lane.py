@@ -14,14 +14,19 @@ The steps, top to bottom:
      response and noise, the slicer's threshold gain, offset, aperture and clock-to-q, the
      ring's frequency over band, vctl, supply and temperature, the rotator's law and the
      charge pump's gain, the loop filter, and (bench model only) the PLL's phase-step response,
-     which no lane row reads (bench lane's blocks.json says "omitted": ["pll_step"]). They make
+     which no lane row reads (bench lane's blocks.json says "omitted": ["pll_step"]), and the
+     drift record (benches/blocks/drift.py: the pulse, the threshold law, the pump's current and
+     the ring at the corners of the operating box; no lane row reads it either). They make
      blocks.json, from which the model (model/) is built.
   2. (model) The model's own figures (model/report.py): jitter transfer at 0.1 UIpp
      (bandwidth, peaking), jitter tolerance at 500 kHz, the error-rate margins of the budget.
   3. The logic (rtl/, in Icarus through tb/train.py) trains on the model's plant. Bench model:
      from both ends of the band range at +100 and -100 ppm (lock_word_clocks is the worst of
-     the four), and through the drift case (trained at 0.665 V and 0 C, then the supply ramps
-     to 0.735 V and the junction to 105 C, and back): drift_errors. Bench lane: the one training
+     the four), and through the drift tour (trained at the corner's own supply and temperature,
+     then round the four corners of the box 0.665-0.735 V, 0-105 C, one quantity a leg, the
+     plant moving by the drift record: drift_tour): drift_errors, drift_margin_min_mv (the least
+     sampling margin over the tour) and drift_margin_trained_mv (over the hold at the trained
+     point before it). Bench lane: the one training
      whose codes it takes (+100 ppm, from band 0; its rows need no other, and bench model runs
      them), so that CI does not pay for them twice a corner. Nothing in the training reads the
      sent symbols: the logic sees the plant's slicer decisions only.
@@ -43,7 +48,8 @@ The steps, top to bottom:
      die, the training on the die's model with its trimmed offsets, then steps 4 and 5 on the die)
      and prints their figures under the seed's name (<seed>_symbol_errors, ...).
 
-Prints (name = number), bench model: lock_word_clocks, drift_errors, jtran_bandwidth_mhz,
+Prints (name = number), bench model: lock_word_clocks, drift_errors, drift_margin_min_mv,
+drift_margin_trained_mv, jtran_bandwidth_mhz,
 jtran_peaking_db, jtran_peak_mhz, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui,
 jtol_500khz_uipp and jtol_500khz_median_uipp (the least and the median over five seeds, the
 budget's random jitter drawn at the sampling instants), jtol_500khz_window_uipp (against the

@@ -402,7 +402,42 @@ Built at each corner from the blocks that the same bench run measured (benches/b
   DNL, vctl ripple and 7.03 sigma_t), seed 7.
 - plant.py: what the logic trains on: each 2 GHz cycle the sixteen decisions from the model's
   waveform at the sampling instants that phase_code gives through the PLL, with each slicer's
-  offset and the front end's noise; the ring from band, vctl, supply and temperature.
+  offset and the front end's noise; the ring from band, vctl, supply and temperature; with bench
+  model's drift record the pulse, the threshold law and Icp from supply and temperature too (The
+  drift tour, below).
+
+### The drift tour
+
+Bench `model` measures, besides the blocks at its corner's own point, the blocks at the corners
+of the operating box (0.665-0.735 V, 0-105 C) on the same process corner, passives and netlist
+(benches/blocks/drift.py; ss's point is the corner 0.665 V / 105 C and ff's 0.735 V / 0 C, so three
+corners there, four at tt): the front end's pulse from a PRBS7 run of 128 symbols at the corner,
+fitted on the record's own time grid, with its offset and common mode; the slicer's threshold
+law (the slicer with its thr_dac at the corner and at that common mode, the three codes of the
+record bisected within 50 mV of the record's thresholds to 0.39 mV); the charge pump's tail
+current ia + ib (an operating point of cp_dac into xor_cp, vctl held at the corner's lock vctl),
+which scales Icp; and the ring at the lock band and vctl. Bench lane does not measure them. The
+plant (model/plant.py [B]) moves every one of them linearly between the record's point and the
+corners (a fan of triangles over the box, exact at each measured point); the noise, the aperture,
+the rotator's law, the loop filter and the slicers' mismatch offsets stay at the record's values.
+The tour: the logic trains at the corner's own point (+100 ppm), holds there for 1,000 word
+clocks (drift_margin_trained_mv), then goes to the nearest box corner (tt only) and round the
+box's four edges back to it, one quantity moving a leg, 25,000 word clocks an edge (70 mV or 105 C
+in 50 us). Before issue 21 the case moved the ring alone, by its linear supply and temperature
+terms, and along the diagonal (0.665 V, 0 C to 0.735 V, 105 C and back) where the two cancel in
+the ring (docs/failures/model-drift-only-ring.md).
+
+Thresholds over supply and temperature. thr_dac's step follows the supply (2 a vdd / 256: 1.997 /
+2.207 mV a code at 0.665 / 0.735 V at the DAC's output, its header) and the slicer's threshold
+gain follows its input common mode, which the CTLE's output carries with the supply. The design
+keeps that law and the model carries it as measured, rather than referencing the DAC to a
+voltage that does not follow the supply: a fixed reference would not hold the input-referred
+threshold either (the slicer's gain at the common mode still moves it), the eye it must track
+moves with the supply and temperature as well (the pulse at the corners), and a reference and its
+buffer are a block the blocks page does not have; the DAC's reach at ss was sized on the law as
+it is (bench slicer_offset's outer_codes_spare_min). What the choice costs is read on the tour:
+the thresholds the training set at the trained point stay in codes while the eye and the volts a
+code move, and drift_margin_min_mv is the least margin that leaves.
 
 Sampling margin (the agreement row's figure, model/pulse.py): over the compared symbols, the
 least one-sided distance from a sample to any data threshold of the slicers that sampled it, on
@@ -498,9 +533,9 @@ Benches `model` and `lane` run one script (benches/lane.py) at tt, ss and ff. Bo
 blocks at the corner, build the model, and run the logic (the RTL in Icarus) on the model's
 plant. Bench `model`: the whole training at +100 and -100 ppm from band 31, the band search's one
 start (lock_word_clocks is the worst; the specification's "either end of the band range":
-`signoff/pending`, deviation-lock_time-one-start), and the drift case: trained at 0.665 V and 0 C, then 50,000
-word clocks while the supply ramps to 0.735 V and the junction warms to 105 C, and back
-(drift_errors). Bench `lane` runs the one training whose codes it takes (+100 ppm, from band 31)
+`signoff/pending`, deviation-lock_time-one-start), and the drift tour (The model, "The drift
+tour"): drift_errors, and the least sampling margin met on the tour, drift_margin_min_mv, beside
+the margin at the trained point, drift_margin_trained_mv. Bench `lane` runs the one training whose codes it takes (+100 ppm, from band 31)
 and goes on to the transistors, in one transient through ngspice's shared library
 (benches/ngspice_shared.py). Its start: two short helper runs of the clocking alone with vctl
 held at the logic's voltage (a probe for I's phase, then 2 reference periods of the whole PLL

@@ -64,6 +64,27 @@ raises `ValueError` on such a record.
     "step_s": ...,                    #   phase step applied (start off the lock point)
     "t_s": [...], "phase_error_s": [...],   # c0 against its lock point, per reference period
     "overshoot_s": ..., "settle_s": ...     #   settled within 1 ps after settle_s
+  },
+  "drift": {                          # optional; bench model only (benches/blocks/drift.py)
+    "box_vdd_v": [0.665, 0.735],      # the operating box (datasheet, Operating conditions)
+    "box_temp_c": [0.0, 105.0],
+    "points": [                       # each corner of the box that is not the record's own point
+      { "vdd_v": 0.735, "temp_c": 0.0,   # (ss and ff: three corners; tt: all four), at the
+                                      #   record's process corner, passives and netlist
+        "front_end": { "pulse_v": [...], "dc_v": ..., "cm_v": ... },
+                                      #   the PRBS7 run at the corner (128 symbols), fitted on
+                                      #   the record's own t0_s, dt_s and length
+        "slicer": { "thr_v_per_code": ..., "thr_offset_v": ... },
+                                      #   the slicer with its thr_dac at the corner and at its
+                                      #   front-end common mode cm_v: thr_dac's supply law and
+                                      #   the slicer's threshold gain as measured there
+        "icp_a_per_s": ...,           #   the record's Icp times the pump's tail current ia + ib
+                                      #   at the corner (at its lock vctl) over the same deck's
+                                      #   at the record's point
+        "ring_df_hz": ...,            #   the ring at the lock band and the record's lock vctl
+                                      #   at the corner, less the record's lock frequency
+        "lock_vctl_v": ... }          #   (not read by the model) the vctl of cp_op's deck
+    ]
   }
 }
 ```
@@ -78,7 +99,9 @@ plant.ring_hz(band, vctl_v)          # the divided-by-1 ring frequency (4 GHz at
 plant.cycle(phase_code, band_code, thr_codes, cal_en, lf_hold) -> din   # one 2 GHz cycle
 plant.clk_2g_period_s                # period of the cycle just made (ring / 2)
 plant.state                          # vctl_v, locked flag, sampling phase, time
-plant.set_conditions(vdd_v=..., temp_c=...)   # the drift case ramps these
+plant.set_conditions(vdd_v=..., temp_c=...)   # the drift tour moves these
+plant.margin_reset(tracking=True)    # start (False: stop) keeping the least sampling margin
+plant.margin_min_v                   # that least margin (V) since the reset, None before a decision
 plant.f_ref_hz                       # the reference the bench drives ref_clk with: (1 + ppm 1e-6) GHz
 slow_ring_scale(blocks)              # the ring_scale of the slow-oscillator case (module function)
 ```
@@ -116,6 +139,19 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
   `ring.vctl_range_v`. From the preset it locks within a few hundred cycles at any band that
   reaches 4 f_ref; at a band that cannot, vctl is driven to the end of the range and beats
   just inside it (no frequency detector), and `locked` stays false.
+- Supply and temperature (`set_conditions`). Without a `drift` record (bench lane's, the example,
+  the test records) only the ring moves, by `ring.df_dvdd_hz_per_v` and `ring.df_dtemp_hz_per_c`.
+  With one, the record's own point and the measured corners are the nodes of a fan of
+  triangles over the box (from the record's point to the corners in order round the box: four
+  at tt, two at ss and ff, whose point is a corner), and the pulse (the waveform table, `dc_v`
+  with it), `thr_v_per_code`, `thr_offset_v`, Icp and the ring's additive drift are linear
+  inside each triangle and exact at every node (`model/plant.py` [B]); conditions outside the
+  box raise `ValueError`. The noise, the aperture, the rotator's law, the loop filter and the
+  slicer offsets stay at the record's values.
+- Margin (`margin_reset`, `margin_min_v`): while tracking, every data decision's noiseless
+  one-sided distance to its threshold (the sampled symbol of the plant's own stream, its
+  offset included; the datasheet's sampling margin), the least kept. A bench figure: the logic
+  never sees it.
 - Cost: about 30-35 us of CPU a `cycle()` call (plain Python, no per-call arrays; the PRBS7
   stream is periodic, so the waveform is one precomputed table of 127 UI at 1/128 UI).
 
@@ -132,7 +168,9 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
   1 / (1 + L) to that step from `t_s[0]` (model/cdr.py, pll_step_check). A run that starts with
   vctl off its lock value is a frequency step and would not compare.
 - `ring.f_hz`: a larger band code is slower; `df_dvdd_hz_per_v` and `df_dtemp_hz_per_c` are
-  applied to every band.
+  applied to every band (without a drift record; with one, `ring_df_hz` of its corners is).
+- `drift.points[k].front_end.pulse_v`: as many samples as `front_end.pulse_v`, on its time grid
+  (t0_s, dt_s), so that the plant adds the pulses sample by sample.
 
 ## The model's functions (`model/`)
 
