@@ -16,9 +16,10 @@ that supply and temperature, and these figures, each measured on the transistors
                     thr_dac's supply law (its step follows vdd) and the slicer's threshold gain
                     at the corner's common mode into the model.
   icp_a_per_s       deck drift_<tag>/cp_op: the record's Icp times the ratio of the charge
-                    pump's tail current ia + ib (cp_dac at code 32, into xor_cp with ref, pa and
-                    pb low, vctl held at the corner's lock vctl) at the corner to the same
-                    deck's at the run's own point (deck drift_base/cp_op): the phase detector's
+                    pump's tail current ia + ib (cp_dac at code 32, into xor_cp with one tail on
+                    vctl and one on the dummy node, each pump at I/2 as at lock, vctl held at
+                    the corner's lock vctl) at the corner to the same deck's at the run's own
+                    point (deck drift_base/cp_op): the phase detector's
                     gain is 4 (ia + ib) a reference period (circuits/xor_cp.sp's header), so it
                     scales with that current
   ring_df_hz        decks ring_drift_temp0 / ring_drift_temp105: the ring and its buffers at the
@@ -64,6 +65,7 @@ DRIFT_SYMBOLS = 128               # PRBS7 symbols of a corner's pulse run (the r
 THR_SPAN_V = 0.05                 # bisection either side of the record's thresholds
 THR_STEPS = 8                     # 2 x 50 mV / 2^8 = 0.39 mV
 CP_CODE = 32                      # cp_dac code of deck cp_op (ia = ib)
+ND_TOLERANCE_V = 0.02             # deck cp_op: nd within this of vctl (the balancing amplifier in its range)
 F_REF_HZ = 1e9 * (1 + 100e-6)
 
 
@@ -123,15 +125,18 @@ def corner_slicer(run_c, cm_v, centres_v):
 
 
 def pump_current_a(run_c, vctl_v):
-    """ia + ib of cp_dac at code CP_CODE into xor_cp (ref, pa, pb low: both tails sunk from the
-    dummy node, which the balancing amplifier holds at vctl), vctl held at vctl_v; bias block
-    and the bench's 20 uA as the lane places them (deck cp_op)."""
+    """ia + ib of cp_dac at code CP_CODE (ia = ib) into xor_cp with ref and pb low and pa high:
+    XOR(pa, ref) sinks ia from vctl, XNOR(pb, ref) ib from the dummy node nd, so each pump
+    carries I/2, as at lock, and the balancing amplifier holds nd at vctl; vctl held at vctl_v;
+    the bias block and the bench's 20 uA as the lane places them (deck cp_op). (With pa low too
+    both tails came from nd, the pumps had to carry I, and the amplifier left nd 45-95 mV below
+    vctl: signoff sim runs build/dev/d21_tt, d21_ss of 2026-12-21.)"""
     bits = common.bits_of(CP_CODE, 6)
     body = f"""
 {common.parts_includes(["bias_source.sp"])}
 {common.supplies()}
 {common.bias_lines()}
-{common.ties([(f"p{k}", bit) for k, bit in enumerate(bits)] + [("pa", 0), ("pb", 0), ("ref", 0)])}
+{common.ties([(f"p{k}", bit) for k, bit in enumerate(bits)] + [("pa", 1), ("pb", 0), ("ref", 0)])}
 Xcpdac p0 p1 p2 p3 p4 p5 iad ibd nbias vdd vss cp_dac
 Vmia ia iad 0
 Vmib ib ibd 0
@@ -149,6 +154,9 @@ echo nd_v = $&ndv
     got = spice_run.figures(text, ["pump_isum_a", "nd_v"], f"{run_c.folder}/cp_op")
     if not got["pump_isum_a"] > 0:
         raise spice_run.BenchError(f"cp_op at {run_c.folder}: the pump's tail current {got['pump_isum_a']:g} A is not positive")
+    if abs(got["nd_v"] - vctl_v) > ND_TOLERANCE_V:
+        raise spice_run.BenchError(f"cp_op at {run_c.folder}: the balancing amplifier holds nd at {got['nd_v']:.4f} V against "
+                                   f"vctl {vctl_v:.4f} V: not the lock's operating point")
     return got["pump_isum_a"], got["nd_v"]
 
 
