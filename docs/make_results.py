@@ -113,7 +113,8 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("acquire_ref_periods", ""), ("acquire_locked", ""), ("tx_alignment_error_ps", "ps"), ("band_code", ""),
                  ("phase_code", ""), ("vctl_start_v", "V"), ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", ""),
                  ("model_cpu_s", "CPU s"), ("lane_cpu_s", "CPU s"), ("load_average_1min", "")]
-MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwidth_mhz", "MHz"),
+MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("drift_margin_min_mv", "mV"), ("drift_margin_trained_mv", "mV"),
+                  ("jtran_bandwidth_mhz", "MHz"),
                   ("jtran_peaking_db", "dB"), ("jtran_peak_mhz", "MHz"), ("jtol_500khz_uipp", "UIpp"),
                   ("jtol_500khz_median_uipp", "UIpp"), ("jtol_500khz_window_uipp", "UIpp"),
                   ("timing_window_low_ps", "ps"), ("timing_window_high_ps", "ps"), ("ber1e12_voltage_margin_mv", "mV"),

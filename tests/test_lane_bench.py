@@ -338,3 +338,21 @@ def test_drift_tour_goes_round_the_box_one_quantity_a_leg(point):
     assert tour["hold_words"] == lane.DRIFT_HOLD_WORDS
     with pytest.raises(ValueError, match="outside the box"):
         lane.drift_tour(0.74, 25.0)
+
+
+def test_training_refuses_a_malformed_tour_before_it_runs(tmp_path):
+    """tb/train.py: a tour is {"legs": [...], "hold_words": M}, a leg {"words", "vdd_v", "temp_c"};
+    a bad one fails with ValueError before Icarus starts (the bench's tour passes)."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    tour = lane.drift_tour(0.70, 25.0)
+    assert train.legs_of(tour) == tour["legs"]
+    assert train.legs_of(tour["legs"][0]) == [tour["legs"][0]]
+    path = tmp_path / "blocks.json"
+    path.write_text("{}")
+    for bad in ({"legs": []}, {"legs": tour["legs"], "hold_words": -1}, {"legs": tour["legs"], "extra": 1},
+                {"legs": [{"words": 0, "vdd_v": [0.7, 0.7]}]}, {"legs": [{"words": 10, "vdd_v": [0.7]}]},
+                {"legs": [{"words": 10, "supply": [0.7, 0.7]}]}):
+        with pytest.raises(ValueError):
+            train.train_on_model(path, ppm=100.0, out_dir=tmp_path / "out", drift=bad)
+    assert not (tmp_path / "out").exists()
