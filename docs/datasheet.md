@@ -978,7 +978,8 @@ search (band_search-over-speed-start, band_search-aliased-count), the PRBS check
 (prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
 bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, mismatch-lane-nominal-model, lane-data-step, lane-eye-width-clipped,
-rx_lane-supply-port-place) and the channel (channel-degenerate-branches).
+rx_lane-supply-port-place), the channel (channel-degenerate-branches) and the model's drift case
+(model-drift-only-ring, drift-pump-operating-point).
 
 ## What is not met or not built yet
 
