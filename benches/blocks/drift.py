@@ -65,7 +65,7 @@ DRIFT_SYMBOLS = 128               # PRBS7 symbols of a corner's pulse run (the r
 THR_SPAN_V = 0.05                 # bisection either side of the record's thresholds
 THR_STEPS = 8                     # 2 x 50 mV / 2^8 = 0.39 mV
 CP_CODE = 32                      # cp_dac code of deck cp_op (ia = ib)
-ND_TOLERANCE_V = 0.02             # deck cp_op: nd within this of vctl (the balancing amplifier in its range)
+ND_TOLERANCE_V = 0.035            # deck cp_op: nd within this of vctl (the amplifier in its range; docs/failures/drift-pump-operating-point.md)
 F_REF_HZ = 1e9 * (1 + 100e-6)
 
 
