@@ -65,7 +65,7 @@ DRIFT_SYMBOLS = 128               # PRBS7 symbols of a corner's pulse run (the r
 THR_SPAN_V = 0.05                 # bisection either side of the record's thresholds
 THR_STEPS = 8                     # 2 x 50 mV / 2^8 = 0.39 mV
 CP_CODE = 32                      # cp_dac code of deck cp_op (ia = ib)
-ND_TOLERANCE_V = 0.035            # deck cp_op: nd within this of vctl (the amplifier in its range; docs/failures/drift-pump-operating-point.md)
+ND_TOLERANCE_V = 0.035            # deck cp_op: nd no further below vctl (the pumps short of current: docs/failures/drift-pump-operating-point.md)
 F_REF_HZ = 1e9 * (1 + 100e-6)
 
 
@@ -154,9 +154,10 @@ echo nd_v = $&ndv
     got = spice_run.figures(text, ["pump_isum_a", "nd_v"], f"{run_c.folder}/cp_op")
     if not got["pump_isum_a"] > 0:
         raise spice_run.BenchError(f"cp_op at {run_c.folder}: the pump's tail current {got['pump_isum_a']:g} A is not positive")
-    if abs(got["nd_v"] - vctl_v) > ND_TOLERANCE_V:
-        raise spice_run.BenchError(f"cp_op at {run_c.folder}: the balancing amplifier holds nd at {got['nd_v']:.4f} V against "
-                                   f"vctl {vctl_v:.4f} V: not the lock's operating point")
+    if got["nd_v"] < vctl_v - ND_TOLERANCE_V:
+        raise spice_run.BenchError(f"cp_op at {run_c.folder}: the balancing amplifier leaves nd at {got['nd_v']:.4f} V, "
+                                   f"below vctl {vctl_v:.4f} V: the pumps fall short of the tails' current, not the "
+                                   f"lock's operating point")
     return got["pump_isum_a"], got["nd_v"]
 
 

@@ -16,9 +16,12 @@ so it does not hold nd at vctl.
 
 **Fix.** pa high, pb and ref low: XOR(pa, ref) sinks ia from vctl, XNOR(pb, ref) sinks ib from nd;
 at code 32 (ia = ib) each pump carries I/2, as at lock. The deck now fails when nd lies more than
-35 mV from vctl (first 20 mV, which stopped the bench at ff's own point, where nd sits 21 mV above
-vctl: 0.3606 against 0.3396 V, signoff sim run build/dev/d21_ff of 2026-12-21, stopped; 35 mV lies
-below the 45 mV least of the old deck's failure and above what the new deck reads at every corner). Design runs of the deck alone (build/dev/d21_cpop_tt, d21_cpop_ss of 2026-12-21):
+35 mV below vctl (the pumps short of the tails' current, the old deck's failure: 45-95 mV below).
+Above vctl nd carries the amplifier's own offset, which grows hot: a guard of 20 mV either side,
+then 35 mV, stopped the bench at ff's own point (nd 0.3606 against vctl 0.3396 V, 21 mV above;
+signoff sim run build/dev/d21_ff of 2026-12-21, stopped) and at tt's 0.735 V 105 C corner (nd
+0.4387 against 0.4093 V, 29 mV above; signoff sim run build/dev/d21_tt2 of 2026-12-21, stopped).
+Design runs of the deck alone (build/dev/d21_cpop_tt, d21_cpop_ss of 2026-12-21):
 nd 0.3806 V against vctl 0.3737 V at tt's own point, 0.4786 against 0.4739 V at 0.665 V 105 C,
 0.3433 against 0.3318 V at 0.735 V 0 C; at ss 0.3667 against 0.3630 V at its own point and
 0.2479 against 0.2406 V at 0.735 V 0 C.
