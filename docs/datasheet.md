@@ -427,6 +427,46 @@ in 50 us). Before issue 21 the case moved the ring alone, by its linear supply a
 terms, and along the diagonal (0.665 V, 0 C to 0.735 V, 105 C and back) where the two cancel in
 the ring (docs/failures/model-drift-only-ring.md).
 
+The corners as measured (bench model under signoff, runs build/dev/d21_tt2, d21_ss2 and d21_ff of
+2026-12-21 at 620ceb1; the corner's own point first, marked *): the pulse's main cursor, the
+front end's output common mode, the threshold step at the slicer input, the ring's drift at the
+lock band and vctl, the vctl of 4 x the reference there, and Icp against the record's:
+
+| bench corner | box corner | cursor | cm | threshold step | ring drift | lock vctl | Icp |
+|---|---|---|---|---|---|---|---|
+| tt | * 0.70 V, 25 C | 72.84 mV | 0.5210 V | 2.1576 mV | 0 | 0.3737 V | 1 |
+| tt | 0.665 V, 0 C | 71.94 mV | 0.5091 V | 2.0020 mV | -26.7 MHz | 0.3786 V | 0.995 |
+| tt | 0.735 V, 0 C | 75.94 mV | 0.5423 V | 2.2888 mV | +253.2 MHz | 0.3318 V | 0.987 |
+| tt | 0.735 V, 105 C | 70.28 mV | 0.5220 V | 2.3682 mV | -181.5 MHz | 0.4093 V | 1.021 |
+| tt | 0.665 V, 105 C | 67.26 mV | 0.4878 V | 2.0691 mV | -436.3 MHz | 0.4739 V | 1.023 |
+| ss | * 0.665 V, 105 C | 70.02 mV | 0.4967 V | 2.0142 mV | 0 | 0.3630 V | 1 |
+| ss | 0.665 V, 0 C | 74.43 mV | 0.5173 V | 1.9531 mV | +378.6 MHz | 0.2972 V | 0.970 |
+| ss | 0.735 V, 0 C | 79.08 mV | 0.5512 V | 2.2400 mV | +725.1 MHz | 0.2406 V | 0.941 |
+| ss | 0.735 V, 105 C | 73.61 mV | 0.5317 V | 2.3071 mV | +291.0 MHz | 0.3117 V | 0.987 |
+| ff | * 0.735 V, 0 C | 71.57 mV | 0.5358 V | 2.3499 mV | 0 | 0.3396 V | 1 |
+| ff | 0.665 V, 0 C | 68.09 mV | 0.5032 V | 2.0477 mV | -281.0 MHz | 0.3883 V | 1.010 |
+| ff | 0.735 V, 105 C | 65.93 mV | 0.5158 V | 2.4231 mV | -358.9 MHz | 0.4040 V | 1.033 |
+| ff | 0.665 V, 105 C | 63.28 mV | 0.4820 V | 2.1179 mV | -611.5 MHz | 0.4655 V | 1.037 |
+
+The tour on them (same runs; the least margin of each leg in the bench's log, model.log):
+
+| bench corner | drift_errors | bits | drift_margin_trained_mv | drift_margin_min_mv | where | model_cpu_s (load) | drift record, CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 3,632,000 | 42.15 | 27.65 | the 105 C edge (27.65-27.68 mV on the legs at 105 C, 32.3-33.0 at 0 C) | 731.9 (20.0) | 140 |
+| ss | 0 | 3,232,000 | 47.50 | 33.67 | the 0 C edge (33.67 mV on the leg from 0.665 to 0.735 V at 0 C, 35.8-35.9 at 105 C) | 525.1 (27.0) | 88 |
+| ff | 0 | 3,232,000 | 35.86 | 24.31 | near 0.665 V, 0 C (24.31 mV on the 0 C leg from 0.665 V, 25.17 on the 0.665 V leg into it, 27.4-27.6 at 105 C) | 672.2 (21.5) | 108 |
+
+Before the tour (the diagonal, the ring alone; signoff sim run build/dev/d21_base_tt of 2026-12-21
+at a2cd2dc, load 11.0) bench model took 571.8 CPU s at tt; the drift record costs 88-140 CPU s of
+ngspice a corner in the runs above (its four pulse runs about half of it at tt), the tour's one
+training about what the two of the diagonal did. The loads of these runs (20-27 as they ended)
+make their totals comparable only with each other.
+
+The corners' pulses come from 128 symbols where the record's own comes from 160: at tt's own
+point the 128-symbol fit lies within 0.13 mV a sample of the record's (0.04 mV rms; its
+peak-distortion height 66.26 mV against 67.39 mV; design run build/dev/d21_pulse128_tt of
+2026-12-21), so the corners carry that much of the method beside what moved.
+
 Thresholds over supply and temperature. thr_dac's step follows the supply (2 a vdd / 256: 1.997 /
 2.207 mV a code at 0.665 / 0.735 V at the DAC's output, its header) and the slicer's threshold
 gain follows its input common mode, which the CTLE's output carries with the supply. The design

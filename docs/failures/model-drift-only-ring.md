@@ -34,4 +34,14 @@ round the box's four edges back to it, one quantity a leg, 25,000 word clocks an
 keeps the least noiseless sampling margin, printed as drift_margin_min_mv beside drift_errors
 (and drift_margin_trained_mv, over the hold).
 
-**Figure after.** FIGURES
+**Figure after.** Bench model under signoff at 620ceb1 (runs build/dev/d21_tt2, d21_ss2, d21_ff
+of 2026-12-21, load average 20.0 / 27.0 / 21.5 as they ended): drift_errors 0 / 0 / 0 at tt / ss /
+ff over 3,632,000 / 3,232,000 / 3,232,000 bits; the least sampling margin on the tour,
+drift_margin_min_mv, 27.65 / 33.67 / 24.31 mV against 42.15 / 47.50 / 35.86 mV at the trained
+point (drift_margin_trained_mv): tt's least on its 105 C edge, ss's and ff's on the 0 C edge from
+0.665 V. The ring's lock vctl over the box: 0.3318-0.4739 V at tt, 0.2406-0.3630 V at ss,
+0.3396-0.4655 V at ff (the lock band at the record's point; datasheet, The model, "The drift
+tour", for every corner's pulse, threshold step, ring drift and Icp). lock_word_clocks 13406 /
+12883 / 11492, jtran 7.17 / 7.63 / 7.24 MHz with 0.46 dB of peaking: the rows met as before.
+model_cpu_s 731.9 / 525.1 / 672.2 (the drift record 140 / 88 / 108 CPU s of ngspice), against
+571.8 at tt before the change (build/dev/d21_base_tt, load 11.0).
