@@ -61,7 +61,9 @@ vctl_trend_mv, sampling_offset_ps, band_code, phase_code,
 acquire_ref_periods, acquire_locked, tx_alignment_error_ps (the transmitter against the
 reference in the compared window, against the training's end), vctl_start_v, thr_code_0 ..
 thr_code_7, eye_height_model_error_pct, sampling_margin_model_error_pct, data_cpu_s_per_bit (the
-lane's transient, its probe and acquisition included), start_codes_from_logic, lane_cpu_s (the
+lane's transient, its probe and acquisition included), start_codes_from_logic (1 when the band,
+phase and threshold codes that the lane's deck drives, read back from that deck, equal the logic's
+registers at the hand-over; 0 when one differs: codes_on_deck), lane_cpu_s (the
 whole bench's CPU seconds, ngspice and Icarus included) and load_average_1min.
 """
 
@@ -232,6 +234,72 @@ def lane_instance(band, phase, thr_codes, metered=False):
         line += " " + pin
     return "\n".join(lines + [line + (" rx_lane_metered" if metered else " rx_lane")])
 
+
+
+# ----------------------------------------------------------------------------- the codes as the deck drives them
+# rx_lane's code ports (circuits/rx_lane.sp, its header's Ports): band b0 (LSB) .. b4, rotator code
+# p0 (LSB) .. p7, threshold code of slicer k tk_0 (LSB) .. tk_7
+CODE_PORTS = {"band_code": [f"b{i}" for i in range(5)], "phase_code": [f"p{i}" for i in range(8)],
+              **{f"thr_code_{k}": [f"t{k}_{i}" for i in range(8)] for k in range(8)}}
+RAIL_BITS = {"vdd": 1, "0": 0}     # the nets a code pin is tied to in the lane's deck (lane_instance)
+
+
+def _joined_lines(text):
+    """The lines of a netlist with '+' continuations joined, comments dropped."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def codes_on_deck(deck_path, instance="Xlane"):
+    """{band_code, phase_code, thr_code}: the codes that the deck drives into the lane instance, read
+    from the deck file that ngspice loaded: the instance's nets on the code ports of its subcircuit,
+    whose port list is read from the file among the deck's .include files that defines it; a code
+    pin on a net other than the supply or ground decodes as None."""
+    deck_path = pathlib.Path(deck_path)
+    deck = _joined_lines(deck_path.read_text())
+    element = [line.split() for line in deck if line.split()[0].lower() == instance.lower()]
+    if len(element) != 1:
+        raise spice_run.BenchError(f"{deck_path}: {len(element)} instances {instance}, not one")
+    nets, cell = element[0][1:-1], element[0][-1]
+    ports = None
+    for line in deck:
+        words = line.split()
+        if words[0].lower() == ".include":
+            path = pathlib.Path(words[1].strip('"'))
+            path = path if path.is_absolute() else deck_path.parent / path
+            for inner in _joined_lines(path.read_text()) if path.is_file() else []:
+                head = inner.split()
+                if head[:2] == [".subckt", cell]:
+                    ports = head[2:]
+    if ports is None:
+        raise spice_run.BenchError(f"{deck_path}: no included file defines .subckt {cell}")
+    if len(ports) != len(nets):
+        raise spice_run.BenchError(f"{deck_path}: {instance} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+    net_of = dict(zip(ports, nets))
+    found = {}
+    for name, pins in CODE_PORTS.items():
+        if any(pin not in net_of for pin in pins):
+            raise spice_run.BenchError(f"{deck_path}: {cell} has no port {[pin for pin in pins if pin not in net_of]}")
+        bits = [RAIL_BITS.get(net_of[pin]) for pin in pins]
+        found[name] = None if None in bits else sum(bit << i for i, bit in enumerate(bits))
+    return {"band_code": found["band_code"], "phase_code": found["phase_code"],
+            "thr_code": [found[f"thr_code_{k}"] for k in range(8)]}
+
+
+def starts_from_logic(driven, registers):
+    """start_codes_from_logic: 1 when the deck drives the lane with exactly the codes of the logic's
+    registers at the hand-over (band, phase and the eight thresholds), 0 when one differs or the
+    registers were not read."""
+    if not registers:
+        return 0
+    want = {"band_code": int(registers["band_code"]), "phase_code": int(registers["phase_code"]),
+            "thr_code": [int(c) for c in registers["thr_code"]]}
+    return int(driven == want)
 
 
 def ref_source(t_start_s=0.0, continued=False):
@@ -703,13 +771,25 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V):
     Left to its default the plant draws a 10 mV sigma set (tb/truth.py seeded_offsets_v, up to
     16.6 mV), and the offset trim folds that set into the codes that the nominal lane then uses
     (issue 13, Why 2: the model's least sampling margin fell from about 38-41 mV to 27-29 mV).
-    offsets_v: a mismatched die's offsets in their place (benches/mismatch_lane.py [O])."""
+    offsets_v: a mismatched die's offsets in their place (benches/mismatch_lane.py [O]).
+    The lane takes the codes of the logic's registers at the lock (the record's "registers"), which
+    start_codes_from_logic reads the lane's deck back against."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
     ppm, band_start = HANDOVER_RUN
     codes = train.train_on_model(blocks_path, ppm=ppm,
                                  out_dir=pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
                                  max_word_clocks=MAX_WORD_CLOCKS, offsets_v=list(offsets_v))
+    if codes["lock_word_clocks"] is not None and codes.get("registers"):
+        # the hand-over: the codes of the logic's registers (read through its register port at the
+        # lock, tb/test_logic.py train_job), which the lane's deck is read back against
+        regs = codes["registers"]
+        ports = {"band_code": codes["band_code"], "phase_code": codes["phase_code"], "thr_code": list(codes["thr_code"])}
+        if ports != {"band_code": regs["band_code"], "phase_code": regs["phase_code"], "thr_code": list(regs["thr_code"])}:
+            log.write(f"the logic's ports {ports} moved from its registers {regs} in the word clocks of the reads: "
+                      f"the lane takes the registers\n")
+        codes = dict(codes, band_code=int(regs["band_code"]), phase_code=int(regs["phase_code"]),
+                     thr_code=[int(c) for c in regs["thr_code"]])
     if codes["lock_word_clocks"] is None:
         raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
                                    f"({codes['state']}, fail register {codes['fail']}): the lane has no codes to start "
@@ -840,7 +920,12 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None):
     # CPU seconds of the lane's transient (probe, acquisition and data) per bit of simulated time
     # (two bits a UI over the whole run)
     figures["data_cpu_s_per_bit"] = cpu_data / (2 * lane.t_stop_s / UI_S)
-    figures["start_codes_from_logic"] = 1
+    # the codes as the lane's deck drives them, read back against the logic's registers
+    driven = codes_on_deck(pathlib.Path(run.folder) / "lane_run.sp")
+    figures["start_codes_from_logic"] = starts_from_logic(driven, codes.get("registers"))
+    lane.say(f"the lane's deck drives band {driven['band_code']}, phase {driven['phase_code']}, thresholds "
+             f"{driven['thr_code']}; the logic's registers {codes.get('registers')}: start_codes_from_logic = "
+             f"{figures['start_codes_from_logic']}")
     return figures
 
 

@@ -36,30 +36,50 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      lane made 20 symbol errors in 130 with its best-phase eyes 104-116 mV open (signoff sim run
      build/dev/lane_ss_seeds of 2026-12-20): the phase that the training chooses depends on the
      die's clocking, which only the die's own blocks carry.
-  3. The rest of the training on the die's model, its plant's slicers at the offsets that put the
-     model's trimmed die where the transistors' is. offset_trim's zero code is the largest code
-     whose decisions are still 1 at zero input, so on the transistors the slicer's offset lies
-     between the thresholds of codes Z_k and Z_k + 1, and the plant (model/plant.py [D]: 1 when
-     v + offset_k > thr_offset_v + (code - 128) thr_v_per_code) gets the middle of that interval:
-        offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code                         [O]
-     The model's own trim then finds Z_k again; zero_code_disagreements counts the slicers where it
-     does not (the training's codes are the model die's, so a disagreement would move that
-     slicer's thresholds by its difference).
+  3. The rest of the training on the die's model, with the CTLE's offset counted once. The trim
+     runs with the CTLE's input nulled (cal = 1), so each zero code holds the CTLE's cal-mode output
+     offset v_cal beside the slicer's own offset s_k (its DAC's included): offset_trim's zero code
+     is the largest code whose decisions are still 1 at zero input, so on the transistors
+     v_cal + s_k lies between the thresholds of codes Z_k and Z_k + 1, and the middle of that
+     interval is
+        o_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code  (~ v_cal + s_k)               [O]
+     v_cal is read from the trim's own decks (v(sp) - v(sn) at t = 0 of each trim trial, their
+     median: trim_cal_offset_v), so that
+        s_k = o_k - v_cal                                                                   [S]
+     The die's pulse fit (its front end in data mode) carries the CTLE's data-mode offset as its DC
+     term dc_v. Until issue 21 the plant's slicers got o_k and the pulse kept dc_v, so in data mode
+     the model's slicers saw dc_v + v_cal + s_k: the CTLE's offset twice (dc_v -16.9 / +13.2 /
+     -7.6 mV for mm15 / mm24 / mm01 at ss; docs/failures/mismatch-lane-double-counted-offset.md).
+     Which side holds it now: the slicers hold v_cal, the pulse only what data mode adds to it.
+        plant slicer offsets   o_k = v_cal + s_k                                            [O]
+        plant pulse DC term    dc_v - v_cal                                                 [C]
+     The reason is the plant's calibration mode (model/plant.py: with cal_en the slicers see
+     v = 0, the front end's output nulled): in the model the trim's condition, the CTLE's cal-mode
+     offset at the slicers, can stand nowhere but in the slicers' offsets, so that the model's trim
+     finds Z_k again (zero_code_disagreements counts the slicers where it does not: the
+     training's codes are the model die's). In data mode the model's slicers then see
+     (dc_v - v_cal) + v_cal + s_k = dc_v + s_k, the die's CTLE offset once, as on the transistors.
+     The training reads the die's blocks with [C] (training_blocks: blocks_training.json, every
+     other record the die's own); bench lane's own comparison of model and transistors reads the
+     die's blocks as measured (blocks.json), against the thresholds of step 4.
   4. The transistor lane from the training's codes (lane.lane_steps on the die's files: its held
      clock runs and its one transient, acquiring from the logic's codes and carrying data on, all
-     on the die's instances), with the nominal lane's rules. Its eyes'
-     margins are taken against the die's thresholds, thr_offset_v + (code_k - 128) thr_v_per_code -
-     offset_k with the offsets of [O] (each within half a DAC step of the transistors' own, which
-     the trim places between two codes' thresholds); against the codes' nominal thresholds the
-     first run of seed mm01 at ss read a sampling margin of -33 mV on a lane that decided all 130
-     symbols right (design run build/dev/seedtest of 2026-12-20).
+     on the die's instances), with the nominal lane's rules. Its eyes' margins are taken against
+     the thresholds that the transistors' v(sp) - v(sn), which carries the CTLE's data-mode offset
+     itself, meets: thr_offset_v + (code_k - 128) thr_v_per_code - s_k, the slicers' own offsets of
+     [S] (each within half a DAC step of the transistors' own, which the trim places between two
+     codes' thresholds). Against the codes' nominal thresholds the first run of seed mm01 at ss
+     read a sampling margin of -33 mV on a lane that decided all 130 symbols right (design run
+     build/dev/seedtest of 2026-12-20); against o_k (the CTLE's offset taken off a second time)
+     the margins read up to about 17 mV too well on one side (issue 21, Why 5).
 Nothing in it reads the sent symbols but the bench's own error count, as in the nominal lane.
 
 Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane.lane_steps
-(symbol_errors, eye_height_min_mv, sampling_margin_mv, margin_*, lock_drift_ps, ...), zero_code_k and
-the trim's fail bits (trim_fail_bits), outer_codes_spare_min (the least of thr_code and 255 -
-thr_code over the four outer data slicers), zero_code_disagreements, and seed_cpu_s (the seed
-process's CPU seconds, ngspice and Icarus included).
+(symbol_errors, eye_height_min_mv, sampling_margin_mv, margin_*, lock_drift_ps,
+start_codes_from_logic, ...), zero_code_k and the trim's fail bits (trim_fail_bits),
+outer_codes_spare_min (the least of thr_code and 255 - thr_code over the four outer data slicers),
+zero_code_disagreements, trim_cal_offset_mv (v_cal of [S]), front_end_dc_mv (the die's pulse fit's
+dc_v), and seed_cpu_s (the seed process's CPU seconds, ngspice and Icarus included).
 """
 
 import json
@@ -186,6 +206,30 @@ def plant_offsets_v(zero_codes, thr_offset_v, thr_v_per_code):
     return [thr_offset_v + (int(z) - THR_ZERO_CODE + 0.5) * thr_v_per_code for z in zero_codes]
 
 
+def trim_cal_offset_v(trim_record, tag):
+    """v_cal of [S]: the CTLE's cal-mode output offset, v(sp) - v(sn) at t = 0 of each of the trim's
+    trials (tb/offset_trim_cosim.py records it a step), their median."""
+    steps = trim_record["seeds"][tag].get("steps", [])
+    values = [float(step["cal_offset_mv"]) * 1e-3 for step in steps if "cal_offset_mv" in step]
+    if not values or not all(np.isfinite(values)):
+        raise sr.BenchError(f"seed {tag}: the trim's record holds no cal-mode CTLE offset (steps: {len(steps)})")
+    return float(np.median(values))
+
+
+def own_offsets_v(trim_offsets_v, cal_offset_v):
+    """[S]: the slicers' own offsets, the trim's [O] less the CTLE's cal-mode offset."""
+    if len(trim_offsets_v) != 8 or not np.isfinite(cal_offset_v):
+        raise ValueError(f"own_offsets_v needs 8 offsets and a finite cal offset, not {trim_offsets_v!r}, {cal_offset_v!r}")
+    return [float(o) - float(cal_offset_v) for o in trim_offsets_v]
+
+
+def training_blocks(blocks, cal_offset_v):
+    """[C]: the die's blocks for its training, the pulse's DC term less the CTLE's cal-mode offset
+    (which the plant's slicers hold, [O]); every other record as measured."""
+    front = dict(blocks["front_end"], dc_v=float(blocks["front_end"]["dc_v"]) - float(cal_offset_v))
+    return dict(blocks, front_end=front)
+
+
 def outer_spare(thr_codes):
     """The least number of DAC codes beyond an outer data slicer's threshold (either end)."""
     return min(min(thr_codes[k], 255 - thr_codes[k]) for k in OUTER_SLICERS)
@@ -229,20 +273,32 @@ def seed_job(job_path):
             # 2. the blocks measured on the die: every instance the decks place is the die's
             common.LANE_SP = die_lane
             blocks = measure_all.measure_blocks(die, pll_step_response=False)
-            # 3. the rest of the training on the die's model, its slicers at [O]
+            # 3. the rest of the training on the die's model, the CTLE's offset counted once: the
+            # plant's slicers at [O] (v_cal + s_k), its pulse's DC term at [C] (dc_v - v_cal)
             slicer = blocks["slicer"]
-            offsets = plant_offsets_v(zero, slicer["thr_offset_v"], slicer["thr_v_per_code"])
-            codes = lane_bench.train_handover(die, die.folder / "blocks.json", log, offsets_v=offsets)
+            trim_offsets = plant_offsets_v(zero, slicer["thr_offset_v"], slicer["thr_v_per_code"])
+            cal_offset = trim_cal_offset_v(trim, tag)
+            own = own_offsets_v(trim_offsets, cal_offset)
+            trained_on = die.folder / "blocks_training.json"
+            trained_on.write_text(json.dumps(training_blocks(blocks, cal_offset), indent=1) + "\n")
+            log.write(f"the CTLE's cal-mode offset in the trim's decks {cal_offset * 1e3:+.2f} mV, the die's pulse "
+                      f"fit's dc_v {blocks['front_end']['dc_v'] * 1e3:+.2f} mV: the training's pulse DC term "
+                      f"{(blocks['front_end']['dc_v'] - cal_offset) * 1e3:+.2f} mV ({trained_on.name}); the slicers' "
+                      f"own offsets {[round(o * 1e3, 2) for o in own]} mV\n")
+            codes = lane_bench.train_handover(die, trained_on, log, offsets_v=trim_offsets)
             model_zero = [int(z) for z in codes.get("zero_codes", [])]
             if len(model_zero) != 8:
                 raise sr.BenchError(f"the training's record has no eight zero codes ({codes.get('zero_codes')!r})")
             # 4. the transistor lane from the training's codes
-            figures = lane_bench.lane_steps(die, log, blocks, codes, lane_sp=die_lane, offsets_v=offsets)
+            # (the transistors' v(sp) - v(sn) carries the CTLE's offset itself: the slicers' own, [S])
+            figures = lane_bench.lane_steps(die, log, blocks, codes, lane_sp=die_lane, offsets_v=own)
         for k in range(8):
             figures[f"zero_code_{k}"] = zero[k]
         figures["trim_fail_bits"] = sum(fails)
         figures["zero_code_disagreements"] = sum(a != b for a, b in zip(zero, model_zero))
         figures["outer_codes_spare_min"] = outer_spare(list(codes["thr_code"]))
+        figures["trim_cal_offset_mv"] = cal_offset * 1e3
+        figures["front_end_dc_mv"] = blocks["front_end"]["dc_v"] * 1e3
         figures["mismatch_devices"] = draws + rest
         figures["seed_cpu_s"] = cpu_s() - cpu0
         out.write_text(json.dumps({"figures": figures}))

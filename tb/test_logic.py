@@ -945,7 +945,11 @@ async def train_job(dut):
     st, words = await train(h, ARGS.get("band_start", 31), ARGS.get("max_word_clocks", 100000), blocks=blocks)
     lock_words = h.words - w_reset if (st["state"] == bench.S_DONE and st["locked"]) else None
     fail_bits, _ = await h.read_fail()
-    record = {"band_code": h.ctl[1], "phase_code": h.ctl[0], "thr_code": list(h.ctl[2]),
+    # the codes in the logic's registers at the hand-over (BAND, PHASE, THR0..3 through the register
+    # port): bench lane starts its transistor lane from these, and reads its deck back against them
+    registers = {"band_code": (await h.read(bench.REG_BAND)) & 0x1F, "phase_code": (await h.read(bench.REG_PHASE)) & 0xFF,
+                 "thr_code": await h.read_pairs(bench.REG_THR0, 4)}
+    record = {"band_code": h.ctl[1], "phase_code": h.ctl[0], "thr_code": list(h.ctl[2]), "registers": registers,
               "vctl_v": float(plant.state["vctl_v"]), "lock_word_clocks": lock_words,
               "max_clk_2g_hz": h.max_clk_2g_hz, "fail_bits": fail_bits,
               "state": bench.STATE_NAMES[st["state"]], "fail": await h.read(bench.REG_FAIL),

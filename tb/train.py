@@ -12,7 +12,9 @@ model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
   thresholds settled; None when training failed), state ('done' or 'failed'), fail (the FAIL
   register), errors_after_lock (PRBS checker count over check_words word clocks after lock, or over
   the drift ramp), bits_checked_after_lock, phase_code_end, thr_code_end, vctl_v_end,
-  zero_codes (offset_trim's 8 zero codes, the ZERO registers read at the very end), plant_state,
+  zero_codes (offset_trim's 8 zero codes, the ZERO registers read at the very end), registers
+  ({band_code, phase_code, thr_code}: the BAND, PHASE and THR0..3 registers read through the register
+  port at the lock, just before band_code ... and plant_state are sampled), plant_state,
   trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
   lf_hold, train_state, vctl_v), cpu_s, run_dir.
 drift: None, or {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}: the plant trains at the

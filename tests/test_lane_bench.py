@@ -315,3 +315,69 @@ def test_acquisition_stops_only_on_a_settled_drift():
     assert [k for k in range(len(tt)) if lane.acquired(tt[:k + 1])] == [len(tt) - 1]
     assert not lane.acquired([-6.54, +0.28])
     assert not lane.acquired([+0.5])
+
+
+def _lane_deck(tmp_path, band, phase, thr, instance_line=None):
+    """A deck as Lane.lane_run writes it: the metered lane included, its instance from lane_instance."""
+    metered = tmp_path / "rx_lane_metered.sp"
+    lane.metered_lane(ROOT / "circuits" / "rx_lane.sp", metered)
+    deck = tmp_path / "lane_run.sp"
+    line = instance_line if instance_line is not None else lane.lane_instance(band, phase, thr, metered=True)
+    deck.write_text(f'* lane_run at tt\n.include "{tmp_path / "header.spice"}"\n.include "{metered}"\n'
+                    f'Vdd vdd 0 {{vdd}}\n{line}\n.end\n')
+    return deck
+
+
+def test_start_codes_are_read_back_from_the_lanes_deck(tmp_path):
+    """Issue 21, Why 5: start_codes_from_logic was the literal 1, so the locked row
+    lane_starts_from_logic could not fail. The codes are now read from the deck that ngspice loads
+    (the lane instance's nets on rx_lane's code ports) against the logic's registers."""
+    thr = [3, 128, 250, 127, 64, 129, 191, 200]
+    deck = _lane_deck(tmp_path, 20, 0x9C, thr)
+    driven = lane.codes_on_deck(deck)
+    assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr}
+    registers = {"band_code": 20, "phase_code": 0x9C, "thr_code": thr}
+    assert lane.starts_from_logic(driven, registers) == 1
+    assert lane.starts_from_logic(driven, dict(registers, phase_code=0x9D)) == 0
+    assert lane.starts_from_logic(driven, dict(registers, thr_code=thr[:7] + [201])) == 0
+    assert lane.starts_from_logic(driven, None) == 0
+
+
+def test_start_codes_see_a_deck_that_drives_other_codes(tmp_path):
+    """A deck whose instance line swaps two code pins (the phase's MSB and LSB), or leaves a code pin
+    on a net that is neither rail, reads back as another code: start_codes_from_logic 0."""
+    thr = [60, 128, 196, 128, 60, 128, 196, 128]
+    line = lane.lane_instance(13, 0x01, thr, metered=True)
+    words = line.replace("\n+", " ").split()
+    p0, p7 = 1 + 6 + 5, 1 + 6 + 5 + 7          # Xlane, vdd 0 padp padn ref ibias, b0..b4, then p0 .. p7
+    words[p0], words[p7] = words[p7], words[p0]
+    driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
+    assert driven["phase_code"] == 0x80
+    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}) == 0
+    words = line.replace("\n+", " ").split()
+    words[1 + 6] = "floating_b0"
+    driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
+    assert driven["band_code"] is None
+    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}) == 0
+
+
+def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
+    """The lane starts from the codes of the logic's registers at the lock (read through its
+    register port), which its deck is read back against."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    regs = {"band_code": 12, "phase_code": 8, "thr_code": [60, 127, 194, 128, 61, 128, 195, 129]}
+
+    def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
+        return {"lock_word_clocks": 1000, "band_code": 12, "phase_code": 9, "thr_code": [128] * 8, "vctl_v": 0.35,
+                "registers": regs}
+
+    monkeypatch.setattr(train, "train_on_model", fake_train)
+
+    class Run:
+        folder = str(tmp_path)
+
+    with open(tmp_path / "log", "w") as log:
+        codes = lane.train_handover(Run(), tmp_path / "blocks.json", log)
+    assert (codes["band_code"], codes["phase_code"], codes["thr_code"]) == (12, 8, regs["thr_code"])
+    assert "moved from its registers" in (tmp_path / "log").read_text()

@@ -108,3 +108,39 @@ def test_seed_lanes_run_at_their_corner_with_its_own_wire_load_only():
 def test_outer_spare_reads_the_outer_data_slicers_only():
     codes = [10, 128, 250, 128, 40, 128, 200, 3]
     assert ml.outer_spare(codes) == 5
+
+
+def test_the_die_model_counts_the_ctle_offset_once():
+    """Issue 21, Why 5: the trim runs with the CTLE's input nulled, so the zero codes hold the CTLE's
+    cal-mode offset beside the slicers' own, and the die's pulse fit carried the CTLE's offset again
+    as its DC term. With [O] on the slicers and [C] on the pulse, the model's slicers see the CTLE's
+    offset once: in cal mode (plant: v = 0) v_cal + s_k, so its trim finds the transistors' zero
+    codes; in data mode dc_v + s_k, within half a DAC step; and the lane's thresholds take the
+    slicers' own offsets [S] only."""
+    step, thr0 = 2.1e-3, 0.4e-3
+    v_cal, dc = -16.0e-3, -16.9e-3             # mm15 at ss: the CTLE's cal-mode and data-mode offsets
+    s_true = [12e-3, -30e-3, 4e-3, 0.0, 60e-3, -2e-3, -99e-3, 25e-3]
+    # the transistors' trim: the largest code whose decision at zero input is 1
+    zero = [max(c for c in range(256) if v_cal + s > thr0 + (c - 128) * step) for s in s_true]
+    trim_offsets = ml.plant_offsets_v(zero, thr0, step)
+    own = ml.own_offsets_v(trim_offsets, v_cal)
+    blocks = ml.training_blocks({"front_end": {"dc_v": dc, "pulse_v": [0.1]}, "slicer": {}}, v_cal)
+    for k in range(8):
+        # cal mode: the plant's front end at 0 V, its slicers at [O]: the transistors' zero code
+        ones = [c for c in range(256) if 0.0 + trim_offsets[k] > thr0 + (c - 128) * step]
+        assert max(ones) == zero[k]
+        # data mode: the pulse's DC term plus the slicer's offset is the die's, once
+        assert abs(blocks["front_end"]["dc_v"] + trim_offsets[k] - (dc + s_true[k])) <= step / 2 + 1e-12
+        assert abs(own[k] - s_true[k]) <= step / 2 + 1e-12
+        # the old model: twice
+        assert abs(dc + trim_offsets[k] - (dc + s_true[k]) - v_cal) <= step / 2 + 1e-12
+    assert blocks["front_end"]["pulse_v"] == [0.1] and blocks["slicer"] == {}
+
+
+def test_trim_cal_offset_is_the_median_of_the_trim_decks():
+    """v_cal of [S] comes from the trim's own decks (cal-mode v(sp) - v(sn) at t = 0 of each trial);
+    a trim record without it fails the seed rather than counting the offset twice."""
+    record = {"seeds": {"mm99": {"steps": [{"cal_offset_mv": -16.1}, {"cal_offset_mv": -16.3}, {"cal_offset_mv": -16.2}]}}}
+    assert ml.trim_cal_offset_v(record, "mm99") == pytest.approx(-16.2e-3)
+    with pytest.raises(sr.BenchError):
+        ml.trim_cal_offset_v({"seeds": {"mm99": {"steps": []}}}, "mm99")
