@@ -63,7 +63,8 @@ reference in the compared window, against the training's end), vctl_start_v, thr
 thr_code_7, eye_height_model_error_pct, sampling_margin_model_error_pct, data_cpu_s_per_bit (the
 lane's transient, its probe and acquisition included), start_codes_from_logic (1 when the band,
 phase and threshold codes that the lane's deck drives, read back from that deck, equal the logic's
-registers at the hand-over; 0 when one differs: codes_on_deck), lane_cpu_s (the
+registers at the hand-over and the deck starts the loop filter at the training's vctl; 0 when one
+differs: codes_on_deck, starts_from_logic), lane_cpu_s (the
 whole bench's CPU seconds, ngspice and Icarus included) and load_average_1min.
 """
 
@@ -287,19 +288,38 @@ def codes_on_deck(deck_path, instance="Xlane"):
             raise spice_run.BenchError(f"{deck_path}: {cell} has no port {[pin for pin in pins if pin not in net_of]}")
         bits = [RAIL_BITS.get(net_of[pin]) for pin in pins]
         found[name] = None if None in bits else sum(bit << i for i, bit in enumerate(bits))
+    # the loop filter's start: the .ic of its two capacitors' nodes (Lane.start_lines)
+    starts = {}
+    for line in deck:
+        words = line.split()
+        if words[0].lower() == ".ic":
+            for word in words[1:]:
+                node, _, volts = word.partition("=")
+                if node.lower() in VCTL_NODES:
+                    starts[node.lower()] = float(volts)
     return {"band_code": found["band_code"], "phase_code": found["phase_code"],
-            "thr_code": [found[f"thr_code_{k}"] for k in range(8)]}
+            "thr_code": [found[f"thr_code_{k}"] for k in range(8)], "vctl_v": [starts.get(node) for node in VCTL_NODES]}
 
 
-def starts_from_logic(driven, registers):
+# the loop filter's nodes that the lane's start sets (.ic): vctl (the held run's state) and C1's vc1
+VCTL_NODES = ("v(xlane.vctl)", "v(xlane.xlf.vc1)")
+VCTL_READ_V = 1e-6             # the deck writes the voltage to 6 decimals (start_lines)
+
+
+def starts_from_logic(driven, registers, vctl_v):
     """start_codes_from_logic: 1 when the deck drives the lane with exactly the codes of the logic's
-    registers at the hand-over (band, phase and the eight thresholds), 0 when one differs or the
-    registers were not read."""
+    registers at the hand-over (band, phase and the eight thresholds) and starts its loop filter at
+    the training's vctl (C1's node vc1, and vctl where the deck sets it, within the deck's written
+    digits); 0 when one differs, or the registers were not read, or the deck does not set vc1."""
     if not registers:
         return 0
     want = {"band_code": int(registers["band_code"]), "phase_code": int(registers["phase_code"]),
             "thr_code": [int(c) for c in registers["thr_code"]]}
-    return int(driven == want)
+    codes = {key: driven[key] for key in want}
+    started = dict(zip(VCTL_NODES, driven.get("vctl_v", [])))
+    held = started.get("v(xlane.xlf.vc1)") is not None and all(
+        abs(v - float(vctl_v)) <= VCTL_READ_V for v in started.values() if v is not None)
+    return int(codes == want and held)
 
 
 def ref_source(t_start_s=0.0, continued=False):
@@ -922,9 +942,11 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None):
     figures["data_cpu_s_per_bit"] = cpu_data / (2 * lane.t_stop_s / UI_S)
     # the codes as the lane's deck drives them, read back against the logic's registers
     driven = codes_on_deck(pathlib.Path(run.folder) / "lane_run.sp")
-    figures["start_codes_from_logic"] = starts_from_logic(driven, codes.get("registers"))
+    vctl = float(codes["vctl_v"])
+    figures["start_codes_from_logic"] = starts_from_logic(driven, codes.get("registers"), vctl)
     lane.say(f"the lane's deck drives band {driven['band_code']}, phase {driven['phase_code']}, thresholds "
-             f"{driven['thr_code']}; the logic's registers {codes.get('registers')}: start_codes_from_logic = "
+             f"{driven['thr_code']} and starts vctl, vc1 at {driven['vctl_v']} V; the logic's registers "
+             f"{codes.get('registers')}, the training's vctl {vctl:.6f} V: start_codes_from_logic = "
              f"{figures['start_codes_from_logic']}")
     return figures
 

@@ -124,7 +124,8 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("jtran_bandwid
 SEED_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_min_mv", "mV"), ("eye_width_min_ui", "UI"),
                 ("sampling_margin_mv", "mV"), ("lock_drift_ps", "ps"), ("outer_codes_spare_min", "codes"),
                 ("zero_code_disagreements", "slicers"), ("trim_fail_bits", "bits"), ("band_code", ""),
-                ("phase_code", ""), ("energy_pj_per_bit", "pJ/bit"), ("seed_cpu_s", "CPU s")]
+                ("phase_code", ""), ("energy_pj_per_bit", "pJ/bit"), ("seed_cpu_s", "CPU s"),
+                ("trim_cal_offset_mv", "mV"), ("front_end_dc_mv", "mV"), ("start_codes_from_logic", "")]
 
 
 def seed_table():
@@ -135,7 +136,7 @@ def seed_table():
     figures = bench_figures("lane")
     lines = ["Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor "
              "of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the "
-             "seed's trimmed offsets; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):", "",
+             "seed's trimmed offsets, the CTLE's offset counted once; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):", "",
              "| figure | " + " | ".join(f"{tag} ({corner})" for tag, _, corner in mismatch_lane.MISMATCH_LANES) + " |",
              "|---|" + "---|" * len(mismatch_lane.MISMATCH_LANES)]
     for tag, _, corner in mismatch_lane.MISMATCH_LANES:

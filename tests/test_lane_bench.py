@@ -324,7 +324,8 @@ def _lane_deck(tmp_path, band, phase, thr, instance_line=None):
     deck = tmp_path / "lane_run.sp"
     line = instance_line if instance_line is not None else lane.lane_instance(band, phase, thr, metered=True)
     deck.write_text(f'* lane_run at tt\n.include "{tmp_path / "header.spice"}"\n.include "{metered}"\n'
-                    f'Vdd vdd 0 {{vdd}}\n{line}\n.end\n')
+                    f'Vdd vdd 0 {{vdd}}\n{line}\n.ic v(xlane.c0)=0.7 v(xlane.vctl)=0.361500000\n'
+                    f'.ic v(xlane.xlf.vc1)=0.361500\n.end\n')
     return deck
 
 
@@ -335,12 +336,15 @@ def test_start_codes_are_read_back_from_the_lanes_deck(tmp_path):
     thr = [3, 128, 250, 127, 64, 129, 191, 200]
     deck = _lane_deck(tmp_path, 20, 0x9C, thr)
     driven = lane.codes_on_deck(deck)
-    assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr}
+    assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "vctl_v": [0.3615, 0.3615]}
     registers = {"band_code": 20, "phase_code": 0x9C, "thr_code": thr}
-    assert lane.starts_from_logic(driven, registers) == 1
-    assert lane.starts_from_logic(driven, dict(registers, phase_code=0x9D)) == 0
-    assert lane.starts_from_logic(driven, dict(registers, thr_code=thr[:7] + [201])) == 0
-    assert lane.starts_from_logic(driven, None) == 0
+    assert lane.starts_from_logic(driven, registers, 0.3615) == 1
+    assert lane.starts_from_logic(driven, dict(registers, phase_code=0x9D), 0.3615) == 0
+    assert lane.starts_from_logic(driven, dict(registers, thr_code=thr[:7] + [201]), 0.3615) == 0
+    assert lane.starts_from_logic(driven, None, 0.3615) == 0
+    # the loop filter started elsewhere than the training's vctl
+    assert lane.starts_from_logic(driven, registers, 0.3625) == 0
+    assert lane.starts_from_logic(dict(driven, vctl_v=[0.3615, None]), registers, 0.3615) == 0
 
 
 def test_start_codes_see_a_deck_that_drives_other_codes(tmp_path):
@@ -353,12 +357,12 @@ def test_start_codes_see_a_deck_that_drives_other_codes(tmp_path):
     words[p0], words[p7] = words[p7], words[p0]
     driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
     assert driven["phase_code"] == 0x80
-    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}) == 0
+    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}, 0.3615) == 0
     words = line.replace("\n+", " ").split()
     words[1 + 6] = "floating_b0"
     driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
     assert driven["band_code"] is None
-    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}) == 0
+    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}, 0.3615) == 0
 
 
 def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
