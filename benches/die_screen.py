@@ -46,7 +46,8 @@ ctle_cal_offset_mv, the size of what the old die model counted twice.
 
 Usage (a design run, fixed seeds, counts not seconds):
     .venv/bin/python benches/die_screen.py --out build/dev/screen [--corners ff,tt,ss] [--seeds 30]
-        [--jobs 2]
+        [--jobs 2] [--only 0,7,15]
+(a second call with the same --out goes on from screen.jsonl: it screens what is not there yet.)
 Writes <out>/screen.jsonl (one line a seed and corner, as each finishes) and <out>/screen.json
 (all of it, the least prediction of each seed over the corners, and the three dies chosen: the three
 seeds whose least prediction is lowest, each at its corner, at least one at ff); prints them.
@@ -254,16 +255,20 @@ def main():
     parser.add_argument("--corners", default="ff,tt,ss")
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", default=None,
+                        help="screen only these seeds (comma-separated numbers, 0 the nominal lane) at --corners")
     args = parser.parse_args()
     out = pathlib.Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     corners = args.corners.split(",")
     lines = out / "screen.jsonl"
     rows = [json.loads(line) for line in lines.read_text().split("\n") if line.strip()] if lines.is_file() else []
-    done = {(row["corner"], row["seed"]) for row in rows}
+    done = {(row["corner"], row["seed"]) for row in rows if "error" not in row}
+    seeds = [int(seed) for seed in args.only.split(",")] if args.only else list(range(0, args.seeds + 1))
+    jobs = [(corner, seed) for corner in corners for seed in seeds if (corner, seed) not in done]
+    corners = [corner for corner in corners if any(job[0] == corner for job in jobs)]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         parts = dict(zip(corners, pool.map(corner_part, corners, [out] * len(corners))))
-        jobs = [(corner, seed) for corner in corners for seed in range(0, args.seeds + 1) if (corner, seed) not in done]
         futures = {pool.submit(screen_one, parts[corner], seed, out): (corner, seed) for corner, seed in jobs}
         for future in concurrent.futures.as_completed(futures):
             corner, seed = futures[future]
