@@ -1,9 +1,9 @@
 """The transistor lane on mismatched dies: bench lane's seed lanes (issue 14, part 1).
 
 Besides its nominal lane, bench lane runs the whole transistor lane on three named seeds of bench
-slicer_offset (MISMATCH_LANES), each at the corner where that seed leaves the fewest DAC codes
-beyond its outer thresholds, and prints each one's figures under the seed's name (mm15_symbol_errors,
-...). At the other corners, and in the run with every wire load doubled, no seed lane runs.
+slicer_offset (MISMATCH_LANES), chosen by the lane's own least margin over the corners (the design
+run benches/die_screen.py), each at the corner where its margin is predicted least, and prints each
+one's figures under the seed's name (mm07_symbol_errors, ...). At the other corners, and in the run with every wire load doubled, no seed lane runs.
 
 The die. delvtrand from N(0, SIGMA_V = 10 mV) on every transistor line of the lane (the
 specification's mismatch, "each matched device" read as every device, as bench slicer_offset
@@ -105,12 +105,16 @@ SIGMA_V = 0.010                  # delvtrand sigma on each device (specification
 REST_STREAM = 14                 # the second stream of a seed: default_rng([seed, REST_STREAM])
 THR_ZERO_CODE = 128
 OUTER_SLICERS = (0, 2, 4, 6)     # k = 4 ph + s: s = 0 the low, 2 the high data slicer
-# The seeds, from bench slicer_offset's 30 (its records slicer_offsets.json at tt / ss / ff of the
-# clean-clone CI run of a613b53; the figures: docs/datasheet.md, "The lane on mismatched dies"), each
-# at the corner where it leaves the fewest codes beyond an outer threshold: (tag, seed, corner).
-MISMATCH_LANES = (("mm15", 15, "ss"),   # the largest negative CTLE output offset
-                  ("mm24", 24, "ss"),   # the largest positive CTLE output offset
-                  ("mm01", 1, "ss"))    # the largest slicer-and-DAC offset, the fewest codes spare
+# The seeds, from bench slicer_offset's 30, chosen by the lane's own least margin over the corners:
+# the design run benches/die_screen.py (build/dev/d6_screen of 2026-12-21, on main's circuits at
+# a2cd2dc) predicted each seed's least sampling margin at ff, tt and ss from the die's own front end
+# and the skew of its phase-B clock, and every seed predicted least at ff (32.99-35.07 mV over the
+# 30 seeds there; the nominal lane 34.38); these are the three lowest, each at ff: (tag, seed, corner).
+# (Until issue 21: mm15, mm24 and mm01 at ss, the largest CTLE offsets of each sign and the largest
+# slicer offset, chosen by the codes left beyond the outer thresholds.)
+MISMATCH_LANES = (("mm07", 7, "ff"),    # 32.99 mV predicted: phase B 3.07 ps late of c0 + T/2
+                  ("mm01", 1, "ff"),    # 33.25 mV: 2.96 ps; also the largest slicer-and-DAC offset
+                  ("mm10", 10, "ff"))   # 33.41 mV: 2.51 ps
 SEED_INSTANCES = ("Xctle", *(f"Xsl{k}" for k in range(8)), *(f"Xdac{k}" for k in range(8)))
 
 
@@ -280,7 +284,8 @@ def seed_job(job_path):
             cal_offset = trim_cal_offset_v(trim, tag)
             own = own_offsets_v(trim_offsets, cal_offset)
             trained_on = die.folder / "blocks_training.json"
-            trained_on.write_text(json.dumps(training_blocks(blocks, cal_offset), indent=1) + "\n")
+            measured = json.loads((die.folder / "blocks.json").read_text())    # the die's blocks as written (plain JSON)
+            trained_on.write_text(json.dumps(training_blocks(measured, cal_offset), indent=1) + "\n")
             log.write(f"the CTLE's cal-mode offset in the trim's decks {cal_offset * 1e3:+.2f} mV, the die's pulse "
                       f"fit's dc_v {blocks['front_end']['dc_v'] * 1e3:+.2f} mV: the training's pulse DC term "
                       f"{(blocks['front_end']['dc_v'] - cal_offset) * 1e3:+.2f} mV ({trained_on.name}); the slicers' "

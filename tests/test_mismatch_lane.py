@@ -90,8 +90,9 @@ def test_plant_offsets_put_the_model_trim_at_the_transistor_zero_codes():
 
 
 def test_seed_lanes_run_at_their_corner_with_its_own_wire_load_only():
-    """The seeds run where they leave the fewest codes spare; the wires-doubled run is a stretch row
-    of the nominal lane and runs none."""
+    """The seeds run at the corner where the die screen predicts their least margin, at least one at
+    ff (the nominal lane's least margin); the wires-doubled run is a stretch row of the nominal lane
+    and runs none; three dies, no more (CI's cost)."""
     def run(corner, cwire=None):
         params = dict(sr.corner(corner).get("params", {}))
         if cwire is not None:
@@ -102,7 +103,7 @@ def test_seed_lanes_run_at_their_corner_with_its_own_wire_load_only():
         assert [tag for tag, _ in ml.seeds_at(run(corner))] == [t for t, _, c in ml.MISMATCH_LANES if c == corner]
     nominal = float(sr.corner("ss")["params"]["cwire"])
     assert ml.seeds_at(run("ss", 2 * nominal)) == []
-    assert at <= {"tt", "ss", "ff"}
+    assert at <= {"tt", "ss", "ff"} and "ff" in at and len(ml.MISMATCH_LANES) == 3
 
 
 def test_outer_spare_reads_the_outer_data_slicers_only():
