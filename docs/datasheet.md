@@ -543,25 +543,56 @@ The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges
 ### The lane on mismatched dies
 
 Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
-each at the corner where it leaves the fewest DAC codes beyond its outer thresholds
-(benches/mismatch_lane.py, MISMATCH_LANES), chosen from bench slicer_offset's records
-(slicer_offsets.json) of the clean-clone CI run of a613b53 from 2026-12-20T22:27Z: mm15 and mm24,
-the largest CTLE output offsets of each sign at every corner (-19.0 / -17.9 / -19.5 and +14.5 /
-+13.7 / +14.9 mV at tt / ss / ff), and mm01, the largest slicer-and-DAC offset (99.5 / 99.4 / 105.6
-mV, slicer 6). All three leave their fewest codes beyond an outer threshold at ss (mm15 22 / 17 /
-31, mm24 62 / 59 / 67, mm01 21 / 17 / 31 codes at tt / ss / ff), so all three run at ss. On such a die every transistor of the lane carries its own delvtrand draw (10 mV sigma):
-the CTLE, slicers and DACs exactly as bench slicer_offset draws that seed, every other instance
-(bias, termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac,
-xor_cp, loop filter, and each helper cell inside them) from a second stream of the seed. The die is
-trimmed on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); its blocks
-are measured on the die (its front end, ring, rotator, loop filter and PLL, every instance from the
-die's lane file) and the rest of the training runs on the model built from them, with its slicers
-at the die's trimmed offsets (offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code for the
-zero code Z_k, so that the model's own trim finds Z_k again: zero_code_disagreements counts where it
-does not); the transistor lane then acquires the clock and carries data from those codes with the
-nominal lane's rules, its eyes' margins taken against the die's thresholds (within half a DAC step
-of the transistors' own). Each seed runs in a process of its own beside the nominal lane, and its
-figures are printed as <seed>_<figure> (Results, bench lane on mismatched dies).
+chosen by the lane's own least margin over the corners (benches/mismatch_lane.py, MISMATCH_LANES):
+mm07, mm01 and mm10, all three at ff. The choice comes from a screen of all 30 seeds (design run
+benches/die_screen.py, build/dev/d6_screen of 2026-12-21, on the circuits of main at a2cd2dc) that
+predicts each die's sampling margin from the two parts of the die that its training on its own model
+cannot take out: its front end (the die's bias, termination and CTLE transistors carrying PRBS7
+through the channel: the eyes read on that transient at the model's CDR lock point, against
+thresholds centred by the training's rule on the model's samples) and its phase-B clock, which the
+model places exactly half a ring period after c0 but which the die's ring taps and clock buffers
+move (the skew of c180 against c0 in a held run of the die's ring, buffers and dividers; phase A,
+on c0, times the dividers and so the PLL's lock, which the die's model carries), less one DAC step
+for the trim and the codes. Every seed predicted its least margin at ff (32.99-35.07 mV over the 30
+seeds, the nominal lane 34.38 mV; at tt 36.62-39.64 mV, the nominal 38.44), and the three lowest lie
+within 0.7 mV of the next three, their phase-B clocks 2.5-3.1 ps late (the skew explains most of
+the spread: correlation -0.93 with phase B's margin at ff). On the nominal lane the screen read
+34.38 / 38.44 / 42.99 mV at ff / tt / ss against bench lane's own 36.22 / 39.37 / 50.76 mV (the
+clean-clone CI run of 0b11a81): close at ff and tt, 8 mV low at ss, where the transistor lane
+samples 17 ps ahead of the pulse's cursor (sampling_offset_ps) and so nearer the best phase than the
+model's lock point. Screened: ff and tt, all 30 seeds and the nominal lane; ss, the nominal lane and
+mm01 only (40.43 mV against 33.25 at ff). Left out of the prediction: the slicers' and DACs' own
+offsets beyond the trim's code, the DACs' own steps on the outer thresholds, the outer thresholds'
+reach (at ff at least 31 codes beyond every outer threshold over the 30 seeds: bench
+slicer_offset's outer_codes_spare_min in the clean-clone CI run of a613b53), the
+slicers' own apertures and the error of the die's model in its PLL's lock.
+Until issue 21 the dies were mm15, mm24 (the largest CTLE output offsets of each sign) and mm01 (the
+largest slicer-and-DAC offset), all at ss, chosen by the codes left beyond the outer thresholds
+(bench slicer_offset's records of the clean-clone CI run of a613b53).
+
+On such a die every transistor of the lane carries its own delvtrand draw (10 mV sigma): the CTLE,
+slicers and DACs exactly as bench slicer_offset draws that seed, every other instance (bias,
+termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac, xor_cp,
+loop filter, and each helper cell inside them) from a second stream of the seed. The die is trimmed
+on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); its blocks are
+measured on the die (its front end, ring, rotator, loop filter and PLL, every instance from the
+die's lane file) and the rest of the training runs on the model built from them. The trim runs with
+the CTLE's input nulled, so each zero code Z_k holds the CTLE's cal-mode output offset v_cal beside
+the slicer's own offset s_k; the model counts the CTLE's offset once: its slicers at
+o_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code (v_cal + s_k), so that the model's own trim
+finds Z_k again (zero_code_disagreements counts where it does not), and its pulse's DC term at the
+die's fitted dc_v less v_cal (v_cal read from the trim's decks: trim_cal_offset_mv), so that in data
+mode its slicers see dc_v + s_k. Until issue 21 the pulse kept the whole dc_v beside o_k, the
+CTLE's offset twice (docs/failures/mismatch-lane-double-counted-offset.md). The transistor lane then
+acquires the clock and carries data from the codes of the logic's registers with the nominal lane's
+rules, its eyes' margins taken against the thresholds that its own v(sp) - v(sn), which carries the
+CTLE's offset itself, meets: thr_offset_v + (code_k - 128) thr_v_per_code - s_k, with
+s_k = o_k - v_cal (within half a DAC step of the transistors' own). Each seed runs in a process of
+its own beside the nominal lane, and its figures are printed as <seed>_<figure> (Results, bench
+lane on mismatched dies). start_codes_from_logic, on every lane, reads the band, phase and
+threshold codes back from the deck that the lane runs (the lane instance's nets on rx_lane's code
+ports) and its loop filter's start, against the logic's registers (BAND, PHASE, THR0..3, read
+through the register port at the lock) and the training's vctl: 0 when one differs.
 
 Trained on the nominal lane's model instead, the dies' PLLs locked their sampling instants 25-35 ps
 from where that model put them (the die's clocking moves the lock phase), and mm15 made 20 symbol
