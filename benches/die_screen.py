@@ -3,8 +3,9 @@ seeds at tt, ss and ff (issue 21, part 6).
 
 Bench lane's dies (benches/mismatch_lane.py) are trained on the model of their own measured blocks
 and then run on their transistors; their least sampling margin is what the dies' rows judge. This
-screen predicts that margin for every seed at every corner at a fraction of a die's cost (about 50
-CPU s a seed and corner against 1300-1700 for a die's lane), from the two parts of the die that set
+screen predicts that margin for every seed at every corner at a fraction of a die's cost (36 CPU
+s a seed and corner on average in build/dev/d6_screen of 2026-12-21, against 1300-1700 for a die's
+lane), from the two parts of the die that set
 it and that the training on the die's own model cannot take out:
 
   1. The die's front end (every transistor of its bias, rx_term and CTLE carrying the die's
