@@ -594,6 +594,17 @@ threshold codes back from the deck that the lane runs (the lane instance's nets 
 ports) and its loop filter's start, against the logic's registers (BAND, PHASE, THR0..3, read
 through the register port at the lock) and the training's vctl: 0 when one differs.
 
+Bench lane at ff with the three dies (signoff sim run build/dev/d6_ff of 2026-12-21 at commit
+b8d22f4, load average 20-27 on the machine): 0 symbol errors in 130 at mm07, mm01, mm10 and the
+nominal lane; sampling margins 40.19 / 32.27 / 42.03 mV (the nominal lane 40.62 mV), least eyes
+85.9 / 77.2 / 90.4 mV (85.5), least widths 0.568 / 0.544 / 0.560 UI (0.560), the model at the
+lanes' own instants within 0.2 / 8.7 / 0.7 % of the sampling margins, trim_cal_offset_mv -10.18 /
+-8.88 / -0.12 against front_end_dc_mv -9.78 / -8.52 / +0.03, 56 / 32 / 55 codes spare beyond the
+outer thresholds, zero_code_disagreements 0, start_codes_from_logic 1 at each, seed_cpu_s 2158 /
+1508 / 1719. The screen's prediction held at mm01 (33.25 against 32.27 mV) and read 7-9 mV low at
+mm07 and mm10, whose lanes sampled 15.3 and 20.9 ps ahead of the pulse's cursor (mm01 3.4 ps):
+where the transistor PLL locks against the model's lock point is not in the screen.
+
 Trained on the nominal lane's model instead, the dies' PLLs locked their sampling instants 25-35 ps
 from where that model put them (the die's clocking moves the lock phase), and mm15 made 20 symbol
 errors in 130 (signoff sim run build/dev/lane_ss_seeds of 2026-12-20;

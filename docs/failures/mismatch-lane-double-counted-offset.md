@@ -32,5 +32,15 @@ slicers' own offsets, thr(code_k) - (o_k - v_cal) ([S]), and bench lane's compar
 transistors reads the die's blocks as measured. tests/test_mismatch_lane.py
 test_the_die_model_counts_the_ctle_offset_once checks the three sums against a die's law.
 
-**Figure after**: see the section "Figure after" below (filled from the bench lane runs of the
-dies).
+**Figure after** (signoff sim run build/dev/d6_ff of 2026-12-21 at commit b8d22f4 on branch
+i21-dies, bench lane at ff with the three dies of the die screen, load average 20-27 on the machine): 0 symbol errors in 130 at each die and at the nominal lane; the training's pulse DC term
+dc_v - v_cal = -9.78 + 10.18 = +0.41 mV (mm07), -8.52 + 8.88 = +0.36 mV (mm01), +0.03 + 0.12 =
++0.15 mV (mm10), where the old model had -9.8 / -8.5 / 0.0 mV on top of the slicers' [O]; sampling
+margins 40.19 / 32.27 / 42.03 mV (mm07 / mm01 / mm10; the nominal lane 40.62), the model at the
+lane's own instants 40.27 / 35.07 / 42.32 mV (0.2 / 8.7 / 0.7 % off), zero_code_disagreements 0,
+outer codes spare 56 / 32 / 55, start_codes_from_logic 1 at each die and the nominal lane.
+The three figures the screen predicted (33.0 / 33.3 / 33.4 mV) were within 1 mV at mm01 and 7-9 mV
+low at mm07 and mm10, whose lanes sampled 15.3 and 20.9 ps ahead of the pulse's cursor
+(sampling_offset_ps; mm01 3.4 ps, the nominal lane 14.7 ps): where the transistor lane's PLL puts
+its instants against the model's lock point sets the margin more than the die's front end or its
+phase-B clock, and neither the screen nor the die's model predicts it.
