@@ -1,9 +1,9 @@
 """The transistor lane on mismatched dies: bench lane's seed lanes (issue 14, part 1).
 
 Besides its nominal lane, bench lane runs the whole transistor lane on three named seeds of bench
-slicer_offset (MISMATCH_LANES), each at the corner where that seed leaves the fewest DAC codes
-beyond its outer thresholds, and prints each one's figures under the seed's name (mm15_symbol_errors,
-...). At the other corners, and in the run with every wire load doubled, no seed lane runs.
+slicer_offset (MISMATCH_LANES), chosen by the lane's own least margin over the corners (the design
+run benches/die_screen.py), each at the corner where its margin is predicted least, and prints each
+one's figures under the seed's name (mm07_symbol_errors, ...). At the other corners, and in the run with every wire load doubled, no seed lane runs.
 
 The die. delvtrand from N(0, SIGMA_V = 10 mV) on every transistor line of the lane (the
 specification's mismatch, "each matched device" read as every device, as bench slicer_offset
@@ -36,30 +36,50 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      lane made 20 symbol errors in 130 with its best-phase eyes 104-116 mV open (signoff sim run
      build/dev/lane_ss_seeds of 2026-12-20): the phase that the training chooses depends on the
      die's clocking, which only the die's own blocks carry.
-  3. The rest of the training on the die's model, its plant's slicers at the offsets that put the
-     model's trimmed die where the transistors' is. offset_trim's zero code is the largest code
-     whose decisions are still 1 at zero input, so on the transistors the slicer's offset lies
-     between the thresholds of codes Z_k and Z_k + 1, and the plant (model/plant.py [D]: 1 when
-     v + offset_k > thr_offset_v + (code - 128) thr_v_per_code) gets the middle of that interval:
-        offset_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code                         [O]
-     The model's own trim then finds Z_k again; zero_code_disagreements counts the slicers where it
-     does not (the training's codes are the model die's, so a disagreement would move that
-     slicer's thresholds by its difference).
+  3. The rest of the training on the die's model, with the CTLE's offset counted once. The trim
+     runs with the CTLE's input nulled (cal = 1), so each zero code holds the CTLE's cal-mode output
+     offset v_cal beside the slicer's own offset s_k (its DAC's included): offset_trim's zero code
+     is the largest code whose decisions are still 1 at zero input, so on the transistors
+     v_cal + s_k lies between the thresholds of codes Z_k and Z_k + 1, and the middle of that
+     interval is
+        o_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code  (~ v_cal + s_k)               [O]
+     v_cal is read from the trim's own decks (v(sp) - v(sn) at t = 0 of each trim trial, their
+     median: trim_cal_offset_v), so that
+        s_k = o_k - v_cal                                                                   [S]
+     The die's pulse fit (its front end in data mode) carries the CTLE's data-mode offset as its DC
+     term dc_v. Until issue 21 the plant's slicers got o_k and the pulse kept dc_v, so in data mode
+     the model's slicers saw dc_v + v_cal + s_k: the CTLE's offset twice (dc_v -16.9 / +13.2 /
+     -7.6 mV for mm15 / mm24 / mm01 at ss; docs/failures/mismatch-lane-double-counted-offset.md).
+     Which side holds it now: the slicers hold v_cal, the pulse only what data mode adds to it.
+        plant slicer offsets   o_k = v_cal + s_k                                            [O]
+        plant pulse DC term    dc_v - v_cal                                                 [C]
+     The reason is the plant's calibration mode (model/plant.py: with cal_en the slicers see
+     v = 0, the front end's output nulled): in the model the trim's condition, the CTLE's cal-mode
+     offset at the slicers, can stand nowhere but in the slicers' offsets, so that the model's trim
+     finds Z_k again (zero_code_disagreements counts the slicers where it does not: the
+     training's codes are the model die's). In data mode the model's slicers then see
+     (dc_v - v_cal) + v_cal + s_k = dc_v + s_k, the die's CTLE offset once, as on the transistors.
+     The training reads the die's blocks with [C] (training_blocks: blocks_training.json, every
+     other record the die's own); bench lane's own comparison of model and transistors reads the
+     die's blocks as measured (blocks.json), against the thresholds of step 4.
   4. The transistor lane from the training's codes (lane.lane_steps on the die's files: its held
      clock runs and its one transient, acquiring from the logic's codes and carrying data on, all
-     on the die's instances), with the nominal lane's rules. Its eyes'
-     margins are taken against the die's thresholds, thr_offset_v + (code_k - 128) thr_v_per_code -
-     offset_k with the offsets of [O] (each within half a DAC step of the transistors' own, which
-     the trim places between two codes' thresholds); against the codes' nominal thresholds the
-     first run of seed mm01 at ss read a sampling margin of -33 mV on a lane that decided all 130
-     symbols right (design run build/dev/seedtest of 2026-12-20).
+     on the die's instances), with the nominal lane's rules. Its eyes' margins are taken against
+     the thresholds that the transistors' v(sp) - v(sn), which carries the CTLE's data-mode offset
+     itself, meets: thr_offset_v + (code_k - 128) thr_v_per_code - s_k, the slicers' own offsets of
+     [S] (each within half a DAC step of the transistors' own, which the trim places between two
+     codes' thresholds). Against the codes' nominal thresholds the first run of seed mm01 at ss
+     read a sampling margin of -33 mV on a lane that decided all 130 symbols right (design run
+     build/dev/seedtest of 2026-12-20); against o_k (the CTLE's offset taken off a second time)
+     the margins read up to about 17 mV too well on one side (issue 21, Why 5).
 Nothing in it reads the sent symbols but the bench's own error count, as in the nominal lane.
 
 Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane.lane_steps
-(symbol_errors, eye_height_min_mv, sampling_margin_mv, margin_*, lock_drift_ps, ...), zero_code_k and
-the trim's fail bits (trim_fail_bits), outer_codes_spare_min (the least of thr_code and 255 -
-thr_code over the four outer data slicers), zero_code_disagreements, and seed_cpu_s (the seed
-process's CPU seconds, ngspice and Icarus included).
+(symbol_errors, eye_height_min_mv, sampling_margin_mv, margin_*, lock_drift_ps,
+start_codes_from_logic, ...), zero_code_k and the trim's fail bits (trim_fail_bits),
+outer_codes_spare_min (the least of thr_code and 255 - thr_code over the four outer data slicers),
+zero_code_disagreements, trim_cal_offset_mv (v_cal of [S]), front_end_dc_mv (the die's pulse fit's
+dc_v), and seed_cpu_s (the seed process's CPU seconds, ngspice and Icarus included).
 """
 
 import json
@@ -85,12 +105,16 @@ SIGMA_V = 0.010                  # delvtrand sigma on each device (specification
 REST_STREAM = 14                 # the second stream of a seed: default_rng([seed, REST_STREAM])
 THR_ZERO_CODE = 128
 OUTER_SLICERS = (0, 2, 4, 6)     # k = 4 ph + s: s = 0 the low, 2 the high data slicer
-# The seeds, from bench slicer_offset's 30 (its records slicer_offsets.json at tt / ss / ff of the
-# clean-clone CI run of a613b53; the figures: docs/datasheet.md, "The lane on mismatched dies"), each
-# at the corner where it leaves the fewest codes beyond an outer threshold: (tag, seed, corner).
-MISMATCH_LANES = (("mm15", 15, "ss"),   # the largest negative CTLE output offset
-                  ("mm24", 24, "ss"),   # the largest positive CTLE output offset
-                  ("mm01", 1, "ss"))    # the largest slicer-and-DAC offset, the fewest codes spare
+# The seeds, from bench slicer_offset's 30, chosen by the lane's own least margin over the corners:
+# the design run benches/die_screen.py (build/dev/d6_screen of 2026-12-21, on main's circuits at
+# a2cd2dc) predicted each seed's least sampling margin at ff, tt and ss from the die's own front end
+# and the skew of its phase-B clock, and every seed predicted least at ff (32.99-35.07 mV over the
+# 30 seeds there; the nominal lane 34.38); these are the three lowest, each at ff: (tag, seed, corner).
+# (Until issue 21: mm15, mm24 and mm01 at ss, the largest CTLE offsets of each sign and the largest
+# slicer offset, chosen by the codes left beyond the outer thresholds.)
+MISMATCH_LANES = (("mm07", 7, "ff"),    # 32.99 mV predicted: phase B 3.07 ps late of c0 + T/2
+                  ("mm01", 1, "ff"),    # 33.25 mV: 2.96 ps; also the largest slicer-and-DAC offset
+                  ("mm10", 10, "ff"))   # 33.41 mV: 2.51 ps
 SEED_INSTANCES = ("Xctle", *(f"Xsl{k}" for k in range(8)), *(f"Xdac{k}" for k in range(8)))
 
 
@@ -186,6 +210,30 @@ def plant_offsets_v(zero_codes, thr_offset_v, thr_v_per_code):
     return [thr_offset_v + (int(z) - THR_ZERO_CODE + 0.5) * thr_v_per_code for z in zero_codes]
 
 
+def trim_cal_offset_v(trim_record, tag):
+    """v_cal of [S]: the CTLE's cal-mode output offset, v(sp) - v(sn) at t = 0 of each of the trim's
+    trials (tb/offset_trim_cosim.py records it a step), their median."""
+    steps = trim_record["seeds"][tag].get("steps", [])
+    values = [float(step["cal_offset_mv"]) * 1e-3 for step in steps if "cal_offset_mv" in step]
+    if not values or not all(np.isfinite(values)):
+        raise sr.BenchError(f"seed {tag}: the trim's record holds no cal-mode CTLE offset (steps: {len(steps)})")
+    return float(np.median(values))
+
+
+def own_offsets_v(trim_offsets_v, cal_offset_v):
+    """[S]: the slicers' own offsets, the trim's [O] less the CTLE's cal-mode offset."""
+    if len(trim_offsets_v) != 8 or not np.isfinite(cal_offset_v):
+        raise ValueError(f"own_offsets_v needs 8 offsets and a finite cal offset, not {trim_offsets_v!r}, {cal_offset_v!r}")
+    return [float(o) - float(cal_offset_v) for o in trim_offsets_v]
+
+
+def training_blocks(blocks, cal_offset_v):
+    """[C]: the die's blocks for its training, the pulse's DC term less the CTLE's cal-mode offset
+    (which the plant's slicers hold, [O]); every other record as measured."""
+    front = dict(blocks["front_end"], dc_v=float(blocks["front_end"]["dc_v"]) - float(cal_offset_v))
+    return dict(blocks, front_end=front)
+
+
 def outer_spare(thr_codes):
     """The least number of DAC codes beyond an outer data slicer's threshold (either end)."""
     return min(min(thr_codes[k], 255 - thr_codes[k]) for k in OUTER_SLICERS)
@@ -229,20 +277,33 @@ def seed_job(job_path):
             # 2. the blocks measured on the die: every instance the decks place is the die's
             common.LANE_SP = die_lane
             blocks = measure_all.measure_blocks(die, pll_step_response=False)
-            # 3. the rest of the training on the die's model, its slicers at [O]
+            # 3. the rest of the training on the die's model, the CTLE's offset counted once: the
+            # plant's slicers at [O] (v_cal + s_k), its pulse's DC term at [C] (dc_v - v_cal)
             slicer = blocks["slicer"]
-            offsets = plant_offsets_v(zero, slicer["thr_offset_v"], slicer["thr_v_per_code"])
-            codes = lane_bench.train_handover(die, die.folder / "blocks.json", log, offsets_v=offsets)
+            trim_offsets = plant_offsets_v(zero, slicer["thr_offset_v"], slicer["thr_v_per_code"])
+            cal_offset = trim_cal_offset_v(trim, tag)
+            own = own_offsets_v(trim_offsets, cal_offset)
+            trained_on = die.folder / "blocks_training.json"
+            measured = json.loads((die.folder / "blocks.json").read_text())    # the die's blocks as written (plain JSON)
+            trained_on.write_text(json.dumps(training_blocks(measured, cal_offset), indent=1) + "\n")
+            log.write(f"the CTLE's cal-mode offset in the trim's decks {cal_offset * 1e3:+.2f} mV, the die's pulse "
+                      f"fit's dc_v {blocks['front_end']['dc_v'] * 1e3:+.2f} mV: the training's pulse DC term "
+                      f"{(blocks['front_end']['dc_v'] - cal_offset) * 1e3:+.2f} mV ({trained_on.name}); the slicers' "
+                      f"own offsets {[round(o * 1e3, 2) for o in own]} mV\n")
+            codes = lane_bench.train_handover(die, trained_on, log, offsets_v=trim_offsets)
             model_zero = [int(z) for z in codes.get("zero_codes", [])]
             if len(model_zero) != 8:
                 raise sr.BenchError(f"the training's record has no eight zero codes ({codes.get('zero_codes')!r})")
             # 4. the transistor lane from the training's codes
-            figures = lane_bench.lane_steps(die, log, blocks, codes, lane_sp=die_lane, offsets_v=offsets)
+            # (the transistors' v(sp) - v(sn) carries the CTLE's offset itself: the slicers' own, [S])
+            figures = lane_bench.lane_steps(die, log, blocks, codes, lane_sp=die_lane, offsets_v=own)
         for k in range(8):
             figures[f"zero_code_{k}"] = zero[k]
         figures["trim_fail_bits"] = sum(fails)
         figures["zero_code_disagreements"] = sum(a != b for a, b in zip(zero, model_zero))
         figures["outer_codes_spare_min"] = outer_spare(list(codes["thr_code"]))
+        figures["trim_cal_offset_mv"] = cal_offset * 1e3
+        figures["front_end_dc_mv"] = blocks["front_end"]["dc_v"] * 1e3
         figures["mismatch_devices"] = draws + rest
         figures["seed_cpu_s"] = cpu_s() - cpu0
         out.write_text(json.dumps({"figures": figures}))
