@@ -71,6 +71,7 @@ import math
 import os
 import pathlib
 import resource
+import subprocess
 import sys
 
 import numpy as np
@@ -88,6 +89,7 @@ from common import bias_ic as common_bias_ic, bias_point as common_bias_point, r
 from common import BOOST_BITS, BOOST_DEFAULT_CODE, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
 import mismatch_lane  # noqa: E402
 import pll_step  # noqa: E402
+import lane_noise  # noqa: E402
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -162,6 +164,13 @@ LANE_TOP_NETS = {"ibias", "clk_2g"}
 LANE_TOP_PREFIXES = ("xib.",)
 PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", "clk_2g", "xlane.i2b")}
 PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, hi
+# The noisy lane (issue 21, part 5): bench lane at this corner runs, beside its quiet lane and in a
+# process of its own, the same lane from the same training's codes under the stated, seeded noise
+# of benches/parts/lane_noise.py (the channel's intra-pair skew, the transmitter's common-mode
+# noise, the supply's noise and ripple through its impedance) and prints its figures as noisy_*.
+# ff: the corner of the least quiet margin (36.2 mV in the clean-clone CI run of 0b11a81) and of
+# the CTLE's largest common-mode gain at 4 GHz (issue 21, Why 4).
+NOISY_CORNER = "ff"
 
 
 
@@ -281,12 +290,13 @@ def acquired(drifts_ps):
 class Lane:
     """The transistor decks of one lane bench run (steps 4 and 5)."""
 
-    def __init__(self, run, log, blocks, lane_sp=None, offsets_v=None):
+    def __init__(self, run, log, blocks, lane_sp=None, offsets_v=None, noise=False):
         """blocks: this run's blocks.json (dict). lane_sp: the lane's file, circuits/rx_lane.sp, or
         a mismatched die's (benches/mismatch_lane.py). offsets_v: the die's eight slicer offsets at
         the slicer input (zero: the nominal lane's), which move each slicer's threshold from its
-        code's: the eyes' margins are taken against thr_offset_v + (code - 128) thr_v_per_code - offset_k."""
-        self.run, self.log, self.blocks = run, log, blocks
+        code's: the eyes' margins are taken against thr_offset_v + (code - 128) thr_v_per_code - offset_k.
+        noise: the lane run under benches/parts/lane_noise.py's noise (the noisy lane)."""
+        self.run, self.log, self.blocks, self.noise = run, log, blocks, noise
         self.lane_sp = pathlib.Path(lane_sp) if lane_sp else ROOT / "circuits" / "rx_lane.sp"
         self.offsets_v = list(offsets_v) if offsets_v is not None else [0.0] * 8
         if len(self.offsets_v) != 8:
@@ -442,20 +452,27 @@ echo rx_cm_v = $&v(padp)
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.c0)", "v(xlane.c180)", "v(xlane.q2)", "v(xlane.q2b)",
                   "v(clk_2g)", "v(xlane.i2b)", "v(xlane.i1)", "v(ref)", "v(xlane.vctl)", "i(vdd)"] + \
                  [f"v(din{k})" for k in range(16)] + [f"i(vm_{group})" for group, _ in METER_GROUPS]
+        if self.noise:
+            probes += ["v(txp)", "v(txn)", "v(vdd)"]
         metered_sp = self.run.folder / "rx_lane_metered.sp"
         metered_lane(self.lane_sp, metered_sp)
         meters = "\n".join(f"Vm_{group} vdd vdd_{group} 0" for group, _ in METER_GROUPS)
         loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
+        if self.noise:
+            supply = lane_noise.bench_lines(self.run.vdd)
+            tx, n_leg = "Xtx txp txn txref tx_pam4", "txn_skew"
+        else:
+            supply, tx, n_leg = "Vdd vdd 0 {vdd}", "Xtx txp txn 0 tx_pam4", "txn"
         body = f"""
 .include "{metered_sp}"
 {parts_includes()}
 .include "{tx_path}"
-Vdd vdd 0 {{vdd}}
+{supply}
 * 0 V ammeters: each supply group of the lane (METER_GROUPS) from the bench's supply
 {meters}
-Xtx txp txn 0 tx_pam4
+{tx}
 Xchp txp chp 0 channel
-Xchn txn chn 0 channel
+Xchn {n_leg} chn 0 channel
 Xac chp chn padp padn rx_ac_coupling
 Xib ibias vdd bias_source
 * the reference of the held clock run (Lane.clock_start), continued
@@ -773,8 +790,17 @@ def bench_steps(bench, run, cpu_start):
             # (bench model runs the others and the drift case; this bench's rows need this one)
             codes = train_handover(run, blocks_path, log)
             figures = {"model_cpu_s": cpu_s() - cpu_start}
-            # 4 and 5. the transistor lane from the logic's codes, and its figures
-            figures.update(lane_steps(run, log, blocks, codes))
+            # the noisy lane from the same codes, in a process of its own beside the quiet lane
+            noisy = start_noisy(run, codes) if run.corner == NOISY_CORNER else None
+            try:
+                # 4 and 5. the transistor lane from the logic's codes, and its figures
+                figures.update(lane_steps(run, log, blocks, codes))
+                if noisy:
+                    figures.update(finish_noisy(noisy))
+            finally:
+                if noisy and noisy[0].poll() is None:
+                    noisy[0].terminate()
+                    noisy[0].wait()
             # the whole bench's CPU seconds: this process (the lane's ngspice runs in it) and its
             # children (the blocks' ngspice runs, Icarus)
             figures["lane_cpu_s"] = cpu_s() - cpu_start
@@ -782,11 +808,61 @@ def bench_steps(bench, run, cpu_start):
     return figures
 
 
-def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None):
+def start_noisy(run, codes):
+    """Start the noisy lane (noisy_job) in a process of its own, in the folder noisy/ of this run,
+    on this run's blocks and the training's codes; (process, out path)."""
+    import slicer_offset  # noqa: PLC0415  (its run record, as benches/mismatch_lane.py's seed jobs use)
+    folder = pathlib.Path(run.folder) / "noisy"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("blocks.json", "blocks_detail.json"):
+        (folder / name).write_text((pathlib.Path(run.folder) / name).read_text())
+    sub = spice_run.Run(run.corner, folder, run.header, run.netlist, run.vdd, run.temp, dict(run.params))
+    out = folder / "noisy.json"
+    if out.exists():
+        out.unlink()
+    job = folder / "job.json"
+    job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "codes": codes, "out": str(out)}, indent=1))
+    log = open(folder / "process.log", "w")
+    process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--noisy-job", str(job)],
+                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return process, out
+
+
+def finish_noisy(noisy):
+    """Wait for the noisy lane; its figures as noisy_<figure>. A failed run raises BenchError."""
+    process, out = noisy
+    process.wait()
+    record = json.loads(out.read_text()) if out.is_file() else {"error": "it wrote no noisy.json"}
+    if process.returncode != 0 or "error" in record:
+        raise spice_run.BenchError(f"the noisy lane failed: {record.get('error', f'exit code {process.returncode}')} "
+                                   f"(see {out.parent / 'process.log'})")
+    return {f"noisy_{name}": value for name, value in record["figures"].items()}
+
+
+def noisy_job(job_path):
+    """The noisy lane's steps 4 and 5 (noise=True) from the job's blocks and codes; writes the
+    job's out file: figures or error."""
+    import slicer_offset  # noqa: PLC0415
+    job = json.loads(pathlib.Path(job_path).read_text())
+    out = pathlib.Path(job["out"])
+    cpu0 = cpu_s()
+    try:
+        run = slicer_offset.run_from_record(job["run"])
+        blocks = json.loads((run.folder / "blocks.json").read_text())
+        with open(run.folder / "noisy.log", "w") as log:
+            figures = lane_steps(run, log, blocks, job["codes"], noise=True)
+        figures["lane_cpu_s"] = cpu_s() - cpu0
+        out.write_text(json.dumps({"figures": figures}))
+    except Exception as error:  # the parent reads and raises it: nothing is lost
+        out.write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+        raise
+
+
+def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=False):
     """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes` (lane_sp and
-    offsets_v: a mismatched die's lane file in place of circuits/rx_lane.sp, and its slicer offsets:
-    Lane)."""
-    lane = Lane(run, log, blocks, lane_sp, offsets_v)
+    offsets_v: a mismatched die's lane file in place of circuits/rx_lane.sp, and its slicer offsets;
+    noise: under benches/parts/lane_noise.py's noise: Lane)."""
+    lane = Lane(run, log, blocks, lane_sp, offsets_v, noise)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, vctl {vctl:.4f} V")
     front = blocks["front_end"]
@@ -840,9 +916,22 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None):
     # CPU seconds of the lane's transient (probe, acquisition and data) per bit of simulated time
     # (two bits a UI over the whole run)
     figures["data_cpu_s_per_bit"] = cpu_data / (2 * lane.t_stop_s / UI_S)
+    if noise:
+        # what reached the transmitter's outputs and the lane's vdd pin over the compared window
+        t_from, t_to = launch_mid_s(first, t_first_s), launch_mid_s(first + CHECK_SYMBOLS, t_first_s)
+        t = data["time"]
+        figures["tx_cm_noise_rms_mv"] = lane_noise.rms_v(t, (data["v(txp)"] + data["v(txn)"]) / 2, t_from, t_to) * 1e3
+        figures["vdd_noise_rms_mv"] = lane_noise.rms_v(t, data["v(vdd)"], t_from + delay_s, t_to + delay_s) * 1e3
+        inside = (t >= t_from + delay_s) & (t <= t_to + delay_s)
+        figures["vdd_noise_pp_mv"] = float(np.ptp(data["v(vdd)"][inside])) * 1e3
+        for name, value in lane_noise.stated().items():
+            figures[f"stated_{name}"] = value
     figures["start_codes_from_logic"] = 1
     return figures
 
 
 if __name__ == "__main__":
-    spice_run.main_guard(main, "lane")
+    if len(sys.argv) == 3 and sys.argv[1] == "--noisy-job":
+        noisy_job(sys.argv[2])
+    else:
+        spice_run.main_guard(main, "lane")

@@ -150,6 +150,36 @@ def seed_table():
     return "\n".join(lines)
 
 
+NOISY_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_lower_mv", "mV"),
+                 ("eye_height_middle_mv", "mV"), ("eye_height_upper_mv", "mV"), ("eye_width_min_ui", "UI"),
+                 ("sampling_margin_mv", "mV"), ("lock_drift_ps", "ps"), ("acquire_ref_periods", "")]
+NOISY_MEASURED = [("tx_cm_noise_rms_mv", "mV rms"), ("vdd_noise_rms_mv", "mV rms"), ("vdd_noise_pp_mv", "mVpp"),
+                  ("stated_skew_ps", "ps"), ("stated_cm_source_rms_mv", "mV rms"), ("stated_supply_source_rms_mv", "mV rms"),
+                  ("stated_supply_ripple_mv", "mV"), ("stated_supply_ripple_mhz", "MHz"), ("lane_cpu_s", "CPU s")]
+
+
+def noisy_table():
+    """Bench lane's noisy lane (benches/lane.py NOISY_CORNER, benches/parts/lane_noise.py) beside the
+    quiet lane of the same run and corner; SystemExit when the run has no noisy figures."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane  # noqa: PLC0415
+    corner = lane.NOISY_CORNER
+    figures = bench_figures("lane").get(corner, {})
+    if "noisy_symbol_errors" not in figures:
+        raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of the noisy lane")
+    lines = [f"Bench lane's noisy lane at {corner} (benches/parts/lane_noise.py: the channel's intra-pair skew, the "
+             "transmitter's common-mode noise, the supply's noise and ripple through its impedance; the same training's "
+             f"codes as the quiet lane; spec/lane/{corner}/command.log of the same run, figures noisy_<name>):", "",
+             "| figure | quiet | noisy |", "|---|---|---|"]
+    for key, unit in NOISY_FIGURES:
+        quiet, noisy = figures.get(key), figures.get(f"noisy_{key}")
+        lines.append(f"| {key} | " + " | ".join("" if v is None else f"{v:.4g} {unit}".strip() for v in (quiet, noisy)) + " |")
+    for key, unit in NOISY_MEASURED:
+        value = figures.get(f"noisy_{key}")
+        lines.append(f"| {key} |  | " + ("" if value is None else f"{value:.4g} {unit}".strip()) + " |")
+    return "\n".join(lines)
+
+
 def bench_table(bench, wanted):
     """The bench's own figures at each of its runs (spec/BENCH/RUN/command.log)."""
     figures = bench_figures(bench)
@@ -304,7 +334,7 @@ def main():
     inputs = read_inputs()
     stamp = inputs[3]
     common = (table(*inputs) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
-              + bench_table("lane", LANE_FIGURES) + "\n\n" + seed_table())
+              + bench_table("lane", LANE_FIGURES) + "\n\n" + seed_table() + "\n\n" + noisy_table())
     sheet = (common + "\n\n"
              + "\n\n".join(block_table(bench, title, wanted, stamp) for bench, title, wanted in BLOCK_TABLES)
              + "\n\n" + flow_table(stamp) + "\n\n" + budget_table() + "\n\n" + margin_table())
