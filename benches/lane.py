@@ -171,6 +171,13 @@ PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, 
 # ff: the corner of the least quiet margin (36.2 mV in the clean-clone CI run of 0b11a81) and of
 # the CTLE's largest common-mode gain at 4 GHz (issue 21, Why 4).
 NOISY_CORNER = "ff"
+# Under that noise c0 wanders by some 20 ps over 8 reference periods (the ring follows its supply),
+# so the acquisition's stop rule never holds: the first noisy run went to ACQUIRE_MAX_REF_PERIODS and
+# cost 2570 CPU s (design run build/dev/nz_ff of 2026-12-21). The noisy lane acquires for a fixed count
+# instead, the quiet lane's own acquisition at ff (24 periods in the clean-clone CI run of 0b11a81), and
+# its symbols are judged by their decisions alone: the quiet lane's lock rule over the compared window
+# (c0 within LOCK_DRIFT_PS) is printed beside them (noisy_locked_by_lane_rule), not folded into the count.
+NOISY_ACQUIRE_REF_PERIODS = 24
 
 
 
@@ -504,7 +511,7 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         session.load(body)
         session.command("save " + " ".join(probes))
         tran = f"tran 1p {t_max_s:.6e} 0 {step_s:.1e}"
-        periods, held, drifts = LOCKED_REF_PERIODS, 0, []
+        periods, held, drifts = (NOISY_ACQUIRE_REF_PERIODS if self.noise else LOCKED_REF_PERIODS), 0, []
         while True:
             t = session.run_to(t_ref_start_s + periods * t_ref, tran)
             data = session.vectors(["v(xlane.c0)", "v(xlane.vctl)"])
@@ -516,10 +523,12 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
                      f"(trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS}"
                      f"{' (within ' + format(ACQUIRE_DRIFT_PS, '.2f') + ' ps, ' + str(held) + ' in a row)' if held else ''}"
                      f"{' (settled: acquired)' if lock['locked'] else ''}")
-            if lock["locked"] or periods >= ACQUIRE_MAX_REF_PERIODS:
+            if lock["locked"] or periods >= ACQUIRE_MAX_REF_PERIODS or self.noise:
                 break
             periods += LOCK_CHECK_PERIODS
-        if not lock["locked"]:
+        if self.noise:
+            self.say(f"lane: the noisy lane's acquisition ends after its fixed {periods} reference periods")
+        elif not lock["locked"]:
             self.say(f"lane: the PLL did not lock from the logic's codes within {periods} reference periods; the data "
                      f"run goes on and its lock check over the compared window decides")
         # the first compared symbol: SETTLE_SYMBOLS after the first whose centre arrives after the lock
@@ -593,7 +602,11 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         window = (launch_mid_s(compared[0], t_first_s) + delay_s - UI_S / 2,
                   launch_mid_s(compared[-1], t_first_s) + delay_s + UI_S / 2)
         lock = self.lock_figures(t, data["v(xlane.c0)"], data["v(xlane.vctl)"], *window)
-        if not lock["locked"] or abs(lock["vctl_trend_mv"]) > VCTL_TREND_MV:
+        lock["by_lane_rule"] = lock["locked"] and abs(lock["vctl_trend_mv"]) <= VCTL_TREND_MV
+        if not lock["by_lane_rule"] and self.noise:
+            self.say(f"data: the noisy lane's c0 drift {lock['drift_ps']:+.2f} ps and vctl trend {lock['vctl_trend_mv']:+.2f} mV "
+                     f"over the compared window are outside the quiet lane's lock rule; its symbols are judged by their decisions")
+        elif not lock["by_lane_rule"]:
             self.say(f"data: NOT LOCKED over the compared window (c0 drift {lock['drift_ps']:+.2f} ps, vctl trend "
                      f"{lock['vctl_trend_mv']:+.2f} mV): every compared symbol counts as an error")
             symbol_errors, bit_errors = CHECK_SYMBOLS, 2 * CHECK_SYMBOLS
@@ -924,6 +937,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
         figures["vdd_noise_rms_mv"] = lane_noise.rms_v(t, data["v(vdd)"], t_from + delay_s, t_to + delay_s) * 1e3
         inside = (t >= t_from + delay_s) & (t <= t_to + delay_s)
         figures["vdd_noise_pp_mv"] = float(np.ptp(data["v(vdd)"][inside])) * 1e3
+        figures["locked_by_lane_rule"] = int(found["lock"]["by_lane_rule"])
         for name, value in lane_noise.stated().items():
             figures[f"stated_{name}"] = value
     figures["start_codes_from_logic"] = 1

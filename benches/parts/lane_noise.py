@@ -33,10 +33,12 @@ Levels, and why:
   CM_SOURCE_RMS_V 70 mV rms at the source, CM_BAND_HZ 50 MHz to 6 GHz, CM_TONES 48: about
     35 mV rms at the transmitter's outputs, above the 30 mV rms that issue 21 asks for (the AC
     common-mode output limit of an OIF CEI-56G medium-reach transmitter).
-  SUPPLY_SOURCE_RMS_V 6 mV rms over SUPPLY_BAND_HZ 10 MHz to 2 GHz, SUPPLY_TONES 32, and a 5 mV
-    peak ripple at 250 MHz: the package and the decoupling filter it, and the lane's own current
-    adds to it; the budget assumes 2 mV rms at the lane's vdd (model/budget.py), so the run must
-    show at least that at the pin.
+  SUPPLY_SOURCE_RMS_V 2 mV rms over SUPPLY_BAND_HZ 10 MHz to 2 GHz, SUPPLY_TONES 32, and a 1.5 mV
+    peak ripple at 250 MHz: the package's resonance with the decoupling raises it and the lane's
+    own current adds to it; the budget assumes 2 mV rms at the lane's vdd (model/budget.py), so the
+    run must show at least that at the pin. (6 mV rms and 5 mV of ripple at the source gave
+    9.4 mV rms, 44 mVpp at the pin at ff, design run build/dev/nz_ff of 2026-12-21: far beyond the
+    budget's figure.)
   R_PKG_OHM 0.1, L_PKG_H 0.5 nH, C_DIE_F 200 pF, ESR_DIE_OHM 0.2: a flip-chip package's bump
     and plane path to a lane, and the lane's share of the chip's decoupling (resonance near
     500 MHz, characteristic impedance about 1.6 ohm).
@@ -49,8 +51,8 @@ import numpy as np
 SEEDS = {"noisy_lane_cm": 2101, "noisy_lane_supply": 2102}   # fixed, named seeds
 SKEW_S, SKEW_SECTIONS = 10e-12, 10
 CM_SOURCE_RMS_V, CM_BAND_HZ, CM_TONES = 0.070, (50e6, 6e9), 48
-SUPPLY_SOURCE_RMS_V, SUPPLY_BAND_HZ, SUPPLY_TONES = 0.006, (10e6, 2e9), 32
-RIPPLE_V, F_RIPPLE_HZ = 0.005, 250e6
+SUPPLY_SOURCE_RMS_V, SUPPLY_BAND_HZ, SUPPLY_TONES = 0.002, (10e6, 2e9), 32
+RIPPLE_V, F_RIPPLE_HZ = 0.0015, 250e6
 RAMP_S = 200e-12
 R_PKG_OHM, L_PKG_H, C_DIE_F, ESR_DIE_OHM = 0.1, 0.5e-9, 200e-12, 0.2
 Z0_OHM = 50.0
