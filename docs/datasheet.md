@@ -688,6 +688,40 @@ build/dev/seedtest2 of 2026-12-21): phase code 6 (7 on the nominal model), 0 sym
 sampling offset -11.8 ps, least eye 100.0 mV, least width 0.52 UI, sampling margin 47.0 mV, 10 codes
 spare beyond the outer thresholds, 1351 CPU s. The CI run's figures of all three are in Results.
 
+### The lane under noise
+
+Bench lane at ff (benches/lane.py NOISY_CORNER: the corner of the least quiet margin and of the
+CTLE's largest common-mode gain at 4 GHz) runs, beside its quiet lane and in a process of its own,
+the same lane from the same training's codes under stated, seeded noise (benches/parts/lane_noise.py,
+every part a bench part outside the die):
+
+- the channel's intra-pair skew: the n leg 10 ps late, a 50 ohm LC ladder of ten 1 ps sections
+  between the transmitter and its channel;
+- common-mode noise at the transmitter: its reference node, under both Thevenin sources and pads,
+  driven by a 48-tone multitone of 70 mV rms at the source, flat from 50 MHz to 6 GHz (tones and
+  phases from the named seed noisy_lane_cm), so both outputs move together through their own 50 ohm;
+- the supply through a real impedance: the board's source (a 32-tone multitone of 2 mV rms from
+  10 MHz to 2 GHz, seed noisy_lane_supply, and 1.5 mV peak of ripple at 250 MHz) behind a package of
+  0.1 ohm and 0.5 nH, and the chip's decoupling of 200 pF with 0.2 ohm of ESR on the lane's vdd;
+  the lane's own current flows through it too.
+
+What reached the transmitter's outputs and the lane's vdd pin is measured in the run over the
+compared window and printed (noisy_tx_cm_noise_rms_mv, noisy_vdd_noise_rms_mv, noisy_vdd_noise_pp_mv),
+beside the stated levels (noisy_stated_*). Under this noise c0 wanders by some 5-20 ps over 8
+reference periods (the ring follows its supply), so the acquisition's stop rule cannot hold: the
+noisy lane acquires for a fixed 24 reference periods (the quiet lane's acquisition at ff) and its
+symbols are judged by their decisions; the quiet lane's lock rule over the compared window is
+printed beside them (noisy_locked_by_lane_rule). The multitones are behavioural sources (a PWL of
+samples every 25 ps put a breakpoint every 25 ps and cost more than three times the quiet lane's
+time a nanosecond; design run build/dev/nz_ff of 2026-12-21).
+
+In the design run build/dev/nz_ff of 2026-12-21 (ff, main's circuits before issue 21's ring and
+CTLE): 0 symbol errors of 130; eyes 69.7 / 79.6 / 57.3 mV (lower / middle / upper), least width
+0.48 UI, sampling margin 20.5 mV (the quiet ff lane: eye 78.4 mV, margin 36.2 mV in the clean-clone
+CI run of 0b11a81); 39.2 mV rms of common mode at the transmitter's outputs, 2.48 mV rms (12.8 mVpp)
+at the lane's vdd; c0's drift over the compared window +5.27 ps (outside the quiet lane's 3 ps lock
+rule: noisy_locked_by_lane_rule 0); 1668 CPU s. The sign-off run's figures are in Results.
+
 ## Energy by block
 
 Bench lane's data run with the metered lane, over the 130 compared symbols (260 bits), logic
