@@ -144,24 +144,37 @@ RGN gn cmi {20k*rscale}
 RCP inp cmi {20k*rscale}
 RCN inn cmi {20k*rscale}
 * input pair on resistor tails, resistor loads
-N1 outn gp sp vss nmos_lvt nfin=200 asej=1.8360e-13 adej=1.8360e-13 psej=5.4680e-06 pdej=5.4680e-06
-N2 outp gn sn vss nmos_lvt nfin=200 asej=1.8360e-13 adej=1.8360e-13 psej=5.4680e-06 pdej=5.4680e-06
+N1 outn gp sp vss nmos_lvt nfin=180 asej=1.6524e-13 adej=1.6524e-13 psej=4.9280e-06 pdej=4.9280e-06
+N2 outp gn sn vss nmos_lvt nfin=180 asej=1.6524e-13 adej=1.6524e-13 psej=4.9280e-06 pdej=4.9280e-06
 RTP sp vss {338*rscale}
 RTN sn vss {338*rscale}
 RLP vdd outp {350*rscale}
 RLN vdd outn {350*rscale}
 * degeneration: PMOS varactors from each source to vdd (fixed) and to bst0 / bst1 (switched)
-NCAP bst0 sp bst0 vdd pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
-NCBP bst1 sp bst1 vdd pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
-NCAN bst0 sn bst0 vdd pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
-NCBN bst1 sn bst1 vdd pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+NCAP b0s sp b0s b0s pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
+NCBP b1s sp b1s b1s pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+NCAN b0s sn b0s b0s pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
+NCBN b1s sn b1s b1s pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+RB0S bst0 b0s {50k*rscale}
+RB1S bst1 b1s {50k*rscale}
+Cw_b0s b0s vss {cwire}
+Cw_b1s b1s vss {cwire}
+* n-well of the degeneration varactors to the substrate (estimate)
+CWL0 b0s vss {10f*cscale}
+CWL1 b1s vss {20f*cscale}
 * output pole: NMOS varactors from each output to vss (fixed) and to bst0 / bst1 (switched)
 NOFP vss outp vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
-NOAP bst0 outp bst0 vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
-NOBP bst1 outp bst1 vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
+NOAP b0o outp b0o vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
+NOBP b1o outp b1o vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
 NOFN vss outn vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
-NOAN bst0 outn bst0 vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
-NOBN bst1 outn bst1 vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
+NOAN b0o outn b0o vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
+NOBN b1o outn b1o vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
+RB0O bst0 b0o {20k*rscale}
+RB1O bst1 b1o {20k*rscale}
+CB0O b0o vss {1p*cscale}
+CB1O b1o vss {1p*cscale}
+Cw_b0o b0o vss {cwire}
+Cw_b1o b1o vss {cwire}
 * calb
 N14 calb cal vdd vdd pmos_slvt nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=1.2200e-07 pdej=1.2200e-07
 N15 calb cal vss vss nmos_slvt nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=1.2200e-07 pdej=1.2200e-07

@@ -62,3 +62,71 @@ def test_monte_carlo_draws_the_ctle_as_bench_slicer_offset(tmp_path):
     assert devices and all("delvtrand=" in line for line in devices)
     _, nominal = ctle.ctle_devices(CTLE_SP.read_text())
     assert len(devices) == len(nominal)
+
+
+def test_boost_pins_reach_the_varactors_only_through_their_filters():
+    """Issue 21: the bst pins hung about 335 fF a side on the source nodes, so whatever drove them
+    coupled in as common mode. Every varactor now sits on a filter node fed from its bst pin
+    through a resistor; no transistor terminal is on a bst pin."""
+    text = CTLE_SP.read_text()
+    _, devices = ctle.ctle_devices(text)
+    assert not [dev for dev in devices if {"bst0", "bst1"} & set(dev[1:5])]
+    fed = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].startswith("R") and {"bst0", "bst1"} & set(words[1:3]):
+            pin, node = (words[1], words[2]) if words[1].startswith("bst") else (words[2], words[1])
+            fed[node] = pin
+    assert sorted(fed.values()) == ["bst0", "bst0", "bst1", "bst1"]
+    varactor_channels = {dev[1] for dev in devices if dev[1] == dev[3]}
+    assert set(fed) <= varactor_channels
+
+
+def test_degeneration_varactors_float_for_the_common_mode():
+    """Issue 21: the degeneration varactors' bodies were at vdd, so their depleted capacitance
+    (about 23 aF a fin) reached an AC ground and carried the common mode (cm_gain_4ghz_db +4.8 at
+    tt). Each one's channel and body are one node, shared by the two sides: a virtual ground for
+    the differential mode, floating (through its filter resistor) for the common mode."""
+    _, devices = ctle.ctle_devices(CTLE_SP.read_text())
+    degeneration = [dev for dev in devices if dev[1] == dev[3] and dev[2] in ("sp", "sn")]
+    assert len(degeneration) == 4
+    for dev in degeneration:
+        assert dev[4] == dev[1], dev
+    by_node = {}
+    for dev in degeneration:
+        by_node.setdefault(dev[1], set()).add(dev[2])
+    assert all(gates == {"sp", "sn"} for gates in by_node.values())
+
+
+def test_spot_db_reads_dc_spots_and_the_largest_up_to_8_ghz():
+    """The common-mode and supply figures: 1 MHz, the spot frequencies, and the largest over
+    1 MHz ... 8 GHz only (a peak beyond 8 GHz is not that figure)."""
+    import numpy as np
+    freq = np.logspace(6, np.log10(16e9), 500)
+    gain = np.where(freq > 9e9, 10.0, 1.0)
+    got = ctle.spot_db(freq, gain, "x")
+    assert got["x_dc_db"] == pytest.approx(0.0)
+    assert got["x_4ghz_db"] == pytest.approx(0.0)
+    assert got["x_max_db"] == pytest.approx(0.0)
+    assert set(got) == {"x_dc_db", "x_1ghz_db", "x_2ghz_db", "x_4ghz_db", "x_8ghz_db", "x_max_db"}
+
+
+def test_box_run_replaces_the_corners_supply_and_temperature(tmp_path):
+    """The box's saturation check uses the corner's transistor model with the box's vdd and
+    temperature: only the .temp line and the vdd parameter change."""
+    from spice_run import dev_run
+    run = dev_run("ff", tmp_path, ["ctle"])
+    sub = ctle.box_run(run, 0.735, 105.0)
+    text = pathlib.Path(sub.header).read_text()
+    assert ".temp 105" in text and ".param vdd=0.735" in text
+    assert "7nm_FF.pm" in text and "rscale=0.85" in text
+    assert (sub.vdd, sub.temp, sub.netlist) == (0.735, 105.0, run.netlist)
+
+
+def test_mismatch_copy_offsets_the_pair_device_at_outn_only():
+    """The mismatched copy of the mode decks (cm_to_dm_mm, psr_dm_mm) moves the input device that
+    drains into outn, not a varactor there."""
+    text = ctle.mismatch_copy_text(CTLE_SP.read_text())
+    marked = [line.split()[0] for line in text.split("\n") if "delvtrand" in line]
+    assert marked == ["N1"]
+    assert text.startswith(".subckt ctle_mm") and text.rstrip().endswith(".ends ctle_mm")

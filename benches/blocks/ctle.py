@@ -68,7 +68,9 @@ Figures (name = number, unit in the name):
   front end (left out with --no-front-end, which is then printed): the lane's front-end training
          deck (benches/lane.py at commit 57790bd, front_end_training: bench TX, channel,
          rx_ac_coupling, bias_source, and the rx_lane.sp lines of Xbias Xterm Xctle, 8 x 0.32 fF a
-         side of slicer input, uic start with the pads and bias held by .ic) for EYE_SYMBOLS
+         side of slicer input; the pads and bias held by .ic for the operating point and released
+         at t = 0: a start with uic, as that commit's training, left the boost bits' filter nodes of
+         issue 21 tens of ns from their level) for EYE_SYMBOLS
          PRBS7 symbols of seed lane_default. With cal low: eye_height_{lower,middle,upper}_mv,
          eye_width_*_ui, eye_height_min_mv, eye_width_min_ui (wave.eye_openings and
          eye_figures at the symbols centred after EYE_SETTLE_S, the arrival delay eye_delay_ps by
@@ -91,7 +93,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "parts"))
-from spice_run import BenchError, corner, dev_run, figures, main_guard, simulate  # noqa: E402
+from spice_run import BenchError, Run, corner, dev_run, figures, main_guard, simulate  # noqa: E402
 import wave  # noqa: E402
 import tx_pam4  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -122,13 +124,15 @@ def boost_alter(run, code):
     return "\n".join(f"alter Vbst{k} dc = {run.vdd * bit:g}" for k, bit in enumerate(bits))
 
 
-def supplies(run, code=common.BOOST_DEFAULT_CODE):
+def supplies(run, code=common.BOOST_DEFAULT_CODE, vdd_ac=False):
     """Supplies, bias current and the rx_term + ctle + load netlist shared by the decks, the boost
-    code at `code` (the lane's default unless a deck sets another)."""
+    code at `code` (the lane's default unless a deck sets another). vdd_ac: both supply sources
+    (the ctle's and that of bias and rx_term, one vdd in the lane) carry an AC amplitude of 1 V."""
     c_load = N_SLICER_PAIRS * (C_SLICER_IN + run.params["cwire"])
+    ac = " ac 1" if vdd_ac else ""
     return f"""
-Vdd vdd 0 dc {run.vdd}
-Vddc vddc 0 dc {run.vdd}
+Vdd vdd 0 dc {run.vdd}{ac}
+Vddc vddc 0 dc {run.vdd}{ac}
 Ib vdd ibias dc 20u
 Xbias ibias nbias pbias vdd 0 bias
 Xterm padp padn vdd 0 rx_term
@@ -521,7 +525,7 @@ Cin_sn sn 0 {{8*{C_SLICER_LANE_F * 1e15:g}f}}
 .ic v(ibias)={bias['ibias_v']:.6f} v(nbias)={bias['nbias_v']:.6f} v(pbias)={bias['pbias_v']:.6f}
 .control
 save {saved}
-tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e} uic
+tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat {saved}
@@ -572,7 +576,7 @@ def residual_results(data, out_pp_mv):
             "calp_cm_v": float(np.mean((data["v(sp)"] + data["v(sn)"])[late]) / 2)}
 
 
-TRAN_SAT_FROM_S = 12e-9     # the deck starts with uic (as the lane's training): the common-mode loop
+TRAN_SAT_FROM_S = 12e-9     # the deck once started with uic (as the lane's training): the common-mode loop
                             # has settled by then (the first cut's cmg within 4 mV of its end value
                             # by 12 ns at tt, build/dev/h3/before_tt; repair 3's CM within 2 mV by 3.5 ns)
 
@@ -706,6 +710,216 @@ echo mm_offset_cal_high_mv = $&ofs1
 """
 
 
+# ---------------------------------------------------------------- common mode, supply and the bst pins
+CM_FREQS_GHZ = (1.0, 2.0, 4.0, 8.0)      # the figures' spot frequencies (and 1 MHz, named dc)
+CM_SPAN_HZ = 8e9                         # the largest gain is taken over 1 MHz ... this
+
+
+def mode_deck(run, out, kind, ctle_name="ctle", code=common.BOOST_DEFAULT_CODE):
+    """AC decks of the modes other than the pads' differential one, to mode_<kind>_<ctle_name>.txt:
+    kind "cm": both pad sources at AC 1 (the pads' common mode through the bench's 50 ohm and AC
+    coupling); "vdd": the supply (the ctle's and that of bias and rx_term) at AC 1, with every boost
+    bit at 1 following it (a logic output at 1 is its supply); "bst0" / "bst1": that boost pin alone
+    at AC 1 (what drives it couples in). Columns: output common mode, output differential, pads'
+    common mode, source nodes' common mode."""
+    body = supplies(run, code, vdd_ac=(kind == "vdd"))
+    bits = common.bits_of(code, common.BOOST_BITS)
+    if kind == "vdd":
+        for k, bit in enumerate(bits):
+            if bit:
+                body = body.replace(f"Vbst{k} bst{k} 0 dc {run.vdd:g}", f"Vbst{k} bst{k} 0 dc {run.vdd:g} ac 1")
+    elif kind in ("bst0", "bst1"):
+        k = int(kind[-1])
+        line = f"Vbst{k} bst{k} 0 dc {run.vdd * bits[k]:g}"
+        if line not in body:
+            raise BenchError(f"mode_deck: no line {line!r}")
+        body = body.replace(line, line + " ac 1")
+    elif kind != "cm":
+        raise ValueError(f"mode_deck: no kind {kind!r}")
+    if ctle_name != "ctle":
+        body = body.replace("Xctle padp padn outp outn cal bst0 bst1 nbias vddc 0 ctle",
+                            f"Xctle padp padn outp outn cal bst0 bst1 nbias vddc 0 {ctle_name}")
+    pad_ac = " ac 1" if kind == "cm" else ""
+    return body + f"""
+Vcal cal 0 dc 0
+Vsp srcp 0 dc 0{pad_ac}
+Vsn srcn 0 dc 0{pad_ac}
+RSRCP srcp acp 50
+RSRCN srcn acn 50
+CACP acp padp 100n
+CACN acn padn 100n
+.control
+ac dec 100 1meg 16g
+let vocm = (v(outp) + v(outn))/2
+let vod = v(outp) - v(outn)
+let vpcm = (v(padp) + v(padn))/2
+let vscm = (v(xctle.sp) + v(xctle.sn))/2
+wrdata {out}/mode_{kind}_{ctle_name}.txt mag(vocm) mag(vod) mag(vpcm) mag(vscm)
+.endc
+"""
+
+
+def tx_cm_deck(run, out):
+    """The transmitter's common mode through the bench channel: both TX sources (50 ohm + 150 fF a
+    side, as comb_ac_deck) at AC 1 open circuit, the channel, the AC coupling, rx_term and ctle, to
+    mode_txcm_ctle.txt (columns as mode_deck's)."""
+    return f'.include "{CHANNEL}"\n' + supplies(run) + f"""
+Vcal cal 0 dc 0
+Vsp srcp 0 dc 0 ac 1
+Vsn srcn 0 dc 0 ac 1
+RTXP srcp txp 50
+RTXN srcn txn 50
+CTXP txp 0 150f
+CTXN txn 0 150f
+XCHP txp chp 0 channel
+XCHN txn chn 0 channel
+CACP chp padp 100n
+CACN chn padn 100n
+.control
+ac dec 100 1meg 16g
+let vocm = (v(outp) + v(outn))/2
+let vod = v(outp) - v(outn)
+let vpcm = (v(padp) + v(padn))/2
+let vscm = (v(xctle.sp) + v(xctle.sn))/2
+wrdata {out}/mode_txcm_ctle.txt mag(vocm) mag(vod) mag(vpcm) mag(vscm)
+.endc
+"""
+
+
+def mode_table(path):
+    """(freq, output cm, output differential, pads' cm, sources' cm) magnitudes of a mode deck."""
+    if not path.is_file():
+        raise BenchError(f"the mode run wrote no {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise BenchError(f"{path} holds too few ac points")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+
+
+def spot_db(freq, gain, name):
+    """{name_dc_db, name_<f>ghz_db ..., name_max_db}: 20 log10 of a magnitude at 1 MHz, at
+    CM_FREQS_GHZ and its largest over 1 MHz ... CM_SPAN_HZ."""
+    db = 20 * np.log10(np.maximum(gain, 1e-30))
+    lf = lambda f: float(np.interp(np.log10(f), np.log10(freq), db))   # noqa: E731
+    out = {f"{name}_dc_db": float(db[0])}
+    for f_ghz in CM_FREQS_GHZ:
+        out[f"{name}_{f_ghz:g}ghz_db"] = lf(f_ghz * 1e9)
+    out[f"{name}_max_db"] = float(np.max(db[freq <= CM_SPAN_HZ * 1.0001]))
+    return out
+
+
+def mismatch_copy_text(ctle_text):
+    """The ctle_mm subcircuit of mismatch_deck (delvtrand +10 mV on the input device at outn)."""
+    ports, devices = ctle_devices(ctle_text)
+    target = [dev[0] for dev in devices if dev[1] == "outn" and dev[5].startswith("nmos") and dev[1] != dev[3]]
+    if len(target) != 1:
+        raise ValueError(f"ctle: expected one NMOS draining into outn, found {target}")
+    lines, inside = [], False
+    for raw in ctle_text.split("\n"):
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "ctle":
+            raw, inside = raw.replace(words[1], "ctle_mm", 1), True
+        elif words and words[0].lower() == ".ends" and inside:
+            lines.append(".ends ctle_mm")
+            inside = False
+            continue
+        elif inside and words and words[0].lower() == target[0]:
+            raw = raw + f" delvtrand={MM_DELVT_V}"
+        if inside:
+            lines.append(raw)
+    return "\n".join(lines) + "\n"
+
+
+def mode_figures(run, out, ctle_text, diff_gain_4ghz_db):
+    """Common-mode gain (pads' cm to output cm), supply rejection (vdd to output cm; vdd to output
+    differential with the +10 mV mismatch of mismatch_deck), the common mode's conversion to the
+    output differential with that mismatch, and the bst pins' coupling to the source nodes and the
+    output common mode, each at 1 MHz, at CM_FREQS_GHZ and its largest up to 8 GHz;
+    cm_rejection_4ghz_db = differential gain at 4 GHz (gain_4ghz_db) less the common-mode gain there."""
+    results = {}
+    mm_text = mismatch_copy_text(ctle_text)
+    for kind in ("cm", "vdd", "bst0", "bst1"):
+        simulate(run, f"mode_{kind}", mode_deck(run, out, kind))
+        freq, ocm, od, pcm, scm = mode_table(out / f"mode_{kind}_ctle.txt")
+        if kind == "cm":
+            results.update(spot_db(freq, ocm / pcm, "cm_gain"))
+            results["cm_rejection_4ghz_db"] = diff_gain_4ghz_db - results["cm_gain_4ghz_db"]
+        elif kind == "vdd":
+            results.update(spot_db(freq, ocm, "psr_cm"))
+        else:
+            results.update(spot_db(freq, scm, f"{kind}_to_src"))
+            results.update(spot_db(freq, ocm, f"{kind}_to_out_cm"))
+    simulate(run, "mode_txcm", tx_cm_deck(run, out))
+    freq, ocm, od, pcm, scm = mode_table(out / "mode_txcm_ctle.txt")
+    results.update(spot_db(freq, ocm / 0.5, "tx_cm_to_out_cm"))      # against the matched-load level
+    results.update(spot_db(freq, pcm / 0.5, "tx_cm_to_pad_cm"))
+    for kind in ("cm", "vdd"):
+        simulate(run, f"mode_{kind}_mm", mm_text + mode_deck(run, out, kind, "ctle_mm"))
+        freq, ocm, od, pcm, scm = mode_table(out / f"mode_{kind}_ctle_mm.txt")
+        if kind == "cm":
+            results.update(spot_db(freq, od / pcm, "cm_to_dm_mm"))
+        else:
+            results.update(spot_db(freq, od, "psr_dm_mm"))
+    return results
+
+
+# ---------------------------------------------------------------- saturation over the whole box
+BOX_VDD_V = (0.665, 0.735)     # the specification's supply range
+BOX_TEMP_C = (0.0, 105.0)      # and temperature range
+
+
+def box_run(run, vdd_v, temp_c):
+    """A Run of this run's corner (its transistor model and passives) at another supply and
+    temperature, in a sub-folder box_<vdd mV>_<temp C>: the header is the corner's with .temp and
+    the vdd parameter replaced."""
+    folder = run.folder / f"box_{vdd_v * 1000:.0f}_{temp_c:.0f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for line in pathlib.Path(run.header).read_text().split("\n"):
+        if line.startswith(".temp "):
+            line = f".temp {temp_c:g}"
+        elif line.startswith(".param vdd="):
+            line = f".param vdd={vdd_v:g}"
+        lines.append(line)
+    text = "\n".join(lines)
+    if f".temp {temp_c:g}" not in text or f".param vdd={vdd_v:g}" not in text:
+        raise BenchError(f"box_run: the header {run.header} holds no .temp or vdd line to replace")
+    header = folder / "header.spice"
+    header.write_text(text)
+    return Run(run.corner, folder, str(header), run.netlist, vdd_v, temp_c, run.params)
+
+
+def box_figures(run, ports, devices):
+    """The DC saturation sweep (sat_deck) at the four corners of the box (BOX_VDD_V x BOX_TEMP_C)
+    with this corner's model: sat_margin_min_mv_box_<vdd mV>_<temp C> (the least margin over the
+    channel's levels, as sat_margin_min_mv), box_sat_margin_min_mv (the least of the four),
+    box_ctle_supply_ma_max (the largest CTLE current of the four) and box_out_cm_v_min / _max
+    (its output common mode at rest), and the vdssat of each device there (for the transient
+    margins of the corner's own run they are not used)."""
+    out, least = {}, None
+    for vdd_v in BOX_VDD_V:
+        for temp_c in BOX_TEMP_C:
+            sub = box_run(run, vdd_v, temp_c)
+            tag = f"{vdd_v * 1000:.0f}_{temp_c:.0f}"
+            body, nodes = sat_deck(sub, ports, devices)
+            simulate(sub, "sat", body)
+            if not (sub.folder / SAT_FILE).is_file():
+                raise BenchError(f"the saturation sweep wrote no {sub.folder / SAT_FILE}")
+            sat, worst, _ = sat_figures((sub.folder / SAT_FILE).read_text(), ports, devices, nodes)
+            out[f"sat_margin_min_mv_box_{tag}"] = sat["sat_margin_min_mv"]
+            log = simulate(sub, "op_ac", op_ac_deck(sub, sub.folder))
+            op = figures(log, ["out_cm_v", "ctle_supply_ma"], f"the op run at {tag}")
+            out[f"out_cm_v_box_{tag}"] = op["out_cm_v"]
+            out[f"ctle_supply_ma_box_{tag}"] = op["ctle_supply_ma"]
+            if least is None or sat["sat_margin_min_mv"] < least[1]:
+                least = (f"{tag} ({worst})", sat["sat_margin_min_mv"])
+    out["box_sat_margin_min_mv"] = least[1]
+    out["box_ctle_supply_ma_max"] = max(v for k, v in out.items() if k.startswith("ctle_supply_ma_box_"))
+    out["box_out_cm_v_min"] = min(v for k, v in out.items() if k.startswith("out_cm_v_box_"))
+    out["box_out_cm_v_max"] = max(v for k, v in out.items() if k.startswith("out_cm_v_box_"))
+    return out, least[0]
+
+
 # ---------------------------------------------------------------- the boost code's settings
 def boost_figures(run, out, code):
     """The AC figures of ac_figures and comb_figures at boost `code`, each name suffixed _bst<code>."""
@@ -779,6 +993,7 @@ def main():
     log = simulate(run, "op_ac", op_ac_deck(run, out))
     results.update(figures(log, ["rx_cm_v", "out_cm_v", "out_offset_mv", "ctle_supply_ma"], "the op run"))
     results.update(ac_figures(out / "ac.txt"))
+    results.update(mode_figures(run, out, ctle_text, results["gain_4ghz_db"]))
     log = simulate(run, "step", step_deck(run, out))
     results.update(step_figures(log))
     simulate(run, "pulse", pulse_deck(run, out))
@@ -791,6 +1006,8 @@ def main():
         raise BenchError(f"the saturation sweep wrote no {out / SAT_FILE}")
     sat, least, vdssat_max = sat_figures((out / SAT_FILE).read_text(), ports, devices, nodes)
     results.update(sat)
+    box, box_least = box_figures(run, ports, devices)
+    results.update(box)
     log = simulate(run, "mismatch", mismatch_deck(run, ctle_text))
     mm = figures(log, ["mm_offset_cal_low_mv", "mm_offset_cal_high_mv"], "the mismatch run")
     results.update(mm)
@@ -813,7 +1030,8 @@ def main():
         results.update(residual_results(wave.read_wrdata(out / "front_end_cal.dat"), eyes["eye_out_pp_mv"]))
     print(f"# ctle block bench, corner {args.corner} (vdd {run.vdd} V, {run.temp} C), run folder {out}")
     print(f"# ctle netlist {ctle_path}")
-    print(f"# least DC saturation margin: {least}" + (f"; least transient margin: {worst_tran}" if worst_tran else ""))
+    print(f"# least DC saturation margin: {least}" + (f"; least transient margin: {worst_tran}" if worst_tran else "")
+          + f"; least over the box: {box_least}")
     if args.no_front_end:
         print("# front-end runs left out (--no-front-end): no eye, cal-with-data or transient margin figures")
     for name, value in results.items():
