@@ -1,6 +1,7 @@
 * ctle: one source-degenerated CTLE stage of shortreach_pam4_rx with a two-bit boost code (issue 13
 *   redesign: offset inside the threshold DACs' reach, 1 mA, peak held at 4-6 GHz at every corner;
-*   docs/failures/ctle-offset-dac-reach.md).
+*   docs/failures/ctle-offset-dac-reach.md; issue 21: boost capacitance that carries no common
+*   mode, filtered boost pins, saturation over the whole box; docs/failures/ctle-common-mode-gain.md).
 * Topology, from the pads:
 *   cal: transmission gates NTP1/NTP2 (inp -> gp) and NTN1/NTN2 (inn -> gn) in series with the
 *     pair's gates, on while cal is low; they drive only the gates' capacitance (no DC current:
@@ -14,13 +15,27 @@
 *     loop, no bias chain: nbias is not used, only its wire load stays on the port). N1 (gate
 *     gp) drains into outn and N2 into outp, so outp - outn follows inp - inn.
 *   degeneration: the tails RT are the degeneration resistance of both modes; the degeneration
-*     capacitance is PMOS varactors from each source to a boost bit: NCAP/NCAN to bst0 and
-*     NCBP/NCBN to bst1 (twice the fins). A boost bit at 1 (vdd) inverts its varactors (vsg about
-*     0.53 V: about 67 aF a fin at tt), at 0 it leaves them depleted (vsg about -0.17 V: about
-*     23 aF a fin). The differential currents of the two sides cancel on a bst net, so a
-*     bst pin carries only the common-mode displacement current.
+*     capacitance is PMOS varactors whose gates are the sources and whose channel and body are one
+*     node a bit, shared by the two sides: NCAP/NCAN on b0s, NCBP/NCBN on b1s (twice the fins).
+*     b0s / b1s are fed from bst0 / bst1 through RB0S / RB1S (50 kohm). For the differential mode
+*     b0s and b1s are virtual grounds, so each source sees its varactors as before; for the common
+*     mode they float (50 kohm and the n-well's estimated 10 / 20 fF, CWL0 / CWL1), so the
+*     varactors carry almost no common-mode current: the common mode sees RT alone, not RT || C,
+*     and gets no boost (issue 21: with the bodies at vdd and the channels on the bst pins the
+*     common mode had the whole boost, cm_gain_4ghz_db +4.8 at tt, build/dev/c21_before_tt). The
+*     body is on the channel node, not at vdd, because a depleted varactor's capacitance (its bit
+*     at 0) ends on its body: with the bodies at vdd and the channels on b0s / b1s the common mode
+*     still reached an AC ground through it (cm_gain_4ghz_db -0.72 at tt, build/dev/p21/a2_tt).
+*     A bit at 1 (vdd) inverts its varactors (vsg about 0.53 V: about 67 aF a fin at tt), at 0 it
+*     leaves them depleted (vsg about -0.17 V: about 23 aF a fin); the small-signal differential
+*     response is that of issue 13's circuit at every code (peaking_4ghz_db_bst<N> within
+*     0.001 dB at tt, build/dev/p21/d1_tt against base_tt, both with 200 fins).
+*   boost filters: RB0S/RB1S, RB0O/RB1O, CB0O/CB1O, CWL0/CWL1 carry no DC current, so the DC
+*     operating point, the offset and the cal are the stage's own.
 *   output pole: NMOS varactors from each output to AC ground: NOFP/NOFN to vss (fixed),
-*     NOAP/NOAN to bst0 and NOBP/NOBN to bst1. A bit at 0 inverts them (vgs about 0.52 V), at 1
+*     NOAP/NOAN to b0o and NOBP/NOBN to b1o, fed from bst0 / bst1 through RB0O / RB1O (20 kohm)
+*     and held at AC ground by CB0O / CB1O (1 pF to vss): an AC ground for both modes (the output
+*     pole stays that of both), and a filter that keeps what drives the bst pins off the outputs. A bit at 0 inverts them (vgs about 0.52 V), at 1
 *     it depletes them (vgs about -0.18 V). So a higher code has more degeneration capacitance (a
 *     lower zero, more boost) and less output capacitance (a higher output pole), which keeps the
 *     peak of every code near 5 GHz.
@@ -38,37 +53,63 @@
 *   inverter drives only gates; the tails and loads are resistors (no delvtrand); there is no
 *   bleed, no common-mode loop and no bias chain (the first cut's 10 mV on one tail gave 39 mV at
 *   the output, on one bleed 23 mV). So the output offset is the pair's delta-VTH, sqrt(2) x 10 mV
-*   = 14.1 mV sigma, times the DC gain (0.77 at tt): about 11 mV sigma expected; the 30-seed
+*   = 14.1 mV sigma, times the DC gain (0.76 at tt): about 11 mV sigma expected; the 30-seed
 *   Monte-Carlo of benches/blocks/ctle.py (the seeds and draws of bench slicer_offset) gives
-*   ctle_mm_offset_sigma_mv 9.0 / 8.5 / 9.3 and ctle_mm_offset_max_mv 19.0 / 17.9 / 19.5 at
-*   tt / ss / ff (run folders build/dev/ctle_v5b_<corner>, 2026-12-20). The DC gain does not change
-*   with the boost code (the code switches only capacitance), so neither does the offset.
-* Headroom: vdd = (drop on RL) + vds of the pair + (source voltage VS). VS = (0.67 vdd) - VGS; the
+*   ctle_mm_offset_sigma_mv 8.90 / 8.39 / 9.16 and ctle_mm_offset_max_mv 18.73 / 17.66 / 19.29 at
+*   tt / ss / ff (run folders build/dev/c21_ctle_<corner>, 2026-12-21; issue 13's 200-fin pair:
+*   9.02 / 8.52 / 9.27 and 18.98 / 17.94 / 19.52, build/dev/c21_before_<corner>). The DC gain does
+*   not change with the boost code (the code switches only capacitance), so neither does the
+*   offset. Issue 21 added no transistor line, so bench slicer_offset draws the same numbers for
+*   the slicers and DACs after the CTLE's.
+* Headroom: vdd = (drop on RL) + vds of the pair + (source voltage VS). With resistor tails the
+*   pair's vds is vdd - (1 + RL/RT) VS, so a VGS that falls by dV (hot, fast) takes about 2 dV
+*   off it: over the box (0.665-0.735 V, 0-105 C; the block check's box figures) the least margin
+*   is at 0.735 V, 105 C at every corner, and with issue 13's 200 fins it was -1.3 mV at ff there
+*   (1.47 mA; build/dev/c21_before_ff). 180 fins raise VGS (less current a fin), take VS down and
+*   give +18.1 / +35.4 / +7.0 mV at tt / ss / ff there (box_sat_margin_min_mv,
+*   build/dev/c21_ctle_<corner>); 240 fins gave -14.7 mV, RL 340 ohm with 200 fins +5.9 mV with an
+*   output common mode 5.6 mV higher (build/dev/p21/c1p240_ff, v340_200_ff). VS = (0.67 vdd) - VGS; the
 *   pair's gm RS-type degeneration is gm RT = (gm/ID) VS, its high-frequency gain gm RL = (gm/ID) x
 *   (drop on RL). nmos_lvt puts VS near 0.17 V (VGS 0.30 V) where nmos_slvt put it at 0.26 V (VGS
 *   0.21 V at the same gm/ID): the first trial with nmos_slvt (400 fins) left the pair 38 / 65 / 27
 *   mV out of saturation in the PRBS run (docs/failures/ctle-offset-dac-reach.md).
 * Sizes (tables design/tables/gmid_<flavour>_<corner>.csv; operating figures from
 *   benches/blocks/ctle.py, run folders build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20):
-*   N1/N2 nmos_lvt nfin=200: 0.51 mA a side at tt, 2.5 uA a fin (gmid_nmos_lvt_tt.csv row vgs=0.300
-*     vds=0.200: 2.44 uA, gm/ID 19.4 /V, gm/gds 29.3), gm about 9.8 mS; 0.41 mA at ss (row
-*     vgs=0.300 vds=0.200 of gmid_nmos_lvt_ss.csv: 2.44 uA, 15.2 /V), 0.67 mA at ff (3.3 uA a
-*     fin; gmid_nmos_lvt_ff.csv row vgs=0.300 vds=0.200: 3.00 uA, 20.5 /V). Moderate inversion:
-*     a high gm/ID for gm RT and gm RL at a small VGS + vdssat.
-*   RTP/RTN 338 ohm: VS / I = 0.171 V / 0.51 mA at tt (VS 0.160 V ss, 0.191 V ff); gm RT about 3.3,
-*     so the stage's high-frequency gain over its DC gain is 1 + gm RT, about 4.3 (12.7 dB) at tt.
+*   N1/N2 nmos_lvt nfin=180: 0.49 mA a side at tt, 2.7 uA a fin (gmid_nmos_lvt_tt.csv rows
+*     vgs=0.300 / 0.325 vds=0.200: 2.44 / 3.78 uA, gm/ID 19.4 / 15.7 /V, gm/gds 29.3 / 22.6), gm
+*     about 9.2 mS; 0.40 mA at ss (row vgs=0.300 vds=0.200 of gmid_nmos_lvt_ss.csv: 2.44 uA, 15.2
+*     /V), 0.65 mA at ff (3.6 uA a fin; gmid_nmos_lvt_ff.csv row vgs=0.300 vds=0.200: 3.00 uA,
+*     20.5 /V). Moderate inversion: a high gm/ID for gm RT and gm RL at a small VGS + vdssat.
+*     180 and not issue 13's 200 fins: saturation over the whole box (Headroom, above).
+*   RTP/RTN 338 ohm: VS / I = 0.167 V / 0.49 mA at tt (VS 0.156 V ss, 0.187 V ff); gm RT about 3.1,
+*     so the stage's high-frequency gain over its DC gain is 1 + gm RT, about 4.1 (12.3 dB) at tt.
 *     A resistor tail carries no mismatch; its current follows (0.67 vdd - VGS) / RT, and the
 *     output common mode vdd - (RL / RT) VS does not depend on rscale.
-*   RLP/RLN 350 ohm: drop 0.177 V at tt, out_cm_v 0.523 tt, 0.499 ss, 0.537 ff (slicers: 0.40-0.60);
-*     gm RL about 3.4; 400 ohm (a trial) left the pair 3-21 mV short of saturation at ss
+*   RLP/RLN 350 ohm: drop 0.173 V at tt, out_cm_v 0.527 tt, 0.504 ss, 0.541 ff (200 fins: 0.523 /
+*     0.499 / 0.537; over the box 0.494-0.557 V; slicers: 0.40-0.60); gm RL about 3.2; 400 ohm (a trial) left the pair 3-21 mV short of saturation at ss
 *     (tran_sat_margin_min_mv, build/dev/v2a_ss, v2b_ss with 370 ohm).
 *   Degeneration varactors NCA*/NCB* pmos_slvt nfin=2500 / 5000 a side (a fixed part to vdd, a
 *     trial with 600 fins, gave code 0 4.1 dB of peaking at ss, too much for a 2 dB channel:
-*     build/dev/v3a_ss against v3b_ss, so there is none). Gate at the source node (0.17 V), drain
-*     and source on the bit, body at vdd: at 1 the channel is inverted, vsg 0.53 V, 67 / 56 / 84
+*     build/dev/v3a_ss against v3b_ss, so there is none). Gate at the source node (0.17 V), drain,
+*     source and body on the bit's filter node (b0s / b1s, at the bit's level): at 1 the channel
+*     is inverted, vsg 0.53 V, 67 / 56 / 84
 *     aF a fin at tt / ss / ff (C-V probe build/dev/proto/cv2; gmid_pmos_slvt_tt.csv row
 *     vgs=0.525 vds=0.100: cgg 65.2 aF); at 0 it is depleted, 22.6 / 21.1 / 24.0 aF a fin (row
-*     vgs=0.100 vds=0.100: 24.0 aF). Codes 0 ... 3 give about 170 / 280 / 390 / 500 fF a side at
+*     vgs=0.100 vds=0.100: 24.0 aF). NMOS varactors the other way round (gate on b0s, channel on
+*     the source; a trial of issue 21) put their channels and junctions on the sources and gave
+*     the common mode more, not less (cm_gain_4ghz_db +1.39 at tt, build/dev/p21/f1_tt).
+*   RB0S/RB1S 50k: with the varactors' 0.35-0.69 pF on b0s / b1s, a pole near 5-9 MHz, so a bst
+*     pin reaches the source nodes at -62 dB at 4 GHz and at most -61 dB up to 8 GHz
+*     (bst0_to_src_4ghz_db, bst1_to_src_4ghz_db at tt; -20.7 / -5.4 dB with the varactors on the
+*     pins, build/dev/c21_before_tt). A filter node is a common-mode path to AC ground only
+*     through 50k, against the varactors' 120-240 ohm at 4 GHz.
+*   CWL0/CWL1 10f / 20f: an estimate of the n-well under each filter node's varactors (5000 /
+*     10000 fins, about 36 / 72 um^2 with its enclosure, at about 0.3 fF/um^2 of well-to-substrate
+*     junction; the ASAP7 cards give no well junction): a few per cent of the varactors' 0.35-0.69
+*     pF, in series with them for the common mode.
+*   RB0O/RB1O 20k, CB0O/CB1O 1p (cscale): the output varactors' bits, filtered: a pole near
+*     8 MHz; 1 pF against the output varactors' 29-58 fF a side keeps b0o / b1o an AC ground
+*     (a bst pin to the output common mode at most -51 dB up to 8 GHz at tt, +4.3 dB before). Codes 0 ... 3 give about 170 / 280 / 390 / 500 fF a side at
 *     tt: the zero 1 / (2 pi RT C) moves from about 2.8 to 0.9 GHz. 3000 / 6000 fins (the first
 *     working cut, build/dev/ctle_v4_*) over-equalised the bench channel at code 2 (post1_mv -32.0
 *     at tt, main_over_isi 4.18; in the whole lane at tt the eye at the CDR's phase was 66.9 mV
@@ -102,31 +143,44 @@
 *   RGP/RGN 20k: the gates' DC at cmi; with 0.4-1 kohm of switch, a 2-5 % divider at DC (in
 *     dc_gain_db). RCP/RCN 20k: cmi from the pads' average; 40 kohm across the pads (0.25 %).
 *   N14/N15 slvt nfin=2: a minimal inverter for calb.
-*   Current: ctle_supply_ma 1.01 tt, 0.83 ss, 1.33 ff (the first cut: 2.44 / 2.31 / 2.63).
-* Figures at the default code 2 (tt / ss / ff, build/dev/ctle_v5b_*): dc_gain_db -2.32 / -2.83 /
-*   -2.06; peaking_4ghz_db 7.01 / 6.31 / 7.50; peak_freq_ghz 5.05 / 4.61 / 5.42; comb_4ghz_rel_db
-*   -1.07 / -1.77 / -0.59; post1_mv -20.6 / -12.8 / -24.9, main_over_isi 5.19 / 5.87 / 4.85;
-*   sat_margin_min_mv (DC, up to +-250 mV at the pads) +53.5 / +34.7 / +48.1;
-*   tran_sat_margin_min_mv (the PRBS run) +44.4 / +14.4 / +54.2 (N2); mm_cal_offset_ratio 1.000;
-*   calp_pp_mv 0.0005 / 0.040 / 0.00003; compression_300mv_pct 3.1 / 4.2 / 3.0; front-end eyes
-*   (256 PRBS7 symbols, the lane's training deck) eye_height_min_mv 108.5 / 108.2 / 103.1,
-*   eye_width_min_ui 0.640 / 0.624 / 0.648.
-* In the whole lane at code 2 (bench lane under signoff sim, --at cwire=1.5e-16, run folders
-*   build/dev/lane5_tt, lane5_ss of 2026-12-20): 0 symbol errors of 130 at tt and ss;
-*   eye_height_min_mv 90.9 / 104.8, eye_width_min_ui 0.504 / 0.464, sampling_margin_mv 32.9 / 36.0,
-*   energy_pj_per_bit 0.0919 / 0.0708 (front end 0.0451 / 0.0350), eye_height_model_error_pct
-*   3.3 / 3.0, sampling_margin_model_error_pct 1.4 / 3.0 at tt / ss. At ff (build/dev/lane5_ff):
-*   eye_height_min_mv 77.8, eye_width_min_ui 0.496, energy 0.1235 pJ/bit, but the bench's lock rule
-*   (c0 within 3.0 ps of the reference over the compared window) read -3.33 ps of drift and
-*   counted all 130 symbols as errors; the decisions themselves hold 0 errors (read again from its
-*   data.dat with lane.Lane.decisions); with the repair-3 CTLE the same rule read -2.31 ps there
-*   (docs/failures/ctle-offset-dac-reach.md).
+*   Current: ctle_supply_ma 0.99 tt, 0.80 ss, 1.30 ff (build/dev/c21_ctle_<corner>; issue 13's
+*     200-fin pair 1.01 / 0.83 / 1.33; the first cut: 2.44 / 2.31 / 2.63); at most 1.18 / 0.98 /
+*     1.43 mA over the box (box_ctle_supply_ma_max).
+* Figures at the default code 2 (tt / ss / ff, benches/blocks/ctle.py, run folders
+*   build/dev/c21_ctle_<corner> of 2026-12-21; issue 13's circuit in brackets, the same bench on
+*   it: build/dev/c21_before_<corner>): dc_gain_db -2.43 / -2.96 / -2.17 (-2.32 / -2.83 / -2.06);
+*   peaking_4ghz_db 6.89 / 6.17 / 7.38 (7.01 / 6.31 / 7.50); peak_freq_ghz 4.94 / 4.61 / 5.29
+*   (5.05 / 4.61 / 5.42); comb_4ghz_rel_db -1.20 / -1.91 / -0.70 (-1.07 / -1.77 / -0.59); post1_mv
+*   -19.5 / -12.0 / -23.8, main_over_isi 5.23 / 5.88 / 4.90; sat_margin_min_mv (DC, up to
+*   +-250 mV at the pads) +61.2 / +43.2 / +55.5; tran_sat_margin_min_mv (the PRBS run) +51.0 /
+*   +22.0 / +60.4 (+44.4 / +14.4 / +54.2); box_sat_margin_min_mv +18.1 / +35.4 / +7.0 (+9.5 /
+*   +26.4 / -1.3), each at 0.735 V, 105 C; mm_cal_offset_ratio 1.000; calp_pp_mv 0.0004 / 0.039 /
+*   0.00003; compression_300mv_pct 3.0 / 4.0 / 2.8; front-end eyes (256 PRBS7 symbols, the lane's
+*   training deck from its operating point) eye_height_min_mv 107.1 / 106.5 / 101.9 (108.5 / 108.2
+*   / 103.1), eye_width_min_ui 0.632 / 0.608 / 0.640 (0.640 / 0.624 / 0.648).
+* Common mode and supply (the same runs; at 4 GHz unless named): cm_gain_4ghz_db -3.82 / -4.32 /
+*   -3.55 (+4.80 / +3.62 / +5.51), cm_gain_dc_db -2.36 / -2.87 / -2.11, cm_gain_max_db (up to
+*   8 GHz) -2.32 / -2.83 / -2.07 (+5.04 / +3.73 / +5.86); cm_rejection_4ghz_db (differential gain
+*   less common-mode gain) 8.27 / 7.53 / 8.76 (-0.10 / -0.14 / -0.07), short of issue 21's 12 dB
+*   (docs/failures/ctle-common-mode-gain.md); psr_cm_max_db -0.12 / -0.13 / -0.13 (+6.76 / +5.90 /
+*   +7.39): the output common mode follows vdd through the loads, 1:1 at DC; psr_dm_mm_max_db
+*   (with 10 mV on the pair device at outn) -60.4 / -58.8 / -59.1 (-30.7 / -31.8 / -30.6);
+*   cm_to_dm_mm_max_db -41.1 / -40.8 / -42.6 (-29.6 / -30.5 / -29.8); bst pins to the source nodes
+*   at most -61.7 / -60.5 / -62.4 dB (bst1, -2.8 / -2.7 / -2.9), to the output common mode at most
+*   -50.8 / -51.5 / -50.0 dB (+4.3 / +2.9 / +5.2).
+* In the whole lane at code 2 with issue 13's circuit (bench lane under signoff sim, --at
+*   cwire=1.5e-16, run folders build/dev/lane5_tt, lane5_ss of 2026-12-20): 0 symbol errors of 130
+*   at tt and ss; eye_height_min_mv 90.9 / 104.8, eye_width_min_ui 0.504 / 0.464,
+*   sampling_margin_mv 32.9 / 36.0, energy_pj_per_bit 0.0919 / 0.0708 (front end 0.0451 /
+*   0.0350), eye_height_model_error_pct 3.3 / 3.0, sampling_margin_model_error_pct 1.4 / 3.0 at
+*   tt / ss. This circuit's lane runs: docs/failures/ctle-common-mode-gain.md.
 * Boost code (peak_freq_ghz_bst<N> GHz / peaking_4ghz_db_bst<N> dB / comb_4ghz_rel_db_bst<N> dB with
-*   the bench channel, at tt | ss | ff; DC gain the same at every code):
-*   code 0: 4.83 / 1.30 / -6.78 | 4.50 / 1.64 / -6.44 | 4.61 / 0.70 / -7.39
-*   code 1: 5.17 / 4.66 / -3.42 | 4.72 / 4.38 / -3.70 | 5.42 / 4.74 / -3.35
-*   code 2: 5.05 / 7.01 / -1.07 | 4.61 / 6.31 / -1.77 | 5.42 / 7.50 / -0.59
-*   code 3: 5.17 / 8.69 / +0.61 | 4.72 / 7.71 / -0.37 | 5.54 / 9.43 / +1.34
+*   the bench channel, at tt | ss | ff, build/dev/c21_ctle_<corner>; DC gain the same at every code):
+*   code 0: 4.72 / 1.27 / -6.81 | 4.40 / 1.59 / -6.48 | 4.40 / 0.68 / -7.41
+*   code 1: 5.05 / 4.58 / -3.50 | 4.61 / 4.28 / -3.79 | 5.42 / 4.67 / -3.41
+*   code 2: 4.94 / 6.89 / -1.20 | 4.61 / 6.17 / -1.91 | 5.29 / 7.38 / -0.70
+*   code 3: 5.05 / 8.52 / +0.44 | 4.61 / 7.53 / -0.54 | 5.42 / 9.26 / +1.17
+*   (issue 13's 200-fin pair: 0.1-0.2 dB more peaking, peaks 0-0.2 GHz higher.)
 *   So code 0 suits host channels of about 2-3 dB of loss at 4 GHz, code 1 about 5-6, code 2 the
 *   bench channel (8.1 dB: chan_4ghz_db), code 3 about 9-10 dB. Code 0's peak is shallow (0.7 dB
 *   at ff): its response is nearly flat to the output pole.
@@ -150,11 +204,12 @@ RTP sp vss {338*rscale}
 RTN sn vss {338*rscale}
 RLP vdd outp {350*rscale}
 RLN vdd outn {350*rscale}
-* degeneration: PMOS varactors from each source to vdd (fixed) and to bst0 / bst1 (switched)
+* degeneration: PMOS varactors from each source to b0s / b1s (switched), floating for the common mode
 NCAP b0s sp b0s b0s pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
 NCBP b1s sp b1s b1s pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
 NCAN b0s sn b0s b0s pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
 NCBN b1s sn b1s b1s pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+* the degeneration varactors' bits through 50k (their nodes float for the common mode)
 RB0S bst0 b0s {50k*rscale}
 RB1S bst1 b1s {50k*rscale}
 Cw_b0s b0s vss {cwire}
@@ -162,13 +217,14 @@ Cw_b1s b1s vss {cwire}
 * n-well of the degeneration varactors to the substrate (estimate)
 CWL0 b0s vss {10f*cscale}
 CWL1 b1s vss {20f*cscale}
-* output pole: NMOS varactors from each output to vss (fixed) and to bst0 / bst1 (switched)
+* output pole: NMOS varactors from each output to vss (fixed) and to b0o / b1o (switched)
 NOFP vss outp vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
 NOAP b0o outp b0o vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
 NOBP b1o outp b1o vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
 NOFN vss outn vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
 NOAN b0o outn b0o vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
 NOBN b1o outn b1o vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
+* the output varactors' bits through an RC filter (an AC ground)
 RB0O bst0 b0o {20k*rscale}
 RB1O bst1 b1o {20k*rscale}
 CB0O b0o vss {1p*cscale}

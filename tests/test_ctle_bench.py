@@ -130,3 +130,13 @@ def test_mismatch_copy_offsets_the_pair_device_at_outn_only():
     marked = [line.split()[0] for line in text.split("\n") if "delvtrand" in line]
     assert marked == ["N1"]
     assert text.startswith(".subckt ctle_mm") and text.rstrip().endswith(".ends ctle_mm")
+
+
+def test_white_rms_ratio_of_a_flat_and_a_halved_response():
+    """The noise readings (tx_cm_white_to_out_cm ...): a flat gain g gives g; a gain that is 1 over
+    half the band and 0 over the other half gives sqrt(1/2)."""
+    import numpy as np
+    freq = np.linspace(1e6, 16e9, 20001)
+    assert ctle.white_rms_ratio(freq, np.full_like(freq, 0.3)) == pytest.approx(0.3)
+    mid = sum(ctle.WHITE_BAND_HZ) / 2
+    assert ctle.white_rms_ratio(freq, (freq < mid).astype(float)) == pytest.approx(np.sqrt(0.5), rel=2e-3)

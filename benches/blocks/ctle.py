@@ -21,6 +21,27 @@ Figures (name = number, unit in the name):
          DC and where), bw_3db_ghz (highest frequency where the gain is at least DC - 3 dB;
          16 means it stays above that up to the sweep's end, 16 GHz).
          The 150 fF pads and 50 ohm source per side are inside the response.
+  modes (issue 21; at the default code, 100 points a decade): each as NAME_dc_db (1 MHz),
+         NAME_1ghz_db, NAME_2ghz_db, NAME_4ghz_db, NAME_8ghz_db and NAME_max_db (the largest over
+         1 MHz ... 8 GHz):
+         cm_gain (output common mode over the pads' common mode, both pad sources at AC 1 through
+         the bench's 50 ohm and AC coupling), cm_rejection_4ghz_db (gain_4ghz_db less
+         cm_gain_4ghz_db); psr_cm (output common mode per volt on the supply: the ctle's, bias's and
+         rx_term's, and every boost bit at 1, which a logic output at 1 is); bst0_to_src,
+         bst1_to_src (the source nodes' common mode per volt on that bst pin alone), bst0_to_out_cm,
+         bst1_to_out_cm (the output common mode per volt there); tx_cm_to_out_cm and
+         tx_cm_to_pad_cm (the bench transmitter's common mode, both sources at AC 1 behind 50 ohm +
+         150 fF, through the channel and the AC coupling, against its matched-load level, half the
+         open circuit); with delvtrand +10 mV on the pair device at outn (as the mismatch figures):
+         cm_to_dm_mm (output differential over the pads' common mode), psr_dm_mm (output
+         differential per volt on the supply). White-noise readings (rms out per rms in, noise of
+         flat density over 10 MHz ... 8 GHz): tx_cm_white_to_out_cm, tx_cm_white_to_dm_mm (the
+         transmitter's common mode to the output common mode, and through the pads and the
+         mismatch to the output differential), vdd_white_to_out_cm, vdd_white_to_dm_mm.
+  box:   the saturation sweep (sat) again with the corner's transistor model at each corner of the
+         box (vdd 0.665 / 0.735 V, 0 / 105 C): sat_margin_min_mv_box_<vdd mV>_<temp C>,
+         out_cm_v_box_*, ctle_supply_ma_box_*, box_sat_margin_min_mv (the least of the four),
+         box_ctle_supply_ma_max, box_out_cm_v_min / _max.
   step:  a staircase of pad differential levels -300 -100 +100 +300 mV, each held 2 ns:
          gain_small_db (from the +-100 mV levels), compression_300mv_pct (1 - gain of the
          +-300 mV levels over that of the +-100 mV levels), eye_ratio (smallest of the three
@@ -830,6 +851,16 @@ def mismatch_copy_text(ctle_text):
     return "\n".join(lines) + "\n"
 
 
+WHITE_BAND_HZ = (10e6, 8e9)     # the band of the white-noise readings of mode_figures
+
+
+def white_rms_ratio(freq, gain):
+    """rms of a response to noise of flat density over WHITE_BAND_HZ, per unit rms of that noise:
+    the root of the mean of |gain|^2 over the band (4000 points on a linear grid)."""
+    grid = np.linspace(*WHITE_BAND_HZ, 4000)
+    return float(np.sqrt(np.mean(np.interp(grid, freq, gain) ** 2)))
+
+
 def mode_figures(run, out, ctle_text, diff_gain_4ghz_db):
     """Common-mode gain (pads' cm to output cm), supply rejection (vdd to output cm; vdd to output
     differential with the +10 mV mismatch of mismatch_deck), the common mode's conversion to the
@@ -850,16 +881,23 @@ def mode_figures(run, out, ctle_text, diff_gain_4ghz_db):
             results.update(spot_db(freq, scm, f"{kind}_to_src"))
             results.update(spot_db(freq, ocm, f"{kind}_to_out_cm"))
     simulate(run, "mode_txcm", tx_cm_deck(run, out))
-    freq, ocm, od, pcm, scm = mode_table(out / "mode_txcm_ctle.txt")
-    results.update(spot_db(freq, ocm / 0.5, "tx_cm_to_out_cm"))      # against the matched-load level
-    results.update(spot_db(freq, pcm / 0.5, "tx_cm_to_pad_cm"))
+    f_tx, ocm_tx, _, pcm_tx, _ = mode_table(out / "mode_txcm_ctle.txt")
+    results.update(spot_db(f_tx, ocm_tx / 0.5, "tx_cm_to_out_cm"))      # against the matched-load level
+    results.update(spot_db(f_tx, pcm_tx / 0.5, "tx_cm_to_pad_cm"))
+    results["tx_cm_white_to_out_cm"] = white_rms_ratio(f_tx, ocm_tx / 0.5)
+    f_vdd, ocm_vdd, _, _, _ = mode_table(out / "mode_vdd_ctle.txt")
+    results["vdd_white_to_out_cm"] = white_rms_ratio(f_vdd, ocm_vdd)
     for kind in ("cm", "vdd"):
         simulate(run, f"mode_{kind}_mm", mm_text + mode_deck(run, out, kind, "ctle_mm"))
         freq, ocm, od, pcm, scm = mode_table(out / f"mode_{kind}_ctle_mm.txt")
         if kind == "cm":
             results.update(spot_db(freq, od / pcm, "cm_to_dm_mm"))
+            # the transmitter's common mode through the pads' response, then converted by the mismatch
+            to_pad = np.interp(freq, f_tx, pcm_tx / 0.5)
+            results["tx_cm_white_to_dm_mm"] = white_rms_ratio(freq, od / pcm * to_pad)
         else:
             results.update(spot_db(freq, od, "psr_dm_mm"))
+            results["vdd_white_to_dm_mm"] = white_rms_ratio(freq, od)
     return results
 
 
