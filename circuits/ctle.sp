@@ -186,10 +186,10 @@
 *   at ff): its response is nearly flat to the output pole.
 .subckt ctle inp inn outp outn cal bst0 bst1 nbias vdd vss
 * cal: switches in series with the gates (on while cal is low), shunt across them (cal high)
-NTP1 inp calb gp vss nmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
-NTP2 inp cal gp vdd pmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
-NTN1 inn calb gn vss nmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
-NTN2 inn cal gn vdd pmos_slvt nfin=40 asej=3.6720e-14 adej=3.6720e-14 psej=1.1480e-06 pdej=1.1480e-06
+NTP1 inp calb gp vss nmos_slvt nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.3880e-06 pdej=4.3880e-06
+NTP2 inp cal gp vdd pmos_slvt nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.3880e-06 pdej=4.3880e-06
+NTN1 inn calb gn vss nmos_slvt nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.3880e-06 pdej=4.3880e-06
+NTN2 inn cal gn vdd pmos_slvt nfin=160 asej=1.4688e-13 adej=1.4688e-13 psej=4.3880e-06 pdej=4.3880e-06
 NZ1 gp cal gn vss nmos_slvt nfin=8 asej=7.3440e-15 adej=7.3440e-15 psej=2.8400e-07 pdej=2.8400e-07
 NZ2 gp calb gn vdd pmos_slvt nfin=8 asej=7.3440e-15 adej=7.3440e-15 psej=2.8400e-07 pdej=2.8400e-07
 * the gates' common mode: the pads' average
@@ -205,10 +205,10 @@ RTN sn vss {338*rscale}
 RLP vdd outp {350*rscale}
 RLN vdd outn {350*rscale}
 * degeneration: PMOS varactors from each source to b0s / b1s (switched), floating for the common mode
-NCAP b0s sp b0s b0s pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
-NCBP b1s sp b1s b1s pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
-NCAN b0s sn b0s b0s pmos_slvt nfin=2500 asej=2.2950e-12 adej=2.2950e-12 psej=6.7568e-05 pdej=6.7568e-05
-NCBN b1s sn b1s b1s pmos_slvt nfin=5000 asej=4.5900e-12 adej=4.5900e-12 psej=1.3507e-04 pdej=1.3507e-04
+NCAP b0s sp b0s b0s pmos_slvt nfin=2660 asej=2.4419e-12 adej=2.4419e-12 psej=7.1888e-05 pdej=7.1888e-05
+NCBP b1s sp b1s b1s pmos_slvt nfin=5820 asej=5.3428e-12 adej=5.3428e-12 psej=1.5721e-04 pdej=1.5721e-04
+NCAN b0s sn b0s b0s pmos_slvt nfin=2660 asej=2.4419e-12 adej=2.4419e-12 psej=7.1888e-05 pdej=7.1888e-05
+NCBN b1s sn b1s b1s pmos_slvt nfin=5820 asej=5.3428e-12 adej=5.3428e-12 psej=1.5721e-04 pdej=1.5721e-04
 * the degeneration varactors' bits through 50k (their nodes float for the common mode)
 RB0S bst0 b0s {50k*rscale}
 RB1S bst1 b1s {50k*rscale}
@@ -218,12 +218,12 @@ Cw_b1s b1s vss {cwire}
 CWL0 b0s vss {10f*cscale}
 CWL1 b1s vss {20f*cscale}
 * output pole: NMOS varactors from each output to vss (fixed) and to b0o / b1o (switched)
-NOFP vss outp vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
-NOAP b0o outp b0o vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
-NOBP b1o outp b1o vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
-NOFN vss outn vss vss nmos_lvt nfin=300 asej=2.7540e-13 adej=2.7540e-13 psej=8.1680e-06 pdej=8.1680e-06
-NOAN b0o outn b0o vss nmos_lvt nfin=450 asej=4.1310e-13 adej=4.1310e-13 psej=1.2218e-05 pdej=1.2218e-05
-NOBN b1o outn b1o vss nmos_lvt nfin=900 asej=8.2620e-13 adej=8.2620e-13 psej=2.4368e-05 pdej=2.4368e-05
+NOFP vss outp vss vss nmos_lvt nfin=280 asej=2.5704e-13 adej=2.5704e-13 psej=7.6280e-06 pdej=7.6280e-06
+NOAP b0o outp b0o vss nmos_lvt nfin=510 asej=4.6818e-13 adej=4.6818e-13 psej=1.3838e-05 pdej=1.3838e-05
+NOBP b1o outp b1o vss nmos_lvt nfin=1000 asej=9.1800e-13 adej=9.1800e-13 psej=2.7068e-05 pdej=2.7068e-05
+NOFN vss outn vss vss nmos_lvt nfin=280 asej=2.5704e-13 adej=2.5704e-13 psej=7.6280e-06 pdej=7.6280e-06
+NOAN b0o outn b0o vss nmos_lvt nfin=510 asej=4.6818e-13 adej=4.6818e-13 psej=1.3838e-05 pdej=1.3838e-05
+NOBN b1o outn b1o vss nmos_lvt nfin=1000 asej=9.1800e-13 adej=9.1800e-13 psej=2.7068e-05 pdej=2.7068e-05
 * the output varactors' bits through an RC filter (an AC ground)
 RB0O bst0 b0o {20k*rscale}
 RB1O bst1 b1o {20k*rscale}
@@ -231,6 +231,13 @@ CB0O b0o vss {1p*cscale}
 CB1O b1o vss {1p*cscale}
 Cw_b0o b0o vss {cwire}
 Cw_b1o b1o vss {cwire}
+* common-mode feedforward: each gate (after the cal gates) to the output that follows it, through RC (no DC)
+RFP gp xfp {1.1k*rscale}
+CFP xfp outp {2p*cscale}
+RFN gn xfn {1.1k*rscale}
+CFN xfn outn {2p*cscale}
+Cw_xfp xfp vss {cwire}
+Cw_xfn xfn vss {cwire}
 * calb
 N14 calb cal vdd vdd pmos_slvt nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=1.2200e-07 pdej=1.2200e-07
 N15 calb cal vss vss nmos_slvt nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=1.2200e-07 pdej=1.2200e-07
