@@ -35,7 +35,7 @@ placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's
 | tk_0..tk_7 | in | threshold code of slicer k (k = 0..3 phase A low, middle, high, edge; 4..7 phase B), offset binary, 128 = zero, about 2 mV a code |
 | cal | in | 1 opens the series gates between the pads and the CTLE's pair and joins the pair's gates at the pads' own common mode (a shunt across them, 20 kohm to the common mode), so the slicers see the CTLE's own offset and theirs (the offset trim covers both). The blocks page says "forces zero differential output"; with a zero forced at the output the trim never saw the CTLE's offset (review of the lane, repair 3): the input is nulled instead, and the output is then the CTLE's offset, near zero without mismatch (a deviation in `signoff/pending`) |
 | hold | in | 1 forces vctl to the loop filter's preset (band search) |
-| bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. The benches and the lane tie it at code 2, the bench channel's setting (benches/blocks/common.py BOOST_DEFAULT_CODE), until the training chooses it (issue 15; `signoff/pending`). Each pin carries only the varactors' common-mode displacement current |
+| bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. The benches and the lane tie it at code 2, the bench channel's setting (benches/blocks/common.py BOOST_DEFAULT_CODE), until the training chooses it (issue 15; `signoff/pending`). Each pin reaches the CTLE's varactors only through an RC filter of the CTLE (issue 21): what drives it reaches the source nodes at -60 dB or less and the output common mode at -50 dB or less up to 8 GHz (CTLE under common mode, supply and the whole box) |
 | din0..din15 | out | slicer decisions at 2 GHz: din[4u+s], u = 0..3 the unit interval, s = 0 low, 1 middle, 2 high, 3 edge after that interval (the demultiplexer table in circuits/rx_lane.sp) |
 | clk_2g | out | 2 GHz clock of the first divider (the logic's clock) |
 
@@ -52,7 +52,7 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | block | topology | key figures (script) |
 |---|---|---|
 | rx_term | 50 ohm per side to a 0.67 vdd divider node with 2 pF bypass; 150 fF pads | input common mode as before (benches/blocks/ctle.py) |
-| ctle | one source-degenerated stage (issue 13): nmos_lvt pair (200 fins a side) on 338 ohm resistor tails, 350 ohm loads; PMOS varactors across the sources and NMOS varactors at the outputs, switched by the boost code bst0 bst1; cal: series gates and a shunt across the pair's gates; no bleed, common-mode loop or bias chain | DC gain -2.32 / -2.83 / -2.06 dB at every code; output common mode 0.523 / 0.499 / 0.537 V; 1.01 / 0.83 / 1.33 mA at tt / ss / ff; output offset under the specification's mismatch 9.0 / 8.5 / 9.3 mV sigma, at most 19.5 mV over the 30 seeds of bench slicer_offset; least saturation margin in the PRBS run +44.4 / +14.4 / +54.2 mV (benches/blocks/ctle.py, design runs build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20 in the CTLE's worktree) |
+| ctle | one source-degenerated stage (issue 13, issue 21): nmos_lvt pair (180 fins a side) on 338 ohm resistor tails, 350 ohm loads; PMOS varactors at the sources, whose channel and body are one node a bit shared by the two sides (floating for the common mode), and NMOS varactors at the outputs, switched by the boost code bst0 bst1 through RC filters; a common-mode feedforward from each gate to the output that follows it (1.1 kohm + 2 pF); cal: series gates and a shunt across the pair's gates; no bleed, common-mode loop or bias chain | DC gain -2.38 / -2.89 / -2.12 dB at every code; output common mode 0.527 / 0.504 / 0.541 V; 0.99 / 0.80 / 1.30 mA at tt / ss / ff; common-mode gain 15.2 / 14.9 / 15.5 dB below the differential gain at 4 GHz; output offset under the specification's mismatch 8.9 / 8.4 / 9.2 mV sigma, at most 19.3 mV over the 30 seeds of bench slicer_offset; least saturation margin in the PRBS run +46.4 / +16.5 / +56.7 mV, over the box +16.8 / +34.0 / +5.8 mV (benches/blocks/ctle.py, design runs build/dev/c21_ctle_{tt,ss,ff} of 2026-12-21 in the CTLE's worktree) |
 | slicer | StrongARM with a threshold pair beside the input pair; set-reset latch driven from buffered copies of the regeneration nodes, with keepers | clock to q at 5 mV 29.0 / 39.2 / 23.3 ps at tt / ss / ff; 22.6 / 21.4 / 26.2 uA at 4 GHz; memory (threshold after a 1 less after a 0) at most 0.10 mV without mismatch (benches/blocks/slicer.py, design runs build/dev/slicer_{tt,ss,ff} of 2026-12-20 in the slicer's worktree) |
 | thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a common mode of 0.743 vdd, the CTLE's (0.52 V at tt) | 2.10 / 1.99 / 2.21 mV a code at its output at tt / ss / ff, 2.00 / 2.30 mV at the slicer input at ss / ff (bench slicer_offset's dac_step_mv); the step is sized for the outer thresholds' reach at ss (below, Slicer offset); 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 8-36 uA by code; 32 transistors (benches/blocks/dac.py design runs build/dev/dac_mm_* of 2026-12-20) |
 | demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
@@ -73,7 +73,7 @@ are monotonic by construction (docs/failures/thr_dac-mismatch-carry.md). It stan
 `signoff/pending` as a deviation.
 
 **CTLE settings** (the boost code bst1 bst0; benches/blocks/ctle.py, design runs
-build/dev/ctle_v5b_{tt,ss,ff} of 2026-12-20 in the CTLE's worktree; tt / ss / ff). The code
+build/dev/c21_ctle_{tt,ss,ff} of 2026-12-21 in the CTLE's worktree; tt / ss / ff). The code
 switches capacitance only (varactors at the sources and at the outputs), so the DC gain, the
 current and the offset are the same at every code. The varactors are MOS gates, whose
 capacitance the corner models move against the resistors' +-15 % (ss -17 %, ff +25 %), so the
@@ -82,14 +82,43 @@ spread would move the peak by 1/1.32 ... 1/0.72 (docs/failures/ctle-offset-dac-r
 
 | code | peak, GHz | peaking at 4 GHz, dB | bench channel + CTLE at 4 GHz against DC, dB | host channel it suits, loss at 4 GHz |
 |---|---|---|---|---|
-| 0 | 4.83 / 4.50 / 4.61 | 1.30 / 1.64 / 0.70 | -6.78 / -6.44 / -7.39 | about 2-3 dB |
-| 1 | 5.17 / 4.72 / 5.42 | 4.66 / 4.38 / 4.74 | -3.42 / -3.70 / -3.35 | about 5-6 dB |
-| 2 (default) | 5.05 / 4.61 / 5.42 | 7.01 / 6.31 / 7.50 | -1.07 / -1.77 / -0.59 | the bench channel, 8.1 dB |
-| 3 | 5.17 / 4.72 / 5.54 | 8.69 / 7.71 / 9.43 | +0.61 / -0.37 / +1.34 | about 9-10 dB (about 9 dB at ss) |
+| 0 | 4.72 / 4.40 / 4.50 | 1.76 / 2.11 / 1.20 | -6.32 / -5.96 / -6.88 | about 2-3 dB |
+| 1 | 5.17 / 4.61 / 5.42 | 4.67 / 4.43 / 4.72 | -3.41 / -3.64 / -3.37 | about 5-6 dB |
+| 2 (default) | 5.05 / 4.61 / 5.29 | 6.93 / 6.24 / 7.42 | -1.15 / -1.83 / -0.66 | the bench channel, 8.1 dB |
+| 3 | 5.17 / 4.72 / 5.67 | 8.34 / 7.40 / 9.05 | +0.26 / -0.67 / +0.96 | about 9-10 dB (about 9 dB at ss) |
 
 The last column is a reading of the third (the code that leaves the bench channel and CTLE
 nearest flat), not a run on those channels; issue 15 runs the host channel family. Code 0's
-peak is shallow (0.7 dB at ff).
+peak is shallow (1.2 dB at ff). Issue 21's common-mode feedforward narrowed the codes' range:
+against issue 13's circuit code 0 has about 0.5 dB more peaking and code 3 0.3-0.4 dB less;
+codes 1 and 2 are within 0.1 dB and 0.13 GHz (docs/failures/ctle-common-mode-gain.md).
+
+**CTLE under common mode, supply and the whole box** (benches/blocks/ctle.py at code 2, the same
+runs; tt / ss / ff; issue 13's circuit in brackets, the same bench on it, build/dev/c21_before_*).
+Common mode is the pads' average, driven through the bench's 50 ohm and AC coupling; supply is
+the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "mm" figures carry
+10 mV of delvtrand on one pair device.
+
+| parameter | tt | ss | ff | unit | condition |
+|---|---|---|---|---|---|
+| common-mode gain, pads to outputs, 4 GHz | -10.6 (+4.8) | -11.5 (+3.6) | -10.2 (+5.5) | dB | cm_gain_4ghz_db |
+| common-mode gain, 1 MHz (the largest up to 8 GHz) | -2.4 (+5.0) | -2.9 (+3.7) | -2.1 (+5.9) | dB | cm_gain_dc_db (cm_gain_max_db before) |
+| differential less common-mode gain, 4 GHz | 15.2 (-0.1) | 14.9 (-0.1) | 15.5 (-0.1) | dB | cm_rejection_4ghz_db, at least 12 (issue 21) |
+| supply to output common mode, largest up to 8 GHz | -0.14 (+6.8) | -0.15 (+5.9) | -0.15 (+7.4) | dB | psr_cm_max_db (the loads follow vdd) |
+| supply to output differential, mm, largest up to 8 GHz | -59.8 (-30.7) | -58.2 (-31.8) | -59.3 (-30.6) | dB | psr_dm_mm_max_db |
+| common mode to output differential, mm, largest up to 8 GHz | -42.0 (-29.6) | -41.8 (-30.5) | -43.5 (-29.8) | dB | cm_to_dm_mm_max_db |
+| a bst pin to the source nodes, largest up to 8 GHz | -60.6 (-2.8) | -59.6 (-2.7) | -61.1 (-2.9) | dB | bst1_to_src_max_db |
+| a bst pin to the output common mode, largest up to 8 GHz | -51.2 (+4.3) | -52.0 (+2.9) | -50.6 (+5.2) | dB | bst1_to_out_cm_max_db |
+| 30 mV rms of transmitter common mode (white, 10 MHz-8 GHz) at the output common mode | 7.9 | 6.8 | 8.7 | mV rms | 30 x tx_cm_white_to_out_cm |
+| 2 mV rms of supply noise (white, 10 MHz-8 GHz) at the output common mode | 1.30 | 1.29 | 1.30 | mV rms | 2 x vdd_white_to_out_cm |
+| least saturation margin over 0.665-0.735 V, 0-105 C | +16.8 (+9.5) | +34.0 (+26.4) | +5.8 (-1.3) | mV | box_sat_margin_min_mv, each at 0.735 V, 105 C |
+| CTLE current over the box, largest | 1.18 (1.21) | 0.98 (1.00) | 1.43 (1.47) | mA | box_ctle_supply_ma_max |
+| output common mode over the box | 0.494-0.548 | 0.504-0.557 | 0.488-0.541 | V | box_out_cm_v_min / _max |
+
+The common mode keeps the DC gain below the feedforward's corner (about 70 MHz), and rx_term
+terminates the common mode only through its 2 pF, so the pads see twice the transmitter's
+matched-load common mode at low frequency (tx_cm_to_pad_cm_dc_db +6.0). Issue 21's noisy lane
+(30 mV rms at the transmitter, 2 mV rms on vdd) is not built yet (`signoff/pending`).
 
 ## The logic (rtl/)
 
