@@ -105,10 +105,9 @@ fins (no DC current in those).
 **What the figures predict for issue 21's noisy lane** (white noise over 10 MHz-8 GHz, the
 block check's `tx_cm_white_*` and `vdd_white_*` readings): 30 mV rms of common mode at
 the transmitter (its matched-load level) gives 7.9 / 6.8 / 8.7 mV rms at tt / ss / ff of output
-common mode (25.9 / 23.0 / 28.3 before) and, with 10 mV on one pair device, 0.10 / 0.11 mV rms differential; 2 mV rms on
-vdd gives 1.30 / 1.29 mV rms of output common mode (3.8 / 3.5 before; the same reading of
-build/dev/c21_before_<corner>) and 0.002 mV rms
-differential. An outer threshold about 70 codes out moves about 0.5 mV per mV of output common
+common mode (25.9 / 23.0 / 28.3 before) and, with 10 mV on one pair device, 0.10 / 0.11 mV rms
+differential; 2 mV rms on vdd gives 1.30 / 1.29 mV rms of output common mode (3.8 / 3.5 before; the same reading of
+build/dev/c21_before_<corner>) and 0.002 mV rms differential. An outer threshold about 70 codes out moves about 0.5 mV per mV of output common
 mode (the slicer's threshold step at 0.40 / 0.60 V of input common mode), so about 4 mV rms from
 the transmitter's common mode and 0.7 mV rms from the supply. Below about 70 MHz the common mode
 is not rejected, and rx_term's common mode is terminated only through its 2 pF: the pads see
@@ -116,4 +115,13 @@ twice the transmitter's matched-load common mode at low frequency (`tx_cm_to_pad
 +6.0), so common-mode noise below 100 MHz reaches the outputs at +3.1 to +3.7 dB
 (`tx_cm_to_out_cm_dc_db`).
 
-**Lane runs** (signoff sim, bench lane at code 2): LANE_RESULTS
+**Lane runs** (signoff sim, bench lane at code 2, at a9f160d's netlist, run folder
+build/dev/c21_lane_ss, started 2026-12-21 14:05Z on 3 CPUs beside a machine load of about 20):
+not finished when this note was written (15:05Z). Its logs so far: the nominal lane trained band 7,
+phase 7, thresholds [58, 128, 198, 128, 58, 128, 198, 128] and locked after 12883 word clocks
+(spec/lane/ss/lane.log); the three dies trimmed with 0 fail bits, zero codes within one code of
+the CI run of 0b11a81 (mm15 [111, 124, 94, 104, 86, 109, 109, 142]), and trained their outer
+thresholds with 8 / 53 / 12 codes spare for mm15 / mm24 / mm01 (their thr_codes in
+spec/lane/ss/<seed>/seed.log; 10 / 52 / 15 in that CI run): the larger front-end eye puts the
+outer thresholds a few codes further out. Bench lane at tt and ff and bench slicer_offset at ss
+were not run (the runs at tt and ff were started and stopped, unfinished, to leave the CPU to ss).
