@@ -1,4 +1,4 @@
-# ctle: as much gain for the common mode as for the signal, boost pins on the sources, pair out of saturation in the box's hot fast corner
+# ctle: the common mode had the signal's gain, the bst pins fed the sources, the pair left saturation hot and fast
 
 Issue 21, part 4. The CTLE of issue 13 (`circuits/ctle.sp` at a2cd2dc) under common mode, supply
 and the whole box (0.665-0.735 V, 0-105 C). Every figure is from `benches/blocks/ctle.py`, which
@@ -62,58 +62,56 @@ tt unless named; "rejection" is `cm_rejection_4ghz_db`):
 attempt 5 taken from the pair's gates, behind the cal gates (RFP / RFN 1.1 kohm, CFP / CFN 2 pF to
 outp / outn; no DC flows in them). With cal high the gates are open and gp = gn, so nothing
 differential reaches the outputs. The cal gates grew from 40 to 160 fins a device, so that their
-resistance in series with the feedforward stays small (with 40 fins the feedforward from the gates gave
-16.3 dB, but the codes' table came back less closely: the search's error 1.11 against 0.48 with
-160 fins, build/dev/p21/opt2_q40.log). The boost varactors were
-resized by a coordinate search on the four codes' peaks and peaking against issue 13's
-(build/dev/p21/opt2_q160.log): NCA* 2660, NCB* 5820, NOF* 280, NOA* 510, NOB* 1000 fins. The pair
-is 180 fins (attempt 4). No transistor line was added, so bench slicer_offset's draws are
-unchanged; the DC circuit differs from issue 13's only in the pair's fins and the cal gates'
-fins (no DC current in those).
+resistance in series with the feedforward stays small (with 40 fins the feedforward from the gates
+gave 16.3 dB, but the codes' table came back less closely: the search's error 1.11 against 0.48
+with 160 fins, build/dev/p21/opt2_q40.log). The boost varactors were resized by a coordinate
+search on the four codes' peaks and peaking against issue 13's (build/dev/p21/opt2_q160.log): NCA*
+2660, NCB* 5820, NOF* 280, NOA* 510, NOB* 1000 fins. The pair is 180 fins (attempt 4). No
+transistor line was added, so bench slicer_offset's draws are unchanged; the DC circuit differs
+from issue 13's only in the pair's fins and the cal gates' fins (no DC current in those).
 
 **After** (build/dev/c21_ctle_tt, \_ss, \_ff; tt / ss / ff):
 - `cm_rejection_4ghz_db` 15.18 / 14.89 / 15.46 (`cm_gain_4ghz_db` -10.63 / -11.53 / -10.16,
   `gain_4ghz_db` +4.55 / +3.35 / +5.30); `cm_gain_dc_db` -2.36 / -2.87 / -2.11: below the
   feedforward's corner (1 / (2 pi 1.1k 2p), about 70 MHz) the common mode keeps the DC gain, so
   `cm_gain_max_db` is that DC figure; at 1 GHz -9.7 / -10.7 / -9.2 dB.
-- `psr_cm_max_db` -0.14 / -0.15 / -0.15 (the output common mode follows vdd 1:1 at DC, -3.7 dB
-  at 4 GHz); `psr_dm_mm_max_db` -59.8 / -58.2 / -59.3; `cm_to_dm_mm_max_db` -42.0 / -41.8 /
-  -43.5.
-- bst pins to the source nodes at most -60.6 / -59.6 / -61.1 dB, to the output common mode at
-  most -51.2 / -52.0 / -50.6 dB up to 8 GHz.
-- `box_sat_margin_min_mv` +16.8 / +34.0 / +5.8 (each at 0.735 V, 105 C); `ctle_supply_ma` 0.99
-  / 0.80 / 1.30, at most 1.18 / 0.98 / 1.43 over the box.
+- `psr_cm_max_db` -0.14 / -0.15 / -0.15 (the output common mode follows vdd 1:1 at DC, -3.7 dB at
+  4 GHz); `psr_dm_mm_max_db` -59.8 / -58.2 / -59.3; `cm_to_dm_mm_max_db` -42.0 / -41.8 / -43.5.
+- bst pins to the source nodes at most -60.6 / -59.6 / -61.1 dB, to the output common mode at most
+  -51.2 / -52.0 / -50.6 dB up to 8 GHz.
+- `box_sat_margin_min_mv` +16.8 / +34.0 / +5.8 (each at 0.735 V, 105 C); `ctle_supply_ma` 0.99 /
+  0.80 / 1.30, at most 1.18 / 0.98 / 1.43 over the box.
 - kept: `dc_gain_db` -2.38 / -2.89 / -2.12 (-2.32 / -2.83 / -2.06 before); `out_cm_v` 0.527 /
-  0.504 / 0.541 (0.523 / 0.499 / 0.537); `mm_cal_offset_ratio` 1.000; `calp_pp_mv` 0.002 /
-  0.16 / 0.0001; `ctle_mm_offset_sigma_mv` 8.90 / 8.39 / 9.16, `ctle_mm_offset_max_mv` 18.73
-  / 17.66 / 19.29 (9.02 / 8.52 / 9.27 and 18.98 / 17.94 / 19.52 before).
+  0.504 / 0.541 (0.523 / 0.499 / 0.537); `mm_cal_offset_ratio` 1.000; `calp_pp_mv` 0.002 / 0.16 /
+  0.0001; `ctle_mm_offset_sigma_mv` 8.90 / 8.39 / 9.16, `ctle_mm_offset_max_mv` 18.73 / 17.66 /
+  19.29 (9.02 / 8.52 / 9.27 and 18.98 / 17.94 / 19.52 before).
 - the codes' peak (GHz) / peaking at 4 GHz (dB), tt | ss | ff, before in brackets: code 0 4.72 /
-  1.76 (4.83 / 1.30) | 4.40 / 2.11 (4.50 / 1.64) | 4.50 / 1.20 (4.61 / 0.70); code 1 5.17 / 4.67 (5.17 / 4.66) |
-  4.61 / 4.43 (4.72 / 4.38) | 5.42 / 4.72 (5.42 / 4.74); code 2 5.05 / 6.93 (5.05 / 7.01) | 4.61 / 6.24 (4.61 /
-  6.31) | 5.29 / 7.42 (5.42 / 7.50); code 3 5.17 / 8.34 (5.17 / 8.69) | 4.72 / 7.40 (4.72 / 7.71) | 5.67 / 9.05 (5.54 / 9.43). Codes 1
-  and 2 are kept; the feedforward narrows the range: code 0 about 0.5 dB more peaking, code 3
-  0.3-0.4 dB less.
+  1.76 (4.83 / 1.30) | 4.40 / 2.11 (4.50 / 1.64) | 4.50 / 1.20 (4.61 / 0.70); code 1 5.17 / 4.67
+  (5.17 / 4.66) | 4.61 / 4.43 (4.72 / 4.38) | 5.42 / 4.72 (5.42 / 4.74); code 2 5.05 / 6.93 (5.05
+  / 7.01) | 4.61 / 6.24 (4.61 / 6.31) | 5.29 / 7.42 (5.42 / 7.50); code 3 5.17 / 8.34 (5.17 /
+  8.69) | 4.72 / 7.40 (4.72 / 7.71) | 5.67 / 9.05 (5.54 / 9.43). Codes 1 and 2 are kept; the
+  feedforward narrows the range: code 0 about 0.5 dB more peaking, code 3 0.3-0.4 dB less.
 - front end (256 PRBS7 symbols, the bench channel): `eye_height_min_mv` 118.7 / 118.3 / 114.1
   (108.5 / 108.2 / 103.1), `eye_width_min_ui` 0.640 / 0.616 / 0.656 (0.640 / 0.624 / 0.648),
-  `post1_mv` -15.1 / -6.7 / -20.0 (-20.6 / -12.8 / -24.9), `tran_sat_margin_min_mv` +46.4 /
-  +16.5 / +56.7 (+44.4 / +14.4 / +54.2), `compression_300mv_pct` 2.0 / 2.8 / 1.8.
+  `post1_mv` -15.1 / -6.7 / -20.0 (-20.6 / -12.8 / -24.9), `tran_sat_margin_min_mv` +46.4 / +16.5
+  / +56.7 (+44.4 / +14.4 / +54.2), `compression_300mv_pct` 2.0 / 2.8 / 1.8.
 - the block check's front-end runs now start from the operating point (the pads and bias held by
   .ic and released at t = 0) instead of uic: from uic the boost filters' nodes took tens of ns to
   reach their level (eye_height_min_mv 71.1 at tt in a first run). Issue 13's circuit gives the
   same eyes either way (108.5 / 108.2 / 103.1).
 
-**What the figures predict for issue 21's noisy lane** (white noise over 10 MHz-8 GHz, the
-block check's `tx_cm_white_*` and `vdd_white_*` readings): 30 mV rms of common mode at
-the transmitter (its matched-load level) gives 7.9 / 6.8 / 8.7 mV rms at tt / ss / ff of output
-common mode (25.9 / 23.0 / 28.3 before) and, with 10 mV on one pair device, 0.10 / 0.11 mV rms
-differential; 2 mV rms on vdd gives 1.30 / 1.29 mV rms of output common mode (3.8 / 3.5 before; the same reading of
-build/dev/c21_before_<corner>) and 0.002 mV rms differential. An outer threshold about 70 codes out moves about 0.5 mV per mV of output common
-mode (the slicer's threshold step at 0.40 / 0.60 V of input common mode), so about 4 mV rms from
-the transmitter's common mode and 0.7 mV rms from the supply. Below about 70 MHz the common mode
-is not rejected, and rx_term's common mode is terminated only through its 2 pF: the pads see
-twice the transmitter's matched-load common mode at low frequency (`tx_cm_to_pad_cm_dc_db`
-+6.0), so common-mode noise below 100 MHz reaches the outputs at +3.1 to +3.7 dB
-(`tx_cm_to_out_cm_dc_db`).
+**What the figures predict for issue 21's noisy lane** (white noise over 10 MHz-8 GHz, the block
+check's `tx_cm_white_*` and `vdd_white_*` readings): 30 mV rms of common mode at the transmitter
+(its matched-load level) gives 7.9 / 6.8 / 8.7 mV rms at tt / ss / ff of output common mode (25.9
+/ 23.0 / 28.3 before) and, with 10 mV on one pair device, 0.10 / 0.11 mV rms differential; 2 mV
+rms on vdd gives 1.30 / 1.29 mV rms of output common mode (3.8 / 3.5 before; the same reading of
+build/dev/c21_before_<corner>) and 0.002 mV rms differential. An outer threshold about 70 codes
+out moves about 0.5 mV per mV of output common mode (the slicer's threshold step at 0.40 / 0.60 V
+of input common mode), so about 4 mV rms from the transmitter's common mode and 0.7 mV rms from
+the supply. Below about 70 MHz the common mode is not rejected, and rx_term's common mode is
+terminated only through its 2 pF: the pads see twice the transmitter's matched-load common mode at
+low frequency (`tx_cm_to_pad_cm_dc_db` +6.0), so common-mode noise below 100 MHz reaches the
+outputs at +3.1 to +3.7 dB (`tx_cm_to_out_cm_dc_db`).
 
 **Lane runs** (signoff sim, bench lane at code 2, at a9f160d's netlist, run folder
 build/dev/c21_lane_ss, started 2026-12-21 14:05Z on 3 CPUs beside a machine load of about 20):
