@@ -203,7 +203,9 @@
 *   at tt and ss; eye_height_min_mv 90.9 / 104.8, eye_width_min_ui 0.504 / 0.464,
 *   sampling_margin_mv 32.9 / 36.0, energy_pj_per_bit 0.0919 / 0.0708 (front end 0.0451 /
 *   0.0350), eye_height_model_error_pct 3.3 / 3.0, sampling_margin_model_error_pct 1.4 / 3.0 at
-*   tt / ss. This circuit's lane runs: docs/failures/ctle-common-mode-gain.md.
+*   tt / ss. This circuit at ss (build/dev/c21_lane_ss of 2026-12-21): 0 symbol errors of 130,
+*   eye_height_min_mv 110.2, eye_width_min_ui 0.528, sampling_margin_mv 53.7, model errors 5.9 /
+*   5.7 %, the three dies 0 errors (docs/failures/ctle-common-mode-gain.md).
 * Boost code (peak_freq_ghz_bst<N> GHz / peaking_4ghz_db_bst<N> dB / comb_4ghz_rel_db_bst<N> dB with
 *   the bench channel, at tt | ss | ff, build/dev/c21_ctle_<corner>; DC gain the same at every
 *     code):

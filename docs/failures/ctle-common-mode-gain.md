@@ -114,12 +114,13 @@ low frequency (`tx_cm_to_pad_cm_dc_db` +6.0), so common-mode noise below 100 MHz
 outputs at +3.1 to +3.7 dB (`tx_cm_to_out_cm_dc_db`).
 
 **Lane runs** (signoff sim, bench lane at code 2, at a9f160d's netlist, run folder
-build/dev/c21_lane_ss, started 2026-12-21 14:05Z on 3 CPUs beside a machine load of about 20):
-not finished when this note was written (15:05Z). Its logs so far: the nominal lane trained band 7,
-phase 7, thresholds [58, 128, 198, 128, 58, 128, 198, 128] and locked after 12883 word clocks
-(spec/lane/ss/lane.log); the three dies trimmed with 0 fail bits, zero codes within one code of
-the CI run of 0b11a81 (mm15 [111, 124, 94, 104, 86, 109, 109, 142]), and trained their outer
-thresholds with 8 / 53 / 12 codes spare for mm15 / mm24 / mm01 (their thr_codes in
-spec/lane/ss/<seed>/seed.log; 10 / 52 / 15 in that CI run): the larger front-end eye puts the
-outer thresholds a few codes further out. Bench lane at tt and ff and bench slicer_offset at ss
-were not run (the runs at tt and ff were started and stopped, unfinished, to leave the CPU to ss).
+build/dev/c21_lane_ss, 2026-12-21 14:05-15:32Z on 3 CPUs beside a machine load of 8-24): every row
+met at ss: 0 symbol errors of 130, eye_height_slow 110.2 mV (at least 40), eye_width_slow 0.528
+UI (at least 0.3), sampling_margin_mv 53.7, model agreement 5.9 % (eye) and 5.7 % (margin),
+0.0691 pJ/bit (front end 0.0342), eye with every wire doubled 105.2 mV. The three dies: 0 symbol
+errors each, eye_height_min_mv 107.8 / 118.3 / 110.9, sampling_margin_mv 53.4 / 57.0 / 54.5,
+0 trim fail bits, 0 zero-code disagreements, outer_codes_spare_min 8 / 53 / 12 for mm15 / mm24 /
+mm01 (10 / 52 / 15 in the CI run of 0b11a81, whose dies had margins of 48.4 / 50.9 / 44.3 mV):
+the larger front-end eye puts the outer thresholds a few codes further out. Bench lane at tt and
+ff and bench slicer_offset at ss were not run (the runs at tt and ff were started at 14:41Z and
+stopped unfinished at 15:01Z to leave the CPU to ss).
