@@ -24,8 +24,10 @@ Clock (phase domain, model/cdr.py [P1-P3], with the XOR detector's periodic char
     inside the range (the slow oscillator, slow_ring_scale), vctl is driven to the end of the
     range and beats just inside it (the XOR detector has no frequency detector: its current
     averages near zero over a beat), and the PLL never locks.
-Ring: f = ring_scale curve_band(vctl) + df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0), curve_band
-the monotone cubic through f_hz[band] (model/cdr.py [R1]). The reference runs at (1 + ppm 1e-6)
+Ring: f = ring_scale curve_band(vctl) + df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0) + pull_hz,
+curve_band the monotone cubic through f_hz[band] (model/cdr.py [R1]); pull_hz (0 unless
+set_conditions sets it) is a frequency offset of the ring that the logic bench's loss-of-lock
+cases apply after DONE, within or beyond the PLL's reach. The reference runs at (1 + ppm 1e-6)
 GHz, the transmitter at 8 GBd exactly.
 """
 
@@ -116,6 +118,7 @@ class Plant:
         self._vdd0, self._temp0 = blocks["vdd_v"], blocks["temp_c"]
         self.vdd_v = self._vdd0 if vdd_v is None else float(vdd_v)
         self.temp_c = self._temp0 if temp_c is None else float(temp_c)
+        self.pull_hz = 0.0
         self._lead_cycles = (rotator_lead_s(blocks) * F_REF_HZ % 1.0).tolist()  # lead(code) in ref periods
         self._icp = blocks["rotator"]["icp_a_per_s"]
         self._r1, self._c1, self._c2 = lf["r1_ohm"], lf["c1_f"], lf["c2_f"]
@@ -140,23 +143,29 @@ class Plant:
         self._last = (0, 0)
 
     # ------------------------------------------------------------------ the ring and the conditions
-    def set_conditions(self, vdd_v=None, temp_c=None):
-        """Move the supply and the temperature (the drift case ramps these)."""
+    def set_conditions(self, vdd_v=None, temp_c=None, pull_hz=None):
+        """Move the supply and the temperature (the drift case ramps these), or pull the ring by
+        pull_hz (the logic bench's loss-of-lock cases)."""
         if vdd_v is not None:
             self.vdd_v = float(vdd_v)
         if temp_c is not None:
             self.temp_c = float(temp_c)
+        if pull_hz is not None:
+            if not isinstance(pull_hz, (int, float)) or isinstance(pull_hz, bool) or not math.isfinite(pull_hz):
+                raise ValueError(f"pull_hz must be a finite number, not {pull_hz!r}")
+            self.pull_hz = float(pull_hz)
 
     def ring_hz(self, band, vctl_v):
         """The ring frequency (4 GHz at lock): ring_scale x the band's curve at vctl [R1] plus the
-        supply and temperature terms."""
+        supply and temperature terms and the pull."""
         if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < self.bands:
             raise ValueError(f"band {band!r} is not a code 0..{self.bands - 1}")
         band = int(band)
         return self._ring_fast(self._f_rows[band], vctl_v, self._drift_hz())
 
     def _drift_hz(self):
-        return self._df_dvdd * (self.vdd_v - self._vdd0) + self._df_dtemp * (self.temp_c - self._temp0)
+        return (self._df_dvdd * (self.vdd_v - self._vdd0) + self._df_dtemp * (self.temp_c - self._temp0)
+                + self.pull_hz)
 
     def _ring_fast(self, row, vctl_v, drift_hz):
         """ring_hz without the checks, for a band's table row (the per-cycle path)."""

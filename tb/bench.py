@@ -27,6 +27,8 @@ REG_ID, REG_CTRL, REG_CFG, REG_STATUS, REG_FAIL = 0x00, 0x01, 0x02, 0x03, 0x04
 REG_BAND, REG_COUNT, REG_PHASE, REG_FREQ = 0x05, 0x06, 0x07, 0x08
 REG_THR0, REG_ZERO0, REG_PRBS, REG_MARGIN0, REG_LEVELS0 = 0x09, 0x0D, 0x11, 0x12, 0x19
 REG_FAIL2 = 0x1D
+REG_LOSS, REG_WATCH = 0x1E, 0x1F   # issue 21: the sticky loss of lock and its count; the watch's last count
+CFG_LOOPBACK, CFG_RELOCK = 0x100, 0x200
 CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
 ID_VALUE = 0x5034
 # train_seq states (rtl/train_seq.sv)
@@ -34,14 +36,17 @@ ID_VALUE = 0x5034
  S_CDECIDE, S_CCALC, S_CMID, S_CHECK, S_FREQ) = range(14)
 STATE_NAMES = ["idle", "band", "trim", "pll_wait", "cdr", "centre", "centre", "done", "failed",
                "centre", "centre", "centre", "check", "freq"]
-# train_seq fail bits: FAIL[7:0] holds bits 0..7, FAIL2[2:0] bits 8..10 (read_fail joins them)
+# train_seq fail bits: FAIL[7:0] holds bits 0..7, FAIL2[3:0] bits 8..11 (read_fail joins them)
 F_BAND_TIMEOUT, F_BAND_STEP_TIMEOUT, F_TRIM_FAIL, F_TRIM_TIMEOUT = 1, 2, 4, 8
 F_CDR_TIMEOUT, F_CENTRE_FAIL, F_CENTRE_TIMEOUT = 16, 32, 64
-F_FREQ_CHECK, F_CDR_CLAMP, F_PRBS_CHECK, F_REF_LOST = 128, 256, 512, 1024
+F_FREQ_CHECK, F_CDR_CLAMP, F_PRBS_CHECK, F_REF_LOST, F_LOST_LOCK = 128, 256, 512, 1024, 2048
 BAND_SLOWEST = 31                  # band_code after reset and the band search's start (rtl/band_search.sv)
 TICK_REF_CYCLES = 256              # ref_monitor: the time-outs' tick
 WATCHDOG_REF_CYCLES = 512          # ref_monitor: no oscillator event for this long raises lol
 REF_LOSS_WORD_CLOCKS = 4096        # ref_monitor: no tick for this long is a lost reference
+WATCH_REF_CYCLES = 4096            # ref_monitor: the watch's window after DONE (issue 21)
+WATCH_TARGET_EVENTS = 512          # ... its count at the rate (an event every 4 word clocks)
+WATCH_TOL_COUNTS = 2               # ... a count outside +-this is a loss of lock
 
 
 def status_fields(status):
@@ -240,10 +245,10 @@ class Harness:
         return value
 
     async def read_fail(self):
-        """(sequencer fail bits 0..10 from FAIL[7:0] and FAIL2[2:0], trim failure per slicer FAIL[15:8])."""
+        """(sequencer fail bits 0..11 from FAIL[7:0] and FAIL2[3:0], trim failure per slicer FAIL[15:8])."""
         fail = await self.read(REG_FAIL)
         fail2 = await self.read(REG_FAIL2)
-        return (fail & 0xFF) | ((fail2 & 0x7) << 8), fail >> 8
+        return (fail & 0xFF) | ((fail2 & 0xF) << 8), fail >> 8
 
     async def read_pairs(self, base, count):
         """count 16-bit registers from base, split in bytes (low byte first)."""

@@ -746,8 +746,11 @@ async def ref_stopped(dut):
 @cocotb.test()
 async def osc_stopped(dut):
     """The oscillator stopped after DONE (no clk_2g edge, the reference running): lol, low once
-    trained, rises within the watchdog's 512 reference cycles (plus its synchroniser) and falls again
-    when the oscillator runs on; nothing of word_clk can say so (every register stops).
+    trained, rises within the watchdog's 512 reference cycles (plus its synchroniser); nothing of
+    word_clk can say so (every register stops). Since issue 21 the stop is a loss of lock after
+    DONE: lol stays high once the oscillator runs on, the sequencer fails with the loss-of-lock bit
+    and LOSS keeps it (until issue 21, lol fell again and training stayed DONE; on the RTL of
+    5b65615, run build/dev/lol_old of 2026-12-21, this last check failed: RESULT_OLD).
     On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: that RTL has no
     output that changes with the word clock stopped (no port lol; the bench read z), while training
     stayed DONE through the stop."""
@@ -769,15 +772,23 @@ async def osc_stopped(dut):
     await h.run(200)
     lol_again = str(dut.lol.value)
     st2 = bench.status_fields(h.status)
+    fail2, _ = await h.read_fail()
+    loss = await h.read(bench.REG_LOSS)
     c.figures.update({"lol_running": lol_run, "lol_rise_ns": rise_ns, "lol_stopped_1us": lol_stopped,
-                      "lol_after_restart": lol_again, "state_after_restart": bench.STATE_NAMES[st2["state"]]})
+                      "lol_after_restart": lol_again, "state_after_restart": bench.STATE_NAMES[st2["state"]],
+                      "fail_bits_after_restart": fail2, "loss_reg_after_restart": loss})
     c.check("lol low while trained and running", lol_run == "0", lol=lol_run)
     c.check("lol high within 512 reference cycles of the stop (plus 10 for its synchroniser and the step)",
             rise_ns is not None and rise_ns <= bench.WATCHDOG_REF_CYCLES + 10, rise_ns=rise_ns)
     c.check("... and not before the watchdog's count (no false alarm while running)",
             rise_ns is not None and rise_ns >= bench.WATCHDOG_REF_CYCLES - 10, rise_ns=rise_ns)
-    c.check("lol low again once the oscillator runs on (still done and locked)",
-            lol_again == "0" and st2["state"] == bench.S_DONE, lol_port=lol_again, status=st2)
+    # issue 21: a stop after DONE is a loss of lock (the watch's window saw too few events), kept
+    # once the oscillator runs on; until issue 21 this check read "lol low again once the oscillator
+    # runs on (still done and locked)"
+    c.check("lol stays high once the oscillator runs on: the stop is a loss of lock (issue 21), FAILED with "
+            "the loss-of-lock bit, LOSS's sticky bit and count 1",
+            lol_again == "1" and st2["state"] == bench.S_FAILED and bool(fail2 & bench.F_LOST_LOCK) and loss == 0x0101,
+            lol_port=lol_again, status=st2, fail=fail2, loss=loss)
     c.finish()
 
 
@@ -978,3 +989,236 @@ async def train_job(dut):
     record["zero_codes"] = await h.read_pairs(bench.REG_ZERO0, 4)
     record["trace"] = h.trace
     bench.write_json(OUT / "train.json", record)
+
+
+# ----------------------------------------------------------------------------- cases of issue 21
+# A loss of lock after DONE (issue 21, part 1). Each was first run on the RTL of 5b65615 (this
+# worktree before its RTL changed, with this bench); what it saw there is in its docstring, with
+# the run folder.
+
+def _ring_top_hz(plant, blocks, band):
+    """The band's ring rate at the end of the control range that the PLL pushes it to when it is too
+    slow (the higher of the two ends), with the plant's present pull."""
+    v_lo, v_hi = blocks["ring"]["vctl_range_v"]
+    return max(plant.ring_hz(band, v_lo), plant.ring_hz(band, v_hi))
+
+
+class Watch:
+    """Per word after DONE: the port lol, STATUS's locked and state, the ring's rate and vctl."""
+
+    def __init__(self, h, f_ref_hz):
+        self.h = h
+        self.f_ref_hz = f_ref_hz
+        self.rows = []
+        self.first_lol = None          # (words since the watch began, the row then)
+        self.first_out = None          # the first word the ring was outside the watch's sure-refusal offset
+        self.w0 = h.words
+
+    def __call__(self, hh):
+        st = bench.status_fields(hh.status)
+        f_ring = 2.0 / hh.plant.clk_2g_period_s
+        ppm = (f_ring / (4.0 * self.f_ref_hz) - 1.0) * 1e6
+        row = {"word": hh.words - self.w0, "lol": str(hh.dut.lol.value), "locked": st["locked"],
+               "cdr_locked": st["cdr_locked"], "state": st["state"], "ring_ppm": ppm,
+               "vctl_v": float(hh.plant.state["vctl_v"])}
+        self.rows.append(row)
+        # the watch refuses every offset beyond 3 counts of 512 (5859 ppm) for a whole window
+        if self.first_out is None and abs(ppm) > 3e6 / bench.WATCH_TARGET_EVENTS:
+            self.first_out = row["word"]
+        if self.first_lol is None and row["lol"] == "1":
+            self.first_lol = row
+
+
+async def _trained(c, dut, blocks_args):
+    plant, blocks, ppm = plant_for(blocks_args)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("training locks", st["state"] == bench.S_DONE and st["locked"], **st)
+    c.figures["train_word_clocks"] = words
+    return h, plant, blocks
+
+
+async def _pull(h, plant, pull_hz, ramp_words):
+    """Ramp the plant's ring pull from 0 to pull_hz over ramp_words word clocks (then held)."""
+    w0 = h.words
+    inner = h.on_word
+
+    def ramp(hh):
+        k = min(1.0, (hh.words - w0) / max(1, ramp_words))
+        plant.set_conditions(pull_hz=pull_hz * k)
+        if inner is not None:
+            inner(hh)
+    h.on_word = ramp
+
+
+@cocotb.test()
+async def lol_pull_beyond_reach(dut):
+    """The oscillator pulled beyond the PLL's reach after DONE: the ring's pull ramped over ARGS
+    ramp_words to where the top of the band's control range is ARGS short_pct below 4 x ref (the
+    loop filter at its rail, the ring beating below the rate). The watch's count after DONE must
+    leave its window: lol high and locked low within two watch windows (2 x 4096 reference cycles)
+    and a crossing of the ring's leaving the sure-refusal offset, the sequencer out of DONE with the
+    loss-of-lock bit (FAIL2[3]), LOSS's sticky bit and count 1. With CFG's relock bit written
+    before, the sequencer then trains again by itself and locks at a faster band (the pull held),
+    lol low again, 0 PRBS errors in 500 words after; LOSS keeps its sticky bit until written.
+    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: RESULT_OLD."""
+    c = Checks("lol_pull_beyond_reach")
+    h, plant, blocks = await _trained(c, dut, ARGS)
+    band0 = h.ctl[1]
+    await h.write(bench.REG_CFG, bench.CFG_RELOCK)
+    f_target = 4.0 * plant.f_ref_hz
+    f_top = _ring_top_hz(plant, blocks, band0)
+    pull_hz = (1.0 - ARGS.get("short_pct", 3.0) / 100.0) * f_target - f_top
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    watch = Watch(h, plant.f_ref_hz)
+    h.on_word = watch
+    await _pull(h, plant, pull_hz, ARGS.get("ramp_words", 200))
+    budget = ARGS.get("watch_words", 6000)
+    await h.run(budget, until=lambda hh: watch.first_lol is not None and watch.rows[-1]["state"] != bench.S_DONE)
+    h.on_word = None
+    plant.set_conditions(pull_hz=pull_hz)
+    last = watch.rows[-1]
+    at_flag = watch.first_lol
+    errors = await h.read(bench.REG_PRBS)
+    loss = await h.read(bench.REG_LOSS)
+    cfg = await h.read(bench.REG_CFG)
+    rail = max(blocks["ring"]["vctl_range_v"]) if plant.ring_hz(band0, max(blocks["ring"]["vctl_range_v"])) >= \
+        plant.ring_hz(band0, min(blocks["ring"]["vctl_range_v"])) else min(blocks["ring"]["vctl_range_v"])
+    seen = at_flag or last
+    c.figures.update({"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
+                      "words_watched": last["word"], "first_out_word": watch.first_out,
+                      "lol_rise_word": None if at_flag is None else at_flag["word"], "at_flag_or_end": seen,
+                      "prbs_errors_pull_to_flag": errors, "loss_reg": loss, "cfg_reg": cfg,
+                      "lol_seen": sorted({r["lol"] for r in watch.rows}),
+                      "locked_seen": sorted({r["locked"] for r in watch.rows}),
+                      "cdr_locked_seen": sorted({r["cdr_locked"] for r in watch.rows}),
+                      "rail_vctl_v": rail})
+    c.check("the case is what it says: at the flag (or the end) vctl at the rail and the ring more than 2 % "
+            "below the rate", abs(seen["vctl_v"] - rail) < 1e-3 and seen["ring_ppm"] < -20000.0, seen=seen)
+    c.check("the pull reached the sure-refusal offset (5859 ppm) while watched", watch.first_out is not None)
+    flag_bound = watch.first_out + 2 * bench.WATCH_REF_CYCLES // 2 + 64 if watch.first_out is not None else None
+    c.check("lol high within two watch windows (2 x 4096 reference cycles, 4096 word clocks) plus 64 word clocks "
+            "of the ring's leaving it", at_flag is not None and at_flag["word"] <= flag_bound,
+            lol_rise=None if at_flag is None else at_flag["word"], bound=flag_bound)
+    c.check("locked fell and the sequencer left DONE", last["state"] != bench.S_DONE and last["locked"] == 0,
+            last=last)
+    c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
+    # relock: the sequencer trains again by itself (CFG[9]); the pull held
+    w0 = h.words
+
+    def relocked(hh):
+        st = bench.status_fields(hh.status)
+        return st["state"] in (bench.S_DONE, bench.S_FAILED) and hh.words - w0 > 16 and \
+            (st["state"] == bench.S_FAILED or st["locked"])
+    await h.run(ARGS.get("max_words", 60000), until=relocked)
+    st = bench.status_fields(h.status)
+    fail, _ = await h.read_fail()
+    band1 = h.ctl[1]
+    errors2 = None
+    if st["state"] == bench.S_DONE:
+        await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+        await h.run(500)
+        errors2 = await h.read(bench.REG_PRBS)
+    lol_after = str(dut.lol.value)
+    loss2 = await h.read(bench.REG_LOSS)
+    c.figures.update({"relock_state": bench.STATE_NAMES[st["state"]], "relock_word_clocks": h.words - w0,
+                      "relock_fail_bits": fail, "band_relocked": band1, "relock_errors_500_words": errors2,
+                      "lol_after_relock": lol_after, "loss_reg_after_relock": loss2})
+    c.check("relock (CFG[9]): the sequencer trained again by itself and locked, at a faster band",
+            st["state"] == bench.S_DONE and st["locked"] and band1 < band0, state=st, band=(band0, band1))
+    c.check("... lol low again, 0 PRBS errors in the 500 words after", lol_after == "0" and errors2 == 0,
+            lol=lol_after, errors=errors2)
+    c.check("... LOSS still holds its sticky bit and count", loss2 == 0x0101, loss=loss2)
+    await h.write(bench.REG_LOSS, 0x0001)
+    loss3 = await h.read(bench.REG_LOSS)
+    c.figures["loss_reg_after_clear"] = loss3
+    c.check("LOSS cleared by writing 1 to bit 0", loss3 == 0, loss=loss3)
+    c.finish()
+
+
+@cocotb.test()
+async def lol_ref_stopped(dut):
+    """The reference stopped at the logic's pin after DONE (the plant's PLL keeps its own
+    reference, the oscillator runs): lol high within the lost reference's 4096 word clocks (plus a
+    register and the bench's step), locked low, FAILED with the reference-lost bit, LOSS's sticky
+    bit and count 1; with the reference back lol stays high (the lock is lost until a training).
+    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: RESULT_OLD."""
+    c = Checks("lol_ref_stopped")
+    h, plant, blocks = await _trained(c, dut, ARGS)
+    await h.run(16)
+    lol_before = str(dut.lol.value)
+    watch = Watch(h, plant.f_ref_hz)
+    h.on_word = watch
+    h.stop_ref(True)
+    await h.run(bench.REF_LOSS_WORD_CLOCKS + 400, until=lambda hh: watch.first_lol is not None and hh.words - watch.w0 > 8)
+    h.on_word = None
+    st = bench.status_fields(h.status)
+    fail, _ = await h.read_fail()
+    loss = await h.read(bench.REG_LOSS)
+    lol_stopped = str(dut.lol.value)
+    h.stop_ref(False)
+    await h.run(600)
+    lol_back = str(dut.lol.value)
+    st_back = bench.status_fields(h.status)
+    c.figures.update({"lol_before": lol_before, "lol_rise_word": None if watch.first_lol is None else watch.first_lol["word"],
+                      "words_watched": watch.rows[-1]["word"], "state": bench.STATE_NAMES[st["state"]], "fail_bits": fail,
+                      "locked": st["locked"], "ref_lost": st["ref_lost"], "loss_reg": loss, "lol_stopped": lol_stopped,
+                      "lol_reference_back": lol_back, "status_reference_back": st_back})
+    c.check("lol low while trained", lol_before == "0", lol=lol_before)
+    c.check("lol high within 4096 word clocks of the stop plus 16",
+            watch.first_lol is not None and watch.first_lol["word"] <= bench.REF_LOSS_WORD_CLOCKS + 16,
+            rise=None if watch.first_lol is None else watch.first_lol["word"])
+    c.check("locked low, FAILED with the reference-lost bit, STATUS's reference lost",
+            not st["locked"] and st["state"] == bench.S_FAILED and bool(fail & bench.F_REF_LOST) and st["ref_lost"] == 1,
+            state=st, fail=fail)
+    c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
+    c.check("reference back: lol stays high (not trained), the reference-lost flag clears",
+            lol_back == "1" and st_back["ref_lost"] == 0 and not st_back["locked"], lol=lol_back, status=st_back)
+    c.finish()
+
+
+@cocotb.test()
+async def lol_pull_followed(dut):
+    """A pull that the PLL follows after DONE: the ring's pull ramped over ARGS ramp_words to ARGS
+    reach_fraction of the way to the top of the band's control range, then held for ARGS hold_words
+    (at least two watch windows). Nothing may be flagged: lol low and locked high at every word,
+    still DONE, LOSS 0, 0 PRBS errors over the pull, and the watch's last count (WATCH) within its
+    window (+-2 of 512): the watch ran and counted the followed ring at the rate.
+    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: RESULT_OLD."""
+    c = Checks("lol_pull_followed")
+    h, plant, blocks = await _trained(c, dut, ARGS)
+    band0 = h.ctl[1]
+    f_target = 4.0 * plant.f_ref_hz
+    f_top = _ring_top_hz(plant, blocks, band0)
+    pull_hz = -ARGS.get("reach_fraction", 0.5) * (f_top - f_target)
+    vctl0 = float(plant.state["vctl_v"])
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    watch = Watch(h, plant.f_ref_hz)
+    h.on_word = watch
+    ramp_words = ARGS.get("ramp_words", 1000)
+    await _pull(h, plant, pull_hz, ramp_words)
+    await h.run(ramp_words + ARGS.get("hold_words", 4400))
+    h.on_word = None
+    errors = await h.read(bench.REG_PRBS)
+    loss = await h.read(bench.REG_LOSS)
+    wcount = await h.read(bench.REG_WATCH)
+    st = bench.status_fields(h.status)
+    lol_words = sum(r["lol"] != "0" for r in watch.rows)
+    unlocked_words = sum(not r["locked"] for r in watch.rows)
+    ppm_hold = [r["ring_ppm"] for r in watch.rows[ramp_words:]]
+    c.figures.update({"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
+                      "vctl_before_v": vctl0, "vctl_end_v": float(plant.state["vctl_v"]),
+                      "words_watched": len(watch.rows), "lol_words": lol_words, "unlocked_words": unlocked_words,
+                      "prbs_errors": errors, "loss_reg": loss, "watch_count": wcount,
+                      "ring_ppm_held_min_max": [min(ppm_hold), max(ppm_hold)], "state": bench.STATE_NAMES[st["state"]]})
+    v_lo, v_hi = blocks["ring"]["vctl_range_v"]
+    c.check("the case is what it says: vctl moved by the pull and stays off its rails",
+            abs(float(plant.state["vctl_v"]) - vctl0) > 0.01 and v_lo + 1e-3 < float(plant.state["vctl_v"]) < v_hi - 1e-3,
+            vctl=(vctl0, float(plant.state["vctl_v"])))
+    c.check("lol low and locked high at every word of the pull", lol_words == 0 and unlocked_words == 0,
+            lol_words=lol_words, unlocked_words=unlocked_words)
+    c.check("still DONE, LOSS 0, 0 PRBS errors over the pull", st["state"] == bench.S_DONE and loss == 0 and errors == 0,
+            state=st["state"], loss=loss, errors=errors)
+    c.check("WATCH: the last watch count within +-2 of 512", abs(wcount - bench.WATCH_TARGET_EVENTS) <= bench.WATCH_TOL_COUNTS,
+            count=wcount)
+    c.finish()
