@@ -10,7 +10,10 @@
 //     a request during another is sent when the first is answered, and only its count is done_o;
 //   - tick_o: one word clock at each edge of the reference tick (below), through a two-flop
 //     synchroniser: the time base of every time-out of train_seq;
-//   - ref_lost_o: no tick for RefLossWordClocks word clocks (the reference has stopped).
+//   - ref_lost_o: no tick for RefLossWordClocks word clocks (the reference has stopped), a register
+//     (ref_lost_q) that the port lol also carries;
+//   - lost_o: the watch's loss of lock (below) through a two-flop synchroniser; watch_o the watch's
+//     last count, taken at its acknowledge toggle like count_o.
 // ref_clk side (ref_clk_i, rst_ref_ni, its own reset synchroniser in rx_logic):
 //   - the oscillator's square wave through a two-flop synchroniser; each of its edges, rising or
 //     falling, is one event = 2^(WordDivLog2-1) word clocks;
@@ -21,8 +24,21 @@
 //     reference cycles);
 //   - the watchdog: reference cycles since the last event; at WatchdogRefCycles the oscillator is
 //     taken as stopped;
-//   - lol_o (a ref_clk register, reset 1): high while the watchdog has run out or while locked_i
-//     (training done and locked, word_clk, through a two-flop synchroniser) is low.
+//   - the watch (issue 21): while watch_i (training done, a word_clk register) is high through its
+//     two-flop synchroniser, back-to-back windows of WatchRefCycles reference cycles in which the
+//     events are counted; a count outside WatchTarget +- WatchTolCounts (512 +- 2 at the rate), or
+//     the watchdog run out, sets wlost_q, the loss of lock, held until the synchronised watch_i and
+//     locked_i are both low (the word side has left DONE). With a count's uncertainty below one, a
+//     window accepts every offset within (WatchTolCounts - 1) counts (1953 ppm) and refuses every
+//     offset beyond (WatchTolCounts + 1) counts (5859 ppm); a count is the last 4.1 us.
+//   - lol_q (a ref_clk register, reset 1): high while the watchdog has run out, while locked_i
+//     (training done and locked, a word_clk register, through a two-flop synchroniser) is low, or
+//     while wlost_q is set. lol_o = lol_q | ref_lost_q: the reference's register and, for a stopped
+//     reference (which stops lol_q), the word side's lost-reference register. Each is glitch-free;
+//     they never move opposite ways at once (ref_lost_q rises only with the reference stopped, when
+//     lol_q cannot move; it falls at the reference's first tick, 256 reference cycles after lol_q has
+//     seen locked_i low, which a lost reference forces: train_seq fails). lol_ref_o is lol_q alone,
+//     for STATUS's synchroniser into word_clk.
 //
 // Why it cannot alias: the reference samples the oscillator's square wave, whose every level lasts
 // 4 word clocks = 16 clk_2g cycles = 32 ring periods. A slower oscillator only gives fewer events (the
@@ -46,11 +62,13 @@
 // false edge: a count with no request, a tick, an event), the free-running counters that nothing
 // else loads (wdiv_q, the oscillator's square wave; tdiv_q, the tick; the watchdog wd_q; loss_q
 // behind ref_lost_o), the outputs' registers (done_q; count_q, read through the register port as
-// COUNT; lol_q, 1 from reset). None on the data that travels with a request or a count and is
+// COUNT; wcount_q as WATCH; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
+// acknowledge toggle wack_q. None on the data that travels with a request or a count and is
 // read only at its edge: the requested window lengths (long_q, again_long_q with again_q,
-// win_long_q at the request's edge) and the count held for the word side (cnt_hold_q, written
-// before the acknowledge toggles, read at its edge); nor on the window's counters (win_q, ev_q),
-// which the request's edge and the settle's end clear before RSettle and RCount read them.
+// win_long_q at the request's edge) and the counts held for the word side (cnt_hold_q and
+// whold_q, written before their acknowledge toggles, read at their edges); nor on the windows'
+// counters (win_q, ev_q, which the request's edge and the settle's end clear before RSettle and
+// RCount read them; wwin_q, wev_q, cleared at every reference cycle while the watch is off).
 `default_nettype none
 
 module ref_monitor #(
@@ -60,7 +78,9 @@ module ref_monitor #(
   parameter int CheckRefCycles    = 8192,   // frequency-check window (1024 events at 2 x ref)
   parameter int TickLog2          = 9,      // tick: every 2^(TickLog2-1) = 256 reference cycles
   parameter int WatchdogRefCycles = 512,    // no event for this long: the oscillator has stopped
-  parameter int RefLossWordClocks = 4096    // no tick for this long: the reference has stopped
+  parameter int RefLossWordClocks = 4096,   // no tick for this long: the reference has stopped
+  parameter int WatchRefCycles    = 4096,   // the watch's window after DONE (512 events at the rate)
+  parameter int WatchTolCounts    = 2       // ... a count outside its target +- this: a loss of lock
 ) (
   // word_clk domain
   input  wire         clk_i,
@@ -70,17 +90,24 @@ module ref_monitor #(
   output logic        done_o,         // one-word pulse: count_o holds the new count
   output logic [15:0] count_o,        // events in the last window
   output logic        tick_o,         // one-word pulse every 2^(TickLog2-1) reference cycles
-  output logic        ref_lost_o,     // no tick for RefLossWordClocks word clocks
-  input  wire         locked_i,       // training done and locked
+  output logic        ref_lost_o,     // no tick for RefLossWordClocks word clocks (a register)
+  input  wire         locked_i,       // training done and locked (a word_clk register)
+  input  wire         watch_i,        // training done (a word_clk register): the watch runs
+  output logic        lost_o,         // the watch's loss of lock, synchronised into word_clk
+  output logic [15:0] watch_o,        // events in the watch's last window
   // ref_clk domain
   input  wire         ref_clk_i,
   input  wire         rst_ref_ni,
-  output logic        lol_o           // loss of lock (see above), a ref_clk register
+  output logic        lol_o,          // loss of lock (see above): lol_q | ref_lost_q
+  output logic        lol_ref_o       // lol_q alone (a ref_clk register)
 );
   localparam int WinW  = $clog2(SettleRefCycles + CheckRefCycles + 1);
   localparam int EvW   = $clog2(CheckRefCycles + 1);   // at most one event a reference cycle
   localparam int WdW   = $clog2(WatchdogRefCycles + 1);
   localparam int LossW = $clog2(RefLossWordClocks + 1);
+  localparam int WwW   = $clog2(WatchRefCycles);
+  localparam int WeW   = $clog2(WatchRefCycles + 1);     // at most one event a reference cycle
+  localparam int WatchTarget = WatchRefCycles / 2 / (1 << (WordDivLog2 - 1));   // word_clk = ref / 2
 
   // ================================================================ word_clk side
   logic [WordDivLog2-1:0] wdiv_q;     // the oscillator's square wave is its MSB
@@ -92,15 +119,28 @@ module ref_monitor #(
   logic [2:0] tick_sync_q;            // the same for the tick
   logic [EvW-1:0] count_q;            // the count, taken from the reference side at its acknowledge
   logic done_q;
-  logic [LossW-1:0] loss_q;           // word clocks since the last tick (saturating)
-  logic ack_edge, tick_edge;
+  logic [LossW-1:0] loss_q, loss_d;   // word clocks since the last tick (saturating)
+  logic ref_lost_q;                   // loss_q at its end (the reference lost)
+  logic [2:0] wack_sync_q;            // the watch's acknowledge toggle: synchroniser, previous level
+  logic [1:0] lost_sync_q;            // the watch's loss flag
+  logic [WeW-1:0] wcount_q;           // the watch's last count
+  logic ack_edge, tick_edge, wack_edge;
   assign ack_edge  = ack_sync_q[1] ^ ack_sync_q[2];
   assign tick_edge = tick_sync_q[1] ^ tick_sync_q[2];
+  assign wack_edge = wack_sync_q[1] ^ wack_sync_q[2];
 
   // ref-domain registers read by the word_clk side (declared here for the crossing)
   logic ack_q;
   logic [TickLog2-1:0] tdiv_q;        // the tick is its MSB
   logic [EvW-1:0] cnt_hold_q;
+  logic wack_q, wlost_q;
+  logic [WeW-1:0] whold_q;
+
+  always_comb begin
+    if (tick_edge)                                loss_d = '0;
+    else if (loss_q != LossW'(RefLossWordClocks)) loss_d = loss_q + 1'b1;
+    else                                          loss_d = loss_q;
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -113,6 +153,10 @@ module ref_monitor #(
       count_q     <= '0;
       done_q      <= 1'b0;
       loss_q      <= '0;
+      ref_lost_q  <= 1'b0;
+      wack_sync_q <= '0;
+      lost_sync_q <= '0;
+      wcount_q    <= '0;
     end else begin
       wdiv_q      <= wdiv_q + 1'b1;
       ack_sync_q  <= {ack_sync_q[1:0], ack_q};
@@ -136,8 +180,11 @@ module ref_monitor #(
           busy_q <= 1'b1;
         end
       end
-      if (tick_edge)                                loss_q <= '0;
-      else if (loss_q != LossW'(RefLossWordClocks)) loss_q <= loss_q + 1'b1;
+      loss_q      <= loss_d;
+      ref_lost_q  <= (loss_d == LossW'(RefLossWordClocks));
+      wack_sync_q <= {wack_sync_q[1:0], wack_q};
+      lost_sync_q <= {lost_sync_q[0], wlost_q};
+      if (wack_edge) wcount_q <= whold_q;
     end
   end
 
@@ -154,7 +201,9 @@ module ref_monitor #(
   assign done_o     = done_q;
   assign count_o    = 16'(count_q);
   assign tick_o     = tick_edge;
-  assign ref_lost_o = (loss_q == LossW'(RefLossWordClocks));
+  assign ref_lost_o = ref_lost_q;
+  assign lost_o     = lost_sync_q[1];
+  assign watch_o    = 16'(wcount_q);
 
   // ================================================================ ref_clk side
   typedef enum logic [1:0] {RIdle, RSettle, RCount} rstate_e;
@@ -163,6 +212,9 @@ module ref_monitor #(
   logic [2:0] osc_sync_q;             // the oscillator's square wave: [1:0] synchroniser, [2] previous
   logic [2:0] req_sync_q;             // the request toggle, likewise
   logic [1:0] lock_sync_q;            // locked_i
+  logic [1:0] watch_sync_q;           // watch_i
+  logic [WwW-1:0] wwin_q;             // the watch: reference cycles in its window
+  logic [WeW-1:0] wev_q;              // ... events in it
   logic [WinW-1:0] win_q;             // reference cycles in the settle or the window
   logic [EvW-1:0]  ev_q;              // events in the window
   logic            win_long_q;        // the window's length, taken at the request
@@ -176,6 +228,14 @@ module ref_monitor #(
   logic win_end;                      // the window's last reference cycle
   assign win_end = (win_q == (win_long_q ? WinW'(CheckRefCycles - 1) : WinW'(CountRefCycles - 1)));
 
+  // the watch: its window's end, its count and whether the count is outside the window
+  logic watching, wend, wout;
+  logic [WeW-1:0] wcnt;
+  assign watching = watch_sync_q[1];
+  assign wend     = (wwin_q == WwW'(WatchRefCycles - 1));
+  assign wcnt     = wev_q + WeW'(osc_event);
+  assign wout     = (wcnt < WeW'(WatchTarget - WatchTolCounts)) || (wcnt > WeW'(WatchTarget + WatchTolCounts));
+
   always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
     if (!rst_ref_ni) begin
       rstate_q    <= RIdle;
@@ -183,17 +243,27 @@ module ref_monitor #(
       osc_sync_q  <= '0;
       req_sync_q  <= '0;
       lock_sync_q <= '0;
+      watch_sync_q <= '0;
       ack_q       <= 1'b0;
+      wack_q      <= 1'b0;
+      wlost_q     <= 1'b0;
       tdiv_q      <= '0;
       wd_q        <= '0;
     end else begin
       osc_sync_q  <= {osc_sync_q[1:0], wdiv_q[WordDivLog2-1]};
       req_sync_q  <= {req_sync_q[1:0], req_q};
       lock_sync_q <= {lock_sync_q[0], locked_i};
+      watch_sync_q <= {watch_sync_q[0], watch_i};
       tdiv_q      <= tdiv_q + 1'b1;
       if (osc_event)    wd_q <= '0;
       else if (!stalled) wd_q <= wd_q + 1'b1;
-      lol_q <= stalled || !lock_sync_q[1];
+      lol_q <= stalled || !lock_sync_q[1] || wlost_q;
+      // the watch: its count to the word side at each window's end; a count outside its window,
+      // or the watchdog run out, while watching is a loss of lock, held until the word side has
+      // left DONE (watch_i and locked_i both low)
+      if (watching && wend) wack_q <= ~wack_q;
+      if (watching && (stalled || (wend && wout))) wlost_q <= 1'b1;
+      else if (!watching && !lock_sync_q[1])      wlost_q <= 1'b0;
       unique case (rstate_q)
         RIdle: ;
         RSettle: if (win_q == WinW'(SettleRefCycles - 1)) rstate_q <= RCount;
@@ -232,9 +302,19 @@ module ref_monitor #(
       win_q      <= '0;
       win_long_q <= long_q;
     end
+    // the watch's window: back to back while watching, cleared while not
+    if (!watching || wend) begin
+      wwin_q <= '0;
+      wev_q  <= '0;
+    end else begin
+      wwin_q <= wwin_q + 1'b1;
+      wev_q  <= wcnt;
+    end
+    if (watching && wend) whold_q <= wcnt;
   end
 
-  assign lol_o = lol_q;
+  assign lol_o     = lol_q | ref_lost_q;
+  assign lol_ref_o = lol_q;
 endmodule
 
 `default_nettype wire

@@ -13,13 +13,17 @@
 // word_clk 0, lol 1.
 // lol (loss of lock), the one port the blocks page does not list: a stopped oscillator stops every
 // word_clk register, the register port included, so only a ref_clk register can say so. It is high
-// from reset until training is done and locked, and whenever the oscillator has not been seen
-// counting for 512 reference cycles (ref_monitor.sv).
+// from reset until training is done and locked, whenever the oscillator has not been seen
+// counting for 512 reference cycles, once the reference's watch after DONE has counted the
+// oscillator outside its window (until the next training), and while the reference is lost (a
+// word_clk register, since a stopped reference stops the ref_clk ones): ref_monitor.sv.
+// train_locked and train_done (train_seq's state decodes) are registered here in word_clk
+// (locked_q, done_q) before ref_monitor's synchronisers take them into ref_clk.
 // The plant controls (phase_code, band_code, thr_code, cal_en, lf_hold) are registered once more here,
 // so the DACs and switches see glitch-free levels, one word clock after the logic's decision.
 // Which registers keep an asynchronous reset: the state, control and output registers of every
 // module (each module's header says which and why). Here: the three reset synchronisers, lol's
-// synchroniser into word_clk (STATUS) and the registered plant controls (ports). raw_q, the word
+// synchroniser into word_clk (STATUS), locked_q and done_q, and the registered plant controls (ports). raw_q, the word
 // taken into word_clk, has none: it is loaded at every word clock, and the word_clk synchroniser
 // holds every word_clk register in reset for two word clocks after the release, so that raw_q has been
 // loaded from deser_1to4's finished word (deser_1to4.sv) before any of them reads it.
@@ -103,12 +107,14 @@ module rx_logic (
   logic train_start, margin_start, prbs_clear, prbs_inject, prbs_loopback;
   logic train_locked, train_done, cdr_locked;
   logic [3:0] train_state;
-  logic [10:0] train_fail;
+  logic [11:0] train_fail;
+  logic train_loss, relock, lost, locked_q, done_q;
+  logic [15:0] watch_count;
   logic band_busy, band_done, band_no_rate;
   logic check_go, check_done, check_ok;
   logic meas_req, meas_long, meas_done;
   logic [15:0] meas_count;
-  logic tick, ref_lost, lol_r;
+  logic tick, ref_lost, lol_r, lol_ref;
   logic [1:0] lol_w_q;    // lol into word_clk for STATUS (two-flop synchroniser)
   logic prbs_clear_t, prbs_live;
   logic [15:0] band_count;
@@ -137,16 +143,18 @@ module rx_logic (
     .prbs_clear_o   (prbs_clear),
     .prbs_inject_o  (prbs_inject),
     .prbs_loopback_o(prbs_loopback),
+    .relock_o       (relock),
     .locked_i       (train_locked),
     .train_done_i   (train_done),
     .train_state_i  (train_state),
     .train_fail_i   (train_fail),
+    .loss_i         (train_loss),
     .cdr_locked_i   (cdr_locked),
     .band_busy_i    (band_busy),
     .band_done_i    (band_done),
     .band_no_rate_i (band_no_rate),
     .band_count_i   (band_count),
-    .lol_i          (lol_w_q[1]),
+    .lol_i          (lol_w_q[1] || ref_lost),
     .ref_lost_i     (ref_lost),
     .trim_done_i    (trim_done),
     .trim_fail_i    (trim_fail),
@@ -159,6 +167,7 @@ module rx_logic (
     .zero_i         (zero),
     .levels_i       (levels),
     .prbs_err_i     (prbs_err),
+    .watch_i        (watch_count),
     .margin_i       (margin_res)
   );
 
@@ -207,15 +216,28 @@ module rx_logic (
     .count_o   (meas_count),
     .tick_o    (tick),
     .ref_lost_o(ref_lost),
-    .locked_i  (train_locked),
+    .locked_i  (locked_q),
+    .watch_i   (done_q),
+    .lost_o    (lost),
+    .watch_o   (watch_count),
     .ref_clk_i (ref_clk),
     .rst_ref_ni(rst_r_n),
-    .lol_o     (lol_r)
+    .lol_o     (lol_r),
+    .lol_ref_o (lol_ref)
   );
 
+  // lol's reference register into word_clk (STATUS[14] ORs the lost reference, as the port does);
+  // train_seq's locked and done decodes registered before ref_monitor's synchronisers
   always_ff @(posedge wclk or negedge rst_w_n) begin
-    if (!rst_w_n) lol_w_q <= 2'b11;
-    else          lol_w_q <= {lol_w_q[0], lol_r};
+    if (!rst_w_n) begin
+      lol_w_q  <= 2'b11;
+      locked_q <= 1'b0;
+      done_q   <= 1'b0;
+    end else begin
+      lol_w_q  <= {lol_w_q[0], lol_ref};
+      locked_q <= train_locked;
+      done_q   <= train_done;
+    end
   end
 
   band_search #(
@@ -259,6 +281,8 @@ module rx_logic (
     .raw_i         (raw_q),
     .tick_i        (tick),
     .ref_lost_i    (ref_lost),
+    .lost_i        (lost),
+    .relock_i      (relock),
     .band_start_o  (band_go),
     .band_done_i   (band_done),
     .band_no_rate_i(band_no_rate),
@@ -281,6 +305,7 @@ module rx_logic (
     .thr_o         (thr_train),
     .state_o       (train_state),
     .fail_o        (train_fail),
+    .loss_o        (train_loss),
     .done_o        (train_done),
     .locked_o      (train_locked),
     .levels_o      (levels)

@@ -3,8 +3,13 @@
 // the register at reg_addr one word clock later). Control bits of CTRL are one-word pulses.
 // CFG[4:0] once held the band search's start code; the search now always starts at the slowest band
 // (band_search.sv), so those bits are reserved: writes are ignored and they read 0.
+// LOSS (issue 21): [0] sticky, set by every loss of lock after DONE (train_seq's loss_o: the
+// reference's watch, or a lost reference), [15:8] their count (saturating at 255); a write with
+// bit 0 set clears both (a loss in the same word clock wins). CFG[9] relock: a loss of lock by the
+// watch starts a new training (train_seq.sv). WATCH: the watch's last count (ref_monitor.sv).
 // Reset: every register here keeps its asynchronous reset: the CTRL pulses (starts and clears to the
-// other modules), CFG's loopback (the checker's input select) and the read data (the port reg_rdata).
+// other modules), CFG's loopback and relock (the checker's input select, the sequencer's restart),
+// LOSS (read through the port) and the read data (the port reg_rdata).
 `default_nettype none
 
 module rx_regs (
@@ -20,11 +25,13 @@ module rx_regs (
   output logic        prbs_clear_o,
   output logic        prbs_inject_o,
   output logic        prbs_loopback_o,
+  output logic        relock_o,       // CFG[9]
   // status
   input  wire         locked_i,
   input  wire         train_done_i,
   input  wire  [3:0]  train_state_i,
-  input  wire  [10:0] train_fail_i,
+  input  wire  [11:0] train_fail_i,
+  input  wire         loss_i,         // one word clock: a loss of lock after DONE (train_seq)
   input  wire         cdr_locked_i,
   input  wire         band_busy_i,
   input  wire         band_done_i,
@@ -43,6 +50,7 @@ module rx_regs (
   input  wire  [63:0] zero_i,
   input  wire  [63:0] levels_i,
   input  wire  [15:0] prbs_err_i,
+  input  wire  [15:0] watch_i,        // the watch's last count
   input  wire  [111:0] margin_i
 );
   localparam logic [5:0] AddrId      = 6'h00;
@@ -60,18 +68,37 @@ module rx_regs (
   localparam logic [5:0] AddrMargin0 = 6'h12;   // 0x12..0x18
   localparam logic [5:0] AddrLevels0 = 6'h19;   // 0x19..0x1C
   localparam logic [5:0] AddrFail2   = 6'h1D;
+  localparam logic [5:0] AddrLoss    = 6'h1E;
+  localparam logic [5:0] AddrWatch   = 6'h1F;
   localparam logic [15:0] IdValue    = 16'h5034;
 
   logic [3:0]  pulse_q, pulse_d;   // train_start, margin_start, prbs_clear, prbs_inject
   logic        loopback_q, loopback_d;
+  logic        relock_q, relock_d;
+  logic        sticky_q, sticky_d;   // LOSS[0]
+  logic [7:0]  nloss_q, nloss_d;     // LOSS[15:8]
   logic [15:0] rdata_q, rdata_d;
 
   always_comb begin
     pulse_d    = '0;
     loopback_d = loopback_q;
+    relock_d   = relock_q;
+    sticky_d   = sticky_q;
+    nloss_d    = nloss_q;
     if (we_i) begin
       if (addr_i == AddrCtrl) pulse_d = wdata_i[3:0];
-      if (addr_i == AddrCfg)  loopback_d = wdata_i[8];
+      if (addr_i == AddrCfg) begin
+        loopback_d = wdata_i[8];
+        relock_d   = wdata_i[9];
+      end
+      if ((addr_i == AddrLoss) && wdata_i[0]) begin
+        sticky_d = 1'b0;
+        nloss_d  = '0;
+      end
+    end
+    if (loss_i) begin
+      sticky_d = 1'b1;
+      nloss_d  = (nloss_q == 8'hFF) ? nloss_q : nloss_q + 8'd1;
     end
   end
 
@@ -79,12 +106,14 @@ module rx_regs (
     rdata_d = '0;
     if (addr_i == AddrId)          rdata_d = IdValue;
     else if (addr_i == AddrCtrl)   rdata_d = {12'd0, pulse_q};
-    else if (addr_i == AddrCfg)    rdata_d = {7'd0, loopback_q, 8'd0};
+    else if (addr_i == AddrCfg)    rdata_d = {6'd0, relock_q, loopback_q, 8'd0};
     else if (addr_i == AddrStatus) rdata_d = {ref_lost_i, lol_i, margin_done_i, margin_busy_i, trim_done_i, band_no_rate_i,
                                               band_done_i, band_busy_i, train_state_i, cdr_locked_i,
                                               train_state_i == 4'd8, train_done_i, locked_i};
     else if (addr_i == AddrFail)   rdata_d = {trim_fail_i, train_fail_i[7:0]};
-    else if (addr_i == AddrFail2)  rdata_d = {13'd0, train_fail_i[10:8]};
+    else if (addr_i == AddrFail2)  rdata_d = {12'd0, train_fail_i[11:8]};
+    else if (addr_i == AddrLoss)   rdata_d = {nloss_q, 7'd0, sticky_q};
+    else if (addr_i == AddrWatch)  rdata_d = watch_i;
     else if (addr_i == AddrBand)   rdata_d = {11'd0, band_i};
     else if (addr_i == AddrCount)  rdata_d = band_count_i;
     else if (addr_i == AddrPhase)  rdata_d = {8'd0, phase_i};
@@ -104,19 +133,25 @@ module rx_regs (
     if (!rst_ni) begin
       pulse_q    <= '0;
       loopback_q <= 1'b0;
+      relock_q   <= 1'b0;
+      sticky_q   <= 1'b0;
+      nloss_q    <= '0;
       rdata_q    <= '0;
     end else begin
       pulse_q    <= pulse_d;
       loopback_q <= loopback_d;
+      relock_q   <= relock_d;
+      sticky_q   <= sticky_d;
+      nloss_q    <= nloss_d;
       rdata_q    <= rdata_d;
     end
   end
 
-  // bits of wdata without a meaning in the map (CTRL uses [3:0], CFG [8]; CFG [4:0], the old band
-  // start, is reserved); named unused_* so that Verilator's UNUSED check accepts them, the reason
-  // being written here
+  // bits of wdata without a meaning in the map (CTRL uses [3:0], CFG [9:8], LOSS [0]; CFG [4:0],
+  // the old band start, is reserved); named unused_* so that Verilator's UNUSED check accepts them,
+  // the reason being written here
   logic unused_wdata;
-  assign unused_wdata = ^{wdata_i[15:9], wdata_i[7:4]};
+  assign unused_wdata = ^{wdata_i[15:10], wdata_i[7:4]};
 
   assign rdata_o         = rdata_q;
   assign train_start_o   = pulse_q[0];
@@ -124,6 +159,7 @@ module rx_regs (
   assign prbs_clear_o    = pulse_q[2];
   assign prbs_inject_o   = pulse_q[3];
   assign prbs_loopback_o = loopback_q;
+  assign relock_o        = relock_q;
 endmodule
 
 `default_nettype wire

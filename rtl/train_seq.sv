@@ -25,7 +25,12 @@
 //             from the lock to the check's end: a loop at its clamp follows no further offset
 //   SFreq     the frequency check's count (the oscillator against the reference) must be in and
 //             within band_search's window; then done, or failed with every check's bit
-//   SDone     thresholds trained; locked_o = SDone and the CDR's lock
+//   SDone     thresholds trained; locked_o = SDone and the CDR's lock. The reference's watch keeps
+//             counting the oscillator (ref_monitor.sv): its loss of lock (lost_i) fails the step
+//             with bit 11, a lost reference with bit 10 (loss_o, one word clock, counts either in
+//             rx_regs' LOSS); with relock_i (CFG[9]) a loss of lock by the watch starts a new
+//             training at once, as start_i would (a lost reference does not: it would fail again at
+//             once; the integrator starts one when the reference is back)
 //   SFailed   a step failed or timed out: fail_o says which (held until the next start)
 //
 // Centring (never reads the sent symbols, only the slicers' own decisions): for the high slicer of a
@@ -53,7 +58,7 @@
 // result: the codes are those of the parallel form, formed in eight word clocks instead of two.
 //
 // Reset: the asynchronous reset is kept on the state, the fail bits (fail_o, read through the
-// register port), the thresholds (thr_o: the DACs' codes through rx_logic, 128 from reset), the
+// register port), the loss pulse (loss_o), the thresholds (thr_o: the DACs' codes through rx_logic, 128 from reset), the
 // centring's results (sres_q and t75_q: levels_o, read through the register port) and the control
 // pulses and levels to the other modules (the band search's and trim's starts, the frequency check's
 // start, the checker's live select). The rest has none, being loaded before it is read, and read only
@@ -89,6 +94,8 @@ module train_seq #(
   // ref_monitor
   input  wire        tick_i,          // one word clock every 256 reference cycles
   input  wire        ref_lost_i,
+  input  wire        lost_i,          // the watch's loss of lock after DONE (synchronised)
+  input  wire        relock_i,        // CFG[9]: a loss of lock by the watch starts a new training
   // band_search
   output logic       band_start_o,
   input  wire        band_done_i,
@@ -116,13 +123,15 @@ module train_seq #(
   output logic [63:0] thr_o,
   // status
   output logic [3:0] state_o,
-  output logic [10:0] fail_o,         // [0] band search failed (no code reaches the rate, or the
+  output logic [11:0] fail_o,         // [0] band search failed (no code reaches the rate, or the
                                       // step's time-out), [1] band step time-out alone, [2] trim failure
                                       // (a slicer never toggles), [3] trim time-out, [4] CDR lock
                                       // time-out, [5] centring failure (no eye), [6] centring time-out,
                                       // [7] frequency check (outside the window, or no count in time),
                                       // [8] the CDR's integral at its clamp, [9] PRBS errors in the
-                                      // check, [10] reference lost
+                                      // check, [10] reference lost, [11] loss of lock after DONE (the
+                                      // watch's count outside its window, or the oscillator stopped)
+  output logic       loss_o,          // one word clock: DONE left for a loss (bit 10 or 11)
   output logic       done_o,
   output logic       locked_o,
   output logic [63:0] levels_o     // centring: t75 (bytes 0..3) and t25 (bytes 4..7) of A lo, A hi, B lo, B hi
@@ -141,7 +150,7 @@ module train_seq #(
 
   logic [TmoW-1:0] tmo_q, tmo_d;   // ticks in the current step
   logic [3:0]  pll_q, pll_d;       // ticks since the band was chosen (saturating)
-  logic [10:0] fail_q, fail_d;
+  logic [11:0] fail_q, fail_d;
   logic [63:0] thr_q, thr_d;       // thresholds outside the trim
   logic [31:0] sres_q, sres_d;     // centring: codes kept (4 outer slicers)
   logic [31:0] strial_q, strial_d; // centring: codes at the DACs
@@ -161,6 +170,8 @@ module train_seq #(
                                    // Mid: slicer 4*ph + m of cidx = 2*ph + (m == 3)
   logic        start_band_q, start_band_d;
   logic        start_trim_q, start_trim_d;
+  logic        loss_q, loss_d;     // DONE left for a loss of lock or a lost reference
+  logic        relock_go;          // a loss of lock by the watch with relock_i: a new training
 
   // slicer index of outer slicer j (0 A low, 1 A high, 2 B low, 3 B high): k = 2*j. Phase A samples
   // the odd unit intervals of din, phase B the even ones (offset_trim.sv, model/plant.py)
@@ -302,13 +313,24 @@ module train_seq #(
     any_d        = any_q;
     start_band_d = 1'b0;
     start_trim_d = 1'b0;
+    loss_d       = 1'b0;
+    relock_go    = 1'b0;
     cidx_d       = cidx_q;
     keep   = 1'b0;
     sc     = '0;
     any    = 1'b0;
 
     unique case (state_q)
-      SIdle, SDone, SFailed: ;
+      SIdle, SFailed: ;
+      SDone: begin
+        // the reference's watch after DONE: its loss of lock (a lost reference: below)
+        if (lost_i) begin
+          fail_d[11] = 1'b1;
+          loss_d     = 1'b1;
+          state_d    = SFailed;
+          relock_go  = relock_i && !ref_lost_i;
+        end
+      end
       SBand: begin
         pll_d = '0;
         if (band_no_rate_i && !start_band_q) begin
@@ -472,9 +494,10 @@ module train_seq #(
     if (ref_lost_i && (state_q != SIdle) && (state_q != SFailed)) begin
       fail_d[10] = 1'b1;
       state_d    = SFailed;
+      if (state_q == SDone) loss_d = 1'b1;
     end
 
-    if (start_i) begin
+    if (start_i || relock_go) begin
       state_d      = SBand;
       start_band_d = 1'b1;
       tmo_d        = '0;
@@ -495,6 +518,7 @@ module train_seq #(
       live_q       <= 1'b0;
       start_band_q <= 1'b0;
       start_trim_q <= 1'b0;
+      loss_q       <= 1'b0;
     end else begin
       state_q      <= state_d;
       fail_q       <= fail_d;
@@ -505,6 +529,7 @@ module train_seq #(
       live_q       <= (state_d == SCheck);
       start_band_q <= start_band_d;
       start_trim_q <= start_trim_d;
+      loss_q       <= loss_d;
     end
   end
 
@@ -548,6 +573,7 @@ module train_seq #(
   assign state_o      = state_q;
   assign fail_o       = fail_q;
   assign done_o       = (state_q == SDone);
+  assign loss_o       = loss_q;
   assign locked_o     = (state_q == SDone) && cdr_locked_i;
   assign levels_o  = {sres_q, t75_q};
 endmodule

@@ -78,7 +78,7 @@ CASES = [
     ("eye_closed", "eye_closed", {"ppm": 100.0, "post_cursor": 0.5}),
     ("max_clk_2g", "max_clk_2g", {}),
     # issue 21: each seen failing on the RTL of 5b65615 (the docstrings in tb/test_logic.py)
-    ("lol_pull_beyond_reach", "lol_pull_beyond_reach", {"ppm": 100.0, "short_pct": 3.0, "ramp_words": 200,
+    ("lol_pull_beyond_reach", "lol_pull_beyond_reach", {"ppm": 100.0, "short_pct": 3.0, "ramp_words": 2000,
                                                         "watch_words": 6000}),
     ("lol_ref_stopped", "lol_ref_stopped", {"ppm": 100.0}),
     ("lol_pull_followed", "lol_pull_followed", {"ppm": -100.0, "reach_fraction": 0.5, "ramp_words": 1000,

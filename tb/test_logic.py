@@ -701,7 +701,7 @@ async def ref_stopped(dut):
     """ref_clk stopped at the logic's pin after reset (the plant's PLL keeps its own reference):
     training ends FAILED with the reference-lost bit within 4096 word clocks of no tick, lol high;
     then with the reference back, a training that locks, and the reference stopped after DONE:
-    FAILED with the same bit and locked low (lol, a ref_clk register, holds its last value then).
+    FAILED with the same bit and locked low (lol rising then is case lol_ref_stopped's, issue 21).
     On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: the band step's
     time-out in word clocks ended it (FAIL 0x03) after 20,002 word clocks, with no bit for the lost
     reference; stopped after DONE, training stayed DONE and locked 4,500 word clocks on."""
@@ -750,7 +750,8 @@ async def osc_stopped(dut):
     word_clk can say so (every register stops). Since issue 21 the stop is a loss of lock after
     DONE: lol stays high once the oscillator runs on, the sequencer fails with the loss-of-lock bit
     and LOSS keeps it (until issue 21, lol fell again and training stayed DONE; on the RTL of
-    5b65615, run build/dev/lol_old of 2026-12-21, this last check failed: RESULT_OLD).
+    5b65615, run build/dev/lol_old of 2026-12-21, this last check failed: lol rose 510 ns after the
+    stop and fell again once the oscillator ran on, training still DONE, fail bits 0, LOSS 0).
     On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: that RTL has no
     output that changes with the word clock stopped (no port lol; the bench read z), while training
     stayed DONE through the stop."""
@@ -1061,7 +1062,12 @@ async def lol_pull_beyond_reach(dut):
     loss-of-lock bit (FAIL2[3]), LOSS's sticky bit and count 1. With CFG's relock bit written
     before, the sequencer then trains again by itself and locks at a faster band (the pull held),
     lol low again, 0 PRBS errors in 500 words after; LOSS keeps its sticky bit until written.
-    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: RESULT_OLD."""
+    On the RTL of 5b65615 (run build/dev/lol_old2, 2026-12-21) it failed: from word 1,837 of the
+    pull the ring was beyond 5859 ppm; for the 6,000 word clocks watched lol stayed 0, locked 1 and
+    cdr_locked 1, with vctl at its rail (0.55 V), the ring 3.0 % below the rate and 21,444 PRBS
+    errors; LOSS read 0 (no such register) and CFG did not keep the relock bit. (With a ramp of 200
+    word clocks, run build/dev/lol_old, the PLL fell out in transit at vctl 0.505 V and the CDR's
+    lock detect dropped, so lol rose there through locked: too fast a pull to be the issue's case.)"""
     c = Checks("lol_pull_beyond_reach")
     h, plant, blocks = await _trained(c, dut, ARGS)
     band0 = h.ctl[1]
@@ -1085,7 +1091,12 @@ async def lol_pull_beyond_reach(dut):
     rail = max(blocks["ring"]["vctl_range_v"]) if plant.ring_hz(band0, max(blocks["ring"]["vctl_range_v"])) >= \
         plant.ring_hz(band0, min(blocks["ring"]["vctl_range_v"])) else min(blocks["ring"]["vctl_range_v"])
     seen = at_flag or last
-    c.figures.update({"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
+    # the beat swings vctl below the rail and the ring's rate about its mean: the rail reached while
+    # watched, and the ring's mean offset over the 2048 word clocks (one watch window) before the flag
+    last_win = [r for r in watch.rows if seen["word"] - 2048 < r["word"] <= seen["word"]]
+    mean_ppm = sum(r["ring_ppm"] for r in last_win) / len(last_win)
+    vctl_max = max(r["vctl_v"] for r in watch.rows)
+    c.figures.update({"ring_mean_ppm_window_before_flag": mean_ppm, "vctl_max_watched_v": vctl_max,"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
                       "words_watched": last["word"], "first_out_word": watch.first_out,
                       "lol_rise_word": None if at_flag is None else at_flag["word"], "at_flag_or_end": seen,
                       "prbs_errors_pull_to_flag": errors, "loss_reg": loss, "cfg_reg": cfg,
@@ -1093,8 +1104,9 @@ async def lol_pull_beyond_reach(dut):
                       "locked_seen": sorted({r["locked"] for r in watch.rows}),
                       "cdr_locked_seen": sorted({r["cdr_locked"] for r in watch.rows}),
                       "rail_vctl_v": rail})
-    c.check("the case is what it says: at the flag (or the end) vctl at the rail and the ring more than 2 % "
-            "below the rate", abs(seen["vctl_v"] - rail) < 1e-3 and seen["ring_ppm"] < -20000.0, seen=seen)
+    c.check("the case is what it says: vctl reached its rail while watched, and the ring's mean over the window "
+            "before the flag (or the end) more than 2 % below the rate",
+            abs(vctl_max - rail) < 1e-3 and mean_ppm < -20000.0, vctl_max=vctl_max, mean_ppm=mean_ppm, seen=seen)
     c.check("the pull reached the sure-refusal offset (5859 ppm) while watched", watch.first_out is not None)
     flag_bound = watch.first_out + 2 * bench.WATCH_REF_CYCLES // 2 + 64 if watch.first_out is not None else None
     c.check("lol high within two watch windows (2 x 4096 reference cycles, 4096 word clocks) plus 64 word clocks "
@@ -1142,7 +1154,9 @@ async def lol_ref_stopped(dut):
     reference, the oscillator runs): lol high within the lost reference's 4096 word clocks (plus a
     register and the bench's step), locked low, FAILED with the reference-lost bit, LOSS's sticky
     bit and count 1; with the reference back lol stays high (the lock is lost until a training).
-    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: RESULT_OLD."""
+    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: lol stayed 0 for the 4,496
+    word clocks after the stop while the sequencer ended FAILED with the reference-lost bit (FAIL2
+    0x4) and STATUS read the reference lost; LOSS read 0 (no such register)."""
     c = Checks("lol_ref_stopped")
     h, plant, blocks = await _trained(c, dut, ARGS)
     await h.run(16)
@@ -1152,6 +1166,7 @@ async def lol_ref_stopped(dut):
     h.stop_ref(True)
     await h.run(bench.REF_LOSS_WORD_CLOCKS + 400, until=lambda hh: watch.first_lol is not None and hh.words - watch.w0 > 8)
     h.on_word = None
+    await h.run(8)                     # STATUS through the port: a word clock and the read
     st = bench.status_fields(h.status)
     fail, _ = await h.read_fail()
     loss = await h.read(bench.REG_LOSS)
@@ -1184,7 +1199,9 @@ async def lol_pull_followed(dut):
     (at least two watch windows). Nothing may be flagged: lol low and locked high at every word,
     still DONE, LOSS 0, 0 PRBS errors over the pull, and the watch's last count (WATCH) within its
     window (+-2 of 512): the watch ran and counted the followed ring at the rate.
-    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: RESULT_OLD."""
+    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed on WATCH alone, which read 0
+    (that RTL has no watch): nothing was flagged there either (lol 0 and locked 1 at every word, 0
+    PRBS errors, vctl 0.345 V to 0.416 V with the pull)."""
     c = Checks("lol_pull_followed")
     h, plant, blocks = await _trained(c, dut, ARGS)
     band0 = h.ctl[1]

@@ -96,3 +96,17 @@ def test_new_cases_name_the_old_rtl():
     for name in new:
         assert name in cases, name
         assert "8b4f863" in docs[name] and "build/dev/" in docs[name], name
+
+
+def test_issue21_cases_name_the_old_rtl():
+    """Guards issue 21's rule for its loss-of-lock cases: each was first run on the RTL of 5b65615 and
+    its docstring says what it saw there, with the run folder."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import ast  # noqa: PLC0415
+    import run_logic  # noqa: PLC0415
+    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
+    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    cases = {test for _, test, _ in run_logic.CASES}
+    for name in ["lol_pull_beyond_reach", "lol_ref_stopped", "lol_pull_followed", "osc_stopped"]:
+        assert name in cases, name
+        assert "5b65615" in docs[name] and "build/dev/" in docs[name] and "RESULT_OLD" not in docs[name], name
