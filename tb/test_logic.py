@@ -750,7 +750,7 @@ async def osc_stopped(dut):
     word_clk can say so (every register stops). Since issue 21 the stop is a loss of lock after
     DONE: lol stays high once the oscillator runs on, the sequencer fails with the loss-of-lock bit
     and LOSS keeps it (until issue 21, lol fell again and training stayed DONE; on the RTL of
-    5b65615, run build/dev/lol_old of 2026-12-21, this last check failed: lol rose 510 ns after the
+    5b65615, run build/dev/lol_old3 of 2026-12-21, this last check failed: lol rose 510 ns after the
     stop and fell again once the oscillator ran on, training still DONE, fail bits 0, LOSS 0).
     On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: that RTL has no
     output that changes with the word clock stopped (no port lol; the bench read z), while training
@@ -1062,10 +1062,10 @@ async def lol_pull_beyond_reach(dut):
     loss-of-lock bit (FAIL2[3]), LOSS's sticky bit and count 1. With CFG's relock bit written
     before, the sequencer then trains again by itself and locks at a faster band (the pull held),
     lol low again, 0 PRBS errors in 500 words after; LOSS keeps its sticky bit until written.
-    On the RTL of 5b65615 (run build/dev/lol_old2, 2026-12-21) it failed: from word 1,837 of the
+    On the RTL of 5b65615 (run build/dev/lol_old3, 2026-12-21) it failed: from word 1,837 of the
     pull the ring was beyond 5859 ppm; for the 6,000 word clocks watched lol stayed 0, locked 1 and
-    cdr_locked 1, with vctl at its rail (0.55 V), the ring 3.0 % below the rate and 21,444 PRBS
-    errors; LOSS read 0 (no such register) and CFG did not keep the relock bit. (With a ramp of 200
+    cdr_locked 1, with vctl at its rail (0.55 V), the ring's mean 3.9 % below the rate over the last
+    2,048 word clocks and 21,444 PRBS errors; LOSS read 0 (no such register) and CFG did not keep the relock bit. (With a ramp of 200
     word clocks, run build/dev/lol_old, the PLL fell out in transit at vctl 0.505 V and the CDR's
     lock detect dropped, so lol rose there through locked: too fast a pull to be the issue's case.)"""
     c = Checks("lol_pull_beyond_reach")
@@ -1154,7 +1154,7 @@ async def lol_ref_stopped(dut):
     reference, the oscillator runs): lol high within the lost reference's 4096 word clocks (plus a
     register and the bench's step), locked low, FAILED with the reference-lost bit, LOSS's sticky
     bit and count 1; with the reference back lol stays high (the lock is lost until a training).
-    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed: lol stayed 0 for the 4,496
+    On the RTL of 5b65615 (run build/dev/lol_old3, 2026-12-21) it failed: lol stayed 0 for the 4,496
     word clocks after the stop while the sequencer ended FAILED with the reference-lost bit (FAIL2
     0x4) and STATUS read the reference lost; LOSS read 0 (no such register)."""
     c = Checks("lol_ref_stopped")
@@ -1199,7 +1199,7 @@ async def lol_pull_followed(dut):
     (at least two watch windows). Nothing may be flagged: lol low and locked high at every word,
     still DONE, LOSS 0, 0 PRBS errors over the pull, and the watch's last count (WATCH) within its
     window (+-2 of 512): the watch ran and counted the followed ring at the rate.
-    On the RTL of 5b65615 (run build/dev/lol_old, 2026-12-21) it failed on WATCH alone, which read 0
+    On the RTL of 5b65615 (run build/dev/lol_old3, 2026-12-21) it failed on WATCH alone, which read 0
     (that RTL has no watch): nothing was flagged there either (lol 0 and locked 1 at every word, 0
     PRBS errors, vctl 0.345 V to 0.416 V with the pull)."""
     c = Checks("lol_pull_followed")

@@ -112,7 +112,7 @@ centring serialised (design runs of 2026-12-20 in the helpers' worktrees; the lo
 figures identical, thresholds included, before and after: build/dev/base_cases against
 build/dev/after2_cases there).
 
-Its bench (tb/, cocotb 2.1 on Icarus 13): 25 cases, each against what the model's plant says it
+Its bench (tb/, cocotb 2.1 on Icarus 13): 28 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
 the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
 the band search), offset trim, a trim that cannot succeed (a flagged failure), CDR tracking at
@@ -122,7 +122,10 @@ X or Z outputs), and the nine cases of issue 12, each seen failing on the RTL of
 (its docstring says what it saw there): the slow oscillator from band 31 and 'from band 0',
 ref_clk stopped, the oscillator stopped, a CDR that cannot lock (the reference 2000 ppm off), a
 dead input, the PRBS count at saturation, an eye closed at the CDR's lock point (a post-cursor of
-half the pulse), and the fastest clk_2g over every plant and start. Bench `logic` prints
+half the pulse), and the fastest clk_2g over every plant and start; and the three cases of issue
+21, each seen failing on the RTL of 5b65615 first: the oscillator pulled beyond the PLL's reach
+after DONE, the reference stopped after DONE, and a pull that the PLL follows (below, "Loss of
+lock after DONE"). Bench `logic` prints
 failures, cases, slow_oscillator_flagged, reset_unknown_outputs, max_clk_2g_ghz and
 max_clk_2g_search_ghz (Results), and each margin-scan case's steps.
 
@@ -189,6 +192,45 @@ every word_clk register, the register port included, so only a register clocked 
 reference can say so: a watchdog (512 reference cycles without an oscillator edge) raises the
 port `lol` (case osc_stopped: 520 ns after the stop).
 
+### Loss of lock after DONE
+
+Until issue 21 nothing watched the lane once training was done: on the RTL of 5b65615 (design
+run build/dev/lol_old3 of 2026-12-21) the oscillator pulled beyond the PLL's reach after DONE left
+`locked` 1, `cdr_locked` 1 and `lol` 0 for 6,000 word clocks while the PRBS checker counted 21,444
+errors, and a reference stopped after DONE failed the sequencer but left `lol` at 0
+(docs/failures/ref_monitor-lost-lock-after-done.md). Now, in DONE:
+- the watch: the reference keeps counting the oscillator in its own domain (rtl/ref_monitor.sv),
+  in back-to-back windows of 4096 reference cycles (4.1 us), 512 events at the rate. A count
+  outside 512 +- 2 is a loss of lock: with a count's uncertainty below one, every offset of the
+  ring within 1953 ppm of 4 x ref passes (the CDR's integral reaches 976 ppm, the reference is
+  within 100 ppm of the transmitter) and every one beyond 5859 ppm fails. The oscillator stopped
+  for 512 reference cycles (the watchdog) is a loss of lock too. `lol` rises at the next reference
+  cycle; the loss crosses into word_clk through two flops and the sequencer leaves DONE for FAILED
+  with fail bit 11 (FAIL2[3]), so `locked` falls. The watch's last count reads in WATCH;
+- a stopped reference: no tick for 4096 word clocks fails DONE with fail bit 10, as before, and
+  now raises `lol` as well (the port ORs a word_clk register of the lost reference, since a
+  stopped reference stops every ref_clk register).
+Either loss sets LOSS[0], a sticky bit, and counts in LOSS[15:8]; a write to LOSS with bit 0 set
+clears both. How it is left: `lol` stays high until a training ends DONE and locked again; with
+CFG[9] (relock) a loss of lock by the watch starts that training at once, as CTRL[0] would; a lost
+reference does not (the training would fail again at once): the integrator starts one when the
+reference is back. train_seq's `locked` and `done` decodes are registered in word_clk before
+their synchronisers into ref_clk. cdr_vote's lock detect is unchanged (it counts the balance of
+its votes, which a beat satisfies): after DONE the watch sees the PLL's loss, the case here; a CDR
+beat with the PLL locked (a transmitter drifting beyond the CDR's reach after DONE) is not seen
+by it (`signoff/pending`).
+Cases (signoff sim run build/dev/lol_logic of 2026-12-21, the model's plant on the example
+blocks): lol_pull_beyond_reach, the ring's pull ramped over 2,000 word clocks until the top of
+band 11's control range is 3 % below the rate (vctl at its 0.55 V rail, the ring's mean 3.9 %
+below the rate over the window before the flag): `lol` high 2,167 word clocks after the ring left
+5859 ppm, 11,155 PRBS errors between the pull and the flag, LOSS 0x0101; with relock the
+sequencer trained again by itself and locked at band 8 (12,208 word clocks), 0 errors in 500 words
+after. lol_ref_stopped: `lol` high 4,053 word clocks after the stop, FAILED with bit 10, LOSS
+0x0101, `lol` still high with the reference back. lol_pull_followed: a pull of half the PLL's reach
+at band 11 (-527 MHz over 1,000 word clocks, then held; vctl 0.345 to 0.416 V): `lol` 0 and
+`locked` 1 at every one of 5,400 word clocks, 0 PRBS errors, LOSS 0, WATCH 512. osc_stopped: `lol`
+now stays high once the oscillator runs on (FAILED with bit 11, LOSS 0x0101).
+
 ### Dead link
 
 The PRBS7 checker compares each bit with the xor of the bits 7 and 6 before it, and counts any
@@ -215,7 +257,7 @@ docs/failures/prbs7_check-dead-link.md).
 | cal_en, lf_hold | out | word_clk | to the lane's cal and hold |
 | reg_addr[5:0], reg_wdata[15:0], reg_we | in | word_clk | register port: write on reg_we, read address |
 | reg_rdata[15:0] | out | word_clk | read data, one word clock after the address |
-| lol | out | ref_clk | loss of lock: high from reset until training is done and locked, and whenever the oscillator has not been seen counting for 512 reference cycles. Added to the blocks page's ports: a stopped oscillator freezes every word_clk register, the register port included, so only a register clocked by the reference can report it; with the reference stopped, lol holds its last value and STATUS[15] (reference lost) reports it while the oscillator runs |
+| lol | out | ref_clk | loss of lock: high from reset until training is done and locked, whenever the oscillator has not been seen counting for 512 reference cycles, from a count of the watch after DONE outside its window until the next training ends DONE, and while the reference is lost (section "Loss of lock after DONE"). Added to the blocks page's ports: a stopped oscillator freezes every word_clk register, the register port included, so only a register clocked by the reference can report it; a stopped reference stops the ref_clk registers, so the port is the OR of the ref_clk register and a word_clk register of the lost reference |
 
 After reset: word 0, word_clk 0, phase_code 0, band_code 31 (the slowest band), thr_code 128
 each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case counts X or Z on every output).
@@ -228,7 +270,7 @@ each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case coun
 |---|---|---|---|
 | 0x00 | ID | R | 0x5034 |
 | 0x01 | CTRL | W (pulses, read 0) | [0] start training, [1] start margin scan (only when training is done), [2] clear PRBS count, [3] inject one bit error into the PRBS generator |
-| 0x02 | CFG | R/W | [8] PRBS loopback (checker fed by the generator; the training's own PRBS check reads the live decisions whatever it says); [4:0] reserved (once the band search's start code): writes ignored, read 0; the search always starts at band 31 |
+| 0x02 | CFG | R/W | [9] relock: a loss of lock by the watch after DONE starts a new training at once (as CTRL[0]); [8] PRBS loopback (checker fed by the generator; the training's own PRBS check reads the live decisions whatever it says); [4:0] reserved (once the band search's start code): writes ignored, read 0; the search always starts at band 31 |
 | 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 12 PRBS check, 13 frequency check, 7 done, 8 failed), [8] band busy, [9] band done, [10] band search without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done, [14] lol (through a two-flop synchroniser into word_clk), [15] reference lost |
 | 0x04 | FAIL | R | [7:0] the sequencer's fail bits 0..7: 0 the band search failed (bit 0 alone: a first count above the rate at band 31, or no band reaching it by band 0; bits 0 and 1: the step's time-out), 2 a slicer's trim never toggles, 3 trim time-out, 4 CDR lock time-out, 5 no eye (medians fewer than 4 codes apart), 6 centring time-out, 7 the frequency check (outside +-2 counts of 1024, or no count in time); [15:8] trim failure per slicer k |
 | 0x05 | BAND | R | [4:0] band_code |
@@ -240,13 +282,15 @@ each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case coun
 | 0x11 | PRBS | R | PRBS7 checker error count (saturating; a single wrong bit counts 3) |
 | 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code) |
 | 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
-| 0x1D | FAIL2 | R | [2:0] the sequencer's fail bits 8..10: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost |
+| 0x1D | FAIL2 | R | [3:0] the sequencer's fail bits 8..11: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost, loss of lock after DONE (the watch's count outside 512 +- 2, or the oscillator stopped) |
+| 0x1E | LOSS | R, W1C | [0] sticky: a loss of lock after DONE (fail bit 10 or 11 raised in DONE); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
+| 0x1F | WATCH | R | events in the watch's last window of 4096 reference cycles after DONE (512 at the rate; 0 until the first window) |
 | others | | R | 0 |
 
 Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's
 settling, the CDR until its lock detect, then the blind centring of the outer thresholds, then
 the PRBS, clamp and frequency checks, each step with its time-out in reference time and its fail
-bit; the margin scan (CTRL[1]) steps each data threshold and
+bit; in DONE the watch (section "Loss of lock after DONE"); the margin scan (CTRL[1]) steps each data threshold and
 then the phase code until the PRBS checker sees errors (rtl/README.md gives the steps' counts).
 
 ## The logic's flow (flow/)
@@ -938,7 +982,8 @@ slicer-offset bench (slicer_offset-start-state, slicer_offset-units-after-trim,
 slicer_offset-ff-operating-point), the loop filter
 (loop_filter-slow-lock, loop_filter-preset-offset), the slicer (slicer-nand-latch-hysteresis,
 slicer-threshold-gain-cm, slicer-memory-pullups), the training sequencer (train_seq-outer-median-beyond-dac,
-train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recovered-clock), the band
+train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recovered-clock), the
+reference's watch after DONE (ref_monitor-lost-lock-after-done), the band
 search (band_search-over-speed-start, band_search-aliased-count), the PRBS checker
 (prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane

@@ -1,0 +1,42 @@
+# ref_monitor / train_seq: a loss of lock after DONE not flagged
+
+- Seen: on the RTL of commit 5b65615 (design run build/dev/lol_old3 of 2026-12-21: a scratch copy
+  of the project at 8b56345, whose RTL is that of 5b65615, with the bench of issue 21 (tb/ as in the
+  commit of this note); the model's
+  plant on the example blocks). Case lol_pull_beyond_reach: after DONE at band 11 the ring's pull
+  ramped over 2,000 word clocks until the top of the band's control range sat 3 % below 4 x ref;
+  from word 1,837 of the pull the ring was beyond 5859 ppm, and for the 6,000 word clocks watched
+  `lol` stayed 0, `locked` 1 and `cdr_locked` 1, vctl at its 0.55 V rail, the ring's mean 3.9 %
+  below the rate over the last 2,048 word clocks, 21,444 PRBS errors counted. Case lol_ref_stopped: the reference stopped after DONE; the
+  sequencer ended FAILED with the reference-lost bit and STATUS read the reference lost, but `lol`
+  stayed 0 for the 4,496 word clocks watched. Case osc_stopped: `lol` rose 510 ns after the
+  oscillator stopped and fell again once it ran on, training still DONE, no fail bit. (The design
+  review of issue 21 had found the first two on probes of copies of 5b65615.)
+- Cause: `locked` was `SDone && cdr_locked` and `lol` followed it. The CDR's lock detect counts only
+  the balance of its votes, which a beat satisfies (train_seq-lock-on-a-beat); the checks a beat
+  cannot pass (PRBS, the integral's clamp, the frequency count) run once, before DONE; the
+  watchdog of ref_monitor fires only when no oscillator edge comes for 512 reference cycles (word
+  clock below about 7.8 MHz). So after DONE nothing counted the oscillator against the reference.
+  `lol` was a ref_clk register alone, which a stopped reference freezes at its last value. And
+  `train_locked`, a state decode ANDed with `cdr_locked`, entered the ref_clk synchroniser without
+  a flop of its own domain.
+- Fix (commit 46ade29): ref_monitor's watch. While training is done (train_seq's SDone registered
+  in word_clk, two flops into ref_clk), the reference counts the oscillator's events in
+  back-to-back windows of 4096 reference cycles (512 at the rate); a count outside 512 +- 2
+  (every offset within 1953 ppm passes, every one beyond 5859 ppm fails), or the watchdog run out,
+  sets the watch's loss, which raises `lol` at once and is held until the reference sees training
+  neither done nor locked. The loss crosses into word_clk through two flops; train_seq leaves DONE
+  for FAILED with fail bit 11 (FAIL2[3]). The port `lol` is the OR of the ref_clk register and the
+  word_clk register of the lost reference (no tick for 4096 word clocks), so a stopped reference
+  raises it too. rx_regs: LOSS (0x1E), a sticky bit and a count of the losses in DONE (bit 10 or
+  11), cleared by a write; WATCH (0x1F), the watch's last count; CFG[9] relock, with which a loss
+  by the watch starts a new training at once. `locked` and `done` are registered in word_clk
+  before their synchronisers. cdr_vote's lock detect is unchanged.
+- After: the signoff run build/dev/lol_logic of 2026-12-21 (`signoff sim
+  signoff/shortreach_pam4_rx.toml logic`, commit of the report): lol_pull_beyond_reach `lol` high
+  2,167 word clocks after the ring left 5859 ppm (the ring's mean 3.9 % below the rate over the
+  window before), LOSS 0x0101, then with relock a new training locked at band 8 with 0 PRBS errors
+  in 500 words; lol_ref_stopped `lol` high 4,053 word clocks after the stop, FAILED with bit 10,
+  LOSS 0x0101; lol_pull_followed (half the PLL's reach) `lol` 0 and `locked` 1 for all 5,400 word
+  clocks, 0 PRBS errors, WATCH 512; osc_stopped FAILED with bit 11 and `lol` high after the
+  oscillator ran on.
