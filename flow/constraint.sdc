@@ -166,7 +166,10 @@ set_output_delay -clock word_clk -min 0.0 $ctl_out
 
 # lol (loss of lock): a register in the ref_clk domain in the RTL of issue 12, read by the
 # integrator on the reference; 20 % of the reference period outside the block. Only where the port
-# exists, so that these constraints serve the RTL before it too.
+# exists, so that these constraints serve the RTL before it too. Since issue 21 the port is that
+# register ORed with a word_clk register (the lost reference, ref_monitor.sv): its path to the port
+# is a crossing from the ring's clocks to ref_clk, held by the maximum delay above less this output
+# delay.
 if {[llength [get_ports -quiet lol]]} {
   set_output_delay -clock ref_clk -max [expr {0.20 * $ref_clk_period}] [get_ports lol]
   set_output_delay -clock ref_clk -min 0.0 [get_ports lol]

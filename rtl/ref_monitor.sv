@@ -12,8 +12,9 @@
 //     synchroniser: the time base of every time-out of train_seq;
 //   - ref_lost_o: no tick for RefLossWordClocks word clocks (the reference has stopped), a register
 //     (ref_lost_q) that the port lol also carries;
-//   - lost_o: the watch's loss of lock (below) through a two-flop synchroniser; watch_o the watch's
-//     last count, taken at its acknowledge toggle like count_o.
+//   - lost_o: the watch's loss of lock (below) through a two-flop synchroniser; watch_o and
+//     watch_long_o the watch's last counts (its short and long windows), taken at its acknowledge
+//     toggle like count_o.
 // ref_clk side (ref_clk_i, rst_ref_ni, its own reset synchroniser in rx_logic):
 //   - the oscillator's square wave through a two-flop synchroniser; each of its edges, rising or
 //     falling, is one event = 2^(WordDivLog2-1) word clocks;
@@ -25,20 +26,26 @@
 //   - the watchdog: reference cycles since the last event; at WatchdogRefCycles the oscillator is
 //     taken as stopped;
 //   - the watch (issue 21): while watch_i (training done, a word_clk register) is high through its
-//     two-flop synchroniser, back-to-back windows of WatchRefCycles reference cycles in which the
-//     events are counted; a count outside WatchTarget +- WatchTolCounts (512 +- 2 at the rate), or
-//     the watchdog run out, sets wlost_q, the loss of lock, held until the synchronised watch_i and
-//     locked_i are both low (the word side has left DONE). With a count's uncertainty below one, a
-//     window accepts every offset within (WatchTolCounts - 1) counts (1953 ppm) and refuses every
-//     offset beyond (WatchTolCounts + 1) counts (5859 ppm); a count is the last 4.1 us.
+//     two-flop synchroniser, back-to-back short windows of WatchRefCycles reference cycles in which
+//     the events are counted, and long windows of WatchLongWindows short ones (their counts'
+//     sum); a short count outside WatchTarget +- WatchTolCounts (512 +- 2 at the rate), a long one
+//     outside WatchLongTarget +- WatchTolCounts (4096 +- 2), or the watchdog run out, sets wlost_q,
+//     the loss of lock, held until the synchronised watch_i and locked_i are both low (the word side
+//     has left DONE). With a count's uncertainty below one, a window accepts every offset within
+//     (WatchTolCounts - 1) counts and refuses every offset beyond (WatchTolCounts + 1) counts: the
+//     short window (4.1 us) 1953 and 5859 ppm, the long one (32.8 us) 244 and 732 ppm. The short
+//     window flags a large offset soon; the long one every offset beyond the CDR's reach (976 ppm),
+//     while the reference's 100 ppm from the transmitter (which the ring follows through the
+//     rotator) passes both.
 //   - lol_q (a ref_clk register, reset 1): high while the watchdog has run out, while locked_i
 //     (training done and locked, a word_clk register, through a two-flop synchroniser) is low, or
 //     while wlost_q is set. lol_o = lol_q | ref_lost_q: the reference's register and, for a stopped
 //     reference (which stops lol_q), the word side's lost-reference register. Each is glitch-free;
-//     they never move opposite ways at once (ref_lost_q rises only with the reference stopped, when
-//     lol_q cannot move; it falls at the reference's first tick, 256 reference cycles after lol_q has
-//     seen locked_i low, which a lost reference forces: train_seq fails). lol_ref_o is lol_q alone,
-//     for STATUS's synchroniser into word_clk.
+//     they never move opposite ways at once: ref_lost_q rises only with the reference stopped, when
+//     lol_q cannot move, and it falls at the third word clock edge (over 4 ns) after the returning
+//     reference's first tick edge, while lol_q is high by the third reference cycle (3 ns) after the
+//     return, having seen locked_i low (a lost reference fails train_seq in every state that can be
+//     locked). lol_ref_o is lol_q alone, for STATUS's synchroniser into word_clk.
 //
 // Why it cannot alias: the reference samples the oscillator's square wave, whose every level lasts
 // 4 word clocks = 16 clk_2g cycles = 32 ring periods. A slower oscillator only gives fewer events (the
@@ -62,13 +69,14 @@
 // false edge: a count with no request, a tick, an event), the free-running counters that nothing
 // else loads (wdiv_q, the oscillator's square wave; tdiv_q, the tick; the watchdog wd_q; loss_q
 // behind ref_lost_o), the outputs' registers (done_q; count_q, read through the register port as
-// COUNT; wcount_q as WATCH; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
+// COUNT; wcount_q and wlcount_q as WATCH and WATCHL; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
 // acknowledge toggle wack_q. None on the data that travels with a request or a count and is
 // read only at its edge: the requested window lengths (long_q, again_long_q with again_q,
 // win_long_q at the request's edge) and the counts held for the word side (cnt_hold_q and
-// whold_q, written before their acknowledge toggles, read at their edges); nor on the windows'
-// counters (win_q, ev_q, which the request's edge and the settle's end clear before RSettle and
-// RCount read them; wwin_q, wev_q, cleared at every reference cycle while the watch is off).
+// whold_q and wlhold_q, written before their acknowledge toggles, read at their edges); nor on the
+// windows' counters (win_q, ev_q, which the request's edge and the settle's end clear before
+// RSettle and RCount read them; wwin_q, wev_q, wsub_q, wlsum_q, cleared at every reference cycle
+// while the watch is off).
 `default_nettype none
 
 module ref_monitor #(
@@ -80,6 +88,7 @@ module ref_monitor #(
   parameter int WatchdogRefCycles = 512,    // no event for this long: the oscillator has stopped
   parameter int RefLossWordClocks = 4096,   // no tick for this long: the reference has stopped
   parameter int WatchRefCycles    = 4096,   // the watch's window after DONE (512 events at the rate)
+  parameter int WatchLongWindows  = 8,      // the watch's long window: this many short ones (a power of 2)
   parameter int WatchTolCounts    = 2       // ... a count outside its target +- this: a loss of lock
 ) (
   // word_clk domain
@@ -94,7 +103,8 @@ module ref_monitor #(
   input  wire         locked_i,       // training done and locked (a word_clk register)
   input  wire         watch_i,        // training done (a word_clk register): the watch runs
   output logic        lost_o,         // the watch's loss of lock, synchronised into word_clk
-  output logic [15:0] watch_o,        // events in the watch's last window
+  output logic [15:0] watch_o,        // events in the watch's last short window
+  output logic [15:0] watch_long_o,   // events in the watch's last long window
   // ref_clk domain
   input  wire         ref_clk_i,
   input  wire         rst_ref_ni,
@@ -108,6 +118,9 @@ module ref_monitor #(
   localparam int WwW   = $clog2(WatchRefCycles);
   localparam int WeW   = $clog2(WatchRefCycles + 1);     // at most one event a reference cycle
   localparam int WatchTarget = WatchRefCycles / 2 / (1 << (WordDivLog2 - 1));   // word_clk = ref / 2
+  localparam int WlW   = $clog2(WatchRefCycles * WatchLongWindows + 1);
+  localparam int WsW   = $clog2(WatchLongWindows);
+  localparam int WatchLongTarget = WatchTarget * WatchLongWindows;
 
   // ================================================================ word_clk side
   logic [WordDivLog2-1:0] wdiv_q;     // the oscillator's square wave is its MSB
@@ -124,6 +137,7 @@ module ref_monitor #(
   logic [2:0] wack_sync_q;            // the watch's acknowledge toggle: synchroniser, previous level
   logic [1:0] lost_sync_q;            // the watch's loss flag
   logic [WeW-1:0] wcount_q;           // the watch's last count
+  logic [WlW-1:0] wlcount_q;          // ... and its last long count
   logic ack_edge, tick_edge, wack_edge;
   assign ack_edge  = ack_sync_q[1] ^ ack_sync_q[2];
   assign tick_edge = tick_sync_q[1] ^ tick_sync_q[2];
@@ -135,6 +149,7 @@ module ref_monitor #(
   logic [EvW-1:0] cnt_hold_q;
   logic wack_q, wlost_q;
   logic [WeW-1:0] whold_q;
+  logic [WlW-1:0] wlhold_q;
 
   always_comb begin
     if (tick_edge)                                loss_d = '0;
@@ -157,6 +172,7 @@ module ref_monitor #(
       wack_sync_q <= '0;
       lost_sync_q <= '0;
       wcount_q    <= '0;
+      wlcount_q   <= '0;
     end else begin
       wdiv_q      <= wdiv_q + 1'b1;
       ack_sync_q  <= {ack_sync_q[1:0], ack_q};
@@ -184,7 +200,10 @@ module ref_monitor #(
       ref_lost_q  <= (loss_d == LossW'(RefLossWordClocks));
       wack_sync_q <= {wack_sync_q[1:0], wack_q};
       lost_sync_q <= {lost_sync_q[0], wlost_q};
-      if (wack_edge) wcount_q <= whold_q;
+      if (wack_edge) begin
+        wcount_q  <= whold_q;
+        wlcount_q <= wlhold_q;
+      end
     end
   end
 
@@ -203,7 +222,8 @@ module ref_monitor #(
   assign tick_o     = tick_edge;
   assign ref_lost_o = ref_lost_q;
   assign lost_o     = lost_sync_q[1];
-  assign watch_o    = 16'(wcount_q);
+  assign watch_o      = 16'(wcount_q);
+  assign watch_long_o = 16'(wlcount_q);
 
   // ================================================================ ref_clk side
   typedef enum logic [1:0] {RIdle, RSettle, RCount} rstate_e;
@@ -215,6 +235,8 @@ module ref_monitor #(
   logic [1:0] watch_sync_q;           // watch_i
   logic [WwW-1:0] wwin_q;             // the watch: reference cycles in its window
   logic [WeW-1:0] wev_q;              // ... events in it
+  logic [WsW-1:0] wsub_q;             // ... short windows done in the long one
+  logic [WlW-1:0] wlsum_q;            // ... their events
   logic [WinW-1:0] win_q;             // reference cycles in the settle or the window
   logic [EvW-1:0]  ev_q;              // events in the window
   logic            win_long_q;        // the window's length, taken at the request
@@ -229,12 +251,17 @@ module ref_monitor #(
   assign win_end = (win_q == (win_long_q ? WinW'(CheckRefCycles - 1) : WinW'(CountRefCycles - 1)));
 
   // the watch: its window's end, its count and whether the count is outside the window
-  logic watching, wend, wout;
+  logic watching, wend, wout, wlend, wlout;
   logic [WeW-1:0] wcnt;
+  logic [WlW-1:0] wlcnt;
   assign watching = watch_sync_q[1];
   assign wend     = (wwin_q == WwW'(WatchRefCycles - 1));
   assign wcnt     = wev_q + WeW'(osc_event);
   assign wout     = (wcnt < WeW'(WatchTarget - WatchTolCounts)) || (wcnt > WeW'(WatchTarget + WatchTolCounts));
+  assign wlend    = wend && (wsub_q == WsW'(WatchLongWindows - 1));
+  assign wlcnt    = wlsum_q + WlW'(wcnt);
+  assign wlout    = (wlcnt < WlW'(WatchLongTarget - WatchTolCounts))
+                 || (wlcnt > WlW'(WatchLongTarget + WatchTolCounts));
 
   always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
     if (!rst_ref_ni) begin
@@ -262,7 +289,7 @@ module ref_monitor #(
       // or the watchdog run out, while watching is a loss of lock, held until the word side has
       // left DONE (watch_i and locked_i both low)
       if (watching && wend) wack_q <= ~wack_q;
-      if (watching && (stalled || (wend && wout))) wlost_q <= 1'b1;
+      if (watching && (stalled || (wend && wout) || (wlend && wlout))) wlost_q <= 1'b1;
       else if (!watching && !lock_sync_q[1])      wlost_q <= 1'b0;
       unique case (rstate_q)
         RIdle: ;
@@ -310,7 +337,16 @@ module ref_monitor #(
       wwin_q <= wwin_q + 1'b1;
       wev_q  <= wcnt;
     end
+    // the long window: the sum of WatchLongWindows short counts (its end is a short window's end)
+    if (!watching) begin
+      wsub_q  <= '0;
+      wlsum_q <= '0;
+    end else if (wend) begin
+      wsub_q  <= wsub_q + 1'b1;
+      wlsum_q <= wlend ? '0 : wlcnt;
+    end
     if (watching && wend) whold_q <= wcnt;
+    if (watching && wlend) wlhold_q <= wlcnt;
   end
 
   assign lol_o     = lol_q | ref_lost_q;

@@ -109,7 +109,7 @@ module rx_logic (
   logic [3:0] train_state;
   logic [11:0] train_fail;
   logic train_loss, relock, lost, locked_q, done_q;
-  logic [15:0] watch_count;
+  logic [15:0] watch_count, watch_long;
   logic band_busy, band_done, band_no_rate;
   logic check_go, check_done, check_ok;
   logic meas_req, meas_long, meas_done;
@@ -168,6 +168,7 @@ module rx_logic (
     .levels_i       (levels),
     .prbs_err_i     (prbs_err),
     .watch_i        (watch_count),
+    .watch_long_i   (watch_long),
     .margin_i       (margin_res)
   );
 
@@ -220,6 +221,7 @@ module rx_logic (
     .watch_i   (done_q),
     .lost_o    (lost),
     .watch_o   (watch_count),
+    .watch_long_o(watch_long),
     .ref_clk_i (ref_clk),
     .rst_ref_ni(rst_r_n),
     .lol_o     (lol_r),

@@ -6,7 +6,8 @@
 // LOSS (issue 21): [0] sticky, set by every loss of lock after DONE (train_seq's loss_o: the
 // reference's watch, or a lost reference), [15:8] their count (saturating at 255); a write with
 // bit 0 set clears both (a loss in the same word clock wins). CFG[9] relock: a loss of lock by the
-// watch starts a new training (train_seq.sv). WATCH: the watch's last count (ref_monitor.sv).
+// watch starts a new training (train_seq.sv). WATCH and WATCHL: the watch's last short and long
+// counts (ref_monitor.sv).
 // Reset: every register here keeps its asynchronous reset: the CTRL pulses (starts and clears to the
 // other modules), CFG's loopback and relock (the checker's input select, the sequencer's restart),
 // LOSS (read through the port) and the read data (the port reg_rdata).
@@ -51,6 +52,7 @@ module rx_regs (
   input  wire  [63:0] levels_i,
   input  wire  [15:0] prbs_err_i,
   input  wire  [15:0] watch_i,        // the watch's last count
+  input  wire  [15:0] watch_long_i,   // ... and its last long count
   input  wire  [111:0] margin_i
 );
   localparam logic [5:0] AddrId      = 6'h00;
@@ -70,6 +72,7 @@ module rx_regs (
   localparam logic [5:0] AddrFail2   = 6'h1D;
   localparam logic [5:0] AddrLoss    = 6'h1E;
   localparam logic [5:0] AddrWatch   = 6'h1F;
+  localparam logic [5:0] AddrWatchL  = 6'h20;
   localparam logic [15:0] IdValue    = 16'h5034;
 
   logic [3:0]  pulse_q, pulse_d;   // train_start, margin_start, prbs_clear, prbs_inject
@@ -114,6 +117,7 @@ module rx_regs (
     else if (addr_i == AddrFail2)  rdata_d = {12'd0, train_fail_i[11:8]};
     else if (addr_i == AddrLoss)   rdata_d = {nloss_q, 7'd0, sticky_q};
     else if (addr_i == AddrWatch)  rdata_d = watch_i;
+    else if (addr_i == AddrWatchL) rdata_d = watch_long_i;
     else if (addr_i == AddrBand)   rdata_d = {11'd0, band_i};
     else if (addr_i == AddrCount)  rdata_d = band_count_i;
     else if (addr_i == AddrPhase)  rdata_d = {8'd0, phase_i};

@@ -27,7 +27,8 @@ REG_ID, REG_CTRL, REG_CFG, REG_STATUS, REG_FAIL = 0x00, 0x01, 0x02, 0x03, 0x04
 REG_BAND, REG_COUNT, REG_PHASE, REG_FREQ = 0x05, 0x06, 0x07, 0x08
 REG_THR0, REG_ZERO0, REG_PRBS, REG_MARGIN0, REG_LEVELS0 = 0x09, 0x0D, 0x11, 0x12, 0x19
 REG_FAIL2 = 0x1D
-REG_LOSS, REG_WATCH = 0x1E, 0x1F   # issue 21: the sticky loss of lock and its count; the watch's last count
+REG_LOSS, REG_WATCH, REG_WATCHL = 0x1E, 0x1F, 0x20   # issue 21: the sticky loss of lock and its count;
+                                                     # the watch's last short and long counts
 CFG_LOOPBACK, CFG_RELOCK = 0x100, 0x200
 CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
 ID_VALUE = 0x5034
@@ -46,7 +47,9 @@ WATCHDOG_REF_CYCLES = 512          # ref_monitor: no oscillator event for this l
 REF_LOSS_WORD_CLOCKS = 4096        # ref_monitor: no tick for this long is a lost reference
 WATCH_REF_CYCLES = 4096            # ref_monitor: the watch's window after DONE (issue 21)
 WATCH_TARGET_EVENTS = 512          # ... its count at the rate (an event every 4 word clocks)
-WATCH_TOL_COUNTS = 2               # ... a count outside +-this is a loss of lock
+WATCH_LONG_WINDOWS = 8             # ... its long window: 8 short ones (32768 reference cycles)
+WATCH_LONG_TARGET_EVENTS = 4096    # ... the long count at the rate
+WATCH_TOL_COUNTS = 2               # ... a count (short or long) outside +-this is a loss of lock
 
 
 def status_fields(status):

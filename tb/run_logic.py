@@ -82,7 +82,8 @@ CASES = [
                                                         "watch_words": 6000}),
     ("lol_ref_stopped", "lol_ref_stopped", {"ppm": 100.0}),
     ("lol_pull_followed", "lol_pull_followed", {"ppm": -100.0, "reach_fraction": 0.5, "ramp_words": 1000,
-                                                "hold_words": 4400}),
+                                                "hold_words": 15800}),
+    ("lol_small_beat", "lol_small_beat", {"ppm": 100.0, "short_pct": 0.1, "ramp_words": 2000}),
 ]
 # cases that run on their own blocks file in place of --blocks (model plant only)
 CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}

@@ -1196,12 +1196,13 @@ async def lol_ref_stopped(dut):
 async def lol_pull_followed(dut):
     """A pull that the PLL follows after DONE: the ring's pull ramped over ARGS ramp_words to ARGS
     reach_fraction of the way to the top of the band's control range, then held for ARGS hold_words
-    (at least two watch windows). Nothing may be flagged: lol low and locked high at every word,
-    still DONE, LOSS 0, 0 PRBS errors over the pull, and the watch's last count (WATCH) within its
-    window (+-2 of 512): the watch ran and counted the followed ring at the rate.
-    On the RTL of 5b65615 (run build/dev/lol_old3, 2026-12-21) it failed on WATCH alone, which read 0
-    (that RTL has no watch): nothing was flagged there either (lol 0 and locked 1 at every word, 0
-    PRBS errors, vctl 0.345 V to 0.416 V with the pull)."""
+    (the pull's ramp and hold outlast one long watch window, 32768 reference cycles). Nothing may be
+    flagged: lol low and locked high at every word, still DONE, LOSS 0, 0 PRBS errors over the pull,
+    and the watch's last counts within their windows (WATCH +-2 of 512, WATCHL +-2 of 4096): the
+    watch ran and counted the followed ring at the rate.
+    On the RTL of 5b65615 (run build/dev/lol_old4, 2026-12-21) it failed on WATCH and WATCHL alone,
+    which read 0 (that RTL has no watch): nothing was flagged there either (lol 0 and locked 1 at
+    every one of 16,800 word clocks, 0 PRBS errors, vctl 0.345 V to 0.416 V with the pull)."""
     c = Checks("lol_pull_followed")
     h, plant, blocks = await _trained(c, dut, ARGS)
     band0 = h.ctl[1]
@@ -1219,6 +1220,7 @@ async def lol_pull_followed(dut):
     errors = await h.read(bench.REG_PRBS)
     loss = await h.read(bench.REG_LOSS)
     wcount = await h.read(bench.REG_WATCH)
+    wlcount = await h.read(bench.REG_WATCHL)
     st = bench.status_fields(h.status)
     lol_words = sum(r["lol"] != "0" for r in watch.rows)
     unlocked_words = sum(not r["locked"] for r in watch.rows)
@@ -1226,7 +1228,7 @@ async def lol_pull_followed(dut):
     c.figures.update({"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
                       "vctl_before_v": vctl0, "vctl_end_v": float(plant.state["vctl_v"]),
                       "words_watched": len(watch.rows), "lol_words": lol_words, "unlocked_words": unlocked_words,
-                      "prbs_errors": errors, "loss_reg": loss, "watch_count": wcount,
+                      "prbs_errors": errors, "loss_reg": loss, "watch_count": wcount, "watch_long_count": wlcount,
                       "ring_ppm_held_min_max": [min(ppm_hold), max(ppm_hold)], "state": bench.STATE_NAMES[st["state"]]})
     v_lo, v_hi = blocks["ring"]["vctl_range_v"]
     c.check("the case is what it says: vctl moved by the pull and stays off its rails",
@@ -1238,4 +1240,70 @@ async def lol_pull_followed(dut):
             state=st["state"], loss=loss, errors=errors)
     c.check("WATCH: the last watch count within +-2 of 512", abs(wcount - bench.WATCH_TARGET_EVENTS) <= bench.WATCH_TOL_COUNTS,
             count=wcount)
+    c.check("WATCHL: the last long watch count within +-2 of 4096",
+            abs(wlcount - bench.WATCH_LONG_TARGET_EVENTS) <= bench.WATCH_TOL_COUNTS, count=wlcount)
+    c.finish()
+
+
+@cocotb.test()
+async def lol_small_beat(dut):
+    """The oscillator pulled just beyond the PLL's reach after DONE: the ring's pull ramped over ARGS
+    ramp_words to where the top of the band's control range is ARGS short_pct (0.1 %) below 4 x ref,
+    an offset beyond the CDR's reach (976 ppm) that the short watch window (sure to refuse only
+    beyond 5859 ppm) may pass. The long window (32768 reference cycles, 4096 +- 2 events: sure to
+    refuse beyond 732 ppm) must flag it: lol high within two long windows plus 64 word clocks of the
+    ramp's end, the sequencer out of DONE with the loss-of-lock bit, LOSS's sticky bit and count 1.
+    On the RTL of 5b65615 (run build/dev/lol_old4, 2026-12-21, this case before its two reads of
+    WATCH and WATCHL for figures) it failed: for the 34,968 word clocks watched lol stayed 0, locked
+    1 and cdr_locked 1, vctl at its rail (0.55 V), the ring's mean 2,213 ppm below the rate from the
+    ramp's end, the PRBS count at its saturation (65,535); LOSS read 0."""
+    c = Checks("lol_small_beat")
+    h, plant, blocks = await _trained(c, dut, ARGS)
+    band0 = h.ctl[1]
+    f_target = 4.0 * plant.f_ref_hz
+    f_top = _ring_top_hz(plant, blocks, band0)
+    pull_hz = (1.0 - ARGS.get("short_pct", 0.1) / 100.0) * f_target - f_top
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    watch = Watch(h, plant.f_ref_hz)
+    h.on_word = watch
+    ramp_words = ARGS.get("ramp_words", 2000)
+    await _pull(h, plant, pull_hz, ramp_words)
+    long_words = bench.WATCH_REF_CYCLES * bench.WATCH_LONG_WINDOWS // 2       # 16384 word clocks
+    await h.run(ramp_words + 2 * long_words + 200,
+                until=lambda hh: watch.first_lol is not None and watch.rows[-1]["state"] != bench.S_DONE)
+    h.on_word = None
+    plant.set_conditions(pull_hz=pull_hz)
+    last = watch.rows[-1]
+    at_flag = watch.first_lol
+    errors = await h.read(bench.REG_PRBS)
+    loss = await h.read(bench.REG_LOSS)
+    fail, _ = await h.read_fail()
+    wcount = await h.read(bench.REG_WATCH)          # the last windows' counts (the watch stops with DONE)
+    wlcount = await h.read(bench.REG_WATCHL)
+    seen = at_flag or last
+    after_ramp = [r for r in watch.rows if ramp_words < r["word"] <= seen["word"]]
+    mean_ppm = sum(r["ring_ppm"] for r in after_ramp) / max(1, len(after_ramp))
+    rail = max(blocks["ring"]["vctl_range_v"]) if plant.ring_hz(band0, max(blocks["ring"]["vctl_range_v"])) >= \
+        plant.ring_hz(band0, min(blocks["ring"]["vctl_range_v"])) else min(blocks["ring"]["vctl_range_v"])
+    vctl_max = max(r["vctl_v"] for r in watch.rows)
+    bound = ramp_words + 2 * long_words + 64
+    c.figures.update({"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
+                      "words_watched": last["word"], "lol_rise_word": None if at_flag is None else at_flag["word"],
+                      "ring_mean_ppm_ramp_end_to_flag": mean_ppm, "vctl_max_watched_v": vctl_max, "rail_vctl_v": rail,
+                      "prbs_errors_pull_to_flag": errors, "loss_reg": loss, "fail_bits": fail,
+                      "watch_count_last": wcount, "watch_long_count_last": wlcount,
+                      "lol_seen": sorted({r["lol"] for r in watch.rows}),
+                      "locked_seen": sorted({r["locked"] for r in watch.rows}),
+                      "cdr_locked_seen": sorted({r["cdr_locked"] for r in watch.rows})})
+    c.check("the case is what it says: vctl reached its rail, the ring's mean from the ramp's end to the flag (or "
+            "the end) below the rate by more than the CDR's reach (976 ppm) and less than the short window's sure "
+            "refusal (5859 ppm), and the link made PRBS errors",
+            abs(vctl_max - rail) < 1e-3 and -5859.0 < mean_ppm < -976.0 and errors > 0,
+            vctl_max=vctl_max, mean_ppm=mean_ppm, errors=errors)
+    c.check("lol high within two long watch windows plus 64 word clocks of the ramp's end",
+            at_flag is not None and at_flag["word"] <= bound, lol_rise=None if at_flag is None else at_flag["word"],
+            bound=bound)
+    c.check("locked fell and the sequencer left DONE with the loss-of-lock bit",
+            last["state"] == bench.S_FAILED and bool(fail & bench.F_LOST_LOCK), last=last, fail=fail)
+    c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
     c.finish()

@@ -107,6 +107,6 @@ def test_issue21_cases_name_the_old_rtl():
     tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
     docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
     cases = {test for _, test, _ in run_logic.CASES}
-    for name in ["lol_pull_beyond_reach", "lol_ref_stopped", "lol_pull_followed", "osc_stopped"]:
+    for name in ["lol_pull_beyond_reach", "lol_ref_stopped", "lol_pull_followed", "lol_small_beat", "osc_stopped"]:
         assert name in cases, name
         assert "5b65615" in docs[name] and "build/dev/" in docs[name] and "RESULT_OLD" not in docs[name], name

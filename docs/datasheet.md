@@ -112,7 +112,7 @@ centring serialised (design runs of 2026-12-20 in the helpers' worktrees; the lo
 figures identical, thresholds included, before and after: build/dev/base_cases against
 build/dev/after2_cases there).
 
-Its bench (tb/, cocotb 2.1 on Icarus 13): 28 cases, each against what the model's plant says it
+Its bench (tb/, cocotb 2.1 on Icarus 13): 29 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
 the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
 the band search), offset trim, a trim that cannot succeed (a flagged failure), CDR tracking at
@@ -122,10 +122,10 @@ X or Z outputs), and the nine cases of issue 12, each seen failing on the RTL of
 (its docstring says what it saw there): the slow oscillator from band 31 and 'from band 0',
 ref_clk stopped, the oscillator stopped, a CDR that cannot lock (the reference 2000 ppm off), a
 dead input, the PRBS count at saturation, an eye closed at the CDR's lock point (a post-cursor of
-half the pulse), and the fastest clk_2g over every plant and start; and the three cases of issue
+half the pulse), and the fastest clk_2g over every plant and start; and the four cases of issue
 21, each seen failing on the RTL of 5b65615 first: the oscillator pulled beyond the PLL's reach
-after DONE, the reference stopped after DONE, and a pull that the PLL follows (below, "Loss of
-lock after DONE"). Bench `logic` prints
+after DONE (a few per cent, and just beyond), the reference stopped after DONE, and a pull that
+the PLL follows (below, "Loss of lock after DONE"). Bench `logic` prints
 failures, cases, slow_oscillator_flagged, reset_unknown_outputs, max_clk_2g_ghz and
 max_clk_2g_search_ghz (Results), and each margin-scan case's steps.
 
@@ -200,13 +200,16 @@ run build/dev/lol_old3 of 2026-12-21) the oscillator pulled beyond the PLL's rea
 errors, and a reference stopped after DONE failed the sequencer but left `lol` at 0
 (docs/failures/ref_monitor-lost-lock-after-done.md). Now, in DONE:
 - the watch: the reference keeps counting the oscillator in its own domain (rtl/ref_monitor.sv),
-  in back-to-back windows of 4096 reference cycles (4.1 us), 512 events at the rate. A count
-  outside 512 +- 2 is a loss of lock: with a count's uncertainty below one, every offset of the
-  ring within 1953 ppm of 4 x ref passes (the CDR's integral reaches 976 ppm, the reference is
-  within 100 ppm of the transmitter) and every one beyond 5859 ppm fails. The oscillator stopped
-  for 512 reference cycles (the watchdog) is a loss of lock too. `lol` rises at the next reference
-  cycle; the loss crosses into word_clk through two flops and the sequencer leaves DONE for FAILED
-  with fail bit 11 (FAIL2[3]), so `locked` falls. The watch's last count reads in WATCH;
+  in back-to-back short windows of 4096 reference cycles (4.1 us, 512 events at the rate) and long
+  windows of eight of them (32.8 us, 4096 events). A short count outside 512 +- 2, or a long one
+  outside 4096 +- 2, is a loss of lock. With a count's uncertainty below one, the short window
+  passes every offset of the ring within 1953 ppm of 4 x ref and refuses every one beyond 5859 ppm
+  (it flags a large offset within 8.2 us); the long window passes within 244 ppm and refuses beyond
+  732 ppm, below the CDR integral's reach of 976 ppm (the ring follows the transmitter through the
+  rotator, and the reference is within 100 ppm of the transmitter). The oscillator stopped for 512
+  reference cycles (the watchdog) is a loss of lock too. `lol` rises at the next reference cycle;
+  the loss crosses into word_clk through two flops and the sequencer leaves DONE for FAILED with
+  fail bit 11 (FAIL2[3]), so `locked` falls. The watch's last counts read in WATCH and WATCHL;
 - a stopped reference: no tick for 4096 word clocks fails DONE with fail bit 10, as before, and
   now raises `lol` as well (the port ORs a word_clk register of the lost reference, since a
   stopped reference stops every ref_clk register).
@@ -284,7 +287,8 @@ each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case coun
 | 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
 | 0x1D | FAIL2 | R | [3:0] the sequencer's fail bits 8..11: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost, loss of lock after DONE (the watch's count outside 512 +- 2, or the oscillator stopped) |
 | 0x1E | LOSS | R, W1C | [0] sticky: a loss of lock after DONE (fail bit 10 or 11 raised in DONE); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
-| 0x1F | WATCH | R | events in the watch's last window of 4096 reference cycles after DONE (512 at the rate; 0 until the first window) |
+| 0x1F | WATCH | R | events in the watch's last short window (4096 reference cycles) after DONE (512 at the rate; 0 until the first window) |
+| 0x20 | WATCHL | R | events in the watch's last long window (32,768 reference cycles) after DONE (4096 at the rate; 0 until the first window) |
 | others | | R | 0 |
 
 Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's

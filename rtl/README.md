@@ -11,7 +11,7 @@ port included (below, "Clock domains and reset").
 | `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4 |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
 | `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator, lock detect |
-| `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag, the watch after DONE (the oscillator counted in back-to-back windows of 4096 reference cycles: a loss of lock) |
+| `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag, the watch after DONE (the oscillator counted in back-to-back windows of 4096 and of 32,768 reference cycles: a loss of lock) |
 | `band_search` | band_search.sv | with lf_hold high, from the slowest band (31) toward faster ones: the band nearest 2 x ref; after the CDR's lock, the frequency check (the oscillator within +-2 counts of 1024 against the reference) |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
 | `train_seq` | train_seq.sv | sequencer with time-outs in reference time: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, the checks a beat cannot pass (PRBS on the live decisions, the CDR's integral off its clamp, the frequency check), done / failed |
@@ -51,11 +51,13 @@ port included (below, "Clock domains and reset").
   level of 256 reference cycles) through a two-flop synchroniser into word_clk, one word clock at each
   of its edges. The watchdog: reference cycles since the last event; at 512 the oscillator counts as
   stopped. The watch (issue 21): while training is done (train_seq's SDone, registered in word_clk,
-  through two flops into ref_clk), back-to-back windows of 4096 reference cycles in which the events
-  are counted (512 at the rate); a count outside 512 +- 2 (every offset within 1953 ppm passes, every
-  one beyond 5859 ppm fails), or the watchdog run out, sets the watch's loss of lock, held until
+  through two flops into ref_clk), back-to-back short windows of 4096 reference cycles in which the
+  events are counted (512 at the rate), and long windows of 8 short ones (32,768 reference cycles,
+  4096 events). A short count outside 512 +- 2 (every offset within 1953 ppm passes, every one
+  beyond 5859 ppm fails), a long count outside 4096 +- 2 (244 and 732 ppm: every offset beyond the
+  CDR's reach of 976 ppm fails), or the watchdog run out, sets the watch's loss of lock, held until
   training is neither done nor locked as the reference sees it; it crosses into word_clk through two
-  flops (train_seq: fail bit 11), and each window's count crosses by a toggle and a held bus (WATCH).
+  flops (train_seq: fail bit 11), and the counts cross by a toggle and held buses (WATCH, WATCHL).
   `lol` = lol_q | ref_lost_q: lol_q, a ref_clk register (1 from reset), is the watchdog run out, or
   training not done and locked (train_seq's locked decode registered in word_clk, then two flops into
   ref_clk), or the watch's loss of lock; ref_lost_q is the word_clk register of the lost reference
@@ -90,7 +92,7 @@ included, with bit 10, and raises `lol` (the port ORs the word_clk register of t
 | centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by the mean of their phase's two outer centres' distances from their zeros. The four slicers' counts run at once, kept as a score per slicer (4 x above - qualified / q over the code's words: the bit is kept at a score of 0 or more, with a qualified sample seen); each word's counts are registered and added a word clock later, the code judged in the word clock after its last word; then one shared unit forms one slicer's result a word clock, from registers only: the four outer centres (4 word clocks), then the middle and edge slicers (4 word clocks). No path runs from the word to a centre within one word clock | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
 | check | 8 words of settling, then the PRBS checker cleared and run on the live decisions (CFG's loopback overridden) for 1024 words (32,768 bits, 129 PRBS7 periods): any error fails; the CDR's integral must not touch its clamp (+-8192, cdr_vote's IntegMaxLsb) from the lock to the check's end | 1035 words | - (a count of words) | 9 (PRBS errors), 8 (integral at its clamp) |
 | freq | the frequency check's count: within +-2 of 1024 events in 8192 ref cycles (+-1953 ppm; with a count's uncertainty below one, every offset within 977 ppm passes and every one beyond 2930 ppm fails) | the count | 64 (16.4 us) | 7 (outside the window, or no count in time) |
-| done | locked = done and the CDR's lock; failed instead when bit 7, 8 or 9 is set (each check's bit is kept). In DONE the reference's watch keeps counting the oscillator (4096 reference cycles a window, 512 +- 2 events): a count outside it, or the oscillator stopped for 512 reference cycles, is a loss of lock: `lol` high at once (a ref_clk register), then failed with bit 11; a lost reference fails with bit 10. Either counts in LOSS (sticky). With CFG[9] (relock) a loss of lock by the watch starts a new training at once, as CTRL[0]; a lost reference does not | a loss | - | 11 (loss of lock after DONE), 10 |
+| done | locked = done and the CDR's lock; failed instead when bit 7, 8 or 9 is set (each check's bit is kept). In DONE the reference's watch keeps counting the oscillator (4096 reference cycles a short window, 512 +- 2 events; 32,768 a long one, 4096 +- 2): a count outside either, or the oscillator stopped for 512 reference cycles, is a loss of lock: `lol` high at once (a ref_clk register), then failed with bit 11; a lost reference fails with bit 10. Either counts in LOSS (sticky). With CFG[9] (relock) a loss of lock by the watch starts a new training at once, as CTRL[0]; a lost reference does not | a loss | - | 11 (loss of lock after DONE), 10 |
 
 ## Margin scan (margin_scan), with the parameters' defaults
 
@@ -114,8 +116,8 @@ bits 8..10 in [2:0]; STATUS[14] is lol and STATUS[15] the lost reference (both a
 COUNT holds events (4 word clocks each) of the last window: 128 at the rate in a band window, 1024 in
 the frequency check's. Changed by issue 21: FAIL2[3] is fail bit 11 (loss of lock after DONE); CFG[9]
 relock; LOSS (0x1E): [0] sticky loss of lock after DONE (bit 10 or 11 raised in DONE), [15:8] their
-count (saturating at 255), both cleared by a write with bit 0 set; WATCH (0x1F): events in the
-watch's last window (512 at the rate).
+count (saturating at 255), both cleared by a write with bit 0 set; WATCH (0x1F) and WATCHL (0x20):
+events in the watch's last short and long windows (512 and 4096 at the rate).
 
 ## Checks
 

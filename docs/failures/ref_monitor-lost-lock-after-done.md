@@ -20,16 +20,18 @@
   `lol` was a ref_clk register alone, which a stopped reference freezes at its last value. And
   `train_locked`, a state decode ANDed with `cdr_locked`, entered the ref_clk synchroniser without
   a flop of its own domain.
-- Fix (commit 46ade29): ref_monitor's watch. While training is done (train_seq's SDone registered
-  in word_clk, two flops into ref_clk), the reference counts the oscillator's events in
-  back-to-back windows of 4096 reference cycles (512 at the rate); a count outside 512 +- 2
-  (every offset within 1953 ppm passes, every one beyond 5859 ppm fails), or the watchdog run out,
-  sets the watch's loss, which raises `lol` at once and is held until the reference sees training
+- Fix (commits 46ade29 and the long window after it): ref_monitor's watch. While training is done
+  (train_seq's SDone registered in word_clk, two flops into ref_clk), the reference counts the
+  oscillator's events in back-to-back short windows of 4096 reference cycles (512 at the rate) and
+  long windows of eight of them (4096). A short count outside 512 +- 2 (every offset within 1953
+  ppm passes, every one beyond 5859 ppm fails), a long one outside 4096 +- 2 (244 and 732 ppm:
+  every offset beyond the CDR's reach of 976 ppm fails), or the watchdog run out, sets the watch's
+  loss, which raises `lol` at once and is held until the reference sees training
   neither done nor locked. The loss crosses into word_clk through two flops; train_seq leaves DONE
   for FAILED with fail bit 11 (FAIL2[3]). The port `lol` is the OR of the ref_clk register and the
   word_clk register of the lost reference (no tick for 4096 word clocks), so a stopped reference
   raises it too. rx_regs: LOSS (0x1E), a sticky bit and a count of the losses in DONE (bit 10 or
-  11), cleared by a write; WATCH (0x1F), the watch's last count; CFG[9] relock, with which a loss
+  11), cleared by a write; WATCH (0x1F) and WATCHL (0x20), the watch's last counts; CFG[9] relock, with which a loss
   by the watch starts a new training at once. `locked` and `done` are registered in word_clk
   before their synchronisers. cdr_vote's lock detect is unchanged.
 - After: the signoff run build/dev/lol_logic of 2026-12-21 (`signoff sim
