@@ -315,9 +315,11 @@ then the phase code until the PRBS checker sees errors (rtl/README.md gives the 
   the lower of the design review's 14 ps at ff and the demux12's least ck2-to-q at ff, 16.8 ps
   (design run build/dev/clocking_ff of 2026-12-20 in the flow's worktree, no wire).
 - ref_clk and the ring clocks: every crossing either way goes through a two-flop synchroniser
-  (the oscillator's count, the time-outs' tick, the watchdog behind lol) or a held bus read after
-  a synchronised handshake; each is checked by a 500 ps data-path maximum delay each way with no
-  hold check. lol leaves against ref_clk (20 %).
+  (the oscillator's count, the time-outs' tick, the watchdog behind lol, the watch's loss and
+  the locked and done levels) or a held bus read after a synchronised handshake (the counts,
+  WATCH and WATCHL among them); each is checked by a 500 ps data-path maximum delay each way with
+  no hold check. lol leaves against ref_clk (20 %); its word_clk register of the lost reference
+  (issue 21) reaches the port through the OR within that maximum delay.
 - The register port, the word and the plant controls against word_clk (20 % of its period),
   rst_n a false path (its release is synchronised in each domain), the raw word's crossing from
   clk_2g into word_clk a two-period multicycle each way (deser_1to4 loads it two clk_2g periods

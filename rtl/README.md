@@ -3,7 +3,8 @@
 Synthesisable SystemVerilog, one module a file named as the file, `` `default_nettype none ``.
 Top `rx_logic` (rx_logic.sv), ports as the blocks page ("Logic"), and one more: `lol` (loss of
 lock), a ref_clk register, since a stopped oscillator stops every word_clk register, the register
-port included (below, "Clock domains and reset").
+port included, ORed since issue 21 with the word_clk register of the lost reference, since a stopped
+reference stops every ref_clk register (below, "Clock domains and reset").
 
 | module | file | what |
 |---|---|---|
