@@ -197,7 +197,8 @@ port `lol` (case osc_stopped: 520 ns after the stop).
 Until issue 21 nothing watched the lane once training was done: on the RTL of 5b65615 (design
 run build/dev/lol_old3 of 2026-12-21) the oscillator pulled beyond the PLL's reach after DONE left
 `locked` 1, `cdr_locked` 1 and `lol` 0 for 6,000 word clocks while the PRBS checker counted 21,444
-errors, and a reference stopped after DONE failed the sequencer but left `lol` at 0
+errors (pulled just beyond it, for 34,968 word clocks with the count saturated: run
+build/dev/lol_old4), and a reference stopped after DONE failed the sequencer but left `lol` at 0
 (docs/failures/ref_monitor-lost-lock-after-done.md). Now, in DONE:
 - the watch: the reference keeps counting the oscillator in its own domain (rtl/ref_monitor.sv),
   in back-to-back short windows of 4096 reference cycles (4.1 us, 512 events at the rate) and long
@@ -207,7 +208,7 @@ errors, and a reference stopped after DONE failed the sequencer but left `lol` a
   (it flags a large offset within 8.2 us); the long window passes within 244 ppm and refuses beyond
   732 ppm, below the CDR integral's reach of 976 ppm (the ring follows the transmitter through the
   rotator, and the reference is within 100 ppm of the transmitter). The oscillator stopped for 512
-  reference cycles (the watchdog) is a loss of lock too. `lol` rises at the next reference cycle;
+  reference cycles (the watchdog) is a loss of lock too. `lol` rises two reference cycles after;
   the loss crosses into word_clk through two flops and the sequencer leaves DONE for FAILED with
   fail bit 11 (FAIL2[3]), so `locked` falls. The watch's last counts read in WATCH and WATCHL;
 - a stopped reference: no tick for 4096 word clocks fails DONE with fail bit 10, as before, and
@@ -222,17 +223,22 @@ their synchronisers into ref_clk. cdr_vote's lock detect is unchanged (it counts
 its votes, which a beat satisfies): after DONE the watch sees the PLL's loss, the case here; a CDR
 beat with the PLL locked (a transmitter drifting beyond the CDR's reach after DONE) is not seen
 by it (`signoff/pending`).
-Cases (signoff sim run build/dev/lol_logic of 2026-12-21, the model's plant on the example
-blocks): lol_pull_beyond_reach, the ring's pull ramped over 2,000 word clocks until the top of
-band 11's control range is 3 % below the rate (vctl at its 0.55 V rail, the ring's mean 3.9 %
-below the rate over the window before the flag): `lol` high 2,167 word clocks after the ring left
-5859 ppm, 11,155 PRBS errors between the pull and the flag, LOSS 0x0101; with relock the
-sequencer trained again by itself and locked at band 8 (12,208 word clocks), 0 errors in 500 words
-after. lol_ref_stopped: `lol` high 4,053 word clocks after the stop, FAILED with bit 10, LOSS
-0x0101, `lol` still high with the reference back. lol_pull_followed: a pull of half the PLL's reach
-at band 11 (-527 MHz over 1,000 word clocks, then held; vctl 0.345 to 0.416 V): `lol` 0 and
-`locked` 1 at every one of 5,400 word clocks, 0 PRBS errors, LOSS 0, WATCH 512. osc_stopped: `lol`
-now stays high once the oscillator runs on (FAILED with bit 11, LOSS 0x0101).
+Cases (signoff sim run build/dev/lol_logic of 2026-12-21T13:49Z at commit 6353b54, 29 cases, 0
+failures; the model's plant on the example blocks, training at band 11): lol_pull_beyond_reach,
+the ring's pull ramped over 2,000 word clocks until the top of the band's control range is 3 %
+below the rate (vctl at its 0.55 V rail, the ring's mean 3.9 % below the rate over the window
+before the flag): `lol` high 2,167 word clocks after the ring left 5859 ppm, 11,155 PRBS errors
+between the pull and the flag, LOSS 0x0101; with relock the sequencer trained again by itself and
+locked at band 8 (12,208 word clocks), 0 errors in 500 words after. lol_small_beat, the top of the
+control range 0.1 % below the rate (the ring's mean 2,197 ppm below it from the ramp's end, beyond
+the CDR's reach): the last short count 511 passed, the long count 4088 flagged it, `lol` high
+16,350 word clocks after the pull's start, FAILED with bit 11, 61,603 PRBS errors before the flag.
+lol_ref_stopped: `lol` high 4,053 word clocks after the stop, FAILED with bit 10, LOSS 0x0101,
+`lol` still high with the reference back. lol_pull_followed: a pull of half the PLL's reach at the
+band (-527 MHz over 1,000 word clocks, then held; vctl 0.345 to 0.416 V): `lol` 0 and `locked` 1
+at every one of 16,800 word clocks, 0 PRBS errors, LOSS 0, WATCH 512, WATCHL 4096. osc_stopped:
+`lol` rises 510 ns after the stop and now stays high once the oscillator runs on (FAILED with bit
+11, LOSS 0x0101). The four new cases cost 175 CPU s of the bench's run (cpu_s_lol_*).
 
 ### Dead link
 
