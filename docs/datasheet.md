@@ -110,7 +110,9 @@ that a start, a state's entry, a request or the word builder loads before it is 
 asynchronous reset, against 9,549 cells and 1,278 of 1,278 before the resets were cut and the
 centring serialised (design runs of 2026-12-20 in the helpers' worktrees; the logic bench's
 figures identical, thresholds included, before and after: build/dev/base_cases against
-build/dev/after2_cases there).
+build/dev/after2_cases there). Issue 21's watch, registers and synchronisers raise it to 8,278
+cells (the logic run build/dev/lol_logic of 2026-12-21 at 6353b54; 7,825 on the RTL of 5b65615,
+the same script on a copy of it).
 
 Its bench (tb/, cocotb 2.1 on Icarus 13): 29 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
