@@ -70,7 +70,7 @@
 // else loads (wdiv_q, the oscillator's square wave; tdiv_q, the tick; the watchdog wd_q; loss_q
 // behind ref_lost_o), the outputs' registers (done_q; count_q, read through the register port as
 // COUNT; wcount_q and wlcount_q as WATCH and WATCHL; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
-// acknowledge toggle wack_q. None on the data that travels with a request or a count and is
+// acknowledge toggle wack_q, and the steps' flags (wgo_q, wlgo_q, wchk_q, wlchk_q). None on the data that travels with a request or a count and is
 // read only at its edge: the requested window lengths (long_q, again_long_q with again_q,
 // win_long_q at the request's edge) and the counts held for the word side (cnt_hold_q and
 // whold_q and wlhold_q, written before their acknowledge toggles, read at their edges); nor on the
@@ -250,18 +250,23 @@ module ref_monitor #(
   logic win_end;                      // the window's last reference cycle
   assign win_end = (win_q == (win_long_q ? WinW'(CheckRefCycles - 1) : WinW'(CountRefCycles - 1)));
 
-  // the watch: its window's end, its count and whether the count is outside the window
+  // the watch, in three steps a reference cycle apart, each from registers (one ref_clk period
+  // holds one step: the flow's slow corner missed 1000 ps by 389 ps with the three in one cycle,
+  // flow run build/dev/lol_flow of 2026-12-21): (1) at a short window's end its count into
+  // whold_q; (2) the long window's sum (wlsum_q) and, at its end, its count into wlhold_q; (3) both
+  // counts against their windows, the loss flag and the acknowledge toggle
   logic watching, wend, wout, wlend, wlout;
   logic [WeW-1:0] wcnt;
   logic [WlW-1:0] wlcnt;
+  logic wgo_q, wlgo_q, wchk_q, wlchk_q;   // step 2 (a short, a long window ended), step 3
   assign watching = watch_sync_q[1];
   assign wend     = (wwin_q == WwW'(WatchRefCycles - 1));
   assign wcnt     = wev_q + WeW'(osc_event);
-  assign wout     = (wcnt < WeW'(WatchTarget - WatchTolCounts)) || (wcnt > WeW'(WatchTarget + WatchTolCounts));
   assign wlend    = wend && (wsub_q == WsW'(WatchLongWindows - 1));
-  assign wlcnt    = wlsum_q + WlW'(wcnt);
-  assign wlout    = (wlcnt < WlW'(WatchLongTarget - WatchTolCounts))
-                 || (wlcnt > WlW'(WatchLongTarget + WatchTolCounts));
+  assign wlcnt    = wlsum_q + WlW'(whold_q);
+  assign wout     = (whold_q < WeW'(WatchTarget - WatchTolCounts)) || (whold_q > WeW'(WatchTarget + WatchTolCounts));
+  assign wlout    = (wlhold_q < WlW'(WatchLongTarget - WatchTolCounts))
+                 || (wlhold_q > WlW'(WatchLongTarget + WatchTolCounts));
 
   always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
     if (!rst_ref_ni) begin
@@ -274,6 +279,10 @@ module ref_monitor #(
       ack_q       <= 1'b0;
       wack_q      <= 1'b0;
       wlost_q     <= 1'b0;
+      wgo_q       <= 1'b0;
+      wlgo_q      <= 1'b0;
+      wchk_q      <= 1'b0;
+      wlchk_q     <= 1'b0;
       tdiv_q      <= '0;
       wd_q        <= '0;
     end else begin
@@ -288,8 +297,12 @@ module ref_monitor #(
       // the watch: its count to the word side at each window's end; a count outside its window,
       // or the watchdog run out, while watching is a loss of lock, held until the word side has
       // left DONE (watch_i and locked_i both low)
-      if (watching && wend) wack_q <= ~wack_q;
-      if (watching && (stalled || (wend && wout) || (wlend && wlout))) wlost_q <= 1'b1;
+      wgo_q   <= watching && wend;
+      wlgo_q  <= watching && wlend;
+      wchk_q  <= watching && wgo_q;
+      wlchk_q <= watching && wlgo_q;
+      if (wchk_q) wack_q <= ~wack_q;
+      if (watching && (stalled || (wchk_q && wout) || (wlchk_q && wlout))) wlost_q <= 1'b1;
       else if (!watching && !lock_sync_q[1])      wlost_q <= 1'b0;
       unique case (rstate_q)
         RIdle: ;
@@ -337,16 +350,17 @@ module ref_monitor #(
       wwin_q <= wwin_q + 1'b1;
       wev_q  <= wcnt;
     end
-    // the long window: the sum of WatchLongWindows short counts (its end is a short window's end)
+    // the long window: the sum of WatchLongWindows short counts (its end is a short window's end),
+    // formed in step 2 from the short count held in step 1
+    if (!watching) wsub_q <= '0;
+    else if (wend) wsub_q <= wsub_q + 1'b1;
     if (!watching) begin
-      wsub_q  <= '0;
       wlsum_q <= '0;
-    end else if (wend) begin
-      wsub_q  <= wsub_q + 1'b1;
-      wlsum_q <= wlend ? '0 : wlcnt;
+    end else if (wgo_q) begin
+      wlsum_q <= wlgo_q ? '0 : wlcnt;
     end
     if (watching && wend) whold_q <= wcnt;
-    if (watching && wlend) wlhold_q <= wlcnt;
+    if (wgo_q && wlgo_q) wlhold_q <= wlcnt;
   end
 
   assign lol_o     = lol_q | ref_lost_q;
