@@ -41,7 +41,12 @@
   far beyond the CDR's reach of 976 ppm; the model's ring pulled just beyond the PLL's reach (the
   top of the range 0.1 % below the rate) beat at a mean of about 2,200 ppm, which a short window
   passes (its count 511 of 512 in the run below). The long window (8 short ones) refuses beyond
-  732 ppm.
+  732 ppm. That second form (6353b54) counted, summed the long window and compared in one
+  reference cycle: the flow (signoff sim run build/dev/lol_flow of 2026-12-21, stopped after
+  global routing) missed ref_clk's 1000 ps at its slow corner by 389 ps at wlost_q (56 endpoints,
+  the path from the oscillator's synchroniser through the event count's incrementer and the long
+  sum's adder to the compares). The watch now takes three reference cycles, each step from
+  registers (82869b1): the short count held, then the long sum, then both compares.
 - After: the signoff run build/dev/lol_logic of 2026-12-21T13:49Z (`signoff sim
   signoff/shortreach_pam4_rx.toml logic` at commit 6353b54: 29 cases, 0 failures):
   lol_pull_beyond_reach `lol` high 2,167 word clocks after the ring left 5859 ppm (the ring's mean
