@@ -13,8 +13,8 @@
 //   - ref_lost_o: no tick for RefLossWordClocks word clocks (the reference has stopped), a register
 //     (ref_lost_q) that the port lol also carries;
 //   - lost_o: the watch's loss of lock (below) through a two-flop synchroniser; watch_o and
-//     watch_long_o the watch's last counts (its short and long windows), taken at its acknowledge
-//     toggle like count_o.
+//     watch_long_o the watch's last short count and its last long count less its target (two's
+//     complement), taken at its acknowledge toggle like count_o.
 // ref_clk side (ref_clk_i, rst_ref_ni, its own reset synchroniser in rx_logic):
 //   - the oscillator's square wave through a two-flop synchroniser; each of its edges, rising or
 //     falling, is one event = 2^(WordDivLog2-1) word clocks;
@@ -27,9 +27,11 @@
 //     taken as stopped;
 //   - the watch (issue 21): while watch_i (training done, a word_clk register) is high through its
 //     two-flop synchroniser, back-to-back short windows of WatchRefCycles reference cycles in which
-//     the events are counted, and long windows of WatchLongWindows short ones (their counts'
-//     sum); a short count outside WatchTarget +- WatchTolCounts (512 +- 2 at the rate), a long one
-//     outside WatchLongTarget +- WatchTolCounts (4096 +- 2), or the watchdog run out, sets wlost_q,
+//     the events are counted, and long windows of WatchLongWindows short ones (the sum of the short
+//     counts' deviations from their target, each taken modulo 16 as a signed 4-bit number: exact
+//     while every short count is within 7 of its target, and a short count farther off is a loss
+//     already); a short count outside WatchTarget +- WatchTolCounts (512 +- 2 at the rate), a long one
+//     off its target by more than WatchTolCounts (4096 +- 2), or the watchdog run out, sets wlost_q,
 //     the loss of lock, held until the synchronised watch_i and locked_i are both low (the word side
 //     has left DONE). With a count's uncertainty below one, a window accepts every offset within
 //     (WatchTolCounts - 1) counts and refuses every offset beyond (WatchTolCounts + 1) counts: the
@@ -69,13 +71,13 @@
 // false edge: a count with no request, a tick, an event), the free-running counters that nothing
 // else loads (wdiv_q, the oscillator's square wave; tdiv_q, the tick; the watchdog wd_q; loss_q
 // behind ref_lost_o), the outputs' registers (done_q; count_q, read through the register port as
-// COUNT; wcount_q and wlcount_q as WATCH and WATCHL; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
+// COUNT; wcount_q and wldev_w_q as WATCH and WATCHL; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
 // acknowledge toggle wack_q, and the steps' flags (wgo_q, wlgo_q, wchk_q, wlchk_q). None on the data that travels with a request or a count and is
 // read only at its edge: the requested window lengths (long_q, again_long_q with again_q,
 // win_long_q at the request's edge) and the counts held for the word side (cnt_hold_q and
-// whold_q and wlhold_q, written before their acknowledge toggles, read at their edges); nor on the
+// whold_q and wldev_hold_q, written before their acknowledge toggles, read at their edges); nor on the
 // windows' counters (win_q, ev_q, which the request's edge and the settle's end clear before
-// RSettle and RCount read them; wwin_q, wev_q, wsub_q, wlsum_q, cleared at every reference cycle
+// RSettle and RCount read them; wwin_q, wev_q, wsub_q, wldev_q, cleared at every reference cycle
 // while the watch is off).
 `default_nettype none
 
@@ -104,7 +106,7 @@ module ref_monitor #(
   input  wire         watch_i,        // training done (a word_clk register): the watch runs
   output logic        lost_o,         // the watch's loss of lock, synchronised into word_clk
   output logic [15:0] watch_o,        // events in the watch's last short window
-  output logic [15:0] watch_long_o,   // events in the watch's last long window
+  output logic [15:0] watch_long_o,   // the watch's last long count less its target (two's complement)
   // ref_clk domain
   input  wire         ref_clk_i,
   input  wire         rst_ref_ni,
@@ -118,9 +120,8 @@ module ref_monitor #(
   localparam int WwW   = $clog2(WatchRefCycles);
   localparam int WeW   = $clog2(WatchRefCycles + 1);     // at most one event a reference cycle
   localparam int WatchTarget = WatchRefCycles / 2 / (1 << (WordDivLog2 - 1));   // word_clk = ref / 2
-  localparam int WlW   = $clog2(WatchRefCycles * WatchLongWindows + 1);
   localparam int WsW   = $clog2(WatchLongWindows);
-  localparam int WatchLongTarget = WatchTarget * WatchLongWindows;
+  localparam int DevW  = 4 + WsW;                           // WatchLongWindows deviations of -8..7
 
   // ================================================================ word_clk side
   logic [WordDivLog2-1:0] wdiv_q;     // the oscillator's square wave is its MSB
@@ -137,7 +138,7 @@ module ref_monitor #(
   logic [2:0] wack_sync_q;            // the watch's acknowledge toggle: synchroniser, previous level
   logic [1:0] lost_sync_q;            // the watch's loss flag
   logic [WeW-1:0] wcount_q;           // the watch's last count
-  logic [WlW-1:0] wlcount_q;          // ... and its last long count
+  logic [DevW-1:0] wldev_w_q;         // ... and its last long count less its target
   logic ack_edge, tick_edge, wack_edge;
   assign ack_edge  = ack_sync_q[1] ^ ack_sync_q[2];
   assign tick_edge = tick_sync_q[1] ^ tick_sync_q[2];
@@ -149,7 +150,7 @@ module ref_monitor #(
   logic [EvW-1:0] cnt_hold_q;
   logic wack_q, wlost_q;
   logic [WeW-1:0] whold_q;
-  logic [WlW-1:0] wlhold_q;
+  logic [DevW-1:0] wldev_hold_q;
 
   always_comb begin
     if (tick_edge)                                loss_d = '0;
@@ -172,7 +173,7 @@ module ref_monitor #(
       wack_sync_q <= '0;
       lost_sync_q <= '0;
       wcount_q    <= '0;
-      wlcount_q   <= '0;
+      wldev_w_q   <= '0;
     end else begin
       wdiv_q      <= wdiv_q + 1'b1;
       ack_sync_q  <= {ack_sync_q[1:0], ack_q};
@@ -202,7 +203,7 @@ module ref_monitor #(
       lost_sync_q <= {lost_sync_q[0], wlost_q};
       if (wack_edge) begin
         wcount_q  <= whold_q;
-        wlcount_q <= wlhold_q;
+        wldev_w_q <= wldev_hold_q;
       end
     end
   end
@@ -223,7 +224,7 @@ module ref_monitor #(
   assign ref_lost_o = ref_lost_q;
   assign lost_o     = lost_sync_q[1];
   assign watch_o      = 16'(wcount_q);
-  assign watch_long_o = 16'(wlcount_q);
+  assign watch_long_o = 16'($signed(wldev_w_q));
 
   // ================================================================ ref_clk side
   typedef enum logic [1:0] {RIdle, RSettle, RCount} rstate_e;
@@ -236,7 +237,7 @@ module ref_monitor #(
   logic [WwW-1:0] wwin_q;             // the watch: reference cycles in its window
   logic [WeW-1:0] wev_q;              // ... events in it
   logic [WsW-1:0] wsub_q;             // ... short windows done in the long one
-  logic [WlW-1:0] wlsum_q;            // ... their events
+  logic [DevW-1:0] wldev_q;           // ... their counts' deviations from the target, summed
   logic [WinW-1:0] win_q;             // reference cycles in the settle or the window
   logic [EvW-1:0]  ev_q;              // events in the window
   logic            win_long_q;        // the window's length, taken at the request
@@ -252,21 +253,24 @@ module ref_monitor #(
 
   // the watch, in three steps a reference cycle apart, each from registers (one ref_clk period
   // holds one step: the flow's slow corner missed 1000 ps by 389 ps with the three in one cycle,
-  // flow run build/dev/lol_flow of 2026-12-21): (1) at a short window's end its count into
-  // whold_q; (2) the long window's sum (wlsum_q) and, at its end, its count into wlhold_q; (3) both
-  // counts against their windows, the loss flag and the acknowledge toggle
+  // flow run build/dev/lol_flow of 2026-12-21, and by 127 ps at global placement with a 16-bit
+  // long sum in step 2, build/dev/lol_flow2): (1) at a short window's end its count into whold_q;
+  // (2) the long window's deviation sum (wldev_q, 7 bits) and, at its end, into wldev_hold_q;
+  // (3) both against their windows, the loss flag and the acknowledge toggle
   logic watching, wend, wout, wlend, wlout;
   logic [WeW-1:0] wcnt;
-  logic [WlW-1:0] wlcnt;
+  logic [DevW-1:0] wldev;
+  logic [3:0] wdev4;
   logic wgo_q, wlgo_q, wchk_q, wlchk_q;   // step 2 (a short, a long window ended), step 3
   assign watching = watch_sync_q[1];
   assign wend     = (wwin_q == WwW'(WatchRefCycles - 1));
   assign wcnt     = wev_q + WeW'(osc_event);
   assign wlend    = wend && (wsub_q == WsW'(WatchLongWindows - 1));
-  assign wlcnt    = wlsum_q + WlW'(whold_q);
+  assign wdev4    = whold_q[3:0] - 4'(WatchTarget);           // the short count's deviation mod 16
+  assign wldev    = wldev_q + DevW'($signed(wdev4));
   assign wout     = (whold_q < WeW'(WatchTarget - WatchTolCounts)) || (whold_q > WeW'(WatchTarget + WatchTolCounts));
-  assign wlout    = (wlhold_q < WlW'(WatchLongTarget - WatchTolCounts))
-                 || (wlhold_q > WlW'(WatchLongTarget + WatchTolCounts));
+  assign wlout    = ($signed(wldev_hold_q) < -$signed(DevW'(WatchTolCounts)))
+                 || ($signed(wldev_hold_q) > $signed(DevW'(WatchTolCounts)));
 
   always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
     if (!rst_ref_ni) begin
@@ -355,12 +359,12 @@ module ref_monitor #(
     if (!watching) wsub_q <= '0;
     else if (wend) wsub_q <= wsub_q + 1'b1;
     if (!watching) begin
-      wlsum_q <= '0;
+      wldev_q <= '0;
     end else if (wgo_q) begin
-      wlsum_q <= wlgo_q ? '0 : wlcnt;
+      wldev_q <= wlgo_q ? '0 : wldev;
     end
     if (watching && wend) whold_q <= wcnt;
-    if (wgo_q && wlgo_q) wlhold_q <= wlcnt;
+    if (wgo_q && wlgo_q) wldev_hold_q <= wldev;
   end
 
   assign lol_o     = lol_q | ref_lost_q;

@@ -6,8 +6,8 @@
 // LOSS (issue 21): [0] sticky, set by every loss of lock after DONE (train_seq's loss_o: the
 // reference's watch, or a lost reference), [15:8] their count (saturating at 255); a write with
 // bit 0 set clears both (a loss in the same word clock wins). CFG[9] relock: a loss of lock by the
-// watch starts a new training (train_seq.sv). WATCH and WATCHL: the watch's last short and long
-// counts (ref_monitor.sv).
+// watch starts a new training (train_seq.sv). WATCH: the watch's last short count; WATCHL its last
+// long count less its target, two's complement (ref_monitor.sv).
 // Reset: every register here keeps its asynchronous reset: the CTRL pulses (starts and clears to the
 // other modules), CFG's loopback and relock (the checker's input select, the sequencer's restart),
 // LOSS (read through the port) and the read data (the port reg_rdata).

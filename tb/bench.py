@@ -28,7 +28,8 @@ REG_BAND, REG_COUNT, REG_PHASE, REG_FREQ = 0x05, 0x06, 0x07, 0x08
 REG_THR0, REG_ZERO0, REG_PRBS, REG_MARGIN0, REG_LEVELS0 = 0x09, 0x0D, 0x11, 0x12, 0x19
 REG_FAIL2 = 0x1D
 REG_LOSS, REG_WATCH, REG_WATCHL = 0x1E, 0x1F, 0x20   # issue 21: the sticky loss of lock and its count;
-                                                     # the watch's last short and long counts
+                                                     # the watch's last short count, its last long count
+                                                     # less 4096 (two's complement)
 CFG_LOOPBACK, CFG_RELOCK = 0x100, 0x200
 CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
 ID_VALUE = 0x5034

@@ -1198,10 +1198,11 @@ async def lol_pull_followed(dut):
     reach_fraction of the way to the top of the band's control range, then held for ARGS hold_words
     (the pull's ramp and hold outlast one long watch window, 32768 reference cycles). Nothing may be
     flagged: lol low and locked high at every word, still DONE, LOSS 0, 0 PRBS errors over the pull,
-    and the watch's last counts within their windows (WATCH +-2 of 512, WATCHL +-2 of 4096): the
-    watch ran and counted the followed ring at the rate.
-    On the RTL of 5b65615 (run build/dev/lol_old4, 2026-12-21) it failed on WATCH and WATCHL alone,
-    which read 0 (that RTL has no watch): nothing was flagged there either (lol 0 and locked 1 at
+    and the watch's last counts within their windows (WATCH +-2 of 512; WATCHL, the long count less
+    4096, within +-2): the watch ran and counted the followed ring at the rate.
+    On the RTL of 5b65615 (run build/dev/lol_old4, 2026-12-21) it failed on WATCH alone, which read 0
+    (that RTL has no watch; WATCHL read 0 too, which the check then read as a long count of 0 and
+    now reads as a long count at the rate): nothing was flagged there either (lol 0 and locked 1 at
     every one of 16,800 word clocks, 0 PRBS errors, vctl 0.345 V to 0.416 V with the pull)."""
     c = Checks("lol_pull_followed")
     h, plant, blocks = await _trained(c, dut, ARGS)
@@ -1220,7 +1221,7 @@ async def lol_pull_followed(dut):
     errors = await h.read(bench.REG_PRBS)
     loss = await h.read(bench.REG_LOSS)
     wcount = await h.read(bench.REG_WATCH)
-    wlcount = await h.read(bench.REG_WATCHL)
+    wlcount = _signed(await h.read(bench.REG_WATCHL), 16)
     st = bench.status_fields(h.status)
     lol_words = sum(r["lol"] != "0" for r in watch.rows)
     unlocked_words = sum(not r["locked"] for r in watch.rows)
@@ -1228,7 +1229,7 @@ async def lol_pull_followed(dut):
     c.figures.update({"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
                       "vctl_before_v": vctl0, "vctl_end_v": float(plant.state["vctl_v"]),
                       "words_watched": len(watch.rows), "lol_words": lol_words, "unlocked_words": unlocked_words,
-                      "prbs_errors": errors, "loss_reg": loss, "watch_count": wcount, "watch_long_count": wlcount,
+                      "prbs_errors": errors, "loss_reg": loss, "watch_count": wcount, "watch_long_deviation": wlcount,
                       "ring_ppm_held_min_max": [min(ppm_hold), max(ppm_hold)], "state": bench.STATE_NAMES[st["state"]]})
     v_lo, v_hi = blocks["ring"]["vctl_range_v"]
     c.check("the case is what it says: vctl moved by the pull and stays off its rails",
@@ -1240,8 +1241,8 @@ async def lol_pull_followed(dut):
             state=st["state"], loss=loss, errors=errors)
     c.check("WATCH: the last watch count within +-2 of 512", abs(wcount - bench.WATCH_TARGET_EVENTS) <= bench.WATCH_TOL_COUNTS,
             count=wcount)
-    c.check("WATCHL: the last long watch count within +-2 of 4096",
-            abs(wlcount - bench.WATCH_LONG_TARGET_EVENTS) <= bench.WATCH_TOL_COUNTS, count=wlcount)
+    c.check("WATCHL: the last long watch count within +-2 of 4096 (WATCHL its deviation)",
+            abs(wlcount) <= bench.WATCH_TOL_COUNTS, deviation=wlcount)
     c.finish()
 
 
@@ -1279,7 +1280,7 @@ async def lol_small_beat(dut):
     loss = await h.read(bench.REG_LOSS)
     fail, _ = await h.read_fail()
     wcount = await h.read(bench.REG_WATCH)          # the last windows' counts (the watch stops with DONE)
-    wlcount = await h.read(bench.REG_WATCHL)
+    wlcount = _signed(await h.read(bench.REG_WATCHL), 16)
     seen = at_flag or last
     after_ramp = [r for r in watch.rows if ramp_words < r["word"] <= seen["word"]]
     mean_ppm = sum(r["ring_ppm"] for r in after_ramp) / max(1, len(after_ramp))
@@ -1291,7 +1292,7 @@ async def lol_small_beat(dut):
                       "words_watched": last["word"], "lol_rise_word": None if at_flag is None else at_flag["word"],
                       "ring_mean_ppm_ramp_end_to_flag": mean_ppm, "vctl_max_watched_v": vctl_max, "rail_vctl_v": rail,
                       "prbs_errors_pull_to_flag": errors, "loss_reg": loss, "fail_bits": fail,
-                      "watch_count_last": wcount, "watch_long_count_last": wlcount,
+                      "watch_count_last": wcount, "watch_long_deviation_last": wlcount,
                       "lol_seen": sorted({r["lol"] for r in watch.rows}),
                       "locked_seen": sorted({r["locked"] for r in watch.rows}),
                       "cdr_locked_seen": sorted({r["cdr_locked"] for r in watch.rows})})
