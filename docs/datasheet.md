@@ -212,7 +212,9 @@ build/dev/lol_old4), and a reference stopped after DONE failed the sequencer but
   rotator, and the reference is within 100 ppm of the transmitter). The oscillator stopped for 512
   reference cycles (the watchdog) is a loss of lock too. `lol` rises two reference cycles after;
   the loss crosses into word_clk through two flops and the sequencer leaves DONE for FAILED with
-  fail bit 11 (FAIL2[3]), so `locked` falls. The watch's last counts read in WATCH and WATCHL;
+  fail bit 11 (FAIL2[3]), so `locked` falls. The watch's last counts read in WATCH and WATCHL. It
+  works in three steps a reference cycle apart, each from registers (the short count held; the
+  long window's deviation sum; the two compares), so that each fits the 1000 ps of ref_clk;
 - a stopped reference: no tick for 4096 word clocks fails DONE with fail bit 10, as before, and
   now raises `lol` as well (the port ORs a word_clk register of the lost reference, since a
   stopped reference stops every ref_clk register).
@@ -296,7 +298,7 @@ each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case coun
 | 0x1D | FAIL2 | R | [3:0] the sequencer's fail bits 8..11: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost, loss of lock after DONE (the watch's count outside 512 +- 2, or the oscillator stopped) |
 | 0x1E | LOSS | R, W1C | [0] sticky: a loss of lock after DONE (fail bit 10 or 11 raised in DONE); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
 | 0x1F | WATCH | R | events in the watch's last short window (4096 reference cycles) after DONE (512 at the rate; 0 until the first window) |
-| 0x20 | WATCHL | R | events in the watch's last long window (32,768 reference cycles) after DONE (4096 at the rate; 0 until the first window) |
+| 0x20 | WATCHL | R | the watch's last long window (32,768 reference cycles) after DONE: its count less 4096, two's complement (0 at the rate, and until the first window); the sum of its eight short counts' deviations from 512, each modulo 16, so exact while every short count is within 512 +- 7 (a short count farther off is a loss of lock already) |
 | others | | R | 0 |
 
 Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's

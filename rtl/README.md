@@ -54,7 +54,7 @@ reference stops every ref_clk register (below, "Clock domains and reset").
   stopped. The watch (issue 21): while training is done (train_seq's SDone, registered in word_clk,
   through two flops into ref_clk), back-to-back short windows of 4096 reference cycles in which the
   events are counted (512 at the rate), and long windows of 8 short ones (32,768 reference cycles,
-  4096 events). A short count outside 512 +- 2 (every offset within 1953 ppm passes, every one
+  4096 events, summed as the short counts' deviations from 512 in 7 bits). A short count outside 512 +- 2 (every offset within 1953 ppm passes, every one
   beyond 5859 ppm fails), a long count outside 4096 +- 2 (244 and 732 ppm: every offset beyond the
   CDR's reach of 976 ppm fails), or the watchdog run out, sets the watch's loss of lock, held until
   training is neither done nor locked as the reference sees it; it crosses into word_clk through two
@@ -117,8 +117,10 @@ bits 8..10 in [2:0]; STATUS[14] is lol and STATUS[15] the lost reference (both a
 COUNT holds events (4 word clocks each) of the last window: 128 at the rate in a band window, 1024 in
 the frequency check's. Changed by issue 21: FAIL2[3] is fail bit 11 (loss of lock after DONE); CFG[9]
 relock; LOSS (0x1E): [0] sticky loss of lock after DONE (bit 10 or 11 raised in DONE), [15:8] their
-count (saturating at 255), both cleared by a write with bit 0 set; WATCH (0x1F) and WATCHL (0x20):
-events in the watch's last short and long windows (512 and 4096 at the rate).
+count (saturating at 255), both cleared by a write with bit 0 set; WATCH (0x1F): events in the
+watch's last short window (512 at the rate); WATCHL (0x20): its last long count less 4096, two's
+complement (0 at the rate; the sum of the eight short counts' deviations, each modulo 16, exact
+while every short count is within 512 +- 7).
 
 ## Checks
 

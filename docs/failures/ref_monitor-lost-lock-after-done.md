@@ -45,8 +45,12 @@
   reference cycle: the flow (signoff sim run build/dev/lol_flow of 2026-12-21, stopped after
   global routing) missed ref_clk's 1000 ps at its slow corner by 389 ps at wlost_q (56 endpoints,
   the path from the oscillator's synchroniser through the event count's incrementer and the long
-  sum's adder to the compares). The watch now takes three reference cycles, each step from
-  registers (82869b1): the short count held, then the long sum, then both compares.
+  sum's adder to the compares). The watch then took three reference cycles, each step from
+  registers (82869b1): the short count held, then the long sum, then both compares. The 16-bit
+  long sum alone still missed by 127 ps at global placement (flow run build/dev/lol_flow2, stopped
+  there). Now (68ce0f0) the long window sums the short counts' deviations from 512, each taken
+  modulo 16 as a signed 4-bit number, in 7 bits: exact while every short count is within 512 +- 7,
+  and a short count farther off is a loss already.
 - After: the signoff run build/dev/lol_logic of 2026-12-21T13:49Z (`signoff sim
   signoff/shortreach_pam4_rx.toml logic` at commit 6353b54: 29 cases, 0 failures):
   lol_pull_beyond_reach `lol` high 2,167 word clocks after the ring left 5859 ppm (the ring's mean
