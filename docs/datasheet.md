@@ -110,9 +110,9 @@ that a start, a state's entry, a request or the word builder loads before it is 
 asynchronous reset, against 9,549 cells and 1,278 of 1,278 before the resets were cut and the
 centring serialised (design runs of 2026-12-20 in the helpers' worktrees; the logic bench's
 figures identical, thresholds included, before and after: build/dev/base_cases against
-build/dev/after2_cases there). Issue 21's watch, registers and synchronisers raise it to 8,278
-cells (the logic run build/dev/lol_logic of 2026-12-21 at 6353b54; 7,825 on the RTL of 5b65615,
-the same script on a copy of it).
+build/dev/after2_cases there). Issue 21's watch, registers and synchronisers raise it to 8,211
+cells (design run build/dev/lol_new5 of 2026-12-21 at 68ce0f0; 7,825 on the RTL of 5b65615, the
+same script on a copy of it).
 
 Its bench (tb/, cocotb 2.1 on Icarus 13): 29 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
@@ -227,22 +227,25 @@ their synchronisers into ref_clk. cdr_vote's lock detect is unchanged (it counts
 its votes, which a beat satisfies): after DONE the watch sees the PLL's loss, the case here; a CDR
 beat with the PLL locked (a transmitter drifting beyond the CDR's reach after DONE) is not seen
 by it (`signoff/pending`).
-Cases (signoff sim run build/dev/lol_logic of 2026-12-21T13:49Z at commit 6353b54, 29 cases, 0
-failures; the model's plant on the example blocks, training at band 11): lol_pull_beyond_reach,
-the ring's pull ramped over 2,000 word clocks until the top of the band's control range is 3 %
-below the rate (vctl at its 0.55 V rail, the ring's mean 3.9 % below the rate over the window
-before the flag): `lol` high 2,167 word clocks after the ring left 5859 ppm, 11,155 PRBS errors
-between the pull and the flag, LOSS 0x0101; with relock the sequencer trained again by itself and
-locked at band 8 (12,208 word clocks), 0 errors in 500 words after. lol_small_beat, the top of the
-control range 0.1 % below the rate (the ring's mean 2,197 ppm below it from the ramp's end, beyond
-the CDR's reach): the last short count 511 passed, the long count 4088 flagged it, `lol` high
-16,350 word clocks after the pull's start, FAILED with bit 11, 61,603 PRBS errors before the flag.
-lol_ref_stopped: `lol` high 4,053 word clocks after the stop, FAILED with bit 10, LOSS 0x0101,
-`lol` still high with the reference back. lol_pull_followed: a pull of half the PLL's reach at the
-band (-527 MHz over 1,000 word clocks, then held; vctl 0.345 to 0.416 V): `lol` 0 and `locked` 1
-at every one of 16,800 word clocks, 0 PRBS errors, LOSS 0, WATCH 512, WATCHL 4096. osc_stopped:
-`lol` rises 510 ns after the stop and now stays high once the oscillator runs on (FAILED with bit
-11, LOSS 0x0101). The four new cases cost 175 CPU s of the bench's run (cpu_s_lol_*).
+Cases (design run build/dev/lol_new5 of 2026-12-21, tb/run_logic.py on the RTL of 68ce0f0, the
+seven cases that touch the watch, 0 failures; the whole bench, 29 cases with 0 failures, is the
+signoff sim run build/dev/lol_logic of 2026-12-21T13:49Z at 6353b54, whose watch did its long sum
+and compares in one reference cycle: the same figures to within a word clock). The model's plant on
+the example blocks, training at band 11. lol_pull_beyond_reach, the ring's pull ramped over 2,000
+word clocks until the top of the band's control range is 3 % below the rate (vctl at its 0.55 V
+rail, the ring's mean 3.9 % below the rate over the window before the flag): `lol` high 2,168 word
+clocks after the ring left 5859 ppm, 11,166 PRBS errors between the pull and the flag, LOSS
+0x0101; with relock the sequencer trained again by itself and locked at band 8 (12,207 word
+clocks), 0 errors in 500 words after. lol_small_beat, the top of the control range 0.1 % below the
+rate (the ring's mean 2,197 ppm below it from the ramp's end, beyond the CDR's reach): the last
+short count 511 passed, the long count 4088 (WATCHL -8) flagged it, `lol` high 16,351 word clocks
+after the pull's start, FAILED with bit 11, 61,603 PRBS errors before the flag. lol_ref_stopped:
+`lol` high 4,053 word clocks after the stop, FAILED with bit 10, LOSS 0x0101, `lol` still high with
+the reference back. lol_pull_followed: a pull of half the PLL's reach at the band (-527 MHz over
+1,000 word clocks, then held; vctl 0.345 to 0.416 V): `lol` 0 and `locked` 1 at every one of
+16,800 word clocks, 0 PRBS errors, LOSS 0, WATCH 512, WATCHL 0. osc_stopped: `lol` rises 510 ns
+after the stop and now stays high once the oscillator runs on (FAILED with bit 11, LOSS 0x0101).
+The four new cases cost 183 CPU s in that run (cpu_s_lol_*; 175 in build/dev/lol_logic).
 
 ### Dead link
 

@@ -51,12 +51,16 @@
   there). Now (68ce0f0) the long window sums the short counts' deviations from 512, each taken
   modulo 16 as a signed 4-bit number, in 7 bits: exact while every short count is within 512 +- 7,
   and a short count farther off is a loss already.
-- After: the signoff run build/dev/lol_logic of 2026-12-21T13:49Z (`signoff sim
-  signoff/shortreach_pam4_rx.toml logic` at commit 6353b54: 29 cases, 0 failures):
-  lol_pull_beyond_reach `lol` high 2,167 word clocks after the ring left 5859 ppm (the ring's mean
-  3.9 % below the rate over the window before), LOSS 0x0101, then with relock a new training
-  locked at band 8 with 0 PRBS errors in 500 words; lol_small_beat flagged by the long count (4088,
-  the short one 511) 16,350 word clocks after the pull began, FAILED with bit 11; lol_ref_stopped
-  `lol` high 4,053 word clocks after the stop, FAILED with bit 10, LOSS 0x0101; lol_pull_followed
-  (half the PLL's reach) `lol` 0 and `locked` 1 for all 16,800 word clocks, 0 PRBS errors, WATCH
-  512, WATCHL 4096; osc_stopped FAILED with bit 11 and `lol` high after the oscillator ran on.
+- After: design run build/dev/lol_new5 of 2026-12-21 (tb/run_logic.py on the RTL of 68ce0f0,
+  the seven cases that touch the watch, 0 failures; the whole bench passed its 29 cases at 6353b54,
+  signoff sim run build/dev/lol_logic of 2026-12-21T13:49Z): lol_pull_beyond_reach `lol` high 2,168
+  word clocks after the ring left 5859 ppm (the ring's mean 3.9 % below the rate over the window
+  before), LOSS 0x0101, then with relock a new training locked at band 8 with 0 PRBS errors in 500
+  words; lol_small_beat flagged by the long count (4088, WATCHL -8; the short one 511) 16,351 word
+  clocks after the pull began, FAILED with bit 11; lol_ref_stopped `lol` high 4,053 word clocks after
+  the stop, FAILED with bit 10, LOSS 0x0101; lol_pull_followed (half the PLL's reach) `lol` 0 and
+  `locked` 1 for all 16,800 word clocks, 0 PRBS errors, WATCH 512, WATCHL 0; osc_stopped FAILED with
+  bit 11 and `lol` high after the oscillator ran on. Timing: ORFS's synthesis and floorplan alone
+  on 68ce0f0 (build/dev/lol_fp, the flow's config, no placement) report ref_clk's worst set-up slack
+  +174.8 ps at the slow corner (the event count's incrementer into whold_q), against -453 ps for
+  6353b54 and -36 ps for 82869b1 at the same stage; the whole flow has not run on 68ce0f0.
