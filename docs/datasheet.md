@@ -210,7 +210,7 @@ build/dev/lol_old4), and a reference stopped after DONE failed the sequencer but
   (it flags a large offset within 8.2 us); the long window passes within 244 ppm and refuses beyond
   732 ppm, below the CDR integral's reach of 976 ppm (the ring follows the transmitter through the
   rotator, and the reference is within 100 ppm of the transmitter). The oscillator stopped for 512
-  reference cycles (the watchdog) is a loss of lock too. `lol` rises two reference cycles after;
+  reference cycles (the watchdog) is a loss of lock too. `lol` rises within four reference cycles;
   the loss crosses into word_clk through two flops and the sequencer leaves DONE for FAILED with
   fail bit 11 (FAIL2[3]), so `locked` falls. The watch's last counts read in WATCH and WATCHL. It
   works in three steps a reference cycle apart, each from registers (the short count held; the
@@ -245,7 +245,7 @@ the reference back. lol_pull_followed: a pull of half the PLL's reach at the ban
 1,000 word clocks, then held; vctl 0.345 to 0.416 V): `lol` 0 and `locked` 1 at every one of
 16,800 word clocks, 0 PRBS errors, LOSS 0, WATCH 512, WATCHL 0. osc_stopped: `lol` rises 510 ns
 after the stop and now stays high once the oscillator runs on (FAILED with bit 11, LOSS 0x0101).
-The four new cases cost 183 CPU s in that run (cpu_s_lol_*; 175 in build/dev/lol_logic).
+The four new cases cost 186 CPU s in that run (cpu_s_lol_*; 175 in build/dev/lol_logic).
 
 ### Dead link
 
