@@ -111,7 +111,7 @@ asynchronous reset, against 9,549 cells and 1,278 of 1,278 before the resets wer
 centring serialised (design runs of 2026-12-20 in the helpers' worktrees; the logic bench's
 figures identical, thresholds included, before and after: build/dev/base_cases against
 build/dev/after2_cases there). Issue 21's watch, registers and synchronisers raise it to 8,211
-cells (design run build/dev/lol_new5 of 2026-12-21 at 68ce0f0; 7,825 on the RTL of 5b65615, the
+cells (signoff sim run build/dev/lol_logic3 of 2026-12-21, RTL of 68ce0f0; 7,825 on the RTL of 5b65615, the
 same script on a copy of it).
 
 Its bench (tb/, cocotb 2.1 on Icarus 13): 29 cases, each against what the model's plant says it
@@ -227,10 +227,8 @@ their synchronisers into ref_clk. cdr_vote's lock detect is unchanged (it counts
 its votes, which a beat satisfies): after DONE the watch sees the PLL's loss, the case here; a CDR
 beat with the PLL locked (a transmitter drifting beyond the CDR's reach after DONE) is not seen
 by it (`signoff/pending`).
-Cases (design run build/dev/lol_new5 of 2026-12-21, tb/run_logic.py on the RTL of 68ce0f0, the
-seven cases that touch the watch, 0 failures; the whole bench, 29 cases with 0 failures, is the
-signoff sim run build/dev/lol_logic of 2026-12-21T13:49Z at 6353b54, whose watch did its long sum
-and compares in one reference cycle: the same figures to within a word clock). The model's plant on
+Cases (signoff sim run build/dev/lol_logic3 of 2026-12-21T15:06Z at 2e07893, the RTL of
+68ce0f0: 29 cases, 0 failures, 805 s wall). The model's plant on
 the example blocks, training at band 11. lol_pull_beyond_reach, the ring's pull ramped over 2,000
 word clocks until the top of the band's control range is 3 % below the rate (vctl at its 0.55 V
 rail, the ring's mean 3.9 % below the rate over the window before the flag): `lol` high 2,168 word
@@ -245,7 +243,7 @@ the reference back. lol_pull_followed: a pull of half the PLL's reach at the ban
 1,000 word clocks, then held; vctl 0.345 to 0.416 V): `lol` 0 and `locked` 1 at every one of
 16,800 word clocks, 0 PRBS errors, LOSS 0, WATCH 512, WATCHL 0. osc_stopped: `lol` rises 510 ns
 after the stop and now stays high once the oscillator runs on (FAILED with bit 11, LOSS 0x0101).
-The four new cases cost 186 CPU s in that run (cpu_s_lol_*; 175 in build/dev/lol_logic).
+The four new cases cost 151 CPU s in that run (cpu_s_lol_*).
 
 ### Dead link
 

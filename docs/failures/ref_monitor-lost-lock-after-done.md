@@ -51,9 +51,8 @@
   there). Now (68ce0f0) the long window sums the short counts' deviations from 512, each taken
   modulo 16 as a signed 4-bit number, in 7 bits: exact while every short count is within 512 +- 7,
   and a short count farther off is a loss already.
-- After: design run build/dev/lol_new5 of 2026-12-21 (tb/run_logic.py on the RTL of 68ce0f0,
-  the seven cases that touch the watch, 0 failures; the whole bench passed its 29 cases at 6353b54,
-  signoff sim run build/dev/lol_logic of 2026-12-21T13:49Z): lol_pull_beyond_reach `lol` high 2,168
+- After: signoff sim run build/dev/lol_logic3 of 2026-12-21T15:06Z (`signoff sim
+  signoff/shortreach_pam4_rx.toml logic` at 2e07893, the RTL of 68ce0f0: 29 cases, 0 failures): lol_pull_beyond_reach `lol` high 2,168
   word clocks after the ring left 5859 ppm (the ring's mean 3.9 % below the rate over the window
   before), LOSS 0x0101, then with relock a new training locked at band 8 with 0 PRBS errors in 500
   words; lol_small_beat flagged by the long count (4088, WATCHL -8; the short one 511) 16,351 word
