@@ -62,4 +62,6 @@
   bit 11 and `lol` high after the oscillator ran on. Timing: ORFS's synthesis and floorplan alone
   on 68ce0f0 (build/dev/lol_fp, the flow's config, no placement) report ref_clk's worst set-up slack
   +174.8 ps at the slow corner (the event count's incrementer into whold_q), against -453 ps for
-  6353b54 and -36 ps for 82869b1 at the same stage; the whole flow has not run on 68ce0f0.
+  6353b54 and -36 ps for 82869b1 at the same stage. The whole flow on it (signoff sim run
+  build/dev/lol_flow3 of 2026-12-21 at b294f5d): every flow row met, set-up slack 62.1 ps, hold
+  21.7 ps, 0 DRC violations.
