@@ -24,9 +24,10 @@ Clock (phase domain, model/cdr.py [P1-P3], with the XOR detector's periodic char
     inside the range (the slow oscillator, slow_ring_scale), vctl is driven to the end of the
     range and beats just inside it (the XOR detector has no frequency detector: its current
     averages near zero over a beat), and the PLL never locks.
-Ring: f = ring_scale curve_band(vctl) + drift(vdd, temp), curve_band the monotone cubic through
-f_hz[band] (model/cdr.py [R1]). The reference runs at (1 + ppm 1e-6) GHz, the transmitter at
-8 GBd exactly.
+Ring: f = ring_scale curve_band(vctl) + drift(vdd, temp) + pull_hz, curve_band the monotone cubic
+through f_hz[band] (model/cdr.py [R1]); pull_hz (0 unless set_conditions sets it) is a frequency
+offset of the ring that the logic bench's loss-of-lock cases apply after DONE, within or beyond
+the PLL's reach. The reference runs at (1 + ppm 1e-6) GHz, the transmitter at 8 GBd exactly.
 
 Supply and temperature (set_conditions; the drift case moves them). Without a "drift" record
 only the ring moves: drift = df_dvdd (vdd - vdd0) + df_dtemp (temp - temp0), the ring's linear
@@ -205,6 +206,7 @@ class Plant:
         self._df_dvdd = ring["df_dvdd_hz_per_v"]
         self._df_dtemp = ring["df_dtemp_hz_per_c"]
         self._vdd0, self._temp0 = blocks["vdd_v"], blocks["temp_c"]
+        self.pull_hz = 0.0
         self._lead_cycles = (rotator_lead_s(blocks) * F_REF_HZ % 1.0).tolist()  # lead(code) in ref periods
         self._icp = blocks["rotator"]["icp_a_per_s"]
         self._nodes = None
@@ -245,9 +247,14 @@ class Plant:
         self.set_conditions(vdd_v=vdd_v, temp_c=temp_c)
 
     # ------------------------------------------------------------------ the ring and the conditions
-    def set_conditions(self, vdd_v=None, temp_c=None):
+    def set_conditions(self, vdd_v=None, temp_c=None, pull_hz=None):
         """Move the supply and the temperature (the drift case ramps these). With a drift record
-        the pulse, the threshold law, Icp and the ring follow [B] (ValueError outside its box)."""
+        the pulse, the threshold law, Icp and the ring follow [B] (ValueError outside its box).
+        pull_hz: pull the ring by this much (the logic bench's loss-of-lock cases)."""
+        if pull_hz is not None:
+            if not isinstance(pull_hz, (int, float)) or isinstance(pull_hz, bool) or not math.isfinite(pull_hz):
+                raise ValueError(f"pull_hz must be a finite number, not {pull_hz!r}")
+            self.pull_hz = float(pull_hz)
         vdd = self.vdd_v if vdd_v is None else float(vdd_v)
         temp = self.temp_c if temp_c is None else float(temp_c)
         if self._nodes is not None:
@@ -275,7 +282,7 @@ class Plant:
 
     def ring_hz(self, band, vctl_v):
         """The ring frequency (4 GHz at lock): ring_scale x the band's curve at vctl [R1] plus the
-        supply and temperature terms."""
+        supply and temperature terms and the pull."""
         if isinstance(band, bool) or not isinstance(band, numbers.Integral) or not 0 <= band < self.bands:
             raise ValueError(f"band {band!r} is not a code 0..{self.bands - 1}")
         band = int(band)
@@ -283,8 +290,9 @@ class Plant:
 
     def _drift_hz(self):
         if self._nodes is not None:
-            return self._ring_df
-        return self._df_dvdd * (self.vdd_v - self._vdd0) + self._df_dtemp * (self.temp_c - self._temp0)
+            return self._ring_df + self.pull_hz
+        return (self._df_dvdd * (self.vdd_v - self._vdd0) + self._df_dtemp * (self.temp_c - self._temp0)
+                + self.pull_hz)
 
     def _ring_fast(self, row, vctl_v, drift_hz):
         """ring_hz without the checks, for a band's table row (the per-cycle path)."""
