@@ -70,7 +70,7 @@ import spice_run as sr  # noqa: E402
 import ring_osc  # noqa: E402
 
 BENCH = "ring"
-CELLS = ["ring_osc", "clk_buf"]
+CELLS = ["ring_osc", "clk_buf", "bias"]
 BANDS = ring_osc.BANDS                      # 32 band codes
 VCTL_ENDS_V = ring_osc.VCTL_RANGE_V         # (0.15, 0.55): the loop filter's control range
 F_TARGET_HZ = 4.0e9

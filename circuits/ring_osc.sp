@@ -103,12 +103,16 @@
 *   ss, cwire = 0.3 fF: spare_low 71.9 % (23), spare_high 15.6 % (5; code 4 at 0.15 V
 *     4.11 GHz), Kvco 7.8 GHz/V; monotonic_code = 0 there (code 16 0.5 % faster than code 15 at
 *     0.15 V, the lower plate nets carrying 4 cwire against the MSB's one); not rechecked.
-.subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 vdd vss
+.subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 nbias vdd vss
 * bias: vctl -> current -> pmos diode vp -> nmos diode vn
-Nctl vp vctl vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nfl vp vdd vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nctl vx vctl vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nfl vx nbias vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Ncas vp nbias vx vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
 Npd vp vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
-Npm vn vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Npm dpm vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Npc vn vpc dpm vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Npdc vpc vpc vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nxc vpc vn vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnd vn vn vss vss nmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 * stage 1: inputs rb4 ra4, outputs ck0 ck180
 Nh1 vp1 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
@@ -122,34 +126,34 @@ Nnxa1 ck0 ck180 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49
 Npxb1 ck180 ck0 vp1 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb1 ck180 ck0 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswck0_0 ck0 b0 sck0_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck0_0 sck0_0 vss {0.7f*cscale}
+Cbck0_0 sck0_0 vss {0.52f*cscale}
 Rlck0_0 sck0_0 vss {1g*rscale}
 Nswck0_1 ck0 b1 sck0_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck0_1 sck0_1 vss {1.4f*cscale}
+Cbck0_1 sck0_1 vss {1.22f*cscale}
 Rlck0_1 sck0_1 vss {1g*rscale}
 Nswck0_2 ck0 b2 sck0_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck0_2 sck0_2 vss {2.8f*cscale}
+Cbck0_2 sck0_2 vss {2.62f*cscale}
 Rlck0_2 sck0_2 vss {1g*rscale}
 Nswck0_3 ck0 b3 sck0_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck0_3 sck0_3 vss {5.6f*cscale}
+Cbck0_3 sck0_3 vss {5.42f*cscale}
 Rlck0_3 sck0_3 vss {1g*rscale}
 Nswck0_4 ck0 b4 sck0_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck0_4 sck0_4 vss {11.2f*cscale}
+Cbck0_4 sck0_4 vss {11.02f*cscale}
 Rlck0_4 sck0_4 vss {1g*rscale}
 Nswck180_0 ck180 b0 sck180_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck180_0 sck180_0 vss {0.7f*cscale}
+Cbck180_0 sck180_0 vss {0.52f*cscale}
 Rlck180_0 sck180_0 vss {1g*rscale}
 Nswck180_1 ck180 b1 sck180_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck180_1 sck180_1 vss {1.4f*cscale}
+Cbck180_1 sck180_1 vss {1.22f*cscale}
 Rlck180_1 sck180_1 vss {1g*rscale}
 Nswck180_2 ck180 b2 sck180_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck180_2 sck180_2 vss {2.8f*cscale}
+Cbck180_2 sck180_2 vss {2.62f*cscale}
 Rlck180_2 sck180_2 vss {1g*rscale}
 Nswck180_3 ck180 b3 sck180_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck180_3 sck180_3 vss {5.6f*cscale}
+Cbck180_3 sck180_3 vss {5.42f*cscale}
 Rlck180_3 sck180_3 vss {1g*rscale}
 Nswck180_4 ck180 b4 sck180_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck180_4 sck180_4 vss {11.2f*cscale}
+Cbck180_4 sck180_4 vss {11.02f*cscale}
 Rlck180_4 sck180_4 vss {1g*rscale}
 * stage 2: inputs ck0 ck180, outputs ra2 rb2
 Nh2 vp2 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
@@ -163,34 +167,34 @@ Nnxa2 ra2 rb2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-
 Npxb2 rb2 ra2 vp2 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb2 rb2 ra2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswra2_0 ra2 b0 sra2_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbra2_0 sra2_0 vss {0.7f*cscale}
+Cbra2_0 sra2_0 vss {0.52f*cscale}
 Rlra2_0 sra2_0 vss {1g*rscale}
 Nswra2_1 ra2 b1 sra2_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbra2_1 sra2_1 vss {1.4f*cscale}
+Cbra2_1 sra2_1 vss {1.22f*cscale}
 Rlra2_1 sra2_1 vss {1g*rscale}
 Nswra2_2 ra2 b2 sra2_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbra2_2 sra2_2 vss {2.8f*cscale}
+Cbra2_2 sra2_2 vss {2.62f*cscale}
 Rlra2_2 sra2_2 vss {1g*rscale}
 Nswra2_3 ra2 b3 sra2_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbra2_3 sra2_3 vss {5.6f*cscale}
+Cbra2_3 sra2_3 vss {5.42f*cscale}
 Rlra2_3 sra2_3 vss {1g*rscale}
 Nswra2_4 ra2 b4 sra2_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbra2_4 sra2_4 vss {11.2f*cscale}
+Cbra2_4 sra2_4 vss {11.02f*cscale}
 Rlra2_4 sra2_4 vss {1g*rscale}
 Nswrb2_0 rb2 b0 srb2_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbrb2_0 srb2_0 vss {0.7f*cscale}
+Cbrb2_0 srb2_0 vss {0.52f*cscale}
 Rlrb2_0 srb2_0 vss {1g*rscale}
 Nswrb2_1 rb2 b1 srb2_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbrb2_1 srb2_1 vss {1.4f*cscale}
+Cbrb2_1 srb2_1 vss {1.22f*cscale}
 Rlrb2_1 srb2_1 vss {1g*rscale}
 Nswrb2_2 rb2 b2 srb2_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbrb2_2 srb2_2 vss {2.8f*cscale}
+Cbrb2_2 srb2_2 vss {2.62f*cscale}
 Rlrb2_2 srb2_2 vss {1g*rscale}
 Nswrb2_3 rb2 b3 srb2_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbrb2_3 srb2_3 vss {5.6f*cscale}
+Cbrb2_3 srb2_3 vss {5.42f*cscale}
 Rlrb2_3 srb2_3 vss {1g*rscale}
 Nswrb2_4 rb2 b4 srb2_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbrb2_4 srb2_4 vss {11.2f*cscale}
+Cbrb2_4 srb2_4 vss {11.02f*cscale}
 Rlrb2_4 srb2_4 vss {1g*rscale}
 Nplra2 dra2 ra2 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nnlra2 dra2 ra2 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -208,34 +212,34 @@ Nnxa3 ck90 ck270 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.4
 Npxb3 ck270 ck90 vp3 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb3 ck270 ck90 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswck90_0 ck90 b0 sck90_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck90_0 sck90_0 vss {0.7f*cscale}
+Cbck90_0 sck90_0 vss {0.52f*cscale}
 Rlck90_0 sck90_0 vss {1g*rscale}
 Nswck90_1 ck90 b1 sck90_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck90_1 sck90_1 vss {1.4f*cscale}
+Cbck90_1 sck90_1 vss {1.22f*cscale}
 Rlck90_1 sck90_1 vss {1g*rscale}
 Nswck90_2 ck90 b2 sck90_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck90_2 sck90_2 vss {2.8f*cscale}
+Cbck90_2 sck90_2 vss {2.62f*cscale}
 Rlck90_2 sck90_2 vss {1g*rscale}
 Nswck90_3 ck90 b3 sck90_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck90_3 sck90_3 vss {5.6f*cscale}
+Cbck90_3 sck90_3 vss {5.42f*cscale}
 Rlck90_3 sck90_3 vss {1g*rscale}
 Nswck90_4 ck90 b4 sck90_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck90_4 sck90_4 vss {11.2f*cscale}
+Cbck90_4 sck90_4 vss {11.02f*cscale}
 Rlck90_4 sck90_4 vss {1g*rscale}
 Nswck270_0 ck270 b0 sck270_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck270_0 sck270_0 vss {0.7f*cscale}
+Cbck270_0 sck270_0 vss {0.52f*cscale}
 Rlck270_0 sck270_0 vss {1g*rscale}
 Nswck270_1 ck270 b1 sck270_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck270_1 sck270_1 vss {1.4f*cscale}
+Cbck270_1 sck270_1 vss {1.22f*cscale}
 Rlck270_1 sck270_1 vss {1g*rscale}
 Nswck270_2 ck270 b2 sck270_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck270_2 sck270_2 vss {2.8f*cscale}
+Cbck270_2 sck270_2 vss {2.62f*cscale}
 Rlck270_2 sck270_2 vss {1g*rscale}
 Nswck270_3 ck270 b3 sck270_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck270_3 sck270_3 vss {5.6f*cscale}
+Cbck270_3 sck270_3 vss {5.42f*cscale}
 Rlck270_3 sck270_3 vss {1g*rscale}
 Nswck270_4 ck270 b4 sck270_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck270_4 sck270_4 vss {11.2f*cscale}
+Cbck270_4 sck270_4 vss {11.02f*cscale}
 Rlck270_4 sck270_4 vss {1g*rscale}
 * stage 4: inputs ck90 ck270, outputs ra4 rb4
 Nh4 vp4 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
@@ -249,39 +253,42 @@ Nnxa4 ra4 rb4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-
 Npxb4 rb4 ra4 vp4 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb4 rb4 ra4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswra4_0 ra4 b0 sra4_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbra4_0 sra4_0 vss {0.7f*cscale}
+Cbra4_0 sra4_0 vss {0.52f*cscale}
 Rlra4_0 sra4_0 vss {1g*rscale}
 Nswra4_1 ra4 b1 sra4_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbra4_1 sra4_1 vss {1.4f*cscale}
+Cbra4_1 sra4_1 vss {1.22f*cscale}
 Rlra4_1 sra4_1 vss {1g*rscale}
 Nswra4_2 ra4 b2 sra4_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbra4_2 sra4_2 vss {2.8f*cscale}
+Cbra4_2 sra4_2 vss {2.62f*cscale}
 Rlra4_2 sra4_2 vss {1g*rscale}
 Nswra4_3 ra4 b3 sra4_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbra4_3 sra4_3 vss {5.6f*cscale}
+Cbra4_3 sra4_3 vss {5.42f*cscale}
 Rlra4_3 sra4_3 vss {1g*rscale}
 Nswra4_4 ra4 b4 sra4_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbra4_4 sra4_4 vss {11.2f*cscale}
+Cbra4_4 sra4_4 vss {11.02f*cscale}
 Rlra4_4 sra4_4 vss {1g*rscale}
 Nswrb4_0 rb4 b0 srb4_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbrb4_0 srb4_0 vss {0.7f*cscale}
+Cbrb4_0 srb4_0 vss {0.52f*cscale}
 Rlrb4_0 srb4_0 vss {1g*rscale}
 Nswrb4_1 rb4 b1 srb4_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbrb4_1 srb4_1 vss {1.4f*cscale}
+Cbrb4_1 srb4_1 vss {1.22f*cscale}
 Rlrb4_1 srb4_1 vss {1g*rscale}
 Nswrb4_2 rb4 b2 srb4_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbrb4_2 srb4_2 vss {2.8f*cscale}
+Cbrb4_2 srb4_2 vss {2.62f*cscale}
 Rlrb4_2 srb4_2 vss {1g*rscale}
 Nswrb4_3 rb4 b3 srb4_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbrb4_3 srb4_3 vss {5.6f*cscale}
+Cbrb4_3 srb4_3 vss {5.42f*cscale}
 Rlrb4_3 srb4_3 vss {1g*rscale}
 Nswrb4_4 rb4 b4 srb4_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbrb4_4 srb4_4 vss {11.2f*cscale}
+Cbrb4_4 srb4_4 vss {11.02f*cscale}
 Rlrb4_4 srb4_4 vss {1g*rscale}
 Nplra4 dra4 ra4 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nnlra4 dra4 ra4 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nplrb4 drb4 rb4 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nnlrb4 drb4 rb4 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cw_vx vx vss {cwire}
+Cw_dpm dpm vss {cwire}
+Cw_vpc vpc vss {cwire}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
 Cw_vp1 vp1 vss {cwire}

@@ -82,10 +82,14 @@ def deck(run, code, vctl, tstop_ns, cm_start=False):
 Vddl vddl 0 {run.vdd}
 Vc vctl 0 {vctl}
 {bits}
-X1 vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 vdd 0 ring_osc
+.include "{common.PARTS / 'bias_source.sp'}"
+Xib ibias vdd bias_source
+Xbias ibias nbias pbias vdd 0 bias
+X1 vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 nbias vdd 0 ring_osc
 {loads}
-* the start (uic): the .ic below, every other node at 0 V
+* the start (uic): the .ic below, the bias block's nodes at their settled voltages, every other node at 0 V
 {ic}
+{common.bias_ic(run.bias_point)}
 .control
 tran 1p {tstop_ns:.3f}n uic
 wrdata wave.txt v(ck0) v(ck90) v(ck180) v(ck270) i(vdd)
@@ -140,7 +144,9 @@ def analyse(path, vdd):
 
 class Bench:
     def __init__(self, corner_name, out, cwire):
-        self.folders = [dev_run(corner_name, pathlib.Path(out) / f"worker{w}", ["ring_osc"], cwire=cwire) for w in range(JOBS)]
+        self.folders = [dev_run(corner_name, pathlib.Path(out) / f"worker{w}", ["ring_osc", "bias"], cwire=cwire) for w in range(JOBS)]
+        for folder in self.folders:
+            folder.bias_point = common.bias_point(folder)
         self.vdd = self.folders[0].vdd
         self.corner = corner_name
         self.free = list(range(JOBS))
@@ -273,6 +279,13 @@ class _ShortSegment(spice_run.BenchError):
     pass
 
 
+def _bias_point(run):
+    """common.bias_point of this run, simulated once a run (the bias block's nodes for the .ic)."""
+    if getattr(run, "_ring_bias_point", None) is None:
+        run._ring_bias_point = common.bias_point(run)
+    return run._ring_bias_point
+
+
 def _ring_segments(run, name, segments, t_step_s, temp_c, segment_periods):
     lengths = [segment_periods * guess for *_, guess in segments]
     lengths[0] += START_S
@@ -287,9 +300,14 @@ def _ring_segments(run, name, segments, t_step_s, temp_c, segment_periods):
 {f".temp {temp_c:g}" if temp_c is not None else "* temperature: the header's"}
 {chr(10).join(lines)}
 Vss vss 0 0
+* the bias block with the bench's 20 uA (the ring's floor and cascode gates are on its nbias)
+{common.parts_includes(["bias_source.sp"])}
+{common.bias_lines()}
 {common.lane_lines(["Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270"])}
-* the start (uic): the taps set apart, each clk_buf input x at its tap, every other node at 0 V
+* the start (uic): the taps set apart, each clk_buf input x at its tap, the bias block's nodes at
+* their settled voltages (common.bias_point), every other node at 0 V
 {common.ring_start(segments[0][2])}
+{common.bias_ic(_bias_point(run))}
 .control
 save v(r0) v(c0)
 tran 1p {starts[-1]:.6e} 0 {t_step_s:.1e} uic
