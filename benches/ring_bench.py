@@ -68,6 +68,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "blocks"))
 import spice_run as sr  # noqa: E402
 import ring_osc  # noqa: E402
+import rotator_bench  # noqa: E402
 
 BENCH = "ring"
 CELLS = ["ring_osc", "clk_buf", "bias"]
@@ -142,6 +143,17 @@ def band_figures(f_low_end_hz, f_high_end_hz, target_hz=F_TARGET_HZ, bands=BANDS
             "monotonic_code": int(monotonic)}
 
 
+def supply_figures(lock_band, lock_vctl_v, df_dvdd_hz_per_v):
+    """The lock point's figures: the lock band and vctl (rotator_bench.lock_vctl: the steps of
+    measure_ring that fix them) and the supply sensitivity there (ring_osc.supply_sensitivity),
+    in GHz/V. BenchError on a figure that is not a finite number."""
+    figures = {"lock_band": lock_band, "lock_vctl_v": lock_vctl_v, "supply_sensitivity_ghz_per_v": df_dvdd_hz_per_v / 1e9}
+    bad = [k for k, v in figures.items() if v is None or not math.isfinite(v)]
+    if bad:
+        raise sr.BenchError(f"the lock point's figure(s) {bad} not measured")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
@@ -159,15 +171,23 @@ def main():
     start = _children_cpu_s()
     f_low = measure_end(run, VCTL_ENDS_V[0], args.segment_periods, args.t_step)
     f_high = measure_end(run, VCTL_ENDS_V[1], args.segment_periods, args.t_step)
+    lock_band, lock_vctl_v = rotator_bench.lock_vctl(run)
+    df_dvdd_hz_per_v, f_lock_hz, f_vdd_high_hz, f_vdd_low_hz = ring_osc.supply_sensitivity(run, "ring_supply", lock_band,
+                                                                                          lock_vctl_v)
+    _say(f"ring: lock band {lock_band}, vctl {lock_vctl_v:.6f} V: {f_vdd_low_hz / 1e9:.5f} / {f_lock_hz / 1e9:.5f} / "
+         f"{f_vdd_high_hz / 1e9:.5f} GHz at vdd (1 - {ring_osc.SUPPLY_STEP:g}) / vdd / vdd (1 + {ring_osc.SUPPLY_STEP:g})")
     cpu_s = _children_cpu_s() - start
     for band in range(BANDS):
         _say(f"ring: band {band:2d}  {f_low[band] / 1e9:7.4f} - {f_high[band] / 1e9:7.4f} GHz")
     record = {"corner": run.corner, "cwire_f": cwire_f, "vctl_ends_v": list(VCTL_ENDS_V), "target_hz": F_TARGET_HZ,
               "segment_periods": args.segment_periods, "t_step_s": args.t_step, "double_wires": args.double_wires,
               "bands": [{"band": b, "f_low_end_hz": f_low[b], "f_high_end_hz": f_high[b]} for b in range(BANDS)],
+              "lock": {"band": lock_band, "vctl_v": lock_vctl_v, "f_hz": f_lock_hz, "supply_step": ring_osc.SUPPLY_STEP,
+                       "f_vdd_high_hz": f_vdd_high_hz, "f_vdd_low_hz": f_vdd_low_hz, "df_dvdd_hz_per_v": df_dvdd_hz_per_v},
               "cpu_s": cpu_s}
     (pathlib.Path(run.folder) / "ring_bands.json").write_text(json.dumps(record, indent=1) + "\n")
     figures = band_figures(f_low, f_high)
+    figures.update(supply_figures(lock_band, lock_vctl_v, df_dvdd_hz_per_v))
     record["figures"] = figures
     (pathlib.Path(run.folder) / "ring_bands.json").write_text(json.dumps(record, indent=1) + "\n")
     _say(f"ring: {cpu_s:.1f} CPU seconds of ngspice")

@@ -10,11 +10,27 @@
 *   inverters (latch type) between a_k and b_k keep the rings complementary and kill the
 *   common-mode (even) loop. The four inverters of a stage share a PMOS header (vp_k) and an
 *   NMOS footer (vn_k): the starving devices.
-*   Bias: Nctl (gate vctl) and Nfl (gate vdd, the floor) sink the control current from the PMOS
-*   diode Npd (gate vp); Npm copies it into the NMOS diode Nnd (gate vn). Headers mirror vp,
-*   footers mirror vn, so rise and fall are starved alike and the frequency rises with vctl.
-*   Bands: each of the 8 ring nodes carries 5 capacitors 2^i * 0.7 fF (i = 0..4), each through
-*   an NMOS switch gated by b_i (rail-to-rail, 1 = on): a larger code is slower. A 1 Gohm
+*   Bias: Nctl (gate vctl) and Nfl (the floor, gate on the bias block's nbias) sink the control
+*   current at vx; the NMOS cascode Ncas (gate nbias) passes it from the PMOS diode Npd (gate vp),
+*   so that Nctl's and Nfl's drains sit at vx (0.08-0.14 V), not at vp, which moves with vdd.
+*   Npm copies the current through the PMOS cascode Npc (gate vpc) into the NMOS diode Nnd (gate
+*   vn); vpc is the PMOS diode Npdc, fed by Nxc (gate vn, a quarter of Nnd's current), so that
+*   Npm's drain dpm sits about 0.1 V below vdd whatever vdd is. Headers mirror vp, footers mirror
+*   vn, so rise and fall are starved alike and the frequency rises with vctl. nbias (the bias
+*   block's mirror of the bench's 20 uA) does not follow vdd, so neither does the floor.
+*   Why: with Nfl's gate on vdd (until 2026-12-21) the floor current rose with vdd and the ring
+*   followed its supply at +3.6-4.5 GHz/V at the lock point (docs/failures/
+*   ring_osc-supply-sensitivity.md, with each attempt on the way).
+*   Bands: each of the 8 ring nodes carries 5 capacitors (2^i * 0.7 fF - 0.18 fF, i = 0..4),
+*   each through an NMOS switch gated by b_i (rail-to-rail, 1 = on): a larger code is slower.
+*   The 0.18 fF is what an on switch adds besides its capacitor, the same for every bit: its
+*   plate net's wire (cwire, 0.15 fF at the corners) and its plate-side junction's device part
+*   (0.03 fF; the fin part, 0.013 fF a fin, scales with the bit like the capacitor). So the
+*   switched capacitance is binary in the code at the corners' wire load; with every wire load
+*   doubled each on switch carries 0.15 fF more, and the worst step (code 15 to 16: four on
+*   switches against one) still adds 0.7 - 3 x 0.15 = 0.25 fF, where the plain 2^i * 0.7 fF
+*   capacitors left code 16 faster than code 15 at tt and ff (the header's earlier figures,
+*   pending row ring-band-order-tt-doubled). A 1 Gohm
 *   resistor from each capacitor plate to vss stands for its leakage and gives the plate net a
 *   DC path (without it the operating point fails; docs/failures/ring_osc-op-convergence.md;
 *   the switches' junctions give no usable DC path either: without the resistors the ff
@@ -23,6 +39,7 @@
 *   clk_buf input's size, so that all 8 nodes carry the same load when each tap drives one
 *   clk_buf input.
 * Ports: vctl (in, 0.15-0.55 V from the loop filter; frequency rises with it)
+*   nbias (in, the bias block's NMOS bias: 5 uA a fin in nmos_lvt; gates only, no DC current)
 *   b0..b4 (in, band code, b0 LSB, rail-to-rail; larger code = slower)
 *   ck0 = stage 1 true (a1), ck90 = stage 3 true (a3), ck180 = stage 1 complement (b1),
 *   ck270 = stage 3 complement (b3): rising edges T/4 apart in that order (ck90 lags ck0 by 90
@@ -46,20 +63,38 @@
 *   (starving 28 fins, main 6/6, unit 0.6 fF) the ss spare above 4 GHz (at most 9.4 %,
 *   docs/failures/ring_osc-junction-band-coverage.md); the sizes below are the repair.
 * Sizes (tables: design/tables/, columns vgs_v,vds_v; PMOS rows are |vgs|,|vds|):
-*   Nctl nmos_slvt nfin=2: 0.25 / 11.2 / 30.4 uA a fin at vgs 0.15 / 0.35 / 0.55 V
-*     (gmid_nmos_slvt_tt.csv rows vgs=0.150, 0.350, 0.550 at vds=0.350): the control current
-*     rises 0.5 -> 61 uA over vctl's range; gm/ID 8.3 /V at 0.35 V (row vgs=0.350 vds=0.350).
-*   Nfl nmos_rvt nfin=1, gate vdd: 31.4 uA (gmid_nmos_rvt_tt.csv row vgs=0.700 vds=0.350), the
-*     floor that keeps the ring fast at vctl = 0.15 V (where slvt is off, row vgs=0.150), so that
-*     each band covers a ratio of about 1.6-1.8 and not 0..f: this is what leaves whole bands
-*     above and below 4 GHz. Bias current 31-92 uA at tt.
-*   Npd/Npm pmos_slvt nfin=12, Nnd nmos_slvt nfin=12: at most 92/12 = 7.7 uA a fin, so the
-*     diodes stay near |vgs| 0.30-0.35 V (gmid_pmos_slvt_tt.csv rows vgs=0.300-0.325 vds=0.350:
-*     4.8-6.3 uA/fin; gmid_nmos_slvt_tt.csv rows vgs=0.275-0.325) and the vctl and floor devices
-*     keep vds >= 0.3 V. With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio
+*   Operating points below: op of the bias devices alone with the bias block's NREF at the
+*     bench's 20 uA (build/dev/r21_probe/biasop3_{tt,ss,ff}, 2026-12-21), vctl 0.15 / 0.35 /
+*     0.55 V at tt: vx 0.124 / 0.104 / 0.091 V, vp 0.453 / 0.425 / 0.407 V, vn 0.218 / 0.237 /
+*     0.250 V, vpc 0.389 / 0.352 / 0.327 V, dpm 0.615 / 0.604 / 0.596 V; the control current
+*     (Npd's) 22.6 / 34.8 / 44.1 uA at tt, 23.5 / 33.2 / 41.0 at ss, 22.7 / 37.8 / 48.1 at ff
+*     (the bias branches' supply current less the 20 uA, divided by 2.25: Npd, Npm, Nxc).
+*   Nctl nmos_slvt nfin=2: 11.2 / 30.4 uA a fin at vgs 0.35 / 0.55 V (gmid_nmos_slvt_tt.csv
+*     rows vgs=0.350, 0.550 at vds=0.350; at its vds of about 0.1 V less, row vds=0.100); off at
+*     0.15 V (row vgs=0.150: 0.25 uA a fin): the control current's rise with vctl.
+*   Nfl nmos_lvt nfin=6, gate nbias (0.339 / 0.350 / 0.324 V at tt / ss / ff): 4.5 uA a fin at
+*     vgs 0.350 vds 0.100 (gmid_nmos_lvt_tt.csv), 27 uA; 22.6-23.5 uA at vctl 0.15 V at every
+*     corner (above), the floor that keeps the ring fast at vctl = 0.15 V, so that each band
+*     covers a ratio of about 1.4 and whole bands lie above and below 4 GHz. A mirror of the
+*     bias block's NREF (nmos_lvt, 5 uA a fin) at a lower vds: it does not follow vdd, and it
+*     moves little over the corners, where the old floor (rvt, gate vdd) ran 31 uA at tt.
+*   Ncas nmos_slvt nfin=16, gate nbias: 2.2 uA a fin at vgs = nbias - vx = 0.235 V at the lock
+*     (gmid_nmos_slvt_tt.csv rows vgs=0.225 / 0.250 vds=0.350: 1.7 / 2.7 uA a fin), so vx sits
+*     near 0.1 V: Nctl and Nfl just above triode at 0.1 V (their rows vds=0.100), and Ncas
+*     saturated with vds = vp - vx >= 0.3 V. With 32 fins (vx higher, more current) the ring
+*     followed vdd at +1.56 GHz/V at ss (design probe build/dev/r21_probe/v7).
+*   Npd/Npm pmos_slvt nfin=12, Nnd nmos_slvt nfin=12: at most 48/12 = 4 uA a fin, so the
+*     diodes stay near |vgs| 0.25-0.30 V (gmid_pmos_slvt_tt.csv rows vgs=0.250-0.275 vds=0.350:
+*     2.4-3.5 uA/fin). With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio
 *     fell to 1.2 (docs/failures/ring_osc-tuning-range.md).
-*   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 100-310 uA a
-*     stage at tt (estimate from the bias currents above). 40 fins (was 28 before the junction
+*   Npc pmos_slvt nfin=12 (Npm's cascode), Npdc pmos_slvt nfin=1 (its gate's diode), Nxc
+*     nmos_slvt nfin=3 (a quarter of Nnd's current into Npdc): Npdc runs three times Npm's
+*     current density, so its |vgs| (0.31-0.35 V, gmid_pmos_slvt_tt.csv rows vgs=0.300-0.350
+*     vds=0.350: 4.5-8.0 uA a fin) exceeds Npc's (about 0.25 V) by about 0.1 V, which is Npm's
+*     vds (dpm 0.60 V at tt: row vgs=0.275 vds=0.100 for Npm). Nxc adds a quarter to the
+*     bias branches' current.
+*   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 75-150 uA a
+*     stage at tt (from the control currents above; 100-310 uA with the old floor). 40 fins (was 28 before the junction
 *     areas) buys back the speed the junctions took at ss vctl 0.15 V; with 34 fins ss code 4 ran
 *     3.998 GHz, with 56 fins the main inverters limited and vctl lost its range
 *     (docs/failures/ring_osc-junction-band-coverage.md).
@@ -71,7 +106,9 @@
 *   Cross-coupled inverters slvt nfin=3/3 (half the main): strong enough to break the
 *     common-mode state (cm_start_oscillates = 1), weak enough for the main inverters to flip
 *     the stage (no stuck run at tt, ss or ff).
-*   Band switches nmos_slvt nfin = 1 2 4 8 16 for 0.7 1.4 2.8 5.6 11.2 fF: on resistance about
+*   Band switches nmos_slvt nfin = 1 2 4 8 16 for the bits 0..4 (capacitors 0.52 1.22 2.62 5.42
+*     11.02 fF: 2^i x 0.7 fF less the 0.18 fF of Bands above; on the switch, each bit switches
+*     2^i x 0.7 fF at the corners' wire load): on resistance about
 *     6 kohm a fin (gmid_nmos_slvt_tt.csv row vgs=0.700 vds=0.100, gds 159 uS), so every bit has
 *     the same time constant, 4.2 ps, against a stage delay of T/8 = 31 ps at 4 GHz.
 *     Unit 0.7 fF (was 0.6 before the junction areas): the capacitance ratio between codes 4 and
@@ -79,7 +116,9 @@
 *     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
 *     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
-* Figures with the junction areas and the sizes above: bench ring (benches/ring_bench.py, every
+* Figures with the floor on nbias, the cascodes and the band capacitors above: FIGURES_R21
+* Figures before (the floor's gate on vdd, no cascodes, capacitors 2^i x 0.7 fF), with the junction
+*   areas and the sizes above otherwise: bench ring (benches/ring_bench.py, every
 *   band code at vctl 0.15 and 0.55 V with the four clock buffers; design runs under
 *   signoff sim, build/dev/h1/signoff_ring_{tt,ss,ff}[_cw3]):
 *     tt: covers 1, spare_low 50 % (16 codes), spare_high 28.1 % (9), 1.35-14.2 GHz

@@ -132,10 +132,13 @@ class _Stop(Exception):
 
 
 def test_ring_segments_start_with_uic_and_no_source_on_the_ring(monkeypatch):
-    """The deck of ring_osc.ring_segments: .ic of the taps, tran ... uic, no current source."""
+    """The deck of ring_osc.ring_segments: .ic of the taps and of the bias block's nodes (from its
+    bias_point run, answered here), tran ... uic, no current source but the bench's bias part."""
     decks = []
 
     def capture(run, name, body):
+        if name == "bias_point":
+            return "ibias_v = 0.34\nnbias_v = 0.341\npbias_v = 0.7\n"
         decks.append(body)
         raise _Stop
 
@@ -145,6 +148,7 @@ def test_ring_segments_start_with_uic_and_no_source_on_the_ring(monkeypatch):
         ring_osc.ring_segments(run, "x", [(0, 0.15, 0.7, 100e-12), (1, 0.15, 0.7, 110e-12)], 2e-12)
     body = decks[0]
     assert ".ic v(r0)=0.700000" in body and "uic" in body.split("tran", 1)[1].split("\n")[0]
+    assert ".ic v(ibias)=0.340000 v(nbias)=0.341000" in body and "Xib ibias vdd bias_source" in body
     assert not any(line.split()[0].upper().startswith("I") for line in body.split("\n") if line.split())
 
 
