@@ -116,7 +116,20 @@
 *     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
 *     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
-* Figures with the floor on nbias, the cascodes and the band capacitors above: FIGURES_R21
+* Figures with the floor on nbias, the cascodes and the band capacitors above: bench ring under
+*   signoff sim, runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (each with its cwire 0.3 fF
+*   row); supply sensitivity at the lock point (ring_osc.supply_sensitivity, vdd +-5 %):
+*     tt: covers 1, spare_low 65.6 % (21), spare_high 18.75 % (6), 1.02-11.2 GHz, lock band 9 at
+*         0.3717 V, -0.860 GHz/V
+*     ss: covers 1, spare_low 75 % (24), spare_high 15.6 % (5), 0.885-9.55 GHz, lock band 7 at
+*         0.3563 V, +0.478 GHz/V (3.967 / 3.995 / 3.999 GHz at vdd -5 % / vdd / +5 %)
+*     ff: covers 1, spare_low 56.25 % (18), spare_high 18.75 % (6), 1.18-12.2 GHz, lock band 11
+*         at 0.3674 V, -0.799 GHz/V
+*     with cwire 0.3 fF: spare_low 65.6 / 75 / 59.4 %, spare_high 15.6 / 15.6 / 15.6 % at tt /
+*         ss / ff, lock bands 8 / 6 / 10, -0.914 / +0.255 / -0.822 GHz/V; monotonic in the code
+*         at both ends of vctl at every corner and both wire loads (monotonic_code = 1).
+*   The start-up figures above (operating point, periods after the .ic) are from runs before
+*   this bias; the lane's runs of build/dev/r21_lane_tt start the ring the same way.
 * Figures before (the floor's gate on vdd, no cascodes, capacitors 2^i x 0.7 fF), with the junction
 *   areas and the sizes above otherwise: bench ring (benches/ring_bench.py, every
 *   band code at vctl 0.15 and 0.55 V with the four clock buffers; design runs under

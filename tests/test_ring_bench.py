@@ -160,3 +160,11 @@ def test_pll_step_decks_start_with_uic_then_release_the_state():
     assert not any(line.split()[0].upper().startswith("IKICK") for line in deck.split("\n") if line.split())
     state = pll_step._deck(13, 96, pll_step.RING_PART, None, 0.0, 4, (".ic v(r0)=0.1", False), "s", ["v(c0)"])
     assert not [line for line in state.split("\n") if line.startswith("tran")][0].endswith("uic")
+
+
+def test_supply_figures_in_ghz_per_v_and_refuse_a_missing_one():
+    figures = ring_bench.supply_figures(9, 0.3717, 1, -0.86e9)
+    assert figures == {"lock_band": 9, "lock_vctl_v": 0.3717, "lock_found": 1,
+                       "supply_sensitivity_ghz_per_v": pytest.approx(-0.86)}
+    with pytest.raises(spice_run.BenchError):
+        ring_bench.supply_figures(9, 0.3717, 1, float("nan"))

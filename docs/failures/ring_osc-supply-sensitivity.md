@@ -1,0 +1,61 @@
+# ring_osc: the ring follows its supply
+
+## Seen
+The ring's frequency at the lock point rose with vdd by 3.87 / 4.53 / 3.60 GHz/V at tt / ss / ff
+(measure_ring's df_dvdd, vdd +-5 %, in the measured blocks of tests/cases/blocks_*_measured.json;
+design probe build/dev/r21_probe/tt0, ss0, ff0 of 2026-12-21, +-20 mV at the lock bands 13 / 8 /
+19: 3.86 / 4.53 / 3.60 GHz/V). The budget's supply noise into phase was its largest random timing
+term (pending stretch-ber_timing_spare). Issue 21 asks for at most 1.5 GHz/V at every corner.
+With every wire load doubled (cwire 0.3 fF) band 16 ran faster than band 15 at tt and ff (pending
+row ring-band-order-tt-doubled).
+
+## Cause
+- The floor device Nfl (nmos_rvt, gate on vdd) carried about half the control current at the lock
+  point, and its current rose with its gate (vdd) and with its drain (vp, which moves with vdd).
+  With Nfl's gate on an ideal fixed source at the corner's vdd (a diagnosis on a copy, never a
+  design: build/dev/r21_probe/ring_fixfl*.sp) the figure fell to 1.41 / 1.99 / 0.87 GHz/V.
+- What is left comes from drains that move with vdd: Nctl's and Nfl's (on vp) and Npm's (vds =
+  vdd - vn), and from the ring's own stages. With the headers' |vgs| and the footers' vn both held
+  by ideal sources (diagnosis, build/dev/r21_probe/v4_ss) the ring alone gave +1.10 GHz/V at ss.
+- Band order: an on band switch adds its plate net's wire and the fixed part of its plate-side
+  junction besides its capacitor, the same for every bit; code 15 has four switches on, code 16
+  one, so with 0.3 fF wires code 15 carried 3 x 0.3 fF more than its binary share against the
+  0.7 fF unit.
+
+## Attempts (design probes on copies; benches/blocks/ring_osc.py ring_segments at the band
+nearest 4 GHz at vdd/2, vctl at 4 GHz, vdd +-20 mV, 2.2-period segments; 2026-12-21)
+1. A beta-multiplier reference inside the ring (nmos_lvt 2 and 8 fins, 7.5 kohm, pmos_lvt 2-fin
+   mirror, a 1 Mohm start-up resistor) for Nfl's gate (build/dev/r21_probe/v1, refdc_tt): the
+   floor's current was 29.5 / 30.5 / 31.5 uA at 0.68 / 0.70 / 0.72 V (48 uA/V, 1.6 a volt of
+   its current: the PMOS mirror's drains apart, the error amplified by the loop), and the ring gave
+   2.56 GHz/V at tt, 4.07 at ss. At 0.665 V two diodes in series leave no room for cascodes.
+   Dropped.
+2. Nfl (nmos_lvt, 6 fins) on the bias block's nbias, nothing else changed (build/dev/r21_probe/v2,
+   v2b): 0.69 GHz/V at tt (band 12), 1.92 at ss (band 8): ss over.
+3. Plus an NMOS cascode under vp with an ideal 0.5 V gate (diagnosis, v3): 0.83 at tt, 1.59 at ss.
+   A PMOS cascode on Npm alone (v6): 1.43 at tt, 1.96 at ss: no help alone.
+4. Floor on nbias, NMOS cascode Ncas with its gate on nbias, PMOS cascode on Npm, with the larger
+   Ncas of 32 fins, Nctl 3 and Nfl 8 fins (v7, more current): 0.94 at tt, 1.56 at ss: over at ss.
+   The figure grows with the starving current at the lock (a less starved ring follows the main
+   inverters' drive, which follows vdd).
+5. The same with Ncas 16, Nctl 2 and Nfl 6 fins (v5, then circuits/ring_osc.sp as real_1,
+   real_2): -0.90 at tt, +1.02 at ss, -0.58 at ff. Kept; the band capacitors then changed (Fix).
+
+## Fix
+circuits/ring_osc.sp (its header gives the sizes and table rows): Nfl is an nmos_lvt mirror of the
+bias block's NREF (gate nbias, a new port); Nctl and Nfl sink at vx under the NMOS cascode Ncas
+(gate nbias); Npm feeds Nnd through the PMOS cascode Npc, whose gate vpc is the diode Npdc fed by
+Nxc (a quarter of Nnd's current). Each band capacitor is 2^i x 0.7 fF less 0.18 fF (the plate
+net's 0.15 fF wire and the junction's 0.03 fF), so the switched capacitance is binary at the
+corners' wire load and the worst step keeps 0.25 fF with doubled wires.
+The benches that place the ring (ring_osc.ring_segments, bench ring, the ring_osc block bench) now
+place the bias block with the bench's 20 uA beside it; bench ring prints
+supply_sensitivity_ghz_per_v at its lock point (ring_osc.supply_sensitivity: vdd and vdd +-5 %,
+12-period segments read as the mean of their last 6 periods; single last periods of 2.2-period
+segments scattered by +-0.3 GHz/V between steps of 5, 10 and 20 mV, build/dev/r21_probe/real2_*;
+the mean moved by at most 0.03 GHz/V between +-2.5 and +-5 % and 12 and 24 periods at ss and tt,
+build/dev/r21_probe/sens_ss, sens_tt). measure_ring's df_dvdd_hz_per_v, which the budget's supply
+noise into phase reads, comes from the same function.
+
+## Figure after
+FIGURES_AFTER
