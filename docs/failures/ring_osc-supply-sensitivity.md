@@ -58,4 +58,20 @@ build/dev/r21_probe/sens_ss, sens_tt). measure_ring's df_dvdd_hz_per_v, which th
 noise into phase reads, comes from the same function.
 
 ## Figure after
-FIGURES_AFTER
+Bench ring under signoff sim (runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21, each with its
+cwire 0.3 fF row), supply_sensitivity_ghz_per_v at the lock point:
+
+| corner | lock band / vctl | GHz/V | cwire 0.3 fF: band / vctl, GHz/V | spare low / high | cwire 0.3 fF |
+|---|---|---|---|---|---|
+| tt | 9 / 0.3717 V | -0.860 | 8 / 0.3428 V, -0.914 | 65.6 / 18.75 % | 65.6 / 15.6 % |
+| ss | 7 / 0.3563 V | +0.478 | 6 / 0.3152 V, +0.255 | 75.0 / 15.6 % | 75.0 / 15.6 % |
+| ff | 11 / 0.3674 V | -0.799 | 10 / 0.3547 V, -0.822 | 56.25 / 18.75 % | 59.4 / 15.6 % |
+
+covers_4ghz 1 and monotonic_code 1 in all six. Left open: the figure depends on the starving
+current at the lock; at the top of the control range it is larger (3.02 GHz/V at ss, band 1 at
+vctl 0.55 V, on the patched copy below), so a lock far up the range would follow the supply more.
+The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of commit debdecf
+(build/dev/r21_fault_copy, benches/ring_bench.py --dev, nominal cwire;
+build/dev/r21_fault_ss, _tt, _ff): spare_high_pct 0 / 0 / 0 % at ss / tt / ff (limit 10 %),
+covers_4ghz 0 / 1 / 1; at ss no band reaches 4 GHz and the bench reads the supply sensitivity at
+vctl 0.55 V (lock_found 0) and prints its band rows.
