@@ -75,3 +75,25 @@ The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of co
 build/dev/r21_fault_ss, _tt, _ff): spare_high_pct 0 / 0 / 0 % at ss / tt / ff (limit 10 %),
 covers_4ghz 0 / 1 / 1; at ss no band reaches 4 GHz and the bench reads the supply sensitivity at
 vctl 0.55 V (lock_found 0) and prints its band rows.
+
+With this ring (commit debdecf's circuits): bench lane at tt under signoff sim (build/dev/r21_lane_tt,
+2026-12-21, its tt row alone; the doubled-wire run that signoff started beside it was stopped):
+0 symbol errors in 130, every lane row met, eye height 92.75 mV, sampling margin 44.66 mV,
+energy_per_bit 0.0859 pJ/bit (clocking 0.0248; 0.0914 and 0.0297 in the CI run of 0b11a81), lock
+band 9. Its measured ring record gives df_dvdd_hz_per_v -0.850 GHz/V and df_dtemp_hz_per_c
++2.37 MHz/C (-4.02 in tests/cases/blocks_tt_measured.json); the budget (model/budget.py) on that
+record: sigma_t 0.69 ps rms (1.96 on the old record), supply noise into phase 0.0038 UI rms,
+timing margin at 1e-12 0.125 UI (0.0525 on the old record; limit 0.1). Bench rotator at ss
+(benches/rotator_bench.py --dev --jobs 1, build/dev/r21_rot_ss): 64 codes a period, 0
+non-monotonic steps, INL 3.97 LSB, DNL 0.99 LSB, lock band 7 at 0.3563 V.
+
+Left open by this fix: the ring's Kvco at the lock point fell (design probes build/dev/r21_probe/real2_*,
+the lock band over vctl in 50 mV steps: about 5.1 / 3.2 / 5.7 GHz/V at tt / ss / ff, where the old
+ring had 7.3-8.0), because the floor now carries a larger share of the control current at the
+lock. circuits/loop_filter.sp was worked for 3-15 GHz/V. Bench model at ss (signoff sim,
+build/dev/r21_model_ss, 2026-12-21) then failed in measure_pll_step: "the error's tail [] ps
+(from period 15) is no decay of one sign over 3 points or more: run more periods", i.e. the
+slower closed loop has not reached its overshoot's extreme within STEP_PERIODS = 16 reference
+periods; no model row was measured at ss. Not repaired here: a larger Nctl share (Kvco up) raised
+the supply sensitivity in attempt 4, so the two have to be designed together, or pll_step given
+more periods.
