@@ -128,6 +128,10 @@
 *     with cwire 0.3 fF: spare_low 65.6 / 75 / 59.4 %, spare_high 15.6 / 15.6 / 15.6 % at tt /
 *         ss / ff, lock bands 8 / 6 / 10, -0.914 / +0.255 / -0.822 GHz/V; monotonic in the code
 *         at both ends of vctl at every corner and both wire loads (monotonic_code = 1).
+*   Kvco at the lock fell to about 5.1 / 3.2 / 5.7 GHz/V at tt / ss / ff (the lock band over vctl
+*     in 50 mV steps, design probes build/dev/r21_probe/real2_*; 7.3-8.0 before): the floor's
+*     share of the control current at the lock is larger; bench model's pll_step at ss does not
+*     reach its overshoot within its 16 periods (docs/failures/ring_osc-supply-sensitivity.md).
 *   The start-up figures above (operating point, periods after the .ic) are from runs before
 *   this bias; the lane's runs of build/dev/r21_lane_tt start the ring the same way.
 * Figures before (the floor's gate on vdd, no cascodes, capacitors 2^i x 0.7 fF), with the junction
