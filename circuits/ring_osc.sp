@@ -118,7 +118,7 @@
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
 * Figures with the floor on nbias, the cascodes and the band capacitors above: bench ring under
 *   signoff sim, runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (each with its cwire 0.3 fF
-*   row); supply sensitivity at the lock point (ring_osc.supply_sensitivity, vdd +-5 %):
+*   row; the same figures again in build/dev/r21_{tt,ss,ff}_final); supply sensitivity at the lock point (ring_osc.supply_sensitivity, vdd +-5 %):
 *     tt: covers 1, spare_low 65.6 % (21), spare_high 18.75 % (6), 1.02-11.2 GHz, lock band 9 at
 *         0.3717 V, -0.860 GHz/V
 *     ss: covers 1, spare_low 75 % (24), spare_high 15.6 % (5), 0.885-9.55 GHz, lock band 7 at

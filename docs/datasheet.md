@@ -447,7 +447,8 @@ vdd (1 + 5 %), each read as the mean of 6 periods after 6 of settling; the model
 df_dvdd_hz_per_v, which its timing budget multiplies by the assumed supply noise, comes from the
 same measurement. The ring's floor current mirrors the bias block's nbias and its control
 devices sit under a cascode, so the supply moves little of the starving current: signoff sim
-runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (bench ring, each with its doubled-wire row):
+runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (bench ring, each with its doubled-wire row; the same figures
+again from the final bench code in build/dev/r21_tt_final, r21_ss_final, r21_ff_final):
 
 | corner | lock band / vctl | supply sensitivity | cwire 0.3 fF: lock band / vctl, sensitivity | spare low / high | cwire 0.3 fF: spare low / high | band order |
 |---|---|---|---|---|---|---|

@@ -59,7 +59,7 @@ noise into phase reads, comes from the same function.
 
 ## Figure after
 Bench ring under signoff sim (runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21, each with its
-cwire 0.3 fF row), supply_sensitivity_ghz_per_v at the lock point:
+cwire 0.3 fF row; the same figures from commit debdecf's bench in build/dev/r21_{tt,ss,ff}_final), supply_sensitivity_ghz_per_v at the lock point:
 
 | corner | lock band / vctl | GHz/V | cwire 0.3 fF: band / vctl, GHz/V | spare low / high | cwire 0.3 fF |
 |---|---|---|---|---|---|
