@@ -87,6 +87,11 @@ timing margin at 1e-12 0.125 UI (0.0525 on the old record; limit 0.1). Bench rot
 (benches/rotator_bench.py --dev --jobs 1, build/dev/r21_rot_ss): 64 codes a period, 0
 non-monotonic steps, INL 3.97 LSB, DNL 0.99 LSB, lock band 7 at 0.3563 V.
 
+Bench model at tt under signoff sim (build/dev/r21_model_tt, 2026-12-21): every model row met,
+jtran_bandwidth 7.44 MHz, jtran_peaking 0.47 dB, lock_time 13646 word clocks, drift_errors 0,
+ber1e12_voltage_margin 17.06 mV, ber1e12_timing_margin 0.125 UI (stretch row, limit 0.1; 0.0525
+in the CI run of 11c9d46), jtol_500khz 1.08 UIpp.
+
 Left open by this fix: the ring's Kvco at the lock point fell (design probes build/dev/r21_probe/real2_*,
 the lock band over vctl in 50 mV steps: about 5.1 / 3.2 / 5.7 GHz/V at tt / ss / ff, where the old
 ring had 7.3-8.0), because the floor now carries a larger share of the control current at the
