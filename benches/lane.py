@@ -86,6 +86,7 @@ import spice_run  # noqa: E402
 import wave  # noqa: E402
 from common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
 from common import BOOST_BITS, BOOST_DEFAULT_CODE, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
+import common as blocks_common  # noqa: E402
 import mismatch_lane  # noqa: E402
 import pll_step  # noqa: E402
 import refclk  # noqa: E402
@@ -158,8 +159,15 @@ DATA_DEMUX = [("A", 0, "din4", "din12"), ("A", 1, "din5", "din13"), ("A", 2, "di
               ("B", 0, "din0", "din8"), ("B", 1, "din1", "din9"), ("B", 2, "din2", "din10")]
 # nets of the clock runs (benches/blocks/pll_step.py's decks) that keep their names in the lane's
 # deck: its ports there and the bench's bias source
-LANE_TOP_NETS = {"ibias", "clk_2g"}
+LANE_TOP_NETS = {"ibias", "clk_2g", *(f"din{k}" for k in range(16))}
 LANE_TOP_PREFIXES = ("xib.",)
+# The clock start's runs (Lane.start_deck, Lane.clock_start): the lane's clocking on its real clock
+# loads. START_CLOCKING's node voltages at the held run's end start the lane (the loads' own nodes are
+# left to the lane's operating point, as before attempt 3 of docs/failures/lane-cost.md).
+START_CLOCKING = pll_step.RING_PART + pll_step.LOOP_PART
+START_LOADS = [f"Xdac{k}" for k in range(8)] + [f"Xsl{k}" for k in range(8)] + [f"Xdm{k}" for k in range(8)]
+START_HELD_PERIODS = 3         # the held run's reference periods (a count)
+START_PUMP_PERIODS = 1         # ... of which the last this many give the pump's mean current
 PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", "clk_2g", "xlane.i2b")}
 PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, hi
 
@@ -262,6 +270,35 @@ def t_first_for(tx_after_ref_s, t_window_s, ppm, t_ref_start_s=0.0):
     return T_FIRST_MIN_S + (t_edge_s + tx_after_ref_s - tx_pam4.EDGE_S / 2 - T_FIRST_MIN_S) % UI_S
 
 
+def pump_means_a(t_s, i_a, t_ref_s):
+    """The mean of current i_a (A) over each whole reference period of a run from t = 0 (its
+    charge by the trapezoid rule, read at the period boundaries, over the period)."""
+    t_s, i_a = np.asarray(t_s), np.asarray(i_a)
+    q_c = np.concatenate([[0.0], np.cumsum(np.diff(t_s) * (i_a[1:] + i_a[:-1]) / 2)])
+    n = int(round(t_s[-1] / t_ref_s))
+    if n < 1:
+        raise spice_run.BenchError(f"a run of {t_s[-1]:.4g} s holds no whole reference period")
+    bounds = np.minimum(np.arange(n + 1) * t_ref_s, t_s[-1])
+    return np.diff(np.interp(bounds, t_s, q_c)) / np.diff(bounds)
+
+
+def clocking_nets(lane_sp):
+    """The nets of the lane's clocking (START_CLOCKING and the bias block, as lane_sp places them)
+    that are a state of the PLL: not a supply, a tie, the reference or a control pin."""
+    nets = set()
+    for line in lane_lines(START_CLOCKING + ["Xbias"], lane_sp).split("\n"):
+        nets.update(line.split()[1:-1])
+    return {net for net in nets if net not in pll_step.FIXED_NETS}
+
+
+def start_state_of(node, nets):
+    """True for a node of the held run (a name of its state file) that belongs to the lane's
+    clocking: one of its nets, or a node inside one of its instances, the bias block or the
+    bench's bias source."""
+    inside = tuple(f"{name.lower()}." for name in START_CLOCKING + ["Xbias"]) + LANE_TOP_PREFIXES
+    return node in nets or node.startswith(inside)
+
+
 def cpu_s():
     """CPU seconds of this process and its finished children (ngspice, Icarus)."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -355,7 +392,9 @@ echo rx_cm_v = $&v(padp)
         """Where the reference's rising mid-edge lies after I's (net i1) at lock for rotator code
         `phase` (s, modulo a reference period): the rotator bench's zero-current phase
         (ref_after_i_s of its measured codes, blocks_detail.json of this run), carried to this
-        code along the rotator's law (model/cdr.py rotator_lead_s)."""
+        code along the rotator's law (model/cdr.py rotator_lead_s). Measured with stand-in clock
+        loads and 4 GHz sines for the ring: the held run's first aim (clock_start), which its
+        pump current then corrects."""
         from model import cdr
         rotator = self.blocks["rotator"]
         detail = json.loads((pathlib.Path(self.run.folder) / "blocks_detail.json").read_text())["rotator"]
@@ -364,51 +403,116 @@ echo rx_cm_v = $&v(padp)
         j = max(k for k, code in enumerate(codes) if code <= phase) if phase >= codes[0] else len(codes) - 1
         return float((detail["ref_after_i_s"][j] + lead[phase] - lead[codes[j]]) % (1 / F_REF_HZ))
 
-    def clock_start(self, band, phase, vctl_v):
-        """The clocking's start for the lane's run, from benches/blocks/pll_step.py's two helper
-        runs (their figures are where the bench's own reference starts and node voltages for an
-        .ic, none of the IP's), at the logic's band, rotator code and vctl:
-          lane_probe  the ring, its buffers and dividers from a start with uic (common.ring_start,
-                      c0 and c180 decided, the bias at its operating point), vctl held at the
-                      logic's voltage, pll_step.PROBE_PERIODS reference periods: I's phase;
-          lane_held   the whole PLL but its loop filter, vctl held the same, from the same start,
-                      pll_step.HELD_PERIODS reference periods, the reference started so that its
-                      mid-edges fall at their lock point against I (lock_point_after_i_s): every
-                      node at its working point, the charge pump's balancing loop settled.
-        A start of the pump from 0 V (uic) kicked vctl up by some 40 mV in the first nanosecond
-        (the pump's gate g at 0 V: both pmos pumps fully on), the ring some 8 % fast, and the
-        PLL then slipped cycles (design runs build/dev/l1_tt and l2_tt of 2026-12-20,
-        docs/failures/lane-acquisition-start.md).
-        Returns the held run's reference's start (s, within a period) and its last node voltages
-        under their names in the lane. The lane's reference continues the held run's
-        (refclk.continued_source_line: HELD_PERIODS whole periods later, its edge before t = 0
-        included, so no edge is missing: a reference that stood low for its first 0.7 ns left
-        the phase detector unbalanced and kicked vctl, design run build/dev/l4_tt,
+    def start_deck(self, band, phase, thr_codes, vctl_v, t_ref_delay_s, periods, name, vectors, state_file=False):
+        """The deck of the clock start's runs (clock_start): the lane's clocking (START_CLOCKING:
+        the ring, its buffers, both dividers, quad_mux, cp_dac, xor_cp; no loop filter) on the
+        lane's real clock loads (START_LOADS: every threshold DAC at the logic's code, slicer and
+        demux12 as the lane places them, the logic's pin loads on din and clk_2g as in lane_run),
+        the slicers' data inputs sp, sn quiet at the front end's measured output common mode
+        (blocks front_end cm_v), vctl held at vctl_v by the bench (Vctl_held: the pump's current
+        is its current), the reference started at t_ref_delay_s; from a start with uic (the ring's
+        taps set apart, c0 and c180 decided, the bias block at its operating point), `periods`
+        reference periods. ivctl: the current into vctl (A). A start of the lane, none of the
+        IP's figures."""
+        t_stop = periods / F_REF_HZ
+        cm_v = self.blocks["front_end"]["cm_v"]
+        tied = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
+               [(f"p{k}", bit) for k, bit in enumerate(bits_of(phase, 8))] + \
+               [(f"t{k}_{j}", bit) for k, code in enumerate(thr_codes) for j, bit in enumerate(bits_of(code, 8))] + \
+               [("hold", 0)]
+        loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
+        first = "\n".join([ring_start(self.run.vdd), pll_step.START_CLOCKS, common_bias_ic(self.bias_point()),
+                           f".ic v(xxorcp.nd)={vctl_v:.6f}"])
+        state = f"linearize\nwrdata {name}_state.dat all" if state_file else ""
+        return f"""
+{parts_includes(["bias_source.sp"])}
+{blocks_common.supplies()}
+{blocks_common.bias_lines()}
+{ties(tied)}
+{blocks_common.ref_lines(t_ref_delay_s)}
+{lane_lines(START_CLOCKING + START_LOADS, self.lane_sp)}
+* the slicers' data inputs quiet, at the front end's output common mode
+Vsp sp 0 {cm_v:.6f}
+Vsn sn 0 {cm_v:.6f}
+* the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
+{loads}
+Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
+Vctl_held vctl 0 {vctl_v:.6f}
+* the start: uic from these node voltages, every other node at 0 V
+{first}
+.control
+tran {1 / F_REF_HZ:.9e} {t_stop:.9e} 0 {T_STEP_S:.1e} uic
+let ivctl = i(vctl_held)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat {' '.join(vectors)}
+{state}
+.endc
+"""
+
+    def clock_start(self, band, phase, thr_codes, vctl_v):
+        """The clocking's start for the lane's run, from two helper runs of start_deck (the
+        lane's clocking on its real clock loads, the data inputs quiet, vctl held at the logic's
+        voltage; their figures are where the bench's own reference starts and node voltages for
+        an .ic, none of the IP's), at the logic's band, rotator code, threshold codes and vctl:
+          lane_probe  pll_step.PROBE_PERIODS reference periods, the reference at any phase (vctl
+                      is held: the ring and the dividers do not see it): I's phase;
+          lane_held   START_HELD_PERIODS periods from the same start, the reference started so
+                      that its mid-edges fall at the rotator bench's lock point against I
+                      (lock_point_after_i_s); its mean current into vctl over the last
+                      START_PUMP_PERIODS, through the pump's gain (blocks rotator icp_a_per_s:
+                      A per second of c0 lateness), says how far the reference stands from the
+                      lock of these loads, and the lane's reference starts that much later
+                      (earlier for a negative current).
+        The runs before attempt 3 of docs/failures/lane-cost.md carried stand-in capacitors for
+        the slicers' and demultiplexers' clock pins (benches/blocks/pll_step.py CLOCK_LOADS) and
+        aimed the reference at the rotator bench's lock point without a check: on the real loads
+        I came 4.7-10.6 ps later in the lane's first periods and the lane's lock lay 0.1-13.0 ps
+        past the aim (tt, ff, ss), so the acquisition began with a phase kick and took 12-26
+        reference periods.
+        A start of the pump from 0 V (uic) in the lane itself kicked vctl up by some 40 mV in the
+        first nanosecond (the pump's gate g at 0 V: both pmos pumps fully on), the ring some 8 %
+        fast, and the PLL then slipped cycles (design runs build/dev/l1_tt and l2_tt of
+        2026-12-20, docs/failures/lane-acquisition-start.md): vctl is held in these runs.
+        Returns the lane's reference start (s, within a period) and the held run's last node
+        voltages of the clocking (start_state_of) under their names in the lane. The lane's
+        reference continues the held run's, moved by the pump's correction
+        (refclk.continued_source_line: START_HELD_PERIODS whole periods later, its edge before
+        t = 0 included, so no edge is missing: a reference that stood low for its first 0.7 ns
+        left the phase detector unbalanced and kicked vctl, design run build/dev/l4_tt,
         docs/failures/lane-acquisition-start.md)."""
         t_ref = 1 / F_REF_HZ
-        # pll_step.first_start, with this run's one bias point
-        first = ("\n".join([ring_start(self.run.vdd), pll_step.START_CLOCKS, common_bias_ic(self.bias_point())]), True)
-        spice_run.simulate(self.run, "lane_probe", pll_step._deck(band, phase, pll_step.RING_PART, vctl_v, 0.0,
-                                                                  pll_step.PROBE_PERIODS, first, "lane_probe",
-                                                                  ["v(i1)", "v(c0)"]))
+        spice_run.simulate(self.run, "lane_probe", self.start_deck(band, phase, thr_codes, vctl_v, 0.0, pll_step.PROBE_PERIODS,
+                                                                   "lane_probe", ["v(i1)", "v(c0)"]))
         probe = common_read(self.run, "lane_probe.dat", ["v(i1)", "v(c0)"])
         i_last = common_rising_edges(self.run, probe, "i1", after_s=probe["time"][-1] - t_ref)[-1]
         lock_after_i_s = self.lock_point_after_i_s(phase)
         start = float((i_last + lock_after_i_s - refclk.EDGE_S / 2) % t_ref)
-        spice_run.simulate(self.run, "lane_held", pll_step._deck(band, phase, pll_step.RING_PART + pll_step.LOOP_PART,
-                                                                 vctl_v, start, pll_step.HELD_PERIODS, first, "lane_held",
-                                                                 ["v(i1)", "v(c0)", "v(ref)"], state_file=True))
-        state = pll_step._state(self.run, "lane_held")
+        spice_run.simulate(self.run, "lane_held", self.start_deck(band, phase, thr_codes, vctl_v, start, START_HELD_PERIODS,
+                                                                  "lane_held", ["v(i1)", "v(c0)", "v(ref)", "ivctl"],
+                                                                  state_file=True))
+        held = common_read(self.run, "lane_held.dat", ["v(i1)", "v(c0)", "v(ref)", "ivctl"])
+        pump_a = pump_means_a(held["time"], held["ivctl"], t_ref)
+        icp = self.blocks["rotator"]["icp_a_per_s"]
+        correction_s = float(np.mean(pump_a[-START_PUMP_PERIODS:])) / icp
+        lane_start = float((start + correction_s) % t_ref)
+        nets = clocking_nets(self.lane_sp)
+        state = {node: volts for node, volts in pll_step._state(self.run, "lane_held").items() if start_state_of(node, nets)}
         state["vctl"] = vctl_v
-        self.say(f"lane: the probe's I rises at {i_last * 1e9:.4f} ns; the reference's lock point lies "
+        self.say(f"lane: the probe's I rises at {i_last * 1e9:.4f} ns; the rotator bench's lock point lies "
                  f"{lock_after_i_s * 1e12:.1f} ps after I, so the held run's reference starts at {start * 1e12:.1f} ps; "
-                 f"{len(state)} node voltages of it start the lane")
-        return start, self.in_lane(state)
+                 f"its mean current into vctl a period {', '.join(f'{a * 1e9:+.1f}' for a in pump_a)} nA, "
+                 f"{correction_s * 1e12:+.2f} ps of reference at {icp:.4g} A/s: the lane's reference starts at "
+                 f"{lane_start * 1e12:.1f} ps, its lock {(lock_after_i_s + correction_s) * 1e12:.1f} ps after I; "
+                 f"{len(state)} node voltages of the held run start the lane")
+        self.start_figures = dict(lock_after_i_rotator_s=lock_after_i_s, correction_s=correction_s, pump_a=list(pump_a))
+        return lane_start, self.in_lane(state)
 
     @staticmethod
     def in_lane(state):
-        """A clock run's node voltages (benches/blocks/pll_step.py's decks, which place the lane's
-        instances on the lane's own nets) under the names they have in the lane's deck."""
+        """A clock run's node voltages (benches/blocks/pll_step.py's decks and start_deck, which
+        place the lane's instances on the lane's own nets) under the names they have in the
+        lane's deck."""
         return {(node if node in LANE_TOP_NETS or node.startswith(LANE_TOP_PREFIXES) else f"xlane.{node}"): volts
                 for node, volts in state.items()}
 
@@ -498,7 +602,7 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
             self.say(f"lane: {periods} reference periods: c0 drift {lock['drift_ps']:+.2f} ps and vctl {lock['vctl_v']:.4f} V "
                      f"(trend {lock['vctl_trend_mv']:+.2f} mV) over the last {LOCKED_REF_PERIODS}"
                      f"{' (within ' + format(ACQUIRE_DRIFT_PS, '.2f') + ' ps, ' + str(held) + ' in a row)' if held else ''}"
-                     f"{' (settled: acquired)' if lock['locked'] else ''}")
+                     f"{' (settled: acquired)' if lock['locked'] else ''}; the bench's CPU so far {cpu_s():.0f} s")
             if lock["locked"] or periods >= ACQUIRE_MAX_REF_PERIODS:
                 break
             periods += LOCK_CHECK_PERIODS
@@ -793,7 +897,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None):
     delay_s = front["t0_s"] + int(np.argmax(front["pulse_v"])) * front["dt_s"]   # launch mid-edge to the cursor
     # the transmitter placed for a lock after ACQUIRE_EXPECTED_REF_PERIODS (the compared window's middle then)
     tx_after_ref_s = codes["plant_state"]["tx_after_ref_s"]
-    t_ref_start_s, clock_state = lane.clock_start(band, phase, vctl)
+    t_ref_start_s, clock_state = lane.clock_start(band, phase, thr, vctl)
     t_window_s = t_ref_start_s + ACQUIRE_EXPECTED_REF_PERIODS / F_REF_HZ + (SETTLE_SYMBOLS + CHECK_SYMBOLS / 2) * UI_S + delay_s
     t_first_s = t_first_for(tx_after_ref_s, t_window_s, REF_PPM, t_ref_start_s)
     lane.say(f"the transmitter continues from the training's end: first launch at {t_first_s * 1e12:.2f} ps")
