@@ -27,8 +27,9 @@ The steps, top to bottom:
      sent symbols: the logic sees the plant's slicer decisions only.
   4. (lane) The whole transistor lane at the logic's codes, in one transient through ngspice's
      shared library (Lane.lane_run): from its operating point around the clocking's state at
-     the end of a held run (Lane.clock_start: vctl held at the logic's voltage, the reference at
-     its lock point against I; .ic only as a start, released at t = 0), the transmitter sending,
+     the end of a held run (Lane.clock_start: the clocking on the lane's real clock loads, vctl
+     held at the logic's voltage, the reference at its lock point against I as the held run's
+     mean pump current places it; .ic only as a start, released at t = 0), the transmitter sending,
      the PLL closed throughout, on the data path's real clock loads; the run halts every
      LOCK_CHECK_PERIODS to read the lock rule and goes on, once it holds, for SETTLE_SYMBOLS and
      CHECK_SYMBOLS compared symbols: the data run is the acquisition continued.
@@ -70,6 +71,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import resource
 import sys
 
@@ -162,10 +164,14 @@ DATA_DEMUX = [("A", 0, "din4", "din12"), ("A", 1, "din5", "din13"), ("A", 2, "di
 LANE_TOP_NETS = {"ibias", "clk_2g", *(f"din{k}" for k in range(16))}
 LANE_TOP_PREFIXES = ("xib.",)
 # The clock start's runs (Lane.start_deck, Lane.clock_start): the lane's clocking on its real clock
-# loads. START_CLOCKING's node voltages at the held run's end start the lane (the loads' own nodes are
-# left to the lane's operating point, as before attempt 3 of docs/failures/lane-cost.md).
+# loads (attempt 3 of docs/failures/lane-cost.md).
 START_CLOCKING = pll_step.RING_PART + pll_step.LOOP_PART
 START_LOADS = [f"Xdac{k}" for k in range(8)] + [f"Xsl{k}" for k in range(8)] + [f"Xdm{k}" for k in range(8)]
+# The lane's .ic: every node of the held run's clocking and of its loads (the slicers', demultiplexers'
+# and DACs' own, so that the lane's operating point does not set the loads at a DC state of their own
+# and their first cycle does not kick the clock buffers; attempt 3, second run).
+START_STATE_PARTS = START_CLOCKING + START_LOADS + ["Xbias"]
+QUIET_INPUTS = {"sp", "sn"}
 START_HELD_PERIODS = 3         # the held run's reference periods (a count)
 START_PUMP_PERIODS = 1         # ... of which the last this many give the pump's mean current
 PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", "clk_2g", "xlane.i2b")}
@@ -282,20 +288,37 @@ def pump_means_a(t_s, i_a, t_ref_s):
     return np.diff(np.interp(bounds, t_s, q_c)) / np.diff(bounds)
 
 
-def clocking_nets(lane_sp):
-    """The nets of the lane's clocking (START_CLOCKING and the bias block, as lane_sp places them)
-    that are a state of the PLL: not a supply, a tie, the reference or a control pin."""
+def locked_start_s(start_s, pump_a, icp_a_per_s):
+    """(the reference's start at lock, the move) from a held run whose reference started at
+    start_s and whose mean current into vctl (held) was pump_a: a current into vctl is a c0 late
+    against the reference (rotator icp_a_per_s: A per second of c0 lateness), that is a
+    reference early against its lock, which therefore lies pump_a / icp_a_per_s later; the start
+    modulo a reference period. Linear in the current: the XOR pump's mean current has the slope
+    4 I about its zero (circuits/xor_cp.sp), and past the nearer of the two bends of its region,
+    d quarter periods (250 ps) from the zero, a slope 8 I d off it; so a start e ps past such a
+    bend reads the lock at most 2 d (e - 250 d) ps off, at most e^2 / 500 ps (0.8 ps for a start
+    20 ps from the lock)."""
+    if not icp_a_per_s > 0:
+        raise spice_run.BenchError(f"the pump's gain {icp_a_per_s} A/s is not positive")
+    move_s = pump_a / icp_a_per_s
+    return float((start_s + move_s) % (1 / F_REF_HZ)), float(move_s)
+
+
+def start_nets(lane_sp):
+    """The nets of the held run's instances (START_STATE_PARTS, as lane_sp places them) that are
+    a state of the lane: not a supply, a tie (the band, rotator and threshold codes, hold), the
+    reference or the slicers' quiet data inputs sp, sn (the lane's CTLE sets those)."""
     nets = set()
-    for line in lane_lines(START_CLOCKING + ["Xbias"], lane_sp).split("\n"):
+    for line in lane_lines(START_STATE_PARTS, lane_sp).split("\n"):
         nets.update(line.split()[1:-1])
-    return {net for net in nets if net not in pll_step.FIXED_NETS}
+    return {net for net in nets if net not in pll_step.FIXED_NETS and net not in QUIET_INPUTS
+            and not re.fullmatch(r"t\d_\d", net)}
 
 
 def start_state_of(node, nets):
-    """True for a node of the held run (a name of its state file) that belongs to the lane's
-    clocking: one of its nets, or a node inside one of its instances, the bias block or the
-    bench's bias source."""
-    inside = tuple(f"{name.lower()}." for name in START_CLOCKING + ["Xbias"]) + LANE_TOP_PREFIXES
+    """True for a node of the held run (a name of its state file) that starts the lane: one of
+    start_nets, or a node inside one of START_STATE_PARTS or the bench's bias source."""
+    inside = tuple(f"{name.lower()}." for name in START_STATE_PARTS) + LANE_TOP_PREFIXES
     return node in nets or node.startswith(inside)
 
 
@@ -411,9 +434,12 @@ echo rx_cm_v = $&v(padp)
         the slicers' data inputs sp, sn quiet at the front end's measured output common mode
         (blocks front_end cm_v), vctl held at vctl_v by the bench (Vctl_held: the pump's current
         is its current), the reference started at t_ref_delay_s; from a start with uic (the ring's
-        taps set apart, c0 and c180 decided, the bias block at its operating point), `periods`
-        reference periods. ivctl: the current into vctl (A). A start of the lane, none of the
-        IP's figures."""
+        taps set apart, c0 and c180 decided, the bias block at its operating point, the pump's
+        slow node nd, which its balancing amplifier holds a few mV from vctl, at vctl: from 0 V
+        the mean current into vctl read 15.2, 7.3, 2.1, 0.94, 0.75, 0.74 uA over the first six
+        periods, with nd at vctl 1.22, 0.68, 0.64, 0.67 uA, scratch runs build/dev/l3_check of
+        2026-12-21 at tt, the reference some 10 ps from its lock), `periods` reference periods.
+        ivctl: the current into vctl (A). A start of the lane, none of the IP's figures."""
         t_stop = periods / F_REF_HZ
         cm_v = self.blocks["front_end"]["cm_v"]
         tied = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
@@ -475,7 +501,7 @@ wrdata {name}.dat {' '.join(vectors)}
         fast, and the PLL then slipped cycles (design runs build/dev/l1_tt and l2_tt of
         2026-12-20, docs/failures/lane-acquisition-start.md): vctl is held in these runs.
         Returns the lane's reference start (s, within a period) and the held run's last node
-        voltages of the clocking (start_state_of) under their names in the lane. The lane's
+        voltages of the clocking and its loads (start_state_of) under their names in the lane. The lane's
         reference continues the held run's, moved by the pump's correction
         (refclk.continued_source_line: START_HELD_PERIODS whole periods later, its edge before
         t = 0 included, so no edge is missing: a reference that stood low for its first 0.7 ns
@@ -494,9 +520,8 @@ wrdata {name}.dat {' '.join(vectors)}
         held = common_read(self.run, "lane_held.dat", ["v(i1)", "v(c0)", "v(ref)", "ivctl"])
         pump_a = pump_means_a(held["time"], held["ivctl"], t_ref)
         icp = self.blocks["rotator"]["icp_a_per_s"]
-        correction_s = float(np.mean(pump_a[-START_PUMP_PERIODS:])) / icp
-        lane_start = float((start + correction_s) % t_ref)
-        nets = clocking_nets(self.lane_sp)
+        lane_start, correction_s = locked_start_s(start, float(np.mean(pump_a[-START_PUMP_PERIODS:])), icp)
+        nets = start_nets(self.lane_sp)
         state = {node: volts for node, volts in pll_step._state(self.run, "lane_held").items() if start_state_of(node, nets)}
         state["vctl"] = vctl_v
         self.say(f"lane: the probe's I rises at {i_last * 1e9:.4f} ns; the rotator bench's lock point lies "

@@ -315,3 +315,64 @@ def test_acquisition_stops_only_on_a_settled_drift():
     assert [k for k in range(len(tt)) if lane.acquired(tt[:k + 1])] == [len(tt) - 1]
     assert not lane.acquired([-6.54, +0.28])
     assert not lane.acquired([+0.5])
+
+
+def test_the_clock_starts_runs_carry_the_lanes_real_clock_loads(tmp_path):
+    """Attempt 3 of docs/failures/lane-cost.md: the probe and the held run place every threshold
+    DAC, slicer and demux12 of circuits/rx_lane.sp on the lane's own nets (the stand-in capacitors
+    of benches/blocks/pll_step.py CLOCK_LOADS moved I by 4.7-10.6 ps against the lane), the
+    thresholds at the logic's codes LSB first, the data inputs quiet, vctl held, no loop filter,
+    and the pump's slow node nd started at vctl (from 0 V its mean current took 4-5 periods to
+    settle, build/dev/l3_check of 2026-12-21)."""
+    run = type("Run", (), {"vdd": 0.7, "folder": tmp_path})()
+    bench = lane.Lane(run, None, {"front_end": {"cm_v": 0.52}})
+    bench._bias = {"ibias_v": 0.33, "nbias_v": 0.34, "pbias_v": 0.45}
+    thr = [5, 128, 250, 128, 6, 128, 251, 128]
+    deck = bench.start_deck(13, 255, thr, 0.3735, 0.2e-9, 3, "lane_held", ["v(i1)", "ivctl"], state_file=True)
+    lane_text = (ROOT / "circuits" / "rx_lane.sp").read_text().split("\n")
+    for k in range(8):
+        for name in (f"Xdac{k}", f"Xsl{k}", f"Xdm{k}"):
+            placed = [line for line in lane_text if line.split()[:1] == [name]]
+            assert placed and placed[0] in deck.split("\n"), name
+        for j in range(8):
+            assert f"Vtie_t{k}_{j} t{k}_{j} 0 {{vdd*{(thr[k] >> j) & 1}}}" in deck
+    assert not re.search(r"^Xlf\b", deck, re.M) and "Cl_c0 " not in deck
+    assert re.search(r"^Vctl_held vctl 0 0\.373500$", deck, re.M)
+    assert re.search(r"^Vsp sp 0 0\.520000$", deck, re.M) and re.search(r"^Vsn sn 0 0\.520000$", deck, re.M)
+    assert ".ic v(xxorcp.nd)=0.373500" in deck and " uic\n" in deck and "wrdata lane_held_state.dat all" in deck
+
+
+def test_the_lane_starts_from_the_held_runs_clocking_and_loads():
+    """The lane's .ic takes the held run's clocking and its loads (their nets and the nodes inside
+    their instances, the bias block's and the bench's bias source), never the ties, the reference
+    or the quiet inputs sp, sn (the lane's CTLE sets those)."""
+    nets = lane.start_nets(ROOT / "circuits" / "rx_lane.sp")
+    kept = ["c0", "c180", "clk_2g", "i2b", "q2", "q2b", "i1", "q1", "pa", "ia", "vctl", "r0", "nbias", "ibias",
+            "th0p", "s0q", "s7qb", "din4", "xring.n1", "xcb0.x", "xdiv1.a", "xxorcp.g", "xxorcp.nd", "xcpdac.t",
+            "xbias.a", "xib.n", "xsl0.da", "xdm0.m", "xdac0.lp0"]
+    dropped = ["sp", "sn", "t0_0", "t7_7", "b0", "p7", "hold", "ref", "ref_src", "vdd", "vss", "ivctl", "padp",
+               "xctle.a", "xterm.cm", "xlf.vc1"]
+    assert all(lane.start_state_of(node, nets) for node in kept)
+    assert not any(lane.start_state_of(node, nets) for node in dropped)
+    assert lane.Lane.in_lane({"din4": 0.7, "s0q": 0.7})["din4"] == 0.7
+    assert lane.Lane.in_lane({"s0q": 0.7})["xlane.s0q"] == 0.7
+
+
+def test_pump_means_a_by_whole_reference_periods():
+    t_ref = 1 / lane.F_REF_HZ
+    t = np.sort(np.concatenate([np.linspace(0, 3 * t_ref, 1201), np.array([0.3, 1.7, 2.2]) * t_ref]))
+    assert lane.pump_means_a(t, np.full(t.size, 1e-6), t_ref) == pytest.approx([1e-6] * 3)
+    second = np.where((t > t_ref) & (t < 2 * t_ref), 2e-6, 0.0)
+    assert lane.pump_means_a(t, second, t_ref) == pytest.approx([0.0, 2e-6, 0.0], abs=1e-8)   # a step edge: half a grid step
+
+
+def test_the_lanes_reference_moves_by_the_held_pump_current():
+    """A current into vctl is a c0 late, a reference early against its lock: the lock lies
+    I / icp later (the rotator bench's sign, benches/blocks/rotator.py measure_rotator)."""
+    t_ref = 1 / lane.F_REF_HZ
+    start, move = lane.locked_start_s(0.2e-9, 0.7e-6, 70e3)
+    assert move == pytest.approx(10e-12) and start == pytest.approx(0.21e-9)
+    start, move = lane.locked_start_s(5e-12, -0.7e-6, 70e3)
+    assert move == pytest.approx(-10e-12) and start == pytest.approx(t_ref - 5e-12)
+    with pytest.raises(lane.spice_run.BenchError, match="not positive"):
+        lane.locked_start_s(0.2e-9, 0.7e-6, 0.0)
