@@ -452,10 +452,7 @@ echo rx_cm_v = $&v(padp)
                [("hold", 0)]
         loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
         first = "\n".join([ring_start(self.run.vdd), pll_step.START_CLOCKS, common_bias_ic(self.bias_point()),
-                           f".ic v(vctl)={vctl_v:.6f} v(xxorcp.nd)={vctl_v:.6f}",
-                           # the loop filter's hold off: holdb high, its pull nodes at vctl (from 0 V
-                           # holdb turns the pull-up on and vctl rises towards the supply)
-                           f".ic v(xlf.holdb)={self.run.vdd:.6f} v(xlf.pu)={vctl_v:.6f} v(xlf.pd)={vctl_v:.6f}"])
+                           f".ic v(vctl)={vctl_v:.6f} v(xxorcp.nd)={vctl_v:.6f}"])
         state = f"linearize\nwrdata {name}_state.dat all" if state_file else ""
         return f"""
 {parts_includes(["bias_source.sp"])}
