@@ -428,22 +428,18 @@ echo rx_cm_v = $&v(padp)
 
     def start_deck(self, band, phase, thr_codes, vctl_v, t_ref_delay_s, periods, name, vectors, state_file=False):
         """The deck of the clock start's runs (clock_start): the lane's clocking (START_CLOCKING:
-        the ring, its buffers, both dividers, quad_mux, cp_dac, xor_cp) and loop filter on the
+        the ring, its buffers, both dividers, quad_mux, cp_dac, xor_cp; no loop filter) on the
         lane's real clock loads (START_LOADS: every threshold DAC at the logic's code, slicer and
         demux12 as the lane places them, the logic's pin loads on din and clk_2g as in lane_run),
         the slicers' data inputs sp, sn quiet at the front end's measured output common mode
-        (blocks front_end cm_v), C1's node vc1 held at vctl_v by the bench (Vc1_held: its mean
-        current over a period is the pump's; vctl carries the pump's ripple on R1 and C2 as in
-        the lane, so the held state hands it over: with vctl itself held, the first runs of
-        attempt 3 started the lane with vctl at its mean instead, and at ff vctl fell 7 mV in the
-        first 0.25 ns and c0 came 3-4 ps late within four edges, signoff sim run build/dev/l3_ff of
-        2026-12-21), the reference started at t_ref_delay_s; from a start with uic (the ring's
+        (blocks front_end cm_v), vctl held at vctl_v by the bench (Vctl_held: the pump's current
+        is its current), the reference started at t_ref_delay_s; from a start with uic (the ring's
         taps set apart, c0 and c180 decided, the bias block at its operating point, the pump's
-        slow node nd, which its balancing amplifier holds a few mV from vctl, and vctl at vctl_v: from 0 V
+        slow node nd, which its balancing amplifier holds a few mV from vctl, at vctl: from 0 V
         the mean current into vctl read 15.2, 7.3, 2.1, 0.94, 0.75, 0.74 uA over the first six
         periods, with nd at vctl 1.22, 0.68, 0.64, 0.67 uA, scratch runs build/dev/l3_check of
         2026-12-21 at tt, the reference some 10 ps from its lock), `periods` reference periods.
-        ivctl: the current from vctl into C1's node (A). A start of the lane, none of the IP's figures."""
+        ivctl: the current into vctl (A). A start of the lane, none of the IP's figures."""
         t_stop = periods / F_REF_HZ
         cm_v = self.blocks["front_end"]["cm_v"]
         tied = [(f"b{k}", bit) for k, bit in enumerate(bits_of(band, 5))] + \
@@ -452,7 +448,7 @@ echo rx_cm_v = $&v(padp)
                [("hold", 0)]
         loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
         first = "\n".join([ring_start(self.run.vdd), pll_step.START_CLOCKS, common_bias_ic(self.bias_point()),
-                           f".ic v(vctl)={vctl_v:.6f} v(xxorcp.nd)={vctl_v:.6f}"])
+                           f".ic v(xxorcp.nd)={vctl_v:.6f}"])
         state = f"linearize\nwrdata {name}_state.dat all" if state_file else ""
         return f"""
 {parts_includes(["bias_source.sp"])}
@@ -460,20 +456,19 @@ echo rx_cm_v = $&v(padp)
 {blocks_common.bias_lines()}
 {ties(tied)}
 {blocks_common.ref_lines(t_ref_delay_s)}
-{lane_lines(START_CLOCKING + ["Xlf"] + START_LOADS, self.lane_sp)}
+{lane_lines(START_CLOCKING + START_LOADS, self.lane_sp)}
 * the slicers' data inputs quiet, at the front end's output common mode
 Vsp sp 0 {cm_v:.6f}
 Vsn sn 0 {cm_v:.6f}
 * the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
 {loads}
 Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
-* C1's node held at the logic's vctl: vctl on R1 and C2, with the pump's ripple on it
-Vc1_held xlf.vc1 0 {vctl_v:.6f}
+Vctl_held vctl 0 {vctl_v:.6f}
 * the start: uic from these node voltages, every other node at 0 V
 {first}
 .control
 tran {1 / F_REF_HZ:.9e} {t_stop:.9e} 0 {T_STEP_S:.1e} uic
-let ivctl = i(vc1_held)
+let ivctl = i(vctl_held)
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat {' '.join(vectors)}
@@ -483,11 +478,11 @@ wrdata {name}.dat {' '.join(vectors)}
 
     def clock_start(self, band, phase, thr_codes, vctl_v):
         """The clocking's start for the lane's run, from two helper runs of start_deck (the
-        lane's clocking on its real clock loads, the data inputs quiet, C1 held at the logic's
-        vctl; their figures are where the bench's own reference starts and node voltages for
+        lane's clocking on its real clock loads, the data inputs quiet, vctl held at the logic's
+        voltage; their figures are where the bench's own reference starts and node voltages for
         an .ic, none of the IP's), at the logic's band, rotator code, threshold codes and vctl:
-          lane_probe  pll_step.PROBE_PERIODS reference periods, the reference at any phase (C1
-                      is held: the ring and the dividers hardly see it): I's phase;
+          lane_probe  pll_step.PROBE_PERIODS reference periods, the reference at any phase (vctl
+                      is held: the ring and the dividers do not see it): I's phase;
           lane_held   START_HELD_PERIODS periods from the same start, the reference started so
                       that its mid-edges fall at the rotator bench's lock point against I
                       (lock_point_after_i_s); its mean current into vctl over the last
@@ -528,6 +523,7 @@ wrdata {name}.dat {' '.join(vectors)}
         lane_start, correction_s = locked_start_s(start, float(np.mean(pump_a[-START_PUMP_PERIODS:])), icp)
         nets = start_nets(self.lane_sp)
         state = {node: volts for node, volts in pll_step._state(self.run, "lane_held").items() if start_state_of(node, nets)}
+        state["vctl"] = vctl_v
         self.say(f"lane: the probe's I rises at {i_last * 1e9:.4f} ns; the rotator bench's lock point lies "
                  f"{lock_after_i_s * 1e12:.1f} ps after I, so the held run's reference starts at {start * 1e12:.1f} ps; "
                  f"its mean current into vctl a period {', '.join(f'{a * 1e9:+.1f}' for a in pump_a)} nA, "

@@ -321,8 +321,8 @@ def test_the_clock_starts_runs_carry_the_lanes_real_clock_loads(tmp_path):
     """Attempt 3 of docs/failures/lane-cost.md: the probe and the held run place every threshold
     DAC, slicer and demux12 of circuits/rx_lane.sp on the lane's own nets (the stand-in capacitors
     of benches/blocks/pll_step.py CLOCK_LOADS moved I by 4.7-10.6 ps against the lane), the
-    thresholds at the logic's codes LSB first, the data inputs quiet, C1's node held (vctl on R1
-    and C2, its ripple handed over to the lane), and vctl and the pump's slow node nd started at vctl (from 0 V its mean current took 4-5 periods to
+    thresholds at the logic's codes LSB first, the data inputs quiet, vctl held, no loop filter,
+    and the pump's slow node nd started at vctl (from 0 V its mean current took 4-5 periods to
     settle, build/dev/l3_check of 2026-12-21)."""
     run = type("Run", (), {"vdd": 0.7, "folder": tmp_path})()
     bench = lane.Lane(run, None, {"front_end": {"cm_v": 0.52}})
@@ -336,10 +336,10 @@ def test_the_clock_starts_runs_carry_the_lanes_real_clock_loads(tmp_path):
             assert placed and placed[0] in deck.split("\n"), name
         for j in range(8):
             assert f"Vtie_t{k}_{j} t{k}_{j} 0 {{vdd*{(thr[k] >> j) & 1}}}" in deck
-    assert re.search(r"^Xlf\s+vctl hold", deck, re.M) and "Cl_c0 " not in deck and "Vctl_held" not in deck
-    assert re.search(r"^Vc1_held xlf\.vc1 0 0\.373500$", deck, re.M) and "let ivctl = i(vc1_held)" in deck
+    assert not re.search(r"^Xlf\b", deck, re.M) and "Cl_c0 " not in deck
+    assert re.search(r"^Vctl_held vctl 0 0\.373500$", deck, re.M)
     assert re.search(r"^Vsp sp 0 0\.520000$", deck, re.M) and re.search(r"^Vsn sn 0 0\.520000$", deck, re.M)
-    assert ".ic v(vctl)=0.373500 v(xxorcp.nd)=0.373500" in deck and " uic\n" in deck and "wrdata lane_held_state.dat all" in deck
+    assert ".ic v(xxorcp.nd)=0.373500" in deck and " uic\n" in deck and "wrdata lane_held_state.dat all" in deck
 
 
 def test_the_lane_starts_from_the_held_runs_clocking_and_loads():
