@@ -80,3 +80,83 @@ demultiplexers and dividers as in the lane, the data inputs quiet; starts, none 
 figures), and the lock point read in the held run from its mean pump current (the XOR pump's gain,
 rotator.icp_a_per_s), or the rotator bench on the same real loads; then the acquisition starts
 within a picosecond or two of its lock at every corner.
+
+## Attempt 3: the clock start on the lane's real clock loads, its lock point from the held run's pump current
+
+**Built** (benches/lane.py: Lane.start_deck, Lane.clock_start, locked_start_s, pump_means_a,
+start_nets). The probe and the held run place the lane's clocking with every threshold DAC (at the
+logic's codes), slicer and demux12 as circuits/rx_lane.sp places them, the logic's pin loads on din
+and clk_2g, the slicers' data inputs sp, sn quiet at the front end's output common mode (blocks
+front_end cm_v); vctl held by the bench, the pump's slow node nd started at vctl. The held run (3
+reference periods) aims the reference at the rotator bench's lock point after I, as before; its mean
+current into vctl over the last period, over the pump's gain (rotator icp_a_per_s), moves the lane's
+reference by I / icp (later for a current into vctl: a c0 late). With nd from 0 V that current took
+4-5 periods to settle (15.2, 7.3, 2.1, 0.94, 0.75, 0.74 uA), with nd at vctl 1.22, 0.68, 0.64, 0.67
+uA (scratch runs build/dev/l3_check of 2026-12-21 at tt, the reference some 10 ps from its lock).
+
+**Seen** (signoff sim runs of 2026-12-21 in branch i14-lane3's worktree at commit b0fa871, a machine
+shared with the lead and five helpers: load average 13-27 while they ran):
+
+| run | corner | pump current a period (nA) | move | acquisition, drift at 8, 10 ... (ps) | periods (attempt 2) | lane_cpu_s (load at end) |
+|---|---|---|---|---|---|---|
+| build/dev/l3_ss2 | ss, wires doubled | +634, +1060, +988 | +14.97 ps | -3.16, -1.28, -0.32, +0.06, +0.14 | 16 (26) | 1395.3 (23.8) |
+| build/dev/l3_ff | ff | +1660, +149, +39 | +0.54 ps | -6.06, -5.25, -4.17, -3.06, -1.98, -1.16, -0.56, +0.03, +0.60, +0.83 | 26 (24) | 1807.6 (17.6) |
+| build/dev/l3_tt | tt | +759, +156, +124 | +1.74 ps | -4.70, -5.15, -4.09, -3.00, -2.05, -1.47, -1.11 | 20 (12) | stopped at 20 periods (1054 CPU s so far) to free a core |
+
+Every lane row met at ss with doubled wires and at ff: 0 symbol errors in 130, lock drift +0.57 and
++0.43 ps over the compared window, least eye 104.9 mV (ss, doubled wires), model agreement 3.5 / 2.3 %
+(ss). At ss the start lay where it was aimed: the lane's first reference periods read 313.0, 312.4,
+313.9 ps after I against the held run's 315.1 ps, and the lane settled at 313.6-314.8 ps. At ff it
+did not: 257.8, 258.3, 259.8, 261.0 ps after I in the first periods against the held run's 263.5 ps,
+settled at 263.4-264.5 ps, so the loop's lock point was right and the hand-over moved I by some 6 ps.
+The held run's last c0 edges carried on at their period against the lane's first ones: +0.56, +2.88,
++2.73, +4.17, +3.18, +3.95 ps (c0 late within four edges), and the lane's vctl stood at 354.2 mV on
+average over 0.10-0.25 ns (least 351.7 mV) against the 361.5 mV it starts at.
+With the loads' own node voltages in the lane's .ic as well (845 of the held run's nodes, not only
+the clocking's 189; signoff sim run build/dev/l3b_tt at tt, commit 8949532) the drifts were the same
+within 0.05 ps (-4.71, -5.20, -4.12, -3.02, -2.06, -1.48 ps at 8 ... 18 periods), so the loads' state
+at the hand-over is not the cause; -1.48 ps at 18 periods lay just outside the 1.48 ps band and that
+run stopped at 26 periods (+0.04 ps).
+
+**Cause.** Two left, neither a load error. (1) The hand-over of vctl: the held run holds vctl with
+an ideal source, so it has no ripple, and the lane starts vctl at its mean while its pump at once
+drives R1 and C2 (0.62 ns) from whatever point of its 2 GHz cycle the hand-over falls on; at ff vctl
+ran up to 10 mV low for some 0.2 ns and c0 came 3-4 ps late, the kick that attempt 2 put down to
+the stand-in loads. (2) The logic's vctl against the lane's lock: 0.3732 against 0.3737 V at tt
+(build/dev/l3_tt), which the loop must integrate onto C1 through the phase error (C1 dV / icp, about
+26 ps ns of it for 0.5 mV); attempt 2's start, 4.8 ps early at tt, happened to supply part of it,
+and a start at the lock phase does not. The loop then settles on its R1 C1 tail, so 16-26 periods
+where 10 are the stop rule's least. The start runs on the real loads also cost some 110 CPU s (about
+960 devices at about 25 CPU s a ns for 1.5 + 3 periods: the 1.5-period probe took 36 CPU s and a
+4-period held run 102 in build/dev/l3_check) against some 6 for the stand-in decks: at ss with
+doubled wires the bench cost 1395 CPU s (load 23.8) with 10 periods fewer than attempt 2's 1460
+(load 6.9).
+
+**Tried after, not kept** (design runs of 2026-12-21 in this worktree, the lane's first 3 periods
+only, build/dev/l3c_ff at commit ac8406f and l3e_ff, l3e_tt at 91ae621): C1's node held instead of vctl in the held run, so
+that vctl carries the ripple into the lane. The held run is then a closed loop of type 1 (R1's
+proportional path, time constant about 2.6 ns), its mean current settles towards (lock vctl -
+logic's vctl) / R1 rather than reading the phase, and in 3 periods not even that (-15.2, +1.45,
++0.80 uA at ff with the loop filter's hold started off; +11.1 ps of move, against +0.54 with vctl
+held): reverted (commits 734cc91, 360799f).
+
+**Where 900 CPU s stands.** Not reached; best figure of this attempt 1395.3 CPU s (ss with doubled
+wires, load 23.8), against 1124-1469 in the clean-clone CI run of 0b11a81 and 1232 at tt alone on
+the machine (attempt 2). What one lane costs on this bench (tt, figures of the runs above and of
+attempt 2): blocks 217-223 CPU s (ring 53-66, front end 30-31, slicer 25-26, rotator 100-110, from
+blocks_detail.json of build/dev/l3_*) and the training, together model_cpu_s 243-250; the clock
+start 6 (stand-in decks) or about 110 (real loads); the lane's operating point with its .ic some
+tens of CPU s; then about 30 CPU s a simulated ns of the whole lane: at least 10 reference periods of
+acquisition (the stop rule's 8-period window and its second check 2 periods later) and the data run's
+8 settling and 130 compared symbols with the delay and tail (about 18.3 ns). The least this
+architecture can cost is therefore about 250 + 6 + 30 x 28.3, some 1100 CPU s, with a start at the
+stand-in decks and an acquisition at its least; 900 needs about 7 ns fewer of the whole lane or
+cheaper blocks.
+
+**Next** (a rethink, this being the third attempt). The start: vctl's .ic on the ripple that the held
+run's own pump current makes on R1 and C2 at the hand-over instant, not at its mean, and the
+logic's vctl error taken as it is. The cost: the floor above is the bench's shape, not its start;
+900 CPU s needs the lane's transient some 7 ns shorter (the compared window opening on the
+acquisition's own locked window instead of after it would save up to 8 ns, a shorter lock window
+some 4) or bench lane's blocks cheaper (the rotator's record, 100-110 CPU s, now only the held run's
+first aim and the model's law), each a change of what a row or the blocks mean.
