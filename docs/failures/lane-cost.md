@@ -121,8 +121,10 @@ run stopped at 26 periods (+0.04 ps).
 **Cause.** Two left, neither a load error. (1) The hand-over of vctl: the held run holds vctl with
 an ideal source, so it has no ripple, and the lane starts vctl at its mean while its pump at once
 drives R1 and C2 (0.62 ns) from whatever point of its 2 GHz cycle the hand-over falls on; at ff vctl
-ran up to 10 mV low for some 0.2 ns and c0 came 3-4 ps late, the kick that attempt 2 put down to
-the stand-in loads. (2) The logic's vctl against the lane's lock: 0.3732 against 0.3737 V at tt
+ran up to 10 mV low for some 0.2 ns and c0 came 3-4 ps late, of the size of the 4.7-10.6 ps that
+attempt 2 put down to the stand-in loads (at ss with doubled wires, where the lane started within
+2 ps of its lock, vctl stood 1.6 mV above its start over 0-0.10 ns and 1.8 mV under it over
+0.25-0.50 ns, and c0's first six edges kept to the held run's within 0.22 ps). (2) The logic's vctl against the lane's lock: 0.3732 against 0.3737 V at tt
 (build/dev/l3_tt), which the loop must integrate onto C1 through the phase error (C1 dV / icp, about
 26 ps ns of it for 0.5 mV); attempt 2's start, 4.8 ps early at tt, happened to supply part of it,
 and a start at the lock phase does not. The loop then settles on its R1 C1 tail, so 16-26 periods
@@ -135,7 +137,7 @@ doubled wires the bench cost 1395 CPU s (load 23.8) with 10 periods fewer than a
 **Tried after, not kept** (design runs of 2026-12-21 in this worktree, the lane's first 3 periods
 only, build/dev/l3c_ff at commit ac8406f and l3e_ff, l3e_tt at 91ae621): C1's node held instead of vctl in the held run, so
 that vctl carries the ripple into the lane. The held run is then a closed loop of type 1 (R1's
-proportional path, time constant about 2.6 ns), its mean current settles towards (lock vctl -
+proportional path; about 2.6 ns by Kvco 8 GHz/V, icp 7e4 A/s and R1 2.7 k, an estimate), its mean current settles towards (lock vctl -
 logic's vctl) / R1 rather than reading the phase, and in 3 periods not even that (-15.2, +1.45,
 +0.80 uA at ff with the loop filter's hold started off; +11.1 ps of move, against +0.54 with vctl
 held): reverted (commits 734cc91, 360799f).
