@@ -104,8 +104,8 @@ shared with the lead and five helpers: load average 13-27 while they ran):
 | build/dev/l3_tt | tt | +759, +156, +124 | +1.74 ps | -4.70, -5.15, -4.09, -3.00, -2.05, -1.47, -1.11 | 20 (12) | stopped at 20 periods (1054 CPU s so far) to free a core |
 
 Every lane row met at ss with doubled wires and at ff: 0 symbol errors in 130, lock drift +0.57 and
-+0.43 ps over the compared window, least eye 104.9 mV (ss, doubled wires), model agreement 3.5 / 2.3 %
-(ss). At ss the start lay where it was aimed: the lane's first reference periods read 313.0, 312.4,
++0.43 ps over the compared window, least eye 104.9 / 78.3 mV, sampling margin 52.3 / 36.1 mV, model
+agreement 3.5 / 2.3 % and 3.2 / 6.3 % (eye height / margin; ss with doubled wires / ff). At ss the start lay where it was aimed: the lane's first reference periods read 313.0, 312.4,
 313.9 ps after I against the held run's 315.1 ps, and the lane settled at 313.6-314.8 ps. At ff it
 did not: 257.8, 258.3, 259.8, 261.0 ps after I in the first periods against the held run's 263.5 ps,
 settled at 263.4-264.5 ps, so the loop's lock point was right and the hand-over moved I by some 6 ps.
@@ -116,7 +116,9 @@ With the loads' own node voltages in the lane's .ic as well (845 of the held run
 the clocking's 189; signoff sim run build/dev/l3b_tt at tt, commit 8949532) the drifts were the same
 within 0.05 ps (-4.71, -5.20, -4.12, -3.02, -2.06, -1.48 ps at 8 ... 18 periods), so the loads' state
 at the hand-over is not the cause; -1.48 ps at 18 periods lay just outside the 1.48 ps band and that
-run stopped at 26 periods (+0.04 ps).
+run stopped at 26 periods (+0.04 ps): every lane row met (0 symbol errors in 130, lock drift -0.01 ps,
+least eye 88.1 mV, sampling margin 40.6 mV, model agreement 4.2 / 1.8 %), lane_cpu_s 1658.5 at a load
+of 10.7 as it ended (model_cpu_s 243.0, data_cpu_s_per_bit 1.83).
 
 **Cause.** Two left, neither a load error. (1) The hand-over of vctl: the held run holds vctl with
 an ideal source, so it has no ripple, and the lane starts vctl at its mean while its pump at once
