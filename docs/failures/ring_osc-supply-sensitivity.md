@@ -1,0 +1,109 @@
+# ring_osc: the ring follows its supply
+
+> Status on main: not applied. The design below is branch i21-ring (tip 5a9cd91), recorded in main's
+> history by the merge e8b85ec, which applies nothing: main's circuits/ring_osc.sp is still the ring that
+> follows its supply ("Seen" below). What stops it: bench model at ss fails in its PLL step measurement
+> (signoff/pending ring-supply-sensitivity).
+
+## Seen
+The ring's frequency at the lock point rose with vdd by 3.87 / 4.53 / 3.60 GHz/V at tt / ss / ff
+(measure_ring's df_dvdd, vdd +-5 %, in the measured blocks of tests/cases/blocks_*_measured.json;
+design probe build/dev/r21_probe/tt0, ss0, ff0 of 2026-12-21, +-20 mV at the lock bands 13 / 8 /
+19: 3.86 / 4.53 / 3.60 GHz/V). The budget's supply noise into phase was its largest random timing
+term (pending stretch-ber_timing_spare). Issue 21 asks for at most 1.5 GHz/V at every corner.
+With every wire load doubled (cwire 0.3 fF) band 16 ran faster than band 15 at tt and ff (pending
+row ring-band-order-tt-doubled).
+
+## Cause
+- The floor device Nfl (nmos_rvt, gate on vdd) carried about half the control current at the lock
+  point, and its current rose with its gate (vdd) and with its drain (vp, which moves with vdd).
+  With Nfl's gate on an ideal fixed source at the corner's vdd (a diagnosis on a copy, never a
+  design: build/dev/r21_probe/ring_fixfl*.sp) the figure fell to 1.41 / 1.99 / 0.87 GHz/V.
+- What is left comes from drains that move with vdd: Nctl's and Nfl's (on vp) and Npm's (vds =
+  vdd - vn), and from the ring's own stages. With the headers' |vgs| and the footers' vn both held
+  by ideal sources (diagnosis, build/dev/r21_probe/v4_ss) the ring alone gave +1.10 GHz/V at ss.
+- Band order: an on band switch adds its plate net's wire and the fixed part of its plate-side
+  junction besides its capacitor, the same for every bit; code 15 has four switches on, code 16
+  one, so with 0.3 fF wires code 15 carried 3 x 0.3 fF more than its binary share against the
+  0.7 fF unit.
+
+## Attempts (design probes on copies; benches/blocks/ring_osc.py ring_segments at the band
+nearest 4 GHz at vdd/2, vctl at 4 GHz, vdd +-20 mV, 2.2-period segments; 2026-12-21)
+1. A beta-multiplier reference inside the ring (nmos_lvt 2 and 8 fins, 7.5 kohm, pmos_lvt 2-fin
+   mirror, a 1 Mohm start-up resistor) for Nfl's gate (build/dev/r21_probe/v1, refdc_tt): the
+   floor's current was 29.5 / 30.5 / 31.5 uA at 0.68 / 0.70 / 0.72 V (48 uA/V, 1.6 a volt of
+   its current: the PMOS mirror's drains apart, the error amplified by the loop), and the ring gave
+   2.56 GHz/V at tt, 4.07 at ss. At 0.665 V two diodes in series leave no room for cascodes.
+   Dropped.
+2. Nfl (nmos_lvt, 6 fins) on the bias block's nbias, nothing else changed (build/dev/r21_probe/v2,
+   v2b): 0.69 GHz/V at tt (band 12), 1.92 at ss (band 8): ss over.
+3. Plus an NMOS cascode under vp with an ideal 0.5 V gate (diagnosis, v3): 0.83 at tt, 1.59 at ss.
+   A PMOS cascode on Npm alone (v6): 1.43 at tt, 1.96 at ss: no help alone.
+4. Floor on nbias, NMOS cascode Ncas with its gate on nbias, PMOS cascode on Npm, with the larger
+   Ncas of 32 fins, Nctl 3 and Nfl 8 fins (v7, more current): 0.94 at tt, 1.56 at ss: over at ss.
+   The figure grows with the starving current at the lock (a less starved ring follows the main
+   inverters' drive, which follows vdd).
+5. The same with Ncas 16, Nctl 2 and Nfl 6 fins (v5, then circuits/ring_osc.sp as real_1,
+   real_2): -0.90 at tt, +1.02 at ss, -0.58 at ff. Kept; the band capacitors then changed (Fix).
+
+## Fix
+circuits/ring_osc.sp (its header gives the sizes and table rows): Nfl is an nmos_lvt mirror of the
+bias block's NREF (gate nbias, a new port); Nctl and Nfl sink at vx under the NMOS cascode Ncas
+(gate nbias); Npm feeds Nnd through the PMOS cascode Npc, whose gate vpc is the diode Npdc fed by
+Nxc (a quarter of Nnd's current). Each band capacitor is 2^i x 0.7 fF less 0.18 fF (the plate
+net's 0.15 fF wire and the junction's 0.03 fF), so the switched capacitance is binary at the
+corners' wire load and the worst step keeps 0.25 fF with doubled wires.
+The benches that place the ring (ring_osc.ring_segments, bench ring, the ring_osc block bench) now
+place the bias block with the bench's 20 uA beside it; bench ring prints
+supply_sensitivity_ghz_per_v at its lock point (ring_osc.supply_sensitivity: vdd and vdd +-5 %,
+12-period segments read as the mean of their last 6 periods; single last periods of 2.2-period
+segments scattered by +-0.3 GHz/V between steps of 5, 10 and 20 mV, build/dev/r21_probe/real2_*;
+the mean moved by at most 0.03 GHz/V between +-2.5 and +-5 % and 12 and 24 periods at ss and tt,
+build/dev/r21_probe/sens_ss, sens_tt). measure_ring's df_dvdd_hz_per_v, which the budget's supply
+noise into phase reads, comes from the same function.
+
+## Figure after
+Bench ring under signoff sim (runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21, each with its
+cwire 0.3 fF row; the same figures from commit debdecf's bench in build/dev/r21_{tt,ss,ff}_final), supply_sensitivity_ghz_per_v at the lock point:
+
+| corner | lock band / vctl | GHz/V | cwire 0.3 fF: band / vctl, GHz/V | spare low / high | cwire 0.3 fF |
+|---|---|---|---|---|---|
+| tt | 9 / 0.3717 V | -0.860 | 8 / 0.3428 V, -0.914 | 65.6 / 18.75 % | 65.6 / 15.6 % |
+| ss | 7 / 0.3563 V | +0.478 | 6 / 0.3152 V, +0.255 | 75.0 / 15.6 % | 75.0 / 15.6 % |
+| ff | 11 / 0.3674 V | -0.799 | 10 / 0.3547 V, -0.822 | 56.25 / 18.75 % | 59.4 / 15.6 % |
+
+covers_4ghz 1 and monotonic_code 1 in all six. Left open: the figure depends on the starving
+current at the lock; at the top of the control range it is larger (3.02 GHz/V at ss, band 1 at
+vctl 0.55 V, on the patched copy below), so a lock far up the range would follow the supply more.
+The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of commit debdecf
+(build/dev/r21_fault_copy, benches/ring_bench.py --dev, nominal cwire;
+build/dev/r21_fault_ss, _tt, _ff): spare_high_pct 0 / 0 / 0 % at ss / tt / ff (limit 10 %),
+covers_4ghz 0 / 1 / 1; at ss no band reaches 4 GHz and the bench reads the supply sensitivity at
+vctl 0.55 V (lock_found 0) and prints its band rows.
+
+With this ring (commit debdecf's circuits): bench lane at tt under signoff sim (build/dev/r21_lane_tt,
+2026-12-21, its tt row alone; the doubled-wire run that signoff started beside it was stopped):
+0 symbol errors in 130, every lane row met, eye height 92.75 mV, sampling margin 44.66 mV,
+energy_per_bit 0.0859 pJ/bit (clocking 0.0248; 0.0914 and 0.0297 in the CI run of 0b11a81), lock
+band 9. Its measured ring record gives df_dvdd_hz_per_v -0.850 GHz/V and df_dtemp_hz_per_c
++2.37 MHz/C (-4.02 in tests/cases/blocks_tt_measured.json); the budget (model/budget.py) on that
+record: sigma_t 0.69 ps rms (1.96 on the old record), supply noise into phase 0.0038 UI rms,
+timing margin at 1e-12 0.125 UI (0.0525 on the old record; limit 0.1). Bench rotator at ss
+(benches/rotator_bench.py --dev --jobs 1, build/dev/r21_rot_ss): 64 codes a period, 0
+non-monotonic steps, INL 3.97 LSB, DNL 0.99 LSB, lock band 7 at 0.3563 V.
+
+Bench model at tt under signoff sim (build/dev/r21_model_tt, 2026-12-21): every model row met,
+jtran_bandwidth 7.44 MHz, jtran_peaking 0.47 dB, lock_time 13646 word clocks, drift_errors 0,
+ber1e12_voltage_margin 17.06 mV, ber1e12_timing_margin 0.125 UI (stretch row, limit 0.1; 0.0525
+in the CI run of 11c9d46), jtol_500khz 1.08 UIpp.
+
+Left open by this fix: the ring's Kvco at the lock point fell (design probes build/dev/r21_probe/real2_*,
+the lock band over vctl in 50 mV steps: about 5.1 / 3.2 / 5.7 GHz/V at tt / ss / ff, where the old
+ring had 7.3-8.0), because the floor now carries a larger share of the control current at the
+lock. circuits/loop_filter.sp was worked for 3-15 GHz/V. Bench model at ss (signoff sim,
+build/dev/r21_model_ss, 2026-12-21) then failed in measure_pll_step: "the error's tail [] ps
+(from period 15) is no decay of one sign over 3 points or more: run more periods", i.e. the
+slower closed loop has not reached its overshoot's extreme within STEP_PERIODS = 16 reference
+periods; no model row was measured at ss. Not repaired here: a larger Nctl share (Kvco up) raised
+the supply sensitivity in attempt 4, so the two have to be designed together, or pll_step given
+more periods.
