@@ -53,3 +53,30 @@
 - Not done: a lower placement density for the flow (CORE_UTILIZATION 30, PLACE_DENSITY 0.45,
   build/flow_t3) left detailed routing as costly (2533 violations after its first pass against
   2361, 23.7 CPU minutes against 25.3) and was stopped there.
+
+## Issue 14 part 4: CI within 75 minutes on 8 cores, three attempts
+
+- **Seen.** Before issue 14 the clean-clone CI run of 8b4f863 took 74.5 minutes on 8 cores and that
+  of ee90a6b 82 (the lanes on mismatched dies added). The aim is 75 minutes with the dies.
+- **Attempt 1** (bench slicer_offset in one ngspice a seed, merged): the clean-clone CI run of
+  ee90a6b took 82 minutes alone on the machine (slicer_offset 4271-4514 CPU s a corner).
+- **Attempt 2** (bench lane's one transient that stops at lock, no PLL step in its blocks, the
+  model's ring curve; merged): the clean-clone CI run of 0b11a81 took 85 minutes alone
+  (2026-12-21T06:22Z to 07:47Z: spec group 4147 s, faults 868 s); bench slicer_offset 3742-4066 CPU s
+  a corner, bench lane 1124-1469, the dies 1324-1721 each.
+- **Attempt 3** (the lane's clock start on its real clock loads, docs/failures/lane-cost.md attempt
+  3): it cost more than it saved (lane_cpu_s 1395-1808 under load, signoff sim runs build/dev/l3_*
+  of 2026-12-21 in branch i14-lane3's worktree), so it was not merged.
+- **Cause.** The spec group is bound by its CPU seconds, not by one chain: in the run of 0b11a81
+  the benches' own CPU figures add up to some 33,000 CPU s (slicer_offset about 11,600, bench lane
+  with its dies about 9,800, rotator about 4,800, flow about 3,600, model about 1,600, logic about
+  1,500), and 33,000 / 8 cores is 69 minutes, the spec group's 4147 s. The faults (868 s) and the
+  set-up and tests (about 2 minutes) come on top. 75 minutes in all needs the spec group near 58
+  minutes, some 5,600 CPU s fewer, which none of the three attempts reached: each bench's cost aim
+  (target-lane_cpu_s, target-slicer_offset_cpu_s) stayed out of reach in its own shape.
+- **Next.** Issue 22 part 6 takes CI's 75 minutes up again, with bench rotator at 600 CPU s a corner
+  (its clocks from a bench source through 50 ohm into the dividers instead of the free-running
+  ring: some 2,400 CPU s of the 4,800) as its first lever. Issue 21 adds the drift tour's block
+  measurements (88-140 CPU s a corner of bench model) and the noisy lane at ff (about 1,700 CPU s,
+  design run build/dev/nz_ff of 2026-12-21), so the next run's minutes grow first: README says what
+  this stop's clean-clone CI run took.
