@@ -118,7 +118,8 @@ the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "m
 The common mode keeps the DC gain below the feedforward's corner (about 70 MHz), and rx_term
 terminates the common mode only through its 2 pF, so the pads see twice the transmitter's
 matched-load common mode at low frequency (tx_cm_to_pad_cm_dc_db +6.0). Issue 21's noisy lane
-(30 mV rms at the transmitter, 2 mV rms on vdd) is not built yet (`signoff/pending`).
+(at least 30 mV rms at the transmitter, 2 mV rms on vdd) runs in bench lane at ff: "The lane under
+noise", below.
 
 ## The logic (rtl/)
 
