@@ -952,16 +952,18 @@ def bench_steps(bench, run, cpu_start):
             try:
                 # 4 and 5. the transistor lane from the logic's codes, and its figures
                 figures.update(lane_steps(run, log, blocks, codes))
+                # the nominal lane's CPU seconds: this process (the lane's ngspice runs in it) and
+                # its finished children (the blocks' ngspice runs, Icarus), read before the noisy
+                # lane's process is waited for (a waited child's CPU joins RUSAGE_CHILDREN: the
+                # clean-clone CI run of f51576d printed 2834 at ff, the noisy lane's 1433 within it)
+                figures["lane_cpu_s"] = cpu_s() - cpu_start
+                figures["load_average_1min"] = os.getloadavg()[0]
                 if noisy:
                     figures.update(finish_noisy(noisy))
             finally:
                 if noisy and noisy[0].poll() is None:
                     noisy[0].terminate()
                     noisy[0].wait()
-            # the whole bench's CPU seconds: this process (the lane's ngspice runs in it) and its
-            # children (the blocks' ngspice runs, Icarus)
-            figures["lane_cpu_s"] = cpu_s() - cpu_start
-            figures["load_average_1min"] = os.getloadavg()[0]
     return figures
 
 
