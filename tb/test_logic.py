@@ -1119,7 +1119,7 @@ async def lol_pull_beyond_reach(dut):
     # the beat swings vctl below the rail and the ring's rate about its mean: the rail reached while
     # watched, and the ring's mean offset over the 2048 word clocks (one watch window) before the flag
     last_win = [r for r in watch.rows if seen["word"] - 2048 < r["word"] <= seen["word"]]
-    mean_ppm = sum(r["ring_ppm"] for r in last_win) / len(last_win)
+    mean_ppm = sum(r["ring_ppm"] for r in last_win) / max(1, len(last_win))
     vctl_max = max(r["vctl_v"] for r in watch.rows)
     c.figures.update({"ring_mean_ppm_window_before_flag": mean_ppm, "vctl_max_watched_v": vctl_max,"band_trained": band0, "pull_hz": pull_hz, "ring_top_before_pull_hz": f_top,
                       "words_watched": last["word"], "first_out_word": watch.first_out,
@@ -1135,7 +1135,7 @@ async def lol_pull_beyond_reach(dut):
     c.check("the pull reached the sure-refusal offset (5859 ppm) while watched", watch.first_out is not None)
     flag_bound = watch.first_out + 2 * bench.WATCH_REF_CYCLES // 2 + 64 if watch.first_out is not None else None
     c.check("lol high within two watch windows (2 x 4096 reference cycles, 4096 word clocks) plus 64 word clocks "
-            "of the ring's leaving it", at_flag is not None and at_flag["word"] <= flag_bound,
+            "of the ring's leaving it", at_flag is not None and flag_bound is not None and at_flag["word"] <= flag_bound,
             lol_rise=None if at_flag is None else at_flag["word"], bound=flag_bound)
     c.check("locked fell and the sequencer left DONE", last["state"] != bench.S_DONE and last["locked"] == 0,
             last=last)
