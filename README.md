@@ -305,6 +305,13 @@ the mismatched dies). The spec group is bound by its CPU seconds over the 8 core
 (docs/failures/signoff-ci-time.md). Issue 14's aim of 75 minutes is not met after three recorded
 attempts (`signoff/pending`, target-ci_minutes); issue 22 takes it up.
 
+The planted pam4_decode fault after the mend of ec4cdb8: bench logic on a copy of ec4cdb8 with
+tests/faults/pam4_decode_inner_gray_swapped.patch applied (signoff sim run build/dev/fault_logic of
+2026-12-21 in that copy) ended with logic_failures 15 of 29 cases and no crashed case
+(lol_pull_beyond_reach FAIL), so the fault's item goes from pass to fail; on the unpatched tree
+lol_pull_beyond_reach passes (tb/run_logic.py --only, build/dev/lol_fix). No whole CI run was
+made of ec4cdb8.
+
 ## Tree
 
 `circuits/` leaf blocks and `rx_lane.sp` · `rtl/` the logic · `tb/` its cocotb bench and the
