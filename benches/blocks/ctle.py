@@ -218,13 +218,20 @@ wrdata {out}/ac{suffix}.txt mag(vod) mag(vpad)
 """
 
 
-def ac_figures(path):
-    """dc gain, 4 GHz gain and peaking, peak, -3 dB bandwidth from the wrdata of the ac deck."""
+def ac_table(path, run):
+    """The wrdata table of an ac deck (its columns: frequency, value, frequency, value, ...);
+    BenchError when the `run` wrote none or too few points."""
     if not path.is_file():
-        raise BenchError(f"the ac run wrote no {path}")
+        raise BenchError(f"the {run} run wrote no {path}")
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] < 100:
         raise BenchError(f"{path} holds too few ac points")
+    return data
+
+
+def ac_figures(path):
+    """dc gain, 4 GHz gain and peaking, peak, -3 dB bandwidth from the wrdata of the ac deck."""
+    data = ac_table(path, "ac")
     freq, vod, vpad = data[:, 0], data[:, 1], data[:, 3]
     ref = vpad[0]                       # pad differential voltage at 1 MHz
     gain_db = 20 * np.log10(vod / ref)
@@ -809,11 +816,7 @@ wrdata {out}/mode_txcm_ctle.txt mag(vocm) mag(vod) mag(vpcm) mag(vscm)
 
 def mode_table(path):
     """(freq, output cm, output differential, pads' cm, sources' cm) magnitudes of a mode deck."""
-    if not path.is_file():
-        raise BenchError(f"the mode run wrote no {path}")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[0] < 100:
-        raise BenchError(f"{path} holds too few ac points")
+    data = ac_table(path, "mode")
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
 
