@@ -70,8 +70,14 @@ thr_code_7, eye_height_model_error_pct, sampling_margin_model_error_pct, data_cp
 lane's transient, its probe and acquisition included), start_codes_from_logic (1 when the band,
 phase and threshold codes that the lane's deck drives, read back from that deck, equal the logic's
 registers at the hand-over and the deck starts the loop filter at the training's vctl; 0 when one
-differs: codes_on_deck, starts_from_logic), lane_cpu_s (the
-whole bench's CPU seconds, ngspice and Icarus included) and load_average_1min.
+differs: codes_on_deck, starts_from_logic), ctle_sat_margin_n1_mv, ctle_sat_margin_n2_mv and
+ctle_sat_margin_min_mv (issue 21, part 4: the CTLE's saturation in the lane's transient, each checked
+device's least vds from the first symbol's arrival to the run's end, less its largest vdssat in the
+CTLE block check's DC sweep run on the lane's own CTLE cell at the run's corner; lane_ctle_sat) with
+ctle_dc_sat_margin_min_mv (that sweep's own least margin), and a comment line a lane naming the
+device that sets it (ctle_sat_notes), lane_cpu_s (the whole bench's CPU seconds, ngspice and Icarus
+included) and load_average_1min. Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
+...), the noisy lane under noisy_.
 """
 
 import argparse
@@ -96,6 +102,7 @@ import spice_run  # noqa: E402
 import wave  # noqa: E402
 from common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
 from common import BOOST_BITS, BOOST_DEFAULT_CODE, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
+import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturation readers, lane_ctle_sat)
 import mismatch_lane  # noqa: E402
 import pll_step  # noqa: E402
 import lane_noise  # noqa: E402
@@ -344,6 +351,78 @@ def starts_from_logic(driven, registers, vctl_v):
     return int(codes == want and held)
 
 
+# ----------------------------------------------------------------------------- the CTLE's saturation in the lane's run
+CTLE_INSTANCE = "Xctle"          # the CTLE's instance in rx_lane (circuits/rx_lane.sp)
+CTLE_PREFIX = "xlane.xctle"      # ngspice's name of its inside in the lane's deck
+
+
+def ctle_deck_nets(metered_text, xlane_line):
+    """(cell, nets): the cell that the lane's CTLE_INSTANCE places in rx_lane_metered (metered_text,
+    the file of metered_lane) and the lane deck's names of its nets, in the ctle's port order: a net
+    that is a port of rx_lane_metered by the net that the deck's Xlane line (xlane_line,
+    lane_instance) puts on that port, any other net as xlane.<net>."""
+    lines = _joined_lines(metered_text)
+    heads = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "rx_lane_metered"]]
+    if len(heads) != 1:
+        raise spice_run.BenchError(f"the metered lane holds {len(heads)} .subckt rx_lane_metered, not one")
+    ports, found = lines[heads[0]].split()[2:], []
+    for line in lines[heads[0] + 1:]:
+        words = line.split()
+        if words[0].lower() == ".ends":
+            break
+        if words[0] == CTLE_INSTANCE:
+            found.append(words)
+    if len(found) != 1:
+        raise spice_run.BenchError(f"rx_lane_metered places {len(found)} {CTLE_INSTANCE}, not one")
+    pins = _joined_lines(xlane_line)[0].split()[1:-1]
+    if len(pins) != len(ports):
+        raise spice_run.BenchError(f"Xlane has {len(pins)} nets for the {len(ports)} ports of rx_lane_metered")
+    net_of = dict(zip(ports, pins))
+    return found[0][-1], [net_of.get(net, f"xlane.{net}") for net in found[0][1:-1]]
+
+
+def lane_ctle_sat(run, ctle, data, t_from_s):
+    """The CTLE's least saturation margin in the lane's transient, read as the CTLE's block check
+    reads its front-end run (benches/blocks/ctle.py tran_sat_results): for each checked device (no
+    switch, no MOS capacitor: ctle.is_switch) the least vds over the run after t_from_s, from the
+    node voltages the run saved (Lane.lane_run: ctle.sat_probes), less the largest vdssat of that
+    device in the block check's DC saturation sweep (ctle.dc_saturation: pad differential levels up
+    to +-300 mV) run here on this lane's own CTLE cell (a mismatched die's copy for a die) at this
+    run's corner, supply and temperature. ctle: (cell, ports, devices, nets) of Lane.lane_run.
+    Figures ctle_sat_margin_<device>_mv, ctle_sat_margin_min_mv and ctle_dc_sat_margin_min_mv (the
+    sweep's own least margin over the channel's levels, as the block check's sat_margin_min_mv);
+    (figures, the device of the least transient margin, its vdssat in V)."""
+    cell, ports, devices, nets = ctle
+    dc, _, vdssat_max = ctle_block.dc_saturation(run, ports, devices, cell, name="ctle_sat")
+    tran, worst = ctle_block.tran_sat_results(data, ports, devices, vdssat_max, run.vdd, nets, CTLE_PREFIX, t_from_s)
+    figures = {f"ctle_sat_margin_{name[len('tran_sat_margin_'):]}": value for name, value in tran.items()}
+    figures["ctle_dc_sat_margin_min_mv"] = dc["sat_margin_min_mv"]
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad or "ctle_sat_margin_min_mv" not in figures:
+        raise spice_run.BenchError(f"the CTLE's saturation figures {bad or ['ctle_sat_margin_min_mv']} are missing or not finite")
+    return figures, worst, vdssat_max[worst]
+
+
+def ctle_sat_notes(figures, prefixes):
+    """The comment lines that name, for each lane (its figures' prefix: '' the nominal lane, <tag>_ a
+    die, noisy_ the noisy lane), the CTLE device that sets its ctle_sat_margin_min_mv; BenchError
+    when a lane lacks the figure or its devices' figures."""
+    notes = []
+    for prefix in prefixes:
+        least = figures.get(f"{prefix}ctle_sat_margin_min_mv")
+        per_device = {name[len(prefix) + len("ctle_sat_margin_"):-len("_mv")]: value for name, value in figures.items()
+                      if name.startswith(f"{prefix}ctle_sat_margin_") and name != f"{prefix}ctle_sat_margin_min_mv"}
+        if least is None or not per_device:
+            raise spice_run.BenchError(f"the lane {prefix or 'nominal '}printed no CTLE saturation figures "
+                                       f"({prefix}ctle_sat_margin_min_mv)")
+        device = min(per_device, key=per_device.get)
+        if per_device[device] != least:
+            raise spice_run.BenchError(f"{prefix}ctle_sat_margin_min_mv {least} is no device's margin")
+        notes.append(f"# {(prefix[:-1] + ' lane') if prefix else 'nominal lane'}: the CTLE's least saturation margin in "
+                     f"the PRBS transient, {least:.2f} mV, is device {device} (vds less its DC sweep's largest vdssat)")
+    return notes
+
+
 def ref_source(t_start_s=0.0, continued=False):
     """The bench's reference into the lane's ref pin; continued: as it stands after whole periods
     of a run whose reference started at t_start_s (its edge before t = 0 included)."""
@@ -557,6 +636,11 @@ echo rx_cm_v = $&v(padp)
             probes += ["v(txp)", "v(txn)", "v(vdd)"]
         metered_sp = self.run.folder / "rx_lane_metered.sp"
         metered_lane(self.lane_sp, metered_sp)
+        # the CTLE's checked devices' drains and sources, for its saturation margins (lane_ctle_sat)
+        cell, nets = ctle_deck_nets(metered_sp.read_text(), lane_instance(band, phase, thr_codes, metered=True))
+        ports, devices = ctle_block.ctle_devices(pathlib.Path(self.run.netlist).read_text(), cell)
+        self.ctle = (cell, ports, devices, nets)
+        probes += [p for p in ctle_block.sat_probes(ports, devices, nets, CTLE_PREFIX) if p not in probes]
         meters = "\n".join(f"Vm_{group} vdd vdd_{group} 0" for group, _ in METER_GROUPS)
         loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
         if self.noise:
@@ -913,6 +997,10 @@ def main():
             figures.update(mismatch_lane.finish(started))
     finally:
         mismatch_lane.stop(started)
+    if args.bench == "lane":
+        lanes = [""] + [f"{tag}_" for tag, _, _ in started] + (["noisy_"] if run.corner == NOISY_CORNER else [])
+        for note in ctle_sat_notes(figures, lanes):
+            print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -1042,6 +1130,11 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
              f"{tx_error_s * 1e12:+.3f} ps from the training's end against the reference there")
     found = lane.data_figures(data, blocks, codes, t_first_s, delay_s, first)
     seen, modelled, best = found["seen"], found["modelled"], found["best"]
+    # the CTLE's saturation over the run, from the first symbol's arrival at the slicer inputs
+    ctle_sat, ctle_device, ctle_vdssat_v = lane_ctle_sat(run, lane.ctle, data, launch_mid_s(0, t_first_s) + delay_s - UI_S / 2)
+    lane.say(f"ctle: least saturation margin in the lane's run {ctle_sat['ctle_sat_margin_min_mv']:+.2f} mV at "
+             f"{ctle_device} (largest vdssat of the DC sweep {ctle_vdssat_v * 1e3:.2f} mV), in the DC sweep "
+             f"{ctle_sat['ctle_dc_sat_margin_min_mv']:+.2f} mV")
     figures = {"symbol_errors": found["symbol_errors"], "symbols_checked": found["checked"],
                "bit_errors": found["bit_errors"]}
     for name in wave.EYE_NAMES:
@@ -1079,6 +1172,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     driven = codes_on_deck(pathlib.Path(run.folder) / "lane_run.sp")
     vctl = float(codes["vctl_v"])
     figures["start_codes_from_logic"] = starts_from_logic(driven, codes.get("registers"), vctl)
+    figures.update(ctle_sat)
     lane.say(f"the lane's deck drives band {driven['band_code']}, phase {driven['phase_code']}, thresholds "
              f"{driven['thr_code']} and starts vctl, vc1 at {driven['vctl_v']} V; the logic's registers "
              f"{codes.get('registers')}, the training's vctl {vctl:.6f} V: start_codes_from_logic = "

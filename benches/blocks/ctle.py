@@ -145,10 +145,12 @@ def boost_alter(run, code):
     return "\n".join(f"alter Vbst{k} dc = {run.vdd * bit:g}" for k, bit in enumerate(bits))
 
 
-def supplies(run, code=common.BOOST_DEFAULT_CODE, vdd_ac=False):
+def supplies(run, code=common.BOOST_DEFAULT_CODE, vdd_ac=False, cell="ctle"):
     """Supplies, bias current and the rx_term + ctle + load netlist shared by the decks, the boost
     code at `code` (the lane's default unless a deck sets another). vdd_ac: both supply sources
-    (the ctle's and that of bias and rx_term, one vdd in the lane) carry an AC amplitude of 1 V."""
+    (the ctle's and that of bias and rx_term, one vdd in the lane) carry an AC amplitude of 1 V.
+    cell: the subcircuit that Xctle places (a mismatched die's copy, ctle_<tag>, for bench lane's
+    saturation figures of that die: lane_ctle_sat)."""
     c_load = N_SLICER_PAIRS * (C_SLICER_IN + run.params["cwire"])
     ac = " ac 1" if vdd_ac else ""
     return f"""
@@ -157,7 +159,7 @@ Vddc vddc 0 dc {run.vdd}{ac}
 Ib vdd ibias dc 20u
 Xbias ibias nbias pbias vdd 0 bias
 Xterm padp padn vdd 0 rx_term
-Xctle padp padn outp outn cal bst0 bst1 nbias vddc 0 ctle
+Xctle padp padn outp outn cal bst0 bst1 nbias vddc 0 {cell}
 {boost_sources(run, code)}
 CLP outp 0 {c_load}
 CLN outn 0 {c_load}
@@ -366,17 +368,17 @@ def pulse_figures(path):
 
 
 # ---------------------------------------------------------------- devices of the ctle under test
-def ctle_devices(text):
-    """(ports, devices) of `.subckt ctle` in a netlist text: devices as (name, d, g, s, b, model)
-    for every transistor line (instance names start with N). ValueError when there is no ctle
-    subcircuit or no transistor in it."""
+def ctle_devices(text, cell="ctle"):
+    """(ports, devices) of `.subckt ctle` (or of `.subckt CELL`, a mismatched die's copy) in a
+    netlist text: devices as (name, d, g, s, b, model) for every transistor line (instance names
+    start with N). ValueError when there is no such subcircuit or no transistor in it."""
     ports, devices, inside = None, [], False
     for raw in text.split("\n"):
         words = raw.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == "ctle":
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             ports, inside = [w.lower() for w in words[2:]], True
         elif head == ".ends" and inside:
             inside = False
@@ -385,9 +387,9 @@ def ctle_devices(text):
                 raise ValueError(f"ctle: transistor line with fewer than 4 terminals and a model: {raw.strip()}")
             devices.append((head, *[w.lower() for w in words[1:6]]))
     if ports is None:
-        raise ValueError("the netlist holds no .subckt ctle")
+        raise ValueError(f"the netlist holds no .subckt {cell}")
     if not devices:
-        raise ValueError("the ctle subcircuit holds no transistor")
+        raise ValueError(f"the {cell} subcircuit holds no transistor")
     return ports, devices
 
 
@@ -416,11 +418,12 @@ SAT_CHANNEL_MV = 250.0     # the largest pad differential that the channel deliv
 SAT_FILE = "sat_values.txt"
 
 
-def sat_deck(run, ports, devices):
+def sat_deck(run, ports, devices, cell="ctle"):
     """DC operating points at pad differential levels SAT_LEVELS_MV (a current source across the
     pads, so the common mode stays rx_term's), with every checked device's vdssat and vth and the
     node voltages, written to SAT_FILE in the run folder (ngspice's notes on stderr can split a
-    line of its own log, so the figures go to a file of their own)."""
+    line of its own log, so the figures go to a file of their own). cell: the subcircuit that Xctle
+    places (supplies)."""
     r_diff = 100.0 * run.params["rscale"]        # rx_term's two 50 ohm; the ctle adds only gates
     nodes = sorted({bench_net(n, ports, BENCH_NETS) for dev in devices if not is_switch(dev) for n in dev[1:4]} - {"0"})
     lines = []
@@ -436,7 +439,7 @@ def sat_deck(run, ports, devices):
             if not is_switch(dev):
                 lines.append(f"show n.xctle.{dev[0]} : vdssat vth >> {SAT_FILE}")
     (run.folder / SAT_FILE).unlink(missing_ok=True)
-    body = supplies(run) + "Vcal cal 0 dc 0\nIdiff padn padp dc 0\n.control\n" + "\n".join(lines) + "\n.endc\n"
+    body = supplies(run, cell=cell) + "Vcal cal 0 dc 0\nIdiff padn padp dc 0\n.control\n" + "\n".join(lines) + "\n.endc\n"
     return body, nodes
 
 
@@ -484,6 +487,17 @@ def sat_figures(text, ports, devices, nodes):
     result["sat_rest_margin_min_mv"] = min(margins[(dev[0], SAT_LEVELS_MV.index(0.0))][0] for dev in checked) * 1000
     result["sat_pad_max_mv"] = max(abs(p) for p in pads)
     return result, least, vdssat_max
+
+
+def dc_saturation(run, ports, devices, cell="ctle", name="sat"):
+    """The DC saturation sweep (sat_deck, deck `name` in the run folder) and its sat_figures:
+    (figures, the device of the least margin, each checked device's largest vdssat of the sweep)."""
+    body, nodes = sat_deck(run, ports, devices, cell)
+    simulate(run, name, body)
+    path = pathlib.Path(run.folder) / SAT_FILE
+    if not path.is_file():
+        raise BenchError(f"the saturation sweep wrote no {path}")
+    return sat_figures(path.read_text(), ports, devices, nodes)
 
 
 # ---------------------------------------------------------------- the front end as the lane wires it
@@ -609,18 +623,25 @@ TRAN_SAT_FROM_S = 12e-9     # the deck once started with uic (as the lane's trai
                             # by 12 ns at tt, build/dev/h3/before_tt; repair 3's CM within 2 mV by 3.5 ns)
 
 
-def tran_sat_results(data, ports, devices, vdssat_max, vdd_v):
-    """Least |vds| of every checked device over the eye run (after TRAN_SAT_FROM_S) against the
-    largest vdssat it had in the DC sweep (up to +-300 mV at the pads)."""
-    lane_nets = LANE_NETS
-    late = data["time"] > TRAN_SAT_FROM_S
+def tran_sat_results(data, ports, devices, vdssat_max, vdd_v, nets=LANE_NETS, prefix="xctle",
+                     t_from_s=TRAN_SAT_FROM_S):
+    """Least |vds| of every checked device over the eye run (after t_from_s) against the largest
+    vdssat it had in the DC sweep (up to +-300 mV at the pads). nets, prefix: the deck's names of
+    the ctle instance's port nets (in the ctle's port order) and of its inside (bench_net); the
+    front-end deck's by default, bench lane's in lane_ctle_sat. A net named vdd that the run did not
+    save is the supply's dc value vdd_v."""
+    late = data["time"] > t_from_s
+    if not late.any():
+        raise BenchError(f"the run holds no point after {t_from_s:.4g} s for the transient saturation margins")
 
     def volts(node):
-        net = bench_net(node, ports, lane_nets)
+        net = bench_net(node, ports, nets, prefix)
         if net == "0":
             return np.zeros(late.sum())
-        if net == "vdd":
+        if net == "vdd" and "v(vdd)" not in data:
             return None
+        if f"v({net})" not in data:
+            raise BenchError(f"the run saved no v({net}) for the transient saturation margins")
         return data[f"v({net})"][late]
 
     out, worst = {}, None
@@ -640,16 +661,22 @@ def tran_sat_results(data, ports, devices, vdssat_max, vdd_v):
     return out, worst[0]
 
 
-def front_end_probes(ports, devices):
-    lane_nets = LANE_NETS
-    nodes = {"v(sp)", "v(sn)", "v(padp)", "v(padn)"}
+def sat_probes(ports, devices, nets=LANE_NETS, prefix="xctle"):
+    """The node voltages that tran_sat_results reads (drain and source of every checked device) under
+    the deck's names (nets, prefix: as tran_sat_results), ground and the supply vdd left out."""
+    nodes = set()
     for dev in devices:
         if not is_switch(dev):
             for node in (dev[1], dev[3]):
-                net = bench_net(node, ports, lane_nets)
+                net = bench_net(node, ports, nets, prefix)
                 if net not in ("0", "vdd"):
                     nodes.add(f"v({net})")
     return sorted(nodes)
+
+
+def front_end_probes(ports, devices):
+    """The front-end deck's saved nodes: the outputs, the pads and sat_probes."""
+    return sorted({"v(sp)", "v(sn)", "v(padp)", "v(padn)"} | set(sat_probes(ports, devices)))
 
 
 # ---------------------------------------------------------------- channel and ctle together
@@ -942,11 +969,7 @@ def box_figures(run, ports, devices):
         for temp_c in BOX_TEMP_C:
             sub = box_run(run, vdd_v, temp_c)
             tag = f"{vdd_v * 1000:.0f}_{temp_c:.0f}"
-            body, nodes = sat_deck(sub, ports, devices)
-            simulate(sub, "sat", body)
-            if not (sub.folder / SAT_FILE).is_file():
-                raise BenchError(f"the saturation sweep wrote no {sub.folder / SAT_FILE}")
-            sat, worst, _ = sat_figures((sub.folder / SAT_FILE).read_text(), ports, devices, nodes)
+            sat, worst, _ = dc_saturation(sub, ports, devices)
             out[f"sat_margin_min_mv_box_{tag}"] = sat["sat_margin_min_mv"]
             log = simulate(sub, "op_ac", op_ac_deck(sub, sub.folder))
             op = figures(log, ["out_cm_v", "ctle_supply_ma"], f"the op run at {tag}")
@@ -1041,11 +1064,7 @@ def main():
     results.update(pulse_figures(out / "pulse.txt"))
     simulate(run, "ac_comb", comb_ac_deck(run, out))
     results.update(comb_figures(out / "ac_comb.txt"))
-    body, nodes = sat_deck(run, ports, devices)
-    simulate(run, "sat", body)
-    if not (out / SAT_FILE).is_file():
-        raise BenchError(f"the saturation sweep wrote no {out / SAT_FILE}")
-    sat, least, vdssat_max = sat_figures((out / SAT_FILE).read_text(), ports, devices, nodes)
+    sat, least, vdssat_max = dc_saturation(run, ports, devices)
     results.update(sat)
     box, box_least = box_figures(run, ports, devices)
     results.update(box)
