@@ -76,7 +76,8 @@ Nothing in it reads the sent symbols but the bench's own error count, as in the 
 
 Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane.lane_steps
 (symbol_errors, eye_height_min_mv, sampling_margin_mv, margin_*, lock_drift_ps,
-start_codes_from_logic, ...), zero_code_k and the trim's fail bits (trim_fail_bits),
+start_codes_from_logic, ctle_sat_margin_min_mv: the die's own CTLE copy's saturation in its transient,
+its vdssat from the CTLE block check's DC sweep run on that copy, ...), zero_code_k and the trim's fail bits (trim_fail_bits),
 outer_codes_spare_min (the least of thr_code and 255 - thr_code over the four outer data slicers),
 zero_code_disagreements, trim_cal_offset_mv (v_cal of [S]), front_end_dc_mv (the die's pulse fit's
 dc_v), and seed_cpu_s (the seed process's CPU seconds, ngspice and Icarus included).
