@@ -115,6 +115,31 @@ the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "m
 | CTLE current over the box, largest | 1.18 (1.21) | 0.98 (1.00) | 1.43 (1.47) | mA | box_ctle_supply_ma_max |
 | output common mode over the box | 0.494-0.548 | 0.504-0.557 | 0.488-0.541 | V | box_out_cm_v_min / _max |
 
+**The CTLE's saturation in the lane's PRBS transient** (issue 21, part 4; benches/lane.py
+lane_ctle_sat). Bench lane reads the pair's saturation in its own transient with the block check's
+readers (benches/blocks/ctle.py dc_saturation, sat_probes, tran_sat_results): for N1 and N2 (the
+devices that the block check checks) the least vds from the first symbol's arrival at the slicer
+inputs to the run's end, from their drains and sources saved in the lane's run (two nodes beside
+the lane's own outputs), less each device's largest vdssat in the block check's DC saturation
+sweep (pad differential levels up to +-300 mV), which bench lane runs on the lane's own CTLE cell
+(a die's mismatched copy, ctle_<tag>, for a die) at the run's corner, supply and temperature. It
+prints ctle_sat_margin_n1_mv, ctle_sat_margin_n2_mv, ctle_sat_margin_min_mv and
+ctle_dc_sat_margin_min_mv (that sweep's own least margin over the channel's levels, as the block
+check's sat_margin_min_mv) for the nominal lane, the same under <tag>_ for each die and under
+noisy_ for the noisy lane, and a comment line a lane naming the device that sets the least margin.
+Design runs of 2026-12-21 on the code of commit 6d57556:
+
+| lane | corner | ctle_sat_margin_min_mv (device) | n1 | DC sweep | run |
+|---|---|---|---|---|---|
+| nominal | tt | +46.49 (N2) | +48.14 | +59.81 | signoff sim run build/dev/sat_lane_tt (0 symbol errors, lane_cpu_s 1120 at a load average of about 7) |
+| mm07 | ff | +32.97 (N2) | +55.77 | +32.84 | the die's process of bench lane run alone, build/dev/sat_mm07_ff/mm07 (0 symbol errors, sampling margin 47.71 mV, seed_cpu_s 2020) |
+
+On mm07 the two devices' margins differ by 22.8 mV (1.7 mV on the nominal lane at tt), the die's
+delvtrand draws on N1 and N2 being the only difference between the two sides. Not run: the nominal lane at ss
+and ff and the noisy lane (bench lane at those corners prints them); a lane at the box's corners
+(bench lane runs at its corner's own supply and temperature; the least DC margin over the box is
+the block check's, +5.8 mV at ff, 0.735 V, 105 C, above).
+
 The common mode keeps the DC gain below the feedforward's corner (about 70 MHz), and rx_term
 terminates the common mode only through its 2 pF, so the pads see twice the transmitter's
 matched-load common mode at low frequency (tx_cm_to_pad_cm_dc_db +6.0). Issue 21's noisy lane
