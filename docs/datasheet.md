@@ -136,9 +136,10 @@ Design runs of 2026-12-21 on the code of commit 6d57556:
 | mm01 | ff | +46.84 (N2) | +66.87 | +44.90 | the same, build/dev/sat_mm01_ff/mm01 (0 symbol errors, sampling margin 43.70 mV, seed_cpu_s 1256) |
 | mm10 | ff | +40.99 (N2) | +42.39 | +40.47 | the same, build/dev/sat_mm10_ff/mm10 (0 symbol errors, sampling margin 50.93 mV, seed_cpu_s 1343) |
 
-The least of the three dies is mm07's +32.97 mV. On mm07 and mm01 the two devices' margins differ by 22.8 and 20.0 mV (mm10 1.4 mV, the nominal lane at tt 1.7 mV), the die's
-delvtrand draws on N1 and N2 being the only difference between the two sides. Not run: the nominal lane at ss
-and ff and the noisy lane (bench lane at those corners prints them); a lane at the box's corners
+The least of the three dies is mm07's +32.97 mV. On mm07 and mm01 the two devices' margins differ
+by 22.8 and 20.0 mV (mm10 1.4 mV, the nominal lane at tt 1.7 mV), the die's delvtrand draws on N1
+and N2 being the only difference between the two sides. Not run: the nominal lane at ss and ff and
+the noisy lane (bench lane at those corners prints them); a lane at the box's corners
 (bench lane runs at its corner's own supply and temperature; the least DC margin over the box is
 the block check's, +5.8 mV at ff, 0.735 V, 105 C, above).
 
