@@ -119,8 +119,8 @@ import rotator  # noqa: E402
 BENCH = "rotator"
 CELLS = ["ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp", "bias"]
 CODES = 256
-CHUNKS = 4
-JOBS_SIGNOFF = 4          # ngspice processes at once under signoff
+CHUNKS = 2
+JOBS_SIGNOFF = 2          # ngspice processes at once under signoff (one a chunk)
 JOBS_DEV = 2              # and while designing beside other helpers
 MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
 # Lead-in, slope and settling. From the operating point the current into vctl settles within
@@ -148,9 +148,9 @@ MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
 # LSB (4.04 against 4.02 at ss, 4.90 against 4.88 at ss with the wire loads doubled), 1465 CPU
 # seconds of chunks against 2958 at ss. Without RESETTLE (tt, ff): INL 2.70 / 2.80 against
 # 2.73 / 2.75, zeros within 0.9 / 1.4 ps.
-SETTLE = 1                # settling periods a code (measure_rotator: 2)
+SETTLE = 0.5              # settling periods a code (measure_rotator: 2)
 T_STEP_S = 4e-12          # largest step (measure_rotator: rotator.ROT_T_STEP_S, 3 ps)
-SLOPE_HOLD = rotator.ROT_SLOPE_HOLD        # segments the first code's later point is held (3)
+SLOPE_HOLD = 4            # segments the first code's later point is held (6 periods; measure_rotator: 3 of 3)
 LEAD_PERIODS = rotator.ROT_LEAD_PERIODS    # lead-in periods before the first code (12)
 RESETTLE = 1              # segments a chunk's second code is held before its own (its step is larger)
 T_REF_S = 1 / rotator.F_REF_HZ
@@ -303,7 +303,7 @@ def main():
     parser.add_argument("--jobs", type=int, choices=(1, 2))
     parser.add_argument("--vctl", type=float, help="dev: hold vctl here instead of measuring the ring")
     parser.add_argument("--codes", type=_codes_arg, help="dev: a subset A:B[:S] of the codes (figures only for every S-th code of all)")
-    parser.add_argument("--settle", type=int, default=SETTLE)
+    parser.add_argument("--settle", type=float, default=SETTLE)
     parser.add_argument("--t-step", type=float, default=T_STEP_S)
     parser.add_argument("--chunks", type=int, default=CHUNKS)
     parser.add_argument("--slope-hold", type=int, default=SLOPE_HOLD)
@@ -370,6 +370,8 @@ def main():
     if args.vctl is None:
         figures["lock_band"] = int(lock_band)
     figures["lock_vctl_v"] = float(vctl_v)
+    figures["rotator_cpu_s"] = float(cpu["total_s"])
+    figures["rotator_time_points"] = int(sum(u["points"] for r in results for u in r["usage"].values()))
     bad = [k for k, v in figures.items() if not math.isfinite(v)]
     if bad:
         raise sr.BenchError(f"figure(s) not measured: {', '.join(bad)}")
