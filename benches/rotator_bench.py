@@ -119,8 +119,8 @@ import rotator  # noqa: E402
 BENCH = "rotator"
 CELLS = ["ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp", "bias"]
 CODES = 256
-CHUNKS = 2
-JOBS_SIGNOFF = 2          # ngspice processes at once under signoff (one a chunk)
+CHUNKS = 1
+JOBS_SIGNOFF = 1          # ngspice processes at once under signoff (one a chunk)
 JOBS_DEV = 2              # and while designing beside other helpers
 MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
 # Lead-in, slope and settling. From the operating point the current into vctl settles within

@@ -530,19 +530,19 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
         raise sr.BenchError(f"{name}: the net current into vctl does not fall as the reference is delayed at code {first} "
                             f"({q1:.4g} C, {q2:.4g} C); see {run.folder}")
     slope_c_per_s = (q2 - q1) / (2 * ROT_DELTA_S)          # charge per ROT_MEASURE periods, per second of delay
-    zero = {first: law[first] - ROT_DELTA_S + (-q1) / slope_c_per_s}
-    for j, c in enumerate(codes[1:]):
-        q = charges[head + j]
-        zero[c] = seg_delays[head + j] - q / slope_c_per_s
-    offset = {c: zero[c] - law[c] for c in codes}
-    far = {c: o for c, o in offset.items() if abs(o - offset[first]) > 4 * ROT_DELTA_S + 20e-12}
+    # by position in codes, not by code: a deck may measure its first code again at its end (one
+    # chunk of all 256 codes led by code 255), once by two points and once by one
+    zero = [law[first] - ROT_DELTA_S + (-q1) / slope_c_per_s]
+    zero += [seg_delays[head + j] - charges[head + j] / slope_c_per_s for j in range(len(codes) - 1)]
+    offset = [z - law[c] for z, c in zip(zero, codes)]
+    far = [(c, o) for c, o in zip(codes, offset) if abs(o - offset[0]) > 4 * ROT_DELTA_S + 20e-12]
     if far:
-        raise sr.BenchError(f"{name}: the zero of code(s) {sorted(far)} lies more than {(4 * ROT_DELTA_S + 20e-12) * 1e12:.0f} ps "
-                            f"from the law (offsets {[round(o * 1e12, 1) for o in far.values()]} ps): one point is not enough; see {run.folder}")
+        raise sr.BenchError(f"{name}: the zero of code(s) {sorted(c for c, _ in far)} lies more than {(4 * ROT_DELTA_S + 20e-12) * 1e12:.0f} ps "
+                            f"from the law (offsets {[round(o * 1e12, 1) for _, o in far]} ps): one point is not enough; see {run.folder}")
     # c0's phase (its rising mid-edges; the clocks are periodic at t_ref / 4)
     c0 = common.rising_edges(run, data, "c0", after_s=lead_periods * t_ref, least=8)
     i1 = common.rising_edges(run, data, "i1", after_s=lead_periods * t_ref, least=2)
-    return {"zero_s": [float(zero[c]) for c in codes], "offset_s": [float(offset[c]) for c in codes],
+    return {"zero_s": [float(z) for z in zero], "offset_s": [float(o) for o in offset],
             "law_s": [float(law[c]) for c in codes], "slope_c_per_s": float(slope_c_per_s), "charge_c": charges,
             "c0_phase_s": _phase(c0, t_ref / 4), "i1_phase_s": _phase(i1, t_ref), "i_phase_probe_s": t_i}
 
