@@ -202,6 +202,22 @@ def chunks_of(codes, count):
     return [[leaders[k]] + codes[bounds[k]:bounds[k + 1]] for k in range(count)]
 
 
+def one_point_zeros(results):
+    """({code: lag after c0}, {code: lag after I}, seams) from the chunks' results (measure_chunk):
+    every code from the chunk that measures it at one point (each chunk's codes after its first);
+    each chunk's leading code (two points) against the same code's one-point zero is a seam (with
+    one chunk of all 256 codes: code 255, led by two points and measured again at the end)."""
+    after_c0, after_i, seams = {}, {}, []
+    for result in results:
+        for c, a0, ai in list(zip(result["codes"], result["after_c0_s"], result["after_i_s"]))[1:]:
+            after_c0[c], after_i[c] = a0, ai
+    for result in results:
+        seam_code, seam_after = result["codes"][0], result["after_c0_s"][0]
+        if seam_code in after_c0:
+            seams.append({"code": seam_code, "two_point_minus_one_point_s": float(wrap(seam_after - after_c0[seam_code], T_REF_S / 4))})
+    return after_c0, after_i, seams
+
+
 def wrap(x_s, period_s):
     """x modulo period_s, in [-period/2, period/2)."""
     return (x_s + period_s / 2) % period_s - period_s / 2
@@ -337,16 +353,7 @@ def main():
         results = [f.result() for f in futures]
     cpu["chunks_s"] = _children_cpu_s() - before
     cpu["total_s"] = _children_cpu_s() - start
-    # every code from the chunk that measures it at one point; the leading code of each chunk
-    # (two points) is the seam check
-    after_c0, after_i, seams = {}, {}, []
-    for result in results:
-        for c, a0, ai in list(zip(result["codes"], result["after_c0_s"], result["after_i_s"]))[1:]:
-            after_c0[c], after_i[c] = a0, ai
-    for result in results:
-        seam_code, seam_after = result["codes"][0], result["after_c0_s"][0]
-        if seam_code in after_c0:
-            seams.append({"code": seam_code, "two_point_minus_one_point_s": float(wrap(seam_after - after_c0[seam_code], T_REF_S / 4))})
+    after_c0, after_i, seams = one_point_zeros(results)
     lead = rotator.unwrap_lead(codes, [after_c0[c] for c in codes], T_REF_S)
     offsets = [wrap(after_i[c] - (0.25 + c / 256) * T_REF_S, T_REF_S) for c in codes]
     table = {"corner": run.corner, "cwire_f": float(run.params["cwire"]), "vctl_v": float(vctl_v), "lock_band": lock_band,

@@ -4,6 +4,7 @@ refusals (too few codes, codes that do not cover the circle, a NaN)."""
 
 import pathlib
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -228,3 +229,50 @@ def test_zero_phases_finds_the_zeros_of_a_linear_detector(monkeypatch, hold):
     else:
         assert max(abs(w) for w in wrapped) > 0.1e-12      # every zero carries the slope's bias
     assert found["i1_phase_s"] == pytest.approx(t_i % t_ref, abs=1e-13)
+
+
+def test_one_chunk_of_every_code_keeps_its_seam():
+    """One chunk of all 256 codes is led by code 255 and ends on it: the leading two-point zero is
+    the seam, the one-point zero at the end is the code's figure (the chunk's list holds 255 twice)."""
+    (chunk,) = rb.chunks_of(range(256), 1)
+    assert chunk[0] == 255 and chunk[1:] == list(range(256))
+    lag = [(c * LSB) % (T_REF / 4) for c in chunk]
+    lag[0] += 0.2e-12                       # the two-point zero of code 255, 0.2 ps later
+    result = {"codes": chunk, "after_c0_s": lag, "after_i_s": [c * LSB for c in chunk]}
+    after_c0, after_i, seams = rb.one_point_zeros([result])
+    assert sorted(after_c0) == list(range(256))
+    assert after_c0[255] == pytest.approx((255 * LSB) % (T_REF / 4))
+    assert len(seams) == 1 and seams[0]["code"] == 255
+    assert seams[0]["two_point_minus_one_point_s"] == pytest.approx(0.2e-12)
+
+
+def test_zero_phases_keeps_a_repeated_code_by_position(monkeypatch):
+    """zero_phases on a stand-in deck whose zero drifts by 1 fs a segment: code 255 at the head
+    (two points) and again at the end (one point) keeps two zeros, each its own segments'."""
+    t_ref = 1 / rotator.F_REF_HZ
+    k_c_per_s = 6.6e-5                      # charge a second of delay (the current falls as ref is delayed)
+    drift_s = 1e-15
+
+    def true_zero(code, segment):
+        # 5 ps after the law's zero (I's phase from the stand-in edges: 3/4 of a period)
+        law_s = ((0.75 + 0.25 + code / 256) * t_ref - rotator.ROT_EDGE_S / 2) % t_ref
+        return law_s + 5e-12 + drift_s * segment
+
+    def deck(run, name, codes, delays, vctl_v, seg_s, measure_from_s, lead_s=0.0, t_step_s=0.0, rusage=False):
+        if name.startswith("rot_probe"):
+            return [0.0], {"time": np.array([0.0, 1.5 * t_ref])}
+        charges = [k_c_per_s * (true_zero(c, j) - d) for j, (c, d) in enumerate(zip(codes, delays))]
+        return charges, {"time": np.array([0.0, lead_s + len(codes) * seg_s])}
+
+    monkeypatch.setattr(rotator, "rotator_deck", deck)
+    monkeypatch.setattr(rotator.common, "rising_edges", lambda run, data, net, after_s=0.0, least=1: np.arange(8) * t_ref / 4)
+    codes = [255] + list(range(256))
+    found = rotator.zero_phases(types.SimpleNamespace(folder="stand-in"), 0.36, codes, settle=0.5, slope_hold=4, resettle=1)
+    zeros = np.array(found["zero_s"])
+    assert len(zeros) == len(codes)
+    # the head: segment 0 at -delta, 1..4 at +delta (read in 4), code 0 held in 5, then code
+    # j - 1 in segment 5 + j; within 10 fs (the drift tilts the slope by 4 fs in 12 ps)
+    assert zeros[0] == pytest.approx(true_zero(255, 0), abs=10e-15)
+    assert zeros[-1] == pytest.approx(true_zero(255, 5 + 256), abs=10e-15)
+    assert zeros[-1] - zeros[0] == pytest.approx(261 * drift_s, abs=10e-15)
+    assert zeros[1] == pytest.approx(true_zero(0, 6), abs=10e-15)
