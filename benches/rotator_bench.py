@@ -153,6 +153,7 @@ T_STEP_S = 4e-12          # largest step (measure_rotator: rotator.ROT_T_STEP_S,
 SLOPE_HOLD = 4            # segments the first code's later point is held (6 periods; measure_rotator: 3 of 3)
 LEAD_PERIODS = rotator.ROT_LEAD_PERIODS    # lead-in periods before the first code (12)
 RESETTLE = 1              # segments a chunk's second code is held before its own (its step is larger)
+REHOLD = tuple(range(0, CODES, 64))   # codes held RESETTLE segments more too: each quadrant's first
 T_REF_S = 1 / rotator.F_REF_HZ
 
 
@@ -285,12 +286,13 @@ def _say(text):
 
 
 def measure_chunk(run, vctl_v, codes, index, settle, t_step_s, slope_hold=SLOPE_HOLD, lead_periods=LEAD_PERIODS,
-                  resettle=RESETTLE):
+                  resettle=RESETTLE, rehold=REHOLD):
     """One chunk's zeros as the reference's mid-edge lag after c0 (modulo a quarter period) and
     after I (modulo a period), with ngspice's counts of its two decks."""
     tag = f"_k{index}"
     found = rotator.zero_phases(run, vctl_v, codes, tag=tag, settle=settle, t_step_s=t_step_s, rusage=True,
-                                slope_hold=slope_hold, lead_periods=lead_periods, resettle=resettle)
+                                slope_hold=slope_hold, lead_periods=lead_periods, resettle=resettle,
+                                rehold=rehold)
     mid = np.asarray(found["zero_s"]) + rotator.ROT_EDGE_S / 2
     after_c0 = (mid - found["c0_phase_s"]) % (T_REF_S / 4)
     after_i = (mid - found["i1_phase_s"]) % T_REF_S

@@ -484,7 +484,7 @@ def _phase(times_s, period_s):
 
 
 def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_STEP_S, rusage=False,
-                slope_hold=ROT_SLOPE_HOLD, lead_periods=ROT_LEAD_PERIODS, resettle=0):
+                slope_hold=ROT_SLOPE_HOLD, lead_periods=ROT_LEAD_PERIODS, resettle=0, rehold=()):
     """The zero-current reference phase of each of `codes` (in this order, one deck): the probe
     rot_probe<tag> and the deck rot_codes<tag> of the comment above, with `settle` settling
     periods a segment and largest step t_step_s. Returns a dict: zero_s (the reference's PWL edge
@@ -497,7 +497,8 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     in the last, so that the slope rests on two settled points (the step of 2 ROT_DELTA_S between
     them is larger than a code's); lead_periods: the lead-in (periods, a count); resettle: segments
     (a count) that codes[1] is held before its own, their charges unread (the step from the later
-    slope point to codes[1] is a code and a half, larger than the one-code steps after it)."""
+    slope point to codes[1] is a code and a half, larger than the one-code steps after it), and
+    so is every later code in rehold (codes whose step settles slower: a quadrant change)."""
     t_ref = 1 / F_REF_HZ
     seg = (settle + ROT_MEASURE) * t_ref
     # probe: I's phase against the clocks (the same deck, code codes[0], for the first periods)
@@ -514,14 +515,17 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     seg_codes = [first] * (1 + slope_hold)
     seg_delays = [law[first] - ROT_DELTA_S] + [law[first] + ROT_DELTA_S] * slope_hold
     later = len(seg_codes) - 1          # the segment whose charge is the slope's later point
-    if resettle and len(codes) > 1:
-        seg_codes += [codes[1]] * resettle
-        seg_delays += [law[codes[1]]] * resettle
-    head = len(seg_codes)
     # the other codes at one delay each, the design's law's zero (the deck is one run: the first
-    # code's offset is not known yet; a zero far from the law is refused below)
-    seg_codes += list(codes[1:])
-    seg_delays += [law[c] for c in codes[1:]]
+    # code's offset is not known yet; a zero far from the law is refused below); codes[1] and the
+    # codes in rehold first held resettle segments whose charges are not read
+    own = []                            # the segment read for codes[1:]
+    for j, c in enumerate(codes[1:]):
+        if j == 0 or c in rehold:
+            seg_codes += [c] * resettle
+            seg_delays += [law[c]] * resettle
+        own.append(len(seg_codes))
+        seg_codes.append(c)
+        seg_delays.append(law[c])
     name = f"rot_codes{tag}"
     charges, data = rotator_deck(run, name, seg_codes, seg_delays, vctl_v, seg, settle * t_ref,
                                  lead_s=lead_periods * t_ref, t_step_s=t_step_s, rusage=rusage)
@@ -533,7 +537,7 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     # by position in codes, not by code: a deck may measure its first code again at its end (one
     # chunk of all 256 codes led by code 255), once by two points and once by one
     zero = [law[first] - ROT_DELTA_S + (-q1) / slope_c_per_s]
-    zero += [seg_delays[head + j] - charges[head + j] / slope_c_per_s for j in range(len(codes) - 1)]
+    zero += [seg_delays[k] - charges[k] / slope_c_per_s for k in own]
     offset = [z - law[c] for z, c in zip(zero, codes)]
     far = [(c, o) for c, o in zip(codes, offset) if abs(o - offset[0]) > 4 * ROT_DELTA_S + 20e-12]
     if far:
