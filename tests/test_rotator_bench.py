@@ -276,3 +276,10 @@ def test_zero_phases_keeps_a_repeated_code_by_position(monkeypatch):
     assert zeros[-1] == pytest.approx(true_zero(255, 5 + 256), abs=10e-15)
     assert zeros[-1] - zeros[0] == pytest.approx(261 * drift_s, abs=10e-15)
     assert zeros[1] == pytest.approx(true_zero(0, 6), abs=10e-15)
+    # a code in rehold is held one segment more: code 128 read in segment 135, the codes after it one later
+    found = rotator.zero_phases(types.SimpleNamespace(folder="stand-in"), 0.36, codes, settle=0.5, slope_hold=4, resettle=1,
+                                rehold=(0, 128))
+    zeros = np.array(found["zero_s"])
+    assert zeros[1 + 127] == pytest.approx(true_zero(127, 6 + 127), abs=10e-15)
+    assert zeros[1 + 128] == pytest.approx(true_zero(128, 6 + 129), abs=10e-15)
+    assert zeros[-1] == pytest.approx(true_zero(255, 6 + 256), abs=10e-15)
