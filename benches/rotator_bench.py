@@ -18,17 +18,20 @@ How:
    are the ring's record, and it refuses a ring property that leaves the lock point defined
    (band 16 faster than band 15 at tt with the wire loads doubled). Printed: lock_band,
    lock_vctl_v.
-2. The codes 0..255 in order, in CHUNKS contiguous chunks that run in parallel (JOBS ngspice
-   processes at once). Chunk k is one deck (rotator.zero_phases): its own probe of I's phase,
-   its own lead-in of LEAD_PERIODS periods, then its first code (the previous chunk's last
-   one; chunk 0 starts at code 255) at two reference delays 6 ps either side of the design's law
-   (its zero and the charge-against-delay slope by linear interpolation; the later point held
-   for SLOPE_HOLD segments, its charge read in the last), then every code of the
-   chunk at one delay, the law's (consecutive codes: the reference moves by one 3.9 ps LSB and
-   the code by one), each for SETTLE + ROT_MEASURE reference periods, the charge into vctl
-   integrated over the last ROT_MEASURE period; zero = delay - charge / slope. The first code of
-   a chunk is thus measured twice (one point in the chunk before, two points in its own): the
-   seam figure is their largest difference.
+2. The codes 0..255 in order, in CHUNKS contiguous chunks (one: a single deck of every code, so
+   one lead-in, one probe and one slope; JOBS ngspice processes at once when there are more).
+   Chunk k is one deck (rotator.zero_phases): its own probe of I's phase, its own lead-in of
+   LEAD_PERIODS periods, then its first code (the previous chunk's last one; chunk 0 starts at
+   code 255) at two reference delays 6 ps either side of the design's law (its zero and the
+   charge-against-delay slope by linear interpolation; the later point held for SLOPE_HOLD
+   segments, its charge read in the last), then every code of the chunk at one delay, the law's
+   (consecutive codes: the reference moves by one 3.9 ps LSB and the code by one), each for
+   SETTLE + ROT_MEASURE reference periods, the charge into vctl integrated over the last
+   ROT_MEASURE period; zero = delay - charge / slope. The chunk's second code and each quadrant's
+   first code (REHOLD: 0, 64, 128, 192) are held RESETTLE segments more before their own (their
+   steps settle slower). The first code of a chunk is thus measured twice (one point in the chunk
+   before, or at the end of the one chunk; two points in its own): the seam figure is their
+   largest difference.
 3. Each zero as the reference's mid-edge lag after c0's rising mid-edge (c0 is periodic at a
    quarter reference period), unwrapped by quarter periods into a lead that rises with the code
    (rotator.unwrap_lead). Figures (rotator_figures):
@@ -56,40 +59,46 @@ How:
    with the corner and cwire (the datasheet's INL plot); rotator_cost.json: CPU seconds of the
    ring part and of the chunks, and each chunk's ngspice time points and iterations.
 
-Counts: 256 codes, CHUNKS chunks, a lead-in of LEAD_PERIODS (12) periods, the first code's later
-point held SLOPE_HOLD (3) segments, the second code held RESETTLE (1) segment before its own,
-SETTLE + ROT_MEASURE (1 + 1) reference periods a code, largest step T_STEP_S (4 ps); the studies
-behind them in the comment at SETTLE.
+Counts: 256 codes, CHUNKS (1) chunk, a lead-in of LEAD_PERIODS (12) periods, the first code's
+later point held SLOPE_HOLD (4) segments, the second code and each quadrant's first code held
+RESETTLE (1) segment before their own, SETTLE + ROT_MEASURE (0.5 + 1) reference periods a code,
+largest step T_STEP_S (4 ps): 411 simulated ns with the probe, about 109,000 time points; the studies behind
+them in the comment at SETTLE and in the failure note "rotator: 910-954 CPU s a corner against
+issue 22's 600".
 
 Prints ('name = number', stdout): codes_per_period, codes_per_period_raw, nonmonotonic_steps,
 inl_max_lsb, dnl_max_lsb, codes_measured, lsb_ps, wrap_step_lsb, codes_per_period_fit,
-inl_fit_max_lsb, lock_offset_ps, seam_max_lsb, lock_band,
-lock_vctl_v. Progress and cost on stderr. Any failed run, missing figure or non-finite zero: a
-message and exit 1.
+inl_fit_max_lsb, lock_offset_ps, seam_max_lsb, lock_band, lock_vctl_v, rotator_cpu_s (the CPU
+seconds of every ngspice run of the bench, its children's rusage) and rotator_time_points
+(ngspice's transient time points over the code decks and probes: the cost without the load).
+Progress and cost on stderr. Any failed run, missing figure or non-finite zero: a message and
+exit 1.
 
-Measured at 1 settling period, 4 ps and RESETTLE 1 (dev runs of 2026-12-20, build/dev/rotstudy/
-ss_r1 and ss_cwire_r1; 4 chunks, 2 at once, on a loaded machine; columns as in the table below,
-but DNL as the bench prints it, against the endpoint LSB):
-  ss             64 (64.18)             4.04   1.70   65 (64.54)                  3.18   0.96   1465 s
-  ss, cwire x2   64 (64.17)             4.90   1.68   65 (64.63)                  3.69   0.83   1440 s
-The signoff run's figures are in the README. The table below is of the bench at 2 settling
-periods and 3 ps, measured (signoff sim ... rotator --corner tt|ss|ff -j 1, which also runs each corner with the
-wire loads doubled; copies of the run folders in build/dev/h2/signoff_runs/{tt3_tt,
-tt3_tt_cwire_3e-16, ss2, ss2_cwire, ff, ff_cwire_3e-16}; these runs printed the least-squares
-reading, the endpoint figures are recomputed from their rotator_codes.json):
-  run            endpoint: codes (raw)  INL    wrap   least squares: codes (raw)  INL    DNL*   CPU
-  tt             64 (64.11)             2.73   1.44   64 (64.39)                  2.48   0.84   1148 s
-  tt, cwire x2   64 (64.12)             3.12   1.46   64 (64.44)                  2.71   0.82   1127 s
-  ss             64 (64.12)             4.02   1.49   65 (64.52)                  3.16   0.92   1093 s
-  ss, cwire x2   64 (64.13)             4.88   1.51   65 (64.63)                  3.69   0.94   982 s
-  ff             64 (64.10)             2.75   1.38   64 (64.32)                  2.37   0.77   1023 s
-  ff, cwire x2   64 (64.08)             2.85   1.33   64 (64.33)                  2.71   0.65   1108 s
-(INL, DNL and the wrap step in LSB; *DNL against the least-squares LSB; no non-monotonic step in
-any run; seams 0.02-0.22 LSB; lock band/vctl 13/0.3737, 8/0.3630, 19/0.3396 V at tt/ss/ff.) Where the CPU goes: the lock
-vctl 19-28 s, the four probes 11-18 s, the four code decks the rest: about 299,000 time points,
-all at the 3 ps step then (about 150,000 at 4 ps and 1 period), none rejected, 3.4-3.6 Newton iterations a point, 92 % of ngspice's time
-in loading the matrix (device evaluation). Under signoff the corner's run and its doubled-wire
-run start together unless signoff has -j 1 (4 ngspice processes each).
+Where the CPU goes: a code deck is 220 BSIM-CMG devices (two clk_buf, two div2, quad_mux, cp_dac,
+xor_cp, the bias block), every time point at the 4 ps step but at the PWL breakpoints (3.78 ps on
+average), none rejected, 3.6-3.8 Newton iterations a point, 92 % of ngspice's time in loading the
+matrix; 4.4-5.7 ms a time point depending on the machine's load, about 1.35 CPU s a simulated ns
+at a load of 4-6. The clocks are bench sources already (4 GHz sines behind 50 ohm into the two
+clk_buf; the ring runs only in step 1, 35-47 CPU s). So the cost is the simulated time: 600 ns a
+corner at 4 chunks of 1 + 1 periods a code (606 ns with the probes, 158,742 time points,
+910-954 CPU s in the clean-clone CI run of f51576d of 2026-12-21, load about 40), 411 ns now.
+
+Figures against that CI run (signoff sim runs build/dev/rc3_ss and build/dev/rc3_ttff of
+2026-12-21, load average 3.5-6; ss and its doubled-wire row, tt and ff, each pair at once):
+  run            codes (raw)     INL    DNL    wrap   seam   lock offset  CPU s      CI: INL  DNL   wrap   CPU s
+  ss             64 (64.143)     3.98   1.03   1.57   0.11   8.10 ps      518.9          4.04  0.96  1.70   939
+  ss, cwire x2   64 (64.133)     4.83   0.88   1.53   0.12   10.39 ps     522.4          4.90  0.83  1.68   910
+  tt             64 (64.144)     2.68   0.96   1.57   0.14   7.55 ps      566.0          2.76  0.89  1.49   948
+  ff             64 (64.063)     2.81   0.94   1.25   0.02   16.21 ps     554.1          2.71  0.81  1.36   954
+(INL, DNL, wrap step and seam in LSB; no non-monotonic step in any run; lsb_ps within 0.003 ps of
+the CI run's. Every zero within 0.74 / 0.93 / 0.69 ps of the CI run's after their common shift
+at ss / ss with doubled wires / tt. At ff the CI run's chunk of codes 64..127 had a slope 17 %
+above the other three (-8.30e-5 against -7.09e-5 to -7.64e-5 C/s; its seam at code 63 was 1.37
+ps, seam_max_lsb 0.35): its zeros lie 2.4 ps (mean) from the one chunk's, those of codes
+128..191 (slope -7.64e-5) 1.1 ps, the others 0.4-0.5 ps, which makes lock_offset_ps 16.21
+against 15.16; the one chunk reads its seam 0.06 ps; INL at ff 2.81 against 2.71, at code 7 in
+both. DNL reads 0.05-0.14 LSB more at every corner, at the same code as before,
+240 (the step 239 -> 240, a cp_dac segment change, settles slower than half a period).)
 
 Usage: under signoff (signoff sim signoff/shortreach_pam4_rx.toml rotator --corner tt) with no
 arguments; while designing: rotator_bench.py --dev --corner tt|ss|ff --out DIR [--cwire F]
@@ -148,6 +157,17 @@ MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
 # LSB (4.04 against 4.02 at ss, 4.90 against 4.88 at ss with the wire loads doubled), 1465 CPU
 # seconds of chunks against 2958 at ss. Without RESETTLE (tt, ff): INL 2.70 / 2.80 against
 # 2.73 / 2.75, zeros within 0.9 / 1.4 ps.
+# Issue 22 (at most 600 CPU s a corner): half a period of settling, one chunk, each quadrant's
+# first code held one segment more (the failure note "rotator: 910-954 CPU s a corner against
+# issue 22's 600", attempts 1-3). On codes 40..80 at ss against 2 periods (build/dev/study/
+# ss_set2, ss_set1, ss_set0.5, ss_set0.25 of 2026-12-21): 1 period within 0.38 ps, 0.5 within
+# 0.92 ps, 0.25 within 1.24 ps, the largest after the steps of cp_dac's segments and of the
+# quadrant. In one chunk at 0.5 code 128 (both quadrant bits and every DAC bit switch) read 2.8-
+# 3.5 ps early (build/dev/rc2_ss); held one segment more (REHOLD), every zero lies within 0.93 ps
+# of the CI run of f51576d (4 chunks, 1 period) and DNL within 0.07 LSB (build/dev/rc3_ss).
+# The slope from the one chunk's code 255 serves every code: the four chunk slopes of that CI
+# run differed by up to 3.4 % (code 63's the largest), which moves a one-point zero by 3.4 % of
+# its distance from the law (8-26 ps here), up to about 0.6 ps (codes 64..127 against the CI run).
 SETTLE = 0.5              # settling periods a code (measure_rotator: 2)
 T_STEP_S = 4e-12          # largest step (measure_rotator: rotator.ROT_T_STEP_S, 3 ps)
 SLOPE_HOLD = 4            # segments the first code's later point is held (6 periods; measure_rotator: 3 of 3)
@@ -333,8 +353,9 @@ def main():
                args.chunks != CHUNKS, bool(args.double_wires), args.jobs is not None, args.slope_hold != SLOPE_HOLD,
                args.lead != LEAD_PERIODS, args.resettle != RESETTLE]
     run = sr.bench_or_dev_run(BENCH, CELLS, args, studies)
-    if not args.dev:
-        sr.yield_to_serial_benches()      # JOBS_SIGNOFF ngspice at once: behind the one-process benches
+    if not args.dev and min(JOBS_SIGNOFF, CHUNKS) > 1:
+        sr.yield_to_serial_benches()      # several ngspice at once: behind the one-process benches
+    # (with one chunk this bench is a one-process bench itself, and keeps its priority)
     jobs = (args.jobs or JOBS_DEV) if args.dev else JOBS_SIGNOFF
     codes = args.codes or list(range(CODES))
     cpu = {}

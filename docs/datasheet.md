@@ -587,14 +587,17 @@ the phase-rotating PLL with the clock path in transistors: two clk_buf fed by 4 
 50 ohm stand for the ring's taps, div2 #1 and #2, quad_mux, cp_dac and xor_cp as the lane places
 them, the bias block from the bench's 20 uA, the lane's clock loads; vctl held by the bench at the
 ring's lock vctl (found first on the ring at that corner), the reference a PWL with 25 ps edges
-behind 50 ohm. For each of the 256 codes, in order, the reference delay at which the net current
-into vctl is zero (one point a code after a two-point slope at each chunk's first code, the
-chunk's second code held one segment more; 1 reference period of settling and 1 measured a code
-at a largest step of 4 ps, for half the CPU of 2 periods at 3 ps, against which every zero came
-within 0.6 ps and the INL within 0.18 LSB at ss, build/dev/rotstudy; the chunk seams and longer
-settling checked earlier, build/dev/h2/study). The LSB is the endpoint line's (codes 0
-and 255), the INL is against it, the DNL takes the wrap 255 -> 0 one reference period later as
-code 0's step; codes per 4 GHz period are a quarter reference period over that LSB. The
+behind 50 ohm. For each of the 256 codes, in order,
+the reference delay at which the net current into vctl is zero (one deck of every code: one
+point a code after a two-point slope at code 255, the deck's second code and each quadrant's
+first code held one segment more; half a reference period of settling and 1 measured a code at
+a largest step of 4 ps, in 68 % of the time points of the four chunks of 1 + 1 periods before
+it (109,200 against 160,400), against which every zero came within 0.93 ps and the INL within 0.07 LSB at ss, signoff sim run
+build/dev/rc3_ss of 2026-12-21; the failure note "rotator: 910-954 CPU s a corner against issue
+22's 600"; the 1-period, 4 ps measurement came within 0.6 ps and 0.18 LSB of 2 periods at 3 ps,
+build/dev/rotstudy; the chunk seams and longer settling checked earlier, build/dev/h2/study).
+The LSB is the endpoint line's (codes 0 and 255), the INL is against it, the DNL takes the wrap
+255 -> 0 one reference period later as code 0's step; codes per 4 GHz period are a quarter reference period over that LSB. The
 least-squares reading is printed beside it (codes_per_period_fit, inl_fit_max_lsb): it reads
 64.5 codes at ss, because the quadrant of codes 192..255 spans about 10 ps more than one 4 GHz
 period (the rotator's sawtooth over each quadrant and a quadrant offset from the 1 GHz
@@ -1184,8 +1187,16 @@ not timed tests: every run is sized by counts); the run of 0b11a81 (85 minutes) 
 | lane, noisy | CPU s (noisy_lane_cpu_s: its clock start and lane) | | | 1433 | |
 | slicer_offset | CPU s a corner, 30 seeds (cpu_s_total) | 3859 (4066) | 3351 (3742) | 3659 (3844) | 700 on a quiet machine |
 | model | CPU s (model_cpu_s), with issue 21's drift tour | 697 (548) | 632 (541) | 628 (542) | 200 |
-| rotator | CPU s a run (256 codes) | 948 (1215) | 939 (1182); 910 with wires doubled (1158) | 954 (1212) | |
+| rotator | CPU s a run (256 codes) | 948 (1215) | 939 (1182); 910 with wires doubled (1158) | 954 (1212) | 600 |
 | flow | CPU minutes (flow_cpu_min) | 58.1 (59.8) | | | 45 |
+
+Bench rotator with one deck of every code at half a reference period of settling (issue 22 part
+6; the failure note "rotator: 910-954 CPU s a corner against issue 22's 600"): rotator_cpu_s
+566.0 / 518.9 / 554.1 at tt / ss / ff and 522.4 at ss with every wire doubled, 109,208-109,227
+time points against the four chunks' 160,386 (signoff sim runs build/dev/rc3_ttff and
+build/dev/rc3_ss of 2026-12-21, bench of commit 1abe2c9, load average 3.5-6, two runs at once). A time
+point cost 4.4-4.9 ms there and 5.67 ms in the CI run above, so at that run's load the same
+points come to about 620 CPU s of code deck beside the 39-47 s of the ring part.
 
 Alone on the machine bench lane at tt took 1232 CPU s (signoff sim run build/dev/q_tt of
 2026-12-21 at 0b11a81, load average 1.0), more than the 1124 of the loaded CI run: on this machine a
