@@ -82,6 +82,7 @@ lock_offset_ps 7.55 / 8.10 / 16.21 against 7.47 / 8.06 / 15.16, 10.39 against 10
 At ff the CI run's chunk of codes 64..127 had a slope 17 % above the other three (-8.30e-5
 against -7.09e-5 to -7.64e-5 C/s, its seam at code 63 1.37 ps): its zeros lie 2.4 ps (mean)
 from the one deck's, those of codes 128..191 (slope -7.64e-5) 1.1 ps, which is the ff
-lock_offset_ps difference. Not known: the figures at CI's load. A time point cost 4.4-4.9 ms in
+lock_offset_ps difference. With every wire doubled at tt / ff (rows the CI run does not have):
+564.3 / 575.7 CPU s, INL 3.11 / 2.76 LSB, DNL 0.99 / 0.85, monotonic, 64 codes. Not known: the figures at CI's load. A time point cost 4.4-4.9 ms in
 these runs and 5.67 ms in the CI run (load about 40), where the same 109,200 points would take
 about 620 CPU s of code deck beside the ring part's 39-47.
