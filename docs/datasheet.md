@@ -1192,7 +1192,7 @@ not timed tests: every run is sized by counts); the run of 0b11a81 (85 minutes) 
 
 Bench rotator with one deck of every code at half a reference period of settling (issue 22 part
 6; the failure note "rotator: 910-954 CPU s a corner against issue 22's 600"): rotator_cpu_s
-566.0 / 518.9 / 554.1 at tt / ss / ff, 564.3 / 522.4 / 575.7 with every wire doubled, 109,204-109,227
+566.0 / 518.9 / 554.1 at tt / ss / ff, 564.3 / 522.4 / 575.7 with every wire doubled, 109,205-109,227
 time points against the four chunks' 160,386 (signoff sim runs build/dev/rc3_ttff and
 build/dev/rc3_ss of 2026-12-21, bench of commit 1abe2c9, load average 3.5-6, two runs at once). A time
 point cost 4.4-4.9 ms there and 5.67 ms in the CI run above, so at that run's load the same
