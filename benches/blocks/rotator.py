@@ -484,7 +484,7 @@ def _phase(times_s, period_s):
 
 
 def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_STEP_S, rusage=False,
-                slope_hold=ROT_SLOPE_HOLD, lead_periods=ROT_LEAD_PERIODS, resettle=0):
+                slope_hold=ROT_SLOPE_HOLD, lead_periods=ROT_LEAD_PERIODS, resettle=0, rehold=()):
     """The zero-current reference phase of each of `codes` (in this order, one deck): the probe
     rot_probe<tag> and the deck rot_codes<tag> of the comment above, with `settle` settling
     periods a segment and largest step t_step_s. Returns a dict: zero_s (the reference's PWL edge
@@ -497,7 +497,8 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     in the last, so that the slope rests on two settled points (the step of 2 ROT_DELTA_S between
     them is larger than a code's); lead_periods: the lead-in (periods, a count); resettle: segments
     (a count) that codes[1] is held before its own, their charges unread (the step from the later
-    slope point to codes[1] is a code and a half, larger than the one-code steps after it)."""
+    slope point to codes[1] is a code and a half, larger than the one-code steps after it), and
+    so is every later code in rehold (codes whose step settles slower: a quadrant change)."""
     t_ref = 1 / F_REF_HZ
     seg = (settle + ROT_MEASURE) * t_ref
     # probe: I's phase against the clocks (the same deck, code codes[0], for the first periods)
@@ -514,14 +515,17 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
     seg_codes = [first] * (1 + slope_hold)
     seg_delays = [law[first] - ROT_DELTA_S] + [law[first] + ROT_DELTA_S] * slope_hold
     later = len(seg_codes) - 1          # the segment whose charge is the slope's later point
-    if resettle and len(codes) > 1:
-        seg_codes += [codes[1]] * resettle
-        seg_delays += [law[codes[1]]] * resettle
-    head = len(seg_codes)
     # the other codes at one delay each, the design's law's zero (the deck is one run: the first
-    # code's offset is not known yet; a zero far from the law is refused below)
-    seg_codes += list(codes[1:])
-    seg_delays += [law[c] for c in codes[1:]]
+    # code's offset is not known yet; a zero far from the law is refused below); codes[1] and the
+    # codes in rehold first held resettle segments whose charges are not read
+    own = []                            # the segment read for codes[1:]
+    for j, c in enumerate(codes[1:]):
+        if j == 0 or c in rehold:
+            seg_codes += [c] * resettle
+            seg_delays += [law[c]] * resettle
+        own.append(len(seg_codes))
+        seg_codes.append(c)
+        seg_delays.append(law[c])
     name = f"rot_codes{tag}"
     charges, data = rotator_deck(run, name, seg_codes, seg_delays, vctl_v, seg, settle * t_ref,
                                  lead_s=lead_periods * t_ref, t_step_s=t_step_s, rusage=rusage)
@@ -530,19 +534,19 @@ def zero_phases(run, vctl_v, codes, tag="", settle=ROT_SETTLE, t_step_s=ROT_T_ST
         raise sr.BenchError(f"{name}: the net current into vctl does not fall as the reference is delayed at code {first} "
                             f"({q1:.4g} C, {q2:.4g} C); see {run.folder}")
     slope_c_per_s = (q2 - q1) / (2 * ROT_DELTA_S)          # charge per ROT_MEASURE periods, per second of delay
-    zero = {first: law[first] - ROT_DELTA_S + (-q1) / slope_c_per_s}
-    for j, c in enumerate(codes[1:]):
-        q = charges[head + j]
-        zero[c] = seg_delays[head + j] - q / slope_c_per_s
-    offset = {c: zero[c] - law[c] for c in codes}
-    far = {c: o for c, o in offset.items() if abs(o - offset[first]) > 4 * ROT_DELTA_S + 20e-12}
+    # by position in codes, not by code: a deck may measure its first code again at its end (one
+    # chunk of all 256 codes led by code 255), once by two points and once by one
+    zero = [law[first] - ROT_DELTA_S + (-q1) / slope_c_per_s]
+    zero += [seg_delays[k] - charges[k] / slope_c_per_s for k in own]
+    offset = [z - law[c] for z, c in zip(zero, codes)]
+    far = [(c, o) for c, o in zip(codes, offset) if abs(o - offset[0]) > 4 * ROT_DELTA_S + 20e-12]
     if far:
-        raise sr.BenchError(f"{name}: the zero of code(s) {sorted(far)} lies more than {(4 * ROT_DELTA_S + 20e-12) * 1e12:.0f} ps "
-                            f"from the law (offsets {[round(o * 1e12, 1) for o in far.values()]} ps): one point is not enough; see {run.folder}")
+        raise sr.BenchError(f"{name}: the zero of code(s) {sorted(c for c, _ in far)} lies more than {(4 * ROT_DELTA_S + 20e-12) * 1e12:.0f} ps "
+                            f"from the law (offsets {[round(o * 1e12, 1) for _, o in far]} ps): one point is not enough; see {run.folder}")
     # c0's phase (its rising mid-edges; the clocks are periodic at t_ref / 4)
     c0 = common.rising_edges(run, data, "c0", after_s=lead_periods * t_ref, least=8)
     i1 = common.rising_edges(run, data, "i1", after_s=lead_periods * t_ref, least=2)
-    return {"zero_s": [float(zero[c]) for c in codes], "offset_s": [float(offset[c]) for c in codes],
+    return {"zero_s": [float(z) for z in zero], "offset_s": [float(o) for o in offset],
             "law_s": [float(law[c]) for c in codes], "slope_c_per_s": float(slope_c_per_s), "charge_c": charges,
             "c0_phase_s": _phase(c0, t_ref / 4), "i1_phase_s": _phase(i1, t_ref), "i_phase_probe_s": t_i}
 
