@@ -10,11 +10,27 @@
 *   inverters (latch type) between a_k and b_k keep the rings complementary and kill the
 *   common-mode (even) loop. The four inverters of a stage share a PMOS header (vp_k) and an
 *   NMOS footer (vn_k): the starving devices.
-*   Bias: Nctl (gate vctl) and Nfl (gate vdd, the floor) sink the control current from the PMOS
-*   diode Npd (gate vp); Npm copies it into the NMOS diode Nnd (gate vn). Headers mirror vp,
-*   footers mirror vn, so rise and fall are starved alike and the frequency rises with vctl.
-*   Bands: each of the 8 ring nodes carries 5 capacitors 2^i * 0.7 fF (i = 0..4), each through
-*   an NMOS switch gated by b_i (rail-to-rail, 1 = on): a larger code is slower. A 1 Gohm
+*   Bias: Nctl (gate vctl) and Nfl (the floor, gate on the bias block's nbias) sink the control
+*   current at vx; the NMOS cascode Ncas (gate nbias) passes it from the PMOS diode Npd (gate vp),
+*   so that Nctl's and Nfl's drains sit at vx (0.08-0.14 V), not at vp, which moves with vdd.
+*   Npm copies the current through the PMOS cascode Npc (gate vpc) into the NMOS diode Nnd (gate
+*   vn); vpc is the PMOS diode Npdc, fed by Nxc (gate vn, a quarter of Nnd's current), so that
+*   Npm's drain dpm sits about 0.1 V below vdd whatever vdd is. Headers mirror vp, footers mirror
+*   vn, so rise and fall are starved alike and the frequency rises with vctl. nbias (the bias
+*   block's mirror of the bench's 20 uA) does not follow vdd, so neither does the floor.
+*   Why: with Nfl's gate on vdd (until 2026-12-21) the floor current rose with vdd and the ring
+*   followed its supply at +3.6-4.5 GHz/V at the lock point (docs/failures/
+*   ring_osc-supply-sensitivity.md, with each attempt on the way).
+*   Bands: each of the 8 ring nodes carries 5 capacitors (2^i * 0.7 fF - 0.18 fF, i = 0..4),
+*   each through an NMOS switch gated by b_i (rail-to-rail, 1 = on): a larger code is slower.
+*   The 0.18 fF is what an on switch adds besides its capacitor, the same for every bit: its
+*   plate net's wire (cwire, 0.15 fF at the corners) and its plate-side junction's device part
+*   (0.03 fF; the fin part, 0.013 fF a fin, scales with the bit like the capacitor). So the
+*   switched capacitance is binary in the code at the corners' wire load; with every wire load
+*   doubled each on switch carries 0.15 fF more, and the worst step (code 15 to 16: four on
+*   switches against one) still adds 0.7 - 3 x 0.15 = 0.25 fF, where the plain 2^i * 0.7 fF
+*   capacitors left code 16 faster than code 15 at tt and ff (the header's earlier figures,
+*   pending row ring-band-order-tt-doubled). A 1 Gohm
 *   resistor from each capacitor plate to vss stands for its leakage and gives the plate net a
 *   DC path (without it the operating point fails; docs/failures/ring_osc-op-convergence.md;
 *   the switches' junctions give no usable DC path either: without the resistors the ff
@@ -23,6 +39,7 @@
 *   clk_buf input's size, so that all 8 nodes carry the same load when each tap drives one
 *   clk_buf input.
 * Ports: vctl (in, 0.15-0.55 V from the loop filter; frequency rises with it)
+*   nbias (in, the bias block's NMOS bias: 5 uA a fin in nmos_lvt; gates only, no DC current)
 *   b0..b4 (in, band code, b0 LSB, rail-to-rail; larger code = slower)
 *   ck0 = stage 1 true (a1), ck90 = stage 3 true (a3), ck180 = stage 1 complement (b1),
 *   ck270 = stage 3 complement (b3): rising edges T/4 apart in that order (ck90 lags ck0 by 90
@@ -46,20 +63,38 @@
 *   (starving 28 fins, main 6/6, unit 0.6 fF) the ss spare above 4 GHz (at most 9.4 %,
 *   docs/failures/ring_osc-junction-band-coverage.md); the sizes below are the repair.
 * Sizes (tables: design/tables/, columns vgs_v,vds_v; PMOS rows are |vgs|,|vds|):
-*   Nctl nmos_slvt nfin=2: 0.25 / 11.2 / 30.4 uA a fin at vgs 0.15 / 0.35 / 0.55 V
-*     (gmid_nmos_slvt_tt.csv rows vgs=0.150, 0.350, 0.550 at vds=0.350): the control current
-*     rises 0.5 -> 61 uA over vctl's range; gm/ID 8.3 /V at 0.35 V (row vgs=0.350 vds=0.350).
-*   Nfl nmos_rvt nfin=1, gate vdd: 31.4 uA (gmid_nmos_rvt_tt.csv row vgs=0.700 vds=0.350), the
-*     floor that keeps the ring fast at vctl = 0.15 V (where slvt is off, row vgs=0.150), so that
-*     each band covers a ratio of about 1.6-1.8 and not 0..f: this is what leaves whole bands
-*     above and below 4 GHz. Bias current 31-92 uA at tt.
-*   Npd/Npm pmos_slvt nfin=12, Nnd nmos_slvt nfin=12: at most 92/12 = 7.7 uA a fin, so the
-*     diodes stay near |vgs| 0.30-0.35 V (gmid_pmos_slvt_tt.csv rows vgs=0.300-0.325 vds=0.350:
-*     4.8-6.3 uA/fin; gmid_nmos_slvt_tt.csv rows vgs=0.275-0.325) and the vctl and floor devices
-*     keep vds >= 0.3 V. With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio
+*   Operating points below: op of the bias devices alone with the bias block's NREF at the
+*     bench's 20 uA (build/dev/r21_probe/biasop3_{tt,ss,ff}, 2026-12-21), vctl 0.15 / 0.35 /
+*     0.55 V at tt: vx 0.124 / 0.104 / 0.091 V, vp 0.453 / 0.425 / 0.407 V, vn 0.218 / 0.237 /
+*     0.250 V, vpc 0.389 / 0.352 / 0.327 V, dpm 0.615 / 0.604 / 0.596 V; the control current
+*     (Npd's) 22.6 / 34.8 / 44.1 uA at tt, 23.5 / 33.2 / 41.0 at ss, 22.7 / 37.8 / 48.1 at ff
+*     (the bias branches' supply current less the 20 uA, divided by 2.25: Npd, Npm, Nxc).
+*   Nctl nmos_slvt nfin=2: 11.2 / 30.4 uA a fin at vgs 0.35 / 0.55 V (gmid_nmos_slvt_tt.csv
+*     rows vgs=0.350, 0.550 at vds=0.350; at its vds of about 0.1 V less, row vds=0.100); off at
+*     0.15 V (row vgs=0.150: 0.25 uA a fin): the control current's rise with vctl.
+*   Nfl nmos_lvt nfin=6, gate nbias (0.339 / 0.350 / 0.324 V at tt / ss / ff): 4.5 uA a fin at
+*     vgs 0.350 vds 0.100 (gmid_nmos_lvt_tt.csv), 27 uA; 22.6-23.5 uA at vctl 0.15 V at every
+*     corner (above), the floor that keeps the ring fast at vctl = 0.15 V, so that each band
+*     covers a ratio of about 1.4 and whole bands lie above and below 4 GHz. A mirror of the
+*     bias block's NREF (nmos_lvt, 5 uA a fin) at a lower vds: it does not follow vdd, and it
+*     moves little over the corners, where the old floor (rvt, gate vdd) ran 31 uA at tt.
+*   Ncas nmos_slvt nfin=16, gate nbias: 2.2 uA a fin at vgs = nbias - vx = 0.235 V at the lock
+*     (gmid_nmos_slvt_tt.csv rows vgs=0.225 / 0.250 vds=0.350: 1.7 / 2.7 uA a fin), so vx sits
+*     near 0.1 V: Nctl and Nfl just above triode at 0.1 V (their rows vds=0.100), and Ncas
+*     saturated with vds = vp - vx >= 0.3 V. With 32 fins (vx higher, more current) the ring
+*     followed vdd at +1.56 GHz/V at ss (design probe build/dev/r21_probe/v7).
+*   Npd/Npm pmos_slvt nfin=12, Nnd nmos_slvt nfin=12: at most 48/12 = 4 uA a fin, so the
+*     diodes stay near |vgs| 0.25-0.30 V (gmid_pmos_slvt_tt.csv rows vgs=0.250-0.275 vds=0.350:
+*     2.4-3.5 uA/fin). With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio
 *     fell to 1.2 (docs/failures/ring_osc-tuning-range.md).
-*   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 100-310 uA a
-*     stage at tt (estimate from the bias currents above). 40 fins (was 28 before the junction
+*   Npc pmos_slvt nfin=12 (Npm's cascode), Npdc pmos_slvt nfin=1 (its gate's diode), Nxc
+*     nmos_slvt nfin=3 (a quarter of Nnd's current into Npdc): Npdc runs three times Npm's
+*     current density, so its |vgs| (0.31-0.35 V, gmid_pmos_slvt_tt.csv rows vgs=0.300-0.350
+*     vds=0.350: 4.5-8.0 uA a fin) exceeds Npc's (about 0.25 V) by about 0.1 V, which is Npm's
+*     vds (dpm 0.60 V at tt: row vgs=0.275 vds=0.100 for Npm). Nxc adds a quarter to the
+*     bias branches' current.
+*   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 75-150 uA a
+*     stage at tt (from the control currents above; 100-310 uA with the old floor). 40 fins (was 28 before the junction
 *     areas) buys back the speed the junctions took at ss vctl 0.15 V; with 34 fins ss code 4 ran
 *     3.998 GHz, with 56 fins the main inverters limited and vctl lost its range
 *     (docs/failures/ring_osc-junction-band-coverage.md).
@@ -71,7 +106,9 @@
 *   Cross-coupled inverters slvt nfin=3/3 (half the main): strong enough to break the
 *     common-mode state (cm_start_oscillates = 1), weak enough for the main inverters to flip
 *     the stage (no stuck run at tt, ss or ff).
-*   Band switches nmos_slvt nfin = 1 2 4 8 16 for 0.7 1.4 2.8 5.6 11.2 fF: on resistance about
+*   Band switches nmos_slvt nfin = 1 2 4 8 16 for the bits 0..4 (capacitors 0.52 1.22 2.62 5.42
+*     11.02 fF: 2^i x 0.7 fF less the 0.18 fF of Bands above; on the switch, each bit switches
+*     2^i x 0.7 fF at the corners' wire load): on resistance about
 *     6 kohm a fin (gmid_nmos_slvt_tt.csv row vgs=0.700 vds=0.100, gds 159 uS), so every bit has
 *     the same time constant, 4.2 ps, against a stage delay of T/8 = 31 ps at 4 GHz.
 *     Unit 0.7 fF (was 0.6 before the junction areas): the capacitance ratio between codes 4 and
@@ -79,7 +116,26 @@
 *     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
 *     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
-* Figures with the junction areas and the sizes above: bench ring (benches/ring_bench.py, every
+* Figures with the floor on nbias, the cascodes and the band capacitors above: bench ring under
+*   signoff sim, runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (each with its cwire 0.3 fF
+*   row; the same figures again in build/dev/r21_{tt,ss,ff}_final); supply sensitivity at the lock point (ring_osc.supply_sensitivity, vdd +-5 %):
+*     tt: covers 1, spare_low 65.6 % (21), spare_high 18.75 % (6), 1.02-11.2 GHz, lock band 9 at
+*         0.3717 V, -0.860 GHz/V
+*     ss: covers 1, spare_low 75 % (24), spare_high 15.6 % (5), 0.885-9.55 GHz, lock band 7 at
+*         0.3563 V, +0.478 GHz/V (3.967 / 3.995 / 3.999 GHz at vdd -5 % / vdd / +5 %)
+*     ff: covers 1, spare_low 56.25 % (18), spare_high 18.75 % (6), 1.18-12.2 GHz, lock band 11
+*         at 0.3674 V, -0.799 GHz/V
+*     with cwire 0.3 fF: spare_low 65.6 / 75 / 59.4 %, spare_high 15.6 / 15.6 / 15.6 % at tt /
+*         ss / ff, lock bands 8 / 6 / 10, -0.914 / +0.255 / -0.822 GHz/V; monotonic in the code
+*         at both ends of vctl at every corner and both wire loads (monotonic_code = 1).
+*   Kvco at the lock fell to about 5.1 / 3.2 / 5.7 GHz/V at tt / ss / ff (the lock band over vctl
+*     in 50 mV steps, design probes build/dev/r21_probe/real2_*; 7.3-8.0 before): the floor's
+*     share of the control current at the lock is larger; bench model's pll_step at ss does not
+*     reach its overshoot within its 16 periods (docs/failures/ring_osc-supply-sensitivity.md).
+*   The start-up figures above (operating point, periods after the .ic) are from runs before
+*   this bias; the lane's runs of build/dev/r21_lane_tt start the ring the same way.
+* Figures before (the floor's gate on vdd, no cascodes, capacitors 2^i x 0.7 fF), with the junction
+*   areas and the sizes above otherwise: bench ring (benches/ring_bench.py, every
 *   band code at vctl 0.15 and 0.55 V with the four clock buffers; design runs under
 *   signoff sim, build/dev/h1/signoff_ring_{tt,ss,ff}[_cw3]):
 *     tt: covers 1, spare_low 50 % (16 codes), spare_high 28.1 % (9), 1.35-14.2 GHz
@@ -103,12 +159,16 @@
 *   ss, cwire = 0.3 fF: spare_low 71.9 % (23), spare_high 15.6 % (5; code 4 at 0.15 V
 *     4.11 GHz), Kvco 7.8 GHz/V; monotonic_code = 0 there (code 16 0.5 % faster than code 15 at
 *     0.15 V, the lower plate nets carrying 4 cwire against the MSB's one); not rechecked.
-.subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 vdd vss
+.subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 nbias vdd vss
 * bias: vctl -> current -> pmos diode vp -> nmos diode vn
-Nctl vp vctl vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nfl vp vdd vss vss nmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nctl vx vctl vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nfl vx nbias vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Ncas vp nbias vx vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
 Npd vp vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
-Npm vn vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Npm dpm vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Npc vn vpc dpm vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
+Npdc vpc vpc vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nxc vpc vn vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnd vn vn vss vss nmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 * stage 1: inputs rb4 ra4, outputs ck0 ck180
 Nh1 vp1 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
@@ -122,34 +182,34 @@ Nnxa1 ck0 ck180 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49
 Npxb1 ck180 ck0 vp1 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb1 ck180 ck0 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswck0_0 ck0 b0 sck0_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck0_0 sck0_0 vss {0.7f*cscale}
+Cbck0_0 sck0_0 vss {0.52f*cscale}
 Rlck0_0 sck0_0 vss {1g*rscale}
 Nswck0_1 ck0 b1 sck0_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck0_1 sck0_1 vss {1.4f*cscale}
+Cbck0_1 sck0_1 vss {1.22f*cscale}
 Rlck0_1 sck0_1 vss {1g*rscale}
 Nswck0_2 ck0 b2 sck0_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck0_2 sck0_2 vss {2.8f*cscale}
+Cbck0_2 sck0_2 vss {2.62f*cscale}
 Rlck0_2 sck0_2 vss {1g*rscale}
 Nswck0_3 ck0 b3 sck0_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck0_3 sck0_3 vss {5.6f*cscale}
+Cbck0_3 sck0_3 vss {5.42f*cscale}
 Rlck0_3 sck0_3 vss {1g*rscale}
 Nswck0_4 ck0 b4 sck0_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck0_4 sck0_4 vss {11.2f*cscale}
+Cbck0_4 sck0_4 vss {11.02f*cscale}
 Rlck0_4 sck0_4 vss {1g*rscale}
 Nswck180_0 ck180 b0 sck180_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck180_0 sck180_0 vss {0.7f*cscale}
+Cbck180_0 sck180_0 vss {0.52f*cscale}
 Rlck180_0 sck180_0 vss {1g*rscale}
 Nswck180_1 ck180 b1 sck180_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck180_1 sck180_1 vss {1.4f*cscale}
+Cbck180_1 sck180_1 vss {1.22f*cscale}
 Rlck180_1 sck180_1 vss {1g*rscale}
 Nswck180_2 ck180 b2 sck180_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck180_2 sck180_2 vss {2.8f*cscale}
+Cbck180_2 sck180_2 vss {2.62f*cscale}
 Rlck180_2 sck180_2 vss {1g*rscale}
 Nswck180_3 ck180 b3 sck180_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck180_3 sck180_3 vss {5.6f*cscale}
+Cbck180_3 sck180_3 vss {5.42f*cscale}
 Rlck180_3 sck180_3 vss {1g*rscale}
 Nswck180_4 ck180 b4 sck180_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck180_4 sck180_4 vss {11.2f*cscale}
+Cbck180_4 sck180_4 vss {11.02f*cscale}
 Rlck180_4 sck180_4 vss {1g*rscale}
 * stage 2: inputs ck0 ck180, outputs ra2 rb2
 Nh2 vp2 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
@@ -163,34 +223,34 @@ Nnxa2 ra2 rb2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-
 Npxb2 rb2 ra2 vp2 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb2 rb2 ra2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswra2_0 ra2 b0 sra2_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbra2_0 sra2_0 vss {0.7f*cscale}
+Cbra2_0 sra2_0 vss {0.52f*cscale}
 Rlra2_0 sra2_0 vss {1g*rscale}
 Nswra2_1 ra2 b1 sra2_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbra2_1 sra2_1 vss {1.4f*cscale}
+Cbra2_1 sra2_1 vss {1.22f*cscale}
 Rlra2_1 sra2_1 vss {1g*rscale}
 Nswra2_2 ra2 b2 sra2_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbra2_2 sra2_2 vss {2.8f*cscale}
+Cbra2_2 sra2_2 vss {2.62f*cscale}
 Rlra2_2 sra2_2 vss {1g*rscale}
 Nswra2_3 ra2 b3 sra2_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbra2_3 sra2_3 vss {5.6f*cscale}
+Cbra2_3 sra2_3 vss {5.42f*cscale}
 Rlra2_3 sra2_3 vss {1g*rscale}
 Nswra2_4 ra2 b4 sra2_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbra2_4 sra2_4 vss {11.2f*cscale}
+Cbra2_4 sra2_4 vss {11.02f*cscale}
 Rlra2_4 sra2_4 vss {1g*rscale}
 Nswrb2_0 rb2 b0 srb2_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbrb2_0 srb2_0 vss {0.7f*cscale}
+Cbrb2_0 srb2_0 vss {0.52f*cscale}
 Rlrb2_0 srb2_0 vss {1g*rscale}
 Nswrb2_1 rb2 b1 srb2_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbrb2_1 srb2_1 vss {1.4f*cscale}
+Cbrb2_1 srb2_1 vss {1.22f*cscale}
 Rlrb2_1 srb2_1 vss {1g*rscale}
 Nswrb2_2 rb2 b2 srb2_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbrb2_2 srb2_2 vss {2.8f*cscale}
+Cbrb2_2 srb2_2 vss {2.62f*cscale}
 Rlrb2_2 srb2_2 vss {1g*rscale}
 Nswrb2_3 rb2 b3 srb2_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbrb2_3 srb2_3 vss {5.6f*cscale}
+Cbrb2_3 srb2_3 vss {5.42f*cscale}
 Rlrb2_3 srb2_3 vss {1g*rscale}
 Nswrb2_4 rb2 b4 srb2_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbrb2_4 srb2_4 vss {11.2f*cscale}
+Cbrb2_4 srb2_4 vss {11.02f*cscale}
 Rlrb2_4 srb2_4 vss {1g*rscale}
 Nplra2 dra2 ra2 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nnlra2 dra2 ra2 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -208,34 +268,34 @@ Nnxa3 ck90 ck270 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.4
 Npxb3 ck270 ck90 vp3 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb3 ck270 ck90 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswck90_0 ck90 b0 sck90_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck90_0 sck90_0 vss {0.7f*cscale}
+Cbck90_0 sck90_0 vss {0.52f*cscale}
 Rlck90_0 sck90_0 vss {1g*rscale}
 Nswck90_1 ck90 b1 sck90_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck90_1 sck90_1 vss {1.4f*cscale}
+Cbck90_1 sck90_1 vss {1.22f*cscale}
 Rlck90_1 sck90_1 vss {1g*rscale}
 Nswck90_2 ck90 b2 sck90_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck90_2 sck90_2 vss {2.8f*cscale}
+Cbck90_2 sck90_2 vss {2.62f*cscale}
 Rlck90_2 sck90_2 vss {1g*rscale}
 Nswck90_3 ck90 b3 sck90_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck90_3 sck90_3 vss {5.6f*cscale}
+Cbck90_3 sck90_3 vss {5.42f*cscale}
 Rlck90_3 sck90_3 vss {1g*rscale}
 Nswck90_4 ck90 b4 sck90_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck90_4 sck90_4 vss {11.2f*cscale}
+Cbck90_4 sck90_4 vss {11.02f*cscale}
 Rlck90_4 sck90_4 vss {1g*rscale}
 Nswck270_0 ck270 b0 sck270_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbck270_0 sck270_0 vss {0.7f*cscale}
+Cbck270_0 sck270_0 vss {0.52f*cscale}
 Rlck270_0 sck270_0 vss {1g*rscale}
 Nswck270_1 ck270 b1 sck270_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbck270_1 sck270_1 vss {1.4f*cscale}
+Cbck270_1 sck270_1 vss {1.22f*cscale}
 Rlck270_1 sck270_1 vss {1g*rscale}
 Nswck270_2 ck270 b2 sck270_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbck270_2 sck270_2 vss {2.8f*cscale}
+Cbck270_2 sck270_2 vss {2.62f*cscale}
 Rlck270_2 sck270_2 vss {1g*rscale}
 Nswck270_3 ck270 b3 sck270_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbck270_3 sck270_3 vss {5.6f*cscale}
+Cbck270_3 sck270_3 vss {5.42f*cscale}
 Rlck270_3 sck270_3 vss {1g*rscale}
 Nswck270_4 ck270 b4 sck270_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbck270_4 sck270_4 vss {11.2f*cscale}
+Cbck270_4 sck270_4 vss {11.02f*cscale}
 Rlck270_4 sck270_4 vss {1g*rscale}
 * stage 4: inputs ck90 ck270, outputs ra4 rb4
 Nh4 vp4 vp vdd vdd pmos_slvt nfin=40 asej=3.672e-14 adej=3.672e-14 psej=1.148e-06 pdej=1.148e-06
@@ -249,39 +309,42 @@ Nnxa4 ra4 rb4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-
 Npxb4 rb4 ra4 vp4 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnxb4 rb4 ra4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nswra4_0 ra4 b0 sra4_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbra4_0 sra4_0 vss {0.7f*cscale}
+Cbra4_0 sra4_0 vss {0.52f*cscale}
 Rlra4_0 sra4_0 vss {1g*rscale}
 Nswra4_1 ra4 b1 sra4_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbra4_1 sra4_1 vss {1.4f*cscale}
+Cbra4_1 sra4_1 vss {1.22f*cscale}
 Rlra4_1 sra4_1 vss {1g*rscale}
 Nswra4_2 ra4 b2 sra4_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbra4_2 sra4_2 vss {2.8f*cscale}
+Cbra4_2 sra4_2 vss {2.62f*cscale}
 Rlra4_2 sra4_2 vss {1g*rscale}
 Nswra4_3 ra4 b3 sra4_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbra4_3 sra4_3 vss {5.6f*cscale}
+Cbra4_3 sra4_3 vss {5.42f*cscale}
 Rlra4_3 sra4_3 vss {1g*rscale}
 Nswra4_4 ra4 b4 sra4_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbra4_4 sra4_4 vss {11.2f*cscale}
+Cbra4_4 sra4_4 vss {11.02f*cscale}
 Rlra4_4 sra4_4 vss {1g*rscale}
 Nswrb4_0 rb4 b0 srb4_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cbrb4_0 srb4_0 vss {0.7f*cscale}
+Cbrb4_0 srb4_0 vss {0.52f*cscale}
 Rlrb4_0 srb4_0 vss {1g*rscale}
 Nswrb4_1 rb4 b1 srb4_1 vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cbrb4_1 srb4_1 vss {1.4f*cscale}
+Cbrb4_1 srb4_1 vss {1.22f*cscale}
 Rlrb4_1 srb4_1 vss {1g*rscale}
 Nswrb4_2 rb4 b2 srb4_2 vss nmos_slvt nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Cbrb4_2 srb4_2 vss {2.8f*cscale}
+Cbrb4_2 srb4_2 vss {2.62f*cscale}
 Rlrb4_2 srb4_2 vss {1g*rscale}
 Nswrb4_3 rb4 b3 srb4_3 vss nmos_slvt nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Cbrb4_3 srb4_3 vss {5.6f*cscale}
+Cbrb4_3 srb4_3 vss {5.42f*cscale}
 Rlrb4_3 srb4_3 vss {1g*rscale}
 Nswrb4_4 rb4 b4 srb4_4 vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
-Cbrb4_4 srb4_4 vss {11.2f*cscale}
+Cbrb4_4 srb4_4 vss {11.02f*cscale}
 Rlrb4_4 srb4_4 vss {1g*rscale}
 Nplra4 dra4 ra4 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nnlra4 dra4 ra4 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nplrb4 drb4 rb4 vdd vdd pmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nnlrb4 drb4 rb4 vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Cw_vx vx vss {cwire}
+Cw_dpm dpm vss {cwire}
+Cw_vpc vpc vss {cwire}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
 Cw_vp1 vp1 vss {cwire}

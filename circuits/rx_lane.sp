@@ -72,7 +72,7 @@ Xdm6 s6q clk_2g i2b din2  din10 vdd vss demux12
 Xdm7 s7q q2 q2b din3  din11 vdd vss demux12
 
 * clocking: ring, buffers, dividers, rotator, phase detector and charge pump, loop filter
-Xring  vctl b0 b1 b2 b3 b4 r0 r90 r180 r270 vdd vss ring_osc
+Xring  vctl b0 b1 b2 b3 b4 r0 r90 r180 r270 nbias vdd vss ring_osc
 Xcb0   r0   c0   vdd vss clk_buf
 Xcb90  r90  c90  vdd vss clk_buf
 Xcb180 r180 c180 vdd vss clk_buf

@@ -79,7 +79,10 @@ def q_inverse(p):
 def supply_jitter_rms_s(blocks, supply_noise_vrms, bandwidth_hz, kvco=None):
     """Phase error rms (s) for white supply noise of supply_noise_vrms spread evenly over
     0..bandwidth_hz [B4]: sigma^2 = (df/dvdd / f_ring)^2 S_v integral |y/d(f)|^2 df, with
-    S_v = supply_noise_vrms^2 / bandwidth_hz and y/d = 1 / (s (1 + L)) from the state form."""
+    S_v = supply_noise_vrms^2 / bandwidth_hz and y/d = 1 / (s (1 + L)) from the state form.
+    df/dvdd is the ring record's measured df_dvdd_hz_per_v (benches/blocks/ring_osc.py
+    supply_sensitivity at the lock band and vctl, vdd +-5 %: the function whose figure bench
+    ring prints as supply_sensitivity_ghz_per_v); its sign drops out."""
     a, _, c = pll_matrices(blocks, kvco)
     bd = np.array([1.0, 0.0, 0.0])                 # d enters dy/dt directly (s per s)
     f = np.linspace(bandwidth_hz / 20000, bandwidth_hz, 20000)
@@ -150,7 +153,7 @@ def budget(blocks, assumptions=Assumptions()):
                      f"{ass.rj_rms_s * 1e12:.2f} ps rms"),
                     ("supply noise into phase", sigma_supply / ui, "UI rms", "random sigma",
                      f"{ass.supply_noise_vrms * 1e3:.1f} mV rms white to {ass.supply_noise_bw_hz / 1e9:g} GHz x "
-                     f"{blocks['ring']['df_dvdd_hz_per_v'] / 1e9:.2f} GHz/V"),
+                     f"{blocks['ring']['df_dvdd_hz_per_v'] / 1e9:.2f} GHz/V measured at the lock point"),
                     (f"margin at BER {ass.ber:g}", margin_t / ui, "UI", "margin", "estimate")]
     return {
         "voltage_rows": voltage_rows, "timing_rows": timing_rows,

@@ -132,10 +132,13 @@ class _Stop(Exception):
 
 
 def test_ring_segments_start_with_uic_and_no_source_on_the_ring(monkeypatch):
-    """The deck of ring_osc.ring_segments: .ic of the taps, tran ... uic, no current source."""
+    """The deck of ring_osc.ring_segments: .ic of the taps and of the bias block's nodes (from its
+    bias_point run, answered here), tran ... uic, no current source but the bench's bias part."""
     decks = []
 
     def capture(run, name, body):
+        if name == "bias_point":
+            return "ibias_v = 0.34\nnbias_v = 0.341\npbias_v = 0.7\n"
         decks.append(body)
         raise _Stop
 
@@ -145,6 +148,7 @@ def test_ring_segments_start_with_uic_and_no_source_on_the_ring(monkeypatch):
         ring_osc.ring_segments(run, "x", [(0, 0.15, 0.7, 100e-12), (1, 0.15, 0.7, 110e-12)], 2e-12)
     body = decks[0]
     assert ".ic v(r0)=0.700000" in body and "uic" in body.split("tran", 1)[1].split("\n")[0]
+    assert ".ic v(ibias)=0.340000 v(nbias)=0.341000" in body and "Xib ibias vdd bias_source" in body
     assert not any(line.split()[0].upper().startswith("I") for line in body.split("\n") if line.split())
 
 
@@ -156,3 +160,11 @@ def test_pll_step_decks_start_with_uic_then_release_the_state():
     assert not any(line.split()[0].upper().startswith("IKICK") for line in deck.split("\n") if line.split())
     state = pll_step._deck(13, 96, pll_step.RING_PART, None, 0.0, 4, (".ic v(r0)=0.1", False), "s", ["v(c0)"])
     assert not [line for line in state.split("\n") if line.startswith("tran")][0].endswith("uic")
+
+
+def test_supply_figures_in_ghz_per_v_and_refuse_a_missing_one():
+    figures = ring_bench.supply_figures(9, 0.3717, 1, -0.86e9)
+    assert figures == {"lock_band": 9, "lock_vctl_v": 0.3717, "lock_found": 1,
+                       "supply_sensitivity_ghz_per_v": pytest.approx(-0.86)}
+    with pytest.raises(spice_run.BenchError):
+        ring_bench.supply_figures(9, 0.3717, 1, float("nan"))

@@ -82,10 +82,14 @@ def deck(run, code, vctl, tstop_ns, cm_start=False):
 Vddl vddl 0 {run.vdd}
 Vc vctl 0 {vctl}
 {bits}
-X1 vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 vdd 0 ring_osc
+.include "{common.PARTS / 'bias_source.sp'}"
+Xib ibias vdd bias_source
+Xbias ibias nbias pbias vdd 0 bias
+X1 vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 nbias vdd 0 ring_osc
 {loads}
-* the start (uic): the .ic below, every other node at 0 V
+* the start (uic): the .ic below, the bias block's nodes at their settled voltages, every other node at 0 V
 {ic}
+{common.bias_ic(run.bias_point)}
 .control
 tran 1p {tstop_ns:.3f}n uic
 wrdata wave.txt v(ck0) v(ck90) v(ck180) v(ck270) i(vdd)
@@ -140,7 +144,9 @@ def analyse(path, vdd):
 
 class Bench:
     def __init__(self, corner_name, out, cwire):
-        self.folders = [dev_run(corner_name, pathlib.Path(out) / f"worker{w}", ["ring_osc"], cwire=cwire) for w in range(JOBS)]
+        self.folders = [dev_run(corner_name, pathlib.Path(out) / f"worker{w}", ["ring_osc", "bias"], cwire=cwire) for w in range(JOBS)]
+        for folder in self.folders:
+            folder.bias_point = common.bias_point(folder)
         self.vdd = self.folders[0].vdd
         self.corner = corner_name
         self.free = list(range(JOBS))
@@ -199,7 +205,13 @@ def f4_crossing(vs, fs):
 #      from A), at every TABLE_VCTL_V point, 2 ps; B31: band 31 at SLOW_VCTL_V, 4 ps, PCHIP in
 #      vctl to the table points (band 31 is slow: its periods cost the most);
 #   C  at band L and the lock vctl (where B's curve of band L, PCHIP-interpolated, gives 4 x the
-#      reference): the supply at vdd, vdd (1 + 5 %), vdd (1 - 5 %) (df_dvdd from the last two);
+#      reference): supply_sensitivity, the supply at vdd, vdd (1 + 5 %), vdd (1 - 5 %), each
+#      segment 12 periods and read as the mean of its last 6 (df_dvdd from the last two; bench
+#      ring prints the same function's figure at its lock point as supply_sensitivity_ghz_per_v).
+#      Single last periods of 2.2-period segments scattered by +-0.3 GHz/V between steps of
+#      5, 10 and 20 mV (build/dev/r21_probe/real2_*, 2026-12-21); with the mean of 6 periods the
+#      figure moved by at most 0.03 GHz/V between steps of 2.5 and 5 % and segments of 12 and
+#      24 periods at ss and tt (build/dev/r21_probe/sens_ss, sens_tt).
 #   D  .temp 0 and .temp 105 (written after the header) at that point, nominal supply.
 # How the table is filled (the ring is I(vctl)/C(band)-like: a period is a part set by the
 # starving current plus a part proportional to the switched capacitance):
@@ -235,6 +247,8 @@ EDGE_S = 5e-12                    # ramps of the bench's control steps
 TEMPS_C = (0.0, 105.0)
 SLOW_VCTL_V = (0.15, 0.25, 0.35, 0.45, 0.55)   # band 31's points (run B31, 4 ps), PCHIP between
 SUPPLY_STEP = 0.05
+SENS_PERIODS = 12                 # guessed periods a segment of supply_sensitivity
+SENS_AVERAGE = 6                  # periods averaged at the end of each (see supply_sensitivity)
 SEGMENT_RETRIES = 2
 GUESS_MARGIN = 1.15
 SEGMENT_RETRY_SCALE = 1.6
@@ -253,17 +267,18 @@ def _steps(values, starts, edge_s=EDGE_S):
     return points
 
 
-def ring_segments(run, name, segments, t_step_s, temp_c=None, segment_periods=SEGMENT_PERIODS):
+def ring_segments(run, name, segments, t_step_s, temp_c=None, segment_periods=SEGMENT_PERIODS, average_periods=1):
     """One transient of the ring and its buffers through segments (band, vctl_v, supply_v,
     period_guess_s), each segment_periods guessed periods long; returns the period measured at
-    the end of each segment (its last whole period of r0). The ring starts with uic from
+    the end of each segment (its last whole period of r0, or the mean of its last
+    average_periods whole periods). The ring starts with uic from
     common.ring_start (the first segment START_S longer). A segment found holding fewer than two
     rising edges makes the run repeat with every segment SEGMENT_RETRY_SCALE times longer
     (SEGMENT_RETRIES times at most)."""
     for attempt in range(SEGMENT_RETRIES + 1):
         try:
             return _ring_segments(run, name, [(b, v, s, g * SEGMENT_RETRY_SCALE ** attempt) for b, v, s, g in segments],
-                                  t_step_s, temp_c, segment_periods)
+                                  t_step_s, temp_c, segment_periods, average_periods)
         except _ShortSegment as error:
             why = error
     raise spice_run.BenchError(f"{why}; see {run.folder}")
@@ -273,7 +288,14 @@ class _ShortSegment(spice_run.BenchError):
     pass
 
 
-def _ring_segments(run, name, segments, t_step_s, temp_c, segment_periods):
+def _bias_point(run):
+    """common.bias_point of this run, simulated once a run (the bias block's nodes for the .ic)."""
+    if getattr(run, "_ring_bias_point", None) is None:
+        run._ring_bias_point = common.bias_point(run)
+    return run._ring_bias_point
+
+
+def _ring_segments(run, name, segments, t_step_s, temp_c, segment_periods, average_periods=1):
     lengths = [segment_periods * guess for *_, guess in segments]
     lengths[0] += START_S
     starts = np.concatenate([[0.0], np.cumsum(lengths)])
@@ -287,9 +309,14 @@ def _ring_segments(run, name, segments, t_step_s, temp_c, segment_periods):
 {f".temp {temp_c:g}" if temp_c is not None else "* temperature: the header's"}
 {chr(10).join(lines)}
 Vss vss 0 0
+* the bias block with the bench's 20 uA (the ring's floor and cascode gates are on its nbias)
+{common.parts_includes(["bias_source.sp"])}
+{common.bias_lines()}
 {common.lane_lines(["Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270"])}
-* the start (uic): the taps set apart, each clk_buf input x at its tap, every other node at 0 V
+* the start (uic): the taps set apart, each clk_buf input x at its tap, the bias block's nodes at
+* their settled voltages (common.bias_point), every other node at 0 V
 {common.ring_start(segments[0][2])}
+{common.bias_ic(_bias_point(run))}
 .control
 save v(r0) v(c0)
 tran 1p {starts[-1]:.6e} 0 {t_step_s:.1e} uic
@@ -304,10 +331,11 @@ wrdata {name}.dat v(r0)
     for j, (band, vctl, supply, _) in enumerate(segments):
         edges = wave.crossings(data["time"], data["v(r0)"], supply / 2)
         inside = edges[(edges > starts[j]) & (edges <= starts[j + 1])]
-        if inside.size < 2:
+        if inside.size < 1 + average_periods:
             raise _ShortSegment(f"{name}: segment {j} (band {band}, vctl {vctl} V, supply {supply} V) holds "
-                                f"{inside.size} rising edges of r0 after {SEGMENT_RETRIES} longer tries: the ring does not run there")
-        periods.append(float(inside[-1] - inside[-2]))
+                                f"{inside.size} rising edges of r0 (at least {1 + average_periods} wanted) after "
+                                f"{SEGMENT_RETRIES} longer tries: the ring does not run there")
+        periods.append(float(inside[-1] - inside[-1 - average_periods]) / average_periods)
     return periods
 
 
@@ -348,6 +376,18 @@ def vctl_for(f_by_v, target_hz, grid=TABLE_VCTL_V):
         raise spice_run.BenchError(f"the lock band reaches {f_fine[0] / 1e9:.4f}-{f_fine[-1] / 1e9:.4f} GHz over vctl "
                                    f"{grid[0]}-{grid[-1]} V, not {target_hz / 1e9:.4f} GHz")
     return float(np.interp(target_hz, f_fine, fine))
+
+
+def supply_sensitivity(run, name, band, vctl_v, step=SUPPLY_STEP, temp_c=None):
+    """The ring's supply sensitivity at (band, vctl_v): one run of ring_segments with the supply at
+    vdd, vdd (1 + step) and vdd (1 - step), each segment SENS_PERIODS guessed periods long and
+    read as the mean of its last SENS_AVERAGE whole periods (the bias nodes settle over the
+    segment's first periods after the step). Returns (df/dvdd in Hz/V from the two outer
+    segments, f at vdd, f at vdd (1 + step), f at vdd (1 - step)) in Hz."""
+    vdd = run.vdd
+    nominal, high, low = ring_segments(run, name, [(band, vctl_v, vdd * s, 1 / (4 * F_REF_HZ)) for s in (1.0, 1 + step, 1 - step)],
+                                       2e-12, temp_c=temp_c, segment_periods=SENS_PERIODS, average_periods=SENS_AVERAGE)
+    return float((1 / high - 1 / low) / (2 * step * vdd)), 1 / nominal, 1 / high, 1 / low
 
 
 def measure_ring(run):
@@ -392,8 +432,8 @@ def measure_ring(run):
     table = ring_table(t_mid, anchors)
     vctl_lock = vctl_for([1 / t for t in tl_v], target)
     t_lock_guess = 1 / target
-    nominal, high, low = ring_segments(run, "ring_c_supply", [(band_l, vctl_lock, vdd * s, t_lock_guess)
-                                                              for s in (1.0, 1 + SUPPLY_STEP, 1 - SUPPLY_STEP)], 2e-12)
+    df_dvdd, f_nominal, f_high, f_low = supply_sensitivity(run, "ring_c_supply", band_l, vctl_lock)
+    nominal, high, low = 1 / f_nominal, 1 / f_high, 1 / f_low
     cold, hot = (ring_segments(run, f"ring_d_temp{round(temp)}", [(band_l, vctl_lock, vdd, t_lock_guess)], 2e-12,
                                temp_c=temp)[0] for temp in TEMPS_C)
     f_lock = 1 / nominal
@@ -402,7 +442,7 @@ def measure_ring(run):
              np.interp(vctl_lock - 0.01, TABLE_VCTL_V, [1 / t for t in tl_v])) / 0.02
     vctl_refined = float(vctl_lock + (target - f_lock) / slope)
     record = {"bands": BANDS, "vctl_v": list(TABLE_VCTL_V), "f_hz": table, "vctl_range_v": list(VCTL_RANGE_V),
-              "df_dvdd_hz_per_v": float((1 / high - 1 / low) / (2 * SUPPLY_STEP * vdd)),
+              "df_dvdd_hz_per_v": df_dvdd,
               "df_dtemp_hz_per_c": float((1 / hot - 1 / cold) / (TEMPS_C[1] - TEMPS_C[0]))}
     common.finite({k: v for k, v in record.items() if k.startswith("df_")}, "ring")
     measure_ring.detail = {"lock_band": band_l, "lock_vctl_v": vctl_refined, "lock_vctl_table_v": vctl_lock,

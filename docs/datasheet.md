@@ -56,7 +56,7 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | slicer | StrongARM with a threshold pair beside the input pair; set-reset latch driven from buffered copies of the regeneration nodes, with keepers | clock to q at 5 mV 29.0 / 39.2 / 23.3 ps at tt / ss / ff; 22.6 / 21.4 / 26.2 uA at 4 GHz; memory (threshold after a 1 less after a 0) at most 0.10 mV without mismatch (benches/blocks/slicer.py, design runs build/dev/slicer_{tt,ss,ff} of 2026-12-20 in the slicer's worktree) |
 | thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a common mode of 0.743 vdd, the CTLE's (0.52 V at tt) | 2.10 / 1.99 / 2.21 mV a code at its output at tt / ss / ff, 2.00 / 2.30 mV at the slicer input at ss / ff (bench slicer_offset's dac_step_mv); the step is sized for the outer thresholds' reach at ss (below, Slicer offset); 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 8-36 uA by code; 32 transistors (benches/blocks/dac.py design runs build/dev/dac_mm_* of 2026-12-20) |
 | demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
-| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz at every corner; the band codes spare below and above 4 GHz are bench ring's (Oscillator below, and Results) |
+| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands; the floor and the NMOS cascode of the starving bias on the bias block's nbias, a PMOS cascode on the copy into the footers' diode (issue 21) | covers 4 GHz at every corner; the band codes spare below and above 4 GHz and the supply sensitivity at the lock point are bench ring's (Oscillator below, and Results) |
 | clk_buf | AC-coupled self-biased inverter and three tapered inverters | 36.5 / 35.6 ps, duty 49.65 % at ss (benches/blocks/clocking.py) |
 | div2 | two C2MOS latches in a loop, buffered quadrature outputs | highest input 16 GHz at ss (benches/blocks/clocking.py) |
 | quad_mux | two equal transmission-gate trees | equal pa and pb paths (benches/blocks/rotator.py) |
@@ -606,7 +606,27 @@ lane places them, started by an .ic of its taps and of the buffers' inputs (no s
 node of the ring), every band code at both ends of the loop filter's control range (vctl 0.15 and
 0.55 V, the charge pump's range). covers_4ghz is 1 when some band's range holds 4.0 GHz; the spare
 shares count the band codes whose whole range lies below or above it. The band plot:
-docs/plots/ring_bands.png (dashed: every wire load doubled).
+docs/plots/ring_bands.png (dashed: every wire load doubled). At the lock point (the band the
+logic's search picks and the vctl of 4 x the reference there) the bench also prints
+supply_sensitivity_ghz_per_v, the slope of the ring's frequency between vdd (1 - 5 %) and
+vdd (1 + 5 %), each read as the mean of 6 periods after 6 of settling; the model's
+df_dvdd_hz_per_v, which its timing budget multiplies by the assumed supply noise, comes from the
+same measurement. The ring's floor current mirrors the bias block's nbias and its control
+devices sit under a cascode, so the supply moves little of the starving current: signoff sim
+runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (bench ring, each with its doubled-wire row; the same figures
+again from the final bench code in build/dev/r21_tt_final, r21_ss_final, r21_ff_final):
+
+| corner | lock band / vctl | supply sensitivity | cwire 0.3 fF: lock band / vctl, sensitivity | spare low / high | cwire 0.3 fF: spare low / high | band order |
+|---|---|---|---|---|---|---|
+| tt | 9 / 0.3717 V | -0.860 GHz/V | 8 / 0.3428 V, -0.914 GHz/V | 65.6 / 18.75 % | 65.6 / 15.6 % | in order at both ends and both wire loads |
+| ss | 7 / 0.3563 V | +0.478 GHz/V | 6 / 0.3152 V, +0.255 GHz/V | 75.0 / 15.6 % | 75.0 / 15.6 % | in order |
+| ff | 11 / 0.3674 V | -0.799 GHz/V | 10 / 0.3547 V, -0.822 GHz/V | 56.25 / 18.75 % | 59.4 / 15.6 % | in order |
+
+Before issue 21 (the floor's gate on vdd, no cascodes) the ring followed its supply at +3.87 /
++4.53 / +3.60 GHz/V at tt / ss / ff (measure_ring's df_dvdd_hz_per_v, vdd +-5 %), and with every
+wire load doubled band 16 ran faster than band 15 at tt and ff. The frequency's curve over the
+supply is not straight at ss: 3.967 / 3.995 / 3.999 GHz at vdd (1 - 5 %) / vdd / vdd (1 + 5 %),
+0.84 GHz/V below vdd and 0.12 GHz/V above it (build/dev/r21_ss).
 
 **Slicer offset** (bench `slicer_offset`, benches/slicer_offset.py). Thirty fixed, named seeds;
 in each, every transistor of the CTLE, of each of the eight slicers and of each of the eight

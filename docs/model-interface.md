@@ -48,7 +48,8 @@ raises `ValueError` on such a record.
     "vctl_v": [...],                  # grid of the table, inside the control range
     "f_hz": [[...], ...],             # f_hz[band][k] at vctl_v[k], vdd_v, temp_c
     "vctl_range_v": [0.15, 0.55],
-    "df_dvdd_hz_per_v": ...,          # at the lock point, supply sensitivity
+    "df_dvdd_hz_per_v": ...,          # at the lock point, supply sensitivity (ring_osc.supply_sensitivity:
+                                      # vdd +-5 %, as bench ring's supply_sensitivity_ghz_per_v)
     "df_dtemp_hz_per_c": ...          # at the lock point, from runs at 0 and 105 C
   },
   "rotator": {                        # benches/blocks/rotator.py

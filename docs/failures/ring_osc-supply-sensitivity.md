@@ -1,9 +1,9 @@
 # ring_osc: the ring follows its supply
 
-> Status on main: not applied. The design below is branch i21-ring (tip 5a9cd91), recorded in main's
-> history by the merge e8b85ec, which applies nothing: main's circuits/ring_osc.sp is still the ring that
-> follows its supply ("Seen" below). What stops it: bench model at ss fails in its PLL step measurement
-> (signoff/pending ring-supply-sensitivity).
+> Status on branch i21-ring: the design below is applied on top of main 9bd9ae1 (main's merge e8b85ec
+> recorded the branch without applying it, so main's circuits/ring_osc.sp is still the ring of "Seen"
+> until this branch is merged). What stopped it there, bench model at ss in its PLL step measurement,
+> is taken up under "Kvco at the lock" below.
 
 ## Seen
 The ring's frequency at the lock point rose with vdd by 3.87 / 4.53 / 3.60 GHz/V at tt / ss / ff
