@@ -161,8 +161,8 @@
 *     0.15 V, the lower plate nets carrying 4 cwire against the MSB's one); not rechecked.
 .subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 nbias vdd vss
 * bias: vctl -> current -> pmos diode vp -> nmos diode vn
-Nctl vx vctl vss vss nmos_slvt nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nfl vx nbias vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
+Nctl vx vctl vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nfl vx nbias vss vss nmos_lvt nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
 Ncas vp nbias vx vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
 Npd vp vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 Npm dpm vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07

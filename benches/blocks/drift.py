@@ -24,8 +24,13 @@ that supply and temperature, and these figures, each measured on the transistors
                     scales with that current
   ring_df_hz        decks ring_drift_temp0 / ring_drift_temp105: the ring and its buffers at the
                     record's lock band and lock vctl at the corners' supplies (one segment each,
-                    ring_osc.ring_segments), less the record's own lock frequency (run C's
-                    nominal segment): the additive drift of every band
+                    ring_osc.ring_segments, with the bias block beside the ring as there: the
+                    ring's floor and cascode gates are on its nbias), each segment
+                    ring_osc.SENS_PERIODS guessed periods long and read as the mean of its last
+                    ring_osc.SENS_AVERAGE periods, as run C reads the record's lock frequency
+                    (ring_osc.supply_sensitivity; the bias nodes start from the run's own point
+                    and settle over a segment's first periods), less that lock frequency: the
+                    additive drift of every band
   lock_vctl_v       where the lock band's curve moved by ring_df_hz meets 4 x the reference
                     (the held vctl of deck cp_op)
 The run's own point, when it is a corner (ss: 0.665 V, 105 C; ff: 0.735 V, 0 C), is the record
@@ -182,7 +187,8 @@ def measure_drift(run, blocks, detail, say=print):
     for temp in sorted({t for _, t in corners}):
         at = [(v, t) for v, t in corners if t == temp]
         periods = ring_osc.ring_segments(run, f"ring_drift_temp{round(temp)}",
-                                         [(band, vctl0, v, 1 / (4 * F_REF_HZ)) for v, _ in at], 2e-12, temp_c=temp)
+                                         [(band, vctl0, v, 1 / (4 * F_REF_HZ)) for v, _ in at], 2e-12, temp_c=temp,
+                                         segment_periods=ring_osc.SENS_PERIODS, average_periods=ring_osc.SENS_AVERAGE)
         for (v, t), period in zip(at, periods):
             ring_df[(v, t)] = 1 / period - f0
     base_run = condition_run(run, run.vdd, run.temp, "drift_base")
