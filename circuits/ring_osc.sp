@@ -64,25 +64,37 @@
 *   docs/failures/ring_osc-junction-band-coverage.md); the sizes below are the repair.
 * Sizes (tables: design/tables/, columns vgs_v,vds_v; PMOS rows are |vgs|,|vds|):
 *   Operating points below: op of the bias devices alone with the bias block's NREF at the
-*     bench's 20 uA (build/dev/r21_probe/biasop3_{tt,ss,ff}, 2026-12-21), vctl 0.15 / 0.35 /
-*     0.55 V at tt: vx 0.124 / 0.104 / 0.091 V, vp 0.453 / 0.425 / 0.407 V, vn 0.218 / 0.237 /
-*     0.250 V, vpc 0.389 / 0.352 / 0.327 V, dpm 0.615 / 0.604 / 0.596 V; the control current
-*     (Npd's) 22.6 / 34.8 / 44.1 uA at tt, 23.5 / 33.2 / 41.0 at ss, 22.7 / 37.8 / 48.1 at ff
-*     (the bias branches' supply current less the 20 uA, divided by 2.25: Npd, Npm, Nxc).
-*   Nctl nmos_slvt nfin=2: 11.2 / 30.4 uA a fin at vgs 0.35 / 0.55 V (gmid_nmos_slvt_tt.csv
-*     rows vgs=0.350, 0.550 at vds=0.350; at its vds of about 0.1 V less, row vds=0.100); off at
-*     0.15 V (row vgs=0.150: 0.25 uA a fin): the control current's rise with vctl.
-*   Nfl nmos_lvt nfin=6, gate nbias (0.339 / 0.350 / 0.324 V at tt / ss / ff): 4.5 uA a fin at
-*     vgs 0.350 vds 0.100 (gmid_nmos_lvt_tt.csv), 27 uA; 22.6-23.5 uA at vctl 0.15 V at every
-*     corner (above), the floor that keeps the ring fast at vctl = 0.15 V, so that each band
-*     covers a ratio of about 1.4 and whole bands lie above and below 4 GHz. A mirror of the
-*     bias block's NREF (nmos_lvt, 5 uA a fin) at a lower vds: it does not follow vdd, and it
-*     moves little over the corners, where the old floor (rvt, gate vdd) ran 31 uA at tt.
+*     bench's 20 uA (build/dev/k21/biasop/{tt,ss,ff}, 2026-12-21), vctl 0.15 / 0.35 / 0.55 V at
+*     tt: vx 0.131 / 0.100 / 0.083 V, vp 0.461 / 0.419 / 0.397 V, vn 0.212 / 0.241 / 0.257 V,
+*     vpc 0.401 / 0.344 / 0.314 V, dpm 0.619 / 0.601 / 0.591 V; the control current (Npd's)
+*     19.4 / 37.5 / 49.9 uA at tt, 20.5 / 35.0 / 45.5 at ss, 19.5 / 41.6 / 55.0 at ff (the bias
+*     branches' supply current less the 20 uA, divided by 2.25: Npd, Npm, Nxc).
+*   Nctl nmos_slvt nfin=3: 7.9 / 15.5 uA a fin at vgs 0.35 / 0.55 V and vds 0.1 V, its vds at vx
+*     (gmid_nmos_slvt_tt.csv rows vgs=0.350, 0.550 at vds=0.100), gm/ID 6.5 /V at the lock (row
+*     vgs=0.350 vds=0.100), 10.2 /V at vgs 0.30 V; nearly off at 0.15 V (row vgs=0.150: 0.2 uA a
+*     fin at 25 C; more at ss's 105 C): the control current's rise with vctl. Kvco at the lock is
+*     about f x gm(Nctl) / (the control current) less the stage's compression, so the share of
+*     Nctl in the control current at the lock sets it: with 2 fins and a 6-fin floor it was 3.6
+*     GHz/V at ss (+-25 mV about the lock, design probe build/dev/k21/O_ss) and bench model's
+*     PLL step at ss ran out of periods; with 3 fins and a 5-fin floor 5.6 / 8.4 / 7.8 GHz/V at
+*     ss / tt / ff (build/dev/k21/D_ss, D_tt, D_ff), the control current at vctl 0.35 V about
+*     the same (35.0 against 33.2 uA at ss), so the lock stays in band 7 at ss and the supply
+*     sensitivity does not grow (docs/failures/ring_osc-supply-sensitivity.md, "Kvco at the
+*     lock", with the other sizes tried).
+*   Nfl nmos_lvt nfin=5, gate nbias (0.339 / 0.350 / 0.324 V at tt / ss / ff): 4.5 uA a fin at
+*     vgs 0.350 vds 0.100 (gmid_nmos_lvt_tt.csv), 22.5 uA; 19.4-20.5 uA at vctl 0.15 V at every
+*     corner (above), the floor that keeps the ring fast at vctl = 0.15 V, so that whole bands
+*     lie above and below 4 GHz (a 4-fin floor beside a 4-fin Nctl left 3 codes above 4 GHz at
+*     ss with every wire doubled, 9.4 %: build/dev/k21/E_ss_cw3). A mirror of the bias block's NREF (nmos_lvt, 5 uA a fin) at a
+*     lower vds: it does not follow vdd, and it moves little over the corners, where the old
+*     floor (rvt, gate vdd) ran 31 uA at tt.
 *   Ncas nmos_slvt nfin=16, gate nbias: 2.2 uA a fin at vgs = nbias - vx = 0.235 V at the lock
 *     (gmid_nmos_slvt_tt.csv rows vgs=0.225 / 0.250 vds=0.350: 1.7 / 2.7 uA a fin), so vx sits
 *     near 0.1 V: Nctl and Nfl just above triode at 0.1 V (their rows vds=0.100), and Ncas
 *     saturated with vds = vp - vx >= 0.3 V. With 32 fins (vx higher, more current) the ring
-*     followed vdd at +1.56 GHz/V at ss (design probe build/dev/r21_probe/v7).
+*     followed vdd at +1.56 GHz/V at ss (design probe build/dev/r21_probe/v7); with Nctl 3,
+*     Nfl 5 and 32 fins the ss lock moved to band 8 at 0.372 V, +1.34 GHz/V, Kvco 4.6 GHz/V
+*     (build/dev/k21/F_ss).
 *   Npd/Npm pmos_slvt nfin=12, Nnd nmos_slvt nfin=12: at most 48/12 = 4 uA a fin, so the
 *     diodes stay near |vgs| 0.25-0.30 V (gmid_pmos_slvt_tt.csv rows vgs=0.250-0.275 vds=0.350:
 *     2.4-3.5 uA/fin). With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio

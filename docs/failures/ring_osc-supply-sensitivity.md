@@ -107,3 +107,54 @@ slower closed loop has not reached its overshoot's extreme within STEP_PERIODS =
 periods; no model row was measured at ss. Not repaired here: a larger Nctl share (Kvco up) raised
 the supply sensitivity in attempt 4, so the two have to be designed together, or pll_step given
 more periods.
+
+## Kvco at the lock (second part, on main 9bd9ae1's tree)
+
+### Seen
+Bench model at ss failed in measure_pll_step (build/dev/r21_model_ss, above). With the sizes of
+"Fix" (Nctl nmos_slvt 2 fins, Nfl nmos_lvt 6 fins) the ring's slope at the ss lock (band 7,
+vctl 0.3563 V) was 3.63 GHz/V (+-25 mV, 12-period segments read as the mean of their last 6:
+design probe build/dev/k21/O_ss of 2026-12-21), where the ring of main (the floor on vdd) had
+about 4.9 GHz/V at its ss lock (band 8 at 0.364 V, the 50 mV table of
+tests/cases/blocks_ss_measured.json) and bench model's PLL step passed.
+
+### Cause
+Kvco at the lock is about f x gm(Nctl) / (the control current), less the ring's own compression.
+The floor Nfl carried about two thirds of the control current at the lock, so Nctl's share, and
+with it Kvco, was small. Besides, at ss every variant's slope falls with vctl: band 7 at ss over
+vctl 0.25-0.50 V in 25 mV steps (build/dev/k21/prof_{O,D,E,F,G,H}_ss) falls from 4.7 to 1.7 GHz/V
+(sizes of "Fix"), 7.4 to 1.9 (D below), 10.2 to 1.9 (E), and a cascode Ncas of 32 fins (F, G, H)
+adds current but does not flatten it (F: 8.0 to 2.2): the ring's frequency, not the control
+current, saturates at ss's 0.665 V and 105 C. So the slope at a lock depends on where in its band
+the lock falls (within about half a band of vctl 0.35 V).
+
+### Attempts (design probes on copies, build/dev/k21/*, 2026-12-21; Kvco +-25 mV about the lock
+band's lock vctl of bench ring's lock_point, supply sensitivity by ring_osc.supply_sensitivity)
+1. A: Nctl nmos_lvt 3 fins (gm/ID 11.5 against 6.5 /V at vgs 0.35 V, vds 0.1 V in the tables),
+   Nfl 6: ss 5.50 GHz/V, band 7 at 0.365 V, +0.468 GHz/V; but f at vctl 0.15 V fell 7 %
+   (slvt's subthreshold current at ss's 105 C was part of the floor). Not followed up: B is the
+   same family.
+2. B: Nctl nmos_lvt 4 fins, Nfl 5: Kvco 7.31 / 13.87 / 15.89 GHz/V at ss / tt / ff
+   (B_ss, B_tt, B_ff), 14.42 at ff with doubled wires: over the 3-15 GHz/V that
+   circuits/loop_filter.sp was worked for at ff, and tt's supply sensitivity -1.115 GHz/V.
+   Dropped: the lvt device's gm rises much more at tt and ff (cold) than at ss.
+3. E: Nctl nmos_slvt 4, Nfl 4: ss 7.50 GHz/V at 0.321 V, +0.477 GHz/V, but with every wire
+   doubled 3 codes above 4 GHz at ss (9.4 %, limit 10: E_ss_cw3) and Kvco 4.81 there (band 7 at
+   0.365 V, +1.21 GHz/V). Dropped (spare_high).
+4. F: Nctl slvt 3, Nfl 5, Ncas 32: ss locked in band 8 at 0.372 V, Kvco 4.56, +1.34 GHz/V
+   (F_ss); tt 9.42, -0.68 (F_tt). Dropped: more current at the lock, a higher band.
+5. D: Nctl nmos_slvt 3, Nfl 5, Ncas 16 (the control current at vctl 0.35 V 35.0 uA at ss
+   against 33.2 before, build/dev/k21/biasop): Kvco 5.58 / 8.42 / 7.75 GHz/V at ss / tt / ff
+   (D_ss band 7 at 0.333 V, D_tt band 9 at 0.339 V, D_ff band 12 at 0.357 V), supply
+   sensitivity +0.481 / -0.865 / -0.719 GHz/V; ss with every wire doubled: band 7 at 0.394 V,
+   Kvco 3.37, +1.21 GHz/V, 4 codes above 4 GHz (D_ss_cw3). Kept (circuits/ring_osc.sp).
+
+### Fix
+circuits/ring_osc.sp: Nctl nmos_slvt 3 fins (was 2), Nfl nmos_lvt 5 fins (was 6); the header
+gives the operating points and table rows. benches/blocks/drift.py: the drift tour's ring decks
+(which place the bias block beside the ring through ring_osc.ring_segments) read each 12-period
+segment as the mean of its last 6 periods, as the record's lock frequency is read, so that the
+bias nodes, which start at the run's own point, have settled.
+
+### Figure after
+(to follow)
