@@ -612,21 +612,28 @@ supply_sensitivity_ghz_per_v, the slope of the ring's frequency between vdd (1 -
 vdd (1 + 5 %), each read as the mean of 6 periods after 6 of settling; the model's
 df_dvdd_hz_per_v, which its timing budget multiplies by the assumed supply noise, comes from the
 same measurement. The ring's floor current mirrors the bias block's nbias and its control
-devices sit under a cascode, so the supply moves little of the starving current: signoff sim
-runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (bench ring, each with its doubled-wire row; the same figures
-again from the final bench code in build/dev/r21_tt_final, r21_ss_final, r21_ff_final):
+devices sit under a cascode, so the supply moves little of the starving current. The control
+device Nctl (3 fins) carries enough of the control current at the lock for a Kvco of about
+5.6 / 8.4 / 7.8 GHz/V at ss / tt / ff there (design probes build/dev/k21/D_*, +-25 mV); with a
+2-fin Nctl and a 6-fin floor it was 3.6 GHz/V at ss and bench model's PLL step measurement ran out
+of periods (docs/failures/ring_osc-supply-sensitivity.md). Signoff sim runs build/dev/k21_ring_tt,
+k21_ring_ss, k21_ring_ff of 2026-12-21 (bench ring, each with its doubled-wire row):
 
 | corner | lock band / vctl | supply sensitivity | cwire 0.3 fF: lock band / vctl, sensitivity | spare low / high | cwire 0.3 fF: spare low / high | band order |
 |---|---|---|---|---|---|---|
-| tt | 9 / 0.3717 V | -0.860 GHz/V | 8 / 0.3428 V, -0.914 GHz/V | 65.6 / 18.75 % | 65.6 / 15.6 % | in order at both ends and both wire loads |
-| ss | 7 / 0.3563 V | +0.478 GHz/V | 6 / 0.3152 V, +0.255 GHz/V | 75.0 / 15.6 % | 75.0 / 15.6 % | in order |
-| ff | 11 / 0.3674 V | -0.799 GHz/V | 10 / 0.3547 V, -0.822 GHz/V | 56.25 / 18.75 % | 59.4 / 15.6 % | in order |
+| tt | 9 / 0.3390 V | -0.865 GHz/V | 9 / 0.3649 V, -0.632 GHz/V | 62.5 / 15.6 % | 62.5 / 12.5 % | in order at both ends and both wire loads |
+| ss | 7 / 0.3329 V | +0.481 GHz/V | 7 / 0.3941 V, +1.212 GHz/V | 71.9 / 15.6 % | 75.0 / 12.5 % | in order |
+| ff | 12 / 0.3572 V | -0.719 GHz/V | 11 / 0.3556 V, -0.751 GHz/V | 50.0 / 15.6 % | 53.1 / 12.5 % | in order |
 
 Before issue 21 (the floor's gate on vdd, no cascodes) the ring followed its supply at +3.87 /
 +4.53 / +3.60 GHz/V at tt / ss / ff (measure_ring's df_dvdd_hz_per_v, vdd +-5 %), and with every
 wire load doubled band 16 ran faster than band 15 at tt and ff. The frequency's curve over the
-supply is not straight at ss: 3.967 / 3.995 / 3.999 GHz at vdd (1 - 5 %) / vdd / vdd (1 + 5 %),
-0.84 GHz/V below vdd and 0.12 GHz/V above it (build/dev/r21_ss).
+supply is not straight at ss: 3.969 / 3.997 / 4.001 GHz at vdd (1 - 5 %) / vdd / vdd (1 + 5 %),
+0.84 GHz/V below vdd and 0.13 GHz/V above it; with every wire doubled, where the lock falls high
+in band 7 (vctl 0.394 V), 3.945 / 3.998 / 4.026 GHz, 1.58 GHz/V below vdd and 0.84 above
+(build/dev/k21_ring_ss). The ring's slope over vctl falls with vctl at ss (its frequency
+saturates at ss's supply and temperature), so a lock high in its band has both a lower Kvco and a
+larger supply sensitivity.
 
 **Slicer offset** (bench `slicer_offset`, benches/slicer_offset.py). Thirty fixed, named seeds;
 in each, every transistor of the CTLE, of each of the eight slicers and of each of the eight
@@ -1275,8 +1282,9 @@ Known weaknesses of the design, whose rows are met:
   (issue 15, `signoff/pending` ctle-boost-from-logic).
 - CI's cost (README, section Sign-off): issue 14's aim of 75 minutes for CI is not met (88 minutes
   in the clean-clone CI run of f51576d).
-- The ring follows its supply at 3.6-4.5 GHz/V at the lock point (issue 21 part 2, `signoff/pending`
-  ring-supply-sensitivity); under the noisy lane's supply noise c0 wanders by 5-20 ps over 8
-  reference periods.
+- Under the noisy lane's supply noise c0 wandered by 5-20 ps over 8 reference periods with the
+  ring before issue 21 part 2 (3.6-4.5 GHz/V at the lock point); the ring's supply sensitivity is
+  now at most 1.21 GHz/V at the lock point (Oscillator above), and the noisy lane has not been
+  rerun with it (`signoff/pending` ring-supply-sensitivity).
 - bench model's jitter-transfer peaking at ss is 0.918 dB against the limit of 1 dB in the
   clean-clone CI run of f51576d (0.461 dB in that of 0b11a81, before issue 21's CTLE).
