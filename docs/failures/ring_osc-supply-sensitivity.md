@@ -157,4 +157,25 @@ segment as the mean of its last 6 periods, as the record's lock frequency is rea
 bias nodes, which start at the run's own point, have settled.
 
 ### Figure after
-(to follow)
+Bench ring under signoff sim (runs build/dev/k21_ring_tt, k21_ring_ss, k21_ring_ff of 2026-12-21,
+each with its cwire 0.3 fF row): every ring row met at both wire loads, monotonic_code 1 and
+covers_4ghz 1 in all six.
+
+| corner | lock band / vctl | GHz/V | cwire 0.3 fF: band / vctl, GHz/V | spare low / high | cwire 0.3 fF |
+|---|---|---|---|---|---|
+| tt | 9 / 0.3390 V | -0.865 | 9 / 0.3649 V, -0.632 | 62.5 / 15.6 % | 62.5 / 12.5 % |
+| ss | 7 / 0.3329 V | +0.481 | 7 / 0.3941 V, +1.212 | 71.9 / 15.6 % | 75.0 / 12.5 % |
+| ff | 12 / 0.3572 V | -0.719 | 11 / 0.3556 V, -0.751 | 50.0 / 15.6 % | 53.1 / 12.5 % |
+
+Bench model under signoff sim (build/dev/k21_model_ss, k21_model_tt of 2026-12-21), every model
+row met:
+
+| corner | jtran bandwidth / peaking | lock_time | ber voltage / timing spare | jtol 500 kHz | drift_errors, least drift margin |
+|---|---|---|---|---|---|
+| ss | 7.71 MHz / 0.906 dB (limit 1; 0.918 in the CI run of f51576d) | 13364 | 32.29 mV / 0.1177 UI | 1.070 UIpp | 0, 45.92 mV |
+| tt | 7.31 MHz / 0.677 dB | 13242 | 29.00 mV / 0.1412 UI | 1.078 UIpp | 0, 37.82 mV |
+
+At ss the PLL step (16 periods) reached its overshoot's extreme, -9.05 ps, at period 7 and
+decayed to -5.57 ps at period 15 (step 35.8 ps, settle_s 32.2 ns extrapolated, tail tau 10.6
+ns); the measured ring record there: df_dvdd_hz_per_v +0.50 GHz/V, df_dtemp_hz_per_c
++1.99 MHz/C, lock band 7 at 0.3335 V.
