@@ -167,13 +167,14 @@ covers_4ghz 1 in all six.
 | ss | 7 / 0.3329 V | +0.481 | 7 / 0.3941 V, +1.212 | 71.9 / 15.6 % | 75.0 / 12.5 % |
 | ff | 12 / 0.3572 V | -0.719 | 11 / 0.3556 V, -0.751 | 50.0 / 15.6 % | 53.1 / 12.5 % |
 
-Bench model under signoff sim (build/dev/k21_model_ss, k21_model_tt of 2026-12-21), every model
-row met:
+Bench model under signoff sim (build/dev/k21_model_ss, k21_model_tt, k21_model_ff of 2026-12-21),
+every model row met:
 
 | corner | jtran bandwidth / peaking | lock_time | ber voltage / timing spare | jtol 500 kHz | drift_errors, least drift margin |
 |---|---|---|---|---|---|
 | ss | 7.71 MHz / 0.906 dB (limit 1; 0.918 in the CI run of f51576d) | 13364 | 32.29 mV / 0.1177 UI | 1.070 UIpp | 0, 45.92 mV |
 | tt | 7.31 MHz / 0.677 dB | 13242 | 29.00 mV / 0.1412 UI | 1.078 UIpp | 0, 37.82 mV |
+| ff | 7.15 MHz / 0.517 dB | 13577 | 27.13 mV / 0.1461 UI | 1.078 UIpp | 0, 32.91 mV |
 
 At ss the PLL step (16 periods) reached its overshoot's extreme, -9.05 ps, at period 7 and
 decayed to -5.57 ps at period 15 (step 35.8 ps, settle_s 32.2 ns extrapolated, tail tau 10.6
