@@ -180,3 +180,7 @@ At ss the PLL step (16 periods) reached its overshoot's extreme, -9.05 ps, at pe
 decayed to -5.57 ps at period 15 (step 35.8 ps, settle_s 32.2 ns extrapolated, tail tau 10.6
 ns); the measured ring record there: df_dvdd_hz_per_v +0.50 GHz/V, df_dtemp_hz_per_c
 +1.99 MHz/C, lock band 7 at 0.3335 V.
+
+Bench rotator at ss under signoff sim (build/dev/k21_rot_ss, 2026-12-21): 64 codes a period, 0
+non-monotonic steps, INL 3.73 LSB (limit 8), DNL 1.15 LSB, lock band 7 at 0.3329 V; with every
+wire doubled INL 5.33 LSB (limit 8), DNL 0.88 LSB, lock band 7 at 0.3941 V.
