@@ -184,3 +184,8 @@ ns); the measured ring record there: df_dvdd_hz_per_v +0.50 GHz/V, df_dtemp_hz_p
 Bench rotator at ss under signoff sim (build/dev/k21_rot_ss, 2026-12-21): 64 codes a period, 0
 non-monotonic steps, INL 3.73 LSB (limit 8), DNL 1.15 LSB, lock band 7 at 0.3329 V; with every
 wire doubled INL 5.33 LSB (limit 8), DNL 0.88 LSB, lock band 7 at 0.3941 V.
+
+The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of commit f4db241
+(build/dev/k21_fault_copy, benches/ring_bench.py --dev, nominal cwire; build/dev/k21_fault_tt,
+_ss, _ff of 2026-12-21): spare_high_pct 0 / 0 / 0 % at tt / ss / ff (limit 10 %), covers_4ghz
+1 / 0 / 1; caught at every corner.
