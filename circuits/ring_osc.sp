@@ -85,9 +85,9 @@
 *     vgs 0.350 vds 0.100 (gmid_nmos_lvt_tt.csv), 22.5 uA; 19.4-20.5 uA at vctl 0.15 V at every
 *     corner (above), the floor that keeps the ring fast at vctl = 0.15 V, so that whole bands
 *     lie above and below 4 GHz (a 4-fin floor beside a 4-fin Nctl left 3 codes above 4 GHz at
-*     ss with every wire doubled, 9.4 %: build/dev/k21/E_ss_cw3). A mirror of the bias block's NREF (nmos_lvt, 5 uA a fin) at a
-*     lower vds: it does not follow vdd, and it moves little over the corners, where the old
-*     floor (rvt, gate vdd) ran 31 uA at tt.
+*     ss with every wire doubled, 9.4 %: build/dev/k21/E_ss_cw3). A mirror of the bias block's
+*     NREF (nmos_lvt, 5 uA a fin) at a lower vds: it does not follow vdd, and it moves little
+*     over the corners, where the old floor (rvt, gate vdd) ran 31 uA at tt.
 *   Ncas nmos_slvt nfin=16, gate nbias: 2.2 uA a fin at vgs = nbias - vx = 0.235 V at the lock
 *     (gmid_nmos_slvt_tt.csv rows vgs=0.225 / 0.250 vds=0.350: 1.7 / 2.7 uA a fin), so vx sits
 *     near 0.1 V: Nctl and Nfl just above triode at 0.1 V (their rows vds=0.100), and Ncas
@@ -105,9 +105,9 @@
 *     vds=0.350: 4.5-8.0 uA a fin) exceeds Npc's (about 0.25 V) by about 0.1 V, which is Npm's
 *     vds (dpm 0.60 V at tt: row vgs=0.275 vds=0.100 for Npm). Nxc adds a quarter to the
 *     bias branches' current.
-*   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 75-150 uA a
-*     stage at tt (from the control currents above; 100-310 uA with the old floor). 40 fins (was 28 before the junction
-*     areas) buys back the speed the junctions took at ss vctl 0.15 V; with 34 fins ss code 4 ran
+*   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 65-165 uA a
+*     stage at tt (from the control currents above; 100-310 uA with the old floor). 40 fins
+*     (was 28 before the junction areas) buys back the speed the junctions took at ss vctl 0.15 V; with 34 fins ss code 4 ran
 *     3.998 GHz, with 56 fins the main inverters limited and vctl lost its range
 *     (docs/failures/ring_osc-junction-band-coverage.md).
 *   Main inverters Npa/Nna/Npb/Nnb slvt nfin=7/7: 7 x 41.5 uA = 290 uA of drive (row vgs=0.700
@@ -128,22 +128,30 @@
 *     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
 *     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
-* Figures with the floor on nbias, the cascodes and the band capacitors above: bench ring under
-*   signoff sim, runs build/dev/r21_tt, r21_ss, r21_ff of 2026-12-21 (each with its cwire 0.3 fF
-*   row; the same figures again in build/dev/r21_{tt,ss,ff}_final); supply sensitivity at the lock point (ring_osc.supply_sensitivity, vdd +-5 %):
-*     tt: covers 1, spare_low 65.6 % (21), spare_high 18.75 % (6), 1.02-11.2 GHz, lock band 9 at
-*         0.3717 V, -0.860 GHz/V
-*     ss: covers 1, spare_low 75 % (24), spare_high 15.6 % (5), 0.885-9.55 GHz, lock band 7 at
-*         0.3563 V, +0.478 GHz/V (3.967 / 3.995 / 3.999 GHz at vdd -5 % / vdd / +5 %)
-*     ff: covers 1, spare_low 56.25 % (18), spare_high 18.75 % (6), 1.18-12.2 GHz, lock band 11
-*         at 0.3674 V, -0.799 GHz/V
-*     with cwire 0.3 fF: spare_low 65.6 / 75 / 59.4 %, spare_high 15.6 / 15.6 / 15.6 % at tt /
-*         ss / ff, lock bands 8 / 6 / 10, -0.914 / +0.255 / -0.822 GHz/V; monotonic in the code
-*         at both ends of vctl at every corner and both wire loads (monotonic_code = 1).
-*   Kvco at the lock fell to about 5.1 / 3.2 / 5.7 GHz/V at tt / ss / ff (the lock band over vctl
-*     in 50 mV steps, design probes build/dev/r21_probe/real2_*; 7.3-8.0 before): the floor's
-*     share of the control current at the lock is larger; bench model's pll_step at ss does not
-*     reach its overshoot within its 16 periods (docs/failures/ring_osc-supply-sensitivity.md).
+* Figures with the sizes above (Nctl 3, Nfl 5): bench ring under signoff sim, runs
+*   build/dev/k21_ring_tt, k21_ring_ss, k21_ring_ff of 2026-12-21 (each with its cwire 0.3 fF
+*   row); supply sensitivity at the lock point (ring_osc.supply_sensitivity, vdd +-5 %):
+*     tt: covers 1, spare_low 62.5 % (20), spare_high 15.6 % (5), 0.910-11.8 GHz, lock band 9 at
+*         0.3390 V, -0.865 GHz/V
+*     ss: covers 1, spare_low 71.9 % (23), spare_high 15.6 % (5), 0.811-9.85 GHz, lock band 7 at
+*         0.3329 V, +0.481 GHz/V (3.969 / 3.997 / 4.001 GHz at vdd -5 % / vdd / +5 %)
+*     ff: covers 1, spare_low 50 % (16), spare_high 15.6 % (5), 1.05-13.1 GHz, lock band 12 at
+*         0.3572 V, -0.719 GHz/V
+*     with cwire 0.3 fF: spare_low 62.5 / 75 / 53.1 %, spare_high 12.5 / 12.5 / 12.5 % at tt /
+*         ss / ff, lock bands 9 / 7 / 11 at 0.3649 / 0.3941 / 0.3556 V, -0.632 / +1.212 /
+*         -0.751 GHz/V; monotonic in the code at both ends of vctl at every corner and both wire
+*         loads (monotonic_code = 1); measure_ring (the lane's and the model's ring record) at tt
+*         and ff with cwire 0.3 fF runs to its end: lock band 9 at 0.366 V and 11 at 0.357 V
+*         (design runs build/dev/k21/mring_tt_cw3, mring_ff_cw3).
+*   Kvco at the lock (+-25 mV, design probes build/dev/k21/D_*): 8.4 / 5.6 / 7.8 GHz/V at tt /
+*     ss / ff, 3.4 at ss with every wire doubled, where the lock falls high in band 7 (the slope
+*     falls with vctl at ss: 7.4 GHz/V at 0.25-0.275 V, 3.1 at 0.40-0.425 V, build/dev/k21/
+*     prof_D_ss). Bench model at tt / ss / ff (build/dev/k21_model_*): every row met, jtran
+*     peaking 0.677 / 0.906 / 0.517 dB.
+*   With the earlier sizes (Nctl 2, Nfl 6; runs build/dev/r21_{tt,ss,ff}): lock bands 9 / 7 / 11,
+*     -0.860 / +0.478 / -0.799 GHz/V, spare_high 18.75 / 15.6 / 18.75 %, but Kvco at the ss lock
+*     3.6 GHz/V, and bench model's pll_step at ss did not reach its overshoot within its 16
+*     periods (docs/failures/ring_osc-supply-sensitivity.md).
 *   The start-up figures above (operating point, periods after the .ic) are from runs before
 *   this bias; the lane's runs of build/dev/r21_lane_tt start the ring the same way.
 * Figures before (the floor's gate on vdd, no cascodes, capacitors 2^i x 0.7 fF), with the junction
