@@ -107,9 +107,9 @@
 *     bias branches' current.
 *   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 65-165 uA a
 *     stage at tt (from the control currents above; 100-310 uA with the old floor). 40 fins
-*     (was 28 before the junction areas) buys back the speed the junctions took at ss vctl 0.15 V; with 34 fins ss code 4 ran
-*     3.998 GHz, with 56 fins the main inverters limited and vctl lost its range
-*     (docs/failures/ring_osc-junction-band-coverage.md).
+*     (was 28 before the junction areas) buys back the speed the junctions took at ss vctl
+*     0.15 V; with 34 fins ss code 4 ran 3.998 GHz, with 56 fins the main inverters limited and
+*     vctl lost its range (docs/failures/ring_osc-junction-band-coverage.md).
 *   Main inverters Npa/Nna/Npb/Nnb slvt nfin=7/7: 7 x 41.5 uA = 290 uA of drive (row vgs=0.700
 *     vds=0.350), about the top starving current, so the headers and footers (hence vctl) set the
 *     speed over most of the range; the main inverters trim the very top at ff, which is where the
