@@ -185,6 +185,12 @@ Bench rotator at ss under signoff sim (build/dev/k21_rot_ss, 2026-12-21): 64 cod
 non-monotonic steps, INL 3.73 LSB (limit 8), DNL 1.15 LSB, lock band 7 at 0.3329 V; with every
 wire doubled INL 5.33 LSB (limit 8), DNL 0.88 LSB, lock band 7 at 0.3941 V.
 
+Bench lane at ss under signoff sim (build/dev/k21_lane_ss, 2026-12-21, with its doubled-wire
+row): every lane row met; 0 symbol errors in 130 at both wire loads; eye height 116.9 mV (96.69
+with every wire doubled, limit 40), sampling margin 54.22 mV (44.29), model agreement 4.65 /
+10.66 % (4.91 / 5.52 %), acquisition 26 (22) reference periods, lock band 7 (6), energy 0.0688 pJ/bit
+(clocking 0.0207), lane_cpu_s 1352 (1156) beside 3-5 other processes.
+
 The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of commit f4db241
 (build/dev/k21_fault_copy, benches/ring_bench.py --dev, nominal cwire; build/dev/k21_fault_tt,
 _ss, _ff of 2026-12-21): spare_high_pct 0 / 0 / 0 % at tt / ss / ff (limit 10 %), covers_4ghz
