@@ -503,7 +503,7 @@ echo rx_cm_v = $&v(padp)
                                                                   pll_step.PROBE_PERIODS, first, "lane_probe",
                                                                   ["v(i1)", "v(c0)"]))
         probe = common_read(self.run, "lane_probe.dat", ["v(i1)", "v(c0)"])
-        i_last = common_rising_edges(self.run, probe, "i1", after_s=probe["time"][-1] - t_ref)[-1]
+        i_last = common_rising_edges(self.run, probe, "i1", after_s=probe["time"][-1] - pll_step.PROBE_WINDOW_PERIODS * t_ref)[-1]
         lock_after_i_s = self.lock_point_after_i_s(phase)
         start = float((i_last + lock_after_i_s - refclk.EDGE_S / 2) % t_ref)
         spice_run.simulate(self.run, "lane_held", pll_step._deck(band, phase, pll_step.RING_PART + pll_step.LOOP_PART,

@@ -67,6 +67,13 @@ F_REF_HZ = 1e9 * (1 + common.F_REF_PPM * 1e-6)
 CODE = 96                     # the rotator code of the step (one the rotator bench measures)
 STEP_S = 36e-12               # c0 late by this at the start (the design-mode trial's start)
 PROBE_PERIODS = 1.5
+# I's last rising edge is read over the probe's last PROBE_WINDOW_PERIODS reference periods. A
+# window of one period held no edge when I ran slower than the reference and its edge fell just
+# before the window: mismatched die mm10 at ff (bench lane, signoff sim run build/dev/k21_lane_ff
+# of 2026-12-21: I rose at 484 ps and would next have crossed after the probe's end, its period
+# 1.008 ns). A window longer than I's period holds at least one edge; when the last period holds
+# one, it is the last edge either way, so the longer window changes no probe that found one.
+PROBE_WINDOW_PERIODS = 1.25
 HELD_PERIODS = 2
 STEP_PERIODS = 16
 TAIL_POINTS_MIN = 3           # at least this many points after the overshoot's extreme
@@ -215,7 +222,7 @@ def measure_pll_step(run, band, vctl_v, rotator_record, rotator_detail, code=COD
     spice_run.simulate(run, "pll_probe", _deck(band, code, RING_PART, vctl_v, 0.0, PROBE_PERIODS, first, "pll_probe",
                                                ["v(i1)", "v(c0)"], t_step_s=t_step_s))
     probe = common.read(run, "pll_probe.dat", ["v(i1)", "v(c0)"])
-    i_last = common.rising_edges(run, probe, "i1", after_s=probe["time"][-1] - t_ref)[-1]
+    i_last = common.rising_edges(run, probe, "i1", after_s=probe["time"][-1] - PROBE_WINDOW_PERIODS * t_ref)[-1]
     # the reference's mid-edge at lock lies lock_i after I; STEP_S earlier puts c0 STEP_S late
     delay = float((i_last + lock_i - STEP_S - REF_EDGE_S / 2) % t_ref)
     spice_run.simulate(run, "pll_held", _deck(band, code, RING_PART + LOOP_PART, vctl_v, delay,
