@@ -191,6 +191,18 @@ with every wire doubled, limit 40), sampling margin 54.22 mV (44.29), model agre
 10.66 % (4.91 / 5.52 %), acquisition 26 (22) reference periods, lock band 7 (6), energy 0.0688 pJ/bit
 (clocking 0.0207), lane_cpu_s 1352 (1156) beside 3-5 other processes.
 
+Bench lane at ff (signoff sim run build/dev/k21_lane_ff, 2026-12-21): the seed lane of die mm10
+stopped before its transient lane in lane.clock_start: "i1 has 0 rising edges" in its probe's
+last reference period (build/dev/k21_lane_ff/spec/lane/ff/mm10/die/lane_probe.dat). Cause: the
+die's ring at the training's band 16 and vctl 0.377 V ran I at a period of 1.008 ns; I rose at
+484 ps, just before the window of one period at the end of the 1.5-period probe (from 500 ps),
+and would next have crossed after the probe's end. Every device of the die's ring and bias block
+carries its mismatch (the die's ring record puts its lock in band 15, the nominal ring's in band
+12 at 0.359 V). Fix (benches/blocks/pll_step.py
+PROBE_WINDOW_PERIODS, read by benches/lane.py too): the last edge is read over the probe's last
+1.25 periods; when the last period holds an edge it is the last edge either way, so no probe
+that found one changes. Figure after: (DIE_MM10).
+
 The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of commit f4db241
 (build/dev/k21_fault_copy, benches/ring_bench.py --dev, nominal cwire; build/dev/k21_fault_tt,
 _ss, _ff of 2026-12-21): spare_high_pct 0 / 0 / 0 % at tt / ss / ff (limit 10 %), covers_4ghz
