@@ -3,7 +3,7 @@
 > Status on branch i21-ring: the design below is applied on top of main 9bd9ae1 (main's merge e8b85ec
 > recorded the branch without applying it, so main's circuits/ring_osc.sp is still the ring of "Seen"
 > until this branch is merged). What stopped it there, bench model at ss in its PLL step measurement,
-> is taken up under "Kvco at the lock" below.
+> is repaired under "Kvco at the lock" below (bench model met at tt, ss and ff on the branch).
 
 ## Seen
 The ring's frequency at the lock point rose with vdd by 3.87 / 4.53 / 3.60 GHz/V at tt / ss / ff
@@ -104,9 +104,8 @@ lock. circuits/loop_filter.sp was worked for 3-15 GHz/V. Bench model at ss (sign
 build/dev/r21_model_ss, 2026-12-21) then failed in measure_pll_step: "the error's tail [] ps
 (from period 15) is no decay of one sign over 3 points or more: run more periods", i.e. the
 slower closed loop has not reached its overshoot's extreme within STEP_PERIODS = 16 reference
-periods; no model row was measured at ss. Not repaired here: a larger Nctl share (Kvco up) raised
-the supply sensitivity in attempt 4, so the two have to be designed together, or pll_step given
-more periods.
+periods; no model row was measured at ss. A larger Nctl share (Kvco up) had raised the supply
+sensitivity in attempt 4, so the two were designed together: "Kvco at the lock" below.
 
 ## Kvco at the lock (second part, on main 9bd9ae1's tree)
 
