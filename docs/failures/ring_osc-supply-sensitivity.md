@@ -201,6 +201,13 @@ carries its mismatch (the die's ring record puts its lock in band 15, the nomina
 PROBE_WINDOW_PERIODS, read by benches/lane.py too): the last edge is read over the probe's last
 1.25 periods; when the last period holds an edge it is the last edge either way, so no probe
 that found one changes. Figure after: (DIE_MM10).
+The other lanes of that run, read from their processes' own records since the bench stopped
+before printing (2026-12-21): the nominal lane at ff 0 symbol errors in 130 (lane.log: band 12,
+acquired after 32 reference periods); die mm07 0 in 130, sampling margin 40.00 mV, eye height
+91.06 mV, band 14 (mm07/seed.json); die mm01 0 in 130, 50.75 mV, 107.76 mV, band 9 (mm01/seed.json);
+the noisy lane 0 in 130, sampling margin 38.15 mV, eye height 89.78 mV, the quiet lane's lock rule
+held over its compared window (locked_by_lane_rule 1), 2.44 mV rms at the lane's vdd and 38.9 mV
+rms of common mode at the transmitter (noisy/noisy.json).
 
 The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of commit f4db241
 (build/dev/k21_fault_copy, benches/ring_bench.py --dev, nominal cwire; build/dev/k21_fault_tt,
