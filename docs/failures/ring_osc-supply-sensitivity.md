@@ -200,7 +200,13 @@ carries its mismatch (the die's ring record puts its lock in band 15, the nomina
 12 at 0.359 V). Fix (benches/blocks/pll_step.py
 PROBE_WINDOW_PERIODS, read by benches/lane.py too): the last edge is read over the probe's last
 1.25 periods; when the last period holds an edge it is the last edge either way, so no probe
-that found one changes. Figure after: (DIE_MM10).
+that found one changes. Figure after: die mm10's seed job alone with the fix (benches/mismatch_lane.py --seed-job on
+that run's job, build/dev/k21_mm10_ff of 2026-12-21, not under signoff sim): 0 symbol errors in
+130, sampling margin 39.72 mV, eye height 90.34 mV, band 16. A whole signoff sim run of bench lane
+at ff after the fix (build/dev/k21_lane_ff2) ran its doubled-wire row first and was stopped for
+time before its ff row: its nominal lane at ff with every wire doubled made 0 errors in 130, band
+12 (lane.log), and its noisy lane failed in benches/ngspice_shared.py ("the transient ended at
+2.427e-08 s, before 2.427e-08 s"), which is not this ring's.
 The other lanes of that run, read from their processes' own records since the bench stopped
 before printing (2026-12-21): the nominal lane at ff 0 symbol errors in 130 (lane.log: band 12,
 acquired after 32 reference periods); die mm07 0 in 130, sampling margin 40.00 mV, eye height
@@ -208,6 +214,11 @@ acquired after 32 reference periods); die mm07 0 in 130, sampling margin 40.00 m
 the noisy lane 0 in 130, sampling margin 38.15 mV, eye height 89.78 mV, the quiet lane's lock rule
 held over its compared window (locked_by_lane_rule 1), 2.44 mV rms at the lane's vdd and 38.9 mV
 rms of common mode at the transmitter (noisy/noisy.json).
+
+Bench lane at tt under signoff sim (build/dev/k21_lane_tt2, 2026-12-21; its tt row; the
+doubled-wire row that signoff started after it was stopped for time): 0 symbol errors in 130, eye
+height 113.45 mV, sampling margin 54.07 mV, model agreement 4.15 / 6.09 %, acquisition 26 reference
+periods, band 9, energy 0.0849 pJ/bit (clocking 0.0248), lane_cpu_s 1066, start_codes_from_logic 1.
 
 The planted fault tests/faults/clk_buf_coupling_cap_to_vss.patch on a copy of commit f4db241
 (build/dev/k21_fault_copy, benches/ring_bench.py --dev, nominal cwire; build/dev/k21_fault_tt,
