@@ -56,7 +56,7 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | slicer | StrongARM with a threshold pair beside the input pair; set-reset latch driven from buffered copies of the regeneration nodes, with keepers | clock to q at 5 mV 29.0 / 39.2 / 23.3 ps at tt / ss / ff; 22.6 / 21.4 / 26.2 uA at 4 GHz; memory (threshold after a 1 less after a 0) at most 0.10 mV without mismatch (benches/blocks/slicer.py, design runs build/dev/slicer_{tt,ss,ff} of 2026-12-20 in the slicer's worktree) |
 | thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a common mode of 0.743 vdd, the CTLE's (0.52 V at tt) | 2.10 / 1.99 / 2.21 mV a code at its output at tt / ss / ff, 2.00 / 2.30 mV at the slicer input at ss / ff (bench slicer_offset's dac_step_mv); the step is sized for the outer thresholds' reach at ss (below, Slicer offset); 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 8-36 uA by code; 32 transistors (benches/blocks/dac.py design runs build/dev/dac_mm_* of 2026-12-20) |
 | demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
-| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands | covers 4 GHz at every corner; the band codes spare below and above 4 GHz are bench ring's (Oscillator below, and Results) |
+| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands; the floor and the NMOS cascode of the starving bias on the bias block's nbias, a PMOS cascode on the copy into the footers' diode (issue 21) | covers 4 GHz at every corner; the band codes spare below and above 4 GHz and the supply sensitivity at the lock point are bench ring's (Oscillator below, and Results) |
 | clk_buf | AC-coupled self-biased inverter and three tapered inverters | 36.5 / 35.6 ps, duty 49.65 % at ss (benches/blocks/clocking.py) |
 | div2 | two C2MOS latches in a loop, buffered quadrature outputs | highest input 16 GHz at ss (benches/blocks/clocking.py) |
 | quad_mux | two equal transmission-gate trees | equal pa and pb paths (benches/blocks/rotator.py) |
@@ -637,7 +637,34 @@ lane places them, started by an .ic of its taps and of the buffers' inputs (no s
 node of the ring), every band code at both ends of the loop filter's control range (vctl 0.15 and
 0.55 V, the charge pump's range). covers_4ghz is 1 when some band's range holds 4.0 GHz; the spare
 shares count the band codes whose whole range lies below or above it. The band plot:
-docs/plots/ring_bands.png (dashed: every wire load doubled).
+docs/plots/ring_bands.png (dashed: every wire load doubled). At the lock point (the band the
+logic's search picks and the vctl of 4 x the reference there) the bench also prints
+supply_sensitivity_ghz_per_v, the slope of the ring's frequency between vdd (1 - 5 %) and
+vdd (1 + 5 %), each read as the mean of 6 periods after 6 of settling; the model's
+df_dvdd_hz_per_v, which its timing budget multiplies by the assumed supply noise, comes from the
+same measurement. The ring's floor current mirrors the bias block's nbias and its control
+devices sit under a cascode, so the supply moves little of the starving current. The control
+device Nctl (3 fins) carries enough of the control current at the lock for a Kvco of about
+5.6 / 8.4 / 7.8 GHz/V at ss / tt / ff there (design probes build/dev/k21/D_*, +-25 mV); with a
+2-fin Nctl and a 6-fin floor it was 3.6 GHz/V at ss and bench model's PLL step measurement ran out
+of periods (docs/failures/ring_osc-supply-sensitivity.md). Signoff sim runs build/dev/k21_ring_tt,
+k21_ring_ss, k21_ring_ff of 2026-12-21 (bench ring, each with its doubled-wire row):
+
+| corner | lock band / vctl | supply sensitivity | cwire 0.3 fF: lock band / vctl, sensitivity | spare low / high | cwire 0.3 fF: spare low / high | band order |
+|---|---|---|---|---|---|---|
+| tt | 9 / 0.3390 V | -0.865 GHz/V | 9 / 0.3649 V, -0.632 GHz/V | 62.5 / 15.6 % | 62.5 / 12.5 % | in order at both ends and both wire loads |
+| ss | 7 / 0.3329 V | +0.481 GHz/V | 7 / 0.3941 V, +1.212 GHz/V | 71.9 / 15.6 % | 75.0 / 12.5 % | in order |
+| ff | 12 / 0.3572 V | -0.719 GHz/V | 11 / 0.3556 V, -0.751 GHz/V | 50.0 / 15.6 % | 53.1 / 12.5 % | in order |
+
+Before issue 21 (the floor's gate on vdd, no cascodes) the ring followed its supply at +3.87 /
++4.53 / +3.60 GHz/V at tt / ss / ff (measure_ring's df_dvdd_hz_per_v, vdd +-5 %), and with every
+wire load doubled band 16 ran faster than band 15 at tt and ff. The frequency's curve over the
+supply is not straight at ss: 3.969 / 3.997 / 4.001 GHz at vdd (1 - 5 %) / vdd / vdd (1 + 5 %),
+0.84 GHz/V below vdd and 0.13 GHz/V above it; with every wire doubled, where the lock falls high
+in band 7 (vctl 0.394 V), 3.945 / 3.998 / 4.026 GHz, 1.58 GHz/V below vdd and 0.84 above
+(build/dev/k21_ring_ss). The ring's slope over vctl falls with vctl at ss (its frequency
+saturates at ss's supply and temperature), so a lock high in its band has both a lower Kvco and a
+larger supply sensitivity.
 
 **Slicer offset** (bench `slicer_offset`, benches/slicer_offset.py). Thirty fixed, named seeds;
 in each, every transistor of the CTLE, of each of the eight slicers and of each of the eight
@@ -1294,8 +1321,13 @@ Known weaknesses of the design, whose rows are met:
   (issue 15, `signoff/pending` ctle-boost-from-logic).
 - CI's cost (README, section Sign-off): issue 14's aim of 75 minutes for CI is not met (88 minutes
   in the clean-clone CI run of f51576d).
-- The ring follows its supply at 3.6-4.5 GHz/V at the lock point (issue 21 part 2, `signoff/pending`
-  ring-supply-sensitivity); under the noisy lane's supply noise c0 wanders by 5-20 ps over 8
-  reference periods.
+- Under the noisy lane's supply noise c0 wandered by 5-20 ps over 8 reference periods with the
+  ring before issue 21 part 2 (3.6-4.5 GHz/V at the lock point); with the ring of issue 21 part 2
+  (at most 1.21 GHz/V, Oscillator above) the noisy lane at ff made 0 symbol errors in 130 with a
+  sampling margin of 38.15 mV and held the quiet lane's lock rule over its compared window
+  (noisy_locked_by_lane_rule 1; 2.44 mV rms at the lane's vdd, 38.9 mV rms of common mode at the
+  transmitter), in signoff sim run build/dev/k21_lane_ff of 2026-12-21 in branch i21-ring's
+  worktree, whose bench stopped on die mm10's probe before printing (docs/failures/
+  ring_osc-supply-sensitivity.md); the noisy lane's fixed acquisition was kept.
 - bench model's jitter-transfer peaking at ss is 0.918 dB against the limit of 1 dB in the
   clean-clone CI run of f51576d (0.461 dB in that of 0b11a81, before issue 21's CTLE).
