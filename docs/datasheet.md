@@ -138,10 +138,28 @@ Design runs of 2026-12-21 on the code of commit 6d57556:
 
 The least of the three dies is mm07's +32.97 mV. On mm07 and mm01 the two devices' margins differ
 by 22.8 and 20.0 mV (mm10 1.4 mV, the nominal lane at tt 1.7 mV), the die's delvtrand draws on N1
-and N2 being the only difference between the two sides. Not run: the nominal lane at ss and ff and
-the noisy lane (bench lane at those corners prints them); a lane at the box's corners
-(bench lane runs at its corner's own supply and temperature; the least DC margin over the box is
-the block check's, +5.8 mV at ff, 0.735 V, 105 C, above).
+and N2 being the only difference between the two sides.
+
+In the clean-clone CI run of 7f370b3 from 2026-12-21T21:33Z (issue 21's ring beside it), every lane
+(spec/lane/RUN/command.log; the device is N2 in each):
+
+| lane | ctle_sat_margin_min_mv | n1 | DC sweep |
+|---|---|---|---|
+| nominal, tt | +45.55 | +47.21 | +59.81 |
+| nominal, ss | +16.17 | +17.45 | +41.57 |
+| nominal, ss, every wire doubled | +16.00 | +17.37 | +41.57 |
+| nominal, ff | +55.48 | +56.76 | +54.26 |
+| die mm07, ff | +34.20 | +56.91 | +32.84 |
+| die mm01, ff | +44.89 | +65.23 | +44.90 |
+| die mm10, ff | +42.37 | +43.71 | +40.47 |
+| noisy lane, ff | -15.19 | -1.14 | +54.26 |
+
+Every quiet lane and die keeps the pair saturated. The noisy lane does not: under the transmitter's
+38.9 mV rms of common-mode noise (The lane under noise, below) N2's vds falls 15.2 mV below its
+vdssat at its worst instant, though the lane made 0 symbol errors with a sampling margin of 38.1 mV
+(`signoff/pending` ctle-common-mode-open). Not run: a lane at the box's corners (bench lane runs at
+its corner's own supply and temperature; the least DC margin over the box is the block check's,
++5.8 mV at ff, 0.735 V, 105 C, above).
 
 The common mode keeps the DC gain below the feedforward's corner (about 70 MHz), and rx_term
 terminates the common mode only through its 2 pF, so the pads see twice the transmitter's
@@ -828,6 +846,9 @@ outer thresholds, zero_code_disagreements 0, start_codes_from_logic 1 at each, s
 1508 / 1719. The screen's prediction held at mm01 (33.25 against 32.27 mV) and read 7-9 mV low at
 mm07 and mm10, whose lanes sampled 15.3 and 20.9 ps ahead of the pulse's cursor (mm01 3.4 ps):
 where the transistor PLL locks against the model's lock point is not in the screen.
+With issue 21's CTLE and ring, in the clean-clone CI run of 7f370b3 from 2026-12-21T21:33Z: 0
+symbol errors in 130 at each, sampling margins 40.00 / 50.75 / 39.72 mV at mm07 / mm01 / mm10 (the
+nominal lane 49.21 mV); the rest of their figures are in Results.
 
 Trained on the nominal lane's model instead, the dies' PLLs locked their sampling instants 25-35 ps
 from where that model put them (the die's clocking moves the lock phase), and mm15 made 20 symbol
@@ -874,19 +895,21 @@ rule: noisy_locked_by_lane_rule 0); 1668 CPU s. The sign-off run's figures are i
 ## Energy by block
 
 Bench lane's data run with the metered lane, over the 130 compared symbols (260 bits), logic
-excluded: bench lane's runs at tt, ss and ff in the clean-clone CI run of 0b11a81 from
-2026-12-21T06:22Z (README, Results), with 0 symbol errors each, the CTLE of issue 13 and thr_dac's
-step sized for ss:
+excluded: bench lane's runs at tt, ss and ff in the clean-clone CI run of 7f370b3 from
+2026-12-21T21:33Z (README, Results), with 0 symbol errors each, issue 21's CTLE and ring:
 
 | block group | tt pJ/bit | ss pJ/bit | ff pJ/bit | share at tt |
 |---|---|---|---|---|
-| front end: bias, termination, CTLE | 0.0451 | 0.0350 | 0.0619 | 49 % |
-| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0297 | 0.0211 | 0.0405 | 32 % |
-| eight threshold DACs | 0.0072 | 0.0054 | 0.0073 | 8 % |
+| front end: bias, termination, CTLE | 0.0442 | 0.0342 | 0.0608 | 52 % |
+| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0248 | 0.0207 | 0.0317 | 29 % |
+| eight threshold DACs | 0.0063 | 0.0051 | 0.0073 | 7 % |
 | eight slicers | 0.0061 | 0.0055 | 0.0074 | 7 % |
-| eight 1:2 demultiplexers | 0.0025 | 0.0024 | 0.0030 | 3 % |
+| eight 1:2 demultiplexers | 0.0025 | 0.0024 | 0.0029 | 3 % |
 | rest: the bench's 20 uA bias source and the control pins | 0.0009 | 0.0008 | 0.0009 | 1 % |
-| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.0914 | 0.0702 | 0.1211 | |
+| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.0849 | 0.0688 | 0.1110 | |
+
+The clocking took 0.0297 / 0.0211 / 0.0405 pJ/bit at tt / ss / ff with the ring before issue 21
+(clean-clone CI run of 0b11a81).
 
 The CTLE (1.0 mA at tt; 2.44 mA before issue 13, when the front end took 0.108 pJ/bit, 70 % of
 the lane's 0.155) is about half of the lane's energy; the logic's own power is the flow's
@@ -896,12 +919,12 @@ the lane's 0.155) is about half of the lane's energy; the logic's own power is t
 ## Results
 
 The tables below are generated by docs/make_results.py from the last complete sign-off run: the
-clean-clone CI run of commit 94ae8e1 (the logic of issue 12) from 2026-12-20T13:07Z, verdict
-SIGNOFF PASS (README, section Results); the release run of 8b4f863 is in the README's section
-Release.
+clean-clone CI run of commit 7f370b3 (issue 21's ring, the CTLE's saturation in every lane, bench
+rotator's one deck) from 2026-12-21T21:33Z, verdict SIGNOFF PASS (README, section Results); the
+release run of 8b4f863 is in the README's section Release.
 
 <!-- results: generated by docs/make_results.py; do not edit by hand -->
-Generated by docs/make_results.py from the signoff run of 2026-12-21T15:52Z at commit f51576d, corners tt, ss, ff; verdict SIGNOFF FAIL (only SIGNOFF PASS is signed off). Every figure is that run's, from the bench named in its row; min and max are over the corners the row is judged at, typ is tt's. A row without a figure has no bench yet: `signoff/pending` says why.
+Generated by docs/make_results.py from the signoff run of 2026-12-21T21:34Z at commit 7f370b3, corners tt, ss, ff; verdict SIGNOFF PASS (only SIGNOFF PASS is signed off). Every figure is that run's, from the bench named in its row; min and max are over the corners the row is judged at, typ is tt's. A row without a figure has no bench yet: `signoff/pending` says why.
 
 | row | bench | limit | min | typ | max | tt | ss | ff | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -909,11 +932,11 @@ Generated by docs/make_results.py from the signoff run of 2026-12-21T15:52Z at c
 | lane_symbol_errors_typical | lane | at most 0 | 0 | 0 | 0 | 0 |  |  | met on the schematic |
 | lane_symbols_checked | lane | at least 127 | 130 | 130 | 130 | 130 | 130 | 130 | met on the schematic |
 | lane_starts_from_logic | lane | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met on the schematic |
-| eye_height_slow | lane | at least 40 | 104.9 mV |  | 104.9 mV |  | 104.9 mV |  | met on the schematic |
-| eye_width_slow | lane | at least 0.3 | 0.536 UI |  | 0.536 UI |  | 0.536 UI |  | met on the schematic |
-| energy_per_bit | lane | at most 1.5 | 0.08983 pJ/bit | 0.08983 pJ/bit | 0.08983 pJ/bit | 0.08983 pJ/bit |  |  | met on the schematic |
-| model_eye_height_agreement | lane | at most 20 | 3.253 % | 4.444 % | 6.203 % | 4.444 % | 6.203 % | 3.253 % | met on the schematic |
-| model_margin_agreement | lane | at most 20 | 2.459 % | 11.94 % | 11.94 % | 11.94 % | 5.918 % | 2.459 % | met on the schematic |
+| eye_height_slow | lane | at least 40 | 116.9 mV |  | 116.9 mV |  | 116.9 mV |  | met on the schematic |
+| eye_width_slow | lane | at least 0.3 | 0.528 UI |  | 0.528 UI |  | 0.528 UI |  | met on the schematic |
+| energy_per_bit | lane | at most 1.5 | 0.08485 pJ/bit | 0.08485 pJ/bit | 0.08485 pJ/bit | 0.08485 pJ/bit |  |  | met on the schematic |
+| model_eye_height_agreement | lane | at most 20 | 3.697 % | 4.155 % | 4.654 % | 4.155 % | 4.654 % | 3.697 % | met on the schematic |
+| model_margin_agreement | lane | at most 20 | 2.652 % | 6.093 % | 10.66 % | 6.093 % | 10.66 % | 2.652 % | met on the schematic |
 | channel_loss | channel | at least 7.9, at most 8.3 | 8.106 dB | 8.106 dB | 8.106 dB | 8.106 dB |  |  | met |
 | channel_pulse_check | channel | at most 5 | 0.0021 % | 0.0021 % | 0.0021 % | 0.0021 % |  |  | met |
 | slicer_offset_trimmed | slicer_offset | at most 12 | 2.156 mV | 2.281 mV | 2.594 mV | 2.281 mV | 2.156 mV | 2.594 mV | met on the schematic |
@@ -924,22 +947,22 @@ Generated by docs/make_results.py from the signoff run of 2026-12-21T15:52Z at c
 | slicer_memory_after_zero | slicer_offset | at least -1 | -0.375 mV | -0.125 mV | -0.125 mV | -0.125 mV | -0.375 mV | -0.125 mV | met on the schematic |
 | rotator_codes_per_period | rotator | at least 64, at most 64 | 64 | 64 | 64 | 64 | 64 | 64 | met on the schematic |
 | rotator_monotonic | rotator | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| rotator_inl_slow | rotator | at most 8 | 4.044 LSB |  | 4.044 LSB |  | 4.044 LSB |  | met on the schematic |
-| rotator_dnl | rotator | no limit | 0.8071 LSB | 0.8937 LSB | 0.9599 LSB | 0.8937 LSB | 0.9599 LSB | 0.8071 LSB | measured on the schematic (stretch) |
+| rotator_inl_slow | rotator | at most 8 | 3.672 LSB |  | 3.672 LSB |  | 3.672 LSB |  | met on the schematic |
+| rotator_dnl | rotator | no limit | 0.8988 LSB | 1.022 LSB | 1.176 LSB | 1.022 LSB | 1.176 LSB | 0.8988 LSB | measured on the schematic (stretch) |
 | ring_covers_4ghz | ring | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met on the schematic |
-| ring_spare_low | ring | at least 10 | 21.88 % | 50 % | 68.75 % | 50 % | 68.75 % | 21.88 % | met on the schematic |
-| ring_spare_high | ring | at least 10 | 15.62 % | 28.12 % | 43.75 % | 28.12 % | 15.62 % | 43.75 % | met on the schematic |
-| jtran_bandwidth | model | at least 1, at most 10 | 7.188 MHz | 7.446 MHz | 7.713 MHz | 7.446 MHz | 7.713 MHz | 7.188 MHz | met on the schematic |
-| jtran_peaking | model | at most 1 | 0.5046 dB | 0.7126 dB | 0.9176 dB | 0.7126 dB | 0.9176 dB | 0.5046 dB | met on the schematic |
-| lock_time | model | at most 100000 | 1.149e+04 | 1.341e+04 | 1.341e+04 | 1.341e+04 | 1.288e+04 | 1.149e+04 | met on the schematic |
+| ring_spare_low | ring | at least 10 | 50 % | 62.5 % | 71.88 % | 62.5 % | 71.88 % | 50 % | met on the schematic |
+| ring_spare_high | ring | at least 10 | 15.62 % | 15.62 % | 15.62 % | 15.62 % | 15.62 % | 15.62 % | met on the schematic |
+| jtran_bandwidth | model | at least 1, at most 10 | 7.15 MHz | 7.307 MHz | 7.707 MHz | 7.307 MHz | 7.707 MHz | 7.15 MHz | met on the schematic |
+| jtran_peaking | model | at most 1 | 0.5171 dB | 0.6773 dB | 0.9058 dB | 0.6773 dB | 0.9058 dB | 0.5171 dB | met on the schematic |
+| lock_time | model | at most 100000 | 1.324e+04 | 1.324e+04 | 1.358e+04 | 1.324e+04 | 1.336e+04 | 1.358e+04 | met on the schematic |
 | hold_through_drift | model | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
 | ber_voltage_spare | model | at least 10 | 27.13 mV | 29 mV | 32.29 mV | 29 mV | 32.29 mV | 27.13 mV | met on the schematic (stretch) |
-| ber_timing_spare | model | at least 0.1 | 0.008228 UI | 0.06934 UI | 0.06934 UI | 0.06934 UI | 0.008228 UI | 0.06735 UI | missed on the schematic (stretch) |
-| jtol_500khz | model | at least 1 | 1.022 UIpp | 1.062 UIpp | 1.062 UIpp | 1.062 UIpp | 1.022 UIpp | 1.051 UIpp | met on the schematic (stretch) |
-| eye_height_wires_doubled | lane | at least 40 | 101.9 mV |  | 101.9 mV |  | 101.9 mV |  | met on the schematic (stretch) |
-| rotator_inl_wires_doubled | rotator | at most 8 | 4.904 LSB |  | 4.904 LSB |  | 4.904 LSB |  | met on the schematic (stretch) |
-| ring_spare_low_wires_doubled | ring | at least 10 | 28.12 % | 53.12 % | 71.88 % | 53.12 % | 71.88 % | 28.12 % | met on the schematic (stretch) |
-| ring_spare_high_wires_doubled | ring | at least 10 | 15.62 % | 28.12 % | 40.62 % | 28.12 % | 15.62 % | 40.62 % | met on the schematic (stretch) |
+| ber_timing_spare | model | at least 0.1 | 0.1177 UI | 0.1412 UI | 0.1461 UI | 0.1412 UI | 0.1177 UI | 0.1461 UI | met on the schematic (stretch) |
+| jtol_500khz | model | at least 1 | 1.07 UIpp | 1.078 UIpp | 1.078 UIpp | 1.078 UIpp | 1.07 UIpp | 1.078 UIpp | met on the schematic (stretch) |
+| eye_height_wires_doubled | lane | at least 40 | 96.69 mV |  | 96.69 mV |  | 96.69 mV |  | met on the schematic (stretch) |
+| rotator_inl_wires_doubled | rotator | at most 8 | 5.213 LSB |  | 5.213 LSB |  | 5.213 LSB |  | met on the schematic (stretch) |
+| ring_spare_low_wires_doubled | ring | at least 10 | 53.12 % | 62.5 % | 75 % | 62.5 % | 75 % | 53.12 % | met on the schematic (stretch) |
+| ring_spare_high_wires_doubled | ring | at least 10 | 12.5 % | 12.5 % | 12.5 % | 12.5 % | 12.5 % | 12.5 % | met on the schematic (stretch) |
 | logic_failures | logic | at most 0 | 0 | 0 | 0 | 0 |  |  | met |
 | logic_slow_oscillator_flagged | logic | at least 1 | 1 | 1 | 1 | 1 |  |  | met |
 | logic_reset_unknown_outputs | logic | at most 0 | 0 | 0 | 0 | 0 |  |  | met |
@@ -955,23 +978,23 @@ Bench model's own figures at each of its runs (spec/model/RUN/command.log of the
 
 | figure | ff | ss | tt |
 |---|---|---|---|
-| lock_word_clocks | 1.149e+04 | 1.288e+04 | 1.341e+04 |
+| lock_word_clocks | 1.358e+04 | 1.336e+04 | 1.324e+04 |
 | drift_errors | 0 | 0 | 0 |
-| drift_margin_min_mv | 33.49 mV | 45.41 mV | 37.8 mV |
-| drift_margin_trained_mv | 44.86 mV | 57.64 mV | 51.97 mV |
-| jtran_bandwidth_mhz | 7.188 MHz | 7.713 MHz | 7.446 MHz |
-| jtran_peaking_db | 0.5046 dB | 0.9176 dB | 0.7126 dB |
-| jtran_peak_mhz | 2.017 MHz | 3.081 MHz | 2.99 MHz |
-| jtol_500khz_uipp | 1.051 UIpp | 1.022 UIpp | 1.062 UIpp |
-| jtol_500khz_median_uipp | 1.07 UIpp | 1.049 UIpp | 1.065 UIpp |
-| jtol_500khz_window_uipp | 0.9564 UIpp | 0.8268 UIpp | 0.9737 UIpp |
-| timing_window_low_ps | -17.99 ps | -8.841 ps | -16.54 ps |
-| timing_window_high_ps | 16.23 ps | 11.49 ps | 16.48 ps |
+| drift_margin_min_mv | 32.91 mV | 45.92 mV | 37.82 mV |
+| drift_margin_trained_mv | 44.16 mV | 56.9 mV | 51.77 mV |
+| jtran_bandwidth_mhz | 7.15 MHz | 7.707 MHz | 7.307 MHz |
+| jtran_peaking_db | 0.5171 dB | 0.9058 dB | 0.6773 dB |
+| jtran_peak_mhz | 3.066 MHz | 3.149 MHz | 2.99 MHz |
+| jtol_500khz_uipp | 1.078 UIpp | 1.07 UIpp | 1.078 UIpp |
+| jtol_500khz_median_uipp | 1.081 UIpp | 1.084 UIpp | 1.087 UIpp |
+| jtol_500khz_window_uipp | 1.033 UIpp | 1.007 UIpp | 1.046 UIpp |
+| timing_window_low_ps | -27.83 ps | -22.53 ps | -25.52 ps |
+| timing_window_high_ps | 26.07 ps | 25.18 ps | 25.47 ps |
 | ber1e12_voltage_margin_mv | 27.13 mV | 32.29 mV | 29 mV |
-| ber1e12_timing_margin_ui | 0.06735 UI | 0.008228 UI | 0.06934 UI |
-| model_figures_cpu_s | 27.19 CPU s | 26.25 CPU s | 23.67 CPU s |
-| model_cpu_s | 628.3 CPU s | 632.1 CPU s | 696.7 CPU s |
-| load_average_1min | 46.28 | 47.17 | 45.74 |
+| ber1e12_timing_margin_ui | 0.1461 UI | 0.1177 UI | 0.1412 UI |
+| model_figures_cpu_s | 18.74 CPU s | 17.98 CPU s | 19.55 CPU s |
+| model_cpu_s | 446.9 CPU s | 444 CPU s | 483.9 CPU s |
+| load_average_1min | 34.56 | 34.11 | 28.12 |
 
 Bench lane's own figures at each of its runs (spec/lane/RUN/command.log of the same run):
 
@@ -980,39 +1003,39 @@ Bench lane's own figures at each of its runs (spec/lane/RUN/command.log of the s
 | symbol_errors | 0 | 0 | 0 | 0 |
 | bit_errors | 0 | 0 | 0 | 0 |
 | symbols_checked | 130 | 130 | 130 | 130 |
-| eye_height_lower_mv | 103.2 mV | 104.9 mV | 101.9 mV | 103.4 mV |
-| eye_height_middle_mv | 105.1 mV | 118.9 mV | 112.8 mV | 111.2 mV |
-| eye_height_upper_mv | 105 mV | 111.4 mV | 105.6 mV | 108.2 mV |
-| eye_width_min_ui | 0.568 UI | 0.536 UI | 0.528 UI | 0.552 UI |
-| sampling_margin_mv | 50.05 mV | 50.1 mV | 48.42 mV | 46.01 mV |
-| eye_height_best_phase_lower_mv | 114.6 mV | 118.3 mV | 118.2 mV | 118.7 mV |
-| eye_height_best_phase_middle_mv | 115.9 mV | 130 mV | 130.1 mV | 124.9 mV |
-| eye_height_best_phase_upper_mv | 114 mV | 121 mV | 121.2 mV | 120.1 mV |
-| model_eye_height_mv | 106.6 mV | 111.4 mV | 106.6 mV | 108 mV |
-| model_sampling_margin_mv | 51.28 mV | 53.06 mV | 51.02 mV | 51.5 mV |
-| eye_height_model_error_pct | 3.253 % | 6.203 % | 4.544 % | 4.444 % |
-| sampling_margin_model_error_pct | 2.459 % | 5.918 % | 5.378 % | 11.94 % |
-| energy_pj_per_bit | 0.12 pJ/bit | 0.06911 pJ/bit | 0.07255 pJ/bit | 0.08983 pJ/bit |
-| energy_front_end_pj_per_bit | 0.06078 pJ/bit | 0.03419 pJ/bit | 0.03419 pJ/bit | 0.04418 pJ/bit |
-| energy_dacs_pj_per_bit | 0.00733 pJ/bit | 0.005139 pJ/bit | 0.005139 pJ/bit | 0.006503 pJ/bit |
-| energy_slicers_pj_per_bit | 0.0074 pJ/bit | 0.00547 pJ/bit | 0.006349 pJ/bit | 0.006126 pJ/bit |
-| energy_demux_pj_per_bit | 0.002971 pJ/bit | 0.002398 pJ/bit | 0.003211 pJ/bit | 0.00247 pJ/bit |
-| energy_clocking_pj_per_bit | 0.04057 pJ/bit | 0.02108 pJ/bit | 0.02282 pJ/bit | 0.02968 pJ/bit |
-| energy_rest_pj_per_bit | 0.0009186 pJ/bit | 0.0008311 pJ/bit | 0.0008311 pJ/bit | 0.0008742 pJ/bit |
-| sampling_offset_ps | -17.69 ps | -18.01 ps | -19.91 ps | -3.112 ps |
-| lock_drift_ps | 0.9418 ps | -0.4535 ps | 0.4386 ps | 0.4748 ps |
-| vctl_trend_mv | 0.1945 mV | -0.007973 mV | 0.03009 mV | 0.04857 mV |
-| acquire_ref_periods | 24 | 26 | 24 | 14 |
+| eye_height_lower_mv | 101.6 mV | 116.9 mV | 96.69 mV | 113.4 mV |
+| eye_height_middle_mv | 103.9 mV | 129.9 mV | 107.3 mV | 119.5 mV |
+| eye_height_upper_mv | 102.8 mV | 120.5 mV | 100.3 mV | 117.2 mV |
+| eye_width_min_ui | 0.552 UI | 0.528 UI | 0.528 UI | 0.544 UI |
+| sampling_margin_mv | 49.21 mV | 54.22 mV | 44.29 mV | 54.07 mV |
+| eye_height_best_phase_lower_mv | 114.6 mV | 117.8 mV | 118.2 mV | 118.7 mV |
+| eye_height_best_phase_middle_mv | 115.9 mV | 129.6 mV | 130.1 mV | 125 mV |
+| eye_height_best_phase_upper_mv | 114 mV | 121.2 mV | 121.2 mV | 120.1 mV |
+| model_eye_height_mv | 105.4 mV | 122.3 mV | 101.4 mV | 118.2 mV |
+| model_sampling_margin_mv | 50.52 mV | 60 mV | 46.73 mV | 57.36 mV |
+| eye_height_model_error_pct | 3.697 % | 4.654 % | 4.906 % | 4.155 % |
+| sampling_margin_model_error_pct | 2.652 % | 10.66 % | 5.521 % | 6.093 % |
+| energy_pj_per_bit | 0.111 pJ/bit | 0.06882 pJ/bit | 0.07065 pJ/bit | 0.08485 pJ/bit |
+| energy_front_end_pj_per_bit | 0.06077 pJ/bit | 0.03419 pJ/bit | 0.03419 pJ/bit | 0.04418 pJ/bit |
+| energy_dacs_pj_per_bit | 0.00733 pJ/bit | 0.005139 pJ/bit | 0.005139 pJ/bit | 0.006347 pJ/bit |
+| energy_slicers_pj_per_bit | 0.007393 pJ/bit | 0.005503 pJ/bit | 0.00634 pJ/bit | 0.006114 pJ/bit |
+| energy_demux_pj_per_bit | 0.002898 pJ/bit | 0.002418 pJ/bit | 0.003178 pJ/bit | 0.002538 pJ/bit |
+| energy_clocking_pj_per_bit | 0.03166 pJ/bit | 0.02074 pJ/bit | 0.02097 pJ/bit | 0.0248 pJ/bit |
+| energy_rest_pj_per_bit | 0.0009186 pJ/bit | 0.0008311 pJ/bit | 0.000831 pJ/bit | 0.0008746 pJ/bit |
+| sampling_offset_ps | -16.43 ps | -8.925 ps | -21.6 ps | -16.41 ps |
+| lock_drift_ps | -0.2257 ps | 0.2589 ps | 0.344 ps | -0.001898 ps |
+| vctl_trend_mv | -0.04931 mV | 0.07733 mV | 0.009178 mV | 0.06816 mV |
+| acquire_ref_periods | 32 | 26 | 22 | 26 |
 | acquire_locked | 1 | 1 | 1 | 1 |
-| tx_alignment_error_ps | -1.1 ps | -1.3 ps | -1.1 ps | -0.09999 ps |
-| band_code | 20 | 7 | 7 | 13 |
-| phase_code | 1 | 7 | 9 | 254 |
-| vctl_start_v | 0.361 V | 0.3124 V | 0.3575 V | 0.3738 V |
-| data_cpu_s_per_bit | 1.684 CPU s | 1.575 CPU s | 1.51 CPU s | 1.742 CPU s |
+| tx_alignment_error_ps | -1.9 ps | -1.3 ps | -0.8999 ps | -1.3 ps |
+| band_code | 12 | 7 | 6 | 9 |
+| phase_code | 1 | 25 | 9 | 8 |
+| vctl_start_v | 0.36 V | 0.3343 V | 0.3062 V | 0.3407 V |
+| data_cpu_s_per_bit | 1.229 CPU s | 1.152 CPU s | 1.095 CPU s | 1.208 CPU s |
 | start_codes_from_logic | 1 | 1 | 1 | 1 |
-| model_cpu_s | 231 CPU s | 241.4 CPU s | 238.6 CPU s | 231.7 CPU s |
-| lane_cpu_s | 2834 CPU s | 1387 CPU s | 1274 CPU s | 1162 CPU s |
-| load_average_1min | 14.16 | 23.15 | 30.54 | 35.77 |
+| model_cpu_s | 158.3 CPU s | 158.8 CPU s | 159.4 CPU s | 162.3 CPU s |
+| lane_cpu_s | 1167 CPU s | 996.7 CPU s | 875.8 CPU s | 1038 CPU s |
+| load_average_1min | 16.6 | 19.73 | 26.77 | 19.73 |
 
 Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the seed's trimmed offsets, the CTLE's offset counted once; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):
 
@@ -1020,17 +1043,17 @@ Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigm
 |---|---|---|---|
 | symbol_errors | 0 | 0 | 0 |
 | symbols_checked | 130 | 130 | 130 |
-| eye_height_min_mv | 99.22 mV | 96.71 mV | 102.8 mV |
+| eye_height_min_mv | 91.06 mV | 107.8 mV | 90.34 mV |
 | eye_width_min_ui | 0.56 UI | 0.552 UI | 0.56 UI |
-| sampling_margin_mv | 47.71 mV | 43.7 mV | 50.93 mV |
-| lock_drift_ps | -1.142 ps | 0.4222 ps | -0.004242 ps |
+| sampling_margin_mv | 40 mV | 50.75 mV | 39.72 mV |
+| lock_drift_ps | -0.04192 ps | -0.4791 ps | -0.01319 ps |
 | outer_codes_spare_min | 55 codes | 31 codes | 55 codes |
 | zero_code_disagreements | 0 slicers | 0 slicers | 0 slicers |
 | trim_fail_bits | 0 bits | 0 bits | 0 bits |
-| band_code | 20 | 21 | 18 |
-| phase_code | 0 | 247 | 3 |
-| energy_pj_per_bit | 0.1252 pJ/bit | 0.1241 pJ/bit | 0.1247 pJ/bit |
-| seed_cpu_s | 2058 CPU s | 1383 CPU s | 1496 CPU s |
+| band_code | 14 | 9 | 16 |
+| phase_code | 250 | 4 | 248 |
+| energy_pj_per_bit | 0.1165 pJ/bit | 0.1111 pJ/bit | 0.1211 pJ/bit |
+| seed_cpu_s | 1064 CPU s | 1197 CPU s | 1239 CPU s |
 | trim_cal_offset_mv | -10.06 mV | -8.771 mV | -0.1171 mV |
 | front_end_dc_mv | -9.712 mV | -8.468 mV | -0.05729 mV |
 | start_codes_from_logic | 1 | 1 | 1 |
@@ -1049,51 +1072,51 @@ Bench lane's noisy lane at ff (benches/parts/lane_noise.py: the channel's intra-
 |---|---|---|
 | symbol_errors | 0 | 0 |
 | symbols_checked | 130 | 130 |
-| eye_height_lower_mv | 103.2 mV | 84.98 mV |
-| eye_height_middle_mv | 105.1 mV | 105 mV |
-| eye_height_upper_mv | 105 mV | 94.33 mV |
-| eye_width_min_ui | 0.568 UI | 0.52 UI |
-| sampling_margin_mv | 50.05 mV | 37.12 mV |
-| lock_drift_ps | 0.9418 ps | 4.886 ps |
-| acquire_ref_periods | 24 | 24 |
-| tx_cm_noise_rms_mv |  | 38.8 mV rms |
-| vdd_noise_rms_mv |  | 2.423 mV rms |
-| vdd_noise_pp_mv |  | 12.05 mVpp |
+| eye_height_lower_mv | 101.6 mV | 93.15 mV |
+| eye_height_middle_mv | 103.9 mV | 107.3 mV |
+| eye_height_upper_mv | 102.8 mV | 89.78 mV |
+| eye_width_min_ui | 0.552 UI | 0.504 UI |
+| sampling_margin_mv | 49.21 mV | 38.15 mV |
+| lock_drift_ps | -0.2257 ps | -0.8589 ps |
+| acquire_ref_periods | 32 | 24 |
+| tx_cm_noise_rms_mv |  | 38.92 mV rms |
+| vdd_noise_rms_mv |  | 2.439 mV rms |
+| vdd_noise_pp_mv |  | 12.11 mVpp |
 | stated_skew_ps |  | 10 ps |
 | stated_cm_source_rms_mv |  | 70 mV rms |
 | stated_supply_source_rms_mv |  | 2 mV rms |
 | stated_supply_ripple_mv |  | 1.5 mV |
 | stated_supply_ripple_mhz |  | 250 MHz |
-| lane_cpu_s |  | 1433 CPU s |
+| lane_cpu_s |  | 1031 CPU s |
 
-Rotator (bench rotator: every one of the 256 codes, zero-current reference phase, vctl held at the ring's lock vctl, dividers, quad_mux, cp_dac and xor_cp in transistors). From spec/rotator/RUN/command.log of the signoff run of 2026-12-21T15:52Z at commit f51576d; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ss_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
+Rotator (bench rotator: every one of the 256 codes, zero-current reference phase, vctl held at the ring's lock vctl, dividers, quad_mux, cp_dac and xor_cp in transistors). From spec/rotator/RUN/command.log of the signoff run of 2026-12-21T21:34Z at commit 7f370b3; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ss_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
 
 | figure | min | typ | max | ss_cwire_3e-16 | unit |
 |---|---|---|---|---|---|
 | codes_per_period | 64 | 64 | 64 | 64 | codes |
 | nonmonotonic_steps | 0 | 0 | 0 | 0 | steps |
-| inl_max_lsb | 2.713 | 2.756 | 4.044 | 4.904 | LSB |
-| dnl_max_lsb | 0.8071 | 0.8937 | 0.9599 | 0.8266 | LSB |
-| lsb_ps | 3.895 | 3.898 | 3.9 | 3.895 | ps |
-| wrap_step_lsb | 1.356 | 1.49 | 1.701 | 1.683 | LSB |
-| codes_per_period_fit | 64.28 | 64.4 | 64.54 | 64.63 | codes |
-| inl_fit_max_lsb | 2.413 | 2.529 | 3.178 | 3.689 | LSB |
-| lock_offset_ps | 7.475 | 7.475 | 15.16 | 10.27 | ps |
+| inl_max_lsb | 2.399 | 2.399 | 3.672 | 5.213 | LSB |
+| dnl_max_lsb | 0.8988 | 1.022 | 1.176 | 0.9487 | LSB |
+| lsb_ps | 3.898 | 3.898 | 3.902 | 3.896 | ps |
+| wrap_step_lsb | 1.283 | 1.487 | 1.487 | 1.671 | LSB |
+| codes_per_period_fit | 64.32 | 64.37 | 64.5 | 64.71 | codes |
+| inl_fit_max_lsb | 2.343 | 2.343 | 2.915 | 4.106 | LSB |
+| lock_offset_ps | 8.889 | 8.889 | 15.24 | 8.71 | ps |
 | codes_measured | 256 | 256 | 256 | 256 | codes |
 
-Oscillator (bench ring: the ring and its four clock buffers, every band code at both ends of the loop filter's control range). From spec/ring/RUN/command.log of the signoff run of 2026-12-21T15:52Z at commit f51576d; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ff_cwire_3e-16, ss_cwire_3e-16, tt_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
+Oscillator (bench ring: the ring and its four clock buffers, every band code at both ends of the loop filter's control range). From spec/ring/RUN/command.log of the signoff run of 2026-12-21T21:34Z at commit 7f370b3; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt; ff_cwire_3e-16, ss_cwire_3e-16, tt_cwire_3e-16: the same bench with every wire load doubled (cwire 0.3 fF):
 
 | figure | min | typ | max | ff_cwire_3e-16 | ss_cwire_3e-16 | tt_cwire_3e-16 | unit |
 |---|---|---|---|---|---|---|---|
 | covers_4ghz | 1 | 1 | 1 | 1 | 1 | 1 |  |
-| spare_low_pct | 21.88 | 50 | 68.75 | 28.12 | 71.88 | 53.12 | % |
-| spare_high_pct | 15.62 | 28.12 | 43.75 | 40.62 | 15.62 | 28.12 | % |
-| f_min_ghz | 0.8763 | 1.348 | 2.037 | 1.963 | 0.8492 | 1.303 | GHz |
-| f_max_ghz | 10.78 | 14.23 | 17.55 | 16.64 | 10.11 | 13.41 | GHz |
-| monotonic_code | 1 | 1 | 1 | 0 | 1 | 0 |  |
+| spare_low_pct | 50 | 62.5 | 71.88 | 53.12 | 75 | 62.5 | % |
+| spare_high_pct | 15.62 | 15.62 | 15.62 | 12.5 | 12.5 | 12.5 | % |
+| f_min_ghz | 0.8109 | 0.9097 | 1.047 | 1.008 | 0.7848 | 0.878 | GHz |
+| f_max_ghz | 9.849 | 11.78 | 13.1 | 12.42 | 9.239 | 11.1 | GHz |
+| monotonic_code | 1 | 1 | 1 | 1 | 1 | 1 |  |
 | codes_measured | 32 | 32 | 32 | 32 | 32 | 32 | codes |
 
-Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10 mV sigma on every device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim). From spec/slicer_offset/RUN/command.log of the signoff run of 2026-12-21T15:52Z at commit f51576d; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt:
+Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10 mV sigma on every device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim). From spec/slicer_offset/RUN/command.log of the signoff run of 2026-12-21T21:34Z at commit 7f370b3; min and max over the corners tt, ss, ff at cwire 0.15 fF, typ at tt:
 
 | figure | min | typ | max | unit |
 |---|---|---|---|---|
@@ -1114,9 +1137,9 @@ Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10
 | outer_distance_codes_max | 61 | 68 | 70 | codes |
 | slicer_dac_offset_max_mv | 92.77 | 94.07 | 97.2 | mV |
 | slicer_dac_offset_sigma_mv | 34.53 | 34.73 | 35.88 | mV |
-| cpu_s_total | 3351 | 3859 | 3859 | CPU s |
+| cpu_s_total | 2083 | 2331 | 2331 | CPU s |
 
-The logic's flow (bench flow, spec/flow/tt/command.log of the signoff run of 2026-12-21T15:52Z at commit f51576d): the stock OpenROAD flow on asap7, each library corner timed in its own session after routing (slow: the SS Liberty, fast: the FF Liberty), the flow's own two-corner figures beside them; power with the flow's default switching activity at the constrained clocks (clk_2g 2 GHz, word_clk 500 MHz):
+The logic's flow (bench flow, spec/flow/tt/command.log of the signoff run of 2026-12-21T21:34Z at commit 7f370b3): the stock OpenROAD flow on asap7, each library corner timed in its own session after routing (slow: the SS Liberty, fast: the FF Liberty), the flow's own two-corner figures beside them; power with the flow's default switching activity at the constrained clocks (clk_2g 2 GHz, word_clk 500 MHz):
 
 | figure | value | unit |
 |---|---|---|
@@ -1153,17 +1176,17 @@ The model's budget on the blocks that bench model measured in the same run (mode
 | voltage | noise and fit residual | 1.677 | 2.381 | 2.188 | mV rms | random sigma |
 | voltage | margin at BER 1e-12 (Q = 7.034) | 27.13 | 32.29 | 29 | mV | margin |
 | timing | nearer end of the open span | 0.2922 | 0.2589 | 0.2859 | UI | available |
-| timing | rotator INL | 0.04242 | 0.03869 | 0.03686 | UI | deterministic |
-| timing | rotator DNL | 0.002084 | 0.001465 | 0.001655 | UI | deterministic |
+| timing | rotator INL | 0.04159 | 0.04103 | 0.03856 | UI | deterministic |
+| timing | rotator DNL | 0.002044 | 0.001623 | 0.001763 | UI | deterministic |
 | timing | CDR dither (proportional step, at least a code, over the latency) | 0.0625 | 0.0625 | 0.0625 | UI | deterministic |
-| timing | vctl ripple into phase | 0.004521 | 0.003683 | 0.005076 | UI | deterministic |
+| timing | vctl ripple into phase | 0.005473 | 0.003973 | 0.005995 | UI | deterministic |
 | timing | ring random jitter (assumed) | 0.004 | 0.004 | 0.004 | UI rms | random sigma |
-| timing | supply noise into phase | 0.0156 | 0.02012 | 0.01518 | UI rms | random sigma |
-| timing | margin at BER 1e-12 | 0.06735 | 0.008228 | 0.06934 | UI | margin |
+| timing | supply noise into phase | 0.002835 | 0.002171 | 0.003154 | UI rms | random sigma |
+| timing | margin at BER 1e-12 | 0.1461 | 0.1177 | 0.1412 | UI | margin |
 
 ### Self-test margin scan against the budget
 
-From the logic bench's run in `/work/main/build/signoff/shortreach_pam4_rx/spec/logic/tt` of 2026-12-21T15:57:23Z at commit f51576d (29 cases, 0 failures in that run), cases margin_scan_tt, margin_scan_ss, margin_scan_ff: the logic's `margin_scan` on the model's plant at -100 ppm, each case on its corner's measured blocks (/work/ci_run/tests/cases/blocks_tt_measured.json sha256 064a9fd373d9, /work/ci_run/tests/cases/blocks_ss_measured.json sha256 30b1fe609d8f, /work/ci_run/tests/cases/blocks_ff_measured.json sha256 1ac41a107911); the budget is model/budget.py recomputed on the same files. Steps are threshold DAC codes (thr_v_per_code, referred to the slicer input, where the budget's mV are too: no gain between) and rotator codes (1/256 of the 1 ns reference period, 3.906 ps, 32 a UI). 'Least' is the nearer of up and down. 'Model, noise-free' is the least of the same two directions on the model's own noise-free eye of the PRBS7 pattern at the scan's mean phase (the case's reference, tb/truth.py margins_expect). The budget's columns: the available half eye (peak distortion) or open span, the deterministic eye (available less the deterministic rows: the random terms removed) and the margin at BER 1e-12. The differences are the scan's least less the budget; a flag marks one of more than 1 step.
+From the logic bench's run in `/work/main/build/signoff/shortreach_pam4_rx/spec/logic/tt` of 2026-12-21T21:41:34Z at commit 7f370b3 (29 cases, 0 failures in that run), cases margin_scan_tt, margin_scan_ss, margin_scan_ff: the logic's `margin_scan` on the model's plant at -100 ppm, each case on its corner's measured blocks (/work/ci_run/tests/cases/blocks_tt_measured.json sha256 064a9fd373d9, /work/ci_run/tests/cases/blocks_ss_measured.json sha256 30b1fe609d8f, /work/ci_run/tests/cases/blocks_ff_measured.json sha256 1ac41a107911); the budget is model/budget.py recomputed on the same files. Steps are threshold DAC codes (thr_v_per_code, referred to the slicer input, where the budget's mV are too: no gain between) and rotator codes (1/256 of the 1 ns reference period, 3.906 ps, 32 a UI). 'Least' is the nearer of up and down. 'Model, noise-free' is the least of the same two directions on the model's own noise-free eye of the PRBS7 pattern at the scan's mean phase (the case's reference, tb/truth.py margins_expect). The budget's columns: the available half eye (peak distortion) or open span, the deterministic eye (available less the deterministic rows: the random terms removed) and the margin at BER 1e-12. The differences are the scan's least less the budget; a flag marks one of more than 1 step.
 
 | corner | item | scan up | scan down | least | model, noise-free | budget: available | deterministic eye | at 1e-12 | least - deterministic | least - 1e-12 | flag (> 1 step) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -1199,9 +1222,9 @@ The same budget in its own units (model/budget.py on each corner's blocks; estim
 
 The scan in mV and UI, and the scan's own checks (each item within 3 codes of the model's noise-free eye between its worst and its mean sampling phase):
 
-- tt (margin_scan_tt, pass, 35.1 CPU s): least threshold margin 19 steps = 41.0 mV; phase 7 up, 9 down = 0.219 / 0.281 UI; the CDR's sampling phase during the scan spanned -0.82 to +1.09 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
-- ss (margin_scan_ss, pass, 31.39 CPU s): least threshold margin 23 steps = 46.3 mV; phase 8 up, 8 down = 0.250 / 0.250 UI; the CDR's sampling phase during the scan spanned -0.72 to +0.90 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
-- ff (margin_scan_ff, pass, 25.36 CPU s): least threshold margin 15 steps = 35.2 mV; phase 8 up, 9 down = 0.250 / 0.281 UI; the CDR's sampling phase during the scan spanned -0.88 to +1.19 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
+- tt (margin_scan_tt, pass, 25.65 CPU s): least threshold margin 19 steps = 41.0 mV; phase 7 up, 9 down = 0.219 / 0.281 UI; the CDR's sampling phase during the scan spanned -0.82 to +1.09 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
+- ss (margin_scan_ss, pass, 24.46 CPU s): least threshold margin 23 steps = 46.3 mV; phase 8 up, 8 down = 0.250 / 0.250 UI; the CDR's sampling phase during the scan spanned -0.72 to +0.90 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
+- ff (margin_scan_ff, pass, 22.15 CPU s): least threshold margin 15 steps = 35.2 mV; phase 8 up, 9 down = 0.250 / 0.281 UI; the CDR's sampling phase during the scan spanned -0.88 to +1.19 codes (10th to 90th percentile) about the model's eye centre. All 11 of its checks passed.
 
 Where the scan and the budget differ by more than one step:
 
@@ -1229,21 +1252,26 @@ What the budget has that the scan does not:
 ## Cost of the benches
 
 The benches' own CPU figures (one core; ngspice and Icarus included) in the clean-clone CI run of
-f51576d from 2026-12-21T15:51Z (88 minutes on 8 cores alone on the machine, a load average of about
-40-45 while the spec group's runs overlapped; README, Results), against issue 14's aims (benchmarks,
-not timed tests: every run is sized by counts); the run of 0b11a81 (85 minutes) in brackets:
+7f370b3 from 2026-12-21T21:33Z (59 minutes on 8 cores alone on the machine, a load average of about
+30 while the spec group's runs overlapped; README, Results), against issue 14's and issue 22's aims
+(benchmarks, not timed tests: every run is sized by counts); the run of f51576d (88 minutes) in
+brackets. This session's machine ran about 30 % faster a CPU second than that run's: work that did
+not change fell by as much (bench slicer_offset's front end 31.2-31.9 CPU s against 45.5-46.6,
+bench model's own figures 18.0-19.6 against 23.7-27.2, the flow 43.3 CPU minutes against 58.1), so
+the other benches' falls are no more than the machine's, and only the rotator's, about half, is
+the bench's own (its one-deck measurement, below):
 
 | bench | figure | tt | ss | ff | aim |
 |---|---|---|---|---|---|
-| lane | CPU s a lane, the whole bench (lane_cpu_s) | 1162 (1124) | 1387 (1434); 1274 with wires doubled (1327) | 2834, of it the noisy lane's 1433 (1469) | 900 on a quiet machine |
-| lane | its acquisition, reference periods (acquire_ref_periods) | 14 (12) | 26 (26); 24 (26) | 24 (24) | |
-| lane | blocks and training (model_cpu_s) | 232 (246) | 241 (243); 239 (245) | 231 (236) | |
-| lane, mismatched dies | CPU s a seed (seed_cpu_s: trim, blocks, training, lane) | | (1324 / 1721 / 1388: mm15 / mm24 / mm01 at ss) | 2058 / 1383 / 1496 (mm07 / mm01 / mm10) | |
-| lane, noisy | CPU s (noisy_lane_cpu_s: its clock start and lane) | | | 1433 | |
-| slicer_offset | CPU s a corner, 30 seeds (cpu_s_total) | 3859 (4066) | 3351 (3742) | 3659 (3844) | 700 on a quiet machine |
-| model | CPU s (model_cpu_s), with issue 21's drift tour | 697 (548) | 632 (541) | 628 (542) | 200 |
-| rotator | CPU s a run (256 codes) | 948 (1215) | 939 (1182); 910 with wires doubled (1158) | 954 (1212) | 600 |
-| flow | CPU minutes (flow_cpu_min) | 58.1 (59.8) | | | 45 |
+| lane | CPU s a lane, the whole bench (lane_cpu_s) | 1038 (1162) | 997 (1387); 876 with wires doubled (1274) | 1167 (2834 with the noisy lane's 1433) | 900 on a quiet machine |
+| lane | its acquisition, reference periods (acquire_ref_periods) | 26 (14) | 26 (26); 22 (24) | 32 (24) | |
+| lane | blocks and training (model_cpu_s) | 162 (232) | 159 (241); 159 (239) | 158 (231) | |
+| lane, mismatched dies | CPU s a seed (seed_cpu_s: trim, blocks, training, lane) | | | 1064 / 1197 / 1239 (2058 / 1383 / 1496: mm07 / mm01 / mm10) | |
+| lane, noisy | CPU s (noisy_lane_cpu_s: its clock start and lane) | | | 1031 (1433) | |
+| slicer_offset | CPU s a corner, 30 seeds (cpu_s_total) | 2331 (3859) | 2083 (3351) | 2222 (3659) | 700 on a quiet machine |
+| model | CPU s (model_cpu_s), with issue 21's drift tour | 484 (697) | 444 (632) | 447 (628) | 200 |
+| rotator | CPU s a run, 256 codes (rotator_cpu_s) | 453 (948) | 437 (939); 426 with wires doubled (910) | 451 (954) | 600 |
+| flow | CPU minutes (flow_cpu_min) | 43.3 (58.1) | | | 45 |
 
 Bench rotator with one deck of every code at half a reference period of settling (issue 22 part
 6; the failure note "rotator: 910-954 CPU s a corner against issue 22's 600"): rotator_cpu_s
@@ -1289,20 +1317,19 @@ rx_lane-supply-port-place), the channel (channel-degenerate-branches) and the mo
 
 ## What is not met or not built yet
 
-`signoff/pending` is the one list that CI prints: the stretch rows not met (the error-rate
-margins at an estimated 1e-12), each with its figure; the deviations from the specification
+`signoff/pending` is the one list that CI prints (no stretch row is unmet in the clean-clone CI run
+of 7f370b3: ber_timing_spare reads 0.118 UI at ss there with issue 21's ring); the deviations from the specification
 (thr_dac is an R-2R ladder, not a current-steering DAC; the lock row's "either end of the band
 range" run from the slow end alone; the added port lol; the CTLE's cal nulling its input; xor_cp's
 pumps set by the balancing amplifier), each with its reason; the CTLE's boost code not yet driven
 by the logic (issue 15); the open parts of issue 12 (clk_2g above its timed rate for a moment during the PLL's pull-in, bench
 model's CPU target); issue 14's cost aims (bench lane, bench slicer_offset, CI's minutes), each out
-of reach after three recorded attempts; and issue 21's open parts (the ring that ignores its
-supply, built on a branch that bench model's PLL step measurement fails at ss; the CTLE's remainders;
-the budget's supply terms from the noisy lane; the drift tour's unmoved terms; the die screen's
-misses). Every binding row of the specification has a bench and is met in the release run of
-2026-12-20T10:23Z at 8b4f863 (README, section Release) and in the clean-clone CI run of f51576d
-from 2026-12-21T15:51Z (Results; its verdict SIGNOFF FAIL came from a planted fault's run that
-crashed, README says how).
+of reach after three recorded attempts (CI's minutes met in the last run, on a faster machine); and
+issue 21's open parts (the CTLE's remainders; the budget's supply terms from the noisy lane; the
+drift tour's unmoved terms; the die screen's misses; the ring's lock high in its band at ss with
+doubled wires). Every binding row of the specification has a bench and is met in the release run of
+2026-12-20T10:23Z at 8b4f863 (README, section Release) and in the clean-clone CI run of 7f370b3
+from 2026-12-21T21:33Z (Results, verdict SIGNOFF PASS).
 
 Known weaknesses of the design, whose rows are met:
 - The outer thresholds' reach under the specification's mismatch: with issue 13's CTLE (9.0 /
@@ -1319,15 +1346,27 @@ Known weaknesses of the design, whose rows are met:
   in the same run, within the bench's 0.25 mV resolution (docs/failures/slicer-memory-pullups.md).
 - The CTLE's boost code is tied at the bench channel's setting until the training chooses it
   (issue 15, `signoff/pending` ctle-boost-from-logic).
-- CI's cost (README, section Sign-off): issue 14's aim of 75 minutes for CI is not met (88 minutes
-  in the clean-clone CI run of f51576d).
+- CI's cost (README, Results): 59 minutes in the clean-clone CI run of 7f370b3, within issue 14's
+  75, on a machine about 30 % faster a CPU second than that of f51576d's run (88 minutes); bench
+  lane, bench slicer_offset and bench model stay above their CPU aims (Cost of the benches).
 - Under the noisy lane's supply noise c0 wandered by 5-20 ps over 8 reference periods with the
   ring before issue 21 part 2 (3.6-4.5 GHz/V at the lock point); with the ring of issue 21 part 2
   (at most 1.21 GHz/V, Oscillator above) the noisy lane at ff made 0 symbol errors in 130 with a
   sampling margin of 38.15 mV and held the quiet lane's lock rule over its compared window
   (noisy_locked_by_lane_rule 1; 2.44 mV rms at the lane's vdd, 38.9 mV rms of common mode at the
-  transmitter), in signoff sim run build/dev/k21_lane_ff of 2026-12-21 in branch i21-ring's
-  worktree, whose bench stopped on die mm10's probe before printing (docs/failures/
-  ring_osc-supply-sensitivity.md); the noisy lane's fixed acquisition was kept.
+  transmitter), in the clean-clone CI run of 7f370b3 from 2026-12-21T21:33Z (the same figures as
+  the design run build/dev/k21_lane_ff of 2026-12-21 in branch i21-ring's worktree); the noisy
+  lane's fixed acquisition was kept.
 - bench model's jitter-transfer peaking at ss is 0.918 dB against the limit of 1 dB in the
-  clean-clone CI run of f51576d (0.461 dB in that of 0b11a81, before issue 21's CTLE).
+  clean-clone CI run of f51576d (0.461 dB in that of 0b11a81, before issue 21's CTLE). Where it
+  comes from, read on that run's ss blocks record with model/cdr.py jitter_transfer_by_ppm (the
+  row's 16-point grid, bisection and golden section; design runs build/dev/jtran_seeds of
+  2026-12-21 in the main checkout, a short script not kept): the largest peaking is at 0 ppm,
+  0.918 / 0.880 / 0.938 dB at seeds 1 / 2 / 3, while at -100 and +100 ppm it is 0.33-0.47 dB; the
+  same record with the front end's record of the CTLE before issue 21 (tests/cases/
+  blocks_ss_measured.json) in its place gives 0.461 / 0.535 dB at 0 ppm, and with only that
+  record's front-end noise (0.744 mV rms against 0.549) 0.913 / 0.848 dB. So the pulse of issue
+  21's CTLE, not its lower noise nor the seed, raises the peaking at 0 ppm, where no frequency
+  offset slews the bang-bang loop; at tt the same reading gives 0.71-0.72 dB at 0 ppm. Why that
+  pulse raises the loop's gain has not been analysed further; the CDR's gains (rtl/cdr_vote.sv and
+  model/cdr.py CdrGains together) are where a repair would go.

@@ -1,9 +1,7 @@
 # ring_osc: the ring follows its supply
 
-> Status on branch i21-ring: the design below is applied on top of main 9bd9ae1 (main's merge e8b85ec
-> recorded the branch without applying it, so main's circuits/ring_osc.sp is still the ring of "Seen"
-> until this branch is merged). What stopped it there, bench model at ss in its PLL step measurement,
-> is repaired under "Kvco at the lock" below (bench model met at tt, ss and ff on the branch).
+> Status: applied on main by the merge a001070 of branch i21-ring (2026-12-21). The branch's first
+> design stopped at bench model's PLL step at ss; that is repaired under "Kvco at the lock" below.
 
 ## Seen
 The ring's frequency at the lock point rose with vdd by 3.87 / 4.53 / 3.60 GHz/V at tt / ss / ff
