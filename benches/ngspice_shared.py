@@ -187,8 +187,13 @@ class Session:
     def run_to(self, t_s, start=None):
         """Run (start: the tran command, the first time) or resume the transient until its first time
         point past t_s; returns that time point. BenchError when it ended before t_s."""
+        # the stop as ngspice reads it: the command's 10 digits, not t_s itself, so that a time point
+        # that lands on t_s (a source's breakpoint there: the noisy lane at ff with every wire doubled
+        # halted at 24 reference periods on its reference's edge, signoff sim run build/dev/k21_lane_ff2
+        # of 2026-12-21 in branch i21-ring's worktree) counts as past it, as it does for ngspice
+        t_stop = float(f"{t_s:.9e}")
         self.command("delete all")
-        self.command(f"stop when time > {t_s:.9e}")
+        self.command(f"stop when time > {t_stop:.9e}")
         if not self._started:
             if start is None:
                 raise ValueError("ngspice_shared: the first run_to needs the tran command")
@@ -197,9 +202,9 @@ class Session:
         else:
             self.command("resume")
         t = self.vector("time")
-        if t.size == 0 or t[-1] <= t_s:
-            raise sr.BenchError(f"ngspice_shared: the transient ended at {t[-1] if t.size else 0:.4g} s, before "
-                                f"{t_s:.4g} s; see {self.log_path}")
+        if t.size == 0 or t[-1] <= t_stop:
+            raise sr.BenchError(f"ngspice_shared: the transient ended at {t[-1] if t.size else 0:.10g} s, before "
+                                f"{t_stop:.10g} s; see {self.log_path}")
         return float(t[-1])
 
     def reset(self):
