@@ -49,8 +49,8 @@ Figures (band_figures; 'name = number' on stdout, progress and cost on stderr):
   codes_measured     band codes with both ends measured (32, or the bench fails)
   monotonic_code     1 when the frequency falls with the code at both ends, else 0
   lock_band, lock_vctl_v   the lock point: the band the logic's search picks and the vctl of 4 x
-                     the reference there (lock_point: the steps of measure_ring that fix them,
-                     as rotator_bench.lock_vctl takes them: every band at 0.35 V, the lock band
+                     the reference there (ring_osc.lock_point: the steps of measure_ring that fix
+                     them, as bench rotator takes them: every band at 0.35 V, the lock band
                      over vctl, one secant step)
   lock_found         1 when that band reaches 4 x the reference inside the control range; 0
                      when it does not (lock_vctl_v is then the range's end the loop would rest at)
@@ -74,8 +74,6 @@ import math
 import pathlib
 import resource
 import sys
-
-import numpy as np
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
@@ -156,41 +154,6 @@ def band_figures(f_low_end_hz, f_high_end_hz, target_hz=F_TARGET_HZ, bands=BANDS
             "monotonic_code": int(monotonic)}
 
 
-def lock_point(run):
-    """(band, vctl_v, found): the steps of measure_ring that fix its lock band and vctl (those of
-    rotator_bench.lock_vctl, with ring_osc's functions and counts): every band at MID_V, the
-    band the logic's search picks (nearest_band, kept off the two end bands), that band at every
-    TABLE_VCTL_V point, vctl_for and one secant step on a run at that vctl; found = 1. When the
-    band does not reach 4 x the reference inside the control range (a ring too slow or too fast
-    for any lock, as with the planted fault of tests/faults/clk_buf_coupling_cap_to_vss.patch),
-    the loop filter would sit at the end of its range nearest the target: vctl_v is that end
-    and found = 0, so that the supply sensitivity is read where the loop would rest and the band
-    rows, not a crash, report the ring."""
-    ro, vdd = ring_osc, run.vdd
-    guess = [1 / 10e9 + (1 / 1.5e9 - 1 / 10e9) * b / 31 for b in range(ro.BANDS)]   # measure_ring's first guesses
-    t_mid = ro.ring_segments(run, "ring_a_fast", [(b, ro.MID_V, vdd, guess[b]) for b in range(ro.FAST_BANDS)], 2e-12)
-    for name, bands in (("ring_a_mid", range(ro.FAST_BANDS, 20)), ("ring_a_slow", range(20, ro.BANDS))):
-        guesses = next_guesses_s(t_mid, bands)
-        t_mid = t_mid + ro.ring_segments(run, name, [(b, ro.MID_V, vdd, g) for b, g in zip(bands, guesses)], T_STEP_SLOW_S)
-    target = 4 * ro.F_REF_HZ
-    band = min(max(ro.nearest_band([1 / t for t in t_mid], target), 1), ro.BANDS - 2)
-    t_v = ro.ring_segments(run, "ring_b_vctl", [(band, v, vdd, t_mid[band] * (1.6 if v < ro.MID_V else 1.0))
-                                                for v in ro.TABLE_VCTL_V], T_STEP_FAST_S)
-    f_v = [1 / t for t in t_v]
-    if any(b <= a for a, b in zip(f_v, f_v[1:])):
-        raise sr.BenchError(f"the ring's frequency at its lock band {band} does not rise with vctl: "
-                            f"{[round(f / 1e9, 4) for f in f_v]} GHz; see {run.folder}")
-    if not f_v[0] <= target <= f_v[-1]:
-        vctl_end = ro.TABLE_VCTL_V[-1] if f_v[-1] < target else ro.TABLE_VCTL_V[0]
-        _say(f"ring: band {band} reaches {f_v[0] / 1e9:.4f}-{f_v[-1] / 1e9:.4f} GHz over vctl, not "
-             f"{target / 1e9:.4f} GHz: no lock point; the supply sensitivity is read at vctl {vctl_end} V")
-        return band, vctl_end, 0
-    vctl_table = ro.vctl_for(f_v, target)
-    f_lock = 1 / ro.ring_segments(run, "ring_c_lock", [(band, vctl_table, vdd, 1 / target)], T_STEP_FAST_S)[0]
-    slope = (np.interp(vctl_table + 0.01, ro.TABLE_VCTL_V, f_v) - np.interp(vctl_table - 0.01, ro.TABLE_VCTL_V, f_v)) / 0.02
-    return band, float(vctl_table + (target - f_lock) / slope), 1
-
-
 def supply_figures(lock_band, lock_vctl_v, lock_found, df_dvdd_hz_per_v):
     """The lock point's figures: the lock band and vctl (lock_point), whether a lock point was
     found (1) or vctl is the end of the range the loop would rest at (0), and the supply
@@ -221,7 +184,10 @@ def main():
     start = _children_cpu_s()
     f_low = measure_end(run, VCTL_ENDS_V[0], args.segment_periods, args.t_step)
     f_high = measure_end(run, VCTL_ENDS_V[1], args.segment_periods, args.t_step)
-    lock_band, lock_vctl_v, lock_found = lock_point(run)
+    lock_band, lock_vctl_v, lock_found = ring_osc.lock_point(run)
+    if not lock_found:
+        _say(f"ring: band {lock_band} does not reach 4 x the reference over vctl: no lock point; the supply "
+             f"sensitivity is read at vctl {lock_vctl_v} V, the end the loop would rest at")
     df_dvdd_hz_per_v, f_lock_hz, f_vdd_high_hz, f_vdd_low_hz = ring_osc.supply_sensitivity(run, "ring_supply", lock_band,
                                                                                           lock_vctl_v)
     _say(f"ring: lock band {lock_band}, vctl {lock_vctl_v:.6f} V: {f_vdd_low_hz / 1e9:.5f} / {f_lock_hz / 1e9:.5f} / "

@@ -179,35 +179,19 @@ T_REF_S = 1 / rotator.F_REF_HZ
 
 def lock_vctl(run):
     """(lock band, vctl) at which the ring with its four clk_buf, at the band the logic's search
-    picks, runs at 4 x the reference: the steps of ring_osc.measure_ring that fix its
-    lock_band and lock_vctl_v, with its functions (ring_segments, nearest_band, vctl_for) and
-    counts, and nothing else. measure_ring's other runs (bands 0 and 31 against vctl, supply,
-    temperature) and its refusals of a ring property (a band whose period does not rise with
-    the code) are the ring's rows, not the rotator's: at tt with the wire loads doubled
-    measure_ring refuses for band 16 running faster than band 15 (308.7 against 309.0 ps at
-    0.35 V, build/dev/h2/ring_tt_w2_now), which leaves the lock point as well defined as ever.
-    At tt it gives measure_ring's lock band and vctl (13, 0.373700 V) within 5 nV
-    (build/dev/h2/lock_tt against build/dev/h2/ring_tt_now), in 23 CPU seconds against 27."""
-    ro, vdd = ring_osc, run.vdd
-    guess = [1 / 10e9 + (1 / 1.5e9 - 1 / 10e9) * b / 31 for b in range(ro.BANDS)]   # measure_ring's first guesses
-    t_mid = ro.ring_segments(run, "ring_a_fast", [(b, ro.MID_V, vdd, guess[b]) for b in range(ro.FAST_BANDS)], 2e-12)
-    for name, bands in (("ring_a_mid", range(ro.FAST_BANDS, 20)), ("ring_a_slow", range(20, ro.BANDS))):
-        slope = (t_mid[-1] - t_mid[-4]) / 3
-        guesses = [ro.GUESS_MARGIN * (t_mid[-1] + slope * (b - len(t_mid) + 1)) for b in bands]
-        t_mid = t_mid + ro.ring_segments(run, name, [(b, ro.MID_V, vdd, g) for b, g in zip(bands, guesses)], 4e-12)
-    target = 4 * ro.F_REF_HZ
-    band = min(max(ro.nearest_band([1 / t for t in t_mid], target), 1), ro.BANDS - 2)
-    t_v = ro.ring_segments(run, "ring_b_vctl", [(band, v, vdd, t_mid[band] * (1.6 if v < ro.MID_V else 1.0))
-                                                for v in ro.TABLE_VCTL_V], 2e-12)
-    if any(b >= a for a, b in zip(t_v, t_v[1:])):
-        raise sr.BenchError(f"the ring's period at its lock band {band} does not fall with vctl: "
-                            f"{[round(t * 1e12, 1) for t in t_v]} ps; see {run.folder}")
-    f_v = [1 / t for t in t_v]
-    vctl_table = ro.vctl_for(f_v, target)
-    f_lock = 1 / ro.ring_segments(run, "ring_c_lock", [(band, vctl_table, vdd, 1 / target)], 2e-12)[0]
-    # one secant step on the sweep's local slope (as measure_ring refines its lock vctl)
-    slope = (np.interp(vctl_table + 0.01, ro.TABLE_VCTL_V, f_v) - np.interp(vctl_table - 0.01, ro.TABLE_VCTL_V, f_v)) / 0.02
-    return band, float(vctl_table + (target - f_lock) / slope)
+    picks, runs at 4 x the reference: ring_osc.lock_point (the steps of ring_osc.measure_ring
+    that fix its lock_band and lock_vctl_v, with its functions and counts, as bench ring reads its
+    lock point), and a BenchError when that band does not reach 4 x the reference inside the
+    control range. measure_ring's other runs (bands 0 and 31 against vctl, supply, temperature)
+    and its refusals of a ring property (a band whose period does not rise with the code) are the
+    ring's rows, not the rotator's: at tt with the wire loads doubled measure_ring refused for
+    band 16 running faster than band 15 (308.7 against 309.0 ps at 0.35 V, build/dev/h2/ring_tt_w2_now)
+    before issue 21's band capacitors, which left the lock point as well defined as ever."""
+    band, vctl_v, found = ring_osc.lock_point(run)
+    if not found:
+        raise sr.BenchError(f"the ring's lock band {band} does not reach 4 x the reference inside the control range: "
+                            f"the rotator has no lock vctl; see {run.folder}")
+    return band, vctl_v
 
 
 def chunks_of(codes, count):

@@ -378,6 +378,43 @@ def vctl_for(f_by_v, target_hz, grid=TABLE_VCTL_V):
     return float(np.interp(target_hz, f_fine, fine))
 
 
+def lock_point(run):
+    """(band, vctl_v, found): the steps of measure_ring that fix its lock band and lock vctl, with
+    its functions and counts and nothing else (bench ring's lock point and bench rotator's lock
+    vctl): the ring with its four clk_buf at MID_V over every band (2 ps for the FAST_BANDS, 4 ps
+    for the rest, each run's guesses the straight line through the last four periods,
+    GUESS_MARGIN longer), the band the logic's search picks (nearest_band, kept off the two end
+    bands), that band at every TABLE_VCTL_V point, vctl_for and one secant step on a run at that
+    vctl; found = 1. BenchError when the band's frequency does not rise with vctl. When the band
+    does not reach 4 x the reference inside the control range (a ring too slow or too fast for
+    any lock, as with the planted fault of tests/faults/clk_buf_coupling_cap_to_vss.patch) the
+    loop filter would sit at the end of its range nearest the target: vctl_v is that end and
+    found = 0. measure_ring's other runs and its refusal of a band whose period does not rise
+    with the code are the ring's rows, not the lock point's."""
+    vdd = run.vdd
+    guess = [1 / 10e9 + (1 / 1.5e9 - 1 / 10e9) * b / 31 for b in range(BANDS)]   # measure_ring's first guesses
+    t_mid = ring_segments(run, "ring_a_fast", [(b, MID_V, vdd, guess[b]) for b in range(FAST_BANDS)], 2e-12)
+    for name, bands in (("ring_a_mid", range(FAST_BANDS, 20)), ("ring_a_slow", range(20, BANDS))):
+        slope = (t_mid[-1] - t_mid[-4]) / 3
+        guesses = [GUESS_MARGIN * (t_mid[-1] + slope * (b - len(t_mid) + 1)) for b in bands]
+        t_mid = t_mid + ring_segments(run, name, [(b, MID_V, vdd, g) for b, g in zip(bands, guesses)], 4e-12)
+    target = 4 * F_REF_HZ
+    band = min(max(nearest_band([1 / t for t in t_mid], target), 1), BANDS - 2)
+    t_v = ring_segments(run, "ring_b_vctl", [(band, v, vdd, t_mid[band] * (1.6 if v < MID_V else 1.0))
+                                             for v in TABLE_VCTL_V], 2e-12)
+    f_v = [1 / t for t in t_v]
+    if any(b <= a for a, b in zip(f_v, f_v[1:])):
+        raise spice_run.BenchError(f"the ring's frequency at its lock band {band} does not rise with vctl: "
+                                   f"{[round(f / 1e9, 4) for f in f_v]} GHz; see {run.folder}")
+    if not f_v[0] <= target <= f_v[-1]:
+        return band, (TABLE_VCTL_V[-1] if f_v[-1] < target else TABLE_VCTL_V[0]), 0
+    vctl_table = vctl_for(f_v, target)
+    f_lock = 1 / ring_segments(run, "ring_c_lock", [(band, vctl_table, vdd, 1 / target)], 2e-12)[0]
+    # one secant step on the sweep's local slope (as measure_ring refines its lock vctl)
+    slope = (np.interp(vctl_table + 0.01, TABLE_VCTL_V, f_v) - np.interp(vctl_table - 0.01, TABLE_VCTL_V, f_v)) / 0.02
+    return band, float(vctl_table + (target - f_lock) / slope), 1
+
+
 def supply_sensitivity(run, name, band, vctl_v, step=SUPPLY_STEP, temp_c=None):
     """The ring's supply sensitivity at (band, vctl_v): one run of ring_segments with the supply at
     vdd, vdd (1 + step) and vdd (1 - step), each segment SENS_PERIODS guessed periods long and
