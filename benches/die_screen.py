@@ -167,6 +167,8 @@ class _Pulse:
         from model.pulse import Pulse  # noqa: PLC0415
         self.ui_s, self.dt_s, self.t0_s, self.dc_v = ui_s, dt_s, t0_s, dc_v
         self.pulse_v = np.asarray(pulse_v, float)
+        self.compress_per_v2 = 0.0                 # a linear pulse ([S] of model/pulse.py with c = 0)
+        self.g = lambda x: Pulse.g(self, x)
         self.t_end_s = t0_s + (self.pulse_v.size - 1) * dt_s
         self.t_pulse_s = t0_s + np.arange(self.pulse_v.size) * dt_s
         self.t_peak_s = t0_s + int(np.argmax(self.pulse_v)) * dt_s

@@ -49,6 +49,13 @@ DRIFT_POINT = {
     "icp_a_per_s": "pos", "ring_df_hz": "num",
 }
 
+# The optional boost records of the front end (issue 15; benches/blocks/front_end.py): the pulse at each
+# code of the CTLE's boost on the record's host channel, beside the top-level pulse (which is the one
+# at front_end.boost_code). Checked when present; dt_s, cm_v and noise_vrms are the top level's.
+BOOST_RECORD = {"boost_code": "int", "t0_s": "num", "pulse_v": "vec", "dc_v": "num", "fit_rms_v": "nonneg",
+                "compress_per_v2": "num"}
+BOOST_CODES = 4            # the CTLE's boost codes 0..3 (circuits/ctle.sp, ports bst0 bst1)
+
 # Blocks a record may leave out, each with the one bench that does, named in its "omitted" list.
 OMITTABLE = {"pll_step": "bench lane (benches/lane.py): no lane row reads the PLL's step response"}
 
@@ -196,11 +203,41 @@ def _drift(blocks):
                              f"samples for {n} of front_end.pulse_v")
 
 
+def _boosts(blocks):
+    """The optional boost records (front_end.boosts, front_end.boost_code, front_end.compress_per_v2):
+    one record a code, each code once, each pulse as long as the top level's."""
+    fe = blocks["front_end"]
+    for key, kind in (("boost_code", "int"), ("compress_per_v2", "num")):
+        if key in fe:
+            _check(fe[key], kind, f"front_end.{key}")
+    if "boost_code" in fe and not 0 <= fe["boost_code"] < BOOST_CODES:
+        raise ValueError(f"blocks key front_end.boost_code = {fe['boost_code']} is not a code 0..{BOOST_CODES - 1}")
+    boosts = fe.get("boosts")
+    if boosts is None:
+        return
+    if not isinstance(boosts, list) or not boosts:
+        raise ValueError("blocks key front_end.boosts must be a non-empty list of boost records")
+    n = len(fe["pulse_v"])
+    seen = set()
+    for k, record in enumerate(boosts):
+        _walk(record, BOOST_RECORD, f"front_end.boosts[{k}]")
+        code = record["boost_code"]
+        if not 0 <= code < BOOST_CODES or code in seen:
+            raise ValueError(f"blocks key front_end.boosts[{k}].boost_code = {code} is not a new code 0..{BOOST_CODES - 1}")
+        seen.add(code)
+        if len(record["pulse_v"]) != n:
+            raise ValueError(f"blocks key front_end.boosts[{k}].pulse_v has {len(record['pulse_v'])} samples "
+                             f"for {n} of front_end.pulse_v")
+    if "boost_code" not in fe:
+        raise ValueError("blocks key front_end.boosts needs front_end.boost_code (the top-level pulse's code)")
+
+
 def validate(blocks):
     """Check a blocks record against docs/model-interface.md; returns it, or raises ValueError."""
     _walk(blocks, SCHEMA, "", skip=omitted(blocks))
     _shapes(blocks)
     _drift(blocks)
+    _boosts(blocks)
     return blocks
 
 

@@ -6,7 +6,12 @@ the slicer inputs, at t0_s + i * dt_s after the launch of one symbol of unit lev
 launched at n * ui_s (benches/parts/tx_pam4.py: launch_time_s(n) + EDGE_S / 2 is that mid-edge).
 
 Equations
-- Superposition (linear time-invariant front end): v(t) = dc_v + sum_n a_n p(t - n UI)   [S]
+- Superposition (linear time-invariant front end): x(t) = sum_n a_n p(t - n UI), and the CTLE's
+  compression of a large signal as a memoryless odd cubic behind it (a Wiener model, fitted by
+  benches/blocks/front_end.py; c = front_end.compress_per_v2, 0 for a linear record):
+      v(t) = dc_v + g(x(t)),   g(x) = x + c x^3                                            [S]
+  For c < 0, g turns at x_turn = 1 / sqrt(-3 c) and is held at g(+-x_turn) beyond it, so that g
+  stays monotonic (a larger input never gives a smaller output).
 - Peak-distortion analysis (Casper et al., "An accurate and efficient analysis method for
   multi-Gb/s chip-to-chip signaling schemes", 2002, worst-case ISI): at sampling time t the main
   cursor is h0 = p(t) and the interferers h_k = p(t + k UI), k != 0. A PAM4 interferer a in
@@ -14,7 +19,9 @@ Equations
   and L + 2 is bounded below by the highest L level, L h0 + 3 S, and above by the lowest L + 2
   level, (L + 2) h0 - 3 S, with S = sum_{k != 0} |h_k|:
       height(t) = 2 h0 - 6 S,   centre(t) = dc_v + (L + 1) h0                                [PDA]
-  (in this linear model the three eyes have one height; they differ only in their centres).
+  (in the linear model the three eyes have one height; they differ only in their centres). With
+  the compression g of [S] (monotonic) the bounds go through g: height_L = g((L + 2) h0 - 3 S) -
+  g(L h0 + 3 S), so the outer eyes are lower than the middle one.
 - CDR lock point: the bang-bang loop puts the edge sample where a symmetric transition a -> -a
   crosses the middle threshold, p(tau) = p(tau - UI) with the two cursors alone (the mean of the
   other symbols is zero); the data sample sits half a UI earlier, t_lock = tau - UI / 2.    [L]
@@ -29,20 +36,58 @@ EYE_NAMES = ("lower", "middle", "upper")
 MAX_INTERFERER = 3                 # largest |level| of an interfering symbol
 
 
-class Pulse:
-    """The front end's pulse response with the ui of the record, read from a checked blocks record."""
+def boost_record(blocks, boost_code=None):
+    """The front end's pulse record at a boost code: the top level for None or for its own code
+    (front_end.boost_code), else the entry of front_end.boosts with that code (ValueError when the
+    record holds none)."""
+    fe = blocks["front_end"]
+    if boost_code is None or boost_code == fe.get("boost_code"):
+        return fe
+    for record in fe.get("boosts", []):
+        if record["boost_code"] == boost_code:
+            return record
+    raise ValueError(f"blocks key front_end holds no pulse at boost code {boost_code!r} "
+                     f"(codes: {boost_codes(blocks)})")
 
-    def __init__(self, blocks):
+
+def boost_codes(blocks):
+    """The boost codes the record holds a pulse for (the top level's alone when it has no boosts)."""
+    fe = blocks["front_end"]
+    codes = {record["boost_code"] for record in fe.get("boosts", [])}
+    if "boost_code" in fe:
+        codes.add(fe["boost_code"])
+    return sorted(codes)
+
+
+class Pulse:
+    """The front end's pulse response with the ui of the record, read from a checked blocks record,
+    at one boost code (boost_record: the top level by default) with its compression [S]."""
+
+    def __init__(self, blocks, boost_code=None):
         validate(blocks)
         fe = blocks["front_end"]
+        record = boost_record(blocks, boost_code)
+        self.boost_code = record.get("boost_code", fe.get("boost_code"))
         self.ui_s = float(blocks["ui_s"])
         self.dt_s = float(fe["dt_s"])
-        self.t0_s = float(fe["t0_s"])
-        self.pulse_v = np.asarray(fe["pulse_v"], float)
-        self.dc_v = float(fe["dc_v"])
+        self.t0_s = float(record["t0_s"])
+        self.pulse_v = np.asarray(record["pulse_v"], float)
+        self.dc_v = float(record["dc_v"])
+        self.compress_per_v2 = float(record.get("compress_per_v2", 0.0))
         self.t_end_s = self.t0_s + (self.pulse_v.size - 1) * self.dt_s
         self.t_pulse_s = self.t0_s + np.arange(self.pulse_v.size) * self.dt_s
         self.t_peak_s = self.t0_s + int(np.argmax(self.pulse_v)) * self.dt_s
+
+    def g(self, x_v):
+        """The compression [S] of a linear sum x (V, about dc_v): x + c x^3, held beyond x_turn."""
+        x = np.asarray(x_v, float)
+        c = self.compress_per_v2
+        if c == 0.0:
+            return x
+        if c < 0.0:
+            x_turn = 1.0 / np.sqrt(-3.0 * c)
+            x = np.clip(x, -x_turn, x_turn)
+        return x + c * x ** 3
 
     def p(self, t_after_launch_s):
         """p(t): the pulse at times after the launch, linear between samples, 0 outside the record."""
@@ -74,8 +119,8 @@ def pda_eyes(pulse, t_sample_s):
     height = np.empty((3, h0.size))
     centre = np.empty((3, h0.size))
     for k in range(3):
-        top_of_lower = LEVELS[k] * h0 + MAX_INTERFERER * s        # PDA: highest level-L sample
-        bottom_of_upper = LEVELS[k + 1] * h0 - MAX_INTERFERER * s  # PDA: lowest level-(L+2) sample
+        top_of_lower = pulse.g(LEVELS[k] * h0 + MAX_INTERFERER * s)        # PDA: highest level-L sample
+        bottom_of_upper = pulse.g(LEVELS[k + 1] * h0 - MAX_INTERFERER * s)  # PDA: lowest level-(L+2) sample
         height[k] = bottom_of_upper - top_of_lower
         centre[k] = pulse.dc_v + (bottom_of_upper + top_of_lower) / 2
     return height, centre
@@ -171,10 +216,10 @@ def waveform(pulse, symbols, t_s):
     before symbols[0] (the idle level), so the first symbols see no earlier interference."""
     a = _levels(symbols)
     t = np.asarray(t_s, float)
-    v = np.full(t.shape, pulse.dc_v)
+    x = np.zeros(t.shape)
     for n, level in enumerate(a):
-        v += level * pulse.p(t - n * pulse.ui_s)                 # S: one shifted pulse per symbol
-    return v
+        x += level * pulse.p(t - n * pulse.ui_s)                 # S: one shifted pulse per symbol
+    return pulse.dc_v + pulse.g(x)
 
 
 def samples_at(pulse, symbols, t_sample_s):
@@ -239,12 +284,12 @@ def periodic_waveform(pulse, levels_period, points_per_ui):
     i = np.arange(period * points_per_ui)
     n = i // points_per_ui
     frac_s = (i % points_per_ui) * (pulse.ui_s / points_per_ui)
-    v = np.full(i.size, pulse.dc_v)
+    x = np.zeros(i.size)
     j_lo = int(np.floor(pulse.t0_s / pulse.ui_s)) - 1
     j_hi = int(np.ceil(pulse.t_end_s / pulse.ui_s)) + 1
     for j in range(j_lo, j_hi + 1):           # S: the symbol launched j UI before slot n
-        v += a[(n - j) % period] * pulse.p(frac_s + j * pulse.ui_s)
-    return v
+        x += a[(n - j) % period] * pulse.p(frac_s + j * pulse.ui_s)
+    return pulse.dc_v + pulse.g(x)
 
 
 def _bind_methods():

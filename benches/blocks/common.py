@@ -14,6 +14,7 @@ BLOCKS = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BLOCKS.parent))
 sys.path.insert(0, str(BLOCKS.parent / "parts"))
 
+import channel_family  # noqa: E402
 import refclk  # noqa: E402
 import spice_run  # noqa: E402
 import wave  # noqa: E402
@@ -31,6 +32,10 @@ R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 
 # peaking_4ghz_db_bst<N>, comb_4ghz_rel_db_bst<N>). Every deck reads it from here.
 BOOST_BITS = 2
 BOOST_DEFAULT_CODE = 2
+# The host channel family of issue 15 (benches/parts/channel_family.py: the bench channel's section at
+# other lengths), name -> target loss at 4 GHz (dB); "bench" is the specification's bench channel.
+CHANNEL_FAMILY = channel_family.FAMILY_TARGET_DB
+CHANNEL_PARTS = ("channel.sp", "channel_family.sp", "rx_ac_coupling.sp", "bias_source.sp")
 RING_TAPS = ("r0", "r90", "r180", "r270")               # the ring's taps (circuits/rx_lane.sp)
 CLOCK_BUFFERS = ("xcb0", "xcb90", "xcb180", "xcb270")   # the clk_buf on each tap, in the same order
 

@@ -95,12 +95,13 @@ echo cin_f = $&cin
     return (values["low"] + values["high"]) / 2, values
 
 
-def front_lines(c_load_f):
-    """bias, rx_term and ctle as the lane places them, the slicers' load on sp and sn."""
+def front_lines(c_load_f, boost_code=common.BOOST_DEFAULT_CODE):
+    """bias, rx_term and ctle as the lane places them (the CTLE's boost pins at boost_code), the
+    slicers' load on sp and sn."""
     return f"""{common.bias_lines()}
 {common.lane_lines(["Xterm", "Xctle"])}
 {common.ties([("cal", 0)])}
-{common.boost_ties()}
+{common.boost_ties(boost_code)}
 * the eight slicers' inputs as their measured capacitance (deck fe_cin)
 Cin_sp sp 0 {c_load_f:.6e}
 Cin_sn sn 0 {c_load_f:.6e}"""
@@ -111,20 +112,34 @@ def launch_mid_s(count):
     return T_FIRST_S + np.arange(count) * common.UI_S + tx_pam4.EDGE_S / 2
 
 
-def pulse_run(run, c_load_f, symbols=SYMBOLS, name="fe_pulse"):
-    """Deck `name` (fe_pulse) with `symbols` PRBS7 symbols sent; returns its waveforms and the levels."""
-    tx_path = run.folder / "fe_tx.sp"
+def channel_subckt(channel):
+    """The subckt of a host channel: "bench" is the specification's bench channel (channel.sp,
+    subckt channel), a family member (benches/parts/channel_family.py) is channel_<name>."""
+    if channel == "bench":
+        return "channel"
+    if channel not in common.CHANNEL_FAMILY:
+        raise spice_run.BenchError(f"unknown host channel {channel!r}: 'bench' or one of {sorted(common.CHANNEL_FAMILY)}")
+    return f"channel_{channel}"
+
+
+def pulse_run(run, c_load_f, symbols=SYMBOLS, name="fe_pulse", channel="bench", boost_code=common.BOOST_DEFAULT_CODE):
+    """Deck `name` (fe_pulse) with `symbols` PRBS7 symbols sent through the host channel `channel`
+    (channel_subckt) into the front end at boost_code; returns its waveforms and the levels."""
+    subckt = channel_subckt(channel)
+    if boost_code not in range(2 ** common.BOOST_BITS):
+        raise spice_run.BenchError(f"boost code {boost_code!r} is not one of 0..{2 ** common.BOOST_BITS - 1}")
+    tx_path = run.folder / f"{name}_tx.sp"
     levels = np.asarray(tx_pam4.write_subckt(tx_path, SEED, symbols, t_first_s=T_FIRST_S, ui_s=common.UI_S))
     t_stop = T_FIRST_S + symbols * common.UI_S + T_TAIL_S
     body = f"""
-{common.parts_includes()}
+{common.parts_includes(common.CHANNEL_PARTS)}
 .include "{tx_path}"
 {common.supplies()}
 Xtx txp txn 0 tx_pam4
-Xchp txp chp 0 channel
-Xchn txn chn 0 channel
+Xchp txp chp 0 {subckt}
+Xchn txn chn 0 {subckt}
 Xac chp chn padp padn rx_ac_coupling
-{front_lines(c_load_f)}
+{front_lines(c_load_f, boost_code)}
 .control
 save v(sp) v(sn)
 tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e}
