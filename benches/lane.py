@@ -101,8 +101,9 @@ import ngspice_shared  # noqa: E402
 import spice_run  # noqa: E402
 import wave  # noqa: E402
 from common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
-from common import BOOST_BITS, BOOST_DEFAULT_CODE, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
-import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturation readers, lane_ctle_sat)
+from common import BOOST_BITS, BOOST_DEFAULT_CODE, CHANNEL_FAMILY, CHANNEL_PARTS, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
+import ctle as ctle_block  # noqa: E402
+import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)   (the CTLE's block check: its saturation readers, lane_ctle_sat)
 import mismatch_lane  # noqa: E402
 import pll_step  # noqa: E402
 import lane_noise  # noqa: E402
@@ -246,13 +247,14 @@ def metered_lane(src, dst):
     pathlib.Path(dst).write_text("\n".join(out))
 
 
-def lane_instance(band, phase, thr_codes, metered=False):
+def lane_instance(band, phase, thr_codes, metered=False, boost=BOOST_DEFAULT_CODE):
     """The X line of the lane with its control pins tied to the rails (metered: rx_lane_metered
-    with its supply groups' nets vdd_<group> after the lane's own pins)."""
+    with its supply groups' nets vdd_<group> after the lane's own pins); boost: the CTLE's boost
+    code on bst0 bst1 (the training's, issue 15)."""
     pins = ["vdd", "0", "padp", "padn", "ref", "ibias"] + [rail(b) for b in bits_of(band, 5)] + [rail(b) for b in bits_of(phase, 8)]
     for code in thr_codes:
         pins += [rail(b) for b in bits_of(code, 8)]
-    pins += ["0", "0"] + [rail(b) for b in bits_of(BOOST_DEFAULT_CODE, BOOST_BITS)]   # cal hold, boost at the default
+    pins += ["0", "0"] + [rail(b) for b in bits_of(boost, BOOST_BITS)]   # cal hold, then the boost code
     pins += [f"din{k}" for k in range(16)] + ["clk_2g"]
     if metered:
         pins += [f"vdd_{group}" for group, _ in METER_GROUPS]
@@ -270,7 +272,8 @@ def lane_instance(band, phase, thr_codes, metered=False):
 # rx_lane's code ports (circuits/rx_lane.sp, its header's Ports): band b0 (LSB) .. b4, rotator code
 # p0 (LSB) .. p7, threshold code of slicer k tk_0 (LSB) .. tk_7
 CODE_PORTS = {"band_code": [f"b{i}" for i in range(5)], "phase_code": [f"p{i}" for i in range(8)],
-              **{f"thr_code_{k}": [f"t{k}_{i}" for i in range(8)] for k in range(8)}}
+              **{f"thr_code_{k}": [f"t{k}_{i}" for i in range(8)] for k in range(8)},
+              "boost_code": [f"bst{i}" for i in range(BOOST_BITS)]}
 RAIL_BITS = {"vdd": 1, "0": 0}     # the nets a code pin is tied to in the lane's deck (lane_instance)
 
 
@@ -327,7 +330,8 @@ def codes_on_deck(deck_path, instance="Xlane"):
                 if node.lower() in VCTL_NODES:
                     starts[node.lower()] = float(volts)
     return {"band_code": found["band_code"], "phase_code": found["phase_code"],
-            "thr_code": [found[f"thr_code_{k}"] for k in range(8)], "vctl_v": [starts.get(node) for node in VCTL_NODES]}
+            "thr_code": [found[f"thr_code_{k}"] for k in range(8)], "boost_code": found["boost_code"],
+            "vctl_v": [starts.get(node) for node in VCTL_NODES]}
 
 
 # the loop filter's nodes that the lane's start sets (.ic): vctl (the held run's state) and C1's vc1
@@ -340,10 +344,10 @@ def starts_from_logic(driven, registers, vctl_v):
     registers at the hand-over (band, phase and the eight thresholds) and starts its loop filter at
     the training's vctl (C1's node vc1, and vctl where the deck sets it, within the deck's written
     digits); 0 when one differs, or the registers were not read, or the deck does not set vc1."""
-    if not registers:
+    if not registers or "boost_code" not in registers:
         return 0
     want = {"band_code": int(registers["band_code"]), "phase_code": int(registers["phase_code"]),
-            "thr_code": [int(c) for c in registers["thr_code"]]}
+            "thr_code": [int(c) for c in registers["thr_code"]], "boost_code": int(registers["boost_code"])}
     codes = {key: driven[key] for key in want}
     started = dict(zip(VCTL_NODES, driven.get("vctl_v", [])))
     held = started.get("v(xlane.xlf.vc1)") is not None and all(
@@ -470,13 +474,18 @@ def acquired(drifts_ps):
 class Lane:
     """The transistor decks of one lane bench run (steps 4 and 5)."""
 
-    def __init__(self, run, log, blocks, lane_sp=None, offsets_v=None, noise=False):
-        """blocks: this run's blocks.json (dict). lane_sp: the lane's file, circuits/rx_lane.sp, or
+    def __init__(self, run, log, blocks, lane_sp=None, offsets_v=None, noise=False, boost=BOOST_DEFAULT_CODE,
+                 channel="bench"):
+        """boost: the CTLE's boost code of the training; channel: the host channel ("bench", the
+        specification's, or a member of the family of issue 15: front_end.channel_subckt).
+        blocks: this run's blocks.json (dict). lane_sp: the lane's file, circuits/rx_lane.sp, or
         a mismatched die's (benches/mismatch_lane.py). offsets_v: the die's eight slicer offsets at
         the slicer input (zero: the nominal lane's), which move each slicer's threshold from its
         code's: the eyes' margins are taken against thr_offset_v + (code - 128) thr_v_per_code - offset_k.
         noise: the lane run under benches/parts/lane_noise.py's noise (the noisy lane)."""
         self.run, self.log, self.blocks, self.noise = run, log, blocks, noise
+        self.boost, self.channel = int(boost), channel
+        self.channel_subckt = front_end.channel_subckt(channel)
         self.lane_sp = pathlib.Path(lane_sp) if lane_sp else ROOT / "circuits" / "rx_lane.sp"
         self.offsets_v = list(offsets_v) if offsets_v is not None else [0.0] * 8
         if len(self.offsets_v) != 8:
@@ -637,7 +646,7 @@ echo rx_cm_v = $&v(padp)
         metered_sp = self.run.folder / "rx_lane_metered.sp"
         metered_lane(self.lane_sp, metered_sp)
         # the CTLE's checked devices' drains and sources, for its saturation margins (lane_ctle_sat)
-        cell, nets = ctle_deck_nets(metered_sp.read_text(), lane_instance(band, phase, thr_codes, metered=True))
+        cell, nets = ctle_deck_nets(metered_sp.read_text(), lane_instance(band, phase, thr_codes, metered=True, boost=self.boost))
         ports, devices = ctle_block.ctle_devices(pathlib.Path(self.run.netlist).read_text(), cell)
         self.ctle = (cell, ports, devices, nets)
         probes += [p for p in ctle_block.sat_probes(ports, devices, nets, CTLE_PREFIX) if p not in probes]
@@ -650,19 +659,19 @@ echo rx_cm_v = $&v(padp)
             supply, tx, n_leg = "Vdd vdd 0 {vdd}", "Xtx txp txn 0 tx_pam4", "txn"
         body = f"""
 .include "{metered_sp}"
-{parts_includes()}
+{parts_includes(CHANNEL_PARTS)}
 .include "{tx_path}"
 {supply}
 * 0 V ammeters: each supply group of the lane (METER_GROUPS) from the bench's supply
 {meters}
 {tx}
-Xchp txp chp 0 channel
-Xchn {n_leg} chn 0 channel
+Xchp txp chp 0 {self.channel_subckt}
+Xchn {n_leg} chn 0 {self.channel_subckt}
 Xac chp chn padp padn rx_ac_coupling
 Xib ibias vdd bias_source
 * the reference of the held clock run (Lane.clock_start), continued
 {ref_source(t_ref_start_s, continued=True)}
-{lane_instance(band, phase, thr_codes, metered=True)}
+{lane_instance(band, phase, thr_codes, metered=True, boost=self.boost)}
 * the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
 {loads}
 Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
@@ -942,7 +951,7 @@ def train_all(run, blocks_path, log, blocks):
                                                      "drift_margin_trained_mv": found["margin_trained_v"] * 1e3}
 
 
-def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V):
+def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix=""):
     """Step 3 of bench lane: the logic's whole training on the model at HANDOVER_RUN, the plant's
     slicers with the nominal lane's own offsets, HANDOVER_OFFSETS_V (zero: the lane has no mismatch).
     Left to its default the plant draws a 10 mV sigma set (tb/truth.py seeded_offsets_v, up to
@@ -955,26 +964,167 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V):
     import train
     ppm, band_start = HANDOVER_RUN
     codes = train.train_on_model(blocks_path, ppm=ppm,
-                                 out_dir=pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
+                                 out_dir=pathlib.Path(run.folder) / f"{prefix}train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
                                  max_word_clocks=MAX_WORD_CLOCKS, offsets_v=list(offsets_v))
     if codes["lock_word_clocks"] is not None and codes.get("registers"):
         # the hand-over: the codes of the logic's registers (read through its register port at the
         # lock, tb/test_logic.py train_job), which the lane's deck is read back against
         regs = codes["registers"]
-        ports = {"band_code": codes["band_code"], "phase_code": codes["phase_code"], "thr_code": list(codes["thr_code"])}
-        if ports != {"band_code": regs["band_code"], "phase_code": regs["phase_code"], "thr_code": list(regs["thr_code"])}:
+        ports = {"band_code": codes["band_code"], "phase_code": codes["phase_code"], "thr_code": list(codes["thr_code"]),
+                 "boost_code": codes["boost_code"]}
+        if ports != {"band_code": regs["band_code"], "phase_code": regs["phase_code"], "thr_code": list(regs["thr_code"]),
+                     "boost_code": regs["boost_code"]}:
             log.write(f"the logic's ports {ports} moved from its registers {regs} in the word clocks of the reads: "
                       f"the lane takes the registers\n")
         codes = dict(codes, band_code=int(regs["band_code"]), phase_code=int(regs["phase_code"]),
-                     thr_code=[int(c) for c in regs["thr_code"]])
+                     thr_code=[int(c) for c in regs["thr_code"]], boost_code=int(regs["boost_code"]))
     if codes["lock_word_clocks"] is None:
         raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
                                    f"({codes['state']}, fail register {codes['fail']}): the lane has no codes to start "
                                    f"from; see {codes['run_dir']}")
     log.write(f"training {ppm:+g} ppm from band {BAND_START_CODES[band_start]}: band {codes['band_code']}, phase "
-              f"{codes['phase_code']}, thresholds {codes['thr_code']}, vctl {codes['vctl_v']:.4f} V, locked after "
-              f"{codes['lock_word_clocks']} word clocks\n")
+              f"{codes['phase_code']}, thresholds {codes['thr_code']}, boost {codes['boost_code']}, vctl "
+              f"{codes['vctl_v']:.4f} V, locked after {codes['lock_word_clocks']} word clocks\n")
     return codes
+
+
+# ----------------------------------------------------------------------------- the host channel family (issue 15)
+# Bench model trains the logic on the model of every host channel of the family (the bench channel
+# and benches/parts/channel_family.py's members), each in a process of its own: the front end measured
+# on that channel at this corner (every boost code; the other blocks are this run's), the training at
+# HANDOVER_RUN from the band search's one start, then FAMILY_HOLD_WORDS word clocks held at the trained
+# point, over which the plant keeps its least sampling margin (the bench's figure, never the logic's).
+# Bench lane runs the transistor lane on CHANNEL_LANES' members at the corner named for each.
+FAMILY_CHANNELS = ("bench",) + tuple(CHANNEL_FAMILY)
+FAMILY_HOLD_WORDS = 2000         # 64,000 bits held after the lock (16 PRBS7 periods a word clock's 16 symbols)
+# The transistor lane on the shortest and the longest member, each at the corner where the model's
+# least sampling margin over the family is the smallest for it (bench model's <channel>_sampling_margin_mv
+# at tt / ss / ff in the design run named in the datasheet, "Host channels").
+CHANNEL_LANES = {"ss": ("ch2db", "ch10db")}
+
+
+def channel_blocks(run, blocks, channel):
+    """The blocks record of this run with the front end measured on the host channel `channel`
+    (benches/blocks/front_end.py blocks_on_channel; the bench channel's record as it is)."""
+    if channel == "bench":
+        return blocks
+    return front_end.blocks_on_channel(run, blocks, channel)
+
+
+def start_channel_job(run, channel, kind):
+    """Start a host channel's job (channel_job) in a process of its own, in the folder <channel>/ of
+    this run, on this run's blocks: kind "model" (the training and its hold) or "lane" (the training
+    and the transistor lane); (process, out path, channel)."""
+    import slicer_offset  # noqa: PLC0415  (its run record, as benches/mismatch_lane.py's seed jobs use)
+    folder = pathlib.Path(run.folder) / f"channel_{channel}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("blocks.json", "blocks_detail.json"):
+        (folder / name).write_text((pathlib.Path(run.folder) / name).read_text())
+    sub = spice_run.Run(run.corner, folder, run.header, run.netlist, run.vdd, run.temp, dict(run.params))
+    out = folder / "channel.json"
+    if out.exists():
+        out.unlink()
+    job = folder / "job.json"
+    job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "channel": channel, "kind": kind, "out": str(out)}, indent=1))
+    log = open(folder / "process.log", "w")
+    process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--channel-job", str(job)],
+                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return process, out, channel
+
+
+def finish_channel_jobs(started):
+    """Wait for every channel job; their figures as <channel>_<figure>. A failed job raises BenchError
+    (after every job has ended, so that none is left running)."""
+    figures, failed = {}, []
+    for process, out, channel in started:
+        process.wait()
+        record = json.loads(out.read_text()) if out.is_file() else {"error": "it wrote no channel.json"}
+        if process.returncode != 0 or "error" in record:
+            failed.append(f"{channel}: {record.get('error', f'exit code {process.returncode}')} (see {out.parent / 'process.log'})")
+            continue
+        figures.update({f"{channel}_{name}": value for name, value in record["figures"].items()})
+    if failed:
+        raise spice_run.BenchError("host channel jobs failed: " + "; ".join(failed))
+    return figures
+
+
+def stop_channel_jobs(started):
+    for process, _, _ in started:
+        if process.poll() is None:
+            process.terminate()
+            process.wait()
+
+
+def best_phase_offset_ps(blocks, boost_code, sampling_phase_s):
+    """The model's sampling instant against its best phase (ps, later > 0): the plant's data instant
+    (the model's lock point [L] of model/pulse.py plus the plant's sampling_phase_s) less the instant
+    where the peak-distortion inner eye of the pulse at the trained code is highest (pda_scan over a
+    UI either side of the pulse's peak)."""
+    from model import pulse as model_pulse  # noqa: PLC0415
+    pulse = model_pulse.Pulse(blocks, boost_code=boost_code)
+    t_s, height_v = model_pulse.pda_scan(pulse, span_ui=0.5)
+    t_best_s = t_s[int(np.argmax(height_v.min(axis=0)))]
+    return (model_pulse.lock_time_s(pulse) + sampling_phase_s - t_best_s) * 1e12
+
+
+def channel_job(job_path):
+    """A host channel's job: its front end (channel_blocks), then kind "model": the training at
+    HANDOVER_RUN held FAMILY_HOLD_WORDS after its lock (figures boost_code, lock_word_clocks,
+    sampling_margin_mv, errors_after_lock, sampling_offset_from_best_ps, cpu_s), or kind "lane": the
+    handover training and the transistor lane on that channel (lane_steps' figures). Writes the job's
+    out file: figures or error."""
+    import slicer_offset  # noqa: PLC0415
+    job = json.loads(pathlib.Path(job_path).read_text())
+    out = pathlib.Path(job["out"])
+    cpu0 = cpu_s()
+    try:
+        run = slicer_offset.run_from_record(job["run"])
+        channel, kind = job["channel"], job["kind"]
+        blocks = channel_blocks(run, json.loads((run.folder / "blocks.json").read_text()), channel)
+        blocks_path = run.folder / f"blocks_{channel}.json"
+        blocks_path.write_text(json.dumps(blocks))
+        with open(run.folder / f"{kind}.log", "w") as log:
+            if kind == "model":
+                sys.path.insert(0, str(ROOT / "tb"))
+                import train  # noqa: PLC0415
+                ppm, _ = HANDOVER_RUN
+                found = train.train_on_model(blocks_path, ppm=ppm, out_dir=run.folder / "train_hold",
+                                             drift={"words": FAMILY_HOLD_WORDS}, max_word_clocks=MAX_WORD_CLOCKS)
+                if found["lock_word_clocks"] is None or found.get("margin_min_v") is None:
+                    raise spice_run.BenchError(f"the training on {channel} failed ({found['state']}, fail register "
+                                               f"{found['fail']}); see {found['run_dir']}")
+                boost = int(found["boost_code"])
+                figures = {"boost_code": boost, "lock_word_clocks": found["lock_word_clocks"],
+                           "sampling_margin_mv": found["margin_min_v"] * 1e3,
+                           "errors_after_lock": found["errors_after_lock"],
+                           "sampling_offset_from_best_ps": best_phase_offset_ps(blocks, boost, found["plant_state"]["sampling_phase_s"])}
+                for key in ("vote_bias", "boost_scores"):
+                    if key in found:
+                        value = found[key]
+                        if isinstance(value, list):
+                            figures.update({f"{key}_{k}": v for k, v in enumerate(value)})
+                        else:
+                            figures[key] = value
+                log.write(f"{channel}: boost {boost}, locked after {found['lock_word_clocks']} word clocks, least sampling "
+                          f"margin {figures['sampling_margin_mv']:.2f} mV over {FAMILY_HOLD_WORDS} word clocks held, "
+                          f"{found['errors_after_lock']} errors in {found['bits_checked_after_lock']} bits\n")
+            elif kind == "lane":
+                codes = train_handover(run, blocks_path, log)
+                figures = lane_steps(run, log, blocks, codes, channel=channel)
+            else:
+                raise ValueError(f"unknown channel job kind {kind!r}")
+        figures["cpu_s"] = cpu_s() - cpu0
+        out.write_text(json.dumps({"figures": figures}))
+    except Exception as error:  # the parent reads and raises it: nothing is lost
+        out.write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+        raise
+
+
+def family_figures(figures):
+    """The least sampling margin over the family's channels (bench model), and the channel that sets it."""
+    margins = {channel: figures[f"{channel}_sampling_margin_mv"] for channel in FAMILY_CHANNELS}
+    worst = min(margins, key=margins.get)
+    return {"family_sampling_margin_min_mv": margins[worst]}, worst
 
 
 def main():
@@ -998,7 +1148,8 @@ def main():
     finally:
         mismatch_lane.stop(started)
     if args.bench == "lane":
-        lanes = [""] + [f"{tag}_" for tag, _, _ in started] + (["noisy_"] if run.corner == NOISY_CORNER else [])
+        lanes = ([""] + [f"{tag}_" for tag, _, _ in started] + (["noisy_"] if run.corner == NOISY_CORNER else [])
+                 + [f"{channel}_" for channel in CHANNEL_LANES.get(run.corner, ())])
         for note in ctle_sat_notes(figures, lanes):
             print(note)
     for name, value in figures.items():
@@ -1015,14 +1166,27 @@ def bench_steps(bench, run, cpu_start):
         blocks = measure_all.measure_blocks(run, pll_step_response=bench == "model", drift_corners=bench == "model")
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
         if bench == "model":
-            # 2. the model's own figures (their CPU seconds and the machine's load beside them)
-            cpu_figures = cpu_s()
-            model = report.figures(blocks)
-            cpu_figures = cpu_s() - cpu_figures
-            # 3. the logic trains on the model: from band 31 at +-100 ppm, and the drift case
-            runs, worst, drift_errors, drift_margins = train_all(run, blocks_path, log, blocks)
+            # 3b (issue 15). the logic on the model of every host channel of the family, each in a
+            # process of its own beside steps 2 and 3
+            family = [start_channel_job(run, channel, "model") for channel in FAMILY_CHANNELS]
+            try:
+                # 2. the model's own figures (their CPU seconds and the machine's load beside them)
+                cpu_figures = cpu_s()
+                model = report.figures(blocks)
+                cpu_figures = cpu_s() - cpu_figures
+                # 3. the logic trains on the model: from band 31 at +-100 ppm, and the drift case
+                runs, worst, drift_errors, drift_margins = train_all(run, blocks_path, log, blocks)
+                family_found = finish_channel_jobs(family)
+            finally:
+                stop_channel_jobs(family)
             figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
             figures.update(drift_margins)
+            figures.update(family_found)
+            least, worst_channel = family_figures(family_found)
+            figures.update(least)
+            log.write(f"host channels: least sampling margin {least['family_sampling_margin_min_mv']:.2f} mV on "
+                      f"{worst_channel}; boost codes " + ", ".join(f"{c} {family_found[f'{c}_boost_code']:g}"
+                                                                 for c in FAMILY_CHANNELS) + "\n")
             for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",
                          "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",
                          "jtol_500khz_window_uipp", "timing_window_low_ps", "timing_window_high_ps"):
@@ -1033,6 +1197,9 @@ def bench_steps(bench, run, cpu_start):
         else:
             # 3. the logic trains on the model: the one training whose codes the lane takes
             # (bench model runs the others and the drift case; this bench's rows need this one)
+            # (issue 15) the transistor lane on the host channels of CHANNEL_LANES at this corner,
+            # each in a process of its own (its front end, training and lane)
+            channel_lanes = [start_channel_job(run, channel, "lane") for channel in CHANNEL_LANES.get(run.corner, ())]
             codes = train_handover(run, blocks_path, log)
             figures = {"model_cpu_s": cpu_s() - cpu_start}
             # the noisy lane from the same codes, in a process of its own beside the quiet lane
@@ -1048,10 +1215,12 @@ def bench_steps(bench, run, cpu_start):
                 figures["load_average_1min"] = os.getloadavg()[0]
                 if noisy:
                     figures.update(finish_noisy(noisy))
+                figures.update(finish_channel_jobs(channel_lanes))
             finally:
                 if noisy and noisy[0].poll() is None:
                     noisy[0].terminate()
                     noisy[0].wait()
+                stop_channel_jobs(channel_lanes)
     return figures
 
 
@@ -1105,13 +1274,20 @@ def noisy_job(job_path):
         raise
 
 
-def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=False):
+def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=False, channel="bench"):
     """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes` (lane_sp and
     offsets_v: a mismatched die's lane file in place of circuits/rx_lane.sp, and its slicer offsets;
-    noise: under benches/parts/lane_noise.py's noise: Lane)."""
-    lane = Lane(run, log, blocks, lane_sp, offsets_v, noise)
+    noise: under benches/parts/lane_noise.py's noise: Lane; channel: the host channel, "bench" or a
+    family member, whose front end the blocks record holds). The CTLE's boost is the training's
+    code (codes["boost_code"]), and the model's side of every comparison is its pulse at that code
+    (model/pulse.py at_boost)."""
+    from model.pulse import at_boost  # noqa: PLC0415
+    boost = int(codes["boost_code"])
+    blocks = at_boost(blocks, boost)
+    lane = Lane(run, log, blocks, lane_sp, offsets_v, noise, boost=boost, channel=channel)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
-    lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, vctl {vctl:.4f} V")
+    lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, boost {boost}, "
+             f"vctl {vctl:.4f} V, on the host channel {channel}")
     front = blocks["front_end"]
     delay_s = front["t0_s"] + int(np.argmax(front["pulse_v"])) * front["dt_s"]   # launch mid-edge to the cursor
     # the transmitter placed for a lock after ACQUIRE_EXPECTED_REF_PERIODS (the compared window's middle then)
@@ -1159,6 +1335,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     figures["acquire_locked"] = int(lock["locked"])
     figures["tx_alignment_error_ps"] = tx_error_s * 1e12
     figures["band_code"], figures["phase_code"], figures["vctl_start_v"] = band, phase, vctl
+    figures["boost_code"] = boost
     for k, code in enumerate(thr):
         figures[f"thr_code_{k}"] = code
     figures["model_eye_height_mv"] = modelled["eye_height_model_v"] * 1e3
@@ -1174,7 +1351,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     figures["start_codes_from_logic"] = starts_from_logic(driven, codes.get("registers"), vctl)
     figures.update(ctle_sat)
     lane.say(f"the lane's deck drives band {driven['band_code']}, phase {driven['phase_code']}, thresholds "
-             f"{driven['thr_code']} and starts vctl, vc1 at {driven['vctl_v']} V; the logic's registers "
+             f"{driven['thr_code']}, boost {driven['boost_code']} and starts vctl, vc1 at {driven['vctl_v']} V; the logic's registers "
              f"{codes.get('registers')}, the training's vctl {vctl:.6f} V: start_codes_from_logic = "
              f"{figures['start_codes_from_logic']}")
     if noise:
@@ -1194,5 +1371,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "--noisy-job":
         noisy_job(sys.argv[2])
+    elif len(sys.argv) == 3 and sys.argv[1] == "--channel-job":
+        channel_job(sys.argv[2])
     else:
         spice_run.main_guard(main, "lane")

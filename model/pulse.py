@@ -59,6 +59,19 @@ def boost_codes(blocks):
     return sorted(codes)
 
 
+def at_boost(blocks, boost_code):
+    """A copy of the blocks record whose top-level front end is its pulse at boost_code
+    (boost_record; front_end.boost_code set to it, the boosts kept), so that every reader of the
+    top-level pulse (the lane bench's delay and model comparison, report) sees the trained code."""
+    record = boost_record(blocks, boost_code)
+    front = dict(blocks["front_end"])
+    for key in ("t0_s", "pulse_v", "dc_v", "fit_rms_v", "compress_per_v2"):
+        if key in record:
+            front[key] = record[key]
+    front["boost_code"] = int(boost_code)
+    return dict(blocks, front_end=front)
+
+
 class Pulse:
     """The front end's pulse response with the ui of the record, read from a checked blocks record,
     at one boost code (boost_record: the top level by default) with its compression [S]."""

@@ -205,7 +205,8 @@ def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_pat
 
     def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
         seen["offsets_v"] = offsets_v
-        return {"lock_word_clocks": 1000, "band_code": 13, "phase_code": 7, "thr_code": [128] * 8, "vctl_v": 0.35}
+        return {"lock_word_clocks": 1000, "band_code": 13, "phase_code": 7, "thr_code": [128] * 8, "vctl_v": 0.35,
+                "boost_code": 2}
 
     monkeypatch.setattr(train, "train_on_model", fake_train)
 
@@ -358,12 +359,12 @@ def test_training_refuses_a_malformed_tour_before_it_runs(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-def _lane_deck(tmp_path, band, phase, thr, instance_line=None):
+def _lane_deck(tmp_path, band, phase, thr, instance_line=None, boost=2):
     """A deck as Lane.lane_run writes it: the metered lane included, its instance from lane_instance."""
     metered = tmp_path / "rx_lane_metered.sp"
     lane.metered_lane(ROOT / "circuits" / "rx_lane.sp", metered)
     deck = tmp_path / "lane_run.sp"
-    line = instance_line if instance_line is not None else lane.lane_instance(band, phase, thr, metered=True)
+    line = instance_line if instance_line is not None else lane.lane_instance(band, phase, thr, metered=True, boost=boost)
     deck.write_text(f'* lane_run at tt\n.include "{tmp_path / "header.spice"}"\n.include "{metered}"\n'
                     f'Vdd vdd 0 {{vdd}}\n{line}\n.ic v(xlane.c0)=0.7 v(xlane.vctl)=0.361500000\n'
                     f'.ic v(xlane.xlf.vc1)=0.361500\n.end\n')
@@ -375,11 +376,14 @@ def test_start_codes_are_read_back_from_the_lanes_deck(tmp_path):
     lane_starts_from_logic could not fail. The codes are now read from the deck that ngspice loads
     (the lane instance's nets on rx_lane's code ports) against the logic's registers."""
     thr = [3, 128, 250, 127, 64, 129, 191, 200]
-    deck = _lane_deck(tmp_path, 20, 0x9C, thr)
+    deck = _lane_deck(tmp_path, 20, 0x9C, thr, boost=1)
     driven = lane.codes_on_deck(deck)
-    assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "vctl_v": [0.3615, 0.3615]}
-    registers = {"band_code": 20, "phase_code": 0x9C, "thr_code": thr}
+    assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1, "vctl_v": [0.3615, 0.3615]}
+    registers = {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1}
     assert lane.starts_from_logic(driven, registers, 0.3615) == 1
+    # issue 15: the boost code is the training's too; registers without it cannot be read back
+    assert lane.starts_from_logic(driven, dict(registers, boost_code=2), 0.3615) == 0
+    assert lane.starts_from_logic(driven, {k: v for k, v in registers.items() if k != "boost_code"}, 0.3615) == 0
     assert lane.starts_from_logic(driven, dict(registers, phase_code=0x9D), 0.3615) == 0
     assert lane.starts_from_logic(driven, dict(registers, thr_code=thr[:7] + [201]), 0.3615) == 0
     assert lane.starts_from_logic(driven, None, 0.3615) == 0
@@ -398,12 +402,12 @@ def test_start_codes_see_a_deck_that_drives_other_codes(tmp_path):
     words[p0], words[p7] = words[p7], words[p0]
     driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
     assert driven["phase_code"] == 0x80
-    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}, 0.3615) == 0
+    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr, "boost_code": 2}, 0.3615) == 0
     words = line.replace("\n+", " ").split()
     words[1 + 6] = "floating_b0"
     driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
     assert driven["band_code"] is None
-    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr}, 0.3615) == 0
+    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr, "boost_code": 2}, 0.3615) == 0
 
 
 def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
@@ -411,11 +415,11 @@ def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
     register port), which its deck is read back against."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
-    regs = {"band_code": 12, "phase_code": 8, "thr_code": [60, 127, 194, 128, 61, 128, 195, 129]}
+    regs = {"band_code": 12, "phase_code": 8, "thr_code": [60, 127, 194, 128, 61, 128, 195, 129], "boost_code": 1}
 
     def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
         return {"lock_word_clocks": 1000, "band_code": 12, "phase_code": 9, "thr_code": [128] * 8, "vctl_v": 0.35,
-                "registers": regs}
+                "boost_code": 1, "registers": regs}
 
     monkeypatch.setattr(train, "train_on_model", fake_train)
 
@@ -424,5 +428,5 @@ def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
 
     with open(tmp_path / "log", "w") as log:
         codes = lane.train_handover(Run(), tmp_path / "blocks.json", log)
-    assert (codes["band_code"], codes["phase_code"], codes["thr_code"]) == (12, 8, regs["thr_code"])
+    assert (codes["band_code"], codes["phase_code"], codes["thr_code"], codes["boost_code"]) == (12, 8, regs["thr_code"], 1)
     assert "moved from its registers" in (tmp_path / "log").read_text()
