@@ -10,6 +10,8 @@ them made-up waveforms:
   eye_openings, eye_figures, thresholds, level_of, arrival_delay   PAM4 eyes and decisions
   prbs7_bits, pam4_symbols   the one PRBS7 of the project: the transmitter's (benches/parts/tx_pam4.py)
   fit_pulse       least-squares pulse response of a linear(ised) path from a known symbol stream
+  superpose, fit_wiener_pulse   the linear sum of shifted pulses; the Wiener fit (a linear pulse behind
+                  which a memoryless odd cubic compresses the output, model/pulse.py [S])
 
 Bad input raises ValueError saying what was wrong; a bench turns that into its BenchError.
 """
@@ -272,3 +274,109 @@ def fit_pulse(t_s, v, t_launch_s, levels, t0_s, dt_s, n_samples, t_end_s=None):
         squares += float(residual @ residual)
         equations += residual.size
     return pulse[:n_samples], float(np.mean(dc)), float(np.sqrt(squares / equations))
+
+
+def superpose(t_s, t_launch_s, levels, t0_s, dt_s, pulse_v):
+    """x(t) = sum_n levels[n] * p(t - t_launch_s[n]): the linear sum of one pulse a symbol, p
+    sampled at t0_s + i * dt_s, linear between samples and 0 outside its record (no offset)."""
+    t_s, pulse_v = np.asarray(t_s, float), np.asarray(pulse_v, float)
+    t_pulse_s = t0_s + np.arange(pulse_v.size) * dt_s
+    x_v = np.zeros(t_s.shape)
+    for launch_s, level in zip(np.asarray(t_launch_s, float), np.asarray(levels, float)):
+        x_v += level * np.interp(t_s - launch_s, t_pulse_s, pulse_v, left=0.0, right=0.0)
+    return x_v
+
+
+# The Wiener fit: passes of (linear pulse, cubic, decompression), at least WIENER_MIN_PASSES and at
+# most WIENER_MAX_PASSES. It has converged when the last pass moved both the cubic term c x^3 at the
+# largest swing and the rms residual by less than WIENER_TOL_REL of that rms residual (the model moves
+# by less than a tenth of its own error) or by less than WIENER_TOL_SWING of the largest swing (a fit
+# as good as exact, whose residual tends to nil). Newton: NEWTON_STEPS at most, to NEWTON_TOL_V; an
+# output within HOLD_MARGIN of the cubic's peak, or beyond it, is held there.
+WIENER_MIN_PASSES = 5
+WIENER_MAX_PASSES = 30
+WIENER_TOL_REL = 0.1
+WIENER_TOL_SWING = 1e-4
+NEWTON_STEPS = 60
+NEWTON_TOL_V = 1e-9
+HOLD_MARGIN = 1e-3
+
+
+def _decompress(y_v, a1, a3):
+    """(z, held) with a1 z + a3 z^3 = y_v, by Newton from z = y_v / a1. For a3 < 0 the cubic peaks
+    at z_turn = sqrt(a1 / (-3 a3)); an output beyond (1 - HOLD_MARGIN) of that peak is held there
+    first (the held branch of model/pulse.py's g), and held counts those samples. ValueError when
+    Newton does not reach NEWTON_TOL_V."""
+    held = 0
+    if a3 < 0:
+        z_turn = np.sqrt(a1 / (-3 * a3))
+        y_max_v = (1 - HOLD_MARGIN) * (a1 * z_turn + a3 * z_turn ** 3)
+        held = int(np.count_nonzero(np.abs(y_v) > y_max_v))
+        y_v = np.clip(y_v, -y_max_v, y_max_v)
+    z = y_v / a1
+    for _ in range(NEWTON_STEPS):
+        error_v = a1 * z + a3 * z ** 3 - y_v
+        if np.max(np.abs(error_v)) < NEWTON_TOL_V:
+            return z, held
+        z = z - error_v / (a1 + 3 * a3 * z ** 2)
+    raise ValueError(f"the decompression of the output (a1 {a1:.4g}, a3 {a3:.4g} /V^2) does not converge "
+                     f"in {NEWTON_STEPS} Newton steps")
+
+
+def fit_wiener_pulse(t_s, v, t_launch_s, levels, t0_s, dt_s, n_samples, min_passes=WIENER_MIN_PASSES,
+                     max_passes=WIENER_MAX_PASSES):
+    """Least-squares Wiener model of a path: a linear pulse followed by a memoryless odd cubic.
+
+    Model (model/pulse.py [S]): v(t) = dc_v + g(x(t)), x(t) = sum_n levels[n] p(t - t_launch_s[n]),
+    g(x) = x + c x^3 (c = compress_per_v2, 1/V^2). Fitted on the grid t = t_launch_s[0] + t0_s +
+    k dt_s up to t_launch_s[-1] + t0_s (the window where every sample sees a full set of sent
+    symbols; the idle tail after the last symbol is left out), y = v on that grid. Alternating:
+      x_v = y_v at first; each pass (min_passes at least, then until converged, max_passes at most):
+        1. p_lin, dc_v = fit_pulse on x_v (the linear least squares of fit_pulse)
+        2. L = superpose(p_lin); a1, a3 by least squares of  y_v - dc_v = a1 L + a3 L^3
+        3. x_v = dc_v + z, where a1 z + a3 z^3 = y_v - dc_v (Newton): the output decompressed; for
+           a3 < 0 an output beyond the cubic's peak is held at its turning point (_decompress)
+    After the passes: pulse_v = a1 p_lin, c = a3 / a1^3 (so that g(a1 L) = a1 L + a3 L^3).
+    Returns (pulse_v, dc_v, compress_per_v2, rms_v, held_fraction, passes): rms_v the rms of
+    y_v - dc_v - g(a1 L) of the last pass, held_fraction the share of the window's samples that the
+    last pass's decompression held at the turning point, passes the passes run.
+    ValueError when max_passes do not converge (WIENER_TOL_REL, WIENER_TOL_SWING), when a1 is not positive, or when
+    g is not monotonic over the fitted swing (1 + 3 c x^2 <= 0 for the largest |x| = |a1 L|)."""
+    t_launch_s, levels = np.asarray(t_launch_s, float), np.asarray(levels, float)
+    if not 2 <= min_passes <= max_passes:
+        raise ValueError(f"the Wiener fit needs 2 <= min_passes <= max_passes to judge its convergence, "
+                         f"not {min_passes} and {max_passes}")
+    t_grid_s = np.arange(t_launch_s[0] + t0_s, t_launch_s[-1] + t0_s + dt_s / 2, dt_s)
+    if t_grid_s[0] < t_s[0] or t_grid_s[-1] > t_s[-1]:
+        raise ValueError("the waveform does not span the fit window from the first to the last launch + t0_s")
+    y_v = sample(t_s, v, t_grid_s)
+    x_v = y_v.copy()
+    history = []
+    converged = False
+    while len(history) < max_passes and not converged:
+        p_lin_v, dc_v, _ = fit_pulse(t_grid_s, x_v, t_launch_s, levels, t0_s, dt_s, n_samples)
+        l_v = superpose(t_grid_s, t_launch_s, levels, t0_s, dt_s, p_lin_v)
+        basis = np.vstack([l_v, l_v ** 3]).T
+        (a1, a3), _, _, _ = np.linalg.lstsq(basis, y_v - dc_v, rcond=None)
+        if a1 <= 0:
+            raise ValueError(f"the Wiener fit's linear gain a1 = {a1:.4g} is not positive")
+        residual_v = y_v - dc_v - basis @ np.array([a1, a3])
+        swing_v = float(np.max(np.abs(a1 * l_v)))
+        history.append((a1, a3, float(np.sqrt(np.mean(residual_v ** 2))), swing_v))
+        z_v, held = _decompress(y_v - dc_v, a1, a3)
+        x_v = dc_v + z_v
+        held_fraction = held / y_v.size
+        if len(history) >= 2:
+            (a1_prev, a3_prev, rms_prev_v, _), (a1, a3, rms_v, swing_v) = history[-2:]
+            cubic_move_v = abs(a3 / a1 ** 3 - a3_prev / a1_prev ** 3) * swing_v ** 3
+            moved_v = max(cubic_move_v, abs(rms_v - rms_prev_v))
+            converged = len(history) >= min_passes and moved_v <= max(WIENER_TOL_REL * rms_v, WIENER_TOL_SWING * swing_v)
+    a1, a3, rms_v, swing_v = history[-1]
+    if not converged:
+        raise ValueError(f"the Wiener fit has not converged in {max_passes} passes: its cubic term at the largest "
+                         f"swing {swing_v:.4g} V moved {cubic_move_v:.3g} V and its rms {rms_prev_v:.4g} -> {rms_v:.4g} V")
+    compress_per_v2 = a3 / a1 ** 3
+    if 1 + 3 * compress_per_v2 * swing_v ** 2 <= 0:
+        raise ValueError(f"the fitted compression c = {compress_per_v2:.4g} /V^2 turns g over inside the fitted swing "
+                         f"{swing_v:.4g} V (x_turn = {1 / np.sqrt(-3 * compress_per_v2):.4g} V): g is not monotonic there")
+    return a1 * p_lin_v, float(dc_v), float(compress_per_v2), float(rms_v), float(held_fraction), len(history)

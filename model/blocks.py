@@ -18,8 +18,8 @@ import pathlib
 
 import numpy as np
 
-# kind of each required key: "num" any finite number, "pos" > 0, "nonneg" >= 0, "str", "int",
-# "vec" a list of finite numbers, "ivec" a list of integers, "range" [low, high] with low < high.
+# kind of each required key: "num" any finite number, "pos" > 0, "nonneg" >= 0, "str", "int" (> 0),
+# "code" (an integer >= 0), "vec" a list of finite numbers, "ivec" a list of integers, "range" [low, high] with low < high.
 SCHEMA = {
     "corner": "str",
     "vdd_v": "pos",
@@ -52,7 +52,7 @@ DRIFT_POINT = {
 # The optional boost records of the front end (issue 15; benches/blocks/front_end.py): the pulse at each
 # code of the CTLE's boost on the record's host channel, beside the top-level pulse (which is the one
 # at front_end.boost_code). Checked when present; dt_s, cm_v and noise_vrms are the top level's.
-BOOST_RECORD = {"boost_code": "int", "t0_s": "num", "pulse_v": "vec", "dc_v": "num", "fit_rms_v": "nonneg",
+BOOST_RECORD = {"boost_code": "code", "t0_s": "num", "pulse_v": "vec", "dc_v": "num", "fit_rms_v": "nonneg",
                 "compress_per_v2": "num"}
 BOOST_CODES = 4            # the CTLE's boost codes 0..3 (circuits/ctle.sp, ports bst0 bst1)
 
@@ -75,6 +75,9 @@ def _check(value, kind, name):
     elif kind == "int":
         if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
             raise ValueError(f"blocks key {name} must be a positive integer, not {value!r}")
+    elif kind == "code":
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise ValueError(f"blocks key {name} must be an integer code of 0 or more, not {value!r}")
     elif kind in ("num", "pos", "nonneg"):
         if not _is_number(value):
             raise ValueError(f"blocks key {name} must be a finite number, not {value!r}")
@@ -207,7 +210,7 @@ def _boosts(blocks):
     """The optional boost records (front_end.boosts, front_end.boost_code, front_end.compress_per_v2):
     one record a code, each code once, each pulse as long as the top level's."""
     fe = blocks["front_end"]
-    for key, kind in (("boost_code", "int"), ("compress_per_v2", "num")):
+    for key, kind in (("boost_code", "code"), ("compress_per_v2", "num")):
         if key in fe:
             _check(fe[key], kind, f"front_end.{key}")
     if "boost_code" in fe and not 0 <= fe["boost_code"] < BOOST_CODES:

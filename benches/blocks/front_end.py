@@ -1,6 +1,10 @@
 """Block measurement of the front end for the model: pulse response, offset, common mode, noise.
 
-measure_front_end(run) -> the "front_end" record of docs/model-interface.md.
+measure_front_end(run, channel=...) -> the "front_end" record of docs/model-interface.md on a host
+channel ("bench", the specification's bench channel, or a member of common.CHANNEL_FAMILY), with the
+pulse at every boost code of the CTLE (front_end.boosts; the top level is the one at
+common.BOOST_DEFAULT_CODE). blocks_on_channel(run, blocks, channel) -> a copy of a blocks record with
+the front end measured on another host channel.
 
 Decks (in run.folder):
   fe_cin       one slicer with its thr_dac (code 128) at the bias, its input pair at the front
@@ -10,32 +14,45 @@ Decks (in run.folder):
                The pulse deck loads each CTLE output with 8 times that capacitance (the eight
                slicers' inputs as a measured capacitance, not as transistors: real slicers
                would add their kick-back, which this record leaves out).
-  fe_pulse     the transmitter (benches/parts/tx_pam4.py, seed SEED, SYMBOLS symbols of PRBS7
-               Gray PAM4), the channel (one benches/parts/channel.sp a side), the AC coupling,
+  fe_pulse_b<N>  (N = boost code 0..3, the four decks run at once, one ngspice process each)
+               the transmitter (benches/parts/tx_pam4.py, seed SEED, SYMBOLS symbols of PRBS7
+               Gray PAM4), the host channel (one channel_subckt(channel) a side: benches/parts/
+               channel.sp or channel_family.sp), the AC coupling,
                the bench's 20 uA, and bias, rx_term and ctle placed as circuits/rx_lane.sp places
-               them (its nets sp/sn are the slicer inputs), from the operating point (the AC
+               them (its nets sp/sn are the slicer inputs), the CTLE's bst0 bst1 at code N, from the
+               operating point (the AC
                coupling then holds its DC charge; the line is idle, 0 V differential, before
                the first symbol). Largest step 1 ps.
-  fe_noise     bias, rx_term and ctle at the operating point, the pads fed through the AC
+  fe_noise     bias, rx_term and ctle (boost code common.BOOST_DEFAULT_CODE) at the operating point, the pads fed through the AC
                coupling from a noiseless 50 ohm per side (the channel's impedance), the same
                slicer load: .noise of v(sp, sn), integrated over 10 MHz - 20 GHz (20 points a
                decade; `.options sparse`: KLU breaks .noise, tool notes).
-Figures:
-  pulse_v, t0_s, dt_s   wave.fit_pulse on the sent levels (the bench knows its own stimulus; no
-                        training step of the receiver reads it): PULSE_UI UI at 1 ps, starting
-                        PRE_UI UI before the largest sample of a first fit from the launch
-  dc_v                  the fit's differential offset at the slicer inputs
-  cm_v                  mean of (sp + sn) / 2 over the run
-  fit_rms_v             rms residual of the fit (the path's nonlinearity and what 1 ps sampling
-                        of a variable-step run leaves)
-  noise_vrms            sqrt of the integral of the output noise density squared
+Figures (each code's from its own deck):
+  t0_s, dt_s            PULSE_UI UI at 1 ps, starting PRE_UI UI before the largest sample of a
+                        first linear fit (wave.fit_pulse) from the launch
+  pulse_v, dc_v, compress_per_v2, fit_rms_v
+                        wave.fit_wiener_pulse on the sent levels (the bench knows its own
+                        stimulus; no training step of the receiver reads it): the linear pulse
+                        and the CTLE's compression g(x) = x + c x^3 behind it (model/pulse.py
+                        [S]), the differential offset at the slicer inputs, the rms residual (what
+                        the cubic leaves of the path's nonlinearity and what 1 ps sampling of a
+                        variable-step run leaves)
+  cm_v                  mean of (sp + sn) / 2 over the run at the default code
+  noise_vrms            sqrt of the integral of the output noise density squared (default code:
+                        the record's one noise figure serves every code)
+  channel, boost_code   the host channel; the top level's code (common.BOOST_DEFAULT_CODE)
+  boosts                model/blocks.py BOOST_RECORD at each code 0..3, the default's among them
 Times: t0_s is counted from the launch of a symbol, i.e. its transmitter mid-edge (start of the
 25 ps edge + 12.5 ps).
-Usage: front_end.py --corner tt [--out DIR]
+Usage: front_end.py --corner tt [--out DIR] [--channel NAME]
 """
 
 import argparse
+import concurrent.futures
+import copy
+import json
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -165,6 +182,25 @@ def pulse_figures(t_s, v_diff, levels):
     return pulse, t0_s, dc_v, rms_v
 
 
+def wiener_figures(t_s, v_diff, levels):
+    """The Wiener fit of a received differential waveform: t0_s from the linear fit (pulse_figures),
+    then wave.fit_wiener_pulse on its window. Returns a dict: pulse_v (array), t0_s, dc_v,
+    compress_per_v2, fit_rms_v, held_fraction, passes, linear_rms_v (the linear fit's residual)."""
+    linear, t0_s, _, linear_rms_v = pulse_figures(t_s, v_diff, levels)
+    try:
+        pulse, dc_v, compress_per_v2, rms_v, held, passes = wave.fit_wiener_pulse(
+            t_s, v_diff, launch_mid_s(levels.size), levels, t0_s, DT_S, linear.size)
+    except ValueError as error:
+        raise spice_run.BenchError(f"Wiener pulse fit: {error}") from None
+    return {"pulse_v": pulse, "t0_s": t0_s, "dc_v": dc_v, "compress_per_v2": compress_per_v2, "fit_rms_v": rms_v,
+            "held_fraction": held, "passes": passes, "linear_rms_v": linear_rms_v}
+
+
+def _children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def noise_run(run, c_load_f):
     """Integrated output noise (V rms) of bias + rx_term + ctle at v(sp, sn)."""
     lo, hi = F_NOISE_HZ
@@ -198,40 +234,92 @@ echo onoise_total = $&onoise_total
     return vrms, total
 
 
-def measure_front_end(run, cm_v=CM_NOMINAL_V):
-    """The front_end record (docs/model-interface.md) of this run's netlist, at its corner."""
+def boost_pulse_runs(run, c_load_f, channel="bench", codes=None):
+    """The pulse decks fe_pulse_b<N> at every boost code (all at once, one ngspice process each):
+    {code: (waveforms, levels)}."""
+    codes = list(range(2 ** common.BOOST_BITS)) if codes is None else list(codes)
+    channel_subckt(channel)                     # an unknown channel fails before any deck runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        futures = {code: pool.submit(pulse_run, run, c_load_f, name=f"fe_pulse_b{code}", channel=channel, boost_code=code)
+                   for code in codes}
+        return {code: future.result() for code, future in futures.items()}
+
+
+def measure_front_end(run, cm_v=CM_NOMINAL_V, channel="bench"):
+    """The front_end record (docs/model-interface.md) of this run's netlist, at its corner, on the
+    host channel `channel`: the top level at common.BOOST_DEFAULT_CODE and boosts at every code."""
+    channel_subckt(channel)
+    cpu_start_s = _children_cpu_s()
     c_in, parts = slicer_input_capacitance(run, cm_v)
     c_load = N_SLICERS * c_in + run.params["cwire"]
-    data, levels = pulse_run(run, c_load)
-    t = data["time"]
-    v_diff = data["v(sp)"] - data["v(sn)"]
-    pulse, t0_s, dc_v, rms_v = pulse_figures(t, v_diff, levels)
+    runs = boost_pulse_runs(run, c_load, channel)
+    boosts, fits = [], {}
+    for code, (data, levels) in sorted(runs.items()):
+        fit = wiener_figures(data["time"], data["v(sp)"] - data["v(sn)"], levels)
+        if not np.all(np.isfinite(fit["pulse_v"])):
+            raise spice_run.BenchError(f"front_end: the fitted pulse at boost code {code} holds a non-finite sample")
+        boosts.append({"boost_code": code, "t0_s": fit["t0_s"], "pulse_v": [float(x) for x in fit["pulse_v"]],
+                       "dc_v": fit["dc_v"], "fit_rms_v": fit["fit_rms_v"], "compress_per_v2": fit["compress_per_v2"]})
+        fits[code] = {key: fit[key] for key in ("held_fraction", "passes", "linear_rms_v")}
+        common.finite({key: value for key, value in boosts[-1].items() if key != "pulse_v"}, f"front_end.boosts[{code}]")
+    default = boosts[common.BOOST_DEFAULT_CODE]
+    data, levels = runs[common.BOOST_DEFAULT_CODE]
     cm = float(np.mean((data["v(sp)"] + data["v(sn)"]) / 2))
     noise_vrms, _ = noise_run(run, c_load)
-    record = {"dt_s": DT_S, "t0_s": t0_s, "pulse_v": [float(x) for x in pulse], "dc_v": dc_v, "cm_v": cm,
-              "noise_vrms": noise_vrms, "fit_rms_v": rms_v}
-    common.finite({key: value for key, value in record.items() if key != "pulse_v"}, "front_end")
-    if not np.all(np.isfinite(pulse)):
-        raise spice_run.BenchError("front_end: the fitted pulse holds a non-finite sample")
+    record = {"dt_s": DT_S, "t0_s": default["t0_s"], "pulse_v": default["pulse_v"], "dc_v": default["dc_v"], "cm_v": cm,
+              "noise_vrms": noise_vrms, "fit_rms_v": default["fit_rms_v"], "boost_code": common.BOOST_DEFAULT_CODE,
+              "compress_per_v2": default["compress_per_v2"], "channel": channel, "boosts": boosts}
+    common.finite({key: value for key, value in record.items() if key not in ("pulse_v", "boosts", "channel")}, "front_end")
     # what the record rests on, for the log (not part of the interface)
     measure_front_end.detail = {"slicer_cin_low_f": parts["low"], "slicer_cin_high_f": parts["high"],
-                                "c_load_per_side_f": c_load, "symbols": int(levels.size), "seed": SEED}
+                                "c_load_per_side_f": c_load, "symbols": int(levels.size), "seed": SEED,
+                                "channel": channel, "fits": fits, "cpu_s": _children_cpu_s() - cpu_start_s}
     return record
+
+
+# The note of a record whose front end was measured on another host channel than the one of its drift
+DRIFT_NOTE = "the drift record is left out: its pulses are the bench channel's, not this channel's"
+
+
+def blocks_on_channel(run, blocks, channel):
+    """A copy of the blocks record `blocks` with its front end measured on the host channel
+    `channel` (measure_front_end as measure_all calls it, in this run's folder): the
+    other blocks are the record's own; the "drift" record, whose pulses are another channel's, is
+    left out, and the copy says so (front_end.channel, "channel_note")."""
+    channel_subckt(channel)
+    if not isinstance(blocks, dict) or "front_end" not in blocks:
+        raise spice_run.BenchError("blocks_on_channel needs a blocks record with a front_end")
+    copied = copy.deepcopy(blocks)
+    copied["front_end"] = measure_front_end(run, channel=channel)
+    if "drift" in copied:
+        del copied["drift"]
+        copied["channel_note"] = DRIFT_NOTE
+    return copied
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--channel", default="bench")
     args = parser.parse_args()
-    out = pathlib.Path(args.out or common.ROOT / "build" / "dev" / "front_end" / args.corner)
+    channel_subckt(args.channel)
+    out = pathlib.Path(args.out or common.ROOT / "build" / "dev" / "front_end" / f"{args.corner}_{args.channel}")
     run = spice_run.dev_run(args.corner, out, CELLS)
-    record = measure_front_end(run)
+    record = measure_front_end(run, channel=args.channel)
+    (run.folder / "front_end.json").write_text(json.dumps(record, indent=1) + "\n")
     peak = int(np.argmax(np.abs(record["pulse_v"])))
     print(f"pulse_peak_v = {record['pulse_v'][peak]:.6g}")
     print(f"pulse_peak_after_launch_s = {record['t0_s'] + peak * record['dt_s']:.6g}")
     for key in ("t0_s", "dc_v", "cm_v", "noise_vrms", "fit_rms_v"):
         print(f"{key} = {record[key]:.6g}")
+    for boost in record["boosts"]:
+        code = boost["boost_code"]
+        print(f"pulse_peak_v_bst{code} = {max(boost['pulse_v']):.6g}")
+        print(f"fit_rms_v_bst{code} = {boost['fit_rms_v']:.6g}")
+        print(f"compress_per_v2_bst{code} = {boost['compress_per_v2']:.6g}")
+        for key, value in measure_front_end.detail["fits"][code].items():
+            print(f"{key}_bst{code} = {value:.6g}")
     for key, value in measure_front_end.detail.items():
         if isinstance(value, float):
             print(f"{key} = {value:.6g}")

@@ -34,8 +34,22 @@ raises `ValueError` on such a record.
                                       #   coupling, rx_term, ctle, bias), at least 16 UI long
     "dc_v": ...,                      # fitted differential offset at the slicer inputs
     "cm_v": ...,                      # slicer input common mode
-    "noise_vrms": ...,                # integrated output noise of rx_term + ctle (.noise)
-    "fit_rms_v": ...                  # rms residual of the least-squares fit (nonlinearity)
+    "noise_vrms": ...,                # integrated output noise of rx_term + ctle (.noise), at
+                                      #   the default boost code (it serves every code)
+    "fit_rms_v": ...,                 # rms residual of the fit (what the cubic leaves)
+    "boost_code": 2,                  # optional (issue 15): the CTLE's boost code (0..3, bst0
+                                      #   bst1 of circuits/ctle.sp) of the pulse above
+                                      #   (common.BOOST_DEFAULT_CODE)
+    "compress_per_v2": ...,           # optional: c of the compression g(x) = x + c x^3 behind
+                                      #   the pulse (1/V^2, 0 when absent); see below
+    "channel": "bench",               # optional: the host channel of the pulses: "bench" (the
+                                      #   specification's) or a family member ch2db ch4db ch6db
+                                      #   ch10db (benches/parts/channel_family.py)
+    "boosts": [                       # optional: the pulse at every boost code on that channel,
+      { "boost_code": 0, "t0_s": ..., "pulse_v": [...], "dc_v": ..., "fit_rms_v": ...,
+        "compress_per_v2": ... },     #   one a code, each code once (the top level's among
+      ...                             #   them), each pulse as long as the top level's; dt_s,
+    ]                                 #   cm_v and noise_vrms are the top level's
   },
   "slicer": {                         # benches/blocks/slicer.py (slicer with its thr_dac)
     "thr_v_per_code": ...,            # threshold referred to the slicer input, per DAC code
@@ -161,6 +175,26 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
 - `front_end.pulse_v`: the main cursor must be positive (a unit +1 symbol gives a positive
   differential voltage at the slicer inputs); the model's time origin is the transmitter
   mid-edge of the symbol (t0_s is counted from there).
+- `front_end.compress_per_v2` (c) and the pulse: the front end is a Wiener model, a linear pulse
+  behind which a memoryless odd cubic compresses the CTLE's large swings (`model/pulse.py` [S]):
+      v(t) = dc_v + g(x(t)),   x(t) = sum_n a_n p(t - n UI),   g(x) = x + c x^3
+  For c < 0, g turns at x_turn = 1 / sqrt(-3 c) and is held at g(+-x_turn) beyond it. A record
+  without the key is linear (c = 0). `benches/wave.py` fit_wiener_pulse fits p, dc_v and c on
+  the seeded PRBS7 run from the first to the last launch + t0_s (the idle tail left out), by
+  alternating passes (the linear pulse on the decompressed output; a1, a3 by least squares of
+  y - dc_v = a1 L + a3 L^3 on its sum L; the output decompressed by Newton, a sample beyond the
+  cubic's peak held there), until a pass moves the cubic term at the largest swing and the rms
+  residual by less than a tenth of that residual (or 1e-4 of the swing); then p = a1 p_lin and
+  c = a3 / a1^3. It fails when the passes do not converge in 30 or when 1 + 3 c x^2 <= 0 inside
+  the fitted swing (g not monotonic there).
+- `front_end.boosts`, `front_end.boost_code`: `Pulse(blocks, boost_code=k)` reads the record of
+  code k (the top level for its own code); `pulse.boost_codes(blocks)` lists the codes. The
+  top level is always the default code's, so a reader of the top level alone sees the record of
+  the benches' default boost.
+- `front_end.channel`: bench model measures the record on the bench channel ("bench");
+  `benches/blocks/front_end.py` blocks_on_channel(run, blocks, channel) gives a copy with the
+  front end measured on another host channel, without the `drift` record (its pulses are the
+  bench channel's) and with a `channel_note` saying so.
 - `rotator.ref_after_c0_s`: read as lead(code) up to a constant; it must rise with the code by
   about 3.9 ps a code (modulo 250 ps); the model unwraps it by quarters of 1 ns.
 - `pll_step`: `phase_error_s[k]` is c0 minus its lock point at `t_s[k]` (late > 0), one value a
