@@ -1,4 +1,5 @@
-"""Bench channel of shortreach_pam4_rx: the bench channel's loss and its pulse check.
+"""Bench channel of shortreach_pam4_rx: the bench channel's loss and its pulse check, and the same
+two figures of every member of the host channel family (issue 15).
 
 Run by signoff:  signoff sim signoff/shortreach_pam4_rx.toml channel --corner tt
 It reads $SIGNOFF_HEADER (and the empty $SIGNOFF_NETLIST) in its decks, works only in
@@ -6,17 +7,21 @@ $SIGNOFF_DIR, and prints on stdout exactly
     loss_4ghz_db = X          insertion loss |S21| at 4 GHz between 50 ohm ports, pads excluded (dB)
     pulse_fft_error_pct = Y   largest |transient - inverse FFT of S21 x pulse| over the whole
                               window, in percent of the pulse response's peak
-Device under test: benches/parts/channel.sp (subckt 'channel in out vss', one side of the pair),
+    <name>_loss_4ghz_db, <name>_pulse_fft_error_pct   the same two of each family member <name>
+                              (ch2db, ch4db, ch6db, ch10db), in that order
+Devices under test: benches/parts/channel.sp (subckt 'channel in out vss', one side of the pair)
+and each member of benches/parts/channel_family.sp (subckt 'channel_<name> in out vss'), each
 between a 50 ohm source and a 50 ohm load; S21 = 2 V(out) / V(source).
 
-Decks:
+Decks (the bench channel's; a member's are <name>_ac and <name>_tran, the same but for the subckt):
   channel_ac    .ac lin from 0 to 100 GHz in 10 MHz steps (10001 points). The 10 MHz grid makes
                 the inverse FFT's window 100 ns, far longer than the channel's ~0.5 ns delay
                 (T line 300 ps plus the ladder's ~0.2 ns) and its tail, so nothing wraps around;
                 the T line's phase turns by 0.03 rad a step, which the grid follows.
   channel_tran  a one-UI pulse: 0 -> 1 V Thevenin, 25 ps 0-100 % edges, the falling edge starting
                 125 ps after the rising one (rise from 100 ps); transient to 4 ns, time step at
-                most 0.25 ps.
+                most 0.25 ps (the longest member, ch10db, is about 0.6 ns: its pulse's tail lies
+                inside the 4 ns as well).
 The reference is the inverse FFT of S21(f) times the trapezoid's exact spectrum
 T sinc(f T) sinc(f tr) exp(-j 2 pi f (t0 + (T + tr) / 2)), zero-padded above 100 GHz to a
 1 ps time grid; the transient is interpolated onto that grid.
@@ -32,9 +37,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "parts"))
+import channel_family  # noqa: E402
 from spice_run import ROOT, BenchError, figures, main_guard, signoff_run, simulate  # noqa: E402
 
 CHANNEL_SP = ROOT / "benches" / "parts" / "channel.sp"
+FAMILY_SP = ROOT / "benches" / "parts" / "channel_family.sp"
+FAMILY = tuple(channel_family.FAMILY_TARGET_DB)     # the members' names, shortest first
 Z0_OHM = 50.0
 F_STEP_HZ = 10e6
 F_MAX_HZ = 100e9
@@ -48,24 +57,46 @@ TRAN_TMAX_S = 0.25e-12
 IFFT_DT_S = 1e-12
 
 
-def _fixture(source):
-    """The channel between a 50 ohm source (node src) and a 50 ohm load (node out)."""
+def subckt_of(member):
+    """The subckt of a channel: "channel" for the bench channel (member None), channel_<name> for a
+    family member; BenchError for an unknown name."""
+    if member is None:
+        return "channel"
+    if member not in FAMILY:
+        raise BenchError(f"unknown channel family member {member!r}: one of {', '.join(FAMILY)}")
+    return f"channel_{member}"
+
+
+def deck_prefix(member):
+    """channel for the bench channel, the member's name for a family member."""
+    return "channel" if member is None else member
+
+
+def _fixture(source, member=None):
+    """The channel (the bench channel, or the family member `member`) between a 50 ohm source
+    (node src) and a 50 ohm load (node out)."""
+    subckt = subckt_of(member)
     if not CHANNEL_SP.is_file():
         raise BenchError(f"no channel netlist {CHANNEL_SP}: run benches/parts/channel_fit.py")
-    return (f'.include "{CHANNEL_SP}"\n'
+    family = ""
+    if member is not None:
+        if not FAMILY_SP.is_file():
+            raise BenchError(f"no channel family netlist {FAMILY_SP}: run benches/parts/channel_family.py")
+        family = f'.include "{FAMILY_SP}"\n'
+    return (f'.include "{CHANNEL_SP}"\n{family}'
             f"{source}\n"
             f"Rsrc src in {Z0_OHM:g}\n"
-            "Xch in out 0 channel\n"
+            f"Xch in out 0 {subckt}\n"
             f"Rload out 0 {Z0_OHM:g}\n")
 
 
-def ac_body():
-    """Deck body of the .ac run: writes channel_ac.dat (f, Re S21, Im S21) and echoes loss_4ghz_db."""
-    return (_fixture("Vsrc src 0 dc 0 ac 1") +
+def ac_body(member=None):
+    """Deck body of the .ac run: writes <prefix>_ac.dat (f, Re S21, Im S21) and echoes loss_4ghz_db."""
+    return (_fixture("Vsrc src 0 dc 0 ac 1", member) +
             ".control\n"
             f"ac lin {N_FREQ} 0 {F_MAX_HZ:g}\n"
             "let s21 = 2*v(out)/v(src)\n"
-            "wrdata channel_ac.dat s21\n"
+            f"wrdata {deck_prefix(member)}_ac.dat s21\n"
             f"meas ac vout_4ghz_db find vdb(out) at={F_LOSS_HZ:g}\n"
             "let loss_4ghz_db = -(vout_4ghz_db + 20*log10(2))\n"
             "echo loss_4ghz_db = $&loss_4ghz_db\n"
@@ -79,13 +110,13 @@ def pulse_pwl():
     return " ".join(f"{t:.6g} {v:g}" for t, v in points)
 
 
-def tran_body():
-    """Deck body of the transient: writes channel_tran.dat (t, 2 V(out))."""
-    return (_fixture(f"Vsrc src 0 PWL({pulse_pwl()})") +
+def tran_body(member=None):
+    """Deck body of the transient: writes <prefix>_tran.dat (t, 2 V(out))."""
+    return (_fixture(f"Vsrc src 0 PWL({pulse_pwl()})", member) +
             ".control\n"
             f"tran {TRAN_TMAX_S:g} {TRAN_STOP_S:g} 0 {TRAN_TMAX_S:g}\n"
             "let y = 2*v(out)\n"
-            "wrdata channel_tran.dat y\n"
+            f"wrdata {deck_prefix(member)}_tran.dat y\n"
             "let tran_points = length(time)\n"
             "echo tran_points = $&tran_points\n"
             ".endc\n")
@@ -100,21 +131,24 @@ def _read(path, columns):
     return data
 
 
-def run_ac(run):
-    """(f_hz, s21 complex, loss_4ghz_db from ngspice's meas) of the channel's .ac run."""
-    log = simulate(run, "channel_ac", ac_body())
-    loss = figures(log, ["loss_4ghz_db"], where=f"{run.folder / 'channel_ac.log'}")["loss_4ghz_db"]
-    data = _read(run.folder / "channel_ac.dat", 3)
+def run_ac(run, member=None):
+    """(f_hz, s21 complex, loss_4ghz_db from ngspice's meas) of the channel's .ac run (the bench
+    channel, or the family member `member`)."""
+    name = f"{deck_prefix(member)}_ac"
+    log = simulate(run, name, ac_body(member))
+    loss = figures(log, ["loss_4ghz_db"], where=f"{run.folder / (name + '.log')}")["loss_4ghz_db"]
+    data = _read(run.folder / f"{name}.dat", 3)
     if len(data) != N_FREQ:
-        raise BenchError(f"channel_ac.dat holds {len(data)} frequencies, not {N_FREQ}")
+        raise BenchError(f"{name}.dat holds {len(data)} frequencies, not {N_FREQ}")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], loss
 
 
-def run_tran(run):
-    """(t_s, 2 V(out)) of the one-UI pulse through the channel."""
-    log = simulate(run, "channel_tran", tran_body())
-    figures(log, ["tran_points"], where=f"{run.folder / 'channel_tran.log'}")
-    data = _read(run.folder / "channel_tran.dat", 2)
+def run_tran(run, member=None):
+    """(t_s, 2 V(out)) of the one-UI pulse through the channel (the bench channel, or `member`)."""
+    name = f"{deck_prefix(member)}_tran"
+    log = simulate(run, name, tran_body(member))
+    figures(log, ["tran_points"], where=f"{run.folder / (name + '.log')}")
+    data = _read(run.folder / f"{name}.dat", 2)
     return data[:, 0], data[:, 1]
 
 
@@ -158,17 +192,28 @@ def pulse_check(f_hz, s21, t_tran, y_tran):
     return 100.0 * np.max(np.abs(y_sim - y_ref[inside])) / peak, peak
 
 
-def main():
-    run = signoff_run("channel")
-    f, s21, loss_meas = run_ac(run)
+def channel_figures(run, member=None):
+    """(loss_4ghz_db, pulse_fft_error_pct) of the bench channel (member None) or a family member."""
+    f, s21, loss_meas = run_ac(run, member)
     k = int(round(F_LOSS_HZ / F_STEP_HZ))
     loss_data = -20 * np.log10(np.abs(s21[k]))
     if abs(loss_data - loss_meas) > 0.01:
-        raise BenchError(f"ngspice's meas gives {loss_meas:.4f} dB at 4 GHz and its data {loss_data:.4f} dB")
-    t, y = run_tran(run)
+        raise BenchError(f"{deck_prefix(member)}: ngspice's meas gives {loss_meas:.4f} dB at 4 GHz and its data "
+                         f"{loss_data:.4f} dB")
+    t, y = run_tran(run, member)
     error_pct, _ = pulse_check(f, s21, t, y)
-    print(f"loss_4ghz_db = {loss_data:.4f}")
+    return loss_data, error_pct
+
+
+def main():
+    run = signoff_run("channel")
+    loss_db, error_pct = channel_figures(run)
+    print(f"loss_4ghz_db = {loss_db:.4f}")
     print(f"pulse_fft_error_pct = {error_pct:.4f}")
+    for member in FAMILY:
+        loss_db, error_pct = channel_figures(run, member)
+        print(f"{member}_loss_4ghz_db = {loss_db:.4f}")
+        print(f"{member}_pulse_fft_error_pct = {error_pct:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,16 @@
-"""Plot the bench channel's |S21| to 16 GHz: docs/plots/channel_loss.png.
+"""Plot the bench channel's |S21| to 16 GHz (docs/plots/channel_loss.png) and the losses of the
+five host channels, the bench channel and its family (docs/plots/channel_family_loss.png).
 
 Runs the same .ac deck as benches/channel.py (benches/parts/channel.sp between 50 ohm ports,
 0-100 GHz in 10 MHz steps) in a dev run folder at tt (default build/dev/channel/plot), and plots
 |S21| in dB from 0 to 16 GHz with the fit's target a*sqrt(f) + b*f and the 4 GHz point marked.
-The channel is a board model outside the die's corners, so tt stands for every corner.
+The second plot runs the same .ac deck on each member of benches/parts/channel_family.sp (bench
+channel's channel_figures decks <name>_ac) and plots every channel's loss -|S21| from 0 to 16 GHz
+with its 4 GHz point. The channel is a board model outside the die's corners, so tt stands for
+every corner.
 
 Run:  .venv/bin/python benches/plot_channel.py [--out DIR] [--png docs/plots/channel_loss.png]
+                                             [--family-png docs/plots/channel_family_loss.png]
 """
 
 import argparse
@@ -25,6 +30,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=str(ROOT / "build" / "dev" / "channel" / "plot"), help="run folder")
     parser.add_argument("--png", default=str(ROOT / "docs" / "plots" / "channel_loss.png"), help="image to write")
+    parser.add_argument("--family-png", default=str(ROOT / "docs" / "plots" / "channel_family_loss.png"),
+                        help="image of the five host channels' losses")
     args = parser.parse_args()
 
     import matplotlib
@@ -60,6 +67,39 @@ def main():
     png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(png)
     print(f"loss_4ghz_db = {loss4:.4f}")
+    print(f"wrote {png} ({png.stat().st_size} bytes)", file=sys.stderr)
+    plot_family(plt, run, where, f, s21, pathlib.Path(args.family_png))
+
+
+def plot_family(plt, run, where, f_bench, s21_bench, png):
+    """The loss of each of the five host channels against frequency, 0-16 GHz, one PNG."""
+    curves = []
+    for member in bench.FAMILY:
+        f, s21, _ = bench.run_ac(run, member)
+        curves.append((member, f, s21))
+    curves.insert(3, ("bench (8 dB)", f_bench, s21_bench))       # between ch6db and ch10db
+    k4 = int(round(4e9 / bench.F_STEP_HZ))
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    for name, f, s21 in curves:
+        keep = f <= 16e9
+        loss_db = -20 * np.log10(np.abs(s21[keep]))
+        loss4 = -20 * np.log10(np.abs(s21[k4]))
+        line, = ax.plot(f[keep] / 1e9, loss_db, lw=1.8 if name.startswith("bench") else 1.2,
+                        label=f"{name}: {loss4:.2f} dB at 4 GHz")
+        ax.plot([4.0], [loss4], "o", ms=3, color=line.get_color())
+        print(f"{name.split()[0]}_loss_4ghz_db = {loss4:.4f}")
+    ax.axvline(4.0, lw=0.6, color="0.5")
+    ax.set_xlim(0, 16)
+    ax.set_ylim(bottom=0)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("insertion loss -|S21| (dB), 50 ohm ports")
+    ax.set_title("host channels: the bench channel and its family (benches/parts/channel_family.sp), one side\n"
+                 f"run: benches/plot_channel.py, ngspice .ac at tt in {where}", fontsize=8)
+    ax.grid(True, lw=0.4)
+    ax.legend(fontsize=7, loc="upper left")
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
     print(f"wrote {png} ({png.stat().st_size} bytes)", file=sys.stderr)
 
 

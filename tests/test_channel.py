@@ -80,6 +80,26 @@ def test_pulse_check_sensitive(ac_run, tmp_path):
     assert slipped > 5.0
 
 
+@pytest.mark.parametrize("member", bench.FAMILY)
+def test_family_member_loss_and_pulse_check(member, tmp_path):
+    """Guards the host channel family (issue 15) as bench channel measures it: each member between
+    the same 50 ohm ports is within 0.15 dB of its target loss at 4 GHz (channel_family.py rounds
+    to whole 0.2 dB sections), and its transient pulse meets the bench channel's 5 % limit."""
+    run = dev_run("tt", tmp_path, [])
+    loss_db, error_pct = bench.channel_figures(run, member)
+    assert loss_db == pytest.approx(bench.channel_family.FAMILY_TARGET_DB[member], abs=0.15)
+    assert error_pct < 5.0
+    assert (tmp_path / f"{member}_ac.dat").is_file() and (tmp_path / f"{member}_tran.dat").is_file()
+
+
+def test_unknown_family_member_is_refused():
+    """A channel name outside the family is a BenchError naming it, not the bench channel."""
+    with pytest.raises(bench.BenchError, match="ch3db"):
+        bench.ac_body("ch3db")
+    assert "Xch in out 0 channel\n" in bench.ac_body() and "channel_family.sp" not in bench.ac_body()
+    assert "Xch in out 0 channel_ch2db\n" in bench.tran_body("ch2db") and "channel_family.sp" in bench.tran_body("ch2db")
+
+
 def test_channel_netlist_header():
     """Guards the generated file: its first lines name its generator; no net named eq; no corner scaling."""
     text = CHANNEL_SP.read_text()
