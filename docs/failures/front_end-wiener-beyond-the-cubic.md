@@ -6,7 +6,7 @@ the 2 dB host channel at boost code 3, tt (the waveform of the design exploratio
 `build/dev/i15/fe_tt/ch2db_b3` in the main checkout, 2026-12-22): "the decompression of the output
 (a1 1.167, a3 -1.72 /V^2) does not converge". Every other (channel, code) at tt converged. The
 largest output |y - dc| of that run is 373 mV; the cubic of the first pass peaks at 383 mV, that of
-the second at 370 mV (`/tmp` study of the same waveform, its figures copied here).
+the second at 370 mV (a study script on the same waveform, not kept; its printed figures).
 
 **Cause.** At code 3 on the shortest channel the CTLE limits harder than an odd cubic can follow:
 the least-squares cubic over all samples peaks below the largest outputs, and for those samples
