@@ -4,10 +4,13 @@ measure_drift(run, blocks, detail) -> the "drift" record of docs/model-interface
 corner of the box (supply BOX_VDD_V, junction BOX_TEMP_C: the datasheet's operating conditions)
 that is not the run's own point, the run's process corner (its model header and netlist) with
 that supply and temperature, and these figures, each measured on the transistors:
-  front_end.pulse_v, dc_v, cm_v   deck drift_<tag>/fe_pulse: the front end's PRBS7 run
-                    (front_end.pulse_run) with DRIFT_SYMBOLS symbols, the pulse fitted at the
-                    record's own t0_s, dt_s and length (so that the pulses add sample by sample);
-                    the slicers' load as the record's (deck fe_cin is not rerun)
+  front_end.pulse_v, dc_v, cm_v, compress_per_v2   deck drift_<tag>/fe_pulse: the front end's
+                    PRBS7 run (front_end.pulse_run) with DRIFT_SYMBOLS symbols at the record's boost
+                    code (front_end.boost_code), fitted as the record is, by the Wiener model of
+                    wave.fit_wiener_pulse (issue 15: a linear pulse and the CTLE's compression as an
+                    odd cubic behind it), at the record's own t0_s, dt_s and length (so that the
+                    pulses add sample by sample); the slicers' load as the record's (deck fe_cin is
+                    not rerun). The plant moves the other codes' pulses by this code's difference
   slicer.thr_v_per_code, thr_offset_v   decks drift_<tag>/sl_thr_NN: the slicer with its
                     thr_dac at the corner's front-end common mode (the measured cm_v), the
                     record's codes (slicer.THR_CODES), bisected over THR_SPAN_V either side of the
@@ -105,19 +108,24 @@ def _children_cpu_s():
 
 
 def corner_front_end(run_c, record_fe, c_load_f):
-    """pulse_v, dc_v, cm_v at run_c's conditions, fitted on the record's own sample grid."""
-    data, levels = front_end.pulse_run(run_c, c_load_f, symbols=DRIFT_SYMBOLS)
+    """pulse_v, dc_v, cm_v and compress_per_v2 at run_c's conditions, at the record's boost code
+    (front_end.boost_code, the code of its top-level pulse), fitted as the record is (the Wiener
+    model of wave.fit_wiener_pulse, model/pulse.py [S]) on the record's own sample grid, so that the
+    plant's tables at a corner and at the record's point carry the same compression law."""
+    code = int(record_fe.get("boost_code", common.BOOST_DEFAULT_CODE))
+    data, levels = front_end.pulse_run(run_c, c_load_f, symbols=DRIFT_SYMBOLS, boost_code=code)
     v_diff = data["v(sp)"] - data["v(sn)"]
     n = len(record_fe["pulse_v"])
     try:
-        pulse, dc_v, rms_v = wave.fit_pulse(data["time"], v_diff, front_end.launch_mid_s(levels.size), levels,
-                                            record_fe["t0_s"], record_fe["dt_s"], n)
+        pulse, dc_v, compress, rms_v, _, _ = wave.fit_wiener_pulse(data["time"], v_diff, front_end.launch_mid_s(levels.size),
+                                                                 levels, record_fe["t0_s"], record_fe["dt_s"], n)
     except ValueError as error:
         raise spice_run.BenchError(f"drift pulse fit at {run_c.folder}: {error}") from None
     if not np.all(np.isfinite(pulse)):
         raise spice_run.BenchError(f"drift pulse at {run_c.folder} holds a non-finite sample")
     cm_v = float(np.mean((data["v(sp)"] + data["v(sn)"]) / 2))
-    return {"pulse_v": [float(x) for x in pulse], "dc_v": float(dc_v), "cm_v": cm_v}, float(rms_v)
+    return {"pulse_v": [float(x) for x in pulse], "dc_v": float(dc_v), "cm_v": cm_v,
+            "compress_per_v2": float(compress)}, float(rms_v)
 
 
 def corner_slicer(run_c, cm_v, centres_v):

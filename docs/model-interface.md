@@ -86,9 +86,10 @@ raises `ValueError` on such a record.
     "points": [                       # each corner of the box that is not the record's own point
       { "vdd_v": 0.735, "temp_c": 0.0,   # (ss and ff: three corners; tt: all four), at the
                                       #   record's process corner, passives and netlist
-        "front_end": { "pulse_v": [...], "dc_v": ..., "cm_v": ... },
-                                      #   the PRBS7 run at the corner (128 symbols), fitted on
-                                      #   the record's own t0_s, dt_s and length
+        "front_end": { "pulse_v": [...], "dc_v": ..., "cm_v": ..., "compress_per_v2": ... },
+                                      #   the PRBS7 run at the corner (128 symbols) at the
+                                      #   record's boost_code, fitted as the record is (the
+                                      #   Wiener model) on its own t0_s, dt_s and length
         "slicer": { "thr_v_per_code": ..., "thr_offset_v": ... },
                                       #   the slicer with its thr_dac at the corner and at its
                                       #   front-end common mode cm_v: thr_dac's supply law and
@@ -205,7 +206,8 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
 - `ring.f_hz`: a larger band code is slower; `df_dvdd_hz_per_v` and `df_dtemp_hz_per_c` are
   applied to every band (without a drift record; with one, `ring_df_hz` of its corners is).
 - `drift.points[k].front_end.pulse_v`: as many samples as `front_end.pulse_v`, on its time grid
-  (t0_s, dt_s), so that the plant adds the pulses sample by sample.
+  (t0_s, dt_s), so that the plant adds the pulses sample by sample; its `compress_per_v2` (optional:
+  without it the point takes the top level's) is the corner's own cubic at the record's boost code.
 
 ## The model's functions (`model/`)
 
