@@ -1160,6 +1160,8 @@ def bench_steps(bench, run, cpu_start):
     """Steps 1-3 (bench model) or 1-5 (bench lane) of the nominal lane; its figures."""
     import measure_all
     from model import report
+    from model.cdr import CdrGains
+    from model.pulse import at_boost
     with open(pathlib.Path(run.folder) / f"{bench}.log", "w") as log:
         # 1. the blocks at this corner, and the model built from them
         # (bench lane without the PLL's step response: no lane row reads it; model/blocks.py OMITTABLE)
@@ -1170,17 +1172,26 @@ def bench_steps(bench, run, cpu_start):
             # process of its own beside steps 2 and 3
             family = [start_channel_job(run, channel, "model") for channel in FAMILY_CHANNELS]
             try:
-                # 2. the model's own figures (their CPU seconds and the machine's load beside them)
-                cpu_figures = cpu_s()
-                model = report.figures(blocks)
-                cpu_figures = cpu_s() - cpu_figures
                 # 3. the logic trains on the model: from band 31 at +-100 ppm, and the drift case
                 runs, worst, drift_errors, drift_margins = train_all(run, blocks_path, log, blocks)
+                # 2. the model's own figures (their CPU seconds and the machine's load beside them),
+                # at the boost code that the training chose at HANDOVER_RUN (the bench channel's)
+                # and with its CDR at the vote bias that training set (model/cdr.py CdrGains.vote_bias)
+                trained = runs[HANDOVER_RUN]
+                ok = trained["lock_word_clocks"] is not None
+                boost = int(trained["boost_code"]) if ok else BOOST_DEFAULT_CODE
+                bias = int(trained["vote_bias"]) if ok else 0
+                cpu_figures = cpu_s()
+                model = report.figures(at_boost(blocks, boost), gains=CdrGains(vote_bias=bias))
+                cpu_figures = cpu_s() - cpu_figures
+                log.write(f"the model's figures at boost code {boost} and vote bias {bias} (the training at "
+                          f"{HANDOVER_RUN[0]:+g} ppm{'' if ok else ', which failed: the defaults'})\n")
                 family_found = finish_channel_jobs(family)
             finally:
                 stop_channel_jobs(family)
             figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
             figures.update(drift_margins)
+            figures["boost_code"], figures["vote_bias"] = boost, bias
             figures.update(family_found)
             least, worst_channel = family_figures(family_found)
             figures.update(least)

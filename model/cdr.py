@@ -355,6 +355,9 @@ class CdrGains:
     lock_window_updates: int = RTL["LockWindowUpdates"]
     lock_max_imbalance: int = RTL["LockMaxImbalance"]
     lock_windows: int = RTL["LockWindows"]
+    # the vote bias (rtl/cdr_vote.sv bias_i, issue 15): not a parameter but the value the training
+    # sets (train_seq's bias search, held after DONE; rx_regs BIAS), -32..+31; 0 is the loop without it
+    vote_bias: int = 0
 
     @property
     def latency_words(self):
@@ -369,6 +372,8 @@ class CdrGains:
                 raise ValueError(f"CdrGains.{name} must be a non-negative integer, not {value!r}")
         if not 1 <= self.decimation_words <= 8:
             raise ValueError(f"CdrGains.decimation_words {self.decimation_words} is not 1..8 (specification)")
+        if isinstance(self.vote_bias, bool) or not isinstance(self.vote_bias, int) or not -32 <= self.vote_bias <= 31:
+            raise ValueError(f"CdrGains.vote_bias must be an integer -32..31 (cdr_vote's 6-bit bias_i), not {self.vote_bias!r}")
         if self.phase_code_delays not in (0, 1):
             raise ValueError(f"CdrGains.phase_code_delays {self.phase_code_delays} is not 0 or 1")
         if self.integ_max_lsb + self.ki_lsb >= 1 << (RTL_INTEG_BITS - 1):
@@ -398,9 +403,11 @@ class CdrLogic:
       last     last_d_d / last_e_d: last_d/last_e <- symbol 15's middle and edge bits, every word (even idle).
       idle     the branch !en_i: en low clears dsum, dcnt and the lock detect; acc and integ stay.
       window   dsum_w, the branch dcnt_q == DecimWords - 1 and its else: dsum += early - late each word; at dcnt = D - 1 the
-               window ends (dcnt, dsum <- 0) and one vote is formed from dsum including this word.
-      vote     vote: hold -> 0; dsum > 0 (early) -> -1 (+1 if PhaseCodeDelays);
-               dsum < 0 (late) -> +1 (-1 if PhaseCodeDelays); 0 -> 0.
+               window ends (dcnt <- 0, dsum <- the vote bias, dany <- 0) and one vote is formed from dsum including
+               this word; dany (any_w) records that the window saw a crossing; idle also starts dsum at the bias.
+      vote     vote: hold or no crossing in the window (!any_w) -> 0; dsum > 0 (early) -> -1 (+1 if PhaseCodeDelays);
+               dsum < 0 (late) -> +1 (-1 if PhaseCodeDelays); 0 -> 0. The sum starts at gains.vote_bias
+               (bias_ext), so the loop balances where the window's early - late has median -bias.
       integral integ_up / integ_dn, selected by the vote: integ_next = integ + vote Ki, clamped to +-IntegMaxLsb.
       acc      acc_up / acc_dn / acc_0, selected by the vote: acc <- (acc + vote Kp + integ_next) mod 2^(8 + PhaseFracBits)
                (the NEW integral is added, in the same edge).
@@ -424,8 +431,9 @@ class CdrLogic:
         self.integ = int(freq_lsb)
         if abs(self.integ) > g.integ_max_lsb:
             raise ValueError(f"freq_lsb {freq_lsb} is outside the clamp +-{g.integ_max_lsb}")
-        self.dsum = 0
+        self.dsum = g.vote_bias
         self.dcnt = 0
+        self.dany = False
         self.last_d = 0
         self.last_e = 0
         self.lsum = self.lupd = self.lact = self.lgood = 0
@@ -456,19 +464,21 @@ class CdrLogic:
             dn, e_n = dn1, (raw >> (4 * n + 3)) & 1                      # dn, en at the next n
         self.last_d, self.last_e = (raw >> 61) & 1, (raw >> 63) & 1     # last_d_d, last_e_d
         dsum_w = self.dsum + n_early - n_late                            # dsum_w
+        any_w = self.dany or n_early + n_late > 0                        # any_w
         self.offs = offs & 0xFF
         if not en:                                                       # !en_i
-            self.dsum = self.dcnt = 0
+            self.dsum, self.dcnt, self.dany = g.vote_bias, 0, False
             self.lsum = self.lupd = self.lact = self.lgood = 0
             self.locked = False
             return self.phase
         if self.dcnt != g.decimation_words - 1:                          # dcnt_q != DecimWords - 1
             self.dcnt += 1
             self.dsum = dsum_w
+            self.dany = any_w
             return self.phase
         self.dcnt = 0                                                    # end of a decimation window
-        self.dsum = 0
-        if hold:                                                         # vote
+        self.dsum, self.dany = g.vote_bias, False
+        if hold or not any_w:                                            # vote
             vote = 0
         else:
             vote = -_sign(dsum_w) if not g.phase_code_delays else _sign(dsum_w)
@@ -532,7 +542,8 @@ class CdrVotes:
         self.integ = np.broadcast_to(np.asarray(freq_lsb, np.int64), (runs,)).copy()
         if np.any(np.abs(self.integ) > g.integ_max_lsb):
             raise ValueError(f"freq_lsb {freq_lsb} is outside the clamp +-{g.integ_max_lsb}")
-        self.dsum = np.zeros(runs, np.int64)          # dsum_q
+        self.dsum = np.full(runs, g.vote_bias, np.int64)   # dsum_q, from the vote bias
+        self.dany = np.zeros(runs, bool)              # dany_q: a crossing seen in the window
         self.dcnt = 0                                 # dcnt_q
         self.last_d = np.zeros(runs, bool)            # last_d_q, last_e_q (reset values)
         self.last_e = np.zeros(runs, bool)
@@ -557,13 +568,16 @@ class CdrVotes:
         out = np.empty((runs, k), np.int64)
         for w in range(k):
             dsum_w = self.dsum + n_early[:, w] - n_late[:, w]                # dsum_w
+            any_w = self.dany | (n_early[:, w] + n_late[:, w] > 0)           # any_w
             if self.dcnt != g.decimation_words - 1:
                 self.dcnt += 1
                 self.dsum = dsum_w
+                self.dany = any_w
             else:                                                            # end of a window: a vote
                 self.dcnt = 0
-                self.dsum = np.zeros(runs, np.int64)
-                vote = self.sign * np.sign(dsum_w)                           # C2
+                self.dsum = np.full(runs, g.vote_bias, np.int64)
+                self.dany = np.zeros(runs, bool)
+                vote = self.sign * np.sign(dsum_w) * any_w                   # C2 (no crossing: no vote)
                 self.integ = np.clip(self.integ + vote * g.ki_lsb, -g.integ_max_lsb, g.integ_max_lsb)  # C3
                 self.acc = self.acc + vote * g.kp_lsb + self.integ           # C4 (the new integral)
             out[:, w] = self.acc
