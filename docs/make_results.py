@@ -111,9 +111,11 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("energy_clocking_pj_per_bit", "pJ/bit"), ("energy_rest_pj_per_bit", "pJ/bit"),
                  ("sampling_offset_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
                  ("acquire_ref_periods", ""), ("acquire_locked", ""), ("tx_alignment_error_ps", "ps"), ("band_code", ""),
-                 ("phase_code", ""), ("vctl_start_v", "V"), ("data_cpu_s_per_bit", "CPU s"), ("start_codes_from_logic", ""),
+                 ("phase_code", ""), ("boost_code", ""), ("vctl_start_v", "V"), ("data_cpu_s_per_bit", "CPU s"),
+                 ("start_codes_from_logic", ""),
                  ("model_cpu_s", "CPU s"), ("lane_cpu_s", "CPU s"), ("load_average_1min", "")]
-MODEL_FIGURES = [("lock_word_clocks", ""), ("drift_errors", ""), ("drift_margin_min_mv", "mV"), ("drift_margin_trained_mv", "mV"),
+MODEL_FIGURES = [("lock_word_clocks", ""), ("boost_code", ""), ("vote_bias", ""), ("family_sampling_margin_min_mv", "mV"),
+                 ("drift_errors", ""), ("drift_margin_min_mv", "mV"), ("drift_margin_trained_mv", "mV"),
                   ("jtran_bandwidth_mhz", "MHz"),
                   ("jtran_peaking_db", "dB"), ("jtran_peak_mhz", "MHz"), ("jtol_500khz_uipp", "UIpp"),
                   ("jtol_500khz_median_uipp", "UIpp"), ("jtol_500khz_window_uipp", "UIpp"),
@@ -179,6 +181,70 @@ def noisy_table():
     for key, unit in NOISY_MEASURED:
         value = figures.get(f"noisy_{key}")
         lines.append(f"| {key} |  | " + ("" if value is None else f"{value:.4g} {unit}".strip()) + " |")
+    return "\n".join(lines)
+
+
+FAMILY_FIGURES = [("boost_code", ""), ("sampling_margin_mv", "mV"), ("lock_word_clocks", "word clocks"),
+                  ("sampling_offset_from_best_ps", "ps"), ("vote_bias", ""), ("errors_after_lock", "")]
+CHANNEL_LANE_FIGURES = [("boost_code", ""), ("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_lower_mv", "mV"),
+                        ("eye_height_middle_mv", "mV"), ("eye_height_upper_mv", "mV"), ("eye_width_min_ui", "UI"),
+                        ("sampling_margin_mv", "mV"), ("sampling_offset_ps", "ps"),
+                        ("eye_height_best_phase_middle_mv", "mV"), ("eye_height_model_error_pct", "%"),
+                        ("sampling_margin_model_error_pct", "%"), ("ctle_sat_margin_min_mv", "mV"), ("cpu_s", "CPU s")]
+
+
+def family_table():
+    """Issue 15: bench model's trainings on every host channel of the family (benches/lane.py
+    FAMILY_CHANNELS) at each corner, with bench channel's loss of each; SystemExit when one is missing."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane  # noqa: PLC0415
+    model = bench_figures("model")
+    loss = bench_figures("channel").get("tt", {})
+    corners = [c for c in CORNERS if c in model]
+    lines = ["Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the logic's training on the model "
+             "of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias "
+             "are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):", "",
+             "| channel | loss at 4 GHz | " + " | ".join(f"{key} {c}" for key, _ in FAMILY_FIGURES[:4] for c in corners) + " |",
+             "|---|---|" + "---|" * (4 * len(corners))]
+    for channel in lane.FAMILY_CHANNELS:
+        name = "loss_4ghz_db" if channel == "bench" else f"{channel}_loss_4ghz_db"
+        if name not in loss:
+            raise SystemExit(f"make_results: spec/channel/tt/command.log has no {name}")
+        cells = []
+        for key, unit in FAMILY_FIGURES[:4]:
+            for c in corners:
+                value = model[c].get(f"{channel}_{key}")
+                if value is None:
+                    raise SystemExit(f"make_results: spec/model/{c}/command.log has no {channel}_{key}")
+                cells.append(f"{value:.4g} {unit}".strip())
+        lines.append(f"| {channel} | {loss[name]:.3f} dB | " + " | ".join(cells) + " |")
+    lines.append("")
+    lines.append("Least sampling margin over the family (family_sampling_margin_min_mv): "
+                 + ", ".join(f"{model[c]['family_sampling_margin_min_mv']:.4g} mV at {c}" for c in corners) + ".")
+    return "\n".join(lines)
+
+
+def channel_lane_table():
+    """Issue 15: bench lane's transistor lanes on host channels of the family (benches/lane.py
+    CHANNEL_LANES); SystemExit when one is missing."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane  # noqa: PLC0415
+    figures = bench_figures("lane")
+    runs = [(channel, corner) for corner, channels in lane.CHANNEL_LANES.items() for channel in channels]
+    lines = ["Bench lane on host channels of the family (benches/lane.py CHANNEL_LANES: the front end measured on the "
+             "channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures "
+             "<channel>_<name>):", "",
+             "| figure | " + " | ".join(f"{channel} ({corner})" for channel, corner in runs) + " |",
+             "|---|" + "---|" * len(runs)]
+    for channel, corner in runs:
+        if f"{channel}_symbol_errors" not in figures.get(corner, {}):
+            raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of the lane on {channel}")
+    for key, unit in CHANNEL_LANE_FIGURES:
+        cells = []
+        for channel, corner in runs:
+            value = figures[corner].get(f"{channel}_{key}")
+            cells.append("" if value is None else f"{value:.4g} {unit}".strip())
+        lines.append(f"| {key} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -336,7 +402,8 @@ def main():
     inputs = read_inputs()
     stamp = inputs[3]
     common = (table(*inputs) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
-              + bench_table("lane", LANE_FIGURES) + "\n\n" + seed_table() + "\n\n" + noisy_table())
+              + bench_table("lane", LANE_FIGURES) + "\n\n" + seed_table() + "\n\n" + noisy_table()
+              + "\n\n" + family_table() + "\n\n" + channel_lane_table())
     sheet = (common + "\n\n"
              + "\n\n".join(block_table(bench, title, wanted, stamp) for bench, title, wanted in BLOCK_TABLES)
              + "\n\n" + flow_table(stamp) + "\n\n" + budget_table() + "\n\n" + margin_table())
