@@ -824,12 +824,23 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         energy_by = {group: wave.energy_j(t, data[f"i(vm_{group})"], self.run.vdd, window) / (2 * CHECK_SYMBOLS) * 1e12
                      for group, _ in METER_GROUPS}
         offsets = (instants[good] - centres[good] + UI_S / 2) % UI_S - UI_S / 2
+        # issue 15: the inner eye (the least of the three openings) against tau: its tallest point
+        # and the middle of its open span around it, the eye's timing centre
+        inner = openings.min(axis=0)
+        tallest = int(np.argmax(inner))
+        left = right = tallest
+        while inner[tallest] > 0 and left > 0 and inner[left - 1] > 0:
+            left -= 1
+        while inner[tallest] > 0 and right < inner.size - 1 and inner[right + 1] > 0:
+            right += 1
         np.savez_compressed(self.run.folder / "eye.npz", tau_s=tau, openings_v=openings, t_s=t, v_diff=v_diff,
                             centres_s=centres, instants_s=instants, levels=sent)
         return dict(symbol_errors=symbol_errors, bit_errors=bit_errors, checked=CHECK_SYMBOLS, lock=lock,
                     seen=seen, modelled=modelled, best=best, energy_pj_per_bit=energy / (2 * CHECK_SYMBOLS) * 1e12,
                     energy_by_pj_per_bit=energy_by,
-                    offset_ps=float(np.mean(offsets)) * 1e12)
+                    offset_ps=float(np.mean(offsets)) * 1e12,
+                    inner_tallest_ps=float(tau[tallest]) * 1e12,
+                    inner_centre_ps=float(tau[left] + tau[right]) / 2 * 1e12)
 
 
 def eye_at_instants(t, v, instants, sent, thresholds, tau_max_s=UI_S, step_s=1e-12):
@@ -1055,16 +1066,26 @@ def stop_channel_jobs(started):
             process.wait()
 
 
-def best_phase_offset_ps(blocks, boost_code, sampling_phase_s):
-    """The model's sampling instant against its best phase (ps, later > 0): the plant's data instant
-    (the model's lock point [L] of model/pulse.py plus the plant's sampling_phase_s) less the instant
-    where the peak-distortion inner eye of the pulse at the trained code is highest (pda_scan over a
-    UI either side of the pulse's peak)."""
+def best_phase_offsets_ps(blocks, boost_code, sampling_phase_s):
+    """The model's sampling instant against its eye's best phase (ps, later > 0), two ways: against
+    the middle of the peak-distortion inner eye's open span in time (the eye's timing centre, where
+    the margin scan's phase item finds as many steps each way: the point the training's bias search
+    seeks) and against the instant where that inner eye is highest (pda_scan over a UI either side of
+    the pulse's peak). The plant's data instant is the model's lock point [L] of model/pulse.py plus
+    the plant's sampling_phase_s. Returns (offset_from_centre_ps, offset_from_tallest_ps, the inner
+    height at the instant and at the tallest, mV)."""
     from model import pulse as model_pulse  # noqa: PLC0415
     pulse = model_pulse.Pulse(blocks, boost_code=boost_code)
     t_s, height_v = model_pulse.pda_scan(pulse, span_ui=0.5)
-    t_best_s = t_s[int(np.argmax(height_v.min(axis=0)))]
-    return (model_pulse.lock_time_s(pulse) + sampling_phase_s - t_best_s) * 1e12
+    inner_v = height_v.min(axis=0)
+    t_tallest_s = t_s[int(np.argmax(inner_v))]
+    t_sample_s = model_pulse.lock_time_s(pulse) + sampling_phase_s
+    span = model_pulse.open_span(t_s, inner_v, t_tallest_s)
+    if span is None:
+        raise spice_run.BenchError("the model's inner eye at the trained boost code is shut at every phase")
+    at_v = float(model_pulse.pda_eyes(pulse, [t_sample_s])[0].min())
+    return ((t_sample_s - (span[0] + span[1]) / 2) * 1e12, (t_sample_s - t_tallest_s) * 1e12,
+            at_v * 1e3, float(inner_v.max()) * 1e3)
 
 
 def channel_job(job_path):
@@ -1097,7 +1118,10 @@ def channel_job(job_path):
                 figures = {"boost_code": boost, "lock_word_clocks": found["lock_word_clocks"],
                            "sampling_margin_mv": found["margin_min_v"] * 1e3,
                            "errors_after_lock": found["errors_after_lock"],
-                           "sampling_offset_from_best_ps": best_phase_offset_ps(blocks, boost, found["plant_state"]["sampling_phase_s"])}
+                           }
+                (figures["sampling_offset_from_best_ps"], figures["sampling_offset_from_tallest_ps"],
+                 figures["pda_height_at_sampling_mv"], figures["pda_height_tallest_mv"]) = best_phase_offsets_ps(
+                    blocks, boost, found["plant_state"]["sampling_phase_s"])
                 for key in ("vote_bias", "boost_scores"):
                     if key in found:
                         value = found[key]
@@ -1342,6 +1366,9 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]
+    # the lane's sampling instant against its inner eye's timing centre and its tallest point (issue 15)
+    figures["sampling_offset_from_best_ps"] = found["offset_ps"] - found["inner_centre_ps"]
+    figures["sampling_offset_from_tallest_ps"] = found["offset_ps"] - found["inner_tallest_ps"]
     figures["acquire_ref_periods"] = acquire_periods
     figures["acquire_locked"] = int(lock["locked"])
     figures["tx_alignment_error_ps"] = tx_error_s * 1e12

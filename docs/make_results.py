@@ -109,7 +109,7 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("energy_front_end_pj_per_bit", "pJ/bit"), ("energy_dacs_pj_per_bit", "pJ/bit"),
                  ("energy_slicers_pj_per_bit", "pJ/bit"), ("energy_demux_pj_per_bit", "pJ/bit"),
                  ("energy_clocking_pj_per_bit", "pJ/bit"), ("energy_rest_pj_per_bit", "pJ/bit"),
-                 ("sampling_offset_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
+                 ("sampling_offset_ps", "ps"), ("sampling_offset_from_best_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
                  ("acquire_ref_periods", ""), ("acquire_locked", ""), ("tx_alignment_error_ps", "ps"), ("band_code", ""),
                  ("phase_code", ""), ("boost_code", ""), ("vctl_start_v", "V"), ("data_cpu_s_per_bit", "CPU s"),
                  ("start_codes_from_logic", ""),
@@ -184,11 +184,12 @@ def noisy_table():
     return "\n".join(lines)
 
 
-FAMILY_FIGURES = [("boost_code", ""), ("sampling_margin_mv", "mV"), ("lock_word_clocks", "word clocks"),
-                  ("sampling_offset_from_best_ps", "ps"), ("vote_bias", ""), ("errors_after_lock", "")]
+FAMILY_FIGURES = [("boost_code", ""), ("sampling_margin_mv", "mV"), ("lock_word_clocks", ""),
+                  ("sampling_offset_from_best_ps", "ps"), ("sampling_offset_from_tallest_ps", "ps"), ("vote_bias", "")]
 CHANNEL_LANE_FIGURES = [("boost_code", ""), ("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_lower_mv", "mV"),
                         ("eye_height_middle_mv", "mV"), ("eye_height_upper_mv", "mV"), ("eye_width_min_ui", "UI"),
                         ("sampling_margin_mv", "mV"), ("sampling_offset_ps", "ps"),
+                        ("sampling_offset_from_best_ps", "ps"), ("sampling_offset_from_tallest_ps", "ps"),
                         ("eye_height_best_phase_middle_mv", "mV"), ("eye_height_model_error_pct", "%"),
                         ("sampling_margin_model_error_pct", "%"), ("ctle_sat_margin_min_mv", "mV"), ("cpu_s", "CPU s")]
 
@@ -204,20 +205,20 @@ def family_table():
     lines = ["Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the logic's training on the model "
              "of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias "
              "are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):", "",
-             "| channel | loss at 4 GHz | " + " | ".join(f"{key} {c}" for key, _ in FAMILY_FIGURES[:4] for c in corners) + " |",
-             "|---|---|" + "---|" * (4 * len(corners))]
+             "| channel | loss at 4 GHz | corner | " + " | ".join(key for key, _ in FAMILY_FIGURES) + " |",
+             "|---|---|---|" + "---|" * len(FAMILY_FIGURES)]
     for channel in lane.FAMILY_CHANNELS:
         name = "loss_4ghz_db" if channel == "bench" else f"{channel}_loss_4ghz_db"
         if name not in loss:
             raise SystemExit(f"make_results: spec/channel/tt/command.log has no {name}")
-        cells = []
-        for key, unit in FAMILY_FIGURES[:4]:
-            for c in corners:
+        for c in corners:
+            cells = []
+            for key, unit in FAMILY_FIGURES:
                 value = model[c].get(f"{channel}_{key}")
                 if value is None:
                     raise SystemExit(f"make_results: spec/model/{c}/command.log has no {channel}_{key}")
                 cells.append(f"{value:.4g} {unit}".strip())
-        lines.append(f"| {channel} | {loss[name]:.3f} dB | " + " | ".join(cells) + " |")
+            lines.append(f"| {channel} | {loss[name]:.3f} dB | {c} | " + " | ".join(cells) + " |")
     lines.append("")
     lines.append("Least sampling margin over the family (family_sampling_margin_min_mv): "
                  + ", ".join(f"{model[c]['family_sampling_margin_min_mv']:.4g} mV at {c}" for c in corners) + ".")
