@@ -34,13 +34,26 @@
 //   KiLsb 16 = 1/256 code a vote per vote (Kp / Ki = 80): the integral gain per unit time squared of
 //     Ki 64 at D 8 (Ki / D^2 the same); peaking at most 0.54 dB (1 dB row); Ki 24 read 0.76 dB.
 //   IntegMaxLsb 8192 = 2 codes a vote, 976 ppm of offset at D 4 (+-100 ppm needs 839).
+// Vote bias (issue 15): bias_i (two's complement, -32..+31) is the decimation window's sum's start
+// value: sum = bias + (early - late) over the window, and the vote is the sign of that sum, as
+// before, provided the window saw at least one crossing (early + late > 0 in one of its words); a
+// window with no crossing votes 0 whatever the bias, so a dead input moves no phase. The loop then
+// settles where the window's early - late sum has median -bias, off the crossings' median: a
+// positive bias gives more late than early votes at the balance, the clock late of the crossings'
+// median, so a later sample (a smaller phase_code); a negative one an earlier sample. bias_i is
+// taken at the word clock that ends a window (and while en_i is low), so a window's bias is the
+// one in force at its start. With bias_i = 0 every sum, vote and code is the one of the loop
+// without it (the start value 0, and a window with no crossing had a sum of 0 and a vote of 0).
+// The lock detect counts the biased votes: it says that the biased loop has balanced; a bias
+// beyond what the crossings can balance leaves the votes one-sided, and the window's imbalance
+// clears the lock (train_seq then moves the bias back, train_seq.sv).
 // Lock detect: over windows of LockWindowUpdates updates, locked when |sum of votes| is at most
 // LockMaxImbalance and at least half the updates saw a transition, for LockWindows windows in a row.
 // Reset: kept on the loop's state (acc_q behind phase_o, the port phase_code through rx_logic;
 // integ_q behind integ_o, read through the register port as FREQ and by train_seq), the lock flag
 // (locked_o, STATUS and train_seq) and the previous word's last decisions (the first pair's
-// reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum and
-// count and the lock window's counters have none: en_i low clears them at every word clock, and en_i
+// reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum, count
+// and crossing flag and the lock window's counters have none: en_i low clears them at every word clock, and en_i
 // is low from reset (train_seq's idle) until the CDR step, so they are loaded before any vote
 // reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged.
 `default_nettype none
@@ -63,6 +76,7 @@ module cdr_vote #(
   input  wire        en_i,       // votes applied (training and mission)
   input  wire        hold_i,     // votes ignored, the integral (frequency) keeps rotating the phase
   input  wire [7:0]  offs_i,     // added to phase_code (two's complement), for the margin scan
+  input  wire [5:0]  bias_i,     // vote bias, two's complement (train_seq): the window sum's start
   output logic [7:0] phase_o,
   output logic [15:0] integ_o,   // integral word (frequency), two's complement, LSB 2^-PhaseFracBits
   output logic       locked_o
@@ -74,8 +88,10 @@ module cdr_vote #(
 
   logic [AccW-1:0]   acc_q, acc_d;
   logic signed [IntegW-1:0] integ_q, integ_d;
-  logic signed [8:0] dsum_q, dsum_d;        // early - late over the decimation window (|.| <= 128)
+  logic signed [8:0] dsum_q, dsum_d;        // bias + early - late over the decimation window (|.| <= 96)
   logic [DecW-1:0]   dcnt_q, dcnt_d;        // words in the current decimation window
+  logic              dany_q, dany_d;        // a crossing seen in the current decimation window
+  logic signed [8:0] bias_ext;              // bias_i, sign-extended: the window sum's start value
   logic              last_d_q, last_d_d;    // previous word's last middle decision
   logic              last_e_q, last_e_d;    // previous word's last edge decision
   logic signed [LockW:0] lsum_q, lsum_d;    // vote sum in the lock window
@@ -136,16 +152,19 @@ module cdr_vote #(
   end
   popcount32 u_early (.v_i({16'd0, is_early}), .n_o(n_early));
   popcount32 u_late  (.v_i({16'd0, is_late}),  .n_o(n_late));
+  assign bias_ext = {{3{bias_i[5]}}, bias_i};
 
   always_comb begin
     logic signed [8:0] dsum_w;
     logic signed [LockW:0] lsum_w;
     logic [LockW-1:0] lact_w;
     logic good_w;
+    logic any_w;
     acc_d    = acc_q;
     integ_d  = integ_q;
     dsum_d   = dsum_q;
     dcnt_d   = dcnt_q;
+    dany_d   = dany_q;
     last_d_d = raw_i[4*15 + 1];
     last_e_d = raw_i[4*15 + 3];
     lsum_d   = lsum_q;
@@ -159,11 +178,13 @@ module cdr_vote #(
     lact_w   = '0;
     good_w   = 1'b0;
     dsum_w   = dsum_q + $signed({3'd0, n_early}) - $signed({3'd0, n_late});
+    any_w    = dany_q || (is_early != 16'd0) || (is_late != 16'd0);
 
     if (!en_i) begin
       // idle: the phase and the learnt frequency stay; lock detect restarts
-      dsum_d   = '0;
+      dsum_d   = bias_ext;
       dcnt_d   = '0;
+      dany_d   = 1'b0;
       lsum_d   = '0;
       lupd_d   = '0;
       lact_d   = '0;
@@ -172,8 +193,9 @@ module cdr_vote #(
     end else if (dcnt_q == DecW'(DecimWords - 1)) begin
       // end of a decimation window: one vote
       dcnt_d = '0;
-      dsum_d = '0;
-      if (hold_i)          vote = 2'sd0;
+      dsum_d = bias_ext;
+      dany_d = 1'b0;
+      if (hold_i || !any_w) vote = 2'sd0;
       else if (dsum_w > 0) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // early: sample later
       else if (dsum_w < 0) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // late: sample earlier
       else                 vote = 2'sd0;
@@ -219,6 +241,7 @@ module cdr_vote #(
     end else begin
       dcnt_d = dcnt_q + 1'b1;
       dsum_d = dsum_w;
+      dany_d = any_w;
     end
   end
 
@@ -243,6 +266,7 @@ module cdr_vote #(
   always_ff @(posedge clk_i) begin
     dsum_q  <= dsum_d;
     dcnt_q  <= dcnt_d;
+    dany_q  <= dany_d;
     lsum_q  <= lsum_d;
     lupd_q  <= lupd_d;
     lact_q  <= lact_d;

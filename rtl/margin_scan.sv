@@ -8,8 +8,11 @@
 // item let the integral's own error drift the phase by up to 3.5 codes (docs/failures/
 // margin_scan-phase-hold-drift.md), so no hold now lasts longer than one step's settle and dwell.
 // result_o[16*i +: 16] = {down steps, up steps} of item i (0..5 thresholds, 6 phase).
+// mode_i (issue 15, taken at start_i): 0 every item (the register port's CTRL[1]); 1 phase A's three
+// data thresholds only (items 0..2: train_seq's eye measure of a boost code); 2 the phase item only
+// (train_seq's bias search). The items a mode leaves out read 0 in result_o.
 // Reset: the state and the results (result_o, read through the register port) keep an asynchronous
-// reset. The item, direction, step and word counters and the error flag have none: start_i sets
+// reset. The item, direction, step and word counters, the error flag and the mode's end flag have none: start_i sets
 // them all and is the only way out of SIdle, and they are read only in SSettle, SDwell and
 // SRecentre (in SIdle and SDone thr_o is thr_i, the phase offset 0 and cdr_hold_o low).
 `default_nettype none
@@ -25,6 +28,7 @@ module margin_scan #(
   input  wire        clk_i,
   input  wire        rst_ni,
   input  wire        start_i,
+  input  wire [1:0]  mode_i,        // 0 all items, 1 items 0..2 (phase A thresholds), 2 item 6 (phase)
   input  wire [63:0] thr_i,         // trained thresholds
   input  wire [5:0]  err_word_i,    // checker mismatches in the last word
   output logic [63:0] thr_o,
@@ -42,6 +46,7 @@ module margin_scan #(
   logic [7:0]   step_q, step_d;
   logic [7:0]   wcnt_q, wcnt_d;
   logic         err_q, err_d;
+  logic         athr_q, athr_d;   // mode 1: the scan ends after item 2
   logic [111:0] res_q, res_d;
 
   logic [2:0] k;        // slicer of the current item
@@ -57,6 +62,7 @@ module margin_scan #(
     step_d  = step_q;
     wcnt_d  = wcnt_q;
     err_d   = err_q;
+    athr_d  = athr_q;
     res_d   = res_q;
     last_step = 1'b0;
     unique case (state_q)
@@ -95,8 +101,8 @@ module margin_scan #(
               down_d = 1'b1;
             end else begin
               down_d = 1'b0;
-              if (item_q == 3'd6) state_d = SDone;
-              else                item_d  = item_q + 3'd1;
+              if ((item_q == 3'd6) || (athr_q && (item_q == 3'd2))) state_d = SDone;
+              else                                                 item_d  = item_q + 3'd1;
             end
           end else begin
             step_d  = step_q + 8'd1;
@@ -108,7 +114,8 @@ module margin_scan #(
     endcase
     if (start_i) begin
       state_d = SSettle;
-      item_d  = '0;
+      item_d  = (mode_i == 2'd2) ? 3'd6 : 3'd0;
+      athr_d  = (mode_i == 2'd1);
       down_d  = 1'b0;
       step_d  = 8'd1;
       wcnt_d  = '0;
@@ -134,6 +141,7 @@ module margin_scan #(
     step_q <= step_d;
     wcnt_q <= wcnt_d;
     err_q  <= err_d;
+    athr_q <= athr_d;
   end
 
   logic scanning;

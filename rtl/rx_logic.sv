@@ -10,7 +10,11 @@
 // word_clk and ref_clk domains by two flops. Every output is a flop output with a defined reset
 // value: word 0, phase_code 0, band_code 31 (the slowest band: the logic is never clocked above its
 // rate, band_search.sv), thr_code 128 each (the DACs' zero), cal_en 0, lf_hold 0, reg_rdata 0,
-// word_clk 0, lol 1.
+// word_clk 0, lol 1, bst_code 2.
+// bst_code (issue 15), a port the blocks page's logic table does not list: the CTLE's boost code
+// (circuits/ctle.sp ports bst0 = bst_code[0], bst1 = bst_code[1]), chosen by train_seq's boost search
+// (or fixed by CFG[12:10]); a word_clk register like the other plant controls, 2 from reset (the code
+// every block was measured at before issue 15).
 // lol (loss of lock), the one port the blocks page does not list: a stopped oscillator stops every
 // word_clk register, the register port included, so only a ref_clk register can say so. It is high
 // from reset until training is done and locked, whenever the oscillator has not been seen
@@ -19,7 +23,7 @@
 // word_clk register, since a stopped reference stops the ref_clk ones): ref_monitor.sv.
 // train_locked and train_done (train_seq's state decodes) are registered here in word_clk
 // (locked_q, done_q) before ref_monitor's synchronisers take them into ref_clk.
-// The plant controls (phase_code, band_code, thr_code, cal_en, lf_hold) are registered once more here,
+// The plant controls (phase_code, band_code, thr_code, cal_en, lf_hold, bst_code) are registered once more here,
 // so the DACs and switches see glitch-free levels, one word clock after the logic's decision.
 // Which registers keep an asynchronous reset: the state, control and output registers of every
 // module (each module's header says which and why). Here: the three reset synchronisers, lol's
@@ -45,7 +49,8 @@ module rx_logic (
   input  wire  [15:0] reg_wdata,
   input  wire         reg_we,
   output logic [15:0] reg_rdata,
-  output logic        lol
+  output logic        lol,
+  output logic [1:0]  bst_code
 );
   // cdr_vote's integral clamp (its parameter IntegMaxLsb, instantiated with its default below):
   // train_seq refuses a lock whose integral touches it (tests/test_logic_bench.py compares the two)
@@ -130,6 +135,10 @@ module rx_logic (
   logic [111:0] margin_res;
   logic band_go, trim_go, cdr_en, cdr_hold, lf_hold_t, cal_en_t;
   logic [7:0] phase_ofs;
+  logic boost_fix, scan_go;
+  logic [1:0] boost_fix_code, bst_train, scan_mode;
+  logic [5:0] cdr_bias;
+  logic [31:0] boost_scores;
 
   rx_regs u_regs (
     .clk_i          (wclk),
@@ -144,6 +153,11 @@ module rx_logic (
     .prbs_inject_o  (prbs_inject),
     .prbs_loopback_o(prbs_loopback),
     .relock_o       (relock),
+    .boost_fix_o    (boost_fix),
+    .boost_fix_code_o(boost_fix_code),
+    .bst_i          (bst_code),
+    .scores_i       (boost_scores),
+    .bias_i         (cdr_bias),
     .locked_i       (train_locked),
     .train_done_i   (train_done),
     .train_state_i  (train_state),
@@ -199,6 +213,7 @@ module rx_logic (
     .en_i    (cdr_en),
     .hold_i  (cdr_hold),
     .offs_i  (phase_ofs),
+    .bias_i  (cdr_bias),
     .phase_o (phase),
     .integ_o (freq),
     .locked_o(cdr_locked)
@@ -285,6 +300,8 @@ module rx_logic (
     .ref_lost_i    (ref_lost),
     .lost_i        (lost),
     .relock_i      (relock),
+    .boost_fix_i   (boost_fix),
+    .boost_fix_code_i(boost_fix_code),
     .band_start_o  (band_go),
     .band_done_i   (band_done),
     .band_no_rate_i(band_no_rate),
@@ -302,6 +319,14 @@ module rx_logic (
     .prbs_clear_o  (prbs_clear_t),
     .prbs_live_o   (prbs_live),
     .prbs_err_i    (prbs_err),
+    .scan_start_o  (scan_go),
+    .scan_mode_o   (scan_mode),
+    .scan_done_i   (margin_done),
+    .scan_thr_i    (margin_res[47:0]),
+    .scan_phase_i  (margin_res[111:96]),
+    .bst_o         (bst_train),
+    .bias_o        (cdr_bias),
+    .scores_o      (boost_scores),
     .lf_hold_o     (lf_hold_t),
     .cal_en_o      (cal_en_t),
     .thr_o         (thr_train),
@@ -316,7 +341,8 @@ module rx_logic (
   margin_scan u_margin (
     .clk_i      (wclk),
     .rst_ni     (rst_w_n),
-    .start_i    (margin_start && train_done),
+    .start_i    ((margin_start && train_done) || scan_go),
+    .mode_i     (scan_go ? scan_mode : 2'd0),
     .thr_i      (thr_train),
     .err_word_i (prbs_err_word),
     .thr_o      (thr_margin),
@@ -332,6 +358,7 @@ module rx_logic (
   logic [4:0]  band_q;
   logic [63:0] thr_q;
   logic        cal_q, hold_q;
+  logic [1:0]  bst_q;
   always_ff @(posedge wclk or negedge rst_w_n) begin
     if (!rst_w_n) begin
       phase_q <= '0;
@@ -339,12 +366,14 @@ module rx_logic (
       thr_q   <= {8{8'h80}};
       cal_q   <= 1'b0;
       hold_q  <= 1'b0;
+      bst_q   <= 2'd2;
     end else begin
       phase_q <= phase;
       band_q  <= band;
       thr_q   <= margin_busy ? thr_margin : thr_train;
       cal_q   <= cal_en_t;
       hold_q  <= lf_hold_t;
+      bst_q   <= bst_train;
     end
   end
 
@@ -356,6 +385,7 @@ module rx_logic (
   assign cal_en     = cal_q;
   assign lf_hold    = hold_q;
   assign lol        = lol_r;
+  assign bst_code   = bst_q;
 
   // trim_busy is kept for the waveform; the sequencer follows trim_done
   logic unused_ok;

@@ -8,8 +8,15 @@
 // bit 0 set clears both (a loss in the same word clock wins). CFG[9] relock: a loss of lock by the
 // watch starts a new training (train_seq.sv). WATCH: the watch's last short count; WATCHL its last
 // long count less its target, two's complement (ref_monitor.sv).
+// Issue 15: CFG[12] fixes the CTLE's boost at CFG[11:10] for the next training, which then skips the
+// boost search and the bias search (the bias stays 0; train_seq.sv); BOOST (0x21) [1:0] the boost
+// code at the port bst_code; SCORE01 (0x22) and SCORE23 (0x23) the boost search's eye measure of
+// codes 0, 1 (low byte, high byte) and 2, 3; BIAS (0x24) the CDR's vote bias, two's complement,
+// sign-extended to 16 bits. The margin registers hold the last scan, the training's own included
+// (its boost search scans items 0..2, its bias search the phase item; the others read 0).
 // Reset: every register here keeps its asynchronous reset: the CTRL pulses (starts and clears to the
-// other modules), CFG's loopback and relock (the checker's input select, the sequencer's restart),
+// other modules), CFG's loopback, relock and boost override (the checker's input select, the
+// sequencer's restart, its boost),
 // LOSS (read through the port) and the read data (the port reg_rdata).
 `default_nettype none
 
@@ -27,6 +34,8 @@ module rx_regs (
   output logic        prbs_inject_o,
   output logic        prbs_loopback_o,
   output logic        relock_o,       // CFG[9]
+  output logic        boost_fix_o,    // CFG[12]
+  output logic [1:0]  boost_fix_code_o, // CFG[11:10]
   // status
   input  wire         locked_i,
   input  wire         train_done_i,
@@ -53,7 +62,10 @@ module rx_regs (
   input  wire  [15:0] prbs_err_i,
   input  wire  [15:0] watch_i,        // the watch's last count
   input  wire  [15:0] watch_long_i,   // ... and its last long count
-  input  wire  [111:0] margin_i
+  input  wire  [111:0] margin_i,
+  input  wire  [1:0]  bst_i,          // the port bst_code
+  input  wire  [31:0] scores_i,       // train_seq: the boost search's scores, code k in byte k
+  input  wire  [5:0]  bias_i          // train_seq: the CDR's vote bias, two's complement
 );
   localparam logic [5:0] AddrId      = 6'h00;
   localparam logic [5:0] AddrCtrl    = 6'h01;
@@ -73,11 +85,16 @@ module rx_regs (
   localparam logic [5:0] AddrLoss    = 6'h1E;
   localparam logic [5:0] AddrWatch   = 6'h1F;
   localparam logic [5:0] AddrWatchL  = 6'h20;
+  localparam logic [5:0] AddrBoost   = 6'h21;
+  localparam logic [5:0] AddrScore01 = 6'h22;
+  localparam logic [5:0] AddrScore23 = 6'h23;
+  localparam logic [5:0] AddrBias    = 6'h24;
   localparam logic [15:0] IdValue    = 16'h5034;
 
   logic [3:0]  pulse_q, pulse_d;   // train_start, margin_start, prbs_clear, prbs_inject
   logic        loopback_q, loopback_d;
   logic        relock_q, relock_d;
+  logic [2:0]  boost_q, boost_d;     // CFG[12:10]
   logic        sticky_q, sticky_d;   // LOSS[0]
   logic [7:0]  nloss_q, nloss_d;     // LOSS[15:8]
   logic [15:0] rdata_q, rdata_d;
@@ -86,6 +103,7 @@ module rx_regs (
     pulse_d    = '0;
     loopback_d = loopback_q;
     relock_d   = relock_q;
+    boost_d    = boost_q;
     sticky_d   = sticky_q;
     nloss_d    = nloss_q;
     if (we_i) begin
@@ -93,6 +111,7 @@ module rx_regs (
       if (addr_i == AddrCfg) begin
         loopback_d = wdata_i[8];
         relock_d   = wdata_i[9];
+        boost_d    = wdata_i[12:10];
       end
       if ((addr_i == AddrLoss) && wdata_i[0]) begin
         sticky_d = 1'b0;
@@ -109,7 +128,7 @@ module rx_regs (
     rdata_d = '0;
     if (addr_i == AddrId)          rdata_d = IdValue;
     else if (addr_i == AddrCtrl)   rdata_d = {12'd0, pulse_q};
-    else if (addr_i == AddrCfg)    rdata_d = {6'd0, relock_q, loopback_q, 8'd0};
+    else if (addr_i == AddrCfg)    rdata_d = {3'd0, boost_q, relock_q, loopback_q, 8'd0};
     else if (addr_i == AddrStatus) rdata_d = {ref_lost_i, lol_i, margin_done_i, margin_busy_i, trim_done_i, band_no_rate_i,
                                               band_done_i, band_busy_i, train_state_i, cdr_locked_i,
                                               train_state_i == 4'd8, train_done_i, locked_i};
@@ -118,6 +137,10 @@ module rx_regs (
     else if (addr_i == AddrLoss)   rdata_d = {nloss_q, 7'd0, sticky_q};
     else if (addr_i == AddrWatch)  rdata_d = watch_i;
     else if (addr_i == AddrWatchL) rdata_d = watch_long_i;
+    else if (addr_i == AddrBoost)  rdata_d = {14'd0, bst_i};
+    else if (addr_i == AddrScore01) rdata_d = scores_i[15:0];
+    else if (addr_i == AddrScore23) rdata_d = scores_i[31:16];
+    else if (addr_i == AddrBias)   rdata_d = {{10{bias_i[5]}}, bias_i};
     else if (addr_i == AddrBand)   rdata_d = {11'd0, band_i};
     else if (addr_i == AddrCount)  rdata_d = band_count_i;
     else if (addr_i == AddrPhase)  rdata_d = {8'd0, phase_i};
@@ -138,6 +161,7 @@ module rx_regs (
       pulse_q    <= '0;
       loopback_q <= 1'b0;
       relock_q   <= 1'b0;
+      boost_q    <= '0;
       sticky_q   <= 1'b0;
       nloss_q    <= '0;
       rdata_q    <= '0;
@@ -145,17 +169,18 @@ module rx_regs (
       pulse_q    <= pulse_d;
       loopback_q <= loopback_d;
       relock_q   <= relock_d;
+      boost_q    <= boost_d;
       sticky_q   <= sticky_d;
       nloss_q    <= nloss_d;
       rdata_q    <= rdata_d;
     end
   end
 
-  // bits of wdata without a meaning in the map (CTRL uses [3:0], CFG [9:8], LOSS [0]; CFG [4:0],
+  // bits of wdata without a meaning in the map (CTRL uses [3:0], CFG [12:8], LOSS [0]; CFG [4:0],
   // the old band start, is reserved); named unused_* so that Verilator's UNUSED check accepts them,
   // the reason being written here
   logic unused_wdata;
-  assign unused_wdata = ^{wdata_i[15:10], wdata_i[7:4]};
+  assign unused_wdata = ^{wdata_i[15:13], wdata_i[7:4]};
 
   assign rdata_o         = rdata_q;
   assign train_start_o   = pulse_q[0];
@@ -164,6 +189,8 @@ module rx_regs (
   assign prbs_inject_o   = pulse_q[3];
   assign prbs_loopback_o = loopback_q;
   assign relock_o        = relock_q;
+  assign boost_fix_o     = boost_q[2];
+  assign boost_fix_code_o = boost_q[1:0];
 endmodule
 
 `default_nettype wire

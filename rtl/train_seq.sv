@@ -32,6 +32,43 @@
 //             training at once, as start_i would (a lost reference does not: it would fail again at
 //             once; the integrator starts one when the reference is back)
 //   SFailed   a step failed or timed out: fail_o says which (held until the next start)
+//   SSearch   (issue 15) a boost code or a vote bias just set: a count of words for the CTLE and the
+//             CDR to settle, then (the chosen code, the last bias) the CDR's lock, time-out
+//             CdrTimeoutTicks, fail bit 4
+//   SScan     (issue 15) margin_scan runs in one of its modes (the checker on the live decisions),
+//             then the score (the least of its six results, one a word clock) or the bias step
+//
+// Boost and sampling point (issue 15; skipped, with bst_o at boost_fix_code_i and the bias 0, when
+// boost_fix_i (CFG[12]) is set at the start: the training is then the one before issue 15, cycle
+// for cycle, at that code). From the start bst_o is BoostCodeDefault (2) and the bias 0; after the
+// first centring:
+//   1. for each code c = 0, 1, 2, 3: bst_o = c; every slicer back at its zero, the outer ones at
+//      zero +- OuterGuessCodes (as after SPllWait); BoostSettleWords (256) words: the CTLE settles in
+//      nanoseconds, and the CDR's lock point moves between codes (model/pulse.py lock_time_s on
+//      the tt pulses of tests/cases/blocks_tt_boosts_*.json: 6.8 ps from code 0 to 3 on ch2db,
+//      13.8 on the bench channel, 15.9 on ch10db, at most 4.1 codes) at the loop's slew of KpLsb,
+//      0.3125 code a vote of 4 words (0.078 code a word: 53 words), five times over; the centring (the steps above, no wait for the lock); then
+//      margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the PRBS
+//      checker on the live decisions as in SCheck): score = the least of the six results (steps).
+//      A centring that finds no eye scores 0 and fails nothing. The code with the largest score
+//      is kept (a tie: the lower code; all scores 0: code 0). The scores are scores_o.
+//   2. the chosen code: bst_o = best, the thresholds as in 1, BoostSettleWords, then the CDR's lock
+//      (a wandering loop at a closed code may have lost it), the centring, where no eye fails (bit
+//      5). The clamp flag (bit 8) restarts here: it judges the chosen code's loop, a closed eye's
+//      wander during the search judges nothing.
+//   3. the bias search: margin_scan in mode 2 (the phase item: up steps u, earlier; down steps d,
+//      later) at the present bias; u = d: done; else the bias moves by the step (16, then 8, 4, 2,
+//      1), down when u > d (the sample late of the eye's centre: a smaller bias samples earlier,
+//      cdr_vote.sv), up when u < d; BiasSettleWords (768: three lock windows of 64 votes, 256 words
+//      each, so that the lock flag comes from two windows after the move), then, the CDR locked,
+//      the next scan; not locked (the bias beyond what the crossings balance), the step counts as
+//      too far and the bias moves back by the next step without a scan. After the step of 1 (at
+//      most five scans; the bias within -31..+31) or at u = d the bias is kept (bias_o, held after
+//      DONE until the next start).
+//   4. the last centring at the final bias: the thresholds as in 1, BiasSettleWords, the CDR's
+//      lock, the centring (no eye: bit 5); then SCheck, SFreq and SDone as above.
+// The search's steps are counts of words (the scans are bounded by margin_scan's MaxSteps), so they
+// have no time-out of their own but the lock waits; a stopped reference still fails them (bit 10).
 //
 // Centring (never reads the sent symbols, only the slicers' own decisions): for the high slicer of a
 // phase, among the samples its middle slicer calls positive (+1 and +3, equally likely in PRBS7), the
@@ -66,7 +103,11 @@
 // SBand), the trial codes, the pass, the bit and the word counter (the CDR's lock, each trial code),
 // the scores and their flags (cleared in every SCentreSettle), the word's registered counts and
 // their flag (loaded at every word clock, the flag from the state), the step index (each of Calc and
-// Mid's entries) and the clamp flag (the CDR's lock). Only start_i leaves SIdle.
+// Mid's entries) and the clamp flag (the CDR's lock). Issue 15: bst_o, bias_o, scores_o (ports and
+// registers read through the port) and the scan's start pulse keep the reset; the search's state
+// (the override flag, the step, the code under measure, the best code and score, the bias step,
+// the score's index and minimum, the scan's flags, the scan mode) has none: start_i and the steps'
+// entries load it before it is read. Only start_i leaves SIdle.
 `default_nettype none
 
 module train_seq #(
@@ -85,7 +126,12 @@ module train_seq #(
   parameter int OuterGuessCodes         = 48,   // outer thresholds before centring: zero +- this
   parameter int MinLevelSepCodes        = 4,    // the two medians of a centring this far apart at least
   parameter int SatGuardCodes           = 1,    // an outer median within this of the DAC's end is unreachable
-  parameter bit CentreMid               = 1'b1
+  parameter bit CentreMid               = 1'b1,
+  // issue 15: the boost search and the bias search (see "Boost and sampling point" above)
+  parameter int BoostCodeDefault        = 2,    // bst_o from reset and at each start without CFG's override
+  parameter int BoostSettleWords        = 256,  // after a boost code is set: the CDR's move to its lock point
+  parameter int BiasSettleWords         = 768,  // after a bias step: three lock windows of 256 words
+  parameter int BiasFirstStep           = 16    // the bias search's first step (then 8, 4, 2, 1: +-31 at most)
 ) (
   input  wire        clk_i,
   input  wire        rst_ni,
@@ -96,6 +142,8 @@ module train_seq #(
   input  wire        ref_lost_i,
   input  wire        lost_i,          // the watch's loss of lock after DONE (synchronised)
   input  wire        relock_i,        // CFG[9]: a loss of lock by the watch starts a new training
+  input  wire        boost_fix_i,     // CFG[12]: the boost code fixed at boost_fix_code_i, no searches
+  input  wire [1:0]  boost_fix_code_i,// CFG[11:10]
   // band_search
   output logic       band_start_o,
   input  wire        band_done_i,
@@ -117,6 +165,16 @@ module train_seq #(
   output logic       prbs_clear_o,    // one-word pulse: the check's clear
   output logic       prbs_live_o,     // the checker reads the live decisions (loopback overridden)
   input  wire [15:0] prbs_err_i,      // its saturating count
+  // margin_scan, for the boost's eye measure and the bias search
+  output logic       scan_start_o,    // one-word pulse
+  output logic [1:0] scan_mode_o,     // 1 phase A's thresholds, 2 the phase (margin_scan.sv)
+  input  wire        scan_done_i,
+  input  wire [47:0] scan_thr_i,      // {down, up} steps of items 0..2 (A low, A middle, A high)
+  input  wire [15:0] scan_phase_i,    // {down, up} steps of the phase item
+  // the CTLE's boost and the CDR's vote bias
+  output logic [1:0] bst_o,           // to rx_logic's port bst_code (ctle bst0 bst1)
+  output logic [5:0] bias_o,          // to cdr_vote, two's complement
+  output logic [31:0] scores_o,       // the eye measure of boost codes 0..3 (byte k: code k)
   // plant controls
   output logic       lf_hold_o,
   output logic       cal_en_o,
@@ -139,13 +197,14 @@ module train_seq #(
   typedef enum logic [3:0] {
     SIdle = 4'd0, SBand = 4'd1, STrim = 4'd2, SPllWait = 4'd3, SCdr = 4'd4,
     SCentreSettle = 4'd5, SCentreCount = 4'd6, SDone = 4'd7, SFailed = 4'd8,
-    SCentreDecide = 4'd9, SCentreCalc = 4'd10, SCentreMid = 4'd11, SCheck = 4'd12, SFreq = 4'd13
+    SCentreDecide = 4'd9, SCentreCalc = 4'd10, SCentreMid = 4'd11, SCheck = 4'd12, SFreq = 4'd13,
+    SSearch = 4'd14, SScan = 4'd15
   } state_e;
   state_e state_q, state_d;
 
   localparam int ScW  = $clog2(3 * CentreWords * 8 + 1) + 1;    // a score: |4 a - p / q| <= 3 x samples
   localparam int TmoW = 9;                                      // ticks, saturating at 511
-  localparam int WcW  = $clog2(PrbsSettleWords + PrbsCheckWords + 4);
+  localparam int WcW  = $clog2(PrbsSettleWords + PrbsCheckWords + BiasSettleWords + 4);
   localparam logic [15:0] IntegMax = 16'(CdrIntegMaxLsb);
 
   logic [TmoW-1:0] tmo_q, tmo_d;   // ticks in the current step
@@ -172,6 +231,23 @@ module train_seq #(
   logic        start_trim_q, start_trim_d;
   logic        loss_q, loss_d;     // DONE left for a loss of lock or a lost reference
   logic        relock_go;          // a loss of lock by the watch with relock_i: a new training
+  // the boost search and the bias search
+  logic [1:0]  bst_q, bst_d;       // the boost code at the CTLE
+  logic signed [5:0] bias_q, bias_d;  // the CDR's vote bias
+  logic [31:0] scores_q, scores_d; // the eye measure of each code
+  logic        scan_go_q, scan_go_d;   // margin_scan's start pulse
+  logic [1:0]  scan_mode_q, scan_mode_d;
+  logic        fix_q, fix_d;       // CFG[12] at the start: the boost fixed, no search
+  logic [2:0]  tph_q, tph_d;       // what the centring is for: 0 the first, 1 a code of the search,
+                                   // 2 the chosen code, 3 a bias step (no centring), 4 the last
+  logic [1:0]  code_q, code_d;     // the code under measure
+  logic [1:0]  best_q, best_d;     // the best code so far ...
+  logic [7:0]  bestsc_q, bestsc_d; // ... and its score
+  logic [4:0]  bstep_q, bstep_d;   // the bias search's next step
+  logic [2:0]  sidx_q, sidx_d;     // SScan: the result byte in the score's minimum
+  logic [7:0]  smin_q, smin_d;     // ... the minimum so far
+  logic        sarm_q, sarm_d;     // SScan: the scan seen busy (its done flag now means this scan)
+  logic        neye_q, neye_d;     // SCentreCalc in the search: a slicer found no eye
 
   // slicer index of outer slicer j (0 A low, 1 A high, 2 B low, 3 B high): k = 2*j. Phase A samples
   // the odd unit intervals of din, phase B the even ones (offset_trim.sv, model/plant.py)
@@ -292,10 +368,27 @@ module train_seq #(
     unused_sum0 = sum[0];   // the remainder of the halving (the mean rounds up)
   end
 
+  // the thresholds as after SPllWait: every slicer at its zero, the outer ones at zero +- the guess
+  logic [63:0] thr_start;
+  always_comb begin
+    thr_start = zero_i;
+    for (int ph = 0; ph < 2; ph++) begin
+      thr_start[8*(4*ph+0) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+0) +: 8]}) - 11'(OuterGuessCodes));
+      thr_start[8*(4*ph+2) +: 8] = sat8($signed({3'd0, zero_i[8*(4*ph+2) +: 8]}) + 11'(OuterGuessCodes));
+    end
+  end
+
+  logic       code_end;     // a code of the search measured (or its centring found no eye) ...
+  logic [7:0] code_score;   // ... with this score
+  logic       bias_end;     // a bias step decided (a phase scan, or the lock lost) ...
+  logic       bias_down;    // ... toward a smaller bias (an earlier sample)
   always_comb begin
     logic keep;
     logic signed [ScW-1:0] sc;
     logic any;
+    logic [7:0] b, m, u, dn;
+    logic settled;
+    logic signed [5:0] step;
     state_d      = state_q;
     tmo_d        = (tick_i && (tmo_q != '1)) ? tmo_q + 1'b1 : tmo_q;
     pll_d        = (tick_i && (pll_q != '1)) ? pll_q + 1'b1 : pll_q;
@@ -316,9 +409,34 @@ module train_seq #(
     loss_d       = 1'b0;
     relock_go    = 1'b0;
     cidx_d       = cidx_q;
+    bst_d        = bst_q;
+    bias_d       = bias_q;
+    scores_d     = scores_q;
+    scan_go_d    = 1'b0;
+    scan_mode_d  = scan_mode_q;
+    fix_d        = fix_q;
+    tph_d        = tph_q;
+    code_d       = code_q;
+    best_d       = best_q;
+    bestsc_d     = bestsc_q;
+    bstep_d      = bstep_q;
+    sidx_d       = sidx_q;
+    smin_d       = smin_q;
+    sarm_d       = sarm_q;
+    neye_d       = neye_q;
+    code_end     = 1'b0;
+    code_score   = '0;
+    bias_end     = 1'b0;
+    bias_down    = 1'b0;
     keep   = 1'b0;
     sc     = '0;
     any    = 1'b0;
+    b      = '0;
+    m      = '0;
+    u      = scan_phase_i[7:0];
+    dn     = scan_phase_i[15:8];
+    settled = 1'b0;
+    step   = '0;
 
     unique case (state_q)
       SIdle, SFailed: ;
@@ -444,11 +562,22 @@ module train_seq #(
       SCentreCalc: begin
         // both passes done: one outer centre a word clock (the shared unit), then the eye check
         for (int k = 0; k < 8; k++) if (cu_k == 3'(k)) thr_d[8*k +: 8] = cu_code;
-        if (cu_no_eye) fail_d[5] = 1'b1;
+        // in the boost search a code without an eye scores 0 and fails nothing
+        if (tph_q == 3'd1) begin
+          neye_d = cu_no_eye | ((cidx_q != 2'd0) & neye_q);
+        end else if (cu_no_eye) begin
+          fail_d[5] = 1'b1;
+        end
         cidx_d = cidx_q + 2'd1;
         if (cidx_q == 2'd3) begin
-          if (fail_d[5]) state_d = SFailed;
-          else           state_d = SCentreMid;
+          if (tph_q == 3'd1) begin
+            if (neye_d) code_end = 1'b1;   // score 0
+            else        state_d  = SCentreMid;
+          end else if (fail_d[5]) begin
+            state_d = SFailed;
+          end else begin
+            state_d = SCentreMid;
+          end
         end
       end
       SCentreMid: begin
@@ -458,7 +587,88 @@ module train_seq #(
         cidx_d = cidx_q + 2'd1;
         if (cidx_q == 2'd3) begin
           wcnt_d  = '0;
-          state_d = SCheck;
+          if (tph_q == 3'd1 || tph_q == 3'd2) begin
+            // the eye measure of the code (phase A's thresholds), or the bias search's first scan
+            scan_go_d   = 1'b1;
+            scan_mode_d = (tph_q == 3'd1) ? 2'd1 : 2'd2;
+            sarm_d      = 1'b0;
+            sidx_d      = '0;
+            smin_d      = 8'hFF;
+            state_d     = SScan;
+          end else if (tph_q == 3'd0 && !fix_q) begin
+            // the boost search, from code 0
+            code_d   = 2'd0;
+            bst_d    = 2'd0;
+            best_d   = 2'd0;
+            bestsc_d = '0;
+            scores_d = '0;
+            tph_d    = 3'd1;
+            thr_d    = thr_start;
+            tmo_d    = '0;
+            state_d  = SSearch;
+          end else begin
+            state_d = SCheck;
+          end
+        end
+      end
+      SSearch: begin
+        // a boost code or a bias set: settle, then (the chosen code, the last step) the CDR's lock
+        settled = (tph_q >= 3'd3) ? (wcnt_q >= WcW'(BiasSettleWords - 1)) : (wcnt_q >= WcW'(BoostSettleWords - 1));
+        if (!settled) wcnt_d = wcnt_q + 1'b1;
+        if (settled) begin
+          if (tph_q == 3'd3) begin
+            if (cdr_locked_i) begin
+              scan_go_d   = 1'b1;
+              scan_mode_d = 2'd2;
+              sarm_d      = 1'b0;
+              state_d     = SScan;
+            end else begin
+              // the biased loop did not balance: the step went too far, back toward 0
+              bias_end  = 1'b1;
+              bias_down = (bias_q > 0);
+            end
+          end else if ((tph_q == 3'd1) || cdr_locked_i) begin
+            tmo_d    = '0;
+            pass_d   = 1'b0;
+            bit_d    = 3'd7;
+            wcnt_d   = '0;
+            sres_d   = '0;
+            strial_d = {4{8'h80}};
+            state_d  = SCentreSettle;
+          end else if (tmo_q >= TmoW'(CdrTimeoutTicks)) begin
+            fail_d[4] = 1'b1;
+            state_d   = SFailed;
+          end
+        end
+      end
+      SScan: begin
+        // margin_scan runs (the checker on the live decisions); its done flag counts once it was busy
+        if (!scan_done_i) sarm_d = 1'b1;
+        if (sarm_q && scan_done_i) begin
+          if (tph_q == 3'd1) begin
+            // score = the least of the six results, one a word clock
+            b      = scan_thr_i[8*sidx_q +: 8];
+            m      = (b < smin_q) ? b : smin_q;
+            smin_d = m;
+            sidx_d = sidx_q + 3'd1;
+            if (sidx_q == 3'd5) begin
+              code_end   = 1'b1;
+              code_score = m;
+            end
+          end else begin
+            // the phase scan: up steps u (earlier), down steps d (later); u > d: the sample is
+            // late of the eye's centre, so a smaller bias (an earlier sample)
+            if (u == dn) begin
+              tph_d   = 3'd4;
+              thr_d   = thr_start;
+              wcnt_d  = '0;
+              tmo_d   = '0;
+              state_d = SSearch;
+            end else begin
+              bias_end  = 1'b1;
+              bias_down = (u > dn);
+            end
+          end
         end
       end
       SCheck: begin
@@ -485,6 +695,38 @@ module train_seq #(
       default: state_d = SIdle;
     endcase
 
+    // a code of the boost search measured: keep its score, then the next code, or the best one
+    if (code_end) begin
+      scores_d[8*code_q +: 8] = code_score;
+      if (code_score > bestsc_q) begin      // a tie keeps the lower code
+        best_d   = code_q;
+        bestsc_d = code_score;
+      end
+      thr_d  = thr_start;
+      wcnt_d = '0;
+      tmo_d  = '0;
+      state_d = SSearch;
+      if (code_q != 2'd3) begin
+        code_d = code_q + 2'd1;
+        bst_d  = code_q + 2'd1;
+      end else begin
+        bst_d   = best_d;
+        tph_d   = 3'd2;
+        clamp_d = 1'b0;     // the clamp check runs on the chosen code (a closed eye may wander)
+      end
+    end
+    // a bias step decided: the next step, or after the last one the last centring
+    if (bias_end) begin
+      step    = 6'($signed({1'b0, bstep_q}));
+      bias_d  = bias_down ? bias_q - step : bias_q + step;
+      bstep_d = bstep_q >> 1;
+      tph_d   = (bstep_q == 5'd1) ? 3'd4 : 3'd3;
+      if (bstep_q == 5'd1) thr_d = thr_start;
+      wcnt_d  = '0;
+      tmo_d   = '0;
+      state_d = SSearch;
+    end
+
     // from the CDR's lock to the check's end: the integral at either clamp
     if ((state_q != SIdle) && (state_q != SBand) && (state_q != STrim) && (state_q != SPllWait)
         && (state_q != SCdr) && ((cdr_integ_i == IntegMax) || (cdr_integ_i == -IntegMax)))
@@ -503,6 +745,11 @@ module train_seq #(
       tmo_d        = '0;
       fail_d       = '0;
       thr_d        = {8{8'h80}};
+      fix_d        = boost_fix_i;
+      bst_d        = boost_fix_i ? boost_fix_code_i : 2'(BoostCodeDefault);
+      bias_d       = '0;
+      bstep_d      = 5'(BiasFirstStep);
+      tph_d        = 3'd0;
     end
   end
 
@@ -519,6 +766,10 @@ module train_seq #(
       start_band_q <= 1'b0;
       start_trim_q <= 1'b0;
       loss_q       <= 1'b0;
+      bst_q        <= 2'(BoostCodeDefault);
+      bias_q       <= '0;
+      scores_q     <= '0;
+      scan_go_q    <= 1'b0;
     end else begin
       state_q      <= state_d;
       fail_q       <= fail_d;
@@ -526,10 +777,14 @@ module train_seq #(
       sres_q       <= sres_d;
       t75_q        <= t75_d;
       check_q      <= check_d;
-      live_q       <= (state_d == SCheck);
+      live_q       <= (state_d == SCheck) || (state_d == SScan);
       start_band_q <= start_band_d;
       start_trim_q <= start_trim_d;
       loss_q       <= loss_d;
+      bst_q        <= bst_d;
+      bias_q       <= bias_d;
+      scores_q     <= scores_d;
+      scan_go_q    <= scan_go_d;
     end
   end
 
@@ -547,6 +802,17 @@ module train_seq #(
     score_q  <= score_d;
     any_q    <= any_d;
     cidx_q   <= cidx_d;
+    scan_mode_q <= scan_mode_d;
+    fix_q    <= fix_d;
+    tph_q    <= tph_d;
+    code_q   <= code_d;
+    best_q   <= best_d;
+    bestsc_q <= bestsc_d;
+    bstep_q  <= bstep_d;
+    sidx_q   <= sidx_d;
+    smin_q   <= smin_d;
+    sarm_q   <= sarm_d;
+    neye_q   <= neye_d;
   end
 
   // thresholds to the DACs: the trim's trial codes while trimming; the centring's trial codes on the
@@ -567,7 +833,8 @@ module train_seq #(
   assign prbs_live_o   = live_q;
   assign cdr_en_o     = (state_q == SCdr) || (state_q == SCentreSettle) || (state_q == SCentreCount)
                      || (state_q == SCentreDecide) || (state_q == SCentreCalc) || (state_q == SCentreMid)
-                     || (state_q == SCheck) || (state_q == SFreq) || (state_q == SDone);
+                     || (state_q == SCheck) || (state_q == SFreq) || (state_q == SDone)
+                     || (state_q == SSearch) || (state_q == SScan);
   assign lf_hold_o    = (state_q == SBand);
   assign cal_en_o     = (state_q == STrim);
   assign state_o      = state_q;
@@ -576,6 +843,11 @@ module train_seq #(
   assign loss_o       = loss_q;
   assign locked_o     = (state_q == SDone) && cdr_locked_i;
   assign levels_o  = {sres_q, t75_q};
+  assign bst_o        = bst_q;
+  assign bias_o       = bias_q;
+  assign scores_o     = scores_q;
+  assign scan_start_o = scan_go_q;
+  assign scan_mode_o  = scan_mode_q;
 endmodule
 
 `default_nettype wire
