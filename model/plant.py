@@ -49,6 +49,16 @@ threshold gain its input common mode: the plant carries the law measured at each
 slicer with its thr_dac at the corner's supply, temperature and front-end common mode) rather
 than a DAC referenced to a supply-independent voltage; that choice and its reasons are the
 datasheet's (The model, "Thresholds over supply and temperature").
+Boost (issue 15): cycle(..., boost_code=k) plays the table of Pulse(blocks, boost_code=k) (model/pulse.py:
+the front end's pulse at the CTLE's boost code k, front_end.boosts, with its compression [S]); the
+tables of every code the record holds (model/pulse.py boost_codes) are built once, in __init__; a code
+the record lacks raises ValueError. boost_code None plays the record's top-level pulse (the one at
+front_end.boost_code, or a record's only pulse when it holds no boost codes). With a drift record,
+whose nodes' pulses are all at front_end.boost_code, another code's table moves with the supply and
+temperature by the same difference as the record's own code's table [B]:
+    table_k(vdd, temp) = table_k(record's point) + (table_top(vdd, temp) - table_top(record's point))  [K]
+Margin and the sampling phase of state (margin_reset, sampling_phase_s) keep the top-level pulse's
+lock point t_lock_s whatever the code.
 Margin (margin_reset, margin_min_v): while tracking, each data decision's noiseless one-sided
 distance v + offset_k - thr_k (the sampled symbol's level above threshold k) or thr_k - v - offset_k
 (below), the symbol n = round((t - t_tx0 - t_lock) / UI) of the plant's own stream; the least is
@@ -64,7 +74,7 @@ import numpy as np
 
 from model.blocks import ROTATOR_CODES, validate
 from model.cdr import F_REF_HZ, PRBS_PERIOD, TABLE_POINTS_PER_UI, ring_fine_table, rotator_lead_s, tx_pam4
-from model.pulse import Pulse, lock_time_s, periodic_waveform
+from model.pulse import Pulse, boost_codes, lock_time_s, periodic_waveform
 
 SUBSTEPS = 4                 # PLL steps a 2 GHz cycle (125 ps each, against a 69 MHz crossover)
 LOCK_BAND_S = 5e-12          # |tau| under this ...
@@ -188,6 +198,12 @@ class Plant:
         self._table = base_table.tolist()
         self._table.append(self._table[0])                         # wrap point for interpolation
         self._table_n = PRBS_PERIOD * TABLE_POINTS_PER_UI
+        # the boost codes' tables (module docstring, Boost), each built once
+        self.boost_codes = boost_codes(blocks)
+        self._boost_base = {k: periodic_waveform(Pulse(blocks, boost_code=k), levels, TABLE_POINTS_PER_UI)
+                            for k in self.boost_codes}
+        self._boost_tables = {k: t.tolist() + [float(t[0])] for k, t in self._boost_base.items()}
+        self._base_table = base_table
         self._points_per_s = TABLE_POINTS_PER_UI / self.ui_s
         self.t_lock_s = lock_time_s(pulse)
         self._t_tx0_s = float(self._rng.uniform(0.0, self.ui_s))  # launch of the stream's symbol 0
@@ -270,6 +286,10 @@ class Plant:
         table = sum(wi * t for wi, t in zip(w, self._node_tables) if wi != 0.0)
         self._table = table.tolist()
         self._table.append(self._table[0])
+        moved = table - self._base_table                            # K: the record's code's move
+        for k, base in self._boost_base.items():
+            t = base + moved
+            self._boost_tables[k] = t.tolist() + [float(t[0])]
         self._thr_step = sum(wi * x for wi, x in zip(w, self._node_step))
         self._thr_offset = sum(wi * x for wi, x in zip(w, self._node_offset))
         self._thr_key = None                                       # thresholds recomputed in [D]
@@ -315,15 +335,17 @@ class Plant:
             self._thr_v = [self._thr_offset + (c - THR_ZERO_CODE) * self._thr_step for c in codes]   # D
         return self._thr_v
 
-    def _v_at(self, t_s):
-        """The slicer input at time t_s (periodic table, linear between points) [S]."""
+    def _v_at(self, t_s, table=None):
+        """The slicer input at time t_s (periodic table, linear between points) [S]; table: a boost
+        code's (cycle), the top-level pulse's by default."""
         if self._sj_amp_s:
             t_s -= self._sj_amp_s * math.sin(self._sj_w * t_s)
         x = (t_s - self._t_tx0_s) * self._points_per_s
         i = math.floor(x)
         w = x - i
         i %= self._table_n
-        table = self._table
+        if table is None:
+            table = self._table
         return table[i] + (table[i + 1] - table[i]) * w
 
     def _noise_cycle(self):
@@ -336,8 +358,17 @@ class Plant:
         return self._noise[k:k + 8]
 
     # ------------------------------------------------------------------------------------ cycle
-    def cycle(self, phase_code, band_code, thr_codes, cal_en, lf_hold):
-        """One 2 GHz cycle: returns din (16 bits, din[4u+s]) and advances the clock and the loop."""
+    def cycle(self, phase_code, band_code, thr_codes, cal_en, lf_hold, boost_code=None):
+        """One 2 GHz cycle: returns din (16 bits, din[4u+s]) and advances the clock and the loop.
+        boost_code: the CTLE's boost code (module docstring, Boost); None, the top-level pulse."""
+        if boost_code is None:
+            table = self._table
+        else:
+            ok = isinstance(boost_code, numbers.Integral) and not isinstance(boost_code, bool)
+            table = self._boost_tables.get(int(boost_code)) if ok else None
+            if table is None:
+                raise ValueError(f"boost_code {boost_code!r}: the blocks record holds pulses at codes "
+                                 f"{self.boost_codes} only")
         if not isinstance(phase_code, numbers.Integral) or not 0 <= phase_code < ROTATOR_CODES:
             raise ValueError(f"phase_code {phase_code!r} is not a code 0..255")
         phase_code = int(phase_code)
@@ -357,8 +388,8 @@ class Plant:
             if cal_en:
                 v_d = v_e = 0.0
             else:
-                v_d = self._v_at(t_d)
-                v_e = self._v_at(t_d + quarter)
+                v_d = self._v_at(t_d, table)
+                v_e = self._v_at(t_d + quarter, table)
             if self._margin_on and not cal_en:
                 self._track_margin(t_d, v_d, thr, offs, base)
             v_d += noise[2 * u]

@@ -1,8 +1,9 @@
 """The logic bench's harness: rx_logic (through tb/tb_top.sv) closed around a plant.
 
 A word clock at a time (four 2 GHz cycles), the harness reads the plant controls from rx_logic
-(phase_code, band_code, thr_code, cal_en, lf_hold), calls plant.cycle() once per 2 GHz cycle with
-them, and hands tb_top the four din values and the four clk_2g periods the plant made (each period
+(phase_code, band_code, thr_code, cal_en, lf_hold, bst_code), calls plant.cycle() once per 2 GHz cycle
+with them (bst_code as boost_code when the plant's record holds boost codes, model/plant.py; a plant
+without them holds one pulse, measured at BOOST_RECORD_CODE, and any other bst_code is a ValueError), and hands tb_top the four din values and the four clk_2g periods the plant made (each period
 split in equal halves, edges rounded to the 1 ps step with the rounding carried). ref_clk is a
 free-running 1 GHz * (1 + ppm 1e-6) clock in tb_top (benches/parts/refclk.py's law); stop_ref()
 holds it. idle() stops the oscillator: no clk_2g edge while simulated time (and ref_clk) runs on.
@@ -30,14 +31,21 @@ REG_FAIL2 = 0x1D
 REG_LOSS, REG_WATCH, REG_WATCHL = 0x1E, 0x1F, 0x20   # issue 21: the sticky loss of lock and its count;
                                                      # the watch's last short count, its last long count
                                                      # less 4096 (two's complement)
+REG_BOOST, REG_SCORE01, REG_SCORE23, REG_BIAS = 0x21, 0x22, 0x23, 0x24   # issue 15: the boost code, the
+                                                     # search's scores (code k in byte k), the vote bias
 CFG_LOOPBACK, CFG_RELOCK = 0x100, 0x200
+CFG_BOOST_FIX = 0x1000             # CFG[12]: the boost fixed at CFG[11:10], no boost or bias search
+CFG_BOOST_SHIFT = 10
+BOOST_RECORD_CODE = 2              # the boost code of a record without boost codes (every record before
+                                   # issue 15: benches/blocks/common.py BOOST_DEFAULT_CODE), rx_logic's
+                                   # bst_code from reset and train_seq's BoostCodeDefault
 CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
 ID_VALUE = 0x5034
 # train_seq states (rtl/train_seq.sv)
 (S_IDLE, S_BAND, S_TRIM, S_PLLWAIT, S_CDR, S_CSETTLE, S_CCOUNT, S_DONE, S_FAILED,
- S_CDECIDE, S_CCALC, S_CMID, S_CHECK, S_FREQ) = range(14)
+ S_CDECIDE, S_CCALC, S_CMID, S_CHECK, S_FREQ, S_SEARCH, S_SCAN) = range(16)
 STATE_NAMES = ["idle", "band", "trim", "pll_wait", "cdr", "centre", "centre", "done", "failed",
-               "centre", "centre", "centre", "check", "freq"]
+               "centre", "centre", "centre", "check", "freq", "search", "scan"]
 # train_seq fail bits: FAIL[7:0] holds bits 0..7, FAIL2[3:0] bits 8..11 (read_fail joins them)
 F_BAND_TIMEOUT, F_BAND_STEP_TIMEOUT, F_TRIM_FAIL, F_TRIM_TIMEOUT = 1, 2, 4, 8
 F_CDR_TIMEOUT, F_CENTRE_FAIL, F_CENTRE_TIMEOUT = 16, 32, 64
@@ -110,6 +118,8 @@ class Harness:
         self.max_clk_2g_hz = 0.0        # the fastest clk_2g the plant delivered since setup()
         self.max_clk_2g_at = None       # ... the word, band, lf_hold, cal_en and vctl then
         self.max_clk_2g_hold_hz = 0.0   # the fastest with lf_hold high (the band search)
+        self.bst = BOOST_RECORD_CODE    # bst_code at the last word
+        self.plant_boosts = list(getattr(plant, "boost_codes", None) or [])
 
     async def setup(self):
         """Inputs to defined values, ref_clk running, reset asserted (released by reset())."""
@@ -134,6 +144,7 @@ class Harness:
         band = (v >> 72) & 0x1F
         cal = (v >> 77) & 1
         hold = (v >> 78) & 1
+        self.bst = (v >> 79) & 3
         return phase, band, thr, cal, hold
 
     async def run(self, words, until=None):
@@ -146,6 +157,10 @@ class Harness:
             self.started = True
             phase, band, thr, cal, hold = self._controls()
             self.ctl = (phase, band, thr, cal, hold)
+            bst = self.bst
+            if not self.plant_boosts and bst != BOOST_RECORD_CODE:
+                raise ValueError(f"bst_code {bst}: the plant's record holds one pulse, at boost code "
+                                 f"{BOOST_RECORD_CODE}, and no boost codes")
             if self.port_addr == REG_STATUS and self.words - self.port_since >= 2:
                 self.status = int(d.reg_rdata.value)
             # register port: a pending write for exactly one word clock
@@ -162,7 +177,10 @@ class Harness:
             packed = 0
             durs = 0
             for i in range(4):
-                din = plant.cycle(phase, band, thr, cal, hold)
+                if self.plant_boosts:
+                    din = plant.cycle(phase, band, thr, cal, hold, boost_code=bst)
+                else:
+                    din = plant.cycle(phase, band, thr, cal, hold)
                 period_s = plant.clk_2g_period_s
                 if 1.0 / period_s > self.max_clk_2g_hz:
                     self.max_clk_2g_hz = 1.0 / period_s
@@ -222,7 +240,7 @@ class Harness:
         phase, band, thr, cal, hold = self.ctl
         st = self.plant.state
         return {"word": self.words, "band": band, "phase_code": phase, "thr_code": list(thr),
-                "cal_en": cal, "lf_hold": hold, "train_state": (self.status >> 4) & 0xF,
+                "cal_en": cal, "lf_hold": hold, "bst_code": self.bst, "train_state": (self.status >> 4) & 0xF,
                 "vctl_v": float(st["vctl_v"]) if "vctl_v" in st else None}
 
     async def reset(self, words=4):

@@ -84,9 +84,15 @@ CASES = [
     ("lol_pull_followed", "lol_pull_followed", {"ppm": -100.0, "reach_fraction": 0.5, "ramp_words": 1000,
                                                 "hold_words": 15800}),
     ("lol_small_beat", "lol_small_beat", {"ppm": 100.0, "short_pct": 0.1, "ramp_words": 2000}),
+    # issue 15: the boost search and the bias search on records with the four boost codes
+    # (tests/cases/make_boost_cases.py): a short host channel, the bench channel, the longest
+    ("boost_ch2db", "boost_train", {"name": "boost_ch2db", "ppm": 100.0, "expect_codes": [0, 1]}),
+    ("boost_bench", "boost_train", {"name": "boost_bench", "ppm": -100.0, "expect_codes": [2, 3]}),
+    ("boost_ch10db", "boost_train", {"name": "boost_ch10db", "ppm": 100.0, "expect_codes": [2, 3]}),
 ]
 # cases that run on their own blocks file in place of --blocks (model plant only)
 CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
+CASE_BLOCKS.update({f"boost_{ch}": ROOT / "tests" / "cases" / f"blocks_tt_boosts_{ch}.json" for ch in ("ch2db", "bench", "ch10db")})
 
 
 class BenchError(Exception):

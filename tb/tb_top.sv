@@ -9,7 +9,7 @@
 // plant's ppm), its edges rounded to the 1 ps time step with the rounding error carried (no drift).
 // ref_stop high holds it (the reference stopped at the logic's pin) until ref_stop falls again.
 // The oscillator stopped: the bench plays no batch (clk_2g holds) while simulated time runs on.
-// ctl packs the plant controls for one read a word: {lf_hold, cal_en, band_code, phase_code, thr_code}.
+// ctl packs the plant controls for one read a word: {bst_code, lf_hold, cal_en, band_code, phase_code, thr_code}.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -37,13 +37,15 @@ module tb_top;
   wire         lf_hold;
   wire [15:0]  reg_rdata;
   wire         lol;
-  wire [78:0]  ctl = {lf_hold, cal_en, band_code, phase_code, thr_code};
+  wire [1:0]   bst_code;
+  wire [80:0]  ctl = {bst_code, lf_hold, cal_en, band_code, phase_code, thr_code};
 
   rx_logic dut (
     .clk_2g(clk_2g), .ref_clk(ref_clk), .rst_n(rst_n), .din(din),
     .word(word), .word_clk(word_clk), .phase_code(phase_code), .band_code(band_code),
     .thr_code(thr_code), .cal_en(cal_en), .lf_hold(lf_hold),
-    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata), .lol(lol)
+    .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata), .lol(lol),
+    .bst_code(bst_code)
   );
 
   integer i;

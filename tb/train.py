@@ -13,8 +13,13 @@ model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
   register), errors_after_lock (PRBS checker count over check_words word clocks after lock, or over
   the drift ramp), bits_checked_after_lock, phase_code_end, thr_code_end, vctl_v_end,
   zero_codes (offset_trim's 8 zero codes, the ZERO registers read at the very end), registers
-  ({band_code, phase_code, thr_code}: the BAND, PHASE and THR0..3 registers read through the register
-  port at the lock, just before band_code ... and plant_state are sampled), plant_state,
+  ({band_code, phase_code, thr_code, boost_code, boost_scores, vote_bias}: the BAND, PHASE, THR0..3,
+  BOOST, SCORE01..23 and BIAS registers read through the register port at the lock, just before
+  band_code ... and plant_state are sampled), plant_state,
+  boost_search (whether the boost and bias searches ran: boost_search, or by default when the
+  record holds the pulse at more than one boost code; else CFG's override fixed code 2, the
+  training of a record before issue 15), boost_code (the port bst_code at the lock), boost_scores
+  (the search's four scores, 0 without it), vote_bias (the CDR's vote bias, 0 without the search),
   trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
   lf_hold, train_state, vctl_v), cpu_s, run_dir.
 drift: None, a leg {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}, or a tour
@@ -59,7 +64,7 @@ def legs_of(drift):
 
 
 def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=100000,
-                   check_words=1000, seed="model_default", offsets_v=None, trace_every=64):
+                   check_words=1000, seed="model_default", offsets_v=None, trace_every=64, boost_search=None):
     """Whole training of rx_logic on model.plant; see the module docstring."""
     blocks_json_path = pathlib.Path(blocks_json_path)
     if not blocks_json_path.is_file():
@@ -89,7 +94,7 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
     runner = run_logic.build(out)
     args = {"ppm": float(ppm), "max_word_clocks": max_word_clocks,
             "check_words": check_words, "seed": seed, "trace_every": trace_every, "drift": drift,
-            "offsets_v": offsets_v}
+            "offsets_v": offsets_v, "boost_search": None if boost_search is None else bool(boost_search)}
     job = out / "train_job"
     if job.exists():
         shutil.rmtree(job)

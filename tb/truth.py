@@ -181,24 +181,27 @@ def phase_error_codes(plant, blocks):
     return None
 
 
-def _model_samples(plant, blocks, shift_s=0.0):
+def _model_samples(plant, blocks, shift_s=0.0, boost_code=None):
     """(levels, samples_v) of one PRBS7 period of the plant's own pattern, sampled at the plant's
-    present sampling phase plus shift_s (noise-free superposition, model/pulse.py [S])."""
+    present sampling phase plus shift_s (noise-free superposition, model/pulse.py [S]); boost_code:
+    the pulse at that CTLE boost code (model/pulse.py Pulse), the record's top-level one by default
+    (the plant's sampling phase is against the top-level pulse's lock point at every code)."""
     import numpy as np  # noqa: PLC0415
     sys.path.insert(0, str(ROOT))
     from model.pulse import Pulse, lock_time_s  # noqa: PLC0415
     from model.cdr import tx_pam4  # noqa: PLC0415
-    pulse = Pulse(blocks)
-    t_s = lock_time_s(pulse) + float(plant.state["sampling_phase_s"]) + shift_s
+    t_s = lock_time_s(Pulse(blocks)) + float(plant.state["sampling_phase_s"]) + shift_s
+    pulse = Pulse(blocks, boost_code=boost_code)
     levels = np.asarray(tx_pam4.symbols(getattr(plant, "prbs_seed", "lane_default"), 127), float)
     h0, h = pulse.cursors([t_s])
     k = pulse.tap_range([t_s])
     taps = pulse.p(t_s + k * pulse.ui_s)              # p(t_s + j UI) for j in k
     m = np.arange(127)
     v = np.full(127, pulse.dc_v)
+    x = np.zeros(127)
     for j, pj in zip(k, taps):
-        v += levels[(m - j) % 127] * pj               # symbol m - j launched j UI earlier [S]
-    return levels, v
+        x += levels[(m - j) % 127] * pj               # symbol m - j launched j UI earlier [S]
+    return levels, v + pulse.g(x)                     # the CTLE's compression [S] (0 for a linear record)
 
 
 def _stub_samples(plant, shift_s=0.0):
@@ -209,10 +212,11 @@ def _stub_samples(plant, shift_s=0.0):
     return lv, plant.unit_v * (lv * (1 - abs(f)) + nxt * abs(f)) + plant.dc_v
 
 
-def eye_samples(plant, blocks, shift_s=0.0):
-    """(levels, samples_v) at the present sampling phase (+ shift_s: later) on the plant's pattern."""
+def eye_samples(plant, blocks, shift_s=0.0, boost_code=None):
+    """(levels, samples_v) at the present sampling phase (+ shift_s: later) on the plant's pattern
+    (boost_code: the pulse at that code, model plant only)."""
     if "sampling_phase_s" in plant.state:
-        return _model_samples(plant, blocks, shift_s)
+        return _model_samples(plant, blocks, shift_s, boost_code)
     return _stub_samples(plant, shift_s)
 
 
@@ -233,10 +237,10 @@ def thresholds_expect(plant, blocks, shift_s=0.0):
     return out
 
 
-def _errors_at(plant, blocks, thr, shift_s=0.0, dthr=None):
+def _errors_at(plant, blocks, thr, shift_s=0.0, dthr=None, boost_code=None):
     """True when any sample of the pattern is on the wrong side of a data threshold of either phase."""
     import numpy as np  # noqa: PLC0415
-    levels, v = eye_samples(plant, blocks, shift_s)
+    levels, v = eye_samples(plant, blocks, shift_s, boost_code)
     step = blocks["slicer"]["thr_v_per_code"]
     off = blocks["slicer"]["thr_offset_v"]
     offs = slicer_offsets_v(plant)
@@ -267,24 +271,26 @@ def mean_phase_shift_s(plant, phases_s):
     return sum(phases_s) / len(phases_s) - sampling_phase_s(plant)
 
 
-def margins_expect(plant, blocks, thr, max_steps=64, shift_s=0.0):
+def margins_expect(plant, blocks, thr, max_steps=64, shift_s=0.0, boost_code=None, phase_only=False):
     """(up, down) steps without an error for the 6 data thresholds (k = 0, 1, 2, 4, 5, 6) and the
     phase, noise-free on the plant's pattern at the present sampling phase. A phase step of +1 code
-    samples a code earlier (the rotator's lead grows with the code)."""
+    samples a code earlier (the rotator's lead grows with the code). boost_code: the pulse at that
+    code (model plant); phase_only: the phase's pair alone (a list of one)."""
     out = []
-    for k in (0, 1, 2, 4, 5, 6):
+    for k in (() if phase_only else (0, 1, 2, 4, 5, 6)):
         pair = []
         for sign in (1, -1):
             m = 0
             while m < max_steps and 0 <= thr[k] + sign * (m + 1) <= 255 and \
-                    not _errors_at(plant, blocks, thr, shift_s=shift_s, dthr={k: sign * (m + 1)}):
+                    not _errors_at(plant, blocks, thr, shift_s=shift_s, dthr={k: sign * (m + 1)}, boost_code=boost_code):
                 m += 1
             pair.append(m)
         out.append(tuple(pair))
     pair = []
     for sign in (1, -1):
         m = 0
-        while m < max_steps and not _errors_at(plant, blocks, thr, shift_s=shift_s - sign * (m + 1) * code_s(plant)):
+        while m < max_steps and not _errors_at(plant, blocks, thr, shift_s=shift_s - sign * (m + 1) * code_s(plant),
+                                               boost_code=boost_code):
             m += 1
         pair.append(m)
     out.append(tuple(pair))

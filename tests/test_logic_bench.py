@@ -110,3 +110,19 @@ def test_issue21_cases_name_the_old_rtl():
     for name in ["lol_pull_beyond_reach", "lol_ref_stopped", "lol_pull_followed", "lol_small_beat", "osc_stopped"]:
         assert name in cases, name
         assert "5b65615" in docs[name] and "build/dev/" in docs[name] and "RESULT_OLD" not in docs[name], name
+
+
+def test_boost_default_code_is_one_number():
+    """Guards issue 15's default boost code: rx_logic's bst_code from reset, train_seq's
+    BoostCodeDefault (each start without CFG's override), the bench's BOOST_RECORD_CODE (the code of
+    a record without boost codes) and the decks' BOOST_DEFAULT_CODE (benches/blocks/common.py, the
+    code every block was measured at) must be one code, or a record measured at one code would be
+    played at another."""
+    import re  # noqa: PLC0415
+    sys.path.insert(0, str(ROOT / "tb"))
+    import bench  # noqa: PLC0415
+    seq = _sv_int("train_seq.sv", r"parameter int BoostCodeDefault\s*=\s*(\d+)")
+    top = int(re.search(r"bst_q\s*<=\s*2'd(\d)", (ROOT / "rtl" / "rx_logic.sv").read_text()).group(1))
+    common = int(re.search(r"^BOOST_DEFAULT_CODE\s*=\s*(\d+)", (ROOT / "benches" / "blocks" / "common.py").read_text(),
+                           flags=re.M).group(1))
+    assert seq == top == bench.BOOST_RECORD_CODE == common

@@ -276,3 +276,70 @@ def test_margin_tracks_the_least_noiseless_distance(blocks):
     plant.margin_reset(tracking=False)
     plant.cycle(code, band, thr, 0, 0)
     assert plant.margin_min_v is None
+
+
+# ------------------------------------------------------------------ issue 15: the boost codes
+def _boost_record(blocks):
+    """The example with boost codes: its pulse at code 2 (top level), made-up pulses at codes 1 and 3
+    (the top-level pulse scaled by 0.8 and shifted, and scaled by 1.2), linear."""
+    fe = blocks["front_end"]
+    p = fe["pulse_v"]
+    fe["boost_code"] = 2
+    fe["compress_per_v2"] = 0.0
+    fe["boosts"] = [{"boost_code": 1, "t0_s": fe["t0_s"] + 5e-12, "pulse_v": [0.8 * x for x in p], "dc_v": fe["dc_v"],
+                     "fit_rms_v": fe["fit_rms_v"], "compress_per_v2": 0.0},
+                    {"boost_code": 3, "t0_s": fe["t0_s"], "pulse_v": [1.2 * x for x in p], "dc_v": 2 * fe["dc_v"],
+                     "fit_rms_v": fe["fit_rms_v"], "compress_per_v2": 0.0}]
+    return blocks
+
+
+def _top_at(blocks, code):
+    """The record with the pulse of boost code `code` as its top-level pulse, without boosts."""
+    from model.pulse import boost_record
+    rec = boost_record(blocks, code)
+    fe = {k: v for k, v in blocks["front_end"].items() if k not in ("boosts", "boost_code", "compress_per_v2")}
+    fe.update({k: rec[k] for k in ("t0_s", "pulse_v", "dc_v")})
+    return {**blocks, "front_end": fe}
+
+
+def test_boost_code_plays_that_codes_pulse(blocks):
+    """Guards the plant's boost codes (module docstring, Boost): cycle(..., boost_code=k) decides on
+    Pulse(blocks, k)'s waveform: the same din, cycle for cycle, as a plant whose only pulse is code
+    k's (same seeds); boost_code None plays the top-level pulse (code 2)."""
+    rec = _boost_record(quiet(blocks))
+    assert Plant(rec, seed=5).boost_codes == [1, 2, 3]
+    for code in (1, 3, None):
+        a = Plant(rec, seed=5)
+        b = Plant(_top_at(rec, 2 if code is None else code), seed=5)
+        thr = [100, 128, 156, 128, 100, 128, 156, 128]
+        got = [a.cycle(k % 256, 11, thr, 0, 0, boost_code=code) for k in range(300)]
+        want = [b.cycle(k % 256, 11, thr, 0, 0) for k in range(300)]
+        assert got == want, code
+
+
+def test_boost_code_the_record_lacks_fails(blocks):
+    """A code the record holds no pulse for raises ValueError (code 0 of the boost record; any code
+    of a record without boost codes), never a silent fall back to another code's pulse."""
+    plant = Plant(_boost_record(quiet(blocks)), seed=5)
+    with pytest.raises(ValueError, match="boost_code 0"):
+        plant.cycle(0, 11, [128] * 8, 0, 0, boost_code=0)
+    with pytest.raises(ValueError, match="boost_code"):
+        Plant(quiet(json.loads(EXAMPLE.read_text())), seed=5).cycle(0, 11, [128] * 8, 0, 0, boost_code=2)
+
+
+def test_boost_tables_follow_the_drift_record(blocks):
+    """Guards [K]: with a drift record (its nodes' pulses at front_end.boost_code) another code's table
+    moves by the record's own code's difference: table_k(corner) - table_k(point) equals
+    table_top(corner) - table_top(point), and at the record's point every code's table is its own."""
+    import numpy as np
+    rec = _drift_record(_boost_record(blocks), base_inside=True)
+    plant = Plant(rec, seed=3)
+    base = {k: np.array(plant._boost_tables[k]) for k in plant.boost_codes}
+    top0 = np.array(plant._table)
+    point = rec["drift"]["points"][2]
+    plant.set_conditions(vdd_v=point["vdd_v"], temp_c=point["temp_c"])
+    moved = np.array(plant._table) - top0
+    assert np.abs(moved).max() > 1e-4
+    for k in plant.boost_codes:
+        assert np.allclose(np.array(plant._boost_tables[k]) - base[k], moved, rtol=0, atol=1e-12), k
+    assert np.allclose(plant._boost_tables[2], plant._table, rtol=0, atol=1e-12)
