@@ -4,14 +4,17 @@ Synthesisable SystemVerilog, one module a file named as the file, `` `default_ne
 Top `rx_logic` (rx_logic.sv), ports as the blocks page ("Logic"), and one more: `lol` (loss of
 lock), a ref_clk register, since a stopped oscillator stops every word_clk register, the register
 port included, ORed since issue 21 with the word_clk register of the lost reference, since a stopped
-reference stops every ref_clk register (below, "Clock domains and reset").
+reference stops every ref_clk register (below, "Clock domains and reset"); and since issue 15
+`bst_code[1:0]`, the CTLE's boost code (circuits/ctle.sp ports bst0 = bst_code[0], bst1 = bst_code[1]), a
+word_clk register like the other plant controls, 2 from reset, set by the training's boost search (below)
+or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 
 | module | file | what |
 |---|---|---|
 | `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
 | `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4 |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
-| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator, lock detect |
+| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator, lock detect; since issue 15 a signed vote bias (the window's sum starts at it) |
 | `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag, the watch after DONE (the oscillator counted in back-to-back windows of 4096 and of 32,768 reference cycles: a loss of lock) |
 | `band_search` | band_search.sv | with lf_hold high, from the slowest band (31) toward faster ones: the band nearest 2 x ref; after the CDR's lock, the frequency check (the oscillator within +-2 counts of 1024 against the reference) |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
@@ -19,7 +22,7 @@ reference stops every ref_clk register (below, "Clock domains and reset").
 | `prbs7_gen` | prbs7_gen.sv | PRBS7 x^7 + x^6 + 1, 32 bits a word in the decoded-word format (loopback self-test) |
 | `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (cdr_vote's crossing counts, prbs7_check's mismatches) |
 | `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; a dead link (seven zeros in a row, or any stuck level) counts as errors; saturating error count |
-| `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way |
+| `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way; modes for the training (phase A's thresholds only, the phase only) |
 | `rx_regs` | rx_regs.sv | the register map below |
 
 ## Conventions
@@ -66,7 +69,8 @@ reference stops every ref_clk register (below, "Clock domains and reset").
   ways at once (ref_monitor.sv's header).
 - `rst_n`: asserts asynchronously in every domain; its release is synchronised by two flops in clk_2g, in
   word_clk and in ref_clk. After reset: word 0, word_clk 0, phase_code 0, band_code 31 (the slowest band:
-  the logic is never clocked above its rate), thr_code 128 each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1.
+  the logic is never clocked above its rate), thr_code 128 each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1,
+  bst_code 2.
 - Which registers have the asynchronous reset: the state, control and output registers only (state
   machines, toggles and synchronisers, control pulses and levels between modules, free-running counters
   that nothing else loads, every port's register and every register read through the register port).
@@ -91,13 +95,19 @@ included, with bit 10, and raises `lol` (the port ORs the word_clk register of t
 | pll wait | the rest of 8 ticks (2.05 us) since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
 | cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes; it counts the votes' balance only, which a beat can satisfy: the checks below refuse a beat); at the lock band_search's frequency check starts (8192 ref cycles, through the centring) | locked | 128 (32.8 us) | 4 |
 | centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by the mean of their phase's two outer centres' distances from their zeros. The four slicers' counts run at once, kept as a score per slicer (4 x above - qualified / q over the code's words: the bit is kept at a score of 0 or more, with a qualified sample seen); each word's counts are registered and added a word clock later, the code judged in the word clock after its last word; then one shared unit forms one slicer's result a word clock, from registers only: the four outer centres (4 word clocks), then the middle and edge slicers (4 word clocks). No path runs from the word to a centre within one word clock | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
+| boost search (issue 15; skipped with CFG[12]) | for each boost code 0..3: the code set, every slicer at its zero and the outer ones at zero +- 48, 256 words of settling (the CDR's lock point moves by at most 4.1 codes between codes on the tt pulses of tests/cases/blocks_tt_boosts_*.json, at 0.078 code a word), the centring above (no wait for the lock), then margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the checker on the live decisions): score = the least of the six results. A centring without an eye scores 0 and fails nothing. The best score's code is kept (a tie: the lower code) | the four codes | - (counts of words) | - |
+| chosen code | the best code set, the thresholds as above, 256 words, the CDR's lock, the centring; the clamp check (bit 8) restarts here | the centring | 128 (the lock), 64 (the centring) | 4, 5, 6 |
+| bias search | margin_scan in mode 2 (the phase item: up steps u sample earlier, down steps d later) at the present bias; u = d ends it; else the bias moves by the step (16, 8, 4, 2, 1), down when u > d, up when u < d; 768 words of settling (three lock windows), then the next scan when the CDR is locked, else the step was too far and the bias moves back by the next step without a scan. At most five scans; the bias stays within -31..+31 and is held after DONE | u = d, or the step of 1 | - (counts of words) | - |
+| last centring | the thresholds as above, 768 words, the CDR's lock, the centring at the final bias | the centring | 128, 64 | 4, 5, 6 |
 | check | 8 words of settling, then the PRBS checker cleared and run on the live decisions (CFG's loopback overridden) for 1024 words (32,768 bits, 129 PRBS7 periods): any error fails; the CDR's integral must not touch its clamp (+-8192, cdr_vote's IntegMaxLsb) from the lock to the check's end | 1035 words | - (a count of words) | 9 (PRBS errors), 8 (integral at its clamp) |
 | freq | the frequency check's count: within +-2 of 1024 events in 8192 ref cycles (+-1953 ppm; with a count's uncertainty below one, every offset within 977 ppm passes and every one beyond 2930 ppm fails) | the count | 64 (16.4 us) | 7 (outside the window, or no count in time) |
 | done | locked = done and the CDR's lock; failed instead when bit 7, 8 or 9 is set (each check's bit is kept). In DONE the reference's watch keeps counting the oscillator (4096 reference cycles a short window, 512 +- 2 events; 32,768 a long one, 4096 +- 2): a count outside either, or the oscillator stopped for 512 reference cycles, is a loss of lock: `lol` high at once (a ref_clk register), then failed with bit 11; a lost reference fails with bit 10. Either counts in LOSS (sticky). With CFG[9] (relock) a loss of lock by the watch starts a new training at once, as CTRL[0]; a lost reference does not | a loss | - | 11 (loss of lock after DONE), 10 |
 
 ## Margin scan (margin_scan), with the parameters' defaults
 
-Started by CTRL[1] once training is done. Items in order: thresholds A low, A middle, A high, B low,
+Started by CTRL[1] once training is done (mode 0, every item), or by train_seq in its boost search (mode 1:
+items 0..2, phase A's thresholds) and its bias search (mode 2: the phase item alone); the items a mode leaves
+out read 0, so after a training the MARGIN registers hold its last phase scan. Items in order: thresholds A low, A middle, A high, B low,
 B middle, B high (the edge slicers do not decide data and are not scanned), then the phase code.
 Each item: up, then down, one code a step: 6 word clocks to the checker (thresholds) or 32 (phase:
 the PLL's move), then a dwell of 16 word clocks (256 symbols: each phase sees every symbol of a
@@ -120,13 +130,20 @@ relock; LOSS (0x1E): [0] sticky loss of lock after DONE (bit 10 or 11 raised in 
 count (saturating at 255), both cleared by a write with bit 0 set; WATCH (0x1F): events in the
 watch's last short window (512 at the rate); WATCHL (0x20): its last long count less 4096, two's
 complement (0 at the rate; the sum of the eight short counts' deviations, each modulo 16, exact
-while every short count is within 512 +- 7).
+while every short count is within 512 +- 7). Changed by issue 15: CFG[12] fixes the boost code at
+CFG[11:10] for the next training and skips the boost and bias searches (the bias stays 0; with code 2 the
+training before issue 15, cycle for cycle); BOOST (0x21) [1:0] the port bst_code; SCORE01 (0x22) the
+scores of codes 0 [7:0] and 1 [15:8], SCORE23 (0x23) of codes 2 and 3 (0 for a code whose centring found no
+eye, all 0 without the search); BIAS (0x24) the CDR's vote bias, two's complement sign-extended to 16 bits.
+The datasheet's map does not list them yet.
 
 ## Checks
 
 - `verilator --lint-only -Wall --top-module rx_logic rtl/*.sv` (`make lint`): clean. The only waivers are signals named
   `unused_*` (Verilator's UNUSED check accepts the name), each with its reason in a comment: bits of
   reg_wdata without a meaning (rx_regs), bit 0 of the rounded sum (train_seq), trim_busy (rx_logic).
+- tests/test_logic_bench.py compares the default boost code: rx_logic's bst_code reset, train_seq's
+  BoostCodeDefault, tb/bench.py's BOOST_RECORD_CODE and benches/blocks/common.py's BOOST_DEFAULT_CODE.
 - tests/test_logic_bench.py compares rx_logic's CdrIntegMaxLsb (given to train_seq's clamp check) with
   cdr_vote's IntegMaxLsb default, which rx_logic instantiates.
 - `yosys -s tb/synth_check.ys` (read_slang, synth -top rx_logic, no latch (select -assert-none),
