@@ -360,8 +360,8 @@ each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case coun
 |---|---|---|---|
 | 0x00 | ID | R | 0x5034 |
 | 0x01 | CTRL | W (pulses, read 0) | [0] start training, [1] start margin scan (only when training is done), [2] clear PRBS count, [3] inject one bit error into the PRBS generator |
-| 0x02 | CFG | R/W | [9] relock: a loss of lock by the watch after DONE starts a new training at once (as CTRL[0]); [8] PRBS loopback (checker fed by the generator; the training's own PRBS check reads the live decisions whatever it says); [4:0] reserved (once the band search's start code): writes ignored, read 0; the search always starts at band 31 |
-| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 12 PRBS check, 13 frequency check, 7 done, 8 failed), [8] band busy, [9] band done, [10] band search without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done, [14] lol (through a two-flop synchroniser into word_clk), [15] reference lost |
+| 0x02 | CFG | R/W | [12] boost override: the next training keeps the CTLE's boost at [11:10] and skips the boost search and the bias search (the vote bias stays 0); [11:10] that boost code; [9] relock: a loss of lock by the watch after DONE starts a new training at once (as CTRL[0]); [8] PRBS loopback (checker fed by the generator; the training's own PRBS check reads the live decisions whatever it says); [4:0] reserved (once the band search's start code): writes ignored, read 0; the search always starts at band 31 |
+| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 12 PRBS check, 13 frequency check, 14 a boost code or vote bias settling, 15 the training's margin scan, 7 done, 8 failed), [8] band busy, [9] band done, [10] band search without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done, [14] lol (through a two-flop synchroniser into word_clk), [15] reference lost |
 | 0x04 | FAIL | R | [7:0] the sequencer's fail bits 0..7: 0 the band search failed (bit 0 alone: a first count above the rate at band 31, or no band reaching it by band 0; bits 0 and 1: the step's time-out), 2 a slicer's trim never toggles, 3 trim time-out, 4 CDR lock time-out, 5 no eye (medians fewer than 4 codes apart), 6 centring time-out, 7 the frequency check (outside +-2 counts of 1024, or no count in time); [15:8] trim failure per slicer k |
 | 0x05 | BAND | R | [4:0] band_code |
 | 0x06 | COUNT | R | oscillator events (4 word clocks each) in the last window counted against the reference: 128 at the rate in a band-search window (1024 reference cycles), 1024 in the frequency check (8192) |
@@ -370,17 +370,22 @@ each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case coun
 | 0x09..0x0C | THR0..3 | R | thr_code pairs: 0x09 = {thr1, thr0}, ... 0x0C = {thr7, thr6} |
 | 0x0D..0x10 | ZERO0..3 | R | trimmed zero codes, same packing |
 | 0x11 | PRBS | R | PRBS7 checker error count (saturating; a single wrong bit counts 3) |
-| 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code) |
+| 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code); after a training without CFG[12] its last phase scan (the threshold items 0) |
 | 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
 | 0x1D | FAIL2 | R | [3:0] the sequencer's fail bits 8..11: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost, loss of lock after DONE (the watch's count outside 512 +- 2, or the oscillator stopped) |
 | 0x1E | LOSS | R, W1C | [0] sticky: a loss of lock after DONE (fail bit 10 or 11 raised in DONE); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
 | 0x1F | WATCH | R | events in the watch's last short window (4096 reference cycles) after DONE (512 at the rate; 0 until the first window) |
 | 0x20 | WATCHL | R | the watch's last long window (32,768 reference cycles) after DONE: its count less 4096, two's complement (0 at the rate, and until the first window); the sum of its eight short counts' deviations from 512, each modulo 16, so exact while every short count is within 512 +- 7 (a short count farther off is a loss of lock already) |
+| 0x21 | BOOST | R | [1:0] the CTLE's boost code at the port bst_code (2 from reset) |
+| 0x22 | SCORE01 | R | the boost search's scores (the least of phase A's six threshold margins, steps; 0 for a code without an eye): [7:0] code 0, [15:8] code 1 |
+| 0x23 | SCORE23 | R | the same: [7:0] code 2, [15:8] code 3 |
+| 0x24 | BIAS | R | the CDR's vote bias, -31..+31, two's complement sign-extended to 16 bits (+: a later sample) |
 | others | | R | 0 |
 
 Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's
 settling, the CDR until its lock detect, then the blind centring of the outer thresholds, then
-the PRBS, clamp and frequency checks, each step with its time-out in reference time and its fail
+(without CFG[12], issue 15) the boost search over codes 0..3, the chosen code's centring, the bias
+search over the CDR's vote bias and a last centring, then the PRBS, clamp and frequency checks, each step with its time-out in reference time and its fail
 bit; in DONE the watch (section "Loss of lock after DONE"); the margin scan (CTRL[1]) steps each data threshold and
 then the phase code until the PRBS checker sees errors (rtl/README.md gives the steps' counts).
 
