@@ -170,7 +170,7 @@ module tb;
   reg [63:0] raw = 64'd0; reg en = 1'b0, hold = 1'b0; reg [7:0] offs = 8'd0;
   wire [7:0] phase; wire [15:0] integ; wire locked;
   cdr_vote dut (.clk_i(clk), .rst_ni(rst_n), .raw_i(raw), .en_i(en), .hold_i(hold), .offs_i(offs),
-                .phase_o(phase), .integ_o(integ), .locked_o(locked));
+                .bias_i(6'd0), .phase_o(phase), .integ_o(integ), .locked_o(locked));
   reg [79:0] stim [0:{n_words - 1}];
   integer i, fd;
   initial begin
@@ -204,7 +204,8 @@ endmodule
 def test_cdr_logic_is_bit_true_to_the_rtl():
     """Guards CdrLogic.word against rtl/cdr_vote.sv itself (Icarus, its parameters as in the file):
     the same raw words, enable, hold and offset give the same phase_o, integral word and lock flag
-    at every word clock, through a run that saturates the integral (clamp), locks, holds and idles."""
+    at every word clock, through a run that saturates the integral (clamp), locks, holds and idles.
+    The vote bias (issue 15) is held at 0, where the RTL's votes are those before it."""
     rng = np.random.default_rng(5)
     stim = []
 
