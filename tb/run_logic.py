@@ -18,7 +18,10 @@ scan case that finished its scan (NAME = the case's name):
   NAME_thr_min_mv        the same in mV at the slicer input (x the blocks' thr_v_per_code)
   NAME_phase_up_steps, NAME_phase_down_steps, NAME_phase_min_steps, NAME_phase_min_ui (32 codes a UI)
   NAME_checks_failed     the case's failed checks
-(the per-item up and down steps are in <out>/NAME/result.json, figures.margins_up_down). The same
+(the per-item up and down steps are in <out>/NAME/result.json, figures.margins_up_down); and for each
+boost case (test boost_train, issue 15) whose training ran to its figures: NAME_boost_code,
+NAME_boost_score_0 .. _3, NAME_vote_bias, NAME_lock_word_clocks, NAME_sample_to_centre_before_codes and
+NAME_sample_to_centre_after_codes (the model's noise-free phase margins at the chosen code, + late). The same
 lines go to <out>/figures.txt; summary.json names each case's blocks file and its sha256.
 Exit code: 0 when every case ran (passed or failed: a failing case is counted, not hidden);
 non-zero when a tool is missing, a case crashed or wrote no result, or an input is missing.
@@ -276,6 +279,17 @@ def main(argv=None):
                 max_clk = (f["max_clk_2g_hz"], name, max_clk[2] if max_clk else 0.0)
             max_clk = (max_clk[0], max_clk[1], max(max_clk[2], f["max_clk_2g_over_bound"]))
             max_search = max(max_search or 0.0, f["max_clk_2g_search_hz"])
+        if test == "boost_train" and record and a.plant == "model":
+            f = record["figures"]
+            keys = ("boost_code", "vote_bias", "lock_word_clocks", "sample_to_centre_before_codes",
+                    "sample_to_centre_after_codes")
+            if all(k in f for k in keys + ("boost_scores",)):
+                scan_lines += [(f"{name}_{k}", f[k]) for k in keys[:3]]
+                scan_lines += [(f"{name}_boost_score_{k}", v) for k, v in enumerate(f["boost_scores"])]
+                scan_lines += [(f"{name}_{k}", f[k]) for k in keys[3:]]
+            else:
+                print(f"run_logic: {name}: the training gave no boost figures (the case is counted by its checks)",
+                      file=sys.stderr)
         if test == "margin_scan" and record and a.plant == "model":
             try:
                 figs = margin_figures(name, record, blocks)

@@ -243,6 +243,16 @@ async def registers(dut):
     await h.run(4)
     c.check("PRBS error count 0 after a clear (loopback)", (await h.read(bench.REG_PRBS)) == 0)
     c.check("unmapped address reads 0", (await h.read(0x3F)) == 0)
+    # issue 15: the boost override's bits read back; BOOST reads the port bst_code (2 from reset),
+    # the scores and the bias 0 before any training
+    await h.write(bench.REG_CFG, bench.CFG_BOOST_FIX | (1 << bench.CFG_BOOST_SHIFT))
+    cfg = await h.read(bench.REG_CFG)
+    c.check("CFG reads back the boost override and its code (CFG[12:10])", cfg == 0x1400, cfg=cfg)
+    boost = await h.read(bench.REG_BOOST)
+    c.check("BOOST reads the port bst_code, 2 after reset (the override acts at a training's start)",
+            boost == 2 == h.bst, boost=boost, port=h.bst)
+    regs = [await h.read(a) for a in (bench.REG_SCORE01, bench.REG_SCORE23, bench.REG_BIAS)]
+    c.check("SCORE01, SCORE23 and BIAS read 0 after reset", regs == [0, 0, 0], regs=regs)
     c.finish()
 
 
