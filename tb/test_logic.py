@@ -393,13 +393,15 @@ def cdr_logic_from_rtl(h, log_len):
     through word() here: its code, code_r, reaches phase_code two word clocks on, at cycle index
     first + 11. Returns (logic, first, code_r)."""
     sys.path.insert(0, str(bench.ROOT))
-    from model.cdr import CdrLogic  # noqa: PLC0415
+    from model.cdr import CdrGains, CdrLogic  # noqa: PLC0415
     cdr = h.dut.dut.u_cdr
-    logic = CdrLogic()
+    # the vote bias in force (issue 15; 0 with CFG's boost override) and the window's crossing flag
+    logic = CdrLogic(gains=CdrGains(vote_bias=_signed(cdr.bias_i.value, 6)))
     g = logic.g
     logic.acc = int(cdr.acc_q.value)
     logic.integ = _signed(cdr.integ_q.value, 16)
     logic.dsum = _signed(cdr.dsum_q.value, 9)
+    logic.dany = bool(int(cdr.dany_q.value))
     logic.dcnt = int(cdr.dcnt_q.value)
     logic.last_d, logic.last_e = int(cdr.last_d_q.value), int(cdr.last_e_q.value)
     in_flight = [int(h.dut.dut.phase_q.value), logic.phase]       # phase_code now, and after this batch
