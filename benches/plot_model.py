@@ -1,5 +1,6 @@
-"""Plot the logic's training trace and the model's jitter transfer: docs/plots/training_tt.png
-and docs/plots/jtran_tt.png.
+"""Plot the logic's training trace and the model's jitter transfer: docs/plots/training_tt.png,
+docs/plots/training_ch2db_tt.png (the training on the shortest host channel of issue 15's family:
+the boost search and the bias search) and docs/plots/jtran_tt.png.
 
 Reads the tt run of bench model of the last whole signoff run (its blocks.json, and the
 training at +100 ppm from band 0 that bench lane hands to the transistors:
@@ -60,6 +61,14 @@ def main():
     record["run_dir"] = title
     PLOTS.mkdir(parents=True, exist_ok=True)
     train.plot_trace(record, PLOTS / "training_tt.png")
+    # issue 15: the training on the shortest host channel of the family (its boost search, the bias
+    # search after it), bench model's channel job on ch2db (benches/lane.py channel_job)
+    short_path = run / "channel_ch2db" / "train_hold" / "train_job" / "train.json"
+    if not short_path.is_file():
+        raise BenchError(f"no {short_path}: bench model's run holds no training on the host channel ch2db")
+    short = json.loads(short_path.read_text())
+    short["run_dir"] = f"host channel ch2db, {title}"
+    train.plot_trace(short, PLOTS / "training_ch2db_tt.png")
 
     blocks = load(run / "blocks.json")
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
@@ -76,7 +85,7 @@ def main():
     fig.tight_layout()
     fig.savefig(PLOTS / "jtran_tt.png", dpi=110)
     plt.close(fig)
-    print(f"wrote {PLOTS / 'training_tt.png'} and {PLOTS / 'jtran_tt.png'}")
+    print(f"wrote {PLOTS / 'training_tt.png'}, {PLOTS / 'training_ch2db_tt.png'} and {PLOTS / 'jtran_tt.png'}")
 
 
 if __name__ == "__main__":

@@ -132,7 +132,8 @@ def plot_trace(record, path):
     if not tr:
         raise ValueError("the record holds no trace")
     w = [t["word"] for t in tr]
-    fig, ax = plt.subplots(3, 1, figsize=(8, 7), sharex=True)
+    boost = "bst_code" in tr[0]        # the CTLE's boost code (issue 15), in records that hold it
+    fig, ax = plt.subplots(4 if boost else 3, 1, figsize=(8, 8.5 if boost else 7), sharex=True)
     ax[0].step(w, [t["band"] for t in tr], where="post")
     ax[0].set_ylabel("band_code")
     ax[1].plot(w, [t["phase_code"] for t in tr], ".", ms=2)
@@ -140,8 +141,13 @@ def plot_trace(record, path):
     for k in range(8):
         ax[2].plot(w, [t["thr_code"][k] for t in tr], label=f"thr {k}")
     ax[2].set_ylabel("thr_code")
-    ax[2].set_xlabel("word clocks from reset")
     ax[2].legend(ncol=4, fontsize=7)
+    if boost:
+        ax[3].step(w, [t["bst_code"] for t in tr], where="post", label="bst_code (the CTLE's boost)")
+        ax[3].step(w, [t["train_state"] for t in tr], where="post", color="0.6", lw=0.8, label="train_seq state")
+        ax[3].set_ylabel("code / state")
+        ax[3].legend(fontsize=7)
+    ax[-1].set_xlabel("word clocks from reset")
     fig.suptitle(f"rx_logic training on the model ({record.get('run_dir', '')})", fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=110)
