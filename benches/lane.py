@@ -42,6 +42,14 @@ The steps, top to bottom:
      lane's own sampling instants and their widths at the programmed thresholds with the
      one-sided margins (the best-phase figures beside them, named so), energy, and the model
      against the transistors on the same symbols and sampling instants.
+  3b. (issue 15) The host channel family (FAMILY_CHANNELS: the bench channel and
+     benches/parts/channel_family.py's members). Bench model: on each, in a process of its own, the
+     front end measured on that channel at every boost code, the training on its model (the boost
+     search and the bias search of rtl/train_seq.sv), held FAMILY_HOLD_WORDS; bench lane: the whole
+     transistor lane on the members of CHANNEL_LANES at their corner. The training's boost code
+     drives the CTLE's bst pins in every lane, and the model's side of each comparison is its pulse at
+     that code (model/pulse.py at_boost); bench model's own figures (step 2) are at the bench
+     channel's trained code and vote bias.
   6. (lane) Beside steps 1-5 of the nominal lane, bench lane runs the lane on mismatched dies of its corner
      (benches/mismatch_lane.py: three named seeds of bench slicer_offset, each in a process of its
      own from the bench's start: the trim on the seed's transistors, the blocks measured on the
@@ -55,7 +63,9 @@ jtol_500khz_uipp and jtol_500khz_median_uipp (the least and the median over five
 budget's random jitter drawn at the sampling instants), jtol_500khz_window_uipp (against the
 budget's timing window, timing_window_low_ps and timing_window_high_ps, instead),
 model_figures_cpu_s (step 2's CPU seconds), model_cpu_s (its CPU seconds, ngspice and Icarus
-included) and load_average_1min (the machine's load as it ends); bench lane: model_cpu_s (steps 1
+included), load_average_1min (the machine's load as it ends), boost_code and vote_bias (the
+training's at HANDOVER_RUN), each host channel's figures under its name (channel_job: <channel>_boost_code,
+<channel>_sampling_margin_mv, ...) and family_sampling_margin_min_mv (the least of those margins); bench lane: model_cpu_s (steps 1
 and 3), symbol_errors, symbols_checked, bit_errors, eye_height_min_mv,
 eye_width_min_ui, eye_height_{lower,middle,upper}_mv, eye_width_{lower,middle,upper}_ui,
 margin_{lower,middle,upper}_{below,above}_mv, sampling_margin_mv,
@@ -76,8 +86,10 @@ device's least vds from the first symbol's arrival to the run's end, less its la
 CTLE block check's DC sweep run on the lane's own CTLE cell at the run's corner; lane_ctle_sat) with
 ctle_dc_sat_margin_min_mv (that sweep's own least margin), and a comment line a lane naming the
 device that sets it (ctle_sat_notes), lane_cpu_s (the whole bench's CPU seconds, ngspice and Icarus
-included) and load_average_1min. Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
-...), the noisy lane under noisy_.
+included) and load_average_1min, boost_code, sampling_offset_from_best_ps and
+sampling_offset_from_tallest_ps (the sampling instant against the inner eye's timing centre and its
+tallest point, issue 15). Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
+...), the noisy lane under noisy_, a host channel's lane (CHANNEL_LANES) under its name.
 """
 
 import argparse
@@ -1008,10 +1020,12 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix="
 # Bench lane runs the transistor lane on CHANNEL_LANES' members at the corner named for each.
 FAMILY_CHANNELS = ("bench",) + tuple(CHANNEL_FAMILY)
 FAMILY_HOLD_WORDS = 2000         # 64,000 bits held after the lock (16 PRBS7 periods a word clock's 16 symbols)
-# The transistor lane on the shortest and the longest member, each at the corner where the model's
-# least sampling margin over the family is the smallest for it (bench model's <channel>_sampling_margin_mv
-# at tt / ss / ff in the design run named in the datasheet, "Host channels").
-CHANNEL_LANES = {"ss": ("ch2db", "ch10db")}
+# The transistor lane on the shortest and the longest member, each at the corner where the model
+# predicts its least sampling margin (bench model's <channel>_sampling_margin_mv at tt / ss / ff:
+# ch2db 67.9 / 63.9 / 62.7 mV, ch10db 49.0 / 50.1 / 49.7 mV in the design runs build/dev/int_model_tt
+# (branch i15-int's worktree), build/dev/m15_model_ss and m15_model_ff of 2026-12-22; datasheet,
+# "Host channels").
+CHANNEL_LANES = {"ff": ("ch2db",), "tt": ("ch10db",)}
 
 
 def channel_blocks(run, blocks, channel):
@@ -1090,10 +1104,12 @@ def best_phase_offsets_ps(blocks, boost_code, sampling_phase_s):
 
 def channel_job(job_path):
     """A host channel's job: its front end (channel_blocks), then kind "model": the training at
-    HANDOVER_RUN held FAMILY_HOLD_WORDS after its lock (figures boost_code, lock_word_clocks,
-    sampling_margin_mv, errors_after_lock, sampling_offset_from_best_ps, cpu_s), or kind "lane": the
-    handover training and the transistor lane on that channel (lane_steps' figures). Writes the job's
-    out file: figures or error."""
+    HANDOVER_RUN held FAMILY_HOLD_WORDS after its lock (figures training_failed, boost_code,
+    lock_word_clocks, sampling_margin_mv, errors_after_lock, sampling_offset_from_best_ps and
+    sampling_offset_from_tallest_ps with the peak-distortion heights there (best_phase_offsets_ps),
+    vote_bias, boost_scores_0..3, cpu_s; a failed training prints the first four only, counted as
+    train_all counts one), or kind "lane": the handover training and the transistor lane on that
+    channel (lane_steps' figures). Writes the job's out file: figures or error."""
     import slicer_offset  # noqa: PLC0415
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
@@ -1112,10 +1128,18 @@ def channel_job(job_path):
                 found = train.train_on_model(blocks_path, ppm=ppm, out_dir=run.folder / "train_hold",
                                              drift={"words": FAMILY_HOLD_WORDS}, max_word_clocks=MAX_WORD_CLOCKS)
                 if found["lock_word_clocks"] is None or found.get("margin_min_v") is None:
-                    raise spice_run.BenchError(f"the training on {channel} failed ({found['state']}, fail register "
-                                               f"{found['fail']}); see {found['run_dir']}")
+                    # as train_all counts a failed training: the lock time beyond the limit, every bit
+                    # of the hold an error, the margin -1000 mV; no boost code, bias or sampling instant
+                    log.write(f"{channel}: the training FAILED ({found['state']}, fail register {found['fail']}; see "
+                              f"{found['run_dir']}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}, the hold's "
+                              f"{32 * FAMILY_HOLD_WORDS} bits as errors, the margin as -1000 mV; no code or instant is printed\n")
+                    figures = {"lock_word_clocks": MAX_WORD_CLOCKS + 1, "sampling_margin_mv": -1000.0,
+                               "errors_after_lock": 32 * FAMILY_HOLD_WORDS, "training_failed": 1}
+                    figures["cpu_s"] = cpu_s() - cpu0
+                    out.write_text(json.dumps({"figures": figures}))
+                    return
                 boost = int(found["boost_code"])
-                figures = {"boost_code": boost, "lock_word_clocks": found["lock_word_clocks"],
+                figures = {"training_failed": 0, "boost_code": boost, "lock_word_clocks": found["lock_word_clocks"],
                            "sampling_margin_mv": found["margin_min_v"] * 1e3,
                            "errors_after_lock": found["errors_after_lock"],
                            }
@@ -1220,7 +1244,7 @@ def bench_steps(bench, run, cpu_start):
             least, worst_channel = family_figures(family_found)
             figures.update(least)
             log.write(f"host channels: least sampling margin {least['family_sampling_margin_min_mv']:.2f} mV on "
-                      f"{worst_channel}; boost codes " + ", ".join(f"{c} {family_found[f'{c}_boost_code']:g}"
+                      f"{worst_channel}; boost codes " + ", ".join(f"{c} {family_found.get(f'{c}_boost_code', 'none (failed)')}"
                                                                  for c in FAMILY_CHANNELS) + "\n")
             for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",
                          "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",

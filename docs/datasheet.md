@@ -229,6 +229,43 @@ the lock band (its rate at the top of the control range, 2.32-2.53 GHz clk_2g at
 bands), the bound the bench checks, but above the 2 GHz that the flow times (`signoff/pending`,
 logic-clk_2g-acquisition).
 
+### The boost and the sampling point (issue 15)
+
+The CTLE has four boost codes (circuits/ctle.sp: 1.8 / 4.7 / 6.9 / 8.3 dB of peaking at 4 GHz at
+tt), and the host channel before it may be anything from a short trace to a long one: one code
+over-equalises a short channel and under-equalises a long one (docs/failures/ctle-over-equalised-
+short-channel.md). The training chooses the code from what the logic measures itself, its own
+margin scan on the slicers' decisions, never from the channel's loss, and then moves the CDR's
+lock point toward the eye's centre in time (rtl/train_seq.sv, rtl/README.md "Training"):
+
+1. After the first centring (at code 2, the reset value), for each code 0..3: the code set, the
+   outer thresholds back at zero +- 48, 256 words of settling (the CTLE's bst pins settle in some
+   tens of ns; the CDR's lock point moves by at most about 4 codes between codes, at 0.078 code a
+   word), the centring, then margin_scan in its mode 1: phase A's three data thresholds, each up and
+   down one code a step until the PRBS checker on the live decisions sees an error. The code's score
+   is the least of the six step counts (its voltage margin in DAC codes, about 2 mV each); a code
+   whose centring finds no eye scores 0 and fails nothing.
+2. The code with the largest score (ties: the lower code), 256 words, the CDR's lock (time-out:
+   fail bit 4) and the centring (fail bit 5).
+3. The sampling point: margin_scan in its mode 2 scans the phase code alone (up u and down d steps
+   before an error; a larger code samples earlier). The CDR's vote bias (rtl/cdr_vote.sv: the
+   decimation window's early - late sum starts at the bias, so the loop balances where that sum's
+   median is -bias, off the crossings' median; a window with no crossing votes 0) moves by 16, 8, 4,
+   2, 1 toward the side with more steps, 768 words of settling after each (three lock windows), at
+   most five scans, stopping when u = d; a step after which the CDR does not lock counts as too far.
+   The bias (-31..+31) is held after DONE.
+4. The last centring at the final bias, then the checks and DONE as before.
+
+CFG[12] fixes the code at CFG[11:10] and skips both searches (bias 0): an integrator's setting,
+and with code 2 the training before issue 15 cycle for cycle. The registers BOOST, SCORE01,
+SCORE23 and BIAS hold the code, the four scores and the bias (section Registers). The search costs
+the training some 17,000-28,000 word clocks: 30-41 thousand in all at +-100 ppm on the family's
+channels (the lock_time limit is 100,000). The eye's centre that the bias search seeks is the
+centre of the logic's own phase scan, the timing centre of the eye that PRBS7 opens; the
+peak-distortion eye's tallest point can lie elsewhere (on ch2db at code 0 15 ps before the
+lock point: docs/failures/train_seq-bias-reach.md), and the benches print the sampling instant
+against both (section "Host channels").
+
 ### Lock and frequency checks
 
 cdr_vote's lock detect counts only the balance of its votes and is unchanged (the model mirrors
@@ -345,12 +382,13 @@ docs/failures/prbs7_check-dead-link.md).
 | band_code[4:0] | out | word_clk | to the lane's b4..b0 (ring band) |
 | thr_code[63:0] | out | word_clk | slicer k's code in thr_code[8k+7:8k], to the lane's tk_0..tk_7 |
 | cal_en, lf_hold | out | word_clk | to the lane's cal and hold |
+| bst_code[1:0] | out | word_clk | the CTLE's boost code, to the lane's bst0 ([0]) and bst1 ([1]): the training's choice (section "The boost and the sampling point"), or CFG[11:10] with CFG[12]. Added to the blocks page's ports (issue 15): the boost is the logic's to choose |
 | reg_addr[5:0], reg_wdata[15:0], reg_we | in | word_clk | register port: write on reg_we, read address |
 | reg_rdata[15:0] | out | word_clk | read data, one word clock after the address |
 | lol | out | ref_clk | loss of lock: high from reset until training is done and locked, whenever the oscillator has not been seen counting for 512 reference cycles, from a count of the watch after DONE outside its window until the next training ends DONE, and while the reference is lost (section "Loss of lock after DONE"). Added to the blocks page's ports: a stopped oscillator freezes every word_clk register, the register port included, so only a register clocked by the reference can report it; a stopped reference stops the ref_clk registers, so the port is the OR of the ref_clk register and a word_clk register of the lost reference |
 
 After reset: word 0, word_clk 0, phase_code 0, band_code 31 (the slowest band), thr_code 128
-each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1 (the logic bench's reset case counts X or Z on every output).
+each, cal_en 0, lf_hold 0, bst_code 2, reg_rdata 0, lol 1 (the logic bench's reset case counts X or Z on every output).
 
 ### Registers (rx_regs)
 
@@ -896,6 +934,65 @@ CTLE): 0 symbol errors of 130; eyes 69.7 / 79.6 / 57.3 mV (lower / middle / uppe
 CI run of 0b11a81); 39.2 mV rms of common mode at the transmitter's outputs, 2.48 mV rms (12.8 mVpp)
 at the lane's vdd; c0's drift over the compared window +5.27 ps (outside the quiet lane's 3 ps lock
 rule: noisy_locked_by_lane_rule 0); 1668 CPU s. The sign-off run's figures are in Results.
+
+### Host channels (issue 15)
+
+The specification's bench channel is 8 dB at 4 GHz; an integrator's host may be shorter or longer.
+The family (benches/parts/channel_family.py) is the bench channel's own RLGC section at other
+lengths, its T line scaled with it, so every member has the bench channel's loss a unit length,
+skin and dielectric split and impedance; bench channel measures each as it measures the bench
+channel (loss between 50 ohm ports, the transient pulse against the inverse FFT of S21;
+docs/plots/channel_family_loss.png):
+
+| channel | sections | T line | loss at 4 GHz | pulse check |
+|---|---|---|---|---|
+| ch2db | 10 | 75 ps | 2.030 dB | 0.0050 % |
+| ch4db | 20 | 150 ps | 4.055 dB | 0.0037 % |
+| ch6db | 30 | 225 ps | 6.078 dB | 0.0029 % |
+| bench (the specification's) | 40 | 300 ps | 8.106 dB | 0.0021 % |
+| ch10db | 49 | 367.5 ps | 9.927 dB | 0.0016 % |
+
+(signoff sim run build/dev/i15fe_channel of 2026-12-22 in branch i15-fe's worktree; the sign-off
+run's figures are in Results.)
+
+The model of a host channel is the run's blocks with the front end measured on that channel
+(benches/blocks/front_end.py blocks_on_channel: the transmitter, the channel, the pads, rx_term and
+the CTLE in transistors at every boost code, each pulse fitted with the CTLE's compression as an odd
+cubic behind it, model/pulse.py [S]); it holds no drift record (the drift tour is the bench
+channel's). Bench model trains the logic on each member's model at the corner (the boost search and
+the bias search of section "The boost and the sampling point", +100 ppm from band 31), holds it
+2000 word clocks and prints, under the channel's name, the trained code, the plant's least sampling
+margin over the hold, the lock time, the bias, and the model's sampling instant against its eye's
+best phase two ways: against the middle of the peak-distortion inner eye's open span in time (the
+eye's timing centre, what the bias search seeks: sampling_offset_from_best_ps) and against its
+tallest point (sampling_offset_from_tallest_ps). In the design runs of main at 2026-12-22
+(signoff sim runs build/dev/m15_model_tt, m15_model_ss, m15_model_ff):
+
+| channel | trained code tt / ss / ff | least sampling margin tt / ss / ff | lock word clocks tt / ss / ff | from the timing centre tt / ss / ff | from the tallest point tt / ss / ff |
+|---|---|---|---|---|---|
+| ch2db | 0 / 0 / 0 | 67.9 / 63.9 / 62.7 mV | 39,355 / 30,957 / 35,618 | +4.8 / +2.6 / +5.9 ps | +21.1 / +22.1 / -8.5 ps |
+| ch4db | 1 / 1 / 1 | 51.8 / 51.7 / 44.4 mV | 31,427 / 40,613 / 33,430 | +2.0 / +6.8 / +6.4 ps | +29.6 / +30.1 / +36.6 ps |
+| ch6db | 1 / 1 / 1 | 55.7 / 57.3 / 51.9 mV | 36,713 / 41,187 / 34,094 | +2.2 / +3.1 / +1.5 ps | +11.0 / +4.0 / +13.8 ps |
+| bench | 2 / 2 / 2 | 48.5 / 53.3 / 43.8 mV | 37,561 / 40,783 / 35,848 | -4.2 / +2.3 / +1.9 ps | +7.6 / +4.7 / +19.9 ps |
+| ch10db | 3 / 3 / 2 | 49.0 / 50.1 / 49.7 mV | 38,305 / 35,995 / 28,876 | -5.6 / +1.7 / +2.6 ps | +2.2 / -2.4 / +5.5 ps |
+
+The least sampling margin over the family is 48.5 / 50.1 / 43.8 mV at tt / ss / ff (the aim: at
+least 20 mV). The trained codes are the ones with the largest transistor eye at the same instant in
+the front end's design runs of branch i15-fe (build/dev/i15fe/design_{tt,ss,ff}), at every corner
+and channel. The sample sits within 7 ps (two rotator codes) of the eye's timing centre on every
+channel; on the over-equalising side of a code (ch4db at code 1, the bench channel at ff) the
+peak-distortion eye is skewed, its tallest point 20-37 ps before the timing centre and up to 30 mV
+taller there (ch4db at ff: 91.8 mV at the sample, 122.0 at the tallest point): the bias search
+centres the timing window, not the height (docs/failures/train_seq-bias-reach.md). The training
+on ch2db at tt is plotted in docs/plots/training_ch2db_tt.png (the boost search's four codes, then
+the bias search's phase scans).
+
+Bench lane runs the whole transistor lane on the shortest and the longest member, each at the corner
+where the model predicts its least margin (benches/lane.py CHANNEL_LANES: ch2db at ff, ch10db at
+tt), beside the bench channel's lanes: each in a process of its own, its front end measured on the
+channel, the training on its model, the lane's deck with that channel and the trained boost code,
+its figures printed under the channel's name (ch2db_symbol_errors, ..., with the model's agreement
+on the same symbols: ch2db_eye_height_model_error_pct, ch2db_sampling_margin_model_error_pct).
 
 ## Energy by block
 
