@@ -7,8 +7,10 @@ stage; each half-rate phase has three StrongARM data slicers with threshold DACs
 ladders: `signoff/pending` says why not current-steering) and one edge slicer; transistor 1:2
 demultiplexers deliver 16 decisions at 2 GHz to the logic (`rtl/`, SystemVerilog), which
 deserialises and decodes them into a 32-bit word at 500 MHz and trains the lane: band search,
-offset trim, CDR voting into the rotator's phase code, centring of the outer thresholds, PRBS
-self-test and margin scan. The
+offset trim, CDR voting into the rotator's phase code, centring of the outer thresholds, the
+CTLE's boost code and the CDR's sampling point chosen from its own margin scan (so that one lane
+serves host channels from 2 to 10 dB at 4 GHz: datasheet, "Host channels"), PRBS self-test and
+margin scan. The
 clock comes from a phase-rotating PLL ("A Reference-Less Clock and Data Recovery Circuit Using
 Phase-Rotating Phase-Locked Loop", sections III and IV): a four-stage current-starved ring with
 switched-capacitor bands, two divide-by-2 stages, a quadrant multiplexer and XOR phase detectors

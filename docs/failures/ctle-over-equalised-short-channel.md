@@ -41,5 +41,15 @@ phase item (a vote bias in rtl/cdr_vote.sv); the model carries each code's pulse
 compression (model/pulse.py [S]).
 
 ## Figure after
-Pending the runs of issue 15 (bench model on every channel of the family at tt, ss and ff; bench
-lane on the 2 dB and 10 dB channels).
+Bench model on main with issue 15's training (signoff sim runs build/dev/m15_model_tt, m15_model_ss,
+m15_model_ff of 2026-12-22): the training chose code 0 on ch2db, 1 on ch4db and ch6db, 2 on the
+bench channel and 3 / 3 / 2 on ch10db at tt / ss / ff, the codes with the largest transistor eye in
+the front end's design runs (build/dev/i15fe/design_{tt,ss,ff} in branch i15-fe's worktree); the
+plant's least sampling margin over 2000 word clocks held after the lock was 67.9 / 63.9 / 62.7 mV on
+ch2db and at least 43.8 mV on every channel at every corner, 0 errors. The whole transistor lane on
+ch2db at ff, the corner of its least predicted margin (design run build/dev/i15/lane_ch2db_ff of
+2026-12-22: bench lane's channel job alone, build/dev/i15/channel_lane.py): code 0, 0 symbol errors
+in 130, eyes 117.9 / 123.2 / 118.1 mV, least width 0.688 UI, sampling margin 54.9 mV, the model
+within 0.9 % (eye) and 1.9 % (margin) of it; on ch10db at tt (signoff sim run build/dev/m15_lane_tt):
+code 2, 0 symbol errors in 130, least eye 92.1 mV, margin 42.7 mV. The sign-off run's figures are in
+the datasheet's Results.
