@@ -98,7 +98,6 @@ import math
 import os
 import pathlib
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -115,7 +114,8 @@ import wave  # noqa: E402
 from common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
 from common import BOOST_BITS, BOOST_DEFAULT_CODE, CHANNEL_FAMILY, CHANNEL_PARTS, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
 import ctle as ctle_block  # noqa: E402
-import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)   (the CTLE's block check: its saturation readers, lane_ctle_sat)
+import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)
+import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)   (the CTLE's block check: its saturation readers, lane_ctle_sat)
 import mismatch_lane  # noqa: E402
 import pll_step  # noqa: E402
 import lane_noise  # noqa: E402
@@ -1037,47 +1037,21 @@ def channel_blocks(run, blocks, channel):
 
 
 def start_channel_job(run, channel, kind):
-    """Start a host channel's job (channel_job) in a process of its own, in the folder <channel>/ of
-    this run, on this run's blocks: kind "model" (the training and its hold) or "lane" (the training
-    and the transistor lane); (process, out path, channel)."""
-    import slicer_offset  # noqa: PLC0415  (its run record, as benches/mismatch_lane.py's seed jobs use)
-    folder = pathlib.Path(run.folder) / f"channel_{channel}"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("blocks.json", "blocks_detail.json"):
-        (folder / name).write_text((pathlib.Path(run.folder) / name).read_text())
-    sub = spice_run.Run(run.corner, folder, run.header, run.netlist, run.vdd, run.temp, dict(run.params))
-    out = folder / "channel.json"
-    if out.exists():
-        out.unlink()
-    job = folder / "job.json"
-    job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "channel": channel, "kind": kind, "out": str(out)}, indent=1))
-    log = open(folder / "process.log", "w")
-    process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--channel-job", str(job)],
-                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return process, out, channel
+    """Start a host channel's job (channel_job) in a process of its own, in the folder
+    channel_<channel>/ of this run, on this run's blocks (benches/jobs.py): kind "model" (the
+    training and its hold) or "lane" (the training and the transistor lane); (channel, process, out)."""
+    process, out = jobs.start(run, f"channel_{channel}", __file__, "--channel-job", {"channel": channel, "kind": kind},
+                              "channel.json")
+    return channel, process, out
 
 
 def finish_channel_jobs(started):
-    """Wait for every channel job; their figures as <channel>_<figure>. A failed job raises BenchError
-    (after every job has ended, so that none is left running)."""
-    figures, failed = {}, []
-    for process, out, channel in started:
-        process.wait()
-        record = json.loads(out.read_text()) if out.is_file() else {"error": "it wrote no channel.json"}
-        if process.returncode != 0 or "error" in record:
-            failed.append(f"{channel}: {record.get('error', f'exit code {process.returncode}')} (see {out.parent / 'process.log'})")
-            continue
-        figures.update({f"{channel}_{name}": value for name, value in record["figures"].items()})
-    if failed:
-        raise spice_run.BenchError("host channel jobs failed: " + "; ".join(failed))
-    return figures
+    """Wait for every channel job; their figures as <channel>_<figure> (a failed job: BenchError)."""
+    return jobs.finish(started, "host channel jobs")
 
 
 def stop_channel_jobs(started):
-    for process, _, _ in started:
-        if process.poll() is None:
-            process.terminate()
-            process.wait()
+    jobs.stop(started)
 
 
 def best_phase_offsets_ps(blocks, boost_code, sampling_phase_s):
@@ -1110,12 +1084,11 @@ def channel_job(job_path):
     vote_bias, boost_scores_0..3, cpu_s; a failed training prints the first four only, counted as
     train_all counts one), or kind "lane": the handover training and the transistor lane on that
     channel (lane_steps' figures). Writes the job's out file: figures or error."""
-    import slicer_offset  # noqa: PLC0415
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
     cpu0 = cpu_s()
     try:
-        run = slicer_offset.run_from_record(job["run"])
+        run = jobs.run_from_record(job["run"])
         channel, kind = job["channel"], job["kind"]
         blocks = channel_blocks(run, json.loads((run.folder / "blocks.json").read_text()), channel)
         blocks_path = run.folder / f"blocks_{channel}.json"
@@ -1164,7 +1137,7 @@ def channel_job(job_path):
         figures["cpu_s"] = cpu_s() - cpu0
         out.write_text(json.dumps({"figures": figures}))
     except Exception as error:  # the parent reads and raises it: nothing is lost
-        out.write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+        jobs.write_error(out, error)
         raise
 
 
@@ -1285,51 +1258,31 @@ def bench_steps(bench, run, cpu_start):
 
 def start_noisy(run, codes):
     """Start the noisy lane (noisy_job) in a process of its own, in the folder noisy/ of this run,
-    on this run's blocks and the training's codes; (process, out path)."""
-    import slicer_offset  # noqa: PLC0415  (its run record, as benches/mismatch_lane.py's seed jobs use)
-    folder = pathlib.Path(run.folder) / "noisy"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in ("blocks.json", "blocks_detail.json"):
-        (folder / name).write_text((pathlib.Path(run.folder) / name).read_text())
-    sub = spice_run.Run(run.corner, folder, run.header, run.netlist, run.vdd, run.temp, dict(run.params))
-    out = folder / "noisy.json"
-    if out.exists():
-        out.unlink()
-    job = folder / "job.json"
-    job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "codes": codes, "out": str(out)}, indent=1))
-    log = open(folder / "process.log", "w")
-    process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--noisy-job", str(job)],
-                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return process, out
+    on this run's blocks and the training's codes (benches/jobs.py); (process, out path)."""
+    return jobs.start(run, "noisy", __file__, "--noisy-job", {"codes": codes}, "noisy.json")
 
 
 def finish_noisy(noisy):
     """Wait for the noisy lane; its figures as noisy_<figure>. A failed run raises BenchError."""
     process, out = noisy
-    process.wait()
-    record = json.loads(out.read_text()) if out.is_file() else {"error": "it wrote no noisy.json"}
-    if process.returncode != 0 or "error" in record:
-        raise spice_run.BenchError(f"the noisy lane failed: {record.get('error', f'exit code {process.returncode}')} "
-                                   f"(see {out.parent / 'process.log'})")
-    return {f"noisy_{name}": value for name, value in record["figures"].items()}
+    return jobs.finish([("noisy", process, out)], "the noisy lane")
 
 
 def noisy_job(job_path):
     """The noisy lane's steps 4 and 5 (noise=True) from the job's blocks and codes; writes the
     job's out file: figures or error."""
-    import slicer_offset  # noqa: PLC0415
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
     cpu0 = cpu_s()
     try:
-        run = slicer_offset.run_from_record(job["run"])
+        run = jobs.run_from_record(job["run"])
         blocks = json.loads((run.folder / "blocks.json").read_text())
         with open(run.folder / "noisy.log", "w") as log:
             figures = lane_steps(run, log, blocks, job["codes"], noise=True)
         figures["lane_cpu_s"] = cpu_s() - cpu0
         out.write_text(json.dumps({"figures": figures}))
     except Exception as error:  # the parent reads and raises it: nothing is lost
-        out.write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+        jobs.write_error(out, error)
         raise
 
 

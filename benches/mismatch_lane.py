@@ -87,7 +87,6 @@ import json
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -98,6 +97,7 @@ sys.path.insert(0, str(HERE / "blocks"))
 sys.path.insert(0, str(HERE.parent))
 
 import spice_run as sr  # noqa: E402
+import jobs  # noqa: E402   (the seed lanes as side processes)
 import common  # noqa: E402
 
 ROOT = sr.ROOT
@@ -255,7 +255,7 @@ def seed_job(job_path):
     out = pathlib.Path(job["out"])
     cpu0 = cpu_s()
     try:
-        run = slicer_offset.run_from_record(job["run"])
+        run = jobs.run_from_record(job["run"])
         tag, seed = job["tag"], int(job["seed"])
         run.folder.mkdir(parents=True, exist_ok=True)
         (run.folder / "mm").mkdir(exist_ok=True)
@@ -309,51 +309,28 @@ def seed_job(job_path):
         figures["seed_cpu_s"] = cpu_s() - cpu0
         out.write_text(json.dumps({"figures": figures}))
     except Exception as error:  # the parent reads and raises it: nothing is lost
-        out.write_text(json.dumps({"error": f"{type(error).__name__}: {error}"}))
+        jobs.write_error(out, error)
         raise
 
 
 def start(run):
-    """Start the seed processes of this run's corner (seeds_at); [(tag, process, out path)]."""
-    import slicer_offset  # noqa: PLC0415
+    """Start the seed processes of this run's corner (seeds_at), each in its folder <tag>/ of the
+    run (benches/jobs.py); [(tag, process, out path)]."""
     started = []
     for tag, seed in seeds_at(run):
-        folder = pathlib.Path(run.folder) / tag
-        folder.mkdir(parents=True, exist_ok=True)
-        sub = sr.Run(run.corner, folder, run.header, run.netlist, run.vdd, run.temp, dict(run.params))
-        out = folder / "seed.json"
-        if out.exists():
-            out.unlink()
-        job = folder / "job.json"
-        job.write_text(json.dumps({"run": slicer_offset.run_record(sub), "tag": tag, "seed": seed, "out": str(out)}, indent=1))
-        log = open(folder / "process.log", "w")
-        process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--seed-job", str(job)],
-                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process, out = jobs.start(run, tag, __file__, "--seed-job", {"tag": tag, "seed": seed}, "seed.json")
         started.append((tag, process, out))
     return started
 
 
 def finish(started):
     """Wait for the seed processes; {<tag>_<figure>: value}. A seed that failed raises BenchError."""
-    figures, failed = {}, []
-    for tag, process, out in started:
-        process.wait()
-        record = json.loads(out.read_text()) if out.is_file() else {"error": "it wrote no seed.json"}
-        if process.returncode != 0 or "error" in record:
-            failed.append(f"{tag}: {record.get('error', f'exit code {process.returncode}')} (see {out.parent / 'process.log'})")
-            continue
-        figures.update({f"{tag}_{name}": value for name, value in record["figures"].items()})
-    if failed:
-        raise sr.BenchError("the lane on a mismatched die failed: " + "; ".join(failed))
-    return figures
+    return jobs.finish(started, "the lane on a mismatched die")
 
 
 def stop(started):
     """End the seed processes that still run (the bench failed before collecting them)."""
-    for _, process, _ in started:
-        if process.poll() is None:
-            process.terminate()
-            process.wait()
+    jobs.stop(started)
 
 
 if __name__ == "__main__":

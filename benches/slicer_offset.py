@@ -316,6 +316,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "blocks"))
 import spice_run as sr  # noqa: E402
+import jobs  # noqa: E402   (run_record, run_from_record: a job file's run)
 import common as blocks_common  # noqa: E402
 import dac as dac_helpers  # noqa: E402
 
@@ -1104,17 +1105,9 @@ def cpu_s():
     return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def run_record(run):
-    return {"corner": run.corner, "folder": str(run.folder), "header": str(run.header), "netlist": str(run.netlist),
-            "vdd": run.vdd, "temp": run.temp, "params": run.params}
-
-
-def run_from_record(record):
-    for key in ("corner", "folder", "header", "netlist", "vdd", "temp", "params"):
-        if key not in record:
-            raise ValueError(f"the job's run record lacks {key!r}")
-    return sr.Run(record["corner"], record["folder"], record["header"], record["netlist"], float(record["vdd"]),
-                  float(record["temp"]), dict(record["params"]))
+# a run as JSON and back (a job file's record): benches/jobs.py, where every side process of a bench takes it
+run_record = jobs.run_record
+run_from_record = jobs.run_from_record
 
 
 class SeedChain:
