@@ -190,7 +190,7 @@ build/dev/after2_cases there). Issue 21's watch, registers and synchronisers rai
 cells (signoff sim run build/dev/lol_logic3 of 2026-12-21, RTL of 68ce0f0; 7,825 on the RTL of 5b65615, the
 same script on a copy of it).
 
-Its bench (tb/, cocotb 2.1 on Icarus 13): 29 cases, each against what the model's plant says it
+Its bench (tb/, cocotb 2.1 on Icarus 13): 32 cases, each against what the model's plant says it
 must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
 the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
 the band search), offset trim, a trim that cannot succeed (a flagged failure), CDR tracking at
@@ -203,7 +203,13 @@ dead input, the PRBS count at saturation, an eye closed at the CDR's lock point 
 half the pulse), and the fastest clk_2g over every plant and start; and the four cases of issue
 21, each seen failing on the RTL of 5b65615 first: the oscillator pulled beyond the PLL's reach
 after DONE (a few per cent, and just beyond), the reference stopped after DONE, and a pull that
-the PLL follows (below, "Loss of lock after DONE"). Bench `logic` prints
+the PLL follows (below, "Loss of lock after DONE"); and the three cases of issue 15 (boost_ch2db,
+boost_bench, boost_ch10db: the whole training with the boost and bias searches on records holding
+the four boost codes of a host channel, tests/cases/make_boost_cases.py: the code chosen among the
+case's accepted codes, the registers, 0 PRBS errors after the lock, and the data sample not moved
+away from the eye's timing centre by the bias search; section "The boost and the sampling point").
+Every earlier case trains with CFG's boost override at code 2 (cycle for cycle the training before
+issue 15). Bench `logic` prints
 failures, cases, slow_oscillator_flagged, reset_unknown_outputs, max_clk_2g_ghz and
 max_clk_2g_search_ghz (Results), and each margin-scan case's steps.
 
