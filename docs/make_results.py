@@ -194,6 +194,13 @@ CHANNEL_LANE_FIGURES = [("boost_code", ""), ("symbol_errors", ""), ("symbols_che
                         ("sampling_margin_model_error_pct", "%"), ("ctle_sat_margin_min_mv", "mV"), ("cpu_s", "CPU s")]
 
 
+def _figure(value, unit):
+    """A figure for the issue 15 tables: a whole count as it is (lock times of some 40,000 word
+    clocks), anything else to four digits, with its unit."""
+    text = f"{int(value)}" if float(value).is_integer() and abs(value) < 1e7 else f"{value:.4g}"
+    return f"{text} {unit}".strip()
+
+
 def family_table():
     """Issue 15: bench model's trainings on every host channel of the family (benches/lane.py
     FAMILY_CHANNELS) at each corner, with bench channel's loss of each; SystemExit when one is missing."""
@@ -217,7 +224,7 @@ def family_table():
                 value = model[c].get(f"{channel}_{key}")
                 if value is None:
                     raise SystemExit(f"make_results: spec/model/{c}/command.log has no {channel}_{key}")
-                cells.append(f"{value:.4g} {unit}".strip())
+                cells.append(_figure(value, unit))
             lines.append(f"| {channel} | {loss[name]:.3f} dB | {c} | " + " | ".join(cells) + " |")
     lines.append("")
     lines.append("Least sampling margin over the family (family_sampling_margin_min_mv): "
@@ -244,7 +251,7 @@ def channel_lane_table():
         cells = []
         for channel, corner in runs:
             value = figures[corner].get(f"{channel}_{key}")
-            cells.append("" if value is None else f"{value:.4g} {unit}".strip())
+            cells.append("" if value is None else _figure(value, unit))
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

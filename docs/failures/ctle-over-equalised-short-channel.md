@@ -51,5 +51,5 @@ ch2db at ff, the corner of its least predicted margin (design run build/dev/i15/
 2026-12-22: bench lane's channel job alone, build/dev/i15/channel_lane.py): code 0, 0 symbol errors
 in 130, eyes 117.9 / 123.2 / 118.1 mV, least width 0.688 UI, sampling margin 54.9 mV, the model
 within 0.9 % (eye) and 1.9 % (margin) of it; on ch10db at tt (signoff sim run build/dev/m15_lane_tt):
-code 2, 0 symbol errors in 130, least eye 92.1 mV, margin 42.7 mV. The sign-off run's figures are in
-the datasheet's Results.
+code 2, 0 symbol errors in 130, least eye 92.1 mV, margin 42.7 mV. The clean-clone CI run of 2971c0b
+from 2026-12-22T02:15Z printed the same figures digit for digit (datasheet, Results).
