@@ -25,8 +25,8 @@
 *
 * Ports: vdd vss, padp padn (in, from the AC coupling) ref (1 GHz reference) ibias (20 uA in)
 *   b0..b4 (band) p0..p7 (rotator code: p7 p6 quadrant, p5..p0 DAC) tk_0..tk_7 (thresholds)
-*   cal hold (controls) bst0 bst1 (the CTLE's boost code, LSB first; the benches tie it at
-*   benches/blocks/common.py BOOST_DEFAULT_CODE until the training chooses it) din0..din15 clk_2g (out)
+*   cal hold (controls) bst0 bst1 (the CTLE's boost code, LSB first: the logic's bst_code, which the
+*   training chooses; bench lane ties the trained code) din0..din15 clk_2g (out)
 * vdd and vss come first: ngspice 45 replaces a subcircuit port named like a global parameter
 * (vdd) with that parameter when the port stands past the 100th place, and this top has 104
 * ports (docs/failures/rx_lane-supply-port-place.md).

@@ -26,10 +26,12 @@ UI_S = 125e-12
 F_REF_PPM = 100.0                      # the bench reference against the transmitter (specification)
 R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 ohm generator)
 # The CTLE's boost code (ports bst0 bst1, LSB first; circuits/ctle.sp): code 0 the least boost ... 3 the
-# most. Until the training chooses it (issue 15), every bench and the lane tie it at the bench
-# channel's setting: code 2 (8.2 dB of loss at 4 GHz; the CTLE's peaking at 4 GHz about 8 dB there,
-# the channel and CTLE together within about 1 dB of flat at 4 GHz; benches/blocks/ctle.py
-# peaking_4ghz_db_bst<N>, comb_4ghz_rel_db_bst<N>). Every deck reads it from here.
+# most. The training chooses it (issue 15: rtl/train_seq.sv's boost search; the lane's deck ties the
+# code of the logic's BOOST register, benches/lane.py lane_instance); the block benches, the drift
+# record's decks and the front end's top-level record use the bench channel's setting, code 2 (8.2 dB
+# of loss at 4 GHz; the CTLE's peaking at 4 GHz about 8 dB there, the channel and CTLE together within
+# about 1 dB of flat at 4 GHz; benches/blocks/ctle.py peaking_4ghz_db_bst<N>, comb_4ghz_rel_db_bst<N>),
+# which is also rx_logic's reset value. Every such deck reads it from here.
 BOOST_BITS = 2
 BOOST_DEFAULT_CODE = 2
 # The host channel family of issue 15 (benches/parts/channel_family.py: the bench channel's section at
@@ -96,8 +98,8 @@ def ties(pins_and_bits):
 
 
 def boost_ties(code=BOOST_DEFAULT_CODE):
-    """The CTLE's boost pins bst0 bst1 tied to the rails at `code` (the default until the training
-    chooses one), as ties() ties the other control pins."""
+    """The CTLE's boost pins bst0 bst1 tied to the rails at `code` (BOOST_DEFAULT_CODE unless a deck
+    names the code it measures), as ties() ties the other control pins."""
     return ties([(f"bst{k}", bit) for k, bit in enumerate(bits_of(code, BOOST_BITS))])
 
 

@@ -35,7 +35,7 @@ placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's
 | tk_0..tk_7 | in | threshold code of slicer k (k = 0..3 phase A low, middle, high, edge; 4..7 phase B), offset binary, 128 = zero, about 2 mV a code |
 | cal | in | 1 opens the series gates between the pads and the CTLE's pair and joins the pair's gates at the pads' own common mode (a shunt across them, 20 kohm to the common mode), so the slicers see the CTLE's own offset and theirs (the offset trim covers both). The blocks page says "forces zero differential output"; with a zero forced at the output the trim never saw the CTLE's offset (review of the lane, repair 3): the input is nulled instead, and the output is then the CTLE's offset, near zero without mismatch (a deviation in `signoff/pending`) |
 | hold | in | 1 forces vctl to the loop filter's preset (band search) |
-| bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. The benches and the lane tie it at code 2, the bench channel's setting (benches/blocks/common.py BOOST_DEFAULT_CODE), until the training chooses it (issue 15; `signoff/pending`). Each pin reaches the CTLE's varactors only through an RC filter of the CTLE (issue 21): what drives it reaches the source nodes at -60 dB or less and the output common mode at -50 dB or less up to 8 GHz (CTLE under common mode, supply and the whole box) |
+| bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. Since issue 15 the training chooses it (the logic's port bst_code; section "The boost and the sampling point") and bench lane ties the trained code; the block benches use code 2, the bench channel's setting and bst_code's reset value (benches/blocks/common.py BOOST_DEFAULT_CODE). Each pin reaches the CTLE's varactors only through an RC filter of the CTLE (issue 21): what drives it reaches the source nodes at -60 dB or less and the output common mode at -50 dB or less up to 8 GHz (CTLE under common mode, supply and the whole box) |
 | din0..din15 | out | slicer decisions at 2 GHz: din[4u+s], u = 0..3 the unit interval, s = 0 low, 1 middle, 2 high, 3 edge after that interval (the demultiplexer table in circuits/rx_lane.sp) |
 | clk_2g | out | 2 GHz clock of the first divider (the logic's clock) |
 
