@@ -1,9 +1,10 @@
 """Writes the logic bench's boost-search records tests/cases/blocks_tt_boosts_<channel>.json (issue 15).
 
 Input: tests/cases/blocks_tt_measured.json (the blocks measured at tt) and
-tests/cases/fe_tt_i15_pulses.json, a copy of pulses.json of the design run
-/work/main/build/dev/i15/fe_tt of 2026-12-22 (the front end's pulse on the transistors at tt, on the
-host channels ch2db, ch4db, ch6db, bench (8 dB) and ch10db at boost codes 0..3, keys "<channel>_b<code>",
+tests/cases/fe_tt_i15_pulses.json, the entries for ch2db, bench and ch10db (the three channels this
+script writes; ch4db and ch6db were left out to keep the file under 1 MiB) of pulses.json of the design
+run /work/main/build/dev/i15/fe_tt of 2026-12-22 (the front end's pulse on the transistors at tt, on
+those host channels at boost codes 0..3, keys "<channel>_b<code>",
 each {dt_s, t0_s, pulse_v, dc_v, fit_rms_v}; linear pulses: no compression was fitted).
 What it does, for each channel named on the command line (default: ch2db bench ch10db): copies
 blocks_tt_measured.json and replaces its front end's pulse (t0_s, pulse_v, dc_v, fit_rms_v) by the
