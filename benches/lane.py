@@ -113,9 +113,9 @@ import spice_run  # noqa: E402
 import wave  # noqa: E402
 from common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
 from common import BOOST_BITS, BOOST_DEFAULT_CODE, CHANNEL_FAMILY, CHANNEL_PARTS, bits_of, lane_lines, parts_includes, ring_start, ties  # noqa: E402
-import ctle as ctle_block  # noqa: E402
+import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturation readers, lane_ctle_sat)
 import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)
-import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)   (the CTLE's block check: its saturation readers, lane_ctle_sat)
+import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)
 import mismatch_lane  # noqa: E402
 import pll_step  # noqa: E402
 import lane_noise  # noqa: E402
