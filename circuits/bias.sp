@@ -16,8 +16,10 @@
 *   RFN 2k, CFN 200f: a 0.4 ns filter on nbias; gate leakage of hundreds of fins is picoamperes,
 *     so RFN drops nothing.
 *   RPB 100k: the pbias tie (no DC current: nothing loads pbias).
-*   Own current: none beyond the bench's 20 uA (bias_supply_ua 19.97 tt, 19.61 ss, 20.44 ff with
-*     the removed branch; now about 0, see benches/blocks/ctle.py), budget 60 uA.
+*   Own current: none beyond the bench's 20 uA, which flows through NREF: bias_supply_ua (the
+*     block's current from vdd less the bench's 20 uA) 0.0 at tt / ss / ff (benches/blocks/ctle.py
+*     bias_deck, design runs build/dev/bias_{tt,ss,ff} of 2026-12-22); 19.97 / 19.61 / 20.44 uA
+*     with the pbias branch since removed. Budget 60 uA.
 * Mirror accuracy that other blocks see (benches/blocks/ctle.py): a 4-fin nmos_lvt at nbias gives
 *   18.68 / 20.42 uA at vds 0.2 / 0.4 V (tt), 18.50 / 20.33 (ss), 18.77 / 20.59 (ff) (NREF and
 *   RFN are unchanged by the pbias branch's removal).

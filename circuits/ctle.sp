@@ -108,9 +108,9 @@
 *   Degeneration varactors NCA*/NCB* pmos_slvt nfin=2660 / 5820 a side (issue 13: 2500 / 5000;
 *     resized with the output varactors by a coordinate search on the four codes' peaks and
 *     peaking at 4 GHz against issue 13's, build/dev/p21/opt2_q160.log, once the feedforward
-*     was in) (a fixed part to vdd, a
-*     trial with 600 fins, gave code 0 4.1 dB of peaking at ss, too much for a 2 dB channel:
-*     build/dev/v3a_ss against v3b_ss, so there is none). Gate at the source node (0.17 V), drain,
+*     was in). There is no fixed degeneration varactor: a fixed part to vdd, tried with 600
+*     fins, gave code 0 4.1 dB of peaking at ss, too much for a 2 dB channel (build/dev/v3a_ss
+*     against v3b_ss). Gate at the source node (0.17 V), drain,
 *     source and body on the bit's filter node (b0s / b1s, at the bit's level): at 1 the channel
 *     is inverted, vsg 0.53 V, 67 / 56 / 84
 *     aF a fin at tt / ss / ff (C-V probe build/dev/proto/cv2; gmid_pmos_slvt_tt.csv row
@@ -171,7 +171,9 @@
 *     (the first cut's gates fed an RC network, so their 80-110 ohm was in its signal path).
 *     NZ1/NZ2 8 fins each: only the gates' charge.
 *   RGP/RGN 20k: the gates' DC at cmi; with 0.1-0.25 kohm of switch, a divider of about 1 % at DC
-*     (in dc_gain_db). RCP/RCN 20k: cmi from the pads' average; 40 kohm across the pads (0.25 %).
+*     (in dc_gain_db). RCP/RCN 20k: cmi from the pads' average. In data mode each pad sees RCP (RCN) and, through
+*     its closed series gate, RGP (RGN) to cmi: 10 kohm a pad, about 20 kohm across the pads
+*     (0.5 % of the 100 ohm termination).
 *   N14/N15 slvt nfin=2: a minimal inverter for calb (it drives the cal gates' 320 fins only when
 *     cal changes, at the training's pace).
 *   Current: ctle_supply_ma 0.99 tt, 0.80 ss, 1.30 ff (build/dev/c21_ctle_<corner>; issue 13's

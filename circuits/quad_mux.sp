@@ -15,8 +15,9 @@
 *   rail-to-rail) vdd vss.
 * Sizes (tables: design/tables/gmid_nmos_slvt_tt.csv, gmid_pmos_slvt_tt.csv):
 *   TGs nmos_slvt nfin=2 + pmos_slvt nfin=2: at mid-rail (vgs=0.35, vds=0.1) rows give 7.9
-*     uA (nmos) and 5.0 uA (pmos) a fin, about 13 kohm a TG of 2+2 fins... two in series with
-*     ~1.5 fF of inverter gate and wire is a ~25 ps RC, comparable to the div2 edges.
+*     uA (nmos) and 5.0 uA (pmos) a fin: 0.1 V / (2 x 7.9 + 2 x 5.0 uA) = about 3.9 kohm a TG
+*     of 2+2 fins; two in series (7.8 kohm) with ~1.5 fF of inverter gate and wire is a ~12 ps
+*     RC, below the div2 edges.
 *   Output inverter pmos_slvt nfin=3 / nmos_slvt nfin=2: the pmos/nmos current ratio at
 *     vgs=0.70 vds=0.35 (33.7 / 41.5 uA a fin) makes 3:2 roughly balanced rise and fall;
 *     it drives the xor_cp inputs (about 4 gates of 1-2 fins).

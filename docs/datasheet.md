@@ -866,8 +866,9 @@ slicers and DACs exactly as bench slicer_offset draws that seed, every other ins
 termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac, xor_cp,
 loop filter, and each helper cell inside them) from a second stream of the seed. The die is trimmed
 on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); its blocks are
-measured on the die (its front end, ring, rotator, loop filter and PLL, every instance from the
-die's lane file) and the rest of the training runs on the model built from them. The trim runs with
+measured on the die (its front end, ring, rotator and loop filter, every instance from the
+die's lane file; no PLL step runs on a die, as in bench lane's own blocks, whose record says
+"omitted": ["pll_step"]) and the rest of the training runs on the model built from them. The trim runs with
 the CTLE's input nulled, so each zero code Z_k holds the CTLE's cal-mode output offset v_cal beside
 the slicer's own offset s_k; the model counts the CTLE's offset once: its slicers at
 o_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code (v_cal + s_k), so that the model's own trim
@@ -1517,8 +1518,10 @@ Known weaknesses of the design, whose rows are met:
   every corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
   what limits the reach; a lower-offset slicer (its input pair and latch at lower gm/ID, or a
   preamplifier) is the next step if a larger population is to be served.
-- The slicer's memory (2.9-8.1 mV before issue 13) is removed: hysteresis_max_mv 0.125 mV at tt
-  in the same run, within the bench's 0.25 mV resolution (docs/failures/slicer-memory-pullups.md).
+- The slicer's memory (2.9-8.1 mV before issue 13) is removed: over the 30 seeds the threshold
+  after a 1 less that after a 0 lies within -0.375..+0.125 mV at every corner (hysteresis_min_mv
+  -0.375 / -0.125 / -0.125, hysteresis_max_mv 0.125 at ss / tt / ff in the clean-clone CI run of
+  2971c0b, Results), one and a half steps of the bench's 0.25 mV resolution at most (docs/failures/slicer-memory-pullups.md).
 - The CTLE's boost code is the training's since issue 15 (section "The boost and the sampling
   point"); the training now takes 30-41 thousand word clocks (13 thousand before), well within the
   lock_time row's 100,000. The bias search centres the sample in the eye's timing window, which on an

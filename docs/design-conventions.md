@@ -40,7 +40,10 @@ the blocks page (its port table) hold; this page only fixes what they leave open
   divider with a bypass capacitor), and 150 fF of pad and ESD per side. The pads are the CTLE's
   inputs (AC coupling is the bench's).
 - `ctle`: input common mode from `rx_term`; output common mode 0.45–0.55 V at every corner;
-  `cal` high forces zero differential output.
+  `cal` high opens the series gates between the pads and the pair and joins the pair's gates at
+  the pads' own common mode: the input is nulled, so the output is the CTLE's own offset and the
+  offset trim sees it (the blocks page asks for zero output; the deviation
+  `deviation-ctle-cal-nulls-input` in `signoff/pending` says why).
 - `slicer`: evaluates on the rising edge of `clk` (rail-to-rail, 4 GHz); `q` = 1 when
   (inp − inn) > threshold, where the threshold is set by (thp − thn) on the auxiliary pair;
   `q`/`qb` are rail-to-rail and hold the decision from clk rising + t_cq until the next
