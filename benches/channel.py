@@ -9,6 +9,7 @@ $SIGNOFF_DIR, and prints on stdout exactly
                               window, in percent of the pulse response's peak
     <name>_loss_4ghz_db, <name>_pulse_fft_error_pct   the same two of each family member <name>
                               (ch2db, ch4db, ch6db, ch10db), in that order
+    cpu_s = Z                 CPU seconds of the bench: its own process and its ngspice runs
 Devices under test: benches/parts/channel.sp (subckt 'channel in out vss', one side of the pair)
 and each member of benches/parts/channel_family.sp (subckt 'channel_<name> in out vss'), each
 between a 50 ohm source and a 50 ohm load; S21 = 2 V(out) / V(source).
@@ -32,6 +33,7 @@ corner, or with a figure missing, the bench stops with a message and exit code 1
 """
 
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -205,6 +207,12 @@ def channel_figures(run, member=None):
     return loss_data, error_pct
 
 
+def cpu_s():
+    """CPU seconds (user and system) of this process and of its ended children (the ngspice runs)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     run = signoff_run("channel")
     loss_db, error_pct = channel_figures(run)
@@ -214,6 +222,7 @@ def main():
         loss_db, error_pct = channel_figures(run, member)
         print(f"{member}_loss_4ghz_db = {loss_db:.4f}")
         print(f"{member}_pulse_fft_error_pct = {error_pct:.4f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":
