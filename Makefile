@@ -77,12 +77,12 @@ test: setup
 	$(PY) -m pytest -q tests
 
 plots: setup
-	$(PY) benches/plot_channel.py
-	$(PY) benches/plot_lane.py
-	$(PY) benches/plot_model.py
-	$(PY) benches/plot_blocks.py
-	$(PY) benches/plot_margin.py
-	$(PY) benches/plot_flow.py
+	$(PY) docs/plot_channel.py
+	$(PY) docs/plot_lane.py
+	$(PY) docs/plot_model.py
+	$(PY) docs/plot_blocks.py
+	$(PY) docs/plot_margin.py
+	$(PY) docs/plot_flow.py
 
 results: setup
 	$(PY) docs/make_results.py
@@ -92,7 +92,7 @@ wires: setup
 
 margin: setup
 	$(PY) docs/make_margin.py
-	$(PY) benches/plot_margin.py
+	$(PY) docs/plot_margin.py
 
 clean:
 	rm -rf build

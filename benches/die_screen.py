@@ -9,7 +9,7 @@ lane), from the two parts of the die that set
 it and that the training on the die's own model cannot take out:
 
   1. The die's front end (every transistor of its bias, rx_term and CTLE carrying the die's
-     delvtrand draw, exactly as bench lane's die has them: mismatch_lane.die_files): its PRBS7
+     delvtrand draw, exactly as bench lane's die has them: mismatch.die_files): its PRBS7
      transient (benches/blocks/front_end.py pulse_run: the transmitter, the channel, the AC
      coupling, the eight slicers' inputs as their measured capacitance), and the pulse fitted to it
      (front_end.pulse_figures). The die's model places its data instants at the CDR's lock point on
@@ -103,16 +103,15 @@ def corner_part(corner, out):
 # ----------------------------------------------------------------------------- one die at one corner
 def die_run(part, seed, folder):
     """(Run, lane file) of seed `seed`'s die at this corner (seed 0: the nominal lane)."""
-    import mismatch_lane  # noqa: PLC0415
-    import slicer_offset  # noqa: PLC0415
+    import mismatch  # noqa: PLC0415
     corner = sr.corner(part["corner"])
     folder.mkdir(parents=True, exist_ok=True)
     if seed == NOMINAL:
         return sr.Run(part["corner"], folder, part["header"], part["netlist"], corner["vdd"], corner["temp"],
-                      dict(corner.get("params", {}))), mismatch_lane.LANE_SP
+                      dict(corner.get("params", {}))), mismatch.LANE_SP
     tag = f"mm{seed:02d}"
-    seed_cells, _ = slicer_offset.mismatch_cells(tag, seed, part["netlist"])
-    cells, lane_text, _ = mismatch_lane.die_files(part["netlist"], mismatch_lane.LANE_SP, tag, seed, seed_cells)
+    seed_cells, _ = mismatch.mismatch_cells(tag, seed, part["netlist"])
+    cells, lane_text, _ = mismatch.die_files(part["netlist"], mismatch.LANE_SP, tag, seed, seed_cells)
     (folder / f"cells_{tag}.spice").write_text(cells)
     (folder / f"rx_lane_{tag}.sp").write_text(lane_text)
     return (sr.Run(part["corner"], folder, part["header"], folder / f"cells_{tag}.spice", corner["vdd"], corner["temp"],

@@ -1,4 +1,5 @@
-"""The transistor lane on mismatched dies: bench lane's seed lanes (issue 14, part 1).
+"""The transistor lane on mismatched dies: bench lane's seed lanes (issue 14, part 1), the steps of
+one die in a process of its own (run by bench lane: benches/seed_lanes.py start).
 
 Besides its nominal lane, bench lane runs the whole transistor lane on three named seeds of bench
 slicer_offset (MISMATCH_LANES), chosen by the lane's own least margin over the corners (the design
@@ -9,21 +10,21 @@ The die. delvtrand from N(0, SIGMA_V = 10 mV) on every transistor line of the la
 specification's mismatch, "each matched device" read as every device, as bench slicer_offset
 reads it):
   - the CTLE, the eight slicers and the eight DACs drawn exactly as bench slicer_offset draws that
-    seed (slicer_offset.mismatch_cells: default_rng(seed), the CTLE, then slicer k = 0 ... 7, then
+    seed (benches/mismatch.py mismatch_cells: default_rng(seed), the CTLE, then slicer k = 0 ... 7, then
     thr_dac k = 0 ... 7), so that the trim here is that bench's trim of the same die;
   - every other instance of circuits/rx_lane.sp (bias, rx_term, eight demux12, the ring, four
     clk_buf, two div2, quad_mux, cp_dac, xor_cp, loop_filter), in its order there, from a second
     stream default_rng([seed, REST_STREAM]): one copy of its cell an instance, and inside it one copy
     of each helper cell a call (demux12's flip-flops, quad_mux's gates, xor_cp's inverters and XORs),
     depth first in file order.
-The die's files (die_files): its cell netlist, the run's cells with all the die's copies added, and
+The die's files (benches/mismatch.py die_files): its cell netlist, the run's cells with all the die's copies added, and
 its lane file, rx_lane with each instance on its own copy; the die's decks include them where the
 nominal lane's include the run's cells and circuits/rx_lane.sp, and every deck that places an
 instance of the lane takes its line from the die's lane file (common.LANE_SP, set in the seed's
 own process, and common.lane_lines with its path).
 
 The steps of one seed, in a process of its own (seed_job) beside the nominal lane:
-  1. The trim: bench slicer_offset's own (slicer_offset.run_trim: the RTL offset_trim in Icarus
+  1. The trim: bench slicer_offset's own (benches/trim.py run_trim: the RTL offset_trim in Icarus
      against that bench's trim decks of this seed: the seed's CTLE in cal mode, its slicers and
      DACs, the clock buffers and bias nominal, as that bench has them), giving the zero codes Z_k
      and the fail bits.
@@ -62,7 +63,7 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      The training reads the die's blocks with [C] (training_blocks: blocks_training.json, every
      other record the die's own); bench lane's own comparison of model and transistors reads the
      die's blocks as measured (blocks.json), against the thresholds of step 4.
-  4. The transistor lane from the training's codes (lane.lane_steps on the die's files: its held
+  4. The transistor lane from the training's codes (benches/lane_deck.py lane_steps on the die's files: its held
      clock runs and its one transient, acquiring from the logic's codes and carrying data on, all
      on the die's instances), with the nominal lane's rules. Its eyes' margins are taken against
      the thresholds that the transistors' v(sp) - v(sn), which carries the CTLE's data-mode offset
@@ -74,7 +75,7 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      the margins read up to about 17 mV too well on one side (issue 21, Why 5).
 Nothing in it reads the sent symbols but the bench's own error count, as in the nominal lane.
 
-Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane.lane_steps
+Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane_deck.lane_steps
 (symbol_errors, eye_height_min_mv, sampling_margin_mv, margin_*, lock_drift_ps,
 start_codes_from_logic, ctle_sat_margin_min_mv: the die's own CTLE copy's saturation in its transient,
 its vdssat from the CTLE block check's DC sweep run on that copy, ...), zero_code_k and the trim's fail bits (trim_fail_bits),
@@ -85,11 +86,8 @@ dc_v), and seed_cpu_s (the seed process's CPU seconds, ngspice and Icarus includ
 
 import json
 import pathlib
-import re
 import resource
 import sys
-
-import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -97,147 +95,16 @@ sys.path.insert(0, str(HERE / "blocks"))
 sys.path.insert(0, str(HERE.parent))
 
 import spice_run as sr  # noqa: E402
-import jobs  # noqa: E402   (the seed lanes as side processes)
+import jobs  # noqa: E402   (its out file: run_from_record, write_error)
 import common  # noqa: E402
+import lane_deck  # noqa: E402   (steps 4 and 5 of the transistor lane, lane_steps)
+import lane_training  # noqa: E402   (the handover training, train_handover)
+import mismatch  # noqa: E402   (the seed's draws and its die's files)
+import trim as trim_chain  # noqa: E402   (bench slicer_offset's trim against the seed's transistors, run_trim)
+from mismatch import LANE_SP, die_files  # noqa: E402
+from seed_lanes import outer_spare, own_offsets_v, plant_offsets_v, training_blocks, trim_cal_offset_v  # noqa: E402
 
 ROOT = sr.ROOT
-LANE_SP = common.LANE_SP          # the nominal lane (circuits/rx_lane.sp), before a seed process points common at its die
-SIGMA_V = 0.010                  # delvtrand sigma on each device (specification: 10 mV)
-REST_STREAM = 14                 # the second stream of a seed: default_rng([seed, REST_STREAM])
-THR_ZERO_CODE = 128
-OUTER_SLICERS = (0, 2, 4, 6)     # k = 4 ph + s: s = 0 the low, 2 the high data slicer
-# The seeds, from bench slicer_offset's 30, chosen by the lane's own least margin over the corners:
-# the design run benches/die_screen.py (build/dev/d6_screen of 2026-12-21, on main's circuits at
-# a2cd2dc) predicted each seed's least sampling margin at ff, tt and ss from the die's own front end
-# and the skew of its phase-B clock, and every seed predicted least at ff (32.99-35.07 mV over the
-# 30 seeds there; the nominal lane 34.38); these are the three lowest, each at ff: (tag, seed, corner).
-# (Until issue 21: mm15, mm24 and mm01 at ss, the largest CTLE offsets of each sign and the largest
-# slicer offset, chosen by the codes left beyond the outer thresholds.)
-MISMATCH_LANES = (("mm07", 7, "ff"),    # 32.99 mV predicted: phase B 3.07 ps late of c0 + T/2
-                  ("mm01", 1, "ff"),    # 33.25 mV: 2.96 ps; also the largest slicer-and-DAC offset
-                  ("mm10", 10, "ff"))   # 33.41 mV: 2.51 ps
-SEED_INSTANCES = ("Xctle", *(f"Xsl{k}" for k in range(8)), *(f"Xdac{k}" for k in range(8)))
-
-
-def seeds_at(run):
-    """[(tag, seed)] of MISMATCH_LANES at this run's corner; none when the run's wire load is not the
-    corner's own (the run with every wire load doubled is a stretch row of the nominal lane)."""
-    nominal = sr.corner(run.corner).get("params", {}).get("cwire")
-    if nominal is not None and float(run.params.get("cwire", nominal)) != float(nominal):
-        return []
-    return [(tag, seed) for tag, seed, corner in MISMATCH_LANES if corner == run.corner]
-
-
-# ----------------------------------------------------------------------------- the die
-def subckt_text(netlist_text, name):
-    """The `.subckt name` ... `.ends name` block of a netlist's text."""
-    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends {re.escape(name)}\b", netlist_text, re.M | re.S)
-    if not match:
-        raise sr.BenchError(f"the netlist has no .subckt {name} ... .ends {name}")
-    return match.group(0)
-
-
-def tree_copy(netlist_text, cell, tag, rng, sigma_v=SIGMA_V):
-    """([subcircuit texts], new name): cell renamed cell_<tag>, delvtrand drawn for each transistor
-    line, and for each X line inside it its own copy of the cell it calls (named with the call's
-    instance name), depth first in file order."""
-    texts, lines = [], []
-    for line in subckt_text(netlist_text, cell).split("\n"):
-        words = line.split()
-        if line.startswith("+"):
-            raise sr.BenchError(f"{cell}: a continued line inside the cell ({line!r}): the copy handles single lines only")
-        if words and words[0][0] in "Xx":
-            child_texts, child = tree_copy(netlist_text, words[-1], f"{tag}_{words[0].lower()}", rng, sigma_v)
-            texts += child_texts
-            line = " ".join(words[:-1] + [child])
-        elif words and re.match(r"^N\w*$", words[0]):
-            if "delvtrand" in line:
-                raise sr.BenchError(f"{cell}: a device line already sets delvtrand: {line}")
-            line = f"{line.rstrip()} delvtrand={rng.normal(0.0, sigma_v):.6e}"
-        lines.append(line)
-    name = f"{cell}_{tag}"
-    text = "\n".join(lines)
-    text = text.replace(f".subckt {cell} ", f".subckt {name} ", 1)
-    text = re.sub(rf"^\.ends {re.escape(cell)}\b", f".ends {name}", text, flags=re.M)
-    return texts + [text], name
-
-
-def die_files(netlist_path, lane_sp, tag, seed, seed_cells, sigma_v=SIGMA_V):
-    """(cells text, lane text, devices) of the seed's die. seed_cells: the text of the CTLE, slicer
-    and DAC copies of slicer_offset.mismatch_cells; the other instances of rx_lane get their copies
-    here (REST_STREAM). The cells text is the run's netlist with all the copies added; the lane
-    text is rx_lane alone, each instance on its own copy."""
-    import slicer_offset  # noqa: PLC0415
-    netlist = pathlib.Path(netlist_path).read_text()
-    lane = pathlib.Path(lane_sp).read_text()
-    own = {"Xctle": slicer_offset.ctle_cell(tag), **{f"Xsl{k}": slicer_offset.slicer_cell(tag, k) for k in range(8)},
-           **{f"Xdac{k}": slicer_offset.dac_cell(tag, k) for k in range(8)}}
-    rng = np.random.default_rng([seed, REST_STREAM])
-    copies, out, in_lane = [], [], False
-    for line in lane.split("\n"):
-        words = line.split()
-        if words[:2] == [".subckt", "rx_lane"]:
-            in_lane = True
-        elif in_lane and words[:1] == [".ends"]:
-            in_lane = False
-            out.append(line)
-            continue
-        if not in_lane:
-            continue
-        if words and words[0][0] in "Xx":
-            if words[0] in own:
-                cell = own.pop(words[0])
-            else:
-                texts, cell = tree_copy(netlist, words[-1], f"{tag}_{words[0].lower()}", rng, sigma_v)
-                copies += texts
-            line = " ".join(words[:-1] + [cell])
-        out.append(line)
-    if own:
-        raise sr.BenchError(f"rx_lane places no {', '.join(sorted(own))}: the seed's CTLE, slicer and DAC copies would go unused")
-    devices = sum(len(re.findall(r"^N\w*\s.*delvtrand", text, re.M)) for text in copies)
-    note = (f"* seed {tag}'s die (benches/mismatch_lane.py): delvtrand sigma {sigma_v * 1e3:g} mV on every transistor;\n"
-            f"* the CTLE, slicers and DACs of bench slicer_offset's draws (default_rng({seed})), the other instances\n"
-            f"* from default_rng([{seed}, {REST_STREAM}])\n")
-    cells = netlist + "\n" + note + seed_cells + "\n" + "\n".join(copies) + "\n"
-    return cells, note + "\n".join(out) + "\n", devices
-
-
-def plant_offsets_v(zero_codes, thr_offset_v, thr_v_per_code):
-    """[O]: the plant's slicer offsets that put its trimmed state at the transistors' zero codes."""
-    if len(zero_codes) != 8 or not all(isinstance(z, (int, np.integer)) and 0 <= z <= 255 for z in zero_codes):
-        raise ValueError(f"zero_codes must be 8 codes 0 ... 255, not {zero_codes!r}")
-    if not thr_v_per_code > 0:
-        raise ValueError(f"thr_v_per_code must be positive, not {thr_v_per_code!r}")
-    return [thr_offset_v + (int(z) - THR_ZERO_CODE + 0.5) * thr_v_per_code for z in zero_codes]
-
-
-def trim_cal_offset_v(trim_record, tag):
-    """v_cal of [S]: the CTLE's cal-mode output offset, v(sp) - v(sn) at t = 0 of each of the trim's
-    trials (tb/offset_trim_cosim.py records it a step), their median."""
-    steps = trim_record["seeds"][tag].get("steps", [])
-    values = [float(step["cal_offset_mv"]) * 1e-3 for step in steps if "cal_offset_mv" in step]
-    if not values or not all(np.isfinite(values)):
-        raise sr.BenchError(f"seed {tag}: the trim's record holds no cal-mode CTLE offset (steps: {len(steps)})")
-    return float(np.median(values))
-
-
-def own_offsets_v(trim_offsets_v, cal_offset_v):
-    """[S]: the slicers' own offsets, the trim's [O] less the CTLE's cal-mode offset."""
-    if len(trim_offsets_v) != 8 or not np.isfinite(cal_offset_v):
-        raise ValueError(f"own_offsets_v needs 8 offsets and a finite cal offset, not {trim_offsets_v!r}, {cal_offset_v!r}")
-    return [float(o) - float(cal_offset_v) for o in trim_offsets_v]
-
-
-def training_blocks(blocks, cal_offset_v):
-    """[C]: the die's blocks for its training, the pulse's DC term less the CTLE's cal-mode offset
-    (which the plant's slicers hold, [O]); every other record as measured."""
-    front = dict(blocks["front_end"], dc_v=float(blocks["front_end"]["dc_v"]) - float(cal_offset_v))
-    return dict(blocks, front_end=front)
-
-
-def outer_spare(thr_codes):
-    """The least number of DAC codes beyond an outer data slicer's threshold (either end)."""
-    return min(min(thr_codes[k], 255 - thr_codes[k]) for k in OUTER_SLICERS)
 
 
 # ----------------------------------------------------------------------------- the seed's process
@@ -248,9 +115,7 @@ def cpu_s():
 
 def seed_job(job_path):
     """One seed's steps 1-4 (the module's docstring); writes the job's out file: figures or error."""
-    import lane as lane_bench  # noqa: PLC0415
     import measure_all  # noqa: PLC0415
-    import slicer_offset  # noqa: PLC0415
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
     cpu0 = cpu_s()
@@ -259,9 +124,9 @@ def seed_job(job_path):
         tag, seed = job["tag"], int(job["seed"])
         run.folder.mkdir(parents=True, exist_ok=True)
         (run.folder / "mm").mkdir(exist_ok=True)
-        seed_cells, draws = slicer_offset.mismatch_cells(tag, seed, run.netlist)
+        seed_cells, draws = mismatch.mismatch_cells(tag, seed, run.netlist)
         (run.folder / "mm" / f"{tag}.sp").write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), delvtrand "
-                                                     f"sigma {slicer_offset.SIGMA_V * 1e3:g} mV), as bench slicer_offset "
+                                                     f"sigma {mismatch.SIGMA_V * 1e3:g} mV), as bench slicer_offset "
                                                      "draws them\n" + seed_cells)
         cells, lane_text, rest = die_files(run.netlist, LANE_SP, tag, seed, seed_cells)
         die_cells, die_lane = run.folder / f"cells_{tag}.spice", run.folder / f"rx_lane_{tag}.sp"
@@ -271,7 +136,7 @@ def seed_job(job_path):
         die.folder.mkdir(exist_ok=True)
         with open(run.folder / "seed.log", "w") as log:
             # 1. the trim on the seed's transistors (bench slicer_offset's decks, on the run's cells)
-            trim = slicer_offset.run_trim(run, [(tag, seed)], 1, run.folder / "cosim")
+            trim = trim_chain.run_trim(run, [(tag, seed)], 1, run.folder / "cosim")
             zero = [int(z) for z in trim["seeds"][tag]["zero"]]
             fails = [int(f) for f in trim["seeds"][tag]["fail"]]
             log.write(f"trim: zero codes {zero}, fail bits {fails}, {trim['decks']} decks\n")
@@ -291,13 +156,13 @@ def seed_job(job_path):
                       f"fit's dc_v {blocks['front_end']['dc_v'] * 1e3:+.2f} mV: the training's pulse DC term "
                       f"{(blocks['front_end']['dc_v'] - cal_offset) * 1e3:+.2f} mV ({trained_on.name}); the slicers' "
                       f"own offsets {[round(o * 1e3, 2) for o in own]} mV\n")
-            codes = lane_bench.train_handover(die, trained_on, log, offsets_v=trim_offsets)
+            codes = lane_training.train_handover(die, trained_on, log, offsets_v=trim_offsets)
             model_zero = [int(z) for z in codes.get("zero_codes", [])]
             if len(model_zero) != 8:
                 raise sr.BenchError(f"the training's record has no eight zero codes ({codes.get('zero_codes')!r})")
             # 4. the transistor lane from the training's codes
             # (the transistors' v(sp) - v(sn) carries the CTLE's offset itself: the slicers' own, [S])
-            figures = lane_bench.lane_steps(die, log, blocks, codes, lane_sp=die_lane, offsets_v=own)
+            figures = lane_deck.lane_steps(die, log, blocks, codes, lane_sp=die_lane, offsets_v=own)
         for k in range(8):
             figures[f"zero_code_{k}"] = zero[k]
         figures["trim_fail_bits"] = sum(fails)
@@ -311,26 +176,6 @@ def seed_job(job_path):
     except Exception as error:  # the parent reads and raises it: nothing is lost
         jobs.write_error(out, error)
         raise
-
-
-def start(run):
-    """Start the seed processes of this run's corner (seeds_at), each in its folder <tag>/ of the
-    run (benches/jobs.py); [(tag, process, out path)]."""
-    started = []
-    for tag, seed in seeds_at(run):
-        process, out = jobs.start(run, tag, __file__, "--seed-job", {"tag": tag, "seed": seed}, "seed.json")
-        started.append((tag, process, out))
-    return started
-
-
-def finish(started):
-    """Wait for the seed processes; {<tag>_<figure>: value}. A seed that failed raises BenchError."""
-    return jobs.finish(started, "the lane on a mismatched die")
-
-
-def stop(started):
-    """End the seed processes that still run (the bench failed before collecting them)."""
-    jobs.stop(started)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ that keeps its circuits loaded between analyses. Two layers, one loader:
 
   Library   the process's one ngspice (Library.get): loads the library, runs the settings of a
             batch run, runs commands and judges their printed lines, copies vectors. Bench
-            slicer_offset drives it directly (benches/slicer_offset.py SeedSpice: a seed's
+            slicer_offset drives it directly (benches/offset_spice.py SeedSpice: a seed's
             circuits loaded, their sources altered, their transients rerun, no deck parsed twice).
   Session   a deck on top of it that a bench stops, reads and continues (benches/lane.py: the
             clock acquisition that stops at lock, then the data run):

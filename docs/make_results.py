@@ -132,22 +132,22 @@ SEED_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_min
 
 
 def seed_table():
-    """Bench lane's lanes on mismatched dies (benches/mismatch_lane.py MISMATCH_LANES): each seed's
+    """Bench lane's lanes on mismatched dies (benches/seed_lanes.py MISMATCH_LANES): each seed's
     figures from the lane run of its corner; SystemExit when a seed has none there."""
     sys.path.insert(0, str(ROOT / "benches"))
-    import mismatch_lane  # noqa: PLC0415
+    import seed_lanes  # noqa: PLC0415
     figures = bench_figures("lane")
     lines = ["Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor "
              "of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the "
              "seed's trimmed offsets, the CTLE's offset counted once; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):", "",
-             "| figure | " + " | ".join(f"{tag} ({corner})" for tag, _, corner in mismatch_lane.MISMATCH_LANES) + " |",
-             "|---|" + "---|" * len(mismatch_lane.MISMATCH_LANES)]
-    for tag, _, corner in mismatch_lane.MISMATCH_LANES:
+             "| figure | " + " | ".join(f"{tag} ({corner})" for tag, _, corner in seed_lanes.MISMATCH_LANES) + " |",
+             "|---|" + "---|" * len(seed_lanes.MISMATCH_LANES)]
+    for tag, _, corner in seed_lanes.MISMATCH_LANES:
         if f"{tag}_symbol_errors" not in figures.get(corner, {}):
             raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of seed {tag}")
     for key, unit in SEED_FIGURES + [(f"zero_code_{k}", "") for k in range(8)]:
         cells = []
-        for tag, _, corner in mismatch_lane.MISMATCH_LANES:
+        for tag, _, corner in seed_lanes.MISMATCH_LANES:
             value = figures[corner].get(f"{tag}_{key}")
             cells.append("" if value is None else f"{value:.4g} {unit}".strip())
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
@@ -163,11 +163,11 @@ NOISY_MEASURED = [("tx_cm_noise_rms_mv", "mV rms"), ("vdd_noise_rms_mv", "mV rms
 
 
 def noisy_table():
-    """Bench lane's noisy lane (benches/lane.py NOISY_CORNER, benches/parts/lane_noise.py) beside the
+    """Bench lane's noisy lane (benches/lane_deck.py NOISY_CORNER, benches/parts/lane_noise.py) beside the
     quiet lane of the same run and corner; SystemExit when the run has no noisy figures."""
     sys.path.insert(0, str(ROOT / "benches"))
-    import lane  # noqa: PLC0415
-    corner = lane.NOISY_CORNER
+    import lane_deck  # noqa: PLC0415
+    corner = lane_deck.NOISY_CORNER
     figures = bench_figures("lane").get(corner, {})
     if "noisy_symbol_errors" not in figures:
         raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of the noisy lane")
@@ -202,19 +202,19 @@ def _figure(value, unit):
 
 
 def family_table():
-    """Issue 15: bench model's trainings on every host channel of the family (benches/lane.py
+    """Issue 15: bench model's trainings on every host channel of the family (benches/host_channels.py
     FAMILY_CHANNELS) at each corner, with bench channel's loss of each; SystemExit when one is missing."""
     sys.path.insert(0, str(ROOT / "benches"))
-    import lane  # noqa: PLC0415
+    import host_channels  # noqa: PLC0415
     model = bench_figures("model")
     loss = bench_figures("channel").get("tt", {})
     corners = [c for c in CORNERS if c in model]
-    lines = ["Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the logic's training on the model "
+    lines = ["Bench model on the host channel family (benches/host_channels.py FAMILY_CHANNELS: the logic's training on the model "
              "of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias "
              "are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):", "",
              "| channel | loss at 4 GHz | corner | " + " | ".join(key for key, _ in FAMILY_FIGURES) + " |",
              "|---|---|---|" + "---|" * len(FAMILY_FIGURES)]
-    for channel in lane.FAMILY_CHANNELS:
+    for channel in host_channels.FAMILY_CHANNELS:
         name = "loss_4ghz_db" if channel == "bench" else f"{channel}_loss_4ghz_db"
         if name not in loss:
             raise SystemExit(f"make_results: spec/channel/tt/command.log has no {name}")
@@ -233,13 +233,13 @@ def family_table():
 
 
 def channel_lane_table():
-    """Issue 15: bench lane's transistor lanes on host channels of the family (benches/lane.py
+    """Issue 15: bench lane's transistor lanes on host channels of the family (benches/host_channels.py
     CHANNEL_LANES); SystemExit when one is missing."""
     sys.path.insert(0, str(ROOT / "benches"))
-    import lane  # noqa: PLC0415
+    import host_channels  # noqa: PLC0415
     figures = bench_figures("lane")
-    runs = [(channel, corner) for corner, channels in lane.CHANNEL_LANES.items() for channel in channels]
-    lines = ["Bench lane on host channels of the family (benches/lane.py CHANNEL_LANES: the front end measured on the "
+    runs = [(channel, corner) for corner, channels in host_channels.CHANNEL_LANES.items() for channel in channels]
+    lines = ["Bench lane on host channels of the family (benches/host_channels.py CHANNEL_LANES: the front end measured on the "
              "channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures "
              "<channel>_<name>):", "",
              "| figure | " + " | ".join(f"{channel} ({corner})" for channel, corner in runs) + " |",

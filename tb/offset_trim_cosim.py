@@ -125,8 +125,8 @@ if cocotb is not None:
                 plant = TogglePlant(job["toggle_codes"])
             else:
                 sys.path.insert(0, str(ROOT / "benches"))
-                import slicer_offset  # noqa: PLC0415
-                plant = slicer_offset.SeedChain(job)
+                import trim as trim_chain  # noqa: PLC0415
+                plant = trim_chain.SeedChain(job)
             tags = [tag for tag, _ in job["seeds"]]
             n = len(tags)
             cocotb.start_soon(Clock(dut.clk_i, int(job["word_clock_ps"]), unit="ps").start())

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "parts")]
-import channel as bench  # noqa: E402
+import channel_decks as bench  # noqa: E402   (bench channel's decks)
 import channel_fit  # noqa: E402
 import refclk  # noqa: E402
 from spice_run import dev_run, figures, simulate  # noqa: E402

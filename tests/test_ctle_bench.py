@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import common  # noqa: E402
 import ctle  # noqa: E402
-import slicer_offset  # noqa: E402
+import mismatch  # noqa: E402
 
 CTLE_SP = ROOT / "circuits" / "ctle.sp"
 
@@ -50,12 +50,12 @@ def test_boost_sources_follow_the_code_lsb_first():
 
 
 def test_monte_carlo_draws_the_ctle_as_bench_slicer_offset(tmp_path):
-    """The Monte-Carlo reuses slicer_offset.mismatch_cells: the ctle copy of a seed is its first
+    """The Monte-Carlo reuses mismatch.mismatch_cells: the ctle copy of a seed is its first
     draws (one delvtrand on every transistor line), so the block check's offsets are the CTLE
     copies that bench slicer_offset places."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in ("ctle", "slicer", "thr_dac")))
-    text, _ = slicer_offset.mismatch_cells("mm01", 1, netlist)
+    text, _ = mismatch.mismatch_cells("mm01", 1, netlist)
     start, end = text.index(".subckt ctle_mm01 "), text.index(".ends ctle_mm01")
     body = text[start:end].split("\n")
     devices = [line for line in body if line[:1] == "N"]

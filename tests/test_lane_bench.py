@@ -13,7 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "parts"))
 
-import lane  # noqa: E402
+import host_channels  # noqa: E402
+import lane_deck  # noqa: E402
+import lane_training  # noqa: E402
 import wave  # noqa: E402
 
 
@@ -53,7 +55,7 @@ def test_lane_refuses_an_unknown_corner(tmp_path):
 
 def test_lane_instance_ties_codes_lsb_first():
     """The band, rotator and threshold codes reach the lane's pins LSB first, as the blocks page orders buses."""
-    text = lane.lane_instance(band=1, phase=0x80, thr_codes=[128] * 8)
+    text = lane_deck.lane_instance(band=1, phase=0x80, thr_codes=[128] * 8)
     pins = text.replace("\n+", " ").split()
     assert pins[0] == "Xlane" and pins[-1] == "rx_lane"
     assert pins[1:3] == ["vdd", "0"]                                # supplies first (see circuits/rx_lane.sp)
@@ -73,8 +75,8 @@ def test_boost_default_is_one_constant_every_deck_reads():
     import common
     bits = common.bits_of(common.BOOST_DEFAULT_CODE, common.BOOST_BITS)
     assert common.boost_ties() == "\n".join(f"Vtie_bst{k} bst{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits))
-    pins = lane.lane_instance(band=0, phase=0, thr_codes=[0] * 8).replace("\n+", " ").split()
-    assert pins[86:88] == [lane.rail(b) for b in bits]
+    pins = lane_deck.lane_instance(band=0, phase=0, thr_codes=[0] * 8).replace("\n+", " ").split()
+    assert pins[86:88] == [lane_deck.rail(b) for b in bits]
 
 
 @pytest.mark.parametrize("ppm", [+100.0, -100.0, 0.0])
@@ -86,11 +88,11 @@ def test_transmitter_continues_from_the_training(ppm):
     t_ref = refclk.period_s(ppm)
     for after in (0.0, 17e-12, 124e-12):
         for window in (3e-9, 11.7e-9):
-            first = lane.t_first_for(after, window, ppm)
-            assert lane.T_FIRST_MIN_S <= first < lane.T_FIRST_MIN_S + lane.UI_S
+            first = lane_deck.t_first_for(after, window, ppm)
+            assert lane_deck.T_FIRST_MIN_S <= first < lane_deck.T_FIRST_MIN_S + lane_deck.UI_S
             edge = round(window / t_ref) * t_ref + refclk.EDGE_S / 2
-            got = (first + tx_pam4.EDGE_S / 2 - edge) % lane.UI_S
-            assert min(abs(got - after), lane.UI_S - abs(got - after)) < 1e-15
+            got = (first + tx_pam4.EDGE_S / 2 - edge) % lane_deck.UI_S
+            assert min(abs(got - after), lane_deck.UI_S - abs(got - after)) < 1e-15
 
 
 @pytest.mark.parametrize("start", [0.0, 0.3141e-9, 0.9e-9])
@@ -103,15 +105,15 @@ def test_transmitter_follows_a_reference_that_starts_late(start):
     import tx_pam4
     t_ref = refclk.period_s(100.0)
     for after in (0.0, 17e-12, 124e-12):
-        first = lane.t_first_for(after, 20e-9, 100.0, start)
+        first = lane_deck.t_first_for(after, 20e-9, 100.0, start)
         edge = start + round((20e-9 - start) / t_ref) * t_ref + refclk.EDGE_S / 2
-        got = (first + tx_pam4.EDGE_S / 2 - edge) % lane.UI_S
-        assert min(abs(got - after), lane.UI_S - abs(got - after)) < 1e-15
+        got = (first + tx_pam4.EDGE_S / 2 - edge) % lane_deck.UI_S
+        assert min(abs(got - after), lane_deck.UI_S - abs(got - after)) < 1e-15
 
 
 def _clean_pam4(step_v=0.05):
     import tx_pam4
-    ui = lane.UI_S
+    ui = lane_deck.UI_S
     levels = np.asarray(tx_pam4.symbols("lane_default", 160))
     t = np.arange(0, levels.size * ui, 1e-12)
     index = np.minimum((t / ui).astype(int), levels.size - 1)
@@ -123,9 +125,9 @@ def test_eye_at_instants_of_a_clean_waveform():
     0.05 V either side; the width at those thresholds is the whole UI."""
     t, v, levels = _clean_pam4()
     n = np.arange(2, levels.size - 2)
-    instants = (n + 0.5) * lane.UI_S
+    instants = (n + 0.5) * lane_deck.UI_S
     thresholds = np.tile([-0.1, 0.0, 0.1], (n.size, 1))
-    seen = lane.eye_at_instants(t, v, instants, levels[n], thresholds)
+    seen = lane_deck.eye_at_instants(t, v, instants, levels[n], thresholds)
     for name in wave.EYE_NAMES:
         assert seen[name]["height_v"] == pytest.approx(0.1, abs=1e-9)
         assert seen[name]["below_v"] == pytest.approx(0.05, abs=1e-9)
@@ -139,10 +141,10 @@ def test_eye_at_instants_sees_an_off_centre_threshold_in_both_orders():
     least margin is that 30 mV; 20 mV low swaps the sides (the worst is picked either way)."""
     t, v, levels = _clean_pam4()
     n = np.arange(2, levels.size - 2)
-    instants = (n + 0.5) * lane.UI_S
+    instants = (n + 0.5) * lane_deck.UI_S
     for shift, below, above in ((+0.02, 0.07, 0.03), (-0.02, 0.03, 0.07)):
         thresholds = np.tile([-0.1, 0.0, 0.1 + shift], (n.size, 1))
-        seen = lane.eye_at_instants(t, v, instants, levels[n], thresholds)
+        seen = lane_deck.eye_at_instants(t, v, instants, levels[n], thresholds)
         assert seen["upper"]["below_v"] == pytest.approx(below, abs=1e-9)
         assert seen["upper"]["above_v"] == pytest.approx(above, abs=1e-9)
         assert seen["sampling_margin_v"] == pytest.approx(0.03, abs=1e-9)
@@ -153,7 +155,7 @@ def test_eye_at_instants_shut_eye_has_no_width():
     t, v, levels = _clean_pam4()
     n = np.arange(2, levels.size - 2)
     thresholds = np.tile([-0.1, 0.0, 0.2], (n.size, 1))
-    seen = lane.eye_at_instants(t, v, (n + 0.5) * lane.UI_S, levels[n], thresholds)
+    seen = lane_deck.eye_at_instants(t, v, (n + 0.5) * lane_deck.UI_S, levels[n], thresholds)
     assert seen["upper"]["above_v"] < 0 and seen["upper"]["width_ui"] == 0.0
 
 
@@ -162,10 +164,10 @@ def test_metered_lane_puts_every_block_on_its_group(tmp_path):
     groups' nets as extra ports, no other change."""
     src = ROOT / "circuits" / "rx_lane.sp"
     dst = tmp_path / "rx_lane_metered.sp"
-    lane.metered_lane(src, dst)
+    lane_deck.metered_lane(src, dst)
     plain = [ln for ln in src.read_text().split("\n")]
     metered = dst.read_text().split("\n")
-    groups = [g for g, _ in lane.METER_GROUPS]
+    groups = [g for g, _ in lane_deck.METER_GROUPS]
     assert f"+ {' '.join('vdd_' + g for g in groups)}" in metered
     blocks = [ln.split() for ln in metered if ln[:1] in "Xx"]
     assert blocks and all("vdd" not in words for words in blocks)
@@ -186,13 +188,13 @@ def test_metered_lane_refuses_a_block_without_a_group(tmp_path):
     src = tmp_path / "lane.sp"
     src.write_text(".subckt rx_lane vdd vss a\nXnew a vdd vss newcell\n.ends rx_lane\n")
     with pytest.raises(ValueError, match="no supply group"):
-        lane.metered_lane(src, tmp_path / "out.sp")
+        lane_deck.metered_lane(src, tmp_path / "out.sp")
 
 
 def test_metered_instance_line_carries_the_group_nets():
-    line = lane.lane_instance(3, 10, [128] * 8, metered=True)
+    line = lane_deck.lane_instance(3, 10, [128] * 8, metered=True)
     assert line.endswith(" rx_lane_metered")
-    assert all(f"vdd_{g}" in line for g, _ in lane.METER_GROUPS)
+    assert all(f"vdd_{g}" in line for g, _ in lane_deck.METER_GROUPS)
 
 
 def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_path, monkeypatch):
@@ -214,7 +216,7 @@ def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_pat
         folder = str(tmp_path)
 
     with open(tmp_path / "log", "w") as log:
-        lane.train_handover(Run(), tmp_path / "blocks.json", log)
+        lane_training.train_handover(Run(), tmp_path / "blocks.json", log)
     assert seen["offsets_v"] == [0.0] * 8
 
 
@@ -246,11 +248,11 @@ def test_the_lanes_start_names_only_nodes_of_the_lane(monkeypatch, tmp_path):
     ngspice ignores an .ic on a node that does not exist, so every node of the start must be a
     net of the lane or of the block instance it names, and C1 and the pads must be there."""
     run = type("Run", (), {"vdd": 0.7, "folder": tmp_path})()
-    bench = lane.Lane(run, None, None)
+    bench = lane_deck.Lane(run, None, None)
     bench._rx_cm = 0.45
     held = {"r0": 0.7, "c0": 0.7, "i1": 0.0, "vctl": 0.37, "nbias": 0.34, "ibias": 0.33, "clk_2g": 0.7,
             "xcb0.x": 0.35, "xxorcp.g": 0.4, "xxorcp.nd": 0.37, "xring.n1": 0.2}
-    clock_state = lane.Lane.in_lane(held)
+    clock_state = lane_deck.Lane.in_lane(held)
     assert clock_state["ibias"] == 0.33 and clock_state["xlane.xxorcp.g"] == 0.4 and clock_state["clk_2g"] == 0.7
     text = bench.start_lines(0.37, {node: v for node, v in clock_state.items() if node != "xlane.xring.n1"})
     nodes = re.findall(r"v\(([^)]+)\)=", text)
@@ -278,11 +280,11 @@ def test_lock_point_follows_the_rotator_law_between_measured_codes(tmp_path):
     after_i = [0.1e-9 + 0.03e-9 * k for k in range(8)]
     (tmp_path / "blocks_detail.json").write_text(json_.dumps({"rotator": {"ref_after_i_s": after_i}}))
     run = type("Run", (), {"vdd": 0.7, "folder": tmp_path})()
-    bench = lane.Lane(run, None, blocks)
+    bench = lane_deck.Lane(run, None, blocks)
     codes = blocks["rotator"]["codes"]
     assert bench.lock_point_after_i_s(codes[3]) == pytest.approx(after_i[3])
     lead = cdr.rotator_lead_s(blocks)
-    t_ref = 1 / lane.F_REF_HZ
+    t_ref = 1 / lane_deck.F_REF_HZ
     assert bench.lock_point_after_i_s(255) == pytest.approx((after_i[7] + lead[255] - lead[codes[7]]) % t_ref)
     assert bench.lock_point_after_i_s(40) == pytest.approx((after_i[1] + lead[40] - lead[codes[1]]) % t_ref)
 
@@ -295,27 +297,27 @@ def test_the_lanes_reference_continues_the_held_runs():
     build/dev/l4_tt of 2026-12-20, docs/failures/lane-acquisition-start.md)."""
     import refclk
     t_ref = refclk.period_s(100.0)
-    line = lane.ref_source(0.714e-9, continued=True).split("\n")[0]
+    line = lane_deck.ref_source(0.714e-9, continued=True).split("\n")[0]
     delay_ps = float(re.search(r"PULSE\(0 \{vdd\} (\S+)p ", line)[1])
     assert delay_ps * 1e-12 == pytest.approx(0.714e-9 - t_ref, abs=1e-18)
-    assert "PULSE(0 {vdd} 714.000000p" in lane.ref_source(0.714e-9)
+    assert "PULSE(0 {vdd} 714.000000p" in lane_deck.ref_source(0.714e-9)
     for bad in (-1e-12, t_ref):
         with pytest.raises(ValueError, match="within one period"):
             refclk.continued_source_line(bad)
 
 
 def test_acquisition_stops_only_on_a_settled_drift():
-    """Guards the acquisition's stop rule (lane.acquired, docs/failures/lane-acquisition-start.md,
+    """Guards the acquisition's stop rule (lane_deck.acquired, docs/failures/lane-acquisition-start.md,
     5 and 7): the drifts of signoff sim run build/dev/m_ff (ff, 8 ... 16 periods) passed two checks
     in a row within 1.48 ps as the ringing crossed zero and the compared window read +3.11 ps; the rule
     does not stop there. The tt run build/dev/m_tt stopped at its 28th period (its last two checks
     0.33 ps apart), and so does the rule; the ringing of build/dev/s2_tt (-6.54, +0.28) does not stop it."""
     ff = [-14.28, -9.06, -4.65, -1.35, +1.03]   # 8, 10 ... 16 periods
-    assert not any(lane.acquired(ff[:k + 1]) for k in range(len(ff)))
+    assert not any(lane_deck.acquired(ff[:k + 1]) for k in range(len(ff)))
     tt = [-6.54, +0.28, +2.80, +3.76, +4.04, +3.96, +3.52, +2.79, +1.97, +1.46, +1.13]   # 8, 10 ... 28 periods
-    assert [k for k in range(len(tt)) if lane.acquired(tt[:k + 1])] == [len(tt) - 1]
-    assert not lane.acquired([-6.54, +0.28])
-    assert not lane.acquired([+0.5])
+    assert [k for k in range(len(tt)) if lane_deck.acquired(tt[:k + 1])] == [len(tt) - 1]
+    assert not lane_deck.acquired([-6.54, +0.28])
+    assert not lane_deck.acquired([+0.5])
 
 
 @pytest.mark.parametrize("point", [(0.70, 25.0), (0.665, 105.0), (0.735, 0.0)])
@@ -324,21 +326,21 @@ def test_drift_tour_goes_round_the_box_one_quantity_a_leg(point):
     moves one quantity a leg on the box's edges (supply and temperature never together, so they
     never cancel in the ring), and ends at the corner it first reached; a whole edge takes
     DRIFT_EDGE_WORDS. The case before it ramped both together along the diagonal."""
-    tour = lane.drift_tour(*point)
+    tour = lane_training.drift_tour(*point)
     legs = tour["legs"]
     assert (legs[0]["vdd_v"][0], legs[0]["temp_c"][0]) == point
     ends = [(leg["vdd_v"][1], leg["temp_c"][1]) for leg in legs]
-    assert set(ends) == set(lane.BOX_CORNERS)
-    edges = legs[1:] if point not in lane.BOX_CORNERS else legs
+    assert set(ends) == set(lane_training.BOX_CORNERS)
+    edges = legs[1:] if point not in lane_training.BOX_CORNERS else legs
     assert len(edges) == 4 and ends[-1] == (edges[0]["vdd_v"][0], edges[0]["temp_c"][0])
     for leg in edges:
         moved = [leg["vdd_v"][0] != leg["vdd_v"][1], leg["temp_c"][0] != leg["temp_c"][1]]
-        assert sum(moved) == 1 and leg["words"] == lane.DRIFT_EDGE_WORDS
+        assert sum(moved) == 1 and leg["words"] == lane_training.DRIFT_EDGE_WORDS
     for a, b in zip(legs, legs[1:]):
         assert (a["vdd_v"][1], a["temp_c"][1]) == (b["vdd_v"][0], b["temp_c"][0])
-    assert tour["hold_words"] == lane.DRIFT_HOLD_WORDS
+    assert tour["hold_words"] == lane_training.DRIFT_HOLD_WORDS
     with pytest.raises(ValueError, match="outside the box"):
-        lane.drift_tour(0.74, 25.0)
+        lane_training.drift_tour(0.74, 25.0)
 
 
 def test_training_refuses_a_malformed_tour_before_it_runs(tmp_path):
@@ -346,7 +348,7 @@ def test_training_refuses_a_malformed_tour_before_it_runs(tmp_path):
     a bad one fails with ValueError before Icarus starts (the bench's tour passes)."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
-    tour = lane.drift_tour(0.70, 25.0)
+    tour = lane_training.drift_tour(0.70, 25.0)
     assert train.legs_of(tour) == tour["legs"]
     assert train.legs_of(tour["legs"][0]) == [tour["legs"][0]]
     path = tmp_path / "blocks.json"
@@ -362,9 +364,9 @@ def test_training_refuses_a_malformed_tour_before_it_runs(tmp_path):
 def _lane_deck(tmp_path, band, phase, thr, instance_line=None, boost=2):
     """A deck as Lane.lane_run writes it: the metered lane included, its instance from lane_instance."""
     metered = tmp_path / "rx_lane_metered.sp"
-    lane.metered_lane(ROOT / "circuits" / "rx_lane.sp", metered)
+    lane_deck.metered_lane(ROOT / "circuits" / "rx_lane.sp", metered)
     deck = tmp_path / "lane_run.sp"
-    line = instance_line if instance_line is not None else lane.lane_instance(band, phase, thr, metered=True, boost=boost)
+    line = instance_line if instance_line is not None else lane_deck.lane_instance(band, phase, thr, metered=True, boost=boost)
     deck.write_text(f'* lane_run at tt\n.include "{tmp_path / "header.spice"}"\n.include "{metered}"\n'
                     f'Vdd vdd 0 {{vdd}}\n{line}\n.ic v(xlane.c0)=0.7 v(xlane.vctl)=0.361500000\n'
                     f'.ic v(xlane.xlf.vc1)=0.361500\n.end\n')
@@ -377,37 +379,37 @@ def test_start_codes_are_read_back_from_the_lanes_deck(tmp_path):
     (the lane instance's nets on rx_lane's code ports) against the logic's registers."""
     thr = [3, 128, 250, 127, 64, 129, 191, 200]
     deck = _lane_deck(tmp_path, 20, 0x9C, thr, boost=1)
-    driven = lane.codes_on_deck(deck)
+    driven = lane_deck.codes_on_deck(deck)
     assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1, "vctl_v": [0.3615, 0.3615]}
     registers = {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1}
-    assert lane.starts_from_logic(driven, registers, 0.3615) == 1
+    assert lane_deck.starts_from_logic(driven, registers, 0.3615) == 1
     # issue 15: the boost code is the training's too; registers without it cannot be read back
-    assert lane.starts_from_logic(driven, dict(registers, boost_code=2), 0.3615) == 0
-    assert lane.starts_from_logic(driven, {k: v for k, v in registers.items() if k != "boost_code"}, 0.3615) == 0
-    assert lane.starts_from_logic(driven, dict(registers, phase_code=0x9D), 0.3615) == 0
-    assert lane.starts_from_logic(driven, dict(registers, thr_code=thr[:7] + [201]), 0.3615) == 0
-    assert lane.starts_from_logic(driven, None, 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, dict(registers, boost_code=2), 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, {k: v for k, v in registers.items() if k != "boost_code"}, 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, dict(registers, phase_code=0x9D), 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, dict(registers, thr_code=thr[:7] + [201]), 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, None, 0.3615) == 0
     # the loop filter started elsewhere than the training's vctl
-    assert lane.starts_from_logic(driven, registers, 0.3625) == 0
-    assert lane.starts_from_logic(dict(driven, vctl_v=[0.3615, None]), registers, 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, registers, 0.3625) == 0
+    assert lane_deck.starts_from_logic(dict(driven, vctl_v=[0.3615, None]), registers, 0.3615) == 0
 
 
 def test_start_codes_see_a_deck_that_drives_other_codes(tmp_path):
     """A deck whose instance line swaps two code pins (the phase's MSB and LSB), or leaves a code pin
     on a net that is neither rail, reads back as another code: start_codes_from_logic 0."""
     thr = [60, 128, 196, 128, 60, 128, 196, 128]
-    line = lane.lane_instance(13, 0x01, thr, metered=True)
+    line = lane_deck.lane_instance(13, 0x01, thr, metered=True)
     words = line.replace("\n+", " ").split()
     p0, p7 = 1 + 6 + 5, 1 + 6 + 5 + 7          # Xlane, vdd 0 padp padn ref ibias, b0..b4, then p0 .. p7
     words[p0], words[p7] = words[p7], words[p0]
-    driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
+    driven = lane_deck.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
     assert driven["phase_code"] == 0x80
-    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr, "boost_code": 2}, 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr, "boost_code": 2}, 0.3615) == 0
     words = line.replace("\n+", " ").split()
     words[1 + 6] = "floating_b0"
-    driven = lane.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
+    driven = lane_deck.codes_on_deck(_lane_deck(tmp_path, 0, 0, thr, " ".join(words)))
     assert driven["band_code"] is None
-    assert lane.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr, "boost_code": 2}, 0.3615) == 0
+    assert lane_deck.starts_from_logic(driven, {"band_code": 13, "phase_code": 0x01, "thr_code": thr, "boost_code": 2}, 0.3615) == 0
 
 
 def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
@@ -427,6 +429,6 @@ def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
         folder = str(tmp_path)
 
     with open(tmp_path / "log", "w") as log:
-        codes = lane.train_handover(Run(), tmp_path / "blocks.json", log)
+        codes = lane_training.train_handover(Run(), tmp_path / "blocks.json", log)
     assert (codes["band_code"], codes["phase_code"], codes["thr_code"], codes["boost_code"]) == (12, 8, regs["thr_code"], 1)
     assert "moved from its registers" in (tmp_path / "log").read_text()

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "benches" / "parts"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import ctle  # noqa: E402
-import lane  # noqa: E402
-import slicer_offset  # noqa: E402
+import lane_deck  # noqa: E402
+import mismatch  # noqa: E402
 from spice_run import BenchError  # noqa: E402
 
 CTLE_SP = ROOT / "circuits" / "ctle.sp"
@@ -24,8 +24,8 @@ LANE_SP = ROOT / "circuits" / "rx_lane.sp"
 
 def _nets(tmp_path, lane_sp=LANE_SP):
     metered = tmp_path / "rx_lane_metered.sp"
-    lane.metered_lane(lane_sp, metered)
-    return lane.ctle_deck_nets(metered.read_text(), lane.lane_instance(8, 100, [128] * 8, metered=True))
+    lane_deck.metered_lane(lane_sp, metered)
+    return lane_deck.ctle_deck_nets(metered.read_text(), lane_deck.lane_instance(8, 100, [128] * 8, metered=True))
 
 
 def test_the_ctle_nets_in_the_lane_deck(tmp_path):
@@ -38,7 +38,7 @@ def test_the_ctle_nets_in_the_lane_deck(tmp_path):
 
 
 def test_a_die_lane_places_its_own_ctle_copy(tmp_path):
-    """A mismatched die's lane file (benches/mismatch_lane.py die_files) places ctle_<tag>: the
+    """A mismatched die's lane file (benches/mismatch.py die_files) places ctle_<tag>: the
     margins then read that copy's devices, the same names as the nominal cell's."""
     die = tmp_path / "rx_lane_mm07.sp"
     die.write_text(LANE_SP.read_text().replace(" nbias vdd vss ctle\n", " nbias vdd vss ctle_mm07\n"))
@@ -46,7 +46,7 @@ def test_a_die_lane_places_its_own_ctle_copy(tmp_path):
     assert cell == "ctle_mm07"
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in ("ctle", "slicer", "thr_dac")))
-    text, _ = slicer_offset.mismatch_cells("mm07", 7, netlist)
+    text, _ = mismatch.mismatch_cells("mm07", 7, netlist)
     ports, devices = ctle.ctle_devices(text, cell)
     assert ports == ctle.CTLE_PORTS
     assert [dev[0] for dev in devices if not ctle.is_switch(dev)] == ["n1", "n2"]
@@ -59,7 +59,7 @@ def test_the_lane_saves_the_pairs_drains_and_sources(tmp_path):
     the CTLE; the block check's own deck saves the same nodes under its names, with its eye nodes."""
     _, nets = _nets(tmp_path)
     ports, devices = ctle.ctle_devices(CTLE_SP.read_text())
-    assert ctle.sat_probes(ports, devices, nets, lane.CTLE_PREFIX) == [
+    assert ctle.sat_probes(ports, devices, nets, lane_deck.CTLE_PREFIX) == [
         "v(xlane.sn)", "v(xlane.sp)", "v(xlane.xctle.sn)", "v(xlane.xctle.sp)"]
     assert ctle.front_end_probes(ports, devices) == ["v(padn)", "v(padp)", "v(sn)", "v(sp)", "v(xctle.sn)", "v(xctle.sp)"]
 
@@ -80,7 +80,7 @@ def test_margins_are_the_least_vds_after_the_start_less_the_dc_vdssat(tmp_path):
     outn[t < 1e-9] = 0.30                                   # before the start: not read
     src = np.full_like(t, 0.17)
     data = _run(t, outp, outn, src, src)
-    got, worst = ctle.tran_sat_results(data, ports, devices, {"n1": 0.10, "n2": 0.12}, 0.7, nets, lane.CTLE_PREFIX, 1e-9)
+    got, worst = ctle.tran_sat_results(data, ports, devices, {"n1": 0.10, "n2": 0.12}, 0.7, nets, lane_deck.CTLE_PREFIX, 1e-9)
     assert got["tran_sat_margin_n1_mv"] == pytest.approx((0.52 - 0.17 - 0.10) * 1e3)
     assert got["tran_sat_margin_n2_mv"] == pytest.approx((0.47 - 0.17 - 0.12) * 1e3, abs=0.05)
     assert worst == "n2" and got["tran_sat_margin_min_mv"] == got["tran_sat_margin_n2_mv"]
@@ -94,10 +94,10 @@ def test_a_node_the_run_did_not_save_fails(tmp_path):
     data = _run(t, *(np.full_like(t, 0.5),) * 4)
     del data["v(xlane.xctle.sn)"]
     with pytest.raises(BenchError, match="saved no"):
-        ctle.tran_sat_results(data, ports, devices, {"n1": 0.1, "n2": 0.1}, 0.7, nets, lane.CTLE_PREFIX, 0.0)
+        ctle.tran_sat_results(data, ports, devices, {"n1": 0.1, "n2": 0.1}, 0.7, nets, lane_deck.CTLE_PREFIX, 0.0)
     with pytest.raises(BenchError, match="no point after"):
         ctle.tran_sat_results(_run(t, *(np.full_like(t, 0.5),) * 4), ports, devices, {"n1": 0.1, "n2": 0.1}, 0.7,
-                              nets, lane.CTLE_PREFIX, 2e-9)
+                              nets, lane_deck.CTLE_PREFIX, 2e-9)
 
 
 def test_lane_ctle_sat_takes_the_vdssat_of_the_dies_own_sweep(tmp_path, monkeypatch):
@@ -117,7 +117,7 @@ def test_lane_ctle_sat_takes_the_vdssat_of_the_dies_own_sweep(tmp_path, monkeypa
     t = np.linspace(0.0, 1e-9, 11)
     flat = np.full_like(t, 0.5)
     data = _run(t, flat, flat - 0.01, flat - 0.3, flat - 0.3)
-    figures, worst, vdssat = lane.lane_ctle_sat(Run, ("ctle_mm07", ports, devices, nets), data, 0.0)
+    figures, worst, vdssat = lane_deck.lane_ctle_sat(Run, ("ctle_mm07", ports, devices, nets), data, 0.0)
     assert seen == {"cell": "ctle_mm07", "name": "ctle_sat"}
     assert figures["ctle_sat_margin_n2_mv"] == pytest.approx(200.0)      # outp 0.50 - sn 0.20 - 0.10
     assert figures["ctle_sat_margin_n1_mv"] == pytest.approx(190.0)      # outn 0.49 - sp 0.20 - 0.10
@@ -129,10 +129,10 @@ def test_the_notes_name_the_device_of_each_lane_and_a_missing_lane_fails():
     figures = {"ctle_sat_margin_n1_mv": 12.0, "ctle_sat_margin_n2_mv": 9.5, "ctle_sat_margin_min_mv": 9.5,
                "ctle_dc_sat_margin_min_mv": 20.0,
                "mm07_ctle_sat_margin_n1_mv": 7.0, "mm07_ctle_sat_margin_n2_mv": 8.0, "mm07_ctle_sat_margin_min_mv": 7.0}
-    notes = lane.ctle_sat_notes(figures, ["", "mm07_"])
+    notes = lane_deck.ctle_sat_notes(figures, ["", "mm07_"])
     assert notes[0].startswith("# nominal lane:") and "9.50 mV, is device n2" in notes[0]
     assert notes[1].startswith("# mm07 lane:") and "7.00 mV, is device n1" in notes[1]
     with pytest.raises(BenchError, match="mm01"):
-        lane.ctle_sat_notes(figures, ["", "mm01_"])
+        lane_deck.ctle_sat_notes(figures, ["", "mm01_"])
     with pytest.raises(BenchError, match="no device"):
-        lane.ctle_sat_notes(dict(figures, ctle_sat_margin_min_mv=1.0), [""])
+        lane_deck.ctle_sat_notes(dict(figures, ctle_sat_margin_min_mv=1.0), [""])

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "parts"))
 
-import lane  # noqa: E402
+import lane_deck  # noqa: E402
 import lane_noise  # noqa: E402
 
 
@@ -73,4 +73,4 @@ def test_bench_lines_put_the_supply_behind_its_impedance():
 
 
 def test_noisy_lane_runs_at_one_corner():
-    assert lane.NOISY_CORNER in ("tt", "ss", "ff")
+    assert lane_deck.NOISY_CORNER in ("tt", "ss", "ff")

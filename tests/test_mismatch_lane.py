@@ -1,4 +1,4 @@
-"""benches/mismatch_lane.py: the die of a seed lane and the offsets its training's plant gets."""
+"""benches/mismatch.py and benches/seed_lanes.py: the die of a seed lane and the offsets its training's plant gets."""
 
 import pathlib
 import re
@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import common  # noqa: E402
-import mismatch_lane as ml  # noqa: E402
-import slicer_offset  # noqa: E402
+import mismatch  # noqa: E402
+import seed_lanes  # noqa: E402
 import spice_run as sr  # noqa: E402
 
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac",
@@ -30,7 +30,7 @@ def test_tree_copy_draws_every_device_and_gives_each_call_its_own_helper():
     calls demux12_ff three times) must get three helper copies, each device line its own draw."""
     import numpy as np
     text = (ROOT / "circuits" / "demux12.sp").read_text()
-    texts, name = ml.tree_copy(text, "demux12", "mm99_xdm0", np.random.default_rng(0))
+    texts, name = mismatch.tree_copy(text, "demux12", "mm99_xdm0", np.random.default_rng(0))
     assert name == "demux12_mm99_xdm0"
     names = [re.match(r"\.subckt (\S+)", t).group(1) for t in texts]
     assert len(names) == 4 and len(set(names)) == 4 and names[-1] == name
@@ -39,8 +39,8 @@ def test_tree_copy_draws_every_device_and_gives_each_call_its_own_helper():
     nominal = [line for line in text.split("\n") if re.match(r"^N\w*\s", line)]
     assert devices and all("delvtrand=" in line for line in devices)
     # the helper's devices once a call, the top's once
-    helper = ml.subckt_text(text, "demux12_ff")
-    top = ml.subckt_text(text, "demux12")
+    helper = mismatch.subckt_text(text, "demux12_ff")
+    top = mismatch.subckt_text(text, "demux12")
     count = lambda body: sum(1 for line in body.split("\n") if re.match(r"^N\w*\s", line))  # noqa: E731
     assert len(devices) == count(top) + 3 * count(helper) and len(nominal) >= count(top) + count(helper)
     calls = [line.split()[-1] for line in texts[-1].split("\n") if line.startswith("X")]
@@ -53,11 +53,11 @@ def test_die_files_put_every_instance_on_its_own_copy(tmp_path):
     slicer_offset's copies of the seed (its trim is that bench's); the die's cells define every copy
     beside the run's own cells, and the clocking is placed from the die's lane file."""
     netlist = cell_netlist(tmp_path)
-    seed_cells, _ = slicer_offset.mismatch_cells("mm99", 99, netlist)
-    cells, lane_text, devices = ml.die_files(netlist, ml.LANE_SP, "mm99", 99, seed_cells)
+    seed_cells, _ = mismatch.mismatch_cells("mm99", 99, netlist)
+    cells, lane_text, devices = mismatch.die_files(netlist, mismatch.LANE_SP, "mm99", 99, seed_cells)
     lane = tmp_path / "rx_lane_mm99.sp"
     lane.write_text(lane_text)
-    body = ml.subckt_text(lane_text, "rx_lane")
+    body = mismatch.subckt_text(lane_text, "rx_lane")
     used = [line.split()[-1] for line in body.split("\n") if line[:1] and line[0] in "Xx"]
     defined = re.findall(r"^\.subckt (\S+)", cells, re.M)
     assert len(used) == len(set(used)) == 38
@@ -77,16 +77,16 @@ def test_plant_offsets_put_the_model_trim_at_the_transistor_zero_codes():
     plant's law [D] the offsets of [O] give back exactly the transistors' zero codes."""
     step, thr0 = 2.1e-3, 0.8e-3
     zero = [0, 1, 60, 127, 128, 129, 200, 254]
-    offsets = ml.plant_offsets_v(zero, thr0, step)
+    offsets = seed_lanes.plant_offsets_v(zero, thr0, step)
     for z, offset in zip(zero, offsets):
         ones = [c for c in range(256) if offset > thr0 + (c - 128) * step]
         assert max(ones) == z
     with pytest.raises(ValueError):
-        ml.plant_offsets_v([128] * 7, thr0, step)
+        seed_lanes.plant_offsets_v([128] * 7, thr0, step)
     with pytest.raises(ValueError):
-        ml.plant_offsets_v([256] + [128] * 7, thr0, step)
+        seed_lanes.plant_offsets_v([256] + [128] * 7, thr0, step)
     with pytest.raises(ValueError):
-        ml.plant_offsets_v([128] * 8, thr0, 0.0)
+        seed_lanes.plant_offsets_v([128] * 8, thr0, 0.0)
 
 
 def test_seed_lanes_run_at_their_corner_with_its_own_wire_load_only():
@@ -98,17 +98,17 @@ def test_seed_lanes_run_at_their_corner_with_its_own_wire_load_only():
         if cwire is not None:
             params["cwire"] = cwire
         return sr.Run(corner, "/tmp", "h", "n", 0.7, 25.0, params)
-    at = {corner for _, _, corner in ml.MISMATCH_LANES}
+    at = {corner for _, _, corner in seed_lanes.MISMATCH_LANES}
     for corner in ("tt", "ss", "ff"):
-        assert [tag for tag, _ in ml.seeds_at(run(corner))] == [t for t, _, c in ml.MISMATCH_LANES if c == corner]
+        assert [tag for tag, _ in seed_lanes.seeds_at(run(corner))] == [t for t, _, c in seed_lanes.MISMATCH_LANES if c == corner]
     nominal = float(sr.corner("ss")["params"]["cwire"])
-    assert ml.seeds_at(run("ss", 2 * nominal)) == []
-    assert at <= {"tt", "ss", "ff"} and "ff" in at and len(ml.MISMATCH_LANES) == 3
+    assert seed_lanes.seeds_at(run("ss", 2 * nominal)) == []
+    assert at <= {"tt", "ss", "ff"} and "ff" in at and len(seed_lanes.MISMATCH_LANES) == 3
 
 
 def test_outer_spare_reads_the_outer_data_slicers_only():
     codes = [10, 128, 250, 128, 40, 128, 200, 3]
-    assert ml.outer_spare(codes) == 5
+    assert seed_lanes.outer_spare(codes) == 5
 
 
 def test_the_die_model_counts_the_ctle_offset_once():
@@ -123,9 +123,9 @@ def test_the_die_model_counts_the_ctle_offset_once():
     s_true = [12e-3, -30e-3, 4e-3, 0.0, 60e-3, -2e-3, -99e-3, 25e-3]
     # the transistors' trim: the largest code whose decision at zero input is 1
     zero = [max(c for c in range(256) if v_cal + s > thr0 + (c - 128) * step) for s in s_true]
-    trim_offsets = ml.plant_offsets_v(zero, thr0, step)
-    own = ml.own_offsets_v(trim_offsets, v_cal)
-    blocks = ml.training_blocks({"front_end": {"dc_v": dc, "pulse_v": [0.1]}, "slicer": {}}, v_cal)
+    trim_offsets = seed_lanes.plant_offsets_v(zero, thr0, step)
+    own = seed_lanes.own_offsets_v(trim_offsets, v_cal)
+    blocks = seed_lanes.training_blocks({"front_end": {"dc_v": dc, "pulse_v": [0.1]}, "slicer": {}}, v_cal)
     for k in range(8):
         # cal mode: the plant's front end at 0 V, its slicers at [O]: the transistors' zero code
         ones = [c for c in range(256) if 0.0 + trim_offsets[k] > thr0 + (c - 128) * step]
@@ -142,6 +142,6 @@ def test_trim_cal_offset_is_the_median_of_the_trim_decks():
     """v_cal of [S] comes from the trim's own decks (cal-mode v(sp) - v(sn) at t = 0 of each trial);
     a trim record without it fails the seed rather than counting the offset twice."""
     record = {"seeds": {"mm99": {"steps": [{"cal_offset_mv": -16.1}, {"cal_offset_mv": -16.3}, {"cal_offset_mv": -16.2}]}}}
-    assert ml.trim_cal_offset_v(record, "mm99") == pytest.approx(-16.2e-3)
+    assert seed_lanes.trim_cal_offset_v(record, "mm99") == pytest.approx(-16.2e-3)
     with pytest.raises(sr.BenchError):
-        ml.trim_cal_offset_v({"seeds": {"mm99": {"steps": []}}}, "mm99")
+        seed_lanes.trim_cal_offset_v({"seeds": {"mm99": {"steps": []}}}, "mm99")

@@ -14,7 +14,14 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tb"))
-import slicer_offset as so  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+import mismatch  # noqa: E402
+import offset_decks  # noqa: E402
+import offset_figures  # noqa: E402
+import offset_spice  # noqa: E402
+import trim as trim_chain  # noqa: E402
+import common as blocks_common  # noqa: E402
+import dac as dac_helpers  # noqa: E402
 import offset_trim_cosim as cosim  # noqa: E402
 import spice_run as sr  # noqa: E402
 
@@ -35,7 +42,7 @@ def subckts(text):
 
 
 def test_copies_are_renamed_one_per_instance(netlist):
-    text, draws = so.mismatch_cells("mm01", 1, netlist)
+    text, draws = mismatch.mismatch_cells("mm01", 1, netlist)
     names = subckts(text)
     assert names == ["ctle_mm01"] + [f"slicer_mm01_k{k}" for k in range(8)] + [f"thr_dac_mm01_k{k}" for k in range(8)]
     assert len(re.findall(r"^\.ends ", text, flags=re.M)) == 17
@@ -45,41 +52,41 @@ def test_copies_are_renamed_one_per_instance(netlist):
 
 
 def test_draw_count_and_order(netlist):
-    text, draws = so.mismatch_cells("mm07", 7, netlist)
-    counts = [len(so.dac_helpers.device_lines(so.dac_helpers.subckt_text(netlist, c)))
+    text, draws = mismatch.mismatch_cells("mm07", 7, netlist)
+    counts = [len(dac_helpers.device_lines(dac_helpers.subckt_text(netlist, c)))
               for c in ("ctle", "slicer", "thr_dac")]
     assert draws == counts[0] + 8 * (counts[1] + counts[2])
     values = [float(v) for v in re.findall(r"delvtrand=(\S+)", text)]
-    expected = np.random.default_rng(7).normal(0.0, so.SIGMA_V, draws)
+    expected = np.random.default_rng(7).normal(0.0, mismatch.SIGMA_V, draws)
     assert np.allclose(values, expected, rtol=1e-6, atol=0)   # one generator, file order
     assert 0.008 < np.std(values) < 0.012
 
 
 def test_seeds_differ_and_repeat(netlist):
-    assert so.mismatch_cells("mm01", 1, netlist) == so.mismatch_cells("mm01", 1, netlist)
-    a = re.findall(r"delvtrand=(\S+)", so.mismatch_cells("mm01", 1, netlist)[0])
-    b = re.findall(r"delvtrand=(\S+)", so.mismatch_cells("mm01", 2, netlist)[0])
+    assert mismatch.mismatch_cells("mm01", 1, netlist) == mismatch.mismatch_cells("mm01", 1, netlist)
+    a = re.findall(r"delvtrand=(\S+)", mismatch.mismatch_cells("mm01", 1, netlist)[0])
+    b = re.findall(r"delvtrand=(\S+)", mismatch.mismatch_cells("mm01", 2, netlist)[0])
     assert a != b
-    assert [tag for tag, _ in so.seed_list(30)] == [f"mm{s:02d}" for s in range(1, 31)]
+    assert [tag for tag, _ in mismatch.seed_list(30)] == [f"mm{s:02d}" for s in range(1, 31)]
 
 
 @pytest.mark.parametrize("seed", [-1, 1.5, True, "1"])
 def test_bad_seed(seed, netlist):
     with pytest.raises(ValueError):
-        so.mismatch_cells("mmx", seed, netlist)
+        mismatch.mismatch_cells("mmx", seed, netlist)
 
 
 @pytest.mark.parametrize("sigma", [0.0, -0.01, float("nan"), 1])
 def test_bad_sigma(sigma, netlist):
     with pytest.raises(ValueError):
-        so.mismatch_cells("mm01", 1, netlist, sigma)
+        mismatch.mismatch_cells("mm01", 1, netlist, sigma)
 
 
 def test_copies_from_a_netlist_without_the_cell(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text((ROOT / "circuits" / "ctle.sp").read_text())
     with pytest.raises(sr.BenchError):
-        so.mismatch_cells("mm01", 1, path)
+        mismatch.mismatch_cells("mm01", 1, path)
 
 
 # ----------------------------------------------------------------------------- raw_i packing
@@ -151,7 +158,7 @@ def test_rtl_finds_the_toggle_codes(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) is not on PATH"
     toggles = {"mm01": [0, 1, 127, 128, 129, 200, 254, 37], "mm02": [255, -1, 64, 63, 190, 2, 100, 128]}
     job = {"seeds": [["mm01", 1], ["mm02", 2]], "jobs": 1, "toggle_codes": toggles}
-    record = so.cosim(job, tmp_path / "cosim")
+    record = trim_chain.cosim(job, tmp_path / "cosim")
     for tag, codes in toggles.items():
         got = record["seeds"][tag]
         assert got["zero"] == [max(c, 0) for c in codes]
@@ -163,84 +170,84 @@ def test_rtl_finds_the_toggle_codes(tmp_path):
 
 # ----------------------------------------------------------------------------- deck pieces
 def test_lane_clocks_match_rx_lane():
-    clock_of, buffers = so.lane_clocks()
+    clock_of, buffers = offset_decks.lane_clocks()
     assert clock_of == {0: "c0", 1: "c0", 2: "c0", 3: "c90", 4: "c180", 5: "c180", 6: "c180", 7: "c270"}
     assert {net: lag for net, (_, _, lag) in buffers.items()} == {"c0": 0.0, "c90": 90.0, "c180": 180.0, "c270": 270.0}
 
 
 def test_quadrature_start_state():
-    clock_of, buffers = so.lane_clocks()
-    high = so.clock_high_at_start(buffers, clock_of, True)
+    clock_of, buffers = offset_decks.lane_clocks()
+    high = offset_decks.clock_high_at_start(buffers, clock_of, True)
     assert [k for k in range(8) if high[k]] == [4, 5, 6, 7]          # c180 and c270 high at t = 0
-    assert not any(so.clock_high_at_start(buffers, clock_of, False).values())
-    assert so.tap_rise_s(270.0) == pytest.approx(so.T_LEAD_S + 187.5e-12)
+    assert not any(offset_decks.clock_high_at_start(buffers, clock_of, False).values())
+    assert offset_decks.tap_rise_s(270.0) == pytest.approx(offset_decks.T_LEAD_S + 187.5e-12)
 
 
 def test_state_lines():
     high = {k: k >= 4 for k in range(8)}
-    text = so.state_lines(0.7, 1, high)
+    text = offset_decks.state_lines(0.7, 1, high)
     held, guessed = text.split("\n")
     assert held.startswith(".ic ") and guessed.startswith(".nodeset ")
     assert "v(s0q)=0.7 v(s0qb)=0" in held and "v(xsl5.oa)=0 v(xsl5.ob)=0.7" in held
     assert "v(xsl0.oa)" not in held and "v(xsl0.oa)=0.7" in guessed
     with pytest.raises(ValueError):
-        so.state_lines(0.7, 2, high)
+        offset_decks.state_lines(0.7, 2, high)
 
 
 def test_copied_nodes():
     for name in ("t0_1", "th3p", "th7n", "up0", "un7", "sp2", "sn5", "s4q", "s4qb", "xdac1.b0", "xdac7.lp3",
                  "xsl2.oa", "xsl0.tail", "n.xsl0.n1#t", "i(vdd)", "time"):
-        assert not so.copied_node(name), name
+        assert not offset_decks.copied_node(name), name
     for name in ("sp", "sn", "c0", "xcb0.x", "xctle.cmg", "nbias", "r90", "xsl3.x"):
-        assert so.copied_node(name), name
+        assert offset_decks.copied_node(name), name
 
 
 def test_first_guesses(tmp_path):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
     (tmp_path / "mm01_units_all.dat").write_text("time c0 s0q\n0 0.1 0.7\n")
-    so.make_nodeset(run, "mm01", "units", "mm01_units")
-    assert so.nodeset_path(run, so.FIRST_GUESS, "units").read_text().endswith(".nodeset v(c0)=0.1\n")
+    offset_decks.make_nodeset(run, "mm01", "units", "mm01_units")
+    assert offset_decks.nodeset_path(run, offset_decks.FIRST_GUESS, "units").read_text().endswith(".nodeset v(c0)=0.1\n")
     assert not (tmp_path / "mm01_units_all.dat").exists()
-    control = so.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
-    assert f'.include "{so.nodeset_path(run, so.FIRST_GUESS, "units")}"' in control and "wrdata d_all.dat all" in control
-    control = so.tran_control(run, "mm01", "units", "d", 1e-10, ["v(c0)"])
-    assert f'.include "{so.nodeset_path(run, "mm01", "units")}"' in control and "_all.dat" not in control
+    control = offset_decks.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
+    assert f'.include "{offset_decks.nodeset_path(run, offset_decks.FIRST_GUESS, "units")}"' in control and "wrdata d_all.dat all" in control
+    control = offset_decks.tran_control(run, "mm01", "units", "d", 1e-10, ["v(c0)"])
+    assert f'.include "{offset_decks.nodeset_path(run, "mm01", "units")}"' in control and "_all.dat" not in control
 
 
 def test_nodeset_lines():
-    text = so.nodeset_lines("time c0 s0q xcb0.x n.xcb0.nn1#t\n", "0 1e-5 0.7 0.29 300\n")
+    text = offset_decks.nodeset_lines("time c0 s0q xcb0.x n.xcb0.nn1#t\n", "0 1e-5 0.7 0.29 300\n")
     assert text == ".nodeset v(c0)=1e-05\n.nodeset v(xcb0.x)=0.29\n"
     with pytest.raises(ValueError):
-        so.nodeset_lines("time c0\n", "0 1 2\n")
+        offset_decks.nodeset_lines("time c0\n", "0 1 2\n")
     with pytest.raises(ValueError):
-        so.nodeset_lines("c0 time\n", "1 0\n")
+        offset_decks.nodeset_lines("c0 time\n", "1 0\n")
 
 
 def test_dac_guess_and_ties():
-    guess = so.dac_guess_lines([128, 0, 255, 1, 2, 3, 4, 5], 0.7)
+    guess = offset_decks.dac_guess_lines([128, 0, 255, 1, 2, 3, 4, 5], 0.7)
     assert "v(xdac0.t7)=0.7 v(xdac0.b7)=0" in guess and "v(xdac0.t0)=0 v(xdac0.b0)=0.7" in guess
-    ties = so.code_ties([128] * 8)
+    ties = offset_decks.code_ties([128] * 8)
     assert "Vtie_t0_7 t0_7 0 {vdd*1}" in ties and "Vtie_t0_0 t0_0 0 {vdd*0}" in ties
     for bad in ([128] * 7, [256] + [0] * 7, [-1] + [0] * 7, [True] + [0] * 7, [1.5] + [0] * 7):
         with pytest.raises(ValueError):
-            so.code_ties(bad)
+            offset_decks.code_ties(bad)
 
 
 def test_placed_renames_the_cell():
-    assert so.placed("Xsl3", "slicer_mm01_k3", {1: "sp3", 2: "sn3"}).split() == \
+    assert offset_decks.placed("Xsl3", "slicer_mm01_k3", {1: "sp3", 2: "sn3"}).split() == \
         ["Xsl3", "sp3", "sn3", "th3p", "th3n", "c90", "s3q", "s3qb", "vdd", "vss", "slicer_mm01_k3"]
     with pytest.raises(ValueError):
-        so.placed("Xsl3", "x", {10: "n"})
+        offset_decks.placed("Xsl3", "x", {10: "n"})
     with pytest.raises(sr.BenchError):
-        so.placed("Xnothere", "x")
+        offset_decks.placed("Xnothere", "x")
 
 
 def test_run_record_round_trip(tmp_path):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
-    back = so.run_from_record(so.run_record(run))
+    back = trim_chain.run_from_record(trim_chain.run_record(run))
     assert (back.corner, back.vdd, back.params) == ("tt", 0.7, {"cwire": 1.5e-16})
     with pytest.raises(ValueError):
-        so.run_from_record({"corner": "tt"})
+        trim_chain.run_from_record({"corner": "tt"})
 
 
 # ----------------------------------------------------------------------------- bisection and figures
@@ -259,7 +266,7 @@ class FakeSpice:
 def test_bisection_finds_thresholds(tmp_path):
     truth = {"mmA": np.linspace(-0.1, 0.1, 8), "mmB": np.array([0.0, 0.3, -0.3, 0.01, 0.02, 0.03, 0.5, -0.39])}
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
-    bis = so.Bisection(run, FakeSpice(truth), None, None)
+    bis = trim_chain.Bisection(run, FakeSpice(truth), None, None)
     windows = {tag: ([128] * 8, 0.47, np.full(8, -0.4), np.full(8, 0.4)) for tag in truth}
     found = bis.search("before0", "units", 0, windows, 12)
     inside = {"mmA": np.ones(8, bool), "mmB": np.array([1, 1, 1, 1, 1, 1, 0, 1], bool)}
@@ -291,35 +298,35 @@ def test_narrow_windows_give_the_full_search_estimate(tmp_path):
     truth = {"mmA": np.array([-0.0021, -0.0003, 0.0001, -0.0015, -0.0023, -0.0004, -0.0011, 0.0002]),
              "mmB": np.array([-0.0021, -0.0003, 0.0001, -0.0015, -0.0023, -0.0004, -0.0011, -0.0040])}
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
-    full = {tag: ([128] * 8, None, np.full(8, -so.AFTER0_BELOW_V), np.full(8, so.AFTER0_ABOVE_V)) for tag in truth}
-    narrow = {tag: ([128] * 8, None, np.full(8, -so.AFTER0_NARROW_BELOW_V), np.full(8, so.AFTER0_NARROW_ABOVE_V))
+    full = {tag: ([128] * 8, None, np.full(8, -trim_chain.AFTER0_BELOW_V), np.full(8, trim_chain.AFTER0_ABOVE_V)) for tag in truth}
+    narrow = {tag: ([128] * 8, None, np.full(8, -trim_chain.AFTER0_NARROW_BELOW_V), np.full(8, trim_chain.AFTER0_NARROW_ABOVE_V))
               for tag in truth}
-    reference = so.Bisection(run, FakeSpice(truth), None, None)
-    want = reference.search_with_fallback("after0", "lane", 0, full, so.AFTER_STEPS)
-    bis = so.Bisection(run, FakeSpice(truth), None, None)
-    got = bis.search_narrow_first("after0", "lane", 0, narrow, so.AFTER_NARROW_STEPS, full, so.AFTER_STEPS)
+    reference = trim_chain.Bisection(run, FakeSpice(truth), None, None)
+    want = reference.search_with_fallback("after0", "lane", 0, full, trim_chain.AFTER_STEPS)
+    bis = trim_chain.Bisection(run, FakeSpice(truth), None, None)
+    got = bis.search_narrow_first("after0", "lane", 0, narrow, trim_chain.AFTER_NARROW_STEPS, full, trim_chain.AFTER_STEPS)
     for tag in truth:
         assert np.allclose(got[tag], want[tag], rtol=0, atol=1e-12)
-    assert bis.decks["lane"] == 2 * so.AFTER_NARROW_STEPS + so.AFTER_STEPS      # mmB's -4 mV: the full window again
+    assert bis.decks["lane"] == 2 * trim_chain.AFTER_NARROW_STEPS + trim_chain.AFTER_STEPS      # mmB's -4 mV: the full window again
     assert bis.resolution_mv("after0") == reference.resolution_mv("after0") == pytest.approx(7 / 16)
-    grid = 2 * so.BEFORE_SPAN_V / 2 ** so.BEFORE_STEPS
-    assert 2 * so.BEFORE_NARROW_SPAN_V / 2 ** so.BEFORE_NARROW_STEPS == pytest.approx(grid)
-    assert 2 * so.HYST_NARROW_V / 2 ** so.HYST_NARROW_STEPS == pytest.approx(2 * so.HYST_SPAN_V / 2 ** so.HYST_STEPS)
-    lo = so.on_grid_v(np.array([0.0123, -0.05]), -so.BEFORE_SPAN_V, grid)
-    assert np.allclose((lo + so.BEFORE_SPAN_V) / grid, np.round((lo + so.BEFORE_SPAN_V) / grid)) and np.all(lo <= np.array([0.0123, -0.05]) + 1e-12)
-    for edge in (-so.AFTER0_NARROW_BELOW_V, so.AFTER0_NARROW_ABOVE_V):       # after0's narrow ends on the full grid
-        steps = (edge + so.AFTER0_BELOW_V) / ((so.AFTER0_BELOW_V + so.AFTER0_ABOVE_V) / 2 ** so.AFTER_STEPS)
+    grid = 2 * trim_chain.BEFORE_SPAN_V / 2 ** trim_chain.BEFORE_STEPS
+    assert 2 * trim_chain.BEFORE_NARROW_SPAN_V / 2 ** trim_chain.BEFORE_NARROW_STEPS == pytest.approx(grid)
+    assert 2 * trim_chain.HYST_NARROW_V / 2 ** trim_chain.HYST_NARROW_STEPS == pytest.approx(2 * trim_chain.HYST_SPAN_V / 2 ** trim_chain.HYST_STEPS)
+    lo = trim_chain.on_grid_v(np.array([0.0123, -0.05]), -trim_chain.BEFORE_SPAN_V, grid)
+    assert np.allclose((lo + trim_chain.BEFORE_SPAN_V) / grid, np.round((lo + trim_chain.BEFORE_SPAN_V) / grid)) and np.all(lo <= np.array([0.0123, -0.05]) + 1e-12)
+    for edge in (-trim_chain.AFTER0_NARROW_BELOW_V, trim_chain.AFTER0_NARROW_ABOVE_V):       # after0's narrow ends on the full grid
+        steps = (edge + trim_chain.AFTER0_BELOW_V) / ((trim_chain.AFTER0_BELOW_V + trim_chain.AFTER0_ABOVE_V) / 2 ** trim_chain.AFTER_STEPS)
         assert steps == pytest.approx(round(steps))
 
 
 def test_unit_threshold_guess():
     """before0's narrow window centre: T_k = cal_offset + step (127.5 - z_k). The base3 dev run
     of 2026-12-20 (3 seeds at tt) had every unit threshold within 3.8 mV of it."""
-    guess = so.unit_threshold_guess_v(-0.0085, [128, 108, 140, 146, 118, 105, 130, 142])
-    assert guess[0] == pytest.approx(-0.0085 - 0.5 * so.DAC_STEP_GUESS_V)
-    assert guess[1] == pytest.approx(-0.0085 + 19.5 * so.DAC_STEP_GUESS_V)
+    guess = trim_chain.unit_threshold_guess_v(-0.0085, [128, 108, 140, 146, 118, 105, 130, 142])
+    assert guess[0] == pytest.approx(-0.0085 - 0.5 * trim_chain.DAC_STEP_GUESS_V)
+    assert guess[1] == pytest.approx(-0.0085 + 19.5 * trim_chain.DAC_STEP_GUESS_V)
     with pytest.raises(ValueError):
-        so.unit_threshold_guess_v(0.0, [128] * 7)
+        trim_chain.unit_threshold_guess_v(0.0, [128] * 7)
 
 
 def tables(tags, value=0.0):
@@ -335,7 +342,7 @@ def test_offset_figures():
     a1["mm01"][2] = a0["mm01"][2] + 5
     fails = {tag: [0] * 8 for tag in tags}
     fails["mm02"][3] = 1
-    fig = so.offset_figures(b0, b1, a0, a1, {"mm01": 40.0, "mm02": -10.0}, {"mm01": 0.1, "mm02": -0.2}, fails, tags)
+    fig = offset_figures.offset_figures(b0, b1, a0, a1, {"mm01": 40.0, "mm02": -10.0}, {"mm01": 0.1, "mm02": -0.2}, fails, tags)
     assert fig["before_trim_max_mv"] == 30.0           # |-30| after a 0 (after a 1: -26)
     assert fig["after_trim_max_mv"] == 4.0              # mm01 k2: -1 + 5
     assert fig["worst_seed_index"] == 0
@@ -351,15 +358,15 @@ def test_offset_figures():
 def test_offset_figures_bad_input():
     tags = ["mm01"]
     good = [tables(tags), tables(tags), tables(tags), tables(tags), {"mm01": 1.0}, {"mm01": 0.0}, {"mm01": [0] * 8}]
-    so.offset_figures(*good, tags)
+    offset_figures.offset_figures(*good, tags)
     with pytest.raises(ValueError):
-        so.offset_figures(*good, [])
+        offset_figures.offset_figures(*good, [])
     for place, bad in ((0, {"mm01": np.zeros(7)}), (1, {}), (4, {}), (6, {"mm01": [0] * 7}),
                        (2, {"mm01": np.full(8, np.nan)})):
         args = list(good)
         args[place] = bad
         with pytest.raises(ValueError):
-            so.offset_figures(*args, tags)
+            offset_figures.offset_figures(*args, tags)
 
 
 def test_trim_disagreement():
@@ -368,59 +375,59 @@ def test_trim_disagreement():
     a0 = {"mm01": np.array([-1.0, -0.5, -1.5, -2.5, -0.1, -1.9, 0.0, 0.0])}
     b0 = {"mm01": a0["mm01"] + 2.0 * (128 - np.array(zero["mm01"]))}
     fails = {"mm01": [0, 0, 0, 0, 0, 0, 1, 1]}
-    lsb, worst = so.trim_disagreement(b0, a0, zero, {"mm01": 0.0}, fails, tags)
+    lsb, worst = offset_figures.trim_disagreement(b0, a0, zero, {"mm01": 0.0}, fails, tags)
     assert lsb == pytest.approx(2.0)
     assert worst == pytest.approx(0.5)                 # slicer 3: -2.5 lies 0.5 mV below -lsb
     with pytest.raises(ValueError):
-        so.trim_disagreement(b0, a0, {"mm01": [128] * 8}, {"mm01": 0.0}, fails, tags)
+        offset_figures.trim_disagreement(b0, a0, {"mm01": [128] * 8}, {"mm01": 0.0}, fails, tags)
 
 
 def test_deck_texts(tmp_path):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
     with pytest.raises(sr.BenchError):                       # the seed's copies not written
-        so.seed_include(run, "mm01")
+        offset_decks.seed_include(run, "mm01")
     (tmp_path / "mm").mkdir()
     (tmp_path / "mm" / "mm01.sp").write_text("* copies\n")
-    clock_of, buffers = so.lane_clocks()
+    clock_of, buffers = offset_decks.lane_clocks()
     codes = [128, 100, 150, 128, 128, 128, 128, 7]
-    lane = so.lane_deck(run, "mm01", codes, [0.0, 0.0, 0.0, 0.002, 0.0, 0.0, 0.0, -0.004], 0, "d", buffers, clock_of, 3e-10)
+    lane = offset_decks.lane_deck(run, "mm01", codes, [0.0, 0.0, 0.0, 0.002, 0.0, 0.0, 0.0, -0.004], 0, "d", buffers, clock_of, 3e-10)
     assert "Vofp3 ip3 sp dc 0.0010000" in lane and "Vofn3 sn in3 dc 0.0010000" in lane     # ip - in = sp - sn + v
     assert "Vofp7 ip7 sp dc -0.0020000" in lane
     assert "Vcal cal 0 dc 0" in lane and "Xsl3 ip3 in3 th3p th3n c90 s3q s3qb vdd vss slicer_mm01_k3" in lane
     assert "Xctle padp padn sp sn cal bst0 bst1 nbias vdd vss ctle_mm01" in lane
     assert "Vtie_bst0 bst0 0 {vdd*0}" in lane and "Vtie_bst1 bst1 0 {vdd*1}" in lane   # boost at the default, code 2
-    trim = so.trim_deck(run, "mm01", codes, "t", buffers, clock_of, 3e-10)
+    trim = offset_decks.trim_deck(run, "mm01", codes, "t", buffers, clock_of, 3e-10)
     assert "Vcal cal 0 {vdd}" in trim and "Xsl3 sp sn th3p th3n c90" in trim and "Vofp" not in trim
     assert "Xdac7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 t7_6 t7_7 th7p th7n nbias vdd vss thr_dac_mm01_k7" in trim
-    units = so.unit_deck(run, "mm01", codes, [0.01] * 8, 0.47, 1, "u", buffers, clock_of, 1.2e-10)
+    units = offset_decks.unit_deck(run, "mm01", codes, [0.01] * 8, 0.47, 1, "u", buffers, clock_of, 1.2e-10)
     assert "Vup0 up0 0 dc 0.4750000" in units and "Vun0 un0 0 dc 0.4650000" in units
     assert "Xsl0 sp0 sn0 th0p th0n c0" in units and "v(s0q)=0.7 v(s0qb)=0" in units
     for text in (lane, trim, units):
         assert text.count(".ic v(xcb") == 1 and "tran 1.0e-12" in text
     with pytest.raises(ValueError):
-        so.lane_deck(run, "mm01", codes, [0.0] * 7, 0, "d", buffers, clock_of, 3e-10)
+        offset_decks.lane_deck(run, "mm01", codes, [0.0] * 7, 0, "d", buffers, clock_of, 3e-10)
 
 
 def test_rerun_of_an_undecided_deck_is_its_own(monkeypatch):
     calls = []
-    monkeypatch.setattr(so, "simulate_with_rescue", lambda run, name, body: calls.append((name, body)) or name)
-    monkeypatch.setattr(so, "make_nodeset", lambda *args: None)
-    monkeypatch.setattr(so.blocks_common, "read", lambda run, file, vectors: {"file": file})
+    monkeypatch.setattr(offset_spice, "simulate_with_rescue", lambda run, name, body: calls.append((name, body)) or name)
+    monkeypatch.setattr(offset_spice, "make_nodeset", lambda *args: None)
+    monkeypatch.setattr(blocks_common, "read", lambda run, file, vectors: {"file": file})
 
     def decide(run, data, name, clock_of, buffers, quadrature, prev, read_s):
         if not data["file"].endswith("_long.dat"):
-            raise so.Undecided("slow")
-        assert read_s == so.READ_AFTER_LONG_S
+            raise offset_decks.Undecided("slow")
+        assert read_s == offset_spice.READ_AFTER_LONG_S
         return [True] * 8, 25e-12
-    monkeypatch.setattr(so, "read_decisions", decide)
-    _, buffers = so.lane_clocks()
-    got = so.run_deck(None, "mm01", "units", "x", lambda t, deck: f"wrdata {deck}.dat stop {t:.4e}", buffers, None,
+    monkeypatch.setattr(offset_spice, "read_decisions", decide)
+    _, buffers = offset_decks.lane_clocks()
+    got = offset_spice.run_deck(None, "mm01", "units", "x", lambda t, deck: f"wrdata {deck}.dat stop {t:.4e}", buffers, None,
                       False, 0, 30e-12)
     assert got[0] == [True] * 8 and got[3] == 2
     assert [name for name, _ in calls] == ["x", "x_long"]
     assert "wrdata x_long.dat" in calls[1][1]
     t_first, t_long = (float(body.split()[-1]) for _, body in calls)
-    assert t_long - t_first == pytest.approx(so.READ_AFTER_LONG_S - so.READ_AFTER_S + so.BUFFER_DELAY_MAX_S - 30e-12)
+    assert t_long - t_first == pytest.approx(offset_spice.READ_AFTER_LONG_S - offset_spice.READ_AFTER_S + offset_decks.BUFFER_DELAY_MAX_S - 30e-12)
 
 
 def test_rescue_of_a_failed_operating_point(monkeypatch, tmp_path):
@@ -431,41 +438,41 @@ def test_rescue_of_a_failed_operating_point(monkeypatch, tmp_path):
         if len(calls) == 1:
             raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
         return ""
-    monkeypatch.setattr(so.sr, "simulate", simulate)
+    monkeypatch.setattr(sr, "simulate", simulate)
     body = "X\n.control\ntran 1p 1n\nwrdata d.dat v(a)\nwrdata d_all.dat all\n.endc\n"
-    assert so.simulate_with_rescue(None, "d", body) == "d_rescue"
-    assert calls[1][0] == "d_rescue" and so.OP_RESCUE + "\n.control" in calls[1][1]
+    assert offset_spice.simulate_with_rescue(None, "d", body) == "d_rescue"
+    assert calls[1][0] == "d_rescue" and offset_spice.OP_RESCUE + "\n.control" in calls[1][1]
     assert "wrdata d_rescue.dat v(a)" in calls[1][1] and "wrdata d_rescue_all.dat all" in calls[1][1]
     calls.clear()
 
     def broken(run, name, body):
         raise sr.BenchError("ngspice failed on d.sp: Error on line 3")
-    monkeypatch.setattr(so.sr, "simulate", broken)
+    monkeypatch.setattr(sr, "simulate", broken)
     with pytest.raises(sr.BenchError):                       # any other failure is not retried
-        so.simulate_with_rescue(None, "d", body)
+        offset_spice.simulate_with_rescue(None, "d", body)
 
 
 def test_no_guesses(tmp_path, monkeypatch):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
     (tmp_path / "nodeset").mkdir()
-    so.nodeset_path(run, so.FIRST_GUESS, "units").write_text(".nodeset v(c0)=0\n")
-    monkeypatch.setitem(so.GUESSES, "copy", False)
-    control = so.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
+    offset_decks.nodeset_path(run, offset_decks.FIRST_GUESS, "units").write_text(".nodeset v(c0)=0\n")
+    monkeypatch.setitem(offset_decks.GUESSES, "copy", False)
+    control = offset_decks.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
     assert ".include" not in control and "_all.dat" not in control and "wrdata d.dat v(c0)" in control
 
 
 def test_guess_chain(tmp_path):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
-    assert so.guess_file(run, "mm02", "lane") is None
+    assert offset_decks.guess_file(run, "mm02", "lane") is None
     (tmp_path / "nodeset").mkdir()
     for tag, kind in (("first", "trim"), ("mm02", "trim"), ("first", "lane")):
-        so.nodeset_path(run, tag, kind).write_text("* guess\n")
-    assert so.guess_file(run, "mm02", "lane") == so.nodeset_path(run, "mm02", "trim")    # the seed's own trim first
-    assert so.guess_file(run, "mm03", "lane") == so.nodeset_path(run, "first", "lane")
-    assert so.guess_file(run, "mm03", "units") is None
-    so.nodeset_path(run, "mm03", "lane").write_text("* guess\n")
-    assert so.guess_file(run, "mm03", "lane") == so.nodeset_path(run, "mm03", "lane")
-    assert not so.copied_node("cal")
+        offset_decks.nodeset_path(run, tag, kind).write_text("* guess\n")
+    assert offset_decks.guess_file(run, "mm02", "lane") == offset_decks.nodeset_path(run, "mm02", "trim")    # the seed's own trim first
+    assert offset_decks.guess_file(run, "mm03", "lane") == offset_decks.nodeset_path(run, "first", "lane")
+    assert offset_decks.guess_file(run, "mm03", "units") is None
+    offset_decks.nodeset_path(run, "mm03", "lane").write_text("* guess\n")
+    assert offset_decks.guess_file(run, "mm03", "lane") == offset_decks.nodeset_path(run, "mm03", "lane")
+    assert not offset_decks.copied_node("cal")
 
 
 # ----------------------------------------------------------------------------- the outer thresholds' reach (issue 13)
@@ -475,10 +482,10 @@ def test_outer_spare_arithmetic():
     high one (k = 2, 6) 255 - c above it, negative when c lies beyond the DAC. Guards the sides
     (a low threshold counted against 255 would hide the -29 codes that the design review read
     for the worst seeds) and the least over seeds and slicers."""
-    distance = so.outer_distances([55, 128, 201, 130, 57, 127, 200, 129], [128, 128, 128, 128, 129, 128, 127, 128])
+    distance = offset_figures.outer_distances([55, 128, 201, 130, 57, 127, 200, 129], [128, 128, 128, 128, 129, 128, 127, 128])
     assert distance == {0: -73, 2: 73, 4: -72, 6: 73}
     zero = {"mm01": [36, 0, 195, 0, 120, 0, 130, 0], "mm02": [128] * 8, "mm03": [80, 0, 176, 0, 81, 0, 175, 0]}
-    fig, spare = so.outer_spare(zero, distance, ["mm01", "mm02", "mm03"])
+    fig, spare = offset_figures.outer_spare(zero, distance, ["mm01", "mm02", "mm03"])
     assert spare["mm01"] == {0: 36 - 73, 2: 255 - (195 + 73), 4: 120 - 72, 6: 255 - (130 + 73)}
     assert spare["mm02"] == {0: 55, 2: 54, 4: 56, 6: 54}
     assert spare["mm03"] == {0: 7, 2: 6, 4: 9, 6: 7}
@@ -492,18 +499,18 @@ def test_outer_spare_bad_input():
     """Bad input raises ValueError: a threshold on the wrong side of its zero code (a training
     that did not centre), codes outside 0 ... 255 or not eight, a seed without zero codes."""
     good_thr, good_zero = [55, 128, 201, 130, 57, 127, 200, 129], [128] * 8
-    so.outer_distances(good_thr, good_zero)
+    offset_figures.outer_distances(good_thr, good_zero)
     for thr in ([130] + good_thr[1:], good_thr[:2] + [120] + good_thr[3:], good_thr[:7], [256] + good_thr[1:],
                 [55.0] + good_thr[1:]):
         with pytest.raises(ValueError):
-            so.outer_distances(thr, good_zero)
-    distance = so.outer_distances(good_thr, good_zero)
+            offset_figures.outer_distances(thr, good_zero)
+    distance = offset_figures.outer_distances(good_thr, good_zero)
     with pytest.raises(ValueError):
-        so.outer_spare({"mm01": [128] * 8}, distance, [])
+        offset_figures.outer_spare({"mm01": [128] * 8}, distance, [])
     with pytest.raises(ValueError):
-        so.outer_spare({"mm01": [128] * 8}, distance, ["mm02"])
+        offset_figures.outer_spare({"mm01": [128] * 8}, distance, ["mm02"])
     with pytest.raises(ValueError):
-        so.outer_spare({"mm01": [128] * 8}, {0: -70, 2: 70}, ["mm01"])
+        offset_figures.outer_spare({"mm01": [128] * 8}, {0: -70, 2: 70}, ["mm01"])
 
 
 def test_slicer_dac_offsets_are_the_unit_thresholds():
@@ -511,12 +518,12 @@ def test_slicer_dac_offsets_are_the_unit_thresholds():
     offset is T less the CTLE's output offset), max of |T| over both states, sigma of the mean."""
     t0 = {"mm01": np.array([0.010, -0.020, 0, 0, 0, 0, 0, 0.0]), "mm02": np.full(8, 0.001)}
     t1 = {tag: t0[tag] + 0.004 for tag in t0}
-    fig = so.slicer_dac_figures(t0, t1, ["mm01", "mm02"])
+    fig = offset_figures.slicer_dac_figures(t0, t1, ["mm01", "mm02"])
     assert fig["slicer_dac_offset_max_mv"] == pytest.approx(20.0)
     mids = 1e3 * np.concatenate([(t0[t] + t1[t]) / 2 for t in ("mm01", "mm02")])
     assert fig["slicer_dac_offset_sigma_mv"] == pytest.approx(np.std(mids, ddof=1))
     with pytest.raises(ValueError):
-        so.slicer_dac_figures(t0, {"mm01": t1["mm01"]}, ["mm01", "mm02"])
+        offset_figures.slicer_dac_figures(t0, {"mm01": t1["mm01"]}, ["mm01", "mm02"])
 
 
 def test_slots_count_every_process(tmp_path):
@@ -524,7 +531,7 @@ def test_slots_count_every_process(tmp_path):
     stays taken after the parent closes its copy, until the child exits: the bench's --jobs counts
     the model's process as well as the decks."""
     import subprocess
-    slots = so.Slots(tmp_path / "slots", 2)
+    slots = offset_spice.Slots(tmp_path / "slots", 2)
     first = slots.take()
     assert slots._try(slots.paths[0]) is None               # a second open of a held slot is refused
     child = subprocess.Popen([sys.executable, "-c", "import sys; sys.stdin.read()"], stdin=subprocess.PIPE,
@@ -538,7 +545,7 @@ def test_slots_count_every_process(tmp_path):
     assert again is not None
     again.close()
     with pytest.raises(ValueError):
-        so.Slots(tmp_path / "none", 0)
+        offset_spice.Slots(tmp_path / "none", 0)
 
 
 def test_signoff_bench_has_the_models_cells():
@@ -558,11 +565,11 @@ def test_the_last_operating_point_rescue_drops_only_the_slicer_guesses():
     that .nodeset line alone; the .ic of the slicers' stated decisions stays."""
     body = "\n".join([".nodeset v(ibias)=0.34", ".ic v(s0q)=0 v(s0qb)=0.7", ".nodeset v(xsl0.oa)=0.7 v(xsl0.sa)=0",
                       ".nodeset v(xdac0.t0)=0.7", ".control", ".endc"])
-    kept = so.without_slicer_guesses(body).split("\n")
+    kept = offset_spice.without_slicer_guesses(body).split("\n")
     assert ".nodeset v(xsl0.oa)=0.7 v(xsl0.sa)=0" not in kept
     assert ".ic v(s0q)=0 v(s0qb)=0.7" in kept and ".nodeset v(ibias)=0.34" in kept and ".nodeset v(xdac0.t0)=0.7" in kept
     with pytest.raises(ValueError):
-        so.without_slicer_guesses(".control\n.endc")
+        offset_spice.without_slicer_guesses(".control\n.endc")
 
 
 def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
@@ -580,24 +587,24 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
                 raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
             return ""
         return simulate
-    monkeypatch.setattr(so.sr, "simulate", failing(2))
+    monkeypatch.setattr(sr, "simulate", failing(2))
     body = "X\n.nodeset v(xsl0.oa)=0.7\n.control\ntran 1p 1n\nwrdata d.dat v(a)\n.endc\n"
-    assert so.simulate_with_rescue(None, "d", body) == "d_fresh"
+    assert offset_spice.simulate_with_rescue(None, "d", body) == "d_fresh"
     name, text = calls[2]
-    assert name == "d_fresh" and so.OP_RESCUE not in text and "v(xsl0.oa)" not in text
+    assert name == "d_fresh" and offset_spice.OP_RESCUE not in text and "v(xsl0.oa)" not in text
     assert "wrdata d_fresh.dat v(a)" in text
 
     calls.clear()
-    monkeypatch.setattr(so.sr, "simulate", failing(3))
-    assert so.simulate_with_rescue(None, "d", body) == "d_fresh_rescue"
+    monkeypatch.setattr(sr, "simulate", failing(3))
+    assert offset_spice.simulate_with_rescue(None, "d", body) == "d_fresh_rescue"
     name, text = calls[3]
-    assert so.OP_RESCUE + "\n.control" in text and "v(xsl0.oa)" not in text and "wrdata d_fresh_rescue.dat v(a)" in text
+    assert offset_spice.OP_RESCUE + "\n.control" in text and "v(xsl0.oa)" not in text and "wrdata d_fresh_rescue.dat v(a)" in text
 
     def always(run, name, body):
         raise sr.BenchError(f"ngspice failed on {name}.sp: Error: Transient op failed, timestep too small")
-    monkeypatch.setattr(so.sr, "simulate", always)
+    monkeypatch.setattr(sr, "simulate", always)
     with pytest.raises(sr.BenchError):
-        so.simulate_with_rescue(None, "d", body)
+        offset_spice.simulate_with_rescue(None, "d", body)
 
 
 # ----------------------------------------------------------------------------- one ngspice a seed (issue 14, part 3)
@@ -644,13 +651,13 @@ def test_trim_alone_is_a_seed_chain_without_its_bisections(tmp_path, monkeypatch
     seed or job is refused (one process, one ngspice a seed)."""
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
     jobs = []
-    monkeypatch.setattr(so, "cosim", lambda job, folder: jobs.append((job, folder)) or {"seeds": {}})
-    so.run_trim(run, [("mm07", 7)], 1, tmp_path / "cosim")
-    so.run_seed(run, "mm07", 7, tmp_path / "cosim")
+    monkeypatch.setattr(trim_chain, "cosim", lambda job, folder: jobs.append((job, folder)) or {"seeds": {}})
+    trim_chain.run_trim(run, [("mm07", 7)], 1, tmp_path / "cosim")
+    trim_chain.run_seed(run, "mm07", 7, tmp_path / "cosim")
     assert [job["chain"] for job, _ in jobs] == [False, True]
     assert jobs[0][0]["seeds"] == [["mm07", 7]] and jobs[0][1] == tmp_path / "cosim"
     with pytest.raises(ValueError, match="one seed"):
-        so.run_trim(run, [("mm07", 7), ("mm08", 8)], 2, tmp_path / "cosim")
+        trim_chain.run_trim(run, [("mm07", 7), ("mm08", 8)], 2, tmp_path / "cosim")
 
 
 def test_failed_operating_point_runs_as_a_batch_deck(tmp_path, monkeypatch):
@@ -658,21 +665,21 @@ def test_failed_operating_point_runs_as_a_batch_deck(tmp_path, monkeypatch):
     simulate_with_rescue's rescues (the CI run of d146117 and signoff sim run build/dev/so_ff13:
     at ff one lane deck needed them); any other failure stops the bench."""
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
-    clock_of, buffers = so.lane_clocks()
-    spice = so.SeedSpice.__new__(so.SeedSpice)
+    clock_of, buffers = offset_decks.lane_clocks()
+    spice = offset_spice.SeedSpice.__new__(offset_spice.SeedSpice)
     spice.run, spice.tag, spice.clock_of, spice.buffers = run, "mm01", clock_of, buffers
     spice.loaded, spice.decks, spice.batch_decks = None, {}, 0
     spice.lib = fake_library(tmp_path, {"tran": ["Error: Transient op failed, timestep too small"]})
-    monkeypatch.setattr(so.SeedSpice, "_circuit", lambda self, kind, prev, codes, cm_v, cal: None)
+    monkeypatch.setattr(offset_spice.SeedSpice, "_circuit", lambda self, kind, prev, codes, cm_v, cal: None)
     calls = []
 
     def batch(run_, tag, kind, name, build, *args):
         calls.append((tag, kind, name))
         return [True] * 8, None, 27e-12, 1
-    monkeypatch.setattr(so, "run_deck", batch)
-    got = spice.trial("lane", 0, [128] * 8, [0.0] * 8, None, False, "after0_mm01_00", so.BUFFER_DELAY_MAX_S, ("v(sp)", "v(sn)"))
+    monkeypatch.setattr(offset_spice, "run_deck", batch)
+    got = spice.trial("lane", 0, [128] * 8, [0.0] * 8, None, False, "after0_mm01_00", offset_decks.BUFFER_DELAY_MAX_S, ("v(sp)", "v(sn)"))
     assert got[0] == [True] * 8 and got[3] == 2 and spice.batch_decks == 1
     assert calls == [("mm01", "lane", "after0_mm01_00_batch")]
     spice.lib = fake_library(tmp_path, {"tran": ["Error: unknown parameter (xyz)"]})
     with pytest.raises(sr.BenchError):
-        spice.trial("units", 0, [128] * 8, [0.0] * 8, 0.5, False, "before0_mm01_00", so.BUFFER_DELAY_MAX_S)
+        spice.trial("units", 0, [128] * 8, [0.0] * 8, 0.5, False, "before0_mm01_00", offset_decks.BUFFER_DELAY_MAX_S)

@@ -22,12 +22,15 @@ import wave  # noqa: E402
 ROOT = spice_run.ROOT
 LANE_SP = ROOT / "circuits" / "rx_lane.sp"
 PARTS = ROOT / "benches" / "parts"
+# the cells of the blocks measured at a corner (measure_all.py, and drift.py's own dev run)
+MEASURE_CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp",
+                 "loop_filter", "bias"]
 UI_S = 125e-12
 F_REF_PPM = 100.0                      # the bench reference against the transmitter (specification)
 R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 ohm generator)
 # The CTLE's boost code (ports bst0 bst1, LSB first; circuits/ctle.sp): code 0 the least boost ... 3 the
 # most. The training chooses it (issue 15: rtl/train_seq.sv's boost search; the lane's deck ties the
-# code of the logic's BOOST register, benches/lane.py lane_instance); the block benches, the drift
+# code of the logic's BOOST register, benches/lane_deck.py lane_instance); the block benches, the drift
 # record's decks and the front end's top-level record use the bench channel's setting, code 2 (8.2 dB
 # of loss at 4 GHz; the CTLE's peaking at 4 GHz about 8 dB there, the channel and CTLE together within
 # about 1 dB of flat at 4 GHz; benches/blocks/ctle.py peaking_4ghz_db_bst<N>, comb_4ghz_rel_db_bst<N>),

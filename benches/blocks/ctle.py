@@ -119,7 +119,7 @@ import wave  # noqa: E402
 import tx_pam4  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import common  # noqa: E402
-import slicer_offset  # noqa: E402   (its mismatch draw, reused for the CTLE's Monte-Carlo)
+import mismatch  # noqa: E402   (bench slicer_offset's mismatch draw, reused for the CTLE's Monte-Carlo)
 
 CHANNEL = ROOT / "benches" / "parts" / "channel.sp"
 N_SLICER_PAIRS = 8          # 4 slicers a phase, two phases
@@ -1014,10 +1014,10 @@ def mc_figures(run):
     """ctle_mm_offset_sigma_mv / _max_mv / _mean_mv (cal low) over slicer_offset's seeds, and the
     least and largest ratio of the cal-high offset to the cal-low one (1 when cal shows the trim
     the CTLE's own offset)."""
-    seeds = slicer_offset.seed_list()
+    seeds = mismatch.seed_list()
     copies = []
     for tag, seed in seeds:
-        text, _ = slicer_offset.mismatch_cells(tag, seed, run.netlist)   # its slicer and DAC copies go unused
+        text, _ = mismatch.mismatch_cells(tag, seed, run.netlist)   # its slicer and DAC copies go unused
         copies.append(text)
     tags = [tag for tag, _ in seeds]
     log = simulate(run, "mc_offset", mc_deck(run, "\n".join(copies), tags))
@@ -1048,7 +1048,7 @@ def main():
     if ports != CTLE_PORTS:
         raise BenchError(f"ctle ports are {' '.join(ports)}, not {' '.join(CTLE_PORTS)} (the blocks page's, with the "
                          "boost bits after cal)")
-    # slicer and thr_dac only for slicer_offset.mismatch_cells, which draws them after the ctle
+    # slicer and thr_dac only for mismatch.mismatch_cells, which draws them after the ctle
     run = dev_run(args.corner, out, ["bias", "rx_term", "ctle", "slicer", "thr_dac"], views={"ctle": ctle_path})
     results = {}
     log = simulate(run, "bias_op", bias_deck(run))

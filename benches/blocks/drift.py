@@ -233,8 +233,7 @@ def main():
     parser.add_argument("--out", required=True)
     parser.add_argument("--blocks", required=True, help="blocks.json of measure_all.py at this corner (its blocks_detail.json beside it)")
     args = parser.parse_args()
-    import measure_all  # noqa: PLC0415
-    run = spice_run.dev_run(args.corner, pathlib.Path(args.out), measure_all.CELLS)
+    run = spice_run.dev_run(args.corner, pathlib.Path(args.out), common.MEASURE_CELLS)   # measure_all's cells
     path = pathlib.Path(args.blocks)
     blocks = json.loads(path.read_text())
     detail = json.loads((path.parent / "blocks_detail.json").read_text())

@@ -47,8 +47,7 @@ import rotator  # noqa: E402
 import slicer  # noqa: E402
 import spice_run  # noqa: E402
 
-CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp",
-         "loop_filter", "bias"]
+CELLS = common.MEASURE_CELLS
 
 
 def _children_cpu_s():

@@ -9,7 +9,7 @@ by benches/rotator_bench.py) and rotator/ss_cwire_3e-16/ where it exists. It sim
 circuit; the titles name the run (build/signoff-stamp.txt). A missing file fails with a clear
 message.
 
-Run:  .venv/bin/python benches/plot_blocks.py   (make plots)
+Run:  .venv/bin/python docs/plot_blocks.py   (make plots)
 """
 
 import json
@@ -17,7 +17,7 @@ import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "benches"))
 from spice_run import ROOT, BenchError, main_guard  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "shortreach_pam4_rx" / "spec"

@@ -9,7 +9,7 @@ channel's channel_figures decks <name>_ac) and plots every channel's loss -|S21|
 with its 4 GHz point. The channel is a board model outside the die's corners, so tt stands for
 every corner.
 
-Run:  .venv/bin/python benches/plot_channel.py [--out DIR] [--png docs/plots/channel_loss.png]
+Run:  .venv/bin/python docs/plot_channel.py [--out DIR] [--png docs/plots/channel_loss.png]
                                              [--family-png docs/plots/channel_family_loss.png]
 """
 
@@ -20,8 +20,8 @@ import sys
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE), str(HERE / "parts")]
-import channel as bench  # noqa: E402
+sys.path[:0] = [str(HERE.parent / "benches"), str(HERE.parent / "benches" / "parts")]
+import channel_decks as bench  # noqa: E402   (bench channel's decks)
 import channel_fit  # noqa: E402
 from spice_run import ROOT, dev_run, main_guard  # noqa: E402
 
@@ -59,7 +59,7 @@ def main():
     folder = pathlib.Path(args.out).resolve()
     where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     ax.set_title("bench channel (benches/parts/channel.sp), one side, pads excluded\n"
-                 f"run: benches/plot_channel.py, ngspice .ac at tt in {where}", fontsize=8)
+                 f"run: docs/plot_channel.py, ngspice .ac at tt in {where}", fontsize=8)
     ax.grid(True, lw=0.4)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
@@ -94,7 +94,7 @@ def plot_family(plt, run, where, f_bench, s21_bench, png):
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("insertion loss -|S21| (dB), 50 ohm ports")
     ax.set_title("host channels: the bench channel and its family (benches/parts/channel_family.sp), one side\n"
-                 f"run: benches/plot_channel.py, ngspice .ac at tt in {where}", fontsize=8)
+                 f"run: docs/plot_channel.py, ngspice .ac at tt in {where}", fontsize=8)
     ax.grid(True, lw=0.4)
     ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()

@@ -9,7 +9,7 @@ converted to steps as docs/make_margin.py does (it reads the run with that modul
 which raises on anything missing), and the model's own noise-free eye the case checks against
 (black bars). It simulates nothing; the title names the run.
 
-Run:  .venv/bin/python benches/plot_margin.py [RUN_FOLDER] [--out docs/plots/margin_scan.png]
+Run:  .venv/bin/python docs/plot_margin.py [RUN_FOLDER] [--out docs/plots/margin_scan.png]
 """
 
 import argparse
@@ -18,7 +18,7 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path[:0] = [str(ROOT / "docs"), str(ROOT)]
+sys.path[:0] = [str(HERE), str(ROOT)]
 import make_margin  # noqa: E402
 
 OUT = ROOT / "docs" / "plots" / "margin_scan.png"

@@ -4,7 +4,7 @@ Reads the flow's own picture of the routed design (reports/asap7/rx_logic/base/f
 which the flow's final report saves with OpenROAD's GUI in batch mode) and writes it as a small
 PNG (at most 560 px a side, 64 colours). Fails when the picture is missing.
 
-Usage: .venv/bin/python benches/plot_flow.py [--work DIR] [--out PNG]
+Usage: .venv/bin/python docs/plot_flow.py [--work DIR] [--out PNG]
   --work DIR  the flow's work folder (default: the last signoff run's bench flow, else build/flow)
 """
 

@@ -10,7 +10,7 @@ from tb/train.py's record; the jitter transfer is model/cdr.py's at 0.1 UIpp on 
 blocks at -100, 0 and +100 ppm (the model's figures recomputed from the same blocks, about a
 CPU minute). It simulates no circuit; the title names the run.
 
-Run:  .venv/bin/python benches/plot_model.py [--run DIR] [--title TEXT]
+Run:  .venv/bin/python docs/plot_model.py [--run DIR] [--title TEXT]
 """
 
 import argparse
@@ -19,7 +19,7 @@ import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE), str(HERE.parent), str(HERE.parent / "tb")]
+sys.path[:0] = [str(HERE.parent / "benches"), str(HERE.parent), str(HERE.parent / "tb")]
 from spice_run import ROOT, BenchError, main_guard  # noqa: E402
 
 PLOTS = ROOT / "docs" / "plots"

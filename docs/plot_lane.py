@@ -7,7 +7,7 @@ around its centre, coloured by the level sent) and the three eyes' vertical open
 the sampling offset. It runs nothing; the figures are those of the lane run that wrote the file,
 named in the title.
 
-Run:  .venv/bin/python benches/plot_lane.py [--npz FILE] [--png docs/plots/eye_tt.png]
+Run:  .venv/bin/python docs/plot_lane.py [--npz FILE] [--png docs/plots/eye_tt.png]
 The default FILE is the tt lane run of the last whole signoff run
 (build/signoff/shortreach_pam4_rx/spec/lane/tt/eye.npz), named in the title by
 build/signoff-stamp.txt (written by `make signoff` and .ci/run before the run).
@@ -20,7 +20,7 @@ import sys
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE)]
+sys.path[:0] = [str(HERE.parent / "benches")]
 import wave  # noqa: E402
 from spice_run import ROOT, BenchError, main_guard  # noqa: E402
 

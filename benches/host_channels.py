@@ -1,0 +1,72 @@
+"""The host channel family of benches model and lane (issue 15): which channels are trained and
+which run a transistor lane at which corner, each channel's blocks record, and the figures read
+from a channel's training (step 3b of benches/lane.py)."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE / "parts"))
+sys.path.insert(0, str(HERE / "blocks"))
+sys.path.insert(0, str(HERE.parent))
+
+import spice_run  # noqa: E402
+import front_end  # noqa: E402   (the host channels' blocks, blocks_on_channel)
+from common import CHANNEL_FAMILY  # noqa: E402
+
+
+# ----------------------------------------------------------------------------- the host channel family (issue 15)
+# Bench model trains the logic on the model of every host channel of the family (the bench channel
+# and benches/parts/channel_family.py's members), each in a process of its own: the front end measured
+# on that channel at this corner (every boost code; the other blocks are this run's), the training at
+# HANDOVER_RUN from the band search's one start, then FAMILY_HOLD_WORDS word clocks held at the trained
+# point, over which the plant keeps its least sampling margin (the bench's figure, never the logic's).
+# Bench lane runs the transistor lane on CHANNEL_LANES' members at the corner named for each.
+FAMILY_CHANNELS = ("bench",) + tuple(CHANNEL_FAMILY)
+FAMILY_HOLD_WORDS = 2000         # 64,000 bits held after the lock (16 PRBS7 periods a word clock's 16 symbols)
+# The transistor lane on the shortest and the longest member, each at the corner where the model
+# predicts its least sampling margin (bench model's <channel>_sampling_margin_mv at tt / ss / ff:
+# ch2db 67.9 / 63.9 / 62.7 mV, ch10db 49.0 / 50.1 / 49.7 mV in the design runs build/dev/int_model_tt
+# (branch i15-int's worktree), build/dev/m15_model_ss and m15_model_ff of 2026-12-22; datasheet,
+# "Host channels").
+CHANNEL_LANES = {"ff": ("ch2db",), "tt": ("ch10db",)}
+
+
+def channel_blocks(run, blocks, channel):
+    """The blocks record of this run with the front end measured on the host channel `channel`
+    (benches/blocks/front_end.py blocks_on_channel; the bench channel's record as it is)."""
+    if channel == "bench":
+        return blocks
+    return front_end.blocks_on_channel(run, blocks, channel)
+
+
+def best_phase_offsets_ps(blocks, boost_code, sampling_phase_s):
+    """The model's sampling instant against its eye's best phase (ps, later > 0), two ways: against
+    the middle of the peak-distortion inner eye's open span in time (the eye's timing centre, where
+    the margin scan's phase item finds as many steps each way: the point the training's bias search
+    seeks) and against the instant where that inner eye is highest (pda_scan over a UI either side of
+    the pulse's peak). The plant's data instant is the model's lock point [L] of model/pulse.py plus
+    the plant's sampling_phase_s. Returns (offset_from_centre_ps, offset_from_tallest_ps, the inner
+    height at the instant and at the tallest, mV)."""
+    from model import pulse as model_pulse  # noqa: PLC0415
+    pulse = model_pulse.Pulse(blocks, boost_code=boost_code)
+    t_s, height_v = model_pulse.pda_scan(pulse, span_ui=0.5)
+    inner_v = height_v.min(axis=0)
+    t_tallest_s = t_s[int(np.argmax(inner_v))]
+    t_sample_s = model_pulse.lock_time_s(pulse) + sampling_phase_s
+    span = model_pulse.open_span(t_s, inner_v, t_tallest_s)
+    if span is None:
+        raise spice_run.BenchError("the model's inner eye at the trained boost code is shut at every phase")
+    at_v = float(model_pulse.pda_eyes(pulse, [t_sample_s])[0].min())
+    return ((t_sample_s - (span[0] + span[1]) / 2) * 1e12, (t_sample_s - t_tallest_s) * 1e12,
+            at_v * 1e3, float(inner_v.max()) * 1e3)
+
+
+def family_figures(figures):
+    """The least sampling margin over the family's channels (bench model), and the channel that sets it."""
+    margins = {channel: figures[f"{channel}_sampling_margin_mv"] for channel in FAMILY_CHANNELS}
+    worst = min(margins, key=margins.get)
+    return {"family_sampling_margin_min_mv": margins[worst]}, worst

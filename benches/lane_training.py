@@ -1,0 +1,146 @@
+"""The logic's trainings on the model for benches model and lane (step 3 of benches/lane.py):
+the band search's one start at +-100 ppm and the drift tour round the operating box (train_all,
+bench model), and the one handover training whose codes a transistor lane takes (train_handover:
+bench lane, its side lanes and dies, and bench slicer_offset's model). Each runs rx_logic (RTL in
+Icarus) on the model's plant through tb/train.py.
+"""
+
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import spice_run  # noqa: E402
+
+ROOT = spice_run.ROOT
+
+
+# (ppm, band start). The band search always starts at the slowest band, 31 (rtl/band_search.sv: a
+# start at the fast end would clock the logic at 6-9 GHz), so the two ends of the band range are one
+# start now, run at both signs of the reference's offset.
+TRAIN_RUNS = [(+100.0, "slow"), (-100.0, "slow")]
+BAND_START_CODES = {"slow": 31}   # the band search's one start: the slowest band
+HANDOVER_RUN = (+100.0, "slow")  # the training whose codes the lane takes (its reference is +100 ppm too)
+HANDOVER_OFFSETS_V = (0.0,) * 8    # the nominal lane's own slicer offsets, given to the handover training's plant
+
+# The drift case after lock: the tour of the operating box. Trained at the corner's own point
+# (its supply and temperature: the record's), held there for DRIFT_HOLD_WORDS (the trained
+# margin), then ramped to the box corner nearest that point (a leg at tt; none at ss and ff,
+# whose point is a corner) and round the box's four edges back to that corner, one quantity
+# moving a leg, so that supply and temperature never cancel in the ring (the case before issue
+# 21 ramped both together, 0.665 V / 0 C to 0.735 V / 105 C and back, the diagonal where they
+# do). A leg takes DRIFT_EDGE_WORDS word clocks for a whole edge, 70 mV or 105 C in 50 us
+# (1.4 mV/us, 2.1 C/us: twice the rates of that case, far faster than a package's thermal time
+# constant; the thresholds are fixed after DONE, so the rate tries only the loops), the leg to
+# the first corner its share of that. With a drift record (bench model) the pulse, the
+# threshold law, Icp and the ring move by the corners measured on the transistors
+# (model/plant.py [B]); the plant keeps the least sampling margin over the tour.
+BOX_VDD_V = (0.665, 0.735)
+BOX_TEMP_C = (0.0, 105.0)
+BOX_CORNERS = ((BOX_VDD_V[0], BOX_TEMP_C[0]), (BOX_VDD_V[1], BOX_TEMP_C[0]),
+               (BOX_VDD_V[1], BOX_TEMP_C[1]), (BOX_VDD_V[0], BOX_TEMP_C[1]))   # in order round the box
+DRIFT_EDGE_WORDS = 25000
+DRIFT_HOLD_WORDS = 1000
+MAX_WORD_CLOCKS = 100000        # a training that has not locked by then has failed (lock_time's limit)
+
+
+def drift_tour(vdd_v, temp_c, edge_words=DRIFT_EDGE_WORDS, hold_words=DRIFT_HOLD_WORDS):
+    """The tour (tb/train.py's drift argument) from the point (vdd_v, temp_c) inside the box: to
+    the nearest corner (normalised distance), then round the four edges back to it."""
+    span_v, span_t = BOX_VDD_V[1] - BOX_VDD_V[0], BOX_TEMP_C[1] - BOX_TEMP_C[0]
+    if not (BOX_VDD_V[0] - 1e-9 <= vdd_v <= BOX_VDD_V[1] + 1e-9 and BOX_TEMP_C[0] - 1e-9 <= temp_c <= BOX_TEMP_C[1] + 1e-9):
+        raise ValueError(f"the point ({vdd_v} V, {temp_c} C) lies outside the box {BOX_VDD_V} V x {BOX_TEMP_C} C")
+
+    def distance(a, b):
+        return max(abs(a[0] - b[0]) / span_v, abs(a[1] - b[1]) / span_t)
+    start = min(range(4), key=lambda k: (distance((vdd_v, temp_c), BOX_CORNERS[k]), k))
+    path = [(vdd_v, temp_c)] + [BOX_CORNERS[(start + k) % 4] for k in range(5)]
+    legs = []
+    for a, b in zip(path, path[1:]):
+        share = distance(a, b)
+        if share < 1e-9:
+            continue
+        legs.append({"words": int(round(edge_words * share)), "vdd_v": [a[0], b[0]], "temp_c": [a[1], b[1]]})
+    return {"legs": legs, "hold_words": hold_words}
+
+
+def train_all(run, blocks_path, log, blocks):
+    """Step 3: the logic on the model from the band search's one start at +-100 ppm, and the drift
+    tour. Returns the trainings by (ppm, band start), the worst lock time (word clocks; a failed
+    training counts as MAX_WORD_CLOCKS + 1, and the log says so), the drift errors and the
+    tour's margins (drift_margin_min_mv, drift_margin_trained_mv; a tour that did not lock
+    prints -1000 mV for both, and the log says so)."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    runs, worst = {}, 0
+    for ppm, band_start in TRAIN_RUNS:
+        code = BAND_START_CODES[band_start]
+        out = pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm"
+        found = train.train_on_model(blocks_path, ppm=ppm, out_dir=out, max_word_clocks=MAX_WORD_CLOCKS)
+        runs[(ppm, band_start)] = found
+        if found["lock_word_clocks"] is None:
+            log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, fail register "
+                      f"{found['fail']}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
+            worst = MAX_WORD_CLOCKS + 1
+            continue
+        worst = max(worst, found["lock_word_clocks"])
+        log.write(f"training {ppm:+g} ppm from band {code}: band {found['band_code']}, phase {found['phase_code']}, "
+                  f"thresholds {found['thr_code']}, vctl {found['vctl_v']:.4f} V, locked with settled thresholds "
+                  f"after {found['lock_word_clocks']} word clocks, {found['errors_after_lock']} errors in "
+                  f"{found['bits_checked_after_lock']} bits after it\n")
+    ppm, band_start = HANDOVER_RUN
+    tour = drift_tour(blocks["vdd_v"], blocks["temp_c"])
+    found = train.train_on_model(blocks_path, ppm=ppm, out_dir=pathlib.Path(run.folder) / "train_drift_tour", drift=tour,
+                                 max_word_clocks=MAX_WORD_CLOCKS)
+    words = tour["hold_words"] + sum(leg["words"] for leg in tour["legs"])
+    if found["errors_after_lock"] is None or found.get("margin_min_v") is None:
+        log.write(f"drift tour ({tour}): the training did not lock; every bit of the tour counts as an error, "
+                  f"and its margins as -1000 mV\n")
+        return runs, worst, 32 * words, {"drift_margin_min_mv": -1000.0, "drift_margin_trained_mv": -1000.0}
+    log.write(f"drift tour from ({blocks['vdd_v']} V, {blocks['temp_c']} C), {'with' if 'drift' in blocks else 'WITHOUT'} "
+              f"the corners' record: {found['errors_after_lock']} errors in {found['bits_checked_after_lock']} bits; "
+              f"vctl {found['vctl_v']:.4f} -> {found['vctl_v_end']:.4f} V; margin {found['margin_trained_v'] * 1e3:.2f} mV "
+              f"trained, least {found['margin_min_v'] * 1e3:.2f} mV over the legs\n")
+    for leg, margin in zip(tour["legs"], found["margin_legs_v"]):
+        log.write(f"  leg {leg['vdd_v'][0]:g} -> {leg['vdd_v'][1]:g} V, {leg['temp_c'][0]:g} -> {leg['temp_c'][1]:g} C "
+                  f"over {leg['words']} word clocks: least margin {margin * 1e3:.2f} mV\n")
+    return runs, worst, found["errors_after_lock"], {"drift_margin_min_mv": found["margin_min_v"] * 1e3,
+                                                     "drift_margin_trained_mv": found["margin_trained_v"] * 1e3}
+
+
+def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix=""):
+    """Step 3 of bench lane: the logic's whole training on the model at HANDOVER_RUN, the plant's
+    slicers with the nominal lane's own offsets, HANDOVER_OFFSETS_V (zero: the lane has no mismatch).
+    Left to its default the plant draws a 10 mV sigma set (tb/truth.py seeded_offsets_v, up to
+    16.6 mV), and the offset trim folds that set into the codes that the nominal lane then uses
+    (issue 13, Why 2: the model's least sampling margin fell from about 38-41 mV to 27-29 mV).
+    offsets_v: a mismatched die's offsets in their place (benches/mismatch_lane.py [O]).
+    The lane takes the codes of the logic's registers at the lock (the record's "registers"), which
+    start_codes_from_logic reads the lane's deck back against."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    ppm, band_start = HANDOVER_RUN
+    codes = train.train_on_model(blocks_path, ppm=ppm,
+                                 out_dir=pathlib.Path(run.folder) / f"{prefix}train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",
+                                 max_word_clocks=MAX_WORD_CLOCKS, offsets_v=list(offsets_v))
+    if codes["lock_word_clocks"] is not None and codes.get("registers"):
+        # the hand-over: the codes of the logic's registers (read through its register port at the
+        # lock, tb/test_logic.py train_job), which the lane's deck is read back against
+        regs = codes["registers"]
+        ports = {"band_code": codes["band_code"], "phase_code": codes["phase_code"], "thr_code": list(codes["thr_code"]),
+                 "boost_code": codes["boost_code"]}
+        if ports != {"band_code": regs["band_code"], "phase_code": regs["phase_code"], "thr_code": list(regs["thr_code"]),
+                     "boost_code": regs["boost_code"]}:
+            log.write(f"the logic's ports {ports} moved from its registers {regs} in the word clocks of the reads: "
+                      f"the lane takes the registers\n")
+        codes = dict(codes, band_code=int(regs["band_code"]), phase_code=int(regs["phase_code"]),
+                     thr_code=[int(c) for c in regs["thr_code"]], boost_code=int(regs["boost_code"]))
+    if codes["lock_word_clocks"] is None:
+        raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
+                                   f"({codes['state']}, fail register {codes['fail']}): the lane has no codes to start "
+                                   f"from; see {codes['run_dir']}")
+    log.write(f"training {ppm:+g} ppm from band {BAND_START_CODES[band_start]}: band {codes['band_code']}, phase "
+              f"{codes['phase_code']}, thresholds {codes['thr_code']}, boost {codes['boost_code']}, vctl "
+              f"{codes['vctl_v']:.4f} V, locked after {codes['lock_word_clocks']} word clocks\n")
+    return codes

@@ -235,7 +235,7 @@ Bench lane's noisy lane at ff (benches/parts/lane_noise.py: the channel's intra-
 | stated_supply_ripple_mhz |  | 250 MHz |
 | lane_cpu_s |  | 1274 CPU s |
 
-Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the logic's training on the model of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):
+Bench model on the host channel family (benches/host_channels.py FAMILY_CHANNELS: the logic's training on the model of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):
 
 | channel | loss at 4 GHz | corner | boost_code | sampling_margin_mv | lock_word_clocks | sampling_offset_from_best_ps | sampling_offset_from_tallest_ps | vote_bias |
 |---|---|---|---|---|---|---|---|---|
@@ -257,7 +257,7 @@ Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the log
 
 Least sampling margin over the family (family_sampling_margin_min_mv): 48.48 mV at tt, 50.05 mV at ss, 43.84 mV at ff.
 
-Bench lane on host channels of the family (benches/lane.py CHANNEL_LANES: the front end measured on the channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures <channel>_<name>):
+Bench lane on host channels of the family (benches/host_channels.py CHANNEL_LANES: the front end measured on the channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures <channel>_<name>):
 
 | figure | ch2db (ff) | ch10db (tt) |
 |---|---|---|
@@ -368,9 +368,15 @@ group is bound by its CPU seconds over the 8 cores, not by one chain
 training run on the model · `flow/` the logic's OpenROAD flow (config.mk, constraint.sdc,
 pre_cts.tcl, corner_report.tcl, Makefile) · `model/` the Python model · `benches/` the signoff
 benches (`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`,
-`rotator_bench.py`, `slicer_offset.py`, `flow_bench.py`), the waveform module (`wave.py`), a bench's
-side processes (`jobs.py`), the bench
-parts (`parts/`), the block design checks and measurement functions (`blocks/`) and the
-behavioural stand-ins · `design/` gm/ID and delay sweeps with their tables · `docs/` datasheet,
-model interface, plots, failure notes · `signoff/` configuration, locked limits copy, pending
+`rotator_bench.py`, `slicer_offset.py`, `flow_bench.py`; `mismatch_lane.py`, a seed lane's steps, and
+`die_screen.py`, a design run), each a page of its steps that no module imports, and below them
+what they share: the mismatch draws (`mismatch.py`), bench slicer_offset's decks, trials, trim
+and figures (`offset_decks.py`, `offset_spice.py`, `trim.py`, `offset_figures.py`), the transistor
+lane (`lane_deck.py`), the trainings (`lane_training.py`), the host channels (`host_channels.py`),
+the seed lanes (`seed_lanes.py`), bench channel's decks (`channel_decks.py`), the waveform module
+(`wave.py`), a bench's side processes (`jobs.py`), the bench parts (`parts/`), the block design
+checks and measurement functions (`blocks/`) and the behavioural stand-ins (tests/test_import_graph.py
+holds the import graph to that) · `design/` gm/ID and delay sweeps with their tables · `docs/`
+datasheet, model interface, the generators of the docs' tables and plots (`make_*.py`,
+`plot_*.py`), plots, failure notes · `signoff/` configuration, locked limits copy, pending
 list · `tests/` (cases, faults) · `Makefile` · `.ci/run`.

@@ -115,7 +115,7 @@ the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "m
 | CTLE current over the box, largest | 1.18 (1.21) | 0.98 (1.00) | 1.43 (1.47) | mA | box_ctle_supply_ma_max |
 | output common mode over the box | 0.494-0.548 | 0.504-0.557 | 0.488-0.541 | V | box_out_cm_v_min / _max |
 
-**The CTLE's saturation in the lane's PRBS transient** (issue 21, part 4; benches/lane.py
+**The CTLE's saturation in the lane's PRBS transient** (issue 21, part 4; benches/lane_deck.py
 lane_ctle_sat). Bench lane reads the pair's saturation in its own transient with the block check's
 readers (benches/blocks/ctle.py dc_saturation, sat_probes, tran_sat_results): for N1 and N2 (the
 devices that the block check checks) the least vds from the first symbol's arrival at the slicer
@@ -834,7 +834,7 @@ The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges
 ### The lane on mismatched dies
 
 Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
-chosen by the lane's own least margin over the corners (benches/mismatch_lane.py, MISMATCH_LANES):
+chosen by the lane's own least margin over the corners (benches/seed_lanes.py, MISMATCH_LANES):
 mm07, mm01 and mm10, all three at ff. The choice comes from a screen of all 30 seeds (design run
 benches/die_screen.py, build/dev/d6_screen of 2026-12-21, on the circuits of main at a2cd2dc) that
 predicts each die's sampling margin from the two parts of the die that its training on its own model
@@ -909,7 +909,7 @@ spare beyond the outer thresholds, 1351 CPU s. The CI run's figures of all three
 
 ### The lane under noise
 
-Bench lane at ff (benches/lane.py NOISY_CORNER: the corner of the least quiet margin and of the
+Bench lane at ff (benches/lane_deck.py NOISY_CORNER: the corner of the least quiet margin and of the
 CTLE's largest common-mode gain at 4 GHz) runs, beside its quiet lane and in a process of its own,
 the same lane from the same training's codes under stated, seeded noise (benches/parts/lane_noise.py,
 every part a bench part outside the die):
@@ -995,7 +995,7 @@ on ch2db at tt is plotted in docs/plots/training_ch2db_tt.png (the boost search'
 the bias search's phase scans).
 
 Bench lane runs the whole transistor lane on the shortest and the longest member, each at the corner
-where the model predicts its least margin (benches/lane.py CHANNEL_LANES: ch2db at ff, ch10db at
+where the model predicts its least margin (benches/host_channels.py CHANNEL_LANES: ch2db at ff, ch10db at
 tt), beside the bench channel's lanes: each in a process of its own, its front end measured on the
 channel, the training on its model, the lane's deck with that channel and the trained boost code,
 its figures printed under the channel's name (ch2db_symbol_errors, ..., with the model's agreement
@@ -1217,7 +1217,7 @@ Bench lane's noisy lane at ff (benches/parts/lane_noise.py: the channel's intra-
 | stated_supply_ripple_mhz |  | 250 MHz |
 | lane_cpu_s |  | 1274 CPU s |
 
-Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the logic's training on the model of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):
+Bench model on the host channel family (benches/host_channels.py FAMILY_CHANNELS: the logic's training on the model of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):
 
 | channel | loss at 4 GHz | corner | boost_code | sampling_margin_mv | lock_word_clocks | sampling_offset_from_best_ps | sampling_offset_from_tallest_ps | vote_bias |
 |---|---|---|---|---|---|---|---|---|
@@ -1239,7 +1239,7 @@ Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the log
 
 Least sampling margin over the family (family_sampling_margin_min_mv): 48.48 mV at tt, 50.05 mV at ss, 43.84 mV at ff.
 
-Bench lane on host channels of the family (benches/lane.py CHANNEL_LANES: the front end measured on the channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures <channel>_<name>):
+Bench lane on host channels of the family (benches/host_channels.py CHANNEL_LANES: the front end measured on the channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures <channel>_<name>):
 
 | figure | ch2db (ff) | ch10db (tt) |
 |---|---|---|

@@ -1,6 +1,6 @@
 # lane bench: the eye widths were cut at half a UI either side
 
-**Seen.** The tt eye of dev run `build/dev/lane_tt6` (plotted with benches/plot_lane.py) showed the
+**Seen.** The tt eye of dev run `build/dev/lane_tt6` (plotted with docs/plot_lane.py) showed the
 three eyes open from about -0.15 UI to past +0.5 UI of the sampling point, while the bench's
 scan of vertical openings stopped at +-0.5 UI: the printed widths (0.664-0.672 UI) were the
 scan's edge, not the eyes'.
