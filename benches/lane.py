@@ -21,14 +21,15 @@ The steps, top to bottom:
   2. (model) The model's own figures (model/report.py): jitter transfer at 0.1 UIpp
      (bandwidth, peaking), jitter tolerance at 500 kHz, the error-rate margins of the budget.
   3. The logic (rtl/, in Icarus through tb/train.py) trains on the model's plant. Bench model:
-     from both ends of the band range at +100 and -100 ppm (lock_word_clocks is the worst of
-     the four), and through the drift tour (trained at the corner's own supply and temperature,
-     then round the four corners of the box 0.665-0.735 V, 0-105 C, one quantity a leg, the
-     plant moving by the drift record: drift_tour): drift_errors, drift_margin_min_mv (the least
-     sampling margin over the tour) and drift_margin_trained_mv (over the hold at the trained
-     point before it). Bench lane: the one training
-     whose codes it takes (+100 ppm, from band 0; its rows need no other, and bench model runs
-     them), so that CI does not pay for them twice a corner. Nothing in the training reads the
+     from the band search's one start, band 31, the slowest (rtl/band_search.sv: a start at the
+     fast end clocked the logic at 4.7-7.9 GHz; the pending list's deviation-lock_time-one-start),
+     at +100 and -100 ppm (TRAIN_RUNS; lock_word_clocks is the worse of the two), and through the
+     drift tour (trained at the corner's own supply and temperature, then round the four corners
+     of the box 0.665-0.735 V, 0-105 C, one quantity a leg, the plant moving by the drift record:
+     drift_tour): drift_errors, drift_margin_min_mv (the least sampling margin over the tour) and
+     drift_margin_trained_mv (over the hold at the trained point before it). Bench lane: the one
+     training whose codes it takes (HANDOVER_RUN: +100 ppm, from band 31; its rows need no other,
+     and bench model runs them), so that CI does not pay for them twice a corner. Nothing in the training reads the
      sent symbols: the logic sees the plant's slicer decisions only.
   4. (lane) The whole transistor lane at the logic's codes, in one transient through ngspice's
      shared library (Lane.lane_run): from its operating point around the clocking's state at
