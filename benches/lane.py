@@ -118,7 +118,7 @@ import jobs  # noqa: E402   (the side processes: the noisy lane, the host channe
 import seed_lanes  # noqa: E402   (the lanes on mismatched dies, each a process of benches/mismatch_lane.py)
 from host_channels import CHANNEL_LANES, FAMILY_CHANNELS, FAMILY_HOLD_WORDS, best_phase_offsets_ps, channel_blocks, family_figures  # noqa: E402
 from lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_steps  # noqa: E402
-from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, train_all, train_handover  # noqa: E402
+from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, train_all, train_handover  # noqa: E402
 
 ROOT = spice_run.ROOT
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2",
@@ -171,7 +171,7 @@ def channel_job(job_path):
                 if found["lock_word_clocks"] is None or found.get("margin_min_v") is None:
                     # as train_all counts a failed training: the lock time beyond the limit, every bit
                     # of the hold an error, the margin -1000 mV; no boost code, bias or sampling instant
-                    log.write(f"{channel}: the training FAILED ({found['state']}, fail register {found['fail']}; see "
+                    log.write(f"{channel}: the training FAILED ({found['state']}, {fail_bits_text(found)}; see "
                               f"{found['run_dir']}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}, the hold's "
                               f"{32 * FAMILY_HOLD_WORDS} bits as errors, the margin as -1000 mV; no code or instant is printed\n")
                     figures = {"lock_word_clocks": MAX_WORD_CLOCKS + 1, "sampling_margin_mv": -1000.0,

@@ -45,6 +45,19 @@ DRIFT_HOLD_WORDS = 1000
 MAX_WORD_CLOCKS = 100000        # a training that has not locked by then has failed (lock_time's limit)
 
 
+def fail_bits_text(record):
+    """How a failed training's record names its failure: "fail bits N (bit ...)", N the sequencer's
+    fail bits 0..10 (tb/train.py's fail_bits: FAIL[7:0] and FAIL2[2:0]). The record's fail is the
+    FAIL register alone, bits 0..7: a training that failed on a bit of FAIL2 (bit 9: 512) reads 0 there."""
+    bits = record.get("fail_bits")
+    if isinstance(bits, bool) or not isinstance(bits, int) or not 0 <= bits < 2 ** 11:
+        return f"fail bits {bits!r} (not 0 ... 2047: the record holds no fail bits)"
+    set_bits = [str(i) for i in range(11) if bits >> i & 1]
+    if not set_bits:
+        return f"fail bits {bits} (none set)"
+    return f"fail bits {bits} ({'bit' if len(set_bits) == 1 else 'bits'} {', '.join(set_bits)})"
+
+
 def drift_tour(vdd_v, temp_c, edge_words=DRIFT_EDGE_WORDS, hold_words=DRIFT_HOLD_WORDS):
     """The tour (tb/train.py's drift argument) from the point (vdd_v, temp_c) inside the box: to
     the nearest corner (normalised distance), then round the four edges back to it."""
@@ -80,8 +93,8 @@ def train_all(run, blocks_path, log, blocks):
         found = train.train_on_model(blocks_path, ppm=ppm, out_dir=out, max_word_clocks=MAX_WORD_CLOCKS)
         runs[(ppm, band_start)] = found
         if found["lock_word_clocks"] is None:
-            log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, fail register "
-                      f"{found['fail']}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
+            log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, "
+                      f"{fail_bits_text(found)}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
             worst = MAX_WORD_CLOCKS + 1
             continue
         worst = max(worst, found["lock_word_clocks"])
@@ -138,7 +151,7 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix="
                      thr_code=[int(c) for c in regs["thr_code"]], boost_code=int(regs["boost_code"]))
     if codes["lock_word_clocks"] is None:
         raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
-                                   f"({codes['state']}, fail register {codes['fail']}): the lane has no codes to start "
+                                   f"({codes['state']}, {fail_bits_text(codes)}): the lane has no codes to start "
                                    f"from; see {codes['run_dir']}")
     log.write(f"training {ppm:+g} ppm from band {BAND_START_CODES[band_start]}: band {codes['band_code']}, phase "
               f"{codes['phase_code']}, thresholds {codes['thr_code']}, boost {codes['boost_code']}, vctl "

@@ -320,6 +320,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "blocks"))
 import spice_run as sr  # noqa: E402
+import lane_training  # noqa: E402   (the handover training of the model's process, fail_bits_text)
 from mismatch import SEEDS, SIGMA_V, SLICERS, mismatch_cells, seed_list  # noqa: E402
 from offset_decks import GUESSES  # noqa: E402
 from offset_figures import offset_figures, outer_distances, outer_spare, resolution_mv, slicer_dac_figures, trim_disagreement  # noqa: E402
@@ -362,13 +363,12 @@ def model_job(job_path):
     out = pathlib.Path(job["out"])
     record = {"error": None}
     try:
-        import lane_training  # noqa: PLC0415
         import measure_all  # noqa: PLC0415
         measure_all.measure_blocks(run)
         with open(run.folder / "train.log", "w") as log:
             found = lane_training.train_handover(run, run.folder / "blocks.json", log)
         record.update({key: found.get(key) for key in ("thr_code", "zero_codes", "state", "lock_word_clocks", "band_code",
-                                                          "phase_code", "fail", "errors_after_lock", "run_dir")})
+                                                          "phase_code", "fail", "fail_bits", "errors_after_lock", "run_dir")})
         record["train_cpu_s"] = found["cpu_s"]
     except (sr.BenchError, ValueError, RuntimeError, OSError, KeyError) as why:
         record["error"] = f"{type(why).__name__}: {why}"
@@ -406,8 +406,8 @@ def finish_model(process, out):
         why = record["error"] if record and record.get("error") else f"exit code {code}, no error recorded in {out}"
         raise sr.BenchError(f"the model's block measurements or its training failed: {why}")
     if record.get("state") != "done" or record.get("lock_word_clocks") is None:
-        raise sr.BenchError(f"the logic's training on the model did not lock (state {record.get('state')}, fail register "
-                            f"{record.get('fail')}): no outer thresholds; see {record.get('run_dir')}")
+        raise sr.BenchError(f"the logic's training on the model did not lock (state {record.get('state')}, "
+                            f"{lane_training.fail_bits_text(record)}): no outer thresholds; see {record.get('run_dir')}")
     return record
 
 

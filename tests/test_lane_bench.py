@@ -432,3 +432,25 @@ def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
         codes = lane_training.train_handover(Run(), tmp_path / "blocks.json", log)
     assert (codes["band_code"], codes["phase_code"], codes["thr_code"], codes["boost_code"]) == (12, 8, regs["thr_code"], 1)
     assert "moved from its registers" in (tmp_path / "log").read_text()
+
+
+def test_failed_handover_names_the_records_fail_bits(tmp_path, monkeypatch):
+    """A training that failed on a bit of FAIL2 (bit 9: fail_bits 512) holds 0 in its FAIL register
+    (the record's fail): bench lane's message printed that 0 as the fail register. It must print
+    the record's fail bits."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+
+    def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
+        return {"lock_word_clocks": None, "state": "failed", "fail": 0, "fail_bits": 512, "run_dir": str(out_dir)}
+
+    monkeypatch.setattr(train, "train_on_model", fake_train)
+
+    class Run:
+        folder = str(tmp_path)
+
+    with open(tmp_path / "log", "w") as log, pytest.raises(lane_deck.spice_run.BenchError, match=r"fail bits 512 \(bit 9\)"):
+        lane_training.train_handover(Run(), tmp_path / "blocks.json", log)
+    assert lane_training.fail_bits_text({"fail_bits": 0b100001}) == "fail bits 33 (bits 0, 5)"
+    assert lane_training.fail_bits_text({"fail_bits": 0}) == "fail bits 0 (none set)"
+    assert "holds no fail bits" in lane_training.fail_bits_text({"fail": 3})
