@@ -112,6 +112,7 @@ sys.path.insert(0, str(HERE / "parts"))
 sys.path.insert(0, str(HERE / "blocks"))
 sys.path.insert(0, str(HERE.parent))
 
+import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
 import spice_run  # noqa: E402
 from common import BOOST_DEFAULT_CODE  # noqa: E402
 import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)

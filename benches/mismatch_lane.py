@@ -94,6 +94,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "blocks"))
 sys.path.insert(0, str(HERE.parent))
 
+import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
 import spice_run as sr  # noqa: E402
 import jobs  # noqa: E402   (its out file: run_from_record, write_error)
 import common  # noqa: E402

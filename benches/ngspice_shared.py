@@ -45,6 +45,7 @@ import pathlib
 
 import numpy as np
 
+import one_thread
 import spice_run as sr
 
 LIBRARY = pathlib.Path(os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so"))
@@ -79,7 +80,12 @@ class Library:
     def __init__(self, log_path):
         if not LIBRARY.is_file():
             raise sr.BenchError(f"ngspice's shared library {LIBRARY} is not there")
-        os.environ["OPENBLAS_NUM_THREADS"] = "1"        # one thread, as spice_run's batch runs
+        # one thread, as spice_run's batch runs: numpy's BLAS (its thread count set before numpy
+        # loaded, benches/one_thread.py) and ngspice's own (num_threads, read back below)
+        threads = one_thread.blas_threads()
+        if threads not in (None, 1):
+            raise sr.BenchError(f"numpy's BLAS runs {threads} threads in this process: import one_thread before numpy "
+                                f"(benches/one_thread.py), or set {', '.join(one_thread.BLAS_THREAD_VARIABLES)} to 1")
         self.lib = ctypes.CDLL(str(LIBRARY), mode=os.RTLD_NOW | os.RTLD_DEEPBIND)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.lib.ngSpice_Command.restype = ctypes.c_int
@@ -106,8 +112,10 @@ class Library:
             if line.strip() and not line.lstrip().startswith(("*", "#")):
                 self.command(line.strip(), str(init))
         lines = self.command("set")
-        if not any(line.split() and line.split()[0] == "num_threads" for line in lines):
-            raise sr.BenchError(f"ngspice's shared library has no num_threads after {init}; see {self.log.name}")
+        values = [line.split()[1:] for line in lines if line.split() and line.split()[0] == "num_threads"]
+        if values != [["1"]]:
+            raise sr.BenchError(f"ngspice's shared library runs num_threads {values or 'unset'} after {init}, not 1; "
+                                f"see {self.log.name}")
 
     def _take(self, text, ident, user):
         line = text.decode(errors="replace")

@@ -314,11 +314,11 @@ import subprocess
 import sys
 import time
 
-import numpy as np
-
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "blocks"))
+import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
+import numpy as np  # noqa: E402
 import spice_run as sr  # noqa: E402
 import lane_training  # noqa: E402   (the handover training of the model's process, fail_bits_text)
 from mismatch import SEEDS, SIGMA_V, SLICERS, mismatch_cells, seed_list  # noqa: E402

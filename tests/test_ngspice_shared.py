@@ -1,5 +1,6 @@
 """benches/ngspice_shared.py: the shared ngspice that bench lane stops at lock and continues."""
 
+import os
 import pathlib
 import re
 import subprocess
@@ -16,6 +17,7 @@ import ngspice_shared  # noqa: E402
 SESSION = """
 import pathlib, sys
 sys.path.insert(0, {benches!r}); sys.path.insert(0, {parts!r})
+import one_thread  # the BLAS thread counts at 1, before numpy
 import numpy as np
 import ngspice_shared, spice_run
 run = spice_run.dev_run("tt", pathlib.Path({folder!r}), ["bias"])
@@ -65,3 +67,63 @@ def test_a_halted_run_continues_where_it_stopped(tmp_path):
     assert found["high_at"] == pytest.approx(0.7, abs=1e-3)
     assert found["low_at"] == pytest.approx(0.0, abs=1e-3)
     assert found["second_session_refused"] == 1
+
+
+LIBRARY_START = """
+import os, pathlib, sys
+{first}
+sys.path.insert(0, {benches!r}); sys.path.insert(0, {parts!r})
+import ngspice_shared, spice_run
+try:
+    ngspice_shared.Library.get(pathlib.Path({folder!r}) / "spice.log")
+except spice_run.BenchError as error:
+    print("refused:", error)
+else:
+    print("started")
+"""
+
+
+def _start(tmp_path, first, env=None):
+    code = LIBRARY_START.format(first=first, benches=str(ROOT / "benches"), parts=str(ROOT / "benches" / "parts"),
+                                folder=str(tmp_path))
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, timeout=120,
+                          env=dict(os.environ, **(env or {})))
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+@pytest.mark.skipif(not pathlib.Path(ngspice_shared.LIBRARY).is_file(), reason="no shared ngspice on this machine")
+def test_library_refuses_numpy_blas_of_more_than_one_thread(tmp_path):
+    """OPENBLAS_NUM_THREADS set after numpy loaded (as Library once set it) changes nothing: numpy
+    loaded with 4 threads keeps 4, and the library refuses to start; with benches/one_thread.py
+    imported before numpy the count reads 1 and it starts."""
+    refused = _start(tmp_path, "import numpy", {"OPENBLAS_NUM_THREADS": "4", "OMP_NUM_THREADS": "4", "SPICE_USERINIT_DIR": ""})
+    assert "refused:" in refused and "runs 4 threads" in refused
+    started = _start(tmp_path, f"sys.path.insert(0, {str(ROOT / 'benches')!r}); import one_thread; import numpy",
+                     {"OPENBLAS_NUM_THREADS": "4", "OMP_NUM_THREADS": "4", "SPICE_USERINIT_DIR": ""})
+    assert started.strip().endswith("started"), started
+
+
+@pytest.mark.skipif(not pathlib.Path(ngspice_shared.LIBRARY).is_file(), reason="no shared ngspice on this machine")
+def test_library_reads_num_threads_back(tmp_path):
+    """The library's settings must leave ngspice's num_threads at 1, read back after them (its
+    presence alone was checked): a .spiceinit that sets 2 is refused."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import spice_run
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text(f"set num_threads=2\nset ng_nomodcheck\nosdi {spice_run.OSDI}\n")
+    out = _start(tmp_path, "", {"SPICE_USERINIT_DIR": str(init)})
+    assert "refused:" in out and "num_threads [['2']]" in out, out
+
+
+def test_bench_entry_points_set_blas_threads_before_numpy():
+    """Every entry point that runs ngspice's shared library in its own process imports
+    benches/one_thread.py before any module that loads numpy (its first project or numpy import)."""
+    import ast
+    for script in ("lane.py", "slicer_offset.py", "mismatch_lane.py"):
+        tree = ast.parse((ROOT / "benches" / script).read_text())
+        names = [alias.name for node in tree.body if isinstance(node, ast.Import) for alias in node.names]
+        first = next(name for name in names if name not in ("argparse", "concurrent.futures", "json", "math", "os", "pathlib",
+                                                           "resource", "shutil", "subprocess", "sys", "time"))
+        assert first == "one_thread", f"benches/{script}: {first} imported before one_thread"
