@@ -210,17 +210,22 @@ def deck_vectors(buffers, extra=()):
 
 
 def nodeset_path(run, tag, kind):
-    """A seed's copied guesses for its decks of a kind; tag FIRST_GUESS: the first seed's, which
-    the other seeds' first decks take."""
+    """A seed's copied guesses for its decks of a kind (the guess seed's, GUESSES["seed"], are the
+    other seeds' first guesses)."""
     return run.folder / "nodeset" / f"{tag}_{kind}.sp"
 
 
-FIRST_GUESS = "first"
-GUESSES = {"copy": True}        # --no-guesses (a dev check): every operating point solved afresh
+# copy: False with --no-guesses (a dev check), every operating point solved afresh. seed: the run's
+# guess seed, whose guesses the other seeds' first trials take (bench slicer_offset: the first seed
+# of its list, mm01, whose chain runs alone before any other starts, so that every seed's first
+# trials start from the same, named seed's state whatever the order of the processes); None: each
+# seed its own alone (a trim of one die, benches/mismatch_lane.py). Until then the other seeds took
+# the guesses of whichever seed wrote a kind first.
+GUESSES = {"copy": True, "seed": None}
 
 # Where a seed's first deck of a kind takes its guesses when it has none of its own: a lane deck
 # from the same seed's trim decks (the same circuit but for cal and the series sources), then
-# from the run's first seed of the same kind.
+# from the run's guess seed's of the same kind.
 GUESS_FROM = {"trim": ("trim",), "units": ("units",), "lane": ("trim", "lane")}
 
 
@@ -231,8 +236,10 @@ def guess_file(run, tag, kind):
         return own
     if kind == "lane" and nodeset_path(run, tag, "trim").is_file():
         return nodeset_path(run, tag, "trim")
+    if GUESSES["seed"] is None or GUESSES["seed"] == tag:
+        return None
     for other in GUESS_FROM[kind][::-1]:
-        shared = nodeset_path(run, FIRST_GUESS, other)
+        shared = nodeset_path(run, GUESSES["seed"], other)
         if shared.is_file():
             return shared
     return None
@@ -272,7 +279,7 @@ def nodeset_lines(header, row):
 
 def make_nodeset(run, tag, kind, name):
     """After the seed's first deck of this kind: its t = 0 node voltages as its later decks'
-    .nodeset (and, from the run's first seed, the other seeds' first guesses)."""
+    .nodeset (the guess seed's: the other seeds' first guesses too)."""
     nodeset = nodeset_path(run, tag, kind)
     table = run.folder / f"{name}_all.dat"
     if nodeset.is_file() or not table.is_file():
@@ -282,9 +289,6 @@ def make_nodeset(run, tag, kind, name):
     nodeset.parent.mkdir(exist_ok=True)
     text = f"* node voltages at t = 0 of {name}: a starting guess for the operating point\n" + nodeset_lines(header, row)
     nodeset.write_text(text)
-    shared = nodeset_path(run, FIRST_GUESS, kind)
-    if not shared.is_file():
-        shared.write_text(text)
     table.unlink()
 
 

@@ -20,7 +20,7 @@ sys.path.insert(0, str(HERE / "blocks"))
 import spice_run as sr  # noqa: E402
 import common as blocks_common  # noqa: E402
 from mismatch import SLICERS  # noqa: E402
-from offset_decks import BUFFER_DELAY_MAX_S, CODE_BITS, FIRST_GUESS, GUESSES, STEP_S, TRIM_PREV, Undecided, deck_vectors, lane_deck, make_nodeset, nodeset_lines, nodeset_path, read_decisions, stop_time_s, trim_deck, unit_deck  # noqa: E402
+from offset_decks import BUFFER_DELAY_MAX_S, CODE_BITS, GUESSES, STEP_S, TRIM_PREV, Undecided, deck_vectors, lane_deck, make_nodeset, nodeset_lines, nodeset_path, read_decisions, stop_time_s, trim_deck, unit_deck  # noqa: E402
 
 
 READ_AFTER_S = 70e-12           # decision read this long after the slicer's clock edge ...
@@ -229,10 +229,12 @@ class SeedSpice:
     def _guess(self, kind, prev):
         """The guesses of this kind ('trim': the lane circuit in cal mode, 'lane', 'units') and
         stated state: the seed's own, else the seed's of the other state, else (a lane trial) the
-        seed's trim's, else the run's first seed's of this state, then of the other; or None."""
+        seed's trim's, else the run's guess seed's (GUESSES["seed"]) of this state, then of the
+        other; or None."""
         tries = [(self.tag, f"{kind}{prev}"), (self.tag, f"{kind}{1 - prev}")]
         tries += [(self.tag, f"trim{TRIM_PREV}")] if kind == "lane" else []
-        tries += [(FIRST_GUESS, f"{kind}{prev}"), (FIRST_GUESS, f"{kind}{1 - prev}")]
+        if GUESSES["seed"] is not None and GUESSES["seed"] != self.tag:
+            tries += [(GUESSES["seed"], f"{kind}{prev}"), (GUESSES["seed"], f"{kind}{1 - prev}")]
         for tag, name in tries:
             path = nodeset_path(self.run, tag, name)
             if path.is_file():
@@ -240,8 +242,8 @@ class SeedSpice:
         return None
 
     def _write_guesses(self, kind, prev, name):
-        """The first trial's node voltages at t = 0 as the seed's guesses of this kind (and the
-        run's first, when none are written yet), as make_nodeset does from a batch deck's file."""
+        """The first trial's node voltages at t = 0 as the seed's guesses of this kind, as
+        make_nodeset does from a batch deck's file (the guess seed's are the other seeds' too)."""
         nodeset = nodeset_path(self.run, self.tag, f"{kind}{prev}")
         if not GUESSES["copy"] or nodeset.is_file():
             return
@@ -250,12 +252,9 @@ class SeedSpice:
         text = (f"* node voltages at t = 0 of {name}: a starting guess for the operating point\n"
                 + nodeset_lines("time " + " ".join(names), "0 " + " ".join(f"{v:.12g}" for v in values)))
         nodeset.parent.mkdir(exist_ok=True)
-        nodeset.write_text(text)
-        shared = nodeset_path(self.run, FIRST_GUESS, f"{kind}{prev}")
-        if not shared.exists():        # whole or not at all: the other seeds' processes read it
-            spare = shared.with_name(f"{shared.name}.{os.getpid()}")
-            spare.write_text(text)
-            os.replace(spare, shared)
+        spare = nodeset.with_name(f"{nodeset.name}.{os.getpid()}")   # whole or not at all: others may read it
+        spare.write_text(text)
+        os.replace(spare, nodeset)
 
     def _alter(self, kind, codes, vin_v, cm_v, cal):
         vdd = self.run.vdd

@@ -96,9 +96,12 @@ previous decision takes as .nodeset the node voltages at t = 0 of the seed's fir
 kind and state, which writes them all (SeedSpice._write_guesses, SeedSpice._guess), except the nodes that
 a trial sets itself (cal, code inputs, DACs, the units' and lane trials' sources, the slicers'
 state: copied_node); each DAC's bit inverters get their guess from the code. A seed's first
-trial of a kind and state takes its own of the other state, else the run's first seed's, when
-there are any, else it solves from the state guesses alone (gmin stepping, some 300-400 Newton
-iterations). A starting guess only: each trial still solves its own operating point, in some
+trial of a kind and state takes its own of the other state, else the guess seed's: the first
+seed of the list (mm01), whose chain runs alone before the others start, so that its guesses of
+every kind and state are there before any other seed needs them and no seed's decks start from a
+state that depends on the order of the processes (until then the other seeds took the guesses of
+whichever seed wrote a kind first); the guess seed itself solves its first trial of a kind and
+state from the state guesses alone (gmin stepping, some 300-400 Newton iterations). A starting guess only: each trial still solves its own operating point, in some
 5-20 iterations (a guess at the wrong rail sends Newton back to gmin stepping). A trial whose
 operating point fails in the seed's ngspice is run as a batch deck (NAME_batch, `ngspice -b`,
 the deck that the trial's circuit and sources make: lane_deck, trim_deck, unit_deck), with its
@@ -303,7 +306,6 @@ $SLICER_OFFSET_JOBS on a shared machine; 2 with --dev, or --jobs).
 """
 
 import argparse
-import concurrent.futures
 import json
 import math
 import os
@@ -325,7 +327,7 @@ from mismatch import SEEDS, SIGMA_V, SLICERS, mismatch_cells, seed_list  # noqa:
 from offset_decks import GUESSES  # noqa: E402
 from offset_figures import offset_figures, outer_distances, outer_spare, resolution_mv, slicer_dac_figures, trim_disagreement  # noqa: E402
 from offset_spice import SLOTS, Slots  # noqa: E402
-from trim import NARROW, run_from_record, run_record, run_seed  # noqa: E402
+from trim import NARROW, run_chains, run_from_record, run_record  # noqa: E402
 
 ROOT = sr.ROOT
 CIRCUITS = ROOT / "circuits"
@@ -490,14 +492,7 @@ def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
         text, draws = mismatch_cells(tag, seed, run.netlist)
         (run.folder / "mm" / f"{tag}.sp").write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), "
                                                      f"delvtrand sigma {SIGMA_V * 1e3:g} mV)\n" + text)
-    # each seed's chain in one process and one ngspice: the front end, the trim (the RTL against
-    # the seed's trial codes), the lane's and the units' bisections; JOBS processes at once (the
-    # model's among them)
-    def chain(item):
-        tag, seed = item
-        return tag, run_seed(run, tag, seed, run.folder / "cosim" / tag, slots)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        records = dict(pool.map(chain, seeds))
+    records = run_chains(run, seeds, jobs, slots)
     trim = {tag: records[tag]["seeds"][tag] for tag in tags}
     done = {tag: records[tag]["chain"] for tag in tags}
     fe = {tag: done[tag]["front_end"] for tag in tags}

@@ -9,6 +9,7 @@ trim is co-simulated and not one closed deck, and the bisections' windows: bench
 docstring ("Why not one closed deck", "Offsets").
 """
 
+import concurrent.futures
 import json
 import pathlib
 import shutil
@@ -79,6 +80,7 @@ class SeedChain:
         self.tag = job["seeds"][0][0]
         self.tags = [self.tag]
         GUESSES["copy"] = bool(job.get("guesses", True))
+        GUESSES["seed"] = job.get("guess_seed")
         NARROW["first"] = bool(job.get("narrow", True))
         self.clock_of, self.buffers = lane_clocks()
         self.spice = SeedSpice(self.run, self.tag, self.clock_of, self.buffers)
@@ -144,12 +146,29 @@ def run_seed(run, tag, seed, folder, slots=None, chain=True):
     """Seed `tag`'s chain (SeedChain: the front end, offset_trim in Icarus under cocotb against the
     seed's trim trials, with `chain` the bisections) in one process, inside one of `slots` when
     given; the co-simulation's record, its "chain" the bisections' results."""
-    job = {"run": run_record(run), "seeds": [[tag, seed]], "jobs": 1, "guesses": GUESSES["copy"], "narrow": NARROW["first"],
-           "chain": chain}
+    job = {"run": run_record(run), "seeds": [[tag, seed]], "jobs": 1, "guesses": GUESSES["copy"], "guess_seed": GUESSES["seed"],
+           "narrow": NARROW["first"], "chain": chain}
     if slots is None:
         return cosim(job, folder)
     with slots.held():
         return cosim(job, folder)
+
+
+def run_chains(run, seeds, jobs, slots):
+    """Each seed's chain in one process and one ngspice (run_seed: the front end, the trim, the RTL
+    against the seed's trial codes, the lane's and the units' bisections), JOBS processes at once
+    (the model's among them); {tag: the co-simulation's record}. The guess seed, the list's first,
+    runs alone before the others: its guesses of every kind and state are written before any other
+    seed's first trial takes them (GUESSES["seed"]), so that no seed's decks start from a state that
+    depends on the order of the processes."""
+    def chain(item):
+        tag, seed = item
+        return tag, run_seed(run, tag, seed, run.folder / "cosim" / tag, slots)
+    GUESSES["seed"] = seeds[0][0]
+    records = dict([chain(seeds[0])])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        records.update(pool.map(chain, seeds[1:]))
+    return records
 
 
 def run_trim(run, seeds, jobs, folder, slots=None):

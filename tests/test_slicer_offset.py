@@ -202,16 +202,58 @@ def test_copied_nodes():
         assert offset_decks.copied_node(name), name
 
 
-def test_first_guesses(tmp_path):
+def test_first_guesses(tmp_path, monkeypatch):
+    """A seed's first deck of a kind takes the guess seed's guesses (GUESSES["seed"], a named seed),
+    never those of whichever seed wrote first: make_nodeset writes the seed's own alone."""
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    monkeypatch.setitem(offset_decks.GUESSES, "seed", "mm01")
+    (tmp_path / "mm02_units_all.dat").write_text("time c0 s0q\n0 0.2 0.7\n")
+    offset_decks.make_nodeset(run, "mm02", "units", "mm02_units")      # another seed wrote first
+    assert sorted(p.name for p in (tmp_path / "nodeset").iterdir()) == ["mm02_units.sp"]
+    assert offset_decks.tran_control(run, "mm03", "units", "d", 1e-10, ["v(c0)"]).count(".include") == 0
     (tmp_path / "mm01_units_all.dat").write_text("time c0 s0q\n0 0.1 0.7\n")
     offset_decks.make_nodeset(run, "mm01", "units", "mm01_units")
-    assert offset_decks.nodeset_path(run, offset_decks.FIRST_GUESS, "units").read_text().endswith(".nodeset v(c0)=0.1\n")
+    assert offset_decks.nodeset_path(run, "mm01", "units").read_text().endswith(".nodeset v(c0)=0.1\n")
     assert not (tmp_path / "mm01_units_all.dat").exists()
+    control = offset_decks.tran_control(run, "mm03", "units", "d", 1e-10, ["v(c0)"])
+    assert f'.include "{offset_decks.nodeset_path(run, "mm01", "units")}"' in control and "wrdata d_all.dat all" in control
     control = offset_decks.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
-    assert f'.include "{offset_decks.nodeset_path(run, offset_decks.FIRST_GUESS, "units")}"' in control and "wrdata d_all.dat all" in control
-    control = offset_decks.tran_control(run, "mm01", "units", "d", 1e-10, ["v(c0)"])
-    assert f'.include "{offset_decks.nodeset_path(run, "mm01", "units")}"' in control and "_all.dat" not in control
+    assert f'.include "{offset_decks.nodeset_path(run, "mm02", "units")}"' in control and "_all.dat" not in control
+    monkeypatch.setitem(offset_decks.GUESSES, "seed", None)             # one die's trim: its own alone
+    assert offset_decks.guess_file(run, "mm03", "units") is None
+    # the seed's ngspice (SeedSpice._guess) alike: the guess seed's of the state, then of the other
+    spice = offset_spice.SeedSpice.__new__(offset_spice.SeedSpice)
+    spice.run, spice.tag = run, "mm03"
+    monkeypatch.setitem(offset_decks.GUESSES, "seed", "mm01")
+    offset_decks.nodeset_path(run, "mm01", "units1").write_text("* guess\n")
+    offset_decks.nodeset_path(run, "mm02", "units0").write_text("* guess\n")
+    assert spice._guess("units", 0) == offset_decks.nodeset_path(run, "mm01", "units1")
+    spice.tag = "mm01"
+    assert spice._guess("units", 0) == offset_decks.nodeset_path(run, "mm01", "units1")   # its own, of the other state
+    assert spice._guess("lane", 0) is None
+
+
+def test_guess_seed_runs_alone_first(tmp_path, monkeypatch):
+    """The guess seed (the list's first) runs its whole chain before any other seed starts, so that
+    every other seed's first trials find its guesses of every kind and state (a seed's decks once
+    started from whichever seed wrote a kind first, which the order of the processes decided)."""
+    import threading
+    events, lock = [], threading.Lock()
+
+    def fake_seed(run, tag, seed, folder, slots=None, chain=True):
+        with lock:
+            events.append(("start", tag, offset_decks.GUESSES["seed"]))
+        with lock:
+            events.append(("end", tag))
+        return {"seeds": {tag: {}}}
+    monkeypatch.setattr(trim_chain, "run_seed", fake_seed)
+    monkeypatch.setitem(offset_decks.GUESSES, "seed", None)
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    seeds = mismatch.seed_list(5)
+    records = trim_chain.run_chains(run, seeds, 3, None)
+    assert list(records) == [tag for tag, _ in seeds]
+    assert events[:2] == [("start", "mm01", "mm01"), ("end", "mm01")]
+    assert all(event[2] == "mm01" for event in events if event[0] == "start")
 
 
 def test_nodeset_lines():
@@ -455,20 +497,22 @@ def test_rescue_of_a_failed_operating_point(monkeypatch, tmp_path):
 def test_no_guesses(tmp_path, monkeypatch):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
     (tmp_path / "nodeset").mkdir()
-    offset_decks.nodeset_path(run, offset_decks.FIRST_GUESS, "units").write_text(".nodeset v(c0)=0\n")
+    offset_decks.nodeset_path(run, "mm01", "units").write_text(".nodeset v(c0)=0\n")
+    monkeypatch.setitem(offset_decks.GUESSES, "seed", "mm01")
     monkeypatch.setitem(offset_decks.GUESSES, "copy", False)
     control = offset_decks.tran_control(run, "mm02", "units", "d", 1e-10, ["v(c0)"])
     assert ".include" not in control and "_all.dat" not in control and "wrdata d.dat v(c0)" in control
 
 
-def test_guess_chain(tmp_path):
+def test_guess_chain(tmp_path, monkeypatch):
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
     assert offset_decks.guess_file(run, "mm02", "lane") is None
     (tmp_path / "nodeset").mkdir()
-    for tag, kind in (("first", "trim"), ("mm02", "trim"), ("first", "lane")):
+    monkeypatch.setitem(offset_decks.GUESSES, "seed", "mm01")
+    for tag, kind in (("mm01", "trim"), ("mm02", "trim"), ("mm01", "lane")):
         offset_decks.nodeset_path(run, tag, kind).write_text("* guess\n")
     assert offset_decks.guess_file(run, "mm02", "lane") == offset_decks.nodeset_path(run, "mm02", "trim")    # the seed's own trim first
-    assert offset_decks.guess_file(run, "mm03", "lane") == offset_decks.nodeset_path(run, "first", "lane")
+    assert offset_decks.guess_file(run, "mm03", "lane") == offset_decks.nodeset_path(run, "mm01", "lane")
     assert offset_decks.guess_file(run, "mm03", "units") is None
     offset_decks.nodeset_path(run, "mm03", "lane").write_text("* guess\n")
     assert offset_decks.guess_file(run, "mm03", "lane") == offset_decks.nodeset_path(run, "mm03", "lane")
