@@ -32,7 +32,7 @@ from scipy.special import erfc, log_ndtr
 from scipy.stats import norm
 
 from model.blocks import ROTATOR_CODES, validate
-from model.cdr import (F_REF_HZ, RING_DIVIDE, CdrGains, lock_point, pll_matrices, rotator_linearity)
+from model.loop import F_REF_HZ, RING_DIVIDE, CdrGains, lock_point, pll_matrices, rotator_linearity
 from model.pulse import Pulse, lock_time_s, open_span, pda_eyes, pda_scan
 
 LSB_S = (1 / F_REF_HZ) / ROTATOR_CODES

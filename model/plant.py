@@ -73,7 +73,8 @@ import zlib
 import numpy as np
 
 from model.blocks import ROTATOR_CODES, validate
-from model.cdr import F_REF_HZ, PRBS_PERIOD, TABLE_POINTS_PER_UI, ring_fine_table, rotator_lead_s, tx_pam4
+from model.cdr import PRBS_PERIOD, TABLE_POINTS_PER_UI, tx_pam4
+from model.loop import F_REF_HZ, ring_fine_table, rotator_lead_s
 from model.pulse import Pulse, boost_codes, lock_time_s, periodic_waveform
 
 SUBSTEPS = 4                 # PLL steps a 2 GHz cycle (125 ps each, against a 69 MHz crossover)
