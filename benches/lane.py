@@ -1203,7 +1203,7 @@ def bench_steps(bench, run, cpu_start):
                 boost = int(trained["boost_code"]) if ok else BOOST_DEFAULT_CODE
                 bias = int(trained["vote_bias"]) if ok else 0
                 cpu_figures = cpu_s()
-                model = report.figures(at_boost(blocks, boost), gains=CdrGains(vote_bias=bias))
+                model = report.figures(at_boost(blocks, boost), gains=CdrGains(vote_bias=bias), table_path=pathlib.Path(run.folder) / "budget.md")
                 cpu_figures = cpu_s() - cpu_figures
                 log.write(f"the model's figures at boost code {boost} and vote bias {bias} (the training at "
                           f"{HANDOVER_RUN[0]:+g} ppm{'' if ok else ', which failed: the defaults'})\n")
@@ -1219,9 +1219,7 @@ def bench_steps(bench, run, cpu_start):
             log.write(f"host channels: least sampling margin {least['family_sampling_margin_min_mv']:.2f} mV on "
                       f"{worst_channel}; boost codes " + ", ".join(f"{c} {family_found.get(f'{c}_boost_code', 'none (failed)')}"
                                                                  for c in FAMILY_CHANNELS) + "\n")
-            for name in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",
-                         "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",
-                         "jtol_500khz_window_uipp", "timing_window_low_ps", "timing_window_high_ps"):
+            for name in report.BENCH_FIGURES:
                 figures[name] = model[name]
             figures["model_figures_cpu_s"] = cpu_figures
             figures["model_cpu_s"] = cpu_s() - cpu_start

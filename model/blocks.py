@@ -56,6 +56,15 @@ BOOST_RECORD = {"boost_code": "code", "t0_s": "num", "pulse_v": "vec", "dc_v": "
                 "compress_per_v2": "num"}
 BOOST_CODES = 4            # the CTLE's boost codes 0..3 (circuits/ctle.sp, ports bst0 bst1)
 
+# The budget's measured keys (model/budget.py; bench model's block measurements write them): optional,
+# each checked when present. A record without them gets the budget's assumptions in their place,
+# named as assumed; bench model's figures refuse such a record (budget require_measured).
+BUDGET_KEYS = {
+    "front_end": {"tail_v": "vec", "fit_peak_v": "nonneg"},
+    "ring": {"jitter": {"kappa2_s": "nonneg", "sigma_period_s": "nonneg", "period_s": "pos", "noise_a2_per_hz": "nonneg"}},
+    "pll_step": {"vctl_ripple_vpp": "nonneg", "vctl_ripple_hz": "pos", "vctl_ripple_vs_pp": "nonneg"},
+}
+
 # Blocks a record may leave out, each with the one bench that does, named in its "omitted" list.
 OMITTABLE = {"pll_step": "bench lane (benches/lane.py): no lane row reads the PLL's step response"}
 
@@ -206,6 +215,26 @@ def _drift(blocks):
                              f"samples for {n} of front_end.pulse_v")
 
 
+def _budget_keys(blocks):
+    """The budget's optional measured keys (BUDGET_KEYS), each checked when present; a boost record's
+    tail_v and fit_peak_v too."""
+    for block, keys in BUDGET_KEYS.items():
+        record = blocks.get(block)
+        if not isinstance(record, dict):
+            continue
+        for key, kind in keys.items():
+            if key not in record:
+                continue
+            if isinstance(kind, dict):
+                _walk(record[key], kind, f"{block}.{key}")
+            else:
+                _check(record[key], kind, f"{block}.{key}")
+    for k, boost in enumerate(blocks["front_end"].get("boosts", []) or []):
+        for key, kind in BUDGET_KEYS["front_end"].items():
+            if isinstance(boost, dict) and key in boost:
+                _check(boost[key], kind, f"front_end.boosts[{k}].{key}")
+
+
 def _boosts(blocks):
     """The optional boost records (front_end.boosts, front_end.boost_code, front_end.compress_per_v2):
     one record a code, each code once, each pulse as long as the top level's."""
@@ -241,6 +270,7 @@ def validate(blocks):
     _shapes(blocks)
     _drift(blocks)
     _boosts(blocks)
+    _budget_keys(blocks)
     return blocks
 
 

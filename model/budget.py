@@ -1,30 +1,51 @@
 """Voltage and timing budget at the CDR's sampling point, with error-rate estimates.
 
-Every figure here is an ESTIMATE: it rests on the assumptions of `Assumptions` (random jitter of
-the ring, supply noise, vctl ripple, trim residual), each printed with the figures.
+Every figure here is an ESTIMATE. Each term says where it comes from (its `source`): a measurement
+of bench model's own run (the blocks record's keys below, each written by a deck of
+benches/blocks/), a bench part's stated noise (benches/parts/lane_noise.py: the supply noise that
+bench lane's noisy lane applies), or an assumption (`Assumptions`, printed as such). A record
+without a measured key falls back to the assumption and says so; figures(require_measured=True),
+bench model's, refuses such a record.
 
-Voltage (at the lock point t_lock of model/pulse.py [L]):
-  available  = h_pda / 2          half the worst-case inner eye (Casper et al. 2002, PDA)
-  deterministic: offset after trim = DAC step / 2 + trim residual; threshold resolution = DAC
-                 step / 2 (the threshold code is an integer)
-  random     sigma_v = sqrt(noise_vrms^2 + fit_rms_v^2)   (front-end noise and the pulse fit's
-                 residual, taken as Gaussian)
-  margin at BER: M_v = available - deterministic - Q^-1(BER) sigma_v                         [B1]
+Measured inputs (docs/model-interface.md):
+  front_end.noise_vrms   the front end's output noise (.noise, benches/blocks/front_end.py fe_noise)
+  front_end.fit_peak_v   the largest residual of the pulse run less the Wiener model and its tail
+                         (fe_pulse_b<N>): the CTLE's nonlinearity beyond the cubic, a bounded term
+  front_end.tail_v       the pulse's cursors past the record's 20 UI, from a 40 UI fit (fe_pulse_b<N>)
+  ring.jitter.kappa2_s   the ring's random walk at the lock point (benches/blocks/ring_jitter.py)
+  ring.df_dvdd_hz_per_v  the ring's supply sensitivity at the lock point (ring_c_supply)
+  pll_step.vctl_ripple_* the transistor PLL's ripple on vctl over its run's last 4 ns (pll_step)
+
+Voltage (at the lock point t_lock of model/pulse.py [L]), each eye k on its own:
+  available_k = h_k / 2, h_k the eye's worst-case height with the compression g [S] and the
+                 interference of the 40 UI pulse: S = sum_{k != 0} |h_k| over the record's cursors
+                 plus sum |tail| at the phase (Casper et al. 2002, PDA)
+  deterministic: offset after trim = DAC step / 2 + trim residual; threshold resolution = DAC step
+                 / 2; the CTLE's nonlinearity = front_end.fit_peak_v (bounded, not Gaussian)
+  random     sigma_v = front_end.noise_vrms
+  margin at BER: M_v = min_k (available_k - deterministic) - Q^-1(BER) sigma_v               [B1]
   estimate:  BER_v = Q((available - deterministic) / sigma_v), Q(x) = erfc(x / sqrt 2) / 2   [B2]
-Timing (around t_lock, where the worst-case eye still opens by twice the deterministic voltage):
+Timing (around t_lock, where the worst eye still opens by 2 (det_v + Q^-1(BER) sigma_v): the
+  random voltage term at the error rate's Q, so that the span's ends keep the voltage budget):
   available  = the nearer end of that open span from t_lock
   deterministic: rotator INL and DNL (LSB = 1 ns / 256), CDR dither (the proportional step, at
                  least one code, held for the decision latency), the vctl ripple into phase:
-                 amplitude (Kvco V_pp / 2 / f_ring) / (2 pi f_ripple) (the ring integrates its
-                 frequency ripple; the PLL does not act at 2 GHz)                             [B3]
-  random     sigma_t = sqrt(rj^2 + sigma_supply^2), sigma_supply^2 = (df/dvdd / f_ring)^2 S_v
-                 integral |y/d(f)|^2 df for white supply noise S_v, y/d the PLL's response to a
-                 ring frequency disturbance d (1 / (s (1 + L)), Gardner 1980, the phase error
-                 for a VCO disturbance)                                                      [B4]
+                 Kvco vctl_ripple_vs_pp / 2 / f_ring (the ring integrates its frequency's ripple:
+                 the peak-to-peak of vctl's running integral, measured), and the supply's stated
+                 ripple tone into phase: (df/dvdd / f_ring) a |H(f)| |y/d(f)|                  [B3]
+  random     sigma_t = sqrt(sigma_ring^2 + sigma_supply^2): sigma_ring^2 = 2 kappa^2 integral
+                 |y/d(f)|^2 df (the ring's white frequency noise, one-sided density 2 kappa^2);
+                 sigma_supply^2 = sum over the stated tones (df/dvdd / f_ring)^2 (a_i^2 / 2)
+                 |H(f_i)|^2 |y/d(f_i)|^2, H the board-to-die supply network of lane_noise.py
+                 (package R and L, the die's decoupling C and its ESR; the lane's own current
+                 left out), y/d = 1 / (s (1 + L)) the PLL's response to a ring frequency
+                 disturbance d (Gardner 1980, the phase error for a VCO disturbance)            [B4]
   margin at BER: M_t = available - deterministic - Q^-1(BER) sigma_t                         [B5]
 """
 
 import math
+import pathlib
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -33,19 +54,39 @@ from scipy.stats import norm
 
 from model.blocks import ROTATOR_CODES, validate
 from model.loop import F_REF_HZ, RING_DIVIDE, CdrGains, lock_point, pll_matrices, rotator_linearity
-from model.pulse import Pulse, lock_time_s, open_span, pda_eyes, pda_scan
+from model.pulse import LEVELS, MAX_INTERFERER, Pulse, lock_time_s, open_span
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "parts"))
+import lane_noise  # noqa: E402  (the noisy lane's stated supply noise: its tones and network)
 
 LSB_S = (1 / F_REF_HZ) / ROTATOR_CODES
+F_RING_HZ = RING_DIVIDE * F_REF_HZ
+RING_NOISE_F_HZ = (1e3, 2e9)      # the ring noise's integral: the PLL's whole band and far above it
+
+# where each measured term comes from (bench model's run: the deck and the record's key)
+SOURCES = {
+    "noise": "bench model, front_end fe_noise (.noise of v(sp, sn)): front_end.noise_vrms",
+    "nonlinearity": "bench model, front_end fe_pulse_b<N> (the Wiener fit's largest residual): front_end.fit_peak_v",
+    "tail": "bench model, front_end fe_pulse_b<N> (a 40 UI linear fit): front_end.tail_v",
+    "ring": "bench model, ring_jitter rj_noise (.noise) and rj_tran (seeded transient): ring.jitter.kappa2_s",
+    "supply": ("bench lane's noisy-lane supply as stated (benches/parts/lane_noise.py tones and network) x "
+               "bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v"),
+    "ripple": "bench model, pll_step (the transistor PLL's vctl, last 4 ns): pll_step.vctl_ripple_vs_pp",
+    "rotator": "bench model, rotator rot_codes (every 8th code): rotator.ref_after_c0_s",
+    "dac": "bench model, slicer sl_thr: slicer.thr_v_per_code",
+    "cdr": "rtl/cdr_vote.sv parameters (CdrGains)",
+}
 
 
 @dataclass(frozen=True)
 class Assumptions:
-    """What the budget assumes (printed with every estimate)."""
+    """What the budget assumes where the record holds no measurement (each printed as assumed).
+    trim_residual_v is assumed in every record: no bench model deck measures the trim's residual."""
     ber: float = 1e-12
-    rj_rms_s: float = 0.5e-12            # ring random jitter after the PLL (assumed)
-    supply_noise_vrms: float = 2e-3      # supply noise on the ring, white up to supply_noise_bw_hz (assumed)
+    rj_rms_s: float = 0.5e-12            # ring random jitter after the PLL (assumed; ring.jitter measures it)
+    supply_noise_vrms: float = 2e-3      # white supply noise (assumed; without lane_noise's stated tones)
     supply_noise_bw_hz: float = 1e9
-    vctl_ripple_vpp: float = 9e-3        # loop ripple on vctl at twice the reference (a transistor data run)
+    vctl_ripple_vpp: float = 9e-3        # vctl ripple at ripple_hz (assumed; pll_step measures it)
     ripple_hz: float = 2 * F_REF_HZ
     trim_residual_v: float = 0.5e-3      # offset left by the trim beyond its DAC step (assumed)
     gains: CdrGains = field(default_factory=CdrGains)
@@ -76,101 +117,212 @@ def q_inverse(p):
     return float(norm.isf(p))
 
 
+def disturbance_gain2(blocks, f_hz, kvco=None):
+    """|y/d(f)|^2 (s^2 per (s/s)^2... i.e. s^2): the PLL's phase error y for a ring frequency
+    disturbance d entering dy/dt, y/d = 1 / (s (1 + L)), from the state form [B4]."""
+    a, _, c = pll_matrices(blocks, kvco)
+    f = np.atleast_1d(np.asarray(f_hz, float))
+    bd = np.array([1.0, 0.0, 0.0])                 # d enters dy/dt directly (s per s)
+    m = 2j * np.pi * f[:, None, None] * np.eye(3)[None] - a[None]
+    return np.abs(np.linalg.solve(m, np.broadcast_to(bd, (f.size, 3))[..., None])[:, :, 0] @ c) ** 2
+
+
 def supply_jitter_rms_s(blocks, supply_noise_vrms, bandwidth_hz, kvco=None):
     """Phase error rms (s) for white supply noise of supply_noise_vrms spread evenly over
-    0..bandwidth_hz [B4]: sigma^2 = (df/dvdd / f_ring)^2 S_v integral |y/d(f)|^2 df, with
-    S_v = supply_noise_vrms^2 / bandwidth_hz and y/d = 1 / (s (1 + L)) from the state form.
-    df/dvdd is the ring record's measured df_dvdd_hz_per_v (benches/blocks/ring_osc.py
-    supply_sensitivity at the lock band and vctl, vdd +-5 %: the function whose figure bench
-    ring prints as supply_sensitivity_ghz_per_v); its sign drops out."""
-    a, _, c = pll_matrices(blocks, kvco)
-    bd = np.array([1.0, 0.0, 0.0])                 # d enters dy/dt directly (s per s)
+    0..bandwidth_hz [B4] (the assumed form): sigma^2 = (df/dvdd / f_ring)^2 S_v integral
+    |y/d(f)|^2 df, S_v = supply_noise_vrms^2 / bandwidth_hz."""
     f = np.linspace(bandwidth_hz / 20000, bandwidth_hz, 20000)
-    m = 2j * np.pi * f[:, None, None] * np.eye(3)[None] - a[None]
-    mag2 = np.abs(np.linalg.solve(m, np.broadcast_to(bd, (f.size, 3))[..., None])[:, :, 0] @ c) ** 2
     s_v = supply_noise_vrms ** 2 / bandwidth_hz
-    k = blocks["ring"]["df_dvdd_hz_per_v"] / (RING_DIVIDE * F_REF_HZ)
-    return float(math.sqrt(k ** 2 * s_v * np.trapezoid(mag2, f)))
+    k = blocks["ring"]["df_dvdd_hz_per_v"] / F_RING_HZ
+    return float(math.sqrt(k ** 2 * s_v * np.trapezoid(disturbance_gain2(blocks, f, kvco), f)))
 
 
-def budget(blocks, assumptions=Assumptions()):
+def supply_network_gain(f_hz):
+    """|H(f)|: the lane's vdd pin over the board source of benches/parts/lane_noise.py (R_PKG and
+    L_PKG in series, the die's C_DIE with its ESR to ground; the lane's own current left out)."""
+    w = 2 * np.pi * np.asarray(f_hz, float)
+    z_die = lane_noise.ESR_DIE_OHM + 1 / (1j * w * lane_noise.C_DIE_F)
+    return np.abs(z_die / (z_die + lane_noise.R_PKG_OHM + 1j * w * lane_noise.L_PKG_H))
+
+
+def stated_supply_jitter_s(blocks, kvco=None):
+    """(sigma_s, ripple_amplitude_s): the phase error of the noisy lane's stated supply [B3, B4]:
+    its multitone (random: each tone's a^2 / 2 summed) and its ripple tone (a peak amplitude),
+    each through the supply network H and the PLL's y/d, times df/dvdd / f_ring."""
+    k = blocks["ring"]["df_dvdd_hz_per_v"] / F_RING_HZ
+    tones = lane_noise.tones("noisy_lane_supply", lane_noise.SUPPLY_SOURCE_RMS_V, lane_noise.SUPPLY_BAND_HZ,
+                             lane_noise.SUPPLY_TONES)
+    a = np.array([t[0] for t in tones])
+    f = np.array([t[1] for t in tones])
+    var = np.sum(k ** 2 * a ** 2 / 2 * supply_network_gain(f) ** 2 * disturbance_gain2(blocks, f, kvco))
+    f_r = lane_noise.F_RIPPLE_HZ
+    ripple = abs(k) * lane_noise.RIPPLE_V * float(supply_network_gain(f_r)) * math.sqrt(
+        float(disturbance_gain2(blocks, f_r, kvco)[0]))
+    return float(math.sqrt(var)), ripple
+
+
+def ring_jitter_rms_s(blocks, kvco=None):
+    """The ring's random jitter after the PLL (s rms) [B4]: its white frequency noise of one-sided
+    density 2 kappa^2 (ring.jitter.kappa2_s) through |y/d|^2, integrated over RING_NOISE_F_HZ."""
+    kappa2 = blocks["ring"]["jitter"]["kappa2_s"]
+    f = np.logspace(math.log10(RING_NOISE_F_HZ[0]), math.log10(RING_NOISE_F_HZ[1]), 4001)
+    return float(math.sqrt(2 * kappa2 * np.trapezoid(disturbance_gain2(blocks, f, kvco), f)))
+
+
+def eyes_v(pulse, t_s, tail_v=None):
+    """The three eyes' worst-case heights (3, len(t)) at the sampling times [PDA] with the
+    compression g [S], the interference of the record's cursors and of the tail past its window
+    (tail_v, sampled every dt_s from the record's end): S = sum |h_k| + sum |tail| at each phase."""
+    t = np.atleast_1d(np.asarray(t_s, float))
+    h0, h = pulse.cursors(t)
+    s = np.abs(h).sum(axis=1)
+    if tail_v is not None and len(tail_v):
+        tail = np.asarray(tail_v, float)
+        t_tail = pulse.t_end_s + pulse.dt_s * (1 + np.arange(tail.size))
+        k = np.arange(1, int(np.ceil((t_tail[-1] - t.min()) / pulse.ui_s)) + 2)
+        s = s + np.abs(np.interp(t[:, None] + k[None] * pulse.ui_s, t_tail, tail, left=0.0, right=0.0)).sum(axis=1)
+    height = np.empty((3, t.size))
+    for e in range(3):
+        height[e] = pulse.g(LEVELS[e + 1] * h0 - MAX_INTERFERER * s) - pulse.g(LEVELS[e] * h0 + MAX_INTERFERER * s)
+    return height
+
+
+def _measured(blocks, path):
+    node = blocks
+    for key in path:
+        if not isinstance(node, dict) or key not in node:
+            return None
+        node = node[key]
+    return node
+
+
+def budget(blocks, assumptions=Assumptions(), require_measured=False):
     """The voltage and timing budget rows and the two margins at the assumed BER [B1-B5].
 
     Returns a dict: voltage_rows and timing_rows (lists of (name, value, unit, kind, note) with
-    kind 'available', 'deterministic' or 'random sigma'), ber1e12_voltage_margin_mv,
-    ber1e12_timing_margin_ui, log10_ber_voltage_estimate and log10_ber_timing_estimate (log10 of
-    Q at the sampling point, one threshold side), t_lock_s, the open span,
-    and the assumptions."""
+    kind 'available', 'deterministic', 'random sigma' or 'margin'; each note names the term's
+    source), ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui, log10_ber_voltage_estimate and
+    log10_ber_timing_estimate, eye_margins_mv (each eye's), t_lock_s, the open span, sigma_v,
+    sigma_t_s, the terms (terms: name -> value in V or s, kind, source) and `assumed` (the
+    terms taken from Assumptions). require_measured: ValueError when a measured term is missing."""
     validate(blocks)
     ass = assumptions.check()
     g = ass.gains.check()
     pulse = Pulse(blocks)
     ui = pulse.ui_s
     q = q_inverse(ass.ber)
-    t_lock = lock_time_s(pulse)
-    height, _ = pda_eyes(pulse, [t_lock])
-    h_inner = float(height[:, 0].min())
-    step_v = blocks["slicer"]["thr_v_per_code"]
     fe = blocks["front_end"]
-    det_v = {"offset after trim (DAC step / 2 + residual)": step_v / 2 + ass.trim_residual_v,
-             "threshold resolution (DAC step / 2)": step_v / 2}
-    sigma_v = math.hypot(fe["noise_vrms"], fe["fit_rms_v"])
-    avail_v = h_inner / 2
-    det_v_sum = sum(det_v.values())
-    margin_v = avail_v - det_v_sum - q * sigma_v                                   # B1
-    ber_v = log10_q((avail_v - det_v_sum) / sigma_v) if sigma_v > 0 else -math.inf   # B2, log10
+    measured = {"nonlinearity": _measured(blocks, ("front_end", "fit_peak_v")),
+                "tail": _measured(blocks, ("front_end", "tail_v")),
+                "ring": _measured(blocks, ("ring", "jitter", "kappa2_s")),
+                "ripple": _measured(blocks, ("pll_step", "vctl_ripple_vs_pp"))}
+    missing = [name for name, value in measured.items() if value is None]
+    if require_measured and missing:
+        keys = {"nonlinearity": "front_end.fit_peak_v", "tail": "front_end.tail_v", "ring": "ring.jitter",
+                "ripple": "pll_step.vctl_ripple_vs_pp"}
+        raise ValueError("the blocks record lacks the budget's measured " + ", ".join(keys[m] for m in missing)
+                         + " (bench model's block measurements write them)")
+    terms = {}
 
+    def term(name, value, kind, source):
+        terms[name] = (float(value), kind, source)
+        return float(value)
+
+    # ---- voltage [B1]
+    t_lock = lock_time_s(pulse)
+    tail = measured["tail"]
+    heights = eyes_v(pulse, [t_lock], tail)[:, 0]
+    step_v = blocks["slicer"]["thr_v_per_code"]
+    det_v = term("offset after trim (DAC step / 2 + residual)", step_v / 2 + ass.trim_residual_v, "deterministic",
+                 SOURCES["dac"] + f"; trim residual {ass.trim_residual_v * 1e3:.2f} mV assumed")
+    det_v += term("threshold resolution (DAC step / 2)", step_v / 2, "deterministic", SOURCES["dac"])
+    if measured["nonlinearity"] is not None:
+        det_v += term("CTLE nonlinearity (the fit's largest residual)", measured["nonlinearity"], "deterministic",
+                      SOURCES["nonlinearity"])
+        sigma_v = term("front-end noise", fe["noise_vrms"], "random sigma", SOURCES["noise"])
+    else:                                            # the earlier form: the fit's rms taken as Gaussian
+        sigma_v = term("front-end noise and fit residual", math.hypot(fe["noise_vrms"], fe["fit_rms_v"]), "random sigma",
+                       SOURCES["noise"] + "; fit residual rms taken as Gaussian (assumed: no front_end.fit_peak_v)")
+    eye_margins = heights / 2 - det_v - q * sigma_v
+    worst = int(np.argmin(heights))
+    avail_v = float(heights[worst] / 2)
+    margin_v = avail_v - det_v - q * sigma_v                                        # B1
+    ber_v = log10_q((avail_v - det_v) / sigma_v) if sigma_v > 0 else -math.inf      # B2, log10
+
+    # ---- timing [B3-B5]
     band, vctl, kvco = lock_point(blocks)
     inl_lsb, dnl_lsb = rotator_linearity(blocks)
     kp_codes = g.kp_lsb / (1 << g.frac_bits)
     latency_decisions = math.ceil(g.latency_words / g.decimation_words)
-    f_ring = RING_DIVIDE * F_REF_HZ
-    ripple_s = (kvco * ass.vctl_ripple_vpp / 2 / f_ring) / (2 * math.pi * ass.ripple_hz)   # B3
-    det_t = {"rotator INL": inl_lsb * LSB_S,
-             "rotator DNL": dnl_lsb * LSB_S,
-             "CDR dither (proportional step, at least a code, over the latency)":
-                 max(kp_codes, 1.0) * LSB_S * (1 + latency_decisions),
-             "vctl ripple into phase": ripple_s}
-    sigma_supply = supply_jitter_rms_s(blocks, ass.supply_noise_vrms, ass.supply_noise_bw_hz, kvco)
-    sigma_t = math.hypot(ass.rj_rms_s, sigma_supply)                               # B4
-    t, h = pda_scan(pulse, span_ui=1.0, t_centre_s=t_lock)
-    span = open_span(t, h.min(axis=0), t_lock, 2 * det_v_sum)
+    det_t = {}
+    det_t["rotator INL"] = term("rotator INL", inl_lsb * LSB_S, "deterministic", SOURCES["rotator"])
+    det_t["rotator DNL"] = term("rotator DNL", dnl_lsb * LSB_S, "deterministic", SOURCES["rotator"])
+    name = "CDR dither (proportional step, at least a code, over the latency)"
+    det_t[name] = term(name, max(kp_codes, 1.0) * LSB_S * (1 + latency_decisions), "deterministic", SOURCES["cdr"])
+    if measured["ripple"] is not None:
+        ripple_s = kvco * measured["ripple"] / 2 / F_RING_HZ                        # B3
+        note = SOURCES["ripple"]
+    else:
+        ripple_s = (kvco * ass.vctl_ripple_vpp / 2 / F_RING_HZ) / (2 * math.pi * ass.ripple_hz)
+        note = f"assumed: {ass.vctl_ripple_vpp * 1e3:.1f} mVpp at {ass.ripple_hz / 1e9:g} GHz (no pll_step.vctl_ripple_vs_pp)"
+    det_t["vctl ripple into phase"] = term("vctl ripple into phase", ripple_s, "deterministic", note)
+    sigma_supply, supply_ripple_s = stated_supply_jitter_s(blocks, kvco)
+    det_t["supply ripple into phase"] = term("supply ripple into phase", supply_ripple_s, "deterministic",
+                                             SOURCES["supply"] + f" ({lane_noise.RIPPLE_V * 1e3:g} mV at "
+                                             f"{lane_noise.F_RIPPLE_HZ / 1e6:g} MHz)")
+    if measured["ring"] is not None:
+        sigma_ring = term("ring random jitter", ring_jitter_rms_s(blocks, kvco), "random sigma", SOURCES["ring"])
+    else:
+        sigma_ring = term("ring random jitter", ass.rj_rms_s, "random sigma", "assumed (no ring.jitter)")
+    term("supply noise into phase", sigma_supply, "random sigma",
+         SOURCES["supply"] + f" ({lane_noise.SUPPLY_SOURCE_RMS_V * 1e3:g} mV rms, {lane_noise.SUPPLY_TONES} tones "
+         f"over {lane_noise.SUPPLY_BAND_HZ[0] / 1e6:g} MHz-{lane_noise.SUPPLY_BAND_HZ[1] / 1e9:g} GHz)")
+    sigma_t = math.hypot(sigma_ring, sigma_supply)                                 # B4
+    v_required = 2 * (det_v + q * sigma_v)
+    t = t_lock + np.arange(-int(round(ui / pulse.dt_s)), int(round(ui / pulse.dt_s)) + 1) * pulse.dt_s
+    span = open_span(t, eyes_v(pulse, t, tail).min(axis=0), t_lock, v_required)
     avail_t = 0.0 if span is None else min(t_lock - span[0], span[1] - t_lock)
     det_t_sum = sum(det_t.values())
     margin_t = avail_t - det_t_sum - q * sigma_t                                   # B5
-    ber_t = log10_q((avail_t - det_t_sum) / sigma_t) if sigma_t > 0 else -math.inf   # B2, log10
+    ber_t = log10_q((avail_t - det_t_sum) / sigma_t) if sigma_t > 0 else -math.inf  # B2, log10
 
-    voltage_rows = [("half inner eye (PDA) at the lock point", avail_v * 1e3, "mV", "available",
-                     f"worst of the three eyes, {h_inner * 1e3:.2f} mV high")]
-    voltage_rows += [(k, v * 1e3, "mV", "deterministic", "") for k, v in det_v.items()]
-    voltage_rows += [("noise and fit residual", sigma_v * 1e3, "mV rms", "random sigma",
-                      f"noise {fe['noise_vrms'] * 1e3:.2f}, fit {fe['fit_rms_v'] * 1e3:.2f} mV rms"),
-                     (f"margin at BER {ass.ber:g} (Q = {q:.3f})", margin_v * 1e3, "mV", "margin", "estimate")]
+    def notes(name):
+        return terms[name][2]
+
+    voltage_rows = [("half the worst eye (PDA, 40 UI pulse) at the lock point", avail_v * 1e3, "mV", "available",
+                     f"the {('lower', 'middle', 'upper')[worst]} eye; eyes " + ", ".join(f"{h * 1e3:.2f}" for h in heights)
+                     + " mV high" + ("" if tail is not None else " (no front_end.tail_v: the 20 UI pulse alone)"))]
+    voltage_rows += [(k, v * 1e3, "mV", kind, notes(k)) for k, (v, kind, _) in terms.items()
+                     if kind == "deterministic" and k not in det_t]
+    voltage_rows += [(k, v * 1e3, "mV rms", kind, notes(k)) for k, (v, kind, _) in terms.items()
+                     if kind == "random sigma" and k.startswith("front-end")]
+    voltage_rows += [(f"margin at BER {ass.ber:g} (Q = {q:.3f})", margin_v * 1e3, "mV", "margin", "estimate")]
     timing_rows = [("nearer end of the open span", avail_t / ui, "UI", "available",
-                    f"eye opening above {2 * det_v_sum * 1e3:.2f} mV")]
-    timing_rows += [(k, v / ui, "UI", "deterministic", "") for k, v in det_t.items()]
-    timing_rows += [("ring random jitter (assumed)", ass.rj_rms_s / ui, "UI rms", "random sigma",
-                     f"{ass.rj_rms_s * 1e12:.2f} ps rms"),
-                    ("supply noise into phase", sigma_supply / ui, "UI rms", "random sigma",
-                     f"{ass.supply_noise_vrms * 1e3:.1f} mV rms white to {ass.supply_noise_bw_hz / 1e9:g} GHz x "
-                     f"{blocks['ring']['df_dvdd_hz_per_v'] / 1e9:.2f} GHz/V measured at the lock point"),
-                    (f"margin at BER {ass.ber:g}", margin_t / ui, "UI", "margin", "estimate")]
+                    f"eye opening above 2 (det_v + Q sigma_v) = {v_required * 1e3:.2f} mV")]
+    timing_rows += [(k, v / ui, "UI", "deterministic", notes(k)) for k, v in det_t.items()]
+    timing_rows += [(k, terms[k][0] / ui, "UI rms", "random sigma", notes(k) + f" ({terms[k][0] * 1e12:.3f} ps rms)")
+                    for k in ("ring random jitter", "supply noise into phase")]
+    timing_rows += [(f"margin at BER {ass.ber:g}", margin_t / ui, "UI", "margin", "estimate")]
+    assumed = ["trim residual"] + [m for m in missing]
     return {
         "voltage_rows": voltage_rows, "timing_rows": timing_rows,
         "ber1e12_voltage_margin_mv": margin_v * 1e3, "ber1e12_timing_margin_ui": margin_t / ui,
         "log10_ber_voltage_estimate": ber_v, "log10_ber_timing_estimate": ber_t,
-        "t_lock_s": t_lock, "open_span_s": span, "deterministic_voltage_v": det_v_sum,
-        "sigma_v": sigma_v, "sigma_t_s": sigma_t, "deterministic_timing_s": det_t,
+        "eye_margins_mv": [float(m) * 1e3 for m in eye_margins], "eye_heights_v": [float(h) for h in heights],
+        "t_lock_s": t_lock, "open_span_s": span, "deterministic_voltage_v": det_v, "required_opening_v": v_required,
+        "sigma_v": sigma_v, "sigma_t_s": sigma_t, "sigma_ring_s": sigma_ring, "sigma_supply_s": sigma_supply,
+        "deterministic_timing_s": det_t, "terms": terms, "assumed": assumed,
         "kvco_hz_per_v": kvco, "lock_band": band, "lock_vctl_v": vctl, "assumptions": ass,
     }
 
 
-def timing_window_s(blocks, assumptions=Assumptions(), simulated=("CDR dither",)):
+def timing_window_s(blocks, assumptions=Assumptions(), simulated=("CDR dither",), require_measured=False):
     """(x_low_s, x_high_s): how far the sampling instant may move from t_lock, either way, with
-    no error at the assumed BER: the open span less the deterministic timing terms other than
-    those a time-domain run simulates itself (`simulated`, names' prefixes) and less
-    Q^-1(BER) sigma_t [B5]. The jitter-tolerance run counts an error outside this window."""
-    b = budget(blocks, assumptions)
+    no error at the assumed BER: the open span (the eye opening by 2 (det_v + Q sigma_v)) less the
+    deterministic timing terms other than those a time-domain run simulates itself (`simulated`,
+    names' prefixes) and less Q^-1(BER) sigma_t [B5]. The jitter-tolerance run at 1e-12 counts a
+    failure when an instant leaves this window."""
+    b = budget(blocks, assumptions, require_measured)
     if b["open_span_s"] is None:
         raise ValueError("the eye is not open at the lock point: no timing window")
     det = sum(v for k, v in b["deterministic_timing_s"].items() if not k.startswith(simulated))
@@ -183,10 +335,19 @@ def timing_window_s(blocks, assumptions=Assumptions(), simulated=("CDR dither",)
 
 
 def format_estimates(b):
-    """The two margins as printed lines, each with the noise and jitter assumed."""
-    a = b["assumptions"]
-    assumed = (f"assumed: front-end noise and fit {b['sigma_v'] * 1e3:.2f} mV rms, ring random jitter "
-               f"{a.rj_rms_s * 1e12:.2f} ps rms, supply noise {a.supply_noise_vrms * 1e3:.1f} mV rms white to {a.supply_noise_bw_hz / 1e9:g} GHz, vctl ripple "
-               f"{a.vctl_ripple_vpp * 1e3:.1f} mVpp, trim residual {a.trim_residual_v * 1e3:.2f} mV")
-    return [f"ber1e12_voltage_margin_mv = {b['ber1e12_voltage_margin_mv']:.4g}   (estimate; {assumed})",
-            f"ber1e12_timing_margin_ui = {b['ber1e12_timing_margin_ui']:.4g}   (estimate; {assumed})"]
+    """The two margins as printed lines, each with its random terms and what was assumed."""
+    assumed = ", ".join(b["assumed"])
+    random = (f"front-end noise {b['sigma_v'] * 1e3:.2f} mV rms, ring random jitter {b['sigma_ring_s'] * 1e12:.3f} ps rms, "
+              f"supply noise into phase {b['sigma_supply_s'] * 1e12:.3f} ps rms")
+    return [f"ber1e12_voltage_margin_mv = {b['ber1e12_voltage_margin_mv']:.4g}   (estimate; {random}; assumed: {assumed})",
+            f"ber1e12_timing_margin_ui = {b['ber1e12_timing_margin_ui']:.4g}   (estimate; {random}; assumed: {assumed})"]
+
+
+def format_table(b):
+    """The budget as a Markdown table: part, term, value, unit, kind, source (what the datasheet's
+    budget table names for each term)."""
+    lines = ["| part | term | value | unit | kind | source |", "|---|---|---|---|---|---|"]
+    for part, rows in (("voltage", b["voltage_rows"]), ("timing", b["timing_rows"])):
+        for name, value, unit, kind, note in rows:
+            lines.append(f"| {part} | {name} | {value:.4g} | {unit} | {kind} | {note} |")
+    return "\n".join(lines) + "\n"

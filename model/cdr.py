@@ -20,10 +20,11 @@ from rtl/cdr_vote.sv's parameters (CdrGains, RTL); CdrLogic is the RTL line by l
 Jitter transfer: output = sampling-clock phase, input = sinusoidal jitter of the transmitter,
   gain = ratio of their fundamentals at the jitter frequency (a time-domain run, section III-A);
   the peaking is the maximum found by a golden-section search (Kiefer 1953) around the grid's.
-Jitter tolerance: the largest sinusoidal jitter with no wrong decision in a time-domain run that
-  draws the budget's random jitter (model/budget.py sigma_t [B4]) at every sampling instant and its
-  voltage noise (sigma_v [B1]) on every sample, over fixed seeds; the budget's 1e-12 timing window
-  is a separate criterion (criterion "window").
+Jitter tolerance: the largest sinusoidal jitter that time-domain runs pass, each drawing the budget's
+  random jitter (model/budget.py sigma_t [B4]) at every sampling instant and its voltage noise
+  (sigma_v [B1]) on every sample, over fixed seeds: at the budget's 1e-12 (criterion "window": no
+  instant leaves the budget's timing window) and error-free over the run (criterion "errors", a
+  1e-5 view of 64,000 symbols a run).
 """
 
 import math
@@ -604,20 +605,23 @@ JTOL_SEEDS = (7, 8, 9, 10, 11)     # the tolerance runs' fixed seeds (7: the ear
 
 def jitter_tolerance(blocks, f_hz=500e3, gains=None, ppms=(0.0,), seeds=JTOL_SEEDS, criterion="errors",
                      low_uipp=0.05, high_uipp=4.0, points=6, steps=4, periods=4, settle_words=2000,
-                     assumptions=None, window_s=None, **run):
+                     assumptions=None, window_s=None, require_measured=False, **run):
     """The largest sinusoidal jitter amplitude (UIpp) at f_hz that each (seed, offset) run passes,
     and the least and the median over the seeds of each seed's least over the offsets.
 
-    criterion "errors" (the tolerance row): each run injects the budget's random figures
-    (model/budget.py budget(): sigma_t_s, ring random jitter and supply noise into phase [B4], a
-    Gaussian draw at every data and edge sampling instant; sigma_v, front-end noise and the pulse
-    fit's residual [B1], at every sample), and passes when no symbol is decided wrong over
-    `periods` jitter periods after settle_words. The deterministic allowances that the run does
-    not simulate (the trimmed offset, the DAC's resolution, the vctl ripple) are not in it.
-    criterion "window" (the budget's timing window, a separate figure): no random jitter drawn,
-    front_end.noise_vrms on the samples, and a run passes when no symbol is wrong and no sampling
-    instant leaves window_s (timing_window_s() by default: the open span less the unsimulated
-    deterministic terms and Q^-1(BER) sigma_t, the 1e-12 view of the same jitter).
+    Every run injects the budget's random figures (model/budget.py budget(): sigma_t_s, the ring's
+    random jitter and the supply noise into phase [B4], a Gaussian draw at every data and edge
+    sampling instant; sigma_v, the front end's noise [B1], on every sample), so that the loop
+    dithers as it would. The criteria:
+    "errors" (an error-free run, about a 1e-5 view: `symbols` decisions a run): a run passes when
+    no symbol is decided wrong over `periods` jitter periods after settle_words. The deterministic
+    allowances that the run does not simulate (the trimmed offset, the DAC's resolution, the
+    CTLE's nonlinearity, the vctl and supply ripple) are not in it.
+    "window" (the estimate at the budget's error rate, 1e-12): a run passes when no symbol is
+    wrong and no sampling instant, the drawn random jitter left out, leaves window_s
+    (timing_window_s() by default: the span where the eye opens by 2 (det_v + Q sigma_v), less
+    the unsimulated deterministic timing terms and Q sigma_t): the sinusoidal jitter and the
+    loop's own dither then stay where the budget leaves the error rate below its BER.
     Search: every unresolved run at `points` amplitudes at once, log-spaced over low..high in the
     first step and inside the bracket (last pass, first fail) in each of `steps` - 1 more; each
     run keeps its seed at every amplitude. Returns a dict: uipp (len(seeds), len(ppms)), least,
@@ -633,7 +637,7 @@ def jitter_tolerance(blocks, f_hz=500e3, gains=None, ppms=(0.0,), seeds=JTOL_SEE
     if len(seeds) < 1 or len(ppms) < 1:
         raise ValueError("seeds and ppms must not be empty")
     ass = assumptions or Assumptions()
-    b = budget(blocks, ass)
+    b = budget(blocks, ass, require_measured)
     shape = (len(seeds), len(ppms))
     eye = _Eye(blocks)
     word_s = WORD_SYMBOLS * eye.ui_s
@@ -641,14 +645,12 @@ def jitter_tolerance(blocks, f_hz=500e3, gains=None, ppms=(0.0,), seeds=JTOL_SEE
     d_words = (gains or CdrGains()).decimation_words
     n_words = -(-(settle_words + n_meas) // d_words) * d_words
     result = {"symbols": (n_words - settle_words) * WORD_SYMBOLS, "window_s": None}
-    if criterion == "errors":
-        rj, noise = b["sigma_t_s"], b["sigma_v"]
-    else:
-        rj, noise = 0.0, blocks["front_end"]["noise_vrms"]
+    rj, noise = b["sigma_t_s"], b["sigma_v"]
+    if criterion == "window":
         window = window_s
         if window is None:
             try:
-                window = timing_window_s(blocks, ass) if b["open_span_s"] is not None else None
+                window = timing_window_s(blocks, ass, require_measured=require_measured) if b["open_span_s"] is not None else None
             except ValueError as error:
                 if "no timing window" not in str(error):
                     raise

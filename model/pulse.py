@@ -65,7 +65,7 @@ def at_boost(blocks, boost_code):
     top-level pulse (the lane bench's delay and model comparison, report) sees the trained code."""
     record = boost_record(blocks, boost_code)
     front = dict(blocks["front_end"])
-    for key in ("t0_s", "pulse_v", "dc_v", "fit_rms_v", "compress_per_v2"):
+    for key in ("t0_s", "pulse_v", "dc_v", "fit_rms_v", "compress_per_v2", "tail_v", "fit_peak_v"):
         if key in record:
             front[key] = record[key]
     front["boost_code"] = int(boost_code)

@@ -40,17 +40,22 @@ def test_voltage_margin_by_hand():
 
 def test_timing_margin_by_hand():
     """Guards [B3-B5] on a triangle pulse (open span +-UI/4 where the opening exceeds zero,
-    less where it must exceed the deterministic voltage): every deterministic term and Q sigma_t
-    come off the nearer end, and the ripple term is (Kvco Vpp/2 / f_ring) / (2 pi f_ripple)."""
+    less where it must exceed 2 (det_v + Q sigma_v): the random voltage term at the error rate's
+    Q, the review's find that the span's edges kept no room for it): every deterministic term and
+    Q sigma_t come off the nearer end, and the assumed ripple term is (Kvco Vpp/2 / f_ring) /
+    (2 pi f_ripple)."""
     b = blocks_with_taps({0: 0.1})
-    ass = bm.Assumptions(rj_rms_s=1e-12, supply_noise_vrms=0.0, vctl_ripple_vpp=10e-3, trim_residual_v=0.0)
+    ass = bm.Assumptions(rj_rms_s=1e-12, vctl_ripple_vpp=10e-3, trim_residual_v=0.0)
     res = bm.budget(b, ass)
     det_v = b["slicer"]["thr_v_per_code"]                      # step/2 + step/2
-    open_half_s = (UI / 4) * (1 - 2 * det_v / 0.2)             # opening 0.2 - 0.8 |x| / UI >= 2 det_v
+    required = 2 * (det_v + 7.034 * res["sigma_v"])
+    assert res["required_opening_v"] == pytest.approx(required, rel=1e-4, abs=0)
+    open_half_s = (UI / 4) * (1 - required / 0.2)              # opening 0.2 - 0.8 |x| / UI >= required
     det = res["deterministic_timing_s"]
     ripple = res["kvco_hz_per_v"] * 5e-3 / 4e9 / (2 * math.pi * 2e9)
     assert det["vctl ripple into phase"] == pytest.approx(ripple, rel=1e-6, abs=0)
-    expected_ui = (open_half_s - sum(det.values()) - 7.034 * 1e-12) / UI
+    sigma_t = math.hypot(1e-12, res["sigma_supply_s"])
+    expected_ui = (open_half_s - sum(det.values()) - 7.034 * sigma_t) / UI
     assert res["ber1e12_timing_margin_ui"] == pytest.approx(expected_ui, abs=0.003)
 
 
@@ -60,7 +65,9 @@ def test_more_jitter_less_margin():
     b = json.loads(EXAMPLE.read_text())
     base = bm.budget(b)["ber1e12_timing_margin_ui"]
     assert bm.budget(b, bm.Assumptions(rj_rms_s=2e-12))["ber1e12_timing_margin_ui"] < base
-    assert bm.budget(b, bm.Assumptions(supply_noise_vrms=5e-3))["ber1e12_timing_margin_ui"] < base
+    b2 = json.loads(EXAMPLE.read_text())
+    b2["ring"]["df_dvdd_hz_per_v"] *= 3                         # the stated supply noise, a larger gain
+    assert bm.budget(b2)["ber1e12_timing_margin_ui"] < base
     big_step = bm.Assumptions(gains=CdrGains(kp_lsb=3 * 4096))
     assert bm.budget(b, big_step)["ber1e12_timing_margin_ui"] < base
 
@@ -91,3 +98,61 @@ def test_bad_assumptions_fail_clearly():
         bm.budget(b, bm.Assumptions(rj_rms_s=-1e-12))
     with pytest.raises(ValueError, match="ber"):
         bm.budget(b, dataclasses.replace(bm.Assumptions(), ber=0.0))
+
+
+def measured_example():
+    """The example record with every measured budget key (made-up values of the measured kinds)."""
+    b = json.loads(EXAMPLE.read_text())
+    b["front_end"]["fit_peak_v"] = 2e-3
+    b["front_end"]["tail_v"] = [0.0] * 125 * 20
+    b["ring"]["jitter"] = {"kappa2_s": 1e-16, "sigma_period_s": 1.6e-13, "period_s": 250e-12, "noise_a2_per_hz": 4e-23}
+    b["pll_step"].update({"vctl_ripple_vpp": 6e-3, "vctl_ripple_hz": 2e9, "vctl_ripple_vs_pp": 6e-13})
+    return b
+
+
+def test_measured_terms_replace_the_assumptions():
+    """Guards the measured budget: with every measured key the budget takes none of the
+    assumptions but the trim residual, the CTLE's nonlinearity is a deterministic term equal to
+    front_end.fit_peak_v (bounded, not the fit's rms times Q: the review's find), sigma_v is the
+    front end's noise alone, and every term names its source; without them require_measured
+    refuses the record, naming the missing keys."""
+    b = measured_example()
+    res = bm.budget(b, require_measured=True)
+    assert res["assumed"] == ["trim residual"]
+    assert res["terms"]["CTLE nonlinearity (the fit's largest residual)"][:2] == (2e-3, "deterministic")
+    assert res["sigma_v"] == b["front_end"]["noise_vrms"]
+    assert all(source for _, _, source in res["terms"].values())
+    assert "bench model" in bm.format_table(res)
+    with pytest.raises(ValueError, match="ring.jitter"):
+        bm.budget(json.loads(EXAMPLE.read_text()), require_measured=True)
+
+
+def test_ring_jitter_integral():
+    """Guards [B4], the ring term: sigma_ring^2 = 2 kappa^2 integral |y/d|^2 df, so sigma_ring is
+    linear in kappa and, far above the PLL's band, |y/d| = 1 / (2 pi f) (the free ring)."""
+    b = measured_example()
+    one = bm.ring_jitter_rms_s(b)
+    b["ring"]["jitter"]["kappa2_s"] *= 4
+    assert bm.ring_jitter_rms_s(b) == pytest.approx(2 * one, rel=1e-9, abs=0)
+    g2 = bm.disturbance_gain2(b, [20e9])[0]
+    assert g2 == pytest.approx(1 / (2 * math.pi * 20e9) ** 2, rel=1e-2, abs=0)
+
+
+def test_supply_network_gain():
+    """Guards the supply path of the noisy lane's stated noise (benches/parts/lane_noise.py): the
+    network passes DC whole (|H(0)| = 1) and peaks near its LC resonance 1 / (2 pi sqrt(L C))."""
+    from lane_noise import C_DIE_F, L_PKG_H
+    assert bm.supply_network_gain(1e3) == pytest.approx(1.0, abs=1e-6)
+    f_res = 1 / (2 * math.pi * math.sqrt(L_PKG_H * C_DIE_F))
+    assert bm.supply_network_gain(f_res) > 1.5 > bm.supply_network_gain(20 * f_res)
+
+
+def test_eyes_with_the_tail():
+    """Guards [B1]'s 40 UI pulse: a tail of constant t past the record's window adds 3 |t| per
+    UI of interferer to each bound, so a linear eye closes by 6 |t| for each tail UI."""
+    b = blocks_with_taps({0: 0.1})
+    p = bm.Pulse(b)
+    base = bm.eyes_v(p, [600e-12])[:, 0]
+    tail = [0.5e-3] * (5 * 125)                                # 5 UI of 0.5 mV
+    closed = bm.eyes_v(p, [600e-12], tail)[:, 0]
+    assert base - closed == pytest.approx([6 * 5 * 0.5e-3] * 3, abs=0.2e-3)

@@ -401,13 +401,18 @@ def test_jitter_tolerance_with_random_jitter(blocks):
 
 
 def test_jitter_tolerance_monotone_in_the_window(blocks):
-    """Guards the window criterion (the budget's timing window as a separate figure): a narrower
-    window cannot tolerate more."""
+    """Guards the window criterion (the tolerance at the budget's 1e-12, the stretch row's figure):
+    a narrower window cannot tolerate more, and the runs draw the budget's random jitter and noise
+    as the error-free runs do (the loop dithers as it would), the window judging the instants
+    without the drawn jitter, which the window's Q sigma_t holds."""
+    from model.budget import budget
     kwargs = dict(ppms=(100.0,), seeds=(7,), criterion="window", points=4, steps=3, periods=2)
     wide = cdr.jitter_tolerance(blocks, window_s=(-25e-12, 25e-12), **kwargs)
     narrow = cdr.jitter_tolerance(blocks, window_s=(-12e-12, 12e-12), **kwargs)
     assert 0 < narrow["least"] < wide["least"]
-    assert wide["window_s"] == (-25e-12, 25e-12) and wide["rj_rms_s"] == 0.0
+    b = budget(blocks)
+    assert wide["window_s"] == (-25e-12, 25e-12) and wide["rj_rms_s"] == b["sigma_t_s"]
+    assert wide["noise_vrms"] == b["sigma_v"]
 
 
 def test_bad_gains_fail_clearly():

@@ -11,6 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "parts"))
+sys.path.insert(0, str(ROOT / "tests"))
 import tx_pam4  # noqa: E402
 from model import report  # noqa: E402
 from model.pulse import Pulse, lock_time_s  # noqa: E402
@@ -27,10 +28,11 @@ def blocks():
 def test_figures_on_the_example(blocks):
     """Guards figures(): every key the benches read, finite, and the example's CDR meets the
     binding jitter-transfer rows (1-10 MHz, at most 1 dB) with the proposed gains."""
-    figs = report.figures(blocks, jtran_count=10, ppms=(0.0,))          # 0 ppm: the widest loop
-    for key in ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "ber1e12_voltage_margin_mv",
-                "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",
-                "jtol_500khz_window_uipp", "timing_window_low_ps", "timing_window_high_ps"):
+    from test_model_budget import measured_example
+    with pytest.raises(ValueError, match="measured"):
+        report.figures(blocks, jtran_count=10, ppms=(0.0,))             # bench model's: measured terms only
+    figs = report.figures(measured_example(), jtran_count=10, ppms=(0.0,))   # 0 ppm: the widest loop
+    for key in report.BENCH_FIGURES:
         assert isinstance(figs[key], float) and math.isfinite(figs[key]), key
     assert 1.0 <= figs["jtran_bandwidth_mhz"] <= 10.0
     assert figs["jtran_peaking_db"] <= 1.0

@@ -37,6 +37,9 @@ Figures (each code's from its own deck):
                         [S]), the differential offset at the slicer inputs, the rms residual (what
                         the cubic leaves of the path's nonlinearity and what 1 ps sampling of a
                         variable-step run leaves)
+  tail_v, fit_peak_v    the budget's terms (budget_figures): the cursors of a TAIL_UI linear fit past
+                        the record's window, and the largest residual of the waveform less the
+                        Wiener model and that tail (a bounded term, not a Gaussian one)
   cm_v                  mean of (sp + sn) / 2 over the run at the default code
   noise_vrms            sqrt of the integral of the output noise density squared (default code:
                         the record's one noise figure serves every code)
@@ -75,6 +78,7 @@ T_TAIL_S = 1.5e-9            # run past the last symbol's launch
 DT_S = 1e-12
 T_STEP_S = 1e-12             # largest transient step (the kit needs 1 ps or less)
 PRE_UI, PULSE_UI = 3, 20     # pulse window: from PRE_UI before the peak, PULSE_UI long
+TAIL_UI = 40                 # the budget's pulse (budget_figures): the same fit over 40 UI
 FIRST_FIT_UI = 24            # first fit, from the launch, to find the peak
 N_SLICERS = 8
 CM_NOMINAL_V = 0.50          # the slicer's input common mode for its capacitance (ctle: 0.45-0.55 V)
@@ -196,6 +200,32 @@ def wiener_figures(t_s, v_diff, levels):
             "held_fraction": held, "passes": passes, "linear_rms_v": linear_rms_v}
 
 
+def budget_figures(t_s, v_diff, levels, fit):
+    """The budget's two pulse terms of a received waveform (model/budget.py [B1]), beside the record's
+    Wiener fit `fit` (wiener_figures): tail_v, the cursors past the record's PULSE_UI window, from a
+    linear fit (wave.fit_pulse) of the same waveform over TAIL_UI from the same t0_s (the samples
+    after its first PULSE_UI UI); fit_peak_v, the largest |residual| on the Wiener fit's grid of the
+    waveform less the record's model and that tail, dc_v + g(x) + tail (g the cubic of model/pulse.py
+    [S], held beyond its turning point): what neither the cubic nor the longer pulse holds, the
+    CTLE's nonlinearity beyond the cubic among it, a bounded term."""
+    launch = launch_mid_s(levels.size)
+    per_ui = int(round(common.UI_S / DT_S))
+    n_record = len(fit["pulse_v"])
+    try:
+        long_v, _, _ = wave.fit_pulse(t_s, v_diff, launch, levels, fit["t0_s"], DT_S, TAIL_UI * per_ui)
+    except ValueError as error:
+        raise spice_run.BenchError(f"the budget's {TAIL_UI} UI pulse fit: {error}") from None
+    tail_v = np.asarray(long_v[n_record:], float)
+    grid = np.arange(launch[0] + fit["t0_s"], launch[-1] + fit["t0_s"] + DT_S / 2, DT_S)
+    x = wave.superpose(grid, launch, levels, fit["t0_s"], DT_S, fit["pulse_v"])
+    c = fit["compress_per_v2"]
+    if c < 0:
+        x = np.clip(x, -1 / np.sqrt(-3 * c), 1 / np.sqrt(-3 * c))
+    model_v = fit["dc_v"] + x + c * x ** 3 + wave.superpose(grid, launch, levels, fit["t0_s"] + n_record * DT_S, DT_S, tail_v)
+    residual = wave.sample(t_s, v_diff, grid) - model_v
+    return {"tail_v": [float(v) for v in tail_v], "fit_peak_v": float(np.max(np.abs(residual)))}
+
+
 def _children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -260,6 +290,7 @@ def measure_front_end(run, cm_v=CM_NOMINAL_V, channel="bench"):
             raise spice_run.BenchError(f"front_end: the fitted pulse at boost code {code} holds a non-finite sample")
         boosts.append({"boost_code": code, "t0_s": fit["t0_s"], "pulse_v": [float(x) for x in fit["pulse_v"]],
                        "dc_v": fit["dc_v"], "fit_rms_v": fit["fit_rms_v"], "compress_per_v2": fit["compress_per_v2"]})
+        boosts[-1].update(budget_figures(data["time"], data["v(sp)"] - data["v(sn)"], levels, fit))
         fits[code] = {key: fit[key] for key in ("held_fraction", "passes", "linear_rms_v")}
         common.finite({key: value for key, value in boosts[-1].items() if key != "pulse_v"}, f"front_end.boosts[{code}]")
     default = boosts[common.BOOST_DEFAULT_CODE]
@@ -268,8 +299,10 @@ def measure_front_end(run, cm_v=CM_NOMINAL_V, channel="bench"):
     noise_vrms, _ = noise_run(run, c_load)
     record = {"dt_s": DT_S, "t0_s": default["t0_s"], "pulse_v": default["pulse_v"], "dc_v": default["dc_v"], "cm_v": cm,
               "noise_vrms": noise_vrms, "fit_rms_v": default["fit_rms_v"], "boost_code": common.BOOST_DEFAULT_CODE,
-              "compress_per_v2": default["compress_per_v2"], "channel": channel, "boosts": boosts}
-    common.finite({key: value for key, value in record.items() if key not in ("pulse_v", "boosts", "channel")}, "front_end")
+              "compress_per_v2": default["compress_per_v2"], "channel": channel, "boosts": boosts,
+              "tail_v": default["tail_v"], "fit_peak_v": default["fit_peak_v"]}
+    common.finite({key: value for key, value in record.items() if key not in ("pulse_v", "boosts", "channel", "tail_v")},
+                  "front_end")
     # what the record rests on, for the log (not part of the interface)
     measure_front_end.detail = {"slicer_cin_low_f": parts["low"], "slicer_cin_high_f": parts["high"],
                                 "c_load_per_side_f": c_load, "symbols": int(levels.size), "seed": SEED,

@@ -5,7 +5,8 @@ run.folder/blocks.json (exactly the keys of docs/model-interface.md) and
 run.folder/blocks_detail.json (what each record rests on: lock band and vctl, thresholds a code,
 fit errors, the CPU seconds of each part; not read by the model).
 
-Order (one ngspice at a time, so that each part's CPU is its own): ring, front_end, slicer (at
+Order (one ngspice at a time, so that each part's CPU is its own): ring, ring_jitter (at the ring's
+lock band and vctl; with the PLL step, bench model's: ring.jitter, the budget's ring term), front_end, slicer (at
 the front end's common mode), loop_filter, rotator (at the ring's lock vctl), pll_step (at the
 ring's lock band and vctl, the lock point from the rotator at pll_step.CODE).
 measure_blocks(run, pll_step_response=False) leaves the last one out (bench lane: no lane row
@@ -42,6 +43,7 @@ import drift  # noqa: E402
 import front_end  # noqa: E402
 import loop_filter  # noqa: E402
 import pll_step  # noqa: E402
+import ring_jitter  # noqa: E402
 import ring_osc  # noqa: E402
 import rotator  # noqa: E402
 import slicer  # noqa: E402
@@ -60,11 +62,15 @@ def _to_stderr(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_step_response=True, drift_corners=False):
+def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_step_response=True, drift_corners=False,
+                   ring_jitter_run=None):
     """blocks.json of this run (its corner, header and netlist) in run.folder; returns the dict.
     say: where the progress lines go (stderr by default: a command bench's stdout carries its
     'name = number' figures only). pll_step_response False: no PLL step run, and the record
-    says so ("omitted": ["pll_step"]). drift_corners: the "drift" record too (drift.py)."""
+    says so ("omitted": ["pll_step"]). drift_corners: the "drift" record too (drift.py).
+    ring_jitter_run: the ring's random jitter at the lock point (ring_jitter.py, ring.jitter, a
+    budget term); None: with the PLL step (bench model's record holds both, bench lane's neither:
+    no lane row reads the budget)."""
     records, detail, cpu = {}, {}, {}
     wall_start = time.time()
 
@@ -77,6 +83,10 @@ def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_s
 
     part("ring", lambda: ring_osc.measure_ring(run), ring_osc.measure_ring)
     lock = detail["ring"]
+    if pll_step_response if ring_jitter_run is None else ring_jitter_run:
+        part("ring_jitter", lambda: ring_jitter.measure_ring_jitter(run, lock["lock_band"], lock["lock_vctl_v"],
+                                                                    1 / lock["lock_f_hz"]), ring_jitter.measure_ring_jitter)
+        records["ring"]["jitter"] = records.pop("ring_jitter")
     part("front_end", lambda: front_end.measure_front_end(run), front_end.measure_front_end)
     part("slicer", lambda: slicer.measure_slicer(run, records["front_end"]["cm_v"]), slicer.measure_slicer)
     part("loop_filter", lambda: loop_filter.measure_loop_filter(run), loop_filter.measure_loop_filter)

@@ -80,6 +80,7 @@ TAIL_POINTS_MIN = 3           # at least this many points after the overshoot's 
 TAIL_POINTS = 4               # the tail fit's points: the run's last ones, after the overshoot's extreme
 SETTLE_BAND_S = 1e-12
 LOCKED_PERIODS = 4
+RIPPLE_DT_S = 1e-12          # vctl resampled this finely for its ripple (the run's largest step is 2 ps)
 T_STEP_S = 2e-12              # 3 ps moved the first 16 periods by up to 1.2 ps against 2 ps (build/dev/h6/pll_long_*)
 REF_EDGE_S = 25e-12           # benches/parts/refclk.py
 RING_PART = ["Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xdiv1", "Xdiv2"]
@@ -209,6 +210,39 @@ def tail_settle(t_s, err_s, band_s=SETTLE_BAND_S):
     return float((offset - np.log(band_s)) * tau), float(tau), start
 
 
+def _less_running_mean(x, n):
+    """x less its running mean over n samples (one ripple period: the mean holds the slow part and
+    none of the ripple), on the samples where the whole window lies inside x."""
+    mean = np.convolve(x, np.ones(n) / n, mode="valid")
+    return x[n // 2:n // 2 + mean.size] - mean
+
+
+def vctl_ripple(t_s, vctl_v, window_s, dt_s=RIPPLE_DT_S):
+    """The loop's ripple on vctl over the run's last window_s (the budget's vctl ripple, model/budget.py
+    [B3]): vctl resampled every dt_s; vctl_ripple_hz the frequency of its largest spectral line (a
+    Hann window, the straight line through the window taken off first); the ripple, vctl less its
+    running mean over one period of that line (the loop's slow settling); vctl_ripple_vpp its
+    peak-to-peak, and vctl_ripple_vs_pp the peak-to-peak of its running integral (V s) less that
+    integral's own running mean: the ring integrates its frequency's ripple, so the phase ripple is
+    Kvco / f_ring times it (s)."""
+    t_s, vctl_v = np.asarray(t_s, float), np.asarray(vctl_v, float)
+    grid = np.arange(t_s[-1] - window_s, t_s[-1], dt_s)
+    if grid.size < 16 or grid[0] < t_s[0]:
+        raise spice_run.BenchError(f"pll_step: the run is shorter than the ripple window of {window_s * 1e9:g} ns")
+    v = wave.sample(t_s, vctl_v, grid)
+    line = v - np.polyval(np.polyfit(grid - grid[0], v, 1), grid - grid[0])
+    spectrum = np.abs(np.fft.rfft(line * np.hanning(v.size)))
+    f_hz = float(np.fft.rfftfreq(v.size, dt_s)[1 + np.argmax(spectrum[1:])])
+    n = int(round(1 / (f_hz * dt_s)))
+    if 3 * n > v.size:
+        raise spice_run.BenchError(f"pll_step: the ripple window holds fewer than three periods of {f_hz / 1e9:.3g} GHz")
+    ripple = _less_running_mean(v, n)
+    integral = np.concatenate([[0.0], np.cumsum((ripple[1:] + ripple[:-1]) / 2) * dt_s])
+    integral = _less_running_mean(integral, n)
+    return {"vctl_ripple_vpp": float(ripple.max() - ripple.min()), "vctl_ripple_hz": f_hz,
+            "vctl_ripple_vs_pp": float(integral.max() - integral.min())}
+
+
 def measure_pll_step(run, band, vctl_v, rotator_record, rotator_detail, code=CODE, periods=STEP_PERIODS, t_step_s=T_STEP_S):
     """The pll_step record (docs/model-interface.md) of this run's netlist."""
     if code not in rotator_record["codes"]:
@@ -246,6 +280,7 @@ def measure_pll_step(run, band, vctl_v, rotator_record, rotator_detail, code=COD
         measure_pll_step.detail.update({"tail_tau_s": tau, "tail_fit_from_period": first})
     record = {"step_s": step, "t_s": [float(x) for x in t_s], "phase_error_s": [float(x) for x in err_s],
               "overshoot_s": overshoot, "settle_s": settle}
+    record.update(vctl_ripple(data["time"], data["v(vctl)"], LOCKED_PERIODS * t_ref))
     common.finite({k: v for k, v in record.items() if not isinstance(v, list)}, "pll_step")
     return record
 
