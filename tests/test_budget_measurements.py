@@ -31,7 +31,8 @@ def test_vctl_ripple_of_a_sine_on_a_ramp():
 
 
 def test_ring_jitter_deck_is_seeded_and_sized():
-    """Guards ring_jitter's transient: a fixed seed (.options seed; trnoise cannot be seeded), one
+    """Guards ring_jitter's transient: a fixed seed (setseed in .control: trnoise cannot be seeded,
+    and a deck's .options seed loses to the corner header's .option seed=1, found on this bench), one
     Gaussian trrandom source on each of the four taps, of the rms asked; the quiet form has none."""
     class Run:
         vdd = 0.7
@@ -43,10 +44,10 @@ def test_ring_jitter_deck_is_seeded_and_sized():
         quiet = ring_jitter.tran_deck(Run(), 9, 0.34, 0.0, 10e-9, "rj_tran", False)
     finally:
         ring_jitter.common.bias_point = original
-    assert f".options seed={ring_jitter.SEED}" in deck
+    assert f"setseed {ring_jitter.SEED}" in deck and ".options seed" not in deck
     sources = [line for line in deck.split("\n") if "trrandom(2 " in line]
     assert len(sources) == 4 and all("2.500000e-06" in line for line in sources)
-    assert "trrandom" not in quiet and ".options seed" not in quiet
+    assert "trrandom" not in quiet and "setseed" not in quiet
 
 
 def test_budget_figures_of_a_linear_path():

@@ -33,7 +33,8 @@ def _fake(monkeypatch, fail=None):
             return record
         return function
     monkeypatch.setattr(measure_all.ring_osc, "measure_ring", make("ring", {k: 1.0 for k in INTERFACE["ring"]},
-                                                                    {"lock_band": 9, "lock_vctl_v": 0.34}))
+                                                                    {"lock_band": 9, "lock_vctl_v": 0.34, "lock_f_hz": 4e9}))
+    monkeypatch.setattr(measure_all.ring_jitter, "measure_ring_jitter", make("ring_jitter", {"kappa2_s": 1e-16}, {}))
     monkeypatch.setattr(measure_all.front_end, "measure_front_end", make("front_end", {k: 1.0 for k in INTERFACE["front_end"]}, {}))
     monkeypatch.setattr(measure_all.slicer, "measure_slicer", make("slicer", {k: 1.0 for k in INTERFACE["slicer"]}, {}))
     monkeypatch.setattr(measure_all.loop_filter, "measure_loop_filter", make("loop_filter", {k: 1.0 for k in INTERFACE["loop_filter"]}, {}))
@@ -49,7 +50,8 @@ def test_blocks_json_has_the_interface_keys(tmp_path, monkeypatch):
     blocks = json.loads((tmp_path / "blocks.json").read_text())
     assert set(blocks) == {"corner", "vdd_v", "temp_c", "cwire_f", "ui_s", *INTERFACE}
     for name, keys in INTERFACE.items():
-        assert set(blocks[name]) == keys, name
+        assert set(blocks[name]) == keys | ({"jitter"} if name == "ring" else set()), name
+    assert blocks["ring"]["jitter"] == {"kappa2_s": 1e-16}        # bench model's: the budget's ring term
     assert blocks["corner"] == "tt" and blocks["ui_s"] == 125e-12
     assert "cpu_s" in json.loads((tmp_path / "blocks_detail.json").read_text())
 
@@ -63,14 +65,20 @@ def test_a_failed_measurement_fails_the_composer(tmp_path, monkeypatch):
     assert not (tmp_path / "blocks.json").exists()
 
 
+def _fail_ring_jitter(*args, **kwargs):
+    raise spice_run.BenchError("ring_jitter: a made-up failure")
+
+
 def test_bench_lanes_blocks_run_no_pll_step(tmp_path, monkeypatch):
     """Issue 14, part 2: measure_blocks(pll_step_response=False) never starts the PLL step (a
     made-up failure there would surface) and writes a record that says it left it out."""
     _fake(monkeypatch, fail="pll_step")
+    monkeypatch.setattr(measure_all.ring_jitter, "measure_ring_jitter", _fail_ring_jitter)
     run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
     measure_all.measure_blocks(run, say=lambda text: None, pll_step_response=False)
     blocks = json.loads((tmp_path / "blocks.json").read_text())
     assert "pll_step" not in blocks and blocks["omitted"] == ["pll_step"]
+    assert "jitter" not in blocks["ring"]                          # bench lane: no budget, no ring jitter run
     assert set(blocks) == {"corner", "vdd_v", "temp_c", "cwire_f", "ui_s", "omitted", *INTERFACE} - {"pll_step"}
     assert "pll_step" not in json.loads((tmp_path / "blocks_detail.json").read_text())["cpu_s"]
 

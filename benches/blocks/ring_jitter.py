@@ -18,7 +18,9 @@ and vdd held by the bench, as in every ring measurement). Two decks (in run.fold
              `.options sparse`: KLU breaks .noise (tool notes).
   rj_tran    a transient of the ring (uic, common.ring_start, as the ring bench starts it) with a
              seeded Gaussian current source on each of the four taps (ngspice trrandom type 2,
-             a new value every TS_S, seed SEED by `.options seed`; trnoise cannot be seeded):
+             a new value every TS_S, seed SEED by `setseed` in .control before the run: trnoise
+             cannot be seeded, and a deck's `.options seed` loses to the corner header's own
+             `.option seed=1`, the first one read):
              independent sources of S_i each (every tap's own devices, the four taps alike), each of
              rms sqrt(S_i / (2 TS_S)) (a value held for TS_S has a one-sided density 2 sigma^2 TS_S
              below 1 / TS_S), scaled in amplitude by NOISE_SCALE so that the noise's jitter stands
@@ -59,7 +61,7 @@ NOISE_POINTS = 25                 # .noise points, evenly spread over the band
 TS_S = 6e-12                      # a trrandom value held this long (white to 1 / (2 TS_S) = 83 GHz, 20 times f_ring)
 T_STEP_S = 2e-12                  # largest step (the ring bench's own at the fast bands)
 NOISE_SCALE = 2.0                 # amplitude scale of the noise sources (the figure divided by it)
-SEED = 2201                       # the transient's fixed seed (.options seed)
+SEED = 2201                       # the transient's fixed seed (setseed)
 SETTLE_PERIODS = 6                # periods of r0 skipped after the start
 PERIODS = 64                      # periods measured in rj_tran (sigma_T to about 9 %: 1 / sqrt(2 N))
 T_START_S = 0.3e-9                # the ring's start from common.ring_start
@@ -100,7 +102,6 @@ def tran_deck(run, band, vctl_v, sigma_a, periods_s, name, noisy):
     sources = "\n".join(f"Inoise_{tap} 0 {tap} dc 0 trrandom(2 {TS_S:.3e} 0 {sigma_a:.6e} 0)" for tap in TAPS) \
         if noisy else "* no noise sources (the transient's own timing error)"
     return f"""
-{f".options seed={SEED}" if noisy else ""}
 {_ring_lines(band, vctl_v, run.vdd)}
 {sources}
 * the start (uic): the taps set apart, each clk_buf input x at its tap, the bias block's nodes at
@@ -108,6 +109,7 @@ def tran_deck(run, band, vctl_v, sigma_a, periods_s, name, noisy):
 {common.ring_start(run.vdd)}
 {common.bias_ic(common.bias_point(run))}
 .control
+{f"setseed {SEED}" if noisy else "* no seed: no random source"}
 save v({TAPS[0]})
 tran 1p {t_stop:.6e} 0 {T_STEP_S:.1e} uic
 set wr_singlescale

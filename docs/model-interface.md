@@ -37,6 +37,11 @@ raises `ValueError` on such a record.
     "noise_vrms": ...,                # integrated output noise of rx_term + ctle (.noise), at
                                       #   the default boost code (it serves every code)
     "fit_rms_v": ...,                 # rms residual of the fit (what the cubic leaves)
+    "fit_peak_v": ...,                # optional (the budget's; bench model and bench lane write
+                                      #   it): the largest residual of the run less the Wiener
+                                      #   model and the tail below, a bounded term of the budget
+    "tail_v": [...],                  # optional (the budget's): the pulse's samples past pulse_v's
+                                      #   end (every dt_s), from a 40 UI linear fit of the same run
     "boost_code": 2,                  # optional (issue 15): the CTLE's boost code (0..3, bst0
                                       #   bst1 of circuits/ctle.sp) of the pulse above
                                       #   (common.BOOST_DEFAULT_CODE)
@@ -47,7 +52,8 @@ raises `ValueError` on such a record.
                                       #   ch10db (benches/parts/channel_family.py)
     "boosts": [                       # optional: the pulse at every boost code on that channel,
       { "boost_code": 0, "t0_s": ..., "pulse_v": [...], "dc_v": ..., "fit_rms_v": ...,
-        "compress_per_v2": ... },     #   one a code, each code once (the top level's among
+        "compress_per_v2": ..., "fit_peak_v": ..., "tail_v": [...] },
+                                      #   one a code, each code once (the top level's among
       ...                             #   them), each pulse as long as the top level's; dt_s,
     ]                                 #   cm_v and noise_vrms are the top level's
   },
@@ -64,7 +70,12 @@ raises `ValueError` on such a record.
     "vctl_range_v": [0.15, 0.55],
     "df_dvdd_hz_per_v": ...,          # at the lock point, supply sensitivity (ring_osc.supply_sensitivity:
                                       # vdd +-5 %, as bench ring's supply_sensitivity_ghz_per_v)
-    "df_dtemp_hz_per_c": ...          # at the lock point, from runs at 0 and 105 C
+    "df_dtemp_hz_per_c": ...,         # at the lock point, from runs at 0 and 105 C
+    "jitter": {                       # optional; bench model only (benches/blocks/ring_jitter.py):
+      "kappa2_s": ...,                #   the ring's random walk at the lock point, variance per s
+      "sigma_period_s": ...,          #   its period jitter (rms), period_s its period there,
+      "period_s": ..., "noise_a2_per_hz": ...   # and the referred noise density that sized it
+    }
   },
   "rotator": {                        # benches/blocks/rotator.py
     "codes": [...],                   # the codes measured (at least every 32nd)
@@ -78,7 +89,11 @@ raises `ValueError` on such a record.
   "pll_step": {                       # benches/blocks/pll_step.py: closed PLL in transistors
     "step_s": ...,                    #   phase step applied (start off the lock point)
     "t_s": [...], "phase_error_s": [...],   # c0 against its lock point, per reference period
-    "overshoot_s": ..., "settle_s": ...     #   settled within 1 ps after settle_s
+    "overshoot_s": ..., "settle_s": ...,    #   settled within 1 ps after settle_s
+    "vctl_ripple_vpp": ..., "vctl_ripple_hz": ..., "vctl_ripple_vs_pp": ...
+                                      #   optional (the budget's): vctl's ripple over the run's
+                                      #   last 4 ns, its largest line, and the peak-to-peak of its
+                                      #   running integral (pll_step.vctl_ripple)
   },
   "drift": {                          # optional; bench model only (benches/blocks/drift.py)
     "box_vdd_v": [0.665, 0.735],      # the operating box (datasheet, Operating conditions)
