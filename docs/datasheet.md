@@ -554,11 +554,19 @@ Built at each corner from the blocks that the same bench run measured (benches/b
 - pulse.py: the front end's pulse response for one unit level, fitted by least squares on a
   PRBS7 run of the transistor front end; peak-distortion analysis of the three eyes; the eye on
   a given symbol sequence by superposition, v(t) = dc + sum_n a_n p(t - n UI).
-- budget.py: voltage (half the peak-distortion inner eye, less the trimmed offset and the DAC's
-  resolution, against the noise of a `.noise` run and the pulse fit's residual) and timing (the
-  open span, less rotator INL and DNL, CDR dither, vctl ripple times Kvco, against an assumed
-  random jitter and the ring's measured supply sensitivity times an assumed supply noise), each
-  margin at 1e-12 an estimate by the Q-function with those assumptions printed.
+- budget.py: voltage (each eye's own half height by peak distortion with the CTLE's cubic and the
+  pulse to 40 UI, less the trimmed offset, the DAC's resolution and the CTLE's nonlinearity as a
+  bounded term, the Wiener fit's largest residual; against the front end's noise of a `.noise`
+  run) and timing (the span where the worst eye opens by 2 (deterministic + Q sigma_v), less
+  rotator INL and DNL, CDR dither, the transistor PLL's measured vctl ripple integrated by the
+  ring, and the ripple tone of the noisy lane's stated supply; against the ring's random jitter,
+  measured by a seeded transient of the ring at its lock point whose noise sources a `.noise` of
+  the same deck sizes (benches/blocks/ring_jitter.py), through the PLL's response to a ring
+  frequency disturbance, and the noisy lane's stated supply noise, benches/parts/lane_noise.py,
+  through the package network, the ring's measured supply sensitivity and the same response).
+  Every term names its bench and deck (the run folder's budget.md, model/report.py
+  budget_<term> figures); the trim residual (0.5 mV) is the one assumption left. Each margin at
+  1e-12 is an estimate by the Q-function.
 - cdr.py: the ring (each band's frequency over vctl the monotone cubic through its measured
   table points, PCHIP, as bench ring draws it; straight lines between the 50 mV points read the
   concave curve low and left the training's vctl 1.4 mV above the transistors' lock at tt,
@@ -575,17 +583,16 @@ Built at each corner from the blocks that the same bench run measured (benches/b
   at -100, 0 and +100 ppm; the bandwidth bisected, the peaking found by a golden-section search
   (8 runs) about the largest grid gain (on a grid alone it read 0.50 dB where the search finds
   0.77 dB at tt: design run build/dev/model_tt_1 of 2026-12-20 on the tt blocks).
-- Jitter tolerance at 500 kHz: the largest sinusoidal jitter with no wrong decision in 64,000
-  symbols (4 jitter periods after 2,000 words of settling), with the budget's random jitter
-  sigma_t (ring random jitter and supply noise into phase, 1.98 / 2.62 / 2.00 ps rms at tt /
-  ss / ff) drawn at every data and edge sampling instant and its sigma_v on every sample, at
-  seeds 7-11 and the three offsets: `jtol_500khz_uipp` is the least over the seeds of each
-  seed's least over the offsets, `jtol_500khz_median_uipp` the median. It is an error-free run
-  of 64,000 symbols (an error rate near 1e-5 at most), not a 1e-12 figure; the trimmed offset,
-  the DAC's resolution and the vctl ripple are not in it. The 1e-12 view is
-  `jtol_500khz_window_uipp`: no jitter drawn, every sampling instant inside the budget's timing
-  window (`timing_window_low_ps`, `timing_window_high_ps`: the open span less rotator INL and
-  DNL, vctl ripple and 7.03 sigma_t), seed 7.
+- Jitter tolerance at 500 kHz, at the budget's 1e-12 (`jtol_500khz_uipp`, the stretch row's
+  figure): the largest sinusoidal jitter for which no sampling instant (the drawn random jitter
+  left out) leaves the budget's timing window (`timing_window_low_ps`, `timing_window_high_ps`:
+  the open span less rotator INL and DNL, the vctl and supply ripple and 7.03 sigma_t) and no
+  symbol is wrong, in runs of 64,000 symbols (4 jitter periods after 2,000 words of settling)
+  that draw the budget's random jitter sigma_t at every data and edge sampling instant and its
+  sigma_v on every sample, at seeds 7-11 and the three offsets: the least over the seeds of each
+  seed's least over the offsets (`jtol_500khz_median_uipp` the median). Beside it, as a check,
+  `jtol_500khz_errorfree_uipp` (and its median): the same runs judged by no wrong decision in
+  the 64,000 symbols alone, an error rate near 1e-5 at most.
 - plant.py: what the logic trains on: each 2 GHz cycle the sixteen decisions from the model's
   waveform at the sampling instants that phase_code gives through the PLL, with each slicer's
   offset and the front end's noise; the ring from band, vctl, supply and temperature; with bench

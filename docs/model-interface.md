@@ -240,9 +240,15 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
   ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui, jtol_500khz_uipp, the budget rows, ...),
   `compare_with_lane(blocks, symbols_sent, compared, t_sample_s, thresholds_v, lane_eye_height_v,
   lane_margin_v)` for the model-against-transistor rows; `python -m model.report BLOCKS.json`.
-- `cdr.py`: the PLL (`pll_bandwidth`, `pll_step_check`), the rotator's law, `CdrGains` and the
-  bit-true `CdrLogic` stand-in of the logic's CDR, `jitter_transfer`, `jitter_tolerance`.
-- `budget.py`: `budget(blocks, Assumptions())`, the rows and the two margins at 1e-12.
+- `loop.py`: what the budget and the CDR's time domain share: the ring's curve and the lock
+  point (`lock_point`), the PLL (`pll_matrices`, `pll_bandwidth`, `pll_step_check`), the
+  rotator's law and linearity, `CdrGains` read from the RTL. The model reads top-down: pulse ->
+  loop -> budget -> cdr -> report, no module importing one after it (tests/test_model_layers.py).
+- `budget.py`: `budget(blocks, Assumptions(), require_measured)`, the rows (each term with its
+  source) and the two margins at 1e-12; `timing_window_s`, the window of the tolerance at 1e-12.
+- `cdr.py`: the bit-true `CdrLogic` stand-in of the logic's CDR, `CdrVotes`, the time-domain runs,
+  `jitter_transfer`, `jitter_tolerance` (criterion "window", at 1e-12, and "errors", error-free);
+  it re-exports loop.py's names.
 
 ## The logic's CDR as the model takes it (`model/cdr.py`, CdrGains)
 
