@@ -118,7 +118,13 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("boost_code", ""), ("vote_bias", "")
                  ("drift_errors", ""), ("drift_margin_min_mv", "mV"), ("drift_margin_trained_mv", "mV"),
                   ("jtran_bandwidth_mhz", "MHz"),
                   ("jtran_peaking_db", "dB"), ("jtran_peak_mhz", "MHz"), ("jtol_500khz_uipp", "UIpp"),
-                  ("jtol_500khz_median_uipp", "UIpp"), ("jtol_500khz_window_uipp", "UIpp"),
+                  ("jtol_500khz_median_uipp", "UIpp"), ("jtol_500khz_errorfree_uipp", "UIpp"),
+                  ("jtol_500khz_errorfree_median_uipp", "UIpp"), ("budget_available_v_mv", "mV"),
+                  ("budget_available_t_ui", "UI"), ("budget_required_opening_mv", "mV"),
+                  ("budget_ctle_nonlinearity_mv", "mV"), ("budget_front_end_noise_mvrms", "mV rms"),
+                  ("budget_ring_jitter_psrms", "ps rms"), ("budget_supply_jitter_psrms", "ps rms"),
+                  ("budget_vctl_ripple_ps", "ps"), ("budget_supply_ripple_ps", "ps"), ("budget_rotator_inl_ps", "ps"),
+                  ("budget_cdr_dither_ps", "ps"),
                   ("timing_window_low_ps", "ps"), ("timing_window_high_ps", "ps"), ("ber1e12_voltage_margin_mv", "mV"),
                   ("ber1e12_timing_margin_ui", "UI"), ("model_figures_cpu_s", "CPU s"), ("model_cpu_s", "CPU s"),
                   ("load_average_1min", "")]
@@ -390,11 +396,14 @@ def budget_table():
     runs = sorted(path.parent.name for path in (RUN / "spec" / "model").glob("*/blocks.json"))
     if not runs:
         raise SystemExit("make_results: no spec/model/*/blocks.json in the signoff run")
-    found = {name: budget_mod.budget(load(RUN / "spec" / "model" / name / "blocks.json")) for name in runs}
+    found = {name: budget_mod.budget(load(RUN / "spec" / "model" / name / "blocks.json"), require_measured=True)
+             for name in runs}
     lines = ["The model's budget on the blocks that bench model measured in the same run "
-             "(model/budget.py; each margin an estimate with the noise and jitter assumed, as printed "
-             "in model/budget.py's Assumptions):", "",
-             "| part | item | " + " | ".join(runs) + " | unit | kind |", "|---|---|" + "---|" * len(runs) + "---|---|"]
+             "(model/budget.py, recomputed on spec/model/RUN/blocks.json; each margin an estimate; each term's source "
+             "the bench and deck that measured it in that run, as model/budget.py names it, the trim residual the one "
+             "assumption; bench model's own budget.md in each run folder holds the same table at the trained boost code):", "",
+             "| part | item | " + " | ".join(runs) + " | unit | kind | source (" + runs[0] + ") |",
+             "|---|---|" + "---|" * len(runs) + "---|---|---|"]
     for part in ("voltage", "timing"):
         first = found[runs[0]][f"{part}_rows"]
         for k, row in enumerate(first):
@@ -402,7 +411,7 @@ def budget_table():
             for name in runs:
                 rows = found[name][f"{part}_rows"]
                 cells.append(f"{rows[k][1]:.4g}" if k < len(rows) and rows[k][0] == row[0] else "")
-            lines.append(f"| {part} | {row[0]} | " + " | ".join(cells) + f" | {row[2]} | {row[3]} |")
+            lines.append(f"| {part} | {row[0]} | " + " | ".join(cells) + f" | {row[2]} | {row[3]} | {row[4]} |")
     return "\n".join(lines)
 
 
