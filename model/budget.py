@@ -118,8 +118,8 @@ def q_inverse(p):
 
 
 def disturbance_gain2(blocks, f_hz, kvco=None):
-    """|y/d(f)|^2 (s^2 per (s/s)^2... i.e. s^2): the PLL's phase error y for a ring frequency
-    disturbance d entering dy/dt, y/d = 1 / (s (1 + L)), from the state form [B4]."""
+    """|y/d(f)|^2 (s^2): the PLL's phase error y (s) for a ring frequency disturbance d (s per s)
+    entering dy/dt, y/d = 1 / (s (1 + L)), from the state form [B4]."""
     a, _, c = pll_matrices(blocks, kvco)
     f = np.atleast_1d(np.asarray(f_hz, float))
     bd = np.array([1.0, 0.0, 0.0])                 # d enters dy/dt directly (s per s)

@@ -17,17 +17,23 @@
      with an earlier sizing (the referred noise split over the four taps, band 13, design run
      build/dev/rj_tt2) 0.087 UI, jtol at 1e-12 0.974 UIpp, error-free 1.065 UIpp.
   3. The signoff sim runs build/dev/b_model_tt, b_model_ss, b_model_ff of 2026-12-22 (bench
-     model at this commit's parent): FIGURES_ATTEMPT_3.
-- Cause: the ring's own random jitter. Its period jitter is some 0.37-0.41 ps rms at tt (a
-  random walk of kappa^2 = 5.5-6.6e-16 s), and the PLL follows a ring frequency disturbance only
-  inside its few-MHz band, so the phase error it leaves is about 1.1 ps rms (sigma_ring^2 =
-  2 kappa^2 integral |y/d|^2 df): 7.03 times that is 7.5 ps, 0.06 UI, against the 0.028 UI that
-  the assumed 0.5 ps took. The vctl ripple (measured 5.6 mVpp at 2 GHz at tt against the assumed
-  9 mVpp) and the stated supply's terms (0.39 ps rms and 0.31 ps of ripple tone at tt) are small
-  beside it; the CDR's dither (0.0625 UI) and the rotator's INL (0.039 UI) are the largest
-  deterministic terms, as before. The voltage row stays met (32.0 mV at tt against 10): the
-  bounded 3.8 mV of the CTLE's residual in place of 7.03 times the fit's 1.4 mV rms gains more
-  than the 40 UI tail and the span's Q sigma_v take.
+     model at commit b484284, loads 5-20): ber1e12_timing_margin_ui 0.0830 / 0.0309 / 0.0954 UI,
+     jtol_500khz_uipp (at 1e-12) 0.969 / 0.886 / 0.971 UIpp, the error-free check beside it
+     1.046 / 1.059 / 1.070 UIpp, ber1e12_voltage_margin_mv 31.97 / 36.42 / 28.07 mV at tt / ss /
+     ff; every binding row of bench model met with the figures of the CI run of 2971c0b.
+- Cause: the ring's own random jitter. Its period jitter is 0.37 ps rms at tt and 0.47 ps at ss
+  (a random walk of kappa^2 = 5.5e-16 and 8.8e-16 s: bench model's ring_jitter decks in the runs
+  above), and the PLL follows a ring frequency disturbance only inside its few-MHz band, so the
+  phase error it leaves is 0.97 / 1.44 / 0.89 ps rms at tt / ss / ff (sigma_ring^2 = 2 kappa^2 integral
+  |y/d|^2 df): 7.03 times that is 6.8 and 10.2 ps, 0.055 and 0.081 UI, against the 0.028 UI that
+  the assumed 0.5 ps took. The vctl ripple (measured 5.6 / 4.8 mVpp at 2 GHz at tt / ss against
+  the assumed 9 mVpp: 0.40 / 0.23 ps into phase) and the stated supply's terms (0.39 / 0.27 ps
+  rms, 0.31 / 0.17 ps of ripple tone) are small beside it; the CDR's dither (0.0625 UI) and the
+  rotator's INL (0.039-0.041 UI) are the largest deterministic terms, as before, and the span
+  itself shrinks (0.250 / 0.222 UI at tt / ss against 0.282 / 0.257) where the eye must open by
+  2 (det_v + Q sigma_v) with the CTLE's bounded 3.8 / 4.1 mV residual in det_v. The voltage row
+  stays met (31.97 / 36.42 mV at tt / ss against 10): the bounded residual in place of 7.03
+  times the fit's 1.4 mV rms gains more than the 40 UI tail takes.
 - Fix: none in this change: the design is not tuned to pass (the rows are stretch rows). A
   design that fails three times is rethought, not tuned: the timing budget's room is set by the
   ring's noise against the PLL's bandwidth (sigma_ring^2 falls as 1 / f_bw for white frequency
