@@ -17,10 +17,10 @@ signoff/shortreach_pam4_rx.toml names as a bench's command under benches/, and
 benches/die_screen.py and benches/mismatch_lane.py, which run as scripts (a design run, and the
 seed lanes' side processes).
 
+It also guards the circle that model/budget.py and model/cdr.py once formed (cdr's budget
+figures imported budget, budget imported cdr's loop): what both use now lives in model/loop.py.
+
 Listed misses (they do not fail; each test says why):
-  - model/budget.py and model/cdr.py import each other (cdr's budget figures import budget,
-    budget imports cdr's loop): removed in model/ on another branch. The test is marked strict, so
-    it fails as soon as the circle is gone, and then its mark comes off.
   - tb/train.py imports tb/run_logic.py, the command of bench logic (its build of the logic's
     simulation, run_logic.build): the logic's bench, in tb/.
 Run as a script (`.venv/bin/python tests/test_import_graph.py`) it prints the graph's circles and
@@ -37,7 +37,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLAT_DIRS = ("benches", "benches/blocks", "benches/parts", "docs", "tb")
 PACKAGES = ("model",)
 EXTRA_SCRIPTS = ("benches/die_screen.py", "benches/mismatch_lane.py")
-MODEL_CIRCLE = frozenset({"model.budget", "model.cdr"})
 LOGIC_SCRIPT = "tb/run_logic.py"
 
 
@@ -146,18 +145,10 @@ def test_graph_reads_every_folder():
 
 
 def test_no_circle_among_the_projects_modules():
-    """No circle of imports among the project's modules (the listed model circle aside: see the
-    next test); the old circle lane -> mismatch_lane -> slicer_offset -> lane is one such."""
-    found = [part for part in circles(graph()) if part != MODEL_CIRCLE]
+    """No circle of imports among the project's modules; the old circles lane -> mismatch_lane ->
+    slicer_offset -> lane and model.budget <-> model.cdr were such."""
+    found = circles(graph())
     assert not found, f"import circles: {[sorted(part) for part in found]}"
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: model/budget.py and model/cdr.py import each other "
-                   "(cdr's budget figures import budget, budget imports cdr's loop); removed in model/ on another "
-                   "branch: when this passes, take the mark off")
-def test_model_budget_and_cdr_form_no_circle():
-    """The one circle left in model/: budget <-> cdr."""
-    assert MODEL_CIRCLE not in circles(graph())
 
 
 def test_no_module_imports_a_bench_script():
