@@ -4,7 +4,7 @@
 # Clocks (the blocks page, Logic): clk_2g 2 GHz from the first div2; word_clk = clk_2g / 4 made in
 # deser_1to4 by the flop wclk_q; word_clk_port, the same clock as it leaves at the port word_clk (made
 # by deser_1to4's second flop wport_q); ref_clk the 1 GHz bench reference, which crosses to and from
-# the ring's clocks only through two-flop synchronisers.
+# the ring's clocks through two-flop synchronisers and buses held beside their toggles (below).
 
 current_design rx_logic
 
@@ -113,14 +113,22 @@ set_clock_uncertainty -setup $ring_uncertainty [get_clocks {clk_2g word_clk word
 set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 set_multicycle_path -hold  -start 3 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 
-# ref_clk and the ring's clocks: every crossing, either way, enters a two-flop synchroniser (on this
-# RTL the reference divider's MSB into band_search's; the RTL of issue 12 adds the band search's
-# window, the time-outs and the loss-of-lock flag on ref_clk). Their edges have no fixed relation, so
-# no set-up or hold check between them means anything; what matters is that each crossing's path is
-# short beside a period of either clock, so that a synchroniser's first flop sees one change at a
-# time (and a bus, where one crosses, stays within one capture). So: the clock-to-clock checks
-# replaced by a maximum delay of the data path alone (no clock latency), the shortest period of the
-# clocks at either end (clk_2g's), and no hold check.
+# ref_clk and the ring's clocks (ref_monitor.sv, rx_logic.sv). Into ref_clk, each through a
+# two-flop synchroniser: the oscillator's square wave (the MSB of ref_monitor's 3-bit word_clk
+# counter), the request toggle, train_seq's locked and done decodes (rx_logic's locked_q and
+# done_q); with the request, the held level long_q (the window's length), written with the toggle
+# and read by the reference only at the toggle's synchronised edge. Into word_clk, each through a
+# two-flop synchroniser: the reference's tick (the MSB of a 9-bit ref_clk counter), the count's
+# acknowledge toggle, the watch's acknowledge toggle, the watch's loss flag and lol_q (STATUS's
+# copy in rx_logic); with the toggles, the held buses cnt_hold_q (COUNT), whold_q and wldev_hold_q
+# (WATCH, WATCHL), written at the reference edge that moves the toggle and held until the next
+# request or window, so read by word_clk only after two synchroniser stages. And the port lol,
+# lol_q (ref_clk) ORed with ref_lost_q (a word_clk register), timed against ref_clk (section ports).
+# The clocks' edges have no fixed relation, so no set-up or hold check between them means
+# anything; what matters is that each crossing's path is short beside a period of either clock, so
+# that a synchroniser's first flop sees one change at a time, and a held bus has settled before its
+# toggle is seen. So: the clock-to-clock checks replaced by a maximum delay of the data path alone
+# (no clock latency), the shortest period of the clocks at either end (clk_2g's), and no hold check.
 set cross_max_delay $clk_2g_period
 set ring_clocks [get_clocks {clk_2g word_clk word_clk_port}]
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to $ring_clocks $cross_max_delay
@@ -137,7 +145,7 @@ set_timing_derate -late  1.05
 # din[15:0]: the eight demux12 outputs, launched by the transistor demux on the same 2 GHz edge
 # that clk_2g carries. Allowed: up to 30 % of the clk_2g period after the edge (the demux's
 # clock-to-output and the wire to the logic). Hold: the demux12's fastest ck2-to-q at the fast corner,
-# with no wire: 14 ps, the lower of the design review's 14 ps at ff (issue 12, part 6) and 16.8 ps, the
+# with no wire: 14 ps, the lower of the design review's 14 ps at ff and 16.8 ps, the
 # least over the 126 PRBS7 bits of the demux deck at ff (benches/blocks/clocking.py --corner ff --only
 # demux, design run build/dev/clocking_ff of 2026-12-20: 16.8 ps rising, 17.3 ps falling, mean 17.0).
 set din_min_ps 14.0
@@ -164,12 +172,11 @@ set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold}]
 set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_period}] $ctl_out
 set_output_delay -clock word_clk -min 0.0 $ctl_out
 
-# lol (loss of lock): a register in the ref_clk domain in the RTL of issue 12, read by the
-# integrator on the reference; 20 % of the reference period outside the block. Only where the port
-# exists, so that these constraints serve the RTL before it too. Since issue 21 the port is that
-# register ORed with a word_clk register (the lost reference, ref_monitor.sv): its path to the port
-# is a crossing from the ring's clocks to ref_clk, held by the maximum delay above less this output
-# delay.
+# lol (loss of lock), read by the integrator on the reference: 20 % of the reference period outside
+# the block. The port is lol_q, a ref_clk register, ORed with ref_lost_q, a word_clk register (the
+# lost reference, ref_monitor.sv): the latter's path to the port is a crossing from the ring's
+# clocks to ref_clk, held by the maximum delay above less this output delay. Only where the port
+# exists, so that these constraints serve an RTL without it too.
 if {[llength [get_ports -quiet lol]]} {
   set_output_delay -clock ref_clk -max [expr {0.20 * $ref_clk_period}] [get_ports lol]
   set_output_delay -clock ref_clk -min 0.0 [get_ports lol]
