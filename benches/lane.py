@@ -67,9 +67,11 @@ die's steps in benches/mismatch_lane.py.
 Prints (name = number), bench model: lock_word_clocks, drift_errors, drift_margin_min_mv,
 drift_margin_trained_mv, jtran_bandwidth_mhz,
 jtran_peaking_db, jtran_peak_mhz, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui,
-jtol_500khz_uipp and jtol_500khz_median_uipp (the least and the median over five seeds, the
-budget's random jitter drawn at the sampling instants), jtol_500khz_window_uipp (against the
-budget's timing window, timing_window_low_ps and timing_window_high_ps, instead),
+jtol_500khz_uipp and jtol_500khz_median_uipp (the tolerance at the budget's 1e-12: the least and
+the median over five seeds of the largest jitter with no sampling instant outside the budget's
+timing window, timing_window_low_ps and timing_window_high_ps, and no wrong decision, the budget's
+random jitter drawn at the sampling instants), jtol_500khz_errorfree_uipp and its median (the same
+runs judged by no wrong decision alone), the budget's terms (report.BENCH_FIGURES: budget_<term>),
 model_figures_cpu_s (step 2's CPU seconds), model_cpu_s (its CPU seconds, ngspice and Icarus
 included), load_average_1min (the machine's load as it ends), boost_code and vote_bias (the
 training's at HANDOVER_RUN), each host channel's figures under its name (channel_job: <channel>_boost_code,
