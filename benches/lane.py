@@ -98,7 +98,9 @@ ctle_dc_sat_margin_min_mv (that sweep's own least margin), and a comment line a 
 device that sets it (ctle_sat_notes), lane_cpu_s (the whole bench's CPU seconds, ngspice and Icarus
 included) and load_average_1min, boost_code, sampling_offset_from_best_ps and
 sampling_offset_from_tallest_ps (the sampling instant against the inner eye's timing centre and its
-tallest point, issue 15). Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
+tallest point, issue 15), model_sampling_offset_ps (the model's own sampling instant, where its
+training on the model ends, against the same pulse peak as sampling_offset_ps) and
+sampling_offset_model_error_ps (the model's less the lane's). Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
 ...), the noisy lane under noisy_, a host channel's lane (CHANNEL_LANES) under its name.
 """
 

@@ -800,8 +800,11 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     family member, whose front end the blocks record holds). The CTLE's boost is the training's
     code (codes["boost_code"]), and the model's side of every comparison is its pulse at that code
     (model/pulse.py at_boost)."""
-    from model.pulse import at_boost  # noqa: PLC0415
+    from model.pulse import Pulse, at_boost, lock_time_s  # noqa: PLC0415
     boost = int(codes["boost_code"])
+    # the model's own lock point [L] (model/pulse.py): the plant's sampling_phase_s is measured
+    # from the record's top-level pulse's lock point whatever the code (model/plant.py, Boost)
+    t_lock_model_s = lock_time_s(Pulse(blocks))
     blocks = at_boost(blocks, boost)
     lane = Lane(run, log, blocks, lane_sp, offsets_v, noise, boost=boost, channel=channel)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
@@ -853,6 +856,14 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     # the lane's sampling instant against its inner eye's timing centre and its tallest point (issue 15)
     figures["sampling_offset_from_best_ps"] = found["offset_ps"] - found["inner_centre_ps"]
     figures["sampling_offset_from_tallest_ps"] = found["offset_ps"] - found["inner_tallest_ps"]
+    # the model's own timing: the sampling instant that the model's training ends at (the plant's
+    # phase-B data instant, its lock point plus state sampling_phase_s) against the pulse's peak at
+    # the trained code, the reference of the lane's sampling_offset_ps; the transmitter's placement
+    # error in the compared window (tx_error_s, ideal first launch less the actual one) puts the
+    # lane's data that much earlier against its clock, so it is added on the model's side
+    model_instant_s = t_lock_model_s + codes["plant_state"]["sampling_phase_s"]
+    figures["model_sampling_offset_ps"] = (model_instant_s - delay_s + tx_error_s) * 1e12
+    figures["sampling_offset_model_error_ps"] = figures["model_sampling_offset_ps"] - figures["sampling_offset_ps"]
     figures["acquire_ref_periods"] = acquire_periods
     figures["acquire_locked"] = int(lock["locked"])
     figures["tx_alignment_error_ps"] = tx_error_s * 1e12

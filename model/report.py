@@ -11,7 +11,9 @@ jtol_500khz_errorfree_uipp and jtol_500khz_errorfree_median_uipp (the check besi
 "errors", no wrong decision in 64,000 symbols a run, about a 1e-5 view, the same seeds),
 timing_window_low_ps and timing_window_high_ps (both 0 when the eye leaves no window), the
 budget's terms (budget_<term> figures, BUDGET_FIGURES), and for the datasheet: pda_inner_height_mv,
-pda_inner_width_ui, pll_bandwidth_mhz, pll_peaking_db, the PLL step cross-check, the CDR gains
+pda_inner_width_ui, pll_bandwidth_mhz, pll_peaking_db, the PLL step cross-check (the model's
+overshoot and settling beside the transistor record's, pll_step_rms_difference_ps the rms of their
+phase errors' difference, pll_step_settle_error_pct; bench model prints these), the CDR gains
 used, budget_rows (part, parameter, value, unit, kind, source) and jtran_points (f_hz, gain_db).
 BENCH_FIGURES: the names bench model prints of these.
 
@@ -50,7 +52,9 @@ BENCH_FIGURES = ("jtran_bandwidth_mhz", "jtran_peaking_db", "jtran_peak_mhz", "b
                  "ber1e12_timing_margin_ui", "jtol_500khz_uipp", "jtol_500khz_median_uipp",
                  "jtol_500khz_errorfree_uipp", "jtol_500khz_errorfree_median_uipp", "timing_window_low_ps",
                  "timing_window_high_ps", "budget_available_v_mv", "budget_available_t_ui",
-                 "budget_required_opening_mv") + tuple(BUDGET_FIGURES)
+                 "budget_required_opening_mv", "pll_step_overshoot_model_ps", "pll_step_overshoot_measured_ps",
+                 "pll_step_settle_model_ns", "pll_step_settle_measured_ns", "pll_step_rms_difference_ps",
+                 "pll_step_settle_error_pct") + tuple(BUDGET_FIGURES)
 
 
 def figures(blocks, gains=cdr.CdrGains(), assumptions=budget_mod.Assumptions(), jtran_count=16, seed=1,
@@ -90,6 +94,8 @@ def figures(blocks, gains=cdr.CdrGains(), assumptions=budget_mod.Assumptions(), 
     pda = pda_figures(Pulse(blocks))
     pll_bw, pll_pk = cdr.pll_bandwidth(blocks)
     step = cdr.pll_step_check(blocks)
+    if not step["settle_measured_s"] > 0:
+        raise ValueError(f"the PLL step record settles at {step['settle_measured_s']} s: no settling error can be formed")
     rows = [("voltage",) + r for r in b["voltage_rows"]] + [("timing",) + r for r in b["timing_rows"]]
     return {
         "jtran_bandwidth_mhz": bw / 1e6,
@@ -122,6 +128,10 @@ def figures(blocks, gains=cdr.CdrGains(), assumptions=budget_mod.Assumptions(), 
         "pll_step_overshoot_measured_ps": step["overshoot_measured_s"] * 1e12,
         "pll_step_settle_model_ns": step["settle_model_s"] * 1e9,
         "pll_step_settle_measured_ns": step["settle_measured_s"] * 1e9,
+        # the step's agreement: the rms of model less transistors over the record's times, and the
+        # settling time's error in percent of the transistors' (model/loop.py pll_step_check)
+        "pll_step_rms_difference_ps": step["rms_difference_s"] * 1e12,
+        "pll_step_settle_error_pct": 100 * (step["settle_model_s"] - step["settle_measured_s"]) / step["settle_measured_s"],
         "kvco_ghz_per_v": b["kvco_hz_per_v"] / 1e9,
         "cdr_gains": dataclasses.asdict(gains),
         "assumptions": {k: v for k, v in dataclasses.asdict(b["assumptions"]).items() if k != "gains"},
