@@ -44,9 +44,8 @@ import xml.etree.ElementTree as ET
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 from cocotb_run import run_test  # noqa: E402
+from logic_build import RTL, BenchError, build, need_tool  # noqa: E402,F401
 
-RTL = ["ref_monitor", "deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
-       "popcount32", "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
 DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
 CORNERS = ("tt", "ss", "ff")
 MEASURED_BLOCKS = {c: ROOT / "tests" / "cases" / f"blocks_{c}_measured.json" for c in CORNERS}
@@ -98,10 +97,6 @@ CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
 CASE_BLOCKS.update({f"boost_{ch}": ROOT / "tests" / "cases" / f"blocks_tt_boosts_{ch}.json" for ch in ("ch2db", "bench", "ch10db")})
 
 
-class BenchError(Exception):
-    """The bench cannot run (a missing tool or input): never a pass."""
-
-
 def sha256(path):
     import hashlib  # noqa: PLC0415
     return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
@@ -141,13 +136,6 @@ def margin_figures(name, record, blocks_path):
             (f"{name}_checks_failed", sum(not i["ok"] for i in record["checks"]))]
 
 
-def need_tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not on PATH: the logic bench cannot run without it")
-    return path
-
-
 def lint(out):
     need_tool("verilator")
     cmd = ["verilator", "--lint-only", "-Wall", "--top-module", "rx_logic"] + [str(ROOT / "rtl" / f"{m}.sv") for m in RTL]
@@ -165,17 +153,6 @@ def synth(out):
     if p.returncode == 0 and not cells:
         raise BenchError("yosys ran but printed no cell count (synth.log): unparsed")
     return p.returncode, int(cells[-1]) if cells else None
-
-
-def build(out):
-    need_tool("iverilog")
-    need_tool("vvp")
-    from cocotb_tools.runner import get_runner  # noqa: PLC0415
-    runner = get_runner("icarus")
-    sources = [ROOT / "rtl" / f"{m}.sv" for m in RTL] + [ROOT / "tb" / "tb_top.sv"]
-    runner.build(sources=sources, hdl_toplevel="tb_top", build_dir=out / "sim_build", timescale=("1ps", "1ps"),
-                 always=True, log_file=out / "build.log")
-    return runner
 
 
 def run_case(runner, out, name, test, args, plant, blocks):

@@ -87,11 +87,11 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
         raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(offsets_v)}")
     if not (ROOT / "model" / "plant.py").exists():
         raise RuntimeError("model/plant.py is missing: train_on_model runs on the model's plant")
-    import run_logic  # noqa: PLC0415
+    import logic_build  # noqa: PLC0415
 
     out = pathlib.Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    runner = run_logic.build(out)
+    runner = logic_build.build(out)
     args = {"ppm": float(ppm), "max_word_clocks": max_word_clocks,
             "check_words": check_words, "seed": seed, "trace_every": trace_every, "drift": drift,
             "offsets_v": offsets_v, "boost_search": None if boost_search is None else bool(boost_search)}

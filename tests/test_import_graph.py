@@ -20,9 +20,8 @@ seed lanes' side processes).
 It also guards the circle that model/budget.py and model/cdr.py once formed (cdr's budget
 figures imported budget, budget imported cdr's loop): what both use now lives in model/loop.py.
 
-Listed misses (they do not fail; each test says why):
-  - tb/train.py imports tb/run_logic.py, the command of bench logic (its build of the logic's
-    simulation, run_logic.build): the logic's bench, in tb/.
+And it guards the one import of bench logic's command that was left: tb/train.py took its
+simulation build from tb/run_logic.py; both now take it from tb/logic_build.py.
 Run as a script (`.venv/bin/python tests/test_import_graph.py`) it prints the graph's circles and
 every import of a bench script.
 """
@@ -31,7 +30,6 @@ import ast
 import pathlib
 import tomllib
 
-import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLAT_DIRS = ("benches", "benches/blocks", "benches/parts", "docs", "tb")
@@ -162,8 +160,6 @@ def test_no_module_imports_a_bench_script():
     assert not found, f"bench scripts imported: {found}"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: tb/train.py imports tb/run_logic.py, bench logic's command "
-                   "(run_logic.build, the logic's simulation build), in the logic's bench folder tb/")
 def test_no_module_imports_the_logic_bench_script():
     """No module imports tb/run_logic.py, bench logic's command."""
     assert LOGIC_SCRIPT in bench_scripts()
