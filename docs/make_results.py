@@ -109,7 +109,8 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("energy_front_end_pj_per_bit", "pJ/bit"), ("energy_dacs_pj_per_bit", "pJ/bit"),
                  ("energy_slicers_pj_per_bit", "pJ/bit"), ("energy_demux_pj_per_bit", "pJ/bit"),
                  ("energy_clocking_pj_per_bit", "pJ/bit"), ("energy_rest_pj_per_bit", "pJ/bit"),
-                 ("sampling_offset_ps", "ps"), ("sampling_offset_from_best_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
+                 ("sampling_offset_ps", "ps"), ("model_sampling_offset_ps", "ps"),
+                 ("sampling_offset_model_error_ps", "ps"), ("sampling_offset_from_best_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
                  ("acquire_ref_periods", ""), ("acquire_locked", ""), ("tx_alignment_error_ps", "ps"), ("band_code", ""),
                  ("phase_code", ""), ("boost_code", ""), ("vctl_start_v", "V"), ("data_cpu_s_per_bit", "CPU s"),
                  ("start_codes_from_logic", ""),
@@ -124,7 +125,10 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("boost_code", ""), ("vote_bias", "")
                   ("budget_ctle_nonlinearity_mv", "mV"), ("budget_front_end_noise_mvrms", "mV rms"),
                   ("budget_ring_jitter_psrms", "ps rms"), ("budget_supply_jitter_psrms", "ps rms"),
                   ("budget_vctl_ripple_ps", "ps"), ("budget_supply_ripple_ps", "ps"), ("budget_rotator_inl_ps", "ps"),
-                  ("budget_cdr_dither_ps", "ps"),
+                  ("budget_cdr_dither_ps", "ps"), ("pll_step_overshoot_model_ps", "ps"),
+                  ("pll_step_overshoot_measured_ps", "ps"), ("pll_step_settle_model_ns", "ns"),
+                  ("pll_step_settle_measured_ns", "ns"), ("pll_step_rms_difference_ps", "ps"),
+                  ("pll_step_settle_error_pct", "%"),
                   ("timing_window_low_ps", "ps"), ("timing_window_high_ps", "ps"), ("ber1e12_voltage_margin_mv", "mV"),
                   ("ber1e12_timing_margin_ui", "UI"), ("model_figures_cpu_s", "CPU s"), ("model_cpu_s", "CPU s"),
                   ("load_average_1min", "")]
@@ -194,8 +198,8 @@ FAMILY_FIGURES = [("boost_code", ""), ("sampling_margin_mv", "mV"), ("lock_word_
                   ("sampling_offset_from_best_ps", "ps"), ("sampling_offset_from_tallest_ps", "ps"), ("vote_bias", "")]
 CHANNEL_LANE_FIGURES = [("boost_code", ""), ("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_lower_mv", "mV"),
                         ("eye_height_middle_mv", "mV"), ("eye_height_upper_mv", "mV"), ("eye_width_min_ui", "UI"),
-                        ("sampling_margin_mv", "mV"), ("sampling_offset_ps", "ps"),
-                        ("sampling_offset_from_best_ps", "ps"), ("sampling_offset_from_tallest_ps", "ps"),
+                        ("sampling_margin_mv", "mV"), ("sampling_offset_ps", "ps"), ("model_sampling_offset_ps", "ps"),
+                        ("sampling_offset_model_error_ps", "ps"), ("sampling_offset_from_best_ps", "ps"), ("sampling_offset_from_tallest_ps", "ps"),
                         ("eye_height_best_phase_middle_mv", "mV"), ("eye_height_model_error_pct", "%"),
                         ("sampling_margin_model_error_pct", "%"), ("ctle_sat_margin_min_mv", "mV"), ("cpu_s", "CPU s")]
 

@@ -829,6 +829,23 @@ the bench's 20 uA bias source and the control pins tied to the supply: energy_*_
 bench lane's table under Results); and the model on the same symbols and instants against the
 transistors.
 
+The model's own timing. The model-against-transistor rows compare the two at the lane's own
+sampling instants; beside them bench lane prints where the model itself would sample:
+`model_sampling_offset_ps`, the instant that the logic's training on the model ends at (the
+plant's lock point of the top-level pulse plus its state's sampling phase, the aperture
+included), against the same pulse peak as the lane's `sampling_offset_ps`, with the transmitter's
+placement error in the compared window added, and `sampling_offset_model_error_ps`, the model's
+less the lane's (the aim: within 2 ps). In bench lane's signoff sim run build/dev/t3_lane_tt of
+2026-12-22 at tt (commit 2c2ddac): the lane -12.64 ps, the model -6.68 ps, +5.96 ps apart;
+with every wire doubled -11.85 / -16.23 ps, -4.37 ps; on ch10db +7.39 ps, +12.05 ps with every wire
+doubled. The aim is not met (`signoff/pending`, model-own-timing). Bench model prints the PLL's
+phase step beside its transistor check in the same way (`pll_step_overshoot_model_ps` against
+`pll_step_overshoot_measured_ps`, the settling times, `pll_step_rms_difference_ps` the rms of
+the two phase errors' difference over the record's times and `pll_step_settle_error_pct`): in
+bench model's signoff sim run build/dev/t3_model_tt of 2026-12-22 at tt, overshoot 5.64 ps against
+7.67 ps, settling to 1 ps 14.0 ns against 23.4 ns (-40 %), 5.73 ps rms apart on the step of about 36 ps:
+the model's loop settles faster than the transistors'.
+
 Known from the tt eye of the clean-clone CI run of 2026-12-19T15:31Z at 726cc48
 (`docs/plots/eye_tt.png`; bench lane at tt gave the same eye figures in the release attempt of
 2026-12-20T03:00Z): the vertical opening peaks about 0.22 UI before the pulse's cursor
