@@ -800,6 +800,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     family member, whose front end the blocks record holds). The CTLE's boost is the training's
     code (codes["boost_code"]), and the model's side of every comparison is its pulse at that code
     (model/pulse.py at_boost)."""
+    from model.loop import F_REF_HZ as MODEL_F_REF_HZ, rotator_lead_s  # noqa: PLC0415
     from model.pulse import Pulse, at_boost, lock_time_s  # noqa: PLC0415
     boost = int(codes["boost_code"])
     # the model's own lock point [L] (model/pulse.py): the plant's sampling_phase_s is measured
@@ -861,7 +862,16 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     # the trained code, the reference of the lane's sampling_offset_ps; the transmitter's placement
     # error in the compared window (tx_error_s, ideal first launch less the actual one) puts the
     # lane's data that much earlier against its clock, so it is added on the model's side
-    model_instant_s = t_lock_model_s + codes["plant_state"]["sampling_phase_s"]
+    # The plant's state is sampled a few word clocks after the logic's registers are read (tb/test_logic.py
+    # train_job), and the lane runs the registers' phase code: the instant is moved from the state's code
+    # to the register's on the model's own rotator law (model/loop.py rotator_lead_s: a code of larger
+    # lead samples earlier), and to the plant's lock point (less its PLL's phase error, late > 0)
+    lead_s = rotator_lead_s(blocks)
+    t_ref_s = 1 / MODEL_F_REF_HZ                   # the law's period (rotator_lead_s's)
+    code_move_s = lead_s[int(codes["phase_code"])] - lead_s[int(codes.get("state_phase_code", codes["phase_code"]))]
+    code_move_s -= t_ref_s * math.floor(code_move_s / t_ref_s + 0.5)
+    model_instant_s = (t_lock_model_s + codes["plant_state"]["sampling_phase_s"] - codes["plant_state"]["phase_error_s"]
+                       - code_move_s)
     figures["model_sampling_offset_ps"] = (model_instant_s - delay_s + tx_error_s) * 1e12
     figures["sampling_offset_model_error_ps"] = figures["model_sampling_offset_ps"] - figures["sampling_offset_ps"]
     figures["acquire_ref_periods"] = acquire_periods

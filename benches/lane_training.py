@@ -147,7 +147,10 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix="
                      "boost_code": regs["boost_code"]}:
             log.write(f"the logic's ports {ports} moved from its registers {regs} in the word clocks of the reads: "
                       f"the lane takes the registers\n")
-        codes = dict(codes, band_code=int(regs["band_code"]), phase_code=int(regs["phase_code"]),
+        # state_phase_code: the code at which the plant's state was sampled (after the reads; the
+        # CDR moves meanwhile), which the model's own sampling instant is formed from (lane_steps)
+        codes = dict(codes, state_phase_code=int(codes["phase_code"]), band_code=int(regs["band_code"]),
+                     phase_code=int(regs["phase_code"]),
                      thr_code=[int(c) for c in regs["thr_code"]], boost_code=int(regs["boost_code"]))
     if codes["lock_word_clocks"] is None:
         raise spice_run.BenchError(f"the logic's training at {ppm:+g} ppm from band {BAND_START_CODES[band_start]} failed "
