@@ -72,7 +72,7 @@ SOURCES = {
     "supply": ("bench lane's noisy-lane supply as stated (benches/parts/lane_noise.py tones and network) x "
                "bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v"),
     "ripple": "bench model, pll_step (the transistor PLL's vctl, last 4 ns): pll_step.vctl_ripple_vs_pp",
-    "rotator": "bench model, rotator rot_codes (every 8th code): rotator.ref_after_c0_s",
+    "rotator": "bench model, rotator rot_codes (every 32nd code): rotator.ref_after_c0_s",
     "dac": "bench model, slicer sl_thr: slicer.thr_v_per_code",
     "cdr": "rtl/cdr_vote.sv parameters (CdrGains)",
 }

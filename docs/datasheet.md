@@ -832,13 +832,19 @@ transistors.
 The model's own timing. The model-against-transistor rows compare the two at the lane's own
 sampling instants; beside them bench lane prints where the model itself would sample:
 `model_sampling_offset_ps`, the instant that the logic's training on the model ends at (the
-plant's lock point of the top-level pulse plus its state's sampling phase, the aperture
-included), against the same pulse peak as the lane's `sampling_offset_ps`, with the transmitter's
-placement error in the compared window added, and `sampling_offset_model_error_ps`, the model's
-less the lane's (the aim: within 2 ps). In bench lane's signoff sim run build/dev/t3_lane_tt of
-2026-12-22 at tt (commit 2c2ddac): the lane -12.64 ps, the model -6.68 ps, +5.96 ps apart;
-with every wire doubled -11.85 / -16.23 ps, -4.37 ps; on ch10db +7.39 ps, +12.05 ps with every wire
-doubled. The aim is not met (`signoff/pending`, model-own-timing). Bench model prints the PLL's
+eye's lock point [L] of the top-level pulse plus the plant state's sampling phase, the aperture
+included; moved by the plant's PLL phase error to where that PLL locks, and from the code at which
+the state was sampled to the code that the lane drives, the PHASE register's, on the model's own
+rotator law), against the same pulse
+peak as the lane's `sampling_offset_ps`, with the transmitter's placement error in the compared
+window added, and `sampling_offset_model_error_ps`, the model's less the lane's (the aim: within
+2 ps). Its first form, at the state's code, read +5.96 ps at tt, -4.37 ps with every wire doubled
+and +7.39 / +12.05 ps on ch10db in bench lane's signoff sim run build/dev/t3_lane_tt of 2026-12-22
+(commit 2c2ddac); most of that was the code's move between the register read and the state
+sample, the rest the rotator law between the record's eight codes (every 32nd; off by up to
+8.9 ps between them against bench rotator's 256 codes at tt): the failure note "model: its own
+sampling instant 4-12 ps from the transistor lane's". The aim is not met (`signoff/pending`,
+model-own-timing; the clean-clone CI run's figures under Results). Bench model prints the PLL's
 phase step beside its transistor check in the same way (`pll_step_overshoot_model_ps` against
 `pll_step_overshoot_measured_ps`, the settling times, `pll_step_rms_difference_ps` the rms of
 the two phase errors' difference over the record's times and `pll_step_settle_error_pct`): in

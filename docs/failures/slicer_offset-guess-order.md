@@ -1,0 +1,19 @@
+# slicer_offset: a seed's first guesses came from whichever seed wrote first
+
+- Seen: bench slicer_offset shares, among its seeds' processes, the node voltages that the first
+  trial of each kind (the trim's, the lane's, the units') and stated previous decision writes, the
+  starting guesses (.nodeset) of every later trial of that kind. Which seed wrote them depended on
+  the order of the processes: in the signoff sim run build/dev/h_so_tt of 2026-12-22 (branch
+  i22-house's worktree, tt), seed mm02 wrote four of the five shared guess files and mm01 one. A
+  seed's decks therefore started from another seed's state, and which one changed from run to
+  run with the machine's load: a run's operating points, and with them its CPU seconds and the
+  rare trial that needs a rescue, were not reproducible from the seeds alone.
+- Cause: the guess files were written by the first process to reach a kind, with no owner named;
+  every seed's chain started at once.
+- Fix (benches/offset_decks.py, benches/slicer_offset.py, "Operating points"): the guesses come
+  from a fixed, named seed, the first of the list (mm01), whose chain runs alone before the other
+  seeds start, so that its guesses of every kind and state are on disk before any other seed needs
+  them; a seed's first trial of a kind and state takes its own of the other state, else mm01's.
+  The guess seed itself solves its first trial of a kind from the state guesses alone.
+- Cost: mm01's chain before the others adds about one seed's chain of wall time to the bench (its
+  CPU seconds are the same work). The figures after the fix: CI_RESULT
