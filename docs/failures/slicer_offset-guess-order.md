@@ -16,4 +16,4 @@
   them; a seed's first trial of a kind and state takes its own of the other state, else mm01's.
   The guess seed itself solves its first trial of a kind from the state guesses alone.
 - Cost: mm01's chain before the others adds about one seed's chain of wall time to the bench (its
-  CPU seconds are the same work). The figures after the fix: CI_RESULT
+  CPU seconds are the same work).
