@@ -4,12 +4,23 @@
 # Clocks (the blocks page, Logic): clk_2g 2 GHz from the first div2; word_clk = clk_2g / 4 made in
 # deser_1to4 by the flop wclk_q; word_clk_port, the same clock as it leaves at the port word_clk (made
 # by deser_1to4's second flop wport_q); ref_clk the 1 GHz bench reference, which crosses to and from
-# the ring's clocks only through two-flop synchronisers.
+# the ring's clocks through two-flop synchronisers and buses held beside their toggles (below).
 
 current_design rx_logic
 
-set clk_2g_period   500.0
+# clk_2g's period: the fastest clk_2g the training delivers, not the nominal 500 ps. The PLL's
+# pull-in after lf_hold's release (the offset trim runs meanwhile) takes the ring above its rate for
+# a moment: 2.227 GHz (449 ps) on the example blocks at -100 ppm, 2.145 GHz on the ff blocks (the
+# logic bench's case max_clk_2g, its figure max_clk_2g_ghz). Timed at 440 ps (2.273 GHz), 2 % above
+# that, every clk_2g-derived clock with it (word_clk at 1760 ps); the case max_clk_2g checks that the
+# training stays within this period (tb/test_logic.py reads it here).
+set clk_2g_period   440.0
 set word_clk_period [expr {4 * $clk_2g_period}]
+# The ports' budgets (section ports below) are delays outside the block, which a faster ring does not
+# shorten: they stay the fractions of the nominal periods (clk_2g 500 ps, word_clk 2000 ps) that
+# they were, in ps.
+set clk_2g_nominal   500.0
+set word_clk_nominal [expr {4 * $clk_2g_nominal}]
 set ref_clk_period  1000.0
 
 create_clock -name clk_2g  -period $clk_2g_period  [get_ports clk_2g]
@@ -90,7 +101,7 @@ if {[wclk_port_inversions $wclk_port] % 2} {
 # 726cc48), at its worst corner, ss: ring random jitter 0.004 UI rms (0.5 ps, assumed) and supply
 # noise into phase 0.02055 UI rms, 125 ps a UI, sigma_t = 2.62 ps rms. A set-up check spans two
 # edges, each up to Q(1e-12) = 7.034 sigma_t from its place, opposite ways: 2 x 7.034 x 2.62 ps =
-# 36.9 ps (7.4 % of clk_2g's period).
+# 36.9 ps (8.4 % of the 440 ps timed).
 # Hold: none. Every hold check but one compares an edge of the ring with itself (din: the demux12
 # and clk_2g take the same edge of the first div2), so its jitter moves both ends; the one other,
 # the raw word into word_clk, has two clk_2g periods of hold (the multicycle below).
@@ -113,14 +124,22 @@ set_clock_uncertainty -setup $ring_uncertainty [get_clocks {clk_2g word_clk word
 set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 set_multicycle_path -hold  -start 3 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 
-# ref_clk and the ring's clocks: every crossing, either way, enters a two-flop synchroniser (on this
-# RTL the reference divider's MSB into band_search's; the RTL of issue 12 adds the band search's
-# window, the time-outs and the loss-of-lock flag on ref_clk). Their edges have no fixed relation, so
-# no set-up or hold check between them means anything; what matters is that each crossing's path is
-# short beside a period of either clock, so that a synchroniser's first flop sees one change at a
-# time (and a bus, where one crosses, stays within one capture). So: the clock-to-clock checks
-# replaced by a maximum delay of the data path alone (no clock latency), the shortest period of the
-# clocks at either end (clk_2g's), and no hold check.
+# ref_clk and the ring's clocks (ref_monitor.sv, rx_logic.sv). Into ref_clk, each through a
+# two-flop synchroniser: the oscillator's square wave (the MSB of ref_monitor's 3-bit word_clk
+# counter), the request toggle, train_seq's locked and done decodes (rx_logic's locked_q and
+# done_q); with the request, the held level long_q (the window's length), written with the toggle
+# and read by the reference only at the toggle's synchronised edge. Into word_clk, each through a
+# two-flop synchroniser: the reference's tick (the MSB of a 9-bit ref_clk counter), the count's
+# acknowledge toggle, the watch's acknowledge toggle, the watch's loss flag and lol_q (STATUS's
+# copy in rx_logic); with the toggles, the held buses cnt_hold_q (COUNT), whold_q and wldev_hold_q
+# (WATCH, WATCHL), written at the reference edge that moves the toggle and held until the next
+# request or window, so read by word_clk only after two synchroniser stages. And the port lol,
+# lol_q (ref_clk) ORed with ref_lost_q (a word_clk register), timed against ref_clk (section ports).
+# The clocks' edges have no fixed relation, so no set-up or hold check between them means
+# anything; what matters is that each crossing's path is short beside a period of either clock, so
+# that a synchroniser's first flop sees one change at a time, and a held bus has settled before its
+# toggle is seen. So: the clock-to-clock checks replaced by a maximum delay of the data path alone
+# (no clock latency), the shortest period of the clocks at either end (clk_2g's), and no hold check.
 set cross_max_delay $clk_2g_period
 set ring_clocks [get_clocks {clk_2g word_clk word_clk_port}]
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to $ring_clocks $cross_max_delay
@@ -135,41 +154,40 @@ set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- ports
 # din[15:0]: the eight demux12 outputs, launched by the transistor demux on the same 2 GHz edge
-# that clk_2g carries. Allowed: up to 30 % of the clk_2g period after the edge (the demux's
-# clock-to-output and the wire to the logic). Hold: the demux12's fastest ck2-to-q at the fast corner,
-# with no wire: 14 ps, the lower of the design review's 14 ps at ff (issue 12, part 6) and 16.8 ps, the
+# that clk_2g carries. Allowed: up to 30 % of the nominal clk_2g period (150 ps) after the edge (the
+# demux's clock-to-output and the wire to the logic). Hold: the demux12's fastest ck2-to-q at the fast corner,
+# with no wire: 14 ps, the lower of the design review's 14 ps at ff and 16.8 ps, the
 # least over the 126 PRBS7 bits of the demux deck at ff (benches/blocks/clocking.py --corner ff --only
 # demux, design run build/dev/clocking_ff of 2026-12-20: 16.8 ps rising, 17.3 ps falling, mean 17.0).
 set din_min_ps 14.0
-set_input_delay -clock clk_2g -max [expr {0.30 * $clk_2g_period}] [get_ports {din[*]}]
+set_input_delay -clock clk_2g -max [expr {0.30 * $clk_2g_nominal}] [get_ports {din[*]}]
 set_input_delay -clock clk_2g -min $din_min_ps [get_ports {din[*]}]
 
 # The register port (reg_addr, reg_wdata, reg_we in; reg_rdata out) belongs to the integrator's
-# word_clk domain: 20 % of the word period outside the block each way.
+# word_clk domain: 20 % of the nominal word period (400 ps) outside the block each way.
 set reg_in [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set_input_delay  -clock word_clk -max [expr {0.20 * $word_clk_period}] $reg_in
+set_input_delay  -clock word_clk -max [expr {0.20 * $word_clk_nominal}] $reg_in
 set_input_delay  -clock word_clk -min 0.0 $reg_in
-set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_period}] [get_ports {reg_rdata[*]}]
+set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_nominal}] [get_ports {reg_rdata[*]}]
 set_output_delay -clock word_clk -min 0.0 [get_ports {reg_rdata[*]}]
 
 # The word leaves for the retimer's core, which takes it with the port word_clk: its output delays
-# are taken from word_clk_port (20 % of the word period kept for the wires and the receiver's set-up,
+# are taken from word_clk_port (20 % of the nominal word period kept for the wires and the receiver's set-up,
 # hold at the port's own edge). The plant controls leave on word_clk: phase_code, band_code, thr_code,
 # cal_en and lf_hold to the rotator's DACs, the ring's band switches, the threshold DACs, the CTLE and
 # the loop filter (levels that settle within a word; the same 20 %).
 set word_out [get_ports {word[*]}]
-set_output_delay -clock word_clk_port -max [expr {0.20 * $word_clk_period}] $word_out
+set_output_delay -clock word_clk_port -max [expr {0.20 * $word_clk_nominal}] $word_out
 set_output_delay -clock word_clk_port -min 0.0 $word_out
 set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold}]
-set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_period}] $ctl_out
+set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_nominal}] $ctl_out
 set_output_delay -clock word_clk -min 0.0 $ctl_out
 
-# lol (loss of lock): a register in the ref_clk domain in the RTL of issue 12, read by the
-# integrator on the reference; 20 % of the reference period outside the block. Only where the port
-# exists, so that these constraints serve the RTL before it too. Since issue 21 the port is that
-# register ORed with a word_clk register (the lost reference, ref_monitor.sv): its path to the port
-# is a crossing from the ring's clocks to ref_clk, held by the maximum delay above less this output
-# delay.
+# lol (loss of lock), read by the integrator on the reference: 20 % of the reference period outside
+# the block. The port is lol_q, a ref_clk register, ORed with ref_lost_q, a word_clk register (the
+# lost reference, ref_monitor.sv): the latter's path to the port is a crossing from the ring's
+# clocks to ref_clk, held by the maximum delay above less this output delay. Only where the port
+# exists, so that these constraints serve an RTL without it too.
 if {[llength [get_ports -quiet lol]]} {
   set_output_delay -clock ref_clk -max [expr {0.20 * $ref_clk_period}] [get_ports lol]
   set_output_delay -clock ref_clk -min 0.0 [get_ports lol]

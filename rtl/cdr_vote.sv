@@ -59,7 +59,7 @@
 `default_nettype none
 
 module cdr_vote #(
-  parameter int DecimWords        = 4,      // words a vote (1..8)
+  parameter int DecimWords        = 4,      // words a vote (3..8: the candidates' two stages)
   parameter int PhaseFracBits     = 12,     // fraction bits of the accumulator
   parameter int KpLsb             = 1280,   // proportional step: 0.3125 code a vote
   parameter int KiLsb             = 16,     // integral step: 1/256 code a vote per vote
@@ -86,6 +86,11 @@ module cdr_vote #(
   localparam int DecW   = $clog2(DecimWords + 1);
   localparam int LockW  = $clog2(LockWindowUpdates + 1) + 1;
 
+  // the candidates' two stages need three word clocks between votes (below)
+  if (DecimWords < 3 || DecimWords > 8) begin : g_decim_words_range
+    $error("cdr_vote: DecimWords %0d outside 3..8", DecimWords);
+  end
+
   logic [AccW-1:0]   acc_q, acc_d;
   logic signed [IntegW-1:0] integ_q, integ_d;
   logic signed [8:0] dsum_q, dsum_d;        // bias + early - late over the decimation window (|.| <= 96)
@@ -105,18 +110,33 @@ module cdr_vote #(
   logic signed [1:0] vote;
   logic signed [IntegW-1:0] integ_next;
 
-  // the three possible loop-filter updates of a vote (+1, -1, 0), from the registers alone
+  // The three possible loop-filter updates of a vote (+1, -1, 0), formed from the registers alone
+  // in two registered stages: (1) the clamped integrals iup_q, idn_q from integ_q; (2) the
+  // accumulator's candidates aup_q, adn_q, a0_q from acc_q and stage 1 (a0_q from integ_q itself).
+  // acc_q and integ_q move only at a vote, every DecimWords (>= 3) words, so at a vote both stages
+  // hold what they would give from the present registers: stage 2 was loaded at the last word clock
+  // from acc_q, and stage 1 two word clocks ago from integ_q, neither of which has moved since the
+  // vote before (at least three word clocks back). Every register takes the value it took with the
+  // candidates formed in the vote's own word clock; only the paths are shorter: in one word clock
+  // the integral's add, its clamp, the proportional step and the 20-bit add in series were the
+  // slowest word_clk path (-199 ps after the floorplan's repair with clk_2g timed at 440 ps,
+  // docs/failures/flow-clk_2g-over-speed.md).
   logic signed [IntegW-1:0] integ_up, integ_dn;
-  logic [AccW-1:0] acc_up, acc_dn, acc_0;
+  logic signed [IntegW-1:0] iup_q, idn_q;       // stage 1: no reset (loaded at every word clock)
+  logic [AccW-1:0] aup_q, adn_q, a0_q;          // stage 2: likewise
   always_comb begin
     logic signed [IntegW:0] iu, idn;
     iu  = {integ_q[IntegW-1], integ_q} + (IntegW+1)'(KiLsb);
     idn = {integ_q[IntegW-1], integ_q} - (IntegW+1)'(KiLsb);
     integ_up = (iu > (IntegW+1)'(IntegMaxLsb)) ? IntegW'(IntegMaxLsb) : iu[IntegW-1:0];
     integ_dn = (idn < -(IntegW+1)'(IntegMaxLsb)) ? -IntegW'(IntegMaxLsb) : idn[IntegW-1:0];
-    acc_up = acc_q + AccW'(KpLsb) + AccW'(integ_up);
-    acc_dn = acc_q - AccW'(KpLsb) + AccW'(integ_dn);
-    acc_0  = acc_q + AccW'(integ_q);
+  end
+  always_ff @(posedge clk_i) begin
+    iup_q <= integ_up;
+    idn_q <= integ_dn;
+    aup_q <= acc_q + AccW'(KpLsb) + AccW'(iup_q);
+    adn_q <= acc_q - AccW'(KpLsb) + AccW'(idn_q);
+    a0_q  <= acc_q + AccW'(integ_q);
   end
 
   // the lock window's sums after a vote of +1, -1 or 0, and whether the window would pass
@@ -199,17 +219,17 @@ module cdr_vote #(
       else if (dsum_w > 0) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // early: sample later
       else if (dsum_w < 0) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // late: sample earlier
       else                 vote = 2'sd0;
-      // the vote selects one of three results formed beforehand from registers alone (cand_*):
+      // the vote selects one of three results formed beforehand from registers alone (stages 1, 2):
       // integ_next = clamp(integ_q + vote * KiLsb), acc_d = acc_q + vote * KpLsb + integ_next
       if (vote == 2'sd1) begin
-        integ_next = integ_up;
-        acc_d      = acc_up;
+        integ_next = iup_q;
+        acc_d      = aup_q;
       end else if (vote == -2'sd1) begin
-        integ_next = integ_dn;
-        acc_d      = acc_dn;
+        integ_next = idn_q;
+        acc_d      = adn_q;
       end else begin
         integ_next = integ_q;
-        acc_d      = acc_0;
+        acc_d      = a0_q;
       end
       integ_d = integ_next;
       // lock detect (not while held: the margin scan moves the phase on purpose)

@@ -8,10 +8,11 @@
 // put the clock tree on the counter's logic (flow/constraint.sdc names the flop).
 //
 // raw_o[16*c + 4*u + s]: cycle c = 0..3 in time order (c = 0 first), unit interval u, slicer s.
-// Reset: only the counter and the two clock flops have an asynchronous reset (they set the word's
-// phase and the clocks, and nothing else ever loads them). din_q, part_q and raw_q are datapath: din_q
-// is loaded at every clk_2g edge, during reset too (din_i is defined from the first edge); after the
-// release, part_q fills at cnt_q = 0, 1, 2 and raw_q is loaded at the first 3 -> 0 edge, two clk_2g
+// Reset: only the counter, raw_q's load flag (load_q, the counter's decode a cycle ahead) and the
+// two clock flops have an asynchronous reset (they set the word's phase and the clocks, and nothing
+// else ever loads them). din_q, part_q and raw_q are datapath: din_q and part_q are loaded at every
+// clk_2g edge, during reset too (din_i is defined from the first edge); after the
+// release, part_q holds cycles 0, 1, 2 at cnt_q = 3 and raw_q is loaded at the first 3 -> 0 edge, two clk_2g
 // periods before word_clk's second rising edge. rx_logic's two-flop synchroniser holds the word_clk
 // registers in reset until that second edge, so none of them takes raw_o before it is loaded (a
 // register without reset that took it at the first edge is reloaded at the second).
@@ -35,17 +36,19 @@ module deser_1to4 (
   logic [63:0] raw_q, raw_d;     // the finished word, held for four clk_2g cycles
   logic        wclk_q, wclk_d;   // word clock flop (cnt = 2, 3 high), glitch-free
   logic        wport_q, wport_d; // its copy for the port
+  logic        load_q, load_d;   // raw_q's load: high while cnt_q = 3
 
+  // part_q is a shift register, loaded at every edge with no enable: din_q enters at the top and
+  // moves down a cycle at a time, so after the cycles c = 0, 1, 2 it holds {c2, c1, c0}, cycle c at
+  // [16*c +: 16]. raw_q takes {din_q, part_q} at cnt_q = 3 under load_q, a flop (cnt_q = 2 a cycle
+  // before), so that the 64 enables hang from a register, not from the counter's decode: at 500 ps
+  // the decode of cnt_q into per-cycle enables of part_q and raw_q was the slowest clk_2g path
+  // (3 ps of slack with ideal clocks and no wires at 440 ps; docs/failures/flow-clk_2g-over-speed.md).
   always_comb begin
     cnt_d  = cnt_q + 2'd1;
-    part_d = part_q;
-    raw_d  = raw_q;
-    case (cnt_q)
-      2'd0: part_d[15:0]  = din_q;
-      2'd1: part_d[31:16] = din_q;
-      2'd2: part_d[47:32] = din_q;
-      default: raw_d = {din_q, part_q};
-    endcase
+    part_d = {din_q, part_q[47:16]};
+    raw_d  = load_q ? {din_q, part_q} : raw_q;
+    load_d = (cnt_q == 2'd2);      // high while cnt_q = 3: the word's last cycle
     wclk_d  = wclk_q ^ cnt_q[0];   // toggles at cnt 1 -> 2 and 3 -> 0: high for cnt_q = 2, 3
     wport_d = wport_q ^ cnt_q[0];
   end
@@ -54,10 +57,12 @@ module deser_1to4 (
   always_ff @(posedge clk_2g_i or negedge rst_ni) begin
     if (!rst_ni) begin
       cnt_q   <= 2'd0;
+      load_q  <= 1'b0;
       wclk_q  <= 1'b0;
       wport_q <= 1'b0;
     end else begin
       cnt_q   <= cnt_d;
+      load_q  <= load_d;
       wclk_q  <= wclk_d;
       wport_q <= wport_d;
     end

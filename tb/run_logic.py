@@ -12,6 +12,9 @@ training's end, over every training of every case that ran one; summary.json nam
 max_clk_2g_over_bound (the largest ratio to its bound: the ring's spread at the band found, its rate
 at the top of the control range, the PLL's reach there), max_clk_2g_search_ghz (the fastest with
 lf_hold high: the band search's windows, each case checking one band step above 2 x ref at most),
+timed_clk_2g_ghz (1 / clk_2g_period of flow/constraint.sdc, the clk_2g the flow times) and
+max_clk_2g_over_timed (the largest ratio of a training's fastest clk_2g to it: every case that trains
+checks it is at most 1),
 and lint_warnings, synth_cells, cpu_s per case; and for each margin
 scan case that finished its scan (NAME = the case's name):
   NAME_thr_min_steps     the least of the 12 threshold results (6 thresholds, up and down)
@@ -256,6 +259,7 @@ def main(argv=None):
     slow_flagged = 0
     reset_unknown = None
     max_clk = None            # (hz, case, ratio to its bound) over every case's trainings
+    timed = max_over_timed = None   # the clk_2g the flow times, and the largest ratio to it
     max_search = None         # the fastest clk_2g of the band search's windows over every case
     summary = []
     scan_lines = []
@@ -279,6 +283,8 @@ def main(argv=None):
                 max_clk = (f["max_clk_2g_hz"], name, max_clk[2] if max_clk else 0.0)
             max_clk = (max_clk[0], max_clk[1], max(max_clk[2], f["max_clk_2g_over_bound"]))
             max_search = max(max_search or 0.0, f["max_clk_2g_search_hz"])
+            timed = f["timed_clk_2g_hz"]
+            max_over_timed = max(max_over_timed or 0.0, f["max_clk_2g_over_timed"])
         if test == "boost_train" and record and a.plant == "model":
             f = record["figures"]
             keys = ("boost_code", "vote_bias", "lock_word_clocks", "sample_to_centre_before_codes",
@@ -320,7 +326,8 @@ def main(argv=None):
             lines.append(f"reset_unknown_outputs = {reset_unknown}")
     if max_clk is not None:
         lines += [f"max_clk_2g_ghz = {max_clk[0] * 1e-9:.4f}", f"max_clk_2g_over_bound = {max_clk[2]:.4f}",
-                  f"max_clk_2g_search_ghz = {max_search * 1e-9:.4f}"]
+                  f"max_clk_2g_search_ghz = {max_search * 1e-9:.4f}",
+                  f"timed_clk_2g_ghz = {timed * 1e-9:.4f}", f"max_clk_2g_over_timed = {max_over_timed:.4f}"]
     elif any(n == "max_clk_2g" for n, _, _ in selected):
         crashed.append("max_clk_2g (no figure)")
     if not a.skip_static:

@@ -8,9 +8,10 @@ Environment (set by tb/run_logic.py or tb/train.py):
   LOGIC_ARGS    JSON of case arguments (ppm, band_start, ...)
 Each case writes result.json (figures and checks) and fails (assert) when a check fails.
 Every training a case runs (train() below) records the fastest clk_2g the plant delivered from
-reset to the training's end, and the case gets two checks: the band search's windows (lf_hold high)
-stay within one band step of 2 x ref (truth.clk_2g_search_bound_hz), and the whole training within
-the ring's spread at the band found, the PLL's reach there (truth.clk_2g_bound_hz); its figures
+reset to the training's end, and the case gets three checks: the band search's windows (lf_hold high)
+stay within one band step of 2 x ref (truth.clk_2g_search_bound_hz), the whole training within
+the ring's spread at the band found, the PLL's reach there (truth.clk_2g_bound_hz), and the whole
+training within the clk_2g that the flow times (truth.timed_clk_2g_hz: flow/constraint.sdc); its figures
 max_clk_2g_hz and max_clk_2g_search_hz are the largest of them (tb/run_logic.py prints the largest
 over the cases, max_clk_2g_ghz and max_clk_2g_search_ghz).
 
@@ -66,6 +67,13 @@ class Checks:
             self.check("the fastest clk_2g from reset to each training's end within the ring's spread at the band "
                        "found (its rate at the top of the control range, the PLL's reach)",
                        all(t["max_clk_2g_hz"] <= t["bound_hz"] for t in TRAINED), worst=worst)
+            timed_hz = truth.timed_clk_2g_hz()
+            self.figures["timed_clk_2g_hz"] = timed_hz
+            self.figures["max_clk_2g_over_timed"] = self.figures["max_clk_2g_hz"] / timed_hz
+            self.check("the fastest clk_2g from reset to each training's end within the clk_2g the flow times "
+                       "(1 / clk_2g_period of flow/constraint.sdc)",
+                       all(t["max_clk_2g_hz"] <= timed_hz for t in TRAINED), timed_hz=timed_hz,
+                       fastest_hz=self.figures["max_clk_2g_hz"])
         record = {"case": self.name, "plant": PLANT_KIND, "args": ARGS, "figures": self.figures,
                   "checks": self.items, "passed": all(i["ok"] for i in self.items) and bool(self.items)}
         if extra:

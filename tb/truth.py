@@ -8,6 +8,7 @@ tests) and its blocks record, never the logic. Units in names; codes are thresho
 
 import copy
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -99,6 +100,29 @@ def clk_2g_bound_hz(plant, blocks, band):
     v_lo, v_hi = blocks["ring"]["vctl_range_v"]
     f_top_hz = max(plant.ring_hz(band, v_lo), plant.ring_hz(band, v_hi)) / 2.0
     return max(clk_2g_search_bound_hz(plant, blocks, band), f_top_hz)
+
+
+SDC_PATH = ROOT / "flow" / "constraint.sdc"
+SDC_CLK_2G_RE = re.compile(r"set\s+clk_2g_period\s+(\S+)")
+
+
+def timed_clk_2g_hz(sdc_path=SDC_PATH):
+    """The clk_2g frequency the flow times the logic at: 1 / clk_2g_period of the flow's constraints
+    (the one line 'set clk_2g_period P', P in ps, the asap7 platform's unit). A missing file, no such
+    line, two of them or a period that is not a positive number raises ValueError."""
+    path = pathlib.Path(sdc_path)
+    if not path.is_file():
+        raise ValueError(f"no constraints file {path}")
+    found = [m.group(1) for m in (SDC_CLK_2G_RE.match(ln.strip()) for ln in path.read_text().splitlines()) if m]
+    if len(found) != 1:
+        raise ValueError(f"{path}: expected one line 'set clk_2g_period P', found {len(found)}")
+    try:
+        period_ps = float(found[0])
+    except ValueError as exc:
+        raise ValueError(f"{path}: clk_2g_period {found[0]!r} is not a number") from exc
+    if not period_ps > 0.0:
+        raise ValueError(f"{path}: clk_2g_period {period_ps} ps is not positive")
+    return 1e12 / period_ps
 
 
 def post_cursor_blocks(blocks, ratio):

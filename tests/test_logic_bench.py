@@ -126,3 +126,26 @@ def test_boost_default_code_is_one_number():
     common = int(re.search(r"^BOOST_DEFAULT_CODE\s*=\s*(\d+)", (ROOT / "benches" / "blocks" / "common.py").read_text(),
                            flags=re.M).group(1))
     assert seq == top == bench.BOOST_RECORD_CODE == common
+
+
+def test_timed_clk_2g_reads_the_flow_constraints(tmp_path):
+    """Guards the check that every training stays within the clk_2g the flow times (the PLL's pull-in
+    after lf_hold's release reached 2.227 GHz while the flow timed 2 GHz): truth.timed_clk_2g_hz is
+    1 / clk_2g_period of flow/constraint.sdc (ps), and a file without that one line, with two, or
+    with a period that is not a positive number, raises instead of giving a figure."""
+    import re  # noqa: PLC0415
+    sys.path.insert(0, str(ROOT / "tb"))
+    import pytest  # noqa: PLC0415
+    import truth  # noqa: PLC0415
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    period_ps = float(re.search(r"^set clk_2g_period\s+(\S+)", sdc, flags=re.M).group(1))
+    assert abs(truth.timed_clk_2g_hz() - 1e12 / period_ps) < 1.0
+    assert period_ps <= 500.0                       # the locked row flow_fast_clock: at most 0.5 ns
+    bad = {"none.sdc": "set ref_clk_period 1000.0\n", "two.sdc": "set clk_2g_period 440.0\nset clk_2g_period 500\n",
+           "text.sdc": "set clk_2g_period fast\n", "zero.sdc": "set clk_2g_period 0\n"}
+    for name, text in bad.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(ValueError):
+            truth.timed_clk_2g_hz(tmp_path / name)
+    with pytest.raises(ValueError):
+        truth.timed_clk_2g_hz(tmp_path / "missing.sdc")
