@@ -111,16 +111,16 @@ set ring_uncertainty [expr {2.0 * $q_ber * $ring_sigma_t}]
 set_clock_uncertainty -setup $ring_uncertainty [get_clocks {clk_2g word_clk word_clk_port}]
 
 # The raw word from clk_2g into word_clk (u_deser.raw_o -> raw_q, rx_logic) is the only path
-# between the two clocks: every other clk_2g register (din_q, part_q, the counter, the reset
+# between the two clocks: every other clk_2g register (din_q, part_q, the counter, load_q, the reset
 # synchroniser, the word-clock flops) feeds clk_2g registers, the clock network or the port
 # word_clk alone, and no word_clk register feeds a clk_2g one. deser_1to4 loads raw_o only at the
 # clk_2g edge where its counter goes 3 -> 0, and word_clk rises two clk_2g periods later (cnt
 # 1 -> 2); the next load is two periods after that. So the data has two clk_2g periods of set-up
 # and two of hold, where the clocks' edges alone (the generated clock aligned with clk_2g at 0)
 # would give one period of set-up and a hold check at the edge that raises word_clk. Set-up: the
-# launch moved one clk_2g period earlier (-start 2: 1000 ps from launch to capture); hold: the
-# next load, three launch periods after the default hold edge that follows it (-start 3: the
-# capture 1000 ps before the next launch). As clocks, not cells: the flow clones registers.
+# launch moved one clk_2g period earlier (-start 2: two clk_2g periods, 880 ps, from launch to
+# capture); hold: the next load, three launch periods after the default hold edge that follows it
+# (-start 3: the capture two clk_2g periods before the next launch). As clocks, not cells: the flow clones registers.
 set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 set_multicycle_path -hold  -start 3 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 
@@ -174,12 +174,13 @@ set_output_delay -clock word_clk -min 0.0 [get_ports {reg_rdata[*]}]
 # The word leaves for the retimer's core, which takes it with the port word_clk: its output delays
 # are taken from word_clk_port (20 % of the nominal word period kept for the wires and the receiver's set-up,
 # hold at the port's own edge). The plant controls leave on word_clk: phase_code, band_code, thr_code,
-# cal_en and lf_hold to the rotator's DACs, the ring's band switches, the threshold DACs, the CTLE and
-# the loop filter (levels that settle within a word; the same 20 %).
+# cal_en, lf_hold and bst_code to the rotator's DACs, the ring's band switches, the threshold DACs, the
+# CTLE (its calibration switch and its boost code) and the loop filter (levels that settle within a
+# word; the same 400 ps).
 set word_out [get_ports {word[*]}]
 set_output_delay -clock word_clk_port -max [expr {0.20 * $word_clk_nominal}] $word_out
 set_output_delay -clock word_clk_port -min 0.0 $word_out
-set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold}]
+set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold bst_code[*]}]
 set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_nominal}] $ctl_out
 set_output_delay -clock word_clk -min 0.0 $ctl_out
 

@@ -52,10 +52,12 @@
 // Reset: kept on the loop's state (acc_q behind phase_o, the port phase_code through rx_logic;
 // integ_q behind integ_o, read through the register port as FREQ and by train_seq), the lock flag
 // (locked_o, STATUS and train_seq) and the previous word's last decisions (the first pair's
-// reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum, count
+// reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum (and
+// nsum_q, its negative clamped), count
 // and crossing flag and the lock window's counters have none: en_i low clears them at every word clock, and en_i
 // is low from reset (train_seq's idle) until the CDR step, so they are loaded before any vote
-// reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged.
+// reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged. Nor have the vote's
+// candidates (iup_q, idn_q, aup_q, adn_q, a0_q), loaded at every word clock from the loop's state.
 `default_nettype none
 
 module cdr_vote #(
@@ -94,6 +96,7 @@ module cdr_vote #(
   logic [AccW-1:0]   acc_q, acc_d;
   logic signed [IntegW-1:0] integ_q, integ_d;
   logic signed [8:0] dsum_q, dsum_d;        // bias + early - late over the decimation window (|.| <= 96)
+  logic signed [5:0] nsum_q;                // -dsum_q clamped to -17..17 (the vote's comparison, below)
   logic [DecW-1:0]   dcnt_q, dcnt_d;        // words in the current decimation window
   logic              dany_q, dany_d;        // a crossing seen in the current decimation window
   logic signed [8:0] bias_ext;              // bias_i, sign-extended: the window sum's start value
@@ -172,6 +175,27 @@ module cdr_vote #(
   end
   popcount32 u_early (.v_i({16'd0, is_early}), .n_o(n_early));
   popcount32 u_late  (.v_i({16'd0, is_late}),  .n_o(n_late));
+
+  // The vote's sign without the window's sum: dsum_q + x > 0, x = early - late of this word (-16..16),
+  // is x > -dsum_q, and with -dsum_q clamped to -17..17 (nsum_q, registered from dsum_d a word clock
+  // ahead) the answer is the same for every x: beyond +-16 the clamp keeps it above or below every x.
+  // So sum_pos = early > late + nsum_q, sum_neg = early < late + nsum_q: a 7-bit add and compare
+  // after the counts, where dsum_q + early - late (three operands, 9 bits) and its sign were the
+  // slowest word_clk path with clk_2g timed at 440 ps (docs/failures/flow-clk_2g-over-speed.md).
+  function automatic logic signed [5:0] neg_clamp(input logic signed [8:0] v);
+    logic signed [9:0] n;
+    n = -$signed({v[8], v});
+    if (n > 10'sd17)       return 6'sd17;
+    else if (n < -10'sd17) return -6'sd17;
+    else                   return n[5:0];
+  endfunction
+  logic signed [6:0] late_nsum;
+  logic sum_pos, sum_neg;
+  always_comb begin
+    late_nsum = $signed({1'b0, n_late}) + 7'(nsum_q);
+    sum_pos   = $signed({1'b0, n_early}) > late_nsum;
+    sum_neg   = $signed({1'b0, n_early}) < late_nsum;
+  end
   assign bias_ext = {{3{bias_i[5]}}, bias_i};
 
   always_comb begin
@@ -216,8 +240,8 @@ module cdr_vote #(
       dsum_d = bias_ext;
       dany_d = 1'b0;
       if (hold_i || !any_w) vote = 2'sd0;
-      else if (dsum_w > 0) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // early: sample later
-      else if (dsum_w < 0) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // late: sample earlier
+      else if (sum_pos) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // dsum_w > 0, early: sample later
+      else if (sum_neg) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // dsum_w < 0, late: sample earlier
       else                 vote = 2'sd0;
       // the vote selects one of three results formed beforehand from registers alone (stages 1, 2):
       // integ_next = clamp(integ_q + vote * KiLsb), acc_d = acc_q + vote * KpLsb + integ_next
@@ -285,6 +309,7 @@ module cdr_vote #(
   // the decimation and lock windows' counters: no reset (en_i low clears them; see the header)
   always_ff @(posedge clk_i) begin
     dsum_q  <= dsum_d;
+    nsum_q  <= neg_clamp(dsum_d);
     dcnt_q  <= dcnt_d;
     dany_q  <= dany_d;
     lsum_q  <= lsum_d;

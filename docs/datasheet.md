@@ -211,7 +211,9 @@ away from the eye's timing centre by the bias search; section "The boost and the
 Every earlier case trains with CFG's boost override at code 2 (cycle for cycle the training before
 issue 15). Bench `logic` prints
 failures, cases, slow_oscillator_flagged, reset_unknown_outputs, max_clk_2g_ghz and
-max_clk_2g_search_ghz (Results), and each margin-scan case's steps.
+max_clk_2g_search_ghz (Results), timed_clk_2g_ghz and max_clk_2g_over_timed (the clk_2g that the
+flow times, read from flow/constraint.sdc, and the largest ratio of a training's fastest clk_2g to
+it: every case that trains checks it is at most 1), and each margin-scan case's steps.
 
 ### Band search: counting against the reference
 
@@ -232,8 +234,10 @@ every plant and start (case max_clk_2g, signoff sim run build/dev/logic_2 of 202
 ab1f68d). The whole training reaches 2.227 GHz for a moment during the offset trim, the model's
 PLL pulling in after lf_hold's release (example blocks, -100 ppm): inside the ring's spread at
 the lock band (its rate at the top of the control range, 2.32-2.53 GHz clk_2g at the bench's lock
-bands), the bound the bench checks, but above the 2 GHz that the flow times (`signoff/pending`,
-logic-clk_2g-acquisition).
+bands), the bound the bench checks. The flow therefore times clk_2g at 440 ps (2.273 GHz, section
+"The logic's flow"), and every training checks its fastest clk_2g against that period
+(rtl/README.md, "clk_2g's timed rate", says why the flow is timed at the training's rate rather
+than the logic held out of use during the pull-in).
 
 ### The boost and the sampling point (issue 15)
 
@@ -438,25 +442,28 @@ then the phase code until the PRBS checker sees errors (rtl/README.md gives the 
 `make flow` runs the kit's stock OpenROAD flow (ORFS, platform asap7) on rx_logic from rtl/
 (Yosys with read_slang, synthesis on the slow Liberty), with its own config.mk and constraints
 (flow/constraint.sdc, in ps and fF):
-- clk_2g 500 ps; word_clk 2000 ps (a generated clock, clk_2g / 4, on the gate after deser_1to4's
-  word-clock flop); word_clk_port 2000 ps (the same clock as a generated clock on the port
-  word_clk, its sense traced back to deser_1to4's port flop), against which word[*] leaves (20 %
-  of the word period); ref_clk 1000 ps.
+- clk_2g 440 ps (2.273 GHz: the fastest clk_2g the training delivers, 2.227 GHz during the PLL's
+  pull-in, with 2 % beside it; section "Band search"); word_clk 1760 ps (a generated clock, clk_2g /
+  4, on the gate after deser_1to4's word-clock flop); word_clk_port 1760 ps (the same clock as a
+  generated clock on the port word_clk, its sense traced back to deser_1to4's port flop), against
+  which word[*] leaves (400 ps outside the block, 20 % of the nominal word period); ref_clk 1000 ps.
+  The ports' external budgets stay at their nominal-period values in ps: a faster ring does not
+  shorten the delays outside the block.
 - A set-up uncertainty of 36.9 ps on the three ring clocks: 2 x Q(1e-12) x sigma_t, with
   Q(1e-12) = 7.034 and sigma_t = 2.62 ps rms, the model's timing budget at ss (ring random jitter
   0.004 UI assumed, supply noise into phase 0.02055 UI rms; bench model, signoff run of
   2026-12-19T15:31Z at 726cc48). No hold uncertainty: each hold check but the raw word's compares
   one ring edge with itself, and the raw word has two clk_2g periods of hold.
-- din against clk_2g: at most 150 ps (30 % of its period outside the block) and at least 14 ps,
+- din against clk_2g: at most 150 ps (30 % of its nominal period outside the block) and at least 14 ps,
   the lower of the design review's 14 ps at ff and the demux12's least ck2-to-q at ff, 16.8 ps
   (design run build/dev/clocking_ff of 2026-12-20 in the flow's worktree, no wire).
 - ref_clk and the ring clocks: every crossing either way goes through a two-flop synchroniser
   (the oscillator's count, the time-outs' tick, the watchdog behind lol, the watch's loss and
   the locked and done levels) or a held bus read after a synchronised handshake (the counts,
-  WATCH and WATCHL among them); each is checked by a 500 ps data-path maximum delay each way with
-  no hold check. lol leaves against ref_clk (20 %); its word_clk register of the lost reference
-  (issue 21) reaches the port through the OR within that maximum delay.
-- The register port, the word and the plant controls against word_clk (20 % of its period),
+  WATCH and WATCHL among them); each is checked by a data-path maximum delay of clk_2g's timed
+  period (440 ps) each way with no hold check. lol leaves against ref_clk (20 %); its word_clk
+  register of the lost reference reaches the port through the OR within that maximum delay.
+- The register port, the word and the plant controls against word_clk (400 ps, 20 % of its nominal period),
   rst_n a false path (its release is synchronised in each domain), the raw word's crossing from
   clk_2g into word_clk a two-period multicycle each way (deser_1to4 loads it two clk_2g periods
   before word_clk rises and two after; the constraints' comment gives the reasoning), a 4x buffer

@@ -12,9 +12,9 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 | module | file | what |
 |---|---|---|
 | `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
-| `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4 |
+| `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4; the first three cycles in a shift register, the word's load a flop |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
-| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator, lock detect; since issue 15 a signed vote bias (the window's sum starts at it) |
+| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator (a vote's three possible updates formed in two registered stages beforehand), lock detect; since issue 15 a signed vote bias (the window's sum starts at it) |
 | `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag, the watch after DONE (the oscillator counted in back-to-back windows of 4096 and of 32,768 reference cycles: a loss of lock) |
 | `band_search` | band_search.sv | with lf_hold high, from the slowest band (31) toward faster ones: the band nearest 2 x ref; after the CDR's lock, the frequency check (the oscillator within +-2 counts of 1024 against the reference) |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
@@ -67,6 +67,26 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
   ref_clk), or the watch's loss of lock; ref_lost_q is the word_clk register of the lost reference
   (no tick for 4096 word clocks), since a stopped reference stops lol_q. The two never move opposite
   ways at once (ref_monitor.sv's header).
+- clk_2g's timed rate. The ring runs above 2 GHz for a moment while the PLL pulls in after lf_hold's
+  release (the offset trim runs meanwhile): 2.227 GHz on the example blocks at -100 ppm, 2.145 GHz on
+  the ff blocks (case max_clk_2g). The flow times clk_2g at 440 ps (2.273 GHz, flow/constraint.sdc),
+  word_clk at 1760 ps with it, and every training of the logic bench checks that its fastest clk_2g
+  from reset stays within that period (tb/test_logic.py, truth.timed_clk_2g_hz reads the SDC; the
+  bench prints timed_clk_2g_ghz and max_clk_2g_over_timed). Chosen over holding the logic out of use
+  during the pull-in, because: (1) the clk_2g and word_clk registers cannot be kept quiet while the
+  ring runs (din_q, part_q and raw_q load at every clk_2g edge; raw_q, the decoder, the PRBS
+  checker's history and ref_monitor's square-wave counter, the one signal the reference counts, at
+  every word clock), so "out of use" would mean holding the clock itself, a gate on clk_2g that
+  stops word_clk and with it the sequencer, the register port and the count: the gate would have to
+  open on a time in reference cycles, blind to the ring's frequency, with the training's steps
+  moved into ref_clk; (2) the trim runs during the PLL's settling on purpose, and waiting for the
+  lock band before it would lengthen every training and move it off the cycles that the model's
+  training (model/) follows; (3) a constraint, with two pipelines that keep every register's value
+  cycle for cycle (deser_1to4's load enable, cdr_vote's vote candidates:
+  docs/failures/flow-clk_2g-over-speed.md), leaves the training as it was and makes the bench the
+  guard: a plant or an RTL change that takes the ring faster fails the cases. The ring's spread at
+  the lock band (2.32-2.53 GHz clk_2g at the top of the control range), the bound the cases check
+  beside it, is what the PLL could reach, not what the training delivers, and is not timed.
 - `rst_n`: asserts asynchronously in every domain; its release is synchronised by two flops in clk_2g, in
   word_clk and in ref_clk. After reset: word 0, word_clk 0, phase_code 0, band_code 31 (the slowest band:
   the logic is never clocked above its rate), thr_code 128 each, cal_en 0, lf_hold 0, reg_rdata 0, lol 1,
@@ -146,6 +166,8 @@ The datasheet's map does not list them yet.
   BoostCodeDefault, tb/bench.py's BOOST_RECORD_CODE and benches/blocks/common.py's BOOST_DEFAULT_CODE.
 - tests/test_logic_bench.py compares rx_logic's CdrIntegMaxLsb (given to train_seq's clamp check) with
   cdr_vote's IntegMaxLsb default, which rx_logic instantiates.
+- tests/test_logic_bench.py reads flow/constraint.sdc's clk_2g_period through truth.timed_clk_2g_hz
+  (the figure every training is checked against), which refuses a file without the one line.
 - `yosys -s tb/synth_check.ys` (read_slang, synth -top rx_logic, no latch (select -assert-none),
   check -assert: no multiple driver, no combinational loop), then stat.
 - The bench: tb/run_logic.py (cocotb 2.1 on Icarus 13, closed around model/plant.py); see tb/.

@@ -1,0 +1,28 @@
+# flow: clk_2g timed at 2 GHz while the training clocks the logic at up to 2.227 GHz
+
+- Seen: the logic bench's case max_clk_2g (signoff sim run build/dev/logic_2 of 2026-12-20 at
+  ab1f68d) read the fastest clk_2g from reset to DONE as 2.227 GHz (449 ps; example blocks,
+  -100 ppm; 2.145 GHz on the ff blocks), for a moment during the offset trim while the model's PLL
+  pulls in after lf_hold's release. The flow timed clk_2g at 500 ps: for that moment no timed path
+  covered the logic.
+- Choice: time the flow at the fastest clk_2g the training delivers, rather than hold the logic
+  out of use during the pull-in (rtl/README.md, "clk_2g's timed rate", gives the reasons):
+  flow/constraint.sdc's clk_2g_period 440 ps (2.273 GHz, 2 % above 2.227 GHz), word_clk with it at
+  1760 ps; the ports' external budgets kept in ps at their nominal-period values (150 ps for din,
+  400 ps for the register port, the word and the plant controls).
+- First try, the RTL unchanged (signoff sim run build/dev/g_flow_1 of 2026-12-22, stopped after the
+  clock tree): two paths missed. clk_2g: deser_1to4's decode of its counter into the per-cycle
+  load enables of part_q and raw_q, 3 ps of slack with ideal clocks and no wires after the
+  floorplan's repair (clk_2g's least period 437 ps). word_clk: cdr_vote's loop-filter update (the
+  integral's add and clamp, the proportional step and the 20-bit add in series), -199 ps after the
+  floorplan's repair and -82 ps after the clock tree's (58 endpoints, all u_cdr.acc_q).
+- Fix (RTL; every register takes the value it took before, cycle for cycle: the old and new
+  deser_1to4 and cdr_vote co-simulated side by side in Icarus over 100,000 word clocks of random
+  words, enables and holds, the integral at its clamp in part of them, 0 mismatches):
+  deser_1to4's part_q is a shift register with no enable, and raw_q's load is a flop (the
+  counter's decode one cycle ahead); cdr_vote forms the three candidates of a vote in two
+  registered stages (the integrals, then the accumulator's sums), valid because acc_q and
+  integ_q move only at a vote, every DecimWords = 4 words (the parameter now 3..8, checked at
+  elaboration).
+- After: see the datasheet's section "The logic's flow" (signoff sim runs build/dev/g_flow_2 and
+  build/dev/g_logic_1 of 2026-12-22).
