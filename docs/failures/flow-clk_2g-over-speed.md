@@ -24,5 +24,16 @@
   registered stages (the integrals, then the accumulator's sums), valid because acc_q and
   integ_q move only at a vote, every DecimWords = 4 words (the parameter now 3..8, checked at
   elaboration).
-- After: see the datasheet's section "The logic's flow" (signoff sim runs build/dev/g_flow_2 and
-  build/dev/g_logic_1 of 2026-12-22).
+- Second try, with that fix (signoff sim run build/dev/g_flow_2 of 2026-12-22, stopped after the
+  clock tree): clk_2g's least period with ideal clocks 343 ps; word_clk missed by 52 ps after the
+  floorplan's repair (train_seq's thr_q, the shared centring unit) and by 26.9 ps after the clock
+  tree's (u_cdr.acc_q and integ_o, 32 endpoints): the vote's own path, the word's early and late
+  counts (two 16-bit popcounts), the window's three-operand 9-bit sum dsum_q + early - late and its
+  sign, then the vote's selection of the loop's next state.
+- Fix: the vote's sign without the sum. dsum_q + x > 0 for the word's x = early - late (-16..16) is
+  x > -dsum_q; with -dsum_q clamped to -17..17 (nsum_q, registered from dsum_d a word clock ahead)
+  the comparison gives the same answer for every x, so the vote reads early > late + nsum_q and
+  early < late + nsum_q (a 7-bit add and compare); the window's sum itself is still formed, into
+  dsum_q alone. Co-simulated as above against the original cdr_vote: 0 mismatches.
+- After: see the datasheet's section "The logic's flow" (signoff sim runs build/dev/g_flow_3 and
+  build/dev/g_logic_2 of 2026-12-22).
