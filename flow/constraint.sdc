@@ -120,7 +120,8 @@ set_clock_uncertainty -setup $ring_uncertainty [get_clocks {clk_2g word_clk word
 # would give one period of set-up and a hold check at the edge that raises word_clk. Set-up: the
 # launch moved one clk_2g period earlier (-start 2: two clk_2g periods, 880 ps, from launch to
 # capture); hold: the next load, three launch periods after the default hold edge that follows it
-# (-start 3: the capture two clk_2g periods before the next launch). As clocks, not cells: the flow clones registers.
+# (-start 3: the capture two clk_2g periods before the next launch). As clocks, not cells: the flow
+# clones registers.
 set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 set_multicycle_path -hold  -start 3 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 

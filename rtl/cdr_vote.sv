@@ -53,7 +53,7 @@
 // integ_q behind integ_o, read through the register port as FREQ and by train_seq), the lock flag
 // (locked_o, STATUS and train_seq) and the previous word's last decisions (the first pair's
 // reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum (and
-// nsum_q, its negative clamped), count
+// nsum_q, its negative), count
 // and crossing flag and the lock window's counters have none: en_i low clears them at every word clock, and en_i
 // is low from reset (train_seq's idle) until the CDR step, so they are loaded before any vote
 // reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged. Nor have the vote's
@@ -96,7 +96,10 @@ module cdr_vote #(
   logic [AccW-1:0]   acc_q, acc_d;
   logic signed [IntegW-1:0] integ_q, integ_d;
   logic signed [8:0] dsum_q, dsum_d;        // bias + early - late over the decimation window (|.| <= 96)
-  logic signed [5:0] nsum_q;                // -dsum_q clamped to -17..17 (the vote's comparison, below)
+  // -dsum_q, kept beside it (the vote's comparison, below): |dsum_q| <= 32 + 16 (DecimWords - 1)
+  localparam int DsumMax = 32 + 16 * (DecimWords - 1);
+  localparam int NsumW   = $clog2(DsumMax + 1) + 1;
+  logic signed [NsumW-1:0] nsum_q, nsum_d;
   logic [DecW-1:0]   dcnt_q, dcnt_d;        // words in the current decimation window
   logic              dany_q, dany_d;        // a crossing seen in the current decimation window
   logic signed [8:0] bias_ext;              // bias_i, sign-extended: the window sum's start value
@@ -176,27 +179,23 @@ module cdr_vote #(
   popcount32 u_early (.v_i({16'd0, is_early}), .n_o(n_early));
   popcount32 u_late  (.v_i({16'd0, is_late}),  .n_o(n_late));
 
-  // The vote's sign without the window's sum: dsum_q + x > 0, x = early - late of this word (-16..16),
-  // is x > -dsum_q, and with -dsum_q clamped to -17..17 (nsum_q, registered from dsum_d a word clock
-  // ahead) the answer is the same for every x: beyond +-16 the clamp keeps it above or below every x.
-  // So sum_pos = early > late + nsum_q, sum_neg = early < late + nsum_q: a 7-bit add and compare
-  // after the counts, where dsum_q + early - late (three operands, 9 bits) and its sign were the
-  // slowest word_clk path with clk_2g timed at 440 ps (docs/failures/flow-clk_2g-over-speed.md).
-  function automatic logic signed [5:0] neg_clamp(input logic signed [8:0] v);
-    logic signed [9:0] n;
-    n = -$signed({v[8], v});
-    if (n > 10'sd17)       return 6'sd17;
-    else if (n < -10'sd17) return -6'sd17;
-    else                   return n[5:0];
-  endfunction
-  logic signed [6:0] late_nsum;
+  // The vote's sign without the window's sum: dsum_q + x > 0, x = early - late of this word, is
+  // early > late + nsum_q with nsum_q = -dsum_q, a second register of the window's sum kept negated
+  // (nsum_d = nsum_q - early + late, or -bias at a window's start): a 2-operand add and a compare
+  // after the counts, where dsum_q + early - late (three operands, 9 bits) and then its sign were
+  // the slowest word_clk path with clk_2g timed at 440 ps (docs/failures/flow-clk_2g-over-speed.md).
+  // (Clamping nsum to -17..17 behind the window's sum, the first form of this, put the clamp on the
+  // path into nsum_q and missed there.)
+  assign bias_ext = {{3{bias_i[5]}}, bias_i};
+
+  logic signed [NsumW:0] late_nsum, early_w;
   logic sum_pos, sum_neg;
   always_comb begin
-    late_nsum = $signed({1'b0, n_late}) + 7'(nsum_q);
-    sum_pos   = $signed({1'b0, n_early}) > late_nsum;
-    sum_neg   = $signed({1'b0, n_early}) < late_nsum;
+    early_w   = $signed((NsumW+1)'(n_early));
+    late_nsum = $signed((NsumW+1)'(n_late)) + $signed({nsum_q[NsumW-1], nsum_q});
+    sum_pos   = early_w > late_nsum;
+    sum_neg   = early_w < late_nsum;
   end
-  assign bias_ext = {{3{bias_i[5]}}, bias_i};
 
   always_comb begin
     logic signed [8:0] dsum_w;
@@ -207,6 +206,7 @@ module cdr_vote #(
     acc_d    = acc_q;
     integ_d  = integ_q;
     dsum_d   = dsum_q;
+    nsum_d   = nsum_q;
     dcnt_d   = dcnt_q;
     dany_d   = dany_q;
     last_d_d = raw_i[4*15 + 1];
@@ -227,6 +227,7 @@ module cdr_vote #(
     if (!en_i) begin
       // idle: the phase and the learnt frequency stay; lock detect restarts
       dsum_d   = bias_ext;
+      nsum_d   = NsumW'(-bias_ext);
       dcnt_d   = '0;
       dany_d   = 1'b0;
       lsum_d   = '0;
@@ -238,6 +239,7 @@ module cdr_vote #(
       // end of a decimation window: one vote
       dcnt_d = '0;
       dsum_d = bias_ext;
+      nsum_d = NsumW'(-bias_ext);
       dany_d = 1'b0;
       if (hold_i || !any_w) vote = 2'sd0;
       else if (sum_pos) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // dsum_w > 0, early: sample later
@@ -285,6 +287,7 @@ module cdr_vote #(
     end else begin
       dcnt_d = dcnt_q + 1'b1;
       dsum_d = dsum_w;
+      nsum_d = nsum_q - $signed({1'b0, n_early}) + $signed({1'b0, n_late});
       dany_d = any_w;
     end
   end
@@ -309,7 +312,7 @@ module cdr_vote #(
   // the decimation and lock windows' counters: no reset (en_i low clears them; see the header)
   always_ff @(posedge clk_i) begin
     dsum_q  <= dsum_d;
-    nsum_q  <= neg_clamp(dsum_d);
+    nsum_q  <= nsum_d;
     dcnt_q  <= dcnt_d;
     dany_q  <= dany_d;
     lsum_q  <= lsum_d;
