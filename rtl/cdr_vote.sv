@@ -53,7 +53,7 @@
 // integ_q behind integ_o, read through the register port as FREQ and by train_seq), the lock flag
 // (locked_o, STATUS and train_seq) and the previous word's last decisions (the first pair's
 // reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum (and
-// nsum_q, its negative), count
+// nsum_q, 16 less the sum), count
 // and crossing flag and the lock window's counters have none: en_i low clears them at every word clock, and en_i
 // is low from reset (train_seq's idle) until the CDR step, so they are loaded before any vote
 // reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged. Nor have the vote's
@@ -96,9 +96,9 @@ module cdr_vote #(
   logic [AccW-1:0]   acc_q, acc_d;
   logic signed [IntegW-1:0] integ_q, integ_d;
   logic signed [8:0] dsum_q, dsum_d;        // bias + early - late over the decimation window (|.| <= 96)
-  // -dsum_q, kept beside it (the vote's comparison, below): |dsum_q| <= 32 + 16 (DecimWords - 1)
+  // 16 - dsum_q, kept beside it (the vote's comparison, below): |dsum_q| <= 32 + 16 (DecimWords - 1)
   localparam int DsumMax = 32 + 16 * (DecimWords - 1);
-  localparam int NsumW   = $clog2(DsumMax + 1) + 1;
+  localparam int NsumW   = $clog2(DsumMax + 17) + 1;
   logic signed [NsumW-1:0] nsum_q, nsum_d;
   logic [DecW-1:0]   dcnt_q, dcnt_d;        // words in the current decimation window
   logic              dany_q, dany_d;        // a crossing seen in the current decimation window
@@ -111,7 +111,8 @@ module cdr_vote #(
   logic [3:0]        lgood_q, lgood_d;      // good windows in a row
   logic              locked_q, locked_d;
 
-  logic [5:0] n_early, n_late;      // crossings of the word called early and late (at most 16)
+  logic [5:0] n_bal;                // early + 16 - late: the word's crossings called early, and its
+                                    // pairs not called late (0..32)
 
   logic signed [1:0] vote;
   logic signed [IntegW-1:0] integ_next;
@@ -176,25 +177,23 @@ module cdr_vote #(
       is_late[n]  = (dn != dn1) && (en != dn);
     end
   end
-  popcount32 u_early (.v_i({16'd0, is_early}), .n_o(n_early));
-  popcount32 u_late  (.v_i({16'd0, is_late}),  .n_o(n_late));
+  // One count of early - late: the ones of {is_early, ~is_late}, n_bal = early + 16 - late.
+  popcount32 u_bal (.v_i({is_early, ~is_late}), .n_o(n_bal));
 
-  // The vote's sign without the window's sum: dsum_q + x > 0, x = early - late of this word, is
-  // early > late + nsum_q with nsum_q = -dsum_q, a second register of the window's sum kept negated
-  // (nsum_d = nsum_q - early + late, or -bias at a window's start): a 2-operand add and a compare
-  // after the counts, where dsum_q + early - late (three operands, 9 bits) and then its sign were
-  // the slowest word_clk path with clk_2g timed at 440 ps (docs/failures/flow-clk_2g-over-speed.md).
-  // (Clamping nsum to -17..17 behind the window's sum, the first form of this, put the clamp on the
-  // path into nsum_q and missed there.)
+  // The vote's sign without the window's sum: dsum_q + early - late > 0 is n_bal > 16 - dsum_q, so
+  // nsum_q = 16 - dsum_q, a second register of the window's sum kept negated and offset (nsum_d =
+  // nsum_q + 16 - n_bal each word, 16 - bias at a window's start), and the vote is one compare
+  // after the count: n_bal > nsum_q, n_bal < nsum_q. Where two counts, then dsum_q + early - late
+  // (three operands, 9 bits) and its sign were the slowest word_clk path with clk_2g timed at 440 ps
+  // (docs/failures/flow-clk_2g-over-speed.md).
   assign bias_ext = {{3{bias_i[5]}}, bias_i};
 
-  logic signed [NsumW:0] late_nsum, early_w;
+  logic signed [NsumW:0] bal_w;
   logic sum_pos, sum_neg;
   always_comb begin
-    early_w   = $signed((NsumW+1)'(n_early));
-    late_nsum = $signed((NsumW+1)'(n_late)) + $signed({nsum_q[NsumW-1], nsum_q});
-    sum_pos   = early_w > late_nsum;
-    sum_neg   = early_w < late_nsum;
+    bal_w   = $signed((NsumW+1)'(n_bal));
+    sum_pos = bal_w > $signed({nsum_q[NsumW-1], nsum_q});
+    sum_neg = bal_w < $signed({nsum_q[NsumW-1], nsum_q});
   end
 
   always_comb begin
@@ -221,13 +220,13 @@ module cdr_vote #(
     lsum_w   = '0;
     lact_w   = '0;
     good_w   = 1'b0;
-    dsum_w   = dsum_q + $signed({3'd0, n_early}) - $signed({3'd0, n_late});
+    dsum_w   = dsum_q + $signed({3'd0, n_bal}) - 9'sd16;
     any_w    = dany_q || (is_early != 16'd0) || (is_late != 16'd0);
 
     if (!en_i) begin
       // idle: the phase and the learnt frequency stay; lock detect restarts
       dsum_d   = bias_ext;
-      nsum_d   = NsumW'(-bias_ext);
+      nsum_d   = NsumW'(9'sd16 - bias_ext);
       dcnt_d   = '0;
       dany_d   = 1'b0;
       lsum_d   = '0;
@@ -239,7 +238,7 @@ module cdr_vote #(
       // end of a decimation window: one vote
       dcnt_d = '0;
       dsum_d = bias_ext;
-      nsum_d = NsumW'(-bias_ext);
+      nsum_d = NsumW'(9'sd16 - bias_ext);
       dany_d = 1'b0;
       if (hold_i || !any_w) vote = 2'sd0;
       else if (sum_pos) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // dsum_w > 0, early: sample later
@@ -287,7 +286,7 @@ module cdr_vote #(
     end else begin
       dcnt_d = dcnt_q + 1'b1;
       dsum_d = dsum_w;
-      nsum_d = nsum_q - $signed({1'b0, n_early}) + $signed({1'b0, n_late});
+      nsum_d = nsum_q + NsumW'(16) - $signed({1'b0, n_bal});
       dany_d = any_w;
     end
   end

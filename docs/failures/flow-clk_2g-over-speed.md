@@ -30,10 +30,23 @@
   tree's (u_cdr.acc_q and integ_o, 32 endpoints): the vote's own path, the word's early and late
   counts (two 16-bit popcounts), the window's three-operand 9-bit sum dsum_q + early - late and its
   sign, then the vote's selection of the loop's next state.
-- Fix: the vote's sign without the sum. dsum_q + x > 0 for the word's x = early - late (-16..16) is
-  x > -dsum_q; with -dsum_q clamped to -17..17 (nsum_q, registered from dsum_d a word clock ahead)
-  the comparison gives the same answer for every x, so the vote reads early > late + nsum_q and
-  early < late + nsum_q (a 7-bit add and compare); the window's sum itself is still formed, into
-  dsum_q alone. Co-simulated as above against the original cdr_vote: 0 mismatches.
-- After: see the datasheet's section "The logic's flow" (signoff sim runs build/dev/g_flow_3 and
-  build/dev/g_logic_2 of 2026-12-22).
+- Third try: the vote's sign without the sum. dsum_q + x > 0 for the word's x = early - late
+  (-16..16) is x > -dsum_q; with -dsum_q clamped to -17..17 (nsum_q, registered from dsum_d a word
+  clock ahead) the comparison gives the same answer for every x, so the vote read early > late +
+  nsum_q (a 7-bit add and compare). Co-simulated against the original: 0 mismatches. The flow
+  (signoff sim run build/dev/g_flow_3 of 2026-12-22, stopped after global routing): +11.9 ps after
+  the clock tree's repair, -21.3 ps after global routing's (14 endpoints, u_cdr.nsum_q): the clamp
+  sat behind the window's three-operand sum, on the path into nsum_q.
+- Why not tuned further: each try removed the slowest path that the one before had shown, all in
+  cdr_vote's one-word vote (the counts, the sum, the sign, the loop's next state), and the third
+  miss was the clamp of that try itself, not a new path. The rethought form keeps the vote's
+  arithmetic to one add after the counts on every path: nsum_q, the window's sum kept negated in
+  a register of its own (nsum_q - early + late each word, -bias at a window's start, the same
+  three-operand add as dsum_q's own, no clamp: |dsum_q| <= 32 + 16 (DecimWords - 1) sets its
+  width), and the vote early > late + nsum_q, early < late + nsum_q (8-bit add and compare at
+  DecimWords 4). Co-simulated against the original cdr_vote as above: 0 mismatches. Were it to
+  miss, the next form moves the word's counts out of the word clock altogether (counted a clk_2g
+  cycle at a time beside the deserialiser and loaded with the raw word), not one more rearrangement
+  of the same sum.
+- After: see the datasheet's section "The logic's flow" (signoff sim runs build/dev/g_flow_4 and
+  build/dev/g_logic_3 of 2026-12-22).
