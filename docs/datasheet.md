@@ -512,6 +512,16 @@ three items; the flow's own two-corner figures +89.7 ps setup and +26.5 ps hold.
 routing took 16.2 minutes (3735 CPU seconds). The routed layout, docs/plots/flow_layout.png, is
 this run's.
 
+With clk_2g timed at 440 ps (2026-12-22, `signoff sim signoff/shortreach_pam4_rx.toml flow`, the
+flow on 2 or 3 threads beside a logic bench; docs/failures/flow-clk_2g-over-speed.md): setup is not
+closed yet. The RTL of 2026-12-22 before it (62a81b0) missed by 82 ps after the clock tree's repair
+(build/dev/g_flow_1, stopped there); four rewrites of deser_1to4's load enable and cdr_vote's vote,
+each with every register's value unchanged, brought the flow's two-corner figure after global
+routing's repair to -13.8 ps (24 endpoints at u_cdr.lgood_q; build/dev/g_flow_5 at d7275f9, whose
+detailed routing and one-corner reports had not finished when this was written); hold after the
+clock tree +20 ps in every run. clk_2g's least period with ideal clocks after the floorplan fell
+from 437 ps to 343 ps with deser_1to4's load flop. `signoff/pending`, logic-clk_2g-acquisition.
+
 The flow's `make lvs` fails as installed on this machine (tool notes), so no layout-versus-netlist
 check of the logic is claimed; nothing analog is drawn.
 

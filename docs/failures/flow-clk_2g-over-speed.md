@@ -37,16 +37,25 @@
   (signoff sim run build/dev/g_flow_3 of 2026-12-22, stopped after global routing): +11.9 ps after
   the clock tree's repair, -21.3 ps after global routing's (14 endpoints, u_cdr.nsum_q): the clamp
   sat behind the window's three-operand sum, on the path into nsum_q.
-- Why not tuned further: each try removed the slowest path that the one before had shown, all in
-  cdr_vote's one-word vote (the counts, the sum, the sign, the loop's next state), and the third
-  miss was the clamp of that try itself, not a new path. The rethought form keeps the vote's
-  arithmetic to one add after the counts on every path: nsum_q, the window's sum kept negated in
-  a register of its own (nsum_q - early + late each word, -bias at a window's start, the same
-  three-operand add as dsum_q's own, no clamp: |dsum_q| <= 32 + 16 (DecimWords - 1) sets its
-  width), and the vote early > late + nsum_q, early < late + nsum_q (8-bit add and compare at
-  DecimWords 4). Co-simulated against the original cdr_vote as above: 0 mismatches. Were it to
-  miss, the next form moves the word's counts out of the word clock altogether (counted a clk_2g
-  cycle at a time beside the deserialiser and loaded with the raw word), not one more rearrangement
-  of the same sum.
-- After: see the datasheet's section "The logic's flow" (signoff sim runs build/dev/g_flow_4 and
-  build/dev/g_logic_3 of 2026-12-22).
+- Fourth try, rethought rather than tuned (each try had removed the slowest path that the one
+  before had shown, all in cdr_vote's one-word vote, and the third miss was that try's own clamp):
+  the vote's arithmetic cut to one add after the counts on every path. nsum_q, the window's sum
+  kept negated in a register of its own (nsum_q - early + late each word, -bias at a window's
+  start, no clamp: |dsum_q| <= 32 + 16 (DecimWords - 1) sets its width), the vote early > late +
+  nsum_q. Co-simulated: 0 mismatches. The flow (signoff sim run build/dev/g_flow_4 of 2026-12-22,
+  stopped after global routing): +0.96 ps after the clock tree's repair, -48.1 ps after global
+  routing's (48 endpoints, u_cdr.lgood_q and the loop's state: everything the vote selects).
+- Fifth form: one count and one compare. n_bal = the ones of {is_early, ~is_late} = early + 16 -
+  late (one 32-bit popcount in place of two 16-bit ones and their difference), nsum_q = 16 -
+  dsum_q, and the vote is n_bal > nsum_q, n_bal < nsum_q: no add between the count and the
+  compare. Co-simulated against the original cdr_vote as above: 0 mismatches. Were it to miss,
+  the next form moves the word's counts out of the word clock altogether (counted a clk_2g cycle
+  at a time beside the deserialiser and loaded with the raw word), not one more rearrangement of
+  the same sum.
+- After (signoff sim runs of 2026-12-22 at d7275f9): the logic bench build/dev/g_logic_4, 32
+  cases, 0 failures, every figure but the CPU times and synth_cells as in build/dev/g_logic_1
+  (59c8d22, the first fix), max_clk_2g_ghz 2.2276 against the 2.2727 timed (max_clk_2g_over_timed
+  0.9801); the flow build/dev/g_flow_5: +0.77 ps after the clock tree's repair (the port lol),
+  -13.8 ps after global routing's (24 endpoints, u_cdr.lgood_q: the vote still the slowest word_clk
+  path), its detailed routing and one-corner reports not finished when this was written. Not met
+  yet: the next form is the one named above.
