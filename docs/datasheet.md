@@ -115,7 +115,7 @@ the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "m
 | CTLE current over the box, largest | 1.18 (1.21) | 0.98 (1.00) | 1.43 (1.47) | mA | box_ctle_supply_ma_max |
 | output common mode over the box | 0.494-0.548 | 0.504-0.557 | 0.488-0.541 | V | box_out_cm_v_min / _max |
 
-**The CTLE's saturation in the lane's PRBS transient** (issue 21, part 4; benches/lane.py
+**The CTLE's saturation in the lane's PRBS transient** (issue 21, part 4; benches/lane_deck.py
 lane_ctle_sat). Bench lane reads the pair's saturation in its own transient with the block check's
 readers (benches/blocks/ctle.py dc_saturation, sat_probes, tran_sat_results): for N1 and N2 (the
 devices that the block check checks) the least vds from the first symbol's arrival at the slicer
@@ -571,11 +571,19 @@ Built at each corner from the blocks that the same bench run measured (benches/b
 - pulse.py: the front end's pulse response for one unit level, fitted by least squares on a
   PRBS7 run of the transistor front end; peak-distortion analysis of the three eyes; the eye on
   a given symbol sequence by superposition, v(t) = dc + sum_n a_n p(t - n UI).
-- budget.py: voltage (half the peak-distortion inner eye, less the trimmed offset and the DAC's
-  resolution, against the noise of a `.noise` run and the pulse fit's residual) and timing (the
-  open span, less rotator INL and DNL, CDR dither, vctl ripple times Kvco, against an assumed
-  random jitter and the ring's measured supply sensitivity times an assumed supply noise), each
-  margin at 1e-12 an estimate by the Q-function with those assumptions printed.
+- budget.py: voltage (each eye's own half height by peak distortion with the CTLE's cubic and the
+  pulse to 40 UI, less the trimmed offset, the DAC's resolution and the CTLE's nonlinearity as a
+  bounded term, the Wiener fit's largest residual; against the front end's noise of a `.noise`
+  run) and timing (the span where the worst eye opens by 2 (deterministic + Q sigma_v), less
+  rotator INL and DNL, CDR dither, the transistor PLL's measured vctl ripple integrated by the
+  ring, and the ripple tone of the noisy lane's stated supply; against the ring's random jitter,
+  measured by a seeded transient of the ring at its lock point whose noise sources a `.noise` of
+  the same deck sizes (benches/blocks/ring_jitter.py), through the PLL's response to a ring
+  frequency disturbance, and the noisy lane's stated supply noise, benches/parts/lane_noise.py,
+  through the package network, the ring's measured supply sensitivity and the same response).
+  Every term names its bench and deck (the run folder's budget.md, model/report.py
+  budget_<term> figures); the trim residual (0.5 mV) is the one assumption left. Each margin at
+  1e-12 is an estimate by the Q-function.
 - cdr.py: the ring (each band's frequency over vctl the monotone cubic through its measured
   table points, PCHIP, as bench ring draws it; straight lines between the 50 mV points read the
   concave curve low and left the training's vctl 1.4 mV above the transistors' lock at tt,
@@ -592,17 +600,16 @@ Built at each corner from the blocks that the same bench run measured (benches/b
   at -100, 0 and +100 ppm; the bandwidth bisected, the peaking found by a golden-section search
   (8 runs) about the largest grid gain (on a grid alone it read 0.50 dB where the search finds
   0.77 dB at tt: design run build/dev/model_tt_1 of 2026-12-20 on the tt blocks).
-- Jitter tolerance at 500 kHz: the largest sinusoidal jitter with no wrong decision in 64,000
-  symbols (4 jitter periods after 2,000 words of settling), with the budget's random jitter
-  sigma_t (ring random jitter and supply noise into phase, 1.98 / 2.62 / 2.00 ps rms at tt /
-  ss / ff) drawn at every data and edge sampling instant and its sigma_v on every sample, at
-  seeds 7-11 and the three offsets: `jtol_500khz_uipp` is the least over the seeds of each
-  seed's least over the offsets, `jtol_500khz_median_uipp` the median. It is an error-free run
-  of 64,000 symbols (an error rate near 1e-5 at most), not a 1e-12 figure; the trimmed offset,
-  the DAC's resolution and the vctl ripple are not in it. The 1e-12 view is
-  `jtol_500khz_window_uipp`: no jitter drawn, every sampling instant inside the budget's timing
-  window (`timing_window_low_ps`, `timing_window_high_ps`: the open span less rotator INL and
-  DNL, vctl ripple and 7.03 sigma_t), seed 7.
+- Jitter tolerance at 500 kHz, at the budget's 1e-12 (`jtol_500khz_uipp`, the stretch row's
+  figure): the largest sinusoidal jitter for which no sampling instant (the drawn random jitter
+  left out) leaves the budget's timing window (`timing_window_low_ps`, `timing_window_high_ps`:
+  the open span less rotator INL and DNL, the vctl and supply ripple and 7.03 sigma_t) and no
+  symbol is wrong, in runs of 64,000 symbols (4 jitter periods after 2,000 words of settling)
+  that draw the budget's random jitter sigma_t at every data and edge sampling instant and its
+  sigma_v on every sample, at seeds 7-11 and the three offsets: the least over the seeds of each
+  seed's least over the offsets (`jtol_500khz_median_uipp` the median). Beside it, as a check,
+  `jtol_500khz_errorfree_uipp` (and its median): the same runs judged by no wrong decision in
+  the 64,000 symbols alone, an error rate near 1e-5 at most.
 - plant.py: what the logic trains on: each 2 GHz cycle the sixteen decisions from the model's
   waveform at the sampling instants that phase_code gives through the PLL, with each slicer's
   offset and the front end's noise; the ring from band, vctl, supply and temperature; with bench
@@ -851,7 +858,7 @@ The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges
 ### The lane on mismatched dies
 
 Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
-chosen by the lane's own least margin over the corners (benches/mismatch_lane.py, MISMATCH_LANES):
+chosen by the lane's own least margin over the corners (benches/seed_lanes.py, MISMATCH_LANES):
 mm07, mm01 and mm10, all three at ff. The choice comes from a screen of all 30 seeds (design run
 benches/die_screen.py, build/dev/d6_screen of 2026-12-21, on the circuits of main at a2cd2dc) that
 predicts each die's sampling margin from the two parts of the die that its training on its own model
@@ -883,8 +890,9 @@ slicers and DACs exactly as bench slicer_offset draws that seed, every other ins
 termination, demultiplexers, ring, clock buffers, dividers, quadrant multiplexer, cp_dac, xor_cp,
 loop filter, and each helper cell inside them) from a second stream of the seed. The die is trimmed
 on its own transistors (bench slicer_offset's trim decks and the RTL offset_trim); its blocks are
-measured on the die (its front end, ring, rotator, loop filter and PLL, every instance from the
-die's lane file) and the rest of the training runs on the model built from them. The trim runs with
+measured on the die (its front end, ring, rotator and loop filter, every instance from the
+die's lane file; no PLL step runs on a die, as in bench lane's own blocks, whose record says
+"omitted": ["pll_step"]) and the rest of the training runs on the model built from them. The trim runs with
 the CTLE's input nulled, so each zero code Z_k holds the CTLE's cal-mode output offset v_cal beside
 the slicer's own offset s_k; the model counts the CTLE's offset once: its slicers at
 o_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code (v_cal + s_k), so that the model's own trim
@@ -926,7 +934,7 @@ spare beyond the outer thresholds, 1351 CPU s. The CI run's figures of all three
 
 ### The lane under noise
 
-Bench lane at ff (benches/lane.py NOISY_CORNER: the corner of the least quiet margin and of the
+Bench lane at ff (benches/lane_deck.py NOISY_CORNER: the corner of the least quiet margin and of the
 CTLE's largest common-mode gain at 4 GHz) runs, beside its quiet lane and in a process of its own,
 the same lane from the same training's codes under stated, seeded noise (benches/parts/lane_noise.py,
 every part a bench part outside the die):
@@ -1012,7 +1020,7 @@ on ch2db at tt is plotted in docs/plots/training_ch2db_tt.png (the boost search'
 the bias search's phase scans).
 
 Bench lane runs the whole transistor lane on the shortest and the longest member, each at the corner
-where the model predicts its least margin (benches/lane.py CHANNEL_LANES: ch2db at ff, ch10db at
+where the model predicts its least margin (benches/host_channels.py CHANNEL_LANES: ch2db at ff, ch10db at
 tt), beside the bench channel's lanes: each in a process of its own, its front end measured on the
 channel, the training on its model, the lane's deck with that channel and the trained boost code,
 its figures printed under the channel's name (ch2db_symbol_errors, ..., with the model's agreement
@@ -1234,7 +1242,7 @@ Bench lane's noisy lane at ff (benches/parts/lane_noise.py: the channel's intra-
 | stated_supply_ripple_mhz |  | 250 MHz |
 | lane_cpu_s |  | 1274 CPU s |
 
-Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the logic's training on the model of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):
+Bench model on the host channel family (benches/host_channels.py FAMILY_CHANNELS: the logic's training on the model of each channel's own front end at the corner, then held 2000 word clocks; the boost code and the vote bias are the training's; spec/model/CORNER/command.log, figures <channel>_<name>; loss from spec/channel/tt):
 
 | channel | loss at 4 GHz | corner | boost_code | sampling_margin_mv | lock_word_clocks | sampling_offset_from_best_ps | sampling_offset_from_tallest_ps | vote_bias |
 |---|---|---|---|---|---|---|---|---|
@@ -1256,7 +1264,7 @@ Bench model on the host channel family (benches/lane.py FAMILY_CHANNELS: the log
 
 Least sampling margin over the family (family_sampling_margin_min_mv): 48.48 mV at tt, 50.05 mV at ss, 43.84 mV at ff.
 
-Bench lane on host channels of the family (benches/lane.py CHANNEL_LANES: the front end measured on the channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures <channel>_<name>):
+Bench lane on host channels of the family (benches/host_channels.py CHANNEL_LANES: the front end measured on the channel, the training on its model, the whole transistor lane on it; spec/lane/CORNER/command.log, figures <channel>_<name>):
 
 | figure | ch2db (ff) | ch10db (tt) |
 |---|---|---|
@@ -1534,8 +1542,10 @@ Known weaknesses of the design, whose rows are met:
   every corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
   what limits the reach; a lower-offset slicer (its input pair and latch at lower gm/ID, or a
   preamplifier) is the next step if a larger population is to be served.
-- The slicer's memory (2.9-8.1 mV before issue 13) is removed: hysteresis_max_mv 0.125 mV at tt
-  in the same run, within the bench's 0.25 mV resolution (docs/failures/slicer-memory-pullups.md).
+- The slicer's memory (2.9-8.1 mV before issue 13) is removed: over the 30 seeds the threshold
+  after a 1 less that after a 0 lies within -0.375..+0.125 mV at every corner (hysteresis_min_mv
+  -0.375 / -0.125 / -0.125, hysteresis_max_mv 0.125 at ss / tt / ff in the clean-clone CI run of
+  2971c0b, Results), one and a half steps of the bench's 0.25 mV resolution at most (docs/failures/slicer-memory-pullups.md).
 - The CTLE's boost code is the training's since issue 15 (section "The boost and the sampling
   point"); the training now takes 30-41 thousand word clocks (13 thousand before), well within the
   lock_time row's 100,000. The bias search centres the sample in the eye's timing window, which on an

@@ -1,5 +1,11 @@
 # flow: clk_2g timed at 2 GHz while the training clocks the logic at up to 2.227 GHz
 
+- Status on main: none of the tries below is merged. Main's RTL is the one before them and
+  flow/constraint.sdc still times clk_2g at 500 ps (the flow rows met there in the clean-clone CI
+  run of 2971c0b: setup slack 0.065 ns); the tries' RTL and SDC are on branch i22-logic (commits
+  59c8d22, 749ebac, e202a74, d7275f9), to be merged only once a whole flow run meets setup and hold
+  at 440 ps. The pending row logic-clk_2g-acquisition holds the best figure (-13.8 ps).
+
 - Seen: the logic bench's case max_clk_2g (signoff sim run build/dev/logic_2 of 2026-12-20 at
   ab1f68d) read the fastest clk_2g from reset to DONE as 2.227 GHz (449 ps; example blocks,
   -100 ppm; 2.145 GHz on the ff blocks), for a moment during the offset trim while the model's PLL
