@@ -5,7 +5,12 @@
 // included), the edge slicer (at the middle threshold, sampled half a UI after symbol n) says where
 // the crossing was: edge == data[n] -> the crossing came after the edge sample, the clock is early;
 // edge == data[n+1] -> the clock is late. The pair across the word boundary uses the previous word's
-// last symbol and edge. Only the middle and edge slicers are read: during the CDR step of training
+// last symbol and edge. The word's calls are counted a clk_2g cycle at a time in deser_1to4 (the
+// rule is applied there, deser_1to4.sv) and arrive with the word: bal_i = early + 16 - late over
+// its 16 pairs, cross_i = a pair crossed; so in word_clk the vote is one compare of a register
+// against nsum_q, then the selection. In word_clk, the count (one 32-bit popcount of {is_early,
+// ~is_late}) before the compare was the slowest path with clk_2g timed at 440 ps
+// (docs/failures/flow-clk_2g-over-speed.md). Only the middle and edge slicers are read: during the CDR step of training
 // the outer thresholds sit at zero +- OuterGuessCodes (train_seq.sv), not at the eye centres, so a
 // rule on the full levels (a -> -a only) could not be trusted there.
 // Decimation: (early - late) is summed over DecimWords words (at most 8: specification), and only its
@@ -50,9 +55,10 @@
 // Lock detect: over windows of LockWindowUpdates updates, locked when |sum of votes| is at most
 // LockMaxImbalance and at least half the updates saw a transition, for LockWindows windows in a row.
 // Reset: kept on the loop's state (acc_q behind phase_o, the port phase_code through rx_logic;
-// integ_q behind integ_o, read through the register port as FREQ and by train_seq), the lock flag
-// (locked_o, STATUS and train_seq) and the previous word's last decisions (the first pair's
-// reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum (and
+// integ_q behind integ_o, read through the register port as FREQ and by train_seq) and the lock flag
+// (locked_o, STATUS and train_seq). The first word's first pair after reset is counted against the
+// cycle before it in deser_1to4 (it was against previous decisions reset to 0 here, as model/cdr.py's
+// CdrLogic starts): a count read only with en_i high, which is low from reset (below). The decimation window's sum (and
 // nsum_q, 16 less the sum), count
 // and crossing flag and the lock window's counters have none: en_i low clears them at every word clock, and en_i
 // is low from reset (train_seq's idle) until the CDR step, so they are loaded before any vote
@@ -74,7 +80,8 @@ module cdr_vote #(
 ) (
   input  wire        clk_i,
   input  wire        rst_ni,
-  input  wire [63:0] raw_i,      // raw[4*n + s], n symbol, s slicer (1 middle, 3 edge)
+  input  wire [5:0]  bal_i,      // the word's early + 16 - late (deser_1to4, loaded with the word)
+  input  wire        cross_i,    // a crossing in the word (likewise)
   input  wire        en_i,       // votes applied (training and mission)
   input  wire        hold_i,     // votes ignored, the integral (frequency) keeps rotating the phase
   input  wire [7:0]  offs_i,     // added to phase_code (two's complement), for the margin scan
@@ -103,8 +110,6 @@ module cdr_vote #(
   logic [DecW-1:0]   dcnt_q, dcnt_d;        // words in the current decimation window
   logic              dany_q, dany_d;        // a crossing seen in the current decimation window
   logic signed [8:0] bias_ext;              // bias_i, sign-extended: the window sum's start value
-  logic              last_d_q, last_d_d;    // previous word's last middle decision
-  logic              last_e_q, last_e_d;    // previous word's last edge decision
   logic signed [LockW:0] lsum_q, lsum_d;    // vote sum in the lock window
   logic [LockW-1:0]  lupd_q, lupd_d;        // updates in the lock window
   logic [LockW-1:0]  lact_q, lact_d;        // updates with a non-zero vote
@@ -112,7 +117,8 @@ module cdr_vote #(
   logic              locked_q, locked_d;
 
   logic [5:0] n_bal;                // early + 16 - late: the word's crossings called early, and its
-                                    // pairs not called late (0..32)
+                                    // pairs not called late (0..32), counted in deser_1to4
+  assign n_bal = bal_i;
 
   logic signed [1:0] vote;
   logic signed [IntegW-1:0] integ_next;
@@ -163,22 +169,6 @@ module cdr_vote #(
     good_0   = window_good(lsum_q, lact_q);
   end
 
-  // Crossings of the word: one bit a symbol pair for "early" and one for "late", then counted by a
-  // balanced sum (a serial count of 16 conditional increments was a 16-deep adder chain: the
-  // flow's slow corner, docs/failures/cdr_vote-one-word-path.md).
-  logic [15:0] is_early, is_late;
-  always_comb begin
-    logic dn, dn1, en;
-    for (int n = 0; n < 16; n++) begin
-      dn  = (n == 0) ? last_d_q : raw_i[4*(n-1) + 1];
-      en  = (n == 0) ? last_e_q : raw_i[4*(n-1) + 3];
-      dn1 = raw_i[4*n + 1];
-      is_early[n] = (dn != dn1) && (en == dn);
-      is_late[n]  = (dn != dn1) && (en != dn);
-    end
-  end
-  // One count of early - late: the ones of {is_early, ~is_late}, n_bal = early + 16 - late.
-  popcount32 u_bal (.v_i({is_early, ~is_late}), .n_o(n_bal));
 
   // The vote's sign without the window's sum: dsum_q + early - late > 0 is n_bal > 16 - dsum_q, so
   // nsum_q = 16 - dsum_q, a second register of the window's sum kept negated and offset (nsum_d =
@@ -208,8 +198,6 @@ module cdr_vote #(
     nsum_d   = nsum_q;
     dcnt_d   = dcnt_q;
     dany_d   = dany_q;
-    last_d_d = raw_i[4*15 + 1];
-    last_e_d = raw_i[4*15 + 3];
     lsum_d   = lsum_q;
     lupd_d   = lupd_q;
     lact_d   = lact_q;
@@ -221,7 +209,7 @@ module cdr_vote #(
     lact_w   = '0;
     good_w   = 1'b0;
     dsum_w   = dsum_q + $signed({3'd0, n_bal}) - 9'sd16;
-    any_w    = dany_q || (is_early != 16'd0) || (is_late != 16'd0);
+    any_w    = dany_q || cross_i;
 
     if (!en_i) begin
       // idle: the phase and the learnt frequency stay; lock detect restarts
@@ -291,19 +279,15 @@ module cdr_vote #(
     end
   end
 
-  // the loop's state, the lock flag and the first pair's reference: reset
+  // the loop's state and the lock flag: reset
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       acc_q    <= '0;
       integ_q  <= '0;
-      last_d_q <= 1'b0;
-      last_e_q <= 1'b0;
       locked_q <= 1'b0;
     end else begin
       acc_q    <= acc_d;
       integ_q  <= integ_d;
-      last_d_q <= last_d_d;
-      last_e_q <= last_e_d;
       locked_q <= locked_d;
     end
   end

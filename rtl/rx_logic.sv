@@ -28,9 +28,10 @@
 // Which registers keep an asynchronous reset: the state, control and output registers of every
 // module (each module's header says which and why). Here: the three reset synchronisers, lol's
 // synchroniser into word_clk (STATUS), locked_q and done_q, and the registered plant controls (ports). raw_q, the word
-// taken into word_clk, has none: it is loaded at every word clock, and the word_clk synchroniser
-// holds every word_clk register in reset for two word clocks after the release, so that raw_q has been
-// loaded from deser_1to4's finished word (deser_1to4.sv) before any of them reads it.
+// taken into word_clk, has none, nor have bal_q and cross_q, its crossing count taken with it: they
+// are loaded at every word clock, and the word_clk synchroniser holds every word_clk register in
+// reset for two word clocks after the release, so that they have been loaded from deser_1to4's
+// finished word (deser_1to4.sv) before any of them reads them.
 `default_nettype none
 
 module rx_logic (
@@ -87,6 +88,8 @@ module rx_logic (
 
   // ---------------------------------------------------------------- 1:4 and the word_clk raw word
   logic [63:0] raw_2g;
+  logic [5:0]  bal_2g;   // the word's crossing count for cdr_vote, made with it (deser_1to4)
+  logic        cross_2g;
   logic wclk_port;       // the port's copy of the word clock (deser_1to4)
   deser_1to4 u_deser (
     .clk_2g_i  (clk_2g),
@@ -94,11 +97,19 @@ module rx_logic (
     .din_i     (din),
     .word_clk_o(wclk),
     .wclk_port_o(wclk_port),
-    .raw_o     (raw_2g)
+    .raw_o     (raw_2g),
+    .bal_o     (bal_2g),
+    .cross_o   (cross_2g)
   );
 
   logic [63:0] raw_q;    // the 2 GHz word taken into word_clk (stable half a word either side)
-  always_ff @(posedge wclk) raw_q <= raw_2g;   // datapath: no reset (see the header)
+  logic [5:0]  bal_q;    // its crossing count, taken with it
+  logic        cross_q;
+  always_ff @(posedge wclk) begin              // datapath: no reset (see the header)
+    raw_q   <= raw_2g;
+    bal_q   <= bal_2g;
+    cross_q <= cross_2g;
+  end
 
   logic [31:0] word_dec;
   pam4_decode u_decode (
@@ -209,7 +220,8 @@ module rx_logic (
   cdr_vote u_cdr (
     .clk_i   (wclk),
     .rst_ni  (rst_w_n),
-    .raw_i   (raw_q),
+    .bal_i   (bal_q),
+    .cross_i (cross_q),
     .en_i    (cdr_en),
     .hold_i  (cdr_hold),
     .offs_i  (phase_ofs),
