@@ -8,28 +8,35 @@
 // put the clock tree on the counter's logic (flow/constraint.sdc names the flop).
 //
 // raw_o[16*c + 4*u + s]: cycle c = 0..3 in time order (c = 0 first), unit interval u, slicer s.
-// Reset: only the counter, raw_q's load flag (load_q, the counter's decode a cycle ahead), the
-// two clock flops and the crossing count's partial sum (cnt_sum_q, crs_q: below) have an asynchronous reset (they set the word's phase and the clocks, and nothing
-// else ever loads them). din_q, part_q and raw_q are datapath: din_q and part_q are loaded at every
+// Reset: only the counter, raw_q's load flag (load_q, the counter's decode a cycle ahead) and the
+// two clock flops have an asynchronous reset (they set the word's phase and the clocks, and nothing
+// else ever loads them). din_q, part_q and raw_q are datapath (and the count's pf_q, hc_part_q and
+// hc_q beside them, loaded as din_q, part_q and raw_q): din_q and part_q are loaded at every
 // clk_2g edge, during reset too (din_i is defined from the first edge); after the
 // release, part_q holds cycles 0, 1, 2 at cnt_q = 3 and raw_q is loaded at the first 3 -> 0 edge, two clk_2g
 // periods before word_clk's second rising edge. rx_logic's two-flop synchroniser holds the word_clk
 // registers in reset until that second edge, so none of them takes raw_o before it is loaded (a
 // register without reset that took it at the first edge is reloaded at the second).
 // The word's crossing count for cdr_vote (its phase detector's early and late calls, cdr_vote.sv's
-// header), made here a clk_2g cycle at a time and loaded with the word: bal_o = early + 16 - late
-// over the word's 16 symbol pairs (0..32), cross_o = a pair of the word crossed the middle
-// threshold. Each cycle brings its four pairs: symbol u of the cycle (middle din_q[4u+1], edge
-// din_q[4u+3]) against the symbol before it, for u = 0 the last symbol of the cycle before
-// (part_q[47:32], the previous word's cycle 3 for the word's first pair: the pair across the word
-// boundary). The cycle's share is added to cnt_sum_q (cleared at the word's last cycle); bal_q and
-// cross_q take the finished sum with raw_q, under load_q, so the word_clk domain reads the count
-// with the word's own setup and hold (flow/constraint.sdc's raw-word multicycle covers every
-// clk_2g -> word_clk path). In one word clock the count (a 32-bit popcount), then the compare and
-// the vote's selection were the slowest word_clk path at 440 ps
-// (docs/failures/flow-clk_2g-over-speed.md, the fifth form). cnt_sum_q has the asynchronous reset
-// (0), so the first word after reset is counted from its first cycle; bal_q and cross_q are loaded
-// with raw_q and have none.
+// header), made here beside the word and taken into word_clk with it: bal_o = early + 16 - late over
+// the word's 16 symbol pairs (0..32), cross_o = a pair of the word crossed the middle threshold. A
+// pair is symbol u of a cycle (middle decision bit 4u+1, edge bit 4u+3) against the symbol before
+// it, for u = 0 the last symbol of the cycle before (the previous word's cycle 3 for the word's
+// first pair: the pair across the word boundary). Three steps, none longer than a gate or three a
+// step in clk_2g:
+//   (1) the pair flags of the cycle arriving on din_i (against din_q's last symbol for u = 0),
+//       registered with din_q in pf_q: fe (a crossing called early) and fn (no crossing) a pair;
+//   (2) from pf_q, the cycle's two half-counts, pairs 0-1 and 2-3, each the sum of 2 fe + fn over
+//       its two pairs (early 2, no crossing 1, late 0: 0..4), and the cycle's crossing flag; shifted
+//       in hc_part_q as part_q is, and loaded with the word into hc_q under load_q (the last cycle's
+//       straight from pf_q, as raw_q takes din_q);
+//   (3) bal_o, the sum of hc_q's eight half-counts, and cross_o, the OR of its four flags: gates
+//       between hc_q and rx_logic's word_clk registers, on the raw word's clk_2g -> word_clk path
+//       (hc_q loaded and held as raw_q: two clk_2g periods of setup and two of hold, the multicycle
+//       of flow/constraint.sdc).
+// In one word clock the count (a 32-bit popcount) before cdr_vote's compare and selection was the
+// slowest word_clk path at 440 ps, and summed within a clk_2g cycle it missed clk_2g by 334 ps
+// (docs/failures/flow-clk_2g-over-speed.md, the fifth and sixth forms).
 // Timing: raw_q is loaded at the clk_2g edge where cnt_q goes 3 -> 0 (word_clk falls); word_clk rises
 // two clk_2g cycles later (cnt_q 1 -> 2), so the word_clk domain samples raw_o with half a word period
 // of setup and of hold (raw_o is quasi-static for the word_clk domain, no synchroniser needed: both
@@ -53,12 +60,10 @@ module deser_1to4 (
   logic        wclk_q, wclk_d;   // word clock flop (cnt = 2, 3 high), glitch-free
   logic        wport_q, wport_d; // its copy for the port
   logic        load_q, load_d;   // raw_q's load: high while cnt_q = 3
-  logic [4:0]  cnt_sum_q, cnt_sum_d;  // early + 4 - late of the word's cycles so far (0..24)
-  logic        crs_q, crs_d;          // a crossing in the word's cycles so far
-  logic [5:0]  bal_q, bal_d;          // the finished word's early + 16 - late, loaded with raw_q
-  logic        cross_q, cross_d;      // the finished word's crossing flag, likewise
-  logic [3:0]  cyc_bal;               // this cycle's share: early + 4 - late of its four pairs (0..8)
-  logic        cyc_crs;               // a crossing among them
+  logic [7:0]  pf_q, pf_d;       // the pair flags of din_q's cycle: {fe[3:0], fn[3:0]}
+  logic [6:0]  hc_now;           // din_q's cycle: {crossing, half-count of pairs 2-3, of pairs 0-1}
+  logic [20:0] hc_part_q, hc_part_d;   // the word's first three cycles' hc_now, as part_q
+  logic [27:0] hc_q, hc_d;       // the finished word's four, loaded with raw_q
 
   // part_q is a shift register, loaded at every edge with no enable: din_q enters at the top and
   // moves down a cycle at a time, so after the cycles c = 0, 1, 2 it holds {c2, c1, c0}, cycle c at
@@ -66,28 +71,40 @@ module deser_1to4 (
   // before), so that the 64 enables hang from a register, not from the counter's decode: at 500 ps
   // the decode of cnt_q into per-cycle enables of part_q and raw_q was the slowest clk_2g path
   // (3 ps of slack with ideal clocks and no wires at 440 ps; docs/failures/flow-clk_2g-over-speed.md).
-  // The cycle's four pairs: a crossing (the middle decisions differ) called early when the edge
-  // between them equals the earlier symbol's decision, late otherwise (cdr_vote.sv's rule); each
-  // pair adds 2 (early), 1 (no crossing) or 0 (late): the ones of {is_early, ~is_late}.
+  // (1) pair flags of the arriving cycle. A crossing: the middle decisions differ; early when the
+  // edge between them equals the earlier symbol's decision (cdr_vote.sv's rule), late otherwise.
   always_comb begin
-    logic dn, en, dn1, crs;
-    cyc_bal = '0;
-    cyc_crs = 1'b0;
+    logic dn, en, dn1;
     for (int u = 0; u < 4; u++) begin
-      dn  = (u == 0) ? part_q[32 + 13] : din_q[4*(u-1) + 1];
-      en  = (u == 0) ? part_q[32 + 15] : din_q[4*(u-1) + 3];
-      dn1 = din_q[4*u + 1];
-      crs = (dn != dn1);
-      cyc_bal = cyc_bal + {2'b00, crs && (en == dn), !crs};
-      cyc_crs = cyc_crs | crs;
+      dn  = (u == 0) ? din_q[13] : din_i[4*(u-1) + 1];
+      en  = (u == 0) ? din_q[15] : din_i[4*(u-1) + 3];
+      dn1 = din_i[4*u + 1];
+      pf_d[4 + u] = (dn != dn1) && (en == dn);   // fe: early
+      pf_d[u]     = (dn == dn1);                 // fn: no crossing
     end
   end
 
+  // (2) the cycle's half-counts: 2 fe + fn summed over two pairs (fe and fn never both 1)
+  function automatic logic [2:0] half_count(input logic fe0, fn0, fe1, fn1);
+    return {1'b0, fe0, fn0} + {1'b0, fe1, fn1};
+  endfunction
+  assign hc_now = {~&pf_q[3:0], half_count(pf_q[6], pf_q[2], pf_q[7], pf_q[3]),
+                   half_count(pf_q[4], pf_q[0], pf_q[5], pf_q[1])};
+
+  // (3) the word's count from hc_q, on the way into word_clk
   always_comb begin
-    cnt_sum_d = load_q ? 5'd0 : cnt_sum_q + {1'b0, cyc_bal};
-    crs_d     = load_q ? 1'b0 : crs_q | cyc_crs;
-    bal_d     = load_q ? {1'b0, cnt_sum_q} + {2'b00, cyc_bal} : bal_q;
-    cross_d   = load_q ? crs_q | cyc_crs : cross_q;
+    logic [3:0] s01, s23, s45, s67;
+    s01 = {1'b0, hc_q[2:0]}   + {1'b0, hc_q[5:3]};
+    s23 = {1'b0, hc_q[9:7]}   + {1'b0, hc_q[12:10]};
+    s45 = {1'b0, hc_q[16:14]} + {1'b0, hc_q[19:17]};
+    s67 = {1'b0, hc_q[23:21]} + {1'b0, hc_q[26:24]};
+    bal_o   = ({2'b00, s01} + {2'b00, s23}) + ({2'b00, s45} + {2'b00, s67});
+    cross_o = hc_q[6] | hc_q[13] | hc_q[20] | hc_q[27];
+  end
+
+  always_comb begin
+    hc_part_d = {hc_now, hc_part_q[20:7]};
+    hc_d      = load_q ? {hc_now, hc_part_q} : hc_q;
   end
 
   always_comb begin
@@ -104,15 +121,11 @@ module deser_1to4 (
     if (!rst_ni) begin
       cnt_q   <= 2'd0;
       load_q  <= 1'b0;
-      cnt_sum_q <= '0;
-      crs_q   <= 1'b0;
       wclk_q  <= 1'b0;
       wport_q <= 1'b0;
     end else begin
       cnt_q   <= cnt_d;
       load_q  <= load_d;
-      cnt_sum_q <= cnt_sum_d;
-      crs_q   <= crs_d;
       wclk_q  <= wclk_d;
       wport_q <= wport_d;
     end
@@ -123,15 +136,14 @@ module deser_1to4 (
     din_q  <= din_i;
     part_q <= part_d;
     raw_q  <= raw_d;
-    bal_q  <= bal_d;
-    cross_q <= cross_d;
+    pf_q   <= pf_d;
+    hc_part_q <= hc_part_d;
+    hc_q   <= hc_d;
   end
 
   assign word_clk_o  = wclk_q;
   assign wclk_port_o = wport_q;
   assign raw_o      = raw_q;
-  assign bal_o      = bal_q;
-  assign cross_o    = cross_q;
 endmodule
 
 `default_nettype wire

@@ -159,50 +159,83 @@ def test_gains_are_read_from_the_rtl(tmp_path):
 
 
 def _rtl_words(stim, n_words):
-    """Runs rtl/cdr_vote.sv in Icarus on stim (a list of (raw, en, hold, offs)); returns per
-    word clock the (phase_o, integ_o, locked_o) after the edge."""
+    """Runs rtl/deser_1to4.sv and rtl/cdr_vote.sv in Icarus, joined as rx_logic joins them (the word
+    and its crossing count, made by deser_1to4 a clk_2g cycle at a time, taken into word_clk, then
+    read by cdr_vote), on stim (a list of (raw, en, hold, offs)): each raw word enters as its four
+    clk_2g cycles of din (cycle c = raw[16c +: 16]), its en and hold are taken with it, and its offs
+    (added to phase_o alone) from the word clock that reads it; returns, per word that cdr_vote
+    reads, its (phase_o, integ_o, locked_o) after that word clock.
+    din is 0 before the first word, so the first pair's reference is 0, as CdrLogic starts."""
     tmp = pathlib.Path(tempfile.mkdtemp(prefix="cdr_vote_", dir=ROOT / "build")) if (ROOT / "build").is_dir() \
         else pathlib.Path(tempfile.mkdtemp(prefix="cdr_vote_"))
     (tmp / "stim.hex").write_text("".join(f"{(o << 66) | (h << 65) | (e << 64) | r:020x}\n" for r, e, h, o in stim))
     (tmp / "tb.sv").write_text(f"""`timescale 1ns/1ps
 module tb;
   reg clk = 1'b0, rst_n = 1'b1;   // a real falling edge below for the asynchronous reset
-  reg [63:0] raw = 64'd0; reg en = 1'b0, hold = 1'b0; reg [7:0] offs = 8'd0;
+  reg [15:0] din = 16'd0;
+  wire wclk, wport, cross_2g; wire [63:0] raw_2g; wire [5:0] bal_2g;
+  deser_1to4 deser (.clk_2g_i(clk), .rst_ni(rst_n), .din_i(din), .word_clk_o(wclk), .wclk_port_o(wport),
+                    .raw_o(raw_2g), .bal_o(bal_2g), .cross_o(cross_2g));
+  reg [63:0] raw_q; reg [5:0] bal_q; reg cross_q;        // rx_logic's word_clk registers
+  reg en = 1'b0, hold = 1'b0; reg [7:0] offs = 8'd0;
   wire [7:0] phase; wire [15:0] integ; wire locked;
-  cdr_vote dut (.clk_i(clk), .rst_ni(rst_n), .raw_i(raw), .en_i(en), .hold_i(hold), .offs_i(offs),
-                .bias_i(6'd0), .phase_o(phase), .integ_o(integ), .locked_o(locked));
+  cdr_vote dut (.clk_i(wclk), .rst_ni(rst_n), .bal_i(bal_q), .cross_i(cross_q), .en_i(en), .hold_i(hold),
+                .offs_i(offs), .bias_i(6'd0), .phase_o(phase), .integ_o(integ), .locked_o(locked));
   reg [79:0] stim [0:{n_words - 1}];
-  integer i, fd;
+  integer k_din = 0, k_raw = -1, k_q = -1, k_pend = -1, fd;
+  reg [79:0] w;
   initial begin
     $readmemh("stim.hex", stim);
     fd = $fopen("out.txt", "w");
     #1 rst_n = 1'b0;
     #4 rst_n = 1'b1;
-    for (i = 0; i < {n_words}; i = i + 1) begin
-      {{offs, hold, en, raw}} = stim[i][73:0];
-      #5 clk = 1'b1;
-      #1 $fwrite(fd, "%0d %0d %0d\\n", phase, integ, locked);
-      #4 clk = 1'b0;
+  end
+  always #1 clk = ~clk;
+  // din for the clk_2g edge to come: din_q takes it there, and deser_1to4 reads it as cycle
+  // cnt_q + 1 of a word at the edge after
+  reg started = 1'b0;              // the first word from its cycle 0
+  always @(negedge clk) if (rst_n) begin
+    if (deser.cnt_q == 2'd3) started = 1'b1;
+    if (started && k_din < {n_words}) begin
+      w = stim[k_din];
+      din = w[16 * ((deser.cnt_q + 2'd1) % 4) +: 16];
+      if (deser.cnt_q == 2'd2) begin k_pend = k_din; k_din = k_din + 1; end
+    end else din = 16'd0;
+  end
+  always @(posedge clk) if (deser.cnt_q == 2'd3) k_raw <= k_pend;   // deser_1to4 loads the word
+  integer k_out;                 // the word that cdr_vote reads at this word clock
+  always @(posedge wclk) begin
+    k_out = k_q;
+    if (k_out >= 0) begin
+      #0.1 $fwrite(fd, "%0d %0d %0d %0d\\n", phase, integ, locked, k_out);
+      if (k_out == {n_words - 1}) begin $fclose(fd); $finish; end
     end
-    $fclose(fd);
-    $finish;
+  end
+  always @(posedge wclk) begin
+    raw_q <= raw_2g; bal_q <= bal_2g; cross_q <= cross_2g;
+    k_q <= k_raw;
+    if (k_raw >= 0) begin w = stim[k_raw]; {{hold, en}} <= w[65:64]; end
+    if (k_q >= 0) begin w = stim[k_q]; offs <= w[73:66]; end   // phase_o after the word's own clock
   end
 endmodule
 """)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH: the RTL comparison cannot run")
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp / "sim"), str(ROOT / "rtl" / "popcount32.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp / "sim"), str(ROOT / "rtl" / "deser_1to4.sv"),
                     str(ROOT / "rtl" / "cdr_vote.sv"), str(tmp / "tb.sv")],
                    check=True, capture_output=True, text=True)
     subprocess.run(["vvp", "-n", str(tmp / "sim")], cwd=tmp, check=True, capture_output=True, text=True)
     rows = [tuple(int(x) for x in line.split()) for line in (tmp / "out.txt").read_text().splitlines()]
     shutil.rmtree(tmp)
-    return rows
+    if [r[3] for r in rows] != list(range(n_words)):
+        pytest.fail("the RTL's word clocks did not read the stimulus's words once each, in order")
+    return [r[:3] for r in rows]
 
 
 def test_cdr_logic_is_bit_true_to_the_rtl():
-    """Guards CdrLogic.word against rtl/cdr_vote.sv itself (Icarus, its parameters as in the file):
+    """Guards CdrLogic.word against rtl/cdr_vote.sv itself, with the word's crossing count that
+    rtl/deser_1to4.sv makes for it (Icarus, the parameters as in the file):
     the same raw words, enable, hold and offset give the same phase_o, integral word and lock flag
     at every word clock, through a run that saturates the integral (clamp), locks, holds and idles.
     The vote bias (issue 15) is held at 0, where the RTL's votes are those before it."""
