@@ -12,15 +12,15 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 | module | file | what |
 |---|---|---|
 | `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
-| `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4; the first three cycles in a shift register, the word's load a flop |
+| `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4; the first three cycles in a shift register, the word's load a flop; beside the word, its crossing count for cdr_vote (early + 16 - late and a crossing flag): each arriving cycle's pair flags registered, the cycle's two half-counts loaded with the word, their sum on the way into word_clk |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
-| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator (a vote's three possible updates formed in two registered stages beforehand; one count of early - late, compared against the window's sum kept negated, nsum_q), lock detect; since issue 15 a signed vote bias (the window's sum starts at it) |
+| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator (a vote's three possible updates formed in two registered stages beforehand; the word's count of early - late, made by deser_1to4 and taken into word_clk with the word, compared against the window's sum kept negated, nsum_q), lock detect; since issue 15 a signed vote bias (the window's sum starts at it) |
 | `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag, the watch after DONE (the oscillator counted in back-to-back windows of 4096 and of 32,768 reference cycles: a loss of lock) |
 | `band_search` | band_search.sv | with lf_hold high, from the slowest band (31) toward faster ones: the band nearest 2 x ref; after the CDR's lock, the frequency check (the oscillator within +-2 counts of 1024 against the reference) |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
 | `train_seq` | train_seq.sv | sequencer with time-outs in reference time: band, trim, PLL wait, CDR lock, blind centring of the outer thresholds, the checks a beat cannot pass (PRBS on the live decisions, the CDR's integral off its clamp, the frequency check), done / failed |
 | `prbs7_gen` | prbs7_gen.sv | PRBS7 x^7 + x^6 + 1, 32 bits a word in the decoded-word format (loopback self-test) |
-| `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (cdr_vote's crossing counts, prbs7_check's mismatches) |
+| `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (prbs7_check's mismatches) |
 | `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; a dead link (seven zeros in a row, or any stuck level) counts as errors; saturating error count |
 | `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way; modes for the training (phase A's thresholds only, the phase only) |
 | `rx_regs` | rx_regs.sv | the register map below |
@@ -40,10 +40,11 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 
 ## Clock domains and reset
 
-- `clk_2g`: deser_1to4's input register and word builder only. `word_clk` (clk_2g / 4, a flop output of
+- `clk_2g`: deser_1to4's input register, word builder and the word's crossing count for cdr_vote only. `word_clk` (clk_2g / 4, a flop output of
   deser_1to4 that drives the word_clk registers alone; a second flop of the same law drives the port
   `word_clk`): everything else, the register port included. The raw word is loaded when word_clk falls
-  and read when it rises: half a word of setup and hold, same source, no synchroniser.
+  and read when it rises: half a word of setup and hold, same source, no synchroniser; the word's
+  crossing count likewise (its half-counts loaded with the word, their sum on the way).
 - `ref_clk`: ref_monitor's reference side. The oscillator crosses into it as one bit, the MSB of a 3-bit
   word_clk counter (a square wave of 8 word clocks, each level 4 word clocks = 32 ring periods), through
   a two-flop synchroniser; each of its edges is an event. A count is a window of reference cycles (1024
@@ -81,9 +82,9 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
   open on a time in reference cycles, blind to the ring's frequency, with the training's steps
   moved into ref_clk; (2) the trim runs during the PLL's settling on purpose, and waiting for the
   lock band before it would lengthen every training and move it off the cycles that the model's
-  training (model/) follows; (3) a constraint, with two pipelines that keep every register's value
-  cycle for cycle (deser_1to4's load enable, cdr_vote's vote candidates:
-  docs/failures/flow-clk_2g-over-speed.md), leaves the training as it was and makes the bench the
+  training (model/) follows; (3) a constraint, with RTL forms that keep every register's value
+  cycle for cycle (deser_1to4's load enable, cdr_vote's vote candidates, the word's crossing count
+  made in clk_2g beside the deserialiser: docs/failures/flow-clk_2g-over-speed.md), leaves the training as it was and makes the bench the
   guard: a plant or an RTL change that takes the ring faster fails the cases. The ring's spread at
   the lock band (2.32-2.53 GHz clk_2g at the top of the control range), the bound the cases check
   beside it, is what the PLL could reach, not what the training delivers, and is not timed.
