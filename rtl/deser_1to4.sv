@@ -24,18 +24,21 @@
 // it, for u = 0 the last symbol of the cycle before (the previous word's cycle 3 for the word's
 // first pair: the pair across the word boundary). Three steps, none longer than a gate or three a
 // step in clk_2g:
-//   (1) the pair flags of the cycle arriving on din_i (against din_q's last symbol for u = 0),
-//       registered with din_q in pf_q: fe (a crossing called early) and fn (no crossing) a pair;
-//   (2) from pf_q, the cycle's two half-counts, pairs 0-1 and 2-3, each the sum of 2 fe + fn over
-//       its two pairs (early 2, no crossing 1, late 0: 0..4), and the cycle's crossing flag; shifted
-//       in hc_part_q as part_q is, and loaded with the word into hc_q under load_q (the last cycle's
-//       straight from pf_q, as raw_q takes din_q);
-//   (3) bal_o, the sum of hc_q's eight half-counts, and cross_o, the OR of its four flags: gates
-//       between hc_q and rx_logic's word_clk registers, on the raw word's clk_2g -> word_clk path
-//       (hc_q loaded and held as raw_q: two clk_2g periods of setup and two of hold, the multicycle
-//       of flow/constraint.sdc).
+//   (1) the pair flags of din_q's cycle (against part_q's last symbol for u = 0), registered in
+//       pf_q: fe (a crossing called early) and fn (no crossing) a pair;
+//   (2) from pf_q, that cycle's two half-counts, pairs 0-1 and 2-3, each the sum of 2 fe + fn over
+//       its two pairs (early 2, no crossing 1, late 0: 0..4), and its crossing flag, a clk_2g cycle
+//       behind din_q: shifted in hc_part_q as part_q is, and those of the word's cycles 0-2 loaded
+//       with the word into hc_q under load_q (cycle 2's straight from pf_q);
+//   (3) the word's cycle 3, which reaches raw_q with no cycle to spare, counted from raw_q itself
+//       (its four pairs, against cycle 2's last symbol), and bal_o, the sum of its two half-counts
+//       and hc_q's six, and cross_o, the OR of the four cycles' flags: gates between raw_q, hc_q
+//       and rx_logic's word_clk registers, on the raw word's clk_2g -> word_clk path (hc_q loaded
+//       and held as raw_q: two clk_2g periods of setup and two of hold, the multicycle of
+//       flow/constraint.sdc).
 // In one word clock the count (a 32-bit popcount) before cdr_vote's compare and selection was the
-// slowest word_clk path at 440 ps, and summed within a clk_2g cycle it missed clk_2g by 334 ps
+// slowest word_clk path at 440 ps; summed within a clk_2g cycle it missed clk_2g by 334 ps; with
+// the flags formed from din_i, on the input's hold-buffered path, it met with 0.2 ps
 // (docs/failures/flow-clk_2g-over-speed.md, the fifth and sixth forms).
 // Timing: raw_q is loaded at the clk_2g edge where cnt_q goes 3 -> 0 (word_clk falls); word_clk rises
 // two clk_2g cycles later (cnt_q 1 -> 2), so the word_clk domain samples raw_o with half a word period
@@ -60,10 +63,10 @@ module deser_1to4 (
   logic        wclk_q, wclk_d;   // word clock flop (cnt = 2, 3 high), glitch-free
   logic        wport_q, wport_d; // its copy for the port
   logic        load_q, load_d;   // raw_q's load: high while cnt_q = 3
-  logic [7:0]  pf_q, pf_d;       // the pair flags of din_q's cycle: {fe[3:0], fn[3:0]}
-  logic [6:0]  hc_now;           // din_q's cycle: {crossing, half-count of pairs 2-3, of pairs 0-1}
-  logic [20:0] hc_part_q, hc_part_d;   // the word's first three cycles' hc_now, as part_q
-  logic [27:0] hc_q, hc_d;       // the finished word's four, loaded with raw_q
+  logic [7:0]  pf_q, pf_d;       // the pair flags of the cycle before din_q's: {fe[3:0], fn[3:0]}
+  logic [6:0]  hc_now;           // pf_q's cycle: {crossing, half-count of pairs 2-3, of pairs 0-1}
+  logic [13:0] hc_part_q, hc_part_d;   // the word's cycles 0 and 1 (at cnt_q = 3), as part_q
+  logic [20:0] hc_q, hc_d;       // the finished word's cycles 0-2, loaded with raw_q
 
   // part_q is a shift register, loaded at every edge with no enable: din_q enters at the top and
   // moves down a cycle at a time, so after the cycles c = 0, 1, 2 it holds {c2, c1, c0}, cycle c at
@@ -71,39 +74,49 @@ module deser_1to4 (
   // before), so that the 64 enables hang from a register, not from the counter's decode: at 500 ps
   // the decode of cnt_q into per-cycle enables of part_q and raw_q was the slowest clk_2g path
   // (3 ps of slack with ideal clocks and no wires at 440 ps; docs/failures/flow-clk_2g-over-speed.md).
-  // (1) pair flags of the arriving cycle. A crossing: the middle decisions differ; early when the
+  // A cycle's pair flags: symbol u (middle bit 4u+1, edge bit 4u+3 of cyc) against the symbol
+  // before it (prev_m, prev_e for u = 0). A crossing: the middle decisions differ; early when the
   // edge between them equals the earlier symbol's decision (cdr_vote.sv's rule), late otherwise.
-  always_comb begin
+  function automatic logic [7:0] pair_flags(input logic [15:0] cyc, input logic prev_m, prev_e);
     logic dn, en, dn1;
+    logic [7:0] f;
     for (int u = 0; u < 4; u++) begin
-      dn  = (u == 0) ? din_q[13] : din_i[4*(u-1) + 1];
-      en  = (u == 0) ? din_q[15] : din_i[4*(u-1) + 3];
-      dn1 = din_i[4*u + 1];
-      pf_d[4 + u] = (dn != dn1) && (en == dn);   // fe: early
-      pf_d[u]     = (dn == dn1);                 // fn: no crossing
+      dn  = (u == 0) ? prev_m : cyc[4*(u-1) + 1];
+      en  = (u == 0) ? prev_e : cyc[4*(u-1) + 3];
+      dn1 = cyc[4*u + 1];
+      f[4 + u] = (dn != dn1) && (en == dn);   // fe: early
+      f[u]     = (dn == dn1);                 // fn: no crossing
     end
-  end
-
-  // (2) the cycle's half-counts: 2 fe + fn summed over two pairs (fe and fn never both 1)
+    return f;
+  endfunction
+  // A cycle's half-counts from its flags: 2 fe + fn summed over two pairs (fe and fn never both 1),
+  // with the crossing flag: {crossing, pairs 2-3, pairs 0-1}
   function automatic logic [2:0] half_count(input logic fe0, fn0, fe1, fn1);
     return {1'b0, fe0, fn0} + {1'b0, fe1, fn1};
   endfunction
-  assign hc_now = {~&pf_q[3:0], half_count(pf_q[6], pf_q[2], pf_q[7], pf_q[3]),
-                   half_count(pf_q[4], pf_q[0], pf_q[5], pf_q[1])};
+  function automatic logic [6:0] cycle_count(input logic [7:0] f);
+    return {~&f[3:0], half_count(f[6], f[2], f[7], f[3]), half_count(f[4], f[0], f[5], f[1])};
+  endfunction
 
-  // (3) the word's count from hc_q, on the way into word_clk
+  // (1), (2): din_q's cycle against the one before it (part_q's top), then its counts a cycle later
+  assign pf_d   = pair_flags(din_q, part_q[32 + 13], part_q[32 + 15]);
+  assign hc_now = cycle_count(pf_q);
+
+  // (3) the word's cycle 3 from raw_q (against cycle 2's last symbol), and the word's count
   always_comb begin
+    logic [6:0] c3;
     logic [3:0] s01, s23, s45, s67;
+    c3  = cycle_count(pair_flags(raw_q[63:48], raw_q[32 + 13], raw_q[32 + 15]));
     s01 = {1'b0, hc_q[2:0]}   + {1'b0, hc_q[5:3]};
     s23 = {1'b0, hc_q[9:7]}   + {1'b0, hc_q[12:10]};
     s45 = {1'b0, hc_q[16:14]} + {1'b0, hc_q[19:17]};
-    s67 = {1'b0, hc_q[23:21]} + {1'b0, hc_q[26:24]};
+    s67 = {1'b0, c3[2:0]}     + {1'b0, c3[5:3]};
     bal_o   = ({2'b00, s01} + {2'b00, s23}) + ({2'b00, s45} + {2'b00, s67});
-    cross_o = hc_q[6] | hc_q[13] | hc_q[20] | hc_q[27];
+    cross_o = hc_q[6] | hc_q[13] | hc_q[20] | c3[6];
   end
 
   always_comb begin
-    hc_part_d = {hc_now, hc_part_q[20:7]};
+    hc_part_d = {hc_now, hc_part_q[13:7]};
     hc_d      = load_q ? {hc_now, hc_part_q} : hc_q;
   end
 
