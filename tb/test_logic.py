@@ -393,13 +393,17 @@ def _signed(value, bits):
     return v - (1 << bits) if v >= 1 << (bits - 1) else v
 
 
-def cdr_logic_from_rtl(h, log_len):
+def cdr_logic_from_rtl(h, log):
     """The model's CdrLogic (model/cdr.py) set to the RTL's cdr_vote state at this point of the
     harness (after a batch was handed to tb_top and before it plays: the word clock has just risen
     at the last clk_2g edge of the previous batch), and the index in the plant's cycle log of the
     first cycle of the next word to be fed to its cycle(). rx_logic's raw_q (already loaded) is run
     through word() here: its code, code_r, reaches phase_code two word clocks on, at cycle index
-    first + 11. Returns (logic, first, code_r)."""
+    first + 11. The reference of raw_q's first pair (the middle and edge decisions of the word
+    before it, symbol 15) is read from the plant's log, the cycle before raw_q's word: the RTL
+    keeps no register of it (deser_1to4 counts the word's pairs a clk_2g cycle at a time, and
+    cdr_vote reads the count); that raw_q is the log's four cycles before `first` is checked
+    first. Returns (logic, first, code_r)."""
     sys.path.insert(0, str(bench.ROOT))
     from model.cdr import CdrGains, CdrLogic  # noqa: PLC0415
     cdr = h.dut.dut.u_cdr
@@ -411,14 +415,20 @@ def cdr_logic_from_rtl(h, log_len):
     logic.dsum = _signed(cdr.dsum_q.value, 9)
     logic.dany = bool(int(cdr.dany_q.value))
     logic.dcnt = int(cdr.dcnt_q.value)
-    logic.last_d, logic.last_e = int(cdr.last_d_q.value), int(cdr.last_e_q.value)
-    in_flight = [int(h.dut.dut.phase_q.value), logic.phase]       # phase_code now, and after this batch
-    code_r = logic.word(int(h.dut.dut.raw_q.value))
     # the RTL's word framing: rx_logic's raw_q holds cycles 1..3 of the batch before the last one
     # played and cycle 0 of the last one (rtl/deser_1to4.sv counter after the bench's reset); the next
-    # word begins at cycle 1 of the last batch played: index log_len - 7 (log_len counts the batch
+    # word begins at cycle 1 of the last batch played: index len(log) - 7 (the log counts the batch
     # just handed too)
-    first = log_len - 7
+    first = len(log) - 7
+    raw = int(h.dut.dut.raw_q.value)
+    framed = sum(log[first - 4 + c][1] << (16 * c) for c in range(4))
+    if raw != framed:
+        raise AssertionError(f"rx_logic's raw_q {raw:016x} is not the log's cycles {first - 4}..{first - 1} "
+                             f"({framed:016x}): the word framing assumed here does not hold")
+    before = log[first - 5][1]                                    # the word before raw_q's: its cycle 3
+    logic.last_d, logic.last_e = (before >> 13) & 1, (before >> 15) & 1
+    in_flight = [int(h.dut.dut.phase_q.value), logic.phase]       # phase_code now, and after this batch
+    code_r = logic.word(raw)
     logic.cycles = 0
     logic.code = in_flight[0]
     logic.pending = [(g.latency_cycles, code_r)]
@@ -447,7 +457,7 @@ async def _cdr_track(dut, name):
     exp_band = truth.band_expect(plant, blocks, ppm)["nearest_band"]
     st, words = await train(h, exp_band, ARGS.get("max_words", 60000), blocks=blocks)
     c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
-    logic, first, code_r = cdr_logic_from_rtl(h, len(plant.log))
+    logic, first, code_r = cdr_logic_from_rtl(h, plant.log)
     # tracking: phase_code rotation rate and the sampling phase against the model's eye centre
     track_words = ARGS.get("track_words", 3000)
     codes = []
