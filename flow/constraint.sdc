@@ -111,11 +111,11 @@ set ring_uncertainty [expr {2.0 * $q_ber * $ring_sigma_t}]
 set_clock_uncertainty -setup $ring_uncertainty [get_clocks {clk_2g word_clk word_clk_port}]
 
 # The raw word from clk_2g into word_clk (u_deser.raw_o -> raw_q, rx_logic) and its crossing count
-# (deser_1to4's hc_q, loaded with the word, through the gates of their sum to bal_o and cross_o ->
-# bal_q and cross_q, rx_logic) are the only paths between the two clocks: every other clk_2g
-# register (din_q, part_q, the count's pf_q and hc_part_q, the counter, load_q, the reset
-# synchroniser, the word-clock flops) feeds clk_2g registers, the clock network or the port
-# word_clk alone, and no word_clk register feeds a clk_2g one. deser_1to4 loads raw_q and hc_q only
+# (from deser_1to4's hc_q, loaded with the word, and from the word itself, through the gates of the
+# count to bal_o and cross_o -> bal_q and cross_q, rx_logic) are the only paths between the two
+# clocks: every other clk_2g register (din_q, part_q, the count's pf_q and hc_part_q, the counter,
+# load_q, the reset synchroniser, the word-clock flops) feeds clk_2g registers, the clock network
+# or the port word_clk alone, and no word_clk register feeds a clk_2g one. deser_1to4 loads raw_q and hc_q only
 # at the clk_2g edge where its counter goes 3 -> 0, and word_clk rises two clk_2g periods later (cnt
 # 1 -> 2); the next load is two periods after that. So the data has two clk_2g periods of set-up
 # and two of hold, where the clocks' edges alone (the generated clock aligned with clk_2g at 0)

@@ -465,8 +465,9 @@ then the phase code until the PRBS checker sees errors (rtl/README.md gives the 
   register of the lost reference reaches the port through the OR within that maximum delay.
 - The register port, the word and the plant controls against word_clk (400 ps, 20 % of its nominal period),
   rst_n a false path (its release is synchronised in each domain), the raw word's crossing from
-  clk_2g into word_clk a two-period multicycle each way (deser_1to4 loads it two clk_2g periods
-  before word_clk rises and two after; the constraints' comment gives the reasoning), a 4x buffer
+  clk_2g into word_clk, and its crossing count's with it, a two-period multicycle each way
+  (deser_1to4 loads both two clk_2g periods before word_clk rises and two after; the constraints'
+  comment gives the reasoning), a 4x buffer
   of the kit driving each input and 5 fF on each output; a 5 % derate, early and late, on cell
   and net delays (set_timing_derate).
 CORNERS = slow fast (the SS and FF Liberty of the platform), so that placement, the tree and the
@@ -512,15 +513,22 @@ three items; the flow's own two-corner figures +89.7 ps setup and +26.5 ps hold.
 routing took 16.2 minutes (3735 CPU seconds). The routed layout, docs/plots/flow_layout.png, is
 this run's.
 
-With clk_2g timed at 440 ps (2026-12-22, `signoff sim signoff/shortreach_pam4_rx.toml flow`, the
-flow on 2 or 3 threads beside a logic bench; docs/failures/flow-clk_2g-over-speed.md): setup is not
-closed yet. The RTL of 2026-12-22 before it (62a81b0) missed by 82 ps after the clock tree's repair
-(build/dev/g_flow_1, stopped there); four rewrites of deser_1to4's load enable and cdr_vote's vote,
-each with every register's value unchanged, brought the flow's two-corner figure after global
-routing's repair to -13.8 ps (24 endpoints at u_cdr.lgood_q; build/dev/g_flow_5 at d7275f9, whose
-detailed routing and one-corner reports had not finished when this was written); hold after the
-clock tree +20 ps in every run. clk_2g's least period with ideal clocks after the floorplan fell
-from 437 ps to 343 ps with deser_1to4's load flop. `signoff/pending`, logic-clk_2g-acquisition.
+With clk_2g timed at 440 ps (2026-12-22, `signoff sim signoff/shortreach_pam4_rx.toml flow`;
+docs/failures/flow-clk_2g-over-speed.md): met at 6ae42b9 (signoff sim run
+build/dev/g_v2_6/repo/build/dev/g_flow_6 of 2026-12-22, in a clone of the branch at that commit,
+the flow beside a logic bench): clk_2g 0.44 ns and word_clk 1.76 ns; worst setup slack +20.65 ps
+(slow corner, the port lol; fast +141.6 ps), worst hold slack +24.1 ps (fast corner; slow +55.2
+ps), TNS 0 at both; derate 5 % at both; 0 violations after detailed routing; 11,998 cells, 1541.7
+um2; power 1.73 mW at the slow corner and 2.84 mW at the fast one; the flow's own two-corner
+figures +20.65 ps setup and -1.87 ps hold; flow_cpu_min 42.9. On the way there: the RTL of
+2026-12-22 before it (62a81b0) missed by 82 ps after the clock tree's repair (build/dev/g_flow_1,
+stopped there); four rewrites of deser_1to4's load enable and cdr_vote's vote, each with every
+register's value unchanged, brought the flow's two-corner figure after global routing's repair to
+-13.8 ps (24 endpoints at u_cdr.lgood_q; build/dev/g_flow_5 at d7275f9, unfinished); the sixth
+form took the word's crossing count out of the word clock (deser_1to4 makes it beside the
+deserialiser, taken into word_clk with the word; every register's value unchanged), and its
+second version met by 0.22 ps, on din's hold-buffered input path (build/dev/g_flow_6 at ba79bb5),
+which its third takes the count's gates off. `signoff/pending`, logic-clk_2g-acquisition.
 
 The flow's `make lvs` fails as installed on this machine (tool notes), so no layout-versus-netlist
 check of the logic is claimed; nothing analog is drawn.
@@ -590,8 +598,9 @@ Built at each corner from the blocks that the same bench run measured (benches/b
   docs/failures/lane-cost.md, attempt 2), the phase-domain PLL (Kvco the curve's slope, the
   charge pump's measured gain, the loop filter's measured R1 C1 C2, the rotator's measured law)
   and the CDR. `CdrLogic` is
-  rtl/cdr_vote.sv line by line (an Icarus test compares phase, integral and lock flag at every
-  word clock). `CdrVotes` is the same mission-state rule for many independent loops at once (any
+  rtl/cdr_vote.sv line by line, with the word's crossing count that rtl/deser_1to4.sv makes for it
+  (an Icarus test of the two joined as rx_logic joins them compares phase, integral and lock flag
+  at every word clock). `CdrVotes` is the same mission-state rule for many independent loops at once (any
   middle crossing votes, 4 words a vote, the integral's clamp, the accumulator, the 11-cycle
   latency to the rotator), and every time-domain run (jitter transfer, tolerance) uses it; a
   test feeds its decisions to `CdrLogic` and gets the same code in every cycle over 10,400 votes.

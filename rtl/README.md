@@ -12,7 +12,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 | module | file | what |
 |---|---|---|
 | `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
-| `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4; the first three cycles in a shift register, the word's load a flop; beside the word, its crossing count for cdr_vote (early + 16 - late and a crossing flag): each arriving cycle's pair flags registered, the cycle's two half-counts loaded with the word, their sum on the way into word_clk |
+| `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4; the first three cycles in a shift register, the word's load a flop; beside the word, its crossing count for cdr_vote (early + 16 - late and a crossing flag): each cycle's pair flags registered, its two half-counts a cycle later, those of cycles 0-2 loaded with the word, cycle 3's (from the word itself) and the sum on the way into word_clk |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
 | `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator (a vote's three possible updates formed in two registered stages beforehand; the word's count of early - late, made by deser_1to4 and taken into word_clk with the word, compared against the window's sum kept negated, nsum_q), lock detect; since issue 15 a signed vote bias (the window's sum starts at it) |
 | `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag, the watch after DONE (the oscillator counted in back-to-back windows of 4096 and of 32,768 reference cycles: a loss of lock) |
@@ -44,7 +44,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
   deser_1to4 that drives the word_clk registers alone; a second flop of the same law drives the port
   `word_clk`): everything else, the register port included. The raw word is loaded when word_clk falls
   and read when it rises: half a word of setup and hold, same source, no synchroniser; the word's
-  crossing count likewise (its half-counts loaded with the word, their sum on the way).
+  crossing count likewise (its partial counts loaded with the word, the rest and the sum on the way).
 - `ref_clk`: ref_monitor's reference side. The oscillator crosses into it as one bit, the MSB of a 3-bit
   word_clk counter (a square wave of 8 word clocks, each level 4 word clocks = 32 ring periods), through
   a two-flop synchroniser; each of its edges is an event. A count is a window of reference cycles (1024

@@ -1,10 +1,12 @@
 # flow: clk_2g timed at 2 GHz while the training clocks the logic at up to 2.227 GHz
 
-- Status on main: none of the tries below is merged. Main's RTL is the one before them and
+- Status on main: none of the tries below is merged yet. Main's RTL is the one before them and
   flow/constraint.sdc still times clk_2g at 500 ps (the flow rows met there in the clean-clone CI
   run of 2971c0b: setup slack 0.065 ns); the tries' RTL and SDC are on branch i22-logic (commits
-  59c8d22, 749ebac, e202a74, d7275f9), to be merged only once a whole flow run meets setup and hold
-  at 440 ps. The pending row logic-clk_2g-acquisition holds the best figure (-13.8 ps).
+  59c8d22, 749ebac, e202a74, d7275f9, then the sixth form's 474a198, ba79bb5, 6ae42b9), to be
+  merged only once a whole flow run meets setup and hold at 440 ps. The sixth form's last version,
+  6ae42b9, is the first to do so (below: +20.65 ps of setup, +24.1 ps of hold); the pending row
+  logic-clk_2g-acquisition holds its figures.
 
 - Seen: the logic bench's case max_clk_2g (signoff sim run build/dev/logic_2 of 2026-12-20 at
   ab1f68d) read the fastest clk_2g from reset to DONE as 2.227 GHz (449 ps; example blocks,
@@ -65,3 +67,69 @@
   -13.8 ps after global routing's (24 endpoints, u_cdr.lgood_q: the vote still the slowest word_clk
   path), its detailed routing and one-corner reports not finished when this was written. Not met
   yet: the next form is the one named above.
+- Sixth form: the word's counts out of the word clock (rtl/deser_1to4.sv's header, the word's
+  crossing count). deser_1to4 counts the word's 16 pairs (early + 16 - late, and a crossing flag)
+  beside the deserialiser, with the rule that cdr_vote applied; rx_logic takes the count into
+  word_clk with the raw word (bal_q, cross_q beside raw_q); cdr_vote's vote is the compare of that
+  register against nsum_q, then the selection, and cdr_vote keeps no register of the previous
+  word's last symbol. Three versions:
+  - First (474a198): each clk_2g cycle's four pairs summed and added to a partial count in clk_2g
+    registers, the finished count loaded with the word. The pair flags, the four-pair sum and a
+    5-bit add in one clk_2g cycle missed clk_2g by 334 ps at the floorplan's report (endpoint
+    u_deser.cnt_sum_q; clk_2g's least period 774 ps with ideal clocks; signoff sim run
+    build/dev/g_flow_6 of 2026-12-22, stopped after the floorplan, its folder reused by the next
+    run). At the slow corner a full adder with its inverter takes 60-90 ps and a flop's clock to Q
+    about 100 ps: a clk_2g cycle of 440 ps, less its 36.9 ps of uncertainty, holds two or three
+    gates of arithmetic, not a count.
+  - Second (ba79bb5): no sum within a clk_2g cycle. (1) The arriving cycle's pair flags from din_i,
+    registered with din_q; (2) the cycle's two half-counts (two pairs each, 0..4) from the flags,
+    shifted beside part_q and loaded with the word (hc_q); (3) their sum, eight operands, on the raw
+    word's clk_2g -> word_clk path, under the two-period multicycle that the raw word already had
+    (the constraints unchanged; their comment names the second path). The flow (signoff sim run
+    build/dev/g_flow_6 of 2026-12-22 at ba79bb5, the whole flow): every flow row met, setup +0.22 ps
+    at the slow corner (fast +141.1 ps), hold +23.1 ps at the fast corner (slow +52.9 ps), TNS 0,
+    0 routing violations, flow_cpu_min 48.5. The slowest path, din[13] -> u_deser.pf_q[7]: the
+    flags' gates sat behind the six hold buffers that din's 14 ps minimum delay puts on the input;
+    word_clk's slowest +50.8 ps (train_seq's state into margin_scan's result), the count's sum
+    into bal_q +438.8 ps (OpenSTA on that run's routed design at the slow corner). Its logic bench
+    (signoff sim run build/dev/g_logic_6 of 2026-12-22 at c864006, the same RTL; folder reused)
+    gave no result in cdr_track_p100 and cdr_track_m100: their bit-true check of model/cdr.py's
+    CdrLogic read cdr_vote's last_d_q and last_e_q, which this form removes, so the bench gave no
+    figures; the bench now takes that reference from the plant's log (tb/test_logic.py,
+    cdr_logic_from_rtl, after checking that rx_logic's raw_q is the log's word).
+  - Third (6ae42b9): no gate on din's path. The pair flags from din_q (against part_q's last
+    symbol) registered, the half-counts a clk_2g cycle later, those of the word's cycles 0-2
+    loaded with the word, and cycle 3, which reaches raw_q with no clk_2g cycle to spare, counted
+    from raw_q itself on the way into word_clk with the sum.
+  - Co-simulated (each version): the slice deser_1to4 -> rx_logic's word_clk registers -> cdr_vote
+    of d7275f9 against the new one, side by side in Icarus, each with rx_logic's reset
+    synchronisers (harness build/dev/g_cosim_6/cosim_tb.sv, with the third version's log there,
+    cosim.log): the same din (four symbols a cycle, each edge late or early of its
+    crossing; regimes of 2,500 words: 90 % late, 10 % late, balanced, 90 % of symbols repeating,
+    random edges, random mixes), enable, hold, offset and bias (train_seq's word_clk registers,
+    reset with the rest, en_i low for four word clocks after a reset), ten resets between edges;
+    every register of the two slices (the deserialiser's word and clocks, raw_q, cdr_vote's loop,
+    window, lock and candidate registers, phase_o, integ_o, locked_o) compared at every clk_2g
+    cycle over 100,000 word clocks (400,010 clk_2g cycles): 0 mismatches; 17,751 votes (9,958 up,
+    7,793 down), 6,039 word clocks at the integral's clamp, the lock set 13 times. The new count
+    against the old one at every word clock: equal but in the first word after a reset (9 of the
+    11 first words), whose first pair the old form counted against decisions reset to 0 and the
+    new one against the cycle before; cdr_vote reads it only with en_i high, and train_seq holds
+    en_i low from reset to the CDR step. With early and late swapped in the new rule the harness
+    reports 70,298 mismatches in 20,000 word clocks. tests/test_model_cdr.py's bit-true test now
+    runs deser_1to4 and cdr_vote joined as rx_logic joins them.
+- After (signoff sim runs of 2026-12-22): the flow at 6ae42b9 (build/dev/g_v2_6/repo/build/dev/g_flow_6,
+  in a clone of the branch at that commit, the whole flow, beside the second version's logic
+  bench): every flow row met: clk_2g 0.44 ns, word_clk 1.76 ns, setup +20.65 ps at the slow corner
+  (the port lol, the lost reference's word_clk register through the OR into ref_clk; fast +141.6
+  ps), hold +24.1 ps at the fast corner (slow +55.2 ps), TNS 0 at both, derate 5 % at both, 0
+  routing violations; clk_2g's slowest +70.0 ps (load_q into raw_q's load), word_clk's +64.0 ps
+  (train_seq's thr_q); 11,998 cells, 1541.7 um2, 1.73 mW at the slow corner and 2.84 mW at the
+  fast one, flow_cpu_min 42.9; the flow's own two-corner figures +20.65 ps setup and -1.87 ps
+  hold (both corners in one session; the rows read each corner's own session).
+  The logic bench at 250deae (that RTL, with the bench's reference taken from the plant's log;
+  build/dev/g_logic_6, after the flow): 32 cases, 0 failures, max_clk_2g_ghz 2.2276 against the
+  2.2727 timed (max_clk_2g_over_timed 0.9801), lint_warnings 0, synth_cells 9791; the tracking
+  cases' bit-true check of CdrLogic 0 mismatches over 11,995 cycles each (cdr_track_p100,
+  cdr_track_m100). Met: clk_2g's timed rate covers the training's fastest clk_2g with every flow
+  row met at 440 ps.
