@@ -8,8 +8,19 @@
 
 current_design rx_logic
 
-set clk_2g_period   500.0
+# clk_2g's period: the fastest clk_2g the training delivers, not the nominal 500 ps. The PLL's
+# pull-in after lf_hold's release (the offset trim runs meanwhile) takes the ring above its rate for
+# a moment: 2.227 GHz (449 ps) on the example blocks at -100 ppm, 2.145 GHz on the ff blocks (the
+# logic bench's case max_clk_2g, its figure max_clk_2g_ghz). Timed at 440 ps (2.273 GHz), 2 % above
+# that, every clk_2g-derived clock with it (word_clk at 1760 ps); the case max_clk_2g checks that the
+# training stays within this period (tb/test_logic.py reads it here).
+set clk_2g_period   440.0
 set word_clk_period [expr {4 * $clk_2g_period}]
+# The ports' budgets (section ports below) are delays outside the block, which a faster ring does not
+# shorten: they stay the fractions of the nominal periods (clk_2g 500 ps, word_clk 2000 ps) that
+# they were, in ps.
+set clk_2g_nominal   500.0
+set word_clk_nominal [expr {4 * $clk_2g_nominal}]
 set ref_clk_period  1000.0
 
 create_clock -name clk_2g  -period $clk_2g_period  [get_ports clk_2g]
@@ -90,7 +101,7 @@ if {[wclk_port_inversions $wclk_port] % 2} {
 # 726cc48), at its worst corner, ss: ring random jitter 0.004 UI rms (0.5 ps, assumed) and supply
 # noise into phase 0.02055 UI rms, 125 ps a UI, sigma_t = 2.62 ps rms. A set-up check spans two
 # edges, each up to Q(1e-12) = 7.034 sigma_t from its place, opposite ways: 2 x 7.034 x 2.62 ps =
-# 36.9 ps (7.4 % of clk_2g's period).
+# 36.9 ps (8.4 % of the 440 ps timed).
 # Hold: none. Every hold check but one compares an edge of the ring with itself (din: the demux12
 # and clk_2g take the same edge of the first div2), so its jitter moves both ends; the one other,
 # the raw word into word_clk, has two clk_2g periods of hold (the multicycle below).
@@ -99,17 +110,20 @@ set q_ber        7.034
 set ring_uncertainty [expr {2.0 * $q_ber * $ring_sigma_t}]
 set_clock_uncertainty -setup $ring_uncertainty [get_clocks {clk_2g word_clk word_clk_port}]
 
-# The raw word from clk_2g into word_clk (u_deser.raw_o -> raw_q, rx_logic) is the only path
-# between the two clocks: every other clk_2g register (din_q, part_q, the counter, the reset
-# synchroniser, the word-clock flops) feeds clk_2g registers, the clock network or the port
-# word_clk alone, and no word_clk register feeds a clk_2g one. deser_1to4 loads raw_o only at the
-# clk_2g edge where its counter goes 3 -> 0, and word_clk rises two clk_2g periods later (cnt
+# The raw word from clk_2g into word_clk (u_deser.raw_o -> raw_q, rx_logic) and its crossing count
+# (from deser_1to4's hc_q, loaded with the word, and from the word itself, through the gates of the
+# count to bal_o and cross_o -> bal_q and cross_q, rx_logic) are the only paths between the two
+# clocks: every other clk_2g register (din_q, part_q, the count's pf_q and hc_part_q, the counter,
+# load_q, the reset synchroniser, the word-clock flops) feeds clk_2g registers, the clock network
+# or the port word_clk alone, and no word_clk register feeds a clk_2g one. deser_1to4 loads raw_q and hc_q only
+# at the clk_2g edge where its counter goes 3 -> 0, and word_clk rises two clk_2g periods later (cnt
 # 1 -> 2); the next load is two periods after that. So the data has two clk_2g periods of set-up
 # and two of hold, where the clocks' edges alone (the generated clock aligned with clk_2g at 0)
 # would give one period of set-up and a hold check at the edge that raises word_clk. Set-up: the
-# launch moved one clk_2g period earlier (-start 2: 1000 ps from launch to capture); hold: the
-# next load, three launch periods after the default hold edge that follows it (-start 3: the
-# capture 1000 ps before the next launch). As clocks, not cells: the flow clones registers.
+# launch moved one clk_2g period earlier (-start 2: two clk_2g periods, 880 ps, from launch to
+# capture); hold: the next load, three launch periods after the default hold edge that follows it
+# (-start 3: the capture two clk_2g periods before the next launch). As clocks, not cells: the flow
+# clones registers.
 set_multicycle_path -setup -start 2 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 set_multicycle_path -hold  -start 3 -from [get_clocks clk_2g] -to [get_clocks word_clk]
 
@@ -143,33 +157,34 @@ set_timing_derate -late  1.05
 
 # ---------------------------------------------------------------- ports
 # din[15:0]: the eight demux12 outputs, launched by the transistor demux on the same 2 GHz edge
-# that clk_2g carries. Allowed: up to 30 % of the clk_2g period after the edge (the demux's
-# clock-to-output and the wire to the logic). Hold: the demux12's fastest ck2-to-q at the fast corner,
+# that clk_2g carries. Allowed: up to 30 % of the nominal clk_2g period (150 ps) after the edge (the
+# demux's clock-to-output and the wire to the logic). Hold: the demux12's fastest ck2-to-q at the fast corner,
 # with no wire: 14 ps, the lower of the design review's 14 ps at ff and 16.8 ps, the
 # least over the 126 PRBS7 bits of the demux deck at ff (benches/blocks/clocking.py --corner ff --only
 # demux, design run build/dev/clocking_ff of 2026-12-20: 16.8 ps rising, 17.3 ps falling, mean 17.0).
 set din_min_ps 14.0
-set_input_delay -clock clk_2g -max [expr {0.30 * $clk_2g_period}] [get_ports {din[*]}]
+set_input_delay -clock clk_2g -max [expr {0.30 * $clk_2g_nominal}] [get_ports {din[*]}]
 set_input_delay -clock clk_2g -min $din_min_ps [get_ports {din[*]}]
 
 # The register port (reg_addr, reg_wdata, reg_we in; reg_rdata out) belongs to the integrator's
-# word_clk domain: 20 % of the word period outside the block each way.
+# word_clk domain: 20 % of the nominal word period (400 ps) outside the block each way.
 set reg_in [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
-set_input_delay  -clock word_clk -max [expr {0.20 * $word_clk_period}] $reg_in
+set_input_delay  -clock word_clk -max [expr {0.20 * $word_clk_nominal}] $reg_in
 set_input_delay  -clock word_clk -min 0.0 $reg_in
-set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_period}] [get_ports {reg_rdata[*]}]
+set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_nominal}] [get_ports {reg_rdata[*]}]
 set_output_delay -clock word_clk -min 0.0 [get_ports {reg_rdata[*]}]
 
 # The word leaves for the retimer's core, which takes it with the port word_clk: its output delays
-# are taken from word_clk_port (20 % of the word period kept for the wires and the receiver's set-up,
+# are taken from word_clk_port (20 % of the nominal word period kept for the wires and the receiver's set-up,
 # hold at the port's own edge). The plant controls leave on word_clk: phase_code, band_code, thr_code,
-# cal_en and lf_hold to the rotator's DACs, the ring's band switches, the threshold DACs, the CTLE and
-# the loop filter (levels that settle within a word; the same 20 %).
+# cal_en, lf_hold and bst_code to the rotator's DACs, the ring's band switches, the threshold DACs, the
+# CTLE (its calibration switch and its boost code) and the loop filter (levels that settle within a
+# word; the same 400 ps).
 set word_out [get_ports {word[*]}]
-set_output_delay -clock word_clk_port -max [expr {0.20 * $word_clk_period}] $word_out
+set_output_delay -clock word_clk_port -max [expr {0.20 * $word_clk_nominal}] $word_out
 set_output_delay -clock word_clk_port -min 0.0 $word_out
-set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold}]
-set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_period}] $ctl_out
+set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold bst_code[*]}]
+set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_nominal}] $ctl_out
 set_output_delay -clock word_clk -min 0.0 $ctl_out
 
 # lol (loss of lock), read by the integrator on the reference: 20 % of the reference period outside

@@ -5,7 +5,12 @@
 // included), the edge slicer (at the middle threshold, sampled half a UI after symbol n) says where
 // the crossing was: edge == data[n] -> the crossing came after the edge sample, the clock is early;
 // edge == data[n+1] -> the clock is late. The pair across the word boundary uses the previous word's
-// last symbol and edge. Only the middle and edge slicers are read: during the CDR step of training
+// last symbol and edge. The word's calls are counted a clk_2g cycle at a time in deser_1to4 (the
+// rule is applied there, deser_1to4.sv) and arrive with the word: bal_i = early + 16 - late over
+// its 16 pairs, cross_i = a pair crossed; so in word_clk the vote is one compare of a register
+// against nsum_q, then the selection. In word_clk, the count (one 32-bit popcount of {is_early,
+// ~is_late}) before the compare was the slowest path with clk_2g timed at 440 ps
+// (docs/failures/flow-clk_2g-over-speed.md). Only the middle and edge slicers are read: during the CDR step of training
 // the outer thresholds sit at zero +- OuterGuessCodes (train_seq.sv), not at the eye centres, so a
 // rule on the full levels (a -> -a only) could not be trusted there.
 // Decimation: (early - late) is summed over DecimWords words (at most 8: specification), and only its
@@ -50,16 +55,19 @@
 // Lock detect: over windows of LockWindowUpdates updates, locked when |sum of votes| is at most
 // LockMaxImbalance and at least half the updates saw a transition, for LockWindows windows in a row.
 // Reset: kept on the loop's state (acc_q behind phase_o, the port phase_code through rx_logic;
-// integ_q behind integ_o, read through the register port as FREQ and by train_seq), the lock flag
-// (locked_o, STATUS and train_seq) and the previous word's last decisions (the first pair's
-// reference, which model/cdr.py's CdrLogic also starts at 0). The decimation window's sum, count
+// integ_q behind integ_o, read through the register port as FREQ and by train_seq) and the lock flag
+// (locked_o, STATUS and train_seq). The first word's first pair after reset is counted against the
+// cycle before it in deser_1to4 (it was against previous decisions reset to 0 here, as model/cdr.py's
+// CdrLogic starts): a count read only with en_i high, which is low from reset (below). The decimation window's sum (and
+// nsum_q, 16 less the sum), count
 // and crossing flag and the lock window's counters have none: en_i low clears them at every word clock, and en_i
 // is low from reset (train_seq's idle) until the CDR step, so they are loaded before any vote
-// reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged.
+// reads them, as CdrLogic's zeros. Gains, latency and every vote are unchanged. Nor have the vote's
+// candidates (iup_q, idn_q, aup_q, adn_q, a0_q), loaded at every word clock from the loop's state.
 `default_nettype none
 
 module cdr_vote #(
-  parameter int DecimWords        = 4,      // words a vote (1..8)
+  parameter int DecimWords        = 4,      // words a vote (3..8: the candidates' two stages)
   parameter int PhaseFracBits     = 12,     // fraction bits of the accumulator
   parameter int KpLsb             = 1280,   // proportional step: 0.3125 code a vote
   parameter int KiLsb             = 16,     // integral step: 1/256 code a vote per vote
@@ -72,7 +80,8 @@ module cdr_vote #(
 ) (
   input  wire        clk_i,
   input  wire        rst_ni,
-  input  wire [63:0] raw_i,      // raw[4*n + s], n symbol, s slicer (1 middle, 3 edge)
+  input  wire [5:0]  bal_i,      // the word's early + 16 - late (deser_1to4, loaded with the word)
+  input  wire        cross_i,    // a crossing in the word (likewise)
   input  wire        en_i,       // votes applied (training and mission)
   input  wire        hold_i,     // votes ignored, the integral (frequency) keeps rotating the phase
   input  wire [7:0]  offs_i,     // added to phase_code (two's complement), for the margin scan
@@ -86,37 +95,61 @@ module cdr_vote #(
   localparam int DecW   = $clog2(DecimWords + 1);
   localparam int LockW  = $clog2(LockWindowUpdates + 1) + 1;
 
+  // the candidates' two stages need three word clocks between votes (below)
+  if (DecimWords < 3 || DecimWords > 8) begin : g_decim_words_range
+    $error("cdr_vote: DecimWords %0d outside 3..8", DecimWords);
+  end
+
   logic [AccW-1:0]   acc_q, acc_d;
   logic signed [IntegW-1:0] integ_q, integ_d;
   logic signed [8:0] dsum_q, dsum_d;        // bias + early - late over the decimation window (|.| <= 96)
+  // 16 - dsum_q, kept beside it (the vote's comparison, below): |dsum_q| <= 32 + 16 (DecimWords - 1)
+  localparam int DsumMax = 32 + 16 * (DecimWords - 1);
+  localparam int NsumW   = $clog2(DsumMax + 17) + 1;
+  logic signed [NsumW-1:0] nsum_q, nsum_d;
   logic [DecW-1:0]   dcnt_q, dcnt_d;        // words in the current decimation window
   logic              dany_q, dany_d;        // a crossing seen in the current decimation window
   logic signed [8:0] bias_ext;              // bias_i, sign-extended: the window sum's start value
-  logic              last_d_q, last_d_d;    // previous word's last middle decision
-  logic              last_e_q, last_e_d;    // previous word's last edge decision
   logic signed [LockW:0] lsum_q, lsum_d;    // vote sum in the lock window
   logic [LockW-1:0]  lupd_q, lupd_d;        // updates in the lock window
   logic [LockW-1:0]  lact_q, lact_d;        // updates with a non-zero vote
   logic [3:0]        lgood_q, lgood_d;      // good windows in a row
   logic              locked_q, locked_d;
 
-  logic [5:0] n_early, n_late;      // crossings of the word called early and late (at most 16)
+  logic [5:0] n_bal;                // early + 16 - late: the word's crossings called early, and its
+                                    // pairs not called late (0..32), counted in deser_1to4
+  assign n_bal = bal_i;
 
   logic signed [1:0] vote;
   logic signed [IntegW-1:0] integ_next;
 
-  // the three possible loop-filter updates of a vote (+1, -1, 0), from the registers alone
+  // The three possible loop-filter updates of a vote (+1, -1, 0), formed from the registers alone
+  // in two registered stages: (1) the clamped integrals iup_q, idn_q from integ_q; (2) the
+  // accumulator's candidates aup_q, adn_q, a0_q from acc_q and stage 1 (a0_q from integ_q itself).
+  // acc_q and integ_q move only at a vote, every DecimWords (>= 3) words, so at a vote both stages
+  // hold what they would give from the present registers: stage 2 was loaded at the last word clock
+  // from acc_q, and stage 1 two word clocks ago from integ_q, neither of which has moved since the
+  // vote before (at least three word clocks back). Every register takes the value it took with the
+  // candidates formed in the vote's own word clock; only the paths are shorter: in one word clock
+  // the integral's add, its clamp, the proportional step and the 20-bit add in series were the
+  // slowest word_clk path (-199 ps after the floorplan's repair with clk_2g timed at 440 ps,
+  // docs/failures/flow-clk_2g-over-speed.md).
   logic signed [IntegW-1:0] integ_up, integ_dn;
-  logic [AccW-1:0] acc_up, acc_dn, acc_0;
+  logic signed [IntegW-1:0] iup_q, idn_q;       // stage 1: no reset (loaded at every word clock)
+  logic [AccW-1:0] aup_q, adn_q, a0_q;          // stage 2: likewise
   always_comb begin
     logic signed [IntegW:0] iu, idn;
     iu  = {integ_q[IntegW-1], integ_q} + (IntegW+1)'(KiLsb);
     idn = {integ_q[IntegW-1], integ_q} - (IntegW+1)'(KiLsb);
     integ_up = (iu > (IntegW+1)'(IntegMaxLsb)) ? IntegW'(IntegMaxLsb) : iu[IntegW-1:0];
     integ_dn = (idn < -(IntegW+1)'(IntegMaxLsb)) ? -IntegW'(IntegMaxLsb) : idn[IntegW-1:0];
-    acc_up = acc_q + AccW'(KpLsb) + AccW'(integ_up);
-    acc_dn = acc_q - AccW'(KpLsb) + AccW'(integ_dn);
-    acc_0  = acc_q + AccW'(integ_q);
+  end
+  always_ff @(posedge clk_i) begin
+    iup_q <= integ_up;
+    idn_q <= integ_dn;
+    aup_q <= acc_q + AccW'(KpLsb) + AccW'(iup_q);
+    adn_q <= acc_q - AccW'(KpLsb) + AccW'(idn_q);
+    a0_q  <= acc_q + AccW'(integ_q);
   end
 
   // the lock window's sums after a vote of +1, -1 or 0, and whether the window would pass
@@ -136,23 +169,22 @@ module cdr_vote #(
     good_0   = window_good(lsum_q, lact_q);
   end
 
-  // Crossings of the word: one bit a symbol pair for "early" and one for "late", then counted by a
-  // balanced sum (a serial count of 16 conditional increments was a 16-deep adder chain: the
-  // flow's slow corner, docs/failures/cdr_vote-one-word-path.md).
-  logic [15:0] is_early, is_late;
-  always_comb begin
-    logic dn, dn1, en;
-    for (int n = 0; n < 16; n++) begin
-      dn  = (n == 0) ? last_d_q : raw_i[4*(n-1) + 1];
-      en  = (n == 0) ? last_e_q : raw_i[4*(n-1) + 3];
-      dn1 = raw_i[4*n + 1];
-      is_early[n] = (dn != dn1) && (en == dn);
-      is_late[n]  = (dn != dn1) && (en != dn);
-    end
-  end
-  popcount32 u_early (.v_i({16'd0, is_early}), .n_o(n_early));
-  popcount32 u_late  (.v_i({16'd0, is_late}),  .n_o(n_late));
+
+  // The vote's sign without the window's sum: dsum_q + early - late > 0 is n_bal > 16 - dsum_q, so
+  // nsum_q = 16 - dsum_q, a second register of the window's sum kept negated and offset (nsum_d =
+  // nsum_q + 16 - n_bal each word, 16 - bias at a window's start), and the vote is one compare
+  // after the count: n_bal > nsum_q, n_bal < nsum_q. Where two counts, then dsum_q + early - late
+  // (three operands, 9 bits) and its sign were the slowest word_clk path with clk_2g timed at 440 ps
+  // (docs/failures/flow-clk_2g-over-speed.md).
   assign bias_ext = {{3{bias_i[5]}}, bias_i};
+
+  logic signed [NsumW:0] bal_w;
+  logic sum_pos, sum_neg;
+  always_comb begin
+    bal_w   = $signed((NsumW+1)'(n_bal));
+    sum_pos = bal_w > $signed({nsum_q[NsumW-1], nsum_q});
+    sum_neg = bal_w < $signed({nsum_q[NsumW-1], nsum_q});
+  end
 
   always_comb begin
     logic signed [8:0] dsum_w;
@@ -163,10 +195,9 @@ module cdr_vote #(
     acc_d    = acc_q;
     integ_d  = integ_q;
     dsum_d   = dsum_q;
+    nsum_d   = nsum_q;
     dcnt_d   = dcnt_q;
     dany_d   = dany_q;
-    last_d_d = raw_i[4*15 + 1];
-    last_e_d = raw_i[4*15 + 3];
     lsum_d   = lsum_q;
     lupd_d   = lupd_q;
     lact_d   = lact_q;
@@ -177,12 +208,13 @@ module cdr_vote #(
     lsum_w   = '0;
     lact_w   = '0;
     good_w   = 1'b0;
-    dsum_w   = dsum_q + $signed({3'd0, n_early}) - $signed({3'd0, n_late});
-    any_w    = dany_q || (is_early != 16'd0) || (is_late != 16'd0);
+    dsum_w   = dsum_q + $signed({3'd0, n_bal}) - 9'sd16;
+    any_w    = dany_q || cross_i;
 
     if (!en_i) begin
       // idle: the phase and the learnt frequency stay; lock detect restarts
       dsum_d   = bias_ext;
+      nsum_d   = NsumW'(9'sd16 - bias_ext);
       dcnt_d   = '0;
       dany_d   = 1'b0;
       lsum_d   = '0;
@@ -194,22 +226,23 @@ module cdr_vote #(
       // end of a decimation window: one vote
       dcnt_d = '0;
       dsum_d = bias_ext;
+      nsum_d = NsumW'(9'sd16 - bias_ext);
       dany_d = 1'b0;
       if (hold_i || !any_w) vote = 2'sd0;
-      else if (dsum_w > 0) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // early: sample later
-      else if (dsum_w < 0) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // late: sample earlier
+      else if (sum_pos) vote = PhaseCodeDelays ? 2'sd1 : -2'sd1;   // dsum_w > 0, early: sample later
+      else if (sum_neg) vote = PhaseCodeDelays ? -2'sd1 : 2'sd1;   // dsum_w < 0, late: sample earlier
       else                 vote = 2'sd0;
-      // the vote selects one of three results formed beforehand from registers alone (cand_*):
+      // the vote selects one of three results formed beforehand from registers alone (stages 1, 2):
       // integ_next = clamp(integ_q + vote * KiLsb), acc_d = acc_q + vote * KpLsb + integ_next
       if (vote == 2'sd1) begin
-        integ_next = integ_up;
-        acc_d      = acc_up;
+        integ_next = iup_q;
+        acc_d      = aup_q;
       end else if (vote == -2'sd1) begin
-        integ_next = integ_dn;
-        acc_d      = acc_dn;
+        integ_next = idn_q;
+        acc_d      = adn_q;
       end else begin
         integ_next = integ_q;
-        acc_d      = acc_0;
+        acc_d      = a0_q;
       end
       integ_d = integ_next;
       // lock detect (not while held: the margin scan moves the phase on purpose)
@@ -241,23 +274,20 @@ module cdr_vote #(
     end else begin
       dcnt_d = dcnt_q + 1'b1;
       dsum_d = dsum_w;
+      nsum_d = nsum_q + NsumW'(16) - $signed({1'b0, n_bal});
       dany_d = any_w;
     end
   end
 
-  // the loop's state, the lock flag and the first pair's reference: reset
+  // the loop's state and the lock flag: reset
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       acc_q    <= '0;
       integ_q  <= '0;
-      last_d_q <= 1'b0;
-      last_e_q <= 1'b0;
       locked_q <= 1'b0;
     end else begin
       acc_q    <= acc_d;
       integ_q  <= integ_d;
-      last_d_q <= last_d_d;
-      last_e_q <= last_e_d;
       locked_q <= locked_d;
     end
   end
@@ -265,6 +295,7 @@ module cdr_vote #(
   // the decimation and lock windows' counters: no reset (en_i low clears them; see the header)
   always_ff @(posedge clk_i) begin
     dsum_q  <= dsum_d;
+    nsum_q  <= nsum_d;
     dcnt_q  <= dcnt_d;
     dany_q  <= dany_d;
     lsum_q  <= lsum_d;
