@@ -60,11 +60,13 @@ class CdrLogic:
 
     word(raw, en, hold, offs) is one word_clk edge of cdr_vote (raw = its raw_i, the 64-bit word
     raw[4n + s] that rx_logic's raw_q holds); it returns phase_o after the edge. Each step follows:
-      votes    rtl/cdr_vote.sv is_early / is_late, n_early / n_late: for n = 0..15, dn = middle bit of symbol n-1 (n = 0:
-               last_d_q, the previous word's symbol 15), en = its edge bit (last_e_q), dn1 = middle
+      votes    rtl/deser_1to4.sv pair_flags and the word's count bal_o (cdr_vote's bal_i = early + 16 - late, cross_i),
+               made in clk_2g beside the deserialiser and loaded with the word: for n = 0..15, dn = middle
+               bit of symbol n-1 (n = 0: the previous word's symbol 15), en = its edge bit, dn1 = middle
                bit of symbol n; when dn != dn1 (any crossing of the middle threshold, every level
                pair: the RTL's rule, "middle"), en == dn counts early, else late.
-      last     last_d_d / last_e_d: last_d/last_e <- symbol 15's middle and edge bits, every word (even idle).
+      last     the previous word's symbol 15 (its middle and edge bits), kept here as last_d / last_e every word
+               (even idle); the RTL reads it from the word before (deser_1to4's part_q and raw_q).
       idle     the branch !en_i: en low clears dsum, dcnt and the lock detect; acc and integ stay.
       window   dsum_w, the branch dcnt_q == DecimWords - 1 and its else: dsum += early - late each word; at dcnt = D - 1 the
                window ends (dcnt <- 0, dsum <- the vote bias, dany <- 0) and one vote is formed from dsum including
