@@ -373,7 +373,8 @@ def flow_table(stamp):
              f"at commit {stamp.get('commit', '?')}): the stock OpenROAD flow on asap7, each library corner timed in "
              "its own session after routing (slow: the SS Liberty, fast: the FF Liberty), the flow's own two-corner "
              "figures beside them; power with the flow's default switching activity at the constrained clocks "
-             "(clk_2g 2 GHz, word_clk 500 MHz):", "", "| figure | value | unit |", "|---|---|---|"]
+             f"(clk_2g {1 / found['clk_2g_period_ns']:.4g} GHz, word_clk {1e3 / found['word_clk_period_ns']:.4g} MHz):",
+             "", "| figure | value | unit |", "|---|---|---|"]
     for key, unit in FLOW_FIGURES:
         value = found[key]
         lines.append(f"| {key} | {value:.0f} | {unit} |" if value.is_integer() and abs(value) >= 1e4

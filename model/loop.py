@@ -149,6 +149,9 @@ def pll_bandwidth(blocks, kvco=None):
     return float(f3), float(max(0.0, g.max()))
 
 
+STEP_SETTLE_SPAN_S = 300e-9          # the model's step run for its settling time (pll_step_check)
+
+
 def pll_step_error(blocks, step_s, t_s, kvco=None):
     """Phase error r - y (s) after the target jumps by step_s at t = 0 from lock [P4: 1/(1+L)]."""
     t = np.asarray(t_s, float)
@@ -182,14 +185,25 @@ def step_figures(t_s, error_s, step_s, settle_band_s=1e-12):
     return overshoot, settle
 
 
-def pll_step_check(blocks, kvco=None):
+def pll_step_check(blocks, kvco=None, settle_span_s=STEP_SETTLE_SPAN_S):
     """The model's phase-step response against the transistor record blocks["pll_step"]: the same
-    step on the same times; returns the two overshoots and settling times and their ratios.
-    ValueError on a record that omits pll_step (bench lane's: model/blocks.py OMITTABLE)."""
+    step on the same times (the overshoot and the rms difference), and the model's settling time
+    from the same step run on the record's time step over settle_span_s: the record's run is cut
+    short for its CPU cost, so its settle_s is extrapolated beyond its last time
+    (benches/blocks/pll_step.py), where the model on the record's times alone would read that
+    last time whenever it has not settled by then. Returns the overshoots, settling times and
+    the rms difference. ValueError on a record that omits pll_step (bench lane's: model/blocks.py
+    OMITTABLE)."""
     rec = needs(blocks, "pll_step")
     t = np.asarray(rec["t_s"], float)
     model = pll_step_error(blocks, rec["step_s"], t - t[0], kvco)
-    ov_m, st_m = step_figures(t - t[0], model, rec["step_s"])
+    ov_m, _ = step_figures(t - t[0], model, rec["step_s"])
+    dt = (t[-1] - t[0]) / (t.size - 1) if t.size > 1 else 1e-9
+    t_long = np.arange(0, max(int(math.ceil(settle_span_s / dt)), t.size - 1) + 1) * dt
+    long_error = pll_step_error(blocks, rec["step_s"], t_long, kvco)
+    _, st_m = step_figures(t_long, long_error, rec["step_s"])
+    if st_m >= t_long[-1]:
+        raise ValueError(f"the model's PLL step has not settled within {settle_span_s * 1e9:g} ns")
     return {
         "overshoot_model_s": ov_m, "overshoot_measured_s": rec["overshoot_s"],
         "settle_model_s": st_m, "settle_measured_s": rec["settle_s"],

@@ -17,3 +17,9 @@
   The guess seed itself solves its first trial of a kind from the state guesses alone.
 - Cost: mm01's chain before the others adds about one seed's chain of wall time to the bench (its
   CPU seconds are the same work).
+- After: in the clean-clone CI run of 55e96db from 2026-12-22T13:40Z, before_trim_max_mv 100.1 /
+  99.64 / 106.0, after_trim_max_mv 2.281 / 2.156 / 2.594 and outer_codes_spare_min 20 / 15 / 30 at
+  tt / ss / ff, each equal at its printed resolution to the clean-clone CI run of 2971c0b's (before
+  the fix): the guesses are starting points only, and every trial still solves its own operating
+  point. cpu_s_total 2313.9 / 2117.7 / 2230.0 (2863.4 / 2656.9 / 2737.8 there, on a machine slower
+  a CPU second); the bench's three corners ended 54-55 minutes into that run's spec group.
