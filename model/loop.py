@@ -198,7 +198,9 @@ def pll_step_check(blocks, kvco=None, settle_span_s=STEP_SETTLE_SPAN_S):
     t = np.asarray(rec["t_s"], float)
     model = pll_step_error(blocks, rec["step_s"], t - t[0], kvco)
     ov_m, _ = step_figures(t - t[0], model, rec["step_s"])
-    dt = (t[-1] - t[0]) / (t.size - 1) if t.size > 1 else 1e-9
+    if t.size < 2:
+        raise ValueError(f"the PLL step record holds {t.size} time point(s): no step can be compared")
+    dt = (t[-1] - t[0]) / (t.size - 1)
     t_long = np.arange(0, max(int(math.ceil(settle_span_s / dt)), t.size - 1) + 1) * dt
     long_error = pll_step_error(blocks, rec["step_s"], t_long, kvco)
     _, st_m = step_figures(t_long, long_error, rec["step_s"])
