@@ -29,11 +29,21 @@ lines go to <out>/figures.txt; summary.json names each case's blocks file and it
 Exit code: 0 when every case ran (passed or failed: a failing case is counted, not hidden);
 non-zero when a tool is missing, a case crashed or wrote no result, or an input is missing.
 
-Usage: .venv/bin/python tb/run_logic.py [--out DIR] [--blocks FILE] [--plant model|stub] [--only a,b]
+The cases are independent simulations of the one build (each its own folder, vvp process and
+plant), so JOBS of them run at once, each in a worker process of its own (its CPU seconds are its
+own children's); the results are gathered and printed in CASES order, whatever order they end in.
+JOBS is 4, or $LOGIC_JOBS (1 ... 8) on a machine shared with other runs, or --jobs. Why: the bench's
+CPU seconds are about 800 (32 cases, the largest, max_clk_2g, about 115), and run one after another
+they are 17 minutes of wall time in the fault that plants a slip in the logic, the longest of CI's
+four faults (clean-clone CI run of 2bfe4a8 from 2026-12-22T15:00Z, its faults 1029 s).
+
+Usage: .venv/bin/python tb/run_logic.py [--out DIR] [--blocks FILE] [--plant model|stub] [--only a,b] [--jobs N]
 """
 
 import argparse
+import concurrent.futures
 import json
+import multiprocessing
 import os
 import pathlib
 import re
@@ -53,6 +63,9 @@ DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
 CORNERS = ("tt", "ss", "ff")
 MEASURED_BLOCKS = {c: ROOT / "tests" / "cases" / f"blocks_{c}_measured.json" for c in CORNERS}
 CODES_PER_UI = 32          # rotator: 256 codes a 1 ns reference period, 8 UI in it
+JOBS_DEFAULT = 4           # cases at once (worker processes), in place of $LOGIC_JOBS or --jobs
+JOBS_ENV = "LOGIC_JOBS"
+JOBS_MAX = 8
 
 # (run name, cocotb test, arguments). Every function of the logic has at least one case.
 CASES = [
@@ -188,15 +201,62 @@ def run_case(runner, out, name, test, args, plant, blocks):
     return (not failed) and record.get("passed", False), cpu_s, record
 
 
+def jobs_at_once(given=None):
+    """Cases at once: --jobs, else $LOGIC_JOBS, else JOBS_DEFAULT; ValueError outside 1 ... JOBS_MAX."""
+    text = str(given) if given is not None else os.environ.get(JOBS_ENV, str(JOBS_DEFAULT))
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise ValueError(f"cases at once must be a whole number 1 ... {JOBS_MAX}, not {text!r}") from None
+    if not 1 <= jobs <= JOBS_MAX:
+        raise ValueError(f"cases at once must be 1 ... {JOBS_MAX}, not {jobs}")
+    return jobs
+
+
+_WORKER_RUNNER = None     # the build's runner, set in the parent before the workers fork
+
+
+def _case_job(job):
+    """One case in a worker process: run_case on the forked copy of the build's runner."""
+    out, name, test, args, plant, blocks = job
+    return run_case(_WORKER_RUNNER, out, name, test, args, plant, blocks)
+
+
+def run_cases(runner, jobs, work):
+    """run_case for each (out, name, test, args, plant, blocks) of work, jobs at a time; the
+    results in work's order. A worker that dies is the case's crash (passed None), not a lost case."""
+    global _WORKER_RUNNER
+    if jobs == 1 or len(work) <= 1:
+        return [run_case(runner, *w) for w in work]
+    _WORKER_RUNNER = runner
+    results = []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs, len(work)),
+                                                mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = [pool.submit(_case_job, w) for w in work]
+        for w, f in zip(work, futures):
+            try:
+                results.append(f.result())
+            except Exception as e:      # noqa: BLE001  (a worker's crash is the case's, and is counted)
+                print(f"run_logic: case {w[1]}: its worker failed: {e!r}", file=sys.stderr)
+                results.append((None, 0.0, None))
+    return results
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic"))
     ap.add_argument("--blocks", default=str(DEFAULT_BLOCKS))
     ap.add_argument("--plant", default="model", choices=["model", "stub"])
     ap.add_argument("--only", default="", help="comma-separated case names (default: all)")
+    ap.add_argument("--jobs", type=int, default=None, help=f"cases at once (default ${JOBS_ENV} or {JOBS_DEFAULT})")
     ap.add_argument("--skip-static", action="store_true",
                     help="do not run the lint and synthesis checks (tests/test_logic_*.py only; signoff runs them)")
     a = ap.parse_args(argv)
+    try:
+        jobs = jobs_at_once(a.jobs)
+    except ValueError as e:
+        print(f"run_logic: {e}", file=sys.stderr)
+        return 2
     out = pathlib.Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     crashed = []
@@ -240,9 +300,10 @@ def main(argv=None):
     max_search = None         # the fastest clk_2g of the band search's windows over every case
     summary = []
     scan_lines = []
-    for name, test, args in selected:
-        blocks = (CASE_BLOCKS.get(name, pathlib.Path(a.blocks).resolve()) if a.plant == "model" else None)
-        passed, cpu_s, record = run_case(runner, out, name, test, args, a.plant, blocks)
+    work = [(out, name, test, args, a.plant,
+             CASE_BLOCKS.get(name, pathlib.Path(a.blocks).resolve()) if a.plant == "model" else None)
+            for name, test, args in selected]
+    for (_, name, test, args, _, blocks), (passed, cpu_s, record) in zip(work, run_cases(runner, jobs, work)):
         if passed is None:
             crashed.append(name)
             failures += 1
@@ -290,7 +351,7 @@ def main(argv=None):
                         "blocks_sha256": None if blocks is None else sha256(blocks)})
         print(f"case {name}: {status}, cpu_s = {cpu_s:.1f}", file=sys.stderr)
     (out / "summary.json").write_text(json.dumps({"cases": summary, "lint_warnings": lint_warnings,
-                                                   "synth_cells": cells, "wall_s": time.time() - t0,
+                                                   "synth_cells": cells, "wall_s": time.time() - t0, "jobs": jobs,
                                                    "max_clk_2g_case": None if max_clk is None else max_clk[1],
                                                    "date_utc": started, **tree}, indent=1))
     lines = [f"failures = {failures}", f"cases = {len(selected)}"]

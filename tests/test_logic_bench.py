@@ -149,3 +149,28 @@ def test_timed_clk_2g_reads_the_flow_constraints(tmp_path):
             truth.timed_clk_2g_hz(tmp_path / name)
     with pytest.raises(ValueError):
         truth.timed_clk_2g_hz(tmp_path / "missing.sdc")
+
+
+def test_cases_at_once_keep_their_order_and_figures(tmp_path):
+    """Guards the runner's worker processes: with several cases at once the figures are each case's
+    own and printed in CASES order (the cpu_s lines name the cases in that order), and a run with
+    one case at a time prints the same figures."""
+    only = "reset_outputs,registers,deser_decode"
+    p2 = _run(["--plant", "stub", "--skip-static", "--only", only, "--jobs", "3", "--out", str(tmp_path / "j3")])
+    p1 = _run(["--plant", "stub", "--skip-static", "--only", only, "--jobs", "1", "--out", str(tmp_path / "j1")])
+    assert p2.returncode == 0 and p1.returncode == 0, p2.stderr[-2000:] + p1.stderr[-2000:]
+    order = [line.split(" = ")[0] for line in p2.stdout.splitlines() if line.startswith("cpu_s_")]
+    assert order == ["cpu_s_deser_decode", "cpu_s_registers", "cpu_s_reset_outputs"]   # CASES order
+    same = [line for line in p2.stdout.splitlines() if not line.startswith("cpu_s_")]
+    assert same == [line for line in p1.stdout.splitlines() if not line.startswith("cpu_s_")]
+    assert _figures(p2.stdout).get("failures") == "0"
+
+
+def test_cases_at_once_refuses_a_bad_count(tmp_path):
+    """Guards the job count: 0 or a count above the runner's most is a refusal, not a silent default."""
+    for bad in ("0", "9"):
+        p = _run(["--plant", "stub", "--skip-static", "--only", "registers", "--jobs", bad, "--out", str(tmp_path / bad)])
+        assert p.returncode != 0 and "failures =" not in p.stdout
+    env = dict(os.environ, LOGIC_JOBS="many")
+    p = _run(["--plant", "stub", "--skip-static", "--only", "registers", "--out", str(tmp_path / "env")], env=env)
+    assert p.returncode != 0 and "LOGIC_JOBS" not in p.stdout and "failures =" not in p.stdout
