@@ -14,7 +14,9 @@ The steps, top to bottom:
      response and noise, the slicer's threshold gain, offset, aperture and clock-to-q, the
      ring's frequency over band, vctl, supply and temperature, the rotator's law and the
      charge pump's gain, the loop filter, and (bench model only) the PLL's phase-step response,
-     which no lane row reads (bench lane's blocks.json says "omitted": ["pll_step"]), and the
+     which no lane row reads (bench lane's blocks.json says "omitted": ["pll_step"]), the
+     rotator's 256-code law (rotator.law: bench rotator's deck at the ring's lock vctl, for the
+     budget's rotator INL and DNL; no lane row reads it), and the
      drift record (benches/blocks/drift.py: the pulse, the threshold law, the pump's current and
      the ring at the corners of the operating box; no lane row reads it either). They make
      blocks.json, from which the model (model/) is built.
@@ -72,7 +74,9 @@ the median over five seeds of the largest jitter with no sampling instant outsid
 timing window, timing_window_low_ps and timing_window_high_ps, and no wrong decision, the budget's
 random jitter drawn at the sampling instants), jtol_500khz_errorfree_uipp and its median (the same
 runs judged by no wrong decision alone), the budget's terms (report.BENCH_FIGURES: budget_<term>),
-model_figures_cpu_s (step 2's CPU seconds), model_cpu_s (its CPU seconds, ngspice and Icarus
+rotator_law_inl_max_lsb, rotator_law_dnl_max_lsb and rotator_law_nonmonotonic_steps (the rotator's
+256-code law of step 1, bench rotator's deck and figures: the budget's rotator INL and DNL) with
+rotator_law_cpu_s (that part's CPU seconds), model_figures_cpu_s (step 2's CPU seconds), model_cpu_s (its CPU seconds, ngspice and Icarus
 included), load_average_1min (the machine's load as it ends), boost_code and vote_bias (the
 training's at HANDOVER_RUN), each host channel's figures under its name (channel_job: <channel>_boost_code,
 <channel>_sampling_margin_mv, ...) and family_sampling_margin_min_mv (the least of those margins); bench lane: model_cpu_s (steps 1
@@ -252,7 +256,9 @@ def bench_steps(bench, run, cpu_start):
     with open(pathlib.Path(run.folder) / f"{bench}.log", "w") as log:
         # 1. the blocks at this corner, and the model built from them
         # (bench lane without the PLL's step response: no lane row reads it; model/blocks.py OMITTABLE)
-        blocks = measure_all.measure_blocks(run, pll_step_response=bench == "model", drift_corners=bench == "model")
+        # (bench model alone: the rotator's 256-code law for the budget's INL and DNL, rotator.law)
+        blocks = measure_all.measure_blocks(run, pll_step_response=bench == "model", drift_corners=bench == "model",
+                                            rotator_law=bench == "model")
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
         if bench == "model":
             # 3b (issue 15). the logic on the model of every host channel of the family, each in a
@@ -287,6 +293,7 @@ def bench_steps(bench, run, cpu_start):
                                                                  for c in FAMILY_CHANNELS) + "\n")
             for name in report.BENCH_FIGURES:
                 figures[name] = model[name]
+            figures.update(rotator_law_figures(blocks, pathlib.Path(run.folder) / "blocks_detail.json"))
             figures["model_figures_cpu_s"] = cpu_figures
             figures["model_cpu_s"] = cpu_s() - cpu_start
             figures["load_average_1min"] = os.getloadavg()[0]
@@ -318,6 +325,22 @@ def bench_steps(bench, run, cpu_start):
                     noisy[0].wait()
                 stop_channel_jobs(channel_lanes)
     return figures
+
+
+def rotator_law_figures(blocks, detail_path):
+    """Bench model's figures of the rotator's 256-code law (rotator.law, the budget's rotator INL
+    and DNL): rotator_law_inl_max_lsb, rotator_law_dnl_max_lsb, rotator_law_nonmonotonic_steps and
+    rotator_law_cpu_s (the part's CPU seconds, blocks_detail.json cpu_s); BenchError when the
+    record or the CPU seconds are missing."""
+    law = blocks.get("rotator", {}).get("law")
+    try:
+        cpu_s = json.loads(pathlib.Path(detail_path).read_text())["cpu_s"]["rotator_law"]
+    except (OSError, ValueError, KeyError) as error:
+        raise spice_run.BenchError(f"{detail_path}: no CPU seconds of the part rotator_law ({error!r})") from None
+    if law is None:
+        raise spice_run.BenchError("the blocks record holds no rotator.law (bench model measures it)")
+    return {"rotator_law_inl_max_lsb": law["inl_max_lsb"], "rotator_law_dnl_max_lsb": law["dnl_max_lsb"],
+            "rotator_law_nonmonotonic_steps": law["nonmonotonic_steps"], "rotator_law_cpu_s": cpu_s}
 
 
 def start_noisy(run, codes):

@@ -20,7 +20,7 @@ How:
    lock_vctl_v.
 2. The codes 0..255 in order, in CHUNKS contiguous chunks (one: a single deck of every code, so
    one lead-in, one probe and one slope; JOBS ngspice processes at once when there are more).
-   Chunk k is one deck (rotator.zero_phases): its own probe of I's phase, its own lead-in of
+   Chunk k is one deck (rotator.measure_chunk, rotator.zero_phases): its own probe of I's phase, its own lead-in of
    LEAD_PERIODS periods, then its first code (the previous chunk's last one; chunk 0 starts at
    code 255) at two reference delays 6 ps either side of the design's law (its zero and the
    charge-against-delay slope by linear interpolation; the later point held for SLOPE_HOLD
@@ -34,7 +34,9 @@ How:
    largest difference.
 3. Each zero as the reference's mid-edge lag after c0's rising mid-edge (c0 is periodic at a
    quarter reference period), unwrapped by quarter periods into a lead that rises with the code
-   (rotator.unwrap_lead). Figures (rotator_figures):
+   (rotator.unwrap_lead). Figures (rotator.rotator_figures; the functions of the chunks, the zeros
+   and the figures live in benches/blocks/rotator.py, where bench model's rotator.law record
+   takes them with the same settings: rotator.measure_rotator_law):
      LSB = slope of the endpoint line, through the zeros of codes 0 and 255: (lead(255) -
        lead(0)) / 255, lsb_ps;
      codes_per_period = round(quarter reference period / LSB) (a 4 GHz period is a quarter of
@@ -63,7 +65,7 @@ Counts: 256 codes, CHUNKS (1) chunk, a lead-in of LEAD_PERIODS (12) periods, the
 later point held SLOPE_HOLD (4) segments, the second code and each quadrant's first code held
 RESETTLE (1) segment before their own, SETTLE + ROT_MEASURE (0.5 + 1) reference periods a code,
 largest step T_STEP_S (4 ps): 411 simulated ns with the probe, about 109,000 time points; the studies behind
-them in the comment at SETTLE and in the failure note "rotator: 910-954 CPU s a corner against
+them in the comment above LAW_CODES in benches/blocks/rotator.py and in the failure note "rotator: 910-954 CPU s a corner against
 issue 22's 600".
 
 Prints ('name = number', stdout): codes_per_period, codes_per_period_raw, nonmonotonic_steps,
@@ -112,7 +114,6 @@ import concurrent.futures
 import json
 import math
 import pathlib
-import re
 import resource
 import sys
 
@@ -127,54 +128,24 @@ import rotator  # noqa: E402
 
 BENCH = "rotator"
 CELLS = ["ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp", "bias"]
-CODES = 256
+CODES = rotator.LAW_CODES
 CHUNKS = 1
 JOBS_SIGNOFF = 1          # ngspice processes at once under signoff (one a chunk)
 JOBS_DEV = 2              # and while designing beside other helpers
-MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
-# Lead-in, slope and settling. From the operating point the current into vctl settles within
-# 1 % in about 10 periods at ss (build/dev/h2/diag/ss_c255: code 255 held at one delay, 40
-# periods; the change falls about 3 times a period after the fourth), so the 4 periods of
-# lead-in that measure_rotator had left the first code's two points unsettled at ss: one chunk's
-# slope came out at 0.36 of the others' and its first 16 codes up to 28 ps late, seams of 1.1 LSB
-# (build/dev/h2/signoff_runs/ss). Hence LEAD_PERIODS 12 and the first code's later point held for
-# SLOPE_HOLD segments (its charge read in the last), now measure_rotator's too. Settling periods a code, studied on codes 44..75 (two chunks; a segment
-# boundary of cp_dac at 48 and the quadrant boundary 63 -> 64) against 3 periods:
-#   tt (vctl 0.3737 V; one held segment, lead 4): 2 periods within 0.045 ps (0.01 LSB), steps
-#     within 0.06 ps; 1 period within 0.26 ps (0.07 LSB), steps 0.36 ps (build/dev/h2/study/
-#     tt_s3h, tt_s2h, tt_s1h);
-#   ss (vctl 0.363 V; lead 12, held 3): 2 periods within 0.12 ps (0.03 LSB), steps 0.12 ps;
-#     1 period within 0.47 ps (0.12 LSB), steps 0.46 ps, at 74 % of the CPU of 2 (ss_s3, ss_s2,
-#     ss_s1). Step: 4 ps against 3 ps at tt shifted every zero by 1.0 ps and spread them by 0.55 ps
-#     (0.14 LSB), steps 0.68 ps (tt_s2t4 against tt_s2). measure_rotator keeps 2 periods and 3 ps.
-# This bench: 1 period and 4 ps, for half the CPU (CI had outgrown its 120 minutes: the failure
-# note signoff-ci-time). Against the release attempt's runs at 2 periods and 3 ps
-# (2026-12-19 21:18Z, the same netlists), whole-code runs of 2026-12-20 (build/dev/rotstudy):
-# at 1 period the first one-point code of a chunk (codes 0, 64, 128, 192) came out up to 1.6 ps
-# early at ss (its step from the later slope point is a code and a half), so RESETTLE holds that
-# code one segment more before its own (ss_r1, ss_cwire_r1); then every zero lies within 0.6 ps
-# (0.15 LSB) of the 2-period, 3-ps zero after their common shift of 0.3-0.4 ps, INL within 0.18
-# LSB (4.04 against 4.02 at ss, 4.90 against 4.88 at ss with the wire loads doubled), 1465 CPU
-# seconds of chunks against 2958 at ss. Without RESETTLE (tt, ff): INL 2.70 / 2.80 against
-# 2.73 / 2.75, zeros within 0.9 / 1.4 ps.
-# Issue 22 (at most 600 CPU s a corner): half a period of settling, one chunk, each quadrant's
-# first code held one segment more (the failure note "rotator: 910-954 CPU s a corner against
-# issue 22's 600", attempts 1-3). On codes 40..80 at ss against 2 periods (build/dev/study/
-# ss_set2, ss_set1, ss_set0.5, ss_set0.25 of 2026-12-21): 1 period within 0.38 ps, 0.5 within
-# 0.92 ps, 0.25 within 1.24 ps, the largest after the steps of cp_dac's segments and of the
-# quadrant. In one chunk at 0.5 code 128 (both quadrant bits and every DAC bit switch) read 2.8-
-# 3.5 ps early (build/dev/rc2_ss); held one segment more (REHOLD), every zero lies within 0.93 ps
-# of the CI run of f51576d (4 chunks, 1 period) and DNL within 0.07 LSB (build/dev/rc3_ss).
-# The slope from the one chunk's code 255 serves every code: the four chunk slopes of that CI
-# run differed by up to 3.4 % (code 63's the largest), which moves a one-point zero by 3.4 % of
-# its distance from the law (8-26 ps here), up to about 0.6 ps (codes 64..127 against the CI run).
-SETTLE = 0.5              # settling periods a code (measure_rotator: 2)
-T_STEP_S = 4e-12          # largest step (measure_rotator: rotator.ROT_T_STEP_S, 3 ps)
-SLOPE_HOLD = 4            # segments the first code's later point is held (6 periods; measure_rotator: 3 of 3)
-LEAD_PERIODS = rotator.ROT_LEAD_PERIODS    # lead-in periods before the first code (12)
-RESETTLE = 1              # segments a chunk's second code is held before its own (its step is larger)
-REHOLD = tuple(range(0, CODES, 64))   # codes held RESETTLE segments more too: each quadrant's first
-T_REF_S = 1 / rotator.F_REF_HZ
+MIN_CODES = rotator.LAW_MIN_CODES      # the fewest codes a figure rests on (every 16th code)
+# The deck's settings are the 256-code law's (benches/blocks/rotator.py, the studies behind them in
+# the comment above LAW_CODES there), which bench model's rotator_law part runs as well
+# (rotator.measure_rotator_law: the same functions, settings and figures, one chunk).
+SETTLE = rotator.LAW_SETTLE               # settling periods a code (0.5; measure_rotator: 2)
+T_STEP_S = rotator.LAW_T_STEP_S           # largest step (4 ps; measure_rotator: 3 ps)
+SLOPE_HOLD = rotator.LAW_SLOPE_HOLD       # segments the first code's later point is held (4)
+LEAD_PERIODS = rotator.LAW_LEAD_PERIODS   # lead-in periods before the first code (12)
+RESETTLE = rotator.LAW_RESETTLE           # segments a chunk's second code is held before its own (1)
+REHOLD = rotator.LAW_REHOLD               # codes held RESETTLE segments more too: each quadrant's first
+T_REF_S = rotator.T_REF_S
+# the figure functions, shared with bench model's law (benches/blocks/rotator.py)
+chunks_of, one_point_zeros, wrap = rotator.chunks_of, rotator.one_point_zeros, rotator.wrap
+rotator_figures = rotator.rotator_figures
 
 
 def lock_vctl(run):
@@ -194,92 +165,6 @@ def lock_vctl(run):
     return band, vctl_v
 
 
-def chunks_of(codes, count):
-    """codes (evenly spaced, in order) in `count` contiguous chunks, each led by the code before
-    it: chunk 0 by the code one step below the first on the circle (for all 256 codes, code 255),
-    the others by the previous chunk's last code: [[c_-1, c_0, ..., c_a], [c_a, ...], ...]."""
-    codes = list(codes)
-    if count < 1 or len(codes) < 2 * count:
-        raise ValueError(f"{len(codes)} codes do not make {count} chunks of two or more")
-    step = codes[1] - codes[0]
-    bounds = [round(k * len(codes) / count) for k in range(count + 1)]
-    leaders = [(codes[0] - step) % CODES] + [codes[b - 1] for b in bounds[1:-1]]
-    return [[leaders[k]] + codes[bounds[k]:bounds[k + 1]] for k in range(count)]
-
-
-def one_point_zeros(results):
-    """({code: lag after c0}, {code: lag after I}, seams) from the chunks' results (measure_chunk):
-    every code from the chunk that measures it at one point (each chunk's codes after its first);
-    each chunk's leading code (two points) against the same code's one-point zero is a seam (with
-    one chunk of all 256 codes: code 255, led by two points and measured again at the end)."""
-    after_c0, after_i, seams = {}, {}, []
-    for result in results:
-        for c, a0, ai in list(zip(result["codes"], result["after_c0_s"], result["after_i_s"]))[1:]:
-            after_c0[c], after_i[c] = a0, ai
-    for result in results:
-        seam_code, seam_after = result["codes"][0], result["after_c0_s"][0]
-        if seam_code in after_c0:
-            seams.append({"code": seam_code, "two_point_minus_one_point_s": float(wrap(seam_after - after_c0[seam_code], T_REF_S / 4))})
-    return after_c0, after_i, seams
-
-
-def wrap(x_s, period_s):
-    """x modulo period_s, in [-period/2, period/2)."""
-    return (x_s + period_s / 2) % period_s - period_s / 2
-
-
-def rotator_figures(codes, lead_s, t_ref_s=T_REF_S):
-    """The figures of a lead table (codes evenly spaced over the whole circle, 0 first, leads in s
-    rising with the code). Returns (figures, inl_lsb, dnl_lsb); ValueError on too few codes, codes
-    that do not cover the circle evenly, or a non-finite lead."""
-    codes = np.asarray(codes)
-    lead = np.asarray(lead_s, float)
-    if codes.size != lead.size:
-        raise ValueError(f"{codes.size} codes but {lead.size} leads")
-    if codes.size < MIN_CODES:
-        raise ValueError(f"{codes.size} codes measured, at least {MIN_CODES} wanted")
-    if not np.all(np.isfinite(lead)):
-        raise ValueError(f"code(s) {codes[~np.isfinite(lead)].tolist()} have no finite zero-current phase")
-    step = CODES // codes.size
-    if CODES % codes.size or not np.array_equal(codes, np.arange(0, CODES, step)):
-        raise ValueError(f"the codes are not every {step}th code from 0 to {CODES - 1}")
-    # the endpoint line: through the zeros of the first and the last code
-    slope = (lead[-1] - lead[0]) / (codes[-1] - codes[0])
-    if not slope > 0:
-        raise ValueError(f"the lead does not rise with the code (endpoint slope {slope:.4g} s a code)")
-    inl = (lead - (lead[0] + slope * (codes - codes[0]))) / slope
-    # steps into each code, code 0's from the last code one reference period earlier (the wrap)
-    steps = lead - np.concatenate([[lead[-1] - t_ref_s], lead[:-1]])
-    dnl = steps / (step * slope) - 1
-    # the least-squares line beside it (details: its slope is tilted by the INL's shape)
-    fit_slope, fit_intercept = np.polyfit(codes, lead, 1)
-    figures = {"codes_per_period": int(round(0.25 * t_ref_s / slope)),
-               "codes_per_period_raw": float(0.25 * t_ref_s / slope),
-               "nonmonotonic_steps": int(np.sum(steps <= 0)),
-               "inl_max_lsb": float(np.max(np.abs(inl))),
-               "dnl_max_lsb": float(np.max(np.abs(dnl))),
-               "codes_measured": int(codes.size),
-               "lsb_ps": float(slope * 1e12),
-               "wrap_step_lsb": float(steps[0] / slope),
-               "codes_per_period_fit": float(0.25 * t_ref_s / fit_slope),
-               "inl_fit_max_lsb": float(np.max(np.abs((lead - (fit_intercept + fit_slope * codes)) / fit_slope)))}
-    return figures, inl, dnl
-
-
-def _usage(text):
-    """ngspice's own counts from a log's rusage lines (rotator_deck with rusage=True)."""
-    keys = {"analysis_s": r"Total analysis time \(seconds\) = ([\d.eE+-]+)", "tran_s": r"Transient analysis time = ([\d.eE+-]+)",
-            "points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)",
-            "rejected": r"Rejected timepoints = (\d+)", "load_s": r"Matrix load time = ([\d.eE+-]+)"}
-    found = {}
-    for key, pattern in keys.items():
-        match = re.search(pattern, text)
-        if match is None:
-            raise sr.BenchError(f"the log lacks ngspice's rusage line for {key}")
-        found[key] = float(match[1])
-    return found
-
-
 def _children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -287,23 +172,6 @@ def _children_cpu_s():
 
 def _say(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def measure_chunk(run, vctl_v, codes, index, settle, t_step_s, slope_hold=SLOPE_HOLD, lead_periods=LEAD_PERIODS,
-                  resettle=RESETTLE, rehold=REHOLD):
-    """One chunk's zeros as the reference's mid-edge lag after c0 (modulo a quarter period) and
-    after I (modulo a period), with ngspice's counts of its two decks."""
-    tag = f"_k{index}"
-    found = rotator.zero_phases(run, vctl_v, codes, tag=tag, settle=settle, t_step_s=t_step_s, rusage=True,
-                                slope_hold=slope_hold, lead_periods=lead_periods, resettle=resettle,
-                                rehold=rehold)
-    mid = np.asarray(found["zero_s"]) + rotator.ROT_EDGE_S / 2
-    after_c0 = (mid - found["c0_phase_s"]) % (T_REF_S / 4)
-    after_i = (mid - found["i1_phase_s"]) % T_REF_S
-    usage = {name: _usage((run.folder / f"{name}.log").read_text(errors="replace"))
-             for name in (f"rot_probe{tag}", f"rot_codes{tag}")}
-    return {"codes": list(codes), "after_c0_s": after_c0.tolist(), "after_i_s": after_i.tolist(),
-            "slope_c_per_s": found["slope_c_per_s"], "usage": usage}
 
 
 def _codes_arg(text):
@@ -355,14 +223,12 @@ def main():
     _say(f"rotator: {len(codes)} codes in {len(chunks)} chunks, {jobs} at once, settle {args.settle}, step {args.t_step:.1e} s")
     before = _children_cpu_s()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure_chunk, run, vctl_v, chunk, k, args.settle, args.t_step, args.slope_hold, args.lead,
-                               args.resettle) for k, chunk in enumerate(chunks)]
+        futures = [pool.submit(rotator.measure_chunk, run, vctl_v, chunk, f"_k{k}", args.settle, args.t_step, args.slope_hold,
+                               args.lead, args.resettle, REHOLD) for k, chunk in enumerate(chunks)]
         results = [f.result() for f in futures]
     cpu["chunks_s"] = _children_cpu_s() - before
     cpu["total_s"] = _children_cpu_s() - start
-    after_c0, after_i, seams = one_point_zeros(results)
-    lead = rotator.unwrap_lead(codes, [after_c0[c] for c in codes], T_REF_S)
-    offsets = [wrap(after_i[c] - (0.25 + c / 256) * T_REF_S, T_REF_S) for c in codes]
+    lead, offsets, seams = rotator.law_zeros(results, codes)
     table = {"corner": run.corner, "cwire_f": float(run.params["cwire"]), "vctl_v": float(vctl_v), "lock_band": lock_band,
              "settle_periods": args.settle, "t_step_s": args.t_step, "slope_hold_segments": args.slope_hold, "lead_periods": args.lead, "resettle_segments": args.resettle, "double_wires": args.double_wires,
              "seams": seams, "codes": [{"code": c, "zero_phase_s": float(x), "offset_from_law_s": float(o)} for c, x, o in zip(codes, lead, offsets)]}
@@ -379,8 +245,7 @@ def main():
         entry["inl_lsb"], entry["dnl_lsb"] = float(i_lsb), float(d_lsb)
     (run.folder / "rotator_codes.json").write_text(json.dumps(table, indent=1) + "\n")
     figures["lock_offset_ps"] = float(np.mean(offsets) * 1e12)
-    figures["seam_max_lsb"] = (max(abs(s["two_point_minus_one_point_s"]) for s in seams) / (figures["lsb_ps"] * 1e-12)
-                               if seams else float("nan"))
+    figures["seam_max_lsb"] = rotator.seam_max_lsb(seams, figures["lsb_ps"])
     if args.vctl is None:
         figures["lock_band"] = int(lock_band)
     figures["lock_vctl_v"] = float(vctl_v)

@@ -125,6 +125,8 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("boost_code", ""), ("vote_bias", "")
                   ("budget_ctle_nonlinearity_mv", "mV"), ("budget_front_end_noise_mvrms", "mV rms"),
                   ("budget_ring_jitter_psrms", "ps rms"), ("budget_supply_jitter_psrms", "ps rms"),
                   ("budget_vctl_ripple_ps", "ps"), ("budget_supply_ripple_ps", "ps"), ("budget_rotator_inl_ps", "ps"),
+                  ("budget_rotator_dnl_ps", "ps"), ("rotator_law_inl_max_lsb", "LSB"), ("rotator_law_dnl_max_lsb", "LSB"),
+                  ("rotator_law_nonmonotonic_steps", ""), ("rotator_law_cpu_s", "CPU s"),
                   ("budget_cdr_dither_ps", "ps"), ("pll_step_overshoot_model_ps", "ps"),
                   ("pll_step_overshoot_measured_ps", "ps"), ("pll_step_settle_model_ns", "ns"),
                   ("pll_step_settle_measured_ns", "ns"), ("pll_step_rms_difference_ps", "ps"),

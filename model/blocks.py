@@ -63,6 +63,10 @@ BUDGET_KEYS = {
     "front_end": {"tail_v": "vec", "fit_peak_v": "nonneg"},
     "ring": {"jitter": {"kappa2_s": "nonneg", "sigma_period_s": "nonneg", "period_s": "pos", "noise_a2_per_hz": "nonneg"}},
     "pll_step": {"vctl_ripple_vpp": "nonneg", "vctl_ripple_hz": "pos", "vctl_ripple_vs_pp": "nonneg"},
+    # bench model's 256-code law (benches/blocks/rotator.py measure_rotator_law, bench rotator's deck
+    # and figures): the budget's rotator INL and DNL; bench lane's record holds none
+    "rotator": {"law": {"codes_measured": "int", "lead_s": "vec", "lsb_s": "pos", "inl_max_lsb": "nonneg",
+                        "dnl_max_lsb": "nonneg", "nonmonotonic_steps": "code"}},
 }
 
 # Blocks a record may leave out, each with the one bench that does, named in its "omitted" list.
@@ -70,7 +74,7 @@ OMITTABLE = {"pll_step": "bench lane (benches/lane.py): no lane row reads the PL
 
 MIN_PULSE_UI = 16          # the pulse covers at least 16 UI (docs/model-interface.md)
 ROTATOR_CODES = 256        # codes per reference period (specification, architecture)
-MAX_CODE_GAP = 32          # the rotator table holds at least every 32nd code
+MAX_CODE_GAP = 32          # the rotator table holds at least every 32nd code (rotator.law: all of them)
 
 
 def _is_number(value):
@@ -229,6 +233,11 @@ def _budget_keys(blocks):
                 _walk(record[key], kind, f"{block}.{key}")
             else:
                 _check(record[key], kind, f"{block}.{key}")
+    law = blocks["rotator"].get("law")
+    if law is not None:
+        if law["codes_measured"] != ROTATOR_CODES or len(law["lead_s"]) != ROTATOR_CODES:
+            raise ValueError(f"blocks key rotator.law holds {law['codes_measured']} codes and {len(law['lead_s'])} "
+                             f"leads; the law is every one of the {ROTATOR_CODES} codes")
     for k, boost in enumerate(blocks["front_end"].get("boosts", []) or []):
         for key, kind in BUDGET_KEYS["front_end"].items():
             if isinstance(boost, dict) and key in boost:

@@ -15,6 +15,9 @@ Measured inputs (docs/model-interface.md):
   ring.jitter.kappa2_s   the ring's random walk at the lock point (benches/blocks/ring_jitter.py)
   ring.df_dvdd_hz_per_v  the ring's supply sensitivity at the lock point (ring_c_supply)
   pll_step.vctl_ripple_* the transistor PLL's ripple on vctl over its run's last 4 ns (pll_step)
+  rotator.law            the rotator's zero-current phase at all 256 codes, bench rotator's deck and
+                         figures (benches/blocks/rotator.py measure_rotator_law): inl_max_lsb,
+                         dnl_max_lsb in its endpoint LSB lsb_s; without it the record's eight codes
 
 Voltage (at the lock point t_lock of model/pulse.py [L]), each eye k on its own:
   available_k = h_k / 2, h_k the eye's worst-case height with the compression g [S] and the
@@ -28,7 +31,7 @@ Voltage (at the lock point t_lock of model/pulse.py [L]), each eye k on its own:
 Timing (around t_lock, where the worst eye still opens by 2 (det_v + Q^-1(BER) sigma_v): the
   random voltage term at the error rate's Q, so that the span's ends keep the voltage budget):
   available  = the nearer end of that open span from t_lock
-  deterministic: rotator INL and DNL (LSB = 1 ns / 256), CDR dither (the proportional step, at
+  deterministic: rotator INL and DNL [B6], CDR dither (the proportional step, at
                  least one code, held for the decision latency), the vctl ripple into phase:
                  Kvco vctl_ripple_vs_pp / 2 / f_ring (the ring integrates its frequency's ripple:
                  the peak-to-peak of vctl's running integral, measured), and the supply's stated
@@ -41,6 +44,13 @@ Timing (around t_lock, where the worst eye still opens by 2 (det_v + Q^-1(BER) s
                  left out), y/d = 1 / (s (1 + L)) the PLL's response to a ring frequency
                  disturbance d (Gardner 1980, the phase error for a VCO disturbance)            [B4]
   margin at BER: M_t = available - deterministic - Q^-1(BER) sigma_t                         [B5]
+Rotator (the lead(c) of code c, its zero-current phase), from rotator.law when the record has it:
+  LSB = (lead(255) - lead(0)) / 255 (the endpoint line, lsb_s); INL = max_c |lead(c) - lead(0) -
+  c LSB|; DNL = max_c |step(c) / LSB - 1|, step(c) = lead(c) - lead(c - 1), step(0) = lead(0) -
+  (lead(255) - 1 ns) (the wrap); each in seconds: inl_max_lsb lsb_s, dnl_max_lsb lsb_s        [B6]
+  else, on the record's codes (every 32nd): INL about the line of slope 1 ns / 256 whose offset
+  centres the deviations, DNL between measured codes (model/loop.py rotator_linearity), in
+  LSB_S = 1 ns / 256
 """
 
 import math
@@ -72,7 +82,9 @@ SOURCES = {
     "supply": ("bench lane's noisy-lane supply as stated (benches/parts/lane_noise.py tones and network) x "
                "bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v"),
     "ripple": "bench model, pll_step (the transistor PLL's vctl, last 4 ns): pll_step.vctl_ripple_vs_pp",
-    "rotator": "bench model, rotator rot_codes (every 32nd code): rotator.ref_after_c0_s",
+    "rotator law": ("bench model, rotator_law rot_codes_law (its 256-code rotator deck, bench rotator's deck and "
+                    "figures): rotator.law"),
+    "rotator": "the record's rotator rot_codes (every 32nd code; no rotator.law): rotator.ref_after_c0_s",
     "dac": "bench model, slicer sl_thr: slicer.thr_v_per_code",
     "cdr": "rtl/cdr_vote.sv parameters (CdrGains)",
 }
@@ -216,11 +228,13 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
                 "tail": _measured(blocks, ("front_end", "tail_v")),
                 "ring": _measured(blocks, ("ring", "jitter", "kappa2_s")),
                 "ripple": _measured(blocks, ("pll_step", "vctl_ripple_vs_pp"))}
+    law = _measured(blocks, ("rotator", "law"))
     missing = [name for name, value in measured.items() if value is None]
-    if require_measured and missing:
+    if require_measured and (missing or law is None):
         keys = {"nonlinearity": "front_end.fit_peak_v", "tail": "front_end.tail_v", "ring": "ring.jitter",
                 "ripple": "pll_step.vctl_ripple_vs_pp"}
-        raise ValueError("the blocks record lacks the budget's measured " + ", ".join(keys[m] for m in missing)
+        raise ValueError("the blocks record lacks the budget's measured "
+                         + ", ".join([keys[m] for m in missing] + (["rotator.law"] if law is None else []))
                          + " (bench model's block measurements write them)")
     terms = {}
 
@@ -251,12 +265,18 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
 
     # ---- timing [B3-B5]
     band, vctl, kvco = lock_point(blocks)
-    inl_lsb, dnl_lsb = rotator_linearity(blocks)
+    if law is not None:                              # all 256 codes, in the law's endpoint LSB [B6]
+        inl_s, dnl_s = law["inl_max_lsb"] * law["lsb_s"], law["dnl_max_lsb"] * law["lsb_s"]
+        rotator_source = SOURCES["rotator law"]
+    else:                                            # the record's every 32nd code, in LSB_S [B6]
+        inl_lsb, dnl_lsb = rotator_linearity(blocks)
+        inl_s, dnl_s = inl_lsb * LSB_S, dnl_lsb * LSB_S
+        rotator_source = SOURCES["rotator"]
     kp_codes = g.kp_lsb / (1 << g.frac_bits)
     latency_decisions = math.ceil(g.latency_words / g.decimation_words)
     det_t = {}
-    det_t["rotator INL"] = term("rotator INL", inl_lsb * LSB_S, "deterministic", SOURCES["rotator"])
-    det_t["rotator DNL"] = term("rotator DNL", dnl_lsb * LSB_S, "deterministic", SOURCES["rotator"])
+    det_t["rotator INL"] = term("rotator INL", inl_s, "deterministic", rotator_source)
+    det_t["rotator DNL"] = term("rotator DNL", dnl_s, "deterministic", rotator_source)
     name = "CDR dither (proportional step, at least a code, over the latency)"
     det_t[name] = term(name, max(kp_codes, 1.0) * LSB_S * (1 + latency_decisions), "deterministic", SOURCES["cdr"])
     if measured["ripple"] is not None:

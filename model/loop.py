@@ -234,7 +234,8 @@ def rotator_lead_s(blocks, t_ref_s=1 / F_REF_HZ):
 
 def rotator_linearity(blocks, t_ref_s=1 / F_REF_HZ):
     """(inl_lsb, dnl_lsb): the largest |deviation| from the best straight line of slope t_ref/256
-    (offset fitted), and the largest |step / LSB - 1| between measured codes (per code)."""
+    (offset fitted), and the largest |step / LSB - 1| between measured codes (per code): the
+    budget's rotator terms on a record without rotator.law (model/budget.py [B6])."""
     rot = blocks["rotator"]
     codes = np.asarray(rot["codes"], float)
     lead = rotator_lead_s(blocks, t_ref_s)[codes.astype(int)]

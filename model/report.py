@@ -45,6 +45,7 @@ BUDGET_FIGURES = {
     "budget_vctl_ripple_ps": ("vctl ripple into phase", 1e12),
     "budget_supply_ripple_ps": ("supply ripple into phase", 1e12),
     "budget_rotator_inl_ps": ("rotator INL", 1e12),
+    "budget_rotator_dnl_ps": ("rotator DNL", 1e12),
     "budget_cdr_dither_ps": ("CDR dither (proportional step, at least a code, over the latency)", 1e12),
 }
 # the figures bench model prints (benches/lane.py), in this order

@@ -454,3 +454,24 @@ def test_failed_handover_names_the_records_fail_bits(tmp_path, monkeypatch):
     assert lane_training.fail_bits_text({"fail_bits": 0b100001}) == "fail bits 33 (bits 0, 5)"
     assert lane_training.fail_bits_text({"fail_bits": 0}) == "fail bits 0 (none set)"
     assert "holds no fail bits" in lane_training.fail_bits_text({"fail": 3})
+
+
+def test_bench_model_prints_the_rotators_law(tmp_path):
+    """benches/lane.py rotator_law_figures: bench model's figures of rotator.law (the budget's
+    rotator INL and DNL) and the part's CPU seconds from blocks_detail.json; a record without the
+    law, or a detail file without the part's CPU seconds, is a BenchError (never a figure)."""
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import lane  # noqa: PLC0415
+    import json as json_  # noqa: PLC0415
+    law = {"codes_measured": 256, "lead_s": [0.0] * 256, "lsb_s": 3.9e-12, "inl_max_lsb": 2.4, "dnl_max_lsb": 1.02,
+           "nonmonotonic_steps": 0}
+    detail = tmp_path / "blocks_detail.json"
+    detail.write_text(json_.dumps({"cpu_s": {"total": 900.0, "rotator": 55.0, "rotator_law": 412.5}}))
+    figures = lane.rotator_law_figures({"rotator": {"law": law}}, detail)
+    assert figures == {"rotator_law_inl_max_lsb": 2.4, "rotator_law_dnl_max_lsb": 1.02,
+                       "rotator_law_nonmonotonic_steps": 0, "rotator_law_cpu_s": 412.5}
+    with pytest.raises(lane.spice_run.BenchError, match="no rotator.law"):
+        lane.rotator_law_figures({"rotator": {}}, detail)
+    detail.write_text(json_.dumps({"cpu_s": {"total": 900.0, "rotator": 55.0}}))
+    with pytest.raises(lane.spice_run.BenchError, match="rotator_law"):
+        lane.rotator_law_figures({"rotator": {"law": law}}, detail)

@@ -124,3 +124,61 @@ def test_a_corner_run_rewrites_only_the_supply_and_temperature(tmp_path):
     header.write_text("* no temperature line\n.param vdd=0.7\n")
     with pytest.raises(spice_run.BenchError, match="exactly one"):
         drift.condition_run(run, 0.735, 0.0, "x")
+
+
+LAW = {"codes_measured": 256, "lead_s": [k * 3.9e-12 for k in range(256)], "lsb_s": 3.9e-12, "inl_max_lsb": 2.4,
+       "dnl_max_lsb": 1.0, "nonmonotonic_steps": 0}
+
+
+def test_only_bench_model_measures_the_rotators_law(tmp_path, monkeypatch):
+    """measure_blocks(rotator_law=True) (bench model) runs rotator.measure_rotator_law at the ring
+    part's own lock vctl (no second ring search), after the rotator, and writes rotator.law with
+    the part's CPU seconds in blocks_detail.json; by default (bench lane) it never runs (a made-up
+    failure there would surface) and the rotator record holds exactly its three keys."""
+    _fake(monkeypatch)
+    order, seen = [], {}
+    for name in ("measure_rotator", "measure_pll_step"):
+        module = measure_all.pll_step if name == "measure_pll_step" else measure_all.rotator
+        inner = getattr(module, name)
+
+        def spy(*args, _inner=inner, _name=name, **kwargs):
+            order.append(_name)
+            return _inner(*args, **kwargs)
+        spy.detail = getattr(inner, "detail", {})
+        monkeypatch.setattr(module, name, spy)
+
+    def fake_law(run, vctl_v):
+        order.append("measure_rotator_law")
+        seen["vctl_v"] = vctl_v
+        fake_law.detail = {"figures": {}}
+        return dict(LAW)
+    monkeypatch.setattr(measure_all.rotator, "measure_rotator_law", fake_law)
+    monkeypatch.setattr(measure_all.ring_osc, "lock_point", lambda *a, **k: pytest.fail("a second ring search"), raising=False)
+    run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
+    measure_all.measure_blocks(run, say=lambda text: None, rotator_law=True)
+    blocks = json.loads((tmp_path / "blocks.json").read_text())
+    assert blocks["rotator"]["law"] == LAW and seen["vctl_v"] == 0.34
+    assert set(blocks["rotator"]) == INTERFACE["rotator"] | {"law"}
+    assert order == ["measure_rotator", "measure_rotator_law", "measure_pll_step"]
+    assert "rotator_law" in json.loads((tmp_path / "blocks_detail.json").read_text())["cpu_s"]
+    assert "rotator_law" not in blocks
+
+    def failing(*args, **kwargs):
+        raise spice_run.BenchError("rotator_law: a made-up failure")
+    _fake(monkeypatch)                        # fresh records (the stand-ins hand out one dict each)
+    monkeypatch.setattr(measure_all.rotator, "measure_rotator_law", failing)
+    measure_all.measure_blocks(run, say=lambda text: None, pll_step_response=False)
+    blocks = json.loads((tmp_path / "blocks.json").read_text())
+    assert set(blocks["rotator"]) == INTERFACE["rotator"]
+    assert "rotator_law" not in json.loads((tmp_path / "blocks_detail.json").read_text())["cpu_s"]
+    with pytest.raises(spice_run.BenchError, match="rotator_law"):
+        measure_all.measure_blocks(run, say=lambda text: None, rotator_law=True)
+
+
+def test_bench_lane_asks_for_no_law_and_bench_model_does():
+    """benches/lane.py's one call of measure_blocks: the rotator's law, the PLL step and the drift
+    corners for bench model alone (read from the source: the call's flags)."""
+    text = (ROOT / "benches" / "lane.py").read_text()
+    call = text[text.index("measure_all.measure_blocks("):]
+    call = call[:call.index(")\n") + 1]
+    assert 'rotator_law=bench == "model"' in call and 'drift_corners=bench == "model"' in call

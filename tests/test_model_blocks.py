@@ -143,3 +143,26 @@ def test_a_drift_record_is_optional_and_checked_when_present(record):
     bad["drift"]["box_temp_c"] = [105.0, 0.0]
     with pytest.raises(ValueError, match=r"drift\.box_temp_c"):
         bm.validate(bad)
+
+
+def test_the_rotators_law_is_checked_when_present(record):
+    """Guards rotator.law (bench model's 256-code law, docs/model-interface.md): optional (the
+    example and bench lane's records hold none), checked when present: every key of its kind,
+    all 256 codes and as many leads."""
+    import test_model_budget
+    bm.validate(record)
+    law = test_model_budget.measured_law()
+    good = copy.deepcopy(record)
+    good["rotator"]["law"] = law
+    bm.validate(good)
+    cases = []
+    r = copy.deepcopy(good); del r["rotator"]["law"]["lsb_s"]; cases.append((r, r"rotator\.law\.lsb_s"))
+    r = copy.deepcopy(good); r["rotator"]["law"]["inl_max_lsb"] = -0.1; cases.append((r, r"rotator\.law\.inl_max_lsb must not"))
+    r = copy.deepcopy(good); r["rotator"]["law"]["lead_s"] = law["lead_s"][::32]
+    r["rotator"]["law"]["codes_measured"] = 8; cases.append((r, "every one of the 256"))
+    r = copy.deepcopy(good); r["rotator"]["law"]["lead_s"] = law["lead_s"][:-1]; cases.append((r, "255 leads"))
+    r = copy.deepcopy(good); r["rotator"]["law"]["nonmonotonic_steps"] = 1.5; cases.append((r, "nonmonotonic_steps"))
+    r = copy.deepcopy(good); r["rotator"]["law"] = [1, 2]; cases.append((r, "rotator.law must be an object"))
+    for broken, message in cases:
+        with pytest.raises(ValueError, match=message):
+            bm.validate(broken)

@@ -100,9 +100,24 @@ def test_bad_assumptions_fail_clearly():
         bm.budget(b, dataclasses.replace(bm.Assumptions(), ber=0.0))
 
 
+ROTATOR_CASE = ROOT / "tests" / "cases" / "rotator_codes_tt.json"
+
+
+def measured_law():
+    """A rotator.law record from a real 256-code table: bench rotator's lead table and printed
+    figures of the signoff sim run in tests/cases/rotator_codes_tt.json (tt)."""
+    case = json.loads(ROTATOR_CASE.read_text())
+    printed = case["printed"]
+    return {"codes_measured": len(case["zero_phase_s"]), "lead_s": case["zero_phase_s"], "lsb_s": printed["lsb_ps"] * 1e-12,
+            "inl_max_lsb": printed["inl_max_lsb"], "dnl_max_lsb": printed["dnl_max_lsb"],
+            "nonmonotonic_steps": int(printed["nonmonotonic_steps"])}
+
+
 def measured_example():
-    """The example record with every measured budget key (made-up values of the measured kinds)."""
+    """The example record with every measured budget key (made-up values of the measured kinds;
+    the rotator's law a real one, measured_law)."""
     b = json.loads(EXAMPLE.read_text())
+    b["rotator"]["law"] = measured_law()
     b["front_end"]["fit_peak_v"] = 2e-3
     b["front_end"]["tail_v"] = [0.0] * 125 * 20
     b["ring"]["jitter"] = {"kappa2_s": 1e-16, "sigma_period_s": 1.6e-13, "period_s": 250e-12, "noise_a2_per_hz": 4e-23}
@@ -125,6 +140,43 @@ def test_measured_terms_replace_the_assumptions():
     assert "bench model" in bm.format_table(res)
     with pytest.raises(ValueError, match="ring.jitter"):
         bm.budget(json.loads(EXAMPLE.read_text()), require_measured=True)
+    b = measured_example()
+    del b["rotator"]["law"]
+    with pytest.raises(ValueError, match=r"measured rotator\.law \("):
+        bm.budget(b, require_measured=True)
+
+
+def test_rotator_terms_from_the_law_or_the_eight_codes():
+    """Guards [B6]: with rotator.law the rotator INL and DNL are its inl_max_lsb and dnl_max_lsb
+    times its endpoint LSB (2.40 and 1.02 LSB of 3.898 ps on the signoff run's table: 9.35 and
+    3.99 ps), their source naming bench model's 256-code deck; without it they are the eight
+    codes' reading (model/loop.py rotator_linearity in 1 ns / 256), the source saying every 32nd
+    code. The margin and the timing window lose exactly the difference of the deterministic
+    terms."""
+    b = measured_example()
+    law = b["rotator"]["law"]
+    with_law = bm.budget(b)
+    terms = with_law["terms"]
+    assert terms["rotator INL"][0] == pytest.approx(law["inl_max_lsb"] * law["lsb_s"], rel=1e-12)
+    assert terms["rotator DNL"][0] == pytest.approx(law["dnl_max_lsb"] * law["lsb_s"], rel=1e-12)
+    assert terms["rotator INL"][0] == pytest.approx(9.35e-12, abs=0.01e-12)
+    assert terms["rotator DNL"][0] == pytest.approx(3.99e-12, abs=0.01e-12)
+    for name in ("rotator INL", "rotator DNL"):
+        assert "256-code rotator deck" in terms[name][2] and "bench model" in terms[name][2]
+        assert "every 32nd" not in terms[name][2]
+    del b["rotator"]["law"]
+    eight = bm.budget(b)
+    inl_lsb, dnl_lsb = bm.rotator_linearity(b)
+    assert eight["terms"]["rotator INL"][0] == pytest.approx(inl_lsb * LSB_S, rel=1e-12)
+    assert eight["terms"]["rotator DNL"][0] == pytest.approx(dnl_lsb * LSB_S, rel=1e-12)
+    assert all("every 32nd code" in eight["terms"][name][2] for name in ("rotator INL", "rotator DNL"))
+    extra_s = sum(with_law["deterministic_timing_s"].values()) - sum(eight["deterministic_timing_s"].values())
+    assert extra_s == pytest.approx(terms["rotator INL"][0] + terms["rotator DNL"][0] - eight["terms"]["rotator INL"][0]
+                                    - eight["terms"]["rotator DNL"][0], rel=1e-9)
+    assert eight["ber1e12_timing_margin_ui"] - with_law["ber1e12_timing_margin_ui"] == pytest.approx(extra_s / UI, rel=1e-9)
+    lo_law, hi_law = bm.timing_window_s(measured_example())
+    lo, hi = bm.timing_window_s(b)
+    assert (hi - lo) - (hi_law - lo_law) == pytest.approx(2 * extra_s, rel=1e-6)
 
 
 def test_ring_jitter_integral():

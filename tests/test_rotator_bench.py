@@ -1,10 +1,14 @@
-"""The figure logic of benches/rotator_bench.py on synthetic zero tables (no ngspice): INL against
-the best-fit line, DNL with the wrap 255 -> 0, non-monotonic steps counted, the chunks, and the
-refusals (too few codes, codes that do not cover the circle, a NaN)."""
+"""The figure logic of bench rotator (benches/rotator_bench.py; its functions live in
+benches/blocks/rotator.py, shared with bench model's rotator.law) on synthetic zero tables and on
+a signoff run's table (no ngspice): INL against the endpoint line, DNL with the wrap 255 -> 0,
+non-monotonic steps counted, the chunks, the refusals (too few codes, codes that do not cover the
+circle, a NaN), and bench model's law from the same functions and settings."""
 
 import pathlib
 import sys
 import types
+
+import json
 
 import numpy as np
 import pytest
@@ -160,10 +164,10 @@ def test_unwrap_lead_undoes_quarter_period_wraps():
 def test_usage_parses_ngspice_counts_and_refuses_a_missing_line():
     text = ("Total analysis time (seconds) = 71.1343\n\nTransient analysis time = 70.0361\n\nTransient timepoints = 20078\n\n"
             "Transient iterations = 72627\n\nRejected timepoints = 0\n\nMatrix load time = 65.3282\n")
-    usage = rb._usage(text)
+    usage = rotator.ngspice_usage(text)
     assert usage["points"] == 20078 and usage["load_s"] == pytest.approx(65.3282)
     with pytest.raises(rb.sr.BenchError):
-        rb._usage(text.replace("Transient timepoints = 20078", ""))
+        rotator.ngspice_usage(text.replace("Transient timepoints = 20078", ""))
 
 
 def test_doubled_views_double_every_wire_load(tmp_path):
@@ -189,7 +193,7 @@ def test_the_bench_refuses_arguments_under_signoff(monkeypatch):
 
 def _fake_deck(zero_of, t_i_s, gain_c_per_s=-1e-3):
     """A stand-in for rotator.rotator_deck: the charge of a segment is gain x (delay - zero of its
-    code, modulo a period), 1.23 times that in a segment whose delay moved by more than 10 ps from the one before
+    code, modulo a period), 1.23 times that in a segment whose delay moved by more than 10 ps (modulo a period) from the one before
     (an unsettled reading, as after the first code's 12 ps step); I rises at t_i_s + m t_ref,
     c0 at t_i_s + m t_ref / 4."""
     t_ref = 1 / rotator.F_REF_HZ
@@ -198,7 +202,7 @@ def _fake_deck(zero_of, t_i_s, gain_c_per_s=-1e-3):
         charges = []
         for j, (code, delay) in enumerate(zip(codes, delays_s)):
             q = gain_c_per_s * rb.wrap(delay - zero_of(code), t_ref)
-            if j and abs(delay - delays_s[j - 1]) > 10e-12:
+            if j and abs(rb.wrap(delay - delays_s[j - 1], t_ref)) > 10e-12:      # a delay's wrap is no step
                 q *= 1.23
             charges.append(q)
         t = np.arange(0, lead_s + len(codes) * seg_s, 0.5e-12)
@@ -283,3 +287,88 @@ def test_zero_phases_keeps_a_repeated_code_by_position(monkeypatch):
     assert zeros[1 + 127] == pytest.approx(true_zero(127, 6 + 127), abs=10e-15)
     assert zeros[1 + 128] == pytest.approx(true_zero(128, 6 + 129), abs=10e-15)
     assert zeros[-1] == pytest.approx(true_zero(255, 6 + 256), abs=10e-15)
+
+
+CASE = ROOT / "tests" / "cases" / "rotator_codes_tt.json"
+
+
+def test_a_signoff_runs_table_gives_its_printed_figures():
+    """Bench rotator's figures stay the same with the figure functions moved into
+    benches/blocks/rotator.py: on the lead table of a signoff sim run at tt (tests/cases/
+    rotator_codes_tt.json: its rotator_codes.json and the figures its command.log printed, each
+    to the 6 digits printed), rotator_figures, the mean offset and seam_max_lsb give every printed
+    figure, and the per-code INL and DNL the table holds."""
+    case = json.loads(CASE.read_text())
+    printed = case["printed"]
+    figures, inl, dnl = rotator.rotator_figures(case["codes"], case["zero_phase_s"], rotator.T_REF_S)
+    for name, value in figures.items():
+        assert value == pytest.approx(printed[name], rel=5e-6, abs=5e-6), name
+    assert np.allclose(inl, case["inl_lsb"], rtol=0, atol=1e-12)
+    assert np.allclose(dnl, case["dnl_lsb"], rtol=0, atol=1e-12)
+    assert float(np.mean(case["offset_from_law_s"]) * 1e12) == pytest.approx(printed["lock_offset_ps"], rel=5e-6)
+    assert rotator.seam_max_lsb(case["seams"], figures["lsb_ps"]) == pytest.approx(printed["seam_max_lsb"], rel=5e-5)
+
+
+def test_the_bench_runs_the_shared_functions_and_settings():
+    """Bench rotator's deck settings and figure functions are the law's of benches/blocks/rotator.py
+    (the ones bench model's rotator_law part runs): the same objects and values."""
+    assert rb.rotator_figures is rotator.rotator_figures and rb.chunks_of is rotator.chunks_of
+    assert rb.one_point_zeros is rotator.one_point_zeros and rb.wrap is rotator.wrap
+    assert (rb.SETTLE, rb.T_STEP_S, rb.SLOPE_HOLD, rb.LEAD_PERIODS, rb.RESETTLE, rb.REHOLD, rb.CODES, rb.CHUNKS) == (
+        rotator.LAW_SETTLE, rotator.LAW_T_STEP_S, rotator.LAW_SLOPE_HOLD, rotator.LAW_LEAD_PERIODS,
+        rotator.LAW_RESETTLE, rotator.LAW_REHOLD, rotator.LAW_CODES, 1)
+    assert (rb.SETTLE, rb.T_STEP_S, rb.SLOPE_HOLD, rb.LEAD_PERIODS, rb.RESETTLE, rb.REHOLD) == (
+        0.5, 4e-12, 4, 12, 1, (0, 64, 128, 192))
+
+
+USAGE_LOG = ("Total analysis time (seconds) = 1.0\n\nTransient analysis time = 1.0\n\nTransient timepoints = 10\n\n"
+             "Transient iterations = 40\n\nRejected timepoints = 0\n\nMatrix load time = 0.9\n")
+
+
+def test_the_law_of_bench_model_is_bench_rotators_deck_and_figures(monkeypatch, tmp_path):
+    """measure_rotator_law: one chunk of the 256 codes led by code 255, zero_phases with the law's
+    settings and the tag _law (decks rot_probe_law, rot_codes_law), and the record of bench
+    rotator's figures of its lead table: on a stand-in detector whose zeros lie off the law by a
+    known bow, the lead is the true zeros' (unwrapped), and the record's INL, DNL, LSB and steps
+    are rotator_figures' of that lead."""
+    t_ref = 1 / rotator.F_REF_HZ
+    t_i = 0.3e-9
+    offset = {c: 3e-12 * np.sin(c / 7) + 2e-12 * ((c - 127.5) / 127.5) ** 2 for c in range(256)}
+
+    def zero_of(code):
+        return t_i + (0.25 + code / 256) * t_ref - rotator.ROT_EDGE_S / 2 + offset[code]
+    seen = {}
+    fake = _fake_deck(zero_of, t_i)
+
+    def deck(run, name, codes, delays_s, vctl_v, seg_s, measure_from_s, lead_s=0.0, t_step_s=None, rusage=False):
+        seen.setdefault("names", []).append(name)
+        seen["t_step_s"], seen["rusage"] = t_step_s, rusage
+        (tmp_path / f"{name}.log").write_text(USAGE_LOG)
+        return fake(run, name, codes, delays_s, vctl_v, seg_s, measure_from_s, lead_s)
+    monkeypatch.setattr(rotator, "rotator_deck", deck)
+    calls = {}
+    original = rotator.zero_phases
+
+    def spy(run, vctl_v, codes, **keywords):
+        calls.update(keywords, codes=list(codes))
+        return original(run, vctl_v, codes, **keywords)
+    monkeypatch.setattr(rotator, "zero_phases", spy)
+    run = rb.sr.Run("tt", tmp_path, None, None, 0.7, 25.0, {"cwire": 1.5e-16})
+    record = rotator.measure_rotator_law(run, 0.339)
+    assert calls["codes"] == [255] + list(range(256))
+    assert (calls["settle"], calls["t_step_s"], calls["slope_hold"], calls["lead_periods"], calls["resettle"],
+            calls["rehold"], calls["tag"]) == (rb.SETTLE, rb.T_STEP_S, rb.SLOPE_HOLD, rb.LEAD_PERIODS, rb.RESETTLE,
+                                                rb.REHOLD, "_law")
+    assert seen["names"] == ["rot_probe_law", "rot_codes_law"] and seen["t_step_s"] == 4e-12
+    assert set(record) == {"codes_measured", "lead_s", "lsb_s", "inl_max_lsb", "dnl_max_lsb", "nonmonotonic_steps"}
+    true = np.array([zero_of(c) for c in range(256)])
+    lead = np.array(record["lead_s"])
+    assert np.allclose(lead - lead[0], true - true[0], rtol=0, atol=1e-16)
+    figures, _, _ = rotator.rotator_figures(range(256), lead, t_ref)
+    assert record["codes_measured"] == 256
+    assert record["inl_max_lsb"] == figures["inl_max_lsb"] and record["dnl_max_lsb"] == figures["dnl_max_lsb"]
+    assert record["lsb_s"] == pytest.approx(figures["lsb_ps"] * 1e-12, rel=1e-12)
+    assert record["nonmonotonic_steps"] == figures["nonmonotonic_steps"] == 0
+    assert record["inl_max_lsb"] > 0.5                  # the bow and the ripple, about 1.2 LSB
+    detail = rotator.measure_rotator_law.detail
+    assert detail["usage"]["rot_codes_law"]["points"] == 10 and detail["vctl_v"] == 0.339

@@ -7,11 +7,17 @@ fit errors, the CPU seconds of each part; not read by the model).
 
 Order (one ngspice at a time, so that each part's CPU is its own): ring, ring_jitter (at the ring's
 lock band and vctl; with the PLL step, bench model's: ring.jitter, the budget's ring term), front_end, slicer (at
-the front end's common mode), loop_filter, rotator (at the ring's lock vctl), pll_step (at the
+the front end's common mode), loop_filter, rotator (at the ring's lock vctl), rotator_law (bench
+model's, below), pll_step (at the
 ring's lock band and vctl, the lock point from the rotator at pll_step.CODE).
 measure_blocks(run, pll_step_response=False) leaves the last one out (bench lane: no lane row
 reads the PLL's step response, and it cost about 125 CPU seconds a corner, issue 14): its
 blocks.json then holds "omitted": ["pll_step"] and no pll_step (model/blocks.py OMITTABLE).
+measure_blocks(run, rotator_law=True) (bench model only: the budget's rotator INL and DNL) adds
+the part "rotator_law" after the rotator, at the ring's lock vctl (the ring part's own, no second
+ring search): bench rotator's 256-code deck (rotator.measure_rotator_law: the same functions,
+settings and figures, one chunk), written as rotator.law; bench lane's record holds none (no lane
+row reads the budget), and pays nothing for it.
 measure_blocks(run, drift_corners=True) (bench model only: its drift tour) adds the "drift"
 record last: the front end, the slicer's threshold law, the pump's current and the ring at the
 corners of the operating box (benches/blocks/drift.py); no lane row reads it.
@@ -62,14 +68,15 @@ def _to_stderr(text):
 
 
 def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_step_response=True, drift_corners=False,
-                   ring_jitter_run=None):
+                   ring_jitter_run=None, rotator_law=False):
     """blocks.json of this run (its corner, header and netlist) in run.folder; returns the dict.
     say: where the progress lines go (stderr by default: a command bench's stdout carries its
     'name = number' figures only). pll_step_response False: no PLL step run, and the record
     says so ("omitted": ["pll_step"]). drift_corners: the "drift" record too (drift.py).
     ring_jitter_run: the ring's random jitter at the lock point (ring_jitter.py, ring.jitter, a
     budget term); None: with the PLL step (bench model's record holds both, bench lane's neither:
-    no lane row reads the budget)."""
+    no lane row reads the budget). rotator_law: the part rotator_law, rotator.law (the budget's
+    rotator INL and DNL from all 256 codes; rotator.measure_rotator_law)."""
     records, detail, cpu = {}, {}, {}
     wall_start = time.time()
 
@@ -90,6 +97,9 @@ def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_s
     part("slicer", lambda: slicer.measure_slicer(run, records["front_end"]["cm_v"]), slicer.measure_slicer)
     part("loop_filter", lambda: loop_filter.measure_loop_filter(run), loop_filter.measure_loop_filter)
     part("rotator", lambda: rotator.measure_rotator(run, lock["lock_vctl_v"]), rotator.measure_rotator)
+    if rotator_law:
+        part("rotator_law", lambda: rotator.measure_rotator_law(run, lock["lock_vctl_v"]), rotator.measure_rotator_law)
+        records["rotator"]["law"] = records.pop("rotator_law")
     if pll_step_response:
         part("pll_step", lambda: pll_step.measure_pll_step(run, lock["lock_band"], lock["lock_vctl_v"], records["rotator"],
                                                            detail["rotator"], periods=pll_periods), pll_step.measure_pll_step)

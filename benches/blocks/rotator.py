@@ -29,6 +29,12 @@ Part 3, measure_rotator (below): the model's rotator record, with the clock path
 (clk_buf, div2 #1 and #2 from 4 GHz sines behind 50 ohm) and vctl held at the ring's lock vctl.
 Every bench clock and the reference reach the IP through R_CLOCK_OHM (a real source impedance).
 
+Part 4, the 256-code law (below measure_rotator): the zero-current phase of every code in one deck
+(zero_phases with the LAW_ settings), the lead table and its figures (rotator_figures: endpoint
+LSB, INL against the endpoint line, DNL with the wrap step, steps that do not advance). Bench
+rotator (benches/rotator_bench.py) prints them; bench model's blocks record holds them as
+rotator.law (measure_rotator_law, at the ring's lock vctl), the budget's rotator INL and DNL.
+
 Usage: rotator.py --corner tt|ss|ff [--out DIR] [--step 1|8] [--part transfer|loop|both]
        [--loop-runs full|short] [--jobs 1|2] [--cwire F]
 """
@@ -36,6 +42,7 @@ Usage: rotator.py --corner tt|ss|ff [--out DIR] [--step 1|8] [--part transfer|lo
 import argparse
 import concurrent.futures
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -583,6 +590,205 @@ def unwrap_lead(codes, ref_after_c0_s, t_ref_s):
     after = np.asarray(ref_after_c0_s, float)
     ideal = (np.asarray(codes, float) - codes[0]) * t_ref_s / 256 + after[0]
     return after + quarter * np.round((ideal - after) / quarter)
+
+
+
+# ============================================================================= the 256-code law
+# The zero-current phase of every one of the 256 codes in one deck (zero_phases with the settings
+# below): bench rotator's figures (benches/rotator_bench.py) and bench model's rotator.law record
+# (measure_rotator_law, docs/model-interface.md), the same function, settings and figures.
+# Lead-in, slope and settling. From the operating point the current into vctl settles within
+# 1 % in about 10 periods at ss (build/dev/h2/diag/ss_c255: code 255 held at one delay, 40
+# periods; the change falls about 3 times a period after the fourth), so the 4 periods of
+# lead-in that measure_rotator had left the first code's two points unsettled at ss: one chunk's
+# slope came out at 0.36 of the others' and its first 16 codes up to 28 ps late, seams of 1.1 LSB
+# (build/dev/h2/signoff_runs/ss). Hence LAW_LEAD_PERIODS 12 and the first code's later point held for
+# LAW_SLOPE_HOLD segments (its charge read in the last), now measure_rotator's too. Settling periods a code, studied on codes 44..75 (two chunks; a segment
+# boundary of cp_dac at 48 and the quadrant boundary 63 -> 64) against 3 periods:
+#   tt (vctl 0.3737 V; one held segment, lead 4): 2 periods within 0.045 ps (0.01 LSB), steps
+#     within 0.06 ps; 1 period within 0.26 ps (0.07 LSB), steps 0.36 ps (build/dev/h2/study/
+#     tt_s3h, tt_s2h, tt_s1h);
+#   ss (vctl 0.363 V; lead 12, held 3): 2 periods within 0.12 ps (0.03 LSB), steps 0.12 ps;
+#     1 period within 0.47 ps (0.12 LSB), steps 0.46 ps, at 74 % of the CPU of 2 (ss_s3, ss_s2,
+#     ss_s1). Step: 4 ps against 3 ps at tt shifted every zero by 1.0 ps and spread them by 0.55 ps
+#     (0.14 LSB), steps 0.68 ps (tt_s2t4 against tt_s2). measure_rotator keeps 2 periods and 3 ps.
+# The law: 1 period and 4 ps, for half the CPU (CI had outgrown its 120 minutes: the failure
+# note signoff-ci-time). Against the release attempt's runs at 2 periods and 3 ps
+# (2026-12-19 21:18Z, the same netlists), whole-code runs of 2026-12-20 (build/dev/rotstudy):
+# at 1 period the first one-point code of a chunk (codes 0, 64, 128, 192) came out up to 1.6 ps
+# early at ss (its step from the later slope point is a code and a half), so LAW_RESETTLE holds that
+# code one segment more before its own (ss_r1, ss_cwire_r1); then every zero lies within 0.6 ps
+# (0.15 LSB) of the 2-period, 3-ps zero after their common shift of 0.3-0.4 ps, INL within 0.18
+# LSB (4.04 against 4.02 at ss, 4.90 against 4.88 at ss with the wire loads doubled), 1465 CPU
+# seconds of chunks against 2958 at ss. Without LAW_RESETTLE (tt, ff): INL 2.70 / 2.80 against
+# 2.73 / 2.75, zeros within 0.9 / 1.4 ps.
+# At most 600 CPU s a corner for bench rotator: half a period of settling, one chunk, each quadrant's
+# first code held one segment more (the failure note "rotator: 910-954 CPU s a corner against
+# issue 22's 600", attempts 1-3). On codes 40..80 at ss against 2 periods (build/dev/study/
+# ss_set2, ss_set1, ss_set0.5, ss_set0.25 of 2026-12-21): 1 period within 0.38 ps, 0.5 within
+# 0.92 ps, 0.25 within 1.24 ps, the largest after the steps of cp_dac's segments and of the
+# quadrant. In one chunk at 0.5 code 128 (both quadrant bits and every DAC bit switch) read 2.8-
+# 3.5 ps early (build/dev/rc2_ss); held one segment more (LAW_REHOLD), every zero lies within 0.93 ps
+# of the CI run of f51576d (4 chunks, 1 period) and DNL within 0.07 LSB (build/dev/rc3_ss).
+# The slope from the one chunk's code 255 serves every code: the four chunk slopes of that CI
+# run differed by up to 3.4 % (code 63's the largest), which moves a one-point zero by 3.4 % of
+# its distance from the law (8-26 ps here), up to about 0.6 ps (codes 64..127 against the CI run).
+LAW_CODES = 256               # codes a reference period (the whole circle)
+LAW_MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
+LAW_SETTLE = 0.5              # settling periods a code (measure_rotator: ROT_SETTLE, 2)
+LAW_T_STEP_S = 4e-12          # largest step (measure_rotator: ROT_T_STEP_S, 3 ps)
+LAW_SLOPE_HOLD = 4            # segments the first code's later point is held (6 periods; measure_rotator: 3 of 3)
+LAW_LEAD_PERIODS = ROT_LEAD_PERIODS    # lead-in periods before the first code (12)
+LAW_RESETTLE = 1              # segments a chunk's second code is held before its own (its step is larger)
+LAW_REHOLD = tuple(range(0, LAW_CODES, 64))   # codes held LAW_RESETTLE segments more too: each quadrant's first
+T_REF_S = 1 / F_REF_HZ
+
+
+def chunks_of(codes, count):
+    """codes (evenly spaced, in order) in `count` contiguous chunks, each led by the code before
+    it: chunk 0 by the code one step below the first on the circle (for all 256 codes, code 255),
+    the others by the previous chunk's last code: [[c_-1, c_0, ..., c_a], [c_a, ...], ...]."""
+    codes = list(codes)
+    if count < 1 or len(codes) < 2 * count:
+        raise ValueError(f"{len(codes)} codes do not make {count} chunks of two or more")
+    step = codes[1] - codes[0]
+    bounds = [round(k * len(codes) / count) for k in range(count + 1)]
+    leaders = [(codes[0] - step) % LAW_CODES] + [codes[b - 1] for b in bounds[1:-1]]
+    return [[leaders[k]] + codes[bounds[k]:bounds[k + 1]] for k in range(count)]
+
+
+def one_point_zeros(results):
+    """({code: lag after c0}, {code: lag after I}, seams) from the chunks' results (measure_chunk):
+    every code from the chunk that measures it at one point (each chunk's codes after its first);
+    each chunk's leading code (two points) against the same code's one-point zero is a seam (with
+    one chunk of all 256 codes: code 255, led by two points and measured again at the end)."""
+    after_c0, after_i, seams = {}, {}, []
+    for result in results:
+        for c, a0, ai in list(zip(result["codes"], result["after_c0_s"], result["after_i_s"]))[1:]:
+            after_c0[c], after_i[c] = a0, ai
+    for result in results:
+        seam_code, seam_after = result["codes"][0], result["after_c0_s"][0]
+        if seam_code in after_c0:
+            seams.append({"code": seam_code, "two_point_minus_one_point_s": float(wrap(seam_after - after_c0[seam_code], T_REF_S / 4))})
+    return after_c0, after_i, seams
+
+
+def wrap(x_s, period_s):
+    """x modulo period_s, in [-period/2, period/2)."""
+    return (x_s + period_s / 2) % period_s - period_s / 2
+
+
+def law_zeros(results, codes):
+    """(lead_s, offsets_s, seams) of `codes` from the chunks' results: each code's lag after c0
+    unwrapped into a lead that rises with the code (unwrap_lead), its lag after I against the
+    design's law (ref lags I's rising mid-edge by (1/4 + code/256) periods), and the seams."""
+    after_c0, after_i, seams = one_point_zeros(results)
+    lead = unwrap_lead(codes, [after_c0[c] for c in codes], T_REF_S)
+    offsets = [wrap(after_i[c] - (0.25 + c / 256) * T_REF_S, T_REF_S) for c in codes]
+    return lead, offsets, seams
+
+
+def rotator_figures(codes, lead_s, t_ref_s=T_REF_S):
+    """The figures of a lead table (codes evenly spaced over the whole circle, 0 first, leads in s
+    rising with the code). Returns (figures, inl_lsb, dnl_lsb); ValueError on too few codes, codes
+    that do not cover the circle evenly, or a non-finite lead."""
+    codes = np.asarray(codes)
+    lead = np.asarray(lead_s, float)
+    if codes.size != lead.size:
+        raise ValueError(f"{codes.size} codes but {lead.size} leads")
+    if codes.size < LAW_MIN_CODES:
+        raise ValueError(f"{codes.size} codes measured, at least {LAW_MIN_CODES} wanted")
+    if not np.all(np.isfinite(lead)):
+        raise ValueError(f"code(s) {codes[~np.isfinite(lead)].tolist()} have no finite zero-current phase")
+    step = LAW_CODES // codes.size
+    if LAW_CODES % codes.size or not np.array_equal(codes, np.arange(0, LAW_CODES, step)):
+        raise ValueError(f"the codes are not every {step}th code from 0 to {LAW_CODES - 1}")
+    # the endpoint line: through the zeros of the first and the last code
+    slope = (lead[-1] - lead[0]) / (codes[-1] - codes[0])
+    if not slope > 0:
+        raise ValueError(f"the lead does not rise with the code (endpoint slope {slope:.4g} s a code)")
+    inl = (lead - (lead[0] + slope * (codes - codes[0]))) / slope
+    # steps into each code, code 0's from the last code one reference period earlier (the wrap)
+    steps = lead - np.concatenate([[lead[-1] - t_ref_s], lead[:-1]])
+    dnl = steps / (step * slope) - 1
+    # the least-squares line beside it (details: its slope is tilted by the INL's shape)
+    fit_slope, fit_intercept = np.polyfit(codes, lead, 1)
+    figures = {"codes_per_period": int(round(0.25 * t_ref_s / slope)),
+               "codes_per_period_raw": float(0.25 * t_ref_s / slope),
+               "nonmonotonic_steps": int(np.sum(steps <= 0)),
+               "inl_max_lsb": float(np.max(np.abs(inl))),
+               "dnl_max_lsb": float(np.max(np.abs(dnl))),
+               "codes_measured": int(codes.size),
+               "lsb_ps": float(slope * 1e12),
+               "wrap_step_lsb": float(steps[0] / slope),
+               "codes_per_period_fit": float(0.25 * t_ref_s / fit_slope),
+               "inl_fit_max_lsb": float(np.max(np.abs((lead - (fit_intercept + fit_slope * codes)) / fit_slope)))}
+    return figures, inl, dnl
+
+
+def seam_max_lsb(seams, lsb_ps):
+    """The largest seam (two-point zero less one-point zero of the same code) in LSB; NaN with none."""
+    return max(abs(s["two_point_minus_one_point_s"]) for s in seams) / (lsb_ps * 1e-12) if seams else float("nan")
+
+
+def ngspice_usage(text):
+    """ngspice's own counts from a log's rusage lines (rotator_deck with rusage=True)."""
+    keys = {"analysis_s": r"Total analysis time \(seconds\) = ([\d.eE+-]+)", "tran_s": r"Transient analysis time = ([\d.eE+-]+)",
+            "points": r"Transient timepoints = (\d+)", "iterations": r"Transient iterations = (\d+)",
+            "rejected": r"Rejected timepoints = (\d+)", "load_s": r"Matrix load time = ([\d.eE+-]+)"}
+    found = {}
+    for key, pattern in keys.items():
+        match = re.search(pattern, text)
+        if match is None:
+            raise sr.BenchError(f"the log lacks ngspice's rusage line for {key}")
+        found[key] = float(match[1])
+    return found
+
+
+def measure_chunk(run, vctl_v, codes, tag, settle=LAW_SETTLE, t_step_s=LAW_T_STEP_S, slope_hold=LAW_SLOPE_HOLD,
+                  lead_periods=LAW_LEAD_PERIODS, resettle=LAW_RESETTLE, rehold=LAW_REHOLD):
+    """One chunk's zeros (the decks rot_probe<tag> and rot_codes<tag>) as the reference's mid-edge
+    lag after c0 (modulo a quarter period) and after I (modulo a period), with ngspice's counts
+    of its two decks."""
+    found = zero_phases(run, vctl_v, codes, tag=tag, settle=settle, t_step_s=t_step_s, rusage=True,
+                        slope_hold=slope_hold, lead_periods=lead_periods, resettle=resettle, rehold=rehold)
+    mid = np.asarray(found["zero_s"]) + ROT_EDGE_S / 2
+    after_c0 = (mid - found["c0_phase_s"]) % (T_REF_S / 4)
+    after_i = (mid - found["i1_phase_s"]) % T_REF_S
+    usage = {name: ngspice_usage((pathlib.Path(run.folder) / f"{name}.log").read_text(errors="replace"))
+             for name in (f"rot_probe{tag}", f"rot_codes{tag}")}
+    return {"codes": list(codes), "after_c0_s": after_c0.tolist(), "after_i_s": after_i.tolist(),
+            "slope_c_per_s": found["slope_c_per_s"], "usage": usage}
+
+
+LAW_TAG = "_law"              # bench model's decks: rot_probe_law, rot_codes_law
+
+
+def measure_rotator_law(run, vctl_v):
+    """The rotator.law record (docs/model-interface.md) at this vctl (the ring's lock vctl): the
+    256 codes in one chunk led by code 255 (chunks_of), measured as bench rotator measures them
+    (measure_chunk with the LAW_ settings), and bench rotator's figures of its lead table
+    (rotator_figures: the endpoint LSB, the INL against the endpoint line, the DNL with the wrap
+    step 255 -> 0, the steps that do not advance). BenchError or ValueError when a deck fails or
+    a zero is not finite."""
+    codes = list(range(LAW_CODES))
+    (chunk,) = chunks_of(codes, 1)
+    result = measure_chunk(run, vctl_v, chunk, LAW_TAG)
+    lead, offsets, seams = law_zeros([result], codes)
+    figures, inl, dnl = rotator_figures(codes, lead, T_REF_S)
+    record = {"codes_measured": figures["codes_measured"], "lead_s": [float(x) for x in lead],
+              "lsb_s": figures["lsb_ps"] * 1e-12, "inl_max_lsb": figures["inl_max_lsb"],
+              "dnl_max_lsb": figures["dnl_max_lsb"], "nonmonotonic_steps": figures["nonmonotonic_steps"]}
+    common.finite({k: v for k, v in record.items() if k != "lead_s"}, "rotator_law")
+    measure_rotator_law.detail = {
+        "vctl_v": float(vctl_v), "figures": figures, "lock_offset_ps": float(np.mean(offsets) * 1e12),
+        "seam_max_lsb": seam_max_lsb(seams, figures["lsb_ps"]), "seams": seams,
+        "inl_lsb": [float(x) for x in inl], "dnl_lsb": [float(x) for x in dnl],
+        "offset_from_law_s": [float(x) for x in offsets], "slope_c_per_s": result["slope_c_per_s"],
+        "usage": result["usage"],
+        "settings": {"settle_periods": LAW_SETTLE, "t_step_s": LAW_T_STEP_S, "slope_hold_segments": LAW_SLOPE_HOLD,
+                     "lead_periods": LAW_LEAD_PERIODS, "resettle_segments": LAW_RESETTLE, "rehold": list(LAW_REHOLD)}}
+    return record
 
 
 def main():

@@ -82,8 +82,22 @@ raises `ValueError` on such a record.
     "ref_after_c0_s": [...],          # at lock (zero net charge-pump current), the reference's
                                       #   rising mid-edge after the nearest earlier c0 rising
                                       #   mid-edge, per code, modulo 250 ps
-    "icp_a_per_s": ...                # net charge-pump current per second of phase error,
+    "icp_a_per_s": ...,               # net charge-pump current per second of phase error,
                                       #   around zero (the phase detector's gain)
+    "law": {                          # optional; bench model only (the budget's rotator INL and
+                                      #   DNL; rotator.py measure_rotator_law): bench rotator's
+                                      #   deck of all 256 codes in one chunk at the ring's lock
+                                      #   vctl, with bench rotator's figures
+      "codes_measured": 256,          #   the codes measured: every one of the 256
+      "lead_s": [...],                #   per code 0..255, the reference's mid-edge lag after c0
+                                      #   at its zero, unwrapped by quarter periods into a lead
+                                      #   that rises with the code (up to a constant)
+      "lsb_s": ...,                   #   the endpoint LSB: (lead_s[255] - lead_s[0]) / 255
+      "inl_max_lsb": ...,             #   max |lead_s - the endpoint line| / lsb_s
+      "dnl_max_lsb": ...,             #   max |step / lsb_s - 1|, code 0's step from code 255
+                                      #   one reference period earlier (the wrap)
+      "nonmonotonic_steps": 0         #   steps <= 0, the wrap included
+    }
   },
   "loop_filter": { "r1_ohm": ..., "c1_f": ..., "c2_f": ..., "preset_v": ... },
   "pll_step": {                       # benches/blocks/pll_step.py: closed PLL in transistors
@@ -213,6 +227,12 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
   bench channel's) and with a `channel_note` saying so.
 - `rotator.ref_after_c0_s`: read as lead(code) up to a constant; it must rise with the code by
   about 3.9 ps a code (modulo 250 ps); the model unwraps it by quarters of 1 ns.
+- `rotator.law` (bench model's; bench lane's record holds none): the budget's rotator INL and DNL
+  are `inl_max_lsb` and `dnl_max_lsb` times `lsb_s` (`model/budget.py` [B6]); a record without
+  it takes them from `rotator.codes` (every 32nd code), and its budget's source says so.
+  `model/blocks.py` checks its keys and that it holds all 256 codes and 256 leads; bench model's
+  figures (`budget(require_measured=True)`) refuse a record without it. The plant and the CDR's
+  time domain read the rotator's law from `rotator.codes` and `ref_after_c0_s`, not from it.
 - `pll_step`: `phase_error_s[k]` is c0 minus its lock point at `t_s[k]` (late > 0), one value a
   reference period, starting at `t_s[0]` with the error `step_s` and vctl at its lock value (a
   pure phase step: for example a rotator code step at lock). The model compares the response
