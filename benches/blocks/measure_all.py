@@ -17,7 +17,10 @@ measure_blocks(run, rotator_law=True) (bench model only: the budget's rotator IN
 the part "rotator_law" after the rotator, at the ring's lock vctl (the ring part's own, no second
 ring search): bench rotator's 256-code deck (rotator.measure_rotator_law: the same functions,
 settings and figures, one chunk), written as rotator.law; bench lane's record holds none (no lane
-row reads the budget), and pays nothing for it.
+row reads the budget), and pays nothing for it. At tt it took 440 CPU s (108,797 time points) and
+read inl_max_lsb 2.405, dnl_max_lsb 1.021 at vctl 0.3398 V, its leads within 0.04 ps of bench
+rotator's at 0.3390 V after their common shift (signoff sim run build/dev/r256_model_tt of
+2026-12-22 against bench rotator's signoff sim run /work/diag_timing/rot_tt of 2026-12-22).
 measure_blocks(run, drift_corners=True) (bench model only: its drift tour) adds the "drift"
 record last: the front end, the slicer's threshold law, the pump's current and the ring at the
 corners of the operating box (benches/blocks/drift.py); no lane row reads it.

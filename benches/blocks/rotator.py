@@ -633,6 +633,10 @@ def unwrap_lead(codes, ref_after_c0_s, t_ref_s):
 # The slope from the one chunk's code 255 serves every code: the four chunk slopes of that CI
 # run differed by up to 3.4 % (code 63's the largest), which moves a one-point zero by 3.4 % of
 # its distance from the law (8-26 ps here), up to about 0.6 ps (codes 64..127 against the CI run).
+# A 5 ps step: 19 % fewer time points and 13 % fewer CPU s, but every zero 0.78 ps later and
+# spread by up to 0.81 ps about that, INL 2.486 against 2.399 and DNL 1.112 against 1.023 LSB at tt
+# (design runs build/dev/r256_law_step5e-12 and r256_law_step4e-12 of 2026-12-22; the failure
+# note "rotator_law: a 5 ps step reads a different law"): not taken.
 LAW_CODES = 256               # codes a reference period (the whole circle)
 LAW_MIN_CODES = 16            # the fewest codes a figure rests on (every 16th code)
 LAW_SETTLE = 0.5              # settling periods a code (measure_rotator: ROT_SETTLE, 2)
