@@ -47,7 +47,8 @@ Timing (around t_lock, where the worst eye still opens by 2 (det_v + Q^-1(BER) s
 Rotator (the lead(c) of code c, its zero-current phase), from rotator.law when the record has it:
   LSB = (lead(255) - lead(0)) / 255 (the endpoint line, lsb_s); INL = max_c |lead(c) - lead(0) -
   c LSB|; DNL = max_c |step(c) / LSB - 1|, step(c) = lead(c) - lead(c - 1), step(0) = lead(0) -
-  (lead(255) - 1 ns) (the wrap); each in seconds: inl_max_lsb lsb_s, dnl_max_lsb lsb_s        [B6]
+  (lead(255) - T_ref) (the wrap, T_ref the reference period); in seconds inl_max_lsb lsb_s and
+  dnl_max_lsb lsb_s                                                                           [B6]
   else, on the record's codes (every 32nd): INL about the line of slope 1 ns / 256 whose offset
   centres the deviations, DNL between measured codes (model/loop.py rotator_linearity), in
   LSB_S = 1 ns / 256
