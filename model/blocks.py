@@ -61,6 +61,9 @@ BOOST_CODES = 4            # the CTLE's boost codes 0..3 (circuits/ctle.sp, port
 # named as assumed; bench model's figures refuse such a record (budget require_measured).
 BUDGET_KEYS = {
     "front_end": {"tail_v": "vec", "fit_peak_v": "nonneg"},
+    "slicer": {"noise_vrms": "nonneg", "noise_fit_vrms": "nonneg", "noise_fit_se_vrms": "nonneg",
+               "noise_dac_vrms": "nonneg", "noise_dac_v2_per_hz": "nonneg", "noise_decisions": "int",
+               "noise_half_fraction": "nonneg"},
     "ring": {"jitter": {"kappa2_s": "nonneg", "sigma_period_s": "nonneg", "period_s": "pos", "noise_a2_per_hz": "nonneg"}},
     "pll_step": {"vctl_ripple_vpp": "nonneg", "vctl_ripple_hz": "pos", "vctl_ripple_vs_pp": "nonneg"},
 }
@@ -229,10 +232,30 @@ def _budget_keys(blocks):
                 _walk(record[key], kind, f"{block}.{key}")
             else:
                 _check(record[key], kind, f"{block}.{key}")
+    _slicer_noise(blocks["slicer"])
     for k, boost in enumerate(blocks["front_end"].get("boosts", []) or []):
         for key, kind in BUDGET_KEYS["front_end"].items():
             if isinstance(boost, dict) and key in boost:
                 _check(boost[key], kind, f"front_end.boosts[{k}].{key}")
+
+
+def _slicer_noise(slicer):
+    """The slicer's noise keys come together or not at all (noise_vrms with what it rests on), and
+    noise_vrms is the fit's and the DAC's in quadrature; the fraction of ones lies in [0, 1]."""
+    keys = BUDGET_KEYS["slicer"]
+    present = [key for key in keys if key in slicer]
+    if not present:
+        return
+    if len(present) != len(keys):
+        missing = [key for key in keys if key not in slicer]
+        raise ValueError(f"blocks key slicer.{present[0]} needs the slicer's other noise keys "
+                         f"(missing: {', '.join('slicer.' + m for m in missing)})")
+    if slicer["noise_half_fraction"] > 1:
+        raise ValueError(f"blocks key slicer.noise_half_fraction = {slicer['noise_half_fraction']} is not a fraction")
+    total = math.hypot(slicer["noise_fit_vrms"], slicer["noise_dac_vrms"])
+    if not math.isclose(slicer["noise_vrms"], total, rel_tol=1e-6, abs_tol=1e-12):
+        raise ValueError(f"blocks key slicer.noise_vrms = {slicer['noise_vrms']} is not noise_fit_vrms and "
+                         f"noise_dac_vrms in quadrature ({total})")
 
 
 def _boosts(blocks):

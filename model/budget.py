@@ -9,6 +9,9 @@ bench model's, refuses such a record.
 
 Measured inputs (docs/model-interface.md):
   front_end.noise_vrms   the front end's output noise (.noise, benches/blocks/front_end.py fe_noise)
+  slicer.noise_*         the slicer's input-referred noise with its thr_dac (benches/blocks/slicer_noise.py:
+                         a seeded transient's S-curve, noise_fit_vrms, and the DAC's .noise, noise_dac_vrms
+                         and its low-frequency density noise_dac_v2_per_hz; noise_vrms the two in quadrature)
   front_end.fit_peak_v   the largest residual of the pulse run less the Wiener model and its tail
                          (fe_pulse_b<N>): the CTLE's nonlinearity beyond the cubic, a bounded term
   front_end.tail_v       the pulse's cursors past the record's 20 UI, from a 40 UI fit (fe_pulse_b<N>)
@@ -20,9 +23,10 @@ Voltage (at the lock point t_lock of model/pulse.py [L]), each eye k on its own:
   available_k = h_k / 2, h_k the eye's worst-case height with the compression g [S] and the
                  interference of the 40 UI pulse: S = sum_{k != 0} |h_k| over the record's cursors
                  plus sum |tail| at the phase (Casper et al. 2002, PDA)
-  deterministic: offset after trim = DAC step / 2 + trim residual; threshold resolution = DAC step
-                 / 2; the CTLE's nonlinearity = front_end.fit_peak_v (bounded, not Gaussian)
-  random     sigma_v = front_end.noise_vrms
+  deterministic: offset after trim = DAC step / 2 + trim residual r_trim [T]; threshold resolution
+                 = DAC step / 2; the CTLE's nonlinearity = front_end.fit_peak_v (bounded, not Gaussian)
+  random     sigma_v = sqrt(front_end.noise_vrms^2 + slicer.noise_vrms^2) (the front end's output
+                 noise and the slicer's own input-referred noise, independent)
   margin at BER: M_v = min_k (available_k - deterministic) - Q^-1(BER) sigma_v               [B1]
   estimate:  BER_v = Q((available - deterministic) / sigma_v), Q(x) = erfc(x / sqrt 2) / 2   [B2]
 Timing (around t_lock, where the worst eye still opens by 2 (det_v + Q^-1(BER) sigma_v): the
@@ -41,10 +45,37 @@ Timing (around t_lock, where the worst eye still opens by 2 (det_v + Q^-1(BER) s
                  left out), y/d = 1 / (s (1 + L)) the PLL's response to a ring frequency
                  disturbance d (Gardner 1980, the phase error for a VCO disturbance)            [B4]
   margin at BER: M_t = available - deterministic - Q^-1(BER) sigma_t                         [B5]
+The trim's residual [T] (rtl/offset_trim.sv): with the CTLE's input nulled, each slicer's DAC code
+  is found by successive approximation from the MSB, a trial code kept when its slicer decides 1 in
+  at least half of N = 8 CountWords decisions (CountWords read from the RTL). A trial whose
+  threshold lies d from the slicer's toggle point (where P(1) = 1/2) gives ones with probability
+  p = Phi(-d / sigma_w) under the fast noise the trim sees, sigma_w^2 = front_end.noise_vrms^2 +
+  slicer.noise_fit_vrms^2 (the front end's output noise, taken at the null as measured with the
+  pads on the line, and the slicer's pairs'; each decision's draw independent, 250 ps apart); the
+  count's majority errs when the fraction of ones falls on the wrong side of 1/2: by the normal
+  approximation of the binomial count near p = 1/2, with p - 1/2 = -phi(0) d / sigma_w,
+      P(wrong) = Q(|d| / sigma_N),   sigma_N^2 = (pi / (2 N)) sigma_w^2 + S_dac / (2 T_count)
+  where the second part is the DAC's output noise, slow against the count (its 2.3 ns ladder time
+  constant against T_count = CountWords words of 16 UI), entering as the mean of its one-sided
+  low-frequency density S_dac (slicer.noise_dac_v2_per_hz) over the count's window. A wrong step
+  leaves the result only as far from the toggle point as that trial lay (the later trials converge
+  on the wrong trial's side), so beyond the DAC's quantisation the residual is bounded, at the
+  budget's Q, by
+      r_trim = Q^-1(BER) sigma_N                                                              [T]
+  (a trim left further off has a majority wrong by more than Q sigma_N at one of its eight steps:
+  at most 8 BER a slicer). The slicer's memory (benches/blocks/slicer.py hysteresis: T1 - T0 at
+  most 0.05 mV at tt and ss, 0.20 mV at ff, circuits/slicer.sp's header) does not move the trim's
+  point: at the mid point (T0 + T1) / 2 the chance of a 1 after a 0, Phi(h / (2 sigma_w)), and of a
+  0 after a 1 are equal, so the decisions' stationary fraction of ones is 1/2 there and the trim
+  finds the mean of T0 and T1, the threshold that the data's decisions see within +-h/2 (h << sigma_w:
+  the decisions' correlation, about h / (sigma_w sqrt(2 pi)), leaves N unchanged). A record without
+  the slicer's noise keeps Assumptions.trim_residual_v (printed as assumed) and sigma_v the front
+  end's alone.
 """
 
 import math
 import pathlib
+import re
 import sys
 from dataclasses import dataclass, field
 
@@ -53,7 +84,8 @@ from scipy.special import erfc, log_ndtr
 from scipy.stats import norm
 
 from model.blocks import ROTATOR_CODES, validate
-from model.loop import F_REF_HZ, RING_DIVIDE, CdrGains, lock_point, pll_matrices, rotator_linearity
+from model.loop import (F_REF_HZ, RING_DIVIDE, RTL_TOP, CdrGains, lock_point, pll_matrices, rotator_linearity,
+                        rtl_parameters)
 from model.pulse import LEVELS, MAX_INTERFERER, Pulse, lock_time_s, open_span
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "parts"))
@@ -63,9 +95,47 @@ LSB_S = (1 / F_REF_HZ) / ROTATOR_CODES
 F_RING_HZ = RING_DIVIDE * F_REF_HZ
 RING_NOISE_F_HZ = (1e3, 2e9)      # the ring noise's integral: the PLL's whole band and far above it
 
+# the offset trim's count (rtl/offset_trim.sv): CountWords words a trial code, 8 decisions a word a slicer
+RTL_OFFSET_TRIM = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "offset_trim.sv"
+TRIM_DECISIONS_A_WORD = 8          # rtl/offset_trim.sv: CntW = $clog2(CountWords * 8 + 1), Half = CountWords * 4
+SYMBOLS_A_WORD = 16                # a word of the logic: 16 symbols (4 cycles of 2 GHz, 4 UI each)
+
+
+def read_trim_count_words(path=RTL_OFFSET_TRIM, top=RTL_TOP):
+    """CountWords of rtl/offset_trim.sv (its default, the one rx_logic builds): ValueError when the
+    file or the parameter is missing, when the count is not CountWords * 8 decisions against a
+    half of CountWords * 4, or when the top (rtl/rx_logic.sv) overrides offset_trim's parameters."""
+    path, top = pathlib.Path(path), pathlib.Path(top)
+    if not path.is_file() or not top.is_file():
+        raise ValueError(f"{path} or {top} is missing: the trim's count is read from them")
+    if re.search(r"\boffset_trim\s*#", top.read_text()):
+        raise ValueError(f"{top} sets offset_trim's parameters: the model reads only {path.name}'s defaults")
+    text = path.read_text()
+    if f"CountWords * {TRIM_DECISIONS_A_WORD}" not in text or f"CountWords * {TRIM_DECISIONS_A_WORD // 2}" not in text:
+        raise ValueError(f"{path}: the count is not CountWords * {TRIM_DECISIONS_A_WORD} decisions against half of them")
+    return rtl_parameters(text, ("CountWords",), source=str(path))["CountWords"]
+
+
+TRIM_COUNT_WORDS = read_trim_count_words()     # read once at import, as CdrGains reads cdr_vote.sv
+
+
+def trim_residual(sigma_w_v, dac_v2_per_hz, q, ui_s, count_words=TRIM_COUNT_WORDS):
+    """(r_trim, sigma_N) in V [T]: the trim's residual beyond its quantisation at the budget's Q, and
+    the noise of its majority, sigma_N^2 = (pi / (2 N)) sigma_w^2 + S_dac / (2 T_count), N = 8
+    CountWords decisions, T_count = CountWords words of 16 UI."""
+    if sigma_w_v < 0 or dac_v2_per_hz < 0 or count_words <= 0 or ui_s <= 0:
+        raise ValueError("trim_residual: the noise, the DAC's density, the count and the UI must not be negative")
+    n = TRIM_DECISIONS_A_WORD * count_words
+    t_count_s = count_words * SYMBOLS_A_WORD * ui_s
+    sigma_n = math.sqrt(math.pi / (2 * n) * sigma_w_v ** 2 + dac_v2_per_hz / (2 * t_count_s))
+    return q * sigma_n, sigma_n
+
+
 # where each measured term comes from (bench model's run: the deck and the record's key)
 SOURCES = {
     "noise": "bench model, front_end fe_noise (.noise of v(sp, sn)): front_end.noise_vrms",
+    "slicer_noise": ("bench model, slicer_noise sn_tran (seeded transient, the S-curve's probit fit) and sn_dev "
+                     "(.noise of its pairs and thr_dac): slicer.noise_vrms"),
     "nonlinearity": "bench model, front_end fe_pulse_b<N> (the Wiener fit's largest residual): front_end.fit_peak_v",
     "tail": "bench model, front_end fe_pulse_b<N> (a 40 UI linear fit): front_end.tail_v",
     "ring": "bench model, ring_jitter rj_noise (.noise) and rj_tran (seeded transient): ring.jitter.kappa2_s",
@@ -81,14 +151,15 @@ SOURCES = {
 @dataclass(frozen=True)
 class Assumptions:
     """What the budget assumes where the record holds no measurement (each printed as assumed).
-    trim_residual_v is assumed in every record: no bench model deck measures the trim's residual."""
+    trim_residual_v stands only for a record without the slicer's noise (slicer.noise_*): with it
+    the residual is derived [T]."""
     ber: float = 1e-12
     rj_rms_s: float = 0.5e-12            # ring random jitter after the PLL (assumed; ring.jitter measures it)
     supply_noise_vrms: float = 2e-3      # white supply noise (assumed; without lane_noise's stated tones)
     supply_noise_bw_hz: float = 1e9
     vctl_ripple_vpp: float = 9e-3        # vctl ripple at ripple_hz (assumed; pll_step measures it)
     ripple_hz: float = 2 * F_REF_HZ
-    trim_residual_v: float = 0.5e-3      # offset left by the trim beyond its DAC step (assumed)
+    trim_residual_v: float = 0.5e-3      # offset left by the trim beyond its DAC step (assumed; [T] derives it)
     gains: CdrGains = field(default_factory=CdrGains)
 
     def check(self):
@@ -215,11 +286,12 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
     measured = {"nonlinearity": _measured(blocks, ("front_end", "fit_peak_v")),
                 "tail": _measured(blocks, ("front_end", "tail_v")),
                 "ring": _measured(blocks, ("ring", "jitter", "kappa2_s")),
-                "ripple": _measured(blocks, ("pll_step", "vctl_ripple_vs_pp"))}
+                "ripple": _measured(blocks, ("pll_step", "vctl_ripple_vs_pp")),
+                "slicer noise": _measured(blocks, ("slicer", "noise_vrms"))}
     missing = [name for name, value in measured.items() if value is None]
     if require_measured and missing:
         keys = {"nonlinearity": "front_end.fit_peak_v", "tail": "front_end.tail_v", "ring": "ring.jitter",
-                "ripple": "pll_step.vctl_ripple_vs_pp"}
+                "ripple": "pll_step.vctl_ripple_vs_pp", "slicer noise": "slicer.noise_vrms"}
         raise ValueError("the blocks record lacks the budget's measured " + ", ".join(keys[m] for m in missing)
                          + " (bench model's block measurements write them)")
     terms = {}
@@ -233,16 +305,36 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
     tail = measured["tail"]
     heights = eyes_v(pulse, [t_lock], tail)[:, 0]
     step_v = blocks["slicer"]["thr_v_per_code"]
-    det_v = term("offset after trim (DAC step / 2 + residual)", step_v / 2 + ass.trim_residual_v, "deterministic",
-                 SOURCES["dac"] + f"; trim residual {ass.trim_residual_v * 1e3:.2f} mV assumed")
+    sl = blocks["slicer"]
+    det_v = term("trim quantisation (DAC step / 2)", step_v / 2, "deterministic", SOURCES["dac"])
+    if measured["slicer noise"] is not None:                                        # T
+        r_trim, sigma_n = trim_residual(math.hypot(fe["noise_vrms"], sl["noise_fit_vrms"]), sl["noise_dac_v2_per_hz"],
+                                        q, blocks["ui_s"])
+        det_v += term("trim residual (the majority's noise at Q)", r_trim, "deterministic",
+                      f"derived [T]: Q x sigma_N, sigma_N {sigma_n * 1e3:.4f} mV from {TRIM_DECISIONS_A_WORD * TRIM_COUNT_WORDS} "
+                      f"decisions a code (rtl/offset_trim.sv CountWords {TRIM_COUNT_WORDS}), front_end.noise_vrms, "
+                      f"slicer.noise_fit_vrms and slicer.noise_dac_v2_per_hz over {TRIM_COUNT_WORDS} words")
+    else:
+        r_trim, sigma_n = ass.trim_residual_v, None
+        det_v += term("trim residual (the majority's noise at Q)", r_trim, "deterministic",
+                      f"assumed: {ass.trim_residual_v * 1e3:.2f} mV (no slicer.noise_vrms)")
     det_v += term("threshold resolution (DAC step / 2)", step_v / 2, "deterministic", SOURCES["dac"])
     if measured["nonlinearity"] is not None:
         det_v += term("CTLE nonlinearity (the fit's largest residual)", measured["nonlinearity"], "deterministic",
                       SOURCES["nonlinearity"])
-        sigma_v = term("front-end noise", fe["noise_vrms"], "random sigma", SOURCES["noise"])
+        sigma_fe = term("front-end noise", fe["noise_vrms"], "random sigma", SOURCES["noise"])
     else:                                            # the earlier form: the fit's rms taken as Gaussian
-        sigma_v = term("front-end noise and fit residual", math.hypot(fe["noise_vrms"], fe["fit_rms_v"]), "random sigma",
-                       SOURCES["noise"] + "; fit residual rms taken as Gaussian (assumed: no front_end.fit_peak_v)")
+        sigma_fe = term("front-end noise and fit residual", math.hypot(fe["noise_vrms"], fe["fit_rms_v"]), "random sigma",
+                        SOURCES["noise"] + "; fit residual rms taken as Gaussian (assumed: no front_end.fit_peak_v)")
+    if measured["slicer noise"] is not None:
+        sigma_sl = term("slicer noise", sl["noise_vrms"], "random sigma",
+                        SOURCES["slicer_noise"] + f" (S-curve {sl['noise_fit_vrms'] * 1e3:.3f} +- "
+                        f"{sl['noise_fit_se_vrms'] * 1e3:.3f} mV over {sl['noise_decisions']} decisions, thr_dac "
+                        f"{sl['noise_dac_vrms'] * 1e3:.3f} mV)")
+    else:
+        sigma_sl = term("slicer noise", 0.0, "random sigma", "not in the record (no slicer.noise_vrms): left out")
+    sigma_v = term("voltage noise (front end and slicer in quadrature)", math.hypot(sigma_fe, sigma_sl), "random sigma",
+                   "sqrt(front-end^2 + slicer^2) [B1]")
     eye_margins = heights / 2 - det_v - q * sigma_v
     worst = int(np.argmin(heights))
     avail_v = float(heights[worst] / 2)
@@ -295,7 +387,7 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
     voltage_rows += [(k, v * 1e3, "mV", kind, notes(k)) for k, (v, kind, _) in terms.items()
                      if kind == "deterministic" and k not in det_t]
     voltage_rows += [(k, v * 1e3, "mV rms", kind, notes(k)) for k, (v, kind, _) in terms.items()
-                     if kind == "random sigma" and k.startswith("front-end")]
+                     if kind == "random sigma" and k.startswith(("front-end", "slicer", "voltage noise"))]
     voltage_rows += [(f"margin at BER {ass.ber:g} (Q = {q:.3f})", margin_v * 1e3, "mV", "margin", "estimate")]
     timing_rows = [("nearer end of the open span", avail_t / ui, "UI", "available",
                     f"eye opening above 2 (det_v + Q sigma_v) = {v_required * 1e3:.2f} mV")]
@@ -303,14 +395,15 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
     timing_rows += [(k, terms[k][0] / ui, "UI rms", "random sigma", notes(k) + f" ({terms[k][0] * 1e12:.3f} ps rms)")
                     for k in ("ring random jitter", "supply noise into phase")]
     timing_rows += [(f"margin at BER {ass.ber:g}", margin_t / ui, "UI", "margin", "estimate")]
-    assumed = ["trim residual"] + [m for m in missing]
+    assumed = (["trim residual"] if measured["slicer noise"] is None else []) + [m for m in missing]
     return {
         "voltage_rows": voltage_rows, "timing_rows": timing_rows,
         "ber1e12_voltage_margin_mv": margin_v * 1e3, "ber1e12_timing_margin_ui": margin_t / ui,
         "log10_ber_voltage_estimate": ber_v, "log10_ber_timing_estimate": ber_t,
         "eye_margins_mv": [float(m) * 1e3 for m in eye_margins], "eye_heights_v": [float(h) for h in heights],
         "t_lock_s": t_lock, "open_span_s": span, "deterministic_voltage_v": det_v, "required_opening_v": v_required,
-        "sigma_v": sigma_v, "sigma_t_s": sigma_t, "sigma_ring_s": sigma_ring, "sigma_supply_s": sigma_supply,
+        "sigma_v": sigma_v, "sigma_front_end_v": sigma_fe, "sigma_slicer_v": sigma_sl, "trim_residual_v": r_trim,
+        "trim_sigma_v": sigma_n, "sigma_t_s": sigma_t, "sigma_ring_s": sigma_ring, "sigma_supply_s": sigma_supply,
         "deterministic_timing_s": det_t, "terms": terms, "assumed": assumed,
         "kvco_hz_per_v": kvco, "lock_band": band, "lock_vctl_v": vctl, "assumptions": ass,
     }
@@ -336,8 +429,9 @@ def timing_window_s(blocks, assumptions=Assumptions(), simulated=("CDR dither",)
 
 def format_estimates(b):
     """The two margins as printed lines, each with its random terms and what was assumed."""
-    assumed = ", ".join(b["assumed"])
-    random = (f"front-end noise {b['sigma_v'] * 1e3:.2f} mV rms, ring random jitter {b['sigma_ring_s'] * 1e12:.3f} ps rms, "
+    assumed = ", ".join(b["assumed"]) or "none"
+    random = (f"front-end noise {b['sigma_front_end_v'] * 1e3:.2f} mV rms, slicer noise {b['sigma_slicer_v'] * 1e3:.2f} "
+              f"mV rms, trim residual {b['trim_residual_v'] * 1e3:.2f} mV, ring random jitter {b['sigma_ring_s'] * 1e12:.3f} ps rms, "
               f"supply noise into phase {b['sigma_supply_s'] * 1e12:.3f} ps rms")
     return [f"ber1e12_voltage_margin_mv = {b['ber1e12_voltage_margin_mv']:.4g}   (estimate; {random}; assumed: {assumed})",
             f"ber1e12_timing_margin_ui = {b['ber1e12_timing_margin_ui']:.4g}   (estimate; {random}; assumed: {assumed})"]

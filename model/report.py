@@ -40,6 +40,9 @@ PPMS = (-100.0, 0.0, 100.0)         # reference offsets run (specification: with
 BUDGET_FIGURES = {
     "budget_ctle_nonlinearity_mv": ("CTLE nonlinearity (the fit's largest residual)", 1e3),
     "budget_front_end_noise_mvrms": ("front-end noise", 1e3),
+    "budget_slicer_noise_mvrms": ("slicer noise", 1e3),
+    "budget_voltage_noise_mvrms": ("voltage noise (front end and slicer in quadrature)", 1e3),
+    "budget_trim_residual_mv": ("trim residual (the majority's noise at Q)", 1e3),
     "budget_ring_jitter_psrms": ("ring random jitter", 1e12),
     "budget_supply_jitter_psrms": ("supply noise into phase", 1e12),
     "budget_vctl_ripple_ps": ("vctl ripple into phase", 1e12),

@@ -22,6 +22,8 @@ INTERFACE = {  # docs/model-interface.md, blocks.json
     "loop_filter": {"r1_ohm", "c1_f", "c2_f", "preset_v"},
     "pll_step": {"step_s", "t_s", "phase_error_s", "overshoot_s", "settle_s"},
 }
+SLICER_NOISE = {"noise_vrms", "noise_fit_vrms", "noise_fit_se_vrms", "noise_dac_vrms", "noise_dac_v2_per_hz",
+                "noise_decisions", "noise_half_fraction"}   # bench model's, the budget's (model/blocks.py BUDGET_KEYS)
 
 
 def _fake(monkeypatch, fail=None):
@@ -37,6 +39,8 @@ def _fake(monkeypatch, fail=None):
     monkeypatch.setattr(measure_all.ring_jitter, "measure_ring_jitter", make("ring_jitter", {"kappa2_s": 1e-16}, {}))
     monkeypatch.setattr(measure_all.front_end, "measure_front_end", make("front_end", {k: 1.0 for k in INTERFACE["front_end"]}, {}))
     monkeypatch.setattr(measure_all.slicer, "measure_slicer", make("slicer", {k: 1.0 for k in INTERFACE["slicer"]}, {}))
+    monkeypatch.setattr(measure_all.slicer_noise, "measure_slicer_noise",
+                        make("slicer_noise", {k: 1.0 for k in SLICER_NOISE}, {}))
     monkeypatch.setattr(measure_all.loop_filter, "measure_loop_filter", make("loop_filter", {k: 1.0 for k in INTERFACE["loop_filter"]}, {}))
     monkeypatch.setattr(measure_all.rotator, "measure_rotator", make("rotator", {k: 1.0 for k in INTERFACE["rotator"]}, {}))
     monkeypatch.setattr(measure_all.pll_step, "measure_pll_step", make("pll_step", {k: 1.0 for k in INTERFACE["pll_step"]}, {}))
@@ -50,8 +54,10 @@ def test_blocks_json_has_the_interface_keys(tmp_path, monkeypatch):
     blocks = json.loads((tmp_path / "blocks.json").read_text())
     assert set(blocks) == {"corner", "vdd_v", "temp_c", "cwire_f", "ui_s", *INTERFACE}
     for name, keys in INTERFACE.items():
-        assert set(blocks[name]) == keys | ({"jitter"} if name == "ring" else set()), name
+        extra = {"ring": {"jitter"}, "slicer": SLICER_NOISE}.get(name, set())
+        assert set(blocks[name]) == keys | extra, name
     assert blocks["ring"]["jitter"] == {"kappa2_s": 1e-16}        # bench model's: the budget's ring term
+    assert "slicer_noise" in json.loads((tmp_path / "blocks_detail.json").read_text())["cpu_s"]
     assert blocks["corner"] == "tt" and blocks["ui_s"] == 125e-12
     assert "cpu_s" in json.loads((tmp_path / "blocks_detail.json").read_text())
 
@@ -69,16 +75,23 @@ def _fail_ring_jitter(*args, **kwargs):
     raise spice_run.BenchError("ring_jitter: a made-up failure")
 
 
+def _fail_slicer_noise(*args, **kwargs):
+    raise spice_run.BenchError("slicer_noise: a made-up failure")
+
+
 def test_bench_lanes_blocks_run_no_pll_step(tmp_path, monkeypatch):
-    """Issue 14, part 2: measure_blocks(pll_step_response=False) never starts the PLL step (a
-    made-up failure there would surface) and writes a record that says it left it out."""
+    """Issue 14, part 2: measure_blocks(pll_step_response=False) never starts the PLL step, the
+    ring's jitter or the slicer's noise deck (a made-up failure there would surface) and writes a
+    record that says it left the PLL step out."""
     _fake(monkeypatch, fail="pll_step")
     monkeypatch.setattr(measure_all.ring_jitter, "measure_ring_jitter", _fail_ring_jitter)
+    monkeypatch.setattr(measure_all.slicer_noise, "measure_slicer_noise", _fail_slicer_noise)
     run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
     measure_all.measure_blocks(run, say=lambda text: None, pll_step_response=False)
     blocks = json.loads((tmp_path / "blocks.json").read_text())
     assert "pll_step" not in blocks and blocks["omitted"] == ["pll_step"]
     assert "jitter" not in blocks["ring"]                          # bench lane: no budget, no ring jitter run
+    assert set(blocks["slicer"]) == INTERFACE["slicer"]            # nor the slicer's noise deck
     assert set(blocks) == {"corner", "vdd_v", "temp_c", "cwire_f", "ui_s", "omitted", *INTERFACE} - {"pll_step"}
     assert "pll_step" not in json.loads((tmp_path / "blocks_detail.json").read_text())["cpu_s"]
 
@@ -124,3 +137,12 @@ def test_a_corner_run_rewrites_only_the_supply_and_temperature(tmp_path):
     header.write_text("* no temperature line\n.param vdd=0.7\n")
     with pytest.raises(spice_run.BenchError, match="exactly one"):
         drift.condition_run(run, 0.735, 0.0, "x")
+
+
+def test_a_failed_slicer_noise_deck_fails_bench_models_blocks(tmp_path, monkeypatch):
+    """The slicer's noise deck (bench model's) failing is no silent skip: BenchError, no blocks.json."""
+    _fake(monkeypatch, fail="slicer_noise")
+    run = spice_run.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {"cwire": 1.5e-16})
+    with pytest.raises(spice_run.BenchError, match="slicer_noise"):
+        measure_all.measure_blocks(run, say=lambda text: None)
+    assert not (tmp_path / "blocks.json").exists()

@@ -143,3 +143,32 @@ def test_a_drift_record_is_optional_and_checked_when_present(record):
     bad["drift"]["box_temp_c"] = [105.0, 0.0]
     with pytest.raises(ValueError, match=r"drift\.box_temp_c"):
         bm.validate(bad)
+
+
+SLICER_NOISE_CASE = ROOT / "tests" / "cases" / "slicer_noise_tt.json"
+
+
+def test_the_slicers_noise_keys_come_together_and_agree(record):
+    """Guards model/blocks.py BUDGET_KEYS["slicer"]: the slicer's noise keys are optional, but
+    noise_vrms comes with what it rests on, equals the fit's and the DAC's in quadrature, and its
+    fraction is a fraction; each key's kind is checked."""
+    noise = json.loads(SLICER_NOISE_CASE.read_text())["slicer"]
+    bm.validate(record)                                        # without them: valid
+    record["slicer"].update(noise)
+    bm.validate(record)
+    partial = copy.deepcopy(record)
+    del partial["slicer"]["noise_dac_v2_per_hz"]
+    with pytest.raises(ValueError, match=r"slicer\.noise_dac_v2_per_hz"):
+        bm.validate(partial)
+    off = copy.deepcopy(record)
+    off["slicer"]["noise_vrms"] *= 1.1
+    with pytest.raises(ValueError, match="quadrature"):
+        bm.validate(off)
+    bad = copy.deepcopy(record)
+    bad["slicer"]["noise_decisions"] = 0
+    with pytest.raises(ValueError, match=r"slicer\.noise_decisions"):
+        bm.validate(bad)
+    bad = copy.deepcopy(record)
+    bad["slicer"]["noise_half_fraction"] = 1.5
+    with pytest.raises(ValueError, match="fraction"):
+        bm.validate(bad)

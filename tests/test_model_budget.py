@@ -15,6 +15,7 @@ from model.cdr import CdrGains  # noqa: E402
 from test_model_pulse import blocks_with_taps  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "blocks_example.json"
+SLICER_NOISE = ROOT / "tests" / "cases" / "slicer_noise_tt.json"   # the slicer's noise keys of a design run
 UI = 125e-12
 LSB_S = 1e-9 / 256
 
@@ -107,20 +108,23 @@ def measured_example():
     b["front_end"]["tail_v"] = [0.0] * 125 * 20
     b["ring"]["jitter"] = {"kappa2_s": 1e-16, "sigma_period_s": 1.6e-13, "period_s": 250e-12, "noise_a2_per_hz": 4e-23}
     b["pll_step"].update({"vctl_ripple_vpp": 6e-3, "vctl_ripple_hz": 2e9, "vctl_ripple_vs_pp": 6e-13})
+    b["slicer"].update(json.loads(SLICER_NOISE.read_text())["slicer"])
     return b
 
 
 def test_measured_terms_replace_the_assumptions():
     """Guards the measured budget: with every measured key the budget takes none of the
-    assumptions but the trim residual, the CTLE's nonlinearity is a deterministic term equal to
-    front_end.fit_peak_v (bounded, not the fit's rms times Q: the review's find), sigma_v is the
-    front end's noise alone, and every term names its source; without them require_measured
-    refuses the record, naming the missing keys."""
+    assumptions (the trim residual derived [T]), the CTLE's nonlinearity is a deterministic term
+    equal to front_end.fit_peak_v (bounded, not the fit's rms times Q: the review's find), sigma_v
+    is the front end's noise and the slicer's in quadrature, and every term names its source;
+    without them require_measured refuses the record, naming the missing keys."""
     b = measured_example()
     res = bm.budget(b, require_measured=True)
-    assert res["assumed"] == ["trim residual"]
+    assert res["assumed"] == []
     assert res["terms"]["CTLE nonlinearity (the fit's largest residual)"][:2] == (2e-3, "deterministic")
-    assert res["sigma_v"] == b["front_end"]["noise_vrms"]
+    assert res["sigma_v"] == pytest.approx(math.hypot(b["front_end"]["noise_vrms"], b["slicer"]["noise_vrms"]), rel=1e-12)
+    assert "slicer_noise sn_tran" in res["terms"]["slicer noise"][2]
+    assert "rtl/offset_trim.sv" in res["terms"]["trim residual (the majority's noise at Q)"][2]
     assert all(source for _, _, source in res["terms"].values())
     assert "bench model" in bm.format_table(res)
     with pytest.raises(ValueError, match="ring.jitter"):
@@ -156,3 +160,56 @@ def test_eyes_with_the_tail():
     tail = [0.5e-3] * (5 * 125)                                # 5 UI of 0.5 mV
     closed = bm.eyes_v(p, [600e-12], tail)[:, 0]
     assert base - closed == pytest.approx([6 * 5 * 0.5e-3] * 3, abs=0.2e-3)
+
+
+def test_the_trim_count_is_the_rtls():
+    """Guards [T]'s N: CountWords read from rtl/offset_trim.sv (16: 128 decisions a code), refused
+    when rx_logic overrides offset_trim's parameters or the RTL's count is not 8 a word."""
+    rtl = (ROOT / "rtl" / "offset_trim.sv").read_text()
+    assert "parameter int CountWords  = 16" in rtl and bm.TRIM_COUNT_WORDS == 16
+
+
+def test_the_trim_count_refuses_an_override(tmp_path):
+    top = tmp_path / "rx_logic.sv"
+    top.write_text("offset_trim #(.CountWords(32)) u_trim (.clk_i(wclk));\n")
+    with pytest.raises(ValueError, match="sets offset_trim's parameters"):
+        bm.read_trim_count_words(top=top)
+    trim = tmp_path / "offset_trim.sv"
+    trim.write_text((ROOT / "rtl" / "offset_trim.sv").read_text().replace("CountWords * 8", "CountWords * 4"))
+    top.write_text("offset_trim u_trim (.clk_i(wclk));\n")
+    with pytest.raises(ValueError, match="decisions"):
+        bm.read_trim_count_words(path=trim, top=top)
+
+
+def test_trim_residual_by_hand():
+    """Guards [T]: r_trim = Q sigma_N, sigma_N^2 = (pi / (2 N)) (fe^2 + fit^2) + S_dac / (2 T_count),
+    N = 8 x 16 = 128, T_count = 16 words of 16 UI; the budget's offset after trim is the DAC's half
+    step and that residual; a record without the slicer's noise keeps the assumption, named."""
+    b = measured_example()
+    sl, fe = b["slicer"], b["front_end"]["noise_vrms"]
+    sigma_w2 = fe ** 2 + sl["noise_fit_vrms"] ** 2
+    sigma_n = math.sqrt(math.pi / 256 * sigma_w2 + sl["noise_dac_v2_per_hz"] / (2 * 16 * 16 * b["ui_s"]))
+    res = bm.budget(b, require_measured=True)
+    assert res["trim_residual_v"] == pytest.approx(7.034 * sigma_n, rel=1e-3)
+    assert res["terms"]["trim residual (the majority's noise at Q)"][0] == res["trim_residual_v"]
+    assert res["terms"]["trim quantisation (DAC step / 2)"][0] == b["slicer"]["thr_v_per_code"] / 2
+    # more decisions, less residual: sqrt(2) less of the fast part at twice the count
+    r2, _ = bm.trim_residual(math.sqrt(sigma_w2), 0.0, 7.034, b["ui_s"], count_words=32)
+    r1, _ = bm.trim_residual(math.sqrt(sigma_w2), 0.0, 7.034, b["ui_s"], count_words=16)
+    assert r1 / r2 == pytest.approx(math.sqrt(2))
+    for key in [k for k in sl if k.startswith("noise_")]:
+        del b["slicer"][key]
+    res = bm.budget(b)
+    assert res["trim_residual_v"] == bm.Assumptions().trim_residual_v
+    assert res["assumed"] == ["trim residual", "slicer noise"]
+    assert res["sigma_v"] == b["front_end"]["noise_vrms"]
+    assert "assumed" in bm.format_estimates(res)[0] and "trim residual" in bm.format_estimates(res)[0]
+    with pytest.raises(ValueError, match="slicer.noise_vrms"):
+        bm.budget(b, require_measured=True)
+
+
+def test_the_table_lists_the_slicer_noise_and_the_trim_residual():
+    """budget.md's table: a row for each of the slicer's noise and the trim residual, with source."""
+    table = bm.format_table(bm.budget(measured_example(), require_measured=True))
+    rows = [line for line in table.split("\n") if "| slicer noise |" in line or "| trim residual" in line]
+    assert len(rows) == 2 and all("bench model" in r or "rtl/offset_trim.sv" in r for r in rows)

@@ -7,7 +7,8 @@ fit errors, the CPU seconds of each part; not read by the model).
 
 Order (one ngspice at a time, so that each part's CPU is its own): ring, ring_jitter (at the ring's
 lock band and vctl; with the PLL step, bench model's: ring.jitter, the budget's ring term), front_end, slicer (at
-the front end's common mode), loop_filter, rotator (at the ring's lock vctl), pll_step (at the
+the front end's common mode), slicer_noise (with the PLL step, bench model's: slicer.noise_*, the
+budget's slicer noise and trim residual; benches/blocks/slicer_noise.py), loop_filter, rotator (at the ring's lock vctl), pll_step (at the
 ring's lock band and vctl, the lock point from the rotator at pll_step.CODE).
 measure_blocks(run, pll_step_response=False) leaves the last one out (bench lane: no lane row
 reads the PLL's step response, and it cost about 125 CPU seconds a corner, issue 14): its
@@ -47,6 +48,7 @@ import ring_jitter  # noqa: E402
 import ring_osc  # noqa: E402
 import rotator  # noqa: E402
 import slicer  # noqa: E402
+import slicer_noise  # noqa: E402
 import spice_run  # noqa: E402
 
 CELLS = common.MEASURE_CELLS
@@ -62,14 +64,16 @@ def _to_stderr(text):
 
 
 def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_step_response=True, drift_corners=False,
-                   ring_jitter_run=None):
+                   ring_jitter_run=None, slicer_noise_run=None):
     """blocks.json of this run (its corner, header and netlist) in run.folder; returns the dict.
     say: where the progress lines go (stderr by default: a command bench's stdout carries its
     'name = number' figures only). pll_step_response False: no PLL step run, and the record
     says so ("omitted": ["pll_step"]). drift_corners: the "drift" record too (drift.py).
     ring_jitter_run: the ring's random jitter at the lock point (ring_jitter.py, ring.jitter, a
     budget term); None: with the PLL step (bench model's record holds both, bench lane's neither:
-    no lane row reads the budget)."""
+    no lane row reads the budget). slicer_noise_run: the slicer's input-referred noise
+    (slicer_noise.py, slicer.noise_*, the budget's slicer and trim terms), right after the slicer
+    at its threshold and the front end's common mode; None: with the PLL step, as ring_jitter_run."""
     records, detail, cpu = {}, {}, {}
     wall_start = time.time()
 
@@ -88,6 +92,11 @@ def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_s
         records["ring"]["jitter"] = records.pop("ring_jitter")
     part("front_end", lambda: front_end.measure_front_end(run), front_end.measure_front_end)
     part("slicer", lambda: slicer.measure_slicer(run, records["front_end"]["cm_v"]), slicer.measure_slicer)
+    if pll_step_response if slicer_noise_run is None else slicer_noise_run:
+        part("slicer_noise", lambda: slicer_noise.measure_slicer_noise(run, records["front_end"]["cm_v"],
+                                                                       records["slicer"]["thr_offset_v"]),
+             slicer_noise.measure_slicer_noise)
+        records["slicer"].update(records.pop("slicer_noise"))
     part("loop_filter", lambda: loop_filter.measure_loop_filter(run), loop_filter.measure_loop_filter)
     part("rotator", lambda: rotator.measure_rotator(run, lock["lock_vctl_v"]), rotator.measure_rotator)
     if pll_step_response:
