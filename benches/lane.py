@@ -14,7 +14,9 @@ The steps, top to bottom:
      response and noise, the slicer's threshold gain, offset, aperture and clock-to-q, the
      ring's frequency over band, vctl, supply and temperature, the rotator's law and the
      charge pump's gain, the loop filter, and (bench model only) the PLL's phase-step response,
-     which no lane row reads (bench lane's blocks.json says "omitted": ["pll_step"]), and the
+     which no lane row reads (bench lane's blocks.json says "omitted": ["pll_step"]), the ring's
+     random jitter and the slicer's input-referred noise (benches/blocks/slicer_noise.py: the
+     budget's slicer noise and trim residual; no lane row reads them either), and the
      drift record (benches/blocks/drift.py: the pulse, the threshold law, the pump's current and
      the ring at the corners of the operating box; no lane row reads it either). They make
      blocks.json, from which the model (model/) is built.

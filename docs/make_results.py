@@ -405,8 +405,8 @@ def budget_table():
              for name in runs}
     lines = ["The model's budget on the blocks that bench model measured in the same run "
              "(model/budget.py, recomputed on spec/model/RUN/blocks.json; each margin an estimate; each term's source "
-             "the bench and deck that measured it in that run, as model/budget.py names it, the trim residual the one "
-             "assumption; bench model's own budget.md in each run folder holds the same table at the trained boost code):", "",
+             "the bench and deck that measured it in that run, as model/budget.py names it, the trim residual derived "
+             "from the front end's and the slicer's noise and the trim's count (model/budget.py [T]); bench model's own budget.md in each run folder holds the same table at the trained boost code):", "",
              "| part | item | " + " | ".join(runs) + " | unit | kind | source (" + runs[0] + ") |",
              "|---|---|" + "---|" * len(runs) + "---|---|---|"]
     for part in ("voltage", "timing"):

@@ -68,7 +68,8 @@ The trim's residual [T] (rtl/offset_trim.sv): with the CTLE's input nulled, each
   point: at the mid point (T0 + T1) / 2 the chance of a 1 after a 0, Phi(h / (2 sigma_w)), and of a
   0 after a 1 are equal, so the decisions' stationary fraction of ones is 1/2 there and the trim
   finds the mean of T0 and T1, the threshold that the data's decisions see within +-h/2 (h << sigma_w:
-  the decisions' correlation, about h / (sigma_w sqrt(2 pi)), leaves N unchanged). A record without
+  the decisions' correlation, about h / (sigma_w sqrt(2 pi)), leaves N unchanged; the +-h/2 itself,
+  at most 0.10 mV, is no term of this budget: bench model does not measure the memory). A record without
   the slicer's noise keeps Assumptions.trim_residual_v (printed as assumed) and sigma_v the front
   end's alone.
 """

@@ -97,3 +97,44 @@ def test_an_undecided_read_fails_the_count():
     data["v(q0)"], data["v(qb0)"] = np.zeros(t.size), np.full(t.size, 0.7)
     ones, n = sn.count_ones(RUN, data, 3)
     assert ones.tolist() == [0, sn.DECISIONS, sn.DECISIONS] and n.tolist() == [sn.DECISIONS] * 3
+
+
+def _doc_slicer_keys():
+    """The keys of the slicer block of docs/model-interface.md's blocks.json."""
+    import re
+    text = (ROOT / "docs" / "model-interface.md").read_text()
+    block = text[text.index('  "slicer": {'):]
+    block = block[:block.index("\n  },")]
+    return set(re.findall(r"\"(\w+)\":", block)) - {"slicer"}
+
+
+def test_the_record_holds_exactly_the_documented_and_validated_keys(tmp_path, monkeypatch):
+    """measure_slicer_noise's record (its decks stood in for) has exactly the noise keys that
+    model/blocks.py validates and docs/model-interface.md documents, and validates with them."""
+    from model import blocks as model_blocks
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER_TEXT)
+    run = spice_run.Run("tt", tmp_path, tmp_path / "h", netlist, 0.7, 25.0, {"cwire": 1.5e-16})
+    devices = sn.slicer_devices(SLICER_TEXT)
+    monkeypatch.setattr(sn.slicer, "slicer_thresholds", lambda *a, **k: {128: 1e-4})
+    monkeypatch.setattr(sn.spice_run, "simulate", lambda *a, **k: "")
+    monkeypatch.setattr(sn.common, "read", lambda *a, **k: {})
+    monkeypatch.setattr(sn, "bias_point", lambda *a, **k: ({}, 2.5e-12))
+    monkeypatch.setattr(sn, "device_deck", lambda *a, **k: "")
+    monkeypatch.setattr(sn, "densities", lambda *a, **k: ({n: (6e-17, 1.0) for n in devices}, (0.29e-3, 7.7e-16)))
+    monkeypatch.setattr(sn, "count_ones", lambda *a, **k: (np.array([5, 16, 27]), np.array([32, 32, 32])))
+    record = sn.measure_slicer_noise(run, 0.52, 1e-4)
+    assert set(record) == set(model_blocks.BUDGET_KEYS["slicer"])
+    assert _doc_slicer_keys() == set(model_blocks.SCHEMA["slicer"]) | set(record)
+    assert record["noise_vrms"] == pytest.approx(math.hypot(record["noise_fit_vrms"], 0.29e-3))
+    example = json.loads((ROOT / "tests" / "cases" / "blocks_example.json").read_text())
+    example["slicer"].update(record)
+    model_blocks.validate(example)
+    # the curve's centre 2.5 mV below the noise-free threshold: 28 of 32 ones there, not one half
+    monkeypatch.setattr(sn, "count_ones", lambda *a, **k: (np.array([2, 28, 32]), np.array([32, 32, 32])))
+    with pytest.raises(spice_run.BenchError, match="one half"):
+        sn.measure_slicer_noise(run, 0.52, 1e-4)
+    # a step between two inputs: sigma not fixed by the counts (its standard error far above 35 %)
+    monkeypatch.setattr(sn, "count_ones", lambda *a, **k: (np.array([0, 4, 32]), np.array([32, 32, 32])))
+    with pytest.raises(spice_run.BenchError, match="unusable"):
+        sn.measure_slicer_noise(run, 0.52, 1e-4)

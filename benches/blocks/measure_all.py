@@ -23,6 +23,9 @@ corner, written in the datasheet, not a timed test (the runs are sized by counts
 Measured (build/dev/h6/blocks_{tt,ss,ff}_final3, 2026-12-19, a loaded machine): 351 / 350 / 357
 CPU seconds at tt / ss / ff (ring 65-77, front_end 43-46, slicer 22-24, loop_filter 0.1,
 rotator 80-99, pll_step 122-127); the same runs have varied by up to 30 % a part with the load.
+slicer_noise (bench model's) took 56 CPU seconds at tt in the signoff sim run build/dev/sn_model_tt
+of 2026-12-22 (blocks 457 CPU seconds in all there), 57-58 at ss and ff in its design runs
+build/dev/sn_dev/ss and ff of that day.
 
 Usage (dev runs): measure_all.py --corner tt --out DIR [--pll-periods N]
 Under signoff, a bench calls measure_blocks(spice_run.signoff_run(BENCH)).

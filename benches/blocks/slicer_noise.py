@@ -77,6 +77,12 @@ What the figure leaves out (its limits):
     front_end.noise_vrms, which the budget adds in quadrature;
   - DECISIONS x SLICERS decisions give sigma to about noise_fit_se_vrms (the fit's standard error,
     kept in the record).
+Measured: noise_vrms 4.79 mV at tt (S-curve 4.78 +- 0.81 mV: 6 / 14 / 31 ones of 32 at mu_0 - 6,
+mu_0, mu_0 + 6 mV; thr_dac 0.29 mV; 56 CPU s) in the signoff sim run build/dev/sn_model_tt of
+2026-12-22, the same to the last digit in the design run build/dev/sn_dev/tt_s2202 (trrandom with
+setseed repeats), 5.18 +- 0.91 mV with seed 2203 (build/dev/sn_dev/tt_s2203); 7.20 +- 1.54 mV at ss
+and 5.93 +- 1.11 mV at ff (design runs build/dev/sn_dev/ss and ff of 2026-12-22, at the front end's
+common mode and code-128 threshold of the clean-clone CI run of 2bfe4a8's bench model), 57-58 CPU s.
 Record (slicer.*): noise_vrms, noise_fit_vrms, noise_fit_se_vrms, noise_dac_vrms,
 noise_dac_v2_per_hz, noise_decisions (decisions counted in all) and noise_half_fraction (the
 fraction of ones at mu_0); detail: mu_0, the inputs and counts, the fit's centre and probability,

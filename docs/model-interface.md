@@ -7,8 +7,11 @@ run folder, build the model from that file and run the logic on it. Nothing is s
 runs: each run measures its own blocks.
 
 Times in seconds, voltages in volts, currents in amperes, frequencies in hertz, unless a
-name says otherwise. Every key below is required; the model raises `ValueError` naming the
-key when one is missing or has the wrong shape. One exception, which the record itself declares:
+name says otherwise. Every key below is required, unless marked optional; the model raises
+`ValueError` naming the key when one is missing or has the wrong shape. The optional keys of the
+budget (`model/blocks.py` BUDGET_KEYS: checked when present; a record without them gets the
+budget's assumptions, printed as assumed, and bench model's figures refuse such a record) are one
+exception. The other, which the record itself declares:
 bench lane measures no PLL step (no lane row reads it; issue 14), so its `blocks.json` holds no
 `pll_step` and says `"omitted": ["pll_step"]` (`model/blocks.py`, `OMITTABLE`: no other block may
 be left out). A model figure that needs an omitted block (`cdr.pll_step_check`, bench model's)
@@ -61,7 +64,17 @@ raises `ValueError` on such a record.
     "thr_v_per_code": ...,            # threshold referred to the slicer input, per DAC code
     "thr_offset_v": ...,              # input-referred threshold at code 128 (systematic)
     "aperture_s": ...,                # sampling instant after clk crosses vdd/2 (rising)
-    "clk_to_q_s": ...
+    "clk_to_q_s": ...,
+    "noise_vrms": ...,                # optional, together (the budget's; bench model only:
+    "noise_fit_vrms": ...,            #   benches/blocks/slicer_noise.py, at front_end.cm_v about
+    "noise_fit_se_vrms": ...,         #   thr_offset_v): the slicer's input-referred noise with its
+    "noise_dac_vrms": ...,            #   thr_dac, differential, V rms = noise_fit_vrms (the S-curve's
+    "noise_dac_v2_per_hz": ...,       #   probit sigma of a seeded transient, its standard error
+    "noise_decisions": ...,           #   noise_fit_se_vrms over noise_decisions decisions) and
+    "noise_half_fraction": ...        #   noise_dac_vrms (the DAC's .noise) in quadrature;
+                                      #   noise_dac_v2_per_hz the DAC's one-sided low-frequency
+                                      #   density (V^2/Hz, the trim's averaging); noise_half_fraction
+                                      #   the fraction of ones at the noise-free threshold (0..1)
   },
   "ring": {                           # benches/blocks/ring_osc.py (ring + four clk_buf)
     "bands": 32,
@@ -246,6 +259,10 @@ Details (owner of this page from 2026-12-19: helper H5, the model):
   loop -> budget -> cdr -> report, no module importing one after it (tests/test_model_layers.py).
 - `budget.py`: `budget(blocks, Assumptions(), require_measured)`, the rows (each term with its
   source) and the two margins at 1e-12; `timing_window_s`, the window of the tolerance at 1e-12.
+  Its voltage noise is `front_end.noise_vrms` and `slicer.noise_vrms` in quadrature, and the
+  trim's residual is derived from `front_end.noise_vrms`, `slicer.noise_fit_vrms`,
+  `slicer.noise_dac_v2_per_hz` and `rtl/offset_trim.sv`'s CountWords (its [T]); a record without
+  the slicer's noise keys keeps the assumed 0.5 mV residual and the front end's noise alone.
 - `cdr.py`: the bit-true `CdrLogic` stand-in of the logic's CDR, `CdrVotes`, the time-domain runs,
   `jitter_transfer`, `jitter_tolerance` (criterion "window", at 1e-12, and "errors", error-free);
   it re-exports loop.py's names.
