@@ -20,7 +20,8 @@ run.folder):
   sn_bias     one slicer at mu_0, noise-free, two clock cycles: the node voltages at the
               integration's instant after the second rising edge, where the mean of da and db
               falls fastest (the input and threshold pairs' current largest; about 2.5 ps after
-              the clk pin's mid-level crossing at tt, design run build/dev/sn_dev of 2026-12-22).
+              the clk pin's mid-level crossing at tt, sn_bias of the signoff sim run
+              build/dev/sn_model_tt of 2026-12-22).
   sn_dev      `.noise` of a copy of each device of NOISY_DEVICES (N1-N4, the input pair and the
               threshold pair: the slicer's own lines of the run's netlist, model, fins and junction
               areas) with its gate, drain, source and bulk held at sn_bias's voltages, its drain
@@ -70,9 +71,9 @@ What the figure leaves out (its limits):
     device's own gate-referred noise is larger, so the sources are, if anything, small;
   - flicker noise and every correlation over cycles but the DAC's: the pairs' sources are white
     over NOISE_BAND_HZ and hold a value for TS_S, white to about 1 / (2 TS_S) and falling as sinc^2
-    beyond: the slicer integrates over a few ps (the figure moved from 3.9 to 5.1 mV at tt between
-    TS_S 4 and 2 ps, within the fit's standard error, design runs build/dev/sn_proto/r_tt4, r_tt2
-    of 2026-12-22);
+    beyond: the slicer integrates over a few ps (3.9 +- 0.7 / 5.1 +- 1.0 / 4.6 +- 0.8 mV at tt with
+    TS_S 4 / 2 / 1 ps, each within its standard error of the others, design runs
+    build/dev/sn_proto/r_tt4, r_tt2 and build/dev/sn_dev/tt_ts1 of 2026-12-22);
   - the 500 ohm source resistors and the CTLE carry no noise here: the front end's output noise is
     front_end.noise_vrms, which the budget adds in quadrature;
   - DECISIONS x SLICERS decisions give sigma to about noise_fit_se_vrms (the fit's standard error,

@@ -28,11 +28,14 @@ the transient, is taken from its `.noise` and added in quadrature. The hold time
 comparison at tt: 3.9 +- 0.7 / 5.1 +- 1.0 / 4.6 +- 0.8 mV with TS_S 4 / 2 / 1 ps (design runs
 build/dev/sn_proto/r_tt4, r_tt2 with 24 decisions a slicer, build/dev/sn_dev/tt_ts1 with 32, of
 2026-12-22): each within its standard error of the others; 2 ps is kept (the slicer integrates
-over a few ps: da falls from 0.70 to 0.39 V within 2.5 ps of the clock's mid-level crossing at tt).
+over a few ps: da is at 0.40 V 2.5 ps after the clock's mid-level crossing at tt, sn_bias of the
+signoff sim run build/dev/sn_model_tt of 2026-12-22).
 
-**After.** The slicer's input-referred noise is 4-7 mV rms at the corners (ss 7.2 +- 1.5, ff
-5.9 +- 1.1 mV, design runs build/dev/sn_dev/ss, ff of 2026-12-22), some ten times the front end's
+**After.** The slicer's input-referred noise is 4.8-7.2 mV rms at the corners (tt 4.79 +- 0.81 mV
+in the signoff sim run build/dev/sn_model_tt, ss 7.20 +- 1.54, ff 5.93 +- 1.11 mV in the design
+runs build/dev/sn_dev/ss, ff, all of 2026-12-22), some ten times the front end's
 0.45-0.55 mV: the voltage budget's sigma is the slicer's. A slicer that integrates over a few ps
 on its small da / db nodes (junction and wire load only) has a wide noise band; more capacitance
 on da / db or a slower tail edge would narrow it at the cost of the clock-to-q time. Not tried in
-this change (the budget's rows are stretch rows; the design is not tuned here).
+this change (the budget's rows are stretch rows; the design is not tuned here): the budget's
+consequence is the note budget-measured-slicer-noise.
