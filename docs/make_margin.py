@@ -388,7 +388,7 @@ def margin_section(source, corners=CORNERS, heading="## Self-test margin scan ag
                   + f"peak distortion takes every cursor at its worst at once, which the 127 symbols of PRBS7 do "
                   f"not reach, and the budget takes the worst of the three eyes for all six thresholds. The "
                   f"difference to the margin at {ass.ber:g} adds the random allowance: {q_ber:.2f} sigma of "
-                  f"the budget's front-end noise and pulse-fit residual "
+                  f"the budget's voltage noise (its random terms in quadrature) "
                   f"({', '.join(f'{c} {b['voltage']['sigma']:.2f} mV' for c, b in budgets.items())}), "
                   f"where the scan's own floor costs about {floor_q:.1f} sigma of the plant's noise alone."]
     model_p = [r for r in phs if r["model_least"] is not None]

@@ -334,7 +334,8 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
                         f"{sl['noise_dac_vrms'] * 1e3:.3f} mV)")
     else:
         sigma_sl = term("slicer noise", 0.0, "random sigma", "not in the record (no slicer.noise_vrms): left out")
-    sigma_v = term("voltage noise (front end and slicer in quadrature)", math.hypot(sigma_fe, sigma_sl), "random sigma",
+    # the total (kind "random total", not a row: the rows' random sigmas are the independent terms)
+    sigma_v = term("voltage noise (front end and slicer in quadrature)", math.hypot(sigma_fe, sigma_sl), "random total",
                    "sqrt(front-end^2 + slicer^2) [B1]")
     eye_margins = heights / 2 - det_v - q * sigma_v
     worst = int(np.argmin(heights))
@@ -388,7 +389,7 @@ def budget(blocks, assumptions=Assumptions(), require_measured=False):
     voltage_rows += [(k, v * 1e3, "mV", kind, notes(k)) for k, (v, kind, _) in terms.items()
                      if kind == "deterministic" and k not in det_t]
     voltage_rows += [(k, v * 1e3, "mV rms", kind, notes(k)) for k, (v, kind, _) in terms.items()
-                     if kind == "random sigma" and k.startswith(("front-end", "slicer", "voltage noise"))]
+                     if kind == "random sigma" and k.startswith(("front-end", "slicer"))]
     voltage_rows += [(f"margin at BER {ass.ber:g} (Q = {q:.3f})", margin_v * 1e3, "mV", "margin", "estimate")]
     timing_rows = [("nearer end of the open span", avail_t / ui, "UI", "available",
                     f"eye opening above 2 (det_v + Q sigma_v) = {v_required * 1e3:.2f} mV")]

@@ -213,3 +213,12 @@ def test_the_table_lists_the_slicer_noise_and_the_trim_residual():
     table = bm.format_table(bm.budget(measured_example(), require_measured=True))
     rows = [line for line in table.split("\n") if "| slicer noise |" in line or "| trim residual" in line]
     assert len(rows) == 2 and all("bench model" in r or "rtl/offset_trim.sv" in r for r in rows)
+
+
+def test_the_voltage_rows_random_terms_add_in_quadrature_to_sigma_v():
+    """The voltage rows' random sigmas are the independent terms (the front end's and the slicer's),
+    so a reader that adds them in quadrature (docs/make_margin.py) gets sigma_v, not twice it."""
+    res = bm.budget(measured_example(), require_measured=True)
+    randoms = [value for _, value, _, kind, _ in res["voltage_rows"] if kind == "random sigma"]
+    assert len(randoms) == 2
+    assert math.sqrt(sum(v * v for v in randoms)) == pytest.approx(res["sigma_v"] * 1e3, rel=1e-9)
