@@ -27,11 +27,22 @@ def blocks():
 
 def test_figures_on_the_example(blocks):
     """Guards figures(): every key the benches read, finite, and the example's CDR meets the
-    binding jitter-transfer rows (1-10 MHz, at most 1 dB) with the proposed gains."""
+    binding jitter-transfer rows (1-10 MHz, at most 1 dB) with the proposed gains; an eye that
+    leaves no timing window prints the window's ends as 0 and the tolerance at the window as 0."""
     from test_model_budget import measured_example
     with pytest.raises(ValueError, match="measured"):
         report.figures(blocks, jtran_count=10, ppms=(0.0,))             # bench model's: measured terms only
-    figs = report.figures(measured_example(), jtran_count=10, ppms=(0.0,))   # 0 ppm: the widest loop
+    closed = report.figures(measured_example(), jtran_count=10, ppms=(0.0,))
+    # with the slicer's measured noise the example's eye leaves no timing window: both ends print
+    # 0 and no jitter passes the window's criterion
+    assert closed["timing_window_low_ps"] == 0.0 == closed["timing_window_high_ps"]
+    assert closed["jtol_500khz_uipp"] == 0.0
+    # the same record with a slicer a tenth as noisy (made up: the window open)
+    quiet = measured_example()
+    for key in ("noise_vrms", "noise_fit_vrms", "noise_fit_se_vrms", "noise_dac_vrms"):
+        quiet["slicer"][key] *= 0.1
+    quiet["slicer"]["noise_dac_v2_per_hz"] *= 0.01
+    figs = report.figures(quiet, jtran_count=10, ppms=(0.0,))   # 0 ppm: the widest loop
     for key in report.BENCH_FIGURES:
         assert isinstance(figs[key], float) and math.isfinite(figs[key]), key
     assert 1.0 <= figs["jtran_bandwidth_mhz"] <= 10.0
