@@ -123,6 +123,8 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("boost_code", ""), ("vote_bias", "")
                   ("jtol_500khz_errorfree_median_uipp", "UIpp"), ("budget_available_v_mv", "mV"),
                   ("budget_available_t_ui", "UI"), ("budget_required_opening_mv", "mV"),
                   ("budget_ctle_nonlinearity_mv", "mV"), ("budget_front_end_noise_mvrms", "mV rms"),
+                  ("budget_slicer_noise_mvrms", "mV rms"), ("budget_voltage_noise_mvrms", "mV rms"),
+                  ("budget_trim_residual_mv", "mV"),
                   ("budget_ring_jitter_psrms", "ps rms"), ("budget_supply_jitter_psrms", "ps rms"),
                   ("budget_vctl_ripple_ps", "ps"), ("budget_supply_ripple_ps", "ps"), ("budget_rotator_inl_ps", "ps"),
                   ("budget_rotator_dnl_ps", "ps"), ("rotator_law_inl_max_lsb", "LSB"), ("rotator_law_dnl_max_lsb", "LSB"),
