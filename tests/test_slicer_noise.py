@@ -81,7 +81,7 @@ def test_each_pin_carries_its_devices_gate_noise():
     assert deck.index(f"setseed {sn.SEED}") < deck.index("tran 1p")
     assert "Rcks0 cks ckin0 50" in deck and "Rip0 sp0 rinp0 500" in deck
     quiet = sn.unit(0, "clk0", 0.52, 0.52)
-    assert "trrandom" not in quiet and "Vw0_inp rinp0 inp0 dc 0" in quiet
+    assert "trrandom" not in quiet and "Vs0_inp rinp0 inp0 dc 0" in quiet
 
 
 def test_an_undecided_read_fails_the_count():

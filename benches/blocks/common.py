@@ -8,6 +8,7 @@ Bench clocks and the reference come through a real source impedance with real ed
 """
 
 import pathlib
+import resource
 import sys
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
@@ -43,6 +44,13 @@ CHANNEL_FAMILY = channel_family.FAMILY_TARGET_DB
 CHANNEL_PARTS = ("channel.sp", "channel_family.sp", "rx_ac_coupling.sp", "bias_source.sp")
 RING_TAPS = ("r0", "r90", "r180", "r270")               # the ring's taps (circuits/rx_lane.sp)
 CLOCK_BUFFERS = ("xcb0", "xcb90", "xcb180", "xcb270")   # the clk_buf on each tap, in the same order
+
+
+def children_cpu_s():
+    """The user + system CPU seconds of this process's ended children (the ngspice runs): a part's
+    cost is the difference across it."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def ring_start(vdd_v, taps=RING_TAPS, buffers=CLOCK_BUFFERS):

@@ -48,7 +48,6 @@ import argparse
 import json
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -100,11 +99,6 @@ def condition_run(run, vdd_v, temp_c, tag):
     header = folder / "header.spice"
     header.write_text(f"* {run.corner} at vdd {vdd_v:g} V, {temp_c:g} C (drift record)\n" + text)
     return spice_run.Run(run.corner, folder, str(header), run.netlist, vdd_v, temp_c, dict(run.params))
-
-
-def _children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def corner_front_end(run_c, record_fe, c_load_f):
@@ -186,7 +180,7 @@ def lock_vctl_v(ring, band, df_hz, vctl_range_v):
 
 def measure_drift(run, blocks, detail, say=print):
     """The drift record (module docstring) of this run's corner, from its blocks record and detail."""
-    cpu_start = _children_cpu_s()
+    cpu_start = common.children_cpu_s()
     ring_detail = detail["ring"]
     band, vctl0, f0 = ring_detail["lock_band"], ring_detail["lock_vctl_v"], ring_detail["lock_f_hz"]
     corners = [(v, t) for v, t in CORNERS if not is_point(v, t, run.vdd, run.temp)]
@@ -222,7 +216,7 @@ def measure_drift(run, blocks, detail, say=print):
             f"cm {front['cm_v']:.4f} V, {thr['thr_v_per_code'] * 1e3:.4f} mV a code (record "
             f"{sl['thr_v_per_code'] * 1e3:.4f}), ring {ring_df[(v, t)] / 1e6:+.1f} MHz, lock vctl {vctl_c:.4f} V, "
             f"pump {i_c * 1e6:.3f} uA (record's point {i_base * 1e6:.3f})")
-    notes["cpu_s"] = _children_cpu_s() - cpu_start
+    notes["cpu_s"] = common.children_cpu_s() - cpu_start
     measure_drift.detail = notes
     return {"box_vdd_v": list(BOX_VDD_V), "box_temp_c": list(BOX_TEMP_C), "points": points}
 

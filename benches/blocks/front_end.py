@@ -55,7 +55,6 @@ import concurrent.futures
 import copy
 import json
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -226,11 +225,6 @@ def budget_figures(t_s, v_diff, levels, fit):
     return {"tail_v": [float(v) for v in tail_v], "fit_peak_v": float(np.max(np.abs(residual)))}
 
 
-def _children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def noise_run(run, c_load_f):
     """Integrated output noise (V rms) of bias + rx_term + ctle at v(sp, sn)."""
     lo, hi = F_NOISE_HZ
@@ -279,7 +273,7 @@ def measure_front_end(run, cm_v=CM_NOMINAL_V, channel="bench"):
     """The front_end record (docs/model-interface.md) of this run's netlist, at its corner, on the
     host channel `channel`: the top level at common.BOOST_DEFAULT_CODE and boosts at every code."""
     channel_subckt(channel)
-    cpu_start_s = _children_cpu_s()
+    cpu_start_s = common.children_cpu_s()
     c_in, parts = slicer_input_capacitance(run, cm_v)
     c_load = N_SLICERS * c_in + run.params["cwire"]
     runs = boost_pulse_runs(run, c_load, channel)
@@ -306,7 +300,7 @@ def measure_front_end(run, cm_v=CM_NOMINAL_V, channel="bench"):
     # what the record rests on, for the log (not part of the interface)
     measure_front_end.detail = {"slicer_cin_low_f": parts["low"], "slicer_cin_high_f": parts["high"],
                                 "c_load_per_side_f": c_load, "symbols": int(levels.size), "seed": SEED,
-                                "channel": channel, "fits": fits, "cpu_s": _children_cpu_s() - cpu_start_s}
+                                "channel": channel, "fits": fits, "cpu_s": common.children_cpu_s() - cpu_start_s}
     return record
 
 

@@ -43,7 +43,6 @@ Under signoff, a bench calls measure_blocks(spice_run.signoff_run(BENCH)).
 import argparse
 import json
 import pathlib
-import resource
 import sys
 import time
 
@@ -64,11 +63,6 @@ import slicer_noise  # noqa: E402
 import spice_run  # noqa: E402
 
 CELLS = common.MEASURE_CELLS
-
-
-def _children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def _to_stderr(text):
@@ -92,10 +86,10 @@ def measure_blocks(run, pll_periods=pll_step.STEP_PERIODS, say=_to_stderr, pll_s
     wall_start = time.time()
 
     def part(name, function, what):
-        before = _children_cpu_s()
+        before = common.children_cpu_s()
         records[name] = function()
         detail[name] = getattr(what, "detail", {})
-        cpu[name] = _children_cpu_s() - before
+        cpu[name] = common.children_cpu_s() - before
         say(f"{name}: {cpu[name]:.0f} CPU seconds")
 
     part("ring", lambda: ring_osc.measure_ring(run), ring_osc.measure_ring)

@@ -131,16 +131,10 @@ def period_spread(run, name, least):
     return float(periods.mean()), float(periods.std(ddof=1)), int(periods.size)
 
 
-def _children_cpu_s():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def measure_ring_jitter(run, band, vctl_v, period_guess_s=250e-12):
     """The ring.jitter record of this run at (band, vctl_v); see the module's comment."""
     cpu = {}
-    before = _children_cpu_s()
+    before = common.children_cpu_s()
     spice_run.simulate(run, "rj_noise", noise_deck(band, vctl_v, run.vdd))
     data = common.read(run, "rj_noise.dat", ["inoise_spectrum"])
     f, density = data["time"], data["inoise_spectrum"]
@@ -150,13 +144,13 @@ def measure_ring_jitter(run, band, vctl_v, period_guess_s=250e-12):
                                    f"value that is not positive; see {run.folder}")
     s_i = float(np.trapezoid(density ** 2, f) / (f[-1] - f[0]))            # A^2/Hz, mean over the band
     flatness = float(density.max() / density.min())
-    cpu["rj_noise"] = _children_cpu_s() - before
+    cpu["rj_noise"] = common.children_cpu_s() - before
     sigma_a = NOISE_SCALE * np.sqrt(s_i / (2 * TS_S))
-    before = _children_cpu_s()
+    before = common.children_cpu_s()
     spice_run.simulate(run, "rj_tran", tran_deck(run, band, vctl_v, sigma_a,
                                                  (PERIODS + SETTLE_PERIODS + 2) * period_guess_s * 1.05, "rj_tran", True))
     period_s, spread_s, count = period_spread(run, "rj_tran", PERIODS)
-    cpu["rj_tran"] = _children_cpu_s() - before
+    cpu["rj_tran"] = common.children_cpu_s() - before
     sigma_t = float(spread_s / NOISE_SCALE)
     record = {"kappa2_s": sigma_t ** 2 / period_s, "sigma_period_s": sigma_t, "period_s": period_s,
               "noise_a2_per_hz": s_i}

@@ -369,37 +369,51 @@ F_CLK_HZ = 4e9
 CM_NOMINAL_V = 0.50
 
 
-def _clock_lines(run):
-    """The slicers' clock: clk_buf (circuits/) fed by a sine behind 50 ohm, starting at its mean, falling."""
+def _clock_lines(run, clocks=("",)):
+    """The slicers' clocks: for each suffix s of clocks a clk_buf (circuits/) fed by the one sine
+    behind 50 ohm, its output clk<s>, starting at its mean, falling (one clock, clk, by default;
+    benches/blocks/slicer_noise.py drives its slicers from clk0, ...)."""
     amplitude = 0.45 * run.vdd
-    return (f"Vcks cks 0 SIN({{vdd/2}} {amplitude:.5f} {F_CLK_HZ:.6g} 0 0 0)\n"
-            f"Rcks cks ckin {blocks_common.R_CLOCK_SOURCE_OHM:g}\n"
-            f"Xcb ckin clk vdd vss clk_buf\n"
-            # the AC-coupled, self-biased buffer sits at mid-supply at the operating point: start
-            # its output low (the slicer in reset); the sine rises from its mean at t = 0, so the
-            # first rising edge (edge 1) comes one buffer delay after t = 0
-            f".ic v(clk)=0")
+    lines = [f"Vcks cks 0 SIN({{vdd/2}} {amplitude:.5f} {F_CLK_HZ:.6g} 0 0 0)"]
+    for s in clocks:
+        lines += [f"Rcks{s} cks ckin{s} {blocks_common.R_CLOCK_SOURCE_OHM:g}", f"Xcb{s} ckin{s} clk{s} vdd vss clk_buf"]
+    # the AC-coupled, self-biased buffer sits at mid-supply at the operating point: start its output
+    # low (the slicer in reset); the sine rises from its mean at t = 0, so the first rising edge
+    # (edge 1) comes one buffer delay after t = 0
+    lines.append(".ic " + " ".join(f"v(clk{s})=0" for s in clocks))
+    return "\n".join(lines)
 
 
-def _unit(k, code, vp, vn):
-    """A slicer with its DAC at code; vp, vn the source values of its inputs."""
+def _unit(k, code, vp, vn, clk="clk", series=None):
+    """A slicer with its DAC at code on clock net clk; vp, vn the source values of its inputs.
+    series: {pin: value} of a voltage source in series with each of the slicer's pins inp, inn,
+    thp and thn (between the 500 ohm source or the DAC and the pin: slicer_noise.py's noise
+    sources); None: the pins wired straight."""
     bits_k = " ".join("vdd" if bit else "vss" for bit in blocks_common.bits_of(code, 8))
-    return (f"Vip{k} sp{k} 0 {vp}\nVin{k} sn{k} 0 {vn}\n"
-            f"Rip{k} sp{k} inp{k} {SOURCE_OHM:g}\nRin{k} sn{k} inn{k} {SOURCE_OHM:g}\n"
-            f"Xdac{k} {bits_k} thp{k} thn{k} nbias vdd vss thr_dac\n"
-            f"Xsl{k} inp{k} inn{k} thp{k} thn{k} clk q{k} qb{k} vdd vss slicer\n"
-            f"Cq{k} q{k} 0 {{1f+cwire}}\nCqb{k} qb{k} 0 {{1f+cwire}}")
+    pin = {name: f"{name}{k}" for name in ("inp", "inn", "thp", "thn")}
+    fed = pin if series is None else {name: f"r{name}{k}" for name in pin}
+    lines = [f"Vip{k} sp{k} 0 {vp}", f"Vin{k} sn{k} 0 {vn}",
+             f"Rip{k} sp{k} {fed['inp']} {SOURCE_OHM:g}", f"Rin{k} sn{k} {fed['inn']} {SOURCE_OHM:g}",
+             f"Xdac{k} {bits_k} {fed['thp']} {fed['thn']} nbias vdd vss thr_dac"]
+    if series is not None:
+        lines += [f"Vs{k}_{name} {fed[name]} {pin[name]} {series[name]}" for name in pin]
+    lines += [f"Xsl{k} inp{k} inn{k} thp{k} thn{k} {clk} q{k} qb{k} vdd vss slicer",
+              f"Cq{k} q{k} 0 {{1f+cwire}}", f"Cqb{k} qb{k} 0 {{1f+cwire}}"]
+    return "\n".join(lines)
 
 
-def _deck(run, units, t_stop_s, name, vectors):
+def _deck(run, units, t_stop_s, name, vectors, clocks=("",), seed=None):
+    """A transient of the units on their clocks, vectors written to name.dat; seed: ngspice's
+    setseed before the run (the trnoise / trrandom sources of slicer_noise.py), None: none."""
+    seeded = "" if seed is None else f"setseed {seed}\n"
     return f"""
 {blocks_common.parts_includes(["bias_source.sp"])}
 {blocks_common.supplies()}
 {blocks_common.bias_lines()}
-{_clock_lines(run)}
+{_clock_lines(run, clocks)}
 {chr(10).join(units)}
 .control
-save {' '.join(vectors)}
+{seeded}save {' '.join(vectors)}
 tran 1p {t_stop_s:.6e} 0 1p
 set wr_singlescale
 set wr_vecnames

@@ -94,7 +94,6 @@ Usage (dev runs): slicer_noise.py --corner tt --out DIR [--cm 0.52] [--thr-offse
 import math
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -129,11 +128,6 @@ FIT_P_LEAST = 1e-3                # ... or when the counts' deviance is less lik
 Z_CHECK = 3.29                    # two-sided 1e-3 binomial sigmas of the half check
 
 assert len(OFFSET_STEPS) == SLICERS and SLICERS % SLICERS_A_BUFFER == 0
-
-
-def _children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def slicer_devices(netlist_text, names=NOISY_DEVICES):
@@ -178,41 +172,17 @@ def _port_map(k, clk, netlist_text):
 
 
 def unit(k, clk, vp, vn, sources=None):
-    """Slicer k with its thr_dac at code 128 on clock net clk; vp, vn its inputs' DC sources (V).
-    sources: {pin: (rms V, ts s)} of the trrandom voltage sources in series with the slicer's
-    pins inp, inn, thp, thn (None: noise-free, the pins wired straight)."""
-    bits_k = " ".join("vdd" if bit else "vss" for bit in common.bits_of(128, 8))
-    lines = [f"Vip{k} sp{k} 0 dc {vp:.7f}", f"Vin{k} sn{k} 0 dc {vn:.7f}",
-             f"Rip{k} sp{k} rinp{k} {slicer.SOURCE_OHM:g}", f"Rin{k} sn{k} rinn{k} {slicer.SOURCE_OHM:g}",
-             f"Xdac{k} {bits_k} rthp{k} rthn{k} nbias vdd vss thr_dac"]
-    for pin in ("inp", "inn", "thp", "thn"):
-        if sources is None:
-            lines.append(f"Vw{k}_{pin} r{pin}{k} {pin}{k} dc 0")
-        else:
-            sigma, ts = sources[pin]
-            lines.append(f"Vnz{k}_{pin} r{pin}{k} {pin}{k} dc 0 trrandom(2 {ts:.3e} 0 {sigma:.6e} 0)")
-    lines += [f"Xsl{k} inp{k} inn{k} thp{k} thn{k} {clk} q{k} qb{k} vdd vss slicer",
-              f"Cq{k} q{k} 0 {{1f+cwire}}", f"Cqb{k} qb{k} 0 {{1f+cwire}}"]
-    return "\n".join(lines)
+    """Slicer k with its thr_dac at code 128 on clock net clk (slicer.py's _unit); vp, vn its inputs'
+    DC sources (V). sources: {pin: (rms V, ts s)} of the trrandom voltage sources in series with the
+    slicer's pins inp, inn, thp, thn (None: noise-free, the same pins through 0 V sources)."""
+    series = {pin: "dc 0" if sources is None else f"dc 0 trrandom(2 {sources[pin][1]:.3e} 0 {sources[pin][0]:.6e} 0)"
+              for pin in ("inp", "inn", "thp", "thn")}
+    return slicer._unit(k, 128, f"dc {vp:.7f}", f"dc {vn:.7f}", clk=clk, series=series)
 
 
-def clock_lines(run, buffers):
-    """The slicers' clocks: a 4 GHz sine behind 50 ohm into each clk_buf (slicer.py's), outputs
-    clk0, clk1, ... low at the start (.ic: the slicers in reset)."""
-    amplitude = 0.45 * run.vdd
-    lines = [f"Vcks cks 0 SIN({{vdd/2}} {amplitude:.5f} {slicer.F_CLK_HZ:.6g} 0 0 0)"]
-    for b in range(buffers):
-        lines += [f"Rcks{b} cks ckin{b} {common.R_CLOCK_SOURCE_OHM:g}", f"Xcb{b} ckin{b} clk{b} vdd vss clk_buf"]
-    lines.append(".ic " + " ".join(f"v(clk{b})=0" for b in range(buffers)))
-    return "\n".join(lines)
-
-
-def _head(run, buffers):
-    return f"""
-{common.parts_includes(["bias_source.sp"])}
-{common.supplies()}
-{common.bias_lines()}
-{clock_lines(run, buffers)}"""
+def clocks(buffers):
+    """The clock suffixes of the deck's clk_buf: clk0, clk1, ... (slicer.py's _clock_lines)."""
+    return tuple(str(b) for b in range(buffers))
 
 
 def bias_deck(run, cm_v, mu_v):
@@ -220,16 +190,8 @@ def bias_deck(run, cm_v, mu_v):
     nodes = ["v(clk0)"] + [f"v(xsl0.{n})" for n in ("tail", "da", "db", "oa", "ob")] + \
         [f"v({n}0)" for n in ("inp", "inn", "thp", "thn")]
     t_stop = 2 / slicer.F_CLK_HZ
-    return nodes, f"""{_head(run, 1)}
-{unit(0, "clk0", cm_v + mu_v / 2, cm_v - mu_v / 2)}
-.control
-save {' '.join(nodes)}
-tran 1p {t_stop:.6e} 0 1p
-set wr_singlescale
-set wr_vecnames
-wrdata sn_bias.dat {' '.join(nodes)}
-.endc
-"""
+    return nodes, slicer._deck(run, [unit(0, "clk0", cm_v + mu_v / 2, cm_v - mu_v / 2)], t_stop, "sn_bias", nodes,
+                               clocks=clocks(1))
 
 
 def bias_point(run, data):
@@ -317,21 +279,9 @@ def sources_of(devices, dens):
 
 def tran_deck(run, cm_v, inputs_v, sources, t_stop_s):
     buffers = SLICERS // SLICERS_A_BUFFER
-    parts = [_head(run, buffers)]
-    vectors = [f"v(clk{b})" for b in range(buffers)]
-    for k, x in enumerate(inputs_v):
-        parts.append(unit(k, f"clk{k // SLICERS_A_BUFFER}", cm_v + x / 2, cm_v - x / 2, sources))
-        vectors += [f"v(q{k})", f"v(qb{k})"]
-    return vectors, "\n".join(parts) + f"""
-.control
-setseed {SEED}
-save {' '.join(vectors)}
-tran 1p {t_stop_s:.6e} 0 1p
-set wr_singlescale
-set wr_vecnames
-wrdata sn_tran.dat {' '.join(vectors)}
-.endc
-"""
+    units = [unit(k, f"clk{k // SLICERS_A_BUFFER}", cm_v + x / 2, cm_v - x / 2, sources) for k, x in enumerate(inputs_v)]
+    vectors = [f"v(clk{b})" for b in range(buffers)] + [f"v({q}{k})" for k in range(len(inputs_v)) for q in ("q", "qb")]
+    return vectors, slicer._deck(run, units, t_stop_s, "sn_tran", vectors, clocks=clocks(buffers), seed=SEED)
 
 
 def count_ones(run, data, count):
@@ -409,31 +359,31 @@ def measure_slicer_noise(run, cm_v, thr_offset_v):
     cpu = {}
     devices = slicer_devices(pathlib.Path(run.netlist).read_text())
 
-    before = _children_cpu_s()
+    before = common.children_cpu_s()
     mu0 = slicer.slicer_thresholds(run, cm_v, codes=(128,), centres_v={128: thr_offset_v}, span_v=THR_SPAN_V,
                                    steps=THR_STEPS, name="sn_thr")[128]
     resolution = 2 * THR_SPAN_V / 2 ** THR_STEPS
-    cpu["sn_thr"] = _children_cpu_s() - before
+    cpu["sn_thr"] = common.children_cpu_s() - before
 
-    before = _children_cpu_s()
+    before = common.children_cpu_s()
     nodes, deck = bias_deck(run, cm_v, mu0)
     spice_run.simulate(run, "sn_bias", deck)
     volts, t_bias = bias_point(run, common.read(run, "sn_bias.dat", nodes))
-    cpu["sn_bias"] = _children_cpu_s() - before
+    cpu["sn_bias"] = common.children_cpu_s() - before
 
-    before = _children_cpu_s()
+    before = common.children_cpu_s()
     spice_run.simulate(run, "sn_dev", device_deck(devices, volts))
     dens, (dac_vrms, dac_v2_per_hz) = densities(run, devices)
     sources = sources_of(devices, dens)
-    cpu["sn_dev"] = _children_cpu_s() - before
+    cpu["sn_dev"] = common.children_cpu_s() - before
 
-    before = _children_cpu_s()
+    before = common.children_cpu_s()
     inputs = [mu0 + step * OFFSET_STEP_V for step in OFFSET_STEPS]
     t_stop = (SETTLE_DECISIONS + DECISIONS + 0.5) / slicer.F_CLK_HZ + slicer.THR_READ_AFTER_S
     vectors, deck = tran_deck(run, cm_v, inputs, sources, t_stop)
     spice_run.simulate(run, "sn_tran", deck)
     ones, n = count_ones(run, common.read(run, "sn_tran.dat", vectors), len(inputs))
-    cpu["sn_tran"] = _children_cpu_s() - before
+    cpu["sn_tran"] = common.children_cpu_s() - before
 
     mu, sigma, se, p_fit = probit_fit(inputs, ones, n)
     at_zero = np.array([step == 0.0 for step in OFFSET_STEPS])
@@ -481,9 +431,9 @@ def main():
     TS_S = TS_S if args.ts is None else args.ts
     run = spice_run.dev_run(args.corner, pathlib.Path(args.out), CELLS)
     cm = slicer.CM_NOMINAL_V if args.cm is None else args.cm
-    before = _children_cpu_s()
+    before = common.children_cpu_s()
     base = slicer.measure_slicer(run, cm) if args.thr_offset is None else {"thr_offset_v": args.thr_offset}
-    base_cpu = _children_cpu_s() - before
+    base_cpu = common.children_cpu_s() - before
     record = measure_slicer_noise(run, cm, base["thr_offset_v"])
     print(json.dumps({"cm_v": cm, "slicer": base, "slicer_cpu_s": base_cpu, "record": record,
                       "detail": measure_slicer_noise.detail}, indent=1))
