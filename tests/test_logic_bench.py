@@ -174,3 +174,14 @@ def test_cases_at_once_refuses_a_bad_count(tmp_path):
     env = dict(os.environ, LOGIC_JOBS="many")
     p = _run(["--plant", "stub", "--skip-static", "--only", "registers", "--out", str(tmp_path / "env")], env=env)
     assert p.returncode != 0 and "LOGIC_JOBS" not in p.stdout and "failures =" not in p.stdout
+
+
+def test_a_second_run_into_the_same_folder(tmp_path):
+    """Guards run_case's removal of a case's old folder (shutil.rmtree; an import once dropped as
+    unused, docs/failures/run_logic-dropped-import.md): a second run into the folder of the first
+    runs and prints the same figures."""
+    args = ["--plant", "stub", "--skip-static", "--only", "registers,reset_outputs", "--jobs", "2", "--out", str(tmp_path)]
+    first, second = _run(args), _run(args)
+    assert first.returncode == 0 and second.returncode == 0, second.stderr[-2000:]
+    strip = lambda p: [line for line in p.stdout.splitlines() if not line.startswith("cpu_s_")]  # noqa: E731
+    assert strip(first) == strip(second) and _figures(second.stdout).get("failures") == "0"

@@ -6,7 +6,8 @@
   the run before) would end in a NameError; a fresh folder, as every CI run and make test uses,
   never reaches the line, so nothing failed.
 - Cause: the import was judged by the function that moved, not by a search of the file for the
-  name; no test runs the bench twice into one folder.
-- Fix: the import is back (commit 468356f). The logic bench ran whole afterwards with its cases
+  name; no test ran the bench twice into one folder.
+- Fix: the import is back (commit 468356f), and tests/test_logic_bench.py runs the bench twice into one
+  folder (it fails with the import removed, passes with it). The logic bench ran whole afterwards with its cases
   several at a time (signoff sim run build/dev/pj_logic of 2026-12-22, 32 cases, 0 failures), and
   the clean-clone CI run of 8aadf48 passed with it.
