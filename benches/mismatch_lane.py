@@ -53,13 +53,19 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      -7.6 mV for mm15 / mm24 / mm01 at ss; docs/failures/mismatch-lane-double-counted-offset.md).
      Which side holds it now: the slicers hold v_cal, the pulse only what data mode adds to it.
         plant slicer offsets   o_k = v_cal + s_k                                            [O]
-        plant pulse DC term    dc_v - v_cal                                                 [C]
+        plant pulse DC term    dc_v_b - v_cal   at every boost code b                       [C]
+     (dc_v_b: the die's pulse fit at boost code b, front_end.dc_v at the record's own code and
+     front_end.boosts[].dc_v at the others; the training's boost search plays every code's table,
+     so each is corrected: a correction of code 2's alone left codes 0, 1 and 3 with the offset
+     twice, -9.9 / -9.8 / -9.7 mV of dc_v_b beside v_cal -10.1 mV for mm07 at ff in the clean-clone
+     CI run of 093711e from 2026-12-22T20:44Z)
      The reason is the plant's calibration mode (model/plant.py: with cal_en the slicers see
      v = 0, the front end's output nulled): in the model the trim's condition, the CTLE's cal-mode
      offset at the slicers, can stand nowhere but in the slicers' offsets, so that the model's trim
      finds Z_k again (zero_code_disagreements counts the slicers where it does not: the
      training's codes are the model die's). In data mode the model's slicers then see
-     (dc_v - v_cal) + v_cal + s_k = dc_v + s_k, the die's CTLE offset once, as on the transistors.
+     (dc_v_b - v_cal) + v_cal + s_k = dc_v_b + s_k, the die's CTLE offset once at each code, as on the
+     transistors.
      The training reads the die's blocks with [C] (training_blocks: blocks_training.json, every
      other record the die's own); bench lane's own comparison of model and transistors reads the
      die's blocks as measured (blocks.json), against the thresholds of step 4.

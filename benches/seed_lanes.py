@@ -68,8 +68,21 @@ def own_offsets_v(trim_offsets_v, cal_offset_v):
 
 def training_blocks(blocks, cal_offset_v):
     """[C]: the die's blocks for its training, the pulse's DC term less the CTLE's cal-mode offset
-    (which the plant's slicers hold, [O]); every other record as measured."""
-    front = dict(blocks["front_end"], dc_v=float(blocks["front_end"]["dc_v"]) - float(cal_offset_v))
+    (which the plant's slicers hold, [O]) at every boost code the record holds: the top level's
+    (front_end.dc_v, at the record's own code) and each front_end.boosts entry's, which the plant's
+    boost tables and the training's boost search read (model/pulse.py boost_record); every other
+    record as measured. Correcting the top level alone left codes 0, 1 and 3 with the CTLE's offset
+    twice (dc_v_k + v_cal + s_k at the model's slicers; failure note "Mismatched lanes: the CTLE's
+    offset twice at the other boost codes"). A record with a drift record is refused: its nodes'
+    DC terms are at other supplies and temperatures, where the trim's v_cal is not measured."""
+    if not np.isfinite(cal_offset_v):
+        raise ValueError(f"training_blocks needs a finite cal-mode offset, not {cal_offset_v!r}")
+    if blocks.get("drift") is not None:
+        raise ValueError("training_blocks: the die's record holds a drift record, whose DC terms [C] cannot correct")
+    fe = blocks["front_end"]
+    front = dict(fe, dc_v=float(fe["dc_v"]) - float(cal_offset_v))
+    if "boosts" in fe:
+        front["boosts"] = [dict(record, dc_v=float(record["dc_v"]) - float(cal_offset_v)) for record in fe["boosts"]]
     return dict(blocks, front_end=front)
 
 

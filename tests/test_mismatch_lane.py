@@ -145,3 +145,52 @@ def test_trim_cal_offset_is_the_median_of_the_trim_decks():
     assert seed_lanes.trim_cal_offset_v(record, "mm99") == pytest.approx(-16.2e-3)
     with pytest.raises(sr.BenchError):
         seed_lanes.trim_cal_offset_v({"seeds": {"mm99": {"steps": []}}}, "mm99")
+
+
+@pytest.mark.parametrize("channel", ["bench", "ch2db", "ch10db"])
+def test_the_die_model_counts_the_ctle_offset_once_at_every_boost_code(channel):
+    """[C] at every boost code: the die's record holds a pulse at each of the CTLE's four boost codes
+    (front_end.dc_v at its own code 2, front_end.boosts[].dc_v at 0, 1 and 3), and the training's
+    boost search plays each code's table in the plant. With the plant's slicers at [O] = v_cal + s_k,
+    the model's slicers must see dc_v_b + s_k at every code b, the CTLE's offset once: each code's
+    pulse (model/pulse.py boost_record) and the plant's table of that code (model/plant.py, Boost) sit
+    v_cal below the die's as measured. The correction of the top level alone (before this test) left
+    codes 0, 1 and 3 at dc_v_b + v_cal + s_k: this test failed on it at those codes."""
+    import json
+    import numpy as np
+    from model.pulse import Pulse, boost_codes, periodic_waveform
+    from model.plant import Plant
+    from model.cdr import PRBS_PERIOD, TABLE_POINTS_PER_UI, tx_pam4
+    measured = json.loads((ROOT / "tests" / "cases" / f"blocks_tt_boosts_{channel}.json").read_text())
+    assert boost_codes(measured) == [0, 1, 2, 3]
+    v_cal = -10.06e-3                          # mm07 at ff: the trim decks' cal-mode offset (CI run of 093711e)
+    s_true = [46.78e-3, 9.08e-3, 37.35e-3, -28.62e-3, 20.86e-3, -47.46e-3, 23.22e-3, -14.48e-3]
+    slicer = measured["slicer"]
+    step, thr0 = slicer["thr_v_per_code"], slicer["thr_offset_v"]
+    zero = [max(c for c in range(256) if v_cal + s > thr0 + (c - 128) * step) for s in s_true]
+    trim_offsets = seed_lanes.plant_offsets_v(zero, thr0, step)
+    trained = seed_lanes.training_blocks(measured, v_cal)
+    plant = Plant(trained, slicer_offsets_v=trim_offsets)
+    levels = tx_pam4.symbols("lane_default", PRBS_PERIOD)
+    for code in range(4):
+        die, model = Pulse(measured, boost_code=code), Pulse(trained, boost_code=code)
+        np.testing.assert_array_equal(model.pulse_v, die.pulse_v)
+        for k in range(8):
+            # data mode at this code: the model's DC term plus its slicer's offset is the die's, once
+            assert abs(model.dc_v + trim_offsets[k] - (die.dc_v + s_true[k])) <= step / 2 + 1e-12, (code, k)
+        # the plant's table at this code is the die's waveform less v_cal, at every point
+        die_table = periodic_waveform(die, levels, TABLE_POINTS_PER_UI)
+        np.testing.assert_allclose(plant._boost_base[code] - die_table, -v_cal, atol=1e-12)
+    # the record's other keys are the die's own; the measured record is not changed
+    assert trained["slicer"] == measured["slicer"] and trained["ring"] == measured["ring"]
+    assert [b["dc_v"] for b in measured["front_end"]["boosts"]] != [b["dc_v"] for b in trained["front_end"]["boosts"]]
+
+
+def test_training_blocks_refuses_a_drift_record_and_a_bad_offset():
+    """[C] corrects the DC terms the trim's v_cal is measured for: a drift record's nodes (other
+    supplies and temperatures) it cannot, and a non-finite v_cal fails rather than spreading NaN."""
+    record = {"front_end": {"dc_v": 0.0, "pulse_v": [0.1]}, "slicer": {}}
+    with pytest.raises(ValueError):
+        seed_lanes.training_blocks(dict(record, drift={"points": []}), -1e-3)
+    with pytest.raises(ValueError):
+        seed_lanes.training_blocks(record, float("nan"))
