@@ -44,19 +44,25 @@ def channel_blocks(run, blocks, channel):
 
 
 def best_phase_offsets_ps(blocks, boost_code, sampling_phase_s):
-    """The model's sampling instant against its eye's best phase (ps, later > 0), two ways: against
-    the middle of the peak-distortion inner eye's open span in time (the eye's timing centre, where
-    the margin scan's phase item finds as many steps each way: the point the training's bias search
-    seeks) and against the instant where that inner eye is highest (pda_scan over a UI either side of
-    the pulse's peak). The plant's data instant is the model's lock point [L] of model/pulse.py plus
-    the plant's sampling_phase_s. Returns (offset_from_centre_ps, offset_from_tallest_ps, the inner
-    height at the instant and at the tallest, mV)."""
+    """The model's sampling instant against its eye's best phase at the trained boost code (ps,
+    later > 0), two ways: against the middle of the peak-distortion inner eye's open span in time
+    (the eye's timing centre, where the margin scan's phase item finds as many steps each way: the
+    point the training's bias search seeks) and against the instant where that inner eye is highest
+    (pda_scan over a UI either side of the pulse's peak), both of the pulse at boost_code. The
+    plant's data instant is its own lock point plus its state's sampling_phase_s, and the plant
+    takes that lock point [L] of model/pulse.py from the record's top-level pulse whatever the code
+    it plays (model/plant.py, Boost: Plant.t_lock_s): so the instant is lock_time_s of the top-level
+    pulse plus sampling_phase_s, never the trained code's own lock point plus it (which moved the
+    instant by that code's lock point less the top level's: +4.7 ps on ch2db at code 0, -3.6 ps on
+    ch10db at code 3, +1.7 to +4.1 ps at code 1, on the tt records tests/cases/blocks_tt_boosts_*).
+    Returns (offset_from_centre_ps, offset_from_tallest_ps, the inner height at the instant and at
+    the tallest, mV)."""
     from model import pulse as model_pulse  # noqa: PLC0415
     pulse = model_pulse.Pulse(blocks, boost_code=boost_code)
     t_s, height_v = model_pulse.pda_scan(pulse, span_ui=0.5)
     inner_v = height_v.min(axis=0)
     t_tallest_s = t_s[int(np.argmax(inner_v))]
-    t_sample_s = model_pulse.lock_time_s(pulse) + sampling_phase_s
+    t_sample_s = model_pulse.lock_time_s(model_pulse.Pulse(blocks)) + sampling_phase_s   # the plant's t_lock_s
     span = model_pulse.open_span(t_s, inner_v, t_tallest_s)
     if span is None:
         raise spice_run.BenchError("the model's inner eye at the trained boost code is shut at every phase")
@@ -70,3 +76,4 @@ def family_figures(figures):
     margins = {channel: figures[f"{channel}_sampling_margin_mv"] for channel in FAMILY_CHANNELS}
     worst = min(margins, key=margins.get)
     return {"family_sampling_margin_min_mv": margins[worst]}, worst
+
