@@ -77,3 +77,46 @@ def family_figures(figures):
     worst = min(margins, key=margins.get)
     return {"family_sampling_margin_min_mv": margins[worst]}, worst
 
+
+# ----------------------------------------------------------------------------- the side lanes' aggregates
+# Bench lane prints every side lane's figures under its tag (a die's <seed>_, a host channel's
+# <channel>_), which no locked row can hold for the family as a whole: so it prints, for each group
+# that runs at the corner, the worst over the group's lanes. A group that runs no lane at the corner
+# prints none (the rows that hold them name their corners: the dies run at ff, the channel lanes at
+# tt and ff, MISMATCH_LANES and CHANNEL_LANES). A lane that ran and lacks a figure, or whose figure
+# is not a finite number, fails the bench (BenchError): an aggregate is never formed from fewer lanes
+# than ran. A lane whose training or run failed never reaches here: its job's error fails the bench
+# (benches/jobs.py finish raises BenchError for it once every job has ended), as for any side run.
+SIDE_LANE_AGGREGATES = (("symbol_errors", "symbol_errors_max", max),
+                        ("sampling_margin_mv", "sampling_margin_min_mv", min),
+                        ("symbols_checked", "symbols_checked_min", min))
+SIDE_LANE_GROUPS = ("dies", "channel_lanes")
+
+
+def side_lane_figures(figures, group, tags):
+    """The aggregates of one group of side lanes (group "dies": the mismatched dies, tags their seed
+    tags; "channel_lanes": the host channels' lanes, tags their channel names), from the bench's
+    figures <tag>_<figure>: <group>_symbol_errors_max, <group>_sampling_margin_min_mv,
+    <group>_symbols_checked_min and <group>_lanes (how many lanes the group ran); {} for no tags.
+    Returns (aggregates, {aggregate: the tag that sets it}); BenchError for a missing or a
+    non-finite figure."""
+    if group not in SIDE_LANE_GROUPS:
+        raise ValueError(f"unknown side lane group {group!r} (not one of {SIDE_LANE_GROUPS})")
+    tags = list(tags)
+    if len(set(tags)) != len(tags):
+        raise ValueError(f"the {group} name a lane twice: {tags}")
+    if not tags:
+        return {}, {}
+    aggregates, setters = {f"{group}_lanes": len(tags)}, {}
+    for figure, name, worst in SIDE_LANE_AGGREGATES:
+        values = {}
+        for tag in tags:
+            value = figures.get(f"{tag}_{figure}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise spice_run.BenchError(f"side lane {tag} ({group}) printed no finite {tag}_{figure} ({value!r}): "
+                                           f"{group}_{name} cannot be formed")
+            values[tag] = value
+        setter = worst(values, key=values.get)
+        aggregates[f"{group}_{name}"] = values[setter]
+        setters[f"{group}_{name}"] = setter
+    return aggregates, setters

@@ -108,6 +108,11 @@ tallest point, issue 15), model_sampling_offset_ps (the model's own sampling ins
 training on the model ends, against the same pulse peak as sampling_offset_ps) and
 sampling_offset_model_error_ps (the model's less the lane's). Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
 ...), the noisy lane under noisy_, a host channel's lane (CHANNEL_LANES) under its name.
+The side lanes' aggregates (host_channels.py side_lane_figures), for each group that runs a lane at
+the corner, with a comment line naming the lane that sets each: dies_symbol_errors_max,
+dies_sampling_margin_min_mv, dies_symbols_checked_min, dies_lanes (the mismatched dies, at ff) and
+channel_lanes_symbol_errors_max, channel_lanes_sampling_margin_min_mv, channel_lanes_symbols_checked_min,
+channel_lanes_lanes (the host channels' lanes, at tt and ff).
 """
 
 import argparse
@@ -128,6 +133,7 @@ from common import BOOST_DEFAULT_CODE  # noqa: E402
 import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)
 import seed_lanes  # noqa: E402   (the lanes on mismatched dies, each a process of benches/mismatch_lane.py)
 from host_channels import CHANNEL_LANES, FAMILY_CHANNELS, FAMILY_HOLD_WORDS, best_phase_offsets_ps, channel_blocks, family_figures  # noqa: E402
+from host_channels import side_lane_figures  # noqa: E402   (the side lanes' aggregates)
 from lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_steps  # noqa: E402
 from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, train_all, train_handover  # noqa: E402
 
@@ -241,6 +247,13 @@ def main():
     finally:
         seed_lanes.stop(started)
     if args.bench == "lane":
+        # the side lanes' aggregates, each group's worst over its lanes at this corner (host_channels.py
+        # side_lane_figures: the dies' and the host channels' lanes; a lane that lacks a figure fails the bench)
+        for group, tags in (("dies", [tag for tag, _, _ in started]), ("channel_lanes", CHANNEL_LANES.get(run.corner, ()))):
+            found, setters = side_lane_figures(figures, group, tags)
+            figures.update(found)
+            for name, tag in setters.items():
+                print(f"# {name}: {found[name]:.6g}, lane {tag}")
         lanes = ([""] + [f"{tag}_" for tag, _, _ in started] + (["noisy_"] if run.corner == NOISY_CORNER else [])
                  + [f"{channel}_" for channel in CHANNEL_LANES.get(run.corner, ())])
         for note in ctle_sat_notes(figures, lanes):

@@ -49,3 +49,69 @@ def test_best_phase_offsets_take_the_plants_own_lock_point(channel, code):
     bias_ps = (lock_time_s(pulse) - t_lock_plant_s) * 1e12
     assert (abs(bias_ps) > 1.5) == (code != 2)
 
+
+def _lane_figures(tag, errors, margin_mv, checked=130):
+    return {f"{tag}_symbol_errors": errors, f"{tag}_sampling_margin_mv": margin_mv, f"{tag}_symbols_checked": checked,
+            f"{tag}_eye_height_min_mv": 90.0}
+
+
+def test_side_lane_aggregates_are_each_groups_worst():
+    """The rows on the side lanes hold one figure a group: the most symbol errors, the least sampling
+    margin and the fewest symbols checked over the group's lanes, and how many lanes it ran; each with
+    the lane that sets it. The dies' and the channel lanes' figures never mix."""
+    figures = {"symbol_errors": 0, "sampling_margin_mv": 50.1}
+    for tag, errors, margin, checked in (("mm07", 0, 48.58, 130), ("mm01", 2, 45.85, 129), ("mm10", 0, 44.96, 130)):
+        figures.update(_lane_figures(tag, errors, margin, checked))
+    figures.update(_lane_figures("ch2db", 0, 54.86))
+    dies, setters = host_channels.side_lane_figures(figures, "dies", ["mm07", "mm01", "mm10"])
+    assert dies == {"dies_lanes": 3, "dies_symbol_errors_max": 2, "dies_sampling_margin_min_mv": 44.96,
+                    "dies_symbols_checked_min": 129}
+    assert setters == {"dies_symbol_errors_max": "mm01", "dies_sampling_margin_min_mv": "mm10",
+                       "dies_symbols_checked_min": "mm01"}
+    lanes, setters = host_channels.side_lane_figures(figures, "channel_lanes", ("ch2db",))
+    assert lanes == {"channel_lanes_lanes": 1, "channel_lanes_symbol_errors_max": 0,
+                     "channel_lanes_sampling_margin_min_mv": 54.86, "channel_lanes_symbols_checked_min": 130}
+    assert set(setters.values()) == {"ch2db"}
+    # a corner where the group runs no lane prints none (its rows name the corners where it runs)
+    assert host_channels.side_lane_figures(figures, "dies", []) == ({}, {})
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("-inf"), True, "0"])
+def test_a_side_lane_without_its_figure_fails_the_aggregate(bad):
+    """An aggregate is never formed from fewer lanes than ran, nor from a figure that is not a finite
+    number: the bench fails (BenchError) rather than print a worst that leaves a lane out."""
+    figures = {**_lane_figures("mm07", 0, 48.6), **_lane_figures("mm01", 0, 45.8)}
+    if bad is None:
+        del figures["mm01_sampling_margin_mv"]
+    else:
+        figures["mm01_sampling_margin_mv"] = bad
+    with pytest.raises(sr.BenchError, match="mm01_sampling_margin_mv"):
+        host_channels.side_lane_figures(figures, "dies", ["mm07", "mm01"])
+    with pytest.raises(ValueError):
+        host_channels.side_lane_figures(figures, "noisy", ["mm07"])
+    with pytest.raises(ValueError):
+        host_channels.side_lane_figures(figures, "dies", ["mm07", "mm07"])
+
+
+def test_a_failed_side_training_fails_the_bench_not_a_number(tmp_path):
+    """A side lane whose training fails writes an error, not figures (benches/lane_training.py
+    train_handover raises BenchError, the job's out file holds it: benches/jobs.py write_error), and
+    collecting the side jobs then fails the bench once every job has ended (jobs.finish raises
+    BenchError naming the job), so no aggregate and no other figure is printed: never a -1000 mV that
+    a row might read. Two jobs here: one writes figures, one fails as a failed training does."""
+    import jobs
+    script = tmp_path / "side.py"
+    script.write_text(
+        "import json, pathlib, sys\n"
+        "job = json.loads(pathlib.Path(sys.argv[2]).read_text())\n"
+        "if job['fail']:\n"
+        "    pathlib.Path(job['out']).write_text(json.dumps({'error': 'BenchError: the logic\\'s training failed'}))\n"
+        "    sys.exit(1)\n"
+        "pathlib.Path(job['out']).write_text(json.dumps({'figures': {'symbol_errors': 0, 'sampling_margin_mv': 40.0}}))\n")
+    run = sr.Run("tt", tmp_path / "run", "h", "n", 0.7, 25.0, {})
+    started = []
+    for name, fail in (("channel_ch10db", True), ("channel_ch2db", False)):
+        process, out = jobs.start(run, name, script, "--job", {"fail": fail}, "channel.json")
+        started.append((name, process, out))
+    with pytest.raises(sr.BenchError, match="channel_ch10db: BenchError: the logic's training failed"):
+        jobs.finish(started, "host channel jobs")
