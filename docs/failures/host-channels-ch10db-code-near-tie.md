@@ -31,6 +31,11 @@ model itself sees little between the two codes: the plant's least margin over 20
 is 48.96 mV at code 3 and 46.75 mV at code 2 (boost fixed, no bias search) with the seeded offsets,
 49.22 mV at code 2 (searched, bias +8) and 48.13 mV at code 2 (fixed) without; the peak-distortion
 inner eye at the plant's lock point is 84.5 mV at code 3 and 77.4 mV at code 2.
+ Bench lane's own run at tt with every wire
+doubled (its blocks measured with those wires; signoff sim run build/dev/d_lane_tt of 2026-12-23)
+shows the same tie from the other side: its handover training on ch10db, no offsets, scored 0 / 9 /
+23 / 24 and chose code 3, and that transistor lane carried 130 symbols with 0 errors at a sampling
+margin of 45.06 mV, against 42.72 mV at code 2 with the corner's own wires in the same run.
 
 **Not removed here.** Training bench model's host channels without offsets would judge the
 family's margin row on a die without mismatch (a weaker row), and training bench lane's handover
