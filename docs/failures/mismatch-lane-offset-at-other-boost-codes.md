@@ -39,5 +39,16 @@ records; the old blocks_training.json reproduces that run's scores and codes exa
 
 Every die still trains to code 2, whose pulse [C] already corrected, so the codes 0, 1 and 3 of
 these dies were not chosen through the offset; the scores of codes 1 and 3 moved by at most one step
-and the trainings' paths (bias, phase code, lock time) moved with the scan's noise. The dies'
-transistor lanes at ff were not run again with the new codes in this work.
+and the trainings' paths (bias, phase code, lock time) moved with the scan's noise.
+
+The die mm07 run again whole at ff with the fix (its seed job, benches/mismatch_lane.py
+--seed-job, outside signoff on circuits/ at commit 3b131b5: design run build/dev/d_die_mm07_ff of
+2026-12-23, alone on two cores beside other work; its trim, zero codes and pulse fit equal that CI
+run's): the training as in the table (bias +8, phase code 247, 32,877 word clocks), then the
+transistor lane: 0 symbol errors in 130, sampling margin 42.56 mV (48.58 in that CI run), least
+eye 91.2 mV (101.5), least width 0.560 UI (0.552), sampling_offset_ps -2.55 ps (-17.10), the model
+at the lane's instants 43.73 mV (2.7 % off; 3.7 % before), start_codes_from_logic 1,
+zero_code_disagreements 0, ctle_sat_margin_min_mv +34.21 mV, seed_cpu_s 920.7. The margin's fall
+is the bias search's end, +8 where it was 0: the lane samples 14.5 ps later of the cursor, as the
+model's own instant does (model_sampling_offset_ps -2.28 ps); the codes' scores and the chosen code
+are those of the old training. mm01 and mm10 were not run again in this work.
