@@ -68,6 +68,22 @@ benches/lane_training.py; the host channel family (FAMILY_CHANNELS, CHANNEL_LANE
 benches/host_channels.py; the mismatched dies' choice and processes in benches/seed_lanes.py, each
 die's steps in benches/mismatch_lane.py.
 
+The eye monitor (circuits/rx_lane.sp: a ninth slicer on phase A's data clock with its own thr_dac and
+demux12; benches/monitor_lane.py): every lane's deck ties its code to the one chosen from the
+training's threshold registers before the run (monitor_code_for: the +1/3 level's nominal code plus
+a sixteenth of the level spacing) and reads its dm0 dm1; each lane prints, beside its other figures
+(a die's, the noisy lane's and a host channel's under their prefixes), monitor_code,
+monitor_threshold_mv, monitor_symbols (the compared phase-A symbols), monitor_disagreements (the
+monitor's decisions against A-middle's), monitor_predicted_disagreements (those that the lane's own
+sampled levels give against the two thresholds), monitor_symbol_mismatches (symbols outside every
+guard band where the two differ, a decision not caught counted among them; 0 wanted),
+monitor_missing, monitor_guard_symbols (levels within the thresholds' own uncertainty, counted
+apart) and monitor_guard_mismatches (those of them where the two differ), monitor_guard_base_mv,
+monitor_level_distance_min_mv (the least distance of a sampled level from the monitor's threshold),
+monitor_code_on_deck (1: the deck drives the chosen code, read back), energy_monitor_pj_per_bit (its
+supply group) and energy_monitor_share_pct (its share of energy_pj_per_bit, which holds the whole
+lane, the monitor included).
+
 Prints (name = number), bench model: lock_word_clocks, drift_errors, drift_margin_min_mv,
 drift_margin_trained_mv, jtran_bandwidth_mhz,
 jtran_peaking_db, jtran_peak_mhz, ber1e12_voltage_margin_mv, ber1e12_timing_margin_ui,

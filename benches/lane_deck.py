@@ -33,6 +33,7 @@ import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturatio
 import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)
 import pll_step  # noqa: E402
 import lane_noise  # noqa: E402
+import monitor_lane  # noqa: E402   (the eye monitor's code and its prediction from the sampled levels)
 import refclk  # noqa: E402
 import tx_pam4  # noqa: E402
 
@@ -119,11 +120,20 @@ def rail(bit):
     return "vdd" if bit else "0"
 
 
+# The eye monitor (circuits/rx_lane.sp: Xmdac, Xmsl, Xmdmx): its code's reset value (the logic's
+# mon_code after reset) and its demux12's outputs, phase A's u = 1 and u = 3 decisions, each loaded
+# like a din (C_DIN_F + cwire: a DFF D pin of the logic).
+MONITOR_RESET_CODE = 128
+MONITOR_OUTPUTS = ("dm0", "dm1")
+
+
 # The data run's energy by block: each block's vdd pin on a supply net of its group, each group's
 # net fed from the bench's supply through a 0 V ammeter (metered_lane). Every X line of the lane
 # belongs to one group (by its instance name: exact, or a prefix ending in '*').
+# The eye monitor's three blocks (its DAC, slicer and demux12) have a group of their own, "monitor".
 METER_GROUPS = [("front_end", ("Xbias", "Xterm", "Xctle")), ("dacs", ("Xdac*",)), ("slicers", ("Xsl*",)),
-                ("demux", ("Xdm*",)), ("clocking", ("Xring", "Xcb*", "Xdiv*", "Xqmux", "Xcpdac", "Xxorcp", "Xlf"))]
+                ("demux", ("Xdm*",)), ("clocking", ("Xring", "Xcb*", "Xdiv*", "Xqmux", "Xcpdac", "Xxorcp", "Xlf")),
+                ("monitor", ("Xmdac", "Xmsl", "Xmdmx"))]
 
 
 def meter_group(instance):
@@ -164,15 +174,17 @@ def metered_lane(src, dst):
     pathlib.Path(dst).write_text("\n".join(out))
 
 
-def lane_instance(band, phase, thr_codes, metered=False, boost=BOOST_DEFAULT_CODE):
+def lane_instance(band, phase, thr_codes, metered=False, boost=BOOST_DEFAULT_CODE, monitor_code=MONITOR_RESET_CODE):
     """The X line of the lane with its control pins tied to the rails (metered: rx_lane_metered
     with its supply groups' nets vdd_<group> after the lane's own pins); boost: the CTLE's boost
-    code on bst0 bst1 (the training's, issue 15)."""
+    code on bst0 bst1 (the training's, issue 15); monitor_code: the eye monitor's threshold code on
+    tm_0 .. tm_7 (benches/monitor_lane.py monitor_code_for), its outputs on the nets dm0 dm1."""
     pins = ["vdd", "0", "padp", "padn", "ref", "ibias"] + [rail(b) for b in bits_of(band, 5)] + [rail(b) for b in bits_of(phase, 8)]
     for code in thr_codes:
         pins += [rail(b) for b in bits_of(code, 8)]
     pins += ["0", "0"] + [rail(b) for b in bits_of(boost, BOOST_BITS)]   # cal hold, then the boost code
-    pins += [f"din{k}" for k in range(16)] + ["clk_2g"]
+    pins += [rail(b) for b in bits_of(int(monitor_code), 8)]              # the eye monitor's code
+    pins += [f"din{k}" for k in range(16)] + list(MONITOR_OUTPUTS) + ["clk_2g"]
     if metered:
         pins += [f"vdd_{group}" for group, _ in METER_GROUPS]
     lines, line = [], "Xlane"
@@ -189,7 +201,7 @@ def lane_instance(band, phase, thr_codes, metered=False, boost=BOOST_DEFAULT_COD
 # p0 (LSB) .. p7, threshold code of slicer k tk_0 (LSB) .. tk_7
 CODE_PORTS = {"band_code": [f"b{i}" for i in range(5)], "phase_code": [f"p{i}" for i in range(8)],
               **{f"thr_code_{k}": [f"t{k}_{i}" for i in range(8)] for k in range(8)},
-              "boost_code": [f"bst{i}" for i in range(BOOST_BITS)]}
+              "boost_code": [f"bst{i}" for i in range(BOOST_BITS)], "monitor_code": [f"tm_{i}" for i in range(8)]}
 RAIL_BITS = {"vdd": 1, "0": 0}     # the nets a code pin is tied to in the lane's deck (lane_instance)
 
 
@@ -247,7 +259,7 @@ def codes_on_deck(deck_path, instance="Xlane"):
                     starts[node.lower()] = float(volts)
     return {"band_code": found["band_code"], "phase_code": found["phase_code"],
             "thr_code": [found[f"thr_code_{k}"] for k in range(8)], "boost_code": found["boost_code"],
-            "vctl_v": [starts.get(node) for node in VCTL_NODES]}
+            "monitor_code": found["monitor_code"], "vctl_v": [starts.get(node) for node in VCTL_NODES]}
 
 
 # the loop filter's nodes that the lane's start sets (.ic): vctl (the held run's state) and C1's vc1
@@ -406,6 +418,8 @@ class Lane:
         self.offsets_v = list(offsets_v) if offsets_v is not None else [0.0] * 8
         if len(self.offsets_v) != 8:
             raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(self.offsets_v)}")
+        # the eye monitor's threshold code on the deck (lane_steps sets the one chosen before the run)
+        self.monitor_code = MONITOR_RESET_CODE
 
     def say(self, text):
         self.log.write(text + "\n")
@@ -556,18 +570,20 @@ echo rx_cm_v = $&v(padp)
         tx_pam4.write_subckt(tx_path, SEED, n_max, t_first_s=t_first_s, ui_s=UI_S, v_cm_v=0.0)
         probes = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.c0)", "v(xlane.c180)", "v(xlane.q2)", "v(xlane.q2b)",
                   "v(clk_2g)", "v(xlane.i2b)", "v(xlane.i1)", "v(ref)", "v(xlane.vctl)", "i(vdd)"] + \
-                 [f"v(din{k})" for k in range(16)] + [f"i(vm_{group})" for group, _ in METER_GROUPS]
+                 [f"v(din{k})" for k in range(16)] + [f"i(vm_{group})" for group, _ in METER_GROUPS] + \
+                 [f"v({net})" for net in MONITOR_OUTPUTS]
         if self.noise:
             probes += ["v(txp)", "v(txn)", "v(vdd)"]
         metered_sp = self.run.folder / "rx_lane_metered.sp"
         metered_lane(self.lane_sp, metered_sp)
         # the CTLE's checked devices' drains and sources, for its saturation margins (lane_ctle_sat)
-        cell, nets = ctle_deck_nets(metered_sp.read_text(), lane_instance(band, phase, thr_codes, metered=True, boost=self.boost))
+        cell, nets = ctle_deck_nets(metered_sp.read_text(), lane_instance(band, phase, thr_codes, metered=True, boost=self.boost, monitor_code=self.monitor_code))
         ports, devices = ctle_block.ctle_devices(pathlib.Path(self.run.netlist).read_text(), cell)
         self.ctle = (cell, ports, devices, nets)
         probes += [p for p in ctle_block.sat_probes(ports, devices, nets, CTLE_PREFIX) if p not in probes]
         meters = "\n".join(f"Vm_{group} vdd vdd_{group} 0" for group, _ in METER_GROUPS)
-        loads = "\n".join(f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16))
+        loads = "\n".join([f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16)] +
+                          [f"Cl_{net} {net} 0 {{{C_DIN_F:.4g}+cwire}}" for net in MONITOR_OUTPUTS])
         if self.noise:
             supply = lane_noise.bench_lines(self.run.vdd)
             tx, n_leg = "Xtx txp txn txref tx_pam4", "txn_skew"
@@ -587,8 +603,8 @@ Xac chp chn padp padn rx_ac_coupling
 Xib ibias vdd bias_source
 * the reference of the held clock run (Lane.clock_start), continued
 {ref_source(t_ref_start_s, continued=True)}
-{lane_instance(band, phase, thr_codes, metered=True, boost=self.boost)}
-* the logic's inputs (DFF D pins) on din, its clock-tree root on clk_2g
+{lane_instance(band, phase, thr_codes, metered=True, boost=self.boost, monitor_code=self.monitor_code)}
+* the logic's inputs (DFF D pins) on din and the monitor's dm, its clock-tree root on clk_2g
 {loads}
 Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
 * the start: the operating point with these node voltages held, released at t = 0
@@ -649,29 +665,37 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         it}}. A symbol is placed by its slicer clock edge against the arrival of the symbol
         centres (delay_s after the launch mid-edge: the cursor of the front end's measured pulse, the bench's bookkeeping of
         which transmitted symbol a decision belongs to, not a receiver step)."""
-        t, half = data["time"], self.run.vdd / 2
         found = {"A": {}, "B": {}}
         clocked = {"A": {}, "B": {}}
         for phase, slicer, q0, q1 in DATA_DEMUX:
-            clk, ck2, ck2b = (f"v({name})" for name in PHASE_CLOCKS[phase])
-            slicer_edges = wave.crossings(t, data[clk], half)
-            e2 = wave.crossings(t, data[ck2], half)
-            e2b = wave.crossings(t, data[ck2b], half)
-            for edge in e2:
-                read_at = edge + 250e-12
-                previous_b = e2b[e2b < edge]
-                if read_at > t[-1] or previous_b.size == 0:
-                    continue
-                for caught_at, port in ((previous_b[-1], q0), (edge, q1)):
-                    before = slicer_edges[slicer_edges < caught_at - 40e-12]
-                    if before.size == 0:
-                        continue
-                    t_clk = before[-1]
-                    n = int(round((t_clk - launch_mid_s(0, t_first_s) - delay_s) / UI_S))
-                    bit = int(wave.sample(t, data[f"v({port})"], read_at) > half)
-                    found[phase].setdefault(n, [None, None, None])[slicer] = bit
-                    clocked[phase][n] = t_clk
+            for n, bit, t_clk in self.demux_reads(data, phase, q0, q1, t_first_s, delay_s):
+                found[phase].setdefault(n, [None, None, None])[slicer] = bit
+                clocked[phase][n] = t_clk
         return found, clocked
+
+    def demux_reads(self, data, phase, q0, q1, t_first_s, delay_s):
+        """[(symbol n, bit, the slicer clock's rising mid-edge that decided it)] of one demux12 of
+        the phase (outputs q0, q1 as wrdata names them without v()), each read 250 ps after the
+        ck2 edge that ends its pair (decisions; the eye monitor's dm0 dm1 are read the same)."""
+        t, half = data["time"], self.run.vdd / 2
+        clk, ck2, ck2b = (f"v({name})" for name in PHASE_CLOCKS[phase])
+        slicer_edges = wave.crossings(t, data[clk], half)
+        e2 = wave.crossings(t, data[ck2], half)
+        e2b = wave.crossings(t, data[ck2b], half)
+        reads = []
+        for edge in e2:
+            read_at = edge + 250e-12
+            previous_b = e2b[e2b < edge]
+            if read_at > t[-1] or previous_b.size == 0:
+                continue
+            for caught_at, port in ((previous_b[-1], q0), (edge, q1)):
+                before = slicer_edges[slicer_edges < caught_at - 40e-12]
+                if before.size == 0:
+                    continue
+                t_clk = before[-1]
+                n = int(round((t_clk - launch_mid_s(0, t_first_s) - delay_s) / UI_S))
+                reads.append((n, int(wave.sample(t, data[f"v({port})"], read_at) > half), t_clk))
+        return reads
 
     # ------------------------------------------------------------ step 5: the figures of the data run
     def data_figures(self, data, blocks, codes, t_first_s, delay_s, first):
@@ -751,12 +775,29 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
             right += 1
         np.savez_compressed(self.run.folder / "eye.npz", tau_s=tau, openings_v=openings, t_s=t, v_diff=v_diff,
                             centres_s=centres, instants_s=instants, levels=sent)
+        # the eye monitor: its decisions against the data slicer's, and those that the sampled levels give
+        phase, q0, q1 = monitor_lane.MONITOR_DEMUX
+        monitor_bits = {n: bit for n, bit, _ in self.demux_reads(data, phase, q0, q1, t_first_s, delay_s)}
+        data_bits = {n: bits[monitor_lane.MONITOR_SLICER] for n, bits in found[phase].items()
+                     if bits[monitor_lane.MONITOR_SLICER] is not None}
+        guard_v, aperture_step_s = monitor_lane.guard_terms_v(pathlib.Path(self.run.folder) / "blocks_detail.json")
+        k_data = PHASE_SLICERS[phase][monitor_lane.MONITOR_SLICER]
+        monitor = monitor_lane.monitor_figures(t, v_diff, list(compared), instants, phases, data_bits, monitor_bits,
+                                               blocks["slicer"], self.monitor_code, codes["thr_code"][k_data],
+                                               self.offsets_v[k_data], guard_v, aperture_step_s)
+        self.say(f"monitor: code {monitor['monitor_code']} ({monitor['monitor_threshold_mv']:.2f} mV) against slicer "
+                 f"{k_data}: {monitor['monitor_disagreements']} disagreements in {monitor['monitor_symbols']} phase-{phase} "
+                 f"symbols, {monitor['monitor_predicted_disagreements']} from the sampled levels, "
+                 f"{monitor['monitor_symbol_mismatches']} symbols where they differ ({monitor['monitor_missing']} not caught), "
+                 f"{monitor['monitor_guard_symbols']} inside a guard band ({monitor['monitor_guard_mismatches']} of them "
+                 f"differing), least level distance "
+                 f"{monitor['monitor_level_distance_min_mv']:.2f} mV")
         return dict(symbol_errors=symbol_errors, bit_errors=bit_errors, checked=CHECK_SYMBOLS, lock=lock,
                     seen=seen, modelled=modelled, best=best, energy_pj_per_bit=energy / (2 * CHECK_SYMBOLS) * 1e12,
                     energy_by_pj_per_bit=energy_by,
                     offset_ps=float(np.mean(offsets)) * 1e12,
                     inner_tallest_ps=float(tau[tallest]) * 1e12,
-                    inner_centre_ps=float(tau[left] + tau[right]) / 2 * 1e12)
+                    inner_centre_ps=float(tau[left] + tau[right]) / 2 * 1e12, monitor=monitor)
 
 
 def eye_at_instants(t, v, instants, sent, thresholds, tau_max_s=UI_S, step_s=1e-12):
@@ -809,6 +850,8 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     blocks = at_boost(blocks, boost)
     lane = Lane(run, log, blocks, lane_sp, offsets_v, noise, boost=boost, channel=channel)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
+    # the eye monitor's code, from the training's threshold registers before the run
+    lane.monitor_code = monitor_lane.monitor_code_for(thr)
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, boost {boost}, "
              f"vctl {vctl:.4f} V, on the host channel {channel}")
     front = blocks["front_end"]
@@ -851,6 +894,8 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     for group, value in found["energy_by_pj_per_bit"].items():
         figures[f"energy_{group}_pj_per_bit"] = value
     figures["energy_rest_pj_per_bit"] = found["energy_pj_per_bit"] - sum(found["energy_by_pj_per_bit"].values())
+    figures["energy_monitor_share_pct"] = found["energy_by_pj_per_bit"]["monitor"] / found["energy_pj_per_bit"] * 100
+    figures.update(found["monitor"])
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]
@@ -893,8 +938,10 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     vctl = float(codes["vctl_v"])
     figures["start_codes_from_logic"] = starts_from_logic(driven, codes.get("registers"), vctl)
     figures.update(ctle_sat)
+    # the monitor's code as the deck drives it (1: the code chosen before the run)
+    figures["monitor_code_on_deck"] = int(driven["monitor_code"] == lane.monitor_code)
     lane.say(f"the lane's deck drives band {driven['band_code']}, phase {driven['phase_code']}, thresholds "
-             f"{driven['thr_code']}, boost {driven['boost_code']} and starts vctl, vc1 at {driven['vctl_v']} V; the logic's registers "
+             f"{driven['thr_code']}, boost {driven['boost_code']}, monitor code {driven['monitor_code']} and starts vctl, vc1 at {driven['vctl_v']} V; the logic's registers "
              f"{codes.get('registers')}, the training's vctl {vctl:.6f} V: start_codes_from_logic = "
              f"{figures['start_codes_from_logic']}")
     if noise:

@@ -2,7 +2,8 @@
 * include it, it is never listed as a cell).
 *
 * Signal path: pads -> rx_term (50 ohm per side, 150 fF pad) -> ctle -> eight slicers, each with
-* its thr_dac, -> eight demux12 -> din[15:0] at 2 GHz.
+* its thr_dac, -> eight demux12 -> din[15:0] at 2 GHz; beside them the eye monitor, a ninth slicer
+* (Xmsl) with its own thr_dac (Xmdac, code tm_0..tm_7) and demux12 (Xmdmx) -> dm0 dm1 at 2 GHz.
 * Clocking (phase-rotating PLL): ring_osc (4 GHz) -> four clk_buf -> c0 c90 c180 c270;
 * c0/c180 -> div2 #1 (2 GHz: i2 i2b q2 q2b, where i2 is the port clk_2g) -> div2 #2 (1 GHz
 * I/Q) -> quad_mux (quadrant p7 p6) -> xor_cp against ref, weighted by cp_dac (p5..p0) -> vctl on the
@@ -11,31 +12,39 @@
 * Slicer k (the thr_code order of the blocks page): k = 0 A-low, 1 A-middle, 2 A-high, 3 A-edge,
 * 4 B-low, 5 B-middle, 6 B-high, 7 B-edge. Phase A data samples on c0, phase B on c180, the edge
 * slicers on c90 (A) and c270 (B). Threshold code of slicer k: tk_0 (LSB) .. tk_7.
+* The eye monitor samples with phase A's data slicers (c0, the same sp/sn) at its own threshold
+* (code tm_0 (LSB) .. tm_7, its DAC on nbias like the others): the logic compares its decisions
+* with those of one of phase A's data slicers (0 A-low, 1 A-middle, 2 A-high), one inner eye
+* each. Its blocks stand last, after the clocking, so that a mismatched die's draws of every other
+* instance (benches/mismatch.py, one stream in this file's order) stay as they were.
 *
 * Demux clocks, chosen so that every ck2/ck2b edge falls about half a 4 GHz period after its
 * slicer's decision changes (the slicer's decision changes t_cq after its clock rises):
-*   data A (c0):  ck2 = q2, ck2b = q2b (q2 edges follow c180)
+*   data A (c0):  ck2 = q2, ck2b = q2b (q2 edges follow c180); the eye monitor (c0) the same
 *   data B (c180): ck2 = i2, ck2b = i2b (i2 edges follow c0)
 *   edge A (c90): ck2 = i2, ck2b = i2b
 *   edge B (c270): ck2 = q2, ck2b = q2b
 * din[4u+s] (u = unit interval in time order within a 2 GHz period, s = 0 low, 1 middle, 2 high,
 * 3 edge after that interval): u = 0 is B q0, u = 1 is A q0, u = 2 is B q1, u = 3 is A q1; the
 * B-phase demux outputs change after i2 rises and the A-phase ones after q2 rises, so the
-* logic reads each group in the half period where it is steady.
+* logic reads each group in the half period where it is steady. The monitor's dm0 is phase A's
+* u = 1 decision and dm1 its u = 3 decision (as din5 and din13 of A-middle).
 *
 * Ports: vdd vss, padp padn (in, from the AC coupling) ref (1 GHz reference) ibias (20 uA in)
 *   b0..b4 (band) p0..p7 (rotator code: p7 p6 quadrant, p5..p0 DAC) tk_0..tk_7 (thresholds)
 *   cal hold (controls) bst0 bst1 (the CTLE's boost code, LSB first: the logic's bst_code, which the
-*   training chooses; bench lane ties the trained code) din0..din15 clk_2g (out)
+*   training chooses; bench lane ties the trained code) tm_0..tm_7 (the eye monitor's threshold
+*   code, LSB first: the logic's mon_code) din0..din15 dm0 dm1 (the monitor's decisions) clk_2g (out)
 * vdd and vss come first: ngspice 45 replaces a subcircuit port named like a global parameter
-* (vdd) with that parameter when the port stands past the 100th place, and this top has 104
+* (vdd) with that parameter when the port stands past the 100th place, and this top has 114
 * ports (docs/failures/rx_lane-supply-port-place.md).
 .subckt rx_lane vdd vss padp padn ref ibias b0 b1 b2 b3 b4 p0 p1 p2 p3 p4 p5 p6 p7
 + t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t0_6 t0_7 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 t3_6 t3_7
 + t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 t4_6 t4_7 t5_0 t5_1 t5_2 t5_3 t5_4 t5_5 t5_6 t5_7
 + t6_0 t6_1 t6_2 t6_3 t6_4 t6_5 t6_6 t6_7 t7_0 t7_1 t7_2 t7_3 t7_4 t7_5 t7_6 t7_7
-+ cal hold bst0 bst1 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ cal hold bst0 bst1 tm_0 tm_1 tm_2 tm_3 tm_4 tm_5 tm_6 tm_7
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dm0 dm1
 + clk_2g
 
 * bias and front end
@@ -83,4 +92,11 @@ Xqmux  i1 i1b q1 q1b p6 p7 pa pb vdd vss quad_mux
 Xcpdac p0 p1 p2 p3 p4 p5 ia ib nbias vdd vss cp_dac
 Xxorcp pa pb ref ia ib vctl vdd vss xor_cp
 Xlf    vctl hold vdd vss loop_filter
+
+* the eye monitor: a ninth slicer on phase A's data clock with its own threshold DAC and demux12,
+* clocked like phase A's data demultiplexers (its nets' wire loads are its blocks' own, as for
+* every net of this file: thr_dac's thp/thn, slicer's q/qb, demux12's q0/q1)
+Xmdac  tm_0 tm_1 tm_2 tm_3 tm_4 tm_5 tm_6 tm_7 thmp thmn nbias vdd vss thr_dac
+Xmsl   sp sn thmp thmn c0 smq smqb vdd vss slicer
+Xmdmx  smq q2 q2b dm0 dm1 vdd vss demux12
 .ends rx_lane

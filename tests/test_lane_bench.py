@@ -62,11 +62,40 @@ def test_lane_instance_ties_codes_lsb_first():
     assert pins[7:12] == ["vdd", "0", "0", "0", "0"]                # b0 .. b4 of band 1
     assert pins[12:20] == ["0"] * 7 + ["vdd"]                       # p0 .. p7 of code 0x80
     assert pins[20:28] == ["0"] * 7 + ["vdd"]                       # t0_0 .. t0_7 of code 128
-    assert len(pins) == 1 + 104 + 1                                 # rx_lane's 104 ports (circuits/rx_lane.sp)
+    assert len(pins) == 1 + 114 + 1                                 # rx_lane's 114 ports (circuits/rx_lane.sp)
     assert pins[84:86] == ["0", "0"]                                # cal, hold
     # bst0 bst1: the CTLE's boost code at the benches' one default (common.BOOST_DEFAULT_CODE = 2), LSB first
     assert pins[86:88] == ["0", "vdd"]
-    assert pins[88] == "din0" and pins[104] == "clk_2g"
+    # tm_0 .. tm_7: the eye monitor's code, at the logic's reset value 128 unless given
+    assert pins[88:96] == ["0"] * 7 + ["vdd"]
+    assert pins[96] == "din0" and pins[111] == "din15" and pins[112:114] == ["dm0", "dm1"] and pins[114] == "clk_2g"
+    code = lane_deck.lane_instance(band=1, phase=0x80, thr_codes=[128] * 8, monitor_code=0x03).replace("\n+", " ").split()
+    assert code[88:96] == ["vdd", "vdd"] + ["0"] * 6
+
+
+def test_lane_instance_matches_the_lane_ports():
+    """The instance's nets stand on rx_lane's ports in circuits/rx_lane.sp's order: the supplies first,
+    the eye monitor's code tm_0..tm_7 right after bst1, its outputs dm0 dm1 right after din15."""
+    ports = [line for line in lane_deck._joined_lines((ROOT / "circuits" / "rx_lane.sp").read_text())
+             if line.split()[:2] == [".subckt", "rx_lane"]][0].split()[2:]
+    pins = lane_deck.lane_instance(band=5, phase=9, thr_codes=list(range(8)), monitor_code=200).replace("\n+", " ").split()[1:-1]
+    assert len(ports) == len(pins) == 114
+    net_of = dict(zip(ports, pins))
+    assert ports[:2] == ["vdd", "vss"]
+    assert ports[ports.index("bst1") + 1:ports.index("bst1") + 9] == [f"tm_{i}" for i in range(8)]
+    assert ports[ports.index("din15") + 1:ports.index("din15") + 3] == ["dm0", "dm1"]
+    assert ports[-1] == "clk_2g"
+    assert sum(lane_deck.RAIL_BITS[net_of[f"tm_{i}"]] << i for i in range(8)) == 200
+    assert all(net_of[f"din{k}"] == f"din{k}" for k in range(16)) and net_of["dm0"] == "dm0" and net_of["dm1"] == "dm1"
+
+
+def test_monitor_blocks_have_their_own_supply_group():
+    """The eye monitor's instances are metered in the group "monitor", none of the data path's globs."""
+    for name in ("Xmdac", "Xmsl", "Xmdmx"):
+        assert lane_deck.meter_group(name) == "monitor"
+    text = (ROOT / "circuits" / "rx_lane.sp").read_text()
+    for name in ("Xmdac", "Xmsl", "Xmdmx"):
+        assert sum(1 for line in text.split("\n") if line.split()[:1] == [name]) == 1
 
 
 def test_boost_default_is_one_constant_every_deck_reads():
@@ -380,7 +409,8 @@ def test_start_codes_are_read_back_from_the_lanes_deck(tmp_path):
     thr = [3, 128, 250, 127, 64, 129, 191, 200]
     deck = _lane_deck(tmp_path, 20, 0x9C, thr, boost=1)
     driven = lane_deck.codes_on_deck(deck)
-    assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1, "vctl_v": [0.3615, 0.3615]}
+    assert driven == {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1, "monitor_code": 128,
+                      "vctl_v": [0.3615, 0.3615]}
     registers = {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1}
     assert lane_deck.starts_from_logic(driven, registers, 0.3615) == 1
     # issue 15: the boost code is the training's too; registers without it cannot be read back

@@ -60,7 +60,8 @@ def test_die_files_put_every_instance_on_its_own_copy(tmp_path):
     body = mismatch.subckt_text(lane_text, "rx_lane")
     used = [line.split()[-1] for line in body.split("\n") if line[:1] and line[0] in "Xx"]
     defined = re.findall(r"^\.subckt (\S+)", cells, re.M)
-    assert len(used) == len(set(used)) == 38
+    assert len(used) == len(set(used)) == 41          # 38 and the eye monitor's DAC, slicer and demux12
+    assert {"thr_dac_mm99_xmdac", "slicer_mm99_xmsl", "demux12_mm99_xmdmx"} <= set(used)
     assert all(cell in defined for cell in used)
     assert len(defined) == len(set(defined))          # no cell defined twice
     assert "ctle_mm99" in used and "slicer_mm99_k7" in used and "thr_dac_mm99_k0" in used
@@ -145,3 +146,17 @@ def test_trim_cal_offset_is_the_median_of_the_trim_decks():
     assert seed_lanes.trim_cal_offset_v(record, "mm99") == pytest.approx(-16.2e-3)
     with pytest.raises(sr.BenchError):
         seed_lanes.trim_cal_offset_v({"seeds": {"mm99": {"steps": []}}}, "mm99")
+
+
+def test_the_eye_monitor_leaves_the_other_instances_draws(tmp_path):
+    """The eye monitor's instances stand last in rx_lane, so a die's draws of every other instance
+    (one stream in the file's order) are those of the lane without them."""
+    netlist = cell_netlist(tmp_path)
+    seed_cells, _ = mismatch.mismatch_cells("mm99", 99, netlist)
+    cells, _, _ = mismatch.die_files(netlist, mismatch.LANE_SP, "mm99", 99, seed_cells)
+    bare = tmp_path / "rx_lane_bare.sp"
+    bare.write_text("\n".join(line for line in mismatch.LANE_SP.read_text().split("\n")
+                              if line.split()[:1] not in (["Xmdac"], ["Xmsl"], ["Xmdmx"])))
+    cells_bare, _, _ = mismatch.die_files(netlist, bare, "mm99", 99, seed_cells)
+    assert cells.startswith(cells_bare.rstrip("\n"))
+    assert "slicer_mm99_xmsl" in cells and "slicer_mm99_xmsl" not in cells_bare
