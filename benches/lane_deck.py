@@ -419,7 +419,8 @@ class Lane:
         if len(self.offsets_v) != 8:
             raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(self.offsets_v)}")
         # the eye monitor's threshold code on the deck (lane_steps sets the one chosen before the run)
-        self.monitor_code = MONITOR_RESET_CODE
+        # and its thresholds alone and beside phase A's data slicers (monitor_lane.kick_thresholds_v)
+        self.monitor_code, self.monitor_kick_v = MONITOR_RESET_CODE, None
 
     def say(self, text):
         self.log.write(text + "\n")
@@ -784,7 +785,7 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         k_data = PHASE_SLICERS[phase][monitor_lane.MONITOR_SLICER]
         monitor = monitor_lane.monitor_figures(t, v_diff, list(compared), instants, phases, data_bits, monitor_bits,
                                                blocks["slicer"], self.monitor_code, codes["thr_code"][k_data],
-                                               self.offsets_v[k_data], guard_v, aperture_step_s)
+                                               self.offsets_v[k_data], guard_v, aperture_step_s, kick_v=self.monitor_kick_v)
         self.say(f"monitor: code {monitor['monitor_code']} ({monitor['monitor_threshold_mv']:.2f} mV) against slicer "
                  f"{k_data}: {monitor['monitor_disagreements']} disagreements in {monitor['monitor_symbols']} phase-{phase} "
                  f"symbols, {monitor['monitor_predicted_disagreements']} from the sampled levels, "
@@ -850,8 +851,14 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     blocks = at_boost(blocks, boost)
     lane = Lane(run, log, blocks, lane_sp, offsets_v, noise, boost=boost, channel=channel)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
-    # the eye monitor's code, from the training's threshold registers before the run
+    # the eye monitor's code, from the training's threshold registers before the run, and its
+    # threshold at that code alone and beside phase A's data slicers (the guard band's kick terms)
     lane.monitor_code = monitor_lane.monitor_code_for(thr)
+    cpu_kick = cpu_s()
+    lane.monitor_kick_v = monitor_lane.kick_thresholds_v(run, blocks["front_end"]["cm_v"], thr, lane.monitor_code)
+    cpu_kick = cpu_s() - cpu_kick
+    lane.say(f"monitor: code {lane.monitor_code}; its threshold alone {lane.monitor_kick_v[0] * 1e3:.2f} mV, beside phase "
+             f"A's data slicers {lane.monitor_kick_v[1] * 1e3:.2f} mV ({cpu_kick:.1f} CPU s)")
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, boost {boost}, "
              f"vctl {vctl:.4f} V, on the host channel {channel}")
     front = blocks["front_end"]
@@ -896,6 +903,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     figures["energy_rest_pj_per_bit"] = found["energy_pj_per_bit"] - sum(found["energy_by_pj_per_bit"].values())
     figures["energy_monitor_share_pct"] = found["energy_by_pj_per_bit"]["monitor"] / found["energy_pj_per_bit"] * 100
     figures.update(found["monitor"])
+    figures["monitor_kick_cpu_s"] = cpu_kick
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]
