@@ -89,3 +89,18 @@ def test_no_symbol_of_the_phase_fails():
     t, v, instants = _levels([0.1])
     with pytest.raises(spice_run.BenchError):
         monitor_lane.monitor_figures(t, v, [0], instants, ["B"], {}, {}, SLICER, 168, 128, 0.0, 0.0005, 0.78e-12)
+
+
+def test_the_kick_terms_widen_the_guard_band():
+    """The monitor's threshold alone and beside the data slicers (kick_thresholds_v) join the band:
+    a level 2 mV under the law's threshold, decided above it, is a guard mismatch once the shared
+    threshold lies 7 mV off, and a symbol mismatch without the kick terms."""
+    values = [0.0781, 0.060]                       # th_m = 80.1 mV: 2 mV under it, and well under
+    t, v, instants = _levels(values)
+    args = (t, v, [0, 1], instants, ["A", "A"], {0: 1, 1: 1}, {0: 1, 1: 0}, SLICER, 168, 128, 0.0, 0.0005, 0.78e-12)
+    bare = monitor_lane.monitor_figures(*args)
+    assert bare["monitor_symbol_mismatches"] == 1 and bare["monitor_guard_symbols"] == 0
+    kicked = monitor_lane.monitor_figures(*args, kick_v=(0.0803, 0.0873))
+    assert kicked["monitor_symbol_mismatches"] == 0 and kicked["monitor_guard_mismatches"] == 1
+    assert kicked["monitor_guard_base_mv"] == pytest.approx(0.5 + 0.2 + 7.0)
+    assert kicked["monitor_alone_mv"] == pytest.approx(80.3) and kicked["monitor_shared_mv"] == pytest.approx(87.3)
