@@ -43,3 +43,18 @@ The whole counts still differ by that one symbol (6 against 7, 12 against 13).
 **Open.** To predict the shift itself rather than bound it, the kick deck needs the CTLE's own
 output (its resistance and the nodes' capacitance) in place of the 500 ohm sources. A band of
 5-8 mV leaves some 4-9 of the 16 or so +1/3 symbols in a run unpredicted.
+
+**After.** bench lane with the monitor and this band (benches/lane.py --dev, design runs
+build/dev/m_lane_tt and build/dev/m_lane_ss of 2026-12-23), and the CI run's ff lane state on the
+lane with the monitor (build/dev/mon_short_ff, band terms from build/dev/kick/ff). Every run had
+0 symbol errors, monitor_symbol_mismatches 0 and no monitor decision missing:
+
+| lane | code | disagreements / predicted | band mV | inside / differing | least distance mV |
+|---|---|---|---|---|---|
+| tt, bench channel | 166 | 6 / 7 | 8.13 | 4 / 1 | 0.16 |
+| tt, ch10db | 162 | 13 / 14 | 7.18 | 10 / 1 | 0.05 |
+| ss, bench channel | 167 | 12 / 13 | 4.88 | 9 / 1 | 0.77 |
+| ff, bench channel (CI state) | 162 | 12 / 13 | 10.91 | 12 / 1 | 1.06 |
+
+In every run the one symbol that differs is a +1/3 symbol just under the law's threshold that the
+monitor decided above it: its threshold in the lane is lower than the law.
