@@ -78,7 +78,10 @@ monitor's decisions against A-middle's), monitor_predicted_disagreements (those 
 sampled levels give against the two thresholds), monitor_symbol_mismatches (symbols outside every
 guard band where the two differ, a decision not caught counted among them; 0 wanted),
 monitor_missing, monitor_guard_symbols (levels within the thresholds' own uncertainty, counted
-apart) and monitor_guard_mismatches (those of them where the two differ), monitor_guard_base_mv,
+apart) and monitor_guard_mismatches (those of them where the two differ), monitor_guard_base_mv
+(the band's part common to every symbol), monitor_alone_mv and monitor_shared_mv (the monitor's
+threshold at its code alone and beside phase A's data slicers, measured before the run: the band's
+bound on their kick) with monitor_kick_cpu_s (that measurement's CPU seconds),
 monitor_level_distance_min_mv (the least distance of a sampled level from the monitor's threshold),
 monitor_code_on_deck (1: the deck drives the chosen code, read back), energy_monitor_pj_per_bit (its
 supply group) and energy_monitor_share_pct (its share of energy_pj_per_bit, which holds the whole
