@@ -71,11 +71,12 @@
 // false edge: a count with no request, a tick, an event), the free-running counters that nothing
 // else loads (wdiv_q, the oscillator's square wave; tdiv_q, the tick; the watchdog wd_q; loss_q
 // behind ref_lost_o), the outputs' registers (done_q; count_q, read through the register port as
-// COUNT; wcount_q and wldev_w_q as WATCH and WATCHL; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
+// COUNT; wcount_q and wldev_w_q as WATCH and WATCHL, and wldev_hold_q behind WATCHL, copied at every
+// short window's acknowledge; ref_lost_q; lol_q, 1 from reset), the watch's loss flag wlost_q and its
 // acknowledge toggle wack_q, and the steps' flags (wgo_q, wlgo_q, wchk_q, wlchk_q). None on the data that travels with a request or a count and is
 // read only at its edge: the requested window lengths (long_q, again_long_q with again_q,
 // win_long_q at the request's edge) and the counts held for the word side (cnt_hold_q and
-// whold_q and wldev_hold_q, written before their acknowledge toggles, read at their edges); nor on the
+// whold_q, written before its acknowledge toggle, read at its edge); nor on the
 // windows' counters (win_q, ev_q, which the request's edge and the settle's end clear before
 // RSettle and RCount read them; wwin_q, wev_q, wsub_q, wldev_q, cleared at every reference cycle
 // while the watch is off).
@@ -364,7 +365,15 @@ module ref_monitor #(
       wldev_q <= wlgo_q ? '0 : wldev;
     end
     if (watching && wend) whold_q <= wcnt;
-    if (wgo_q && wlgo_q) wldev_hold_q <= wldev;
+  end
+
+  // the long count's deviation held for the word side: reset (0), since the acknowledge of every
+  // short window copies it into WATCHL while it is written only at a long window's end, so that
+  // WATCHL reads 0 from reset until the first long window (it read X after power-up, and the last
+  // run's value after a reset, in the logic bench's case registers on the RTL of 806bed2)
+  always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
+    if (!rst_ref_ni)            wldev_hold_q <= '0;
+    else if (wgo_q && wlgo_q)   wldev_hold_q <= wldev;
   end
 
   assign lol_o     = lol_q | ref_lost_q;

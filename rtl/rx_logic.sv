@@ -150,6 +150,10 @@ module rx_logic (
   logic [1:0] boost_fix_code, bst_train, scan_mode;
   logic [5:0] cdr_bias;
   logic [31:0] boost_scores;
+  // the link watch after DONE (link_watch.sv)
+  logic       link_trip;
+  logic [6:0] link_alarm, link_clear;
+  logic [15:0] link_thrw, link_integ_pk, link_slip_pk;
 
   rx_regs u_regs (
     .clk_i          (wclk),
@@ -194,7 +198,12 @@ module rx_logic (
     .prbs_err_i     (prbs_err),
     .watch_i        (watch_count),
     .watch_long_i   (watch_long),
-    .margin_i       (margin_res)
+    .margin_i       (margin_res),
+    .alarm_i        (link_alarm),
+    .thrw_i         (link_thrw),
+    .integ_pk_i     (link_integ_pk),
+    .slip_pk_i      (link_slip_pk),
+    .alarm_clear_o  (link_clear)
   );
 
   // ---------------------------------------------------------------- PRBS self-test
@@ -311,6 +320,7 @@ module rx_logic (
     .tick_i        (tick),
     .ref_lost_i    (ref_lost),
     .lost_i        (lost),
+    .link_trip_i   (link_trip),
     .relock_i      (relock),
     .boost_fix_i   (boost_fix),
     .boost_fix_code_i(boost_fix_code),
@@ -348,6 +358,26 @@ module rx_logic (
     .done_o        (train_done),
     .locked_o      (train_locked),
     .levels_o      (levels)
+  );
+
+  // ---------------------------------------------------------------- the link watch after DONE
+  // the live data's alarms (link_watch.sv): its windows run in DONE while no margin scan runs
+  link_watch u_link (
+    .clk_i        (wclk),
+    .rst_ni       (rst_w_n),
+    .done_i       (train_done),
+    .quiet_i      (train_done && !margin_busy),
+    .raw_i        (raw_q),
+    .cdr_locked_i (cdr_locked),
+    .integ_i      (freq),
+    .watch_lost_i (lost),
+    .ref_lost_i   (ref_lost),
+    .clear_i      (link_clear),
+    .trip_o       (link_trip),
+    .alarm_o      (link_alarm),
+    .thrw_o       (link_thrw),
+    .integ_pk_o   (link_integ_pk),
+    .slip_pk_o    (link_slip_pk)
   );
 
   margin_scan u_margin (

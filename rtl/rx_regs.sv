@@ -17,7 +17,10 @@
 // Reset: every register here keeps its asynchronous reset: the CTRL pulses (starts and clears to the
 // other modules), CFG's loopback, relock and boost override (the checker's input select, the
 // sequencer's restart, its boost),
-// LOSS (read through the port) and the read data (the port reg_rdata).
+// LOSS (read through the port) and the read data (the port reg_rdata), ALARM's clear pulse.
+// The link watch (link_watch.sv): ALARM (0x25) [5:0] its sticky alarms after DONE (a write clears the
+// bits written 1: aclr_q, one word clock), THRW (0x26) the threshold watch's flags by slicer, INTEGPK
+// (0x27) the largest |CDR integral| since DONE was entered, SLIPPK (0x28) the largest window's slips.
 `default_nettype none
 
 module rx_regs (
@@ -65,7 +68,13 @@ module rx_regs (
   input  wire  [111:0] margin_i,
   input  wire  [1:0]  bst_i,          // the port bst_code
   input  wire  [31:0] scores_i,       // train_seq: the boost search's scores, code k in byte k
-  input  wire  [5:0]  bias_i          // train_seq: the CDR's vote bias, two's complement
+  input  wire  [5:0]  bias_i,         // train_seq: the CDR's vote bias, two's complement
+  // the link watch after DONE (link_watch.sv): ALARM, THRW, INTEGPK, and ALARM's clear
+  input  wire  [6:0]  alarm_i,
+  input  wire  [15:0] thrw_i,
+  input  wire  [15:0] integ_pk_i,
+  input  wire  [15:0] slip_pk_i,
+  output logic [6:0]  alarm_clear_o   // one word clock: ALARM written, its bits written 1 cleared
 );
   localparam logic [5:0] AddrId      = 6'h00;
   localparam logic [5:0] AddrCtrl    = 6'h01;
@@ -89,6 +98,11 @@ module rx_regs (
   localparam logic [5:0] AddrScore01 = 6'h22;
   localparam logic [5:0] AddrScore23 = 6'h23;
   localparam logic [5:0] AddrBias    = 6'h24;
+  // the link watch's addresses (0x25..0x2B)
+  localparam logic [5:0] AddrAlarm   = 6'h25;
+  localparam logic [5:0] AddrThrw    = 6'h26;
+  localparam logic [5:0] AddrIntegPk = 6'h27;
+  localparam logic [5:0] AddrSlipPk  = 6'h28;
   localparam logic [15:0] IdValue    = 16'h5034;
 
   logic [3:0]  pulse_q, pulse_d;   // train_start, margin_start, prbs_clear, prbs_inject
@@ -98,6 +112,7 @@ module rx_regs (
   logic        sticky_q, sticky_d;   // LOSS[0]
   logic [7:0]  nloss_q, nloss_d;     // LOSS[15:8]
   logic [15:0] rdata_q, rdata_d;
+  logic [6:0]  aclr_q;               // ALARM's clear (a register: the write's pulse)
 
   always_comb begin
     pulse_d    = '0;
@@ -141,6 +156,10 @@ module rx_regs (
     else if (addr_i == AddrScore01) rdata_d = scores_i[15:0];
     else if (addr_i == AddrScore23) rdata_d = scores_i[31:16];
     else if (addr_i == AddrBias)   rdata_d = {{10{bias_i[5]}}, bias_i};
+    else if (addr_i == AddrAlarm)  rdata_d = {9'd0, alarm_i};
+    else if (addr_i == AddrThrw)   rdata_d = thrw_i;
+    else if (addr_i == AddrIntegPk) rdata_d = integ_pk_i;
+    else if (addr_i == AddrSlipPk) rdata_d = slip_pk_i;
     else if (addr_i == AddrBand)   rdata_d = {11'd0, band_i};
     else if (addr_i == AddrCount)  rdata_d = band_count_i;
     else if (addr_i == AddrPhase)  rdata_d = {8'd0, phase_i};
@@ -165,6 +184,7 @@ module rx_regs (
       sticky_q   <= 1'b0;
       nloss_q    <= '0;
       rdata_q    <= '0;
+      aclr_q     <= '0;
     end else begin
       pulse_q    <= pulse_d;
       loopback_q <= loopback_d;
@@ -173,6 +193,7 @@ module rx_regs (
       sticky_q   <= sticky_d;
       nloss_q    <= nloss_d;
       rdata_q    <= rdata_d;
+      aclr_q     <= (we_i && (addr_i == AddrAlarm)) ? wdata_i[6:0] : 7'd0;
     end
   end
 
@@ -191,6 +212,7 @@ module rx_regs (
   assign relock_o        = relock_q;
   assign boost_fix_o     = boost_q[2];
   assign boost_fix_code_o = boost_q[1:0];
+  assign alarm_clear_o    = aclr_q;
 endmodule
 
 `default_nettype wire

@@ -94,6 +94,34 @@
 // sres_q, zero_i; Mid reads the outer centres, written by Calc), so the order of the steps changes no
 // result: the codes are those of the parallel form, formed in eight word clocks instead of two.
 //
+// After DONE (the link watch) and the boost search's tie rule:
+//   - locked_o is SDone alone: every loss takes the sequencer out of DONE, so lol (ref_monitor: high
+//     while locked is low) is latched until a training ends DONE again. It followed cdr_vote's lock
+//     flag before, which an in-specification step of the transmitter (+100 to -100 ppm) drops for
+//     some 768 word clocks while the integral slews (the logic bench's case watch_freq_step on the
+//     RTL of 806bed2, run build/dev/old_watch of 2026-12-23): lol rose and fell with no fail bit and no
+//     LOSS count. The CDR's lock after DONE is judged by link_watch (link_trip_i), which waits
+//     LockLossWords for the flag to come back.
+//   - a loss in DONE: the reference's watch (lost_i, fail bit 11) or link_watch's alarm on the live
+//     data (link_trip_i; ALARM in rx_regs says which, no fail bit here) or a lost reference (bit 10):
+//     FAILED, loss_o (LOSS counts it). With relock_i the new training starts after RelockWaitTicks
+//     (4 ticks, 1.02 us: some 512 word clocks) in FAILED, so that the fail bits (FAIL2[3]) can be read
+//     before the training clears them (the restart was in the same word clock before).
+//   - the frequency check is counted again at the last centring's lock (tph 4: the chosen boost code
+//     at the final bias), its count read in SFreq; with the boost fixed (no search) the first lock
+//     is the last and the check is the one it was.
+//   - the tie rule: a code's score replaces the best so far only when it is larger by more than
+//     BoostWinSteps, so the lowest code is kept unless a higher one wins by more than the scan's
+//     noise can reach. A result is the first step whose dwell (16 words: 128 samples of phase A, every
+//     symbol of the PRBS7 period once) sees an error; with the pattern's worst sample once a dwell,
+//     P(error in the dwell) = Q(d / sigma) at a distance d of that sample from the threshold, so
+//     between 1 % and 99 % d spans 2 x 2.33 sigma. With the family's largest front-end noise over
+//     its smallest DAC step (tests/cases/blocks_ss_measured.json: 0.744 mV over 2.014 mV a code)
+//     that is 1.72 codes: a result takes one of 3 neighbouring steps (98 % of the time), the least
+//     of six likewise, so two equal eyes' scores differ by 2 steps at most: BoostWinSteps = 2 ("more
+//     than 2"). Before, a strict > let a one-step noise win (four equal eyes: code 3 with one noise
+//     seed). The slicers' own input-referred noise (4.79 mV at tt, benches/blocks/slicer_noise.py)
+//     is not in the model's plant; with it the same rule gives 12 steps.
 // Reset: the asynchronous reset is kept on the state, the fail bits (fail_o, read through the
 // register port), the loss pulse (loss_o), the thresholds (thr_o: the DACs' codes through rx_logic, 128 from reset), the
 // centring's results (sres_q and t75_q: levels_o, read through the register port) and the control
@@ -131,7 +159,10 @@ module train_seq #(
   parameter int BoostCodeDefault        = 2,    // bst_o from reset and at each start without CFG's override
   parameter int BoostSettleWords        = 256,  // after a boost code is set: the CDR's move to its lock point
   parameter int BiasSettleWords         = 768,  // after a bias step: three lock windows of 256 words
-  parameter int BiasFirstStep           = 16    // the bias search's first step (then 8, 4, 2, 1: +-31 at most)
+  parameter int BiasFirstStep           = 16,   // the bias search's first step (then 8, 4, 2, 1: +-31 at most)
+  // after DONE and the boost search's tie rule (see "After DONE" above)
+  parameter int BoostWinSteps           = 2,    // a higher boost code wins only by more than this
+  parameter int RelockWaitTicks         = 4     // a loss with relock: FAILED this long, then the training
 ) (
   input  wire        clk_i,
   input  wire        rst_ni,
@@ -141,6 +172,7 @@ module train_seq #(
   input  wire        tick_i,          // one word clock every 256 reference cycles
   input  wire        ref_lost_i,
   input  wire        lost_i,          // the watch's loss of lock after DONE (synchronised)
+  input  wire        link_trip_i,     // link_watch: an alarm on the live data after DONE
   input  wire        relock_i,        // CFG[9]: a loss of lock by the watch starts a new training
   input  wire        boost_fix_i,     // CFG[12]: the boost code fixed at boost_fix_code_i, no searches
   input  wire [1:0]  boost_fix_code_i,// CFG[11:10]
@@ -230,7 +262,8 @@ module train_seq #(
   logic        start_band_q, start_band_d;
   logic        start_trim_q, start_trim_d;
   logic        loss_q, loss_d;     // DONE left for a loss of lock or a lost reference
-  logic        relock_go;          // a loss of lock by the watch with relock_i: a new training
+  logic        relock_go;          // a relock's wait ended: a new training
+  logic        relock_q, relock_d; // a loss with relock_i: the new training waits RelockWaitTicks
   // the boost search and the bias search
   logic [1:0]  bst_q, bst_d;       // the boost code at the CTLE
   logic signed [5:0] bias_q, bias_d;  // the CDR's vote bias
@@ -408,6 +441,7 @@ module train_seq #(
     start_trim_d = 1'b0;
     loss_d       = 1'b0;
     relock_go    = 1'b0;
+    relock_d     = relock_q;
     cidx_d       = cidx_q;
     bst_d        = bst_q;
     bias_d       = bias_q;
@@ -439,14 +473,21 @@ module train_seq #(
     step   = '0;
 
     unique case (state_q)
-      SIdle, SFailed: ;
+      SIdle: ;
+      SFailed: begin
+        // a loss with relock: the fail bits stay readable for RelockWaitTicks, then a new training
+        if (relock_q && (tmo_q >= TmoW'(RelockWaitTicks))) relock_go = 1'b1;
+      end
       SDone: begin
-        // the reference's watch after DONE: its loss of lock (a lost reference: below)
-        if (lost_i) begin
-          fail_d[11] = 1'b1;
+        // the reference's watch after DONE: its loss of lock (a lost reference: below); the link
+        // watch's alarms on the live data (link_watch.sv, ALARM): a loss too, with no fail bit of
+        // its own here (ALARM holds which)
+        if (lost_i || link_trip_i) begin
+          if (lost_i) fail_d[11] = 1'b1;
           loss_d     = 1'b1;
           state_d    = SFailed;
-          relock_go  = relock_i && !ref_lost_i;
+          relock_d   = relock_i && !ref_lost_i;
+          tmo_d      = '0;
         end
       end
       SBand: begin
@@ -628,6 +669,9 @@ module train_seq #(
               bias_down = (bias_q > 0);
             end
           end else if ((tph_q == 3'd1) || cdr_locked_i) begin
+            // the last centring's lock (tph 4): the frequency check counted again, at the chosen
+            // boost code and bias, its count read in SFreq (the first lock's count is replaced)
+            if (tph_q == 3'd4) check_d = 1'b1;
             tmo_d    = '0;
             pass_d   = 1'b0;
             bit_d    = 3'd7;
@@ -698,7 +742,8 @@ module train_seq #(
     // a code of the boost search measured: keep its score, then the next code, or the best one
     if (code_end) begin
       scores_d[8*code_q +: 8] = code_score;
-      if (code_score > bestsc_q) begin      // a tie keeps the lower code
+      // a higher code wins only by more than BoostWinSteps (see "After DONE" above: the scan's noise)
+      if ({1'b0, code_score} > {1'b0, bestsc_q} + 9'(BoostWinSteps)) begin
         best_d   = code_q;
         bestsc_d = code_score;
       end
@@ -737,10 +782,12 @@ module train_seq #(
       fail_d[10] = 1'b1;
       state_d    = SFailed;
       if (state_q == SDone) loss_d = 1'b1;
+      relock_d   = 1'b0;
     end
 
     if (start_i || relock_go) begin
       state_d      = SBand;
+      relock_d     = 1'b0;
       start_band_d = 1'b1;
       tmo_d        = '0;
       fail_d       = '0;
@@ -766,6 +813,7 @@ module train_seq #(
       start_band_q <= 1'b0;
       start_trim_q <= 1'b0;
       loss_q       <= 1'b0;
+      relock_q     <= 1'b0;
       bst_q        <= 2'(BoostCodeDefault);
       bias_q       <= '0;
       scores_q     <= '0;
@@ -781,6 +829,7 @@ module train_seq #(
       start_band_q <= start_band_d;
       start_trim_q <= start_trim_d;
       loss_q       <= loss_d;
+      relock_q     <= relock_d;
       bst_q        <= bst_d;
       bias_q       <= bias_d;
       scores_q     <= scores_d;
@@ -841,7 +890,7 @@ module train_seq #(
   assign fail_o       = fail_q;
   assign done_o       = (state_q == SDone);
   assign loss_o       = loss_q;
-  assign locked_o     = (state_q == SDone) && cdr_locked_i;
+  assign locked_o     = (state_q == SDone);   // a loss takes the sequencer out of DONE (latched)
   assign levels_o  = {sres_q, t75_q};
   assign bst_o        = bst_q;
   assign bias_o       = bias_q;
