@@ -107,10 +107,19 @@ CASES = [
     ("boost_ch2db", "boost_train", {"name": "boost_ch2db", "ppm": 100.0, "expect_codes": [0, 1]}),
     ("boost_bench", "boost_train", {"name": "boost_bench", "ppm": -100.0, "expect_codes": [2, 3]}),
     ("boost_ch10db", "boost_train", {"name": "boost_ch10db", "ppm": 100.0, "expect_codes": [2, 3]}),
+    # the link watch after DONE: each seen failing on the RTL of 806bed2 (the docstrings in tb/test_logic.py)
+    ("watch_stuck_mid0", "watch_stuck_thr", {"name": "watch_stuck_mid0", "ppm": 0.0, "slicer": 1, "code": 0}),
+    ("watch_stuck_high128", "watch_stuck_thr", {"name": "watch_stuck_high128", "ppm": 0.0, "slicer": 2,
+                                                "code": 128}),
+    ("watch_beat", "watch_beat", {"ppm": 0.0, "tx_ppm": 0.0, "beat_ppm": 1500.0, "flag_bound": 528}),
+    ("watch_freq_step", "watch_freq_step", {"ppm": 0.0, "tx_ppm": 100.0, "step_ppm": -100.0, "watch_words": 3000}),
+    ("boost_equal_eyes", "boost_equal_eyes", {"ppm": 100.0}),
+    ("watchl_after_done", "watchl_after_done", {"ppm": 100.0, "read_words": 2600}),
 ]
 # cases that run on their own blocks file in place of --blocks (model plant only)
 CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
 CASE_BLOCKS.update({f"boost_{ch}": ROOT / "tests" / "cases" / f"blocks_tt_boosts_{ch}.json" for ch in ("ch2db", "bench", "ch10db")})
+CASE_BLOCKS["boost_equal_eyes"] = ROOT / "tests" / "cases" / "blocks_tt_boosts_bench.json"
 
 
 def sha256(path):

@@ -593,6 +593,7 @@ async def margin_scan(dut):
         ok = all(lo - tol <= g <= hi + tol for g, lo, hi in ((up, w[0], e[0]), (dn, w[1], e[1])))
         c.check(f"item {i} margins between the model's eye at the worst and at the mean phase, +-{tol} codes",
                 ok, got=(up, dn), mean_phase=e, worst_phase=w)
+    await _link_quiet(c, h)
     c.finish()
 
 
@@ -1142,8 +1143,9 @@ async def boost_train(dut):
     c.check("BOOST reads the port bst_code", code == h.bst, reg=code, port=h.bst)
     c.check("SCORE01/23 and BIAS read the search's own registers", scores == scores_sig and bias == bias_sig,
             scores=scores, bias=bias)
-    best = max(range(4), key=lambda k: (scores[k], -k))
-    c.check("the chosen code has the largest score (a tie: the lower code)", code == best, code=code, scores=scores)
+    best = truth.boost_choice(scores, truth.boost_win_steps())
+    c.check("the chosen code: the lowest unless a higher one scores more than BoostWinSteps above the best so far "
+            "(train_seq.sv)", code == best, code=code, scores=scores)
     c.check("the chosen code is one the case accepts", code in ARGS.get("expect_codes", [0, 1, 2, 3]),
             code=code, expect=ARGS.get("expect_codes"))
     c.check("lock within 100,000 word clocks", lock_words <= 100000, lock=lock_words)
@@ -1180,6 +1182,7 @@ async def boost_train(dut):
         tol = ARGS.get("centre_tol_codes", 1.0)
         c.check("the bias search moves the sample no further from the eye's centre (+ centre_tol_codes)",
                 abs(off["after"]) <= abs(off["before"]) + tol, before=off["before"], after=off["after"])
+    await _link_quiet(c, h)
     c.finish()
 
 
@@ -1279,6 +1282,7 @@ async def lol_pull_beyond_reach(dut):
     errors = await h.read(bench.REG_PRBS)
     loss = await h.read(bench.REG_LOSS)
     cfg = await h.read(bench.REG_CFG)
+    fail2_at_flag = await h.read(bench.REG_FAIL2)          # before the relock's training clears it
     rail = max(blocks["ring"]["vctl_range_v"]) if plant.ring_hz(band0, max(blocks["ring"]["vctl_range_v"])) >= \
         plant.ring_hz(band0, min(blocks["ring"]["vctl_range_v"])) else min(blocks["ring"]["vctl_range_v"])
     seen = at_flag or last
@@ -1306,6 +1310,12 @@ async def lol_pull_beyond_reach(dut):
     c.check("locked fell and the sequencer left DONE", last["state"] != bench.S_DONE and last["locked"] == 0,
             last=last)
     c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
+    # the link watch after DONE: the loss-of-lock bit readable before the relock's training clears
+    # it (train_seq.sv RelockWaitTicks); on the RTL of 806bed2 the restart cleared it in the same
+    # word clock (FAIL2 read 0 here, run build/dev/old_watch2 of 2026-12-23)
+    c.figures["fail2_at_flag"] = fail2_at_flag
+    c.check("FAIL2[3] (loss of lock after DONE) read after the flag, before the relock's training",
+            bool(fail2_at_flag & 0x8), fail2=fail2_at_flag)
     # relock: the sequencer trains again by itself (CFG[9]); the pull held
     w0 = h.words
 
@@ -1498,4 +1508,264 @@ async def lol_small_beat(dut):
     c.check("locked fell and the sequencer left DONE with the loss-of-lock bit",
             last["state"] == bench.S_FAILED and bool(fail & bench.F_LOST_LOCK), last=last, fail=fail)
     c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
+    c.finish()
+
+
+# ----------------------------------------------------------------------------- the link watch after DONE
+# Faults after DONE that only the data shows (rtl/link_watch.sv): each was first run on the RTL of
+# 806bed2 (a worktree of that commit with this bench); what it saw there is in its docstring.
+import watch_faults as wf  # noqa: E402
+
+
+class LinkRows:
+    """Per word after a fault: the port lol, STATUS's state, locked and the CDR's lock flag, the
+    PLL's lock (the plant's own flag) and the CDR's integral (FREQ, read from the logic's register
+    rx_logic.u_cdr.integ_q, not through the port)."""
+
+    def __init__(self, h):
+        self.h = h
+        self.w0 = h.words
+        self.rows = []
+        self.first_lol = None
+        self.first_out = None          # the first word that STATUS left DONE
+
+    def __call__(self, hh):
+        st = bench.status_fields(hh.status)
+        v = hh.dut.dut.u_cdr.integ_q.value
+        integ = _signed(int(v), 16) if v.is_resolvable else None
+        row = {"word": hh.words - self.w0, "lol": str(hh.dut.lol.value), "locked": st["locked"],
+               "cdr_locked": st["cdr_locked"], "state": st["state"], "pll_locked": bool(hh.plant.locked),
+               "integ": integ}
+        self.rows.append(row)
+        if self.first_lol is None and row["lol"] == "1":
+            self.first_lol = row
+        if self.first_out is None and row["state"] != bench.S_DONE:
+            self.first_out = row
+
+
+async def _link_trained(c, dut, tx_relative_ppm):
+    """A training (boost fixed, as _trained) with the transmitter tx_relative_ppm from the reference
+    (the reference at ARGS ppm); returns the harness, the plant, its TxRate and StuckThreshold."""
+    plant, blocks, ppm = plant_for(ARGS)
+    tx = wf.TxRate(plant, wf.tx_ppm_for(tx_relative_ppm, ppm))
+    stuck = wf.StuckThreshold(plant)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("training locks", st["state"] == bench.S_DONE and st["locked"], **st)
+    c.figures["train_word_clocks"] = words
+    return h, plant, tx, stuck
+
+
+async def _link_quiet(c, h):
+    """The link watch on a healthy link after DONE (the case's own record: a host channel, a corner):
+    two of its windows run (after any margin scan: the windows pause while it runs), then ALARM
+    must read 0 and DONE hold; the largest slips and |integral| of a window are the figures."""
+    await h.run(2 * wf.WINDOW_WORDS + 32)
+    regs = await _link_registers(h)
+    st = bench.status_fields(h.status)
+    c.figures["link_watch_quiet"] = regs
+    c.check("the link watch raises nothing on the healthy link (ALARM 0, still DONE) over two windows",
+            regs["alarm"] == 0 and st["state"] == bench.S_DONE, state=st["state"], **regs)
+
+
+async def _link_registers(h):
+    fail, _ = await h.read_fail()
+    return {"alarm": await h.read(wf.REG_ALARM), "thrw": await h.read(wf.REG_THRW),
+            "integ_peak": await h.read(wf.REG_INTEGPK), "slip_peak": await h.read(wf.REG_SLIPPK), "loss": await h.read(bench.REG_LOSS),
+            "fail_bits": fail, "prbs_errors": await h.read(bench.REG_PRBS)}
+
+
+@cocotb.test()
+async def watch_stuck_thr(dut):
+    """A threshold DAC stuck after DONE (ARGS slicer k at ARGS code, whatever the logic writes): the
+    threshold watch (rtl/link_watch.sv: each data slicer's density of ones over WindowWords words,
+    against the bounds of random PAM4) must flag it on the live data within two windows and 16 word
+    clocks: ALARM's density bit, THRW's density bits naming slicer k alone, lol high, the sequencer
+    out of DONE, LOSS's sticky bit and count 1; and the case is what it says (PRBS errors counted).
+    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
+    2026-12-23) it failed: see the runs' figures in the report of that run (A-middle stuck at 0:
+    lol 0, DONE and locked at each of the words watched, PRBS errors counted, ALARM and THRW read 0:
+    no such registers)."""
+    c = Checks(ARGS.get("name", "watch_stuck_thr"))
+    h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 0.0))
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    rows = LinkRows(h)
+    h.on_word = rows
+    k = ARGS.get("slicer", 1)
+    stuck.set(k, ARGS.get("code", 0))
+    bound = 2 * wf.WINDOW_WORDS + 16
+    await h.run(ARGS.get("watch_words", 2 * bound),
+                until=lambda hh: rows.first_out is not None and rows.first_lol is not None)
+    h.on_word = None
+    regs = await _link_registers(h)
+    c.figures.update({"slicer": k, "code": ARGS.get("code", 0), "words_watched": rows.rows[-1]["word"],
+                      "lol_rise_word": None if rows.first_lol is None else rows.first_lol["word"],
+                      "left_done_word": None if rows.first_out is None else rows.first_out["word"],
+                      "lol_seen": sorted({r["lol"] for r in rows.rows}), **regs})
+    c.check("the case is what it says: the stuck DAC made PRBS errors", regs["prbs_errors"] > 0,
+            errors=regs["prbs_errors"])
+    c.check(f"lol high and the sequencer out of DONE within two windows plus 16 word clocks ({bound})",
+            rows.first_lol is not None and rows.first_out is not None and rows.first_lol["word"] <= bound
+            and rows.first_out["word"] <= bound, lol=rows.first_lol, out=rows.first_out, bound=bound)
+    c.check("ALARM's density bit set", bool(regs["alarm"] & wf.A_DENSITY), alarm=regs["alarm"])
+    c.check("THRW's density bits name the stuck slicer alone", (regs["thrw"] & 0xFF) == (1 << k),
+            thrw=regs["thrw"], slicer=k)
+    c.check("LOSS: the sticky bit set, one loss counted", regs["loss"] == 0x0101, loss=regs["loss"])
+    await h.write(wf.REG_ALARM, 0xFFFF)
+    after = await h.read(wf.REG_ALARM)
+    thrw_after = await h.read(wf.REG_THRW)
+    c.figures.update({"alarm_after_clear": after, "thrw_after_clear": thrw_after})
+    c.check("ALARM and THRW cleared by writing 1s to ALARM", after == 0 and thrw_after == 0,
+            alarm=after, thrw=thrw_after)
+    c.finish()
+
+
+@cocotb.test()
+async def watch_beat(dut):
+    """The transmitter stepped after DONE beyond the CDR's reach (ARGS beat_ppm from the reference,
+    +1500: the integral's clamp is 976 ppm), the PLL locked to the reference: the CDR slips. The
+    link watch must flag it within ARGS flag_bound words of the step: ALARM's beat or lock bit, lol
+    high, the sequencer out of DONE, LOSS's sticky bit and count 1; the reference's watch (the
+    oscillator against the reference) raises nothing (ALARM's watch bit 0: it is the CDR's beat, not
+    the ring's), and the PLL stays locked (the plant's lock flag at the flag).
+    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
+    2026-12-23) it failed: see the run's figures (lol 0, DONE and locked over the words watched,
+    PRBS errors counted; ALARM reads 0: no such register)."""
+    c = Checks("watch_beat")
+    h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 0.0))
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    rows = LinkRows(h)
+    h.on_word = rows
+    tx.set_ppm(wf.tx_ppm_for(ARGS.get("beat_ppm", 1500.0), h.ppm))
+    bound = ARGS.get("flag_bound", 4096)
+    await h.run(ARGS.get("watch_words", bound + 64),
+                until=lambda hh: rows.first_out is not None and rows.first_lol is not None)
+    h.on_word = None
+    last = rows.rows[-1]
+    regs = await _link_registers(h)
+    integs = [r["integ"] for r in rows.rows if r["integ"] is not None]
+    c.figures.update({"words_watched": last["word"],
+                      "lol_rise_word": None if rows.first_lol is None else rows.first_lol["word"],
+                      "left_done_word": None if rows.first_out is None else rows.first_out["word"],
+                      "integ_min_max": [min(integs), max(integs)] if integs else None,
+                      "integ_every_256": [r["integ"] for r in rows.rows[::256]],
+                      "pll_locked_words": sum(r["pll_locked"] for r in rows.rows), **regs})
+    c.check("the case is what it says: the beat made PRBS errors", regs["prbs_errors"] > 0, errors=regs["prbs_errors"])
+    c.check("the PLL locked at the flag (or the end)", last["pll_locked"], last=last)
+    c.check(f"lol high and the sequencer out of DONE within {bound} word clocks of the step",
+            rows.first_lol is not None and rows.first_out is not None and rows.first_lol["word"] <= bound
+            and rows.first_out["word"] <= bound, lol=rows.first_lol, out=rows.first_out)
+    c.check("ALARM's slip, beat or lock bit set, its watch bit not",
+            bool(regs["alarm"] & (wf.A_SLIP | wf.A_BEAT | wf.A_LOCK))
+            and not regs["alarm"] & wf.A_WATCH, alarm=regs["alarm"])
+    c.check("LOSS: the sticky bit set, one loss counted", regs["loss"] == 0x0101, loss=regs["loss"])
+    c.finish()
+
+
+@cocotb.test()
+async def watch_freq_step(dut):
+    """An in-specification frequency step after DONE: the transmitter stepped from ARGS tx_ppm (+100)
+    to ARGS step_ppm (-100) from the reference, then ARGS watch_words watched. Nothing may be
+    flagged: lol low and locked high at every word, still DONE, ALARM 0, LOSS 0, 0 PRBS errors
+    over the step; the case is what it says (the CDR's lock flag, STATUS[3], dropped while the
+    integral slewed) and INTEGPK, the largest |integral| since DONE, stays below the beat alarm's.
+    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
+    2026-12-23) it failed: lol rose with the CDR's lock flag's drop and fell again (see the run's
+    figures), with no fail bit and no LOSS count."""
+    c = Checks("watch_freq_step")
+    h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 100.0))
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    rows = LinkRows(h)
+    h.on_word = rows
+    tx.set_ppm(wf.tx_ppm_for(ARGS.get("step_ppm", -100.0), h.ppm))
+    await h.run(ARGS.get("watch_words", 3000))
+    h.on_word = None
+    st = bench.status_fields(h.status)
+    regs = await _link_registers(h)
+    lol_words = sum(r["lol"] != "0" for r in rows.rows)
+    unlocked_words = sum(not r["locked"] for r in rows.rows)
+    cdr_unlocked = sum(not r["cdr_locked"] for r in rows.rows)
+    integs = [r["integ"] for r in rows.rows if r["integ"] is not None]
+    c.figures.update({"words_watched": len(rows.rows), "lol_words": lol_words, "unlocked_words": unlocked_words,
+                      "cdr_lock_flag_low_words": cdr_unlocked, "state": bench.STATE_NAMES[st["state"]],
+                      "integ_min_max": [min(integs), max(integs)] if integs else None, **regs})
+    c.check("the case is what it says: the CDR's lock flag dropped while the integral slewed, and came back",
+            cdr_unlocked > 0 and rows.rows[-1]["cdr_locked"], low_words=cdr_unlocked)
+    c.check("lol low and locked high at every word", lol_words == 0 and unlocked_words == 0,
+            lol_words=lol_words, unlocked_words=unlocked_words)
+    c.check("still DONE, ALARM 0, LOSS 0, 0 PRBS errors over the step",
+            st["state"] == bench.S_DONE and regs["alarm"] == 0 and regs["loss"] == 0 and regs["prbs_errors"] == 0,
+            state=st["state"], **regs)
+    c.check("INTEGPK below the beat alarm's integral (rtl/link_watch.sv IntegBeatLsb, 4096)",
+            0 < regs["integ_peak"] < ARGS.get("integ_beat_lsb", 4096), integ_peak=regs["integ_peak"])
+    c.finish()
+
+
+def _equal_boost_blocks(blocks):
+    """The record with its four boost codes' pulses all the top level's (four equal eyes)."""
+    import copy  # noqa: PLC0415
+    b = copy.deepcopy(blocks)
+    fe = b["front_end"]
+    keys = ("t0_s", "pulse_v", "dc_v", "fit_rms_v", "compress_per_v2")
+    fe["boosts"] = [{"boost_code": k, **{key: copy.deepcopy(fe[key]) for key in keys if key in fe}}
+                    for k in range(4) if k != fe["boost_code"]]
+    return b
+
+
+@cocotb.test()
+async def boost_equal_eyes(dut):
+    """The boost search on four equal eyes (ARGS' record with every boost code's pulse the top
+    level's): the scores differ by the scan's noise alone, and the tie rule (train_seq.sv
+    BoostWinSteps) must keep the lowest code, 0. Checks: DONE and locked, BOOST 0.
+    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
+    2026-12-23) it failed with the seed of ARGS: see the run's figures (a higher code chosen on a
+    one-step lead, strict >)."""
+    c = Checks("boost_equal_eyes")
+    ppm = ARGS.get("ppm", 100.0)
+    blocks = _equal_boost_blocks(truth.blocks_for(PLANT_KIND, os.environ.get("LOGIC_BLOCKS")))
+    kw = truth.plant_kwargs(PLANT_KIND, blocks)
+    plant = bench.make_plant(PLANT_KIND, blocks, ppm, ARGS.get("seed", "model_default"), **kw)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 100000), blocks=blocks, boost_search=True)
+    code = (await h.read(bench.REG_BOOST)) & 3
+    scores = await h.read_pairs(bench.REG_SCORE01, 2)
+    c.figures.update({"boost_code": code, "boost_scores": scores, "lock_word_clocks": words})
+    c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
+    c.check("four equal eyes: the lowest code, 0", code == 0, code=code, scores=scores)
+    c.finish()
+
+
+@cocotb.test()
+async def watchl_after_done(dut):
+    """WATCHL, the watch's long count less 4096, reads 0 until the first long window (32,768
+    reference cycles) after DONE: read through the port at every word clock from DONE to ARGS
+    read_words (past the first short window's acknowledge, which copies the held long count);
+    every value defined (no X) and 0; the link watch's registers (ALARM, THRW, INTEGPK's bits
+    above the integral's, SLIPPK) defined too.
+    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch2 of
+    2026-12-23) it failed: see the run's figures (WATCHL read X from the first short window's end)."""
+    c = Checks("watchl_after_done")
+    plant, blocks, ppm = plant_for(ARGS)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("training locks", st["state"] == bench.S_DONE and st["locked"], **st)
+    h._addr(bench.REG_WATCHL)
+    seen = []
+
+    def read_port(hh):
+        seen.append(str(hh.dut.reg_rdata.value))
+    h.on_word = read_port
+    await h.run(ARGS.get("read_words", 2600))
+    h.on_word = None
+    h._addr(bench.REG_STATUS)
+    values = sorted(set(seen[2:]))
+    others = {}
+    for name, addr in (("alarm", wf.REG_ALARM), ("thrw", wf.REG_THRW), ("slip_peak", wf.REG_SLIPPK)):
+        h._addr(addr)
+        await h.run(2)
+        others[name] = str(h.dut.reg_rdata.value)
+    h._addr(bench.REG_STATUS)
+    c.figures.update({"watchl_values_seen": values, "words_read": len(seen), "link_registers": others})
+    c.check("WATCHL read 0 at every word clock from DONE (defined, no X)", values == ["0" * 16], values=values)
+    c.check("ALARM, THRW and SLIPPK defined", all(set(v) <= {"0", "1"} for v in others.values()), **others)
     c.finish()

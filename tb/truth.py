@@ -340,3 +340,25 @@ def expected_rotation_codes_per_word(ppm):
     drift_s = t_word_s * (1.0 - 1.0 / (1.0 + ppm * 1e-6))
     code_s_ = 1e-9 / (1.0 + ppm * 1e-6) / 256.0
     return -drift_s / code_s_
+
+
+TRAIN_SEQ_PATH = ROOT / "rtl" / "train_seq.sv"
+
+
+def boost_win_steps(path=TRAIN_SEQ_PATH):
+    """train_seq's BoostWinSteps (the boost search's tie margin), read from its parameter line; a
+    file without exactly one such line is refused (ValueError)."""
+    found = re.findall(r"^\s*parameter\s+int\s+BoostWinSteps\s*=\s*(\d+)\s*,", pathlib.Path(path).read_text(), flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} BoostWinSteps parameter lines, not one")
+    return int(found[0])
+
+
+def boost_choice(scores, win_steps):
+    """The code the boost search keeps for the scores of codes 0..3 (train_seq.sv): the lowest code
+    unless a higher one scores more than win_steps above the best so far."""
+    best = 0
+    for k in range(1, len(scores)):
+        if scores[k] > scores[best] + win_steps:
+            best = k
+    return best

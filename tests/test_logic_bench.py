@@ -185,3 +185,29 @@ def test_a_second_run_into_the_same_folder(tmp_path):
     assert first.returncode == 0 and second.returncode == 0, second.stderr[-2000:]
     strip = lambda p: [line for line in p.stdout.splitlines() if not line.startswith("cpu_s_")]  # noqa: E731
     assert strip(first) == strip(second) and _figures(second.stdout).get("failures") == "0"
+
+
+def test_sdc_times_every_output_port():
+    """Every output port of rx_logic (but word_clk, the port's clock copy) has a set_output_delay in
+    flow/constraint.sdc, each way (-max and -min), named in the get_ports list it is given directly
+    or through a variable (word_out, ctl_out). Guards the boost port: bst_code[*] was untimed at
+    806bed2 (no output delay), so a slow path to the CTLE's boost switches went unreported."""
+    import re  # noqa: PLC0415
+    rtl = (ROOT / "rtl" / "rx_logic.sv").read_text()
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    head = rtl.split("module rx_logic", 1)[1].split(");", 1)[0]
+    outputs = re.findall(r"output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", head)
+    assert "bst_code" in outputs and "lol" in outputs, outputs
+    sets = dict(re.findall(r"^set\s+(\w+)\s+\[get_ports\s+\{([^}]*)\}\]", sdc, flags=re.M))
+    timed = {"-max": set(), "-min": set()}
+    for line in sdc.splitlines():
+        m = re.match(r"\s*set_output_delay\s.*?(-max|-min)\s.*?(?:\$(\w+)|\[get_ports\s+(?:\{([^}]*)\}|(\w+))\])\s*$",
+                     line)
+        if not m:
+            continue
+        names = sets.get(m.group(2), "") if m.group(2) else (m.group(3) or m.group(4))
+        for port in names.split():
+            timed[m.group(1)].add(port.replace("[*]", ""))
+    for way, ports in timed.items():
+        missing = [p for p in outputs if p != "word_clk" and p not in ports]
+        assert not missing, f"outputs with no set_output_delay {way}: {missing}"
