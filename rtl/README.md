@@ -23,6 +23,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 | `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (prbs7_check's mismatches) |
 | `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; a dead link (seven zeros in a row, or any stuck level) counts as errors; saturating error count |
 | `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way; modes for the training (phase A's thresholds only, the phase only) |
+| `link_watch` | link_watch.sv | the link watched on its live data after DONE (no known pattern): the CDR's lock flag low for 4096 word clocks, its integral at 4096 LSB (488 ppm) or beyond, slips (edge samples against agreeing middle decisions) and each data slicer's density of ones and each phase's thermometer bubbles over windows of 256 words; sticky ALARM bits and THRW's flags by slicer (below, "After DONE") |
 | `rx_regs` | rx_regs.sv | the register map below |
 
 ## Conventions
@@ -116,13 +117,33 @@ included, with bit 10, and raises `lol` (the port ORs the word_clk register of t
 | pll wait | the rest of 8 ticks (2.05 us) since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
 | cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes; it counts the votes' balance only, which a beat can satisfy: the checks below refuse a beat); at the lock band_search's frequency check starts (8192 ref cycles, through the centring) | locked | 128 (32.8 us) | 4 |
 | centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by the mean of their phase's two outer centres' distances from their zeros. The four slicers' counts run at once, kept as a score per slicer (4 x above - qualified / q over the code's words: the bit is kept at a score of 0 or more, with a qualified sample seen); each word's counts are registered and added a word clock later, the code judged in the word clock after its last word; then one shared unit forms one slicer's result a word clock, from registers only: the four outer centres (4 word clocks), then the middle and edge slicers (4 word clocks). No path runs from the word to a centre within one word clock | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
-| boost search (issue 15; skipped with CFG[12]) | for each boost code 0..3: the code set, every slicer at its zero and the outer ones at zero +- 48, 256 words of settling (the CDR's lock point moves by at most 4.1 codes between codes on the tt pulses of tests/cases/blocks_tt_boosts_*.json, at 0.078 code a word), the centring above (no wait for the lock), then margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the checker on the live decisions): score = the least of the six results. A centring without an eye scores 0 and fails nothing. The best score's code is kept (a tie: the lower code) | the four codes | - (counts of words) | - |
+| boost search (issue 15; skipped with CFG[12]) | for each boost code 0..3: the code set, every slicer at its zero and the outer ones at zero +- 48, 256 words of settling (the CDR's lock point moves by at most 4.1 codes between codes on the tt pulses of tests/cases/blocks_tt_boosts_*.json, at 0.078 code a word), the centring above (no wait for the lock), then margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the checker on the live decisions): score = the least of the six results. A centring without an eye scores 0 and fails nothing. The lowest code is kept unless a higher one scores more than 2 steps above the best so far (the scan's noise reaches 2 steps at most: train_seq.sv, "After DONE") | the four codes | - (counts of words) | - |
 | chosen code | the best code set, the thresholds as above, 256 words, the CDR's lock, the centring; the clamp check (bit 8) restarts here | the centring | 128 (the lock), 64 (the centring) | 4, 5, 6 |
 | bias search | margin_scan in mode 2 (the phase item: up steps u sample earlier, down steps d later) at the present bias; u = d ends it; else the bias moves by the step (16, 8, 4, 2, 1), down when u > d, up when u < d; 768 words of settling (three lock windows), then the next scan when the CDR is locked, else the step was too far and the bias moves back by the next step without a scan. At most five scans; the bias stays within -31..+31 and is held after DONE | u = d, or the step of 1 | - (counts of words) | - |
 | last centring | the thresholds as above, 768 words, the CDR's lock, the centring at the final bias | the centring | 128, 64 | 4, 5, 6 |
 | check | 8 words of settling, then the PRBS checker cleared and run on the live decisions (CFG's loopback overridden) for 1024 words (32,768 bits, 129 PRBS7 periods): any error fails; the CDR's integral must not touch its clamp (+-8192, cdr_vote's IntegMaxLsb) from the lock to the check's end | 1035 words | - (a count of words) | 9 (PRBS errors), 8 (integral at its clamp) |
-| freq | the frequency check's count: within +-2 of 1024 events in 8192 ref cycles (+-1953 ppm; with a count's uncertainty below one, every offset within 977 ppm passes and every one beyond 2930 ppm fails) | the count | 64 (16.4 us) | 7 (outside the window, or no count in time) |
-| done | locked = done and the CDR's lock; failed instead when bit 7, 8 or 9 is set (each check's bit is kept). In DONE the reference's watch keeps counting the oscillator (4096 reference cycles a short window, 512 +- 2 events; 32,768 a long one, 4096 +- 2): a count outside either, or the oscillator stopped for 512 reference cycles, is a loss of lock: `lol` high at once (a ref_clk register), then failed with bit 11; a lost reference fails with bit 10. Either counts in LOSS (sticky). With CFG[9] (relock) a loss of lock by the watch starts a new training at once, as CTRL[0]; a lost reference does not | a loss | - | 11 (loss of lock after DONE), 10 |
+| freq | the frequency check's count (started again at the last centring's lock: the chosen boost code and bias; with the boost fixed, at the first lock): within +-2 of 1024 events in 8192 ref cycles (+-1953 ppm; with a count's uncertainty below one, every offset within 977 ppm passes and every one beyond 2930 ppm fails) | the count | 64 (16.4 us) | 7 (outside the window, or no count in time) |
+| done | locked = done (every loss leaves DONE: `lol` latched until the next DONE; see "After DONE"); failed instead when bit 7, 8 or 9 is set (each check's bit is kept). In DONE the reference's watch keeps counting the oscillator (4096 reference cycles a short window, 512 +- 2 events; 32,768 a long one, 4096 +- 2): a count outside either, or the oscillator stopped for 512 reference cycles, is a loss of lock: `lol` high at once (a ref_clk register), then failed with bit 11; a lost reference fails with bit 10. Either counts in LOSS (sticky). With CFG[9] (relock) a loss of lock by the watch starts a new training at once, as CTRL[0]; a lost reference does not | a loss | - | 11 (loss of lock after DONE), 10 |
+
+## After DONE (link_watch, train_seq)
+
+`locked` is DONE alone and every loss takes the sequencer out of DONE, so `lol` stays high until a
+training ends DONE again (before, `locked` and `lol` followed cdr_vote's lock flag, which an
+in-specification step of the transmitter drops for 768 word clocks). A loss is any of: the reference's
+watch (fail bit 11), a lost reference (bit 10), or an alarm of link_watch, each counted in LOSS and
+named in ALARM. With CFG[9] (relock) the new training waits 4 ticks (1.02 us) in FAILED first, so the
+fail bits can be read. link_watch's alarms and why each bound (link_watch.sv's header has the sums):
+
+| alarm | what it reads | window | bound | latency | catches | cannot catch |
+|---|---|---|---|---|---|---|
+| lock | cdr_vote's lock flag | - | low 4096 word clocks in a row | 4098 word clocks | a CDR that stops balancing its votes | a beat whose votes balance (below) |
+| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 819) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low (below) |
+| slip | pairs of agreeing middle decisions whose edge sample disagrees | 256 words (3840 pairs) | more than 32 (0 seen on every healthy record, 100 at +1500 ppm) | 2 windows + 2 word clocks | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window |
+| density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 low, middle, high) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (stuck DAC) | a threshold off by less than half a level |
+| bubble | a higher slicer 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
+
+The windows run while DONE and no margin scan runs (the scan moves the thresholds and holds the
+CDR's votes on purpose), 16 word clocks after it ends.
 
 ## Margin scan (margin_scan), with the parameters' defaults
 
@@ -157,6 +178,16 @@ training before issue 15, cycle for cycle); BOOST (0x21) [1:0] the port bst_code
 scores of codes 0 [7:0] and 1 [15:8], SCORE23 (0x23) of codes 2 and 3 (0 for a code whose centring found no
 eye, all 0 without the search); BIAS (0x24) the CDR's vote bias, two's complement sign-extended to 16 bits.
 The datasheet's map does not list them yet.
+The link watch (link_watch.sv, "After DONE" below): ALARM (0x25) [6:0] sticky alarms after DONE, a write
+clears the bits written 1: [0] lock (the CDR's lock flag low for 4096 word clocks), [1] beat (|integral|
+at or beyond 4096 LSB), [2] slip (more than 32 slips in a window), [3] density (a data slicer's ones
+outside its bounds: THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 raised),
+[6] the reference lost in DONE (fail bit 10). THRW (0x26): [k] slicer k's density out of bounds (k = 4
+phase + s: 0, 1, 2 phase A low, middle, high; 4, 5, 6 phase B), [8 + k] the bubble of the pair (k, k + 1)
+(k = 0, 1, 4, 5); [7:0] cleared with ALARM[3], [15:8] with ALARM[4]. INTEGPK (0x27): the largest
+|integral| since DONE was last entered (LSB 2^-12 code a vote: 819 is 100 ppm). SLIPPK (0x28): the
+largest window's slips since DONE was last entered. 0x29..0x2B are reserved (read 0). Every register
+reads 0 from reset (WATCHL included: its held long count has the reset).
 
 ## Checks
 
