@@ -113,7 +113,7 @@ CASES = [
                                                 "code": 128}),
     ("watch_beat", "watch_beat", {"ppm": 0.0, "tx_ppm": 0.0, "beat_ppm": 1500.0, "flag_bound": 528}),
     ("watch_freq_step", "watch_freq_step", {"ppm": 0.0, "tx_ppm": 100.0, "step_ppm": -100.0, "watch_words": 3000}),
-    ("boost_equal_eyes", "boost_equal_eyes", {"ppm": 100.0}),
+    ("boost_equal_eyes", "boost_equal_eyes", {"ppm": 100.0, "seed": "equal_eyes_5"}),
     ("watchl_after_done", "watchl_after_done", {"ppm": 100.0, "read_words": 2600}),
 ]
 # cases that run on their own blocks file in place of --blocks (model plant only)

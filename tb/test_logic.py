@@ -1312,7 +1312,7 @@ async def lol_pull_beyond_reach(dut):
     c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
     # the link watch after DONE: the loss-of-lock bit readable before the relock's training clears
     # it (train_seq.sv RelockWaitTicks); on the RTL of 806bed2 the restart cleared it in the same
-    # word clock (FAIL2 read 0 here, run build/dev/old_watch2 of 2026-12-23)
+    # word clock (FAIL2 read 0 here, run build/dev/old_watch2 of 2026-12-23, the relock then DONE)
     c.figures["fail2_at_flag"] = fail2_at_flag
     c.check("FAIL2[3] (loss of lock after DONE) read after the flag, before the relock's training",
             bool(fail2_at_flag & 0x8), fail2=fail2_at_flag)
@@ -1582,10 +1582,10 @@ async def watch_stuck_thr(dut):
     against the bounds of random PAM4) must flag it on the live data within two windows and 16 word
     clocks: ALARM's density bit, THRW's density bits naming slicer k alone, lol high, the sequencer
     out of DONE, LOSS's sticky bit and count 1; and the case is what it says (PRBS errors counted).
-    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
-    2026-12-23) it failed: see the runs' figures in the report of that run (A-middle stuck at 0:
-    lol 0, DONE and locked at each of the words watched, PRBS errors counted, ALARM and THRW read 0:
-    no such registers)."""
+    On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch of
+    2026-12-23) it failed: A-middle stuck at 0 (case watch_stuck_mid0), lol 0, DONE and locked at
+    each of the 1,056 word clocks watched, 9,005 PRBS errors; A-high stuck at 128 (case
+    watch_stuck_high128), the same with 6,438 errors; ALARM, THRW and LOSS read 0."""
     c = Checks(ARGS.get("name", "watch_stuck_thr"))
     h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 0.0))
     await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
@@ -1628,9 +1628,10 @@ async def watch_beat(dut):
     high, the sequencer out of DONE, LOSS's sticky bit and count 1; the reference's watch (the
     oscillator against the reference) raises nothing (ALARM's watch bit 0: it is the CDR's beat, not
     the ring's), and the PLL stays locked (the plant's lock flag at the flag).
-    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
-    2026-12-23) it failed: see the run's figures (lol 0, DONE and locked over the words watched,
-    PRBS errors counted; ALARM reads 0: no such register)."""
+    On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch of
+    2026-12-23) it failed: lol 0, DONE and locked at each of the 4,160 word clocks watched, the PLL
+    locked at each, 20,261 PRBS errors; the CDR's integral rose from 16 to 1,104 LSB (1,200 at most)
+    and its lock flag stayed high; ALARM and LOSS read 0."""
     c = Checks("watch_beat")
     h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 0.0))
     await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
@@ -1669,9 +1670,9 @@ async def watch_freq_step(dut):
     flagged: lol low and locked high at every word, still DONE, ALARM 0, LOSS 0, 0 PRBS errors
     over the step; the case is what it says (the CDR's lock flag, STATUS[3], dropped while the
     integral slewed) and INTEGPK, the largest |integral| since DONE, stays below the beat alarm's.
-    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
-    2026-12-23) it failed: lol rose with the CDR's lock flag's drop and fell again (see the run's
-    figures), with no fail bit and no LOSS count."""
+    On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch of
+    2026-12-23) it failed: lol high and locked low for 768 word clocks (the CDR's lock flag's drop),
+    then low again, still DONE, 0 PRBS errors, no fail bit and LOSS 0."""
     c = Checks("watch_freq_step")
     h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 100.0))
     await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
@@ -1717,9 +1718,11 @@ async def boost_equal_eyes(dut):
     """The boost search on four equal eyes (ARGS' record with every boost code's pulse the top
     level's): the scores differ by the scan's noise alone, and the tie rule (train_seq.sv
     BoostWinSteps) must keep the lowest code, 0. Checks: DONE and locked, BOOST 0.
-    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch of
-    2026-12-23) it failed with the seed of ARGS: see the run's figures (a higher code chosen on a
-    one-step lead, strict >)."""
+    On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch2 of
+    2026-12-23) it failed with the seed of ARGS (equal_eyes_5): code 3 chosen on scores 24, 25, 25,
+    26 (a strict >: a one-step lead of the scan's noise wins); seeds equal_eyes_3 and _4 chose code 1
+    (25, 26, 25, 25 and 25, 26, 26, 25), model_default, equal_eyes_1, _2 and _6 code 0 (run
+    build/dev/old_watch, build/dev/old_eyes, build/dev/old_watch2)."""
     c = Checks("boost_equal_eyes")
     ppm = ARGS.get("ppm", 100.0)
     blocks = _equal_boost_blocks(truth.blocks_for(PLANT_KIND, os.environ.get("LOGIC_BLOCKS")))
@@ -1742,8 +1745,8 @@ async def watchl_after_done(dut):
     read_words (past the first short window's acknowledge, which copies the held long count);
     every value defined (no X) and 0; the link watch's registers (ALARM, THRW, INTEGPK's bits
     above the integral's, SLIPPK) defined too.
-    On the RTL of 806bed2 (worktree /work/wt_watch_old with this bench, run build/dev/old_watch2 of
-    2026-12-23) it failed: see the run's figures (WATCHL read X from the first short window's end)."""
+    On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch2 of
+    2026-12-23) it failed: WATCHL read X from the first short window's acknowledge on (0 before)."""
     c = Checks("watchl_after_done")
     plant, blocks, ppm = plant_for(ARGS)
     h = await start(dut, plant, ppm)
