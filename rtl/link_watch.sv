@@ -48,8 +48,9 @@
 // the trip registered); the slip alarm likewise for a beat that slips in every window; the lock
 // alarm LockLossWords + 2; the beat alarm two word clocks after the integral passes IntegBeatLsb.
 // SLIPPK holds the largest window's slips since DONE was last entered.
-// The windows run while quiet_i (DONE and no margin scan: the scan moves the thresholds and holds
-// the CDR's votes on purpose); a window restarts SettleWords after quiet_i rises. INTEGPK holds the
+// Every alarm of this module runs while quiet_i (DONE and no margin scan: the scan moves the
+// thresholds, the middle ones among them, which the CDR's votes read, and holds the votes on
+// purpose); a window restarts SettleWords after quiet_i rises, the lock-loss count at 0. INTEGPK holds the
 // largest |integral| seen in DONE since it was last entered (held after DONE is left).
 // Reset: kept on the alarms, THRW and INTEGPK (read through the register port: 0 from reset), the
 // trip pulse and the window's run flag; the counters (the window's words and sums, the lock-loss
@@ -161,7 +162,7 @@ module link_watch #(
         bsum_q[CntW*k +: CntW] <= bsum_q[CntW*k +: CntW] + CntW'(bub_q[4*k +: 4]);
       end
     end
-    if (!done_i || cdr_locked_i)          unl_q <= '0;
+    if (!quiet_i || cdr_locked_i)        unl_q <= '0;
     else if (unl_q != LockW'(LockLossWords)) unl_q <= unl_q + 1'b1;
   end
 
@@ -195,8 +196,8 @@ module link_watch #(
   assign slip_hit = judge && (ssum_win > SlW'(SlipMaxCount));
   assign dens_hit = judge && (thrw_new[7:0] != 8'd0);
   assign bub_hit  = judge && (thrw_new[15:8] != 8'd0);
-  assign lock_hit = done_i && (unl_q == LockW'(LockLossWords));
-  assign beat_hit = done_i && (integ_abs >= 16'(IntegBeatLsb));
+  assign lock_hit = quiet_i && (unl_q == LockW'(LockLossWords));
+  assign beat_hit = quiet_i && (integ_abs >= 16'(IntegBeatLsb));
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

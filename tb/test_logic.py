@@ -1254,7 +1254,9 @@ async def lol_pull_beyond_reach(dut):
     leave its window: lol high and locked low within two watch windows (2 x 4096 reference cycles)
     and a crossing of the ring's leaving the sure-refusal offset, the sequencer out of DONE with the
     loss-of-lock bit (FAIL2[3]), LOSS's sticky bit and count 1. With CFG's relock bit written
-    before, the sequencer then trains again by itself and locks at a faster band (the pull held),
+    before, the sequencer then trains again by itself (after its wait in FAILED, train_seq.sv
+    RelockWaitTicks, the loss named in FAIL2[3] or, the link watch having flagged the CDR's slips
+    first, in ALARM) and locks at a faster band (the pull held),
     lol low again, 0 PRBS errors in 500 words after; LOSS keeps its sticky bit until written.
     On the RTL of 5b65615 (run build/dev/lol_old3, 2026-12-21) it failed: from word 1,837 of the
     pull the ring was beyond 5859 ppm; for the 6,000 word clocks watched lol stayed 0, locked 1 and
@@ -1283,6 +1285,7 @@ async def lol_pull_beyond_reach(dut):
     loss = await h.read(bench.REG_LOSS)
     cfg = await h.read(bench.REG_CFG)
     fail2_at_flag = await h.read(bench.REG_FAIL2)          # before the relock's training clears it
+    alarm_at_flag = await h.read(wf.REG_ALARM)            # the link watch's alarms (sticky)
     rail = max(blocks["ring"]["vctl_range_v"]) if plant.ring_hz(band0, max(blocks["ring"]["vctl_range_v"])) >= \
         plant.ring_hz(band0, min(blocks["ring"]["vctl_range_v"])) else min(blocks["ring"]["vctl_range_v"])
     seen = at_flag or last
@@ -1299,9 +1302,13 @@ async def lol_pull_beyond_reach(dut):
                       "locked_seen": sorted({r["locked"] for r in watch.rows}),
                       "cdr_locked_seen": sorted({r["cdr_locked"] for r in watch.rows}),
                       "rail_vctl_v": rail})
-    c.check("the case is what it says: vctl reached its rail while watched, and the ring's mean over the window "
-            "before the flag (or the end) more than 2 % below the rate",
-            abs(vctl_max - rail) < 1e-3 and mean_ppm < -20000.0, vctl_max=vctl_max, mean_ppm=mean_ppm, seen=seen)
+    # the link watch (rtl/link_watch.sv) flags the CDR's slips before the reference's watch counts a
+    # window, so the ring's mean over the window before the flag holds the ramp: the case's beat is
+    # the ring at the flag
+    c.check("the case is what it says: vctl reached its rail while watched, and the ring more than 2 % below "
+            "the rate at the flag (or the end)",
+            abs(vctl_max - rail) < 1e-3 and seen["ring_ppm"] < -20000.0, vctl_max=vctl_max, mean_ppm=mean_ppm,
+            seen=seen)
     c.check("the pull reached the sure-refusal offset (5859 ppm) while watched", watch.first_out is not None)
     flag_bound = watch.first_out + 2 * bench.WATCH_REF_CYCLES // 2 + 64 if watch.first_out is not None else None
     c.check("lol high within two watch windows (2 x 4096 reference cycles, 4096 word clocks) plus 64 word clocks "
@@ -1314,9 +1321,17 @@ async def lol_pull_beyond_reach(dut):
     # it (train_seq.sv RelockWaitTicks); on the RTL of 806bed2 the restart cleared it in the same
     # word clock (FAIL2 read 0 here, run build/dev/old_watch2 of 2026-12-23, the relock then DONE)
     c.figures["fail2_at_flag"] = fail2_at_flag
-    c.check("FAIL2[3] (loss of lock after DONE) read after the flag, before the relock's training",
-            bool(fail2_at_flag & 0x8), fail2=fail2_at_flag)
-    # relock: the sequencer trains again by itself (CFG[9]); the pull held
+    c.figures["alarm_at_flag"] = alarm_at_flag
+    watch_alarm = bool(alarm_at_flag & wf.A_WATCH)
+    c.check("the loss named after the flag, before the relock's training: FAIL2[3] (the reference's watch, with "
+            "ALARM's watch bit) or ALARM's link-watch bits",
+            (bool(fail2_at_flag & 0x8) and watch_alarm) or (not watch_alarm and bool(alarm_at_flag & 0x1F)),
+            fail2=fail2_at_flag, alarm=alarm_at_flag)
+    # relock: the sequencer trains again by itself (CFG[9]) after its wait in FAILED (train_seq.sv
+    # RelockWaitTicks, 4 ticks: about 512 word clocks); the pull held
+    left_failed = await h.run(ARGS.get("relock_wait_words", 2048),
+                              until=lambda hh: bench.status_fields(hh.status)["state"] != bench.S_FAILED)
+    c.figures["relock_wait_word_clocks"] = left_failed
     w0 = h.words
 
     def relocked(hh):
@@ -1455,6 +1470,8 @@ async def lol_small_beat(dut):
     beyond 5859 ppm) may pass. The long window (32768 reference cycles, 4096 +- 2 events: sure to
     refuse beyond 732 ppm) must flag it: lol high within two long windows plus 64 word clocks of the
     ramp's end, the sequencer out of DONE with the loss-of-lock bit, LOSS's sticky bit and count 1.
+    With the link watch (rtl/link_watch.sv) the CDR's slips may flag it first: an alarm of ALARM[4:0]
+    in place of the loss-of-lock bit.
     On the RTL of 5b65615 (run build/dev/lol_old4, 2026-12-21, this case before its two reads of
     WATCH and WATCHL for figures) it failed: for the 34,968 word clocks watched lol stayed 0, locked
     1 and cdr_locked 1, vctl at its rail (0.55 V), the ring's mean 2,213 ppm below the rate from the
@@ -1480,6 +1497,7 @@ async def lol_small_beat(dut):
     errors = await h.read(bench.REG_PRBS)
     loss = await h.read(bench.REG_LOSS)
     fail, _ = await h.read_fail()
+    alarm = await h.read(wf.REG_ALARM)
     wcount = await h.read(bench.REG_WATCH)          # the last windows' counts (the watch stops with DONE)
     wlcount = _signed(await h.read(bench.REG_WATCHL), 16)
     seen = at_flag or last
@@ -1505,8 +1523,11 @@ async def lol_small_beat(dut):
     c.check("lol high within two long watch windows plus 64 word clocks of the ramp's end",
             at_flag is not None and at_flag["word"] <= bound, lol_rise=None if at_flag is None else at_flag["word"],
             bound=bound)
-    c.check("locked fell and the sequencer left DONE with the loss-of-lock bit",
-            last["state"] == bench.S_FAILED and bool(fail & bench.F_LOST_LOCK), last=last, fail=fail)
+    c.figures["alarm"] = alarm
+    c.check("locked fell and the sequencer left DONE with the loss-of-lock bit, or with an alarm of the link "
+            "watch (ALARM[4:0], rtl/link_watch.sv: it may see the CDR's slips first)",
+            last["state"] == bench.S_FAILED and (bool(fail & bench.F_LOST_LOCK) or bool(alarm & 0x1F)),
+            last=last, fail=fail, alarm=alarm)
     c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
     c.finish()
 

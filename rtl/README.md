@@ -142,8 +142,8 @@ fail bits can be read. link_watch's alarms and why each bound (link_watch.sv's h
 | density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 low, middle, high) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (stuck DAC) | a threshold off by less than half a level |
 | bubble | a higher slicer 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
 
-The windows run while DONE and no margin scan runs (the scan moves the thresholds and holds the
-CDR's votes on purpose), 16 word clocks after it ends.
+Every alarm of link_watch runs while DONE and no margin scan runs (the scan moves the thresholds and
+holds the CDR's votes on purpose); the windows restart 16 word clocks after a scan ends.
 
 ## Margin scan (margin_scan), with the parameters' defaults
 
