@@ -211,3 +211,35 @@ def test_sdc_times_every_output_port():
     for way, ports in timed.items():
         missing = [p for p in outputs if p != "word_clk" and p not in ports]
         assert not missing, f"outputs with no set_output_delay {way}: {missing}"
+
+
+def test_link_watch_cases_name_the_old_rtl():
+    """Guards the rule for the link watch's cases: each was first run on the RTL of 806bed2 and its
+    docstring says what it saw there, with the run folder; each is in CASES."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import ast  # noqa: PLC0415
+    import run_logic  # noqa: PLC0415
+    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
+    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    cases = {test for _, test, _ in run_logic.CASES}
+    for name in ["watch_stuck_thr", "watch_beat", "watch_freq_step", "boost_equal_eyes", "watchl_after_done"]:
+        assert name in cases, name
+        assert "806bed2" in docs[name] and "build/dev/" in docs[name], name
+
+
+def test_boost_choice_follows_the_tie_rule():
+    """Guards the boost search's tie rule as the bench checks it (truth.boost_choice with
+    train_seq's BoostWinSteps): the lowest code unless a higher one scores more than the margin
+    above the best so far. The scores are the logic bench's: four equal eyes with noise (24, 25, 25,
+    26 chose code 3 under the strict > of 806bed2), ch10db at tt (0, 10, 23, 25: code 2), the bench
+    channel (1, 19, 25, 20: code 2) and ch2db (31, 15, 6, 0: code 0)."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import truth  # noqa: PLC0415
+    win = truth.boost_win_steps()
+    assert win == _sv_int("train_seq.sv", r"parameter int BoostWinSteps\s*=\s*(\d+)")
+    assert truth.boost_choice([24, 25, 25, 26], win) == 0
+    assert truth.boost_choice([0, 10, 23, 25], win) == 2
+    assert truth.boost_choice([1, 19, 25, 20], win) == 2
+    assert truth.boost_choice([31, 15, 6, 0], win) == 0
+    assert truth.boost_choice([10, 10 + win + 1, 0, 0], win) == 1
+    assert truth.boost_choice([10, 10 + win, 0, 0], win) == 0
