@@ -26,8 +26,9 @@
 //       sampling instant through the UI (at +1500 ppm once every 42 words) and the data samples
 //       then sit near the crossings. Seen: 0 a window on every healthy link of the logic bench
 //       (the host channels' records at tt, the measured records at tt, ss and ff: the figure
-//       link_watch_quiet of each case), 100 a window at +1500 ppm (case watch_beat, run
-//       build/dev/w_new3 of 2026-12-23).
+//       link_watch_quiet of each case, signoff sim run build/dev/w_logic of 2026-12-23), 94 in
+//       the first window after a step to +1500 ppm (case watch_beat, that run) and 100 at most
+//       over 4,160 word clocks with a bound of 120 (design run build/dev/w_new3 of 2026-12-23).
 //   [3] density: each data slicer k's ones over a window of WindowWords words (8 samples a word a
 //       slicer: N = 8 WindowWords = 2048) outside N p_k +- N / 8, p_k the probability that random
 //       PAM4 (each level 1/4, independent) lies above the threshold at its eye's centre: 3/4 (low),
