@@ -14,5 +14,8 @@
 - Fix: the slip alarm (link_watch.sv [2]): pairs of agreeing middle decisions whose edge sample
   disagrees, counted over the threshold watch's 256-word window. First bound 120 of 3,840: missed,
   the beat gave 100 a window (SLIPPK, build/dev/w_new3); bound 32 (0 seen on every healthy record).
-- After: see the case watch_beat in the last logic bench run of the report (the flag within two
-  windows of the step).
+- After: signoff sim run build/dev/w_logic of 2026-12-23: watch_beat flagged by the slip alarm 271
+  word clocks after the step (94 slips in the first window), ALARM 0x04, `lol` high, LOSS 0x0101;
+  on every healthy record of the bench SLIPPK read 0. The ring pulled beyond the PLL's reach
+  (lol_pull_beyond_reach, lol_small_beat) is now flagged by the same alarm first: 2,062 and 2,320
+  word clocks after the pull's start (2,168 and 16,351 by the reference's watch before).

@@ -30,4 +30,9 @@
   next DONE) and counts in LOSS; wldev_hold_q with the reset; relock after 4 ticks in FAILED; the
   tie rule with a margin of 2 steps (train_seq.sv's header derives it); the frequency check counted
   again at the last centring's lock.
-- After: the same cases pass on this RTL (the logic bench run of the report, build/dev/w_logic).
+- After: signoff sim run build/dev/w_logic of 2026-12-23, 38 cases, 0 failures: the stuck DACs
+  flagged 271 word clocks after the fault, naming the slicer (THRW 0x102, 0x004); the beat 271
+  word clocks after the step (slips); the frequency step raised nothing over 3,000 word clocks
+  (`lol` 0 at every word, ALARM 0, the CDR's lock flag low for 768 of them); WATCHL 0 at every word
+  clock from DONE; the relock after 432 word clocks in FAILED; four equal eyes keep code 0 (scores
+  24, 25, 25, 26).
