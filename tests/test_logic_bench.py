@@ -185,3 +185,61 @@ def test_a_second_run_into_the_same_folder(tmp_path):
     assert first.returncode == 0 and second.returncode == 0, second.stderr[-2000:]
     strip = lambda p: [line for line in p.stdout.splitlines() if not line.startswith("cpu_s_")]  # noqa: E731
     assert strip(first) == strip(second) and _figures(second.stdout).get("failures") == "0"
+
+
+def test_sdc_times_every_output_port():
+    """Every output port of rx_logic (but word_clk, the port's clock copy) has a set_output_delay in
+    flow/constraint.sdc, each way (-max and -min), named in the get_ports list it is given directly
+    or through a variable (word_out, ctl_out). Guards the boost port: bst_code[*] was untimed at
+    806bed2 (no output delay), so a slow path to the CTLE's boost switches went unreported."""
+    import re  # noqa: PLC0415
+    rtl = (ROOT / "rtl" / "rx_logic.sv").read_text()
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    head = rtl.split("module rx_logic", 1)[1].split(");", 1)[0]
+    outputs = re.findall(r"output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", head)
+    assert "bst_code" in outputs and "lol" in outputs, outputs
+    sets = dict(re.findall(r"^set\s+(\w+)\s+\[get_ports\s+\{([^}]*)\}\]", sdc, flags=re.M))
+    timed = {"-max": set(), "-min": set()}
+    for line in sdc.splitlines():
+        m = re.match(r"\s*set_output_delay\s.*?(-max|-min)\s.*?(?:\$(\w+)|\[get_ports\s+(?:\{([^}]*)\}|(\w+))\])\s*$",
+                     line)
+        if not m:
+            continue
+        names = sets.get(m.group(2), "") if m.group(2) else (m.group(3) or m.group(4))
+        for port in names.split():
+            timed[m.group(1)].add(port.replace("[*]", ""))
+    for way, ports in timed.items():
+        missing = [p for p in outputs if p != "word_clk" and p not in ports]
+        assert not missing, f"outputs with no set_output_delay {way}: {missing}"
+
+
+def test_link_watch_cases_name_the_old_rtl():
+    """Guards the rule for the link watch's cases: each was first run on the RTL of 806bed2 and its
+    docstring says what it saw there, with the run folder; each is in CASES."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import ast  # noqa: PLC0415
+    import run_logic  # noqa: PLC0415
+    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
+    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    cases = {test for _, test, _ in run_logic.CASES}
+    for name in ["watch_stuck_thr", "watch_beat", "watch_freq_step", "boost_equal_eyes", "watchl_after_done"]:
+        assert name in cases, name
+        assert "806bed2" in docs[name] and "build/dev/" in docs[name], name
+
+
+def test_boost_choice_follows_the_tie_rule():
+    """Guards the boost search's tie rule as the bench checks it (truth.boost_choice with
+    train_seq's BoostWinSteps): the lowest code unless a higher one scores more than the margin
+    above the best so far. The scores are the logic bench's: four equal eyes with noise (24, 25, 25,
+    26 chose code 3 under the strict > of 806bed2), ch10db at tt (0, 10, 23, 25: code 2), the bench
+    channel (1, 19, 25, 20: code 2) and ch2db (31, 15, 6, 0: code 0)."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import truth  # noqa: PLC0415
+    win = truth.boost_win_steps()
+    assert win == _sv_int("train_seq.sv", r"parameter int BoostWinSteps\s*=\s*(\d+)")
+    assert truth.boost_choice([24, 25, 25, 26], win) == 0
+    assert truth.boost_choice([0, 10, 23, 25], win) == 2
+    assert truth.boost_choice([1, 19, 25, 20], win) == 2
+    assert truth.boost_choice([31, 15, 6, 0], win) == 0
+    assert truth.boost_choice([10, 10 + win + 1, 0, 0], win) == 1
+    assert truth.boost_choice([10, 10 + win, 0, 0], win) == 0
