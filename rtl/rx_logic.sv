@@ -10,7 +10,10 @@
 // word_clk and ref_clk domains by two flops. Every output is a flop output with a defined reset
 // value: word 0, phase_code 0, band_code 31 (the slowest band: the logic is never clocked above its
 // rate, band_search.sv), thr_code 128 each (the DACs' zero), cal_en 0, lf_hold 0, reg_rdata 0,
-// word_clk 0, lol 1, bst_code 2.
+// word_clk 0, lol 1, bst_code 2, mon_code 128.
+// mon_din and mon_code: the eye monitor's ports (eye_monitor.sv's header): the monitor slicer's
+// demux12 outputs, taken in clk_2g like din, and its threshold DAC's code, a word_clk register
+// (eye_monitor's code register drives the port directly), 128 from reset.
 // bst_code (issue 15), a port the blocks page's logic table does not list: the CTLE's boost code
 // (circuits/ctle.sp ports bst0 = bst_code[0], bst1 = bst_code[1]), chosen by train_seq's boost search
 // (or fixed by CFG[12:10]); a word_clk register like the other plant controls, 2 from reset (the code
@@ -51,7 +54,12 @@ module rx_logic (
   input  wire         reg_we,
   output logic [15:0] reg_rdata,
   output logic        lol,
-  output logic [1:0]  bst_code
+  output logic [1:0]  bst_code,
+  // the eye monitor (eye_monitor.sv): its demux12's two bits a clk_2g cycle, taken like din ([0]
+  // beside phase A's first data group din[6:4], [1] beside its second din[14:12]), and its
+  // threshold code, a word_clk register like thr_code, 128 from reset
+  input  wire  [1:0]  mon_din,
+  output logic [7:0]  mon_code
 );
   // cdr_vote's integral clamp (its parameter IntegMaxLsb, instantiated with its default below):
   // train_seq refuses a lock whose integral touches it (tests/test_logic_bench.py compares the two)
@@ -151,6 +159,16 @@ module rx_logic (
   logic [5:0] cdr_bias;
   logic [31:0] boost_scores;
 
+  // the eye monitor's controls and results (rx_regs' EYECFG .. EYELAST)
+  logic eye_en, eye_busy, eye_valid, eye_low;
+  logic [1:0] eye_win, eye_at;
+  logic [4:0] eye_count;
+  logic [7:0] eye_flag_thr, eye_scans;
+  logic [2:0] eye_flags;
+  logic [23:0] eye_open;
+  logic [47:0] eye_edge;
+  logic [15:0] eye_last;
+
   rx_regs u_regs (
     .clk_i          (wclk),
     .rst_ni         (rst_w_n),
@@ -194,7 +212,20 @@ module rx_logic (
     .prbs_err_i     (prbs_err),
     .watch_i        (watch_count),
     .watch_long_i   (watch_long),
-    .margin_i       (margin_res)
+    .margin_i       (margin_res),
+    .eye_en_o       (eye_en),
+    .eye_win_o      (eye_win),
+    .eye_count_o    (eye_count),
+    .eye_flag_thr_o (eye_flag_thr),
+    .eye_busy_i     (eye_busy),
+    .eye_eye_i      (eye_at),
+    .eye_valid_i    (eye_valid),
+    .eye_flags_i    (eye_flags),
+    .eye_low_i      (eye_low),
+    .eye_scans_i    (eye_scans),
+    .eye_open_i     (eye_open),
+    .eye_edge_i     (eye_edge),
+    .eye_last_i     (eye_last)
   );
 
   // ---------------------------------------------------------------- PRBS self-test
@@ -363,6 +394,35 @@ module rx_logic (
     .busy_o     (margin_busy),
     .done_o     (margin_done),
     .result_o   (margin_res)
+  );
+
+  // ---------------------------------------------------------------- the eye monitor
+  // The ninth slicer's threshold stepped across phase A's three inner eyes while training is DONE
+  // and no margin scan moves the data thresholds (eye_monitor.sv); it reads the raw word and the
+  // registered data thresholds (the port thr_code), and drives only mon_code, a register of
+  // its own (128 from reset and whenever it does not run).
+  eye_monitor u_eye (
+    .clk_2g_i  (clk_2g),
+    .rst_2g_ni (rst_2g_n),
+    .mon_din_i (mon_din),
+    .clk_i     (wclk),
+    .rst_ni    (rst_w_n),
+    .raw_i     (raw_q),
+    .thr_i     (thr_code[23:0]),
+    .run_i     (eye_en && train_done && !margin_busy),
+    .win_i     (eye_win),
+    .count_i   (eye_count),
+    .flag_thr_i(eye_flag_thr),
+    .code_o    (mon_code),
+    .busy_o    (eye_busy),
+    .eye_o     (eye_at),
+    .valid_o   (eye_valid),
+    .flags_o   (eye_flags),
+    .low_o     (eye_low),
+    .scans_o   (eye_scans),
+    .open_o    (eye_open),
+    .edge_o    (eye_edge),
+    .last_o    (eye_last)
   );
 
   // ---------------------------------------------------------------- registered plant controls

@@ -14,6 +14,8 @@
 // codes 0, 1 (low byte, high byte) and 2, 3; BIAS (0x24) the CDR's vote bias, two's complement,
 // sign-extended to 16 bits. The margin registers hold the last scan, the training's own included
 // (its boost search scans items 0..2, its bias search the phase item; the others read 0).
+// The eye monitor's registers (0x2C..0x35: EYECFG, EYESTAT, EYE0..EYE2, EDGE0..EDGE2, EYEMIN, EYELAST)
+// are described in their block below and in rtl/README.md.
 // Reset: every register here keeps its asynchronous reset: the CTRL pulses (starts and clears to the
 // other modules), CFG's loopback, relock and boost override (the checker's input select, the
 // sequencer's restart, its boost),
@@ -65,7 +67,21 @@ module rx_regs (
   input  wire  [111:0] margin_i,
   input  wire  [1:0]  bst_i,          // the port bst_code
   input  wire  [31:0] scores_i,       // train_seq: the boost search's scores, code k in byte k
-  input  wire  [5:0]  bias_i          // train_seq: the CDR's vote bias, two's complement
+  input  wire  [5:0]  bias_i,         // train_seq: the CDR's vote bias, two's complement
+  // the eye monitor (eye_monitor.sv; EYECFG, EYESTAT, EYE0..2, EDGE0..2, EYEMIN, EYELAST)
+  output logic        eye_en_o,       // EYECFG[0]
+  output logic [1:0]  eye_win_o,      // EYECFG[2:1]: the window, 16 << this words
+  output logic [4:0]  eye_count_o,    // EYECFG[7:3]: the edge's count a window
+  output logic [7:0]  eye_flag_thr_o, // EYECFG[15:8]: a reading below this flags
+  input  wire         eye_busy_i,
+  input  wire  [1:0]  eye_eye_i,
+  input  wire         eye_valid_i,
+  input  wire  [2:0]  eye_flags_i,
+  input  wire         eye_low_i,      // one word clock: a reading below the threshold
+  input  wire  [7:0]  eye_scans_i,
+  input  wire  [23:0] eye_open_i,
+  input  wire  [47:0] eye_edge_i,
+  input  wire  [15:0] eye_last_i
 );
   localparam logic [5:0] AddrId      = 6'h00;
   localparam logic [5:0] AddrCtrl    = 6'h01;
@@ -90,6 +106,8 @@ module rx_regs (
   localparam logic [5:0] AddrScore23 = 6'h23;
   localparam logic [5:0] AddrBias    = 6'h24;
   localparam logic [15:0] IdValue    = 16'h5034;
+  logic        eye_hit;      // the eye monitor's addresses (0x2C..0x35, their block below) and
+  logic [15:0] eye_rdata;    // ... the register there
 
   logic [3:0]  pulse_q, pulse_d;   // train_start, margin_start, prbs_clear, prbs_inject
   logic        loopback_q, loopback_d;
@@ -154,6 +172,7 @@ module rx_regs (
       rdata_d = margin_i[16*(addr_i - AddrMargin0) +: 16];
     else if ((addr_i >= AddrLevels0) && (addr_i < AddrLevels0 + 6'd4))
       rdata_d = levels_i[16*(addr_i - AddrLevels0) +: 16];
+    if (eye_hit) rdata_d = eye_rdata;
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -175,6 +194,84 @@ module rx_regs (
       rdata_q    <= rdata_d;
     end
   end
+
+  // ---------------------------------------------------------------- the eye monitor (0x2C..0x35)
+  // EYECFG (0x2C, read and write): [0] enable (1 from reset: the monitor scans whenever training is
+  // DONE and no margin scan runs), [2:1] the window, 16 << this words (1 from reset: 32 words, 256
+  // phase-A symbols), [7:3] the count a window that marks an eye's edge (4 from reset), [15:8] the
+  // flag threshold in codes: an eye's reading below it flags (20 from reset, about 40 mV at
+  // 2 mV a code: the specification's least eye at the slow corner).
+  // EYESTAT (0x2D): [0] busy, [2:1] the eye under way, [3] a whole scan done since reset, [6:4] the
+  // flags of eyes 0..2 (the latest reading below the threshold), [7] sticky: a reading below the
+  // threshold since the last clear (a write with bit 7 set clears it; a flag in the same word clock
+  // wins), [15:8] whole scans done (saturating at 255).
+  // EYE0..EYE2 (0x2E..0x30): [7:0] eye k's reading in codes (up + down + 1, eye_monitor.sv [E]).
+  // EDGE0..EDGE2 (0x31..0x33): eye k's up distance [15:8] and down distance [7:0] in codes.
+  // EYEMIN (0x34): [7:0] the least of the three readings, [9:8] its eye (the lower on a tie).
+  // EYELAST (0x35): the last window's code [15:8] and count [7:0] (saturating at 255).
+  // Reset: EYECFG and the sticky bit keep an asynchronous reset (the monitor's controls, a
+  // register read through the port).
+  localparam logic [5:0]  AddrEyeCfg   = 6'h2C;
+  localparam logic [5:0]  AddrEyeStat  = 6'h2D;
+  localparam logic [5:0]  AddrEye0     = 6'h2E;   // 0x2E..0x30
+  localparam logic [5:0]  AddrEdge0    = 6'h31;   // 0x31..0x33
+  localparam logic [5:0]  AddrEyeMin   = 6'h34;
+  localparam logic [5:0]  AddrEyeLast  = 6'h35;
+  localparam logic [15:0] EyeCfgReset  = {8'd20, 5'd4, 2'd1, 1'b1};
+
+  logic [15:0] eyecfg_q, eyecfg_d;
+  logic        eyelow_q, eyelow_d;
+  always_comb begin
+    eyecfg_d = eyecfg_q;
+    eyelow_d = eyelow_q;
+    if (we_i && (addr_i == AddrEyeCfg)) eyecfg_d = wdata_i;
+    if (we_i && (addr_i == AddrEyeStat) && wdata_i[7]) eyelow_d = 1'b0;
+    if (eye_low_i) eyelow_d = 1'b1;
+  end
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      eyecfg_q <= EyeCfgReset;
+      eyelow_q <= 1'b0;
+    end else begin
+      eyecfg_q <= eyecfg_d;
+      eyelow_q <= eyelow_d;
+    end
+  end
+
+  always_comb begin
+    logic [7:0] o0, o1, o2, lo;
+    logic [1:0] at;
+    o0 = eye_open_i[7:0];
+    o1 = eye_open_i[15:8];
+    o2 = eye_open_i[23:16];
+    lo = o0;
+    at = 2'd0;
+    if (o1 < lo) begin
+      lo = o1;
+      at = 2'd1;
+    end
+    if (o2 < lo) begin
+      lo = o2;
+      at = 2'd2;
+    end
+    eye_hit   = 1'b1;
+    eye_rdata = '0;
+    if (addr_i == AddrEyeCfg)       eye_rdata = eyecfg_q;
+    else if (addr_i == AddrEyeStat) eye_rdata = {eye_scans_i, eyelow_q, eye_flags_i, eye_valid_i, eye_eye_i,
+                                                 eye_busy_i};
+    else if ((addr_i >= AddrEye0) && (addr_i < AddrEye0 + 6'd3))
+      eye_rdata = {8'd0, eye_open_i[8*(addr_i - AddrEye0) +: 8]};
+    else if ((addr_i >= AddrEdge0) && (addr_i < AddrEdge0 + 6'd3))
+      eye_rdata = eye_edge_i[16*(addr_i - AddrEdge0) +: 16];
+    else if (addr_i == AddrEyeMin)  eye_rdata = {6'd0, at, lo};
+    else if (addr_i == AddrEyeLast) eye_rdata = eye_last_i;
+    else                            eye_hit = 1'b0;
+  end
+
+  assign eye_en_o       = eyecfg_q[0];
+  assign eye_win_o      = eyecfg_q[2:1];
+  assign eye_count_o    = eyecfg_q[7:3];
+  assign eye_flag_thr_o = eyecfg_q[15:8];
 
   // bits of wdata without a meaning in the map (CTRL uses [3:0], CFG [12:8], LOSS [0]; CFG [4:0],
   // the old band start, is reserved); named unused_* so that Verilator's UNUSED check accepts them,

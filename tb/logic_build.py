@@ -11,7 +11,7 @@ import shutil
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 RTL = ["ref_monitor", "deser_1to4", "pam4_decode", "cdr_vote", "band_search", "offset_trim", "train_seq", "prbs7_gen",
-       "popcount32", "prbs7_check", "margin_scan", "rx_regs", "rx_logic"]
+       "popcount32", "prbs7_check", "margin_scan", "eye_monitor", "rx_regs", "rx_logic"]
 
 
 class BenchError(Exception):

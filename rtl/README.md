@@ -23,6 +23,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 | `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (prbs7_check's mismatches) |
 | `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; a dead link (seven zeros in a row, or any stuck level) counts as errors; saturating error count |
 | `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way; modes for the training (phase A's thresholds only, the phase only) |
+| `eye_monitor` | eye_monitor.sv | the live eye monitor: in DONE the ninth slicer's threshold (mon_code) stepped by a successive approximation above and below each of phase A's three data thresholds; its decisions (mon_din, a 2 GHz word of its own beside the raw word) counted against the data slicer's over windows of words; each eye's opening in codes, flagged below a threshold |
 | `rx_regs` | rx_regs.sv | the register map below |
 
 ## Conventions
@@ -137,6 +138,37 @@ before it (64 at most, or the DAC's end). During the phase item the CDR's votes 
 integral keeps rotating the phase at the learnt frequency offset; between phase steps the scan returns to
 the trained phase with the votes free for 32 word clocks (RecentreWords), so that no hold outlasts one
 step.
+
+## Eye monitor (eye_monitor)
+
+Two more ports: `mon_din[1:0]` in (clk_2g, the monitor's demux12 outputs: [0] phase A's first
+interval of the 2 GHz period, u = 1, [1] its second, u = 3; taken like din, into a 2 GHz word of
+its own loaded with the raw word) and `mon_code[7:0]` out (the monitor's threshold DAC, a word_clk
+register, 128 from reset and whenever the monitor does not run). The monitor slicer samples on
+phase A's data clock c0 beside the data slicers 0, 1, 2 (A-low, A-middle, A-high); the data
+slicers, their thresholds and the word are not touched.
+
+It runs while EYECFG[0] is set (from reset), training is DONE and no margin scan moves the data
+thresholds; each start is a whole scan from eye 0. For eye k (against data slicer k at its code
+T_k): above T_k, then below, a successive approximation over the distance d = 0..63 (six trials,
+from 32 down): the code T_k + d (T_k - d; held within 0..255), 8 word clocks to settle, then a
+window of 16 << EYECFG[2:1] words (32 from reset: 256 phase-A symbols, two PRBS7 periods) in which
+the symbols whose monitor decision differs from slicer k's are counted; a trial is kept when the
+count is below EYECFG[7:3] (4 from reset). The two decisions differ exactly when the sample lies
+between the two thresholds, so the count only grows with d, and the search finds, each way, the
+largest distance whose window stayed below the count. The eye's reading is up + down + 1 codes
+(EYEk), flagged (EYESTAT[4+k], and the sticky EYESTAT[7]) when below EYECFG[15:8] (20 from reset,
+about 40 mV). A whole scan takes 3 x 2 x 6 x (8 + 32) = 1440 word clocks at the reset settings
+(2.9 us), 1518 from the case's register read to the read that saw it end in the logic bench.
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0x2C | EYECFG | rw | [0] enable (1), [2:1] window 16 << n words (1: 32), [7:3] the edge's count a window (4), [15:8] the flag threshold, codes (20); reset 0x1423 |
+| 0x2D | EYESTAT | r, w1c [7] | [0] busy, [2:1] the eye under way, [3] a whole scan done since reset, [6:4] eyes 0..2 flagged (the latest reading below the threshold), [7] sticky: a reading below the threshold since the last clear (a write with bit 7 set clears it), [15:8] whole scans done (saturating at 255) |
+| 0x2E..0x30 | EYE0..EYE2 | r | [7:0] eye k's reading, up + down + 1 codes (0 until its first scan) |
+| 0x31..0x33 | EDGE0..EDGE2 | r | eye k's up distance [15:8] and down distance [7:0], codes |
+| 0x34 | EYEMIN | r | [7:0] the least of the three readings, [9:8] its eye (the lower on a tie) |
+| 0x35 | EYELAST | r | the last window's code [15:8] and its count [7:0] (saturating at 255) |
 
 ## Register map
 
