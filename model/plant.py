@@ -59,6 +59,15 @@ temperature by the same difference as the record's own code's table [B]:
     table_k(vdd, temp) = table_k(record's point) + (table_top(vdd, temp) - table_top(record's point))  [K]
 Margin and the sampling phase of state (margin_reset, sampling_phase_s) keep the top-level pulse's
 lock point t_lock_s whatever the code.
+Monitor (the eye monitor's ninth slicer, beside phase A's data slicers on c0): with monitor_code set
+(a threshold code 0..255; None, the default, leaves it off and cycle() as it was), each cycle's
+mon_din holds its two decisions, bit 0 at u = 1 and bit 1 at u = 3 (the logic's mon_din order),
+drawn from the same sample and the same noise draw as phase A's data slicers at that instant (the
+front end's noise is common to the slicers that sample together), with its own offset and its own
+DAC of the data slicers' law [D]:
+    mon = v + monitor_offset_v + n > thr_offset_v + (monitor_code - 128) thr_v_per_code          [M]
+No draw is added, so the data decisions and the noise sequence are those of a plant without it.
+set_noise_vrms changes the front end's noise from the next cycle on (the noise-rise case).
 Margin (margin_reset, margin_min_v): while tracking, each data decision's noiseless one-sided
 distance v + offset_k - thr_k (the sampled symbol's level above threshold k) or thr_k - v - offset_k
 (below), the symbol n = round((t - t_tx0 - t_lock) / UI) of the plant's own stream; the least is
@@ -173,10 +182,12 @@ class Plant:
     seed names the noise generator and the transmitter's start time; prbs_seed is the PRBS7
     seed of benches/parts/tx_pam4.py. slicer_offsets_v: 8 input-referred offsets (V) in the
     thr_code order (A low, middle, high, edge, then B). ring_scale scales the ring table (the
-    slow-oscillator case: 0.7). sj_uipp, sj_hz: sinusoidal jitter on the transmitter."""
+    slow-oscillator case: 0.7). sj_uipp, sj_hz: sinusoidal jitter on the transmitter.
+    monitor_offset_v: the eye monitor slicer's input-referred offset (V; module docstring, Monitor)."""
 
     def __init__(self, blocks, ppm=100.0, seed="model_default", vdd_v=None, temp_c=None,
-                 slicer_offsets_v=None, ring_scale=1.0, prbs_seed="lane_default", sj_uipp=0.0, sj_hz=0.0):
+                 slicer_offsets_v=None, ring_scale=1.0, prbs_seed="lane_default", sj_uipp=0.0, sj_hz=0.0,
+                 monitor_offset_v=0.0):
         validate(blocks)
         if not isinstance(ppm, (int, float)) or isinstance(ppm, bool) or not math.isfinite(ppm):
             raise ValueError(f"ppm must be a finite number, not {ppm!r}")
@@ -188,6 +199,12 @@ class Plant:
         self.blocks = blocks
         self.prbs_seed = prbs_seed                                 # tx_pam4 seed name (public: the bench's truth)
         self.offsets_v = [float(x) for x in offsets]
+        if not isinstance(monitor_offset_v, (int, float)) or isinstance(monitor_offset_v, bool) \
+                or not math.isfinite(monitor_offset_v):
+            raise ValueError(f"monitor_offset_v must be a finite number (V), not {monitor_offset_v!r}")
+        self.monitor_offset_v = float(monitor_offset_v)
+        self.monitor_code = None          # the monitor's threshold code (set before a cycle), None: off
+        self.mon_din = 0                  # the monitor's two decisions of the last cycle (Monitor)
         self.ring_scale = float(ring_scale)
         rng_seed = _seed_int(seed)
         self._rng = np.random.default_rng(rng_seed)
@@ -349,6 +366,29 @@ class Plant:
             table = self._table
         return table[i] + (table[i + 1] - table[i]) * w
 
+    def _monitor_threshold_v(self):
+        """The monitor's threshold [M] at monitor_code (None when the monitor is off)."""
+        code = self.monitor_code
+        if code is None:
+            return None
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= 255:
+            raise ValueError(f"monitor_code {code!r} is not a code 0..255")
+        return self._thr_offset + (int(code) - THR_ZERO_CODE) * self._thr_step         # D, the monitor's DAC
+
+    @property
+    def noise_vrms(self):
+        """The front end's noise drawn at each sampling instant (V rms) [D]."""
+        return self._sigma_v
+
+    def set_noise_vrms(self, noise_vrms):
+        """Change the front end's noise from the next cycle on (the logic bench's noise-rise case):
+        the draws left in the present block are dropped and the next block is drawn at the new sigma."""
+        if isinstance(noise_vrms, bool) or not isinstance(noise_vrms, (int, float)) or not math.isfinite(noise_vrms) \
+                or noise_vrms < 0:
+            raise ValueError(f"noise_vrms must be a finite number >= 0 (V rms), not {noise_vrms!r}")
+        self._sigma_v = float(noise_vrms)
+        self._noise_at = NOISE_BLOCK
+
     def _noise_cycle(self):
         """The eight noise draws of one cycle (V), from a block drawn NOISE_BLOCK cycles at once."""
         if self._noise_at >= NOISE_BLOCK:
@@ -383,6 +423,8 @@ class Plant:
         offs = self.offsets_v
         noise = self._noise_cycle()
         din = 0
+        mon_thr = self._monitor_threshold_v()
+        mon = 0
         for u in range(4):
             base = 4 if u % 2 == 0 else 0                       # u even: phase B (c180), odd: A (c0)
             t_d = t_start + 2 * u * quarter
@@ -400,6 +442,9 @@ class Plant:
                     | ((v_d + offs[base + 2] > thr[base + 2]) << 2)
                     | ((v_e + offs[base + 3] > thr[base + 3]) << 3))
             din |= bits << (4 * u)
+            if mon_thr is not None and base == 0:               # Monitor [M]: phase A's data instants
+                mon |= (v_d + self.monitor_offset_v > mon_thr) << (u // 2)
+        self.mon_din = mon
         self._advance(phase_code, self._f_rows[band_code], f0, lf_hold)
         return din
 
