@@ -33,6 +33,11 @@ REG_LOSS, REG_WATCH, REG_WATCHL = 0x1E, 0x1F, 0x20   # issue 21: the sticky loss
                                                      # less 4096 (two's complement)
 REG_BOOST, REG_SCORE01, REG_SCORE23, REG_BIAS = 0x21, 0x22, 0x23, 0x24   # issue 15: the boost code, the
                                                      # search's scores (code k in byte k), the vote bias
+# the eye monitor (rtl/rx_regs.sv, its block; rtl/eye_monitor.sv)
+REG_EYECFG, REG_EYESTAT, REG_EYE0, REG_EDGE0, REG_EYEMIN, REG_EYELAST = 0x2C, 0x2D, 0x2E, 0x31, 0x34, 0x35
+EYECFG_RESET = 0x1423              # enable, a window of 32 words, an edge at 4 disagreements, flag below 20
+EYE_SETTLE_WORDS = 8               # eye_monitor's SettleWords
+EYE_DIST_BITS = 6                  # ... and DistBits: distances 0..63 codes, 6 trials a direction
 CFG_LOOPBACK, CFG_RELOCK = 0x100, 0x200
 CFG_BOOST_FIX = 0x1000             # CFG[12]: the boost fixed at CFG[11:10], no boost or bias search
 CFG_BOOST_SHIFT = 10
@@ -70,6 +75,18 @@ def status_fields(status):
         "trim_done": (status >> 11) & 1, "margin_busy": (status >> 12) & 1, "margin_done": (status >> 13) & 1,
         "lol": (status >> 14) & 1, "ref_lost": (status >> 15) & 1,
     }
+
+
+def eyecfg(enable=1, window_log=1, count=4, flag_codes=20):
+    """EYECFG's value: [0] enable, [2:1] window (16 << window_log words), [7:3] the edge's count,
+    [15:8] the flag threshold (codes)."""
+    return (enable & 1) | ((window_log & 3) << 1) | ((count & 0x1F) << 3) | ((flag_codes & 0xFF) << 8)
+
+
+def eyestat_fields(v):
+    """EYESTAT's fields (rtl/rx_regs.sv)."""
+    return {"busy": v & 1, "eye": (v >> 1) & 3, "valid": (v >> 3) & 1, "flags": (v >> 4) & 7,
+            "low_sticky": (v >> 7) & 1, "scans": (v >> 8) & 0xFF}
 
 
 def load_blocks(path):
@@ -120,6 +137,13 @@ class Harness:
         self.max_clk_2g_hold_hz = 0.0   # the fastest with lf_hold high (the band search)
         self.bst = BOOST_RECORD_CODE    # bst_code at the last word
         self.plant_boosts = list(getattr(plant, "boost_codes", None) or [])
+        # the eye monitor: a plant that makes the monitor's decisions (model/plant.py, Monitor) gets
+        # the port mon_code before each word and gives mon_din a cycle; a tb_top without the ports
+        # (an RTL before the monitor: Icarus drops the undriven mon_code wire) or another plant
+        # leaves mon_din at 0
+        self.plant_monitor = hasattr(plant, "monitor_code") and hasattr(plant, "mon_din")
+        self.tb_monitor = hasattr(dut, "mon_batch") and hasattr(dut, "mon_code")
+        self.mon_code = None            # mon_code at the last word (None: not driven, or no port)
 
     async def setup(self):
         """Inputs to defined values, ref_clk running, reset asserted (released by reset())."""
@@ -157,6 +181,11 @@ class Harness:
             self.started = True
             phase, band, thr, cal, hold = self._controls()
             self.ctl = (phase, band, thr, cal, hold)
+            if self.tb_monitor:
+                self.mon_code = self._monitor_code()
+                if self.plant_monitor:
+                    plant.monitor_code = self.mon_code
+            mon_packed = 0
             bst = self.bst
             if not self.plant_boosts and bst != BOOST_RECORD_CODE:
                 raise ValueError(f"bst_code {bst}: the plant's record holds one pulse, at boost code "
@@ -190,6 +219,8 @@ class Harness:
                 if hold and 1.0 / period_s > self.max_clk_2g_hold_hz:
                     self.max_clk_2g_hold_hz = 1.0 / period_s
                 packed |= (din & 0xFFFF) << (16 * i)
+                if self.plant_monitor and self.mon_code is not None:
+                    mon_packed |= (plant.mon_din & 3) << (2 * i)
                 t_half = self.t_edge_s + 0.5 * period_s
                 t_full = self.t_edge_s + period_s
                 lo = int(round(t_half * 1e12)) - self.t_edge_ps
@@ -200,6 +231,8 @@ class Harness:
                 self.t_edge_ps += lo + hi
                 durs |= (lo | (hi << 16)) << (32 * i)
             d.batch.value = packed | (durs << 64)
+            if self.tb_monitor:
+                d.mon_batch.value = mon_packed
             self.go ^= 1
             d.go.value = self.go
             self.words += 1
@@ -210,6 +243,13 @@ class Harness:
             if until is not None and until(self):
                 return n + 1
         return words
+
+    def _monitor_code(self):
+        """The port mon_code, or None when it is not driven (an RTL without the eye monitor: z)."""
+        v = self.dut.mon_code.value
+        if not v.is_resolvable:
+            return None
+        return int(v)
 
     async def finish_batch(self):
         """Wait until tb_top has played the last batch handed to it (the clock then rests)."""

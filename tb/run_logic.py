@@ -107,10 +107,20 @@ CASES = [
     ("boost_ch2db", "boost_train", {"name": "boost_ch2db", "ppm": 100.0, "expect_codes": [0, 1]}),
     ("boost_bench", "boost_train", {"name": "boost_bench", "ppm": -100.0, "expect_codes": [2, 3]}),
     ("boost_ch10db", "boost_train", {"name": "boost_ch10db", "ppm": 100.0, "expect_codes": [2, 3]}),
+    # the eye monitor (rtl/eye_monitor.sv) after DONE at each corner's measured blocks and on the longest
+    # host channel (its record at boost code 2, fixed), and the noise rise on the example blocks
+    ("eye_monitor_tt", "eye_monitor", {"name": "eye_monitor_tt", "ppm": 100.0}),
+    ("eye_monitor_ss", "eye_monitor", {"name": "eye_monitor_ss", "ppm": -100.0}),
+    ("eye_monitor_ff", "eye_monitor", {"name": "eye_monitor_ff", "ppm": 100.0}),
+    ("eye_monitor_ch10db", "eye_monitor", {"name": "eye_monitor_ch10db", "ppm": -100.0}),
+    ("eye_noise_rise", "eye_noise_rise", {"ppm": 100.0, "noise_mv": 30.0}),
 ]
 # cases that run on their own blocks file in place of --blocks (model plant only)
 CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
 CASE_BLOCKS.update({f"boost_{ch}": ROOT / "tests" / "cases" / f"blocks_tt_boosts_{ch}.json" for ch in ("ch2db", "bench", "ch10db")})
+CASE_BLOCKS.update({f"eye_monitor_{c}": MEASURED_BLOCKS[c] for c in CORNERS})
+CASE_BLOCKS["eye_monitor_ch10db"] = ROOT / "tests" / "cases" / "blocks_tt_boosts_ch10db.json"
+
 
 
 def sha256(path):

@@ -10,6 +10,9 @@
 // ref_stop high holds it (the reference stopped at the logic's pin) until ref_stop falls again.
 // The oscillator stopped: the bench plays no batch (clk_2g holds) while simulated time runs on.
 // ctl packs the plant controls for one read a word: {bst_code, lf_hold, cal_en, band_code, phase_code, thr_code}.
+// The eye monitor: mon_batch = {mon3, ..., mon0} (2 bits a cycle) goes to mon_din with din, cycle for
+// cycle; mon_code is read beside ctl (the harness plays the monitor's decisions when its plant
+// makes them, else 0).
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -27,6 +30,8 @@ module tb_top;
   reg          ref_run = 1'b0;
   reg  [31:0]  ref_half_fs = 32'd500000;
   reg          ref_stop = 1'b0;
+  reg  [7:0]   mon_batch = 8'd0;
+  reg  [1:0]   mon_din = 2'd0;
 
   wire [31:0]  word;
   wire         word_clk;
@@ -38,6 +43,7 @@ module tb_top;
   wire [15:0]  reg_rdata;
   wire         lol;
   wire [1:0]   bst_code;
+  wire [7:0]   mon_code;
   wire [80:0]  ctl = {bst_code, lf_hold, cal_en, band_code, phase_code, thr_code};
 
   rx_logic dut (
@@ -45,7 +51,8 @@ module tb_top;
     .word(word), .word_clk(word_clk), .phase_code(phase_code), .band_code(band_code),
     .thr_code(thr_code), .cal_en(cal_en), .lf_hold(lf_hold),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata), .lol(lol),
-    .bst_code(bst_code)
+    .bst_code(bst_code),
+    .mon_din(mon_din), .mon_code(mon_code)
   );
 
   integer i;
@@ -54,6 +61,7 @@ module tb_top;
       @(go);
       for (i = 0; i < 4; i = i + 1) begin
         din = batch[16*i +: 16];
+        mon_din = mon_batch[2*i +: 2];
         #(batch[64 + 32*i +: 16]) clk_2g = 1'b1;
         #(batch[64 + 32*i + 16 +: 16]) clk_2g = 1'b0;
       end

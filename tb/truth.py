@@ -340,3 +340,69 @@ def expected_rotation_codes_per_word(ppm):
     drift_s = t_word_s * (1.0 - 1.0 / (1.0 + ppm * 1e-6))
     code_s_ = 1e-9 / (1.0 + ppm * 1e-6) / 256.0
     return -drift_s / code_s_
+
+
+# ----------------------------------------------------------------------------- the eye monitor
+MONITOR_OFFSET_SEED = 5      # fixed seed of the eye monitor slicer's offset in the model cases
+
+
+def seeded_monitor_offset_v(sigma_v=OFFSET_SIGMA_V, seed=MONITOR_OFFSET_SEED):
+    """The eye monitor slicer's offset (V) from a fixed seed, 10 mV sigma as the data slicers'."""
+    import numpy as np  # noqa: PLC0415
+    return float(np.random.default_rng(seed).normal(0.0, sigma_v))
+
+
+def monitor_counts_expect(plant, blocks, thr, eye, codes, window_words, shift_s=0.0, boost_code=None,
+                          noise_vrms=None):
+    """The expected disagreements in one window of the eye monitor (rtl/eye_monitor.sv) at each
+    monitor code of `codes` against data slicer `eye` (0 A-low, 1 A-middle, 2 A-high) at its code
+    thr[eye], on the plant's pattern at its present sampling phase + shift_s. The two decisions
+    differ when the sample plus the instant's noise draw (common to both, model/plant.py [M]) lies
+    between the two thresholds [D, M]; a window holds 8 window_words phase-A symbols, and phase A
+    sees every symbol of the PRBS7 period in turn (127 is odd), so
+        E[count] = 8 W mean_n |Phi((t_m - v_n) / sigma) - Phi((t_d - v_n) / sigma)|        [W]
+    with t_d = (thr - 128) step + thr_offset - offset_eye and t_m the same for the monitor's code
+    and offset, sigma the plant's noise (noise_vrms to override)."""
+    import numpy as np  # noqa: PLC0415
+    from scipy.special import ndtr  # noqa: PLC0415
+    _, v = eye_samples(plant, blocks, shift_s, boost_code)
+    step = blocks["slicer"]["thr_v_per_code"]
+    off = blocks["slicer"]["thr_offset_v"]
+    sigma = plant.noise_vrms if noise_vrms is None else noise_vrms
+    t_d = (thr[eye] - 128) * step + off - slicer_offsets_v(plant)[eye]
+    t_m = (np.asarray(codes, float) - 128) * step + off - plant.monitor_offset_v
+    if sigma > 0:
+        p = np.abs(ndtr((t_m[:, None] - v[None, :]) / sigma) - ndtr((t_d - v[None, :]) / sigma))
+    else:
+        p = ((np.minimum(t_m[:, None], t_d) < v[None, :]) & (v[None, :] <= np.maximum(t_m[:, None], t_d))).astype(float)
+    return 8 * window_words * p.mean(axis=1)
+
+
+def eye_openings_expect(plant, blocks, thr, count, window_words, max_dist=63, shift_s=0.0, boost_code=None,
+                        noise_vrms=None):
+    """Per inner eye of phase A (eye k against data slicer k), the plant's own opening at the monitor's
+    criterion: the distances up and down from the data threshold's code (real, in codes) where the
+    expected count of a window [W] reaches `count` (linear between whole codes; max_dist where it
+    never does within max_dist), and the opening up + down in codes. The monitor's reading,
+    up + down + 1 over whole codes (eye_monitor.sv [E]), has this mean when the crossings fall
+    anywhere between codes. Returns a list of three dicts (up, down, opening_codes)."""
+    import numpy as np  # noqa: PLC0415
+    out = []
+    d = np.arange(0, max_dist + 1)
+    for k in range(3):
+        res = {}
+        for name, sign in (("up", 1), ("down", -1)):
+            codes = np.clip(thr[k] + sign * d, 0, 255)
+            e = monitor_counts_expect(plant, blocks, thr, k, codes, window_words, shift_s, boost_code, noise_vrms)
+            hit = np.nonzero(e >= count)[0]
+            if len(hit) == 0:
+                x = float(max_dist)
+            elif hit[0] == 0:
+                x = 0.0
+            else:
+                j = int(hit[0])
+                x = float(j - 1 + (count - e[j - 1]) / (e[j] - e[j - 1]))
+            res[name] = x
+        res["opening_codes"] = res["up"] + res["down"]
+        out.append(res)
+    return out
