@@ -10,7 +10,7 @@ export DESIGN_NICKNAME = rx_logic
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(FLOW_DIR)/../rtl/, deser_1to4.sv pam4_decode.sv cdr_vote.sv \
                          band_search.sv offset_trim.sv train_seq.sv prbs7_gen.sv popcount32.sv prbs7_check.sv \
-                         margin_scan.sv rx_regs.sv ref_monitor.sv rx_logic.sv)
+                         margin_scan.sv eye_monitor.sv rx_regs.sv ref_monitor.sv rx_logic.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Synthesis maps to the slow (WC) libraries; the stock platform's default is the fast one.

@@ -187,6 +187,16 @@ set ctl_out [get_ports {phase_code[*] band_code[*] thr_code[*] cal_en lf_hold bs
 set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_nominal}] $ctl_out
 set_output_delay -clock word_clk -min 0.0 $ctl_out
 
+# The eye monitor's ports (rtl/eye_monitor.sv): mon_din[1:0] from the monitor's demux12, clocked
+# like phase A's data demux12s, with din's budget; mon_code[7:0] to the monitor's threshold DAC,
+# with the plant controls' budget. Only where the ports exist.
+if {[llength [get_ports -quiet {mon_din[*]}]]} {
+  set_input_delay -clock clk_2g -max [expr {0.30 * $clk_2g_nominal}] [get_ports {mon_din[*]}]
+  set_input_delay -clock clk_2g -min $din_min_ps [get_ports {mon_din[*]}]
+  set_output_delay -clock word_clk -max [expr {0.20 * $word_clk_nominal}] [get_ports {mon_code[*]}]
+  set_output_delay -clock word_clk -min 0.0 [get_ports {mon_code[*]}]
+}
+
 # lol (loss of lock), read by the integrator on the reference: 20 % of the reference period outside
 # the block. The port is lol_q, a ref_clk register, ORed with ref_lost_q, a word_clk register (the
 # lost reference, ref_monitor.sv): the latter's path to the port is a crossing from the ring's
