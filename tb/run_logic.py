@@ -24,7 +24,8 @@ scan case that finished its scan (NAME = the case's name):
 (the per-item up and down steps are in <out>/NAME/result.json, figures.margins_up_down); and for each
 boost case (test boost_train, issue 15) whose training ran to its figures: NAME_boost_code,
 NAME_boost_score_0 .. _3, NAME_vote_bias, NAME_lock_word_clocks, NAME_sample_to_centre_before_codes and
-NAME_sample_to_centre_after_codes (the model's noise-free phase margins at the chosen code, + late). The same
+NAME_sample_to_centre_after_codes (the model's noise-free phase margins at the chosen code, + late); and for each
+eye monitor case whose scans finished, its readings (eye_figures below). The same
 lines go to <out>/figures.txt; summary.json names each case's blocks file and its sha256.
 Exit code: 0 when every case ran (passed or failed: a failing case is counted, not hidden);
 non-zero when a tool is missing, a case crashed or wrote no result, or an input is missing.
@@ -160,6 +161,29 @@ def margin_figures(name, record, blocks_path):
             (f"{name}_phase_min_steps", min(up, down)),
             (f"{name}_phase_min_ui", round(min(up, down) / CODES_PER_UI, 5)),
             (f"{name}_checks_failed", sum(not i["ok"] for i in record["checks"]))]
+
+
+def eye_figures(name, test, record):
+    """The printed figures of an eye monitor case (a list of (name, value)), or None when its scans
+    did not finish (no figure is printed for a scan that gave no reading). eye_monitor: NAME_eye0_codes
+    .. NAME_eye2_codes (each eye's reading), NAME_eye_over_plant_min and _max (the readings over the
+    plant's openings), NAME_prbs_errors (over the scan); eye_noise_rise: its readings before and after
+    the rise, NAME_before_min_codes and NAME_after_max_codes, NAME_flag_codes (the threshold it set),
+    NAME_flags_after (EYESTAT's three flags) and NAME_prbs_errors_after."""
+    f = record["figures"]
+    done = [i for i in record["checks"] if i["check"].startswith(("a whole scan", "after the rise: a fresh"))]
+    if not done or not all(i["ok"] for i in done):
+        return None
+    if test == "eye_monitor":
+        eyes, exp = f["eye_readings_codes"], f["eye_expected"]
+        ratios = [e / x["opening_codes"] for e, x in zip(eyes, exp)]
+        return [(f"{name}_eye{k}_codes", e) for k, e in enumerate(eyes)] + \
+            [(f"{name}_eye_over_plant_min", round(min(ratios), 4)), (f"{name}_eye_over_plant_max", round(max(ratios), 4)),
+             (f"{name}_prbs_errors", f["prbs_errors_over_scan"])]
+    return [(f"{name}_before_min_codes", min(f["eye_readings_before_codes"])),
+            (f"{name}_after_max_codes", max(f["eye_readings_after_codes"])),
+            (f"{name}_flag_codes", f["flag_threshold_codes"]), (f"{name}_flags_after", f["eyestat_after"]["flags"]),
+            (f"{name}_prbs_errors_after", f["prbs_errors_scan_after"])]
 
 
 def lint(out):
@@ -353,6 +377,18 @@ def main(argv=None):
                 figs = []
             if figs is None:      # its 'margin scan finished' check failed: counted in failures above
                 print(f"run_logic: {name}: the scan did not finish, so no margin figures are printed "
+                      f"(the case is counted as failed)", file=sys.stderr)
+            else:
+                scan_lines += figs
+        if test in ("eye_monitor", "eye_noise_rise") and record and a.plant == "model":
+            try:
+                figs = eye_figures(name, test, record)
+            except (KeyError, TypeError, ValueError, ZeroDivisionError) as e:
+                print(f"run_logic: {name}: unreadable eye monitor result: {e!r}", file=sys.stderr)
+                crashed.append(f"{name} (unreadable eye monitor result)")
+                figs = []
+            if figs is None:      # its scan did not finish: counted in failures above
+                print(f"run_logic: {name}: the monitor's scan did not finish, so no eye figures are printed "
                       f"(the case is counted as failed)", file=sys.stderr)
             else:
                 scan_lines += figs

@@ -170,3 +170,17 @@ def test_eye_cases_run_and_the_noise_case_names_the_old_rtl():
     docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
     doc = docs["eye_noise_rise"]
     assert "806bed2" in doc and "build/dev/" in doc and "RESULT_OLD" not in doc
+
+
+def test_eye_figures_only_from_a_finished_scan():
+    """tb/run_logic.py eye_figures: a case whose scan did not finish prints no reading (None: the case
+    is counted as failed), and a finished one prints each eye's reading and the ratio to the plant's."""
+    import run_logic  # noqa: PLC0415
+    record = {"checks": [{"check": "a whole scan of the three eyes finished", "ok": True}],
+              "figures": {"eye_readings_codes": [40, 50, 45], "prbs_errors_over_scan": 0,
+                          "eye_expected": [{"opening_codes": 40.0}, {"opening_codes": 50.0}, {"opening_codes": 50.0}]}}
+    figs = dict(run_logic.eye_figures("eye_monitor_x", "eye_monitor", record))
+    assert figs["eye_monitor_x_eye1_codes"] == 50 and figs["eye_monitor_x_eye_over_plant_min"] == 0.9
+    assert figs["eye_monitor_x_eye_over_plant_max"] == 1.0 and figs["eye_monitor_x_prbs_errors"] == 0
+    record["checks"][0]["ok"] = False
+    assert run_logic.eye_figures("eye_monitor_x", "eye_monitor", record) is None
