@@ -160,7 +160,8 @@ largest distance whose window stayed below the count. The eye's reading is up + 
 (EYEk), flagged (EYESTAT[4+k], and the sticky EYESTAT[7]) when below EYECFG[15:8] (20 from reset,
 about 40 mV). A whole scan takes 3 x 2 x 6 x (8 + 32) = 1440 word clocks at the reset settings
 (2.9 us); 1518 word clocks from the EYESTAT read before a scan to the read that saw it end in each
-eye_monitor case of the signoff sim run build/dev/e_logic of 2026-12-23 (EYESTAT read every 64).
+eye_monitor case of the signoff sim runs build/dev/e_logic and e_logic2 of 2026-12-23 (EYESTAT read
+every 64).
 
 | address | name | access | bits |
 |---|---|---|---|

@@ -19,10 +19,12 @@
   which its decision differs from the data slicer's, and each eye's reading (up + down + 1 codes)
   is held in EYE0..EYE2 and flagged below EYECFG[15:8]. The data slicers, thresholds and word are
   untouched.
-- After: signoff sim run build/dev/e_logic of 2026-12-23 (`signoff sim
-  signoff/shortreach_pam4_rx.toml logic` at commit 54b5570, 37 cases, 0 failures): eye_noise_rise
-  read 63 / 65 / 65 codes at 1 mV (the plant's openings at the same criterion 64.7 / 66.0 / 66.3),
-  35 / 36 / 38 codes after the rise to 30 mV (35.8 / 36.6 / 37.4), every eye flagged below the 47
-  codes the case set (eye_monitor-absolute-flag-threshold), EYESTAT's sticky bit set, 458 PRBS
-  errors over that scan; eye_monitor_tt / _ss / _ff / _ch10db read 46-48 / 54-56 / 37-38 / 52-53
-  codes, 0.971 to 1.018 of the plant's openings, with 0 PRBS errors over each scan.
+- After: signoff sim runs build/dev/e_logic and e_logic2 of 2026-12-23 (`signoff sim
+  signoff/shortreach_pam4_rx.toml logic` at commits 54b5570 and 825eab0, 37 cases, 0 failures each,
+  the same figures): eye_noise_rise read 63 / 65 / 65 codes at 1 mV (the plant's openings at the
+  same criterion 64.7 / 66.0 / 66.3), 35 / 36 / 38 codes after the rise to 30 mV (35.8 / 36.6 /
+  37.4), every eye flagged below the 47 codes the case set (eye_monitor-absolute-flag-threshold),
+  EYESTAT's sticky bit set, 458 PRBS errors over that scan; eye_monitor_tt / _ss / _ff / _ch10db
+  read 46-48 / 54-56 / 37-38 / 52-53 codes, 0.971 to 1.018 of the plant's openings, with 0 PRBS
+  errors over each scan. The 32 cases before the monitor wrote result.json files identical to those
+  of the same bench at 625e823 (design run build/dev/base_logic of 2026-12-23).
