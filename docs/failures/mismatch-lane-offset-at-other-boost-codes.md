@@ -51,4 +51,11 @@ at the lane's instants 43.73 mV (2.7 % off; 3.7 % before), start_codes_from_logi
 zero_code_disagreements 0, ctle_sat_margin_min_mv +34.21 mV, seed_cpu_s 920.7. The margin's fall
 is the bias search's end, +8 where it was 0: the lane samples 14.5 ps later of the cursor, as the
 model's own instant does (model_sampling_offset_ps -2.28 ps); the codes' scores and the chosen code
-are those of the old training. mm01 and mm10 were not run again in this work.
+are those of the old training. mm01 and mm10 the same way, both at once (design runs
+build/dev/d_die_mm01_ff, d_die_mm10_ff of 2026-12-23): 0 symbol errors in 130 each, sampling
+margins 48.30 / 41.57 mV (45.85 / 44.96 in that CI run), least eyes 98.9 / 92.8 mV (96.4 / 94.3),
+least widths 0.536 / 0.560 UI (0.544 / 0.568), sampling_offset_ps -14.74 / -5.24 ps (-11.27 /
+-6.79), the model 3.3 / 1.8 % off the margin, start_codes_from_logic 1, zero_code_disagreements 0,
+seed_cpu_s 1452.1 / 1465.5. Over the three dies the aggregates of bench lane would read
+dies_symbol_errors_max 0, dies_sampling_margin_min_mv 41.57 (mm10), dies_symbols_checked_min 130
+(44.96 mV from that CI run's figures).
