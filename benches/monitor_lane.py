@@ -12,9 +12,11 @@ The code (monitor_code_for), from the training's registers alone (its THR codes,
 no sent symbol and no result of the run): phase A's middle and high thresholds m and h stand at
 the middle of their eyes, so h - m is the level spacing D in codes and the +1/3 level's nominal
 code is m + D/2. The monitor stands D/16 above it, inside the spread of the +1/3 level's sampled
-values: most +1/3 symbols lie below the monitor's threshold and above A-middle's (they disagree
+values: some +1/3 symbols lie below the monitor's threshold and above A-middle's (they disagree
 with A-middle), the rest above both (they agree), so the count is neither 0 nor every +1/3
-symbol. The compared data slicer is A-middle (slicer 1), the eye the monitor stands in.
+symbol (6, 12 and 12 disagreements in the 65 compared phase-A symbols at tt, ss and ff: design
+runs build/dev/m_lane_tt, build/dev/m_lane_ss, build/dev/mon_short_ff of 2026-12-23). The
+compared data slicer is A-middle (slicer 1), the eye the monitor stands in.
 
 The prediction (monitor_figures), symbol for symbol over the lane's compared phase-A symbols: x_n,
 the CTLE's output v(sp) - v(sn) at the symbol's own sampling instant (its c0 edge plus the
