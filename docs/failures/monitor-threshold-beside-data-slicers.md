@@ -46,7 +46,8 @@ output (its resistance and the nodes' capacitance) in place of the 500 ohm sourc
 
 **After.** bench lane with the monitor and this band (benches/lane.py --dev, design runs
 build/dev/m_lane_tt and build/dev/m_lane_ss of 2026-12-23), and the CI run's ff lane state on the
-lane with the monitor (build/dev/mon_short_ff, band terms from build/dev/kick/ff). Every run had
+lane with the monitor (build/dev/mon_short_ff, band terms from build/dev/kick/ff), and so for the
+run with every wire doubled at ss (build/dev/mon_short_ssw, build/dev/kick/ss_cwire). Every run had
 0 symbol errors, monitor_symbol_mismatches 0 and no monitor decision missing:
 
 | lane | code | disagreements / predicted | band mV | inside / differing | least distance mV |
@@ -55,6 +56,7 @@ lane with the monitor (build/dev/mon_short_ff, band terms from build/dev/kick/ff
 | tt, ch10db | 162 | 13 / 14 | 7.18 | 10 / 1 | 0.05 |
 | ss, bench channel | 167 | 12 / 13 | 4.88 | 9 / 1 | 0.77 |
 | ff, bench channel (CI state) | 162 | 12 / 13 | 10.91 | 12 / 1 | 1.06 |
+| ss, every wire doubled (CI state) | 168 | 11 / 12 | 4.36 | 4 / 1 | 0.34 |
 
 In every run the one symbol that differs is a +1/3 symbol just under the law's threshold that the
 monitor decided above it: its threshold in the lane is lower than the law.
