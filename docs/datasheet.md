@@ -26,7 +26,7 @@ placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's
 
 | port | dir | meaning |
 |---|---|---|
-| vdd, vss | supply | 0.7 V supply and ground (first in the list: see docs/failures/rx_lane-supply-port-place.md) |
+| vdd, vss | supply | 0.7 V supply and ground (first in the list of the top's 114 ports: see docs/failures/rx_lane-supply-port-place.md) |
 | padp, padn | in | the pads, after the integrator's AC coupling; 50 ohm per side to an internal common mode, 150 fF of pad and ESD per side |
 | ref | in | 1 GHz reference |
 | ibias | in | 20 uA bias current (flows into the pin) |
@@ -36,7 +36,9 @@ placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's
 | cal | in | 1 opens the series gates between the pads and the CTLE's pair and joins the pair's gates at the pads' own common mode (a shunt across them, 20 kohm to the common mode), so the slicers see the CTLE's own offset and theirs (the offset trim covers both). The blocks page says "forces zero differential output"; with a zero forced at the output the trim never saw the CTLE's offset (review of the lane, repair 3): the input is nulled instead, and the output is then the CTLE's offset, near zero without mismatch (a deviation in `signoff/pending`) |
 | hold | in | 1 forces vctl to the loop filter's preset (band search) |
 | bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. Since issue 15 the training chooses it (the logic's port bst_code; section "The boost and the sampling point") and bench lane ties the trained code; the block benches use code 2, the bench channel's setting and bst_code's reset value (benches/blocks/common.py BOOST_DEFAULT_CODE). Each pin reaches the CTLE's varactors only through an RC filter of the CTLE (issue 21): what drives it reaches the source nodes at -60 dB or less and the output common mode at -50 dB or less up to 8 GHz (CTLE under common mode, supply and the whole box) |
+| tm_0..tm_7 | in | the eye monitor's threshold code (its own thr_dac, Xmdac), tm_0 LSB, offset binary like tk_*: 128 = zero, about 2 mV a code; the logic's mon_code. Bench lane ties each lane's code from the training's THR registers before the run: A-middle + (9 (A-high - A-middle) + 8) div 16, the +1/3 level's nominal code plus a sixteenth of the level spacing |
 | din0..din15 | out | slicer decisions at 2 GHz: din[4u+s], u = 0..3 the unit interval, s = 0 low, 1 middle, 2 high, 3 edge after that interval (the demultiplexer table in circuits/rx_lane.sp) |
+| dm0, dm1 | out | the eye monitor's decisions at 2 GHz: a ninth slicer (Xmsl) on phase A's data clock c0 at the CTLE's outputs, beside phase A's data slicers, with its own demux12 (Xmdmx) clocked like theirs (q2/q2b); dm0 is phase A's first interval of the 2 GHz period (u = 1, beside din5), dm1 its second (u = 3, beside din13): the logic's mon_din[0], mon_din[1] |
 | clk_2g | out | 2 GHz clock of the first divider (the logic's clock) |
 
 The leaf blocks' ports are those of the specification's blocks page, in its order, except ctle,
@@ -255,7 +257,7 @@ lock point toward the eye's centre in time (rtl/train_seq.sv, rtl/README.md "Tra
    down one code a step until the PRBS checker on the live decisions sees an error. The code's score
    is the least of the six step counts (its voltage margin in DAC codes, about 2 mV each); a code
    whose centring finds no eye scores 0 and fails nothing.
-2. The code with the largest score (ties: the lower code), 256 words, the CDR's lock (time-out:
+2. The lowest code unless a higher one scores more than 2 steps above the best so far (the scan's noise moves a score by 2 steps at most on the family's records: between 1 % and 99 % error probability a dwell spans 2 x 2.33 sigma, and 0.744 mV of front-end noise over 2.014 mV a code at ss gives 1.72 codes; four equal eyes keep code 0, case boost_equal_eyes; the slicers' own noise is not in it, `signoff/pending` logic-boost-tie-slicer-noise), 256 words, the CDR's lock (time-out:
    fail bit 4) and the centring (fail bit 5).
 3. The sampling point: margin_scan in its mode 2 scans the phase code alone (up u and down d steps
    before an error; a larger code samples earlier). The CDR's vote bias (rtl/cdr_vote.sv: the
@@ -285,8 +287,9 @@ three checks after centring that a beat cannot pass:
 - the PRBS checker, cleared and run on the live decisions (the loopback overridden) for 1024
   words (32,768 bits): any error fails (fail bit 9);
 - the CDR's integral never at its clamp from the lock to the end of that check (fail bit 8);
-- the frequency check: a second count of the oscillator over 8192 reference cycles, started at
-  the CDR's lock, within +-2 counts of 1024 (+-1953 ppm: every offset within 977 ppm passes,
+- the frequency check: a second count of the oscillator over 8192 reference cycles, started
+  again at the last centring's lock (the chosen boost code and bias; with the boost fixed, at the
+  first lock), within +-2 counts of 1024 (+-1953 ppm: every offset within 977 ppm passes,
   every one beyond 2930 ppm fails; fail bit 7).
 A reference 2000 ppm off the transmitter (beyond the integral's reach of 976 ppm) and a pulse
 with a post-cursor of half its height (eye -164 mV at the lock point) both ended DONE and locked
@@ -348,8 +351,8 @@ reference does not (the training would fail again at once): the integrator start
 reference is back. train_seq's `locked` and `done` decodes are registered in word_clk before
 their synchronisers into ref_clk. cdr_vote's lock detect is unchanged (it counts the balance of
 its votes, which a beat satisfies): after DONE the watch sees the PLL's loss, the case here; a CDR
-beat with the PLL locked (a transmitter drifting beyond the CDR's reach after DONE) is not seen
-by it (`signoff/pending`).
+beat with the PLL locked (a transmitter drifting beyond the CDR's reach after DONE) is flagged by
+the link watch's slip alarm (section "The link watch after DONE").
 Cases (signoff sim run build/dev/lol_logic3 of 2026-12-21T15:06Z at 2e07893, the RTL of
 68ce0f0: 29 cases, 0 failures, 805 s wall). The model's plant on
 the example blocks, training at band 11. lol_pull_beyond_reach, the ring's pull ramped over 2,000
@@ -367,6 +370,99 @@ the reference back. lol_pull_followed: a pull of half the PLL's reach at the ban
 16,800 word clocks, 0 PRBS errors, LOSS 0, WATCH 512, WATCHL 0. osc_stopped: `lol` rises 510 ns
 after the stop and now stays high once the oscillator runs on (FAILED with bit 11, LOSS 0x0101).
 The four new cases cost 151 CPU s in that run (cpu_s_lol_*).
+
+### The link watch after DONE
+
+rtl/link_watch.sv watches the link on its live data once training is done; the decisions are
+never compared with the sent symbols. Each alarm sets a sticky bit of ALARM (0x25, cleared by
+writing 1s) and takes the sequencer out of DONE: `locked` falls, `lol` rises and stays high until
+a training ends DONE again, and LOSS counts the loss. `locked` is DONE alone, so an
+in-specification frequency step does not move `lol` (before, `locked` and `lol` followed
+cdr_vote's lock flag, which a step of the transmitter from +100 to -100 ppm drops for 768 word
+clocks). The alarms run while DONE with no margin scan (a scan moves the thresholds and holds the
+CDR's votes on purpose); their windows restart 16 word clocks after a scan.
+
+| alarm | what it reads | window | bound | latency | catches | cannot catch |
+|---|---|---|---|---|---|---|
+| lock | cdr_vote's lock flag | - | low 4096 word clocks in a row | 4098 word clocks | a CDR that stops balancing its votes | a beat whose votes balance |
+| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 819) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low |
+| slip | pairs of agreeing middle decisions whose edge sample between them disagrees | 256 words (3840 pairs) | more than 32 (0 on every healthy record, 94 in the first window at +1500 ppm) | 2 windows + 2 word clocks (528) | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window (`signoff/pending` logic-link-watch-slow-beat) |
+| density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 for low, middle, high; 11.3-13.1 standard deviations of the binomial, a false alarm below 1e-28 a window a slicer) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (a stuck DAC) | a threshold off by less than half a level |
+| bubble | a higher slicer at 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
+
+THRW (0x26) names the slicer of a density or bubble alarm; INTEGPK and SLIPPK hold the largest
+integral and slip count since DONE. Cases of the logic bench (signoff sim run build/dev/w_logic of
+2026-12-23 in the link watch's branch worktree, 38 cases, 0 failures; every case first run on the
+RTL of 806bed2 and seen failing there, design runs build/dev/old_watch, old_eyes, old_watch2):
+- watch_stuck_mid0, watch_stuck_high128: A-middle's DAC stuck at code 0, A-high's at 128 after
+  DONE: flagged 271 word clocks after the fault (bound 528), THRW 0x102 and 0x004; on 806bed2 `lol`
+  stayed 0 and DONE for 1,056 word clocks with 9,005 / 6,438 PRBS errors;
+- watch_beat: the transmitter stepped to +1500 ppm after DONE with the PLL locked: the slip alarm
+  at 271 word clocks (94 slips in the window), `lol` latched, LOSS 0x0101; on 806bed2 `lol` 0 for
+  4,160 word clocks and 20,261 errors;
+- watch_freq_step: the transmitter stepped from +100 to -100 ppm after DONE: no alarm over 3,000
+  word clocks, `lol` 0 at every word, 0 errors (the CDR's lock flag low for 768 words, INTEGPK 880);
+  on 806bed2 `lol` rose for 768 word clocks and fell again, with no fail bit and no LOSS count;
+- watchl_after_done: WATCHL reads 0 at every word clock from DONE (on 806bed2 X after the first
+  short window); FAIL2 is read before a relock clears it (on 806bed2 0 after the flag);
+- boost_equal_eyes: four equal eyes keep code 0 (806bed2 kept code 3 on scores 24, 25, 25, 26);
+- the healthy records (ch2db, the bench channel and ch10db at tt; the measured tt / ss / ff blocks):
+  ALARM 0, SLIPPK 0, INTEGPK 896-928 over two windows after each training and margin scan.
+The ring pulled 3 % and 0.1 % below the rate (cases lol_pull_beyond_reach, lol_small_beat) is
+flagged at 2,062 and 2,320 word clocks by the slip alarm, before the reference's watch.
+
+### Eye monitor
+
+A ninth StrongARM slicer with its own thr_dac and demux12 (circuits/rx_lane.sp Xmsl, Xmdac,
+Xmdmx) samples on phase A's data clock c0, beside phase A's data slicers. While EYECFG[0] is set,
+training is DONE and no margin scan runs, rtl/eye_monitor.sv scans each of phase A's inner eyes
+against the data slicer at its centre: eye 0 against A-low, eye 1 against A-middle, eye 2 against
+A-high. For each eye the monitor's code steps above and then below the data threshold by a
+successive approximation (six trials, 32 codes down to 1). Each trial has 8 word clocks of
+settling, then a window of 32 words (256 phase-A symbols) in which it counts the symbols where the
+two decisions differ; they differ exactly when the sample lies between the two thresholds, so the
+count only grows with distance. A trial is kept while its count is below 4 (1.6 % of the
+symbols). The reading is up + down + 1 codes (EYEk), and EDGEk shows where the data threshold sits
+inside the eye. A whole scan takes 1,440 word clocks (2.88 us); a change is flagged within two
+scans. The data slicers, thresholds and word are untouched.
+
+In the logic bench (the model's plant drawing the monitor's decision from the same sample and
+noise draw as phase A's data slicers, with its own offset and DAC; signoff sim run
+build/dev/e_logic2 of 2026-12-23 in the eye monitor's branch worktree, 37 cases, 0 failures):
+
+| case | readings, eyes 0 / 1 / 2 (codes) | the plant's openings (codes) | PRBS errors over the scan |
+|---|---|---|---|
+| eye_monitor_tt | 46 / 47 / 48 | 47.16 / 47.63 / 48.03 | 0 |
+| eye_monitor_ss | 54 / 54 / 56 | 55.29 / 55.18 / 56.05 | 0 |
+| eye_monitor_ff | 37 / 38 / 38 | 38.05 / 38.95 / 38.54 | 0 |
+| eye_monitor_ch10db | 52 / 53 / 52 | 53.55 / 52.05 / 52.15 | 0 |
+| eye_noise_rise, 1 mV rms | 63 / 65 / 65 | 64.68 / 66.02 / 66.26 | 0 |
+| eye_noise_rise, 30 mV rms | 35 / 36 / 38, each flagged below 47 | 35.82 / 36.56 / 37.36 | 458 |
+
+Each reading is 0.971-1.018 of the plant's opening at the same criterion (the limit 20 %). The
+noise rise (case eye_noise_rise) is flagged with a threshold that the link's software sets from
+the link's own first reading (a quarter below it); the threshold from reset, 20 codes (about
+40 mV, the specification's least eye at ss), lies below what 30 mV of noise leaves of the
+example's eyes (`signoff/pending` eye-monitor-flag-policy). On the RTL of 806bed2 the same rise left
+DONE, `lol` 0 and no flag with 423 PRBS errors in 1,716 words (design run build/dev/eyem_old).
+
+On the transistor lane every lane deck ties the monitor's code, chosen before the run from the
+training's THR registers (Ports, tm_0..tm_7), and reads dm0/dm1. Over the 65 compared phase-A
+symbols bench lane counts the monitor's disagreements with A-middle (monitor_disagreements) and
+those that the lane's own sampled levels give against both thresholds
+(monitor_predicted_disagreements). Symbols whose level lies inside a guard band are counted apart
+(monitor_guard_symbols): the band holds the threshold law's resolution and residual, the aperture
+step times the level's slope, and the monitor's threshold at its code alone and beside phase A's
+data slicers, measured before the run. Outside the band the two agree symbol for symbol
+(monitor_symbol_mismatches 0) at tt, ss and ff and with every wire doubled; inside it, one +1/3
+symbol in each run differs: the lane's monitor decides as a threshold 1-2 mV under its code's law
+(docs/failures/monitor-threshold-beside-data-slicers.md; `signoff/pending`
+lane-monitor-prediction-bound). The figures of the CI run are in Results (bench lane's table).
+What it cannot see: phase B's eyes; the eye's width; an eye at the budget's 1e-12 rate (its
+criterion is 4 in 256); in the plant, the slicers' own noise. The monitor's logic adds 1,471
+cells, 181.8 um2 and 0.116 mW at the slow corner (signoff sim run build/dev/e_flow of
+2026-12-23, against the CI run of 8aadf48); its analog blocks take 2.3-2.7 % of the lane's energy
+(Energy by block).
 
 ### Dead link
 
@@ -393,12 +489,14 @@ docs/failures/prbs7_check-dead-link.md).
 | thr_code[63:0] | out | word_clk | slicer k's code in thr_code[8k+7:8k], to the lane's tk_0..tk_7 |
 | cal_en, lf_hold | out | word_clk | to the lane's cal and hold |
 | bst_code[1:0] | out | word_clk | the CTLE's boost code, to the lane's bst0 ([0]) and bst1 ([1]): the training's choice (section "The boost and the sampling point"), or CFG[11:10] with CFG[12]. Added to the blocks page's ports (issue 15): the boost is the logic's to choose |
+| mon_din[1:0] | in | clk_2g | the lane's dm0 ([0]) and dm1 ([1]): the eye monitor's decisions, taken like din |
+| mon_code[7:0] | out | word_clk | to the lane's tm_0..tm_7: the eye monitor's threshold code, 128 from reset and whenever the monitor does not run. Added to the blocks page's ports: the monitor is a ninth slicer with its own DAC (section "Eye monitor") |
 | reg_addr[5:0], reg_wdata[15:0], reg_we | in | word_clk | register port: write on reg_we, read address |
 | reg_rdata[15:0] | out | word_clk | read data, one word clock after the address |
-| lol | out | ref_clk | loss of lock: high from reset until training is done and locked, whenever the oscillator has not been seen counting for 512 reference cycles, from a count of the watch after DONE outside its window until the next training ends DONE, and while the reference is lost (section "Loss of lock after DONE"). Added to the blocks page's ports: a stopped oscillator freezes every word_clk register, the register port included, so only a register clocked by the reference can report it; a stopped reference stops the ref_clk registers, so the port is the OR of the ref_clk register and a word_clk register of the lost reference |
+| lol | out | ref_clk | loss of lock: high from reset until training is done and locked, whenever the oscillator has not been seen counting for 512 reference cycles, from any loss after DONE (the watch's count outside its window, or an alarm of the link watch) until the next training ends DONE, and while the reference is lost (section "Loss of lock after DONE"). Added to the blocks page's ports: a stopped oscillator freezes every word_clk register, the register port included, so only a register clocked by the reference can report it; a stopped reference stops the ref_clk registers, so the port is the OR of the ref_clk register and a word_clk register of the lost reference |
 
 After reset: word 0, word_clk 0, phase_code 0, band_code 31 (the slowest band), thr_code 128
-each, cal_en 0, lf_hold 0, bst_code 2, reg_rdata 0, lol 1 (the logic bench's reset case counts X or Z on every output).
+each, cal_en 0, lf_hold 0, bst_code 2, mon_code 128, reg_rdata 0, lol 1 (the logic bench's reset case counts X or Z on every output).
 
 ### Registers (rx_regs)
 
@@ -408,8 +506,8 @@ each, cal_en 0, lf_hold 0, bst_code 2, reg_rdata 0, lol 1 (the logic bench's res
 |---|---|---|---|
 | 0x00 | ID | R | 0x5034 |
 | 0x01 | CTRL | W (pulses, read 0) | [0] start training, [1] start margin scan (only when training is done), [2] clear PRBS count, [3] inject one bit error into the PRBS generator |
-| 0x02 | CFG | R/W | [12] boost override: the next training keeps the CTLE's boost at [11:10] and skips the boost search and the bias search (the vote bias stays 0); [11:10] that boost code; [9] relock: a loss of lock by the watch after DONE starts a new training at once (as CTRL[0]); [8] PRBS loopback (checker fed by the generator; the training's own PRBS check reads the live decisions whatever it says); [4:0] reserved (once the band search's start code): writes ignored, read 0; the search always starts at band 31 |
-| 0x03 | STATUS | R | [0] locked, [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 12 PRBS check, 13 frequency check, 14 a boost code or vote bias settling, 15 the training's margin scan, 7 done, 8 failed), [8] band busy, [9] band done, [10] band search without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done, [14] lol (through a two-flop synchroniser into word_clk), [15] reference lost |
+| 0x02 | CFG | R/W | [12] boost override: the next training keeps the CTLE's boost at [11:10] and skips the boost search and the bias search (the vote bias stays 0); [11:10] that boost code; [9] relock: a loss after DONE (the reference's watch or the link watch) starts a new training after 4 ticks (1.02 us) in FAILED, so that FAIL2 and ALARM can be read first (as CTRL[0]); a lost reference does not; [8] PRBS loopback (checker fed by the generator; the training's own PRBS check reads the live decisions whatever it says); [4:0] reserved (once the band search's start code): writes ignored, read 0; the search always starts at band 31 |
+| 0x03 | STATUS | R | [0] locked (training done: every loss leaves DONE), [1] training done, [2] training failed, [3] CDR locked, [7:4] train state (0 idle, 1 band, 2 trim, 3 pll wait, 4 cdr, 5/6/9/10/11 centring, 12 PRBS check, 13 frequency check, 14 a boost code or vote bias settling, 15 the training's margin scan, 7 done, 8 failed), [8] band busy, [9] band done, [10] band search without the rate, [11] trim done, [12] margin scan busy, [13] margin scan done, [14] lol (through a two-flop synchroniser into word_clk), [15] reference lost |
 | 0x04 | FAIL | R | [7:0] the sequencer's fail bits 0..7: 0 the band search failed (bit 0 alone: a first count above the rate at band 31, or no band reaching it by band 0; bits 0 and 1: the step's time-out), 2 a slicer's trim never toggles, 3 trim time-out, 4 CDR lock time-out, 5 no eye (medians fewer than 4 codes apart), 6 centring time-out, 7 the frequency check (outside +-2 counts of 1024, or no count in time); [15:8] trim failure per slicer k |
 | 0x05 | BAND | R | [4:0] band_code |
 | 0x06 | COUNT | R | oscillator events (4 word clocks each) in the last window counted against the reference: 128 at the rate in a band-search window (1024 reference cycles), 1024 in the frequency check (8192) |
@@ -421,13 +519,24 @@ each, cal_en 0, lf_hold 0, bst_code 2, reg_rdata 0, lol 1 (the logic bench's res
 | 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code); after a training without CFG[12] its last phase scan (the threshold items 0) |
 | 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
 | 0x1D | FAIL2 | R | [3:0] the sequencer's fail bits 8..11: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost, loss of lock after DONE (the watch's count outside 512 +- 2, or the oscillator stopped) |
-| 0x1E | LOSS | R, W1C | [0] sticky: a loss of lock after DONE (fail bit 10 or 11 raised in DONE); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
+| 0x1E | LOSS | R, W1C | [0] sticky: a loss after DONE (fail bit 10 or 11 raised in DONE, or an alarm of ALARM[4:0]); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
 | 0x1F | WATCH | R | events in the watch's last short window (4096 reference cycles) after DONE (512 at the rate; 0 until the first window) |
 | 0x20 | WATCHL | R | the watch's last long window (32,768 reference cycles) after DONE: its count less 4096, two's complement (0 at the rate, and until the first window); the sum of its eight short counts' deviations from 512, each modulo 16, so exact while every short count is within 512 +- 7 (a short count farther off is a loss of lock already) |
 | 0x21 | BOOST | R | [1:0] the CTLE's boost code at the port bst_code (2 from reset) |
 | 0x22 | SCORE01 | R | the boost search's scores (the least of phase A's six threshold margins, steps; 0 for a code without an eye): [7:0] code 0, [15:8] code 1 |
 | 0x23 | SCORE23 | R | the same: [7:0] code 2, [15:8] code 3 |
 | 0x24 | BIAS | R | the CDR's vote bias, -31..+31, two's complement sign-extended to 16 bits (+: a later sample) |
+| 0x25 | ALARM | R, W1C | the link watch's sticky alarms after DONE (section "The link watch after DONE"); a write clears the bits written 1: [0] lock (the CDR's lock flag low 4096 word clocks), [1] beat (the integral's magnitude at or beyond 4096), [2] slip (more than 32 in a 256-word window), [3] density (THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 in DONE), [6] the reference lost in DONE (fail bit 10) |
+| 0x26 | THRW | R | [k] slicer k's density of ones outside its bounds (k = 0, 1, 2: phase A low, middle, high; 4, 5, 6: phase B), [8 + k] the bubble of the pair (k, k + 1) (k = 0, 1, 4, 5); [7:0] cleared with ALARM[3], [15:8] with ALARM[4] |
+| 0x27 | INTEGPK | R | the integral's largest magnitude since DONE was last entered (819 is 100 ppm) |
+| 0x28 | SLIPPK | R | the largest window's slip count since DONE was last entered |
+| 0x29..0x2B | - | R | reserved, read 0 |
+| 0x2C | EYECFG | R/W | the eye monitor: [0] enable (1 from reset), [2:1] window, 16 << n words (1: 32 words), [7:3] the edge's count a window (4), [15:8] flag threshold in codes (20); reset value 0x1423 |
+| 0x2D | EYESTAT | R, W1C [7] | [0] busy, [2:1] eye under way, [3] a whole scan done since reset, [6:4] eyes 0..2 flagged (latest reading below the threshold), [7] sticky: a reading below the threshold since the last clear (a write with bit 7 set clears it), [15:8] whole scans (saturating at 255) |
+| 0x2E..0x30 | EYE0..EYE2 | R | [7:0] eye k's reading, up + down + 1 codes (0 until its first scan); eye 0 about A-low, 1 A-middle, 2 A-high |
+| 0x31..0x33 | EDGE0..EDGE2 | R | eye k's up [15:8] and down [7:0] distances from its data threshold, codes |
+| 0x34 | EYEMIN | R | [7:0] the least reading, [9:8] its eye |
+| 0x35 | EYELAST | R | the last window's code [15:8] and count [7:0] (saturating at 255) |
 | others | | R | 0 |
 
 Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's
@@ -901,6 +1010,14 @@ The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges
 
 ### The lane on mismatched dies
 
+A die's model (benches/seed_lanes.py training_blocks) takes the CTLE's cal-mode offset off the
+pulse's DC term at every boost code the record holds (front_end.dc_v and each front_end.boosts
+entry), since the boost search plays every code's table; before, codes 0, 1 and 3 held the CTLE's
+offset twice (docs/failures/mismatch-lane-offset-at-other-boost-codes.md). Bench lane prints the
+side lanes' aggregates beside their own figures: dies_* at ff and channel_lanes_* at tt and ff
+(symbol_errors_max, sampling_margin_min_mv, symbols_checked_min, lanes), each group's worst over
+its lanes; a side lane without a finite figure, or a failed side training, fails the bench.
+
 Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
 chosen by the lane's own least margin over the corners (benches/seed_lanes.py, MISMATCH_LANES):
 mm07, mm01 and mm10, all three at ff. The choice comes from a screen of all 30 seeds (design run
@@ -1059,7 +1176,13 @@ and channel. The sample sits within 7 ps (two rotator codes) of the eye's timing
 channel; on the over-equalising side of a code (ch4db at code 1, the bench channel at ff) the
 peak-distortion eye is skewed, its tallest point 20-37 ps before the timing centre and up to 30 mV
 taller there (ch4db at ff: 91.8 mV at the sample, 122.0 at the tallest point): the bias search
-centres the timing window, not the height (docs/failures/train_seq-bias-reach.md). The training
+centres the timing window, not the height (docs/failures/train_seq-bias-reach.md). The model's
+instant in these figures is the plant's own lock point (the top-level pulse's) plus the plant's
+sampling phase, whatever the trained code, against the trained code's own eye; before, the
+plant's phase measured at code 2's lock point was added to another code's lock point (biased by
++4.7 ps on ch2db, -3.6 ps on ch10db; recomputed on the files of the clean-clone CI run of
+093711e, the sample sits within 4.9 ps of the timing centre everywhere:
+docs/failures/host-channels-best-phase-lock-point.md). The training
 on ch2db at tt is plotted in docs/plots/training_ch2db_tt.png (the boost search's four codes, then
 the bias search's phase scans).
 
