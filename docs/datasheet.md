@@ -1204,21 +1204,22 @@ the model's lies within 7 ps of its own (`signoff/pending`, bias-search-timing-c
 ## Energy by block
 
 Bench lane's data run with the metered lane, over the 130 compared symbols (260 bits), logic
-excluded: bench lane's runs at tt, ss and ff in the clean-clone CI run of 2971c0b from
-2026-12-22T02:15Z (README, Results), with 0 symbol errors each, on the bench channel at the trained
+excluded: bench lane's runs at tt, ss and ff in the clean-clone CI run of 468c1cc from
+2026-12-23T01:43Z (README, Results), with 0 symbol errors each, on the bench channel at the trained
 boost code (2 at every corner):
 
 | block group | tt pJ/bit | ss pJ/bit | ff pJ/bit | share at tt |
 |---|---|---|---|---|
-| front end: bias, termination, CTLE | 0.0442 | 0.0342 | 0.0608 | 53 % |
-| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0247 | 0.0206 | 0.0317 | 29 % |
+| front end: bias, termination, CTLE | 0.0442 | 0.0342 | 0.0608 | 51 % |
+| clocking: ring, four clock buffers, two dividers, quadrant multiplexer, cp_dac, xor_cp, loop filter | 0.0252 | 0.0210 | 0.0322 | 29 % |
 | eight threshold DACs | 0.0056 | 0.0051 | 0.0082 | 7 % |
-| eight slicers | 0.0061 | 0.0055 | 0.0074 | 7 % |
-| eight 1:2 demultiplexers | 0.0026 | 0.0024 | 0.0029 | 3 % |
+| eight slicers | 0.0061 | 0.0055 | 0.0075 | 7 % |
+| eight 1:2 demultiplexers | 0.0025 | 0.0024 | 0.0029 | 3 % |
+| eye monitor: its threshold DAC, slicer and 1:2 demultiplexer | 0.0022 | 0.0019 | 0.0026 | 2.5 % |
 | rest: the bench's 20 uA bias source and the control pins | 0.0009 | 0.0008 | 0.0009 | 1 % |
-| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.0841 | 0.0687 | 0.1119 | |
+| the whole lane (energy_per_bit; limit 1.5 pJ/bit at tt) | 0.0867 | 0.0710 | 0.1150 | |
 
-On the 2 dB host channel at ff (code 0) the whole lane took 0.1110 pJ/bit (the same run,
+On the 2 dB host channel at ff (code 0) the whole lane took 0.1143 pJ/bit (the same run,
 ch2db_energy_pj_per_bit): the boost code changes no current of the CTLE.
 
 The clocking took 0.0297 / 0.0211 / 0.0405 pJ/bit at tt / ss / ff with the ring before issue 21

@@ -1,8 +1,8 @@
 # eye monitor: its threshold on the lane is not its code's law
 
-**Seen.** I ran the first lanes with the eye monitor on the lane states of the CI run of 093711e
+**Seen.** The first lanes with the eye monitor ran on the lane states of the CI run of 093711e
 (its tt and ss lane decks: the same start, transmitter and reference, the stops of its
-acquisition). I used the lane with the monitor, the data compared as bench lane compares it
+acquisition), on the lane with the monitor, the data compared as bench lane compares it
 (design runs build/dev/mon_short_tt and build/dev/mon_short_ss of 2026-12-23, the script
 build/dev/mon_short.py). The data stayed as it was: 0 symbol errors, sampling margin 53.89 mV at
 tt against 53.76 mV in that run. The monitor's decisions against A-middle's did not match the
