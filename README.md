@@ -413,8 +413,10 @@ alone on the machine; the link watch, the eye monitor and the side lanes' aggreg
 minutes: 520 tests, spec group 4560 s, faults 1256 s. Its spec group's benches ended, in minutes
 from its start: channel 1, ring 4-11 a run, rotator 23-26, logic 26 (43 cases), lane 51-61 a run,
 flow 53, model 56-58, slicer_offset 75-76; from minute 61 to 75 bench slicer_offset's three corners
-ran alone (its model process's training is longer by the frequency check counted again at the
-chosen code, and its trials wait for it), so the group's end is that chain's, not the 8 cores'.
+ran alone, four simulations a corner at once (load average 10-12 at minute 74), so that the group
+stays bound by its CPU seconds over the 8 cores (bench slicer_offset's 2937-3274 CPU s a corner,
+against 2502-2707 in the run of 093711e: its model process's training is longer by the frequency
+check counted again at the chosen code).
 Of the faults, bench model's at its three corners took 19 minutes, the flow's 16, the logic's 6.
 The aim of 80 minutes is missed (`signoff/pending`, target-ci_minutes). Before, three clean-clone
 CI runs on 2026-12-22, each alone on the machine:
