@@ -181,9 +181,12 @@ def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bi
         mismatches += not inside and got != want
     if checked == 0:
         raise spice_run.BenchError(f"the compared symbols hold no phase-{phase} symbol: no monitor figures")
+    if not np.isfinite(distance_min_v):
+        raise spice_run.BenchError(f"none of the {checked} compared phase-{phase} symbols has both the monitor's and the "
+                                   f"data slicer's decision caught: no monitor figures")
     return {"monitor_code": int(code), "monitor_slicer": MONITOR_SLICER, "monitor_threshold_mv": th_m * 1e3,
             "monitor_symbols": checked, "monitor_disagreements": measured,
             "monitor_predicted_disagreements": predicted, "monitor_symbol_mismatches": mismatches,
             "monitor_missing": missing, "monitor_guard_symbols": guarded, "monitor_guard_mismatches": guard_mismatches,
             "monitor_guard_base_mv": guard_v * 1e3, **kick_terms,
-            "monitor_level_distance_min_mv": float(distance_min_v) * 1e3 if np.isfinite(distance_min_v) else -1000.0}
+            "monitor_level_distance_min_mv": float(distance_min_v) * 1e3}

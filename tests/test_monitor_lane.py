@@ -104,3 +104,12 @@ def test_the_kick_terms_widen_the_guard_band():
     assert kicked["monitor_symbol_mismatches"] == 0 and kicked["monitor_guard_mismatches"] == 1
     assert kicked["monitor_guard_base_mv"] == pytest.approx(0.5 + 0.2 + 7.0)
     assert kicked["monitor_alone_mv"] == pytest.approx(80.3) and kicked["monitor_shared_mv"] == pytest.approx(87.3)
+
+
+def test_no_caught_symbol_of_the_phase_fails():
+    """Every phase-A symbol without a monitor decision: no least distance can be formed, so the
+    figures fail rather than print a stand-in number."""
+    t, v, instants = _levels([0.1, 0.09])
+    with pytest.raises(spice_run.BenchError):
+        monitor_lane.monitor_figures(t, v, [0, 1], instants, ["A", "A"], {0: 1, 1: 1}, {}, SLICER, 168, 128, 0.0,
+                                     0.0005, 0.78e-12)
