@@ -48,9 +48,16 @@ def read_inputs():
     return values, limits, report, stamp
 
 
+def rows_text():
+    """The rows' text: the locked limits file's, then the project's own rows of the configuration
+    (signoff/shortreach_pam4_rx.toml: the side lanes' and the family's link watch), in that order."""
+    return "\n".join((ROOT / "signoff" / name).read_text()
+                     for name in ("shortreach_pam4_rx.limits.toml", "shortreach_pam4_rx.toml"))
+
+
 def rows_of_limits():
-    """(row name, about) in the order of the limits file."""
-    text = (ROOT / "signoff" / "shortreach_pam4_rx.limits.toml").read_text()
+    """(row name, about) in the order of the limits file, then of the configuration's own rows."""
+    text = rows_text()
     return re.findall(r'(?ms)^\[\[spec\]\]\s*\nname = "([^"]+)".*?^about = "([^"]*)"', text)
 
 
@@ -63,8 +70,9 @@ def run_mode(stamp):
 
 
 def bench_of_rows():
-    """{row name: bench} from the limits file's figure = "BENCH.NAME" lines."""
-    text = (ROOT / "signoff" / "shortreach_pam4_rx.limits.toml").read_text()
+    """{row name: bench} from the rows' figure = "BENCH.NAME" lines (the limits file's and the
+    configuration's own)."""
+    text = rows_text()
     return dict(re.findall(r'(?ms)^\[\[spec\]\]\s*\nname = "([^"]+)"\s*\nfigure = "([^".]+)\.', text))
 
 

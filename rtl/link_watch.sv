@@ -11,9 +11,10 @@
 //       logic bench's case watch_freq_step saw 768 (the RTL of 806bed2). LockLossWords = 4096 is
 //       2.8 times that bound, and 16 lock windows.
 //   [1] beat: the CDR's integral (its learnt frequency, cdr_vote integ_o) at or beyond
-//       IntegBeatLsb in magnitude. A transmitter within +-100 ppm of the reference needs 819 LSB
-//       (0.05 code a word, 4 words a vote, 2^12 LSB a code); the clamp is 8192 (976 ppm).
-//       IntegBeatLsb = 4096 (488 ppm) is 5 times the need and half the clamp: an offset that the
+//       IntegBeatLsb in magnitude. A transmitter within +-100 ppm of the reference needs 839 LSB
+//       (0.0512 code a word: 100 ppm of a 2 ns word is 0.2 ps against a 3.906 ps code; 4 words a
+//       vote, 2^12 LSB a code; cdr_vote.sv's own figure); the clamp is 8192 (976 ppm).
+//       IntegBeatLsb = 4096 (488 ppm) is 4.9 times the need and half the clamp: an offset that the
 //       CDR follows beyond 488 ppm, or a beat whose integral climbs to its clamp, passes it. A beat
 //       far beyond the reach need not: at +1500 ppm the slipping loop's votes lean to the offset's
 //       side so little that the integral rose by some 270 LSB a thousand word clocks (1104 after

@@ -20,7 +20,7 @@
 // other modules), CFG's loopback, relock and boost override (the checker's input select, the
 // sequencer's restart, its boost),
 // LOSS (read through the port) and the read data (the port reg_rdata), ALARM's clear pulse.
-// The link watch (link_watch.sv): ALARM (0x25) [5:0] its sticky alarms after DONE (a write clears the
+// The link watch (link_watch.sv): ALARM (0x25) [6:0] its seven sticky alarms after DONE (a write clears the
 // bits written 1: aclr_q, one word clock), THRW (0x26) the threshold watch's flags by slicer, INTEGPK
 // (0x27) the largest |CDR integral| since DONE was entered, SLIPPK (0x28) the largest window's slips.
 `default_nettype none

@@ -114,6 +114,9 @@ CASES = [
                                                 "code": 128}),
     ("watch_beat", "watch_beat", {"ppm": 0.0, "tx_ppm": 0.0, "beat_ppm": 1500.0, "flag_bound": 528}),
     ("watch_freq_step", "watch_freq_step", {"ppm": 0.0, "tx_ppm": 100.0, "step_ppm": -100.0, "watch_words": 3000}),
+    # the same change as a ramp over 2000 word clocks (no alarm; it passed on 806bed2 as well)
+    ("watch_freq_ramp", "watch_freq_step", {"name": "watch_freq_ramp", "ppm": 0.0, "tx_ppm": 100.0, "step_ppm": -100.0,
+                                           "ramp_words": 2000, "watch_words": 3000}),
     ("boost_equal_eyes", "boost_equal_eyes", {"ppm": 100.0, "seed": "equal_eyes_5"}),
     ("watchl_after_done", "watchl_after_done", {"ppm": 100.0, "read_words": 2600}),
     # the eye monitor (rtl/eye_monitor.sv) after DONE at each corner's measured blocks and on the longest

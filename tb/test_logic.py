@@ -1693,13 +1693,31 @@ async def watch_freq_step(dut):
     integral slewed) and INTEGPK, the largest |integral| since DONE, stays below the beat alarm's.
     On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch of
     2026-12-23) it failed: lol high and locked low for 768 word clocks (the CDR's lock flag's drop),
-    then low again, still DONE, 0 PRBS errors, no fail bit and LOSS 0."""
-    c = Checks("watch_freq_step")
-    h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 100.0))
+    then low again, still DONE, 0 PRBS errors, no fail bit and LOSS 0.
+    With ARGS ramp_words > 0 (case watch_freq_ramp) the same change comes as a ramp over that many
+    word clocks, a new transmitter offset each word clock; the same checks hold, but for the
+    case's own: the CDR's integral followed the ramp (its lock flag need not drop). That case
+    passed on the RTL of 806bed2 too (no alarm there either), so it guards the link watch's alarms
+    against a slow in-specification change; it was not seen failing."""
+    c = Checks(ARGS.get("name", "watch_freq_step"))
+    from_ppm, to_ppm = ARGS.get("tx_ppm", 100.0), ARGS.get("step_ppm", -100.0)
+    h, plant, tx, stuck = await _link_trained(c, dut, from_ppm)
     await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
     rows = LinkRows(h)
-    h.on_word = rows
-    tx.set_ppm(wf.tx_ppm_for(ARGS.get("step_ppm", -100.0), h.ppm))
+    ramp_words = ARGS.get("ramp_words", 0)
+    if ramp_words > 0:
+        # the ramp: the transmitter moved linearly from from_ppm to to_ppm (from the reference) over
+        # ramp_words word clocks, a new offset each word clock, then held
+        w0 = h.words
+
+        def on_word(hh):
+            k = min(1.0, (hh.words - w0) / ramp_words)
+            tx.set_ppm(wf.tx_ppm_for(from_ppm + k * (to_ppm - from_ppm), hh.ppm))
+            rows(hh)
+        h.on_word = on_word
+    else:
+        h.on_word = rows
+        tx.set_ppm(wf.tx_ppm_for(to_ppm, h.ppm))
     await h.run(ARGS.get("watch_words", 3000))
     h.on_word = None
     st = bench.status_fields(h.status)
@@ -1711,8 +1729,17 @@ async def watch_freq_step(dut):
     c.figures.update({"words_watched": len(rows.rows), "lol_words": lol_words, "unlocked_words": unlocked_words,
                       "cdr_lock_flag_low_words": cdr_unlocked, "state": bench.STATE_NAMES[st["state"]],
                       "integ_min_max": [min(integs), max(integs)] if integs else None, **regs})
-    c.check("the case is what it says: the CDR's lock flag dropped while the integral slewed, and came back",
-            cdr_unlocked > 0 and rows.rows[-1]["cdr_locked"], low_words=cdr_unlocked)
+    if ramp_words > 0:
+        # a ramp slow enough for the CDR's integral to follow need not drop its lock flag: the case
+        # is what it says when the integral moved across the change (ARGS integ_lsb_per_100ppm,
+        # cdr_vote.sv's integral per 100 ppm of transmitter offset, 839 LSB)
+        span = (ARGS.get("integ_lsb_per_100ppm", 839) * abs(to_ppm - from_ppm) / 100.0)
+        c.check("the case is what it says: the CDR's integral followed the ramp over at least three quarters of "
+                "the change's integral", bool(integs) and max(integs) - min(integs) >= 0.75 * span,
+                integ_min_max=[min(integs), max(integs)] if integs else None, span_lsb=span)
+    else:
+        c.check("the case is what it says: the CDR's lock flag dropped while the integral slewed, and came back",
+                cdr_unlocked > 0 and rows.rows[-1]["cdr_locked"], low_words=cdr_unlocked)
     c.check("lol low and locked high at every word", lol_words == 0 and unlocked_words == 0,
             lol_words=lol_words, unlocked_words=unlocked_words)
     c.check("still DONE, ALARM 0, LOSS 0, 0 PRBS errors over the step",

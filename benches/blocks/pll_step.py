@@ -85,16 +85,18 @@ T_STEP_S = 2e-12              # 3 ps moved the first 16 periods by up to 1.2 ps 
 REF_EDGE_S = 25e-12           # benches/parts/refclk.py
 RING_PART = ["Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xdiv1", "Xdiv2"]
 LOOP_PART = ["Xqmux", "Xcpdac", "Xxorcp"]
-# clock loads of the data path (benches/lane.py's clock training): c0/c180 three slicers' clk,
-# c90/c270 one, each 2 GHz net four demux12 clock inputs
-CLOCK_LOADS = """Cl_c0 c0 0 {3*1.33f}
+# clock loads of the data path (circuits/rx_lane.sp, as the lane's held clock runs take them:
+# benches/lane_deck.py Lane.clock_start): c0 four slicers' clk (phase A's three data slicers and
+# the eye monitor's Xmsl), c180 three, c90/c270 one each; clk_2g/i2b four demux12 clock inputs
+# (Xdm3..Xdm6), q2/q2b five (Xdm0..Xdm2, Xdm7 and the eye monitor's Xmdmx)
+CLOCK_LOADS = """Cl_c0 c0 0 {4*1.33f}
 Cl_c180 c180 0 {3*1.33f}
 Cl_c90 c90 0 {1.33f}
 Cl_c270 c270 0 {1.33f}
 Cl_i2 clk_2g 0 {4*0.9f}
 Cl_i2b i2b 0 {4*0.9f}
-Cl_q2 q2 0 {4*0.9f}
-Cl_q2b q2b 0 {4*0.9f}"""
+Cl_q2 q2 0 {5*0.9f}
+Cl_q2b q2b 0 {5*0.9f}"""
 # The start of the probe and the held run (uic): the ring's taps set apart (common.ring_start:
 # r0 high, r180 low, each clk_buf's input with its tap), the buffers' outputs with them (c0
 # high, c180 low: both divider clocks start decided), the bias block at its operating point

@@ -347,14 +347,15 @@ ROT_EDGE_S = 25e-12               # the reference's edges (benches/parts/refclk.
 ROT_T_STEP_S = 3e-12             # 3 ps against 2 ps: charges within 0.03 fC (0.4 ps of phase), build/dev/h6/rot2_tt_s2, _s3
 F_REF_HZ = 1e9 * (1 + 100e-6)
 ROT_INSTANCES = ["Xcb0", "Xcb180", "Xdiv1", "Xdiv2", "Xqmux", "Xcpdac", "Xxorcp"]
-# clock loads of the data path (as benches/lane.py's clock training): c0/c180 three slicers' clk,
-# each 2 GHz net four demux12 clock inputs
-CLOCK_LOADS = """Cl_c0 c0 0 {3*1.33f}
+# clock loads of the data path (circuits/rx_lane.sp, as benches/blocks/pll_step.py takes them):
+# c0 four slicers' clk (phase A's three data slicers and the eye monitor's), c180 three;
+# clk_2g/i2b four demux12 clock inputs, q2/q2b five (the eye monitor's demux12 among them)
+CLOCK_LOADS = """Cl_c0 c0 0 {4*1.33f}
 Cl_c180 c180 0 {3*1.33f}
 Cl_i2 clk_2g 0 {4*0.9f}
 Cl_i2b i2b 0 {4*0.9f}
-Cl_q2 q2 0 {4*0.9f}
-Cl_q2b q2b 0 {4*0.9f}"""
+Cl_q2 q2 0 {5*0.9f}
+Cl_q2b q2b 0 {5*0.9f}"""
 
 
 def ring_stand_in(run, f_hz):

@@ -385,7 +385,7 @@ CDR's votes on purpose); their windows restart 16 word clocks after a scan.
 | alarm | what it reads | window | bound | latency | catches | cannot catch |
 |---|---|---|---|---|---|---|
 | lock | cdr_vote's lock flag | - | low 4096 word clocks in a row | 4098 word clocks | a CDR that stops balancing its votes | a beat whose votes balance |
-| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 819) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low |
+| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 839) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low |
 | slip | pairs of agreeing middle decisions whose edge sample between them disagrees | 256 words (3840 pairs) | more than 32 (0 on every healthy record, 94 in the first window at +1500 ppm) | 2 windows + 2 word clocks (528) | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window (`signoff/pending` logic-link-watch-slow-beat) |
 | density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 for low, middle, high; 11.3-13.1 standard deviations of the binomial, a false alarm below 1e-28 a window a slicer) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (a stuck DAC) | a threshold off by less than half a level |
 | bubble | a higher slicer at 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
@@ -403,6 +403,12 @@ RTL of 806bed2 and seen failing there, design runs build/dev/old_watch, old_eyes
 - watch_freq_step: the transmitter stepped from +100 to -100 ppm after DONE: no alarm over 3,000
   word clocks, `lol` 0 at every word, 0 errors (the CDR's lock flag low for 768 words, INTEGPK 880);
   on 806bed2 `lol` rose for 768 word clocks and fell again, with no fail bit and no LOSS count;
+- watch_freq_ramp: the same change as a ramp over 2,000 word clocks (a new transmitter offset each
+  word clock), then 1,000 held: no alarm over 3,000 word clocks, `lol` 0 at every word, 0 errors,
+  the CDR's integral from +864 to -864 LSB with its lock flag high throughout (run_logic.py run
+  build/dev/ramp_logic of 2026-12-23, the cases watch_freq_step and watch_freq_ramp alone; the ramp
+  raised no alarm on 806bed2 either, so this case was not seen failing first: it guards the alarms
+  against a slow in-specification change);
 - watchl_after_done: WATCHL reads 0 at every word clock from DONE (on 806bed2 X after the first
   short window); FAIL2 is read before a relock clears it (on 806bed2 0 after the flag);
 - boost_equal_eyes: four equal eyes keep code 0 (806bed2 kept code 3 on scores 24, 25, 25, 26);
@@ -528,7 +534,7 @@ each, cal_en 0, lf_hold 0, bst_code 2, mon_code 128, reg_rdata 0, lol 1 (the log
 | 0x24 | BIAS | R | the CDR's vote bias, -31..+31, two's complement sign-extended to 16 bits (+: a later sample) |
 | 0x25 | ALARM | R, W1C | the link watch's sticky alarms after DONE (section "The link watch after DONE"); a write clears the bits written 1: [0] lock (the CDR's lock flag low 4096 word clocks), [1] beat (the integral's magnitude at or beyond 4096), [2] slip (more than 32 in a 256-word window), [3] density (THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 in DONE), [6] the reference lost in DONE (fail bit 10) |
 | 0x26 | THRW | R | [k] slicer k's density of ones outside its bounds (k = 0, 1, 2: phase A low, middle, high; 4, 5, 6: phase B), [8 + k] the bubble of the pair (k, k + 1) (k = 0, 1, 4, 5); [7:0] cleared with ALARM[3], [15:8] with ALARM[4] |
-| 0x27 | INTEGPK | R | the integral's largest magnitude since DONE was last entered (819 is 100 ppm) |
+| 0x27 | INTEGPK | R | the integral's largest magnitude since DONE was last entered (839 is 100 ppm) |
 | 0x28 | SLIPPK | R | the largest window's slip count since DONE was last entered |
 | 0x29..0x2B | - | R | reserved, read 0 |
 | 0x2C | EYECFG | R/W | the eye monitor: [0] enable (1 from reset), [2:1] window, 16 << n words (1: 32 words), [7:3] the edge's count a window (4), [15:8] flag threshold in codes (20); reset value 0x1423 |
@@ -1776,7 +1782,7 @@ issue 21's open parts (the CTLE's remainders; the budget's supply terms from the
 drift tour's unmoved terms; the die screen's misses; the ring's lock high in its band at ss with
 doubled wires); the link watch's and the eye monitor's open parts (the boost search's tie margin
 without the slicers' noise, a beat slower than one slip a window, the host channels at ss and ff
-in the logic bench, the frequency ramp without a case; the monitor's phase A only, its vertical
+in the logic bench; the monitor's phase A only, its vertical
 reading only, its flag threshold from reset, the plant without the slicers' noise; on the
 transistor lane the monitor's count equal to the sampled levels' only outside a guard band, after
 one recorded attempt, and a die's monitor offset untrimmed: lane-monitor-prediction-bound,

@@ -138,7 +138,7 @@ fail bits can be read. link_watch's alarms and why each bound (link_watch.sv's h
 | alarm | what it reads | window | bound | latency | catches | cannot catch |
 |---|---|---|---|---|---|---|
 | lock | cdr_vote's lock flag | - | low 4096 word clocks in a row | 4098 word clocks | a CDR that stops balancing its votes | a beat whose votes balance (below) |
-| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 819) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low (below) |
+| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 839) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low (below) |
 | slip | pairs of agreeing middle decisions whose edge sample disagrees | 256 words (3840 pairs) | more than 32 (0 seen on every healthy record, 100 at +1500 ppm) | 2 windows + 2 word clocks | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window |
 | density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 low, middle, high) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (stuck DAC) | a threshold off by less than half a level |
 | bubble | a higher slicer 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
@@ -219,7 +219,7 @@ outside its bounds: THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's wat
 [6] the reference lost in DONE (fail bit 10). THRW (0x26): [k] slicer k's density out of bounds (k = 4
 phase + s: 0, 1, 2 phase A low, middle, high; 4, 5, 6 phase B), [8 + k] the bubble of the pair (k, k + 1)
 (k = 0, 1, 4, 5); [7:0] cleared with ALARM[3], [15:8] with ALARM[4]. INTEGPK (0x27): the largest
-|integral| since DONE was last entered (LSB 2^-12 code a vote: 819 is 100 ppm). SLIPPK (0x28): the
+|integral| since DONE was last entered (LSB 2^-12 code a vote: 839 is 100 ppm). SLIPPK (0x28): the
 largest window's slips since DONE was last entered. 0x29..0x2B are reserved (read 0). Every register
 reads 0 from reset (WATCHL included: its held long count has the reset).
 
