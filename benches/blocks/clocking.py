@@ -3,8 +3,10 @@
 Decks (all in the run folder, one ngspice at a time, one thread):
   chain_s60, chain_s100, chain_s60_off: four clk_buf fed by 4 GHz sines 90 degrees apart (60 % or
       100 % of vdd peak to peak, centred on vdd/2, or on vdd/2 - 35 mV for _off), with the lane's
-      loads: c0/c180 each drive three slicer clock inputs (2 fF + cwire each) and div2 #1; c90/c270
-      one slicer each. div2 #1 drives eight real demux12 clock pairs (four on i/ib, four on q/qb),
+      loads: c0 drives four slicer clock inputs (phase A's three data slicers and the eye
+      monitor's; 2 fF + cwire each), c180 three, each with div2 #1; c90/c270 one slicer each.
+      div2 #1 drives nine real demux12 clock pairs (four on i/ib, five on q/qb: the eye monitor's
+      demux12 is on q/qb),
       div2 #2 (ckp/ckn = i/ib) and the logic's clk_2g input (1 fF + cwire) on i; div2 #2 drives
       2 fF a output (quad_mux).
   div2_fmax_<GHz>: div2 #1 with the same loads, ideal rail-to-rail clocks, input frequency stepped
@@ -100,10 +102,12 @@ def avg_current_ua(t, i, window):
 
 # ----------------------------------------------------------------------------- deck pieces
 def demux_loads(ck_i, ck_ib, ck_q, ck_qb, supply):
-    """Eight demux12 whose clocks are div2 #1's outputs (four on i/ib, four on q/qb), d parked."""
+    """Nine demux12 whose clocks are div2 #1's outputs (four on i/ib; five on q/qb, the eye
+    monitor's among them: circuits/rx_lane.sp Xdm0..Xdm2, Xdm7, Xmdmx), d parked."""
     lines = ["Vd_load dload 0 0"]
     for k in range(4):
         lines.append(f"Xdli{k} dload {ck_i} {ck_ib} nli0_{k} nli1_{k} {supply} 0 demux12")
+    for k in range(5):
         lines.append(f"Xdlq{k} dload {ck_q} {ck_qb} nlq0_{k} nlq1_{k} {supply} 0 demux12")
     return "\n".join(lines)
 
@@ -154,8 +158,9 @@ Xb0 r0 c0 vdd_b0 0 clk_buf
 Xb90 r90 c90 vdd_b90 0 clk_buf
 Xb180 r180 c180 vdd_b180 0 clk_buf
 Xb270 r270 c270 vdd_b270 0 clk_buf
-* c0 and c180: three data slicers each, plus div2 #1; c90 and c270: one edge slicer each
-{slicer_load('c0', 3, 'a')}
+* c0: three data slicers and the eye monitor's; c180: three data slicers; each plus div2 #1;
+* c90 and c270: one edge slicer each
+{slicer_load('c0', 4, 'a')}
 {slicer_load('c180', 3, 'b')}
 {slicer_load('c90', 1, 'e')}
 {slicer_load('c270', 1, 'f')}
@@ -234,13 +239,14 @@ def div2_figures(t, w, ckp, ckn, i, ib, q, qb, half, win, pre):
 
 def clkbuf_cin(run):
     """Small-signal input capacitance of clk_buf at 4 GHz (the load it puts on a ring tap), at its
-    self-biased operating point, driving the ck0 load lumped as 3 x (2 fF + cwire) + 1 fF."""
+    self-biased operating point, driving the c0 load lumped as 4 x (2 fF + cwire) + 1 fF (four
+    slicers, the eye monitor's among them)."""
     tag = "clkbuf_cin"
     body = f"""
 Vdd_b vdd_b 0 {{vdd}}
 Vin in 0 dc {{vdd/2}} ac 1
 Xb in out vdd_b 0 clk_buf
-Cl out 0 {{7*cscale*1f+3*cwire}}
+Cl out 0 {{9*cscale*1f+4*cwire}}
 .control
 op
 ac lin 1 {F_CLK:.4g} {F_CLK:.4g}
@@ -572,7 +578,7 @@ def main():
             if tag == "s60":
                 # div2 #1 at 4 GHz and div2 #2 at 2 GHz, clocked by the real clk_buf (60 % swing)
                 emit({f"div2_{k}": v for k, v in res.items() if k.startswith(("d1_", "d2_"))})
-                emit({"demux12_8_clock_loads_i_ua": res["demux_loads_i_ua"]})
+                emit({"demux12_9_clock_loads_i_ua": res["demux_loads_i_ua"]})
     if args.only in ("all", "fmax"):
         res, steps = div2_fmax(run)
         for f_ghz, ok in steps:

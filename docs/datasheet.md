@@ -1023,6 +1023,11 @@ offset twice (docs/failures/mismatch-lane-offset-at-other-boost-codes.md). Bench
 side lanes' aggregates beside their own figures: dies_* at ff and channel_lanes_* at tt and ff
 (symbol_errors_max, sampling_margin_min_mv, symbols_checked_min, lanes), each group's worst over
 its lanes; a side lane without a finite figure, or a failed side training, fails the bench.
+The project's own rows of the sign-off configuration judge them as the nominal lane's rows judge
+it (beside the specification's locked rows, which hold none of them): lane_dies_symbol_errors
+(at most 0), lane_dies_sampling_margin (at least 30 mV), lane_dies_symbols_checked (at least 127)
+and lane_dies_run (3 dies) at ff; lane_channel_lanes_symbol_errors, _sampling_margin and
+_symbols_checked at tt and ff (Results).
 
 Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
 chosen by the lane's own least margin over the corners (benches/seed_lanes.py, MISMATCH_LANES):
