@@ -71,11 +71,84 @@ def best_phase_offsets_ps(blocks, boost_code, sampling_phase_s):
             at_v * 1e3, float(inner_v.max()) * 1e3)
 
 
-def family_figures(figures):
-    """The least sampling margin over the family's channels (bench model), and the channel that sets it."""
-    margins = {channel: figures[f"{channel}_sampling_margin_mv"] for channel in FAMILY_CHANNELS}
-    worst = min(margins, key=margins.get)
-    return {"family_sampling_margin_min_mv": margins[worst]}, worst
+# The link watch over the hold (rtl/link_watch.sv; tb/test_logic.py link_watch_reading): each family
+# training reads, at the end of its hold, through the logic's register port as the harness reads
+# registers, ALARM, THRW, SLIPPK, INTEGPK and STATUS (DONE, lol), and counts the watch's windows
+# judged over the hold from STATUS at every word (QuietRun) and the RTL's WindowWords: a run of Q
+# word clocks in DONE with no margin scan holds at least Q // 256 windows (2000 // 256 = 7).
+# channel_job prints them under the channel's name (LINK_FIGURES), family_figures counts the
+# channels alarmed (family_link_alarms).
+LINK_FIGURES = {"link_alarm": "alarm", "link_thrw": "thrw", "slip_peak": "slip_peak", "integ_peak": "integ_peak",
+                "link_windows": "windows", "link_done": "done", "link_lol": "lol"}
+MIN_LINK_WINDOWS = 2             # fewer windows judged over the hold: the watch has not judged the link
+
+
+def link_figures(record):
+    """A family training's link watch figures (LINK_FIGURES) from its record's link_watch reading
+    (tb/train.py's drift: tb/test_logic.py link_watch_reading). BenchError when the record of a
+    locked training holds no reading, or one without a figure."""
+    watch = record.get("link_watch")
+    if not isinstance(watch, dict):
+        raise spice_run.BenchError(f"the training's record holds no link watch reading (see {record.get('run_dir')})")
+    figures = {}
+    for name, key in LINK_FIGURES.items():
+        value = watch.get(key)
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise spice_run.BenchError(f"the training's link watch reading has no whole number {key!r} ({value!r}; see "
+                                       f"{record.get('run_dir')})")
+        figures[name] = value
+    return figures
+
+
+def link_alarm_reason(figures, channel):
+    """Why the family's channel `channel` counts as alarmed, from the bench's figures <channel>_...,
+    or None: its training failed (or printed no training_failed), it printed no link watch figure,
+    ALARM is non-zero, it is no longer DONE, lol is high, or fewer than MIN_LINK_WINDOWS windows
+    were judged over the hold."""
+    failed = figures.get(f"{channel}_training_failed")
+    if failed != 0:
+        return "its training failed" if failed == 1 else f"it printed no training_failed ({failed!r})"
+    missing = [name for name in LINK_FIGURES if f"{channel}_{name}" not in figures]
+    if missing:
+        return f"it printed no {', '.join(missing)}"
+    value = {name: figures[f"{channel}_{name}"] for name in LINK_FIGURES}
+    reasons = []
+    if value["link_alarm"] != 0:
+        reasons.append(f"ALARM 0x{int(value['link_alarm']):02x} (THRW 0x{int(value['link_thrw']):04x})")
+    if value["link_done"] != 1:
+        reasons.append("no longer DONE")
+    if value["link_lol"] != 0:
+        reasons.append("lol high")
+    if value["link_windows"] < MIN_LINK_WINDOWS:
+        reasons.append(f"{value['link_windows']} windows judged (fewer than {MIN_LINK_WINDOWS})")
+    return "; ".join(reasons) or None
+
+
+def family_figures(figures, channels=FAMILY_CHANNELS):
+    """Bench model's figures over the family's channels, from their <channel>_ figures: the least
+    sampling margin family_sampling_margin_min_mv (printed only when every channel printed a finite
+    <channel>_sampling_margin_mv: a channel whose training failed prints none, and the least over
+    fewer channels than the family is no figure of the family) and family_link_alarms (the channels
+    alarmed, link_alarm_reason; a failed training counts). Returns (figures, notes): notes name the
+    channel that sets the margin, or why it is left out, and each alarmed channel with its reason."""
+    margins, lacking = {}, []
+    for channel in channels:
+        value = figures.get(f"{channel}_sampling_margin_mv")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            lacking.append(channel)
+        else:
+            margins[channel] = value
+    found, notes = {}, []
+    if lacking:
+        notes.append(f"family_sampling_margin_min_mv is not printed: no sampling margin from {', '.join(lacking)}")
+    else:
+        worst = min(margins, key=margins.get)
+        found["family_sampling_margin_min_mv"] = margins[worst]
+        notes.append(f"family_sampling_margin_min_mv: {margins[worst]:.6g}, channel {worst}")
+    alarmed = {channel: reason for channel in channels if (reason := link_alarm_reason(figures, channel))}
+    found["family_link_alarms"] = len(alarmed)
+    notes += [f"family_link_alarms: {channel} alarmed, {reason}" for channel, reason in alarmed.items()]
+    return found, notes
 
 
 # ----------------------------------------------------------------------------- the side lanes' aggregates

@@ -50,7 +50,8 @@ The steps, top to bottom:
   3b. (issue 15) The host channel family (FAMILY_CHANNELS: the bench channel and
      benches/parts/channel_family.py's members). Bench model: on each, in a process of its own, the
      front end measured on that channel at every boost code, the training on its model (the boost
-     search and the bias search of rtl/train_seq.sv), held FAMILY_HOLD_WORDS; bench lane: the whole
+     search and the bias search of rtl/train_seq.sv), held FAMILY_HOLD_WORDS, then the link watch
+     read through the register port (ALARM, THRW, SLIPPK, INTEGPK, STATUS); bench lane: the whole
      transistor lane on the members of CHANNEL_LANES at their corner. The training's boost code
      drives the CTLE's bst pins in every lane, and the model's side of each comparison is its pulse at
      that code (model/pulse.py at_boost); bench model's own figures (step 2) are at the bench
@@ -100,7 +101,34 @@ rotator_law_inl_max_lsb, rotator_law_dnl_max_lsb and rotator_law_nonmonotonic_st
 rotator_law_cpu_s (that part's CPU seconds), model_figures_cpu_s (step 2's CPU seconds), model_cpu_s (its CPU seconds, ngspice and Icarus
 included), load_average_1min (the machine's load as it ends), boost_code and vote_bias (the
 training's at HANDOVER_RUN), each host channel's figures under its name (channel_job: <channel>_boost_code,
-<channel>_sampling_margin_mv, ...) and family_sampling_margin_min_mv (the least of those margins); bench lane: model_cpu_s (steps 1
+<channel>_sampling_margin_mv, ...) and family_sampling_margin_min_mv (the least of those margins, printed only
+when every channel printed one), the link watch at the end of each family training's hold, read through the
+logic's register port as the harness reads registers (tb/test_logic.py link_watch_reading; nothing of the
+plant or of the sent symbols): <channel>_link_alarm (ALARM, 0x25), <channel>_link_thrw (THRW, 0x26),
+<channel>_slip_peak (SLIPPK, 0x28), <channel>_integ_peak (INTEGPK, 0x27, LSB 2^-12 code a vote: 819 is
+100 ppm), <channel>_link_done (1: STATUS reads DONE and locked), <channel>_link_lol (STATUS's lol) and
+<channel>_link_windows (the watch's 256-word windows judged over the hold: the hold's word clocks in
+which STATUS read DONE with no margin scan, from its first, over rtl/link_watch.sv's WindowWords, at
+least that many windows judged since they run back to back from DONE; 7 over the 2000-word hold), and
+family_link_alarms (the channels alarmed: ALARM non-zero, no longer DONE, lol high, the training
+failed, or fewer than two windows judged; host_channels.py link_alarm_reason), with a comment line
+for the channel that sets the least margin and one for each alarmed channel (# family_...).
+
+A failed training prints no stand-in. A family training that failed prints <channel>_training_failed
+= 1 and <channel>_fail_bits alone (no lock time, margin, error count, code, instant or link figure),
+a comment line names the channel, its state, its fail bits and its run folder, and the bench goes on:
+family_sampling_margin_min_mv is left out (model_family_margin fails for the missing figure) and
+family_link_alarms counts the channel. A drift tour that did not lock prints no drift_errors,
+drift_margin_min_mv or drift_margin_trained_mv (hold_through_drift fails for the missing figure), and a
+margin that the plant did not form is left out alone. The bench still exits 0 and prints every other
+figure where it is real: signoff counts a bench that exits non-zero as a crash, an error on every row
+of the bench, and a crash is no catch of a [[fault]], while a missing figure fails its row
+(signoff/shortreach_pam4_rx.toml's fault thr_dac_attenuator_dropped_digit makes every training fail).
+lock_word_clocks is the exception with a reason: its row counts "word clocks to lock" against
+MAX_WORD_CLOCKS, and a training that did not end DONE and locked within them (FAILED is final: the
+training leaves CFG[9], the relock, clear) was seen not to lock within the limit; it counts
+MAX_WORD_CLOCKS + 1, the least count that says so (a censored measurement, derived, not a stand-in:
+lane_training.train_all), so lock_time fails by its value, and that fault is caught so; bench lane: model_cpu_s (steps 1
 and 3), symbol_errors, symbols_checked, bit_errors, eye_height_min_mv,
 eye_width_min_ui, eye_height_{lower,middle,upper}_mv, eye_width_{lower,middle,upper}_ui,
 margin_{lower,middle,upper}_{below,above}_mv, sampling_margin_mv,
@@ -152,6 +180,7 @@ from common import BOOST_DEFAULT_CODE  # noqa: E402
 import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)
 import seed_lanes  # noqa: E402   (the lanes on mismatched dies, each a process of benches/mismatch_lane.py)
 from host_channels import CHANNEL_LANES, FAMILY_CHANNELS, FAMILY_HOLD_WORDS, best_phase_offsets_ps, channel_blocks, family_figures  # noqa: E402
+from host_channels import link_figures  # noqa: E402   (the link watch at the end of a family training's hold)
 from host_channels import side_lane_figures  # noqa: E402   (the side lanes' aggregates)
 from lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_steps  # noqa: E402
 from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, train_all, train_handover  # noqa: E402
@@ -182,12 +211,15 @@ def stop_channel_jobs(started):
 
 def channel_job(job_path):
     """A host channel's job: its front end (channel_blocks), then kind "model": the training at
-    HANDOVER_RUN held FAMILY_HOLD_WORDS after its lock (figures training_failed, boost_code,
-    lock_word_clocks, sampling_margin_mv, errors_after_lock, sampling_offset_from_best_ps and
-    sampling_offset_from_tallest_ps with the peak-distortion heights there (best_phase_offsets_ps),
-    vote_bias, boost_scores_0..3, cpu_s; a failed training prints the first four only, counted as
-    train_all counts one), or kind "lane": the handover training and the transistor lane on that
-    channel (lane_steps' figures). Writes the job's out file: figures or error."""
+    HANDOVER_RUN held FAMILY_HOLD_WORDS after its lock (figures training_failed, fail_bits, boost_code,
+    lock_word_clocks, sampling_margin_mv (left out when the plant formed no margin over the hold),
+    errors_after_lock, sampling_offset_from_best_ps and sampling_offset_from_tallest_ps with the
+    peak-distortion heights there (best_phase_offsets_ps), vote_bias, boost_scores_0..3, the link
+    watch at the hold's end (host_channels.py link_figures: link_alarm, link_thrw, slip_peak,
+    integ_peak, link_windows, link_done, link_lol), cpu_s; a failed training prints training_failed,
+    fail_bits and cpu_s alone, and its out file's "failure" names the channel, the state, the fail
+    bits and the training's run folder), or kind "lane": the handover training and the transistor
+    lane on that channel (lane_steps' figures). Writes the job's out file: figures or error."""
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
     cpu0 = cpu_s()
@@ -204,22 +236,25 @@ def channel_job(job_path):
                 ppm, _ = HANDOVER_RUN
                 found = train.train_on_model(blocks_path, ppm=ppm, out_dir=run.folder / "train_hold",
                                              drift={"words": FAMILY_HOLD_WORDS}, max_word_clocks=MAX_WORD_CLOCKS)
-                if found["lock_word_clocks"] is None or found.get("margin_min_v") is None:
-                    # as train_all counts a failed training: the lock time beyond the limit, every bit
-                    # of the hold an error, the margin -1000 mV; no boost code, bias or sampling instant
-                    log.write(f"{channel}: the training FAILED ({found['state']}, {fail_bits_text(found)}; see "
-                              f"{found['run_dir']}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}, the hold's "
-                              f"{32 * FAMILY_HOLD_WORDS} bits as errors, the margin as -1000 mV; no code or instant is printed\n")
-                    figures = {"lock_word_clocks": MAX_WORD_CLOCKS + 1, "sampling_margin_mv": -1000.0,
-                               "errors_after_lock": 32 * FAMILY_HOLD_WORDS, "training_failed": 1}
-                    figures["cpu_s"] = cpu_s() - cpu0
-                    out.write_text(json.dumps({"figures": figures}))
+                if found["lock_word_clocks"] is None:
+                    # a failed training: nothing was held or measured, so it prints no lock time, margin,
+                    # error count, code or instant (no stand-in: the figures that rows read from it are
+                    # missing, and signoff fails them); its fail bits (the logic's FAIL registers) and
+                    # training_failed (family_link_alarms counts it as alarmed) are real
+                    failure = (f"{channel}: the training FAILED (state {found['state']}, {fail_bits_text(found)}; see "
+                               f"{found['run_dir']}): no lock time, margin, error count, code or instant is printed")
+                    log.write(failure + "\n")
+                    figures = {"training_failed": 1, "fail_bits": found["fail_bits"], "cpu_s": cpu_s() - cpu0}
+                    out.write_text(json.dumps({"figures": figures, "failure": failure}))
                     return
                 boost = int(found["boost_code"])
-                figures = {"training_failed": 0, "boost_code": boost, "lock_word_clocks": found["lock_word_clocks"],
-                           "sampling_margin_mv": found["margin_min_v"] * 1e3,
-                           "errors_after_lock": found["errors_after_lock"],
-                           }
+                figures = {"training_failed": 0, "fail_bits": found["fail_bits"], "boost_code": boost,
+                           "lock_word_clocks": found["lock_word_clocks"], "errors_after_lock": found["errors_after_lock"]}
+                margin_v = found.get("margin_min_v")
+                if margin_v is not None:   # None: the plant formed no margin over the hold (no figure, no stand-in)
+                    figures["sampling_margin_mv"] = margin_v * 1e3
+                # the link watch at the end of the hold, read through the logic's register port
+                figures.update(link_figures(found))
                 (figures["sampling_offset_from_best_ps"], figures["sampling_offset_from_tallest_ps"],
                  figures["pda_height_at_sampling_mv"], figures["pda_height_tallest_mv"]) = best_phase_offsets_ps(
                     blocks, boost, found["plant_state"]["sampling_phase_s"])
@@ -230,9 +265,14 @@ def channel_job(job_path):
                             figures.update({f"{key}_{k}": v for k, v in enumerate(value)})
                         else:
                             figures[key] = value
+                margin_text = "none formed" if margin_v is None else f"{margin_v * 1e3:.2f} mV"
                 log.write(f"{channel}: boost {boost}, locked after {found['lock_word_clocks']} word clocks, least sampling "
-                          f"margin {figures['sampling_margin_mv']:.2f} mV over {FAMILY_HOLD_WORDS} word clocks held, "
-                          f"{found['errors_after_lock']} errors in {found['bits_checked_after_lock']} bits\n")
+                          f"margin {margin_text} over {FAMILY_HOLD_WORDS} word clocks held, "
+                          f"{found['errors_after_lock']} errors in {found['bits_checked_after_lock']} bits; the link watch "
+                          f"at the hold's end: ALARM 0x{figures['link_alarm']:02x}, THRW 0x{figures['link_thrw']:04x}, "
+                          f"SLIPPK {figures['slip_peak']}, INTEGPK {figures['integ_peak']}, "
+                          f"{'DONE' if figures['link_done'] else 'not DONE'}, lol {figures['link_lol']}, "
+                          f"{figures['link_windows']} windows judged\n")
             elif kind == "lane":
                 codes = train_handover(run, blocks_path, log)
                 figures = lane_steps(run, log, blocks, codes, channel=channel)
@@ -316,15 +356,21 @@ def bench_steps(bench, run, cpu_start):
                 family_found = finish_channel_jobs(family)
             finally:
                 stop_channel_jobs(family)
-            figures = {"lock_word_clocks": worst, "drift_errors": drift_errors}
+            # a drift tour that did not lock prints no drift figure, one whose margins were not formed no
+            # margin (train_all): the rows that read them fail for a missing figure
+            figures = {"lock_word_clocks": worst}
+            if drift_errors is not None:
+                figures["drift_errors"] = drift_errors
             figures.update(drift_margins)
             figures["boost_code"], figures["vote_bias"] = boost, bias
             figures.update(family_found)
-            least, worst_channel = family_figures(family_found)
-            figures.update(least)
-            log.write(f"host channels: least sampling margin {least['family_sampling_margin_min_mv']:.2f} mV on "
-                      f"{worst_channel}; boost codes " + ", ".join(f"{c} {family_found.get(f'{c}_boost_code', 'none (failed)')}"
-                                                                 for c in FAMILY_CHANNELS) + "\n")
+            family, notes = family_figures(family_found)
+            figures.update(family)
+            notes += failed_family_notes(family, family_found, folder=run.folder)
+            log.write("host channels: " + "; ".join(notes) + "; boost codes "
+                      + ", ".join(f"{c} {family_found.get(f'{c}_boost_code', 'none (failed)')}" for c in FAMILY_CHANNELS) + "\n")
+            for note in notes:
+                print(f"# {note}")
             for name in report.BENCH_FIGURES:
                 figures[name] = model[name]
             figures.update(rotator_law_figures(blocks, pathlib.Path(run.folder) / "blocks_detail.json"))
@@ -359,6 +405,25 @@ def bench_steps(bench, run, cpu_start):
                     noisy[0].wait()
                 stop_channel_jobs(channel_lanes)
     return figures
+
+
+def failed_family_notes(family, family_found, channels=FAMILY_CHANNELS, folder=None):
+    """Comment lines for the family's failed trainings: each names the channel, the training's state,
+    its fail bits and its run folder (the job's failure text in channel_<channel>/channel.json), and
+    says which figures are not printed because of it."""
+    notes = []
+    for channel in channels:
+        if family_found.get(f"{channel}_training_failed") != 1:
+            continue
+        text = f"{channel}: the training FAILED ({family_found.get(f'{channel}_fail_bits', 'no fail bits')!r} fail bits)"
+        if folder is not None:
+            try:
+                text = json.loads((pathlib.Path(folder) / f"channel_{channel}" / "channel.json").read_text())["failure"]
+            except (OSError, ValueError, KeyError):
+                pass
+        notes.append(f"{text}; so {'no family_sampling_margin_min_mv, ' if 'family_sampling_margin_min_mv' not in family else ''}"
+                     f"and family_link_alarms counts it")
+    return notes
 
 
 def rotator_law_figures(blocks, detail_path):

@@ -80,10 +80,23 @@ def drift_tour(vdd_v, temp_c, edge_words=DRIFT_EDGE_WORDS, hold_words=DRIFT_HOLD
 
 def train_all(run, blocks_path, log, blocks):
     """Step 3: the logic on the model from the band search's one start at +-100 ppm, and the drift
-    tour. Returns the trainings by (ppm, band start), the worst lock time (word clocks; a failed
-    training counts as MAX_WORD_CLOCKS + 1, and the log says so), the drift errors and the
-    tour's margins (drift_margin_min_mv, drift_margin_trained_mv; a tour that did not lock
-    prints -1000 mV for both, and the log says so)."""
+    tour. Returns the trainings by (ppm, band start), the worst lock time, the drift errors and the
+    tour's margins {drift_margin_min_mv, drift_margin_trained_mv}.
+
+    The lock time is lock_time's figure, "word clocks to lock", a measurement bounded by the limit:
+    the harness runs each training until the sequencer ends DONE and locked, or FAILED, or
+    MAX_WORD_CLOCKS (lock_time's own limit) have passed. A training that did not end DONE and
+    locked within them has been seen not to lock within MAX_WORD_CLOCKS (FAILED is final: the
+    training leaves CFG[9], the relock, clear, so the sequencer never leaves it by itself), and
+    its count is MAX_WORD_CLOCKS + 1, the least whole count that says so: derived from what was
+    measured, a censored measurement, not a stand-in. Against the limit it gives exactly the
+    verdict observed (over the limit: the row fails by its value, and signoff's [[fault]]
+    thr_dac_attenuator_dropped_digit is caught so), and it is never a guess at a lock time: the
+    log names the failure (state, fail bits). The tour's figures have no such bound: a tour that
+    did not lock counted no error and formed no margin, so drift_errors is None and the margins {}
+    (bench model prints none of them, and their rows fail for a missing figure); a margin that the
+    plant did not form is left out alone (the earlier form printed every bit of the tour as an
+    error and -1000 mV for both margins)."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
     runs, worst = {}, 0
@@ -94,7 +107,8 @@ def train_all(run, blocks_path, log, blocks):
         runs[(ppm, band_start)] = found
         if found["lock_word_clocks"] is None:
             log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, "
-                      f"{fail_bits_text(found)}): lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
+                      f"{fail_bits_text(found)}; see {found.get('run_dir')}): not locked within {MAX_WORD_CLOCKS} word "
+                      f"clocks, so lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
             worst = MAX_WORD_CLOCKS + 1
             continue
         worst = max(worst, found["lock_word_clocks"])
@@ -106,20 +120,25 @@ def train_all(run, blocks_path, log, blocks):
     tour = drift_tour(blocks["vdd_v"], blocks["temp_c"])
     found = train.train_on_model(blocks_path, ppm=ppm, out_dir=pathlib.Path(run.folder) / "train_drift_tour", drift=tour,
                                  max_word_clocks=MAX_WORD_CLOCKS)
-    words = tour["hold_words"] + sum(leg["words"] for leg in tour["legs"])
-    if found["errors_after_lock"] is None or found.get("margin_min_v") is None:
-        log.write(f"drift tour ({tour}): the training did not lock; every bit of the tour counts as an error, "
-                  f"and its margins as -1000 mV\n")
-        return runs, worst, 32 * words, {"drift_margin_min_mv": -1000.0, "drift_margin_trained_mv": -1000.0}
+    if found["lock_word_clocks"] is None or found["errors_after_lock"] is None:
+        # nothing of the tour ran: no error was counted and no margin formed, so no drift figure is
+        # printed (the rows that read them fail for a missing figure; no stand-in)
+        log.write(f"drift tour ({tour}): the training FAILED (state {found['state']}, {fail_bits_text(found)}; see "
+                  f"{found['run_dir']}): no drift_errors, drift_margin_min_mv or drift_margin_trained_mv is printed\n")
+        return runs, worst, None, {}
+    margins = {"drift_margin_min_mv": found.get("margin_min_v"), "drift_margin_trained_mv": found.get("margin_trained_v")}
+    unformed = [name for name, value in margins.items() if value is None]
+    margins = {name: value * 1e3 for name, value in margins.items() if value is not None}
     log.write(f"drift tour from ({blocks['vdd_v']} V, {blocks['temp_c']} C), {'with' if 'drift' in blocks else 'WITHOUT'} "
               f"the corners' record: {found['errors_after_lock']} errors in {found['bits_checked_after_lock']} bits; "
-              f"vctl {found['vctl_v']:.4f} -> {found['vctl_v_end']:.4f} V; margin {found['margin_trained_v'] * 1e3:.2f} mV "
-              f"trained, least {found['margin_min_v'] * 1e3:.2f} mV over the legs\n")
-    for leg, margin in zip(tour["legs"], found["margin_legs_v"]):
+              f"vctl {found['vctl_v']:.4f} -> {found['vctl_v_end']:.4f} V; margin "
+              + "; ".join(f"{name} {value:.2f} mV" for name, value in margins.items())
+              + (f"; not formed (not printed): {', '.join(unformed)}" if unformed else "") + "\n")
+    for leg, margin in zip(tour["legs"], found.get("margin_legs_v") or []):
         log.write(f"  leg {leg['vdd_v'][0]:g} -> {leg['vdd_v'][1]:g} V, {leg['temp_c'][0]:g} -> {leg['temp_c'][1]:g} C "
-                  f"over {leg['words']} word clocks: least margin {margin * 1e3:.2f} mV\n")
-    return runs, worst, found["errors_after_lock"], {"drift_margin_min_mv": found["margin_min_v"] * 1e3,
-                                                     "drift_margin_trained_mv": found["margin_trained_v"] * 1e3}
+                  f"over {leg['words']} word clocks: least margin "
+                  f"{'not formed' if margin is None else f'{margin * 1e3:.2f} mV'}\n")
+    return runs, worst, found["errors_after_lock"], margins
 
 
 def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix=""):

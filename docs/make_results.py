@@ -123,6 +123,7 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("start_codes_from_logic", ""),
                  ("model_cpu_s", "CPU s"), ("lane_cpu_s", "CPU s"), ("load_average_1min", "")]
 MODEL_FIGURES = [("lock_word_clocks", ""), ("boost_code", ""), ("vote_bias", ""), ("family_sampling_margin_min_mv", "mV"),
+                 ("family_link_alarms", ""),
                  ("drift_errors", ""), ("drift_margin_min_mv", "mV"), ("drift_margin_trained_mv", "mV"),
                   ("jtran_bandwidth_mhz", "MHz"),
                   ("jtran_peaking_db", "dB"), ("jtran_peak_mhz", "MHz"), ("jtol_500khz_uipp", "UIpp"),

@@ -982,6 +982,44 @@ async def max_clk_2g(dut):
     c.finish()
 
 
+class QuietRun:
+    """The word clocks of a hold over which the link watch's windows ran, as the logic's STATUS
+    says (the register port rests on STATUS between reads: Harness.status): counted from the hold's
+    first word while STATUS reads DONE with no margin scan running (rtl/rx_logic.sv: link_watch's
+    quiet_i is DONE and no margin scan), and stopped for good at the first word where it does not
+    (the windows restart SettleWords after quiet_i rises again). Nothing of the plant or of the
+    logic's inner nets is read."""
+
+    def __init__(self):
+        self.words = 0
+        self.broken_at = None
+
+    def __call__(self, hh):
+        if self.broken_at is not None:
+            return
+        st = bench.status_fields(hh.status)
+        if st["state"] == bench.S_DONE and not st["margin_busy"]:
+            self.words += 1
+        else:
+            self.broken_at = self.words
+
+
+async def link_watch_reading(h, quiet):
+    """The link watch read through the register port at the end of a hold (tb/train.py's drift):
+    ALARM, THRW, INTEGPK, SLIPPK and STATUS (DONE, lol), with the hold's quiet word clocks
+    (QuietRun) and the windows the watch judged over them: the windows run back to back while
+    quiet_i stays high (rtl/link_watch.sv), and quiet_i rose at DONE before the hold began, so a
+    run of Q quiet word clocks holds at least Q // WindowWords judged windows (wf.WINDOW_WORDS,
+    the RTL's parameter: tests/test_family_link_watch.py)."""
+    regs = {"alarm": await h.read(wf.REG_ALARM), "thrw": await h.read(wf.REG_THRW),
+            "integ_peak": await h.read(wf.REG_INTEGPK), "slip_peak": await h.read(wf.REG_SLIPPK)}
+    st = bench.status_fields(await h.read(bench.REG_STATUS))
+    regs.update({"state": bench.STATE_NAMES[st["state"]], "done": int(st["state"] == bench.S_DONE and bool(st["locked"])),
+                 "lol": int(st["lol"]), "quiet_words": quiet.words, "quiet_broken": quiet.broken_at is not None,
+                 "window_words": wf.WINDOW_WORDS, "windows": quiet.words // wf.WINDOW_WORDS})
+    return regs
+
+
 @cocotb.test()
 async def train_job(dut):
     """Not a case: the whole training for tb/train.py's train_on_model (codes, lock time, errors, trace)."""
@@ -1024,6 +1062,8 @@ async def train_job(dut):
             # plant keeps its least sampling margin over the hold and over each leg (the bench's)
             hold = int(drift.get("hold_words", 0)) if "legs" in drift else 0
             record["margin_trained_v"] = None
+            quiet = QuietRun()          # the link watch's run over the hold, from STATUS (link_watch_reading)
+            h.on_word = quiet
             if hold:
                 plant.margin_reset()
                 await h.run(hold)
@@ -1039,6 +1079,7 @@ async def train_job(dut):
                     k = (hh.words - w_ramp) / max(1, words)
                     hh.plant.set_conditions(vdd_v=None if v0 is None else v0 + (v1 - v0) * k,
                                             temp_c=None if t0 is None else t0 + (t1 - t0) * k)
+                    quiet(hh)
                 w_ramp = h.words
                 plant.margin_reset()
                 h.on_word = ramp
@@ -1057,6 +1098,9 @@ async def train_job(dut):
         record["phase_code_end"] = h.ctl[0]
         record["thr_code_end"] = list(h.ctl[2])
         record["vctl_v_end"] = float(plant.state["vctl_v"])
+        if drift:
+            # the link watch at the end of the hold (and the legs), through the register port alone
+            record["link_watch"] = await link_watch_reading(h, quiet)
     record["errors_after_lock"] = errors
     # read last, so that no register read before it moves the codes, the lock or the check
     record["zero_codes"] = await h.read_pairs(bench.REG_ZERO0, 4)

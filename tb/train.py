@@ -29,7 +29,12 @@ drift: None, a leg {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}, or a
   errors are counted over the hold and the legs. The record then also holds margin_trained_v (the
   plant's least sampling margin over the hold; None without one) and margin_min_v and
   margin_legs_v (over the legs, and each leg's), the plant's noiseless figures (model/plant.py,
-  Margin): the bench's, never the logic's.
+  Margin): the bench's, never the logic's; and link_watch, the link watch read through the
+  register port at the end of the hold and the legs, as the harness reads registers
+  (tb/test_logic.py link_watch_reading: alarm, thrw, integ_peak, slip_peak from ALARM, THRW,
+  INTEGPK, SLIPPK; state, done and lol from STATUS; quiet_words, the word clocks of the hold and
+  legs from their first in which STATUS read DONE with no margin scan, and windows, quiet_words
+  over link_watch's 256-word window: the windows judged), which bench model's family trainings print.
 offsets_v: the plant's 8 slicer offsets (V); None gives the fixed-seed 10 mV sigma set of the bench
   (tb/truth.py seeded_offsets_v).
 There is no start to give: the band search always starts at the slowest band, 31 (rtl/band_search.sv).

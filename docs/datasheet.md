@@ -411,6 +411,40 @@ RTL of 806bed2 and seen failing there, design runs build/dev/old_watch, old_eyes
 The ring pulled 3 % and 0.1 % below the rate (cases lol_pull_beyond_reach, lol_small_beat) is
 flagged at 2,062 and 2,320 word clocks by the slip alarm, before the reference's watch.
 
+No alarm on the host channels, at every corner. Bench model runs the no-alarm check on every host
+channel of the family (section "Host channels": the bench channel, ch2db, ch4db, ch6db, ch10db), at
+each corner it runs at (tt, ss and ff under signoff), beside the logic bench's cases at tt. Each
+family training (benches/lane.py channel_job: the front end measured on the channel at the corner,
+the logic trained on that model at +100 ppm from band 31) is held 2000 word clocks at the trained
+point, then reads through the register port, as the harness reads registers (nothing of the plant
+or of the sent symbols), ALARM, THRW, SLIPPK, INTEGPK and STATUS (DONE and locked, `lol`). The
+windows judged over the hold are the hold's word clocks in which STATUS read DONE with no margin
+scan, over link_watch's 256-word window (the windows run back to back from DONE, so at least that
+many were judged): 7 of 2000. The bench prints each channel's figures under its name
+(<channel>_link_alarm, _link_thrw, _slip_peak, _integ_peak, _link_windows, _link_done, _link_lol)
+and family_link_alarms, the channels alarmed: ALARM non-zero, no longer DONE, `lol` high, the
+training failed, or fewer than two windows judged. The project's row model_family_link_alarms
+(signoff/shortreach_pam4_rx.toml; the locked limits hold no row on the link watch) holds it at 0 at
+every corner. In signoff sim runs build/dev/fw_model_tt and build/dev/fw_model_ss of 2026-12-23
+(branch i27-famwatch's worktree; ff not yet run, a CI run runs all three):
+
+| channel | trained code tt / ss | ALARM tt / ss | THRW tt / ss | SLIPPK tt / ss | INTEGPK tt / ss | windows judged | DONE, `lol` |
+|---|---|---|---|---|---|---|---|
+| ch2db | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 912 / 864 | 7 / 7 | DONE, 0 / DONE, 0 |
+| ch4db | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 896 / 896 | 7 / 7 | DONE, 0 / DONE, 0 |
+| ch6db | 1 / 1 | 0 / 0 | 0 / 0 | 0 / 0 | 880 / 880 | 7 / 7 | DONE, 0 / DONE, 0 |
+| bench | 2 / 2 | 0 / 0 | 0 / 0 | 0 / 0 | 912 / 896 | 7 / 7 | DONE, 0 / DONE, 0 |
+| ch10db | 2 / 3 | 0 / 0 | 0 / 0 | 0 / 0 | 896 / 864 | 7 / 7 | DONE, 0 / DONE, 0 |
+
+family_link_alarms is 0 at tt and at ss. INTEGPK is the integral's largest magnitude since DONE
+(819 is 100 ppm: the training's +100 ppm reference), 864-912 LSB, under a quarter of the beat
+alarm's 4096. Every other figure of bench model in these runs, the CPU seconds and the load aside,
+is the clean-clone CI run of 468c1cc's to its four digits (Results: lock_word_clocks 39,702 / 42,753,
+family_sampling_margin_min_mv 46.30 mV on ch4db / 49.67 mV on ch10db, drift margins 37.77 and
+49.14 / 42.13 and 53.05 mV at tt / ss): the reads come after the hold's figures are taken. A failed family
+training prints no link figure (nor margin, lock time or error count: benches/lane.py's docstring)
+and counts as alarmed.
+
 ### Eye monitor
 
 A ninth StrongARM slicer with its own thr_dac and demux12 (circuits/rx_lane.sp Xmsl, Xmdac,
