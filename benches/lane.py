@@ -71,21 +71,27 @@ die's steps in benches/mismatch_lane.py.
 The eye monitor (circuits/rx_lane.sp: a ninth slicer on phase A's data clock with its own thr_dac and
 demux12; benches/monitor_lane.py): every lane's deck ties its code to the one chosen from the
 training's threshold registers before the run (monitor_code_for: the +1/3 level's nominal code plus
-a sixteenth of the level spacing) and reads its dm0 dm1; each lane prints, beside its other figures
-(a die's, the noisy lane's and a host channel's under their prefixes), monitor_code,
-monitor_threshold_mv, monitor_symbols (the compared phase-A symbols), monitor_disagreements (the
-monitor's decisions against A-middle's), monitor_predicted_disagreements (those that the lane's own
-sampled levels give against the two thresholds), monitor_symbol_mismatches (symbols outside every
-guard band where the two differ, a decision not caught counted among them; 0 wanted),
-monitor_missing, monitor_guard_symbols (levels within the thresholds' own uncertainty, counted
-apart) and monitor_guard_mismatches (those of them where the two differ), monitor_guard_base_mv
-(the band's part common to every symbol), monitor_alone_mv and monitor_shared_mv (the monitor's
-threshold at its code alone and beside phase A's data slicers, measured before the run: the band's
-bound on their kick) with monitor_kick_cpu_s (that measurement's CPU seconds),
-monitor_level_distance_min_mv (the least distance of a sampled level from the monitor's threshold),
-monitor_code_on_deck (1: the deck drives the chosen code, read back), energy_monitor_pj_per_bit (its
-supply group) and energy_monitor_share_pct (its share of energy_pj_per_bit, which holds the whole
-lane, the monitor included).
+a sixteenth of the level spacing) and reads its dm0 dm1. Before the lane's transient (and apart from
+it: the lane's deck is unchanged) each lane measures the monitor's threshold at its code and
+A-middle's at its code in situ, on the lane's own front end, slicers and clock buffers from its lane
+file (a die's own), in the prediction's own terms (monitor_lane.insitu_thresholds_v: a bisection of
+the pads' DC differential over c0 edges in one transient a slicer, in a process of its own). Each
+lane prints, beside its other figures (a die's, the noisy lane's and a host channel's under their
+prefixes), monitor_code, monitor_threshold_mv (the monitor's threshold measured in situ, which the
+prediction uses) with monitor_law_mv (its code's law) and monitor_insitu_shift_mv (the difference),
+monitor_data_threshold_mv and monitor_data_law_mv (A-middle's, in situ and by its law),
+monitor_symbols (the compared phase-A symbols), monitor_disagreements (the monitor's decisions
+against A-middle's), monitor_predicted_disagreements (those that the lane's own sampled levels give
+against the two in-situ thresholds), monitor_symbol_mismatches (symbols outside every band where the
+two differ, a decision not caught counted among them; 0 wanted), monitor_missing,
+monitor_guard_symbols (levels within the measurement's resolution and the sampling instant's
+uncertainty of a threshold, counted apart) and monitor_guard_mismatches (those of them where the
+two differ), monitor_guard_base_mv and monitor_data_guard_base_mv (each band's part common to every
+symbol: half its bracket), monitor_measure_cpu_s (the measurement's CPU seconds) and
+monitor_measure_edges (its c0 edges), monitor_level_distance_min_mv (the least distance of a
+sampled level from the monitor's threshold), monitor_code_on_deck (1: the deck drives the chosen
+code, read back), energy_monitor_pj_per_bit (its supply group) and energy_monitor_share_pct (its
+share of energy_pj_per_bit, which holds the whole lane, the monitor included).
 
 Prints (name = number), bench model: lock_word_clocks, drift_errors, drift_margin_min_mv,
 drift_margin_trained_mv, jtran_bandwidth_mhz,

@@ -419,8 +419,8 @@ class Lane:
         if len(self.offsets_v) != 8:
             raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(self.offsets_v)}")
         # the eye monitor's threshold code on the deck (lane_steps sets the one chosen before the run)
-        # and its thresholds alone and beside phase A's data slicers (monitor_lane.kick_thresholds_v)
-        self.monitor_code, self.monitor_kick_v = MONITOR_RESET_CODE, None
+        # and its and A-middle's thresholds measured in situ before the run (monitor_lane.insitu_thresholds_v)
+        self.monitor_code, self.monitor_insitu = MONITOR_RESET_CODE, None
 
     def say(self, text):
         self.log.write(text + "\n")
@@ -781,12 +781,13 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         monitor_bits = {n: bit for n, bit, _ in self.demux_reads(data, phase, q0, q1, t_first_s, delay_s)}
         data_bits = {n: bits[monitor_lane.MONITOR_SLICER] for n, bits in found[phase].items()
                      if bits[monitor_lane.MONITOR_SLICER] is not None}
-        guard_v, aperture_step_s = monitor_lane.guard_terms_v(pathlib.Path(self.run.folder) / "blocks_detail.json")
         k_data = PHASE_SLICERS[phase][monitor_lane.MONITOR_SLICER]
         monitor = monitor_lane.monitor_figures(t, v_diff, list(compared), instants, phases, data_bits, monitor_bits,
                                                blocks["slicer"], self.monitor_code, codes["thr_code"][k_data],
-                                               self.offsets_v[k_data], guard_v, aperture_step_s, kick_v=self.monitor_kick_v)
-        self.say(f"monitor: code {monitor['monitor_code']} ({monitor['monitor_threshold_mv']:.2f} mV) against slicer "
+                                               self.monitor_insitu)
+        self.say(f"monitor: code {monitor['monitor_code']} (in situ {monitor['monitor_threshold_mv']:.3f} mV, law "
+                 f"{monitor['monitor_law_mv']:.3f} mV; A-middle in situ {monitor['monitor_data_threshold_mv']:.3f} mV, "
+                 f"law {monitor['monitor_data_law_mv']:.3f} mV) against slicer "
                  f"{k_data}: {monitor['monitor_disagreements']} disagreements in {monitor['monitor_symbols']} phase-{phase} "
                  f"symbols, {monitor['monitor_predicted_disagreements']} from the sampled levels, "
                  f"{monitor['monitor_symbol_mismatches']} symbols where they differ ({monitor['monitor_missing']} not caught), "
@@ -851,14 +852,18 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     blocks = at_boost(blocks, boost)
     lane = Lane(run, log, blocks, lane_sp, offsets_v, noise, boost=boost, channel=channel)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
-    # the eye monitor's code, from the training's threshold registers before the run, and its
-    # threshold at that code alone and beside phase A's data slicers (the guard band's kick terms)
+    # the eye monitor's code, from the training's threshold registers before the run, and its and
+    # A-middle's thresholds at their codes measured in situ on this lane's own front end and slicers
+    # (its lane file: a die's own cells), in decks of their own before the lane's transient
     lane.monitor_code = monitor_lane.monitor_code_for(thr)
-    cpu_kick = cpu_s()
-    lane.monitor_kick_v = monitor_lane.kick_thresholds_v(run, blocks["front_end"]["cm_v"], thr, lane.monitor_code)
-    cpu_kick = cpu_s() - cpu_kick
-    lane.say(f"monitor: code {lane.monitor_code}; its threshold alone {lane.monitor_kick_v[0] * 1e3:.2f} mV, beside phase "
-             f"A's data slicers {lane.monitor_kick_v[1] * 1e3:.2f} mV ({cpu_kick:.1f} CPU s)")
+    cpu_measure = cpu_s()
+    lane.monitor_insitu = monitor_lane.insitu_thresholds_v(run, lane.lane_sp, thr, boost, lane.monitor_code, blocks["slicer"])
+    cpu_measure = cpu_s() - cpu_measure
+    insitu = lane.monitor_insitu
+    lane.say(f"monitor: code {lane.monitor_code}; in situ its threshold {insitu['monitor']['threshold_v'] * 1e3:.3f} mV "
+             f"(bracket {insitu['monitor']['lo_v'] * 1e3:.3f} .. {insitu['monitor']['hi_v'] * 1e3:.3f}), A-middle's "
+             f"{insitu['data']['threshold_v'] * 1e3:.3f} mV (bracket {insitu['data']['lo_v'] * 1e3:.3f} .. "
+             f"{insitu['data']['hi_v'] * 1e3:.3f}), {insitu['edges']} c0 edges, {cpu_measure:.1f} CPU s")
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, boost {boost}, "
              f"vctl {vctl:.4f} V, on the host channel {channel}")
     front = blocks["front_end"]
@@ -903,7 +908,8 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     figures["energy_rest_pj_per_bit"] = found["energy_pj_per_bit"] - sum(found["energy_by_pj_per_bit"].values())
     figures["energy_monitor_share_pct"] = found["energy_by_pj_per_bit"]["monitor"] / found["energy_pj_per_bit"] * 100
     figures.update(found["monitor"])
-    figures["monitor_kick_cpu_s"] = cpu_kick
+    figures["monitor_measure_cpu_s"] = cpu_measure
+    figures["monitor_measure_edges"] = lane.monitor_insitu["edges"]
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]

@@ -20,46 +20,64 @@ compared data slicer is A-middle (slicer 1), the eye the monitor stands in.
 
 The prediction (monitor_figures), symbol for symbol over the lane's compared phase-A symbols: x_n,
 the CTLE's output v(sp) - v(sn) at the symbol's own sampling instant (its c0 edge plus the
-slicer's aperture, as bench lane forms the eyes), against the monitor's threshold
-    th_m = thr_offset_v + (code_m - 128) thr_v_per_code - offset_m
-and the data slicer's (the same law with its own code and offset, as bench lane forms it):
+slicer's aperture, as bench lane forms the eyes), against the monitor's threshold th_m and
+A-middle's th_d, each measured in situ before the lane run (insitu_thresholds_v):
     predicted disagreement_n = (x_n > th_m) xor (x_n > th_d).
-offset_m is 0 on the nominal lane (no mismatch). On a mismatched die the monitor's slicer and DAC
-carry their own draws, which no trim measures, so a die's prediction takes 0 for it and its
-mismatches measure that untrimmed offset, not the lane.
+The code's law (thr_offset_v + (code - 128) thr_v_per_code) is printed beside th_m
+(monitor_law_mv, monitor_insitu_shift_mv) but no longer predicts: on the lane the monitor decides
+as a threshold 2-4 mV under it (docs/failures/monitor-threshold-beside-data-slicers.md).
 
-A level within the threshold's own uncertainty of th_m or th_d is not predictable: the guard
-band of symbol n is
-    g_n = dv_thr + r_fit + |th_alone - th_m| + |th_shared - th_alone| + |dx/dt|_n dt_ap
-where dv_thr is the slicer record's threshold resolution (benches/blocks/slicer.py: 2 THR_SPAN_V /
-2^THR_STEPS), r_fit the largest residual of its threshold line (blocks_detail.json), dt_ap the
-aperture's bisection step (2 APERTURE_SPAN_S / 2^APERTURE_STEPS) times the slope of x at the
-instant, and th_alone, th_shared the monitor's threshold at its own code measured before the lane
-run (kick_thresholds_v), alone as the slicer record measures a threshold and on one input shared
-with phase A's three data slicers at their trained codes: the neighbours' kick on the shared input
-moves a slicer's threshold near their own decisions. The shared deck takes the slicer record's
-500 ohm a side for the CTLE's output, a stand-in with no capacitance on the input nodes to absorb
-the kick, so the shift it gives is a bound, not a prediction: on the tt lane of the CI run's state
-the monitor at code 166 decided as a threshold at or below 79.6 mV where the law gives 81.6 mV,
-alone 81.8 and shared 89.2 mV on that deck (design runs build/dev/mon_short_tt, build/dev/kick/tt
-of 2026-12-23). The code is chosen before the run, so it cannot keep every level out of the guard bands:
-the symbols whose level lies inside one are counted apart (monitor_guard_symbols; their
-disagreements, measured and predicted by the sign of x_n - th, stay in the two counts, and those
-where the two differ are monitor_guard_mismatches), and monitor_symbol_mismatches counts the
-symbols outside every guard band where the monitor's decision differs from the prediction, with a
-symbol whose monitor or data decision was not caught among them (0 wanted). The least distance of
-any level from th_m (monitor_level_distance_min_mv) stands beside them.
+The measurement (insitu_measure, in a process of its own: insitu_thresholds_v): decks of the
+lane's own lines (its lane file: on a mismatched die the die's, whose cells carry the die's draws,
+so that a die's monitor and A-middle offsets are in the thresholds; the run's header and netlist):
+rx_term, the CTLE at the trained boost code, the eight data slicers at their trained codes with
+their thr_dacs, the monitor's DAC at its code and its slicer, the four clk_buf from four 4 GHz
+sines a quarter period apart (c0 c90 c180 c270 as in the lane), each slicer's q on its demux12's
+input (0.4 fF, circuits/demux12.sp), the bias block on the bench's 20 uA; the pads driven at DC
+through the transmitter side's 50 ohm about rx_term's own common mode; the lane's largest step
+(2 ps) and trtol. Through ngspice's shared library the transient halts INSITU_READ_AFTER_S after
+each c0 edge, reads the slicer's decision and x at the edge plus the aperture (the prediction's
+own terms: the neighbours' kick at the edge and every load of the CTLE's outputs are in x), and
+alters the pads' differential for the next edge, so that x lands in the middle of the bracket
+(lo: the largest x decided 0, hi: the least decided 1): a bisection in x, one c0 edge a step, from
+a first bracket of INSITU_SPAN_V about the law (widened while one side is open), until the bracket
+is INSITU_RESOLUTION_V wide (0.1 mV for the monitor, 0.2 mV for A-middle) or INSITU_MAX_EDGES
+edges have run. Each slicer has its deck from its own operating point at its law's level (a jump
+of the pads from one level to the other leaves the CTLE's slow tails, its feedforward's 2.2 ns,
+for many edges). The threshold is the bracket's middle. Design runs of 2026-12-23 on the
+measured blocks of tests/cases at the codes of a tt lane (build/dev/ins_tt, ins_ss, ins_ff):
+the monitor at code 166 78.62 / 74.06 / 85.53 mV in situ against the law's 82.05 / 76.34 / 89.49
+mV at tt / ss / ff (-3.4 / -2.3 / -4.0 mV), A-middle 0.17 / -0.14 / 0.14 mV against 0.07 / -0.20
+/ 0.20 mV (within 0.1 mV of its law), 16-19 c0 edges, 19-23 CPU s.
+
+The band (what the measurement cannot predict): a level within
+    g_n = (hi - lo) / 2 + |dx/dt_n - dx/dt_th| dt_ap
+of th_m or th_d (each with its own bracket and slope) is counted apart: (hi - lo) / 2 is the
+measurement's resolution, dt_ap the aperture record's bisection step (aperture_step_s: 2
+APERTURE_SPAN_S / 2^APERTURE_STEPS, 0.78 ps: the sampling instant's uncertainty), dx/dt_n the
+slope of x at the symbol's instant and dx/dt_th the mean slope at the bracket's two edges in the
+measurement: the slope that both share (the neighbours' kick at the edge, some -0.09 mV/ps at the
+monitor's level) moves the threshold and the levels alike and is in th already. The code is
+chosen before the run, so it cannot keep every level out of the bands: those symbols are counted
+apart (monitor_guard_symbols; their disagreements, measured and predicted by the sign of
+x_n - th, stay in the two counts, and those where the two differ are monitor_guard_mismatches),
+and monitor_symbol_mismatches counts the symbols outside every band where the monitor's decision
+differs from the prediction, with a symbol whose monitor or data decision was not caught among
+them (0 wanted). The least distance of any level from th_m (monitor_level_distance_min_mv) stands
+beside them.
 """
 
 import json
 import pathlib
 import sys
 
-import numpy as np
-
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "blocks"))
+sys.path.insert(0, str(HERE / "parts"))
+
+import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads: the job's own process)
+import numpy as np  # noqa: E402
 
 import spice_run  # noqa: E402
 import wave  # noqa: E402
@@ -80,81 +98,32 @@ def monitor_code_for(thr_codes):
     return min(255, middle + (9 * spacing + 8) // 16)
 
 
-def guard_terms_v(blocks_detail_path):
-    """(dv_thr + r_fit in V, dt_ap in s): the guard band's terms from the slicer record's
-    measurement (see the module's docstring); BenchError when the record lacks the residual."""
-    try:
-        residual = float(json.loads(pathlib.Path(blocks_detail_path).read_text())["slicer"]["fit_residual_max_v"])
-    except (OSError, ValueError, KeyError) as error:
-        raise spice_run.BenchError(f"{blocks_detail_path}: no slicer fit_residual_max_v ({error!r})") from None
-    resolution_v = 2 * slicer_block.THR_SPAN_V / 2 ** slicer_block.THR_STEPS
-    aperture_step_s = 2 * slicer_block.APERTURE_SPAN_S / 2 ** slicer_block.APERTURE_STEPS
-    return resolution_v + residual, aperture_step_s
-
-
-KICK_SPAN_V = 0.040            # the shared deck's bisection: this either side of th_alone
-KICK_STEPS = 11                # 2 x 40 mV / 2^11 = 0.04 mV
-
-
-def kick_thresholds_v(run, cm_v, thr_codes, code):
-    """(th_alone, th_shared) in V: the monitor's threshold at its code, alone (the slicer record's
-    bisection, decks mon_alone_NN) and with phase A's three data slicers at thr_codes[0..2] on the
-    same input pair (one 500 ohm a side from the DC sources, each slicer with its DAC and a
-    demux12-like 1 fF + cwire load, all on one clk_buf: decks mon_shared_NN), input common mode
-    cm_v. BenchError when the shared threshold lies outside th_alone +- KICK_SPAN_V."""
-    import common as blocks_common  # noqa: PLC0415
-    alone = slicer_block.slicer_thresholds(run, cm_v, codes=(int(code),), name="mon_alone")[int(code)]
-    codes = [int(c) for c in thr_codes[:3]] + [int(code)]
-
-    def units(vin_v):
-        lines = [f"Vip sp 0 {cm_v + vin_v / 2:.7f}", f"Vin sn 0 {cm_v - vin_v / 2:.7f}",
-                 f"Rip sp inp {slicer_block.SOURCE_OHM:g}", f"Rin sn inn {slicer_block.SOURCE_OHM:g}"]
-        for k, c in enumerate(codes):
-            bits = " ".join("vdd" if b else "vss" for b in blocks_common.bits_of(c, 8))
-            lines += [f"Xdac{k} {bits} thp{k} thn{k} nbias vdd vss thr_dac",
-                      f"Xsl{k} inp inn thp{k} thn{k} clk q{k} qb{k} vdd vss slicer",
-                      f"Cq{k} q{k} 0 {{1f+cwire}}", f"Cqb{k} qb{k} 0 {{1f+cwire}}"]
-        return "\n".join(lines)
-
-    low, high = alone - KICK_SPAN_V, alone + KICK_SPAN_V
-    t_stop = 60e-12 + slicer_block.THR_READ_AFTER_S + 10e-12
-    for step in range(KICK_STEPS):
-        vin = (low + high) / 2
-        data = slicer_block._run(run, f"mon_shared_{step:02d}", [units(vin)], t_stop, len(codes))
-        edge = slicer_block._clock_edges(run, data, 1)[0]
-        if slicer_block._decision(run, data, len(codes) - 1, edge + slicer_block.THR_READ_AFTER_S):
-            high = vin
-        else:
-            low = vin
-    resolution = 2 * KICK_SPAN_V / 2 ** KICK_STEPS
-    if high >= alone + KICK_SPAN_V - resolution or low <= alone - KICK_SPAN_V + resolution:
-        raise spice_run.BenchError(f"the monitor's shared threshold lies outside {alone * 1e3:.2f} +- "
-                                   f"{KICK_SPAN_V * 1e3:.0f} mV; see {run.folder}")
-    return float(alone), float((low + high) / 2)
-
-
 def threshold_v(slicer, code, offset_v=0.0):
     """A slicer's threshold at the lane's slicer input (the bench's law, Lane.data_figures)."""
     return slicer["thr_offset_v"] + (int(code) - 128) * slicer["thr_v_per_code"] - offset_v
 
 
-def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bits, slicer, code, data_code,
-                    data_offset_v, guard_v, aperture_step_s, monitor_offset_v=0.0, kick_v=None):
+def aperture_step_s():
+    """The aperture record's bisection step (benches/blocks/slicer.py: 2 APERTURE_SPAN_S / 2^APERTURE_STEPS):
+    the sampling instant's uncertainty."""
+    return 2 * slicer_block.APERTURE_SPAN_S / 2 ** slicer_block.APERTURE_STEPS
+
+
+def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bits, slicer, code, data_code, insitu):
     """The monitor's figures over the compared symbols of its phase.
     compared: symbol numbers; instants: their sampling instants (s, NaN where the data decision
     was not caught); phases: their phase; data_bits {n: the data slicer's bit}, monitor_bits {n:
     the monitor's bit}; slicer: the blocks record's slicer; code, data_code: the monitor's and the
-    data slicer's codes; data_offset_v: the data slicer's offset (the lane's offsets_v);
-    guard_v, aperture_step_s: guard_terms_v; kick_v: (th_alone, th_shared) of kick_thresholds_v,
-    whose two differences join the guard band (None: left out)."""
+    data slicer's codes; insitu: insitu_thresholds_v's record ({"monitor": {threshold_v, lo_v,
+    hi_v, slope_v_per_s}, "data": {...}}): the two thresholds that the prediction uses."""
     phase = MONITOR_DEMUX[0]
-    th_m = threshold_v(slicer, code, monitor_offset_v)
-    kick_terms = {}
-    if kick_v is not None:
-        alone, shared = kick_v
-        guard_v = guard_v + abs(alone - th_m) + abs(shared - alone)
-        kick_terms = {"monitor_alone_mv": alone * 1e3, "monitor_shared_mv": shared * 1e3}
-    th_d = threshold_v(slicer, data_code, data_offset_v)
+    step_s = aperture_step_s()
+    th, half_v, slope_th = {}, {}, {}
+    for name in ("monitor", "data"):
+        found = insitu[name]
+        if not found.get("consistent", True) or not np.isfinite(found["threshold_v"]):
+            raise spice_run.BenchError(f"the {name} slicer's in-situ threshold is not bracketed ({found}): no monitor figures")
+        th[name], half_v[name], slope_th[name] = found["threshold_v"], (found["hi_v"] - found["lo_v"]) / 2, found["slope_v_per_s"]
     measured = predicted = mismatches = missing = guarded = guard_mismatches = checked = 0
     distance_min_v = np.inf
     for n, instant, owner in zip(compared, instants, phases):
@@ -167,12 +136,14 @@ def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bi
             mismatches += 1
             continue
         x = float(wave.sample(t, v_diff, instant))
-        slope = abs(float(wave.sample(t, v_diff, instant + SLOPE_STEP_S) - wave.sample(t, v_diff, instant - SLOPE_STEP_S))
-                    / (2 * SLOPE_STEP_S))
-        guard = guard_v + slope * aperture_step_s
-        distance_min_v = min(distance_min_v, abs(x - th_m))
-        inside = abs(x - th_m) < guard or abs(x - th_d) < guard
-        want = int(x > th_m) != int(x > th_d)
+        slope = float(wave.sample(t, v_diff, instant + SLOPE_STEP_S) - wave.sample(t, v_diff, instant - SLOPE_STEP_S)) \
+            / (2 * SLOPE_STEP_S)
+        distance_min_v = min(distance_min_v, abs(x - th["monitor"]))
+        # the band: the measurement's own bracket, and the instant's uncertainty on the slope by which this
+        # level differs from the measurement's own at its instant (the slope that both share, the
+        # neighbours' kick at the clock edge, is in the measured threshold already)
+        inside = any(abs(x - th[name]) < half_v[name] + abs(slope - slope_th[name]) * step_s for name in th)
+        want = int(x > th["monitor"]) != int(x > th["data"])
         got = got_m != got_d
         measured += got
         predicted += want
@@ -184,9 +155,261 @@ def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bi
     if not np.isfinite(distance_min_v):
         raise spice_run.BenchError(f"none of the {checked} compared phase-{phase} symbols has both the monitor's and the "
                                    f"data slicer's decision caught: no monitor figures")
-    return {"monitor_code": int(code), "monitor_slicer": MONITOR_SLICER, "monitor_threshold_mv": th_m * 1e3,
+    law_m, law_d = threshold_v(slicer, code), threshold_v(slicer, data_code)
+    return {"monitor_code": int(code), "monitor_slicer": MONITOR_SLICER, "monitor_threshold_mv": th["monitor"] * 1e3,
+            "monitor_law_mv": law_m * 1e3, "monitor_insitu_shift_mv": (th["monitor"] - law_m) * 1e3,
+            "monitor_data_threshold_mv": th["data"] * 1e3, "monitor_data_law_mv": law_d * 1e3,
             "monitor_symbols": checked, "monitor_disagreements": measured,
             "monitor_predicted_disagreements": predicted, "monitor_symbol_mismatches": mismatches,
             "monitor_missing": missing, "monitor_guard_symbols": guarded, "monitor_guard_mismatches": guard_mismatches,
-            "monitor_guard_base_mv": guard_v * 1e3, **kick_terms,
+            "monitor_guard_base_mv": half_v["monitor"] * 1e3, "monitor_data_guard_base_mv": half_v["data"] * 1e3,
             "monitor_level_distance_min_mv": float(distance_min_v) * 1e3}
+
+# ----------------------------------------------------------------------------- the thresholds in situ
+# The monitor's and A-middle's thresholds measured before the lane run on the lane's own front end
+# (insitu_thresholds_v; see the module's docstring).
+INSITU_INSTANCES = (["Xterm", "Xctle"] + [f"Xdac{k}" for k in range(8)] + [f"Xsl{k}" for k in range(8)]
+                    + ["Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xmdac", "Xmsl"])
+INSITU_SLICERS = {"monitor": "smq", "data": f"s{MONITOR_SLICER}q"}   # the two slicers' q nets in the lane
+PAD_SOURCE_OHM = 50.0          # the bench transmitter's side: 50 ohm a pad (benches/parts/rx_ac_coupling.sp)
+DEMUX_INPUT_F = "0.4f"         # each slicer's q into its demux12's d (circuits/demux12.sp: about 0.4 fF)
+CLOCK_HZ = 4e9                 # the slicer clocks' sines into the four clk_buf, a quarter period apart
+INSITU_T_STEP_S = 2e-12        # the lane's own largest step and trtol (benches/lane_deck.py T_STEP_S)
+INSITU_READ_AFTER_S = 100e-12  # a decision is read this long after its c0 edge; the pads move then
+INSITU_SPAN_V = 0.004          # the first bracket's half-width about the law (widened while one side is open)
+INSITU_RESOLUTION_V = {"monitor": 0.0001, "data": 0.0002}   # a search ends when its bracket is this narrow
+INSITU_MAX_EDGES = {"monitor": 12, "data": 9}                # ... or after this many c0 edges
+
+
+def insitu_body(lane_sp, thr_codes, boost, monitor_code, u_start_v):
+    """The in-situ deck's body: the lane file's rx_term, ctle, eight thr_dac and slicers at their
+    codes, the monitor's DAC and slicer, the four clk_buf (circuits/rx_lane.sp's lines, the die's own
+    cells on a mismatched die), the bias block on the bench's 20 uA, each slicer's q on its demux12's
+    input load; the pads driven at DC through PAD_SOURCE_OHM from the receiver's own common mode
+    (a copy of rx_term unloaded sets it), the differential u_start_v (sources Vup, Vun: u/2 each)."""
+    import common as blocks_common  # noqa: PLC0415
+    ties = {}
+    for k, code in enumerate(thr_codes):
+        ties.update({f"t{k}_{i}": b for i, b in enumerate(blocks_common.bits_of(int(code), 8))})
+    ties.update({f"tm_{i}": b for i, b in enumerate(blocks_common.bits_of(int(monitor_code), 8))})
+    ties.update({f"bst{i}": b for i, b in enumerate(blocks_common.bits_of(int(boost), blocks_common.BOOST_BITS))})
+    ties.update({"cal": 0, "hold": 0})
+    lines = []
+    for line in blocks_common.lane_lines(INSITU_INSTANCES + ["Xbias"], path=lane_sp).split("\n"):
+        words = line.split()
+        lines.append(" ".join([words[0]] + [("vdd" if ties[w] else "vss") if w in ties else w for w in words[1:-1]]
+                              + [words[-1]]))
+    term_cell = blocks_common.lane_lines(["Xterm"], path=lane_sp).split()[-1]
+    clocks = []
+    for k, (tap, phase_deg) in enumerate(zip(blocks_common.RING_TAPS, (0, 270, 180, 90))):
+        clocks += [f"Vck{k} ck{k} 0 SIN({{vdd/2}} {{0.45*vdd}} {CLOCK_HZ:.6g} 0 0 {phase_deg})",
+                   f"Rck{k} ck{k} {tap} {blocks_common.R_CLOCK_SOURCE_OHM:g}"]
+    loads = [f"Cl_{q} {q} 0 {DEMUX_INPUT_F}" for q in [f"s{k}q" for k in range(8)] + ["smq"]]
+    return f"""
+{blocks_common.parts_includes(["bias_source.sp"])}
+{blocks_common.supplies()}
+Xib ibias vdd bias_source
+.nodeset v(ibias)=0.34 v(nbias)=0.34 v(pbias)={{vdd}}
+* the pads at DC through the transmitter side's {PAD_SOURCE_OHM:g} ohm, about rx_term's own common mode
+Xtcm pcm ncm vdd vss {term_cell}
+Ecm cmx 0 pcm 0 1
+Vup srcp cmx dc {u_start_v / 2:.9g}
+Vun cmx srcn dc {u_start_v / 2:.9g}
+Rsp srcp padp {PAD_SOURCE_OHM:g}
+Rsn srcn padn {PAD_SOURCE_OHM:g}
+* the lane's front end, slicers and clock buffers (circuits/rx_lane.sp's lines), codes tied
+{chr(10).join(lines)}
+* the slicer clocks: c0 c90 c180 c270 from four sines a quarter period apart into the clk_buf
+{chr(10).join(clocks)}
+.ic v(c0)=0 v(c90)=0 v(c180)={{vdd}} v(c270)={{vdd}}
+* each slicer's q into its demux12's d
+{chr(10).join(loads)}
+.options trtol=1
+"""
+
+
+class _Search:
+    """One slicer's threshold search over c0 edges, in x = v(sp) - v(sn) at the edge plus the
+    aperture: lo the largest x decided 0, hi the least decided 1."""
+
+    def __init__(self, name, law_v):
+        self.name, self.law_v = name, law_v
+        self.lo = self.hi = None
+        self.points = []          # (x, decision, slope)
+        self.open_v = INSITU_SPAN_V
+
+    def target(self):
+        if self.lo is None and self.hi is None:
+            return self.law_v
+        if self.lo is None:
+            self.open_v *= 2
+            return self.hi - self.open_v / 2
+        if self.hi is None:
+            self.open_v *= 2
+            return self.lo + self.open_v / 2
+        return (self.lo + self.hi) / 2
+
+    def add(self, x, decision, slope):
+        self.points.append((x, int(decision), slope))
+        if decision:
+            self.hi = x if self.hi is None else min(self.hi, x)
+        else:
+            self.lo = x if self.lo is None else max(self.lo, x)
+
+    def done(self):
+        return (self.lo is not None and self.hi is not None and self.hi - self.lo <= INSITU_RESOLUTION_V[self.name]) \
+            or len(self.points) >= INSITU_MAX_EDGES[self.name]
+
+
+INSITU_GAIN_GUESS = 0.4        # x against the pads' differential one c0 period after a step (a first guess)
+
+
+def _next_u(us, xs, want):
+    """The pads' differential for the next edge: from the last edge's (u, x), the step's gain (the
+    last two steps' x against u, within 0.1-2 of the guess's; INSITU_GAIN_GUESS before) and the
+    drift of x that the last step did not explain (the CTLE's slow tails)."""
+    gain = INSITU_GAIN_GUESS
+    drift = 0.0
+    if len(us) >= 3 and abs(us[-2] - us[-3]) > 1e-6:
+        step_gain = (xs[-2] - xs[-3]) / (us[-2] - us[-3])
+        if 0.25 * INSITU_GAIN_GUESS <= step_gain <= 2.5 * INSITU_GAIN_GUESS:
+            gain = step_gain
+    if len(us) >= 2:
+        drift = xs[-1] - xs[-2] - gain * (us[-1] - us[-2])
+    return us[-1] + (want - xs[-1] - drift) / gain
+
+
+def insitu_measure(run, lane_sp, thr_codes, boost, monitor_code, aperture_s, laws_v, log=None):
+    """The monitor's and A-middle's thresholds in situ (see the module's docstring), in this process's
+    ngspice (ngspice_shared Session "monitor_insitu": one a process, so bench lane runs it in a job
+    of its own, insitu_thresholds_v). laws_v: {"monitor": th_m's law, "data": th_d's law} (V).
+    Returns {name: {threshold_v, lo_v, hi_v, edges, consistent, slope_max_v_per_s}, edges}."""
+    import ngspice_shared  # noqa: PLC0415
+    session = ngspice_shared.Session(run, "monitor_insitu")
+    half = run.vdd / 2
+    probes = ["v(c0)", "v(sp)", "v(sn)"] + [f"v({q})" for q in INSITU_SLICERS.values()] + \
+             [f"v({q}b)" for q in INSITU_SLICERS.values()]
+    period = 1 / CLOCK_HZ
+    searches = [_Search(name, laws_v[name]) for name in ("monitor", "data")]
+    gain = INSITU_GAIN_GUESS
+    edges_run = 0
+
+    def say(text):
+        if log is not None:
+            log.write(text + "\n")
+            log.flush()
+
+    try:
+        for number, search in enumerate(searches):
+            # each search in a deck of its own, from its operating point at the law's level (a jump of
+            # the pads from one search's level to the other's leaves the CTLE's slow tails for many edges)
+            if number:
+                session.reset()
+            u = search.law_v / gain
+            session.load(insitu_body(lane_sp, thr_codes, boost, monitor_code, u))
+            session.command("save " + " ".join(probes))
+            tran = f"tran 1p {(INSITU_MAX_EDGES[search.name] + 2) * period:.6e} 0 {INSITU_T_STEP_S:.1e}"
+            us, xs, edge = [], [], None
+            while not search.done():
+                if edge is None:       # the first c0 edge comes one buffer delay after t = 0
+                    session.run_to(0.4 * period, tran)
+                    first = wave.crossings(session.vector("time"), session.vector("v(c0)"), half)
+                    if first.size == 0:
+                        raise spice_run.BenchError(f"monitor_insitu: c0 does not rise in the first "
+                                                   f"{0.4 * period * 1e12:.0f} ps; see {run.folder}")
+                    expected = float(first[0])
+                else:
+                    expected = edge + period
+                session.run_to(expected + INSITU_READ_AFTER_S)
+                data = session.vectors(probes)
+                t = data["time"]
+                edges = wave.crossings(t, data["v(c0)"], half)
+                edges = edges[edges > expected - period / 2]
+                if edges.size == 0:
+                    raise spice_run.BenchError(f"monitor_insitu: no c0 edge before {t[-1] * 1e12:.1f} ps; see {run.folder}")
+                edge = float(edges[0])
+                v_diff = data["v(sp)"] - data["v(sn)"]
+                at = edge + aperture_s
+                x = float(wave.sample(t, v_diff, at))
+                slope = float((wave.sample(t, v_diff, at + SLOPE_STEP_S) - wave.sample(t, v_diff, at - SLOPE_STEP_S))
+                              / (2 * SLOPE_STEP_S))
+                q = INSITU_SLICERS[search.name]
+                vq, vqb = float(data[f"v({q})"][-1]), float(data[f"v({q}b)"][-1])
+                if abs(vq - vqb) < half:
+                    raise spice_run.BenchError(f"monitor_insitu: slicer {q} has no decision {INSITU_READ_AFTER_S * 1e12:.0f} "
+                                               f"ps after the c0 edge at {edge * 1e12:.1f} ps (q {vq:.3f} V, qb {vqb:.3f} V); "
+                                               f"see {run.folder}")
+                us.append(u)
+                xs.append(x)
+                edges_run += 1
+                search.add(x, vq > vqb, slope)
+                say(f"monitor_insitu: {search.name} edge {edge * 1e12:8.1f} ps u {u * 1e3:+.4f} mV x {x * 1e3:+.4f} mV slope "
+                    f"{slope * 1e-9:+.4f} mV/ps: decides {int(vq > vqb)}")
+                if search.done():
+                    break
+                # the pads' next differential for the x wanted
+                u = _next_u(us, xs, search.target())
+                session.command(f"alter vup dc = {u / 2:.9g}")
+                session.command(f"alter vun dc = {u / 2:.9g}")
+            if len(us) >= 2 and np.ptp(us) > 0:
+                fitted = float(np.polyfit(us, xs, 1)[0])
+                if 0.25 * INSITU_GAIN_GUESS <= fitted <= 2.5 * INSITU_GAIN_GUESS:
+                    gain = fitted
+    finally:
+        session.close()
+    found = {"edges": edges_run}
+    for search in searches:
+        consistent = search.lo is not None and search.hi is not None and search.lo < search.hi
+        ends = [p for p in search.points if p[0] in (search.lo, search.hi)]
+        found[search.name] = {"threshold_v": (search.lo + search.hi) / 2 if consistent else float("nan"),
+                              "lo_v": search.lo, "hi_v": search.hi, "edges": len(search.points), "consistent": consistent,
+                              "slope_v_per_s": float(np.mean([p[2] for p in ends])) if ends else float("nan"),
+                              "slope_max_v_per_s": max(abs(p[2]) for p in search.points)}
+    return found
+
+
+def insitu_thresholds_v(run, lane_sp, thr_codes, boost, monitor_code, slicer):
+    """The monitor's and A-middle's thresholds in situ (insitu_measure) for a lane run, in a process of
+    its own (folder monitor_insitu/ of the run: ngspice's shared library holds one session a process,
+    and the lane's transient takes this process's); the record of insitu_measure with "cpu_s" (that
+    process's CPU seconds). BenchError when it fails or a threshold is not bracketed."""
+    import jobs  # noqa: PLC0415
+    laws = {"monitor": threshold_v(slicer, monitor_code), "data": threshold_v(slicer, thr_codes[MONITOR_SLICER])}
+    payload = {"lane_sp": str(lane_sp), "thr_codes": [int(c) for c in thr_codes], "boost": int(boost),
+               "monitor_code": int(monitor_code), "aperture_s": float(slicer["aperture_s"]), "laws_v": laws}
+    process, out = jobs.start(run, "monitor_insitu", __file__, "--insitu-job", payload, "insitu.json")
+    try:
+        jobs.finish([("insitu", process, out)], "the monitor's in-situ threshold")
+    finally:
+        jobs.stop([("insitu", process, out)])
+    record = json.loads(out.read_text())["figures"]
+    for name in ("monitor", "data"):
+        if not record[name]["consistent"]:
+            raise spice_run.BenchError(f"the {name} slicer's in-situ threshold is not bracketed: {record[name]}; see "
+                                       f"{out.parent}")
+    return record
+
+
+def insitu_job(job_path):
+    """The job of insitu_thresholds_v: reads job.json, measures, writes the out file."""
+    import resource  # noqa: PLC0415
+    import jobs  # noqa: PLC0415
+    job = json.loads(pathlib.Path(job_path).read_text())
+    out = pathlib.Path(job["out"])
+    try:
+        run = jobs.run_from_record(job["run"])
+        with open(run.folder / "insitu.log", "w") as log:
+            found = insitu_measure(run, job["lane_sp"], job["thr_codes"], job["boost"], job["monitor_code"],
+                                   job["aperture_s"], job["laws_v"], log)
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        found["cpu_s"] = usage.ru_utime + usage.ru_stime
+        out.write_text(json.dumps({"figures": found}))
+    except Exception as error:  # the parent reads and raises it
+        jobs.write_error(out, error)
+        raise
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3 or sys.argv[1] != "--insitu-job":
+        raise SystemExit("usage: monitor_lane.py --insitu-job JOB.json (bench lane starts it)")
+    insitu_job(sys.argv[2])
