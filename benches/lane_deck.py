@@ -784,7 +784,7 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         k_data = PHASE_SLICERS[phase][monitor_lane.MONITOR_SLICER]
         monitor = monitor_lane.monitor_figures(t, v_diff, list(compared), instants, phases, data_bits, monitor_bits,
                                                blocks["slicer"], self.monitor_code, codes["thr_code"][k_data],
-                                               self.monitor_insitu)
+                                               self.monitor_insitu, self.offsets_v[k_data])
         self.say(f"monitor: code {monitor['monitor_code']} (in situ {monitor['monitor_threshold_mv']:.3f} mV, law "
                  f"{monitor['monitor_law_mv']:.3f} mV; A-middle in situ {monitor['monitor_data_threshold_mv']:.3f} mV, "
                  f"law {monitor['monitor_data_law_mv']:.3f} mV) against slicer "
@@ -857,7 +857,8 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     # (its lane file: a die's own cells), in decks of their own before the lane's transient
     lane.monitor_code = monitor_lane.monitor_code_for(thr)
     cpu_measure = cpu_s()
-    lane.monitor_insitu = monitor_lane.insitu_thresholds_v(run, lane.lane_sp, thr, boost, lane.monitor_code, blocks["slicer"])
+    lane.monitor_insitu = monitor_lane.insitu_thresholds_v(run, lane.lane_sp, thr, boost, lane.monitor_code, blocks["slicer"],
+                                                           lane.offsets_v[PHASE_SLICERS["A"][monitor_lane.MONITOR_SLICER]])
     cpu_measure = cpu_s() - cpu_measure
     insitu = lane.monitor_insitu
     lane.say(f"monitor: code {lane.monitor_code}; in situ its threshold {insitu['monitor']['threshold_v'] * 1e3:.3f} mV "

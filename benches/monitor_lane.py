@@ -42,7 +42,9 @@ alters the pads' differential for the next edge, so that x lands in the middle o
 (lo: the largest x decided 0, hi: the least decided 1): a bisection in x, one c0 edge a step, from
 a first bracket of INSITU_SPAN_V about the law (widened while one side is open), until the bracket
 is INSITU_RESOLUTION_V wide (0.1 mV for the monitor, 0.2 mV for A-middle) or INSITU_MAX_EDGES
-edges have run. Each slicer has its deck from its own operating point at its law's level (a jump
+edges have run (16 and 12). A-middle's search starts at its law less the lane's known offset (a
+die's trimmed offset, offsets_v); the monitor's at its law (no trim measures its offset: on a die
+the search first widens its bracket towards it). Each slicer has its deck from its own operating point at its law's level (a jump
 of the pads from one level to the other leaves the CTLE's slow tails, its feedforward's 2.2 ns,
 for many edges). The threshold is the bracket's middle. Design runs of 2026-12-23 on the
 measured blocks of tests/cases at the codes of a tt lane (build/dev/ins_tt, ins_ss, ins_ff):
@@ -109,13 +111,15 @@ def aperture_step_s():
     return 2 * slicer_block.APERTURE_SPAN_S / 2 ** slicer_block.APERTURE_STEPS
 
 
-def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bits, slicer, code, data_code, insitu):
+def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bits, slicer, code, data_code, insitu,
+                    data_offset_v=0.0):
     """The monitor's figures over the compared symbols of its phase.
     compared: symbol numbers; instants: their sampling instants (s, NaN where the data decision
     was not caught); phases: their phase; data_bits {n: the data slicer's bit}, monitor_bits {n:
     the monitor's bit}; slicer: the blocks record's slicer; code, data_code: the monitor's and the
     data slicer's codes; insitu: insitu_thresholds_v's record ({"monitor": {threshold_v, lo_v,
-    hi_v, slope_v_per_s}, "data": {...}}): the two thresholds that the prediction uses."""
+    hi_v, slope_v_per_s}, "data": {...}}): the two thresholds that the prediction uses; data_offset_v:
+    the data slicer's offset as the lane knows it (offsets_v), for its law printed beside."""
     phase = MONITOR_DEMUX[0]
     step_s = aperture_step_s()
     th, half_v, slope_th = {}, {}, {}
@@ -123,7 +127,7 @@ def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bi
         found = insitu[name]
         if not found.get("consistent", True) or not np.isfinite(found["threshold_v"]):
             raise spice_run.BenchError(f"the {name} slicer's in-situ threshold is not bracketed ({found}): no monitor figures")
-        th[name], half_v[name], slope_th[name] = found["threshold_v"], (found["hi_v"] - found["lo_v"]) / 2, found["slope_v_per_s"]
+        th[name], half_v[name], slope_th[name] = found["threshold_v"], abs(found["hi_v"] - found["lo_v"]) / 2, found["slope_v_per_s"]
     measured = predicted = mismatches = missing = guarded = guard_mismatches = checked = 0
     distance_min_v = np.inf
     for n, instant, owner in zip(compared, instants, phases):
@@ -155,7 +159,7 @@ def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bi
     if not np.isfinite(distance_min_v):
         raise spice_run.BenchError(f"none of the {checked} compared phase-{phase} symbols has both the monitor's and the "
                                    f"data slicer's decision caught: no monitor figures")
-    law_m, law_d = threshold_v(slicer, code), threshold_v(slicer, data_code)
+    law_m, law_d = threshold_v(slicer, code), threshold_v(slicer, data_code, data_offset_v)
     return {"monitor_code": int(code), "monitor_slicer": MONITOR_SLICER, "monitor_threshold_mv": th["monitor"] * 1e3,
             "monitor_law_mv": law_m * 1e3, "monitor_insitu_shift_mv": (th["monitor"] - law_m) * 1e3,
             "monitor_data_threshold_mv": th["data"] * 1e3, "monitor_data_law_mv": law_d * 1e3,
@@ -163,6 +167,8 @@ def monitor_figures(t, v_diff, compared, instants, phases, data_bits, monitor_bi
             "monitor_predicted_disagreements": predicted, "monitor_symbol_mismatches": mismatches,
             "monitor_missing": missing, "monitor_guard_symbols": guarded, "monitor_guard_mismatches": guard_mismatches,
             "monitor_guard_base_mv": half_v["monitor"] * 1e3, "monitor_data_guard_base_mv": half_v["data"] * 1e3,
+            "monitor_insitu_inverted": int(bool(insitu["monitor"].get("inverted"))),
+            "monitor_data_insitu_inverted": int(bool(insitu["data"].get("inverted"))),
             "monitor_level_distance_min_mv": float(distance_min_v) * 1e3}
 
 # ----------------------------------------------------------------------------- the thresholds in situ
@@ -176,9 +182,10 @@ DEMUX_INPUT_F = "0.4f"         # each slicer's q into its demux12's d (circuits/
 CLOCK_HZ = 4e9                 # the slicer clocks' sines into the four clk_buf, a quarter period apart
 INSITU_T_STEP_S = 2e-12        # the lane's own largest step and trtol (benches/lane_deck.py T_STEP_S)
 INSITU_READ_AFTER_S = 100e-12  # a decision is read this long after its c0 edge; the pads move then
+INSITU_LATE_READS, INSITU_LATE_READ_S = 2, 20e-12   # ... or up to this many times this much later
 INSITU_SPAN_V = 0.004          # the first bracket's half-width about the law (widened while one side is open)
 INSITU_RESOLUTION_V = {"monitor": 0.0001, "data": 0.0002}   # a search ends when its bracket is this narrow
-INSITU_MAX_EDGES = {"monitor": 12, "data": 9}                # ... or after this many c0 edges
+INSITU_MAX_EDGES = {"monitor": 16, "data": 12}               # ... or after this many c0 edges
 
 
 def insitu_body(lane_sp, thr_codes, boost, monitor_code, u_start_v):
@@ -335,6 +342,11 @@ def insitu_measure(run, lane_sp, thr_codes, boost, monitor_code, aperture_s, law
                               / (2 * SLOPE_STEP_S))
                 q = INSITU_SLICERS[search.name]
                 vq, vqb = float(data[f"v({q})"][-1]), float(data[f"v({q}b)"][-1])
+                for _ in range(INSITU_LATE_READS):   # a decision still regenerating: read it later in the cycle
+                    if abs(vq - vqb) >= half:
+                        break
+                    session.run_to(float(data["time"][-1]) + INSITU_LATE_READ_S)
+                    vq, vqb = float(session.vector(f"v({q})")[-1]), float(session.vector(f"v({q}b)")[-1])
                 if abs(vq - vqb) < half:
                     raise spice_run.BenchError(f"monitor_insitu: slicer {q} has no decision {INSITU_READ_AFTER_S * 1e12:.0f} "
                                                f"ps after the c0 edge at {edge * 1e12:.1f} ps (q {vq:.3f} V, qb {vqb:.3f} V); "
@@ -359,22 +371,28 @@ def insitu_measure(run, lane_sp, thr_codes, boost, monitor_code, aperture_s, law
         session.close()
     found = {"edges": edges_run}
     for search in searches:
-        consistent = search.lo is not None and search.hi is not None and search.lo < search.hi
+        # consistent: both sides found; inverted: a level decided 0 above one decided 1 (the threshold's
+        # history, see the module's docstring), the bracket then the span where both decisions were seen
+        consistent = search.lo is not None and search.hi is not None
         ends = [p for p in search.points if p[0] in (search.lo, search.hi)]
         found[search.name] = {"threshold_v": (search.lo + search.hi) / 2 if consistent else float("nan"),
                               "lo_v": search.lo, "hi_v": search.hi, "edges": len(search.points), "consistent": consistent,
+                              "inverted": bool(consistent and search.lo >= search.hi),
                               "slope_v_per_s": float(np.mean([p[2] for p in ends])) if ends else float("nan"),
                               "slope_max_v_per_s": max(abs(p[2]) for p in search.points)}
     return found
 
 
-def insitu_thresholds_v(run, lane_sp, thr_codes, boost, monitor_code, slicer):
+def insitu_thresholds_v(run, lane_sp, thr_codes, boost, monitor_code, slicer, data_offset_v=0.0):
     """The monitor's and A-middle's thresholds in situ (insitu_measure) for a lane run, in a process of
     its own (folder monitor_insitu/ of the run: ngspice's shared library holds one session a process,
     and the lane's transient takes this process's); the record of insitu_measure with "cpu_s" (that
-    process's CPU seconds). BenchError when it fails or a threshold is not bracketed."""
+    process's CPU seconds). data_offset_v: A-middle's offset as the lane knows it (its offsets_v: a
+    die's trimmed offset), whose law starts that search; the monitor's has none (no trim measures it).
+    BenchError when it fails or a threshold is not bracketed."""
     import jobs  # noqa: PLC0415
-    laws = {"monitor": threshold_v(slicer, monitor_code), "data": threshold_v(slicer, thr_codes[MONITOR_SLICER])}
+    laws = {"monitor": threshold_v(slicer, monitor_code),
+            "data": threshold_v(slicer, thr_codes[MONITOR_SLICER], data_offset_v)}
     payload = {"lane_sp": str(lane_sp), "thr_codes": [int(c) for c in thr_codes], "boost": int(boost),
                "monitor_code": int(monitor_code), "aperture_s": float(slicer["aperture_s"]), "laws_v": laws}
     process, out = jobs.start(run, "monitor_insitu", __file__, "--insitu-job", payload, "insitu.json")

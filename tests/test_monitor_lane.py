@@ -105,6 +105,9 @@ def test_the_in_situ_threshold_replaces_the_law():
     assert shifted["monitor_threshold_mv"] == pytest.approx(77.1) and shifted["monitor_law_mv"] == pytest.approx(80.1)
     assert shifted["monitor_insitu_shift_mv"] == pytest.approx(-3.0)
     assert shifted["monitor_guard_base_mv"] == pytest.approx(0.05)
+    # A-middle's law printed beside its in-situ threshold takes the lane's known offset (a die's offsets_v)
+    offset = monitor_lane.monitor_figures(*args, _insitu(th_m=0.0771, half_m=0.00005), data_offset_v=0.0001)
+    assert offset["monitor_data_law_mv"] == pytest.approx(0.0) and shifted["monitor_data_law_mv"] == pytest.approx(0.1)
 
 
 def test_the_band_holds_the_bracket_and_the_slope_difference():
@@ -118,6 +121,19 @@ def test_the_band_holds_the_bracket_and_the_slope_difference():
                                            _insitu(th_m=0.0791, half_m=0.00005, slope_m=-0.09e9))
         assert got["monitor_guard_symbols"] == inside, slope
         assert got["monitor_guard_mismatches"] == 0 and got["monitor_symbol_mismatches"] == 0
+
+
+def test_an_inverted_bracket_is_the_span_where_both_decisions_were_seen():
+    """A level decided 0 above one decided 1 (the threshold's history): the band about the middle
+    holds the span, and the figure says it was inverted."""
+    t, v, instants = _levels([0.0802, 0.060])
+    record = _insitu(th_m=0.0801, half_m=0.0002)
+    record["monitor"]["lo_v"], record["monitor"]["hi_v"] = 0.0803, 0.0799   # inverted by 0.4 mV
+    record["monitor"]["inverted"] = True
+    got = monitor_lane.monitor_figures(t, v, [0, 1], instants, ["A", "A"], {0: 1, 1: 1}, {0: 0, 1: 0}, SLICER, 168, 128,
+                                       record)
+    assert got["monitor_guard_base_mv"] == pytest.approx(0.2) and got["monitor_insitu_inverted"] == 1
+    assert got["monitor_guard_symbols"] == 1 and got["monitor_symbol_mismatches"] == 0
 
 
 def test_an_unbracketed_in_situ_threshold_fails():
