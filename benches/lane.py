@@ -87,7 +87,9 @@ two differ, a decision not caught counted among them; 0 wanted), monitor_missing
 monitor_guard_symbols (levels within the measurement's resolution and the sampling instant's
 uncertainty of a threshold, counted apart) and monitor_guard_mismatches (those of them where the
 two differ), monitor_guard_base_mv and monitor_data_guard_base_mv (each band's part common to every
-symbol: half its bracket), monitor_measure_cpu_s (the measurement's CPU seconds) and
+symbol: half its bracket), monitor_insitu_inverted and monitor_data_insitu_inverted (1: the search's
+bracket came out inverted, a level decided 0 above one decided 1, and the band holds that span),
+monitor_measure_cpu_s (the measurement's CPU seconds) and
 monitor_measure_edges (its c0 edges), monitor_level_distance_min_mv (the least distance of a
 sampled level from the monitor's threshold), monitor_code_on_deck (1: the deck drives the chosen
 code, read back), energy_monitor_pj_per_bit (its supply group) and energy_monitor_share_pct (its

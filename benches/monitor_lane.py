@@ -46,7 +46,10 @@ edges have run (16 and 12). A-middle's search starts at its law less the lane's 
 die's trimmed offset, offsets_v); the monitor's at its law (no trim measures its offset: on a die
 the search first widens its bracket towards it). Each slicer has its deck from its own operating point at its law's level (a jump
 of the pads from one level to the other leaves the CTLE's slow tails, its feedforward's 2.2 ns,
-for many edges). The threshold is the bracket's middle. Design runs of 2026-12-23 on the
+for many edges). The threshold is the bracket's middle. A bracket can come out inverted (a level decided 0 above one
+decided 1: the threshold's own history, below): it is then the span where both decisions were seen,
+and the figures say so (monitor_insitu_inverted). A decision not yet regenerated at the read is read
+again, up to twice 20 ps later. Design runs of 2026-12-23 on the
 measured blocks of tests/cases at the codes of a tt lane (build/dev/ins_tt, ins_ss, ins_ff):
 the monitor at code 166 78.62 / 74.06 / 85.53 mV in situ against the law's 82.05 / 76.34 / 89.49
 mV at tt / ss / ff (-3.4 / -2.3 / -4.0 mV), A-middle 0.17 / -0.14 / 0.14 mV against 0.07 / -0.20
@@ -67,6 +70,15 @@ and monitor_symbol_mismatches counts the symbols outside every band where the mo
 differs from the prediction, with a symbol whose monitor or data decision was not caught among
 them (0 wanted). The least distance of any level from th_m (monitor_level_distance_min_mv) stands
 beside them.
+
+Not in the band: the threshold's history. A slicer's threshold moves with its own decisions
+before: on the tt lane's deck the monitor flips between 78.30 and 78.49 mV on a slow ramp up (after
+0s) and between 78.58 and 78.78 mV on the ramp down (after 1s); on the die mm10 at ff A-middle's
+moved by more than 3.7 mV (design runs build/dev/ramp_tt_mon, build/dev/die_ramp_mm10 of
+2026-12-23). A bracket for each previous decision did not hold it (the history is longer than one
+decision). Bench lane at tt and ff (signoff sim runs build/dev/mp_lane_tt, build/dev/mp_lane_ff2
+of 2026-12-23): every lane's counts equal, 0 symbols differing, 3 levels inside a band over the
+ten lanes.
 """
 
 import json

@@ -450,14 +450,25 @@ On the transistor lane every lane deck ties the monitor's code, chosen before th
 training's THR registers (Ports, tm_0..tm_7), and reads dm0/dm1. Over the 65 compared phase-A
 symbols bench lane counts the monitor's disagreements with A-middle (monitor_disagreements) and
 those that the lane's own sampled levels give against both thresholds
-(monitor_predicted_disagreements). Symbols whose level lies inside a guard band are counted apart
-(monitor_guard_symbols): the band holds the threshold law's resolution and residual, the aperture
-step times the level's slope, and the monitor's threshold at its code alone and beside phase A's
-data slicers, measured before the run. Outside the band the two agree symbol for symbol
-(monitor_symbol_mismatches 0) at tt, ss and ff and with every wire doubled; inside it, one +1/3
-symbol in each run differs: the lane's monitor decides as a threshold 1-2 mV under its code's law
-(docs/failures/monitor-threshold-beside-data-slicers.md; `signoff/pending`
-lane-monitor-prediction-bound). The figures of the CI run are in Results (bench lane's table).
+(monitor_predicted_disagreements). The two thresholds are not the code's law. Before each lane's
+transient, and apart from it, the monitor's threshold at its code and A-middle's at its code are
+measured in situ (benches/monitor_lane.py insitu_thresholds_v). The decks are the lane file's own
+front end, eight data slicers with their DACs and the monitor, clocked through the lane's clk_buf,
+with the pads at DC through 50 ohm. The search is a bisection over c0 edges in x = v(sp) - v(sn) at
+the edge plus the aperture, which are the prediction's own terms, taking 15-18 edges and 17-22 CPU
+s a lane (16-27 edges and 20-32 CPU s on a die). On the nominal lanes the monitor decides 2.3-3.1
+mV under its law (monitor_threshold_mv against monitor_law_mv), and A-middle within 0.11 mV of its
+own. On a die the measurement holds the monitor's own untrimmed offset: 4-37 mV under its law at
+ff. Symbols whose level lies near a threshold are counted apart (monitor_guard_symbols); near means
+within half the measurement's bracket plus the aperture step times the difference between the
+level's slope and the measurement's own. With the in-situ thresholds the counts agree symbol for
+symbol. In bench lane at tt (signoff sim run build/dev/mp_lane_tt of 2026-12-23, branch
+i27-monpred): 12 / 12 on the bench channel and 11 / 11 on ch10db, 12 / 12 and 13 / 13 with every
+wire doubled. At ff (build/dev/mp_lane_ff2): 12 / 12, the noisy lane 12 / 12, ch2db 21 / 21, and
+the dies mm07, mm01, mm10 19 / 19, 0 / 0, 0 / 0. Every lane had 0 symbols differing, and 3 symbols
+in all fell in a band (docs/failures/monitor-threshold-beside-data-slicers.md, attempt 2). The
+threshold's dependence on its own decisions before, some 0.3 mV on the nominal monitor, is not in
+the band. Results still shows the CI run's figures, from the first attempt's band.
 What it cannot see: phase B's eyes; the eye's width; an eye at the budget's 1e-12 rate (its
 criterion is 4 in 256); in the plant, the slicers' own noise. The monitor's logic adds 1,471
 cells, 181.8 um2 and 0.116 mW at the slow corner (signoff sim run build/dev/e_flow of
@@ -1778,9 +1789,9 @@ doubled wires); the link watch's and the eye monitor's open parts (the boost sea
 without the slicers' noise, a beat slower than one slip a window, the host channels at ss and ff
 in the logic bench, the frequency ramp without a case; the monitor's phase A only, its vertical
 reading only, its flag threshold from reset, the plant without the slicers' noise; on the
-transistor lane the monitor's count equal to the sampled levels' only outside a guard band, after
-one recorded attempt, and a die's monitor offset untrimmed: lane-monitor-prediction-bound,
-lane-monitor-die-offset). Every binding row of the specification has a bench and is met in the release run of
+transistor lane the monitor's count equal to the sampled levels' only outside a guard band in the
+CI run, the in-situ prediction of the second attempt not yet merged, and a die's monitor offset
+untrimmed: lane-monitor-prediction-bound, lane-monitor-die-offset). Every binding row of the specification has a bench and is met in the release run of
 2026-12-20T10:23Z at 8b4f863 (README, section Release) and in the clean-clone CI runs of 55e96db,
 2bfe4a8 and 8aadf48 from 2026-12-22T13:40Z, 15:00Z and 19:02Z and of 468c1cc from
 2026-12-23T01:43Z (Results, verdict SIGNOFF PASS in each).

@@ -31,7 +31,7 @@ smaller and has the other sign (-1 to -2 mV). The CTLE's output nodes carry capa
 source impedance that the 500 ohm stand-in does not have. The lane's own shift has not been
 measured on its own.
 
-**Fix (this attempt).** benches/monitor_lane.py measures the monitor's threshold at its lane code
+**Fix (attempt 1).** benches/monitor_lane.py measures the monitor's threshold at its lane code
 before each lane run, alone and beside the data slicers (kick_thresholds_v: 22 short decks, some
 15 CPU s). Both differences go into the guard band as a bound, not as a prediction. Recomputed on
 the same two runs' data, no symbol outside the band differs (monitor_symbol_mismatches 0):
@@ -60,3 +60,151 @@ run with every wire doubled at ss (build/dev/mon_short_ssw, build/dev/kick/ss_cw
 
 In every run the one symbol that differs is a +1/3 symbol just under the law's threshold that the
 monitor decided above it: its threshold in the lane is lower than the law.
+
+## Attempt 2: the thresholds measured in situ
+
+**What ran.** benches/monitor_lane.py insitu_thresholds_v, before each lane's transient and apart
+from it (the lane's deck and every figure of its data path unchanged). It uses one deck for each of the
+two slicers, the monitor at its code and A-middle at its code. Each deck holds the lane file's own lines
+(a die's own cells on a mismatched die) through the run's header and netlist:
+rx_term, the CTLE at the trained boost code, the eight data slicers at their trained codes with
+their thr_dacs, the monitor's DAC and slicer, the four clk_buf driven from four 4 GHz sines a
+quarter period apart, each q on its demux12's 0.4 fF input, and the bias block. The pads are
+driven at DC through 50 ohm about rx_term's own common mode, at the lane's 2 ps largest step and
+trtol. One transient runs through ngspice's shared library, in a process of its own. It halts
+100 ps after each c0 edge and reads the decision and x = v(sp) - v(sn) at the edge plus the
+aperture, which are the prediction's own terms. It then alters the pads for the next edge, so the
+search is a bisection in x, one edge a step, down to a 0.1 mV bracket (A-middle: 0.2 mV). The
+prediction uses the two measured thresholds in place of the law. The band keeps half the bracket
+plus 0.78 ps (the aperture record's step) times the slope by which a level differs from the
+measurement's own at its instant. The kick decks and the law's resolution and residual terms are
+gone.
+
+Two findings from the design runs (build/dev/ins_tt, ins_ss, ins_ff of 2026-12-23, on the measured
+blocks of tests/cases at a tt lane's codes):
+- The CTLE's output does not hold a step: its feedforward (1.1 k, 2 pF) leaves a tail of some
+  2 ns. A jump of the pads from the monitor's level (some 200 mV) to A-middle's (near 0) spoiled the
+  search that followed in the same transient (bracket 2.3 mV after 9 edges). Each slicer therefore
+  gets its own deck from its own operating point, and each step's input is corrected by the drift
+  that the last step left (_next_u).
+- The slope of x at the monitor's instants is about -0.09 mV/ps at every edge. That is the
+  neighbours' kick at the c0 edge, and the lane has it too. The measured threshold already holds it,
+  so the band takes only the part of a level's slope that differs from it.
+
+Monitor in situ against the law at code 166: 78.62 / 74.06 / 85.53 mV against 82.05 / 76.34 /
+89.49 mV at tt / ss / ff (-3.4 / -2.3 / -4.0 mV). A-middle: 0.17 / -0.14 / 0.14 mV against
+0.07 / -0.20 / 0.20 mV, that is within 0.1 mV of its law. So the shift belongs to the monitor's
+place near the +1/3 level, where A-high decides 0 and A-middle and A-low decide 1. It is not a
+shift shared by every slicer.
+
+**Bench lane at tt** (signoff sim run build/dev/mp_lane_tt of 2026-12-23 at commit 05f4514, load
+5-6). At tt this configuration also runs the lane with every wire doubled (tt_cwire_3e-16), each
+with its ch10db lane. Every lane had 0 symbol errors, and every figure of the data path equalled
+the CI run of 468c1cc's tt lane (45 figures of the datasheet's table; not the monitor's or the CPU
+seconds):
+
+| lane | code | in situ / law mV | disagreements / predicted | mismatches | in the band / differing | least distance mV | edges | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 166 | 78.45 / 81.59 | 12 / 12 | 0 | 2 / 0 | 0.04 | 16 | 19.0 |
+| tt, ch10db | 162 | 70.27 / 73.01 | 11 / 11 | 0 | 0 / 0 | 1.04 | 18 | 20.9 |
+| tt, every wire doubled | 166 | 78.66 / 81.36 | 12 / 12 | 0 | 0 / 0 | 0.49 | 15 | 17.1 |
+| tt, every wire doubled, ch10db | 162 | 70.45 / 72.80 | 13 / 13 | 0 | 0 / 0 | 1.06 | 18 | 20.7 |
+
+The band's common part (half the bracket) is 0.03-0.05 mV for the monitor and 0.08 mV for A-middle.
+
+**Cost.** 15-19 c0 edges in two decks a lane, 17-21 CPU s (monitor_measure_cpu_s). The first
+attempt's 22 kick decks took 13.4 CPU s on the same codes, on the same machine at load 8
+(build/dev/cost_tt, beside the tt lane run; the in-situ decks 19.5 CPU s there). The lost attempt's
+12 bisection decks took 150-180 CPU s.
+
+**The threshold's history.** One threshold for each slicer does not hold what its own decisions before
+do to it. I ramped x slowly up and then down through the monitor's threshold on the tt lane's own
+deck, a step of 0.19 mV each c0 edge (build/dev/ramp_tt_mon, script build/dev/die_ramp.py):
+- Going up after a run of 0s, the monitor flips between 78.30 and 78.49 mV.
+- Going down after a run of 1s, it flips between 78.58 and 78.78 mV.
+
+That is some 0.3 mV. The bisection's 78.45 mV (78.41 .. 78.49), whose edges mix both histories,
+lies inside the up-ramp's interval. The band holds half the bracket (0.04 mV), not this 0.3 mV.
+
+On the die mm10 at ff, A-middle's threshold moved far more. The ramp up flipped between 6.47 and
+7.04 mV, with one 1 already at 4.75 mV. The ramp down still decided 1 at 3.32 mV, which is more than
+3.7 mV of history (build/dev/die_ramp_mm10). Two searches on that die's decks disagree:
+- The bench's search, which started at A-middle's law without the die's offset, gave 6.22 mV
+  (5.84 .. 6.60).
+- A search started at the law less the lane's known offset gave 8.33 mV (8.26 .. 8.39;
+  build/dev/die_mm10).
+
+The monitor's two searches on that die agree: 50.35 (49.89 .. 50.81) and 50.09 (49.97 .. 50.20) mV.
+
+I tried one more way: keep a bracket for each previous decision (the class of an edge) in the same
+24 edges. On the tt deck the after-0 bracket came out inverted by 0.01 mV, with only 4 points after
+a 1, in 44 CPU s (build/dev/cls_tt). The history is longer than one decision, so I did not keep that
+form.
+
+**Bench lane at ff, first run** (signoff sim run build/dev/mp_lane_ff of 2026-12-23, at commit
+05f4514). I stopped its run with every wire doubled so that no more than six simulations ran at once.
+
+| lane | code | in situ / law mV | disagreements / predicted | mismatches | in the band / differing | least distance mV | CPU s |
+|---|---|---|---|---|---|---|---|
+| ff | 162 | 76.46 / 79.44 | 12 / 12 | 0 | 1 / 0 | 0.67 | 22.5 |
+| ff, ch2db | 162 | 76.40 / 79.44 | 21 / 21 | 0 | 0 / 0 | 1.23 | 20.5 |
+| ff, die mm01 | 147 | 20.62 / 44.42 | 0 / 0 | 0 | 0 / 0 | 33.17 | 22.7 |
+| ff, die mm10 | 165 | 50.35 / 87.59 | 0 / 0 | 0 | 1 / 0 | 0.61 | 29.7 |
+
+Two points from this run:
+- The dies' monitors sit 24 and 37 mV under their law. That is their own untrimmed offset, and
+  the prediction now holds it (lane-monitor-die-offset). In the CI run of 468c1cc, mm10's monitor
+  disagreed on none of the symbols where the law gave 16.
+- The die mm07 failed its lane, and with it the bench. A-middle's bracket came out inverted by
+  0.002 mV: x = -8.734 mV decided 0 and x = -8.736 mV decided 1, a level at the threshold within
+  its history. insitu_thresholds_v called that unbracketed and raised, so the noisy lane never
+  finished.
+
+**Changed after it** (commit ae8a6ba):
+- An inverted bracket is now the span where both decisions were seen, printed as
+  monitor_insitu_inverted or monitor_data_insitu_inverted. It is no longer a failure.
+- A decision still regenerating at the read is read up to twice, 20 ps later each time.
+- The searches stop at 16 and 12 edges, not 12 and 9.
+- A-middle's search starts at its law less the lane's known offset (a die's trimmed offset).
+
+None of these changes touches a nominal lane's search: the tt run's searches used at most 9 and 7
+edges, no bracket was inverted and every decision was read at once. So the tt figures above are
+those of ae8a6ba.
+
+**Bench lane at ff, second run** (signoff sim run build/dev/mp_lane_ff2 of 2026-12-23, at commit
+ae8a6ba, load 5-13 with other sessions' runs beside it). Again I stopped its run with every wire
+doubled. Every lane had 0 symbol errors. Every figure of the data path equalled the CI run of 468c1cc:
+the nominal lane's 49 figures in the datasheet's table and each die's 23, all but the monitor's and
+the CPU seconds.
+
+| lane | code | in situ / law mV | disagreements / predicted | mismatches | in the band / differing | least distance mV | edges | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ff | 162 | 76.46 / 79.44 | 12 / 12 | 0 | 1 / 0 | 0.67 | 18 | 21.5 |
+| ff, noisy lane | 162 | 76.46 / 79.44 | 12 / 12 | 0 | 0 / 0 | 1.10 | 18 | 21.6 |
+| ff, ch2db | 162 | 76.40 / 79.44 | 21 / 21 | 0 | 0 / 0 | 1.23 | 17 | 21.1 |
+| ff, die mm07 | 168 | 90.10 / 94.43 | 19 / 19 | 0 | 0 / 0 | 4.32 | 27 | 31.9 |
+| ff, die mm01 | 147 | 20.62 / 44.42 | 0 / 0 | 0 | 0 / 0 | 33.17 | 16 | 20.0 |
+| ff, die mm10 | 165 | 50.08 / 87.59 | 0 / 0 | 0 | 0 / 0 | 0.88 | 26 | 31.5 |
+
+On the dies, A-middle in situ against its law less the trimmed offset: mm07 -9.13 / -11.24 mV,
+mm01 -4.28 / -7.60 mV, mm10 8.33 / 1.06 mV. The lane's own margins still use that law (bench lane's
+figures are unchanged), so a die's A-middle stands 2-7 mV off the threshold its margins are taken
+against. No bracket was inverted in this run.
+
+Against the first attempt (CI run of 468c1cc, guard band of kick bounds) on the same codes:
+- ff: 12 / 13 then, 12 / 12 now.
+- mm10: 0 / 16 then, with 11 symbols differing outside the band; 0 / 0 now.
+- The band held 10 symbols at ff then, and holds 1 now.
+
+The lost attempt's ff symbol (0.20 mV off within the aperture step's slope term) did not come
+back: the least distance of any ff level from the in-situ threshold is 0.67 mV, and the one symbol
+in the band decided as predicted. So nothing needed a finer aperture step. The band keeps the slope
+term, and a level like that one would be counted in monitor_guard_symbols.
+
+**Open.**
+- The threshold's history (some 0.3 mV on the nominal monitor, more than 3.7 mV on mm10's
+  A-middle) is not in the band. In every lane but the nominal tt lane, the least distance of a
+  level from the monitor's threshold was 0.49 mV or more. The tt lane's was 0.04 mV, inside its
+  band, and all three in-band symbols of these runs decided as predicted.
+- The first edge of each search decides from the deck's operating point.
+- No limits row reads these figures, and no CI has run this branch.
