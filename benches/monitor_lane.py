@@ -27,33 +27,33 @@ The code's law (thr_offset_v + (code - 128) thr_v_per_code) is printed beside th
 (monitor_law_mv, monitor_insitu_shift_mv) but no longer predicts: on the lane the monitor decides
 as a threshold 2-4 mV under it (docs/failures/monitor-threshold-beside-data-slicers.md).
 
-The measurement (insitu_measure, in a process of its own: insitu_thresholds_v): decks of the
-lane's own lines (its lane file: on a mismatched die the die's, whose cells carry the die's draws,
-so that a die's monitor and A-middle offsets are in the thresholds; the run's header and netlist):
-rx_term, the CTLE at the trained boost code, the eight data slicers at their trained codes with
-their thr_dacs, the monitor's DAC at its code and its slicer, the four clk_buf from four 4 GHz
-sines a quarter period apart (c0 c90 c180 c270 as in the lane), each slicer's q on its demux12's
-input (0.4 fF, circuits/demux12.sp), the bias block on the bench's 20 uA; the pads driven at DC
-through the transmitter side's 50 ohm about rx_term's own common mode; the lane's largest step
-(2 ps) and trtol. Through ngspice's shared library the transient halts INSITU_READ_AFTER_S after
-each c0 edge, reads the slicer's decision and x at the edge plus the aperture (the prediction's
-own terms: the neighbours' kick at the edge and every load of the CTLE's outputs are in x), and
-alters the pads' differential for the next edge, so that x lands in the middle of the bracket
-(lo: the largest x decided 0, hi: the least decided 1): a bisection in x, one c0 edge a step, from
-a first bracket of INSITU_SPAN_V about the law (widened while one side is open), until the bracket
-is INSITU_RESOLUTION_V wide (0.1 mV for the monitor, 0.2 mV for A-middle) or INSITU_MAX_EDGES
-edges have run (16 and 12). A-middle's search starts at its law less the lane's known offset (a
-die's trimmed offset, offsets_v); the monitor's at its law (no trim measures its offset: on a die
-the search first widens its bracket towards it). Each slicer has its deck from its own operating point at its law's level (a jump
-of the pads from one level to the other leaves the CTLE's slow tails, its feedforward's 2.2 ns,
-for many edges). The threshold is the bracket's middle. A bracket can come out inverted (a level decided 0 above one
-decided 1: the threshold's own history, below): it is then the span where both decisions were seen,
-and the figures say so (monitor_insitu_inverted). A decision not yet regenerated at the read is read
-again, up to twice 20 ps later. Design runs of 2026-12-23 on the
-measured blocks of tests/cases at the codes of a tt lane (build/dev/ins_tt, ins_ss, ins_ff):
-the monitor at code 166 78.62 / 74.06 / 85.53 mV in situ against the law's 82.05 / 76.34 / 89.49
-mV at tt / ss / ff (-3.4 / -2.3 / -4.0 mV), A-middle 0.17 / -0.14 / 0.14 mV against 0.07 / -0.20
-/ 0.20 mV (within 0.1 mV of its law), 16-19 c0 edges, 19-23 CPU s.
+The measurement (insitu_measure, in a process of its own: insitu_thresholds_v): decks of the lane's
+own lines (its lane file: on a mismatched die the die's, whose cells carry the die's draws, so that
+a die's monitor and A-middle offsets are in the thresholds; the run's header and netlist): rx_term,
+the CTLE at the trained boost code, the eight data slicers at their trained codes with their
+thr_dacs, the monitor's DAC at its code and its slicer, the four clk_buf from four 4 GHz sines a
+quarter period apart (c0 c90 c180 c270 as in the lane), each slicer's q on its demux12's input (0.4
+fF, circuits/demux12.sp), the bias block on the bench's 20 uA; the pads driven at DC through the
+transmitter side's 50 ohm about rx_term's own common mode; the lane's largest step (2 ps) and
+trtol. Through ngspice's shared library the transient halts INSITU_READ_AFTER_S after each c0 edge,
+reads the slicer's decision and x at the edge plus the aperture (the prediction's own terms: the
+neighbours' kick at the edge and every load of the CTLE's outputs are in x), and alters the pads'
+differential for the next edge, so that x lands in the middle of the bracket (lo: the largest x
+decided 0, hi: the least decided 1): a bisection in x, one c0 edge a step, from a first bracket of
+INSITU_SPAN_V about the law (widened while one side is open), until the bracket is
+INSITU_RESOLUTION_V wide (0.1 mV for the monitor, 0.2 mV for A-middle) or INSITU_MAX_EDGES edges
+have run (16 and 12). A-middle's search starts at its law less the lane's known offset (a die's
+trimmed offset, offsets_v); the monitor's at its law (no trim measures its offset: on a die the
+search first widens its bracket towards it). Each slicer has its deck from its own operating point
+at its law's level (a jump of the pads from one level to the other leaves the CTLE's slow tails,
+its feedforward's 2.2 ns, for many edges). The threshold is the bracket's middle. A bracket can
+come out inverted (a level decided 0 above one decided 1: the threshold's own history, below): it
+is then the span where both decisions were seen, and the figures say so (monitor_insitu_inverted).
+A decision not yet regenerated at the read is read again, up to twice 20 ps later. Design runs of
+2026-12-23 on the measured blocks of tests/cases at the codes of a tt lane (build/dev/ins_tt,
+ins_ss, ins_ff): the monitor at code 166 78.62 / 74.06 / 85.53 mV in situ against the law's 82.05 /
+76.34 / 89.49 mV at tt / ss / ff (-3.4 / -2.3 / -4.0 mV), A-middle 0.17 / -0.14 / 0.14 mV against
+0.07 / -0.20 / 0.20 mV (within 0.1 mV of its law), 16-19 c0 edges, 19-23 CPU s.
 
 The band (what the measurement cannot predict): a level within
     g_n = (hi - lo) / 2 + |dx/dt_n - dx/dt_th| dt_ap
@@ -76,9 +76,9 @@ before: on the tt lane's deck the monitor flips between 78.30 and 78.49 mV on a 
 0s) and between 78.58 and 78.78 mV on the ramp down (after 1s); on the die mm10 at ff A-middle's
 moved by more than 3.7 mV (design runs build/dev/ramp_tt_mon, build/dev/die_ramp_mm10 of
 2026-12-23). A bracket for each previous decision did not hold it (the history is longer than one
-decision). Bench lane at tt and ff (signoff sim runs build/dev/mp_lane_tt, build/dev/mp_lane_ff2
-of 2026-12-23): every lane's counts equal, 0 symbols differing, 3 levels inside a band over the
-ten lanes.
+decision). Bench lane at tt, ss and ff (signoff sim runs build/dev/mp_lane_tt, build/dev/mp_lane_ss,
+build/dev/mp_lane_ff2 of 2026-12-23): every lane's counts equal, 0 symbols differing, 4 levels
+inside a band over the twelve lanes.
 """
 
 import json

@@ -464,9 +464,9 @@ within half the measurement's bracket plus the aperture step times the differenc
 level's slope and the measurement's own. With the in-situ thresholds the counts agree symbol for
 symbol. In bench lane at tt (signoff sim run build/dev/mp_lane_tt of 2026-12-23, branch
 i27-monpred): 12 / 12 on the bench channel and 11 / 11 on ch10db, 12 / 12 and 13 / 13 with every
-wire doubled. At ff (build/dev/mp_lane_ff2): 12 / 12, the noisy lane 12 / 12, ch2db 21 / 21, and
-the dies mm07, mm01, mm10 19 / 19, 0 / 0, 0 / 0. Every lane had 0 symbols differing, and 3 symbols
-in all fell in a band (docs/failures/monitor-threshold-beside-data-slicers.md, attempt 2). The
+wire doubled. At ss (build/dev/mp_lane_ss): 12 / 12, and 11 / 11 with every wire doubled. At ff
+(build/dev/mp_lane_ff2): 12 / 12, the noisy lane 12 / 12, ch2db 21 / 21, and the dies mm07, mm01,
+mm10 19 / 19, 0 / 0, 0 / 0. Every lane had 0 symbols differing, and 4 symbols in all fell in a band (docs/failures/monitor-threshold-beside-data-slicers.md, attempt 2). The
 threshold's dependence on its own decisions before, some 0.3 mV on the nominal monitor, is not in
 the band. Results still shows the CI run's figures, from the first attempt's band.
 What it cannot see: phase B's eyes; the eye's width; an eye at the budget's 1e-12 rate (its

@@ -112,7 +112,7 @@ seconds):
 
 The band's common part (half the bracket) is 0.03-0.05 mV for the monitor and 0.08 mV for A-middle.
 
-**Cost.** 15-19 c0 edges in two decks a lane, 17-21 CPU s (monitor_measure_cpu_s). The first
+**Cost.** 15-18 c0 edges in two decks a nominal lane, 17-22 CPU s (monitor_measure_cpu_s, over the tt, ss and ff runs below), and 16-27 edges, 20-32 CPU s on a die. The first
 attempt's 22 kick decks took 13.4 CPU s on the same codes, on the same machine at load 8
 (build/dev/cost_tt, beside the tt lane run; the in-situ decks 19.5 CPU s there). The lost attempt's
 12 bisection decks took 150-180 CPU s.
@@ -201,10 +201,24 @@ back: the least distance of any ff level from the in-situ threshold is 0.67 mV, 
 in the band decided as predicted. So nothing needed a finer aperture step. The band keeps the slope
 term, and a level like that one would be counted in monitor_guard_symbols.
 
+**Bench lane at ss** (signoff sim run build/dev/mp_lane_ss of 2026-12-23, at commit 2f82922, load
+1-2). At ss this configuration also runs the lane with every wire doubled. Every lane had 0 symbol
+errors, and every figure of the data path equalled the CI run of 468c1cc's: 41 and 43 figures of
+the datasheet's table.
+
+| lane | code | in situ / law mV | disagreements / predicted | mismatches | in the band / differing | least distance mV | edges | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| ss | 167 | 76.04 / 77.64 | 12 / 12 | 0 | 0 / 0 | 0.62 | 17 | 19.3 |
+| ss, every wire doubled | 168 | 78.03 / 79.65 | 11 / 11 | 0 | 1 / 0 | 0.20 | 17 | 19.1 |
+
+In the CI run the same lanes read 12 / 15 (9 symbols in the band, 3 of them differing) and 11 / 11
+(2 in the band).
+
 **Open.**
 - The threshold's history (some 0.3 mV on the nominal monitor, more than 3.7 mV on mm10's
-  A-middle) is not in the band. In every lane but the nominal tt lane, the least distance of a
-  level from the monitor's threshold was 0.49 mV or more. The tt lane's was 0.04 mV, inside its
-  band, and all three in-band symbols of these runs decided as predicted.
+  A-middle) is not in the band. In every lane but two, the least distance of a level from the
+  monitor's threshold was 0.49 mV or more. The two were the nominal tt lane (0.04 mV) and ss with
+  every wire doubled (0.20 mV), both inside their bands, and all four in-band symbols of these runs
+  decided as predicted.
 - The first edge of each search decides from the deck's operating point.
 - No limits row reads these figures, and no CI has run this branch.
