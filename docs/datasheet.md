@@ -1831,12 +1831,11 @@ and
 issue 21's open parts (the CTLE's remainders; the budget's supply terms from the noisy lane; the
 drift tour's unmoved terms; the die screen's misses; the ring's lock high in its band at ss with
 doubled wires); the link watch's and the eye monitor's open parts (the boost search's tie margin
-without the slicers' noise, a beat slower than one slip a window, the host channels at ss and ff
-in the logic bench; the monitor's phase A only, its vertical
-reading only, its flag threshold from reset, the plant without the slicers' noise; on the
-transistor lane the monitor's count equal to the sampled levels' only outside a guard band in the
-CI run, the in-situ prediction of the second attempt not yet merged, and a die's monitor offset
-untrimmed: lane-monitor-prediction-bound, lane-monitor-die-offset). Every binding row of the specification has a bench and is met in the release run of
+without the slicers' noise, a beat slower than one slip a window; the monitor's phase A only, its
+vertical reading only, its flag threshold from reset, the plant without the slicers' noise; on the
+transistor lane the slicer's threshold history, which the in-situ prediction does not hold
+(lane-monitor-threshold-history), and the monitor's own offset, which no trim takes out (4-38 mV
+on the dies: lane-monitor-die-offset). Every binding row of the specification has a bench and is met in the release run of
 2026-12-20T10:23Z at 8b4f863 (README, section Release) and in the clean-clone CI runs of 55e96db,
 2bfe4a8 and 8aadf48 from 2026-12-22T13:40Z, 15:00Z and 19:02Z and of 468c1cc from
 2026-12-23T01:43Z (Results, verdict SIGNOFF PASS in each).
