@@ -1805,7 +1805,9 @@ search (band_search-over-speed-start, band_search-aliased-count), the PRBS check
 scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
 bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, mismatch-lane-nominal-model, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place), the channel (channel-degenerate-branches) and the model's drift case
-(model-drift-only-ring, drift-pump-operating-point).
+(model-drift-only-ring, drift-pump-operating-point); the link watch and the eye monitor
+(link_watch-faults-after-done, monitor-threshold-beside-data-slicers) and bench model's side runs
+(family-training-stand-in-figures). The whole list is the folder itself.
 
 ## What is not met or not built yet
 
