@@ -221,4 +221,28 @@ In the CI run the same lanes read 12 / 15 (9 symbols in the band, 3 of them diff
   every wire doubled (0.20 mV), both inside their bands, and all four in-band symbols of these runs
   decided as predicted.
 - The first edge of each search decides from the deck's operating point.
-- No limits row reads these figures, and no CI has run this branch.
+- No limits row reads these figures.
+
+**The CI run** (the clean-clone CI run of b8e8322 from 2026-12-23T13:00Z, with the clock runs'
+and the clocking block bench's loads counting the monitor's slicer and demux12, so every lane's
+state differs a little from the design runs above: at ss the training chose vote bias 6 where the
+run of 468c1cc chose 10). The counts agree symbol for symbol on 10 of the 11 lanes:
+
+| lane | disagreements / predicted | in the band / differing | in situ against the law mV | CPU s |
+|---|---|---|---|---|
+| tt, bench channel | 14 / 11 | 3 / 3 | -3.14 | 24.6 |
+| tt, ch10db | 14 / 14 | 0 / 0 | -2.74 | 27.4 |
+| ss | 10 / 10 | 0 / 0 | -1.62 | 23.4 |
+| ss, every wire doubled | 10 / 10 | 0 / 0 | -1.66 | 24.6 |
+| ff | 11 / 11 | 0 / 0 | -2.98 | 27.6 |
+| ff, noisy | 12 / 12 | 0 / 0 | -2.98 | 27.6 |
+| ff, ch2db | 11 / 11 | 0 / 0 | -3.04 | 25.2 |
+| ff, dies mm07 / mm01 / mm10 | 18 / 18, 0 / 0, 0 / 0 | 0 / 0 | -3.54 / -23.80 / -37.51 | 33.7 / 25.0 / 39.1 |
+
+On tt's bench channel three +1/3 levels lay within 0.03-0.1 mV of the monitor's in-situ threshold
+(78.45 mV, bracket 78.41-78.49 mV), inside the band, and the monitor decided all three 0 where the
+bracket's middle says 1: the lane's threshold at those symbols stood higher than the bracket, as
+the slicer's history moves it after 1s (0.3 mV on the slow ramp). So attempt 2 leaves the counts
+unequal where levels fall within the threshold's own history of it. A third attempt has to hold the
+history: the threshold measured after the lane's own preceding monitor decisions (not the sent
+symbols), or a slicer with less memory.
