@@ -431,23 +431,22 @@ many were judged): 7 of 2000. The bench prints each channel's figures under its 
 and family_link_alarms, the channels alarmed: ALARM non-zero, no longer DONE, `lol` high, the
 training failed, or fewer than two windows judged. The project's row model_family_link_alarms
 (signoff/shortreach_pam4_rx.toml; the locked limits hold no row on the link watch) holds it at 0 at
-every corner. In signoff sim runs build/dev/fw_model_tt and build/dev/fw_model_ss of 2026-12-23
-(branch i27-famwatch's worktree; ff not yet run, a CI run runs all three):
+every corner. In the clean-clone CI run of b8e8322 from 2026-12-23T13:00Z (bench model at tt / ss /
+ff; the design runs build/dev/fw_model_tt and fw_model_ss before it read the same alarms):
 
-| channel | trained code tt / ss | ALARM tt / ss | THRW tt / ss | SLIPPK tt / ss | INTEGPK tt / ss | windows judged | DONE, `lol` |
-|---|---|---|---|---|---|---|---|
-| ch2db | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 912 / 864 | 7 / 7 | DONE, 0 / DONE, 0 |
-| ch4db | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 896 / 896 | 7 / 7 | DONE, 0 / DONE, 0 |
-| ch6db | 1 / 1 | 0 / 0 | 0 / 0 | 0 / 0 | 880 / 880 | 7 / 7 | DONE, 0 / DONE, 0 |
-| bench | 2 / 2 | 0 / 0 | 0 / 0 | 0 / 0 | 912 / 896 | 7 / 7 | DONE, 0 / DONE, 0 |
-| ch10db | 2 / 3 | 0 / 0 | 0 / 0 | 0 / 0 | 896 / 864 | 7 / 7 | DONE, 0 / DONE, 0 |
+| channel | trained code tt / ss / ff | ALARM, THRW, SLIPPK | INTEGPK tt / ss / ff | windows judged | DONE, `lol` |
+|---|---|---|---|---|---|
+| ch2db | 0 / 0 / 0 | 0 at each | 896 / 896 / 912 | 7 at each | DONE, 0 at each |
+| ch4db | 0 / 0 / 1 | 0 at each | 896 / 912 / 912 | 7 at each | DONE, 0 at each |
+| ch6db | 1 / 1 / 1 | 0 at each | 880 / 896 / 912 | 7 at each | DONE, 0 at each |
+| bench | 2 / 2 / 2 | 0 at each | 880 / 912 / 912 | 7 at each | DONE, 0 at each |
+| ch10db | 2 / 3 / 2 | 0 at each | 896 / 912 / 912 | 7 at each | DONE, 0 at each |
 
-family_link_alarms is 0 at tt and at ss. INTEGPK is the integral's largest magnitude since DONE
-(819 is 100 ppm: the training's +100 ppm reference), 864-912 LSB, under a quarter of the beat
-alarm's 4096. Every other figure of bench model in these runs, the CPU seconds and the load aside,
-is the clean-clone CI run of 468c1cc's to its four digits (Results: lock_word_clocks 39,702 / 42,753,
-family_sampling_margin_min_mv 46.30 mV on ch4db / 49.67 mV on ch10db, drift margins 37.77 and
-49.14 / 42.13 and 53.05 mV at tt / ss): the reads come after the hold's figures are taken. A failed family
+family_link_alarms is 0 at tt, ss and ff. INTEGPK is the integral's largest magnitude since DONE
+(839 is 100 ppm: the training's +100 ppm reference), 880-912 LSB, under a quarter of the beat
+alarm's 4096. In the design runs before it every other figure of bench model, the CPU seconds and
+the load aside, was the clean-clone CI run of 468c1cc's to its four digits: the reads come after the
+hold's figures are taken. A failed family
 training prints no link figure (nor margin, lock time or error count: benches/lane.py's docstring)
 and counts as alarmed.
 
