@@ -79,6 +79,12 @@ moved by more than 3.7 mV (design runs build/dev/ramp_tt_mon, build/dev/die_ramp
 decision). Bench lane at tt, ss and ff (signoff sim runs build/dev/mp_lane_tt, build/dev/mp_lane_ss,
 build/dev/mp_lane_ff2 of 2026-12-23): every lane's counts equal, 0 symbols differing, 4 levels
 inside a band over the twelve lanes.
+
+The threshold after the lane's own history (replay_measure, not called by bench lane: a design
+measurement after a lane run): the in-situ deck replays a symbol's K preceding phase-A levels x (the
+lane's own sampled levels) before each bisection step of its tested edge. On the tt lane state of the
+clean-clone CI run of b8e8322, K = 8 predicted its three in-band symbols and four checks, 105-153 CPU s
+a symbol (docs/failures/monitor-threshold-beside-data-slicers.md, "Attempt 3 (design run)").
 """
 
 import json
@@ -437,6 +443,148 @@ def insitu_job(job_path):
     except Exception as error:  # the parent reads and raises it
         jobs.write_error(out, error)
         raise
+
+
+
+# ----------------------------------------------------------------------------- the threshold after a replayed history
+# Not called by bench lane (a design measurement: docs/failures/monitor-threshold-beside-data-slicers.md,
+# "Attempt 3 (design run)"). The monitor's threshold at one lane symbol n, measured on the in-situ deck
+# (insitu_body) after its K preceding phase-A levels replayed: each bisection step runs K c0 edges whose x
+# is brought to the lane's own sampled levels x_{n-2K} .. x_{n-2} (the CTLE's output at the monitor's
+# preceding instants, never the sent symbols), then the tested edge. The pads' differential for each
+# position of the repeated sequence is learned from the last repetition's error (u += (x_wanted - x) /
+# INSITU_GAIN_GUESS), so that after REPLAY_WARMUPS repetitions the replayed x stand within a fraction of
+# a mV of the lane's; a step counts in the bracket only when every replayed x lies within REPLAY_LEVEL_TOL_V
+# of its level and, where the lane's own monitor decisions are given, the replayed edges decided as they did.
+REPLAY_WARMUPS = 4             # repetitions that only learn the pads' levels (the tested edge at the start guess)
+REPLAY_STEPS = 8               # bisection steps after them
+REPLAY_LEVEL_TOL_V = 0.5e-3    # a step counts when every replayed x is this close to its level
+REPLAY_SPAN_V = 0.4e-3         # the first bracket's half-width about the start guess (widened while open)
+
+
+class _Replay:
+    """The schedule of one replay: the pads' learned differential for each position (K replayed levels,
+    then the tested edge), the tested edge's bisection over the counted steps (lo: the largest x decided
+    0, hi: the least decided 1)."""
+
+    def __init__(self, levels_v, start_v, decisions=None, gain=INSITU_GAIN_GUESS):
+        self.levels = [float(v) for v in levels_v]
+        self.decisions = None if decisions is None else [int(d) for d in decisions]
+        self.gain = gain
+        self.u = [v / gain for v in self.levels] + [start_v / gain]
+        self.start_v, self.open_v = start_v, REPLAY_SPAN_V
+        self.lo = self.hi = None
+        self.steps = []           # per repetition: {"x": [...], "d": [...], "counted": bool, "target": tested x wanted}
+        self.target = start_v
+
+    def positions(self):
+        return len(self.u)
+
+    def next_target(self):
+        if len(self.steps) < REPLAY_WARMUPS or (self.lo is None and self.hi is None):
+            return self.start_v
+        if self.lo is None:
+            self.open_v *= 2
+            return self.hi - self.open_v / 2
+        if self.hi is None:
+            self.open_v *= 2
+            return self.lo + self.open_v / 2
+        return (self.lo + self.hi) / 2
+
+    def finish(self, xs, ds):
+        """One repetition ran: xs, ds its x and decisions at each position; learns and bisects."""
+        k = len(self.levels)
+        error = max((abs(x - v) for x, v in zip(xs[:k], self.levels)), default=0.0)
+        same = self.decisions is None or list(ds[:k]) == self.decisions
+        counted = len(self.steps) >= REPLAY_WARMUPS and error <= REPLAY_LEVEL_TOL_V and same
+        self.steps.append({"x": list(xs), "d": list(ds), "counted": counted, "target": self.target,
+                           "level_error_v": error, "same_decisions": same})
+        if counted:
+            if ds[k]:
+                self.hi = xs[k] if self.hi is None else min(self.hi, xs[k])
+            else:
+                self.lo = xs[k] if self.lo is None else max(self.lo, xs[k])
+        for p in range(k):
+            self.u[p] += (self.levels[p] - xs[p]) / self.gain
+        self.target, last = self.next_target(), self.target
+        self.u[k] += (self.target - xs[k]) / self.gain if np.isfinite(xs[k]) else (self.target - last) / self.gain
+
+    def done(self):
+        return len(self.steps) >= REPLAY_WARMUPS + REPLAY_STEPS or (
+            self.lo is not None and self.hi is not None and abs(self.hi - self.lo) <= INSITU_RESOLUTION_V["monitor"])
+
+    def record(self):
+        both = self.lo is not None and self.hi is not None
+        return {"threshold_v": (self.lo + self.hi) / 2 if both else float("nan"), "lo_v": self.lo, "hi_v": self.hi,
+                "inverted": bool(both and self.lo >= self.hi), "repetitions": len(self.steps),
+                "counted": sum(s["counted"] for s in self.steps), "steps": self.steps}
+
+
+def replay_measure(run, lane_sp, thr_codes, boost, monitor_code, aperture_s, levels_v, start_v, decisions=None, log=None):
+    """The monitor's threshold after a replayed history (see above) on the in-situ deck, in this process's
+    ngspice (one session a process). levels_v: the K lane levels before the tested edge, oldest first;
+    decisions: the lane monitor's decisions at them (or None); start_v: the start guess (the in-situ
+    threshold). Returns _Replay.record() with "edges"."""
+    import ngspice_shared  # noqa: PLC0415
+    replay = _Replay(levels_v, start_v, decisions)
+    session = ngspice_shared.Session(run, "monitor_replay")
+    half = run.vdd / 2
+    q = INSITU_SLICERS["monitor"]
+    probes = ["v(c0)", "v(sp)", "v(sn)", f"v({q})", f"v({q}b)"]
+    period = 1 / CLOCK_HZ
+    edges_total = (REPLAY_WARMUPS + REPLAY_STEPS) * replay.positions()
+    edge, edges_run = None, 0
+    try:
+        session.load(insitu_body(lane_sp, thr_codes, boost, monitor_code, replay.u[0]))
+        session.command("save " + " ".join(probes))
+        tran = f"tran 1p {(edges_total + 2) * period:.6e} 0 {INSITU_T_STEP_S:.1e}"
+        while not replay.done():
+            xs, ds = [], []
+            for position in range(replay.positions()):
+                if edge is None:
+                    session.run_to(0.4 * period, tran)
+                    first = wave.crossings(session.vector("time"), session.vector("v(c0)"), half)
+                    if first.size == 0:
+                        raise spice_run.BenchError(f"monitor_replay: c0 does not rise; see {run.folder}")
+                    expected = float(first[0])
+                else:
+                    session.command(f"alter vup dc = {replay.u[position] / 2:.9g}")
+                    session.command(f"alter vun dc = {replay.u[position] / 2:.9g}")
+                    expected = edge + period
+                session.run_to(expected + INSITU_READ_AFTER_S)
+                data = session.vectors(probes)
+                t = data["time"]
+                found = wave.crossings(t, data["v(c0)"], half)
+                found = found[found > expected - period / 2]
+                if found.size == 0:
+                    raise spice_run.BenchError(f"monitor_replay: no c0 edge before {t[-1] * 1e12:.1f} ps; see {run.folder}")
+                edge = float(found[0])
+                v_diff = data["v(sp)"] - data["v(sn)"]
+                x = float(wave.sample(t, v_diff, edge + aperture_s))
+                vq, vqb = float(data[f"v({q})"][-1]), float(data[f"v({q}b)"][-1])
+                for _ in range(INSITU_LATE_READS):
+                    if abs(vq - vqb) >= half:
+                        break
+                    session.run_to(float(t[-1]) + INSITU_LATE_READ_S)
+                    vq, vqb = float(session.vector(f"v({q})")[-1]), float(session.vector(f"v({q}b)")[-1])
+                if abs(vq - vqb) < half:
+                    raise spice_run.BenchError(f"monitor_replay: no decision after the c0 edge at {edge * 1e12:.1f} ps; "
+                                               f"see {run.folder}")
+                xs.append(x)
+                ds.append(int(vq > vqb))
+                edges_run += 1
+            replay.finish(xs, ds)
+            if log is not None:
+                step = replay.steps[-1]
+                log.write(f"monitor_replay: repetition {len(replay.steps)} x " + " ".join(f"{v * 1e3:+.3f}" for v in xs)
+                          + f" mV (tested edge wanted {step['target'] * 1e3:+.3f}) decides {''.join(map(str, ds))} level error {step['level_error_v'] * 1e3:.3f} mV"
+                          f"{' counted' if step['counted'] else ''}\n")
+                log.flush()
+    finally:
+        session.close()
+    found = replay.record()
+    found["edges"] = edges_run
+    return found
 
 
 if __name__ == "__main__":

@@ -208,3 +208,58 @@ def test_no_caught_symbol_of_the_phase_fails():
     with pytest.raises(spice_run.BenchError):
         monitor_lane.monitor_figures(t, v, [0, 1], instants, ["A", "A"], {0: 1, 1: 1}, {}, SLICER, 168, 128,
                                      _insitu())
+
+
+def _replay_on(plant, levels, start_v, decisions=None):
+    """Runs _Replay against a stand-in plant(us so far) -> (x, decision) for each edge in order."""
+    replay = monitor_lane._Replay(levels, start_v, decisions)
+    us = []
+    while not replay.done():
+        xs, ds = [], []
+        for position in range(replay.positions()):
+            us.append(replay.u[position])
+            x, d = plant(us)
+            xs.append(x)
+            ds.append(d)
+        replay.finish(xs, ds)
+    return replay.record()
+
+
+def _plant(th_v, memory_v=0.0, gain=0.42, tail=0.05):
+    """x = gain u + a tail of the step before (the CTLE's); decides x above th + memory_v times the
+    previous decision (a threshold history of one decision)."""
+    state = {"d": 0}
+
+    def plant(us):
+        x = gain * us[-1] + (tail * (us[-1] - us[-2]) if len(us) > 1 else 0.0)
+        d = int(x > th_v + memory_v * state["d"])
+        state["d"] = d
+        return x, d
+    return plant
+
+
+def test_replay_learns_the_levels_and_brackets_the_threshold_after_them():
+    """The replayed x come within REPLAY_LEVEL_TOL_V of the levels after the warm-ups, and the tested
+    edge's bracket holds the plant's threshold after the replayed history (its last level decided 1)."""
+    levels = [0.0763, -0.0771, 0.2063]
+    found = _replay_on(_plant(0.0784, memory_v=0.0006), levels, 0.0784)
+    assert found["counted"] >= 3
+    counted = [s for s in found["steps"] if s["counted"]]
+    assert all(s["level_error_v"] <= monitor_lane.REPLAY_LEVEL_TOL_V for s in counted)
+    assert found["lo_v"] < 0.0784 + 0.0006 < found["hi_v"] or abs(found["threshold_v"] - 0.0790) < 2e-4
+    assert found["repetitions"] <= monitor_lane.REPLAY_WARMUPS + monitor_lane.REPLAY_STEPS
+
+
+def test_a_replay_whose_decisions_differ_from_the_lanes_does_not_count():
+    """Where the lane's own decisions at the replayed edges are given, a repetition that decided
+    otherwise is not in the bracket."""
+    found = _replay_on(_plant(0.0784), [0.2063, -0.0771], 0.0784, decisions=[0, 0])   # the plant decides 1, 0
+    assert found["counted"] == 0 and found["lo_v"] is None and found["hi_v"] is None
+    assert np.isnan(found["threshold_v"])
+
+
+def test_the_lane_does_not_call_the_replay():
+    """The replay is a design measurement: bench lane's code path does not call it."""
+    for name in ("lane_deck.py", "lane.py", "mismatch_lane.py"):
+        text = (ROOT / "benches" / name).read_text()
+        assert "replay_measure" not in text and "_Replay" not in text

@@ -246,3 +246,90 @@ the slicer's history moves it after 1s (0.3 mV on the slow ramp). So attempt 2 l
 unequal where levels fall within the threshold's own history of it. A third attempt has to hold the
 history: the threshold measured after the lane's own preceding monitor decisions (not the sent
 symbols), or a slicer with less memory.
+
+## Attempt 3 (design run): the threshold after the lane's own history
+
+**What ran.** Offline, on the tt lane state of the clean-clone CI run of b8e8322 (its bench channel:
+its header, cells, lane log, saved vectors and in-situ record), with the worktree's circuits/rx_lane.sp
+(unchanged since b8e8322). Bench lane's code path is unchanged. The function is
+benches/monitor_lane.py replay_measure (with its schedule _Replay; bench lane does not call it).
+The scripts are build/dev/hist_levels.py and build/dev/replay.py:
+- hist_levels.py reads the run's data.dat through the bench's own readers (Lane.demux_reads for the
+  monitor's dm0/dm1 and A-middle's demux, wave.sample at the c0 edge plus the aperture, the instants of
+  the run's eye.npz). It gives the 65 phase-A symbols' x, the monitor's and A-middle's decisions and, for
+  each symbol, x and the monitor's decision at the 8 preceding phase-A instants (the CTLE's output,
+  never the sent symbols). It gives back the run's counts: 14 disagreements, 11 predicted.
+- replay.py runs replay_measure for one symbol n and one K. The deck is insitu_body's (the lane's
+  codes [60, 128, 196, 128, 60, 128, 196, 128], boost 2, monitor code 166, pads through 50 ohm,
+  clocks through their source resistors, 2 ps largest step). One transient repeats K c0 edges and
+  then the tested edge.
+  - The pads' differential at each of the K edges is learned from the last repetition's error. After
+    4 repetitions that only learn, x at those edges stands at the lane's own x_{n-2K} .. x_{n-2}.
+  - Then up to 8 bisection steps follow. A step counts only when every replayed x is within 0.5 mV of
+    its level and every replayed edge decided as the lane's monitor did there. The counted steps had
+    level errors of 0.05-0.48 mV.
+  - The bracket is lo (the largest tested x decided 0) and hi (the least decided 1).
+
+Run folders: build/dev/rp_k{2,4,8}_{row} (row: the symbol's place among the phase-A symbols in
+build/dev/levels.json), the start-guess repeats build/dev/rp_k4_1_s78.0, rp_k4_1_s79.0,
+rp_k8_1_s78.5, rp_k8_40_s79.5 and rp_k8_50_s78.3. At most 3 replays ran at once (load about 3).
+
+**The three in-band symbols.** They are 204, 282 and 302. Their distances from the in-situ 78.446 mV
+are +0.27, +0.51 and +0.03 mV. Their bands are 0.89, 0.78 and 0.10 mV wide, the slope term included.
+So "within 0.03-0.1 mV" in the CI run's section above holds for symbol 302 only. The other rows are
+the checks: every phase-A symbol within 3 mV of the in-situ threshold. The next are 5.6 mV away.
+
+| symbol | x mV | slope mV/ps | lane monitor | in situ says | K = 2 bracket mV | K = 4 bracket mV | K = 8 bracket mV | replay says (K 2 / 4 / 8) |
+|---|---|---|---|---|---|---|---|---|
+| 204 (band) | 78.715 | +1.00 | 0 | 1 | 78.646 .. 78.722 | 78.757 .. 78.912 | 78.913 .. 78.956 | open (middle 1) / 0 / 0 |
+| 282 (band) | 78.955 | +0.86 | 0 | 1 | 79.213 .. 79.283 | 79.121 .. 79.303 | 79.216 .. 79.287 | 0 / 0 / 0 |
+| 302 (band) | 78.479 | -0.16 | 0 | 1 | 78.827 .. 79.205 | 78.787 .. 78.870 | 78.852 .. 78.898 | 0 / 0 / 0 |
+| 202 | 77.077 | +0.41 | 0 | 0 | 78.428 .. 78.754 | 78.694 .. 79.194 | 78.842 .. 79.012 | 0 / 0 / 0 |
+| 296 | 76.268 | +1.07 | 0 | 0 | 78.657 .. 80.173 | 78.676 .. 78.796 | 78.859 .. 78.968 | 0 / 0 / 0 |
+| 312 | 79.667 | +0.98 | 1 | 1 | 78.379 .. 78.966 | 78.558 .. 78.762 | 78.679 .. 78.753 | 1 / 1 / 1 |
+| 318 | 79.245 | +0.47 | 1 | 1 | 78.589 .. 78.751 | 78.683 .. 78.796 | 78.777 .. 78.825 | 1 / 1 / 1 |
+
+"Replay says" is 1 when x lies above the bracket, 0 when below, and open when x is inside it.
+
+Start-guess repeats, run to see how much the bisection's own path moves a bracket:
+- Symbol 204 at K = 4, started at 78.0 and 79.0 mV: 78.785 .. 78.914 and 78.719 .. 78.879. The least
+  margin over x is 0.004 mV.
+- At K = 8: symbol 204 78.908 .. 78.968, symbol 282 79.238 .. 79.272, symbol 302 78.852 .. 78.943.
+  The middles moved by 0.003-0.022 mV.
+
+No bracket came out inverted.
+
+**Cost.** About 1.3 CPU s a c0 edge, with three replays at once at load about 3:
+- K = 2: 27-36 edges, 35-49 CPU s a symbol.
+- K = 4: 45-60 edges, 66-99 CPU s a symbol.
+- K = 8: 81-108 edges, 105-153 CPU s a symbol.
+
+For comparison, the in-situ measurement took 24.6 CPU s for the whole lane in the CI run.
+
+**Conclusion.** With K = 4 or K = 8, replaying the history predicts all three in-band symbols as
+the monitor decided them (0), and all four checks too. With K = 2 it does not: symbol 204's bracket
+holds its level, and the bracket's middle says 1. At K = 4, symbol 204's margin (0.004-0.07 mV
+over the three start guesses) is below the replay's own spread, so K = 4 predicts it only just. At
+K = 8 the margins of the three are 0.20, 0.26 and 0.37 mV against a bisection spread of 0.02 mV.
+From K = 4 to K = 8 the middles moved by up to 0.18 mV (symbol 296), so the memory reaches past
+four phase-A decisions at the 0.1-0.2 mV level.
+
+At K = 8 the replayed thresholds run from 78.72 to 79.25 mV from symbol to symbol. That is a
+spread of 0.53 mV, and every one lies 0.27-0.81 mV above the in-situ 78.446 mV, whose own steps
+around the threshold are a history of their own. So the threshold's uncertainty near a level is
+some 0.5-0.8 mV without the lane's history. No static prediction holds a level closer than that to
+the in-situ threshold; this run had three such levels. A threshold measured after the lane's own
+eight preceding sampled levels predicted every level here, with 0.2 mV or more to spare.
+
+Not replayed:
+- The pads stay at DC between phase-A edges, so phase B's levels in between are not replayed.
+- Nor is the lane's slope at the instant: up to +1.1 mV/ps, against the deck's -0.09 mV/ps.
+
+The replay predicted the three symbols without either.
+
+**Open.**
+- replay_measure runs only after a lane run, because it needs the run's own x; bench lane does not
+  call it. Calling it for each symbol inside a band would cost some 105-153 CPU s a symbol at K = 8.
+  At tt's three symbols that is about 400 CPU s, against 24.6 s for the in-situ measurement.
+- The state is one lane at one corner. Neither the ss lane with every wire doubled nor the other
+  in-band symbols of the design runs have been replayed.
