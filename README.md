@@ -58,7 +58,7 @@ errors (tables "Bench lane on mismatched dies", "Bench lane's noisy lane" and "B
 channels of the family"), the model's least sampling margin over the family is 46.9 / 47.9 / 44.8
 mV at tt / ss / ff with no link-watch alarm on any channel, and every planted fault is caught. The
 eye monitor's disagreements equal those that the lane's sampled levels give on 10 of the run's 11
-lanes; on tt's bench channel 14 against 11, three levels lying within 0.1 mV of its threshold
+lanes; on tt's bench channel 14 against 11, three levels lying 0.03-0.51 mV above its threshold
 (`signoff/pending` lane-monitor-prediction-bound). The three stretch rows judged at 1e-12 by the
 budget are missed and gate nothing: the slicers' measured noise (some ten times the front end's)
 leaves ber_voltage_spare negative and no timing window (ber_timing_spare, jtol_500khz:

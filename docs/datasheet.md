@@ -507,11 +507,14 @@ measurement's own. In the clean-clone CI run of b8e8322 from 2026-12-23T13:00Z t
 symbol for symbol on 10 of its 11 lanes (disagreements / predicted): ss 10 / 10 and 10 / 10 with
 every wire doubled, ff 11 / 11, the noisy lane 12 / 12, ch10db at tt 14 / 14, ch2db at ff 11 / 11,
 the dies 18 / 18, 0 / 0, 0 / 0, none of their levels inside a band. On tt's bench channel they read
-14 against 11: three +1/3 levels lay within 0.03-0.1 mV of the monitor's 78.45 mV, inside the band,
-and the monitor decided all three as a threshold above the one measured. The slicer's threshold
+14 against 11: three +1/3 levels lay 0.03-0.51 mV above the monitor's 78.45 mV, inside the band,
+and the monitor decided all three as a threshold above the one measured. Replayed on the in-situ
+deck after each symbol's own 8 preceding sampled phase-A levels (benches/monitor_lane.py
+replay_measure, a design run that bench lane does not yet make: 105-153 CPU s a symbol), the
+threshold predicts all three and four more levels within 3 mV, with 0.20 mV or more to spare. The slicer's threshold
 moves with its own decisions before (some 0.3 mV on the nominal monitor between a slow ramp up and
 down), which one bracket does not hold (`signoff/pending` lane-monitor-prediction-bound,
-lane-monitor-threshold-history; docs/failures/monitor-threshold-beside-data-slicers.md, attempt 2,
+lane-monitor-threshold-history; docs/failures/monitor-threshold-beside-data-slicers.md, attempts 2 and 3,
 with the design runs at tt, ss and ff before it, where every lane agreed).
 What it cannot see: phase B's eyes; the eye's width; an eye at the budget's 1e-12 rate (its
 criterion is 4 in 256); in the plant, the slicers' own noise. The monitor's logic adds 1,471

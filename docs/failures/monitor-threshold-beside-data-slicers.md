@@ -239,7 +239,7 @@ run of 468c1cc chose 10). The counts agree symbol for symbol on 10 of the 11 lan
 | ff, ch2db | 11 / 11 | 0 / 0 | -3.04 | 25.2 |
 | ff, dies mm07 / mm01 / mm10 | 18 / 18, 0 / 0, 0 / 0 | 0 / 0 | -3.54 / -23.80 / -37.51 | 33.7 / 25.0 / 39.1 |
 
-On tt's bench channel three +1/3 levels lay within 0.03-0.1 mV of the monitor's in-situ threshold
+On tt's bench channel three +1/3 levels lay 0.03-0.51 mV above the monitor's in-situ threshold
 (78.45 mV, bracket 78.41-78.49 mV), inside the band, and the monitor decided all three 0 where the
 bracket's middle says 1: the lane's threshold at those symbols stood higher than the bracket, as
 the slicer's history moves it after 1s (0.3 mV on the slow ramp). So attempt 2 leaves the counts
@@ -276,7 +276,8 @@ rp_k8_1_s78.5, rp_k8_40_s79.5 and rp_k8_50_s78.3. At most 3 replays ran at once 
 
 **The three in-band symbols.** They are 204, 282 and 302. Their distances from the in-situ 78.446 mV
 are +0.27, +0.51 and +0.03 mV. Their bands are 0.89, 0.78 and 0.10 mV wide, the slope term included.
-So "within 0.03-0.1 mV" in the CI run's section above holds for symbol 302 only. The other rows are
+(The CI run's section above first gave them as within 0.03-0.1 mV, which held for 302 alone; it now
+gives these distances.) The other rows are
 the checks: every phase-A symbol within 3 mV of the in-situ threshold. The next are 5.6 mV away.
 
 | symbol | x mV | slope mV/ps | lane monitor | in situ says | K = 2 bracket mV | K = 4 bracket mV | K = 8 bracket mV | replay says (K 2 / 4 / 8) |
