@@ -113,7 +113,7 @@ training's at HANDOVER_RUN), each host channel's figures under its name (channel
 when every channel printed one), the link watch at the end of each family training's hold, read through the
 logic's register port as the harness reads registers (tb/test_logic.py link_watch_reading; nothing of the
 plant or of the sent symbols): <channel>_link_alarm (ALARM, 0x25), <channel>_link_thrw (THRW, 0x26),
-<channel>_slip_peak (SLIPPK, 0x28), <channel>_integ_peak (INTEGPK, 0x27, LSB 2^-12 code a vote: 819 is
+<channel>_slip_peak (SLIPPK, 0x28), <channel>_integ_peak (INTEGPK, 0x27, LSB 2^-12 code a vote: 839 is
 100 ppm), <channel>_link_done (1: STATUS reads DONE and locked), <channel>_link_lol (STATUS's lol) and
 <channel>_link_windows (the watch's 256-word windows judged over the hold: the hold's word clocks in
 which STATUS read DONE with no margin scan, from its first, over rtl/link_watch.sv's WindowWords, at

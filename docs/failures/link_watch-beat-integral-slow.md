@@ -4,7 +4,7 @@
   after DONE, the PLL locked), on the RTL of 806bed2 (design run build/dev/old_watch of 2026-12-23)
   and again with the first form of the link watch (build/dev/w_new3 of 2026-12-23): the CDR's
   integral rose from 16 to 1,104 LSB over 4,096 word clocks (about 270 LSB a thousand word
-  clocks; 819 LSB is 100 ppm), far from the beat alarm's 4,096; the lock flag stayed high; 20,261
+  clocks; 839 LSB is 100 ppm by cdr_vote.sv), far from the beat alarm's 4,096; the lock flag stayed high; 20,261
   PRBS errors. A beat alarm on the integral alone would have taken some 15,000 word clocks at
   that rate, with no bound that the loop's statistics give.
 - Cause: with the sampling instant sweeping the UI every 42 words, a bang-bang vote is early half
