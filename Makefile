@@ -3,7 +3,13 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 CONFIG := signoff/shortreach_pam4_rx.toml
 CORNER ?= tt
-JOBS ?= 16
+# The one core budget (benches/cores.py): the cores of this machine that make may run on (nproc
+# follows taskset), or CORES=N. signoff runs twice as many benches at once as there are cores:
+# they wait for cores of the budget before every simulator they start (lock files in
+# build/cores/ci), so the simulators at once never exceed CORES, and a bench that waits leaves its
+# core to another.
+CORES ?= $(shell nproc)
+JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 
 .PHONY: help setup tables benches lane model logic lint synth flow channel signoff test plots results wires margin clean
 
@@ -71,7 +77,8 @@ signoff: setup
 	@mkdir -p build
 	@printf 'date=%s\ncommit=%s\ndirty=%s\n' "$$(date -u +%Y-%m-%dT%H:%MZ)" "$$(git rev-parse --short HEAD)" \
 	  "$$(git diff --quiet HEAD && echo 0 || echo 1)" > build/signoff-stamp.txt
-	signoff run $(CONFIG) -j $(JOBS)
+	rm -rf build/cores/ci
+	SRX_CORES=$(CORES) SRX_CORE_DIR=$(abspath build/cores/ci) signoff run $(CONFIG) -j $(JOBS)
 
 test: setup
 	$(PY) -m pytest -q tests

@@ -7,7 +7,8 @@ a process of its own beside its own steps. Every such job has the same shape:
   start(run, folder_name, script, flag, payload, out_name) -> (process, out path)
       makes run.folder/folder_name with copies of the run's blocks.json and blocks_detail.json,
       writes job.json = payload + {"run": run_record(the sub-run), "out": out path}, and starts
-      `python script flag job.json` with its output in process.log;
+      `python script flag job.json` with its output in process.log, in one core of the
+      project's budget (benches/cores.py) that it holds to its end;
   the job (the script's entry for flag) reads job.json, rebuilds its run (run_from_record) and
       writes the out file: {"figures": {...}} or {"error": "..."} (nothing is lost: the parent
       raises it);
@@ -21,6 +22,7 @@ import pathlib
 import subprocess
 import sys
 
+import cores
 import spice_run as sr
 
 
@@ -54,8 +56,17 @@ def start(run, folder_name, script, flag, payload, out_name):
     job = folder / "job.json"
     job.write_text(json.dumps(dict(payload, run=run_record(sub), out=str(out)), indent=1))
     log = open(folder / "process.log", "w")
-    process = subprocess.Popen([sys.executable, str(pathlib.Path(script).resolve()), flag, str(job)],
-                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # the job computes from its start to its end (ngspice's shared library, the plant, the logic's
+    # simulator): it runs in one core of the budget, taken here and handed to it (the lock stays
+    # with the child's copy of the descriptor), and its own simulators run inside it
+    held = cores.take() if not cores.inherited() else []
+    try:
+        process = subprocess.Popen([sys.executable, str(pathlib.Path(script).resolve()), flag, str(job)],
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   env=cores.child_env({cores.HELD_ENV: "1"}), pass_fds=[h.fileno() for h in held])
+    finally:
+        for handle in held:
+            handle.close()
     return process, out
 
 

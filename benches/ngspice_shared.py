@@ -45,8 +45,13 @@ import pathlib
 
 import numpy as np
 
+import cores
 import one_thread
 import spice_run as sr
+
+# The commands that compute (an analysis, or a halted one continued): each runs inside one core of
+# the project's budget (cores.py); the others (source, save, alter, vectors) are quick.
+ANALYSES = ("tran", "op", "ac", "dc", "noise", "run", "resume", "pz", "tf", "sens")
 
 LIBRARY = pathlib.Path(os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so"))
 
@@ -135,7 +140,12 @@ class Library:
         non-zero."""
         self.lines = []
         self.log.write(f"> {text}\n")
-        code = self.lib.ngSpice_Command(text.encode())
+        words = text.split(maxsplit=1)
+        if words and words[0].lower() in ANALYSES:
+            with cores.held():
+                code = self.lib.ngSpice_Command(text.encode())
+        else:
+            code = self.lib.ngSpice_Command(text.encode())
         lines = self.lines
         self.log.write("\n".join(lines) + ("\n" if lines else ""))
         self.log.flush()

@@ -6,7 +6,8 @@ netlist in $SIGNOFF_NETLIST; `signoff_run()` reads and checks them.  While a blo
 `dev_run()` builds the same header from the corners of the limits file, so that a designer's own
 run folder gets the very models, temperature and corner parameters that signoff would give.
 
-Every run is `ngspice -b` with one thread.  A run is failed (BenchError) when ngspice exits
+Every run is `ngspice -b` with one thread, inside one core of the project's budget (cores.py),
+and its CPU seconds go to deck_cpu.tsv in the run folder (record_deck_cpu).  A run is failed (BenchError) when ngspice exits
 non-zero, when its log holds an error line, or when an asked-for figure is missing: ngspice on
 ASAP7 can abort with exit code 0, and a failed `meas` only prints an error.
 """
@@ -18,6 +19,8 @@ import subprocess
 import sys
 import threading
 import tomllib
+
+import cores
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "shortreach_pam4_rx.limits.toml"
@@ -173,16 +176,29 @@ def simulate(run, name, body):
     deck = run.folder / f"{name}.sp"
     log = run.folder / f"{name}.log"
     deck.write_text(f"* {name} at {run.corner}\n{run.includes()}{body}\n.end\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=_spiceinit(run.folder), OPENBLAS_NUM_THREADS="1")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=env)
+    with cores.held() as held, open(log, "w") as out:
+        env = cores.child_env(dict(held, SPICE_USERINIT_DIR=_spiceinit(run.folder), OPENBLAS_NUM_THREADS="1"))
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run.folder, stdout=out, stderr=subprocess.STDOUT,
+                                 stdin=subprocess.DEVNULL, env=env)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = returncode = os.waitstatus_to_exitcode(status)
+    record_deck_cpu(run.folder, name, usage)
     text = log.read_text(errors="replace")
     errors = error_lines(text)
-    if done.returncode != 0 or errors:
-        why = errors[0] if errors else f"exit code {done.returncode}"
+    if returncode != 0 or errors:
+        why = errors[0] if errors else f"exit code {returncode}"
         raise BenchError(f"ngspice failed on {deck}: {why}; see {log}")
     return text
+
+
+DECK_CPU = "deck_cpu.tsv"        # in a run folder: one line a deck run, "name<TAB>user s<TAB>system s"
+
+
+def record_deck_cpu(folder, name, usage):
+    """Append a deck's CPU seconds (the kernel's accounting of the ngspice process, os.wait4) to
+    DECK_CPU in its run folder: where a bench's CPU goes, deck by deck."""
+    with open(pathlib.Path(folder) / DECK_CPU, "a") as out:
+        out.write(f"{name}\t{usage.ru_utime:.2f}\t{usage.ru_stime:.2f}\n")
 
 
 def error_lines(text):

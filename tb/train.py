@@ -51,6 +51,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "benches"))
+import cores  # noqa: E402
 
 
 def legs_of(drift):
@@ -110,9 +112,10 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
            "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
     saved = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
-        runner.test(test_module="test_logic", hdl_toplevel="tb_top", test_filter=r"test_logic\.train_job$",
-                    test_dir=job, results_xml=str(job / "results.xml"), extra_env=env,
-                    log_file=job / "sim.log", timescale=("1ps", "1ps"))
+        with cores.held() as held:      # the simulator in one core of the budget (benches/cores.py)
+            runner.test(test_module="test_logic", hdl_toplevel="tb_top", test_filter=r"test_logic\.train_job$",
+                        test_dir=job, results_xml=str(job / "results.xml"), extra_env=dict(env, **held),
+                        log_file=job / "sim.log", timescale=("1ps", "1ps"))
     except SystemExit as e:
         raise RuntimeError(f"the training simulation failed (exit {e.code}); see {job / 'sim.log'}") from None
     finally:

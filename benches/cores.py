@@ -1,0 +1,130 @@
+"""The project's one core budget: at most CORES simulators compute at once over every process of
+a run (CI's, a bench's, a fault's copy), so that no core is oversubscribed.
+
+The budget is $SRX_CORES, or the cores this process may run on (os.sched_getaffinity, which
+`taskset -c 0,1` makes 2). It is a set of CORES lock files in $SRX_CORE_DIR (default
+build/cores/<CORES> under the project's root); a simulator holds one (fcntl.flock, exclusive)
+from its start to its exit, and the kernel frees it when the holder dies, so a crashed run never
+keeps a core. The Makefile's signoff target sets both variables, so that signoff's runs, the
+faults' copies and the benches' own worker pools all draw from the same files.
+
+What holds a core: every ngspice process (spice_run.simulate), every logic simulator process and
+a bench's worker process that computes (the plant, the model), and OpenROAD's threads (the flow
+takes its threads' count of cores before it starts). A process that already holds a core runs its
+own child simulators inside it ($SRX_CORE_HELD is set in the child's environment): it waits for
+them, so the core stays busy with one thread. Only the benches' Python drivers, which start
+simulators and wait for them, hold none: they compute between runs for seconds, not minutes.
+"""
+
+import contextlib
+import fcntl
+import os
+import pathlib
+import threading
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORES_ENV = "SRX_CORES"
+DIR_ENV = "SRX_CORE_DIR"
+HELD_ENV = "SRX_CORE_HELD"
+WAIT_S = 0.05                     # a process waiting for a free core looks again after this
+
+_local = threading.local()        # this thread's cores held (a count: `held` nests)
+
+
+def budget():
+    """The cores of the budget: $SRX_CORES (a positive integer) or this process's affinity."""
+    text = os.environ.get(CORES_ENV)
+    if text is None or text == "":
+        return len(os.sched_getaffinity(0))
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"${CORES_ENV} must be a positive integer (the cores of the budget), not {text!r}")
+    return int(text)
+
+
+def folder():
+    """The budget's lock files' folder (made if missing), one lock file a core."""
+    count = budget()
+    path = pathlib.Path(os.environ.get(DIR_ENV) or ROOT / "build" / "cores" / str(count))
+    path.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        (path / f"core{index}").touch()
+    return path
+
+
+def inherited():
+    """True when this process runs inside a core its parent holds ($SRX_CORE_HELD=1)."""
+    return os.environ.get(HELD_ENV) == "1"
+
+
+def _try(path):
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def take(count=1):
+    """Open, locked lock files of `count` cores (waits until they are free). One core: the first
+    free one. More (OpenROAD's threads): cores 0, 1, ... count-1 in that order, each waited for,
+    so that two takers of several never hold parts of each other's sets (no deadlock; a taker of
+    one never waits while holding)."""
+    path = folder()
+    total = budget()
+    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= total:
+        raise ValueError(f"cores.take: count must be 1 ... {total} (the budget), not {count!r}")
+    if count == 1:
+        while True:
+            for index in range(total):
+                handle = _try(path / f"core{index}")
+                if handle is not None:
+                    return [handle]
+            time.sleep(WAIT_S)
+    handles = []
+    for index in range(count):
+        while True:
+            handle = _try(path / f"core{index}")
+            if handle is not None:
+                handles.append(handle)
+                break
+            time.sleep(WAIT_S)
+    return handles
+
+
+def release(handles):
+    for handle in handles:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+@contextlib.contextmanager
+def held(count=1):
+    """Hold `count` cores of the budget for the block (a no-op inside a core this thread or the
+    parent process already holds). Yields the environment's additions for a child process
+    started inside: {SRX_CORE_HELD: "1"}."""
+    depth = getattr(_local, "depth", 0)
+    if depth or inherited():
+        _local.depth = depth + 1
+        try:
+            yield {HELD_ENV: "1"}
+        finally:
+            _local.depth = depth
+        return
+    handles = take(count)
+    _local.depth = 1
+    try:
+        yield {HELD_ENV: "1"}
+    finally:
+        _local.depth = 0
+        release(handles)
+
+
+def child_env(extra=None):
+    """os.environ with the budget's variables fixed (so a child and its children share this
+    process's lock files even where the affinity differs) and `extra` added."""
+    env = dict(os.environ, **{CORES_ENV: str(budget()), DIR_ENV: str(folder())})
+    env.update(extra or {})
+    return env
