@@ -1,0 +1,88 @@
+"""The project's one core budget (benches/cores.py): its count, its lock files, nesting and the
+hand-over to a child process."""
+
+import fcntl
+import os
+import pathlib
+import subprocess
+import sys
+import threading
+import time
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import cores  # noqa: E402
+
+
+@pytest.fixture
+def budget(tmp_path, monkeypatch):
+    monkeypatch.setenv(cores.CORES_ENV, "2")
+    monkeypatch.setenv(cores.DIR_ENV, str(tmp_path / "cores"))
+    monkeypatch.delenv(cores.HELD_ENV, raising=False)
+    return tmp_path / "cores"
+
+
+def locked(path):
+    """True when another open file description holds path's flock."""
+    with open(path, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        return False
+
+
+def test_budget_from_environment_or_affinity(monkeypatch):
+    monkeypatch.setenv(cores.CORES_ENV, "3")
+    assert cores.budget() == 3
+    monkeypatch.delenv(cores.CORES_ENV)
+    assert cores.budget() == len(os.sched_getaffinity(0))
+    for bad in ("0", "-1", "two", "1.5"):
+        monkeypatch.setenv(cores.CORES_ENV, bad)
+        with pytest.raises(ValueError):
+            cores.budget()
+
+
+def test_held_takes_one_core_and_nests(budget):
+    with cores.held() as extra:
+        assert extra == {cores.HELD_ENV: "1"}
+        assert [locked(budget / f"core{i}") for i in range(2)] == [True, False]
+        with cores.held():                     # nested in this thread: no second core
+            assert locked(budget / "core1") is False
+    assert not locked(budget / "core0")
+
+
+def test_a_third_taker_waits_for_a_free_core(budget):
+    first, second = cores.take(), cores.take()
+    got = []
+    waiter = threading.Thread(target=lambda: got.append(cores.take()))
+    waiter.start()
+    time.sleep(3 * cores.WAIT_S)
+    assert not got                             # both cores busy: it waits
+    cores.release(first)
+    waiter.join(timeout=5)
+    assert got
+    cores.release(second)
+    cores.release(got[0])
+
+
+def test_several_cores_in_order_and_count_checked(budget):
+    handles = cores.take(2)
+    assert all(locked(budget / f"core{i}") for i in range(2))
+    cores.release(handles)
+    for bad in (0, 3, True, 1.0):
+        with pytest.raises(ValueError):
+            cores.take(bad)
+
+
+def test_child_inside_a_held_core_takes_none(budget):
+    code = ("import sys; sys.path.insert(0, %r); import cores\n"
+            "with cores.held():\n    print(cores.inherited())") % str(ROOT / "benches")
+    with cores.held() as extra:
+        done = subprocess.run([sys.executable, "-c", code], env=cores.child_env(extra), capture_output=True,
+                              text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "True"
