@@ -695,7 +695,7 @@ register's value unchanged, brought the flow's two-corner figure after global ro
 form took the word's crossing count out of the word clock (deser_1to4 makes it beside the
 deserialiser, taken into word_clk with the word; every register's value unchanged), and its
 second version met by 0.22 ps, on din's hold-buffered input path (build/dev/g_flow_6 at ba79bb5),
-which its third takes the count's gates off. `signoff/pending`, logic-clk_2g-acquisition.
+which its third takes the count's gates off (docs/failures/flow-clk_2g-over-speed.md).
 
 The flow's `make lvs` fails as installed on this machine (tool notes), so no layout-versus-netlist
 check of the logic is claimed; nothing analog is drawn.

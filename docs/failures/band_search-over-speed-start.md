@@ -24,3 +24,8 @@
   filter). That is inside the ring's spread at the lock band (its rate at the top of the control
   range: 2.53 GHz clk_2g at band 11), the bound the case checks; the logic does not control it, and
   the flow's clock-period figures say how much of it the logic's timing covers.
+- The deviation (recorded 2026-12-23; `signoff/pending`, deviation-lock_time-one-start): the
+  specification's lock row says "from either end of the band range"; bench model trains from band 31
+  at +100 and -100 ppm (two trainings a corner, not four) and lock_word_clocks is the worst of those.
+  The logic bench's cases band_search_low_end, slow_osc_band0 and max_clk_2g write the old low-end
+  start (CFG[4:0] = 0) and check that the search still starts at 31 (build/dev/logic_2 above).

@@ -44,3 +44,30 @@
   again, not a change of the model.
 - After: the rows stay in signoff/pending (stretch-ber_timing_spare, stretch-jtol_500khz) with
   these figures.
+- 2026-12-23, the measurements since (figures at tt / ss / ff where run):
+  4. With the rotator's 256-code law besides (signoff sim run build/dev/r256_model_tt of
+     2026-12-22): ber1e12_timing_margin_ui 0.0165 UI at tt (the law's INL 9.38 ps and DNL 3.98 ps
+     against 4.82 and 0.22 from the eight codes), jtol_500khz_uipp 0.717 UIpp.
+  5. With the slicers' measured noise in sigma_v besides (docs/failures/budget-measured-slicer-noise.md;
+     clean-clone CI run of 8aadf48 from 2026-12-22T19:02Z): ber1e12_timing_margin_ui -0.234 / -0.300
+     / -0.239 UI; the eye nowhere opens by 2 (det_v + Q sigma_v) (budget_required_opening_mv 87.2 /
+     125.2 / 103.6 mV), so the open span is empty and the margin is the deterministic and random
+     timing terms' sum below zero; jtol_500khz_uipp 0 / 0 / 0 UIpp (seeds 7-11), the error-free run
+     beside it, jtol_500khz_errorfree_uipp, 1.057 / 1.019 / 1.051 UIpp (the slicers' noise drawn on
+     every sample). With the measured ring jitter alone (clean-clone CI run of 55e96db) the ring's
+     0.97 / 1.44 / 0.89 ps rms after the PLL took 7.03 sigma: 0.055 / 0.081 / 0.050 UI.
+  No design change tried yet: the slicers' noise is the first change to make, a quieter ring or a
+  wider PLL the next.
+- 2026-12-23, the ring jitter's sizing (benches/blocks/ring_jitter.py): a seeded transient whose
+  sources are sized from the deck's noise referred to one tap above 4 f_ring (6.3 pA/sqrt(Hz) at
+  tt, flat within 9 %), one such source on each of the four taps; the noise of the ring's internal
+  nodes that are not taps and the cyclostationary modulation of the devices' noise are not
+  modelled. The figure agreed within 9 % between noise scales 1 and 2 and two seeds (0.372 / 0.370
+  / 0.406 ps rms a period: design runs build/dev/rj_tt_s1, rj_tt3 and the signoff sim run
+  build/dev/b_model_tt).
+- 2026-12-23, the flow's constraint: flow/constraint.sdc's set-up uncertainty on the ring clocks,
+  36.9 ps, is 2 x Q(1e-12) x sigma_t from the budget's assumed ring jitter at 726cc48 (datasheet,
+  The logic's flow); the measured budget at ss gives sigma_t = 1.47 ps rms (ring random jitter
+  1.445 ps, supply noise 0.266 ps) and so 20.7 ps (clean-clone CI run of 55e96db from
+  2026-12-22T13:40Z, its model/ss budget.md): some 16 ps more pessimistic than the measured budget
+  asks, not re-derived, as the flow meets every row with it.

@@ -30,3 +30,17 @@
 - After: the rows ber_voltage_spare, ber_timing_spare and jtol_500khz are not met at tt; the
   figure's limits are in the deck's header (the latch's own noise left out: the figure is low if
   anything).
+- 2026-12-23, at every corner (the clean-clone CI run of 8aadf48 from 2026-12-22T19:02Z):
+  ber1e12_voltage_margin_mv -1.82 / -15.75 / -14.77 mV at tt / ss / ff (31.97 / 36.42 / 28.07 mV
+  without the slicers' noise in the clean-clone CI run of 55e96db); budget_slicer_noise_mvrms 4.79 /
+  7.20 / 5.93 mV rms (the S-curve's fits 4.78 +- 0.81 / 7.20 +- 1.54 / 5.92 +- 1.11 mV, the fit's
+  standard error 17-21 %) against the front end's 0.48 / 0.55 / 0.45 mV; budget_trim_residual_mv
+  3.82 / 5.70 / 4.67 mV (sigma_N 0.543 mV at tt; model/budget.py [T]: the successive
+  approximation's majority of 8 CountWords decisions a code, CountWords read from
+  rtl/offset_trim.sv). The residual is bounded at the budget's Q (7.03), where a trim is one event
+  a start, not one a bit, so the bound is pessimistic for a part's residual; the slicer's memory is
+  shown not to move the trim's point ([T]'s docstring). Left out of the slicers' noise: the
+  latch's own noise (N5-N8), flicker, the front end's noise at the trim's null as distinct from
+  the pads' (front_end.noise_vrms serves), and the plant's training noise (model/plant.py draws
+  front_end.noise_vrms alone). No design change tried yet: more capacitance on da / db, wider
+  pairs or a larger CountWords would move it, each a change of the slicer that every bench reads.

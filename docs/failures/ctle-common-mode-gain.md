@@ -124,3 +124,17 @@ mm01 (10 / 52 / 15 in the CI run of 0b11a81, whose dies had margins of 48.4 / 50
 the larger front-end eye puts the outer thresholds a few codes further out. Bench lane at tt and
 ff and bench slicer_offset at ss were not run (the runs at tt and ff were started at 14:41Z and
 stopped unfinished at 15:01Z to leave the CPU to ss).
+
+**In the lanes** (recorded 2026-12-23). The CTLE's common-mode gain is 15.2 / 14.9 / 15.5 dB below
+its differential gain at 4 GHz at tt / ss / ff (block check, design runs build/dev/c21_ctle_* of
+2026-12-21 in branch i21-ctle's worktree). In the clean-clone CI run of 7f370b3 from
+2026-12-21T21:33Z the pair stays saturated in every quiet lane's PRBS transient (bench lane's
+ctle_sat_margin_min_mv, benches/lane_deck.py lane_ctle_sat with the block check's readers): +45.5
+/ +16.2 / +55.5 mV at tt / ss / ff, +16.0 at ss with every wire doubled, dies mm07 / mm01 / mm10 at
+ff +34.2 / +44.9 / +42.4 mV. Open: in the noisy lane at ff the pair leaves saturation,
+noisy_ctle_sat_margin_min_mv -15.2 mV at N2 (N1 -1.1 mV) under the transmitter's 38.9 mV rms of
+common-mode noise, though it carried 0 errors with a sampling margin of 38.1 mV (that run). Bench
+lane runs at its corner's own supply and temperature, so the box's corners are the block check's
+DC sweep alone (+5.8 mV at ff, 0.735 V, 105 C). The boost codes 0 and 3 moved by about +0.5 / -0.3
+dB of peaking with the common-mode feedforward (codes 1 and 2 within 0.1 dB); the common mode below
+about 100 MHz reaches the outputs at +3.1 to +3.7 dB, not measured in a lane.

@@ -28,3 +28,5 @@
   read 46-48 / 54-56 / 37-38 / 52-53 codes, 0.971 to 1.018 of the plant's openings, with 0 PRBS
   errors over each scan. The 32 cases before the monitor wrote result.json files identical to those
   of the same bench at 625e823 (design run build/dev/base_logic of 2026-12-23).
+- The flow with the monitor (recorded 2026-12-23): every row met, area 1723.8 um2 (+181.8), slow
+  power 1.843 mW (+0.116) (signoff sim run build/dev/e_flow of 2026-12-23).

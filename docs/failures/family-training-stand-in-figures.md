@@ -29,3 +29,9 @@ locked within the limit", a censored measurement that the log names, not a guess
 tests/test_family_link_watch.py pass, among them one that fails every training as the fault does
 (100001 printed, no drift or family-margin figure, 5 channels alarmed). The fault itself was not run
 end to end by these runs; the CI run plants it.
+
+**In CI** (recorded 2026-12-23). Bench model's family trainings (the bench channel, ch2db, ch4db,
+ch6db, ch10db) read ALARM, THRW, SLIPPK, INTEGPK and STATUS through the register port at the end of
+their 2000-word hold (7 windows judged): family_link_alarms 0 at tt, ss and ff in the clean-clone
+CI run of b8e8322 from 2026-12-23T13:00Z (INTEGPK 880-912, SLIPPK 0, 7 windows judged on every
+channel), against the project's row model_family_link_alarms (max 0).

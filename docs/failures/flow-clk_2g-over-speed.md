@@ -5,8 +5,8 @@
   run of 2971c0b: setup slack 0.065 ns); the tries' RTL and SDC are on branch i22-logic (commits
   59c8d22, 749ebac, e202a74, d7275f9, then the sixth form's 474a198, ba79bb5, 6ae42b9), to be
   merged only once a whole flow run meets setup and hold at 440 ps. The sixth form's last version,
-  6ae42b9, is the first to do so (below: +20.65 ps of setup, +24.1 ps of hold); the pending row
-  logic-clk_2g-acquisition holds its figures.
+  6ae42b9, is the first to do so (below: +20.65 ps of setup, +24.1 ps of hold); the met item
+  logic-clk_2g-acquisition's figures are at the end of this note.
 
 - Seen: the logic bench's case max_clk_2g (signoff sim run build/dev/logic_2 of 2026-12-20 at
   ab1f68d) read the fastest clk_2g from reset to DONE as 2.227 GHz (449 ps; example blocks,
@@ -133,3 +133,8 @@
   cases' bit-true check of CdrLogic 0 mismatches over 11,995 cycles each (cdr_track_p100,
   cdr_track_m100). Met: clk_2g's timed rate covers the training's fastest clk_2g with every flow
   row met at 440 ps.
+- In CI (recorded 2026-12-23, when the met item logic-clk_2g-acquisition left `signoff/pending`):
+  the clean-clone CI run of 55e96db from 2026-12-22T13:40Z times clk_2g at 440 ps (2.273 GHz),
+  above the fastest clk_2g the training delivers (max_clk_2g_ghz 2.2276, max_clk_2g_over_timed
+  0.9801), and meets every flow row there (setup +20.65 ps, hold +24.1 ps), with the word's
+  crossing count made in clk_2g beside the deserialiser (the sixth form).

@@ -24,3 +24,12 @@ unlikely to help. The remaining cost follows the number of cells and their pins.
 **Open.** The aim stays unmet in `signoff/pending` (target-flow_cpu_min) with 53.8 CPU minutes;
 the next lever is fewer cells (the register map's read multiplexer, 978 generic cells, and the
 train_seq decide step still parallel over the four outer slicers).
+
+**Clean-clone CI runs since** (recorded 2026-12-23; flow_cpu_min): 58.1 for f51576d; 43.3 for
+7f370b3, on a machine faster a CPU second (bench rotator, unchanged, 426-453 CPU s there against
+508-529 on the machine of the runs before); 57.6 for 2971c0b from 2026-12-22T02:15Z (the training
+with boost and bias searches: 11,696 cells against 10,970; 43.7 CPU minutes in the design run
+build/dev/i15tr_flow of 2026-12-22 in branch i15-train's worktree, 2 threads beside other work);
+51.8 for 55e96db from 2026-12-22T13:40Z (clk_2g timed at 440 ps, 11,998 cells; a machine faster a
+CPU second); 62.7 for 468c1cc from 2026-12-23T01:43Z (the link watch and the eye monitor: area
+1944.1 um2 against 1541.7); 56.9 for b8e8322 from 2026-12-23T13:00Z. The aim stays unmet.

@@ -22,3 +22,7 @@
   paths there.
 - Fix: none in the design; the row keeps reading the per-corner figures, and the two-corner figure
   stays printed for what it is (a mixed-corner bound).
+- Since (recorded 2026-12-23): flow_two_corner_hold_slack_ns +0.0051 ns with the link watch and the
+  eye monitor merged, in the clean-clone CI run of 468c1cc from 2026-12-23T01:43Z (-7.84 ps with the
+  link watch alone, build/dev/w_flow above); the rows' per-corner hold slacks +25.0 ps (fast) and
+  +54.8 ps (slow) there.

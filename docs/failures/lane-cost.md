@@ -164,3 +164,20 @@ logic's vctl error taken as it is. The cost: the floor above is the bench's shap
 acquisition's own locked window instead of after it would save up to 8 ns, a shorter lock window
 some 4) or bench lane's blocks cheaper (the rotator's record, 100-110 CPU s, now only the held run's
 first aim and the model's law), each a change of what a row or the blocks mean.
+
+**Clean-clone CI runs since** (recorded 2026-12-23; lane_cpu_s at tt / ss / ff, then ss with every
+wire doubled):
+- 0b11a81 from 2026-12-21T06:22Z (attempt 2): 1124 / 1434 / 1469 at tt / ss / ff.
+- 7f370b3 from 2026-12-21T21:33Z: 1038.2 / 996.7 / 1167.3, 875.8.
+- 2971c0b from 2026-12-22T02:15Z: 1163.4 / 1275.1 / 1405.5, 1107.9, with the front end at four
+  boost codes and the longer training (blocks and training 252-258 CPU s against 158-162), on a
+  machine slower a CPU second than the run before; the lanes on host channels 1239.6 (ch10db, tt)
+  and 1274.1 (ch2db, ff).
+- 55e96db from 2026-12-22T13:40Z: 904.8 / 1001.5 / 1133.1, 877.4, on a machine faster a CPU second
+  than the run before (bench rotator 408-423 CPU s against 508-529).
+- 468c1cc from 2026-12-23T01:43Z: 1303.5 / 1318.6 / 1392.7, 1089.0, with the eye monitor (127 of the
+  lane's 1501 devices; the tt deck's first 8.25 ns 263.6 CPU s against 232.8 without it, design runs
+  build/dev/cut_mon, cut_nomon of 2026-12-23 in branch i27-monlane's worktree) and its kick
+  measurement (14-20 CPU s a lane); the host-channel lanes 1220.2 (ch10db, tt) and 1281.8 (ch2db, ff).
+- b8e8322 from 2026-12-23T13:00Z: lane_cpu_s 990-1260.
+The aim stays out of reach in this bench's shape (Where 900 CPU s stands, above).

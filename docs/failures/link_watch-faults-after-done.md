@@ -36,3 +36,7 @@
   (`lol` 0 at every word, ALARM 0, the CDR's lock flag low for 768 of them); WATCHL 0 at every word
   clock from DONE; the relock after 432 word clocks in FAILED; four equal eyes keep code 0 (scores
   24, 25, 25, 26).
+- Merged (recorded 2026-12-23): run_logic.py run build/dev/trial_logic_all, 43 cases, 0 failures.
+  The case watch_freq_ramp (+100 to -100 ppm over 2000 word clocks after DONE) raises no alarm, 0
+  errors (run_logic.py run build/dev/ramp_logic of 2026-12-23); it passed on 806bed2 too, so it was
+  not seen failing first.

@@ -49,3 +49,11 @@
   change rather than a finer table: the model's instant as the mean of the plant's instants over
   the hold after the training (not one state sample), and the whole 256-code law, which bench
   rotator measures in some 520 CPU s a corner and bench lane could not afford (target-lane_cpu_s).
+- 2026-12-23, the figures of fix 1 in CI (the clean-clone CI run of 55e96db from
+  2026-12-22T13:40Z), model less lane: -1.80 / -0.36 / +6.26 ps at tt / ss / ff, +10.22 at ss with
+  every wire doubled, +6.27 for the noisy lane (ff), +3.09 on ch10db (tt), +11.34 on ch2db (ff),
+  +2.17 / +3.50 / -6.77 for the dies mm07 / mm01 / mm10 (ff). The PLL step's agreement printed by
+  bench model there: pll_step_rms_difference_ps 5.73 / 9.45 / 2.85; its settling error read the
+  record's 14 ns end (-40 / -57 / -50 %, clipped), and with the model's settling run over 300 ns
+  (model/loop.py pll_step_check) +2.6 / +2.3 / -18.5 % in the clean-clone CI run of 2bfe4a8
+  (docs/failures/model-pll-step-settle-clipped.md).

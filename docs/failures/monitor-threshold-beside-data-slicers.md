@@ -334,3 +334,9 @@ The replay predicted the three symbols without either.
   At tt's three symbols that is about 400 CPU s, against 24.6 s for the in-situ measurement.
 - The state is one lane at one corner. Neither the ss lane with every wire doubled nor the other
   in-band symbols of the design runs have been replayed.
+
+**The clock runs' loads** (recorded 2026-12-23). benches/blocks/pll_step.py's and rotator.py's
+CLOCK_LOADS and benches/blocks/clocking.py's chain loads count the eye monitor's slicer on c0 and
+its demux12 on q2/q2b (four slicers on c0, five demux12 on q2/q2b). clocking.py at tt: c0's buffer
+1.1-1.4 ps slower, c0 to c90 58.47 against 59.62 ps (design runs build/dev/clocking_tt and
+clocking_tt_old of 2026-12-23).

@@ -25,3 +25,13 @@ by up to 0.22 LSB and its DNL by up to 0.28 LSB, the largest DNL from code 240 t
 and up to 0.3 LSB at a code, is the size of the seam), and the budget's terms would no longer be
 bench rotator's figures. Bench model runs the law at bench rotator's own settings (LAW_SETTLE
 0.5, LAW_T_STEP_S 4 ps); its CPU seconds are in bench model's rotator_law_cpu_s.
+
+**In bench model's budget** (recorded 2026-12-23). The budget's rotator INL and DNL are the law's
+inl_max_lsb and dnl_max_lsb in its endpoint LSB (model/budget.py [B6]): rotator_law_inl_max_lsb
+2.405 / 3.679 / 2.859 and rotator_law_dnl_max_lsb 1.021 / 1.171 / 0.895 at tt / ss / ff in the
+clean-clone CI run of 8aadf48 from 2026-12-22T19:02Z (bench rotator's inl_max_lsb 2.399 / 3.672 /
+2.855, dnl_max_lsb 1.023 / 1.176 / 0.899 in that run), rotator_law_cpu_s 473.8 / 452.0 / 468.9. At
+tt in the signoff sim run build/dev/r256_model_tt of 2026-12-22 (branch i22-r256's worktree):
+9.376 and 3.979 ps against 4.821 and 0.220 from the eight codes on the same record, its leads
+within 0.04 ps of bench rotator's, ber1e12_timing_margin_ui 0.0165 UI without the slicers' noise
+(0.0830 on the same blocks from the eight codes), rotator_law_cpu_s 439.9, model_cpu_s 1663.5.

@@ -80,3 +80,15 @@
   measurements (88-140 CPU s a corner of bench model) and the noisy lane at ff (about 1,700 CPU s,
   design run build/dev/nz_ff of 2026-12-21), so the next run's minutes grow first: README says what
   this stop's clean-clone CI run took.
+
+## CI within 80 minutes on 8 cores (recorded 2026-12-23)
+
+- **Seen.** Clean-clone CI runs: 72 minutes for 55e96db, 80 for 2bfe4a8, 88 for 8aadf48, 95 for
+  093711e, 99 for 468c1cc (spec group 4560 s, faults 1256 s), 84 for b8e8322 from
+  2026-12-23T13:00Z on nearly the same work (544 tests; spec group 3837 s, faults 1098 s; bench
+  slicer_offset 2140-2335 CPU s a corner, bench model 1644-1713, lane_cpu_s 990-1260, the flow 56.9
+  CPU minutes). The aim is 80 minutes.
+- **Cause.** The same decks' CPU seconds move by up to a factor of 2 with the machine's state, and
+  CI's some 700 CPU minutes are bound by the 8 cores, not by one chain.
+- **Next.** Nothing cut yet: CI's cost printed, one core budget and cheaper benches. A machine with
+  2 cores holds some 240 CPU minutes in CI's 120 minutes.

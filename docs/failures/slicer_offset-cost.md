@@ -146,3 +146,14 @@
   figures within their resolutions.
   700 CPU s a corner is out of reach for this method: it needs about 4.5 times fewer device
   evaluations at the same step, trials and stated previous decisions.
+- Clean-clone CI runs since (recorded 2026-12-23; cpu_s_total at tt / ss / ff): 0b11a81 from
+  2026-12-21T06:22Z 4066.4 / 3741.8 / 3844.2 (one ngspice a seed through its shared library,
+  narrower first windows, shorter trial ends, each trial kind's own guesses; merged); 7f370b3 from
+  2026-12-21T21:33Z 2331.2 / 2083.1 / 2221.6; 2971c0b from 2026-12-22T02:15Z 2863.4 / 2656.9 /
+  2737.8 (its model process with the front end at four boost codes and the longer training, on a
+  machine slower a CPU second than the run before); 55e96db from 2026-12-22T13:40Z 2313.9 / 2117.7
+  / 2230.0 (the lane trials' first guesses from the named seed mm01, a machine faster a CPU
+  second); 468c1cc from 2026-12-23T01:43Z 3274.2 / 2937.0 / 3115.2 (its model process's longer
+  training and the eye monitor's plant decisions); b8e8322 from 2026-12-23T13:00Z 2140-2335 a
+  corner. A trial's CPU is its transient's device evaluations (process start, parse and model load
+  about 1 %), so 700 still needs some 4.5 times fewer of them at the same 1 ps step.

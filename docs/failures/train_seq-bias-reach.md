@@ -32,3 +32,11 @@ instant is printed beside it (pda_eye_best_after_launch_ps).
 boost_ch2db -0.5 code off the centre before the bias search, 0.0 after (bias +15); boost_bench
 0.0 and 0.0 (bias +4); boost_ch10db -0.5 and -0.5 (bias 0: the first scan read up = down).
 The sample stays 17.6 ps late of the peak-distortion best instant on ch2db at code 0.
+
+**Since** (recorded 2026-12-23). On the model the sample is within 7 ps of the peak-distortion
+eye's timing centre on every channel and corner, but 20-37 ps after its tallest point on ch4db at
+code 1 and on the bench channel at ff, up to 30 mV lower there (bench model, signoff sim runs
+build/dev/m15_model_{tt,ss,ff} of 2026-12-22). The transistor lane's instant is not the model's:
+17.8 ps early of the lane's own eye's timing centre on ch2db at ff, 8.9 ps on ch10db at tt (design
+runs build/dev/i15/lane_ch2db_ff, build/dev/m15_lane_tt), where the model puts it within 7 ps
+(docs/failures/model-sampling-instant.md). Open in `signoff/pending` (bias-search-timing-centre).
