@@ -69,6 +69,9 @@ def test_bench_lines_put_the_supply_behind_its_impedance():
     assert [w[0] for w in sources] == ["Bboard", "Vdd", "Btxcm"]
     assert all("vdd" not in w[1:3] for w in sources)
     assert ["Lpkg", "vdd_pkg", "vdd"] == lines[[w[0] for w in lines].index("Lpkg")][:3]
+    # the ammeter's + node toward the lane (as the quiet lane's Vdd vdd 0): i(vdd) < 0 for the
+    # current drawn, so the energy reads with the quiet lane's sign
+    assert lines[[w[0] for w in lines].index("Vdd")][:4] == ["Vdd", "vdd_board", "vdd_src", "0"]
     assert any(w[0].startswith("Lskew") and w[2] == "txn_skew" for w in lines)
 
 

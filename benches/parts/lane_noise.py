@@ -100,7 +100,7 @@ def skew_ladder(a, b):
 def bench_lines(vdd_v):
     """The noisy lane's bench lines: the supply behind its impedance onto the lane's vdd (the
     source keeps the name Vdd, a 0 V ammeter in series with the board's behavioural source, so
-    i(vdd) is still the whole lane's current), the transmitter on a noisy reference node txref, and
+    i(vdd) is still the whole lane's current, with the quiet lane's sign), the transmitter on a noisy reference node txref, and
     the n leg's skew ladder ahead of its channel (txn -> txn_skew). The lane deck then wires
     Xtx txp txn txref and Xchn txn_skew ..."""
     supply = tones("noisy_lane_supply", SUPPLY_SOURCE_RMS_V, SUPPLY_BAND_HZ, SUPPLY_TONES)
@@ -109,7 +109,11 @@ def bench_lines(vdd_v):
     return "\n".join([
         "* the supply: board source (noise and ripple), package, the chip's decoupling (benches/parts/lane_noise.py)",
         source_lines("Bboard", "vdd_src", "0", supply, dc_v=vdd_v),
-        "Vdd vdd_src vdd_board 0",
+        # the ammeter written as the quiet lane's "Vdd vdd 0 {vdd}" is: its + node toward the lane,
+        # so i(vdd) is negative for the current the lane draws and the bench's energy (-i(vdd) x
+        # vdd over the window) has the quiet lane's sign; the board's current is the lane's but for
+        # the decoupling's charge, which is the same at both ends of a window to within its ripple
+        "Vdd vdd_board vdd_src 0",
         f"Rpkg vdd_board vdd_pkg {R_PKG_OHM:g}",
         f"Lpkg vdd_pkg vdd {L_PKG_H:g}",
         f"Cdie vdd vdd_decap {C_DIE_F:g}",
