@@ -1,9 +1,11 @@
-"""benches model and lane: the receiver trains itself on its model, then the transistor lane
+"""benches model, lane and train: the receiver trains itself on its model, then the transistor lane
 carries data from the codes that the training found.
 
-One script serves two signoff command benches (signoff/shortreach_pam4_rx.toml):
+One script serves three signoff command benches (signoff/shortreach_pam4_rx.toml):
     .venv/bin/python benches/lane.py model     bench model: steps 1-3
     .venv/bin/python benches/lane.py lane      bench lane:  steps 1-5
+    .venv/bin/python benches/lane.py train     bench train: step 1 as bench lane measures it, and
+                                               step 3's one training at HANDOVER_RUN (train_steps)
 Each run measures its own blocks (benches share no results and keep no cache). Every deck
 includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; every file goes to $SIGNOFF_DIR. While
 designing, `--dev --corner tt --out DIR` runs the same steps on circuits/ in a folder of one's
@@ -24,7 +26,8 @@ The steps, top to bottom:
      blocks.json, from which the model (model/) is built.
   2. (model) The model's own figures (model/report.py): jitter transfer at 0.1 UIpp
      (bandwidth, peaking), jitter tolerance at 500 kHz, the error-rate margins of the budget.
-  3. The logic (rtl/, in Icarus through tb/train.py) trains on the model's plant. Bench model:
+  3. The logic (rtl/, through tb/train.py; benches model and train on one Verilator build a run,
+     bench lane on Icarus: tb/logic_build.py) trains on the model's plant. Bench model:
      from the band search's one start, band 31, the slowest (rtl/band_search.sv: a start at the
      fast end clocked the logic at 4.7-7.9 GHz; the pending list's deviation-lock_time-one-start),
      at +100 and -100 ppm (TRAIN_RUNS; lock_word_clocks is the worse of the two), and through the
@@ -191,20 +194,21 @@ from host_channels import CHANNEL_LANES, FAMILY_CHANNELS, FAMILY_HOLD_WORDS, bes
 from host_channels import link_figures  # noqa: E402   (the link watch at the end of a family training's hold)
 from host_channels import side_lane_figures  # noqa: E402   (the side lanes' aggregates)
 from lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_steps  # noqa: E402
-from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, train_all, train_handover  # noqa: E402
+from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, logic_verilator, train_all, train_handover  # noqa: E402
 
 ROOT = spice_run.ROOT
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2",
          "quad_mux", "cp_dac", "xor_cp", "loop_filter", "bias"]
-BENCHES = ("model", "lane")
+BENCHES = ("model", "lane", "train")
 
 
-def start_channel_job(run, channel, kind):
+def start_channel_job(run, channel, kind, logic=None):
     """Start a host channel's job (channel_job) in a process of its own, in the folder
     channel_<channel>/ of this run, on this run's blocks (benches/jobs.py): kind "model" (the
-    training and its hold) or "lane" (the training and the transistor lane); (channel, process, out)."""
-    process, out = jobs.start(run, f"channel_{channel}", __file__, "--channel-job", {"channel": channel, "kind": kind},
-                              "channel.json")
+    training and its hold) or "lane" (the training and the transistor lane); (channel, process, out).
+    logic: the run's logic build for kind "model"'s training (lane_training.logic_verilator)."""
+    process, out = jobs.start(run, f"channel_{channel}", __file__, "--channel-job",
+                              {"channel": channel, "kind": kind, "logic": logic}, "channel.json")
     return channel, process, out
 
 
@@ -243,7 +247,8 @@ def channel_job(job_path):
                 import train  # noqa: PLC0415
                 ppm, _ = HANDOVER_RUN
                 found = train.train_on_model(blocks_path, ppm=ppm, out_dir=run.folder / "train_hold",
-                                             drift={"words": FAMILY_HOLD_WORDS}, max_word_clocks=MAX_WORD_CLOCKS)
+                                             drift={"words": FAMILY_HOLD_WORDS}, max_word_clocks=MAX_WORD_CLOCKS,
+                                             **(job.get("logic") or {}))
                 if found["lock_word_clocks"] is None:
                     # a failed training: nothing was held or measured, so it prints no lock time, margin,
                     # error count, code or instant (no stand-in: the figures that rows read from it are
@@ -330,11 +335,14 @@ def main():
 
 
 def bench_steps(bench, run, cpu_start):
-    """Steps 1-3 (bench model) or 1-5 (bench lane) of the nominal lane; its figures."""
+    """Steps 1-3 (bench model), 1-5 (bench lane) of the nominal lane, or bench train's (train_steps);
+    its figures."""
     import measure_all
     from model import report
     from model.cdr import CdrGains
     from model.pulse import at_boost
+    if bench == "train":
+        return train_steps(run, cpu_start)
     with open(pathlib.Path(run.folder) / f"{bench}.log", "w") as log:
         # 1. the blocks at this corner, and the model built from them
         # (bench lane without the PLL's step response: no lane row reads it; model/blocks.py OMITTABLE)
@@ -343,12 +351,14 @@ def bench_steps(bench, run, cpu_start):
                                             rotator_law=bench == "model")
         blocks_path = pathlib.Path(run.folder) / "blocks.json"
         if bench == "model":
+            # the logic's one Verilator build, which every training of this run takes (tb/logic_build.py)
+            logic = logic_verilator(run)
             # 3b (issue 15). the logic on the model of every host channel of the family, each in a
             # process of its own beside steps 2 and 3
-            family = [start_channel_job(run, channel, "model") for channel in FAMILY_CHANNELS]
+            family = [start_channel_job(run, channel, "model", logic) for channel in FAMILY_CHANNELS]
             try:
                 # 3. the logic trains on the model: from band 31 at +-100 ppm, and the drift case
-                runs, worst, drift_errors, drift_margins = train_all(run, blocks_path, log, blocks)
+                runs, worst, drift_errors, drift_margins = train_all(run, blocks_path, log, blocks, logic=logic)
                 # 2. the model's own figures (their CPU seconds and the machine's load beside them),
                 # at the boost code that the training chose at HANDOVER_RUN (the bench channel's)
                 # and with its CDR at the vote bias that training set (model/cdr.py CdrGains.vote_bias)
@@ -412,6 +422,36 @@ def bench_steps(bench, run, cpu_start):
                     noisy[0].terminate()
                     noisy[0].wait()
                 stop_channel_jobs(channel_lanes)
+    return figures
+
+
+def train_steps(run, cpu_start):
+    """Bench train: step 1 as bench lane measures it (the blocks that the training reads: no PLL step,
+    ring jitter, slicer noise, rotator law or drift record; measure_all.measure_blocks), then step 3's
+    one training at HANDOVER_RUN as bench model's lock_time runs it (lane_training.train_lock: the
+    band search's one start, the plant's default seeded offsets, the logic on the run's Verilator
+    build). Its figures: lock_word_clocks (the record's, or MAX_WORD_CLOCKS + 1 for a training that
+    did not end DONE and locked: train_all's censored count), training_failed (1: it did not),
+    fail_bits (the sequencer's fail bits 0..11), and for a locked training band_code, boost_code and
+    vote_bias; train_cpu_s (the bench's CPU seconds, ngspice and the simulator included) and
+    load_average_1min. The bench's own row (signoff/shortreach_pam4_rx.toml, train_lock_time) reads
+    lock_word_clocks; the planted fault thr_dac_attenuator_dropped_digit is aimed at it."""
+    import measure_all
+    from lane_training import train_lock
+    with open(pathlib.Path(run.folder) / "train.log", "w") as log:
+        measure_all.measure_blocks(run, pll_step_response=False, drift_corners=False, rotator_law=False)
+        logic = logic_verilator(run)
+        ppm, band_start = HANDOVER_RUN
+        found, count = train_lock(run, pathlib.Path(run.folder) / "blocks.json", log, ppm, band_start, logic)
+    failed = found["lock_word_clocks"] is None
+    if failed:
+        print(f"# the training at {ppm:+g} ppm FAILED ({found['state']}, {fail_bits_text(found)}; see "
+              f"{found.get('run_dir')}): lock_word_clocks counts it as {count}")
+    figures = {"lock_word_clocks": count, "training_failed": int(failed), "fail_bits": found["fail_bits"]}
+    if not failed:
+        figures.update(band_code=found["band_code"], boost_code=found["boost_code"], vote_bias=found["vote_bias"])
+    figures["train_cpu_s"] = cpu_s() - cpu_start
+    figures["load_average_1min"] = os.getloadavg()[0]
     return figures
 
 

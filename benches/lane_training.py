@@ -78,7 +78,18 @@ def drift_tour(vdd_v, temp_c, edge_words=DRIFT_EDGE_WORDS, hold_words=DRIFT_HOLD
     return {"legs": legs, "hold_words": hold_words}
 
 
-def train_all(run, blocks_path, log, blocks):
+def logic_verilator(run):
+    """The one Verilator build of the logic that a bench run's trainings share (benches model and
+    train: tb/logic_build.py), made in run.folder/logic_verilator; {simulator, build_dir}, the
+    arguments that tb/train.py's train_on_model takes for it."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_build
+    folder = pathlib.Path(run.folder) / "logic_verilator"
+    logic_build.build(folder, simulator="verilator")
+    return {"simulator": "verilator", "build_dir": str(folder / "sim_build")}
+
+
+def train_all(run, blocks_path, log, blocks, logic=None):
     """Step 3: the logic on the model from the band search's one start at +-100 ppm, and the drift
     tour. Returns the trainings by (ppm, band start), the worst lock time, the drift errors and the
     tour's margins {drift_margin_min_mv, drift_margin_trained_mv}.
@@ -96,30 +107,19 @@ def train_all(run, blocks_path, log, blocks):
     did not lock counted no error and formed no margin, so drift_errors is None and the margins {}
     (bench model prints none of them, and their rows fail for a missing figure); a margin that the
     plant did not form is left out alone (the earlier form printed every bit of the tour as an
-    error and -1000 mV for both margins)."""
+    error and -1000 mV for both margins). logic: the simulator and build (logic_verilator) that
+    every training takes; None, each on Icarus with a build of its own."""
     sys.path.insert(0, str(ROOT / "tb"))
     import train
     runs, worst = {}, 0
     for ppm, band_start in TRAIN_RUNS:
-        code = BAND_START_CODES[band_start]
-        out = pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm"
-        found = train.train_on_model(blocks_path, ppm=ppm, out_dir=out, max_word_clocks=MAX_WORD_CLOCKS)
+        found, count = train_lock(run, blocks_path, log, ppm, band_start, logic)
         runs[(ppm, band_start)] = found
-        if found["lock_word_clocks"] is None:
-            log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, "
-                      f"{fail_bits_text(found)}; see {found.get('run_dir')}): not locked within {MAX_WORD_CLOCKS} word "
-                      f"clocks, so lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
-            worst = MAX_WORD_CLOCKS + 1
-            continue
-        worst = max(worst, found["lock_word_clocks"])
-        log.write(f"training {ppm:+g} ppm from band {code}: band {found['band_code']}, phase {found['phase_code']}, "
-                  f"thresholds {found['thr_code']}, vctl {found['vctl_v']:.4f} V, locked with settled thresholds "
-                  f"after {found['lock_word_clocks']} word clocks, {found['errors_after_lock']} errors in "
-                  f"{found['bits_checked_after_lock']} bits after it\n")
+        worst = max(worst, count)
     ppm, band_start = HANDOVER_RUN
     tour = drift_tour(blocks["vdd_v"], blocks["temp_c"])
     found = train.train_on_model(blocks_path, ppm=ppm, out_dir=pathlib.Path(run.folder) / "train_drift_tour", drift=tour,
-                                 max_word_clocks=MAX_WORD_CLOCKS)
+                                 max_word_clocks=MAX_WORD_CLOCKS, **(logic or {}))
     if found["lock_word_clocks"] is None or found["errors_after_lock"] is None:
         # nothing of the tour ran: no error was counted and no margin formed, so no drift figure is
         # printed (the rows that read them fail for a missing figure; no stand-in)
@@ -139,6 +139,29 @@ def train_all(run, blocks_path, log, blocks):
                   f"over {leg['words']} word clocks: least margin "
                   f"{'not formed' if margin is None else f'{margin * 1e3:.2f} mV'}\n")
     return runs, worst, found["errors_after_lock"], margins
+
+
+def train_lock(run, blocks_path, log, ppm, band_start, logic=None):
+    """One of train_all's trainings (TRAIN_RUNS: ppm from band_start's code, the plant's default
+    seeded offsets, a check of 1000 word clocks after the lock) in run.folder/train_<start>_<p|m><ppm>ppm;
+    (the record, its lock count). The count is the record's lock_word_clocks, or MAX_WORD_CLOCKS + 1
+    for a training that did not end DONE and locked within MAX_WORD_CLOCKS (train_all's docstring:
+    a censored measurement); the log names the failure. Bench train runs HANDOVER_RUN's alone."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import train
+    code = BAND_START_CODES[band_start]
+    out = pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm"
+    found = train.train_on_model(blocks_path, ppm=ppm, out_dir=out, max_word_clocks=MAX_WORD_CLOCKS, **(logic or {}))
+    if found["lock_word_clocks"] is None:
+        log.write(f"training {ppm:+g} ppm from band {code}: FAILED ({found['state']}, "
+                  f"{fail_bits_text(found)}; see {found.get('run_dir')}): not locked within {MAX_WORD_CLOCKS} word "
+                  f"clocks, so lock_word_clocks counts it as {MAX_WORD_CLOCKS + 1}\n")
+        return found, MAX_WORD_CLOCKS + 1
+    log.write(f"training {ppm:+g} ppm from band {code}: band {found['band_code']}, phase {found['phase_code']}, "
+              f"thresholds {found['thr_code']}, vctl {found['vctl_v']:.4f} V, locked with settled thresholds "
+              f"after {found['lock_word_clocks']} word clocks, {found['errors_after_lock']} errors in "
+              f"{found['bits_checked_after_lock']} bits after it\n")
+    return found, found["lock_word_clocks"]
 
 
 def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix=""):

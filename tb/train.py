@@ -37,6 +37,11 @@ drift: None, a leg {"words": N, "vdd_v": [from, to], "temp_c": [from, to]}, or a
   over link_watch's 256-word window: the windows judged), which bench model's family trainings print.
 offsets_v: the plant's 8 slicer offsets (V); None gives the fixed-seed 10 mV sigma set of the bench
   (tb/truth.py seeded_offsets_v).
+simulator: the logic's simulator, "icarus" (the default) or "verilator" (tb/logic_build.py SIMULATORS;
+  the same record, some four times cheaper a training); build_dir: a Verilator build made before
+  (logic_build.build(folder, "verilator"): folder/sim_build), which the run then uses instead of
+  building its own, so that the trainings of one bench run share one build. The record says which
+  simulator ran it (simulator).
 There is no start to give: the band search always starts at the slowest band, 31 (rtl/band_search.sv).
 Raises ValueError on bad input; RuntimeError when the simulation crashes or writes no result.
 """
@@ -71,7 +76,8 @@ def legs_of(drift):
 
 
 def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=100000,
-                   check_words=1000, seed="model_default", offsets_v=None, trace_every=64, boost_search=None):
+                   check_words=1000, seed="model_default", offsets_v=None, trace_every=64, boost_search=None,
+                   simulator="icarus", build_dir=None):
     """Whole training of rx_logic on model.plant; see the module docstring."""
     blocks_json_path = pathlib.Path(blocks_json_path)
     if not blocks_json_path.is_file():
@@ -98,7 +104,14 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
 
     out = pathlib.Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    runner = logic_build.build(out)
+    if build_dir is None:
+        runner = logic_build.build(out, simulator=simulator)
+        built = {}
+    else:
+        if simulator != "verilator":
+            raise ValueError(f"build_dir serves a Verilator build (logic_build.runner_for), not {simulator!r}")
+        runner = logic_build.runner_for(build_dir)
+        built = {"build_dir": str(pathlib.Path(build_dir).resolve()), "hdl_toplevel_lang": "verilog"}
     args = {"ppm": float(ppm), "max_word_clocks": max_word_clocks,
             "check_words": check_words, "seed": seed, "trace_every": trace_every, "drift": drift,
             "offsets_v": offsets_v, "boost_search": None if boost_search is None else bool(boost_search)}
@@ -115,7 +128,7 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
         with cores.held() as held:      # the simulator in one core of the budget (benches/cores.py)
             runner.test(test_module="test_logic", hdl_toplevel="tb_top", test_filter=r"test_logic\.train_job$",
                         test_dir=job, results_xml=str(job / "results.xml"), extra_env=dict(env, **held),
-                        log_file=job / "sim.log", timescale=("1ps", "1ps"))
+                        log_file=job / "sim.log", timescale=("1ps", "1ps"), **built)
     except SystemExit as e:
         raise RuntimeError(f"the training simulation failed (exit {e.code}); see {job / 'sim.log'}") from None
     finally:
@@ -128,6 +141,7 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
     record = json.loads(path.read_text())
     record["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     record["run_dir"] = str(job)
+    record["simulator"] = simulator
     return record
 
 

@@ -261,8 +261,9 @@ def test_bench_model_with_every_training_failed_goes_on_and_fails_plainly(tmp_pa
     monkeypatch.setattr(pulse, "at_boost", lambda record, code: record)
     monkeypatch.setattr(lane, "rotator_law_figures", lambda *args: {})
     monkeypatch.setattr(train, "train_on_model", lambda blocks_path, ppm, out_dir, **kwargs: _failed_record(out_dir))
+    monkeypatch.setattr(lane, "logic_verilator", lambda run: {"simulator": "verilator", "build_dir": str(tmp_path)})
 
-    def start(run, channel, kind):
+    def start(run, channel, kind, logic=None):
         folder = pathlib.Path(run.folder) / f"channel_{channel}"
         folder.mkdir(parents=True, exist_ok=True)
         failure = f"{channel}: the training FAILED (state failed, fail bits 32 (bit 5); see {folder / 'train_hold'})"
@@ -290,3 +291,25 @@ def test_bench_model_with_every_training_failed_goes_on_and_fails_plainly(tmp_pa
         assert re.search(rf"^# {channel}: the training FAILED \(state failed, fail bits 32 \(bit 5\); see \S*channel_{channel}",
                          said, re.M), channel
     assert not re.search(r"^\s*\w+\s*=", said, re.M)   # no comment line reads as a figure to signoff
+
+
+def test_bench_train_with_its_training_failed_fails_its_row_plainly(tmp_path, monkeypatch, capsys):
+    """train_steps of bench train when its one training fails (as under signoff's fault
+    thr_dac_attenuator_dropped_digit, aimed at its row train_lock_time): it returns without an
+    exception (a non-zero exit is a crash to signoff, no catch), lock_word_clocks is
+    MAX_WORD_CLOCKS + 1 (train_lock_time fails by its value), training_failed 1 and the fail bits
+    are printed, no band, boost code or vote bias (nothing the training did not find), and a comment
+    line names the failure. The blocks and the training's record are stand-ins of this test alone."""
+    import measure_all  # noqa: PLC0415
+    monkeypatch.setattr(measure_all, "measure_blocks", lambda run, **kwargs: {"vdd_v": 0.7, "temp_c": 25.0})
+    monkeypatch.setattr(train, "train_on_model", lambda blocks_path, ppm, out_dir, **kwargs: _failed_record(out_dir))
+    monkeypatch.setattr(lane, "logic_verilator", lambda run: {"simulator": "verilator", "build_dir": str(tmp_path)})
+    figures = lane.bench_steps("train", _Run(tmp_path), 0.0)
+    assert figures["lock_word_clocks"] == lane_training.MAX_WORD_CLOCKS + 1
+    assert figures["training_failed"] == 1 and figures["fail_bits"] == 32
+    for name in ("band_code", "boost_code", "vote_bias"):
+        assert name not in figures, name
+    said = capsys.readouterr().out
+    assert re.search(r"^# the training at \+100 ppm FAILED \(failed, fail bits 32 \(bit 5\)", said, re.M)
+    assert not re.search(r"^\s*\w+\s*=", said, re.M)
+    assert "not locked within 100000 word clocks" in (tmp_path / "train.log").read_text()

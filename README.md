@@ -21,8 +21,8 @@ with an embedded charge pump weighted by a 6-bit segmented DAC, locked to a 1 GH
 It is a pre-layout design: hand-written SPICE subcircuits sized from gm/ID and delay tables,
 simulated in ngspice on the kit's BSIM-CMG models. A Python model (`model/`: peak distortion,
 budget, phase-domain CDR) is built at each corner from the blocks' own measurements, and the
-logic trains on it in Icarus (cocotb, `tb/`); the transistor lane then carries data from the
-codes that the logic found.
+logic trains on it in cocotb (`tb/`: Icarus, or one Verilator build a run for benches model and
+train); the transistor lane then carries data from the codes that the logic found.
 
 ## Block diagram
 
@@ -396,8 +396,10 @@ sign-off run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN m
 that failed stands on the pending list. Four faults are planted (tests/faults/, each a
 `[[fault]]` of signoff/shortreach_pam4_rx.toml that must turn a passing row failing):
 pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.25k for 42.5k
-(bench model), clk_buf's coupling capacitor to vss (bench ring), the flow's early derate written
-1.05 (bench flow). CI plants all four. The fourth re-runs the whole flow; it was planted by the
+(bench train: the blocks that the training reads, measured at tt, and the logic trained once on
+their model, its project row train_lock_time; before, the fault re-ran bench model at its three
+corners, some 85 CPU minutes), clk_buf's coupling capacitor to vss (bench ring), the flow's early
+derate written 1.05 (bench flow). CI plants all four. The fourth re-runs the whole flow; it was planted by the
 release run alone (`release = true`) while the flow cost about 90 CPU minutes and CI ran past its
 120 minutes with it (docs/failures/signoff-ci-time.md). Since issue 12 the flow costs about 58
 CPU minutes (17 minutes wall on 8 threads), and the release run of 2026-12-20T10:23Z, which
