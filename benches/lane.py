@@ -171,6 +171,9 @@ the corner, with a comment line naming the lane that sets each: dies_symbol_erro
 dies_sampling_margin_min_mv, dies_symbols_checked_min, dies_lanes (the mismatched dies, at ff) and
 channel_lanes_symbol_errors_max, channel_lanes_sampling_margin_min_mv, channel_lanes_symbols_checked_min,
 channel_lanes_lanes (the host channels' lanes, at tt and ff).
+Bench train (train_steps): lock_word_clocks (MAX_WORD_CLOCKS + 1 for a training that did not end DONE
+and locked, as bench model counts it), training_failed, fail_bits, and for a locked training band_code,
+boost_code and vote_bias; train_cpu_s and load_average_1min; a comment line names a failed training.
 """
 
 import argparse

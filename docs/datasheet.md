@@ -1799,6 +1799,10 @@ channel's job: its training and its 2000-word hold) 12.9 against 48.8, the other
 49.3 / 63.1 / 80.4 / 126.4 against 97.1 / 115.0 / 117.5 / 147.0 (ch2db / ch4db / ch6db / ch10db),
 the drift tour's training 70.5 s of wall against 229.8 (signoff sim run build/dev/model/vl_tt of
 2026-12-23, load average about 8; its blocks 789.5 CPU s, the same decks, the machine's noise).
+At ss and ff (signoff sim runs build/dev/model/vl_ss and vl_ff of 2026-12-23, side by side, load
+average about 8) every figure but the CPU seconds and every training's record equal those of the
+clean-clone CI run of b8e8322 (Icarus, load average 22-23): model_cpu_s 1401.5 / 1402.1 against
+1702.1 / 1643.6, bench_cpu_s 22.0 / 18.9 against 54.8 / 49.9 at ss / ff.
 Bench train, the thr_dac fault's aim: train_cpu_s 233.3 at tt (its blocks 192, the Verilator build
 and one training the rest; signoff sim run build/dev/model/train_tt of 2026-12-23), in place of the
 fault's three runs of bench model (some 5,100 CPU s).
