@@ -102,7 +102,8 @@ def train_all(run, blocks_path, log, blocks, logic=None):
     its count is MAX_WORD_CLOCKS + 1, the least whole count that says so: derived from what was
     measured, a censored measurement, not a stand-in. Against the limit it gives exactly the
     verdict observed (over the limit: the row fails by its value, and signoff's [[fault]]
-    thr_dac_attenuator_dropped_digit is caught so), and it is never a guess at a lock time: the
+    thr_dac_attenuator_dropped_digit is caught so on bench train's row train_lock_time, whose one
+    training is train_lock's), and it is never a guess at a lock time: the
     log names the failure (state, fail bits). The tour's figures have no such bound: a tour that
     did not lock counted no error and formed no margin, so drift_errors is None and the margins {}
     (bench model prints none of them, and their rows fail for a missing figure); a margin that the

@@ -1776,7 +1776,8 @@ either, 1017-1289 CPU s a lane against 877-1133:
 CI's aim of 75 minutes on 8 cores is missed in this run (88 minutes). Both of CI's groups are bound
 by their CPU seconds over the 8 cores, and bench model's two new decks (the rotator's 256-code law
 and the slicers' noise, some 530 CPU s a corner) count twice: in the spec group and in the fault
-thr_dac_attenuator_dropped_digit, whose row lock_time runs bench model at its three corners. The
+thr_dac_attenuator_dropped_digit, whose row lock_time ran bench model at its three corners (since
+issue 33 the fault is aimed at bench train's row train_lock_time at tt). The
 logic bench's cases run 4 at a time (tb/run_logic.py, JOBS), so the fault that plants a slip in the
 logic took 333 s in this run against 1026 s in that of 2bfe4a8 (80 minutes; spec group 3680 s,
 faults 1029 s); the faults' last is now bench model's at its three corners (1256 s), the flow's
