@@ -11,13 +11,14 @@ CORNER ?= tt
 CORES ?= $(shell nproc)
 JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 
-.PHONY: help setup tables benches lane model logic lint synth flow channel signoff test plots results wires margin clean
+.PHONY: help setup tables benches lane model train logic lint synth flow channel signoff test plots results wires margin clean
 
 help:
 	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
 	@echo "make lane       the main job: the blocks measured, the logic trained on the model, then the whole"
 	@echo "                transistor lane from the logic's codes, at CORNER (default tt) under signoff"
 	@echo "make model      bench model at CORNER: the blocks measured, the model, the logic trained on it"
+	@echo "make train      bench train at CORNER: the blocks the training reads, the logic trained once on the model"
 	@echo "make logic      the logic's bench (cocotb on Icarus, rx_logic closed around the model's plant)"
 	@echo "make lint       Verilator --lint-only -Wall on rtl/"
 	@echo "make synth      Yosys (read_slang) synthesis of rx_logic: no latch, no multiple driver"
@@ -57,6 +58,9 @@ lane: setup
 
 model: setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+train: setup
+	signoff sim $(CONFIG) train --corner $(CORNER)
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
