@@ -12,7 +12,11 @@ What holds a core: every ngspice process (spice_run.simulate), every logic simul
 a bench's worker process that computes (the plant, the model), and OpenROAD's threads (the flow
 takes its threads' count of cores before it starts). A process that already holds a core runs its
 own child simulators inside it ($SRX_CORE_HELD is set in the child's environment): it waits for
-them, so the core stays busy with one thread. Only the benches' Python drivers, which start
+them, so the core stays busy with one thread. Such a process computes in its one inherited core
+one thread at a time: where several of its threads simulate at once (a block's worker pool inside a
+side job: the front end's four boost-code pulse decks, the ring's and the rotator's pairs of decks),
+the first takes the inherited core and each other one takes a free core of the budget, or waits for
+either (held), so that a side job's pool never runs more simulators than the budget has cores. Only the benches' Python drivers, which start
 simulators and wait for them, hold none: they compute between runs for seconds, not minutes.
 """
 
@@ -30,6 +34,7 @@ HELD_ENV = "SRX_CORE_HELD"
 WAIT_S = 0.05                     # a process waiting for a free core looks again after this
 
 _local = threading.local()        # this thread's cores held (a count: `held` nests)
+_inherited_core = threading.Lock()  # the one core a parent handed this process: one thread computes in it
 
 
 def budget():
@@ -102,24 +107,45 @@ def release(handles):
 
 @contextlib.contextmanager
 def held(count=1):
-    """Hold `count` cores of the budget for the block (a no-op inside a core this thread or the
-    parent process already holds). Yields the environment's additions for a child process
-    started inside: {SRX_CORE_HELD: "1"}."""
+    """Hold `count` cores of the budget for the block (a no-op inside a core this thread already
+    holds). Inside a core the parent process holds ($SRX_CORE_HELD=1), one core: that inherited core
+    when no other thread of this process computes in it, else a free core of the budget (waited
+    for); several (OpenROAD's threads): a no-op there. Yields the environment's additions for a
+    child process started inside: {SRX_CORE_HELD: "1"}."""
     depth = getattr(_local, "depth", 0)
-    if depth or inherited():
+    if depth or (inherited() and count != 1):
         _local.depth = depth + 1
         try:
             yield {HELD_ENV: "1"}
         finally:
             _local.depth = depth
         return
-    handles = take(count)
+    handles = _take_inherited_or_one() if inherited() else take(count)
     _local.depth = 1
     try:
         yield {HELD_ENV: "1"}
     finally:
         _local.depth = 0
-        release(handles)
+        if handles is None:
+            _inherited_core.release()
+        else:
+            release(handles)
+
+
+def _take_inherited_or_one():
+    """Inside an inherited core: None when this thread takes that core (no other thread of this
+    process computes in it), else the open, locked lock file of a free core of the budget; waits
+    until one of the two is free (a taker of one never waits while holding: no deadlock)."""
+    path = folder()
+    total = budget()
+    while True:
+        if _inherited_core.acquire(blocking=False):
+            return None
+        for index in range(total):
+            handle = _try(path / f"core{index}")
+            if handle is not None:
+                return [handle]
+        time.sleep(WAIT_S)
 
 
 def child_env(extra=None):
