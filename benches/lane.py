@@ -76,7 +76,10 @@ a sixteenth of the level spacing) and reads its dm0 dm1. Before the lane's trans
 it: the lane's deck is unchanged) each lane measures the monitor's threshold at its code and
 A-middle's at its code in situ, on the lane's own front end, slicers and clock buffers from its lane
 file (a die's own), in the prediction's own terms (monitor_lane.insitu_thresholds_v: a bisection of
-the pads' DC differential over c0 edges in one transient a slicer, in a process of its own). Each
+the pads' DC differential over c0 edges in one transient a slicer, in a process of its own). The
+noisy lane, which runs the quiet lane's circuits at the corner from the same codes, takes the quiet
+lane's measurement and held clock runs (lane_deck.lane_start: the same decks line for line), made
+once before it starts; its monitor_measure_cpu_s is that one measurement's. Each
 lane prints, beside its other figures (a die's, the noisy lane's and a host channel's under their
 prefixes), monitor_code, monitor_threshold_mv (the monitor's threshold measured in situ, which the
 prediction uses) with monitor_law_mv (its code's law) and monitor_insitu_shift_mv (the difference),
@@ -190,7 +193,7 @@ import seed_lanes  # noqa: E402   (the lanes on mismatched dies, each a process 
 from host_channels import CHANNEL_LANES, FAMILY_CHANNELS, FAMILY_HOLD_WORDS, best_phase_offsets_ps, channel_blocks, family_figures  # noqa: E402
 from host_channels import link_figures  # noqa: E402   (the link watch at the end of a family training's hold)
 from host_channels import side_lane_figures  # noqa: E402   (the side lanes' aggregates)
-from lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_steps  # noqa: E402
+from lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_start, lane_steps  # noqa: E402
 from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, train_all, train_handover  # noqa: E402
 
 ROOT = spice_run.ROOT
@@ -393,11 +396,15 @@ def bench_steps(bench, run, cpu_start):
             channel_lanes = [start_channel_job(run, channel, "lane") for channel in CHANNEL_LANES.get(run.corner, ())]
             codes = train_handover(run, blocks_path, log)
             figures = {"model_cpu_s": cpu_s() - cpu_start}
-            # the noisy lane from the same codes, in a process of its own beside the quiet lane
-            noisy = start_noisy(run, codes) if run.corner == NOISY_CORNER else None
+            # the noisy lane from the same codes, in a process of its own beside the quiet lane; it runs
+            # the quiet lane's circuits at this corner from these codes, so it takes the quiet lane's
+            # start (lane_deck.lane_start: the monitor's in-situ thresholds, the held clock runs), which
+            # is measured once, before it starts
+            start = lane_start(run, log, blocks, codes) if run.corner == NOISY_CORNER else None
+            noisy = start_noisy(run, codes, start) if run.corner == NOISY_CORNER else None
             try:
                 # 4 and 5. the transistor lane from the logic's codes, and its figures
-                figures.update(lane_steps(run, log, blocks, codes))
+                figures.update(lane_steps(run, log, blocks, codes, start=start))
                 # the nominal lane's CPU seconds: this process (the lane's ngspice runs in it) and
                 # its finished children (the blocks' ngspice runs, Icarus), read before the noisy
                 # lane's process is waited for (a waited child's CPU joins RUSAGE_CHILDREN: the
@@ -450,10 +457,11 @@ def rotator_law_figures(blocks, detail_path):
             "rotator_law_nonmonotonic_steps": law["nonmonotonic_steps"], "rotator_law_cpu_s": cpu_s}
 
 
-def start_noisy(run, codes):
+def start_noisy(run, codes, start):
     """Start the noisy lane (noisy_job) in a process of its own, in the folder noisy/ of this run,
-    on this run's blocks and the training's codes (benches/jobs.py); (process, out path)."""
-    return jobs.start(run, "noisy", __file__, "--noisy-job", {"codes": codes}, "noisy.json")
+    on this run's blocks, the training's codes and the quiet lane's start (lane_deck.lane_start's
+    record) (benches/jobs.py); (process, out path)."""
+    return jobs.start(run, "noisy", __file__, "--noisy-job", {"codes": codes, "start": start}, "noisy.json")
 
 
 def finish_noisy(noisy):
@@ -463,8 +471,8 @@ def finish_noisy(noisy):
 
 
 def noisy_job(job_path):
-    """The noisy lane's steps 4 and 5 (noise=True) from the job's blocks and codes; writes the
-    job's out file: figures or error."""
+    """The noisy lane's steps 4 and 5 (noise=True) from the job's blocks, codes and the quiet lane's
+    start; writes the job's out file: figures or error."""
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
     cpu0 = cpu_s()
@@ -472,7 +480,7 @@ def noisy_job(job_path):
         run = jobs.run_from_record(job["run"])
         blocks = json.loads((run.folder / "blocks.json").read_text())
         with open(run.folder / "noisy.log", "w") as log:
-            figures = lane_steps(run, log, blocks, job["codes"], noise=True)
+            figures = lane_steps(run, log, blocks, job["codes"], noise=True, start=job["start"])
         figures["lane_cpu_s"] = cpu_s() - cpu0
         out.write_text(json.dumps({"figures": figures}))
     except Exception as error:  # the parent reads and raises it: nothing is lost

@@ -628,12 +628,19 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
 
     def _lane_transient(self, session, body, probes, step_s, t_max_s, t_ref_start_s, t_first_s, delay_s):
         t_ref = 1 / F_REF_HZ
+        # the profile of the transient's CPU (this process's: the shared library runs in it), in the
+        # log: the operating point with the first segment, each acquisition segment, the data run
+        cpu_start = last_cpu = cpu_s()
         session.load(body)
         session.command("save " + " ".join(probes))
         tran = f"tran 1p {t_max_s:.6e} 0 {step_s:.1e}"
         periods, held, drifts = (NOISY_ACQUIRE_REF_PERIODS if self.noise else LOCKED_REF_PERIODS), 0, []
         while True:
             t = session.run_to(t_ref_start_s + periods * t_ref, tran)
+            now_cpu = cpu_s()
+            self.say(f"lane: CPU {now_cpu - last_cpu:.1f} s to {t * 1e9:.3f} ns"
+                     f"{' (the operating point and the first segment)' if last_cpu == cpu_start else ''}")
+            last_cpu = now_cpu
             data = session.vectors(["v(xlane.c0)", "v(xlane.vctl)"])
             lock = self.lock_figures(data["time"], data["v(xlane.c0)"], data["v(xlane.vctl)"], t - LOCKED_REF_PERIODS * t_ref, t)
             drifts.append(lock["drift_ps"])
@@ -655,6 +662,9 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         first = int(math.ceil((t - launch_mid_s(0, t_first_s) - delay_s) / UI_S)) + SETTLE_SYMBOLS
         self.t_stop_s = launch_mid_s(first + CHECK_SYMBOLS, t_first_s) + delay_s + TAIL_S
         session.run_to(self.t_stop_s)
+        now_cpu = cpu_s()
+        self.say(f"lane: CPU {now_cpu - last_cpu:.1f} s for the data run to {self.t_stop_s * 1e9:.3f} ns; the transient "
+                 f"{now_cpu - cpu_start:.1f} s in all, the operating point's and the acquisition's share {(last_cpu - cpu_start) / (now_cpu - cpu_start) * 100:.0f} %")
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
         session.command(f"wrdata {self.run.folder / 'data.dat'} {' '.join(probes)}")
@@ -836,42 +846,78 @@ def eye_at_instants(t, v, instants, sent, thresholds, tau_max_s=UI_S, step_s=1e-
     return figures
 
 
-def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=False, channel="bench"):
+def lane_start(run, log, blocks, codes, lane_sp=None, offsets_v=None):
+    """What a lane computes before its transient from its circuits, its corner and the training's
+    codes alone: the eye monitor's code (from the training's threshold registers), its and
+    A-middle's thresholds at their codes measured in situ on this lane's own front end and slicers
+    (its lane file: a die's own cells), in decks of their own, and the clocking's start (Lane.clock_start:
+    the held clock runs lane_probe and lane_held at the logic's band, rotator code and vctl). A
+    record of plain numbers (JSON): monitor_code, monitor_insitu (monitor_lane.insitu_thresholds_v's
+    record), monitor_measure_cpu_s (its CPU seconds), t_ref_start_s, clock_state, folder (the run
+    folder that measured it). The noisy lane runs the quiet lane's circuits at its corner from its
+    codes, so these decks are the quiet lane's own, line for line (the clean-clone CI run of b8e8322
+    at ff: lane_probe, lane_held and monitor_insitu of noisy/ equal the quiet lane's but for their
+    folder); it takes the quiet lane's record (lane_steps start) in place of measuring them again
+    (lane_probe 3.2, lane_held 5.5 and the in-situ measurement 25-39 CPU s a lane). Never shared
+    with a die (its own cells) or a host channel's lane (its own codes)."""
+    from model.pulse import at_boost  # noqa: PLC0415
+    boost = int(codes["boost_code"])
+    blocks = at_boost(blocks, boost)
+    lane = Lane(run, log, blocks, lane_sp, offsets_v, boost=boost)
+    band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
+    monitor_code = monitor_lane.monitor_code_for(thr)
+    cpu_measure = cpu_s()
+    insitu = monitor_lane.insitu_thresholds_v(run, lane.lane_sp, thr, boost, monitor_code, blocks["slicer"],
+                                              lane.offsets_v[PHASE_SLICERS["A"][monitor_lane.MONITOR_SLICER]])
+    cpu_measure = cpu_s() - cpu_measure
+    lane.say(f"monitor: code {monitor_code}; in situ its threshold {insitu['monitor']['threshold_v'] * 1e3:.3f} mV "
+             f"(bracket {insitu['monitor']['lo_v'] * 1e3:.3f} .. {insitu['monitor']['hi_v'] * 1e3:.3f}), A-middle's "
+             f"{insitu['data']['threshold_v'] * 1e3:.3f} mV (bracket {insitu['data']['lo_v'] * 1e3:.3f} .. "
+             f"{insitu['data']['hi_v'] * 1e3:.3f}), {insitu['edges']} c0 edges, {cpu_measure:.1f} CPU s")
+    t_ref_start_s, clock_state = lane.clock_start(band, phase, vctl)
+    return {"monitor_code": int(monitor_code), "monitor_insitu": insitu, "monitor_measure_cpu_s": cpu_measure,
+            "t_ref_start_s": float(t_ref_start_s), "clock_state": {node: float(v) for node, v in clock_state.items()},
+            "folder": str(run.folder), "codes": {key: codes[key] for key in START_CODES}}
+
+
+# the codes a lane's start (lane_start) rests on: a start is taken only for the same codes
+START_CODES = ("band_code", "phase_code", "thr_code", "boost_code", "vctl_v")
+
+
+def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=False, channel="bench", start=None):
     """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes` (lane_sp and
     offsets_v: a mismatched die's lane file in place of circuits/rx_lane.sp, and its slicer offsets;
     noise: under benches/parts/lane_noise.py's noise: Lane; channel: the host channel, "bench" or a
     family member, whose front end the blocks record holds). The CTLE's boost is the training's
     code (codes["boost_code"]), and the model's side of every comparison is its pulse at that code
-    (model/pulse.py at_boost)."""
+    (model/pulse.py at_boost). start: lane_start's record of the same circuits, corner and codes (the
+    quiet lane's, for the noisy lane), or None: this lane measures its own."""
     from model.loop import F_REF_HZ as MODEL_F_REF_HZ, rotator_lead_s  # noqa: PLC0415
     from model.pulse import Pulse, at_boost, lock_time_s  # noqa: PLC0415
     boost = int(codes["boost_code"])
     # the model's own lock point [L] (model/pulse.py): the plant's sampling_phase_s is measured
     # from the record's top-level pulse's lock point whatever the code (model/plant.py, Boost)
     t_lock_model_s = lock_time_s(Pulse(blocks))
+    if start is None:
+        start = lane_start(run, log, blocks, codes, lane_sp, offsets_v)
+    elif start.get("codes") != {key: codes[key] for key in START_CODES}:
+        raise spice_run.BenchError(f"the lane's start from {start.get('folder')} rests on the codes {start.get('codes')}, "
+                                   f"not this lane's {[codes[key] for key in START_CODES]}")
+    else:
+        log.write(f"the monitor's code {start['monitor_code']}, its and A-middle's in-situ thresholds and the clocking's "
+                  f"start (lane_probe, lane_held) from the lane of {start['folder']} (the same circuits, corner and codes)\n")
     blocks = at_boost(blocks, boost)
     lane = Lane(run, log, blocks, lane_sp, offsets_v, noise, boost=boost, channel=channel)
     band, phase, thr, vctl = codes["band_code"], codes["phase_code"], list(codes["thr_code"]), codes["vctl_v"]
-    # the eye monitor's code, from the training's threshold registers before the run, and its and
-    # A-middle's thresholds at their codes measured in situ on this lane's own front end and slicers
-    # (its lane file: a die's own cells), in decks of their own before the lane's transient
-    lane.monitor_code = monitor_lane.monitor_code_for(thr)
-    cpu_measure = cpu_s()
-    lane.monitor_insitu = monitor_lane.insitu_thresholds_v(run, lane.lane_sp, thr, boost, lane.monitor_code, blocks["slicer"],
-                                                           lane.offsets_v[PHASE_SLICERS["A"][monitor_lane.MONITOR_SLICER]])
-    cpu_measure = cpu_s() - cpu_measure
-    insitu = lane.monitor_insitu
-    lane.say(f"monitor: code {lane.monitor_code}; in situ its threshold {insitu['monitor']['threshold_v'] * 1e3:.3f} mV "
-             f"(bracket {insitu['monitor']['lo_v'] * 1e3:.3f} .. {insitu['monitor']['hi_v'] * 1e3:.3f}), A-middle's "
-             f"{insitu['data']['threshold_v'] * 1e3:.3f} mV (bracket {insitu['data']['lo_v'] * 1e3:.3f} .. "
-             f"{insitu['data']['hi_v'] * 1e3:.3f}), {insitu['edges']} c0 edges, {cpu_measure:.1f} CPU s")
+    lane.monitor_code, lane.monitor_insitu = start["monitor_code"], start["monitor_insitu"]
+    cpu_measure = start["monitor_measure_cpu_s"]
     lane.say(f"start codes from the logic: band {band}, phase {phase}, thresholds {thr}, boost {boost}, "
              f"vctl {vctl:.4f} V, on the host channel {channel}")
     front = blocks["front_end"]
     delay_s = front["t0_s"] + int(np.argmax(front["pulse_v"])) * front["dt_s"]   # launch mid-edge to the cursor
     # the transmitter placed for a lock after ACQUIRE_EXPECTED_REF_PERIODS (the compared window's middle then)
     tx_after_ref_s = codes["plant_state"]["tx_after_ref_s"]
-    t_ref_start_s, clock_state = lane.clock_start(band, phase, vctl)
+    t_ref_start_s, clock_state = start["t_ref_start_s"], start["clock_state"]
     t_window_s = t_ref_start_s + ACQUIRE_EXPECTED_REF_PERIODS / F_REF_HZ + (SETTLE_SYMBOLS + CHECK_SYMBOLS / 2) * UI_S + delay_s
     t_first_s = t_first_for(tx_after_ref_s, t_window_s, REF_PPM, t_ref_start_s)
     lane.say(f"the transmitter continues from the training's end: first launch at {t_first_s * 1e12:.2f} ps")

@@ -505,3 +505,54 @@ def test_bench_model_prints_the_rotators_law(tmp_path):
     detail.write_text(json_.dumps({"cpu_s": {"total": 900.0, "rotator": 55.0}}))
     with pytest.raises(lane.spice_run.BenchError, match="rotator_law"):
         lane.rotator_law_figures({"rotator": {"law": law}}, detail)
+
+
+class _Stop(Exception):
+    pass
+
+
+def _start_case(tmp_path, monkeypatch):
+    """A run, a log, the tt blocks record and the codes of a training, for lane_steps' start."""
+    import json as json_
+    blocks = json_.loads((ROOT / "tests" / "cases" / "blocks_tt_boosts_bench.json").read_text())
+    run = lane_deck.spice_run.Run("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, 25.0,
+                                  {"cwire": 1.5e-16})
+    codes = {"band_code": 9, "phase_code": 13, "thr_code": [60, 128, 196, 128, 60, 128, 196, 128], "boost_code": 2,
+             "vctl_v": 0.340774, "plant_state": {"tx_after_ref_s": 1e-11}}
+    return run, open(tmp_path / "lane.log", "w"), blocks, codes
+
+
+def test_lane_steps_takes_the_quiet_lanes_start_and_measures_nothing_again(tmp_path, monkeypatch):
+    """The noisy lane runs the quiet lane's circuits at its corner from its codes: given the quiet
+    lane's start (lane_deck.lane_start), lane_steps runs no in-situ measurement and no held clock
+    run of its own, and its transient starts from that record's clock state and reference."""
+    run, log, blocks, codes = _start_case(tmp_path, monkeypatch)
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("measured again")
+
+    monkeypatch.setattr(lane_deck.monitor_lane, "insitu_thresholds_v", refuse)
+    monkeypatch.setattr(lane_deck.Lane, "clock_start", refuse)
+    seen = {}
+
+    def lane_run(self, band, phase, thr, vctl, t_ref_start_s, clock_state, t_first_s, delay_s):
+        seen.update(t_ref_start_s=t_ref_start_s, clock_state=clock_state, monitor=(self.monitor_code, self.monitor_insitu))
+        raise _Stop()
+
+    monkeypatch.setattr(lane_deck.Lane, "lane_run", lane_run)
+    start = {"monitor_code": 166, "monitor_insitu": {"edges": 16}, "monitor_measure_cpu_s": 24.6,
+             "t_ref_start_s": 8.126e-10, "clock_state": {"xlane.c0": 0.7}, "folder": str(tmp_path),
+             "codes": {key: codes[key] for key in lane_deck.START_CODES}}
+    with pytest.raises(_Stop):
+        lane_deck.lane_steps(run, log, blocks, codes, noise=True, start=start)
+    assert seen == {"t_ref_start_s": 8.126e-10, "clock_state": {"xlane.c0": 0.7}, "monitor": (166, {"edges": 16})}
+
+
+def test_lane_steps_refuses_a_start_of_other_codes(tmp_path, monkeypatch):
+    """A start measured for other codes (another lane's training) is refused, never used."""
+    run, log, blocks, codes = _start_case(tmp_path, monkeypatch)
+    start = {"monitor_code": 166, "monitor_insitu": {}, "monitor_measure_cpu_s": 1.0, "t_ref_start_s": 0.0,
+             "clock_state": {}, "folder": "elsewhere",
+             "codes": dict({key: codes[key] for key in lane_deck.START_CODES}, phase_code=14)}
+    with pytest.raises(lane_deck.spice_run.BenchError, match="rests on the codes"):
+        lane_deck.lane_steps(run, log, blocks, codes, noise=True, start=start)
