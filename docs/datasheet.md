@@ -491,7 +491,9 @@ symbols bench lane counts the monitor's disagreements with A-middle (monitor_dis
 those that the lane's own sampled levels give against both thresholds
 (monitor_predicted_disagreements). The two thresholds are not the code's law. Before each lane's
 transient, and apart from it, the monitor's threshold at its code and A-middle's at its code are
-measured in situ (benches/monitor_lane.py insitu_thresholds_v). The decks are the lane file's own
+measured in situ (benches/monitor_lane.py insitu_thresholds_v; the noisy lane, the quiet lane's
+circuits at ff from the same codes, takes the quiet lane's measurement and held clock runs,
+benches/lane_deck.py lane_start). The decks are the lane file's own
 front end, eight data slicers with their DACs and the monitor, clocked through the lane's clk_buf,
 with the pads at DC through 50 ohm. The search is a bisection over c0 edges in x = v(sp) - v(sn) at
 the edge plus the aperture, which are the prediction's own terms, taking 15-18 edges and 17-22 CPU

@@ -164,3 +164,50 @@ logic's vctl error taken as it is. The cost: the floor above is the bench's shap
 acquisition's own locked window instead of after it would save up to 8 ns, a shorter lock window
 some 4) or bench lane's blocks cheaper (the rotator's record, 100-110 CPU s, now only the held run's
 first aim and the model's law), each a change of what a row or the blocks mean.
+
+## Issue 33 (CI on 2 cores): where bench lane's CPU goes, and what that leaves to cut
+
+**Seen.** In the clean-clone CI run of b8e8322 (2026-12-23T13:00Z, load 23 on 8 cores) bench lane
+ran ten transistor lanes, 977-1420 CPU s each (lane_cpu_s, noisy_lane_cpu_s, ch10db_cpu_s,
+ch2db_cpu_s, mm*_seed_cpu_s), some 180 CPU minutes with model_cpu_s (234.8-245.5 a bench run) and
+the monitor's in-situ thresholds (23.4-39.1 a lane): the largest share of CI's some 700.
+
+**The profile** (signoff sim run build/dev/lane/base_tt of 2026-12-23 at c2c10be, tt, 2 cores of the
+budget, load 7.6 at its end; every figure but the CPU seconds and the load equal to the CI run's, 174
+of 174; each batch deck's CPU from its deck_cpu.tsv, the shared-library transient's from this process's
+CPU polled against its log): lane_cpu_s 1166.2 = blocks 188.0 (ring 47.7, front end 70.9 of which
+the four boost-code pulse decks 70.3, slicer 12.7, rotator 56.6 of which rot_codes 53.7, loop
+filter 0.0) and the training, together model_cpu_s 243.0; the monitor's in-situ thresholds 22.6;
+the clock start 7.6 (lane_probe 2.44, lane_held 5.15, bias_point 0.05); the CTLE's DC sweep 0.02;
+the one transient some 892: its operating point with the first 8.8 ns 218 (about 33 of it the
+operating point, at the 2 ns segments' 20-23 CPU s a ns), the acquisition to 24 reference periods
+(24.8 ns) 552 with it, the data run's 18.1 ns (8 settling and 130 compared symbols, the delay,
+the tail) 340. The acquisition is 62 % of the transient, and the transient 77 % of the lane.
+
+**What it leaves to cut without changing a figure's meaning.**
+- Shared now: the noisy lane runs the quiet lane's circuits at ff from the same codes, and its
+  lane_probe, lane_held and monitor_insitu decks were the quiet lane's line for line (CI run of
+  b8e8322, ff/noisy against ff): it takes the quiet lane's (lane_deck.lane_start), about 8 CPU s of
+  held clock runs and 25-28 of in-situ measurement a bench run at ff.
+- Not worth sharing: a host channel's lane measures nothing another lane measures at a cost
+  (fe_cin 0.2, fe_noise 0.02, bias_point 0.03, rx_cm 0.00, ctle_sat 0.02 CPU s, equal decks; its
+  four pulse decks are its channel's, its clock start and monitor its own codes'); a die shares
+  nothing (every deck of ff/mm01/die differs from the nominal's, the transmitter's files aside:
+  every instance is its own cell); the slicers' threshold decks (11, about 8 CPU s) already run
+  once a corner (the dies take the nominal slicer record).
+- Not cut: the acquisition. No lane starts locked: c0's drift over the first 8 periods read 1.9
+  to 44.4 ps (either sign) on the nine lanes of the CI run of b8e8322 that check it (the noisy lane
+  acquires for a fixed 24), and the lock rule held after 20-36 periods. The lead-in is the PLL's
+  own acquisition from the logic's vctl (the lane starts at it: start_codes_from_logic;
+  acquire_ref_periods counts it), and attempt 3 above (the start on the real clock loads) did not
+  make it cheaper. What would: the compared window opening inside the
+  acquisition's last locked window rather than SETTLE_SYMBOLS after it, up to 8 ns, about 170
+  CPU s a lane at tt's 21 CPU s a ns, some 1700 over CI's ten lanes; that moves which symbols a
+  row judges, a change of what the rows mean, not made here.
+
+**Also found.** A side job (a host channel's lane, a die) holds one core of the budget and ran its
+block pools inside it at once: the front end's four boost-code pulse decks, the ring's and the
+rotator's pairs, four ngspice processes in one core (seen in base_tt: tt_cwire_3e-16's ch10db job,
+fe_pulse_b0 .. b3 at 99 % each). cores.held now gives a thread inside an inherited core that core
+when no other thread computes in it, else a free core of the budget, or waits
+(tests/test_cores.py).
