@@ -205,6 +205,27 @@ the tail) 340. The acquisition is 62 % of the transient, and the transient 77 % 
   CPU s a lane at tt's 21 CPU s a ns, some 1700 over CI's ten lanes; that moves which symbols a
   row judges, a change of what the rows mean, not made here.
 
+**The operating point** alone (the CI run's tt lane_run deck with a 2 ps transient, design run
+build/dev/lane/op_test of 2026-12-23): 31.9 CPU s, 625 iterations: the direct Newton fails, then
+ngspice's dynamic gmin stepping. `.options noopiter` would skip the failing 100 iterations (some 5 CPU
+s a lane) but orders the matrix on other values, so every later solve's rounding moves: not taken.
+
+**After** (each non-CPU figure equal to the CI run of b8e8322's, digit for digit):
+- tt, signoff sim run build/dev/lane/after_tt of 2026-12-23 at a2bf5b8 (2 cores of the budget, its
+  tt_cwire_3e-16 row stopped; load 6.6 at its end): 174 of 174 figures equal; lane_cpu_s 1144.4
+  (CI 1145.0, base_tt 1166.2), ch10db_cpu_s 973.0 (CI 977.0, base_tt 1027.5): nothing at tt is
+  shared, the differences are the load's; the transient's log: the operating point with the first
+  8.8 ns 205.3 CPU s, 2 ns segments 35.3-47.3, the data run 345.5, the transient 869.6, the
+  operating point and acquisition 60 % of it.
+- ff, design run build/dev/lane/ff_noisy of 2026-12-23 at a2bf5b8 (the bench's own lane_start,
+  start_noisy and lane_steps on the CI run's ff header, cells, blocks and training codes, the two
+  lanes beside a host channel's lane on 2 cores): the nominal and the noisy lane's lane_run decks
+  equal the CI run's line for line, and 179 of 179 of their figures equal; noisy/ ran no
+  lane_probe, lane_held or monitor_insitu (7.6 + 28.8 CPU s its start costs, which the nominal
+  lane's deck_cpu.tsv and monitor_measure_cpu_s show); noisy_lane_cpu_s 1294.8 against the CI run's
+  1117.2 at a heavier load (noisy_data_cpu_s_per_bit 1.903 against 1.589, +20 %), so the saving
+  shows in the decks not run, not in that figure.
+
 **Also found.** A side job (a host channel's lane, a die) holds one core of the budget and ran its
 block pools inside it at once: the front end's four boost-code pulse decks, the ring's and the
 rotator's pairs, four ngspice processes in one core (seen in base_tt: tt_cwire_3e-16's ch10db job,
