@@ -207,8 +207,8 @@ the tail) 340. The acquisition is 62 % of the transient, and the transient 77 % 
 
 **The operating point** alone (the CI run's tt lane_run deck with a 2 ps transient, design run
 build/dev/lane/op_test of 2026-12-23): 31.9 CPU s, 625 iterations: the direct Newton fails, then
-ngspice's dynamic gmin stepping. `.options noopiter` would skip the failing 100 iterations (some 5 CPU
-s a lane) but orders the matrix on other values, so every later solve's rounding moves: not taken.
+ngspice's dynamic gmin stepping. `.options noopiter` would skip the failing direct Newton (at most itl1, 100
+iterations by default, some 5 CPU s a lane at 50 ms an iteration) but orders the matrix on other values, so every later solve's rounding moves: not taken.
 
 **After** (each non-CPU figure equal to the CI run of b8e8322's, digit for digit):
 - tt, signoff sim run build/dev/lane/after_tt of 2026-12-23 at a2bf5b8 (2 cores of the budget, its
