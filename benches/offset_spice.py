@@ -1,15 +1,13 @@
-"""Running bench slicer_offset's trials: the run's slots (at most JOBS simulations at once over
-every process of a bench run), batch decks with their operating-point rescues, and a seed's one
-ngspice (SeedSpice: every trial of a seed in the process's shared-library ngspice,
-benches/ngspice_shared.py)."""
+"""Running bench slicer_offset's trials: batch decks with their operating-point rescues, and a
+seed's one ngspice (SeedSpice: every trial of a seed in the process's shared-library ngspice,
+benches/ngspice_shared.py). Every simulation runs in one core of the project's budget
+(benches/cores.py): a seed's process holds one from its start to its end (tb/cocotb_run.py), and
+its ngspice, batch decks included, runs inside it."""
 
-import contextlib
-import fcntl
 import os
 import pathlib
 import resource
 import sys
-import time
 
 import numpy as np
 
@@ -26,65 +24,11 @@ from offset_decks import BUFFER_DELAY_MAX_S, CODE_BITS, GUESSES, STEP_S, TRIM_PR
 READ_AFTER_S = 70e-12           # decision read this long after the slicer's clock edge ...
 READ_AFTER_LONG_S = 160e-12     # ... or, in a deck run again because one was not yet decided, this
 
-SLOT_WAIT_S = 0.05              # a deck waiting for a free slot looks again after this
-
-
-class Slots:
-    """At most `count` simulations at once over every process of one bench run: one lock file a
-    slot in `folder`; a simulation holds one (fcntl.flock, exclusive) while it runs. The decks of
-    this process and of the trim's co-simulation (another process) wait for a free slot; the
-    model's process is given one before it starts (reserve) and holds it until it exits."""
-
-    def __init__(self, folder, count):
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise ValueError(f"slots: count must be a positive integer, not {count!r}")
-        self.folder, self.count = pathlib.Path(folder), count
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.paths = [self.folder / f"slot{i}" for i in range(count)]
-        for path in self.paths:
-            path.touch()
-
-    def record(self):
-        return {"folder": str(self.folder), "count": self.count}
-
-    def _try(self, path):
-        handle = open(path, "a")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            return None
-        return handle
-
-    def take(self):
-        """An open, locked slot file (waits until one is free)."""
-        while True:
-            for path in self.paths:
-                handle = self._try(path)
-                if handle is not None:
-                    return handle
-            time.sleep(SLOT_WAIT_S)
-
-    @contextlib.contextmanager
-    def held(self):
-        handle = self.take()
-        try:
-            yield
-        finally:
-            fcntl.flock(handle, fcntl.LOCK_UN)
-            handle.close()
-
-
-SLOTS = {"slots": None}         # this process's Slots (main); None: no limit (a seed's process, which runs in a held slot; tests)
-
 
 def simulate(run, name, body):
-    """spice_run.simulate inside one of the run's slots (Slots), when the run has them."""
-    slots = SLOTS["slots"]
-    if slots is None:
-        return sr.simulate(run, name, body)
-    with slots.held():
-        return sr.simulate(run, name, body)
+    """spice_run.simulate: a batch deck in one core of the project's budget (benches/cores.py; inside
+    a seed's process, which holds its core, in that one)."""
+    return sr.simulate(run, name, body)
 
 
 OP_RESCUE = ".options gminsteps=100 srcsteps=100"   # a deck whose operating point failed: once more with these
@@ -171,9 +115,10 @@ class SeedSpice:
     read_decisions reads a deck's file. The state (.ic / .nodeset of state_lines) and the DACs'
     bit guesses (dac_guess_lines) are the circuit's.
     Guesses (_guess): the seed's own of the kind ('trim' for the cal-mode trials, 'lane',
-    'units') and state, else of the other state, else (a lane trial) the seed's trim's, else the
-    run's first seed's; the first trial of a seed, kind and state writes its node voltages at
-    t = 0 (nodeset_path <tag>_<kind><prev>, as make_nodeset) for the trials after it. Each its
+    'units') and state, else the run's first seed's of that kind and state, else the seed's own of
+    the other state, else (a lane trial) the seed's trim's; the first trial of a seed, kind and
+    state writes its node voltages at t = 0 (nodeset_path <tag>_<kind><prev>, as make_nodeset)
+    for the trials after it. Each its
     own: with the trim's guesses every after0 trial, and with after0's every after1 trial, went
     to gmin stepping in the library (dev run build/dev/fix1_tt of 2026-12-21; the batch decks'
     after1 did too, CI run of a613b53 at tt).
@@ -228,13 +173,20 @@ class SeedSpice:
 
     def _guess(self, kind, prev):
         """The guesses of this kind ('trim': the lane circuit in cal mode, 'lane', 'units') and
-        stated state: the seed's own, else the seed's of the other state, else (a lane trial) the
-        seed's trim's, else the run's guess seed's (GUESSES["seed"]) of this state, then of the
-        other; or None."""
-        tries = [(self.tag, f"{kind}{prev}"), (self.tag, f"{kind}{1 - prev}")]
+        stated state: the seed's own, else the run's guess seed's (GUESSES["seed"]) of this kind
+        and state, else the seed's own of the other state, else (a lane trial) the seed's trim's,
+        else the guess seed's of the other state; or None. (Until issue 33 the seed's own of the
+        other state and its trim's came before the guess seed's of this kind and state: the first
+        after0 trial, from the trim's guesses (the CTLE in cal mode), went to gmin stepping in 23
+        of the 30 seeds at tt, the first after1 trial, from after0's, in 26-30 at every corner,
+        CI run of b8e8322 of 2026-12-23; a seed's first trim trial, from the guess seed's trim
+        guesses, in 1-3 of 30.)"""
+        other = GUESSES["seed"] is not None and GUESSES["seed"] != self.tag
+        tries = [(self.tag, f"{kind}{prev}")]
+        tries += [(GUESSES["seed"], f"{kind}{prev}")] if other else []
+        tries += [(self.tag, f"{kind}{1 - prev}")]
         tries += [(self.tag, f"trim{TRIM_PREV}")] if kind == "lane" else []
-        if GUESSES["seed"] is not None and GUESSES["seed"] != self.tag:
-            tries += [(GUESSES["seed"], f"{kind}{prev}"), (GUESSES["seed"], f"{kind}{1 - prev}")]
+        tries += [(GUESSES["seed"], f"{kind}{1 - prev}")] if other else []
         for tag, name in tries:
             path = nodeset_path(self.run, tag, name)
             if path.is_file():

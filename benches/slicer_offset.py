@@ -4,7 +4,7 @@ transistors.
 
 Run: `signoff sim signoff/shortreach_pam4_rx.toml slicer_offset --corner tt` (the corner's header
 and netlist from $SIGNOFF_HEADER / $SIGNOFF_NETLIST, files to $SIGNOFF_DIR), or while designing
-`.venv/bin/python benches/slicer_offset.py --dev --corner tt [--out DIR] [--seeds N] [--jobs J]`
+`.venv/bin/python benches/slicer_offset.py --dev --corner tt [--out DIR] [--seeds N]`
 (circuits/ in build/dev/h3/slicer_offset/<corner>).
 
 Mismatch. SEEDS fixed, named seeds: integers 1 ... SEEDS named mm01 ... (benches/blocks/dac.py
@@ -61,9 +61,13 @@ its own operating point with the stated previous decision (.ic, released at t = 
   takes trials away: narrow windows first (NARROW; --full-windows turns them off, a dev check),
   each a run of its full window's own final intervals, so that the estimate, and the resolution,
   are those of the full bisection: after0 over -2.8125 ... +0.6875 mV in 3 steps (the trim puts
-  it within one code below 0), after1 and before1 over T0 +-1 mV in 3 steps, before0 over
-  unit_threshold_guess_v +-50 mV (on the full window's grid) in 8 steps; a threshold at a
-  narrow window's end is searched again over its full window (NAME_full), then wide.
+  it within one code below 0), after1 and before1 over T0 +-0.5 mV in 2 steps, before0 over
+  unit_threshold_guess_v +-12.5 mV (on the full window's grid, the guess's step the DAC's at the
+  run's vdd) in 6 steps; a threshold at a narrow window's end is searched again over its full
+  window (NAME_full), then wide. (Until issue 33 after1 and before1 took T0 +-1 mV in 3 steps and
+  before0 the guess +-50 mV in 8, with a step of 2.15 mV at every corner: over the 240 slicers of
+  each corner in the CI run of b8e8322 of 2026-12-23, |T1 - T0| was 0.125 mV but for one slicer
+  at ss, 0.375 mV, and the guess with the vdd's step lay within 5.4 mV of before0.)
 
 The slicers' memory. Until issue 13 a slicer's threshold after a 1 (T1) lay 2.9-8.1 mV above its
 threshold after a 0 (T0) over the 30 seeds and three corners (hysteresis_min_mv / _max_mv of the
@@ -96,8 +100,10 @@ previous decision takes as .nodeset the node voltages at t = 0 of the seed's fir
 kind and state, which writes them all (SeedSpice._write_guesses, SeedSpice._guess), except the nodes that
 a trial sets itself (cal, code inputs, DACs, the units' and lane trials' sources, the slicers'
 state: copied_node); each DAC's bit inverters get their guess from the code. A seed's first
-trial of a kind and state takes its own of the other state, else the guess seed's: the first
-seed of the list (mm01), whose chain runs alone before the others start, so that its guesses of
+trial of a kind and state takes the guess seed's of that kind and state (its own of the other
+state, or the trim's for a lane trial, only where the guess seed has none; until issue 33 those
+came first, and sent the first after0 and after1 trials of most seeds to gmin stepping): the
+first seed of the list (mm01), whose chain runs alone before the others start, so that its guesses of
 every kind and state are there before any other seed needs them and no seed's decks start from a
 state that depends on the order of the processes (until then the other seeds took the guesses of
 whichever seed wrote a kind first); the guess seed itself solves its first trial of a kind and
@@ -196,12 +202,15 @@ leaves spare_k(s) = c_k(s) codes under a low threshold and 255 - c_k(s) above a 
 and the four outer slicers (issue 13's aim: at least SPARE_AIM_CODES). What it assumes: the eye
 at the slicers, and so d_k, is the nominal model's on every die (the seed moves the zero code,
 not the gain from the pads to the slicers, and not the DAC's step); a training that fails or does
-not lock fails the bench. What the bench's --jobs counts: the model's process holds one of the
-run's JOBS slots from its start to its end (it runs one simulation at a time: its ngspice decks,
-then Icarus), and every seed's process (its co-simulation and its ngspice, one simulation at a
-time) takes a slot from its start to its end (Slots: lock files in <run folder>/slots), so that
-no more than JOBS simulations run at once. The seeds' processes use the other slots meanwhile;
-the bench waits for the model's process after the seeds' last (its CPU is in cpu_s_model and
+not lock fails the bench. The model's blocks are bench lane's (no PLL step response, ring
+jitter or slicer noise, which no training reads: model_job). Cores: every simulator of the bench
+holds one core of the project's budget (benches/cores.py, $SRX_CORES lock files in
+$SRX_CORE_DIR, shared with every other bench of a CI run): each seed's process (its
+co-simulation, its ngspice inside it, one simulation at a time) from its start to its end
+(tb/cocotb_run.py), and each of the model's process's simulators (its ngspice decks, several at
+once in the front end's and the ring's parts, then Icarus) while it runs; the driver processes
+(this page's and the model's) hold none. As many seeds run at once as the budget has free cores.
+The bench waits for the model's process after the seeds' last (its CPU is in cpu_s_model and
 cpu_s_total, in no other cpu_s_ figure).
   Figures on the CTLE of commit a0e439e (signoff sim run build/dev/so_tt of 2026-12-20 at
   b49498e, tt, 30 seeds, SLICER_OFFSET_JOBS=2 beside other helpers' runs): the model's training
@@ -223,8 +232,8 @@ spread is the CTLE's.
 
 Where the parts live (each bench script is a page of its steps; what the benches share lives in
 modules below them): the mismatch draws in benches/mismatch.py (seed_list, mismatch_cells); the
-trials' decks, their guesses and their reads in benches/offset_decks.py; the slots, batch decks
-with their rescues and a seed's one ngspice (SeedSpice) in benches/offset_spice.py; a seed's chain
+trials' decks, their guesses and their reads in benches/offset_decks.py; the batch decks with
+their rescues and a seed's one ngspice (SeedSpice) in benches/offset_spice.py; a seed's chain
 (SeedChain), the co-simulation (cosim, run_seed, run_trim) and the bisections (Bisection) in
 benches/trim.py; the figures in benches/offset_figures.py; this page runs the seeds and the
 model's process (model_job) and prints.
@@ -301,14 +310,12 @@ trials: BEFORE_NARROW_STEPS + HYST_NARROW_STEPS a seed (BEFORE_STEPS + HYST_STEP
 --full-windows); lane trials: AFTER_NARROW_STEPS + HYST_NARROW_STEPS a seed (AFTER_STEPS +
 HYST_STEPS) (+ the full window's steps for a seed and pass at a narrow window's end, + WIDE_STEPS
 for one still at the end, + a rerun of a trial with an undecided slicer or a failed operating
-point). JOBS simulations at once, the model's process among them (4 under signoff, or
-$SLICER_OFFSET_JOBS on a shared machine; 2 with --dev, or --jobs).
+point). At most $SRX_CORES simulations at once over every bench of the run (benches/cores.py).
 """
 
 import argparse
 import json
 import math
-import os
 import pathlib
 import resource
 import shutil
@@ -322,21 +329,19 @@ sys.path.insert(0, str(BENCHES / "blocks"))
 import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
 import numpy as np  # noqa: E402
 import spice_run as sr  # noqa: E402
+import cores  # noqa: E402   (the project's core budget)
+import jobs  # noqa: E402   (run_record: the model's job file)
 import lane_training  # noqa: E402   (the handover training of the model's process, fail_bits_text)
 from mismatch import SEEDS, SIGMA_V, SLICERS, mismatch_cells, seed_list  # noqa: E402
 from offset_decks import GUESSES  # noqa: E402
 from offset_figures import offset_figures, outer_distances, outer_spare, resolution_mv, slicer_dac_figures, trim_disagreement  # noqa: E402
-from offset_spice import SLOTS, Slots  # noqa: E402
-from trim import NARROW, run_chains, run_from_record, run_record  # noqa: E402
+from trim import NARROW, run_chains, run_from_record  # noqa: E402
 
 ROOT = sr.ROOT
 CIRCUITS = ROOT / "circuits"
 BENCH = "slicer_offset"
 
 FLIP_SPREAD_MIN_V = 1e-3        # a seed's eight before-trim thresholds differ by more than this
-
-JOBS_ENV = "SLICER_OFFSET_JOBS"   # under signoff: simulations at once in place of 4 (a shared machine's runs)
-
 
 # ----------------------------------------------------------------------------- the trim's transistors
 def cpu_s():
@@ -354,11 +359,15 @@ def model_run(run):
 
 
 def model_job(job_path):
-    """The model's process (--model-job): the blocks measured at the run's corner
-    (measure_all.measure_blocks) and one training of the logic on the model built from them
-    (benches/lane_training.py train_handover: bench lane's handover training, the slicers' offsets zero, so
-    that the model's zero codes are its own; a training that does not lock raises there); writes model.json: thr_code, zero_codes, the training's state and lock
-    time, and this process's CPU seconds with its children's."""
+    """The model's process (--model-job): the blocks measured at the run's corner as bench lane
+    measures them (measure_all.measure_blocks without the PLL's step response, and so without the
+    ring's jitter and the slicer's noise, which no training reads: bench lane's handover training
+    on those blocks locked at the same band, phase, thresholds and word clock as this bench's on
+    every block at tt, ss and ff in the CI run of b8e8322, 2026-12-23) and one training of the
+    logic on the model built from them (benches/lane_training.py train_handover: bench lane's
+    handover training, the slicers' offsets zero, so that the model's zero codes are its own; a
+    training that does not lock raises there); writes model.json: thr_code, zero_codes, the
+    training's state and lock time, and this process's CPU seconds with its children's."""
     job = json.loads(pathlib.Path(job_path).read_text())
     run = model_run(run_from_record(job["run"]))
     run.folder.mkdir(parents=True, exist_ok=True)
@@ -366,7 +375,7 @@ def model_job(job_path):
     record = {"error": None}
     try:
         import measure_all  # noqa: PLC0415
-        measure_all.measure_blocks(run)
+        measure_all.measure_blocks(run, pll_step_response=False)
         with open(run.folder / "train.log", "w") as log:
             found = lane_training.train_handover(run, run.folder / "blocks.json", log)
         record.update({key: found.get(key) for key in ("thr_code", "zero_codes", "state", "lock_word_clocks", "band_code",
@@ -379,23 +388,27 @@ def model_job(job_path):
     return 0 if record["error"] is None else 1
 
 
-def start_model(run, slots, folder):
-    """Start the model's process (model_job) beside the seeds' decks, in one of the run's slots
-    (taken here, before any deck, and held by that process until it exits). Returns (process,
-    model.json path)."""
+def start_model(run, folder):
+    """Start the model's process (model_job) beside the seeds' decks. Returns (process, model.json
+    path). Its simulators take their cores from the project's budget as a bench's own do
+    (benches/cores.py: each ngspice batch run and the training's Icarus waits for a core of
+    $SRX_CORES, the variables fixed in its environment by cores.child_env): the process itself
+    only starts them and waits, between them it computes for seconds (the fits, the model's
+    build), and the block measurements run several decks at once (the front end's four boost
+    codes, the ring's bands), which a process that held a single core would run inside it,
+    beyond the budget. So it is given none, unlike a side job of benches/jobs.py (one simulation
+    at a time inside the core it is handed)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "model.json"
     if out.exists():
         out.unlink()
     job_path = folder / "model_job.json"
-    job_path.write_text(json.dumps({"run": run_record(run), "out": str(out)}, indent=1))
-    slot = slots.take()
-    try:
-        process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--model-job", str(job_path)],
-                                   cwd=ROOT, stdin=subprocess.DEVNULL, stdout=sys.stderr, pass_fds=(slot.fileno(),))
-    finally:
-        slot.close()         # the lock stays with the child's copy of the descriptor
+    job_path.write_text(json.dumps({"run": jobs.run_record(run), "out": str(out)}, indent=1))
+    env = cores.child_env()
+    env.pop(cores.HELD_ENV, None)       # never inside a core of this process: it holds none
+    process = subprocess.Popen([sys.executable, str(pathlib.Path(__file__).resolve()), "--model-job", str(job_path)],
+                               cwd=ROOT, stdin=subprocess.DEVNULL, stdout=sys.stderr, env=env)
     return process, out
 
 
@@ -420,7 +433,6 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seed count (--dev only; signoff: SEEDS)")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (1 ... 4)")
     parser.add_argument("--no-guesses", action="store_true",
                         help="--dev check: solve every operating point afresh, no copied .nodeset")
     parser.add_argument("--full-windows", action="store_true",
@@ -441,26 +453,20 @@ def main():
         out = pathlib.Path(args.out or ROOT / "build" / "dev" / "h3" / "slicer_offset" / args.corner)
         import measure_all  # noqa: PLC0415
         run = sr.dev_run(args.corner, out, measure_all.CELLS)   # the model's cells, the seeds' among them
-        jobs = args.jobs or 2
     else:
         if args.seeds != SEEDS:
             raise ValueError("--seeds is for --dev runs only")
         run = sr.signoff_run(BENCH)
         run.folder.mkdir(parents=True, exist_ok=True)
-        jobs = args.jobs or jobs_from_environment()
-        sr.yield_to_serial_benches()      # four ngspice at once: behind the one-process benches
-    if not 1 <= jobs <= 4:
-        raise ValueError(f"--jobs must be 1 ... 4, not {jobs}")
     seeds = seed_list(args.seeds)
     t0, cpu0 = time.time(), cpu_s()
-    for stale in ("mm", "nodeset", "model", "slots"):   # a dev folder's earlier run: nothing of it is used
+    for stale in ("mm", "nodeset", "model"):   # a dev folder's earlier run: nothing of it is used
         if (run.folder / stale).exists():
             shutil.rmtree(run.folder / stale)
-    slots = SLOTS["slots"] = Slots(run.folder / "slots", jobs)
-    # the model at this corner and one training on it, beside the seeds' decks (one of the slots)
-    model_process, model_out = start_model(run, slots, run.folder / "model")
+    # the model at this corner and one training on it, beside the seeds' decks (its simulators in the budget's cores)
+    model_process, model_out = start_model(run, run.folder / "model")
     try:
-        fig, record = seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0)
+        fig, record = seeds_and_model(run, seeds, model_process, model_out, cpu0)
     finally:
         if model_process.poll() is None:     # the bench failed before the model's end: stop our own process
             model_process.terminate()
@@ -473,16 +479,7 @@ def main():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def jobs_from_environment():
-    """The simulations at once under signoff: 4, or $SLICER_OFFSET_JOBS (1 ... 4) on a machine
-    shared with other runs."""
-    text = os.environ.get(JOBS_ENV, "4")
-    if not text.isdigit() or not 1 <= int(text) <= 4:
-        raise ValueError(f"${JOBS_ENV} must be 1 ... 4, not {text!r}")
-    return int(text)
-
-
-def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
+def seeds_and_model(run, seeds, model_process, model_out, cpu0):
     """The seeds' decks and figures, then the model's outer distances (finish_model): (figures, record)."""
     tags = [tag for tag, _ in seeds]
     number = dict(seeds)
@@ -492,7 +489,7 @@ def seeds_and_model(run, seeds, jobs, slots, model_process, model_out, cpu0):
         text, draws = mismatch_cells(tag, seed, run.netlist)
         (run.folder / "mm" / f"{tag}.sp").write_text(f"* mismatch copies of seed {tag} (default_rng({seed}), "
                                                      f"delvtrand sigma {SIGMA_V * 1e3:g} mV)\n" + text)
-    records = run_chains(run, seeds, jobs, slots)
+    records = run_chains(run, seeds)
     trim = {tag: records[tag]["seeds"][tag] for tag in tags}
     done = {tag: records[tag]["chain"] for tag in tags}
     fe = {tag: done[tag]["front_end"] for tag in tags}

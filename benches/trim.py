@@ -23,6 +23,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "blocks"))
 
 import spice_run as sr  # noqa: E402
+import cores  # noqa: E402   (the project's core budget: how many seeds' processes at once)
 import jobs  # noqa: E402   (run_record, run_from_record: a job file's run)
 
 from mismatch import SLICERS  # noqa: E402
@@ -48,11 +49,14 @@ WIDE_STEPS = 10                 # a window's threshold at its end: +-BEFORE_SPAN
 AFTER0_NARROW_BELOW_V = 0.0028125  # after0: -2.8125 ... +0.6875 mV, 3 steps, 0.4375 mV (the trim puts
 AFTER0_NARROW_ABOVE_V = 0.0006875  # it within one code, 2.0-2.3 mV, below 0)
 AFTER_NARROW_STEPS = 3
-HYST_NARROW_V = 0.001             # before1 / after1: T0 +-1 mV, 3 steps, 0.25 mV (|T1 - T0| <= 0.375 mV in
-HYST_NARROW_STEPS = 3             # the signoff runs of 2026-12-20)
-BEFORE_NARROW_SPAN_V = 0.050      # before0: unit_threshold_guess_v +-50 mV (on the grid), 8 steps, 0.39 mV
-BEFORE_NARROW_STEPS = 8
-DAC_STEP_GUESS_V = 0.00215        # the DAC's step at the slicer input for the guess: 2.0 / 2.1 / 2.3 mV at ss / tt / ff
+HYST_NARROW_V = 0.0005            # before1 / after1: T0 +-0.5 mV, 2 steps, 0.25 mV (|T1 - T0| <= 0.125 mV
+HYST_NARROW_STEPS = 2             # at tt and ff, one of 240 at 0.375 mV at ss, in the CI run of b8e8322
+                                  # of 2026-12-23; T0 +-1 mV in 3 steps until issue 33)
+BEFORE_NARROW_SPAN_V = 0.0125     # before0: unit_threshold_guess_v +-12.5 mV (on the grid), 6 steps, 0.39 mV
+BEFORE_NARROW_STEPS = 6           # (the guess was off by at most 5.4 mV there; +-50 mV in 8 steps until issue 33)
+DAC_STEP_GUESS_PER_VDD = 2 * 0.3843 / 256   # the DAC's step over vdd for the guess: 2 a / 256, the attenuation
+                                  # a of circuits/thr_dac.sp (2.00 / 2.10 / 2.21 mV at ss / tt / ff; measured
+                                  # at the slicer input 1.99 / 2.11 / 2.29, dac_step_mv of that run)
 
 WORD_CLOCK_PS = 2000            # the logic's word clock (500 MHz)
 MAX_WORD_CLOCKS = 1000          # the trim must finish within this (count)
@@ -124,7 +128,8 @@ class SeedChain:
         self.cpu["lane"] = cpu1 - cpu0
         base = [ZERO_CODE] * SLICERS
         cm = self.fe["data_cm_v"]
-        lo = on_grid_v(np.clip(unit_threshold_guess_v(self.fe["cal_offset_v"], zero) - BEFORE_NARROW_SPAN_V, -BEFORE_SPAN_V,
+        lo = on_grid_v(np.clip(unit_threshold_guess_v(self.fe["cal_offset_v"], zero, self.run.vdd) - BEFORE_NARROW_SPAN_V,
+                               -BEFORE_SPAN_V,
                                BEFORE_SPAN_V - 2 * BEFORE_NARROW_SPAN_V), -BEFORE_SPAN_V, 2 * BEFORE_SPAN_V / 2 ** BEFORE_STEPS)
         b0 = bis.search_narrow_first("before0", "units", 0, {tag: (base, cm, lo, lo + 2 * BEFORE_NARROW_SPAN_V)},
                                      BEFORE_NARROW_STEPS,
@@ -142,43 +147,42 @@ class SeedChain:
                 "decks": decks, "batch_decks": self.spice.batch_decks, "cpu_s": self.cpu}
 
 
-def run_seed(run, tag, seed, folder, slots=None, chain=True):
+def run_seed(run, tag, seed, folder, chain=True):
     """Seed `tag`'s chain (SeedChain: the front end, offset_trim in Icarus under cocotb against the
-    seed's trim trials, with `chain` the bisections) in one process, inside one of `slots` when
-    given; the co-simulation's record, its "chain" the bisections' results."""
+    seed's trim trials, with `chain` the bisections) in one process, which holds one core of the
+    project's budget from its start to its end (tb/cocotb_run.py run_test; its ngspice runs inside
+    it); the co-simulation's record, its "chain" the bisections' results."""
     job = {"run": run_record(run), "seeds": [[tag, seed]], "jobs": 1, "guesses": GUESSES["copy"], "guess_seed": GUESSES["seed"],
            "narrow": NARROW["first"], "chain": chain}
-    if slots is None:
-        return cosim(job, folder)
-    with slots.held():
-        return cosim(job, folder)
+    return cosim(job, folder)
 
 
-def run_chains(run, seeds, jobs, slots):
+def run_chains(run, seeds):
     """Each seed's chain in one process and one ngspice (run_seed: the front end, the trim, the RTL
-    against the seed's trial codes, the lane's and the units' bisections), JOBS processes at once
-    (the model's among them); {tag: the co-simulation's record}. The guess seed, the list's first,
-    runs alone before the others: its guesses of every kind and state are written before any other
-    seed's first trial takes them (GUESSES["seed"]), so that no seed's decks start from a state that
-    depends on the order of the processes."""
+    against the seed's trial codes, the lane's and the units' bisections); {tag: the
+    co-simulation's record}. As many seeds' processes run at once as the project's core budget
+    has free cores (benches/cores.py: each waits for one, and the model's process holds one).
+    The guess seed, the list's first, runs alone before the others: its guesses of every kind and
+    state are written before any other seed's first trial takes them (GUESSES["seed"]), so that no
+    seed's decks start from a state that depends on the order of the processes."""
     def chain(item):
         tag, seed = item
-        return tag, run_seed(run, tag, seed, run.folder / "cosim" / tag, slots)
+        return tag, run_seed(run, tag, seed, run.folder / "cosim" / tag)
     GUESSES["seed"] = seeds[0][0]
     records = dict([chain(seeds[0])])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=cores.budget()) as pool:
         records.update(pool.map(chain, seeds[1:]))
     return records
 
 
-def run_trim(run, seeds, jobs, folder, slots=None):
+def run_trim(run, seeds, jobs, folder):
     """The trim alone of one seed (seeds: [(tag, seed)], jobs: 1; benches/mismatch_lane.py's
     step 1): run_seed without the bisections; the co-simulation's record ("seeds": {tag:
     {"zero", "fail", "steps"}}, "decks")."""
     if len(seeds) != 1 or jobs != 1:
         raise ValueError(f"the trim runs one seed in one process (SeedChain), not {len(seeds)} seeds on {jobs} jobs")
     (tag, seed), = seeds
-    return run_seed(run, tag, seed, folder, slots, chain=False)
+    return run_seed(run, tag, seed, folder, chain=False)
 
 
 def cosim(job, folder):
@@ -308,16 +312,21 @@ class Bisection:
         return resolution_mv([self.resolution_v], names)
 
 
-def unit_threshold_guess_v(cal_offset_v, zero_codes):
+def unit_threshold_guess_v(cal_offset_v, zero_codes, vdd_v):
     """The centre of before0's narrow windows: each unit's threshold at code 128 as the trim's zero
     code z_k predicts it. The trim keeps the largest code that decides 1 in cal mode, so the
     slicer's threshold after trim lies about half a step below the cal-mode CTLE offset, and
-    code 128 moves it by (128 - z_k) steps: T_k = cal_offset + DAC_STEP_GUESS_V (127.5 - z_k).
-    Off by at most 0.15 mV x 90 codes (the step's spread over the corners) plus the units' and
-    lane's difference (up to 6.75 mV): well inside BEFORE_NARROW_SPAN_V."""
+    code 128 moves it by (128 - z_k) steps of the DAC at this vdd:
+    T_k = cal_offset + DAC_STEP_GUESS_PER_VDD vdd (127.5 - z_k). Off by the step's error at the
+    slicer input (up to 0.08 mV x 50 codes at ff) plus the units' and lane's difference (up to
+    5 mV): -3.6 ... +3.8 / -2.9 ... +3.6 / -5.4 ... +5.4 mV at ss / tt / ff over the 240 slicers
+    of the CI run of b8e8322 (2026-12-23), inside BEFORE_NARROW_SPAN_V."""
     if len(zero_codes) != SLICERS:
         raise ValueError(f"need {SLICERS} zero codes, got {len(zero_codes)}")
-    return cal_offset_v + DAC_STEP_GUESS_V * (ZERO_CODE - 0.5 - np.array(zero_codes, float))
+    if not vdd_v > 0:
+        raise ValueError(f"vdd must be positive, not {vdd_v!r}")
+    step_v = DAC_STEP_GUESS_PER_VDD * vdd_v
+    return cal_offset_v + step_v * (ZERO_CODE - 0.5 - np.array(zero_codes, float))
 
 
 def on_grid_v(v, origin_v, width_v):

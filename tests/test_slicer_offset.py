@@ -227,10 +227,25 @@ def test_first_guesses(tmp_path, monkeypatch):
     monkeypatch.setitem(offset_decks.GUESSES, "seed", "mm01")
     offset_decks.nodeset_path(run, "mm01", "units1").write_text("* guess\n")
     offset_decks.nodeset_path(run, "mm02", "units0").write_text("* guess\n")
-    assert spice._guess("units", 0) == offset_decks.nodeset_path(run, "mm01", "units1")
+    assert spice._guess("units", 0) == offset_decks.nodeset_path(run, "mm01", "units1")   # mm03 has none of its own
     spice.tag = "mm01"
     assert spice._guess("units", 0) == offset_decks.nodeset_path(run, "mm01", "units1")   # its own, of the other state
     assert spice._guess("lane", 0) is None
+    # issue 33: a seed's first trial of a kind and state takes the guess seed's of that kind and
+    # state before its own of the other state or its trim's (the CTLE in cal mode), which sent the
+    # first after0 and after1 trials of most seeds to gmin stepping
+    spice.tag = "mm03"
+    for name in ("lane0", "trim0", "lane1"):
+        offset_decks.nodeset_path(run, "mm03", name).write_text("* guess\n")
+    offset_decks.nodeset_path(run, "mm01", "lane0").write_text("* guess\n")
+    offset_decks.nodeset_path(run, "mm03", "lane0").unlink()
+    assert spice._guess("lane", 0) == offset_decks.nodeset_path(run, "mm01", "lane0")
+    offset_decks.nodeset_path(run, "mm03", "lane0").write_text("* guess\n")
+    assert spice._guess("lane", 0) == offset_decks.nodeset_path(run, "mm03", "lane0")      # its own first
+    offset_decks.nodeset_path(run, "mm03", "lane1").unlink()
+    assert spice._guess("lane", 1) == offset_decks.nodeset_path(run, "mm03", "lane0")      # the guess seed has no lane1
+    offset_decks.nodeset_path(run, "mm01", "lane1").write_text("* guess\n")
+    assert spice._guess("lane", 1) == offset_decks.nodeset_path(run, "mm01", "lane1")
 
 
 def test_guess_seed_runs_alone_first(tmp_path, monkeypatch):
@@ -240,7 +255,7 @@ def test_guess_seed_runs_alone_first(tmp_path, monkeypatch):
     import threading
     events, lock = [], threading.Lock()
 
-    def fake_seed(run, tag, seed, folder, slots=None, chain=True):
+    def fake_seed(run, tag, seed, folder, chain=True):
         with lock:
             events.append(("start", tag, offset_decks.GUESSES["seed"]))
         with lock:
@@ -250,7 +265,8 @@ def test_guess_seed_runs_alone_first(tmp_path, monkeypatch):
     monkeypatch.setitem(offset_decks.GUESSES, "seed", None)
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
     seeds = mismatch.seed_list(5)
-    records = trim_chain.run_chains(run, seeds, 3, None)
+    monkeypatch.setenv("SRX_CORES", "3")
+    records = trim_chain.run_chains(run, seeds)
     assert list(records) == [tag for tag, _ in seeds]
     assert events[:2] == [("start", "mm01", "mm01"), ("end", "mm01")]
     assert all(event[2] == "mm01" for event in events if event[0] == "start")
@@ -362,13 +378,42 @@ def test_narrow_windows_give_the_full_search_estimate(tmp_path):
 
 
 def test_unit_threshold_guess():
-    """before0's narrow window centre: T_k = cal_offset + step (127.5 - z_k). The base3 dev run
-    of 2026-12-20 (3 seeds at tt) had every unit threshold within 3.8 mV of it."""
-    guess = trim_chain.unit_threshold_guess_v(-0.0085, [128, 108, 140, 146, 118, 105, 130, 142])
-    assert guess[0] == pytest.approx(-0.0085 - 0.5 * trim_chain.DAC_STEP_GUESS_V)
-    assert guess[1] == pytest.approx(-0.0085 + 19.5 * trim_chain.DAC_STEP_GUESS_V)
+    """before0's narrow window centre: T_k = cal_offset + step (127.5 - z_k), the step the DAC's at
+    the run's vdd. The CI run of b8e8322 (2026-12-23) had every unit threshold within 5.4 mV of it
+    at tt, ss and ff, inside the +-12.5 mV narrow window."""
+    guess = trim_chain.unit_threshold_guess_v(-0.0085, [128, 108, 140, 146, 118, 105, 130, 142], 0.7)
+    step = trim_chain.DAC_STEP_GUESS_PER_VDD * 0.7
+    assert step == pytest.approx(2.1016e-3, abs=1e-6)          # circuits/thr_dac.sp: 2.102 mV a code at 0.70 V
+    assert guess[0] == pytest.approx(-0.0085 - 0.5 * step)
+    assert guess[1] == pytest.approx(-0.0085 + 19.5 * step)
+    assert trim_chain.unit_threshold_guess_v(0.0, [118] * 8, 0.665)[0] == pytest.approx(9.5 * trim_chain.DAC_STEP_GUESS_PER_VDD * 0.665)
     with pytest.raises(ValueError):
-        trim_chain.unit_threshold_guess_v(0.0, [128] * 7)
+        trim_chain.unit_threshold_guess_v(0.0, [128] * 7, 0.7)
+    with pytest.raises(ValueError):
+        trim_chain.unit_threshold_guess_v(0.0, [128] * 8, 0.0)
+
+
+def test_narrow_windows_are_runs_of_the_full_grid():
+    """Issue 33 (fewer trials, the same estimates): before1 / after1 over T0 +-0.5 mV in 2 steps and
+    before0 over the guess +-12.5 mV in 6 steps are runs of their full windows' own intervals (the
+    same width a step), so a threshold inside one ends in the full search's final interval."""
+    hyst_grid = 2 * trim_chain.HYST_SPAN_V / 2 ** trim_chain.HYST_STEPS
+    assert 2 * trim_chain.HYST_NARROW_V / 2 ** trim_chain.HYST_NARROW_STEPS == pytest.approx(hyst_grid)
+    offset = (trim_chain.HYST_SPAN_V - trim_chain.HYST_NARROW_V) / hyst_grid    # the narrow ends on the full grid
+    assert offset == pytest.approx(round(offset))
+    grid = 2 * trim_chain.BEFORE_SPAN_V / 2 ** trim_chain.BEFORE_STEPS
+    assert 2 * trim_chain.BEFORE_NARROW_SPAN_V / 2 ** trim_chain.BEFORE_NARROW_STEPS == pytest.approx(grid)
+    truth = {"mmA": np.array([-0.0001, 0.0002, 0.00012, -0.0002, 0.0, 0.00005, -0.00013, 0.0004])}
+    run = sr.Run("tt", pathlib.Path("/nonexistent"), pathlib.Path("h"), pathlib.Path("n"), 0.7, 25.0, {})
+    t0 = np.zeros(8)
+    full = {"mmA": ([128] * 8, None, t0 - trim_chain.HYST_SPAN_V, t0 + trim_chain.HYST_SPAN_V)}
+    narrow = {"mmA": ([128] * 8, None, t0 - trim_chain.HYST_NARROW_V, t0 + trim_chain.HYST_NARROW_V)}
+    want = trim_chain.Bisection(run, FakeSpice(truth), None, None).search_with_fallback("after1", "lane", 1, full,
+                                                                                        trim_chain.HYST_STEPS)
+    bis = trim_chain.Bisection(run, FakeSpice(truth), None, None)
+    got = bis.search_narrow_first("after1", "lane", 1, narrow, trim_chain.HYST_NARROW_STEPS, full, trim_chain.HYST_STEPS)
+    assert np.allclose(got["mmA"], want["mmA"], rtol=0, atol=1e-12)
+    assert bis.decks["lane"] == trim_chain.HYST_NARROW_STEPS + trim_chain.HYST_STEPS   # 0.4 mV: at the narrow end, again
 
 
 def tables(tags, value=0.0):
@@ -570,26 +615,58 @@ def test_slicer_dac_offsets_are_the_unit_thresholds():
         offset_figures.slicer_dac_figures(t0, {"mm01": t1["mm01"]}, ["mm01", "mm02"])
 
 
-def test_slots_count_every_process(tmp_path):
-    """Slots: at most `count` simulations at once. A slot given to a child process (the model's)
-    stays taken after the parent closes its copy, until the child exits: the bench's --jobs counts
-    the model's process as well as the decks."""
-    import subprocess
-    slots = offset_spice.Slots(tmp_path / "slots", 2)
-    first = slots.take()
-    assert slots._try(slots.paths[0]) is None               # a second open of a held slot is refused
-    child = subprocess.Popen([sys.executable, "-c", "import sys; sys.stdin.read()"], stdin=subprocess.PIPE,
-                             pass_fds=(first.fileno(),))
-    first.close()
-    with slots.held():                                       # the other slot
-        assert all(slots._try(path) is None for path in slots.paths)
-    child.stdin.close()
-    child.wait()
-    again = slots._try(slots.paths[0])
-    assert again is not None
-    again.close()
-    with pytest.raises(ValueError):
-        offset_spice.Slots(tmp_path / "none", 0)
+def test_the_bench_draws_on_the_core_budget_alone():
+    """Issue 33: the bench's private slots, $SLICER_OFFSET_JOBS, --jobs and its nice are gone; the
+    seeds' processes and the model's simulators take the cores of the project's budget
+    (benches/cores.py), and the seeds' pool is as wide as the budget."""
+    text = (ROOT / "benches" / "slicer_offset.py").read_text().split('"""', 2)[2]    # the code, not the docstring
+    for gone in ("Slots", "SLICER_OFFSET_JOBS", "yield_to_serial_benches", "os.nice", "--jobs"):
+        assert gone not in text
+    assert not hasattr(offset_spice, "Slots") and not hasattr(offset_spice, "SLOTS")
+    import inspect
+    assert "cores.budget()" in inspect.getsource(trim_chain.run_chains)
+
+
+def test_the_models_process_holds_no_core_and_shares_the_budget(tmp_path, monkeypatch):
+    """The model's process starts several decks at once (the front end's boost codes): it holds no
+    core itself, so that each of its simulators takes one of the budget's ($SRX_CORES and
+    $SRX_CORE_DIR in its environment, $SRX_CORE_HELD not set)."""
+    import slicer_offset
+    import cores
+    seen = {}
+
+    class FakeProcess:
+        def __init__(self, argv, **kwargs):
+            seen.update(kwargs, argv=argv)
+    monkeypatch.setattr(slicer_offset.subprocess, "Popen", FakeProcess)
+    monkeypatch.setenv("SRX_CORES", "2")
+    monkeypatch.setenv("SRX_CORE_DIR", str(tmp_path / "cores"))
+    monkeypatch.setenv("SRX_CORE_HELD", "1")
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    _, out = slicer_offset.start_model(run, tmp_path / "model")
+    assert out == tmp_path / "model" / "model.json"
+    assert "--model-job" in seen["argv"] and "pass_fds" not in seen
+    assert seen["env"]["SRX_CORES"] == "2" and seen["env"]["SRX_CORE_DIR"] == str(tmp_path / "cores")
+    assert cores.HELD_ENV not in seen["env"]
+
+
+def test_the_models_blocks_are_bench_lanes(tmp_path, monkeypatch):
+    """The model's process measures the blocks as bench lane does (no PLL step response, ring
+    jitter or slicer noise: no training reads them) and trains on them."""
+    import slicer_offset
+    import measure_all
+    calls = {}
+    monkeypatch.setattr(measure_all, "measure_blocks", lambda run, **kw: calls.update(kw, folder=run.folder))
+    monkeypatch.setattr(slicer_offset.lane_training, "train_handover",
+                        lambda run, path, log: {"thr_code": [1] * 8, "zero_codes": [128] * 8, "state": "done",
+                                                "lock_word_clocks": 5, "cpu_s": 0.0})
+    run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})
+    job = tmp_path / "job.json"
+    import json
+    job.write_text(json.dumps({"run": trim_chain.run_record(run), "out": str(tmp_path / "model.json")}))
+    assert slicer_offset.model_job(job) == 0
+    assert calls == {"pll_step_response": False, "folder": tmp_path / "model"}
+    assert json.loads((tmp_path / "model.json").read_text())["lock_word_clocks"] == 5
 
 
 def test_signoff_bench_has_the_models_cells():
