@@ -305,6 +305,26 @@ units 622.3 / 624.7 / 689.7, lane 881.1 / 1104.2 / 1210.0, model 288.0 / 280.5 /
 those of so_tt_i14 exactly; its trim trials cost 3.5 CPU s among the first seeds and 5.5 among
 the last as the load rose. 700 CPU s a corner is out of reach (the failure note
 "slicer_offset: 700 CPU seconds a corner not reached").
+  Since issue 33 (the model's blocks as bench lane's, narrower first windows on the full grids, a
+  seed's first trial of a kind and state from the guess seed's guesses of that kind and state):
+  22 trials a seed (9 trim, 5 lane, 8 units; 26 before) and 21 / 1 / 5 of the 150 / 164 / 158
+  lane trials in gmin stepping at tt / ss / ff (73 / 26 / 43 of 180 / 181 / 188 before). Signoff sim runs
+  build/dev/so/so_tt_b, so_ss_b and so_ff_b of 2026-12-23 (`signoff sim
+  signoff/shortreach_pam4_rx.toml slicer_offset --corner C --out build/dev/so/so_C_b`,
+  SRX_CORES=2, one after the other from 17:10Z to 18:12Z, load average 4-10 from other sessions)
+  took cpu_s_total 1903.3 / 2226.4 / 2344.5 at tt / ss / ff (trim 885.4 / 969.2 / 1020.5, lane
+  488.4 / 582.3 / 619.8, units 271.8 / 359.7 / 347.4, model 224.8 / 272.9 / 311.7) against
+  2335.5 / 2140.5 / 2248.8 in the clean-clone CI run of b8e8322 (13:00Z that day; trim 885.9 /
+  761.4 / 796.5, lane 670.2 / 563.3 / 666.2, units 357.8 / 387.7 / 350.9, model 383.2 / 389.9 /
+  389.2). The trim's 270 trials are the same work in both (the same codes, decisions and guesses),
+  so their CPU shows the machine's state: the same at tt, 27 / 28 % more at ss / ff; at the CI
+  run's rate the bench took 18.5 / 18.3 / 18.6 % less. Every printed figure but the deck counts
+  and the CPU seconds is the CI run's, digit for digit, and so is every seed's thresholds, zero
+  codes, fail bits and trim steps, but at ff one unit threshold (seed mm08, slicer 4: before0 and
+  before1 13.54 / 13.67 mV there, 13.93 / 13.81 here, one step of before0's 0.39 mV resolution)
+  and with it before_trim_sigma_mv 38.0857 / 38.0861 and slicer_dac_offset_sigma_mv 35.8829 /
+  35.8828. Half is out of reach for this method (the failure note "slicer_offset: half the CPU a
+  corner not reached").
 Counts: SEEDS seeds; trim trials: one a seed each time its codes change (8 or 9 a seed); unit
 trials: BEFORE_NARROW_STEPS + HYST_NARROW_STEPS a seed (BEFORE_STEPS + HYST_STEPS with
 --full-windows); lane trials: AFTER_NARROW_STEPS + HYST_NARROW_STEPS a seed (AFTER_STEPS +
