@@ -175,7 +175,7 @@ class SeedSpice:
         """The guesses of this kind ('trim': the lane circuit in cal mode, 'lane', 'units') and
         stated state: the seed's own, else the run's guess seed's (GUESSES["seed"]) of this kind
         and state, else the seed's own of the other state, else (a lane trial) the seed's trim's,
-        else the guess seed's of the other state; or None. (Until issue 33 the seed's own of the
+        else the guess seed's of the other state; or None. (Before 2026-12-23 the seed's own of the
         other state and its trim's came before the guess seed's of this kind and state: the first
         after0 trial, from the trim's guesses (the CTLE in cal mode), went to gmin stepping in 23
         of the 30 seeds at tt, the first after1 trial, from after0's, in 26-30 at every corner,

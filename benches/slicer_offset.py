@@ -64,7 +64,7 @@ its own operating point with the stated previous decision (.ic, released at t = 
   it within one code below 0), after1 and before1 over T0 +-0.5 mV in 2 steps, before0 over
   unit_threshold_guess_v +-12.5 mV (on the full window's grid, the guess's step the DAC's at the
   run's vdd) in 6 steps; a threshold at a narrow window's end is searched again over its full
-  window (NAME_full), then wide. (Until issue 33 after1 and before1 took T0 +-1 mV in 3 steps and
+  window (NAME_full), then wide. (Before 2026-12-23 after1 and before1 took T0 +-1 mV in 3 steps and
   before0 the guess +-50 mV in 8, with a step of 2.15 mV at every corner: over the 240 slicers of
   each corner in the CI run of b8e8322 of 2026-12-23, |T1 - T0| was 0.125 mV but for one slicer
   at ss, 0.375 mV, and the guess with the vdd's step lay within 5.4 mV of before0.)
@@ -101,7 +101,7 @@ kind and state, which writes them all (SeedSpice._write_guesses, SeedSpice._gues
 a trial sets itself (cal, code inputs, DACs, the units' and lane trials' sources, the slicers'
 state: copied_node); each DAC's bit inverters get their guess from the code. A seed's first
 trial of a kind and state takes the guess seed's of that kind and state (its own of the other
-state, or the trim's for a lane trial, only where the guess seed has none; until issue 33 those
+state, or the trim's for a lane trial, only where the guess seed has none; before 2026-12-23 those
 came first, and sent the first after0 and after1 trials of most seeds to gmin stepping): the
 first seed of the list (mm01), whose chain runs alone before the others start, so that its guesses of
 every kind and state are there before any other seed needs them and no seed's decks start from a
@@ -305,13 +305,13 @@ units 622.3 / 624.7 / 689.7, lane 881.1 / 1104.2 / 1210.0, model 288.0 / 280.5 /
 those of so_tt_i14 exactly; its trim trials cost 3.5 CPU s among the first seeds and 5.5 among
 the last as the load rose. 700 CPU s a corner is out of reach (the failure note
 "slicer_offset: 700 CPU seconds a corner not reached").
-  Since issue 33 (the model's blocks as bench lane's, narrower first windows on the full grids, a
+  Since 2026-12-23 (the model's blocks as bench lane's, narrower first windows on the full grids, a
   seed's first trial of a kind and state from the guess seed's guesses of that kind and state):
   22 trials a seed (9 trim, 5 lane, 8 units; 26 before) and 21 / 1 / 5 of the 150 / 164 / 158
   lane trials in gmin stepping at tt / ss / ff (73 / 26 / 43 of 180 / 181 / 188 before). Signoff sim runs
   build/dev/so/so_tt_b, so_ss_b and so_ff_b of 2026-12-23 (`signoff sim
   signoff/shortreach_pam4_rx.toml slicer_offset --corner C --out build/dev/so/so_C_b`,
-  SRX_CORES=2, one after the other from 17:10Z to 18:12Z, load average 4-10 from other sessions)
+  SRX_CORES=2, one after the other from 17:10Z to 18:12Z, load average 4-10 from other runs on the machine)
   took cpu_s_total 1903.3 / 2226.4 / 2344.5 at tt / ss / ff (trim 885.4 / 969.2 / 1020.5, lane
   488.4 / 582.3 / 619.8, units 271.8 / 359.7 / 347.4, model 224.8 / 272.9 / 311.7) against
   2335.5 / 2140.5 / 2248.8 in the clean-clone CI run of b8e8322 (13:00Z that day; trim 885.9 /

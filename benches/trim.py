@@ -51,9 +51,9 @@ AFTER0_NARROW_ABOVE_V = 0.0006875  # it within one code, 2.0-2.3 mV, below 0)
 AFTER_NARROW_STEPS = 3
 HYST_NARROW_V = 0.0005            # before1 / after1: T0 +-0.5 mV, 2 steps, 0.25 mV (|T1 - T0| <= 0.125 mV
 HYST_NARROW_STEPS = 2             # at tt and ff, one of 240 at 0.375 mV at ss, in the CI run of b8e8322
-                                  # of 2026-12-23; T0 +-1 mV in 3 steps until issue 33)
+                                  # of 2026-12-23; T0 +-1 mV in 3 steps before 2026-12-23)
 BEFORE_NARROW_SPAN_V = 0.0125     # before0: unit_threshold_guess_v +-12.5 mV (on the grid), 6 steps, 0.39 mV
-BEFORE_NARROW_STEPS = 6           # (the guess was off by at most 5.4 mV there; +-50 mV in 8 steps until issue 33)
+BEFORE_NARROW_STEPS = 6           # (the guess was off by at most 5.4 mV there; +-50 mV in 8 steps before 2026-12-23)
 DAC_STEP_GUESS_PER_VDD = 2 * 0.3843 / 256   # the DAC's step over vdd for the guess: 2 a / 256, the attenuation
                                   # a of circuits/thr_dac.sp (2.00 / 2.10 / 2.21 mV at ss / tt / ff; measured
                                   # at the slicer input 1.99 / 2.11 / 2.29, dac_step_mv of that run)

@@ -231,7 +231,7 @@ def test_first_guesses(tmp_path, monkeypatch):
     spice.tag = "mm01"
     assert spice._guess("units", 0) == offset_decks.nodeset_path(run, "mm01", "units1")   # its own, of the other state
     assert spice._guess("lane", 0) is None
-    # issue 33: a seed's first trial of a kind and state takes the guess seed's of that kind and
+    # a seed's first trial of a kind and state takes the guess seed's of that kind and
     # state before its own of the other state or its trim's (the CTLE in cal mode), which sent the
     # first after0 and after1 trials of most seeds to gmin stepping
     spice.tag = "mm03"
@@ -394,7 +394,7 @@ def test_unit_threshold_guess():
 
 
 def test_narrow_windows_are_runs_of_the_full_grid():
-    """Issue 33 (fewer trials, the same estimates): before1 / after1 over T0 +-0.5 mV in 2 steps and
+    """Fewer trials, the same estimates: before1 / after1 over T0 +-0.5 mV in 2 steps and
     before0 over the guess +-12.5 mV in 6 steps are runs of their full windows' own intervals (the
     same width a step), so a threshold inside one ends in the full search's final interval."""
     hyst_grid = 2 * trim_chain.HYST_SPAN_V / 2 ** trim_chain.HYST_STEPS
@@ -616,7 +616,7 @@ def test_slicer_dac_offsets_are_the_unit_thresholds():
 
 
 def test_the_bench_draws_on_the_core_budget_alone():
-    """Issue 33: the bench's private slots, $SLICER_OFFSET_JOBS, --jobs and its nice are gone; the
+    """The bench's private slots, $SLICER_OFFSET_JOBS, --jobs and its nice are gone; the
     seeds' processes and the model's simulators take the cores of the project's budget
     (benches/cores.py), and the seeds' pool is as wide as the budget."""
     text = (ROOT / "benches" / "slicer_offset.py").read_text().split('"""', 2)[2]    # the code, not the docstring

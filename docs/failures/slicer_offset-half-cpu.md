@@ -1,10 +1,11 @@
-# slicer_offset: half the CPU a corner not reached (issue 33)
+# slicer_offset: half the CPU a corner not reached
 
 **Seen.** In the clean-clone CI run of b8e8322 (2026-12-23 13:00Z, 8 cores, every bench of CI
 beside it) bench slicer_offset cost 2335 / 2140 / 2249 CPU s at tt / ss / ff (cpu_s_total), the
-most of any bench a corner. Issue 33 asks for at least half less at every corner, with the same
-seeds, mismatch draws, trim (the RTL offset_trim in Icarus against the transistors) and printed
-figures within the bench's resolution, so that CI fits a 2-core machine.
+most of any bench a corner. For CI to fit a 2-core machine (120 minutes, some 240 CPU minutes)
+the aim was at least half less at every corner, with the same seeds, mismatch draws, trim (the
+RTL offset_trim in Icarus against the transistors) and printed figures within the bench's
+resolution.
 
 **Where the CPU goes (that run, command.log and the seeds' spice_mm*.log at tt).**
 
@@ -49,7 +50,7 @@ stated decision) before the guess seed's of the same kind and state.
 
 (signoff sim runs of 2026-12-23, `signoff sim signoff/shortreach_pam4_rx.toml slicer_offset
 --corner tt --out build/dev/so/<run>` in the branch's worktree, SRX_CORES=2, load average 8-10 on
-the 8 cores from other sessions' runs.) Every printed figure of so_tt_a but the deck counts and
+the 8 cores from other runs on the machine.) Every printed figure of so_tt_a but the deck counts and
 the CPU seconds is the CI run's, digit for digit, and so is every seed's offset, threshold and
 zero code in slicer_offsets.json (1200 values); so_tt_b's too, with the fail bits and every trim
 step's codes and decisions. In so_tt_b 21 of the 150 lane trials went to gmin stepping (7 a
@@ -82,7 +83,7 @@ cause; it is some 2 % of the bench.
 
 **Figure after.** The bench with 1, 2 and 3 at the three corners (signoff sim runs
 build/dev/so/so_tt_b, so_ss_b, so_ff_b of 2026-12-23, one after the other from 17:10Z to 18:12Z,
-SRX_CORES=2, load average 4-10 from other sessions; `make test` ran beside so_ff_b in the same
+SRX_CORES=2, load average 4-10 from other runs on the machine; `make test` ran beside so_ff_b in the same
 budget), against the CI run of b8e8322:
 
 | corner | cpu_s_total before / after | trim (the same 270 trials) | lane (trials) | units (trials) | model | at the CI run's rate |
