@@ -205,9 +205,8 @@ def main():
                args.chunks != CHUNKS, bool(args.double_wires), args.jobs is not None, args.slope_hold != SLOPE_HOLD,
                args.lead != LEAD_PERIODS, args.resettle != RESETTLE]
     run = sr.bench_or_dev_run(BENCH, CELLS, args, studies)
-    if not args.dev and min(JOBS_SIGNOFF, CHUNKS) > 1:
-        sr.yield_to_serial_benches()      # several ngspice at once: behind the one-process benches
-    # (with one chunk this bench is a one-process bench itself, and keeps its priority)
+    # the chunks' ngspice runs each hold a core of the project's budget (benches/cores.py), which
+    # bounds the simulators at once over every bench: no priority of its own
     jobs = (args.jobs or JOBS_DEV) if args.dev else JOBS_SIGNOFF
     codes = args.codes or list(range(CODES))
     cpu = {}

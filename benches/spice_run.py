@@ -216,20 +216,6 @@ def figures(text, names, where="the log"):
     return {name: found[name.lower()] for name in names}
 
 
-# Under signoff the kernel shares the machine's cores among every bench's processes (signoff -j 16
-# on 8 cores). The benches that run several ngspice processes at once (slicer_offset, rotator)
-# lower their own priority by this much under signoff, so that the one-process benches (lane,
-# model) and the flow's single-threaded steps, which set how long the sign-off takes, are not
-# slowed by them: the parallel benches take the cores that those leave. It changes no figure.
-# (docs/failures/signoff-ci-time.md)
-PARALLEL_BENCH_NICE = 10
-
-
-def yield_to_serial_benches():
-    """Lower this process's priority (and so its children's) by PARALLEL_BENCH_NICE."""
-    os.nice(PARALLEL_BENCH_NICE)
-
-
 def main_guard(function, bench):
     """Run a bench's main(); print a clear message and exit 1 on BenchError or ValueError."""
     try:
