@@ -2,7 +2,7 @@
 
 Runs, in this order: the Verilator lint (-Wall) and the Yosys synthesis check (tb/synth_check.ys)
   of rtl/ (each counts as one failure when it fails), then the cases (CASES below), each as its
-  own Icarus simulation under cocotb (tb/test_logic.py), on the model's plant (model/plant.py with the blocks file), each in its own
+  own Icarus simulation under cocotb (its section's module of tb/cases_*.py: CASE_MODULES), on the model's plant (model/plant.py with the blocks file), each in its own
   folder <out>/<case>/ with its result.json, results.xml and log (<out>: --out, else $SIGNOFF_DIR,
   else build/logic). The blocks file is --blocks, except for the cases of CASE_BLOCKS (the margin
   scan at each corner: that corner's measured blocks, tests/cases/blocks_<corner>_measured.json).
@@ -67,6 +67,9 @@ CODES_PER_UI = 32          # rotator: 256 codes a 1 ns reference period, 8 UI in
 JOBS_DEFAULT = 4           # cases at once (worker processes), in place of $LOGIC_JOBS or --jobs
 JOBS_ENV = "LOGIC_JOBS"
 JOBS_MAX = 8
+# the cases' cocotb modules (tb/<module>.py), one a section of the bench, over one harness
+# (tb/logic_harness.py); each case's test runs from the module that holds it (case_module)
+CASE_MODULES = ("cases_core", "cases_faults", "cases_boost", "cases_lol", "cases_watch", "cases_eye")
 
 # (run name, cocotb test, arguments). Every function of the logic has at least one case.
 CASES = [
@@ -86,7 +89,7 @@ CASES = [
     ("margin_scan_ss", "margin_scan", {"ppm": -100.0}),
     ("margin_scan_ff", "margin_scan", {"ppm": -100.0}),
     ("reset_outputs", "reset_outputs", {}),
-    # issue 12: each seen failing on the RTL of 8b4f863 (the docstrings in tb/test_logic.py)
+    # issue 12: each seen failing on the RTL of 8b4f863 (the docstrings of the cases' modules)
     ("slow_osc_band31", "slow_osc_band31", {"band_start": 31, "slow_fraction": 0.8}),
     ("slow_osc_band0", "slow_osc_band0", {"band_start": 0, "slow_fraction": 0.8}),
     ("ref_stopped", "ref_stopped", {"ppm": 100.0}),
@@ -96,7 +99,7 @@ CASES = [
     ("prbs_saturation", "prbs_saturation", {}),
     ("eye_closed", "eye_closed", {"ppm": 100.0, "post_cursor": 0.5}),
     ("max_clk_2g", "max_clk_2g", {}),
-    # issue 21: each seen failing on the RTL of 5b65615 (the docstrings in tb/test_logic.py)
+    # issue 21: each seen failing on the RTL of 5b65615 (the docstrings of the cases' modules)
     ("lol_pull_beyond_reach", "lol_pull_beyond_reach", {"ppm": 100.0, "short_pct": 3.0, "ramp_words": 2000,
                                                         "watch_words": 6000}),
     ("lol_ref_stopped", "lol_ref_stopped", {"ppm": 100.0}),
@@ -108,7 +111,7 @@ CASES = [
     ("boost_ch2db", "boost_train", {"name": "boost_ch2db", "ppm": 100.0, "expect_codes": [0, 1]}),
     ("boost_bench", "boost_train", {"name": "boost_bench", "ppm": -100.0, "expect_codes": [2, 3]}),
     ("boost_ch10db", "boost_train", {"name": "boost_ch10db", "ppm": 100.0, "expect_codes": [2, 3]}),
-    # the link watch after DONE: each seen failing on the RTL of 806bed2 (the docstrings in tb/test_logic.py)
+    # the link watch after DONE: each seen failing on the RTL of 806bed2 (the docstrings of the cases' modules)
     ("watch_stuck_mid0", "watch_stuck_thr", {"name": "watch_stuck_mid0", "ppm": 0.0, "slicer": 1, "code": 0}),
     ("watch_stuck_high128", "watch_stuck_thr", {"name": "watch_stuck_high128", "ppm": 0.0, "slicer": 2,
                                                 "code": 128}),
@@ -134,6 +137,32 @@ CASE_BLOCKS["boost_equal_eyes"] = ROOT / "tests" / "cases" / "blocks_tt_boosts_b
 CASE_BLOCKS.update({f"eye_monitor_{c}": MEASURED_BLOCKS[c] for c in CORNERS})
 CASE_BLOCKS["eye_monitor_ch10db"] = ROOT / "tests" / "cases" / "blocks_tt_boosts_ch10db.json"
 
+
+
+def case_tests():
+    """{cocotb test name: its module} over CASE_MODULES (read from their source: a cocotb test is an
+    async def under @cocotb.test()); BenchError when a name is in two modules or a module is missing."""
+    import ast  # noqa: PLC0415
+    found = {}
+    for module in CASE_MODULES:
+        path = ROOT / "tb" / f"{module}.py"
+        if not path.exists():
+            raise BenchError(f"the cases' module {path} is missing")
+        for node in ast.parse(path.read_text()).body:
+            if isinstance(node, ast.AsyncFunctionDef) and any(
+                    ast.unparse(d).startswith("cocotb.test") for d in node.decorator_list):
+                if node.name in found:
+                    raise BenchError(f"cocotb test {node.name} is in both {found[node.name]} and {module}")
+                found[node.name] = module
+    return found
+
+
+def case_module(test):
+    """The module of CASE_MODULES that holds cocotb test `test` (BenchError when none does)."""
+    found = case_tests()
+    if test not in found:
+        raise BenchError(f"no module of {', '.join(CASE_MODULES)} holds cocotb test {test}")
+    return found[test]
 
 
 def sha256(path):
@@ -229,7 +258,8 @@ def run_case(runner, out, name, test, args, plant, blocks):
         env["LOGIC_BLOCKS"] = str(blocks)
     xml = case_dir / "results.xml"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_test(runner, test_module="test_logic", hdl_toplevel="tb_top", test_filter=rf"test_logic\.{test}$",
+    module = case_module(test)
+    run_test(runner, test_module=module, hdl_toplevel="tb_top", test_filter=rf"^{module}\.{test}$",
              test_dir=case_dir, results_xml=str(xml), extra_env=env, log_file=case_dir / "sim.log",
              timescale=("1ps", "1ps"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -336,6 +366,16 @@ def main(argv=None):
     selected = [c for c in CASES if not names or c[0] in names]
     if names and len(selected) != len(names):
         print(f"run_logic: unknown case in --only {a.only}", file=sys.stderr)
+        return 2
+    try:
+        tests = case_tests()
+    except BenchError as e:
+        print(f"run_logic: {e}", file=sys.stderr)
+        return 2
+    unheld = sorted({test for _, test, _ in selected if test not in tests})
+    if unheld:
+        print(f"run_logic: no module of {', '.join(CASE_MODULES)} holds cocotb test(s) {', '.join(unheld)}",
+              file=sys.stderr)
         return 2
     failures = 0 if (lint_rc == 0 and lint_warnings in (0, None)) else 1
     failures += 0 if synth_rc == 0 else 1

@@ -166,8 +166,8 @@ def test_eye_cases_run_and_the_noise_case_names_the_old_rtl():
     for n in ("eye_monitor_tt", "eye_monitor_ss", "eye_monitor_ff", "eye_monitor_ch10db"):
         assert names[n] == "eye_monitor" and run_logic.CASE_BLOCKS[n].exists(), n
     assert names["eye_noise_rise"] == "eye_noise_rise"
-    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
-    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    docs = {f.name: ast.get_docstring(f) or "" for m in run_logic.CASE_MODULES
+            for f in ast.parse((ROOT / "tb" / f"{m}.py").read_text()).body if isinstance(f, ast.AsyncFunctionDef)}
     doc = docs["eye_noise_rise"]
     assert "806bed2" in doc and "build/dev/" in doc and "RESULT_OLD" not in doc
 

@@ -88,8 +88,8 @@ def test_new_cases_name_the_old_rtl():
     sys.path.insert(0, str(ROOT / "tb"))
     import ast  # noqa: PLC0415
     import run_logic  # noqa: PLC0415
-    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
-    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    docs = {f.name: ast.get_docstring(f) or "" for m in run_logic.CASE_MODULES
+            for f in ast.parse((ROOT / "tb" / f"{m}.py").read_text()).body if isinstance(f, ast.AsyncFunctionDef)}
     new = ["slow_osc_band31", "slow_osc_band0", "ref_stopped", "osc_stopped", "cdr_no_lock", "dead_input",
            "prbs_saturation", "eye_closed", "max_clk_2g"]
     cases = {test for _, test, _ in run_logic.CASES}
@@ -104,8 +104,8 @@ def test_issue21_cases_name_the_old_rtl():
     sys.path.insert(0, str(ROOT / "tb"))
     import ast  # noqa: PLC0415
     import run_logic  # noqa: PLC0415
-    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
-    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    docs = {f.name: ast.get_docstring(f) or "" for m in run_logic.CASE_MODULES
+            for f in ast.parse((ROOT / "tb" / f"{m}.py").read_text()).body if isinstance(f, ast.AsyncFunctionDef)}
     cases = {test for _, test, _ in run_logic.CASES}
     for name in ["lol_pull_beyond_reach", "lol_ref_stopped", "lol_pull_followed", "lol_small_beat", "osc_stopped"]:
         assert name in cases, name
@@ -219,8 +219,8 @@ def test_link_watch_cases_name_the_old_rtl():
     sys.path.insert(0, str(ROOT / "tb"))
     import ast  # noqa: PLC0415
     import run_logic  # noqa: PLC0415
-    tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
-    docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
+    docs = {f.name: ast.get_docstring(f) or "" for m in run_logic.CASE_MODULES
+            for f in ast.parse((ROOT / "tb" / f"{m}.py").read_text()).body if isinstance(f, ast.AsyncFunctionDef)}
     cases = {test for _, test, _ in run_logic.CASES}
     for name in ["watch_stuck_thr", "watch_beat", "watch_freq_step", "boost_equal_eyes", "watchl_after_done"]:
         assert name in cases, name
@@ -243,3 +243,22 @@ def test_boost_choice_follows_the_tie_rule():
     assert truth.boost_choice([31, 15, 6, 0], win) == 0
     assert truth.boost_choice([10, 10 + win + 1, 0, 0], win) == 1
     assert truth.boost_choice([10, 10 + win, 0, 0], win) == 0
+
+
+def test_cases_modules_hold_each_case_once():
+    """The logic bench's cases live in one module a section (tb/run_logic.py CASE_MODULES, over the
+    harness tb/logic_harness.py): every case's cocotb test is held by exactly one of them (case_tests
+    refuses a name in two), and the training job that tb/train.py runs (test_module test_logic,
+    test train_job) stays in tb/test_logic.py, which holds no case."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import ast  # noqa: PLC0415
+    import run_logic  # noqa: PLC0415
+    held = run_logic.case_tests()
+    for _, test, _ in run_logic.CASES:
+        assert test in held, test
+        assert run_logic.case_module(test) in run_logic.CASE_MODULES
+    job = [f.name for f in ast.parse((ROOT / "tb" / "test_logic.py").read_text()).body
+           if isinstance(f, ast.AsyncFunctionDef) and any(ast.unparse(d).startswith("cocotb.test") for d in f.decorator_list)]
+    assert job == ["train_job"]
+    assert 'test_module="test_logic"' in (ROOT / "tb" / "train.py").read_text()
+    assert r'test_filter=r"test_logic\.train_job$"' in (ROOT / "tb" / "train.py").read_text()

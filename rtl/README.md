@@ -74,7 +74,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
   release (the offset trim runs meanwhile): 2.227 GHz on the example blocks at -100 ppm, 2.145 GHz on
   the ff blocks (case max_clk_2g). The flow times clk_2g at 440 ps (2.273 GHz, flow/constraint.sdc),
   word_clk at 1760 ps with it, and every training of the logic bench checks that its fastest clk_2g
-  from reset stays within that period (tb/test_logic.py, truth.timed_clk_2g_hz reads the SDC; the
+  from reset stays within that period (tb/logic_harness.py, truth.timed_clk_2g_hz reads the SDC; the
   bench prints timed_clk_2g_ghz and max_clk_2g_over_timed). Chosen over holding the logic out of use
   during the pull-in, because: (1) the clk_2g and word_clk registers cannot be kept quiet while the
   ring runs (din_q, part_q and raw_q load at every clk_2g edge; raw_q, the decoder, the PRBS
