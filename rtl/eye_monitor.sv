@@ -19,6 +19,20 @@
 // stayed below count_i. An eye's reading below flag_thr_i raises its flag (flags_o[k]) and, for one
 // word clock, low_o (rx_regs keeps a sticky copy).
 //
+// Against the eye's own reference: eye k's first reading since a training started (new_i) or
+// since the enable (en_i) returned is its reference r_k; each later reading below 7/8 of it,
+//     8 open < 7 r_k                                                                       [R]
+// raises drop_o for one word clock, which link_watch takes as an alarm (ALARM[7]: the sequencer
+// leaves DONE). Why 7/8: over three whole scans on each corner's measured record and on the
+// longest host channel a reading moved by one code at most (37-56 codes: 3 % at most; the logic
+// bench's cases eye_alarm_quiet_*), while the front end's noise raised from 1 to 20 mV rms (which
+// made 23 PRBS errors in 6,000 word clocks, and no alarm of link_watch's own) left eye 0 at 46 of
+// 64 codes (0.72; case eye_drop_noise20). The flag against flag_thr_i stays as it was (an absolute
+// threshold, no alarm). A data threshold moved within its eye changes no reading: the band between
+// the monitor's code and the data slicer's threshold holds no sample until the monitor's code
+// reaches a level, wherever in the eye the data threshold sits. new_i also clears valid_o and the
+// flags: a new training has no whole scan yet.
+//
 // A window: SettleWords word clocks after the code's change, then 16 << win_i words counted, 8
 // phase-A symbols a word (u = 1 and u = 3 of each of the word's four 2 GHz cycles). The settle
 // covers the path from the code register to the count: the DAC and the slicer within the word
@@ -41,8 +55,8 @@
 // multicycle of flow/constraint.sdc (two clk_2g periods of set-up and of hold) holds for it too.
 //
 // Reset: the clk_2g count and load flag, the state, the code (the port mon_code, 128 from reset),
-// the eye, direction, mask and distance registers, the results (read through the register port)
-// and the flags keep an asynchronous reset. mdin_q, mpart_q and mraw_q (2 GHz datapath, loaded at
+// the eye, direction, mask and distance registers, the results (read through the register port),
+// the flags, the references and drop_o keep an asynchronous reset. mdin_q, mpart_q and mraw_q (2 GHz datapath, loaded at
 // every edge or every word), mon_q and xor_q (loaded at every word clock), the window's counters
 // (set on every entry to SSettle and SCount) have none: nothing reads them before they are loaded.
 `default_nettype none
@@ -62,16 +76,19 @@ module eye_monitor #(
   input  wire  [1:0]  win_i,        // window: 16 << win_i words
   input  wire  [4:0]  count_i,      // a window with this many disagreements or more marks the edge
   input  wire  [7:0]  flag_thr_i,   // an eye's reading below this flags it
+  input  wire         en_i,         // EYECFG's enable: low clears the references
+  input  wire         new_i,        // one word clock: a training starts (valid, flags, references cleared)
   output logic [7:0]  code_o,       // mon_code
   output logic        busy_o,
   output logic [1:0]  eye_o,
-  output logic        valid_o,      // a whole scan of the three eyes done since reset
+  output logic        valid_o,      // a whole scan of the three eyes done since the training started
   output logic [2:0]  flags_o,      // eye k's latest reading below flag_thr_i
   output logic        low_o,        // one word clock: an eye's reading just ended below flag_thr_i
   output logic [7:0]  scans_o,
   output logic [23:0] open_o,       // eye k's reading [E] in [8k +: 8]
   output logic [47:0] edge_o,       // eye k's {up, down} in [16k +: 16], 8 bits each
-  output logic [15:0] last_o        // the last window: {its code, its count (saturating at 255)}
+  output logic [15:0] last_o,       // the last window: {its code, its count (saturating at 255)}
+  output logic        drop_o        // one word clock: an eye's reading below 7/8 of its reference [R]
 );
   localparam logic [7:0] ZeroCode = 8'd128;
   localparam logic [DistBits-1:0] TopBit = {1'b1, {(DistBits-1){1'b0}}};
@@ -116,6 +133,9 @@ module eye_monitor #(
   logic                low_q, low_d;
   logic [7:0]          scans_q, scans_d;
   logic [15:0]         last_q, last_d;
+  logic [23:0]         refr_q, refr_d;     // eye k's reference [R]: its first reading [E] since the
+  logic [2:0]          refok_q, refok_d;   // ... training or the enable, and that it is held
+  logic                drop_q, drop_d;
 
   logic [7:0] mon_q;    // the monitor's word beside raw_i (loaded with it: same clk_2g edge)
   logic [7:0] xor_q;    // its disagreements with the eye's data slicer, a symbol a bit
@@ -153,6 +173,7 @@ module eye_monitor #(
     logic [8:0] sum;
     logic [DistBits-1:0] kept;
     logic [7:0] reading;
+    logic                drop;
     state_d = state_q;
     eye_d   = eye_q;
     down_d  = down_q;
@@ -169,6 +190,10 @@ module eye_monitor #(
     low_d   = 1'b0;
     scans_d = scans_q;
     last_d  = last_q;
+    refr_d  = refr_q;
+    refok_d = refok_q;
+    drop_d  = 1'b0;
+    drop    = 1'b0;
     sum     = {1'b0, cnt_q} + {5'd0, ones8(xor_q)};
     kept    = dist_q;
     reading = '0;
@@ -215,6 +240,14 @@ module eye_monitor #(
             edge_d[16*eye_q +: 16] = {{(8-DistBits){1'b0}}, up_q, {(8-DistBits){1'b0}}, kept};
             flags_d[eye_q] = reading < flag_thr_i;
             low_d   = reading < flag_thr_i;
+            // against the eye's own reference [R]: a reading below 7/8 of it is a drop
+            drop = {reading, 3'd0} < ({refr_q[8*eye_q +: 8], 3'd0} - {3'd0, refr_q[8*eye_q +: 8]});
+            if (!refok_q[eye_q]) begin
+              refr_d[8*eye_q +: 8] = reading;
+              refok_d[eye_q] = 1'b1;
+            end else begin
+              drop_d = drop;
+            end
             down_d  = 1'b0;
             if (eye_q == 2'd2) begin
               eye_d   = 2'd0;
@@ -235,6 +268,14 @@ module eye_monitor #(
       state_d = SIdle;
       code_d  = ZeroCode;
     end
+    if (!en_i || new_i) begin                   // the references go (a new one from the next reading)
+      refok_d = '0;
+      drop_d  = 1'b0;
+    end
+    if (new_i) begin                            // a new training: no whole scan of it yet
+      valid_d = 1'b0;
+      flags_d = '0;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -253,6 +294,9 @@ module eye_monitor #(
       low_q   <= 1'b0;
       scans_q <= '0;
       last_q  <= '0;
+      refr_q  <= '0;
+      refok_q <= '0;
+      drop_q  <= 1'b0;
     end else begin
       state_q <= state_d;
       eye_q   <= eye_d;
@@ -268,6 +312,9 @@ module eye_monitor #(
       low_q   <= low_d;
       scans_q <= scans_d;
       last_q  <= last_d;
+      refr_q  <= refr_d;
+      refok_q <= refok_d;
+      drop_q  <= drop_d;
     end
   end
 
@@ -287,6 +334,7 @@ module eye_monitor #(
   assign open_o  = open_q;
   assign edge_o  = edge_q;
   assign last_o  = last_q;
+  assign drop_o  = drop_q;
 endmodule
 
 `default_nettype wire

@@ -1,7 +1,7 @@
 // link_watch: the link watched on its live data after DONE, with no known pattern (the decisions
-// are never compared with the sent symbols). Five alarms, each a sticky bit of ALARM (rx_regs),
-// each one word clock of trip_o that takes train_seq out of DONE (lol then rises and stays high
-// until a training ends DONE again; LOSS counts it):
+// are never compared with the sent symbols). Six alarms ([0] .. [4] and [7]), each a sticky bit of
+// ALARM (rx_regs), each one word clock of trip_o that takes train_seq out of DONE (lol then rises
+// and stays high until a training ends DONE again; LOSS counts it; fail bit 12 is set):
 //
 //   [0] lock: the CDR's lock flag (cdr_vote) low for LockLossWords word clocks in a row. A step of
 //       the transmitter within the specification (+100 to -100 ppm of the reference) drops the flag
@@ -14,12 +14,16 @@
 //       IntegBeatLsb in magnitude. A transmitter within +-100 ppm of the reference needs 839 LSB
 //       (0.0512 code a word: 100 ppm of a 2 ns word is 0.2 ps against a 3.906 ps code; 4 words a
 //       vote, 2^12 LSB a code; cdr_vote.sv's own figure); the clamp is 8192 (976 ppm).
-//       IntegBeatLsb = 4096 (488 ppm) is 4.9 times the need and half the clamp: an offset that the
-//       CDR follows beyond 488 ppm, or a beat whose integral climbs to its clamp, passes it. A beat
-//       far beyond the reach need not: at +1500 ppm the slipping loop's votes lean to the offset's
-//       side so little that the integral rose by some 270 LSB a thousand word clocks (1104 after
-//       4096 word clocks, the logic bench's case watch_beat on the RTL of 806bed2, run
-//       build/dev/old_watch of 2026-12-23); the slip alarm below flags that beat.
+//       IntegBeatLsb = 1678 (200 ppm) is twice the need: an offset that the CDR follows beyond
+//       200 ppm passes it, so a step to +-275 ppm (which made PRBS errors while the integral slewed,
+//       with no alarm at the former 4096, 488 ppm) is flagged as the integral slews. The healthy
+//       links' largest |integral| since DONE is 880-928 (INTEGPK: the family's host channels at
+//       tt, ss and ff, the logic bench's healthy records) and 880 over a step from +100 to -100
+//       ppm (case watch_freq_step). A beat far beyond the reach need not pass it soon: at +1500 ppm
+//       the slipping loop's votes lean to the offset's side so little that the integral rose by
+//       some 270 LSB a thousand word clocks (1104 after 4096 word clocks, the logic bench's case
+//       watch_beat on the RTL of 806bed2, run build/dev/old_watch of 2026-12-23); the slip alarm
+//       below flags that beat.
 //   [2] slip: pairs of neighbouring symbols whose middle decisions agree (no crossing) while the
 //       edge sample between them disagrees with both, more than SlipMaxCount (32) in a window of
 //       WindowWords words (15 pairs a word: 3840). Locked on an open eye the edge sample between
@@ -41,14 +45,22 @@
 //       middle / high) more than N / 16 = 128 times in a window. Thresholds at least one level
 //       apart give a bubble only where one of the two slicers decides wrongly; at a symbol error
 //       ratio of 1e-3 the mean is 2 a window (Poisson: P(> 128) below 1e-100).
-//   plus two the other watches raise, kept here beside them: [5] the reference's watch (the
-//   oscillator's count, ref_monitor: train_seq fail bit 11), [6] the reference lost in DONE (bit 10).
+//   plus three the other watches raise, kept here beside them: [5] the reference's watch (the
+//   oscillator's count, ref_monitor: train_seq fail bit 11), [6] the reference lost in DONE (bit 10),
+//   [7] eye: the eye monitor's drop (eye_monitor.sv [R]: an eye's reading against its own
+//   reference, the first reading since the training or the monitor's enable).
+// Each alarm of this module that takes train_seq out of DONE ([0] .. [4], [7]) sets its fail bit 12
+// (FAIL2[4]), so FAIL2 says the link watch tripped and ALARM says which.
 // THRW names the slicer: [k] slicer k's density out of bounds (k = 4 phase + s: 0..2 phase A low,
 // middle, high, 4..6 phase B), [8 + k] the bubble of the pair (k, k + 1) (k = 0, 1, 4, 5).
 // Latency: a threshold fault lands in a window, the next whole window sees it: at most
 // 2 WindowWords + 3 word clocks (the word's counts registered, the window judged at its last word,
 // the trip registered); the slip alarm likewise for a beat that slips in every window; the lock
-// alarm LockLossWords + 2; the beat alarm two word clocks after the integral passes IntegBeatLsb.
+// alarm LockLossWords + 2; the beat alarm two word clocks after the integral passes IntegBeatLsb
+// (after a step of the transmitter to 275 ppm, 434 word clocks: the logic bench's cases
+// watch_step_p275 and _m275); the eye alarm two word clocks after the eye monitor's reading that
+// drops (a reading holds no word from before a fault at most two whole scans after it: 2 x 1476
+// word clocks at EYECFG's reset settings).
 // SLIPPK holds the largest window's slips since DONE was last entered.
 // Every alarm of this module runs while quiet_i (DONE and no margin scan: the scan moves the
 // thresholds, the middle ones among them, which the CDR's votes read, and holds the votes on
@@ -63,7 +75,7 @@ module link_watch #(
   parameter int WindowWords   = 256,   // the threshold watch's window (8 samples a slicer a word)
   parameter int SettleWords   = 16,    // after quiet_i rises, before the first window
   parameter int LockLossWords = 4096,  // the CDR's lock flag low this long: a loss of lock
-  parameter int IntegBeatLsb  = 4096,  // |integral| at or beyond this: a beat (488 ppm)
+  parameter int IntegBeatLsb  = 1678,  // |integral| at or beyond this: a beat (200 ppm)
   parameter int SlipMaxCount  = 32     // a window's slips (pairs of 15 WindowWords) beyond this: a slip
 ) (
   input  wire         clk_i,
@@ -75,9 +87,10 @@ module link_watch #(
   input  wire  [15:0] integ_i,        // cdr_vote's integral, two's complement
   input  wire         watch_lost_i,   // the reference's watch: a loss of lock (ref_monitor lost_o)
   input  wire         ref_lost_i,     // the reference lost
-  input  wire  [6:0]  clear_i,        // one word clock: ALARM's bits written with 1 (cleared)
+  input  wire         eye_drop_i,     // the eye monitor: an eye's reading below 7/8 of its reference
+  input  wire  [7:0]  clear_i,        // one word clock: ALARM's bits written with 1 (cleared)
   output logic        trip_o,         // one word clock: an alarm of this module in DONE
-  output logic [6:0]  alarm_o,        // ALARM
+  output logic [7:0]  alarm_o,        // ALARM
   output logic [15:0] thrw_o,         // THRW
   output logic [15:0] integ_pk_o,     // INTEGPK
   output logic [15:0] slip_pk_o       // SLIPPK
@@ -135,7 +148,7 @@ module link_watch #(
   logic [CntW*8-1:0] bsum_q;              // ... bubbles a pair (k = 0, 1, 4, 5)
   logic           last_q;                 // the window's last word counted: judge next word clock
   logic [LockW-1:0] unl_q;                // word clocks in a row with the CDR's lock flag low
-  logic [6:0]     alarm_q;
+  logic [7:0]     alarm_q;
   logic [15:0]    slip_pk_q;              // the largest window's slips since DONE was entered
   logic [15:0]    thrw_q, integ_pk_q;
   logic           trip_q;
@@ -194,12 +207,13 @@ module link_watch #(
     integ_abs = integ_i[15] ? 16'(-integ_i) : integ_i;
   end
 
-  logic dens_hit, bub_hit, lock_hit, beat_hit, slip_hit;
+  logic dens_hit, bub_hit, lock_hit, beat_hit, slip_hit, eye_hit;
   assign slip_hit = judge && (ssum_win > SlW'(SlipMaxCount));
   assign dens_hit = judge && (thrw_new[7:0] != 8'd0);
   assign bub_hit  = judge && (thrw_new[15:8] != 8'd0);
   assign lock_hit = quiet_i && (unl_q == LockW'(LockLossWords));
   assign beat_hit = quiet_i && (integ_abs >= 16'(IntegBeatLsb));
+  assign eye_hit  = quiet_i && eye_drop_i;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -215,7 +229,8 @@ module link_watch #(
       in_q    <= in_win;
       last_q  <= win_end;
       alarm_q <= (alarm_q & ~clear_i)
-               | {done_i && ref_lost_i, done_i && watch_lost_i, bub_hit, dens_hit, slip_hit, beat_hit, lock_hit};
+               | {eye_hit, done_i && ref_lost_i, done_i && watch_lost_i, bub_hit, dens_hit, slip_hit, beat_hit,
+                  lock_hit};
       thrw_q[7:0]  <= (clear_i[3] ? 8'd0 : thrw_q[7:0])  | (judge ? thrw_new[7:0]  : 8'd0);
       thrw_q[15:8] <= (clear_i[4] ? 8'd0 : thrw_q[15:8]) | (judge ? thrw_new[15:8] : 8'd0);
       if (done_i && !done_q)                        slip_pk_q <= '0;
@@ -223,7 +238,7 @@ module link_watch #(
       done_q  <= done_i;
       if (done_i && !done_q)                     integ_pk_q <= integ_abs;   // DONE entered
       else if (done_i && (integ_abs > integ_pk_q)) integ_pk_q <= integ_abs;
-      trip_q  <= dens_hit || bub_hit || lock_hit || beat_hit || slip_hit;
+      trip_q  <= dens_hit || bub_hit || lock_hit || beat_hit || slip_hit || eye_hit;
     end
   end
 

@@ -131,7 +131,7 @@ module rx_logic (
   logic train_start, margin_start, prbs_clear, prbs_inject, prbs_loopback;
   logic train_locked, train_done, cdr_locked;
   logic [3:0] train_state;
-  logic [11:0] train_fail;
+  logic [12:0] train_fail;
   logic train_loss, relock, lost, locked_q, done_q;
   logic [15:0] watch_count, watch_long;
   logic band_busy, band_done, band_no_rate;
@@ -160,11 +160,11 @@ module rx_logic (
   logic [31:0] boost_scores;
   // the link watch after DONE (link_watch.sv)
   logic       link_trip;
-  logic [6:0] link_alarm, link_clear;
+  logic [7:0] link_alarm, link_clear;
   logic [15:0] link_thrw, link_integ_pk, link_slip_pk;
 
   // the eye monitor's controls and results (rx_regs' EYECFG .. EYELAST)
-  logic eye_en, eye_busy, eye_valid, eye_low;
+  logic eye_en, eye_busy, eye_valid, eye_low, eye_drop;
   logic [1:0] eye_win, eye_at;
   logic [4:0] eye_count;
   logic [7:0] eye_flag_thr, eye_scans;
@@ -403,6 +403,7 @@ module rx_logic (
     .integ_i      (freq),
     .watch_lost_i (lost),
     .ref_lost_i   (ref_lost),
+    .eye_drop_i   (eye_drop),
     .clear_i      (link_clear),
     .trip_o       (link_trip),
     .alarm_o      (link_alarm),
@@ -430,7 +431,9 @@ module rx_logic (
   // The ninth slicer's threshold stepped across phase A's three inner eyes while training is DONE
   // and no margin scan moves the data thresholds (eye_monitor.sv); it reads the raw word and the
   // registered data thresholds (the port thr_code), and drives only mon_code, a register of
-  // its own (128 from reset and whenever it does not run).
+  // its own (128 from reset and whenever it does not run). Its drop (an eye's reading below 7/8 of
+  // the eye's own reference) is link_watch's eye alarm; each training's start (band_go) clears its
+  // valid bit, flags and references.
   eye_monitor u_eye (
     .clk_2g_i  (clk_2g),
     .rst_2g_ni (rst_2g_n),
@@ -443,6 +446,8 @@ module rx_logic (
     .win_i     (eye_win),
     .count_i   (eye_count),
     .flag_thr_i(eye_flag_thr),
+    .en_i      (eye_en),
+    .new_i     (band_go),
     .code_o    (mon_code),
     .busy_o    (eye_busy),
     .eye_o     (eye_at),
@@ -452,7 +457,8 @@ module rx_logic (
     .scans_o   (eye_scans),
     .open_o    (eye_open),
     .edge_o    (eye_edge),
-    .last_o    (eye_last)
+    .last_o    (eye_last),
+    .drop_o    (eye_drop)
   );
 
   // ---------------------------------------------------------------- registered plant controls

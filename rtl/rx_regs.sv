@@ -20,7 +20,7 @@
 // other modules), CFG's loopback, relock and boost override (the checker's input select, the
 // sequencer's restart, its boost),
 // LOSS (read through the port) and the read data (the port reg_rdata), ALARM's clear pulse.
-// The link watch (link_watch.sv): ALARM (0x25) [6:0] its seven sticky alarms after DONE (a write clears the
+// The link watch (link_watch.sv): ALARM (0x25) [7:0] its eight sticky alarms after DONE (a write clears the
 // bits written 1: aclr_q, one word clock), THRW (0x26) the threshold watch's flags by slicer, INTEGPK
 // (0x27) the largest |CDR integral| since DONE was entered, SLIPPK (0x28) the largest window's slips.
 `default_nettype none
@@ -45,7 +45,7 @@ module rx_regs (
   input  wire         locked_i,
   input  wire         train_done_i,
   input  wire  [3:0]  train_state_i,
-  input  wire  [11:0] train_fail_i,
+  input  wire  [12:0] train_fail_i,
   input  wire         loss_i,         // one word clock: a loss of lock after DONE (train_seq)
   input  wire         cdr_locked_i,
   input  wire         band_busy_i,
@@ -72,11 +72,11 @@ module rx_regs (
   input  wire  [31:0] scores_i,       // train_seq: the boost search's scores, code k in byte k
   input  wire  [5:0]  bias_i,         // train_seq: the CDR's vote bias, two's complement
   // the link watch after DONE (link_watch.sv): ALARM, THRW, INTEGPK, and ALARM's clear
-  input  wire  [6:0]  alarm_i,
+  input  wire  [7:0]  alarm_i,
   input  wire  [15:0] thrw_i,
   input  wire  [15:0] integ_pk_i,
   input  wire  [15:0] slip_pk_i,
-  output logic [6:0]  alarm_clear_o,  // one word clock: ALARM written, its bits written 1 cleared
+  output logic [7:0]  alarm_clear_o,  // one word clock: ALARM written, its bits written 1 cleared
   // the eye monitor (eye_monitor.sv; EYECFG, EYESTAT, EYE0..2, EDGE0..2, EYEMIN, EYELAST)
   output logic        eye_en_o,       // EYECFG[0]
   output logic [1:0]  eye_win_o,      // EYECFG[2:1]: the window, 16 << this words
@@ -130,7 +130,7 @@ module rx_regs (
   logic        sticky_q, sticky_d;   // LOSS[0]
   logic [7:0]  nloss_q, nloss_d;     // LOSS[15:8]
   logic [15:0] rdata_q, rdata_d;
-  logic [6:0]  aclr_q;               // ALARM's clear (a register: the write's pulse)
+  logic [7:0]  aclr_q;               // ALARM's clear (a register: the write's pulse)
 
   always_comb begin
     pulse_d    = '0;
@@ -166,7 +166,7 @@ module rx_regs (
                                               band_done_i, band_busy_i, train_state_i, cdr_locked_i,
                                               train_state_i == 4'd8, train_done_i, locked_i};
     else if (addr_i == AddrFail)   rdata_d = {trim_fail_i, train_fail_i[7:0]};
-    else if (addr_i == AddrFail2)  rdata_d = {12'd0, train_fail_i[11:8]};
+    else if (addr_i == AddrFail2)  rdata_d = {11'd0, train_fail_i[12:8]};
     else if (addr_i == AddrLoss)   rdata_d = {nloss_q, 7'd0, sticky_q};
     else if (addr_i == AddrWatch)  rdata_d = watch_i;
     else if (addr_i == AddrWatchL) rdata_d = watch_long_i;
@@ -174,7 +174,7 @@ module rx_regs (
     else if (addr_i == AddrScore01) rdata_d = scores_i[15:0];
     else if (addr_i == AddrScore23) rdata_d = scores_i[31:16];
     else if (addr_i == AddrBias)   rdata_d = {{10{bias_i[5]}}, bias_i};
-    else if (addr_i == AddrAlarm)  rdata_d = {9'd0, alarm_i};
+    else if (addr_i == AddrAlarm)  rdata_d = {8'd0, alarm_i};
     else if (addr_i == AddrThrw)   rdata_d = thrw_i;
     else if (addr_i == AddrIntegPk) rdata_d = integ_pk_i;
     else if (addr_i == AddrSlipPk) rdata_d = slip_pk_i;
@@ -212,7 +212,7 @@ module rx_regs (
       sticky_q   <= sticky_d;
       nloss_q    <= nloss_d;
       rdata_q    <= rdata_d;
-      aclr_q     <= (we_i && (addr_i == AddrAlarm)) ? wdata_i[6:0] : 7'd0;
+      aclr_q     <= (we_i && (addr_i == AddrAlarm)) ? wdata_i[7:0] : 8'd0;
     end
   end
 
@@ -222,7 +222,8 @@ module rx_regs (
   // phase-A symbols), [7:3] the count a window that marks an eye's edge (4 from reset), [15:8] the
   // flag threshold in codes: an eye's reading below it flags (20 from reset, about 40 mV at
   // 2 mV a code: the specification's least eye at the slow corner).
-  // EYESTAT (0x2D): [0] busy, [2:1] the eye under way, [3] a whole scan done since reset, [6:4] the
+  // EYESTAT (0x2D): [0] busy, [2:1] the eye under way, [3] a whole scan done since the training
+  // started (cleared at each training's start, eye_monitor.sv), [6:4] the
   // flags of eyes 0..2 (the latest reading below the threshold), [7] sticky: a reading below the
   // threshold since the last clear (a write with bit 7 set clears it; a flag in the same word clock
   // wins), [15:8] whole scans done (saturating at 255).

@@ -213,14 +213,16 @@ module train_seq #(
   output logic [63:0] thr_o,
   // status
   output logic [3:0] state_o,
-  output logic [11:0] fail_o,         // [0] band search failed (no code reaches the rate, or the
+  output logic [12:0] fail_o,         // [0] band search failed (no code reaches the rate, or the
                                       // step's time-out), [1] band step time-out alone, [2] trim failure
                                       // (a slicer never toggles), [3] trim time-out, [4] CDR lock
                                       // time-out, [5] centring failure (no eye), [6] centring time-out,
                                       // [7] frequency check (outside the window, or no count in time),
                                       // [8] the CDR's integral at its clamp, [9] PRBS errors in the
                                       // check, [10] reference lost, [11] loss of lock after DONE (the
-                                      // watch's count outside its window, or the oscillator stopped)
+                                      // watch's count outside its window, or the oscillator stopped),
+                                      // [12] the link watch's alarm after DONE (link_watch.sv: ALARM
+                                      // names which)
   output logic       loss_o,          // one word clock: DONE left for a loss (bit 10 or 11)
   output logic       done_o,
   output logic       locked_o,
@@ -241,7 +243,7 @@ module train_seq #(
 
   logic [TmoW-1:0] tmo_q, tmo_d;   // ticks in the current step
   logic [3:0]  pll_q, pll_d;       // ticks since the band was chosen (saturating)
-  logic [11:0] fail_q, fail_d;
+  logic [12:0] fail_q, fail_d;
   logic [63:0] thr_q, thr_d;       // thresholds outside the trim
   logic [31:0] sres_q, sres_d;     // centring: codes kept (4 outer slicers)
   logic [31:0] strial_q, strial_d; // centring: codes at the DACs
@@ -480,10 +482,11 @@ module train_seq #(
       end
       SDone: begin
         // the reference's watch after DONE: its loss of lock (a lost reference: below); the link
-        // watch's alarms on the live data (link_watch.sv, ALARM): a loss too, with no fail bit of
-        // its own here (ALARM holds which)
+        // watch's alarms on the live data (link_watch.sv, ALARM): a loss too, fail bit 12 (ALARM
+        // holds which)
         if (lost_i || link_trip_i) begin
           if (lost_i) fail_d[11] = 1'b1;
+          if (link_trip_i) fail_d[12] = 1'b1;
           loss_d     = 1'b1;
           state_d    = SFailed;
           relock_d   = relock_i && !ref_lost_i;

@@ -55,6 +55,7 @@ STATE_NAMES = ["idle", "band", "trim", "pll_wait", "cdr", "centre", "centre", "d
 F_BAND_TIMEOUT, F_BAND_STEP_TIMEOUT, F_TRIM_FAIL, F_TRIM_TIMEOUT = 1, 2, 4, 8
 F_CDR_TIMEOUT, F_CENTRE_FAIL, F_CENTRE_TIMEOUT = 16, 32, 64
 F_FREQ_CHECK, F_CDR_CLAMP, F_PRBS_CHECK, F_REF_LOST, F_LOST_LOCK = 128, 256, 512, 1024, 2048
+F_LINK_ALARM = 4096                # the link watch's alarm after DONE (ALARM names which)
 BAND_SLOWEST = 31                  # band_code after reset and the band search's start (rtl/band_search.sv)
 TICK_REF_CYCLES = 256              # ref_monitor: the time-outs' tick
 WATCHDOG_REF_CYCLES = 512          # ref_monitor: no oscillator event for this long raises lol
@@ -307,10 +308,10 @@ class Harness:
         return value
 
     async def read_fail(self):
-        """(sequencer fail bits 0..11 from FAIL[7:0] and FAIL2[3:0], trim failure per slicer FAIL[15:8])."""
+        """(sequencer fail bits 0..12 from FAIL[7:0] and FAIL2[4:0], trim failure per slicer FAIL[15:8])."""
         fail = await self.read(REG_FAIL)
         fail2 = await self.read(REG_FAIL2)
-        return (fail & 0xFF) | ((fail2 & 0xF) << 8), fail >> 8
+        return (fail & 0xFF) | ((fail2 & 0x1F) << 8), fail >> 8
 
     async def read_pairs(self, base, count):
         """count 16-bit registers from base, split in bytes (low byte first)."""

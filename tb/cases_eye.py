@@ -1,13 +1,12 @@
 """The logic bench's cases of the eye monitor (rtl/eye_monitor.sv).
 """
 
-
 import cocotb
 
 import bench
 import truth
 import watch_faults as wf
-from logic_harness import ARGS, PLANT_KIND, Checks, plant_for, start, train
+from logic_harness import ARGS, FIX_BOOST, PLANT_KIND, Checks, plant_for, start, train, _link_registers
 
 
 EYE_TOL = 0.20               # the monitor's reading of each eye within 20 % of the plant's opening
@@ -233,4 +232,173 @@ async def eye_noise_rise(dut):
         c.check(f"after the rise, eye {k}: the reading within 20 % (or 2 codes) of the plant's opening at the new "
                 f"noise", abs(eyes2[k] - x) <= max(EYE_TOL * x, 2.0), reading=eyes2[k], expected=x)
     c.check("EYESTAT's sticky bit cleared by a write of bit 7", cleared["low_sticky"] == 0, eyestat=cleared)
+    c.finish()
+
+
+# ----------------------------------------------------------------------------- the eye monitor's alarm
+# An eye's reading against the eye's own reference (rtl/eye_monitor.sv [R]: its first reading since
+# the training or the enable): a reading below 7/8 of it raises ALARM's eye bit and takes the
+# sequencer out of DONE (rtl/link_watch.sv). Each fault case was first run on the RTL of
+# ad6d50f (its rtl/ with this bench); what it saw there is in the test's docstring.
+
+def scan_word_clocks(window_words):
+    """Word clocks of one whole scan as the RTL runs it: 3 eyes x 2 directions x DistBits trials, each
+    SettleWords of settle, the window and its decision's word clock (rtl/eye_monitor.sv)."""
+    return 3 * 2 * bench.EYE_DIST_BITS * (bench.EYE_SETTLE_WORDS + window_words + 1)
+
+
+def eye_drop_bound_words(window_words=32):
+    """The eye alarm's latency bound after a fault: the eye's reading that holds no word from before
+    it may start a scan later, so two whole scans, then the alarm's and the trip's registers (2) and
+    the port's 16 word clocks."""
+    return 2 * scan_word_clocks(window_words) + 2 + 16
+
+
+@cocotb.test()
+async def eye_drop_alarm(dut):
+    """A noise rise after DONE that closes phase A's eyes with no level's worth of density: the front
+    end's noise raised from the blocks' (1 mV rms on the example blocks) to ARGS noise_mv (20 or 30 mV
+    rms). First the case is what it says: with EYECFG's enable at 0 (no scan, no reference) the
+    noise runs ARGS error_words (6000) word clocks and makes PRBS errors. Then the noise goes back,
+    the enable returns to 1 and a first whole scan reads the eyes' references (no alarm); the noise
+    rises again, and the link watch must flag it within eye_drop_bound_words: ALARM's eye bit
+    (bit 7), lol high and the sequencer out of DONE, FAIL2's link watch bit (fail bit 12), LOSS's
+    sticky bit and count 1.
+    On the RTL of ad6d50f (its rtl/ with this bench, run build/dev/logic/old_ad6d50f of 2026-12-23)
+    it failed: lol 0 and DONE at each of the 3,034 word clocks watched after the second rise, ALARM,
+    FAIL2 and LOSS 0; at 20 mV (case eye_drop_noise20) 23 PRBS errors in the 6,000 word clocks with
+    the monitor off and 20 after the rise, the readings 47 / 52 / 51 against the references 64 /
+    65 / 65; at 30 mV (eye_drop_noise30) 1,672 and 778 errors, the readings 29 / 36 / 39."""
+    from cases_watch import LinkRows  # noqa: PLC0415  (the link watch's per-word rows)
+    c = Checks(ARGS.get("name", "eye_drop_alarm"))
+    plant, blocks, ppm = _monitor_plant(ARGS)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
+    c.figures["train_word_clocks"] = words
+    noise0_v, noise_v = blocks["front_end"]["noise_vrms"], ARGS["noise_mv"] * 1e-3
+    # the fault's own errors, the monitor off
+    await h.write(bench.REG_EYECFG, bench.eyecfg(enable=0))
+    plant.set_noise_vrms(noise_v)
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    error_words = ARGS.get("error_words", 6000)
+    await h.run(error_words)
+    errors_off = await h.read(bench.REG_PRBS)
+    st_off = bench.status_fields(await h.read(bench.REG_STATUS))
+    alarm_off = await h.read(wf.REG_ALARM)
+    c.figures.update({"noise_before_mv": noise0_v * 1e3, "noise_after_mv": noise_v * 1e3, "error_words": error_words,
+                      "prbs_errors_monitor_off": errors_off, "state_monitor_off": bench.STATE_NAMES[st_off["state"]],
+                      "alarm_monitor_off": alarm_off})
+    c.check(f"the case is what it says: the noise made PRBS errors over {error_words} word clocks (the monitor off)",
+            errors_off > 0, errors=errors_off)
+    # the references: the noise back, the monitor on, a first whole scan
+    plant.set_noise_vrms(noise0_v)
+    await h.write(bench.REG_EYECFG, bench.eyecfg(enable=1))
+    first, ref_scan, _ = await _eye_scan(h, 1, 32, [])
+    eyes_ref, edges_ref, _ = await _eye_readings(h)
+    st_ref = bench.status_fields(h.status)
+    alarm_ref = await h.read(wf.REG_ALARM)
+    c.check("with the noise back: a first whole scan (the references) in DONE, no alarm",
+            ref_scan["scans"] >= first["scans"] + 1 and st_ref["state"] == bench.S_DONE and alarm_ref == 0
+            and st_off["state"] == bench.S_DONE and alarm_off == 0,
+            first=first, last=ref_scan, alarm=alarm_ref, alarm_monitor_off=alarm_off)
+    # the rise, watched
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    rows = LinkRows(h)
+    h.on_word = rows
+    plant.set_noise_vrms(noise_v)
+    bound = eye_drop_bound_words(32)
+    await h.run(ARGS.get("watch_words", bound + 64),
+                until=lambda hh: rows.first_out is not None and rows.first_lol is not None)
+    h.on_word = None
+    regs = await _link_registers(h)
+    eyes, edges, _ = await _eye_readings(h)
+    c.figures.update({"flag_bound_words": bound, "words_watched": rows.rows[-1]["word"],
+                      "lol_rise_word": None if rows.first_lol is None else rows.first_lol["word"],
+                      "left_done_word": None if rows.first_out is None else rows.first_out["word"],
+                      "eye_readings_ref_codes": eyes_ref, "eye_edges_ref": edges_ref,
+                      "eye_readings_end_codes": eyes, "eye_edges_end": edges, **regs})
+    c.check(f"lol high and the sequencer out of DONE within {bound} word clocks of the rise",
+            rows.first_lol is not None and rows.first_out is not None and rows.first_lol["word"] <= bound
+            and rows.first_out["word"] <= bound, lol=rows.first_lol, out=rows.first_out)
+    c.check("ALARM's eye bit set", bool(regs["alarm"] & wf.A_EYE), alarm=regs["alarm"])
+    c.check("FAIL2's link watch bit (fail bit 12) names the alarm", bool(regs["fail_bits"] & bench.F_LINK_ALARM),
+            fail_bits=regs["fail_bits"])
+    c.check("LOSS: the sticky bit set, one loss counted", regs["loss"] == 0x0101, loss=regs["loss"])
+    c.finish()
+
+
+@cocotb.test()
+async def eye_alarm_quiet(dut):
+    """The eye monitor's alarm on a healthy link (the case's blocks: each corner's measured record and
+    the longest host channel's): ARGS scans (3) whole scans after DONE, the first the eyes'
+    references, the later ones judged against them: ALARM 0, still DONE, lol 0. It guards the alarm
+    against the readings' own spread; on the RTL of ad6d50f, which has no such alarm, it passed too
+    (run build/dev/logic/old_ad6d50f of 2026-12-23), so it was not seen failing first."""
+    c = Checks(ARGS.get("name", "eye_alarm_quiet"))
+    plant, blocks, ppm = _monitor_plant(ARGS)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
+    c.figures["train_word_clocks"] = words
+    readings = []
+
+    async def one_scan():
+        phases = []
+        f, last, w = await _eye_scan(h, 1, 32, phases)
+        eyes, edges, _ = await _eye_readings(h)
+        readings.append({"eyes": eyes, "edges": edges, "scans": last["scans"], "words": w})
+        return f, last
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    first = None
+    for _ in range(ARGS.get("scans", 3)):
+        f, last = await one_scan()
+        first = first or f
+    st = bench.status_fields(h.status)
+    regs = await _link_registers(h)
+    c.figures.update({"scans": readings, **regs})
+    c.check(f"{ARGS.get('scans', 3)} whole scans finished", last["scans"] >= first["scans"] + ARGS.get("scans", 3),
+            first=first, last=last)
+    c.check("no alarm: ALARM 0, still DONE, lol 0, 0 PRBS errors over the scans",
+            regs["alarm"] == 0 and st["state"] == bench.S_DONE and str(dut.lol.value) == "0"
+            and regs["prbs_errors"] == 0, state=st["state"], **regs)
+    c.finish()
+
+
+@cocotb.test()
+async def eye_valid_new_training(dut):
+    """EYESTAT's valid bit (a whole scan done) belongs to the training it scanned: after a whole scan
+    in DONE (valid 1), a new training (CTRL's train bit) clears it at its start; it reads 0 at every
+    read through the training and at its DONE, and 1 again after the new DONE's first whole scan.
+    On the RTL of ad6d50f (its rtl/ with this bench, run build/dev/logic/old_ad6d50f of 2026-12-23)
+    it failed: valid read 1 at each of the 196 reads through the new training (from its band
+    search on) and at its DONE, before the new DONE's first scan."""
+    c = Checks("eye_valid_new_training")
+    plant, blocks, ppm = _monitor_plant(ARGS)
+    h = await start(dut, plant, ppm)
+    st, words = await train(h, 31, ARGS.get("max_words", 60000), blocks=blocks)
+    c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
+    _, scan1, _ = await _eye_scan(h, 1, 32, [])
+    c.check("a whole scan in DONE: valid 1", scan1["valid"] == 1, eyestat=scan1)
+    await h.write(bench.REG_CFG, 31 | FIX_BOOST)      # as train(): band_start 31, the boost fixed
+    await h.write(bench.REG_CTRL, bench.CTRL_TRAIN)
+    seen = []
+    w0 = h.words
+    while h.words - w0 < ARGS.get("max_words", 60000):
+        await h.run(64)
+        e = bench.eyestat_fields(await h.read(bench.REG_EYESTAT))
+        s = bench.status_fields(await h.read(bench.REG_STATUS))
+        seen.append({"word": h.words - w0, "valid": e["valid"], "state": bench.STATE_NAMES[s["state"]]})
+        if s["state"] == bench.S_DONE and s["locked"] and h.words - w0 > 64:
+            break
+    st2 = bench.status_fields(h.status)
+    c.check("the new training locked", st2["state"] == bench.S_DONE and st2["locked"], **st2)
+    at_done = bench.eyestat_fields(await h.read(bench.REG_EYESTAT))
+    _, scan2, _ = await _eye_scan(h, 1, 32, [])
+    c.figures.update({"eyestat_first_scan": scan1, "reads_through_training": seen, "eyestat_at_done": at_done,
+                      "eyestat_after_scan": scan2})
+    c.check("valid 0 at every read from the new training's start to its DONE",
+            bool(seen) and all(r["valid"] == 0 for r in seen) and at_done["valid"] == 0,
+            valid_1_at=[r for r in seen if r["valid"]][:4], at_done=at_done)
+    c.check("valid 1 after the new DONE's first whole scan", scan2["valid"] == 1, eyestat=scan2)
     c.finish()

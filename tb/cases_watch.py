@@ -140,6 +140,61 @@ async def watch_beat(dut):
     c.finish()
 
 
+def beat_flag_bound_words():
+    """The beat alarm's latency bound after a step of the transmitter beyond its integral, from the
+    RTL's parameters: the integral moves at most KiLsb a vote (cdr_vote.sv, a vote DecimWords word
+    clocks), so it needs at least IntegBeatLsb / KiLsb votes to reach the alarm (link_watch.sv);
+    the bound is twice that slew (votes need not all lean one way) plus the alarm's two word clocks
+    and the port's (16)."""
+    slew_words = truth.rtl_param("link_watch", "IntegBeatLsb") / truth.rtl_param("cdr_vote", "KiLsb") \
+        * truth.rtl_param("cdr_vote", "DecimWords")
+    return int(2 * slew_words) + 2 + 16
+
+
+@cocotb.test()
+async def watch_step_flag(dut):
+    """The transmitter stepped after DONE to ARGS step_ppm from the reference (+275 or -275 ppm:
+    beyond the specification's +-100, within the CDR's reach, 976 ppm), the PLL locked to the
+    reference: the CDR follows the step, with PRBS errors while its integral slews. The link watch
+    must flag it within beat_flag_bound_words of the step (the beat alarm: the integral beyond
+    IntegBeatLsb, 200 ppm): ALARM's beat, slip or lock bit, its watch bit not; lol high and the
+    sequencer out of DONE; FAIL2's link watch bit (fail bit 12) set; LOSS's sticky bit and count 1.
+    On the RTL of ad6d50f (its rtl/ with this bench, run build/dev/logic/old_ad6d50f of 2026-12-23)
+    it failed: lol 0 and DONE at each of the 8,264 word clocks watched, ALARM, FAIL2 and LOSS 0,
+    the CDR's integral at 2,368 / -2,368 LSB at most (below that RTL's beat alarm, 4096), 147 / 33
+    PRBS errors (case watch_step_p275 / watch_step_m275)."""
+    c = Checks(ARGS.get("name", "watch_step_flag"))
+    h, plant, tx, stuck = await _link_trained(c, dut, ARGS.get("tx_ppm", 0.0))
+    await h.write(bench.REG_CTRL, bench.CTRL_PRBS_CLEAR)
+    rows = LinkRows(h)
+    h.on_word = rows
+    tx.set_ppm(wf.tx_ppm_for(ARGS["step_ppm"], h.ppm))
+    bound = beat_flag_bound_words()
+    await h.run(ARGS.get("watch_words", 4 * bound),
+                until=lambda hh: rows.first_out is not None and rows.first_lol is not None)
+    h.on_word = None
+    last = rows.rows[-1]
+    regs = await _link_registers(h)
+    integs = [r["integ"] for r in rows.rows if r["integ"] is not None]
+    c.figures.update({"words_watched": last["word"], "flag_bound_words": bound,
+                      "lol_rise_word": None if rows.first_lol is None else rows.first_lol["word"],
+                      "left_done_word": None if rows.first_out is None else rows.first_out["word"],
+                      "integ_min_max": [min(integs), max(integs)] if integs else None,
+                      "integ_every_64": [r["integ"] for r in rows.rows[::64]], **regs})
+    c.check("the case is what it says: the step made PRBS errors", regs["prbs_errors"] > 0, errors=regs["prbs_errors"])
+    c.check("the PLL locked at the flag (or the end)", last["pll_locked"], last=last)
+    c.check(f"lol high and the sequencer out of DONE within {bound} word clocks of the step",
+            rows.first_lol is not None and rows.first_out is not None and rows.first_lol["word"] <= bound
+            and rows.first_out["word"] <= bound, lol=rows.first_lol, out=rows.first_out)
+    c.check("ALARM's beat, slip or lock bit set, its watch bit not",
+            bool(regs["alarm"] & (wf.A_SLIP | wf.A_BEAT | wf.A_LOCK))
+            and not regs["alarm"] & wf.A_WATCH, alarm=regs["alarm"])
+    c.check("FAIL2's link watch bit (fail bit 12) names the alarm", bool(regs["fail_bits"] & bench.F_LINK_ALARM),
+            fail_bits=regs["fail_bits"])
+    c.check("LOSS: the sticky bit set, one loss counted", regs["loss"] == 0x0101, loss=regs["loss"])
+    c.finish()
+
+
 @cocotb.test()
 async def watch_freq_step(dut):
     """An in-specification frequency step after DONE: the transmitter stepped from ARGS tx_ppm (+100)
@@ -201,8 +256,9 @@ async def watch_freq_step(dut):
     c.check("still DONE, ALARM 0, LOSS 0, 0 PRBS errors over the step",
             st["state"] == bench.S_DONE and regs["alarm"] == 0 and regs["loss"] == 0 and regs["prbs_errors"] == 0,
             state=st["state"], **regs)
-    c.check("INTEGPK below the beat alarm's integral (rtl/link_watch.sv IntegBeatLsb, 4096)",
-            0 < regs["integ_peak"] < ARGS.get("integ_beat_lsb", 4096), integ_peak=regs["integ_peak"])
+    beat_lsb = truth.rtl_param("link_watch", "IntegBeatLsb")
+    c.check(f"INTEGPK below the beat alarm's integral (rtl/link_watch.sv IntegBeatLsb, {beat_lsb})",
+            0 < regs["integ_peak"] < beat_lsb, integ_peak=regs["integ_peak"])
     c.finish()
 
 

@@ -120,6 +120,10 @@ CASES = [
     # the same change as a ramp over 2000 word clocks (no alarm; it passed on 806bed2 as well)
     ("watch_freq_ramp", "watch_freq_step", {"name": "watch_freq_ramp", "ppm": 0.0, "tx_ppm": 100.0, "step_ppm": -100.0,
                                            "ramp_words": 2000, "watch_words": 3000}),
+    # the transmitter stepped beyond the specification within the CDR's reach: each seen failing on
+    # the RTL of ad6d50f (the docstrings of the cases' modules)
+    ("watch_step_p275", "watch_step_flag", {"name": "watch_step_p275", "ppm": 0.0, "tx_ppm": 0.0, "step_ppm": 275.0}),
+    ("watch_step_m275", "watch_step_flag", {"name": "watch_step_m275", "ppm": 0.0, "tx_ppm": 0.0, "step_ppm": -275.0}),
     ("boost_equal_eyes", "boost_equal_eyes", {"ppm": 100.0, "seed": "equal_eyes_5"}),
     ("watchl_after_done", "watchl_after_done", {"ppm": 100.0, "read_words": 2600}),
     # the eye monitor (rtl/eye_monitor.sv) after DONE at each corner's measured blocks and on the longest
@@ -129,6 +133,15 @@ CASES = [
     ("eye_monitor_ff", "eye_monitor", {"name": "eye_monitor_ff", "ppm": 100.0}),
     ("eye_monitor_ch10db", "eye_monitor", {"name": "eye_monitor_ch10db", "ppm": -100.0}),
     ("eye_noise_rise", "eye_noise_rise", {"ppm": 100.0, "noise_mv": 30.0}),
+    # the eye monitor's alarm against each eye's own reference: each fault seen failing on the RTL of
+    # ad6d50f (the docstrings of the cases' modules); the quiet cases guard it on healthy links
+    ("eye_drop_noise20", "eye_drop_alarm", {"name": "eye_drop_noise20", "ppm": 100.0, "noise_mv": 20.0}),
+    ("eye_drop_noise30", "eye_drop_alarm", {"name": "eye_drop_noise30", "ppm": 100.0, "noise_mv": 30.0}),
+    ("eye_valid_new_training", "eye_valid_new_training", {"ppm": 100.0}),
+    ("eye_alarm_quiet_tt", "eye_alarm_quiet", {"name": "eye_alarm_quiet_tt", "ppm": 100.0, "scans": 3}),
+    ("eye_alarm_quiet_ss", "eye_alarm_quiet", {"name": "eye_alarm_quiet_ss", "ppm": -100.0, "scans": 3}),
+    ("eye_alarm_quiet_ff", "eye_alarm_quiet", {"name": "eye_alarm_quiet_ff", "ppm": 100.0, "scans": 3}),
+    ("eye_alarm_quiet_ch10db", "eye_alarm_quiet", {"name": "eye_alarm_quiet_ch10db", "ppm": -100.0, "scans": 3}),
 ]
 # cases that run on their own blocks file in place of --blocks (model plant only)
 CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
@@ -136,6 +149,8 @@ CASE_BLOCKS.update({f"boost_{ch}": ROOT / "tests" / "cases" / f"blocks_tt_boosts
 CASE_BLOCKS["boost_equal_eyes"] = ROOT / "tests" / "cases" / "blocks_tt_boosts_bench.json"
 CASE_BLOCKS.update({f"eye_monitor_{c}": MEASURED_BLOCKS[c] for c in CORNERS})
 CASE_BLOCKS["eye_monitor_ch10db"] = ROOT / "tests" / "cases" / "blocks_tt_boosts_ch10db.json"
+CASE_BLOCKS.update({f"eye_alarm_quiet_{c}": MEASURED_BLOCKS[c] for c in CORNERS})
+CASE_BLOCKS["eye_alarm_quiet_ch10db"] = ROOT / "tests" / "cases" / "blocks_tt_boosts_ch10db.json"
 
 
 

@@ -428,3 +428,13 @@ def eye_openings_expect(plant, blocks, thr, count, window_words, max_dist=63, sh
         res["opening_codes"] = res["up"] + res["down"]
         out.append(res)
     return out
+
+
+def rtl_param(module, name):
+    """rtl/<module>.sv's parameter int `name`, read from its one parameter line (ValueError when the
+    file holds not exactly one such line)."""
+    path = ROOT / "rtl" / f"{module}.sv"
+    found = re.findall(rf"^\s*parameter\s+int\s+{re.escape(name)}\s*=\s*(\d+)\s*[,)]?", path.read_text(), flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} {name} parameter lines, not one")
+    return int(found[0])

@@ -17,7 +17,7 @@ REG_ALARM = 0x25       # sticky alarms after DONE, cleared by writing 1s (bits b
 REG_THRW = 0x26        # the threshold watch's flags: [7:0] density of slicer k, [15:8] bubble of pair (k, k+1)
 REG_INTEGPK = 0x27     # the largest |CDR integral| seen since DONE (LSB 2^-12 code a vote)
 REG_SLIPPK = 0x28      # the largest window's slips since DONE (rtl/link_watch.sv)
-A_LOCK, A_BEAT, A_SLIP, A_DENSITY, A_BUBBLE, A_WATCH, A_REF = 1, 2, 4, 8, 16, 32, 64
+A_LOCK, A_BEAT, A_SLIP, A_DENSITY, A_BUBBLE, A_WATCH, A_REF, A_EYE = 1, 2, 4, 8, 16, 32, 64, 128
 WINDOW_WORDS = 256     # the threshold watch's window (rtl/link_watch.sv WindowWords)
 
 

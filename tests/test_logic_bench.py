@@ -262,3 +262,28 @@ def test_cases_modules_hold_each_case_once():
     assert job == ["train_job"]
     assert 'test_module="test_logic"' in (ROOT / "tb" / "train.py").read_text()
     assert r'test_filter=r"test_logic\.train_job$"' in (ROOT / "tb" / "train.py").read_text()
+
+
+def test_link_watch_repair_cases_name_the_old_rtl():
+    """Guards the rule for the link watch's repaired gaps: each fault case was first run on the RTL
+    of ad6d50f and its test's docstring says what it saw there, with the run folder; each is in
+    CASES. ALARM's eight bits: link_watch's alarm_o, rx_regs' alarm_i and the bench's A_EYE agree."""
+    sys.path.insert(0, str(ROOT / "tb"))
+    import ast  # noqa: PLC0415
+    import re  # noqa: PLC0415
+    import run_logic  # noqa: PLC0415
+    import watch_faults  # noqa: PLC0415
+    docs = {f.name: ast.get_docstring(f) or "" for m in run_logic.CASE_MODULES
+            for f in ast.parse((ROOT / "tb" / f"{m}.py").read_text()).body if isinstance(f, ast.AsyncFunctionDef)}
+    names = {n: t for n, t, _ in run_logic.CASES}
+    for case, test in (("watch_step_p275", "watch_step_flag"), ("watch_step_m275", "watch_step_flag"),
+                       ("eye_drop_noise20", "eye_drop_alarm"), ("eye_drop_noise30", "eye_drop_alarm"),
+                       ("eye_valid_new_training", "eye_valid_new_training")):
+        assert names[case] == test, case
+        assert "ad6d50f" in docs[test] and "build/dev/" in docs[test] and "RESULT_OLD" not in docs[test], test
+    for c in ("tt", "ss", "ff", "ch10db"):
+        assert names[f"eye_alarm_quiet_{c}"] == "eye_alarm_quiet" and run_logic.CASE_BLOCKS[f"eye_alarm_quiet_{c}"].exists()
+    lw = (ROOT / "rtl" / "link_watch.sv").read_text()
+    regs = (ROOT / "rtl" / "rx_regs.sv").read_text()
+    assert re.search(r"output logic \[7:0\]\s+alarm_o", lw) and re.search(r"input\s+wire\s+\[7:0\]\s+alarm_i", regs)
+    assert watch_faults.A_EYE == 1 << 7

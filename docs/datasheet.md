@@ -385,10 +385,21 @@ CDR's votes on purpose); their windows restart 16 word clocks after a scan.
 | alarm | what it reads | window | bound | latency | catches | cannot catch |
 |---|---|---|---|---|---|---|
 | lock | cdr_vote's lock flag | - | low 4096 word clocks in a row | 4098 word clocks | a CDR that stops balancing its votes | a beat whose votes balance |
-| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 839) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low |
+| beat | cdr_vote's integral | - | 1678 LSB, 200 ppm (+-100 ppm needs 839; the healthy links' INTEGPK 880-928) | 2 word clocks after it passes (434 and 426 word clocks after a step to +275 and -275 ppm) | an offset the CDR follows beyond 200 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low |
 | slip | pairs of agreeing middle decisions whose edge sample between them disagrees | 256 words (3840 pairs) | more than 32 (0 on every healthy record, 94 in the first window at +1500 ppm) | 2 windows + 2 word clocks (528) | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window (`signoff/pending` logic-link-watch-slow-beat) |
 | density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 for low, middle, high; 11.3-13.1 standard deviations of the binomial, a false alarm below 1e-28 a window a slicer) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (a stuck DAC) | a threshold off by less than half a level |
 | bubble | a higher slicer at 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
+| eye | the eye monitor's readings (phase A), each against the eye's first reading since the training or the enable (section "Eye monitor") | a whole scan (1,476 word clocks) | below 7/8 of the reference | 2 scans + 2 word clocks (bound 2,970) | a noise rise that closes phase A's eyes (20 mV rms: flagged at 432) | phase B's eyes; a threshold moved within its eye |
+
+Each alarm sets fail bit 12 (FAIL2[4]) as it takes the sequencer out of DONE, so FAIL2 says that the
+link watch tripped and ALARM says which (before, FAIL and FAIL2 read 0 after a trip of the link
+watch). Steps of the transmitter beyond the specification that the CDR follows (cases of FINALRUN,
+each seen failing first on the RTL of ad6d50f, run build/dev/logic/old_ad6d50f of 2026-12-23):
+- watch_step_p275, watch_step_m275: the transmitter stepped to +275 / -275 ppm of the reference after
+  DONE: the beat alarm at 434 / 426 word clocks (bound 857: twice the integral's one-sided slew to
+  1678 LSB at 16 LSB a vote, plus 18), ALARM 0x02, FAIL2[4] set, 147 / 33 PRBS errors before the flag;
+  on ad6d50f DONE and `lol` 0 over 8,264 word clocks, ALARM, FAIL2 and LOSS 0, the integral at
+  2,368 / -2,368 LSB (below that RTL's 4096), 147 / 33 errors.
 
 THRW (0x26) names the slicer of a density or bubble alarm; INTEGPK and SLIPPK hold the largest
 integral and slip count since DONE. Cases of the logic bench (signoff sim run build/dev/w_logic of
@@ -443,8 +454,8 @@ ff; the design runs build/dev/fw_model_tt and fw_model_ss before it read the sam
 | ch10db | 2 / 3 / 2 | 0 at each | 896 / 912 / 912 | 7 at each | DONE, 0 at each |
 
 family_link_alarms is 0 at tt, ss and ff. INTEGPK is the integral's largest magnitude since DONE
-(839 is 100 ppm: the training's +100 ppm reference), 880-912 LSB, under a quarter of the beat
-alarm's 4096. In the design runs before it every other figure of bench model, the CPU seconds and
+(839 is 100 ppm: the training's +100 ppm reference), 880-912 LSB, about half of the beat alarm's
+1678 (200 ppm; 4096 in that run's RTL). In the design runs before it every other figure of bench model, the CPU seconds and
 the load aside, was the clean-clone CI run of 468c1cc's to its four digits: the reads come after the
 hold's figures are taken. A failed family
 training prints no link figure (nor margin, lock time or error count: benches/lane.py's docstring)
@@ -462,8 +473,30 @@ settling, then a window of 32 words (256 phase-A symbols) in which it counts the
 two decisions differ; they differ exactly when the sample lies between the two thresholds, so the
 count only grows with distance. A trial is kept while its count is below 4 (1.6 % of the
 symbols). The reading is up + down + 1 codes (EYEk), and EDGEk shows where the data threshold sits
-inside the eye. A whole scan takes 1,440 word clocks (2.88 us); a change is flagged within two
-scans. The data slicers, thresholds and word are untouched.
+inside the eye. A whole scan takes 1,440 word clocks of settling and windows, 1,476 with each
+trial's decision word clock (2.95 us); a change is flagged within two scans. The data slicers, thresholds and word are untouched.
+
+The eye alarm (ALARM[7]). Each eye's first reading after a training starts, or after EYECFG's
+enable returns to 1, is that eye's reference; a later reading below 7/8 of it is an alarm of the
+link watch: the sequencer leaves DONE, `lol` rises, LOSS counts it and FAIL2[4] (fail bit 12) is
+set. A training's start also clears EYESTAT's valid bit and the flags (before, valid stayed 1 from
+the first scan after reset through every later training). The latency is two whole scans (a
+reading that holds no word from before the fault: 2 x 1476 word clocks with the decision's word
+clock, at EYECFG's reset settings) and 2 word clocks; the bound the cases hold is 2,970. The
+absolute flag (EYECFG[15:8]) stays a flag, no alarm. The alarm sees phase A's eyes only (the
+monitor samples on phase A's clock), and not a data threshold moved inside its eye: the band
+between the monitor's code and the data slicer's threshold holds no sample until the monitor's
+code reaches a level, so the readings do not move (a design run held A-middle's DAC 30 codes above
+its trained code: 576 PRBS errors, the readings 64 / 64 / 65 against 63 / 65 / 65;
+`signoff/pending` logic-link-watch-threshold-in-eye). Cases (FINALRUN; on ad6d50f, run
+build/dev/logic/old_ad6d50f of 2026-12-23, that RTL with this bench):
+
+| case | fault after the references | PRBS errors, the fault alone | readings: reference, at the alarm (codes) | flagged after (word clocks) | ALARM, FAIL2[4] | on ad6d50f |
+|---|---|---|---|---|---|---|
+| eye_drop_noise20 | noise 1 -> 20 mV rms | 23 in 6,000 words | 64 / 65 / 65, 46 / 65 / 65 | 432 | 0x80, 1 | DONE, no alarm over 3,034 words (20 errors; readings 47 / 52 / 51) |
+| eye_drop_noise30 | noise 1 -> 30 mV rms | 1,672 in 6,000 words | 64 / 65 / 65, 39 / 65 / 65 | 432 | 0x80, 1 | DONE, no alarm over 3,034 words (778 errors; readings 29 / 36 / 39) |
+| eye_alarm_quiet_tt, _ss, _ff, _ch10db | none: three whole scans | 0 | within 1 code of the first scan (37-56) | no alarm | 0 | no alarm either |
+| eye_valid_new_training | a new training after a scan | - | - | - | valid 0 from the training's start to the first scan of its DONE | valid 1 at each of 196 reads through the new training |
 
 In the logic bench (the model's plant drawing the monitor's decision from the same sample and
 noise draw as phase A's data slicers, with its own offset and DAC; signoff sim run
@@ -576,21 +609,21 @@ each, cal_en 0, lf_hold 0, bst_code 2, mon_code 128, reg_rdata 0, lol 1 (the log
 | 0x11 | PRBS | R | PRBS7 checker error count (saturating; a single wrong bit counts 3) |
 | 0x12..0x18 | MARGIN0..6 | R | {down steps, up steps} of item 0..6: thresholds A low, A middle, A high, B low, B middle, B high, then the phase (+: a larger phase code); after a training without CFG[12] its last phase scan (the threshold items 0) |
 | 0x19..0x1C | LEVELS0..3 | R | centring results: bytes 0..3 the q = 3/4 codes, bytes 4..7 the q = 1/4 codes of A low, A high, B low, B high |
-| 0x1D | FAIL2 | R | [3:0] the sequencer's fail bits 8..11: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost, loss of lock after DONE (the watch's count outside 512 +- 2, or the oscillator stopped) |
-| 0x1E | LOSS | R, W1C | [0] sticky: a loss after DONE (fail bit 10 or 11 raised in DONE, or an alarm of ALARM[4:0]); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
+| 0x1D | FAIL2 | R | [4:0] the sequencer's fail bits 8..12: the CDR's integral at its clamp, PRBS errors in the training's check, reference lost, loss of lock after DONE (the watch's count outside 512 +- 2, or the oscillator stopped), the link watch's alarm after DONE (ALARM names which) |
+| 0x1E | LOSS | R, W1C | [0] sticky: a loss after DONE (fail bit 10 or 11 raised in DONE, or an alarm of ALARM[4:0] or ALARM[7]: fail bit 12); [15:8] their count since reset or the last clear (saturating at 255); a write with bit 0 set clears both (a loss in the same word clock wins) |
 | 0x1F | WATCH | R | events in the watch's last short window (4096 reference cycles) after DONE (512 at the rate; 0 until the first window) |
 | 0x20 | WATCHL | R | the watch's last long window (32,768 reference cycles) after DONE: its count less 4096, two's complement (0 at the rate, and until the first window); the sum of its eight short counts' deviations from 512, each modulo 16, so exact while every short count is within 512 +- 7 (a short count farther off is a loss of lock already) |
 | 0x21 | BOOST | R | [1:0] the CTLE's boost code at the port bst_code (2 from reset) |
 | 0x22 | SCORE01 | R | the boost search's scores (the least of phase A's six threshold margins, steps; 0 for a code without an eye): [7:0] code 0, [15:8] code 1 |
 | 0x23 | SCORE23 | R | the same: [7:0] code 2, [15:8] code 3 |
 | 0x24 | BIAS | R | the CDR's vote bias, -31..+31, two's complement sign-extended to 16 bits (+: a later sample) |
-| 0x25 | ALARM | R, W1C | the link watch's sticky alarms after DONE (section "The link watch after DONE"); a write clears the bits written 1: [0] lock (the CDR's lock flag low 4096 word clocks), [1] beat (the integral's magnitude at or beyond 4096), [2] slip (more than 32 in a 256-word window), [3] density (THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 in DONE), [6] the reference lost in DONE (fail bit 10) |
+| 0x25 | ALARM | R, W1C | the link watch's sticky alarms after DONE (section "The link watch after DONE"); a write clears the bits written 1: [0] lock (the CDR's lock flag low 4096 word clocks), [1] beat (the integral's magnitude at or beyond 1678, 200 ppm), [2] slip (more than 32 in a 256-word window), [3] density (THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 in DONE), [6] the reference lost in DONE (fail bit 10), [7] eye (an eye monitor's reading below 7/8 of the eye's own reference: section "Eye monitor") |
 | 0x26 | THRW | R | [k] slicer k's density of ones outside its bounds (k = 0, 1, 2: phase A low, middle, high; 4, 5, 6: phase B), [8 + k] the bubble of the pair (k, k + 1) (k = 0, 1, 4, 5); [7:0] cleared with ALARM[3], [15:8] with ALARM[4] |
 | 0x27 | INTEGPK | R | the integral's largest magnitude since DONE was last entered (839 is 100 ppm) |
 | 0x28 | SLIPPK | R | the largest window's slip count since DONE was last entered |
 | 0x29..0x2B | - | R | reserved, read 0 |
 | 0x2C | EYECFG | R/W | the eye monitor: [0] enable (1 from reset), [2:1] window, 16 << n words (1: 32 words), [7:3] the edge's count a window (4), [15:8] flag threshold in codes (20); reset value 0x1423 |
-| 0x2D | EYESTAT | R, W1C [7] | [0] busy, [2:1] eye under way, [3] a whole scan done since reset, [6:4] eyes 0..2 flagged (latest reading below the threshold), [7] sticky: a reading below the threshold since the last clear (a write with bit 7 set clears it), [15:8] whole scans (saturating at 255) |
+| 0x2D | EYESTAT | R, W1C [7] | [0] busy, [2:1] eye under way, [3] a whole scan done since the training started (cleared at each training's start), [6:4] eyes 0..2 flagged (latest reading below the threshold), [7] sticky: a reading below the threshold since the last clear (a write with bit 7 set clears it), [15:8] whole scans (saturating at 255) |
 | 0x2E..0x30 | EYE0..EYE2 | R | [7:0] eye k's reading, up + down + 1 codes (0 until its first scan); eye 0 about A-low, 1 A-middle, 2 A-high |
 | 0x31..0x33 | EDGE0..EDGE2 | R | eye k's up [15:8] and down [7:0] distances from its data threshold, codes |
 | 0x34 | EYEMIN | R | [7:0] the least reading, [9:8] its eye |

@@ -23,7 +23,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 | `popcount32` | popcount32.sv | the ones of a 32-bit word by a balanced tree (prbs7_check's mismatches) |
 | `prbs7_check` | prbs7_check.sv | self-synchronising PRBS7 checker on the decoded bit stream; a dead link (seven zeros in a row, or any stuck level) counts as errors; saturating error count |
 | `margin_scan` | margin_scan.sv | steps each data threshold, then the phase code, until the checker sees errors; steps reached each way; modes for the training (phase A's thresholds only, the phase only) |
-| `link_watch` | link_watch.sv | the link watched on its live data after DONE (no known pattern): the CDR's lock flag low for 4096 word clocks, its integral at 4096 LSB (488 ppm) or beyond, slips (edge samples against agreeing middle decisions) and each data slicer's density of ones and each phase's thermometer bubbles over windows of 256 words; sticky ALARM bits and THRW's flags by slicer (below, "After DONE") |
+| `link_watch` | link_watch.sv | the link watched on its live data after DONE (no known pattern): the CDR's lock flag low for 4096 word clocks, its integral at 1678 LSB (200 ppm) or beyond, slips (edge samples against agreeing middle decisions) and each data slicer's density of ones and each phase's thermometer bubbles over windows of 256 words; sticky ALARM bits and THRW's flags by slicer (below, "After DONE") |
 | `eye_monitor` | eye_monitor.sv | the live eye monitor: in DONE the ninth slicer's threshold (mon_code) stepped by a successive approximation above and below each of phase A's three data thresholds; its decisions (mon_din, a 2 GHz word of its own beside the raw word) counted against the data slicer's over windows of words; each eye's opening in codes, flagged below a threshold |
 | `rx_regs` | rx_regs.sv | the register map below |
 
@@ -138,13 +138,15 @@ fail bits can be read. link_watch's alarms and why each bound (link_watch.sv's h
 | alarm | what it reads | window | bound | latency | catches | cannot catch |
 |---|---|---|---|---|---|---|
 | lock | cdr_vote's lock flag | - | low 4096 word clocks in a row | 4098 word clocks | a CDR that stops balancing its votes | a beat whose votes balance (below) |
-| beat | cdr_vote's integral | - | 4096 LSB, 488 ppm (+-100 ppm needs 839) | 1 word clock after it passes | an offset the CDR follows beyond 488 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low (below) |
+| beat | cdr_vote's integral | - | 1678 LSB, 200 ppm (+-100 ppm needs 839) | 2 word clocks after it passes | an offset the CDR follows beyond 200 ppm; a beat whose integral climbs to its clamp | a beat whose integral stays low (below) |
 | slip | pairs of agreeing middle decisions whose edge sample disagrees | 256 words (3840 pairs) | more than 32 (0 seen on every healthy record, 100 at +1500 ppm) | 2 windows + 2 word clocks | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window |
 | density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 low, middle, high) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (stuck DAC) | a threshold off by less than half a level |
 | bubble | a higher slicer 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
+| eye | the eye monitor's readings (phase A), each against the eye's first reading since the training or the enable | a whole scan (1476 word clocks at the reset settings) | below 7/8 of the reference | 2 whole scans + 2 word clocks | a noise rise that closes phase A's eyes | phase B's eyes; a data threshold moved within its eye |
 
 Every alarm of link_watch runs while DONE and no margin scan runs (the scan moves the thresholds and
-holds the CDR's votes on purpose); the windows restart 16 word clocks after a scan ends.
+holds the CDR's votes on purpose); the windows restart 16 word clocks after a scan ends. Each alarm
+sets fail bit 12 (FAIL2[4]) as it takes the sequencer out of DONE.
 
 ## Margin scan (margin_scan), with the parameters' defaults
 
@@ -182,12 +184,17 @@ largest distance whose window stayed below the count. The eye's reading is up + 
 about 40 mV). A whole scan takes 3 x 2 x 6 x (8 + 32) = 1440 word clocks at the reset settings
 (2.9 us); 1518 word clocks from the EYESTAT read before a scan to the read that saw it end in each
 eye_monitor case of the signoff sim runs build/dev/e_logic and e_logic2 of 2026-12-23 (EYESTAT read
-every 64).
+every 64). Each scan takes 3 x 2 x 6 x (8 + 32 + 1) = 1476 word clocks with each trial's decision.
+
+Each eye's first reading after a training starts (train_seq's band start, the port new_i) or after
+EYECFG[0] returns to 1 is its reference; a later reading below 7/8 of it (8 open < 7 r, eye_monitor.sv
+[R]) pulses drop_o, which link_watch takes as its eye alarm (ALARM[7]: the sequencer leaves DONE,
+fail bit 12). A training's start also clears EYESTAT[3] (valid) and the flags.
 
 | address | name | access | bits |
 |---|---|---|---|
 | 0x2C | EYECFG | rw | [0] enable (1), [2:1] window 16 << n words (1: 32), [7:3] the edge's count a window (4), [15:8] the flag threshold, codes (20); reset 0x1423 |
-| 0x2D | EYESTAT | r, w1c [7] | [0] busy, [2:1] the eye under way, [3] a whole scan done since reset, [6:4] eyes 0..2 flagged (the latest reading below the threshold), [7] sticky: a reading below the threshold since the last clear (a write with bit 7 set clears it), [15:8] whole scans done (saturating at 255) |
+| 0x2D | EYESTAT | r, w1c [7] | [0] busy, [2:1] the eye under way, [3] a whole scan done since the training started (cleared at each training's start), [6:4] eyes 0..2 flagged (the latest reading below the threshold), [7] sticky: a reading below the threshold since the last clear (a write with bit 7 set clears it), [15:8] whole scans done (saturating at 255) |
 | 0x2E..0x30 | EYE0..EYE2 | r | [7:0] eye k's reading, up + down + 1 codes (0 until its first scan) |
 | 0x31..0x33 | EDGE0..EDGE2 | r | eye k's up distance [15:8] and down distance [7:0], codes |
 | 0x34 | EYEMIN | r | [7:0] the least of the three readings, [9:8] its eye (the lower on a tie) |
@@ -212,11 +219,13 @@ training before issue 15, cycle for cycle); BOOST (0x21) [1:0] the port bst_code
 scores of codes 0 [7:0] and 1 [15:8], SCORE23 (0x23) of codes 2 and 3 (0 for a code whose centring found no
 eye, all 0 without the search); BIAS (0x24) the CDR's vote bias, two's complement sign-extended to 16 bits.
 The datasheet's map does not list them yet.
-The link watch (link_watch.sv, "After DONE" below): ALARM (0x25) [6:0] sticky alarms after DONE, a write
+The link watch (link_watch.sv, "After DONE" below): ALARM (0x25) [7:0] sticky alarms after DONE, a write
 clears the bits written 1: [0] lock (the CDR's lock flag low for 4096 word clocks), [1] beat (|integral|
-at or beyond 4096 LSB), [2] slip (more than 32 slips in a window), [3] density (a data slicer's ones
+at or beyond 1678 LSB, 200 ppm), [2] slip (more than 32 slips in a window), [3] density (a data slicer's ones
 outside its bounds: THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 raised),
-[6] the reference lost in DONE (fail bit 10). THRW (0x26): [k] slicer k's density out of bounds (k = 4
+[6] the reference lost in DONE (fail bit 10), [7] eye (the eye monitor: an eye's reading below 7/8 of its
+own reference, eye_monitor.sv [R]). FAIL2 (0x1D) [4] is fail bit 12: an alarm of link_watch took the
+sequencer out of DONE (ALARM [4:0] or [7] names which). THRW (0x26): [k] slicer k's density out of bounds (k = 4
 phase + s: 0, 1, 2 phase A low, middle, high; 4, 5, 6 phase B), [8 + k] the bubble of the pair (k, k + 1)
 (k = 0, 1, 4, 5); [7:0] cleared with ALARM[3], [15:8] with ALARM[4]. INTEGPK (0x27): the largest
 |integral| since DONE was last entered (LSB 2^-12 code a vote: 839 is 100 ppm). SLIPPK (0x28): the
