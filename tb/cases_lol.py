@@ -147,7 +147,7 @@ async def lol_pull_beyond_reach(dut):
     watch_alarm = bool(alarm_at_flag & wf.A_WATCH)
     c.check("the loss named after the flag, before the relock's training: FAIL2[3] (the reference's watch, with "
             "ALARM's watch bit) or ALARM's link-watch bits",
-            (bool(fail2_at_flag & 0x8) and watch_alarm) or (not watch_alarm and bool(alarm_at_flag & 0x1F)),
+            (bool(fail2_at_flag & 0x8) and watch_alarm) or (not watch_alarm and bool(alarm_at_flag & wf.A_LINK)),
             fail2=fail2_at_flag, alarm=alarm_at_flag)
     # relock: the sequencer trains again by itself (CFG[9]) after its wait in FAILED (train_seq.sv
     # RelockWaitTicks, 4 ticks: about 512 word clocks); the pull held
@@ -292,8 +292,8 @@ async def lol_small_beat(dut):
     beyond 5859 ppm) may pass. The long window (32768 reference cycles, 4096 +- 2 events: sure to
     refuse beyond 732 ppm) must flag it: lol high within two long windows plus 64 word clocks of the
     ramp's end, the sequencer out of DONE with the loss-of-lock bit, LOSS's sticky bit and count 1.
-    With the link watch (rtl/link_watch.sv) the CDR's slips may flag it first: an alarm of ALARM[4:0]
-    in place of the loss-of-lock bit.
+    With the link watch (rtl/link_watch.sv) the CDR's slips or the eyes' drop may flag it first: an
+    alarm of ALARM[4:0] or ALARM[7] in place of the loss-of-lock bit.
     On the RTL of 5b65615 (run build/dev/lol_old4, 2026-12-21, this case before its two reads of
     WATCH and WATCHL for figures) it failed: for the 34,968 word clocks watched lol stayed 0, locked
     1 and cdr_locked 1, vctl at its rail (0.55 V), the ring's mean 2,213 ppm below the rate from the
@@ -347,8 +347,8 @@ async def lol_small_beat(dut):
             bound=bound)
     c.figures["alarm"] = alarm
     c.check("locked fell and the sequencer left DONE with the loss-of-lock bit, or with an alarm of the link "
-            "watch (ALARM[4:0], rtl/link_watch.sv: it may see the CDR's slips first)",
-            last["state"] == bench.S_FAILED and (bool(fail & bench.F_LOST_LOCK) or bool(alarm & 0x1F)),
+            "watch (ALARM[4:0] or [7], rtl/link_watch.sv: it may see the CDR's slips or the eyes' drop first)",
+            last["state"] == bench.S_FAILED and (bool(fail & bench.F_LOST_LOCK) or bool(alarm & wf.A_LINK)),
             last=last, fail=fail, alarm=alarm)
     c.check("LOSS: the sticky bit set, one loss counted", loss == 0x0101, loss=loss)
     c.finish()

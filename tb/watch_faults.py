@@ -18,6 +18,7 @@ REG_THRW = 0x26        # the threshold watch's flags: [7:0] density of slicer k,
 REG_INTEGPK = 0x27     # the largest |CDR integral| seen since DONE (LSB 2^-12 code a vote)
 REG_SLIPPK = 0x28      # the largest window's slips since DONE (rtl/link_watch.sv)
 A_LOCK, A_BEAT, A_SLIP, A_DENSITY, A_BUBBLE, A_WATCH, A_REF, A_EYE = 1, 2, 4, 8, 16, 32, 64, 128
+A_LINK = A_LOCK | A_BEAT | A_SLIP | A_DENSITY | A_BUBBLE | A_EYE   # link_watch's own alarms (ALARM[4:0], [7])
 WINDOW_WORDS = 256     # the threshold watch's window (rtl/link_watch.sv WindowWords)
 
 

@@ -474,7 +474,8 @@ two decisions differ; they differ exactly when the sample lies between the two t
 count only grows with distance. A trial is kept while its count is below 4 (1.6 % of the
 symbols). The reading is up + down + 1 codes (EYEk), and EDGEk shows where the data threshold sits
 inside the eye. A whole scan takes 1,440 word clocks of settling and windows, 1,476 with each
-trial's decision word clock (2.95 us); a change is flagged within two scans. The data slicers, thresholds and word are untouched.
+trial's decision word clock (2.95 us); a change is flagged within two scans. The data slicers,
+thresholds and word are untouched.
 
 The eye alarm (ALARM[7]). Each eye's first reading after a training starts, or after EYECFG's
 enable returns to 1, is that eye's reference; a later reading below 7/8 of it is an alarm of the
@@ -487,7 +488,8 @@ absolute flag (EYECFG[15:8]) stays a flag, no alarm. The alarm sees phase A's ey
 monitor samples on phase A's clock), and not a data threshold moved inside its eye: the band
 between the monitor's code and the data slicer's threshold holds no sample until the monitor's
 code reaches a level, so the readings do not move (a design run held A-middle's DAC 30 codes above
-its trained code: 576 PRBS errors, the readings 64 / 64 / 65 against 63 / 65 / 65;
+its trained code, run_logic.py run build/dev/logic/b_try1 of 2026-12-23 with a form of case
+eye_drop_alarm not kept: 576 PRBS errors, the readings 64 / 64 / 65 against 63 / 65 / 65;
 `signoff/pending` logic-link-watch-threshold-in-eye). Cases (FINALRUN; on ad6d50f, run
 build/dev/logic/old_ad6d50f of 2026-12-23, that RTL with this bench):
 
