@@ -27,8 +27,8 @@
 // longest host channel a reading moved by one code at most (37-56 codes: 3 % at most; the logic
 // bench's cases eye_alarm_quiet_*), while the front end's noise raised from 1 to 20 mV rms (which
 // made 23 PRBS errors in 6,000 word clocks, and no alarm of link_watch's own) left eye 0 at 46 of
-// 64 codes (0.72; case eye_drop_noise20). The flag against flag_thr_i stays as it was (an absolute
-// threshold, no alarm). A data threshold moved within its eye changes no reading: the band between
+// 64 codes (0.72; case eye_drop_noise20; signoff sim run build/dev/logic/so_final3 of 2026-12-23).
+// The flag against flag_thr_i stays as it was (an absolute threshold, no alarm). A data threshold moved within its eye changes no reading: the band between
 // the monitor's code and the data slicer's threshold holds no sample until the monitor's code
 // reaches a level, wherever in the eye the data threshold sits. new_i also clears valid_o and the
 // flags: a new training has no whole scan yet.

@@ -57,8 +57,9 @@
 // 2 WindowWords + 3 word clocks (the word's counts registered, the window judged at its last word,
 // the trip registered); the slip alarm likewise for a beat that slips in every window; the lock
 // alarm LockLossWords + 2; the beat alarm two word clocks after the integral passes IntegBeatLsb
-// (after a step of the transmitter to 275 ppm, 434 word clocks: the logic bench's cases
-// watch_step_p275 and _m275); the eye alarm two word clocks after the eye monitor's reading that
+// (after a step of the transmitter to +275 / -275 ppm, 434 / 426 word clocks: the logic bench's
+// cases watch_step_p275 and _m275, signoff sim run build/dev/logic/so_final3 of 2026-12-23); the
+// eye alarm two word clocks after the eye monitor's reading that
 // drops (a reading holds no word from before a fault at most two whole scans after it: 2 x 1476
 // word clocks at EYECFG's reset settings).
 // SLIPPK holds the largest window's slips since DONE was last entered.

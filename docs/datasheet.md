@@ -393,7 +393,7 @@ CDR's votes on purpose); their windows restart 16 word clocks after a scan.
 
 Each alarm sets fail bit 12 (FAIL2[4]) as it takes the sequencer out of DONE, so FAIL2 says that the
 link watch tripped and ALARM says which (before, FAIL and FAIL2 read 0 after a trip of the link
-watch). Steps of the transmitter beyond the specification that the CDR follows (cases of FINALRUN,
+watch). Steps of the transmitter beyond the specification that the CDR follows (cases of signoff sim run build/dev/logic/so_final3 of 2026-12-23, commit fbcc5b6: 53 cases, 0 failures, synth_cells 12526,
 each seen failing first on the RTL of ad6d50f, run build/dev/logic/old_ad6d50f of 2026-12-23):
 - watch_step_p275, watch_step_m275: the transmitter stepped to +275 / -275 ppm of the reference after
   DONE: the beat alarm at 434 / 426 word clocks (bound 857: twice the integral's one-sided slew to
@@ -426,7 +426,9 @@ RTL of 806bed2 and seen failing there, design runs build/dev/old_watch, old_eyes
 - the healthy records (ch2db, the bench channel and ch10db at tt; the measured tt / ss / ff blocks):
   ALARM 0, SLIPPK 0, INTEGPK 896-928 over two windows after each training and margin scan.
 The ring pulled 3 % and 0.1 % below the rate (cases lol_pull_beyond_reach, lol_small_beat) is
-flagged at 2,062 and 2,320 word clocks by the slip alarm, before the reference's watch.
+flagged at 2,062 and 2,320 word clocks by the slip alarm, before the reference's watch; with the
+eye alarm (below) the 3 % pull is flagged at 1,966 word clocks by it (ALARM 0x80, 724 PRBS errors
+from the pull to the flag against 1,184), the 0.1 % pull still at 2,320 by the slip alarm (signoff sim run build/dev/logic/so_final3 of 2026-12-23, commit fbcc5b6: 53 cases, 0 failures, synth_cells 12526).
 
 No alarm on the host channels, at every corner. Bench model runs the no-alarm check on every host
 channel of the family (section "Host channels": the bench channel, ch2db, ch4db, ch6db, ch10db), at
@@ -490,7 +492,7 @@ between the monitor's code and the data slicer's threshold holds no sample until
 code reaches a level, so the readings do not move (a design run held A-middle's DAC 30 codes above
 its trained code, run_logic.py run build/dev/logic/b_try1 of 2026-12-23 with a form of case
 eye_drop_alarm not kept: 576 PRBS errors, the readings 64 / 64 / 65 against 63 / 65 / 65;
-`signoff/pending` logic-link-watch-threshold-in-eye). Cases (FINALRUN; on ad6d50f, run
+`signoff/pending` logic-link-watch-threshold-in-eye). Cases (signoff sim run build/dev/logic/so_final3 of 2026-12-23, commit fbcc5b6: 53 cases, 0 failures, synth_cells 12526; on ad6d50f, run
 build/dev/logic/old_ad6d50f of 2026-12-23, that RTL with this bench):
 
 | case | fault after the references | PRBS errors, the fault alone | readings: reference, at the alarm (codes) | flagged after (word clocks) | ALARM, FAIL2[4] | on ad6d50f |

@@ -24,7 +24,7 @@
   and 30 mV of noise are flagged 432 word clocks after the rise. (3) Fail bit 12 (FAIL2[4]): set by
   every alarm of the link watch that leaves DONE. (4) A training's start clears EYESTAT's valid bit
   and the flags.
-- After: FINALRUN: the new cases watch_step_p275, watch_step_m275, eye_drop_noise20,
+- After: signoff sim run build/dev/logic/so_final3 of 2026-12-23, commit fbcc5b6: 53 cases, 0 failures, synth_cells 12526: the new cases watch_step_p275, watch_step_m275, eye_drop_noise20,
   eye_drop_noise30 and eye_valid_new_training pass, each seen failing first on ad6d50f; the quiet
   cases eye_alarm_quiet_tt / _ss / _ff / _ch10db raise no alarm; every earlier case passes (the
   +-100 ppm step and ramp with no alarm, INTEGPK 880 and 864 against 1678).
