@@ -180,9 +180,11 @@ def test_main_prints_the_cpu_of_the_processes_it_ran(work, capsys, monkeypatch):
     write_logs(work, {"5_2_route": [TIME_LINE.format(u=1.0, s=0.0)]})
     real_run = flow_bench.subprocess.run
 
-    def busy_flow(cmd, check=False):
+    def busy_flow(cmd, check=False, env=None, stdout=None):
         assert cmd[:2] == ["make", "-C"]
-        return real_run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=check)
+        assert f"NUM_CORES={flow_bench.FLOW_CORES}" in cmd
+        assert env[flow_bench.cores.HELD_ENV] == "1"
+        return real_run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=check, stdout=stdout)
 
     monkeypatch.setattr(flow_bench.subprocess, "run", busy_flow)
     assert flow_bench.main(["--work", str(work)]) == 0

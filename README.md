@@ -397,11 +397,15 @@ that failed stands on the pending list. Four faults are planted (tests/faults/, 
 `[[fault]]` of signoff/shortreach_pam4_rx.toml that must turn a passing row failing):
 pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.25k for 42.5k
 (bench model), clk_buf's coupling capacitor to vss (bench ring), the flow's early derate written
-1.05 (bench flow). CI plants all four. The fourth re-runs the whole flow; it was planted by the
-release run alone (`release = true`) while the flow cost about 90 CPU minutes and CI ran past its
-120 minutes with it (docs/failures/signoff-ci-time.md). Since issue 12 the flow costs about 58
-CPU minutes (17 minutes wall on 8 threads), and the release run of 2026-12-20T10:23Z, which
-plants all four faults, took 80 minutes: CI plants it again.
+1.05 (bench flow_sta). CI plants all four. The fourth re-ran the whole routed flow until 2026-12-23
+(bench flow, some 57 CPU minutes in the clean-clone CI run of b8e8322); it is now aimed at bench
+flow_sta, which synthesises rx_logic as the flow does and reads the derate back with OpenSTA at
+both library corners (row flow_sta_derate, the project's own, beside the locked flow_derate that
+bench flow reads on the routed design): 0.85 CPU minutes with the patch, which it fails with
+derate_pct -5 (design run build/dev/flow/fault_sta2 of 2026-12-23 in the flow's worktree; 5, met,
+on the clean tree in signoff sim run build/dev/flow/sta_3 there, 0.81 CPU minutes). Earlier the flow's fault was
+planted by the release run alone (`release = true`) while the flow cost about 90 CPU minutes and
+CI ran past its 120 minutes with it (docs/failures/signoff-ci-time.md).
 
 **Release.** `signoff run signoff/shortreach_pam4_rx.toml --release -j 16` ran to its end on a
 clean clone of commit 8b4f863, set up as CI sets it up (`make setup`, an empty HOME, `../shared`
@@ -450,9 +454,9 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
 
 `circuits/` leaf blocks and `rx_lane.sp` · `rtl/` the logic · `tb/` its cocotb bench and the
 training run on the model · `flow/` the logic's OpenROAD flow (config.mk, constraint.sdc,
-pre_cts.tcl, corner_report.tcl, Makefile) · `model/` the Python model · `benches/` the signoff
+pre_cts.tcl, corner_report.tcl, synth_report.tcl, Makefile) · `model/` the Python model · `benches/` the signoff
 benches (`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`,
-`rotator_bench.py`, `slicer_offset.py`, `flow_bench.py`; `mismatch_lane.py`, a seed lane's steps, and
+`rotator_bench.py`, `slicer_offset.py`, `flow_bench.py`, `flow_sta_bench.py`; `mismatch_lane.py`, a seed lane's steps, and
 `die_screen.py`, a design run), each a page of its steps that no module imports, and below them
 what they share: the mismatch draws (`mismatch.py`), bench slicer_offset's decks, trials, trim
 and figures (`offset_decks.py`, `offset_spice.py`, `trim.py`, `offset_figures.py`), the transistor

@@ -697,6 +697,23 @@ deserialiser, taken into word_clk with the word; every register's value unchange
 second version met by 0.22 ps, on din's hold-buffered input path (build/dev/g_flow_6 at ba79bb5),
 which its third takes the count's gates off. `signoff/pending`, logic-clk_2g-acquisition.
 
+On one thread inside one core of the project's budget (bench flow holds it for the whole make and
+passes NUM_CORES=1), with one site of padding in detailed placement and M2 and M3 kept freer in
+global routing (flow/config.mk and flow/fastroute.tcl give the runs behind each; the failure note
+flow-cost): `signoff sim signoff/shortreach_pam4_rx.toml flow --corner tt`, run
+build/dev/flow/final_n1 of 2026-12-23 in the flow's worktree (load 5-9 on the 8 cores): clk_2g
+0.44 ns and word_clk 1.76 ns; worst setup slack +53.8 ps (slow corner; fast +159.9 ps), worst hold
+slack +21.7 ps (fast corner; slow +51.4 ps), TNS 0 at both; derate 5 % at both; 0 violations after
+detailed routing (2521 after its first iteration, 187 after its second); 15,009 cells, 1942.6 um2;
+power 1.849 mW at the slow corner and 3.042 mW at the fast one (leakage 29.6 and 1.35 uW); the
+flow's own two-corner figures +53.8 ps setup and +3.5 ps hold; flow_cpu_min 40.4 (56.9 on 8
+threads in the clean-clone CI run of b8e8322), detailed routing 32.0 of it, 40.6 minutes of wall
+time. Bench `flow_sta` synthesises rx_logic as the flow does and times the netlist with OpenSTA
+under flow/constraint.sdc at each library corner (flow/synth_report.tcl), and prints the derate it
+reads back (row flow_sta_derate, the flow's fault aimed at it): 5 % at both corners in 0.81 CPU
+minutes (signoff sim run build/dev/flow/sta_3 there); its slacks before placement are no figures
+of the routed design.
+
 The flow's `make lvs` fails as installed on this machine (tool notes), so no layout-versus-netlist
 check of the logic is claimed; nothing analog is drawn.
 

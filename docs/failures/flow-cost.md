@@ -24,3 +24,45 @@ unlikely to help. The remaining cost follows the number of cells and their pins.
 **Open.** The aim stays unmet in `signoff/pending` (target-flow_cpu_min) with 53.8 CPU minutes;
 the next lever is fewer cells (the register map's read multiplexer, 978 generic cells, and the
 train_seq decide step still parallel over the four outer slicers).
+
+## The flow's cost without easing a row (CI on two cores)
+
+**Seen.** CI must fit 240 CPU minutes (120 minutes on 2 cores). The flow cost 56.9 CPU minutes
+in the clean-clone CI run of b8e8322 (2026-12-23, 8 threads, the machine full), detailed routing
+35.8 of them (3108 violations after its first iteration, 6.6 GB at its peak), and the flow's fault
+ran the whole flow a second time.
+
+**Attempts** (each in the flow's worktree on 2026-12-23, one thread inside one core of the
+project's budget):
+1. One thread (bench flow holds one core, NUM_CORES=1): the steps before detailed routing fell
+   from 19.0 to 6.0 CPU minutes (global placement 168.8 and 374.9 CPU s to 6.5 and 41.4; global
+   routing 407.0 to 144.0, with attempt 2): on 8 threads they spent their extra threads waiting. Detailed routing
+   runs its threads in earnest and kept its cost (first iteration 11.8-12.3 CPU minutes against
+   12.0).
+2. One site of padding in detailed placement (signoff sim run build/dev/flow/pad1_n1, stopped in
+   detailed routing): the router's pin access, run before global and before detailed routing,
+   fell from 223 and 221 CPU s (8 threads, CI) to 16 and 21; without the padding one thread was
+   still in the first pin access after 180 CPU s (design run build/dev/flow/grt_adj, its first
+   start, stopped). The first iteration left 2986 violations against 3108: no fewer to speak of,
+   as in attempt 2 above. Kept for the pin access.
+3. M2 and M3 kept freer in global routing (flow/fastroute.tcl: 0.5 and 0.4 of their capacity,
+   M4-M7 the platform's 0.25): on the same placed design the first iteration left 2521 violations
+   (design run build/dev/flow/grt_adj), the second 187 against 325, the third 87 against 157. The
+   detailed router's CPU did not follow: 1922 CPU s in all against 2149, its first two iterations
+   12.3 and 13.7 CPU minutes (12.0 and 12.5 in CI). Kept: fewer violations, no row worse.
+4. The flow's fault aimed at bench flow_sta (Yosys and OpenSTA on the synthesised netlist at both
+   library corners, flow/synth_report.tcl): 0.81-0.92 CPU minutes a run (signoff sim runs
+   build/dev/flow/sta_1 to sta_3), -5 % read back with the patch (design run
+   build/dev/flow/fault_sta2), in place of a second routed flow.
+
+**After** (signoff sim run build/dev/flow/final_n1, 17:24Z-18:05Z, load 5-9 on the 8 cores):
+flow_cpu_min 40.4 (56.9), route_cpu_min 32.0 (35.8), 40.6 minutes of wall time, 4.7 GB at the
+peak (6.6); every flow row met: setup +53.8 ps (+48.1), hold +21.7 ps (+25.0), derate 5 %, 0
+violations, clk_2g 0.44 ns and word_clk 1.76 ns; 15,009 cells, 1942.6 um2. CI's flow work falls
+from about 114 CPU minutes (the flow twice) to about 42 (the flow once, bench flow_sta twice).
+
+**Cause of what is left.** Detailed routing is 32 of the 40 CPU minutes, and its first two
+iterations cost about 12-14 CPU minutes each whatever their violations (2521 or 3108 after the
+first): the router's own work on the cells' M1/M2 pins and the rails, not congestion (global
+routing shows none). A lower density (the note above, sign-off: CI past its 120 minutes) and cell
+padding did not change it; fewer cells remain the lever.
