@@ -25,8 +25,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # b8e8322 (2026-12-23, the machine full) the flow cost 56.9 CPU minutes, 36.8 minutes of its steps'
 # wall time; on one thread with the two settings below, 40.4 CPU minutes and 40.6 minutes of wall
 # time (signoff sim run build/dev/flow/final_n1 of 2026-12-23 in the flow's worktree, load 5-9 on
-# the 8 cores). The one-thread steps lost nothing (synthesis, floorplan, resizing, the tree, the
-# reports), the multithreaded ones spent their extra threads waiting: global placement 168.8 and
+# the 8 cores). The one-thread steps cost about the same (synthesis, floorplan, resizing, the tree,
+# the reports); the multithreaded ones spent their extra threads waiting: global placement 168.8 and
 # 374.9 CPU s on 8 threads against 6.5 and 41.4 on one, global routing (its pin access, repairs)
 # 407.0 against 144.0; detailed routing, the one step that runs its threads in earnest (202 % on
 # 8 threads), 2149 against 1922 CPU s (the violations below take part of that).
@@ -45,8 +45,8 @@ export PLACE_DENSITY = 0.55
 # build/dev/flow/grt_adj of 2026-12-23 in the flow's worktree, first start); with it 16 and 21 CPU s
 # on one thread (signoff sim run build/dev/flow/pad1_n1 there, stopped in detailed routing). The
 # router's first iteration stays as costly (2986 violations after it, 11.8 CPU minutes, against
-# 3108 and 12.0). Global placement keeps no padding: with it the padded cells' share of the core
-# comes within a few per cent of PLACE_DENSITY.
+# 3108 and 12.0). Global placement keeps no padding (not tried: by the cells' area the padded cells
+# would fill some 52 % of the core, against a PLACE_DENSITY of 0.55).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Hold repaired with some margin at the fast corner (the flow's own figure was within 25 ps of
