@@ -398,7 +398,7 @@ that failed stands on the pending list. Four faults are planted (tests/faults/, 
 pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.25k for 42.5k
 (bench model), clk_buf's coupling capacitor to vss (bench ring), the flow's early derate written
 1.05 (bench flow_sta). CI plants all four. The fourth re-ran the whole routed flow until 2026-12-23
-(bench flow, some 57 CPU minutes in the clean-clone CI run of b8e8322); it is now aimed at bench
+(bench flow, 50.8 CPU minutes for the fault's run in the clean-clone CI run of b8e8322); it is now aimed at bench
 flow_sta, which synthesises rx_logic as the flow does and reads the derate back with OpenSTA at
 both library corners (row flow_sta_derate, the project's own, beside the locked flow_derate that
 bench flow reads on the routed design): 0.85 CPU minutes with the patch, which it fails with

@@ -30,7 +30,7 @@ train_seq decide step still parallel over the four outer slicers).
 **Seen.** CI must fit 240 CPU minutes (120 minutes on 2 cores). The flow cost 56.9 CPU minutes
 in the clean-clone CI run of b8e8322 (2026-12-23, 8 threads, the machine full), detailed routing
 35.8 of them (3108 violations after its first iteration, 6.6 GB at its peak), and the flow's fault
-ran the whole flow a second time.
+ran the whole flow a second time (50.8 CPU minutes there).
 
 **Attempts** (each in the flow's worktree on 2026-12-23, one thread inside one core of the
 project's budget):
@@ -59,7 +59,8 @@ project's budget):
 flow_cpu_min 40.4 (56.9), route_cpu_min 32.0 (35.8), 40.6 minutes of wall time, 4.7 GB at the
 peak (6.6); every flow row met: setup +53.8 ps (+48.1), hold +21.7 ps (+25.0), derate 5 %, 0
 violations, clk_2g 0.44 ns and word_clk 1.76 ns; 15,009 cells, 1942.6 um2. CI's flow work falls
-from about 114 CPU minutes (the flow twice) to about 42 (the flow once, bench flow_sta twice).
+from 107.7 CPU minutes (the flow in the spec group, 56.9, and again for its fault, 50.8: the
+clean-clone CI run of b8e8322) to about 42 (the flow once, bench flow_sta twice).
 
 **Cause of what is left.** Detailed routing is 32 of the 40 CPU minutes, and its first two
 iterations cost about 12-14 CPU minutes each whatever their violations (2521 or 3108 after the
