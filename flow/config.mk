@@ -29,7 +29,13 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # the reports); the multithreaded ones spent their extra threads waiting: global placement 168.8 and
 # 374.9 CPU s on 8 threads against 6.5 and 41.4 on one, global routing (its pin access, repairs)
 # 407.0 against 144.0; detailed routing, the one step that runs its threads in earnest (202 % on
-# 8 threads), 2149 against 1922 CPU s (the violations below take part of that).
+# 8 threads), 2149 against 1922 CPU s (the violations below take part of that). On two threads
+# inside two cores (design run build/dev/flow/route_n2 of 2026-12-23, global and detailed routing
+# of final_n1's clock-tree design again at NUM_CORES=2): global routing 316 CPU s in 160 s of wall
+# time against 144 in 144, detailed routing 1898 CPU s in 973 s against 1922 in 1923, the same
+# violations after each iteration. Two threads would save some 16 of the flow's 41 minutes of wall
+# time but hold two cores for all of it, 50 core-minutes against 40 on one thread, and the flow is
+# not CI's longest chain: one thread.
 #
 # Floorplan: a small block; utilisation and density chosen for a clean route.
 export CORE_UTILIZATION = 40

@@ -38,7 +38,10 @@ project's budget):
    from 19.0 to 6.0 CPU minutes (global placement 168.8 and 374.9 CPU s to 6.5 and 41.4; global
    routing 407.0 to 144.0, with attempt 2): on 8 threads they spent their extra threads waiting. Detailed routing
    runs its threads in earnest and kept its cost (first iteration 11.8-12.3 CPU minutes against
-   12.0).
+   12.0). On two threads (design run build/dev/flow/route_n2, global and detailed routing of
+   final_n1's clock-tree design again inside two cores): global routing 316 CPU s in 160 s against
+   144 in 144, detailed routing 1898 CPU s in 973 s against 1922 in 1923; two cores held for the
+   whole flow to save 16 of its 41 minutes, so one thread stays.
 2. One site of padding in detailed placement (signoff sim run build/dev/flow/pad1_n1, stopped in
    detailed routing): the router's pin access, run before global and before detailed routing,
    fell from 223 and 221 CPU s (8 threads, CI) to 16 and 21; without the padding one thread was
