@@ -11,7 +11,7 @@ CORNER ?= tt
 CORES ?= $(shell nproc)
 JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 
-.PHONY: help setup tables benches lane model train logic lint synth flow channel signoff test plots results wires margin clean
+.PHONY: help setup tables benches lane model train flow_sta logic lint synth flow channel signoff test plots results wires margin clean
 
 help:
 	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
@@ -22,6 +22,7 @@ help:
 	@echo "make logic      the logic's bench (cocotb on Icarus, rx_logic closed around the model's plant)"
 	@echo "make lint       Verilator --lint-only -Wall on rtl/"
 	@echo "make synth      Yosys (read_slang) synthesis of rx_logic: no latch, no multiple driver"
+	@echo "make flow_sta   bench flow_sta: rx_logic synthesised and timed with OpenSTA at both library corners"
 	@echo "make flow       rx_logic through the stock OpenROAD flow (flow/, asap7, slow and fast corners) in build/flow"
 	@echo "make channel    the bench channel at tt under signoff"
 	@echo "make signoff    the whole sign-off run (every bench, every corner), as CI runs it"
@@ -73,6 +74,9 @@ synth:
 
 flow:
 	$(MAKE) -C flow
+
+flow_sta: setup
+	signoff sim $(CONFIG) flow_sta --corner tt
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner tt
