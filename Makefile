@@ -32,9 +32,11 @@ help:
 	@echo "make wires      docs/wires-doubled.md (every wire load doubled) from the last signoff run"
 	@echo "make margin     docs/margin-scan.md and its plot: the self-test margin scan against the budget (last signoff run)"
 
-# Debian packages (ngspice, ASAP7 and signoff come with the machine) and the pinned venv.
+# Debian packages (ngspice, ASAP7 and signoff come with the machine) and the pinned venv, with the
+# project's packages (pyproject.toml: benches, benches.blocks, benches.parts, model, tb, design,
+# docs) installed editable in it, so that every script and test imports them by package name.
 setup: .venv/.done
-.venv/.done: requirements.txt
+.venv/.done: requirements.txt pyproject.toml
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH; this machine lacks the kit's simulator"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH; it is the project's sign-off tool"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/asap7/models" || { echo "setup: no ASAP7 models under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
@@ -43,6 +45,7 @@ setup: .venv/.done
 	rm -rf .venv
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	.venv/bin/pip install -q --disable-pip-version-check --no-build-isolation --no-deps -e .
 	touch $@
 
 tables: setup

@@ -32,14 +32,10 @@ corner, and the limits hold its rows at tt only. Without signoff's environment, 
 corner, or with a figure missing, the bench stops with a message and exit code 1.
 """
 
-import pathlib
 import resource
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "parts"))
-from channel_decks import FAMILY, channel_figures  # noqa: E402
-from spice_run import main_guard, signoff_run  # noqa: E402
+from benches.channel_decks import FAMILY, channel_figures  # noqa: E402
+from benches.spice_run import main_guard, signoff_run  # noqa: E402
 
 
 def cpu_s():

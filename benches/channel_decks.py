@@ -5,15 +5,11 @@ Bench channel (benches/channel.py, whose docstring states the method) prints the
 channel plot (docs/plot_channel.py) runs the same decks.
 """
 
-import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "parts"))
-import channel_family  # noqa: E402
-from spice_run import ROOT, BenchError, figures, simulate  # noqa: E402
+from benches.parts import channel_family  # noqa: E402
+from benches.spice_run import ROOT, BenchError, figures, simulate  # noqa: E402
 
 CHANNEL_SP = ROOT / "benches" / "parts" / "channel.sp"
 FAMILY_SP = ROOT / "benches" / "parts" / "channel_family.sp"

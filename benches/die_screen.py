@@ -64,13 +64,10 @@ import sys
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "blocks"))
-sys.path.insert(0, str(HERE.parent))
 
-import spice_run as sr  # noqa: E402
-import common  # noqa: E402
-import wave  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches import wave  # noqa: E402
 
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac",
          "xor_cp", "loop_filter", "bias"]
@@ -86,9 +83,9 @@ NOMINAL = 0                    # seed 0: the nominal lane, no mismatch
 def corner_part(corner, out):
     """The nominal pieces of a corner: the slicers' input capacitance (the nominal slicer, as every
     lane's front-end record has it), the nominal ring's lock band and vctl, the bias point."""
-    import front_end  # noqa: PLC0415
-    import ring_osc  # noqa: PLC0415
-    import slicer  # noqa: PLC0415
+    from benches.blocks import front_end  # noqa: PLC0415
+    from benches.blocks import ring_osc  # noqa: PLC0415
+    from benches.blocks import slicer  # noqa: PLC0415
     run = sr.dev_run(corner, pathlib.Path(out) / corner / "nominal", CELLS)
     c_in, _ = front_end.slicer_input_capacitance(run)
     ring_osc.measure_ring(run)
@@ -103,7 +100,7 @@ def corner_part(corner, out):
 # ----------------------------------------------------------------------------- one die at one corner
 def die_run(part, seed, folder):
     """(Run, lane file) of seed `seed`'s die at this corner (seed 0: the nominal lane)."""
-    import mismatch  # noqa: PLC0415
+    from benches import mismatch  # noqa: PLC0415
     corner = sr.corner(part["corner"])
     folder.mkdir(parents=True, exist_ok=True)
     if seed == NOMINAL:
@@ -143,7 +140,7 @@ echo ofs_cal_v = $&ofs_cal
 
 def clock_skew_s(run, part):
     """[K] of the die's ring, clk_buf copies and dividers, vctl held at the corner's lock."""
-    import pll_step  # noqa: PLC0415
+    from benches.blocks import pll_step  # noqa: PLC0415
     start = ("\n".join([common.ring_start(run.vdd), pll_step.START_CLOCKS, common.bias_ic(part["bias"])]), True)
     sr.simulate(run, "clock_skew", pll_step._deck(part["lock_band"], 0, pll_step.RING_PART, part["lock_vctl_v"], 0.0,
                                                    CLOCK_PERIODS, start, "clock_skew", ["v(c0)", "v(c180)"]))
@@ -193,7 +190,7 @@ def margin_v(levels, samples_v, thresholds_v):
 
 def screen_one(part, seed, out):
     """The screen's figures of one seed at one corner."""
-    import front_end  # noqa: PLC0415
+    from benches.blocks import front_end  # noqa: PLC0415
     from model.pulse import lock_time_s  # noqa: PLC0415
     folder = pathlib.Path(out) / part["corner"] / f"seed{seed:02d}"
     run, lane_sp = die_run(part, seed, folder)

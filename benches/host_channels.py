@@ -3,19 +3,14 @@ which run a transistor lane at which corner, each channel's blocks record, and t
 from a channel's training (step 3b of benches/lane.py)."""
 
 import pathlib
-import sys
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "parts"))
-sys.path.insert(0, str(HERE / "blocks"))
-sys.path.insert(0, str(HERE.parent))
 
-import spice_run  # noqa: E402
-import front_end  # noqa: E402   (the host channels' blocks, blocks_on_channel)
-from common import CHANNEL_FAMILY  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches.blocks import front_end  # noqa: E402   (the host channels' blocks, blocks_on_channel)
+from benches.blocks.common import CHANNEL_FAMILY  # noqa: E402
 
 
 # ----------------------------------------------------------------------------- the host channel family (issue 15)

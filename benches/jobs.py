@@ -22,8 +22,8 @@ import pathlib
 import subprocess
 import sys
 
-import cores
-import spice_run as sr
+from benches import cores
+from benches import spice_run as sr
 
 
 def run_record(run):

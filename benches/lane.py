@@ -177,21 +177,17 @@ import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "parts"))
-sys.path.insert(0, str(HERE / "blocks"))
-sys.path.insert(0, str(HERE.parent))
 
-import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
-import spice_run  # noqa: E402
-from common import BOOST_DEFAULT_CODE  # noqa: E402
-import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)
-import seed_lanes  # noqa: E402   (the lanes on mismatched dies, each a process of benches/mismatch_lane.py)
-from host_channels import CHANNEL_LANES, FAMILY_CHANNELS, FAMILY_HOLD_WORDS, best_phase_offsets_ps, channel_blocks, family_figures  # noqa: E402
-from host_channels import link_figures  # noqa: E402   (the link watch at the end of a family training's hold)
-from host_channels import side_lane_figures  # noqa: E402   (the side lanes' aggregates)
-from lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_steps  # noqa: E402
-from lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, train_all, train_handover  # noqa: E402
+from benches import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
+from benches import spice_run  # noqa: E402
+from benches.blocks.common import BOOST_DEFAULT_CODE  # noqa: E402
+from benches import jobs  # noqa: E402   (the side processes: the noisy lane, the host channels' jobs)
+from benches import seed_lanes  # noqa: E402   (the lanes on mismatched dies, each a process of benches/mismatch_lane.py)
+from benches.host_channels import CHANNEL_LANES, FAMILY_CHANNELS, FAMILY_HOLD_WORDS, best_phase_offsets_ps, channel_blocks, family_figures  # noqa: E402
+from benches.host_channels import link_figures  # noqa: E402   (the link watch at the end of a family training's hold)
+from benches.host_channels import side_lane_figures  # noqa: E402   (the side lanes' aggregates)
+from benches.lane_deck import NOISY_CORNER, cpu_s, ctle_sat_notes, lane_steps  # noqa: E402
+from benches.lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text, train_all, train_handover  # noqa: E402
 
 ROOT = spice_run.ROOT
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2",
@@ -239,8 +235,7 @@ def channel_job(job_path):
         blocks_path.write_text(json.dumps(blocks))
         with open(run.folder / f"{kind}.log", "w") as log:
             if kind == "model":
-                sys.path.insert(0, str(ROOT / "tb"))
-                import train  # noqa: PLC0415
+                from tb import train  # noqa: PLC0415
                 ppm, _ = HANDOVER_RUN
                 found = train.train_on_model(blocks_path, ppm=ppm, out_dir=run.folder / "train_hold",
                                              drift={"words": FAMILY_HOLD_WORDS}, max_word_clocks=MAX_WORD_CLOCKS)
@@ -331,7 +326,7 @@ def main():
 
 def bench_steps(bench, run, cpu_start):
     """Steps 1-3 (bench model) or 1-5 (bench lane) of the nominal lane; its figures."""
-    import measure_all
+    from benches.blocks import measure_all
     from model import report
     from model.cdr import CdrGains
     from model.pulse import at_boost

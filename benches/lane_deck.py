@@ -14,28 +14,23 @@ import json
 import math
 import pathlib
 import resource
-import sys
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "parts"))
-sys.path.insert(0, str(HERE / "blocks"))
-sys.path.insert(0, str(HERE.parent))
 
-import ngspice_shared  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
-from common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
-from common import BOOST_BITS, BOOST_DEFAULT_CODE, CHANNEL_PARTS, bits_of, parts_includes, ring_start  # noqa: E402
-import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturation readers, lane_ctle_sat)
-import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)
-import pll_step  # noqa: E402
-import lane_noise  # noqa: E402
-import monitor_lane  # noqa: E402   (the eye monitor's code and its prediction from the sampled levels)
-import refclk  # noqa: E402
-import tx_pam4  # noqa: E402
+from benches import ngspice_shared  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
+from benches.blocks.common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
+from benches.blocks.common import BOOST_BITS, BOOST_DEFAULT_CODE, CHANNEL_PARTS, bits_of, parts_includes, ring_start  # noqa: E402
+from benches.blocks import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturation readers, lane_ctle_sat)
+from benches.blocks import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)
+from benches.blocks import pll_step  # noqa: E402
+from benches.parts import lane_noise  # noqa: E402
+from benches import monitor_lane  # noqa: E402   (the eye monitor's code and its prediction from the sampled levels)
+from benches.parts import refclk  # noqa: E402
+from benches.parts import tx_pam4  # noqa: E402
 
 ROOT = spice_run.ROOT
 

@@ -6,12 +6,10 @@ Icarus) on the model's plant through tb/train.py.
 """
 
 import pathlib
-import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
 
-import spice_run  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 ROOT = spice_run.ROOT
 
@@ -97,8 +95,7 @@ def train_all(run, blocks_path, log, blocks):
     (bench model prints none of them, and their rows fail for a missing figure); a margin that the
     plant did not form is left out alone (the earlier form printed every bit of the tour as an
     error and -1000 mV for both margins)."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     runs, worst = {}, 0
     for ppm, band_start in TRAIN_RUNS:
         code = BAND_START_CODES[band_start]
@@ -150,8 +147,7 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix="
     offsets_v: a mismatched die's offsets in their place (benches/mismatch_lane.py [O]).
     The lane takes the codes of the logic's registers at the lock (the record's "registers"), which
     start_codes_from_logic reads the lane's deck back against."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     ppm, band_start = HANDOVER_RUN
     codes = train.train_on_model(blocks_path, ppm=ppm,
                                  out_dir=pathlib.Path(run.folder) / f"{prefix}train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",

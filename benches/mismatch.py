@@ -22,17 +22,14 @@ call, depth first in file order (tree_copy).
 import math
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "blocks"))
 
-import spice_run as sr  # noqa: E402
-import common  # noqa: E402
-import dac as dac_helpers  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches.blocks import dac as dac_helpers  # noqa: E402
 
 
 SEEDS = 30                      # fixed seeds 1 ... SEEDS (count)

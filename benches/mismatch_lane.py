@@ -96,20 +96,17 @@ import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "blocks"))
-sys.path.insert(0, str(HERE.parent))
 
-import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
-import spice_run as sr  # noqa: E402
-import jobs  # noqa: E402   (its out file: run_from_record, write_error)
-import common  # noqa: E402
-import lane_deck  # noqa: E402   (steps 4 and 5 of the transistor lane, lane_steps)
-import lane_training  # noqa: E402   (the handover training, train_handover)
-import mismatch  # noqa: E402   (the seed's draws and its die's files)
-import trim as trim_chain  # noqa: E402   (bench slicer_offset's trim against the seed's transistors, run_trim)
-from mismatch import LANE_SP, die_files  # noqa: E402
-from seed_lanes import outer_spare, own_offsets_v, plant_offsets_v, training_blocks, trim_cal_offset_v  # noqa: E402
+from benches import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
+from benches import spice_run as sr  # noqa: E402
+from benches import jobs  # noqa: E402   (its out file: run_from_record, write_error)
+from benches.blocks import common  # noqa: E402
+from benches import lane_deck  # noqa: E402   (steps 4 and 5 of the transistor lane, lane_steps)
+from benches import lane_training  # noqa: E402   (the handover training, train_handover)
+from benches import mismatch  # noqa: E402   (the seed's draws and its die's files)
+from benches import trim as trim_chain  # noqa: E402   (bench slicer_offset's trim against the seed's transistors, run_trim)
+from benches.mismatch import LANE_SP, die_files  # noqa: E402
+from benches.seed_lanes import outer_spare, own_offsets_v, plant_offsets_v, training_blocks, trim_cal_offset_v  # noqa: E402
 
 ROOT = sr.ROOT
 
@@ -122,7 +119,7 @@ def cpu_s():
 
 def seed_job(job_path):
     """One seed's steps 1-4 (the module's docstring); writes the job's out file: figures or error."""
-    import measure_all  # noqa: PLC0415
+    from benches.blocks import measure_all  # noqa: PLC0415
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
     cpu0 = cpu_s()

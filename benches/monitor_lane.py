@@ -92,16 +92,13 @@ import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "blocks"))
-sys.path.insert(0, str(HERE / "parts"))
 
-import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads: the job's own process)
+from benches import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads: the job's own process)
 import numpy as np  # noqa: E402
 
-import spice_run  # noqa: E402
-import wave  # noqa: E402
-import slicer as slicer_block  # noqa: E402   (the slicer record's measurement steps)
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
+from benches.blocks import slicer as slicer_block  # noqa: E402   (the slicer record's measurement steps)
 
 MONITOR_SLICER = 1            # the data slicer compared with (thr_code order: A-middle)
 MONITOR_DEMUX = ("A", "dm0", "dm1")   # the monitor's phase and demux12 outputs (circuits/rx_lane.sp)
@@ -212,7 +209,7 @@ def insitu_body(lane_sp, thr_codes, boost, monitor_code, u_start_v):
     cells on a mismatched die), the bias block on the bench's 20 uA, each slicer's q on its demux12's
     input load; the pads driven at DC through PAD_SOURCE_OHM from the receiver's own common mode
     (a copy of rx_term unloaded sets it), the differential u_start_v (sources Vup, Vun: u/2 each)."""
-    import common as blocks_common  # noqa: PLC0415
+    from benches.blocks import common as blocks_common  # noqa: PLC0415
     ties = {}
     for k, code in enumerate(thr_codes):
         ties.update({f"t{k}_{i}": b for i, b in enumerate(blocks_common.bits_of(int(code), 8))})
@@ -309,7 +306,7 @@ def insitu_measure(run, lane_sp, thr_codes, boost, monitor_code, aperture_s, law
     ngspice (ngspice_shared Session "monitor_insitu": one a process, so bench lane runs it in a job
     of its own, insitu_thresholds_v). laws_v: {"monitor": th_m's law, "data": th_d's law} (V).
     Returns {name: {threshold_v, lo_v, hi_v, edges, consistent, slope_max_v_per_s}, edges}."""
-    import ngspice_shared  # noqa: PLC0415
+    from benches import ngspice_shared  # noqa: PLC0415
     session = ngspice_shared.Session(run, "monitor_insitu")
     half = run.vdd / 2
     probes = ["v(c0)", "v(sp)", "v(sn)"] + [f"v({q})" for q in INSITU_SLICERS.values()] + \
@@ -408,7 +405,7 @@ def insitu_thresholds_v(run, lane_sp, thr_codes, boost, monitor_code, slicer, da
     process's CPU seconds). data_offset_v: A-middle's offset as the lane knows it (its offsets_v: a
     die's trimmed offset), whose law starts that search; the monitor's has none (no trim measures it).
     BenchError when it fails or a threshold is not bracketed."""
-    import jobs  # noqa: PLC0415
+    from benches import jobs  # noqa: PLC0415
     laws = {"monitor": threshold_v(slicer, monitor_code),
             "data": threshold_v(slicer, thr_codes[MONITOR_SLICER], data_offset_v)}
     payload = {"lane_sp": str(lane_sp), "thr_codes": [int(c) for c in thr_codes], "boost": int(boost),
@@ -429,7 +426,7 @@ def insitu_thresholds_v(run, lane_sp, thr_codes, boost, monitor_code, slicer, da
 def insitu_job(job_path):
     """The job of insitu_thresholds_v: reads job.json, measures, writes the out file."""
     import resource  # noqa: PLC0415
-    import jobs  # noqa: PLC0415
+    from benches import jobs  # noqa: PLC0415
     job = json.loads(pathlib.Path(job_path).read_text())
     out = pathlib.Path(job["out"])
     try:
@@ -525,7 +522,7 @@ def replay_measure(run, lane_sp, thr_codes, boost, monitor_code, aperture_s, lev
     ngspice (one session a process). levels_v: the K lane levels before the tested edge, oldest first;
     decisions: the lane monitor's decisions at them (or None); start_v: the start guess (the in-situ
     threshold). Returns _Replay.record() with "edges"."""
-    import ngspice_shared  # noqa: PLC0415
+    from benches import ngspice_shared  # noqa: PLC0415
     replay = _Replay(levels_v, start_v, decisions)
     session = ngspice_shared.Session(run, "monitor_replay")
     half = run.vdd / 2

@@ -45,9 +45,9 @@ import pathlib
 
 import numpy as np
 
-import cores
-import one_thread
-import spice_run as sr
+from benches import cores
+from benches import one_thread
+from benches import spice_run as sr
 
 # The commands that compute (an analysis, or a halted one continued): each runs inside one core of
 # the project's budget (cores.py); the others (source, save, alter, vectors) are quick.
@@ -89,7 +89,7 @@ class Library:
         # loaded, benches/one_thread.py) and ngspice's own (num_threads, read back below)
         threads = one_thread.blas_threads()
         if threads not in (None, 1):
-            raise sr.BenchError(f"numpy's BLAS runs {threads} threads in this process: import one_thread before numpy "
+            raise sr.BenchError(f"numpy's BLAS runs {threads} threads in this process: import benches.one_thread before numpy "
                                 f"(benches/one_thread.py), or set {', '.join(one_thread.BLAS_THREAD_VARIABLES)} to 1")
         self.lib = ctypes.CDLL(str(LIBRARY), mode=os.RTLD_NOW | os.RTLD_DEEPBIND)
         self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]

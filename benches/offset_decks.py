@@ -11,17 +11,14 @@ a batch deck from the same text (trim_deck, lane_deck, unit_deck).
 import math
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "blocks"))
 
-import spice_run as sr  # noqa: E402
-import common as blocks_common  # noqa: E402
-from mismatch import SLICERS, ctle_cell, dac_cell, slicer_cell  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches.blocks import common as blocks_common  # noqa: E402
+from benches.mismatch import SLICERS, ctle_cell, dac_cell, slicer_cell  # noqa: E402
 
 
 CODE_BITS = 8

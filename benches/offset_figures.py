@@ -3,8 +3,8 @@ distances (the names and their meaning: benches/slicer_offset.py's docstring, "P
 
 import numpy as np
 
-from mismatch import SLICERS
-from offset_decks import CODE_BITS, ZERO_CODE
+from benches.mismatch import SLICERS
+from benches.offset_decks import CODE_BITS, ZERO_CODE
 
 
 LSB_FIT_CODES = 16              # zero codes this far from 128 give the DAC step (trim_disagreement)

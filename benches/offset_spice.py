@@ -14,13 +14,11 @@ import time
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "blocks"))
 
-import spice_run as sr  # noqa: E402
-import common as blocks_common  # noqa: E402
-from mismatch import SLICERS  # noqa: E402
-from offset_decks import BUFFER_DELAY_MAX_S, CODE_BITS, GUESSES, STEP_S, TRIM_PREV, Undecided, deck_vectors, lane_deck, make_nodeset, nodeset_lines, nodeset_path, read_decisions, stop_time_s, trim_deck, unit_deck  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches.blocks import common as blocks_common  # noqa: E402
+from benches.mismatch import SLICERS  # noqa: E402
+from benches.offset_decks import BUFFER_DELAY_MAX_S, CODE_BITS, GUESSES, STEP_S, TRIM_PREV, Undecided, deck_vectors, lane_deck, make_nodeset, nodeset_lines, nodeset_path, read_decisions, stop_time_s, trim_deck, unit_deck  # noqa: E402
 
 
 READ_AFTER_S = 70e-12           # decision read this long after the slicer's clock edge ...
@@ -181,7 +179,7 @@ class SeedSpice:
     rescues); one in which a slicer has not decided once more with READ_AFTER_LONG_S."""
 
     def __init__(self, run, tag, clock_of, buffers):
-        import ngspice_shared  # noqa: PLC0415
+        from benches import ngspice_shared  # noqa: PLC0415
         self.run, self.tag, self.clock_of, self.buffers = run, tag, clock_of, buffers
         self.lib = ngspice_shared.Library.get(run.folder / f"spice_{tag}.log")
         self.loaded = None        # (kind, prev, codes, cm_v, guess file) of the circuit in ngspice

@@ -76,10 +76,8 @@ import resource
 import sys
 
 BENCHES = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(BENCHES / "blocks"))
-import spice_run as sr  # noqa: E402
-import ring_osc  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches.blocks import ring_osc  # noqa: E402
 
 BENCH = "ring"
 CELLS = ["ring_osc", "clk_buf", "bias"]

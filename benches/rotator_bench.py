@@ -120,11 +120,9 @@ import sys
 import numpy as np
 
 BENCHES = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(BENCHES / "blocks"))
-import spice_run as sr  # noqa: E402
-import ring_osc  # noqa: E402
-import rotator  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches.blocks import ring_osc  # noqa: E402
+from benches.blocks import rotator  # noqa: E402
 
 BENCH = "rotator"
 CELLS = ["ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp", "bias"]

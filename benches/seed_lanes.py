@@ -4,15 +4,13 @@ docstring), and the dies' side processes (start, finish, stop: each runs benches
 --seed-job in a process of its own, benches/jobs.py)."""
 
 import pathlib
-import sys
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
 
-import spice_run as sr  # noqa: E402
-import jobs  # noqa: E402   (the seed lanes as side processes)
+from benches import spice_run as sr  # noqa: E402
+from benches import jobs  # noqa: E402   (the seed lanes as side processes)
 
 SEED_SCRIPT = HERE / "mismatch_lane.py"   # the die's steps, run as a process (never imported)
 

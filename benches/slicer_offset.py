@@ -317,17 +317,15 @@ import sys
 import time
 
 BENCHES = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(BENCHES / "blocks"))
-import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
+from benches import one_thread  # noqa: E402,F401   (the BLAS thread counts at 1, before numpy loads)
 import numpy as np  # noqa: E402
-import spice_run as sr  # noqa: E402
-import lane_training  # noqa: E402   (the handover training of the model's process, fail_bits_text)
-from mismatch import SEEDS, SIGMA_V, SLICERS, mismatch_cells, seed_list  # noqa: E402
-from offset_decks import GUESSES  # noqa: E402
-from offset_figures import offset_figures, outer_distances, outer_spare, resolution_mv, slicer_dac_figures, trim_disagreement  # noqa: E402
-from offset_spice import SLOTS, Slots  # noqa: E402
-from trim import NARROW, run_chains, run_from_record, run_record  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches import lane_training  # noqa: E402   (the handover training of the model's process, fail_bits_text)
+from benches.mismatch import SEEDS, SIGMA_V, SLICERS, mismatch_cells, seed_list  # noqa: E402
+from benches.offset_decks import GUESSES  # noqa: E402
+from benches.offset_figures import offset_figures, outer_distances, outer_spare, resolution_mv, slicer_dac_figures, trim_disagreement  # noqa: E402
+from benches.offset_spice import SLOTS, Slots  # noqa: E402
+from benches.trim import NARROW, run_chains, run_from_record, run_record  # noqa: E402
 
 ROOT = sr.ROOT
 CIRCUITS = ROOT / "circuits"
@@ -365,7 +363,7 @@ def model_job(job_path):
     out = pathlib.Path(job["out"])
     record = {"error": None}
     try:
-        import measure_all  # noqa: PLC0415
+        from benches.blocks import measure_all  # noqa: PLC0415
         measure_all.measure_blocks(run)
         with open(run.folder / "train.log", "w") as log:
             found = lane_training.train_handover(run, run.folder / "blocks.json", log)
@@ -439,7 +437,7 @@ def main():
         if args.seeds < 1:
             raise ValueError(f"--seeds must be at least 1, not {args.seeds}")
         out = pathlib.Path(args.out or ROOT / "build" / "dev" / "h3" / "slicer_offset" / args.corner)
-        import measure_all  # noqa: PLC0415
+        from benches.blocks import measure_all  # noqa: PLC0415
         run = sr.dev_run(args.corner, out, measure_all.CELLS)   # the model's cells, the seeds' among them
         jobs = args.jobs or 2
     else:

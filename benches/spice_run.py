@@ -20,7 +20,7 @@ import sys
 import threading
 import tomllib
 
-import cores
+from benches import cores
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "shortreach_pam4_rx.limits.toml"

@@ -19,16 +19,14 @@ import xml.etree.ElementTree as ET
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE / "blocks"))
 
-import spice_run as sr  # noqa: E402
-import jobs  # noqa: E402   (run_record, run_from_record: a job file's run)
+from benches import spice_run as sr  # noqa: E402
+from benches import jobs  # noqa: E402   (run_record, run_from_record: a job file's run)
 
-from mismatch import SLICERS  # noqa: E402
-from offset_decks import BUFFER_DELAY_MAX_S, GUESSES, TRIM_PREV, ZERO_CODE, delay_allowance_s, front_end, lane_clocks  # noqa: E402
-from offset_figures import resolution_mv  # noqa: E402
-from offset_spice import SeedSpice, cpu_self_s  # noqa: E402
+from benches.mismatch import SLICERS  # noqa: E402
+from benches.offset_decks import BUFFER_DELAY_MAX_S, GUESSES, TRIM_PREV, ZERO_CODE, delay_allowance_s, front_end, lane_clocks  # noqa: E402
+from benches.offset_figures import resolution_mv  # noqa: E402
+from benches.offset_spice import SeedSpice, cpu_self_s  # noqa: E402
 
 ROOT = sr.ROOT
 
@@ -202,11 +200,9 @@ def cosim(job, folder):
     runner.build(sources=[ROOT / "rtl" / "offset_trim.sv", ROOT / "tb" / "offset_trim_lockstep.sv"],
                  hdl_toplevel="offset_trim_lockstep", parameters={"Seeds": len(seeds)}, build_dir=folder / "sim_build",
                  timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
-    if str(ROOT / "tb") not in sys.path:     # the runner hands the simulation this process's sys.path
-        sys.path.insert(0, str(ROOT / "tb"))
-    from cocotb_run import run_test
+    from tb.cocotb_run import run_test
     xml = folder / "results.xml"
-    run_test(runner, test_module="offset_trim_cosim", hdl_toplevel="offset_trim_lockstep", test_dir=folder,
+    run_test(runner, test_module="tb.offset_trim_cosim", hdl_toplevel="offset_trim_lockstep", test_dir=folder,
              results_xml=str(xml), extra_env={"SLICER_OFFSET_JOB": str(job_path)}, log_file=folder / "sim.log",
              timescale=("1ps", "1ps"))
     path = pathlib.Path(job["out"])

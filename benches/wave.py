@@ -17,12 +17,10 @@ Bad input raises ValueError saying what was wrong; a bench turns that into its B
 """
 
 import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "parts"))
-import tx_pam4  # noqa: E402
+from benches.parts import tx_pam4  # noqa: E402
 
 # PAM4 levels in transmit order -3 -1 +1 +3; eye k lies between LEVELS[k] and LEVELS[k + 1].
 LEVELS = (-3, -1, 1, 3)

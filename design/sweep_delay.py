@@ -41,12 +41,10 @@ import argparse
 import concurrent.futures
 import math
 import pathlib
-import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import spice_run  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 INV_FLAVOURS = ["slvt", "lvt"]

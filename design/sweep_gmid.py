@@ -22,12 +22,10 @@ import concurrent.futures
 import math
 import pathlib
 import re
-import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import spice_run  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 FLAVOURS = ["nmos_slvt", "nmos_lvt", "nmos_rvt", "pmos_slvt", "pmos_lvt", "pmos_rvt"]
 CORNERS = ["tt", "ss", "ff"]

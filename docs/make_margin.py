@@ -177,7 +177,6 @@ def dwell_words(rtl=ROOT / "rtl" / "margin_scan.sv", top=ROOT / "rtl" / "rx_logi
 # ------------------------------------------------------------------------------------- budget
 def budget_steps(blocks_path):
     """The budget on one blocks file, in its own units and in scan steps."""
-    sys.path.insert(0, str(ROOT))
     from model import budget as budget_mod  # noqa: PLC0415
     from model.blocks import ROTATOR_CODES, load  # noqa: PLC0415
     from model.cdr import F_REF_HZ  # noqa: PLC0415

@@ -164,8 +164,7 @@ SEED_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_min
 def seed_table():
     """Bench lane's lanes on mismatched dies (benches/seed_lanes.py MISMATCH_LANES): each seed's
     figures from the lane run of its corner; SystemExit when a seed has none there."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import seed_lanes  # noqa: PLC0415
+    from benches import seed_lanes  # noqa: PLC0415
     figures = bench_figures("lane")
     lines = ["Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor "
              "of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the "
@@ -195,8 +194,7 @@ NOISY_MEASURED = [("tx_cm_noise_rms_mv", "mV rms"), ("vdd_noise_rms_mv", "mV rms
 def noisy_table():
     """Bench lane's noisy lane (benches/lane_deck.py NOISY_CORNER, benches/parts/lane_noise.py) beside the
     quiet lane of the same run and corner; SystemExit when the run has no noisy figures."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import lane_deck  # noqa: PLC0415
+    from benches import lane_deck  # noqa: PLC0415
     corner = lane_deck.NOISY_CORNER
     figures = bench_figures("lane").get(corner, {})
     if "noisy_symbol_errors" not in figures:
@@ -234,8 +232,7 @@ def _figure(value, unit):
 def family_table():
     """Issue 15: bench model's trainings on every host channel of the family (benches/host_channels.py
     FAMILY_CHANNELS) at each corner, with bench channel's loss of each; SystemExit when one is missing."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import host_channels  # noqa: PLC0415
+    from benches import host_channels  # noqa: PLC0415
     model = bench_figures("model")
     loss = bench_figures("channel").get("tt", {})
     corners = [c for c in CORNERS if c in model]
@@ -265,8 +262,7 @@ def family_table():
 def channel_lane_table():
     """Issue 15: bench lane's transistor lanes on host channels of the family (benches/host_channels.py
     CHANNEL_LANES); SystemExit when one is missing."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import host_channels  # noqa: PLC0415
+    from benches import host_channels  # noqa: PLC0415
     figures = bench_figures("lane")
     runs = [(channel, corner) for corner, channels in host_channels.CHANNEL_LANES.items() for channel in channels]
     lines = ["Bench lane on host channels of the family (benches/host_channels.py CHANNEL_LANES: the front end measured on the "
@@ -404,8 +400,7 @@ def flow_table(stamp):
 
 def margin_table():
     """The self-test margin scan against the budget (docs/make_margin.py) from the run's logic bench."""
-    sys.path.insert(0, str(ROOT / "docs"))
-    import make_margin
+    from docs import make_margin
     try:
         return make_margin.margin_section(RUN / "spec" / "logic" / "tt", heading="### Self-test margin scan against the budget")
     except make_margin.MarginError as exc:
@@ -415,7 +410,6 @@ def margin_table():
 def budget_table():
     """The model's voltage and timing budget (model/budget.py) on the blocks that bench model
     measured at each corner of the run (spec/model/RUN/blocks.json)."""
-    sys.path.insert(0, str(ROOT))
     from model import budget as budget_mod
     from model.blocks import load
     runs = sorted(path.parent.name for path in (RUN / "spec" / "model").glob("*/blocks.json"))

@@ -16,8 +16,7 @@ Run:  .venv/bin/python docs/make_wires.py   (make wires; after make signoff)
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from make_results import command_log_figures  # noqa: E402
+from docs.make_results import command_log_figures  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "shortreach_pam4_rx"

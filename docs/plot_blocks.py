@@ -14,11 +14,9 @@ Run:  .venv/bin/python docs/plot_blocks.py   (make plots)
 
 import json
 import pathlib
-import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent / "benches"))
-from spice_run import ROOT, BenchError, main_guard  # noqa: E402
+from benches.spice_run import ROOT, BenchError, main_guard  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "shortreach_pam4_rx" / "spec"
 PLOTS = ROOT / "docs" / "plots"

@@ -20,10 +20,9 @@ import sys
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent / "benches"), str(HERE.parent / "benches" / "parts")]
-import channel_decks as bench  # noqa: E402   (bench channel's decks)
-import channel_fit  # noqa: E402
-from spice_run import ROOT, dev_run, main_guard  # noqa: E402
+from benches import channel_decks as bench  # noqa: E402   (bench channel's decks)
+from benches.parts import channel_fit  # noqa: E402
+from benches.spice_run import ROOT, dev_run, main_guard  # noqa: E402
 
 
 def main():

@@ -15,14 +15,12 @@ build/signoff-stamp.txt (written by `make signoff` and .ci/run before the run).
 
 import argparse
 import pathlib
-import sys
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent / "benches")]
-import wave  # noqa: E402
-from spice_run import ROOT, BenchError, main_guard  # noqa: E402
+from benches import wave  # noqa: E402
+from benches.spice_run import ROOT, BenchError, main_guard  # noqa: E402
 
 UI_S = 125e-12
 

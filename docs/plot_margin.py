@@ -18,8 +18,7 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path[:0] = [str(HERE), str(ROOT)]
-import make_margin  # noqa: E402
+from docs import make_margin  # noqa: E402
 
 OUT = ROOT / "docs" / "plots" / "margin_scan.png"
 SHORT = ("A lo", "A mid", "A hi", "B lo", "B mid", "B hi", "phase")

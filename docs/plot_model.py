@@ -16,11 +16,9 @@ Run:  .venv/bin/python docs/plot_model.py [--run DIR] [--title TEXT]
 import argparse
 import json
 import pathlib
-import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path[:0] = [str(HERE.parent / "benches"), str(HERE.parent), str(HERE.parent / "tb")]
-from spice_run import ROOT, BenchError, main_guard  # noqa: E402
+from benches.spice_run import ROOT, BenchError, main_guard  # noqa: E402
 
 PLOTS = ROOT / "docs" / "plots"
 
@@ -53,7 +51,7 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    import train
+    from tb import train
     from model import cdr
     from model.blocks import load
 

@@ -88,7 +88,6 @@ The trim's residual [T] (rtl/offset_trim.sv): with the CTLE's input nulled, each
 import math
 import pathlib
 import re
-import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -100,8 +99,7 @@ from model.loop import (F_REF_HZ, RING_DIVIDE, RTL_TOP, CdrGains, lock_point, pl
                         rtl_parameters)
 from model.pulse import LEVELS, MAX_INTERFERER, Pulse, lock_time_s, open_span
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "parts"))
-import lane_noise  # noqa: E402  (the noisy lane's stated supply noise: its tones and network)
+from benches.parts import lane_noise  # noqa: E402  (the noisy lane's stated supply noise: its tones and network)
 
 LSB_S = (1 / F_REF_HZ) / ROTATOR_CODES
 F_RING_HZ = RING_DIVIDE * F_REF_HZ

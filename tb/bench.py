@@ -16,7 +16,6 @@ Register addresses and bit positions: rtl/README.md (the map of rtl/rx_regs.sv).
 
 import json
 import pathlib
-import sys
 
 from cocotb.triggers import Timer, ValueChange
 from cocotb.utils import get_sim_time
@@ -91,8 +90,6 @@ def eyestat_fields(v):
 
 def load_blocks(path):
     """blocks.json through the model's own loader (model/blocks.py), which checks every key."""
-    if str(ROOT) not in sys.path:
-        sys.path.insert(0, str(ROOT))
     from model import blocks as model_blocks  # noqa: PLC0415 (the model may appear after import time)
     return model_blocks.load(path)
 
@@ -100,13 +97,10 @@ def load_blocks(path):
 def make_plant(kind, blocks, ppm, seed="model_default", **kw):
     """kind 'model': model.plant.Plant (the cases that check against the model); 'stub': tb/plant_stub.py."""
     if kind == "model":
-        if str(ROOT) not in sys.path:
-            sys.path.insert(0, str(ROOT))
         from model.plant import Plant  # noqa: PLC0415
         return Plant(blocks, ppm=ppm, seed=seed, **kw)
     if kind == "stub":
-        sys.path.insert(0, str(ROOT / "tb"))
-        from plant_stub import PlantStub  # noqa: PLC0415
+        from tb.plant_stub import PlantStub  # noqa: PLC0415
         return PlantStub(blocks, ppm=ppm, seed=seed, **kw)
     raise ValueError(f"plant kind {kind!r} is neither 'model' nor 'stub'")
 

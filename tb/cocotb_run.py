@@ -8,11 +8,8 @@ in one core of the project's budget (benches/cores.py), which its own children s
 """
 
 import os
-import pathlib
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-import cores  # noqa: E402
+from benches import cores  # noqa: E402
 
 
 def run_test(runner, **kwargs):

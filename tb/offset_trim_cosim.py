@@ -31,7 +31,6 @@ import json
 import os
 import pathlib
 import resource
-import sys
 import time
 import traceback
 
@@ -124,8 +123,7 @@ if cocotb is not None:
             if "toggle_codes" in job:
                 plant = TogglePlant(job["toggle_codes"])
             else:
-                sys.path.insert(0, str(ROOT / "benches"))
-                import trim as trim_chain  # noqa: PLC0415
+                from benches import trim as trim_chain  # noqa: PLC0415
                 plant = trim_chain.SeedChain(job)
             tags = [tag for tag, _ in job["seeds"]]
             n = len(tags)

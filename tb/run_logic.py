@@ -56,9 +56,8 @@ import time
 import xml.etree.ElementTree as ET
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tb"))
-from cocotb_run import run_test  # noqa: E402
-from logic_build import RTL, BenchError, build, need_tool  # noqa: E402,F401
+from tb.cocotb_run import run_test  # noqa: E402
+from tb.logic_build import RTL, BenchError, build, need_tool  # noqa: E402,F401
 
 DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
 CORNERS = ("tt", "ss", "ff")
@@ -163,7 +162,6 @@ def margin_figures(name, record, blocks_path):
     got = record["figures"]["margins_up_down"]
     if len(got) != 7 or any(len(p) != 2 for p in got):
         raise BenchError(f"{name}: margins_up_down is not 7 (up, down) pairs: {got}")
-    sys.path.insert(0, str(ROOT))
     from model import blocks as model_blocks  # noqa: PLC0415
     v_per_code = model_blocks.load(blocks_path)["slicer"]["thr_v_per_code"]
     thr_min = min(min(p) for p in got[:6])
@@ -223,13 +221,12 @@ def run_case(runner, out, name, test, args, plant, blocks):
     if case_dir.exists():
         shutil.rmtree(case_dir)
     case_dir.mkdir(parents=True)
-    env = {"LOGIC_PLANT": plant, "LOGIC_OUT": str(case_dir), "LOGIC_ARGS": json.dumps(args),
-           "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
+    env = {"LOGIC_PLANT": plant, "LOGIC_OUT": str(case_dir), "LOGIC_ARGS": json.dumps(args)}
     if blocks:
         env["LOGIC_BLOCKS"] = str(blocks)
     xml = case_dir / "results.xml"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_test(runner, test_module="test_logic", hdl_toplevel="tb_top", test_filter=rf"test_logic\.{test}$",
+    run_test(runner, test_module="tb.test_logic", hdl_toplevel="tb_top", test_filter=rf"tb\.test_logic\.{test}$",
              test_dir=case_dir, results_xml=str(xml), extra_env=env, log_file=case_dir / "sim.log",
              timescale=("1ps", "1ps"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -24,16 +24,14 @@ of the old low-end start; on the RTL of 8b4f863 it started the search at band 0.
 import json
 import os
 import pathlib
-import sys
 
 import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import bench  # noqa: E402
-from bench import Harness  # noqa: E402
-import truth  # noqa: E402
+from tb import bench  # noqa: E402
+from tb.bench import Harness  # noqa: E402
+from tb import truth  # noqa: E402
 
 OUT = pathlib.Path(os.environ.get("LOGIC_OUT", "."))
 ARGS = json.loads(os.environ.get("LOGIC_ARGS", "{}"))
@@ -404,7 +402,6 @@ def cdr_logic_from_rtl(h, log):
     keeps no register of it (deser_1to4 counts the word's pairs a clk_2g cycle at a time, and
     cdr_vote reads the count); that raw_q is the log's four cycles before `first` is checked
     first. Returns (logic, first, code_r)."""
-    sys.path.insert(0, str(bench.ROOT))
     from model.cdr import CdrGains, CdrLogic  # noqa: PLC0415
     cdr = h.dut.dut.u_cdr
     # the vote bias in force (issue 15; 0 with CFG's boost override) and the window's crossing flag
@@ -1116,7 +1113,6 @@ async def train_job(dut):
 def _eye_best_s(blocks, code):
     """The sampling time (after launch) of the largest least peak-distortion eye at boost code
     `code` within half a UI of its bang-bang lock point [L], and that lock point (model/pulse.py)."""
-    sys.path.insert(0, str(bench.ROOT))
     from model import pulse as mp  # noqa: PLC0415
     p = mp.Pulse(blocks, boost_code=code)
     t_lock = mp.lock_time_s(p)
@@ -1579,7 +1575,7 @@ async def lol_small_beat(dut):
 # ----------------------------------------------------------------------------- the link watch after DONE
 # Faults after DONE that only the data shows (rtl/link_watch.sv): each was first run on the RTL of
 # 806bed2 (a worktree of that commit with this bench); what it saw there is in its docstring.
-import watch_faults as wf  # noqa: E402
+from tb import watch_faults as wf  # noqa: E402
 
 
 class LinkRows:

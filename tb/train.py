@@ -47,12 +47,9 @@ import os
 import pathlib
 import resource
 import shutil
-import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tb"))
-sys.path.insert(0, str(ROOT / "benches"))
-import cores  # noqa: E402
+from benches import cores  # noqa: E402
 
 
 def legs_of(drift):
@@ -94,7 +91,7 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
         raise ValueError(f"offsets_v must hold 8 offsets (V), not {len(offsets_v)}")
     if not (ROOT / "model" / "plant.py").exists():
         raise RuntimeError("model/plant.py is missing: train_on_model runs on the model's plant")
-    import logic_build  # noqa: PLC0415
+    from tb import logic_build  # noqa: PLC0415
 
     out = pathlib.Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -108,12 +105,11 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
     job.mkdir()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = {"LOGIC_PLANT": "model", "LOGIC_OUT": str(job), "LOGIC_ARGS": json.dumps(args),
-           "LOGIC_BLOCKS": str(blocks_json_path.resolve()),
-           "PYTHONPATH": os.pathsep.join([str(ROOT / "tb"), str(ROOT)])}
+           "LOGIC_BLOCKS": str(blocks_json_path.resolve())}
     saved = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         with cores.held() as held:      # the simulator in one core of the budget (benches/cores.py)
-            runner.test(test_module="test_logic", hdl_toplevel="tb_top", test_filter=r"test_logic\.train_job$",
+            runner.test(test_module="tb.test_logic", hdl_toplevel="tb_top", test_filter=r"tb\.test_logic\.train_job$",
                         test_dir=job, results_xml=str(job / "results.xml"), extra_env=dict(env, **held),
                         log_file=job / "sim.log", timescale=("1ps", "1ps"))
     except SystemExit as e:

@@ -9,7 +9,6 @@ tests) and its blocks record, never the logic. Units in names; codes are thresho
 import copy
 import pathlib
 import re
-import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CODES_PER_UI = 32.0
@@ -21,13 +20,11 @@ CHECK_TARGET_EVENTS = 1024          # the frequency check's window (CheckRefCycl
 def blocks_for(kind, path, thr_offset_v=None):
     """The blocks record of a case (deep copy), with the case's modification applied."""
     if kind == "stub":
-        sys.path.insert(0, str(ROOT / "tb"))
-        from plant_stub import stub_blocks  # noqa: PLC0415
+        from tb.plant_stub import stub_blocks  # noqa: PLC0415
         blocks = stub_blocks()
     elif kind == "model":
         if not path:
             raise ValueError("LOGIC_BLOCKS names no blocks.json for the model's plant")
-        sys.path.insert(0, str(ROOT))
         from model import blocks as model_blocks  # noqa: PLC0415
         blocks = copy.deepcopy(model_blocks.load(path))
     else:
@@ -139,7 +136,6 @@ def post_cursor_blocks(blocks, ratio):
 
 def eye_height_at_lock_v(blocks):
     """The least worst-case eye height at the CDR's lock point (model/pulse.py [PDA], [L])."""
-    sys.path.insert(0, str(ROOT))
     from model.pulse import Pulse, lock_time_s, pda_eyes  # noqa: PLC0415
     pulse = Pulse(blocks)
     height, _ = pda_eyes(pulse, [lock_time_s(pulse)])
@@ -211,7 +207,6 @@ def _model_samples(plant, blocks, shift_s=0.0, boost_code=None):
     the pulse at that CTLE boost code (model/pulse.py Pulse), the record's top-level one by default
     (the plant's sampling phase is against the top-level pulse's lock point at every code)."""
     import numpy as np  # noqa: PLC0415
-    sys.path.insert(0, str(ROOT))
     from model.pulse import Pulse, lock_time_s  # noqa: PLC0415
     from model.cdr import tx_pam4  # noqa: PLC0415
     t_s = lock_time_s(Pulse(blocks)) + float(plant.state["sampling_phase_s"]) + shift_s

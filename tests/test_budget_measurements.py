@@ -3,19 +3,15 @@ ring's jitter decks of ring_jitter.py, the pulse terms of front_end.py), without
 
 import math
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
-import front_end  # noqa: E402
-import pll_step  # noqa: E402
-import ring_jitter  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import front_end  # noqa: E402
+from benches.blocks import pll_step  # noqa: E402
+from benches.blocks import ring_jitter  # noqa: E402
+from benches import wave  # noqa: E402
 
 
 def test_vctl_ripple_of_a_sine_on_a_ramp():

@@ -11,11 +11,10 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "parts")]
-import channel_decks as bench  # noqa: E402   (bench channel's decks)
-import channel_fit  # noqa: E402
-import refclk  # noqa: E402
-from spice_run import dev_run, figures, simulate  # noqa: E402
+from benches import channel_decks as bench  # noqa: E402   (bench channel's decks)
+from benches.parts import channel_fit  # noqa: E402
+from benches.parts import refclk  # noqa: E402
+from benches.spice_run import dev_run, figures, simulate  # noqa: E402
 
 PYTHON = sys.executable
 CHANNEL_SP = ROOT / "benches" / "parts" / "channel.sp"

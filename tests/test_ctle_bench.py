@@ -2,17 +2,14 @@
 check covers, the boost ties and the Monte-Carlo's draw (issue 13)."""
 
 import pathlib
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import common  # noqa: E402
-import ctle  # noqa: E402
-import mismatch  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches.blocks import ctle  # noqa: E402
+from benches import mismatch  # noqa: E402
 
 CTLE_SP = ROOT / "circuits" / "ctle.sp"
 
@@ -114,7 +111,7 @@ def test_spot_db_reads_dc_spots_and_the_largest_up_to_8_ghz():
 def test_box_run_replaces_the_corners_supply_and_temperature(tmp_path):
     """The box's saturation check uses the corner's transistor model with the box's vdd and
     temperature: only the .temp line and the vdd parameter change."""
-    from spice_run import dev_run
+    from benches.spice_run import dev_run
     run = dev_run("ff", tmp_path, ["ctle"])
     sub = ctle.box_run(run, 0.735, 105.0)
     text = pathlib.Path(sub.header).read_text()

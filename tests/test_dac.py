@@ -1,15 +1,12 @@
 """Tests of the pure functions of benches/blocks/dac.py (the DAC design check); no ngspice run."""
 
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches" / "blocks"))
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-import dac  # noqa: E402
-import spice_run as sr  # noqa: E402
+from benches.blocks import dac  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
 
 
 def test_gray_walks_every_code_one_bit_at_a_time():

@@ -1,15 +1,12 @@
 """benches/die_screen.py: the screen that chooses bench lane's mismatched dies (issue 21, part 6)."""
 
 import pathlib
-import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import die_screen  # noqa: E402
+from benches import die_screen  # noqa: E402
 
 
 def test_centring_puts_the_thresholds_between_the_level_medians():

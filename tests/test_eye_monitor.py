@@ -6,14 +6,11 @@ constants the bench shares with rtl/eye_monitor.sv and rtl/rx_regs.sv.
 import ast
 import pathlib
 import re
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tb"))
 
 from model import blocks as model_blocks  # noqa: E402
 from model.plant import Plant  # noqa: E402
@@ -93,7 +90,7 @@ class _Fixed:
 
 
 def _trained_thresholds(blocks, plant):
-    import truth  # noqa: PLC0415
+    from tb import truth  # noqa: PLC0415
     return [int(round(t)) if t is not None else 128 for t in truth.thresholds_expect(plant, blocks)]
 
 
@@ -101,7 +98,7 @@ def test_expected_counts_grow_with_the_distance():
     """[W]: the band between the two thresholds only grows with the distance, so the expected count
     is nondecreasing each way from the data threshold, and it is the pattern's own count at zero
     noise (8 W over the period's symbols in the band)."""
-    import truth  # noqa: PLC0415
+    from tb import truth  # noqa: PLC0415
     blocks = model_blocks.load(EXAMPLE)
     plant = _Fixed(1e-3, monitor_offset_v=OFFSETS_V[1])
     thr = _trained_thresholds(blocks, plant)
@@ -124,7 +121,7 @@ def test_openings_shrink_with_the_noise():
     """The plant's opening at the monitor's criterion: positive and near the pattern's inner eyes at
     1 mV (the example's eyes are some 59-64 codes between the levels' inner samples), smaller at
     30 mV, the noise-rise case's two points."""
-    import truth  # noqa: PLC0415
+    from tb import truth  # noqa: PLC0415
     blocks = model_blocks.load(EXAMPLE)
     quiet = _Fixed(1e-3)
     thr = _trained_thresholds(blocks, quiet)
@@ -143,7 +140,7 @@ def _sv(path):
 def test_bench_constants_follow_the_rtl():
     """The bench's EYECFG reset value, settle and distance bits are rx_regs' and eye_monitor's: a
     changed default in the RTL alone would leave the cases' scan length and checks at the old one."""
-    import bench  # noqa: PLC0415
+    from tb import bench  # noqa: PLC0415
     m = re.search(r"EyeCfgReset\s*=\s*\{8'd(\d+),\s*5'd(\d+),\s*2'd(\d+),\s*1'b(\d)\}", _sv("rx_regs.sv"))
     flag, count, win, en = (int(x) for x in m.groups())
     assert bench.EYECFG_RESET == bench.eyecfg(en, win, count, flag) == bench.eyecfg()
@@ -161,7 +158,7 @@ def test_eye_cases_run_and_the_noise_case_names_the_old_rtl():
     """The eye monitor's cases are in the bench's list, each corner's measured blocks and a host
     channel's record among them; the noise rise was first run on the RTL of 806bed2 and its docstring
     says what it saw there, with the run folder."""
-    import run_logic  # noqa: PLC0415
+    from tb import run_logic  # noqa: PLC0415
     names = {n: t for n, t, _ in run_logic.CASES}
     for n in ("eye_monitor_tt", "eye_monitor_ss", "eye_monitor_ff", "eye_monitor_ch10db"):
         assert names[n] == "eye_monitor" and run_logic.CASE_BLOCKS[n].exists(), n
@@ -175,7 +172,7 @@ def test_eye_cases_run_and_the_noise_case_names_the_old_rtl():
 def test_eye_figures_only_from_a_finished_scan():
     """tb/run_logic.py eye_figures: a case whose scan did not finish prints no reading (None: the case
     is counted as failed), and a finished one prints each eye's reading and the ratio to the plant's."""
-    import run_logic  # noqa: PLC0415
+    from tb import run_logic  # noqa: PLC0415
     record = {"checks": [{"check": "a whole scan of the three eyes finished", "ok": True}],
               "figures": {"eye_readings_codes": [40, 50, 45], "prbs_errors_over_scan": 0,
                           "eye_expected": [{"opening_codes": 40.0}, {"opening_codes": 50.0}, {"opening_codes": 50.0}]}}

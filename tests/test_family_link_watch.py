@@ -11,22 +11,17 @@ every bit of a tour that never ran and both drift margins as -1000 mV."""
 import json
 import pathlib
 import re
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-sys.path.insert(0, str(ROOT / "tb"))
 
-import host_channels  # noqa: E402
-import lane  # noqa: E402
-import lane_training  # noqa: E402
-import spice_run  # noqa: E402
-import train  # noqa: E402
-import watch_faults  # noqa: E402
+from benches import host_channels  # noqa: E402
+from benches import lane  # noqa: E402
+from benches import lane_training  # noqa: E402
+from benches import spice_run  # noqa: E402
+from tb import train  # noqa: E402
+from tb import watch_faults  # noqa: E402
 
 CH10DB = ROOT / "tests" / "cases" / "blocks_tt_boosts_ch10db.json"
 QUIET = {"alarm": 0, "thrw": 0, "integ_peak": 896, "slip_peak": 0, "state": "done", "done": 1, "lol": 0,
@@ -253,7 +248,7 @@ def test_bench_model_with_every_training_failed_goes_on_and_fails_plainly(tmp_pa
     before (ad6d50f, this test on a copy of that commit) it raised KeyError
     'bench_sampling_margin_mv' (a bench exiting 1, which signoff takes for a crash); with that
     form's own job figures it printed the stand-ins -1000 mV, 3,632,000 drift errors."""
-    import measure_all  # noqa: PLC0415
+    from benches.blocks import measure_all  # noqa: PLC0415
     from model import pulse, report  # noqa: PLC0415
     blocks = {"vdd_v": 0.7, "temp_c": 25.0}
     monkeypatch.setattr(measure_all, "measure_blocks", lambda run, **kwargs: blocks)

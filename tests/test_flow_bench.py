@@ -9,8 +9,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import flow_bench  # noqa: E402
+from benches import flow_bench  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "flow_work"
 REPORTS = pathlib.Path("reports/asap7/rx_logic/base")

@@ -4,18 +4,16 @@ blocks_on_channel, and their refusals."""
 
 import copy
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "blocks")]
 
-import common  # noqa: E402
-import front_end  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches.blocks import front_end  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 from model import example, pulse as model_pulse  # noqa: E402
 from model.blocks import validate  # noqa: E402
 

@@ -9,13 +9,14 @@ steps; what they share lives in modules below them (benches/mismatch.py, offset_
 offset_spice.py, trim.py, offset_figures.py, lane_deck.py, lane_training.py, host_channels.py,
 seed_lanes.py, channel_decks.py).
 
-The graph: every import statement (a function's own imports included) of every .py file in
-benches/, benches/blocks/, benches/parts/, docs/, model/ and tb/, read with ast (nothing is
-imported). A flat name (`import lane_deck`) is the file of that stem in one of those folders (the
-benches put them all on sys.path); model's modules are model.<name>. A bench script is a file that
-signoff/shortreach_pam4_rx.toml names as a bench's command under benches/, and
-benches/die_screen.py and benches/mismatch_lane.py, which run as scripts (a design run, and the
-seed lanes' side processes).
+The graph: every import statement (a function's own imports included) of every .py file in the
+project's packages (pyproject.toml: benches, benches.blocks, benches.parts, design, docs, model,
+tb), read with ast (nothing is imported). A module is named by its package (benches.lane_deck,
+model.pulse, tb.train), as every import names it: no module edits the interpreter's module search
+path, and none imports another by its bare file name (test_imports_name_packages guards both, over
+tests/ too). A bench script is a file that signoff/shortreach_pam4_rx.toml names as a bench's
+command under benches/, and benches/die_screen.py and benches/mismatch_lane.py, which run as
+scripts (a design run, and the seed lanes' side processes).
 
 It also guards the circle that model/budget.py and model/cdr.py once formed (cdr's budget
 figures imported budget, budget imported cdr's loop): what both use now lives in model/loop.py.
@@ -28,28 +29,31 @@ every import of a bench script.
 
 import ast
 import pathlib
+import subprocess
+import sys
 import tomllib
 
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-FLAT_DIRS = ("benches", "benches/blocks", "benches/parts", "docs", "tb")
-PACKAGES = ("model",)
+PACKAGES = ("benches", "benches/blocks", "benches/parts", "design", "docs", "model", "tb")
 EXTRA_SCRIPTS = ("benches/die_screen.py", "benches/mismatch_lane.py")
 LOGIC_SCRIPT = "tb/run_logic.py"
 
 
 def modules():
-    """{module name: path relative to the root}; ValueError when two folders hold one flat stem."""
-    found = {}
-    for folder in FLAT_DIRS:
+    """{module name (benches.lane_deck, model): path relative to the root}; ValueError when two
+    packages hold one file name (a bare name would then be ambiguous)."""
+    found, stems = {}, {}
+    for folder in PACKAGES:
+        package = folder.replace("/", ".")
         for path in sorted((ROOT / folder).glob("*.py")):
-            if path.stem in found:
-                raise ValueError(f"two modules named {path.stem}: {found[path.stem]} and {path.relative_to(ROOT)}")
-            found[path.stem] = str(path.relative_to(ROOT))
-    for package in PACKAGES:
-        for path in sorted((ROOT / package).glob("*.py")):
-            name = package if path.stem == "__init__" else f"{package}.{path.stem}"
-            found[name] = str(path.relative_to(ROOT))
+            if path.stem == "__init__":
+                found[package] = str(path.relative_to(ROOT))
+                continue
+            if path.stem in stems:
+                raise ValueError(f"two modules named {path.stem}: {stems[path.stem]} and {path.relative_to(ROOT)}")
+            stems[path.stem] = str(path.relative_to(ROOT))
+            found[f"{package}.{path.stem}"] = str(path.relative_to(ROOT))
     return found
 
 
@@ -135,11 +139,12 @@ def script_imports(edges, scripts):
 def test_graph_reads_every_folder():
     """The graph holds the modules that the checks below name (a folder not read would pass them all)."""
     names = modules()
-    for name in ("lane", "slicer_offset", "mismatch_lane", "trim", "mismatch", "lane_deck", "ctle", "make_results",
-                 "train", "model.budget", "model.cdr", "channel_fit"):
+    for name in ("benches.lane", "benches.slicer_offset", "benches.mismatch_lane", "benches.trim", "benches.mismatch",
+                 "benches.lane_deck", "benches.blocks.ctle", "docs.make_results", "tb.train", "model.budget", "model.cdr",
+                 "benches.parts.channel_fit"):
         assert name in names, name
     edges = graph()
-    assert "trim" in edges["mismatch_lane"] and "lane_deck" in edges["lane"]
+    assert "benches.trim" in edges["benches.mismatch_lane"] and "benches.lane_deck" in edges["benches.lane"]
 
 
 def test_no_circle_among_the_projects_modules():
@@ -147,6 +152,43 @@ def test_no_circle_among_the_projects_modules():
     slicer_offset -> lane and model.budget <-> model.cdr were such."""
     found = circles(graph())
     assert not found, f"import circles: {[sorted(part) for part in found]}"
+
+
+def python_files():
+    """Every .py file that git tracks (tests/ and .ci/ too)."""
+    out = subprocess.run(["git", "ls-files", "-z", "--", "*.py"], cwd=ROOT, capture_output=True, text=True, check=True)
+    files = [f for f in out.stdout.split("\0") if f]
+    assert files, "git lists no .py file"
+    return files
+
+
+def path_edits_and_bare_imports(path, tree, stems):
+    """[(line, what)]: every use of the interpreter's module search path (sys's attribute path) and
+    every import of a project module by its bare file name (`import spice_run`, `from common import x`)."""
+    found = []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Attribute) and node.attr == "path" and isinstance(node.value, ast.Name) \
+                and node.value.id == "sys":
+            found.append((node.lineno, "the module search path edited or read"))
+        elif isinstance(node, ast.Import):
+            found += [(node.lineno, f"import {a.name}") for a in node.names if a.name.split(".")[0] in stems]
+        elif isinstance(node, ast.ImportFrom) and node.module and node.level == 0 and node.module.split(".")[0] in stems:
+            found.append((node.lineno, f"from {node.module} import ..."))
+    return found
+
+
+def test_imports_name_packages():
+    """The project's code is packages (pyproject.toml, installed editable by make setup): no .py file
+    edits the module search path and none imports a project module by its bare file name, which only
+    such an edit made work (a module imported by both names would be two copies). A file name that
+    is also a standard-library module's (wave) is left to the standard library's own."""
+    stems = {pathlib.Path(path).stem for path in modules().values()} - {"__init__"} - set(sys.stdlib_module_names)
+    assert {"spice_run", "common", "plant", "train"} <= stems
+    found = []
+    for path in python_files():
+        tree = ast.parse((ROOT / path).read_text(), path)
+        found += [f"{path}:{line}: {what}" for line, what in path_edits_and_bare_imports(path, tree, stems)]
+    assert not found, "\n".join(found)
 
 
 def test_no_module_imports_a_bench_script():

@@ -10,13 +10,11 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
 
-import host_channels  # noqa: E402
-import lane_deck  # noqa: E402
-import lane_training  # noqa: E402
-import wave  # noqa: E402
+from benches import host_channels  # noqa: E402
+from benches import lane_deck  # noqa: E402
+from benches import lane_training  # noqa: E402
+from benches import wave  # noqa: E402
 
 
 def _bare_environment():
@@ -101,7 +99,7 @@ def test_monitor_blocks_have_their_own_supply_group():
 def test_boost_default_is_one_constant_every_deck_reads():
     """The boost code reaches every deck that places the CTLE from benches/blocks/common.py alone: the
     lane's instance and common.boost_ties agree with BOOST_DEFAULT_CODE (LSB first)."""
-    import common
+    from benches.blocks import common
     bits = common.bits_of(common.BOOST_DEFAULT_CODE, common.BOOST_BITS)
     assert common.boost_ties() == "\n".join(f"Vtie_bst{k} bst{k} 0 {{vdd*{b}}}" for k, b in enumerate(bits))
     pins = lane_deck.lane_instance(band=0, phase=0, thr_codes=[0] * 8).replace("\n+", " ").split()
@@ -112,8 +110,8 @@ def test_boost_default_is_one_constant_every_deck_reads():
 def test_transmitter_continues_from_the_training(ppm):
     """The data run's first launch puts a launch mid-edge tx_after_ref after the reference's
     rising mid-edge nearest the window (modulo a UI), as the training's end left it."""
-    import refclk
-    import tx_pam4
+    from benches.parts import refclk
+    from benches.parts import tx_pam4
     t_ref = refclk.period_s(ppm)
     for after in (0.0, 17e-12, 124e-12):
         for window in (3e-9, 11.7e-9):
@@ -130,8 +128,8 @@ def test_transmitter_follows_a_reference_that_starts_late(start):
     period late), so the reference's edges lie at start + k T_ref; the first launch must put the
     transmitter against those edges as the training left it (a first version placed it against
     k T_ref and sampled 52 ps off the eyes' centres: design run build/dev/l1_tt of 2026-12-20)."""
-    import refclk
-    import tx_pam4
+    from benches.parts import refclk
+    from benches.parts import tx_pam4
     t_ref = refclk.period_s(100.0)
     for after in (0.0, 17e-12, 124e-12):
         first = lane_deck.t_first_for(after, 20e-9, 100.0, start)
@@ -141,7 +139,7 @@ def test_transmitter_follows_a_reference_that_starts_late(start):
 
 
 def _clean_pam4(step_v=0.05):
-    import tx_pam4
+    from benches.parts import tx_pam4
     ui = lane_deck.UI_S
     levels = np.asarray(tx_pam4.symbols("lane_default", 160))
     t = np.arange(0, levels.size * ui, 1e-12)
@@ -230,8 +228,7 @@ def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_pat
     """Issue 13, Why 2: the handover training passed no offsets, so the model's plant drew its own
     10 mV sigma set and the trim folded it into the codes of a lane that has no mismatch. The
     training must get eight zero offsets."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     seen = {}
 
     def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
@@ -324,7 +321,7 @@ def test_the_lanes_reference_continues_the_held_runs():
     the one before t = 0 under way (negative delay). A reference that instead stood low until
     `start` left the phase detector unbalanced for 0.7 ns and kicked vctl (design run
     build/dev/l4_tt of 2026-12-20, docs/failures/lane-acquisition-start.md)."""
-    import refclk
+    from benches.parts import refclk
     t_ref = refclk.period_s(100.0)
     line = lane_deck.ref_source(0.714e-9, continued=True).split("\n")[0]
     delay_ps = float(re.search(r"PULSE\(0 \{vdd\} (\S+)p ", line)[1])
@@ -375,8 +372,7 @@ def test_drift_tour_goes_round_the_box_one_quantity_a_leg(point):
 def test_training_refuses_a_malformed_tour_before_it_runs(tmp_path):
     """tb/train.py: a tour is {"legs": [...], "hold_words": M}, a leg {"words", "vdd_v", "temp_c"};
     a bad one fails with ValueError before Icarus starts (the bench's tour passes)."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     tour = lane_training.drift_tour(0.70, 25.0)
     assert train.legs_of(tour) == tour["legs"]
     assert train.legs_of(tour["legs"][0]) == [tour["legs"][0]]
@@ -445,8 +441,7 @@ def test_start_codes_see_a_deck_that_drives_other_codes(tmp_path):
 def test_handover_takes_the_logic_registers(tmp_path, monkeypatch):
     """The lane starts from the codes of the logic's registers at the lock (read through its
     register port), which its deck is read back against."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     regs = {"band_code": 12, "phase_code": 8, "thr_code": [60, 127, 194, 128, 61, 128, 195, 129], "boost_code": 1}
 
     def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
@@ -468,8 +463,7 @@ def test_failed_handover_names_the_records_fail_bits(tmp_path, monkeypatch):
     """A training that failed on a bit of FAIL2 (bit 9: fail_bits 512) holds 0 in its FAIL register
     (the record's fail): bench lane's message printed that 0 as the fail register. It must print
     the record's fail bits."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
 
     def fake_train(blocks_path, ppm, out_dir, max_word_clocks, offsets_v=None, **kwargs):
         return {"lock_word_clocks": None, "state": "failed", "fail": 0, "fail_bits": 512, "run_dir": str(out_dir)}
@@ -490,8 +484,7 @@ def test_bench_model_prints_the_rotators_law(tmp_path):
     """benches/lane.py rotator_law_figures: bench model's figures of rotator.law (the budget's
     rotator INL and DNL) and the part's CPU seconds from blocks_detail.json; a record without the
     law, or a detail file without the part's CPU seconds, is a BenchError (never a figure)."""
-    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-    import lane  # noqa: PLC0415
+    from benches import lane  # noqa: PLC0415
     import json as json_  # noqa: PLC0415
     law = {"codes_measured": 256, "lead_s": [0.0] * 256, "lsb_s": 3.9e-12, "inl_max_lsb": 2.4, "dnl_max_lsb": 1.02,
            "nonmonotonic_steps": 0}

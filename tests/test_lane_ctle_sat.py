@@ -3,20 +3,16 @@ the CTLE's nets, the nodes the run saves, the margins read with the block check'
 (benches/blocks/ctle.py tran_sat_results), and the comment lines that name the device."""
 
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import ctle  # noqa: E402
-import lane_deck  # noqa: E402
-import mismatch  # noqa: E402
-from spice_run import BenchError  # noqa: E402
+from benches.blocks import ctle  # noqa: E402
+from benches import lane_deck  # noqa: E402
+from benches import mismatch  # noqa: E402
+from benches.spice_run import BenchError  # noqa: E402
 
 CTLE_SP = ROOT / "circuits" / "ctle.sp"
 LANE_SP = ROOT / "circuits" / "rx_lane.sp"

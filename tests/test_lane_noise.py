@@ -2,17 +2,14 @@
 
 import math
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
 
-import lane_deck  # noqa: E402
-import lane_noise  # noqa: E402
+from benches import lane_deck  # noqa: E402
+from benches.parts import lane_noise  # noqa: E402
 
 
 def test_noise_is_seeded_and_starts_from_the_dc_value():

@@ -85,9 +85,8 @@ def test_clamp_check_follows_cdr_vote():
 def test_new_cases_name_the_old_rtl():
     """Guards issue 12's rule for its cases: each of them was first run on the RTL of 8b4f863 and its
     docstring says what it saw there, with the run folder."""
-    sys.path.insert(0, str(ROOT / "tb"))
     import ast  # noqa: PLC0415
-    import run_logic  # noqa: PLC0415
+    from tb import run_logic  # noqa: PLC0415
     tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
     docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
     new = ["slow_osc_band31", "slow_osc_band0", "ref_stopped", "osc_stopped", "cdr_no_lock", "dead_input",
@@ -101,9 +100,8 @@ def test_new_cases_name_the_old_rtl():
 def test_issue21_cases_name_the_old_rtl():
     """Guards issue 21's rule for its loss-of-lock cases: each was first run on the RTL of 5b65615 and
     its docstring says what it saw there, with the run folder."""
-    sys.path.insert(0, str(ROOT / "tb"))
     import ast  # noqa: PLC0415
-    import run_logic  # noqa: PLC0415
+    from tb import run_logic  # noqa: PLC0415
     tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
     docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
     cases = {test for _, test, _ in run_logic.CASES}
@@ -119,8 +117,7 @@ def test_boost_default_code_is_one_number():
     code every block was measured at) must be one code, or a record measured at one code would be
     played at another."""
     import re  # noqa: PLC0415
-    sys.path.insert(0, str(ROOT / "tb"))
-    import bench  # noqa: PLC0415
+    from tb import bench  # noqa: PLC0415
     seq = _sv_int("train_seq.sv", r"parameter int BoostCodeDefault\s*=\s*(\d+)")
     top = int(re.search(r"bst_q\s*<=\s*2'd(\d)", (ROOT / "rtl" / "rx_logic.sv").read_text()).group(1))
     common = int(re.search(r"^BOOST_DEFAULT_CODE\s*=\s*(\d+)", (ROOT / "benches" / "blocks" / "common.py").read_text(),
@@ -134,9 +131,8 @@ def test_timed_clk_2g_reads_the_flow_constraints(tmp_path):
     1 / clk_2g_period of flow/constraint.sdc (ps), and a file without that one line, with two, or
     with a period that is not a positive number, raises instead of giving a figure."""
     import re  # noqa: PLC0415
-    sys.path.insert(0, str(ROOT / "tb"))
     import pytest  # noqa: PLC0415
-    import truth  # noqa: PLC0415
+    from tb import truth  # noqa: PLC0415
     sdc = (ROOT / "flow" / "constraint.sdc").read_text()
     period_ps = float(re.search(r"^set clk_2g_period\s+(\S+)", sdc, flags=re.M).group(1))
     assert abs(truth.timed_clk_2g_hz() - 1e12 / period_ps) < 1.0
@@ -216,9 +212,8 @@ def test_sdc_times_every_output_port():
 def test_link_watch_cases_name_the_old_rtl():
     """Guards the rule for the link watch's cases: each was first run on the RTL of 806bed2 and its
     docstring says what it saw there, with the run folder; each is in CASES."""
-    sys.path.insert(0, str(ROOT / "tb"))
     import ast  # noqa: PLC0415
-    import run_logic  # noqa: PLC0415
+    from tb import run_logic  # noqa: PLC0415
     tree = ast.parse((ROOT / "tb" / "test_logic.py").read_text())
     docs = {f.name: ast.get_docstring(f) or "" for f in tree.body if isinstance(f, ast.AsyncFunctionDef)}
     cases = {test for _, test, _ in run_logic.CASES}
@@ -233,8 +228,7 @@ def test_boost_choice_follows_the_tie_rule():
     above the best so far. The scores are the logic bench's: four equal eyes with noise (24, 25, 25,
     26 chose code 3 under the strict > of 806bed2), ch10db at tt (0, 10, 23, 25: code 2), the bench
     channel (1, 19, 25, 20: code 2) and ch2db (31, 15, 6, 0: code 0)."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import truth  # noqa: PLC0415
+    from tb import truth  # noqa: PLC0415
     win = truth.boost_win_steps()
     assert win == _sv_int("train_seq.sv", r"parameter int BoostWinSteps\s*=\s*(\d+)")
     assert truth.boost_choice([24, 25, 25, 26], win) == 0

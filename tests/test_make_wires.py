@@ -1,14 +1,11 @@
 """docs/make_wires.py: the doubled-wire report from a run's command logs (a made-up run in tmp)."""
 
-import importlib.util
 import pathlib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("make_wires", ROOT / "docs" / "make_wires.py")
-make_wires = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(make_wires)
+from docs import make_wires
 
 
 def fake_run(tmp_path, drop=None, bad_line=False):
@@ -62,7 +59,7 @@ def test_tool_log_lines_are_not_figures(tmp_path):
     """Bench flow's command.log holds OpenROAD's own log; its line '\\tOdb location = 1224\\tCore
     center = 9560' stopped make_results on the release run of 2026-12-20T10:23Z. A figure line is a
     name at the line's start; a figure-shaped line with no number still fails."""
-    import make_results  # noqa: PLC0415
+    from docs import make_results  # noqa: PLC0415
     log = tmp_path / "command.log"
     log.write_text("[INFO GPL-0051] Source of initial instance position counters:\n"
                    "\tOdb location = 1224\tCore center = 9560\tRegion center = 0\n"

@@ -3,7 +3,6 @@
 a hand-made example, copied once for each corner)."""
 
 import hashlib
-import importlib.util
 import json
 import pathlib
 import re
@@ -12,9 +11,7 @@ import shutil
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("make_margin", ROOT / "docs" / "make_margin.py")
-make_margin = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(make_margin)
+from docs import make_margin
 
 EXAMPLE = ROOT / "tests" / "cases" / "blocks_example.json"
 # made-up scan results (up, down) of the 6 thresholds and the phase, per corner

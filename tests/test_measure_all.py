@@ -3,16 +3,13 @@ a failing measurement is not papered over."""
 
 import json
 import pathlib
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import measure_all  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import measure_all  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 INTERFACE = {  # docs/model-interface.md, blocks.json
     "front_end": {"dt_s", "t0_s", "pulse_v", "dc_v", "cm_v", "noise_vrms", "fit_rms_v"},
@@ -124,7 +121,7 @@ def test_only_bench_model_measures_the_drift_corners(tmp_path, monkeypatch):
 def test_a_corner_run_rewrites_only_the_supply_and_temperature(tmp_path):
     """drift.condition_run: the same model card, passives and netlist, the header's .temp and
     .param vdd= lines rewritten; a header without exactly one of each is refused."""
-    import drift
+    from benches.blocks import drift
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm\n.option seed=1\n.temp 105\n"
                       ".param vdd=0.665\n.param rscale=1.15\n.param cwire=1.5e-16\n")

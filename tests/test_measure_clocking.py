@@ -2,20 +2,17 @@
 rotator.py's reference waveform, pll_step.py's step figures) and their refusals."""
 
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import pll_step  # noqa: E402
-import ring_osc  # noqa: E402
-import rotator  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import pll_step  # noqa: E402
+from benches.blocks import ring_osc  # noqa: E402
+from benches.blocks import rotator  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 
 
 def _periods(band, v):

@@ -2,18 +2,15 @@
 pulse fit and its refusals."""
 
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import front_end  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import front_end  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 
 UI = 125e-12
 

@@ -1,17 +1,14 @@
 """The loop filter's measurement (benches/blocks/loop_filter.py): the R1 C1 || C2 fit and its refusals."""
 
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import loop_filter  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import loop_filter  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 
 def test_fit_recovers_known_rc():

@@ -2,17 +2,14 @@
 decision, and thresholds outside the bisection's span, are refused."""
 
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import slicer  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import slicer  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 RUN = spice_run.Run("tt", pathlib.Path("/tmp"), None, None, 0.7, 25.0, {"cwire": 1.5e-16})
 

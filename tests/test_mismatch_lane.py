@@ -2,18 +2,15 @@
 
 import pathlib
 import re
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import common  # noqa: E402
-import mismatch  # noqa: E402
-import seed_lanes  # noqa: E402
-import spice_run as sr  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches import mismatch  # noqa: E402
+from benches import seed_lanes  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
 
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac",
          "xor_cp", "loop_filter", "bias"]

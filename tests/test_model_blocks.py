@@ -3,12 +3,10 @@
 import copy
 import json
 import pathlib
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 from model import blocks as bm  # noqa: E402
 from model.pulse import Pulse  # noqa: E402
 from model.plant import Plant  # noqa: E402

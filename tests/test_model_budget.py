@@ -4,12 +4,10 @@ import dataclasses
 import json
 import math
 import pathlib
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 from model import budget as bm  # noqa: E402
 from model.cdr import CdrGains  # noqa: E402
 from test_model_pulse import blocks_with_taps  # noqa: E402
@@ -205,7 +203,7 @@ def test_ring_jitter_integral():
 def test_supply_network_gain():
     """Guards the supply path of the noisy lane's stated noise (benches/parts/lane_noise.py): the
     network passes DC whole (|H(0)| = 1) and peaks near its LC resonance 1 / (2 pi sqrt(L C))."""
-    from lane_noise import C_DIE_F, L_PKG_H
+    from benches.parts.lane_noise import C_DIE_F, L_PKG_H
     assert bm.supply_network_gain(1e3) == pytest.approx(1.0, abs=1e-6)
     f_res = 1 / (2 * math.pi * math.sqrt(L_PKG_H * C_DIE_F))
     assert bm.supply_network_gain(f_res) > 1.5 > bm.supply_network_gain(20 * f_res)

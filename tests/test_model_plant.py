@@ -2,12 +2,10 @@
 
 import json
 import pathlib
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 from model import cdr  # noqa: E402
 from model.plant import Plant, slow_ring_scale  # noqa: E402
 

@@ -3,13 +3,11 @@
 import copy
 import json
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 from model import pulse as pm  # noqa: E402
 
 UI = 125e-12

@@ -3,16 +3,12 @@
 import json
 import math
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
-sys.path.insert(0, str(ROOT / "tests"))
-import tx_pam4  # noqa: E402
+from benches.parts import tx_pam4  # noqa: E402
 from model import report  # noqa: E402
 from model.pulse import Pulse, lock_time_s  # noqa: E402
 

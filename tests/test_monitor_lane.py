@@ -3,17 +3,14 @@ threshold registers, and its decisions against those that the sampled levels giv
 
 import json
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
 
-import monitor_lane  # noqa: E402
-import spice_run  # noqa: E402
+from benches import monitor_lane  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 SLICER = {"thr_offset_v": 0.0001, "thr_v_per_code": 0.002}
 

@@ -9,17 +9,14 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
 
-import ngspice_shared  # noqa: E402
+from benches import ngspice_shared  # noqa: E402
 
 SESSION = """
 import pathlib, sys
-sys.path.insert(0, {benches!r}); sys.path.insert(0, {parts!r})
-import one_thread  # the BLAS thread counts at 1, before numpy
+from benches import one_thread  # the BLAS thread counts at 1, before numpy
 import numpy as np
-import ngspice_shared, spice_run
+from benches import ngspice_shared, spice_run
 run = spice_run.dev_run("tt", pathlib.Path({folder!r}), ["bias"])
 session = ngspice_shared.Session(run, "rc")
 session.load('''
@@ -47,7 +44,7 @@ except spice_run.BenchError as error:
 
 
 def _session(tmp_path):
-    code = SESSION.format(benches=str(ROOT / "benches"), parts=str(ROOT / "benches" / "parts"), folder=str(tmp_path))
+    code = SESSION.format(folder=str(tmp_path))
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, timeout=120)
     assert done.returncode == 0, done.stderr
     return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", done.stdout, re.M)}
@@ -72,8 +69,7 @@ def test_a_halted_run_continues_where_it_stopped(tmp_path):
 LIBRARY_START = """
 import os, pathlib, sys
 {first}
-sys.path.insert(0, {benches!r}); sys.path.insert(0, {parts!r})
-import ngspice_shared, spice_run
+from benches import ngspice_shared, spice_run
 try:
     ngspice_shared.Library.get(pathlib.Path({folder!r}) / "spice.log")
 except spice_run.BenchError as error:
@@ -84,8 +80,7 @@ else:
 
 
 def _start(tmp_path, first, env=None):
-    code = LIBRARY_START.format(first=first, benches=str(ROOT / "benches"), parts=str(ROOT / "benches" / "parts"),
-                                folder=str(tmp_path))
+    code = LIBRARY_START.format(first=first, folder=str(tmp_path))
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT, timeout=120,
                           env=dict(os.environ, **(env or {})))
     assert done.returncode == 0, done.stderr
@@ -99,7 +94,7 @@ def test_library_refuses_numpy_blas_of_more_than_one_thread(tmp_path):
     imported before numpy the count reads 1 and it starts."""
     refused = _start(tmp_path, "import numpy", {"OPENBLAS_NUM_THREADS": "4", "OMP_NUM_THREADS": "4", "SPICE_USERINIT_DIR": ""})
     assert "refused:" in refused and "runs 4 threads" in refused
-    started = _start(tmp_path, f"sys.path.insert(0, {str(ROOT / 'benches')!r}); import one_thread; import numpy",
+    started = _start(tmp_path, "from benches import one_thread; import numpy",
                      {"OPENBLAS_NUM_THREADS": "4", "OMP_NUM_THREADS": "4", "SPICE_USERINIT_DIR": ""})
     assert started.strip().endswith("started"), started
 
@@ -108,8 +103,7 @@ def test_library_refuses_numpy_blas_of_more_than_one_thread(tmp_path):
 def test_library_reads_num_threads_back(tmp_path):
     """The library's settings must leave ngspice's num_threads at 1, read back after them (its
     presence alone was checked): a .spiceinit that sets 2 is refused."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import spice_run
+    from benches import spice_run
     init = tmp_path / "init"
     init.mkdir()
     (init / ".spiceinit").write_text(f"set num_threads=2\nset ng_nomodcheck\nosdi {spice_run.OSDI}\n")

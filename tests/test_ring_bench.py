@@ -8,14 +8,12 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import common  # noqa: E402
-import pll_step  # noqa: E402
-import ring_bench  # noqa: E402
-import ring_osc  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches.blocks import pll_step  # noqa: E402
+from benches import ring_bench  # noqa: E402
+from benches.blocks import ring_osc  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 
 def _table(f0_hz=12e9, per_code=0.3, ratio=1.6):

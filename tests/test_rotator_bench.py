@@ -14,11 +14,9 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import rotator  # noqa: E402
-import rotator_bench as rb  # noqa: E402
+from benches.blocks import rotator  # noqa: E402
+from benches import rotator_bench as rb  # noqa: E402
 
 T_REF = 1e-9
 LSB = T_REF / 256

@@ -3,18 +3,14 @@ host channel's training at its trained boost code, and the side lanes' aggregate
 
 import json
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
-sys.path.insert(0, str(ROOT))
 
-import host_channels  # noqa: E402
-import spice_run as sr  # noqa: E402
+from benches import host_channels  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
 
 
 def _record(channel):
@@ -99,7 +95,7 @@ def test_a_failed_side_training_fails_the_bench_not_a_number(tmp_path):
     collecting the side jobs then fails the bench once every job has ended (jobs.finish raises
     BenchError naming the job), so no aggregate and no other figure is printed: never a -1000 mV that
     a row might read. Two jobs here: one writes figures, one fails as a failed training does."""
-    import jobs
+    from benches import jobs
     script = tmp_path / "side.py"
     script.write_text(
         "import json, pathlib, sys\n"

@@ -4,17 +4,14 @@ the check at the noise-free threshold, the device lines it sizes from, and the d
 import json
 import math
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
-import slicer_noise as sn  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import slicer_noise as sn  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 CASE = json.loads((ROOT / "tests" / "cases" / "slicer_noise_tt.json").read_text())
 RUN = spice_run.Run("tt", pathlib.Path("/tmp"), None, None, 0.7, 25.0, {"cwire": 1.5e-16})

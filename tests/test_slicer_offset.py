@@ -12,18 +12,15 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "tb"))
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-import mismatch  # noqa: E402
-import offset_decks  # noqa: E402
-import offset_figures  # noqa: E402
-import offset_spice  # noqa: E402
-import trim as trim_chain  # noqa: E402
-import common as blocks_common  # noqa: E402
-import dac as dac_helpers  # noqa: E402
-import offset_trim_cosim as cosim  # noqa: E402
-import spice_run as sr  # noqa: E402
+from benches import mismatch  # noqa: E402
+from benches import offset_decks  # noqa: E402
+from benches import offset_figures  # noqa: E402
+from benches import offset_spice  # noqa: E402
+from benches import trim as trim_chain  # noqa: E402
+from benches.blocks import common as blocks_common  # noqa: E402
+from benches.blocks import dac as dac_helpers  # noqa: E402
+from tb import offset_trim_cosim as cosim  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
 
 RTL = (ROOT / "rtl" / "offset_trim.sv").read_text()
 
@@ -596,8 +593,7 @@ def test_signoff_bench_has_the_models_cells():
     """The model that the bench builds needs every cell of measure_all (the ring, the PLL's
     parts): under signoff the cell netlist holds only the bench's `cell` list."""
     import tomllib
-    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-    import measure_all
+    from benches.blocks import measure_all
     config = tomllib.loads((ROOT / "signoff" / "shortreach_pam4_rx.toml").read_text())
     cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "slicer_offset")
     assert set(measure_all.CELLS) <= set(cells)
@@ -666,7 +662,7 @@ class FakeLibrary:
 
 
 def fake_library(tmp_path, printed):
-    import ngspice_shared
+    from benches import ngspice_shared
     lib = ngspice_shared.Library.__new__(ngspice_shared.Library)
     lib.lines, lib.exited, lib.log = [], None, open(tmp_path / "spice.log", "a")
     lib.lib = FakeLibrary(lib, printed)

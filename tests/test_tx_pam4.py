@@ -2,15 +2,13 @@
 
 import pathlib
 import re
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "benches" / "parts")]
-import tx_pam4  # noqa: E402
-from spice_run import dev_run, figures, simulate  # noqa: E402
+from benches.parts import tx_pam4  # noqa: E402
+from benches.spice_run import dev_run, figures, simulate  # noqa: E402
 
 
 def test_prbs7_bit_period_is_127():

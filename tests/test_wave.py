@@ -1,17 +1,14 @@
 """Known answers of the one waveform module benches/wave.py (edges, reader, samples, energy, eyes, PRBS7)."""
 
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
 
-import tx_pam4  # noqa: E402
-import wave  # noqa: E402
+from benches.parts import tx_pam4  # noqa: E402
+from benches import wave  # noqa: E402
 
 
 def test_crossings_rising_falling_both():

@@ -31,13 +31,11 @@ Usage: clocking.py --corner tt|ss|ff [--out DIR]
 
 import argparse
 import pathlib
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 
 ROOT = spice_run.ROOT
 F_CLK = 4e9                      # ring / clk_buf frequency

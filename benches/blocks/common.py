@@ -9,16 +9,13 @@ Bench clocks and the reference come through a real source impedance with real ed
 
 import pathlib
 import resource
-import sys
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS.parent))
-sys.path.insert(0, str(BLOCKS.parent / "parts"))
 
-import channel_family  # noqa: E402
-import refclk  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches.parts import channel_family  # noqa: E402
+from benches.parts import refclk  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 
 ROOT = spice_run.ROOT
 LANE_SP = ROOT / "circuits" / "rx_lane.sp"

@@ -107,19 +107,15 @@ Options: --ctle FILE tests another ctle netlist (a "before" run); --out DIR the 
 import argparse
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "parts"))
-from spice_run import BenchError, Run, corner, dev_run, figures, main_guard, simulate  # noqa: E402
-import wave  # noqa: E402
-import tx_pam4  # noqa: E402
-sys.path.insert(0, str(ROOT / "benches" / "blocks"))
-import common  # noqa: E402
-import mismatch  # noqa: E402   (bench slicer_offset's mismatch draw, reused for the CTLE's Monte-Carlo)
+from benches.spice_run import BenchError, Run, corner, dev_run, figures, main_guard, simulate  # noqa: E402
+from benches import wave  # noqa: E402
+from benches.parts import tx_pam4  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches import mismatch  # noqa: E402   (bench slicer_offset's mismatch draw, reused for the CTLE's Monte-Carlo)
 
 CHANNEL = ROOT / "benches" / "parts" / "channel.sp"
 N_SLICER_PAIRS = 8          # 4 slicers a phase, two phases

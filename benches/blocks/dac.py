@@ -58,8 +58,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-import spice_run as sr  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
 
 SEEDS = 30                       # fixed seeds 1 ... SEEDS (count)
 SIGMA_V = 0.010                  # delvtrand sigma, V (specification: 10 mV a matched device)

@@ -48,20 +48,17 @@ import argparse
 import json
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS))
-sys.path.insert(0, str(BLOCKS.parent))
 
-import common  # noqa: E402
-import front_end  # noqa: E402
-import ring_osc  # noqa: E402
-import slicer  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches.blocks import front_end  # noqa: E402
+from benches.blocks import ring_osc  # noqa: E402
+from benches.blocks import slicer  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 
 BOX_VDD_V = (0.665, 0.735)        # the datasheet's supply range (Operating conditions)
 BOX_TEMP_C = (0.0, 105.0)         # ... and junction temperature range

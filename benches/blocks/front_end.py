@@ -55,19 +55,15 @@ import concurrent.futures
 import copy
 import json
 import pathlib
-import sys
 
 import numpy as np
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS))
-sys.path.insert(0, str(BLOCKS.parent))
-sys.path.insert(0, str(BLOCKS.parent / "parts"))
 
-import common  # noqa: E402
-import spice_run  # noqa: E402
-import tx_pam4  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches.parts import tx_pam4  # noqa: E402
+from benches import wave  # noqa: E402
 
 CELLS = ["bias", "rx_term", "ctle", "slicer", "thr_dac"]
 SEED = "lane_default"        # the transmitter's named seed

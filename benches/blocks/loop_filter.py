@@ -20,16 +20,13 @@ Usage: loop_filter.py --corner tt [--out DIR]
 
 import argparse
 import pathlib
-import sys
 
 import numpy as np
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS))
-sys.path.insert(0, str(BLOCKS.parent))
 
-import common  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 CELLS = ["loop_filter"]
 F_HZ = (1e5, 1e10)

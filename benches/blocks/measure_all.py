@@ -47,20 +47,18 @@ import sys
 import time
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS))
-sys.path.insert(0, str(BLOCKS.parent))
 
-import common  # noqa: E402
-import drift  # noqa: E402
-import front_end  # noqa: E402
-import loop_filter  # noqa: E402
-import pll_step  # noqa: E402
-import ring_jitter  # noqa: E402
-import ring_osc  # noqa: E402
-import rotator  # noqa: E402
-import slicer  # noqa: E402
-import slicer_noise  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches.blocks import drift  # noqa: E402
+from benches.blocks import front_end  # noqa: E402
+from benches.blocks import loop_filter  # noqa: E402
+from benches.blocks import pll_step  # noqa: E402
+from benches.blocks import ring_jitter  # noqa: E402
+from benches.blocks import ring_osc  # noqa: E402
+from benches.blocks import rotator  # noqa: E402
+from benches.blocks import slicer  # noqa: E402
+from benches.blocks import slicer_noise  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 CELLS = common.MEASURE_CELLS
 

@@ -50,17 +50,14 @@ Usage: pll_step.py --corner tt [--out DIR] [--periods N]   (measures the ring an
 
 import argparse
 import pathlib
-import sys
 
 import numpy as np
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS))
-sys.path.insert(0, str(BLOCKS.parent))
 
-import common  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 
 CELLS = ["bias", "ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp", "loop_filter"]
 F_REF_HZ = 1e9 * (1 + common.F_REF_PPM * 1e-6)
@@ -288,8 +285,8 @@ def measure_pll_step(run, band, vctl_v, rotator_record, rotator_detail, code=COD
 
 
 def main():
-    import ring_osc
-    import rotator
+    from benches.blocks import ring_osc
+    from benches.blocks import rotator
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)

@@ -42,17 +42,14 @@ counted, the seed and the CPU seconds of each deck.
 """
 
 import pathlib
-import sys
 
 import numpy as np
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS))
-sys.path.insert(0, str(BLOCKS.parent))
 
-import common  # noqa: E402
-import spice_run  # noqa: E402
-import wave  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches import wave  # noqa: E402
 
 CELLS = ["bias", "ring_osc", "clk_buf"]
 TAPS = common.RING_TAPS

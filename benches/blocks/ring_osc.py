@@ -41,19 +41,16 @@ Usage: benches/blocks/ring_osc.py --corner tt|ss|ff [--out DIR] [--cwire F] [--f
 
 import argparse
 import pathlib
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from spice_run import ROOT, BenchError, dev_run, main_guard, simulate  # noqa: E402
-from wave import crossings  # noqa: E402
-import wave  # noqa: E402
-import spice_run  # noqa: E402
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import common  # noqa: E402
+from benches.spice_run import ROOT, BenchError, dev_run, main_guard, simulate  # noqa: E402
+from benches.wave import crossings  # noqa: E402
+from benches import wave  # noqa: E402
+from benches import spice_run  # noqa: E402
+from benches.blocks import common  # noqa: E402
 
 F_TARGET_GHZ = 4.0
 VCTL_ENDS = (0.15, 0.35, 0.55)

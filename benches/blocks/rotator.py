@@ -43,15 +43,12 @@ import argparse
 import concurrent.futures
 import pathlib
 import re
-import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-import spice_run as sr  # noqa: E402
-import wave  # noqa: E402
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import common  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches import wave  # noqa: E402
+from benches.blocks import common  # noqa: E402
 
 BENCH = "rotator"
 CELLS_TRANSFER = ["quad_mux", "cp_dac", "xor_cp"]

@@ -60,11 +60,9 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-import spice_run as sr  # noqa: E402
-import wave  # noqa: E402
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import common as blocks_common  # noqa: E402
+from benches import spice_run as sr  # noqa: E402
+from benches import wave  # noqa: E402
+from benches.blocks import common as blocks_common  # noqa: E402
 
 T_CLK_PS = 250.0          # 4 GHz
 T_RISE0_PS = 100.0        # first rising clock edge starts here

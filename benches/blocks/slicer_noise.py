@@ -94,17 +94,14 @@ Usage (dev runs): slicer_noise.py --corner tt --out DIR [--cm 0.52] [--thr-offse
 import math
 import pathlib
 import re
-import sys
 
 import numpy as np
 
 BLOCKS = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(BLOCKS))
-sys.path.insert(0, str(BLOCKS.parent))
 
-import common  # noqa: E402
-import slicer  # noqa: E402
-import spice_run  # noqa: E402
+from benches.blocks import common  # noqa: E402
+from benches.blocks import slicer  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 CELLS = ["bias", "slicer", "thr_dac", "clk_buf"]
 NOISY_DEVICES = ("N1", "N2", "N3", "N4")   # circuits/slicer.sp: the input pair and the threshold pair

@@ -23,7 +23,6 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(ROOT))
 from model import blocks as model_blocks  # noqa: E402
 
 SOURCE_BLOCKS = HERE / "blocks_tt_measured.json"

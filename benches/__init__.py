@@ -1,0 +1,1 @@
+"""The sign-off benches (each a script signoff runs) and the modules they share."""

@@ -1,0 +1,1 @@
+"""The block characterisation scripts and their shared decks (common.py)."""

@@ -1,0 +1,1 @@
+"""The benches' parts: channel, transmitter, reference clock and noise sources."""

@@ -1,0 +1,1 @@
+"""The sizing sweeps (gm/ID and delay tables)."""

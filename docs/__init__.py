@@ -1,0 +1,1 @@
+"""The generators of the docs' tables and plots."""
