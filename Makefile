@@ -14,7 +14,7 @@ JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 .PHONY: help setup tables benches lane model logic lint synth flow channel signoff test plots results wires margin clean
 
 help:
-	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
+	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv, the project editable in it)"
 	@echo "make lane       the main job: the blocks measured, the logic trained on the model, then the whole"
 	@echo "                transistor lane from the logic's codes, at CORNER (default tt) under signoff"
 	@echo "make model      bench model at CORNER: the blocks measured, the model, the logic trained on it"

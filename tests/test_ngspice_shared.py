@@ -113,11 +113,18 @@ def test_library_reads_num_threads_back(tmp_path):
 
 def test_bench_entry_points_set_blas_threads_before_numpy():
     """Every entry point that runs ngspice's shared library in its own process imports
-    benches/one_thread.py before any module that loads numpy (its first project or numpy import)."""
+    benches/one_thread.py before any module that loads numpy (its first project or numpy import; a
+    project module by its package, `from benches import one_thread`)."""
     import ast
+    packages = ("benches", "model", "tb", "design", "docs")
     for script in ("lane.py", "slicer_offset.py", "mismatch_lane.py"):
         tree = ast.parse((ROOT / "benches" / script).read_text())
-        names = [alias.name for node in tree.body if isinstance(node, ast.Import) for alias in node.names]
+        names = []
+        for node in tree.body:
+            if isinstance(node, ast.Import):
+                names += [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and node.module and node.module.split(".")[0] in packages:
+                names += [f"{node.module}.{alias.name}" for alias in node.names]
         first = next(name for name in names if name not in ("argparse", "concurrent.futures", "json", "math", "os", "pathlib",
                                                            "resource", "shutil", "subprocess", "sys", "time"))
-        assert first == "one_thread", f"benches/{script}: {first} imported before one_thread"
+        assert first == "benches.one_thread", f"benches/{script}: {first} imported before benches.one_thread"

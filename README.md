@@ -464,3 +464,12 @@ holds the import graph to that) · `design/` gm/ID and delay sweeps with their t
 datasheet, model interface, the generators of the docs' tables and plots (`make_*.py`,
 `plot_*.py`), plots, failure notes · `signoff/` configuration, locked limits copy, pending
 list · `tests/` (cases, faults) · `Makefile` · `.ci/run`.
+
+The Python code is packages (`pyproject.toml`: `benches`, `benches.blocks`, `benches.parts`,
+`model`, `tb`, `design`, `docs`), installed editable into `.venv` by `make setup`. A module imports
+another by its package (`from benches import spice_run as sr`, `from benches.blocks import common`,
+`from model import plant`), never by a bare file name or through `sys.path`
+(tests/test_import_graph.py checks both), and the scripts still run from the root
+(`.venv/bin/python benches/lane.py lane`). After a pull that changes `pyproject.toml`, run
+`make setup`. The make targets do it themselves, but signoff's commands run `.venv/bin/python`
+directly.
