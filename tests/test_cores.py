@@ -12,8 +12,7 @@ import time
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import cores  # noqa: E402
+from benches import cores  # noqa: E402
 
 
 @pytest.fixture
@@ -79,8 +78,8 @@ def test_several_cores_in_order_and_count_checked(budget):
 
 
 def test_child_inside_a_held_core_takes_none(budget):
-    code = ("import sys; sys.path.insert(0, %r); import cores\n"
-            "with cores.held():\n    print(cores.inherited())") % str(ROOT / "benches")
+    code = ("import sys; from benches import cores\n"
+            "with cores.held():\n    print(cores.inherited())")
     with cores.held() as extra:
         done = subprocess.run([sys.executable, "-c", code], env=cores.child_env(extra), capture_output=True,
                               text=True, timeout=60)
