@@ -14,7 +14,7 @@ JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 .PHONY: help setup tables benches lane model train flow_sta logic lint synth flow channel signoff test plots results wires margin clean
 
 help:
-	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv)"
+	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv, the project editable in it)"
 	@echo "make lane       the main job: the blocks measured, the logic trained on the model, then the whole"
 	@echo "                transistor lane from the logic's codes, at CORNER (default tt) under signoff"
 	@echo "make model      bench model at CORNER: the blocks measured, the model, the logic trained on it"
@@ -34,9 +34,11 @@ help:
 	@echo "make wires      docs/wires-doubled.md (every wire load doubled) from the last signoff run"
 	@echo "make margin     docs/margin-scan.md and its plot: the self-test margin scan against the budget (last signoff run)"
 
-# Debian packages (ngspice, ASAP7 and signoff come with the machine) and the pinned venv.
+# Debian packages (ngspice, ASAP7 and signoff come with the machine) and the pinned venv, with the
+# project's packages (pyproject.toml: benches, benches.blocks, benches.parts, model, tb, design,
+# docs) installed editable in it, so that every script and test imports them by package name.
 setup: .venv/.done
-.venv/.done: requirements.txt
+.venv/.done: requirements.txt pyproject.toml
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH; this machine lacks the kit's simulator"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH; it is the project's sign-off tool"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/asap7/models" || { echo "setup: no ASAP7 models under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
@@ -45,6 +47,7 @@ setup: .venv/.done
 	rm -rf .venv
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	.venv/bin/pip install -q --disable-pip-version-check --no-build-isolation --no-deps -e .
 	touch $@
 
 tables: setup

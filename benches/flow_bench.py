@@ -42,8 +42,8 @@ import re
 import subprocess
 import sys
 
-import cores
-from flow_reports import (CLOCKS, CORNERS, PORT_CLOCK, PS_PER_NS, S_PER_MIN, STDERR_FD, FlowReportError,  # noqa: F401
+from benches import cores
+from benches.flow_reports import (CLOCKS, CORNERS, PORT_CLOCK, PS_PER_NS, S_PER_MIN, STDERR_FD, FlowReportError,  # noqa: F401
                           children_cpu_s, need, parse_check_setup, parse_clocks, parse_derates, parse_power,
                           parse_value, sections)
 

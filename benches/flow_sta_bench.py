@@ -34,9 +34,9 @@ import pathlib
 import subprocess
 import sys
 
-import cores
-import flow_reports
-from flow_reports import CLOCKS, CORNERS, PORT_CLOCK, PS_PER_NS, S_PER_MIN, STDERR_FD, FlowReportError
+from benches import cores
+from benches import flow_reports
+from benches.flow_reports import CLOCKS, CORNERS, PORT_CLOCK, PS_PER_NS, S_PER_MIN, STDERR_FD, FlowReportError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 REPORTS = pathlib.Path("reports/asap7/rx_logic/base")

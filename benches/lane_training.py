@@ -6,12 +6,10 @@ Icarus) on the model's plant through tb/train.py.
 """
 
 import pathlib
-import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
 
-import spice_run  # noqa: E402
+from benches import spice_run  # noqa: E402
 
 ROOT = spice_run.ROOT
 
@@ -82,8 +80,7 @@ def logic_verilator(run):
     """The one Verilator build of the logic that a bench run's trainings share (benches model and
     train: tb/logic_build.py), made in run.folder/logic_verilator; {simulator, build_dir}, the
     arguments that tb/train.py's train_on_model takes for it."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import logic_build
+    from tb import logic_build
     folder = pathlib.Path(run.folder) / "logic_verilator"
     logic_build.build(folder, simulator="verilator")
     return {"simulator": "verilator", "build_dir": str(folder / "sim_build")}
@@ -110,8 +107,7 @@ def train_all(run, blocks_path, log, blocks, logic=None):
     plant did not form is left out alone (the earlier form printed every bit of the tour as an
     error and -1000 mV for both margins). logic: the simulator and build (logic_verilator) that
     every training takes; None, each on Icarus with a build of its own."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     runs, worst = {}, 0
     for ppm, band_start in TRAIN_RUNS:
         found, count = train_lock(run, blocks_path, log, ppm, band_start, logic)
@@ -148,8 +144,7 @@ def train_lock(run, blocks_path, log, ppm, band_start, logic=None):
     (the record, its lock count). The count is the record's lock_word_clocks, or MAX_WORD_CLOCKS + 1
     for a training that did not end DONE and locked within MAX_WORD_CLOCKS (train_all's docstring:
     a censored measurement); the log names the failure. Bench train runs HANDOVER_RUN's alone."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     code = BAND_START_CODES[band_start]
     out = pathlib.Path(run.folder) / f"train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm"
     found = train.train_on_model(blocks_path, ppm=ppm, out_dir=out, max_word_clocks=MAX_WORD_CLOCKS, **(logic or {}))
@@ -174,8 +169,7 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix="
     offsets_v: a mismatched die's offsets in their place (benches/mismatch_lane.py [O]).
     The lane takes the codes of the logic's registers at the lock (the record's "registers"), which
     start_codes_from_logic reads the lane's deck back against."""
-    sys.path.insert(0, str(ROOT / "tb"))
-    import train
+    from tb import train
     ppm, band_start = HANDOVER_RUN
     codes = train.train_on_model(blocks_path, ppm=ppm,
                                  out_dir=pathlib.Path(run.folder) / f"{prefix}train_{band_start}_{'p' if ppm > 0 else 'm'}{abs(ppm):g}ppm",

@@ -1,13 +1,12 @@
 """The logic bench's cases of the boost search and the bias search.
 """
 
-import sys
 
 import cocotb
 
-import bench
-import truth
-from logic_harness import ARGS, Checks, plant_for, start, train, _signed, _link_quiet
+from tb import bench
+from tb import truth
+from tb.logic_harness import ARGS, Checks, plant_for, start, train, _signed, _link_quiet
 
 
 # The boost search and the bias search (train_seq.sv, "Boost and sampling point") on plants whose
@@ -17,7 +16,6 @@ from logic_harness import ARGS, Checks, plant_for, start, train, _signed, _link_
 def _eye_best_s(blocks, code):
     """The sampling time (after launch) of the largest least peak-distortion eye at boost code
     `code` within half a UI of its bang-bang lock point [L], and that lock point (model/pulse.py)."""
-    sys.path.insert(0, str(bench.ROOT))
     from model import pulse as mp  # noqa: PLC0415
     p = mp.Pulse(blocks, boost_code=code)
     t_lock = mp.lock_time_s(p)

@@ -2,15 +2,14 @@
 search, the offset trim, the CDR against the model, a whole training, the margin scan, the reset.
 """
 
-import sys
 
 import cocotb
 from cocotb.triggers import Timer
 
-import bench
-from bench import Harness
-import truth
-from logic_harness import ARGS, Checks, plant_for, start, train, _signed, _link_quiet
+from tb import bench
+from tb.bench import Harness
+from tb import truth
+from tb.logic_harness import ARGS, Checks, plant_for, start, train, _signed, _link_quiet
 
 
 @cocotb.test()
@@ -264,7 +263,6 @@ def cdr_logic_from_rtl(h, log):
     keeps no register of it (deser_1to4 counts the word's pairs a clk_2g cycle at a time, and
     cdr_vote reads the count); that raw_q is the log's four cycles before `first` is checked
     first. Returns (logic, first, code_r)."""
-    sys.path.insert(0, str(bench.ROOT))
     from model.cdr import CdrGains, CdrLogic  # noqa: PLC0415
     cdr = h.dut.dut.u_cdr
     # the vote bias in force (issue 15; 0 with CFG's boost override) and the window's crossing flag

@@ -3,10 +3,10 @@
 
 import cocotb
 
-import bench
-import truth
-import watch_faults as wf
-from logic_harness import ARGS, FIX_BOOST, PLANT_KIND, Checks, plant_for, start, train, _link_registers
+from tb import bench
+from tb import truth
+from tb import watch_faults as wf
+from tb.logic_harness import ARGS, FIX_BOOST, PLANT_KIND, Checks, plant_for, start, train, _link_registers
 
 
 EYE_TOL = 0.20               # the monitor's reading of each eye within 20 % of the plant's opening
@@ -269,7 +269,7 @@ async def eye_drop_alarm(dut):
     FAIL2 and LOSS 0; at 20 mV (case eye_drop_noise20) 23 PRBS errors in the 6,000 word clocks with
     the monitor off and 20 after the rise, the readings 47 / 52 / 51 against the references 64 /
     65 / 65; at 30 mV (eye_drop_noise30) 1,672 and 778 errors, the readings 29 / 36 / 39."""
-    from cases_watch import LinkRows  # noqa: PLC0415  (the link watch's per-word rows)
+    from tb.cases_watch import LinkRows  # noqa: PLC0415  (the link watch's per-word rows)
     c = Checks(ARGS.get("name", "eye_drop_alarm"))
     plant, blocks, ppm = _monitor_plant(ARGS)
     h = await start(dut, plant, ppm)

@@ -7,10 +7,10 @@ import os
 import cocotb
 from cocotb.utils import get_sim_time
 
-import bench
-from bench import Harness
-import truth
-from logic_harness import ARGS, TRAINED, Checks, plant_for, start, train
+from tb import bench
+from tb.bench import Harness
+from tb import truth
+from tb.logic_harness import ARGS, TRAINED, Checks, plant_for, start, train
 
 
 # Each was first run on the RTL of commit 8b4f863 (a scratch worktree, build/old, with this bench:

@@ -4,9 +4,9 @@
 
 import cocotb
 
-import bench
-import watch_faults as wf
-from logic_harness import ARGS, Checks, plant_for, start, FIX_BOOST, train, _signed
+from tb import bench
+from tb import watch_faults as wf
+from tb.logic_harness import ARGS, Checks, plant_for, start, FIX_BOOST, train, _signed
 
 
 # A loss of lock after DONE (issue 21, part 1). Each was first run on the RTL of 5b65615 (this

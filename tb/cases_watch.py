@@ -5,10 +5,10 @@ import os
 
 import cocotb
 
-import bench
-import truth
-import watch_faults as wf
-from logic_harness import ARGS, PLANT_KIND, Checks, plant_for, start, train, _signed, _link_registers
+from tb import bench
+from tb import truth
+from tb import watch_faults as wf
+from tb.logic_harness import ARGS, PLANT_KIND, Checks, plant_for, start, train, _signed, _link_registers
 
 
 # Faults after DONE that only the data shows (rtl/link_watch.sv): each was first run on the RTL of

@@ -30,7 +30,6 @@ import hashlib
 import json
 import pathlib
 import shutil
-import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -79,8 +78,7 @@ def build(out, simulator="icarus"):
                      always=True, log_file=out / "build.log")
         return runner
     need_tool("verilator")
-    sys.path.insert(0, str(ROOT / "benches"))
-    import cores  # noqa: PLC0415
+    from benches import cores  # noqa: PLC0415
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1      # make -j 1: the build's one core of the budget
     runner = cocotb_runner.get_runner("verilator")
     build_dir = out / "sim_build"

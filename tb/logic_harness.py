@@ -26,13 +26,11 @@ of the old low-end start; on the RTL of 8b4f863 it started the search at band 0.
 import json
 import os
 import pathlib
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import bench  # noqa: E402
-from bench import Harness  # noqa: E402
-import truth  # noqa: E402
-import watch_faults as wf  # noqa: E402
+from tb import bench  # noqa: E402
+from tb.bench import Harness  # noqa: E402
+from tb import truth  # noqa: E402
+from tb import watch_faults as wf  # noqa: E402
 
 OUT = pathlib.Path(os.environ.get("LOGIC_OUT", "."))
 ARGS = json.loads(os.environ.get("LOGIC_ARGS", "{}"))

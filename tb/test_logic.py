@@ -5,9 +5,9 @@ family trainings print.
 
 import cocotb
 
-import bench
-import watch_faults as wf
-from logic_harness import OUT, ARGS, plant_for, start, train, _signed
+from tb import bench
+from tb import watch_faults as wf
+from tb.logic_harness import OUT, ARGS, plant_for, start, train, _signed
 
 
 class QuietRun:

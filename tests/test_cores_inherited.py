@@ -5,14 +5,11 @@ boost-code pulse decks in a host channel's or a die's job) that ran four ngspice
 one core their job held, beyond the budget."""
 
 import fcntl
-import pathlib
-import sys
 import threading
 import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 
-import cores  # noqa: E402
+from benches import cores  # noqa: E402
 
 
 def _concurrency(threads=4, hold_s=0.15):

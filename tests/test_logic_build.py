@@ -3,14 +3,12 @@ is of today's sources and options, and a simulator that is not one of the two is
 
 import json
 import pathlib
-import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tb"))
 
-import logic_build  # noqa: E402
+from tb import logic_build  # noqa: E402
 
 
 def test_runner_for_refuses_a_folder_without_a_build(tmp_path):
