@@ -72,31 +72,76 @@ def _try(path):
     return handle
 
 
+class _Ticket:
+    """A waiter's place in the budget's queue (folder/queue/<ns>-<pid>-<thread>): cores go to the
+    waiters in the order they came. Without it a bench that frees a core and takes the next one at
+    once (a lane's decks one after another) kept winning, and a short bench waited on: bench
+    channel, 15 CPU s, timed out after 20 minutes in the clean-clone CI run of 8d92ddd
+    (2026-12-23T18:59Z) with 16 benches on 8 cores. A ticket of a process that died is dropped."""
+
+    def __init__(self, path):
+        self.queue = path / "queue"
+        self.queue.mkdir(exist_ok=True)
+        self.path = self.queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+        self.path.touch()
+
+    def first(self):
+        """True when no living waiter came before this one."""
+        for name in sorted(os.listdir(self.queue)):
+            if name == self.path.name:
+                return True
+            try:
+                pid = int(name.split("-")[1])
+                os.kill(pid, 0)
+            except (ValueError, IndexError, ProcessLookupError):
+                try:
+                    (self.queue / name).unlink()
+                except FileNotFoundError:
+                    pass
+                continue
+            except PermissionError:
+                pass
+            return False
+        return False
+
+    def done(self):
+        try:
+            self.path.unlink()
+        except FileNotFoundError:
+            pass
+
+
 def take(count=1):
-    """Open, locked lock files of `count` cores (waits until they are free). One core: the first
-    free one. More (OpenROAD's threads): cores 0, 1, ... count-1 in that order, each waited for,
-    so that two takers of several never hold parts of each other's sets (no deadlock; a taker of
-    one never waits while holding)."""
+    """Open, locked lock files of `count` cores (waits until they are free, in the order the
+    waiters came: _Ticket). One core: the first free one. More (OpenROAD's threads): cores 0, 1,
+    ... count-1 in that order, each waited for, so that two takers of several never hold parts of
+    each other's sets (no deadlock; a taker of one never waits while holding)."""
     path = folder()
     total = budget()
     if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= total:
         raise ValueError(f"cores.take: count must be 1 ... {total} (the budget), not {count!r}")
-    if count == 1:
-        while True:
-            for index in range(total):
+    ticket = _Ticket(path)
+    try:
+        while not ticket.first():
+            time.sleep(WAIT_S)
+        if count == 1:
+            while True:
+                for index in range(total):
+                    handle = _try(path / f"core{index}")
+                    if handle is not None:
+                        return [handle]
+                time.sleep(WAIT_S)
+        handles = []
+        for index in range(count):
+            while True:
                 handle = _try(path / f"core{index}")
                 if handle is not None:
-                    return [handle]
-            time.sleep(WAIT_S)
-    handles = []
-    for index in range(count):
-        while True:
-            handle = _try(path / f"core{index}")
-            if handle is not None:
-                handles.append(handle)
-                break
-            time.sleep(WAIT_S)
-    return handles
+                    handles.append(handle)
+                    break
+                time.sleep(WAIT_S)
+        return handles
+    finally:
+        ticket.done()
 
 
 def release(handles):
@@ -138,14 +183,19 @@ def _take_inherited_or_one():
     until one of the two is free (a taker of one never waits while holding: no deadlock)."""
     path = folder()
     total = budget()
-    while True:
-        if _inherited_core.acquire(blocking=False):
-            return None
-        for index in range(total):
-            handle = _try(path / f"core{index}")
-            if handle is not None:
-                return [handle]
-        time.sleep(WAIT_S)
+    ticket = _Ticket(path)
+    try:
+        while True:
+            if _inherited_core.acquire(blocking=False):
+                return None
+            if ticket.first():
+                for index in range(total):
+                    handle = _try(path / f"core{index}")
+                    if handle is not None:
+                        return [handle]
+            time.sleep(WAIT_S)
+    finally:
+        ticket.done()
 
 
 def child_env(extra=None):

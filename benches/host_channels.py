@@ -73,7 +73,7 @@ def best_phase_offsets_ps(blocks, boost_code, sampling_phase_s):
 # word clocks in DONE with no margin scan holds at least Q // 256 windows (2000 // 256 = 7).
 # channel_job prints them under the channel's name (LINK_FIGURES), family_figures counts the
 # channels alarmed (family_link_alarms). ALARM is read whole: its eight bits, the eye alarm [7]
-# among them (the eye monitor's reading below 7/8 of the eye's first since the training); over a
+# among them (the eye monitor's reading below 13/16 of the eye's first since the training); over a
 # 2000-word hold the monitor finishes its first whole scan (the references, 1476 word clocks) and
 # at most eye 0's next reading, so the eye alarm is judged there once at most.
 LINK_FIGURES = {"link_alarm": "alarm", "link_thrw": "thrw", "slip_peak": "slip_peak", "integ_peak": "integ_peak",

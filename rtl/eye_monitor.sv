@@ -20,10 +20,15 @@
 // word clock, low_o (rx_regs keeps a sticky copy).
 //
 // Against the eye's own reference: eye k's first reading since a training started (new_i) or
-// since the enable (en_i) returned is its reference r_k; each later reading below 7/8 of it,
-//     8 open < 7 r_k                                                                       [R]
+// since the enable (en_i) returned is its reference r_k; each later reading below 13/16 of it,
+//     16 open < 13 r_k                                                                     [R]
 // raises drop_o for one word clock, which link_watch takes as an alarm (ALARM[7]: the sequencer
-// leaves DONE). Why 7/8: over three whole scans on each corner's measured record and on the
+// leaves DONE). Why 13/16: the drift over the operating box moves a reading with the DAC's step
+// (mV a code) as well as with the eye: at ss the step at 0.735 V, 105 C is 14.4 % above the record's
+// (2.2827 against 1.9958 mV a code), so a reading falls to about 0.87 of its reference with the
+// eye's mV unchanged; at 7/8 bench model's drift tour at ss tripped the alarm and left DONE
+// (drift_errors 65535, the clean-clone CI run of 8d92ddd of 2026-12-23). 13/16 keeps 0.06 below
+// that. And over three whole scans on each corner's measured record and on the
 // longest host channel a reading moved by one code at most (37-56 codes: 3 % at most; the logic
 // bench's cases eye_alarm_quiet_*), while the front end's noise raised from 1 to 20 mV rms (which
 // made 23 PRBS errors in 6,000 word clocks, and no alarm of link_watch's own) left eye 0 at 46 of
@@ -88,7 +93,7 @@ module eye_monitor #(
   output logic [23:0] open_o,       // eye k's reading [E] in [8k +: 8]
   output logic [47:0] edge_o,       // eye k's {up, down} in [16k +: 16], 8 bits each
   output logic [15:0] last_o,       // the last window: {its code, its count (saturating at 255)}
-  output logic        drop_o        // one word clock: an eye's reading below 7/8 of its reference [R]
+  output logic        drop_o        // one word clock: an eye's reading below 13/16 of its reference [R]
 );
   localparam logic [7:0] ZeroCode = 8'd128;
   localparam logic [DistBits-1:0] TopBit = {1'b1, {(DistBits-1){1'b0}}};
@@ -240,8 +245,8 @@ module eye_monitor #(
             edge_d[16*eye_q +: 16] = {{(8-DistBits){1'b0}}, up_q, {(8-DistBits){1'b0}}, kept};
             flags_d[eye_q] = reading < flag_thr_i;
             low_d   = reading < flag_thr_i;
-            // against the eye's own reference [R]: a reading below 7/8 of it is a drop
-            drop = {reading, 3'd0} < ({refr_q[8*eye_q +: 8], 3'd0} - {3'd0, refr_q[8*eye_q +: 8]});
+            // against the eye's own reference [R]: a reading below 13/16 of it is a drop
+            drop = {reading, 4'd0} < 12'(13 * {4'd0, refr_q[8*eye_q +: 8]});
             if (!refok_q[eye_q]) begin
               refr_d[8*eye_q +: 8] = reading;
               refok_d[eye_q] = 1'b1;

@@ -88,7 +88,7 @@ module link_watch #(
   input  wire  [15:0] integ_i,        // cdr_vote's integral, two's complement
   input  wire         watch_lost_i,   // the reference's watch: a loss of lock (ref_monitor lost_o)
   input  wire         ref_lost_i,     // the reference lost
-  input  wire         eye_drop_i,     // the eye monitor: an eye's reading below 7/8 of its reference
+  input  wire         eye_drop_i,     // the eye monitor: an eye's reading below 13/16 of its reference
   input  wire  [7:0]  clear_i,        // one word clock: ALARM's bits written with 1 (cleared)
   output logic        trip_o,         // one word clock: an alarm of this module in DONE
   output logic [7:0]  alarm_o,        // ALARM

@@ -431,7 +431,7 @@ module rx_logic (
   // The ninth slicer's threshold stepped across phase A's three inner eyes while training is DONE
   // and no margin scan moves the data thresholds (eye_monitor.sv); it reads the raw word and the
   // registered data thresholds (the port thr_code), and drives only mon_code, a register of
-  // its own (128 from reset and whenever it does not run). Its drop (an eye's reading below 7/8 of
+  // its own (128 from reset and whenever it does not run). Its drop (an eye's reading below 13/16 of
   // the eye's own reference) is link_watch's eye alarm; each training's start (band_go) clears its
   // valid bit, flags and references.
   eye_monitor u_eye (

@@ -237,7 +237,7 @@ async def eye_noise_rise(dut):
 
 # ----------------------------------------------------------------------------- the eye monitor's alarm
 # An eye's reading against the eye's own reference (rtl/eye_monitor.sv [R]: its first reading since
-# the training or the enable): a reading below 7/8 of it raises ALARM's eye bit and takes the
+# the training or the enable): a reading below 13/16 of it raises ALARM's eye bit and takes the
 # sequencer out of DONE (rtl/link_watch.sv). Each fault case was first run on the RTL of
 # ad6d50f (its rtl/ with this bench); what it saw there is in the test's docstring.
 

@@ -85,3 +85,44 @@ def test_child_inside_a_held_core_takes_none(budget):
                               text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "True"
+
+
+def test_cores_go_to_the_waiters_in_the_order_they_came(tmp_path, monkeypatch):
+    """A freed core goes to the first waiter, not to whoever looks next (a bench that frees a core
+    and takes one again at once must queue behind the others)."""
+    monkeypatch.setenv(cores.CORES_ENV, "1")
+    monkeypatch.setenv(cores.DIR_ENV, str(tmp_path / "cores"))
+    monkeypatch.delenv(cores.HELD_ENV, raising=False)
+    first = cores.take()
+    order = []
+
+    def wait(name):
+        handles = cores.take()
+        order.append(name)
+        time.sleep(2 * cores.WAIT_S)
+        cores.release(handles)
+
+    a = threading.Thread(target=wait, args=("a",))
+    a.start()
+    time.sleep(3 * cores.WAIT_S)
+    b = threading.Thread(target=wait, args=("b",))
+    b.start()
+    time.sleep(3 * cores.WAIT_S)
+    cores.release(first)
+    again = cores.take()                      # the releaser asks again at once: it comes last
+    order.append("releaser")
+    cores.release(again)
+    a.join(timeout=5)
+    b.join(timeout=5)
+    assert order == ["a", "b", "releaser"]
+
+
+def test_a_dead_waiters_ticket_is_dropped(tmp_path, monkeypatch):
+    monkeypatch.setenv(cores.CORES_ENV, "1")
+    monkeypatch.setenv(cores.DIR_ENV, str(tmp_path / "cores"))
+    queue = cores.folder() / "queue"
+    queue.mkdir()
+    dead = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    (queue / f"{1:020d}-{int(dead.stdout)}-1").touch()       # came first, then died
+    cores.release(cores.take())
+    assert list(queue.iterdir()) == []

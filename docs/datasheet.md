@@ -389,7 +389,7 @@ CDR's votes on purpose); their windows restart 16 word clocks after a scan.
 | slip | pairs of agreeing middle decisions whose edge sample between them disagrees | 256 words (3840 pairs) | more than 32 (0 on every healthy record, 94 in the first window at +1500 ppm) | 2 windows + 2 word clocks (528) | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window (`signoff/pending` logic-link-watch-slow-beat) |
 | density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 for low, middle, high; 11.3-13.1 standard deviations of the binomial, a false alarm below 1e-28 a window a slicer) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (a stuck DAC) | a threshold off by less than half a level |
 | bubble | a higher slicer at 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
-| eye | the eye monitor's readings (phase A), each against the eye's first reading since the training or the enable (section "Eye monitor") | a whole scan (1,476 word clocks) | below 7/8 of the reference | 2 scans + 2 word clocks (bound 2,970) | a noise rise that closes phase A's eyes (20 mV rms: flagged at 432) | phase B's eyes; a threshold moved within its eye |
+| eye | the eye monitor's readings (phase A), each against the eye's first reading since the training or the enable (section "Eye monitor") | a whole scan (1,476 word clocks) | below 13/16 of the reference | 2 scans + 2 word clocks (bound 2,970) | a noise rise that closes phase A's eyes (20 mV rms: flagged at 432) | phase B's eyes; a threshold moved within its eye |
 
 Each alarm sets fail bit 12 (FAIL2[4]) as it takes the sequencer out of DONE, so FAIL2 says that the
 link watch tripped and ALARM says which (before, FAIL and FAIL2 read 0 after a trip of the link
@@ -480,7 +480,7 @@ trial's decision word clock (2.95 us); a change is flagged within two scans. The
 thresholds and word are untouched.
 
 The eye alarm (ALARM[7]). Each eye's first reading after a training starts, or after EYECFG's
-enable returns to 1, is that eye's reference; a later reading below 7/8 of it is an alarm of the
+enable returns to 1, is that eye's reference; a later reading below 13/16 of it is an alarm of the
 link watch: the sequencer leaves DONE, `lol` rises, LOSS counts it and FAIL2[4] (fail bit 12) is
 set. A training's start also clears EYESTAT's valid bit and the flags (before, valid stayed 1 from
 the first scan after reset through every later training). The latency is two whole scans (a
@@ -623,7 +623,7 @@ each, cal_en 0, lf_hold 0, bst_code 2, mon_code 128, reg_rdata 0, lol 1 (the log
 | 0x22 | SCORE01 | R | the boost search's scores (the least of phase A's six threshold margins, steps; 0 for a code without an eye): [7:0] code 0, [15:8] code 1 |
 | 0x23 | SCORE23 | R | the same: [7:0] code 2, [15:8] code 3 |
 | 0x24 | BIAS | R | the CDR's vote bias, -31..+31, two's complement sign-extended to 16 bits (+: a later sample) |
-| 0x25 | ALARM | R, W1C | the link watch's sticky alarms after DONE (section "The link watch after DONE"); a write clears the bits written 1: [0] lock (the CDR's lock flag low 4096 word clocks), [1] beat (the integral's magnitude at or beyond 1678, 200 ppm), [2] slip (more than 32 in a 256-word window), [3] density (THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 in DONE), [6] the reference lost in DONE (fail bit 10), [7] eye (an eye monitor's reading below 7/8 of the eye's own reference: section "Eye monitor") |
+| 0x25 | ALARM | R, W1C | the link watch's sticky alarms after DONE (section "The link watch after DONE"); a write clears the bits written 1: [0] lock (the CDR's lock flag low 4096 word clocks), [1] beat (the integral's magnitude at or beyond 1678, 200 ppm), [2] slip (more than 32 in a 256-word window), [3] density (THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 in DONE), [6] the reference lost in DONE (fail bit 10), [7] eye (an eye monitor's reading below 13/16 of the eye's own reference: section "Eye monitor") |
 | 0x26 | THRW | R | [k] slicer k's density of ones outside its bounds (k = 0, 1, 2: phase A low, middle, high; 4, 5, 6: phase B), [8 + k] the bubble of the pair (k, k + 1) (k = 0, 1, 4, 5); [7:0] cleared with ALARM[3], [15:8] with ALARM[4] |
 | 0x27 | INTEGPK | R | the integral's largest magnitude since DONE was last entered (839 is 100 ppm) |
 | 0x28 | SLIPPK | R | the largest window's slip count since DONE was last entered |

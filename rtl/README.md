@@ -142,7 +142,7 @@ fail bits can be read. link_watch's alarms and why each bound (link_watch.sv's h
 | slip | pairs of agreeing middle decisions whose edge sample disagrees | 256 words (3840 pairs) | more than 32 (0 seen on every healthy record, 100 at +1500 ppm) | 2 windows + 2 word clocks | a beat (the sampling instant sweeps the UI: at +1500 ppm once every 42 words) | a slip rate below one a window |
 | density | each data slicer's ones | 256 words (2048 samples a slicer) | 2048 p +- 256 (p = 3/4, 1/2, 1/4 low, middle, high) | 2 windows + 2 word clocks | a threshold off its eye by a level or more (stuck DAC) | a threshold off by less than half a level |
 | bubble | a higher slicer 1 where the lower is 0, per phase | 256 words | more than 128 | 2 windows + 2 word clocks | a threshold crossed past its neighbour | - |
-| eye | the eye monitor's readings (phase A), each against the eye's first reading since the training or the enable | a whole scan (1476 word clocks at the reset settings) | below 7/8 of the reference | 2 whole scans + 2 word clocks | a noise rise that closes phase A's eyes | phase B's eyes; a data threshold moved within its eye |
+| eye | the eye monitor's readings (phase A), each against the eye's first reading since the training or the enable | a whole scan (1476 word clocks at the reset settings) | below 13/16 of the reference | 2 whole scans + 2 word clocks | a noise rise that closes phase A's eyes | phase B's eyes; a data threshold moved within its eye |
 
 Every alarm of link_watch runs while DONE and no margin scan runs (the scan moves the thresholds and
 holds the CDR's votes on purpose); the windows restart 16 word clocks after a scan ends. Each alarm
@@ -187,7 +187,7 @@ eye_monitor case of the signoff sim runs build/dev/e_logic and e_logic2 of 2026-
 every 64). Each scan takes 3 x 2 x 6 x (8 + 32 + 1) = 1476 word clocks with each trial's decision.
 
 Each eye's first reading after a training starts (train_seq's band start, the port new_i) or after
-EYECFG[0] returns to 1 is its reference; a later reading below 7/8 of it (8 open < 7 r, eye_monitor.sv
+EYECFG[0] returns to 1 is its reference; a later reading below 13/16 of it (16 open < 13 r, eye_monitor.sv
 [R]) pulses drop_o, which link_watch takes as its eye alarm (ALARM[7]: the sequencer leaves DONE,
 fail bit 12). A training's start also clears EYESTAT[3] (valid) and the flags.
 
@@ -223,7 +223,7 @@ The link watch (link_watch.sv, "After DONE" below): ALARM (0x25) [7:0] sticky al
 clears the bits written 1: [0] lock (the CDR's lock flag low for 4096 word clocks), [1] beat (|integral|
 at or beyond 1678 LSB, 200 ppm), [2] slip (more than 32 slips in a window), [3] density (a data slicer's ones
 outside its bounds: THRW[7:0]), [4] bubble (THRW[15:8]), [5] the reference's watch (fail bit 11 raised),
-[6] the reference lost in DONE (fail bit 10), [7] eye (the eye monitor: an eye's reading below 7/8 of its
+[6] the reference lost in DONE (fail bit 10), [7] eye (the eye monitor: an eye's reading below 13/16 of its
 own reference, eye_monitor.sv [R]). FAIL2 (0x1D) [4] is fail bit 12: an alarm of link_watch took the
 sequencer out of DONE (ALARM [4:0] or [7] names which). THRW (0x26): [k] slicer k's density out of bounds (k = 4
 phase + s: 0, 1, 2 phase A low, middle, high; 4, 5, 6 phase B), [8 + k] the bubble of the pair (k, k + 1)

@@ -14,5 +14,5 @@ its + node toward the board, so the same current reads positive there and the en
 quiet lane's source (the circuit is unchanged: a 0 V source in series). The current it reads is
 the board's, which equals the lane's over a window but for the charge of the die's decoupling,
 the same at both ends of the window to within its ripple. tests/test_lane_noise.py holds the
-ammeter's orientation. The first run to print the mended figure is the next run of bench lane at
-ff (the noisy lane's corner).
+ammeter's orientation. In the clean-clone CI run of 8d92ddd (2026-12-23T18:59Z) the noisy lane
+printed noisy_energy_pj_per_bit +0.1128, beside the quiet lane's +0.1151 at ff.

@@ -92,3 +92,49 @@
   CI's some 700 CPU minutes are bound by the 8 cores, not by one chain.
 - **Next.** Nothing cut yet: CI's cost printed, one core budget and cheaper benches. A machine with
   2 cores holds some 240 CPU minutes in CI's 120 minutes.
+
+## The release run and CI runs before the core budget (moved from the README, 2026-12-23)
+
+**Release.** `signoff run signoff/shortreach_pam4_rx.toml --release -j 16` ran to its end on a
+clean clone of commit 8b4f863, set up as CI sets it up (`make setup`, an empty HOME, `../shared`
+beside it), from 2026-12-20T10:23Z to 11:43Z (80 minutes with setup): spec group 33 of 33 items
+passed in 3890 s, the four faults 4 of 4 caught in 923 s (the flow's fault, planted by the
+release alone, among them), verdict **SIGNOFF PASS**. The machine was not quite alone: three
+design runs ran beside it at nice 19, one process each. Its spec group's benches ended, in minutes from its start:
+channel 0, ring 1-4 a run, logic 10, model 20-22, flow 36, lane 37-40 a corner, rotator 48-49,
+slicer_offset 64 (the longest chain). Three earlier attempts (df0a741 from 2026-12-19T21:18Z,
+cd82fb7 and 975f497 on 2026-12-20 from 01:34Z and 03:00Z) stopped before their ends with their
+sessions, at bench time-outs and a one-thread flow under signoff, all mended before this run
+(docs/failures/signoff-ci-time.md).
+
+CI's cost. CI runs the spec group and the four faults, as the release run above does (80
+minutes on 8 cores at 8b4f863). The clean-clone CI run of b8e8322 (2026-12-23, 13:00Z-14:24Z,
+alone on the machine) took 84 minutes: 544 tests, spec group 3837 s, faults 1098 s. Its spec
+group's benches ended, in minutes from CI's start (setup and tests took 3): channel 2, ring 4-11 a
+run, rotator 22-24, logic 25 (44 cases), lane 47-56 a run, flow 50, model 51-52, slicer_offset
+64-65. Its CPU seconds were lower than in the run of 468c1cc on nearly the same work (bench
+slicer_offset 2140-2335 a corner against 2937-3274, bench model 1644-1713 against 1900-1978,
+lane_cpu_s 990-1260 against 1303-1393, the flow 56.9 CPU minutes against 62.7): the machine's
+speed, not a saving (a CPU second here varies by up to a factor of 2 with the machine's state).
+The eye monitor's in-situ measurement takes 23-39 CPU s a lane, against 15-20 for the decks it
+replaced. The run of 468c1cc (2026-12-23, 01:43Z-03:22Z) took 99 minutes: 520 tests, spec group
+4560 s, faults 1256 s; its spec group's benches ended at channel 1, ring 4-11, rotator 23-26, logic
+26 (43 cases), lane 51-61, flow 53, model 56-58, slicer_offset 75-76; from minute 61 to 75 bench
+slicer_offset's three corners ran alone, four simulations a corner at once (load average 10-12 at
+minute 74), so that the group stays bound by its CPU seconds over the 8 cores.
+Of the faults, bench model's at its three corners took 19 minutes there, the flow's 16, the logic's 6.
+The aim of 80 minutes is missed (`signoff/pending`, target-ci_minutes). Before, three clean-clone
+CI runs on 2026-12-22, each alone on the machine:
+55e96db took 72 minutes (13:40Z-14:52Z: spec group 3317 s, faults 930 s), 2bfe4a8 80 minutes
+(15:00Z-16:20Z: 3680 s, 1029 s; the same work, every bench's CPU seconds 11-13 % higher) and
+8aadf48 88 minutes (19:00Z-20:28Z: 3892 s, 1260 s), with bench model's two new decks, some 530 CPU s
+a corner that count in the spec group and again in the fault whose row lock_time runs bench model at
+three corners, on a machine slower a CPU second still (bench rotator, unchanged, 504-521 CPU s a
+corner against 408-423 and 458-480). The aim of 75 minutes on 8 cores is missed (`signoff/pending`,
+target-ci_minutes). In the run of 8aadf48 the spec group's benches ended, in minutes from its
+start: channel 1, ring 4-12 a run, logic 21 (its cases four at a time), rotator 24-27, flow 48,
+lane 46-54 a run, model 50-52, slicer_offset 64-65 (the longest chain); of the faults, bench
+model's at its three corners (thr_dac_attenuator_dropped_digit) took 1256 s, the flow's 948 s and
+the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). Both groups are bound by their CPU seconds over the 8 cores, not by one chain
+(docs/failures/signoff-ci-time.md).
+
