@@ -390,7 +390,7 @@ Other targets: `make help` (`make model`, `make logic`, `make lint`, `make synth
 ## Sign-off
 
 The project needs the machine's sign-off tool `signoff` (`signoff help`): `.ci/run` runs
-`signoff run signoff/shortreach_pam4_rx.toml -j 16` and prints `signoff/pending`, the one list of
+`make signoff` (`signoff run signoff/shortreach_pam4_rx.toml` with the core budget below) and prints `signoff/pending`, the one list of
 every figure not yet met and every part of the specification not built yet. The last line of a
 sign-off run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
 that failed stands on the pending list. Four faults are planted (tests/faults/, each a
@@ -408,48 +408,88 @@ the patch, which it fails with derate_pct -5 (design run build/dev/flow/fault_st
 in the flow's worktree; 5, met, on the clean tree in signoff sim run build/dev/flow/sta_3 there,
 0.81 CPU minutes).
 
-**Release.** `signoff run signoff/shortreach_pam4_rx.toml --release -j 16` ran to its end on a
-clean clone of commit 8b4f863, set up as CI sets it up (`make setup`, an empty HOME, `../shared`
-beside it), from 2026-12-20T10:23Z to 11:43Z (80 minutes with setup): spec group 33 of 33 items
-passed in 3890 s, the four faults 4 of 4 caught in 923 s (the flow's fault, planted by the
-release alone, among them), verdict **SIGNOFF PASS**. The machine was not quite alone: three
-design runs ran beside it at nice 19, one process each. Its spec group's benches ended, in minutes from its start:
-channel 0, ring 1-4 a run, logic 10, model 20-22, flow 36, lane 37-40 a corner, rotator 48-49,
-slicer_offset 64 (the longest chain). Three earlier attempts (df0a741 from 2026-12-19T21:18Z,
-cd82fb7 and 975f497 on 2026-12-20 from 01:34Z and 03:00Z) stopped before their ends with their
-sessions, at bench time-outs and a one-thread flow under signoff, all mended before this run
-(docs/failures/signoff-ci-time.md).
+**The core budget.** CI and `make signoff` run with one core budget (benches/cores.py): the
+cores this machine gives the run (`nproc`, which follows `taskset`), or `SRX_CORES=N`. It is a set
+of N lock files (build/cores/ci); every simulator a bench starts holds one from its start to its
+exit: each ngspice batch run, each analysis of ngspice's shared library, each logic simulation
+(Icarus or Verilator under cocotb), each side job of a bench (a host channel's or a die's lane, a
+family training), and the flow, which runs OpenROAD on one thread inside one core. A process inside
+a held core runs its own simulators in it, one thread at a time; a worker pool's other threads take
+free cores or wait. signoff runs 2 x N benches at once (`make signoff`: `-j` twice the cores), each
+fault's copy its share of them, and all draw from the same lock files, so the simulators at once
+never exceed N. The benches' Python drivers, which start simulators and wait for them, hold none.
 
-CI's cost. CI runs the spec group and the four faults, as the release run above does (80
-minutes on 8 cores at 8b4f863). The clean-clone CI run of b8e8322 (2026-12-23, 13:00Z-14:24Z,
-alone on the machine) took 84 minutes: 544 tests, spec group 3837 s, faults 1098 s. Its spec
-group's benches ended, in minutes from CI's start (setup and tests took 3): channel 2, ring 4-11 a
-run, rotator 22-24, logic 25 (44 cases), lane 47-56 a run, flow 50, model 51-52, slicer_offset
-64-65. Its CPU seconds were lower than in the run of 468c1cc on nearly the same work (bench
-slicer_offset 2140-2335 a corner against 2937-3274, bench model 1644-1713 against 1900-1978,
-lane_cpu_s 990-1260 against 1303-1393, the flow 56.9 CPU minutes against 62.7): the machine's
-speed, not a saving (a CPU second here varies by up to a factor of 2 with the machine's state).
-The eye monitor's in-situ measurement takes 23-39 CPU s a lane, against 15-20 for the decks it
-replaced. The run of 468c1cc (2026-12-23, 01:43Z-03:22Z) took 99 minutes: 520 tests, spec group
-4560 s, faults 1256 s; its spec group's benches ended at channel 1, ring 4-11, rotator 23-26, logic
-26 (43 cases), lane 51-61, flow 53, model 56-58, slicer_offset 75-76; from minute 61 to 75 bench
-slicer_offset's three corners ran alone, four simulations a corner at once (load average 10-12 at
-minute 74), so that the group stays bound by its CPU seconds over the 8 cores.
-Of the faults, bench model's at its three corners took 19 minutes there, the flow's 16, the logic's 6.
-The aim of 80 minutes is missed (`signoff/pending`, target-ci_minutes). Before, three clean-clone
-CI runs on 2026-12-22, each alone on the machine:
-55e96db took 72 minutes (13:40Z-14:52Z: spec group 3317 s, faults 930 s), 2bfe4a8 80 minutes
-(15:00Z-16:20Z: 3680 s, 1029 s; the same work, every bench's CPU seconds 11-13 % higher) and
-8aadf48 88 minutes (19:00Z-20:28Z: 3892 s, 1260 s), with bench model's two new decks, some 530 CPU s
-a corner that count in the spec group and again in the fault whose row lock_time runs bench model at
-three corners, on a machine slower a CPU second still (bench rotator, unchanged, 504-521 CPU s a
-corner against 408-423 and 458-480). The aim of 75 minutes on 8 cores is missed (`signoff/pending`,
-target-ci_minutes). In the run of 8aadf48 the spec group's benches ended, in minutes from its
-start: channel 1, ring 4-12 a run, logic 21 (its cases four at a time), rotator 24-27, flow 48,
-lane 46-54 a run, model 50-52, slicer_offset 64-65 (the longest chain); of the faults, bench
-model's at its three corners (thr_dac_attenuator_dropped_digit) took 1256 s, the flow's 948 s and
-the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). Both groups are bound by their CPU seconds over the 8 cores, not by one chain
-(docs/failures/signoff-ci-time.md).
+**CI's cost.** `.ci/run` turns the kernel's process accounting on for its whole run and ends with
+its cost (.ci/cost.py): wall minutes, CPU minutes (user + system of every process of CI's tree)
+and a table per bench and corner and per program, each process placed under the bench run whose
+folder its nearest sampled ancestor was started in. ngspice run as a shared library (a lane's data
+run, the offset trials of bench slicer_offset) counts under python there. The clean-clone CI run
+of 8d92ddd (2026-12-23T18:59Z-20:19Z, alone on the 8-core machine, `env HOME= CI=true bash .ci/run`;
+its verdict was SIGNOFF FAIL, below), in CPU minutes:
+
+CI's cost (kernel process accounting, 6820 processes of CI's tree; 164 records outside it, not counted): wall 79.3 min, CPU 539.7 min (user 533.8, system 5.8)
+
+| run | CPU min | ngspice | logic simulator (vvp) | iverilog | verilator | python | openroad | yosys | sta | other |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| spec: lane ff | 132.5 | 13.6 | 6.3 | 0.0 | 0.0 | 112.7 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: lane tt | 41.1 | 5.4 | 1.9 | 0.0 | 0.0 | 33.7 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: flow tt | 40.9 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 | 40.1 | 0.5 | 0.0 | 0.1 |
+| spec: slicer_offset tt | 34.0 | 3.3 | 29.7 | 0.0 | 0.0 | 1.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: slicer_offset ff | 32.2 | 3.3 | 27.7 | 0.0 | 0.0 | 1.2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: slicer_offset ss | 31.5 | 3.2 | 27.3 | 0.0 | 0.0 | 1.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: logic tt | 28.6 | 0.0 | 28.0 | 0.0 | 0.0 | 0.5 | 0.0 | 0.2 | 0.0 | 0.0 |
+| fault pam4_decode_inner_gray_swapped: logic tt | 26.1 | 0.0 | 25.8 | 0.0 | 0.0 | 0.0 | 0.0 | 0.2 | 0.0 | 0.0 |
+| spec: model tt | 24.8 | 20.2 | 0.0 | 0.0 | 0.0 | 1.0 | 0.0 | 0.0 | 0.0 | 3.6 |
+| spec: model ff | 24.4 | 20.1 | 0.0 | 0.0 | 0.0 | 0.9 | 0.0 | 0.0 | 0.0 | 3.3 |
+| spec: model ss | 24.0 | 19.5 | 0.0 | 0.0 | 0.0 | 1.0 | 0.0 | 0.0 | 0.0 | 3.4 |
+| spec: lane ss | 21.1 | 3.4 | 1.2 | 0.0 | 0.0 | 16.5 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: lane ss_cwire_3e-16 | 19.4 | 3.6 | 1.1 | 0.0 | 0.0 | 14.6 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: rotator ss_cwire_3e-16 | 7.9 | 7.8 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: rotator ff | 7.8 | 7.8 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: rotator tt | 7.6 | 7.5 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: rotator ss | 7.0 | 6.9 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: train tt | 4.7 | 3.7 | 0.0 | 0.0 | 0.0 | 0.3 | 0.0 | 0.0 | 0.0 | 0.8 |
+| fault thr_dac_attenuator_dropped_digit: train tt | 3.8 | 3.2 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.5 |
+| CI tests | 2.4 | 0.3 | 0.1 | 0.0 | 0.0 | 2.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| fault clk_buf_coupling_cap_to_vss: ring ss | 2.2 | 2.2 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| fault clk_buf_coupling_cap_to_vss: ring tt | 1.8 | 1.8 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: ring ss | 1.6 | 1.5 | 0.0 | 0.0 | 0.0 | 0.2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: ring ss_cwire_3e-16 | 1.6 | 1.6 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| fault clk_buf_coupling_cap_to_vss: ring ff | 1.6 | 1.6 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: ring tt_cwire_3e-16 | 1.5 | 1.5 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: ring tt | 1.5 | 1.3 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: ring ff_cwire_3e-16 | 1.5 | 1.4 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: ring ff | 1.4 | 1.3 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| CI setup | 1.1 | 0.0 | 0.0 | 0.0 | 0.0 | 0.7 | 0.0 | 0.0 | 0.0 | 0.4 |
+| CI signoff (signoff's own steps) | 0.7 | 0.0 | 0.0 | 0.0 | 0.0 | 0.7 | 0.0 | 0.0 | 0.0 | 0.0 |
+| spec: flow_sta tt | 0.6 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.5 | 0.1 | 0.0 |
+| fault flow_early_derate_as_late: flow_sta tt | 0.6 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.4 | 0.1 | 0.0 |
+| spec: channel tt | 0.3 | 0.2 | 0.0 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| CI (its own shell) | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| all | 539.7 | 147.2 | 149.2 | 0.0 | 0.0 | 189.0 | 40.1 | 1.7 | 0.2 | 12.2 |
+
+Against the clean-clone CI run of b8e8322 (84 minutes wall, some 700 CPU minutes on 8 cores;
+spec group 3837 s, faults 1098 s), this run took 79.3 minutes and 539.7 CPU minutes (spec group
+4177 s, faults 444 s): the
+thr_dac fault runs bench train at tt (the blocks the training reads and one training, about 4 CPU
+minutes) in place of bench model at three corners (some 85); the flow's fault runs bench flow_sta
+(Yosys and OpenSTA at both library corners, under a CPU minute) in place of a second routed flow
+(50.8); bench model's trainings run on one Verilator build a run, every training's record Icarus's
+to the last digit; the flow runs on one thread (its steps before detailed routing spun on eight)
+with placement padding and freer M2/M3 in global routing; bench slicer_offset takes narrower first
+windows and the guess seed's starts (-18.5 % on the same trim work). What is not met stands in
+`signoff/pending` (target-ci_cpu_min, target-ci_minutes, target-ci_two_cores).
+
+That run ended SIGNOFF FAIL on two rows, both mended since, not yet run in CI: bench channel (15 CPU
+s) timed out after its 20 minutes waiting for a core, since the budget's waiters then polled and a
+bench that freed a core and took the next one at once kept winning (cores.py now serves the
+waiters in the order they came); and hold_through_drift at ss (drift_errors 65535), where the eye
+alarm at 7/8 of an eye's first reading tripped on the drift tour at ss, whose DAC step moves by
+14 % over the box (the alarm is now at 13/16; docs/failures/link_watch-gaps-after-done.md). Its
+spec group ended with bench lane at ff (minute 69 of CI) and the flow on one thread, which signoff
+started at minute 30, once a run's slot was free (the limits file's order puts the flow's rows
+last), and which ended at minute 71; the faults took minutes 71 to 79. The release run and the CI runs before the
+core budget are in docs/failures/signoff-ci-time.md.
 
 ## Tree
 

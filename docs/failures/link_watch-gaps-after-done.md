@@ -35,3 +35,17 @@
   DAC held 30 codes above its trained code made 576 errors with the readings 64 / 64 / 65 against
   63 / 65 / 65, run build/dev/logic/b_try1 of 2026-12-23); phase B's eyes (no monitor on phase B's
   clock); the ring's table jump; and a margin scan still pauses every alarm of the link watch.
+
+## The eye alarm at 7/8 tripped on the drift tour (2026-12-23)
+
+**Seen.** In the clean-clone CI run of 8d92ddd (2026-12-23T18:59Z) bench model's drift tour at ss
+left DONE: link watch ALARM 128 (the eye alarm), lol 1, the sequencer FAILED, drift_errors 65535
+and drift_margin_min_mv -202.9 (row hold_through_drift failed; tt and ff passed). The logic
+bench's eye_alarm_quiet cases hold each corner's record fixed, so no case moved the box.
+**Cause.** The monitor's readings are in DAC codes, and the DAC's step moves over the box: at ss
+2.2827 mV a code at 0.735 V, 105 C against the record's 1.9958 (+14.4 %), so a reading can fall
+by about an eighth with the eye in mV unchanged.
+**Fix.** The alarm at 13/16 of the reference (16 open < 13 r, rtl/eye_monitor.sv [R]). With 20 mV
+rms of noise the readings fell to 0.73-0.80 of their references (case eye_drop_noise20), below
+13/16. Not yet run through CI; the drift's own worst reading is not measured (a case that moves the
+box in the logic bench is not built).

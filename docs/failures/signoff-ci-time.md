@@ -138,3 +138,19 @@ model's at its three corners (thr_dac_attenuator_dropped_digit) took 1256 s, the
 the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). Both groups are bound by their CPU seconds over the 8 cores, not by one chain
 (docs/failures/signoff-ci-time.md).
 
+
+## CI with the core budget and its cost printed (2026-12-23)
+
+- **Run.** The clean-clone CI run of 8d92ddd, 2026-12-23T18:59Z-20:19Z, alone on the 8-core
+  machine: 79.3 minutes, 539.7 CPU minutes (.ci/cost.py, the kernel's process accounting; some 700
+  in the run of b8e8322), spec group 4177 s, faults 444 s (1098 before), verdict SIGNOFF FAIL.
+- **Failure 1, bench channel timed out (20 minutes).** Its one ngspice run waited for a core of the
+  budget for the whole time-out: the waiters polled every 50 ms and a bench that freed a core and
+  took the next one at once (a lane's decks one after another) kept winning. Fix: cores.py serves
+  the waiters in the order they came (a ticket queue in the budget's folder; tests/test_cores.py).
+- **Failure 2, hold_through_drift at ss (drift_errors 65535).** The eye alarm (ALARM[7]) at 7/8 of
+  an eye's first reading tripped on bench model's drift tour and left DONE; see
+  docs/failures/link_watch-gaps-after-done.md. Fix: 13/16.
+- **Wall time.** The spec group ended with bench lane at ff (minute 69) and the flow (one thread),
+  which signoff started at minute 30 once a run's slot was free and which ended at minute 71.
+- **Not run yet.** Both fixes have not been through a CI run.
