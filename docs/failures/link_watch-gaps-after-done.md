@@ -49,3 +49,7 @@ by about an eighth with the eye in mV unchanged.
 rms of noise the readings fell to 0.73-0.80 of their references (case eye_drop_noise20), below
 13/16. Not yet run through CI; the drift's own worst reading is not measured (a case that moves the
 box in the logic bench is not built).
+At 13/16, on commit 8586880: bench model at ss (signoff sim run of 2026-12-23 20:21Z-20:38Z in a
+worktree of that commit) held through its drift tour, drift_errors 0, drift_margin_min_mv 43.13,
+row hold_through_drift met; the logic bench's eight eye and loss-of-lock cases passed (eye
+0 at 46 of 64 codes with 20 mV rms of noise, 39 with 30).
