@@ -1833,14 +1833,14 @@ CI's aim of 75 minutes on 8 cores is missed in this run (88 minutes). Both of CI
 by their CPU seconds over the 8 cores, and bench model's two new decks (the rotator's 256-code law
 and the slicers' noise, some 530 CPU s a corner) count twice: in the spec group and in the fault
 thr_dac_attenuator_dropped_digit, whose row lock_time ran bench model at its three corners (since
-issue 33 the fault is aimed at bench train's row train_lock_time at tt). The
+2026-12-23 the fault is aimed at bench train's row train_lock_time at tt). The
 logic bench's cases run 4 at a time (tb/run_logic.py, JOBS), so the fault that plants a slip in the
 logic took 333 s in this run against 1026 s in that of 2bfe4a8 (80 minutes; spec group 3680 s,
 faults 1029 s); the faults' last is now bench model's at its three corners (1256 s), the flow's
 948 s. The aim was
 met in the run of 55e96db (72 minutes) and missed in those of 2bfe4a8 (80) and 2971c0b (85).
 
-Bench model's trainings on Verilator and bench train (issue 33). The profile of bench model at tt
+Bench model's trainings on Verilator and bench train. The profile of bench model at tt
 (signoff sim run build/dev/model/base_tt of 2026-12-23, on b8e8322's benches with the core budget,
 load average about 8; its figures those of the clean-clone CI run of b8e8322 at tt to the digits
 printed): model_cpu_s 1716.6, of which ngspice's blocks 844.5 (the rotator's 256-code law 421.2,
