@@ -72,6 +72,15 @@ def _try(path):
     return handle
 
 
+def _try_any(path, total):
+    """The open, locked lock file of the first free core of the budget, or None."""
+    for index in range(total):
+        handle = _try(path / f"core{index}")
+        if handle is not None:
+            return handle
+    return None
+
+
 class _Ticket:
     """A waiter's place in the budget's queue (folder/queue/<ns>-<pid>-<thread>): cores go to the
     waiters in the order they came. Without it a bench that frees a core and takes the next one at
@@ -126,10 +135,9 @@ def take(count=1):
             time.sleep(WAIT_S)
         if count == 1:
             while True:
-                for index in range(total):
-                    handle = _try(path / f"core{index}")
-                    if handle is not None:
-                        return [handle]
+                handle = _try_any(path, total)
+                if handle is not None:
+                    return [handle]
                 time.sleep(WAIT_S)
         handles = []
         for index in range(count):
@@ -189,10 +197,9 @@ def _take_inherited_or_one():
             if _inherited_core.acquire(blocking=False):
                 return None
             if ticket.first():
-                for index in range(total):
-                    handle = _try(path / f"core{index}")
-                    if handle is not None:
-                        return [handle]
+                handle = _try_any(path, total)
+                if handle is not None:
+                    return [handle]
             time.sleep(WAIT_S)
     finally:
         ticket.done()
