@@ -18,10 +18,24 @@ side job: the front end's four boost-code pulse decks, the ring's and the rotato
 the first takes the inherited core and each other one takes a free core of the budget, or waits for
 either (held), so that a side job's pool never runs more simulators than the budget has cores. Only the benches' Python drivers, which start
 simulators and wait for them, hold none: they compute between runs for seconds, not minutes.
+
+Who gets a freed core (_Ticket): the waiter of the run that has used the fewest core seconds so
+far, and among a run's own waiters the first to come. A run is a bench's run folder
+($SIGNOFF_DIR: each bench and corner under signoff, each fault's copy; one run outside signoff).
+Its core seconds are those of its finished holds (folder/served/<run>) and of its holds still held
+(each core's lock file names its holder's run and the hold's start), counted when a waiter joins
+the queue. Why: bench channel (some 10 decks of about a second each) timed out after its 20
+minutes in the clean-clone CI run of 8d92ddd (2026-12-23T18:59Z), with waiters that polled (a
+bench that freed a core and took the next one at once kept winning), and again in the clean-clone
+CI run of bb4c662 (started 2026-12-23T22:07Z, stopped at 22:42Z), with the waiters in one queue in
+the order they came: each of its decks waited 5-7 minutes behind a queue of 14 that the long runs
+(lanes, trims, model's blocks) refilled, and bench ring's decks waited as long. Served by the
+fewest core seconds, a bench of short decks waits only for the next core to come free.
 """
 
 import contextlib
 import fcntl
+import hashlib
 import os
 import pathlib
 import threading
@@ -31,6 +45,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORES_ENV = "SRX_CORES"
 DIR_ENV = "SRX_CORE_DIR"
 HELD_ENV = "SRX_CORE_HELD"
+RUN_ENV = "SIGNOFF_DIR"           # the run whose core seconds a hold adds to (signoff's bench folder)
 WAIT_S = 0.05                     # a process waiting for a free core looks again after this
 
 _local = threading.local()        # this thread's cores held (a count: `held` nests)
@@ -62,6 +77,10 @@ def inherited():
     return os.environ.get(HELD_ENV) == "1"
 
 
+def _folder_of(handle):
+    return pathlib.Path(handle.name).parent
+
+
 def _try(path):
     handle = open(path, "a")
     try:
@@ -81,35 +100,103 @@ def _try_any(path, total):
     return None
 
 
+def _run_key():
+    """This process's run (the name of its files under folder/served and folder/holds)."""
+    return hashlib.sha1(os.environ.get(RUN_ENV, "").encode()).hexdigest()[:12]
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+def _credit(path, key, seconds):
+    """Add `seconds` of cores to run `key`'s finished holds (folder/served/<key>)."""
+    (path / "served").mkdir(exist_ok=True)
+    with open(path / "served" / key, "a+") as served:
+        fcntl.flock(served, fcntl.LOCK_EX)
+        served.seek(0)
+        try:
+            total = float(served.read() or 0)
+        except ValueError:
+            total = 0.0
+        served.seek(0)
+        served.truncate()
+        served.write(f"{total + seconds:.3f}")
+
+
+def _holder(core_path):
+    """(run key, start ns) that a core's lock file names (its last taker), or None."""
+    try:
+        fields = core_path.read_text().split()
+        return fields[0], int(fields[1])
+    except (OSError, ValueError, IndexError):
+        return None
+
+
+def _taken(path, handle):
+    """A core just taken: the hold it names is over (a taker whose child held it until its end
+    never released it: it is credited up to now), and it now names this run's hold."""
+    core_path = pathlib.Path(handle.name)
+    before = _holder(core_path)
+    now = time.time_ns()
+    if before is not None:
+        _credit(path, before[0], max(0, now - before[1]) / 1e9)
+    handle.truncate(0)
+    handle.write(f"{_run_key()} {now}\n")
+    handle.flush()
+    return handle
+
+
+def _served_s(path, key):
+    """The core seconds of run `key` so far: its finished holds and the holds it still holds."""
+    try:
+        total = float((path / "served" / key).read_text() or 0)
+    except (FileNotFoundError, ValueError):
+        total = 0.0
+    now = time.time_ns()
+    for core_path in path.glob("core*"):
+        holder = _holder(core_path)
+        if holder is not None and holder[0] == key:
+            total += max(0, now - holder[1]) / 1e9
+    return total
+
+
 class _Ticket:
-    """A waiter's place in the budget's queue (folder/queue/<ns>-<pid>-<thread>): cores go to the
-    waiters in the order they came. Without it a bench that frees a core and takes the next one at
-    once (a lane's decks one after another) kept winning, and a short bench waited on: bench
-    channel, 15 CPU s, timed out after 20 minutes in the clean-clone CI run of 8d92ddd
+    """A waiter's place in the budget's queue (folder/queue/<served ms>-<ns>-<pid>-<thread>): a
+    freed core goes to the waiter whose run had used the fewest core seconds when it joined, and
+    among equals to the first to come (the module's docstring says why). Without an order a bench
+    that frees a core and takes the next one at once kept winning, and a short bench waited on:
+    bench channel, 15 CPU s, timed out after 20 minutes in the clean-clone CI run of 8d92ddd
     (2026-12-23T18:59Z) with 16 benches on 8 cores. A ticket of a process that died is dropped."""
 
     def __init__(self, path):
         self.queue = path / "queue"
         self.queue.mkdir(exist_ok=True)
-        self.path = self.queue / f"{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+        served_ms = int(_served_s(path, _run_key()) * 1e3)
+        self.path = self.queue / f"{served_ms:015d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
         self.path.touch()
 
     def first(self):
-        """True when no living waiter came before this one."""
+        """True when no living waiter stands before this one."""
         for name in sorted(os.listdir(self.queue)):
             if name == self.path.name:
                 return True
             try:
-                pid = int(name.split("-")[1])
-                os.kill(pid, 0)
-            except (ValueError, IndexError, ProcessLookupError):
+                pid = int(name.split("-")[2])
+            except (ValueError, IndexError):
+                pid = None
+            if pid is None or not _alive(pid):
                 try:
                     (self.queue / name).unlink()
                 except FileNotFoundError:
                     pass
                 continue
-            except PermissionError:
-                pass
             return False
         return False
 
@@ -121,8 +208,8 @@ class _Ticket:
 
 
 def take(count=1):
-    """Open, locked lock files of `count` cores (waits until they are free, in the order the
-    waiters came: _Ticket). One core: the first free one. More (OpenROAD's threads): cores 0, 1,
+    """Open, locked lock files of `count` cores (waits until they are free, in the order of
+    _Ticket: the least served run first). One core: the first free one. More (OpenROAD's threads): cores 0, 1,
     ... count-1 in that order, each waited for, so that two takers of several never hold parts of
     each other's sets (no deadlock; a taker of one never waits while holding)."""
     path = folder()
@@ -137,7 +224,7 @@ def take(count=1):
             while True:
                 handle = _try_any(path, total)
                 if handle is not None:
-                    return [handle]
+                    return [_taken(path, handle)]
                 time.sleep(WAIT_S)
         handles = []
         for index in range(count):
@@ -147,13 +234,19 @@ def take(count=1):
                     handles.append(handle)
                     break
                 time.sleep(WAIT_S)
-        return handles
+        return [_taken(path, handle) for handle in handles]
     finally:
         ticket.done()
 
 
 def release(handles):
+    """Free the cores of `handles`; each hold's core seconds go to its run."""
     for handle in handles:
+        holder = _holder(pathlib.Path(handle.name))
+        if holder is not None:
+            _credit(_folder_of(handle), holder[0], max(0, time.time_ns() - holder[1]) / 1e9)
+        handle.truncate(0)
+        handle.flush()
         fcntl.flock(handle, fcntl.LOCK_UN)
         handle.close()
 
@@ -199,7 +292,7 @@ def _take_inherited_or_one():
             if ticket.first():
                 handle = _try_any(path, total)
                 if handle is not None:
-                    return [handle]
+                    return [_taken(path, handle)]
             time.sleep(WAIT_S)
     finally:
         ticket.done()

@@ -123,6 +123,41 @@ def test_a_dead_waiters_ticket_is_dropped(tmp_path, monkeypatch):
     queue = cores.folder() / "queue"
     queue.mkdir()
     dead = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
-    (queue / f"{1:020d}-{int(dead.stdout)}-1").touch()       # came first, then died
+    (queue / f"{0:015d}-{1:020d}-{int(dead.stdout)}-1").touch()       # came first, then died
     cores.release(cores.take())
     assert list(queue.iterdir()) == []
+
+
+def test_a_freed_core_goes_to_the_least_served_run_first(tmp_path, monkeypatch):
+    """Waiters of a run that has used fewer core seconds go before those of a run that came first
+    but has used more (a bench of short decks waits only for the next free core, not behind the
+    long runs' queue); a hold's seconds go to its run when it ends, and a hold still held counts."""
+    monkeypatch.setenv(cores.CORES_ENV, "1")
+    monkeypatch.setenv(cores.DIR_ENV, str(tmp_path / "cores"))
+    monkeypatch.delenv(cores.HELD_ENV, raising=False)
+    monkeypatch.setenv(cores.RUN_ENV, "long")
+    path = cores.folder()
+    first = cores.take()                      # run "long" holds the one core ...
+    time.sleep(4 * cores.WAIT_S)
+    assert cores._served_s(path, cores._run_key()) > 0     # ... and its hold counts while held
+    order = []
+
+    def wait(run):
+        handles = cores.take()
+        order.append(run)
+        cores.release(handles)
+
+    long_waiter = threading.Thread(target=wait, args=("long",))   # joins first, as run "long"
+    long_waiter.start()
+    time.sleep(3 * cores.WAIT_S)
+    monkeypatch.setenv(cores.RUN_ENV, "short")
+    short_waiter = threading.Thread(target=wait, args=("short",))  # joins later, a fresh run
+    short_waiter.start()
+    time.sleep(3 * cores.WAIT_S)
+    cores.release(first)
+    long_waiter.join(timeout=5)
+    short_waiter.join(timeout=5)
+    assert order == ["short", "long"]
+    monkeypatch.setenv(cores.RUN_ENV, "long")
+    assert float((path / "served" / cores._run_key()).read_text()) >= 6 * cores.WAIT_S
+    assert (path / "core0").read_text() == ""                   # a released core names no hold

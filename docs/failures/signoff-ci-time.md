@@ -154,3 +154,23 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
 - **Wall time.** The spec group ended with bench lane at ff (minute 69) and the flow (one thread),
   which signoff started at minute 30 once a run's slot was free and which ended at minute 71.
 - **Not run yet.** Both fixes have not been through a CI run.
+
+## CI of bb4c662: the queue in arrival order starved the short benches (2026-12-23)
+
+- **Run.** The clean-clone CI run of bb4c662, started 2026-12-23T22:07Z alone on the 8-core
+  machine (make test 593 passed, LOCK PASS), stopped at 22:42Z once bench channel had timed out.
+- **Seen.** Bench channel ran its first decks at 22:10, then each of its next decks (0.2-1.5 CPU s)
+  waited 5-7 minutes for a core (ch4db_ac written at 22:12:02, run at 22:19:07; ch6db_ac written
+  at 22:24:57 and never run): signoff ended it at its 20 minutes with 6 of its figures printed.
+  Bench ring at tt waited as long for each of its decks (minutes: 30). The budget's queue held 14
+  waiters; the long runs (bench lane's lanes, slicer_offset's trims, bench model's blocks) took a
+  core again as soon as their last deck ended, so the queue never emptied and a bench of many short
+  decks one after another waited the queue's whole length for each of them.
+- **Cause.** A queue in arrival order is fair a deck, not a run: a run of ten short decks waits ten
+  times behind everything queued.
+- **Fix.** benches/cores.py serves the waiter of the run ($SIGNOFF_DIR) that has used the fewest
+  core seconds (its finished holds and those it still holds; each core's lock file names its
+  holder's run and start), and a run's own waiters in the order they came (tests/test_cores.py:
+  test_a_freed_core_goes_to_the_least_served_run_first). A check on 2 cores of the budget with six
+  runs each holding a core for 0.6 s six times: a seventh run's ten takes of 10 ms took 1.54 s in
+  all (/tmp/fair_check.py, not kept), against some 18 s that the arrival order would give.
