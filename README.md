@@ -418,6 +418,9 @@ a held core runs its own simulators in it, one thread at a time; a worker pool's
 free cores or wait. signoff runs 2 x N benches at once (`make signoff`: `-j` twice the cores), each
 fault's copy its share of them, and all draw from the same lock files, so the simulators at once
 never exceed N. The benches' Python drivers, which start simulators and wait for them, hold none.
+A freed core goes to the waiter of the bench run that has used the fewest core seconds so far
+(and among one run's waiters to the first that came), so that a bench of short decks waits only
+for the next core to come free, not behind the long runs' queue.
 
 **CI's cost.** `.ci/run` turns the kernel's process accounting on for its whole run and ends with
 its cost (.ci/cost.py): wall minutes, CPU minutes (user + system of every process of CI's tree)
@@ -483,7 +486,8 @@ windows and the guess seed's starts (-18.5 % on the same trim work). What is not
 That run ended SIGNOFF FAIL on two rows, both mended since, not yet run in CI: bench channel (15 CPU
 s) timed out after its 20 minutes waiting for a core, since the budget's waiters then polled and a
 bench that freed a core and took the next one at once kept winning (cores.py now serves the
-waiters in the order they came); and hold_through_drift at ss (drift_errors 65535), where the eye
+waiters in the order they came, and since the clean-clone CI run of bb4c662, where that order
+starved bench channel and bench ring again, the waiter of the least served run first); and hold_through_drift at ss (drift_errors 65535), where the eye
 alarm at 7/8 of an eye's first reading tripped on the drift tour at ss, whose DAC step moves by
 14 % over the box (the alarm is now at 13/16; docs/failures/link_watch-gaps-after-done.md). Its
 spec group ended with bench lane at ff (minute 69 of CI) and the flow on one thread, which signoff
