@@ -108,7 +108,7 @@ def _run_key():
 def _alive(pid):
     try:
         os.kill(pid, 0)
-    except ProcessLookupError:
+    except (ProcessLookupError, OverflowError):     # no such process (or no such pid at all)
         return False
     except PermissionError:
         pass
@@ -183,15 +183,17 @@ class _Ticket:
         self.path.touch()
 
     def first(self):
-        """True when no living waiter stands before this one."""
+        """True when no living waiter stands before this one. A name of another form (a ticket of
+        another version of this module) is passed over, neither obeyed nor removed."""
+        if not self.path.exists():            # removed by another waiter: this one keeps its place
+            self.path.touch()
         for name in sorted(os.listdir(self.queue)):
             if name == self.path.name:
                 return True
-            try:
-                pid = int(name.split("-")[2])
-            except (ValueError, IndexError):
-                pid = None
-            if pid is None or not _alive(pid):
+            fields = name.split("-")
+            if len(fields) != 4 or not all(field.isdigit() for field in fields):
+                continue
+            if not _alive(int(fields[2])):
                 try:
                     (self.queue / name).unlink()
                 except FileNotFoundError:

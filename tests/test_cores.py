@@ -161,3 +161,19 @@ def test_a_freed_core_goes_to_the_least_served_run_first(tmp_path, monkeypatch):
     monkeypatch.setenv(cores.RUN_ENV, "long")
     assert float((path / "served" / cores._run_key()).read_text()) >= 6 * cores.WAIT_S
     assert (path / "core0").read_text() == ""                   # a released core names no hold
+
+
+def test_a_ticket_of_another_form_is_passed_over(tmp_path, monkeypatch):
+    """A name in the queue that is not this version's ticket (another version of cores.py sharing
+    the folder) neither crashes a waiter nor blocks it, and is left in place."""
+    monkeypatch.setenv(cores.CORES_ENV, "1")
+    monkeypatch.setenv(cores.DIR_ENV, str(tmp_path / "cores"))
+    monkeypatch.delenv(cores.HELD_ENV, raising=False)
+    queue = cores.folder() / "queue"
+    queue.mkdir()
+    older = queue / f"{1:020d}-{os.getpid()}-{2**63 - 1}"      # <ns>-<pid>-<thread>: three fields
+    odd = queue / f"{0:015d}-{1:020d}-{2**70}-1"                # a pid past any pid_t
+    older.touch()
+    odd.touch()
+    cores.release(cores.take())
+    assert older.exists() and not odd.exists()
