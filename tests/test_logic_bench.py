@@ -279,3 +279,34 @@ def test_link_watch_repair_cases_name_the_old_rtl():
     regs = (ROOT / "rtl" / "rx_regs.sv").read_text()
     assert re.search(r"output logic \[7:0\]\s+alarm_o", lw) and re.search(r"input\s+wire\s+\[7:0\]\s+alarm_i", regs)
     assert watch_faults.A_EYE == 1 << 7
+
+
+def test_short_logic_bench_runs_cases_of_the_logic_bench():
+    """Guards bench logic_decode (signoff/shortreach_pam4_rx.toml, the aim of the planted fault
+    pam4_decode_inner_gray_swapped): it is bench logic's own command with --only over cases of
+    CASES, each once, and bench logic itself runs every case (no --only). A case renamed in CASES
+    would make the short bench exit 2 and leave its row without a figure."""
+    import tomllib  # noqa: PLC0415
+    from tb import run_logic  # noqa: PLC0415
+    config = tomllib.loads((ROOT / "signoff" / "shortreach_pam4_rx.toml").read_text())
+    benches = {b["name"]: b for b in config["bench"]}
+    whole, short = benches["logic"]["command"].split(), benches["logic_decode"]["command"].split()
+    assert "--only" not in whole
+    assert short[:len(whole)] == whole and short[len(whole)] == "--only" and len(short) == len(whole) + 2
+    names = short[-1].split(",")
+    assert names and len(set(names)) == len(names)
+    assert set(names) <= {name for name, _, _ in run_logic.CASES}, names
+    assert "no_corners" in benches["logic_decode"]
+    rows = {r["name"]: r for r in config["spec"]}
+    assert rows["logic_decode_failures"]["figure"] == "logic_decode.failures"
+    assert rows["logic_decode_failures"]["max"] == 0
+
+
+def test_a_case_subset_prints_its_own_counts(tmp_path):
+    """Guards the figures of a run with --only (bench logic_decode's): failures and cases are printed
+    and count the cases that ran, and no figure of a case left out is printed."""
+    p = _run(["--plant", "stub", "--skip-static", "--only", "deser_decode", "--out", str(tmp_path)])
+    assert p.returncode == 0, p.stderr[-2000:]
+    fig = _figures(p.stdout)
+    assert fig.get("failures") == "0" and fig.get("cases") == "1", p.stdout
+    assert set(fig) == {"failures", "cases", "cpu_s_deser_decode"}, p.stdout
