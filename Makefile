@@ -11,7 +11,7 @@ CORNER ?= tt
 CORES ?= $(shell nproc)
 JOBS ?= $(shell echo $$(( 2 * $(CORES) )))
 
-.PHONY: help setup tables benches lane model train flow_sta logic lint synth flow channel signoff test plots results wires margin clean
+.PHONY: help setup tables benches lane model train flow_sta logic logic_decode lint synth flow channel signoff test plots results wires margin clean
 
 help:
 	@echo "make setup      install what the project uses (Debian packages, Python venv in .venv, the project editable in it)"
@@ -20,6 +20,7 @@ help:
 	@echo "make model      bench model at CORNER: the blocks measured, the model, the logic trained on it"
 	@echo "make train      bench train at CORNER: the blocks the training reads, the logic trained once on the model"
 	@echo "make logic      the logic's bench (cocotb on Icarus, rx_logic closed around the model's plant)"
+	@echo "make logic_decode  bench logic_decode: the logic's bench on its cases deser_decode and train_whole"
 	@echo "make lint       Verilator --lint-only -Wall on rtl/"
 	@echo "make synth      Yosys (read_slang) synthesis of rx_logic: no latch, no multiple driver"
 	@echo "make flow_sta   bench flow_sta: rx_logic synthesised and timed with OpenSTA at both library corners"
@@ -68,6 +69,9 @@ train: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
+
+logic_decode: setup
+	signoff sim $(CONFIG) logic_decode --corner tt
 
 lint:
 	verilator --lint-only -Wall -Irtl rtl/*.sv --top-module rx_logic

@@ -395,7 +395,11 @@ every figure not yet met and every part of the specification not built yet. The 
 sign-off run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
 that failed stands on the pending list. Four faults are planted (tests/faults/, each a
 `[[fault]]` of signoff/shortreach_pam4_rx.toml that must turn a passing row failing):
-pam4_decode's inner Gray codes swapped (bench logic), thr_dac's attenuator written 4.25k for 42.5k
+pam4_decode's inner Gray codes swapped (bench logic_decode: bench logic's own runner on its cases
+deser_decode and train_whole, whose checks read the decoded symbols, with the lint and the synthesis
+check, its project row logic_decode_failures beside logic_failures, which judges the same cases
+among all of them; before, the fault re-ran bench logic's every case, 26.1 CPU minutes in the
+clean-clone CI run of 8d92ddd), thr_dac's attenuator written 4.25k for 42.5k
 (bench train: the blocks that the training reads, measured at tt, and the logic trained once on
 their model, its project row train_lock_time; before, the fault re-ran bench model at its three
 corners, some 85 CPU minutes), clk_buf's coupling capacitor to vss (bench ring), the flow's early
@@ -406,7 +410,12 @@ the derate back with OpenSTA at both library corners (row flow_sta_derate, the p
 beside the locked flow_derate that bench flow reads on the routed design): 0.85 CPU minutes with
 the patch, which it fails with derate_pct -5 (design run build/dev/flow/fault_sta2 of 2026-12-23
 in the flow's worktree; 5, met, on the clean tree in signoff sim run build/dev/flow/sta_3 there,
-0.81 CPU minutes).
+0.81 CPU minutes). Bench logic_decode on a patched copy of the project failed its row with
+failures 2 of 2 cases in 44.3 CPU s (deser_decode's words against the levels' Gray codes;
+train_whole's training FAILED on its own PRBS check, 15947 PRBS errors after it: signoff sim run
+build/dev/fault_decode_tt of 2026-12-23 inside the copy build/dev/fault_copy of the short bench's
+worktree), and met it with failures 0 on the clean tree in 59.2 CPU s (signoff sim run
+build/dev/logic_decode_tt2 there), which the spec group adds; neither is yet a CI run's figure.
 
 **The core budget.** CI and `make signoff` run with one core budget (benches/cores.py): the
 cores this machine gives the run (`nproc`, which follows `taskset`), or `SRX_CORES=N`. It is a set

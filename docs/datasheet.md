@@ -215,7 +215,12 @@ issue 15). Bench `logic` prints
 failures, cases, slow_oscillator_flagged, reset_unknown_outputs, max_clk_2g_ghz and
 max_clk_2g_search_ghz (Results), timed_clk_2g_ghz and max_clk_2g_over_timed (the clk_2g that the
 flow times, read from flow/constraint.sdc, and the largest ratio of a training's fastest clk_2g to
-it: every case that trains checks it is at most 1), and each margin-scan case's steps.
+it: every case that trains checks it is at most 1), and each margin-scan case's steps. Bench
+`logic_decode` runs the same runner on two of its cases whose checks read the decoded symbols,
+deser_decode and train_whole, with the lint and the synthesis check, and prints failures and cases
+for them alone: its row logic_decode_failures (the project's own, beside logic_failures, which
+judges the same cases among all of them) is the one at which the planted fault
+pam4_decode_inner_gray_swapped is aimed.
 
 ### Band search: counting against the reference
 
@@ -1863,6 +1868,11 @@ clean-clone CI run of b8e8322 (Icarus, load average 22-23): model_cpu_s 1401.5 /
 Bench train, the thr_dac fault's aim: train_cpu_s 233.3 at tt (its blocks 192, the Verilator build
 and one training the rest; signoff sim run build/dev/model/train_tt of 2026-12-23), in place of the
 fault's three runs of bench model (some 5,100 CPU s).
+Bench logic_decode, the logic fault's aim: 59.2 CPU s on the clean tree, failures 0 (train_whole
+37.1, deser_decode 0.7; signoff sim run build/dev/logic_decode_tt2 of 2026-12-23), and 44.3 CPU s
+with failures 2 of 2 cases on a patched copy (signoff sim run build/dev/fault_decode_tt of that day
+inside the copy build/dev/fault_copy), in place of the fault's run of bench logic's every case
+(26.1 CPU minutes in the clean-clone CI run of 8d92ddd).
 
 Bench rotator with one deck of every code at half a reference period of settling (issue 22 part
 6; the failure note "rotator: 910-954 CPU s a corner against issue 22's 600"): rotator_cpu_s
@@ -1901,7 +1911,7 @@ train_seq-centring-path, train_seq-lock-on-a-beat, train_seq-timeouts-on-recover
 reference's watch after DONE (ref_monitor-lost-lock-after-done), the band
 search (band_search-over-speed-start, band_search-aliased-count), the PRBS checker
 (prbs7_check-dead-link), the CDR's and PRBS checker's counts (cdr_vote-one-word-path), the margin
-scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the sign-off's cost (signoff-ci-time), the lane
+scan (margin_scan-phase-hold-drift), the logic's flow (flow-word-clock-source, flow-raw-word-crossing, flow-cost), the bench runner (spice_run-spiceinit-race), the core budget (cores-ticket-names-of-another-version), the sign-off's cost (signoff-ci-time), the lane
 bench (lane-clock-training-start, lane-acquire-state, lane-data-clock-loads, mismatch-lane-nominal-model, lane-data-step, lane-eye-width-clipped,
 rx_lane-supply-port-place), the channel (channel-degenerate-branches) and the model's drift case
 (model-drift-only-ring, drift-pump-operating-point); the link watch and the eye monitor
