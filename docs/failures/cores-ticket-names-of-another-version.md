@@ -16,5 +16,8 @@ Two versions of cores.py cannot share one budget folder.
 
 **Fix.** The short bench's branch was rebased on 1a726f9, so that its runs and CI's use one
 cores.py; the same run then gave failures 2 of 2 cases, no crash (signoff sim run
-build/dev/fault_decode_tt of 2026-12-23, 22:59Z). cores.py itself is unchanged: a run beside CI
-must be of a tree whose cores.py is CI's.
+build/dev/fault_decode_tt of 2026-12-23, 22:59Z). Then cores.py of faca36f: a waiter passes over a
+queue name of another form (neither obeys nor removes it), a pid past any pid_t counts as no
+process (OverflowError caught), and a waiter whose ticket another removed makes it again
+(tests/test_cores.py: test_a_ticket_of_another_form_is_passed_over). A waiter of an older
+cores.py still crashes on the newer names, so a run beside CI stays of a tree whose cores.py is CI's.
