@@ -20,17 +20,26 @@ either (held), so that a side job's pool never runs more simulators than the bud
 simulators and wait for them, hold none: they compute between runs for seconds, not minutes.
 
 Who gets a freed core (_Ticket): the waiter of the run that has used the fewest core seconds so
-far, and among a run's own waiters the first to come. A run is a bench's run folder
+far in short holds, and among a run's own waiters the first to come. A run is a bench's run folder
 ($SIGNOFF_DIR: each bench and corner under signoff, each fault's copy; one run outside signoff).
-Its core seconds are those of its finished holds (folder/served/<run>) and of its holds still held
-(each core's lock file names its holder's run and the hold's start), counted when a waiter joins
-the queue. Why: bench channel (some 10 decks of about a second each) timed out after its 20
-minutes in the clean-clone CI run of 8d92ddd (2026-12-23T18:59Z), with waiters that polled (a
-bench that freed a core and took the next one at once kept winning), and again in the clean-clone
-CI run of bb4c662 (started 2026-12-23T22:07Z, stopped at 22:42Z), with the waiters in one queue in
-the order they came: each of its decks waited 5-7 minutes behind a queue of 14 that the long runs
-(lanes, trims, model's blocks) refilled, and bench ring's decks waited as long. Served by the
-fewest core seconds, a bench of short decks waits only for the next core to come free.
+A short hold is a simulator run that its bench waits for before its next (a batch deck); a long
+hold (long=True) is one that computes for its whole life beside its bench's own decks: a side job
+(benches/jobs.py), a logic simulation under cocotb (a co-simulated trim, a training, a logic case),
+an analysis through ngspice's shared library (a lane's transient), the flow. A run's core seconds
+are those of its finished short holds (folder/served/<run>) and of the short holds it still holds
+(each core's lock file names its holder's run and the hold's start, "-" for a long hold), counted
+when a waiter joins the queue; a long hold adds none, so that a bench whose side jobs compute (bench
+lane's dies' trims) keeps its own decks' place.
+Why: bench channel (some 10 decks of about a second each) timed out after its 20 minutes in the
+clean-clone CI run of 8d92ddd (2026-12-23T18:59Z), with waiters that polled (a bench that freed a
+core and took the next one at once kept winning), and again in the clean-clone CI run of bb4c662
+(started 2026-12-23T22:07Z, stopped at 22:42Z), with the waiters in one queue in the order they
+came: each of its decks waited 5-7 minutes behind a queue of 14 that the long runs refilled, and
+bench ring's decks waited as long. With every hold counted (the clean-clone CI run of 6c43717,
+2026-12-23T22:44Z) bench channel ended in 2 minutes, but bench lane at ff, whose three dies' trims
+held three cores for some 25 minutes, then waited 40 minutes for its first block deck and 22 for
+its second. Served by the fewest core seconds of short holds, a bench of short decks waits only
+for the next core to come free, and no bench waits for what its own side jobs computed.
 """
 
 import contextlib
@@ -139,16 +148,20 @@ def _holder(core_path):
         return None
 
 
-def _taken(path, handle):
+LONG = "-"                        # a long hold's name in a core's lock file: no run's core seconds
+
+
+def _taken(path, handle, long=False):
     """A core just taken: the hold it names is over (a taker whose child held it until its end
-    never released it: it is credited up to now), and it now names this run's hold."""
+    never released it: it is credited up to now), and it now names this run's hold (LONG for a
+    long one)."""
     core_path = pathlib.Path(handle.name)
     before = _holder(core_path)
     now = time.time_ns()
-    if before is not None:
+    if before is not None and before[0] != LONG:
         _credit(path, before[0], max(0, now - before[1]) / 1e9)
     handle.truncate(0)
-    handle.write(f"{_run_key()} {now}\n")
+    handle.write(f"{LONG if long else _run_key()} {now}\n")
     handle.flush()
     return handle
 
@@ -209,9 +222,9 @@ class _Ticket:
             pass
 
 
-def take(count=1):
+def take(count=1, long=False):
     """Open, locked lock files of `count` cores (waits until they are free, in the order of
-    _Ticket: the least served run first). One core: the first free one. More (OpenROAD's threads): cores 0, 1,
+    _Ticket: the least served run first), a long hold with `long` (the module's docstring). One core: the first free one. More (OpenROAD's threads): cores 0, 1,
     ... count-1 in that order, each waited for, so that two takers of several never hold parts of
     each other's sets (no deadlock; a taker of one never waits while holding)."""
     path = folder()
@@ -226,7 +239,7 @@ def take(count=1):
             while True:
                 handle = _try_any(path, total)
                 if handle is not None:
-                    return [_taken(path, handle)]
+                    return [_taken(path, handle, long)]
                 time.sleep(WAIT_S)
         handles = []
         for index in range(count):
@@ -236,7 +249,7 @@ def take(count=1):
                     handles.append(handle)
                     break
                 time.sleep(WAIT_S)
-        return [_taken(path, handle) for handle in handles]
+        return [_taken(path, handle, long) for handle in handles]
     finally:
         ticket.done()
 
@@ -245,7 +258,7 @@ def release(handles):
     """Free the cores of `handles`; each hold's core seconds go to its run."""
     for handle in handles:
         holder = _holder(pathlib.Path(handle.name))
-        if holder is not None:
+        if holder is not None and holder[0] != LONG:
             _credit(_folder_of(handle), holder[0], max(0, time.time_ns() - holder[1]) / 1e9)
         handle.truncate(0)
         handle.flush()
@@ -254,9 +267,9 @@ def release(handles):
 
 
 @contextlib.contextmanager
-def held(count=1):
+def held(count=1, long=False):
     """Hold `count` cores of the budget for the block (a no-op inside a core this thread already
-    holds). Inside a core the parent process holds ($SRX_CORE_HELD=1), one core: that inherited core
+    holds); `long`: a long hold (the module's docstring). Inside a core the parent process holds ($SRX_CORE_HELD=1), one core: that inherited core
     when no other thread of this process computes in it, else a free core of the budget (waited
     for); several (OpenROAD's threads): a no-op there. Yields the environment's additions for a
     child process started inside: {SRX_CORE_HELD: "1"}."""
@@ -268,7 +281,7 @@ def held(count=1):
         finally:
             _local.depth = depth
         return
-    handles = _take_inherited_or_one() if inherited() else take(count)
+    handles = _take_inherited_or_one(long) if inherited() else take(count, long)
     _local.depth = 1
     try:
         yield {HELD_ENV: "1"}
@@ -280,7 +293,7 @@ def held(count=1):
             release(handles)
 
 
-def _take_inherited_or_one():
+def _take_inherited_or_one(long=False):
     """Inside an inherited core: None when this thread takes that core (no other thread of this
     process computes in it), else the open, locked lock file of a free core of the budget; waits
     until one of the two is free (a taker of one never waits while holding: no deadlock)."""
@@ -294,7 +307,7 @@ def _take_inherited_or_one():
             if ticket.first():
                 handle = _try_any(path, total)
                 if handle is not None:
-                    return [_taken(path, handle)]
+                    return [_taken(path, handle, long)]
             time.sleep(WAIT_S)
     finally:
         ticket.done()

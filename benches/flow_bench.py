@@ -193,7 +193,7 @@ def main(argv=None):
     flow_cpu_s = None
     if not args.reports_only:
         cpu_before_s = children_cpu_s()
-        with cores.held(FLOW_CORES) as held:
+        with cores.held(FLOW_CORES, long=True) as held:      # a long hold (benches/cores.py)
             run = subprocess.run(["make", "-C", str(ROOT / "flow"), f"WORK={work}", f"NUM_CORES={FLOW_CORES}"],
                                  check=False, env=cores.child_env(held), stdout=STDERR_FD)
         flow_cpu_s = children_cpu_s() - cpu_before_s

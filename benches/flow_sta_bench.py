@@ -100,7 +100,7 @@ def main(argv=None):
     cpu_s = None
     if not args.reports_only:
         cpu_before_s = flow_reports.children_cpu_s()
-        with cores.held(STA_CORES) as held:
+        with cores.held(STA_CORES, long=True) as held:      # a long hold (benches/cores.py)
             run = subprocess.run(["make", "-C", str(ROOT / "flow"), "sta", f"WORK={work}", f"NUM_CORES={STA_CORES}"],
                                  check=False, env=cores.child_env(held), stdout=STDERR_FD)
         cpu_s = flow_reports.children_cpu_s() - cpu_before_s

@@ -59,7 +59,7 @@ def start(run, folder_name, script, flag, payload, out_name):
     # the job computes from its start to its end (ngspice's shared library, the plant, the logic's
     # simulator): it runs in one core of the budget, taken here and handed to it (the lock stays
     # with the child's copy of the descriptor), and its own simulators run inside it
-    held = cores.take() if not cores.inherited() else []
+    held = cores.take(long=True) if not cores.inherited() else []      # a long hold (benches/cores.py)
     try:
         process = subprocess.Popen([sys.executable, str(pathlib.Path(script).resolve()), flag, str(job)],
                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,

@@ -142,7 +142,7 @@ class Library:
         self.log.write(f"> {text}\n")
         words = text.split(maxsplit=1)
         if words and words[0].lower() in ANALYSES:
-            with cores.held():
+            with cores.held(long=True):      # a long hold (benches/cores.py)
                 code = self.lib.ngSpice_Command(text.encode())
         else:
             code = self.lib.ngSpice_Command(text.encode())

@@ -16,7 +16,7 @@ def run_test(runner, **kwargs):
     """runner.test(**kwargs) outside pytest's marker; a SystemExit of the runner is no verdict."""
     saved = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
-        with cores.held() as held:
+        with cores.held(long=True) as held:      # a long hold (benches/cores.py)
             runner.test(**dict(kwargs, extra_env=dict(kwargs.get("extra_env") or {}, **held)))
     except SystemExit:
         pass

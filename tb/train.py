@@ -121,7 +121,7 @@ def train_on_model(blocks_json_path, ppm, out_dir, drift=None, max_word_clocks=1
            "LOGIC_BLOCKS": str(blocks_json_path.resolve())}
     saved = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
-        with cores.held() as held:      # the simulator in one core of the budget (benches/cores.py)
+        with cores.held(long=True) as held:      # the simulator in one core of the budget, a long hold (benches/cores.py)
             runner.test(test_module="tb.test_logic", hdl_toplevel="tb_top", test_filter=r"tb\.test_logic\.train_job$",
                         test_dir=job, results_xml=str(job / "results.xml"), extra_env=dict(env, **held),
                         log_file=job / "sim.log", timescale=("1ps", "1ps"), **built)

@@ -129,38 +129,34 @@ def test_a_dead_waiters_ticket_is_dropped(tmp_path, monkeypatch):
 
 
 def test_a_freed_core_goes_to_the_least_served_run_first(tmp_path, monkeypatch):
-    """Waiters of a run that has used fewer core seconds go before those of a run that came first
-    but has used more (a bench of short decks waits only for the next free core, not behind the
-    long runs' queue); a hold's seconds go to its run when it ends, and a hold still held counts."""
+    """A waiter of a run that has used fewer core seconds in short holds stands before one of a
+    run that came first but has used more (a bench of short decks waits only for the next free
+    core, not behind the long runs' queue); a short hold's seconds go to its run, while held and
+    when it ends; a long hold's go to none."""
     monkeypatch.setenv(cores.CORES_ENV, "1")
     monkeypatch.setenv(cores.DIR_ENV, str(tmp_path / "cores"))
     monkeypatch.delenv(cores.HELD_ENV, raising=False)
-    monkeypatch.setenv(cores.RUN_ENV, "long")
     path = cores.folder()
-    first = cores.take()                      # run "long" holds the one core ...
-    time.sleep(4 * cores.WAIT_S)
-    assert cores._served_s(path, cores._run_key()) > 0     # ... and its hold counts while held
-    order = []
-
-    def wait(run):
-        handles = cores.take()
-        order.append(run)
-        cores.release(handles)
-
-    long_waiter = threading.Thread(target=wait, args=("long",))   # joins first, as run "long"
-    long_waiter.start()
-    time.sleep(3 * cores.WAIT_S)
-    monkeypatch.setenv(cores.RUN_ENV, "short")
-    short_waiter = threading.Thread(target=wait, args=("short",))  # joins later, a fresh run
-    short_waiter.start()
-    time.sleep(3 * cores.WAIT_S)
-    cores.release(first)
-    long_waiter.join(timeout=5)
-    short_waiter.join(timeout=5)
-    assert order == ["short", "long"]
     monkeypatch.setenv(cores.RUN_ENV, "long")
-    assert float((path / "served" / cores._run_key()).read_text()) >= 6 * cores.WAIT_S
-    assert (path / "core0").read_text() == ""                   # a released core names no hold
+    held = cores.take()                                   # a short hold of run "long" ...
+    time.sleep(2 * cores.WAIT_S)
+    assert cores._served_s(path, cores._run_key()) >= 2 * cores.WAIT_S      # ... counts while held
+    cores.release(held)
+    served_long = float((path / "served" / cores._run_key()).read_text())
+    assert served_long >= 2 * cores.WAIT_S                                  # ... and when it ends
+    assert (path / "core0").read_text() == ""             # a released core names no hold
+    long_ticket = cores._Ticket(path)                     # run "long" joins the queue first
+    monkeypatch.setenv(cores.RUN_ENV, "short")
+    short_ticket = cores._Ticket(path)                    # a fresh run joins later
+    assert short_ticket.first() and not long_ticket.first()
+    short_ticket.done()
+    assert long_ticket.first()
+    long_ticket.done()
+    held = cores.take(long=True)                          # a long hold of run "short"
+    time.sleep(2 * cores.WAIT_S)
+    assert cores._served_s(path, cores._run_key()) == 0
+    cores.release(held)
+    assert not (path / "served" / cores._run_key()).exists()
 
 
 def test_a_ticket_of_another_form_is_passed_over(tmp_path, monkeypatch):

@@ -427,9 +427,11 @@ a held core runs its own simulators in it, one thread at a time; a worker pool's
 free cores or wait. signoff runs 2 x N benches at once (`make signoff`: `-j` twice the cores), each
 fault's copy its share of them, and all draw from the same lock files, so the simulators at once
 never exceed N. The benches' Python drivers, which start simulators and wait for them, hold none.
-A freed core goes to the waiter of the bench run that has used the fewest core seconds so far
-(and among one run's waiters to the first that came), so that a bench of short decks waits only
-for the next core to come free, not behind the long runs' queue.
+A freed core goes to the waiter of the bench run that has used the fewest core seconds so far in
+batch decks (and among one run's waiters to the first that came), so that a bench of short decks
+waits only for the next core to come free, not behind the long runs' queue; the long holds (side
+jobs, logic simulations, shared-library analyses, the flow) count to no run, so that no bench
+waits for what its own side jobs computed.
 
 **CI's cost.** `.ci/run` turns the kernel's process accounting on for its whole run and ends with
 its cost (.ci/cost.py): wall minutes, CPU minutes (user + system of every process of CI's tree)

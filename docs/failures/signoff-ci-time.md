@@ -174,3 +174,19 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
   test_a_freed_core_goes_to_the_least_served_run_first). A check on 2 cores of the budget with six
   runs each holding a core for 0.6 s six times: a seventh run's ten takes of 10 ms took 1.54 s in
   all (/tmp/fair_check.py, not kept), against some 18 s that the arrival order would give.
+
+## CI of 6c43717: every hold counted, bench lane at ff waited behind its own trims (2026-12-23)
+
+- **Run.** The clean-clone CI run of 6c43717 (the least served run first, every hold counted),
+  started 2026-12-23T22:44Z alone on the 8-core machine beside two design runs of at most two
+  simulators each in the same budget.
+- **Seen.** Bench channel ended in 2 minutes (22:47:44-22:49:37) and bench ring's six runs by
+  23:11. Bench lane at ff ran its three dies' trims first (three cores, some 25 minutes); its run's
+  core seconds then stood far above every other run's, so its first block deck (ring_a_fast, written
+  at 22:51:17) ran at 23:31:41 and its second at 23:53:04: its blocks ended at 23:55, 68 minutes into
+  the spec group, with its six lanes still to run.
+- **Cause.** A run's side jobs (the trims, the lanes of the dies) compute beside its own decks; counted
+  as the run's core seconds they put the bench's own next deck behind every other run's.
+- **Fix.** A long hold (cores.held(long=True): a side job, a logic simulation under cocotb, an
+  analysis through ngspice's shared library, the flow) counts to no run; a run's core seconds are its
+  batch decks' (tests/test_cores.py).
