@@ -18,8 +18,10 @@ ancestor (or itself) that the sampler saw with a $SIGNOFF_DIR (signoff's bench f
 .../spec/BENCH/CORNER, or .../faults/FAULT/run/spec/BENCH/CORNER for a fault's copy), else to the
 CI phase it was started in. A process whose parent ended before it is placed by its own label
 when the sampler saw it, and is counted as "outside CI's tree" otherwise (its count is printed).
-The program is the record's command name: ngspice, vvp (Icarus, the logic's simulator), iverilog,
-verilator, python, openroad, yosys, sta, and "other" (make, shells, git, compilers). ngspice run
+The program is the record's command name: ngspice, vvp (Icarus, the logic's simulator), tb_top (the
+logic's simulator as Verilator builds it: the trainings of benches model and train), iverilog,
+verilator with the C++ compiler, assembler and linker of its build, python, openroad, yosys, sta,
+and "other" (make, shells, git, pip). ngspice run
 as a shared library inside a Python process (the lane's data run, the offset trials of bench
 slicer_offset) counts as Python there.
 
@@ -40,7 +42,9 @@ RECORD = struct.Struct("<BBHIIIIIIf8H16s")    # struct acct_v3 (linux/acct.h), 6
 AHZ = 100                                      # comp_t times are in 1/AHZ s
 SAMPLE_S = 1.0
 PROGRAMS = (("ngspice", re.compile(r"^ngspice")), ("logic simulator (vvp)", re.compile(r"^vvp$")),
-            ("iverilog", re.compile(r"^(iverilog|ivl)")), ("verilator", re.compile(r"^(verilator|V)")),
+            ("logic simulator (Verilator's tb_top)", re.compile(r"^tb_top$")),
+            ("iverilog", re.compile(r"^(iverilog|ivl)")),
+            ("verilator (with its C++ build)", re.compile(r"^(verilator|V|cc1plus$|as$|ld$|g\+\+$|c\+\+$)")),
             ("python", re.compile(r"^python")), ("openroad", re.compile(r"^openroad")),
             ("yosys", re.compile(r"^yosys")), ("sta", re.compile(r"^sta$")))
 BENCH_DIR = re.compile(r"/(?:faults/(?P<fault>[^/]+)/run/)?spec/(?P<bench>[^/]+)/(?P<corner>[^/]+)/?$")
