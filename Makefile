@@ -19,7 +19,7 @@ help:
 	@echo "                transistor lane from the logic's codes, at CORNER (default tt) under signoff"
 	@echo "make model      bench model at CORNER: the blocks measured, the model, the logic trained on it"
 	@echo "make train      bench train at CORNER: the blocks the training reads, the logic trained once on the model"
-	@echo "make logic      the logic's bench (cocotb on Icarus, rx_logic closed around the model's plant)"
+	@echo "make logic      the logic's bench (cocotb on Verilator, its four-state cases on Icarus; rx_logic closed around the model's plant)"
 	@echo "make lint       Verilator --lint-only -Wall on rtl/"
 	@echo "make synth      Yosys (read_slang) synthesis of rx_logic: no latch, no multiple driver"
 	@echo "make flow_sta   bench flow_sta: rx_logic synthesised and timed with OpenSTA at both library corners"

@@ -1,1 +1,1 @@
-"""The logic's bench: cocotb on Icarus, rx_logic closed around the model's plant."""
+"""The logic's bench: cocotb on Verilator (its four-state cases on Icarus), rx_logic closed around the model's plant."""

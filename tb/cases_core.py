@@ -9,7 +9,7 @@ from cocotb.triggers import Timer
 from tb import bench
 from tb.bench import Harness
 from tb import truth
-from tb.logic_harness import ARGS, Checks, plant_for, start, train, _signed, _link_quiet
+from tb.logic_harness import ARGS, Checks, need_four_state, plant_for, start, train, _signed, _link_quiet
 
 
 @cocotb.test()
@@ -458,6 +458,7 @@ async def margin_scan(dut):
 @cocotb.test()
 async def reset_outputs(dut):
     """Reset: every output of rx_logic 0 or defined (no X or Z) during and after reset, inputs held at 0."""
+    need_four_state("reset_outputs")        # X and Z: Icarus only (tb/run_logic.py ICARUS_CASES)
     c = Checks("reset_outputs")
 
     class Quiet:

@@ -6,7 +6,7 @@ import cocotb
 from tb import bench
 from tb import truth
 from tb import watch_faults as wf
-from tb.logic_harness import ARGS, FIX_BOOST, PLANT_KIND, Checks, plant_for, start, train, _link_registers
+from tb.logic_harness import ARGS, FIX_BOOST, PLANT_KIND, Checks, need_four_state, plant_for, start, train, _link_registers
 
 
 EYE_TOL = 0.20               # the monitor's reading of each eye within 20 % of the plant's opening
@@ -135,6 +135,7 @@ async def watchl_after_done(dut):
     above the integral's, SLIPPK) defined too.
     On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch2 of
     2026-12-23) it failed: WATCHL read X from the first short window's acknowledge on (0 before)."""
+    need_four_state("watchl_after_done")    # X: Icarus only (tb/run_logic.py ICARUS_CASES)
     c = Checks("watchl_after_done")
     plant, blocks, ppm = plant_for(ARGS)
     h = await start(dut, plant, ppm)

@@ -5,9 +5,11 @@ on the model (tb/train.py, which benches model, lane, slicer_offset and train ca
 module imports a bench script.
 
 Two simulators build the same sources (SIMULATORS):
-  icarus     the default, every user's from the first (bench logic, bench lane, bench slicer_offset);
-  verilator  benches model and train (tb/train.py's simulator and build_dir): one build a run, made
-             once (about 27 CPU s) and shared by every training of the run, each training then some
+  icarus     the default, every user's from the first (bench lane, bench slicer_offset), and bench
+             logic's cases that need four-state values (tb/run_logic.py ICARUS_CASES);
+  verilator  benches model and train (tb/train.py's simulator and build_dir) and every other case of
+             bench logic (tb/run_logic.py: its cases on the run's one build): one build a run, made
+             once (about 27 CPU s) and shared by every training (or case) of the run, each then some
              four times cheaper than on Icarus (the simulator, not the plant, was the training's cost:
              the failure note "The trainings on Verilator: the first build started the logic
              unreset" holds the profile and the check that both simulators give the same record).

@@ -8,7 +8,9 @@ Environment (set by tb/run_logic.py or tb/train.py):
   LOGIC_BLOCKS  blocks.json for the plant (model kind)
   LOGIC_OUT     folder for the case's result.json
   LOGIC_ARGS    JSON of case arguments (ppm, band_start, ...)
-Each case writes result.json (figures and checks) and fails (assert) when a check fails.
+Each case writes result.json (figures and checks, and the simulator that ran it: simulator_name)
+and fails (assert) when a check fails. A case that checks for X or Z calls need_four_state first:
+it refuses to run in a two-state simulator (Verilator), where its check would pass on nothing.
 Every training a case runs (train() below) records the fastest clk_2g the plant delivered from
 reset to the training's end, and the case gets three checks: the band search's windows (lf_hold high)
 stay within one band step of 2 x ref (truth.clk_2g_search_bound_hz), the whole training within
@@ -26,6 +28,8 @@ of the old low-end start; on the RTL of 8b4f863 it started the search at band 0.
 import json
 import os
 import pathlib
+
+import cocotb
 
 from tb import bench  # noqa: E402
 from tb.bench import Harness  # noqa: E402
@@ -71,14 +75,30 @@ class Checks:
                        "(1 / clk_2g_period of flow/constraint.sdc)",
                        all(t["max_clk_2g_hz"] <= timed_hz for t in TRAINED), timed_hz=timed_hz,
                        fastest_hz=self.figures["max_clk_2g_hz"])
-        record = {"case": self.name, "plant": PLANT_KIND, "args": ARGS, "figures": self.figures,
-                  "checks": self.items, "passed": all(i["ok"] for i in self.items) and bool(self.items)}
+        record = {"case": self.name, "plant": PLANT_KIND, "args": ARGS, "simulator": simulator_name(),
+                  "simulator_version": getattr(cocotb, "SIM_VERSION", None), "figures": self.figures, "checks": self.items,
+                  "passed": all(i["ok"] for i in self.items) and bool(self.items)}
         if extra:
             record.update(extra)
         bench.write_json(OUT / "result.json", record)
         failed = [i for i in self.items if not i["ok"]]
         assert self.items, "no check ran"
         assert not failed, "failed checks: " + "; ".join(f"{i['check']} {i}" for i in failed)
+
+
+def simulator_name():
+    """The simulator this case runs in, as it names itself to cocotb (cocotb.SIM_NAME: "Icarus
+    Verilog", "Verilator"); None outside a simulation."""
+    return getattr(cocotb, "SIM_NAME", None)
+
+
+def need_four_state(case):
+    """Refuse (RuntimeError, the case's crash: no result.json) unless the case runs in Icarus, a
+    four-state simulator: a case that checks for X or Z would pass on nothing in a two-state one
+    (Verilator holds 0 or 1 in every bit), so it never runs there (tb/run_logic.py ICARUS_CASES)."""
+    name = simulator_name() or ""
+    if "icarus" not in name.lower():
+        raise RuntimeError(f"{case} checks for X or Z and needs a four-state simulator (Icarus), not {name!r}")
 
 
 def plant_for(case_args, offsets_v=None, ring_scale=None, blocks_path=None):

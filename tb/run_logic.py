@@ -2,10 +2,13 @@
 
 Runs, in this order: the Verilator lint (-Wall) and the Yosys synthesis check (tb/synth_check.ys)
   of rtl/ (each counts as one failure when it fails), then the cases (CASES below), each as its
-  own Icarus simulation under cocotb (its section's module of tb/cases_*.py: CASE_MODULES), on the model's plant (model/plant.py with the blocks file), each in its own
-  folder <out>/<case>/ with its result.json, results.xml and log (<out>: --out, else $SIGNOFF_DIR,
-  else build/logic). The blocks file is --blocks, except for the cases of CASE_BLOCKS (the margin
-  scan at each corner: that corner's measured blocks, tests/cases/blocks_<corner>_measured.json).
+  own simulation under cocotb (its section's module of tb/cases_*.py: CASE_MODULES) on the run's
+  one Verilator build, but the cases that need four-state values (ICARUS_CASES, each with its
+  reason), each its own simulation on the run's Icarus build; on the model's plant (model/plant.py
+  with the blocks file), each in its own folder <out>/<case>/ with its result.json (which names the
+  simulator that ran it), results.xml and log (<out>: --out, else $SIGNOFF_DIR, else build/logic).
+  The blocks file is --blocks, except for the cases of CASE_BLOCKS (the margin scan at each
+  corner: that corner's measured blocks, tests/cases/blocks_<corner>_measured.json).
 Prints, one a line: failures = N, cases = N, slow_oscillator_flagged = 0|1,
 reset_unknown_outputs = N, max_clk_2g_ghz (the fastest clk_2g the plant delivered from reset to a
 training's end, over every training of every case that ran one; summary.json names the case),
@@ -26,19 +29,26 @@ boost case (test boost_train, issue 15) whose training ran to its figures: NAME_
 NAME_boost_score_0 .. _3, NAME_vote_bias, NAME_lock_word_clocks, NAME_sample_to_centre_before_codes and
 NAME_sample_to_centre_after_codes (the model's noise-free phase margins at the chosen code, + late); and for each
 eye monitor case whose scans finished, its readings (eye_figures below). The same
-lines go to <out>/figures.txt; summary.json names each case's blocks file and its sha256.
+lines go to <out>/figures.txt; summary.json names each case's blocks file and its sha256, and its
+simulator (with ICARUS_CASES' reason), the builds and their CPU seconds (builds_cpu_s).
 Exit code: 0 when every case ran (passed or failed: a failing case is counted, not hidden);
 non-zero when a tool is missing, a case crashed or wrote no result, or an input is missing.
 
-The cases are independent simulations of the one build (each its own folder, vvp process and
-plant), so JOBS of them run at once, each in a worker process of its own (its CPU seconds are its
-own children's); the results are gathered and printed in CASES order, whatever order they end in.
-JOBS is 4, or $LOGIC_JOBS (1 ... 8) on a machine shared with other runs, or --jobs. Why: the bench's
+The builds are made once a run, before any case: Icarus's in <out>/sim_build (only when a case
+selected runs on it), Verilator's in <out>/logic_verilator/sim_build (tb/logic_build.py, its options
+VERILATOR_ARGS with their reasons; its compile holds one core of the budget, make -j 1; some 27 CPU
+s). --all-icarus runs every case on Icarus, as the bench ran before (the comparison below).
+
+The cases are independent simulations of the run's builds (each its own folder, simulator process
+and plant; each simulation in one core of the budget: tb/cocotb_run.py), so JOBS of them run at
+once, each in a worker process of its own (its CPU seconds are its own children's); the results
+are gathered and printed in CASES order, whatever order they end in. JOBS is 4, or $LOGIC_JOBS (1 ... 8) on a machine shared with other runs, or --jobs. Why: the bench's
 CPU seconds are about 800 (32 cases, the largest, max_clk_2g, about 115), and run one after another
 they are 17 minutes of wall time in the fault that plants a slip in the logic, the longest of CI's
 four faults (clean-clone CI run of 2bfe4a8 from 2026-12-22T15:00Z, its faults 1029 s).
 
 Usage: .venv/bin/python tb/run_logic.py [--out DIR] [--blocks FILE] [--plant model|stub] [--only a,b] [--jobs N]
+       [--all-icarus]
 """
 
 import argparse
@@ -57,7 +67,7 @@ import xml.etree.ElementTree as ET
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 from tb.cocotb_run import run_test  # noqa: E402
-from tb.logic_build import RTL, BenchError, build, need_tool  # noqa: E402,F401
+from tb.logic_build import RTL, BenchError, build, need_tool, runner_for  # noqa: E402,F401
 
 DEFAULT_BLOCKS = ROOT / "tests" / "cases" / "blocks_example.json"
 CORNERS = ("tt", "ss", "ff")
@@ -142,6 +152,22 @@ CASES = [
     ("eye_alarm_quiet_ff", "eye_alarm_quiet", {"name": "eye_alarm_quiet_ff", "ppm": 100.0, "scans": 3}),
     ("eye_alarm_quiet_ch10db", "eye_alarm_quiet", {"name": "eye_alarm_quiet_ch10db", "ppm": -100.0, "scans": 3}),
 ]
+# The cases that run on Icarus, each with its reason: a case that needs four-state values. Verilator
+# is a two-state simulator (every bit 0 or 1), so there a check for X or Z would pass on nothing;
+# each of these cases refuses to run in it (tb/logic_harness.py need_four_state). Every other case
+# runs on the run's one Verilator build. Read and left on Verilator: the is_resolvable reads of
+# tb/bench.py (mon_code, undriven only on an RTL without the eye monitor), cases_boost.py
+# (train_seq's tph_q, a register without reset) and cases_watch.py (the CDR's integ_q): each guards a
+# read, none is checked, and their cases' figures and checks are Icarus's (the docstring above).
+ICARUS_CASES = {
+    "reset_outputs": "a case that needs four-state values: no output of rx_logic X or Z before, during "
+                     "and after reset (figure reset_unknown_outputs)",
+    "watchl_after_done": "a case that needs four-state values: WATCHL read defined (no X) and 0 at every "
+                         "word clock from DONE, ALARM, THRW and SLIPPK defined",
+}
+SIM_NAMES = {"icarus": "icarus", "verilator": "verilator"}   # ... in the simulator's own name (cocotb.SIM_NAME)
+VERILATOR_FOLDER = "logic_verilator"    # <out>/logic_verilator/sim_build: the run's Verilator build
+
 # cases that run on their own blocks file in place of --blocks (model plant only)
 CASE_BLOCKS = {f"margin_scan_{c}": MEASURED_BLOCKS[c] for c in CORNERS}
 CASE_BLOCKS.update({f"boost_{ch}": ROOT / "tests" / "cases" / f"blocks_tt_boosts_{ch}.json" for ch in ("ch2db", "bench", "ch10db")})
@@ -259,8 +285,37 @@ def synth(out):
     return p.returncode, int(cells[-1]) if cells else None
 
 
-def run_case(runner, out, name, test, args, plant, blocks):
-    """One case in its own folder; returns (passed, cpu_s, result record or None)."""
+def simulator_of(name, all_icarus=False):
+    """The simulator that runs case `name`: "icarus" for ICARUS_CASES (or every case with
+    all_icarus), else "verilator"."""
+    return "icarus" if all_icarus or name in ICARUS_CASES else "verilator"
+
+
+def builds(out, simulators):
+    """The run's builds, one a simulator of `simulators` (made once, before any case): {simulator:
+    (runner, build folder)}. Icarus's in <out>/sim_build, Verilator's in <out>/logic_verilator/sim_build
+    (tb/logic_build.py: its compile in one core of the budget, make -j 1)."""
+    made = {}
+    if "icarus" in simulators:
+        made["icarus"] = (build(out, "icarus"), out / "sim_build")
+    if "verilator" in simulators:
+        folder = out / VERILATOR_FOLDER
+        folder.mkdir(parents=True, exist_ok=True)
+        build(folder, "verilator")
+        made["verilator"] = (runner_for(folder / "sim_build"), folder / "sim_build")
+    return made
+
+
+def children_cpu_s():
+    """CPU seconds (user + system) of this process's finished children so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def run_case(built, out, name, test, args, plant, blocks, simulator):
+    """One case in its own folder on `simulator`'s build (built: builds()); returns (passed, cpu_s,
+    result record or None). A record that names another simulator than `simulator` is no result."""
+    runner, build_dir = built[simulator]
     case_dir = out / name
     if case_dir.exists():
         shutil.rmtree(case_dir)
@@ -274,7 +329,7 @@ def run_case(runner, out, name, test, args, plant, blocks):
     # the package's name of the module (cocotb imports it by name: tb.<module>)
     run_test(runner, test_module=f"tb.{module}", hdl_toplevel="tb_top", test_filter=rf"^tb\.{module}\.{test}$",
              test_dir=case_dir, results_xml=str(xml), extra_env=env, log_file=case_dir / "sim.log",
-             timescale=("1ps", "1ps"))
+             timescale=("1ps", "1ps"), build_dir=build_dir, hdl_toplevel_lang="verilog")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if not xml.exists():
@@ -286,6 +341,10 @@ def run_case(runner, out, name, test, args, plant, blocks):
     res_path = case_dir / "result.json"
     record = json.loads(res_path.read_text()) if res_path.exists() else None
     if record is None:
+        return None, cpu_s, None
+    ran = str(record.get("simulator") or "")
+    if SIM_NAMES[simulator] not in ran.lower():
+        print(f"run_logic: case {name}: its record names simulator {ran!r}, not {simulator}", file=sys.stderr)
         return None, cpu_s, None
     return (not failed) and record.get("passed", False), cpu_s, record
 
@@ -302,22 +361,21 @@ def jobs_at_once(given=None):
     return jobs
 
 
-_WORKER_RUNNER = None     # the build's runner, set in the parent before the workers fork
+_WORKER_BUILDS = None     # the run's builds (builds()), set in the parent before the workers fork
 
 
 def _case_job(job):
-    """One case in a worker process: run_case on the forked copy of the build's runner."""
-    out, name, test, args, plant, blocks = job
-    return run_case(_WORKER_RUNNER, out, name, test, args, plant, blocks)
+    """One case in a worker process: run_case on the forked copy of the builds' runners."""
+    return run_case(_WORKER_BUILDS, *job)
 
 
-def run_cases(runner, jobs, work):
-    """run_case for each (out, name, test, args, plant, blocks) of work, jobs at a time; the
-    results in work's order. A worker that dies is the case's crash (passed None), not a lost case."""
-    global _WORKER_RUNNER
+def run_cases(built, jobs, work):
+    """run_case for each (out, name, test, args, plant, blocks, simulator) of work, jobs at a time;
+    the results in work's order. A worker that dies is the case's crash (passed None), not a lost case."""
+    global _WORKER_BUILDS
     if jobs == 1 or len(work) <= 1:
-        return [run_case(runner, *w) for w in work]
-    _WORKER_RUNNER = runner
+        return [run_case(built, *w) for w in work]
+    _WORKER_BUILDS = built
     results = []
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs, len(work)),
                                                 mp_context=multiprocessing.get_context("fork")) as pool:
@@ -338,6 +396,8 @@ def main(argv=None):
     ap.add_argument("--plant", default="model", choices=["model", "stub"])
     ap.add_argument("--only", default="", help="comma-separated case names (default: all)")
     ap.add_argument("--jobs", type=int, default=None, help=f"cases at once (default ${JOBS_ENV} or {JOBS_DEFAULT})")
+    ap.add_argument("--all-icarus", action="store_true",
+                    help="every case on Icarus (the comparison with the default, where only ICARUS_CASES do)")
     ap.add_argument("--skip-static", action="store_true",
                     help="do not run the lint and synthesis checks (tests/test_logic_*.py only; signoff runs them)")
     a = ap.parse_args(argv)
@@ -371,14 +431,17 @@ def main(argv=None):
         else:
             lint_rc, lint_warnings = lint(out)
             synth_rc, cells = synth(out)
-        runner = build(out)
+        names = [n for n in a.only.split(",") if n]
+        selected = [c for c in CASES if not names or c[0] in names]
+        if names and len(selected) != len(names):
+            print(f"run_logic: unknown case in --only {a.only}", file=sys.stderr)
+            return 2
+        simulators = {name: simulator_of(name, a.all_icarus) for name, _, _ in selected}
+        cpu0 = children_cpu_s()
+        built = builds(out, set(simulators.values()))
+        build_cpu_s = children_cpu_s() - cpu0
     except (BenchError, RuntimeError) as e:
         print(f"run_logic: {e}", file=sys.stderr)
-        return 2
-    names = [n for n in a.only.split(",") if n]
-    selected = [c for c in CASES if not names or c[0] in names]
-    if names and len(selected) != len(names):
-        print(f"run_logic: unknown case in --only {a.only}", file=sys.stderr)
         return 2
     try:
         tests = case_tests()
@@ -400,9 +463,10 @@ def main(argv=None):
     summary = []
     scan_lines = []
     work = [(out, name, test, args, a.plant,
-             CASE_BLOCKS.get(name, pathlib.Path(a.blocks).resolve()) if a.plant == "model" else None)
+             CASE_BLOCKS.get(name, pathlib.Path(a.blocks).resolve()) if a.plant == "model" else None,
+             simulators[name])
             for name, test, args in selected]
-    for (_, name, test, args, _, blocks), (passed, cpu_s, record) in zip(work, run_cases(runner, jobs, work)):
+    for (_, name, test, args, _, blocks, simulator), (passed, cpu_s, record) in zip(work, run_cases(built, jobs, work)):
         if passed is None:
             crashed.append(name)
             failures += 1
@@ -458,10 +522,14 @@ def main(argv=None):
             else:
                 scan_lines += figs
         summary.append({"case": name, "status": status, "cpu_s": round(cpu_s, 2), "folder": str(out / name),
+                        "simulator": simulator, "simulator_reason": ICARUS_CASES.get(name),
                         "blocks": None if blocks is None else str(pathlib.Path(blocks).resolve()),
                         "blocks_sha256": None if blocks is None else sha256(blocks)})
         print(f"case {name}: {status}, cpu_s = {cpu_s:.1f}", file=sys.stderr)
-    (out / "summary.json").write_text(json.dumps({"cases": summary, "lint_warnings": lint_warnings,
+    (out / "summary.json").write_text(json.dumps({"cases": summary, "all_icarus": a.all_icarus,
+                                                   "builds": {k: str(v[1]) for k, v in built.items()},
+                                                   "builds_cpu_s": round(build_cpu_s, 2),
+                                                   "lint_warnings": lint_warnings,
                                                    "synth_cells": cells, "wall_s": time.time() - t0, "jobs": jobs,
                                                    "max_clk_2g_case": None if max_clk is None else max_clk[1],
                                                    "date_utc": started, **tree}, indent=1))

@@ -4,6 +4,7 @@ They call the runner as a command, as signoff does, so that its exit code and pr
 what is checked.
 """
 
+import json
 import os
 import pathlib
 import shutil
@@ -28,14 +29,25 @@ def _figures(stdout):
     return out
 
 
+def _simulators(out):
+    """{case: (the simulator summary.json names, the one its result.json names)} of a run."""
+    cases = json.loads((pathlib.Path(out) / "summary.json").read_text())["cases"]
+    return {c["case"]: (c["simulator"], json.loads((pathlib.Path(c["folder"]) / "result.json").read_text())["simulator"])
+            for c in cases}
+
+
 def test_reset_leaves_no_unknown_output(tmp_path):
     """Guards logic_reset_unknown_outputs: after rst_n every rx_logic output is 0 or defined in
-    Icarus (a flop without reset, or an async reset that needs an edge it never gets, shows X)."""
+    Icarus (a flop without reset, or an async reset that needs an edge it never gets, shows X).
+    The case needs four-state values, so it runs on Icarus (run_logic.ICARUS_CASES), and its record
+    says so."""
     p = _run(["--plant", "stub", "--skip-static", "--only", "reset_outputs", "--out", str(tmp_path)])
     fig = _figures(p.stdout)
     assert p.returncode == 0, p.stderr[-2000:]
     assert fig.get("reset_unknown_outputs") == "0", p.stdout
     assert fig.get("failures") == "0", p.stdout
+    assert _simulators(tmp_path) == {"reset_outputs": ("icarus", "Icarus Verilog")}
+    assert not (tmp_path / "logic_verilator").exists()      # no Verilator build for an Icarus case alone
 
 
 def test_runner_refuses_without_icarus(tmp_path):
@@ -52,6 +64,72 @@ def test_runner_refuses_without_icarus(tmp_path):
     assert p.returncode != 0
     assert "iverilog" in p.stderr
     assert "failures =" not in p.stdout
+
+
+def test_runner_refuses_without_verilator(tmp_path):
+    """The same for Verilator, the simulator of every case but the four-state ones: with verilator
+    off PATH (and no lint to need it) the runner exits non-zero and prints no failures figure."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for tool in ("iverilog", "yosys", "vvp"):
+        path = shutil.which(tool)
+        if path:
+            (bindir / tool).symlink_to(path)
+    env = dict(os.environ, PATH=str(bindir))
+    p = _run(["--plant", "stub", "--skip-static", "--only", "registers", "--out", str(tmp_path / "run")], env=env)
+    assert p.returncode != 0
+    assert "verilator" in p.stderr
+    assert "failures =" not in p.stdout
+
+
+def test_four_state_cases_stay_on_icarus(monkeypatch):
+    """Guards the cases that need four-state values (run_logic.ICARUS_CASES, each with its reason):
+    each is a case of CASES, its test refuses a two-state simulator (logic_harness.need_four_state,
+    which raises in Verilator and outside a simulation, and passes in Icarus), no other case's test
+    calls it, and simulator_of puts those cases on Icarus and every other on Verilator (or every
+    case on Icarus with --all-icarus)."""
+    import ast  # noqa: PLC0415
+    import cocotb  # noqa: PLC0415
+    import pytest  # noqa: PLC0415
+    from tb import logic_harness, run_logic  # noqa: PLC0415
+    tests = {n: t for n, t, _ in run_logic.CASES}
+    assert set(run_logic.ICARUS_CASES) <= set(tests)
+    assert all("four-state" in why for why in run_logic.ICARUS_CASES.values())
+    calls = set()
+    for module in run_logic.CASE_MODULES:
+        for f in ast.parse((ROOT / "tb" / f"{module}.py").read_text()).body:
+            if isinstance(f, ast.AsyncFunctionDef) and "need_four_state(" in ast.unparse(f):
+                calls.add(f.name)
+    assert calls == {tests[n] for n in run_logic.ICARUS_CASES}
+    for name in tests:
+        want = "icarus" if name in run_logic.ICARUS_CASES else "verilator"
+        assert run_logic.simulator_of(name) == want and run_logic.simulator_of(name, all_icarus=True) == "icarus"
+    for sim in ("Verilator", None):
+        monkeypatch.setattr(cocotb, "SIM_NAME", sim, raising=False)
+        with pytest.raises(RuntimeError, match="four-state"):
+            logic_harness.need_four_state("reset_outputs")
+    monkeypatch.setattr(cocotb, "SIM_NAME", "Icarus Verilog", raising=False)
+    logic_harness.need_four_state("reset_outputs")
+
+
+def test_a_record_of_another_simulator_is_no_result(tmp_path, monkeypatch):
+    """Guards run_case against a case that ran on the other simulator than its own: a result.json
+    that names Icarus for a Verilator case (or none) is the case's crash (passed None), not a pass."""
+    from tb import run_logic  # noqa: PLC0415
+
+    def fake_run(named):
+        def run_test(runner, **kw):
+            case = pathlib.Path(kw["test_dir"])
+            pathlib.Path(kw["results_xml"]).write_text('<testsuites><testsuite><testcase name="t"/></testsuite></testsuites>')
+            (case / "result.json").write_text(json.dumps({"passed": True, "figures": {}, "checks": [], "simulator": named}))
+        return run_test
+    built = {"verilator": (None, tmp_path / "build"), "icarus": (None, tmp_path / "build")}
+    for named, simulator, passed in (("Icarus Verilog", "verilator", None), (None, "verilator", None),
+                                     ("Verilator", "icarus", None), ("Verilator", "verilator", True),
+                                     ("Icarus Verilog", "icarus", True)):
+        monkeypatch.setattr(run_logic, "run_test", fake_run(named))
+        got = run_logic.run_case(built, tmp_path, "registers", "registers", {}, "stub", None, simulator)
+        assert got[0] is passed, (named, simulator, got)
 
 
 def test_runner_refuses_a_missing_blocks_file(tmp_path):
@@ -148,18 +226,51 @@ def test_timed_clk_2g_reads_the_flow_constraints(tmp_path):
 
 
 def test_cases_at_once_keep_their_order_and_figures(tmp_path):
-    """Guards the runner's worker processes: with several cases at once the figures are each case's
-    own and printed in CASES order (the cpu_s lines name the cases in that order), and a run with
-    one case at a time prints the same figures."""
+    """Guards the runner's worker processes and its two simulators: with several cases at once (the
+    default, Verilator but for the four-state reset case on Icarus) the figures are each case's own
+    and printed in CASES order (the cpu_s lines name the cases in that order), and a run with one
+    case at a time, every case on Icarus (--all-icarus), prints the same figures and the same
+    records (tb/compare_logic.py: each case's figures and checks)."""
     only = "reset_outputs,registers,deser_decode"
     p2 = _run(["--plant", "stub", "--skip-static", "--only", only, "--jobs", "3", "--out", str(tmp_path / "j3")])
-    p1 = _run(["--plant", "stub", "--skip-static", "--only", only, "--jobs", "1", "--out", str(tmp_path / "j1")])
+    p1 = _run(["--plant", "stub", "--skip-static", "--only", only, "--jobs", "1", "--all-icarus",
+               "--out", str(tmp_path / "j1")])
     assert p2.returncode == 0 and p1.returncode == 0, p2.stderr[-2000:] + p1.stderr[-2000:]
     order = [line.split(" = ")[0] for line in p2.stdout.splitlines() if line.startswith("cpu_s_")]
     assert order == ["cpu_s_deser_decode", "cpu_s_registers", "cpu_s_reset_outputs"]   # CASES order
     same = [line for line in p2.stdout.splitlines() if not line.startswith("cpu_s_")]
     assert same == [line for line in p1.stdout.splitlines() if not line.startswith("cpu_s_")]
     assert _figures(p2.stdout).get("failures") == "0"
+    assert _simulators(tmp_path / "j3") == {"deser_decode": ("verilator", "Verilator"),
+                                            "registers": ("verilator", "Verilator"),
+                                            "reset_outputs": ("icarus", "Icarus Verilog")}
+    assert set(_simulators(tmp_path / "j1").values()) == {("icarus", "Icarus Verilog")}
+    cmp = subprocess.run([sys.executable, str(ROOT / "tb" / "compare_logic.py"), str(tmp_path / "j1"), str(tmp_path / "j3")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert cmp.returncode == 0 and "3 cases, 0 differences" in cmp.stdout, cmp.stdout + cmp.stderr
+
+
+def test_compare_logic_finds_a_difference(tmp_path):
+    """Guards tb/compare_logic.py: a figure line, a case's figure or a check's detail that differs
+    is a difference (exit 1), cpu_s lines are not; a run folder without its files is exit 2."""
+    from tb import compare_logic  # noqa: PLC0415
+
+    def run(folder, line, fig, detail, cpu):
+        d = tmp_path / folder
+        (d / "c1").mkdir(parents=True)
+        (d / "figures.txt").write_text(f"failures = 0\nx = {line}\ncpu_s_c1 = {cpu}\n")
+        (d / "summary.json").write_text(json.dumps({"cases": [{"case": "c1"}]}))
+        (d / "c1" / "result.json").write_text(json.dumps({"figures": {"f": fig}, "passed": True, "simulator": folder,
+                                                          "checks": [{"check": "c", "ok": True, "got": detail}]}))
+        return str(d)
+    a = run("a", 1, 0.25, [1, 2], 10.0)
+    assert compare_logic.main([a, run("b", 1, 0.25, [1, 2], 3.0)]) == 0
+    assert compare_logic.compare(a, run("c", 2, 0.25, [1, 2], 10.0))[0] == ["figures.txt line 2: 'x = 1' != 'x = 2'"]
+    assert compare_logic.compare(a, run("d", 1, 0.2500001, [1, 2], 10.0))[0] == ["c1.figures.f: 0.25 != 0.2500001"]
+    assert len(compare_logic.compare(a, run("e", 1, 0.25, [1, 3], 10.0))[0]) == 1
+    assert compare_logic.main([a, run("f", 1, 0.25, [1, 2, 3], 10.0)]) == 1
+    (tmp_path / "g").mkdir()
+    assert compare_logic.main([a, str(tmp_path / "g")]) == 2
 
 
 def test_cases_at_once_refuses_a_bad_count(tmp_path):

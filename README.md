@@ -21,8 +21,8 @@ with an embedded charge pump weighted by a 6-bit segmented DAC, locked to a 1 GH
 It is a pre-layout design: hand-written SPICE subcircuits sized from gm/ID and delay tables,
 simulated in ngspice on the kit's BSIM-CMG models. A Python model (`model/`: peak distortion,
 budget, phase-domain CDR) is built at each corner from the blocks' own measurements, and the
-logic trains on it in cocotb (`tb/`: Icarus, or one Verilator build a run for benches model and
-train); the transistor lane then carries data from the codes that the logic found.
+logic trains on it in cocotb (`tb/`: one Verilator build a run for benches logic, model and train,
+Icarus for bench lane and for bench logic's cases that need four-state values); the transistor lane then carries data from the codes that the logic found.
 
 ## Block diagram
 

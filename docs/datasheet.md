@@ -192,9 +192,10 @@ build/dev/after2_cases there). Issue 21's watch, registers and synchronisers rai
 cells (signoff sim run build/dev/lol_logic3 of 2026-12-21, RTL of 68ce0f0; 7,825 on the RTL of 5b65615, the
 same script on a copy of it).
 
-Its bench (tb/, cocotb 2.1 on Icarus 13): 32 cases, each against what the model's plant says it
-must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
-the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
+Its bench (tb/, cocotb 2.1 on one Verilator 5.046 build a run, its two cases that need four-state
+values, the reset test's X or Z outputs and WATCHL's defined reads, on Icarus 13): 32 cases, each
+against what the model's plant says it must find (deserialiser and decoder, registers, PRBS
+generator and checker, band search from the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
 the band search), offset trim, a trim that cannot succeed (a flagged failure), CDR tracking at
 +100 and -100 ppm with the model's bit-true CDR beside the RTL, the whole training, the margin
 scan on the example blocks and on the blocks measured at tt, ss and ff, the reset test counting

@@ -245,4 +245,6 @@ reads 0 from reset (WATCHL included: its held long count has the reset).
   (the figure every training is checked against), which refuses a file without the one line.
 - `yosys -s tb/synth_check.ys` (read_slang, synth -top rx_logic, no latch (select -assert-none),
   check -assert: no multiple driver, no combinational loop), then stat.
-- The bench: tb/run_logic.py (cocotb 2.1 on Icarus 13, closed around model/plant.py); see tb/.
+- The bench: tb/run_logic.py (cocotb 2.1, closed around model/plant.py): its cases on one Verilator
+  5.046 build a run, but the two that need four-state values (the reset case's X or Z outputs and
+  WATCHL's defined reads, run_logic.ICARUS_CASES) on Icarus 13; see tb/.
