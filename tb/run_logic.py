@@ -36,16 +36,28 @@ non-zero when a tool is missing, a case crashed or wrote no result, or an input 
 
 The builds are made once a run, before any case: Icarus's in <out>/sim_build (only when a case
 selected runs on it), Verilator's in <out>/logic_verilator/sim_build (tb/logic_build.py, its options
-VERILATOR_ARGS with their reasons; its compile holds one core of the budget, make -j 1; some 27 CPU
-s). --all-icarus runs every case on Icarus, as the bench ran before (the comparison below).
+VERILATOR_ARGS with their reasons; its compile holds one core of the budget, make -j 1: 27.9 CPU s
+in the run named below). --all-icarus runs every case on Icarus, as the bench ran before Verilator.
+
+The two simulators give the same results: the whole bench on Icarus, every case (signoff sim run
+build/dev/logic_icarus of 2026-12-23, commit faca36f, before the cases moved) and on the two builds
+(signoff sim run build/dev/logic_mixed of 2026-12-24, commit 991c4f1) were compared by
+tb/compare_logic.py: figures.txt line by line (95 lines, the cpu_s ones left out) and each of the
+53 cases' result.json, its figures, its checks with their details, and its verdict: 0 differences.
+The cases' CPU seconds (summary.json) 1621.0 against 479.8, and the Verilator build's 27.9
+(builds_cpu_s); the signoff sim command's user + system 1661.0 s against 523.6 s (/usr/bin/time -v;
+load average about 8.6 beside a CI run, against 3-4: the two Icarus cases took 29.4 and 24.3).
+A register that Icarus would show as X reads 0 in Verilator: such an X would show only in the
+Icarus cases, and --all-icarus runs the comparison again.
 
 The cases are independent simulations of the run's builds (each its own folder, simulator process
 and plant; each simulation in one core of the budget: tb/cocotb_run.py), so JOBS of them run at
 once, each in a worker process of its own (its CPU seconds are its own children's); the results
-are gathered and printed in CASES order, whatever order they end in. JOBS is 4, or $LOGIC_JOBS (1 ... 8) on a machine shared with other runs, or --jobs. Why: the bench's
-CPU seconds are about 800 (32 cases, the largest, max_clk_2g, about 115), and run one after another
-they are 17 minutes of wall time in the fault that plants a slip in the logic, the longest of CI's
-four faults (clean-clone CI run of 2bfe4a8 from 2026-12-22T15:00Z, its faults 1029 s).
+are gathered and printed in CASES order, whatever order they end in. JOBS is 4, or $LOGIC_JOBS
+(1 ... 8) on a machine shared with other runs, or --jobs. Why: the bench's CPU seconds were about
+800 on Icarus (32 cases, the largest, max_clk_2g, about 115), and run one after another they were
+17 minutes of wall time in the fault that plants a slip in the logic, the longest of CI's four
+faults (clean-clone CI run of 2bfe4a8 from 2026-12-22T15:00Z, its faults 1029 s).
 
 Usage: .venv/bin/python tb/run_logic.py [--out DIR] [--blocks FILE] [--plant model|stub] [--only a,b] [--jobs N]
        [--all-icarus]
@@ -156,9 +168,10 @@ CASES = [
 # is a two-state simulator (every bit 0 or 1), so there a check for X or Z would pass on nothing;
 # each of these cases refuses to run in it (tb/logic_harness.py need_four_state). Every other case
 # runs on the run's one Verilator build. Read and left on Verilator: the is_resolvable reads of
-# tb/bench.py (mon_code, undriven only on an RTL without the eye monitor), cases_boost.py
-# (train_seq's tph_q, a register without reset) and cases_watch.py (the CDR's integ_q): each guards a
-# read, none is checked, and their cases' figures and checks are Icarus's (the docstring above).
+# tb/bench.py (mon_code, a z only on an RTL without the eye monitor: run an older RTL with
+# --all-icarus), cases_boost.py (train_seq's tph_q, a register without reset) and cases_watch.py
+# (the CDR's integ_q): each guards a read, none is checked, and their cases' figures and checks are
+# Icarus's (the comparison in the docstring above).
 ICARUS_CASES = {
     "reset_outputs": "a case that needs four-state values: no output of rx_logic X or Z before, during "
                      "and after reset (figure reset_unknown_outputs)",

@@ -1865,6 +1865,20 @@ Bench train, the thr_dac fault's aim: train_cpu_s 233.3 at tt (its blocks 192, t
 and one training the rest; signoff sim run build/dev/model/train_tt of 2026-12-23), in place of the
 fault's three runs of bench model (some 5,100 CPU s).
 
+Bench logic on Verilator. Its cases run on one Verilator build a run (tb/run_logic.py), but the
+two that need four-state values, reset_outputs (no output X or Z) and watchl_after_done (WATCHL read
+defined), which stay on Icarus, where a check for X can fail. The whole bench on Icarus (signoff
+sim run build/dev/logic_icarus of 2026-12-23, commit faca36f) and on the two builds (signoff sim
+run build/dev/logic_mixed of 2026-12-24, commit 991c4f1) printed the same 95 figure lines but the
+cpu_s ones, and every one of the 53 cases' records the same figures, checks and verdict
+(tb/compare_logic.py: 0 differences). Its cases' CPU seconds: 1621.0 on Icarus (load average about
+8.6, beside a CI run) against 479.8 (load average 3-4) and the Verilator build's 27.9; the signoff
+sim command's user + system 1661.0 s against 523.6 s; max_clk_2g 139.3 against 25.2, the boost
+cases 66-74 against 14-15, the two Icarus cases 29.4 against 24.3 in all (the load's share). The
+planted fault pam4_decode_inner_gray_swapped on the two builds: 39 of the 53 cases failed,
+deser_decode among them (design run build/dev/fault_logic_mixed of 2026-12-24, a copy with the
+patch).
+
 Bench rotator with one deck of every code at half a reference period of settling (issue 22 part
 6; the failure note "rotator: 910-954 CPU s a corner against issue 22's 600"): rotator_cpu_s
 566.0 / 518.9 / 554.1 at tt / ss / ff, 564.3 / 522.4 / 575.7 with every wire doubled, 109,205-109,227
