@@ -192,9 +192,10 @@ build/dev/after2_cases there). Issue 21's watch, registers and synchronisers rai
 cells (signoff sim run build/dev/lol_logic3 of 2026-12-21, RTL of 68ce0f0; 7,825 on the RTL of 5b65615, the
 same script on a copy of it).
 
-Its bench (tb/, cocotb 2.1 on Icarus 13): 32 cases, each against what the model's plant says it
-must find (deserialiser and decoder, registers, PRBS generator and checker, band search from
-the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
+Its bench (tb/, cocotb 2.1 on one Verilator 5.046 build a run, its two cases that need four-state
+values, the reset test's X or Z outputs and WATCHL's defined reads, on Icarus 13): 32 cases, each
+against what the model's plant says it must find (deserialiser and decoder, registers, PRBS
+generator and checker, band search from the bench's two starts (both now the slow end, below), the slow oscillator (a flagged failure of
 the band search), offset trim, a trim that cannot succeed (a flagged failure), CDR tracking at
 +100 and -100 ppm with the model's bit-true CDR beside the RTL, the whole training, the margin
 scan on the example blocks and on the blocks measured at tt, ss and ff, the reset test counting
@@ -1873,6 +1874,20 @@ Bench logic_decode, the logic fault's aim: 59.2 CPU s on the clean tree, failure
 with failures 2 of 2 cases on a patched copy (signoff sim run build/dev/fault_decode_tt of that day
 inside the copy build/dev/fault_copy), in place of the fault's run of bench logic's every case
 (26.1 CPU minutes in the clean-clone CI run of 8d92ddd).
+
+Bench logic on Verilator. Its cases run on one Verilator build a run (tb/run_logic.py), but the
+two that need four-state values, reset_outputs (no output X or Z) and watchl_after_done (WATCHL read
+defined), which stay on Icarus, where a check for X can fail. The whole bench on Icarus (signoff
+sim run build/dev/logic_icarus of 2026-12-23, commit faca36f) and on the two builds (signoff sim
+run build/dev/logic_mixed of 2026-12-24, commit 991c4f1) printed the same 95 figure lines but the
+cpu_s ones, and every one of the 53 cases' records the same figures, checks and verdict
+(tb/compare_logic.py: 0 differences). Its cases' CPU seconds: 1621.0 on Icarus (load average about
+8.6, beside a CI run) against 479.8 (load average 3-4) and the Verilator build's 27.9; the signoff
+sim command's user + system 1661.0 s against 523.6 s; max_clk_2g 139.3 against 25.2, the boost
+cases 66-74 against 14-15, the two Icarus cases 29.4 against 24.3 in all (the load's share). The
+planted fault pam4_decode_inner_gray_swapped on the two builds: 39 of the 53 cases failed,
+deser_decode among them (design run build/dev/fault_logic_mixed of 2026-12-24, a copy with the
+patch).
 
 Bench rotator with one deck of every code at half a reference period of settling (issue 22 part
 6; the failure note "rotator: 910-954 CPU s a corner against issue 22's 600"): rotator_cpu_s
