@@ -27,10 +27,10 @@ from benches.blocks.common import BOOST_BITS, BOOST_DEFAULT_CODE, CHANNEL_PARTS,
 from benches.blocks import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturation readers, lane_ctle_sat)
 from benches.blocks import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)
 from benches.blocks import pll_step  # noqa: E402
-from benches.parts import lane_noise  # noqa: E402
+from stimulus import lane_noise  # noqa: E402
 from benches import monitor_lane  # noqa: E402   (the eye monitor's code and its prediction from the sampled levels)
 from benches.parts import refclk  # noqa: E402
-from benches.parts import tx_pam4  # noqa: E402
+from stimulus import tx_pam4  # noqa: E402
 
 ROOT = spice_run.ROOT
 
@@ -97,7 +97,7 @@ PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", 
 PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, hi
 # The noisy lane (issue 21, part 5): bench lane at this corner runs, beside its quiet lane and in a
 # process of its own, the same lane from the same training's codes under the stated, seeded noise
-# of benches/parts/lane_noise.py (the channel's intra-pair skew, the transmitter's common-mode
+# of stimulus/lane_noise.py (the channel's intra-pair skew, the transmitter's common-mode
 # noise, the supply's noise and ripple through its impedance) and prints its figures as noisy_*.
 # ff: the corner of the least quiet margin (36.2 mV in the clean-clone CI run of 0b11a81) and of
 # the CTLE's largest common-mode gain at 4 GHz (issue 21, Why 4).
@@ -405,7 +405,7 @@ class Lane:
         a mismatched die's (benches/mismatch_lane.py). offsets_v: the die's eight slicer offsets at
         the slicer input (zero: the nominal lane's), which move each slicer's threshold from its
         code's: the eyes' margins are taken against thr_offset_v + (code - 128) thr_v_per_code - offset_k.
-        noise: the lane run under benches/parts/lane_noise.py's noise (the noisy lane)."""
+        noise: the lane run under stimulus/lane_noise.py's noise (the noisy lane)."""
         self.run, self.log, self.blocks, self.noise = run, log, blocks, noise
         self.boost, self.channel = int(boost), channel
         self.channel_subckt = front_end.channel_subckt(channel)
@@ -882,7 +882,7 @@ START_CODES = ("band_code", "phase_code", "thr_code", "boost_code", "vctl_v")
 def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=False, channel="bench", start=None):
     """Steps 4 and 5: the transistor lane at the codes of the logic's training `codes` (lane_sp and
     offsets_v: a mismatched die's lane file in place of circuits/rx_lane.sp, and its slicer offsets;
-    noise: under benches/parts/lane_noise.py's noise: Lane; channel: the host channel, "bench" or a
+    noise: under stimulus/lane_noise.py's noise: Lane; channel: the host channel, "bench" or a
     family member, whose front end the blocks record holds). The CTLE's boost is the training's
     code (codes["boost_code"]), and the model's side of every comparison is its pulse at that code
     (model/pulse.py at_boost). start: lane_start's record of the same circuits, corner and codes (the

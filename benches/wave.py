@@ -8,7 +8,7 @@ them made-up waveforms:
   sample          a waveform at given times (linear interpolation)
   energy_j        supply energy over a window
   eye_openings, eye_figures, thresholds, level_of, arrival_delay   PAM4 eyes and decisions
-  prbs7_bits, pam4_symbols   the one PRBS7 of the project: the transmitter's (benches/parts/tx_pam4.py)
+  prbs7_bits, pam4_symbols   the one PRBS7 of the project: the transmitter's (stimulus/tx_pam4.py)
   fit_pulse       least-squares pulse response of a linear(ised) path from a known symbol stream
   superpose, fit_wiener_pulse   the linear sum of shifted pulses; the Wiener fit (a linear pulse behind
                   which a memoryless odd cubic compresses the output, model/pulse.py [S])
@@ -20,7 +20,7 @@ import pathlib
 
 import numpy as np
 
-from benches.parts import tx_pam4  # noqa: E402
+from stimulus import tx_pam4  # noqa: E402
 
 # PAM4 levels in transmit order -3 -1 +1 +3; eye k lies between LEVELS[k] and LEVELS[k + 1].
 LEVELS = (-3, -1, 1, 3)

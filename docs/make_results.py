@@ -192,14 +192,14 @@ NOISY_MEASURED = [("tx_cm_noise_rms_mv", "mV rms"), ("vdd_noise_rms_mv", "mV rms
 
 
 def noisy_table():
-    """Bench lane's noisy lane (benches/lane_deck.py NOISY_CORNER, benches/parts/lane_noise.py) beside the
+    """Bench lane's noisy lane (benches/lane_deck.py NOISY_CORNER, stimulus/lane_noise.py) beside the
     quiet lane of the same run and corner; SystemExit when the run has no noisy figures."""
     from benches import lane_deck  # noqa: PLC0415
     corner = lane_deck.NOISY_CORNER
     figures = bench_figures("lane").get(corner, {})
     if "noisy_symbol_errors" not in figures:
         raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of the noisy lane")
-    lines = [f"Bench lane's noisy lane at {corner} (benches/parts/lane_noise.py: the channel's intra-pair skew, the "
+    lines = [f"Bench lane's noisy lane at {corner} (stimulus/lane_noise.py: the channel's intra-pair skew, the "
              "transmitter's common-mode noise, the supply's noise and ripple through its impedance; the same training's "
              f"codes as the quiet lane; spec/lane/{corner}/command.log of the same run, figures noisy_<name>):", "",
              "| figure | quiet | noisy |", "|---|---|---|"]

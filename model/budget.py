@@ -2,7 +2,7 @@
 
 Every figure here is an ESTIMATE. Each term says where it comes from (its `source`): a measurement
 of bench model's own run (the blocks record's keys below, each written by a deck of
-benches/blocks/), a bench part's stated noise (benches/parts/lane_noise.py: the supply noise that
+benches/blocks/), a bench part's stated noise (stimulus/lane_noise.py: the supply noise that
 bench lane's noisy lane applies), or an assumption (`Assumptions`, printed as such). A record
 without a measured key falls back to the assumption and says so; figures(require_measured=True),
 bench model's, refuses such a record.
@@ -99,7 +99,7 @@ from model.loop import (F_REF_HZ, RING_DIVIDE, RTL_TOP, CdrGains, lock_point, pl
                         rtl_parameters)
 from model.pulse import LEVELS, MAX_INTERFERER, Pulse, lock_time_s, open_span
 
-from benches.parts import lane_noise  # noqa: E402  (the noisy lane's stated supply noise: its tones and network)
+from stimulus import lane_noise  # noqa: E402  (the noisy lane's stated supply noise: its tones and network)
 
 LSB_S = (1 / F_REF_HZ) / ROTATOR_CODES
 F_RING_HZ = RING_DIVIDE * F_REF_HZ
@@ -149,7 +149,7 @@ SOURCES = {
     "nonlinearity": "bench model, front_end fe_pulse_b<N> (the Wiener fit's largest residual): front_end.fit_peak_v",
     "tail": "bench model, front_end fe_pulse_b<N> (a 40 UI linear fit): front_end.tail_v",
     "ring": "bench model, ring_jitter rj_noise (.noise) and rj_tran (seeded transient): ring.jitter.kappa2_s",
-    "supply": ("bench lane's noisy-lane supply as stated (benches/parts/lane_noise.py tones and network) x "
+    "supply": ("bench lane's noisy-lane supply as stated (stimulus/lane_noise.py tones and network) x "
                "bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v"),
     "ripple": "bench model, pll_step (the transistor PLL's vctl, last 4 ns): pll_step.vctl_ripple_vs_pp",
     "rotator law": ("bench model, rotator_law rot_codes_law (its 256-code rotator deck, bench rotator's deck and "
@@ -221,7 +221,7 @@ def supply_jitter_rms_s(blocks, supply_noise_vrms, bandwidth_hz, kvco=None):
 
 
 def supply_network_gain(f_hz):
-    """|H(f)|: the lane's vdd pin over the board source of benches/parts/lane_noise.py (R_PKG and
+    """|H(f)|: the lane's vdd pin over the board source of stimulus/lane_noise.py (R_PKG and
     L_PKG in series, the die's C_DIE with its ESR to ground; the lane's own current left out)."""
     w = 2 * np.pi * np.asarray(f_hz, float)
     z_die = lane_noise.ESR_DIE_OHM + 1 / (1j * w * lane_noise.C_DIE_F)

@@ -40,7 +40,7 @@ from model.loop import (F_REF_HZ, RING_DIVIDE, RING_FINE_STEP_V, RTL, RTL_CDR_PA
 from model.budget import Assumptions, budget, timing_window_s
 from model.pulse import LEVELS, Pulse, lock_time_s, periodic_waveform
 
-from benches.parts import tx_pam4  # noqa: E402  (the transmitter's own PRBS7 Gray PAM4)
+from stimulus import tx_pam4  # noqa: E402  (the transmitter's own PRBS7 Gray PAM4)
 
 WORD_SYMBOLS = 16              # 32-bit word = 16 PAM4 symbols
 PRBS_PERIOD = 127

@@ -3,7 +3,7 @@
 One cycle() is one 2 GHz period of the divided ring clock: two ring periods, starting at a c180
 rising edge. In it the eight slicers decide on the model's waveform (model/pulse.py, the
 periodic superposition of the front end's pulse on the plant's own seeded PRBS7 Gray PAM4 from
-benches/parts/tx_pam4.py) at the instants of the ring's four phases plus the slicer aperture:
+stimulus/tx_pam4.py) at the instants of the ring's four phases plus the slicer aperture:
     u = 0: B data at c180, B edge at c270     u = 1: A data at c0, A edge at c90
     u = 2: B data at c180, B edge at c270     u = 3: A data at c0, A edge at c90
 (circuits/rx_lane.sp, the demultiplexer table: u = 0 is B q0, u = 1 A q0, u = 2 B q1, u = 3 A q1),
@@ -180,7 +180,7 @@ class Plant:
     slicer_offsets_v=None, ring_scale=1.0, prbs_seed="lane_default", sj_uipp=0.0, sj_hz=0.0).
 
     seed names the noise generator and the transmitter's start time; prbs_seed is the PRBS7
-    seed of benches/parts/tx_pam4.py. slicer_offsets_v: 8 input-referred offsets (V) in the
+    seed of stimulus/tx_pam4.py. slicer_offsets_v: 8 input-referred offsets (V) in the
     thr_code order (A low, middle, high, edge, then B). ring_scale scales the ring table (the
     slow-oscillator case: 0.7). sj_uipp, sj_hz: sinusoidal jitter on the transmitter.
     monitor_offset_v: the eye monitor slicer's input-referred offset (V; module docstring, Monitor)."""

@@ -3,7 +3,7 @@
 Input: blocks["front_end"] (docs/model-interface.md): pulse_v[i] is the differential response at
 the slicer inputs, at t0_s + i * dt_s after the launch of one symbol of unit level (levels are
 -3 -1 +1 +3 units). Time t = 0 is the launch of symbols[0], its transmitter mid-edge; symbol n is
-launched at n * ui_s (benches/parts/tx_pam4.py: launch_time_s(n) + EDGE_S / 2 is that mid-edge).
+launched at n * ui_s (stimulus/tx_pam4.py: launch_time_s(n) + EDGE_S / 2 is that mid-edge).
 
 Equations
 - Superposition (linear time-invariant front end): x(t) = sum_n a_n p(t - n UI), and the CTLE's

@@ -1,6 +1,6 @@
 // prbs7_gen: PRBS7 (x^7 + x^6 + 1) generator, 32 bits a word clock in the decoded-word format, for the
 // checker's loopback self-test. The state holds the last seven bits, b[n-1] in bit 0 ... b[n-7] in
-// bit 6; each bit b[n] = b[n-7] xor b[n-6] (the bench transmitter's law, benches/parts/tx_pam4.py).
+// bit 6; each bit b[n] = b[n-7] xor b[n-6] (the bench transmitter's law, stimulus/tx_pam4.py).
 // Stream bit t of the word belongs to symbol n = t/2: t even is the symbol's MSB (word[2n+1]), t odd
 // its LSB (word[2n]), as the transmitter takes bits 2n (MSB) and 2n+1 (LSB) for symbol n.
 // inject_i flips the first bit of the next word (a single error for the checker's test).

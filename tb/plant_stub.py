@@ -21,7 +21,7 @@ import random
 import zlib
 
 UI_S = 125e-12
-PRBS7_SEED = 0b1010110          # benches/parts/tx_pam4.py "lane_default"
+PRBS7_SEED = 0b1010110          # stimulus/tx_pam4.py "lane_default"
 GRAY = {(0, 0): -3, (0, 1): -1, (1, 1): 1, (1, 0): 3}
 
 

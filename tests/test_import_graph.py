@@ -11,7 +11,7 @@ seed_lanes.py, channel_decks.py).
 
 The graph: every import statement (a function's own imports included) of every .py file in the
 project's packages (pyproject.toml: benches, benches.blocks, benches.parts, design, docs, model,
-tb), read with ast (nothing is imported). A module is named by its package (benches.lane_deck,
+stimulus, tb), read with ast (nothing is imported). A module is named by its package (benches.lane_deck,
 model.pulse, tb.train), as every import names it: no module edits the interpreter's module search
 path, and none imports another by its bare file name (test_imports_name_packages guards both, over
 tests/ too). A bench script is a file that signoff/shortreach_pam4_rx.toml names as a bench's
@@ -35,7 +35,7 @@ import tomllib
 
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PACKAGES = ("benches", "benches/blocks", "benches/parts", "design", "docs", "model", "tb")
+PACKAGES = ("benches", "benches/blocks", "benches/parts", "design", "docs", "model", "stimulus", "tb")
 EXTRA_SCRIPTS = ("benches/die_screen.py", "benches/mismatch_lane.py")
 LOGIC_SCRIPT = "tb/run_logic.py"
 
@@ -200,6 +200,18 @@ def test_no_module_imports_a_bench_script():
             "benches/mismatch_lane.py"} <= scripts
     found = script_imports(graph(), scripts)
     assert not found, f"bench scripts imported: {found}"
+
+
+def test_model_and_stimulus_import_nothing_from_benches():
+    """The model and the stimulus it shares with the benches (stimulus/: the transmitter's PRBS, the
+    noisy lane's stated noise) import nothing from benches/: the model once reached up into
+    benches/parts for both."""
+    edges = graph()
+    assert "model.cdr" in edges and "stimulus.tx_pam4" in modules()
+    found = sorted((importer, target) for importer, targets in edges.items()
+                   if importer.split(".")[0] in ("model", "stimulus") for target in targets
+                   if target.split(".")[0] == "benches")
+    assert not found, f"the model imports benches: {found}"
 
 
 def test_no_module_imports_the_logic_bench_script():

@@ -111,7 +111,7 @@ def test_transmitter_continues_from_the_training(ppm):
     """The data run's first launch puts a launch mid-edge tx_after_ref after the reference's
     rising mid-edge nearest the window (modulo a UI), as the training's end left it."""
     from benches.parts import refclk
-    from benches.parts import tx_pam4
+    from stimulus import tx_pam4
     t_ref = refclk.period_s(ppm)
     for after in (0.0, 17e-12, 124e-12):
         for window in (3e-9, 11.7e-9):
@@ -129,7 +129,7 @@ def test_transmitter_follows_a_reference_that_starts_late(start):
     transmitter against those edges as the training left it (a first version placed it against
     k T_ref and sampled 52 ps off the eyes' centres: design run build/dev/l1_tt of 2026-12-20)."""
     from benches.parts import refclk
-    from benches.parts import tx_pam4
+    from stimulus import tx_pam4
     t_ref = refclk.period_s(100.0)
     for after in (0.0, 17e-12, 124e-12):
         first = lane_deck.t_first_for(after, 20e-9, 100.0, start)
@@ -139,7 +139,7 @@ def test_transmitter_follows_a_reference_that_starts_late(start):
 
 
 def _clean_pam4(step_v=0.05):
-    from benches.parts import tx_pam4
+    from stimulus import tx_pam4
     ui = lane_deck.UI_S
     levels = np.asarray(tx_pam4.symbols("lane_default", 160))
     t = np.arange(0, levels.size * ui, 1e-12)

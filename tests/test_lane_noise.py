@@ -1,4 +1,4 @@
-"""The noisy lane's bench parts (benches/parts/lane_noise.py) and its hand-over in bench lane."""
+"""The noisy lane's bench parts (stimulus/lane_noise.py) and its hand-over in bench lane."""
 
 import math
 import pathlib
@@ -9,7 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 from benches import lane_deck  # noqa: E402
-from benches.parts import lane_noise  # noqa: E402
+from stimulus import lane_noise  # noqa: E402
 
 
 def test_noise_is_seeded_and_starts_from_the_dc_value():

@@ -201,9 +201,9 @@ def test_ring_jitter_integral():
 
 
 def test_supply_network_gain():
-    """Guards the supply path of the noisy lane's stated noise (benches/parts/lane_noise.py): the
+    """Guards the supply path of the noisy lane's stated noise (stimulus/lane_noise.py): the
     network passes DC whole (|H(0)| = 1) and peaks near its LC resonance 1 / (2 pi sqrt(L C))."""
-    from benches.parts.lane_noise import C_DIE_F, L_PKG_H
+    from stimulus.lane_noise import C_DIE_F, L_PKG_H
     assert bm.supply_network_gain(1e3) == pytest.approx(1.0, abs=1e-6)
     f_res = 1 / (2 * math.pi * math.sqrt(L_PKG_H * C_DIE_F))
     assert bm.supply_network_gain(f_res) > 1.5 > bm.supply_network_gain(20 * f_res)

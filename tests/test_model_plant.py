@@ -69,7 +69,7 @@ def _thr_codes(blocks):
 def test_lock_and_error_free_prbs(blocks):
     """Guards the closed loop (plant + the Python CDR stand-in) at +-100 ppm: the PLL locks after
     lf_hold is released, the code follows the offset, and the decided levels obey the PRBS7
-    recurrence b[n] = b[n-7] xor b[n-6] (benches/parts/tx_pam4.py) with no exception."""
+    recurrence b[n] = b[n-7] xor b[n-6] (stimulus/tx_pam4.py) with no exception."""
     for ppm in (100.0, -100.0):
         plant = Plant(blocks, ppm=ppm, seed="test_lock")
         band = _band_nearest(plant, blocks)

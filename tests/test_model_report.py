@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-from benches.parts import tx_pam4  # noqa: E402
+from stimulus import tx_pam4  # noqa: E402
 from model import report  # noqa: E402
 from model.pulse import Pulse, lock_time_s  # noqa: E402
 

@@ -1,4 +1,4 @@
-"""Tests of the bench transmitter benches/parts/tx_pam4.py (PRBS7 Gray PAM4)."""
+"""Tests of the bench transmitter stimulus/tx_pam4.py (PRBS7 Gray PAM4)."""
 
 import pathlib
 import re
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-from benches.parts import tx_pam4  # noqa: E402
+from stimulus import tx_pam4  # noqa: E402
 from benches.spice_run import dev_run, figures, simulate  # noqa: E402
 
 

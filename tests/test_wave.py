@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-from benches.parts import tx_pam4  # noqa: E402
+from stimulus import tx_pam4  # noqa: E402
 from benches import wave  # noqa: E402
 
 

@@ -113,7 +113,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 from benches.spice_run import BenchError, Run, corner, dev_run, figures, main_guard, simulate  # noqa: E402
 from benches import wave  # noqa: E402
-from benches.parts import tx_pam4  # noqa: E402
+from stimulus import tx_pam4  # noqa: E402
 from benches.blocks import common  # noqa: E402
 from benches import mismatch  # noqa: E402   (bench slicer_offset's mismatch draw, reused for the CTLE's Monte-Carlo)
 

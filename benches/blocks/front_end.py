@@ -15,7 +15,7 @@ Decks (in run.folder):
                slicers' inputs as a measured capacitance, not as transistors: real slicers
                would add their kick-back, which this record leaves out).
   fe_pulse_b<N>  (N = boost code 0..3, the four decks run at once, one ngspice process each)
-               the transmitter (benches/parts/tx_pam4.py, seed SEED, SYMBOLS symbols of PRBS7
+               the transmitter (stimulus/tx_pam4.py, seed SEED, SYMBOLS symbols of PRBS7
                Gray PAM4), the host channel (one channel_subckt(channel) a side: benches/parts/
                channel.sp or channel_family.sp), the AC coupling,
                the bench's 20 uA, and bias, rx_term and ctle placed as circuits/rx_lane.sp places
@@ -62,7 +62,7 @@ BLOCKS = pathlib.Path(__file__).resolve().parent
 
 from benches.blocks import common  # noqa: E402
 from benches import spice_run  # noqa: E402
-from benches.parts import tx_pam4  # noqa: E402
+from stimulus import tx_pam4  # noqa: E402
 from benches import wave  # noqa: E402
 
 CELLS = ["bias", "rx_term", "ctle", "slicer", "thr_dac"]

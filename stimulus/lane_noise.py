@@ -8,7 +8,7 @@ bench part outside the die and outside the corners (no rscale, cscale or cwire):
           lossless line's lumped form: each section L = Z0 TD/n, C = TD/(n Z0); cut-off
           1 / (pi sqrt(L C)), above 300 GHz for 10 sections of 1 ps).
   cm      common-mode noise at the transmitter: the transmitter's reference node (the vss port of
-          benches/parts/tx_pam4.py, under both Thevenin sources and both pad capacitors) driven
+          stimulus/tx_pam4.py, under both Thevenin sources and both pad capacitors) driven
           by a seeded noise voltage, so that both outputs move together through their own 50 ohm.
           Into the channels' 50 ohm a leg, the outputs carry about half the source's noise.
   supply  the lane's vdd through a real supply impedance: the integrator's supply as the lane
@@ -107,7 +107,7 @@ def bench_lines(vdd_v):
     supply.append((RIPPLE_V, F_RIPPLE_HZ, 0.0))
     cm = tones("noisy_lane_cm", CM_SOURCE_RMS_V, CM_BAND_HZ, CM_TONES)
     return "\n".join([
-        "* the supply: board source (noise and ripple), package, the chip's decoupling (benches/parts/lane_noise.py)",
+        "* the supply: board source (noise and ripple), package, the chip's decoupling (stimulus/lane_noise.py)",
         source_lines("Bboard", "vdd_src", "0", supply, dc_v=vdd_v),
         # the ammeter written as the quiet lane's "Vdd vdd 0 {vdd}" is: its + node toward the lane,
         # so i(vdd) is negative for the current the lane draws and the bench's energy (-i(vdd) x

@@ -280,7 +280,7 @@ Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigm
 | zero_code_6 | 133 | 82 | 128 |
 | zero_code_7 | 117 | 128 | 149 |
 
-Bench lane's noisy lane at ff (benches/parts/lane_noise.py: the channel's intra-pair skew, the transmitter's common-mode noise, the supply's noise and ripple through its impedance; the same training's codes as the quiet lane; spec/lane/ff/command.log of the same run, figures noisy_<name>):
+Bench lane's noisy lane at ff (stimulus/lane_noise.py: the channel's intra-pair skew, the transmitter's common-mode noise, the supply's noise and ripple through its impedance; the same training's codes as the quiet lane; spec/lane/ff/command.log of the same run, figures noisy_<name>):
 
 | figure | quiet | noisy |
 |---|---|---|
@@ -509,7 +509,8 @@ core budget are in docs/failures/signoff-ci-time.md.
 ## Tree
 
 `circuits/` leaf blocks and `rx_lane.sp` · `rtl/` the logic · `tb/` its cocotb bench and the
-training run on the model · `flow/` the logic's OpenROAD flow (config.mk, constraint.sdc,
+training run on the model · `stimulus/` the transmitter's PRBS PAM4 and the noisy lane's stated
+noise, below the model and the benches (the model imports nothing from `benches/`) · `flow/` the logic's OpenROAD flow (config.mk, constraint.sdc,
 pre_cts.tcl, corner_report.tcl, synth_report.tcl, Makefile) · `model/` the Python model · `benches/` the signoff
 benches (`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`,
 `rotator_bench.py`, `slicer_offset.py`, `flow_bench.py`, `flow_sta_bench.py`; `mismatch_lane.py`, a seed lane's steps, and
@@ -526,7 +527,7 @@ datasheet, model interface, the generators of the docs' tables and plots (`make_
 list · `tests/` (cases, faults) · `Makefile` · `.ci/run`.
 
 The Python code is packages (`pyproject.toml`: `benches`, `benches.blocks`, `benches.parts`,
-`model`, `tb`, `design`, `docs`), installed editable into `.venv` by `make setup`. A module imports
+`model`, `stimulus`, `tb`, `design`, `docs`), installed editable into `.venv` by `make setup`. A module imports
 another by its package (`from benches import spice_run as sr`, `from benches.blocks import common`,
 `from model import plant`), never by a bare file name or through `sys.path`
 (tests/test_import_graph.py checks both), and the scripts still run from the root

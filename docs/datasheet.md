@@ -820,7 +820,7 @@ Built at each corner from the blocks that the same bench run measured (benches/b
   ring, and the ripple tone of the noisy lane's stated supply; against the ring's random jitter,
   measured by a seeded transient of the ring at its lock point whose noise sources a `.noise` of
   the same deck sizes (benches/blocks/ring_jitter.py), through the PLL's response to a ring
-  frequency disturbance, and the noisy lane's stated supply noise, benches/parts/lane_noise.py,
+  frequency disturbance, and the noisy lane's stated supply noise, stimulus/lane_noise.py,
   through the package network, the ring's measured supply sensitivity and the same response).
   Every term names its bench and deck (the run folder's budget.md, model/report.py
   budget_<term> figures); the trim residual is derived from the noise the trim sees and its 128
@@ -1225,7 +1225,7 @@ spare beyond the outer thresholds, 1351 CPU s. The CI run's figures of all three
 
 Bench lane at ff (benches/lane_deck.py NOISY_CORNER: the corner of the least quiet margin and of the
 CTLE's largest common-mode gain at 4 GHz) runs, beside its quiet lane and in a process of its own,
-the same lane from the same training's codes under stated, seeded noise (benches/parts/lane_noise.py,
+the same lane from the same training's codes under stated, seeded noise (stimulus/lane_noise.py,
 every part a bench part outside the die):
 
 - the channel's intra-pair skew: the n leg 10 ps late, a 50 ohm LC ladder of ten 1 ps sections
@@ -1576,7 +1576,7 @@ Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigm
 | zero_code_6 | 133 | 82 | 128 |
 | zero_code_7 | 117 | 128 | 149 |
 
-Bench lane's noisy lane at ff (benches/parts/lane_noise.py: the channel's intra-pair skew, the transmitter's common-mode noise, the supply's noise and ripple through its impedance; the same training's codes as the quiet lane; spec/lane/ff/command.log of the same run, figures noisy_<name>):
+Bench lane's noisy lane at ff (stimulus/lane_noise.py: the channel's intra-pair skew, the transmitter's common-mode noise, the supply's noise and ripple through its impedance; the same training's codes as the quiet lane; spec/lane/ff/command.log of the same run, figures noisy_<name>):
 
 | figure | quiet | noisy |
 |---|---|---|
@@ -1738,9 +1738,9 @@ The model's budget on the blocks that bench model measured in the same run (mode
 | timing | rotator DNL | 0.02814 | 0.03598 | 0.03235 | UI | deterministic | bench model, rotator_law rot_codes_law (its 256-code rotator deck, bench rotator's deck and figures): rotator.law |
 | timing | CDR dither (proportional step, at least a code, over the latency) | 0.0625 | 0.0625 | 0.0625 | UI | deterministic | rtl/cdr_vote.sv parameters (CdrGains) |
 | timing | vctl ripple into phase | 0.003557 | 0.001871 | 0.003217 | UI | deterministic | bench model, pll_step (the transistor PLL's vctl, last 4 ns): pll_step.vctl_ripple_vs_pp |
-| timing | supply ripple into phase | 0.001988 | 0.001379 | 0.002445 | UI | deterministic | bench lane's noisy-lane supply as stated (benches/parts/lane_noise.py tones and network) x bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v (1.5 mV at 250 MHz) |
+| timing | supply ripple into phase | 0.001988 | 0.001379 | 0.002445 | UI | deterministic | bench lane's noisy-lane supply as stated (stimulus/lane_noise.py tones and network) x bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v (1.5 mV at 250 MHz) |
 | timing | ring random jitter | 0.007101 | 0.01156 | 0.007773 | UI rms | random sigma | bench model, ring_jitter rj_noise (.noise) and rj_tran (seeded transient): ring.jitter.kappa2_s (0.888 ps rms) |
-| timing | supply noise into phase | 0.002731 | 0.002125 | 0.003088 | UI rms | random sigma | bench lane's noisy-lane supply as stated (benches/parts/lane_noise.py tones and network) x bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v (2 mV rms, 32 tones over 10 MHz-2 GHz) (0.341 ps rms) |
+| timing | supply noise into phase | 0.002731 | 0.002125 | 0.003088 | UI rms | random sigma | bench lane's noisy-lane supply as stated (stimulus/lane_noise.py tones and network) x bench model, ring ring_c_supply: ring.df_dvdd_hz_per_v (2 mV rms, 32 tones over 10 MHz-2 GHz) (0.341 ps rms) |
 | timing | margin at BER 1e-12 | -0.239 | -0.2873 | -0.234 | UI | margin | estimate |
 
 ### Self-test margin scan against the budget

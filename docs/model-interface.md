@@ -175,7 +175,7 @@ PLL does not lock. The symbols the plant sends stay in the plant: the logic sees
 Details (owner of this page from 2026-12-19: helper H5, the model):
 - Arguments. `seed` (a name or an integer) seeds the noise generator and the transmitter's and
   reference's start phases; it is not a PRBS seed. `prbs_seed` names the PRBS7 start state of
-  `benches/parts/tx_pam4.py` (one of its SEEDS; that file has no `model_default`).
+  `stimulus/tx_pam4.py` (one of its SEEDS; that file has no `model_default`).
   `slicer_offsets_v`: 8 input-referred offsets in V, in the thr_code order (A low, middle, high,
   edge, then B), zeros by default. `ring_scale` multiplies the ring table; the table of a real
   ring spans about 1.2-17 GHz, so 0.7 still reaches 4 GHz (at a faster band): the case that

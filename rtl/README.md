@@ -35,7 +35,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 - Slicer k = 4 * phase + s (phase 0 = A, 1 = B), threshold code in `thr_code[8k+7:8k]`; threshold =
   (code - 128) x thr_v_per_code + thr_offset_v; a decision is 1 when the input is above it.
 - Bit stream order (PRBS): symbol n = 0 first, its MSB (word[2n+1]) before its LSB (word[2n]), as
-  benches/parts/tx_pam4.py takes bits 2n (MSB) and 2n+1 (LSB) for symbol n.
+  stimulus/tx_pam4.py takes bits 2n (MSB) and 2n+1 (LSB) for symbol n.
 - Rotator: a larger phase_code samples earlier (the measured lead of c0 before the reference grows with
   the code: model/cdr.py rotator_lead_s); cdr_vote's parameter `PhaseCodeDelays` = 0 says so.
 - A larger band code is slower (spec).

@@ -6,7 +6,7 @@ about +0.5 pJ/bit (no row reads the noisy lane's energy).
 
 **Cause:** the bench's energy is -i(vdd) x vdd integrated over the data window, with the quiet
 lane's supply written `Vdd vdd 0 {vdd}`: the lane's current leaves the source's + node, so i(vdd)
-is negative. The noisy lane's supply (benches/parts/lane_noise.py bench_lines) keeps the name Vdd
+is negative. The noisy lane's supply (stimulus/lane_noise.py bench_lines) keeps the name Vdd
 for a 0 V ammeter between the board's source and the package, written `Vdd vdd_src vdd_board 0`:
 its + node toward the board, so the same current reads positive there and the energy negative.
 
