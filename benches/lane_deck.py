@@ -24,7 +24,8 @@ from benches import spice_run  # noqa: E402
 from benches import wave  # noqa: E402
 from benches.blocks.common import bias_ic as common_bias_ic, bias_point as common_bias_point, read as common_read, rising_edges as common_rising_edges  # noqa: E402
 from benches.blocks.common import BOOST_BITS, BOOST_DEFAULT_CODE, CHANNEL_PARTS, bits_of, parts_includes, ring_start  # noqa: E402
-from benches.blocks import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its saturation readers, lane_ctle_sat)
+from benches.blocks import ctle as ctle_block  # noqa: E402   (the CTLE's block check: its DC saturation sweep, lane_ctle_sat)
+from benches import ctle_sat  # noqa: E402   (the CTLE's saturation readers)
 from benches.blocks import front_end  # noqa: E402   (the host channels' subckts, channel_subckt)
 from benches.blocks import pll_step  # noqa: E402
 from stimulus import lane_noise  # noqa: E402
@@ -310,9 +311,9 @@ def ctle_deck_nets(metered_text, xlane_line):
 
 def lane_ctle_sat(run, ctle, data, t_from_s):
     """The CTLE's least saturation margin in the lane's transient, read as the CTLE's block check
-    reads its front-end run (benches/blocks/ctle.py tran_sat_results): for each checked device (no
-    switch, no MOS capacitor: ctle.is_switch) the least vds over the run after t_from_s, from the
-    node voltages the run saved (Lane.lane_run: ctle.sat_probes), less the largest vdssat of that
+    reads its front-end run (benches/ctle_sat.py tran_sat_results): for each checked device (no
+    switch, no MOS capacitor: ctle_sat.is_switch) the least vds over the run after t_from_s, from the
+    node voltages the run saved (Lane.lane_run: ctle_sat.sat_probes), less the largest vdssat of that
     device in the block check's DC saturation sweep (ctle.dc_saturation: pad differential levels up
     to +-300 mV) run here on this lane's own CTLE cell (a mismatched die's copy for a die) at this
     run's corner, supply and temperature. ctle: (cell, ports, devices, nets) of Lane.lane_run.
@@ -321,7 +322,7 @@ def lane_ctle_sat(run, ctle, data, t_from_s):
     (figures, the device of the least transient margin, its vdssat in V)."""
     cell, ports, devices, nets = ctle
     dc, _, vdssat_max = ctle_block.dc_saturation(run, ports, devices, cell, name="ctle_sat")
-    tran, worst = ctle_block.tran_sat_results(data, ports, devices, vdssat_max, run.vdd, nets, CTLE_PREFIX, t_from_s)
+    tran, worst = ctle_sat.tran_sat_results(data, ports, devices, vdssat_max, run.vdd, nets, CTLE_PREFIX, t_from_s)
     figures = {f"ctle_sat_margin_{name[len('tran_sat_margin_'):]}": value for name, value in tran.items()}
     figures["ctle_dc_sat_margin_min_mv"] = dc["sat_margin_min_mv"]
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
@@ -574,9 +575,9 @@ echo rx_cm_v = $&v(padp)
         metered_lane(self.lane_sp, metered_sp)
         # the CTLE's checked devices' drains and sources, for its saturation margins (lane_ctle_sat)
         cell, nets = ctle_deck_nets(metered_sp.read_text(), lane_instance(band, phase, thr_codes, metered=True, boost=self.boost, monitor_code=self.monitor_code))
-        ports, devices = ctle_block.ctle_devices(pathlib.Path(self.run.netlist).read_text(), cell)
+        ports, devices = ctle_sat.ctle_devices(pathlib.Path(self.run.netlist).read_text(), cell)
         self.ctle = (cell, ports, devices, nets)
-        probes += [p for p in ctle_block.sat_probes(ports, devices, nets, CTLE_PREFIX) if p not in probes]
+        probes += [p for p in ctle_sat.sat_probes(ports, devices, nets, CTLE_PREFIX) if p not in probes]
         meters = "\n".join(f"Vm_{group} vdd vdd_{group} 0" for group, _ in METER_GROUPS)
         loads = "\n".join([f"Cl_din{k} din{k} 0 {{{C_DIN_F:.4g}+cwire}}" for k in range(16)] +
                           [f"Cl_{net} {net} 0 {{{C_DIN_F:.4g}+cwire}}" for net in MONITOR_OUTPUTS])

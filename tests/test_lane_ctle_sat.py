@@ -10,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 from benches.blocks import ctle  # noqa: E402
+from benches import ctle_sat  # noqa: E402   (the CTLE's saturation readers)
 from benches import lane_deck  # noqa: E402
 from benches import mismatch  # noqa: E402
 from benches.spice_run import BenchError  # noqa: E402
@@ -43,19 +44,19 @@ def test_a_die_lane_places_its_own_ctle_copy(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in ("ctle", "slicer", "thr_dac")))
     text, _ = mismatch.mismatch_cells("mm07", 7, netlist)
-    ports, devices = ctle.ctle_devices(text, cell)
+    ports, devices = ctle_sat.ctle_devices(text, cell)
     assert ports == ctle.CTLE_PORTS
-    assert [dev[0] for dev in devices if not ctle.is_switch(dev)] == ["n1", "n2"]
+    assert [dev[0] for dev in devices if not ctle_sat.is_switch(dev)] == ["n1", "n2"]
     with pytest.raises(ValueError):
-        ctle.ctle_devices(text)          # the copy holds no .subckt ctle
+        ctle_sat.ctle_devices(text)          # the copy holds no .subckt ctle
 
 
 def test_the_lane_saves_the_pairs_drains_and_sources(tmp_path):
     """Four saved nodes: the pair's drains (the lane's sp, sn, saved already) and its sources inside
     the CTLE; the block check's own deck saves the same nodes under its names, with its eye nodes."""
     _, nets = _nets(tmp_path)
-    ports, devices = ctle.ctle_devices(CTLE_SP.read_text())
-    assert ctle.sat_probes(ports, devices, nets, lane_deck.CTLE_PREFIX) == [
+    ports, devices = ctle_sat.ctle_devices(CTLE_SP.read_text())
+    assert ctle_sat.sat_probes(ports, devices, nets, lane_deck.CTLE_PREFIX) == [
         "v(xlane.sn)", "v(xlane.sp)", "v(xlane.xctle.sn)", "v(xlane.xctle.sp)"]
     assert ctle.front_end_probes(ports, devices) == ["v(padn)", "v(padp)", "v(sn)", "v(sp)", "v(xctle.sn)", "v(xctle.sp)"]
 
@@ -69,14 +70,14 @@ def test_margins_are_the_least_vds_after_the_start_less_the_dc_vdssat(tmp_path):
     least drain-source voltage after t_from_s less the vdssat of the DC sweep. A dip before
     t_from_s is not read."""
     _, nets = _nets(tmp_path)
-    ports, devices = ctle.ctle_devices(CTLE_SP.read_text())
+    ports, devices = ctle_sat.ctle_devices(CTLE_SP.read_text())
     t = np.linspace(0.0, 10e-9, 1001)
     outp = 0.52 + 0.05 * np.sin(2 * np.pi * 1e9 * t)       # N2's drain: least 0.47 V
     outn = np.full_like(t, 0.52)
     outn[t < 1e-9] = 0.30                                   # before the start: not read
     src = np.full_like(t, 0.17)
     data = _run(t, outp, outn, src, src)
-    got, worst = ctle.tran_sat_results(data, ports, devices, {"n1": 0.10, "n2": 0.12}, 0.7, nets, lane_deck.CTLE_PREFIX, 1e-9)
+    got, worst = ctle_sat.tran_sat_results(data, ports, devices, {"n1": 0.10, "n2": 0.12}, 0.7, nets, lane_deck.CTLE_PREFIX, 1e-9)
     assert got["tran_sat_margin_n1_mv"] == pytest.approx((0.52 - 0.17 - 0.10) * 1e3)
     assert got["tran_sat_margin_n2_mv"] == pytest.approx((0.47 - 0.17 - 0.12) * 1e3, abs=0.05)
     assert worst == "n2" and got["tran_sat_margin_min_mv"] == got["tran_sat_margin_n2_mv"]
@@ -85,14 +86,14 @@ def test_margins_are_the_least_vds_after_the_start_less_the_dc_vdssat(tmp_path):
 def test_a_node_the_run_did_not_save_fails(tmp_path):
     """A margin is never read from a node that is not in the run: BenchError, not a default."""
     _, nets = _nets(tmp_path)
-    ports, devices = ctle.ctle_devices(CTLE_SP.read_text())
+    ports, devices = ctle_sat.ctle_devices(CTLE_SP.read_text())
     t = np.linspace(0.0, 1e-9, 11)
     data = _run(t, *(np.full_like(t, 0.5),) * 4)
     del data["v(xlane.xctle.sn)"]
     with pytest.raises(BenchError, match="saved no"):
-        ctle.tran_sat_results(data, ports, devices, {"n1": 0.1, "n2": 0.1}, 0.7, nets, lane_deck.CTLE_PREFIX, 0.0)
+        ctle_sat.tran_sat_results(data, ports, devices, {"n1": 0.1, "n2": 0.1}, 0.7, nets, lane_deck.CTLE_PREFIX, 0.0)
     with pytest.raises(BenchError, match="no point after"):
-        ctle.tran_sat_results(_run(t, *(np.full_like(t, 0.5),) * 4), ports, devices, {"n1": 0.1, "n2": 0.1}, 0.7,
+        ctle_sat.tran_sat_results(_run(t, *(np.full_like(t, 0.5),) * 4), ports, devices, {"n1": 0.1, "n2": 0.1}, 0.7,
                               nets, lane_deck.CTLE_PREFIX, 2e-9)
 
 
@@ -100,7 +101,7 @@ def test_lane_ctle_sat_takes_the_vdssat_of_the_dies_own_sweep(tmp_path, monkeypa
     """lane_ctle_sat runs the block check's DC sweep on the lane's own cell (a die's copy) and
     prints the transient margins under ctle_sat_* with the sweep's least margin beside them."""
     _, nets = _nets(tmp_path)
-    ports, devices = ctle.ctle_devices(CTLE_SP.read_text())
+    ports, devices = ctle_sat.ctle_devices(CTLE_SP.read_text())
     seen = {}
 
     def fake_sweep(run, ports_, devices_, cell, name):

@@ -518,7 +518,8 @@ benches (`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`,
 what they share: the mismatch draws (`mismatch.py`), bench slicer_offset's decks, trials, trim
 and figures (`offset_decks.py`, `offset_spice.py`, `trim.py`, `offset_figures.py`), the transistor
 lane (`lane_deck.py`), the trainings (`lane_training.py`), the host channels (`host_channels.py`),
-the seed lanes (`seed_lanes.py`), bench channel's decks (`channel_decks.py`), the waveform module
+the seed lanes (`seed_lanes.py`), bench channel's decks (`channel_decks.py`), the CTLE's
+saturation readers that its block check and the lane share (`ctle_sat.py`), the waveform module
 (`wave.py`), a bench's side processes (`jobs.py`), the bench parts (`parts/`), the block design
 checks and measurement functions (`blocks/`) and the behavioural stand-ins (tests/test_import_graph.py
 holds the import graph to that) · `design/` gm/ID and delay sweeps with their tables · `docs/`
