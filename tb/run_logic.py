@@ -53,8 +53,8 @@ Icarus cases, and --all-icarus runs the comparison again.
 The cases are independent simulations of the run's builds (each its own folder, simulator process
 and plant; each simulation in one core of the budget: tb/cocotb_run.py), so JOBS of them run at
 once, each in a worker process of its own (its CPU seconds are its own children's); the results
-are gathered and printed in CASES order, whatever order they end in. JOBS is 4, or $LOGIC_JOBS
-(1 ... 8) on a machine shared with other runs, or --jobs. Why: the bench's CPU seconds were about
+are gathered and printed in CASES order, whatever order they end in. JOBS is 4 or the core budget's
+cores if fewer (benches/cores.py budget: 2 on a two-core machine), or $LOGIC_JOBS (1 ... 8), or --jobs. Why: the bench's CPU seconds were about
 800 on Icarus (32 cases, the largest, max_clk_2g, about 115), and run one after another they were
 17 minutes of wall time in the fault that plants a slip in the logic, the longest of CI's four
 faults (clean-clone CI run of 2bfe4a8 from 2026-12-22T15:00Z, its faults 1029 s).
@@ -363,8 +363,10 @@ def run_case(built, out, name, test, args, plant, blocks, simulator):
 
 
 def jobs_at_once(given=None):
-    """Cases at once: --jobs, else $LOGIC_JOBS, else JOBS_DEFAULT; ValueError outside 1 ... JOBS_MAX."""
-    text = str(given) if given is not None else os.environ.get(JOBS_ENV, str(JOBS_DEFAULT))
+    """Cases at once: --jobs, else $LOGIC_JOBS, else JOBS_DEFAULT or the core budget's cores if fewer
+    (more workers than cores would only wait for one); ValueError outside 1 ... JOBS_MAX."""
+    from benches import cores  # noqa: PLC0415
+    text = str(given) if given is not None else os.environ.get(JOBS_ENV, str(min(JOBS_DEFAULT, cores.budget())))
     try:
         jobs = int(text)
     except ValueError:
