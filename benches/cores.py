@@ -19,17 +19,18 @@ the first takes the inherited core and each other one takes a free core of the b
 either (held), so that a side job's pool never runs more simulators than the budget has cores. Only the benches' Python drivers, which start
 simulators and wait for them, hold none: they compute between runs for seconds, not minutes.
 
-Who gets a freed core (_Ticket): the waiter of the run that has used the fewest core seconds so
-far in short holds, and among a run's own waiters the first to come. A run is a bench's run folder
-($SIGNOFF_DIR: each bench and corner under signoff, each fault's copy; one run outside signoff).
-A short hold is a simulator run that its bench waits for before its next (a batch deck); a long
-hold (long=True) is one that computes for its whole life beside its bench's own decks: a side job
-(benches/jobs.py), a logic simulation under cocotb (a co-simulated trim, a training, a logic case),
-an analysis through ngspice's shared library (a lane's transient), the flow. A run's core seconds
-are those of its finished short holds (folder/served/<run>) and of the short holds it still holds
-(each core's lock file names its holder's run and the hold's start, "-" for a long hold), counted
-when a waiter joins the queue; a long hold adds none, so that a bench whose side jobs compute (bench
-lane's dies' trims) keeps its own decks' place.
+Who gets a freed core (_Ticket): the waiter whose run has used the fewest core seconds so far,
+and among a run's own waiters the first to come. A run is a bench's run folder ($SIGNOFF_DIR: each
+bench and corner under signoff, each fault's copy; one run outside signoff). A short hold is a
+simulator run that its bench waits for before its next (a batch deck); a long hold (long=True) is
+one that computes for its whole life beside its bench's own decks: a side job (benches/jobs.py), a
+logic simulation under cocotb (a co-simulated trim, a training, a logic case), an analysis through
+ngspice's shared library (a lane's transient), the flow. A waiter for a short hold ranks by its
+run's short holds' seconds, a waiter for a long one by all its run's holds' seconds, finished
+(folder/served/<run>) and still held (each core's lock file names its holder's run, the hold's
+start and its kind), counted when the waiter joins the queue: a bench whose side jobs compute
+(bench lane's dies' trims) keeps its own decks' place, and its next side job waits behind the
+other runs' decks.
 Why: bench channel (some 10 decks of about a second each) timed out after its 20 minutes in the
 clean-clone CI run of 8d92ddd (2026-12-23T18:59Z), with waiters that polled (a bench that freed a
 core and took the next one at once kept winning), and again in the clean-clone CI run of bb4c662
@@ -38,8 +39,10 @@ came: each of its decks waited 5-7 minutes behind a queue of 14 that the long ru
 bench ring's decks waited as long. With every hold counted (the clean-clone CI run of 6c43717,
 2026-12-23T22:44Z) bench channel ended in 2 minutes, but bench lane at ff, whose three dies' trims
 held three cores for some 25 minutes, then waited 40 minutes for its first block deck and 22 for
-its second. Served by the fewest core seconds of short holds, a bench of short decks waits only
-for the next core to come free, and no bench waits for what its own side jobs computed.
+its second. With the long holds counted to no run (the clean-clone CI run of 5736539,
+2026-12-24T00:28Z) the side jobs of the runs with few decks so far (slicer_offset's trims, bench
+lane's) took every core that came free at the spec group's start, five of eight for 18 minutes
+beside three rotator decks, and bench ring's decks waited behind them.
 """
 
 import contextlib
@@ -124,58 +127,57 @@ def _alive(pid):
     return True
 
 
-def _credit(path, key, seconds):
-    """Add `seconds` of cores to run `key`'s finished holds (folder/served/<key>)."""
+def _credit(path, key, seconds, long=False):
+    """Add a finished hold's `seconds` of cores to run `key` (folder/served/<key>: its short holds'
+    seconds, then all its holds' seconds)."""
     (path / "served").mkdir(exist_ok=True)
     with open(path / "served" / key, "a+") as served:
         fcntl.flock(served, fcntl.LOCK_EX)
         served.seek(0)
         try:
-            total = float(served.read() or 0)
+            short_s, all_s = (float(word) for word in served.read().split())
         except ValueError:
-            total = 0.0
+            short_s, all_s = 0.0, 0.0
         served.seek(0)
         served.truncate()
-        served.write(f"{total + seconds:.3f}")
+        served.write(f"{short_s + (0 if long else seconds):.3f} {all_s + seconds:.3f}")
 
 
 def _holder(core_path):
-    """(run key, start ns) that a core's lock file names (its last taker), or None."""
+    """(run key, start ns, long) that a core's lock file names (its last taker), or None."""
     try:
         fields = core_path.read_text().split()
-        return fields[0], int(fields[1])
+        return fields[0], int(fields[1]), fields[2] == "long"
     except (OSError, ValueError, IndexError):
         return None
 
 
-LONG = "-"                        # a long hold's name in a core's lock file: no run's core seconds
-
-
 def _taken(path, handle, long=False):
     """A core just taken: the hold it names is over (a taker whose child held it until its end
-    never released it: it is credited up to now), and it now names this run's hold (LONG for a
-    long one)."""
+    never released it: it is credited up to now), and it now names this run's hold and its kind."""
     core_path = pathlib.Path(handle.name)
     before = _holder(core_path)
     now = time.time_ns()
-    if before is not None and before[0] != LONG:
-        _credit(path, before[0], max(0, now - before[1]) / 1e9)
+    if before is not None:
+        _credit(path, before[0], max(0, now - before[1]) / 1e9, before[2])
     handle.truncate(0)
-    handle.write(f"{LONG if long else _run_key()} {now}\n")
+    handle.write(f"{_run_key()} {now} {'long' if long else 'short'}\n")
     handle.flush()
     return handle
 
 
-def _served_s(path, key):
-    """The core seconds of run `key` so far: its finished holds and the holds it still holds."""
+def _served_s(path, key, long=False):
+    """The core seconds of run `key` so far, finished and still held: of its short holds, or with
+    `long` of all its holds."""
     try:
-        total = float((path / "served" / key).read_text() or 0)
+        short_s, all_s = (float(word) for word in (path / "served" / key).read_text().split())
     except (FileNotFoundError, ValueError):
-        total = 0.0
+        short_s, all_s = 0.0, 0.0
+    total = all_s if long else short_s
     now = time.time_ns()
     for core_path in path.glob("core*"):
         holder = _holder(core_path)
-        if holder is not None and holder[0] == key:
+        if holder is not None and holder[0] == key and (long or not holder[2]):
             total += max(0, now - holder[1]) / 1e9
     return total
 
@@ -188,10 +190,10 @@ class _Ticket:
     bench channel, 15 CPU s, timed out after 20 minutes in the clean-clone CI run of 8d92ddd
     (2026-12-23T18:59Z) with 16 benches on 8 cores. A ticket of a process that died is dropped."""
 
-    def __init__(self, path):
+    def __init__(self, path, long=False):
         self.queue = path / "queue"
         self.queue.mkdir(exist_ok=True)
-        served_ms = int(_served_s(path, _run_key()) * 1e3)
+        served_ms = int(_served_s(path, _run_key(), long) * 1e3)
         self.path = self.queue / f"{served_ms:015d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
         self.path.touch()
 
@@ -231,7 +233,7 @@ def take(count=1, long=False):
     total = budget()
     if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= total:
         raise ValueError(f"cores.take: count must be 1 ... {total} (the budget), not {count!r}")
-    ticket = _Ticket(path)
+    ticket = _Ticket(path, long)
     try:
         while not ticket.first():
             time.sleep(WAIT_S)
@@ -258,8 +260,8 @@ def release(handles):
     """Free the cores of `handles`; each hold's core seconds go to its run."""
     for handle in handles:
         holder = _holder(pathlib.Path(handle.name))
-        if holder is not None and holder[0] != LONG:
-            _credit(_folder_of(handle), holder[0], max(0, time.time_ns() - holder[1]) / 1e9)
+        if holder is not None:
+            _credit(_folder_of(handle), holder[0], max(0, time.time_ns() - holder[1]) / 1e9, holder[2])
         handle.truncate(0)
         handle.flush()
         fcntl.flock(handle, fcntl.LOCK_UN)
@@ -299,7 +301,7 @@ def _take_inherited_or_one(long=False):
     until one of the two is free (a taker of one never waits while holding: no deadlock)."""
     path = folder()
     total = budget()
-    ticket = _Ticket(path)
+    ticket = _Ticket(path, long)
     try:
         while True:
             if _inherited_core.acquire(blocking=False):

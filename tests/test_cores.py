@@ -142,8 +142,8 @@ def test_a_freed_core_goes_to_the_least_served_run_first(tmp_path, monkeypatch):
     time.sleep(2 * cores.WAIT_S)
     assert cores._served_s(path, cores._run_key()) >= 2 * cores.WAIT_S      # ... counts while held
     cores.release(held)
-    served_long = float((path / "served" / cores._run_key()).read_text())
-    assert served_long >= 2 * cores.WAIT_S                                  # ... and when it ends
+    short_s, all_s = (float(word) for word in (path / "served" / cores._run_key()).read_text().split())
+    assert short_s == all_s >= 2 * cores.WAIT_S                              # ... and when it ends
     assert (path / "core0").read_text() == ""             # a released core names no hold
     long_ticket = cores._Ticket(path)                     # run "long" joins the queue first
     monkeypatch.setenv(cores.RUN_ENV, "short")
@@ -152,11 +152,19 @@ def test_a_freed_core_goes_to_the_least_served_run_first(tmp_path, monkeypatch):
     short_ticket.done()
     assert long_ticket.first()
     long_ticket.done()
-    held = cores.take(long=True)                          # a long hold of run "short"
+    held = cores.take(long=True)                          # a long hold of run "short" ...
     time.sleep(2 * cores.WAIT_S)
-    assert cores._served_s(path, cores._run_key()) == 0
+    assert cores._served_s(path, cores._run_key()) == 0                 # ... no short seconds
+    assert cores._served_s(path, cores._run_key(), long=True) >= 2 * cores.WAIT_S   # ... but seconds
     cores.release(held)
-    assert not (path / "served" / cores._run_key()).exists()
+    short_s, all_s = (float(word) for word in (path / "served" / cores._run_key()).read_text().split())
+    assert short_s == 0 and all_s >= 2 * cores.WAIT_S
+    long_waiter = cores._Ticket(path, long=True)          # run "short" waits for another long hold
+    monkeypatch.setenv(cores.RUN_ENV, "fresh")
+    deck_waiter = cores._Ticket(path)                     # a fresh run's deck, joined later, goes first
+    assert deck_waiter.first() and not long_waiter.first()
+    deck_waiter.done()
+    long_waiter.done()
 
 
 def test_a_ticket_of_another_form_is_passed_over(tmp_path, monkeypatch):
