@@ -40,9 +40,10 @@ bench ring's decks waited as long. With every hold counted (the clean-clone CI r
 2026-12-23T22:44Z) bench channel ended in 2 minutes, but bench lane at ff, whose three dies' trims
 held three cores for some 25 minutes, then waited 40 minutes for its first block deck and 22 for
 its second. With the long holds counted to no run (the clean-clone CI run of 5736539,
-2026-12-24T00:28Z) the side jobs of the runs with few decks so far (slicer_offset's trims, bench
-lane's) took every core that came free at the spec group's start, five of eight for 18 minutes
-beside three rotator decks, and bench ring's decks waited behind them.
+2026-12-24T00:28Z) a side job ranked as early as its run's first deck: 18 minutes into the spec
+group bench lane's three dies had held three cores from its start, two of slicer_offset's trims
+two more and three rotator decks the rest, 24 waiters queued, and bench ring at tt had run 8 of
+its 13 decks (all 13 by minute 17 in the run of 6c43717).
 """
 
 import contextlib
