@@ -190,3 +190,18 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
 - **Fix.** A long hold (cores.held(long=True): a side job, a logic simulation under cocotb, an
   analysis through ngspice's shared library, the flow) counts to no run; a run's core seconds are its
   batch decks' (tests/test_cores.py).
+
+## CI of 5736539: the side jobs ranked as early as their runs' first decks (2026-12-24)
+
+- **Run.** The clean-clone CI run of 5736539 (long holds counted to no run; bench logic on
+  Verilator; the logic fault aimed at bench logic_decode), started 2026-12-24T00:28Z alone on the
+  8-core machine, stopped at 00:52Z, 20 minutes into its spec group.
+- **Seen.** Bench channel ended in 7 minutes. At minute 18 of the spec group bench lane at ff's
+  three dies had held three cores since its start, two of slicer_offset's trims two more and three
+  rotator decks the rest, with 24 waiters; bench ring at tt had run 6 of its 13 decks after 19 of
+  its 30 minutes (all 13 by minute 17 in the run of 6c43717).
+- **Cause.** A long hold's waiter ranked by its run's short holds alone, as early as that run's
+  first deck, so the side jobs took the cores that came free.
+- **Fix.** A long hold's waiter ranks by all its run's core seconds, a deck's by its run's short
+  holds' (benches/cores.py, tests/test_cores.py). The short benches' time-outs (channel, ring,
+  train, flow_sta) are 60 minutes, as the configuration's comment on the time-outs says why.
