@@ -79,3 +79,7 @@ iterations cost about 12-14 CPU minutes each whatever their violations (2521 or 
 first): the router's own work on the cells' M1/M2 pins and the rails, not congestion (global
 routing shows none). A lower density (the note above, sign-off: CI past its 120 minutes) and cell
 padding did not change it; fewer cells remain the lever.
+
+**Met in CI.** flow_cpu_min 41.42 in the clean-clone CI run of 6c43717 (2026-12-23T22:44Z, SIGNOFF
+PASS) and 39.59 in that of d50fc4a (2026-12-24T00:55Z, SIGNOFF PASS): the aim of 45 is met and its
+row left `signoff/pending`.

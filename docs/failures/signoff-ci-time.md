@@ -205,3 +205,16 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
 - **Fix.** A long hold's waiter ranks by all its run's core seconds, a deck's by its run's short
   holds' (benches/cores.py, tests/test_cores.py). The short benches' time-outs (channel, ring,
   train, flow_sta) are 60 minutes, as the configuration's comment on the time-outs says why.
+
+## CI of d50fc4a: SIGNOFF PASS in 76.8 minutes (2026-12-24)
+
+- **Run.** The clean-clone CI run of d50fc4a (a deck's waiter ranked by its run's short holds, a
+  long hold's by all its run's; the short benches' time-outs 60 minutes), 2026-12-24T00:55Z-02:12Z
+  alone on the 8-core machine: tests 602 passed, LOCK PASS, spec group 53 of 53 in 4240 s, faults 4
+  of 4 in 166 s, **SIGNOFF PASS**; 76.8 minutes of wall time, 495.5 CPU minutes (.ci/cost.py).
+- **Seen.** Bench channel ended at minute 3 of the spec group, bench ring's six runs by minute 17,
+  bench lane at ff's blocks at minute 29 (68 in the run of 6c43717), the flow started at minute 17
+  and ended at 58, and the spec group at 71, with bench lane at ff.
+- **Where the CPU went.** Bench lane 210 CPU minutes (ten lanes), slicer_offset 104, model 70, the
+  flow 40, rotator 30, bench logic 11.5 (28.6 on Icarus in the run of 8d92ddd), the faults 10. The
+  aims (240 CPU minutes, 45 minutes on 8 cores, 110 on two) are not met: `signoff/pending`.
