@@ -50,16 +50,22 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert not (tmp_path / "logic_verilator").exists()      # no Verilator build for an Icarus case alone
 
 
+def _path_without(tmp_path, missing):
+    """An environment whose PATH holds the logic bench's tools (iverilog, verilator, yosys, vvp) but
+    `missing`, each linked into tmp_path/bin."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for tool in ("iverilog", "verilator", "yosys", "vvp"):
+        path = shutil.which(tool)
+        if path and tool != missing:
+            (bindir / tool).symlink_to(path)
+    return dict(os.environ, PATH=str(bindir))
+
+
 def test_runner_refuses_without_icarus(tmp_path):
     """Guards 'a missing tool is a failure, not a pass': with iverilog off PATH the runner exits
     non-zero and prints no failures figure that signoff could read as a pass."""
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    for tool in ("verilator", "yosys", "vvp"):
-        path = shutil.which(tool)
-        if path:
-            (bindir / tool).symlink_to(path)
-    env = dict(os.environ, PATH=str(bindir))
+    env = _path_without(tmp_path, "iverilog")
     p = _run(["--plant", "stub", "--only", "reset_outputs", "--out", str(tmp_path / "run")], env=env)
     assert p.returncode != 0
     assert "iverilog" in p.stderr
@@ -69,13 +75,7 @@ def test_runner_refuses_without_icarus(tmp_path):
 def test_runner_refuses_without_verilator(tmp_path):
     """The same for Verilator, the simulator of every case but the four-state ones: with verilator
     off PATH (and no lint to need it) the runner exits non-zero and prints no failures figure."""
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    for tool in ("iverilog", "yosys", "vvp"):
-        path = shutil.which(tool)
-        if path:
-            (bindir / tool).symlink_to(path)
-    env = dict(os.environ, PATH=str(bindir))
+    env = _path_without(tmp_path, "verilator")
     p = _run(["--plant", "stub", "--skip-static", "--only", "registers", "--out", str(tmp_path / "run")], env=env)
     assert p.returncode != 0
     assert "verilator" in p.stderr
