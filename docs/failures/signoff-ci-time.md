@@ -212,8 +212,8 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
   long hold's by all its run's; the short benches' time-outs 60 minutes), 2026-12-24T00:55Z-02:12Z
   alone on the 8-core machine: tests 602 passed, LOCK PASS, spec group 53 of 53 in 4240 s, faults 4
   of 4 in 166 s, **SIGNOFF PASS**; 76.8 minutes of wall time, 495.5 CPU minutes (.ci/cost.py).
-- **Seen.** Bench channel ended at minute 3 of the spec group, bench ring's six runs by minute 17,
-  bench lane at ff's blocks at minute 29 (68 in the run of 6c43717), the flow started at minute 17
+- **Seen.** Bench channel ended at minute 3 of the spec group, bench ring's six runs by minute 21,
+  bench lane at ff's blocks at minute 30 (67 in the run of 6c43717), the flow started at minute 17
   and ended at 58, and the spec group at 71, with bench lane at ff.
 - **Where the CPU went.** Bench lane 210 CPU minutes (ten lanes), slicer_offset 104, model 70, the
   flow 40, rotator 30, bench logic 11.5 (28.6 on Icarus in the run of 8d92ddd), the faults 10. The
