@@ -42,8 +42,8 @@ held three cores for some 25 minutes, then waited 40 minutes for its first block
 its second. With the long holds counted to no run (the clean-clone CI run of 5736539,
 2026-12-24T00:28Z) a side job ranked as early as its run's first deck: 18 minutes into the spec
 group bench lane's three dies had held three cores from its start, two of slicer_offset's trims
-two more and three rotator decks the rest, 24 waiters queued, and bench ring at tt had run 8 of
-its 13 decks (all 13 by minute 17 in the run of 6c43717).
+two more and three rotator decks the rest, 24 waiters queued, and bench ring at tt had run 6 of
+its 13 decks after 19 of its 30 minutes (all 13 by minute 17 in the run of 6c43717).
 """
 
 import contextlib
@@ -114,7 +114,7 @@ def _try_any(path, total):
 
 
 def _run_key():
-    """This process's run (the name of its files under folder/served and folder/holds)."""
+    """This process's run: the name of its file under folder/served and in the cores' lock files."""
     return hashlib.sha1(os.environ.get(RUN_ENV, "").encode()).hexdigest()[:12]
 
 

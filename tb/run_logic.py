@@ -178,7 +178,6 @@ ICARUS_CASES = {
     "watchl_after_done": "a case that needs four-state values: WATCHL read defined (no X) and 0 at every "
                          "word clock from DONE, ALARM, THRW and SLIPPK defined",
 }
-SIM_NAMES = {"icarus": "icarus", "verilator": "verilator"}   # ... in the simulator's own name (cocotb.SIM_NAME)
 VERILATOR_FOLDER = "logic_verilator"    # <out>/logic_verilator/sim_build: the run's Verilator build
 
 # cases that run on their own blocks file in place of --blocks (model plant only)
@@ -356,7 +355,7 @@ def run_case(built, out, name, test, args, plant, blocks, simulator):
     if record is None:
         return None, cpu_s, None
     ran = str(record.get("simulator") or "")
-    if SIM_NAMES[simulator] not in ran.lower():
+    if simulator not in ran.lower():           # "icarus" in "Icarus Verilog", "verilator" in "Verilator"
         print(f"run_logic: case {name}: its record names simulator {ran!r}, not {simulator}", file=sys.stderr)
         return None, cpu_s, None
     return (not failed) and record.get("passed", False), cpu_s, record
