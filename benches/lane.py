@@ -167,7 +167,12 @@ included) and load_average_1min, boost_code, sampling_offset_from_best_ps and
 sampling_offset_from_tallest_ps (the sampling instant against the inner eye's timing centre and its
 tallest point, issue 15), model_sampling_offset_ps (the model's own sampling instant, where its
 training on the model ends, against the same pulse peak as sampling_offset_ps) and
-sampling_offset_model_error_ps (the model's less the lane's). Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
+sampling_offset_model_error_ps (the model's less the lane's), and the logic's view of the compared
+window (benches/din_words.py: the din words at clk_2g's rising edges, from the first edge whose cycle
+holds compared symbols alone to the window's end, counted by the link watch's slip rule of
+rtl/link_watch.sv over each of the four word alignments): din_slips_per_window (the worst alignment's
+slips scaled to the watch's window of WindowWords words, against its SlipMaxCount), din_slips and
+din_slip_words (that alignment's count and whole words) and din_slip_alignment. Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
 ...), the noisy lane under noisy_, a host channel's lane (CHANNEL_LANES) under its name.
 The side lanes' aggregates (host_channels.py side_lane_figures), for each group that runs a lane at
 the corner, with a comment line naming the lane that sets each: dies_symbol_errors_max,

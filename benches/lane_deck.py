@@ -19,6 +19,7 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 
+from benches import din_words  # noqa: E402   (the din words as the logic takes them: the link watch's slips)
 from benches import ngspice_shared  # noqa: E402
 from benches import spice_run  # noqa: E402
 from benches import wave  # noqa: E402
@@ -82,6 +83,7 @@ T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MI
 T_STEP_S = 2e-12
 T_STEP_FALLBACK_S = 1e-12
 TAIL_S = 0.8e-9                # data run past the last compared symbol's arrival
+DIN_WORD_LAG_S = 1.0e-9        # a clk_2g edge's earliest din sample stands at most this before it (bench din_order)
 # The logic's input capacitance on the lane's outputs (the flow's cells, ASAP7 NLDM TT Liberty):
 # each din into one DFFHQNx1_ASAP7_75t_R D pin (0.559 fF), clk_2g into the clock tree's root
 # BUFx4_ASAP7_75t_R A pin (0.539 fF); each with its wire load.
@@ -782,6 +784,23 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
             right += 1
         np.savez_compressed(self.run.folder / "eye.npz", tau_s=tau, openings_v=openings, t_s=t, v_diff=v_diff,
                             centres_s=centres, instants_s=instants, levels=sent)
+        # the logic's view of the same window: the din words at clk_2g's rising edges, by the link
+        # watch's slip rule (benches/din_words.py), from the first edge whose cycle holds compared
+        # symbols alone (a cycle's earliest sample stands some 0.94 ns before its clk_2g edge) to the
+        # window's end
+        clk_2g_edges = wave.crossings(t, data["v(clk_2g)"], self.run.vdd / 2)
+        clk_2g_edges = clk_2g_edges[(clk_2g_edges >= window[0] + DIN_WORD_LAG_S) & (clk_2g_edges <= window[1])]
+        cycles = din_words.din_at_edges(t, [data[f"v(din{k})"] for k in range(din_words.DIN_BITS)], clk_2g_edges,
+                                        self.run.vdd)
+        window_words, slip_max = din_words.link_watch_params()
+        by_alignment = din_words.slips_per_window(cycles, window_words)
+        worst = max(range(len(by_alignment)), key=lambda a: by_alignment[a][2])
+        din_slips = {"din_slips_per_window": by_alignment[worst][2], "din_slips": by_alignment[worst][0],
+                     "din_slip_words": by_alignment[worst][1], "din_slip_alignment": worst}
+        self.say(f"din: {len(clk_2g_edges)} clk_2g cycles of the compared window; the link watch's slips by word "
+                 f"alignment " + ", ".join(f"{a}: {n} in {w} words ({x:.1f} a {window_words}-word window)"
+                                           for a, (n, w, x) in enumerate(by_alignment))
+                 + f"; its SlipMaxCount {slip_max}")
         # the eye monitor: its decisions against the data slicer's, and those that the sampled levels give
         phase, q0, q1 = monitor_lane.MONITOR_DEMUX
         monitor_bits = {n: bit for n, bit, _ in self.demux_reads(data, phase, q0, q1, t_first_s, delay_s)}
@@ -805,7 +824,7 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
                     energy_by_pj_per_bit=energy_by,
                     offset_ps=float(np.mean(offsets)) * 1e12,
                     inner_tallest_ps=float(tau[tallest]) * 1e12,
-                    inner_centre_ps=float(tau[left] + tau[right]) / 2 * 1e12, monitor=monitor)
+                    inner_centre_ps=float(tau[left] + tau[right]) / 2 * 1e12, monitor=monitor, din_slips=din_slips)
 
 
 def eye_at_instants(t, v, instants, sent, thresholds, tau_max_s=UI_S, step_s=1e-12):
@@ -951,6 +970,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     figures["energy_rest_pj_per_bit"] = found["energy_pj_per_bit"] - sum(found["energy_by_pj_per_bit"].values())
     figures["energy_monitor_share_pct"] = found["energy_by_pj_per_bit"]["monitor"] / found["energy_pj_per_bit"] * 100
     figures.update(found["monitor"])
+    figures.update(found["din_slips"])
     figures["monitor_measure_cpu_s"] = cpu_measure
     figures["monitor_measure_edges"] = lane.monitor_insitu["edges"]
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]

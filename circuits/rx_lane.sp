@@ -18,17 +18,22 @@
 * each. Its blocks stand last, after the clocking, so that a mismatched die's draws of every other
 * instance (benches/mismatch.py, one stream in this file's order) stay as they were.
 *
-* Demux clocks, chosen so that every ck2/ck2b edge falls about half a 4 GHz period after its
-* slicer's decision changes (the slicer's decision changes t_cq after its clock rises):
-*   data A (c0):  ck2 = q2, ck2b = q2b (q2 edges follow c180); the eye monitor (c0) the same
-*   data B (c180): ck2 = i2, ck2b = i2b (i2 edges follow c0)
-*   edge A (c90): ck2 = i2, ck2b = i2b
+* Demux clocks: each slicer's decisions are caught by the div2 #1 edges that put them in the din
+* bits of the logic's convention (din[4u+s], u = unit interval in time order within a 2 GHz period,
+* s = 0 low, 1 middle, 2 high, 3 the edge sample half a UI after data sample u; bench din_order
+* places every bit). A slicer's decision changes t_cq after its clock rises; q2 edges follow c180,
+* i2 edges follow c0 (div2 #1, about 40 ps):
+*   data A (c0):   ck2 = q2, ck2b = q2b; the eye monitor (c0) the same
+*   edge A (c90):  ck2 = q2, ck2b = q2b (the edge after A's data sample, caught by the same q2 edge
+*                  as that sample: its decision changes 62.5 ps - t_cq + the divider's delay before
+*                  the edge, some 75 ps, against demux12's 31 ps of setup at ss)
+*   data B (c180): ck2 = i2, ck2b = i2b
 *   edge B (c270): ck2 = q2, ck2b = q2b
-* din[4u+s] (u = unit interval in time order within a 2 GHz period, s = 0 low, 1 middle, 2 high,
-* 3 edge after that interval): u = 0 is B q0, u = 1 is A q0, u = 2 is B q1, u = 3 is A q1; the
-* B-phase demux outputs change after i2 rises and the A-phase ones after q2 rises, so the
-* logic reads each group in the half period where it is steady. The monitor's dm0 is phase A's
-* u = 1 decision and dm1 its u = 3 decision (as din5 and din13 of A-middle).
+* u = 0 is B q0, u = 1 is A q0, u = 2 is B q1, u = 3 is A q1, and each phase's edge demux12 gives
+* the edges after its own data samples in the same places (din3 / din11 after u = 0 / 2, din7 /
+* din15 after u = 1 / 3); the B-phase data outputs change after i2 rises and the others after q2
+* rises, so the logic reads each group in the half period where it is steady. The monitor's dm0
+* is phase A's u = 1 decision and dm1 its u = 3 decision (as din5 and din13 of A-middle).
 *
 * Ports: vdd vss, padp padn (in, from the AC coupling) ref (1 GHz reference) ibias (20 uA in)
 *   b0..b4 (band) p0..p7 (rotator code: p7 p6 quadrant, p5..p0 DAC) tk_0..tk_7 (thresholds)
@@ -74,7 +79,7 @@ Xsl7 sp sn th7p th7n c270 s7q s7qb vdd vss slicer
 Xdm0 s0q q2 q2b din4  din12 vdd vss demux12
 Xdm1 s1q q2 q2b din5  din13 vdd vss demux12
 Xdm2 s2q q2 q2b din6  din14 vdd vss demux12
-Xdm3 s3q clk_2g i2b din7  din15 vdd vss demux12
+Xdm3 s3q q2 q2b din7  din15 vdd vss demux12
 Xdm4 s4q clk_2g i2b din0  din8  vdd vss demux12
 Xdm5 s5q clk_2g i2b din1  din9  vdd vss demux12
 Xdm6 s6q clk_2g i2b din2  din10 vdd vss demux12

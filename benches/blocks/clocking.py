@@ -5,8 +5,8 @@ Decks (all in the run folder, one ngspice at a time, one thread):
       100 % of vdd peak to peak, centred on vdd/2, or on vdd/2 - 35 mV for _off), with the lane's
       loads: c0 drives four slicer clock inputs (phase A's three data slicers and the eye
       monitor's; 2 fF + cwire each), c180 three, each with div2 #1; c90/c270 one slicer each.
-      div2 #1 drives nine real demux12 clock pairs (four on i/ib, five on q/qb: the eye monitor's
-      demux12 is on q/qb),
+      div2 #1 drives nine real demux12 clock pairs (three on i/ib, six on q/qb: phase A's edge
+      demux12 and the eye monitor's are on q/qb; counted from circuits/rx_lane.sp),
       div2 #2 (ckp/ckn = i/ib) and the logic's clk_2g input (1 fF + cwire) on i; div2 #2 drives
       2 fF a output (quad_mux).
   div2_fmax_<GHz>: div2 #1 with the same loads, ideal rail-to-rail clocks, input frequency stepped
@@ -36,6 +36,7 @@ import numpy as np
 
 from benches import spice_run  # noqa: E402
 from benches import wave  # noqa: E402
+from benches.blocks import common  # noqa: E402
 
 ROOT = spice_run.ROOT
 F_CLK = 4e9                      # ring / clk_buf frequency
@@ -100,12 +101,14 @@ def avg_current_ua(t, i, window):
 
 # ----------------------------------------------------------------------------- deck pieces
 def demux_loads(ck_i, ck_ib, ck_q, ck_qb, supply):
-    """Nine demux12 whose clocks are div2 #1's outputs (four on i/ib; five on q/qb, the eye
-    monitor's among them: circuits/rx_lane.sp Xdm0..Xdm2, Xdm7, Xmdmx), d parked."""
+    """The nine demux12 whose clocks are div2 #1's outputs, as many on i/ib and on q/qb as
+    circuits/rx_lane.sp clocks from clk_2g and from q2 (common.clock_pin_counts: three on i/ib,
+    Xdm4..Xdm6; six on q/qb, Xdm0..Xdm3, Xdm7 and the eye monitor's Xmdmx), d parked."""
+    counts = common.clock_pin_counts()
     lines = ["Vd_load dload 0 0"]
-    for k in range(4):
+    for k in range(counts.get(("demux12", "clk_2g"), 0)):
         lines.append(f"Xdli{k} dload {ck_i} {ck_ib} nli0_{k} nli1_{k} {supply} 0 demux12")
-    for k in range(5):
+    for k in range(counts.get(("demux12", "q2"), 0)):
         lines.append(f"Xdlq{k} dload {ck_q} {ck_qb} nlq0_{k} nlq1_{k} {supply} 0 demux12")
     return "\n".join(lines)
 

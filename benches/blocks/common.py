@@ -90,6 +90,47 @@ def lane_lines(names, path=None):
     return "\n".join(found[name] for name in names)
 
 
+# The clock pins of the data path's instances (their headers): a slicer's clk about 1.33 fF
+# (circuits/slicer.sp, clk input C 1.20-1.37 fF), a demux12's ck2 and ck2b about 0.9 fF each
+# (circuits/demux12.sp, 18 fins); their ports in the instance lines: slicer clk the 5th, demux12
+# ck2 and ck2b the 2nd and 3rd.
+CLOCK_PIN_FF = {"slicer": 1.33, "demux12": 0.9}
+CLOCK_PORTS = {"slicer": (4,), "demux12": (1, 2)}
+
+
+def clock_pin_counts(path=None):
+    """{(cell, net): how many clock pins of rx_lane's slicers and demux12 the net drives}, read from
+    rx_lane's instance lines (LANE_SP or `path`), so that the clock runs load each clock as the lane
+    wires it."""
+    path = pathlib.Path(path) if path else LANE_SP
+    counts, in_lane = {}, False
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "rx_lane"]:
+            in_lane = True
+        elif words[:1] == [".ends"]:
+            in_lane = False
+        elif in_lane and words and words[0][:1] in "xX" and words[-1] in CLOCK_PORTS:
+            for port in CLOCK_PORTS[words[-1]]:
+                key = (words[-1], words[1 + port])
+                counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+def data_path_clock_loads(nets, path=None):
+    """Capacitors that stand in for the data path's clock pins on these clock nets (a net that
+    drives none gets none): the lines Cl_<net> <net> 0 {N*C} of clock_pin_counts."""
+    counts = clock_pin_counts(path)
+    lines = []
+    for net in nets:
+        for (cell, driven), n in sorted(counts.items()):
+            if driven == net:
+                lines.append(f"Cl_{net}_{cell} {net} 0 {{{n}*{CLOCK_PIN_FF[cell]}f}}")
+    if not lines:
+        raise spice_run.BenchError(f"rx_lane's slicers and demux12 have no clock pin on {', '.join(nets)}")
+    return "\n".join(lines)
+
+
 def parts_includes(names=("channel.sp", "rx_ac_coupling.sp", "bias_source.sp")):
     return "\n".join(f'.include "{PARTS / name}"' for name in names)
 

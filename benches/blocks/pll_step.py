@@ -82,18 +82,12 @@ T_STEP_S = 2e-12              # 3 ps moved the first 16 periods by up to 1.2 ps 
 REF_EDGE_S = 25e-12           # benches/parts/refclk.py
 RING_PART = ["Xring", "Xcb0", "Xcb90", "Xcb180", "Xcb270", "Xdiv1", "Xdiv2"]
 LOOP_PART = ["Xqmux", "Xcpdac", "Xxorcp"]
-# clock loads of the data path (circuits/rx_lane.sp, as the lane's held clock runs take them:
-# benches/lane_deck.py Lane.clock_start): c0 four slicers' clk (phase A's three data slicers and
-# the eye monitor's Xmsl), c180 three, c90/c270 one each; clk_2g/i2b four demux12 clock inputs
-# (Xdm3..Xdm6), q2/q2b five (Xdm0..Xdm2, Xdm7 and the eye monitor's Xmdmx)
-CLOCK_LOADS = """Cl_c0 c0 0 {4*1.33f}
-Cl_c180 c180 0 {3*1.33f}
-Cl_c90 c90 0 {1.33f}
-Cl_c270 c270 0 {1.33f}
-Cl_i2 clk_2g 0 {4*0.9f}
-Cl_i2b i2b 0 {4*0.9f}
-Cl_q2 q2 0 {5*0.9f}
-Cl_q2b q2b 0 {5*0.9f}"""
+# clock loads of the data path, counted from circuits/rx_lane.sp's instance lines (common.
+# data_path_clock_loads; the lane's held clock runs, benches/lane_deck.py Lane.clock_start, carry
+# the instances themselves): c0 four slicers' clk (phase A's three data slicers and the eye
+# monitor's Xmsl), c180 three, c90/c270 one each; clk_2g/i2b three demux12 clock inputs
+# (Xdm4..Xdm6), q2/q2b six (Xdm0..Xdm3, Xdm7 and the eye monitor's Xmdmx)
+CLOCK_LOADS = common.data_path_clock_loads(("c0", "c180", "c90", "c270", "clk_2g", "i2b", "q2", "q2b"))
 # The start of the probe and the held run (uic): the ring's taps set apart (common.ring_start:
 # r0 high, r180 low, each clk_buf's input with its tap), the buffers' outputs with them (c0
 # high, c180 low: both divider clocks start decided), the bias block at its operating point

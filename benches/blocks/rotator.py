@@ -344,15 +344,11 @@ ROT_EDGE_S = 25e-12               # the reference's edges (benches/parts/refclk.
 ROT_T_STEP_S = 3e-12             # 3 ps against 2 ps: charges within 0.03 fC (0.4 ps of phase), build/dev/h6/rot2_tt_s2, _s3
 F_REF_HZ = 1e9 * (1 + 100e-6)
 ROT_INSTANCES = ["Xcb0", "Xcb180", "Xdiv1", "Xdiv2", "Xqmux", "Xcpdac", "Xxorcp"]
-# clock loads of the data path (circuits/rx_lane.sp, as benches/blocks/pll_step.py takes them):
-# c0 four slicers' clk (phase A's three data slicers and the eye monitor's), c180 three;
-# clk_2g/i2b four demux12 clock inputs, q2/q2b five (the eye monitor's demux12 among them)
-CLOCK_LOADS = """Cl_c0 c0 0 {4*1.33f}
-Cl_c180 c180 0 {3*1.33f}
-Cl_i2 clk_2g 0 {4*0.9f}
-Cl_i2b i2b 0 {4*0.9f}
-Cl_q2 q2 0 {5*0.9f}
-Cl_q2b q2b 0 {5*0.9f}"""
+# clock loads of the data path on the nets of this deck, counted from circuits/rx_lane.sp's
+# instance lines as benches/blocks/pll_step.py counts them (common.data_path_clock_loads): c0 four
+# slicers' clk, c180 three; clk_2g/i2b three demux12 clock inputs, q2/q2b six (the edge slicer
+# A's and the eye monitor's demux12 among them)
+CLOCK_LOADS = common.data_path_clock_loads(("c0", "c180", "clk_2g", "i2b", "q2", "q2b"))
 
 
 def ring_stand_in(run, f_hz):

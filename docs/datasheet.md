@@ -37,7 +37,7 @@ placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's
 | hold | in | 1 forces vctl to the loop filter's preset (band search) |
 | bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. Since issue 15 the training chooses it (the logic's port bst_code; section "The boost and the sampling point") and bench lane ties the trained code; the block benches use code 2, the bench channel's setting and bst_code's reset value (benches/blocks/common.py BOOST_DEFAULT_CODE). Each pin reaches the CTLE's varactors only through an RC filter of the CTLE (issue 21): what drives it reaches the source nodes at -60 dB or less and the output common mode at -50 dB or less up to 8 GHz (CTLE under common mode, supply and the whole box) |
 | tm_0..tm_7 | in | the eye monitor's threshold code (its own thr_dac, Xmdac), tm_0 LSB, offset binary like tk_*: 128 = zero, about 2 mV a code; the logic's mon_code. Bench lane ties each lane's code from the training's THR registers before the run: A-middle + (9 (A-high - A-middle) + 8) div 16, the +1/3 level's nominal code plus a sixteenth of the level spacing |
-| din0..din15 | out | slicer decisions at 2 GHz: din[4u+s], u = 0..3 the unit interval, s = 0 low, 1 middle, 2 high, 3 edge after that interval (the demultiplexer table in circuits/rx_lane.sp) |
+| din0..din15 | out | slicer decisions at 2 GHz, as the logic takes them at clk_2g's rising edge: din[4u+s], u = 0..3 the unit interval in time order, s = 0 low, 1 middle, 2 high, 3 the edge sample half a UI after data sample u (din3, din11 after phase B's u = 0, 2; din7, din15 after phase A's u = 1, 3: the demultiplexer table in circuits/rx_lane.sp). Bench din_order places every bit on the lane's own slicers, DACs, demux12 and dividers at each corner (section "How the lane is judged", "The din bits") |
 | dm0, dm1 | out | the eye monitor's decisions at 2 GHz: a ninth slicer (Xmsl) on phase A's data clock c0 at the CTLE's outputs, beside phase A's data slicers, with its own demux12 (Xmdmx) clocked like theirs (q2/q2b); dm0 is phase A's first interval of the 2 GHz period (u = 1, beside din5), dm1 its second (u = 3, beside din13): the logic's mon_din[0], mon_din[1] |
 | clk_2g | out | 2 GHz clock of the first divider (the logic's clock) |
 
@@ -1130,6 +1130,26 @@ the data edges, a few picoseconds from the cursor (sampling_offset_ps -2.8 at tt
 eyes are 79-92 mV high:
 the eyes as the receiver sees them are the lower figures, and they are the ones the rows judge.
 The gap is the channel's and CTLE's post-cursor, which a CDR that votes on edges does not see.
+
+### The din bits
+
+The logic reads din by its convention (Ports, din0..din15), so where each bit's sample lands is a
+figure of the lane, not only of the logic. Bench din_order (benches/din_order.py, every corner)
+places each bit: rx_lane's eight threshold DACs at code 128, slicers and demux12 and both div2 by
+the lane's own instance lines, four 4 GHz clocks with 15 ps edges behind 100 ohm, a seeded
++-30 mV level a half-UI slot at the slicer inputs behind 500 ohm a side; at each of 12 clk_2g
+rising edges each bit against every candidate slot before the c0 edge that made it. Its row
+din_order_misplaced (the project's own, at most 0) counts the bits that stand elsewhere than the
+convention with one latency for all. At tt (signoff sim run build/dev/din_order_after_tt of
+2026-12-24): 0 misplaced, u = 3's data 8 slots before that c0 edge, every bit at 100 % of the 12
+edges, 266 CPU s. Bench lane reads the same on the whole transistor lane: the din words at
+clk_2g's rising edges over its compared window, counted by the link watch's slip rule
+(din_slips_per_window, the worst of the four word alignments, scaled to the watch's 256-word
+window; row lane_din_slips, at most the watch's SlipMaxCount of 32): 0 on the nominal, the
+doubled-wire and the ch10db lanes at tt (signoff sim run build/dev/lane_after_tt of 2026-12-24).
+Before the edge demultiplexer of phase A was clocked as phase A's data ones, din7 and din15 held
+the edge samples a ring period early and the ch10db lane counted 548.6 a window
+(docs/failures/rx_lane-edge-a-demux-clock.md).
 
 ### The lane on mismatched dies
 
