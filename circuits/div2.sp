@@ -27,10 +27,11 @@
 *   Keepers nfin=1: they only hold against leakage between edges (clocked, no contention).
 *   y inverters n2/p2: load = the other latch's input pair (4 fins), a pre-driver (5 fins), the
 *     keeper (2 fins) and cwire: about 0.7 fF.
-*   Drivers n6/p9: load on i (first div2) = four demux12 clock pins (18 fins each, about 0.9 fF
+*   Drivers n6/p9: load on i (first div2) = three demux12 clock pins (18 fins each, about 0.9 fF
 *     at ~50 aF/fin, cgg_af of gmid_*_slvt_tt.csv rows vgs=0.350-0.700 vds=0.350) + div2 #2
-*     ckp (6 fins, 0.3 fF) + logic clk_2g (1 fF) + cwire = about 5 fF; driver input 15 fins =
-*     0.75 fF, fanout 7; pre-driver fanout 3.
+*     ckp (6 fins, 0.3 fF) + logic clk_2g (1 fF) + cwire = about 4 fF; on q six demux12 clock pins
+*     (phase A's four and the eye monitor's, and phase B's edge demux12) + cwire = about 5.6 fF,
+*     the heaviest output; driver input 15 fins = 0.75 fF, fanout 5-7.5; pre-driver fanout 3.
 * Measured (benches/blocks/clocking.py --corner tt|ss|ff; deck chain_s60: first div2 clocked by
 *   two real clk_buf (60 % swing sines) with its lane loads: 8 demux12 clock pairs, div2 #2 and
 *   the logic's clk_2g (1 fF + cwire) on i; second div2 with 2 fF per output; at vdd/2):
