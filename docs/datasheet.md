@@ -1148,7 +1148,7 @@ clk_2g's rising edges over its compared window, counted by the link watch's slip
 window; row lane_din_slips, at most the watch's SlipMaxCount of 32): 0 on the nominal, the
 doubled-wire and the ch10db lanes at tt (signoff sim run build/dev/lane_after_tt of 2026-12-24).
 Before the edge demultiplexer of phase A was clocked as phase A's data ones, din7 and din15 held
-the edge samples a ring period early and the ch10db lane counted 548.6 a window
+the edge samples a ring period early and the nominal and ch10db lanes at tt counted 438.9 and 548.6 a window (design run build/dev/lane_before_tt of 2026-12-24)
 (docs/failures/rx_lane-edge-a-demux-clock.md).
 
 ### The lane on mismatched dies

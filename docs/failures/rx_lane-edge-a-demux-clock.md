@@ -9,10 +9,11 @@ that makes the clk_2g edge, against the convention's 11 and 7; every other bit a
 din_bits_misplaced = 2 at tt (signoff sim run build/dev/din_order_before_tt of 2026-12-24, 12
 clk_2g edges, each bit 100 % in agreement with its slot). On the whole transistor lane at tt the
 link watch's slip rule on the lane's own din words (bench lane's new din_slips_per_window, the
-worst of the four word alignments) counted 548.6 slips a 256-word window on the ch10db lane
-(15 in 7 words; 402-549 over the alignments) against the watch's SlipMaxCount of 32 (design run
-build/dev/lane_before_tt of 2026-12-24 in a copy of the tree with the old wiring, bench lane at
-tt with its channel lane). With these din words the
+worst of the four word alignments) counted 438.9 slips a 256-word window on the nominal lane
+(12 in 7 words) and 548.6 on the ch10db lane (15 in 7 words) against the watch's SlipMaxCount of
+32, with 0 symbol errors and the lane figures of the clean-clone CI run of d50fc4a to the digit
+(sampling margin 56.4 and 49.7 mV: design run build/dev/lane_before_tt of 2026-12-24 in a copy of
+the tree with the old wiring, bench lane at tt with its channel lane). With these din words the
 shipped logic locks, then its link watch trips after DONE (the slips of every window are the
 edge samples of phase A against the wrong pair of symbols), the sequencer leaves DONE, and off
 frequency the CDR no longer follows.
