@@ -15,7 +15,7 @@
 *   so that Nctl's and Nfl's drains sit at vx (0.08-0.14 V), not at vp, which moves with vdd.
 *   Npm copies the current through the PMOS cascode Npc (gate vpc) into the NMOS diode Nnd (gate
 *   vn); vpc is the PMOS diode Npdc, fed by Nxc (gate vn, a quarter of Nnd's current), so that
-*   Npm's drain dpm sits about 0.1 V below vdd whatever vdd is. Headers mirror vp, footers mirror
+*   Npm's drain dpm sits about 0.2 V below vdd whatever vdd is. Headers mirror vp, footers mirror
 *   vn, so rise and fall are starved alike and the frequency rises with vctl. nbias (the bias
 *   block's mirror of the bench's 20 uA) does not follow vdd, so neither does the floor.
 *   Why: with Nfl's gate on vdd (until 2026-12-21) the floor current rose with vdd and the ring
@@ -53,9 +53,13 @@
 *   the supply, ck180 at 0, ck90 and ck270 at half the supply, and each clock buffer's input
 *   node at its tap's voltage: benches/blocks/common.py ring_start), so that no source drives a
 *   node of the ring during a run; from the second period on its periods lie within 0.03 % of
-*   the settled period at tt, ss and ff (build/dev/h1/start). A start from the common-mode
-*   latched state (a_k = b_k, set by .ic, 10 mV apart) also ends in the complementary
-*   oscillation (cm_start_oscillates = 1).
+*   the settled period at tt, ss and ff (build/dev/h1/start). The common-mode latched state
+*   (a_k = b_k: stage 1 high, 2 low, 3 high, 4 low) is a DC state of the two even single-ended
+*   loops; the cross-coupled inverters below make it unstable. Bench ring_start
+*   (benches/ring_start.py) starts 24 dies (the nominal one and mm01 ... mm23, 10 mV sigma of
+*   delvtrand on every device) by a power-up from 0 V at band 31 and at the lock band, and from
+*   that latched state as a settled operating point (.nodeset, nothing held), and judges c0 and
+*   c180 full swing, steady and complementary (figures below).
 * Junction areas: every device carries asej adej psej pdej by the formula of
 *   docs/design-conventions.md ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm): about
 *   0.013 fF a fin plus 0.03 fF a device on each source and drain. They add about 0.9 fF to each
@@ -81,9 +85,11 @@
 *     the same (35.0 against 33.2 uA at ss), so the lock stays in band 7 at ss and the supply
 *     sensitivity does not grow (docs/failures/ring_osc-supply-sensitivity.md, "Kvco at the
 *     lock", with the other sizes tried).
-*   Nfl nmos_lvt nfin=5, gate nbias (0.339 / 0.350 / 0.324 V at tt / ss / ff): 4.5 uA a fin at
-*     vgs 0.350 vds 0.100 (gmid_nmos_lvt_tt.csv), 22.5 uA; 19.4-20.5 uA at vctl 0.15 V at every
-*     corner (above), the floor that keeps the ring fast at vctl = 0.15 V, so that whole bands
+*   Nfl nmos_lvt nfin=6, gate nbias (0.339 / 0.350 / 0.324 V at tt / ss / ff): 4.5 uA a fin at
+*     vgs 0.350 vds 0.100 (gmid_nmos_lvt_tt.csv), 27 uA (a 5-fin floor gave 19.4-20.5 uA at vctl
+*     0.15 V at every corner, above), the floor that keeps the ring fast at vctl = 0.15 V: the
+*     sixth fin gives back the codes above 4 GHz that the 7/7 cross-coupled inverters take (3
+*     codes at tt with 5 fins, docs/failures/ring_osc-common-mode-latch.md), so that whole bands
 *     lie above and below 4 GHz (a 4-fin floor beside a 4-fin Nctl left 3 codes above 4 GHz at
 *     ss with every wire doubled, 9.4 %: build/dev/k21/E_ss_cw3). A mirror of the bias block's
 *     NREF (nmos_lvt, 5 uA a fin) at a lower vds: it does not follow vdd, and it moves little
@@ -99,12 +105,15 @@
 *     diodes stay near |vgs| 0.25-0.30 V (gmid_pmos_slvt_tt.csv rows vgs=0.250-0.275 vds=0.350:
 *     2.4-3.5 uA/fin). With 2-fin diodes (45 uA/fin) the mirror saturated and the band ratio
 *     fell to 1.2 (docs/failures/ring_osc-tuning-range.md).
-*   Npc pmos_slvt nfin=12 (Npm's cascode), Npdc pmos_slvt nfin=1 (its gate's diode), Nxc
-*     nmos_slvt nfin=3 (a quarter of Nnd's current into Npdc): Npdc runs three times Npm's
-*     current density, so its |vgs| (0.31-0.35 V, gmid_pmos_slvt_tt.csv rows vgs=0.300-0.350
-*     vds=0.350: 4.5-8.0 uA a fin) exceeds Npc's (about 0.25 V) by about 0.1 V, which is Npm's
-*     vds (dpm 0.60 V at tt: row vgs=0.275 vds=0.100 for Npm). Nxc adds a quarter to the
-*     bias branches' current.
+*   Npc pmos_slvt nfin=12 (Npm's cascode), Npdc pmos_rvt nfin=1 (its gate's diode), Nxc
+*     nmos_slvt nfin=3 (a quarter of Nnd's current into Npdc): Npdc's |vgs| (about 0.49 V at
+*     9.5 uA, gmid_pmos_rvt_tt.csv rows vgs=0.475-0.500 vds=0.350: 7.8-9.6 uA a fin) exceeds
+*     Npc's (about 0.27 V) by about 0.2 V, which is Npm's vds (dpm 0.49 V at tt, vctl 0.306 V;
+*     Npc keeps vds = dpm - vn >= 0.18 V at ss). The loop Nnd -> vn -> Nxc -> vpc -> Npc -> dpm ->
+*     Npm -> Nnd has positive feedback once Npm leaves saturation; an slvt diode (|vgs| 0.31-0.35 V)
+*     left Npm 0.094 V, and a die's draws (mm12, mm21) then took the footers to 10-20 % of their
+*     current and stalled the ring; with the rvt diode Npm keeps 0.15 V on those dies (Mismatch,
+*     below). Nxc adds a quarter to the bias branches' current.
 *   Nh_k pmos_slvt nfin=40, Nf_k nmos_slvt nfin=40: mirror ratio 40/12 = 3.3, about 65-165 uA a
 *     stage at tt (from the control currents above; 100-310 uA with the old floor). 40 fins
 *     (was 28 before the junction areas) buys back the speed the junctions took at ss vctl
@@ -115,9 +124,12 @@
 *     speed over most of the range; the main inverters trim the very top at ff, which is where the
 *     spare below 4 GHz is read. With 2/2 fins the inverters limited and vctl moved f by 3 %
 *     only; 6/6 fins with 56-fin starving devices left a tt band of code 27 at 1.79 GHz.
-*   Cross-coupled inverters slvt nfin=3/3 (half the main): strong enough to break the
-*     common-mode state (cm_start_oscillates = 1), weak enough for the main inverters to flip
-*     the stage (no stuck run at tt, ss or ff).
+*   Cross-coupled inverters slvt nfin=7/7, equal to the main inverters: they load the stage's
+*     common mode (gm_x against the main gm_m: the common-mode gain a stage is about
+*     gm_m / (go + gm_x), the differential one gm_m / (go - gm_x)) enough that the latched
+*     state of the even single-ended loops does not hold; at 3/3 the nominal die stayed latched
+*     from that state at tt, and at 5/5 mm09 at ff (docs/failures/ring_osc-common-mode-latch.md).
+*     The main inverters still flip the stage at every corner (bench ring's 64 points a corner).
 *   Band switches nmos_slvt nfin = 1 2 4 8 16 for the bits 0..4 (capacitors 0.52 1.22 2.62 5.42
 *     11.02 fF: 2^i x 0.7 fF less the 0.18 fF of Bands above; on the switch, each bit switches
 *     2^i x 0.7 fF at the corners' wire load): on resistance about
@@ -128,7 +140,24 @@
 *     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
 *     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
 *   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
-* Figures with the sizes above (Nctl 3, Nfl 5): bench ring under signoff sim, runs
+* Mismatch (bench ring_start, 24 dies, 10 mV sigma of delvtrand on every device): every die runs
+*   as a clock from every start (power-up at band 31, power-up at the lock band, the common-mode
+*   latched operating point released) at tt, ss and ff: starts_all_oscillate 1, 0 of 72 cases
+*   failed at each; the operating point lay near the latched state on 8 / 1 / 8 dies at tt / ss /
+*   ff and each left it (signoff sim run build/dev/r41_ring_start_tt, design runs
+*   r41_ring_start_ss, r41_ring_start_ff of 2026-12-24; 1410 / 1257 / 1521 CPU s on a loaded
+*   machine). Margin: with mm21's ring draws scaled by 1.3 its power-up at the lock band stalls
+*   (the footers' subthreshold mirror from Nnd; docs/failures/ring_osc-common-mode-latch.md).
+* Figures with the sizes above: bench ring at tt under signoff sim (build/dev/r41_ring_tt of
+*   2026-12-24): covers 1, spare_low 68.75 % (22), spare_high 12.5 % (4), 1.01-9.11 GHz, lock band
+*   8 at 0.3512 V, -0.701 GHz/V, in order at both ends; with cwire 0.3 fF 68.75 / 12.5 %, lock
+*   band 7 at 0.3416 V, -0.749 GHz/V. Design runs of the same circuit in a copy of the tree
+*   (build/dev/h2_c2_ring_ss, h2_c2_ring_ff of 2026-12-24): ss spare_low 78.1 %, spare_high
+*   12.5 %, band 5, +0.608 GHz/V; ff 56.3 / 15.6 %, band 11, -0.828 GHz/V; ss with cwire 0.3 fF
+*   (design run build/dev/r41_ring_ss_cw3): 81.25 / 9.375 % (3 codes above 4 GHz, below the
+*   stretch row's 10 %: signoff/pending), band 5, +1.20 GHz/V.
+* Figures before the cross-coupled inverters at 7/7, Npdc rvt and Nfl 6 fins (Nctl 3, Nfl 5):
+*   bench ring under signoff sim, runs
 *   build/dev/k21_ring_tt, k21_ring_ss, k21_ring_ff of 2026-12-21 (each with its cwire 0.3 fF
 *   row); supply sensitivity at the lock point (ring_osc.supply_sensitivity, vdd +-5 %):
 *     tt: covers 1, spare_low 62.5 % (20), spare_high 15.6 % (5), 0.910-11.8 GHz, lock band 9 at
@@ -182,12 +211,12 @@
 .subckt ring_osc vctl b0 b1 b2 b3 b4 ck0 ck90 ck180 ck270 nbias vdd vss
 * bias: vctl -> current -> pmos diode vp -> nmos diode vn
 Nctl vx vctl vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nfl vx nbias vss vss nmos_lvt nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07
+Nfl vx nbias vss vss nmos_lvt nfin=6 asej=5.508e-15 adej=5.508e-15 psej=2.3e-07 pdej=2.3e-07
 Ncas vp nbias vx vss nmos_slvt nfin=16 asej=1.4688e-14 adej=1.4688e-14 psej=5e-07 pdej=5e-07
 Npd vp vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 Npm dpm vp vdd vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 Npc vn vpc dpm vdd pmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
-Npdc vpc vpc vdd vdd pmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Npdc vpc vpc vdd vdd pmos_rvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nxc vpc vn vss vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
 Nnd vn vn vss vss nmos_slvt nfin=12 asej=1.1016e-14 adej=1.1016e-14 psej=3.92e-07 pdej=3.92e-07
 * stage 1: inputs rb4 ra4, outputs ck0 ck180
@@ -197,10 +226,10 @@ Npa1 ck0 rb4 vp1 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-0
 Nna1 ck0 rb4 vn1 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Npb1 ck180 ra4 vp1 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nnb1 ck180 ra4 vn1 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
-Npxa1 ck0 ck180 vp1 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxa1 ck0 ck180 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Npxb1 ck180 ck0 vp1 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxb1 ck180 ck0 vn1 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxa1 ck0 ck180 vp1 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxa1 ck0 ck180 vn1 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxb1 ck180 ck0 vp1 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxb1 ck180 ck0 vn1 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nswck0_0 ck0 b0 sck0_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cbck0_0 sck0_0 vss {0.52f*cscale}
 Rlck0_0 sck0_0 vss {1g*rscale}
@@ -238,10 +267,10 @@ Npa2 ra2 ck0 vp2 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-0
 Nna2 ra2 ck0 vn2 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Npb2 rb2 ck180 vp2 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nnb2 rb2 ck180 vn2 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
-Npxa2 ra2 rb2 vp2 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxa2 ra2 rb2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Npxb2 rb2 ra2 vp2 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxb2 rb2 ra2 vn2 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxa2 ra2 rb2 vp2 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxa2 ra2 rb2 vn2 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxb2 rb2 ra2 vp2 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxb2 rb2 ra2 vn2 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nswra2_0 ra2 b0 sra2_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cbra2_0 sra2_0 vss {0.52f*cscale}
 Rlra2_0 sra2_0 vss {1g*rscale}
@@ -283,10 +312,10 @@ Npa3 ck90 ra2 vp3 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-
 Nna3 ck90 ra2 vn3 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Npb3 ck270 rb2 vp3 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nnb3 ck270 rb2 vn3 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
-Npxa3 ck90 ck270 vp3 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxa3 ck90 ck270 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Npxb3 ck270 ck90 vp3 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxb3 ck270 ck90 vn3 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxa3 ck90 ck270 vp3 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxa3 ck90 ck270 vn3 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxb3 ck270 ck90 vp3 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxb3 ck270 ck90 vn3 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nswck90_0 ck90 b0 sck90_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cbck90_0 sck90_0 vss {0.52f*cscale}
 Rlck90_0 sck90_0 vss {1g*rscale}
@@ -324,10 +353,10 @@ Npa4 ra4 ck90 vp4 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-
 Nna4 ra4 ck90 vn4 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Npb4 rb4 ck270 vp4 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nnb4 rb4 ck270 vn4 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
-Npxa4 ra4 rb4 vp4 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxa4 ra4 rb4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Npxb4 rb4 ra4 vp4 vdd pmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nnxb4 rb4 ra4 vn4 vss nmos_slvt nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Npxa4 ra4 rb4 vp4 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxa4 ra4 rb4 vn4 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Npxb4 rb4 ra4 vp4 vdd pmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
+Nnxb4 rb4 ra4 vn4 vss nmos_slvt nfin=7 asej=6.426e-15 adej=6.426e-15 psej=2.57e-07 pdej=2.57e-07
 Nswra4_0 ra4 b0 sra4_0 vss nmos_slvt nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Cbra4_0 sra4_0 vss {0.52f*cscale}
 Rlra4_0 sra4_0 vss {1g*rscale}

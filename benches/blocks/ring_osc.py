@@ -34,8 +34,9 @@ Figures ('name = number'):
   phase_ck90_deg phase_ck180_deg phase_ck270_deg  rising-edge lag after ck0 at the 4.0 GHz point
   phase_err_max_deg    worst deviation of the three from 90/180/270 degrees
   duty_ck0_pct         duty cycle of ck0 at vdd/2, at the 4.0 GHz point
-  cm_start_oscillates  1 when the ring started from the common-mode latched state (all a_k = b_k,
-                       set by initial conditions) oscillates with ck0/ck180 complementary
+The ring's start on mismatched dies, from power-ups and from the common-mode latched state as a
+settled operating point, is bench ring_start's (benches/ring_start.py); this script starts every
+point from the taps' .ic with uic.
 Usage: benches/blocks/ring_osc.py --corner tt|ss|ff [--out DIR] [--cwire F] [--full]
 """
 
@@ -63,18 +64,12 @@ JOBS = 2                 # ngspice processes at once (the project's limit)
 TAPS = ("ck0", "ck90", "ck180", "ck270")
 
 
-def deck(run, code, vctl, tstop_ns, cm_start=False):
-    """The transient deck of one (code, vctl) point; cm_start sets the common-mode latched state."""
+def deck(run, code, vctl, tstop_ns):
+    """The transient deck of one (code, vctl) point."""
     bits = "\n".join(f"Vb{i} b{i} 0 {run.vdd if (code >> i) & 1 else 0}" for i in range(5))
     loads = "\n".join(f"Nlp{t} o{t} {t} vddl vddl pmos_slvt nfin=2\nNln{t} o{t} {t} 0 0 nmos_slvt nfin=2\n"
                       f"Cw_o{t} o{t} 0 {{cwire}}" for t in TAPS)
     ic = common.ring_start(run.vdd, TAPS, buffers=None)   # the taps drive stand-in inverters, no clk_buf
-    if cm_start:
-        # both single-ended rings in the same state (a_k = b_k), the state the cross-couplers must break;
-        # ck180 starts 10 mV below ck0, else the two rings stay bit-identical in the simulator for ever
-        hi, lo = run.vdd, 0.0
-        ic = (f".ic v(ck0)={hi} v(ck180)={hi - 0.01} v(x1.ra2)={lo} v(x1.rb2)={lo} "
-              f"v(ck90)={hi} v(ck270)={hi} v(x1.ra4)={lo} v(x1.rb4)={lo}")
     return f"""Vdd vdd 0 {run.vdd}
 Vddl vddl 0 {run.vdd}
 Vc vctl 0 {vctl}
@@ -154,15 +149,15 @@ class Bench:
         f_guess_ghz = 7.5 / (1.0 + code / 3.5) * (0.8 if self.corner == "ss" else 1.0)
         return 0.3 + (SETTLE_CYCLES + MEAS_CYCLES + 3) / f_guess_ghz
 
-    def point(self, code, vctl, cm_start=False):
+    def point(self, code, vctl):
         with self.lock:
             worker = self.free.pop()
         try:
             run = self.folders[worker]
             tstop = self.guess_ns(code)
             for attempt in range(RETRIES + 1):
-                name = f"{'cm_' if cm_start else ''}c{code}_v{int(round(vctl * 100))}"
-                simulate(run, name, deck(run, code, vctl, tstop, cm_start))
+                name = f"c{code}_v{int(round(vctl * 100))}"
+                simulate(run, name, deck(run, code, vctl, tstop))
                 wave = run.folder / f"{name}.txt"
                 (run.folder / "wave.txt").replace(wave)
                 res = analyse(wave, self.vdd)
@@ -558,9 +553,6 @@ def main():
                  "phase_ck90_deg": near["phase_ck90_deg"], "phase_ck180_deg": near["phase_ck180_deg"],
                  "phase_ck270_deg": near["phase_ck270_deg"], "duty_ck0_pct": near["duty_ck0_pct"]})
     figs["phase_err_max_deg"] = max(abs(near[f"phase_{tap}_deg"] - 90.0 * (k + 1)) for k, tap in enumerate(TAPS[1:]))
-    # start from the common-mode latched state, at the best code and mid vctl
-    cm = bench.point(best, round(v4 / 0.05) * 0.05, cm_start=True)
-    figs["cm_start_oscillates"] = int(cm is not None and cm["complement_v"] > 0.5 * bench.vdd)
     for name, value in figs.items():
         print(f"{name} = {value:.6g}")
 

@@ -979,16 +979,40 @@ df_dvdd_hz_per_v, which its timing budget multiplies by the assumed supply noise
 same measurement. The ring's floor current mirrors the bias block's nbias and its control
 devices sit under a cascode, so the supply moves little of the starving current. The control
 device Nctl (3 fins) carries enough of the control current at the lock for a Kvco of about
-5.6 / 8.4 / 7.8 GHz/V at ss / tt / ff there (design probes build/dev/k21/D_*, +-25 mV); with a
-2-fin Nctl and a 6-fin floor it was 3.6 GHz/V at ss and bench model's PLL step measurement ran out
-of periods (docs/failures/ring_osc-supply-sensitivity.md). Signoff sim runs build/dev/k21_ring_tt,
-k21_ring_ss, k21_ring_ff of 2026-12-21 (bench ring, each with its doubled-wire row):
+5.6 / 8.4 / 7.8 GHz/V at ss / tt / ff there with the earlier 5-fin floor (design probes
+build/dev/k21/D_*, +-25 mV); with a 2-fin Nctl and a 6-fin floor it was 3.6 GHz/V at ss and bench
+model's PLL step measurement ran out of periods (docs/failures/ring_osc-supply-sensitivity.md).
+The cross-coupled inverters are as strong as the main ones (7/7 fins), so that the common-mode
+latched state of the two even single-ended loops does not hold, and the floor has 6 fins to give
+back the speed they take (docs/failures/ring_osc-common-mode-latch.md); bench model's PLL step and
+jitter transfer with them: 7.56 MHz, 0.51 dB at tt and 7.96 MHz, 0.38 dB at ss (signoff sim runs
+build/dev/r41_model_tt, r41_model_ss of 2026-12-24). Bench ring at tt under signoff sim
+(build/dev/r41_ring_tt of 2026-12-24, with its doubled-wire row), at ss and ff in design runs of
+the same circuit (build/dev/h2_c2_ring_ss, h2_c2_ring_ff in a copy of the tree; ss doubled:
+build/dev/r41_ring_ss_cw3):
 
-| corner | lock band / vctl | supply sensitivity | cwire 0.3 fF: lock band / vctl, sensitivity | spare low / high | cwire 0.3 fF: spare low / high | band order |
+| corner | lock band / vctl | supply sensitivity | cwire 0.3 fF: lock band, sensitivity | spare low / high | cwire 0.3 fF: spare low / high | band order |
 |---|---|---|---|---|---|---|
-| tt | 9 / 0.3390 V | -0.865 GHz/V | 9 / 0.3649 V, -0.632 GHz/V | 62.5 / 15.6 % | 62.5 / 12.5 % | in order at both ends and both wire loads |
-| ss | 7 / 0.3329 V | +0.481 GHz/V | 7 / 0.3941 V, +1.212 GHz/V | 71.9 / 15.6 % | 75.0 / 12.5 % | in order |
-| ff | 12 / 0.3572 V | -0.719 GHz/V | 11 / 0.3556 V, -0.751 GHz/V | 50.0 / 15.6 % | 53.1 / 12.5 % | in order |
+| tt | 8 / 0.3512 V | -0.701 GHz/V | 7, -0.749 GHz/V | 68.75 / 12.5 % | 68.75 / 12.5 % | in order at both ends and both wire loads |
+| ss | 5 | +0.608 GHz/V | 5, +1.199 GHz/V | 78.1 / 12.5 % | 81.25 / 9.375 % (stretch row missed: `signoff/pending`) | in order |
+| ff | 11 | -0.828 GHz/V | not run | 56.3 / 15.6 % | not run | in order |
+
+**The ring's start** (bench `ring_start`, benches/ring_start.py, every corner). rx_lane's bias
+block, ring, four clock buffers (the data path's clock loads on c0 .. c270) and loop filter (hold
+high: vctl at its preset) of 24 dies, the nominal one and mm01 ... mm23 (benches/mismatch.py: 10 mV
+sigma of delvtrand on every transistor, the dies of bench lane and the die screen), each with its
+own supply through the package's resistance and the chip's decoupling, started three ways: a
+power-up from 0 V (supply, bias current and ties ramped in 1 ns, no initial condition) at band 31,
+the logic's reset band, and at the corner's lock band, and the common-mode latched state (a_k =
+b_k) as a settled operating point (.nodeset on a first operating point of the die), released with
+nothing holding any node. A die runs when, over the last 8 nominal periods, c0 and c180 each make
+full-swing edges (80 % of vdd) at a steady rate (every period within 10 % of the median) and c180
+rises half a period (+-1/8) after c0. Row ring_start_oscillates (the project's own, at least 1):
+every die from every start. With the ring as it stood before (cross-coupled inverters 3/3, Npdc
+slvt, a 5-fin floor) 20 of 72 cases failed at tt: 16 dies stayed in the latched state, mm12 and
+mm21 did not run after either power-up (their bias chains' draws collapsed the footers' current).
+Now 0 of 72 at tt, ss and ff (signoff sim run build/dev/r41_ring_start_tt, design runs
+r41_ring_start_ss, _ff of 2026-12-24), 1257-1521 CPU s a corner on a loaded machine.
 
 Before issue 21 (the floor's gate on vdd, no cascodes) the ring followed its supply at +3.87 /
 +4.53 / +3.60 GHz/V at tt / ss / ff (measure_ring's df_dvdd_hz_per_v, vdd +-5 %), and with every
