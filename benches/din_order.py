@@ -45,7 +45,6 @@ Usage: under signoff (signoff sim signoff/shortreach_pam4_rx.toml din_order --co
 arguments; while designing: din_order.py --dev --corner tt|ss|ff --out DIR.
 """
 
-import argparse
 import collections
 import sys
 
@@ -193,12 +192,7 @@ def order_figures(agreement, judged):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
-    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
-    parser.add_argument("--out")
-    parser.add_argument("--cwire", type=float, help="dev: wire load per net in F (default: the corner's)")
-    parser.add_argument("--double-wires", default="", help="dev: cells (comma-separated) whose {cwire} loads are doubled")
+    parser = sr.block_bench_parser(__doc__.split("\n")[0])
     args = parser.parse_args()
     run = sr.bench_or_dev_run(BENCH, CELLS, args, [bool(args.double_wires)])
     t_stop_s = SETTLE_S + (CYCLES + 0.5) * 2 * PERIOD_S

@@ -68,7 +68,6 @@ dev-only studies [--double-wires CELL,CELL] (copies of those cells with {cwire} 
 {2*cwire}), [--segment-periods N], [--t-step S] (one largest step for every run).
 """
 
-import argparse
 import json
 import math
 import pathlib
@@ -166,12 +165,7 @@ def supply_figures(lock_band, lock_vctl_v, lock_found, df_dvdd_hz_per_v):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
-    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
-    parser.add_argument("--out")
-    parser.add_argument("--cwire", type=float, help="dev: wire load per net in F (default: the corner's)")
-    parser.add_argument("--double-wires", default="", help="dev: cells (comma-separated) whose {cwire} loads are doubled")
+    parser = sr.block_bench_parser(__doc__.split("\n")[0])
     parser.add_argument("--segment-periods", type=float, default=SEGMENT_PERIODS, help="dev: guessed periods a segment")
     parser.add_argument("--t-step", type=float, help="dev: one largest time step (s) for every run")
     args = parser.parse_args()

@@ -101,7 +101,6 @@ arguments; while designing: ring_start.py --dev --corner tt|ss|ff --out DIR [--c
 dev-only studies [--dies 0,9,11] [--starts reset,lock,cm].
 """
 
-import argparse
 import json
 import pathlib
 import re
@@ -450,12 +449,7 @@ def groups(dies, size):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
-    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
-    parser.add_argument("--out")
-    parser.add_argument("--cwire", type=float, help="dev: wire load per net in F (default: the corner's)")
-    parser.add_argument("--double-wires", default="", help="dev: cells (comma-separated) whose {cwire} loads are doubled")
+    parser = sr.block_bench_parser(__doc__.split("\n")[0])
     parser.add_argument("--dies", default="", help="dev: the dies to run (comma-separated numbers)")
     parser.add_argument("--starts", default="", help="dev: the starts to run (comma-separated of reset, lock, cm)")
     args = parser.parse_args()

@@ -136,6 +136,19 @@ def doubled_wire_views(folder, cells, allowed, bench):
     return views
 
 
+def block_bench_parser(description):
+    """The argument parser of a block bench that bench_or_dev_run serves: --dev, --corner, --out,
+    --cwire and --double-wires (a bench adds its own dev-only studies)."""
+    import argparse
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
+    parser.add_argument("--out")
+    parser.add_argument("--cwire", type=float, help="dev: wire load per net in F (default: the corner's)")
+    parser.add_argument("--double-wires", default="", help="dev: cells (comma-separated) whose {cwire} loads are doubled")
+    return parser
+
+
 def bench_or_dev_run(bench, cells, args, studies):
     """The Run of a block bench: under signoff (no arguments: the corner and cwire come from
     signoff) or, with args.dev, a designer's run of circuits/ in args.out at args.corner with

@@ -69,21 +69,27 @@ def ring_start(vdd_v, taps=RING_TAPS, buffers=CLOCK_BUFFERS):
     return "\n".join(lines)
 
 
+def lane_instance_lines(path):
+    """The non-blank, non-comment lines inside `.subckt rx_lane` ... `.ends` of the file at path."""
+    out, in_lane = [], False
+    for line in pathlib.Path(path).read_text().split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "rx_lane"]:
+            in_lane = True
+        elif words[:1] == [".ends"]:
+            in_lane = False
+        elif in_lane and words and not words[0].startswith(("*", "+")):
+            out.append(line)
+    return out
+
+
 def lane_lines(names, path=None):
     """The lines of the subcircuit rx_lane that place these instances (X names), as they stand in
     LANE_SP (circuits/rx_lane.sp; a mismatched die's process sets it to the die's lane file,
     benches/mismatch_lane.py, whose instances stand on their own copies of the cells), or in
     `path`; only the lines inside rx_lane count."""
     path = pathlib.Path(path) if path else LANE_SP
-    found, in_lane = {}, False
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        if words[:2] == [".subckt", "rx_lane"]:
-            in_lane = True
-        elif words[:1] == [".ends"]:
-            in_lane = False
-        elif in_lane and words and words[0] in names:
-            found[words[0]] = line
+    found = {line.split()[0]: line for line in lane_instance_lines(path) if line.split()[0] in names}
     missing = [name for name in names if name not in found]
     if missing:
         raise spice_run.BenchError(f"{path}: rx_lane places no {', '.join(missing)}")
@@ -102,15 +108,10 @@ def clock_pin_counts(path=None):
     """{(cell, net): how many clock pins of rx_lane's slicers and demux12 the net drives}, read from
     rx_lane's instance lines (LANE_SP or `path`), so that the clock runs load each clock as the lane
     wires it."""
-    path = pathlib.Path(path) if path else LANE_SP
-    counts, in_lane = {}, False
-    for line in path.read_text().split("\n"):
+    counts = {}
+    for line in lane_instance_lines(pathlib.Path(path) if path else LANE_SP):
         words = line.split()
-        if words[:2] == [".subckt", "rx_lane"]:
-            in_lane = True
-        elif words[:1] == [".ends"]:
-            in_lane = False
-        elif in_lane and words and words[0][:1] in "xX" and words[-1] in CLOCK_PORTS:
+        if words[0][:1] in "xX" and words[-1] in CLOCK_PORTS:
             for port in CLOCK_PORTS[words[-1]]:
                 key = (words[-1], words[1 + port])
                 counts[key] = counts.get(key, 0) + 1
