@@ -118,6 +118,7 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("energy_slicers_pj_per_bit", "pJ/bit"), ("energy_demux_pj_per_bit", "pJ/bit"),
                  ("energy_clocking_pj_per_bit", "pJ/bit"), ("energy_monitor_pj_per_bit", "pJ/bit"),
                  ("energy_monitor_share_pct", "%"), ("energy_rest_pj_per_bit", "pJ/bit"),
+                 ("din_slips_per_window", ""), ("din_slips", ""), ("din_slip_words", "words"),
                  ("monitor_code", ""), ("monitor_disagreements", ""), ("monitor_predicted_disagreements", ""),
                  ("monitor_symbol_mismatches", ""), ("monitor_guard_symbols", ""), ("monitor_guard_mismatches", ""),
                  ("monitor_level_distance_min_mv", "mV"),
@@ -305,6 +306,16 @@ BLOCK_TABLES = [
              "filter's control range)",
      [("covers_4ghz", ""), ("spare_low_pct", "%"), ("spare_high_pct", "%"), ("f_min_ghz", "GHz"), ("f_max_ghz", "GHz"),
       ("monotonic_code", ""), ("codes_measured", "codes")]),
+    ("ring_start", "The ring's start (bench ring_start: the ring, its clock buffers, bias block and loop filter of 24 "
+                   "dies, a power-up at band 31 and at the lock band, and the common-mode latched operating point "
+                   "released)",
+     [("starts_all_oscillate", ""), ("failed_cases", "cases"), ("failed_dies_reset", "dies"), ("failed_dies_lock", "dies"),
+      ("failed_dies_cm", "dies"), ("cases_judged", "cases"), ("cm_latched_at_op", "dies"), ("lock_band", ""),
+      ("cpu_s", "CPU s")]),
+    ("din_order", "The din bits (bench din_order: rx_lane's DACs, slicers, demux12 and dividers, each din bit placed at "
+                  "clk_2g's rising edge against the logic's convention)",
+     [("din_bits_misplaced", "bits"), ("din_latency_slots", "slots"), ("din_agreement_min_pct", "%"),
+      ("edges_judged", "edges"), ("cpu_s", "CPU s")]),
     ("slicer_offset", "Slicer offset (bench slicer_offset: fixed, named mismatch seeds, delvtrand at 10 mV sigma on every "
                       "device of CTLE, slicers and threshold DACs; trimmed by the logic's offset_trim)",
      [("before_trim_max_mv", "mV"), ("after_trim_max_mv", "mV"), ("samples", "seeds"), ("before_trim_sigma_mv", "mV"),
