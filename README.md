@@ -494,6 +494,15 @@ them (the run of 6c43717, SIGNOFF PASS in 98.1 minutes beside two design runs);
 docs/failures/signoff-ci-time.md holds each run, and the release run and the CI runs before the
 core budget.
 
+Two benches came with the repairs of the din bits and of the ring's start (section Results names
+the run of d50fc4a, before them): bench din_order (some 215-224 CPU s a corner) and bench
+ring_start (1403-1468 CPU s a corner), both at tt, ss and ff, in the clean-clone CI run of 1f8959a
+(2026-12-24T19:50Z), which was stopped at 21:32Z: on that day the machine ran the same decks at
+some 2.3 times the CPU of the run of d50fc4a (bench rotator's 983-1025 CPU s a corner against
+432-444), and bench lane at ff, bench model and bench slicer_offset would have run past their
+time-outs (now 165 minutes: signoff/shortreach_pam4_rx.toml). Its rows din_order_misplaced (0 at
+each corner) and ring_start_oscillates (1 at each) were met there.
+
 ## Tree
 
 `circuits/` leaf blocks and `rx_lane.sp` · `rtl/` the logic · `tb/` its cocotb bench and the

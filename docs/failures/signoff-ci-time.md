@@ -218,3 +218,22 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
 - **Where the CPU went.** Bench lane 210 CPU minutes (ten lanes), slicer_offset 104, model 70, the
   flow 40, rotator 30, bench logic 11.5 (28.6 on Icarus in the run of 8d92ddd), the faults 10. The
   aims (240 CPU minutes, 45 minutes on 8 cores, 110 on two) are not met: `signoff/pending`.
+
+## CI of 1f8959a: the same decks at 2.3 times the CPU, stopped before the time-outs (2026-12-24)
+
+- **Run.** The clean-clone CI run of 1f8959a (the din bits' and the ring's repairs with benches
+  din_order and ring_start, each at tt, ss and ff), started 2026-12-24T19:50Z alone on the 8-core
+  machine, stopped at 21:32Z, 95 minutes into its spec group.
+- **Seen.** make test 631 passed, LOCK PASS. Bench rotator's decks took 983-1025 CPU s a corner
+  against 432-444 in the run of d50fc4a (the deck does not hold the ring: the same work), bench
+  model's three corners 1633-1660 CPU s of ngspice by then, still in the rotator law; the flow had
+  routed for 57 minutes. Benches din_order (0 misplaced, 215-224 CPU s) and ring_start (every die
+  from every start, 1403-1468 CPU s) ended at each corner. Bench lane at ff had measured its blocks
+  and started its dies but not its nominal lane, 95 minutes into its 115, bench model at 110 and
+  bench slicer_offset at 115 likewise: the run would have ended SIGNOFF FAIL on their time-outs.
+- **Cause.** The machine's speed: design runs of the same day took 1062-1272 CPU s for bench
+  rotator's deck at tt. At that speed CI's some 520 CPU minutes (d50fc4a's 495.5 and the two new
+  benches' 25) take some 1200, over 150 minutes on 8 cores.
+- **Fix.** The long benches' time-outs 165 minutes (model, lane, rotator, ring_start,
+  slicer_offset, flow), as the configuration's comment says, so that a slow machine fails on CI's
+  own 180 minutes, not on a bench's guard; CI's cost aims stay open in `signoff/pending`.
