@@ -232,8 +232,8 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
   and started its dies but not its nominal lane, 95 minutes into its 115, bench model at 110 and
   bench slicer_offset at 115 likewise: the run would have ended SIGNOFF FAIL on their time-outs.
 - **Cause.** The machine's speed: design runs of the same day took 1062-1272 CPU s for bench
-  rotator's deck at tt. At that speed CI's some 520 CPU minutes (d50fc4a's 495.5 and the two new
-  benches' 25) take some 1200, over 150 minutes on 8 cores.
+  rotator's deck at tt. At that speed CI's some 525 CPU minutes (d50fc4a's 495.5 and some 30 of the two new
+  benches) take some 1200, over 150 minutes on 8 cores.
 - **Fix.** The long benches' time-outs 165 minutes (model, lane, rotator, ring_start,
   slicer_offset, flow), as the configuration's comment says, so that a slow machine fails on CI's
   own 180 minutes, not on a bench's guard; CI's cost aims stay open in `signoff/pending`.
