@@ -22,8 +22,9 @@ the main inverters' 7, sharing the stage's header and footer) load the common mo
 take its loop gain below one. Design runs with the cross-coupled inverters at 5, 6, 7 and 9 fins
 (copies of the tree, benches/ring_start.py --dev at tt, the cm start on all 24 dies, 2026-12-24):
 at 5 and 6 fins every die but mm12 and mm21 left the latched point at tt, but at ff with 5 fins
-mm09 stayed latched (0 edges); at 7 fins 8 of 24 dies' operating points still landed near the
-latched state and every one of them left it at tt and ff. Each step slowed the ring (lock band 9
+mm09 stayed latched (0 edges); at 7 fins (at tt, and at ff with 50-fin starving devices) 8 to 10
+of 24 dies' operating points still landed near the latched state, and every one of them left it
+but mm12 and mm21, which cause 2 stalled. Each step slowed the ring (lock band 9
 -> 8 / 7 / 6 / 5 at tt for 5 / 6 / 7 / 9 fins) and took codes above 4 GHz: bench ring at tt,
 spare_high 9.4 % with 5 and 6 fins, 6.25 % with 7 (limit 10 %).
 
