@@ -12,6 +12,7 @@ non-zero, when its log holds an error line, or when an asked-for figure is missi
 ASAP7 can abort with exit code 0, and a failed `meas` only prints an error.
 """
 
+import argparse
 import os
 import pathlib
 import re
@@ -139,7 +140,6 @@ def doubled_wire_views(folder, cells, allowed, bench):
 def block_bench_parser(description):
     """The argument parser of a block bench that bench_or_dev_run serves: --dev, --corner, --out,
     --cwire and --double-wires (a bench adds its own dev-only studies)."""
-    import argparse
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--dev", action="store_true", help="a designer's run on circuits/ (else: under signoff)")
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
