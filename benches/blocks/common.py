@@ -168,12 +168,17 @@ def bias_lines():
 def bias_point_deck():
     """The bias block alone from 0 V with the bench's 20 uA, read at 20 ns: its operating point
     alone does not converge in ngspice (the devices' thermal nodes run away), so the runs that
-    start with uic take these node voltages as their .ic (benches/lane.py, blocks/ctle.py)."""
+    start with uic take these node voltages as their .ic (benches/lane.py, blocks/ctle.py).
+    The block is rx_lane's own Xbias line (lane_lines), so that on a mismatched die the point is
+    that die's: with the nominal cell's point a die's nbias started 9 mV off (mm01 at ff: 0.3249
+    against its own 0.3153 V) and took some 3 ns to settle, and the ring's short segments read its
+    bands up to 2.4 % fast (docs/failures/mismatch-lane-nominal-bias-point.md)."""
     return f"""
 .include "{PARTS / 'bias_source.sp'}"
 Vdd vdd 0 {{vdd}}
+Vss vss 0 0
 Xib ibias vdd bias_source
-Xbias ibias nbias pbias vdd 0 bias
+{lane_lines(['Xbias'])}
 .control
 tran 10p 20n 0 10p uic
 meas tran ibias_v find v(ibias) at=20n
