@@ -50,8 +50,9 @@
 //      0.3125 code a vote of 4 words (0.078 code a word: 53 words), five times over; the centring (the steps above, no wait for the lock); then
 //      margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the PRBS
 //      checker on the live decisions as in SCheck): score = the least of the six results (steps).
-//      A centring that finds no eye scores 0 and fails nothing. The code with the largest score
-//      is kept (a tie: the lower code; all scores 0: code 0). The scores are scores_o.
+//      A centring that finds no eye scores 0 and fails nothing. The code kept is the default
+//      (BoostCodeDefault, 2) unless another wins by the tie rule below (all scores 0: code 2).
+//      The scores are scores_o.
 //   2. the chosen code: bst_o = best, the thresholds as in 1, BoostSettleWords, then the CDR's lock
 //      (a wandering loop at a closed code may have lost it), the centring, where no eye fails (bit
 //      5). The clamp flag (bit 8) restarts here: it judges the chosen code's loop, a closed eye's
@@ -110,9 +111,14 @@
 //   - the frequency check is counted again at the last centring's lock (tph 4: the chosen boost code
 //     at the final bias), its count read in SFreq; with the boost fixed (no search) the first lock
 //     is the last and the check is the one it was.
-//   - the tie rule: a code's score replaces the best so far only when it is larger by more than
-//     BoostWinSteps, so the lowest code is kept unless a higher one wins by more than the scan's
-//     noise can reach. A result is the first step whose dwell (16 words: 128 samples of phase A, every
+//   - the tie rule (boost_pick, after code 3's scan): the default code BoostCodeDefault is kept
+//     unless another code scores more than BoostWinSteps above the code kept so far (codes 0, 1, 3
+//     taken in that order), so a code other than the one the front end is sized for is chosen only
+//     when it wins by more than the scan's noise can reach. Until 2026-12-25 the lowest code was the
+//     one kept on a tie; at ff it kept code 1 on scores 16 / 18 for codes 1 / 2 (bench lane's
+//     die mm07 and its lane with every wire doubled), where the transistor lanes' eyes at code 1
+//     were some 16 mV lower than at code 2 and the sampling margin fell to 28.2 mV
+//     (docs/failures/boost-tie-lowest-code-ff.md). A result is the first step whose dwell (16 words: 128 samples of phase A, every
 //     symbol of the PRBS7 period once) sees an error; with the pattern's worst sample once a dwell,
 //     P(error in the dwell) = Q(d / sigma) at a distance d of that sample from the threshold, so
 //     between 1 % and 99 % d spans 2 x 2.33 sigma. With the family's largest front-end noise over
@@ -276,8 +282,22 @@ module train_seq #(
   logic [2:0]  tph_q, tph_d;       // what the centring is for: 0 the first, 1 a code of the search,
                                    // 2 the chosen code, 3 a bias step (no centring), 4 the last
   logic [1:0]  code_q, code_d;     // the code under measure
-  logic [1:0]  best_q, best_d;     // the best code so far ...
-  logic [7:0]  bestsc_q, bestsc_d; // ... and its score
+  // the boost search's choice over the four scores (see "After DONE" above: the tie rule): the
+  // default code unless another scores more than BoostWinSteps above the code kept so far, the
+  // others taken from code 0 up
+  function automatic logic [1:0] boost_pick(input logic [31:0] sc);
+    logic [1:0] keep;
+    logic [7:0] kept;
+    keep = 2'(BoostCodeDefault);
+    kept = sc[8*BoostCodeDefault +: 8];
+    for (int k = 0; k < 4; k++) begin
+      if (k != BoostCodeDefault && {1'b0, sc[8*k +: 8]} > {1'b0, kept} + 9'(BoostWinSteps)) begin
+        keep = 2'(k);
+        kept = sc[8*k +: 8];
+      end
+    end
+    return keep;
+  endfunction
   logic [4:0]  bstep_q, bstep_d;   // the bias search's next step
   logic [2:0]  sidx_q, sidx_d;     // SScan: the result byte in the score's minimum
   logic [7:0]  smin_q, smin_d;     // ... the minimum so far
@@ -453,8 +473,6 @@ module train_seq #(
     fix_d        = fix_q;
     tph_d        = tph_q;
     code_d       = code_q;
-    best_d       = best_q;
-    bestsc_d     = bestsc_q;
     bstep_d      = bstep_q;
     sidx_d       = sidx_q;
     smin_d       = smin_q;
@@ -643,8 +661,6 @@ module train_seq #(
             // the boost search, from code 0
             code_d   = 2'd0;
             bst_d    = 2'd0;
-            best_d   = 2'd0;
-            bestsc_d = '0;
             scores_d = '0;
             tph_d    = 3'd1;
             thr_d    = thr_start;
@@ -742,14 +758,9 @@ module train_seq #(
       default: state_d = SIdle;
     endcase
 
-    // a code of the boost search measured: keep its score, then the next code, or the best one
+    // a code of the boost search measured: keep its score, then the next code, or the chosen one
     if (code_end) begin
       scores_d[8*code_q +: 8] = code_score;
-      // a higher code wins only by more than BoostWinSteps (see "After DONE" above: the scan's noise)
-      if ({1'b0, code_score} > {1'b0, bestsc_q} + 9'(BoostWinSteps)) begin
-        best_d   = code_q;
-        bestsc_d = code_score;
-      end
       thr_d  = thr_start;
       wcnt_d = '0;
       tmo_d  = '0;
@@ -758,7 +769,7 @@ module train_seq #(
         code_d = code_q + 2'd1;
         bst_d  = code_q + 2'd1;
       end else begin
-        bst_d   = best_d;
+        bst_d   = boost_pick(scores_d);
         tph_d   = 3'd2;
         clamp_d = 1'b0;     // the clamp check runs on the chosen code (a closed eye may wander)
       end
@@ -858,8 +869,6 @@ module train_seq #(
     fix_q    <= fix_d;
     tph_q    <= tph_d;
     code_q   <= code_d;
-    best_q   <= best_d;
-    bestsc_q <= bestsc_d;
     bstep_q  <= bstep_d;
     sidx_q   <= sidx_d;
     smin_q   <= smin_d;

@@ -86,9 +86,9 @@ async def boost_train(dut):
     c.check("BOOST reads the port bst_code", code == h.bst, reg=code, port=h.bst)
     c.check("SCORE01/23 and BIAS read the search's own registers", scores == scores_sig and bias == bias_sig,
             scores=scores, bias=bias)
-    best = truth.boost_choice(scores, truth.boost_win_steps())
-    c.check("the chosen code: the lowest unless a higher one scores more than BoostWinSteps above the best so far "
-            "(train_seq.sv)", code == best, code=code, scores=scores)
+    best = truth.boost_choice(scores, truth.boost_win_steps(), truth.boost_default_code())
+    c.check("the chosen code: the default unless another scores more than BoostWinSteps above the code kept so far "
+            "(train_seq.sv boost_pick)", code == best, code=code, scores=scores)
     c.check("the chosen code is one the case accepts", code in ARGS.get("expect_codes", [0, 1, 2, 3]),
             code=code, expect=ARGS.get("expect_codes"))
     c.check("lock within 100,000 word clocks", lock_words <= 100000, lock=lock_words)

@@ -277,7 +277,7 @@ def _equal_boost_blocks(blocks):
 async def boost_equal_eyes(dut):
     """The boost search on four equal eyes (ARGS' record with every boost code's pulse the top
     level's): the scores differ by the scan's noise alone, and the tie rule (train_seq.sv
-    BoostWinSteps) must keep the lowest code, 0. Checks: DONE and locked, BOOST 0.
+    BoostWinSteps, boost_pick) must keep the default code, 2. Checks: DONE and locked, BOOST 2.
     On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch2 of
     2026-12-23) it failed with the seed of ARGS (equal_eyes_5): code 3 chosen on scores 24, 25, 25,
     26 (a strict >: a one-step lead of the scan's noise wins); seeds equal_eyes_3 and _4 chose code 1
@@ -294,5 +294,5 @@ async def boost_equal_eyes(dut):
     scores = await h.read_pairs(bench.REG_SCORE01, 2)
     c.figures.update({"boost_code": code, "boost_scores": scores, "lock_word_clocks": words})
     c.check("training locked", st["state"] == bench.S_DONE and st["locked"], **st)
-    c.check("four equal eyes: the lowest code, 0", code == 0, code=code, scores=scores)
+    c.check("four equal eyes: the default code", code == truth.boost_default_code(), code=code, scores=scores)
     c.finish()

@@ -349,14 +349,23 @@ def boost_win_steps(path=TRAIN_SEQ_PATH):
     return int(found[0])
 
 
-def boost_choice(scores, win_steps):
-    """The code the boost search keeps for the scores of codes 0..3 (train_seq.sv): the lowest code
-    unless a higher one scores more than win_steps above the best so far."""
-    best = 0
-    for k in range(1, len(scores)):
-        if scores[k] > scores[best] + win_steps:
-            best = k
-    return best
+def boost_default_code(path=TRAIN_SEQ_PATH):
+    """train_seq's BoostCodeDefault, read from its parameter line (exactly one, else ValueError)."""
+    found = re.findall(r"^\s*parameter\s+int\s+BoostCodeDefault\s*=\s*(\d+)\s*,", pathlib.Path(path).read_text(), flags=re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} BoostCodeDefault parameter lines, not one")
+    return int(found[0])
+
+
+def boost_choice(scores, win_steps, default_code):
+    """The code the boost search keeps for the scores of codes 0..3 (train_seq.sv boost_pick): the
+    default code unless another scores more than win_steps above the code kept so far, the others
+    taken from code 0 up."""
+    keep = default_code
+    for k in range(len(scores)):
+        if k != default_code and scores[k] > scores[keep] + win_steps:
+            keep = k
+    return keep
 
 
 # ----------------------------------------------------------------------------- the eye monitor

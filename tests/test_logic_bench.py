@@ -335,19 +335,26 @@ def test_link_watch_cases_name_the_old_rtl():
 
 def test_boost_choice_follows_the_tie_rule():
     """Guards the boost search's tie rule as the bench checks it (truth.boost_choice with
-    train_seq's BoostWinSteps): the lowest code unless a higher one scores more than the margin
-    above the best so far. The scores are the logic bench's: four equal eyes with noise (24, 25, 25,
-    26 chose code 3 under the strict > of 806bed2), ch10db at tt (0, 10, 23, 25: code 2), the bench
-    channel (1, 19, 25, 20: code 2) and ch2db (31, 15, 6, 0: code 0)."""
+    train_seq's BoostWinSteps and BoostCodeDefault): the default code unless another scores more
+    than the margin above the code kept so far, codes 0, 1, 3 in that order. The scores are the
+    logic bench's: four equal eyes with noise (24, 25, 25, 26 chose code 3 under the strict > of
+    806bed2), ch10db at tt (0, 10, 23, 25: code 2), the bench channel (1, 19, 25, 20: code 2), ch2db
+    (31, 15, 6, 0: code 0) and bench lane's die mm07 at ff (0, 16, 18, 13: code 2, where the rule
+    before 2026-12-25 kept code 1)."""
     from tb import truth  # noqa: PLC0415
     win = truth.boost_win_steps()
+    default = truth.boost_default_code()
     assert win == _sv_int("train_seq.sv", r"parameter int BoostWinSteps\s*=\s*(\d+)")
-    assert truth.boost_choice([24, 25, 25, 26], win) == 0
-    assert truth.boost_choice([0, 10, 23, 25], win) == 2
-    assert truth.boost_choice([1, 19, 25, 20], win) == 2
-    assert truth.boost_choice([31, 15, 6, 0], win) == 0
-    assert truth.boost_choice([10, 10 + win + 1, 0, 0], win) == 1
-    assert truth.boost_choice([10, 10 + win, 0, 0], win) == 0
+    assert default == _sv_int("train_seq.sv", r"parameter int BoostCodeDefault\s*=\s*(\d+)") == 2
+    assert truth.boost_choice([24, 25, 25, 26], win, default) == 2
+    assert truth.boost_choice([0, 10, 23, 25], win, default) == 2
+    assert truth.boost_choice([1, 19, 25, 20], win, default) == 2
+    assert truth.boost_choice([31, 15, 6, 0], win, default) == 0
+    assert truth.boost_choice([0, 16, 18, 13], win, default) == 2
+    assert truth.boost_choice([10, 10 + win + 1, 10, 0], win, default) == 1
+    assert truth.boost_choice([10, 10 + win, 10, 0], win, default) == 2
+    assert truth.boost_choice([10 + win + 1, 10 + 2 * win + 2, 10, 0], win, default) == 1
+    assert truth.boost_choice([0, 0, 0, 0], win, default) == 2
 
 
 def test_cases_modules_hold_each_case_once():

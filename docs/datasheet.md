@@ -263,7 +263,7 @@ lock point toward the eye's centre in time (rtl/train_seq.sv, rtl/README.md "Tra
    down one code a step until the PRBS checker on the live decisions sees an error. The code's score
    is the least of the six step counts (its voltage margin in DAC codes, about 2 mV each); a code
    whose centring finds no eye scores 0 and fails nothing.
-2. The lowest code unless a higher one scores more than 2 steps above the best so far (the scan's noise moves a score by 2 steps at most on the family's records: between 1 % and 99 % error probability a dwell spans 2 x 2.33 sigma, and 0.744 mV of front-end noise over 2.014 mV a code at ss gives 1.72 codes; four equal eyes keep code 0, case boost_equal_eyes; the slicers' own noise is not in it, `signoff/pending` logic-boost-tie-slicer-noise), 256 words, the CDR's lock (time-out:
+2. The default code, 2, unless another scores more than 2 steps above the code kept so far, codes 0, 1 and 3 taken in that order (the scan's noise moves a score by 2 steps at most on the family's records: between 1 % and 99 % error probability a dwell spans 2 x 2.33 sigma, and 0.744 mV of front-end noise over 2.014 mV a code at ss gives 1.72 codes; four equal eyes keep code 2, case boost_equal_eyes; the slicers' own noise is not in it, `signoff/pending` logic-boost-tie-slicer-noise), 256 words, the CDR's lock (time-out:
    fail bit 4) and the centring (fail bit 5).
 3. The sampling point: margin_scan in its mode 2 scans the phase code alone (up u and down d steps
    before an error; a larger code samples earlier). The CDR's vote bias (rtl/cdr_vote.sv: the
@@ -428,7 +428,7 @@ RTL of 806bed2 and seen failing there, design runs build/dev/old_watch, old_eyes
   against a slow in-specification change);
 - watchl_after_done: WATCHL reads 0 at every word clock from DONE (on 806bed2 X after the first
   short window); FAIL2 is read before a relock clears it (on 806bed2 0 after the flag);
-- boost_equal_eyes: four equal eyes keep code 0 (806bed2 kept code 3 on scores 24, 25, 25, 26);
+- boost_equal_eyes: four equal eyes keep the default code 2 (806bed2 kept code 3 on scores 24, 25, 25, 26; the rule that kept the lowest code on a tie, until 2026-12-25, code 0);
 - the healthy records (ch2db, the bench channel and ch10db at tt; the measured tt / ss / ff blocks):
   ALARM 0, SLIPPK 0, INTEGPK 896-928 over two windows after each training and margin scan.
 The ring pulled 3 % and 0.1 % below the rate (cases lol_pull_beyond_reach, lol_small_beat) is
