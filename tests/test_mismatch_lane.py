@@ -70,6 +70,25 @@ def test_die_files_put_every_instance_on_its_own_copy(tmp_path):
     assert common.lane_lines(["Xxorcp"], lane).split()[-1] == "xor_cp_mm99_xxorcp"
 
 
+def test_bias_point_deck_places_the_die_bias_block(tmp_path, monkeypatch):
+    """The bias point that every uic deck's .ic takes (common.bias_point_deck) is the lane's own
+    Xbias: the nominal cell on the nominal lane, and on a die that die's copy, whose nbias is its
+    own (mm01 at ff: 0.3153 V against the nominal 0.3249 V, docs/failures/
+    mismatch-lane-nominal-bias-point.md)."""
+    nominal = common.bias_point_deck()
+    assert re.search(r"^Xbias\s+ibias nbias pbias vdd vss bias$", nominal, re.M)
+    assert re.search(r"^Vss vss 0 0$", nominal, re.M)
+    netlist = cell_netlist(tmp_path)
+    seed_cells, _ = mismatch.mismatch_cells("mm99", 99, netlist)
+    _, lane_text, _ = mismatch.die_files(netlist, mismatch.LANE_SP, "mm99", 99, seed_cells)
+    lane = tmp_path / "rx_lane_mm99.sp"
+    lane.write_text(lane_text)
+    monkeypatch.setattr(common, "LANE_SP", lane)
+    die = common.bias_point_deck()
+    assert re.search(r"^Xbias\s+ibias nbias pbias vdd vss bias_mm99_xbias$", die, re.M)
+    assert not re.search(r"^Xbias .* bias$", die, re.M)
+
+
 def test_plant_offsets_put_the_model_trim_at_the_transistor_zero_codes():
     """[O]: offset_trim's zero code is the largest code whose decisions are 1 at zero input; with the
     plant's law [D] the offsets of [O] give back exactly the transistors' zero codes."""
