@@ -42,7 +42,7 @@
 // boost_fix_i (CFG[12]) is set at the start: the training is then the one before issue 15, cycle
 // for cycle, at that code). From the start bst_o is BoostCodeDefault (2) and the bias 0; after the
 // first centring:
-//   1. for each code c = 0, 1, 2, 3: bst_o = c; every slicer back at its zero, the outer ones at
+//   1. for each code c = 2, 0, 1, 3 (the default first, see the tie rule below): bst_o = c; every slicer back at its zero, the outer ones at
 //      zero +- OuterGuessCodes (as after SPllWait); BoostSettleWords (256) words: the CTLE settles in
 //      nanoseconds, and the CDR's lock point moves between codes (model/pulse.py lock_time_s on
 //      the tt pulses of tests/cases/blocks_tt_boosts_*.json: 6.8 ps from code 0 to 3 on ch2db,
@@ -111,10 +111,13 @@
 //   - the frequency check is counted again at the last centring's lock (tph 4: the chosen boost code
 //     at the final bias), its count read in SFreq; with the boost fixed (no search) the first lock
 //     is the last and the check is the one it was.
-//   - the tie rule (boost_pick, after code 3's scan): the default code BoostCodeDefault is kept
-//     unless another code scores more than BoostWinSteps above the code kept so far (codes 0, 1, 3
-//     taken in that order), so a code other than the one the front end is sized for is chosen only
-//     when it wins by more than the scan's noise can reach. Until 2026-12-25 the lowest code was the
+//   - the tie rule: the default code BoostCodeDefault is measured first and kept; a later code
+//     (0, 1, 3 in that order) replaces the code kept so far only when its score is larger by more
+//     than BoostWinSteps, so a code other than the one the front end is sized for is chosen only
+//     when it wins by more than the scan's noise can reach. One comparison a code, as in the rule
+//     before: a choice formed over the four scores after the last scan (a chain of three
+//     comparisons behind margin_scan's score) left the flow's slow corner 0.616 ns short at
+//     word_clk (clean-clone CI run of 74ec6c4, 2026-12-25). Until 2026-12-25 the lowest code was the
 //     one kept on a tie; at ff it kept code 1 on scores 16 / 18 for codes 1 / 2 (bench lane's
 //     die mm07 and its lane with every wire doubled), where the transistor lanes' eyes at code 1
 //     were some 16 mV lower than at code 2 and the sampling margin fell to 28.2 mV
@@ -282,21 +285,18 @@ module train_seq #(
   logic [2:0]  tph_q, tph_d;       // what the centring is for: 0 the first, 1 a code of the search,
                                    // 2 the chosen code, 3 a bias step (no centring), 4 the last
   logic [1:0]  code_q, code_d;     // the code under measure
-  // the boost search's choice over the four scores (see "After DONE" above: the tie rule): the
-  // default code unless another scores more than BoostWinSteps above the code kept so far, the
-  // others taken from code 0 up
-  function automatic logic [1:0] boost_pick(input logic [31:0] sc);
-    logic [1:0] keep;
-    logic [7:0] kept;
-    keep = 2'(BoostCodeDefault);
-    kept = sc[8*BoostCodeDefault +: 8];
-    for (int k = 0; k < 4; k++) begin
-      if (k != BoostCodeDefault && {1'b0, sc[8*k +: 8]} > {1'b0, kept} + 9'(BoostWinSteps)) begin
-        keep = 2'(k);
-        kept = sc[8*k +: 8];
-      end
-    end
-    return keep;
+  logic [1:0]  best_q, best_d;     // the code kept so far ...
+  logic [7:0]  bestsc_q, bestsc_d; // ... and its score
+  // the boost search's order (see "After DONE" above: the tie rule): the default code first, then
+  // the others from code 0 up, so that one comparison a code keeps the default on a tie
+  localparam logic [1:0] BoostFirst = 2'(BoostCodeDefault);
+  localparam logic [1:0] BoostLast  = (BoostCodeDefault == 3) ? 2'd2 : 2'd3;
+  function automatic logic [1:0] boost_next(input logic [1:0] c);
+    logic [1:0] n;
+    if (c == BoostFirst) n = (BoostFirst == 2'd0) ? 2'd1 : 2'd0;
+    else                 n = c + 2'd1;
+    if (c != BoostFirst && n == BoostFirst) n = n + 2'd1;
+    return n;
   endfunction
   logic [4:0]  bstep_q, bstep_d;   // the bias search's next step
   logic [2:0]  sidx_q, sidx_d;     // SScan: the result byte in the score's minimum
@@ -473,6 +473,8 @@ module train_seq #(
     fix_d        = fix_q;
     tph_d        = tph_q;
     code_d       = code_q;
+    best_d       = best_q;
+    bestsc_d     = bestsc_q;
     bstep_d      = bstep_q;
     sidx_d       = sidx_q;
     smin_d       = smin_q;
@@ -658,9 +660,11 @@ module train_seq #(
             smin_d      = 8'hFF;
             state_d     = SScan;
           end else if (tph_q == 3'd0 && !fix_q) begin
-            // the boost search, from code 0
-            code_d   = 2'd0;
-            bst_d    = 2'd0;
+            // the boost search, from the default code
+            code_d   = BoostFirst;
+            bst_d    = BoostFirst;
+            best_d   = BoostFirst;
+            bestsc_d = '0;
             scores_d = '0;
             tph_d    = 3'd1;
             thr_d    = thr_start;
@@ -758,18 +762,24 @@ module train_seq #(
       default: state_d = SIdle;
     endcase
 
-    // a code of the boost search measured: keep its score, then the next code, or the chosen one
+    // a code of the boost search measured: keep its score, then the next code, or the kept one
     if (code_end) begin
       scores_d[8*code_q +: 8] = code_score;
+      // the default code (measured first) is kept; a later code replaces the kept one only when it
+      // scores more than BoostWinSteps above it (see "After DONE" above: the scan's noise)
+      if (code_q == BoostFirst || {1'b0, code_score} > {1'b0, bestsc_q} + 9'(BoostWinSteps)) begin
+        best_d   = code_q;
+        bestsc_d = code_score;
+      end
       thr_d  = thr_start;
       wcnt_d = '0;
       tmo_d  = '0;
       state_d = SSearch;
-      if (code_q != 2'd3) begin
-        code_d = code_q + 2'd1;
-        bst_d  = code_q + 2'd1;
+      if (code_q != BoostLast) begin
+        code_d = boost_next(code_q);
+        bst_d  = boost_next(code_q);
       end else begin
-        bst_d   = boost_pick(scores_d);
+        bst_d   = best_d;
         tph_d   = 3'd2;
         clamp_d = 1'b0;     // the clamp check runs on the chosen code (a closed eye may wander)
       end
@@ -869,6 +879,8 @@ module train_seq #(
     fix_q    <= fix_d;
     tph_q    <= tph_d;
     code_q   <= code_d;
+    best_q   <= best_d;
+    bestsc_q <= bestsc_d;
     bstep_q  <= bstep_d;
     sidx_q   <= sidx_d;
     smin_q   <= smin_d;

@@ -88,7 +88,7 @@ async def boost_train(dut):
             scores=scores, bias=bias)
     best = truth.boost_choice(scores, truth.boost_win_steps(), truth.boost_default_code())
     c.check("the chosen code: the default unless another scores more than BoostWinSteps above the code kept so far "
-            "(train_seq.sv boost_pick)", code == best, code=code, scores=scores)
+            "(train_seq.sv, the default code measured first)", code == best, code=code, scores=scores)
     c.check("the chosen code is one the case accepts", code in ARGS.get("expect_codes", [0, 1, 2, 3]),
             code=code, expect=ARGS.get("expect_codes"))
     c.check("lock within 100,000 word clocks", lock_words <= 100000, lock=lock_words)

@@ -277,7 +277,7 @@ def _equal_boost_blocks(blocks):
 async def boost_equal_eyes(dut):
     """The boost search on four equal eyes (ARGS' record with every boost code's pulse the top
     level's): the scores differ by the scan's noise alone, and the tie rule (train_seq.sv
-    BoostWinSteps, boost_pick) must keep the default code, 2. Checks: DONE and locked, BOOST 2.
+    BoostWinSteps, the default code measured first) must keep the default code, 2. Checks: DONE and locked, BOOST 2.
     On the RTL of 806bed2 (a worktree of that commit with this bench, run build/dev/old_watch2 of
     2026-12-23) it failed with the seed of ARGS (equal_eyes_5): code 3 chosen on scores 24, 25, 25,
     26 (a strict >: a one-step lead of the scan's noise wins); seeds equal_eyes_3 and _4 chose code 1

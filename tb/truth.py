@@ -358,7 +358,7 @@ def boost_default_code(path=TRAIN_SEQ_PATH):
 
 
 def boost_choice(scores, win_steps, default_code):
-    """The code the boost search keeps for the scores of codes 0..3 (train_seq.sv boost_pick): the
+    """The code the boost search keeps for the scores of codes 0..3 (train_seq.sv, its tie rule): the
     default code unless another scores more than win_steps above the code kept so far, the others
     taken from code 0 up."""
     keep = default_code

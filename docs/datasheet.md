@@ -256,7 +256,7 @@ short-channel.md). The training chooses the code from what the logic measures it
 margin scan on the slicers' decisions, never from the channel's loss, and then moves the CDR's
 lock point toward the eye's centre in time (rtl/train_seq.sv, rtl/README.md "Training"):
 
-1. After the first centring (at code 2, the reset value), for each code 0..3: the code set, the
+1. After the first centring (at code 2, the reset value), for each code, 2 first, then 0, 1 and 3: the code set, the
    outer thresholds back at zero +- 48, 256 words of settling (the CTLE's bst pins settle in some
    tens of ns; the CDR's lock point moves by at most about 4 codes between codes, at 0.078 code a
    word), the centring, then margin_scan in its mode 1: phase A's three data thresholds, each up and

@@ -118,7 +118,7 @@ included, with bit 10, and raises `lol` (the port ORs the word_clk register of t
 | pll wait | the rest of 8 ticks (2.05 us) since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
 | cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes; it counts the votes' balance only, which a beat can satisfy: the checks below refuse a beat); at the lock band_search's frequency check starts (8192 ref cycles, through the centring) | locked | 128 (32.8 us) | 4 |
 | centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by the mean of their phase's two outer centres' distances from their zeros. The four slicers' counts run at once, kept as a score per slicer (4 x above - qualified / q over the code's words: the bit is kept at a score of 0 or more, with a qualified sample seen); each word's counts are registered and added a word clock later, the code judged in the word clock after its last word; then one shared unit forms one slicer's result a word clock, from registers only: the four outer centres (4 word clocks), then the middle and edge slicers (4 word clocks). No path runs from the word to a centre within one word clock | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
-| boost search (issue 15; skipped with CFG[12]) | for each boost code 0..3: the code set, every slicer at its zero and the outer ones at zero +- 48, 256 words of settling (the CDR's lock point moves by at most 4.1 codes between codes on the tt pulses of tests/cases/blocks_tt_boosts_*.json, at 0.078 code a word), the centring above (no wait for the lock), then margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the checker on the live decisions): score = the least of the six results. A centring without an eye scores 0 and fails nothing. The default code (2) is kept unless another scores more than 2 steps above the code kept so far, codes 0, 1 and 3 taken in that order (the scan's noise reaches 2 steps at most: train_seq.sv, "After DONE") | the four codes | - (counts of words) | - |
+| boost search (issue 15; skipped with CFG[12]) | for each boost code, 2 (the default) first, then 0, 1, 3: the code set, every slicer at its zero and the outer ones at zero +- 48, 256 words of settling (the CDR's lock point moves by at most 4.1 codes between codes on the tt pulses of tests/cases/blocks_tt_boosts_*.json, at 0.078 code a word), the centring above (no wait for the lock), then margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the checker on the live decisions): score = the least of the six results. A centring without an eye scores 0 and fails nothing. The default code (2) is kept unless another scores more than 2 steps above the code kept so far, codes 0, 1 and 3 taken in that order (the scan's noise reaches 2 steps at most: train_seq.sv, "After DONE") | the four codes | - (counts of words) | - |
 | chosen code | the best code set, the thresholds as above, 256 words, the CDR's lock, the centring; the clamp check (bit 8) restarts here | the centring | 128 (the lock), 64 (the centring) | 4, 5, 6 |
 | bias search | margin_scan in mode 2 (the phase item: up steps u sample earlier, down steps d later) at the present bias; u = d ends it; else the bias moves by the step (16, 8, 4, 2, 1), down when u > d, up when u < d; 768 words of settling (three lock windows), then the next scan when the CDR is locked, else the step was too far and the bias moves back by the next step without a scan. At most five scans; the bias stays within -31..+31 and is held after DONE | u = d, or the step of 1 | - (counts of words) | - |
 | last centring | the thresholds as above, 768 words, the CDR's lock, the centring at the final bias | the centring | 128, 64 | 4, 5, 6 |

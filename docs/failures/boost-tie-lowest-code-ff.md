@@ -20,8 +20,17 @@
   code 1's eyes fall faster, so a lane kept at code 1 lost 12 mV to a timing error of the size the
   handover carries (sampling_offset_model_error_ps, pending row model-own-timing).
 - **Fix.** The tie is now decided toward the default code, BoostCodeDefault (2), the code the
-  front end is sized for (train_seq boost_pick): another code is kept only when it scores more than
-  BoostWinSteps above the code kept so far (codes 0, 1, 3 taken in that order). The noise argument
+  front end is sized for: the search measures it first, and a later code (0, 1, 3 in that order)
+  replaces the code kept so far only when it scores more than BoostWinSteps above it. The noise argument
   for the margin is unchanged; only the side a tie falls to moved. Four equal eyes keep code 2
   (case boost_equal_eyes); a host channel whose code wins clearly keeps it (boost_ch2db code 0).
-- **Runs.** See the commit that carries the fix.
+- **A first form failed the flow.** The rule's first form kept the search's order (0, 1, 2, 3)
+  and chose over the four scores after the last scan: a chain of three comparisons behind
+  margin_scan's score into bst_o. The clean-clone CI run of 74ec6c4 (2026-12-25T04:23Z) met every
+  other row, the dies at ff among them (49.76 / 43.99 / 43.53 mV for mm01 / mm07 / mm10, all at
+  code 2), and failed flow_setup_slack: -0.616 ns at the slow corner, the paths u_train.sidx_q to
+  u_train.bst_o (the flow's 12,704-cell synthesis against 12,553). Measuring the default code
+  first keeps one comparison a code, the structure the flow met before.
+- **Runs.** Design runs build/dev/s43_die_fix/mm07 (the die's own bias point, code 2 by the old
+  rule's noise: 43.99 mV) and build/dev/s43_die_fix/mm01 (code 1: 36.16 mV); the clean-clone CI
+  runs of 74ec6c4 and of the commit that carries the sequential form.
