@@ -33,4 +33,6 @@
   first keeps one comparison a code, the structure the flow met before.
 - **Runs.** Design runs build/dev/s43_die_fix/mm07 (the die's own bias point, code 2 by the old
   rule's noise: 43.99 mV) and build/dev/s43_die_fix/mm01 (code 1: 36.16 mV); the clean-clone CI
-  runs of 74ec6c4 and of the commit that carries the sequential form.
+  run of 74ec6c4 (the first form) and that of 9ea362b (the sequential form, 2026-12-25T07:08Z,
+  SIGNOFF PASS): dies mm01 / mm07 / mm10 at ff 46.02 / 43.78 / 43.56 mV, all at code 2; the
+  nominal lanes 56.79 / 58.39 / 49.71 mV at tt / ss / ff; the flow's setup slack +0.0568 ns.

@@ -22,5 +22,7 @@
   from settled (design probe build/dev/s43_probe, ram_fixed). The nominal lane's decks are the same
   circuit as before.
 - **Rerun.** Die jobs mm07 and mm01 of that run again with the fix (design runs
-  build/dev/s43_die_fix, the same job records), and bench lane at ff (see the commit that carries
-  the fix for the figures).
+  build/dev/s43_die_fix, the same job records), and the clean-clone CI run of 9ea362b (2026-12-25T07:08Z, SIGNOFF PASS): mm01's training now puts
+  vctl at 0.3850 V where its transistor lane settles at about 0.387 V; the dies' margins at ff
+  46.02 / 43.78 / 43.56 mV (mm01 / mm07 / mm10), with the boost search's tie repair beside it
+  (docs/failures/boost-tie-lowest-code-ff.md).

@@ -237,3 +237,16 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
 - **Fix.** The long benches' time-outs 165 minutes (model, lane, rotator, ring_start,
   slicer_offset, flow), as the configuration's comment says, so that a slow machine fails on CI's
   own 180 minutes, not on a bench's guard; CI's cost aims stay open in `signoff/pending`.
+
+## CI after the repairs of the din bits and of the ring's start (2026-12-25)
+
+- **Runs.** The landing CI run of f47c62f: 9950 s, 1086.1 CPU minutes, SIGNOFF FAIL on
+  lane_dies_sampling_margin (28.19 mV at ff). The clean-clone CI run of 74ec6c4
+  (2026-12-25T04:23Z, alone on the 8-core machine): 145.5 minutes, 977.9 CPU minutes, SIGNOFF FAIL
+  on flow_setup_slack (-0.616 ns). The clean-clone CI run of 9ea362b (07:08Z-09:29Z, alone): 136.1
+  minutes, 884.6 CPU minutes, spec group 7515 s, faults 335 s, SIGNOFF PASS.
+- **Cause of the cost.** Benches din_order (9.3 CPU minutes over the three corners) and ring_start
+  (54.6) came in, and the machine ran the same decks at about twice the CPU of the run of d50fc4a
+  (bench rotator 14.0-14.5 CPU minutes a corner against 7.2-7.4). The time-outs of the long
+  benches (165 minutes) held; nothing was cut. The aims stay open in signoff/pending
+  (target-ci_minutes, target-ci_cpu_min, target-ci_two_cores).
