@@ -114,14 +114,9 @@
 //   - the tie rule: the default code BoostCodeDefault is measured first and kept; a later code
 //     (0, 1, 3 in that order) replaces the code kept so far only when its score is larger by more
 //     than BoostWinSteps, so a code other than the one the front end is sized for is chosen only
-//     when it wins by more than the scan's noise can reach. One comparison a code, as in the rule
-//     before: a choice formed over the four scores after the last scan (a chain of three
-//     comparisons behind margin_scan's score) left the flow's slow corner 0.616 ns short at
-//     word_clk (clean-clone CI run of 74ec6c4, 2026-12-25). Until 2026-12-25 the lowest code was the
-//     one kept on a tie; at ff it kept code 1 on scores 16 / 18 for codes 1 / 2 (bench lane's
-//     die mm07 and its lane with every wire doubled), where the transistor lanes' eyes at code 1
-//     were some 16 mV lower than at code 2 and the sampling margin fell to 28.2 mV
-//     (docs/failures/boost-tie-lowest-code-ff.md). A result is the first step whose dwell (16 words: 128 samples of phase A, every
+//     when it wins by more than the scan's noise can reach; measuring the default first keeps one
+//     comparison a code on the path from margin_scan's score (docs/failures/
+//     boost-tie-lowest-code-ff.md: why the tie falls to the default, and the flow's timing). A result is the first step whose dwell (16 words: 128 samples of phase A, every
 //     symbol of the PRBS7 period once) sees an error; with the pattern's worst sample once a dwell,
 //     P(error in the dwell) = Q(d / sigma) at a distance d of that sample from the threshold, so
 //     between 1 % and 99 % d spans 2 x 2.33 sigma. With the family's largest front-end noise over

@@ -428,7 +428,7 @@ RTL of 806bed2 and seen failing there, design runs build/dev/old_watch, old_eyes
   against a slow in-specification change);
 - watchl_after_done: WATCHL reads 0 at every word clock from DONE (on 806bed2 X after the first
   short window); FAIL2 is read before a relock clears it (on 806bed2 0 after the flag);
-- boost_equal_eyes: four equal eyes keep the default code 2 (806bed2 kept code 3 on scores 24, 25, 25, 26; the rule that kept the lowest code on a tie, until 2026-12-25, code 0);
+- boost_equal_eyes: four equal eyes keep the default code 2 (806bed2 kept code 3 on scores 24, 25, 25, 26);
 - the healthy records (ch2db, the bench channel and ch10db at tt; the measured tt / ss / ff blocks):
   ALARM 0, SLIPPK 0, INTEGPK 896-928 over two windows after each training and margin scan.
 The ring pulled 3 % and 0.1 % below the rate (cases lol_pull_beyond_reach, lol_small_beat) is
