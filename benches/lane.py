@@ -1,11 +1,12 @@
-"""benches model, lane and train: the receiver trains itself on its model, then the transistor lane
-carries data from the codes that the training found.
+"""benches model, lane, lane_dies and train: the receiver trains itself on its model, then the
+transistor lane carries data from the codes that the training found.
 
-One script serves three signoff command benches (signoff/shortreach_pam4_rx.toml):
-    .venv/bin/python benches/lane.py model     bench model: steps 1-3
-    .venv/bin/python benches/lane.py lane      bench lane:  steps 1-5
-    .venv/bin/python benches/lane.py train     bench train: step 1 as bench lane measures it, and
-                                               step 3's one training at HANDOVER_RUN (train_steps)
+One script serves four signoff command benches (signoff/shortreach_pam4_rx.toml):
+    .venv/bin/python benches/lane.py model      bench model: steps 1-3
+    .venv/bin/python benches/lane.py lane       bench lane:  steps 1-5
+    .venv/bin/python benches/lane.py lane_dies  bench lane_dies: step 6 (dies_steps)
+    .venv/bin/python benches/lane.py train      bench train: step 1 as bench lane measures it, and
+                                                step 3's one training at HANDOVER_RUN (train_steps)
 Each run measures its own blocks (benches share no results and keep no cache). Every deck
 includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; every file goes to $SIGNOFF_DIR. While
 designing, `--dev --corner tt --out DIR` runs the same steps on circuits/ in a folder of one's
@@ -59,11 +60,15 @@ The steps, top to bottom:
      drives the CTLE's bst pins in every lane, and the model's side of each comparison is its pulse at
      that code (model/pulse.py at_boost); bench model's own figures (step 2) are at the bench
      channel's trained code and vote bias.
-  6. (lane) Beside steps 1-5 of the nominal lane, bench lane runs the lane on mismatched dies of its corner
+  6. (lane_dies) Bench lane_dies runs the lane on mismatched dies of its corner, ff
      (benches/mismatch_lane.py: three named seeds of bench slicer_offset, each in a process of its
      own from the bench's start: the trim on the seed's transistors, the blocks measured on the
      die, the training on the die's model with its trimmed offsets, then steps 4 and 5 on the die)
-     and prints their figures under the seed's name (<seed>_symbol_errors, ...).
+     and prints their figures under the seed's name (<seed>_symbol_errors, ...). It is a bench of
+     its own, a run of its own beside bench lane's at ff, because the core budget gives a freed core
+     to the run that has used the fewest core seconds (benches/cores.py): inside bench lane the
+     dies' three processes counted to the nominal lane's run, whose own training and lanes then
+     waited behind every other run's (benches/cores.py's docstring has the CI run that showed it).
 
 Where the parts live (this page runs the steps and the side processes, and prints): the whole
 transistor lane, its deck, transient and figures (steps 4 and 5, lane_steps, Lane) in
@@ -172,13 +177,15 @@ window (benches/din_words.py: the din words at clk_2g's rising edges, from the f
 holds compared symbols alone to the window's end, counted by the link watch's slip rule of
 rtl/link_watch.sv over each of the four word alignments): din_slips_per_window (the worst alignment's
 slips scaled to the watch's window of WindowWords words, against its SlipMaxCount), din_slips and
-din_slip_words (that alignment's count and whole words) and din_slip_alignment. Each die prints the same under its tag (mm07_ctle_sat_margin_min_mv,
-...), the noisy lane under noisy_, a host channel's lane (CHANNEL_LANES) under its name.
-The side lanes' aggregates (host_channels.py side_lane_figures), for each group that runs a lane at
-the corner, with a comment line naming the lane that sets each: dies_symbol_errors_max,
-dies_sampling_margin_min_mv, dies_symbols_checked_min, dies_lanes (the mismatched dies, at ff) and
-channel_lanes_symbol_errors_max, channel_lanes_sampling_margin_min_mv, channel_lanes_symbols_checked_min,
-channel_lanes_lanes (the host channels' lanes, at tt and ff).
+din_slip_words (that alignment's count and whole words) and din_slip_alignment. The noisy lane
+prints the same under noisy_, a host channel's lane (CHANNEL_LANES) under its name, and the host
+channels' aggregates (host_channels.py side_lane_figures, at tt and ff), with a comment line naming
+the lane that sets each: channel_lanes_symbol_errors_max, channel_lanes_sampling_margin_min_mv,
+channel_lanes_symbols_checked_min, channel_lanes_lanes.
+Bench lane_dies (dies_steps): each die's lane figures under its tag (mm07_ctle_sat_margin_min_mv,
+...; mismatch_lane.py), the dies' aggregates, with a comment line naming the die that sets each:
+dies_symbol_errors_max, dies_sampling_margin_min_mv, dies_symbols_checked_min, dies_lanes; and
+lane_dies_cpu_s and load_average_1min.
 Bench train (train_steps): lock_word_clocks (MAX_WORD_CLOCKS + 1 for a training that did not end DONE
 and locked, as bench model counts it), training_failed, fail_bits, and for a locked training band_code,
 boost_code and vote_bias; train_cpu_s and load_average_1min; a comment line names a failed training.
@@ -206,7 +213,7 @@ from benches.lane_training import HANDOVER_RUN, MAX_WORD_CLOCKS, fail_bits_text,
 ROOT = spice_run.ROOT
 CELLS = ["rx_term", "ctle", "slicer", "thr_dac", "demux12", "ring_osc", "clk_buf", "div2",
          "quad_mux", "cp_dac", "xor_cp", "loop_filter", "bias"]
-BENCHES = ("model", "lane", "train")
+BENCHES = ("model", "lane", "train", "lane_dies")
 
 
 def start_channel_job(run, channel, kind, logic=None):
@@ -316,28 +323,53 @@ def main():
     else:
         run = spice_run.signoff_run(args.bench)
     cpu_start = cpu_s()
-    # bench lane: the lanes on mismatched dies of this corner, each in a process of its own
-    started = seed_lanes.start(run) if args.bench == "lane" else []
-    try:
+    if args.bench == "lane_dies":
+        figures = dies_steps(run, cpu_start)
+    else:
         figures = bench_steps(args.bench, run, cpu_start)
-        if started:
-            figures.update(seed_lanes.finish(started))
-    finally:
-        seed_lanes.stop(started)
     if args.bench == "lane":
-        # the side lanes' aggregates, each group's worst over its lanes at this corner (host_channels.py
-        # side_lane_figures: the dies' and the host channels' lanes; a lane that lacks a figure fails the bench)
-        for group, tags in (("dies", [tag for tag, _, _ in started]), ("channel_lanes", CHANNEL_LANES.get(run.corner, ()))):
-            found, setters = side_lane_figures(figures, group, tags)
-            figures.update(found)
-            for name, tag in setters.items():
-                print(f"# {name}: {found[name]:.6g}, lane {tag}")
-        lanes = ([""] + [f"{tag}_" for tag, _, _ in started] + (["noisy_"] if run.corner == NOISY_CORNER else [])
+        # the host channels' lanes' aggregates, the worst over its lanes at this corner (host_channels.py
+        # side_lane_figures; a lane that lacks a figure fails the bench)
+        print_side_lane_aggregates(figures, "channel_lanes", CHANNEL_LANES.get(run.corner, ()))
+        lanes = ([""] + (["noisy_"] if run.corner == NOISY_CORNER else [])
                  + [f"{channel}_" for channel in CHANNEL_LANES.get(run.corner, ())])
         for note in ctle_sat_notes(figures, lanes):
             print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def print_side_lane_aggregates(figures, group, tags):
+    """Add one group's aggregates to figures (host_channels.py side_lane_figures) and print a comment
+    line naming the lane that sets each."""
+    found, setters = side_lane_figures(figures, group, tags)
+    figures.update(found)
+    for name, tag in setters.items():
+        print(f"# {name}: {found[name]:.6g}, lane {tag}")
+
+
+def dies_steps(run, cpu_start):
+    """Bench lane_dies (step 6): the lanes on the mismatched dies of this corner (seed_lanes.seeds_at),
+    each in a process of its own (benches/mismatch_lane.py), their figures under each die's tag, the
+    group's aggregates (dies_symbol_errors_max, dies_sampling_margin_min_mv, dies_symbols_checked_min,
+    dies_lanes), a comment line a die naming the CTLE device that sets its saturation margin, and
+    lane_dies_cpu_s (the bench's CPU seconds, the dies' processes included). A corner with no die is
+    an error: the bench's rows are at the dies' corner alone."""
+    if not seed_lanes.seeds_at(run):
+        raise spice_run.BenchError(f"bench lane_dies: no mismatched die runs at corner {run.corner} "
+                                   f"(seed_lanes.MISMATCH_LANES) with this run's wire load")
+    started = seed_lanes.start(run)
+    try:
+        figures = seed_lanes.finish(started)
+    finally:
+        seed_lanes.stop(started)
+    tags = [tag for tag, _, _ in started]
+    print_side_lane_aggregates(figures, "dies", tags)
+    for note in ctle_sat_notes(figures, [f"{tag}_" for tag in tags]):
+        print(note)
+    figures["lane_dies_cpu_s"] = cpu_s() - cpu_start
+    figures["load_average_1min"] = os.getloadavg()[0]
+    return figures
 
 
 def bench_steps(bench, run, cpu_start):

@@ -122,8 +122,7 @@ LANE_FIGURES = [("symbol_errors", ""), ("bit_errors", ""), ("symbols_checked", "
                  ("monitor_code", ""), ("monitor_disagreements", ""), ("monitor_predicted_disagreements", ""),
                  ("monitor_symbol_mismatches", ""), ("monitor_guard_symbols", ""), ("monitor_guard_mismatches", ""),
                  ("monitor_level_distance_min_mv", "mV"),
-                 ("dies_symbol_errors_max", ""), ("dies_sampling_margin_min_mv", "mV"), ("dies_symbols_checked_min", ""),
-                 ("dies_lanes", ""), ("channel_lanes_symbol_errors_max", ""), ("channel_lanes_sampling_margin_min_mv", "mV"),
+                 ("channel_lanes_symbol_errors_max", ""), ("channel_lanes_sampling_margin_min_mv", "mV"),
                  ("channel_lanes_symbols_checked_min", ""), ("channel_lanes_lanes", ""),
                  ("sampling_offset_ps", "ps"), ("model_sampling_offset_ps", "ps"),
                  ("sampling_offset_model_error_ps", "ps"), ("sampling_offset_from_best_ps", "ps"), ("lock_drift_ps", "ps"), ("vctl_trend_mv", "mV"),
@@ -155,6 +154,10 @@ MODEL_FIGURES = [("lock_word_clocks", ""), ("boost_code", ""), ("vote_bias", "")
                   ("load_average_1min", "")]
 
 
+DIES_FIGURES = [("dies_symbol_errors_max", ""), ("dies_sampling_margin_min_mv", "mV"), ("dies_symbols_checked_min", ""),
+                ("dies_lanes", ""), ("lane_dies_cpu_s", "CPU s"), ("load_average_1min", "")]
+
+
 SEED_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_min_mv", "mV"), ("eye_width_min_ui", "UI"),
                 ("sampling_margin_mv", "mV"), ("lock_drift_ps", "ps"), ("outer_codes_spare_min", "codes"),
                 ("zero_code_disagreements", "slicers"), ("trim_fail_bits", "bits"), ("band_code", ""),
@@ -163,18 +166,18 @@ SEED_FIGURES = [("symbol_errors", ""), ("symbols_checked", ""), ("eye_height_min
 
 
 def seed_table():
-    """Bench lane's lanes on mismatched dies (benches/seed_lanes.py MISMATCH_LANES): each seed's
-    figures from the lane run of its corner; SystemExit when a seed has none there."""
+    """Bench lane_dies's lanes on mismatched dies (benches/seed_lanes.py MISMATCH_LANES): each seed's
+    figures from the lane_dies run of its corner; SystemExit when a seed has none there."""
     from benches import seed_lanes  # noqa: PLC0415
-    figures = bench_figures("lane")
-    lines = ["Bench lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor "
+    figures = bench_figures("lane_dies")
+    lines = ["Bench lane_dies: the lane on mismatched dies (benches/mismatch_lane.py: delvtrand at 10 mV sigma on every transistor "
              "of the lane; the trim on the seed's transistors, the rest of the training on the model of the die's own blocks with the "
-             "seed's trimmed offsets, the CTLE's offset counted once; spec/lane/CORNER/command.log of the same run, figures <seed>_<name>):", "",
+             "seed's trimmed offsets, the CTLE's offset counted once; spec/lane_dies/CORNER/command.log of the same run, figures <seed>_<name>):", "",
              "| figure | " + " | ".join(f"{tag} ({corner})" for tag, _, corner in seed_lanes.MISMATCH_LANES) + " |",
              "|---|" + "---|" * len(seed_lanes.MISMATCH_LANES)]
     for tag, _, corner in seed_lanes.MISMATCH_LANES:
         if f"{tag}_symbol_errors" not in figures.get(corner, {}):
-            raise SystemExit(f"make_results: spec/lane/{corner}/command.log has no figures of seed {tag}")
+            raise SystemExit(f"make_results: spec/lane_dies/{corner}/command.log has no figures of seed {tag}")
     for key, unit in SEED_FIGURES + [(f"zero_code_{k}", "") for k in range(8)]:
         cells = []
         for tag, _, corner in seed_lanes.MISMATCH_LANES:
@@ -449,7 +452,7 @@ def main():
     inputs = read_inputs()
     stamp = inputs[3]
     common = (table(*inputs) + "\n\n" + bench_table("model", MODEL_FIGURES) + "\n\n"
-              + bench_table("lane", LANE_FIGURES) + "\n\n" + seed_table() + "\n\n" + noisy_table()
+              + bench_table("lane", LANE_FIGURES) + "\n\n" + bench_table("lane_dies", DIES_FIGURES) + "\n\n" + seed_table() + "\n\n" + noisy_table()
               + "\n\n" + family_table() + "\n\n" + channel_lane_table())
     sheet = (common + "\n\n"
              + "\n\n".join(block_table(bench, title, wanted, stamp) for bench, title, wanted in BLOCK_TABLES)

@@ -21,7 +21,7 @@ def _bare_environment():
     return {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
 
 
-@pytest.mark.parametrize("bench", ["model", "lane", "train"])
+@pytest.mark.parametrize("bench", ["model", "lane", "train", "lane_dies"])
 def test_lane_refuses_to_run_without_signoff(bench):
     """Guards against a figure printed from a run that signoff did not set up."""
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), bench], capture_output=True, text=True,
@@ -32,7 +32,7 @@ def test_lane_refuses_to_run_without_signoff(bench):
 
 
 def test_lane_refuses_an_unknown_bench():
-    """A bench name that is none of model, lane and train is refused before anything runs."""
+    """A bench name that is none of model, lane, lane_dies and train is refused before anything runs."""
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "nokit"], capture_output=True, text=True,
                           env=_bare_environment(), cwd=ROOT)
     assert done.returncode != 0 and "invalid choice" in done.stderr

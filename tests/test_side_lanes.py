@@ -111,3 +111,56 @@ def test_a_failed_side_training_fails_the_bench_not_a_number(tmp_path):
         started.append((name, process, out))
     with pytest.raises(sr.BenchError, match="channel_ch10db: BenchError: the logic's training failed"):
         jobs.finish(started, "host channel jobs")
+
+
+def test_the_dies_rows_read_bench_lane_dies_at_the_dies_corner():
+    """Guards the split of the mismatched dies into bench lane_dies: every lane_dies_* row reads that
+    bench's aggregate at the corner where seed_lanes.MISMATCH_LANES runs its dies, and the bench's
+    command runs benches/lane.py lane_dies with bench lane's cells."""
+    import tomllib  # noqa: PLC0415
+    from benches import seed_lanes  # noqa: PLC0415
+    config = tomllib.loads((ROOT / "signoff" / "shortreach_pam4_rx.toml").read_text())
+    benches = {b["name"]: b for b in config["bench"]}
+    assert benches["lane_dies"]["command"].split()[-2:] == ["benches/lane.py", "lane_dies"]
+    assert benches["lane_dies"]["cell"] == benches["lane"]["cell"]
+    rows = [r for r in config["spec"] if r["name"].startswith("lane_dies_")]
+    assert {r["name"] for r in rows} == {"lane_dies_symbol_errors", "lane_dies_sampling_margin", "lane_dies_symbols_checked",
+                                         "lane_dies_run"}
+    corners = sorted({corner for _, _, corner in seed_lanes.MISMATCH_LANES})
+    for row in rows:
+        assert row["figure"].startswith("lane_dies.dies_"), row
+        assert row["corners"] == corners, row
+
+
+def test_bench_lane_dies_refuses_a_run_without_its_dies(tmp_path, monkeypatch):
+    """A lane_dies run at a corner (or wire load) where no die of MISMATCH_LANES runs is an error,
+    not a bench with no figure: it starts nothing."""
+    from benches import lane  # noqa: PLC0415
+    from benches import seed_lanes  # noqa: PLC0415
+    run = sr.Run("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, 25.0, {"cwire": 1.5e-16})
+    monkeypatch.setattr(seed_lanes, "start", lambda run: pytest.fail("a die was started"))
+    with pytest.raises(sr.BenchError, match="no mismatched die runs at corner tt"):
+        lane.dies_steps(run, 0.0)
+
+
+def test_bench_lane_dies_prints_each_die_and_the_dies_aggregates(tmp_path, monkeypatch, capsys):
+    """dies_steps returns every die's figures under its tag with the dies' aggregates, and prints a
+    comment line naming the die that sets each aggregate and one a die for its CTLE's least margin."""
+    from benches import lane  # noqa: PLC0415
+    from benches import seed_lanes  # noqa: PLC0415
+    dies = {"mm07": (0, 43.8, 130, 7.0), "mm01": (0, 46.0, 130, 6.5), "mm10": (1, 43.6, 129, 8.0)}
+    seeds = {tag: {"symbol_errors": e, "sampling_margin_mv": m, "symbols_checked": n, "ctle_sat_margin_min_mv": c,
+                   "ctle_sat_margin_n1_mv": c, "ctle_sat_margin_n2_mv": c + 1.0} for tag, (e, m, n, c) in dies.items()}
+    monkeypatch.setattr(seed_lanes, "seeds_at", lambda run: [(tag, 0) for tag in dies])
+    monkeypatch.setattr(seed_lanes, "start", lambda run: [(tag, None, None) for tag in dies])
+    monkeypatch.setattr(seed_lanes, "finish", lambda started: {f"{tag}_{k}": v for tag, _, _ in started
+                                                                for k, v in seeds[tag].items()})
+    monkeypatch.setattr(seed_lanes, "stop", lambda started: None)
+    run = sr.Run("ff", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.77, 0.0, {"cwire": 1.5e-16})
+    figures = lane.dies_steps(run, 0.0)
+    assert figures["dies_lanes"] == 3 and figures["dies_symbol_errors_max"] == 1
+    assert figures["dies_sampling_margin_min_mv"] == 43.6 and figures["dies_symbols_checked_min"] == 129
+    assert figures["mm01_sampling_margin_mv"] == 46.0 and figures["lane_dies_cpu_s"] >= 0
+    printed = capsys.readouterr().out
+    assert "# dies_sampling_margin_min_mv: 43.6, lane mm10" in printed
+    assert "# mm01 lane: the CTLE's least saturation margin" in printed and printed.count("CTLE's least saturation") == 3

@@ -1000,7 +1000,7 @@ build/dev/r41_ring_ss_cw3):
 **The ring's start** (bench `ring_start`, benches/ring_start.py, every corner). rx_lane's bias
 block, ring, four clock buffers (the data path's clock loads on c0 .. c270) and loop filter (hold
 high: vctl at its preset) of 24 dies, the nominal one and mm01 ... mm23 (benches/mismatch.py: 10 mV
-sigma of delvtrand on every transistor, the dies of bench lane and the die screen), each with its
+sigma of delvtrand on every transistor, the dies of bench lane_dies and the die screen), each with its
 own supply through the package's resistance and the chip's decoupling, started three ways: a
 power-up from 0 V (supply, bias current and ties ramped in 1 ns, no initial condition) at band 31,
 the logic's reset band, and at the corner's lock band, and the common-mode latched state (a_k =
@@ -1180,17 +1180,18 @@ the edge samples a ring period early and the nominal and ch10db lanes at tt coun
 A die's model (benches/seed_lanes.py training_blocks) takes the CTLE's cal-mode offset off the
 pulse's DC term at every boost code the record holds (front_end.dc_v and each front_end.boosts
 entry), since the boost search plays every code's table; before, codes 0, 1 and 3 held the CTLE's
-offset twice (docs/failures/mismatch-lane-offset-at-other-boost-codes.md). Bench lane prints the
-side lanes' aggregates beside their own figures: dies_* at ff and channel_lanes_* at tt and ff
-(symbol_errors_max, sampling_margin_min_mv, symbols_checked_min, lanes), each group's worst over
-its lanes; a side lane without a finite figure, or a failed side training, fails the bench.
+offset twice (docs/failures/mismatch-lane-offset-at-other-boost-codes.md). Bench lane_dies prints
+the dies' aggregates beside their own figures (dies_* at ff), bench lane the host channels'
+(channel_lanes_* at tt and ff): symbol_errors_max, sampling_margin_min_mv, symbols_checked_min,
+lanes, each group's worst over its lanes; a side lane without a finite figure, or a failed side
+training, fails its bench.
 The project's own rows of the sign-off configuration judge them as the nominal lane's rows judge
 it (beside the specification's locked rows, which hold none of them): lane_dies_symbol_errors
 (at most 0), lane_dies_sampling_margin (at least 30 mV), lane_dies_symbols_checked (at least 127)
 and lane_dies_run (3 dies) at ff; lane_channel_lanes_symbol_errors, _sampling_margin and
 _symbols_checked at tt and ff (Results).
 
-Bench `lane` also runs the whole transistor lane on three named seeds of bench `slicer_offset`,
+Bench `lane_dies` runs the whole transistor lane on three named seeds of bench `slicer_offset`,
 chosen by the lane's own least margin over the corners (benches/seed_lanes.py, MISMATCH_LANES):
 mm07, mm01 and mm10, all three at ff. The choice comes from a screen of all 30 seeds (design run
 benches/die_screen.py, build/dev/d6_screen of 2026-12-21, on the circuits of main at a2cd2dc) that
