@@ -1,5 +1,5 @@
 """Bench channel of shortreach_pam4_rx: the bench channel's loss and its pulse check, and the same
-two figures of every member of the host channel family (issue 15).
+two figures of every member of the host channel family.
 
 Run by signoff:  signoff sim signoff/shortreach_pam4_rx.toml channel --corner tt
 It reads $SIGNOFF_HEADER (and the empty $SIGNOFF_NETLIST) in its decks, works only in

@@ -1,5 +1,5 @@
 """Design run: which mismatched dies bench lane should run, from a screen of bench slicer_offset's
-seeds at tt, ss and ff (issue 21, part 6).
+seeds at tt, ss and ff.
 
 Bench lane's dies (benches/mismatch_lane.py) are trained on the model of their own measured blocks
 and then run on their transistors; their least sampling margin is what the dies' rows judge. This

@@ -1,4 +1,4 @@
-"""The host channel family of benches model and lane (issue 15): which channels are trained and
+"""The host channel family of benches model and lane: which channels are trained and
 which run a transistor lane at which corner, each channel's blocks record, and the figures read
 from a channel's training (step 3b of benches/lane.py)."""
 
@@ -13,7 +13,7 @@ from benches.blocks import front_end  # noqa: E402   (the host channels' blocks,
 from benches.blocks.common import CHANNEL_FAMILY  # noqa: E402
 
 
-# ----------------------------------------------------------------------------- the host channel family (issue 15)
+# ----------------------------------------------------------------------------- the host channel family
 # Bench model trains the logic on the model of every host channel of the family (the bench channel
 # and benches/parts/channel_family.py's members), each in a process of its own: the front end measured
 # on that channel at this corner (every boost code; the other blocks are this run's), the training at

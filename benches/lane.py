@@ -51,7 +51,7 @@ The steps, top to bottom:
      lane's own sampling instants and their widths at the programmed thresholds with the
      one-sided margins (the best-phase figures beside them, named so), energy, and the model
      against the transistors on the same symbols and sampling instants.
-  3b. (issue 15) The host channel family (FAMILY_CHANNELS: the bench channel and
+  3b. The host channel family (FAMILY_CHANNELS: the bench channel and
      benches/parts/channel_family.py's members). Bench model: on each, in a process of its own, the
      front end measured on that channel at every boost code, the training on its model (the boost
      search and the bias search of rtl/train_seq.sv), held FAMILY_HOLD_WORDS, then the link watch
@@ -163,14 +163,14 @@ lane's transient, its probe and acquisition included), start_codes_from_logic (1
 phase and threshold codes that the lane's deck drives, read back from that deck, equal the logic's
 registers at the hand-over and the deck starts the loop filter at the training's vctl; 0 when one
 differs: codes_on_deck, starts_from_logic), ctle_sat_margin_n1_mv, ctle_sat_margin_n2_mv and
-ctle_sat_margin_min_mv (issue 21, part 4: the CTLE's saturation in the lane's transient, each checked
+ctle_sat_margin_min_mv (the CTLE's saturation in the lane's transient, each checked
 device's least vds from the first symbol's arrival to the run's end, less its largest vdssat in the
 CTLE block check's DC sweep run on the lane's own CTLE cell at the run's corner; lane_ctle_sat) with
 ctle_dc_sat_margin_min_mv (that sweep's own least margin), and a comment line a lane naming the
 device that sets it (ctle_sat_notes), lane_cpu_s (the whole bench's CPU seconds, ngspice and Icarus
 included) and load_average_1min, boost_code, sampling_offset_from_best_ps and
 sampling_offset_from_tallest_ps (the sampling instant against the inner eye's timing centre and its
-tallest point, issue 15), model_sampling_offset_ps (the model's own sampling instant, where its
+tallest point), model_sampling_offset_ps (the model's own sampling instant, where its
 training on the model ends, against the same pulse peak as sampling_offset_ps) and
 sampling_offset_model_error_ps (the model's less the lane's), and the logic's view of the compared
 window (benches/din_words.py: the din words at clk_2g's rising edges, from the first edge whose cycle
@@ -391,7 +391,7 @@ def bench_steps(bench, run, cpu_start):
         if bench == "model":
             # the logic's one Verilator build, which every training of this run takes (tb/logic_build.py)
             logic = logic_verilator(run)
-            # 3b (issue 15). the logic on the model of every host channel of the family, each in a
+            # 3b. the logic on the model of every host channel of the family, each in a
             # process of its own beside steps 2 and 3
             family = [start_channel_job(run, channel, "model", logic) for channel in FAMILY_CHANNELS]
             try:
@@ -436,7 +436,7 @@ def bench_steps(bench, run, cpu_start):
         else:
             # 3. the logic trains on the model: the one training whose codes the lane takes
             # (bench model runs the others and the drift case; this bench's rows need this one)
-            # (issue 15) the transistor lane on the host channels of CHANNEL_LANES at this corner,
+            # the transistor lane on the host channels of CHANNEL_LANES at this corner,
             # each in a process of its own (its front end, training and lane)
             channel_lanes = [start_channel_job(run, channel, "lane") for channel in CHANNEL_LANES.get(run.corner, ())]
             codes = train_handover(run, blocks_path, log)

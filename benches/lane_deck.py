@@ -53,7 +53,7 @@ ACQUIRE_MAX_REF_PERIODS = 48   # ... from the reference's first edge, at most th
 ACQUIRE_EXPECTED_REF_PERIODS = 12
 LOCK_DRIFT_PS = 3.0            # locked: c0 moves at most this against the reference over that window
 VCTL_TREND_MV = 5.0            # ... and vctl by at most this over the data run's compared window
-# Symbols after the lock before the compared window. Until issue 14 the clock runs carried
+# Symbols after the lock before the compared window. Formerly the clock runs carried
 # stand-in capacitors for the data path's clock loads, and on the real loads of the data run the
 # PLL moved c0 to a lock phase some 4 ps away, which took about 12 ns: SETTLE_SYMBOLS was 112
 # (docs/failures/lane-data-clock-loads.md). The acquisition now runs on the real loads (the whole
@@ -98,12 +98,12 @@ LANE_TOP_NETS = {"ibias", "clk_2g"}
 LANE_TOP_PREFIXES = ("xib.",)
 PHASE_CLOCKS = {"A": ("xlane.c0", "xlane.q2", "xlane.q2b"), "B": ("xlane.c180", "clk_2g", "xlane.i2b")}
 PHASE_SLICERS = {"A": (0, 1, 2), "B": (4, 5, 6)}   # thr_code index of lo, mid, hi
-# The noisy lane (issue 21, part 5): bench lane at this corner runs, beside its quiet lane and in a
+# The noisy lane: bench lane at this corner runs, beside its quiet lane and in a
 # process of its own, the same lane from the same training's codes under the stated, seeded noise
 # of stimulus/lane_noise.py (the channel's intra-pair skew, the transmitter's common-mode
 # noise, the supply's noise and ripple through its impedance) and prints its figures as noisy_*.
 # ff: the corner of the least quiet margin (36.2 mV in the clean-clone CI run of 0b11a81) and of
-# the CTLE's largest common-mode gain at 4 GHz (issue 21, Why 4).
+# the CTLE's largest common-mode gain at 4 GHz.
 NOISY_CORNER = "ff"
 # Under that noise c0 wanders by some 20 ps over 8 reference periods (the ring follows its supply),
 # so the acquisition's stop rule never holds: the first noisy run went to ACQUIRE_MAX_REF_PERIODS and
@@ -175,7 +175,7 @@ def metered_lane(src, dst):
 def lane_instance(band, phase, thr_codes, metered=False, boost=BOOST_DEFAULT_CODE, monitor_code=MONITOR_RESET_CODE):
     """The X line of the lane with its control pins tied to the rails (metered: rx_lane_metered
     with its supply groups' nets vdd_<group> after the lane's own pins); boost: the CTLE's boost
-    code on bst0 bst1 (the training's, issue 15); monitor_code: the eye monitor's threshold code on
+    code on bst0 bst1 (the training's); monitor_code: the eye monitor's threshold code on
     tm_0 .. tm_7 (benches/monitor_lane.py monitor_code_for), its outputs on the nets dm0 dm1."""
     pins = ["vdd", "0", "padp", "padn", "ref", "ibias"] + [rail(b) for b in bits_of(band, 5)] + [rail(b) for b in bits_of(phase, 8)]
     for code in thr_codes:
@@ -403,7 +403,7 @@ class Lane:
     def __init__(self, run, log, blocks, lane_sp=None, offsets_v=None, noise=False, boost=BOOST_DEFAULT_CODE,
                  channel="bench"):
         """boost: the CTLE's boost code of the training; channel: the host channel ("bench", the
-        specification's, or a member of the family of issue 15: front_end.channel_subckt).
+        specification's, or a member of the host channel family: front_end.channel_subckt).
         blocks: this run's blocks.json (dict). lane_sp: the lane's file, circuits/rx_lane.sp, or
         a mismatched die's (benches/mismatch_lane.py). offsets_v: the die's eight slicer offsets at
         the slicer input (zero: the nominal lane's), which move each slicer's threshold from its
@@ -773,7 +773,7 @@ Cl_clk2g clk_2g 0 {{{C_CLK2G_F:.4g}+cwire}}
         energy_by = {group: wave.energy_j(t, data[f"i(vm_{group})"], self.run.vdd, window) / (2 * CHECK_SYMBOLS) * 1e12
                      for group, _ in METER_GROUPS}
         offsets = (instants[good] - centres[good] + UI_S / 2) % UI_S - UI_S / 2
-        # issue 15: the inner eye (the least of the three openings) against tau: its tallest point
+        # the inner eye (the least of the three openings) against tau: its tallest point
         # and the middle of its open span around it, the eye's timing centre
         inner = openings.min(axis=0)
         tallest = int(np.argmax(inner))
@@ -976,7 +976,7 @@ def lane_steps(run, log, blocks, codes, lane_sp=None, offsets_v=None, noise=Fals
     figures["lock_drift_ps"] = found["lock"]["drift_ps"]
     figures["vctl_trend_mv"] = found["lock"]["vctl_trend_mv"]
     figures["sampling_offset_ps"] = found["offset_ps"]
-    # the lane's sampling instant against its inner eye's timing centre and its tallest point (issue 15)
+    # the lane's sampling instant against its inner eye's timing centre and its tallest point
     figures["sampling_offset_from_best_ps"] = found["offset_ps"] - found["inner_centre_ps"]
     figures["sampling_offset_from_tallest_ps"] = found["offset_ps"] - found["inner_tallest_ps"]
     # the model's own timing: the sampling instant that the model's training ends at (the plant's

@@ -26,8 +26,8 @@ HANDOVER_OFFSETS_V = (0.0,) * 8    # the nominal lane's own slicer offsets, give
 # (its supply and temperature: the record's), held there for DRIFT_HOLD_WORDS (the trained
 # margin), then ramped to the box corner nearest that point (a leg at tt; none at ss and ff,
 # whose point is a corner) and round the box's four edges back to that corner, one quantity
-# moving a leg, so that supply and temperature never cancel in the ring (the case before issue
-# 21 ramped both together, 0.665 V / 0 C to 0.735 V / 105 C and back, the diagonal where they
+# moving a leg, so that supply and temperature never cancel in the ring (the case's earlier
+# form ramped both together, 0.665 V / 0 C to 0.735 V / 105 C and back, the diagonal where they
 # do). A leg takes DRIFT_EDGE_WORDS word clocks for a whole edge, 70 mV or 105 C in 50 us
 # (1.4 mV/us, 2.1 C/us: twice the rates of that case, far faster than a package's thermal time
 # constant; the thresholds are fixed after DONE, so the rate tries only the loops), the leg to
@@ -165,7 +165,7 @@ def train_handover(run, blocks_path, log, offsets_v=HANDOVER_OFFSETS_V, prefix="
     slicers with the nominal lane's own offsets, HANDOVER_OFFSETS_V (zero: the lane has no mismatch).
     Left to its default the plant draws a 10 mV sigma set (tb/truth.py seeded_offsets_v, up to
     16.6 mV), and the offset trim folds that set into the codes that the nominal lane then uses
-    (issue 13, Why 2: the model's least sampling margin fell from about 38-41 mV to 27-29 mV).
+    (the model's least sampling margin fell from about 38-41 mV to 27-29 mV).
     offsets_v: a mismatched die's offsets in their place (benches/mismatch_lane.py [O]).
     The lane takes the codes of the logic's registers at the lock (the record's "registers"), which
     start_codes_from_logic reads the lane's deck back against."""

@@ -1,4 +1,4 @@
-"""The transistor lane on mismatched dies: bench lane's seed lanes (issue 14, part 1), the steps of
+"""The transistor lane on mismatched dies: bench lane's seed lanes, the steps of
 one die in a process of its own (run by bench lane: benches/seed_lanes.py start).
 
 Besides its nominal lane, bench lane runs the whole transistor lane on three named seeds of bench
@@ -48,7 +48,7 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      median: trim_cal_offset_v), so that
         s_k = o_k - v_cal                                                                   [S]
      The die's pulse fit (its front end in data mode) carries the CTLE's data-mode offset as its DC
-     term dc_v. Until issue 21 the plant's slicers got o_k and the pulse kept dc_v, so in data mode
+     term dc_v. Formerly the plant's slicers got o_k and the pulse kept dc_v, so in data mode
      the model's slicers saw dc_v + v_cal + s_k: the CTLE's offset twice (dc_v -16.9 / +13.2 /
      -7.6 mV for mm15 / mm24 / mm01 at ss; docs/failures/mismatch-lane-double-counted-offset.md).
      Which side holds it now: the slicers hold v_cal, the pulse only what data mode adds to it.
@@ -78,7 +78,7 @@ The steps of one seed, in a process of its own (seed_job) beside the nominal lan
      codes' thresholds). Against the codes' nominal thresholds the first run of seed mm01 at ss
      read a sampling margin of -33 mV on a lane that decided all 130 symbols right (design run
      build/dev/seedtest of 2026-12-20); against o_k (the CTLE's offset taken off a second time)
-     the margins read up to about 17 mV too well on one side (issue 21, Why 5).
+     the margins read up to about 17 mV too well on one side (a design review of commit 5b65615).
 Nothing in it reads the sent symbols but the bench's own error count, as in the nominal lane.
 
 Figures of a seed (printed by bench lane with the prefix <tag>_): every figure of lane_deck.lane_steps

@@ -31,8 +31,8 @@ T_LEAD_S = 8e-12                # tap c0 crosses its mean rising this long after
 BUFFER_DELAY_MAX_S = 50e-12     # a tap's mean crossing to its slicer's clock edge, at most
 DELAY_MARGIN_S = 1e-12          # later trials run to the first trial's latest edge + this + the read (the
                                 # latest edge moved by 0.06 ps at most between a seed's decks of a kind,
-                                # dev run build/dev/base3_tt of 2026-12-20; 6 ps until issue 14)
-TAIL_S = 1e-12                  # and a run ends this long after its latest read (5 ps until issue 14)
+                                # dev run build/dev/base3_tt of 2026-12-20; 6 ps before the trial ends were shortened)
+TAIL_S = 1e-12                  # and a run ends this long after its latest read (5 ps before the trial ends were shortened)
 
 STEP_S = 1e-12                  # largest time step (ASAP7 needs 1 ps or less)
 PAD_OHM = 50.0                  # the pads' holding sources

@@ -10,7 +10,7 @@ from benches.offset_decks import CODE_BITS, ZERO_CODE
 LSB_FIT_CODES = 16              # zero codes this far from 128 give the DAC step (trim_disagreement)
 
 OUTER_SLICERS = {0: "low", 2: "high", 4: "low", 6: "high"}   # k = 4 ph + s: s = 0 the low, 2 the high data slicer
-SPARE_AIM_CODES = 8             # issue 13's aim for outer_codes_spare_min (a printed figure, no locked row)
+SPARE_AIM_CODES = 8             # the outer thresholds' reach: the aim for outer_codes_spare_min (a printed figure, no locked row)
 DAC_TOP_CODE = 2 ** CODE_BITS - 1
 
 

@@ -66,7 +66,7 @@ later point held SLOPE_HOLD (4) segments, the second code and each quadrant's fi
 RESETTLE (1) segment before their own, SETTLE + ROT_MEASURE (0.5 + 1) reference periods a code,
 largest step T_STEP_S (4 ps): 411 simulated ns with the probe, about 109,000 time points; the studies behind
 them in the comment above LAW_CODES in benches/blocks/rotator.py and in the failure note "rotator: 910-954 CPU s a corner against
-issue 22's 600".
+the aim of 600".
 
 Prints ('name = number', stdout): codes_per_period, codes_per_period_raw, nonmonotonic_steps,
 inl_max_lsb, dnl_max_lsb, codes_measured, lsb_ps, wrap_step_lsb, codes_per_period_fit,
@@ -155,7 +155,7 @@ def lock_vctl(run):
     and its refusals of a ring property (a band whose period does not rise with the code) are the
     ring's rows, not the rotator's: at tt with the wire loads doubled measure_ring refused for
     band 16 running faster than band 15 (308.7 against 309.0 ps at 0.35 V, build/dev/h2/ring_tt_w2_now)
-    before issue 21's band capacitors, which left the lock point as well defined as ever."""
+    before the ring's present band capacitors, which left the lock point as well defined as ever."""
     band, vctl_v, found = ring_osc.lock_point(run)
     if not found:
         raise sr.BenchError(f"the ring's lock band {band} does not reach 4 x the reference inside the control range: "

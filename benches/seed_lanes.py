@@ -22,7 +22,7 @@ OUTER_SLICERS = (0, 2, 4, 6)     # k = 4 ph + s: s = 0 the low, 2 the high data 
 # a2cd2dc) predicted each seed's least sampling margin at ff, tt and ss from the die's own front end
 # and the skew of its phase-B clock, and every seed predicted least at ff (32.99-35.07 mV over the
 # 30 seeds there; the nominal lane 34.38); these are the three lowest, each at ff: (tag, seed, corner).
-# (Until issue 21: mm15, mm24 and mm01 at ss, the largest CTLE offsets of each sign and the largest
+# (Before the die screen: mm15, mm24 and mm01 at ss, the largest CTLE offsets of each sign and the largest
 # slicer offset, chosen by the codes left beyond the outer thresholds.)
 MISMATCH_LANES = (("mm07", 7, "ff"),    # 32.99 mV predicted: phase B 3.07 ps late of c0 + T/2
                   ("mm01", 1, "ff"),    # 33.25 mV: 2.96 ps; also the largest slicer-and-DAC offset

@@ -34,7 +34,7 @@ gives it to raw_i for every sample until the codes change again, in offset_trim'
 16 c + 4 u + s in each of the four 2 GHz cycles c: tb/offset_trim_cosim.py raw_word). The zero
 codes and fail bits are the RTL's zero_o and fail_o.
 
-One process and one ngspice a seed (issue 14, part 3). A seed's whole chain runs in its
+One process and one ngspice a seed. A seed's whole chain runs in its
 co-simulation's process: the front end's operating points, the trim's trials, then (after done_o,
 SeedChain.after_trim) the lane's and the units' bisections, all in one ngspice, its shared library
 (benches/ngspice_shared.py, ctypes), where every trial loads its kind's circuit (SeedSpice),
@@ -54,8 +54,8 @@ its own operating point with the stated previous decision (.ic, released at t = 
   before0 unit deck 1.96 s (0.05 s, 0.34 s, 1.62 s: 124 time points). The ngspice process's own
   start and its OSDI load took under 0.1 s (a deck without an analysis: 0.03 CPU s). So a deck's
   cost is its transient: devices x Newton iterations x time points; about 30 processes a seed
-  cost 1-2 % of it, and one ngspice a seed cannot take the bench to 700 CPU s a corner (issue 14's
-  aim). The failure note "slicer_offset: 700 CPU seconds a corner not reached" has the attempts
+  cost 1-2 % of it, and one ngspice a seed cannot take the bench to 700 CPU s a corner (the bench's
+  cost aim). The failure note "slicer_offset: 700 CPU seconds a corner not reached" has the attempts
   and their figures.
   What the one ngspice does save: the parse and setup of each deck and the process's start. What
   takes trials away: narrow windows first (NARROW; --full-windows turns them off, a dev check),
@@ -69,7 +69,7 @@ its own operating point with the stated previous decision (.ic, released at t = 
   each corner in the CI run of b8e8322 of 2026-12-23, |T1 - T0| was 0.125 mV but for one slicer
   at ss, 0.375 mV, and the guess with the vdd's step lay within 5.4 mV of before0.)
 
-The slicers' memory. Until issue 13 a slicer's threshold after a 1 (T1) lay 2.9-8.1 mV above its
+The slicers' memory. Formerly a slicer's threshold after a 1 (T1) lay 2.9-8.1 mV above its
 threshold after a 0 (T0) over the 30 seeds and three corners (hysteresis_min_mv / _max_mv of the
 signoff runs of commit 8b4f863): the output pull-ups N17 / N19 were gated by oa / ob with their
 drains on the held q / qb, so oa's gate load depended on the held decision
@@ -199,7 +199,7 @@ and for every seed s the threshold that the same training would set on that die,
     c_k(s) = zero_k(s) + d_k         zero_k(s): the RTL's zero code against the seed's transistors
 leaves spare_k(s) = c_k(s) codes under a low threshold and 255 - c_k(s) above a high one
 (negative: the threshold lies beyond the DAC). outer_codes_spare_min is the least over the seeds
-and the four outer slicers (issue 13's aim: at least SPARE_AIM_CODES). What it assumes: the eye
+and the four outer slicers (the aim for the outer thresholds' reach: at least SPARE_AIM_CODES). What it assumes: the eye
 at the slicers, and so d_k, is the nominal model's on every die (the seed moves the zero code,
 not the gain from the pads to the slicers, and not the DAC's step); a training that fails or does
 not lock fails the bench. The model's blocks are bench lane's (no PLL step response, ring
@@ -280,7 +280,7 @@ Prints ('name = number', stdout only):
 Writes <run folder>/slicer_offsets.json: per seed and slicer the offsets before and after, after a
 0 and after a 1 (mV), zero code, fail bit, the trim's steps (codes, decisions, cal-mode CTLE
 offset) and the outer slicers' spare codes; the model's thr_code, zero codes and distances.
-Cost. Before issue 14 (batch decks, signoff runs at tt / ss / ff, 4 decks at once on the shared
+Cost. With batch decks (before one ngspice a seed; signoff runs at tt / ss / ff, 4 decks at once on the shared
 8-core machine; copies in build/dev/h3/runs/<corner>): 1908 / 1886 / 1840 CPU s a corner, 507 /
 508 / 492 s of wall time; the trim decks 39-46 % (270 decks of 512 devices and about 0.3 ns,
 2.7-3.2 s each), the lane decks 31-40 % (240 decks, 2.4-3.2 s), the unit decks 21-23 % (390
@@ -288,8 +288,8 @@ decks of 490 devices and about 0.12 ns, 1.0-1.1 s); at ss in signoff sim run
 /work/wt_dac/build/dev/so_ss of 2026-12-20 under load 3734 CPU s. A trial costs devices x Newton
 iterations x time points (1 ps steps; the split above); the copied operating-point guesses cut
 its operating point from some 300-400 iterations to 5-20 (a 2-seed run at tt: 156 CPU s with
-them, 195 without, build/dev/h3/check_guesses). Since issue 14 (one ngspice a seed, narrow
-windows, shorter trial ends): 26 trials a seed (9 trim, 6 lane, 11 units; 32 before) and 19 % less
+them, 195 without, build/dev/h3/check_guesses). With one ngspice a seed, narrow
+windows and shorter trial ends: 26 trials a seed (9 trim, 6 lane, 11 units; 32 before) and 19 % less
 simulated time (16927 against 20865 ps over seeds 1-3: dev runs build/dev/lib3m_tt and
 build/dev/base3_tt of 2026-12-20, every printed figure the same). CPU seconds follow the load
 more than the trials: signoff sim run build/dev/so_tt_i14 of 2026-12-21 at acda4a2 (tt,

@@ -37,7 +37,7 @@ AFTER0_BELOW_V = 0.005          # after0 (lane): the offset sought from -5 mV ..
 AFTER0_ABOVE_V = 0.002          # ... to +2 mV (the trim decks put it in [-1 code, 0)) ...
 AFTER_STEPS = 4                 # ... 0.44 mV
 HYST_SPAN_V = 0.002             # before1 and after1: T1 sought within T0 +-2 mV (the slicer has no
-HYST_STEPS = 4                  # memory since issue 13, so T1 lies on both sides of T0) ... 0.25 mV
+HYST_STEPS = 4                  # memory now, so T1 lies on both sides of T0) ... 0.25 mV
 WIDE_STEPS = 10                 # a window's threshold at its end: +-BEFORE_SPAN_V again, 0.78 mV
 # Narrow windows first, each at its pass's resolution (a threshold at a narrow window's end is
 # sought again over the full window above): fewer trials a seed, the same resolutions.

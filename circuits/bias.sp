@@ -1,9 +1,9 @@
 * bias: mirrors the bench's 20 uA into the lane's NMOS bias voltage nbias; pbias is tied to vdd.
 * Topology: NREF (nmos_lvt, nfin=4) is diode-connected at ibias and carries the bench's 20 uA
 *   (5 uA a fin); RFN passes its gate voltage to nbias, where CFN filters it (no DC current
-*   flows in RFN: only gates load nbias; since issue 21 the ring's floor Nfl and cascode Ncas
+*   flows in RFN: only gates load nbias, the ring's floor Nfl and cascode Ncas
 *   among them, 5 + 16 fins, circuits/ring_osc.sp).
-*   pbias: no block uses a PMOS bias (the ctle of issue 13 has resistor tails and no PMOS bias;
+*   pbias: no block uses a PMOS bias (the ctle has resistor tails and no PMOS bias;
 *   the first cut's NMIR/NPREF branch made a pbias that nothing used and burnt 20 uA). That
 *   branch is removed; the port stays (blocks page) and RPB ties it to vdd, so it is defined
 *   (pbias = vdd: a PMOS at pbias is off) and draws no current.

@@ -58,8 +58,8 @@
 *   the same size. The fit would cost about 2 x 2.7 fF x 0.7 V x 4 GHz = 15 uA in two clock
 *   buffers, and to measure it the stand-in clock loads of benches/blocks/clocking.py (c90: one
 *   slicer input) and of the lane bench's clock decks (benches/lane.py, Cl_c90 / Cl_c270) would
-*   need the dummy too; that was not done in issue 13's slicer task (2026-12-20), while another
-*   helper was editing rx_lane.sp. Left for a later change together with those benches.
+*   need the dummy too; that was not done in the slicer's rework of 2026-12-20, while another
+*   change was editing rx_lane.sp. Left for a later change together with those benches.
 * Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
 *   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a
 *   device on each source and drain); no size changed. The figures above are with them.

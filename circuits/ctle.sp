@@ -1,7 +1,7 @@
-* ctle: one source-degenerated CTLE stage of shortreach_pam4_rx with a two-bit boost code (issue 13
+* ctle: one source-degenerated CTLE stage of shortreach_pam4_rx with a two-bit boost code (a
 *   redesign: offset inside the threshold DACs' reach, 1 mA, peak held at 4-6 GHz at every corner;
-*   docs/failures/ctle-offset-dac-reach.md; issue 21: boost capacitance that carries no common
-*   mode, filtered boost pins, saturation over the whole box;
+*   docs/failures/ctle-offset-dac-reach.md; since the previous circuit, a2cd2dc's: boost
+*   capacitance that carries no common mode, filtered boost pins, saturation over the whole box;
 *     docs/failures/ctle-common-mode-gain.md).
 * Topology, from the pads:
 *   cal: transmission gates NTP1/NTP2 (inp -> gp) and NTN1/NTN2 (inn -> gn) in series with the
@@ -23,7 +23,7 @@
 *     b0s and b1s are virtual grounds, so each source sees its varactors as before; for the common
 *     mode they float (50 kohm and the n-well's estimated 10 / 20 fF, CWL0 / CWL1), so the
 *     varactors carry almost no common-mode current: the common mode sees RT alone, not RT || C,
-*     and gets no boost (issue 21: with the bodies at vdd and the channels on the bst pins the
+*     and gets no boost (the previous circuit: with the bodies at vdd and the channels on the bst pins the
 *     common mode had the whole boost, cm_gain_4ghz_db +4.8 at tt, build/dev/c21_before_tt). The
 *     body is on the channel node, not at vdd, because a depleted varactor's capacitance (its bit
 *     at 0) ends on its body: with the bodies at vdd and the channels on b0s / b1s the common mode
@@ -69,15 +69,15 @@
 *   = 14.1 mV sigma, times the DC gain (0.76 at tt): about 11 mV sigma expected; the 30-seed
 *   Monte-Carlo of benches/blocks/ctle.py (the seeds and draws of bench slicer_offset) gives
 *   ctle_mm_offset_sigma_mv 8.90 / 8.39 / 9.16 and ctle_mm_offset_max_mv 18.73 / 17.66 / 19.29 at
-*   tt / ss / ff (run folders build/dev/c21_ctle_<corner>, 2026-12-21; issue 13's 200-fin pair:
+*   tt / ss / ff (run folders build/dev/c21_ctle_<corner>, 2026-12-21; the previous circuit's 200-fin pair:
 *   9.02 / 8.52 / 9.27 and 18.98 / 17.94 / 19.52, build/dev/c21_before_<corner>). The DC gain does
 *   not change with the boost code (the code switches only capacitance), so neither does the
-*   offset. Issue 21 added no transistor line, so bench slicer_offset draws the same numbers for
+*   offset. The changes since the previous circuit added no transistor line, so bench slicer_offset draws the same numbers for
 *   the slicers and DACs after the CTLE's.
 * Headroom: vdd = (drop on RL) + vds of the pair + (source voltage VS). With resistor tails the
 *   pair's vds is vdd - (1 + RL/RT) VS, so a VGS that falls by dV (hot, fast) takes about 2 dV
 *   off it: over the box (0.665-0.735 V, 0-105 C; the block check's box figures) the least margin
-*   is at 0.735 V, 105 C at every corner, and with issue 13's 200 fins it was -1.3 mV at ff there
+*   is at 0.735 V, 105 C at every corner, and with the previous circuit's 200 fins it was -1.3 mV at ff there
 *   (1.47 mA; build/dev/c21_before_ff). 180 fins raise VGS (less current a fin), take VS down and
 *   gave +18.1 / +35.4 / +7.0 mV at tt / ss / ff there without the feedforward and with the cal
 *   gates at 40 fins (box_sat_margin_min_mv, build/dev/p21/c2_tt, c2_ss, v350_180_ff), +16.8 /
@@ -96,7 +96,7 @@
 *     about 9.2 mS; 0.40 mA at ss (row vgs=0.300 vds=0.200 of gmid_nmos_lvt_ss.csv: 2.44 uA, 15.2
 *     /V), 0.65 mA at ff (3.6 uA a fin; gmid_nmos_lvt_ff.csv row vgs=0.300 vds=0.200: 3.00 uA,
 *     20.5 /V). Moderate inversion: a high gm/ID for gm RT and gm RL at a small VGS + vdssat.
-*     180 and not issue 13's 200 fins: saturation over the whole box (Headroom, above).
+*     180 and not the previous circuit's 200 fins: saturation over the whole box (Headroom, above).
 *   RTP/RTN 338 ohm: VS / I = 0.167 V / 0.49 mA at tt (VS 0.156 V ss, 0.187 V ff); gm RT about 3.1,
 *     so the stage's high-frequency gain over its DC gain is 1 + gm RT, about 4.1 (12.3 dB) at tt.
 *     A resistor tail carries no mismatch; its current follows (0.67 vdd - VGS) / RT, and the
@@ -105,9 +105,9 @@
 *     0.499 / 0.537; over the box 0.494-0.557 V; slicers: 0.40-0.60); gm RL about 3.2; 400 ohm (a
 *     trial) left the pair 3-21 mV short of saturation at ss
 *     (tran_sat_margin_min_mv, build/dev/v2a_ss, v2b_ss with 370 ohm).
-*   Degeneration varactors NCA*/NCB* pmos_slvt nfin=2660 / 5820 a side (issue 13: 2500 / 5000;
+*   Degeneration varactors NCA*/NCB* pmos_slvt nfin=2660 / 5820 a side (the previous circuit: 2500 / 5000;
 *     resized with the output varactors by a coordinate search on the four codes' peaks and
-*     peaking at 4 GHz against issue 13's, build/dev/p21/opt2_q160.log, once the feedforward
+*     peaking at 4 GHz against the previous circuit's, build/dev/p21/opt2_q160.log, once the feedforward
 *     was in). There is no fixed degeneration varactor: a fixed part to vdd, tried with 600
 *     fins, gave code 0 4.1 dB of peaking at ss, too much for a 2 dB channel (build/dev/v3a_ss
 *     against v3b_ss). Gate at the source node (0.17 V), drain,
@@ -116,9 +116,9 @@
 *     aF a fin at tt / ss / ff (C-V probe build/dev/proto/cv2; gmid_pmos_slvt_tt.csv row
 *     vgs=0.525 vds=0.100: cgg 65.2 aF); at 0 it is depleted, 22.6 / 21.1 / 24.0 aF a fin (row
 *     vgs=0.100 vds=0.100: 24.0 aF). NMOS varactors the other way round (gate on b0s, channel on
-*     the source; a trial of issue 21) put their channels and junctions on the sources and gave
+*     the source; a trial) put their channels and junctions on the sources and gave
 *     the common mode more, not less (cm_gain_4ghz_db +1.39 at tt, build/dev/p21/f1_tt).
-*     Issue 13's 2500 / 5000 fins gave codes 0 ... 3 about 170 / 280 / 390 / 500 fF a side at
+*     The previous circuit's 2500 / 5000 fins gave codes 0 ... 3 about 170 / 280 / 390 / 500 fF a side at
 *     tt: the zero 1 / (2 pi RT C) from about 2.8 to 0.9 GHz. 3000 / 6000 fins (the first
 *     working cut, build/dev/ctle_v4_*) over-equalised the bench channel at code 2 (post1_mv -32.0
 *     at tt, main_over_isi 4.18; in the whole lane at tt the eye at the CDR's phase was 66.9 mV
@@ -142,7 +142,7 @@
 *     70 MHz up, well below the data's content; below that corner the common mode keeps the DC
 *     gain (cm_gain_max_db is the DC figure).
 *   Output varactors NOF* nmos_lvt nfin=280 (to vss), NOA* 510 (bst0), NOB* 1000 (bst1) a side
-*     (issue 13: 300 / 450 / 900; the same search):
+*     (the previous circuit: 300 / 450 / 900; the same search):
 *     gate at the output (0.52 V), inverted with its bit at 0 (64 / 54 / 80 aF a fin;
 *     gmid_nmos_lvt_tt.csv row vgs=0.525 vds=0.100: cgg 61.7 aF), depleted with its bit at 1
 *     (22.6 / 21.1 / 24.0 aF; row vgs=0.100 vds=0.100: 22.6 aF). With the pair's drain and the
@@ -163,10 +163,10 @@
 *     the stage's own pole gm / C); with one fixed output pole the codes' peaks spread from 4.8
 *     to 7.1 GHz at tt (trial build/dev/proto/d, an nmos_slvt pair), with the switched one
 *     4.8-5.2 GHz.
-*   NTP1/NTN1 nmos_slvt nfin=160, NTP2/NTN2 pmos_slvt nfin=160 (issue 13: 40): with 40 fins
+*   NTP1/NTN1 nmos_slvt nfin=160, NTP2/NTN2 pmos_slvt nfin=160 (the previous circuit: 40): with 40 fins
 *     (0.4-1 kohm) they drove only the pair's gates (about 8 fF); now the feedforward's current
 *     flows through them too, and with 40 fins it gave 16.3 dB of rejection but a codes' table
-*     further from issue 13's (the search's error 1.11 against 0.48, build/dev/p21/opt2_q40.log).
+*     further from the previous circuit's (the search's error 1.11 against 0.48, build/dev/p21/opt2_q40.log).
 *     No DC flows in them (RGP/RGN 20k, CFP/CFN), so their Ron and its mismatch move no offset
 *     (the first cut's gates fed an RC network, so their 80-110 ohm was in its signal path).
 *     NZ1/NZ2 8 fins each: only the gates' charge.
@@ -176,11 +176,11 @@
 *     (0.5 % of the 100 ohm termination).
 *   N14/N15 slvt nfin=2: a minimal inverter for calb (it drives the cal gates' 320 fins only when
 *     cal changes, at the training's pace).
-*   Current: ctle_supply_ma 0.99 tt, 0.80 ss, 1.30 ff (build/dev/c21_ctle_<corner>; issue 13's
-*     200-fin pair 1.01 / 0.83 / 1.33; the first cut: 2.44 / 2.31 / 2.63); at most 1.18 / 0.98 /
+*   Current: ctle_supply_ma 0.99 tt, 0.80 ss, 1.30 ff (build/dev/c21_ctle_<corner>; the previous
+*     circuit's 200-fin pair 1.01 / 0.83 / 1.33; the first cut: 2.44 / 2.31 / 2.63); at most 1.18 / 0.98 /
 *     1.43 mA over the box (box_ctle_supply_ma_max).
 * Figures at the default code 2 (tt / ss / ff, benches/blocks/ctle.py, run folders
-*   build/dev/c21_ctle_<corner> of 2026-12-21; issue 13's circuit in brackets, the same bench on
+*   build/dev/c21_ctle_<corner> of 2026-12-21; the previous circuit in brackets, the same bench on
 *   it: build/dev/c21_before_<corner>): dc_gain_db -2.38 / -2.89 / -2.12 (-2.32 / -2.83 / -2.06);
 *   peaking_4ghz_db 6.93 / 6.24 / 7.42 (7.01 / 6.31 / 7.50); peak_freq_ghz 5.05 / 4.61 / 5.29
 *   (5.05 / 4.61 / 5.42); comb_4ghz_rel_db -1.15 / -1.83 / -0.66 (-1.07 / -1.77 / -0.59); post1_mv
@@ -200,7 +200,7 @@
 *   -59.3 (-30.7 / -31.8 / -30.6); cm_to_dm_mm_max_db -42.0 / -41.8 / -43.5 (-29.6 / -30.5 /
 *   -29.8); the bst pins to the source nodes at most -60.6 / -59.6 / -61.1 dB (bst1 before: -2.8 /
 *   -2.7 / -2.9), to the output common mode at most -51.2 / -52.0 / -50.6 dB (+4.3 / +2.9 / +5.2).
-* In the whole lane at code 2 with issue 13's circuit (bench lane under signoff sim, --at
+* In the whole lane at code 2 with the previous circuit (bench lane under signoff sim, --at
 *   cwire=1.5e-16, run folders build/dev/lane5_tt, lane5_ss of 2026-12-20): 0 symbol errors of 130
 *   at tt and ss; eye_height_min_mv 90.9 / 104.8, eye_width_min_ui 0.504 / 0.464,
 *   sampling_margin_mv 32.9 / 36.0, energy_pj_per_bit 0.0919 / 0.0708 (front end 0.0451 /
@@ -215,7 +215,7 @@
 *   code 1: 5.17 / 4.67 / -3.41 | 4.61 / 4.43 / -3.64 | 5.42 / 4.72 / -3.37
 *   code 2: 5.05 / 6.93 / -1.15 | 4.61 / 6.24 / -1.83 | 5.29 / 7.42 / -0.66
 *   code 3: 5.17 / 8.34 / +0.26 | 4.72 / 7.40 / -0.67 | 5.67 / 9.05 / +0.96
-*   (issue 13's circuit: code 0 0.5 dB less peaking, code 3 0.3-0.4 dB more, codes 1 and 2
+*   (the previous circuit: code 0 0.5 dB less peaking, code 3 0.3-0.4 dB more, codes 1 and 2
 *   within 0.1 dB and 0.13 GHz: the feedforward narrows the codes' range.)
 *   So code 0 suits host channels of about 2-3 dB of loss at 4 GHz, code 1 about 5-6, code 2 the
 *   bench channel (8.1 dB: chan_4ghz_db), code 3 about 9-10 dB. Code 0's peak is shallow (0.7 dB

@@ -37,7 +37,7 @@
 *   6.0 / 6.0 / 6.6 uA.)
 *   With d changing 100-130 ps before each edge and 120-150 ps after it, the margins are at
 *   least 100 - 31 = 69 ps of setup (ss) and 120 + 12 = 132 ps of hold (ff), in 1 ps steps. The
-*   slicer's t_cq grew by 6.5 ps at ss (39.2 against 32.7 ps, its buffered pull-ups of issue 13),
+*   slicer's t_cq grew by 6.5 ps at ss (39.2 against 32.7 ps, its buffered pull-ups),
 *   which moves d's changes that much later against these edges: about 62 ps of setup left at ss.
 * Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
 *   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a

@@ -37,8 +37,8 @@
 *     92 mV over the 30 seeds, and both must fit in the 128 codes a side with 8 to spare
 *     (bench slicer_offset's outer_codes_spare_min; docs/failures/ctle-offset-dac-reach.md,
 *     attempt 2). The first sizing, R_pU/R_nU 41k and R_pD/R_nD 210k (a = 0.3603, 1.970 mV a code,
-*     common mode 0.501 V), was set for the CTLE before issue 13, whose output sat at 0.50 V; with
-*     issue 13's CTLE at 0.523 V it gave 1.94 / 1.81 mV a code at the slicer input at tt / ss and
+*     common mode 0.501 V), was set for the CTLE before its redesign, whose output sat at 0.50 V; with
+*     the redesigned CTLE at 0.523 V it gave 1.94 / 1.81 mV a code at the slicer input at tt / ss and
 *     left 6 codes spare at ss. (With 60k, as this header first worked it, the 41k / 210k pair
 *     gave a = 0.3638; the measured steps fit 60.9k.)
 *   Drivers: nmos_slvt nfin=3 and pmos_slvt nfin=4 in every inverter. In triode at vgs = 0.70 V,

@@ -40,7 +40,7 @@ OUT = ROOT / "docs" / "margin-scan.md"
 CORNERS = ("tt", "ss", "ff")
 ITEMS = ("A low", "A middle", "A high", "B low", "B middle", "B high", "phase")
 SYMBOLS_PER_WORD = 16            # a word: 32 decoded bits, 2 a symbol (rtl/rx_logic.sv)
-FLAG_STEPS = 1.0                 # the bar: differences of more than one step are flagged
+FLAG_STEPS = 1.0                 # the comparison's bar: differences of more than one step are flagged
 FIGURES = ("thr_min_steps", "phase_up_steps", "phase_down_steps", "phase_min_steps", "checks_failed")
 
 

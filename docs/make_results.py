@@ -227,14 +227,14 @@ CHANNEL_LANE_FIGURES = [("boost_code", ""), ("symbol_errors", ""), ("symbols_che
 
 
 def _figure(value, unit):
-    """A figure for the issue 15 tables: a whole count as it is (lock times of some 40,000 word
+    """A figure for the host channel tables: a whole count as it is (lock times of some 40,000 word
     clocks), anything else to four digits, with its unit."""
     text = f"{int(value)}" if float(value).is_integer() and abs(value) < 1e7 else f"{value:.4g}"
     return f"{text} {unit}".strip()
 
 
 def family_table():
-    """Issue 15: bench model's trainings on every host channel of the family (benches/host_channels.py
+    """Bench model's trainings on every host channel of the family (benches/host_channels.py
     FAMILY_CHANNELS) at each corner, with bench channel's loss of each; SystemExit when one is missing."""
     from benches import host_channels  # noqa: PLC0415
     model = bench_figures("model")
@@ -264,7 +264,7 @@ def family_table():
 
 
 def channel_lane_table():
-    """Issue 15: bench lane's transistor lanes on host channels of the family (benches/host_channels.py
+    """Bench lane's transistor lanes on host channels of the family (benches/host_channels.py
     CHANNEL_LANES); SystemExit when one is missing."""
     from benches import host_channels  # noqa: PLC0415
     figures = bench_figures("lane")

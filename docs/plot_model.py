@@ -1,5 +1,5 @@
 """Plot the logic's training trace and the model's jitter transfer: docs/plots/training_tt.png,
-docs/plots/training_ch2db_tt.png (the training on the shortest host channel of issue 15's family:
+docs/plots/training_ch2db_tt.png (the training on the shortest host channel of the host channel family:
 the boost search and the bias search) and docs/plots/jtran_tt.png.
 
 Reads the tt run of bench model of the last whole signoff run (its blocks.json, and the
@@ -59,7 +59,7 @@ def main():
     record["run_dir"] = title
     PLOTS.mkdir(parents=True, exist_ok=True)
     train.plot_trace(record, PLOTS / "training_tt.png")
-    # issue 15: the training on the shortest host channel of the family (its boost search, the bias
+    # the training on the shortest host channel of the family (its boost search, the bias
     # search after it), bench model's channel job on ch2db (benches/lane.py channel_job)
     short_path = run / "channel_ch2db" / "train_hold" / "train_job" / "train.json"
     if not short_path.is_file():

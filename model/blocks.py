@@ -6,8 +6,8 @@ raises ValueError naming the key (`front_end.pulse_v`, `ring.f_hz[3]`). Extra ke
 "generated_by" or "source") are allowed and ignored.
 
 One exception, declared in the record: a record whose "omitted" lists a block of OMITTABLE holds
-no such block, and is checked without it (bench lane measures no PLL step: no lane row reads it,
-issue 14). A model function that needs an omitted block raises ValueError naming it
+no such block, and is checked without it (bench lane measures no PLL step: no lane row reads it).
+A model function that needs an omitted block raises ValueError naming it
 (needs(blocks, name)); a block both listed and present is refused, so that no record says two
 things.
 """
@@ -49,7 +49,7 @@ DRIFT_POINT = {
     "icp_a_per_s": "pos", "ring_df_hz": "num",
 }
 
-# The optional boost records of the front end (issue 15; benches/blocks/front_end.py): the pulse at each
+# The optional boost records of the front end (benches/blocks/front_end.py): the pulse at each
 # code of the CTLE's boost on the record's host channel, beside the top-level pulse (which is the one
 # at front_end.boost_code). Checked when present; dt_s, cm_v and noise_vrms are the top level's.
 BOOST_RECORD = {"boost_code": "code", "t0_s": "num", "pulse_v": "vec", "dc_v": "num", "fit_rms_v": "nonneg",

@@ -346,7 +346,7 @@ class CdrGains:
     lock_window_updates: int = RTL["LockWindowUpdates"]
     lock_max_imbalance: int = RTL["LockMaxImbalance"]
     lock_windows: int = RTL["LockWindows"]
-    # the vote bias (rtl/cdr_vote.sv bias_i, issue 15): not a parameter but the value the training
+    # the vote bias (rtl/cdr_vote.sv bias_i): not a parameter but the value the training
     # sets (train_seq's bias search, held after DONE; rx_regs BIAS), -32..+31; 0 is the loop without it
     vote_bias: int = 0
 

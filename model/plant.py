@@ -49,7 +49,7 @@ threshold gain its input common mode: the plant carries the law measured at each
 slicer with its thr_dac at the corner's supply, temperature and front-end common mode) rather
 than a DAC referenced to a supply-independent voltage; that choice and its reasons are the
 datasheet's (The model, "Thresholds over supply and temperature").
-Boost (issue 15): cycle(..., boost_code=k) plays the table of Pulse(blocks, boost_code=k) (model/pulse.py:
+Boost: cycle(..., boost_code=k) plays the table of Pulse(blocks, boost_code=k) (model/pulse.py:
 the front end's pulse at the CTLE's boost code k, front_end.boosts, with its compression [S]); the
 tables of every code the record holds (model/pulse.py boost_codes) are built once, in __init__; a code
 the record lacks raises ValueError. boost_code None plays the record's top-level pulse (the one at

@@ -39,7 +39,7 @@
 //   KiLsb 16 = 1/256 code a vote per vote (Kp / Ki = 80): the integral gain per unit time squared of
 //     Ki 64 at D 8 (Ki / D^2 the same); peaking at most 0.54 dB (1 dB row); Ki 24 read 0.76 dB.
 //   IntegMaxLsb 8192 = 2 codes a vote, 976 ppm of offset at D 4 (+-100 ppm needs 839).
-// Vote bias (issue 15): bias_i (two's complement, -32..+31) is the decimation window's sum's start
+// Vote bias: bias_i (two's complement, -32..+31) is the decimation window's sum's start
 // value: sum = bias + (early - late) over the window, and the vote is the sign of that sum, as
 // before, provided the window saw at least one crossing (early + late > 0 in one of its words); a
 // window with no crossing votes 0 whatever the bias, so a dead input moves no phase. The loop then

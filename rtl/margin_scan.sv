@@ -8,7 +8,7 @@
 // item let the integral's own error drift the phase by up to 3.5 codes (docs/failures/
 // margin_scan-phase-hold-drift.md), so no hold now lasts longer than one step's settle and dwell.
 // result_o[16*i +: 16] = {down steps, up steps} of item i (0..5 thresholds, 6 phase).
-// mode_i (issue 15, taken at start_i): 0 every item (the register port's CTRL[1]); 1 phase A's three
+// mode_i (taken at start_i): 0 every item (the register port's CTRL[1]); 1 phase A's three
 // data thresholds only (items 0..2: train_seq's eye measure of a boost code); 2 the phase item only
 // (train_seq's bias search). The items a mode leaves out read 0 in result_o.
 // Reset: the state and the results (result_o, read through the register port) keep an asynchronous

@@ -25,7 +25,7 @@
 //     reference cycles);
 //   - the watchdog: reference cycles since the last event; at WatchdogRefCycles the oscillator is
 //     taken as stopped;
-//   - the watch (issue 21): while watch_i (training done, a word_clk register) is high through its
+//   - the watch: while watch_i (training done, a word_clk register) is high through its
 //     two-flop synchroniser, back-to-back short windows of WatchRefCycles reference cycles in which
 //     the events are counted, and long windows of WatchLongWindows short ones (the sum of the short
 //     counts' deviations from their target, each taken modulo 16 as a signed 4-bit number: exact

@@ -14,10 +14,10 @@
 // mon_din and mon_code: the eye monitor's ports (eye_monitor.sv's header): the monitor slicer's
 // demux12 outputs, taken in clk_2g like din, and its threshold DAC's code, a word_clk register
 // (eye_monitor's code register drives the port directly), 128 from reset.
-// bst_code (issue 15), a port the blocks page's logic table does not list: the CTLE's boost code
+// bst_code, a port the blocks page's logic table does not list: the CTLE's boost code
 // (circuits/ctle.sp ports bst0 = bst_code[0], bst1 = bst_code[1]), chosen by train_seq's boost search
 // (or fixed by CFG[12:10]); a word_clk register like the other plant controls, 2 from reset (the code
-// every block was measured at before issue 15).
+// every block was measured at before the training chose the boost).
 // lol (loss of lock), the one port the blocks page does not list: a stopped oscillator stops every
 // word_clk register, the register port included, so only a ref_clk register can say so. It is high
 // from reset until training is done and locked, whenever the oscillator has not been seen

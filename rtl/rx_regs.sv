@@ -3,12 +3,12 @@
 // the register at reg_addr one word clock later). Control bits of CTRL are one-word pulses.
 // CFG[4:0] once held the band search's start code; the search now always starts at the slowest band
 // (band_search.sv), so those bits are reserved: writes are ignored and they read 0.
-// LOSS (issue 21): [0] sticky, set by every loss of lock after DONE (train_seq's loss_o: the
+// LOSS: [0] sticky, set by every loss of lock after DONE (train_seq's loss_o: the
 // reference's watch, or a lost reference), [15:8] their count (saturating at 255); a write with
 // bit 0 set clears both (a loss in the same word clock wins). CFG[9] relock: a loss of lock by the
 // watch starts a new training (train_seq.sv). WATCH: the watch's last short count; WATCHL its last
 // long count less its target, two's complement (ref_monitor.sv).
-// Issue 15: CFG[12] fixes the CTLE's boost at CFG[11:10] for the next training, which then skips the
+// CFG[12] fixes the CTLE's boost at CFG[11:10] for the next training, which then skips the
 // boost search and the bias search (the bias stays 0; train_seq.sv); BOOST (0x21) [1:0] the boost
 // code at the port bst_code; SCORE01 (0x22) and SCORE23 (0x23) the boost search's eye measure of
 // codes 0, 1 (low byte, high byte) and 2, 3; BIAS (0x24) the CDR's vote bias, two's complement,

@@ -32,15 +32,15 @@
 //             training at once, as start_i would (a lost reference does not: it would fail again at
 //             once; the integrator starts one when the reference is back)
 //   SFailed   a step failed or timed out: fail_o says which (held until the next start)
-//   SSearch   (issue 15) a boost code or a vote bias just set: a count of words for the CTLE and the
+//   SSearch   a boost code or a vote bias just set: a count of words for the CTLE and the
 //             CDR to settle, then (the chosen code, the last bias) the CDR's lock, time-out
 //             CdrTimeoutTicks, fail bit 4
-//   SScan     (issue 15) margin_scan runs in one of its modes (the checker on the live decisions),
+//   SScan     margin_scan runs in one of its modes (the checker on the live decisions),
 //             then the score (the least of its six results, one a word clock) or the bias step
 //
-// Boost and sampling point (issue 15; skipped, with bst_o at boost_fix_code_i and the bias 0, when
-// boost_fix_i (CFG[12]) is set at the start: the training is then the one before issue 15, cycle
-// for cycle, at that code). From the start bst_o is BoostCodeDefault (2) and the bias 0; after the
+// Boost and sampling point (skipped, with bst_o at boost_fix_code_i and the bias 0, when
+// boost_fix_i (CFG[12]) is set at the start: the training is then the one without these searches,
+// cycle for cycle, at that code). From the start bst_o is BoostCodeDefault (2) and the bias 0; after the
 // first centring:
 //   1. for each code c = 2, 0, 1, 3 (the default first, see the tie rule below): bst_o = c; every slicer back at its zero, the outer ones at
 //      zero +- OuterGuessCodes (as after SPllWait); BoostSettleWords (256) words: the CTLE settles in
@@ -89,8 +89,8 @@
 // Then (CentreMid) the middle and edge slicers of each phase move by the mean of the two outer
 // centres' distances from their zeros (the signal's own offset, in codes); edges sit at the middle
 // threshold's zero-referred position.
-// The centres and the correction are formed one slicer a word clock by one shared unit; until issue 12
-// both phases were formed at once (about 1,700 of the module's 3,908 generic cells, a Yosys generic
+// The centres and the correction are formed one slicer a word clock by one shared unit; before the centring
+// was serialised both phases were formed at once (about 1,700 of the module's 3,908 generic cells, a Yosys generic
 // map of the module alone). Every step reads only registers that the steps do not write (t75_q,
 // sres_q, zero_i; Mid reads the outer centres, written by Calc), so the order of the steps changes no
 // result: the codes are those of the parallel form, formed in eight word clocks instead of two.
@@ -135,7 +135,7 @@
 // SBand), the trial codes, the pass, the bit and the word counter (the CDR's lock, each trial code),
 // the scores and their flags (cleared in every SCentreSettle), the word's registered counts and
 // their flag (loaded at every word clock, the flag from the state), the step index (each of Calc and
-// Mid's entries) and the clamp flag (the CDR's lock). Issue 15: bst_o, bias_o, scores_o (ports and
+// Mid's entries) and the clamp flag (the CDR's lock). Of the searches, bst_o, bias_o, scores_o (ports and
 // registers read through the port) and the scan's start pulse keep the reset; the search's state
 // (the override flag, the step, the code under measure, the best code and score, the bias step,
 // the score's index and minimum, the scan's flags, the scan mode) has none: start_i and the steps'
@@ -159,7 +159,7 @@ module train_seq #(
   parameter int MinLevelSepCodes        = 4,    // the two medians of a centring this far apart at least
   parameter int SatGuardCodes           = 1,    // an outer median within this of the DAC's end is unreachable
   parameter bit CentreMid               = 1'b1,
-  // issue 15: the boost search and the bias search (see "Boost and sampling point" above)
+  // the boost search and the bias search (see "Boost and sampling point" above)
   parameter int BoostCodeDefault        = 2,    // bst_o from reset and at each start without CFG's override
   parameter int BoostSettleWords        = 256,  // after a boost code is set: the CDR's move to its lock point
   parameter int BiasSettleWords         = 768,  // after a bias step: three lock windows of 256 words

@@ -1,6 +1,6 @@
 """lane_noise: the noisy lane's bench parts (bench parts, not blocks of the IP).
 
-Issue 21, part 5: one transistor lane run under stated, seeded noise. Three impairments, each a
+The noisy lane: one transistor lane run under stated, seeded noise. Three impairments, each a
 bench part outside the die and outside the corners (no rscale, cscale or cwire):
 
   skew    an intra-pair skew of the channel: SKEW_S more delay on the n leg, between the
@@ -31,7 +31,7 @@ it (tx_cm_noise_rms_mv, vdd_noise_rms_mv, vdd_noise_pp_mv), never these constant
 
 Levels, and why:
   CM_SOURCE_RMS_V 70 mV rms at the source, CM_BAND_HZ 50 MHz to 6 GHz, CM_TONES 48: about
-    35 mV rms at the transmitter's outputs, above the 30 mV rms that issue 21 asks for (the AC
+    35 mV rms at the transmitter's outputs, above the 30 mV rms asked of the noisy lane (the AC
     common-mode output limit of an OIF CEI-56G medium-reach transmitter).
   SUPPLY_SOURCE_RMS_V 2 mV rms over SUPPLY_BAND_HZ 10 MHz to 2 GHz, SUPPLY_TONES 32, and a 1.5 mV
     peak ripple at 250 MHz: the package's resonance with the decoupling raises it and the lane's

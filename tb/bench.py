@@ -27,10 +27,10 @@ REG_ID, REG_CTRL, REG_CFG, REG_STATUS, REG_FAIL = 0x00, 0x01, 0x02, 0x03, 0x04
 REG_BAND, REG_COUNT, REG_PHASE, REG_FREQ = 0x05, 0x06, 0x07, 0x08
 REG_THR0, REG_ZERO0, REG_PRBS, REG_MARGIN0, REG_LEVELS0 = 0x09, 0x0D, 0x11, 0x12, 0x19
 REG_FAIL2 = 0x1D
-REG_LOSS, REG_WATCH, REG_WATCHL = 0x1E, 0x1F, 0x20   # issue 21: the sticky loss of lock and its count;
+REG_LOSS, REG_WATCH, REG_WATCHL = 0x1E, 0x1F, 0x20   # the sticky loss of lock and its count;
                                                      # the watch's last short count, its last long count
                                                      # less 4096 (two's complement)
-REG_BOOST, REG_SCORE01, REG_SCORE23, REG_BIAS = 0x21, 0x22, 0x23, 0x24   # issue 15: the boost code, the
+REG_BOOST, REG_SCORE01, REG_SCORE23, REG_BIAS = 0x21, 0x22, 0x23, 0x24   # the boost code, the
                                                      # search's scores (code k in byte k), the vote bias
 # the eye monitor (rtl/rx_regs.sv, its block; rtl/eye_monitor.sv)
 REG_EYECFG, REG_EYESTAT, REG_EYE0, REG_EDGE0, REG_EYEMIN, REG_EYELAST = 0x2C, 0x2D, 0x2E, 0x31, 0x34, 0x35
@@ -41,7 +41,7 @@ CFG_LOOPBACK, CFG_RELOCK = 0x100, 0x200
 CFG_BOOST_FIX = 0x1000             # CFG[12]: the boost fixed at CFG[11:10], no boost or bias search
 CFG_BOOST_SHIFT = 10
 BOOST_RECORD_CODE = 2              # the boost code of a record without boost codes (every record before
-                                   # issue 15: benches/blocks/common.py BOOST_DEFAULT_CODE), rx_logic's
+                                   # the boost search: benches/blocks/common.py BOOST_DEFAULT_CODE), rx_logic's
                                    # bst_code from reset and train_seq's BoostCodeDefault
 CTRL_TRAIN, CTRL_MARGIN, CTRL_PRBS_CLEAR, CTRL_PRBS_INJECT = 1, 2, 4, 8
 ID_VALUE = 0x5034
@@ -59,7 +59,7 @@ BAND_SLOWEST = 31                  # band_code after reset and the band search's
 TICK_REF_CYCLES = 256              # ref_monitor: the time-outs' tick
 WATCHDOG_REF_CYCLES = 512          # ref_monitor: no oscillator event for this long raises lol
 REF_LOSS_WORD_CLOCKS = 4096        # ref_monitor: no tick for this long is a lost reference
-WATCH_REF_CYCLES = 4096            # ref_monitor: the watch's window after DONE (issue 21)
+WATCH_REF_CYCLES = 4096            # ref_monitor: the watch's window after DONE
 WATCH_TARGET_EVENTS = 512          # ... its count at the rate (an event every 4 word clocks)
 WATCH_LONG_WINDOWS = 8             # ... its long window: 8 short ones (32768 reference cycles)
 WATCH_LONG_TARGET_EVENTS = 4096    # ... the long count at the rate

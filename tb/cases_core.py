@@ -115,7 +115,7 @@ async def registers(dut):
     await h.run(4)
     c.check("PRBS error count 0 after a clear (loopback)", (await h.read(bench.REG_PRBS)) == 0)
     c.check("unmapped address reads 0", (await h.read(0x3F)) == 0)
-    # issue 15: the boost override's bits read back; BOOST reads the port bst_code (2 from reset),
+    # the boost override's bits read back; BOOST reads the port bst_code (2 from reset),
     # the scores and the bias 0 before any training
     await h.write(bench.REG_CFG, bench.CFG_BOOST_FIX | (1 << bench.CFG_BOOST_SHIFT))
     cfg = await h.read(bench.REG_CFG)
@@ -265,7 +265,7 @@ def cdr_logic_from_rtl(h, log):
     first. Returns (logic, first, code_r)."""
     from model.cdr import CdrGains, CdrLogic  # noqa: PLC0415
     cdr = h.dut.dut.u_cdr
-    # the vote bias in force (issue 15; 0 with CFG's boost override) and the window's crossing flag
+    # the vote bias in force (0 with CFG's boost override) and the window's crossing flag
     logic = CdrLogic(gains=CdrGains(vote_bias=_signed(cdr.bias_i.value, 6)))
     g = logic.g
     logic.acc = int(cdr.acc_q.value)

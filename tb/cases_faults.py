@@ -87,9 +87,10 @@ async def _slow_search(dut, name):
 
 @cocotb.test()
 async def slow_osc_band31(dut):
-    """The slow oscillator of the issue (the ring table scaled so that band 0 at the top of the
-    control range is 0.8 x 4 GHz, ring_scale 0.187) from band 31: the search counts every band from
-    31 to 0 in reference time and ends in the band search's flag, band_code back at 31.
+    """The slow oscillator of the failure note "band_search: an aliased count passed a slow
+    oscillator" (the ring table scaled so that band 0 at the top of the control range is 0.8 x
+    4 GHz, ring_scale 0.187) from band 31: the search counts every band from 31 to 0 in
+    reference time and ends in the band search's flag, band_code back at 31.
     On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: the aliased count
     (word_clk sampling the divided reference) read 266 at band 22 (the target 256), and training
     ended DONE and locked after 4,105 word clocks."""
@@ -111,7 +112,7 @@ async def ref_stopped(dut):
     """ref_clk stopped at the logic's pin after reset (the plant's PLL keeps its own reference):
     training ends FAILED with the reference-lost bit within 4096 word clocks of no tick, lol high;
     then with the reference back, a training that locks, and the reference stopped after DONE:
-    FAILED with the same bit and locked low (lol rising then is case lol_ref_stopped's, issue 21).
+    FAILED with the same bit and locked low (lol rising then is case lol_ref_stopped's).
     On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: the band step's
     time-out in word clocks ended it (FAIL 0x03) after 20,002 word clocks, with no bit for the lost
     reference; stopped after DONE, training stayed DONE and locked 4,500 word clocks on."""
@@ -157,9 +158,9 @@ async def ref_stopped(dut):
 async def osc_stopped(dut):
     """The oscillator stopped after DONE (no clk_2g edge, the reference running): lol, low once
     trained, rises within the watchdog's 512 reference cycles (plus its synchroniser); nothing of
-    word_clk can say so (every register stops). Since issue 21 the stop is a loss of lock after
+    word_clk can say so (every register stops). With the watch after DONE the stop is a loss of lock after
     DONE: lol stays high once the oscillator runs on, the sequencer fails with the loss-of-lock bit
-    and LOSS keeps it (until issue 21, lol fell again and training stayed DONE; on the RTL of
+    and LOSS keeps it (before the watch, lol fell again and training stayed DONE; on the RTL of
     5b65615, run build/dev/lol_old3 of 2026-12-21, this last check failed: lol rose 510 ns after the
     stop and fell again once the oscillator ran on, training still DONE, fail bits 0, LOSS 0).
     On the RTL of 8b4f863 (run build/dev/old_new_cases2, 2026-12-20) it failed: that RTL has no
@@ -193,10 +194,10 @@ async def osc_stopped(dut):
             rise_ns is not None and rise_ns <= bench.WATCHDOG_REF_CYCLES + 10, rise_ns=rise_ns)
     c.check("... and not before the watchdog's count (no false alarm while running)",
             rise_ns is not None and rise_ns >= bench.WATCHDOG_REF_CYCLES - 10, rise_ns=rise_ns)
-    # issue 21: a stop after DONE is a loss of lock (the watch's window saw too few events), kept
-    # once the oscillator runs on; until issue 21 this check read "lol low again once the oscillator
+    # a stop after DONE is a loss of lock (the watch's window saw too few events), kept
+    # once the oscillator runs on; before the watch this check read "lol low again once the oscillator
     # runs on (still done and locked)"
-    c.check("lol stays high once the oscillator runs on: the stop is a loss of lock (issue 21), FAILED with "
+    c.check("lol stays high once the oscillator runs on: the stop is a loss of lock, FAILED with "
             "the loss-of-lock bit, LOSS's sticky bit and count 1",
             lol_again == "1" and st2["state"] == bench.S_FAILED and bool(fail2 & bench.F_LOST_LOCK) and loss == 0x0101,
             lol_port=lol_again, status=st2, fail=fail2, loss=loss)

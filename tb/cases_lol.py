@@ -9,7 +9,7 @@ from tb import watch_faults as wf
 from tb.logic_harness import ARGS, Checks, plant_for, start, FIX_BOOST, train, _signed
 
 
-# A loss of lock after DONE (issue 21, part 1). Each was first run on the RTL of 5b65615 (this
+# A loss of lock after DONE. Each was first run on the RTL of 5b65615 (this
 # worktree before its RTL changed, with this bench); what it saw there is in its docstring, with
 # the run folder.
 
@@ -85,7 +85,7 @@ async def lol_pull_beyond_reach(dut):
     cdr_locked 1, with vctl at its rail (0.55 V), the ring's mean 3.9 % below the rate over the last
     2,048 word clocks and 21,444 PRBS errors; LOSS read 0 (no such register) and CFG did not keep the relock bit. (With a ramp of 200
     word clocks, run build/dev/lol_old, the PLL fell out in transit at vctl 0.505 V and the CDR's
-    lock detect dropped, so lol rose there through locked: too fast a pull to be the issue's case.)"""
+    lock detect dropped, so lol rose there through locked: too fast a pull to be the case of a pull beyond the PLL's reach.)"""
     c = Checks("lol_pull_beyond_reach")
     h, plant, blocks = await _trained(c, dut, ARGS)
     band0 = h.ctl[1]

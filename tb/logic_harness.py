@@ -131,7 +131,7 @@ async def train(h, band_start, max_words, stop_states=(bench.S_DONE, bench.S_FAI
     """Start training (band_start written to CFG[4:0], the old start field: see the module's
     docstring; cfg's other bits beside it); run until the state is in stop_states (and, at DONE,
     locked). Without boost_search, CFG's override fixes the boost at BOOST_RECORD_CODE (2) and skips
-    the boost and bias searches (issue 15): the training of every case before issue 15, cycle for
+    the boost and bias searches: the training of every case before those searches, cycle for
     cycle. With blocks given, the fastest clk_2g since reset and its bound at the band found are
     recorded in TRAINED."""
     await h.write(bench.REG_CFG, (band_start & 0x1F) | cfg | (0 if boost_search else FIX_BOOST))

@@ -25,7 +25,7 @@ scan case that finished its scan (NAME = the case's name):
   NAME_phase_up_steps, NAME_phase_down_steps, NAME_phase_min_steps, NAME_phase_min_ui (32 codes a UI)
   NAME_checks_failed     the case's failed checks
 (the per-item up and down steps are in <out>/NAME/result.json, figures.margins_up_down); and for each
-boost case (test boost_train, issue 15) whose training ran to its figures: NAME_boost_code,
+boost case (test boost_train) whose training ran to its figures: NAME_boost_code,
 NAME_boost_score_0 .. _3, NAME_vote_bias, NAME_lock_word_clocks, NAME_sample_to_centre_before_codes and
 NAME_sample_to_centre_after_codes (the model's noise-free phase margins at the chosen code, + late); and for each
 eye monitor case whose scans finished, its readings (eye_figures below). The same
@@ -110,7 +110,7 @@ CASES = [
     ("margin_scan_ss", "margin_scan", {"ppm": -100.0}),
     ("margin_scan_ff", "margin_scan", {"ppm": -100.0}),
     ("reset_outputs", "reset_outputs", {}),
-    # issue 12: each seen failing on the RTL of 8b4f863 (the docstrings of the cases' modules)
+    # the cases of the logic safe from every start: each seen failing on the RTL of 8b4f863 (the docstrings of the cases' modules)
     ("slow_osc_band31", "slow_osc_band31", {"band_start": 31, "slow_fraction": 0.8}),
     ("slow_osc_band0", "slow_osc_band0", {"band_start": 0, "slow_fraction": 0.8}),
     ("ref_stopped", "ref_stopped", {"ppm": 100.0}),
@@ -120,14 +120,14 @@ CASES = [
     ("prbs_saturation", "prbs_saturation", {}),
     ("eye_closed", "eye_closed", {"ppm": 100.0, "post_cursor": 0.5}),
     ("max_clk_2g", "max_clk_2g", {}),
-    # issue 21: each seen failing on the RTL of 5b65615 (the docstrings of the cases' modules)
+    # the loss-of-lock cases: each seen failing on the RTL of 5b65615 (the docstrings of the cases' modules)
     ("lol_pull_beyond_reach", "lol_pull_beyond_reach", {"ppm": 100.0, "short_pct": 3.0, "ramp_words": 2000,
                                                         "watch_words": 6000}),
     ("lol_ref_stopped", "lol_ref_stopped", {"ppm": 100.0}),
     ("lol_pull_followed", "lol_pull_followed", {"ppm": -100.0, "reach_fraction": 0.5, "ramp_words": 1000,
                                                 "hold_words": 15800}),
     ("lol_small_beat", "lol_small_beat", {"ppm": 100.0, "short_pct": 0.1, "ramp_words": 2000}),
-    # issue 15: the boost search and the bias search on records with the four boost codes
+    # the boost cases: the boost search and the bias search on records with the four boost codes
     # (tests/cases/make_boost_cases.py): a short host channel, the bench channel, the longest
     ("boost_ch2db", "boost_train", {"name": "boost_ch2db", "ppm": 100.0, "expect_codes": [0, 1]}),
     ("boost_bench", "boost_train", {"name": "boost_bench", "ppm": -100.0, "expect_codes": [2, 3]}),

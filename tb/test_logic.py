@@ -59,7 +59,7 @@ async def train_job(dut):
     h = await start(dut, plant, ppm, trace_every=ARGS.get("trace_every", 64))
     w_reset = h.words
     # the boost and bias searches run when the record holds the pulse at more than one boost code
-    # (else CFG's override fixes code 2, the training of a record before issue 15)
+    # (else CFG's override fixes code 2, the training of a record before the boost search)
     search = ARGS.get("boost_search")
     if search is None:
         search = len(getattr(plant, "boost_codes", [])) > 1

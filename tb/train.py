@@ -18,7 +18,7 @@ model.plant.Plant(blocks, ppm, seed, slicer_offsets_v=...) and returns a dict:
   band_code ... and plant_state are sampled), plant_state,
   boost_search (whether the boost and bias searches ran: boost_search, or by default when the
   record holds the pulse at more than one boost code; else CFG's override fixed code 2, the
-  training of a record before issue 15), boost_code (the port bst_code at the lock), boost_scores
+  training of a record before the boost search), boost_code (the port bst_code at the lock), boost_scores
   (the search's four scores, 0 without it), vote_bias (the CDR's vote bias, 0 without the search),
   trace (every trace_every word clocks: word, band, phase_code, thr_code, cal_en,
   lf_hold, train_state, vctl_v), cpu_s, run_dir.
@@ -150,7 +150,7 @@ def plot_trace(record, path):
     if not tr:
         raise ValueError("the record holds no trace")
     w = [t["word"] for t in tr]
-    boost = "bst_code" in tr[0]        # the CTLE's boost code (issue 15), in records that hold it
+    boost = "bst_code" in tr[0]        # the CTLE's boost code, in records that hold it
     fig, ax = plt.subplots(4 if boost else 3, 1, figsize=(8, 8.5 if boost else 7), sharex=True)
     ax[0].step(w, [t["band"] for t in tr], where="post")
     ax[0].set_ylabel("band_code")

@@ -81,7 +81,7 @@ def test_pulse_check_sensitive(ac_run, tmp_path):
 
 @pytest.mark.parametrize("member", bench.FAMILY)
 def test_family_member_loss_and_pulse_check(member, tmp_path):
-    """Guards the host channel family (issue 15) as bench channel measures it: each member between
+    """Guards the host channel family as bench channel measures it: each member between
     the same 50 ohm ports is within 0.15 dB of its target loss at 4 GHz (channel_family.py rounds
     to whole 0.2 dB sections), and its transient pulse meets the bench channel's 5 % limit."""
     run = dev_run("tt", tmp_path, [])

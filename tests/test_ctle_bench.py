@@ -1,5 +1,5 @@
 """The CTLE's block check (benches/blocks/ctle.py): the ports it accepts, the devices its saturation
-check covers, the boost ties and the Monte-Carlo's draw (issue 13)."""
+check covers, the boost ties and the Monte-Carlo's draw."""
 
 import pathlib
 
@@ -62,7 +62,7 @@ def test_monte_carlo_draws_the_ctle_as_bench_slicer_offset(tmp_path):
 
 
 def test_boost_pins_reach_the_varactors_only_through_their_filters():
-    """Issue 21: the bst pins hung about 335 fF a side on the source nodes, so whatever drove them
+    """Formerly the bst pins hung about 335 fF a side on the source nodes, so whatever drove them
     coupled in as common mode. Every varactor now sits on a filter node fed from its bst pin
     through a resistor; no transistor terminal is on a bst pin."""
     text = CTLE_SP.read_text()
@@ -80,7 +80,7 @@ def test_boost_pins_reach_the_varactors_only_through_their_filters():
 
 
 def test_degeneration_varactors_float_for_the_common_mode():
-    """Issue 21: the degeneration varactors' bodies were at vdd, so their depleted capacitance
+    """Formerly the degeneration varactors' bodies were at vdd, so their depleted capacitance
     (about 23 aF a fin) reached an AC ground and carried the common mode (cm_gain_4ghz_db +4.8 at
     tt). Each one's channel and body are one node, shared by the two sides: a virtual ground for
     the differential mode, floating (through its filter resistor) for the common mode."""

@@ -1,4 +1,4 @@
-"""benches/die_screen.py: the screen that chooses bench lane's mismatched dies (issue 21, part 6)."""
+"""benches/die_screen.py: the screen that chooses bench lane's mismatched dies."""
 
 import pathlib
 

@@ -125,7 +125,7 @@ def test_main_fails_on_a_missing_report(work, capsys):
 
 
 def test_port_clock_longer_than_the_word_clock_is_the_period_read(work):
-    """The word clock's period is read from the port's copy too (word_clk_port, issue 12 part 6): a
+    """The word clock's period is read from the port's copy too (word_clk_port): a
     port clock given a longer period than the internal one would otherwise pass flow_word_clock."""
     for corner in ("slow", "fast"):
         edit(work / REPORTS / f"corner_{corner}.rpt", "word_clk               2000.00        0.00   1000.00 (generated)",
@@ -145,7 +145,7 @@ TIME_LINE = "Elapsed time: 1:02.50[h:]min:sec. CPU time: user {u} sys {s} (350%)
 
 def test_step_cpu_sums_user_and_sys_of_each_log(work):
     """flow cost = sum over the flow's step logs of user + sys (the time lines ORFS writes), the
-    figure behind issue 12 part 7's aim of 45 CPU minutes."""
+    figure behind the flow's aim of 45 CPU minutes."""
     write_logs(work, {"5_2_route": [TIME_LINE.format(u=600.0, s=30.0)],
                       "1_2_yosys": [TIME_LINE.format(u=50.5, s=1.5), TIME_LINE.format(u=8.0, s=0.0)]})
     steps = flow_bench.step_cpu_s(work / LOGS)
@@ -164,7 +164,7 @@ def test_unread_time_line_fails(work):
 
 
 def test_cost_without_the_routing_log_fails(work):
-    """Detailed routing's CPU was most of the flow's (67 of 90 minutes, issue 12 part 7): its
+    """Detailed routing's CPU was most of the flow's (67 of 90 minutes): its
     missing log is a failure, not a smaller cost."""
     write_logs(work, {"1_2_yosys": [TIME_LINE.format(u=50.0, s=1.0)]})
     with pytest.raises(flow_bench.FlowReportError):
@@ -175,7 +175,7 @@ def test_cost_without_the_routing_log_fails(work):
 
 def test_main_prints_the_cpu_of_the_processes_it_ran(work, capsys, monkeypatch):
     """flow_cpu_min is the children's rusage over the flow's run: a child that burns CPU shows in it
-    (issue 12 part 7: bench flow prints its own CPU minutes)."""
+    (bench flow prints its own CPU minutes)."""
     write_logs(work, {"5_2_route": [TIME_LINE.format(u=1.0, s=0.0)]})
     real_run = flow_bench.subprocess.run
 

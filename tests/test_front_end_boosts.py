@@ -1,4 +1,4 @@
-"""The front end's record at every boost code on any host channel (issue 15): the Wiener fit
+"""The front end's record at every boost code on any host channel: the Wiener fit
 (benches/wave.py fit_wiener_pulse, model/pulse.py [S]), measure_front_end's record with its boosts,
 blocks_on_channel, and their refusals."""
 

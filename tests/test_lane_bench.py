@@ -124,7 +124,7 @@ def test_transmitter_continues_from_the_training(ppm):
 
 @pytest.mark.parametrize("start", [0.0, 0.3141e-9, 0.9e-9])
 def test_transmitter_follows_a_reference_that_starts_late(start):
-    """Issue 14, part 2: the bench starts its reference at its lock point against I (up to a
+    """The bench starts its reference at its lock point against I (up to a
     period late), so the reference's edges lie at start + k T_ref; the first launch must put the
     transmitter against those edges as the training left it (a first version placed it against
     k T_ref and sampled 52 ps off the eyes' centres: design run build/dev/l1_tt of 2026-12-20)."""
@@ -225,7 +225,7 @@ def test_metered_instance_line_carries_the_group_nets():
 
 
 def test_handover_training_gives_the_plant_the_nominal_lanes_own_offsets(tmp_path, monkeypatch):
-    """Issue 13, Why 2: the handover training passed no offsets, so the model's plant drew its own
+    """Formerly the handover training passed no offsets, so the model's plant drew its own
     10 mV sigma set and the trim folded it into the codes of a lane that has no mismatch. The
     training must get eight zero offsets."""
     from tb import train
@@ -269,7 +269,7 @@ def _lane_nets():
 
 
 def test_the_lanes_start_names_only_nodes_of_the_lane(monkeypatch, tmp_path):
-    """Issue 14, part 2: the one transient starts from .ic lines alone (no source holds a node of
+    """The one transient starts from .ic lines alone (no source holds a node of
     the IP): the held clock run's node voltages under their names in the lane, C1 and the pads.
     ngspice ignores an .ic on a node that does not exist, so every node of the start must be a
     net of the lane or of the block instance it names, and C1 and the pads must be there."""
@@ -316,7 +316,7 @@ def test_lock_point_follows_the_rotator_law_between_measured_codes(tmp_path):
 
 
 def test_the_lanes_reference_continues_the_held_runs():
-    """Issue 14, part 2: the lane's run starts from the held clock run's state after its whole
+    """The lane's run starts from the held clock run's state after its whole
     periods, so its reference must stand where the held run's would: edges at start + k T, and
     the one before t = 0 under way (negative delay). A reference that instead stood low until
     `start` left the phase detector unbalanced for 0.7 ns and kicked vctl (design run
@@ -348,7 +348,7 @@ def test_acquisition_stops_only_on_a_settled_drift():
 
 @pytest.mark.parametrize("point", [(0.70, 25.0), (0.665, 105.0), (0.735, 0.0)])
 def test_drift_tour_goes_round_the_box_one_quantity_a_leg(point):
-    """Issue 21, part 5: the tour starts at the record's point, reaches every corner of the box,
+    """The drift tour starts at the record's point, reaches every corner of the box,
     moves one quantity a leg on the box's edges (supply and temperature never together, so they
     never cancel in the ring), and ends at the corner it first reached; a whole edge takes
     DRIFT_EDGE_WORDS. The case before it ramped both together along the diagonal."""
@@ -399,7 +399,7 @@ def _lane_deck(tmp_path, band, phase, thr, instance_line=None, boost=2):
 
 
 def test_start_codes_are_read_back_from_the_lanes_deck(tmp_path):
-    """Issue 21, Why 5: start_codes_from_logic was the literal 1, so the locked row
+    """Formerly start_codes_from_logic was the literal 1, so the locked row
     lane_starts_from_logic could not fail. The codes are now read from the deck that ngspice loads
     (the lane instance's nets on rx_lane's code ports) against the logic's registers."""
     thr = [3, 128, 250, 127, 64, 129, 191, 200]
@@ -409,7 +409,7 @@ def test_start_codes_are_read_back_from_the_lanes_deck(tmp_path):
                       "vctl_v": [0.3615, 0.3615]}
     registers = {"band_code": 20, "phase_code": 0x9C, "thr_code": thr, "boost_code": 1}
     assert lane_deck.starts_from_logic(driven, registers, 0.3615) == 1
-    # issue 15: the boost code is the training's too; registers without it cannot be read back
+    # the boost code is the training's too; registers without it cannot be read back
     assert lane_deck.starts_from_logic(driven, dict(registers, boost_code=2), 0.3615) == 0
     assert lane_deck.starts_from_logic(driven, {k: v for k, v in registers.items() if k != "boost_code"}, 0.3615) == 0
     assert lane_deck.starts_from_logic(driven, dict(registers, phase_code=0x9D), 0.3615) == 0

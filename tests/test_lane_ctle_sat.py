@@ -1,4 +1,4 @@
-"""The CTLE's saturation margins in bench lane's transient (issue 21, part 4): the lane deck's names of
+"""The CTLE's saturation margins in bench lane's transient: the lane deck's names of
 the CTLE's nets, the nodes the run saves, the margins read with the block check's own reader
 (benches/blocks/ctle.py tran_sat_results), and the comment lines that name the device."""
 

@@ -161,7 +161,7 @@ def test_clamp_check_follows_cdr_vote():
 
 
 def test_new_cases_name_the_old_rtl():
-    """Guards issue 12's rule for its cases: each of them was first run on the RTL of 8b4f863 and its
+    """Guards the rule for the cases of the logic safe from every start: each of them was first run on the RTL of 8b4f863 and its
     docstring says what it saw there, with the run folder."""
     import ast  # noqa: PLC0415
     from tb import run_logic  # noqa: PLC0415
@@ -176,7 +176,7 @@ def test_new_cases_name_the_old_rtl():
 
 
 def test_issue21_cases_name_the_old_rtl():
-    """Guards issue 21's rule for its loss-of-lock cases: each was first run on the RTL of 5b65615 and
+    """Guards the rule for the loss-of-lock cases: each was first run on the RTL of 5b65615 and
     its docstring says what it saw there, with the run folder."""
     import ast  # noqa: PLC0415
     from tb import run_logic  # noqa: PLC0415
@@ -189,7 +189,7 @@ def test_issue21_cases_name_the_old_rtl():
 
 
 def test_boost_default_code_is_one_number():
-    """Guards issue 15's default boost code: rx_logic's bst_code from reset, train_seq's
+    """Guards the default boost code: rx_logic's bst_code from reset, train_seq's
     BoostCodeDefault (each start without CFG's override), the bench's BOOST_RECORD_CODE (the code of
     a record without boost codes) and the decks' BOOST_DEFAULT_CODE (benches/blocks/common.py, the
     code every block was measured at) must be one code, or a record measured at one code would be

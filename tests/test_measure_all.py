@@ -77,7 +77,7 @@ def _fail_slicer_noise(*args, **kwargs):
 
 
 def test_bench_lanes_blocks_run_no_pll_step(tmp_path, monkeypatch):
-    """Issue 14, part 2: measure_blocks(pll_step_response=False) never starts the PLL step, the
+    """measure_blocks(pll_step_response=False) never starts the PLL step, the
     ring's jitter or the slicer's noise deck (a made-up failure there would surface) and writes a
     record that says it left the PLL step out."""
     _fake(monkeypatch, fail="pll_step")
@@ -94,7 +94,7 @@ def test_bench_lanes_blocks_run_no_pll_step(tmp_path, monkeypatch):
 
 
 def test_only_bench_model_measures_the_drift_corners(tmp_path, monkeypatch):
-    """Issue 21, part 5: measure_blocks(drift_corners=True) (bench model) adds the drift record
+    """measure_blocks(drift_corners=True) (bench model) adds the drift record
     from drift.measure_drift, after the blocks it reads; by default (bench lane) it never runs (a
     made-up failure there would surface) and the record holds no drift."""
     _fake(monkeypatch)

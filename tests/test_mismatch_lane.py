@@ -129,7 +129,7 @@ def test_outer_spare_reads_the_outer_data_slicers_only():
 
 
 def test_the_die_model_counts_the_ctle_offset_once():
-    """Issue 21, Why 5: the trim runs with the CTLE's input nulled, so the zero codes hold the CTLE's
+    """The trim runs with the CTLE's input nulled, so the zero codes hold the CTLE's
     cal-mode offset beside the slicers' own, and the die's pulse fit carried the CTLE's offset again
     as its DC term. With [O] on the slicers and [C] on the pulse, the model's slicers see the CTLE's
     offset once: in cal mode (plant: v = 0) v_cal + s_k, so its trim finds the transistors' zero

@@ -79,7 +79,7 @@ def _without_pll_step(record):
 
 
 def test_a_record_may_omit_the_pll_step_when_it_says_so(record):
-    """Issue 14, part 2: bench lane measures no PLL step (no lane row reads it, about 125 CPU
+    """Bench lane measures no PLL step (no lane row reads it, about 125 CPU
     seconds a corner); its record says "omitted": ["pll_step"] and passes, while a record that
     lacks pll_step without saying so still fails (the interface's every key is required)."""
     bm.validate(_without_pll_step(record))
@@ -102,7 +102,7 @@ def test_omitted_names_only_an_omittable_block_that_is_absent(record, names, mes
 
 
 def test_the_lanes_model_reads_no_pll_step(record):
-    """Issue 14, part 2: what bench lane builds from its blocks (the plant the logic trains on,
+    """What bench lane builds from its blocks (the plant the logic trains on,
     the pulse and the model-against-lane comparison) runs on a record without pll_step, and the
     one figure that needs it (cdr.pll_step_check, bench model's) says so."""
     from model import cdr, report
@@ -124,7 +124,7 @@ def _point(record):
 
 
 def test_a_drift_record_is_optional_and_checked_when_present(record):
-    """Issue 21: the drift record (bench model's) is optional; when present its box, each point's
+    """The drift record (bench model's) is optional; when present its box, each point's
     keys and its pulse's length (the record's own) are checked, naming the key."""
     bm.validate(record)
     record["drift"] = {"box_vdd_v": [0.665, 0.735], "box_temp_c": [0.0, 105.0], "points": [_point(record)]}

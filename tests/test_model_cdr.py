@@ -236,7 +236,7 @@ def test_cdr_logic_is_bit_true_to_the_rtl():
     rtl/deser_1to4.sv makes for it (Icarus, the parameters as in the file):
     the same raw words, enable, hold and offset give the same phase_o, integral word and lock flag
     at every word clock, through a run that saturates the integral (clamp), locks, holds and idles.
-    The vote bias (issue 15) is held at 0, where the RTL's votes are those before it."""
+    The vote bias is held at 0, where the RTL's votes are those before it."""
     rng = np.random.default_rng(5)
     stim = []
 
@@ -286,7 +286,7 @@ def test_simulate_runs_decisions_give_cdr_logic_codes(blocks):
     ppm, past the integral's clamp), fed a cycle at a time to CdrLogic.cycle, give the code that
     each run had in force in every one of its cycles (votes, integral clamp, accumulator and the
     11-cycle latency), over 10,400 votes; the past failure: simulate() had its own numpy copy of
-    the vote rule, tied to neither (issue 12, part 8)."""
+    the vote rule, tied to neither."""
     g = cdr.CdrGains()
     ppm = np.array([100.0, -100.0, 0.0, 1200.0])
     n_words = 2600 * g.decimation_words
@@ -369,7 +369,7 @@ def test_golden_section_finds_the_maximum():
     """Guards GoldenMax (the peaking's search, Kiefer 1953): on g(x) = 1 - (x - 0.37)^2 over
     [0, 1], eight steps narrow the bracket to 0.618^8 of it around 0.37, and the best value told
     is within that of the maximum; the past failure: the peaking was read on a 16-point grid (0.50
-    dB where a finer grid read 0.66 dB, issue 12, part 8)."""
+    dB where a finer grid read 0.66 dB)."""
     search = cdr.GoldenMax(0.0, 1.0)
     for _ in range(8):
         search.tell([1 - (x - 0.37) ** 2 for x in search.asks()])
@@ -417,7 +417,7 @@ def test_jitter_tolerance_with_random_jitter(blocks):
     sigma_t and sigma_v (model/budget.py), the least is no more than the median, a small jitter
     passes and 5 UIpp fails; a random jitter four times the budget's tolerates less (the past
     failure: the tolerance assumed the random jitter's 1e-12 allowance as a fixed window and read
-    0.06 UIpp at ss, a knife edge of that window, issue 12, part 9)."""
+    0.06 UIpp at ss, a knife edge of that window)."""
     from model.budget import Assumptions, budget
     kwargs = dict(ppms=(0.0,), seeds=(7, 8), points=4, steps=3, periods=2, settle_words=1000)
     tol = cdr.jitter_tolerance(blocks, **kwargs)

@@ -161,7 +161,7 @@ def test_bad_inputs_fail_clearly(blocks):
         Plant(blocks, prbs_seed="model_default")
 
 
-# ------------------------------------------------------------------ issue 21: the drift record [B]
+# ------------------------------------------------------------------ the drift record [B]
 def _drift_record(blocks, base_inside=True):
     """A made-up drift record on the example: each corner's pulse scaled, its threshold law,
     Icp and ring moved by distinct amounts, so that each node can be told apart."""
@@ -276,7 +276,7 @@ def test_margin_tracks_the_least_noiseless_distance(blocks):
     assert plant.margin_min_v is None
 
 
-# ------------------------------------------------------------------ issue 15: the boost codes
+# ------------------------------------------------------------------ the boost codes
 def _boost_record(blocks):
     """The example with boost codes: its pulse at code 2 (top level), made-up pulses at codes 1 and 3
     (the top-level pulse scaled by 0.8 and shifted, and scaled by 1.2), linear."""

@@ -52,7 +52,7 @@ def _session(tmp_path):
 
 @pytest.mark.skipif(not pathlib.Path(ngspice_shared.LIBRARY).is_file(), reason="no shared ngspice on this machine")
 def test_a_halted_run_continues_where_it_stopped(tmp_path):
-    """Issue 14, part 2 (the acquisition that stops at lock): a run halts at its first time point
+    """For the acquisition that stops at lock: a run halts at its first time point
     past the asked time (stop when time > T, at most one largest step later) and continues from
     there (resume: the same vectors, time rising on), its sources going on as in one run: a pulse
     that starts after the halt is idle before it, high 200 ps after its start, low at 700 ps;

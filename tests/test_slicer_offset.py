@@ -346,7 +346,7 @@ def test_bisection_finds_thresholds(tmp_path):
 
 
 def test_narrow_windows_give_the_full_search_estimate(tmp_path):
-    """Issue 14, part 3 (fewer trials a seed, the same resolutions): a narrow window whose ends lie
+    """Fewer trials a seed, the same resolutions: a narrow window whose ends lie
     on the full window's grid ends a threshold inside it in the full search's own final interval,
     so the estimate is the same; a threshold at a narrow window's end is searched again over the
     full window (and then wide), and the resolution printed is the full pass's."""
@@ -561,9 +561,9 @@ def test_guess_chain(tmp_path, monkeypatch):
     assert not offset_decks.copied_node("cal")
 
 
-# ----------------------------------------------------------------------------- the outer thresholds' reach (issue 13)
+# ----------------------------------------------------------------------------- the outer thresholds' reach
 def test_outer_spare_arithmetic():
-    """outer_codes_spare (issue 13, part 1): c_k(s) = zero_k(s) + d_k with d_k = thr_code_k -
+    """outer_codes_spare: c_k(s) = zero_k(s) + d_k with d_k = thr_code_k -
     zero_code_k of the model's training; a low threshold (k = 0, 4) keeps c codes under it, a
     high one (k = 2, 6) 255 - c above it, negative when c lies beyond the DAC. Guards the sides
     (a low threshold counted against 255 would hide the -29 codes that the design review read
@@ -724,7 +724,7 @@ def test_fresh_rescue_after_two_failed_operating_points(monkeypatch):
         offset_spice.simulate_with_rescue(None, "d", body)
 
 
-# ----------------------------------------------------------------------------- one ngspice a seed (issue 14, part 3)
+# ----------------------------------------------------------------------------- one ngspice a seed
 class FakeLibrary:
     """ngspice's shared library stand-in: ngSpice_Command prints the lines given for a command's
     first word through the output callback, as the library does."""
@@ -763,7 +763,7 @@ def test_shared_library_judges_lines_as_a_batch_log(tmp_path):
 
 def test_trim_alone_is_a_seed_chain_without_its_bisections(tmp_path, monkeypatch):
     """benches/mismatch_lane.py trims each mismatched die with run_trim (bench slicer_offset's own
-    trim): after issue 14's one ngspice a seed it is that seed's chain (run_seed, SeedChain) with
+    trim): with one ngspice a seed it is that seed's chain (run_seed, SeedChain) with
     "chain" off, so that the lane's and units' bisections are not run for a trim; more than one
     seed or job is refused (one process, one ngspice a seed)."""
     run = sr.Run("tt", tmp_path, tmp_path / "h", tmp_path / "n", 0.7, 25.0, {})

@@ -27,7 +27,7 @@ UI_S = 125e-12
 F_REF_PPM = 100.0                      # the bench reference against the transmitter (specification)
 R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 ohm generator)
 # The CTLE's boost code (ports bst0 bst1, LSB first; circuits/ctle.sp): code 0 the least boost ... 3 the
-# most. The training chooses it (issue 15: rtl/train_seq.sv's boost search; the lane's deck ties the
+# most. The training chooses it (rtl/train_seq.sv's boost search; the lane's deck ties the
 # code of the logic's BOOST register, benches/lane_deck.py lane_instance); the block benches, the drift
 # record's decks and the front end's top-level record use the bench channel's setting, code 2 (8.2 dB
 # of loss at 4 GHz; the CTLE's peaking at 4 GHz about 8 dB there, the channel and CTLE together within
@@ -35,7 +35,7 @@ R_CLOCK_SOURCE_OHM = 50.0              # a bench clock's source impedance (a 50 
 # which is also rx_logic's reset value. Every such deck reads it from here.
 BOOST_BITS = 2
 BOOST_DEFAULT_CODE = 2
-# The host channel family of issue 15 (benches/parts/channel_family.py: the bench channel's section at
+# The host channel family (benches/parts/channel_family.py: the bench channel's section at
 # other lengths), name -> target loss at 4 GHz (dB); "bench" is the specification's bench channel.
 CHANNEL_FAMILY = channel_family.FAMILY_TARGET_DB
 CHANNEL_PARTS = ("channel.sp", "channel_family.sp", "rx_ac_coupling.sp", "bias_source.sp")

@@ -2,7 +2,7 @@
 """Block bench of rx_term + ctle (with the bias block feeding nbias), and of bias.
 
 Blocks under test: circuits/rx_term.sp, circuits/ctle.sp, circuits/bias.sp.  The bench sources
-20 uA from vdd into bias.ibias; bias.nbias reaches ctle.nbias (which the ctle of issue 13 does not
+20 uA from vdd into bias.ibias; bias.nbias reaches ctle.nbias (which the ctle does not
 use inside).  The pads are driven from 50 ohm per side through the bench's AC coupling (100 nF a
 side); ctle drives 8 slicer input pairs, modelled as C_SLICER_IN (0.32 fF) + cwire per side each.
 The ctle has its own supply source so that its current is read alone.  The boost code (bst0 bst1,
@@ -21,7 +21,7 @@ Figures (name = number, unit in the name):
          DC and where), bw_3db_ghz (highest frequency where the gain is at least DC - 3 dB;
          16 means it stays above that up to the sweep's end, 16 GHz).
          The 150 fF pads and 50 ohm source per side are inside the response.
-  modes (issue 21; at the default code, 100 points a decade): each as NAME_dc_db (1 MHz),
+  modes (at the default code, 100 points a decade): each as NAME_dc_db (1 MHz),
          NAME_1ghz_db, NAME_2ghz_db, NAME_4ghz_db, NAME_8ghz_db and NAME_max_db (the largest over
          1 MHz ... 8 GHz):
          cm_gain (output common mode over the pads' common mode, both pad sources at AC 1 through
@@ -90,8 +90,8 @@ Figures (name = number, unit in the name):
          deck (benches/lane.py at commit 57790bd, front_end_training: bench TX, channel,
          rx_ac_coupling, bias_source, and the rx_lane.sp lines of Xbias Xterm Xctle, 8 x 0.32 fF a
          side of slicer input; the pads and bias held by .ic for the operating point and released
-         at t = 0: a start with uic, as that commit's training, left the boost bits' filter nodes of
-         issue 21 tens of ns from their level) for EYE_SYMBOLS
+         at t = 0: a start with uic, as that commit's training, left the boost bits' filter nodes
+         tens of ns from their level) for EYE_SYMBOLS
          PRBS7 symbols of seed lane_default. With cal low: eye_height_{lower,middle,upper}_mv,
          eye_width_*_ui, eye_height_min_mv, eye_width_min_ui (wave.eye_openings and
          eye_figures at the symbols centred after EYE_SETTLE_S, the arrival delay eye_delay_ps by

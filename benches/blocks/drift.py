@@ -7,7 +7,7 @@ that supply and temperature, and these figures, each measured on the transistors
   front_end.pulse_v, dc_v, cm_v, compress_per_v2   deck drift_<tag>/fe_pulse: the front end's
                     PRBS7 run (front_end.pulse_run) with DRIFT_SYMBOLS symbols at the record's boost
                     code (front_end.boost_code), fitted as the record is, by the Wiener model of
-                    wave.fit_wiener_pulse (issue 15: a linear pulse and the CTLE's compression as an
+                    wave.fit_wiener_pulse (a linear pulse and the CTLE's compression as an
                     odd cubic behind it), at the record's own t0_s, dt_s and length (so that the
                     pulses add sample by sample); the slicers' load as the record's (deck fe_cin is
                     not rerun). The plant moves the other codes' pulses by this code's difference

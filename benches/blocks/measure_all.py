@@ -12,7 +12,7 @@ budget's slicer noise and trim residual; benches/blocks/slicer_noise.py), loop_f
 the ring's lock vctl), rotator_law (bench model's, below), pll_step (at the
 ring's lock band and vctl, the lock point from the rotator at pll_step.CODE).
 measure_blocks(run, pll_step_response=False) leaves the last one out (bench lane: no lane row
-reads the PLL's step response, and it cost about 125 CPU seconds a corner, issue 14): its
+reads the PLL's step response, and it cost about 125 CPU seconds a corner): its
 blocks.json then holds "omitted": ["pll_step"] and no pll_step (model/blocks.py OMITTABLE).
 measure_blocks(run, rotator_law=True) (bench model only: the budget's rotator INL and DNL) adds
 the part "rotator_law" after the rotator, at the ring's lock vctl (the ring part's own, no second

@@ -1,4 +1,4 @@
-"""Block measurement of the closed phase-rotating PLL's step response, for the model (issue 5, repair 8).
+"""Block measurement of the closed phase-rotating PLL's step response, for the model.
 
 measure_pll_step(run, band, vctl_v, rotator_record, rotator_detail) -> the "pll_step" record of
 docs/model-interface.md.

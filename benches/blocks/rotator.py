@@ -618,7 +618,7 @@ def unwrap_lead(codes, ref_after_c0_s, t_ref_s):
 # 2.73 / 2.75, zeros within 0.9 / 1.4 ps.
 # At most 600 CPU s a corner for bench rotator: half a period of settling, one chunk, each quadrant's
 # first code held one segment more (the failure note "rotator: 910-954 CPU s a corner against
-# issue 22's 600", attempts 1-3). On codes 40..80 at ss against 2 periods (build/dev/study/
+# the aim of 600", attempts 1-3). On codes 40..80 at ss against 2 periods (build/dev/study/
 # ss_set2, ss_set1, ss_set0.5, ss_set0.25 of 2026-12-21): 1 period within 0.38 ps, 0.5 within
 # 0.92 ps, 0.25 within 1.24 ps, the largest after the steps of cp_dac's segments and of the
 # quadrant. In one chunk at 0.5 code 128 (both quadrant bits and every DAC bit switch) read 2.8-

@@ -1,4 +1,4 @@
-"""Writes the logic bench's boost-search records tests/cases/blocks_tt_boosts_<channel>.json (issue 15).
+"""Writes the logic bench's boost-search records tests/cases/blocks_tt_boosts_<channel>.json.
 
 Input: tests/cases/blocks_tt_measured.json (the blocks measured at tt) and
 tests/cases/fe_tt_i15_pulses.json, the entries for ch2db, bench and ch10db (the three channels this

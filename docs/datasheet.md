@@ -35,7 +35,7 @@ placed and routed by the kit's stock OpenROAD flow on ASAP7 (section The logic's
 | tk_0..tk_7 | in | threshold code of slicer k (k = 0..3 phase A low, middle, high, edge; 4..7 phase B), offset binary, 128 = zero, about 2 mV a code |
 | cal | in | 1 opens the series gates between the pads and the CTLE's pair and joins the pair's gates at the pads' own common mode (a shunt across them, 20 kohm to the common mode), so the slicers see the CTLE's own offset and theirs (the offset trim covers both). The blocks page says "forces zero differential output"; with a zero forced at the output the trim never saw the CTLE's offset (review of the lane, repair 3): the input is nulled instead, and the output is then the CTLE's offset, near zero without mismatch (a deviation in `signoff/pending`) |
 | hold | in | 1 forces vctl to the loop filter's preset (band search) |
-| bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added (issue 13) because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. Since issue 15 the training chooses it (the logic's port bst_code; section "The boost and the sampling point") and bench lane ties the trained code; the block benches use code 2, the bench channel's setting and bst_code's reset value (benches/blocks/common.py BOOST_DEFAULT_CODE). Each pin reaches the CTLE's varactors only through an RC filter of the CTLE (issue 21): what drives it reaches the source nodes at -60 dB or less and the output common mode at -50 dB or less up to 8 GHz (CTLE under common mode, supply and the whole box) |
+| bst0, bst1 | in | the CTLE's boost code, bst0 LSB, rail-to-rail: 0 the least boost ... 3 the most (Blocks, CTLE settings). Added because one fixed equaliser cannot serve host channels of about 2-10 dB of loss at 4 GHz. The training chooses it (the logic's port bst_code; section "The boost and the sampling point") and bench lane ties the trained code; the block benches use code 2, the bench channel's setting and bst_code's reset value (benches/blocks/common.py BOOST_DEFAULT_CODE). Each pin reaches the CTLE's varactors only through an RC filter of the CTLE: what drives it reaches the source nodes at -60 dB or less and the output common mode at -50 dB or less up to 8 GHz (CTLE under common mode, supply and the whole box) |
 | tm_0..tm_7 | in | the eye monitor's threshold code (its own thr_dac, Xmdac), tm_0 LSB, offset binary like tk_*: 128 = zero, about 2 mV a code; the logic's mon_code. Bench lane ties each lane's code from the training's THR registers before the run: A-middle + (9 (A-high - A-middle) + 8) div 16, the +1/3 level's nominal code plus a sixteenth of the level spacing |
 | din0..din15 | out | slicer decisions at 2 GHz, as the logic takes them at clk_2g's rising edge: din[4u+s], u = 0..3 the unit interval in time order, s = 0 low, 1 middle, 2 high, 3 the edge sample half a UI after data sample u (din3, din11 after phase B's u = 0, 2; din7, din15 after phase A's u = 1, 3: the demultiplexer table in circuits/rx_lane.sp). Bench din_order places every bit on the lane's own slicers, DACs, demux12 and dividers at each corner (section "How the lane is judged", "The din bits") |
 | dm0, dm1 | out | the eye monitor's decisions at 2 GHz: a ninth slicer (Xmsl) on phase A's data clock c0 at the CTLE's outputs, beside phase A's data slicers, with its own demux12 (Xmdmx) clocked like theirs (q2/q2b); dm0 is phase A's first interval of the 2 GHz period (u = 1, beside din5), dm1 its second (u = 3, beside din13): the logic's mon_din[0], mon_din[1] |
@@ -54,18 +54,18 @@ Figures from the design checks of this session (dev runs of the named scripts at
 | block | topology | key figures (script) |
 |---|---|---|
 | rx_term | 50 ohm per side to a 0.67 vdd divider node with 2 pF bypass; 150 fF pads | input common mode as before (benches/blocks/ctle.py) |
-| ctle | one source-degenerated stage (issue 13, issue 21): nmos_lvt pair (180 fins a side) on 338 ohm resistor tails, 350 ohm loads; PMOS varactors at the sources, whose channel and body are one node a bit shared by the two sides (floating for the common mode), and NMOS varactors at the outputs, switched by the boost code bst0 bst1 through RC filters; a common-mode feedforward from each gate to the output that follows it (1.1 kohm + 2 pF); cal: series gates and a shunt across the pair's gates; no bleed, common-mode loop or bias chain | DC gain -2.38 / -2.89 / -2.12 dB at every code; output common mode 0.527 / 0.504 / 0.541 V; 0.99 / 0.80 / 1.30 mA at tt / ss / ff; common-mode gain 15.2 / 14.9 / 15.5 dB below the differential gain at 4 GHz; output offset under the specification's mismatch 8.9 / 8.4 / 9.2 mV sigma, at most 19.3 mV over the 30 seeds of bench slicer_offset; least saturation margin in the PRBS run +46.4 / +16.5 / +56.7 mV, over the box +16.8 / +34.0 / +5.8 mV (benches/blocks/ctle.py, design runs build/dev/c21_ctle_{tt,ss,ff} of 2026-12-21 in the CTLE's worktree) |
+| ctle | one source-degenerated stage: nmos_lvt pair (180 fins a side) on 338 ohm resistor tails, 350 ohm loads; PMOS varactors at the sources, whose channel and body are one node a bit shared by the two sides (floating for the common mode), and NMOS varactors at the outputs, switched by the boost code bst0 bst1 through RC filters; a common-mode feedforward from each gate to the output that follows it (1.1 kohm + 2 pF); cal: series gates and a shunt across the pair's gates; no bleed, common-mode loop or bias chain | DC gain -2.38 / -2.89 / -2.12 dB at every code; output common mode 0.527 / 0.504 / 0.541 V; 0.99 / 0.80 / 1.30 mA at tt / ss / ff; common-mode gain 15.2 / 14.9 / 15.5 dB below the differential gain at 4 GHz; output offset under the specification's mismatch 8.9 / 8.4 / 9.2 mV sigma, at most 19.3 mV over the 30 seeds of bench slicer_offset; least saturation margin in the PRBS run +46.4 / +16.5 / +56.7 mV, over the box +16.8 / +34.0 / +5.8 mV (benches/blocks/ctle.py, design runs build/dev/c21_ctle_{tt,ss,ff} of 2026-12-21 in the CTLE's worktree) |
 | slicer | StrongARM with a threshold pair beside the input pair; set-reset latch driven from buffered copies of the regeneration nodes, with keepers | clock to q at 5 mV 29.0 / 39.2 / 23.3 ps at tt / ss / ff; 22.6 / 21.4 / 26.2 uA at 4 GHz; memory (threshold after a 1 less after a 0) at most 0.10 mV without mismatch (benches/blocks/slicer.py, design runs build/dev/slicer_{tt,ss,ff} of 2026-12-20 in the slicer's worktree) |
 | thr_dac | two R-2R ladders (one per output), each leg driven between the rails by an inverter; two resistors a side set the step and a common mode of 0.743 vdd, the CTLE's (0.52 V at tt) | 2.10 / 1.99 / 2.21 mV a code at its output at tt / ss / ff, 2.00 / 2.30 mV at the slicer input at ss / ff (bench slicer_offset's dac_step_mv); the step is sized for the outer thresholds' reach at ss (below, Slicer offset); 0 non-monotonic steps over 30 mismatch seeds (10 mV sigma a device) at every corner; 8-36 uA by code; 32 transistors (benches/blocks/dac.py design runs build/dev/dac_mm_* of 2026-12-20) |
 | demux12 | three C2MOS flip-flops (two catch, one retimes) | 0 errors on 126 PRBS7 bits, ck2 to q 29.8 ps at ss (benches/blocks/clocking.py) |
-| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands; the floor and the NMOS cascode of the starving bias on the bias block's nbias, a PMOS cascode on the copy into the footers' diode (issue 21) | covers 4 GHz at every corner; the band codes spare below and above 4 GHz and the supply sensitivity at the lock point are bench ring's (Oscillator below, and Results) |
+| ring_osc | two 4-stage current-starved rings, cross-coupled, 5-bit switched-capacitor bands; the floor and the NMOS cascode of the starving bias on the bias block's nbias, a PMOS cascode on the copy into the footers' diode | covers 4 GHz at every corner; the band codes spare below and above 4 GHz and the supply sensitivity at the lock point are bench ring's (Oscillator below, and Results) |
 | clk_buf | AC-coupled self-biased inverter and three tapered inverters | 36.5 / 35.6 ps, duty 49.65 % at ss (benches/blocks/clocking.py) |
 | div2 | two C2MOS latches in a loop, buffered quadrature outputs | highest input 16 GHz at ss (benches/blocks/clocking.py) |
 | quad_mux | two equal transmission-gate trees | equal pa and pb paths (benches/blocks/rotator.py) |
 | cp_dac | four 5 uA segment sources: segments below the top bits' value to ib, above to ia, the active one through a 4-bit resistor divider | ia + ib 19.3 / 19.0 / 19.5 uA at every code; 0 non-monotonic steps over 30 mismatch seeds; 41 transistors (benches/blocks/dac.py) |
 | xor_cp | XOR/XNOR-steered DAC currents, two PMOS pumps set by a balancing amplifier | the rotator's codes per period, monotonicity, INL and DNL over all 256 codes are bench rotator's (Rotator below, and Results) |
 | loop_filter | R1 + C1 with C2, preset divider on hold | R1 2.7 k, C1 3.7 pF, C2 0.23 pF (circuits/loop_filter.sp) |
-| bias | 4-fin nmos_lvt diode at 20 uA (nbias); pbias tied to vdd through 100 kohm (no block takes a PMOS bias since issue 13; the 20 uA branch that made it is removed) | nbias as before (benches/blocks/ctle.py) |
+| bias | 4-fin nmos_lvt diode at 20 uA (nbias); pbias tied to vdd through 100 kohm (no block takes a PMOS bias; the 20 uA branch that made it is removed) | nbias as before (benches/blocks/ctle.py) |
 
 The thr_dac is a resistor DAC, not a current-steering one as the specification's Architecture
 section names it: with a 10 mV threshold sigma on every device whatever its size, a unit of
@@ -90,13 +90,14 @@ spread would move the peak by 1/1.32 ... 1/0.72 (docs/failures/ctle-offset-dac-r
 | 3 | 5.17 / 4.72 / 5.67 | 8.34 / 7.40 / 9.05 | +0.26 / -0.67 / +0.96 | about 9-10 dB (about 9 dB at ss) |
 
 The last column is a reading of the third (the code that leaves the bench channel and CTLE
-nearest flat), not a run on those channels; issue 15 runs the host channel family. Code 0's
-peak is shallow (1.2 dB at ff). Issue 21's common-mode feedforward narrowed the codes' range:
-against issue 13's circuit code 0 has about 0.5 dB more peaking and code 3 0.3-0.4 dB less;
+nearest flat), not a run on those channels; benches model and lane run the host channel family
+(section "Host channels"). Code 0's
+peak is shallow (1.2 dB at ff). The common-mode feedforward narrowed the codes' range:
+against the previous circuit (a2cd2dc's) code 0 has about 0.5 dB more peaking and code 3 0.3-0.4 dB less;
 codes 1 and 2 are within 0.1 dB and 0.13 GHz (docs/failures/ctle-common-mode-gain.md).
 
 **CTLE under common mode, supply and the whole box** (benches/blocks/ctle.py at code 2, the same
-runs; tt / ss / ff; issue 13's circuit in brackets, the same bench on it, build/dev/c21_before_*).
+runs; tt / ss / ff; the previous circuit in brackets, the same bench on it, build/dev/c21_before_*).
 Common mode is the pads' average, driven through the bench's 50 ohm and AC coupling; supply is
 the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "mm" figures carry
 10 mV of delvtrand on one pair device.
@@ -105,7 +106,7 @@ the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "m
 |---|---|---|---|---|---|
 | common-mode gain, pads to outputs, 4 GHz | -10.6 (+4.8) | -11.5 (+3.6) | -10.2 (+5.5) | dB | cm_gain_4ghz_db |
 | common-mode gain, 1 MHz (the largest up to 8 GHz) | -2.4 (+5.0) | -2.9 (+3.7) | -2.1 (+5.9) | dB | cm_gain_dc_db (cm_gain_max_db before) |
-| differential less common-mode gain, 4 GHz | 15.2 (-0.1) | 14.9 (-0.1) | 15.5 (-0.1) | dB | cm_rejection_4ghz_db, at least 12 (issue 21) |
+| differential less common-mode gain, 4 GHz | 15.2 (-0.1) | 14.9 (-0.1) | 15.5 (-0.1) | dB | cm_rejection_4ghz_db, at least 12 (the aim) |
 | supply to output common mode, largest up to 8 GHz | -0.14 (+6.8) | -0.15 (+5.9) | -0.15 (+7.4) | dB | psr_cm_max_db (the loads follow vdd) |
 | supply to output differential, mm, largest up to 8 GHz | -59.8 (-30.7) | -58.2 (-31.8) | -59.3 (-30.6) | dB | psr_dm_mm_max_db |
 | common mode to output differential, mm, largest up to 8 GHz | -42.0 (-29.6) | -41.8 (-30.5) | -43.5 (-29.8) | dB | cm_to_dm_mm_max_db |
@@ -117,7 +118,7 @@ the one vdd of bias, rx_term and ctle with every boost bit at 1 following it; "m
 | CTLE current over the box, largest | 1.18 (1.21) | 0.98 (1.00) | 1.43 (1.47) | mA | box_ctle_supply_ma_max |
 | output common mode over the box | 0.494-0.548 | 0.504-0.557 | 0.488-0.541 | V | box_out_cm_v_min / _max |
 
-**The CTLE's saturation in the lane's PRBS transient** (issue 21, part 4; benches/lane_deck.py
+**The CTLE's saturation in the lane's PRBS transient** (benches/lane_deck.py
 lane_ctle_sat). Bench lane reads the pair's saturation in its own transient with the block check's
 readers (benches/blocks/ctle.py dc_saturation, sat_probes, tran_sat_results): for N1 and N2 (the
 devices that the block check checks) the least vds from the first symbol's arrival at the slicer
@@ -142,7 +143,7 @@ The least of the three dies is mm07's +32.97 mV. On mm07 and mm01 the two device
 by 22.8 and 20.0 mV (mm10 1.4 mV, the nominal lane at tt 1.7 mV), the die's delvtrand draws on N1
 and N2 being the only difference between the two sides.
 
-In the clean-clone CI run of 7f370b3 from 2026-12-21T21:33Z (issue 21's ring beside it), every lane
+In the clean-clone CI run of 7f370b3 from 2026-12-21T21:33Z (with the ring's bias rework), every lane
 (spec/lane/RUN/command.log; the device is N2 in each):
 
 | lane | ctle_sat_margin_min_mv | n1 | DC sweep |
@@ -165,7 +166,7 @@ its corner's own supply and temperature; the least DC margin over the box is the
 
 The common mode keeps the DC gain below the feedforward's corner (about 70 MHz), and rx_term
 terminates the common mode only through its 2 pF, so the pads see twice the transmitter's
-matched-load common mode at low frequency (tx_cm_to_pad_cm_dc_db +6.0). Issue 21's noisy lane
+matched-load common mode at low frequency (tx_cm_to_pad_cm_dc_db +6.0). The noisy lane
 (at least 30 mV rms at the transmitter, 2 mV rms on vdd) runs in bench lane at ff: "The lane under
 noise", below.
 
@@ -184,11 +185,11 @@ and synchronisers, pulses and levels between modules, free-running counters that
 loads, every port's register and every register that the register port reads); the datapath
 that a start, a state's entry, a request or the word builder loads before it is read has none
 (each module's header says which kept its reset and why). Yosys generic map of rx_logic
-(tb/synth_check.ys on the tree of issue 12): 7,825 cells, 694 of 1,278 flops with an
+(tb/synth_check.ys on the tree with the resets cut and the centring serialised): 7,825 cells, 694 of 1,278 flops with an
 asynchronous reset, against 9,549 cells and 1,278 of 1,278 before the resets were cut and the
 centring serialised (design runs of 2026-12-20 in the branches' worktrees; the logic bench's
 figures identical, thresholds included, before and after: build/dev/base_cases against
-build/dev/after2_cases there). Issue 21's watch, registers and synchronisers raise it to 8,211
+build/dev/after2_cases there). The watch after DONE, its registers and synchronisers raise it to 8,211
 cells (signoff sim run build/dev/lol_logic3 of 2026-12-21, RTL of 68ce0f0; 7,825 on the RTL of 5b65615, the
 same script on a copy of it).
 
@@ -199,20 +200,20 @@ generator and checker, band search from the bench's two starts (both now the slo
 the band search), offset trim, a trim that cannot succeed (a flagged failure), CDR tracking at
 +100 and -100 ppm with the model's bit-true CDR beside the RTL, the whole training, the margin
 scan on the example blocks and on the blocks measured at tt, ss and ff, the reset test counting
-X or Z outputs), and the nine cases of issue 12, each seen failing on the RTL of 8b4f863 first
+X or Z outputs), and the nine cases of the logic safe from every start, each seen failing on the RTL of 8b4f863 first
 (its docstring says what it saw there): the slow oscillator from band 31 and 'from band 0',
 ref_clk stopped, the oscillator stopped, a CDR that cannot lock (the reference 2000 ppm off), a
 dead input, the PRBS count at saturation, an eye closed at the CDR's lock point (a post-cursor of
-half the pulse), and the fastest clk_2g over every plant and start; and the four cases of issue
-21, each seen failing on the RTL of 5b65615 first: the oscillator pulled beyond the PLL's reach
+half the pulse), and the fastest clk_2g over every plant and start; and the four loss-of-lock
+cases, each seen failing on the RTL of 5b65615 first: the oscillator pulled beyond the PLL's reach
 after DONE (a few per cent, and just beyond), the reference stopped after DONE, and a pull that
-the PLL follows (below, "Loss of lock after DONE"); and the three cases of issue 15 (boost_ch2db,
+the PLL follows (below, "Loss of lock after DONE"); and the three boost cases (boost_ch2db,
 boost_bench, boost_ch10db: the whole training with the boost and bias searches on records holding
 the four boost codes of a host channel, tests/cases/make_boost_cases.py: the code chosen among the
 case's accepted codes, the registers, 0 PRBS errors after the lock, and the data sample not moved
 away from the eye's timing centre by the bias search; section "The boost and the sampling point").
 Every earlier case trains with CFG's boost override at code 2 (cycle for cycle the training before
-issue 15). Bench `logic` prints
+the boost and bias searches). Bench `logic` prints
 failures, cases, slow_oscillator_flagged, reset_unknown_outputs, max_clk_2g_ghz and
 max_clk_2g_search_ghz (Results), timed_clk_2g_ghz and max_clk_2g_over_timed (the clk_2g that the
 flow times, read from flow/constraint.sdc, and the largest ratio of a training's fastest clk_2g to
@@ -247,7 +248,7 @@ bands), the bound the bench checks. The flow therefore times clk_2g at 440 ps (2
 (rtl/README.md, "clk_2g's timed rate", says why the flow is timed at the training's rate rather
 than the logic held out of use during the pull-in).
 
-### The boost and the sampling point (issue 15)
+### The boost and the sampling point
 
 The CTLE has four boost codes (circuits/ctle.sp: 1.8 / 4.7 / 6.9 / 8.3 dB of peaking at 4 GHz at
 tt), and the host channel before it may be anything from a short trace to a long one: one code
@@ -275,7 +276,7 @@ lock point toward the eye's centre in time (rtl/train_seq.sv, rtl/README.md "Tra
 4. The last centring at the final bias, then the checks and DONE as before.
 
 CFG[12] fixes the code at CFG[11:10] and skips both searches (bias 0): an integrator's setting,
-and with code 2 the training before issue 15 cycle for cycle. The registers BOOST, SCORE01,
+and with code 2 the training without these searches cycle for cycle. The registers BOOST, SCORE01,
 SCORE23 and BIAS hold the code, the four scores and the bias (section Registers). The search costs
 the training some 17,000-28,000 word clocks: 30-41 thousand in all at +-100 ppm on the family's
 channels (the lock_time limit is 100,000). The eye's centre that the bias search seeks is the
@@ -328,7 +329,7 @@ port `lol` (case osc_stopped: 520 ns after the stop).
 
 ### Loss of lock after DONE
 
-Until issue 21 nothing watched the lane once training was done: on the RTL of 5b65615 (design
+Formerly nothing watched the lane once training was done: on the RTL of 5b65615 (design
 run build/dev/lol_old3 of 2026-12-21) the oscillator pulled beyond the PLL's reach after DONE left
 `locked` 1, `cdr_locked` 1 and `lol` 0 for 6,000 word clocks while the PRBS checker counted 21,444
 errors (pulled just beyond it, for 34,968 word clocks with the count saturated: run
@@ -591,7 +592,7 @@ docs/failures/prbs7_check-dead-link.md).
 | band_code[4:0] | out | word_clk | to the lane's b4..b0 (ring band) |
 | thr_code[63:0] | out | word_clk | slicer k's code in thr_code[8k+7:8k], to the lane's tk_0..tk_7 |
 | cal_en, lf_hold | out | word_clk | to the lane's cal and hold |
-| bst_code[1:0] | out | word_clk | the CTLE's boost code, to the lane's bst0 ([0]) and bst1 ([1]): the training's choice (section "The boost and the sampling point"), or CFG[11:10] with CFG[12]. Added to the blocks page's ports (issue 15): the boost is the logic's to choose |
+| bst_code[1:0] | out | word_clk | the CTLE's boost code, to the lane's bst0 ([0]) and bst1 ([1]): the training's choice (section "The boost and the sampling point"), or CFG[11:10] with CFG[12]. Added to the blocks page's ports: the boost is the logic's to choose |
 | mon_din[1:0] | in | clk_2g | the lane's dm0 ([0]) and dm1 ([1]): the eye monitor's decisions, taken like din |
 | mon_code[7:0] | out | word_clk | to the lane's tm_0..tm_7: the eye monitor's threshold code, 128 from reset and whenever the monitor does not run. Added to the blocks page's ports: the monitor is a ninth slicer with its own DAC (section "Eye monitor") |
 | reg_addr[5:0], reg_wdata[15:0], reg_we | in | word_clk | register port: write on reg_we, read address |
@@ -644,7 +645,7 @@ each, cal_en 0, lf_hold 0, bst_code 2, mon_code 128, reg_rdata 0, lol 1 (the log
 
 Training (CTRL[0]): band search with lf_hold high, offset trim with cal_en high, the PLL's
 settling, the CDR until its lock detect, then the blind centring of the outer thresholds, then
-(without CFG[12], issue 15) the boost search over codes 0..3, the chosen code's centring, the bias
+(without CFG[12]) the boost search over codes 0..3, the chosen code's centring, the bias
 search over the CDR's vote bias and a last centring, then the PRBS, clamp and frequency checks, each step with its time-out in reference time and its fail
 bit; in DONE the watch (section "Loss of lock after DONE"); the margin scan (CTRL[1]) steps each data threshold and
 then the phase code until the PRBS checker sees errors (rtl/README.md gives the steps' counts).
@@ -693,7 +694,7 @@ metrics, and prints its own CPU minutes (flow_cpu_min, the children's rusage aro
 Results: the rows flow_* and bench flow's table). The routed layout: docs/plots/flow_layout.png
 (the flow's own picture of the release run).
 
-Under signoff on the logic of issue 12 (`signoff sim signoff/shortreach_pam4_rx.toml flow`, run
+Under signoff on the smaller logic (`signoff sim signoff/shortreach_pam4_rx.toml flow`, run
 build/dev/m_flow of 2026-12-20 on main at 02a1743, beside one logic bench): clk_2g 0.5
 ns and word_clk 2.0 ns; worst setup slack +59.0 ps (slow corner; fast +261.4 ps), worst hold
 slack +20.4 ps (fast corner; slow +56.3 ps), TNS 0 at both; derate 5 % early and late at both; 0
@@ -768,7 +769,7 @@ PRBS checker's counts written as chains of increments (docs/failures/cdr_vote-on
 each was split or rewritten with the same register values word clock by word clock, except the
 centring, which judges each trial code one word clock after its last word and forms its four
 outer centres and the middle and edge correction one slicer a word clock with one shared unit
-(eight word clocks; two before issue 12), with the same codes. The word clock's generated clock and the
+(eight word clocks; two before the centring was serialised), with the same codes. The word clock's generated clock and the
 stock flow's clock-inverter repair: docs/failures/flow-word-clock-source.md.
 
 ## Self-test margin scan against the budget
@@ -780,7 +781,7 @@ scan against the budget" (docs/margin-scan.md, generated by docs/make_margin.py 
 bench of the last sign-off run: the clean-clone CI run of 94ae8e1 from 2026-12-20T13:07Z, 25 cases,
 0 failures, where the least threshold margins are 18 / 18 / 17 steps and the phase 8 / 7 / 9 steps
 at tt / ss / ff; the figures below are those of the release run of 2026-12-20T10:23Z at 8b4f863,
-before issue 12's later end of training: 16 cases, 0 failures; the plot docs/plots/margin_scan.png is the CI run's) sets every item beside the budget's voltage and timing margins for
+before the later end of training of the logic safe from every start: 16 cases, 0 failures; the plot docs/plots/margin_scan.png is the CI run's) sets every item beside the budget's voltage and timing margins for
 the same blocks, in steps (a threshold step is the DAC's code at the slicer input, 2.13 / 2.01 /
 2.23 mV at tt / ss / ff; a phase step is a rotator code, 1/32 UI). In that run:
 - thresholds: the least of up and down over the six data thresholds is 18 / 18 / 16 steps (38.4 /
@@ -876,7 +877,7 @@ the rotator's law, the loop filter and the slicers' mismatch offsets stay at the
 The tour: the logic trains at the corner's own point (+100 ppm), holds there for 1,000 word
 clocks (drift_margin_trained_mv), then goes to the nearest box corner (tt only) and round the
 box's four edges back to it, one quantity moving a leg, 25,000 word clocks an edge (70 mV or 105 C
-in 50 us). Before issue 21 the case moved the ring alone, by its linear supply and temperature
+in 50 us). Before the box tour the case moved the ring alone, by its linear supply and temperature
 terms, and along the diagonal (0.665 V, 0 C to 0.735 V, 105 C and back) where the two cancel in
 the ring (docs/failures/model-drift-only-ring.md).
 
@@ -955,8 +956,8 @@ point a code after a two-point slope at code 255, the deck's second code and eac
 first code held one segment more; half a reference period of settling and 1 measured a code at
 a largest step of 4 ps, in 68 % of the time points of the four chunks of 1 + 1 periods before
 it (109,200 against 160,400), against which every zero came within 0.93 ps and the INL within 0.07 LSB at ss, signoff sim run
-build/dev/rc3_ss of 2026-12-21; the failure note "rotator: 910-954 CPU s a corner against issue
-22's 600"; the 1-period, 4 ps measurement came within 0.6 ps and 0.18 LSB of 2 periods at 3 ps,
+build/dev/rc3_ss of 2026-12-21; the failure note "rotator: 910-954 CPU s a corner against the
+aim of 600"; the 1-period, 4 ps measurement came within 0.6 ps and 0.18 LSB of 2 periods at 3 ps,
 build/dev/rotstudy; the chunk seams and longer settling checked earlier, build/dev/h2/study).
 The LSB is the endpoint line's (codes 0 and 255), the INL is against it, the DNL takes the wrap
 255 -> 0 one reference period later as code 0's step; codes per 4 GHz period are a quarter reference period over that LSB. The
@@ -1014,7 +1015,7 @@ mm21 did not run after either power-up (their bias chains' draws collapsed the f
 Now 0 of 72 at tt, ss and ff (signoff sim run build/dev/r41_ring_start_tt, design runs
 r41_ring_start_ss, _ff of 2026-12-24), 1257-1521 CPU s a corner on a loaded machine.
 
-Before issue 21 (the floor's gate on vdd, no cascodes) the ring followed its supply at +3.87 /
+Before the bias rework (the floor's gate on vdd, no cascodes) the ring followed its supply at +3.87 /
 +4.53 / +3.60 GHz/V at tt / ss / ff (measure_ring's df_dvdd_hz_per_v, vdd +-5 %), and with every
 wire load doubled band 16 ran faster than band 15 at tt and ff. The frequency's curve over the
 supply is not straight at ss: 3.969 / 3.997 / 4.001 GHz at vdd (1 - 5 %) / vdd / vdd (1 + 5 %),
@@ -1031,7 +1032,7 @@ threshold DACs gets its own delvtrand drawn with a 10 mV sigma (the conservative
 whose trial codes are answered by transistor decks of the whole trim path (bias, termination,
 the CTLE in its cal mode, the eight DACs and slicers, clock buffers) at each seed; one deck
 cannot hold the trim's 180 word clocks of transistors at this cost, so the RTL and ngspice
-take turns (the bench's header says how). Since issue 14 a seed's decks (its trim, units and
+take turns (the bench's header says how). A seed's decks (its trim, units and
 after-trim measurements) run in one ngspice, loaded once in the seed's process through its shared
 library, each trial loading its kind's circuit, altering its sources and running its transient
 (benches/ngspice_shared.py), where about 30 ngspice processes a seed ran before. The offsets are each slicer's switching input referred to its input, with the CTLE in data
@@ -1041,17 +1042,17 @@ carry the slicer's input current only and hold no node at a fixed voltage); befo
 slicer-and-DAC units driven through 500 ohm a side at the CTLE's output common mode, less the
 CTLE's own output offset. Every deck starts each slicer in a stated previous decision, and the
 bench measures each slicer's threshold after a 0 and after a 1 (hysteresis_min_mv / _max_mv):
-until issue 13 the threshold after a 1 lay 2.9-8.1 mV above the one after a 0 (the slicer's
+formerly the threshold after a 1 lay 2.9-8.1 mV above the one after a 0 (the slicer's
 memory: its output pull-ups were gated by the regeneration nodes with their drains on the held
 outputs, docs/failures/slicer-memory-pullups.md), and it made up nearly all of the 6.2 / 7.2 /
 7.8 mV left after the trim at tt / ss / ff. The pull-ups are now gated by buffered copies; the
 slicer's block bench reads a memory of at most 0.10 mV without mismatch (Blocks).
-Until issue 13 the CTLE's own output offset was 55-69 mV sigma (up to 145 / 109 / 162 mV): its
-split tails and bleed sources ran at high gm/ID. The CTLE of issue 13 has only its input pair in
+Before the CTLE's redesign its own output offset was 55-69 mV sigma (up to 145 / 109 / 162 mV): its
+split tails and bleed sources ran at high gm/ID. The redesigned CTLE has only its input pair in
 the offset path (resistor tails and loads): 9.0 / 8.5 / 9.3 mV sigma, at most 19.5 mV over the
 same seeds (docs/failures/ctle-offset-dac-reach.md). What is left of the zero codes' spread is the
 slicers' and DACs' own offset (slicer_dac_offset_sigma_mv, 30.9 mV sigma at tt with the slicer
-before issue 13, signoff sim run build/dev/so_tt of 2026-12-20 at b49498e).
+before its pull-ups were buffered, signoff sim run build/dev/so_tt of 2026-12-20 at b49498e).
 
 **The outer thresholds' reach.** The trim sets each slicer's zero code; the logic's centring then
 sets the low and high thresholds some 64-82 codes from it. The bench builds the model at its
@@ -1060,8 +1061,8 @@ each outer slicer's distance from its zero code there (outer_distance_codes_min 
 it to every seed's trimmed zero code: outer_codes_spare_min is the least number of DAC codes left
 beyond an outer threshold over the 30 seeds (negative: the threshold needs a code beyond 0-255),
 outer_spare_below_8 the number of seed-slicer pairs with fewer than 8. With the CTLE before
-issue 13 it was -25 at tt (5 of 30 seeds with an outer threshold beyond the DAC; signoff sim run
-build/dev/so_tt of 2026-12-20 at b49498e); with issue 13's CTLE and the DAC's first step (1.94 /
+its redesign it was -25 at tt (5 of 30 seeds with an outer threshold beyond the DAC; signoff sim run
+build/dev/so_tt of 2026-12-20 at b49498e); with the redesigned CTLE and the DAC's first step (1.94 /
 1.81 mV a code at the slicer input at tt / ss) 12 / 6 (clean-clone CI run of d146117). The DAC's
 step follows vdd, so ss, at the lowest supply, runs out of codes first; the step is now sized for
 ss (2.00 mV a code there) and the DAC's common mode set to the CTLE's, which gave 21 / 17 / 31 codes
@@ -1215,7 +1216,7 @@ offsets beyond the trim's code, the DACs' own steps on the outer thresholds, the
 reach (at ff at least 31 codes beyond every outer threshold over the 30 seeds: bench
 slicer_offset's outer_codes_spare_min in the clean-clone CI run of a613b53), the
 slicers' own apertures and the error of the die's model in its PLL's lock.
-Until issue 21 the dies were mm15, mm24 (the largest CTLE output offsets of each sign) and mm01 (the
+Before the die screen the dies were mm15, mm24 (the largest CTLE output offsets of each sign) and mm01 (the
 largest slicer-and-DAC offset), all at ss, chosen by the codes left beyond the outer thresholds
 (bench slicer_offset's records of the clean-clone CI run of a613b53).
 
@@ -1232,7 +1233,7 @@ the slicer's own offset s_k; the model counts the CTLE's offset once: its slicer
 o_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code (v_cal + s_k), so that the model's own trim
 finds Z_k again (zero_code_disagreements counts where it does not), and its pulse's DC term at the
 die's fitted dc_v less v_cal (v_cal read from the trim's decks: trim_cal_offset_mv), so that in data
-mode its slicers see dc_v + s_k. Until issue 21 the pulse kept the whole dc_v beside o_k, the
+mode its slicers see dc_v + s_k. Formerly the pulse kept the whole dc_v beside o_k, the
 CTLE's offset twice (docs/failures/mismatch-lane-double-counted-offset.md). The transistor lane then
 acquires the clock and carries data from the codes of the logic's registers with the nominal lane's
 rules, its eyes' margins taken against the thresholds that its own v(sp) - v(sn), which carries the
@@ -1254,7 +1255,7 @@ outer thresholds, zero_code_disagreements 0, start_codes_from_logic 1 at each, s
 1508 / 1719. The screen's prediction held at mm01 (33.25 against 32.27 mV) and read 7-9 mV low at
 mm07 and mm10, whose lanes sampled 15.3 and 20.9 ps ahead of the pulse's cursor (mm01 3.4 ps):
 where the transistor PLL locks against the model's lock point is not in the screen.
-With issue 21's CTLE and ring, in the clean-clone CI run of 7f370b3 from 2026-12-21T21:33Z: 0
+With the CTLE's common-mode rework and the ring's bias rework, in the clean-clone CI run of 7f370b3 from 2026-12-21T21:33Z: 0
 symbol errors in 130 at each, sampling margins 40.00 / 50.75 / 39.72 mV at mm07 / mm01 / mm10 (the
 nominal lane 49.21 mV); the rest of their figures are in Results.
 
@@ -1293,14 +1294,14 @@ printed beside them (noisy_locked_by_lane_rule). The multitones are behavioural 
 samples every 25 ps put a breakpoint every 25 ps and cost more than three times the quiet lane's
 time a nanosecond; design run build/dev/nz_ff of 2026-12-21).
 
-In the design run build/dev/nz_ff of 2026-12-21 (ff, main's circuits before issue 21's ring and
-CTLE): 0 symbol errors of 130; eyes 69.7 / 79.6 / 57.3 mV (lower / middle / upper), least width
+In the design run build/dev/nz_ff of 2026-12-21 (ff, main's circuits before the ring's bias rework and the
+CTLE's common-mode rework): 0 symbol errors of 130; eyes 69.7 / 79.6 / 57.3 mV (lower / middle / upper), least width
 0.48 UI, sampling margin 20.5 mV (the quiet ff lane: eye 78.4 mV, margin 36.2 mV in the clean-clone
 CI run of 0b11a81); 39.2 mV rms of common mode at the transmitter's outputs, 2.48 mV rms (12.8 mVpp)
 at the lane's vdd; c0's drift over the compared window +5.27 ps (outside the quiet lane's 3 ps lock
 rule: noisy_locked_by_lane_rule 0); 1668 CPU s. The sign-off run's figures are in Results.
 
-### Host channels (issue 15)
+### Host channels
 
 The specification's bench channel is 8 dB at 4 GHz; an integrator's host may be shorter or longer.
 The family (benches/parts/channel_family.py) is the bench channel's own RLGC section at other
@@ -1395,10 +1396,10 @@ boost code (2 at every corner):
 On the 2 dB host channel at ff (code 0) the whole lane took 0.1143 pJ/bit (the same run,
 ch2db_energy_pj_per_bit): the boost code changes no current of the CTLE.
 
-The clocking took 0.0297 / 0.0211 / 0.0405 pJ/bit at tt / ss / ff with the ring before issue 21
+The clocking took 0.0297 / 0.0211 / 0.0405 pJ/bit at tt / ss / ff with the ring before its bias rework
 (clean-clone CI run of 0b11a81).
 
-The CTLE (1.0 mA at tt; 2.44 mA before issue 13, when the front end took 0.108 pJ/bit, 70 % of
+The CTLE (1.0 mA at tt; 2.44 mA before its redesign, when the front end took 0.108 pJ/bit, 70 % of
 the lane's 0.155) is about half of the lane's energy; the logic's own power is the flow's
 (section The logic's flow: 0.82 mW at the slow corner with the flow's default activity, about
 0.05 pJ a bit at 16 Gb/s).
@@ -1961,8 +1962,8 @@ planted fault pam4_decode_inner_gray_swapped on the two builds: 39 of the 53 cas
 deser_decode among them (design run build/dev/fault_logic_mixed of 2026-12-24, a copy with the
 patch).
 
-Bench rotator with one deck of every code at half a reference period of settling (issue 22 part
-6; the failure note "rotator: 910-954 CPU s a corner against issue 22's 600"): rotator_cpu_s
+Bench rotator with one deck of every code at half a reference period of settling (the
+failure note "rotator: 910-954 CPU s a corner against the aim of 600"): rotator_cpu_s
 566.0 / 518.9 / 554.1 at tt / ss / ff, 564.3 / 522.4 / 575.7 with every wire doubled, 109,205-109,227
 time points against the four chunks' 160,386 (signoff sim runs build/dev/rc3_ttff and
 build/dev/rc3_ss of 2026-12-21, bench of commit 1abe2c9, load average 3.5-6, two runs at once). A time
@@ -1974,7 +1975,7 @@ Alone on the machine bench lane at tt took 1232 CPU s (signoff sim run build/dev
 quiet run is not cheaper, and a simulated nanosecond of the whole lane costs about 30 CPU s either
 way (docs/failures/lane-cost.md). Bench slicer_offset, in design runs beside two bench lane runs
 (load 4.3-10.2): 3774 / 3023 / 3481 CPU s at tt / ss / ff (signoff sim runs build/dev/so_*_m of
-2026-12-21 in its worktree; docs/failures/slicer_offset-cost.md). Before issue 14 (the clean-clone
+2026-12-21 in its worktree; docs/failures/slicer_offset-cost.md). Earlier (the clean-clone
 CI run of ee90a6b, 82 minutes): bench slicer_offset 4271-4514 CPU s a corner, about 30 ngspice
 processes a seed; bench lane's data run 1.38-1.61 CPU s a simulated bit after 48-72 reference
 periods of clock-only acquisition and 112 settling symbols, with a PLL step measurement in its
@@ -2016,17 +2017,17 @@ jtol_500khz 0 UIpp, no timing window being left, with the error-free check besid
 of 55e96db read 31.97 mV, 0.0830 UI and 0.969 UIpp at tt; docs/failures/budget-measured-slicer-noise.md); the deviations from the specification
 (thr_dac is an R-2R ladder, not a current-steering DAC; the lock row's "either end of the band
 range" run from the slow end alone; the added ports lol and bst_code; the CTLE's cal nulling its
-input; xor_cp's pumps set by the balancing amplifier), each with its reason; issue 15's open parts
+input; xor_cp's pumps set by the balancing amplifier), each with its reason; the boost's and the host channels' open parts
 (the front end's noise at one boost code, the bias search's centre against the eye's tallest point
-and the lane's own instant, the drift record at one code); the open parts of issue 12 (bench model's CPU target, the flow's CPU minutes; clk_2g's timed rate
-is met since the flow times it at 440 ps); issue 14's cost aims (bench lane, bench slicer_offset),
+and the lane's own instant, the drift record at one code); the open parts of bench model's CPU and the flow (bench model's CPU target, the flow's CPU minutes; clk_2g's timed rate
+is met since the flow times it at 440 ps); the benches' cost aims (bench lane, bench slicer_offset),
 each out of reach after three recorded attempts (CI's 75 minutes are met in the clean-clone CI run
 of 55e96db, 72 minutes, and missed in those of 2bfe4a8, 80, 8aadf48, 88, and 468c1cc, 99, against
 the aim of 80 minutes); the model's own sampling instant against the lane's (model-own-timing)
 and the limits of the budget's measured terms (the slicers' noise, the trim residual bound at the
 budget's Q, the ring's jitter sources);
 and
-issue 21's open parts (the CTLE's remainders; the budget's supply terms from the noisy lane; the
+the open parts of the CTLE, the noisy lane, the drift tour, the die screen and the ring (the CTLE's remainders; the budget's supply terms from the noisy lane; the
 drift tour's unmoved terms; the die screen's misses; the ring's lock high in its band at ss with
 doubled wires); the link watch's and the eye monitor's open parts (the boost search's tie margin
 without the slicers' noise, a beat slower than one slip a window; the monitor's phase A only, its
@@ -2039,21 +2040,21 @@ on the dies: lane-monitor-die-offset). Every binding row of the specification ha
 2026-12-23T01:43Z (Results, verdict SIGNOFF PASS in each).
 
 Known weaknesses of the design, whose rows are met:
-- The outer thresholds' reach under the specification's mismatch: with issue 13's CTLE (9.0 /
+- The outer thresholds' reach under the specification's mismatch: with the redesigned CTLE (9.0 /
   8.5 / 9.3 mV sigma of output offset, at most 19.5 mV, benches/blocks/ctle.py) the zero codes'
   spread is mostly the slicers' and DACs' own offsets (about 31-33 mV sigma, up to 89 mV at tt),
   and the least spare beyond an outer threshold over the 30 seeds, outer_codes_spare_min, was 12 /
-  6 DAC codes at tt / ss with the DAC's first step (clean-clone CI run of d146117; before issue 13:
+  6 DAC codes at tt / ss with the DAC's first step (clean-clone CI run of d146117; before the CTLE's redesign:
   -25 at tt, five seeds out of reach). With the step sized for ss it is 21 / 17 / 31 codes at tt /
   ss / ff (clean-clone CI run of a613b53, docs/failures/ctle-offset-dac-reach.md); the figures at
   every corner are in Results. The slicers' own offset (34-36 mV sigma with the DACs, up to 97 mV) is
   what limits the reach; a lower-offset slicer (its input pair and latch at lower gm/ID, or a
   preamplifier) is the next step if a larger population is to be served.
-- The slicer's memory (2.9-8.1 mV before issue 13) is removed: over the 30 seeds the threshold
+- The slicer's memory (2.9-8.1 mV before its pull-ups were buffered) is removed: over the 30 seeds the threshold
   after a 1 less that after a 0 lies within -0.375..+0.125 mV at every corner (hysteresis_min_mv
   -0.375 / -0.125 / -0.125, hysteresis_max_mv 0.125 at ss / tt / ff in the clean-clone CI run of
   2971c0b, Results), one and a half steps of the bench's 0.25 mV resolution at most (docs/failures/slicer-memory-pullups.md).
-- The CTLE's boost code is the training's since issue 15 (section "The boost and the sampling
+- The CTLE's boost code is the training's (section "The boost and the sampling
   point"); the training now takes 30-41 thousand word clocks (13 thousand before), well within the
   lock_time row's 100,000. The bias search centres the sample in the eye's timing window, which on an
   over-equalised code leaves the peak-distortion eye's tallest point 20-37 ps earlier and up to 30 mV
@@ -2068,7 +2069,7 @@ Known weaknesses of the design, whose rows are met:
   a fast day; bench lane, bench slicer_offset, bench model and the flow stay above their CPU aims
   (Cost of the benches).
 - Under the noisy lane's supply noise c0 wandered by 5-20 ps over 8 reference periods with the
-  ring before issue 21 part 2 (3.6-4.5 GHz/V at the lock point); with the ring of issue 21 part 2
+  ring before its bias rework (3.6-4.5 GHz/V at the lock point); with the reworked ring
   (at most 1.21 GHz/V, Oscillator above) the noisy lane at ff made 0 symbol errors in 130 with a
   sampling margin of 38.15 mV and held the quiet lane's lock rule over its compared window
   (noisy_locked_by_lane_rule 1; 2.44 mV rms at the lane's vdd, 38.9 mV rms of common mode at the
@@ -2076,15 +2077,15 @@ Known weaknesses of the design, whose rows are met:
   the design run build/dev/k21_lane_ff of 2026-12-21 in branch i21-ring's worktree); the noisy
   lane's fixed acquisition was kept.
 - bench model's jitter-transfer peaking at ss is 0.918 dB against the limit of 1 dB in the
-  clean-clone CI run of f51576d (0.461 dB in that of 0b11a81, before issue 21's CTLE). Where it
+  clean-clone CI run of f51576d (0.461 dB in that of 0b11a81, before the CTLE's common-mode rework). Where it
   comes from, read on that run's ss blocks record with model/cdr.py jitter_transfer_by_ppm (the
   row's 16-point grid, bisection and golden section; design runs build/dev/jtran_seeds of
   2026-12-21 in the main checkout, a short script not kept): the largest peaking is at 0 ppm,
   0.918 / 0.880 / 0.938 dB at seeds 1 / 2 / 3, while at -100 and +100 ppm it is 0.33-0.47 dB; the
-  same record with the front end's record of the CTLE before issue 21 (tests/cases/
+  same record with the front end's record of the CTLE before its common-mode rework (tests/cases/
   blocks_ss_measured.json) in its place gives 0.461 / 0.535 dB at 0 ppm, and with only that
-  record's front-end noise (0.744 mV rms against 0.549) 0.913 / 0.848 dB. So the pulse of issue
-  21's CTLE, not its lower noise nor the seed, raises the peaking at 0 ppm, where no frequency
+  record's front-end noise (0.744 mV rms against 0.549) 0.913 / 0.848 dB. So the pulse of the
+  reworked CTLE, not its lower noise nor the seed, raises the peaking at 0 ppm, where no frequency
   offset slews the bang-bang loop; at tt the same reading gives 0.71-0.72 dB at 0 ppm. Why that
   pulse raises the loop's gain has not been analysed further; the CDR's gains (rtl/cdr_vote.sv and
   model/cdr.py CdrGains together) are where a repair would go.

@@ -29,7 +29,7 @@ the blocks page (its port table) hold; this page only fixes what they leave open
   - `nbias`: the gate of a diode-connected `nmos_lvt` carrying 5 uA per fin; a block mirrors it
     with `nmos_lvt`, nfin = I / 5 uA (a stack of two devices where the mirror needs output
     resistance, as the bias block does for its own reference).
-  - `pbias`: no block uses a PMOS bias (issue 13 removed the diode branch that made one, 20 uA
+  - `pbias`: no block uses a PMOS bias (the diode branch that made one was removed, 20 uA
     that nothing used); the port stays on the blocks page and `bias` ties it to `vdd` through
     a 100 kohm resistor, so it is defined and draws no current. A block that needs a PMOS bias
     restores the branch: the gate of a diode-connected `pmos_lvt` at 5 uA per fin.

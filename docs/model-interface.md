@@ -12,7 +12,7 @@ name says otherwise. Every key below is required, unless marked optional; the mo
 budget (`model/blocks.py` BUDGET_KEYS: checked when present; a record without them gets the
 budget's assumptions, printed as assumed, and bench model's figures refuse such a record) are one
 exception. The other, which the record itself declares:
-bench lane measures no PLL step (no lane row reads it; issue 14), so its `blocks.json` holds no
+bench lane measures no PLL step (no lane row reads it), so its `blocks.json` holds no
 `pll_step` and says `"omitted": ["pll_step"]` (`model/blocks.py`, `OMITTABLE`: no other block may
 be left out). A model figure that needs an omitted block (`cdr.pll_step_check`, bench model's)
 raises `ValueError` on such a record.
@@ -45,7 +45,7 @@ raises `ValueError` on such a record.
                                       #   model and the tail below, a bounded term of the budget
     "tail_v": [...],                  # optional (the budget's): the pulse's samples past pulse_v's
                                       #   end (every dt_s), from a 40 UI linear fit of the same run
-    "boost_code": 2,                  # optional (issue 15): the CTLE's boost code (0..3, bst0
+    "boost_code": 2,                  # optional: the CTLE's boost code (0..3, bst0
                                       #   bst1 of circuits/ctle.sp) of the pulse above
                                       #   (common.BOOST_DEFAULT_CODE)
     "compress_per_v2": ...,           # optional: c of the compression g(x) = x + c x^3 behind

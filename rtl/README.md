@@ -3,8 +3,8 @@
 Synthesisable SystemVerilog, one module a file named as the file, `` `default_nettype none ``.
 Top `rx_logic` (rx_logic.sv), ports as the blocks page ("Logic"), and one more: `lol` (loss of
 lock), a ref_clk register, since a stopped oscillator stops every word_clk register, the register
-port included, ORed since issue 21 with the word_clk register of the lost reference, since a stopped
-reference stops every ref_clk register (below, "Clock domains and reset"); and since issue 15
+port included, ORed with the word_clk register of the lost reference, since a stopped
+reference stops every ref_clk register (below, "Clock domains and reset"); and
 `bst_code[1:0]`, the CTLE's boost code (circuits/ctle.sp ports bst0 = bst_code[0], bst1 = bst_code[1]), a
 word_clk register like the other plant controls, 2 from reset, set by the training's boost search (below)
 or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
@@ -14,7 +14,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
 | `rx_logic` | rx_logic.sv | top: reset synchronisers, raw-word register, the plant controls registered once more |
 | `deser_1to4` | deser_1to4.sv | din at 2 GHz to the 64-bit raw word (4 cycles x 16) at 500 MHz; makes word_clk = clk_2g / 4; the first three cycles in a shift register, the word's load a flop; beside the word, its crossing count for cdr_vote (early + 16 - late and a crossing flag): each cycle's pair flags registered, its two half-counts a cycle later, those of cycles 0-2 loaded with the word, cycle 3's (from the word itself) and the sum on the way into word_clk |
 | `pam4_decode` | pam4_decode.sv | thermometer (low, middle, high) to Gray PAM4: -3 -1 +1 +3 = 00 01 11 10, symbol n in word[2n+1:2n] |
-| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator (a vote's three possible updates formed in two registered stages beforehand; the word's count of early - late, made by deser_1to4 and taken into word_clk with the word, compared against the window's sum kept negated, nsum_q), lock detect; since issue 15 a signed vote bias (the window's sum starts at it) |
+| `cdr_vote` | cdr_vote.sv | decimated bang-bang (Alexander) votes, 4 words a vote (the specification allows 8 at most), P + I phase accumulator (a vote's three possible updates formed in two registered stages beforehand; the word's count of early - late, made by deser_1to4 and taken into word_clk with the word, compared against the window's sum kept negated, nsum_q), lock detect; a signed vote bias (the window's sum starts at it) |
 | `ref_monitor` | ref_monitor.sv | the reference's side: counts the oscillator's square wave (word_clk / 8) in windows of ref_clk cycles, the 256-cycle tick of every time-out, the watchdog behind `lol`, the lost-reference flag, the watch after DONE (the oscillator counted in back-to-back windows of 4096 and of 32,768 reference cycles: a loss of lock) |
 | `band_search` | band_search.sv | with lf_hold high, from the slowest band (31) toward faster ones: the band nearest 2 x ref; after the CDR's lock, the frequency check (the oscillator within +-2 counts of 1024 against the reference) |
 | `offset_trim` | offset_trim.sv | with cal_en high, SAR search of each slicer's DAC code to its toggle point (its zero); fail flag per slicer |
@@ -57,7 +57,7 @@ or fixed by CFG[12:10]. The blocks page's logic table lists neither port.
   bus with two-flop synchronisers (ref_monitor.sv). The tick: the MSB of a 9-bit ref_clk counter (a
   level of 256 reference cycles) through a two-flop synchroniser into word_clk, one word clock at each
   of its edges. The watchdog: reference cycles since the last event; at 512 the oscillator counts as
-  stopped. The watch (issue 21): while training is done (train_seq's SDone, registered in word_clk,
+  stopped. The watch: while training is done (train_seq's SDone, registered in word_clk,
   through two flops into ref_clk), back-to-back short windows of 4096 reference cycles in which the
   events are counted (512 at the rate), and long windows of 8 short ones (32,768 reference cycles,
   4096 events, summed as the short counts' deviations from 512 in 7 bits). A short count outside 512 +- 2 (every offset within 1953 ppm passes, every one
@@ -118,7 +118,7 @@ included, with bit 10, and raises `lol` (the port ORs the word_clk register of t
 | pll wait | the rest of 8 ticks (2.05 us) since the band was chosen; outer thresholds at zero +- 48 | count | - | - |
 | cdr | cdr_vote on (middle and edge slicers at their zeros) until its lock detect (2 windows of 64 votes with imbalance <= 20 and >= 32 active votes; it counts the votes' balance only, which a beat can satisfy: the checks below refuse a beat); at the lock band_search's frequency check starts (8192 ref cycles, through the centring) | locked | 128 (32.8 us) | 4 |
 | centre | the four outer slicers: SAR (64 words a code) for the largest code where the fraction "above" among the samples the middle slicer calls positive (high slicer) or negative (low slicer) is >= 3/4, then >= 1/4: the two level medians; centre = their mean. An outer median beyond the DAC's end is replaced by equal spacing from the inner medians (centre = zero + 2 r - d, r = inner median - zero, d = the phase's mean r). Middle and edge slicers move by the mean of their phase's two outer centres' distances from their zeros. The four slicers' counts run at once, kept as a score per slicer (4 x above - qualified / q over the code's words: the bit is kept at a score of 0 or more, with a qualified sample seen); each word's counts are registered and added a word clock later, the code judged in the word clock after its last word; then one shared unit forms one slicer's result a word clock, from registers only: the four outer centres (4 word clocks), then the middle and edge slicers (4 word clocks). No path runs from the word to a centre within one word clock | both passes | 64 (16.4 us from the CDR's lock) | 5 (medians fewer than 4 codes apart: no eye), 6 |
-| boost search (issue 15; skipped with CFG[12]) | for each boost code, 2 (the default) first, then 0, 1, 3: the code set, every slicer at its zero and the outer ones at zero +- 48, 256 words of settling (the CDR's lock point moves by at most 4.1 codes between codes on the tt pulses of tests/cases/blocks_tt_boosts_*.json, at 0.078 code a word), the centring above (no wait for the lock), then margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the checker on the live decisions): score = the least of the six results. A centring without an eye scores 0 and fails nothing. The default code (2) is kept unless another scores more than 2 steps above the code kept so far, codes 0, 1 and 3 taken in that order (the scan's noise reaches 2 steps at most: train_seq.sv, "After DONE") | the four codes | - (counts of words) | - |
+| boost search (skipped with CFG[12]) | for each boost code, 2 (the default) first, then 0, 1, 3: the code set, every slicer at its zero and the outer ones at zero +- 48, 256 words of settling (the CDR's lock point moves by at most 4.1 codes between codes on the tt pulses of tests/cases/blocks_tt_boosts_*.json, at 0.078 code a word), the centring above (no wait for the lock), then margin_scan in mode 1 (phase A's low, middle and high thresholds, up and down, the checker on the live decisions): score = the least of the six results. A centring without an eye scores 0 and fails nothing. The default code (2) is kept unless another scores more than 2 steps above the code kept so far, codes 0, 1 and 3 taken in that order (the scan's noise reaches 2 steps at most: train_seq.sv, "After DONE") | the four codes | - (counts of words) | - |
 | chosen code | the best code set, the thresholds as above, 256 words, the CDR's lock, the centring; the clamp check (bit 8) restarts here | the centring | 128 (the lock), 64 (the centring) | 4, 5, 6 |
 | bias search | margin_scan in mode 2 (the phase item: up steps u sample earlier, down steps d later) at the present bias; u = d ends it; else the bias moves by the step (16, 8, 4, 2, 1), down when u > d, up when u < d; 768 words of settling (three lock windows), then the next scan when the CDR is locked, else the step was too far and the bias moves back by the next step without a scan. At most five scans; the bias stays within -31..+31 and is held after DONE | u = d, or the step of 1 | - (counts of words) | - |
 | last centring | the thresholds as above, 768 words, the CDR's lock, the centring at the final bias | the centring | 128, 64 | 4, 5, 6 |
@@ -204,18 +204,18 @@ fail bit 12). A training's start also clears EYESTAT[3] (valid) and the flags.
 
 The datasheet, section "Registers (rx_regs)", holds the register map (addresses, access, bits);
 rtl/rx_regs.sv implements it (reg_addr[5:0], 16-bit data, reads registered: data one word clock
-after the address). Changed by issue 12: CFG[4:0], once the band search's start code, is reserved
+after the address). Changed to make the logic safe from every start: CFG[4:0], once the band search's start code, is reserved
 (writes ignored, reads 0: the search always starts at band 31); FAIL2 (0x1D) holds the sequencer's fail
 bits 8..10 in [2:0]; STATUS[14] is lol and STATUS[15] the lost reference (both as word_clk sees them);
 COUNT holds events (4 word clocks each) of the last window: 128 at the rate in a band window, 1024 in
-the frequency check's. Changed by issue 21: FAIL2[3] is fail bit 11 (loss of lock after DONE); CFG[9]
+the frequency check's. Changed for the loss of lock after DONE: FAIL2[3] is fail bit 11 (loss of lock after DONE); CFG[9]
 relock; LOSS (0x1E): [0] sticky loss of lock after DONE (bit 10 or 11 raised in DONE), [15:8] their
 count (saturating at 255), both cleared by a write with bit 0 set; WATCH (0x1F): events in the
 watch's last short window (512 at the rate); WATCHL (0x20): its last long count less 4096, two's
 complement (0 at the rate; the sum of the eight short counts' deviations, each modulo 16, exact
-while every short count is within 512 +- 7). Changed by issue 15: CFG[12] fixes the boost code at
+while every short count is within 512 +- 7). Changed for the boost and bias searches: CFG[12] fixes the boost code at
 CFG[11:10] for the next training and skips the boost and bias searches (the bias stays 0; with code 2 the
-training before issue 15, cycle for cycle); BOOST (0x21) [1:0] the port bst_code; SCORE01 (0x22) the
+training without those searches, cycle for cycle); BOOST (0x21) [1:0] the port bst_code; SCORE01 (0x22) the
 scores of codes 0 [7:0] and 1 [15:8], SCORE23 (0x23) of codes 2 and 3 (0 for a code whose centring found no
 eye, all 0 without the search); BIAS (0x24) the CDR's vote bias, two's complement sign-extended to 16 bits.
 The datasheet's map does not list them yet.

@@ -1,6 +1,6 @@
 # band_search: an aliased count passed a slow oscillator
 
-- Seen: the design review of commit 8b4f863 (issue 12, part 2) started the search at band 31 on the
+- Seen: the design review of commit 8b4f863 started the search at band 31 on the
   bench's slow plant (the ring table scaled to 0.187, so that band 0 at the top of the control range
   is 0.8 x 4 GHz): band 22 was "found" from a count of 266 (a 55.8 MHz word_clk sampling the 62.5
   MHz reference / 16), and training ended DONE, locked = 1, fail = 0, with the plant's PLL unlocked

@@ -1,6 +1,6 @@
 # band_search: the search started at the fastest band and clocked the logic at 4.7-7.9 GHz
 
-- Seen: the design review of commit 8b4f863 (issue 12, part 1): `band_code` reset to 0 and the band
+- Seen: the design review of commit 8b4f863: `band_code` reset to 0 and the band
   search started at CFG's band-start code (reset 0), band 0 being the fastest band (12.5 GHz at tt
   and 15.8 GHz at ff at the preset vctl). The logic bench's case max_clk_2g, run on that RTL (design
   run build/dev/old_new_cases of 2026-12-20, a scratch worktree of 8b4f863 with the new bench),

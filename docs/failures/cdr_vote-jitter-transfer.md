@@ -70,7 +70,7 @@ the supply and temperature drift runs were not run. pytest `tests/test_model_*.p
 reset_unknown_outputs = 0, 0 CdrLogic mismatches in both cdr_track cases; verilator lint and
 `tb/synth_check.ys` clean (`build/dev/h9/lint.log`, `build/dev/h9/synth.log`).
 
-## Third attempt: the model's CDR made bit-true, the peaking searched, random jitter drawn (issue 12)
+## Third attempt: the model's CDR made bit-true, the peaking searched, random jitter drawn
 
 **Seen.** A review of commit 8b4f863 found that `simulate()` in `model/cdr.py`, which gives the
 jitter-transfer and tolerance rows, had its own numpy copy of the vote rule that no test tied to

@@ -1,11 +1,11 @@
 # ctle: the common mode had the signal's gain, the bst pins fed the sources, the pair left saturation hot and fast
 
-Issue 21, part 4. The CTLE of issue 13 (`circuits/ctle.sp` at a2cd2dc) under common mode, supply
+The CTLE of `circuits/ctle.sp` at a2cd2dc under common mode, supply
 and the whole box (0.665-0.735 V, 0-105 C). Every figure is from `benches/blocks/ctle.py`, which
 now prints them (common mode, supply, bst pins, box: its docstring), at the default boost code 2;
 run folders of 2026-12-21 in the worktree of branch i21-ctle.
 
-**Seen** (the bench on issue 13's circuit, `--ctle` of a2cd2dc's file, build/dev/c21_before_tt,
+**Seen** (the bench on the circuit of a2cd2dc, `--ctle` of a2cd2dc's file, build/dev/c21_before_tt,
 \_ss, \_ff; tt / ss / ff):
 - common-mode gain from the pads to the outputs `cm_gain_dc_db` -2.24 / -2.73 / -2.00,
   `cm_gain_4ghz_db` +4.80 / +3.62 / +5.51, the largest up to 8 GHz +5.04 / +3.73 / +5.86; the
@@ -65,10 +65,10 @@ differential reaches the outputs. The cal gates grew from 40 to 160 fins a devic
 resistance in series with the feedforward stays small (with 40 fins the feedforward from the gates
 gave 16.3 dB, but the codes' table came back less closely: the search's error 1.11 against 0.48
 with 160 fins, build/dev/p21/opt2_q40.log). The boost varactors were resized by a coordinate
-search on the four codes' peaks and peaking against issue 13's (build/dev/p21/opt2_q160.log): NCA*
+search on the four codes' peaks and peaking against a2cd2dc's (build/dev/p21/opt2_q160.log): NCA*
 2660, NCB* 5820, NOF* 280, NOA* 510, NOB* 1000 fins. The pair is 180 fins (attempt 4). No
 transistor line was added, so bench slicer_offset's draws are unchanged; the DC circuit differs
-from issue 13's only in the pair's fins and the cal gates' fins (no DC current in those).
+from a2cd2dc's only in the pair's fins and the cal gates' fins (no DC current in those).
 
 **After** (build/dev/c21_ctle_tt, \_ss, \_ff; tt / ss / ff):
 - `cm_rejection_4ghz_db` 15.18 / 14.89 / 15.46 (`cm_gain_4ghz_db` -10.63 / -11.53 / -10.16,
@@ -97,10 +97,10 @@ from issue 13's only in the pair's fins and the cal gates' fins (no DC current i
   / +56.7 (+44.4 / +14.4 / +54.2), `compression_300mv_pct` 2.0 / 2.8 / 1.8.
 - the block check's front-end runs now start from the operating point (the pads and bias held by
   .ic and released at t = 0) instead of uic: from uic the boost filters' nodes took tens of ns to
-  reach their level (eye_height_min_mv 71.1 at tt in a first run). Issue 13's circuit gives the
+  reach their level (eye_height_min_mv 71.1 at tt in a first run). The circuit of a2cd2dc gives the
   same eyes either way (108.5 / 108.2 / 103.1).
 
-**What the figures predict for issue 21's noisy lane** (white noise over 10 MHz-8 GHz, the block
+**What the figures predict for the noisy lane** (white noise over 10 MHz-8 GHz, the block
 check's `tx_cm_white_*` and `vdd_white_*` readings): 30 mV rms of common mode at the transmitter
 (its matched-load level) gives 7.9 / 6.8 / 8.7 mV rms at tt / ss / ff of output common mode (25.9
 / 23.0 / 28.3 before) and, with 10 mV on one pair device, 0.10 / 0.11 mV rms differential; 2 mV

@@ -1,6 +1,6 @@
 # ctle: its offset under mismatch ate the outer thresholds' reach
 
-Issue 13, part 1. The CTLE of repair 3 (`circuits/ctle.sp` at a0e439e) checked against the
+The CTLE of repair 3 (`circuits/ctle.sp` at a0e439e) checked against the
 specification's mismatch (delvtrand 10 mV sigma on every device). Every figure names its run.
 
 **Seen** (the design review of commit 8b4f863, figures of bench slicer_offset at tt / ss / ff):
@@ -112,7 +112,7 @@ ss matched to the DAC's reach (the lane's least eye at ss is 106 mV against the 
 R_pD/R_nD 210k -> 360k). Analysis: in mV the two corners needed the same reach (outer threshold
 143 / 139 mV from the zero code, slicers' and DACs' own offset up to 88.9 / 87.4 mV at tt / ss),
 but the DAC's step follows vdd (0.665 V at ss) and its common mode (0.476 V at ss) sat 23 mV under
-issue 13's CTLE output (0.499 V), where the slicer's threshold gain is below 1: 1.81 mV a code at
+the redesigned CTLE's output (0.499 V), where the slicer's threshold gain is below 1: 1.81 mV a code at
 the slicer input at ss against 1.94 at tt, so ss ran out of codes first. The attenuator now gives
 a = 0.3843 (2.10 mV a code at tt at the DAC's output, 1.99 at ss) and a common mode of 0.743 vdd
 (0.520 V at tt, 0.494 at ss), the CTLE's; the step at the slicer input stays "about 2 mV"

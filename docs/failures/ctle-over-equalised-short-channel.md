@@ -1,7 +1,7 @@
 # The CTLE at one boost code: a short host channel over-equalised
 
 ## Seen
-Issue 15 (filed by a session): the project's lane bench at commit 8b4f863, run on host channels
+The project's lane bench at commit 8b4f863, run on host channels
 other than the bench channel with its model and logic training on each, made 15 / 18 / 0 symbol
 errors at tt / ss / ff on a 3.6 dB channel and 28 / 23 / 7 on a 1.7 dB one (0 on a 10 dB one).
 The eyes at the lane's sampling instants were closed (-33 to +18 mV) while the middle eye at its
@@ -23,7 +23,7 @@ balances):
 | bench (8.1 dB) | 14 / 84 / 108 / 89 |
 | ch10db (9.9 dB) | -16 / 47 / 105 / 109 |
 
-At code 2, the one code every bench tied until issue 15, the 2 dB channel's eye is 17 mV at the
+At code 2, the one code every bench tied before the training chose the code, the 2 dB channel's eye is 17 mV at the
 lock (63 mV at its best phase, 41 ps earlier), and its pulse fit's residual, the CTLE's
 compression of the larger signal, 14.5 mV rms (2.5 mV at code 0).
 
@@ -35,13 +35,13 @@ compression. Nothing in the training looked at the equalisation, so it ended DON
 its own check barely passed.
 
 ## Fix
-Issue 15: the training chooses the boost code from its own margin scan on the slicers' decisions
+The training chooses the boost code from its own margin scan on the slicers' decisions
 (rtl/train_seq.sv), and moves the CDR's lock point toward the eye's centre in phase from the scan's
 phase item (a vote bias in rtl/cdr_vote.sv); the model carries each code's pulse and the CTLE's
 compression (model/pulse.py [S]).
 
 ## Figure after
-Bench model on main with issue 15's training (signoff sim runs build/dev/m15_model_tt, m15_model_ss,
+Bench model on main with that training (signoff sim runs build/dev/m15_model_tt, m15_model_ss,
 m15_model_ff of 2026-12-22): the training chose code 0 on ch2db, 1 on ch4db and ch6db, 2 on the
 bench channel and 3 / 3 / 2 on ch10db at tt / ss / ff, the codes with the largest transistor eye in
 the front end's design runs (build/dev/i15fe/design_{tt,ss,ff} in branch i15-fe's worktree); the

@@ -1,6 +1,6 @@
 # ctle: cal hid the CTLE's offset, the peak sat above Nyquist, devices left saturation at ss
 
-Review findings of issue 5, repair 3, checked with the extended `benches/blocks/ctle.py` (saturation
+Findings of the lane's review, repair 3, checked with the extended `benches/blocks/ctle.py` (saturation
 sweep, cal with a mismatched pair, cal with the transmitter sending, the combined channel + CTLE
 response, and the lane's front-end deck for 256 PRBS7 symbols). Every figure below names its run
 folder; "before" is the first cut as committed at 57790bd (`build/dev/h3/ctle_before.sp`), run

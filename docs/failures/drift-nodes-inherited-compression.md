@@ -2,8 +2,8 @@
 
 ## Seen
 Branch i15-fe's report (2026-12-22): model/plant.py builds each drift node's front end as the record's
-top level updated by the node's own keys, so once the record's pulse became a Wiener fit (issue 15,
-compress_per_v2 about -0.6 to -1.0 /V^2) every node inherited that cubic while its pulse
+top level updated by the node's own keys, so once the record's pulse became a Wiener fit
+(compress_per_v2 about -0.6 to -1.0 /V^2) every node inherited that cubic while its pulse
 (benches/blocks/drift.py) was still a linear fit. Found by reading the code; no run printed a
 figure on it before the mend.
 

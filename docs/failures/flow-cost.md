@@ -1,7 +1,7 @@
 # The flow's CPU minutes above the aim of 45
 
-**Seen.** Issue 12 asks the logic's flow to cost at most 45 CPU minutes (bench flow's
-flow_cpu_min). Before it, the flow took about 90 CPU minutes, 67 of them in detailed routing
+**Seen.** The aim is a flow of the logic that costs at most 45 CPU minutes (bench flow's
+flow_cpu_min). Before the attempts below, the flow took about 90 CPU minutes, 67 of them in detailed routing
 (design run build/flow of 2026-12-19).
 
 **Attempts** (each a `signoff sim signoff/shortreach_pam4_rx.toml flow` run of 2026-12-20):
@@ -13,7 +13,7 @@ flow_cpu_min). Before it, the flow took about 90 CPU minutes, 67 of them in deta
 2. One site of cell padding and placement without its timing-driven mode (build/dev/flow_2
    there): 2009 violations after the router's first pass against 2268, the same 13.9 CPU minutes
    for that pass; stopped and reverted.
-3. The smaller logic of issue 12 (resets only on state, control and output registers, the
+3. A smaller logic (resets only on state, control and output registers, the
    centring serialised; 7,825 generic cells against 9,549): 53.8 CPU minutes, detailed routing
    35.7 (build/dev/m_flow on the lead's tree at 02a1743), all six flow rows met.
 

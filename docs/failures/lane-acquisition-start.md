@@ -1,7 +1,7 @@
-# lane: the one-deck acquisition's first starts (issue 14, part 2)
+# lane: the one-deck acquisition's first starts
 
-Issue 14 asks bench lane to acquire the clock in one deck that stops at lock, on the data path's
-real clock loads, and to seed the data run from its end. The bench now runs the whole lane in one
+The aim: bench lane acquires the clock in one deck that stops at lock, on the data path's
+real clock loads, and seeds the data run from its end. The bench now runs the whole lane in one
 transient through ngspice's shared library, halting every 2 reference periods to read the lock
 rule; the data run is that transient continued. Its first two starts failed; all three runs below
 are design runs at tt of 2026-12-20 in this worktree (build/dev/l1_tt, l2_tt, l3_tt), from the

@@ -1,4 +1,4 @@
-# lane: bench lane's cost, attempt 1 of issue 14's part 2 (aim: at most 15 CPU minutes a lane, quiet machine)
+# lane: bench lane's cost, attempt 1 (aim: at most 15 CPU minutes a lane, quiet machine)
 
 **Seen.** lane_cpu_s = 1477 CPU s at tt (signoff sim run build/dev/s3_tt of 2026-12-21, load
 average 12-40 on 8 cores while it ran, 12.7 at its end) and 1416 CPU s at ss with every wire
@@ -10,7 +10,7 @@ compared symbols, the tail), its operating point included. No run was made on a 
 the tool notes' factor of about two between a loaded and a quiet run would put it near 750 CPU s,
 which is an estimate, not a figure.
 
-**Cause.** The acquisition now runs on the whole lane (the real clock loads, as issue 14 asks):
+**Cause.** The acquisition now runs on the whole lane (the real clock loads, as required):
 about 27 CPU s a nanosecond under this load, four times the old clock-only decks, and it lasts 28
 (tt) to 30 (ss) reference periods. From the logic's vctl the loop's phase rings and then creeps on
 the R1 C1 tail (10 ns): the logic's vctl lies 1.5-2 mV from the transistors' lock (0.3751 against

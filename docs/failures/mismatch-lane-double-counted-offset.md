@@ -1,10 +1,10 @@
 # Mismatched lanes: the die's model counted the CTLE's offset twice
 
-Issue 21, part 6 (Why 5). Bench lane's lanes on mismatched dies (benches/mismatch_lane.py at
+Bench lane's lanes on mismatched dies (benches/mismatch_lane.py at
 commit a2cd2dc) trained each die on the model of its own measured blocks, its plant's slicers at
 the offsets of the die's trim ([O]).
 
-**Seen** (a design review of commit 5b65615, issue 21 Why 5): the die's pulse fit, its front end in
+**Seen** (a design review of commit 5b65615): the die's pulse fit, its front end in
 data mode, carried a DC term dc_v of -16.9 / +13.2 / -7.6 mV for mm15 / mm24 / mm01 at ss (refitted
 from the data of the clean-clone CI run of 0b11a81 from 2026-12-21T06:22Z), and the plant's slicers
 got o_k = thr_offset_v + (Z_k - 128 + 1/2) thr_v_per_code from the trim's zero codes Z_k. The

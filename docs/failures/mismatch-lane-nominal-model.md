@@ -1,6 +1,6 @@
 # Mismatched lanes trained on the nominal lane's model: the die's clocking moved the sampling phase
 
-Issue 14, part 1. Bench lane's first cut of the lane on mismatched dies (benches/mismatch_lane.py
+Bench lane's first cut of the lane on mismatched dies (benches/mismatch_lane.py
 at commit 4842711 with the margin fix of the commit after it) trained each die on the model of the
 nominal lane's blocks, with only the slicers' offsets of the die's trim ([O]).
 

@@ -20,7 +20,7 @@ the PLL follow the ring, not that the receiver holds its eye.
 corner's own point, so it could move only what had a coefficient (the ring), and the case's one
 ramp moved both quantities together.
 
-**Fix.** Issue 21, parts 3 and 5 (first half). Bench model measures a drift record
+**Fix.** Bench model measures a drift record
 (benches/blocks/drift.py) at each corner of the box that is not the corner's own point (three at
 ss and ff, four at tt), on the same process corner, passives and netlist: the front end's pulse,
 offset and common mode (a PRBS7 run of 128 symbols fitted on the record's time grid), the

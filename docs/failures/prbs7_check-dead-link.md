@@ -1,6 +1,6 @@
 # prbs7_check: a dead link counted no error
 
-- Seen: the design review of commit 8b4f863 (issue 12, part 5): 200 all-zero words (every symbol at
+- Seen: the design review of commit 8b4f863: 200 all-zero words (every symbol at
   -3, every slicer low) gave err_cnt 0. On that RTL (design run build/dev/old_new_cases of
   2026-12-20, the scratch worktree of 8b4f863 with the new bench) case dead_input counted 0 errors
   in 200 dead words, and case prbs_saturation never saw its count leave 0 in 2,500 dead words, so

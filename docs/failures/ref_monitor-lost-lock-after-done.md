@@ -1,8 +1,8 @@
 # ref_monitor / train_seq: a loss of lock after DONE not flagged
 
 - Seen: on the RTL of commit 5b65615 (design run build/dev/lol_old3 of 2026-12-21: a scratch copy
-  of the project at 8b56345, whose RTL is that of 5b65615, with the bench of issue 21, tb/ as in
-  the commit of this note; the model's plant on the example blocks). Case lol_pull_beyond_reach:
+  of the project at 8b56345, whose RTL is that of 5b65615, with the bench of the loss-of-lock cases,
+  tb/ as in the commit of this note; the model's plant on the example blocks). Case lol_pull_beyond_reach:
   after DONE at band 11 the ring's pull ramped over 2,000 word clocks until the top of the band's
   control range sat 3 % below 4 x ref; from word 1,837 of the pull the ring was beyond 5859 ppm,
   and for the 6,000 word clocks watched `lol` stayed 0, `locked` 1 and `cdr_locked` 1, vctl at its
@@ -13,7 +13,7 @@
   and fell again once it ran on, training still DONE, no fail bit. Case lol_small_beat (design run
   build/dev/lol_old4 of 2026-12-21): the top of the control range 0.1 % below the rate, the ring's
   mean 2,213 ppm below it, beyond the CDR's reach: for 34,968 word clocks `lol` 0, `locked` 1,
-  `cdr_locked` 1, the PRBS count saturated at 65,535. (The design review of issue 21 had found the
+  `cdr_locked` 1, the PRBS count saturated at 65,535. (A design review had found the
   first two on probes of copies of 5b65615.)
 - Cause: `locked` was `SDone && cdr_locked` and `lol` followed it. The CDR's lock detect counts only
   the balance of its votes, which a beat satisfies (train_seq-lock-on-a-beat); the checks a beat

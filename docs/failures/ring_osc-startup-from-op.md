@@ -14,7 +14,7 @@
 - After: the same point (ss, cwire 0.3 fF, code 23, vctl 0.55 V) runs at 1.624 GHz with full
   swing after 0.93 periods; ss code 0 at vctl 0.15 V is unchanged (8.426 GHz with and without
   the kick). The full rerun at ss with cwire 0.3 fF then had stuck_runs = 0 and startup_cycles_max = 1.04.
-- Later (the doubled-wire issue): the kick was itself an ideal source driving a node of the IP
+- Later (the doubled-wire work): the kick was itself an ideal source driving a node of the IP
   during the transients whose figures feed the model, against the design rules. It went first
   into the benches (benches/blocks/common.py RING_KICK) and is now gone: every bench starts the
   ring by an .ic of its taps with uic (ck0 at the supply, ck180 at 0, ck90 and ck270 at half the

@@ -8,7 +8,7 @@ The ring's frequency at the lock point rose with vdd by 3.87 / 4.53 / 3.60 GHz/V
 (measure_ring's df_dvdd, vdd +-5 %, in the measured blocks of tests/cases/blocks_*_measured.json;
 design probe build/dev/r21_probe/tt0, ss0, ff0 of 2026-12-21, +-20 mV at the lock bands 13 / 8 /
 19: 3.86 / 4.53 / 3.60 GHz/V). The budget's supply noise into phase was its largest random timing
-term (pending stretch-ber_timing_spare). Issue 21 asks for at most 1.5 GHz/V at every corner.
+term (pending stretch-ber_timing_spare). The aim is at most 1.5 GHz/V at every corner.
 With every wire load doubled (cwire 0.3 fF) band 16 ran faster than band 15 at tt and ff (pending
 row ring-band-order-tt-doubled).
 

@@ -1,9 +1,9 @@
-# rotator: 910-954 CPU s a corner against issue 22's 600
+# rotator: 910-954 CPU s a corner against the aim of 600
 
 **Seen.** In the clean-clone CI run of f51576d (2026-12-21, load average about 40-45) bench
 rotator took 948 / 939 / 954 CPU s at tt / ss / ff and 910 at ss with every wire doubled (cwire
 0.3 fF): the ring part (the lock vctl) 39-47 s, the four code decks 863-915 s
-(spec/rotator/*/rotator_cost.json of that run). Issue 22 part 6 asks for at most 600 CPU s a
+(spec/rotator/*/rotator_cost.json of that run). The aim is at most 600 CPU s a
 corner with all 256 codes and the same figures.
 
 **Cause (where the CPU goes).** Each code deck is 220 BSIM-CMG devices (two clk_buf 16, two div2

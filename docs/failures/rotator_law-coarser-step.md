@@ -6,7 +6,7 @@ bench rotator's code deck costs: 470 CPU s at tt for one 256-code deck at the 4 
 (design run build/dev/r256_law_step4e-12 of 2026-12-22, benches/rotator_bench.py --dev --vctl
 0.338956, load average 3-6), 108,797 time points in rot_codes_k0, none rejected.
 
-**Cause.** As the failure note "rotator: 910-954 CPU s a corner against issue 22's 600" found,
+**Cause.** As the failure note "rotator: 910-954 CPU s a corner against the aim of 600" found,
 the cost is the simulated time over the step: every time point sits at the largest step but at
 the PWL breakpoints (3.78 ps on average), 92 % of ngspice's time in loading the matrix. The
 settling (half a period a code) and the measured period a code are the law's settling

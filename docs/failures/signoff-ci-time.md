@@ -1,7 +1,7 @@
 # sign-off: CI past its 120 minutes once the flow came in
 
 - Seen: the CI of commit 574be56 (the first with bench flow and the flow's fault) timed out at
-  120 minutes; the CI of 194ab16, one issue earlier and without the flow, had passed in 2920 s.
+  120 minutes; the CI of 194ab16, an earlier commit without the flow, had passed in 2920 s.
   The release attempt of df0a741 on a clean clone (2026-12-19 from 21:18Z, alone on the machine)
   showed why: its spec group was still running after 85 minutes, bench slicer_offset reached its
   time-out of 45 minutes at all three corners with its after-trim decks half done (a fail, not a
@@ -46,7 +46,7 @@
     minutes, slicer_offset about 67, rotator 30-31.
 - The flow's fault left CI before the one-thread flow (cause 4) was found. The release run of
   2026-12-20T10:23Z at 8b4f863 (clean clone, -j 16), which plants all four faults, took 80
-  minutes with its set-up (spec group 3890 s, faults 923 s), and issue 12's flow settings
+  minutes with its set-up (spec group 3890 s, faults 923 s), and the shorter flow's settings
   (routability-driven placement off, no last-gasp repair, no GDS merge) cut the flow to 58.6 CPU
   minutes, 17 minutes wall on 8 threads (signoff sim run build/dev/flow_3 of 2026-12-20 in the
   flow's worktree): CI plants the flow's fault again (the configuration has no release = true).
@@ -54,9 +54,9 @@
   build/flow_t3) left detailed routing as costly (2533 violations after its first pass against
   2361, 23.7 CPU minutes against 25.3) and was stopped there.
 
-## Issue 14 part 4: CI within 75 minutes on 8 cores, three attempts
+## CI within 75 minutes on 8 cores, three attempts
 
-- **Seen.** Before issue 14 the clean-clone CI run of 8b4f863 took 74.5 minutes on 8 cores and that
+- **Seen.** The clean-clone CI run of 8b4f863 took 74.5 minutes on 8 cores and that
   of ee90a6b 82 (the lanes on mismatched dies added). The aim is 75 minutes with the dies.
 - **Attempt 1** (bench slicer_offset in one ngspice a seed, merged): the clean-clone CI run of
   ee90a6b took 82 minutes alone on the machine (slicer_offset 4271-4514 CPU s a corner).
@@ -74,11 +74,11 @@
   set-up and tests (about 2 minutes) come on top. 75 minutes in all needs the spec group near 58
   minutes, some 5,600 CPU s fewer, which none of the three attempts reached: each bench's cost aim
   (target-lane_cpu_s, target-slicer_offset_cpu_s) stayed out of reach in its own shape.
-- **Next.** Issue 22 part 6 takes CI's 75 minutes up again, with bench rotator at 600 CPU s a corner
+- **Next.** CI's 75 minutes are taken up again, with bench rotator at 600 CPU s a corner
   (its clocks from a bench source through 50 ohm into the dividers instead of the free-running
-  ring: some 2,400 CPU s of the 4,800) as its first lever. Issue 21 adds the drift tour's block
+  ring: some 2,400 CPU s of the 4,800) as the first lever. The drift tour's block
   measurements (88-140 CPU s a corner of bench model) and the noisy lane at ff (about 1,700 CPU s,
-  design run build/dev/nz_ff of 2026-12-21), so the next run's minutes grow first: README says what
+  design run build/dev/nz_ff of 2026-12-21) are added, so the next run's minutes grow first: README says what
   this stop's clean-clone CI run took.
 
 ## CI within 80 minutes on 8 cores (recorded 2026-12-23)

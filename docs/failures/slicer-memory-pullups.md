@@ -53,7 +53,7 @@ never on q / qb. The price: q's rising edge goes through one more inverter.
   a0e439e with the same seeds at tt: 3.22-3.91 mV (seeds_old_tt; its draws are the same up to N16).
 - t_cq and the rest: see the header of circuits/slicer.sp (build/dev/slicer_tt / _ss / _ff).
 - Bench slicer_offset, all 30 seeds at tt after its T1 search was made two-sided (T0 +-2 mV, 0.25 mV;
-  T0 before the trim at 0.39 mV), on the merged tree with issue 13's CTLE (signoff sim run
+  T0 before the trim at 0.39 mV), on the merged tree with the redesigned CTLE (signoff sim run
   build/dev/so_tt_merged of 2026-12-20 at c32538f): hysteresis_max_mv +0.125, hysteresis_min_mv
   -0.125, after_trim_max_mv 1.84 (6.16 at 8b4f863). ss and ff: the clean-clone CI run at the end of
-  issue 13 (README, Results).
+  the front end's redesign (README, Results).

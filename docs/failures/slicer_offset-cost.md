@@ -1,9 +1,9 @@
-# slicer_offset: 700 CPU seconds a corner not reached (issue 14, part 3)
+# slicer_offset: 700 CPU seconds a corner not reached
 
 - Seen: bench slicer_offset cost 3734 CPU seconds at ss in the signoff sim run
   /work/wt_dac/build/dev/so_ss of 2026-12-20 (cpu_s_trim 1260 in 271 decks, cpu_s_units 869 in
   452, cpu_s_lane 1335 in 241, cpu_s_model 269), 1840-2119 on quieter runs, in about 30 ngspice
-  processes a seed. Issue 14 asks for one ngspice a seed and at most 700 CPU seconds a corner on a
+  processes a seed. The aim: one ngspice a seed and at most 700 CPU seconds a corner on a
   quiet machine, with the same seeds, resolutions and figures.
 - Where a deck's CPU goes (`rusage everything` on three decks of the current bench's dev run
   build/dev/base3_tt of 2026-12-20, tt, seeds 1-3, batch `ngspice -b`; a CI run on the 8 cores
@@ -33,7 +33,7 @@
 
   | run | what | decks trim / units / lane | cpu_s_trim | cpu_s_units | cpu_s_lane | seeds' parts | cpu_s_model | cpu_s_total |
   |---|---|---|---|---|---|---|---|---|
-  | build/dev/base3_tt | the bench before issue 14 (batch decks) | 27 / 45 / 24 | 118.1 | 84.6 | 150.0 | 354.1 | 282.2 | 636.5 |
+  | build/dev/base3_tt | the earlier bench (batch decks) | 27 / 45 / 24 | 118.1 | 84.6 | 150.0 | 354.1 | 282.2 | 636.5 |
   | build/dev/lib3full_tt | 1: one ngspice a seed, full windows | 27 / 45 / 24 | 139.5 | 85.2 | 198.8 | 429.5 | 359.0 | 791.1 |
   | build/dev/lib3_tt | 2: and narrow windows first | 27 / 33 / 18 | 173.6 | 84.6 | 181.2 | 445.0 | 376.2 | 824.1 |
   | build/dev/lib3m_tt | 3: and shorter trial ends | 27 / 33 / 18 | 146.7 | 79.7 | 166.8 | 399.3 | 387.5 | 789.9 |
@@ -46,7 +46,7 @@
 
   Every other printed figure of both attempts is the reference run's, digit for digit (offsets,
   sigmas, hysteresis, zero codes' spare, resolutions 0.390625 / 0.4375 mV).
-  1. One ngspice a seed (the issue's own fix): the seed's whole chain (front end, trim, lane and
+  1. One ngspice a seed (the fix that the aim names): the seed's whole chain (front end, trim, lane and
      unit bisections) in one process, ngspice's shared library through ctypes, each circuit
      loaded once, every trial altering its sources and rerunning its transient (operating point
      included). The same 96 trials; the seeds' CPU rose with the load (scaled by the model's
@@ -76,7 +76,7 @@
   T, from about 00:02Z to 00:18Z, as did other sessions' simulations): cpu_s_total 3499.9
   (cpu_s_trim 1296.8 in 270 trials, cpu_s_units 575.1 in 330, cpu_s_lane 1288.7 in 181, one of
   them run as a batch deck after its operating point failed in the library, cpu_s_model 289.5,
-  cpu_s_front_end 38.0). Beside it the CI run of a613b53 at tt (the bench before issue 14, its
+  cpu_s_front_end 38.0). Beside it the CI run of a613b53 at tt (the batch-deck bench, its
   slicer_offset run ending about 00:25Z at a higher load, its model's process 373.1 CPU s):
   cpu_s_total 4285.1 (trim 1573.7 in 270 decks, units 821.3 in 450, lane 1514.9 in 242). Every
   printed figure the same but after_trim_sigma_mv 0.5861 / 0.5878, hysteresis_max_mv 0.375 /
@@ -90,7 +90,7 @@
   took the trim's guesses (the CTLE in cal mode), and every after1 trial, which took after0's
   (the other stated decision; the batch decks' after1 did too, the CI run above, but not their
   after0 after the first, which took the seed's first lane deck's node voltages: guess_file of
-  the bench before issue 14). Fix, after that run: each kind (the
+  the batch-deck bench). Fix, after that run: each kind (the
   trim's, the lane's, the units') and stated decision gets its own guesses from its first trial
   (SeedSpice._guess), and every trial loads its circuit again (about 0.03 s), so that its
   operating point starts as a batch deck's. Checked on seed 1 only (dev runs at tt of
@@ -142,7 +142,7 @@
   bench lane run) it found the zero codes 111 124 95 104 86 109 109 142 in 9 trials, so_ss_m's and
   those of the CI run's mm15 lane at ss.
 - Best figure: 3023.3 CPU s a corner (ss, build/dev/so_ss_m, load average 4.9-8.0), 3480.5 at
-  ff and 3774.4 at tt in the runs above, 19 % less simulated time than before issue 14, the
+  ff and 3774.4 at tt in the runs above, 19 % less simulated time than the batch-deck bench, the
   figures within their resolutions.
   700 CPU s a corner is out of reach for this method: it needs about 4.5 times fewer device
   evaluations at the same step, trials and stated previous decisions.

@@ -1,6 +1,6 @@
-# slicer_offset: operating points at ff that the rescue did not find, with issue 13's CTLE and slicer
+# slicer_offset: operating points at ff that the rescue did not find, with the redesigned CTLE and slicer
 
-**Seen.** Bench slicer_offset stopped at ff in both clean-clone CI runs of issue 13 (tt and ss
+**Seen.** Bench slicer_offset stopped at ff in both clean-clone CI runs of the front end's redesign (tt and ss
 ran through):
 1. CI run of 11c9d46 from 2026-12-20T17:55Z: the run's very first trim deck (seed mm01,
    trim_mm01_00, solved from the state guesses alone) found no operating point: dynamic and true
@@ -10,7 +10,7 @@ ran through):
    way, rescue included.
 
 **Cause.** Not found in full: the operating point of these decks (eight slicers with the buffered
-pull-ups of issue 13, the CTLE of issue 13, the DACs and clock buffers at ff) is sensitive to the
+pull-ups, the redesigned CTLE, the DACs and clock buffers at ff) is sensitive to the
 .nodeset guesses of the slicers' internal nodes. The same trim deck converged without guesses for
 the new nodes ra / rb (scratch build/dev/opfix/a against b of 2026-12-20; ra / rb guesses had come
 with the two-sided T1 search in c32538f and were dropped in d146117); the same lane deck converged

@@ -74,7 +74,7 @@ the trim's and the lane's are some 80 % of the bench: each of them is one transi
 - The time points: the four clock groups fire 62.5 ps apart, so a lane trial runs about 295 ps
   whatever its phases; a larger step moved the thresholds by up to 4.9 mV (the bench's step
   study); ngspice's options move a deck's Newton iterations by a few % (bench rotator's study,
-  the failure note "rotator: 910-954 CPU s a corner against issue 22's 600").
+  the failure note "rotator: 910-954 CPU s a corner against the aim of 600").
 - Fewer devices: the eight DACs are half the devices and static in a bisection, but no ideal
   source may stand in for them.
 What is left of the trim's gmin stepping (35 trials at tt, mostly in a seed's middle codes, the

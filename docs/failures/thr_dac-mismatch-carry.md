@@ -1,6 +1,6 @@
 # thr_dac: weak-inversion units, not monotonic with 10 mV of threshold mismatch
 
-**Seen.** Review of the cascoded first cut (`circuits/thr_dac.sp` before issue 5: 8-bit binary
+**Seen.** Review of the cascoded first cut (`circuits/thr_dac.sp` before the repairs of the lane's review: 8-bit binary
 current steering, nmos_lvt units at 0.3125 uA a fin, 3.2 k loads, 59 transistors): the units run
 in weak inversion (gm/ID 32 /V, design/tables/gmid_nmos_lvt_tt.csv row vgs=0.225 vds=0.350),
 so 10 mV of threshold offset on one unit moves its current by about 30 %; +10 mV on the MSB

@@ -1,6 +1,6 @@
 # train_seq: the bias search moved the sample away from the peak-distortion eye's best instant
 
-**Seen.** The logic bench's new case boost_ch2db (issue 15: the whole training with the boost and
+**Seen.** The logic bench's new case boost_ch2db (the whole training with the boost and
 bias searches on tests/cases/blocks_tt_boosts_ch2db.json, the tt pulses of host channel ch2db at
 boost codes 0..3, +100 ppm; design run build/dev/i15tr_dbg1 of 2026-12-22, commit 1321c2f's RTL)
 chose code 0 (scores 31 / 15 / 6 / 0 steps) and locked after 40,460 word clocks with 0 PRBS

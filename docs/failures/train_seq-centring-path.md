@@ -20,7 +20,7 @@
   build/dev/lead/logic2); the flow's figures are those of the signoff run that the datasheet
   names.
 
-Issue 12 (a smaller logic): the centres and the middle-and-edge correction are formed one slicer
+For a smaller logic: the centres and the middle-and-edge correction are formed one slicer
 a word clock by one shared unit from registers (eight word clocks, two before), and the keep test
 of each trial code is a score per slicer (4 x above - qualified / q) fed from the word's
 registered counts, the same decision as comparing the two counts. The same codes on every case
