@@ -250,3 +250,35 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
   (bench rotator 14.0-14.5 CPU minutes a corner against 7.2-7.4). The time-outs of the long
   benches (165 minutes) held; nothing was cut. The aims stay open in signoff/pending
   (target-ci_minutes, target-ci_cpu_min, target-ci_two_cores).
+
+## The landing CI run of 7b4c35d: bench logic gave no figure, bench lane at ff behind its dies (2026-12-25)
+
+- **Run.** The landing CI run of 7b4c35d (comments only after 9ea362b, whose clean-clone CI run had
+  passed): 9536 s, 1037.9 CPU minutes (.ci/cost.py; 884.6 in the run of 9ea362b on the same decks),
+  SIGNOFF FAIL on the spec group, faults 4 of 4.
+- **Seen.** The part of that run's output on record holds the spec group's closing notes but not
+  its failed items. Its note "the project's own commands, whose figures are taken as printed"
+  names 12 benches, bench logic not among them (13 in the run of 9ea362b), so bench logic printed
+  no figure. Bench logic is 16.7 CPU minutes; in the run of 9ea362b it ran 34 minutes of wall time
+  (07:44-08:18Z) with its cases waiting for cores among every other run's, under its time-out of
+  60 minutes. On a machine that took 17 % more CPU for the same work that guard is the likely end;
+  the record does not say which.
+- **Cause.** A bench's wall time under the core budget is the queue's, not its own work's: a
+  60-minute guard on a 17-CPU-minute bench is not a guard against a hung run but a bet on the
+  machine's speed and on the other runs' queue.
+- **Fix.** Every bench's time-out 165 minutes, as the long benches' already were, so that a slow
+  machine fails on CI's own 180 minutes, not on a bench's guard (the configuration's comment on the
+  time-outs).
+- **Seen in the run of 9ea362b, the spec group's end.** The spec group ended at minute 125 with
+  bench lane at ff: its three dies (side processes, three long holds from the bench's start) had
+  ended by minute 41, but their core seconds counted to bench lane at ff's run, so its own block
+  decks ended at minute 50 (lane at tt's at 44), its training on Verilator (a long hold, ranked by
+  all the run's core seconds) waited until minute 93, and its nominal, noisy and ch2db lanes ran to
+  minute 125, the last 16 minutes beside few other runs.
+- **Fix.** Bench lane_dies runs the three dies as a run of its own (benches/lane.py dies_steps),
+  at ff, its rows lane_dies_* reading its aggregates; bench lane runs the nominal lane, the noisy
+  lane and the host channels' lanes. Signoff sim runs of 2026-12-25 side by side on the 8-core
+  budget (build/dev/s44_dies_ff and build/dev/s44_lane_ff, 12:22Z-13:14Z, the test suite running
+  beside them) printed the figures of the run of 9ea362b: the dies 46.02 / 43.78 / 43.56 mV (mm01 /
+  mm07 / mm10, boost code 2, 0 errors), the nominal lane at ff 49.71 mV, ch2db 60.20 mV, the noisy
+  lane 0 errors; lane_dies_cpu_s 7505.5.
