@@ -76,7 +76,7 @@ ACQUIRE_SETTLED_PS = ACQUIRE_DRIFT_PS / 4
 TAIL_SYMBOLS = 12              # symbols sent after the compared ones, to fill the pipeline
 T_FIRST_MIN_S = 100e-12        # the data run's first launch lies in [T_FIRST_MIN_S, + UI)
 # Largest step of the data run: 2 ps with trtol=1, against 1 ps within 0.85 mV on the slicer
-# inputs and 0.3 ps on c0 and the decisions' edges, at half the points (a design-session cost
+# inputs and 0.3 ps on c0 and the decisions' edges, at half the points (a design cost
 # study, build/dev/h7, 3 ns cuts and two 18.75 ns runs of the tt data deck); a 2 ps run can
 # still abort ("Timestep too small" at a fast clock edge, docs/failures/lane-data-step.md), and
 # then the same deck runs again at T_STEP_FALLBACK_S, where no run has aborted.

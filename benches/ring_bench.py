@@ -37,7 +37,7 @@ run, build/dev/h1/ring/ss_step1ps: within 0.23 %, the largest at the fastest ban
 moved. Cost 27-40 CPU seconds a corner under signoff (tt 35, ss 40, ff 28; 27-46 with cwire
 0.3 fF), 34-68 in dev runs on a loaded machine, before the lock point and the supply
 sensitivity came in; with them 158-168 CPU seconds a corner and wire load under signoff on a
-machine shared with other helpers' runs (build/dev/r21_tt, r21_ss, of 2026-12-21).
+machine shared with other runs (build/dev/r21_tt, r21_ss, of 2026-12-21).
 
 Figures (band_figures; 'name = number' on stdout, progress and cost on stderr):
   covers_4ghz        1 when some band code's range [f at the low end, f at the high end]

@@ -129,7 +129,7 @@ CELLS = ["ring_osc", "clk_buf", "div2", "quad_mux", "cp_dac", "xor_cp", "bias"]
 CODES = rotator.LAW_CODES
 CHUNKS = 1
 JOBS_SIGNOFF = 1          # ngspice processes at once under signoff (one a chunk)
-JOBS_DEV = 2              # and while designing beside other helpers
+JOBS_DEV = 2              # and while designing beside other runs
 MIN_CODES = rotator.LAW_MIN_CODES      # the fewest codes a figure rests on (every 16th code)
 # The deck's settings are the 256-code law's (benches/blocks/rotator.py, the studies behind them in
 # the comment above LAW_CODES there), which bench model's rotator_law part runs as well

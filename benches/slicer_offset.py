@@ -213,7 +213,7 @@ once in the front end's and the ring's parts, then Icarus) while it runs; the dr
 The bench waits for the model's process after the seeds' last (its CPU is in cpu_s_model and
 cpu_s_total, in no other cpu_s_ figure).
   Figures on the CTLE of commit a0e439e (signoff sim run build/dev/so_tt of 2026-12-20 at
-  b49498e, tt, 30 seeds, SLICER_OFFSET_JOBS=2 beside other helpers' runs): the model's training
+  b49498e, tt, 30 seeds, SLICER_OFFSET_JOBS=2 beside other runs on the machine): the model's training
   locked after 13144 word clocks at thr_code 63 128 193 128 63 128 193 129 with zero codes 127
   (128 for k = 7), so d = -64 / +66 / -64 / +66 codes for k = 0 / 2 / 4 / 6; the seeds' zero codes
   span 39-194, and outer_codes_spare_min = -25 (seed 14, k = 4: zero code 39, the threshold at

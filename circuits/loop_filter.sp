@@ -27,7 +27,7 @@
 *   RPU = RPD = 1k with NHP pmos_lvt nfin=14 and NHN nmos_lvt nfin=10 (on-resistances about
 *     equal, so the preset is the ratio of two equal resistors; see
 *     docs/failures/loop_filter-preset-offset.md): measured preset 0.3535 / 0.3281 / 0.3754 V
-*     and source resistance 0.88 / 1.18 / 0.70 kohm at tt / ss / ff (a DC design-session
+*     and source resistance 0.88 / 1.18 / 0.70 kohm at tt / ss / ff (a DC design
 *     run whose script was not kept). The filter settles to the preset with
 *     tau ~ 0.9k * 3.9 pF ~ 3.5 ns (tt); the lane bench does not use the held state (its band
 *     search holds vctl by a source); +-20 uA of pump current moves the held vctl by up to

@@ -139,7 +139,7 @@
 *     27 must exceed the ff/ss speed ratio times the band's own ratio; the junctions raised the
 *     fixed node capacitance, so a larger unit keeps that ratio (with 0.6 fF and 36-fin starving
 *     devices ff code 26 at 0.55 V ran 3.96 GHz, 1 % from the spare row).
-*   Dummy loads slvt nfin=2/2: the clk_buf input stand-in named in the brief.
+*   Dummy loads slvt nfin=2/2: the clk_buf input stand-in.
 * Mismatch (bench ring_start, 24 dies, 10 mV sigma of delvtrand on every device): every die runs
 *   as a clock from every start (power-up at band 31, power-up at the lock band, the common-mode
 *   latched operating point released) at tt, ss and ff: starts_all_oscillate 1, 0 of 72 cases

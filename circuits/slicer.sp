@@ -67,7 +67,7 @@
 *     N17-N20 (gmid_nmos_slvt_tt.csv, gmid_pmos_slvt_tt.csv, same rows): the drivers win by 4x.
 * Mismatch: the bench moves each matched device by delvtrand=+10 mV (a positive delvtrand makes
 *   the device stronger: +4.7 % drain current on an nmos_slvt at vgs=0.45 and +5 % on a pmos_slvt,
-*   a design-session run at tt whose script was not kept), so +10 mV on N1 (inp) moves the threshold by
+*   a design run at tt whose script was not kept), so +10 mV on N1 (inp) moves the threshold by
 *   -10.0 mV (build/dev/slicer_tt; -10.5 mV before the junction areas).
 * Junction areas: every device carries asej adej psej pdej by docs/design-conventions.md
 *   ("Junction areas": W = nfin x 27 nm, L_sd = 34 nm; about 0.013 fF a fin plus 0.03 fF a

@@ -55,7 +55,7 @@ BISECT_STEPS = 12
 SETUP_WINDOW_S = (-40e-12, 80e-12)  # source-level offsets d-before-clk: fails at the low end, passes at the high
 TABLES = ROOT / "design" / "tables"
 RUNS = ROOT / "build" / "dev" / "tables" / "delay"
-MAX_PARALLEL = 2  # the project's rule: at most two ngspice runs at once from one helper
+MAX_PARALLEL = 2  # the project's rule: at most two ngspice runs at once from one design script
 INV_COLUMNS = ["vdd_v", "tphl_ps", "tplh_ps", "tpd_ps", "slew_ps", "energy_fj_per_transition",
                "slew_fall_ps", "slew_rise_ps"]
 LATCH_COLUMNS = ["vdd_v", "d_to_q_ps", "clk_to_q_ps", "setup_ps", "tau_regen_ps",

@@ -37,7 +37,7 @@ COLUMNS = ["vgs_v", "vds_v", "id_per_fin_ua", "gm_us", "gds_us", "cgg_af", "gm_i
            "gm_gds", "vth_v"]
 TABLES = ROOT / "design" / "tables"
 RUNS = ROOT / "build" / "dev" / "tables" / "gmid"
-MAX_PARALLEL = 2  # the project's rule: at most two ngspice runs at once from one helper
+MAX_PARALLEL = 2  # the project's rule: at most two ngspice runs at once from one design script
 
 _POINT = re.compile(r"^pt (\S+) (\S+)\s*$")
 _SHOW = re.compile(r"^\s+(ids|gm|gds|cgg|vth)\s+(\S+)\s*$")

@@ -26,7 +26,7 @@
 // Gains: model/cdr.py reads the parameter lines below as its CdrGains defaults (and fails when one is
 // missing); rx_logic instantiates this module with these defaults. Chosen on the model with the
 // MEASURED blocks records (build/dev/h6/blocks_{tt,ss,ff}_final3/blocks.json) at -100, 0, +100 ppm over
-// two noise seeds (runs build/dev/h9/sweep*_*.jsonl, helper H9). The earlier D 8 / Kp 2560 / Ki 64
+// two noise seeds (runs build/dev/h9/sweep*_*.jsonl). The earlier D 8 / Kp 2560 / Ki 64
 // (chosen on tests/cases/blocks_example.json) peaked 1.13-1.14 dB at 0 ppm at tt and ss there: the
 // measured PLL is slower (46-74 MHz against 97) and the front end quieter, so the loop's overshoot
 // at each slew reversal, about SR * (latency + half a vote window + the PLL's lag), grew.

@@ -42,7 +42,7 @@ ROOT = spice_run.ROOT
 F_CLK = 4e9                      # ring / clk_buf frequency
 F_LIST_GHZ = [4, 8, 12, 16, 20, 24, 28, 32]  # div2 input frequency steps
 T_STEP = "0.5p"                  # ASAP7 needs <= 1 ps steps
-C_SLICER = "2f"                  # a slicer clock input until the slicer exists (brief)
+C_SLICER = "2f"                  # a slicer clock input until the slicer exists
 PRBS_SEED = "all_ones"           # the transmitter's PRBS7 (benches/wave.py), a named seed (0b1111111)
 R_SOURCE_OHM = 50.0              # source impedance of every bench clock and data source
 N_PRBS_BITS = 128

@@ -212,7 +212,7 @@ def clock_through_resistor(name, node, v_low, v_high, delay_s, edge_s, period_s,
 
 def ref_lines(t_start_s=0.0, node="ref", ppm=F_REF_PPM):
     """The bench reference (benches/parts/refclk.py) into `node` through a real source impedance:
-    refclk's own 50 ohm from its generator node `node`_src (helper H1's refclk), or, for a refclk
+    refclk's own 50 ohm from its generator node `node`_src (a refclk with R_SOURCE_OHM), or, for a refclk
     that gives the bare generator, R_CLOCK_SOURCE_OHM added here between `node`_src and `node`."""
     if getattr(refclk, "R_SOURCE_OHM", None):
         return refclk.source_line(t_start_s, name="Vref", node=node, ref_node="0", ppm=ppm)

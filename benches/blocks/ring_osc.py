@@ -216,7 +216,7 @@ def f4_crossing(vs, fs):
 # (band 31's PCHIP between 0.15 and 0.25 V) and 1.40 % for band 4 at 0.15 V (between anchors
 # 0 and L the period is not quite linear in c(b) there). Cost 64-96 CPU seconds a corner
 # (build/dev/h6/blocks_{tt_final2,ss_final2,ff_final}). Its error elsewhere (bands far from L at the ends of the vctl range)
-# was checked in build/dev/h6 against single runs (see the report of helper H6).
+# was checked in build/dev/h6 against single runs.
 # Start: every run starts with uic from common.ring_start (the taps set apart, each clk_buf's
 # input x at its tap's voltage), no longer from the operating point with a 20 uA kick into r0 (the
 # figures above were made with the kick). Against the kicked start (the same tree otherwise,

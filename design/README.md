@@ -18,7 +18,7 @@ Corners come from `signoff/shortreach_pam4_rx.limits.toml` through `benches/spic
 .venv/bin/python -m pytest -q tests/test_tables.py     # reads the CSVs only
 ```
 Both take `--corner tt ss ff` (a subset); `sweep_gmid.py` also `--flavour`. At most two ngspice
-runs go at once (the project's limit for one helper), each with one thread. Run folders (decks and
+runs go at once (the project's limit for one design script), each with one thread. Run folders (decks and
 logs) are under `build/dev/tables/gmid/` and `build/dev/tables/delay/`. Both scripts are
 deterministic: no random sources. Measured on this machine: gm/ID 0.5 s; delay 148 s for
 all corners (of it the 3 latch jobs, 15 ngspice runs each, are most).

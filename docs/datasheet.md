@@ -48,7 +48,7 @@ tails are resistors, the offset fix of docs/failures/ctle-offset-dac-reach.md).
 
 ## Blocks
 
-Figures from the design checks of this session (dev runs of the named scripts at each corner,
+Figures from the design checks (dev runs of the named scripts at each corner,
 2026-12-19; their folders are not committed); the sign-off run's own figures are under Results.
 
 | block | topology | key figures (script) |

@@ -172,7 +172,7 @@ With `cal_en` the slicer inputs see zero differential (the CTLE's input nulled),
 slicer's offset and noise decide. With `lf_hold` vctl sits at the loop filter's preset and the
 PLL does not lock. The symbols the plant sends stay in the plant: the logic sees `din` only.
 
-Details (owner of this page from 2026-12-19: helper H5, the model):
+Details (the model):
 - Arguments. `seed` (a name or an integer) seeds the noise generator and the transmitter's and
   reference's start phases; it is not a PRBS seed. `prbs_seed` names the PRBS7 start state of
   `stimulus/tx_pam4.py` (one of its SEEDS; that file has no `model_default`).
@@ -303,7 +303,7 @@ registers, raw_q in rx_logic, acc_q in cdr_vote, phase_q in rx_logic). A higher 
 clocks earlier (late -> code up).
 
 The gains were set on the measured blocks records (`build/dev/h6/blocks_{tt,ss,ff}_final3`,
-helper H9, runs `build/dev/h9/sweep*_*.jsonl`): the example record's D 8 / Kp 2560 / Ki 64 peaked
+runs `build/dev/h9/sweep*_*.jsonl`): the example record's D 8 / Kp 2560 / Ki 64 peaked
 1.14 dB at 0 ppm on them (`docs/failures/cdr_vote-jitter-transfer.md`). D 4 keeps the slew
 (Kp / D) and the integral gain per time (Ki / D^2) and halves the step and the age of a vote.
 On those records, over -100 / 0 / +100 ppm and two noise seeds: jitter-transfer bandwidth

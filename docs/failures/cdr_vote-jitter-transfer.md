@@ -4,7 +4,7 @@
 KpLsb 4096 (1 code a vote), KiLsb 16 and any crossing of the middle threshold votes, with an
 11-cycle latency through rx_logic. The model (`model/cdr.py`) used D 8, Kp 2560, Ki 48, only
 a -> -a transitions and a 2-word latency, so its 7-8 MHz / 0.5 dB described logic that was not
-built. When the model ran the RTL's own gains and rule (helper H8, `build/dev/h8`, blocks_example,
+built. When the model ran the RTL's own gains and rule (`build/dev/h8`, blocks_example,
 0 ppm, 0.1 UIpp), the jitter-transfer bandwidth was 25.6 MHz with 3.7 dB of peaking (rows: 1-10
 MHz, at most 1 dB).
 
@@ -26,12 +26,12 @@ With another seed (`build/dev/h8/sw3_2560_64_8_l-_s8.txt`) the 0 ppm peaking rea
 logic bench (`build/dev/h8/bench_final`): failures = 0 of 13 cases, 0 CdrLogic mismatches over
 11996 cycles in each cdr_track case.
 
-## Second attempt: the measured blocks records (helper H9)
+## Second attempt: the measured blocks records
 
 **Seen.** On the first measured record at tt (`build/dev/lead/model_tt/blocks.json`, the same file
-as `build/dev/h6/blocks_tt_final3/blocks.json`) the lead's model run (`build/dev/lead/model_tt.out`)
+as `build/dev/h6/blocks_tt_final3/blocks.json`) a model run (`build/dev/lead/model_tt.out`)
 gave jitter-transfer bandwidth 7.30 MHz, peaking 1.14 dB (row: at most 1 dB) and jitter tolerance
-at 500 kHz 0.934 UIpp. H9 reran D 8 / Kp 2560 / Ki 64 on the tt, ss and ff records
+at 500 kHz 0.934 UIpp. Runs of D 8 / Kp 2560 / Ki 64 on the tt, ss and ff records
 (`build/dev/h6/blocks_{tt,ss,ff}_final3`) with `model/cdr.py`'s `jitter_transfer` and
 `jitter_tolerance_uipp` as `model.report.figures` calls them (`build/dev/h9/sweep1_*.jsonl`): the
 peaking is 0.44-0.52 dB at -100 and +100 ppm but 1.14 (tt), 1.13 (ss) and 0.64 dB (ff) at 0 ppm,

@@ -63,7 +63,7 @@ capacitance (no DC current), with a shunt across the gates in cal mode.
   ff with either CTLE, and the rule had 0.7 ps to spare before. So the miss is the lock rule's
   thin margin at ff moved by the other training outcome, not the CTLE's signal; not fixed here
   (the data run's start state after acquire_2, or a longer acquire, is the lever: bench lane).
-- `outer_codes_spare_min` (bench slicer_offset) is another helper's new figure and was not run
+- `outer_codes_spare_min` (bench slicer_offset) is a new figure and was not run
   here. A rough reading, not a measurement: with the CTLE's offset at most about 20 mV (about
   10 codes) the CTLE alone leaves some 35 codes of spare beyond the outer thresholds; the
   slicers' own untrimmed offsets come on top.

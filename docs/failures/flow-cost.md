@@ -15,7 +15,7 @@ flow_cpu_min). Before the attempts below, the flow took about 90 CPU minutes, 67
    for that pass; stopped and reverted.
 3. A smaller logic (resets only on state, control and output registers, the
    centring serialised; 7,825 generic cells against 9,549): 53.8 CPU minutes, detailed routing
-   35.7 (build/dev/m_flow on the lead's tree at 02a1743), all six flow rows met.
+   35.7 (build/dev/m_flow on a working tree at 02a1743), all six flow rows met.
 
 **Cause.** The router's first two passes cost 12-14 CPU minutes each, mostly at the M1/M2 pins
 of the cells; global routing shows no congestion (M2 26 %, M3 22 %), so layer adjustments are

@@ -1,7 +1,7 @@
 # Bench lane: the PLL's second acquisition run started from three nodes
 
-**Seen.** In the first design run of the new bench lane at tt (build/dev/lead/lane_tt, this
-session), the PLL's first acquisition run from the logic's codes (band 13, code 122, vctl
+**Seen.** In the first design run of the new bench lane at tt (build/dev/lead/lane_tt),
+the PLL's first acquisition run from the logic's codes (band 13, code 122, vctl
 0.3751 V) ended 5.8 ps from locked; the second run, meant to continue from its last state,
 started with c0 stuck near 0.54 V for about 100 ps and vctl falling 35 mV in 2 ns, and ended
 41 ps from locked.

@@ -39,7 +39,7 @@ held at the logic's voltage, 2 periods, the reference at its lock point): its 18
 **3. The clocking from the held run, with uic (l3_tt).** c0 drift -29.0 ps over the last 8 at 8
 periods (vctl trend -18 mV), -3.0 at 10, then +5.5, +9.7, +11.2, +10.9, +9.7 ps at 12 ... 20
 periods; stopped there. *Cause:* a hand-over with uic starts every device's internal nodes at
-0 V (`.ic` cannot name them); an earlier session saw the clocks move by some 33 ps so
+0 V (`.ic` cannot name them); an earlier run saw the clocks move by some 33 ps so
 (docs/failures/lane-clock-training-start.md), and the loop's R1 C1 tail (10 ns) then holds the
 drift above the lock rule for tens of periods. *Fix:* the lane starts from its operating point
 with the held run's 189 node voltages held, released at t = 0 (no uic; the DACs, CTLE, slicers
@@ -68,7 +68,7 @@ the drift lies within the compared window's own rate (ACQUIRE_DRIFT_PS, 1.48 ps 
 at two checks in a row.
 
 **6. After.** Signoff sim run build/dev/s3_tt of 2026-12-21 (commit 84c4bdf, load average
-12-40, its processes stopped for some minutes by another session): c0 drift -6.54, +0.28, +2.80
+12-40, its processes stopped for some minutes by other work on the machine): c0 drift -6.54, +0.28, +2.80
 ... +1.97, +1.46, +1.13 ps at 8, 10, 12 ... 24, 26, 28 periods, the acquisition stopped at 28;
 the compared window (symbols 232-361) read +0.07 ps and +0.11 mV, 0 symbol errors in 130, eye
 heights 88.6 / 93.9 / 90.8 mV, least margin 41.2 mV, sampling 4.4 ps before the centres. The

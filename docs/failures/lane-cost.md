@@ -44,7 +44,7 @@ same blocks the training ends at 0.3732 V (tt).
 **Figure after.** lane_cpu_s 1116.9 at tt, acquisition 12 periods (drifts -3.13, -0.68, -0.61 ps
 at 8, 10, 12), 0 symbol errors in 130, least margin 39.4 mV, lock drift -0.36 ps over the compared
 window (signoff sim run build/dev/p_tt of 2026-12-21 in the model's worktree, load average 5.8 at
-its end, the machine shared with two helpers' runs); model_cpu_s 223.4 of it, the transient about
+its end, the machine shared with other runs); model_cpu_s 223.4 of it, the transient about
 890 (data_cpu_s_per_bit 1.79 over 31 ns). At the other corners the acquisition stayed long
 (signoff sim runs build/dev/p_ff and p_ss of 2026-12-21 in the model's worktree, under a load of
 7-10): ff 24 periods (drifts -9.18, -6.75, -4.84, -3.30, -1.78, -0.43, +0.48, +0.95, +1.06 ps at
@@ -95,7 +95,7 @@ reference by I / icp (later for a current into vctl: a c0 late). With nd from 0 
 uA (scratch runs build/dev/l3_check of 2026-12-21 at tt, the reference some 10 ps from its lock).
 
 **Seen** (signoff sim runs of 2026-12-21 in branch i14-lane3's worktree at commit b0fa871, a machine
-shared with the lead and five helpers: load average 13-27 while they ran):
+shared with other runs: load average 13-27 while these ran):
 
 | run | corner | pump current a period (nA) | move | acquisition, drift at 8, 10 ... (ps) | periods (attempt 2) | lane_cpu_s (load at end) |
 |---|---|---|---|---|---|---|

@@ -9,7 +9,7 @@ data deck at 2 ps had run clean and matched the 1 ps run within 0.7 mV and 0.25 
 (`build/dev/speed`), which is why 2 ps had been taken to cut the run's cost by a third.
 
 **Cause.** Not analysed to the end. The kit's tool notes warn that ASAP7 decks may need a step of
-1 ps or less; an earlier session saw the same abort at the channel node with a 5 ps step. The
+1 ps or less; an earlier run saw the same abort at the channel node with a 5 ps step. The
 abort comes at the node between the channel's T line and its RLGC ladder and the pads, where a
 larger step leaves ngspice's step control room to collapse; whether it does depends on the run,
 so a short clean test proves nothing.

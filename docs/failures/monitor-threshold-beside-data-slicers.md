@@ -118,7 +118,7 @@ attempt's 22 kick decks took 13.4 CPU s on the same codes, on the same machine a
 12 bisection decks took 150-180 CPU s.
 
 **The threshold's history.** One threshold for each slicer does not hold what its own decisions before
-do to it. I ramped x slowly up and then down through the monitor's threshold on the tt lane's own
+do to it. x was ramped slowly up and then down through the monitor's threshold on the tt lane's own
 deck, a step of 0.19 mV each c0 edge (build/dev/ramp_tt_mon, script build/dev/die_ramp.py):
 - Going up after a run of 0s, the monitor flips between 78.30 and 78.49 mV.
 - Going down after a run of 1s, it flips between 78.58 and 78.78 mV.
@@ -136,13 +136,13 @@ On the die mm10 at ff, A-middle's threshold moved far more. The ramp up flipped 
 
 The monitor's two searches on that die agree: 50.35 (49.89 .. 50.81) and 50.09 (49.97 .. 50.20) mV.
 
-I tried one more way: keep a bracket for each previous decision (the class of an edge) in the same
+One more way was tried: keep a bracket for each previous decision (the class of an edge) in the same
 24 edges. On the tt deck the after-0 bracket came out inverted by 0.01 mV, with only 4 points after
-a 1, in 44 CPU s (build/dev/cls_tt). The history is longer than one decision, so I did not keep that
-form.
+a 1, in 44 CPU s (build/dev/cls_tt). The history is longer than one decision, so that form was not
+kept.
 
 **Bench lane at ff, first run** (signoff sim run build/dev/mp_lane_ff of 2026-12-23, at commit
-05f4514). I stopped its run with every wire doubled so that no more than six simulations ran at once.
+05f4514). Its run with every wire doubled was stopped so that no more than six simulations ran at once.
 
 | lane | code | in situ / law mV | disagreements / predicted | mismatches | in the band / differing | least distance mV | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -172,8 +172,8 @@ edges, no bracket was inverted and every decision was read at once. So the tt fi
 those of ae8a6ba.
 
 **Bench lane at ff, second run** (signoff sim run build/dev/mp_lane_ff2 of 2026-12-23, at commit
-ae8a6ba, load 5-13 with other sessions' runs beside it). Again I stopped its run with every wire
-doubled. Every lane had 0 symbol errors. Every figure of the data path equalled the CI run of 468c1cc:
+ae8a6ba, load 5-13 with other runs beside it). Again its run with every wire
+doubled was stopped. Every lane had 0 symbol errors. Every figure of the data path equalled the CI run of 468c1cc:
 the nominal lane's 49 figures in the datasheet's table and each die's 23, all but the monitor's and
 the CPU seconds.
 

@@ -10,7 +10,7 @@
   equilibrium for ever. A real ring starts from noise; a deck needs a deterministic start.
 - Fix: a built-in kick in circuits/ring_osc.sp, `Ikick vss ck0 pulse(0 20u 0 2p 2p 10p 1)`:
   20 uA into ck0 for about 12 ps at the start of every transient, zero in the operating point.
-  It needs no port and nothing from the lead's decks.
+  It needs no port and nothing from the decks that use it.
 - After: the same point (ss, cwire 0.3 fF, code 23, vctl 0.55 V) runs at 1.624 GHz with full
   swing after 0.93 periods; ss code 0 at vctl 0.15 V is unchanged (8.426 GHz with and without
   the kick). The full rerun at ss with cwire 0.3 fF then had stuck_runs = 0 and startup_cycles_max = 1.04.

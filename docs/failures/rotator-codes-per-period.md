@@ -38,15 +38,15 @@ within-quadrant sawtooth (w-averaged INL at w = 16: +0.14 -> +0.65 LSB, w = 56: 
 codes_per_period_raw 64.53 -> 64.58; doubling those of div2 grows the quadrant offsets (+1.01 /
 -0.87 -> +1.22 / -1.04 LSB in quadrants 0 / 2), 64.53 -> 64.63; clk_buf's change nothing.
 
-**Fix (proposed, not done: circuits are not this helper's).** Either remove the sawtooth (make each
+**Fix (proposed, not done here: it changes the circuits).** Either remove the sawtooth (make each
 quadrant's 64 codes span a whole 4 GHz period: the interpolation of xor_cp and cp_dac near the
 quadrant boundaries, where one detector carries nearly all of the DAC current; and the 1 GHz duty
-cycle of div2 #2), or let the specification's owner read codes per period from a figure the INL's
+cycle of div2 #2), or let the specification read codes per period from a figure the INL's
 shape does not move: the mean step over the 256 codes (exactly a 256th of the period when the
 rotator is monotonic with one wrap), or a periodic fit (INL against a line of slope a 256th of the
 period, best offset: 3.60 LSB at ss against 3.16 for the free line). Attempt 1 of 3.
 
-**Decision (the lead, for the bench's definition; the row and its limit unchanged).** The bench
+**Decision (for the bench's definition; the row and its limit unchanged).** The bench
 reads the LSB from the endpoint line, through the zero-current phases of codes 0 and 255, and
 the INL against that line: a DAC's endpoint reading, and for a rotator the one that counts how
 many codes its measured phases take for the period (a rotator spanning more or less than its

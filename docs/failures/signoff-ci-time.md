@@ -103,8 +103,8 @@ release alone, among them), verdict **SIGNOFF PASS**. The machine was not quite 
 design runs ran beside it at nice 19, one process each. Its spec group's benches ended, in minutes from its start:
 channel 0, ring 1-4 a run, logic 10, model 20-22, flow 36, lane 37-40 a corner, rotator 48-49,
 slicer_offset 64 (the longest chain). Three earlier attempts (df0a741 from 2026-12-19T21:18Z,
-cd82fb7 and 975f497 on 2026-12-20 from 01:34Z and 03:00Z) stopped before their ends with their
-sessions, at bench time-outs and a one-thread flow under signoff, all mended before this run
+cd82fb7 and 975f497 on 2026-12-20 from 01:34Z and 03:00Z) stopped before their ends when the work
+that started them stopped, at bench time-outs and a one-thread flow under signoff, all mended before this run
 (docs/failures/signoff-ci-time.md).
 
 CI's cost. CI runs the spec group and the four faults, as the release run above does (80

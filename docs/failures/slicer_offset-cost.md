@@ -73,7 +73,7 @@
 - The whole bench at tt with all three (signoff sim run build/dev/so_tt_i14 of 2026-12-20/21 at
   commit acda4a2, `signoff sim signoff/shortreach_pam4_rx.toml slicer_offset --corner tt`,
   SLICER_OFFSET_JOBS=2, load average 8-20 beside other runs; its processes stood stopped, state
-  T, from about 00:02Z to 00:18Z, as did other sessions' simulations): cpu_s_total 3499.9
+  T, from about 00:02Z to 00:18Z, as did other simulations on the machine): cpu_s_total 3499.9
   (cpu_s_trim 1296.8 in 270 trials, cpu_s_units 575.1 in 330, cpu_s_lane 1288.7 in 181, one of
   them run as a batch deck after its operating point failed in the library, cpu_s_model 289.5,
   cpu_s_front_end 38.0). Beside it the CI run of a613b53 at tt (the batch-deck bench, its

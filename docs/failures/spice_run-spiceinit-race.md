@@ -2,7 +2,7 @@
 
 **Seen.** In a designer's run of bench slicer_offset (benches/slicer_offset.py --dev, decks
 started from several threads in one run folder), one ngspice run loaded no OSDI model and
-failed on its first BSIM-CMG device (helper H3's dev runs, build/dev/h3; under signoff it
+failed on its first BSIM-CMG device (dev runs, build/dev/h3; under signoff it
 cannot happen: signoff sets SPICE_USERINIT_DIR to its own file).
 
 **Cause.** benches/spice_run.py wrote the run folder's .spiceinit afresh before every deck; a

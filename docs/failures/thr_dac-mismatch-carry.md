@@ -8,7 +8,7 @@ unit alone made the 127 -> 128 step 97 mV in a review trial (about 48 LSB), and 
 where the offset trim lands. The block also drew 143 uA (45 uA of it in two common-mode
 sources only), a quarter of the lane's supply, and its 59 devices were 40 % of the lane's.
 The new check was not run on the old file with seeds (59 devices x 256 codes x 30 seeds was
-too dear for this session); its nominal figures are in the old header (2.12 mV a code at tt).
+too dear for this change); its nominal figures are in the old header (2.12 mV a code at tt).
 
 **Cause.** A single device carries each binary weight, and the specification's mismatch is
 10 mV on each device whatever its size, so bit k errs by 2^k x gm/ID x 10 mV. A carry stays

@@ -25,5 +25,5 @@ a word clock by one shared unit from registers (eight word clocks, two before), 
 of each trial code is a score per slicer (4 x above - qualified / q) fed from the word's
 registered counts, the same decision as comparing the two counts. The same codes on every case
 compared (design runs build/dev/base_cases against build/dev/after2_cases of 2026-12-20 in the
-reset helper's worktree); the logic bench passes (build/dev/logic_2 there); train_seq alone 2,411
+worktree of the reset change); the logic bench passes (build/dev/logic_2 there); train_seq alone 2,411
 generic cells against 3,908.
