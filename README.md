@@ -429,11 +429,15 @@ a held core runs its own simulators in it, one thread at a time; a worker pool's
 free cores or wait. signoff runs 2 x N benches at once (`make signoff`: `-j` twice the cores), each
 fault's copy its share of them, and all draw from the same lock files, so the simulators at once
 never exceed N. The benches' Python drivers, which start simulators and wait for them, hold none.
-A freed core goes to the waiter of the bench run that has used the fewest core seconds so far in
-batch decks (and among one run's waiters to the first that came), so that a bench of short decks
-waits only for the next core to come free, not behind the long runs' queue; the long holds (side
-jobs, logic simulations, shared-library analyses, the flow) count to no run, so that no bench
-waits for what its own side jobs computed.
+A freed core goes to the waiter of the bench run that has used the fewest core seconds so far
+(and among one run's waiters to the first that came), so that a bench of short decks waits only
+for the next core to come free, not behind the long runs' queue: a batch deck's waiter ranks by its
+run's batch decks' seconds, a long hold's waiter (a side job, a logic simulation, a shared-library
+analysis, the flow) by all its run's seconds, so that a run's side jobs do not take every core
+that comes free. A run's side jobs count to its own run: the three mismatched dies, which compute
+beside the nominal lane for some 40 minutes, are a bench of their own (bench lane_dies), so that
+their seconds do not put bench lane's own training and lanes behind every other run's. Every
+bench's time-out is 165 minutes (the configuration's comment says why).
 
 **CI's cost.** `.ci/run` turns the kernel's process accounting on for its whole run and ends with
 its cost (.ci/cost.py): wall minutes, CPU minutes (user + system of every process of CI's tree)
@@ -524,8 +528,8 @@ each corner) and ring_start_oscillates (1 at each) were met there.
 training run on the model · `stimulus/` the transmitter's PRBS PAM4 and the noisy lane's stated
 noise, below the model and the benches (the model imports nothing from `benches/`) · `flow/` the logic's OpenROAD flow (config.mk, constraint.sdc,
 pre_cts.tcl, corner_report.tcl, synth_report.tcl, Makefile) · `model/` the Python model · `benches/` the signoff
-benches (`lane.py` for benches model and lane, `channel.py`, `ring_bench.py`,
-`rotator_bench.py`, `slicer_offset.py`, `flow_bench.py`, `flow_sta_bench.py`; `mismatch_lane.py`, a seed lane's steps, and
+benches (`lane.py` for benches model, lane, lane_dies and train, `channel.py`, `ring_bench.py`,
+`rotator_bench.py`, `ring_start.py`, `din_order.py`, `slicer_offset.py`, `flow_bench.py`, `flow_sta_bench.py`; `mismatch_lane.py`, a seed lane's steps, and
 `die_screen.py`, a design run), each a page of its steps that no module imports, and below them
 what they share: the mismatch draws (`mismatch.py`), bench slicer_offset's decks, trials, trim
 and figures (`offset_decks.py`, `offset_spice.py`, `trim.py`, `offset_figures.py`), the transistor
