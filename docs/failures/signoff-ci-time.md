@@ -282,3 +282,15 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
   beside them) printed the figures of the run of 9ea362b: the dies 46.02 / 43.78 / 43.56 mV (mm01 /
   mm07 / mm10, boost code 2, 0 errors), the nominal lane at ff 49.71 mV, ch2db 60.20 mV, the noisy
   lane 0 errors; lane_dies_cpu_s 7505.5.
+- **Run after both fixes.** The clean-clone CI run of 1db7070 (2026-12-25T13:23Z-15:35Z, alone on
+  the 8-core machine): 131.9 minutes, 862.5 CPU minutes, tests 636 passed, LOCK PASS, spec group 56
+  of 56 in 7302 s, faults 4 of 4 in 310 s, SIGNOFF PASS, the dies' figures those of the run of
+  9ea362b. Bench logic took 57 minutes of wall time (13:42-14:39Z, 18.2 CPU minutes), within 3 of
+  its old guard. Bench lane_dies started at minute 31 (its rows are the configuration's last) and
+  ended at minute 72; bench lane at ff's blocks ended at minute 24 and its training at minute 31.
+- **Still seen.** The spec group's last 25 minutes ran the nominal lanes at tt and ff, with most
+  cores idle: the monitor's in-situ measurement (a side job of some 50 CPU s) waited some 30 minutes
+  for its core at both corners (13:59-14:30Z at ff, 14:01-14:33Z at tt), the noisy lane's job at ff
+  30 more (to 15:00Z, its parent waiting in jobs.start), and the transient at tt, which takes a core
+  again for each of its segments, ran 14:34-15:23Z for some 30 CPU minutes. Not changed: a rule that
+  puts a bench's own next step before other runs' decks is open in signoff/pending (target-ci_minutes).
