@@ -286,8 +286,8 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
   the 8-core machine): 131.9 minutes, 862.5 CPU minutes, tests 636 passed, LOCK PASS, spec group 56
   of 56 in 7302 s, faults 4 of 4 in 310 s, SIGNOFF PASS, the dies' figures those of the run of
   9ea362b. Bench logic took 57 minutes of wall time (13:42-14:39Z, 18.2 CPU minutes), within 3 of
-  its old guard. Bench lane_dies started at minute 31 (its rows are the configuration's last) and
-  ended at minute 72; bench lane at ff's blocks ended at minute 24 and its training at minute 31.
+  its old guard. Bench lane_dies started at minute 31 (the last bench run that its rows' order
+  gives signoff's 16 slots) and ended at minute 72; bench lane at ff's blocks ended at minute 24 and its training at minute 31.
 - **Still seen.** The spec group's last 25 minutes ran the nominal lanes at tt and ff, with most
   cores idle: the monitor's in-situ measurement (a side job of some 50 CPU s) waited some 30 minutes
   for its core at both corners (13:59-14:30Z at ff, 14:01-14:33Z at tt), the noisy lane's job at ff
