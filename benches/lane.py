@@ -68,7 +68,8 @@ The steps, top to bottom:
      its own, a run of its own beside bench lane's at ff, because the core budget gives a freed core
      to the run that has used the fewest core seconds (benches/cores.py): inside bench lane the
      dies' three processes counted to the nominal lane's run, whose own training and lanes then
-     waited behind every other run's (benches/cores.py's docstring has the CI run that showed it).
+     waited behind every other run's (the failure note "sign-off: CI past its 120 minutes once the
+     flow came in", its section on the landing CI run of 7b4c35d, has the runs).
 
 Where the parts live (this page runs the steps and the side processes, and prints): the whole
 transistor lane, its deck, transient and figures (steps 4 and 5, lane_steps, Lane) in
