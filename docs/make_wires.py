@@ -15,6 +15,7 @@ Run:  .venv/bin/python docs/make_wires.py   (make wires; after make signoff)
 
 import pathlib
 import sys
+import tomllib
 
 from docs.make_results import command_log_figures  # noqa: E402
 
@@ -46,48 +47,159 @@ QUANTITIES = [
 # Why each figure moves, and which nets move it most: from design runs that double the wire load
 # of one cell at a time (not part of the signoff run; their folders are named in each text).
 ATTRIBUTION = {
-    "lane": ("Not attributed to nets: a lane run costs about half an hour of CPU a corner, and no run "
-             "doubled one cell's wires alone. The eye at the slow corner moves with the CTLE's output "
-             "nets (eight slicer inputs and their wires on each side) and with the clock nets that set "
-             "the sampling instant; the rows it feeds are the slow corner's eyes (40 mV, 0.3 UI)."),
-    "rotator": ("Design runs at ss (every 4th code, vctl held at 0.363 V, benches/rotator_bench.py --dev "
-                "--double-wires, folders build/dev/h2/attrib; INL of the least-squares line, the reading "
-                "of those runs): 2.89 LSB with nothing doubled; 3.07 with div2's wires doubled alone (the "
-                "quadrant offsets grow: quadrant 0 +1.01 to +1.22 LSB, quadrant 2 -0.87 to -1.04, the "
-                "pattern of a duty-cycle error of the 1 GHz I/Ib and Q/Qb pairs); 3.19 with quad_mux, "
-                "cp_dac and xor_cp's doubled (the sawtooth inside each quadrant grows: slower XOR edges "
-                "and slower nodes between cp_dac and xor_cp, worst near the quadrant boundaries where one "
-                "detector carries nearly all the DAC current; the lock offset moves 3.3 ps); 2.88 with "
-                "clk_buf's doubled (nothing); 3.49 with all of them, about the sum."),
-    "ring": ("Design runs at ss and tt (benches/ring_bench.py --dev --double-wires, folders "
-             "build/dev/h1/wires): doubling ring_osc's own wires slows the ring 1.9-5.4 % at both ends "
-             "of the control range, each ring node's wire against about 3.5 fF of node capacitance at "
-             "code 0 (-4 %) and each switched-in band plate net's wire added to its band capacitor (-2 % "
-             "at code 16, one plate; -4.5 to -5.4 % at codes 7 and 15, three and four plates); doubling "
-             "clk_buf's slows it 0.2-2.0 %, only through the buffer's input node, which the tap sees in "
-             "series with the 10 fF coupling capacitor (0.37 to 0.51 fF on four of the eight ring "
-             "nodes); the two add. Slower bands trade spare codes above 4 GHz for spare codes below: at "
-             "ss spare_low rises by one code only with both doubled (band 9's high end 3.999 GHz). Band "
-             "16 runs faster than band 15 at the low end of vctl at tt and ff with the wires doubled: "
-             "code 15 switches four plate nets in, each with its wire, code 16 one."),
+    "lane": ("Not attributed to nets: a lane run costs some 19-22 CPU minutes a corner (lane_cpu_s in "
+             "the clean-clone CI run of d50fc4a), and no run doubled one cell's wires alone. The eye at "
+             "the slow corner moves with the CTLE's output nets (eight slicer inputs and their wires on "
+             "each side) and with the clock nets that set the sampling instant; the rows it feeds are the "
+             "slow corner's eyes (40 mV, 0.3 UI)."),
+    "rotator": ("Design runs of 2026-12-19 at ss (every 4th code, vctl held at 0.363 V, "
+                "benches/rotator_bench.py --dev --double-wires, folders build/dev/h2/attrib; INL of the "
+                "least-squares line, the reading of those runs; div2, quad_mux, cp_dac, xor_cp and clk_buf "
+                "have changed only in their comments since, the ring that clocks them has changed): 2.89 "
+                "LSB with nothing doubled; 3.07 with div2's wires doubled alone (the quadrant offsets grow: "
+                "quadrant 0 +1.01 to +1.22 LSB, quadrant 2 -0.87 to -1.04, the pattern of a duty-cycle "
+                "error of the 1 GHz I/Ib and Q/Qb pairs); 3.19 with quad_mux, cp_dac and xor_cp's doubled "
+                "(the sawtooth inside each quadrant grows: slower XOR edges and slower nodes between cp_dac "
+                "and xor_cp, worst near the quadrant boundaries where one detector carries nearly all the DAC "
+                "current; the lock offset moves 3.3 ps); 2.88 with clk_buf's doubled (nothing); 3.49 with "
+                "all of them, about the sum."),
+    "ring": ("Design runs of 2026-12-19 at ss and tt (benches/ring_bench.py --dev --double-wires, folders "
+             "build/dev/h1/wires), on the ring as it stood then: before its band capacitors took the on "
+             "switch's own 0.18 fF off each bit and it took its Nctl and Nfl sizes (2026-12-21), and its 7/7 "
+             "cross-coupled inverters, rvt Npdc and 6-fin floor of 2026-12-24; they were not repeated on "
+             "the ring that ships, so their percentages name the nets that move the ring, not by how much "
+             "it moves now. On that ring, doubling ring_osc's own wires slowed it 1.9-5.4 % at both ends of "
+             "the control range, each ring node's wire against about 3.5 fF of node capacitance at code 0 "
+             "(-4 %) and each switched-in band plate net's wire added to its band capacitor (-2 % at code "
+             "16, one plate; -4.5 to -5.4 % at codes 7 and 15, three and four plates); doubling clk_buf's "
+             "slowed it 0.2-2.0 %, only through the buffer's input node, which the tap sees in series with "
+             "the 10 fF coupling capacitor (0.37 to 0.51 fF on four of the eight ring nodes); the two "
+             "added. Slower bands trade spare codes above 4 GHz for spare codes below, as this run's rows "
+             "show."),
 }
 
-# What a layout must hold: the wire-load budget of the nets that moved most.
-LAYOUT_BUDGET = (
-    "- The ring's nodes and band plate nets (ring_osc): at most 0.3 fF of wire each keeps 4 GHz covered "
-    "with at least 10 % of the band codes spare at each end at every corner (this run's doubled rows); "
-    "the plate nets of band bits 0-3 must hold at most the specification's 0.15 fF each, or carry the "
-    "same wire as the band-4 plate in proportion to their capacitors, for the band code to stay "
-    "monotonic at tt and ff (the logic's band search assumes it; at 0.3 fF band 16 overtakes band 15, with "
-    "ring_osc's wires doubled alone already at tt: build/dev/h1/wires).\n"
-    "- The clock buffers' input nodes (clk_buf x, behind the 10 fF coupling capacitor): at most 0.3 fF; "
-    "each loads its ring tap through the coupling capacitor (0.37 to 0.51 fF on the tap when it doubles).\n"
-    "- The 1 GHz divider outputs (div2 #2: I, Ib, Q, Qb) and the nets between quad_mux, cp_dac and "
-    "xor_cp: at most 0.3 fF each, and matched between the four quadrant paths: what moves the "
-    "rotator's INL is their asymmetry (duty cycle and edge rate), and with every wire doubled the INL "
-    "at ss stays within the specification's 8 LSB (this run).\n"
-    "- Everything else: the specification's 0.15 fF is the least wire load of a net, never left out."
-)
+# The doubled-wire rows of the specification (the locked limits file): the layout budget below
+# judges the run's doubled figures against their own limits, never against a number of its own.
+LIMITS = ROOT / "signoff" / "shortreach_pam4_rx.limits.toml"
+DOUBLED_ROWS = {("lane", "eye_height_min_mv"): "eye_height_wires_doubled",
+                ("rotator", "inl_max_lsb"): "rotator_inl_wires_doubled",
+                ("ring", "spare_low_pct"): "ring_spare_low_wires_doubled",
+                ("ring", "spare_high_pct"): "ring_spare_high_wires_doubled"}
+
+
+def doubled_limits(path=LIMITS):
+    """{(bench, figure): (row, 'min' or 'max', bound)} of the doubled-wire rows; SystemExit when the
+    limits file lacks one, or a row is not at cwire 0.3 fF or has no bound or two."""
+    if not path.is_file():
+        raise SystemExit(f"make_wires: no {shown(path)}: the specification's limits file")
+    with open(path, "rb") as handle:
+        specs = {entry.get("name"): entry for entry in tomllib.load(handle).get("spec", [])}
+    out = {}
+    for (bench, figure), name in DOUBLED_ROWS.items():
+        entry = specs.get(name)
+        if entry is None:
+            raise SystemExit(f"make_wires: {shown(path)} has no row {name}")
+        if entry.get("figure") != f"{bench}.{figure}" or entry.get("at", {}).get("cwire") != CWIRE_FF[1] * 1e-15:
+            raise SystemExit(f"make_wires: row {name} is not {bench}.{figure} at cwire {CWIRE_FF[1]} fF")
+        bounds = [(kind, entry[kind]) for kind in ("min", "max") if kind in entry]
+        if len(bounds) != 1:
+            raise SystemExit(f"make_wires: row {name} has {len(bounds)} bounds; the report reads one")
+        out[(bench, figure)] = (name, *bounds[0])
+    return out
+
+
+def meets(kind, bound, value):
+    return value >= bound if kind == "min" else value <= bound
+
+
+def bound_text(kind, bound, unit):
+    return f"{'at least' if kind == 'min' else 'at most'} {bound:g} {unit}"
+
+
+def listed(values, unit):
+    """'a / b / c UNIT at tt / ss / ff' from [(corner, value)]."""
+    return (" / ".join(f"{value:.4g}" for _, value in values) + f" {unit} at "
+            + " / ".join(corner for corner, _ in values))
+
+
+def ring_gaps(by_key, limits):
+    """Where this run's ring misses with every wire doubled: 4 GHz not covered at a corner, or a
+    spare row missed there (with the same corner's figure at the specification's wire load)."""
+    gaps = [f"4 GHz is not covered at {corner}" for corner in CORNERS
+            if by_key[("ring", "covers_4ghz", corner)][1] < 1]
+    for figure, side in (("spare_low_pct", "below"), ("spare_high_pct", "above")):
+        name, kind, bound = limits[("ring", figure)]
+        gaps += [f"the band codes spare {side} 4 GHz at {corner} are {doubled:.4g} %, against row {name}'s "
+                 f"{bound_text(kind, bound, '%')} ({nominal:.4g} % at the specification's {CWIRE_FF[0]} fF)"
+                 for corner in CORNERS
+                 for nominal, doubled in [by_key[("ring", figure, corner)]]
+                 if not meets(kind, bound, doubled)]
+    return gaps
+
+
+def ring_budget(by_key, limits):
+    """The ring's wire budget from this run's doubled rows: 0.3 fF a net is the budget only where
+    every corner keeps 4 GHz covered and meets both spare rows."""
+    figures = "; ".join(
+        f"band codes spare {side} 4 GHz {listed([(c, by_key[('ring', figure, c)][1]) for c in CORNERS], '%')} "
+        f"(row {limits[('ring', figure)][0]}, {bound_text(*limits[('ring', figure)][1:], '%')})"
+        for figure, side in (("spare_low_pct", "below"), ("spare_high_pct", "above")))
+    text = (f"- The ring's nodes and band plate nets (ring_osc): with {CWIRE_FF[1]} fF of wire on every net "
+            f"this run gives {figures}")
+    gaps = ring_gaps(by_key, limits)
+    if not gaps:
+        return text + (f". So at most {CWIRE_FF[1]} fF of wire each keeps 4 GHz covered with the rows' spare "
+                       "codes at each end at every corner.")
+    return text + (f". So {CWIRE_FF[1]} fF is not the ring's wire budget: " + "; ".join(gaps)
+                   + f". A layout must keep these nets' wires below {CWIRE_FF[1]} fF each; this run measures "
+                   f"only {CWIRE_FF[0]} and {CWIRE_FF[1]} fF, not where between the two the row is lost.")
+
+
+def band_order(by_key):
+    """Whether the band code stays monotonic with every wire doubled, at each corner of this run."""
+    broken = [corner for corner in CORNERS if by_key[("ring", "monotonic_code", corner)][1] < 1]
+    why = ("each band capacitor is 2^i x 0.7 fF less the 0.18 fF that an on switch adds besides it (its "
+           "plate net's wire at the specification's load and its junction), so that the switched "
+           "capacitance is binary at 0.15 fF; doubled wires add 0.15 fF an on switch, and the worst step, "
+           "code 15 to 16 (four on switches against one), still adds 0.25 fF (ring_osc's header comment). "
+           "The plate nets of band bits 0-3 must carry no more wire than the band-4 plate's, or that step "
+           "narrows; the logic's band search assumes the order.")
+    if not broken:
+        return ("- The band plate nets: in this run the band code stays monotonic at both ends of the control "
+                f"range at every corner with every wire doubled: {why}")
+    return (f"- The band plate nets: in this run the band code is not monotonic with every wire doubled at "
+            f"{', '.join(broken)}, where the logic's band search assumes the order: {why}")
+
+
+def rotator_budget(by_key, limits):
+    """The rotator's nets: 0.3 fF each is their budget where this run's doubled INL meets its row."""
+    name, kind, bound = limits[("rotator", "inl_max_lsb")]
+    values = [(corner, by_key[("rotator", "inl_max_lsb", corner)][1]) for corner in CORNERS
+              if ("rotator", "inl_max_lsb", corner) in by_key]
+    held = all(meets(kind, bound, value) for _, value in values)
+    budget = f"at most {CWIRE_FF[1]} fF each" if held else f"less than {CWIRE_FF[1]} fF each"
+    return ("- The 1 GHz divider outputs (div2 #2: I, Ib, Q, Qb) and the nets between quad_mux, cp_dac and "
+            f"xor_cp: {budget}, and matched between the four quadrant paths: what moved the rotator's INL in "
+            "the design runs was their asymmetry (duty cycle and edge rate). With every wire doubled this "
+            f"run's INL is {listed(values, 'LSB')}, {'within' if held else 'outside'} row {name}'s "
+            f"{bound_text(kind, bound, 'LSB')}.")
+
+
+def layout_budget(table_rows, limits):
+    """What a layout must hold: the wire-load budget of the nets that moved most, judged from this
+    run's doubled figures against the doubled-wire rows' own limits."""
+    by_key = {(bench, figure, corner): (nominal, doubled)
+              for bench, figure, _, _, corner, nominal, doubled in table_rows}
+    ring_held = not ring_gaps(by_key, limits)
+    return "\n".join([
+        ring_budget(by_key, limits),
+        band_order(by_key),
+        "- The clock buffers' input nodes (clk_buf x, behind the 10 fF coupling capacitor): "
+        + (f"at most {CWIRE_FF[1]} fF" if ring_held else f"less than {CWIRE_FF[1]} fF, as the ring's nodes")
+        + "; each loads its ring tap through the coupling capacitor, so its wire counts with the ring's.",
+        rotator_budget(by_key, limits),
+        f"- Everything else: the specification's {CWIRE_FF[0]} fF is the least wire load of a net, never "
+        "left out."])
 
 
 def shown(path):
@@ -129,7 +241,7 @@ def rows():
     return out
 
 
-def render(table_rows, stamp):
+def render(table_rows, stamp, limits):
     lines = ["# Every wire load doubled", "",
              f"Generated by docs/make_wires.py from the signoff run of {stamp.get('date', '?')} at commit "
              f"{stamp.get('commit', '?')}{' with uncommitted changes' if stamp.get('dirty') == '1' else ''}; "
@@ -149,7 +261,7 @@ def render(table_rows, stamp):
     lines += ["", "## What moved, by how much, and why", ""]
     for bench in ("lane", "rotator", "ring"):
         lines += [f"**{bench}.** {summary(bench, table_rows)} {ATTRIBUTION[bench]}", ""]
-    lines += ["## What a layout must hold", "", LAYOUT_BUDGET, ""]
+    lines += ["## What a layout must hold", "", layout_budget(table_rows, limits), ""]
     return "\n".join(lines)
 
 
@@ -168,7 +280,7 @@ def main():
     if not STAMP.is_file():
         raise SystemExit(f"make_wires: no {STAMP.relative_to(ROOT)}: run the whole signoff run first (make signoff)")
     stamp = dict(line.split("=", 1) for line in STAMP.read_text().split("\n") if "=" in line)
-    OUT.write_text(render(rows(), stamp))
+    OUT.write_text(render(rows(), stamp, doubled_limits()))
     print(f"make_wires: wrote {OUT.relative_to(ROOT)}")
 
 
