@@ -294,3 +294,18 @@ the logic's 333 s (1026 s in the run of 2bfe4a8, its cases then one at a time). 
   30 more (to 15:00Z, its parent waiting in jobs.start), and the transient at tt, which takes a core
   again for each of its segments, ran 14:34-15:23Z for some 30 CPU minutes. Not changed: a rule that
   puts a bench's own next step before other runs' decks is open in signoff/pending (target-ci_minutes).
+
+## CI of 9cd2d0e: the same decks in 106.9 minutes (2026-12-26)
+
+- **Seen.** The clean-clone CI run of 9cd2d0e (2026-12-26T01:53Z-03:40Z, alone on the 8-core
+  machine, `env HOME= CI=true bash .ci/run`): 106.9 minutes, 653.1 CPU minutes, tests 639 passed,
+  LOCK PASS, spec group 56 of 56 in 5870 s, faults 4 of 4 in 265 s, SIGNOFF PASS. Between 1db7070
+  and 9cd2d0e only comments, docs and the doubled-wire report's generator changed, and every design
+  figure of the results tables came out the same; every bench run took 8-40 % less CPU (bench
+  rotator 8.3-9.3 CPU minutes a corner against 12.6-13.6, bench flow 47.4 against 70.6). The
+  machine ran faster: no cost was cut.
+- **Still seen.** The last bench runs other than the nominal lanes ended at 03:10Z (slicer_offset,
+  model, lane at ss); bench lane at tt ended at 03:28Z and at ff at 03:36Z, so the spec group's last
+  26 minutes ran those two alone (the command logs' times; the load average read 3.0 at 03:24Z and
+  1.0 at 03:34Z). Bench logic took 41 minutes of wall time (02:09-02:50Z). target-ci_minutes,
+  target-ci_cpu_min and target-ci_two_cores carry this run's figures.
