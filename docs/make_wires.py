@@ -13,6 +13,7 @@ log line is missing or does not parse.
 Run:  .venv/bin/python docs/make_wires.py   (make wires; after make signoff)
 """
 
+import math
 import pathlib
 import sys
 import tomllib
@@ -81,8 +82,8 @@ ATTRIBUTION = {
 # The doubled-wire rows of the specification (the locked limits file): the layout budget below
 # judges the run's doubled figures against their own limits, never against a number of its own.
 LIMITS = ROOT / "signoff" / "shortreach_pam4_rx.limits.toml"
-DOUBLED_ROWS = {("lane", "eye_height_min_mv"): "eye_height_wires_doubled",
-                ("rotator", "inl_max_lsb"): "rotator_inl_wires_doubled",
+# (The lane's row, eye_height_wires_doubled, judges no wire budget here: its eye is not attributed.)
+DOUBLED_ROWS = {("rotator", "inl_max_lsb"): "rotator_inl_wires_doubled",
                 ("ring", "spare_low_pct"): "ring_spare_low_wires_doubled",
                 ("ring", "spare_high_pct"): "ring_spare_high_wires_doubled"}
 
@@ -99,7 +100,8 @@ def doubled_limits(path=LIMITS):
         entry = specs.get(name)
         if entry is None:
             raise SystemExit(f"make_wires: {shown(path)} has no row {name}")
-        if entry.get("figure") != f"{bench}.{figure}" or entry.get("at", {}).get("cwire") != CWIRE_FF[1] * 1e-15:
+        cwire = entry.get("at", {}).get("cwire")
+        if entry.get("figure") != f"{bench}.{figure}" or cwire is None or not math.isclose(cwire, CWIRE_FF[1] * 1e-15):
             raise SystemExit(f"make_wires: row {name} is not {bench}.{figure} at cwire {CWIRE_FF[1]} fF")
         bounds = [(kind, entry[kind]) for kind in ("min", "max") if kind in entry]
         if len(bounds) != 1:
@@ -137,16 +139,15 @@ def ring_gaps(by_key, limits):
     return gaps
 
 
-def ring_budget(by_key, limits):
+def ring_budget(by_key, limits, gaps):
     """The ring's wire budget from this run's doubled rows: 0.3 fF a net is the budget only where
-    every corner keeps 4 GHz covered and meets both spare rows."""
+    every corner keeps 4 GHz covered and meets both spare rows (gaps: ring_gaps, none)."""
     figures = "; ".join(
         f"band codes spare {side} 4 GHz {listed([(c, by_key[('ring', figure, c)][1]) for c in CORNERS], '%')} "
         f"(row {limits[('ring', figure)][0]}, {bound_text(*limits[('ring', figure)][1:], '%')})"
         for figure, side in (("spare_low_pct", "below"), ("spare_high_pct", "above")))
     text = (f"- The ring's nodes and band plate nets (ring_osc): with {CWIRE_FF[1]} fF of wire on every net "
             f"this run gives {figures}")
-    gaps = ring_gaps(by_key, limits)
     if not gaps:
         return text + (f". So at most {CWIRE_FF[1]} fF of wire each keeps 4 GHz covered with the rows' spare "
                        "codes at each end at every corner.")
@@ -190,12 +191,12 @@ def layout_budget(table_rows, limits):
     run's doubled figures against the doubled-wire rows' own limits."""
     by_key = {(bench, figure, corner): (nominal, doubled)
               for bench, figure, _, _, corner, nominal, doubled in table_rows}
-    ring_held = not ring_gaps(by_key, limits)
+    gaps = ring_gaps(by_key, limits)
     return "\n".join([
-        ring_budget(by_key, limits),
+        ring_budget(by_key, limits, gaps),
         band_order(by_key),
         "- The clock buffers' input nodes (clk_buf x, behind the 10 fF coupling capacitor): "
-        + (f"at most {CWIRE_FF[1]} fF" if ring_held else f"less than {CWIRE_FF[1]} fF, as the ring's nodes")
+        + (f"at most {CWIRE_FF[1]} fF" if not gaps else f"less than {CWIRE_FF[1]} fF, as the ring's nodes")
         + "; each loads its ring tap through the coupling capacitor, so its wire counts with the ring's.",
         rotator_budget(by_key, limits),
         f"- Everything else: the specification's {CWIRE_FF[0]} fF is the least wire load of a net, never "
